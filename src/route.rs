@@ -1,0 +1,556 @@
+//! Grid router for the nets inside one cell.
+//!
+//! The grid has two routing layers: layer 0 runs vertically (Metal2) and
+//! layer 1 horizontally (Metal3); a via joins them at any node. Each layer is
+//! used in its preferred direction only, so wires on neighbouring tracks are
+//! always one pitch apart, and the track pitch is legal by construction (see
+//! [`crate::rules::Tech::derived_pitch`]). The one rule the grid itself must
+//! enforce is end-to-end spacing: two nodes next to each other along a
+//! track may not belong to different nets, because the metal landing at a
+//! node reaches past half the pitch.
+//!
+//! A net is a list of terminals. A terminal is either already drawn (a pin
+//! stub, a bias track: all its nodes are occupied from the start) or a set of
+//! candidate access points (Via1 landings on a device's Metal1 bus), of which
+//! the router picks one. Nets are routed one after another as Steiner-like
+//! trees grown by Dijkstra searches; when a net fails, it is moved to the
+//! front and everything is routed again. A net that still fails is reported
+//! by name.
+//!
+//! Pairs of nets can be given a minimum separation (latch storage nodes):
+//! a node of one net is never placed where its footprint would come nearer
+//! than that distance to a node of the other.
+
+use std::cmp::Reverse;
+use std::collections::{BTreeMap, BTreeSet, BinaryHeap, HashMap};
+
+use crate::geom::Rect;
+use crate::rules::Nm;
+
+/// Routing layer: 0 is vertical, 1 is horizontal.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub struct Node {
+    pub layer: u8,
+    pub col: u16,
+    pub row: u16,
+}
+
+impl Node {
+    pub fn new(layer: u8, col: usize, row: usize) -> Node {
+        Node { layer, col: col as u16, row: row as u16 }
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct Terminal {
+    pub nodes: Vec<Node>,
+    /// Drawn terminals already own all their nodes; the others are
+    /// candidates of which one is chosen.
+    pub drawn: bool,
+}
+
+#[derive(Clone, Debug)]
+pub struct NetSpec {
+    pub name: String,
+    pub terminals: Vec<Terminal>,
+}
+
+/// Physical size of the grid, used only for separation distances.
+#[derive(Clone, Copy, Debug)]
+pub struct Geometry {
+    pub col_pitch: Nm,
+    pub row_pitch: Nm,
+    /// Half extents (x, y) of the metal a node may carry, per layer,
+    /// including any end extension the writer may add.
+    pub reach: [(Nm, Nm); 2],
+}
+
+impl Geometry {
+    pub fn footprint(&self, n: Node) -> Rect {
+        let (hx, hy) = self.reach[n.layer as usize];
+        let (x, y) = (n.col as Nm * self.col_pitch, n.row as Nm * self.row_pitch);
+        Rect::new(x - hx, y - hy, x + hx, y + hy)
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct Problem {
+    pub cols: usize,
+    pub rows: usize,
+    /// Nodes no net may use.
+    pub blocked: BTreeSet<Node>,
+    pub nets: Vec<NetSpec>,
+    /// (net a, net b, minimum distance in nm between their routed metal).
+    pub separations: Vec<(String, String, Nm)>,
+    pub geometry: Geometry,
+}
+
+#[derive(Clone, Debug, Default, PartialEq, Eq)]
+pub struct NetRoute {
+    pub name: String,
+    /// Nodes this route added (not those of drawn terminals).
+    pub nodes: BTreeSet<Node>,
+    /// Layer-0 to layer-1 vias, at (col, row).
+    pub vias: BTreeSet<(u16, u16)>,
+    /// The chosen access point of each candidate terminal, in terminal order
+    /// (drawn terminals are skipped).
+    pub access: Vec<Node>,
+}
+
+#[derive(Debug)]
+pub struct RouteError {
+    pub unrouted: Vec<String>,
+}
+
+const STEP_COST: u32 = 2;
+const VIA_COST: u32 = 5;
+/// Discourages running over the access point of a terminal not yet routed.
+const ACCESS_PENALTY: u32 = 8;
+/// Terminals with this many candidates or fewer get them reserved, so that
+/// no other net can wall them in before their own net is routed.
+const RESERVE_BELOW: usize = 2;
+
+struct State<'p> {
+    p: &'p Problem,
+    owner: HashMap<Node, usize>,
+    reserved: HashMap<Node, usize>,
+    pending_access: HashMap<Node, usize>,
+    /// For each net, the nets it must keep its distance from, with the distance.
+    keep_away: Vec<Vec<(usize, Nm)>>,
+}
+
+impl<'p> State<'p> {
+    fn new(p: &'p Problem) -> State<'p> {
+        let index: BTreeMap<&str, usize> = p.nets.iter().enumerate().map(|(i, n)| (n.name.as_str(), i)).collect();
+        let mut keep_away = vec![Vec::new(); p.nets.len()];
+        for (a, b, d) in &p.separations {
+            if let (Some(&i), Some(&j)) = (index.get(a.as_str()), index.get(b.as_str())) {
+                keep_away[i].push((j, *d));
+                keep_away[j].push((i, *d));
+            }
+        }
+        let mut s = State { p, owner: HashMap::new(), reserved: HashMap::new(), pending_access: HashMap::new(), keep_away };
+        for (k, net) in p.nets.iter().enumerate() {
+            for t in &net.terminals {
+                if t.drawn {
+                    for n in &t.nodes {
+                        s.owner.insert(*n, k);
+                    }
+                } else {
+                    for n in &t.nodes {
+                        s.pending_access.insert(*n, k);
+                        if t.nodes.len() <= RESERVE_BELOW {
+                            let near: Vec<Node> = std::iter::once(*n).chain(s.track_neighbours(*n)).collect();
+                            for m in near {
+                                s.reserved.insert(m, k);
+                            }
+                        }
+                    }
+                }
+            }
+        }
+        s
+    }
+
+    fn in_grid(&self, layer: u8, col: i64, row: i64) -> Option<Node> {
+        (layer < 2 && col >= 0 && row >= 0 && (col as usize) < self.p.cols && (row as usize) < self.p.rows)
+            .then(|| Node::new(layer, col as usize, row as usize))
+    }
+
+    fn track_neighbours(&self, n: Node) -> impl Iterator<Item = Node> + '_ {
+        let (c, r) = (n.col as i64, n.row as i64);
+        let d: [(i64, i64); 2] = if n.layer == 0 { [(0, -1), (0, 1)] } else { [(-1, 0), (1, 0)] };
+        d.into_iter().filter_map(move |(dc, dr)| self.in_grid(n.layer, c + dc, r + dr))
+    }
+
+    fn usable(&self, n: Node, k: usize) -> bool {
+        if self.p.blocked.contains(&n) {
+            return false;
+        }
+        let free_or_mine = |m: &Node| self.owner.get(m).is_none_or(|&o| o == k);
+        if !free_or_mine(&n) || self.reserved.get(&n).is_some_and(|&o| o != k) {
+            return false;
+        }
+        if !self.track_neighbours(n).all(|m| free_or_mine(&m)) {
+            return false;
+        }
+        let g = &self.p.geometry;
+        let fp = g.footprint(n);
+        self.keep_away[k].iter().all(|&(j, d)| {
+            self.owner.iter().filter(|&(_, &o)| o == j).all(|(m, _)| fp.distance(&g.footprint(*m)) >= d as f64)
+        })
+    }
+
+    /// Grow net `k` terminal by terminal. Returns None if some terminal cannot be reached.
+    fn route_net(&mut self, k: usize) -> Option<NetRoute> {
+        let net = &self.p.nets[k];
+        let mut route = NetRoute { name: net.name.clone(), ..Default::default() };
+        let mut connected = vec![false; net.terminals.len()];
+        let mut chosen: Vec<Option<Node>> = vec![None; net.terminals.len()];
+        let mut tree: BTreeSet<Node> = BTreeSet::new();
+        // Start from a drawn terminal if there is one, else from the terminal
+        // with the fewest candidates.
+        let first = (0..net.terminals.len())
+            .min_by_key(|&i| (!net.terminals[i].drawn, net.terminals[i].nodes.len()))
+            .expect("nets have terminals");
+        let t0 = &net.terminals[first];
+        if t0.drawn {
+            tree.extend(t0.nodes.iter().copied());
+            connected[first] = true;
+        }
+        while connected.iter().any(|c| !c) {
+            let sources: Vec<Node> = if tree.is_empty() {
+                t0.nodes.iter().copied().filter(|n| self.usable(*n, k)).collect()
+            } else {
+                tree.iter().copied().collect()
+            };
+            let mut targets: HashMap<Node, Vec<usize>> = HashMap::new();
+            for (i, t) in net.terminals.iter().enumerate() {
+                if !connected[i] && (i != first || t0.drawn) {
+                    for n in &t.nodes {
+                        targets.entry(*n).or_default().push(i);
+                    }
+                }
+            }
+            let path = self.search(k, &sources, &targets)?;
+            if tree.is_empty() {
+                connected[first] = true;
+                chosen[first] = Some(path[0]);
+            }
+            let end = *path.last().unwrap();
+            for &i in &targets[&end] {
+                connected[i] = true;
+                if !net.terminals[i].drawn {
+                    chosen[i] = Some(end);
+                }
+            }
+            for w in path.windows(2) {
+                if w[0].layer != w[1].layer {
+                    route.vias.insert((w[0].col, w[0].row));
+                }
+            }
+            for n in path {
+                let drawn_here = net.terminals.iter().any(|t| t.drawn && t.nodes.contains(&n));
+                if !drawn_here {
+                    route.nodes.insert(n);
+                }
+                self.owner.insert(n, k);
+                tree.insert(n);
+            }
+        }
+        for (i, t) in net.terminals.iter().enumerate() {
+            if !t.drawn {
+                route.access.push(chosen[i].expect("connected terminals have an access point"));
+            }
+        }
+        for n in net.terminals.iter().filter(|t| !t.drawn).flat_map(|t| &t.nodes) {
+            self.pending_access.remove(n);
+        }
+        Some(route)
+    }
+
+    fn search(&self, k: usize, sources: &[Node], targets: &HashMap<Node, Vec<usize>>) -> Option<Vec<Node>> {
+        let mut dist: HashMap<Node, u32> = HashMap::new();
+        let mut prev: HashMap<Node, Node> = HashMap::new();
+        let mut heap = BinaryHeap::new();
+        for &s in sources {
+            dist.insert(s, 0);
+            heap.push(Reverse((0u32, s)));
+        }
+        while let Some(Reverse((d, n))) = heap.pop() {
+            if dist.get(&n).is_some_and(|&best| d > best) {
+                continue;
+            }
+            if targets.contains_key(&n) {
+                let mut path = vec![n];
+                let mut cur = n;
+                while let Some(&p) = prev.get(&cur) {
+                    path.push(p);
+                    cur = p;
+                }
+                path.reverse();
+                return Some(path);
+            }
+            let via = Node { layer: 1 - n.layer, ..n };
+            let steps = self.track_neighbours(n).map(|m| (m, STEP_COST)).chain(std::iter::once((via, VIA_COST)));
+            for (m, c) in steps.collect::<Vec<_>>() {
+                if !self.usable(m, k) {
+                    continue;
+                }
+                let penalty = match self.pending_access.get(&m) {
+                    Some(&o) if o != k => ACCESS_PENALTY,
+                    _ => 0,
+                };
+                let nd = d + c + penalty;
+                if dist.get(&m).is_none_or(|&best| nd < best) {
+                    dist.insert(m, nd);
+                    prev.insert(m, n);
+                    heap.push(Reverse((nd, m)));
+                }
+            }
+        }
+        None
+    }
+}
+
+/// Route every net, or report the ones that could not be routed.
+pub fn route(p: &Problem) -> Result<Vec<NetRoute>, RouteError> {
+    // Hard nets first: many terminals, then few access candidates.
+    let mut order: Vec<usize> = (0..p.nets.len()).collect();
+    order.sort_by_key(|&k| {
+        let n = &p.nets[k];
+        let fewest = n.terminals.iter().map(|t| t.nodes.len()).min().unwrap_or(0);
+        (Reverse(n.terminals.len()), fewest, n.name.clone())
+    });
+    let mut best_failure: Option<Vec<String>> = None;
+    for _attempt in 0..=2 * p.nets.len() {
+        let mut s = State::new(p);
+        let mut routes = vec![None; p.nets.len()];
+        let mut failed = Vec::new();
+        for &k in &order {
+            if p.nets[k].terminals.len() < 2 {
+                // Nothing to join; a lone candidate terminal keeps its first access point.
+                let access = p.nets[k].terminals.iter().filter(|t| !t.drawn).map(|t| t.nodes[0]).collect();
+                routes[k] = Some(NetRoute { name: p.nets[k].name.clone(), access, ..Default::default() });
+                continue;
+            }
+            match s.route_net(k) {
+                Some(r) => routes[k] = Some(r),
+                None => failed.push(k),
+            }
+        }
+        if failed.is_empty() {
+            return Ok(routes.into_iter().map(|r| r.unwrap()).collect());
+        }
+        let names: Vec<String> = failed.iter().map(|&k| p.nets[k].name.clone()).collect();
+        if best_failure.as_ref().is_none_or(|b| names.len() < b.len()) {
+            best_failure = Some(names);
+        }
+        // Rip up everything and give the first failed net priority.
+        let f = failed[0];
+        order.retain(|&k| k != f);
+        order.insert(0, f);
+    }
+    Err(RouteError { unrouted: best_failure.unwrap_or_default() })
+}
+
+/// Check a routed result on the symbolic grid: every net connected, no node
+/// shared, no end-to-end conflict, separations kept. Returns the problems found.
+pub fn verify(p: &Problem, routes: &[NetRoute]) -> Vec<String> {
+    let mut problems = Vec::new();
+    let mut owner: HashMap<Node, usize> = HashMap::new();
+    let mut claim = |n: Node, k: usize, problems: &mut Vec<String>| {
+        if let Some(&o) = owner.get(&n) {
+            if o != k {
+                problems.push(format!("{:?} used by {} and {}", n, p.nets[o].name, p.nets[k].name));
+            }
+        }
+        owner.insert(n, k);
+    };
+    let mut all: Vec<BTreeSet<Node>> = Vec::new();
+    for (k, (net, r)) in p.nets.iter().zip(routes).enumerate() {
+        let mut nodes: BTreeSet<Node> = r.nodes.clone();
+        for t in net.terminals.iter().filter(|t| t.drawn) {
+            nodes.extend(t.nodes.iter().copied());
+        }
+        for a in &r.access {
+            nodes.insert(*a);
+        }
+        for n in &nodes {
+            claim(*n, k, &mut problems);
+            if p.blocked.contains(n) {
+                problems.push(format!("{} uses blocked node {:?}", net.name, n));
+            }
+        }
+        all.push(nodes);
+    }
+    for (k, (net, r)) in p.nets.iter().zip(routes).enumerate() {
+        let nodes = &all[k];
+        // Connectivity through track steps within a net's nodes and its vias.
+        let linked = |a: Node, b: Node| -> bool {
+            if a.layer == b.layer {
+                let along = if a.layer == 0 {
+                    a.col == b.col && a.row.abs_diff(b.row) == 1
+                } else {
+                    a.row == b.row && a.col.abs_diff(b.col) == 1
+                };
+                along
+            } else {
+                a.col == b.col && a.row == b.row && r.vias.contains(&(a.col, a.row))
+            }
+        };
+        let Some(&start) = nodes.iter().next() else { continue };
+        let mut seen = BTreeSet::from([start]);
+        let mut stack = vec![start];
+        while let Some(a) = stack.pop() {
+            for &b in nodes {
+                if !seen.contains(&b) && linked(a, b) {
+                    seen.insert(b);
+                    stack.push(b);
+                }
+            }
+        }
+        let mut access = r.access.iter();
+        for (i, t) in net.terminals.iter().enumerate() {
+            let reached = if t.drawn {
+                t.nodes.iter().any(|n| seen.contains(n))
+            } else {
+                match access.next() {
+                    Some(a) => t.nodes.contains(a) && seen.contains(a),
+                    None => false,
+                }
+            };
+            if !reached {
+                problems.push(format!("net {} terminal {i} is open", net.name));
+            }
+        }
+        for n in nodes {
+            for (dc, dr) in if n.layer == 0 { [(0i32, 1i32)] } else { [(1, 0)] } {
+                let m = Node { layer: n.layer, col: (n.col as i32 + dc) as u16, row: (n.row as i32 + dr) as u16 };
+                if let Some(&o) = owner.get(&m) {
+                    if o != k {
+                        problems.push(format!("{} at {:?} abuts {} at {:?}", net.name, n, p.nets[o].name, m));
+                    }
+                }
+            }
+        }
+    }
+    for (a, b, d) in &p.separations {
+        let ia = p.nets.iter().position(|n| &n.name == a);
+        let ib = p.nets.iter().position(|n| &n.name == b);
+        if let (Some(ia), Some(ib)) = (ia, ib) {
+            for x in &all[ia] {
+                for y in &all[ib] {
+                    let g = &p.geometry;
+                    let dist = g.footprint(*x).distance(&g.footprint(*y));
+                    if dist < *d as f64 {
+                        problems.push(format!("{a} and {b} are {dist:.0} nm apart at {x:?}/{y:?}, below {d} nm"));
+                    }
+                }
+            }
+        }
+    }
+    problems
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use proptest::prelude::*;
+
+    fn geometry() -> Geometry {
+        Geometry { col_pitch: 480, row_pitch: 420, reach: [(100, 360), (360, 100)] }
+    }
+
+    fn cand(nodes: &[(usize, usize)]) -> Terminal {
+        Terminal { nodes: nodes.iter().map(|&(c, r)| Node::new(0, c, r)).collect(), drawn: false }
+    }
+
+    fn problem(nets: Vec<NetSpec>) -> Problem {
+        Problem { cols: 12, rows: 10, blocked: BTreeSet::new(), nets, separations: vec![], geometry: geometry() }
+    }
+
+    #[test]
+    fn routes_two_crossing_nets() {
+        let p = problem(vec![
+            NetSpec { name: "A".into(), terminals: vec![cand(&[(1, 1)]), cand(&[(8, 8)])] },
+            NetSpec { name: "B".into(), terminals: vec![cand(&[(8, 1)]), cand(&[(1, 8)])] },
+        ]);
+        let r = route(&p).expect("routable");
+        assert_eq!(verify(&p, &r), Vec::<String>::new());
+    }
+
+    #[test]
+    fn reports_unroutable_net_by_name() {
+        // Terminal of B is walled in by blocked nodes on both layers.
+        let mut p = problem(vec![NetSpec { name: "B".into(), terminals: vec![cand(&[(5, 5)]), cand(&[(1, 1)])] }]);
+        for l in 0..2 {
+            for (c, r) in [(5, 4), (5, 6), (4, 5), (6, 5)] {
+                p.blocked.insert(Node::new(l, c, r));
+            }
+            p.blocked.insert(Node::new(1, 5, 5));
+        }
+        let e = route(&p).unwrap_err();
+        assert_eq!(e.unrouted, vec!["B".to_string()]);
+    }
+
+    #[test]
+    fn honours_separation_between_chosen_nets() {
+        let nets = vec![
+            NetSpec { name: "Q_P".into(), terminals: vec![cand(&[(2, 1)]), cand(&[(2, 8)])] },
+            NetSpec { name: "Q_N".into(), terminals: vec![cand(&[(5, 1)]), cand(&[(5, 8)])] },
+        ];
+        let mut p = problem(nets);
+        // Unconstrained, the two nets sit three tracks (1440 nm) apart.
+        let free = route(&p).unwrap();
+        assert!(verify(&p, &free).is_empty());
+        // Ask for more than the straight routes give: the router must bend away.
+        p.separations = vec![("Q_P".into(), "Q_N".into(), 1200)];
+        p.nets[1].terminals = vec![cand(&[(4, 1), (5, 1), (6, 1), (7, 1), (8, 1)]), cand(&[(8, 8), (9, 8)])];
+        let sep = route(&p).expect("routable with separation");
+        assert!(verify(&p, &sep).is_empty(), "{:?}", verify(&p, &sep));
+        // And verify catches a violation when separation is asked of the free result.
+        let mut tight = problem(vec![
+            NetSpec { name: "Q_P".into(), terminals: vec![cand(&[(2, 1)]), cand(&[(2, 8)])] },
+            NetSpec { name: "Q_N".into(), terminals: vec![cand(&[(3, 1)]), cand(&[(3, 8)])] },
+        ]);
+        let r = route(&tight).unwrap();
+        tight.separations = vec![("Q_P".into(), "Q_N".into(), 1200)];
+        assert!(!verify(&tight, &r).is_empty());
+    }
+
+    #[test]
+    fn drawn_terminal_joins_by_any_node() {
+        let bias: Vec<Node> = (0..12).map(|c| Node::new(1, c, 2)).collect();
+        let p = problem(vec![NetSpec {
+            name: "VN".into(),
+            terminals: vec![Terminal { nodes: bias, drawn: true }, cand(&[(4, 7)])],
+        }]);
+        let r = route(&p).unwrap();
+        assert!(verify(&p, &r).is_empty());
+        assert_eq!(r[0].vias.len(), 1);
+    }
+
+    proptest! {
+        #![proptest_config(ProptestConfig::with_cases(200))]
+        /// Whatever the pins and obstacles, a routed result is never open,
+        /// never shorted and never breaks the end-to-end rule; a failure names nets.
+        #[test]
+        fn routed_results_are_open_and_short_free(
+            pins in proptest::collection::vec((1usize..11, 1usize..9, 1usize..11, 1usize..9), 1..6),
+            obstacles in proptest::collection::vec((0u8..2, 0usize..12, 0usize..10), 0..15),
+        ) {
+            let mut used = BTreeSet::new();
+            let mut nets = Vec::new();
+            for (i, (c0, r0, c1, r1)) in pins.iter().enumerate() {
+                if !used.insert((*c0, *r0)) || !used.insert((*c1, *r1)) { continue; }
+                nets.push(NetSpec { name: format!("n{i}"), terminals: vec![cand(&[(*c0, *r0)]), cand(&[(*c1, *r1)])] });
+            }
+            let mut p = problem(nets);
+            for (l, c, r) in obstacles {
+                if !used.contains(&(c, r)) { p.blocked.insert(Node::new(l, c, r)); }
+            }
+            match route(&p) {
+                Ok(r) => prop_assert!(verify(&p, &r).is_empty(), "{:?}", verify(&p, &r)),
+                Err(e) => {
+                    prop_assert!(!e.unrouted.is_empty());
+                    for n in &e.unrouted { prop_assert!(p.nets.iter().any(|x| &x.name == n)); }
+                }
+            }
+        }
+
+        /// Separation between two chosen nets holds in every routed result.
+        #[test]
+        fn separation_is_honoured(a in (1usize..11, 1usize..9), b in (1usize..11, 1usize..9), d in 0i64..1500) {
+            prop_assume!(a != b);
+            let mut p = problem(vec![
+                NetSpec { name: "Q_P".into(), terminals: vec![cand(&[a]), cand(&[(1, 1), (1, 2)])] },
+                NetSpec { name: "Q_N".into(), terminals: vec![cand(&[b]), cand(&[(10, 8), (10, 7)])] },
+            ]);
+            p.separations = vec![("Q_P".into(), "Q_N".into(), d)];
+            if let Ok(r) = route(&p) {
+                prop_assert!(verify(&p, &r).is_empty(), "{:?}", verify(&p, &r));
+            }
+        }
+    }
+}
