@@ -167,10 +167,11 @@ impl SpacingRules {
     }
 
     /// True if any shape of `a` is closer to any shape of `b` than the rules allow.
-    /// Touching or overlapping counts as a violation too: separate objects never share metal.
+    /// Touching or overlapping counts as a violation too, unless both shapes
+    /// belong to the same net.
     pub fn conflict(&self, a: &[Shape], b: &[Shape]) -> bool {
         a.iter().any(|sa| {
-            b.iter().any(|sb| match self.required(sa.layer, sb.layer) {
+            b.iter().filter(|sb| sa.net.is_none() || sa.net != sb.net).any(|sb| match self.required(sa.layer, sb.layer) {
                 Some(space) => {
                     let d = sa.rect.distance(&sb.rect);
                     d < space as f64 || (d == 0.0 && space > 0)

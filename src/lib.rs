@@ -9,3 +9,10 @@
 pub mod geom;
 pub mod route;
 pub mod rules;
+pub mod cell;
+pub mod description;
+pub mod device;
+pub mod place;
+pub mod sizing;
+pub mod slice;
+pub mod write;

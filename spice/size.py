@@ -1,0 +1,763 @@
+#!/usr/bin/env python3
+"""Size the PEMSYN MCML gates by ngspice simulation (IHP SG13G2, 1.2 V).
+
+  size.py all   search pair widths at all corners, verify every level, drive
+                and corner, write tech/sizes.json and reports/sizing.md
+  size.py test  verify tech/sizes.json at a reduced corner set; writes nothing
+                in the repository
+
+Both exit 1 when any corner misses a target.  A deck that does not converge,
+or a missing model file, stops the run with a message naming the deck and the
+corner; then no table and no report is written.  Outputs are written to a
+temporary file and renamed, so they are either complete or absent.
+Standard library only.
+"""
+import argparse
+import concurrent.futures as cf
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+BUILD = os.path.join(ROOT, "build", "spice")
+
+# Corners: kit MOS corner, temperature (C), supply (V).
+CORNERS = {
+    "tt": ("mos_tt", 25, 1.20),
+    "ss": ("mos_ss", 125, 1.08),
+    "ff": ("mos_ff", -40, 1.32),
+    "sf": ("mos_sf", 25, 1.20),
+    "fs": ("mos_fs", 25, 1.20),
+}
+DRIVES = (1, 2, 4, 8)
+
+# Electrical targets (docs/electrical.md explains each number).
+VDD_NOM = 1.2
+SWING_RATIO = 0.25      # single-ended swing = VDD/4, held by mcml_bias
+ITAIL_X1 = 20e-6        # X1 tail current at 1.2 V; the bias scales it with VDD
+SWING_TOL = 0.05        # measured swing within +-5 % of VDD/4 (>= 95 %: complete switching)
+ITAIL_TOL = 0.10        # measured tail current within +-10 % of X * 20 uA * VDD/1.2
+NM_FRAC = 0.40          # noise margin >= 0.4 * VDD/4
+GAIN_MIN = 1.0          # small-signal gain above unity: the chain restores levels
+STEER_MIN = 0.98        # latch clock pair carries >= 98 % of the tail current
+HOLD_FRAC = 0.95        # latch output in hold keeps >= 95 % of VDD/4
+
+# Device choices fixed by hand (reasoning in docs/electrical.md); the pair
+# finger widths are searched.  X-drive multiplies every finger count by X.
+TAIL = {"wf": 1.0, "nf": 2, "l": 0.5}
+LOAD = {"wf": 0.5, "nf": 1, "l": 0.18}
+PAIR_L = 0.13
+PAIR_NF = (2, 4)        # X1 pair finger counts tried, fewest first
+WF_MIN, WF_MAX, WF_STEP = 0.30, 2.00, 0.05
+
+DC_STEP = 0.002         # V, differential input sweep step
+T_EDGE = 50e-12         # input edge of the ideal sources feeding the drivers
+C_WIRE = 5e-15          # wire load on each output line in the delay bench
+FANOUT = 2              # X1 level-1 inputs loading each output in the delay bench
+
+
+class DeckError(Exception):
+    """A deck that could not be simulated; the message names deck and corner."""
+
+
+# ---------------------------------------------------------------- gates
+
+# Per level: template, input pins in subcircuit order, static value of each
+# input (+1 high, -1 low), inputs whose transfer curve is measured (each is
+# sensitised by the static values), and the pair device names for the op dump.
+GATES = {
+    "1": {"sub": "mcml_l1", "pins": ["A"], "static": {"A": 1},
+          "tests": ["A"], "npair": 1},
+    "2": {"sub": "mcml_l2", "pins": ["S", "A", "B"],
+          "static": {"S": 1, "A": 1, "B": -1}, "tests": ["A", "S"], "npair": 2},
+    "3": {"sub": "mcml_l3", "pins": ["S1", "S0", "D0", "D1", "D2", "D3"],
+          "static": {"S1": 1, "S0": 1, "D0": -1, "D1": -1, "D2": -1, "D3": 1},
+          "tests": ["D3", "S0", "S1"], "npair": 3},
+    "latch": {"sub": "mcml_latch", "pins": ["CK", "D"],
+              "static": {"CK": 1, "D": 1}, "tests": ["D"], "npair": 3},
+}
+DEVICES = {
+    "1": ["xt", "xa1", "xa2", "xl1", "xl2"],
+    "2": ["xt", "xs1", "xs2", "xa1", "xa2", "xl1", "xl2"],
+    "3": ["xt", "xs11", "xs12", "xs01", "xs02", "xd31", "xd32", "xd21", "xd22",
+          "xl1", "xl2"],
+    "latch": ["xt", "xc1", "xc2", "xd1", "xd2", "xh1", "xh2", "xl1", "xl2"],
+}
+NODES = {
+    "1": ["x", "y", "yn"],
+    "2": ["x", "xa", "xb", "y", "yn"],
+    "3": ["x", "m1", "m0", "t3", "t2", "t1", "t0", "y", "yn"],
+    "latch": ["x", "xd", "xh", "y", "yn"],
+}
+OUT = {"1": ("Y", "YN"), "2": ("Y", "YN"), "3": ("Y", "YN"), "latch": ("Q", "QN")}
+
+
+def um(x):
+    """Format a length in um for SPICE, on the 5 nm grid."""
+    return "%.3fu" % (round(x / 0.005) * 0.005)
+
+
+def scaled(sz, drive):
+    """Sizes of one level at a drive: every finger count times the drive."""
+    def s(d):
+        return {"wf": d["wf"], "nf": d["nf"] * drive, "l": d["l"]}
+    return {"tail": s(sz["tail"]), "load": s(sz["load"]),
+            "pair": [s(p) for p in sz["pair"]]}
+
+
+def gate_params(sz):
+    p = sz["tail"], sz["load"]
+    out = ["wt=%s nt=%d lt=%s" % (um(p[0]["wf"]), p[0]["nf"], um(p[0]["l"])),
+           "wl=%s nl=%d ll=%s" % (um(p[1]["wf"]), p[1]["nf"], um(p[1]["l"]))]
+    for i, q in enumerate(sz["pair"], 1):
+        out.append("w%d=%s n%d=%d l%d=%s" % (i, um(q["wf"]), i, q["nf"], i, um(q["l"])))
+    return " ".join(out)
+
+
+def bias_params(l1):
+    """mcml_bias replica sizes: the level-1 X1 tail, load and pair."""
+    t, ld, p = l1["tail"], l1["load"], l1["pair"][0]
+    return ("wt=%s nt=%d lt=%s w1=%s n1=%d l1=%s wl=%s nl=%d ll=%s" %
+            (um(t["wf"]), t["nf"], um(t["l"]), um(p["wf"]), p["nf"], um(p["l"]),
+             um(ld["wf"]), ld["nf"], um(ld["l"])))
+
+
+def header(title, corner):
+    lib, temp, vdd = CORNERS[corner]
+    return "\n".join([
+        "* %s" % title,
+        ".lib cornerMOSlv.lib %s" % lib,
+        ".lib cornerRES.lib res_typ",
+        ".include %s" % os.path.join(HERE, "mcml_bias.sp"),
+        ".include %s" % os.path.join(HERE, "mcml_cells.sp"),
+        ".temp %g" % temp,
+        "VDD vdd 0 %g" % vdd, ""])
+
+
+def diff_src(name, pos, neg, ctrl, vdd, sw):
+    """Differential input pair centred at VDD - sw/2 from control node ctrl."""
+    cm = vdd - sw / 2
+    return ("B%sp %s 0 V = %.6g + v(%s)/2\nB%sn %s 0 V = %.6g - v(%s)/2\n" %
+            (name, pos, cm, ctrl, name, neg, cm, ctrl))
+
+
+NOVALUE = -9.99e99       # preset of every measurement; kept when the event never happens
+
+
+def meas(analysis, name, spec):
+    """ngspice lines for one measurement, echoed as 'RES name value'."""
+    return ["let %s = %g" % (name, NOVALUE), "meas %s %s %s" % (analysis, name, spec),
+            'echo "RES %s $&%s"' % (name, name)]
+
+
+def gate_deck(level, sz1, l1, drive, corner, tran):
+    """Deck for one gate, drive and corner.  DC: transfer curve of each tested
+    input with ideal drive, operating point; tran: delay through a chain
+    driver -> gate -> fan-out."""
+    lib, temp, vdd = CORNERS[corner]
+    sw = SWING_RATIO * vdd
+    g = GATES[level]
+    sz = scaled(sz1, drive)
+    out = header("gate %s X%d %s" % (level, drive, corner), corner)
+    out += "XB vdd 0 vn vp mcml_bias %s\n" % bias_params(l1)
+    for pin in g["pins"]:
+        out += "Vd_%s d_%s 0 %g\n" % (pin, pin, g["static"][pin] * sw)
+        out += diff_src("s" + pin, "s_%s" % pin, "s_%sn" % pin, "d_" + pin, vdd, sw)
+    pins = " ".join("s_%s s_%sn" % (p, p) for p in g["pins"])
+    out += "Xdut %s y yn vdd 0 vn vp %s %s\n" % (pins, g["sub"], gate_params(sz))
+    if level == "latch":
+        out += ".nodeset v(y)=%g v(yn)=%g\n" % (vdd, vdd - sw)
+    ctl = [".control", "set noaskquit"]
+    for pin in g["tests"]:
+        k = pin.lower()
+        ctl += ["dc Vd_%s %g %g %g" % (pin, -sw, sw, DC_STEP),
+                "let vod = v(y) - v(yn)",
+                "let ga = abs(deriv(vod))",
+               ] + meas("dc", k + "_gain", "max ga") \
+            + meas("dc", k + "_vhi", "find vod at=%g" % sw) \
+            + meas("dc", k + "_vlo", "find vod at=%g" % -sw) \
+            + meas("dc", k + "_vun", "when ga=1 cross=1") \
+            + meas("dc", k + "_vup", "when ga=1 cross=last")
+    ctl.append("op")
+    ctl += op_dump(level, "xdut", "op")
+    if level == "latch":
+        # clock steering both ways; then, clock low and Q high (nodeset), D
+        # swept to the opposite value: the held output must not collapse
+        ctl += ["let st_on = @n.xdut.xc1.nsg13_lv_nmos[ids] / @n.xdut.xt.nsg13_lv_nmos[ids]",
+                'echo "RES steer_on $&st_on"',
+                "alter Vd_CK = %g" % -sw, "op",
+                "let st_h = @n.xdut.xc2.nsg13_lv_nmos[ids] / @n.xdut.xt.nsg13_lv_nmos[ids]",
+                'echo "RES steer_hold $&st_h"',
+                "dc Vd_D %g %g %g" % (sw, -sw, -DC_STEP),
+                "let vod = v(y) - v(yn)"] + meas("dc", "hold", "min vod") \
+            + ["alter Vd_CK = %g" % sw]
+    if tran:
+        out += chain(level, sz, drive, vdd, sw)
+        ctl += ["tran 1p 5n"] + chain_meas(level)
+    ctl += ["quit", ".endc", ".end", ""]
+    return out + "\n".join(ctl)
+
+
+def op_dump(level, inst, tag):
+    """Echo tail current, stack node voltages and every device's bias."""
+    ctl = ['let it = @n.%s.xt.nsg13_lv_nmos[ids]' % inst,
+           'echo "RES %s_itail $&it"' % tag]
+    for n in NODES[level]:
+        node = n if n in ("y", "yn") else "%s.%s" % (inst, n)
+        ctl.append('echo "RES %s_v_%s $&v(%s)"' % (tag, n, node))
+    for d in DEVICES[level]:
+        kind = "pmos" if d.startswith("xl") else "nmos"
+        for q in ("vds", "vgs", "vth", "vdss", "ids"):
+            ctl.append('let t = @n.%s.%s.nsg13_lv_%s[%s]' % (inst, d, kind, q))
+            ctl.append('echo "RES %s_%s_%s $&t"' % (tag, d, q))
+    return ctl
+
+
+def chain(level, sz, drive, vdd, sw):
+    """Delay bench: ideal edges -> level-1 driver (same drive) -> copy of the
+    gate with one input switching -> FANOUT X1 level-1 inputs + C_WIRE."""
+    g = GATES[level]
+    l1 = "mcml_l1 %s" % gate_params(scaled(SIZES_X1["1"], drive))
+    fo = "mcml_l1 %s" % gate_params(scaled(SIZES_X1["1"], 1))
+    out = ""
+    if level == "latch":
+        # CK: low, high 1..3 ns, low.  D: high, low at 1.8 ns, high at 2.4 ns,
+        # low at 3.6 ns while the latch holds.
+        out += "Vp_ck p_ck 0 PULSE(%g %g 1n %g %g 2n 10n)\n" % (-sw, sw, T_EDGE, T_EDGE)
+        out += ("Vp_d p_d 0 PWL(0 %g 1.8n %g %gn %g 2.4n %g %gn %g 3.6n %g %gn %g)\n" %
+                (sw, sw, 1.8 + T_EDGE * 1e9, -sw, -sw, 2.4 + T_EDGE * 1e9, sw,
+                 sw, 3.6 + T_EDGE * 1e9, -sw))
+        for pin in ("ck", "d"):
+            out += diff_src("i" + pin, "i_%s" % pin, "i_%sn" % pin, "p_" + pin, vdd, sw)
+            out += "Xdrv_%s i_%s i_%sn c_%s c_%sn vdd 0 vn vp %s\n" % (pin, pin, pin, pin, pin, l1)
+        out += ("Xtl c_ck c_ckn c_d c_dn tq tqn vdd 0 vn vp mcml_latch %s\n" %
+                gate_params(sz))
+        out += ".nodeset v(tq)=%g v(tqn)=%g\n" % (vdd - sw, vdd)
+        out += load_lines("tq", "tqn", fo)
+        return out
+    for pin in g["tests"]:
+        k = pin.lower()
+        out += "Vp_%s p_%s 0 PULSE(%g %g 1n %g %g 2n 4n)\n" % (k, k, -sw, sw, T_EDGE, T_EDGE)
+        out += diff_src("i" + k, "i_%s" % k, "i_%sn" % k, "p_" + k, vdd, sw)
+        out += "Xdrv_%s i_%s i_%sn c_%s c_%sn vdd 0 vn vp %s\n" % (k, k, k, k, k, l1)
+        pins = " ".join(("c_%s c_%sn" % (k, k)) if p == pin else ("s_%s s_%sn" % (p, p))
+                        for p in g["pins"])
+        out += "Xt_%s %s t%s_y t%s_yn vdd 0 vn vp %s %s\n" % (k, pins, k, k, g["sub"],
+                                                             gate_params(sz))
+        out += load_lines("t%s_y" % k, "t%s_yn" % k, fo)
+    return out
+
+
+def load_lines(y, yn, fo):
+    out = ""
+    for i in range(FANOUT):
+        out += "Xfo_%s_%d %s %s fo_%s_%d fo_%sn_%d vdd 0 vn vp %s\n" % (y, i, y, yn, y, i, y, i, fo)
+    out += "Cw_%s %s 0 %g\nCw_%s %s 0 %g\n" % (y, y, C_WIRE, yn, yn, C_WIRE)
+    return out
+
+
+def chain_meas(level):
+    if level == "latch":
+        ctl = ["let vck = v(c_ck) - v(c_ckn)", "let vd = v(c_d) - v(c_dn)",
+               "let vq = v(tq) - v(tqn)",
+               ] + meas("tran", "ckq", "trig vck val=0 cross=1 targ vq val=0 cross=1") \
+            + meas("tran", "dq_f", "trig vd val=0 cross=1 targ vq val=0 cross=2") \
+            + meas("tran", "dq_r", "trig vd val=0 cross=2 targ vq val=0 cross=3") \
+            + meas("tran", "held", "min vq from=3.1n to=5n")
+        return ctl
+    ctl = []
+    for pin in GATES[level]["tests"]:
+        k = pin.lower()
+        ctl += ["let vi_%s = v(c_%s) - v(c_%sn)" % (k, k, k),
+                "let vo_%s = v(t%s_y) - v(t%s_yn)" % (k, k, k)]
+        for n, c in (("r", 1), ("f", 2)):
+            ctl += meas("tran", "%s_t%s" % (k, n),
+                        "trig vi_%s val=0 cross=%d targ vo_%s val=0 cross=%d" % (k, c, k, c))
+    return ctl
+
+
+def bias_deck(l1, corner, res="res_typ"):
+    """Bias cell alone: operating point, supply current, and the response to
+    a supply ramp (start-up) and a +5 % supply step (loop stability)."""
+    lib, temp, vdd = CORNERS[corner]
+    out = header("mcml_bias %s %s" % (corner, res), corner).replace("res_typ", res)
+    out = out.replace("VDD vdd 0 %g" % vdd,
+                      "VDD vdd 0 PWL(0 0 1u %g 3u %g 3.01u %g)" % (vdd, vdd, vdd * 1.05))
+    out += "XB vdd 0 vn vp mcml_bias %s\n" % bias_params(l1)
+    ctl = [".control", "set noaskquit", "op"]
+    for n, e in (("vn", "v(vn)"), ("vp", "v(vp)"), ("ivdd", "-i(VDD)"),
+                 ("nb", "v(xb.nb)"), ("t75", "v(xb.t75)"), ("na", "v(xb.na)"),
+                 ("t25", "v(xb.t25)")):
+        ctl += ["let r = %s" % e, 'echo "RES op_%s $&r"' % n]
+    ctl += ["let r = @n.xb.xtb.nsg13_lv_nmos[ids]", 'echo "RES op_irep $&r"',
+            "tran 2n 5u"]
+    ctl += meas("tran", "up_nb", "find v(xb.nb) at=2.9u")
+    ctl += meas("tran", "st_min", "min v(xb.nb) from=3.5u to=5u")
+    ctl += meas("tran", "st_max", "max v(xb.nb) from=3.5u to=5u")
+    ctl += ["quit", ".endc", ".end", ""]
+    # the ramp is for the transient only; the op runs at the final supply
+    out = out.replace("PWL(0 0 1u", "DC %g PWL(0 0 1u" % vdd)
+    return out + "\n".join(ctl)
+
+
+# ---------------------------------------------------------------- running
+
+FAIL_PATTERNS = [
+    (re.compile(r"could not find library file|library file .* not found|"
+                r"couldn't be loaded|no such file", re.I), "missing model or include file"),
+    (re.compile(r"source stepping failed|timestep too small|simulation\(s\) aborted|"
+                r"singular matrix|no convergence|iteration limit reached", re.I),
+     "simulation did not converge"),
+    (re.compile(r"^error(?!: measure)", re.I | re.M), "ngspice error"),
+]
+
+
+def run_deck(name, corner, text, timeout=600):
+    """Run one deck in build/spice; return {key: float or None}.
+    Raises DeckError naming the deck and the corner."""
+    os.makedirs(BUILD, exist_ok=True)
+    init = os.path.join(os.environ.get("PDK_ROOT", ""), os.environ.get("PDK", ""),
+                        "libs.tech", "ngspice", ".spiceinit")
+    if not os.path.isfile(init):
+        raise DeckError("deck %s, corner %s: kit ngspice setup %s not found "
+                        "(set PDK_ROOT and PDK)" % (name, corner, init))
+    lib = os.path.join(os.path.dirname(init), "models", "cornerMOSlv.lib")
+    if not os.path.isfile(lib):
+        raise DeckError("deck %s, corner %s: model file %s not found" % (name, corner, lib))
+    shutil.copyfile(init, os.path.join(BUILD, ".spiceinit"))
+    path = os.path.join(BUILD, name + ".sp")
+    with open(path, "w") as f:
+        f.write(text)
+    try:
+        p = subprocess.run(["ngspice", "-b", path], cwd=BUILD, capture_output=True,
+                           text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise DeckError("deck %s, corner %s: ngspice timed out after %d s" % (path, corner, timeout))
+    log = p.stdout + p.stderr
+    with open(os.path.join(BUILD, name + ".log"), "w") as f:
+        f.write(log)
+    for pat, what in FAIL_PATTERNS:
+        m = pat.search(log)
+        if m:
+            line = log[log.rfind("\n", 0, m.start()) + 1:].split("\n", 1)[0].strip()
+            raise DeckError("deck %s, corner %s: %s (%s)" % (path, corner, what, line))
+    if p.returncode != 0:
+        raise DeckError("deck %s, corner %s: ngspice exit status %d" % (path, corner, p.returncode))
+    res = {}
+    for line in log.splitlines():
+        if line.startswith("RES "):
+            parts = line.split()
+            v = float(parts[2])
+            res[parts[1]] = None if v <= NOVALUE / 2 else v
+    if not res:
+        raise DeckError("deck %s, corner %s: no results in ngspice output" % (path, corner))
+    return res
+
+
+def run_all(jobs, decks):
+    """decks: list of (key, name, corner, text); returns {key: results}."""
+    out = {}
+    with cf.ThreadPoolExecutor(max_workers=jobs) as ex:
+        futs = {ex.submit(run_deck, n, c, t): k for k, n, c, t in decks}
+        try:
+            for f in cf.as_completed(futs):
+                out[futs[f]] = f.result()
+        except DeckError:
+            for f in futs:
+                f.cancel()
+            raise
+    return out
+
+
+# ---------------------------------------------------------------- checks
+
+def metrics(level, drive, corner, r):
+    """Turn raw results into the reported numbers; None marks a failed meas."""
+    vdd = CORNERS[corner][2]
+    m = {"itail": r.get("op_itail"),
+         "itail_target": drive * ITAIL_X1 * vdd / VDD_NOM,
+         "swing_target": SWING_RATIO * vdd, "inputs": {}}
+    for pin in GATES[level]["tests"]:
+        k = pin.lower()
+        vals = [r.get("%s_%s" % (k, x)) for x in ("gain", "vhi", "vlo", "vun", "vup")]
+        if None in vals:
+            m["inputs"][pin] = None
+            continue
+        gain, vhi, vlo, vun, vup = vals
+        sw = min(vhi, -vlo)
+        m["inputs"][pin] = {"swing": sw, "gain": gain,
+                            "nm": min(vhi - vup, -vlo + vun),
+                            "tr": r.get("%s_tr" % k), "tf": r.get("%s_tf" % k)}
+    if level == "latch":
+        for k in ("steer_on", "steer_hold", "hold", "ckq", "dq_f", "dq_r", "held"):
+            m[k] = r.get(k)
+    m["op"] = {k[3:]: v for k, v in r.items() if k.startswith("op_")}
+    return m
+
+
+def failures(level, m, tran):
+    """Every target this gate misses at this drive and corner, as text."""
+    bad = []
+    swt = m["swing_target"]
+    it = m["itail"]
+    if it is None or abs(it / m["itail_target"] - 1) > ITAIL_TOL:
+        bad.append("tail current %s vs %.1f uA +-%d%%" %
+                   (fmt(it, 1e6, "%.2f"), m["itail_target"] * 1e6, ITAIL_TOL * 100))
+    for pin, x in m["inputs"].items():
+        if x is None:
+            bad.append("%s: transfer curve has no unity-gain points" % pin)
+            continue
+        if abs(x["swing"] / swt - 1) > SWING_TOL:
+            bad.append("%s: swing %.1f mV vs %.1f mV +-%d%%" %
+                       (pin, x["swing"] * 1e3, swt * 1e3, SWING_TOL * 100))
+        if x["nm"] < NM_FRAC * swt:
+            bad.append("%s: NM %.1f mV < %.1f mV" % (pin, x["nm"] * 1e3, NM_FRAC * swt * 1e3))
+        if x["gain"] <= GAIN_MIN:
+            bad.append("%s: gain %.2f <= %.1f" % (pin, x["gain"], GAIN_MIN))
+        if tran and (x["tr"] is None or x["tf"] is None):
+            bad.append("%s: output did not switch in the delay bench" % pin)
+    if level == "latch":
+        for k in ("steer_on", "steer_hold"):
+            if m[k] is None or m[k] < STEER_MIN:
+                bad.append("clock pair %s %s < %.2f" % (k, fmt(m[k], 1, "%.4f"), STEER_MIN))
+        if m["hold"] is None or m["hold"] < HOLD_FRAC * swt:
+            bad.append("hold (DC) %s mV < %.1f mV" % (fmt(m["hold"], 1e3, "%.1f"), HOLD_FRAC * swt * 1e3))
+        if tran:
+            if None in (m["ckq"], m["dq_f"], m["dq_r"]):
+                bad.append("latch did not follow D/CK in the delay bench")
+            if m["held"] is None or m["held"] < HOLD_FRAC * swt:
+                bad.append("state lost in hold: %s mV" % fmt(m["held"], 1e3, "%.1f"))
+    return bad
+
+
+def fmt(v, scale, f):
+    return "n/a" if v is None else f % (v * scale)
+
+
+# ---------------------------------------------------------------- search
+
+SIZES_X1 = {}   # level -> X1 sizes; the delay bench loads with level-1 X1
+
+
+def level_sizes(pairs):
+    return {"tail": dict(TAIL), "load": dict(LOAD),
+            "pair": [{"wf": round(wf, 3), "nf": nf, "l": PAIR_L} for wf, nf in pairs]}
+
+
+def evaluate(level, sz1, corners, drives, tran, jobs, tag):
+    l1 = sz1 if level == "1" else SIZES_X1["1"]
+    decks = []
+    for d in drives:
+        for c in corners:
+            name = "%s_l%s_x%d_%s" % (tag, level, d, c)
+            decks.append(((d, c), name, c, gate_deck(level, sz1, l1, d, c, tran)))
+    raw = run_all(jobs, decks)
+    res = {}
+    for (d, c), r in raw.items():
+        m = metrics(level, d, c, r)
+        m["fail"] = failures(level, m, tran)
+        res[(d, c)] = m
+    return res
+
+
+def passes(level, pairs, corners, jobs):
+    res = evaluate(level, level_sizes(pairs), corners, (1,), False, jobs, "search")
+    return all(not m["fail"] for m in res.values())
+
+
+def search(level, corners, jobs, log):
+    """Smallest pair finger widths (on WF_STEP) that meet every DC target at
+    every corner: start from the widest pairs, then shrink one pair at a time
+    from the top of the stack down, keeping the whole gate passing."""
+    n = GATES[level]["npair"]
+    for nf in PAIR_NF:
+        pairs = [(WF_MAX, nf)] * n
+        if passes(level, pairs, corners, jobs):
+            break
+        log("level %s: fails with %d x %.2f um pairs" % (level, nf, WF_MAX))
+    else:
+        return None
+    for i in reversed(range(n)):
+        lo, hi = round(WF_MIN / WF_STEP), round(pairs[i][0] / WF_STEP)
+        trial = list(pairs)
+        trial[i] = (lo * WF_STEP, pairs[i][1])
+        if passes(level, trial, corners, jobs):
+            hi = lo
+        while hi - lo > 1:
+            mid = (lo + hi) // 2
+            trial[i] = (mid * WF_STEP, pairs[i][1])
+            if passes(level, trial, corners, jobs):
+                hi = mid
+            else:
+                lo = mid
+        pairs[i] = (round(hi * WF_STEP, 3), pairs[i][1])
+        log("level %s pair %d: wf %.2f um x %d" % (level, i + 1, pairs[i][0], pairs[i][1]))
+    return level_sizes(pairs)
+
+
+# ---------------------------------------------------------------- outputs
+
+def write_atomic(path, text):
+    d = os.path.dirname(path)
+    os.makedirs(d, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=d, prefix=".tmp_")
+    try:
+        with os.fdopen(fd, "w") as f:
+            f.write(text)
+        os.replace(tmp, path)
+    except BaseException:
+        os.unlink(tmp)
+        raise
+
+
+def sizes_json(bias_tt):
+    levels = {}
+    for lv, s1 in SIZES_X1.items():
+        levels[lv] = {}
+        for d in DRIVES:
+            s = scaled(s1, d)
+            levels[lv]["X%d" % d] = {"tail": s["tail"], "pair": s["pair"], "load": s["load"],
+                                      "itail_ua": round(d * ITAIL_X1 * 1e6, 3)}
+    return json.dumps({
+        "generated_by": "spice/size.py",
+        "vdd": VDD_NOM, "swing_v": round(SWING_RATIO * VDD_NOM, 4),
+        "itail_x1_ua": round(ITAIL_X1 * 1e6, 3),
+        "bias": {"vn": round(bias_tt["op_vn"], 4), "vp": round(bias_tt["op_vp"], 4)},
+        "levels": levels}, indent=1) + "\n"
+
+
+def load_sizes(path):
+    """X1 sizes from tech/sizes.json."""
+    with open(path) as f:
+        js = json.load(f)
+    out = {}
+    for lv, drives in js["levels"].items():
+        x1 = drives["X1"]
+        out[lv] = {"tail": x1["tail"], "load": x1["load"], "pair": x1["pair"]}
+    return out
+
+
+def check_bias_defaults():
+    """The defaults in mcml_bias.sp must be the level-1 X1 sizes, so that a
+    layout drawn from that netlist is the circuit that was simulated."""
+    text = open(os.path.join(HERE, "mcml_bias.sp")).read()
+    m = re.search(r"\.subckt mcml_bias[^\n]*\n((?:\+[^\n]*\n)+)", text)
+    got = dict(re.findall(r"(\w+)=(\S+)", m.group(1))) if m else {}
+    want = dict(kv.split("=") for kv in bias_params(SIZES_X1["1"]).split())
+    bad = [k for k in want if got.get(k, "").rstrip("u") and
+           abs(float(got[k].rstrip("u")) - float(want[k].rstrip("u"))) > 1e-9]
+    bad += [k for k in want if k not in got]
+    return ["mcml_bias.sp default %s=%s, sizes need %s" % (k, got.get(k), want[k]) for k in bad]
+
+
+def bias_results(corners, jobs):
+    decks = [((c, "res_typ"), "bias_%s" % c, c, bias_deck(SIZES_X1["1"], c)) for c in corners]
+    if "tt" in corners:
+        for res in ("res_wcs", "res_bcs"):
+            decks.append((("tt", res), "bias_tt_%s" % res, "tt", bias_deck(SIZES_X1["1"], "tt", res)))
+    raw = run_all(jobs, decks)
+    out = {}
+    for (c, res), r in raw.items():
+        vdd = CORNERS[c][2]
+        sw = vdd - r["op_nb"]
+        bad = []
+        if abs(sw / (SWING_RATIO * vdd) - 1) > SWING_TOL:
+            bad.append("replica swing %.1f mV" % (sw * 1e3))
+        if None in (r["up_nb"], r["st_min"], r["st_max"]) or abs(r["up_nb"] - r["op_nb"]) > 0.002:
+            bad.append("does not start up to its operating point")
+        elif r["st_max"] - r["st_min"] > 0.002:
+            bad.append("replica output still moves %.1f mV after the supply step" %
+                       ((r["st_max"] - r["st_min"]) * 1e3))
+        out[(c, res)] = {"raw": r, "swing": sw, "fail": bad}
+    return out
+
+
+def report(results, bias, corners, mode, search_log):
+    L = []
+    w = L.append
+    w("# PEMSYN MCML sizing report")
+    w("")
+    w("Generated by `spice/size.py %s`; do not edit. Corners: %s (kit `cornerMOSlv.lib`, "
+      "resistors `res_typ`). Targets: swing VDD/4 +-%d %%, tail current X * %.0f uA * VDD/1.2 "
+      "+-%d %%, noise margin >= %.2f * VDD/4, gain > %.1f; latch clock pair >= %.0f %% of the "
+      "tail current, held output >= %.0f %% of VDD/4." %
+      (mode, ", ".join("%s (%s, %g C, %.2f V)" % (c, CORNERS[c][0], CORNERS[c][1], CORNERS[c][2])
+                       for c in corners),
+       SWING_TOL * 100, ITAIL_X1 * 1e6, ITAIL_TOL * 100, NM_FRAC, GAIN_MIN, STEER_MIN * 100,
+       HOLD_FRAC * 100))
+    w("")
+    w("Swing: single-ended output swing = |V(Y)-V(YN)| at full input. NM: measured from the DC "
+      "transfer curve, NM = min(VOH - VIH, VIL - VOL) in differential volts, VIH/VIL at the unity-"
+      "gain points, VOH/VOL the gate's own output levels. Gain: peak |dVout/dVin|. Delay: "
+      "50 %% crossing of the differential input to that of the output, mean of rise and fall, "
+      "driven by a level-1 gate of the same drive, loaded by %d X1 level-1 inputs and %.0f fF "
+      "per output line." % (FANOUT, C_WIRE * 1e15))
+    w("")
+    w("## Sizes (X1; X2/X4/X8 multiply every finger count)")
+    w("")
+    w("| level | tail wf x nf / L (um) | pairs bottom to top wf x nf / L (um) | load wf x nf / L (um) |")
+    w("|---|---|---|---|")
+    for lv, s in SIZES_X1.items():
+        w("| %s | %.3f x %d / %.3f | %s | %.3f x %d / %.3f |" % (
+            lv, s["tail"]["wf"], s["tail"]["nf"], s["tail"]["l"],
+            "; ".join("%.3f x %d / %.3f" % (p["wf"], p["nf"], p["l"]) for p in s["pair"]),
+            s["load"]["wf"], s["load"]["nf"], s["load"]["l"]))
+    w("")
+    if search_log:
+        w("Search log:")
+        w("")
+        for line in search_log:
+            w("- " + line)
+        w("")
+    nfail = 0
+    for lv in results:
+        w("## Level %s" % lv)
+        w("")
+        if lv == "latch":
+            w("| drive | corner | Itail (uA) | D swing (mV) | NM (mV) | gain | D->Q (ps) | CK->Q (ps) "
+              "| clock steer on / hold | held (mV) | result |")
+            w("|---|---|---|---|---|---|---|---|---|---|---|")
+        else:
+            w("| drive | corner | input | Itail (uA) | swing (mV) | NM (mV) | gain | delay (ps) | result |")
+            w("|---|---|---|---|---|---|---|---|---|")
+        for d in DRIVES:
+            for c in corners:
+                m = results[lv].get((d, c))
+                if m is None:
+                    continue
+                ok = "pass" if not m["fail"] else "**FAIL**: " + "; ".join(m["fail"])
+                nfail += bool(m["fail"])
+                if lv == "latch":
+                    x = m["inputs"]["D"] or {}
+                    w("| X%d | %s | %s | %s | %s | %s | %s | %s | %s / %s | %s | %s |" % (
+                        d, c, fmt(m["itail"], 1e6, "%.2f"), fmt(x.get("swing"), 1e3, "%.1f"),
+                        fmt(x.get("nm"), 1e3, "%.1f"), fmt(x.get("gain"), 1, "%.2f"),
+                        fmt(mean(m["dq_f"], m["dq_r"]), 1e12, "%.0f"), fmt(m["ckq"], 1e12, "%.0f"),
+                        fmt(m["steer_on"], 1, "%.4f"), fmt(m["steer_hold"], 1, "%.4f"),
+                        fmt(m["held"], 1e3, "%.1f"), ok))
+                    continue
+                for pin, x in m["inputs"].items():
+                    x = x or {}
+                    w("| X%d | %s | %s | %s | %s | %s | %s | %s | %s |" % (
+                        d, c, pin, fmt(m["itail"], 1e6, "%.2f"), fmt(x.get("swing"), 1e3, "%.1f"),
+                        fmt(x.get("nm"), 1e3, "%.1f"), fmt(x.get("gain"), 1, "%.2f"),
+                        fmt(mean(x.get("tr"), x.get("tf")), 1e12, "%.0f"), ok))
+        w("")
+    w("## Bias cell mcml_bias")
+    w("")
+    w("| corner | resistors | VN (V) | VP (V) | I(VDD) (uA) | replica swing (mV) | VDD/4 (mV) "
+      "| replica tail (uA) | V(na) - VDD/4 (mV) | result |")
+    w("|---|---|---|---|---|---|---|---|---|---|")
+    for (c, res), b in sorted(bias.items()):
+        r = b["raw"]
+        nfail += bool(b["fail"])
+        w("| %s | %s | %.4f | %.4f | %.1f | %.1f | %.1f | %.2f | %.1f | %s |" % (
+            c, res, r["op_vn"], r["op_vp"], r["op_ivdd"] * 1e6, b["swing"] * 1e3,
+            SWING_RATIO * CORNERS[c][2] * 1e3, r["op_irep"] * 1e6,
+            (r["op_na"] - r["op_t25"]) * 1e3,
+            "pass" if not b["fail"] else "**FAIL**: " + "; ".join(b["fail"])))
+    w("")
+    sws = [b["swing"] / (SWING_RATIO * CORNERS[c][2]) for (c, res), b in bias.items()
+           if res == "res_typ"]
+    w("Replica swing relative to VDD/4 over the corners: %.3f .. %.3f." % (min(sws), max(sws)))
+    l1 = results.get("1", {})
+    g = [m["inputs"]["A"]["swing"] for (d, c), m in l1.items() if m["inputs"].get("A")]
+    if g:
+        w("Level-1 gate swing over all drives and corners: %.1f .. %.1f mV." %
+          (min(g) * 1e3, max(g) * 1e3))
+    w("")
+    if "3" in results:
+        w("## Level-3 stack at each corner (X1, inputs S1 = S0 = D3 = 1)")
+        w("")
+        w("Node voltages (V) and, per device, Vds and Vdsat (V) at the operating point; the "
+          "on path is XT -> XS11 -> XS01 -> XD31.")
+        w("")
+        for c in corners:
+            m = results["3"].get((1, c))
+            if not m:
+                continue
+            op = m["op"]
+            w("**%s** (VDD %.2f V): %s" % (c, CORNERS[c][2], ", ".join(
+                "%s %.3f" % (n, op["v_" + n]) for n in NODES["3"])))
+            w("")
+            w("| device | Vgs | Vds | Vth | Vdsat | Vds - Vdsat | Id (uA) |")
+            w("|---|---|---|---|---|---|---|")
+            for dv in DEVICES["3"]:
+                w("| %s | %.3f | %.3f | %.3f | %.3f | %+.3f | %.2f |" % (
+                    dv, op[dv + "_vgs"], op[dv + "_vds"], op[dv + "_vth"], op[dv + "_vdss"],
+                    op[dv + "_vds"] - op[dv + "_vdss"], op[dv + "_ids"] * 1e6))
+            w("")
+    w("Result: %s." % ("all targets met" if nfail == 0 else "%d rows miss a target" % nfail))
+    return "\n".join(L) + "\n", nfail
+
+
+def mean(a, b):
+    return None if a is None or b is None else (a + b) / 2
+
+
+# ---------------------------------------------------------------- main
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("mode", choices=("all", "test"))
+    ap.add_argument("--corners", default=None, help="comma list (default: all five for 'all', tt,ss for 'test')")
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--sizes", default=os.path.join(ROOT, "tech", "sizes.json"))
+    ap.add_argument("--report", default=None)
+    a = ap.parse_args(argv)
+    corners = (a.corners or ("tt,sf,fs,ss,ff" if a.mode == "all" else "tt,ss")).split(",")
+    for c in corners:
+        if c not in CORNERS:
+            ap.error("unknown corner %s" % c)
+    os.environ.setdefault("PDK", "ihp-sg13g2")
+    log_lines = []
+
+    def log(s):
+        print(s, flush=True)
+        log_lines.append(s)
+
+    SIZES_X1.clear()
+    try:
+        if a.mode == "all":
+            for lv in GATES:
+                s = search(lv, corners, a.jobs, log)
+                if s is None:
+                    print("level %s: no pair size meets the targets at every corner" % lv,
+                          file=sys.stderr)
+                    return 1
+                SIZES_X1[lv] = s
+        else:
+            SIZES_X1.update(load_sizes(a.sizes))
+        results = {}
+        for lv in GATES:
+            results[lv] = evaluate(lv, SIZES_X1[lv], corners, DRIVES, True, a.jobs, a.mode)
+            nbad = sum(bool(m["fail"]) for m in results[lv].values())
+            log("level %s verified: %d of %d drive/corner points miss a target" %
+                (lv, nbad, len(results[lv])))
+        bias = bias_results(corners, a.jobs)
+    except DeckError as e:
+        print("error: %s; nothing written" % e, file=sys.stderr)
+        return 2
+    text, nfail = report(results, bias, corners, a.mode, log_lines if a.mode == "all" else [])
+    mism = check_bias_defaults()
+    for s in mism:
+        print("error: " + s, file=sys.stderr)
+    nfail += len(mism)
+    rpt = a.report or (os.path.join(ROOT, "reports", "sizing.md") if a.mode == "all"
+                       else os.path.join(BUILD, "test_report.md"))
+    write_atomic(rpt, text)
+    if a.mode == "all" and nfail == 0:
+        write_atomic(a.sizes, sizes_json(bias[("tt", "res_typ")]["raw"]))
+        print("wrote %s" % a.sizes)
+    print("wrote %s; %s" % (rpt, "all targets met" if nfail == 0 else "%d misses" % nfail))
+    return 0 if nfail == 0 else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,208 @@
+//! One cell from description to geometry: place, route, then draw the
+//! routed wires, vias, pins and labels into the slice frame.
+
+use std::collections::{BTreeMap, BTreeSet};
+
+use crate::description::{Description, GLOBAL_NETS, VDD, VN, VP, VSS};
+use crate::geom::{Label, Layout, Lyr, Rect};
+use crate::place::{self, Placement};
+use crate::route::{self, Geometry, NetSpec, Node, Problem, Terminal};
+use crate::rules::{Error, Nm, Result, Tech};
+use crate::sizing::Sizing;
+use crate::slice::{BIAS_METAL, PIN_METAL, PIN_ROWS, SLICE_ROWS, Slice, VN_ROW, VP_ROW};
+
+/// A pin as LEF and the read-back see it.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Pin {
+    pub name: String,
+    pub metal: u8,
+    pub rect: Rect,
+}
+
+#[derive(Clone, Debug)]
+pub struct Cell {
+    pub name: String,
+    pub width: Nm,
+    pub height: Nm,
+    pub layout: Layout,
+    pub pins: Vec<Pin>,
+    pub device_count: usize,
+    /// Input signal pins, for LEF directions.
+    pub inputs: BTreeSet<String>,
+}
+
+pub fn build(t: &Tech, desc: &Description, sizing: &Sizing) -> Result<Cell> {
+    let slice = Slice::new(t);
+    let placement = place::place(t, &slice, desc, sizing)?;
+    let width = placement.cols as Nm * slice.col_pitch;
+    let mut layout = slice.frame(t, width);
+    layout.extend(placement.layout());
+
+    let pin_cols = place::pin_columns(desc.pins.len());
+    let problem = routing_problem(t, &slice, desc, &placement, &pin_cols);
+    let routes = route::route(&problem).map_err(|e| {
+        Error(format!("{}: cell {}: could not route net(s) {}", desc.path.display(), desc.cell, e.unrouted.join(", ")))
+    })?;
+    let problems = route::verify(&problem, &routes);
+    if !problems.is_empty() {
+        return Err(Error(format!("{}: router produced a bad result: {}", desc.path.display(), problems.join("; "))));
+    }
+    draw_routes(t, &slice, &problem, &routes, &mut layout);
+
+    let mut pins = Vec::new();
+    let (w2, pad2) = (t.wire_width(PIN_METAL as usize), t.via_pad_len(PIN_METAL as usize));
+    for (name, col) in desc.pins.iter().zip(&pin_cols) {
+        let x = *col as Nm * slice.col_pitch;
+        let (y0, y1) = (slice.row_y(PIN_ROWS[0]), slice.row_y(PIN_ROWS[PIN_ROWS.len() - 1]));
+        let r = Rect::new(x - w2 / 2, y0 - pad2 / 2, x + w2 / 2, y1 + pad2 / 2);
+        layout.add(Lyr::Metal(PIN_METAL), r, Some(name));
+        pins.push(Pin { name: name.clone(), metal: PIN_METAL, rect: r });
+    }
+    let m = slice.ring_m1 / 2;
+    for (name, y) in [(VSS, 0), (VDD, slice.height)] {
+        pins.push(Pin { name: name.into(), metal: 1, rect: Rect::new(0, y - m, width, y + m) });
+    }
+    let wb = t.wire_width(BIAS_METAL as usize);
+    for (name, row) in [(VN, VN_ROW), (VP, VP_ROW)] {
+        let y = slice.row_y(row);
+        let r = Rect::new(0, y - wb / 2, width, y + wb / 2);
+        layout.add(Lyr::Metal(BIAS_METAL), r, Some(name));
+        pins.push(Pin { name: name.into(), metal: BIAS_METAL, rect: r });
+    }
+    for p in &pins {
+        layout.add(Lyr::Pin(p.metal), p.rect, Some(&p.name));
+        let (cx, cy) = ((p.rect.x0 + p.rect.x1) / 2, (p.rect.y0 + p.rect.y1) / 2);
+        layout.labels.push(Label { metal: p.metal, x: cx, y: cy, text: p.name.clone() });
+    }
+    Ok(Cell {
+        name: desc.cell.clone(),
+        width,
+        height: slice.height,
+        layout,
+        pins,
+        device_count: placement.devices.len(),
+        inputs: desc.inputs.iter().flat_map(|s| [format!("{s}_P"), format!("{s}_N")]).collect(),
+    })
+}
+
+fn routing_problem(t: &Tech, slice: &Slice, desc: &Description, pl: &Placement, pin_cols: &[usize]) -> Problem {
+    let (cols, rows) = (pl.cols + 1, SLICE_ROWS + 1);
+    let mut blocked = BTreeSet::new();
+    for layer in 0..2 {
+        for r in 0..rows {
+            blocked.insert(Node::new(layer, 0, r));
+            blocked.insert(Node::new(layer, pl.cols, r));
+        }
+        for c in 0..cols {
+            blocked.insert(Node::new(layer, c, 0));
+            blocked.insert(Node::new(layer, c, SLICE_ROWS));
+        }
+    }
+    let mut terminals: BTreeMap<String, Vec<Terminal>> = BTreeMap::new();
+    for d in &pl.devices {
+        for a in &d.access {
+            let nodes: Vec<Node> =
+                a.cols.iter().filter(|&&c| c > 0 && c < pl.cols).map(|&c| Node::new(0, c, a.row)).collect();
+            terminals.entry(a.net.clone()).or_default().push(Terminal { nodes, drawn: false });
+        }
+    }
+    for (name, &col) in desc.pins.iter().zip(pin_cols) {
+        let nodes = PIN_ROWS.iter().map(|&r| Node::new(0, col, r)).collect();
+        terminals.entry(name.clone()).or_default().push(Terminal { nodes, drawn: true });
+    }
+    for (name, row) in [(VN, VN_ROW), (VP, VP_ROW)] {
+        if let Some(ts) = terminals.get_mut(name) {
+            let nodes = (1..pl.cols).map(|c| Node::new(1, c, row)).collect();
+            ts.push(Terminal { nodes, drawn: true });
+        }
+    }
+    let nets = terminals
+        .into_iter()
+        .filter(|(n, _)| !GLOBAL_NETS.contains(&n.as_str()) || n == VN || n == VP)
+        .map(|(name, terminals)| NetSpec { name, terminals })
+        .collect();
+    let reach = |n: usize| {
+        let half_len = min_len(t, n).max(t.via_pad_len(n)) / 2;
+        (t.wire_width(n) / 2, half_len)
+    };
+    let (m2, m3) = (reach(2), reach(3));
+    Problem {
+        cols,
+        rows,
+        blocked,
+        nets,
+        separations: vec![],
+        geometry: Geometry {
+            col_pitch: slice.col_pitch,
+            row_pitch: slice.row_pitch,
+            reach: [(m2.0, m2.1), (m3.1, m3.0)],
+        },
+    }
+}
+
+/// Shortest wire on metal `n` that meets the minimum area at wire width.
+fn min_len(t: &Tech, n: usize) -> Nm {
+    let w = t.wire_width(n) as i128;
+    t.snap(((t.metal(n).min_area + w - 1) / w) as Nm)
+}
+
+/// Wires are drawn from each net's routed nodes together with the nodes of
+/// its drawn terminals, so a wire that ends on a pin stub or a bias track
+/// overlaps it instead of stopping short.
+fn draw_routes(t: &Tech, slice: &Slice, p: &Problem, routes: &[route::NetRoute], lay: &mut Layout) {
+    for (spec, r) in p.nets.iter().zip(routes) {
+        if r.nodes.is_empty() {
+            continue;
+        }
+        let mut nodes = r.nodes.clone();
+        nodes.extend(spec.terminals.iter().filter(|t| t.drawn).flat_map(|t| t.nodes.iter().copied()));
+        let net = Some(r.name.as_str());
+        for layer in 0..2u8 {
+            let metal = layer as usize + 2;
+            let (w, pad, min) = (t.wire_width(metal), t.via_pad_len(metal), min_len(t, metal));
+            // Runs of consecutive nodes along the layer's direction.
+            let mut by_track: BTreeMap<u16, Vec<u16>> = BTreeMap::new();
+            for n in nodes.iter().filter(|n| n.layer == layer) {
+                let (track, pos) = if layer == 0 { (n.col, n.row) } else { (n.row, n.col) };
+                by_track.entry(track).or_default().push(pos);
+            }
+            for (track, mut pos) in by_track {
+                pos.sort();
+                let mut runs: Vec<(u16, u16)> = Vec::new();
+                for p in pos {
+                    match runs.last_mut() {
+                        Some(run) if run.1 + 1 == p => run.1 = p,
+                        _ => runs.push((p, p)),
+                    }
+                }
+                for (a, b) in runs {
+                    let along = if layer == 0 { slice.row_pitch } else { slice.col_pitch };
+                    let (mut s0, mut s1) = (a as Nm * along - pad / 2, b as Nm * along + pad / 2);
+                    if s1 - s0 < min {
+                        let grow = t.snap((min - (s1 - s0) + 1) / 2);
+                        s0 -= grow;
+                        s1 += grow;
+                    }
+                    let c = track as Nm * if layer == 0 { slice.col_pitch } else { slice.row_pitch };
+                    let rect = if layer == 0 {
+                        Rect::new(c - w / 2, s0, c + w / 2, s1)
+                    } else {
+                        Rect::new(s0, c - w / 2, s1, c + w / 2)
+                    };
+                    lay.add(Lyr::Metal(metal as u8), rect, net);
+                }
+            }
+        }
+        let at = |c: u16, rw: u16| (c as Nm * slice.col_pitch, rw as Nm * slice.row_pitch);
+        for &(c, rw) in &r.vias {
+            let (x, y) = at(c, rw);
+            let v = t.via(2).width;
+            lay.add(Lyr::Via(2), Rect::centered(x, y, v, v), net);
+        }
+        for a in &r.access {
+            let (x, y) = at(a.col, a.row);
+            let v = t.via(1).width;
+            lay.add(Lyr::Via(1), Rect::centered(x, y, v, v), net);
+        }
+    }
+}

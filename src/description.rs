@@ -1,0 +1,428 @@
+//! Symbolic cell description: the text a library designer writes for one
+//! MCML cell. The format is documented in `docs/description.md`.
+//!
+//! Parsing expands the MCML shorthand (`tail`, `pair`, `load`) into plain
+//! devices and checks the circuit before anything is drawn: every net is
+//! known, every pair has both sides, every level stands on the one below it
+//! and the lowest on the tail. Errors name the file and the line.
+
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::{Path, PathBuf};
+
+use crate::rules::{Error, Result};
+
+/// Supply and bias nets every cell has; they reach the cell by abutment.
+pub const VDD: &str = "VDD";
+pub const VSS: &str = "VSS";
+pub const VN: &str = "VN";
+pub const VP: &str = "VP";
+pub const GLOBAL_NETS: [&str; 4] = [VDD, VSS, VN, VP];
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Drive {
+    X1,
+    X2,
+    X4,
+    X8,
+}
+
+impl Drive {
+    pub fn parse(s: &str) -> Option<Drive> {
+        Some(match s {
+            "X1" => Drive::X1,
+            "X2" => Drive::X2,
+            "X4" => Drive::X4,
+            "X8" => Drive::X8,
+            _ => return None,
+        })
+    }
+    pub fn name(self) -> &'static str {
+        match self {
+            Drive::X1 => "X1",
+            Drive::X2 => "X2",
+            Drive::X4 => "X4",
+            Drive::X8 => "X8",
+        }
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum MosKind {
+    Nmos,
+    Pmos,
+}
+
+/// What a device does in the MCML circuit; this picks its size from the sizing table.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Role {
+    Tail,
+    /// A device of the differential pair at this stack level (1 = next to the tail).
+    Pair(usize),
+    Load,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct DeviceSpec {
+    pub name: String,
+    pub kind: MosKind,
+    pub role: Role,
+    pub drain: String,
+    pub gate: String,
+    pub source: String,
+    pub bulk: String,
+    /// Line of the description it came from.
+    pub line: usize,
+}
+
+#[derive(Clone, Debug)]
+pub struct Description {
+    pub path: PathBuf,
+    pub cell: String,
+    pub drive: Drive,
+    /// Which entry of the sizing table ("1", "2", "3", "latch").
+    pub sizes: String,
+    /// Differential signal names (`A` stands for nets `A_P`, `A_N`).
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+    /// Signal pins, left to right.
+    pub pins: Vec<String>,
+    pub devices: Vec<DeviceSpec>,
+    /// Number of stacked pair levels.
+    pub levels: usize,
+}
+
+impl Description {
+    pub fn load(path: &Path) -> Result<Description> {
+        let text = std::fs::read_to_string(path)
+            .map_err(|e| Error(format!("{}: cannot read description: {e}", path.display())))?;
+        Description::parse(path, &text)
+    }
+
+    pub fn parse(path: &Path, text: &str) -> Result<Description> {
+        Parser {
+            path,
+            cell: None,
+            drive: None,
+            sizes: None,
+            inputs: vec![],
+            outputs: vec![],
+            pins: None,
+            internal: BTreeMap::new(),
+            tails: vec![],
+            pairs: vec![],
+            loads: vec![],
+        }
+        .run(text)
+    }
+
+    /// Every net of the cell: globals, pins and internal nets.
+    pub fn nets(&self) -> BTreeSet<String> {
+        let mut s: BTreeSet<String> = GLOBAL_NETS.iter().map(|n| n.to_string()).collect();
+        for d in &self.devices {
+            s.extend([d.drain.clone(), d.gate.clone(), d.source.clone(), d.bulk.clone()]);
+        }
+        s
+    }
+
+    pub fn is_output(&self, net: &str) -> bool {
+        self.outputs.iter().any(|o| net == format!("{o}_P") || net == format!("{o}_N"))
+    }
+}
+
+struct Parser<'a> {
+    path: &'a Path,
+    cell: Option<String>,
+    drive: Option<Drive>,
+    sizes: Option<String>,
+    inputs: Vec<(String, usize)>,
+    outputs: Vec<(String, usize)>,
+    pins: Option<(Vec<String>, usize)>,
+    internal: BTreeMap<String, usize>,
+    tails: Vec<(String, usize)>,
+    pairs: Vec<(usize, String, String, String, String, usize)>,
+    loads: Vec<(String, usize)>,
+}
+
+impl Parser<'_> {
+    fn fail<T>(&self, line: usize, msg: impl AsRef<str>) -> Result<T> {
+        Err(Error(format!("{}:{line}: {}", self.path.display(), msg.as_ref())))
+    }
+
+    fn run(mut self, text: &str) -> Result<Description> {
+        for (i, raw) in text.lines().enumerate() {
+            let line = i + 1;
+            let words: Vec<&str> = raw.split('#').next().unwrap_or("").split_whitespace().collect();
+            let Some((&key, args)) = words.split_first() else { continue };
+            let one = |p: &Self| -> Result<String> {
+                match args {
+                    [a] => Ok(a.to_string()),
+                    _ => p.fail(line, format!("`{key}` takes exactly one value")),
+                }
+            };
+            match key {
+                "cell" => self.cell = Some(one(&self)?),
+                "drive" => {
+                    let d = one(&self)?;
+                    self.drive = Some(
+                        Drive::parse(&d)
+                            .map_or_else(|| self.fail(line, format!("drive `{d}` is not one of X1, X2, X4, X8")), Ok)?,
+                    );
+                }
+                "sizes" => self.sizes = Some(one(&self)?),
+                "input" | "output" => {
+                    if args.is_empty() {
+                        return self.fail(line, format!("`{key}` needs at least one signal name"));
+                    }
+                    for a in args {
+                        if a.ends_with("_P") || a.ends_with("_N") {
+                            return self.fail(line, format!("give the signal `{}`, not its rail `{a}`", &a[..a.len() - 2]));
+                        }
+                        let list = if key == "input" { &mut self.inputs } else { &mut self.outputs };
+                        list.push((a.to_string(), line));
+                    }
+                }
+                "pins" => self.pins = Some((args.iter().map(|s| s.to_string()).collect(), line)),
+                "net" => {
+                    for a in args {
+                        self.internal.insert(a.to_string(), line);
+                    }
+                }
+                "tail" => self.tails.push((one(&self)?, line)),
+                "load" => self.loads.push((one(&self)?, line)),
+                "pair" => match args {
+                    [level, input, source, dp, dn] => {
+                        let level: usize = level
+                            .parse()
+                            .ok()
+                            .filter(|&l| l >= 1)
+                            .map_or_else(|| self.fail(line, format!("pair level `{level}` is not a number from 1")), Ok)?;
+                        self.pairs.push((
+                            level,
+                            input.to_string(),
+                            source.to_string(),
+                            dp.to_string(),
+                            dn.to_string(),
+                            line,
+                        ));
+                    }
+                    _ => {
+                        return self.fail(
+                            line,
+                            "a pair needs both sides: `pair LEVEL INPUT SOURCE DRAIN_OF_P DRAIN_OF_N`",
+                        );
+                    }
+                },
+                _ => return self.fail(line, format!("unknown keyword `{key}`")),
+            }
+        }
+        self.finish()
+    }
+
+    fn finish(self) -> Result<Description> {
+        let last = 0;
+        let cell = self.cell.clone().map_or_else(|| self.fail(last, "no `cell` line"), Ok)?;
+        let drive = self.drive.map_or_else(|| self.fail(last, "no `drive` line"), Ok)?;
+        let sizes = self.sizes.clone().map_or_else(|| self.fail(last, "no `sizes` line"), Ok)?;
+        let (pins, pins_line) = self.pins.clone().map_or_else(|| self.fail(last, "no `pins` line"), Ok)?;
+        if self.tails.len() != 1 {
+            return self.fail(self.tails.get(1).map_or(last, |t| t.1), "a cell has exactly one `tail`");
+        }
+
+        // Known nets: globals, differential pins, declared internal nets.
+        let mut known: BTreeSet<String> = GLOBAL_NETS.iter().map(|s| s.to_string()).collect();
+        let mut expected_pins = Vec::new();
+        for (sig, _) in self.inputs.iter().chain(&self.outputs) {
+            for rail in ["_P", "_N"] {
+                known.insert(format!("{sig}{rail}"));
+                expected_pins.push(format!("{sig}{rail}"));
+            }
+        }
+        known.extend(self.internal.keys().cloned());
+        let check_net = |n: &str, line: usize| -> Result<()> {
+            if known.contains(n) { Ok(()) } else { self.fail(line, format!("unknown net `{n}`")) }
+        };
+
+        // Pins: exactly the differential rails, P directly followed by its N.
+        for p in &pins {
+            if !expected_pins.contains(p) {
+                return self.fail(pins_line, format!("pin `{p}` is not a rail of any input or output"));
+            }
+        }
+        for p in &expected_pins {
+            if !pins.contains(p) {
+                return self.fail(pins_line, format!("pin `{p}` is missing from `pins`"));
+            }
+        }
+        for w in pins.chunks(2) {
+            let ok = matches!(w, [p, n] if p.ends_with("_P") && n.ends_with("_N") && p[..p.len()-2] == n[..n.len()-2]);
+            if !ok {
+                return self.fail(pins_line, "pins come in pairs, each `X_P` directly followed by `X_N`");
+            }
+        }
+
+        let mut devices = Vec::new();
+        let (tail_net, tail_line) = self.tails[0].clone();
+        check_net(&tail_net, tail_line)?;
+        devices.push(DeviceSpec {
+            name: "MT".into(),
+            kind: MosKind::Nmos,
+            role: Role::Tail,
+            drain: tail_net.clone(),
+            gate: VN.into(),
+            source: VSS.into(),
+            bulk: VSS.into(),
+            line: tail_line,
+        });
+
+        // Pairs, checked level by level: each source must be a drain of the level below.
+        let levels = self.pairs.iter().map(|p| p.0).max().unwrap_or(0);
+        if levels == 0 {
+            return self.fail(tail_line, "no `pair`: an MCML cell needs at least one differential pair");
+        }
+        let mut below: BTreeSet<String> = BTreeSet::from([tail_net.clone()]);
+        for level in 1..=levels {
+            let here: Vec<_> = self.pairs.iter().filter(|p| p.0 == level).collect();
+            if here.is_empty() {
+                return self.fail(last, format!("no pair at level {level}, but there are pairs above it"));
+            }
+            let mut drains = BTreeSet::new();
+            for (idx, (_, input, source, dp, dn, line)) in here.iter().enumerate() {
+                for n in [source, dp, dn] {
+                    check_net(n, *line)?;
+                }
+                let (gp, gn) = (format!("{input}_P"), format!("{input}_N"));
+                if !known.contains(&gp) || !known.contains(&gn) {
+                    return self.fail(*line, format!("input `{input}` has no rails `{gp}` and `{gn}`"));
+                }
+                if !below.contains(source) {
+                    let what = if level == 1 { "the tail".to_string() } else { format!("a pair at level {}", level - 1) };
+                    return self.fail(
+                        *line,
+                        format!("level {level} pair on `{input}` has no path to the tail: its source `{source}` is not a drain of {what}"),
+                    );
+                }
+                if dp == dn {
+                    return self.fail(*line, format!("both sides of the pair on `{input}` drain into `{dp}`"));
+                }
+                let tag = if here.len() > 1 { format!("{level}{}", (b'A' + idx as u8) as char) } else { level.to_string() };
+                for (side, gate, drain) in [("P", gp, dp), ("N", gn, dn)] {
+                    devices.push(DeviceSpec {
+                        name: format!("M{tag}{side}"),
+                        kind: MosKind::Nmos,
+                        role: Role::Pair(level),
+                        drain: drain.to_string(),
+                        gate,
+                        source: source.to_string(),
+                        bulk: VSS.into(),
+                        line: *line,
+                    });
+                    drains.insert(drain.to_string());
+                }
+            }
+            below = drains;
+        }
+        for (net, line) in &self.loads {
+            check_net(net, *line)?;
+            devices.push(DeviceSpec {
+                name: format!("ML{net}"),
+                kind: MosKind::Pmos,
+                role: Role::Load,
+                drain: net.clone(),
+                gate: VP.into(),
+                source: VDD.into(),
+                bulk: VDD.into(),
+                line: *line,
+            });
+        }
+        for (sig, line) in &self.outputs {
+            for rail in ["_P", "_N"] {
+                let n = format!("{sig}{rail}");
+                if !self.loads.iter().any(|(l, _)| *l == n) {
+                    return self.fail(*line, format!("output rail `{n}` has no `load`"));
+                }
+            }
+        }
+        for (sig, line) in &self.inputs {
+            if !devices.iter().any(|d| d.gate == format!("{sig}_P")) {
+                return self.fail(*line, format!("input `{sig}` drives no pair"));
+            }
+        }
+        for (net, line) in &self.internal {
+            let uses = devices.iter().filter(|d| [&d.drain, &d.gate, &d.source].contains(&net)).count();
+            if uses < 2 {
+                return self.fail(*line, format!("net `{net}` joins nothing (used by {uses} device terminal)"));
+            }
+        }
+        Ok(Description {
+            path: self.path.to_path_buf(),
+            cell,
+            drive,
+            sizes,
+            inputs: self.inputs.into_iter().map(|x| x.0).collect(),
+            outputs: self.outputs.into_iter().map(|x| x.0).collect(),
+            pins,
+            devices,
+            levels,
+        })
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const BUF: &str = "cell mcml_buf_x1\ndrive X1\nsizes 1\ninput A\noutput Z\npins A_P A_N Z_P Z_N\nnet S\ntail S\npair 1 A S Z_N Z_P\nload Z_P\nload Z_N\n";
+
+    fn parse(t: &str) -> Result<Description> {
+        Description::parse(Path::new("t.cell"), t)
+    }
+
+    fn error_of(t: &str) -> String {
+        parse(t).unwrap_err().0
+    }
+
+    #[test]
+    fn buffer_expands_to_five_devices() {
+        let d = parse(BUF).unwrap();
+        assert_eq!(d.devices.len(), 5);
+        assert_eq!(d.levels, 1);
+        let p = d.devices.iter().find(|x| x.name == "M1P").unwrap();
+        assert_eq!((p.gate.as_str(), p.drain.as_str(), p.source.as_str()), ("A_P", "Z_N", "S"));
+    }
+
+    #[test]
+    fn unknown_net_is_named_with_line() {
+        let e = error_of(&BUF.replace("load Z_N", "load Y_N"));
+        assert!(e.starts_with("t.cell:11:") && e.contains("Y_N"), "{e}");
+    }
+
+    #[test]
+    fn pair_with_one_side_missing_is_rejected() {
+        let e = error_of(&BUF.replace("pair 1 A S Z_N Z_P", "pair 1 A S Z_N"));
+        assert!(e.contains("t.cell:9:") && e.contains("both sides"), "{e}");
+    }
+
+    #[test]
+    fn drive_outside_range_is_rejected() {
+        let e = error_of(&BUF.replace("drive X1", "drive X16"));
+        assert!(e.contains("t.cell:2:") && e.contains("X16"), "{e}");
+    }
+
+    #[test]
+    fn level_without_path_to_tail_is_rejected() {
+        let t = BUF.replace("net S", "net S T").replace("pair 1 A S Z_N Z_P", "pair 1 A T Z_N Z_P");
+        let e = error_of(&t);
+        assert!(e.contains("t.cell:9:") && e.contains("no path to the tail"), "{e}");
+        // A level-2 pair sitting on the tail directly is wrong too.
+        let t = BUF.replace("input A", "input A B").replace("pins A_P A_N", "pins A_P A_N B_P B_N")
+            .replace("net S", "net S X").replace("pair 1 A S Z_N Z_P", "pair 1 B S X Z_P\npair 2 A S Z_N Z_P");
+        let e = error_of(&t);
+        assert!(e.contains("level 2") && e.contains("no path to the tail"), "{e}");
+    }
+
+    #[test]
+    fn pins_must_pair_p_with_n() {
+        let e = error_of(&BUF.replace("pins A_P A_N Z_P Z_N", "pins A_P Z_P A_N Z_N"));
+        assert!(e.contains("t.cell:6:"), "{e}");
+    }
+}

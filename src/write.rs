@@ -1,0 +1,239 @@
+//! Writers: GDS with gds21, LEF with lef21, and a JSON report of what was
+//! written for the KLayout read-back. Everything is built in memory and
+//! then written atomically, so a failed run leaves no half-written file.
+//! Output is byte-identical from run to run: GDS timestamps are fixed.
+
+use std::path::{Path, PathBuf};
+
+use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+use lef21::{
+    LefDbuPerMicron, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
+    LefPinDirection, LefPinShape, LefPinUse, LefPoint, LefPort, LefShape, LefSite, LefSiteClass, LefSymmetry,
+    LefUnits,
+};
+use rust_decimal::Decimal;
+
+use crate::cell::Cell;
+use crate::description::{VDD, VN, VP, VSS};
+use crate::geom::{Lyr, Rect};
+use crate::rules::{Error, Nm, Result, Tech};
+
+/// Name of the slice's placement site in LEF.
+pub const SITE: &str = "pemsyn_mcml";
+
+fn um(nm: Nm) -> Decimal {
+    Decimal::new(nm, 3).normalize()
+}
+
+/// The GDS of one cell: one structure, 1 nm database unit.
+pub fn gds(t: &Tech, cell: &Cell) -> Result<Vec<u8>> {
+    // A fixed date keeps the file identical from run to run.
+    let epoch = chrono::NaiveDate::from_ymd_opt(2026, 1, 1)
+        .and_then(|d| d.and_hms_opt(0, 0, 0))
+        .expect("valid constant date");
+    let dates = GdsDateTimes { modified: epoch, accessed: epoch };
+    let mut s = GdsStruct::new(&cell.name);
+    s.dates = dates.clone();
+    for shape in &cell.layout.shapes {
+        let Some((layer, datatype)) = shape.layer.gds(t) else { continue };
+        let r = shape.rect;
+        let p = |x: Nm, y: Nm| GdsPoint::new(x as i32, y as i32);
+        s.elems.push(GdsElement::GdsBoundary(GdsBoundary {
+            layer,
+            datatype,
+            xy: vec![p(r.x0, r.y0), p(r.x1, r.y0), p(r.x1, r.y1), p(r.x0, r.y1), p(r.x0, r.y0)],
+            ..Default::default()
+        }));
+    }
+    for l in &cell.layout.labels {
+        let (layer, texttype) = t.metal(l.metal as usize).text;
+        s.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+            string: l.text.clone(),
+            layer,
+            texttype,
+            xy: GdsPoint::new(l.x as i32, l.y as i32),
+            ..Default::default()
+        }));
+    }
+    let mut lib = GdsLibrary::new(&cell.name);
+    lib.dates = dates;
+    lib.units = GdsUnits::new(1e-3, 1e-9);
+    lib.structs.push(s);
+    let mut bytes = Vec::new();
+    lib.write(&mut bytes).map_err(|e| Error(format!("cell {}: GDS write failed: {e:?}", cell.name)))?;
+    Ok(bytes)
+}
+
+fn lef_rect(r: &Rect) -> LefGeometry {
+    LefGeometry::Shape(LefShape::Rect(LefPoint::new(um(r.x0), um(r.y0)), LefPoint::new(um(r.x1), um(r.y1))))
+}
+
+fn lef_layer(name: &str, rects: &[Rect]) -> LefLayerGeometries {
+    LefLayerGeometries {
+        layer_name: name.to_string(),
+        geometries: rects.iter().map(lef_rect).collect(),
+        ..Default::default()
+    }
+}
+
+fn header() -> LefLibrary {
+    let mut lib = LefLibrary::new();
+    lib.version = Some(Decimal::new(58, 1));
+    lib.bus_bit_chars = Some(('[', ']'));
+    lib.divider_char = Some('/');
+    lib.units = Some(LefUnits {
+        database_microns: Some(LefDbuPerMicron::try_new(Decimal::from(1000)).expect("1000 is a LEF DBU")),
+        ..Default::default()
+    });
+    lib
+}
+
+/// lef21 0.2 ends `MACRO name ;` and `END site ;` with a semicolon that the
+/// LEF grammar does not have there, and OpenROAD rejects it. This is the one
+/// repair pemsyn makes to lef21's text; `tests/lef_openroad.rs` reads the
+/// result into OpenROAD.
+pub fn repair_lef21(text: &str, names: &[&str]) -> String {
+    text.lines()
+        .map(|line| {
+            let t = line.trim_end();
+            for n in names {
+                for kw in ["MACRO", "END"] {
+                    if t.trim_start() == format!("{kw} {n} ;") {
+                        return t.trim_end_matches(';').trim_end().to_string();
+                    }
+                }
+            }
+            t.to_string()
+        })
+        .collect::<Vec<_>>()
+        .join("\n")
+        + "\n"
+}
+
+/// The LEF site of the slice: one column wide, one slice high.
+pub fn site_lef(col_pitch: Nm, height: Nm) -> Result<String> {
+    let mut lib = header();
+    lib.sites.push(LefSite {
+        name: SITE.into(),
+        class: LefSiteClass::Core,
+        size: (um(col_pitch), um(height)),
+        symmetry: Some(vec![LefSymmetry::Y]),
+        row_pattern: Default::default(),
+    });
+    let text = lib.to_string().map_err(|e| Error(format!("site LEF: {e:?}")))?;
+    Ok(repair_lef21(&text, &[SITE]))
+}
+
+/// The LEF macro of one cell. Pins carry their shapes; every other metal
+/// shape is an obstruction.
+pub fn lef(t: &Tech, cell: &Cell) -> Result<String> {
+    let mut m = LefMacro::new(&cell.name);
+    m.class = Some(LefMacroClass::Core { tp: None });
+    m.foreign = Some(LefForeign { cell_name: cell.name.clone(), pt: Some(LefPoint::new(0, 0)), orient: Default::default() });
+    m.origin = Some(LefPoint::new(0, 0));
+    m.size = Some((um(cell.width), um(cell.height)));
+    m.symmetry = Some(vec![LefSymmetry::X, LefSymmetry::Y]);
+    m.site = Some(SITE.into());
+    for p in &cell.pins {
+        let (direction, use_, shape) = match p.name.as_str() {
+            VDD => (LefPinDirection::Inout, LefPinUse::Power, Some(LefPinShape::Abutment)),
+            VSS => (LefPinDirection::Inout, LefPinUse::Ground, Some(LefPinShape::Abutment)),
+            VN | VP => (LefPinDirection::Input, LefPinUse::Analog, Some(LefPinShape::Abutment)),
+            n if cell.inputs.contains(n) => (LefPinDirection::Input, LefPinUse::Signal, None),
+            _ => (LefPinDirection::Output { tristate: false }, LefPinUse::Signal, None),
+        };
+        let metal = &t.metal(p.metal as usize).name;
+        m.pins.push(LefPin {
+            name: p.name.clone(),
+            direction: Some(direction),
+            use_: Some(use_),
+            shape,
+            ports: vec![LefPort { class: None, layers: vec![lef_layer(metal, &[p.rect])] }],
+            ..Default::default()
+        });
+    }
+    for n in 1..=crate::rules::METALS as u8 {
+        let rects: Vec<Rect> = cell
+            .layout
+            .on(Lyr::Metal(n))
+            .filter(|s| !cell.pins.iter().any(|p| p.metal == n && p.rect == s.rect && Some(&p.name) == s.net.as_ref()))
+            .map(|s| s.rect)
+            .collect();
+        if !rects.is_empty() {
+            m.obs.push(lef_layer(&t.metal(n as usize).name, &rects));
+        }
+    }
+    let mut lib = header();
+    lib.macros.push(m);
+    let text = lib.to_string().map_err(|e| Error(format!("cell {}: LEF write failed: {e:?}", cell.name)))?;
+    Ok(repair_lef21(&text, &[&cell.name]))
+}
+
+/// What pemsyn wrote, for `scripts/readback.py` to compare with klayout.db.
+pub fn report(t: &Tech, cell: &Cell) -> String {
+    let mut layers: Vec<(i16, i16)> = cell.layout.shapes.iter().filter_map(|s| s.layer.gds(t)).collect();
+    layers.extend(cell.layout.labels.iter().map(|l| t.metal(l.metal as usize).text));
+    layers.sort();
+    layers.dedup();
+    let bbox = cell
+        .layout
+        .shapes
+        .iter()
+        .filter(|s| s.layer.gds(t).is_some())
+        .map(|s| s.rect)
+        .reduce(|a, b| a.union(&b))
+        .unwrap_or(Rect::new(0, 0, 0, 0));
+    let r = |r: &Rect| serde_json::json!([r.x0, r.y0, r.x1, r.y1]);
+    let pins: Vec<_> = cell
+        .pins
+        .iter()
+        .map(|p| {
+            serde_json::json!({
+                "name": p.name,
+                "lef_layer": t.metal(p.metal as usize).name,
+                "pin_layer": t.metal(p.metal as usize).pin,
+                "text_layer": t.metal(p.metal as usize).text,
+                "rect_nm": r(&p.rect),
+            })
+        })
+        .collect();
+    let json = serde_json::json!({
+        "cell": cell.name,
+        "width_nm": cell.width,
+        "height_nm": cell.height,
+        "gds_bbox_nm": r(&bbox),
+        "layers": layers,
+        "pins": pins,
+        "devices": cell.device_count,
+    });
+    serde_json::to_string_pretty(&json).expect("JSON of plain values") + "\n"
+}
+
+/// Write all files or none: each goes to a temporary name beside its target,
+/// and only when every one is written are they renamed into place.
+pub fn write_all(files: &[(PathBuf, Vec<u8>)]) -> Result<()> {
+    let mut temps: Vec<(PathBuf, &Path)> = Vec::new();
+    let result = (|| {
+        for (path, bytes) in files {
+            if let Some(dir) = path.parent() {
+                std::fs::create_dir_all(dir)
+                    .map_err(|e| Error(format!("{}: cannot create folder: {e}", dir.display())))?;
+            }
+            let mut tmp = path.clone().into_os_string();
+            tmp.push(format!(".tmp{}", std::process::id()));
+            let tmp = PathBuf::from(tmp);
+            std::fs::write(&tmp, bytes).map_err(|e| Error(format!("{}: cannot write: {e}", tmp.display())))?;
+            temps.push((tmp, path));
+        }
+        for (tmp, path) in &temps {
+            std::fs::rename(tmp, path).map_err(|e| Error(format!("{}: cannot write: {e}", path.display())))?;
+        }
+        Ok(())
+    })();
+    if result.is_err() {
+        for (tmp, _) in &temps {
+            let _ = std::fs::remove_file(tmp);
+        }
+    }
+    result
+}
