@@ -88,6 +88,10 @@ impl Rect {
     pub fn contains(&self, o: &Rect) -> bool {
         self.x0 <= o.x0 && self.y0 <= o.y0 && self.x1 >= o.x1 && self.y1 >= o.y1
     }
+    /// True if the rectangles overlap or share an edge or corner.
+    pub fn touches(&self, o: &Rect) -> bool {
+        self.x0 <= o.x1 && o.x0 <= self.x1 && self.y0 <= o.y1 && o.y0 <= self.y1
+    }
     /// Euclidean distance between the two rectangles (0 if they touch or overlap).
     pub fn distance(&self, o: &Rect) -> f64 {
         let dx = (o.x0 - self.x1).max(self.x0 - o.x1).max(0) as f64;
@@ -172,10 +176,7 @@ impl SpacingRules {
     pub fn conflict(&self, a: &[Shape], b: &[Shape]) -> bool {
         a.iter().any(|sa| {
             b.iter().filter(|sb| sa.net.is_none() || sa.net != sb.net).any(|sb| match self.required(sa.layer, sb.layer) {
-                Some(space) => {
-                    let d = sa.rect.distance(&sb.rect);
-                    d < space as f64 || (d == 0.0 && space > 0)
-                }
+                Some(space) => sa.rect.touches(&sb.rect) || sa.rect.distance(&sb.rect) < space as f64,
                 None => false,
             })
         })

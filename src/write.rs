@@ -88,26 +88,34 @@ fn header() -> LefLibrary {
     lib
 }
 
-/// lef21 0.2 ends `MACRO name ;` and `END site ;` with a semicolon that the
-/// LEF grammar does not have there, and OpenROAD rejects it. This is the one
-/// repair pemsyn makes to lef21's text; `tests/lef_openroad.rs` reads the
-/// result into OpenROAD.
-pub fn repair_lef21(text: &str, names: &[&str]) -> String {
-    text.lines()
-        .map(|line| {
-            let t = line.trim_end();
-            for n in names {
-                for kw in ["MACRO", "END"] {
-                    if t.trim_start() == format!("{kw} {n} ;") {
-                        return t.trim_end_matches(';').trim_end().to_string();
-                    }
-                }
+/// lef21 0.2 ends the opening `MACRO name ;` and `SITE name ;` and the
+/// closing `END name ;` of a site with a semicolon that the LEF grammar does
+/// not have there, and writes a site's `CLASS CORE;` without the space the
+/// LEF lexer needs; OpenROAD rejects all three. This is the one repair pemsyn
+/// makes to lef21's text, on top-level lines only (a macro's own
+/// `SITE name ;` statement is indented and correct). `tests/lef_openroad.rs`
+/// reads the result into OpenROAD, and checks that lef21's raw text is
+/// still rejected, so the repair is dropped once lef21 is fixed.
+pub fn repair_lef21(text: &str) -> String {
+    let mut out = String::new();
+    for line in text.lines() {
+        let t = line.trim_end();
+        let words: Vec<&str> = t.split_whitespace().collect();
+        let top_level = !t.starts_with(char::is_whitespace);
+        match words.as_slice() {
+            [kw @ ("MACRO" | "SITE" | "END"), name, ";"] if top_level => {
+                out.push_str(&format!("{kw} {name}"));
             }
-            t.to_string()
-        })
-        .collect::<Vec<_>>()
-        .join("\n")
-        + "\n"
+            // `CLASS CORE;` in a site: LEF needs the space before `;`.
+            _ if t.ends_with(';') && !t.ends_with(" ;") => {
+                out.push_str(&t[..t.len() - 1]);
+                out.push_str(" ;");
+            }
+            _ => out.push_str(t),
+        }
+        out.push('\n');
+    }
+    out
 }
 
 /// The LEF site of the slice: one column wide, one slice high.
@@ -121,11 +129,11 @@ pub fn site_lef(col_pitch: Nm, height: Nm) -> Result<String> {
         row_pattern: Default::default(),
     });
     let text = lib.to_string().map_err(|e| Error(format!("site LEF: {e:?}")))?;
-    Ok(repair_lef21(&text, &[SITE]))
+    Ok(repair_lef21(&text))
 }
 
-/// The LEF macro of one cell. Pins carry their shapes; every other metal
-/// shape is an obstruction.
+/// The LEF macro of one cell. Pins carry all metal of their nets; every
+/// other metal shape is an obstruction.
 pub fn lef(t: &Tech, cell: &Cell) -> Result<String> {
     let mut m = LefMacro::new(&cell.name);
     m.class = Some(LefMacroClass::Core { tp: None });
@@ -142,13 +150,24 @@ pub fn lef(t: &Tech, cell: &Cell) -> Result<String> {
             n if cell.inputs.contains(n) => (LefPinDirection::Input, LefPinUse::Signal, None),
             _ => (LefPinDirection::Output { tristate: false }, LefPinUse::Signal, None),
         };
-        let metal = &t.metal(p.metal as usize).name;
+        // The port holds the pin shape and every other metal of the pin's net,
+        // so that nothing of the net shows up as an obstruction.
+        let mut layers = Vec::new();
+        for n in 1..=crate::rules::METALS as u8 {
+            let mut rects: Vec<Rect> = cell.layout.on(Lyr::Metal(n)).filter(|s| s.net.as_ref() == Some(&p.name)).map(|s| s.rect).collect();
+            if n == p.metal && !rects.contains(&p.rect) {
+                rects.insert(0, p.rect);
+            }
+            if !rects.is_empty() {
+                layers.push(lef_layer(&t.metal(n as usize).name, &rects));
+            }
+        }
         m.pins.push(LefPin {
             name: p.name.clone(),
             direction: Some(direction),
             use_: Some(use_),
             shape,
-            ports: vec![LefPort { class: None, layers: vec![lef_layer(metal, &[p.rect])] }],
+            ports: vec![LefPort { class: None, layers }],
             ..Default::default()
         });
     }
@@ -156,7 +175,7 @@ pub fn lef(t: &Tech, cell: &Cell) -> Result<String> {
         let rects: Vec<Rect> = cell
             .layout
             .on(Lyr::Metal(n))
-            .filter(|s| !cell.pins.iter().any(|p| p.metal == n && p.rect == s.rect && Some(&p.name) == s.net.as_ref()))
+            .filter(|s| !cell.pins.iter().any(|p| s.net.as_ref() == Some(&p.name)))
             .map(|s| s.rect)
             .collect();
         if !rects.is_empty() {
@@ -166,7 +185,7 @@ pub fn lef(t: &Tech, cell: &Cell) -> Result<String> {
     let mut lib = header();
     lib.macros.push(m);
     let text = lib.to_string().map_err(|e| Error(format!("cell {}: LEF write failed: {e:?}", cell.name)))?;
-    Ok(repair_lef21(&text, &[&cell.name]))
+    Ok(repair_lef21(&text))
 }
 
 /// What pemsyn wrote, for `scripts/readback.py` to compare with klayout.db.
