@@ -1,0 +1,62 @@
+# PEMSYN: build the MCML library and prove it.
+#   make lib    generate every cell (GDS, LEF, report) into build/cells
+#   make test   unit and property tests, read-back, kit DRC and LVS of every cell
+#   make bench  generation wall time into reports/bench.md
+# Stages are timed into build/times.tsv; `make times` summarises them in reports/times.md.
+
+export PDK_ROOT ?= /opt/pdk
+export PYTHON_EXE ?= /opt/eda/bin/python3
+SIZES ?= tech/sizes.json
+B := build
+PEMSYN := target/release/pemsyn
+DESCS := $(sort $(wildcard cells/*/*.cell))
+CELLS := $(notdir $(basename $(DESCS)))
+LVS_CELLS := $(notdir $(basename $(wildcard cells/*/*.cdl)))
+SRC := $(wildcard src/*.rs) Cargo.toml Cargo.lock
+T := scripts/timed.sh
+
+# The CDL of a cell lives in its own folder: cells/<cell>/<cell>.cdl.
+.SECONDEXPANSION:
+
+.PHONY: all lib test unit readback drc lvs bench times clean
+all: lib
+
+$(PEMSYN): $(SRC)
+	$(T) cargo-build cargo build --release --locked
+
+# One pemsyn run builds every cell; the stamp stands for all of them.
+$(B)/cells/.stamp: $(PEMSYN) $(DESCS) $(SIZES)
+	rm -rf $(B)/cells
+	$(T) generate $(PEMSYN) build --out $(B)/cells --sizes $(SIZES) $(DESCS)
+	$(PEMSYN) site --out $(B)/cells/pemsyn_site.lef
+	touch $@
+
+lib: $(B)/cells/.stamp
+
+unit:
+	$(T) cargo-test cargo test --release --locked
+
+readback: lib
+	$(T) readback klayout -zz -r scripts/readback.py -rd dir=$(B)/cells
+
+$(B)/drc/%.ok: $(B)/cells/.stamp
+	$(T) drc-$* scripts/drc.sh $* $(B)/cells/$*/$*.gds $(B)/drc/$*
+	touch $@
+
+$(B)/lvs/%.ok: $(B)/cells/.stamp cells/$$*/$$*.cdl
+	$(T) lvs-$* scripts/lvs.sh $* $(B)/cells/$*/$*.gds cells/$*/$*.cdl $(B)/lvs/$*
+	touch $@
+
+drc: $(CELLS:%=$(B)/drc/%.ok)
+lvs: $(LVS_CELLS:%=$(B)/lvs/%.ok)
+
+test: unit readback drc lvs
+
+bench: $(PEMSYN)
+	scripts/bench.sh $(SIZES) $(DESCS) >reports/bench.md
+
+times:
+	scripts/times.sh $(B)/times.tsv >reports/times.md
+
+clean:
+	rm -rf $(B)

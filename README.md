@@ -1,0 +1,55 @@
+# PEMSYN
+
+An MOS current-mode logic (MCML) standard-cell library for the IHP SG13G2
+open process, and `pemsyn`, the Rust program that generates it.
+
+`pemsyn` reads a symbolic description of a cell (tail device, differential
+pair levels, PMOS loads, pin order, drive; see `docs/description.md`),
+places the devices on a symbolic grid, routes them with a grid router, and
+writes GDS (gds21) and LEF (lef21). Every width, space, enclosure and pitch
+comes from the kit's own rule table, read at run time from
+`$PDK_ROOT/ihp-sg13g2` (see `src/rules.rs`). The written GDS and LEF are
+read back with klayout.db and checked with the kit's KLayout DRC and LVS.
+
+## Set up and build on a fresh machine
+
+Both commands fetch what they need (Rust crates from crates.io) and use the
+tools of the image: the kit in `$PDK_ROOT` (default `/opt/pdk`), KLayout,
+the kit's Python in `$PYTHON_EXE` (default `/opt/eda/bin/python3`), OpenROAD.
+
+Build the library (every cell's GDS, LEF and report into `build/cells/`):
+
+    make -j$(nproc) lib
+
+Run the tests (unit and property tests, LEF read into OpenROAD, read-back
+of every GDS and LEF, kit DRC and LVS of every cell):
+
+    make -j$(nproc) test
+
+`.ci/run` runs the test command. Stage times go to `build/times.tsv`
+(`make times` writes `reports/times.md`); `make bench` writes
+`reports/bench.md`.
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `src/` | the generator, one module a stage: `rules` → `description` → `place` (with `slice`, `device`) → `route` → `write`; `cell` joins them |
+| `cells/<cell>/` | one folder a cell: description (`.cell`), hand-written CDL, LEF |
+| `tech/sizes.json` | device sizes found by simulation (`spice/`) |
+| `scripts/` | KLayout read-back, DRC and LVS wrappers, benchmark |
+| `tests/` | integration tests; `tests/cases/` inputs we wrote, `tests/fixtures/` inputs from elsewhere |
+| `docs/` | description format, slice, electrical design |
+| `reports/` | short generated reports |
+
+Generated layout, extraction output and waveforms go to `build/` and are never committed.
+
+## lef21 repair
+
+lef21 0.2 (the published version) writes `MACRO name ;`, `SITE name ;` and
+`END site ;` with a semicolon the LEF grammar does not have there, and
+`CLASS CORE;` without the space the LEF lexer needs. OpenROAD rejects all
+of these. `write::repair_lef21` fixes exactly these lines of lef21's text in
+one step; `tests/lef_openroad.rs` reads the result into OpenROAD and also
+checks that lef21's raw text is still rejected, so the repair goes once
+lef21 is fixed.
