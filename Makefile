@@ -1,6 +1,7 @@
 # PEMSYN: build the MCML library and prove it.
 #   make lib    generate every cell (GDS, LEF, report) into build/cells
-#   make test   unit and property tests, read-back, kit DRC and LVS of every cell
+#   make test   unit and property tests, read-back, kit DRC of every cell and of
+#               the abutment array, kit LVS of every cell against its CDL
 #   make bench  generation wall time into reports/bench.md
 # Stages are timed into build/times.tsv; `make times` summarises them in reports/times.md.
 
@@ -47,7 +48,14 @@ $(B)/lvs/%.ok: $(B)/cells/.stamp cells/$$*/$$*.cdl
 	$(T) lvs-$* scripts/lvs.sh $* $(B)/cells/$*/$*.gds cells/$*/$*.cdl $(B)/lvs/$*
 	touch $@
 
-drc: $(CELLS:%=$(B)/drc/%.ok)
+$(B)/array/pemsyn_array.gds: $(B)/cells/.stamp scripts/array.py
+	$(T) array klayout -zz -r scripts/array.py -rd dir=$(B)/cells -rd out=$@
+
+$(B)/drc/pemsyn_array.ok: $(B)/array/pemsyn_array.gds
+	$(T) drc-array scripts/drc.sh pemsyn_array $< $(B)/drc/pemsyn_array
+	touch $@
+
+drc: $(CELLS:%=$(B)/drc/%.ok) $(B)/drc/pemsyn_array.ok
 lvs: $(LVS_CELLS:%=$(B)/lvs/%.ok)
 
 test: unit readback drc lvs

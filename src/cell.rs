@@ -3,7 +3,7 @@
 
 use std::collections::{BTreeMap, BTreeSet};
 
-use crate::description::{Description, GLOBAL_NETS, VDD, VN, VP, VSS};
+use crate::description::{Description, GLOBAL_NETS, Kind, VDD, VN, VP, VSS};
 use crate::geom::{Label, Layout, Lyr, Rect};
 use crate::place::{self, Placement};
 use crate::route::{self, Geometry, NetSpec, Node, Problem, Terminal};
@@ -33,22 +33,20 @@ pub struct Cell {
 
 pub fn build(t: &Tech, desc: &Description, sizing: &Sizing) -> Result<Cell> {
     let slice = Slice::new(t);
-    let placement = place::place(t, &slice, desc, sizing)?;
-    let width = placement.cols as Nm * slice.col_pitch;
-    let mut layout = slice.frame(t, width);
-    layout.extend(placement.layout());
-
+    let (cols, mut layout, device_count) = match desc.kind {
+        Kind::Mcml => {
+            let (pl, layout) = place_and_route(t, &slice, desc, sizing)?;
+            (pl.cols, layout, pl.devices.len())
+        }
+        Kind::Fill(cols) => (cols, slice.frame(t, cols as Nm * slice.col_pitch), 0),
+        Kind::Tap(cols) => {
+            let mut l = slice.frame(t, cols as Nm * slice.col_pitch);
+            bias_straps(t, &slice, &mut l);
+            (cols, l, 0)
+        }
+    };
+    let width = cols as Nm * slice.col_pitch;
     let pin_cols = place::pin_columns(desc.pins.len());
-    let problem = routing_problem(t, &slice, desc, &placement, &pin_cols);
-    let routes = route::route(&problem).map_err(|e| {
-        Error(format!("{}: cell {}: could not route net(s) {}", desc.path.display(), desc.cell, e.unrouted.join(", ")))
-    })?;
-    let problems = route::verify(&problem, &routes);
-    if !problems.is_empty() {
-        return Err(Error(format!("{}: router produced a bad result: {}", desc.path.display(), problems.join("; "))));
-    }
-    draw_routes(t, &slice, &problem, &routes, &mut layout);
-
     let mut pins = Vec::new();
     let (w2, pad2) = (t.wire_width(PIN_METAL as usize), t.via_pad_len(PIN_METAL as usize));
     for (name, col) in desc.pins.iter().zip(&pin_cols) {
@@ -80,9 +78,40 @@ pub fn build(t: &Tech, desc: &Description, sizing: &Sizing) -> Result<Cell> {
         height: slice.height,
         layout,
         pins,
-        device_count: placement.devices.len(),
+        device_count,
         inputs: desc.inputs.iter().flat_map(|s| [format!("{s}_P"), format!("{s}_N")]).collect(),
     })
+}
+
+/// Place the devices and route every net but the supplies, which the
+/// devices reach directly.
+fn place_and_route(t: &Tech, slice: &Slice, desc: &Description, sizing: &Sizing) -> Result<(Placement, Layout)> {
+    let placement = place::place(t, slice, desc, sizing)?;
+    let width = placement.cols as Nm * slice.col_pitch;
+    let mut layout = slice.frame(t, width);
+    layout.extend(placement.layout());
+    let pin_cols = place::pin_columns(desc.pins.len());
+    let problem = routing_problem(t, slice, desc, &placement, &pin_cols);
+    let routes = route::route(&problem).map_err(|e| {
+        Error(format!("{}: cell {}: could not route net(s) {}", desc.path.display(), desc.cell, e.unrouted.join(", ")))
+    })?;
+    let problems = route::verify(&problem, &routes);
+    if !problems.is_empty() {
+        return Err(Error(format!("{}: router produced a bad result: {}", desc.path.display(), problems.join("; "))));
+    }
+    draw_routes(t, slice, &problem, &routes, &mut layout);
+    Ok((placement, layout))
+}
+
+/// Tap cells carry Vn and Vp up to full-height Metal4 straps on their first
+/// two columns; taps stacked in a column of rows join them end to end.
+fn bias_straps(t: &Tech, slice: &Slice, lay: &mut Layout) {
+    let (w, v) = (t.wire_width(BIAS_METAL as usize + 1), t.via(BIAS_METAL as usize).width);
+    for (col, (name, row)) in [(1, (VN, VN_ROW)), (2, (VP, VP_ROW))] {
+        let x = col as Nm * slice.col_pitch;
+        lay.add(Lyr::Metal(BIAS_METAL + 1), Rect::new(x - w / 2, 0, x + w / 2, slice.height), Some(name));
+        lay.add(Lyr::Via(BIAS_METAL), Rect::centered(x, slice.row_y(row), v, v), Some(name));
+    }
 }
 
 fn routing_problem(t: &Tech, slice: &Slice, desc: &Description, pl: &Placement, pin_cols: &[usize]) -> Problem {

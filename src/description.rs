@@ -10,6 +10,7 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
 use crate::rules::{Error, Result};
+use crate::slice::SITE_COLUMNS;
 
 /// Supply and bias nets every cell has; they reach the cell by abutment.
 pub const VDD: &str = "VDD";
@@ -74,12 +75,24 @@ pub struct DeviceSpec {
     pub line: usize,
 }
 
+/// What the cell is: an MCML gate, or a slice with no devices.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Kind {
+    Mcml,
+    /// Frame only (rails, guard rings, bias tracks), this many columns wide.
+    Fill(usize),
+    /// A fill that also brings Vn and Vp up to Metal4 straps, for the block
+    /// to feed the bias tracks of its rows.
+    Tap(usize),
+}
+
 #[derive(Clone, Debug)]
 pub struct Description {
     pub path: PathBuf,
     pub cell: String,
+    pub kind: Kind,
     pub drive: Drive,
-    /// Which entry of the sizing table ("1", "2", "3", "latch").
+    /// Which entry of the sizing table ("1", "2", "3", "latch"); empty for fill and tap.
     pub sizes: String,
     /// Differential signal names (`A` stands for nets `A_P`, `A_N`).
     pub inputs: Vec<String>,
@@ -102,6 +115,7 @@ impl Description {
         Parser {
             path,
             cell: None,
+            frame: None,
             drive: None,
             sizes: None,
             inputs: vec![],
@@ -132,6 +146,7 @@ impl Description {
 struct Parser<'a> {
     path: &'a Path,
     cell: Option<String>,
+    frame: Option<(Kind, usize)>,
     drive: Option<Drive>,
     sizes: Option<String>,
     inputs: Vec<(String, usize)>,
@@ -169,6 +184,18 @@ impl Parser<'_> {
                     );
                 }
                 "sizes" => self.sizes = Some(one(&self)?),
+                "fill" | "tap" => {
+                    let n = one(&self)?;
+                    let cols: usize = n
+                        .parse()
+                        .ok()
+                        .filter(|&c| c > 0 && c % SITE_COLUMNS == 0)
+                        .map_or_else(
+                            || self.fail(line, format!("`{key}` width `{n}` is not a whole number of {SITE_COLUMNS}-column sites")),
+                            Ok,
+                        )?;
+                    self.frame = Some((if key == "fill" { Kind::Fill(cols) } else { Kind::Tap(cols) }, line));
+                }
                 "input" | "output" => {
                     if args.is_empty() {
                         return self.fail(line, format!("`{key}` needs at least one signal name"));
@@ -221,6 +248,32 @@ impl Parser<'_> {
     fn finish(self) -> Result<Description> {
         let last = 0;
         let cell = self.cell.clone().map_or_else(|| self.fail(last, "no `cell` line"), Ok)?;
+        if let Some((kind, line)) = self.frame {
+            let extra = self.drive.is_some()
+                || self.sizes.is_some()
+                || self.pins.is_some()
+                || !self.inputs.is_empty()
+                || !self.outputs.is_empty()
+                || !self.tails.is_empty()
+                || !self.pairs.is_empty()
+                || !self.loads.is_empty()
+                || !self.internal.is_empty();
+            if extra {
+                return self.fail(line, "a fill or tap cell takes only `cell` and its width");
+            }
+            return Ok(Description {
+                path: self.path.to_path_buf(),
+                cell,
+                kind,
+                drive: Drive::X1,
+                sizes: String::new(),
+                inputs: vec![],
+                outputs: vec![],
+                pins: vec![],
+                devices: vec![],
+                levels: 0,
+            });
+        }
         let drive = self.drive.map_or_else(|| self.fail(last, "no `drive` line"), Ok)?;
         let sizes = self.sizes.clone().map_or_else(|| self.fail(last, "no `sizes` line"), Ok)?;
         let (pins, pins_line) = self.pins.clone().map_or_else(|| self.fail(last, "no `pins` line"), Ok)?;
@@ -356,6 +409,7 @@ impl Parser<'_> {
         Ok(Description {
             path: self.path.to_path_buf(),
             cell,
+            kind: Kind::Mcml,
             drive,
             sizes,
             inputs: self.inputs.into_iter().map(|x| x.0).collect(),
@@ -418,6 +472,15 @@ mod tests {
             .replace("net S", "net S X").replace("pair 1 A S Z_N Z_P", "pair 1 B S X Z_P\npair 2 A S Z_N Z_P");
         let e = error_of(&t);
         assert!(e.contains("level 2") && e.contains("no path to the tail"), "{e}");
+    }
+
+    #[test]
+    fn fill_takes_only_its_width() {
+        let d = parse("cell mcml_fill_x2\nfill 2\n").unwrap();
+        assert_eq!(d.kind, Kind::Fill(2));
+        let e = error_of("cell f\nfill 2\ndrive X1\n");
+        assert!(e.contains("t.cell:2:"), "{e}");
+        assert!(error_of("cell f\ntap 3\n").contains("t.cell:2:"));
     }
 
     #[test]

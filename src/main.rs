@@ -8,7 +8,7 @@ use std::process::ExitCode;
 use pemsyn::description::Description;
 use pemsyn::rules::{Error, Kit, Result, Tech};
 use pemsyn::sizing::Sizing;
-use pemsyn::slice::Slice;
+use pemsyn::slice::{SITE_COLUMNS, Slice};
 use pemsyn::{cell, write};
 
 const USAGE: &str = "usage: pemsyn build --out DIR [--sizes FILE] DESCRIPTION...\n       pemsyn site --out FILE";
@@ -42,7 +42,7 @@ fn run(args: Vec<String>) -> Result<()> {
     match cmd.as_str() {
         "site" => {
             let s = Slice::new(&tech);
-            write::write_all(&[(out, write::site_lef(s.col_pitch, s.height)?.into_bytes())])
+            write::write_all(&[(out, write::site_lef(s.col_pitch * SITE_COLUMNS as pemsyn::rules::Nm, s.height)?.into_bytes())])
         }
         "build" => {
             if inputs.is_empty() {

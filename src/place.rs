@@ -9,7 +9,7 @@ use crate::device::{self, Growth, MosArgs, Placed};
 use crate::geom::{Layout, Lyr, Shape, SpacingRules};
 use crate::rules::{Error, Nm, Result, Tech};
 use crate::sizing::Sizing;
-use crate::slice::{NMOS_SOURCE_ROW, NMOS_TOP_ROW, PMOS_SOURCE_ROW, SLICE_ROWS, Slice};
+use crate::slice::{NMOS_SOURCE_ROW, NMOS_TOP_ROW, PMOS_SOURCE_ROW, SITE_COLUMNS, SLICE_ROWS, Slice};
 
 #[derive(Clone, Debug)]
 pub struct Placement {
@@ -97,8 +97,9 @@ pub fn place(t: &Tech, slice: &Slice, desc: &Description, sizing: &Sizing) -> Re
     let min_cols = pin_columns(desc.pins.len()).last().map_or(2, |c| c + 2);
     let right = all.iter().map(|s| s.rect.x1).max().unwrap_or(0);
     let mut cols = ((right / slice.col_pitch) as usize).max(min_cols);
+    cols = cols.next_multiple_of(SITE_COLUMNS);
     while rules.conflict(&all, &slice.frame(t, cols as Nm * slice.col_pitch).shapes) {
-        cols += 1;
+        cols += SITE_COLUMNS;
     }
     Ok(Placement { cols, devices: placed })
 }

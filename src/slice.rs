@@ -35,6 +35,11 @@ pub const VP_ROW: usize = SLICE_ROWS - 1;
 /// rings where no device needs the grid: three tracks give the block
 /// router three places to land a Via2.
 pub const PIN_ROWS: [usize; 3] = [NMOS_TOP_ROW + 1, NMOS_TOP_ROW + 2, NMOS_TOP_ROW + 3];
+/// Site width in columns. Two columns are the narrowest slice whose guard
+/// ring side strips clear each other (one column leaves less than the Activ
+/// space between them), so every cell width is a whole number of
+/// two-column sites, and a one-site fill can fill any gap.
+pub const SITE_COLUMNS: usize = 2;
 /// Metal layer of the bias tracks.
 pub const BIAS_METAL: u8 = 3;
 /// Metal layer of the signal pins.
