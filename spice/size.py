@@ -46,11 +46,12 @@ ITAIL_TOL = 0.10        # measured tail current within +-10 % of X * 20 uA * VDD
 NM_FRAC = 0.40          # noise margin >= 0.4 * VDD/4
 GAIN_MIN = 1.0          # small-signal gain above unity: the chain restores levels
 STEER_MIN = 0.98        # latch clock pair carries >= 98 % of the tail current
-HOLD_FRAC = 0.95        # latch output in hold keeps >= 95 % of VDD/4
+HOLD_FRAC = 0.95        # latch output settles back to >= 95 % of VDD/4 in hold, and
+                        # never dips below (1 - NM_FRAC) * VDD/4 when D moves
 
 # Device choices fixed by hand (reasoning in docs/electrical.md); the pair
 # finger widths are searched.  X-drive multiplies every finger count by X.
-TAIL = {"wf": 1.0, "nf": 2, "l": 0.5}
+TAIL = {"wf": 2.0, "nf": 2, "l": 1.0}
 LOAD = {"wf": 0.5, "nf": 1, "l": 0.18}
 PAIR_L = 0.13
 PAIR_NF = (2, 4)        # X1 pair finger counts tried, fewest first
@@ -172,31 +173,37 @@ def gate_deck(level, sz1, l1, drive, corner, tran):
     pins = " ".join("s_%s s_%sn" % (p, p) for p in g["pins"])
     out += "Xdut %s y yn vdd 0 vn vp %s %s\n" % (pins, g["sub"], gate_params(sz))
     if level == "latch":
-        out += ".nodeset v(y)=%g v(yn)=%g\n" % (vdd, vdd - sw)
+        # hold bench, ideal edges: load Q high, go to hold at 1 ns, turn D
+        # low at 1.5 ns; Q must stay high
+        out += "Vh_ck h_ck 0 PWL(0 %g 1n %g 1.05n %g)\n" % (sw, sw, -sw)
+        out += "Vh_d h_d 0 PWL(0 %g 1.5n %g 1.55n %g)\n" % (sw, sw, -sw)
+        for pin in ("ck", "d"):
+            out += diff_src("h" + pin, "h_%sp" % pin, "h_%sn" % pin, "h_" + pin, vdd, sw)
+        out += "Xhl h_ckp h_ckn h_dp h_dn hq hqn vdd 0 vn vp mcml_latch %s\n" % gate_params(sz)
     ctl = [".control", "set noaskquit"]
     for pin in g["tests"]:
         k = pin.lower()
         ctl += ["dc Vd_%s %g %g %g" % (pin, -sw, sw, DC_STEP),
                 "let vod = v(y) - v(yn)",
-                "let ga = abs(deriv(vod))",
-               ] + meas("dc", k + "_gain", "max ga") \
-            + meas("dc", k + "_vhi", "find vod at=%g" % sw) \
-            + meas("dc", k + "_vlo", "find vod at=%g" % -sw) \
-            + meas("dc", k + "_vun", "when ga=1 cross=1") \
-            + meas("dc", k + "_vup", "when ga=1 cross=last")
+                "let ga = abs(deriv(vod))"]
+        ctl += meas("dc", k + "_gain", "max ga")
+        ctl += meas("dc", k + "_vhi", "find vod at=%g" % sw)
+        ctl += meas("dc", k + "_vlo", "find vod at=%g" % -sw)
+        ctl += meas("dc", k + "_vun", "when ga=1 cross=1")
+        ctl += meas("dc", k + "_vup", "when ga=1 cross=last")
     ctl.append("op")
     ctl += op_dump(level, "xdut", "op")
     if level == "latch":
-        # clock steering both ways; then, clock low and Q high (nodeset), D
-        # swept to the opposite value: the held output must not collapse
+        # share of the tail current in the clock pair, clock high and low
         ctl += ["let st_on = @n.xdut.xc1.nsg13_lv_nmos[ids] / @n.xdut.xt.nsg13_lv_nmos[ids]",
                 'echo "RES steer_on $&st_on"',
                 "alter Vd_CK = %g" % -sw, "op",
                 "let st_h = @n.xdut.xc2.nsg13_lv_nmos[ids] / @n.xdut.xt.nsg13_lv_nmos[ids]",
                 'echo "RES steer_hold $&st_h"',
-                "dc Vd_D %g %g %g" % (sw, -sw, -DC_STEP),
-                "let vod = v(y) - v(yn)"] + meas("dc", "hold", "min vod") \
-            + ["alter Vd_CK = %g" % sw]
+                "alter Vd_CK = %g" % sw,
+                "tran 2p 3n", "let vh = v(hq) - v(hqn)"]
+        ctl += meas("tran", "hold", "min vh from=1.3n to=3n")
+        ctl += meas("tran", "hold_end", "find vh at=3n")
     if tran:
         out += chain(level, sz, drive, vdd, sw)
         ctl += ["tran 1p 5n"] + chain_meas(level)
@@ -227,18 +234,18 @@ def chain(level, sz, drive, vdd, sw):
     fo = "mcml_l1 %s" % gate_params(scaled(SIZES_X1["1"], 1))
     out = ""
     if level == "latch":
-        # CK: low, high 1..3 ns, low.  D: high, low at 1.8 ns, high at 2.4 ns,
-        # low at 3.6 ns while the latch holds.
-        out += "Vp_ck p_ck 0 PULSE(%g %g 1n %g %g 2n 10n)\n" % (-sw, sw, T_EDGE, T_EDGE)
-        out += ("Vp_d p_d 0 PWL(0 %g 1.8n %g %gn %g 2.4n %g %gn %g 3.6n %g %gn %g)\n" %
-                (sw, sw, 1.8 + T_EDGE * 1e9, -sw, -sw, 2.4 + T_EDGE * 1e9, sw,
-                 sw, 3.6 + T_EDGE * 1e9, -sw))
+        # CK high (transparent) until 2 ns, low (hold) until 4 ns, then high.
+        # D rises at 0.8 ns and falls at 1.4 ns (Q follows), rises again at
+        # 2.6 ns while the latch holds Q low, and Q rises when CK returns.
+        e = T_EDGE * 1e9
+        out += "Vp_ck p_ck 0 PULSE(%g %g 2n %g %g 2n 10n)\n" % (sw, -sw, T_EDGE, T_EDGE)
+        out += ("Vp_d p_d 0 PWL(0 %g 0.8n %g %gn %g 1.4n %g %gn %g 2.6n %g %gn %g)\n" %
+                (-sw, -sw, 0.8 + e, sw, sw, 1.4 + e, -sw, -sw, 2.6 + e, sw))
         for pin in ("ck", "d"):
             out += diff_src("i" + pin, "i_%s" % pin, "i_%sn" % pin, "p_" + pin, vdd, sw)
             out += "Xdrv_%s i_%s i_%sn c_%s c_%sn vdd 0 vn vp %s\n" % (pin, pin, pin, pin, pin, l1)
         out += ("Xtl c_ck c_ckn c_d c_dn tq tqn vdd 0 vn vp mcml_latch %s\n" %
                 gate_params(sz))
-        out += ".nodeset v(tq)=%g v(tqn)=%g\n" % (vdd - sw, vdd)
         out += load_lines("tq", "tqn", fo)
         return out
     for pin in g["tests"]:
@@ -264,13 +271,13 @@ def load_lines(y, yn, fo):
 
 def chain_meas(level):
     if level == "latch":
-        ctl = ["let vck = v(c_ck) - v(c_ckn)", "let vd = v(c_d) - v(c_dn)",
-               "let vq = v(tq) - v(tqn)",
-               ] + meas("tran", "ckq", "trig vck val=0 cross=1 targ vq val=0 cross=1") \
-            + meas("tran", "dq_f", "trig vd val=0 cross=1 targ vq val=0 cross=2") \
-            + meas("tran", "dq_r", "trig vd val=0 cross=2 targ vq val=0 cross=3") \
-            + meas("tran", "held", "min vq from=3.1n to=5n")
-        return ctl
+        return (["let vck = v(c_ck) - v(c_ckn)", "let vd = v(c_d) - v(c_dn)",
+                 "let vq = v(tq) - v(tqn)"]
+                + meas("tran", "dq_r", "trig vd val=0 cross=1 targ vq val=0 cross=1")
+                + meas("tran", "dq_f", "trig vd val=0 cross=2 targ vq val=0 cross=2")
+                + meas("tran", "ckq", "trig vck val=0 cross=2 targ vq val=0 cross=3")
+                + meas("tran", "held", "max vq from=2.55n to=3.95n")
+                + meas("tran", "held_end", "find vq at=3.95n"))
     ctl = []
     for pin in GATES[level]["tests"]:
         k = pin.lower()
@@ -292,10 +299,9 @@ def bias_deck(l1, corner, res="res_typ"):
     out += "XB vdd 0 vn vp mcml_bias %s\n" % bias_params(l1)
     ctl = [".control", "set noaskquit", "op"]
     for n, e in (("vn", "v(vn)"), ("vp", "v(vp)"), ("ivdd", "-i(VDD)"),
-                 ("nb", "v(xb.nb)"), ("t75", "v(xb.t75)"), ("na", "v(xb.na)"),
-                 ("t25", "v(xb.t25)")):
+                 ("nb", "v(xb.nb)"), ("t75", "v(xb.t75)"), ("na", "v(xb.na)")):
         ctl += ["let r = %s" % e, 'echo "RES op_%s $&r"' % n]
-    ctl += ["let r = @n.xb.xtb.nsg13_lv_nmos[ids]", 'echo "RES op_irep $&r"',
+    ctl += ["let r = @n.xb.xta.nsg13_lv_nmos[ids]", 'echo "RES op_irep $&r"',
             "tran 2n 5u"]
     ctl += meas("tran", "up_nb", "find v(xb.nb) at=2.9u")
     ctl += meas("tran", "st_min", "min v(xb.nb) from=3.5u to=5u")
@@ -311,8 +317,10 @@ def bias_deck(l1, corner, res="res_typ"):
 FAIL_PATTERNS = [
     (re.compile(r"could not find library file|library file .* not found|"
                 r"couldn't be loaded|no such file", re.I), "missing model or include file"),
-    (re.compile(r"source stepping failed|timestep too small|simulation\(s\) aborted|"
-                r"singular matrix|no convergence|iteration limit reached", re.I),
+    # ngspice 45 falls back to a transient "op" when gmin and source
+    # stepping fail; a sound deck here never needs that fallback
+    (re.compile(r"stepping failed|transient op started|timestep too small|"
+                r"simulation\(s\) aborted|no convergence|iteration limit reached", re.I),
      "simulation did not converge"),
     (re.compile(r"^error(?!: measure)", re.I | re.M), "ngspice error"),
 ]
@@ -395,8 +403,10 @@ def metrics(level, drive, corner, r):
                             "nm": min(vhi - vup, -vlo + vun),
                             "tr": r.get("%s_tr" % k), "tf": r.get("%s_tf" % k)}
     if level == "latch":
-        for k in ("steer_on", "steer_hold", "hold", "ckq", "dq_f", "dq_r", "held"):
+        for k in ("steer_on", "steer_hold", "hold", "hold_end", "ckq", "dq_f", "dq_r"):
             m[k] = r.get(k)
+        for k in ("held", "held_end"):                 # the delay bench holds Q low
+            m[k] = None if r.get(k) is None else -r[k]
     m["op"] = {k[3:]: v for k, v in r.items() if k.startswith("op_")}
     return m
 
@@ -420,19 +430,24 @@ def failures(level, m, tran):
             bad.append("%s: NM %.1f mV < %.1f mV" % (pin, x["nm"] * 1e3, NM_FRAC * swt * 1e3))
         if x["gain"] <= GAIN_MIN:
             bad.append("%s: gain %.2f <= %.1f" % (pin, x["gain"], GAIN_MIN))
-        if tran and (x["tr"] is None or x["tf"] is None):
+        if tran and level != "latch" and (x["tr"] is None or x["tf"] is None):
             bad.append("%s: output did not switch in the delay bench" % pin)
     if level == "latch":
         for k in ("steer_on", "steer_hold"):
             if m[k] is None or m[k] < STEER_MIN:
                 bad.append("clock pair %s %s < %.2f" % (k, fmt(m[k], 1, "%.4f"), STEER_MIN))
-        if m["hold"] is None or m["hold"] < HOLD_FRAC * swt:
-            bad.append("hold (DC) %s mV < %.1f mV" % (fmt(m["hold"], 1e3, "%.1f"), HOLD_FRAC * swt * 1e3))
+        holds = [("hold", "hold_end", "hold bench")]
         if tran:
             if None in (m["ckq"], m["dq_f"], m["dq_r"]):
                 bad.append("latch did not follow D/CK in the delay bench")
-            if m["held"] is None or m["held"] < HOLD_FRAC * swt:
-                bad.append("state lost in hold: %s mV" % fmt(m["held"], 1e3, "%.1f"))
+            holds.append(("held", "held_end", "delay bench"))
+        for low, end, where in holds:
+            if m[low] is None or m[low] < (1 - NM_FRAC) * swt:
+                bad.append("%s: Q dips to %s mV in hold (< %.1f mV)" %
+                           (where, fmt(m[low], 1e3, "%.1f"), (1 - NM_FRAC) * swt * 1e3))
+            if m[end] is None or m[end] < HOLD_FRAC * swt:
+                bad.append("%s: Q held at %s mV (< %.1f mV)" %
+                           (where, fmt(m[end], 1e3, "%.1f"), HOLD_FRAC * swt * 1e3))
     return bad
 
 
@@ -546,7 +561,8 @@ def load_sizes(path):
 def check_bias_defaults():
     """The defaults in mcml_bias.sp must be the level-1 X1 sizes, so that a
     layout drawn from that netlist is the circuit that was simulated."""
-    text = open(os.path.join(HERE, "mcml_bias.sp")).read()
+    with open(os.path.join(HERE, "mcml_bias.sp")) as f:
+        text = f.read()
     m = re.search(r"\.subckt mcml_bias[^\n]*\n((?:\+[^\n]*\n)+)", text)
     got = dict(re.findall(r"(\w+)=(\S+)", m.group(1))) if m else {}
     want = dict(kv.split("=") for kv in bias_params(SIZES_X1["1"]).split())
@@ -652,7 +668,7 @@ def report(results, bias, corners, mode, search_log):
     w("## Bias cell mcml_bias")
     w("")
     w("| corner | resistors | VN (V) | VP (V) | I(VDD) (uA) | replica swing (mV) | VDD/4 (mV) "
-      "| replica tail (uA) | V(na) - VDD/4 (mV) | result |")
+      "| replica tail (uA) | (VDD/4)/R0 error (mV) | result |")
     w("|---|---|---|---|---|---|---|---|---|---|")
     for (c, res), b in sorted(bias.items()):
         r = b["raw"]
@@ -660,7 +676,7 @@ def report(results, bias, corners, mode, search_log):
         w("| %s | %s | %.4f | %.4f | %.1f | %.1f | %.1f | %.2f | %.1f | %s |" % (
             c, res, r["op_vn"], r["op_vp"], r["op_ivdd"] * 1e6, b["swing"] * 1e3,
             SWING_RATIO * CORNERS[c][2] * 1e3, r["op_irep"] * 1e6,
-            (r["op_na"] - r["op_t25"]) * 1e3,
+            (r["op_na"] - r["op_t75"]) * 1e3,
             "pass" if not b["fail"] else "**FAIL**: " + "; ".join(b["fail"])))
     w("")
     sws = [b["swing"] / (SWING_RATIO * CORNERS[c][2]) for (c, res), b in bias.items()

@@ -172,11 +172,18 @@ impl SpacingRules {
 
     /// True if any shape of `a` is closer to any shape of `b` than the rules allow.
     /// Touching or overlapping counts as a violation too, unless both shapes
-    /// belong to the same net.
+    /// belong to the same net; apart, same-net shapes keep the space like any others.
     pub fn conflict(&self, a: &[Shape], b: &[Shape]) -> bool {
         a.iter().any(|sa| {
-            b.iter().filter(|sb| sa.net.is_none() || sa.net != sb.net).any(|sb| match self.required(sa.layer, sb.layer) {
-                Some(space) => sa.rect.touches(&sb.rect) || sa.rect.distance(&sb.rect) < space as f64,
+            b.iter().any(|sb| match self.required(sa.layer, sb.layer) {
+                Some(space) => {
+                    let same_net = sa.net.is_some() && sa.net == sb.net;
+                    if sa.rect.touches(&sb.rect) {
+                        !same_net
+                    } else {
+                        sa.rect.distance(&sb.rect) < space as f64
+                    }
+                }
                 None => false,
             })
         })
