@@ -3,6 +3,7 @@
 #   make test   unit and property tests, read-back, kit DRC of every cell and of
 #               the abutment array, kit LVS of every cell against its CDL
 #   make bench  generation wall time into reports/bench.md
+#   make report reports/cells.md from the last test build
 # Stages are timed into build/times.tsv; `make times` summarises them in reports/times.md.
 
 export PDK_ROOT ?= /opt/pdk
@@ -19,7 +20,7 @@ T := scripts/timed.sh
 # The CDL of a cell lives in its own folder: cells/<cell>/<cell>.cdl.
 .SECONDEXPANSION:
 
-.PHONY: all lib test unit readback drc lvs bench times clean
+.PHONY: all lib test unit readback drc lvs bench times report clean
 all: lib
 
 $(PEMSYN): $(SRC)
@@ -62,6 +63,9 @@ test: unit readback drc lvs
 
 bench: $(PEMSYN)
 	scripts/bench.sh $(SIZES) $(DESCS) >reports/bench.md
+
+report:
+	python3 scripts/cells_report.py $(B) >reports/cells.md
 
 times:
 	scripts/times.sh $(B)/times.tsv >reports/times.md

@@ -8,7 +8,7 @@ use crate::description::{Description, MosKind, VDD, VSS};
 use crate::device::{self, Growth, MosArgs, Placed};
 use crate::geom::{Layout, Lyr, Shape, SpacingRules};
 use crate::rules::{Error, Nm, Result, Tech};
-use crate::sizing::Sizing;
+use crate::sizing::{Size, Sizing};
 use crate::slice::{NMOS_SOURCE_ROW, NMOS_TOP_ROW, PMOS_SOURCE_ROW, SITE_COLUMNS, SLICE_ROWS, Slice};
 
 #[derive(Clone, Debug)]
@@ -30,6 +30,20 @@ pub fn pin_columns(npins: usize) -> Vec<usize> {
 /// slice's horizontal strips alone.
 const FAR_COLUMNS: usize = 4096;
 
+/// Most folds tried before a device is declared too tall for the slice.
+const MAX_FOLD: u32 = 8;
+
+/// A finger too wide for the slice is folded into `k` narrower fingers of
+/// the same total width and length, for the smallest `k` that fits and
+/// keeps the finger on the grid. Electrically (and for LVS, which compares
+/// total W and L) the device is unchanged.
+fn fold(size: Size, grid: Nm, fits: impl Fn(Size) -> bool) -> Option<Size> {
+    (1..=MAX_FOLD)
+        .filter(|&k| size.wf % (k as Nm * grid) == 0)
+        .map(|k| Size { wf: size.wf / k as Nm, nf: size.nf * k, l: size.l })
+        .find(|&s| fits(s))
+}
+
 pub fn place(t: &Tech, slice: &Slice, desc: &Description, sizing: &Sizing) -> Result<Placement> {
     let rules = SpacingRules::from_tech(t);
     let open_frame = slice.frame(t, (2 * FAR_COLUMNS) as Nm * slice.col_pitch);
@@ -45,7 +59,7 @@ pub fn place(t: &Tech, slice: &Slice, desc: &Description, sizing: &Sizing) -> Re
                 VDD if pmos => Some(SLICE_ROWS),
                 _ => None,
             };
-            let make = |gate_col: usize| {
+            let make = |gate_col: usize, size: Size| {
                 device::mos(
                     t,
                     slice.row_pitch,
@@ -64,21 +78,23 @@ pub fn place(t: &Tech, slice: &Slice, desc: &Description, sizing: &Sizing) -> Re
                     },
                 )
             };
-            let alone = make(FAR_COLUMNS);
-            let too_tall = !pmos && alone.far_row > NMOS_TOP_ROW;
-            if too_tall || rules.conflict(&alone.layout.shapes, &open_frame.shapes) {
-                return Err(Error(format!(
-                    "{}:{}: device {} ({} fingers of {} nm) does not fit the {}-track slice",
+            let fits = |size: Size| {
+                let alone = make(FAR_COLUMNS, size);
+                !(!pmos && alone.far_row > NMOS_TOP_ROW) && !rules.conflict(&alone.layout.shapes, &open_frame.shapes)
+            };
+            let size = fold(size, t.grid, fits).ok_or_else(|| {
+                Error(format!(
+                    "{}:{}: device {} ({} fingers of {} nm) does not fit the {}-track slice, even folded",
                     desc.path.display(),
                     spec.line,
                     spec.name,
                     size.nf,
                     size.wf,
                     SLICE_ROWS
-                )));
-            }
+                ))
+            })?;
             let dev = loop {
-                let d = make(col);
+                let d = make(col, size);
                 if !rules.conflict(&d.layout.shapes, &open_frame.shapes)
                     && !rules.conflict(&d.layout.shapes, &row_shapes)
                 {
@@ -116,5 +132,21 @@ impl Placement {
             l.add(Lyr::PSd, r, None);
         }
         l
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn fold_keeps_total_width_on_grid() {
+        let s = Size { wf: 2000, nf: 2, l: 1000 };
+        let folded = fold(s, 5, |x| x.wf <= 1615).unwrap();
+        assert_eq!((folded.wf, folded.nf, folded.l), (1000, 4, 1000));
+        // 1.35 um cannot halve on the 5 nm grid; it folds in three.
+        let odd = fold(Size { wf: 1350, nf: 1, l: 130 }, 5, |x| x.wf <= 700).unwrap();
+        assert_eq!((odd.wf, odd.nf), (450, 3));
+        assert!(fold(s, 5, |_| false).is_none());
     }
 }
