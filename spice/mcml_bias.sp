@@ -11,7 +11,7 @@
 * Parameters are the X1 replica sizes (tail, level-1 pair, load); size.py
 * passes the values of tech/sizes.json and checks these defaults against it.
 .subckt mcml_bias VDD VSS VN VP
-+ wt=1u nt=2 lt=0.5u w1=1u n1=2 l1=0.13u wl=0.5u nl=1 ll=0.18u
++ wt=2u nt=2 lt=1u w1=0.7u n1=2 l1=0.13u wl=0.5u nl=1 ll=0.18u
 * reference divider, t75 = 0.75*VDD
 XRD1 VDD t75 VSS rppd w=0.5u l=29.25u
 XRD2 t75 tm1 VSS rppd w=0.5u l=29.25u

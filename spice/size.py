@@ -18,7 +18,6 @@ import json
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tempfile
@@ -194,14 +193,15 @@ def gate_deck(level, sz1, l1, drive, corner, tran):
     ctl.append("op")
     ctl += op_dump(level, "xdut", "op")
     if level == "latch":
-        # share of the tail current in the clock pair, clock high and low
-        ctl += ["let st_on = @n.xdut.xc1.nsg13_lv_nmos[ids] / @n.xdut.xt.nsg13_lv_nmos[ids]",
-                'echo "RES steer_on $&st_on"',
-                "alter Vd_CK = %g" % -sw, "op",
-                "let st_h = @n.xdut.xc2.nsg13_lv_nmos[ids] / @n.xdut.xt.nsg13_lv_nmos[ids]",
-                'echo "RES steer_hold $&st_h"',
-                "alter Vd_CK = %g" % sw,
-                "tran 2p 3n", "let vh = v(hq) - v(hqn)"]
+        # hold bench: share of the tail current in the clock pair while
+        # transparent (0.9 ns) and while holding (3 ns), and the held output
+        ctl += ["save all @n.xhl.xt.nsg13_lv_nmos[ids] @n.xhl.xc1.nsg13_lv_nmos[ids] "
+                "@n.xhl.xc2.nsg13_lv_nmos[ids]",
+                "tran 2p 3n", "let vh = v(hq) - v(hqn)",
+                "let son = @n.xhl.xc1.nsg13_lv_nmos[ids] / @n.xhl.xt.nsg13_lv_nmos[ids]",
+                "let shold = @n.xhl.xc2.nsg13_lv_nmos[ids] / @n.xhl.xt.nsg13_lv_nmos[ids]"]
+        ctl += meas("tran", "steer_on", "find son at=0.9n")
+        ctl += meas("tran", "steer_hold", "find shold at=3n")
         ctl += meas("tran", "hold", "min vh from=1.3n to=3n")
         ctl += meas("tran", "hold_end", "find vh at=3n")
     if tran:
@@ -326,6 +326,22 @@ FAIL_PATTERNS = [
 ]
 
 
+def install_spiceinit(init):
+    """Copy the kit's .spiceinit beside the decks; atomic, because decks of
+    other corners may be starting in parallel."""
+    dst = os.path.join(BUILD, ".spiceinit")
+    with open(init) as f:
+        want = f.read()
+    if os.path.isfile(dst):
+        with open(dst) as f:
+            if f.read() == want:
+                return
+    fd, tmp = tempfile.mkstemp(dir=BUILD, prefix=".tmp_")
+    with os.fdopen(fd, "w") as f:
+        f.write(want)
+    os.replace(tmp, dst)
+
+
 def run_deck(name, corner, text, timeout=600):
     """Run one deck in build/spice; return {key: float or None}.
     Raises DeckError naming the deck and the corner."""
@@ -338,7 +354,7 @@ def run_deck(name, corner, text, timeout=600):
     lib = os.path.join(os.path.dirname(init), "models", "cornerMOSlv.lib")
     if not os.path.isfile(lib):
         raise DeckError("deck %s, corner %s: model file %s not found" % (name, corner, lib))
-    shutil.copyfile(init, os.path.join(BUILD, ".spiceinit"))
+    install_spiceinit(init)
     path = os.path.join(BUILD, name + ".sp")
     with open(path, "w") as f:
         f.write(text)

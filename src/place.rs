@@ -144,8 +144,8 @@ mod tests {
         let s = Size { wf: 2000, nf: 2, l: 1000 };
         let folded = fold(s, 5, |x| x.wf <= 1615).unwrap();
         assert_eq!((folded.wf, folded.nf, folded.l), (1000, 4, 1000));
-        // 1.35 um cannot halve on the 5 nm grid; it folds in three.
-        let odd = fold(Size { wf: 1350, nf: 1, l: 130 }, 5, |x| x.wf <= 700).unwrap();
+        // 1.35 um halved is 0.675 um, still too wide here; it folds in three.
+        let odd = fold(Size { wf: 1350, nf: 1, l: 130 }, 5, |x| x.wf <= 600).unwrap();
         assert_eq!((odd.wf, odd.nf), (450, 3));
         assert!(fold(s, 5, |_| false).is_none());
     }
