@@ -9,7 +9,7 @@
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 SIZES ?= tech/sizes.json
-B := build
+B ?= build
 PEMSYN := target/release/pemsyn
 DESCS := $(sort $(wildcard cells/*/*.cell))
 CELLS := $(notdir $(basename $(DESCS)))

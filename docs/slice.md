@@ -1,0 +1,97 @@
+# The MCML slice
+
+Every pemsyn cell is one slice high. The numbers below are what
+`src/slice.rs` derives from the kit's rule table (`sg13g2_tech_default.json`
+with `sg13g2_tech_mod.json` merged over it) and track pitches of the kit's
+technology LEF; none is typed into the generator.
+
+## Height and grid
+
+* **Height: 18 Metal1 tracks = 7.56 um**, with the kit's horizontal pitch of
+  0.42 um (Metal1, Metal3, Metal5). That is exactly two kit CoreSite heights
+  (2 x 3.78 um), so an MCML row lines up with every second row of
+  sg13g2 standard cells, and converters can sit in a region that mixes both.
+* **Rows** are Metal1/Metal3 tracks at y = k x 0.42 um, k = 0..18. **Columns**
+  are Metal2 tracks at x = k x 0.48 um, the kit's vertical pitch and CoreSite
+  width. The grid router uses these tracks only; the Metal2 and Metal3
+  pitch the rules require (0.41 um: 0.19 via + 2 x 0.005 enclosure = 0.20 wire,
+  + 0.21 space; 0.19 via + 0.22 via space) is below both, and pemsyn refuses
+  to start if a kit LEF pitch is ever below it.
+* **Site: `pemsyn_mcml`, 0.96 x 7.56 um (two columns)**, `SYMMETRY Y`.
+  Two columns is the narrowest width whose guard-ring side strips clear each
+  other (one column leaves 0.18 um between the 0.30 um Activ strips, below
+  Act.b = 0.21 um), so every cell is a whole number of two-column sites and
+  the one-site fill `mcml_fill1` fills any gap. Written by `pemsyn site`.
+
+## From bottom to top
+
+| y (um) | what | layer, net |
+|---|---|---|
+| 0 | VSS rail on the cell edge, bottom strip of the P+ guard ring | Metal1 0.21 wide over Activ 0.30 + pSD, VSS |
+| 0.42 | NMOS source buses; **Vn bias track** | Metal1; Metal3 0.20 wide, VN |
+| 0.685 | NMOS Activ starts (source-bus space plus strap endcap) | Activ |
+| up to 2.94 | NMOS gate pads and drain buses (highest drain bus: track 7) | Metal1 |
+| 3.33 | top strip of the P+ ring | Activ, pSD, Metal1, VSS |
+| 3.36-4.20 | **signal pins**: Metal2 stubs across tracks 8-10 | Metal2, pin + label |
+| 3.72 | NWell starts (0.24 past the P+ strip, NW.f; 0.24 before the N+ strip, NW.e) | NWell |
+| 4.11 | bottom strip of the N+ ring | Activ, Metal1, VDD |
+| from 4.62 | PMOS drain buses, gate pads, Activ (mirror of the NMOS row) | Metal1, pSD |
+| 7.14 | PMOS source buses; **Vp bias track** | Metal1; Metal3 0.20 wide, VP |
+| 7.56 | VDD rail on the cell edge, top strip of the N+ ring | Metal1 over Activ, VDD |
+
+Rails and the rings' side strips are centred on the cell edges. Abutted
+cells (N beside N, N beside FN) lay identical strips on the shared edge;
+rows flipped about x (MX) share the rail. Contacts on the horizontal strips
+sit midway between columns, one per column, so they repeat across
+abutment; contacts on the side strips sit on rows, clear of the corners.
+
+## Guard rings
+
+Each cell has two closed rings. The NMOS devices stand inside a P+
+(Activ + pSD) substrate-tie ring tied to VSS; the PMOS loads inside an N+
+NWell-tie ring tied to VDD. The rings keep the constant-current MCML
+devices apart from the substrate noise of neighbouring blocks, tie every
+cell on its own (no well taps are needed), and the VSS and VDD rails are
+their outer strips. Ring Activ is one contact wide (0.16 + 2 x 0.07 =
+0.30 um), ring and rail Metal1 wide enough to land a Via1 (0.19 + 2 x 0.01 =
+0.21 um).
+
+## Bias tracks
+
+Vn (tail gates) and Vp (PMOS load gates) run the whole cell width on
+Metal3 on their own tracks, 0.42 um from the rails: Vn on track 1 over the
+NMOS sources, Vp on track 17 over the PMOS sources. They join by abutment
+along a row. The tap slice `mcml_tap` carries them up to full-height
+Metal4 straps (columns 1 and 2) through which the block feeds its rows;
+taps stacked in a column of rows join end to end.
+
+## Devices
+
+Devices stand in one NMOS row (tail, then every stack level side by side)
+and one PMOS row (loads). Three stacked levels need no more height than
+one, so level-3 cells fit the same slice. The finger width that fits is
+1.615 um in either row: an NMOS Activ starts 0.265 um above its source
+track and its gate pad must sit a track below the highest drain track. A
+finger wider than that is folded by pemsyn into two or more fingers of the
+same total width and length (`place::fold`), which is the same device for
+the circuit and for LVS.
+
+Each device is a strip of vertical gates. Source/drain columns carry a
+column of contacts and a Metal1 strap; straps join a source bus and a drain
+bus on tracks, gates join in a GatPoly bar with one contact under a Metal1
+gate pad on a track. A tail's or load's source straps run straight to the
+rail. The router reaches every other terminal with a Via1 on a column.
+
+## Pins
+
+Signal pins are Metal2 stubs on columns across tracks 8-10, between the
+two rings where no device needs the grid. The P and N rail of each input
+and output sit on adjacent columns, in the order the description's `pins`
+line gives (inputs, then outputs), with one free column between pairs,
+starting at column 1 in every cell. VDD and VSS are the Metal1 rails
+(`SHAPE ABUTMENT`), VN and VP the Metal3 tracks.
+
+## Picture
+
+`klayout -zz -r scripts/snapshot.py -rd gds=build/cells/mcml_buf_x1/mcml_buf_x1.gds -rd png=build/slice.png`
+renders a cell with the kit's layer colours (the PNG stays out of git).
