@@ -20,7 +20,7 @@ T := scripts/timed.sh
 # The CDL of a cell lives in its own folder: cells/<cell>/<cell>.cdl.
 .SECONDEXPANSION:
 
-.PHONY: all lib test unit readback drc lvs bench times report clean
+.PHONY: all lib test unit readback drc lvs storage bench times report clean
 all: lib
 
 $(PEMSYN): $(SRC)
@@ -59,7 +59,16 @@ $(B)/drc/pemsyn_array.ok: $(B)/array/pemsyn_array.gds
 drc: $(CELLS:%=$(B)/drc/%.ok) $(B)/drc/pemsyn_array.ok
 lvs: $(LVS_CELLS:%=$(B)/lvs/%.ok)
 
-test: unit readback drc lvs
+# Storage-node spacing of every latch and flip-flop, and the planted fault:
+# a latch copy with a storage rail pulled below the rule must fail the check.
+storage: lib
+	$(T) storage klayout -zz -r scripts/storage_spacing.py -rd dir=$(B)/cells
+	rm -rf $(B)/fault/storage
+	klayout -zz -r scripts/plant_storage_fault.py -rd src=$(B)/cells/mcml_dlat_x1 -rd dst=$(B)/fault/storage/mcml_dlat_x1
+	if klayout -zz -r scripts/storage_spacing.py -rd dir=$(B)/fault/storage; then \
+	    echo "planted storage fault NOT caught" >&2; exit 1; else echo "planted storage fault caught"; fi
+
+test: unit readback drc lvs storage
 
 bench: $(PEMSYN)
 	scripts/bench.sh $(SIZES) $(DESCS) >reports/bench.md

@@ -9,7 +9,7 @@ use crate::place::{self, Placement};
 use crate::route::{self, Geometry, NetSpec, Node, Problem, Terminal};
 use crate::rules::{Error, Nm, Result, Tech};
 use crate::sizing::Sizing;
-use crate::slice::{BIAS_METAL, PIN_METAL, PIN_ROWS, SLICE_ROWS, Slice, VN_ROW, VP_ROW};
+use crate::slice::{BIAS_METAL, PIN_METAL, PIN_ROWS, SLICE_ROWS, STORAGE_SEPARATION_TRACKS, Slice, VN_ROW, VP_ROW};
 
 /// A pin as LEF and the read-back see it.
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -29,27 +29,45 @@ pub struct Cell {
     pub device_count: usize,
     /// Input signal pins, for LEF directions.
     pub inputs: BTreeSet<String>,
+    pub storage: Vec<StorageRule>,
+    /// Half extents of the Metal2 a routing-grid node may carry.
+    pub landing_reach: (Nm, Nm),
+}
+
+/// The separation kept between the two rails of a storage node, with a
+/// point on each rail's routed metal from which a checker can trace the net.
+#[derive(Clone, Debug)]
+pub struct StorageRule {
+    pub rails: [String; 2],
+    pub min: Nm,
+    /// (metal, x, y) on each rail.
+    pub seeds: [(u8, Nm, Nm); 2],
+}
+
+/// The separation between complementary storage rails: two Metal3 tracks.
+pub fn storage_separation(slice: &Slice) -> Nm {
+    STORAGE_SEPARATION_TRACKS * slice.row_pitch
 }
 
 pub fn build(t: &Tech, desc: &Description, sizing: &Sizing) -> Result<Cell> {
     let slice = Slice::new(t);
-    let (cols, mut layout, device_count) = match desc.kind {
-        Kind::Mcml => {
-            let (pl, layout) = place_and_route(t, &slice, desc, sizing)?;
-            (pl.cols, layout, pl.devices.len())
+    let (cols, mut layout, device_count, storage) = match desc.kind {
+        Kind::Circuit => {
+            let (pl, layout, storage) = place_and_route(t, &slice, desc, sizing)?;
+            (pl.cols, layout, pl.devices.len(), storage)
         }
-        Kind::Fill(cols) => (cols, slice.frame(t, cols as Nm * slice.col_pitch), 0),
+        Kind::Fill(cols) => (cols, slice.frame(t, cols as Nm * slice.col_pitch), 0, vec![]),
         Kind::Tap(cols) => {
             let mut l = slice.frame(t, cols as Nm * slice.col_pitch);
             bias_straps(t, &slice, &mut l);
-            (cols, l, 0)
+            (cols, l, 0, vec![])
         }
     };
     let width = cols as Nm * slice.col_pitch;
-    let pin_cols = place::pin_columns(desc.pins.len());
+    let pin_cols = place::pin_columns(&desc.pin_groups);
     let mut pins = Vec::new();
     let (w2, pad2) = (t.wire_width(PIN_METAL as usize), t.via_pad_len(PIN_METAL as usize));
-    for (name, col) in desc.pins.iter().zip(&pin_cols) {
+    for (name, col) in desc.pins().zip(&pin_cols) {
         let x = *col as Nm * slice.col_pitch;
         let (y0, y1) = (slice.row_y(PIN_ROWS[0]), slice.row_y(PIN_ROWS[PIN_ROWS.len() - 1]));
         let r = Rect::new(x - w2 / 2, y0 - pad2 / 2, x + w2 / 2, y1 + pad2 / 2);
@@ -79,18 +97,25 @@ pub fn build(t: &Tech, desc: &Description, sizing: &Sizing) -> Result<Cell> {
         layout,
         pins,
         device_count,
-        inputs: desc.inputs.iter().flat_map(|s| [format!("{s}_P"), format!("{s}_N")]).collect(),
+        storage,
+        landing_reach: node_reach(t, 2),
+        inputs: desc.signals.iter().filter(|s| s.input).flat_map(|s| s.rails()).collect(),
     })
 }
 
 /// Place the devices and route every net but the supplies, which the
 /// devices reach directly.
-fn place_and_route(t: &Tech, slice: &Slice, desc: &Description, sizing: &Sizing) -> Result<(Placement, Layout)> {
+fn place_and_route(
+    t: &Tech,
+    slice: &Slice,
+    desc: &Description,
+    sizing: &Sizing,
+) -> Result<(Placement, Layout, Vec<StorageRule>)> {
     let placement = place::place(t, slice, desc, sizing)?;
     let width = placement.cols as Nm * slice.col_pitch;
     let mut layout = slice.frame(t, width);
     layout.extend(placement.layout());
-    let pin_cols = place::pin_columns(desc.pins.len());
+    let pin_cols = place::pin_columns(&desc.pin_groups);
     let problem = routing_problem(t, slice, desc, &placement, &pin_cols);
     let routes = route::route(&problem).map_err(|e| {
         Error(format!("{}: cell {}: could not route net(s) {}", desc.path.display(), desc.cell, e.unrouted.join(", ")))
@@ -100,7 +125,16 @@ fn place_and_route(t: &Tech, slice: &Slice, desc: &Description, sizing: &Sizing)
         return Err(Error(format!("{}: router produced a bad result: {}", desc.path.display(), problems.join("; "))));
     }
     draw_routes(t, slice, &problem, &routes, &mut layout);
-    Ok((placement, layout))
+    let mut storage = Vec::new();
+    for (a, b, min) in &problem.separations {
+        let seed = |net: &str| -> Result<(u8, Nm, Nm)> {
+            let r = routes.iter().find(|r| r.name == net).and_then(|r| r.nodes.iter().next());
+            let n = r.ok_or_else(|| Error(format!("{}: storage rail {net} has no routed metal", desc.path.display())))?;
+            Ok((n.layer + 2, n.col as Nm * slice.col_pitch, n.row as Nm * slice.row_pitch))
+        };
+        storage.push(StorageRule { rails: [a.clone(), b.clone()], min: *min, seeds: [seed(a)?, seed(b)?] });
+    }
+    Ok((placement, layout, storage))
 }
 
 /// Tap cells carry Vn and Vp up to full-height Metal4 straps on their first
@@ -135,7 +169,7 @@ fn routing_problem(t: &Tech, slice: &Slice, desc: &Description, pl: &Placement, 
             terminals.entry(a.net.clone()).or_default().push(Terminal { nodes, drawn: false });
         }
     }
-    for (name, &col) in desc.pins.iter().zip(pin_cols) {
+    for (name, &col) in desc.pins().zip(pin_cols) {
         let nodes = PIN_ROWS.iter().map(|&r| Node::new(0, col, r)).collect();
         terminals.entry(name.clone()).or_default().push(Terminal { nodes, drawn: true });
     }
@@ -150,23 +184,29 @@ fn routing_problem(t: &Tech, slice: &Slice, desc: &Description, pl: &Placement, 
         .filter(|(n, _)| !GLOBAL_NETS.contains(&n.as_str()) || n == VN || n == VP)
         .map(|(name, terminals)| NetSpec { name, terminals })
         .collect();
-    let reach = |n: usize| {
-        let half_len = min_len(t, n).max(t.via_pad_len(n)) / 2;
-        (t.wire_width(n) / 2, half_len)
-    };
-    let (m2, m3) = (reach(2), reach(3));
+    let (m2, m3) = (node_reach(t, 2), node_reach(t, 3));
     Problem {
         cols,
         rows,
         blocked,
         nets,
-        separations: vec![],
+        separations: desc
+            .storage
+            .iter()
+            .map(|s| (format!("{s}_P"), format!("{s}_N"), storage_separation(slice)))
+            .collect(),
         geometry: Geometry {
             col_pitch: slice.col_pitch,
             row_pitch: slice.row_pitch,
             reach: [(m2.0, m2.1), (m3.1, m3.0)],
         },
     }
+}
+
+/// Half width and half length of the metal a grid node on metal `n` may
+/// carry: a via landing, or a lone node stretched to the minimum area.
+fn node_reach(t: &Tech, n: usize) -> (Nm, Nm) {
+    (t.wire_width(n) / 2, min_len(t, n).max(t.via_pad_len(n)) / 2)
 }
 
 /// Shortest wire on metal `n` that meets the minimum area at wire width.

@@ -53,13 +53,15 @@ pub enum MosKind {
     Pmos,
 }
 
-/// What a device does in the MCML circuit; this picks its size from the sizing table.
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+/// What a device does in the circuit; this picks its size from the sizing table.
+#[derive(Clone, Debug, PartialEq, Eq)]
 pub enum Role {
     Tail,
     /// A device of the differential pair at this stack level (1 = next to the tail).
     Pair(usize),
     Load,
+    /// A device given by name (`nmos`/`pmos` statements), sized by that name.
+    Named(String),
 }
 
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -75,15 +77,31 @@ pub struct DeviceSpec {
     pub line: usize,
 }
 
-/// What the cell is: an MCML gate, or a slice with no devices.
+/// What the cell is: a circuit, or a slice with no devices.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Kind {
-    Mcml,
+    Circuit,
     /// Frame only (rails, guard rings, bias tracks), this many columns wide.
     Fill(usize),
     /// A fill that also brings Vn and Vp up to Metal4 straps, for the block
     /// to feed the bias tracks of its rows.
     Tap(usize),
+}
+
+/// A signal at the cell boundary.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Signal {
+    pub name: String,
+    /// Differential MCML signal (rails `name_P`, `name_N`) or a single
+    /// full-swing CMOS net.
+    pub differential: bool,
+    pub input: bool,
+}
+
+impl Signal {
+    pub fn rails(&self) -> Vec<String> {
+        if self.differential { vec![format!("{}_P", self.name), format!("{}_N", self.name)] } else { vec![self.name.clone()] }
+    }
 }
 
 #[derive(Clone, Debug)]
@@ -92,16 +110,14 @@ pub struct Description {
     pub cell: String,
     pub kind: Kind,
     pub drive: Drive,
-    /// Which entry of the sizing table ("1", "2", "3", "latch"); empty for fill and tap.
+    /// Which entry of the sizing table ("1", "2", "3", "latch", ...); empty for fill and tap.
     pub sizes: String,
-    /// Differential signal names (`A` stands for nets `A_P`, `A_N`).
-    pub inputs: Vec<String>,
-    pub outputs: Vec<String>,
-    /// Signal pins, left to right.
-    pub pins: Vec<String>,
+    pub signals: Vec<Signal>,
+    /// Signal pins left to right, grouped: a differential pair, or one CMOS pin.
+    pub pin_groups: Vec<Vec<String>>,
     pub devices: Vec<DeviceSpec>,
-    /// Number of stacked pair levels.
-    pub levels: usize,
+    /// Differential storage nodes (latches, flip-flops) whose rails are kept apart.
+    pub storage: Vec<String>,
 }
 
 impl Description {
@@ -112,53 +128,36 @@ impl Description {
     }
 
     pub fn parse(path: &Path, text: &str) -> Result<Description> {
-        Parser {
-            path,
-            cell: None,
-            frame: None,
-            drive: None,
-            sizes: None,
-            inputs: vec![],
-            outputs: vec![],
-            pins: None,
-            internal: BTreeMap::new(),
-            tails: vec![],
-            pairs: vec![],
-            loads: vec![],
-        }
-        .run(text)
+        Parser { path: path.to_path_buf(), ..Parser::default() }.run(text)
     }
 
-    /// Every net of the cell: globals, pins and internal nets.
-    pub fn nets(&self) -> BTreeSet<String> {
-        let mut s: BTreeSet<String> = GLOBAL_NETS.iter().map(|n| n.to_string()).collect();
-        for d in &self.devices {
-            s.extend([d.drain.clone(), d.gate.clone(), d.source.clone(), d.bulk.clone()]);
-        }
-        s
+    pub fn pins(&self) -> impl Iterator<Item = &String> {
+        self.pin_groups.iter().flatten()
     }
 
-    pub fn is_output(&self, net: &str) -> bool {
-        self.outputs.iter().any(|o| net == format!("{o}_P") || net == format!("{o}_N"))
+    pub fn is_input(&self, net: &str) -> bool {
+        self.signals.iter().any(|s| s.input && s.rails().iter().any(|r| r == net))
     }
 }
 
-struct Parser<'a> {
-    path: &'a Path,
+#[derive(Default)]
+struct Parser {
+    path: PathBuf,
     cell: Option<String>,
     frame: Option<(Kind, usize)>,
     drive: Option<Drive>,
     sizes: Option<String>,
-    inputs: Vec<(String, usize)>,
-    outputs: Vec<(String, usize)>,
+    signals: Vec<(Signal, usize)>,
     pins: Option<(Vec<String>, usize)>,
     internal: BTreeMap<String, usize>,
     tails: Vec<(String, usize)>,
     pairs: Vec<(usize, String, String, String, String, usize)>,
     loads: Vec<(String, usize)>,
+    named: Vec<(MosKind, String, String, String, String, usize)>,
+    storage: Vec<(String, usize)>,
 }
 
-impl Parser<'_> {
+impl Parser {
     fn fail<T>(&self, line: usize, msg: impl AsRef<str>) -> Result<T> {
         Err(Error(format!("{}:{line}: {}", self.path.display(), msg.as_ref())))
     }
@@ -196,16 +195,17 @@ impl Parser<'_> {
                         )?;
                     self.frame = Some((if key == "fill" { Kind::Fill(cols) } else { Kind::Tap(cols) }, line));
                 }
-                "input" | "output" => {
+                "input" | "output" | "cmos_input" | "cmos_output" => {
                     if args.is_empty() {
                         return self.fail(line, format!("`{key}` needs at least one signal name"));
                     }
+                    let differential = !key.starts_with("cmos");
                     for a in args {
-                        if a.ends_with("_P") || a.ends_with("_N") {
+                        if differential && (a.ends_with("_P") || a.ends_with("_N")) {
                             return self.fail(line, format!("give the signal `{}`, not its rail `{a}`", &a[..a.len() - 2]));
                         }
-                        let list = if key == "input" { &mut self.inputs } else { &mut self.outputs };
-                        list.push((a.to_string(), line));
+                        let input = key.ends_with("input");
+                        self.signals.push((Signal { name: a.to_string(), differential, input }, line));
                     }
                 }
                 "pins" => self.pins = Some((args.iter().map(|s| s.to_string()).collect(), line)),
@@ -216,6 +216,7 @@ impl Parser<'_> {
                 }
                 "tail" => self.tails.push((one(&self)?, line)),
                 "load" => self.loads.push((one(&self)?, line)),
+                "storage" => self.storage.push((one(&self)?, line)),
                 "pair" => match args {
                     [level, input, source, dp, dn] => {
                         let level: usize = level
@@ -239,6 +240,13 @@ impl Parser<'_> {
                         );
                     }
                 },
+                "nmos" | "pmos" => match args {
+                    [name, d, g, s] => {
+                        let kind = if key == "nmos" { MosKind::Nmos } else { MosKind::Pmos };
+                        self.named.push((kind, name.to_string(), d.to_string(), g.to_string(), s.to_string(), line));
+                    }
+                    _ => return self.fail(line, format!("`{key} NAME DRAIN GATE SOURCE`")),
+                },
                 _ => return self.fail(line, format!("unknown keyword `{key}`")),
             }
         }
@@ -252,11 +260,12 @@ impl Parser<'_> {
             let extra = self.drive.is_some()
                 || self.sizes.is_some()
                 || self.pins.is_some()
-                || !self.inputs.is_empty()
-                || !self.outputs.is_empty()
+                || !self.signals.is_empty()
                 || !self.tails.is_empty()
                 || !self.pairs.is_empty()
                 || !self.loads.is_empty()
+                || !self.named.is_empty()
+                || !self.storage.is_empty()
                 || !self.internal.is_empty();
             if extra {
                 return self.fail(line, "a fill or tap cell takes only `cell` and its width");
@@ -267,113 +276,44 @@ impl Parser<'_> {
                 kind,
                 drive: Drive::X1,
                 sizes: String::new(),
-                inputs: vec![],
-                outputs: vec![],
-                pins: vec![],
+                signals: vec![],
+                pin_groups: vec![],
                 devices: vec![],
-                levels: 0,
+                storage: vec![],
             });
         }
         let drive = self.drive.map_or_else(|| self.fail(last, "no `drive` line"), Ok)?;
         let sizes = self.sizes.clone().map_or_else(|| self.fail(last, "no `sizes` line"), Ok)?;
         let (pins, pins_line) = self.pins.clone().map_or_else(|| self.fail(last, "no `pins` line"), Ok)?;
-        if self.tails.len() != 1 {
-            return self.fail(self.tails.get(1).map_or(last, |t| t.1), "a cell has exactly one `tail`");
-        }
 
-        // Known nets: globals, differential pins, declared internal nets.
+        // Known nets: globals, pin rails, declared internal nets.
         let mut known: BTreeSet<String> = GLOBAL_NETS.iter().map(|s| s.to_string()).collect();
-        let mut expected_pins = Vec::new();
-        for (sig, _) in self.inputs.iter().chain(&self.outputs) {
-            for rail in ["_P", "_N"] {
-                known.insert(format!("{sig}{rail}"));
-                expected_pins.push(format!("{sig}{rail}"));
-            }
+        for (sig, _) in &self.signals {
+            known.extend(sig.rails());
         }
         known.extend(self.internal.keys().cloned());
         let check_net = |n: &str, line: usize| -> Result<()> {
             if known.contains(n) { Ok(()) } else { self.fail(line, format!("unknown net `{n}`")) }
         };
 
-        // Pins: exactly the differential rails, P directly followed by its N.
-        for p in &pins {
-            if !expected_pins.contains(p) {
-                return self.fail(pins_line, format!("pin `{p}` is not a rail of any input or output"));
-            }
-        }
-        for p in &expected_pins {
-            if !pins.contains(p) {
-                return self.fail(pins_line, format!("pin `{p}` is missing from `pins`"));
-            }
-        }
-        for w in pins.chunks(2) {
-            let ok = matches!(w, [p, n] if p.ends_with("_P") && n.ends_with("_N") && p[..p.len()-2] == n[..n.len()-2]);
-            if !ok {
-                return self.fail(pins_line, "pins come in pairs, each `X_P` directly followed by `X_N`");
-            }
-        }
-
+        let pin_groups = self.group_pins(&pins, pins_line)?;
         let mut devices = Vec::new();
-        let (tail_net, tail_line) = self.tails[0].clone();
-        check_net(&tail_net, tail_line)?;
-        devices.push(DeviceSpec {
-            name: "MT".into(),
-            kind: MosKind::Nmos,
-            role: Role::Tail,
-            drain: tail_net.clone(),
-            gate: VN.into(),
-            source: VSS.into(),
-            bulk: VSS.into(),
-            line: tail_line,
-        });
-
-        // Pairs, checked level by level: each source must be a drain of the level below.
-        let levels = self.pairs.iter().map(|p| p.0).max().unwrap_or(0);
-        if levels == 0 {
-            return self.fail(tail_line, "no `pair`: an MCML cell needs at least one differential pair");
+        let mut tail_drains = BTreeSet::new();
+        for (i, (net, line)) in self.tails.iter().enumerate() {
+            check_net(net, *line)?;
+            tail_drains.insert(net.clone());
+            devices.push(DeviceSpec {
+                name: if i == 0 { "MT".into() } else { format!("MT{}", i + 1) },
+                kind: MosKind::Nmos,
+                role: Role::Tail,
+                drain: net.clone(),
+                gate: VN.into(),
+                source: VSS.into(),
+                bulk: VSS.into(),
+                line: *line,
+            });
         }
-        let mut below: BTreeSet<String> = BTreeSet::from([tail_net.clone()]);
-        for level in 1..=levels {
-            let here: Vec<_> = self.pairs.iter().filter(|p| p.0 == level).collect();
-            if here.is_empty() {
-                return self.fail(last, format!("no pair at level {level}, but there are pairs above it"));
-            }
-            let mut drains = BTreeSet::new();
-            for (idx, (_, input, source, dp, dn, line)) in here.iter().enumerate() {
-                for n in [source, dp, dn] {
-                    check_net(n, *line)?;
-                }
-                let (gp, gn) = (format!("{input}_P"), format!("{input}_N"));
-                if !known.contains(&gp) || !known.contains(&gn) {
-                    return self.fail(*line, format!("input `{input}` has no rails `{gp}` and `{gn}`"));
-                }
-                if !below.contains(source) {
-                    let what = if level == 1 { "the tail".to_string() } else { format!("a pair at level {}", level - 1) };
-                    return self.fail(
-                        *line,
-                        format!("level {level} pair on `{input}` has no path to the tail: its source `{source}` is not a drain of {what}"),
-                    );
-                }
-                if dp == dn {
-                    return self.fail(*line, format!("both sides of the pair on `{input}` drain into `{dp}`"));
-                }
-                let tag = if here.len() > 1 { format!("{level}{}", (b'A' + idx as u8) as char) } else { level.to_string() };
-                for (side, gate, drain) in [("P", gp, dp), ("N", gn, dn)] {
-                    devices.push(DeviceSpec {
-                        name: format!("M{tag}{side}"),
-                        kind: MosKind::Nmos,
-                        role: Role::Pair(level),
-                        drain: drain.to_string(),
-                        gate,
-                        source: source.to_string(),
-                        bulk: VSS.into(),
-                        line: *line,
-                    });
-                    drains.insert(drain.to_string());
-                }
-            }
-            below = drains;
-        }
+        self.expand_pairs(&known, &tail_drains, &mut devices)?;
         for (net, line) in &self.loads {
             check_net(net, *line)?;
             devices.push(DeviceSpec {
@@ -387,17 +327,40 @@ impl Parser<'_> {
                 line: *line,
             });
         }
-        for (sig, line) in &self.outputs {
-            for rail in ["_P", "_N"] {
-                let n = format!("{sig}{rail}");
-                if !self.loads.iter().any(|(l, _)| *l == n) {
-                    return self.fail(*line, format!("output rail `{n}` has no `load`"));
-                }
+        for (kind, name, d, g, s, line) in &self.named {
+            for n in [d, g, s] {
+                check_net(n, *line)?;
             }
+            if devices.iter().any(|x| &x.name == name) {
+                return self.fail(*line, format!("device name `{name}` is used twice"));
+            }
+            let bulk = if *kind == MosKind::Nmos { VSS } else { VDD };
+            devices.push(DeviceSpec {
+                name: name.clone(),
+                kind: *kind,
+                role: Role::Named(name.clone()),
+                drain: d.clone(),
+                gate: g.clone(),
+                source: s.clone(),
+                bulk: bulk.into(),
+                line: *line,
+            });
         }
-        for (sig, line) in &self.inputs {
-            if !devices.iter().any(|d| d.gate == format!("{sig}_P")) {
-                return self.fail(*line, format!("input `{sig}` drives no pair"));
+        if devices.is_empty() {
+            return self.fail(last, "the cell has no devices");
+        }
+
+        for (sig, line) in &self.signals {
+            for rail in sig.rails() {
+                let used = if sig.input {
+                    devices.iter().any(|d| d.gate == rail)
+                } else {
+                    devices.iter().any(|d| d.drain == rail)
+                };
+                if !used {
+                    let what = if sig.input { "drives no gate" } else { "is the drain of no device (an MCML output needs a `load`)" };
+                    return self.fail(*line, format!("`{rail}` {what}"));
+                }
             }
         }
         for (net, line) in &self.internal {
@@ -406,18 +369,101 @@ impl Parser<'_> {
                 return self.fail(*line, format!("net `{net}` joins nothing (used by {uses} device terminal)"));
             }
         }
+        for (sig, line) in &self.storage {
+            for rail in ["_P", "_N"] {
+                check_net(&format!("{sig}{rail}"), *line)?;
+            }
+        }
         Ok(Description {
             path: self.path.to_path_buf(),
             cell,
-            kind: Kind::Mcml,
+            kind: Kind::Circuit,
             drive,
             sizes,
-            inputs: self.inputs.into_iter().map(|x| x.0).collect(),
-            outputs: self.outputs.into_iter().map(|x| x.0).collect(),
-            pins,
+            signals: self.signals.iter().map(|s| s.0.clone()).collect(),
+            pin_groups,
             devices,
-            levels,
+            storage: self.storage.iter().map(|s| s.0.clone()).collect(),
         })
+    }
+
+    /// Pins are exactly the boundary rails; a differential signal's P rail is
+    /// directly followed by its N rail.
+    fn group_pins(&self, pins: &[String], line: usize) -> Result<Vec<Vec<String>>> {
+        let expected: Vec<String> = self.signals.iter().flat_map(|s| s.0.rails()).collect();
+        for p in pins {
+            if !expected.contains(p) {
+                return self.fail(line, format!("pin `{p}` is not a rail of any input or output"));
+            }
+        }
+        for p in &expected {
+            if !pins.contains(p) {
+                return self.fail(line, format!("pin `{p}` is missing from `pins`"));
+            }
+        }
+        let mut groups = Vec::new();
+        let mut i = 0;
+        while i < pins.len() {
+            let sig = self.signals.iter().map(|s| &s.0).find(|s| s.rails().contains(&pins[i])).expect("checked above");
+            let rails = sig.rails();
+            if pins.get(i..i + rails.len()) != Some(&rails[..]) {
+                return self.fail(line, format!("pins of `{}` must come together as {}", sig.name, rails.join(" ")));
+            }
+            groups.push(rails.clone());
+            i += rails.len();
+        }
+        Ok(groups)
+    }
+
+    /// Pairs, level by level: each source must be a drain of the level below,
+    /// and a level-1 source the drain of a tail.
+    fn expand_pairs(&self, known: &BTreeSet<String>, tails: &BTreeSet<String>, devices: &mut Vec<DeviceSpec>) -> Result<()> {
+        let levels = self.pairs.iter().map(|p| p.0).max().unwrap_or(0);
+        let mut below = tails.clone();
+        for level in 1..=levels {
+            let here: Vec<_> = self.pairs.iter().filter(|p| p.0 == level).collect();
+            if here.is_empty() {
+                return self.fail(0, format!("no pair at level {level}, but there are pairs above it"));
+            }
+            let mut drains = BTreeSet::new();
+            for (idx, (_, input, source, dp, dn, line)) in here.iter().enumerate() {
+                for n in [source, dp, dn] {
+                    if !known.contains(n) {
+                        return self.fail(*line, format!("unknown net `{n}`"));
+                    }
+                }
+                let (gp, gn) = (format!("{input}_P"), format!("{input}_N"));
+                if !known.contains(&gp) || !known.contains(&gn) {
+                    return self.fail(*line, format!("input `{input}` has no rails `{gp}` and `{gn}`"));
+                }
+                if !below.contains(source) {
+                    let what = if level == 1 { "a tail".to_string() } else { format!("a pair at level {}", level - 1) };
+                    return self.fail(
+                        *line,
+                        format!("level {level} pair on `{input}` has no path to the tail: its source `{source}` is not a drain of {what}"),
+                    );
+                }
+                if dp == dn {
+                    return self.fail(*line, format!("both sides of the pair on `{input}` drain into `{dp}`"));
+                }
+                let tag = if here.len() > 1 { format!("{level}{}", (b'A' + idx as u8) as char) } else { level.to_string() };
+                for (side, gate, drain) in [("P", &gp, dp), ("N", &gn, dn)] {
+                    devices.push(DeviceSpec {
+                        name: format!("M{tag}{side}"),
+                        kind: MosKind::Nmos,
+                        role: Role::Pair(level),
+                        drain: drain.to_string(),
+                        gate: gate.clone(),
+                        source: source.to_string(),
+                        bulk: VSS.into(),
+                        line: *line,
+                    });
+                    drains.insert(drain.to_string());
+                }
+            }
+            below = drains;
+        }
+        Ok(())
     }
 }
 
@@ -439,7 +485,7 @@ mod tests {
     fn buffer_expands_to_five_devices() {
         let d = parse(BUF).unwrap();
         assert_eq!(d.devices.len(), 5);
-        assert_eq!(d.levels, 1);
+        assert_eq!(d.pin_groups, vec![vec!["A_P".to_string(), "A_N".to_string()], vec!["Z_P".into(), "Z_N".into()]]);
         let p = d.devices.iter().find(|x| x.name == "M1P").unwrap();
         assert_eq!((p.gate.as_str(), p.drain.as_str(), p.source.as_str()), ("A_P", "Z_N", "S"));
     }

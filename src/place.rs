@@ -18,12 +18,17 @@ pub struct Placement {
     pub devices: Vec<Placed>,
 }
 
-/// Columns a cell needs for its signal pins: each P/N pair on adjacent
-/// columns, one free column between pairs, and the two edge columns, which
-/// belong to the guard ring.
-pub fn pin_columns(npins: usize) -> Vec<usize> {
-    let pairs = npins / 2;
-    (0..pairs).flat_map(|k| [1 + 3 * k, 2 + 3 * k]).collect()
+/// Columns of the signal pins, left to right: the rails of a differential
+/// signal on adjacent columns, one free column between signals, starting
+/// next to the edge column, which belongs to the guard ring.
+pub fn pin_columns(groups: &[Vec<String>]) -> Vec<usize> {
+    let mut cols = Vec::new();
+    let mut next = 1;
+    for g in groups {
+        cols.extend(next..next + g.len());
+        next += g.len() + 1;
+    }
+    cols
 }
 
 /// Far to the right of any device: used to test a device against the
@@ -52,7 +57,7 @@ pub fn place(t: &Tech, slice: &Slice, desc: &Description, sizing: &Sizing) -> Re
         let mut col = 1;
         let mut row_shapes: Vec<Shape> = Vec::new();
         for spec in desc.devices.iter().filter(|d| d.kind == kind) {
-            let size = sizing.size(&desc.sizes, desc.drive, spec.role, t.grid)?;
+            let size = sizing.size(&desc.sizes, desc.drive, &spec.role, t.grid)?;
             let pmos = kind == MosKind::Pmos;
             let rail = match spec.source.as_str() {
                 VSS if !pmos => Some(0),
@@ -110,7 +115,7 @@ pub fn place(t: &Tech, slice: &Slice, desc: &Description, sizing: &Sizing) -> Re
     // Narrowest width whose right-hand ring strip clears every device and
     // that holds the pins.
     let all: Vec<Shape> = placed.iter().flat_map(|d| d.layout.shapes.iter().cloned()).collect();
-    let min_cols = pin_columns(desc.pins.len()).last().map_or(2, |c| c + 2);
+    let min_cols = pin_columns(&desc.pin_groups).last().map_or(2, |c| c + 2);
     let right = all.iter().map(|s| s.rect.x1).max().unwrap_or(0);
     let mut cols = ((right / slice.col_pitch) as usize).max(min_cols);
     cols = cols.next_multiple_of(SITE_COLUMNS);

@@ -18,8 +18,11 @@
 //! by name.
 //!
 //! Pairs of nets can be given a minimum separation (latch storage nodes):
-//! a node of one net is never placed where its footprint would come nearer
-//! than that distance to a node of the other.
+//! a wire node of one net is never placed where its footprint would come
+//! nearer than that distance to a wire node of the other. Exempt are the
+//! nodes whose places the cell fixes, not the router: drawn terminals (pin
+//! stubs) and terminal landings (the Via1 onto a device's bus or gate pad,
+//! where the device itself already brings the two nets close).
 
 use std::cmp::Reverse;
 use std::collections::{BTreeMap, BTreeSet, BinaryHeap, HashMap};
@@ -106,6 +109,8 @@ const STEP_COST: u32 = 2;
 const VIA_COST: u32 = 5;
 /// Discourages running over the access point of a terminal not yet routed.
 const ACCESS_PENALTY: u32 = 8;
+/// Discourages running close to the terminals of a net to keep away from.
+const CROWD_PENALTY: u32 = 6;
 /// Terminals with this many candidates or fewer get them reserved, so that
 /// no other net can wall them in before their own net is routed.
 const RESERVE_BELOW: usize = 2;
@@ -113,10 +118,16 @@ const RESERVE_BELOW: usize = 2;
 struct State<'p> {
     p: &'p Problem,
     owner: HashMap<Node, usize>,
+    /// Nodes of drawn terminals and chosen landings, exempt from separation.
+    exempt: std::collections::HashSet<Node>,
     reserved: HashMap<Node, usize>,
     pending_access: HashMap<Node, usize>,
     /// For each net, the nets it must keep its distance from, with the distance.
     keep_away: Vec<Vec<(usize, Nm)>>,
+    /// For each net, nodes near the terminals of the nets it must keep away
+    /// from: costly, so that the first of two separated nets routed does not
+    /// wall in the other's terminals.
+    crowd: Vec<std::collections::HashSet<Node>>,
 }
 
 impl<'p> State<'p> {
@@ -129,12 +140,40 @@ impl<'p> State<'p> {
                 keep_away[j].push((i, *d));
             }
         }
-        let mut s = State { p, owner: HashMap::new(), reserved: HashMap::new(), pending_access: HashMap::new(), keep_away };
+        let g = &p.geometry;
+        let mut crowd = vec![std::collections::HashSet::new(); p.nets.len()];
+        for (k, partners) in keep_away.iter().enumerate() {
+            for &(j, d) in partners {
+                let theirs: Vec<Rect> =
+                    p.nets[j].terminals.iter().flat_map(|t| &t.nodes).map(|n| g.footprint(*n)).collect();
+                for layer in 0..2 {
+                    for col in 0..p.cols {
+                        for row in 0..p.rows {
+                            let n = Node::new(layer, col, row);
+                            let fp = g.footprint(n);
+                            if theirs.iter().any(|r| fp.distance(r) < d as f64) {
+                                crowd[k].insert(n);
+                            }
+                        }
+                    }
+                }
+            }
+        }
+        let mut s = State {
+            p,
+            owner: HashMap::new(),
+            exempt: Default::default(),
+            reserved: HashMap::new(),
+            pending_access: HashMap::new(),
+            keep_away,
+            crowd,
+        };
         for (k, net) in p.nets.iter().enumerate() {
             for t in &net.terminals {
                 if t.drawn {
                     for n in &t.nodes {
                         s.owner.insert(*n, k);
+                        s.exempt.insert(*n);
                     }
                 } else {
                     for n in &t.nodes {
@@ -163,7 +202,9 @@ impl<'p> State<'p> {
         d.into_iter().filter_map(move |(dc, dr)| self.in_grid(n.layer, c + dc, r + dr))
     }
 
-    fn usable(&self, n: Node, k: usize) -> bool {
+    /// May net `k` use node `n`? A `landing` is a node that would become a
+    /// terminal's access point, exempt from separation.
+    fn usable(&self, n: Node, k: usize, landing: bool) -> bool {
         if self.p.blocked.contains(&n) {
             return false;
         }
@@ -174,10 +215,16 @@ impl<'p> State<'p> {
         if !self.track_neighbours(n).all(|m| free_or_mine(&m)) {
             return false;
         }
+        if landing || self.exempt.contains(&n) {
+            return true;
+        }
         let g = &self.p.geometry;
         let fp = g.footprint(n);
         self.keep_away[k].iter().all(|&(j, d)| {
-            self.owner.iter().filter(|&(_, &o)| o == j).all(|(m, _)| fp.distance(&g.footprint(*m)) >= d as f64)
+            self.owner
+                .iter()
+                .filter(|&(m, &o)| o == j && !self.exempt.contains(m))
+                .all(|(m, _)| fp.distance(&g.footprint(*m)) >= d as f64)
         })
     }
 
@@ -200,7 +247,7 @@ impl<'p> State<'p> {
         }
         while connected.iter().any(|c| !c) {
             let sources: Vec<Node> = if tree.is_empty() {
-                t0.nodes.iter().copied().filter(|n| self.usable(*n, k)).collect()
+                t0.nodes.iter().copied().filter(|n| self.usable(*n, k, true)).collect()
             } else {
                 tree.iter().copied().collect()
             };
@@ -212,16 +259,24 @@ impl<'p> State<'p> {
                     }
                 }
             }
-            let path = self.search(k, &sources, &targets)?;
+            let Some(path) = self.search(k, &sources, &targets) else {
+                if std::env::var_os("PEMSYN_DEBUG_ROUTE").is_some() {
+                    let open: Vec<_> = (0..connected.len()).filter(|&i| !connected[i]).map(|i| &net.terminals[i].nodes).collect();
+                    eprintln!("route: {} stuck; tree {:?}; open terminals {:?}", net.name, tree, open);
+                }
+                return None;
+            };
             if tree.is_empty() {
                 connected[first] = true;
                 chosen[first] = Some(path[0]);
+                self.exempt.insert(path[0]);
             }
             let end = *path.last().unwrap();
             for &i in &targets[&end] {
                 connected[i] = true;
                 if !net.terminals[i].drawn {
                     chosen[i] = Some(end);
+                    self.exempt.insert(end);
                 }
             }
             for w in path.windows(2) {
@@ -274,13 +329,16 @@ impl<'p> State<'p> {
             let via = Node { layer: 1 - n.layer, ..n };
             let steps = self.track_neighbours(n).map(|m| (m, STEP_COST)).chain(std::iter::once((via, VIA_COST)));
             for (m, c) in steps.collect::<Vec<_>>() {
-                if !self.usable(m, k) {
+                if !self.usable(m, k, targets.contains_key(&m)) {
                     continue;
                 }
-                let penalty = match self.pending_access.get(&m) {
+                let mut penalty = match self.pending_access.get(&m) {
                     Some(&o) if o != k => ACCESS_PENALTY,
                     _ => 0,
                 };
+                if self.crowd[k].contains(&m) {
+                    penalty += CROWD_PENALTY;
+                }
                 let nd = d + c + penalty;
                 if dist.get(&m).is_none_or(|&best| nd < best) {
                     dist.insert(m, nd);
@@ -348,6 +406,7 @@ pub fn verify(p: &Problem, routes: &[NetRoute]) -> Vec<String> {
         owner.insert(n, k);
     };
     let mut all: Vec<BTreeSet<Node>> = Vec::new();
+    let mut routed: Vec<BTreeSet<Node>> = Vec::new();
     for (k, (net, r)) in p.nets.iter().zip(routes).enumerate() {
         let mut nodes: BTreeSet<Node> = r.nodes.clone();
         for t in net.terminals.iter().filter(|t| t.drawn) {
@@ -356,6 +415,9 @@ pub fn verify(p: &Problem, routes: &[NetRoute]) -> Vec<String> {
         for a in &r.access {
             nodes.insert(*a);
         }
+        let mut fixed: BTreeSet<Node> = net.terminals.iter().filter(|t| t.drawn).flat_map(|t| t.nodes.iter().copied()).collect();
+        fixed.extend(r.access.iter().copied());
+        routed.push(nodes.difference(&fixed).copied().collect());
         for n in &nodes {
             claim(*n, k, &mut problems);
             if p.blocked.contains(n) {
@@ -419,8 +481,8 @@ pub fn verify(p: &Problem, routes: &[NetRoute]) -> Vec<String> {
         let ia = p.nets.iter().position(|n| &n.name == a);
         let ib = p.nets.iter().position(|n| &n.name == b);
         if let (Some(ia), Some(ib)) = (ia, ib) {
-            for x in &all[ia] {
-                for y in &all[ib] {
+            for x in &routed[ia] {
+                for y in &routed[ib] {
                     let g = &p.geometry;
                     let dist = g.footprint(*x).distance(&g.footprint(*y));
                     if dist < *d as f64 {

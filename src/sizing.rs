@@ -30,11 +30,16 @@ impl Size {
     }
 }
 
+/// One drive of one table entry. MCML entries give `tail`, `pair` and
+/// `load`; circuits with named devices (converters, bias) give `devices`.
 #[derive(Clone, Debug, Deserialize)]
 struct RawEntry {
-    tail: RawSize,
+    tail: Option<RawSize>,
+    #[serde(default)]
     pair: Vec<RawSize>,
-    load: RawSize,
+    load: Option<RawSize>,
+    #[serde(default)]
+    devices: std::collections::BTreeMap<String, RawSize>,
 }
 
 #[derive(Clone, Debug)]
@@ -64,11 +69,14 @@ impl Sizing {
     }
 
     /// The size of a device of `role` in a cell sized by entry `key`.
-    pub fn size(&self, key: &str, drive: Drive, role: Role, grid: Nm) -> Result<Size> {
+    pub fn size(&self, key: &str, drive: Drive, role: &Role, grid: Nm) -> Result<Size> {
         let e = self.entry(key, drive)?;
+        let missing = |what: &str| {
+            Error(format!("{}: levels.{key}.{} has no {what}", self.path.display(), drive.name()))
+        };
         let (raw, what) = match role {
-            Role::Tail => (e.tail, "tail".to_string()),
-            Role::Load => (e.load, "load".to_string()),
+            Role::Tail => (e.tail.ok_or_else(|| missing("tail"))?, "tail".to_string()),
+            Role::Load => (e.load.ok_or_else(|| missing("load"))?, "load".to_string()),
             Role::Pair(level) => (
                 *e.pair.get(level - 1).ok_or_else(|| {
                     Error(format!(
@@ -80,6 +88,9 @@ impl Sizing {
                 })?,
                 format!("pair[{}]", level - 1),
             ),
+            Role::Named(name) => {
+                (*e.devices.get(name).ok_or_else(|| missing(&format!("device {name}")))?, format!("devices.{name}"))
+            }
         };
         let to_nm = |um: f64, field: &str| -> Result<Nm> {
             let nm = (um * NM_PER_UM).round() as Nm;

@@ -40,6 +40,11 @@ pub const PIN_ROWS: [usize; 3] = [NMOS_TOP_ROW + 1, NMOS_TOP_ROW + 2, NMOS_TOP_R
 /// space between them), so every cell width is a whole number of
 /// two-column sites, and a one-site fill can fill any gap.
 pub const SITE_COLUMNS: usize = 2;
+/// Minimum distance between the routed metal of a latch's complementary
+/// storage rails, in Metal3 track pitches: one pitch (0.42 um) is more than
+/// the gap between wires on neighbouring tracks, so the two rails never run
+/// side by side on neighbouring tracks and never cross. See docs/slice.md.
+pub const STORAGE_SEPARATION_TRACKS: Nm = 1;
 /// Metal layer of the bias tracks.
 pub const BIAS_METAL: u8 = 3;
 /// Metal layer of the signal pins.

@@ -224,6 +224,14 @@ pub fn report(t: &Tech, cell: &Cell) -> String {
         "layers": layers,
         "pins": pins,
         "devices": cell.device_count,
+        "landing_reach_nm": [cell.landing_reach.0, cell.landing_reach.1],
+        "storage": cell.storage.iter().map(|s| serde_json::json!({
+            "rails": s.rails,
+            "min_nm": s.min,
+            "seeds": s.seeds.iter().map(|(m, x, y)| serde_json::json!({
+                "layer": t.metal(*m as usize).drw, "x_nm": x, "y_nm": y,
+            })).collect::<Vec<_>>(),
+        })).collect::<Vec<_>>(),
     });
     serde_json::to_string_pretty(&json).expect("JSON of plain values") + "\n"
 }
