@@ -21,12 +21,13 @@ fn same_description_gives_identical_gds_and_lef() {
 fn invalid_description_writes_nothing_and_names_file_and_line() {
     let out = scratch("bad_desc");
     let bad = out.join("bad.cell");
-    let text = std::fs::read_to_string(buffer()).unwrap().replace("pair   1 A S Z_N Z_P", "pair   1 A S Z_N");
-    std::fs::write(&bad, text).unwrap();
+    let good = std::fs::read_to_string(buffer()).unwrap();
+    let line = 1 + good.lines().position(|l| l.starts_with("pair")).unwrap();
+    std::fs::write(&bad, good.replace("pair   1 A S Z_N Z_P", "pair   1 A S Z_N")).unwrap();
     let o = pemsyn(&["build", "--out", out.join("cells").to_str().unwrap(), "--sizes", &sizes(), bad.to_str().unwrap()]);
     assert!(!o.status.success());
     let err = String::from_utf8_lossy(&o.stderr);
-    assert!(err.contains("bad.cell:12:") && err.contains("both sides"), "{err}");
+    assert!(err.contains(&format!("bad.cell:{line}:")) && err.contains("both sides"), "{err}");
     assert!(files_under(&out.join("cells")).is_empty(), "files were written for a bad description");
 }
 

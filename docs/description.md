@@ -8,15 +8,19 @@ the line (`cells/x/x.cell:9: ...`).
 | statement | meaning |
 |---|---|
 | `cell NAME` | cell name, used for GDS structure, LEF macro and file names |
+| `fill COLUMNS`, `tap COLUMNS` | a slice without devices, this many columns wide (a whole number of two-column sites); takes no other statement |
 | `drive X1\|X2\|X4\|X8` | drive strength; picks the row of the sizing table |
 | `sizes KEY` | entry of `tech/sizes.json` that sizes this cell (`1`, `2`, `3` stack levels, `latch`) |
 | `input SIG...` | differential inputs; `A` means the rails `A_P` and `A_N` |
-| `output SIG...` | differential outputs, each rail with a `load` |
-| `pins RAIL...` | signal pins left to right; each `X_P` directly followed by `X_N` |
+| `output SIG...` | differential outputs, each rail the drain of a device (in MCML, a `load`) |
+| `cmos_input SIG...`, `cmos_output SIG...` | single-ended full-swing CMOS pins (converters) |
+| `pins RAIL...` | signal pins left to right; each `X_P` directly followed by `X_N`, a CMOS pin alone |
 | `net NET...` | internal nets (the tail node, nodes between stack levels) |
-| `tail NET` | the tail NMOS: drain `NET`, gate `VN`, source and bulk `VSS` |
+| `tail NET` | a tail NMOS: drain `NET`, gate `VN`, source and bulk `VSS`; a cell of several MCML stages (flip-flop) has one a stage |
 | `pair LEVEL SIG SOURCE DRAIN_P DRAIN_N` | a differential pair at stack level `LEVEL` (1 is next to the tail): the device gated by `SIG_P` drains into `DRAIN_P`, the one gated by `SIG_N` into `DRAIN_N`; both sources on `SOURCE` |
 | `load NET` | a PMOS load: drain `NET`, gate `VP`, source and bulk `VDD` |
+| `nmos NAME D G S`, `pmos NAME D G S` | a device given by hand (converters, bias cell); bulk is `VSS` / `VDD`; sized by `devices.NAME` of the sizing entry |
+| `storage SIG` | the rails `SIG_P`, `SIG_N` are a storage node: the router keeps their wires apart (see `docs/slice.md`) |
 
 `VDD`, `VSS`, `VN` and `VP` exist in every cell and reach it by abutment.
 
@@ -26,11 +30,11 @@ the line (`cells/x/x.cell:9: ...`).
   declared internal net; every internal net joins at least two terminals;
 * a pair has both sides (five fields) and its two drains differ;
 * the drive is one of X1, X2, X4, X8;
-* every level stands on the one below: a level-1 pair's source is the tail's
+* every level stands on the one below: a level-1 pair's source is a tail's
   drain, a level-k pair's source is a drain of a level k-1 pair, and no level
   is skipped;
-* every output rail has a load, every input drives a pair, and `pins` lists
-  exactly the rails, P before N;
+* every output rail is a device's drain, every input rail a device's gate,
+  and `pins` lists exactly the rails, P directly before N;
 * sizes exist in the sizing table for this entry, drive and level, on the
   5 nm grid, and every device fits the slice.
 
@@ -53,5 +57,12 @@ load   Z_N
 The device gated by `A_P` pulls `Z_N` down when `A_P` is high, so `Z`
 follows `A`. The inverter is the same circuit with the drains swapped.
 
-Devices are named from the circuit: `MT` (tail), `M1P`/`M1N` (level-1 pair,
-P and N side; `M2AP`... when a level holds several pairs), `ML<net>` (load).
+Devices are named from the circuit: `MT`, `MT2`... (tails), `M1P`/`M1N`
+(level-1 pair, P and N side; `M2AP`, `M2BP`... when a level holds several
+pairs), `ML<net>` (load), and given names for `nmos`/`pmos`.
+
+## Naming scheme
+
+`mcml_<function>_x<drive>` for logic (`mcml_and2_x4`), `mcml_fill<sites>`
+for fills, `mcml_tap`, `mcml_bias`, `mcml_c2m_x1` / `mcml_m2c_x1` for the
+CMOS-to-MCML and MCML-to-CMOS converters.
