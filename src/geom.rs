@@ -174,8 +174,12 @@ impl SpacingRules {
     /// Touching or overlapping counts as a violation too, unless both shapes
     /// belong to the same net; apart, same-net shapes keep the space like any others.
     pub fn conflict(&self, a: &[Shape], b: &[Shape]) -> bool {
+        let Some(reach) = a.iter().map(|s| s.rect).reduce(|x, y| x.union(&y)) else { return false };
+        let max_space = self.pairs.iter().map(|p| p.2).max().unwrap_or(0);
+        let reach = reach.grow(max_space, max_space);
+        let near: Vec<&Shape> = b.iter().filter(|s| s.rect.touches(&reach)).collect();
         a.iter().any(|sa| {
-            b.iter().any(|sb| match self.required(sa.layer, sb.layer) {
+            near.iter().any(|sb| match self.required(sa.layer, sb.layer) {
                 Some(space) => {
                     let same_net = sa.net.is_some() && sa.net == sb.net;
                     if sa.rect.touches(&sb.rect) {

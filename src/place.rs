@@ -33,7 +33,7 @@ pub fn pin_columns(groups: &[Vec<String>]) -> Vec<usize> {
 
 /// Far to the right of any device: used to test a device against the
 /// slice's horizontal strips alone.
-const FAR_COLUMNS: usize = 4096;
+const FAR_COLUMNS: usize = 1024;
 
 /// Most folds tried before a device is declared too tall for the slice.
 const MAX_FOLD: u32 = 8;

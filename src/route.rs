@@ -115,23 +115,31 @@ const CROWD_PENALTY: u32 = 6;
 /// no other net can wall them in before their own net is routed.
 const RESERVE_BELOW: usize = 2;
 
+const NONE: u32 = u32::MAX;
+
+/// Router state over a dense node index, so that the inner loop does no hashing.
 struct State<'p> {
     p: &'p Problem,
-    owner: HashMap<Node, usize>,
+    owner: Vec<u32>,
+    blocked: Vec<bool>,
     /// Nodes of drawn terminals and chosen landings, exempt from separation.
-    exempt: std::collections::HashSet<Node>,
-    reserved: HashMap<Node, usize>,
-    pending_access: HashMap<Node, usize>,
+    exempt: Vec<bool>,
+    reserved: Vec<u32>,
+    pending_access: Vec<u32>,
     /// For each net, the nets it must keep its distance from, with the distance.
     keep_away: Vec<Vec<(usize, Nm)>>,
+    /// For each net, how many wire nodes of nets it must keep away from are
+    /// too close to each node: usable only at zero.
+    too_close: Vec<Vec<u16>>,
     /// For each net, nodes near the terminals of the nets it must keep away
     /// from: costly, so that the first of two separated nets routed does not
     /// wall in the other's terminals.
-    crowd: Vec<std::collections::HashSet<Node>>,
+    crowd: Vec<Vec<bool>>,
 }
 
 impl<'p> State<'p> {
     fn new(p: &'p Problem) -> State<'p> {
+        let size = 2 * p.cols * p.rows;
         let index: BTreeMap<&str, usize> = p.nets.iter().enumerate().map(|(i, n)| (n.name.as_str(), i)).collect();
         let mut keep_away = vec![Vec::new(); p.nets.len()];
         for (a, b, d) in &p.separations {
@@ -140,48 +148,47 @@ impl<'p> State<'p> {
                 keep_away[j].push((i, *d));
             }
         }
-        let g = &p.geometry;
-        let mut crowd = vec![std::collections::HashSet::new(); p.nets.len()];
-        for (k, partners) in keep_away.iter().enumerate() {
-            for &(j, d) in partners {
-                let theirs: Vec<Rect> =
-                    p.nets[j].terminals.iter().flat_map(|t| &t.nodes).map(|n| g.footprint(*n)).collect();
-                for layer in 0..2 {
-                    for col in 0..p.cols {
-                        for row in 0..p.rows {
-                            let n = Node::new(layer, col, row);
-                            let fp = g.footprint(n);
-                            if theirs.iter().any(|r| fp.distance(r) < d as f64) {
-                                crowd[k].insert(n);
-                            }
-                        }
+        let mut s = State {
+            p,
+            owner: vec![NONE; size],
+            blocked: vec![false; size],
+            exempt: vec![false; size],
+            reserved: vec![NONE; size],
+            pending_access: vec![NONE; size],
+            too_close: keep_away.iter().map(|k| if k.is_empty() { vec![] } else { vec![0; size] }).collect(),
+            crowd: keep_away.iter().map(|k| if k.is_empty() { vec![] } else { vec![false; size] }).collect(),
+            keep_away,
+        };
+        for n in &p.blocked {
+            if (n.col as usize) < p.cols && (n.row as usize) < p.rows {
+                let i = s.idx(*n);
+                s.blocked[i] = true;
+            }
+        }
+        for k in 0..p.nets.len() {
+            for &(j, d) in &s.keep_away[k].clone() {
+                for n in p.nets[j].terminals.iter().flat_map(|t| &t.nodes) {
+                    for m in s.within(*n, d) {
+                        let i = s.idx(m);
+                        s.crowd[k][i] = true;
                     }
                 }
             }
         }
-        let mut s = State {
-            p,
-            owner: HashMap::new(),
-            exempt: Default::default(),
-            reserved: HashMap::new(),
-            pending_access: HashMap::new(),
-            keep_away,
-            crowd,
-        };
         for (k, net) in p.nets.iter().enumerate() {
             for t in &net.terminals {
-                if t.drawn {
-                    for n in &t.nodes {
-                        s.owner.insert(*n, k);
-                        s.exempt.insert(*n);
-                    }
-                } else {
-                    for n in &t.nodes {
-                        s.pending_access.insert(*n, k);
+                for n in &t.nodes {
+                    let i = s.idx(*n);
+                    if t.drawn {
+                        s.owner[i] = k as u32;
+                        s.exempt[i] = true;
+                    } else {
+                        s.pending_access[i] = k as u32;
                         if t.nodes.len() <= RESERVE_BELOW {
                             let near: Vec<Node> = std::iter::once(*n).chain(s.track_neighbours(*n)).collect();
                             for m in near {
-                                s.reserved.insert(m, k);
+                                let j = s.idx(m);
+                                s.reserved[j] = k as u32;
                             }
                         }
                     }
@@ -189,6 +196,10 @@ impl<'p> State<'p> {
             }
         }
         s
+    }
+
+    fn idx(&self, n: Node) -> usize {
+        (n.layer as usize * self.p.cols + n.col as usize) * self.p.rows + n.row as usize
     }
 
     fn in_grid(&self, layer: u8, col: i64, row: i64) -> Option<Node> {
@@ -202,30 +213,58 @@ impl<'p> State<'p> {
         d.into_iter().filter_map(move |(dc, dr)| self.in_grid(n.layer, c + dc, r + dr))
     }
 
+    /// Nodes on either layer whose footprint comes nearer than `d` to that of `n`.
+    fn within(&self, n: Node, d: Nm) -> Vec<Node> {
+        let g = &self.p.geometry;
+        let fp = g.footprint(n);
+        let reach = d + 2 * g.reach.iter().map(|r| r.0.max(r.1)).max().unwrap_or(0);
+        let (dc, dr) = (reach / g.col_pitch + 1, reach / g.row_pitch + 1);
+        let mut out = Vec::new();
+        for layer in 0..2 {
+            for c in (n.col as i64 - dc)..=(n.col as i64 + dc) {
+                for r in (n.row as i64 - dr)..=(n.row as i64 + dr) {
+                    if let Some(m) = self.in_grid(layer, c, r) {
+                        if fp.distance(&g.footprint(m)) < d as f64 {
+                            out.push(m);
+                        }
+                    }
+                }
+            }
+        }
+        out
+    }
+
     /// May net `k` use node `n`? A `landing` is a node that would become a
     /// terminal's access point, exempt from separation.
     fn usable(&self, n: Node, k: usize, landing: bool) -> bool {
-        if self.p.blocked.contains(&n) {
+        let i = self.idx(n);
+        let free_or_mine = |o: u32| o == NONE || o == k as u32;
+        if self.blocked[i] || !free_or_mine(self.owner[i]) || !free_or_mine(self.reserved[i]) {
             return false;
         }
-        let free_or_mine = |m: &Node| self.owner.get(m).is_none_or(|&o| o == k);
-        if !free_or_mine(&n) || self.reserved.get(&n).is_some_and(|&o| o != k) {
+        if !self.track_neighbours(n).all(|m| free_or_mine(self.owner[self.idx(m)])) {
             return false;
         }
-        if !self.track_neighbours(n).all(|m| free_or_mine(&m)) {
-            return false;
+        landing || self.exempt[i] || self.too_close[k].is_empty() || self.too_close[k][i] == 0
+    }
+
+    /// Give node `n` to net `k`; a wire node makes its surroundings too close
+    /// for the nets that must keep away from `k`.
+    fn claim(&mut self, n: Node, k: usize) {
+        let i = self.idx(n);
+        if self.owner[i] == k as u32 {
+            return;
         }
-        if landing || self.exempt.contains(&n) {
-            return true;
+        self.owner[i] = k as u32;
+        if self.exempt[i] {
+            return;
         }
-        let g = &self.p.geometry;
-        let fp = g.footprint(n);
-        self.keep_away[k].iter().all(|&(j, d)| {
-            self.owner
-                .iter()
-                .filter(|&(m, &o)| o == j && !self.exempt.contains(m))
-                .all(|(m, _)| fp.distance(&g.footprint(*m)) >= d as f64)
-        })
+        for (j, d) in self.keep_away[k].clone() {
+            for m in self.within(n, d) {
+                let mi = self.idx(m);
+                self.too_close[j][mi] += 1;
+            }
+        }
     }
 
     /// Grow net `k` terminal by terminal. Returns None if some terminal cannot be reached.
@@ -269,14 +308,16 @@ impl<'p> State<'p> {
             if tree.is_empty() {
                 connected[first] = true;
                 chosen[first] = Some(path[0]);
-                self.exempt.insert(path[0]);
+                let i = self.idx(path[0]);
+                self.exempt[i] = true;
             }
             let end = *path.last().unwrap();
             for &i in &targets[&end] {
                 connected[i] = true;
                 if !net.terminals[i].drawn {
                     chosen[i] = Some(end);
-                    self.exempt.insert(end);
+                    let e = self.idx(end);
+                    self.exempt[e] = true;
                 }
             }
             for w in path.windows(2) {
@@ -289,7 +330,7 @@ impl<'p> State<'p> {
                 if !drawn_here {
                     route.nodes.insert(n);
                 }
-                self.owner.insert(n, k);
+                self.claim(n, k);
                 tree.insert(n);
             }
         }
@@ -299,27 +340,29 @@ impl<'p> State<'p> {
             }
         }
         for n in net.terminals.iter().filter(|t| !t.drawn).flat_map(|t| &t.nodes) {
-            self.pending_access.remove(n);
+            let i = self.idx(*n);
+            self.pending_access[i] = NONE;
         }
         Some(route)
     }
 
     fn search(&self, k: usize, sources: &[Node], targets: &HashMap<Node, Vec<usize>>) -> Option<Vec<Node>> {
-        let mut dist: HashMap<Node, u32> = HashMap::new();
-        let mut prev: HashMap<Node, Node> = HashMap::new();
+        let size = self.owner.len();
+        let mut dist = vec![u32::MAX; size];
+        let mut prev: Vec<Option<Node>> = vec![None; size];
         let mut heap = BinaryHeap::new();
         for &s in sources {
-            dist.insert(s, 0);
+            dist[self.idx(s)] = 0;
             heap.push(Reverse((0u32, s)));
         }
         while let Some(Reverse((d, n))) = heap.pop() {
-            if dist.get(&n).is_some_and(|&best| d > best) {
+            if d > dist[self.idx(n)] {
                 continue;
             }
             if targets.contains_key(&n) {
                 let mut path = vec![n];
                 let mut cur = n;
-                while let Some(&p) = prev.get(&cur) {
+                while let Some(p) = prev[self.idx(cur)] {
                     path.push(p);
                     cur = p;
                 }
@@ -327,22 +370,24 @@ impl<'p> State<'p> {
                 return Some(path);
             }
             let via = Node { layer: 1 - n.layer, ..n };
-            let steps = self.track_neighbours(n).map(|m| (m, STEP_COST)).chain(std::iter::once((via, VIA_COST)));
-            for (m, c) in steps.collect::<Vec<_>>() {
+            let steps: Vec<(Node, u32)> =
+                self.track_neighbours(n).map(|m| (m, STEP_COST)).chain(std::iter::once((via, VIA_COST))).collect();
+            for (m, c) in steps {
                 if !self.usable(m, k, targets.contains_key(&m)) {
                     continue;
                 }
-                let mut penalty = match self.pending_access.get(&m) {
-                    Some(&o) if o != k => ACCESS_PENALTY,
+                let mi = self.idx(m);
+                let mut penalty = match self.pending_access[mi] {
+                    o if o != NONE && o != k as u32 => ACCESS_PENALTY,
                     _ => 0,
                 };
-                if self.crowd[k].contains(&m) {
+                if !self.crowd[k].is_empty() && self.crowd[k][mi] {
                     penalty += CROWD_PENALTY;
                 }
                 let nd = d + c + penalty;
-                if dist.get(&m).is_none_or(|&best| nd < best) {
-                    dist.insert(m, nd);
-                    prev.insert(m, n);
+                if nd < dist[mi] {
+                    dist[mi] = nd;
+                    prev[mi] = Some(n);
                     heap.push(Reverse((nd, m)));
                 }
             }

@@ -34,7 +34,9 @@ fn invalid_description_writes_nothing_and_names_file_and_line() {
 #[test]
 fn device_too_tall_for_slice_is_reported_before_writing() {
     let out = scratch("too_tall");
-    let sizes_text = std::fs::read_to_string(sizes()).unwrap().replacen("\"wf\": 1.0, \"nf\": 2, \"l\": 0.26", "\"wf\": 20.0, \"nf\": 2, \"l\": 0.26", 1);
+    let mut table: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(sizes()).unwrap()).unwrap();
+    table["levels"]["1"]["X1"]["tail"]["wf"] = serde_json::json!(20.0);
+    let sizes_text = table.to_string();
     let s = out.join("sizes.json");
     std::fs::write(&s, sizes_text).unwrap();
     let o = pemsyn(&["build", "--out", out.join("cells").to_str().unwrap(), "--sizes", s.to_str().unwrap(), &buffer()]);
