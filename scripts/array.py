@@ -1,11 +1,22 @@
-"""Abutment array: every cell beside every other, in N and FN orientation,
-rows stacked with MX flips so that rails and bias tracks are shared, and
-tapless cells between tap cells. The kit DRC is then run on the array.
+"""Abutment array: every cell edge beside every other, in N and FN
+orientation, rows stacked with MX flips so that rails and bias tracks are
+shared, and tapless cells between tap cells. The kit DRC then runs on it.
 
-Row k holds tap, then for every cell B: A(N) B(N) A(FN) B(FN), where A is
-the k-th cell, so each ordered pair meets in every orientation pair across
-the rows; a tap cell closes each group of TAP_EVERY cells and the row.
-Odd rows are mirrored about x (MX) and share the rail of the row below.
+Across an abutted edge, only geometry near the edge can interact. NWell
+rules reach furthest (NW.b1, 1.8 um, with the NWell overhanging the edge by
+0.39 um); on every other layer pemsyn draws, a rule reaches at most 0.31 um
+(pSD.b; pSD.j 0.30 from pSD to an NMOS gate) and a neighbour's shape
+overhangs the edge by at most 0.18 um (the pSD around the ring). So a
+cell's NWell within NWELL_BAND of an edge, and its other shapes within
+EDGE_BAND, decide how it abuts. Cells whose edge bands are identical abut identically, and the array
+holds one representative cell per distinct band:
+  * every right band beside every left band      (A N,  B N),
+  * every left band beside every left band        (A FN, B N),
+  * every right band beside every right band      (A N,  B FN),
+and a row of every cell, in N and in FN, between tap cells. Placing every
+cell beside every other literally grows with the square of the library
+(35 cells: 17.5 mm of row, longer than a CI run allows); `-rd full=1` builds
+that literal array for a manual run.
 
 Run: klayout -zz -r scripts/array.py -rd dir=build/cells -rd out=build/array/pemsyn_array.gds
 """
@@ -17,9 +28,16 @@ import pya
 
 TOP = "pemsyn_array"
 TAP = "mcml_tap"
-# Cells between taps: far enough apart that most cells stand between taps,
-# not beside one. The guard rings tie every cell, so this is about abutment.
+FILL = "mcml_fill1"
+# Cells between taps in the every-cell rows.
 TAP_EVERY = 8
+# Past the longest NWell rule plus the NWell overhang (1.8 + 0.39 um).
+NWELL_BAND = 2400
+# Past the longest other rule plus the longest other overhang (0.31 + 0.18 um).
+EDGE_BAND = 600
+NWELL = (31, 0)
+# Edge pairs per row of the pair section.
+PAIRS_PER_ROW = 12
 
 reports = {}
 for path in sorted(glob.glob(os.path.join(dir, "*", "*.json"))):  # noqa: F821 (dir from -rd)
@@ -32,10 +50,10 @@ ly.dbu = 0.001
 for name in reports:
     ly.read(os.path.join(dir, name, name + ".gds"))  # noqa: F821
 top = ly.create_cell(TOP)
-height = {r["height_nm"] for r in reports.values()}
-assert len(height) == 1, f"cells of different heights: {height}"
-H = height.pop()
-logic = [n for n in reports if n != TAP]
+heights = {r["height_nm"] for r in reports.values()}
+assert len(heights) == 1, f"cells of different heights: {heights}"
+H = heights.pop()
+cells = sorted(reports)
 
 
 def place(name, x, row, flip_x):
@@ -54,20 +72,65 @@ def place(name, x, row, flip_x):
     return w
 
 
+def band(name, right):
+    """The cell's geometry within EDGE_BAND of one edge, as a comparable key."""
+    cell = ly.cell(name)
+    w = reports[name]["width_nm"]
+    big = 10 * H
+    shift = pya.Trans(-w, 0) if right else pya.Trans(0, 0)
+    key = []
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        b = NWELL_BAND if (info.layer, info.datatype) == NWELL else EDGE_BAND
+        box = pya.Box(w - b, -big, w + big, big) if right else pya.Box(-big, -big, b, big)
+        region = (pya.Region(cell.begin_shapes_rec(li)) & pya.Region(box)).merged().transformed(shift)
+        if not region.is_empty():
+            key.append((info.layer, info.datatype, " ".join(sorted(str(p) for p in region.each()))))
+    return tuple(key)
+
+
+def classes(right):
+    reps = {}
+    for name in cells:
+        reps.setdefault(band(name, right), name)
+    return list(reps.values())
+
+
+rows = []
+if globals().get("full"):
+    logic = [c for c in cells if c != TAP]
+    for a in logic:
+        rows.append([(n, fx) for b in logic for n, fx in ((a, False), (b, False), (a, True), (b, True))])
+else:
+    # Every cell, in N and in FN.
+    every = [(c, fx) for fx in (False, True) for c in cells if c != TAP]
+    rows += [every[i : i + 4 * TAP_EVERY] for i in range(0, len(every), 4 * TAP_EVERY)]
+    rights, lefts = classes(True), classes(False)
+    pairs = [((a, False), (b, False)) for a in rights for b in lefts]
+    pairs += [((a, True), (b, False)) for a in lefts for b in lefts]
+    pairs += [((a, False), (b, True)) for a in rights for b in rights]
+    for i in range(0, len(pairs), PAIRS_PER_ROW):
+        # A one-site fill between pairs keeps each tested pair on its own.
+        row = []
+        for p in pairs[i : i + PAIRS_PER_ROW]:
+            row += [p[0], p[1], (FILL, False)]
+        rows.append(row)
+    print(f"array: {len(rights)} distinct right edges, {len(lefts)} distinct left edges, {len(pairs)} edge pairs")
+
 taps = 0
-for row, a in enumerate(logic):
-    x = place(TAP, 0, row, False)
+for r, row in enumerate(rows):
+    x = place(TAP, 0, r, False)
     since_tap = 0
-    for b in logic:
-        for name, fx in ((a, False), (b, False), (a, True), (b, True)):
-            x += place(name, x, row, fx)
-            since_tap += 1
-            if since_tap == TAP_EVERY:
-                taps += 1
-                x += place(TAP, x, row, taps % 2 == 1)
-                since_tap = 0
-    place(TAP, x, row, True)
+    for name, fx in row:
+        x += place(name, x, r, fx)
+        since_tap += 1
+        if since_tap == TAP_EVERY:
+            taps += 1
+            x += place(TAP, x, r, taps % 2 == 1)
+            since_tap = 0
+    place(TAP, x, r, True)
 
 os.makedirs(os.path.dirname(out), exist_ok=True)  # noqa: F821 (out from -rd)
 ly.write(out)  # noqa: F821
-print(f"array: {len(logic)} rows, {top.child_instances()} instances, {top.bbox().width() / 1000:.1f} x {top.bbox().height() / 1000:.1f} um")
+bb = top.bbox()
+print(f"array: {len(rows)} rows, {top.child_instances()} instances, {bb.width() / 1000:.1f} x {bb.height() / 1000:.1f} um")
