@@ -13,14 +13,17 @@ B ?= build
 PEMSYN := target/release/pemsyn
 DESCS := $(sort $(wildcard cells/*/*.cell))
 CELLS := $(notdir $(basename $(DESCS)))
-LVS_CELLS := $(notdir $(basename $(wildcard cells/*/*.cdl)))
+# Cells without devices (fill, tap): the kit LVS drops nets that touch no
+# device, so they get a connectivity check (scripts/frame_check.py) instead.
+FRAME_CELLS := $(notdir $(basename $(shell grep -l -E '^(fill|tap) ' $(DESCS))))
+LVS_CELLS := $(filter-out $(FRAME_CELLS),$(notdir $(basename $(wildcard cells/*/*.cdl))))
 SRC := $(wildcard src/*.rs) Cargo.toml Cargo.lock
 T := scripts/timed.sh
 
 # The CDL of a cell lives in its own folder: cells/<cell>/<cell>.cdl.
 .SECONDEXPANSION:
 
-.PHONY: all lib test unit readback drc lvs storage bench times report clean
+.PHONY: all lib test unit readback drc lvs storage faults bench times report clean
 all: lib
 
 $(PEMSYN): $(SRC)
@@ -56,19 +59,32 @@ $(B)/drc/pemsyn_array.ok: $(B)/array/pemsyn_array.gds
 	$(T) drc-array scripts/drc.sh pemsyn_array $< $(B)/drc/pemsyn_array
 	touch $@
 
-drc: $(CELLS:%=$(B)/drc/%.ok) $(B)/drc/pemsyn_array.ok
-lvs: $(LVS_CELLS:%=$(B)/lvs/%.ok)
+$(B)/frame/%.ok: $(B)/cells/.stamp
+	$(T) frame-$* klayout -zz -r scripts/frame_check.py -rd dir=$(B)/cells -rd cell=$*
+	mkdir -p $(@D) && touch $@
 
-# Storage-node spacing of every latch and flip-flop, and the planted fault:
-# a latch copy with a storage rail pulled below the rule must fail the check.
+drc: $(CELLS:%=$(B)/drc/%.ok) $(B)/drc/pemsyn_array.ok
+lvs: $(LVS_CELLS:%=$(B)/lvs/%.ok) $(FRAME_CELLS:%=$(B)/frame/%.ok)
+
+# Planted faults: each check must catch its fault, or the test fails.
+F := $(B)/fault
+faults: lib
+	rm -rf $(F) && mkdir -p $(F)
+	klayout -zz -r scripts/plant_drc.py -rd src=$(B)/cells/mcml_buf_x1/mcml_buf_x1.gds -rd dst=$(F)/drc.gds -rd cell=mcml_buf_x1
+	! scripts/drc.sh mcml_buf_x1 $(F)/drc.gds $(F)/drc
+	sed 's/^M1P Z_N A_P/M1P Z_P A_P/' cells/mcml_buf_x1/mcml_buf_x1.cdl >$(F)/lvs.cdl
+	! scripts/lvs.sh mcml_buf_x1 $(B)/cells/mcml_buf_x1/mcml_buf_x1.gds $(F)/lvs.cdl $(F)/lvs
+	klayout -zz -r scripts/plant_short.py -rd src=$(B)/cells/mcml_fill2 -rd dst=$(F)/short/mcml_fill2
+	! klayout -zz -r scripts/frame_check.py -rd dir=$(F)/short -rd cell=mcml_fill2
+	klayout -zz -r scripts/plant_storage_fault.py -rd src=$(B)/cells/mcml_dlat_x1 -rd dst=$(F)/storage/mcml_dlat_x1
+	! klayout -zz -r scripts/storage_spacing.py -rd dir=$(F)/storage
+	@echo "faults: all planted faults caught"
+
+# Storage-node spacing of every latch and flip-flop.
 storage: lib
 	$(T) storage klayout -zz -r scripts/storage_spacing.py -rd dir=$(B)/cells
-	rm -rf $(B)/fault/storage
-	klayout -zz -r scripts/plant_storage_fault.py -rd src=$(B)/cells/mcml_dlat_x1 -rd dst=$(B)/fault/storage/mcml_dlat_x1
-	if klayout -zz -r scripts/storage_spacing.py -rd dir=$(B)/fault/storage; then \
-	    echo "planted storage fault NOT caught" >&2; exit 1; else echo "planted storage fault caught"; fi
 
-test: unit readback drc lvs storage
+test: unit readback drc lvs storage faults
 
 bench: $(PEMSYN)
 	scripts/bench.sh $(SIZES) $(DESCS) >reports/bench.md

@@ -36,7 +36,7 @@ XNE mn dna VDD VDD sg13_lv_pmos w=8u l=1u ng=1
 XNF VN dnb VDD VDD sg13_lv_pmos w=8u l=1u ng=1
 XNG mn mn VSS VSS sg13_lv_nmos w=4u l=2u ng=1
 XNH VN mn VSS VSS sg13_lv_nmos w=4u l=2u ng=1
-XCN VN VSS VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+XCN VSS VN VSS VSS sg13_lv_nmos w=15u l=15u ng=1
 * loop P: PMOS-loaded replica
 XLB nb VP VDD VDD sg13_lv_pmos w={wl*nl} l={ll} ng={nl}
 XSB nb VDD xb VSS sg13_lv_nmos w={w1*n1} l={l1} ng={n1}
@@ -50,5 +50,5 @@ XPE mp dpa VDD VDD sg13_lv_pmos w=8u l=1u ng=1
 XPF VP dpb VDD VDD sg13_lv_pmos w=8u l=1u ng=1
 XPG mp mp VSS VSS sg13_lv_nmos w=4u l=2u ng=1
 XPH VP mp VSS VSS sg13_lv_nmos w=4u l=2u ng=1
-XCP VDD VP VDD VDD sg13_lv_pmos w=10u l=10u ng=1
+XCP VDD VP VDD VDD sg13_lv_pmos w=15u l=15u ng=1
 .ends mcml_bias

@@ -6,7 +6,8 @@
   size.py test  verify tech/sizes.json at a reduced corner set; writes nothing
                 in the repository
 
-Both exit 1 when any corner misses a target.  A deck that does not converge,
+Both exit 1 when any corner misses a target ('all' then writes the report
+with the misses marked, but no tech/sizes.json).  A deck that does not converge,
 or a missing model file, stops the run with a message naming the deck and the
 corner; then no table and no report is written.  Outputs are written to a
 temporary file and renamed, so they are either complete or absent.
@@ -15,7 +16,6 @@ Standard library only.
 import argparse
 import concurrent.futures as cf
 import json
-import math
 import os
 import re
 import subprocess
@@ -45,7 +45,7 @@ ITAIL_TOL = 0.10        # measured tail current within +-10 % of X * 20 uA * VDD
 NM_FRAC = 0.40          # noise margin >= 0.4 * VDD/4
 GAIN_MIN = 1.0          # small-signal gain above unity: the chain restores levels
 STEER_MIN = 0.98        # latch clock pair carries >= 98 % of the tail current
-HOLD_FRAC = 0.95        # latch output settles back to >= 95 % of VDD/4 in hold, and
+HOLD_FRAC = 0.95        # latch output back to >= 95 % of VDD/4 1.05 ns after D moves in hold,
                         # never dips below (1 - NM_FRAC) * VDD/4 when D moves
 
 # Device choices fixed by hand (reasoning in docs/electrical.md); the pair
@@ -70,7 +70,7 @@ class DeckError(Exception):
 
 # Per level: template, input pins in subcircuit order, static value of each
 # input (+1 high, -1 low), inputs whose transfer curve is measured (each is
-# sensitised by the static values), and the pair device names for the op dump.
+# sensitised by the static values) and the number of stacked pairs.
 GATES = {
     "1": {"sub": "mcml_l1", "pins": ["A"], "static": {"A": 1},
           "tests": ["A"], "npair": 1},
@@ -160,7 +160,7 @@ def gate_deck(level, sz1, l1, drive, corner, tran):
     """Deck for one gate, drive and corner.  DC: transfer curve of each tested
     input with ideal drive, operating point; tran: delay through a chain
     driver -> gate -> fan-out."""
-    lib, temp, vdd = CORNERS[corner]
+    vdd = CORNERS[corner][2]
     sw = SWING_RATIO * vdd
     g = GATES[level]
     sz = scaled(sz1, drive)
@@ -194,7 +194,8 @@ def gate_deck(level, sz1, l1, drive, corner, tran):
     ctl += op_dump(level, "xdut", "op")
     if level == "latch":
         # hold bench: share of the tail current in the clock pair while
-        # transparent (0.9 ns) and while holding (3 ns), and the held output
+        # transparent (0.9 ns) and while holding (3 ns); the held output
+        # 1.05 ns after D moved, as in the delay bench
         ctl += ["save all @n.xhl.xt.nsg13_lv_nmos[ids] @n.xhl.xc1.nsg13_lv_nmos[ids] "
                 "@n.xhl.xc2.nsg13_lv_nmos[ids]",
                 "tran 2p 3n", "let vh = v(hq) - v(hqn)",
@@ -203,7 +204,7 @@ def gate_deck(level, sz1, l1, drive, corner, tran):
         ctl += meas("tran", "steer_on", "find son at=0.9n")
         ctl += meas("tran", "steer_hold", "find shold at=3n")
         ctl += meas("tran", "hold", "min vh from=1.3n to=3n")
-        ctl += meas("tran", "hold_end", "find vh at=3n")
+        ctl += meas("tran", "hold_end", "find vh at=2.6n")
     if tran:
         out += chain(level, sz, drive, vdd, sw)
         ctl += ["tran 1p 5n"] + chain_meas(level)
@@ -292,7 +293,7 @@ def chain_meas(level):
 def bias_deck(l1, corner, res="res_typ"):
     """Bias cell alone: operating point, supply current, and the response to
     a supply ramp (start-up) and a +5 % supply step (loop stability)."""
-    lib, temp, vdd = CORNERS[corner]
+    vdd = CORNERS[corner][2]
     out = header("mcml_bias %s %s" % (corner, res), corner).replace("res_typ", res)
     out = out.replace("VDD vdd 0 %g" % vdd,
                       "VDD vdd 0 PWL(0 0 1u %g 3u %g 3.01u %g)" % (vdd, vdd, vdd * 1.05))
@@ -354,18 +355,20 @@ def run_deck(name, corner, text, timeout=600):
     lib = os.path.join(os.path.dirname(init), "models", "cornerMOSlv.lib")
     if not os.path.isfile(lib):
         raise DeckError("deck %s, corner %s: model file %s not found" % (name, corner, lib))
-    install_spiceinit(init)
     path = os.path.join(BUILD, name + ".sp")
-    with open(path, "w") as f:
-        f.write(text)
     try:
+        install_spiceinit(init)
+        with open(path, "w") as f:
+            f.write(text)
         p = subprocess.run(["ngspice", "-b", path], cwd=BUILD, capture_output=True,
                            text=True, timeout=timeout)
+        log = p.stdout + p.stderr
+        with open(os.path.join(BUILD, name + ".log"), "w") as f:
+            f.write(log)
     except subprocess.TimeoutExpired:
         raise DeckError("deck %s, corner %s: ngspice timed out after %d s" % (path, corner, timeout))
-    log = p.stdout + p.stderr
-    with open(os.path.join(BUILD, name + ".log"), "w") as f:
-        f.write(log)
+    except OSError as e:
+        raise DeckError("deck %s, corner %s: %s" % (path, corner, e))
     for pat, what in FAIL_PATTERNS:
         m = pat.search(log)
         if m:
@@ -498,7 +501,9 @@ def evaluate(level, sz1, corners, drives, tran, jobs, tag):
 
 
 def passes(level, pairs, corners, jobs):
-    res = evaluate(level, level_sizes(pairs), corners, (1,), False, jobs, "search")
+    """DC and hold benches at the smallest and the largest drive."""
+    res = evaluate(level, level_sizes(pairs), corners, (DRIVES[0], DRIVES[-1]), False,
+                   jobs, "search")
     return all(not m["fail"] for m in res.values())
 
 
@@ -530,6 +535,20 @@ def search(level, corners, jobs, log):
         pairs[i] = (round(hi * WF_STEP, 3), pairs[i][1])
         log("level %s pair %d: wf %.2f um x %d" % (level, i + 1, pairs[i][0], pairs[i][1]))
     return level_sizes(pairs)
+
+
+def grow(level, log):
+    """The search checks X1 and X8 with DC and hold benches only; when the full
+    verification (all drives, delay bench) still finds a miss, widen every
+    pair of the level by one step and verify again.  False when at WF_MAX."""
+    pairs = SIZES_X1[level]["pair"]
+    if all(p["wf"] >= WF_MAX for p in pairs):
+        return False
+    SIZES_X1[level] = level_sizes([(min(WF_MAX, round(p["wf"] + WF_STEP, 3)), p["nf"])
+                                   for p in pairs])
+    log("level %s: widened every pair by %.2f um after the full verification" %
+        (level, WF_STEP))
+    return True
 
 
 # ---------------------------------------------------------------- outputs
@@ -629,7 +648,10 @@ def report(results, bias, corners, mode, search_log):
       "gain points, VOH/VOL the gate's own output levels. Gain: peak |dVout/dVin|. Delay: "
       "50 %% crossing of the differential input to that of the output, mean of rise and fall, "
       "driven by a level-1 gate of the same drive, loaded by %d X1 level-1 inputs and %.0f fF "
-      "per output line." % (FANOUT, C_WIRE * 1e15))
+      "per output line. Latch: D->Q while transparent (mean of rise and fall), CK->Q on the "
+      "clock edge that ends a hold, clock steer = share of the tail current in the conducting "
+      "clock device (hold bench), Q in hold = lowest |Q-QN| after D moves during hold and "
+      "|Q-QN| when the hold ends (delay bench)." % (FANOUT, C_WIRE * 1e15))
     w("")
     w("## Sizes (X1; X2/X4/X8 multiply every finger count)")
     w("")
@@ -653,7 +675,7 @@ def report(results, bias, corners, mode, search_log):
         w("")
         if lv == "latch":
             w("| drive | corner | Itail (uA) | D swing (mV) | NM (mV) | gain | D->Q (ps) | CK->Q (ps) "
-              "| clock steer on / hold | held (mV) | result |")
+              "| clock steer on / hold | Q in hold: dip / end (mV) | result |")
             w("|---|---|---|---|---|---|---|---|---|---|---|")
         else:
             w("| drive | corner | input | Itail (uA) | swing (mV) | NM (mV) | gain | delay (ps) | result |")
@@ -672,7 +694,8 @@ def report(results, bias, corners, mode, search_log):
                         fmt(x.get("nm"), 1e3, "%.1f"), fmt(x.get("gain"), 1, "%.2f"),
                         fmt(mean(m["dq_f"], m["dq_r"]), 1e12, "%.0f"), fmt(m["ckq"], 1e12, "%.0f"),
                         fmt(m["steer_on"], 1, "%.4f"), fmt(m["steer_hold"], 1, "%.4f"),
-                        fmt(m["held"], 1e3, "%.1f"), ok))
+                        "%s / %s" % (fmt(m["held"], 1e3, "%.1f"), fmt(m["held_end"], 1e3, "%.1f")),
+                        ok))
                     continue
                 for pin, x in m["inputs"].items():
                     x = x or {}
@@ -768,10 +791,13 @@ def main(argv=None):
             SIZES_X1.update(load_sizes(a.sizes))
         results = {}
         for lv in GATES:
-            results[lv] = evaluate(lv, SIZES_X1[lv], corners, DRIVES, True, a.jobs, a.mode)
-            nbad = sum(bool(m["fail"]) for m in results[lv].values())
-            log("level %s verified: %d of %d drive/corner points miss a target" %
-                (lv, nbad, len(results[lv])))
+            while True:
+                results[lv] = evaluate(lv, SIZES_X1[lv], corners, DRIVES, True, a.jobs, a.mode)
+                nbad = sum(bool(m["fail"]) for m in results[lv].values())
+                log("level %s verified: %d of %d drive/corner points miss a target" %
+                    (lv, nbad, len(results[lv])))
+                if not nbad or a.mode != "all" or not grow(lv, log):
+                    break
         bias = bias_results(corners, a.jobs)
     except DeckError as e:
         print("error: %s; nothing written" % e, file=sys.stderr)

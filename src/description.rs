@@ -59,6 +59,9 @@ pub enum Role {
     Tail,
     /// A device of the differential pair at this stack level (1 = next to the tail).
     Pair(usize),
+    /// A device of a latch's hold pair (cross-coupled, fed back from the
+    /// latch's own outputs) at this stack level.
+    Hold(usize),
     Load,
     /// A device given by name (`nmos`/`pmos` statements), sized by that name.
     Named(String),
@@ -151,7 +154,8 @@ struct Parser {
     pins: Option<(Vec<String>, usize)>,
     internal: BTreeMap<String, usize>,
     tails: Vec<(String, usize)>,
-    pairs: Vec<(usize, String, String, String, String, usize)>,
+    /// (level, input, source, drain of P, drain of N, line, hold pair?)
+    pairs: Vec<(usize, String, String, String, String, usize, bool)>,
     loads: Vec<(String, usize)>,
     named: Vec<(MosKind, String, String, String, String, usize)>,
     storage: Vec<(String, usize)>,
@@ -217,7 +221,7 @@ impl Parser {
                 "tail" => self.tails.push((one(&self)?, line)),
                 "load" => self.loads.push((one(&self)?, line)),
                 "storage" => self.storage.push((one(&self)?, line)),
-                "pair" => match args {
+                "pair" | "hold" => match args {
                     [level, input, source, dp, dn] => {
                         let level: usize = level
                             .parse()
@@ -231,12 +235,13 @@ impl Parser {
                             dp.to_string(),
                             dn.to_string(),
                             line,
+                            key == "hold",
                         ));
                     }
                     _ => {
                         return self.fail(
                             line,
-                            "a pair needs both sides: `pair LEVEL INPUT SOURCE DRAIN_OF_P DRAIN_OF_N`",
+                            format!("a {key} needs both sides: `{key} LEVEL INPUT SOURCE DRAIN_OF_P DRAIN_OF_N`"),
                         );
                     }
                 },
@@ -426,7 +431,7 @@ impl Parser {
                 return self.fail(0, format!("no pair at level {level}, but there are pairs above it"));
             }
             let mut drains = BTreeSet::new();
-            for (idx, (_, input, source, dp, dn, line)) in here.iter().enumerate() {
+            for (idx, (_, input, source, dp, dn, line, hold)) in here.iter().enumerate() {
                 for n in [source, dp, dn] {
                     if !known.contains(n) {
                         return self.fail(*line, format!("unknown net `{n}`"));
@@ -451,7 +456,7 @@ impl Parser {
                     devices.push(DeviceSpec {
                         name: format!("M{tag}{side}"),
                         kind: MosKind::Nmos,
-                        role: Role::Pair(level),
+                        role: if *hold { Role::Hold(level) } else { Role::Pair(level) },
                         drain: drain.to_string(),
                         gate: gate.clone(),
                         source: source.to_string(),

@@ -9,6 +9,9 @@ use serde::Deserialize;
 use crate::description::{Drive, Role};
 use crate::rules::{Error, NM_PER_UM, Nm, Result};
 
+/// Index of the hold pair in a latch entry's `pair` list (clock, data, hold).
+const HOLD_PAIR: usize = 2;
+
 #[derive(Clone, Copy, Debug, Deserialize, PartialEq)]
 struct RawSize {
     wf: f64,
@@ -87,6 +90,11 @@ impl Sizing {
                     ))
                 })?,
                 format!("pair[{}]", level - 1),
+            ),
+            // Latch entries list the clock, data and hold pairs.
+            Role::Hold(_) => (
+                *e.pair.get(HOLD_PAIR).ok_or_else(|| missing(&format!("hold pair (pair[{HOLD_PAIR}])")))?,
+                format!("pair[{HOLD_PAIR}]"),
             ),
             Role::Named(name) => {
                 (*e.devices.get(name).ok_or_else(|| missing(&format!("device {name}")))?, format!("devices.{name}"))

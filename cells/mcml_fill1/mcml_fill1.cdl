@@ -1,0 +1,3 @@
+* mcml_fill1: fill, one site; no devices.
+.SUBCKT mcml_fill1 VDD VSS VN VP
+.ENDS

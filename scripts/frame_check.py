@@ -1,0 +1,75 @@
+"""Connectivity check for cells without devices (fill, tap), which the kit's
+LVS cannot match: it drops nets that touch no device, so a device-less
+cell extracts without ports (the kit's own sg13g2_fill_1 fails it the same
+way). Here klayout.db traces the cell's conductors (Activ, Cont, Metal1-4
+and vias) and checks that VDD, VSS, VN and VP are each one net carrying all
+of its pin shapes and labels, and that no two of them touch.
+
+Run: klayout -zz -r scripts/frame_check.py -rd dir=build/cells -rd cell=mcml_fill1
+Exit 1 on any fault.
+"""
+import json
+import os
+import sys
+
+import pya
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
+NETS = ["VDD", "VSS", "VN", "VP"]
+
+
+def kit_layers():
+    out = {}
+    path = os.path.join(KIT, "libs.tech/klayout/tech/drc/rule_decks/layers_def.drc")
+    with open(path) as f:
+        for line in f:
+            for fn in ("get_polygons(", "labels("):
+                if "= " + fn in line:
+                    name, rhs = line.split("=", 1)
+                    l, d = rhs.strip()[len(fn) : -1].split(",")
+                    out[name.strip()] = (int(l), int(d))
+    return out
+
+
+L = kit_layers()
+base = os.path.join(dir, cell, cell)  # noqa: F821 (dir, cell from -rd)
+with open(base + ".json") as f:
+    rep = json.load(f)
+ly = pya.Layout()
+ly.read(base + ".gds")
+top = ly.cell(cell)  # noqa: F821
+l2n = pya.LayoutToNetlist(pya.RecursiveShapeIterator(ly, top, []))
+stack = ["activ_drw", "cont_drw", "metal1_drw", "via1_drw", "metal2_drw", "via2_drw", "metal3_drw", "via3_drw", "metal4_drw"]
+lay = {n: l2n.make_layer(ly.layer(*L[n]), n) for n in stack}
+for n in stack:
+    l2n.connect(lay[n])
+for a, b in zip(stack, stack[1:]):
+    l2n.connect(lay[a], lay[b])
+for m in range(1, 5):
+    text = l2n.make_text_layer(ly.layer(*L[f"metal{m}_text"]), f"metal{m}_text")
+    l2n.connect(lay[f"metal{m}_drw"], text)
+l2n.extract_netlist()
+
+errors = []
+found = {}
+for net in l2n.netlist().circuit_by_name(cell).each_net():  # noqa: F821
+    names = [n for n in net.name.split(",") if n in NETS] if net.name else []
+    if len(names) > 1:
+        errors.append(f"{cell}: {' and '.join(names)} are one net (short)")  # noqa: F821
+    for n in names:
+        found.setdefault(n, []).append(net)
+for n in NETS:
+    nets = found.get(n, [])
+    if len(nets) != 1:
+        errors.append(f"{cell}: {n} is {len(nets)} nets, not one")  # noqa: F821
+# Every pin shape lies on its net.
+for pin in rep["pins"]:
+    layer = {tuple(L[f"metal{m}_drw"]): f"metal{m}_drw" for m in range(1, 5)}[(pin["pin_layer"][0], 0)]
+    r = pin["rect_nm"]
+    net = l2n.probe_net(lay[layer], pya.DPoint((r[0] + r[2]) / 2000, (r[1] + r[3]) / 2000))
+    if net is None or pin["name"] not in (net.name or "").split(","):
+        errors.append(f"{cell}: pin {pin['name']} shape is not on net {pin['name']}")  # noqa: F821
+for e in errors:
+    print("frame:", e)
+print(f"frame: {cell}: {'ok' if not errors else 'FAIL'}")  # noqa: F821
+sys.exit(1 if errors else 0)

@@ -18,6 +18,7 @@ the line (`cells/x/x.cell:9: ...`).
 | `net NET...` | internal nets (the tail node, nodes between stack levels) |
 | `tail NET` | a tail NMOS: drain `NET`, gate `VN`, source and bulk `VSS`; a cell of several MCML stages (flip-flop) has one a stage |
 | `pair LEVEL SIG SOURCE DRAIN_P DRAIN_N` | a differential pair at stack level `LEVEL` (1 is next to the tail): the device gated by `SIG_P` drains into `DRAIN_P`, the one gated by `SIG_N` into `DRAIN_N`; both sources on `SOURCE` |
+| `hold LEVEL SIG SOURCE DRAIN_P DRAIN_N` | a latch's hold pair: a `pair` whose inputs are the latch's own outputs, sized by the hold entry of a latch's sizes (clock, data, hold) |
 | `load NET` | a PMOS load: drain `NET`, gate `VP`, source and bulk `VDD` |
 | `nmos NAME D G S`, `pmos NAME D G S` | a device given by hand (converters, bias cell); bulk is `VSS` / `VDD`; sized by `devices.NAME` of the sizing entry |
 | `storage SIG` | the rails `SIG_P`, `SIG_N` are a storage node: the router keeps their wires apart (see `docs/slice.md`) |
