@@ -2,6 +2,7 @@
 #   make lib    generate every cell (GDS, LEF, report) into build/cells
 #   make test   unit and property tests, read-back, kit DRC of every cell and of
 #               the abutment array, kit LVS of every cell against its CDL
+#   make lef-update  copy regenerated LEF into cells/ (committed; CI compares)
 #   make bench  generation wall time into reports/bench.md
 #   make report reports/cells.md from the last test build
 # Stages are timed into build/times.tsv; `make times` summarises them in reports/times.md.
@@ -23,7 +24,7 @@ T := scripts/timed.sh
 # The CDL of a cell lives in its own folder: cells/<cell>/<cell>.cdl.
 .SECONDEXPANSION:
 
-.PHONY: all lib test unit readback drc lvs storage faults bench times report clean
+.PHONY: all lib test unit readback drc lvs storage faults lef-check lef-update spice-test bench times report clean
 all: lib
 
 $(PEMSYN): $(SRC)
@@ -84,7 +85,21 @@ faults: lib
 storage: lib
 	$(T) storage klayout -zz -r scripts/storage_spacing.py -rd dir=$(B)/cells
 
-test: unit readback drc lvs storage faults
+# The committed LEF of every cell and the site LEF equal the regenerated ones.
+lef-check: lib
+	@for c in $(CELLS); do cmp cells/$$c/$$c.lef $(B)/cells/$$c/$$c.lef || exit 1; done
+	cmp tech/pemsyn_site.lef $(B)/cells/pemsyn_site.lef
+	@echo "lef-check: $(words $(CELLS)) cell LEFs and the site LEF match"
+
+lef-update: lib
+	for c in $(CELLS); do cp $(B)/cells/$$c/$$c.lef cells/$$c/; done
+	cp $(B)/cells/pemsyn_site.lef tech/
+
+# The electrical benches (issue 3): sizes verified at tt and ss, bad input handled.
+spice-test:
+	$(T) spice $(MAKE) -C spice test check-bad
+
+test: unit readback drc lvs storage faults lef-check spice-test
 
 bench: $(PEMSYN)
 	scripts/bench.sh $(SIZES) $(DESCS) >reports/bench.md

@@ -1,0 +1,60 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+UNITS
+    DATABASE MICRONS 1000 ;
+END UNITS
+MACRO mcml_fill1
+    CLASS CORE  ;
+    FOREIGN mcml_fill1 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 0.96 BY 7.56 ;
+    SYMMETRY X Y ;
+    SITE pemsyn_mcml ;
+    PIN VSS
+        DIRECTION INOUT ;
+        USE GROUND ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER Metal1 ;
+                RECT 0 -0.105 0.96 0.105 ;
+                RECT -0.105 -0.105 1.065 0.105 ;
+                RECT -0.105 3.225 1.065 3.435 ;
+                RECT -0.105 -0.105 0.105 3.435 ;
+                RECT 0.855 -0.105 1.065 3.435 ;
+        END
+    END VSS
+    PIN VDD
+        DIRECTION INOUT ;
+        USE POWER ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER Metal1 ;
+                RECT 0 7.455 0.96 7.665 ;
+                RECT -0.105 4.005 1.065 4.215 ;
+                RECT -0.105 7.455 1.065 7.665 ;
+                RECT -0.105 4.005 0.105 7.665 ;
+                RECT 0.855 4.005 1.065 7.665 ;
+        END
+    END VDD
+    PIN VN
+        DIRECTION INPUT ;
+        USE ANALOG ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER Metal3 ;
+                RECT 0 0.32 0.96 0.52 ;
+        END
+    END VN
+    PIN VP
+        DIRECTION INPUT ;
+        USE ANALOG ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER Metal3 ;
+                RECT 0 7.04 0.96 7.24 ;
+        END
+    END VP
+END mcml_fill1
+END LIBRARY
+

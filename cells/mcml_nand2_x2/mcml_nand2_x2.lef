@@ -1,0 +1,229 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+UNITS
+    DATABASE MICRONS 1000 ;
+END UNITS
+MACRO mcml_nand2_x2
+    CLASS CORE  ;
+    FOREIGN mcml_nand2_x2 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 28.8 BY 7.56 ;
+    SYMMETRY X Y ;
+    SITE pemsyn_mcml ;
+    PIN A_P
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 21.935 1.995 22.365 2.205 ;
+            LAYER Metal2 ;
+                RECT 0.38 3.215 0.58 4.345 ;
+                RECT 21.98 1.955 22.18 3.925 ;
+                RECT 0.38 3.215 0.58 4.345 ;
+            LAYER Metal3 ;
+                RECT 0.335 3.68 22.225 3.88 ;
+        END
+    END A_P
+    PIN A_N
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 24.815 1.995 25.245 2.205 ;
+            LAYER Metal2 ;
+                RECT 0.86 1.955 1.06 4.345 ;
+                RECT 24.86 1.74 25.06 2.46 ;
+                RECT 0.86 3.215 1.06 4.345 ;
+            LAYER Metal3 ;
+                RECT 0.815 2 25.105 2.2 ;
+        END
+    END A_N
+    PIN B_P
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 12.335 1.995 12.765 2.205 ;
+            LAYER Metal2 ;
+                RECT 1.82 1.535 2.02 4.345 ;
+                RECT 12.38 1.53 12.58 2.25 ;
+                RECT 1.82 3.215 2.02 4.345 ;
+            LAYER Metal3 ;
+                RECT 1.775 1.58 12.625 1.78 ;
+        END
+    END B_P
+    PIN B_N
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 17.135 1.995 17.565 2.205 ;
+            LAYER Metal2 ;
+                RECT 2.3 2.375 2.5 4.345 ;
+                RECT 17.18 1.95 17.38 2.67 ;
+                RECT 2.3 3.215 2.5 4.345 ;
+            LAYER Metal3 ;
+                RECT 2.255 2.42 17.425 2.62 ;
+        END
+    END B_N
+    PIN Z_P
+        DIRECTION OUTPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 23.055 0.79 23.215 2.625 ;
+                RECT 24.075 0.79 24.235 2.625 ;
+                RECT 23.055 2.415 24.235 2.625 ;
+                RECT 1.505 5.355 1.665 6.755 ;
+                RECT 1.265 5.355 1.695 5.565 ;
+            LAYER Metal2 ;
+                RECT 1.34 4.475 1.54 5.605 ;
+                RECT 3.26 3.215 3.46 4.765 ;
+                RECT 23.42 2.375 23.62 3.505 ;
+                RECT 3.26 3.215 3.46 4.345 ;
+            LAYER Metal3 ;
+                RECT 3.215 3.26 23.665 3.46 ;
+                RECT 1.295 4.52 3.505 4.72 ;
+        END
+    END Z_P
+    PIN Z_N
+        DIRECTION OUTPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 18.255 0.81 18.415 2.625 ;
+                RECT 19.275 0.81 19.435 2.625 ;
+                RECT 20.295 0.81 20.455 2.625 ;
+                RECT 21.315 0.81 21.475 2.625 ;
+                RECT 18.255 2.415 21.475 2.625 ;
+                RECT 25.935 0.79 26.095 2.625 ;
+                RECT 26.955 0.79 27.115 2.625 ;
+                RECT 25.935 2.415 27.115 2.625 ;
+                RECT 3.425 5.355 3.585 6.755 ;
+                RECT 3.185 5.355 3.615 5.565 ;
+            LAYER Metal2 ;
+                RECT 3.26 5.1 3.46 5.82 ;
+                RECT 3.74 2.795 3.94 5.605 ;
+                RECT 18.62 2.37 18.82 3.09 ;
+                RECT 26.3 2.37 26.5 3.09 ;
+                RECT 3.74 3.215 3.94 4.345 ;
+            LAYER Metal3 ;
+                RECT 3.695 2.84 26.545 3.04 ;
+                RECT 3.215 5.36 3.985 5.56 ;
+        END
+    END Z_N
+    PIN VSS
+        DIRECTION INOUT ;
+        USE GROUND ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER Metal1 ;
+                RECT 0 -0.105 28.8 0.105 ;
+                RECT -0.105 -0.105 28.905 0.105 ;
+                RECT -0.105 3.225 28.905 3.435 ;
+                RECT -0.105 -0.105 0.105 3.435 ;
+                RECT 28.695 -0.105 28.905 3.435 ;
+                RECT 0.945 0 1.105 1.655 ;
+                RECT 3.705 0 3.865 1.655 ;
+                RECT 6.465 0 6.625 1.655 ;
+                RECT 9.225 0 9.385 1.655 ;
+                RECT 11.985 0 12.145 1.655 ;
+                RECT 0.945 0.315 12.145 0.525 ;
+        END
+    END VSS
+    PIN VDD
+        DIRECTION INOUT ;
+        USE POWER ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER Metal1 ;
+                RECT 0 7.455 28.8 7.665 ;
+                RECT -0.105 4.005 28.905 4.215 ;
+                RECT -0.105 7.455 28.905 7.665 ;
+                RECT -0.105 4.005 0.105 7.665 ;
+                RECT 28.695 4.005 28.905 7.665 ;
+                RECT 0.945 6.495 1.105 7.56 ;
+                RECT 2.065 6.495 2.225 7.56 ;
+                RECT 0.945 7.035 2.225 7.245 ;
+                RECT 2.865 6.495 3.025 7.56 ;
+                RECT 3.985 6.495 4.145 7.56 ;
+                RECT 2.865 7.035 4.145 7.245 ;
+        END
+    END VDD
+    PIN VN
+        DIRECTION INPUT ;
+        USE ANALOG ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER Metal1 ;
+                RECT 0.335 1.995 0.765 2.205 ;
+            LAYER Metal2 ;
+                RECT 0.38 0.275 0.58 2.245 ;
+            LAYER Metal3 ;
+                RECT 0.335 0.32 28.465 0.52 ;
+                RECT 0 0.32 28.8 0.52 ;
+        END
+    END VN
+    PIN VP
+        DIRECTION INPUT ;
+        USE ANALOG ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER Metal1 ;
+                RECT 0.335 5.775 0.765 5.985 ;
+                RECT 2.255 5.775 2.685 5.985 ;
+            LAYER Metal2 ;
+                RECT 0.38 5.735 0.58 7.285 ;
+                RECT 2.3 5.735 2.5 7.285 ;
+            LAYER Metal3 ;
+                RECT 0.335 7.04 28.465 7.24 ;
+                RECT 0 7.04 28.8 7.24 ;
+        END
+    END VP
+    OBS
+        LAYER Metal1 ;
+            RECT 2.325 0.715 2.485 2.625 ;
+            RECT 5.085 0.715 5.245 2.625 ;
+            RECT 7.845 0.715 8.005 2.625 ;
+            RECT 10.605 0.715 10.765 2.625 ;
+            RECT 2.325 2.415 10.765 2.625 ;
+            RECT 12.945 0.315 13.105 1.41 ;
+            RECT 13.455 0.81 13.615 2.625 ;
+            RECT 13.965 0.315 14.125 1.41 ;
+            RECT 14.475 0.81 14.635 2.625 ;
+            RECT 14.985 0.315 15.145 1.41 ;
+            RECT 15.495 0.81 15.655 2.625 ;
+            RECT 16.005 0.315 16.165 1.41 ;
+            RECT 16.515 0.81 16.675 2.625 ;
+            RECT 17.025 0.315 17.185 1.41 ;
+            RECT 12.945 0.315 17.185 0.525 ;
+            RECT 13.455 2.415 16.675 2.625 ;
+            RECT 17.745 0.315 17.905 1.41 ;
+            RECT 18.765 0.315 18.925 1.41 ;
+            RECT 19.785 0.315 19.945 1.41 ;
+            RECT 20.805 0.315 20.965 1.41 ;
+            RECT 21.825 0.315 21.985 1.41 ;
+            RECT 17.745 0.315 21.985 0.525 ;
+            RECT 22.545 0.315 22.705 1.73 ;
+            RECT 23.565 0.315 23.725 1.73 ;
+            RECT 24.585 0.315 24.745 1.73 ;
+            RECT 22.545 0.315 24.745 0.525 ;
+            RECT 25.425 0.315 25.585 1.73 ;
+            RECT 26.445 0.315 26.605 1.73 ;
+            RECT 27.465 0.315 27.625 1.73 ;
+            RECT 25.425 0.315 27.625 0.525 ;
+        LAYER Metal2 ;
+            RECT 10.46 1.115 10.66 2.665 ;
+            RECT 16.7 0.275 16.9 1.405 ;
+            RECT 18.14 0.275 18.34 1.405 ;
+            RECT 16.22 0.695 16.42 2.665 ;
+            RECT 24.38 0.27 24.58 0.99 ;
+            RECT 25.82 0.27 26.02 0.99 ;
+        LAYER Metal3 ;
+            RECT 10.415 1.16 18.385 1.36 ;
+            RECT 16.175 0.74 26.065 0.94 ;
+    END
+END mcml_nand2_x2
+END LIBRARY
+

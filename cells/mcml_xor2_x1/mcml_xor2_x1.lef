@@ -1,0 +1,231 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+UNITS
+    DATABASE MICRONS 1000 ;
+END UNITS
+MACRO mcml_xor2_x1
+    CLASS CORE  ;
+    FOREIGN mcml_xor2_x1 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 21.12 BY 7.56 ;
+    SYMMETRY X Y ;
+    SITE pemsyn_mcml ;
+    PIN A_P
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 12.335 1.995 12.765 2.205 ;
+                RECT 16.175 1.995 16.605 2.205 ;
+            LAYER Metal2 ;
+                RECT 0.38 3.215 0.58 4.345 ;
+                RECT 12.38 1.955 12.58 3.925 ;
+                RECT 16.22 1.95 16.42 2.67 ;
+                RECT 0.38 3.215 0.58 4.345 ;
+            LAYER Metal3 ;
+                RECT 12.335 2.42 16.465 2.62 ;
+                RECT 0.335 3.68 12.625 3.88 ;
+        END
+    END A_P
+    PIN A_N
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 14.255 1.995 14.685 2.205 ;
+                RECT 18.095 1.995 18.525 2.205 ;
+            LAYER Metal2 ;
+                RECT 0.86 1.955 1.06 4.345 ;
+                RECT 14.3 1.74 14.5 2.46 ;
+                RECT 18.14 1.74 18.34 2.46 ;
+                RECT 0.86 3.215 1.06 4.345 ;
+            LAYER Metal3 ;
+                RECT 0.815 2 18.385 2.2 ;
+        END
+    END A_N
+    PIN B_P
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 6.575 1.995 7.005 2.205 ;
+            LAYER Metal2 ;
+                RECT 1.82 1.535 2.02 4.345 ;
+                RECT 6.62 1.53 6.82 2.25 ;
+                RECT 1.82 3.215 2.02 4.345 ;
+            LAYER Metal3 ;
+                RECT 1.775 1.58 6.865 1.78 ;
+        END
+    END B_P
+    PIN B_N
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 9.455 1.995 9.885 2.205 ;
+            LAYER Metal2 ;
+                RECT 2.3 2.375 2.5 4.345 ;
+                RECT 9.5 1.95 9.7 2.67 ;
+                RECT 2.3 3.215 2.5 4.345 ;
+            LAYER Metal3 ;
+                RECT 2.255 2.42 9.745 2.62 ;
+        END
+    END B_N
+    PIN Z_P
+        DIRECTION OUTPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 13.455 0.79 13.615 2.625 ;
+                RECT 13.24 2.415 13.67 2.625 ;
+                RECT 19.215 0.79 19.375 2.625 ;
+                RECT 19 2.415 19.43 2.625 ;
+                RECT 1.505 5.355 1.665 6.755 ;
+                RECT 1.265 5.355 1.695 5.565 ;
+            LAYER Metal2 ;
+                RECT 1.34 4.475 1.54 5.605 ;
+                RECT 3.26 3.215 3.46 4.765 ;
+                RECT 13.34 2.375 13.54 3.505 ;
+                RECT 19.1 2.375 19.3 3.505 ;
+                RECT 3.26 3.215 3.46 4.345 ;
+            LAYER Metal3 ;
+                RECT 3.215 3.26 19.345 3.46 ;
+                RECT 1.295 4.52 3.505 4.72 ;
+        END
+    END Z_P
+    PIN Z_N
+        DIRECTION OUTPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 15.375 0.79 15.535 2.625 ;
+                RECT 15.16 2.415 15.59 2.625 ;
+                RECT 17.295 0.79 17.455 2.625 ;
+                RECT 17.08 2.415 17.51 2.625 ;
+                RECT 3.425 5.355 3.585 6.755 ;
+                RECT 3.185 5.355 3.615 5.565 ;
+            LAYER Metal2 ;
+                RECT 3.26 5.1 3.46 5.82 ;
+                RECT 3.74 2.795 3.94 5.605 ;
+                RECT 15.26 2.37 15.46 3.09 ;
+                RECT 17.18 2.37 17.38 3.09 ;
+                RECT 3.74 3.215 3.94 4.345 ;
+            LAYER Metal3 ;
+                RECT 3.695 2.84 17.425 3.04 ;
+                RECT 3.215 5.36 3.985 5.56 ;
+        END
+    END Z_N
+    PIN VSS
+        DIRECTION INOUT ;
+        USE GROUND ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER Metal1 ;
+                RECT 0 -0.105 21.12 0.105 ;
+                RECT -0.105 -0.105 21.225 0.105 ;
+                RECT -0.105 3.225 21.225 3.435 ;
+                RECT -0.105 -0.105 0.105 3.435 ;
+                RECT 21.015 -0.105 21.225 3.435 ;
+                RECT 0.945 0 1.105 1.655 ;
+                RECT 3.705 0 3.865 1.655 ;
+                RECT 6.465 0 6.625 1.655 ;
+                RECT 0.945 0.315 6.625 0.525 ;
+        END
+    END VSS
+    PIN VDD
+        DIRECTION INOUT ;
+        USE POWER ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER Metal1 ;
+                RECT 0 7.455 21.12 7.665 ;
+                RECT -0.105 4.005 21.225 4.215 ;
+                RECT -0.105 7.455 21.225 7.665 ;
+                RECT -0.105 4.005 0.105 7.665 ;
+                RECT 21.015 4.005 21.225 7.665 ;
+                RECT 0.945 6.495 1.105 7.56 ;
+                RECT 0.745 7.035 1.175 7.245 ;
+                RECT 2.865 6.495 3.025 7.56 ;
+                RECT 2.665 7.035 3.095 7.245 ;
+        END
+    END VDD
+    PIN VN
+        DIRECTION INPUT ;
+        USE ANALOG ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER Metal1 ;
+                RECT 0.335 1.995 0.765 2.205 ;
+            LAYER Metal2 ;
+                RECT 0.38 0.275 0.58 2.245 ;
+            LAYER Metal3 ;
+                RECT 0.335 0.32 20.785 0.52 ;
+                RECT 0 0.32 21.12 0.52 ;
+        END
+    END VN
+    PIN VP
+        DIRECTION INPUT ;
+        USE ANALOG ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER Metal1 ;
+                RECT 0.335 5.775 0.765 5.985 ;
+                RECT 2.255 5.775 2.685 5.985 ;
+            LAYER Metal2 ;
+                RECT 0.38 5.735 0.58 7.285 ;
+                RECT 2.3 5.735 2.5 7.285 ;
+            LAYER Metal3 ;
+                RECT 0.335 7.04 20.785 7.24 ;
+                RECT 0 7.04 21.12 7.24 ;
+        END
+    END VP
+    OBS
+        LAYER Metal1 ;
+            RECT 2.325 0.715 2.485 2.625 ;
+            RECT 5.085 0.715 5.245 2.625 ;
+            RECT 2.325 2.415 5.245 2.625 ;
+            RECT 7.185 0.315 7.345 1.41 ;
+            RECT 7.695 0.81 7.855 2.625 ;
+            RECT 8.205 0.315 8.365 1.41 ;
+            RECT 8.715 0.81 8.875 2.625 ;
+            RECT 9.225 0.315 9.385 1.41 ;
+            RECT 7.185 0.315 9.385 0.525 ;
+            RECT 7.695 2.415 8.875 2.625 ;
+            RECT 10.065 0.315 10.225 1.41 ;
+            RECT 10.575 0.81 10.735 2.625 ;
+            RECT 11.085 0.315 11.245 1.41 ;
+            RECT 11.595 0.81 11.755 2.625 ;
+            RECT 12.105 0.315 12.265 1.41 ;
+            RECT 10.065 0.315 12.265 0.525 ;
+            RECT 10.575 2.415 11.755 2.625 ;
+            RECT 12.945 0.315 13.105 1.73 ;
+            RECT 13.965 0.315 14.125 1.73 ;
+            RECT 12.945 0.315 14.125 0.525 ;
+            RECT 14.865 0.315 15.025 1.73 ;
+            RECT 15.885 0.315 16.045 1.73 ;
+            RECT 14.865 0.315 16.045 0.525 ;
+            RECT 16.785 0.315 16.945 1.73 ;
+            RECT 17.805 0.315 17.965 1.73 ;
+            RECT 16.785 0.315 17.965 0.525 ;
+            RECT 18.705 0.315 18.865 1.73 ;
+            RECT 19.725 0.315 19.885 1.73 ;
+            RECT 18.705 0.315 19.885 0.525 ;
+        LAYER Metal2 ;
+            RECT 4.7 0.695 4.9 2.665 ;
+            RECT 9.02 0.27 9.22 0.99 ;
+            RECT 10.46 0.27 10.66 0.99 ;
+            RECT 11.42 0.695 11.62 2.665 ;
+            RECT 17.18 0.27 17.38 0.99 ;
+            RECT 19.1 0.27 19.3 0.99 ;
+            RECT 8.54 1.115 8.74 2.665 ;
+            RECT 13.34 0.275 13.54 1.405 ;
+            RECT 15.26 0.275 15.46 1.405 ;
+        LAYER Metal3 ;
+            RECT 4.655 0.74 10.705 0.94 ;
+            RECT 11.375 0.74 19.345 0.94 ;
+            RECT 8.495 1.16 15.505 1.36 ;
+    END
+END mcml_xor2_x1
+END LIBRARY
+

@@ -1,0 +1,13 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+UNITS
+    DATABASE MICRONS 1000 ;
+END UNITS
+SITE pemsyn_mcml
+    CLASS CORE ;
+    SYMMETRY Y ;
+    SIZE 0.96 BY 7.56 ;
+END pemsyn_mcml
+END LIBRARY
+
