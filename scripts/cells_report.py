@@ -27,7 +27,10 @@ for path in sorted(glob.glob(os.path.join(build, "cells", "*", "*.json"))):
     name = r["cell"]
     w, h = r["width_nm"] / 1000, r["height_nm"] / 1000
     drc = read(os.path.join(build, "drc", name, "errors"), "not run")
-    lvs = read(os.path.join(build, "lvs", name, "result"), "no CDL" if not os.path.exists(f"cells/{name}/{name}.cdl") else "not run")
+    lvs = read(os.path.join(build, "lvs", name, "result"), "not run")
+    if r["devices"] == 0:
+        # The kit LVS cannot match a cell without devices; scripts/frame_check.py checks it.
+        lvs = "no devices: frame check ok" if os.path.exists(os.path.join(build, "frame", name + ".ok")) else "no devices: frame check not run"
     rows.append(f"| {name} | {w:.2f} | {h:.2f} | {w * h:.2f} | {r['devices']} | {drc} | {lvs} |")
 
 array = read(os.path.join(build, "drc", "pemsyn_array", "errors"), "not run")
