@@ -95,3 +95,52 @@ starting at column 1 in every cell. VDD and VSS are the Metal1 rails
 
 `klayout -zz -r scripts/snapshot.py -rd gds=build/cells/mcml_buf_x1/mcml_buf_x1.gds -rd png=build/slice.png`
 renders a cell with the kit's layer colours (the PNG stays out of git).
+
+## Storage-node separation
+
+The two rails of a latch's or flip-flop's storage node (`storage` in the
+description: `Q` of `mcml_dlat_*`, `M` and `Q` of `mcml_dff_*`) are the two
+sides of the regenerative pair. **Rule: their routed metal (Metal2 and
+Metal3) stays at least 0.42 um apart in the plane** (one Metal3 track pitch,
+`STORAGE_SEPARATION_TRACKS` in `src/slice.rs`), outside the places the cell
+and not the router fixes: the pin stubs (the slice puts P and N on
+neighbouring columns) and the Metal2 landing of each Via1 on a device.
+
+Why: in normal operation the two rails move in opposite directions, so
+any capacitance between them counts twice (Miller) on each storage node.
+It slows the latch's regeneration, lowers its toggle rate and widens its
+metastability window, and in the upset study (critical charge by
+bisection) it makes the result depend on how the router happened to run
+the two wires rather than on the circuit. 0.42 um is more than the gap
+between wires on neighbouring tracks (0.22 um on Metal3, 0.28 um on
+Metal2), so the rule forbids exactly the two cases that give large
+coupling: a parallel run on neighbouring tracks, and one rail crossing the
+other. Farther rules (two tracks and more) were tried and cannot be met:
+the hold pair's own gate pad and drain bus, one track apart inside the
+device, put the two rails' landings closer than that.
+
+The router enforces it (a node of one rail is never placed where its
+footprint comes nearer than the rule to a node of the other;
+`route::Problem::separations`), and `scripts/storage_spacing.py` measures it
+from the GDS: it traces each rail with klayout.db from a seed point pemsyn
+reports, removes the pin shapes and Via1 landings, and fails below the
+rule. The planted fault (`scripts/plant_storage_fault.py`, `make faults`)
+stretches one rail of `mcml_dlat_x1` towards the other, and the check must
+catch it.
+
+## Abutment array
+
+`scripts/array.py` builds the array the kit DRC checks in CI. Rows are
+stacked with MX flips so that rails and bias tracks are shared, and tap
+cells stand at both ends of every row and after every eight cells. Only
+geometry near an edge can interact across it (NWell rules reach 1.8 um,
+every other layer's rules 0.31 um, and a neighbour overhangs the edge by
+at most 0.39 um), so the script groups cells by the geometry within
+2.4 um (NWell) and 0.6 um (other layers) of each edge and places every
+distinct right edge beside every distinct left edge (N N), every left
+beside every left (FN N) and every right beside every right (N FN), and
+every cell once in N and once in FN. For the 36 cells that is 6 distinct
+right and 10 distinct left edges, 196 edge pairs in 20 rows, DRC-clean in
+about 2 minutes. The literal array of every cell beside every other
+(`-rd full=1`) is 17.5 mm long for 35 cells; its DRC did not finish in 15
+minutes on 8 cores, so it is not run in CI.
