@@ -115,9 +115,10 @@ the two wires rather than on the circuit. 0.42 um is more than the gap
 between wires on neighbouring tracks (0.22 um on Metal3, 0.28 um on
 Metal2), so the rule forbids exactly the two cases that give large
 coupling: a parallel run on neighbouring tracks, and one rail crossing the
-other. Farther rules (two tracks and more) were tried and cannot be met:
-the hold pair's own gate pad and drain bus, one track apart inside the
-device, put the two rails' landings closer than that.
+other. Two tracks (0.84 um) was tried: the router then completed only 2 of
+the 8 latch and flip-flop cells (mcml_dlat_x2, mcml_dff_x4), because the
+two rails must also reach pins on neighbouring columns and the hold pair's
+devices put their landings a track apart.
 
 The router enforces it (a node of one rail is never placed where its
 footprint comes nearer than the rule to a node of the other;
