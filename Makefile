@@ -24,7 +24,7 @@ T := scripts/timed.sh
 # The CDL of a cell lives in its own folder: cells/<cell>/<cell>.cdl.
 .SECONDEXPANSION:
 
-.PHONY: all lib test unit readback drc lvs storage faults lef-check lef-update spice-test bench times report clean
+.PHONY: all lib test unit readback drc lvs storage faults lef-check lef-openroad lef-update spice-test bench times report clean
 all: lib
 
 $(PEMSYN): $(SRC)
@@ -91,6 +91,12 @@ lef-check: lib
 	cmp tech/pemsyn_site.lef $(B)/cells/pemsyn_site.lef
 	@echo "lef-check: $(words $(CELLS)) cell LEFs and the site LEF match"
 
+# OpenROAD reads every cell LEF with the kit's technology LEF and our site.
+lef-openroad: lib
+	TECH=$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef SITE=$(B)/cells/pemsyn_site.lef \
+	LEFS="$(foreach c,$(CELLS),$(B)/cells/$(c)/$(c).lef)" openroad -no_init -exit scripts/read_lefs.tcl >$(B)/read_lefs.log 2>&1; \
+	  rc=$$?; tail -1 $(B)/read_lefs.log; ! grep -E "ERROR|Error" $(B)/read_lefs.log && [ $$rc -eq 0 ]
+
 lef-update: lib
 	for c in $(CELLS); do cp $(B)/cells/$$c/$$c.lef cells/$$c/; done
 	cp $(B)/cells/pemsyn_site.lef tech/
@@ -99,7 +105,7 @@ lef-update: lib
 spice-test:
 	$(T) spice $(MAKE) -C spice test check-bad
 
-test: unit readback drc lvs storage faults lef-check spice-test
+test: unit readback drc lvs storage faults lef-check lef-openroad spice-test
 
 bench: $(PEMSYN)
 	scripts/bench.sh $(SIZES) $(DESCS) >reports/bench.md
