@@ -3,13 +3,16 @@
 
 use std::collections::{BTreeMap, BTreeSet};
 
-use crate::description::{Description, GLOBAL_NETS, Kind, VDD, VN, VP, VSS};
+use crate::description::{Description, Kind, VDD, VN, VP, VSS};
 use crate::geom::{Label, Layout, Lyr, Rect};
 use crate::place::{self, Placement};
 use crate::route::{self, Geometry, NetSpec, Node, Problem, Terminal};
 use crate::rules::{Error, Nm, Result, Tech};
 use crate::sizing::Sizing;
-use crate::slice::{BIAS_METAL, PIN_METAL, PIN_ROWS, SLICE_ROWS, STORAGE_SEPARATION_TRACKS, Slice, VN_ROW, VP_ROW};
+use crate::slice::{
+    BIAS_METAL, PIN_METAL, PIN_ROWS, SLICE_ROWS, STORAGE_SEPARATION_TRACKS, Slice, VDD_LANDING_ROW, VN_ROW, VP_ROW,
+    VSS_LANDING_ROW,
+};
 
 /// A pin as LEF and the read-back see it.
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -54,7 +57,7 @@ pub fn build(t: &Tech, desc: &Description, sizing: &Sizing) -> Result<Cell> {
     let (cols, mut layout, device_count, storage) = match desc.kind {
         Kind::Circuit => {
             let (pl, layout, storage) = place_and_route(t, &slice, desc, sizing)?;
-            (pl.cols, layout, pl.devices.len(), storage)
+            (pl.cols, layout, desc.devices.len(), storage)
         }
         Kind::Fill(cols) => (cols, slice.frame(t, cols as Nm * slice.col_pitch), 0, vec![]),
         Kind::Tap(cols) => {
@@ -179,11 +182,15 @@ fn routing_problem(t: &Tech, slice: &Slice, desc: &Description, pl: &Placement, 
             ts.push(Terminal { nodes, drawn: true });
         }
     }
-    let nets = terminals
-        .into_iter()
-        .filter(|(n, _)| !GLOBAL_NETS.contains(&n.as_str()) || n == VN || n == VP)
-        .map(|(name, terminals)| NetSpec { name, terminals })
-        .collect();
+    // Supply terminals the devices do not strap to a rail land on the ring
+    // strip's ledge, on any column free of pins.
+    for (name, row) in [(VSS, VSS_LANDING_ROW), (VDD, VDD_LANDING_ROW)] {
+        if let Some(ts) = terminals.get_mut(name) {
+            let nodes = (1..pl.cols).filter(|c| !pin_cols.contains(c)).map(|c| Node::new(0, c, row)).collect();
+            ts.push(Terminal { nodes, drawn: false });
+        }
+    }
+    let nets = terminals.into_iter().map(|(name, terminals)| NetSpec { name, terminals }).collect();
     let (m2, m3) = (node_reach(t, 2), node_reach(t, 3));
     Problem {
         cols,

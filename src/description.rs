@@ -48,9 +48,11 @@ impl Drive {
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum MosKind {
+pub enum DeviceKind {
     Nmos,
     Pmos,
+    /// An rppd poly resistor: terminals in `drain` (PLUS) and `source` (MINUS).
+    Rppd,
 }
 
 /// What a device does in the circuit; this picks its size from the sizing table.
@@ -65,12 +67,14 @@ pub enum Role {
     Load,
     /// A device given by name (`nmos`/`pmos` statements), sized by that name.
     Named(String),
+    /// A resistor given by name (`res` statements), sized by that name.
+    Resistor(String),
 }
 
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct DeviceSpec {
     pub name: String,
-    pub kind: MosKind,
+    pub kind: DeviceKind,
     pub role: Role,
     pub drain: String,
     pub gate: String,
@@ -157,7 +161,7 @@ struct Parser {
     /// (level, input, source, drain of P, drain of N, line, hold pair?)
     pairs: Vec<(usize, String, String, String, String, usize, bool)>,
     loads: Vec<(String, usize)>,
-    named: Vec<(MosKind, String, String, String, String, usize)>,
+    named: Vec<(DeviceKind, String, String, String, String, usize)>,
     storage: Vec<(String, usize)>,
 }
 
@@ -245,9 +249,15 @@ impl Parser {
                         );
                     }
                 },
+                "res" => match args {
+                    [name, a, b] => {
+                        self.named.push((DeviceKind::Rppd, name.to_string(), a.to_string(), String::new(), b.to_string(), line));
+                    }
+                    _ => return self.fail(line, "`res NAME PLUS MINUS`"),
+                },
                 "nmos" | "pmos" => match args {
                     [name, d, g, s] => {
-                        let kind = if key == "nmos" { MosKind::Nmos } else { MosKind::Pmos };
+                        let kind = if key == "nmos" { DeviceKind::Nmos } else { DeviceKind::Pmos };
                         self.named.push((kind, name.to_string(), d.to_string(), g.to_string(), s.to_string(), line));
                     }
                     _ => return self.fail(line, format!("`{key} NAME DRAIN GATE SOURCE`")),
@@ -309,7 +319,7 @@ impl Parser {
             tail_drains.insert(net.clone());
             devices.push(DeviceSpec {
                 name: if i == 0 { "MT".into() } else { format!("MT{}", i + 1) },
-                kind: MosKind::Nmos,
+                kind: DeviceKind::Nmos,
                 role: Role::Tail,
                 drain: net.clone(),
                 gate: VN.into(),
@@ -323,7 +333,7 @@ impl Parser {
             check_net(net, *line)?;
             devices.push(DeviceSpec {
                 name: format!("ML{net}"),
-                kind: MosKind::Pmos,
+                kind: DeviceKind::Pmos,
                 role: Role::Load,
                 drain: net.clone(),
                 gate: VP.into(),
@@ -333,17 +343,18 @@ impl Parser {
             });
         }
         for (kind, name, d, g, s, line) in &self.named {
-            for n in [d, g, s] {
+            for n in [d, g, s].into_iter().filter(|n| !n.is_empty()) {
                 check_net(n, *line)?;
             }
             if devices.iter().any(|x| &x.name == name) {
                 return self.fail(*line, format!("device name `{name}` is used twice"));
             }
-            let bulk = if *kind == MosKind::Nmos { VSS } else { VDD };
+            let bulk = if *kind == DeviceKind::Pmos { VDD } else { VSS };
+            let role = if *kind == DeviceKind::Rppd { Role::Resistor(name.clone()) } else { Role::Named(name.clone()) };
             devices.push(DeviceSpec {
                 name: name.clone(),
                 kind: *kind,
-                role: Role::Named(name.clone()),
+                role,
                 drain: d.clone(),
                 gate: g.clone(),
                 source: s.clone(),
@@ -455,7 +466,7 @@ impl Parser {
                 for (side, gate, drain) in [("P", &gp, dp), ("N", &gn, dn)] {
                     devices.push(DeviceSpec {
                         name: format!("M{tag}{side}"),
-                        kind: MosKind::Nmos,
+                        kind: DeviceKind::Nmos,
                         role: if *hold { Role::Hold(level) } else { Role::Pair(level) },
                         drain: drain.to_string(),
                         gate: gate.clone(),

@@ -189,3 +189,73 @@ pub fn mos(t: &Tech, row_pitch: Nm, col_pitch: Nm, a: &MosArgs) -> Placed {
     }
     Placed { name: a.name.to_string(), layout: lay, access, far_row: row_of(drain_rows) }
 }
+
+/// One rppd poly resistor of a group: body width and length, and its nets.
+pub struct ResArgs<'a> {
+    pub name: &'a str,
+    pub width: Nm,
+    pub length: Nm,
+    pub plus: &'a str,
+    pub minus: &'a str,
+}
+
+/// A lane of the resistor region: the centre line of a resistor body and the
+/// track its terminals are reached on.
+#[derive(Clone, Copy, Debug)]
+pub struct Lane {
+    pub y: Nm,
+    pub row: usize,
+}
+
+/// Distance from the end of a resistor body to its contact's centre: the
+/// SalBlock-to-contact rule and half a contact.
+fn rppd_head(t: &Tech) -> Nm {
+    t.rppd_sal_to_cnt + t.cnt_width / 2
+}
+
+/// Half the extent of a resistor beyond its body, along the body.
+pub fn rppd_end(t: &Tech) -> Nm {
+    rppd_head(t) + t.cnt_width / 2 + t.cnt_gat_enc + t.rppd_ext_enc.max(t.rppd_psd_enc)
+}
+
+/// Half the height of a resistor across its body (the widest of SalBlock,
+/// EXTBlock and pSD around the body).
+pub fn rppd_half_height(t: &Tech, width: Nm) -> Nm {
+    width / 2 + t.sal_ext.max(t.rppd_ext_enc).max(t.rppd_psd_enc)
+}
+
+/// Resistors stacked one per lane, bodies starting `rppd_end` right of the
+/// column `col`. Each is a straight GatPoly strip: the body under SalBlock
+/// and the PolyRes marker, a contact head at each end, all inside pSD and
+/// EXTBlock, as the kit's rppd. Each head's contact rises (or falls) in
+/// Metal1 to a bus on the lane's track, where the router lands.
+pub fn rppd_group(t: &Tech, col_pitch: Nm, col: usize, lanes: &[Lane], res: &[ResArgs]) -> Placed {
+    let mut lay = Layout::default();
+    let mut access = Vec::new();
+    let x0 = col as Nm * col_pitch + rppd_end(t);
+    let cw = t.cnt_width;
+    let bus = t.wire_width(1);
+    for (r, lane) in res.iter().zip(lanes) {
+        let (w, l, y) = (r.width, r.length, lane.y);
+        let head = rppd_head(t);
+        let poly_end = head + cw / 2 + t.cnt_gat_enc;
+        lay.add(Lyr::GatPoly, Rect::new(x0 - poly_end, y - w / 2, x0 + l + poly_end, y + w / 2), None);
+        lay.add(Lyr::PolyRes, Rect::new(x0, y - w / 2, x0 + l, y + w / 2), None);
+        lay.add(Lyr::SalBlock, Rect::new(x0, y - w / 2 - t.sal_ext, x0 + l, y + w / 2 + t.sal_ext), None);
+        let ext = Rect::new(x0 - poly_end, y - w / 2, x0 + l + poly_end, y + w / 2);
+        lay.add(Lyr::ExtBlock, ext.grow(t.rppd_ext_enc, t.rppd_ext_enc.max(t.sal_ext)), None);
+        lay.add(Lyr::PSd, ext.grow(t.rppd_psd_enc, t.rppd_psd_enc), None);
+        let y_row = lane.row as Nm * (t.track_pitch[0]);
+        for (xc, net) in [(x0 - head, r.plus), (x0 + l + head, r.minus)] {
+            lay.add(Lyr::Cont, Rect::centered(xc, y, cw, cw), Some(net));
+            let (lo, hi) = (y.min(y_row), y.max(y_row));
+            let riser = Rect::new(xc - cw / 2, lo - cw / 2 - t.m1_cnt_endcap, xc + cw / 2, hi + cw / 2 + t.m1_cnt_endcap);
+            lay.add(Lyr::Metal(1), riser, Some(net));
+            let (b0, b1, cols) = bus_with_access(t, xc - cw / 2, xc + cw / 2, col_pitch);
+            lay.add(Lyr::Metal(1), Rect::new(b0, y_row - bus / 2, b1, y_row + bus / 2), Some(net));
+            access.push(Access { net: net.to_string(), row: lane.row, cols });
+        }
+    }
+    let name = res.iter().map(|r| r.name).collect::<Vec<_>>().join("+");
+    Placed { name, layout: lay, access, far_row: lanes.iter().map(|l| l.row).max().unwrap_or(0) }
+}

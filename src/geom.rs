@@ -12,6 +12,10 @@ pub enum Lyr {
     Cont,
     PSd,
     NWell,
+    SalBlock,
+    ExtBlock,
+    /// Marker of a poly resistor's body.
+    PolyRes,
     /// Metal `n` drawing (1-based).
     Metal(u8),
     /// Via `n` joins Metal `n` and `n+1`.
@@ -39,6 +43,9 @@ impl Lyr {
             Lyr::Cont => t.cont,
             Lyr::PSd => t.psd,
             Lyr::NWell => t.nwell,
+            Lyr::SalBlock => t.salblock,
+            Lyr::ExtBlock => t.extblock,
+            Lyr::PolyRes => t.polyres,
             Lyr::Metal(n) => t.metal(n as usize).drw,
             Lyr::Via(n) => t.via(n as usize).drw,
             Lyr::Pin(n) => t.metal(n as usize).pin,
@@ -159,6 +166,13 @@ impl SpacingRules {
             (NGate, PSd, t.psd_space_ngate),
             (NTie, PSdNeed, t.psd_space_nact_nwell),
             (PTie, NDiff, t.act_space),
+            (PSd, PSd, t.psd_space),
+            (SalBlock, SalBlock, t.sal_space),
+            (SalBlock, Activ, t.sal_space_unrelated),
+            (SalBlock, GatPoly, t.sal_space_unrelated),
+            (SalBlock, Cont, t.rppd_sal_to_cnt),
+            (ExtBlock, ExtBlock, t.ext_space),
+            (ExtBlock, PSd, t.ext_space_psd),
         ];
         for n in 1..=crate::rules::METALS {
             pairs.push((Metal(n as u8), Metal(n as u8), t.metal(n).min_space));

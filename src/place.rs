@@ -4,8 +4,8 @@
 //! hold against the guard ring and the devices already placed; the cell is
 //! then as narrow as the rows and the pins allow, in whole columns.
 
-use crate::description::{Description, MosKind, VDD, VSS};
-use crate::device::{self, Growth, MosArgs, Placed};
+use crate::description::{Description, DeviceKind, DeviceSpec, VDD, VSS};
+use crate::device::{self, Growth, Lane, MosArgs, Placed, ResArgs};
 use crate::geom::{Layout, Lyr, Shape, SpacingRules};
 use crate::rules::{Error, Nm, Result, Tech};
 use crate::sizing::{Size, Sizing};
@@ -35,6 +35,31 @@ pub fn pin_columns(groups: &[Vec<String>]) -> Vec<usize> {
 /// slice's horizontal strips alone.
 const FAR_COLUMNS: usize = 1024;
 
+/// Resistors stacked in the NMOS ring's height: two fit between its strips.
+const RESISTOR_LANES: usize = 2;
+
+/// Lanes for resistor bodies in the NMOS ring: the lowest as close to the
+/// ring's bottom strip as the EXTBlock-to-pSD space allows, the next one
+/// resistor pitch above (SalBlock, EXTBlock and pSD spaces). Each lane is
+/// reached on its nearest track.
+fn resistor_lanes(t: &Tech, slice: &Slice, width: Nm) -> Vec<Lane> {
+    let half = device::rppd_half_height(t, width);
+    let ring_psd_top = slice.ring_act / 2 + slice.ring_psd_enc;
+    let first = t.snap(ring_psd_top + t.ext_space_psd + half);
+    let pitch = t.snap(
+        (2 * half + t.sal_space)
+            .max(2 * half + t.ext_space)
+            .max(2 * half + t.psd_space)
+            .max(2 * half + t.ext_space_psd),
+    );
+    (0..RESISTOR_LANES)
+        .map(|i| {
+            let y = first + i as Nm * pitch;
+            Lane { y, row: ((y + slice.row_pitch / 2) / slice.row_pitch) as usize }
+        })
+        .collect()
+}
+
 /// Most folds tried before a device is declared too tall for the slice.
 const MAX_FOLD: u32 = 8;
 
@@ -53,12 +78,12 @@ pub fn place(t: &Tech, slice: &Slice, desc: &Description, sizing: &Sizing) -> Re
     let rules = SpacingRules::from_tech(t);
     let open_frame = slice.frame(t, (2 * FAR_COLUMNS) as Nm * slice.col_pitch);
     let mut placed: Vec<Placed> = Vec::new();
-    for kind in [MosKind::Nmos, MosKind::Pmos] {
+    for kind in [DeviceKind::Nmos, DeviceKind::Pmos] {
         let mut col = 1;
         let mut row_shapes: Vec<Shape> = Vec::new();
         for spec in desc.devices.iter().filter(|d| d.kind == kind) {
             let size = sizing.size(&desc.sizes, desc.drive, &spec.role, t.grid)?;
-            let pmos = kind == MosKind::Pmos;
+            let pmos = kind == DeviceKind::Pmos;
             let rail = match spec.source.as_str() {
                 VSS if !pmos => Some(0),
                 VDD if pmos => Some(SLICE_ROWS),
@@ -110,6 +135,51 @@ pub fn place(t: &Tech, slice: &Slice, desc: &Description, sizing: &Sizing) -> Re
             col += 1;
             row_shapes.extend(dev.layout.shapes.iter().cloned());
             placed.push(dev);
+        }
+        if kind == DeviceKind::Nmos {
+            // Resistors follow the NMOS devices in the P+ ring, one per lane.
+            let res: Vec<&DeviceSpec> = desc.devices.iter().filter(|d| d.kind == DeviceKind::Rppd).collect();
+            for group in res.chunks(RESISTOR_LANES) {
+                let mut args = Vec::new();
+                for d in group {
+                    let s = sizing.size(&desc.sizes, desc.drive, &d.role, t.grid)?;
+                    if s.wf < t.rppd_min_width {
+                        return Err(Error(format!(
+                            "{}:{}: resistor {} is {} nm wide, below Rppd.a ({} nm)",
+                            desc.path.display(),
+                            d.line,
+                            d.name,
+                            s.wf,
+                            t.rppd_min_width
+                        )));
+                    }
+                    args.push(ResArgs { name: &d.name, width: s.wf, length: s.l, plus: &d.drain, minus: &d.source });
+                }
+                let width = args.iter().map(|a| a.width).max().unwrap_or(0);
+                let lanes = resistor_lanes(t, slice, width);
+                let make = |c: usize| device::rppd_group(t, slice.col_pitch, c, &lanes, &args);
+                if rules.conflict(&make(FAR_COLUMNS).layout.shapes, &open_frame.shapes) {
+                    return Err(Error(format!(
+                        "{}:{}: resistor {} ({} nm wide) does not fit the slice",
+                        desc.path.display(),
+                        group[0].line,
+                        group[0].name,
+                        width
+                    )));
+                }
+                let dev = loop {
+                    let d = make(col);
+                    if !rules.conflict(&d.layout.shapes, &open_frame.shapes)
+                        && !rules.conflict(&d.layout.shapes, &row_shapes)
+                    {
+                        break d;
+                    }
+                    col += 1;
+                };
+                col += 1;
+                row_shapes.extend(dev.layout.shapes.iter().cloned());
+                placed.push(dev);
+            }
         }
     }
     // Narrowest width whose right-hand ring strip clears every device and

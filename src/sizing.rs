@@ -43,6 +43,15 @@ struct RawEntry {
     load: Option<RawSize>,
     #[serde(default)]
     devices: std::collections::BTreeMap<String, RawSize>,
+    #[serde(default)]
+    resistors: std::collections::BTreeMap<String, RawRes>,
+}
+
+/// One rppd segment: body width and length, in um.
+#[derive(Clone, Copy, Debug, Deserialize, PartialEq)]
+struct RawRes {
+    w: f64,
+    l: f64,
 }
 
 #[derive(Clone, Debug)]
@@ -96,6 +105,11 @@ impl Sizing {
                 *e.pair.get(HOLD_PAIR).ok_or_else(|| missing(&format!("hold pair (pair[{HOLD_PAIR}])")))?,
                 format!("pair[{HOLD_PAIR}]"),
             ),
+            // A resistor is one segment: `wf` is its body width, `l` its body length.
+            Role::Resistor(name) => {
+                let r = e.resistors.get(name).ok_or_else(|| missing(&format!("resistor {name}")))?;
+                (RawSize { wf: r.w, nf: 1, l: r.l }, format!("resistors.{name}"))
+            }
             Role::Named(name) => {
                 (*e.devices.get(name).ok_or_else(|| missing(&format!("device {name}")))?, format!("devices.{name}"))
             }

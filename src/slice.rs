@@ -35,6 +35,13 @@ pub const VP_ROW: usize = SLICE_ROWS - 1;
 /// rings where no device needs the grid: three tracks give the block
 /// router three places to land a Via2.
 pub const PIN_ROWS: [usize; 3] = [NMOS_TOP_ROW + 1, NMOS_TOP_ROW + 2, NMOS_TOP_ROW + 3];
+/// Track on which the router reaches VSS: the P+ ring strip above the NMOS
+/// row widens to it (for resistors and devices whose VSS terminal is not a
+/// source next to the rail).
+pub const VSS_LANDING_ROW: usize = NMOS_TOP_ROW + 1;
+/// Track on which the router reaches VDD: the N+ ring strip below the PMOS
+/// row widens to it.
+pub const VDD_LANDING_ROW: usize = NMOS_TOP_ROW + 3;
 /// Site width in columns. Two columns are the narrowest slice whose guard
 /// ring side strips clear each other (one column leaves less than the Activ
 /// space between them), so every cell width is a whole number of
@@ -128,6 +135,11 @@ impl Slice {
             ] {
                 l.add(Lyr::Metal(1), Rect::new(x0, yy0, x1, yy1), Some(net));
             }
+            // The inner strip widens to the nearest track, where the router lands the supply.
+            let (inner, row) = if ptap { (y1, VSS_LANDING_ROW) } else { (y0, VDD_LANDING_ROW) };
+            let land = self.row_y(row);
+            let ledge = Rect::new(-m, inner.min(land) - m, width + m, inner.max(land) + m);
+            l.add(Lyr::Metal(1), ledge, Some(net));
             // Contacts: one per column on the horizontal strips, midway between
             // tracks so that abutted cells repeat the same pattern; one per row
             // on the side strips, clear of the horizontal strips' contacts.

@@ -120,6 +120,7 @@ MACRO mcml_and2_x1
                 RECT -0.105 3.225 17.385 3.435 ;
                 RECT -0.105 -0.105 0.105 3.435 ;
                 RECT 17.175 -0.105 17.385 3.435 ;
+                RECT -0.105 3.225 17.385 3.465 ;
                 RECT 0.945 0 1.105 1.655 ;
                 RECT 3.705 0 3.865 1.655 ;
                 RECT 6.465 0 6.625 1.655 ;
@@ -137,6 +138,7 @@ MACRO mcml_and2_x1
                 RECT -0.105 7.455 17.385 7.665 ;
                 RECT -0.105 4.005 0.105 7.665 ;
                 RECT 17.175 4.005 17.385 7.665 ;
+                RECT -0.105 4.005 17.385 4.305 ;
                 RECT 0.945 6.495 1.105 7.56 ;
                 RECT 0.745 7.035 1.175 7.245 ;
                 RECT 2.865 6.495 3.025 7.56 ;

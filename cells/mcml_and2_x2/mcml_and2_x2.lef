@@ -124,6 +124,7 @@ MACRO mcml_and2_x2
                 RECT -0.105 3.225 28.905 3.435 ;
                 RECT -0.105 -0.105 0.105 3.435 ;
                 RECT 28.695 -0.105 28.905 3.435 ;
+                RECT -0.105 3.225 28.905 3.465 ;
                 RECT 0.945 0 1.105 1.655 ;
                 RECT 3.705 0 3.865 1.655 ;
                 RECT 6.465 0 6.625 1.655 ;
@@ -143,6 +144,7 @@ MACRO mcml_and2_x2
                 RECT -0.105 7.455 28.905 7.665 ;
                 RECT -0.105 4.005 0.105 7.665 ;
                 RECT 28.695 4.005 28.905 7.665 ;
+                RECT -0.105 4.005 28.905 4.305 ;
                 RECT 0.945 6.495 1.105 7.56 ;
                 RECT 2.065 6.495 2.225 7.56 ;
                 RECT 0.945 7.035 2.225 7.245 ;

@@ -132,6 +132,7 @@ MACRO mcml_dlat_x2
                 RECT -0.105 3.225 30.825 3.435 ;
                 RECT -0.105 -0.105 0.105 3.435 ;
                 RECT 30.615 -0.105 30.825 3.435 ;
+                RECT -0.105 3.225 30.825 3.465 ;
                 RECT 0.945 0 1.105 1.655 ;
                 RECT 3.705 0 3.865 1.655 ;
                 RECT 6.465 0 6.625 1.655 ;
@@ -151,6 +152,7 @@ MACRO mcml_dlat_x2
                 RECT -0.105 7.455 30.825 7.665 ;
                 RECT -0.105 4.005 0.105 7.665 ;
                 RECT 30.615 4.005 30.825 7.665 ;
+                RECT -0.105 4.005 30.825 4.305 ;
                 RECT 0.945 6.495 1.105 7.56 ;
                 RECT 2.065 6.495 2.225 7.56 ;
                 RECT 0.945 7.035 2.225 7.245 ;

@@ -22,6 +22,7 @@ MACRO mcml_fill1
                 RECT -0.105 3.225 1.065 3.435 ;
                 RECT -0.105 -0.105 0.105 3.435 ;
                 RECT 0.855 -0.105 1.065 3.435 ;
+                RECT -0.105 3.225 1.065 3.465 ;
         END
     END VSS
     PIN VDD
@@ -35,6 +36,7 @@ MACRO mcml_fill1
                 RECT -0.105 7.455 1.065 7.665 ;
                 RECT -0.105 4.005 0.105 7.665 ;
                 RECT 0.855 4.005 1.065 7.665 ;
+                RECT -0.105 4.005 1.065 4.305 ;
         END
     END VDD
     PIN VN

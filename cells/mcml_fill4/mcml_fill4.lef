@@ -22,6 +22,7 @@ MACRO mcml_fill4
                 RECT -0.105 3.225 3.945 3.435 ;
                 RECT -0.105 -0.105 0.105 3.435 ;
                 RECT 3.735 -0.105 3.945 3.435 ;
+                RECT -0.105 3.225 3.945 3.465 ;
         END
     END VSS
     PIN VDD
@@ -35,6 +36,7 @@ MACRO mcml_fill4
                 RECT -0.105 7.455 3.945 7.665 ;
                 RECT -0.105 4.005 0.105 7.665 ;
                 RECT 3.735 4.005 3.945 7.665 ;
+                RECT -0.105 4.005 3.945 4.305 ;
         END
     END VDD
     PIN VN

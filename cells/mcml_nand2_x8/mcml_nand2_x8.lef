@@ -152,6 +152,7 @@ MACRO mcml_nand2_x8
                 RECT -0.105 3.225 98.985 3.435 ;
                 RECT -0.105 -0.105 0.105 3.435 ;
                 RECT 98.775 -0.105 98.985 3.435 ;
+                RECT -0.105 3.225 98.985 3.465 ;
                 RECT 0.945 0 1.105 1.655 ;
                 RECT 3.705 0 3.865 1.655 ;
                 RECT 6.465 0 6.625 1.655 ;
@@ -183,6 +184,7 @@ MACRO mcml_nand2_x8
                 RECT -0.105 7.455 98.985 7.665 ;
                 RECT -0.105 4.005 0.105 7.665 ;
                 RECT 98.775 4.005 98.985 7.665 ;
+                RECT -0.105 4.005 98.985 4.305 ;
                 RECT 0.945 6.495 1.105 7.56 ;
                 RECT 2.065 6.495 2.225 7.56 ;
                 RECT 3.185 6.495 3.345 7.56 ;

@@ -22,6 +22,7 @@ MACRO mcml_tap
                 RECT -0.105 3.225 2.025 3.435 ;
                 RECT -0.105 -0.105 0.105 3.435 ;
                 RECT 1.815 -0.105 2.025 3.435 ;
+                RECT -0.105 3.225 2.025 3.465 ;
         END
     END VSS
     PIN VDD
@@ -35,6 +36,7 @@ MACRO mcml_tap
                 RECT -0.105 7.455 2.025 7.665 ;
                 RECT -0.105 4.005 0.105 7.665 ;
                 RECT 1.815 4.005 2.025 7.665 ;
+                RECT -0.105 4.005 2.025 4.305 ;
         END
     END VDD
     PIN VN

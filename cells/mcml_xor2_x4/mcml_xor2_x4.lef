@@ -140,6 +140,7 @@ MACRO mcml_xor2_x4
                 RECT -0.105 3.225 61.545 3.435 ;
                 RECT -0.105 -0.105 0.105 3.435 ;
                 RECT 61.335 -0.105 61.545 3.435 ;
+                RECT -0.105 3.225 61.545 3.465 ;
                 RECT 0.945 0 1.105 1.655 ;
                 RECT 3.705 0 3.865 1.655 ;
                 RECT 6.465 0 6.625 1.655 ;
@@ -163,6 +164,7 @@ MACRO mcml_xor2_x4
                 RECT -0.105 7.455 61.545 7.665 ;
                 RECT -0.105 4.005 0.105 7.665 ;
                 RECT 61.335 4.005 61.545 7.665 ;
+                RECT -0.105 4.005 61.545 4.305 ;
                 RECT 0.945 6.495 1.105 7.56 ;
                 RECT 2.065 6.495 2.225 7.56 ;
                 RECT 3.185 6.495 3.345 7.56 ;

@@ -158,6 +158,7 @@ MACRO mcml_xor2_x8
                 RECT -0.105 3.225 117.225 3.435 ;
                 RECT -0.105 -0.105 0.105 3.435 ;
                 RECT 117.015 -0.105 117.225 3.435 ;
+                RECT -0.105 3.225 117.225 3.465 ;
                 RECT 0.945 0 1.105 1.655 ;
                 RECT 3.705 0 3.865 1.655 ;
                 RECT 6.465 0 6.625 1.655 ;
@@ -189,6 +190,7 @@ MACRO mcml_xor2_x8
                 RECT -0.105 7.455 117.225 7.665 ;
                 RECT -0.105 4.005 0.105 7.665 ;
                 RECT 117.015 4.005 117.225 7.665 ;
+                RECT -0.105 4.005 117.225 4.305 ;
                 RECT 0.945 6.495 1.105 7.56 ;
                 RECT 2.065 6.495 2.225 7.56 ;
                 RECT 3.185 6.495 3.345 7.56 ;

@@ -21,6 +21,7 @@ the line (`cells/x/x.cell:9: ...`).
 | `hold LEVEL SIG SOURCE DRAIN_P DRAIN_N` | a latch's hold pair: a `pair` whose inputs are the latch's own outputs, sized by the hold entry of a latch's sizes (clock, data, hold) |
 | `load NET` | a PMOS load: drain `NET`, gate `VP`, source and bulk `VDD` |
 | `nmos NAME D G S`, `pmos NAME D G S` | a device given by hand (converters, bias cell); bulk is `VSS` / `VDD`; sized by `devices.NAME` of the sizing entry |
+| `res NAME PLUS MINUS` | an rppd poly resistor, one straight segment; sized by `resistors.NAME` (`w`, `l` of the body) of the sizing entry; bulk `VSS` |
 | `storage SIG` | the rails `SIG_P`, `SIG_N` are a storage node: the router keeps their wires apart (see `docs/slice.md`) |
 
 `VDD`, `VSS`, `VN` and `VP` exist in every cell and reach it by abutment.

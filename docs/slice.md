@@ -82,6 +82,22 @@ bus on tracks, gates join in a GatPoly bar with one contact under a Metal1
 gate pad on a track. A tail's or load's source straps run straight to the
 rail. The router reaches every other terminal with a Via1 on a column.
 
+## Resistors and supply landings
+
+rppd resistors (the bias cell) are drawn as the kit draws them: a straight
+GatPoly strip whose body lies under SalBlock and the PolyRes marker, a
+contact head at each end exactly 0.20 um from the SalBlock (Rppd.c), all in
+pSD and EXTBlock. They stand in the NMOS ring after the NMOS devices, in
+two lanes: the lower as close to the ring's bottom strip as the EXTBlock
+to pSD space (EXTB.c, 0.31 um) allows, the upper one resistor pitch above
+(the SalBlock space, Sal.b, sets it: 0.90 + 0.42 = 1.32 um). Each head rises
+or falls in Metal1 to a bus on the nearest track.
+
+A terminal on VSS or VDD that is not a source beside its rail (a
+resistor's end) is routed like any net, to a Via1 on the ring strip next
+to the pin rows: the P+ strip above the NMOS row widens to track 8 for
+VSS, the N+ strip below the PMOS row to track 10 for VDD.
+
 ## Pins
 
 Signal pins are Metal2 stubs on columns across tracks 8-10, between the
