@@ -10,7 +10,7 @@ use crate::route::{self, Geometry, NetSpec, Node, Problem, Terminal};
 use crate::rules::{Error, Nm, Result, Tech};
 use crate::sizing::Sizing;
 use crate::slice::{
-    BIAS_METAL, PIN_METAL, PIN_ROWS, SLICE_ROWS, STORAGE_SEPARATION_TRACKS, Slice, VDD_LANDING_ROW, VN_ROW, VP_ROW,
+    SITE_COLUMNS, BIAS_METAL, PIN_METAL, PIN_ROWS, SLICE_ROWS, STORAGE_SEPARATION_TRACKS, Slice, VDD_LANDING_ROW, VN_ROW, VP_ROW,
     VSS_LANDING_ROW,
 };
 
@@ -54,20 +54,19 @@ pub fn storage_separation(slice: &Slice) -> Nm {
 
 pub fn build(t: &Tech, desc: &Description, sizing: &Sizing) -> Result<Cell> {
     let slice = Slice::new(t);
-    let (cols, mut layout, device_count, storage) = match desc.kind {
+    let (cols, pin_cols, mut layout, device_count, storage) = match desc.kind {
         Kind::Circuit => {
-            let (pl, layout, storage) = place_and_route(t, &slice, desc, sizing)?;
-            (pl.cols, layout, desc.devices.len(), storage)
+            let (pl, pins, layout, storage) = place_and_route(t, &slice, desc, sizing)?;
+            (pl.cols, pins, layout, desc.devices.len(), storage)
         }
-        Kind::Fill(cols) => (cols, slice.frame(t, cols as Nm * slice.col_pitch), 0, vec![]),
+        Kind::Fill(cols) => (cols, vec![], slice.frame(t, cols as Nm * slice.col_pitch), 0, vec![]),
         Kind::Tap(cols) => {
             let mut l = slice.frame(t, cols as Nm * slice.col_pitch);
             bias_straps(t, &slice, &mut l);
-            (cols, l, 0, vec![])
+            (cols, vec![], l, 0, vec![])
         }
     };
     let width = cols as Nm * slice.col_pitch;
-    let pin_cols = place::pin_columns(&desc.pin_groups);
     let mut pins = Vec::new();
     let (w2, pad2) = (t.wire_width(PIN_METAL as usize), t.via_pad_len(PIN_METAL as usize));
     for (name, col) in desc.pins().zip(&pin_cols) {
@@ -108,36 +107,71 @@ pub fn build(t: &Tech, desc: &Description, sizing: &Sizing) -> Result<Cell> {
 
 /// Place the devices and route every net but the supplies, which the
 /// devices reach directly.
+/// Place the devices and route every net but the supplies the devices
+/// strap to their rails, with the first pin arrangement that routes.
 fn place_and_route(
     t: &Tech,
     slice: &Slice,
     desc: &Description,
     sizing: &Sizing,
-) -> Result<(Placement, Layout, Vec<StorageRule>)> {
-    let placement = place::place(t, slice, desc, sizing)?;
+) -> Result<Routed> {
+    let mut placement = place::place(t, slice, desc, sizing)?;
+    let mut unrouted = Vec::new();
+    for widen in 0..=MAX_WIDEN_SITES {
+        if widen > 0 {
+            // Nothing routed at this width: one more site of routing room.
+            placement.cols += SITE_COLUMNS;
+            placement.pin_choices = place::pin_choices(&desc.pin_groups, placement.cols, &placement.devices);
+        }
+        if let Some(done) = try_pins(t, slice, desc, &placement, &mut unrouted)? {
+            return Ok(done);
+        }
+    }
+    Err(Error(format!("{}: cell {}: could not route net(s) {}", desc.path.display(), desc.cell, unrouted.join(", "))))
+}
+
+/// Sites a cell may grow by when its nets do not route at its placed width.
+const MAX_WIDEN_SITES: usize = 4;
+
+type Routed = (Placement, Vec<usize>, Layout, Vec<StorageRule>);
+
+/// Route with each pin arrangement in turn; the first that routes is drawn.
+fn try_pins(
+    t: &Tech,
+    slice: &Slice,
+    desc: &Description,
+    placement: &Placement,
+    unrouted: &mut Vec<String>,
+) -> Result<Option<Routed>> {
     let width = placement.cols as Nm * slice.col_pitch;
-    let mut layout = slice.frame(t, width);
-    layout.extend(placement.layout());
-    let pin_cols = place::pin_columns(&desc.pin_groups);
-    let problem = routing_problem(t, slice, desc, &placement, &pin_cols);
-    let routes = route::route(&problem).map_err(|e| {
-        Error(format!("{}: cell {}: could not route net(s) {}", desc.path.display(), desc.cell, e.unrouted.join(", ")))
-    })?;
-    let problems = route::verify(&problem, &routes);
-    if !problems.is_empty() {
-        return Err(Error(format!("{}: router produced a bad result: {}", desc.path.display(), problems.join("; "))));
-    }
-    draw_routes(t, slice, &problem, &routes, &mut layout);
-    let mut storage = Vec::new();
-    for (a, b, min) in &problem.separations {
-        let seed = |net: &str| -> Result<(u8, Nm, Nm)> {
-            let r = routes.iter().find(|r| r.name == net).and_then(|r| r.nodes.iter().next());
-            let n = r.ok_or_else(|| Error(format!("{}: storage rail {net} has no routed metal", desc.path.display())))?;
-            Ok((n.layer + 2, n.col as Nm * slice.col_pitch, n.row as Nm * slice.row_pitch))
+    for pin_cols in &placement.pin_choices {
+        let problem = routing_problem(t, slice, desc, &placement, pin_cols);
+        let routes = match route::route(&problem) {
+            Ok(r) => r,
+            Err(e) => {
+                *unrouted = e.unrouted;
+                continue;
+            }
         };
-        storage.push(StorageRule { rails: [a.clone(), b.clone()], min: *min, seeds: [seed(a)?, seed(b)?] });
+        let problems = route::verify(&problem, &routes);
+        if !problems.is_empty() {
+            return Err(Error(format!("{}: router produced a bad result: {}", desc.path.display(), problems.join("; "))));
+        }
+        let mut layout = slice.frame(t, width);
+        layout.extend(placement.layout());
+        draw_routes(t, slice, &problem, &routes, &mut layout);
+        let mut storage = Vec::new();
+        for (a, b, min) in &problem.separations {
+            let seed = |net: &str| -> Result<(u8, Nm, Nm)> {
+                let r = routes.iter().find(|r| r.name == net).and_then(|r| r.nodes.iter().next());
+                let n = r.ok_or_else(|| Error(format!("{}: storage rail {net} has no routed metal", desc.path.display())))?;
+                Ok((n.layer + 2, n.col as Nm * slice.col_pitch, n.row as Nm * slice.row_pitch))
+            };
+            storage.push(StorageRule { rails: [a.clone(), b.clone()], min: *min, seeds: [seed(a)?, seed(b)?] });
+        }
+        return Ok(Some((placement.clone(), pin_cols.clone(), layout, storage)));
     }
-    Ok((placement, layout, storage))
+    Ok(None)
 }
 
 /// Tap cells carry Vn and Vp up to full-height Metal4 straps on their first

@@ -16,19 +16,62 @@ pub struct Placement {
     /// Cell width in columns; the cell spans x = 0 .. cols * col_pitch.
     pub cols: usize,
     pub devices: Vec<Placed>,
+    /// Candidate columns for the signal pins, best first (see [`pin_choices`]):
+    /// each lists a column per pin, in the order of the description's `pins`.
+    pub pin_choices: Vec<Vec<usize>>,
 }
 
-/// Columns of the signal pins, left to right: the rails of a differential
-/// signal on adjacent columns, one free column between signals, starting
-/// next to the edge column, which belongs to the guard ring.
-pub fn pin_columns(groups: &[Vec<String>]) -> Vec<usize> {
-    let mut cols = Vec::new();
-    let mut next = 1;
-    for g in groups {
-        cols.extend(next..next + g.len());
-        next += g.len() + 1;
+/// Columns of the signal pins, left to right, in a cell `cols` columns
+/// wide. The rails of a differential signal sit on adjacent columns, the
+/// signals keep the order of the description with at least one free column
+/// between them and clear of the edge columns (the guard ring's). Within
+/// that, each signal sits as near as it can to `want`, the mean column of
+/// the device terminals it connects, which keeps its wires short.
+pub fn pin_columns(groups: &[Vec<String>], cols: usize, want: &[f64]) -> Vec<usize> {
+    let n = groups.len();
+    let len: Vec<i64> = groups.iter().map(|g| g.len() as i64).collect();
+    let mut start: Vec<i64> = (0..n).map(|i| (want[i] - (len[i] - 1) as f64 / 2.0).round() as i64).collect();
+    for i in 0..n {
+        let lo = if i == 0 { 1 } else { start[i - 1] + len[i - 1] + 1 };
+        start[i] = start[i].max(lo);
     }
-    cols
+    for i in (0..n).rev() {
+        let hi = if i == n - 1 { cols as i64 - 1 - len[i] } else { start[i + 1] - 1 - len[i] };
+        start[i] = start[i].min(hi);
+    }
+    (0..n).flat_map(|i| (start[i]..start[i] + len[i]).map(|c| c as usize)).collect()
+}
+
+/// Pin arrangements to try, in this order: each signal near the device
+/// terminals it joins; all packed at the left; spread evenly over the
+/// width. Which one routes depends on the cell; the router takes the first
+/// that does.
+pub fn pin_choices(groups: &[Vec<String>], cols: usize, placed: &[Placed]) -> Vec<Vec<usize>> {
+    let near: Vec<f64> = groups
+        .iter()
+        .map(|g| {
+            let cs: Vec<usize> =
+                placed.iter().flat_map(|d| &d.access).filter(|a| g.contains(&a.net)).flat_map(|a| a.cols.clone()).collect();
+            if cs.is_empty() { cols as f64 / 2.0 } else { cs.iter().sum::<usize>() as f64 / cs.len() as f64 }
+        })
+        .collect();
+    let packed = vec![0.0; groups.len()];
+    let spread: Vec<f64> = (0..groups.len()).map(|i| (i as f64 + 0.5) * cols as f64 / groups.len() as f64).collect();
+    let mut out: Vec<Vec<usize>> = Vec::new();
+    for want in [near, packed, spread] {
+        let c = pin_columns(groups, cols, &want);
+        if !out.contains(&c) {
+            out.push(c);
+        }
+    }
+    out
+}
+
+/// Narrowest cell that holds the pins packed: signals, a free column
+/// between them, and an edge column at each side.
+pub fn pin_min_columns(groups: &[Vec<String>]) -> usize {
+    let used: usize = groups.iter().map(|g| g.len()).sum();
+    used + groups.len().saturating_sub(1) + 2
 }
 
 /// Far to the right of any device: used to test a device against the
@@ -185,14 +228,15 @@ pub fn place(t: &Tech, slice: &Slice, desc: &Description, sizing: &Sizing) -> Re
     // Narrowest width whose right-hand ring strip clears every device and
     // that holds the pins.
     let all: Vec<Shape> = placed.iter().flat_map(|d| d.layout.shapes.iter().cloned()).collect();
-    let min_cols = pin_columns(&desc.pin_groups).last().map_or(2, |c| c + 2);
+    let min_cols = pin_min_columns(&desc.pin_groups);
     let right = all.iter().map(|s| s.rect.x1).max().unwrap_or(0);
     let mut cols = ((right / slice.col_pitch) as usize).max(min_cols);
     cols = cols.next_multiple_of(SITE_COLUMNS);
     while rules.conflict(&all, &slice.frame(t, cols as Nm * slice.col_pitch).shapes) {
         cols += SITE_COLUMNS;
     }
-    Ok(Placement { cols, devices: placed })
+    let pin_choices = pin_choices(&desc.pin_groups, cols, &placed);
+    Ok(Placement { cols, devices: placed, pin_choices })
 }
 
 impl Placement {
@@ -213,6 +257,19 @@ impl Placement {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn pins_sit_near_their_devices_in_order() {
+        let g = |n: &str| vec![format!("{n}_P"), format!("{n}_N")];
+        let groups = vec![g("A"), g("B"), g("Z")];
+        assert_eq!(pin_min_columns(&groups), 10);
+        // Packed when the cell is narrow, whatever the wish.
+        assert_eq!(pin_columns(&groups, 10, &[9.0, 1.0, 5.0]), vec![1, 2, 4, 5, 7, 8]);
+        // Near the wish when there is room, in order, P next to N.
+        assert_eq!(pin_columns(&groups, 30, &[5.5, 15.5, 25.5]), vec![5, 6, 15, 16, 25, 26]);
+        // Order wins over the wish.
+        assert_eq!(pin_columns(&groups, 30, &[20.5, 3.5, 25.5]), vec![20, 21, 23, 24, 26, 27]);
+    }
 
     #[test]
     fn fold_keeps_total_width_on_grid() {

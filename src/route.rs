@@ -109,6 +109,10 @@ const STEP_COST: u32 = 2;
 const VIA_COST: u32 = 5;
 /// Discourages running over the access point of a terminal not yet routed.
 const ACCESS_PENALTY: u32 = 8;
+/// Rip-up-and-reroute rounds, each with the first failed net moved to the
+/// front, before a routing is given up (the caller may then try other pin
+/// places or a wider cell).
+const MAX_REORDERS: usize = 10;
 /// Discourages running close to the terminals of a net to keep away from.
 const CROWD_PENALTY: u32 = 6;
 /// Terminals with this many candidates or fewer get them reserved, so that
@@ -348,18 +352,32 @@ impl<'p> State<'p> {
 
     fn search(&self, k: usize, sources: &[Node], targets: &HashMap<Node, Vec<usize>>) -> Option<Vec<Node>> {
         let size = self.owner.len();
+        let mut is_target = vec![false; size];
+        for n in targets.keys() {
+            is_target[self.idx(*n)] = true;
+        }
         let mut dist = vec![u32::MAX; size];
         let mut prev: Vec<Option<Node>> = vec![None; size];
+        // A*: no step costs less than STEP_COST, so the grid distance to the
+        // targets' bounding box never overestimates.
+        let (c0, c1) = targets.keys().fold((u16::MAX, 0), |(a, b), n| (a.min(n.col), b.max(n.col)));
+        let (r0, r1) = targets.keys().fold((u16::MAX, 0), |(a, b), n| (a.min(n.row), b.max(n.row)));
+        let h = |n: Node| -> u32 {
+            let dc = c0.saturating_sub(n.col) + n.col.saturating_sub(c1);
+            let dr = r0.saturating_sub(n.row) + n.row.saturating_sub(r1);
+            STEP_COST * (dc as u32 + dr as u32)
+        };
         let mut heap = BinaryHeap::new();
         for &s in sources {
             dist[self.idx(s)] = 0;
-            heap.push(Reverse((0u32, s)));
+            heap.push(Reverse((h(s), s)));
         }
-        while let Some(Reverse((d, n))) = heap.pop() {
-            if d > dist[self.idx(n)] {
+        while let Some(Reverse((f, n))) = heap.pop() {
+            let d = dist[self.idx(n)];
+            if f > d + h(n) {
                 continue;
             }
-            if targets.contains_key(&n) {
+            if is_target[self.idx(n)] {
                 let mut path = vec![n];
                 let mut cur = n;
                 while let Some(p) = prev[self.idx(cur)] {
@@ -370,13 +388,12 @@ impl<'p> State<'p> {
                 return Some(path);
             }
             let via = Node { layer: 1 - n.layer, ..n };
-            let steps: Vec<(Node, u32)> =
-                self.track_neighbours(n).map(|m| (m, STEP_COST)).chain(std::iter::once((via, VIA_COST))).collect();
+            let steps = self.track_neighbours(n).map(|m| (m, STEP_COST)).chain(std::iter::once((via, VIA_COST)));
             for (m, c) in steps {
-                if !self.usable(m, k, targets.contains_key(&m)) {
+                let mi = self.idx(m);
+                if !self.usable(m, k, is_target[mi]) {
                     continue;
                 }
-                let mi = self.idx(m);
                 let mut penalty = match self.pending_access[mi] {
                     o if o != NONE && o != k as u32 => ACCESS_PENALTY,
                     _ => 0,
@@ -388,7 +405,7 @@ impl<'p> State<'p> {
                 if nd < dist[mi] {
                     dist[mi] = nd;
                     prev[mi] = Some(n);
-                    heap.push(Reverse((nd, m)));
+                    heap.push(Reverse((nd + h(m), m)));
                 }
             }
         }
@@ -406,7 +423,7 @@ pub fn route(p: &Problem) -> Result<Vec<NetRoute>, RouteError> {
         (Reverse(n.terminals.len()), fewest, n.name.clone())
     });
     let mut best_failure: Option<Vec<String>> = None;
-    for _attempt in 0..=2 * p.nets.len() {
+    for _attempt in 0..=MAX_REORDERS.min(2 * p.nets.len()) {
         let mut s = State::new(p);
         let mut routes = vec![None; p.nets.len()];
         let mut failed = Vec::new();

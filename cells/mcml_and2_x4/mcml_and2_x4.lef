@@ -18,11 +18,11 @@ MACRO mcml_and2_x4
             LAYER Metal1 ;
                 RECT 41.615 1.995 42.045 2.205 ;
             LAYER Metal2 ;
-                RECT 0.38 3.215 0.58 4.345 ;
                 RECT 41.66 1.955 41.86 3.505 ;
-                RECT 0.38 3.215 0.58 4.345 ;
+                RECT 44.06 3.215 44.26 4.345 ;
+                RECT 44.06 3.215 44.26 4.345 ;
             LAYER Metal3 ;
-                RECT 0.335 3.26 41.905 3.46 ;
+                RECT 41.615 3.26 44.305 3.46 ;
         END
     END A_P
     PIN A_N
@@ -32,11 +32,11 @@ MACRO mcml_and2_x4
             LAYER Metal1 ;
                 RECT 46.415 1.995 46.845 2.205 ;
             LAYER Metal2 ;
-                RECT 0.86 1.955 1.06 4.345 ;
+                RECT 44.54 1.955 44.74 4.345 ;
                 RECT 46.46 1.74 46.66 2.46 ;
-                RECT 0.86 3.215 1.06 4.345 ;
+                RECT 44.54 3.215 44.74 4.345 ;
             LAYER Metal3 ;
-                RECT 0.815 2 46.705 2.2 ;
+                RECT 44.495 2 46.705 2.2 ;
         END
     END A_N
     PIN B_P
@@ -46,11 +46,11 @@ MACRO mcml_and2_x4
             LAYER Metal1 ;
                 RECT 23.375 1.995 23.805 2.205 ;
             LAYER Metal2 ;
-                RECT 1.82 3.215 2.02 4.345 ;
-                RECT 23.42 1.955 23.62 3.925 ;
-                RECT 1.82 3.215 2.02 4.345 ;
+                RECT 23.42 1.53 23.62 2.25 ;
+                RECT 45.5 1.535 45.7 4.345 ;
+                RECT 45.5 3.215 45.7 4.345 ;
             LAYER Metal3 ;
-                RECT 1.775 3.68 23.665 3.88 ;
+                RECT 23.375 1.58 45.745 1.78 ;
         END
     END B_P
     PIN B_N
@@ -60,11 +60,11 @@ MACRO mcml_and2_x4
             LAYER Metal1 ;
                 RECT 32.495 1.995 32.925 2.205 ;
             LAYER Metal2 ;
-                RECT 2.3 2.375 2.5 4.345 ;
-                RECT 32.54 1.95 32.74 2.67 ;
-                RECT 2.3 3.215 2.5 4.345 ;
+                RECT 32.54 1.955 32.74 3.925 ;
+                RECT 45.98 3.215 46.18 4.345 ;
+                RECT 45.98 3.215 46.18 4.345 ;
             LAYER Metal3 ;
-                RECT 2.255 2.42 32.785 2.62 ;
+                RECT 32.495 3.68 46.225 3.88 ;
         END
     END B_N
     PIN Z_P
@@ -90,14 +90,13 @@ MACRO mcml_and2_x4
                 RECT 2.625 5.355 2.785 6.755 ;
                 RECT 1.505 5.355 2.785 5.565 ;
             LAYER Metal2 ;
-                RECT 2.3 5.1 2.5 5.82 ;
-                RECT 3.26 2.795 3.46 5.605 ;
-                RECT 33.98 2.37 34.18 3.09 ;
-                RECT 47.9 2.37 48.1 3.09 ;
-                RECT 3.26 3.215 3.46 4.345 ;
+                RECT 2.3 2.375 2.5 5.605 ;
+                RECT 40.22 2.16 40.42 2.88 ;
+                RECT 46.94 2.375 47.14 4.345 ;
+                RECT 47.9 2.16 48.1 2.88 ;
+                RECT 46.94 3.215 47.14 4.345 ;
             LAYER Metal3 ;
-                RECT 3.215 2.84 48.145 3.04 ;
-                RECT 2.255 5.36 3.505 5.56 ;
+                RECT 2.255 2.42 48.145 2.62 ;
         END
     END Z_P
     PIN Z_N
@@ -114,12 +113,12 @@ MACRO mcml_and2_x4
                 RECT 5.985 5.355 6.145 6.755 ;
                 RECT 4.865 5.355 6.145 5.565 ;
             LAYER Metal2 ;
-                RECT 3.74 3.215 3.94 5.185 ;
-                RECT 5.18 4.89 5.38 5.61 ;
-                RECT 43.1 2.375 43.3 5.185 ;
-                RECT 3.74 3.215 3.94 4.345 ;
+                RECT 5.66 2.795 5.86 5.605 ;
+                RECT 45.02 2.37 45.22 3.09 ;
+                RECT 47.42 2.795 47.62 4.345 ;
+                RECT 47.42 3.215 47.62 4.345 ;
             LAYER Metal3 ;
-                RECT 3.695 4.94 43.345 5.14 ;
+                RECT 5.615 2.84 47.665 3.04 ;
         END
     END Z_N
     PIN VSS

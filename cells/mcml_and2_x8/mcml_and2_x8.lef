@@ -18,11 +18,11 @@ MACRO mcml_and2_x8
             LAYER Metal1 ;
                 RECT 80.015 1.995 80.445 2.205 ;
             LAYER Metal2 ;
-                RECT 0.38 3.215 0.58 4.345 ;
-                RECT 80.06 1.955 80.26 3.505 ;
-                RECT 0.38 3.215 0.58 4.345 ;
+                RECT 80.06 1.95 80.26 2.67 ;
+                RECT 84.38 2.375 84.58 4.345 ;
+                RECT 84.38 3.215 84.58 4.345 ;
             LAYER Metal3 ;
-                RECT 0.335 3.26 80.305 3.46 ;
+                RECT 80.015 2.42 84.625 2.62 ;
         END
     END A_P
     PIN A_N
@@ -32,11 +32,11 @@ MACRO mcml_and2_x8
             LAYER Metal1 ;
                 RECT 89.135 1.995 89.565 2.205 ;
             LAYER Metal2 ;
-                RECT 0.86 1.955 1.06 4.345 ;
+                RECT 84.86 1.955 85.06 4.345 ;
                 RECT 89.18 1.74 89.38 2.46 ;
-                RECT 0.86 3.215 1.06 4.345 ;
+                RECT 84.86 3.215 85.06 4.345 ;
             LAYER Metal3 ;
-                RECT 0.815 2 89.425 2.2 ;
+                RECT 84.815 2 89.425 2.2 ;
         END
     END A_N
     PIN B_P
@@ -46,11 +46,11 @@ MACRO mcml_and2_x8
             LAYER Metal1 ;
                 RECT 45.455 1.995 45.885 2.205 ;
             LAYER Metal2 ;
-                RECT 1.82 3.215 2.02 4.345 ;
                 RECT 45.5 1.955 45.7 3.925 ;
-                RECT 1.82 3.215 2.02 4.345 ;
+                RECT 85.82 3.215 86.02 4.345 ;
+                RECT 85.82 3.215 86.02 4.345 ;
             LAYER Metal3 ;
-                RECT 1.775 3.68 45.745 3.88 ;
+                RECT 45.455 3.68 86.065 3.88 ;
         END
     END B_P
     PIN B_N
@@ -60,11 +60,11 @@ MACRO mcml_and2_x8
             LAYER Metal1 ;
                 RECT 62.735 1.995 63.165 2.205 ;
             LAYER Metal2 ;
-                RECT 2.3 2.375 2.5 4.345 ;
-                RECT 62.78 1.95 62.98 2.67 ;
-                RECT 2.3 3.215 2.5 4.345 ;
+                RECT 62.78 1.955 62.98 3.505 ;
+                RECT 86.3 3.215 86.5 4.345 ;
+                RECT 86.3 3.215 86.5 4.345 ;
             LAYER Metal3 ;
-                RECT 2.255 2.42 63.025 2.62 ;
+                RECT 62.735 3.26 86.545 3.46 ;
         END
     END B_N
     PIN Z_P
@@ -104,12 +104,13 @@ MACRO mcml_and2_x8
                 RECT 4.865 5.355 5.025 6.755 ;
                 RECT 1.505 5.355 5.025 5.565 ;
             LAYER Metal2 ;
-                RECT 3.26 2.795 3.46 5.605 ;
-                RECT 64.22 2.37 64.42 3.09 ;
+                RECT 4.7 2.795 4.9 5.605 ;
+                RECT 78.62 2.37 78.82 3.09 ;
+                RECT 87.26 2.795 87.46 4.345 ;
                 RECT 90.62 2.37 90.82 3.09 ;
-                RECT 3.26 3.215 3.46 4.345 ;
+                RECT 87.26 3.215 87.46 4.345 ;
             LAYER Metal3 ;
-                RECT 3.215 2.84 90.865 3.04 ;
+                RECT 4.655 2.84 90.865 3.04 ;
         END
     END Z_P
     PIN Z_N
@@ -132,12 +133,11 @@ MACRO mcml_and2_x8
                 RECT 10.145 5.355 10.305 6.755 ;
                 RECT 6.785 5.355 10.305 5.565 ;
             LAYER Metal2 ;
-                RECT 3.74 3.215 3.94 5.605 ;
-                RECT 7.1 5.1 7.3 5.82 ;
-                RECT 81.5 2.375 81.7 5.605 ;
-                RECT 3.74 3.215 3.94 4.345 ;
+                RECT 9.98 5.1 10.18 5.82 ;
+                RECT 87.74 2.375 87.94 5.605 ;
+                RECT 87.74 3.215 87.94 4.345 ;
             LAYER Metal3 ;
-                RECT 3.695 5.36 81.745 5.56 ;
+                RECT 9.935 5.36 87.985 5.56 ;
         END
     END Z_N
     PIN VSS

@@ -18,11 +18,11 @@ MACRO mcml_dff_x4
             LAYER Metal1 ;
                 RECT 65.615 2.415 66.045 2.625 ;
             LAYER Metal2 ;
-                RECT 0.38 3.215 0.58 4.765 ;
                 RECT 65.66 2.375 65.86 4.765 ;
-                RECT 0.38 3.215 0.58 4.345 ;
+                RECT 68.06 3.215 68.26 4.765 ;
+                RECT 68.06 3.215 68.26 4.345 ;
             LAYER Metal3 ;
-                RECT 0.335 4.52 65.905 4.72 ;
+                RECT 65.615 4.52 68.305 4.72 ;
         END
     END D_P
     PIN D_N
@@ -32,11 +32,11 @@ MACRO mcml_dff_x4
             LAYER Metal1 ;
                 RECT 70.415 2.415 70.845 2.625 ;
             LAYER Metal2 ;
-                RECT 0.86 3.215 1.06 4.345 ;
-                RECT 70.46 2.375 70.66 3.925 ;
-                RECT 0.86 3.215 1.06 4.345 ;
+                RECT 68.54 3.215 68.74 4.345 ;
+                RECT 70.46 2.375 70.66 4.345 ;
+                RECT 68.54 3.215 68.74 4.345 ;
             LAYER Metal3 ;
-                RECT 0.815 3.68 70.705 3.88 ;
+                RECT 68.495 4.1 70.705 4.3 ;
         END
     END D_N
     PIN CK_P
@@ -47,12 +47,12 @@ MACRO mcml_dff_x4
                 RECT 46.415 2.415 46.845 2.625 ;
                 RECT 56.015 2.415 56.445 2.625 ;
             LAYER Metal2 ;
-                RECT 1.82 2.795 2.02 4.345 ;
                 RECT 46.46 2.37 46.66 3.09 ;
                 RECT 56.06 2.37 56.26 3.09 ;
-                RECT 1.82 3.215 2.02 4.345 ;
+                RECT 69.5 2.795 69.7 4.345 ;
+                RECT 69.5 3.215 69.7 4.345 ;
             LAYER Metal3 ;
-                RECT 1.775 2.84 56.305 3.04 ;
+                RECT 46.415 2.84 69.745 3.04 ;
         END
     END CK_P
     PIN CK_N
@@ -63,12 +63,12 @@ MACRO mcml_dff_x4
                 RECT 51.215 2.415 51.645 2.625 ;
                 RECT 60.815 2.415 61.245 2.625 ;
             LAYER Metal2 ;
-                RECT 2.3 2.375 2.5 4.345 ;
                 RECT 51.26 2.16 51.46 2.88 ;
                 RECT 60.86 2.16 61.06 2.88 ;
-                RECT 2.3 3.215 2.5 4.345 ;
+                RECT 69.98 2.375 70.18 4.345 ;
+                RECT 69.98 3.215 70.18 4.345 ;
             LAYER Metal3 ;
-                RECT 2.255 2.42 61.105 2.62 ;
+                RECT 51.215 2.42 70.225 2.62 ;
         END
     END CK_N
     PIN Q_P
@@ -91,18 +91,17 @@ MACRO mcml_dff_x4
                 RECT 9.345 5.355 9.505 6.755 ;
                 RECT 8.225 5.355 9.505 5.565 ;
             LAYER Metal2 ;
-                RECT 2.78 1.535 2.98 5.605 ;
-                RECT 3.26 3.215 3.46 4.345 ;
-                RECT 8.54 5.1 8.74 5.82 ;
-                RECT 91.1 1.535 91.3 3.085 ;
-                RECT 94.46 1.115 94.66 2.665 ;
-                RECT 100.7 1.115 100.9 3.085 ;
-                RECT 3.26 3.215 3.46 4.345 ;
+                RECT 9.02 5.315 9.22 6.445 ;
+                RECT 83.42 3.215 83.62 6.445 ;
+                RECT 93.5 2.58 93.7 3.3 ;
+                RECT 94.46 1.115 94.66 3.085 ;
+                RECT 100.7 1.115 100.9 5.605 ;
+                RECT 83.42 3.215 83.62 4.345 ;
             LAYER Metal3 ;
                 RECT 94.415 1.16 100.945 1.36 ;
-                RECT 2.735 1.58 94.705 1.78 ;
-                RECT 2.735 3.26 3.505 3.46 ;
-                RECT 2.735 5.36 8.785 5.56 ;
+                RECT 93.455 2.84 94.705 3.04 ;
+                RECT 83.375 5.36 100.945 5.56 ;
+                RECT 8.975 6.2 83.665 6.4 ;
         END
     END Q_P
     PIN Q_N
@@ -125,15 +124,16 @@ MACRO mcml_dff_x4
                 RECT 12.705 5.355 12.865 6.755 ;
                 RECT 11.585 5.355 12.865 5.565 ;
             LAYER Metal2 ;
-                RECT 3.74 3.215 3.94 4.345 ;
-                RECT 11.9 4.055 12.1 5.605 ;
+                RECT 12.38 3.215 12.58 5.605 ;
+                RECT 83.9 3.215 84.1 4.345 ;
                 RECT 86.3 2.795 86.5 4.345 ;
                 RECT 95.9 2.375 96.1 4.345 ;
                 RECT 99.26 2.16 99.46 2.88 ;
-                RECT 3.74 3.215 3.94 4.345 ;
+                RECT 83.9 3.215 84.1 4.345 ;
             LAYER Metal3 ;
                 RECT 95.855 2.42 99.505 2.62 ;
-                RECT 3.695 4.1 96.145 4.3 ;
+                RECT 12.335 3.26 86.545 3.46 ;
+                RECT 86.255 4.1 96.145 4.3 ;
         END
     END Q_N
     PIN VSS
@@ -382,48 +382,47 @@ MACRO mcml_dff_x4
             RECT 50.3 0.695 50.5 3.085 ;
             RECT 76.22 0.27 76.42 0.99 ;
             RECT 81.02 0.27 81.22 0.99 ;
-            RECT 64.7 1.955 64.9 3.085 ;
-            RECT 95.42 0.275 95.62 2.245 ;
-            RECT 100.22 0.27 100.42 0.99 ;
-            RECT 5.66 4.89 5.86 5.61 ;
-            RECT 69.5 1.115 69.7 5.185 ;
+            RECT 64.7 1.535 64.9 3.085 ;
+            RECT 95.42 0.275 95.62 1.825 ;
+            RECT 100.22 0.275 100.42 1.825 ;
+            RECT 5.66 5.1 5.86 5.82 ;
+            RECT 69.02 1.115 69.22 5.605 ;
             RECT 79.1 2.58 79.3 3.3 ;
             RECT 80.06 1.115 80.26 3.085 ;
             RECT 89.66 1.115 89.86 2.665 ;
             RECT 2.3 5.315 2.5 6.865 ;
             RECT 74.3 2.58 74.5 3.3 ;
             RECT 75.26 2.375 75.46 6.865 ;
-            RECT 81.5 2.375 81.7 4.765 ;
+            RECT 81.5 2.375 81.7 4.345 ;
             RECT 84.86 2.16 85.06 2.88 ;
             RECT 21.5 1.115 21.7 2.665 ;
             RECT 50.78 0.275 50.98 1.405 ;
             RECT 52.22 0.275 52.42 1.405 ;
-            RECT 44.54 1.95 44.74 2.67 ;
-            RECT 60.38 0.275 60.58 2.245 ;
-            RECT 61.82 0.275 62.02 2.245 ;
+            RECT 44.54 1.535 44.74 2.665 ;
+            RECT 60.38 0.275 60.58 1.825 ;
+            RECT 61.82 0.275 62.02 1.825 ;
             RECT 55.1 1.115 55.3 3.085 ;
-            RECT 66.62 0.275 66.82 2.665 ;
-            RECT 71.42 0.275 71.62 2.665 ;
-            RECT 59.9 2.79 60.1 3.51 ;
-            RECT 85.82 0.275 86.02 3.505 ;
+            RECT 66.62 0.275 66.82 2.245 ;
+            RECT 71.42 0.275 71.62 2.245 ;
+            RECT 59.9 2.795 60.1 3.925 ;
+            RECT 85.82 0.275 86.02 3.925 ;
             RECT 90.62 0.27 90.82 0.99 ;
         LAYER Metal3 ;
             RECT 50.255 0.74 81.265 0.94 ;
-            RECT 95.375 0.74 100.465 0.94 ;
-            RECT 64.655 2 95.665 2.2 ;
-            RECT 69.455 1.16 89.905 1.36 ;
+            RECT 64.655 1.58 100.465 1.78 ;
+            RECT 68.975 1.16 89.905 1.36 ;
             RECT 79.055 2.84 80.305 3.04 ;
-            RECT 5.615 4.94 69.745 5.14 ;
+            RECT 5.615 5.36 69.265 5.56 ;
             RECT 81.455 2.42 85.105 2.62 ;
             RECT 74.255 2.84 75.505 3.04 ;
-            RECT 75.215 4.52 81.745 4.72 ;
+            RECT 75.215 4.1 81.745 4.3 ;
             RECT 2.255 6.62 75.505 6.82 ;
             RECT 21.455 1.16 52.465 1.36 ;
-            RECT 44.495 2 62.065 2.2 ;
+            RECT 44.495 1.58 62.065 1.78 ;
             RECT 55.055 1.16 66.865 1.36 ;
-            RECT 66.575 2.42 71.665 2.62 ;
+            RECT 66.575 2 71.665 2.2 ;
             RECT 85.775 0.74 90.865 0.94 ;
-            RECT 59.855 3.26 86.065 3.46 ;
+            RECT 59.855 3.68 86.065 3.88 ;
     END
 END mcml_dff_x4
 END LIBRARY

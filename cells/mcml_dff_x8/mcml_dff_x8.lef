@@ -18,11 +18,11 @@ MACRO mcml_dff_x8
             LAYER Metal1 ;
                 RECT 127.055 2.415 127.485 2.625 ;
             LAYER Metal2 ;
-                RECT 0.38 3.215 0.58 4.765 ;
-                RECT 127.1 2.375 127.3 4.765 ;
-                RECT 0.38 3.215 0.58 4.345 ;
+                RECT 127.1 2.375 127.3 5.185 ;
+                RECT 131.42 3.215 131.62 5.185 ;
+                RECT 131.42 3.215 131.62 4.345 ;
             LAYER Metal3 ;
-                RECT 0.335 4.52 127.345 4.72 ;
+                RECT 127.055 4.94 131.665 5.14 ;
         END
     END D_P
     PIN D_N
@@ -32,11 +32,11 @@ MACRO mcml_dff_x8
             LAYER Metal1 ;
                 RECT 136.175 2.415 136.605 2.625 ;
             LAYER Metal2 ;
-                RECT 0.86 3.215 1.06 4.345 ;
-                RECT 136.22 2.375 136.42 3.925 ;
-                RECT 0.86 3.215 1.06 4.345 ;
+                RECT 131.9 3.215 132.1 4.765 ;
+                RECT 136.22 2.375 136.42 4.765 ;
+                RECT 131.9 3.215 132.1 4.345 ;
             LAYER Metal3 ;
-                RECT 0.815 3.68 136.465 3.88 ;
+                RECT 131.855 4.52 136.465 4.72 ;
         END
     END D_N
     PIN CK_P
@@ -47,12 +47,12 @@ MACRO mcml_dff_x8
                 RECT 90.575 2.415 91.005 2.625 ;
                 RECT 108.815 2.415 109.245 2.625 ;
             LAYER Metal2 ;
-                RECT 1.82 2.795 2.02 4.345 ;
                 RECT 90.62 2.37 90.82 3.09 ;
                 RECT 108.86 2.37 109.06 3.09 ;
-                RECT 1.82 3.215 2.02 4.345 ;
+                RECT 132.86 2.795 133.06 4.345 ;
+                RECT 132.86 3.215 133.06 4.345 ;
             LAYER Metal3 ;
-                RECT 1.775 2.84 109.105 3.04 ;
+                RECT 90.575 2.84 133.105 3.04 ;
         END
     END CK_P
     PIN CK_N
@@ -63,12 +63,12 @@ MACRO mcml_dff_x8
                 RECT 99.695 2.415 100.125 2.625 ;
                 RECT 117.935 2.415 118.365 2.625 ;
             LAYER Metal2 ;
-                RECT 2.3 2.375 2.5 4.345 ;
                 RECT 99.74 2.16 99.94 2.88 ;
                 RECT 117.98 2.16 118.18 2.88 ;
-                RECT 2.3 3.215 2.5 4.345 ;
+                RECT 133.34 2.375 133.54 4.345 ;
+                RECT 133.34 3.215 133.54 4.345 ;
             LAYER Metal3 ;
-                RECT 2.255 2.42 118.225 2.62 ;
+                RECT 99.695 2.42 133.585 2.62 ;
         END
     END CK_N
     PIN Q_P
@@ -101,16 +101,16 @@ MACRO mcml_dff_x8
                 RECT 15.425 5.355 15.585 6.755 ;
                 RECT 12.065 5.355 15.585 5.565 ;
             LAYER Metal2 ;
-                RECT 3.26 3.215 3.46 4.345 ;
-                RECT 12.38 4.055 12.58 5.605 ;
+                RECT 15.26 4.055 15.46 5.605 ;
+                RECT 149.66 3.215 149.86 4.345 ;
                 RECT 174.14 2.375 174.34 4.345 ;
-                RECT 181.82 1.115 182.02 2.665 ;
-                RECT 192.38 1.115 192.58 3.085 ;
-                RECT 3.26 3.215 3.46 4.345 ;
+                RECT 181.82 2.375 182.02 4.345 ;
+                RECT 192.38 2.795 192.58 4.345 ;
+                RECT 149.66 3.215 149.86 4.345 ;
             LAYER Metal3 ;
-                RECT 181.775 1.16 192.625 1.36 ;
                 RECT 174.095 2.42 182.065 2.62 ;
-                RECT 3.215 4.1 174.385 4.3 ;
+                RECT 15.215 4.1 174.385 4.3 ;
+                RECT 181.775 4.1 192.625 4.3 ;
         END
     END Q_P
     PIN Q_N
@@ -143,18 +143,18 @@ MACRO mcml_dff_x8
                 RECT 20.705 5.355 20.865 6.755 ;
                 RECT 17.345 5.355 20.865 5.565 ;
             LAYER Metal2 ;
-                RECT 1.34 1.955 1.54 6.445 ;
-                RECT 3.74 3.215 3.94 4.345 ;
+                RECT 14.3 1.955 14.5 6.445 ;
                 RECT 17.66 5.315 17.86 6.445 ;
-                RECT 165.02 1.955 165.22 3.085 ;
-                RECT 183.26 2.375 183.46 6.445 ;
+                RECT 150.14 1.955 150.34 4.345 ;
+                RECT 165.02 0.695 165.22 3.085 ;
+                RECT 183.26 0.695 183.46 3.085 ;
                 RECT 190.94 2.16 191.14 2.88 ;
-                RECT 3.74 3.215 3.94 4.345 ;
+                RECT 150.14 3.215 150.34 4.345 ;
             LAYER Metal3 ;
-                RECT 1.295 2 165.265 2.2 ;
+                RECT 164.975 0.74 183.505 0.94 ;
+                RECT 14.255 2 165.265 2.2 ;
                 RECT 183.215 2.42 191.185 2.62 ;
-                RECT 1.295 3.26 3.985 3.46 ;
-                RECT 1.295 6.2 183.505 6.4 ;
+                RECT 14.255 6.2 17.905 6.4 ;
         END
     END Q_N
     PIN VSS
@@ -547,11 +547,11 @@ MACRO mcml_dff_x8
             RECT 117.5 0.275 117.7 1.825 ;
             RECT 118.94 0.275 119.14 1.825 ;
             RECT 107.42 1.115 107.62 3.085 ;
-            RECT 128.06 0.275 128.26 2.665 ;
-            RECT 137.18 0.275 137.38 2.665 ;
-            RECT 116.54 2.79 116.74 3.51 ;
-            RECT 164.54 0.275 164.74 3.505 ;
-            RECT 173.66 0.27 173.86 0.99 ;
+            RECT 128.06 0.275 128.26 3.505 ;
+            RECT 137.18 0.275 137.38 3.505 ;
+            RECT 116.54 2.795 116.74 3.925 ;
+            RECT 164.54 0.275 164.74 3.925 ;
+            RECT 173.66 0.275 173.86 3.925 ;
         LAYER Metal3 ;
             RECT 98.255 0.74 155.665 0.94 ;
             RECT 125.615 1.58 192.145 1.78 ;
@@ -565,9 +565,8 @@ MACRO mcml_dff_x8
             RECT 43.535 1.16 100.945 1.36 ;
             RECT 88.655 1.58 119.185 1.78 ;
             RECT 107.375 1.16 128.305 1.36 ;
-            RECT 128.015 2.42 137.425 2.62 ;
-            RECT 164.495 0.74 173.905 0.94 ;
-            RECT 116.495 3.26 164.785 3.46 ;
+            RECT 128.015 3.26 137.425 3.46 ;
+            RECT 116.495 3.68 173.905 3.88 ;
     END
 END mcml_dff_x8
 END LIBRARY

@@ -18,11 +18,11 @@ MACRO mcml_dlat_x8
             LAYER Metal1 ;
                 RECT 63.695 2.415 64.125 2.625 ;
             LAYER Metal2 ;
-                RECT 0.38 3.215 0.58 4.765 ;
-                RECT 63.74 2.375 63.94 4.765 ;
-                RECT 0.38 3.215 0.58 4.345 ;
+                RECT 63.74 2.375 63.94 3.925 ;
+                RECT 68.06 3.215 68.26 4.345 ;
+                RECT 68.06 3.215 68.26 4.345 ;
             LAYER Metal3 ;
-                RECT 0.335 4.52 63.985 4.72 ;
+                RECT 63.695 3.68 68.305 3.88 ;
         END
     END D_P
     PIN D_N
@@ -32,11 +32,11 @@ MACRO mcml_dlat_x8
             LAYER Metal1 ;
                 RECT 72.815 2.415 73.245 2.625 ;
             LAYER Metal2 ;
-                RECT 0.86 3.215 1.06 4.345 ;
-                RECT 72.86 2.375 73.06 3.925 ;
-                RECT 0.86 3.215 1.06 4.345 ;
+                RECT 68.54 3.215 68.74 4.345 ;
+                RECT 72.86 2.375 73.06 3.505 ;
+                RECT 68.54 3.215 68.74 4.345 ;
             LAYER Metal3 ;
-                RECT 0.815 3.68 73.105 3.88 ;
+                RECT 68.495 3.26 73.105 3.46 ;
         END
     END D_N
     PIN CK_P
@@ -46,11 +46,11 @@ MACRO mcml_dlat_x8
             LAYER Metal1 ;
                 RECT 45.455 2.415 45.885 2.625 ;
             LAYER Metal2 ;
-                RECT 1.82 2.795 2.02 4.345 ;
                 RECT 45.5 2.37 45.7 3.09 ;
-                RECT 1.82 3.215 2.02 4.345 ;
+                RECT 69.5 2.795 69.7 4.345 ;
+                RECT 69.5 3.215 69.7 4.345 ;
             LAYER Metal3 ;
-                RECT 1.775 2.84 45.745 3.04 ;
+                RECT 45.455 2.84 69.745 3.04 ;
         END
     END CK_P
     PIN CK_N
@@ -60,11 +60,11 @@ MACRO mcml_dlat_x8
             LAYER Metal1 ;
                 RECT 54.575 2.415 55.005 2.625 ;
             LAYER Metal2 ;
-                RECT 2.3 2.375 2.5 4.345 ;
                 RECT 54.62 2.16 54.82 2.88 ;
-                RECT 2.3 3.215 2.5 4.345 ;
+                RECT 69.98 2.375 70.18 4.345 ;
+                RECT 69.98 3.215 70.18 4.345 ;
             LAYER Metal3 ;
-                RECT 2.255 2.42 54.865 2.62 ;
+                RECT 54.575 2.42 70.225 2.62 ;
         END
     END CK_N
     PIN Q_P
@@ -97,16 +97,17 @@ MACRO mcml_dlat_x8
                 RECT 4.865 5.355 5.025 6.755 ;
                 RECT 1.505 5.355 5.025 5.565 ;
             LAYER Metal2 ;
-                RECT 2.78 1.535 2.98 5.605 ;
-                RECT 3.26 3.215 3.46 4.345 ;
-                RECT 74.3 1.535 74.5 3.085 ;
-                RECT 81.98 1.115 82.18 2.665 ;
+                RECT 4.7 1.535 4.9 5.605 ;
+                RECT 70.94 2.795 71.14 4.345 ;
+                RECT 72.38 1.535 72.58 3.085 ;
+                RECT 74.3 2.58 74.5 3.3 ;
+                RECT 81.98 1.115 82.18 3.085 ;
                 RECT 92.54 1.115 92.74 3.085 ;
-                RECT 3.26 3.215 3.46 4.345 ;
+                RECT 70.94 3.215 71.14 4.345 ;
             LAYER Metal3 ;
                 RECT 81.935 1.16 92.785 1.36 ;
-                RECT 2.735 1.58 82.225 1.78 ;
-                RECT 2.735 3.26 3.505 3.46 ;
+                RECT 4.655 1.58 72.625 1.78 ;
+                RECT 70.895 2.84 82.225 3.04 ;
         END
     END Q_P
     PIN Q_N
@@ -139,15 +140,16 @@ MACRO mcml_dlat_x8
                 RECT 10.145 5.355 10.305 6.755 ;
                 RECT 6.785 5.355 10.305 5.565 ;
             LAYER Metal2 ;
-                RECT 3.74 3.215 3.94 4.345 ;
-                RECT 7.1 4.055 7.3 5.605 ;
-                RECT 65.18 2.795 65.38 4.345 ;
+                RECT 9.98 5.1 10.18 5.82 ;
+                RECT 71.42 2.795 71.62 4.345 ;
+                RECT 71.9 4.055 72.1 5.605 ;
                 RECT 83.42 2.375 83.62 4.345 ;
                 RECT 91.1 2.16 91.3 2.88 ;
-                RECT 3.74 3.215 3.94 4.345 ;
+                RECT 71.42 3.215 71.62 4.345 ;
             LAYER Metal3 ;
                 RECT 83.375 2.42 91.345 2.62 ;
-                RECT 3.695 4.1 83.665 4.3 ;
+                RECT 71.375 4.1 83.665 4.3 ;
+                RECT 9.935 5.36 72.145 5.56 ;
         END
     END Q_N
     PIN VSS

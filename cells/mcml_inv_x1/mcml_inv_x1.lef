@@ -18,11 +18,11 @@ MACRO mcml_inv_x1
             LAYER Metal1 ;
                 RECT 7.055 1.575 7.485 1.785 ;
             LAYER Metal2 ;
-                RECT 0.38 2.795 0.58 4.345 ;
                 RECT 7.1 1.535 7.3 3.085 ;
-                RECT 0.38 3.215 0.58 4.345 ;
+                RECT 8.06 2.795 8.26 4.345 ;
+                RECT 8.06 3.215 8.26 4.345 ;
             LAYER Metal3 ;
-                RECT 0.335 2.84 7.345 3.04 ;
+                RECT 7.055 2.84 8.305 3.04 ;
         END
     END A_P
     PIN A_N
@@ -32,11 +32,11 @@ MACRO mcml_inv_x1
             LAYER Metal1 ;
                 RECT 8.975 1.575 9.405 1.785 ;
             LAYER Metal2 ;
-                RECT 0.86 1.535 1.06 4.345 ;
+                RECT 8.54 1.535 8.74 4.345 ;
                 RECT 9.02 1.32 9.22 2.04 ;
-                RECT 0.86 3.215 1.06 4.345 ;
+                RECT 8.54 3.215 8.74 4.345 ;
             LAYER Metal3 ;
-                RECT 0.815 1.58 9.265 1.78 ;
+                RECT 8.495 1.58 9.265 1.78 ;
         END
     END A_N
     PIN Z_P
@@ -49,13 +49,12 @@ MACRO mcml_inv_x1
                 RECT 1.505 5.355 1.665 6.755 ;
                 RECT 1.265 5.355 1.695 5.565 ;
             LAYER Metal2 ;
-                RECT 1.34 5.1 1.54 5.82 ;
-                RECT 1.82 1.955 2.02 5.605 ;
+                RECT 1.34 1.955 1.54 5.605 ;
                 RECT 8.06 1.74 8.26 2.46 ;
-                RECT 1.82 3.215 2.02 4.345 ;
+                RECT 9.5 1.955 9.7 4.345 ;
+                RECT 9.5 3.215 9.7 4.345 ;
             LAYER Metal3 ;
-                RECT 1.775 2 8.305 2.2 ;
-                RECT 1.295 5.36 2.065 5.56 ;
+                RECT 1.295 2 9.745 2.2 ;
         END
     END Z_P
     PIN Z_N
@@ -68,12 +67,11 @@ MACRO mcml_inv_x1
                 RECT 3.425 5.355 3.585 6.755 ;
                 RECT 3.185 5.355 3.615 5.565 ;
             LAYER Metal2 ;
-                RECT 2.3 3.215 2.5 5.185 ;
-                RECT 3.26 4.89 3.46 5.61 ;
-                RECT 9.98 1.955 10.18 5.185 ;
-                RECT 2.3 3.215 2.5 4.345 ;
+                RECT 3.26 5.1 3.46 5.82 ;
+                RECT 9.98 1.955 10.18 5.605 ;
+                RECT 9.98 3.215 10.18 4.345 ;
             LAYER Metal3 ;
-                RECT 2.255 4.94 10.225 5.14 ;
+                RECT 3.215 5.36 10.225 5.56 ;
         END
     END Z_N
     PIN VSS

@@ -18,11 +18,11 @@ MACRO mcml_inv_x8
             LAYER Metal1 ;
                 RECT 45.455 1.575 45.885 1.785 ;
             LAYER Metal2 ;
-                RECT 0.38 2.795 0.58 4.345 ;
-                RECT 45.5 1.535 45.7 3.085 ;
-                RECT 0.38 3.215 0.58 4.345 ;
+                RECT 45.5 1.53 45.7 2.25 ;
+                RECT 49.82 1.955 50.02 4.345 ;
+                RECT 49.82 3.215 50.02 4.345 ;
             LAYER Metal3 ;
-                RECT 0.335 2.84 45.745 3.04 ;
+                RECT 45.455 2 50.065 2.2 ;
         END
     END A_P
     PIN A_N
@@ -32,11 +32,11 @@ MACRO mcml_inv_x8
             LAYER Metal1 ;
                 RECT 54.575 1.575 55.005 1.785 ;
             LAYER Metal2 ;
-                RECT 0.86 1.535 1.06 4.345 ;
+                RECT 50.3 1.535 50.5 4.345 ;
                 RECT 54.62 1.32 54.82 2.04 ;
-                RECT 0.86 3.215 1.06 4.345 ;
+                RECT 50.3 3.215 50.5 4.345 ;
             LAYER Metal3 ;
-                RECT 0.815 1.58 54.865 1.78 ;
+                RECT 50.255 1.58 54.865 1.78 ;
         END
     END A_N
     PIN Z_P
@@ -59,11 +59,11 @@ MACRO mcml_inv_x8
                 RECT 4.865 5.355 5.025 6.755 ;
                 RECT 1.505 5.355 5.025 5.565 ;
             LAYER Metal2 ;
-                RECT 1.82 1.955 2.02 5.605 ;
-                RECT 46.94 1.74 47.14 2.46 ;
-                RECT 1.82 3.215 2.02 4.345 ;
+                RECT 4.7 4.89 4.9 5.61 ;
+                RECT 51.26 1.955 51.46 5.185 ;
+                RECT 51.26 3.215 51.46 4.345 ;
             LAYER Metal3 ;
-                RECT 1.775 2 47.185 2.2 ;
+                RECT 4.655 4.94 51.505 5.14 ;
         END
     END Z_P
     PIN Z_N
@@ -86,12 +86,13 @@ MACRO mcml_inv_x8
                 RECT 10.145 5.355 10.305 6.755 ;
                 RECT 6.785 5.355 10.305 5.565 ;
             LAYER Metal2 ;
-                RECT 2.3 3.215 2.5 5.185 ;
-                RECT 7.1 4.89 7.3 5.61 ;
-                RECT 56.06 1.955 56.26 5.185 ;
-                RECT 2.3 3.215 2.5 4.345 ;
+                RECT 9.98 5.1 10.18 5.82 ;
+                RECT 51.74 2.375 51.94 5.605 ;
+                RECT 56.06 1.95 56.26 2.67 ;
+                RECT 51.74 3.215 51.94 4.345 ;
             LAYER Metal3 ;
-                RECT 2.255 4.94 56.305 5.14 ;
+                RECT 51.695 2.42 56.305 2.62 ;
+                RECT 9.935 5.36 51.985 5.56 ;
         END
     END Z_N
     PIN VSS

@@ -18,11 +18,11 @@ MACRO mcml_mux2_x1
             LAYER Metal1 ;
                 RECT 16.175 1.995 16.605 2.205 ;
             LAYER Metal2 ;
-                RECT 0.38 3.215 0.58 4.345 ;
+                RECT 15.26 3.215 15.46 4.345 ;
                 RECT 16.22 1.955 16.42 3.505 ;
-                RECT 0.38 3.215 0.58 4.345 ;
+                RECT 15.26 3.215 15.46 4.345 ;
             LAYER Metal3 ;
-                RECT 0.335 3.26 16.465 3.46 ;
+                RECT 15.215 3.26 16.465 3.46 ;
         END
     END A_P
     PIN A_N
@@ -32,11 +32,11 @@ MACRO mcml_mux2_x1
             LAYER Metal1 ;
                 RECT 18.095 1.995 18.525 2.205 ;
             LAYER Metal2 ;
-                RECT 0.86 1.955 1.06 4.345 ;
-                RECT 18.14 1.74 18.34 2.46 ;
-                RECT 0.86 3.215 1.06 4.345 ;
+                RECT 15.74 1.535 15.94 4.345 ;
+                RECT 18.14 1.53 18.34 2.25 ;
+                RECT 15.74 3.215 15.94 4.345 ;
             LAYER Metal3 ;
-                RECT 0.815 2 18.385 2.2 ;
+                RECT 15.695 1.58 18.385 1.78 ;
         END
     END A_N
     PIN B_P
@@ -46,11 +46,11 @@ MACRO mcml_mux2_x1
             LAYER Metal1 ;
                 RECT 12.335 1.995 12.765 2.205 ;
             LAYER Metal2 ;
-                RECT 1.82 1.535 2.02 4.345 ;
-                RECT 12.38 1.53 12.58 2.25 ;
-                RECT 1.82 3.215 2.02 4.345 ;
+                RECT 12.38 1.955 12.58 3.085 ;
+                RECT 16.7 2.795 16.9 4.345 ;
+                RECT 16.7 3.215 16.9 4.345 ;
             LAYER Metal3 ;
-                RECT 1.775 1.58 12.625 1.78 ;
+                RECT 12.335 2.84 16.945 3.04 ;
         END
     END B_P
     PIN B_N
@@ -60,11 +60,11 @@ MACRO mcml_mux2_x1
             LAYER Metal1 ;
                 RECT 14.255 1.995 14.685 2.205 ;
             LAYER Metal2 ;
-                RECT 2.3 3.215 2.5 4.345 ;
                 RECT 14.3 1.955 14.5 3.925 ;
-                RECT 2.3 3.215 2.5 4.345 ;
+                RECT 17.18 3.215 17.38 4.345 ;
+                RECT 17.18 3.215 17.38 4.345 ;
             LAYER Metal3 ;
-                RECT 2.255 3.68 14.545 3.88 ;
+                RECT 14.255 3.68 17.425 3.88 ;
         END
     END B_N
     PIN S_P
@@ -74,11 +74,11 @@ MACRO mcml_mux2_x1
             LAYER Metal1 ;
                 RECT 6.575 1.995 7.005 2.205 ;
             LAYER Metal2 ;
-                RECT 3.26 1.115 3.46 4.345 ;
-                RECT 6.62 1.115 6.82 2.245 ;
-                RECT 3.26 3.215 3.46 4.345 ;
+                RECT 6.62 1.955 6.82 4.765 ;
+                RECT 18.14 3.215 18.34 4.765 ;
+                RECT 18.14 3.215 18.34 4.345 ;
             LAYER Metal3 ;
-                RECT 3.215 1.16 6.865 1.36 ;
+                RECT 6.575 4.52 18.385 4.72 ;
         END
     END S_P
     PIN S_N
@@ -88,11 +88,11 @@ MACRO mcml_mux2_x1
             LAYER Metal1 ;
                 RECT 9.455 1.995 9.885 2.205 ;
             LAYER Metal2 ;
-                RECT 3.74 3.215 3.94 4.345 ;
                 RECT 9.5 1.955 9.7 4.345 ;
-                RECT 3.74 3.215 3.94 4.345 ;
+                RECT 18.62 3.215 18.82 4.345 ;
+                RECT 18.62 3.215 18.82 4.345 ;
             LAYER Metal3 ;
-                RECT 3.695 4.1 9.745 4.3 ;
+                RECT 9.455 4.1 18.865 4.3 ;
         END
     END S_N
     PIN Z_P
@@ -107,14 +107,14 @@ MACRO mcml_mux2_x1
                 RECT 1.505 5.355 1.665 6.755 ;
                 RECT 1.265 5.355 1.695 5.565 ;
             LAYER Metal2 ;
-                RECT 1.34 4.89 1.54 5.61 ;
-                RECT 4.7 2.795 4.9 5.185 ;
-                RECT 15.26 2.37 15.46 3.09 ;
-                RECT 19.1 2.37 19.3 3.09 ;
-                RECT 4.7 3.215 4.9 4.345 ;
+                RECT 1.34 1.955 1.54 5.605 ;
+                RECT 15.26 1.95 15.46 2.67 ;
+                RECT 19.1 1.955 19.3 3.085 ;
+                RECT 19.58 2.795 19.78 4.345 ;
+                RECT 19.58 3.215 19.78 4.345 ;
             LAYER Metal3 ;
-                RECT 4.655 2.84 19.345 3.04 ;
-                RECT 1.295 4.94 4.945 5.14 ;
+                RECT 1.295 2 19.345 2.2 ;
+                RECT 19.055 2.84 19.825 3.04 ;
         END
     END Z_P
     PIN Z_N
@@ -130,13 +130,13 @@ MACRO mcml_mux2_x1
                 RECT 3.185 5.355 3.615 5.565 ;
             LAYER Metal2 ;
                 RECT 3.26 5.1 3.46 5.82 ;
-                RECT 5.18 2.375 5.38 5.605 ;
-                RECT 13.34 2.16 13.54 2.88 ;
+                RECT 13.34 2.375 13.54 5.605 ;
                 RECT 17.18 2.16 17.38 2.88 ;
-                RECT 5.18 3.215 5.38 4.345 ;
+                RECT 20.06 2.375 20.26 4.345 ;
+                RECT 20.06 3.215 20.26 4.345 ;
             LAYER Metal3 ;
-                RECT 5.135 2.42 17.425 2.62 ;
-                RECT 3.215 5.36 5.425 5.56 ;
+                RECT 13.295 2.42 20.305 2.62 ;
+                RECT 3.215 5.36 13.585 5.56 ;
         END
     END Z_N
     PIN VSS
@@ -237,7 +237,7 @@ MACRO mcml_mux2_x1
             RECT 19.725 0.315 19.885 1.73 ;
             RECT 18.705 0.315 19.885 0.525 ;
         LAYER Metal2 ;
-            RECT 4.22 0.695 4.42 2.665 ;
+            RECT 4.7 0.695 4.9 2.665 ;
             RECT 9.02 0.27 9.22 0.99 ;
             RECT 10.46 0.27 10.66 0.99 ;
             RECT 11.42 0.695 11.62 2.665 ;
@@ -247,7 +247,7 @@ MACRO mcml_mux2_x1
             RECT 13.34 0.275 13.54 1.405 ;
             RECT 15.26 0.275 15.46 1.405 ;
         LAYER Metal3 ;
-            RECT 4.175 0.74 10.705 0.94 ;
+            RECT 4.655 0.74 10.705 0.94 ;
             RECT 11.375 0.74 19.345 0.94 ;
             RECT 8.495 1.16 15.505 1.36 ;
     END

@@ -18,11 +18,11 @@ MACRO mcml_mux2_x2
             LAYER Metal1 ;
                 RECT 27.695 1.995 28.125 2.205 ;
             LAYER Metal2 ;
-                RECT 0.38 3.215 0.58 4.345 ;
-                RECT 27.74 1.955 27.94 3.925 ;
-                RECT 0.38 3.215 0.58 4.345 ;
+                RECT 27.74 1.74 27.94 2.46 ;
+                RECT 28.7 1.955 28.9 4.345 ;
+                RECT 28.7 3.215 28.9 4.345 ;
             LAYER Metal3 ;
-                RECT 0.335 3.68 27.985 3.88 ;
+                RECT 27.695 2 28.945 2.2 ;
         END
     END A_P
     PIN A_N
@@ -32,11 +32,13 @@ MACRO mcml_mux2_x2
             LAYER Metal1 ;
                 RECT 30.575 1.995 31.005 2.205 ;
             LAYER Metal2 ;
-                RECT 0.86 1.955 1.06 4.345 ;
+                RECT 29.18 3.215 29.38 4.345 ;
                 RECT 30.62 1.74 30.82 2.46 ;
-                RECT 0.86 3.215 1.06 4.345 ;
+                RECT 31.1 1.955 31.3 3.505 ;
+                RECT 29.18 3.215 29.38 4.345 ;
             LAYER Metal3 ;
-                RECT 0.815 2 30.865 2.2 ;
+                RECT 30.575 2 31.345 2.2 ;
+                RECT 29.135 3.26 31.345 3.46 ;
         END
     END A_N
     PIN B_P
@@ -46,11 +48,11 @@ MACRO mcml_mux2_x2
             LAYER Metal1 ;
                 RECT 21.935 1.995 22.365 2.205 ;
             LAYER Metal2 ;
-                RECT 1.82 1.535 2.02 4.345 ;
                 RECT 21.98 1.53 22.18 2.25 ;
-                RECT 1.82 3.215 2.02 4.345 ;
+                RECT 30.14 1.535 30.34 4.345 ;
+                RECT 30.14 3.215 30.34 4.345 ;
             LAYER Metal3 ;
-                RECT 1.775 1.58 22.225 1.78 ;
+                RECT 21.935 1.58 30.385 1.78 ;
         END
     END B_P
     PIN B_N
@@ -60,11 +62,11 @@ MACRO mcml_mux2_x2
             LAYER Metal1 ;
                 RECT 24.815 1.995 25.245 2.205 ;
             LAYER Metal2 ;
-                RECT 2.3 2.375 2.5 4.345 ;
-                RECT 24.86 1.95 25.06 2.67 ;
-                RECT 2.3 3.215 2.5 4.345 ;
+                RECT 24.86 1.955 25.06 3.925 ;
+                RECT 30.62 3.215 30.82 4.345 ;
+                RECT 30.62 3.215 30.82 4.345 ;
             LAYER Metal3 ;
-                RECT 2.255 2.42 25.105 2.62 ;
+                RECT 24.815 3.68 30.865 3.88 ;
         END
     END B_N
     PIN S_P
@@ -74,11 +76,11 @@ MACRO mcml_mux2_x2
             LAYER Metal1 ;
                 RECT 12.335 1.995 12.765 2.205 ;
             LAYER Metal2 ;
-                RECT 3.26 1.115 3.46 4.345 ;
-                RECT 12.38 1.115 12.58 2.245 ;
-                RECT 3.26 3.215 3.46 4.345 ;
+                RECT 12.38 1.955 12.58 4.765 ;
+                RECT 31.58 3.215 31.78 4.765 ;
+                RECT 31.58 3.215 31.78 4.345 ;
             LAYER Metal3 ;
-                RECT 3.215 1.16 12.625 1.36 ;
+                RECT 12.335 4.52 31.825 4.72 ;
         END
     END S_P
     PIN S_N
@@ -88,11 +90,11 @@ MACRO mcml_mux2_x2
             LAYER Metal1 ;
                 RECT 17.135 1.995 17.565 2.205 ;
             LAYER Metal2 ;
-                RECT 3.74 3.215 3.94 4.345 ;
                 RECT 17.18 1.955 17.38 4.345 ;
-                RECT 3.74 3.215 3.94 4.345 ;
+                RECT 32.06 3.215 32.26 4.345 ;
+                RECT 32.06 3.215 32.26 4.345 ;
             LAYER Metal3 ;
-                RECT 3.695 4.1 17.425 4.3 ;
+                RECT 17.135 4.1 32.305 4.3 ;
         END
     END S_N
     PIN Z_P
@@ -109,14 +111,13 @@ MACRO mcml_mux2_x2
                 RECT 1.505 5.355 1.665 6.755 ;
                 RECT 1.265 5.355 1.695 5.565 ;
             LAYER Metal2 ;
-                RECT 1.34 4.89 1.54 5.61 ;
-                RECT 4.7 3.215 4.9 5.185 ;
-                RECT 26.3 2.375 26.5 3.505 ;
-                RECT 32.06 2.375 32.26 3.505 ;
-                RECT 4.7 3.215 4.9 4.345 ;
+                RECT 1.34 2.795 1.54 5.605 ;
+                RECT 26.78 2.37 26.98 3.09 ;
+                RECT 32.54 2.37 32.74 3.09 ;
+                RECT 33.02 2.795 33.22 4.345 ;
+                RECT 33.02 3.215 33.22 4.345 ;
             LAYER Metal3 ;
-                RECT 4.655 3.26 32.305 3.46 ;
-                RECT 1.295 4.94 4.945 5.14 ;
+                RECT 1.295 2.84 33.265 3.04 ;
         END
     END Z_P
     PIN Z_N
@@ -134,13 +135,13 @@ MACRO mcml_mux2_x2
                 RECT 3.185 5.355 3.615 5.565 ;
             LAYER Metal2 ;
                 RECT 3.26 5.1 3.46 5.82 ;
-                RECT 5.18 2.795 5.38 5.605 ;
-                RECT 23.42 2.37 23.62 3.09 ;
-                RECT 29.18 2.37 29.38 3.09 ;
-                RECT 5.18 3.215 5.38 4.345 ;
+                RECT 23.9 2.375 24.1 5.605 ;
+                RECT 29.66 2.16 29.86 2.88 ;
+                RECT 33.5 2.375 33.7 4.345 ;
+                RECT 33.5 3.215 33.7 4.345 ;
             LAYER Metal3 ;
-                RECT 5.135 2.84 29.425 3.04 ;
-                RECT 3.215 5.36 5.425 5.56 ;
+                RECT 23.855 2.42 33.745 2.62 ;
+                RECT 3.215 5.36 24.145 5.56 ;
         END
     END Z_N
     PIN VSS

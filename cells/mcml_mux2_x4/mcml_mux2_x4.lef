@@ -18,11 +18,11 @@ MACRO mcml_mux2_x4
             LAYER Metal1 ;
                 RECT 51.215 1.995 51.645 2.205 ;
             LAYER Metal2 ;
-                RECT 0.38 3.215 0.58 4.345 ;
-                RECT 51.26 1.955 51.46 3.925 ;
-                RECT 0.38 3.215 0.58 4.345 ;
+                RECT 51.26 1.955 51.46 3.505 ;
+                RECT 53.66 3.215 53.86 4.345 ;
+                RECT 53.66 3.215 53.86 4.345 ;
             LAYER Metal3 ;
-                RECT 0.335 3.68 51.505 3.88 ;
+                RECT 51.215 3.26 53.905 3.46 ;
         END
     END A_P
     PIN A_N
@@ -32,11 +32,11 @@ MACRO mcml_mux2_x4
             LAYER Metal1 ;
                 RECT 56.015 1.995 56.445 2.205 ;
             LAYER Metal2 ;
-                RECT 0.86 1.955 1.06 4.345 ;
+                RECT 54.14 1.955 54.34 4.345 ;
                 RECT 56.06 1.74 56.26 2.46 ;
-                RECT 0.86 3.215 1.06 4.345 ;
+                RECT 54.14 3.215 54.34 4.345 ;
             LAYER Metal3 ;
-                RECT 0.815 2 56.305 2.2 ;
+                RECT 54.095 2 56.305 2.2 ;
         END
     END A_N
     PIN B_P
@@ -46,11 +46,11 @@ MACRO mcml_mux2_x4
             LAYER Metal1 ;
                 RECT 41.615 1.995 42.045 2.205 ;
             LAYER Metal2 ;
-                RECT 1.82 1.535 2.02 4.345 ;
                 RECT 41.66 1.53 41.86 2.25 ;
-                RECT 1.82 3.215 2.02 4.345 ;
+                RECT 55.1 1.535 55.3 4.345 ;
+                RECT 55.1 3.215 55.3 4.345 ;
             LAYER Metal3 ;
-                RECT 1.775 1.58 41.905 1.78 ;
+                RECT 41.615 1.58 55.345 1.78 ;
         END
     END B_P
     PIN B_N
@@ -60,11 +60,11 @@ MACRO mcml_mux2_x4
             LAYER Metal1 ;
                 RECT 46.415 1.995 46.845 2.205 ;
             LAYER Metal2 ;
-                RECT 2.3 2.375 2.5 4.345 ;
-                RECT 46.46 1.95 46.66 2.67 ;
-                RECT 2.3 3.215 2.5 4.345 ;
+                RECT 46.46 1.955 46.66 3.925 ;
+                RECT 55.58 3.215 55.78 4.345 ;
+                RECT 55.58 3.215 55.78 4.345 ;
             LAYER Metal3 ;
-                RECT 2.255 2.42 46.705 2.62 ;
+                RECT 46.415 3.68 55.825 3.88 ;
         END
     END B_N
     PIN S_P
@@ -74,11 +74,11 @@ MACRO mcml_mux2_x4
             LAYER Metal1 ;
                 RECT 23.375 1.995 23.805 2.205 ;
             LAYER Metal2 ;
-                RECT 3.26 1.115 3.46 4.345 ;
-                RECT 23.42 1.115 23.62 2.245 ;
-                RECT 3.26 3.215 3.46 4.345 ;
+                RECT 23.42 1.955 23.62 4.765 ;
+                RECT 56.54 3.215 56.74 4.765 ;
+                RECT 56.54 3.215 56.74 4.345 ;
             LAYER Metal3 ;
-                RECT 3.215 1.16 23.665 1.36 ;
+                RECT 23.375 4.52 56.785 4.72 ;
         END
     END S_P
     PIN S_N
@@ -88,11 +88,11 @@ MACRO mcml_mux2_x4
             LAYER Metal1 ;
                 RECT 32.495 1.995 32.925 2.205 ;
             LAYER Metal2 ;
-                RECT 3.74 3.215 3.94 4.345 ;
                 RECT 32.54 1.955 32.74 4.345 ;
-                RECT 3.74 3.215 3.94 4.345 ;
+                RECT 57.02 3.215 57.22 4.345 ;
+                RECT 57.02 3.215 57.22 4.345 ;
             LAYER Metal3 ;
-                RECT 3.695 4.1 32.785 4.3 ;
+                RECT 32.495 4.1 57.265 4.3 ;
         END
     END S_N
     PIN Z_P
@@ -114,14 +114,12 @@ MACRO mcml_mux2_x4
                 RECT 2.625 5.355 2.785 6.755 ;
                 RECT 1.505 5.355 2.785 5.565 ;
             LAYER Metal2 ;
-                RECT 2.3 5.1 2.5 5.82 ;
-                RECT 4.7 3.215 4.9 5.605 ;
-                RECT 47.9 2.375 48.1 3.505 ;
-                RECT 57.5 2.375 57.7 3.505 ;
-                RECT 4.7 3.215 4.9 4.345 ;
+                RECT 2.3 2.375 2.5 5.605 ;
+                RECT 50.3 2.16 50.5 2.88 ;
+                RECT 57.98 2.375 58.18 4.345 ;
+                RECT 57.98 3.215 58.18 4.345 ;
             LAYER Metal3 ;
-                RECT 4.655 3.26 57.745 3.46 ;
-                RECT 2.255 5.36 4.945 5.56 ;
+                RECT 2.255 2.42 58.225 2.62 ;
         END
     END Z_P
     PIN Z_N
@@ -143,12 +141,13 @@ MACRO mcml_mux2_x4
                 RECT 5.985 5.355 6.145 6.755 ;
                 RECT 4.865 5.355 6.145 5.565 ;
             LAYER Metal2 ;
-                RECT 5.18 2.795 5.38 5.605 ;
-                RECT 43.1 2.37 43.3 3.09 ;
-                RECT 52.7 2.37 52.9 3.09 ;
-                RECT 5.18 3.215 5.38 4.345 ;
+                RECT 5.66 2.795 5.86 5.605 ;
+                RECT 45.5 2.37 45.7 3.09 ;
+                RECT 54.62 2.37 54.82 3.09 ;
+                RECT 58.46 2.795 58.66 4.345 ;
+                RECT 58.46 3.215 58.66 4.345 ;
             LAYER Metal3 ;
-                RECT 5.135 2.84 52.945 3.04 ;
+                RECT 5.615 2.84 58.705 3.04 ;
         END
     END Z_N
     PIN VSS

@@ -18,11 +18,11 @@ MACRO mcml_mux2_x8
             LAYER Metal1 ;
                 RECT 98.255 1.995 98.685 2.205 ;
             LAYER Metal2 ;
-                RECT 0.38 3.215 0.58 4.345 ;
                 RECT 98.3 1.955 98.5 3.505 ;
-                RECT 0.38 3.215 0.58 4.345 ;
+                RECT 102.62 3.215 102.82 4.345 ;
+                RECT 102.62 3.215 102.82 4.345 ;
             LAYER Metal3 ;
-                RECT 0.335 3.26 98.545 3.46 ;
+                RECT 98.255 3.26 102.865 3.46 ;
         END
     END A_P
     PIN A_N
@@ -32,11 +32,11 @@ MACRO mcml_mux2_x8
             LAYER Metal1 ;
                 RECT 107.375 1.995 107.805 2.205 ;
             LAYER Metal2 ;
-                RECT 0.86 1.955 1.06 4.345 ;
+                RECT 103.1 1.955 103.3 4.345 ;
                 RECT 107.42 1.74 107.62 2.46 ;
-                RECT 0.86 3.215 1.06 4.345 ;
+                RECT 103.1 3.215 103.3 4.345 ;
             LAYER Metal3 ;
-                RECT 0.815 2 107.665 2.2 ;
+                RECT 103.055 2 107.665 2.2 ;
         END
     END A_N
     PIN B_P
@@ -46,11 +46,11 @@ MACRO mcml_mux2_x8
             LAYER Metal1 ;
                 RECT 80.015 1.995 80.445 2.205 ;
             LAYER Metal2 ;
-                RECT 1.82 2.375 2.02 4.345 ;
-                RECT 80.06 1.95 80.26 2.67 ;
-                RECT 1.82 3.215 2.02 4.345 ;
+                RECT 80.06 1.53 80.26 2.25 ;
+                RECT 104.06 1.535 104.26 4.345 ;
+                RECT 104.06 3.215 104.26 4.345 ;
             LAYER Metal3 ;
-                RECT 1.775 2.42 80.305 2.62 ;
+                RECT 80.015 1.58 104.305 1.78 ;
         END
     END B_P
     PIN B_N
@@ -60,11 +60,11 @@ MACRO mcml_mux2_x8
             LAYER Metal1 ;
                 RECT 89.135 1.995 89.565 2.205 ;
             LAYER Metal2 ;
-                RECT 2.3 3.215 2.5 4.345 ;
                 RECT 89.18 1.955 89.38 3.925 ;
-                RECT 2.3 3.215 2.5 4.345 ;
+                RECT 104.54 3.215 104.74 4.345 ;
+                RECT 104.54 3.215 104.74 4.345 ;
             LAYER Metal3 ;
-                RECT 2.255 3.68 89.425 3.88 ;
+                RECT 89.135 3.68 104.785 3.88 ;
         END
     END B_N
     PIN S_P
@@ -74,11 +74,11 @@ MACRO mcml_mux2_x8
             LAYER Metal1 ;
                 RECT 45.455 1.995 45.885 2.205 ;
             LAYER Metal2 ;
-                RECT 3.26 3.215 3.46 4.345 ;
-                RECT 45.5 1.955 45.7 4.345 ;
-                RECT 3.26 3.215 3.46 4.345 ;
+                RECT 45.5 1.955 45.7 4.765 ;
+                RECT 105.5 3.215 105.7 4.765 ;
+                RECT 105.5 3.215 105.7 4.345 ;
             LAYER Metal3 ;
-                RECT 3.215 4.1 45.745 4.3 ;
+                RECT 45.455 4.52 105.745 4.72 ;
         END
     END S_P
     PIN S_N
@@ -88,11 +88,11 @@ MACRO mcml_mux2_x8
             LAYER Metal1 ;
                 RECT 62.735 1.995 63.165 2.205 ;
             LAYER Metal2 ;
-                RECT 3.74 1.535 3.94 4.345 ;
-                RECT 62.78 1.53 62.98 2.25 ;
-                RECT 3.74 3.215 3.94 4.345 ;
+                RECT 62.78 1.955 62.98 4.345 ;
+                RECT 105.98 3.215 106.18 4.345 ;
+                RECT 105.98 3.215 106.18 4.345 ;
             LAYER Metal3 ;
-                RECT 3.695 1.58 63.025 1.78 ;
+                RECT 62.735 4.1 106.225 4.3 ;
         END
     END S_N
     PIN Z_P
@@ -124,12 +124,14 @@ MACRO mcml_mux2_x8
                 RECT 4.865 5.355 5.025 6.755 ;
                 RECT 1.505 5.355 5.025 5.565 ;
             LAYER Metal2 ;
-                RECT 4.7 2.795 4.9 5.605 ;
-                RECT 90.62 2.37 90.82 3.09 ;
-                RECT 108.86 2.37 109.06 3.09 ;
-                RECT 4.7 3.215 4.9 4.345 ;
+                RECT 4.7 5.1 4.9 5.82 ;
+                RECT 96.86 2.375 97.06 5.605 ;
+                RECT 106.94 2.375 107.14 4.345 ;
+                RECT 108.86 2.16 109.06 2.88 ;
+                RECT 106.94 3.215 107.14 4.345 ;
             LAYER Metal3 ;
-                RECT 4.655 2.84 109.105 3.04 ;
+                RECT 96.815 2.42 109.105 2.62 ;
+                RECT 4.655 5.36 97.105 5.56 ;
         END
     END Z_P
     PIN Z_N
@@ -161,14 +163,13 @@ MACRO mcml_mux2_x8
                 RECT 10.145 5.355 10.305 6.755 ;
                 RECT 6.785 5.355 10.305 5.565 ;
             LAYER Metal2 ;
-                RECT 5.18 3.215 5.38 5.605 ;
-                RECT 7.1 5.1 7.3 5.82 ;
-                RECT 81.5 2.375 81.7 5.605 ;
-                RECT 99.74 2.16 99.94 2.88 ;
-                RECT 5.18 3.215 5.38 4.345 ;
+                RECT 9.98 2.795 10.18 5.605 ;
+                RECT 87.74 2.37 87.94 3.09 ;
+                RECT 105.02 2.37 105.22 3.09 ;
+                RECT 107.42 2.795 107.62 4.345 ;
+                RECT 107.42 3.215 107.62 4.345 ;
             LAYER Metal3 ;
-                RECT 81.455 2.42 99.985 2.62 ;
-                RECT 5.135 5.36 81.745 5.56 ;
+                RECT 9.935 2.84 107.665 3.04 ;
         END
     END Z_N
     PIN VSS

@@ -19,12 +19,12 @@ MACRO mcml_xor2_x4
                 RECT 41.615 1.995 42.045 2.205 ;
                 RECT 51.215 1.995 51.645 2.205 ;
             LAYER Metal2 ;
-                RECT 0.38 3.215 0.58 4.345 ;
                 RECT 41.66 1.955 41.86 3.505 ;
+                RECT 48.86 3.215 49.06 4.345 ;
                 RECT 51.26 1.955 51.46 3.505 ;
-                RECT 0.38 3.215 0.58 4.345 ;
+                RECT 48.86 3.215 49.06 4.345 ;
             LAYER Metal3 ;
-                RECT 0.335 3.26 51.505 3.46 ;
+                RECT 41.615 3.26 51.505 3.46 ;
         END
     END A_P
     PIN A_N
@@ -35,12 +35,12 @@ MACRO mcml_xor2_x4
                 RECT 46.415 1.995 46.845 2.205 ;
                 RECT 56.015 1.995 56.445 2.205 ;
             LAYER Metal2 ;
-                RECT 0.86 1.955 1.06 4.345 ;
                 RECT 46.46 1.74 46.66 2.46 ;
+                RECT 49.34 1.955 49.54 4.345 ;
                 RECT 56.06 1.74 56.26 2.46 ;
-                RECT 0.86 3.215 1.06 4.345 ;
+                RECT 49.34 3.215 49.54 4.345 ;
             LAYER Metal3 ;
-                RECT 0.815 2 56.305 2.2 ;
+                RECT 46.415 2 56.305 2.2 ;
         END
     END A_N
     PIN B_P
@@ -50,11 +50,11 @@ MACRO mcml_xor2_x4
             LAYER Metal1 ;
                 RECT 23.375 1.995 23.805 2.205 ;
             LAYER Metal2 ;
-                RECT 1.82 3.215 2.02 4.345 ;
-                RECT 23.42 1.955 23.62 3.925 ;
-                RECT 1.82 3.215 2.02 4.345 ;
+                RECT 23.42 1.955 23.62 4.345 ;
+                RECT 50.3 3.215 50.5 4.345 ;
+                RECT 50.3 3.215 50.5 4.345 ;
             LAYER Metal3 ;
-                RECT 1.775 3.68 23.665 3.88 ;
+                RECT 23.375 4.1 50.545 4.3 ;
         END
     END B_P
     PIN B_N
@@ -64,11 +64,11 @@ MACRO mcml_xor2_x4
             LAYER Metal1 ;
                 RECT 32.495 1.995 32.925 2.205 ;
             LAYER Metal2 ;
-                RECT 2.3 2.375 2.5 4.345 ;
-                RECT 32.54 1.95 32.74 2.67 ;
-                RECT 2.3 3.215 2.5 4.345 ;
+                RECT 32.54 1.955 32.74 3.925 ;
+                RECT 50.78 3.215 50.98 4.345 ;
+                RECT 50.78 3.215 50.98 4.345 ;
             LAYER Metal3 ;
-                RECT 2.255 2.42 32.785 2.62 ;
+                RECT 32.495 3.68 51.025 3.88 ;
         END
     END B_N
     PIN Z_P
@@ -90,14 +90,13 @@ MACRO mcml_xor2_x4
                 RECT 2.625 5.355 2.785 6.755 ;
                 RECT 1.505 5.355 2.785 5.565 ;
             LAYER Metal2 ;
-                RECT 2.3 5.1 2.5 5.82 ;
-                RECT 3.26 2.795 3.46 5.605 ;
-                RECT 43.1 2.37 43.3 3.09 ;
+                RECT 2.3 2.795 2.5 5.605 ;
+                RECT 45.5 2.37 45.7 3.09 ;
+                RECT 51.74 2.795 51.94 4.345 ;
                 RECT 57.5 2.37 57.7 3.09 ;
-                RECT 3.26 3.215 3.46 4.345 ;
+                RECT 51.74 3.215 51.94 4.345 ;
             LAYER Metal3 ;
-                RECT 3.215 2.84 57.745 3.04 ;
-                RECT 2.255 5.36 3.505 5.56 ;
+                RECT 2.255 2.84 57.745 3.04 ;
         END
     END Z_P
     PIN Z_N
@@ -119,14 +118,14 @@ MACRO mcml_xor2_x4
                 RECT 5.985 5.355 6.145 6.755 ;
                 RECT 4.865 5.355 6.145 5.565 ;
             LAYER Metal2 ;
-                RECT 3.74 3.215 3.94 5.185 ;
-                RECT 5.18 4.89 5.38 5.61 ;
-                RECT 47.9 2.375 48.1 5.185 ;
+                RECT 5.66 5.1 5.86 5.82 ;
+                RECT 50.3 2.16 50.5 2.88 ;
+                RECT 52.22 2.375 52.42 5.605 ;
                 RECT 52.7 2.16 52.9 2.88 ;
-                RECT 3.74 3.215 3.94 4.345 ;
+                RECT 52.22 3.215 52.42 4.345 ;
             LAYER Metal3 ;
-                RECT 47.855 2.42 52.945 2.62 ;
-                RECT 3.695 4.94 48.145 5.14 ;
+                RECT 50.255 2.42 52.945 2.62 ;
+                RECT 5.615 5.36 52.465 5.56 ;
         END
     END Z_N
     PIN VSS

@@ -1,0 +1,385 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+UNITS
+    DATABASE MICRONS 1000 ;
+END UNITS
+MACRO mcml_and3_x4
+    CLASS CORE  ;
+    FOREIGN mcml_and3_x4 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 95.04 BY 7.56 ;
+    SYMMETRY X Y ;
+    SITE pemsyn_mcml ;
+    PIN A_P
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 76.175 2.415 76.605 2.625 ;
+            LAYER Metal2 ;
+                RECT 76.22 2.375 76.42 3.925 ;
+                RECT 80.54 3.215 80.74 4.345 ;
+                RECT 80.54 3.215 80.74 4.345 ;
+            LAYER Metal3 ;
+                RECT 76.175 3.68 80.785 3.88 ;
+        END
+    END A_P
+    PIN A_N
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 85.295 2.415 85.725 2.625 ;
+            LAYER Metal2 ;
+                RECT 81.02 2.375 81.22 4.345 ;
+                RECT 85.34 2.16 85.54 2.88 ;
+                RECT 81.02 3.215 81.22 4.345 ;
+            LAYER Metal3 ;
+                RECT 80.975 2.42 85.585 2.62 ;
+        END
+    END A_N
+    PIN B_P
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 41.615 1.995 42.045 2.205 ;
+            LAYER Metal2 ;
+                RECT 41.66 1.955 41.86 4.345 ;
+                RECT 81.98 3.215 82.18 4.345 ;
+                RECT 81.98 3.215 82.18 4.345 ;
+            LAYER Metal3 ;
+                RECT 41.615 4.1 82.225 4.3 ;
+        END
+    END B_P
+    PIN B_N
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 58.895 1.995 59.325 2.205 ;
+            LAYER Metal2 ;
+                RECT 58.94 1.53 59.14 2.25 ;
+                RECT 82.46 1.535 82.66 4.345 ;
+                RECT 82.46 3.215 82.66 4.345 ;
+            LAYER Metal3 ;
+                RECT 58.895 1.58 82.705 1.78 ;
+        END
+    END B_N
+    PIN C_P
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 23.375 1.995 23.805 2.205 ;
+            LAYER Metal2 ;
+                RECT 23.42 1.955 23.62 5.185 ;
+                RECT 83.42 3.215 83.62 5.185 ;
+                RECT 83.42 3.215 83.62 4.345 ;
+            LAYER Metal3 ;
+                RECT 23.375 4.94 83.665 5.14 ;
+        END
+    END C_P
+    PIN C_N
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 32.495 1.995 32.925 2.205 ;
+            LAYER Metal2 ;
+                RECT 32.54 1.955 32.74 4.765 ;
+                RECT 83.9 3.215 84.1 4.765 ;
+                RECT 83.9 3.215 84.1 4.345 ;
+            LAYER Metal3 ;
+                RECT 32.495 4.52 84.145 4.72 ;
+        END
+    END C_N
+    PIN Z_P
+        DIRECTION OUTPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 33.615 0.765 33.775 2.625 ;
+                RECT 34.635 0.765 34.795 2.625 ;
+                RECT 35.655 0.765 35.815 2.625 ;
+                RECT 36.675 0.765 36.835 2.625 ;
+                RECT 37.695 0.765 37.855 2.625 ;
+                RECT 38.715 0.765 38.875 2.625 ;
+                RECT 39.735 0.765 39.895 2.625 ;
+                RECT 40.755 0.765 40.915 2.625 ;
+                RECT 33.615 2.415 40.915 2.625 ;
+                RECT 60.015 0.86 60.175 2.625 ;
+                RECT 61.035 0.86 61.195 2.625 ;
+                RECT 62.055 0.86 62.215 2.625 ;
+                RECT 63.075 0.86 63.235 2.625 ;
+                RECT 64.095 0.86 64.255 2.625 ;
+                RECT 65.115 0.86 65.275 2.625 ;
+                RECT 66.135 0.86 66.295 2.625 ;
+                RECT 67.155 0.86 67.315 2.625 ;
+                RECT 68.175 0.86 68.335 2.625 ;
+                RECT 69.195 0.86 69.355 2.625 ;
+                RECT 70.215 0.86 70.375 2.625 ;
+                RECT 71.235 0.86 71.395 2.625 ;
+                RECT 72.255 0.86 72.415 2.625 ;
+                RECT 73.275 0.86 73.435 2.625 ;
+                RECT 74.295 0.86 74.455 2.625 ;
+                RECT 75.315 0.86 75.475 2.625 ;
+                RECT 60.015 2.415 75.475 2.625 ;
+                RECT 86.415 0.815 86.575 3.045 ;
+                RECT 87.435 0.815 87.595 3.045 ;
+                RECT 88.455 0.815 88.615 3.045 ;
+                RECT 89.475 0.815 89.635 3.045 ;
+                RECT 90.495 0.815 90.655 3.045 ;
+                RECT 91.515 0.815 91.675 3.045 ;
+                RECT 92.535 0.815 92.695 3.045 ;
+                RECT 93.555 0.815 93.715 3.045 ;
+                RECT 86.415 2.835 93.715 3.045 ;
+                RECT 1.505 5.355 1.665 6.755 ;
+                RECT 2.625 5.355 2.785 6.755 ;
+                RECT 1.505 5.355 2.785 5.565 ;
+            LAYER Metal2 ;
+                RECT 2.3 2.795 2.5 5.605 ;
+                RECT 40.22 2.37 40.42 3.09 ;
+                RECT 74.78 2.37 74.98 3.09 ;
+                RECT 84.86 2.795 85.06 4.345 ;
+                RECT 86.78 2.58 86.98 3.3 ;
+                RECT 84.86 3.215 85.06 4.345 ;
+            LAYER Metal3 ;
+                RECT 2.255 2.84 87.025 3.04 ;
+        END
+    END Z_P
+    PIN Z_N
+        DIRECTION OUTPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 77.295 0.815 77.455 3.045 ;
+                RECT 78.315 0.815 78.475 3.045 ;
+                RECT 79.335 0.815 79.495 3.045 ;
+                RECT 80.355 0.815 80.515 3.045 ;
+                RECT 81.375 0.815 81.535 3.045 ;
+                RECT 82.395 0.815 82.555 3.045 ;
+                RECT 83.415 0.815 83.575 3.045 ;
+                RECT 84.435 0.815 84.595 3.045 ;
+                RECT 77.295 2.835 84.595 3.045 ;
+                RECT 4.865 5.355 5.025 6.755 ;
+                RECT 5.985 5.355 6.145 6.755 ;
+                RECT 4.865 5.355 6.145 5.565 ;
+            LAYER Metal2 ;
+                RECT 5.66 3.215 5.86 5.605 ;
+                RECT 82.94 2.79 83.14 3.51 ;
+                RECT 85.34 3.215 85.54 4.345 ;
+                RECT 85.34 3.215 85.54 4.345 ;
+            LAYER Metal3 ;
+                RECT 5.615 3.26 85.585 3.46 ;
+        END
+    END Z_N
+    PIN VSS
+        DIRECTION INOUT ;
+        USE GROUND ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER Metal1 ;
+                RECT 0 -0.105 95.04 0.105 ;
+                RECT -0.105 -0.105 95.145 0.105 ;
+                RECT -0.105 3.225 95.145 3.435 ;
+                RECT -0.105 -0.105 0.105 3.435 ;
+                RECT 94.935 -0.105 95.145 3.435 ;
+                RECT -0.105 3.225 95.145 3.465 ;
+                RECT 0.945 0 1.105 1.655 ;
+                RECT 3.705 0 3.865 1.655 ;
+                RECT 6.465 0 6.625 1.655 ;
+                RECT 9.225 0 9.385 1.655 ;
+                RECT 11.985 0 12.145 1.655 ;
+                RECT 14.745 0 14.905 1.655 ;
+                RECT 17.505 0 17.665 1.655 ;
+                RECT 20.265 0 20.425 1.655 ;
+                RECT 23.025 0 23.185 1.655 ;
+                RECT 0.945 0.315 23.185 0.525 ;
+        END
+    END VSS
+    PIN VDD
+        DIRECTION INOUT ;
+        USE POWER ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER Metal1 ;
+                RECT 0 7.455 95.04 7.665 ;
+                RECT -0.105 4.005 95.145 4.215 ;
+                RECT -0.105 7.455 95.145 7.665 ;
+                RECT -0.105 4.005 0.105 7.665 ;
+                RECT 94.935 4.005 95.145 7.665 ;
+                RECT -0.105 4.005 95.145 4.305 ;
+                RECT 0.945 6.495 1.105 7.56 ;
+                RECT 2.065 6.495 2.225 7.56 ;
+                RECT 3.185 6.495 3.345 7.56 ;
+                RECT 0.945 7.035 3.345 7.245 ;
+                RECT 4.305 6.495 4.465 7.56 ;
+                RECT 5.425 6.495 5.585 7.56 ;
+                RECT 6.545 6.495 6.705 7.56 ;
+                RECT 4.305 7.035 6.705 7.245 ;
+        END
+    END VDD
+    PIN VN
+        DIRECTION INPUT ;
+        USE ANALOG ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER Metal1 ;
+                RECT 0.335 1.995 0.765 2.205 ;
+            LAYER Metal2 ;
+                RECT 0.38 0.275 0.58 2.245 ;
+            LAYER Metal3 ;
+                RECT 0.335 0.32 94.705 0.52 ;
+                RECT 0 0.32 95.04 0.52 ;
+        END
+    END VN
+    PIN VP
+        DIRECTION INPUT ;
+        USE ANALOG ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER Metal1 ;
+                RECT 0.335 5.775 0.765 5.985 ;
+                RECT 3.695 5.775 4.125 5.985 ;
+            LAYER Metal2 ;
+                RECT 0.38 5.735 0.58 7.285 ;
+                RECT 3.74 5.735 3.94 7.285 ;
+            LAYER Metal3 ;
+                RECT 0.335 7.04 94.705 7.24 ;
+                RECT 0 7.04 95.04 7.24 ;
+        END
+    END VP
+    OBS
+        LAYER Metal1 ;
+            RECT 2.325 0.715 2.485 2.625 ;
+            RECT 5.085 0.715 5.245 2.625 ;
+            RECT 7.845 0.715 8.005 2.625 ;
+            RECT 10.605 0.715 10.765 2.625 ;
+            RECT 13.365 0.715 13.525 2.625 ;
+            RECT 16.125 0.715 16.285 2.625 ;
+            RECT 18.885 0.715 19.045 2.625 ;
+            RECT 21.645 0.715 21.805 2.625 ;
+            RECT 2.325 2.415 21.805 2.625 ;
+            RECT 23.985 0.315 24.145 1.705 ;
+            RECT 24.495 0.765 24.655 2.625 ;
+            RECT 25.005 0.315 25.165 1.705 ;
+            RECT 25.515 0.765 25.675 2.625 ;
+            RECT 26.025 0.315 26.185 1.705 ;
+            RECT 26.535 0.765 26.695 2.625 ;
+            RECT 27.045 0.315 27.205 1.705 ;
+            RECT 27.555 0.765 27.715 2.625 ;
+            RECT 28.065 0.315 28.225 1.705 ;
+            RECT 28.575 0.765 28.735 2.625 ;
+            RECT 29.085 0.315 29.245 1.705 ;
+            RECT 29.595 0.765 29.755 2.625 ;
+            RECT 30.105 0.315 30.265 1.705 ;
+            RECT 30.615 0.765 30.775 2.625 ;
+            RECT 31.125 0.315 31.285 1.705 ;
+            RECT 31.635 0.765 31.795 2.625 ;
+            RECT 32.145 0.315 32.305 1.705 ;
+            RECT 23.985 0.315 32.305 0.525 ;
+            RECT 24.495 2.415 31.795 2.625 ;
+            RECT 33.105 0.315 33.265 1.705 ;
+            RECT 34.125 0.315 34.285 1.705 ;
+            RECT 35.145 0.315 35.305 1.705 ;
+            RECT 36.165 0.315 36.325 1.705 ;
+            RECT 37.185 0.315 37.345 1.705 ;
+            RECT 38.205 0.315 38.365 1.705 ;
+            RECT 39.225 0.315 39.385 1.705 ;
+            RECT 40.245 0.315 40.405 1.705 ;
+            RECT 41.265 0.315 41.425 1.705 ;
+            RECT 33.105 0.315 41.425 0.525 ;
+            RECT 42.225 0.315 42.385 1.46 ;
+            RECT 42.735 0.86 42.895 2.625 ;
+            RECT 43.245 0.315 43.405 1.46 ;
+            RECT 43.755 0.86 43.915 2.625 ;
+            RECT 44.265 0.315 44.425 1.46 ;
+            RECT 44.775 0.86 44.935 2.625 ;
+            RECT 45.285 0.315 45.445 1.46 ;
+            RECT 45.795 0.86 45.955 2.625 ;
+            RECT 46.305 0.315 46.465 1.46 ;
+            RECT 46.815 0.86 46.975 2.625 ;
+            RECT 47.325 0.315 47.485 1.46 ;
+            RECT 47.835 0.86 47.995 2.625 ;
+            RECT 48.345 0.315 48.505 1.46 ;
+            RECT 48.855 0.86 49.015 2.625 ;
+            RECT 49.365 0.315 49.525 1.46 ;
+            RECT 49.875 0.86 50.035 2.625 ;
+            RECT 50.385 0.315 50.545 1.46 ;
+            RECT 50.895 0.86 51.055 2.625 ;
+            RECT 51.405 0.315 51.565 1.46 ;
+            RECT 51.915 0.86 52.075 2.625 ;
+            RECT 52.425 0.315 52.585 1.46 ;
+            RECT 52.935 0.86 53.095 2.625 ;
+            RECT 53.445 0.315 53.605 1.46 ;
+            RECT 53.955 0.86 54.115 2.625 ;
+            RECT 54.465 0.315 54.625 1.46 ;
+            RECT 54.975 0.86 55.135 2.625 ;
+            RECT 55.485 0.315 55.645 1.46 ;
+            RECT 55.995 0.86 56.155 2.625 ;
+            RECT 56.505 0.315 56.665 1.46 ;
+            RECT 57.015 0.86 57.175 2.625 ;
+            RECT 57.525 0.315 57.685 1.46 ;
+            RECT 58.035 0.86 58.195 2.625 ;
+            RECT 58.545 0.315 58.705 1.46 ;
+            RECT 42.225 0.315 58.705 0.525 ;
+            RECT 42.735 2.415 58.195 2.625 ;
+            RECT 59.505 0.315 59.665 1.46 ;
+            RECT 60.525 0.315 60.685 1.46 ;
+            RECT 61.545 0.315 61.705 1.46 ;
+            RECT 62.565 0.315 62.725 1.46 ;
+            RECT 63.585 0.315 63.745 1.46 ;
+            RECT 64.605 0.315 64.765 1.46 ;
+            RECT 65.625 0.315 65.785 1.46 ;
+            RECT 66.645 0.315 66.805 1.46 ;
+            RECT 67.665 0.315 67.825 1.46 ;
+            RECT 68.685 0.315 68.845 1.46 ;
+            RECT 69.705 0.315 69.865 1.46 ;
+            RECT 70.725 0.315 70.885 1.46 ;
+            RECT 71.745 0.315 71.905 1.46 ;
+            RECT 72.765 0.315 72.925 1.46 ;
+            RECT 73.785 0.315 73.945 1.46 ;
+            RECT 74.805 0.315 74.965 1.46 ;
+            RECT 75.825 0.315 75.985 1.46 ;
+            RECT 59.505 0.315 75.985 0.525 ;
+            RECT 76.785 0.315 76.945 1.755 ;
+            RECT 77.805 0.315 77.965 1.755 ;
+            RECT 78.825 0.315 78.985 1.755 ;
+            RECT 79.845 0.315 80.005 1.755 ;
+            RECT 80.865 0.315 81.025 1.755 ;
+            RECT 81.885 0.315 82.045 1.755 ;
+            RECT 82.905 0.315 83.065 1.755 ;
+            RECT 83.925 0.315 84.085 1.755 ;
+            RECT 84.945 0.315 85.105 1.755 ;
+            RECT 76.785 0.315 85.105 0.525 ;
+            RECT 85.905 0.315 86.065 1.755 ;
+            RECT 86.925 0.315 87.085 1.755 ;
+            RECT 87.945 0.315 88.105 1.755 ;
+            RECT 88.965 0.315 89.125 1.755 ;
+            RECT 89.985 0.315 90.145 1.755 ;
+            RECT 91.005 0.315 91.165 1.755 ;
+            RECT 92.025 0.315 92.185 1.755 ;
+            RECT 93.045 0.315 93.205 1.755 ;
+            RECT 94.065 0.315 94.225 1.755 ;
+            RECT 85.905 0.315 94.225 0.525 ;
+        LAYER Metal2 ;
+            RECT 21.5 1.115 21.7 2.665 ;
+            RECT 32.06 0.275 32.26 1.405 ;
+            RECT 33.5 0.275 33.7 1.405 ;
+            RECT 31.1 0.695 31.3 2.665 ;
+            RECT 42.62 0.27 42.82 0.99 ;
+            RECT 59.9 0.27 60.1 0.99 ;
+            RECT 57.5 1.95 57.7 2.67 ;
+            RECT 84.86 0.275 85.06 2.245 ;
+            RECT 86.3 0.27 86.5 0.99 ;
+        LAYER Metal3 ;
+            RECT 21.455 1.16 33.745 1.36 ;
+            RECT 31.055 0.74 60.145 0.94 ;
+            RECT 84.815 0.74 86.545 0.94 ;
+            RECT 57.455 2 85.105 2.2 ;
+    END
+END mcml_and3_x4
+END LIBRARY
+

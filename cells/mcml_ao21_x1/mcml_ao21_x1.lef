@@ -1,0 +1,273 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+UNITS
+    DATABASE MICRONS 1000 ;
+END UNITS
+MACRO mcml_ao21_x1
+    CLASS CORE  ;
+    FOREIGN mcml_ao21_x1 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 28.8 BY 7.56 ;
+    SYMMETRY X Y ;
+    SITE pemsyn_mcml ;
+    PIN A_P
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 21.935 2.415 22.365 2.625 ;
+            LAYER Metal2 ;
+                RECT 21.98 1.95 22.18 2.67 ;
+                RECT 22.94 1.955 23.14 4.345 ;
+                RECT 22.94 3.215 23.14 4.345 ;
+            LAYER Metal3 ;
+                RECT 21.935 2 23.185 2.2 ;
+        END
+    END A_P
+    PIN A_N
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 24.815 2.415 25.245 2.625 ;
+            LAYER Metal2 ;
+                RECT 23.42 3.215 23.62 4.345 ;
+                RECT 24.86 1.95 25.06 2.67 ;
+                RECT 25.34 1.955 25.54 3.925 ;
+                RECT 23.42 3.215 23.62 4.345 ;
+            LAYER Metal3 ;
+                RECT 24.815 2 25.585 2.2 ;
+                RECT 23.375 3.68 25.585 3.88 ;
+        END
+    END A_N
+    PIN B_P
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 12.335 1.995 12.765 2.205 ;
+            LAYER Metal2 ;
+                RECT 12.38 1.955 12.58 4.765 ;
+                RECT 24.38 3.215 24.58 4.765 ;
+                RECT 24.38 3.215 24.58 4.345 ;
+            LAYER Metal3 ;
+                RECT 12.335 4.52 24.625 4.72 ;
+        END
+    END B_P
+    PIN B_N
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 17.135 1.995 17.565 2.205 ;
+            LAYER Metal2 ;
+                RECT 17.18 1.955 17.38 4.345 ;
+                RECT 24.86 3.215 25.06 4.345 ;
+                RECT 24.86 3.215 25.06 4.345 ;
+            LAYER Metal3 ;
+                RECT 17.135 4.1 25.105 4.3 ;
+        END
+    END B_N
+    PIN C_P
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 6.575 1.995 7.005 2.205 ;
+            LAYER Metal2 ;
+                RECT 6.62 1.53 6.82 2.25 ;
+                RECT 25.82 1.535 26.02 4.345 ;
+                RECT 25.82 3.215 26.02 4.345 ;
+            LAYER Metal3 ;
+                RECT 6.575 1.58 26.065 1.78 ;
+        END
+    END C_P
+    PIN C_N
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 9.455 1.995 9.885 2.205 ;
+            LAYER Metal2 ;
+                RECT 9.5 1.955 9.7 5.185 ;
+                RECT 26.3 3.215 26.5 5.185 ;
+                RECT 26.3 3.215 26.5 4.345 ;
+            LAYER Metal3 ;
+                RECT 9.455 4.94 26.545 5.14 ;
+        END
+    END C_N
+    PIN Z_P
+        DIRECTION OUTPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 18.255 0.86 18.415 2.625 ;
+                RECT 19.275 0.86 19.435 2.625 ;
+                RECT 20.295 0.86 20.455 2.625 ;
+                RECT 21.315 0.86 21.475 2.625 ;
+                RECT 18.255 2.415 21.475 2.625 ;
+                RECT 25.935 0.815 26.095 3.045 ;
+                RECT 26.955 0.815 27.115 3.045 ;
+                RECT 25.935 2.835 27.115 3.045 ;
+                RECT 1.505 5.355 1.665 6.755 ;
+                RECT 1.265 5.355 1.695 5.565 ;
+            LAYER Metal2 ;
+                RECT 1.34 3.215 1.54 5.605 ;
+                RECT 21.02 2.375 21.22 3.505 ;
+                RECT 26.78 2.79 26.98 3.51 ;
+                RECT 27.26 3.215 27.46 4.345 ;
+                RECT 27.26 3.215 27.46 4.345 ;
+            LAYER Metal3 ;
+                RECT 1.295 3.26 27.505 3.46 ;
+        END
+    END Z_P
+    PIN Z_N
+        DIRECTION OUTPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 7.695 0.765 7.855 2.625 ;
+                RECT 8.715 0.765 8.875 2.625 ;
+                RECT 7.695 2.415 8.875 2.625 ;
+                RECT 23.055 0.815 23.215 3.045 ;
+                RECT 24.075 0.815 24.235 3.045 ;
+                RECT 23.055 2.835 24.235 3.045 ;
+                RECT 3.425 5.355 3.585 6.755 ;
+                RECT 3.185 5.355 3.615 5.565 ;
+            LAYER Metal2 ;
+                RECT 3.26 2.795 3.46 5.605 ;
+                RECT 8.54 2.37 8.74 3.09 ;
+                RECT 23.9 2.58 24.1 3.3 ;
+                RECT 27.74 2.795 27.94 4.345 ;
+                RECT 27.74 3.215 27.94 4.345 ;
+            LAYER Metal3 ;
+                RECT 3.215 2.84 27.985 3.04 ;
+        END
+    END Z_N
+    PIN VSS
+        DIRECTION INOUT ;
+        USE GROUND ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER Metal1 ;
+                RECT 0 -0.105 28.8 0.105 ;
+                RECT -0.105 -0.105 28.905 0.105 ;
+                RECT -0.105 3.225 28.905 3.435 ;
+                RECT -0.105 -0.105 0.105 3.435 ;
+                RECT 28.695 -0.105 28.905 3.435 ;
+                RECT -0.105 3.225 28.905 3.465 ;
+                RECT 0.945 0 1.105 1.655 ;
+                RECT 3.705 0 3.865 1.655 ;
+                RECT 6.465 0 6.625 1.655 ;
+                RECT 0.945 0.315 6.625 0.525 ;
+        END
+    END VSS
+    PIN VDD
+        DIRECTION INOUT ;
+        USE POWER ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER Metal1 ;
+                RECT 0 7.455 28.8 7.665 ;
+                RECT -0.105 4.005 28.905 4.215 ;
+                RECT -0.105 7.455 28.905 7.665 ;
+                RECT -0.105 4.005 0.105 7.665 ;
+                RECT 28.695 4.005 28.905 7.665 ;
+                RECT -0.105 4.005 28.905 4.305 ;
+                RECT 0.945 6.495 1.105 7.56 ;
+                RECT 0.745 7.035 1.175 7.245 ;
+                RECT 2.865 6.495 3.025 7.56 ;
+                RECT 2.665 7.035 3.095 7.245 ;
+        END
+    END VDD
+    PIN VN
+        DIRECTION INPUT ;
+        USE ANALOG ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER Metal1 ;
+                RECT 0.335 1.995 0.765 2.205 ;
+            LAYER Metal2 ;
+                RECT 0.38 0.275 0.58 2.245 ;
+            LAYER Metal3 ;
+                RECT 0.335 0.32 28.465 0.52 ;
+                RECT 0 0.32 28.8 0.52 ;
+        END
+    END VN
+    PIN VP
+        DIRECTION INPUT ;
+        USE ANALOG ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER Metal1 ;
+                RECT 0.335 5.775 0.765 5.985 ;
+                RECT 2.255 5.775 2.685 5.985 ;
+            LAYER Metal2 ;
+                RECT 0.38 5.735 0.58 7.285 ;
+                RECT 2.3 5.735 2.5 7.285 ;
+            LAYER Metal3 ;
+                RECT 0.335 7.04 28.465 7.24 ;
+                RECT 0 7.04 28.8 7.24 ;
+        END
+    END VP
+    OBS
+        LAYER Metal1 ;
+            RECT 2.325 0.715 2.485 2.625 ;
+            RECT 5.085 0.715 5.245 2.625 ;
+            RECT 2.325 2.415 5.245 2.625 ;
+            RECT 7.185 0.315 7.345 1.705 ;
+            RECT 8.205 0.315 8.365 1.705 ;
+            RECT 9.225 0.315 9.385 1.705 ;
+            RECT 7.185 0.315 9.385 0.525 ;
+            RECT 10.065 0.315 10.225 1.705 ;
+            RECT 10.575 0.765 10.735 2.625 ;
+            RECT 11.085 0.315 11.245 1.705 ;
+            RECT 11.595 0.765 11.755 2.625 ;
+            RECT 12.105 0.315 12.265 1.705 ;
+            RECT 10.065 0.315 12.265 0.525 ;
+            RECT 10.575 2.415 11.755 2.625 ;
+            RECT 12.945 0.315 13.105 1.46 ;
+            RECT 13.455 0.86 13.615 2.625 ;
+            RECT 13.965 0.315 14.125 1.46 ;
+            RECT 14.475 0.86 14.635 2.625 ;
+            RECT 14.985 0.315 15.145 1.46 ;
+            RECT 15.495 0.86 15.655 2.625 ;
+            RECT 16.005 0.315 16.165 1.46 ;
+            RECT 16.515 0.86 16.675 2.625 ;
+            RECT 17.025 0.315 17.185 1.46 ;
+            RECT 12.945 0.315 17.185 0.525 ;
+            RECT 13.455 2.415 16.675 2.625 ;
+            RECT 17.745 0.315 17.905 1.46 ;
+            RECT 18.765 0.315 18.925 1.46 ;
+            RECT 19.785 0.315 19.945 1.46 ;
+            RECT 20.805 0.315 20.965 1.46 ;
+            RECT 21.825 0.315 21.985 1.46 ;
+            RECT 17.745 0.315 21.985 0.525 ;
+            RECT 22.545 0.315 22.705 1.755 ;
+            RECT 23.565 0.315 23.725 1.755 ;
+            RECT 24.585 0.315 24.745 1.755 ;
+            RECT 22.545 0.315 24.745 0.525 ;
+            RECT 25.425 0.315 25.585 1.755 ;
+            RECT 26.445 0.315 26.605 1.755 ;
+            RECT 27.465 0.315 27.625 1.755 ;
+            RECT 25.425 0.315 27.625 0.525 ;
+        LAYER Metal2 ;
+            RECT 4.7 0.695 4.9 2.665 ;
+            RECT 9.02 0.27 9.22 0.99 ;
+            RECT 10.46 0.27 10.66 0.99 ;
+            RECT 11.42 0.695 11.62 2.665 ;
+            RECT 13.34 0.27 13.54 0.99 ;
+            RECT 18.14 0.27 18.34 0.99 ;
+            RECT 16.22 2.16 16.42 2.88 ;
+            RECT 24.38 0.275 24.58 2.665 ;
+            RECT 25.82 0.27 26.02 0.99 ;
+        LAYER Metal3 ;
+            RECT 4.655 0.74 10.705 0.94 ;
+            RECT 11.375 0.74 18.385 0.94 ;
+            RECT 24.335 0.74 26.065 0.94 ;
+            RECT 16.175 2.42 24.625 2.62 ;
+    END
+END mcml_ao21_x1
+END LIBRARY
+

@@ -1,0 +1,308 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+UNITS
+    DATABASE MICRONS 1000 ;
+END UNITS
+MACRO mcml_ao21_x2
+    CLASS CORE  ;
+    FOREIGN mcml_ao21_x2 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 50.88 BY 7.56 ;
+    SYMMETRY X Y ;
+    SITE pemsyn_mcml ;
+    PIN A_P
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 40.175 2.415 40.605 2.625 ;
+            LAYER Metal2 ;
+                RECT 40.22 2.375 40.42 3.925 ;
+                RECT 42.62 3.215 42.82 4.345 ;
+                RECT 42.62 3.215 42.82 4.345 ;
+            LAYER Metal3 ;
+                RECT 40.175 3.68 42.865 3.88 ;
+        END
+    END A_P
+    PIN A_N
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 44.975 2.415 45.405 2.625 ;
+            LAYER Metal2 ;
+                RECT 43.1 2.795 43.3 4.345 ;
+                RECT 45.02 2.37 45.22 3.09 ;
+                RECT 43.1 3.215 43.3 4.345 ;
+            LAYER Metal3 ;
+                RECT 43.055 2.84 45.265 3.04 ;
+        END
+    END A_N
+    PIN B_P
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 21.935 1.995 22.365 2.205 ;
+            LAYER Metal2 ;
+                RECT 21.98 1.53 22.18 2.25 ;
+                RECT 44.06 1.535 44.26 4.345 ;
+                RECT 44.06 3.215 44.26 4.345 ;
+            LAYER Metal3 ;
+                RECT 21.935 1.58 44.305 1.78 ;
+        END
+    END B_P
+    PIN B_N
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 31.055 1.995 31.485 2.205 ;
+            LAYER Metal2 ;
+                RECT 31.1 1.955 31.3 4.345 ;
+                RECT 44.54 3.215 44.74 4.345 ;
+                RECT 44.54 3.215 44.74 4.345 ;
+            LAYER Metal3 ;
+                RECT 31.055 4.1 44.785 4.3 ;
+        END
+    END B_N
+    PIN C_P
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 12.335 1.995 12.765 2.205 ;
+            LAYER Metal2 ;
+                RECT 12.38 1.115 12.58 2.245 ;
+                RECT 45.5 1.115 45.7 4.345 ;
+                RECT 45.5 3.215 45.7 4.345 ;
+            LAYER Metal3 ;
+                RECT 12.335 1.16 45.745 1.36 ;
+        END
+    END C_P
+    PIN C_N
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 17.135 1.995 17.565 2.205 ;
+            LAYER Metal2 ;
+                RECT 17.18 1.955 17.38 4.765 ;
+                RECT 45.98 3.215 46.18 4.765 ;
+                RECT 45.98 3.215 46.18 4.345 ;
+            LAYER Metal3 ;
+                RECT 17.135 4.52 46.225 4.72 ;
+        END
+    END C_N
+    PIN Z_P
+        DIRECTION OUTPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 32.175 0.86 32.335 2.625 ;
+                RECT 33.195 0.86 33.355 2.625 ;
+                RECT 34.215 0.86 34.375 2.625 ;
+                RECT 35.235 0.86 35.395 2.625 ;
+                RECT 36.255 0.86 36.415 2.625 ;
+                RECT 37.275 0.86 37.435 2.625 ;
+                RECT 38.295 0.86 38.455 2.625 ;
+                RECT 39.315 0.86 39.475 2.625 ;
+                RECT 32.175 2.415 39.475 2.625 ;
+                RECT 46.095 0.815 46.255 3.045 ;
+                RECT 47.115 0.815 47.275 3.045 ;
+                RECT 48.135 0.815 48.295 3.045 ;
+                RECT 49.155 0.815 49.315 3.045 ;
+                RECT 46.095 2.835 49.315 3.045 ;
+                RECT 1.505 5.355 1.665 6.755 ;
+                RECT 1.265 5.355 1.695 5.565 ;
+            LAYER Metal2 ;
+                RECT 1.34 2.375 1.54 5.605 ;
+                RECT 38.78 2.16 38.98 2.88 ;
+                RECT 46.94 2.375 47.14 4.345 ;
+                RECT 46.94 3.215 47.14 4.345 ;
+            LAYER Metal3 ;
+                RECT 1.295 2.42 47.185 2.62 ;
+        END
+    END Z_P
+    PIN Z_N
+        DIRECTION OUTPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal1 ;
+                RECT 13.455 0.765 13.615 2.625 ;
+                RECT 14.475 0.765 14.635 2.625 ;
+                RECT 15.495 0.765 15.655 2.625 ;
+                RECT 16.515 0.765 16.675 2.625 ;
+                RECT 13.455 2.415 16.675 2.625 ;
+                RECT 41.295 0.815 41.455 3.045 ;
+                RECT 42.315 0.815 42.475 3.045 ;
+                RECT 43.335 0.815 43.495 3.045 ;
+                RECT 44.355 0.815 44.515 3.045 ;
+                RECT 41.295 2.835 44.515 3.045 ;
+                RECT 3.425 5.355 3.585 6.755 ;
+                RECT 3.185 5.355 3.615 5.565 ;
+            LAYER Metal2 ;
+                RECT 3.26 3.215 3.46 5.605 ;
+                RECT 16.22 2.375 16.42 3.505 ;
+                RECT 43.58 2.79 43.78 3.51 ;
+                RECT 47.42 3.215 47.62 4.345 ;
+                RECT 47.42 3.215 47.62 4.345 ;
+            LAYER Metal3 ;
+                RECT 3.215 3.26 47.665 3.46 ;
+        END
+    END Z_N
+    PIN VSS
+        DIRECTION INOUT ;
+        USE GROUND ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER Metal1 ;
+                RECT 0 -0.105 50.88 0.105 ;
+                RECT -0.105 -0.105 50.985 0.105 ;
+                RECT -0.105 3.225 50.985 3.435 ;
+                RECT -0.105 -0.105 0.105 3.435 ;
+                RECT 50.775 -0.105 50.985 3.435 ;
+                RECT -0.105 3.225 50.985 3.465 ;
+                RECT 0.945 0 1.105 1.655 ;
+                RECT 3.705 0 3.865 1.655 ;
+                RECT 6.465 0 6.625 1.655 ;
+                RECT 9.225 0 9.385 1.655 ;
+                RECT 11.985 0 12.145 1.655 ;
+                RECT 0.945 0.315 12.145 0.525 ;
+        END
+    END VSS
+    PIN VDD
+        DIRECTION INOUT ;
+        USE POWER ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER Metal1 ;
+                RECT 0 7.455 50.88 7.665 ;
+                RECT -0.105 4.005 50.985 4.215 ;
+                RECT -0.105 7.455 50.985 7.665 ;
+                RECT -0.105 4.005 0.105 7.665 ;
+                RECT 50.775 4.005 50.985 7.665 ;
+                RECT -0.105 4.005 50.985 4.305 ;
+                RECT 0.945 6.495 1.105 7.56 ;
+                RECT 2.065 6.495 2.225 7.56 ;
+                RECT 0.945 7.035 2.225 7.245 ;
+                RECT 2.865 6.495 3.025 7.56 ;
+                RECT 3.985 6.495 4.145 7.56 ;
+                RECT 2.865 7.035 4.145 7.245 ;
+        END
+    END VDD
+    PIN VN
+        DIRECTION INPUT ;
+        USE ANALOG ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER Metal1 ;
+                RECT 0.335 1.995 0.765 2.205 ;
+            LAYER Metal2 ;
+                RECT 0.38 0.275 0.58 2.245 ;
+            LAYER Metal3 ;
+                RECT 0.335 0.32 50.545 0.52 ;
+                RECT 0 0.32 50.88 0.52 ;
+        END
+    END VN
+    PIN VP
+        DIRECTION INPUT ;
+        USE ANALOG ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER Metal1 ;
+                RECT 0.335 5.775 0.765 5.985 ;
+                RECT 2.255 5.775 2.685 5.985 ;
+            LAYER Metal2 ;
+                RECT 0.38 5.735 0.58 7.285 ;
+                RECT 2.3 5.735 2.5 7.285 ;
+            LAYER Metal3 ;
+                RECT 0.335 7.04 50.545 7.24 ;
+                RECT 0 7.04 50.88 7.24 ;
+        END
+    END VP
+    OBS
+        LAYER Metal1 ;
+            RECT 2.325 0.715 2.485 2.625 ;
+            RECT 5.085 0.715 5.245 2.625 ;
+            RECT 7.845 0.715 8.005 2.625 ;
+            RECT 10.605 0.715 10.765 2.625 ;
+            RECT 2.325 2.415 10.765 2.625 ;
+            RECT 12.945 0.315 13.105 1.705 ;
+            RECT 13.965 0.315 14.125 1.705 ;
+            RECT 14.985 0.315 15.145 1.705 ;
+            RECT 16.005 0.315 16.165 1.705 ;
+            RECT 17.025 0.315 17.185 1.705 ;
+            RECT 12.945 0.315 17.185 0.525 ;
+            RECT 17.745 0.315 17.905 1.705 ;
+            RECT 18.255 0.765 18.415 2.625 ;
+            RECT 18.765 0.315 18.925 1.705 ;
+            RECT 19.275 0.765 19.435 2.625 ;
+            RECT 19.785 0.315 19.945 1.705 ;
+            RECT 20.295 0.765 20.455 2.625 ;
+            RECT 20.805 0.315 20.965 1.705 ;
+            RECT 21.315 0.765 21.475 2.625 ;
+            RECT 21.825 0.315 21.985 1.705 ;
+            RECT 17.745 0.315 21.985 0.525 ;
+            RECT 18.255 2.415 21.475 2.625 ;
+            RECT 22.545 0.315 22.705 1.46 ;
+            RECT 23.055 0.86 23.215 2.625 ;
+            RECT 23.565 0.315 23.725 1.46 ;
+            RECT 24.075 0.86 24.235 2.625 ;
+            RECT 24.585 0.315 24.745 1.46 ;
+            RECT 25.095 0.86 25.255 2.625 ;
+            RECT 25.605 0.315 25.765 1.46 ;
+            RECT 26.115 0.86 26.275 2.625 ;
+            RECT 26.625 0.315 26.785 1.46 ;
+            RECT 27.135 0.86 27.295 2.625 ;
+            RECT 27.645 0.315 27.805 1.46 ;
+            RECT 28.155 0.86 28.315 2.625 ;
+            RECT 28.665 0.315 28.825 1.46 ;
+            RECT 29.175 0.86 29.335 2.625 ;
+            RECT 29.685 0.315 29.845 1.46 ;
+            RECT 30.195 0.86 30.355 2.625 ;
+            RECT 30.705 0.315 30.865 1.46 ;
+            RECT 22.545 0.315 30.865 0.525 ;
+            RECT 23.055 2.415 30.355 2.625 ;
+            RECT 31.665 0.315 31.825 1.46 ;
+            RECT 32.685 0.315 32.845 1.46 ;
+            RECT 33.705 0.315 33.865 1.46 ;
+            RECT 34.725 0.315 34.885 1.46 ;
+            RECT 35.745 0.315 35.905 1.46 ;
+            RECT 36.765 0.315 36.925 1.46 ;
+            RECT 37.785 0.315 37.945 1.46 ;
+            RECT 38.805 0.315 38.965 1.46 ;
+            RECT 39.825 0.315 39.985 1.46 ;
+            RECT 31.665 0.315 39.985 0.525 ;
+            RECT 40.785 0.315 40.945 1.755 ;
+            RECT 41.805 0.315 41.965 1.755 ;
+            RECT 42.825 0.315 42.985 1.755 ;
+            RECT 43.845 0.315 44.005 1.755 ;
+            RECT 44.865 0.315 45.025 1.755 ;
+            RECT 40.785 0.315 45.025 0.525 ;
+            RECT 45.585 0.315 45.745 1.755 ;
+            RECT 46.605 0.315 46.765 1.755 ;
+            RECT 47.625 0.315 47.785 1.755 ;
+            RECT 48.645 0.315 48.805 1.755 ;
+            RECT 49.665 0.315 49.825 1.755 ;
+            RECT 45.585 0.315 49.825 0.525 ;
+        LAYER Metal2 ;
+            RECT 10.46 0.695 10.66 2.665 ;
+            RECT 16.7 0.27 16.9 0.99 ;
+            RECT 18.14 0.27 18.34 0.99 ;
+            RECT 21.02 0.695 21.22 2.665 ;
+            RECT 22.94 0.27 23.14 0.99 ;
+            RECT 32.06 0.27 32.26 0.99 ;
+            RECT 29.66 1.95 29.86 2.67 ;
+            RECT 44.54 0.275 44.74 2.245 ;
+            RECT 45.98 0.27 46.18 0.99 ;
+        LAYER Metal3 ;
+            RECT 10.415 0.74 18.385 0.94 ;
+            RECT 20.975 0.74 32.305 0.94 ;
+            RECT 44.495 0.74 46.225 0.94 ;
+            RECT 29.615 2 44.785 2.2 ;
+    END
+END mcml_ao21_x2
+END LIBRARY
+
