@@ -25,12 +25,13 @@ pub struct Placement {
 /// wide. The rails of a differential signal sit on adjacent columns, the
 /// signals keep the order of the description with at least one free column
 /// between them and clear of the edge columns (the guard ring's). Within
-/// that, each signal sits as near as it can to `want`, the mean column of
-/// the device terminals it connects, which keeps its wires short.
-pub fn pin_columns(groups: &[Vec<String>], cols: usize, want: &[f64]) -> Vec<usize> {
+/// that, each signal's centre sits as near as it can to `want2` / 2 (in
+/// half columns: the mean column of the device terminals it connects),
+/// which keeps its wires short.
+pub fn pin_columns(groups: &[Vec<String>], cols: usize, want2: &[i64]) -> Vec<usize> {
     let n = groups.len();
     let len: Vec<i64> = groups.iter().map(|g| g.len() as i64).collect();
-    let mut start: Vec<i64> = (0..n).map(|i| (want[i] - (len[i] - 1) as f64 / 2.0).round() as i64).collect();
+    let mut start: Vec<i64> = (0..n).map(|i| (want2[i] - (len[i] - 1)).div_euclid(2)).collect();
     for i in 0..n {
         let lo = if i == 0 { 1 } else { start[i - 1] + len[i - 1] + 1 };
         start[i] = start[i].max(lo);
@@ -47,16 +48,17 @@ pub fn pin_columns(groups: &[Vec<String>], cols: usize, want: &[f64]) -> Vec<usi
 /// width. Which one routes depends on the cell; the router takes the first
 /// that does.
 pub fn pin_choices(groups: &[Vec<String>], cols: usize, placed: &[Placed]) -> Vec<Vec<usize>> {
-    let near: Vec<f64> = groups
+    let near: Vec<i64> = groups
         .iter()
         .map(|g| {
             let cs: Vec<usize> =
                 placed.iter().flat_map(|d| &d.access).filter(|a| g.contains(&a.net)).flat_map(|a| a.cols.clone()).collect();
-            if cs.is_empty() { cols as f64 / 2.0 } else { cs.iter().sum::<usize>() as f64 / cs.len() as f64 }
+            if cs.is_empty() { cols as i64 } else { (2 * cs.iter().sum::<usize>() / cs.len()) as i64 }
         })
         .collect();
-    let packed = vec![0.0; groups.len()];
-    let spread: Vec<f64> = (0..groups.len()).map(|i| (i as f64 + 0.5) * cols as f64 / groups.len() as f64).collect();
+    let packed = vec![0; groups.len()];
+    let n = groups.len().max(1);
+    let spread: Vec<i64> = (0..groups.len()).map(|i| ((2 * i + 1) * cols / n) as i64).collect();
     let mut out: Vec<Vec<usize>> = Vec::new();
     for want in [near, packed, spread] {
         let c = pin_columns(groups, cols, &want);
@@ -264,11 +266,11 @@ mod tests {
         let groups = vec![g("A"), g("B"), g("Z")];
         assert_eq!(pin_min_columns(&groups), 10);
         // Packed when the cell is narrow, whatever the wish.
-        assert_eq!(pin_columns(&groups, 10, &[9.0, 1.0, 5.0]), vec![1, 2, 4, 5, 7, 8]);
+        assert_eq!(pin_columns(&groups, 10, &[18, 2, 10]), vec![1, 2, 4, 5, 7, 8]);
         // Near the wish when there is room, in order, P next to N.
-        assert_eq!(pin_columns(&groups, 30, &[5.5, 15.5, 25.5]), vec![5, 6, 15, 16, 25, 26]);
+        assert_eq!(pin_columns(&groups, 30, &[11, 31, 51]), vec![5, 6, 15, 16, 25, 26]);
         // Order wins over the wish.
-        assert_eq!(pin_columns(&groups, 30, &[20.5, 3.5, 25.5]), vec![20, 21, 23, 24, 26, 27]);
+        assert_eq!(pin_columns(&groups, 30, &[41, 7, 51]), vec![20, 21, 23, 24, 26, 27]);
     }
 
     #[test]

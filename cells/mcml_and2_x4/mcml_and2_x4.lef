@@ -18,11 +18,11 @@ MACRO mcml_and2_x4
             LAYER Metal1 ;
                 RECT 41.615 1.995 42.045 2.205 ;
             LAYER Metal2 ;
-                RECT 41.66 1.955 41.86 3.505 ;
-                RECT 44.06 3.215 44.26 4.345 ;
-                RECT 44.06 3.215 44.26 4.345 ;
+                RECT 41.66 1.95 41.86 2.67 ;
+                RECT 43.58 2.375 43.78 4.345 ;
+                RECT 43.58 3.215 43.78 4.345 ;
             LAYER Metal3 ;
-                RECT 41.615 3.26 44.305 3.46 ;
+                RECT 41.615 2.42 43.825 2.62 ;
         END
     END A_P
     PIN A_N
@@ -32,11 +32,11 @@ MACRO mcml_and2_x4
             LAYER Metal1 ;
                 RECT 46.415 1.995 46.845 2.205 ;
             LAYER Metal2 ;
-                RECT 44.54 1.955 44.74 4.345 ;
+                RECT 44.06 1.955 44.26 4.345 ;
                 RECT 46.46 1.74 46.66 2.46 ;
-                RECT 44.54 3.215 44.74 4.345 ;
+                RECT 44.06 3.215 44.26 4.345 ;
             LAYER Metal3 ;
-                RECT 44.495 2 46.705 2.2 ;
+                RECT 44.015 2 46.705 2.2 ;
         END
     END A_N
     PIN B_P
@@ -46,11 +46,11 @@ MACRO mcml_and2_x4
             LAYER Metal1 ;
                 RECT 23.375 1.995 23.805 2.205 ;
             LAYER Metal2 ;
-                RECT 23.42 1.53 23.62 2.25 ;
-                RECT 45.5 1.535 45.7 4.345 ;
-                RECT 45.5 3.215 45.7 4.345 ;
+                RECT 23.42 1.955 23.62 3.925 ;
+                RECT 45.02 3.215 45.22 4.345 ;
+                RECT 45.02 3.215 45.22 4.345 ;
             LAYER Metal3 ;
-                RECT 23.375 1.58 45.745 1.78 ;
+                RECT 23.375 3.68 45.265 3.88 ;
         END
     END B_P
     PIN B_N
@@ -60,11 +60,11 @@ MACRO mcml_and2_x4
             LAYER Metal1 ;
                 RECT 32.495 1.995 32.925 2.205 ;
             LAYER Metal2 ;
-                RECT 32.54 1.955 32.74 3.925 ;
-                RECT 45.98 3.215 46.18 4.345 ;
-                RECT 45.98 3.215 46.18 4.345 ;
+                RECT 32.54 1.955 32.74 3.505 ;
+                RECT 45.5 3.215 45.7 4.345 ;
+                RECT 45.5 3.215 45.7 4.345 ;
             LAYER Metal3 ;
-                RECT 32.495 3.68 46.225 3.88 ;
+                RECT 32.495 3.26 45.745 3.46 ;
         END
     END B_N
     PIN Z_P
@@ -90,13 +90,13 @@ MACRO mcml_and2_x4
                 RECT 2.625 5.355 2.785 6.755 ;
                 RECT 1.505 5.355 2.785 5.565 ;
             LAYER Metal2 ;
-                RECT 2.3 2.375 2.5 5.605 ;
-                RECT 40.22 2.16 40.42 2.88 ;
-                RECT 46.94 2.375 47.14 4.345 ;
-                RECT 47.9 2.16 48.1 2.88 ;
-                RECT 46.94 3.215 47.14 4.345 ;
+                RECT 2.3 2.795 2.5 5.605 ;
+                RECT 40.22 2.37 40.42 3.09 ;
+                RECT 46.46 2.795 46.66 4.345 ;
+                RECT 47.9 2.37 48.1 3.09 ;
+                RECT 46.46 3.215 46.66 4.345 ;
             LAYER Metal3 ;
-                RECT 2.255 2.42 48.145 2.62 ;
+                RECT 2.255 2.84 48.145 3.04 ;
         END
     END Z_P
     PIN Z_N
@@ -113,12 +113,13 @@ MACRO mcml_and2_x4
                 RECT 5.985 5.355 6.145 6.755 ;
                 RECT 4.865 5.355 6.145 5.565 ;
             LAYER Metal2 ;
-                RECT 5.66 2.795 5.86 5.605 ;
-                RECT 45.02 2.37 45.22 3.09 ;
-                RECT 47.42 2.795 47.62 4.345 ;
-                RECT 47.42 3.215 47.62 4.345 ;
+                RECT 5.66 5.1 5.86 5.82 ;
+                RECT 45.5 2.16 45.7 2.88 ;
+                RECT 46.94 2.375 47.14 5.605 ;
+                RECT 46.94 3.215 47.14 4.345 ;
             LAYER Metal3 ;
-                RECT 5.615 2.84 47.665 3.04 ;
+                RECT 45.455 2.42 47.185 2.62 ;
+                RECT 5.615 5.36 47.185 5.56 ;
         END
     END Z_N
     PIN VSS

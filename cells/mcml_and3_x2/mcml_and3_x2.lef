@@ -18,11 +18,11 @@ MACRO mcml_and3_x2
             LAYER Metal1 ;
                 RECT 40.175 2.415 40.605 2.625 ;
             LAYER Metal2 ;
-                RECT 40.22 2.375 40.42 3.925 ;
-                RECT 42.62 3.215 42.82 4.345 ;
-                RECT 42.62 3.215 42.82 4.345 ;
+                RECT 40.22 2.375 40.42 3.505 ;
+                RECT 42.14 3.215 42.34 4.345 ;
+                RECT 42.14 3.215 42.34 4.345 ;
             LAYER Metal3 ;
-                RECT 40.175 3.68 42.865 3.88 ;
+                RECT 40.175 3.26 42.385 3.46 ;
         END
     END A_P
     PIN A_N
@@ -32,11 +32,11 @@ MACRO mcml_and3_x2
             LAYER Metal1 ;
                 RECT 44.975 2.415 45.405 2.625 ;
             LAYER Metal2 ;
-                RECT 43.1 3.215 43.3 4.345 ;
-                RECT 45.02 2.375 45.22 3.505 ;
-                RECT 43.1 3.215 43.3 4.345 ;
+                RECT 42.62 1.535 42.82 4.345 ;
+                RECT 45.02 1.535 45.22 2.665 ;
+                RECT 42.62 3.215 42.82 4.345 ;
             LAYER Metal3 ;
-                RECT 43.055 3.26 45.265 3.46 ;
+                RECT 42.575 1.58 45.265 1.78 ;
         END
     END A_N
     PIN B_P
@@ -46,11 +46,11 @@ MACRO mcml_and3_x2
             LAYER Metal1 ;
                 RECT 21.935 1.995 22.365 2.205 ;
             LAYER Metal2 ;
-                RECT 21.98 1.53 22.18 2.25 ;
-                RECT 44.06 1.535 44.26 4.345 ;
-                RECT 44.06 3.215 44.26 4.345 ;
+                RECT 21.98 1.955 22.18 4.345 ;
+                RECT 43.58 3.215 43.78 4.345 ;
+                RECT 43.58 3.215 43.78 4.345 ;
             LAYER Metal3 ;
-                RECT 21.935 1.58 44.305 1.78 ;
+                RECT 21.935 4.1 43.825 4.3 ;
         END
     END B_P
     PIN B_N
@@ -60,11 +60,11 @@ MACRO mcml_and3_x2
             LAYER Metal1 ;
                 RECT 31.055 1.995 31.485 2.205 ;
             LAYER Metal2 ;
-                RECT 31.1 1.955 31.3 4.345 ;
-                RECT 44.54 3.215 44.74 4.345 ;
-                RECT 44.54 3.215 44.74 4.345 ;
+                RECT 31.1 1.955 31.3 3.925 ;
+                RECT 44.06 3.215 44.26 4.345 ;
+                RECT 44.06 3.215 44.26 4.345 ;
             LAYER Metal3 ;
-                RECT 31.055 4.1 44.785 4.3 ;
+                RECT 31.055 3.68 44.305 3.88 ;
         END
     END B_N
     PIN C_P
@@ -75,10 +75,10 @@ MACRO mcml_and3_x2
                 RECT 12.335 1.995 12.765 2.205 ;
             LAYER Metal2 ;
                 RECT 12.38 1.955 12.58 5.185 ;
-                RECT 45.5 3.215 45.7 5.185 ;
-                RECT 45.5 3.215 45.7 4.345 ;
+                RECT 45.02 3.215 45.22 5.185 ;
+                RECT 45.02 3.215 45.22 4.345 ;
             LAYER Metal3 ;
-                RECT 12.335 4.94 45.745 5.14 ;
+                RECT 12.335 4.94 45.265 5.14 ;
         END
     END C_P
     PIN C_N
@@ -89,10 +89,10 @@ MACRO mcml_and3_x2
                 RECT 17.135 1.995 17.565 2.205 ;
             LAYER Metal2 ;
                 RECT 17.18 1.955 17.38 4.765 ;
-                RECT 45.98 3.215 46.18 4.765 ;
-                RECT 45.98 3.215 46.18 4.345 ;
+                RECT 45.5 3.215 45.7 4.765 ;
+                RECT 45.5 3.215 45.7 4.345 ;
             LAYER Metal3 ;
-                RECT 17.135 4.52 46.225 4.72 ;
+                RECT 17.135 4.52 45.745 4.72 ;
         END
     END C_N
     PIN Z_P
@@ -125,10 +125,10 @@ MACRO mcml_and3_x2
                 RECT 1.34 2.375 1.54 5.605 ;
                 RECT 21.02 2.16 21.22 2.88 ;
                 RECT 38.78 2.16 38.98 2.88 ;
-                RECT 46.94 2.375 47.14 4.345 ;
-                RECT 46.94 3.215 47.14 4.345 ;
+                RECT 46.46 2.375 46.66 4.345 ;
+                RECT 46.46 3.215 46.66 4.345 ;
             LAYER Metal3 ;
-                RECT 1.295 2.42 47.185 2.62 ;
+                RECT 1.295 2.42 46.705 2.62 ;
         END
     END Z_P
     PIN Z_N
@@ -145,11 +145,11 @@ MACRO mcml_and3_x2
                 RECT 3.185 5.355 3.615 5.565 ;
             LAYER Metal2 ;
                 RECT 3.26 2.795 3.46 5.605 ;
-                RECT 43.58 2.58 43.78 3.3 ;
-                RECT 47.42 2.795 47.62 4.345 ;
-                RECT 47.42 3.215 47.62 4.345 ;
+                RECT 43.1 2.58 43.3 3.3 ;
+                RECT 46.94 2.795 47.14 4.345 ;
+                RECT 46.94 3.215 47.14 4.345 ;
             LAYER Metal3 ;
-                RECT 3.215 2.84 47.665 3.04 ;
+                RECT 3.215 2.84 47.185 3.04 ;
         END
     END Z_N
     PIN VSS

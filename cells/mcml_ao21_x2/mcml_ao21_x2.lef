@@ -18,11 +18,11 @@ MACRO mcml_ao21_x2
             LAYER Metal1 ;
                 RECT 40.175 2.415 40.605 2.625 ;
             LAYER Metal2 ;
-                RECT 40.22 2.375 40.42 3.925 ;
-                RECT 42.62 3.215 42.82 4.345 ;
-                RECT 42.62 3.215 42.82 4.345 ;
+                RECT 40.22 2.37 40.42 3.09 ;
+                RECT 42.14 2.795 42.34 4.345 ;
+                RECT 42.14 3.215 42.34 4.345 ;
             LAYER Metal3 ;
-                RECT 40.175 3.68 42.865 3.88 ;
+                RECT 40.175 2.84 42.385 3.04 ;
         END
     END A_P
     PIN A_N
@@ -32,11 +32,11 @@ MACRO mcml_ao21_x2
             LAYER Metal1 ;
                 RECT 44.975 2.415 45.405 2.625 ;
             LAYER Metal2 ;
-                RECT 43.1 2.795 43.3 4.345 ;
-                RECT 45.02 2.37 45.22 3.09 ;
-                RECT 43.1 3.215 43.3 4.345 ;
+                RECT 42.62 1.535 42.82 4.345 ;
+                RECT 45.02 1.535 45.22 2.665 ;
+                RECT 42.62 3.215 42.82 4.345 ;
             LAYER Metal3 ;
-                RECT 43.055 2.84 45.265 3.04 ;
+                RECT 42.575 1.58 45.265 1.78 ;
         END
     END A_N
     PIN B_P
@@ -46,11 +46,11 @@ MACRO mcml_ao21_x2
             LAYER Metal1 ;
                 RECT 21.935 1.995 22.365 2.205 ;
             LAYER Metal2 ;
-                RECT 21.98 1.53 22.18 2.25 ;
-                RECT 44.06 1.535 44.26 4.345 ;
-                RECT 44.06 3.215 44.26 4.345 ;
+                RECT 21.98 1.955 22.18 4.345 ;
+                RECT 43.58 3.215 43.78 4.345 ;
+                RECT 43.58 3.215 43.78 4.345 ;
             LAYER Metal3 ;
-                RECT 21.935 1.58 44.305 1.78 ;
+                RECT 21.935 4.1 43.825 4.3 ;
         END
     END B_P
     PIN B_N
@@ -60,11 +60,11 @@ MACRO mcml_ao21_x2
             LAYER Metal1 ;
                 RECT 31.055 1.995 31.485 2.205 ;
             LAYER Metal2 ;
-                RECT 31.1 1.955 31.3 4.345 ;
-                RECT 44.54 3.215 44.74 4.345 ;
-                RECT 44.54 3.215 44.74 4.345 ;
+                RECT 31.1 1.955 31.3 3.925 ;
+                RECT 44.06 3.215 44.26 4.345 ;
+                RECT 44.06 3.215 44.26 4.345 ;
             LAYER Metal3 ;
-                RECT 31.055 4.1 44.785 4.3 ;
+                RECT 31.055 3.68 44.305 3.88 ;
         END
     END B_N
     PIN C_P
@@ -74,11 +74,11 @@ MACRO mcml_ao21_x2
             LAYER Metal1 ;
                 RECT 12.335 1.995 12.765 2.205 ;
             LAYER Metal2 ;
-                RECT 12.38 1.115 12.58 2.245 ;
-                RECT 45.5 1.115 45.7 4.345 ;
-                RECT 45.5 3.215 45.7 4.345 ;
+                RECT 12.38 1.955 12.58 4.765 ;
+                RECT 45.02 3.215 45.22 4.765 ;
+                RECT 45.02 3.215 45.22 4.345 ;
             LAYER Metal3 ;
-                RECT 12.335 1.16 45.745 1.36 ;
+                RECT 12.335 4.52 45.265 4.72 ;
         END
     END C_P
     PIN C_N
@@ -88,11 +88,11 @@ MACRO mcml_ao21_x2
             LAYER Metal1 ;
                 RECT 17.135 1.995 17.565 2.205 ;
             LAYER Metal2 ;
-                RECT 17.18 1.955 17.38 4.765 ;
-                RECT 45.98 3.215 46.18 4.765 ;
-                RECT 45.98 3.215 46.18 4.345 ;
+                RECT 17.18 1.115 17.38 2.245 ;
+                RECT 45.5 1.115 45.7 4.345 ;
+                RECT 45.5 3.215 45.7 4.345 ;
             LAYER Metal3 ;
-                RECT 17.135 4.52 46.225 4.72 ;
+                RECT 17.135 1.16 45.745 1.36 ;
         END
     END C_N
     PIN Z_P
@@ -119,10 +119,10 @@ MACRO mcml_ao21_x2
             LAYER Metal2 ;
                 RECT 1.34 2.375 1.54 5.605 ;
                 RECT 38.78 2.16 38.98 2.88 ;
-                RECT 46.94 2.375 47.14 4.345 ;
-                RECT 46.94 3.215 47.14 4.345 ;
+                RECT 46.46 2.375 46.66 4.345 ;
+                RECT 46.46 3.215 46.66 4.345 ;
             LAYER Metal3 ;
-                RECT 1.295 2.42 47.185 2.62 ;
+                RECT 1.295 2.42 46.705 2.62 ;
         END
     END Z_P
     PIN Z_N
@@ -145,11 +145,11 @@ MACRO mcml_ao21_x2
             LAYER Metal2 ;
                 RECT 3.26 3.215 3.46 5.605 ;
                 RECT 16.22 2.375 16.42 3.505 ;
-                RECT 43.58 2.79 43.78 3.51 ;
-                RECT 47.42 3.215 47.62 4.345 ;
-                RECT 47.42 3.215 47.62 4.345 ;
+                RECT 43.1 2.79 43.3 3.51 ;
+                RECT 46.94 3.215 47.14 4.345 ;
+                RECT 46.94 3.215 47.14 4.345 ;
             LAYER Metal3 ;
-                RECT 3.215 3.26 47.665 3.46 ;
+                RECT 3.215 3.26 47.185 3.46 ;
         END
     END Z_N
     PIN VSS

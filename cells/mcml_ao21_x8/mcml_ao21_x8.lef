@@ -19,10 +19,10 @@ MACRO mcml_ao21_x8
                 RECT 147.215 2.415 147.645 2.625 ;
             LAYER Metal2 ;
                 RECT 147.26 2.375 147.46 3.925 ;
-                RECT 155.9 3.215 156.1 4.345 ;
-                RECT 155.9 3.215 156.1 4.345 ;
+                RECT 155.42 3.215 155.62 4.345 ;
+                RECT 155.42 3.215 155.62 4.345 ;
             LAYER Metal3 ;
-                RECT 147.215 3.68 156.145 3.88 ;
+                RECT 147.215 3.68 155.665 3.88 ;
         END
     END A_P
     PIN A_N
@@ -32,11 +32,11 @@ MACRO mcml_ao21_x8
             LAYER Metal1 ;
                 RECT 164.495 2.415 164.925 2.625 ;
             LAYER Metal2 ;
-                RECT 156.38 3.215 156.58 4.345 ;
+                RECT 155.9 3.215 156.1 4.345 ;
                 RECT 164.54 2.375 164.74 3.505 ;
-                RECT 156.38 3.215 156.58 4.345 ;
+                RECT 155.9 3.215 156.1 4.345 ;
             LAYER Metal3 ;
-                RECT 156.335 3.26 164.785 3.46 ;
+                RECT 155.855 3.26 164.785 3.46 ;
         END
     END A_N
     PIN B_P
@@ -47,10 +47,10 @@ MACRO mcml_ao21_x8
                 RECT 80.015 1.995 80.445 2.205 ;
             LAYER Metal2 ;
                 RECT 80.06 1.955 80.26 4.345 ;
-                RECT 157.34 3.215 157.54 4.345 ;
-                RECT 157.34 3.215 157.54 4.345 ;
+                RECT 156.86 3.215 157.06 4.345 ;
+                RECT 156.86 3.215 157.06 4.345 ;
             LAYER Metal3 ;
-                RECT 80.015 4.1 157.585 4.3 ;
+                RECT 80.015 4.1 157.105 4.3 ;
         END
     END B_P
     PIN B_N
@@ -61,10 +61,10 @@ MACRO mcml_ao21_x8
                 RECT 113.615 1.995 114.045 2.205 ;
             LAYER Metal2 ;
                 RECT 113.66 1.53 113.86 2.25 ;
-                RECT 157.82 1.535 158.02 4.345 ;
-                RECT 157.82 3.215 158.02 4.345 ;
+                RECT 157.34 1.535 157.54 4.345 ;
+                RECT 157.34 3.215 157.54 4.345 ;
             LAYER Metal3 ;
-                RECT 113.615 1.58 158.065 1.78 ;
+                RECT 113.615 1.58 157.585 1.78 ;
         END
     END B_N
     PIN C_P
@@ -75,10 +75,10 @@ MACRO mcml_ao21_x8
                 RECT 45.455 1.995 45.885 2.205 ;
             LAYER Metal2 ;
                 RECT 45.5 1.955 45.7 4.765 ;
-                RECT 158.78 3.215 158.98 4.765 ;
-                RECT 158.78 3.215 158.98 4.345 ;
+                RECT 158.3 3.215 158.5 4.765 ;
+                RECT 158.3 3.215 158.5 4.345 ;
             LAYER Metal3 ;
-                RECT 45.455 4.52 159.025 4.72 ;
+                RECT 45.455 4.52 158.545 4.72 ;
         END
     END C_P
     PIN C_N
@@ -89,10 +89,10 @@ MACRO mcml_ao21_x8
                 RECT 62.735 1.995 63.165 2.205 ;
             LAYER Metal2 ;
                 RECT 62.78 1.115 62.98 2.245 ;
-                RECT 159.26 1.115 159.46 4.345 ;
-                RECT 159.26 3.215 159.46 4.345 ;
+                RECT 158.78 1.115 158.98 4.345 ;
+                RECT 158.78 3.215 158.98 4.345 ;
             LAYER Metal3 ;
-                RECT 62.735 1.16 159.505 1.36 ;
+                RECT 62.735 1.16 159.025 1.36 ;
         END
     END C_N
     PIN Z_P
@@ -158,9 +158,9 @@ MACRO mcml_ao21_x8
             LAYER Metal2 ;
                 RECT 4.7 2.795 4.9 5.605 ;
                 RECT 145.82 2.37 146.02 3.09 ;
-                RECT 160.22 2.795 160.42 4.345 ;
+                RECT 159.74 2.795 159.94 4.345 ;
                 RECT 165.98 2.58 166.18 3.3 ;
-                RECT 160.22 3.215 160.42 4.345 ;
+                RECT 159.74 3.215 159.94 4.345 ;
             LAYER Metal3 ;
                 RECT 4.655 2.84 166.225 3.04 ;
         END
@@ -212,10 +212,10 @@ MACRO mcml_ao21_x8
             LAYER Metal2 ;
                 RECT 9.98 5.1 10.18 5.82 ;
                 RECT 61.34 2.375 61.54 5.605 ;
-                RECT 160.7 2.375 160.9 4.345 ;
-                RECT 160.7 3.215 160.9 4.345 ;
+                RECT 160.22 2.375 160.42 4.345 ;
+                RECT 160.22 3.215 160.42 4.345 ;
             LAYER Metal3 ;
-                RECT 61.295 2.42 160.945 2.62 ;
+                RECT 61.295 2.42 160.465 2.62 ;
                 RECT 9.935 5.36 61.585 5.56 ;
         END
     END Z_N

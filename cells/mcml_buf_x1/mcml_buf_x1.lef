@@ -18,11 +18,11 @@ MACRO mcml_buf_x1
             LAYER Metal1 ;
                 RECT 7.055 1.575 7.485 1.785 ;
             LAYER Metal2 ;
-                RECT 7.1 1.535 7.3 3.505 ;
-                RECT 8.06 3.215 8.26 4.345 ;
-                RECT 8.06 3.215 8.26 4.345 ;
+                RECT 7.1 1.32 7.3 2.04 ;
+                RECT 7.58 1.535 7.78 4.345 ;
+                RECT 7.58 3.215 7.78 4.345 ;
             LAYER Metal3 ;
-                RECT 7.055 3.26 8.305 3.46 ;
+                RECT 7.055 1.58 7.825 1.78 ;
         END
     END A_P
     PIN A_N
@@ -32,11 +32,13 @@ MACRO mcml_buf_x1
             LAYER Metal1 ;
                 RECT 8.975 1.575 9.405 1.785 ;
             LAYER Metal2 ;
-                RECT 8.54 1.535 8.74 4.345 ;
+                RECT 8.06 2.795 8.26 4.345 ;
+                RECT 8.54 1.535 8.74 3.085 ;
                 RECT 9.02 1.32 9.22 2.04 ;
-                RECT 8.54 3.215 8.74 4.345 ;
+                RECT 8.06 3.215 8.26 4.345 ;
             LAYER Metal3 ;
                 RECT 8.495 1.58 9.265 1.78 ;
+                RECT 8.015 2.84 8.785 3.04 ;
         END
     END A_N
     PIN Z_P
@@ -49,13 +51,13 @@ MACRO mcml_buf_x1
                 RECT 1.505 5.355 1.665 6.755 ;
                 RECT 1.265 5.355 1.695 5.565 ;
             LAYER Metal2 ;
-                RECT 1.34 5.1 1.54 5.82 ;
-                RECT 9.5 1.955 9.7 5.605 ;
-                RECT 9.98 1.74 10.18 2.46 ;
-                RECT 9.5 3.215 9.7 4.345 ;
+                RECT 1.34 4.89 1.54 5.61 ;
+                RECT 9.02 2.375 9.22 5.185 ;
+                RECT 9.98 1.95 10.18 2.67 ;
+                RECT 9.02 3.215 9.22 4.345 ;
             LAYER Metal3 ;
-                RECT 9.455 2 10.225 2.2 ;
-                RECT 1.295 5.36 9.745 5.56 ;
+                RECT 8.975 2.42 10.225 2.62 ;
+                RECT 1.295 4.94 9.265 5.14 ;
         END
     END Z_P
     PIN Z_N
@@ -68,14 +70,13 @@ MACRO mcml_buf_x1
                 RECT 3.425 5.355 3.585 6.755 ;
                 RECT 3.185 5.355 3.615 5.565 ;
             LAYER Metal2 ;
-                RECT 3.26 2.795 3.46 5.605 ;
-                RECT 8.06 1.95 8.26 2.67 ;
-                RECT 9.02 2.37 9.22 3.09 ;
-                RECT 9.98 2.795 10.18 4.345 ;
-                RECT 9.98 3.215 10.18 4.345 ;
+                RECT 3.26 5.1 3.46 5.82 ;
+                RECT 8.06 1.74 8.26 2.46 ;
+                RECT 9.5 1.955 9.7 5.605 ;
+                RECT 9.5 3.215 9.7 4.345 ;
             LAYER Metal3 ;
-                RECT 8.015 2.42 9.265 2.62 ;
-                RECT 3.215 2.84 10.225 3.04 ;
+                RECT 8.015 2 9.745 2.2 ;
+                RECT 3.215 5.36 9.745 5.56 ;
         END
     END Z_N
     PIN VSS

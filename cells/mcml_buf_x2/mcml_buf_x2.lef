@@ -18,11 +18,11 @@ MACRO mcml_buf_x2
             LAYER Metal1 ;
                 RECT 12.335 1.575 12.765 1.785 ;
             LAYER Metal2 ;
-                RECT 12.38 1.535 12.58 3.505 ;
-                RECT 13.82 3.215 14.02 4.345 ;
-                RECT 13.82 3.215 14.02 4.345 ;
+                RECT 12.38 1.32 12.58 2.04 ;
+                RECT 13.34 1.535 13.54 4.345 ;
+                RECT 13.34 3.215 13.54 4.345 ;
             LAYER Metal3 ;
-                RECT 12.335 3.26 14.065 3.46 ;
+                RECT 12.335 1.58 13.585 1.78 ;
         END
     END A_P
     PIN A_N
@@ -32,13 +32,13 @@ MACRO mcml_buf_x2
             LAYER Metal1 ;
                 RECT 15.215 1.575 15.645 1.785 ;
             LAYER Metal2 ;
-                RECT 14.3 2.795 14.5 4.345 ;
-                RECT 14.78 1.535 14.98 3.085 ;
+                RECT 13.82 2.795 14.02 4.345 ;
                 RECT 15.26 1.32 15.46 2.04 ;
-                RECT 14.3 3.215 14.5 4.345 ;
+                RECT 15.74 1.535 15.94 3.085 ;
+                RECT 13.82 3.215 14.02 4.345 ;
             LAYER Metal3 ;
-                RECT 14.735 1.58 15.505 1.78 ;
-                RECT 14.255 2.84 15.025 3.04 ;
+                RECT 15.215 1.58 15.985 1.78 ;
+                RECT 13.775 2.84 15.985 3.04 ;
         END
     END A_N
     PIN Z_P
@@ -53,12 +53,12 @@ MACRO mcml_buf_x2
                 RECT 1.265 5.355 1.695 5.565 ;
             LAYER Metal2 ;
                 RECT 1.34 4.89 1.54 5.61 ;
-                RECT 15.26 2.375 15.46 5.185 ;
-                RECT 16.7 1.95 16.9 2.67 ;
-                RECT 15.26 3.215 15.46 4.345 ;
+                RECT 14.78 1.955 14.98 5.185 ;
+                RECT 16.7 1.74 16.9 2.46 ;
+                RECT 14.78 3.215 14.98 4.345 ;
             LAYER Metal3 ;
-                RECT 15.215 2.42 16.945 2.62 ;
-                RECT 1.295 4.94 15.505 5.14 ;
+                RECT 14.735 2 16.945 2.2 ;
+                RECT 1.295 4.94 15.025 5.14 ;
         END
     END Z_P
     PIN Z_N
@@ -73,12 +73,12 @@ MACRO mcml_buf_x2
                 RECT 3.185 5.355 3.615 5.565 ;
             LAYER Metal2 ;
                 RECT 3.26 5.1 3.46 5.82 ;
-                RECT 14.3 1.74 14.5 2.46 ;
-                RECT 15.74 1.955 15.94 5.605 ;
-                RECT 15.74 3.215 15.94 4.345 ;
+                RECT 14.3 1.95 14.5 2.67 ;
+                RECT 15.26 2.375 15.46 5.605 ;
+                RECT 15.26 3.215 15.46 4.345 ;
             LAYER Metal3 ;
-                RECT 14.255 2 15.985 2.2 ;
-                RECT 3.215 5.36 15.985 5.56 ;
+                RECT 14.255 2.42 15.505 2.62 ;
+                RECT 3.215 5.36 15.505 5.56 ;
         END
     END Z_N
     PIN VSS

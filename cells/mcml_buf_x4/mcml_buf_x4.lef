@@ -19,10 +19,10 @@ MACRO mcml_buf_x4
                 RECT 23.375 1.575 23.805 1.785 ;
             LAYER Metal2 ;
                 RECT 23.42 1.53 23.62 2.25 ;
-                RECT 25.82 1.955 26.02 4.345 ;
-                RECT 25.82 3.215 26.02 4.345 ;
+                RECT 25.34 1.955 25.54 4.345 ;
+                RECT 25.34 3.215 25.54 4.345 ;
             LAYER Metal3 ;
-                RECT 23.375 2 26.065 2.2 ;
+                RECT 23.375 2 25.585 2.2 ;
         END
     END A_P
     PIN A_N
@@ -32,11 +32,11 @@ MACRO mcml_buf_x4
             LAYER Metal1 ;
                 RECT 28.175 1.575 28.605 1.785 ;
             LAYER Metal2 ;
-                RECT 26.3 1.535 26.5 4.345 ;
+                RECT 25.82 1.535 26.02 4.345 ;
                 RECT 28.22 1.32 28.42 2.04 ;
-                RECT 26.3 3.215 26.5 4.345 ;
+                RECT 25.82 3.215 26.02 4.345 ;
             LAYER Metal3 ;
-                RECT 26.255 1.58 28.465 1.78 ;
+                RECT 25.775 1.58 28.465 1.78 ;
         END
     END A_N
     PIN Z_P
@@ -54,12 +54,12 @@ MACRO mcml_buf_x4
                 RECT 1.505 5.355 2.785 5.565 ;
             LAYER Metal2 ;
                 RECT 2.3 4.89 2.5 5.61 ;
-                RECT 27.26 2.795 27.46 5.185 ;
-                RECT 29.66 1.955 29.86 3.085 ;
-                RECT 27.26 3.215 27.46 4.345 ;
+                RECT 26.78 1.955 26.98 5.185 ;
+                RECT 29.66 1.74 29.86 2.46 ;
+                RECT 26.78 3.215 26.98 4.345 ;
             LAYER Metal3 ;
-                RECT 27.215 2.84 29.905 3.04 ;
-                RECT 2.255 4.94 27.505 5.14 ;
+                RECT 26.735 2 29.905 2.2 ;
+                RECT 2.255 4.94 27.025 5.14 ;
         END
     END Z_P
     PIN Z_N
@@ -77,12 +77,10 @@ MACRO mcml_buf_x4
                 RECT 4.865 5.355 6.145 5.565 ;
             LAYER Metal2 ;
                 RECT 5.66 5.1 5.86 5.82 ;
-                RECT 27.26 1.74 27.46 2.46 ;
-                RECT 27.74 1.955 27.94 5.605 ;
-                RECT 27.74 3.215 27.94 4.345 ;
+                RECT 27.26 1.955 27.46 5.605 ;
+                RECT 27.26 3.215 27.46 4.345 ;
             LAYER Metal3 ;
-                RECT 27.215 2 27.985 2.2 ;
-                RECT 5.615 5.36 27.985 5.56 ;
+                RECT 5.615 5.36 27.505 5.56 ;
         END
     END Z_N
     PIN VSS

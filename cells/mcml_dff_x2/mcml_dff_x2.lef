@@ -18,11 +18,11 @@ MACRO mcml_dff_x2
             LAYER Metal1 ;
                 RECT 35.855 2.415 36.285 2.625 ;
             LAYER Metal2 ;
-                RECT 0.38 3.215 0.58 5.185 ;
-                RECT 35.9 2.375 36.1 5.185 ;
-                RECT 0.38 3.215 0.58 4.345 ;
+                RECT 35.9 2.16 36.1 2.88 ;
+                RECT 36.86 2.375 37.06 4.345 ;
+                RECT 36.86 3.215 37.06 4.345 ;
             LAYER Metal3 ;
-                RECT 0.335 4.94 36.145 5.14 ;
+                RECT 35.855 2.42 37.105 2.62 ;
         END
     END D_P
     PIN D_N
@@ -32,11 +32,13 @@ MACRO mcml_dff_x2
             LAYER Metal1 ;
                 RECT 38.735 2.415 39.165 2.625 ;
             LAYER Metal2 ;
-                RECT 0.86 3.215 1.06 4.765 ;
-                RECT 38.78 2.375 38.98 4.765 ;
-                RECT 0.86 3.215 1.06 4.345 ;
+                RECT 37.34 3.215 37.54 5.185 ;
+                RECT 38.78 2.16 38.98 2.88 ;
+                RECT 39.26 2.375 39.46 5.185 ;
+                RECT 37.34 3.215 37.54 4.345 ;
             LAYER Metal3 ;
-                RECT 0.815 4.52 39.025 4.72 ;
+                RECT 38.735 2.42 39.505 2.62 ;
+                RECT 37.295 4.94 39.505 5.14 ;
         END
     END D_N
     PIN CK_P
@@ -47,12 +49,12 @@ MACRO mcml_dff_x2
                 RECT 24.335 2.415 24.765 2.625 ;
                 RECT 30.095 2.415 30.525 2.625 ;
             LAYER Metal2 ;
-                RECT 1.82 2.795 2.02 4.345 ;
                 RECT 24.38 2.37 24.58 3.09 ;
                 RECT 30.14 2.37 30.34 3.09 ;
-                RECT 1.82 3.215 2.02 4.345 ;
+                RECT 38.3 2.795 38.5 4.345 ;
+                RECT 38.3 3.215 38.5 4.345 ;
             LAYER Metal3 ;
-                RECT 1.775 2.84 30.385 3.04 ;
+                RECT 24.335 2.84 38.545 3.04 ;
         END
     END CK_P
     PIN CK_N
@@ -63,12 +65,13 @@ MACRO mcml_dff_x2
                 RECT 27.215 2.415 27.645 2.625 ;
                 RECT 32.975 2.415 33.405 2.625 ;
             LAYER Metal2 ;
-                RECT 2.3 2.375 2.5 4.345 ;
                 RECT 27.26 2.16 27.46 2.88 ;
-                RECT 33.02 2.16 33.22 2.88 ;
-                RECT 2.3 3.215 2.5 4.345 ;
+                RECT 33.02 2.375 33.22 3.925 ;
+                RECT 38.78 3.215 38.98 4.345 ;
+                RECT 38.78 3.215 38.98 4.345 ;
             LAYER Metal3 ;
-                RECT 2.255 2.42 33.265 2.62 ;
+                RECT 27.215 2.42 33.265 2.62 ;
+                RECT 32.975 3.68 39.025 3.88 ;
         END
     END CK_N
     PIN Q_P
@@ -86,18 +89,17 @@ MACRO mcml_dff_x2
                 RECT 5.345 5.355 5.505 6.755 ;
                 RECT 5.105 5.355 5.535 5.565 ;
             LAYER Metal2 ;
-                RECT 2.78 1.535 2.98 6.025 ;
-                RECT 3.26 3.215 3.46 4.345 ;
-                RECT 5.18 5.31 5.38 6.03 ;
-                RECT 51.74 1.535 51.94 3.085 ;
-                RECT 53.18 1.115 53.38 2.665 ;
-                RECT 57.5 1.115 57.7 3.085 ;
-                RECT 3.26 3.215 3.46 4.345 ;
+                RECT 5.18 5.315 5.38 6.865 ;
+                RECT 45.5 3.215 45.7 6.865 ;
+                RECT 52.22 2.58 52.42 3.3 ;
+                RECT 53.18 1.115 53.38 3.085 ;
+                RECT 57.5 1.115 57.7 5.605 ;
+                RECT 45.5 3.215 45.7 4.345 ;
             LAYER Metal3 ;
                 RECT 53.135 1.16 57.745 1.36 ;
-                RECT 2.735 1.58 53.425 1.78 ;
-                RECT 2.735 3.26 3.505 3.46 ;
-                RECT 2.735 5.78 5.425 5.98 ;
+                RECT 52.175 2.84 53.425 3.04 ;
+                RECT 45.455 5.36 57.745 5.56 ;
+                RECT 5.135 6.62 45.745 6.82 ;
         END
     END Q_P
     PIN Q_N
@@ -115,17 +117,16 @@ MACRO mcml_dff_x2
                 RECT 7.265 5.355 7.425 6.755 ;
                 RECT 7.025 5.355 7.455 5.565 ;
             LAYER Metal2 ;
-                RECT 3.74 3.215 3.94 4.345 ;
                 RECT 7.1 3.215 7.3 5.605 ;
-                RECT 48.86 2.795 49.06 4.765 ;
-                RECT 54.62 2.375 54.82 4.765 ;
+                RECT 45.98 3.215 46.18 4.345 ;
+                RECT 48.86 2.795 49.06 4.345 ;
+                RECT 54.62 2.375 54.82 4.345 ;
                 RECT 56.06 2.16 56.26 2.88 ;
-                RECT 3.74 3.215 3.94 4.345 ;
+                RECT 45.98 3.215 46.18 4.345 ;
             LAYER Metal3 ;
                 RECT 54.575 2.42 56.305 2.62 ;
                 RECT 7.055 3.26 49.105 3.46 ;
-                RECT 3.695 4.1 7.345 4.3 ;
-                RECT 48.815 4.52 54.865 4.72 ;
+                RECT 48.815 4.1 54.865 4.3 ;
         END
     END Q_N
     PIN VSS
@@ -315,47 +316,44 @@ MACRO mcml_dff_x2
             RECT 34.94 1.955 35.14 3.085 ;
             RECT 54.14 0.275 54.34 2.245 ;
             RECT 57.02 0.27 57.22 0.99 ;
-            RECT 3.26 5.1 3.46 5.82 ;
-            RECT 37.82 2.795 38.02 5.605 ;
+            RECT 3.26 4.055 3.46 5.605 ;
+            RECT 37.82 2.795 38.02 4.345 ;
             RECT 43.58 2.795 43.78 4.345 ;
-            RECT 44.54 2.37 44.74 3.09 ;
-            RECT 50.3 2.375 50.5 4.345 ;
-            RECT 1.34 1.115 1.54 5.605 ;
-            RECT 40.7 2.58 40.9 3.3 ;
-            RECT 41.66 1.115 41.86 3.085 ;
-            RECT 45.98 1.115 46.18 3.085 ;
+            RECT 44.54 1.115 44.74 3.085 ;
+            RECT 50.3 1.115 50.5 2.665 ;
+            RECT 1.34 1.535 1.54 6.445 ;
+            RECT 40.7 1.535 40.9 3.085 ;
+            RECT 41.66 2.37 41.86 3.09 ;
+            RECT 46.46 2.375 46.66 6.445 ;
             RECT 47.42 2.16 47.62 2.88 ;
-            RECT 10.46 1.95 10.66 2.67 ;
-            RECT 26.78 0.275 26.98 2.245 ;
-            RECT 28.22 0.275 28.42 2.245 ;
-            RECT 22.46 2.375 22.66 4.345 ;
-            RECT 32.54 0.275 32.74 4.345 ;
+            RECT 10.46 1.115 10.66 2.665 ;
+            RECT 26.78 0.275 26.98 1.405 ;
+            RECT 28.22 0.275 28.42 1.405 ;
+            RECT 22.46 1.95 22.66 2.67 ;
+            RECT 32.54 0.275 32.74 2.245 ;
             RECT 33.98 0.275 34.18 2.245 ;
-            RECT 29.18 2.795 29.38 3.925 ;
-            RECT 36.86 0.275 37.06 3.925 ;
-            RECT 39.74 0.275 39.94 2.665 ;
-            RECT 32.06 2.58 32.26 3.3 ;
-            RECT 39.26 2.795 39.46 3.925 ;
-            RECT 48.38 0.275 48.58 3.925 ;
+            RECT 29.18 1.115 29.38 3.085 ;
+            RECT 36.86 0.275 37.06 1.405 ;
+            RECT 39.74 0.275 39.94 1.405 ;
+            RECT 32.06 2.795 32.26 4.765 ;
+            RECT 48.38 0.275 48.58 4.765 ;
             RECT 51.26 0.27 51.46 0.99 ;
         LAYER Metal3 ;
             RECT 26.255 0.74 45.745 0.94 ;
             RECT 54.095 0.74 57.265 0.94 ;
             RECT 34.895 2 54.385 2.2 ;
+            RECT 44.495 1.16 50.545 1.36 ;
             RECT 43.535 2.84 44.785 3.04 ;
-            RECT 37.775 4.1 50.545 4.3 ;
-            RECT 3.215 5.36 38.065 5.56 ;
-            RECT 1.295 1.16 46.225 1.36 ;
-            RECT 45.935 2.42 47.665 2.62 ;
+            RECT 3.215 4.1 43.825 4.3 ;
+            RECT 1.295 1.58 40.945 1.78 ;
+            RECT 46.415 2.42 47.665 2.62 ;
             RECT 40.655 2.84 41.905 3.04 ;
-            RECT 10.415 2 28.465 2.2 ;
-            RECT 32.495 2 34.225 2.2 ;
-            RECT 22.415 4.1 32.785 4.3 ;
-            RECT 36.815 2.42 39.985 2.62 ;
-            RECT 29.135 3.68 37.105 3.88 ;
+            RECT 1.295 6.2 46.705 6.4 ;
+            RECT 10.415 1.16 28.465 1.36 ;
+            RECT 22.415 2 34.225 2.2 ;
+            RECT 29.135 1.16 39.985 1.36 ;
             RECT 48.335 0.74 51.505 0.94 ;
-            RECT 32.015 2.84 39.505 3.04 ;
-            RECT 39.215 3.68 48.625 3.88 ;
+            RECT 32.015 4.52 48.625 4.72 ;
     END
 END mcml_dff_x2
 END LIBRARY

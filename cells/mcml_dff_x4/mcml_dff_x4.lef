@@ -19,10 +19,10 @@ MACRO mcml_dff_x4
                 RECT 65.615 2.415 66.045 2.625 ;
             LAYER Metal2 ;
                 RECT 65.66 2.375 65.86 4.765 ;
-                RECT 68.06 3.215 68.26 4.765 ;
-                RECT 68.06 3.215 68.26 4.345 ;
+                RECT 67.58 3.215 67.78 4.765 ;
+                RECT 67.58 3.215 67.78 4.345 ;
             LAYER Metal3 ;
-                RECT 65.615 4.52 68.305 4.72 ;
+                RECT 65.615 4.52 67.825 4.72 ;
         END
     END D_P
     PIN D_N
@@ -32,11 +32,11 @@ MACRO mcml_dff_x4
             LAYER Metal1 ;
                 RECT 70.415 2.415 70.845 2.625 ;
             LAYER Metal2 ;
-                RECT 68.54 3.215 68.74 4.345 ;
+                RECT 68.06 3.215 68.26 4.345 ;
                 RECT 70.46 2.375 70.66 4.345 ;
-                RECT 68.54 3.215 68.74 4.345 ;
+                RECT 68.06 3.215 68.26 4.345 ;
             LAYER Metal3 ;
-                RECT 68.495 4.1 70.705 4.3 ;
+                RECT 68.015 4.1 70.705 4.3 ;
         END
     END D_N
     PIN CK_P
@@ -49,10 +49,10 @@ MACRO mcml_dff_x4
             LAYER Metal2 ;
                 RECT 46.46 2.37 46.66 3.09 ;
                 RECT 56.06 2.37 56.26 3.09 ;
-                RECT 69.5 2.795 69.7 4.345 ;
-                RECT 69.5 3.215 69.7 4.345 ;
+                RECT 69.02 2.795 69.22 4.345 ;
+                RECT 69.02 3.215 69.22 4.345 ;
             LAYER Metal3 ;
-                RECT 46.415 2.84 69.745 3.04 ;
+                RECT 46.415 2.84 69.265 3.04 ;
         END
     END CK_P
     PIN CK_N
@@ -65,10 +65,10 @@ MACRO mcml_dff_x4
             LAYER Metal2 ;
                 RECT 51.26 2.16 51.46 2.88 ;
                 RECT 60.86 2.16 61.06 2.88 ;
-                RECT 69.98 2.375 70.18 4.345 ;
-                RECT 69.98 3.215 70.18 4.345 ;
+                RECT 69.5 2.375 69.7 4.345 ;
+                RECT 69.5 3.215 69.7 4.345 ;
             LAYER Metal3 ;
-                RECT 51.215 2.42 70.225 2.62 ;
+                RECT 51.215 2.42 69.745 2.62 ;
         END
     END CK_N
     PIN Q_P
@@ -92,16 +92,16 @@ MACRO mcml_dff_x4
                 RECT 8.225 5.355 9.505 5.565 ;
             LAYER Metal2 ;
                 RECT 9.02 5.315 9.22 6.445 ;
-                RECT 83.42 3.215 83.62 6.445 ;
+                RECT 82.94 3.215 83.14 6.445 ;
                 RECT 93.5 2.58 93.7 3.3 ;
                 RECT 94.46 1.115 94.66 3.085 ;
                 RECT 100.7 1.115 100.9 5.605 ;
-                RECT 83.42 3.215 83.62 4.345 ;
+                RECT 82.94 3.215 83.14 4.345 ;
             LAYER Metal3 ;
                 RECT 94.415 1.16 100.945 1.36 ;
                 RECT 93.455 2.84 94.705 3.04 ;
-                RECT 83.375 5.36 100.945 5.56 ;
-                RECT 8.975 6.2 83.665 6.4 ;
+                RECT 82.895 5.36 100.945 5.56 ;
+                RECT 8.975 6.2 83.185 6.4 ;
         END
     END Q_P
     PIN Q_N
@@ -125,11 +125,11 @@ MACRO mcml_dff_x4
                 RECT 11.585 5.355 12.865 5.565 ;
             LAYER Metal2 ;
                 RECT 12.38 3.215 12.58 5.605 ;
-                RECT 83.9 3.215 84.1 4.345 ;
+                RECT 83.42 3.215 83.62 4.345 ;
                 RECT 86.3 2.795 86.5 4.345 ;
                 RECT 95.9 2.375 96.1 4.345 ;
                 RECT 99.26 2.16 99.46 2.88 ;
-                RECT 83.9 3.215 84.1 4.345 ;
+                RECT 83.42 3.215 83.62 4.345 ;
             LAYER Metal3 ;
                 RECT 95.855 2.42 99.505 2.62 ;
                 RECT 12.335 3.26 86.545 3.46 ;
@@ -386,7 +386,7 @@ MACRO mcml_dff_x4
             RECT 95.42 0.275 95.62 1.825 ;
             RECT 100.22 0.275 100.42 1.825 ;
             RECT 5.66 5.1 5.86 5.82 ;
-            RECT 69.02 1.115 69.22 5.605 ;
+            RECT 68.54 1.115 68.74 5.605 ;
             RECT 79.1 2.58 79.3 3.3 ;
             RECT 80.06 1.115 80.26 3.085 ;
             RECT 89.66 1.115 89.86 2.665 ;
@@ -410,9 +410,9 @@ MACRO mcml_dff_x4
         LAYER Metal3 ;
             RECT 50.255 0.74 81.265 0.94 ;
             RECT 64.655 1.58 100.465 1.78 ;
-            RECT 68.975 1.16 89.905 1.36 ;
+            RECT 68.495 1.16 89.905 1.36 ;
             RECT 79.055 2.84 80.305 3.04 ;
-            RECT 5.615 5.36 69.265 5.56 ;
+            RECT 5.615 5.36 68.785 5.56 ;
             RECT 81.455 2.42 85.105 2.62 ;
             RECT 74.255 2.84 75.505 3.04 ;
             RECT 75.215 4.1 81.745 4.3 ;

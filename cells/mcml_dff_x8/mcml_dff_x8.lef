@@ -102,11 +102,11 @@ MACRO mcml_dff_x8
                 RECT 12.065 5.355 15.585 5.565 ;
             LAYER Metal2 ;
                 RECT 15.26 4.055 15.46 5.605 ;
-                RECT 149.66 3.215 149.86 4.345 ;
+                RECT 149.18 3.215 149.38 4.345 ;
                 RECT 174.14 2.375 174.34 4.345 ;
                 RECT 181.82 2.375 182.02 4.345 ;
                 RECT 192.38 2.795 192.58 4.345 ;
-                RECT 149.66 3.215 149.86 4.345 ;
+                RECT 149.18 3.215 149.38 4.345 ;
             LAYER Metal3 ;
                 RECT 174.095 2.42 182.065 2.62 ;
                 RECT 15.215 4.1 174.385 4.3 ;
@@ -145,11 +145,11 @@ MACRO mcml_dff_x8
             LAYER Metal2 ;
                 RECT 14.3 1.955 14.5 6.445 ;
                 RECT 17.66 5.315 17.86 6.445 ;
-                RECT 150.14 1.955 150.34 4.345 ;
+                RECT 149.66 1.955 149.86 4.345 ;
                 RECT 165.02 0.695 165.22 3.085 ;
                 RECT 183.26 0.695 183.46 3.085 ;
                 RECT 190.94 2.16 191.14 2.88 ;
-                RECT 150.14 3.215 150.34 4.345 ;
+                RECT 149.66 3.215 149.86 4.345 ;
             LAYER Metal3 ;
                 RECT 164.975 0.74 183.505 0.94 ;
                 RECT 14.255 2 165.265 2.2 ;

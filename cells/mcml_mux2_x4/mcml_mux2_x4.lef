@@ -19,10 +19,10 @@ MACRO mcml_mux2_x4
                 RECT 51.215 1.995 51.645 2.205 ;
             LAYER Metal2 ;
                 RECT 51.26 1.955 51.46 3.505 ;
-                RECT 53.66 3.215 53.86 4.345 ;
-                RECT 53.66 3.215 53.86 4.345 ;
+                RECT 53.18 3.215 53.38 4.345 ;
+                RECT 53.18 3.215 53.38 4.345 ;
             LAYER Metal3 ;
-                RECT 51.215 3.26 53.905 3.46 ;
+                RECT 51.215 3.26 53.425 3.46 ;
         END
     END A_P
     PIN A_N
@@ -32,11 +32,11 @@ MACRO mcml_mux2_x4
             LAYER Metal1 ;
                 RECT 56.015 1.995 56.445 2.205 ;
             LAYER Metal2 ;
-                RECT 54.14 1.955 54.34 4.345 ;
+                RECT 53.66 1.955 53.86 4.345 ;
                 RECT 56.06 1.74 56.26 2.46 ;
-                RECT 54.14 3.215 54.34 4.345 ;
+                RECT 53.66 3.215 53.86 4.345 ;
             LAYER Metal3 ;
-                RECT 54.095 2 56.305 2.2 ;
+                RECT 53.615 2 56.305 2.2 ;
         END
     END A_N
     PIN B_P
@@ -47,10 +47,10 @@ MACRO mcml_mux2_x4
                 RECT 41.615 1.995 42.045 2.205 ;
             LAYER Metal2 ;
                 RECT 41.66 1.53 41.86 2.25 ;
-                RECT 55.1 1.535 55.3 4.345 ;
-                RECT 55.1 3.215 55.3 4.345 ;
+                RECT 54.62 1.535 54.82 4.345 ;
+                RECT 54.62 3.215 54.82 4.345 ;
             LAYER Metal3 ;
-                RECT 41.615 1.58 55.345 1.78 ;
+                RECT 41.615 1.58 54.865 1.78 ;
         END
     END B_P
     PIN B_N
@@ -61,10 +61,10 @@ MACRO mcml_mux2_x4
                 RECT 46.415 1.995 46.845 2.205 ;
             LAYER Metal2 ;
                 RECT 46.46 1.955 46.66 3.925 ;
-                RECT 55.58 3.215 55.78 4.345 ;
-                RECT 55.58 3.215 55.78 4.345 ;
+                RECT 55.1 3.215 55.3 4.345 ;
+                RECT 55.1 3.215 55.3 4.345 ;
             LAYER Metal3 ;
-                RECT 46.415 3.68 55.825 3.88 ;
+                RECT 46.415 3.68 55.345 3.88 ;
         END
     END B_N
     PIN S_P
@@ -75,10 +75,10 @@ MACRO mcml_mux2_x4
                 RECT 23.375 1.995 23.805 2.205 ;
             LAYER Metal2 ;
                 RECT 23.42 1.955 23.62 4.765 ;
-                RECT 56.54 3.215 56.74 4.765 ;
-                RECT 56.54 3.215 56.74 4.345 ;
+                RECT 56.06 3.215 56.26 4.765 ;
+                RECT 56.06 3.215 56.26 4.345 ;
             LAYER Metal3 ;
-                RECT 23.375 4.52 56.785 4.72 ;
+                RECT 23.375 4.52 56.305 4.72 ;
         END
     END S_P
     PIN S_N
@@ -89,10 +89,10 @@ MACRO mcml_mux2_x4
                 RECT 32.495 1.995 32.925 2.205 ;
             LAYER Metal2 ;
                 RECT 32.54 1.955 32.74 4.345 ;
-                RECT 57.02 3.215 57.22 4.345 ;
-                RECT 57.02 3.215 57.22 4.345 ;
+                RECT 56.54 3.215 56.74 4.345 ;
+                RECT 56.54 3.215 56.74 4.345 ;
             LAYER Metal3 ;
-                RECT 32.495 4.1 57.265 4.3 ;
+                RECT 32.495 4.1 56.785 4.3 ;
         END
     END S_N
     PIN Z_P
@@ -116,10 +116,10 @@ MACRO mcml_mux2_x4
             LAYER Metal2 ;
                 RECT 2.3 2.375 2.5 5.605 ;
                 RECT 50.3 2.16 50.5 2.88 ;
-                RECT 57.98 2.375 58.18 4.345 ;
-                RECT 57.98 3.215 58.18 4.345 ;
+                RECT 57.5 2.375 57.7 4.345 ;
+                RECT 57.5 3.215 57.7 4.345 ;
             LAYER Metal3 ;
-                RECT 2.255 2.42 58.225 2.62 ;
+                RECT 2.255 2.42 57.745 2.62 ;
         END
     END Z_P
     PIN Z_N
@@ -143,11 +143,11 @@ MACRO mcml_mux2_x4
             LAYER Metal2 ;
                 RECT 5.66 2.795 5.86 5.605 ;
                 RECT 45.5 2.37 45.7 3.09 ;
-                RECT 54.62 2.37 54.82 3.09 ;
-                RECT 58.46 2.795 58.66 4.345 ;
-                RECT 58.46 3.215 58.66 4.345 ;
+                RECT 54.14 2.37 54.34 3.09 ;
+                RECT 57.98 2.795 58.18 4.345 ;
+                RECT 57.98 3.215 58.18 4.345 ;
             LAYER Metal3 ;
-                RECT 5.615 2.84 58.705 3.04 ;
+                RECT 5.615 2.84 58.225 3.04 ;
         END
     END Z_N
     PIN VSS

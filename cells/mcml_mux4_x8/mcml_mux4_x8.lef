@@ -19,10 +19,10 @@ MACRO mcml_mux4_x8
                 RECT 318.095 2.415 318.525 2.625 ;
             LAYER Metal2 ;
                 RECT 318.14 2.375 318.34 3.925 ;
-                RECT 326.78 3.215 326.98 4.345 ;
-                RECT 326.78 3.215 326.98 4.345 ;
+                RECT 326.3 3.215 326.5 4.345 ;
+                RECT 326.3 3.215 326.5 4.345 ;
             LAYER Metal3 ;
-                RECT 318.095 3.68 327.025 3.88 ;
+                RECT 318.095 3.68 326.545 3.88 ;
         END
     END D0_P
     PIN D0_N
@@ -32,11 +32,11 @@ MACRO mcml_mux4_x8
             LAYER Metal1 ;
                 RECT 335.375 2.415 335.805 2.625 ;
             LAYER Metal2 ;
-                RECT 327.26 1.535 327.46 4.345 ;
+                RECT 326.78 1.535 326.98 4.345 ;
                 RECT 335.42 1.535 335.62 2.665 ;
-                RECT 327.26 3.215 327.46 4.345 ;
+                RECT 326.78 3.215 326.98 4.345 ;
             LAYER Metal3 ;
-                RECT 327.215 1.58 335.665 1.78 ;
+                RECT 326.735 1.58 335.665 1.78 ;
         END
     END D0_N
     PIN D1_P
@@ -47,10 +47,10 @@ MACRO mcml_mux4_x8
                 RECT 283.535 2.415 283.965 2.625 ;
             LAYER Metal2 ;
                 RECT 283.58 2.375 283.78 4.765 ;
-                RECT 328.22 3.215 328.42 4.765 ;
-                RECT 328.22 3.215 328.42 4.345 ;
+                RECT 327.74 3.215 327.94 4.765 ;
+                RECT 327.74 3.215 327.94 4.345 ;
             LAYER Metal3 ;
-                RECT 283.535 4.52 328.465 4.72 ;
+                RECT 283.535 4.52 327.985 4.72 ;
         END
     END D1_P
     PIN D1_N
@@ -61,10 +61,10 @@ MACRO mcml_mux4_x8
                 RECT 300.815 2.415 301.245 2.625 ;
             LAYER Metal2 ;
                 RECT 300.86 2.375 301.06 4.345 ;
-                RECT 328.7 3.215 328.9 4.345 ;
-                RECT 328.7 3.215 328.9 4.345 ;
+                RECT 328.22 3.215 328.42 4.345 ;
+                RECT 328.22 3.215 328.42 4.345 ;
             LAYER Metal3 ;
-                RECT 300.815 4.1 328.945 4.3 ;
+                RECT 300.815 4.1 328.465 4.3 ;
         END
     END D1_N
     PIN D2_P
@@ -75,10 +75,10 @@ MACRO mcml_mux4_x8
                 RECT 248.975 2.415 249.405 2.625 ;
             LAYER Metal2 ;
                 RECT 249.02 2.375 249.22 5.605 ;
-                RECT 329.66 3.215 329.86 5.605 ;
-                RECT 329.66 3.215 329.86 4.345 ;
+                RECT 329.18 3.215 329.38 5.605 ;
+                RECT 329.18 3.215 329.38 4.345 ;
             LAYER Metal3 ;
-                RECT 248.975 5.36 329.905 5.56 ;
+                RECT 248.975 5.36 329.425 5.56 ;
         END
     END D2_P
     PIN D2_N
@@ -89,10 +89,10 @@ MACRO mcml_mux4_x8
                 RECT 266.255 2.415 266.685 2.625 ;
             LAYER Metal2 ;
                 RECT 266.3 2.375 266.5 5.185 ;
-                RECT 330.14 3.215 330.34 5.185 ;
-                RECT 330.14 3.215 330.34 4.345 ;
+                RECT 329.66 3.215 329.86 5.185 ;
+                RECT 329.66 3.215 329.86 4.345 ;
             LAYER Metal3 ;
-                RECT 266.255 4.94 330.385 5.14 ;
+                RECT 266.255 4.94 329.905 5.14 ;
         END
     END D2_N
     PIN D3_P
@@ -103,10 +103,10 @@ MACRO mcml_mux4_x8
                 RECT 214.415 2.415 214.845 2.625 ;
             LAYER Metal2 ;
                 RECT 214.46 2.375 214.66 6.445 ;
-                RECT 331.1 3.215 331.3 6.445 ;
-                RECT 331.1 3.215 331.3 4.345 ;
+                RECT 330.62 3.215 330.82 6.445 ;
+                RECT 330.62 3.215 330.82 4.345 ;
             LAYER Metal3 ;
-                RECT 214.415 6.2 331.345 6.4 ;
+                RECT 214.415 6.2 330.865 6.4 ;
         END
     END D3_P
     PIN D3_N
@@ -117,10 +117,10 @@ MACRO mcml_mux4_x8
                 RECT 231.695 2.415 232.125 2.625 ;
             LAYER Metal2 ;
                 RECT 231.74 2.375 231.94 6.025 ;
-                RECT 331.58 3.215 331.78 6.025 ;
-                RECT 331.58 3.215 331.78 4.345 ;
+                RECT 331.1 3.215 331.3 6.025 ;
+                RECT 331.1 3.215 331.3 4.345 ;
             LAYER Metal3 ;
-                RECT 231.695 5.78 331.825 5.98 ;
+                RECT 231.695 5.78 331.345 5.98 ;
         END
     END D3_N
     PIN S0_P
@@ -133,10 +133,10 @@ MACRO mcml_mux4_x8
             LAYER Metal2 ;
                 RECT 80.06 1.95 80.26 2.67 ;
                 RECT 147.26 1.95 147.46 2.67 ;
-                RECT 332.54 2.375 332.74 4.345 ;
-                RECT 332.54 3.215 332.74 4.345 ;
+                RECT 332.06 2.375 332.26 4.345 ;
+                RECT 332.06 3.215 332.26 4.345 ;
             LAYER Metal3 ;
-                RECT 80.015 2.42 332.785 2.62 ;
+                RECT 80.015 2.42 332.305 2.62 ;
         END
     END S0_P
     PIN S0_N
@@ -149,10 +149,10 @@ MACRO mcml_mux4_x8
             LAYER Metal2 ;
                 RECT 113.66 1.74 113.86 2.46 ;
                 RECT 180.86 1.74 181.06 2.46 ;
-                RECT 333.02 1.955 333.22 4.345 ;
-                RECT 333.02 3.215 333.22 4.345 ;
+                RECT 332.54 1.955 332.74 4.345 ;
+                RECT 332.54 3.215 332.74 4.345 ;
             LAYER Metal3 ;
-                RECT 113.615 2 333.265 2.2 ;
+                RECT 113.615 2 332.785 2.2 ;
         END
     END S0_N
     PIN S1_P
@@ -165,10 +165,10 @@ MACRO mcml_mux4_x8
                 RECT 45.5 1.955 45.7 4.345 ;
                 RECT 233.66 3.63 233.86 4.35 ;
                 RECT 302.78 1.115 302.98 3.925 ;
-                RECT 333.98 1.115 334.18 4.345 ;
-                RECT 333.98 3.215 334.18 4.345 ;
+                RECT 333.5 1.115 333.7 4.345 ;
+                RECT 333.5 3.215 333.7 4.345 ;
             LAYER Metal3 ;
-                RECT 302.735 1.16 334.225 1.36 ;
+                RECT 302.735 1.16 333.745 1.36 ;
                 RECT 233.615 3.68 303.025 3.88 ;
                 RECT 45.455 4.1 233.905 4.3 ;
         END
@@ -181,10 +181,10 @@ MACRO mcml_mux4_x8
                 RECT 62.735 1.995 63.165 2.205 ;
             LAYER Metal2 ;
                 RECT 62.78 1.955 62.98 6.865 ;
-                RECT 334.46 3.215 334.66 6.865 ;
-                RECT 334.46 3.215 334.66 4.345 ;
+                RECT 333.98 3.215 334.18 6.865 ;
+                RECT 333.98 3.215 334.18 4.345 ;
             LAYER Metal3 ;
-                RECT 62.735 6.62 334.705 6.82 ;
+                RECT 62.735 6.62 334.225 6.82 ;
         END
     END S1_N
     PIN Z_P
@@ -266,15 +266,15 @@ MACRO mcml_mux4_x8
                 RECT 4.865 5.355 5.025 6.755 ;
                 RECT 1.505 5.355 5.025 5.565 ;
             LAYER Metal2 ;
-                RECT 4.7 3.215 4.9 5.605 ;
-                RECT 247.58 2.79 247.78 3.51 ;
-                RECT 282.14 2.79 282.34 3.51 ;
-                RECT 316.7 2.79 316.9 3.51 ;
-                RECT 335.42 3.215 335.62 4.345 ;
-                RECT 336.86 2.79 337.06 3.51 ;
-                RECT 335.42 3.215 335.62 4.345 ;
+                RECT 4.7 2.795 4.9 5.605 ;
+                RECT 247.58 2.58 247.78 3.3 ;
+                RECT 282.14 2.58 282.34 3.3 ;
+                RECT 316.7 2.58 316.9 3.3 ;
+                RECT 334.94 2.795 335.14 4.345 ;
+                RECT 336.86 2.58 337.06 3.3 ;
+                RECT 334.94 3.215 335.14 4.345 ;
             LAYER Metal3 ;
-                RECT 4.655 3.26 337.105 3.46 ;
+                RECT 4.655 2.84 337.105 3.04 ;
         END
     END Z_P
     PIN Z_N
@@ -356,15 +356,15 @@ MACRO mcml_mux4_x8
                 RECT 10.145 5.355 10.305 6.755 ;
                 RECT 6.785 5.355 10.305 5.565 ;
             LAYER Metal2 ;
-                RECT 9.98 2.795 10.18 5.605 ;
-                RECT 230.3 2.58 230.5 3.3 ;
-                RECT 264.86 2.58 265.06 3.3 ;
-                RECT 299.42 2.58 299.62 3.3 ;
-                RECT 333.5 2.58 333.7 3.3 ;
-                RECT 335.9 2.795 336.1 4.345 ;
-                RECT 335.9 3.215 336.1 4.345 ;
+                RECT 9.98 3.215 10.18 5.605 ;
+                RECT 230.3 2.79 230.5 3.51 ;
+                RECT 264.86 2.79 265.06 3.51 ;
+                RECT 299.42 2.79 299.62 3.51 ;
+                RECT 333.02 2.79 333.22 3.51 ;
+                RECT 335.42 3.215 335.62 4.345 ;
+                RECT 335.42 3.215 335.62 4.345 ;
             LAYER Metal3 ;
-                RECT 9.935 2.84 336.145 3.04 ;
+                RECT 9.935 3.26 335.665 3.46 ;
         END
     END Z_N
     PIN VSS

@@ -18,11 +18,11 @@ MACRO mcml_nand2_x2
             LAYER Metal1 ;
                 RECT 21.935 1.995 22.365 2.205 ;
             LAYER Metal2 ;
-                RECT 21.98 1.955 22.18 4.345 ;
-                RECT 23.42 3.215 23.62 4.345 ;
-                RECT 23.42 3.215 23.62 4.345 ;
+                RECT 21.98 1.74 22.18 2.46 ;
+                RECT 22.94 1.955 23.14 4.345 ;
+                RECT 22.94 3.215 23.14 4.345 ;
             LAYER Metal3 ;
-                RECT 21.935 4.1 23.665 4.3 ;
+                RECT 21.935 2 23.185 2.2 ;
         END
     END A_P
     PIN A_N
@@ -32,13 +32,13 @@ MACRO mcml_nand2_x2
             LAYER Metal1 ;
                 RECT 24.815 1.995 25.245 2.205 ;
             LAYER Metal2 ;
-                RECT 22.94 1.535 23.14 3.925 ;
-                RECT 23.9 3.215 24.1 4.345 ;
-                RECT 24.86 1.53 25.06 2.25 ;
-                RECT 23.9 3.215 24.1 4.345 ;
+                RECT 23.42 3.215 23.62 4.345 ;
+                RECT 24.86 1.74 25.06 2.46 ;
+                RECT 25.34 1.955 25.54 3.505 ;
+                RECT 23.42 3.215 23.62 4.345 ;
             LAYER Metal3 ;
-                RECT 22.895 1.58 25.105 1.78 ;
-                RECT 22.895 3.68 24.145 3.88 ;
+                RECT 24.815 2 25.585 2.2 ;
+                RECT 23.375 3.26 25.585 3.46 ;
         END
     END A_N
     PIN B_P
@@ -48,11 +48,11 @@ MACRO mcml_nand2_x2
             LAYER Metal1 ;
                 RECT 12.335 1.995 12.765 2.205 ;
             LAYER Metal2 ;
-                RECT 12.38 1.955 12.58 4.765 ;
-                RECT 24.86 3.215 25.06 4.765 ;
-                RECT 24.86 3.215 25.06 4.345 ;
+                RECT 12.38 1.53 12.58 2.25 ;
+                RECT 24.38 1.535 24.58 4.345 ;
+                RECT 24.38 3.215 24.58 4.345 ;
             LAYER Metal3 ;
-                RECT 12.335 4.52 25.105 4.72 ;
+                RECT 12.335 1.58 24.625 1.78 ;
         END
     END B_P
     PIN B_N
@@ -62,11 +62,11 @@ MACRO mcml_nand2_x2
             LAYER Metal1 ;
                 RECT 17.135 1.995 17.565 2.205 ;
             LAYER Metal2 ;
-                RECT 17.18 1.955 17.38 3.085 ;
-                RECT 25.34 2.795 25.54 4.345 ;
-                RECT 25.34 3.215 25.54 4.345 ;
+                RECT 17.18 1.955 17.38 3.925 ;
+                RECT 24.86 3.215 25.06 4.345 ;
+                RECT 24.86 3.215 25.06 4.345 ;
             LAYER Metal3 ;
-                RECT 17.135 2.84 25.585 3.04 ;
+                RECT 17.135 3.68 25.105 3.88 ;
         END
     END B_N
     PIN Z_P
@@ -80,14 +80,12 @@ MACRO mcml_nand2_x2
                 RECT 1.505 5.355 1.665 6.755 ;
                 RECT 1.265 5.355 1.695 5.565 ;
             LAYER Metal2 ;
-                RECT 1.34 3.215 1.54 5.605 ;
-                RECT 23.9 1.95 24.1 2.67 ;
-                RECT 24.38 1.955 24.58 3.505 ;
-                RECT 26.3 3.215 26.5 4.345 ;
-                RECT 26.3 3.215 26.5 4.345 ;
+                RECT 1.34 2.795 1.54 5.605 ;
+                RECT 23.9 2.37 24.1 3.09 ;
+                RECT 25.82 2.795 26.02 4.345 ;
+                RECT 25.82 3.215 26.02 4.345 ;
             LAYER Metal3 ;
-                RECT 23.855 2 24.625 2.2 ;
-                RECT 1.295 3.26 26.545 3.46 ;
+                RECT 1.295 2.84 26.065 3.04 ;
         END
     END Z_P
     PIN Z_N
@@ -108,10 +106,10 @@ MACRO mcml_nand2_x2
             LAYER Metal2 ;
                 RECT 3.26 5.1 3.46 5.82 ;
                 RECT 21.02 2.375 21.22 5.605 ;
-                RECT 26.78 2.375 26.98 4.345 ;
-                RECT 26.78 3.215 26.98 4.345 ;
+                RECT 26.3 2.375 26.5 4.345 ;
+                RECT 26.3 3.215 26.5 4.345 ;
             LAYER Metal3 ;
-                RECT 20.975 2.42 27.025 2.62 ;
+                RECT 20.975 2.42 26.545 2.62 ;
                 RECT 3.215 5.36 21.265 5.56 ;
         END
     END Z_N

@@ -19,12 +19,12 @@ MACRO mcml_xor2_x1
                 RECT 12.335 1.995 12.765 2.205 ;
                 RECT 16.175 1.995 16.605 2.205 ;
             LAYER Metal2 ;
-                RECT 12.38 1.955 12.58 3.505 ;
-                RECT 15.26 3.215 15.46 4.345 ;
-                RECT 16.22 1.955 16.42 3.505 ;
-                RECT 15.26 3.215 15.46 4.345 ;
+                RECT 12.38 1.53 12.58 2.25 ;
+                RECT 14.78 1.535 14.98 4.345 ;
+                RECT 16.22 1.53 16.42 2.25 ;
+                RECT 14.78 3.215 14.98 4.345 ;
             LAYER Metal3 ;
-                RECT 12.335 3.26 16.465 3.46 ;
+                RECT 12.335 1.58 16.465 1.78 ;
         END
     END A_P
     PIN A_N
@@ -35,12 +35,13 @@ MACRO mcml_xor2_x1
                 RECT 14.255 1.995 14.685 2.205 ;
                 RECT 18.095 1.995 18.525 2.205 ;
             LAYER Metal2 ;
-                RECT 14.3 1.74 14.5 2.46 ;
-                RECT 15.74 1.955 15.94 4.345 ;
+                RECT 14.3 1.955 14.5 3.925 ;
+                RECT 15.26 3.215 15.46 4.345 ;
                 RECT 18.14 1.74 18.34 2.46 ;
-                RECT 15.74 3.215 15.94 4.345 ;
+                RECT 15.26 3.215 15.46 4.345 ;
             LAYER Metal3 ;
                 RECT 14.255 2 18.385 2.2 ;
+                RECT 14.255 3.68 15.505 3.88 ;
         END
     END A_N
     PIN B_P
@@ -50,11 +51,11 @@ MACRO mcml_xor2_x1
             LAYER Metal1 ;
                 RECT 6.575 1.995 7.005 2.205 ;
             LAYER Metal2 ;
-                RECT 6.62 1.53 6.82 2.25 ;
-                RECT 16.7 1.535 16.9 4.345 ;
-                RECT 16.7 3.215 16.9 4.345 ;
+                RECT 6.62 1.955 6.82 4.765 ;
+                RECT 16.22 3.215 16.42 4.765 ;
+                RECT 16.22 3.215 16.42 4.345 ;
             LAYER Metal3 ;
-                RECT 6.575 1.58 16.945 1.78 ;
+                RECT 6.575 4.52 16.465 4.72 ;
         END
     END B_P
     PIN B_N
@@ -64,11 +65,11 @@ MACRO mcml_xor2_x1
             LAYER Metal1 ;
                 RECT 9.455 1.995 9.885 2.205 ;
             LAYER Metal2 ;
-                RECT 9.5 1.955 9.7 3.925 ;
-                RECT 17.18 3.215 17.38 4.345 ;
-                RECT 17.18 3.215 17.38 4.345 ;
+                RECT 9.5 1.955 9.7 4.345 ;
+                RECT 16.7 3.215 16.9 4.345 ;
+                RECT 16.7 3.215 16.9 4.345 ;
             LAYER Metal3 ;
-                RECT 9.455 3.68 17.425 3.88 ;
+                RECT 9.455 4.1 16.945 4.3 ;
         END
     END B_N
     PIN Z_P
@@ -83,13 +84,13 @@ MACRO mcml_xor2_x1
                 RECT 1.505 5.355 1.665 6.755 ;
                 RECT 1.265 5.355 1.695 5.565 ;
             LAYER Metal2 ;
-                RECT 1.34 2.795 1.54 5.605 ;
-                RECT 13.34 2.37 13.54 3.09 ;
-                RECT 18.14 2.795 18.34 4.345 ;
-                RECT 19.1 2.37 19.3 3.09 ;
-                RECT 18.14 3.215 18.34 4.345 ;
+                RECT 1.34 3.215 1.54 5.605 ;
+                RECT 13.34 2.375 13.54 3.505 ;
+                RECT 17.66 3.215 17.86 4.345 ;
+                RECT 19.1 2.375 19.3 3.505 ;
+                RECT 17.66 3.215 17.86 4.345 ;
             LAYER Metal3 ;
-                RECT 1.295 2.84 19.345 3.04 ;
+                RECT 1.295 3.26 19.345 3.46 ;
         END
     END Z_P
     PIN Z_N
@@ -104,13 +105,14 @@ MACRO mcml_xor2_x1
                 RECT 3.425 5.355 3.585 6.755 ;
                 RECT 3.185 5.355 3.615 5.565 ;
             LAYER Metal2 ;
-                RECT 3.26 2.375 3.46 5.605 ;
+                RECT 3.26 2.795 3.46 5.605 ;
                 RECT 15.26 2.16 15.46 2.88 ;
-                RECT 17.18 2.16 17.38 2.88 ;
-                RECT 18.62 2.375 18.82 4.345 ;
-                RECT 18.62 3.215 18.82 4.345 ;
+                RECT 17.18 2.37 17.38 3.09 ;
+                RECT 18.14 2.795 18.34 4.345 ;
+                RECT 18.14 3.215 18.34 4.345 ;
             LAYER Metal3 ;
-                RECT 3.215 2.42 18.865 2.62 ;
+                RECT 15.215 2.42 17.425 2.62 ;
+                RECT 3.215 2.84 18.385 3.04 ;
         END
     END Z_N
     PIN VSS

@@ -20,13 +20,11 @@ MACRO mcml_xor2_x2
                 RECT 27.695 1.995 28.125 2.205 ;
             LAYER Metal2 ;
                 RECT 21.98 1.74 22.18 2.46 ;
-                RECT 26.3 3.215 26.5 4.345 ;
-                RECT 27.26 1.955 27.46 4.345 ;
+                RECT 25.82 1.955 26.02 4.345 ;
                 RECT 27.74 1.74 27.94 2.46 ;
-                RECT 26.3 3.215 26.5 4.345 ;
+                RECT 25.82 3.215 26.02 4.345 ;
             LAYER Metal3 ;
                 RECT 21.935 2 27.985 2.2 ;
-                RECT 26.255 4.1 27.505 4.3 ;
         END
     END A_P
     PIN A_N
@@ -37,12 +35,12 @@ MACRO mcml_xor2_x2
                 RECT 24.815 1.995 25.245 2.205 ;
                 RECT 30.575 1.995 31.005 2.205 ;
             LAYER Metal2 ;
-                RECT 24.86 1.955 25.06 3.925 ;
-                RECT 26.78 3.215 26.98 4.345 ;
-                RECT 30.62 1.955 30.82 3.925 ;
-                RECT 26.78 3.215 26.98 4.345 ;
+                RECT 24.86 1.955 25.06 3.505 ;
+                RECT 26.3 3.215 26.5 4.345 ;
+                RECT 30.62 1.955 30.82 3.505 ;
+                RECT 26.3 3.215 26.5 4.345 ;
             LAYER Metal3 ;
-                RECT 24.815 3.68 30.865 3.88 ;
+                RECT 24.815 3.26 30.865 3.46 ;
         END
     END A_N
     PIN B_P
@@ -52,11 +50,11 @@ MACRO mcml_xor2_x2
             LAYER Metal1 ;
                 RECT 12.335 1.995 12.765 2.205 ;
             LAYER Metal2 ;
-                RECT 12.38 1.955 12.58 4.765 ;
-                RECT 27.74 3.215 27.94 4.765 ;
-                RECT 27.74 3.215 27.94 4.345 ;
+                RECT 12.38 1.53 12.58 2.25 ;
+                RECT 27.26 1.535 27.46 4.345 ;
+                RECT 27.26 3.215 27.46 4.345 ;
             LAYER Metal3 ;
-                RECT 12.335 4.52 27.985 4.72 ;
+                RECT 12.335 1.58 27.505 1.78 ;
         END
     END B_P
     PIN B_N
@@ -66,11 +64,11 @@ MACRO mcml_xor2_x2
             LAYER Metal1 ;
                 RECT 17.135 1.995 17.565 2.205 ;
             LAYER Metal2 ;
-                RECT 17.18 1.955 17.38 3.085 ;
-                RECT 28.22 2.795 28.42 4.345 ;
-                RECT 28.22 3.215 28.42 4.345 ;
+                RECT 17.18 1.955 17.38 3.925 ;
+                RECT 27.74 3.215 27.94 4.345 ;
+                RECT 27.74 3.215 27.94 4.345 ;
             LAYER Metal3 ;
-                RECT 17.135 2.84 28.465 3.04 ;
+                RECT 17.135 3.68 27.985 3.88 ;
         END
     END B_N
     PIN Z_P
@@ -87,13 +85,13 @@ MACRO mcml_xor2_x2
                 RECT 1.505 5.355 1.665 6.755 ;
                 RECT 1.265 5.355 1.695 5.565 ;
             LAYER Metal2 ;
-                RECT 1.34 3.215 1.54 5.605 ;
-                RECT 23.9 2.375 24.1 3.505 ;
-                RECT 29.18 3.215 29.38 4.345 ;
-                RECT 32.06 2.375 32.26 3.505 ;
-                RECT 29.18 3.215 29.38 4.345 ;
+                RECT 1.34 2.795 1.54 5.605 ;
+                RECT 23.9 2.37 24.1 3.09 ;
+                RECT 28.7 2.795 28.9 4.345 ;
+                RECT 32.06 2.37 32.26 3.09 ;
+                RECT 28.7 3.215 28.9 4.345 ;
             LAYER Metal3 ;
-                RECT 1.295 3.26 32.305 3.46 ;
+                RECT 1.295 2.84 32.305 3.04 ;
         END
     END Z_P
     PIN Z_N
@@ -110,12 +108,13 @@ MACRO mcml_xor2_x2
                 RECT 3.425 5.355 3.585 6.755 ;
                 RECT 3.185 5.355 3.615 5.565 ;
             LAYER Metal2 ;
-                RECT 3.26 2.375 3.46 5.605 ;
-                RECT 26.78 2.16 26.98 2.88 ;
-                RECT 29.66 2.375 29.86 4.345 ;
-                RECT 29.66 3.215 29.86 4.345 ;
+                RECT 3.26 5.1 3.46 5.82 ;
+                RECT 26.78 2.375 26.98 5.605 ;
+                RECT 29.18 2.375 29.38 4.345 ;
+                RECT 29.18 3.215 29.38 4.345 ;
             LAYER Metal3 ;
-                RECT 3.215 2.42 29.905 2.62 ;
+                RECT 26.735 2.42 29.425 2.62 ;
+                RECT 3.215 5.36 27.025 5.56 ;
         END
     END Z_N
     PIN VSS

@@ -19,12 +19,12 @@ MACRO mcml_xor2_x4
                 RECT 41.615 1.995 42.045 2.205 ;
                 RECT 51.215 1.995 51.645 2.205 ;
             LAYER Metal2 ;
-                RECT 41.66 1.955 41.86 3.505 ;
-                RECT 48.86 3.215 49.06 4.345 ;
-                RECT 51.26 1.955 51.46 3.505 ;
-                RECT 48.86 3.215 49.06 4.345 ;
+                RECT 41.66 1.53 41.86 2.25 ;
+                RECT 48.38 1.535 48.58 4.345 ;
+                RECT 51.26 1.53 51.46 2.25 ;
+                RECT 48.38 3.215 48.58 4.345 ;
             LAYER Metal3 ;
-                RECT 41.615 3.26 51.505 3.46 ;
+                RECT 41.615 1.58 51.505 1.78 ;
         END
     END A_P
     PIN A_N
@@ -36,9 +36,9 @@ MACRO mcml_xor2_x4
                 RECT 56.015 1.995 56.445 2.205 ;
             LAYER Metal2 ;
                 RECT 46.46 1.74 46.66 2.46 ;
-                RECT 49.34 1.955 49.54 4.345 ;
+                RECT 48.86 1.955 49.06 4.345 ;
                 RECT 56.06 1.74 56.26 2.46 ;
-                RECT 49.34 3.215 49.54 4.345 ;
+                RECT 48.86 3.215 49.06 4.345 ;
             LAYER Metal3 ;
                 RECT 46.415 2 56.305 2.2 ;
         END
@@ -50,11 +50,11 @@ MACRO mcml_xor2_x4
             LAYER Metal1 ;
                 RECT 23.375 1.995 23.805 2.205 ;
             LAYER Metal2 ;
-                RECT 23.42 1.955 23.62 4.345 ;
-                RECT 50.3 3.215 50.5 4.345 ;
-                RECT 50.3 3.215 50.5 4.345 ;
+                RECT 23.42 1.955 23.62 3.925 ;
+                RECT 49.82 3.215 50.02 4.345 ;
+                RECT 49.82 3.215 50.02 4.345 ;
             LAYER Metal3 ;
-                RECT 23.375 4.1 50.545 4.3 ;
+                RECT 23.375 3.68 50.065 3.88 ;
         END
     END B_P
     PIN B_N
@@ -64,11 +64,11 @@ MACRO mcml_xor2_x4
             LAYER Metal1 ;
                 RECT 32.495 1.995 32.925 2.205 ;
             LAYER Metal2 ;
-                RECT 32.54 1.955 32.74 3.925 ;
-                RECT 50.78 3.215 50.98 4.345 ;
-                RECT 50.78 3.215 50.98 4.345 ;
+                RECT 32.54 1.955 32.74 3.505 ;
+                RECT 50.3 3.215 50.5 4.345 ;
+                RECT 50.3 3.215 50.5 4.345 ;
             LAYER Metal3 ;
-                RECT 32.495 3.68 51.025 3.88 ;
+                RECT 32.495 3.26 50.545 3.46 ;
         END
     END B_N
     PIN Z_P
@@ -92,9 +92,9 @@ MACRO mcml_xor2_x4
             LAYER Metal2 ;
                 RECT 2.3 2.795 2.5 5.605 ;
                 RECT 45.5 2.37 45.7 3.09 ;
-                RECT 51.74 2.795 51.94 4.345 ;
+                RECT 51.26 2.795 51.46 4.345 ;
                 RECT 57.5 2.37 57.7 3.09 ;
-                RECT 51.74 3.215 51.94 4.345 ;
+                RECT 51.26 3.215 51.46 4.345 ;
             LAYER Metal3 ;
                 RECT 2.255 2.84 57.745 3.04 ;
         END
@@ -120,12 +120,12 @@ MACRO mcml_xor2_x4
             LAYER Metal2 ;
                 RECT 5.66 5.1 5.86 5.82 ;
                 RECT 50.3 2.16 50.5 2.88 ;
-                RECT 52.22 2.375 52.42 5.605 ;
+                RECT 51.74 2.375 51.94 5.605 ;
                 RECT 52.7 2.16 52.9 2.88 ;
-                RECT 52.22 3.215 52.42 4.345 ;
+                RECT 51.74 3.215 51.94 4.345 ;
             LAYER Metal3 ;
                 RECT 50.255 2.42 52.945 2.62 ;
-                RECT 5.615 5.36 52.465 5.56 ;
+                RECT 5.615 5.36 51.985 5.56 ;
         END
     END Z_N
     PIN VSS
