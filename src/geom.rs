@@ -191,9 +191,15 @@ impl SpacingRules {
         let Some(reach) = a.iter().map(|s| s.rect).reduce(|x, y| x.union(&y)) else { return false };
         let max_space = self.pairs.iter().map(|p| p.2).max().unwrap_or(0);
         let reach = reach.grow(max_space, max_space);
-        let near: Vec<&Shape> = b.iter().filter(|s| s.rect.touches(&reach)).collect();
+        // Shapes of `b` near `a`, sorted by left edge: each shape of `a` then
+        // looks only at those whose left edge can be within reach.
+        let mut near: Vec<&Shape> = b.iter().filter(|s| s.rect.touches(&reach)).collect();
+        near.sort_by_key(|s| s.rect.x0);
+        let widest = near.iter().map(|s| s.rect.width()).max().unwrap_or(0);
         a.iter().any(|sa| {
-            near.iter().any(|sb| match self.required(sa.layer, sb.layer) {
+            let from = near.partition_point(|s| s.rect.x0 < sa.rect.x0 - max_space - widest);
+            let to = near.partition_point(|s| s.rect.x0 <= sa.rect.x1 + max_space);
+            near[from..to].iter().any(|sb| match self.required(sa.layer, sb.layer) {
                 Some(space) => {
                     let same_net = sa.net.is_some() && sa.net == sb.net;
                     if sa.rect.touches(&sb.rect) {

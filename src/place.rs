@@ -80,6 +80,13 @@ pub fn pin_min_columns(groups: &[Vec<String>]) -> usize {
 /// slice's horizontal strips alone.
 const FAR_COLUMNS: usize = 1024;
 
+/// A device placed in a row starts no further left than the column under
+/// the row's rightmost shape: nothing left of that can be legal, and the
+/// slide then has only a few columns to test.
+fn first_free_column(row: &[Shape], col_pitch: Nm) -> usize {
+    row.iter().map(|s| s.rect.x1).max().map_or(1, |x| (x / col_pitch).max(1) as usize)
+}
+
 /// Resistors stacked in the NMOS ring's height: two fit between its strips.
 const RESISTOR_LANES: usize = 2;
 
@@ -168,6 +175,7 @@ pub fn place(t: &Tech, slice: &Slice, desc: &Description, sizing: &Sizing) -> Re
                     SLICE_ROWS
                 ))
             })?;
+            col = col.max(first_free_column(&row_shapes, slice.col_pitch));
             let dev = loop {
                 let d = make(col, size);
                 if !rules.conflict(&d.layout.shapes, &open_frame.shapes)
@@ -212,6 +220,7 @@ pub fn place(t: &Tech, slice: &Slice, desc: &Description, sizing: &Sizing) -> Re
                         width
                     )));
                 }
+                col = col.max(first_free_column(&row_shapes, slice.col_pitch));
                 let dev = loop {
                     let d = make(col);
                     if !rules.conflict(&d.layout.shapes, &open_frame.shapes)

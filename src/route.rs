@@ -507,8 +507,14 @@ pub fn verify(p: &Problem, routes: &[NetRoute]) -> Vec<String> {
         let mut seen = BTreeSet::from([start]);
         let mut stack = vec![start];
         while let Some(a) = stack.pop() {
-            for &b in nodes {
-                if !seen.contains(&b) && linked(a, b) {
+            let (c, rw) = (a.col as i32, a.row as i32);
+            let near = [(a.layer, c, rw - 1), (a.layer, c, rw + 1), (a.layer, c - 1, rw), (a.layer, c + 1, rw), (1 - a.layer, c, rw)];
+            for (l, c, rw) in near {
+                if c < 0 || rw < 0 {
+                    continue;
+                }
+                let b = Node { layer: l, col: c as u16, row: rw as u16 };
+                if nodes.contains(&b) && !seen.contains(&b) && linked(a, b) {
                     seen.insert(b);
                     stack.push(b);
                 }

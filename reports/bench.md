@@ -5,6 +5,6 @@ one core with `taskset -c 0`, release build, 5 runs.
 
 | cells | best (s) | all runs (s) | target |
 |---|---|---|---|
-| 48 | 2.708 | 2.708 2.784 3.051 2.726 2.781 | under 2 s on one core |
+| 48 | 1.119 | 1.391 1.379 1.404 1.340 1.119 | under 2 s on one core |
 
 Machine: 8 cores visible, x86_64; measured 2026-12-16.
