@@ -1,10 +1,17 @@
 #!/usr/bin/env python3
-"""Size the PEMSYN MCML gates by ngspice simulation (IHP SG13G2, 1.2 V).
+"""Size the PEMSYN MCML gates, bias cell and converters by ngspice simulation
+(IHP SG13G2, 1.2 V).
 
   size.py all   search pair widths at all corners, verify every level, drive
-                and corner, write tech/sizes.json and reports/sizing.md
-  size.py test  verify tech/sizes.json at a reduced corner set; writes nothing
-                in the repository
+                and corner, size and verify the bias cell (spice/mcml_bias.sp)
+                and the converters (spice/mcml_conv.sp), write tech/sizes.json
+                and reports/sizing.md
+  size.py all --keep-levels
+                the same, but the gate levels are taken from tech/sizes.json
+                and verified instead of searched, so their entries stay as
+                they are
+  size.py test  verify tech/sizes.json and the netlists at a reduced corner
+                set; writes nothing in the repository
 
 Both exit 1 when any corner misses a target ('all' then writes the report
 with the misses marked, but no tech/sizes.json).  A deck that does not converge,
@@ -95,7 +102,6 @@ NODES = {
     "3": ["x", "m1", "m0", "t3", "t2", "t1", "t0", "y", "yn"],
     "latch": ["x", "xd", "xh", "y", "yn"],
 }
-OUT = {"1": ("Y", "YN"), "2": ("Y", "YN"), "3": ("Y", "YN"), "latch": ("Q", "QN")}
 
 
 def um(x):
@@ -292,24 +298,219 @@ def chain_meas(level):
 
 def bias_deck(l1, corner, res="res_typ"):
     """Bias cell alone: operating point, supply current, and the response to
-    a supply ramp (start-up) and a +5 % supply step (loop stability)."""
+    a supply ramp (start-up) and a +5 % supply step."""
     vdd = CORNERS[corner][2]
     out = header("mcml_bias %s %s" % (corner, res), corner).replace("res_typ", res)
+    # the ramp is for the transient only; the op runs at the final supply
     out = out.replace("VDD vdd 0 %g" % vdd,
-                      "VDD vdd 0 PWL(0 0 1u %g 3u %g 3.01u %g)" % (vdd, vdd, vdd * 1.05))
+                      "VDD vdd 0 DC %g PWL(0 0 1u %g 3u %g 3.01u %g)" % (vdd, vdd, vdd, vdd * 1.05))
     out += "XB vdd 0 vn vp mcml_bias %s\n" % bias_params(l1)
     ctl = [".control", "set noaskquit", "op"]
     for n, e in (("vn", "v(vn)"), ("vp", "v(vp)"), ("ivdd", "-i(VDD)"),
                  ("nb", "v(xb.nb)"), ("t75", "v(xb.t75)"), ("na", "v(xb.na)")):
         ctl += ["let r = %s" % e, 'echo "RES op_%s $&r"' % n]
-    ctl += ["let r = @n.xb.xta.nsg13_lv_nmos[ids]", 'echo "RES op_irep $&r"',
+    ctl += ["let r = @n.xb.xmtn.nsg13_lv_nmos[ids]", 'echo "RES op_irep $&r"',
             "tran 2n 5u"]
     ctl += meas("tran", "up_nb", "find v(xb.nb) at=2.9u")
     ctl += meas("tran", "st_min", "min v(xb.nb) from=3.5u to=5u")
     ctl += meas("tran", "st_max", "max v(xb.nb) from=3.5u to=5u")
     ctl += ["quit", ".endc", ".end", ""]
-    # the ramp is for the transient only; the op runs at the final supply
-    out = out.replace("PWL(0 0 1u", "DC %g PWL(0 0 1u" % vdd)
+    return out + "\n".join(ctl)
+
+
+# Loop-gain bench: each loop is broken at the gate it drives in its replica
+# (loop N at MTN, loop P at MLP), with nothing else on VN or VP and with a
+# block's worth of gate capacitance on both.
+BIAS_LOOPS = {"N": ("XMTN", "vn"), "P": ("XMLP", "vp")}
+BIAS_CLOAD = (0.0, 5e-12)
+PM_MIN = 45.0           # phase margin of both bias loops, degrees
+
+
+def broken_bias(inst):
+    """mcml_bias with the gate of instance inst moved to an extra pin BRK."""
+    text = subckt("mcml_bias.sp", "mcml_bias")
+    name = "mcml_bias_brk_%s" % inst.lower()
+    lines = text.splitlines()
+    lines[0] = lines[0].replace("mcml_bias", name, 1) + " BRK"
+    lines[-1] = ".ends " + name
+    for i, line in enumerate(lines):
+        f = line.split()
+        if f and f[0] == inst:
+            f[2] = "BRK"
+            lines[i] = " ".join(f)
+    return name, "\n".join(lines) + "\n"
+
+
+def bias_loop_deck(l1, corner):
+    """Loop gain of both bias loops by Middlebrook's double injection: a
+    voltage source in series at the break, then a current source into the
+    driving side; T = (Tv*Ti - 1)/(Tv + Ti + 2) is exact for a bilateral
+    break, so the open gate need not be an ideal load."""
+    out = header("mcml_bias loop gain %s" % corner, corner)
+    names = []
+    for loop, (inst, net) in BIAS_LOOPS.items():
+        sub, text = broken_bias(inst)
+        out += text
+        for k, cl in enumerate(BIAS_CLOAD):
+            n = "%s%d" % (loop.lower(), k)
+            names.append((n, loop, cl))
+            x = "%s_%s" % (net, n)
+            out += "Xb%s vdd 0 vn_%s vp_%s b_%s %s %s\n" % (n, n, n, n, sub, bias_params(l1))
+            out += "Vi%s b_%s %s DC 0 AC 1\nIi%s 0 %s DC 0 AC 0\n" % (n, n, x, n, x)
+            if cl:
+                out += "Cn%s vn_%s 0 %g\nCp%s vp_%s 0 %g\n" % (n, n, cl, n, n, cl)
+    ctl = [".control", "set noaskquit", "set units=degrees", "ac dec 20 10 10G"]
+    ctl += ["let tv_%s = -v(%s_%s)/v(b_%s)" % (n, BIAS_LOOPS[lp][1], n, n) for n, lp, cl in names]
+    for n, lp, cl in names:
+        ctl += ["alter @vi%s[acmag]=0" % n, "alter @ii%s[acmag]=1" % n]
+    ctl.append("ac dec 20 10 10G")
+    for n, lp, cl in names:
+        ctl += ["let ixy = -i(vi%s)" % n, "let ti = (1 - ixy)/ixy",
+                "let t = (ac1.tv_%s*ti - 1)/(ac1.tv_%s + ti + 2)" % (n, n),
+                "let tdb_%s = db(t)" % n, "let tph_%s = cph(t)" % n,
+                "let g = tdb_%s[0]" % n, 'echo "RES loop_%s_gain $&g"' % n]
+        ctl += meas("ac", "loop_%s_ugf" % n, "when tdb_%s=0" % n)
+        ctl += meas("ac", "loop_%s_ph" % n, "find tph_%s when tdb_%s=0" % (n, n))
+    ctl += ["quit", ".endc", ".end", ""]
+    return out + "\n".join(ctl)
+
+
+# ---------------------------------------------------------------- converters
+
+STDCELL = os.path.join("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+CONV_SLOW = 5e-9        # half period of the first input period: settled levels, delays
+CONV_FAST = (1000e-12, 700e-12, 500e-12, 350e-12, 250e-12)  # half periods, two periods each
+C_CMOS = 10e-15         # wire on the m2c output, besides one sg13g2_inv_1 input
+DCD_HALF = 1000e-12     # duty cycle measured at 500 MHz
+DCD_MAX = 0.05          # |duty(out) - duty(in)| at 500 MHz
+TOGGLE_FRAC = 0.90      # m2c eye centre: 10/90 % of VDD (c2m: beyond (1 - NM_FRAC) * VDD/4,
+                        # an input level the library's noise margin restores)
+RAIL_FRAC = 0.05        # m2c settled output within 5 % of VDD of the rails
+C2M_TOGGLE = 500e6      # toggle targets: c2m into the standard load,
+M2C_TOGGLE = 1e9        # m2c into sg13g2_inv_1 + 10 fF
+
+
+def conv_header(title, corner):
+    pdk = os.path.join(os.environ.get("PDK_ROOT", ""), os.environ.get("PDK", ""))
+    return (header(title, corner) +
+            ".include %s\n.include %s\n" % (os.path.join(HERE, "mcml_conv.sp"),
+                                            os.path.join(pdk, STDCELL)))
+
+
+def conv_pattern(fast):
+    """Input edges: one slow period, then two periods at each fast half
+    period.  Returns the edge times (rising first) and, per fast half period,
+    the start of its last period."""
+    t, edges, wins = 0.2e-9, [], {}
+    for h in (CONV_SLOW,) + tuple(fast):
+        for _ in range(1 if h == CONV_SLOW else 2):
+            wins[h] = t
+            edges += [t, t + h]
+            t += 2 * h
+    return edges, wins, t + 1e-9
+
+
+def pwl(edges, lo, hi, tr):
+    """Rising at edges[0], falling at edges[1], ..."""
+    pts = ["0 %g" % lo]
+    for i, e in enumerate(edges):
+        a, b = (lo, hi) if i % 2 == 0 else (hi, lo)
+        pts += ["%.5g %g" % (e - tr / 2, a), "%.5g %g" % (e + tr / 2, b)]
+    return "PWL(%s)" % " ".join(pts)
+
+
+def edge_meas(name, vin, thr_in, vout, thr_out, wins):
+    """Delays in the slow period, and the high time of input and output in the
+    last period at DCD_HALF: from the first rise after a quarter period before
+    the input edge to the first fall after three quarters of a period past it
+    (right for delays under three quarters of DCD_HALF)."""
+    ctl = meas("tran", name + "_tr", "trig %s val=%g rise=1 targ %s val=%g rise=1" %
+               (vin, thr_in, vout, thr_out))
+    ctl += meas("tran", name + "_tf", "trig %s val=%g fall=1 targ %s val=%g fall=1" %
+                (vin, thr_in, vout, thr_out))
+    r, h = wins[DCD_HALF], DCD_HALF
+    for sig, v, thr in (("in", vin, thr_in), ("out", vout, thr_out)):
+        ctl += meas("tran", "%s_hi_%s" % (name, sig),
+                    "trig %s val=%g rise=1 td=%g targ %s val=%g fall=1 td=%g" %
+                    (v, thr, r - h / 4, v, thr, r + 3 * h / 4))
+    return ctl
+
+
+def eye_meas(name, sig, wins):
+    """Output at the centre of its high and low half in the last period of
+    each window: half a half-period after the input edge plus the delay
+    measured in the slow period (away from the edges and their spikes)."""
+    ctl = []
+    for h, t0 in wins.items():
+        k = int(round(h * 1e12))
+        for tag, t, d in (("hi", t0 + h / 2, name + "_tr"), ("lo", t0 + 1.5 * h, name + "_tf")):
+            ctl += ["let tc = %g + %s" % (t, d)]
+            ctl += meas("tran", "eye_%s_%d" % (tag, k), "find %s at=$&tc" % sig)
+    return ctl
+
+
+def c2m_deck(corner, sizes, sub="mcml_c2m_x1", extra="", fast=CONV_FAST):
+    """CMOS -> MCML: sg13g2_inv_1 drives A of two converters; one loaded by two
+    X1 level-1 inputs and C_WIRE per line (the gates' delay-bench load), one by
+    the bottom input of an X4 level-3 gate and C_WIRE."""
+    vdd = CORNERS[corner][2]
+    sw = SWING_RATIO * vdd
+    edges, wins, tend = conv_pattern(fast)
+    l1, l3 = gate_params(scaled(sizes["1"], 1)), gate_params(scaled(sizes["3"], 4))
+    out = conv_header("mcml_c2m_x1 %s" % corner, corner) + extra
+    out += "XB vdd 0 vn vp mcml_bias %s\n" % bias_params(sizes["1"])
+    # the driving inverter inverts: its input falls where A should rise
+    out += "Vin in 0 %s\nXdrv a in vdd 0 sg13g2_inv_1\n" % pwl(edges, vdd, 0, T_EDGE)
+    out += "VDDC vddc 0 %g\n" % vdd
+    out += "Xc1 a z1p z1n vddc 0 vn vp %s\n" % sub
+    out += "Xc3 a z3p z3n vdd 0 vn vp %s\n" % sub
+    for i in range(FANOUT):
+        out += "Xf%d z1p z1n f%dp f%dn vdd 0 vn vp mcml_l1 %s\n" % (i, i, i, l1)
+    out += "Vlo lo 0 %g\n" % (vdd - sw)
+    # level 3, S1 from the converter, S0 = D3 = 1, D1 = 0: output follows S1
+    out += "Xl3 z3p z3n vdd lo lo vdd lo vdd lo vdd vdd lo o3p o3n vdd 0 vn vp mcml_l3 %s\n" % l3
+    for n in ("z1p", "z1n", "z3p", "z3n"):
+        out += "Cw_%s %s 0 %g\n" % (n, n, C_WIRE)
+    ctl = [".control", "set noaskquit", "op",
+           "let r = @n.xc1.xmt.nsg13_lv_nmos[ids]", 'echo "RES itail $&r"',
+           "tran 5p %g" % tend,
+           "let d1 = v(z1p) - v(z1n)", "let d3 = v(z3p) - v(z3n)",
+           "let o3 = v(o3p) - v(o3n)", "let ic = -i(VDDC)"]
+    hi_t, lo_t = edges[1] - 20e-12, edges[2] - 20e-12
+    ctl += meas("tran", "d_hi", "find d1 at=%g" % hi_t) + meas("tran", "d_lo", "find d1 at=%g" % lo_t)
+    ctl += meas("tran", "o3_hi", "find o3 at=%g" % hi_t) + meas("tran", "o3_lo", "find o3 at=%g" % lo_t)
+    ctl += meas("tran", "i_slow", "avg ic from=%g to=%g" % (edges[0], edges[2]))
+    ctl += meas("tran", "i_fast", "avg ic from=%g to=%g" % (wins[DCD_HALF], wins[DCD_HALF] + 2 * DCD_HALF))
+    ctl += edge_meas("c1", "v(a)", vdd / 2, "d1", 0, wins)
+    ctl += edge_meas("c3", "v(a)", vdd / 2, "d3", 0, wins)
+    ctl += eye_meas("c1", "d1", wins)
+    ctl += ["quit", ".endc", ".end", ""]
+    return out + "\n".join(ctl)
+
+
+def m2c_deck(corner, sizes, sub="mcml_m2c_x1", extra="", fast=CONV_FAST):
+    """MCML -> CMOS: an X1 level-1 gate drives A; Z drives one sg13g2_inv_1
+    input and C_CMOS of wire."""
+    vdd = CORNERS[corner][2]
+    sw = SWING_RATIO * vdd
+    edges, wins, tend = conv_pattern(fast)
+    out = conv_header("mcml_m2c_x1 %s" % corner, corner) + extra
+    out += "XB vdd 0 vn vp mcml_bias %s\n" % bias_params(sizes["1"])
+    out += "Vin in 0 %s\n" % pwl(edges, -sw, sw, T_EDGE)
+    out += diff_src("i", "ip", "inn", "in", vdd, sw)
+    out += "Xdrv ip inn ap an vdd 0 vn vp mcml_l1 %s\n" % gate_params(scaled(sizes["1"], 1))
+    out += "VDDM vddm 0 %g\n" % vdd
+    out += "Xm ap an z vddm 0 vn vp %s\nXld zo z vdd 0 sg13g2_inv_1\nCw z 0 %g\n" % (sub, C_CMOS)
+    ctl = [".control", "set noaskquit", "op",
+           "let r = @n.xm.xmt.nsg13_lv_nmos[ids]", 'echo "RES itail $&r"',
+           "tran 5p %g" % tend, "let da = v(ap) - v(an)", "let im = -i(VDDM)"]
+    hi_t, lo_t = edges[1] - 20e-12, edges[2] - 20e-12
+    ctl += meas("tran", "z_hi", "find v(z) at=%g" % hi_t) + meas("tran", "z_lo", "find v(z) at=%g" % lo_t)
+    ctl += meas("tran", "i_hi", "find im at=%g" % hi_t) + meas("tran", "i_lo", "find im at=%g" % lo_t)
+    ctl += meas("tran", "i_fast", "avg im from=%g to=%g" % (wins[DCD_HALF], wins[DCD_HALF] + 2 * DCD_HALF))
+    ctl += edge_meas("m", "da", 0, "v(z)", vdd / 2, wins)
+    ctl += eye_meas("m", "v(z)", wins)
+    ctl += ["quit", ".endc", ".end", ""]
     return out + "\n".join(ctl)
 
 
@@ -566,7 +767,9 @@ def write_atomic(path, text):
         raise
 
 
-def sizes_json(bias_tt):
+def sizes_json(bias_tt, blocks):
+    """The table: every gate level per drive, then the bias cell and the
+    converters (X1 only) with their devices named as in the netlists."""
     levels = {}
     for lv, s1 in SIZES_X1.items():
         levels[lv] = {}
@@ -574,6 +777,7 @@ def sizes_json(bias_tt):
             s = scaled(s1, d)
             levels[lv]["X%d" % d] = {"tail": s["tail"], "pair": s["pair"], "load": s["load"],
                                       "itail_ua": round(d * ITAIL_X1 * 1e6, 3)}
+    levels.update(blocks)
     return json.dumps({
         "generated_by": "spice/size.py",
         "vdd": VDD_NOM, "swing_v": round(SWING_RATIO * VDD_NOM, 4),
@@ -583,38 +787,155 @@ def sizes_json(bias_tt):
 
 
 def load_sizes(path):
-    """X1 sizes from tech/sizes.json."""
+    """X1 sizes of the gate levels from tech/sizes.json."""
     with open(path) as f:
         js = json.load(f)
     out = {}
-    for lv, drives in js["levels"].items():
-        x1 = drives["X1"]
+    for lv in GATES:
+        x1 = js["levels"][lv]["X1"]
         out[lv] = {"tail": x1["tail"], "load": x1["load"], "pair": x1["pair"]}
     return out
 
 
-def check_bias_defaults():
-    """The defaults in mcml_bias.sp must be the level-1 X1 sizes, so that a
-    layout drawn from that netlist is the circuit that was simulated."""
-    with open(os.path.join(HERE, "mcml_bias.sp")) as f:
+# ---------------------------------------------------------------- netlists
+
+class NetlistError(Exception):
+    """A subcircuit in spice/ that cannot be read or breaks a layout limit."""
+
+
+# Table entry -> (file, subcircuit).  Instance XNAME is table device NAME.
+BLOCKS = {"bias": ("mcml_bias.sp", "mcml_bias"),
+          "c2m": ("mcml_conv.sp", "mcml_c2m_x1"),
+          "m2c": ("mcml_conv.sp", "mcml_m2c_x1")}
+# What the layout generator can draw (docs/slice.md): MOS length, rppd
+# segments of one width up to a body length, and their number in a cell.
+L_MAX, RES_W, RES_L_MAX, RES_MAX = 2.0, 0.5, 20.0, 12
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def subckt(file, name):
+    """Text of .subckt name ... .ends name in spice/file."""
+    path = os.path.join(HERE, file)
+    with open(path) as f:
         text = f.read()
-    m = re.search(r"\.subckt mcml_bias[^\n]*\n((?:\+[^\n]*\n)+)", text)
-    got = dict(re.findall(r"(\w+)=(\S+)", m.group(1))) if m else {}
-    want = dict(kv.split("=") for kv in bias_params(SIZES_X1["1"]).split())
-    bad = [k for k in want if got.get(k, "").rstrip("u") and
-           abs(float(got[k].rstrip("u")) - float(want[k].rstrip("u"))) > 1e-9]
-    bad += [k for k in want if k not in got]
-    return ["mcml_bias.sp default %s=%s, sizes need %s" % (k, got.get(k), want[k]) for k in bad]
+    m = re.search(r"^\.subckt %s\b.*?^\.ends %s\b[^\n]*" % (name, name), text, re.M | re.S)
+    if not m:
+        raise NetlistError("%s: no subcircuit %s" % (path, name))
+    return m.group(0)
 
 
-def bias_results(corners, jobs):
-    decks = [((c, "res_typ"), "bias_%s" % c, c, bias_deck(SIZES_X1["1"], c)) for c in corners]
+def on_grid(x, what):
+    g = round(x / 0.005) * 0.005
+    if abs(g - x) > 1e-6 or g <= 0:
+        raise NetlistError("%s = %g um is not a positive multiple of 5 nm" % (what, x))
+    return round(g, 3)
+
+
+def netlist_sizes(file, name):
+    """Devices of a subcircuit in table form: {"devices": {NAME: {wf, nf, l}},
+    "resistors": {NAME: {w, l}}} in um; expressions take the defaults of the
+    .subckt parameters."""
+    lines = []
+    for raw in subckt(file, name).splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        elif raw.strip() and not raw.startswith("*"):
+            lines.append(raw)
+
+    def num(v):
+        return float(v[:-1]) if v.endswith("u") else float(v)
+    params = {k: num(v) for k, v in re.findall(r"(\w+)=(\S+)", lines[0])}
+
+    def value(v, what):
+        if v.startswith("{"):
+            try:
+                return eval(v.strip("{}"), {"__builtins__": {}}, dict(params))
+            except Exception as e:
+                raise NetlistError("%s: %s: %s" % (file, what, e))
+        return num(v)
+    devs, res = {}, {}
+    for line in lines[1:-1]:
+        f = line.split()
+        kv = dict(x.split("=", 1) for x in f if "=" in x)
+        pos = [x for x in f if "=" not in x]
+        inst, model = pos[0], pos[-1]
+        where = "%s %s %s" % (file, name, inst)
+        if not inst.upper().startswith("X") or not {"w", "l"} <= set(kv):
+            raise NetlistError("%s: not a kit device with w and l" % where)
+        w, l = value(kv["w"], where), value(kv["l"], where)
+        if model in MOS:
+            nf = int(round(value(kv.get("ng", "1"), where)))
+            devs[inst[1:]] = {"wf": on_grid(w / nf, where + " wf"), "nf": nf,
+                              "l": on_grid(l, where + " l")}
+        elif model == "rppd":
+            res[inst[1:]] = {"w": on_grid(w, where + " w"), "l": on_grid(l, where + " l")}
+        else:
+            raise NetlistError("%s: model %s is neither %s nor rppd" % (where, model, " nor ".join(MOS)))
+    out = {"devices": devs}
+    if res:
+        out["resistors"] = res
+    return out
+
+
+def block_tables():
+    """Table entries of the bias cell and the converters; the c2m MCML stage
+    is the level-1 X1 stage, so it also gives tail, pair and load."""
+    out = {}
+    for key, (file, name) in BLOCKS.items():
+        e = netlist_sizes(file, name)
+        if key == "c2m":
+            d = e["devices"]
+            e = dict(e, tail=d["MT"], pair=[d["M1P"]], load=d["MLZ_P"])
+        out[key] = {"X1": e}
+    return out
+
+
+def check_netlists(blocks, table=None):
+    """Layout limits of every device; the replica devices of the bias cell and
+    the c2m stage must be the level-1 X1 sizes (so that what is drawn is what
+    was simulated); in test mode the table must hold these netlists."""
+    l1 = SIZES_X1["1"]
+    want = {"bias": {"MSN": l1["pair"][0], "MSP": l1["pair"][0], "MTN": l1["tail"],
+                     "MTP": l1["tail"], "MLP": l1["load"]},
+            "c2m": {"MT": l1["tail"], "M1P": l1["pair"][0], "M1N": l1["pair"][0],
+                    "MLZ_P": l1["load"], "MLZ_N": l1["load"]},
+            "m2c": {"MT": l1["tail"]}}
+    bad = []
+    for key, e in blocks.items():
+        x1 = e["X1"]
+        file, name = BLOCKS[key]
+        for dev, sz in x1["devices"].items():
+            if sz["l"] > L_MAX:
+                bad.append("%s %s: L = %g um > %g um" % (name, dev, sz["l"], L_MAX))
+            if dev in want[key] and sz != want[key][dev]:
+                bad.append("%s %s: %s, level-1 X1 needs %s" % (name, dev, sz, want[key][dev]))
+        rs = x1.get("resistors", {})
+        if len(rs) > RES_MAX:
+            bad.append("%s: %d rppd segments > %d" % (name, len(rs), RES_MAX))
+        for dev, r in rs.items():
+            if r["w"] != RES_W or r["l"] > RES_L_MAX:
+                bad.append("%s %s: rppd %g x %g um, the generator draws %g x <= %g um" %
+                           (name, dev, r["w"], r["l"], RES_W, RES_L_MAX))
+        if table is not None and table.get(key) != e:
+            bad.append("tech/sizes.json levels.%s differs from spice/%s (run make -C spice all)" %
+                       (key, file))
+    return bad
+
+
+# ---------------------------------------------------------------- bias, converters
+
+def bias_results(corners, jobs, tag):
+    l1 = SIZES_X1["1"]
+    decks = [((c, "res_typ"), "%s_bias_%s" % (tag, c), c, bias_deck(l1, c)) for c in corners]
     if "tt" in corners:
         for res in ("res_wcs", "res_bcs"):
-            decks.append((("tt", res), "bias_tt_%s" % res, "tt", bias_deck(SIZES_X1["1"], "tt", res)))
+            decks.append((("tt", res), "%s_bias_tt_%s" % (tag, res), "tt", bias_deck(l1, "tt", res)))
+    decks += [((c, "loop"), "%s_bias_loop_%s" % (tag, c), c, bias_loop_deck(l1, c)) for c in corners]
     raw = run_all(jobs, decks)
     out = {}
     for (c, res), r in raw.items():
+        if res == "loop":
+            continue
         vdd = CORNERS[c][2]
         sw = vdd - r["op_nb"]
         bad = []
@@ -625,11 +946,181 @@ def bias_results(corners, jobs):
         elif r["st_max"] - r["st_min"] > 0.002:
             bad.append("replica output still moves %.1f mV after the supply step" %
                        ((r["st_max"] - r["st_min"]) * 1e3))
-        out[(c, res)] = {"raw": r, "swing": sw, "fail": bad}
+        loops = {}
+        if res == "res_typ":
+            lr = raw[(c, "loop")]
+            for loop in BIAS_LOOPS:
+                for k, cl in enumerate(BIAS_CLOAD):
+                    n = "%s%d" % (loop.lower(), k)
+                    ugf, ph = lr["loop_%s_ugf" % n], lr["loop_%s_ph" % n]
+                    pm = None if ph is None else 180 + ph
+                    loops[(loop, cl)] = (lr["loop_%s_gain" % n], ugf, pm)
+                    if pm is None or pm < PM_MIN:
+                        bad.append("loop %s with %g pF: phase margin %s < %g deg" %
+                                   (loop, cl * 1e12, fmt(pm, 1, "%.1f"), PM_MIN))
+        out[(c, res)] = {"raw": r, "swing": sw, "loops": loops, "fail": bad}
     return out
 
 
-def report(results, bias, corners, mode, search_log):
+def duty_error(r, name):
+    """duty(out) - duty(in) in the DCD_HALF period."""
+    a, b = r.get(name + "_hi_in"), r.get(name + "_hi_out")
+    return None if a is None or b is None else (b - a) / (2 * DCD_HALF)
+
+
+def max_toggle(ok):
+    """Highest toggle rate (Hz) of the bench's list up to which every rate passes."""
+    best = None
+    for h in (CONV_SLOW,) + CONV_FAST:
+        if not ok(h):
+            break
+        best = 1 / (2 * h)
+    return best
+
+
+def conv_metrics(kind, corner, r):
+    vdd = CORNERS[corner][2]
+    sw = SWING_RATIO * vdd
+    it_target = ITAIL_X1 * vdd / VDD_NOM
+    key = lambda h: int(round(h * 1e12))
+    m = {"raw": r, "itail": r["itail"], "fail": []}
+    bad = m["fail"]
+    if r["itail"] is None or abs(r["itail"] / it_target - 1) > ITAIL_TOL:
+        bad.append("tail current %s vs %.1f uA +-%d%%" %
+                   (fmt(r["itail"], 1e6, "%.2f"), it_target * 1e6, ITAIL_TOL * 100))
+    if kind == "c2m":
+        name = "c1"
+        m["swing"] = None if None in (r["d_hi"], r["d_lo"]) else min(r["d_hi"], -r["d_lo"])
+        if m["swing"] is None or abs(m["swing"] / sw - 1) > SWING_TOL:
+            bad.append("swing %s mV vs %.1f mV +-%d%%" %
+                       (fmt(m["swing"], 1e3, "%.1f"), sw * 1e3, SWING_TOL * 100))
+
+        def ok(h):
+            hi, lo = r["eye_hi_%d" % key(h)], r["eye_lo_%d" % key(h)]
+            return None not in (hi, lo) and min(hi, -lo) >= (1 - NM_FRAC) * sw
+        m["toggle"] = max_toggle(ok)
+        if (m["toggle"] or 0) < C2M_TOGGLE:
+            bad.append("eye centre short of %.0f %% of VDD/4 at %.0f MHz" %
+                       ((1 - NM_FRAC) * 100, C2M_TOGGLE / 1e6))
+        # an X1 stage drives an X4 input like an X1 gate would: slowly, but
+        # the X4 gate must reach its full swing once settled
+        m["heavy"] = None if None in (r["o3_hi"], r["o3_lo"]) else min(r["o3_hi"], -r["o3_lo"])
+        if m["heavy"] is None or m["heavy"] < (1 - SWING_TOL) * sw:
+            bad.append("X4 level-3 gate swing %s mV < %.1f mV" %
+                       (fmt(m["heavy"], 1e3, "%.1f"), (1 - SWING_TOL) * sw * 1e3))
+        m["tr3"], m["tf3"] = r["c3_tr"], r["c3_tf"]
+        m["i_static"], m["i_fast"] = r["i_slow"], r["i_fast"]
+    else:
+        name = "m"
+        m["vol"], m["voh"] = r["z_lo"], r["z_hi"]
+        if None in (m["vol"], m["voh"]) or m["vol"] > RAIL_FRAC * vdd or m["voh"] < (1 - RAIL_FRAC) * vdd:
+            bad.append("settled levels %s / %s V not within %.0f %% of the rails" %
+                       (fmt(m["vol"], 1, "%.3f"), fmt(m["voh"], 1, "%.3f"), RAIL_FRAC * 100))
+
+        def ok(h):
+            hi, lo = r["eye_hi_%d" % key(h)], r["eye_lo_%d" % key(h)]
+            return None not in (hi, lo) and hi >= TOGGLE_FRAC * vdd and lo <= (1 - TOGGLE_FRAC) * vdd
+        m["toggle"] = max_toggle(ok)
+        if (m["toggle"] or 0) < M2C_TOGGLE:
+            bad.append("output short of %.0f/%.0f %% of VDD at %.0f MHz" %
+                       ((1 - TOGGLE_FRAC) * 100, TOGGLE_FRAC * 100, M2C_TOGGLE / 1e6))
+        m["i_static"] = mean(r["i_hi"], r["i_lo"])
+        m["i_fast"] = r["i_fast"]
+    m["tr"], m["tf"] = r[name + "_tr"], r[name + "_tf"]
+    if None in (m["tr"], m["tf"]):
+        bad.append("output did not follow the input")
+    m["dcd"] = duty_error(r, name)
+    if m["dcd"] is None or abs(m["dcd"]) > DCD_MAX:
+        bad.append("duty-cycle distortion %s %% at %.0f MHz (limit %.0f %%)" %
+                   (fmt(m["dcd"], 100, "%+.1f"), 0.5e-6 / DCD_HALF, DCD_MAX * 100))
+    return m
+
+
+CONV_DECKS = {"c2m": c2m_deck, "m2c": m2c_deck}
+
+
+def conv_results(corners, jobs, tag):
+    decks = [((k, c), "%s_%s_%s" % (tag, k, c), c, f(c, SIZES_X1))
+             for k, f in CONV_DECKS.items() for c in corners]
+    raw = run_all(jobs, decks)
+    return {key: conv_metrics(key[0], key[1], r) for key, r in raw.items()}
+
+
+# The m2c output node is pulled up by one mirror and down by two, so the
+# width of the last mirror device sets the balance of its rise and fall
+# delays; 'all' searches it and the netlist must carry the result.  (In the
+# c2m the input inverter hardly moves the balance: worst duty-cycle error
+# 1.8 % with MIN/MIP = 0.5/1.0 um, 1.8 % with MIN = 2 um, 1.1 % with a weak
+# MIP = 0.3 um; it keeps the sg13g2-like 0.5/1.0 um.)
+BALANCE = {"m2c": ("XMNM", 0.30, 1.50)}
+
+
+def with_width(kind, w):
+    """The converter subcircuit renamed, with its balance device at width w."""
+    inst = BALANCE[kind][0]
+    file, name = BLOCKS[kind]
+    text = subckt(file, name).replace(name, "%s_w" % name)
+    text, n = re.subn(r"^(%s .*?) w=\S+" % inst, r"\1 w=%gu" % w, text, flags=re.M)
+    if n != 1:
+        raise NetlistError("%s: no device %s" % (name, inst))
+    return "%s_w" % name, text + "\n"
+
+
+def balance(kind, corners, jobs, log):
+    """Width (on a 50 nm grid) of the balance device that minimises the worst
+    duty-cycle error over the corners.  The error moves monotonically with
+    the width, so bisect on the sign of the centre of the corner spread and
+    keep the better of the last two widths."""
+    inst, w_lo, w_hi = BALANCE[kind]
+    cache = {}
+
+    def dcds(k):
+        if k not in cache:
+            w = round(w_lo + k * 0.05, 3)
+            sub, text = with_width(kind, w)
+            decks = [(c, "bal_%s_%g_%s" % (kind, w, c), c,
+                      CONV_DECKS[kind](c, SIZES_X1, sub, text, (DCD_HALF,))) for c in corners]
+            cache[k] = [duty_error(r, "m")
+                        for r in run_all(jobs, decks).values()]
+            if None in cache[k]:
+                raise NetlistError("%s: output does not follow with %s w = %g um" % (kind, inst, w))
+        return cache[k]
+
+    def high(k):
+        d = dcds(k)
+        return max(d) + min(d) > 0
+
+    def worst(k):
+        return max(map(abs, dcds(k)))
+    lo, hi = 0, int(round((w_hi - w_lo) / 0.05))
+    if high(lo) != high(hi):
+        while hi - lo > 1:
+            mid = (lo + hi) // 2
+            if high(mid) == high(lo):
+                lo = mid
+            else:
+                hi = mid
+    k = min((lo, hi), key=worst)
+    w = round(w_lo + k * 0.05, 3)
+    log("%s: balance device %s w = %.2f um, worst duty-cycle error %.2f %%" %
+        (kind, inst, w, 100 * worst(k)))
+    return w
+
+
+def check_balance(found):
+    """The netlists must carry the widths the search found."""
+    bad = []
+    for kind, w in found.items():
+        inst = BALANCE[kind][0]
+        file, name = BLOCKS[kind]
+        got = netlist_sizes(file, name)["devices"][inst[1:]]
+        if abs(got["wf"] * got["nf"] - w) > 1e-9:
+            bad.append("spice/%s %s %s: w = %g um, the balance search found %g um; update the netlist" %
+                       (file, name, inst, got["wf"] * got["nf"], w))
+    return bad
+
+
+def report(results, bias, conv, corners, mode, search_log):
     L = []
     w = L.append
     w("# PEMSYN MCML sizing report")
@@ -727,6 +1218,19 @@ def report(results, bias, corners, mode, search_log):
         w("Level-1 gate swing over all drives and corners: %.1f .. %.1f mV." %
           (min(g) * 1e3, max(g) * 1e3))
     w("")
+    w("Loop gain of both bias loops (broken at the replica gate, Middlebrook double "
+      "injection), with nothing else and with %g pF on VN and VP; target phase margin >= %g deg:" %
+      (BIAS_CLOAD[-1] * 1e12, PM_MIN))
+    w("")
+    w("| corner | loop | load (pF) | DC gain (dB) | unity gain (MHz) | phase margin (deg) |")
+    w("|---|---|---|---|---|---|")
+    for (c, res), b in sorted(bias.items()):
+        for (loop, cl), (g0, ugf, pm) in sorted(b["loops"].items()):
+            w("| %s | %s | %g | %s | %s | %s |" % (c, loop, cl * 1e12, fmt(g0, 1, "%.1f"),
+                                                 fmt(ugf, 1e-6, "%.2f"), fmt(pm, 1, "%.1f")))
+    w("")
+    if conv:
+        nfail += conv_report(w, conv, corners)
     if "3" in results:
         w("## Level-3 stack at each corner (X1, inputs S1 = S0 = D3 = 1)")
         w("")
@@ -752,6 +1256,63 @@ def report(results, bias, corners, mode, search_log):
     return "\n".join(L) + "\n", nfail
 
 
+def conv_report(w, conv, corners):
+    """Converter tables; returns the number of rows that miss a target."""
+    nfail = 0
+    w("## Converters")
+    w("")
+    w("mcml_c2m_x1: driven by sg13g2_inv_1; load 'std' = %d X1 level-1 inputs + %.0f fF per line, "
+      "'heavy' = the bottom input (S1) of an X4 level-3 gate + %.0f fF. Delay: A at VDD/2 to "
+      "Z_P - Z_N = 0. Toggle: highest rate of %s MHz up to which Z_P - Z_N at the centre of "
+      "each half period (input edge + half a half period + slow delay) is still beyond "
+      "%.0f %% of VDD/4 both ways, the input level the library's noise margin restores "
+      "(target %.0f MHz). X4 gate: its swing %.0f ns after S1 "
+      "moved (target >= %.0f %% of VDD/4). DCD: duty(Z) - duty(A) at %.0f MHz (limit %.0f %%). "
+      "Current: the converter's own supply, mean over both states and while toggling at %.0f MHz." %
+      (FANOUT, C_WIRE * 1e15, C_WIRE * 1e15,
+       ", ".join("%.0f" % (0.5e-6 / h) for h in (CONV_SLOW,) + CONV_FAST),
+       (1 - NM_FRAC) * 100, C2M_TOGGLE / 1e6, CONV_SLOW * 1e9, (1 - SWING_TOL) * 100,
+       0.5e-6 / DCD_HALF, DCD_MAX * 100, 0.5e-6 / DCD_HALF))
+    w("")
+    w("| corner | Itail (uA) | swing (mV) | delay std r/f (ps) | delay heavy r/f (ps) "
+      "| X4 gate swing (mV) | toggle (MHz) | DCD (%) | I static / toggling (uA) | result |")
+    w("|---|---|---|---|---|---|---|---|---|---|")
+    for c in corners:
+        m = conv[("c2m", c)]
+        nfail += bool(m["fail"])
+        w("| %s | %s | %s | %s / %s | %s / %s | %s | %s | %s | %s / %s | %s |" % (
+            c, fmt(m["itail"], 1e6, "%.2f"), fmt(m["swing"], 1e3, "%.1f"),
+            fmt(m["tr"], 1e12, "%.0f"), fmt(m["tf"], 1e12, "%.0f"),
+            fmt(m["tr3"], 1e12, "%.0f"), fmt(m["tf3"], 1e12, "%.0f"), fmt(m["heavy"], 1e3, "%.1f"),
+            fmt(m["toggle"], 1e-6, "%.0f"), fmt(m["dcd"], 100, "%+.2f"),
+            fmt(m["i_static"], 1e6, "%.1f"), fmt(m["i_fast"], 1e6, "%.1f"),
+            "pass" if not m["fail"] else "**FAIL**: " + "; ".join(m["fail"])))
+    w("")
+    w("mcml_m2c_x1: A driven by an X1 level-1 gate; Z loads one sg13g2_inv_1 input and "
+      "%.0f fF. Levels: Z settled at the end of a %.0f ns half period (limit %.0f %% of VDD "
+      "from the rails). Delay: A_P - A_N = 0 to Z at VDD/2. Toggle: highest rate of the list "
+      "up to which Z at the centre of each half period is still below %.0f %% and above %.0f %% of VDD (target %.0f MHz). DCD: duty(Z) - "
+      "duty(A) at %.0f MHz. Current: the converter's own supply, static mean of both states "
+      "and while toggling at %.0f MHz." %
+      (C_CMOS * 1e15, CONV_SLOW * 1e9, RAIL_FRAC * 100, (1 - TOGGLE_FRAC) * 100,
+       TOGGLE_FRAC * 100, M2C_TOGGLE / 1e6, 0.5e-6 / DCD_HALF, 0.5e-6 / DCD_HALF))
+    w("")
+    w("| corner | Itail (uA) | VOL / VOH (V) | delay r/f (ps) | toggle (MHz) | DCD (%) "
+      "| I static / toggling (uA) | result |")
+    w("|---|---|---|---|---|---|---|---|")
+    for c in corners:
+        m = conv[("m2c", c)]
+        nfail += bool(m["fail"])
+        w("| %s | %s | %s / %s | %s / %s | %s | %s | %s / %s | %s |" % (
+            c, fmt(m["itail"], 1e6, "%.2f"), fmt(m["vol"], 1, "%.3f"), fmt(m["voh"], 1, "%.3f"),
+            fmt(m["tr"], 1e12, "%.0f"), fmt(m["tf"], 1e12, "%.0f"),
+            fmt(m["toggle"], 1e-6, "%.0f"), fmt(m["dcd"], 100, "%+.2f"),
+            fmt(m["i_static"], 1e6, "%.1f"), fmt(m["i_fast"], 1e6, "%.1f"),
+            "pass" if not m["fail"] else "**FAIL**: " + "; ".join(m["fail"])))
+    w("")
+    return nfail
+
+
 def mean(a, b):
     return None if a is None or b is None else (a + b) / 2
 
@@ -765,6 +1326,9 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     ap.add_argument("--sizes", default=os.path.join(ROOT, "tech", "sizes.json"))
     ap.add_argument("--report", default=None)
+    ap.add_argument("--keep-levels", action="store_true",
+                    help="'all': verify the gate levels of the table at every corner and keep "
+                         "them (no search); size only the bias cell and the converters")
     a = ap.parse_args(argv)
     corners = (a.corners or ("tt,sf,fs,ss,ff" if a.mode == "all" else "tt,ss")).split(",")
     for c in corners:
@@ -779,7 +1343,9 @@ def main(argv=None):
 
     SIZES_X1.clear()
     try:
-        if a.mode == "all":
+        blocks = block_tables()
+        search_levels = a.mode == "all" and not a.keep_levels
+        if search_levels:
             for lv in GATES:
                 s = search(lv, corners, a.jobs, log)
                 if s is None:
@@ -796,14 +1362,27 @@ def main(argv=None):
                 nbad = sum(bool(m["fail"]) for m in results[lv].values())
                 log("level %s verified: %d of %d drive/corner points miss a target" %
                     (lv, nbad, len(results[lv])))
-                if not nbad or a.mode != "all" or not grow(lv, log):
+                if not nbad or not search_levels or not grow(lv, log):
                     break
-        bias = bias_results(corners, a.jobs)
+        bias = bias_results(corners, a.jobs, a.mode)
+        found = {}
+        if a.mode == "all":
+            for kind in BALANCE:
+                found[kind] = balance(kind, corners, a.jobs, log)
+        conv = conv_results(corners, a.jobs, a.mode)
+        table = None
+        if a.mode == "test":
+            with open(a.sizes) as f:
+                table = json.load(f)["levels"]
+        mism = check_netlists(blocks, table) + check_balance(found)
     except DeckError as e:
         print("error: %s; nothing written" % e, file=sys.stderr)
         return 2
-    text, nfail = report(results, bias, corners, a.mode, log_lines if a.mode == "all" else [])
-    mism = check_bias_defaults()
+    except NetlistError as e:
+        print("error: %s; nothing written" % e, file=sys.stderr)
+        return 2
+    mode = a.mode + (" --keep-levels" if a.keep_levels else "")
+    text, nfail = report(results, bias, conv, corners, mode, log_lines if a.mode == "all" else [])
     for s in mism:
         print("error: " + s, file=sys.stderr)
     nfail += len(mism)
@@ -811,7 +1390,7 @@ def main(argv=None):
                        else os.path.join(BUILD, "test_report.md"))
     write_atomic(rpt, text)
     if a.mode == "all" and nfail == 0:
-        write_atomic(a.sizes, sizes_json(bias[("tt", "res_typ")]["raw"]))
+        write_atomic(a.sizes, sizes_json(bias[("tt", "res_typ")]["raw"], blocks))
         print("wrote %s" % a.sizes)
     print("wrote %s; %s" % (rpt, "all targets met" if nfail == 0 else "%d misses" % nfail))
     return 0 if nfail == 0 else 1

@@ -60,17 +60,27 @@ class BadInput(unittest.TestCase):
         real = size.run_deck
 
         def flaky(name, corner, text, timeout=600):
-            if "_l1_x8_" in name:
+            if "_l1_x2_" in name:
                 return real(name, corner, NONCONVERGING)
             return real(name, corner, text, timeout)
 
         with mock.patch.object(size, "run_deck", flaky), \
                 mock.patch.object(size, "search", lambda lv, c, j, log: size.level_sizes(
                     [(2.0, 4)] * size.GATES[lv]["npair"])):
-            rc, err = run_main(["all", "--corners", "tt", "--jobs", "2",
+            rc, err = run_main(["all", "--corners", "tt", "--jobs", "1",
                                 "--sizes", self.sizes, "--report", self.report])
         self.assertNotEqual(rc, 0)
-        self.assertRegex(err, r"deck \S+_l1_x8_tt\.sp, corner tt: simulation did not converge")
+        self.assertRegex(err, r"deck \S+_l1_x2_tt\.sp, corner tt: simulation did not converge")
+        self.assertFalse(os.path.exists(self.sizes))
+        self.assertFalse(os.path.exists(self.report))
+
+    def test_bad_netlist_writes_nothing(self):
+        """A converter netlist that cannot be read stops the run before any deck."""
+        with mock.patch.dict(size.BLOCKS, {"m2c": ("mcml_conv.sp", "no_such_cell")}):
+            rc, err = run_main(["all", "--corners", "tt", "--jobs", "1",
+                                "--sizes", self.sizes, "--report", self.report])
+        self.assertEqual(rc, 2)
+        self.assertRegex(err, r"mcml_conv\.sp: no subcircuit no_such_cell")
         self.assertFalse(os.path.exists(self.sizes))
         self.assertFalse(os.path.exists(self.report))
 

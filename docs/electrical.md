@@ -5,8 +5,13 @@ size comes from. The sizes themselves are found by simulation
 (`spice/size.py`, kit models `cornerMOSlv.lib`, devices `sg13_lv_nmos` and
 `sg13_lv_pmos`) and land in `tech/sizes.json`; every measured number quoted
 below is from `reports/sizing.md`, which the same run writes. Run
-`make -C spice all` to size and report (10–12 minutes with two jobs on a shared machine),
-`make -C spice test` to re-verify the table at tt and ss (83–130 s with two jobs),
+`make -C spice all` to size everything and report (search of every gate
+level, then the bias cell and the converters), `make -C spice blocks` to
+keep the gate levels of the table (verified at every corner, not searched
+again) and size only the bias cell and the converters (7–20 minutes with
+three jobs on a shared machine; the current table was written this way, see
+§7), `make -C spice test` to re-verify the table, the bias cell and the
+converters at tt and ss (108 s with two jobs at a load average of 12),
 `make -C spice check-bad` for the bad-input tests.
 
 Corners: tt 25 °C, sf and fs 25 °C, all at 1.20 V; slow = `mos_ss`, 1.08 V,
@@ -39,46 +44,48 @@ alone may carry.
   gate at VDD and its drain at VDD − ΔV, so it stays saturated while
   ΔV < Vth (000, §2.2.2: "Vgd = R_D·I_SS ≤ V_T,n"). The body-affected Vth of
   the top-pair devices is 0.49–0.54 V at all corners (level-3 table in
-  `reports/sizing.md`); at ss the top on device XD31 has Vds − Vdsat = +127 mV.
+  `reports/sizing.md`); at ss the top on device XD31 has Vds − Vdsat = +122 mV.
 * Upper limit, PMOS load in triode: the load drops ΔV at
   |Vgs| = VDD − VP. Measured (level 3, load XL2): tt |Vgs| 0.862 V,
-  |Vth| 0.41 V, Vds 0.300 V against Vdsat 0.378 V; ss 0.262 V against 0.423 V;
-  ff 0.331 V against 0.346 V. The load is in triode at every corner, at ff only
-  just (15 mV). A larger ΔV would push the fast-corner load into saturation
+  |Vth| 0.41 V, Vds 0.302 V against Vdsat 0.378 V; ss 0.267 V against 0.422 V;
+  ff 0.333 V against 0.346 V. The load is in triode at every corner, at ff only
+  just (13 mV). A larger ΔV would push the fast-corner load into saturation
   (output resistance no longer ≈ ΔV/I, and a 003 §5.4 note: "the PMOS loads
   must operate in the linear region").
 * Lower limit, complete switching: the off device of a pair sits ΔV below the
   on device's Vgs, so its share of the tail current falls by one decade per
   subthreshold slope (≈ 100 mV/decade at 125 °C). With ΔV = 270 mV at ss the
-  off devices of a level-3 stack carry 0.27, 0.20 and 0.09 µA of 17.5 µA
-  (≈ 3 %), and the swing is 256.6 mV = 95.0 % of VDD/4 (the Carleton 95 %
-  voltage swing ratio, 003 §2.5.5). The condition ΔV ≥ VDD − Vx − Vt for the
+  off devices of a level-3 stack carry 0.28, 0.21 and 0.09 µA of 17.6 µA
+  (≈ 3 %), and the swing is 261.8 mV = 97.0 % of VDD/4 (the Carleton 95 %
+  voltage swing ratio, 003 §2.5.5, is the limit). The condition ΔV ≥ VDD − Vx − Vt for the
   off device (003 §5.1.1, eq. 5.1.2) is what the swept transfer curve checks.
 
 ΔV = VDD/4 sits between these limits at every corner. It is a ratio of VDD
 because the bias cell derives it from a divider of equal poly resistors, which
 is process- and temperature-independent; the slow corner loses swing
-(270 mV) together with supply, the fast corner gains both.
+(270 mV) together with supply, the fast corner gains both. The bias
+replica carries the leakage of an off pair device like a gate (§5), so the
+leakage of the gates' off devices no longer comes off the low-side swing.
 
 **Tail current and delay.** The delay is ≈ 0.69 · C · ΔV / I (000 §3.1,
 τ = V_SWING/I_bias·(Ci + CL); 003 §2.5.1). With I = 20 µA and ΔV = 300 mV,
-the measured level-1 X1 delay at tt, 124 ps (load: two X1 level-1 inputs plus
+the measured level-1 X1 delay at tt, 125 ps (load: two X1 level-1 inputs plus
 5 fF per output line), corresponds to C = t·I/(0.69·ΔV) = 12 fF per output.
 X2/X4/X8 double the current and every device each step, so the gate's own
-capacitance grows with I while the fixed load does not: 124 → 72 → 47 → 35 ps
+capacitance grows with I while the fixed load does not: 125 → 72 → 47 → 35 ps
 (tt). X1 power is 24 µW at 1.2 V (20 µA); the load resistance is
 ΔV/I = 15 kΩ. 20 µA is the seed library's bias current (000, Table 3.1); at
 1.2 V it gives level-1 delays near 125 ps with the small devices found below.
-Over the corners the measured X1 tail current is 17.4 µA (ss, −3.3 % of
-18 µA) to 22.3 µA (ff, +1.1 % of 22 µA).
+Over the corners the measured X1 tail current is 17.5 µA (ss, −2.7 % of
+18 µA) to 22.2 µA (ff, +1.0 % of 22 µA).
 
 **Headroom of the tail.** Tail: 2 fingers × 2.0 µm, L = 1.0 µm (X1 W/L = 4),
 VN 0.39–0.44 V, Vdsat 0.15–0.23 V. L is long for matching and for a Vds
 dependence the replica can correct; the replica in the bias cell runs its tail
 at the drain voltage it has in a level-1 gate (see §5), so the remaining
-error is the difference between levels: level 1 to level 3 is within 0.6 %
+error is the difference between levels: level 1 to level 3 is within 0.7 %
 at every corner. In the deepest stack (level 3, ss) the tail has
-Vds = 0.455 V against Vdsat = 0.231 V.
+Vds = 0.454 V against Vdsat = 0.231 V.
 
 **Stack and input levels (decision).** Every input of every level takes the
 level-1 output levels: high = VDD, low = VDD − ΔV. No input is level-shifted,
@@ -90,14 +97,14 @@ triode when their respective branches are on"); the node under a pair sits one
 top-pair Vgs below VDD and the lower off device is ΔV below its on partner.
 The lower pairs must be wider than the top pair to keep that triode drop
 small, as in the seed's tables (000, Table 3.13: W1 3.6 > W2 3.0 > W3 2.6 µm).
-The cost is delay on the lower inputs: at tt X1, level 2 S 227 ps against
-A 146 ps; level 3 S1 465 ps, S0 363 ps, D3 231 ps. Timing views must keep
+The cost is delay on the lower inputs: at tt X1, level 2 S 228 ps against
+A 147 ps; level 3 S1 468 ps, S0 365 ps, D3 233 ps. Timing views must keep
 per-pin delays; put critical signals on top inputs. `docs/headroom.md`
 shows every node of the level-3 stack.
 
 **PMOS loads.** One load size for every level: 1 finger × 0.5 µm,
 L = 0.18 µm, X-drive = X fingers. VP is set by the bias cell so that
-load × tail current = ΔV; it ranges 0.18 V (ss) to 0.51 V (ff), 0.34 V at tt.
+load × on-side current = ΔV; it ranges 0.185 V (ss) to 0.512 V (ff), 0.339 V at tt.
 The L and W were chosen so that VP stays well inside the bias amplifier's
 output range at every corner and the load is in triode (above).
 
@@ -120,13 +127,16 @@ by 2/4/8 at the same finger width, so VN and VP are the same at every drive.
 | latch | 2 × 2.00 / 1.00 | clock 2 × 1.40 / 0.13; data 2 × 1.25 / 0.13; hold 2 × 1.40 / 0.13 | 1 × 0.50 / 0.18 |
 
 (nf × wf / L in µm, X1.) Every finger is ≤ 2.0 µm; the search minimises
-width, so every size meets its binding target with little margin (for
-example level-1 NM at ss is 108.2 mV against 108.0 mV; level-2/3 swing at ss
-is 256.6 mV against 256.5 mV). Mismatch is not simulated (see open items).
+width, so every size met its binding target with little margin against the
+bias cell it was searched with (the earlier bias cell, see §7; level-1 NM at ss
+108.2 mV against 108.0 mV; level-2/3 swing at ss 256.6 mV against 256.5 mV).
+These sizes are kept; with the present bias cell they have more margin at
+ss (level-1 NM 109.2 mV, level-2/3 swing 261.7 mV). Mismatch is not
+simulated (see open items).
 
 Measured ranges over all four drives and five corners (`reports/sizing.md`):
-level 1 swing 265.7–324.6 mV, NM 108.2–132.5 mV, gain 1.32–1.46; level 2
-NM ≥ 108.9 mV, gain ≥ 1.48; level 3 NM ≥ 120.3 mV, gain ≥ 1.69.
+level 1 swing 271.1–326.9 mV, NM 109.2–133.7 mV, gain 1.34–1.46; level 2
+NM ≥ 110.6 mV, gain ≥ 1.49; level 3 NM ≥ 122.7 mV, gain ≥ 1.71.
 
 ## 4. Latch
 
@@ -134,85 +144,228 @@ Template: clock pair (bottom) steers the tail either to the data pair (CK
 high, transparent) or to the cross-coupled hold pair (CK low). A latch that
 loses its state at low tail current is the known failure; the checks are the
 clock pair's share of the tail current in both states (≥ 98 %, measured
-0.982–0.999, lowest at ss) and the held output: at ss X1 Q dips to 242 mV
-when D moves during hold (limit 162 mV) and returns to ≥ 95 % of VDD/4. The
+0.9817–0.9996, lowest at ss X8, so only 0.17 % above the limit) and the held
+output: at ss X1 Q dips to 246 mV when D moves during hold (limit 162 mV)
+and returns to ≥ 95 % of VDD/4. The
 first search result (clock pair 1.35 µm) held 255.7 mV at ss X8 in the delay
 bench, 0.8 mV short, so the verification widened the latch pairs by one step.
 
 ## 5. Bias cell `mcml_bias` (spice/mcml_bias.sp)
 
-Pins `VDD VSS VN VP`, no enable. One cell drives the shared VN and VP tracks.
+Pins `VDD VSS VN VP`, no enable and no reference pin: the cell starts by
+itself (below) and its only reference is a ratio of equal resistors. One
+cell drives the shared VN and VP tracks. It is drawn in the slice by the
+generator, so it uses only sg13_lv_nmos/pmos fingers of ≤ 1.6 µm (the
+replica tail's 2.0 µm fingers are folded like a gate's), L ≤ 2 µm, PMOS gate
+capacitors of 1.6 × 2 µm fingers, and straight rppd segments; `size.py`
+checks these limits on the netlist.
 
-* Divider of four equal rppd units (0.5 × 29.25 µm, 15 kΩ each) from VDD:
-  t75 = 0.75 · VDD, the output-low reference. Swing = VDD − t75 = VDD/4,
-  a resistor ratio.
-* Loop N: a half-gate replica whose load is one more equal unit R0: R0 from
-  VDD to node na, the level-1 X1 pair device with its gate at VDD, the X1
-  tail with its gate at VN. OTA N drives VN until na = t75, so the replica
-  tail carries (VDD/4)/R0 = 20 µA at 1.2 V at the drain voltage it has in a
-  gate. (A diode-connected tail was tried first: its Vds = VN ≈ 0.4 V is far
-  from a gate's 0.5–0.7 V and the gates ran 14–18 % high at ff for tail
-  L = 0.5–2 µm.)
-* Loop P: the same half gate with the X1 PMOS load; OTA P drives VP until its
-  output nb = t75, so load × current = VDD/4.
-* OTAs: symmetrical OTAs with NMOS inputs (inputs near 0.75 · VDD), output
-  swing close to the rails (VP goes down to 0.18 V at ss); tail bias from four
-  more rppd units into a diode, about (VDD − Vgs)/60 kΩ. Each output has a
-  15 × 15 µm MOS capacitor as dominant pole. A one-off ngspice AC run with the
-  loop broken at each OTA output (not part of the Makefile benches) gave loop
-  gain 27–45 dB, unity gain 6–34 MHz and phase margin 53–84° over the five
-  corners; the benches check start-up and the response to a supply step.
+**Why resistors.** The swing must be a fixed fraction of VDD at every corner
+and temperature, and the X1 current (VDD/4)/R must not follow the MOS
+corners. A MOS-only divider cannot give that: stacked NMOS share the VSS
+bulk (body effect makes the stack unequal), the PMOS share one NWell, and a
+MOS "resistor" in triode moves with Vth and mobility by tens of percent over
+the corners. Equal rppd segments give an exact ratio and a sheet resistance
+that moves only ±10 % (res_bcs/res_wcs) and +2 %/−1 % from 25 °C to
+125 °C/−40 °C. So the cell keeps rppd, ten equal segments.
 
-Device list (for layout; sizes W/L in µm, one finger unless noted):
+* **Resistors**: ten equal rppd segments, 0.5 × 14.5 µm body, 7.5 kΩ each
+  (`res_typ`). RD1–RD8 form the divider: t75 = 0.75 · VDD after two
+  segments (the output-low reference, swing = VDD − t75 = VDD/4), t50 =
+  VDD/2 after four (start-up bias of the OTA tails). RN1 + RN2 = R0 = 15 kΩ
+  is the loop-N replica load. Divider current VDD/60 kΩ = 20 µA at 1.2 V.
+* **Loop N**: a half-gate replica with the level-1 X1 devices: tail MTN (gate
+  VN), on device MSN (gate VDD) into R0, off device MFN (gate t75, a low
+  input; drain VDD, where a gate's off side sits). OTA N moves VN until
+  na = t75, so the on side carries exactly (VDD/4)/R0 = 20 µA at 1.2 V and
+  the tail that plus the off device's leakage, at the drain voltage a
+  level-1 tail has in a gate.
+* **Loop P**: the same half gate (MTP, MSP, MFP) with the gate load MLP
+  (gate VP); OTA P moves VP until nb = t75, so load × on-side current =
+  VDD/4. The off device is what is new against the earlier bias: a gate's
+  low side carries the tail current minus its off devices' leakage (at ss
+  the bottom off device of level 3 carries 0.28 µA of 17.6 µA), and the
+  replica now does too, so that leakage no longer comes off the gates'
+  swing (level-1 ss swing 271.1 mV, was 265.7 mV).
+* **OTAs**: symmetrical OTAs (NMOS pair 1.6/1 µm, PMOS diodes 1/0.5, output
+  mirrors 0.5/2, NMOS mirror 0.5/2) so the outputs reach close to the rails
+  (VP goes down to 0.185 V at ss). Single stage: the only high-impedance node
+  is the output, so a large load on VN or VP (a block's tail and load gates)
+  only lowers the dominant pole. The output mirrors are 1:8 so the unity-gain
+  frequency of the cell alone stays far below the mirror poles. OTA P, whose
+  output sits at 0.19 V at ss, has its output mirrors as stacks of two
+  0.5/2 devices (MPE/MPK, MPF/MPL, MPG/MPI, MPH/MPJ, 1:16): a single device
+  left an offset of −5.2 mV at ss and +5.1 mV at ff from its output
+  resistance, the stacks −3.7 mV and +3.0 mV. OTA tails: MNT/MPT (0.5/1, gate
+  VN) mirror the replica tail, so the OTA current tracks the X1 current
+  (2.0–2.7 µA over the corners in a prototype run, instead of 2.6–11.7 µA
+  with a tail biased from t50); MNS/MPS (0.3/2, gate t50) keep the OTAs alive when VN is still 0
+  at power-up.
+* **Compensation**: MCN (4 fingers) on VN, MCP (8 fingers) on VP, PMOS gate
+  capacitors of 1.6 × 2 µm fingers with source, drain and bulk at VDD: at
+  VN ≈ 0.4 V an NMOS gate would sit near threshold (little capacitance), a
+  PMOS with its gate 0.8 V below VDD is inverted. Before OTA P had stacked
+  mirrors, 4 fingers on VP gave loop P 56° at ff and 8 fingers 65°; the cell
+  keeps 8 (68° now).
 
-| devices | type | W / L | role |
+Device list (`tech/sizes.json` levels.bias; instance X*NAME* is device
+*NAME*; nf × wf / L in µm):
+
+| devices | type | nf × wf / L | role |
 |---|---|---|---|
-| XRD1–XRD4 | rppd | 0.5 / 29.25 | reference divider (t75) |
-| XRB1–XRB4 | rppd | 0.5 / 29.25 | OTA bias resistor |
-| XR0 | rppd | 0.5 / 29.25 | loop-N replica load |
-| XMB0 | sg13_lv_nmos | 1 / 1 | OTA bias diode |
-| XSA, XSB | sg13_lv_nmos | level-1 X1 pair (2 × 0.70 / 0.13) | replica switches |
-| XTA, XTB | sg13_lv_nmos | X1 tail (2 × 2.00 / 1.00) | replica tails |
-| XLB | sg13_lv_pmos | X1 load (1 × 0.50 / 0.18) | replica load |
-| XNT, XPT | sg13_lv_nmos | 1 / 1 | OTA tails |
-| XNA, XNB, XPA, XPB | sg13_lv_nmos | 4 / 1 | OTA input pairs |
-| XNC–XNF, XPC–XPF | sg13_lv_pmos | 8 / 1 | OTA PMOS mirrors |
-| XNG, XNH, XPG, XPH | sg13_lv_nmos | 4 / 2 | OTA NMOS mirrors |
-| XCN | sg13_lv_nmos | 15 / 15 | VN compensation (gate VN, rest VSS) |
-| XCP | sg13_lv_pmos | 15 / 15 | VP compensation (gate VP, rest VDD) |
+| RD1–RD8 | rppd | 0.5 / 14.5 (w / l) | divider: t75, t50 |
+| RN1, RN2 | rppd | 0.5 / 14.5 | loop-N replica load R0 |
+| MSN, MFN, MSP, MFP | nmos | level-1 X1 pair, 2 × 0.70 / 0.13 | replica on and off devices |
+| MTN, MTP | nmos | X1 tail, 2 × 2.00 / 1.00 | replica tails |
+| MLP | pmos | X1 load, 1 × 0.50 / 0.18 | replica load |
+| MNT, MPT | nmos | 1 × 0.50 / 1.00 | OTA tails (gate VN) |
+| MNS, MPS | nmos | 1 × 0.30 / 2.00 | OTA start-up tails (gate t50) |
+| MNA, MNB, MPA, MPB | nmos | 1 × 1.60 / 1.00 | OTA input pairs |
+| MNC, MND, MPC, MPD | pmos | 1 × 1.00 / 0.50 | OTA PMOS diodes |
+| MNE, MNF, MPE, MPF, MPK, MPL | pmos | 1 × 0.50 / 2.00 | OTA PMOS output mirrors (P: stacked) |
+| MNG, MNH, MPG, MPH, MPI, MPJ | nmos | 1 × 0.50 / 2.00 | OTA NMOS mirrors (P: stacked) |
+| MCN | pmos | 4 × 1.60 / 2.00 | VN compensation (gate VN, rest VDD) |
+| MCP | pmos | 8 × 1.60 / 2.00 | VP compensation (gate VP, rest VDD) |
+
+Nets: t75, t50, d1, d3, d5, d6, d7 (divider), rn, na, xa (loop-N replica),
+nb, xb (loop-P replica), sn, dna, dnb, mn (OTA N), sp, dpa, dpb, mp, ep, fp,
+gp, hp (OTA P). 23 NMOS, 12 PMOS, 10 rppd segments. Gate pitch at (L +
+0.38 µm) a finger, before the space between devices: NMOS row ≈ 42 µm
+(the two replica tails fold to 4 × 1.0 µm each), PMOS row ≈ 47 µm (of which
+the capacitors 29 µm), plus ten 14.5 µm segments.
 
 The replica devices must be the level-1 X1 sizes of `tech/sizes.json`;
 `size.py` passes them as parameters and fails if the subcircuit defaults
 differ.
 
-Measured (`reports/sizing.md`, bias table):
+Measured (`reports/sizing.md`, bias tables):
 
-| corner | VN (V) | VP (V) | I(VDD) (µA) | replica swing (mV) / VDD/4 | replica tail (µA) |
-|---|---|---|---|---|---|
-| tt | 0.415 | 0.338 | 117.3 | 300.2 / 300 | 19.87 |
-| sf | 0.440 | 0.374 | 115.0 | 299.6 / 300 | 19.85 |
-| fs | 0.390 | 0.305 | 119.5 | 300.7 / 300 | 19.88 |
-| ss | 0.427 | 0.184 | 96.8 | 276.6 / 270 | 17.41 |
-| ff | 0.389 | 0.511 | 139.0 | 325.4 / 330 | 22.11 |
-| tt, res_wcs | 0.405 | 0.362 | 107.7 | 299.3 / 300 | 18.08 |
-| tt, res_bcs | 0.425 | 0.309 | 128.9 | 301.3 / 300 | 22.04 |
+| corner | VN (V) | VP (V) | I(VDD) (µA) | replica swing (mV) / VDD/4 | replica tail (µA) | loop N: gain, f_u, PM | loop P: gain, f_u, PM |
+|---|---|---|---|---|---|---|---|
+| tt | 0.415 | 0.339 | 72.6 | 299.9 / 300 | 19.87 | 41 dB, 12.8 MHz, 79° | 42 dB, 4.5 MHz, 79° |
+| sf | 0.440 | 0.375 | 71.1 | 299.7 / 300 | 19.85 | 42 dB, 12.0 MHz, 80° | 43 dB, 4.6 MHz, 78° |
+| fs | 0.390 | 0.307 | 74.2 | 300.2 / 300 | 19.85 | 38 dB, 12.0 MHz, 81° | 41 dB, 4.2 MHz, 80° |
+| ss | 0.427 | 0.185 | 60.6 | 273.7 / 270 | 17.51 | 35 dB, 4.4 MHz, 85° | 30 dB, 1.4 MHz, 86° |
+| ff | 0.389 | 0.512 | 89.1 | 327.0 / 330 | 22.09 | 43 dB, 29.5 MHz, 72° | 49 dB, 12.5 MHz, 68° |
+| tt, res_wcs | 0.406 | 0.362 | 66.8 | 299.4 / 300 | 18.10 | | |
+| tt, res_bcs | 0.425 | 0.310 | 79.7 | 300.6 / 300 | 22.02 | | |
 
-The replica swing holds VDD/4 within −1.4 % … +2.4 % over the corners (ss is
-the +2.4 %: OTA P has its lowest gain there). The gates themselves hold it
-within −5 % … +0.2 %. The resistor corners move the tail current by about
-±10 % (sheet resistance) and the swing by under 0.5 %. The cell starts up
-from a 1 µs supply ramp and settles after a +5 % supply step at every corner
-(`size.py` checks both). `sizes.json` records the tt values VN = 0.4146 V,
-VP = 0.3376 V.
+The replica holds VDD/4 within −0.9 % … +1.4 % over the corners (ss is the
++1.4 %: OTA P has its lowest gain there, 30 dB); the gates hold it within
+−3.1 % … +2.6 % (level 1: −0.9 % at ff … +0.4 % at ss; levels 2 and 3 lose
+up to 3.1 % at ss to the leakage of their lower off devices; the latch is
++2.6 % at ss).
+The supply current is 61–89 µA (72.6 µA at tt; the earlier bias took
+97–139 µA). The resistor corners move the tail current by about ±10 %
+(sheet resistance) and the swing by under 0.3 %.
 
-## 6. Open items
+Benches (all in `size.py`, every corner): the operating point; start-up from
+a 1 µs supply ramp (the replica output must be within 2 mV of the operating
+point 1.9 µs after the ramp ends); a +5 % supply step (the replica output
+must move less than 2 mV from 0.5 µs to 2 µs after it); and the loop gain
+of both loops, broken at the replica gate each loop drives (MTN for loop N,
+MLP for loop P) by Middlebrook's double injection (a series voltage source
+and a shunt current source, two AC runs, T = (Tv·Ti − 1)/(Tv + Ti + 2),
+exact for a break with loading on both sides), with the cell alone and with
+5 pF on each of VN and VP; phase margin ≥ 45° required. With 5 pF the
+margins are 89–92° and the unity-gain frequency 0.08–1.3 MHz: a large block
+slows the bias, it does not destabilise it. `sizes.json` records the tt
+values VN = 0.4146 V, VP = 0.3385 V (the earlier cell: 0.3376 V).
+
+## 6. Converters (spice/mcml_conv.sp)
+
+Both are at X1 current (20 µA tail from VN), MOS only, fingers ≤ 1.6 µm
+except the folded 2.0 µm X1 tail.
+
+**CMOS to MCML, `mcml_c2m_x1`**, pins `A Z_P Z_N VDD VSS VN VP`. The
+inverter MIN/MIP (0.5 / 1.0 µm, L 0.13) makes AN; A and AN drive a level-1 X1
+stage: tail MT (2 × 2.00 / 1.00, gate VN), pair M1P (gate A, drain Z_N) and
+M1N (gate AN, drain Z_P), 2 × 0.70 / 0.13, loads MLZ_P, MLZ_N (1 × 0.50 /
+0.18, gate VP). Since the stage is the library's own, its levels are the
+library's (high VDD, low VDD − ΔV) and track the bias; its pair gates see 0
+and VDD, so it switches completely. The table entry also gives it `tail`,
+`pair`, `load` (the level-1 X1 sizes). Its off device has no leakage, so its
+swing is above a gate's at ss (282.2 mV, +4.5 %: the bias adds a gate's
+off-device leakage to the tail). The inverter hardly moves the duty cycle
+(worst case over the corners 1.8 % with MIN/MIP = 0.5/1.0 µm, 1.8 % with
+MIN = 2 µm, 1.1 % with a weak MIP = 0.3 µm), so it keeps the sg13g2-like
+0.5/1.0 µm.
+
+**MCML to CMOS, `mcml_m2c_x1`**, pins `A_P A_N Z VDD VSS VN VP`. A
+symmetrical comparator: pair M1P/M1N (2 × 0.40 / 0.13: half a level-1 X1
+input's gate width, so any MCML output drives it) on the X1 tail MT (gate
+VN) into PMOS diodes MPD1/MPD2 (0.5 / 0.13); MPM1 (1.0 / 0.13) mirrors the
+A_P side current up into Y, MPM2 (1.0 / 0.13) and the NMOS mirror MND/MNM
+(0.60 / 0.65, L 0.13) the A_N side current down from Y, so Y swings from rail
+to rail; inverters MI1N/MI1P (0.20 / 0.40, small to keep Y fast) and
+MI2N/MI2P (0.74 / 1.12, the sg13g2_inv_1 devices) drive Z = A. Y is pulled
+up through one mirror and down through two, so MNM sets the balance of rise
+and fall: `size.py all` bisects its width (50 nm grid, 0.30–1.50 µm) for the
+smallest worst-case duty-cycle error over the corners (0.65 µm, 0.51 %) and
+fails if the netlist differs. A 5T amplifier (PMOS mirror load) was not
+used: by hand estimate its output only falls to the pair's source,
+0.5–0.65 V, too close to an inverter's threshold. Bleeder currents (from VN)
+in the PMOS diodes were tried: a weak one moved the delays by ≤ 3 ps,
+stronger ones unbalanced rise and fall (tr up to 460 ps at tt).
+
+Benches (every corner, `reports/sizing.md`): c2m driven by an sg13g2_inv_1
+from an ideal source, loaded by two X1 level-1 inputs + 5 fF per line
+('std', the gates' delay-bench load) and, in a second copy, by the bottom
+input (S1) of an X4 level-3 gate + 5 fF ('heavy'); m2c driven by an X1
+level-1 gate, loading one sg13g2_inv_1 input + 10 fF. The input runs one
+100 MHz period, then two periods each at 500, 714, 1000, 1429 and 2000 MHz.
+Targets: c2m swing within ±5 % of VDD/4, tail current ±10 %, the heavy X4
+gate's swing ≥ 95 % of VDD/4 once settled, eye centre (the output half a
+half-period after the input edge plus the slow-period delay) beyond
+0.6 · VDD/4, the input level the library's noise margin restores, up to
+≥ 500 MHz; m2c settled levels within 5 % of VDD of the rails, eye centre
+below 10 % and above 90 % of VDD up to ≥ 1 GHz; both |duty(out) −
+duty(in)| ≤ 5 % at 500 MHz. Every target is met at every corner:
+
+| corner | c2m delay std r/f (ps) | c2m heavy r/f (ps) | c2m swing (mV) | c2m max toggle | c2m DCD | c2m I static / 500 MHz (µA) | m2c delay r/f (ps) | m2c max toggle | m2c DCD | m2c I static / 500 MHz (µA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 159 / 141 | 356 / 331 | 302.4 | 1.0 GHz | −0.90 % | 20.2 / 21.8 | 281 / 285 | ≥ 2 GHz | +0.20 % | 41.4 / 57.9 |
+| sf | 159 / 139 | 352 / 324 | 301.6 | 1.0 GHz | −1.02 % | 20.2 / 21.7 | 277 / 281 | ≥ 2 GHz | +0.21 % | 39.1 / 56.1 |
+| fs | 159 / 143 | 360 / 337 | 302.7 | 1.0 GHz | −0.79 % | 20.2 / 21.8 | 295 / 298 | ≥ 2 GHz | +0.15 % | 44.4 / 60.3 |
+| ss | 172 / 137 | 367 / 329 | 282.2 | 1.0 GHz | −1.76 % | 17.8 / 19.2 | 378 / 388 | ≥ 2 GHz | +0.51 % | 37.8 / 51.7 |
+| ff | 155 / 144 | 358 / 335 | 327.5 | 1.0 GHz | −0.60 % | 22.5 / 24.2 | 227 / 226 | ≥ 2 GHz | −0.05 % | 45.0 / 64.5 |
+
+(DCD = duty(out) − duty(in), in % of the period; "≥ 2 GHz" is the top of
+the bench's list.) The c2m's speed is an X1 gate's: its output time constant
+is that of an X1 output, so the eye at 1.43 GHz is below 0.6 · VDD/4, and
+an X4 input takes it ~0.35 ns and ~5 ns to settle fully (at 250 MHz the X4
+gate reached only 85 % at ss in a first bench, which is why the heavy case
+checks settled levels and the speed is a drive question: an X2/X4 variant
+would scale tail, pair and loads as the gates do). The m2c's tail current
+is 16.5–21.1 µA (−8.6 % of the X1 target at ss: its pair works in triode,
+which lowers the tail's Vds). Static current: 23–32 µA with A high (about
+the tail: MPM1 pulls Y to VDD and carries nothing), 48–64 µA with A low
+(the tail plus the doubled A_N-side current through MPM2 and MND); the
+table gives the mean of the two.
+
+## 7. Open items
 
 * Mismatch: no Monte Carlo (`mos_tt_mismatch` exists in the kit). The search
   leaves minimal margin (see §3); offsets of a few mV in a pair eat directly
   into the noise margin.
 * rppd corners are only run at tt for the bias cell, not combined with the
   MOS corners in the gate benches.
-* The fast-corner PMOS load is 15 mV from saturation; a larger swing or a
+* The fast-corner PMOS load is 13 mV from saturation; a larger swing or a
   weaker load would cross it.
+* `make -C spice all` (full re-search) with the present bias cell does not
+  reproduce the table: it found level 1 unchanged (2 × 0.70), level 2
+  2 × 1.00; 2 × 1.10 (now 1.70; 1.15), level 3 4 × 0.85; 4 × 1.80; 4 × 1.00
+  (now 1.10; 1.90; 1.20), and for the latch it stops: its search starts from
+  2 × 2.00 µm pairs, which now swing 288 mV at ss (+6.7 %, the hold pair's
+  leakage adds to a larger base swing), and 4 × 2.00 also fails, so `all`
+  exits without writing. The table was written with `make -C spice blocks`,
+  which keeps and verifies the gate levels. Whether to re-size the gates
+  (smaller level-2/3 pairs, cells to regenerate) and how the latch search
+  should start is for the lead.
+* The c2m's swing is +4.5 % at ss (limit +5 %): it has no leaking off device,
+  and the bias adds a gate's leakage to the tail.
+* The latch clock pair carries 98.17 % of the tail at ss X8 (limit 98 %).
+* The bias cell's layout (device order, resistor placement) is not drawn
+  yet; the row widths above are gate pitch only.
 * The delay bench uses one fixed load (two X1 inputs, 5 fF); no Liberty
   characterisation is done here.
