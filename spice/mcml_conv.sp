@@ -32,8 +32,8 @@ XMPM1 Y D1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMPM2 O2 D2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMND O2 O2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMNM Y O2 VSS VSS sg13_lv_nmos w=0.65u l=0.13u ng=1
-XMI1N YB Y VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
-XMI1P YB Y VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
+XMI1N YB Y VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMI1P YB Y VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMI2N Z YB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 XMI2P Z YB VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
 .ends mcml_m2c_x1

@@ -907,6 +907,9 @@ def check_netlists(blocks, table=None):
         for dev, sz in x1["devices"].items():
             if sz["l"] > L_MAX:
                 bad.append("%s %s: L = %g um > %g um" % (name, dev, sz["l"], L_MAX))
+            if sz["wf"] < WF_MIN:
+                bad.append("%s %s: finger %g um < %g um, narrower than a contacted Activ" %
+                           (name, dev, sz["wf"], WF_MIN))
             if dev in want[key] and sz != want[key][dev]:
                 bad.append("%s %s: %s, level-1 X1 needs %s" % (name, dev, sz, want[key][dev]))
         rs = x1.get("resistors", {})

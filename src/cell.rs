@@ -32,6 +32,9 @@ pub struct Cell {
     pub device_count: usize,
     /// Input signal pins, for LEF directions.
     pub inputs: BTreeSet<String>,
+    /// Bias tracks (VN, VP) this cell drives: a device drain on them (the
+    /// bias cell). Every other cell only takes its bias from them.
+    pub bias_driven: BTreeSet<String>,
     pub storage: Vec<StorageRule>,
     /// Half extents of the Metal2 a routing-grid node may carry.
     pub landing_reach: (Nm, Nm),
@@ -102,6 +105,7 @@ pub fn build(t: &Tech, desc: &Description, sizing: &Sizing) -> Result<Cell> {
         storage,
         landing_reach: node_reach(t, 2),
         inputs: desc.signals.iter().filter(|s| s.input).flat_map(|s| s.rails()).collect(),
+        bias_driven: desc.devices.iter().map(|d| d.drain.clone()).filter(|n| n == VN || n == VP).collect(),
     })
 }
 

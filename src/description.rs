@@ -299,7 +299,13 @@ impl Parser {
         }
         let drive = self.drive.map_or_else(|| self.fail(last, "no `drive` line"), Ok)?;
         let sizes = self.sizes.clone().map_or_else(|| self.fail(last, "no `sizes` line"), Ok)?;
-        let (pins, pins_line) = self.pins.clone().map_or_else(|| self.fail(last, "no `pins` line"), Ok)?;
+        // A cell without signals (the bias cell) reaches the block by its
+        // supply and bias tracks alone and needs no `pins` line.
+        let (pins, pins_line) = match (&self.pins, self.signals.is_empty()) {
+            (Some(p), _) => p.clone(),
+            (None, true) => (vec![], last),
+            (None, false) => return self.fail(last, "no `pins` line"),
+        };
 
         // Known nets: globals, pin rails, declared internal nets.
         let mut known: BTreeSet<String> = GLOBAL_NETS.iter().map(|s| s.to_string()).collect();
@@ -543,6 +549,16 @@ mod tests {
         let e = error_of("cell f\nfill 2\ndrive X1\n");
         assert!(e.contains("t.cell:2:"), "{e}");
         assert!(error_of("cell f\ntap 3\n").contains("t.cell:2:"));
+    }
+
+    #[test]
+    fn pins_line_only_where_there_are_signals() {
+        // The bias cell has no signal pins and needs no `pins` line ...
+        let d = parse("cell b\ndrive X1\nsizes bias\nnet x\nnmos MA x VN VSS\npmos MB x VP VDD\n").unwrap();
+        assert!(d.pin_groups.is_empty());
+        // ... a cell with signals still does.
+        let e = error_of(&BUF.replace("pins A_P A_N Z_P Z_N\n", ""));
+        assert!(e.contains("no `pins` line"), "{e}");
     }
 
     #[test]

@@ -135,6 +135,20 @@ pub fn place(t: &Tech, slice: &Slice, desc: &Description, sizing: &Sizing) -> Re
         let mut row_shapes: Vec<Shape> = Vec::new();
         for spec in desc.devices.iter().filter(|d| d.kind == kind) {
             let size = sizing.size(&desc.sizes, desc.drive, &spec.role, t.grid)?;
+            // A finger must hold a contact column: Cont plus its Activ enclosure
+            // on both sides (the kit's Cnt.a and Cnt.c), or the drain and source
+            // cannot be contacted.
+            let min_wf = t.cnt_width + 2 * t.cnt_act_enc;
+            if size.wf < min_wf {
+                return Err(Error(format!(
+                    "{}:{}: device {} has fingers of {} nm, narrower than a contacted Activ ({} nm)",
+                    desc.path.display(),
+                    spec.line,
+                    spec.name,
+                    size.wf,
+                    min_wf
+                )));
+            }
             let pmos = kind == DeviceKind::Pmos;
             let rail = match spec.source.as_str() {
                 VSS if !pmos => Some(0),
@@ -161,6 +175,9 @@ pub fn place(t: &Tech, slice: &Slice, desc: &Description, sizing: &Sizing) -> Re
                 )
             };
             let fits = |size: Size| {
+                if size.wf < min_wf {
+                    return false;
+                }
                 let alone = make(FAR_COLUMNS, size);
                 !(!pmos && alone.far_row > NMOS_TOP_ROW) && !rules.conflict(&alone.layout.shapes, &open_frame.shapes)
             };

@@ -146,6 +146,9 @@ pub fn lef(t: &Tech, cell: &Cell) -> Result<String> {
         let (direction, use_, shape) = match p.name.as_str() {
             VDD => (LefPinDirection::Inout, LefPinUse::Power, Some(LefPinShape::Abutment)),
             VSS => (LefPinDirection::Inout, LefPinUse::Ground, Some(LefPinShape::Abutment)),
+            n @ (VN | VP) if cell.bias_driven.contains(n) => {
+                (LefPinDirection::Output { tristate: false }, LefPinUse::Analog, Some(LefPinShape::Abutment))
+            }
             VN | VP => (LefPinDirection::Input, LefPinUse::Analog, Some(LefPinShape::Abutment)),
             n if cell.inputs.contains(n) => (LefPinDirection::Input, LefPinUse::Signal, None),
             _ => (LefPinDirection::Output { tristate: false }, LefPinUse::Signal, None),

@@ -47,6 +47,20 @@ fn device_too_tall_for_slice_is_reported_before_writing() {
 }
 
 #[test]
+fn finger_narrower_than_a_contact_is_reported_before_writing() {
+    let out = scratch("too_narrow");
+    let mut table: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(sizes()).unwrap()).unwrap();
+    table["levels"]["1"]["X1"]["pair"][0]["wf"] = serde_json::json!(0.2);
+    let s = out.join("sizes.json");
+    std::fs::write(&s, table.to_string()).unwrap();
+    let o = pemsyn(&["build", "--out", out.join("cells").to_str().unwrap(), "--sizes", s.to_str().unwrap(), &buffer()]);
+    assert!(!o.status.success());
+    let err = String::from_utf8_lossy(&o.stderr);
+    assert!(err.contains("mcml_buf_x1.cell:") && err.contains("M1P") && err.contains("contacted Activ"), "{err}");
+    assert!(files_under(&out.join("cells")).is_empty());
+}
+
+#[test]
 fn missing_kit_is_a_clear_error() {
     let out = scratch("no_kit");
     let o = std::process::Command::new(env!("CARGO_BIN_EXE_pemsyn"))

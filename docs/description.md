@@ -14,7 +14,7 @@ the line (`cells/x/x.cell:9: ...`).
 | `input SIG...` | differential inputs; `A` means the rails `A_P` and `A_N` |
 | `output SIG...` | differential outputs, each rail the drain of a device (in MCML, a `load`) |
 | `cmos_input SIG...`, `cmos_output SIG...` | single-ended full-swing CMOS pins (converters) |
-| `pins RAIL...` | signal pins left to right; each `X_P` directly followed by `X_N`, a CMOS pin alone |
+| `pins RAIL...` | signal pins left to right; each `X_P` directly followed by `X_N`, a CMOS pin alone; left out only by a cell without signals (the bias cell) |
 | `net NET...` | internal nets (the tail node, nodes between stack levels) |
 | `tail NET` | a tail NMOS: drain `NET`, gate `VN`, source and bulk `VSS`; a cell of several MCML stages (flip-flop) has one a stage |
 | `pair LEVEL SIG SOURCE DRAIN_P DRAIN_N` | a differential pair at stack level `LEVEL` (1 is next to the tail): the device gated by `SIG_P` drains into `DRAIN_P`, the one gated by `SIG_N` into `DRAIN_N`; both sources on `SOURCE` |
@@ -37,6 +37,9 @@ the line (`cells/x/x.cell:9: ...`).
   is skipped;
 * every output rail is a device's drain, every input rail a device's gate,
   and `pins` lists exactly the rails, P directly before N;
+* every finger holds a contact column: it is at least Cont wide plus the
+  Activ enclosure on both sides (Cnt.a + 2 Cnt.c = 0.30 um), read from the
+  rule table;
 * sizes exist in the sizing table for this entry, drive and level, on the
   5 nm grid, and every device fits the slice.
 

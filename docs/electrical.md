@@ -229,7 +229,7 @@ Device list (`tech/sizes.json` levels.bias; instance X*NAME* is device
 
 Nets: t75, t50, d1, d3, d5, d6, d7 (divider), rn, na, xa (loop-N replica),
 nb, xb (loop-P replica), sn, dna, dnb, mn (OTA N), sp, dpa, dpb, mp, ep, fp,
-gp, hp (OTA P). 23 NMOS, 12 PMOS, 10 rppd segments. Gate pitch at (L +
+gp, hp (OTA P). 20 NMOS, 13 PMOS, 10 rppd segments. Gate pitch at (L +
 0.38 µm) a finger, before the space between devices: NMOS row ≈ 42 µm
 (the two replica tails fold to 4 × 1.0 µm each), PMOS row ≈ 47 µm (of which
 the capacitors 29 µm), plus ten 14.5 µm segments.
@@ -297,11 +297,11 @@ input's gate width, so any MCML output drives it) on the X1 tail MT (gate
 VN) into PMOS diodes MPD1/MPD2 (0.5 / 0.13); MPM1 (1.0 / 0.13) mirrors the
 A_P side current up into Y, MPM2 (1.0 / 0.13) and the NMOS mirror MND/MNM
 (0.60 / 0.65, L 0.13) the A_N side current down from Y, so Y swings from rail
-to rail; inverters MI1N/MI1P (0.20 / 0.40, small to keep Y fast) and
+to rail; inverters MI1N/MI1P (0.30 / 0.60, small to keep Y fast; 0.30 µm is the narrowest finger that holds a contact, Cnt.a + 2 · Cnt.c, and pemsyn refuses narrower ones: the first sizing had 0.20 / 0.40, which the layout could not contact) and
 MI2N/MI2P (0.74 / 1.12, the sg13g2_inv_1 devices) drive Z = A. Y is pulled
 up through one mirror and down through two, so MNM sets the balance of rise
 and fall: `size.py all` bisects its width (50 nm grid, 0.30–1.50 µm) for the
-smallest worst-case duty-cycle error over the corners (0.65 µm, 0.51 %) and
+smallest worst-case duty-cycle error over the corners (0.65 µm, 0.53 %) and
 fails if the netlist differs. A 5T amplifier (PMOS mirror load) was not
 used: by hand estimate its output only falls to the pair's source,
 0.5–0.65 V, too close to an inverter's threshold. Bleeder currents (from VN)
@@ -324,11 +324,11 @@ duty(in)| ≤ 5 % at 500 MHz. Every target is met at every corner:
 
 | corner | c2m delay std r/f (ps) | c2m heavy r/f (ps) | c2m swing (mV) | c2m max toggle | c2m DCD | c2m I static / 500 MHz (µA) | m2c delay r/f (ps) | m2c max toggle | m2c DCD | m2c I static / 500 MHz (µA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 159 / 141 | 356 / 331 | 302.4 | 1.0 GHz | −0.90 % | 20.2 / 21.8 | 281 / 285 | ≥ 2 GHz | +0.20 % | 41.4 / 57.9 |
-| sf | 159 / 139 | 352 / 324 | 301.6 | 1.0 GHz | −1.02 % | 20.2 / 21.7 | 277 / 281 | ≥ 2 GHz | +0.21 % | 39.1 / 56.1 |
-| fs | 159 / 143 | 360 / 337 | 302.7 | 1.0 GHz | −0.79 % | 20.2 / 21.8 | 295 / 298 | ≥ 2 GHz | +0.15 % | 44.4 / 60.3 |
-| ss | 172 / 137 | 367 / 329 | 282.2 | 1.0 GHz | −1.76 % | 17.8 / 19.2 | 378 / 388 | ≥ 2 GHz | +0.51 % | 37.8 / 51.7 |
-| ff | 155 / 144 | 358 / 335 | 327.5 | 1.0 GHz | −0.60 % | 22.5 / 24.2 | 227 / 226 | ≥ 2 GHz | −0.05 % | 45.0 / 64.5 |
+| tt | 159 / 141 | 356 / 331 | 302.4 | 1.0 GHz | −0.90 % | 20.2 / 21.8 | 289 / 282 | ≥ 2 GHz | −0.34 % | 41.4 / 58.4 |
+| sf | 159 / 139 | 352 / 324 | 301.6 | 1.0 GHz | −1.02 % | 20.2 / 21.7 | 282 / 279 | ≥ 2 GHz | −0.18 % | 39.1 / 56.6 |
+| fs | 159 / 143 | 360 / 337 | 302.7 | 1.0 GHz | −0.79 % | 20.2 / 21.8 | 304 / 294 | ≥ 2 GHz | −0.53 % | 44.4 / 60.8 |
+| ss | 172 / 137 | 367 / 329 | 282.2 | 1.0 GHz | −1.76 % | 17.8 / 19.2 | 380 / 378 | ≥ 2 GHz | −0.08 % | 37.8 / 52.1 |
+| ff | 155 / 144 | 358 / 335 | 327.5 | 1.0 GHz | −0.60 % | 22.5 / 24.2 | 236 / 226 | ≥ 2 GHz | −0.53 % | 45.0 / 65.1 |
 
 (DCD = duty(out) − duty(in), in % of the period; "≥ 2 GHz" is the top of
 the bench's list.) The c2m's speed is an X1 gate's: its output time constant

@@ -105,7 +105,10 @@ two rings where no device needs the grid. The P and N rail of each input
 and output sit on adjacent columns, in the order the description's `pins`
 line gives (inputs, then outputs), with one free column between pairs,
 starting at column 1 in every cell. VDD and VSS are the Metal1 rails
-(`SHAPE ABUTMENT`), VN and VP the Metal3 tracks.
+(`SHAPE ABUTMENT`), VN and VP the Metal3 tracks: `DIRECTION INPUT` in every
+cell but the bias cell `mcml_bias`, whose devices drive them (`DIRECTION
+OUTPUT`). The bias cell has no signal pins; it stands in a row like any
+cell, and its VN and VP reach the row's tracks by abutment.
 
 ## Picture
 

@@ -19,7 +19,7 @@ Search log:
 - level 2 verified: 0 of 20 drive/corner points miss a target
 - level 3 verified: 0 of 20 drive/corner points miss a target
 - level latch verified: 0 of 20 drive/corner points miss a target
-- m2c: balance device XMNM w = 0.65 um, worst duty-cycle error 0.51 %
+- m2c: balance device XMNM w = 0.65 um, worst duty-cycle error 0.53 %
 
 ## Level 1
 
@@ -237,11 +237,11 @@ mcml_m2c_x1: A driven by an X1 level-1 gate; Z loads one sg13g2_inv_1 input and 
 
 | corner | Itail (uA) | VOL / VOH (V) | delay r/f (ps) | toggle (MHz) | DCD (%) | I static / toggling (uA) | result |
 |---|---|---|---|---|---|---|---|
-| tt | 18.84 | -0.000 / 1.200 | 281 / 285 | 2000 | +0.20 | 41.4 / 57.9 | pass |
-| sf | 19.02 | -0.000 / 1.200 | 277 / 281 | 2000 | +0.21 | 39.1 / 56.1 | pass |
-| fs | 18.61 | -0.000 / 1.200 | 295 / 298 | 2000 | +0.15 | 44.4 / 60.3 | pass |
-| ss | 16.46 | 0.000 / 1.080 | 378 / 388 | 2000 | +0.51 | 37.8 / 51.7 | pass |
-| ff | 21.14 | -0.000 / 1.320 | 227 / 226 | 2000 | -0.05 | 45.0 / 64.5 | pass |
+| tt | 18.84 | -0.000 / 1.200 | 289 / 282 | 2000 | -0.34 | 41.4 / 58.4 | pass |
+| sf | 19.02 | -0.000 / 1.200 | 282 / 279 | 2000 | -0.18 | 39.1 / 56.6 | pass |
+| fs | 18.61 | -0.000 / 1.200 | 304 / 294 | 2000 | -0.53 | 44.4 / 60.8 | pass |
+| ss | 16.46 | 0.000 / 1.080 | 380 / 378 | 2000 | -0.08 | 37.8 / 52.1 | pass |
+| ff | 21.14 | -0.000 / 1.320 | 236 / 226 | 2000 | -0.53 | 45.0 / 65.1 | pass |
 
 ## Level-3 stack at each corner (X1, inputs S1 = S0 = D3 = 1)
 
