@@ -118,3 +118,7 @@ times:
 
 clean:
 	rm -rf $(B)
+
+# Post-layout checks and library views (issue 6): extraction, model check at
+# tt and ss, planted select swap, Liberty, datasheets, OpenSTA.
+include char/char.mk

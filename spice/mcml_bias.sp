@@ -23,7 +23,7 @@
 * (MSN, MFN, MSP, MFP) and load (MLP); size.py passes the sizes of
 * tech/sizes.json and checks that these defaults equal them.
 .subckt mcml_bias VDD VSS VN VP
-+ wt=2u nt=2 lt=1u w1=0.7u n1=2 l1=0.13u wl=0.5u nl=1 ll=0.18u
++ wt=1u nt=4 lt=1u w1=0.7u n1=2 l1=0.13u wl=0.5u nl=1 ll=0.18u
 XRD1 VDD d1 VSS rppd w=0.5u l=14.5u
 XRD2 d1 t75 VSS rppd w=0.5u l=14.5u
 XRD3 t75 d3 VSS rppd w=0.5u l=14.5u

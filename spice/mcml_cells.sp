@@ -52,6 +52,65 @@ XL1 Y VP VDD VDD sg13_lv_pmos w={wl*nl} l={ll} ng={nl}
 XL2 YN VP VDD VDD sg13_lv_pmos w={wl*nl} l={ll} ng={nl}
 .ends mcml_l3
 
+* level 2: AND2, Y = A & B (B bottom pair, A top pair).  The bottom pair's
+* N side reaches Y through a dummy top device XDA (gate at VDD, the high
+* input level, sized as the top pair), so both of its sides see the same
+* stack: without it the direct side is stronger, which shifts the B
+* transfer curve (NM of B at ss 81 mV against 108 mV) and lets the off
+* device's leakage drain straight into Y.
+.subckt mcml_and2 A AN B BN Y YN VDD VSS VN VP
++ wt=1u nt=2 lt=0.5u wl=0.5u nl=1 ll=0.18u w1=1u n1=2 l1=0.13u w2=1u n2=2 l2=0.13u
+XT x VN VSS VSS sg13_lv_nmos w={wt*nt} l={lt} ng={nt}
+XB1 xa B x VSS sg13_lv_nmos w={w1*n1} l={l1} ng={n1}
+XB2 xd BN x VSS sg13_lv_nmos w={w1*n1} l={l1} ng={n1}
+XA1 YN A xa VSS sg13_lv_nmos w={w2*n2} l={l2} ng={n2}
+XA2 Y AN xa VSS sg13_lv_nmos w={w2*n2} l={l2} ng={n2}
+XDA Y VDD xd VSS sg13_lv_nmos w={w2*n2} l={l2} ng={n2}
+XL1 Y VP VDD VDD sg13_lv_pmos w={wl*nl} l={ll} ng={nl}
+XL2 YN VP VDD VDD sg13_lv_pmos w={wl*nl} l={ll} ng={nl}
+.ends mcml_and2
+
+* level 3: AND3, Y = A & B & C (C bottom, B middle, A top); dummies (gate
+* VDD) give every path to Y the depth of the full stack: XDB (middle size)
+* and XDC (top size) above the C pair's N side, XDD (top size) above the B
+* pair's N side.
+.subckt mcml_and3 A AN B BN C CN Y YN VDD VSS VN VP
++ wt=1u nt=2 lt=0.5u wl=0.5u nl=1 ll=0.18u w1=1u n1=2 l1=0.13u w2=1u n2=2 l2=0.13u
++ w3=1u n3=2 l3=0.13u
+XT x VN VSS VSS sg13_lv_nmos w={wt*nt} l={lt} ng={nt}
+XC1 xc C x VSS sg13_lv_nmos w={w1*n1} l={l1} ng={n1}
+XC2 yc CN x VSS sg13_lv_nmos w={w1*n1} l={l1} ng={n1}
+XDB zc VDD yc VSS sg13_lv_nmos w={w2*n2} l={l2} ng={n2}
+XDC Y VDD zc VSS sg13_lv_nmos w={w3*n3} l={l3} ng={n3}
+XB1 xb B xc VSS sg13_lv_nmos w={w2*n2} l={l2} ng={n2}
+XB2 yb BN xc VSS sg13_lv_nmos w={w2*n2} l={l2} ng={n2}
+XDD Y VDD yb VSS sg13_lv_nmos w={w3*n3} l={l3} ng={n3}
+XA1 YN A xb VSS sg13_lv_nmos w={w3*n3} l={l3} ng={n3}
+XA2 Y AN xb VSS sg13_lv_nmos w={w3*n3} l={l3} ng={n3}
+XL1 Y VP VDD VDD sg13_lv_pmos w={wl*nl} l={ll} ng={nl}
+XL2 YN VP VDD VDD sg13_lv_pmos w={wl*nl} l={ll} ng={nl}
+.ends mcml_and3
+
+* level 3: AND-OR, Y = A & B | C (C bottom, B middle, A top); dummies as in
+* the AND3: XDB, XDC above the C pair's P side (into YN), XDD above the B
+* pair's N side.
+.subckt mcml_ao21 A AN B BN C CN Y YN VDD VSS VN VP
++ wt=1u nt=2 lt=0.5u wl=0.5u nl=1 ll=0.18u w1=1u n1=2 l1=0.13u w2=1u n2=2 l2=0.13u
++ w3=1u n3=2 l3=0.13u
+XT x VN VSS VSS sg13_lv_nmos w={wt*nt} l={lt} ng={nt}
+XC1 yc C x VSS sg13_lv_nmos w={w1*n1} l={l1} ng={n1}
+XC2 xc CN x VSS sg13_lv_nmos w={w1*n1} l={l1} ng={n1}
+XDB zc VDD yc VSS sg13_lv_nmos w={w2*n2} l={l2} ng={n2}
+XDC YN VDD zc VSS sg13_lv_nmos w={w3*n3} l={l3} ng={n3}
+XB1 xb B xc VSS sg13_lv_nmos w={w2*n2} l={l2} ng={n2}
+XB2 yb BN xc VSS sg13_lv_nmos w={w2*n2} l={l2} ng={n2}
+XDD Y VDD yb VSS sg13_lv_nmos w={w3*n3} l={l3} ng={n3}
+XA1 YN A xb VSS sg13_lv_nmos w={w3*n3} l={l3} ng={n3}
+XA2 Y AN xb VSS sg13_lv_nmos w={w3*n3} l={l3} ng={n3}
+XL1 Y VP VDD VDD sg13_lv_pmos w={wl*nl} l={ll} ng={nl}
+XL2 YN VP VDD VDD sg13_lv_pmos w={wl*nl} l={ll} ng={nl}
+.ends mcml_ao21
+
 * D latch, transparent while CK is high: clock pair (1), data pair (2) on
 * the CK side, cross-coupled hold pair (3) on the CKN side
 .subckt mcml_latch CK CKN D DN Q QN VDD VSS VN VP

@@ -8,7 +8,7 @@
 .subckt mcml_c2m_x1 A Z_P Z_N VDD VSS VN VP
 XMIN AN A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMIP AN A VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMT S VN VSS VSS sg13_lv_nmos w=4u l=1u ng=2
+XMT S VN VSS VSS sg13_lv_nmos w=4u l=1u ng=4
 XM1P Z_N A S VSS sg13_lv_nmos w=1.4u l=0.13u ng=2
 XM1N Z_P AN S VSS sg13_lv_nmos w=1.4u l=0.13u ng=2
 XMLZ_P Z_P VP VDD VDD sg13_lv_pmos w=0.5u l=0.18u ng=1
@@ -23,7 +23,7 @@ XMLZ_N Z_N VP VDD VDD sg13_lv_pmos w=0.5u l=0.18u ng=1
 * restore the edges and drive Z.  MNM is sized by size.py so that the rise
 * and fall delays match.
 .subckt mcml_m2c_x1 A_P A_N Z VDD VSS VN VP
-XMT S VN VSS VSS sg13_lv_nmos w=4u l=1u ng=2
+XMT S VN VSS VSS sg13_lv_nmos w=4u l=1u ng=4
 XM1P D1 A_P S VSS sg13_lv_nmos w=0.8u l=0.13u ng=2
 XM1N D2 A_N S VSS sg13_lv_nmos w=0.8u l=0.13u ng=2
 XMPD1 D1 D1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1

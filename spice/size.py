@@ -7,9 +7,9 @@
                 and the converters (spice/mcml_conv.sp), write tech/sizes.json
                 and reports/sizing.md
   size.py all --keep-levels
-                the same, but the gate levels are taken from tech/sizes.json
-                and verified instead of searched, so their entries stay as
-                they are
+                the same, but the gate levels tech/sizes.json holds are taken
+                from it and verified instead of searched, so their entries stay
+                as they are; levels it lacks are searched
   size.py test  verify tech/sizes.json and the netlists at a reduced corner
                 set; writes nothing in the repository
 
@@ -57,11 +57,15 @@ HOLD_FRAC = 0.95        # latch output back to >= 95 % of VDD/4 1.05 ns after D 
 
 # Device choices fixed by hand (reasoning in docs/electrical.md); the pair
 # finger widths are searched.  X-drive multiplies every finger count by X.
-TAIL = {"wf": 2.0, "nf": 2, "l": 1.0}
+TAIL = {"wf": 1.0, "nf": 4, "l": 1.0}
 LOAD = {"wf": 0.5, "nf": 1, "l": 0.18}
 PAIR_L = 0.13
 PAIR_NF = (2, 4)        # X1 pair finger counts tried, fewest first
-WF_MIN, WF_MAX, WF_STEP = 0.30, 2.00, 0.05
+# Finger widths the generator draws: at least a contacted Activ (Cnt.a +
+# 2 Cnt.c = 0.30 um), at most what fits a slice row (1.615 um, docs/slice.md)
+# on the search step; pemsyn refuses anything outside, so what is drawn is
+# what was simulated.
+WF_MIN, WF_MAX, WF_STEP = 0.30, 1.60, 0.05
 
 DC_STEP = 0.002         # V, differential input sweep step
 T_EDGE = 50e-12         # input edge of the ideal sources feeding the drivers
@@ -86,6 +90,15 @@ GATES = {
     "3": {"sub": "mcml_l3", "pins": ["S1", "S0", "D0", "D1", "D2", "D3"],
           "static": {"S1": 1, "S0": 1, "D0": -1, "D1": -1, "D2": -1, "D3": 1},
           "tests": ["D3", "S0", "S1"], "npair": 3},
+    # AND-type cells: verified with the sizes of the multiplexer of the same
+    # depth ("sizes"), not searched.  Every input high is the state whose low
+    # side an off device could rob (AO21: C low).
+    "and2": {"sub": "mcml_and2", "sizes": "2", "pins": ["A", "B"],
+             "static": {"A": 1, "B": 1}, "tests": ["A", "B"], "npair": 2},
+    "and3": {"sub": "mcml_and3", "sizes": "3", "pins": ["A", "B", "C"],
+             "static": {"A": 1, "B": 1, "C": 1}, "tests": ["A", "B", "C"], "npair": 3},
+    "ao21": {"sub": "mcml_ao21", "sizes": "3", "pins": ["A", "B", "C"],
+             "static": {"A": 1, "B": 1, "C": -1}, "tests": ["A", "B"], "npair": 3},
     "latch": {"sub": "mcml_latch", "pins": ["CK", "D"],
               "static": {"CK": 1, "D": 1}, "tests": ["D"], "npair": 3},
 }
@@ -94,12 +107,18 @@ DEVICES = {
     "2": ["xt", "xs1", "xs2", "xa1", "xa2", "xl1", "xl2"],
     "3": ["xt", "xs11", "xs12", "xs01", "xs02", "xd31", "xd32", "xd21", "xd22",
           "xl1", "xl2"],
+    "and2": ["xt", "xb1", "xb2", "xa1", "xa2", "xda", "xl1", "xl2"],
+    "and3": ["xt", "xc1", "xc2", "xdb", "xdc", "xb1", "xb2", "xdd", "xa1", "xa2", "xl1", "xl2"],
+    "ao21": ["xt", "xc1", "xc2", "xdb", "xdc", "xb1", "xb2", "xdd", "xa1", "xa2", "xl1", "xl2"],
     "latch": ["xt", "xc1", "xc2", "xd1", "xd2", "xh1", "xh2", "xl1", "xl2"],
 }
 NODES = {
     "1": ["x", "y", "yn"],
     "2": ["x", "xa", "xb", "y", "yn"],
     "3": ["x", "m1", "m0", "t3", "t2", "t1", "t0", "y", "yn"],
+    "and2": ["x", "xa", "xd", "y", "yn"],
+    "and3": ["x", "xc", "yc", "zc", "xb", "yb", "y", "yn"],
+    "ao21": ["x", "xc", "yc", "zc", "xb", "yb", "y", "yn"],
     "latch": ["x", "xd", "xh", "y", "yn"],
 }
 
@@ -678,6 +697,12 @@ def fmt(v, scale, f):
 # ---------------------------------------------------------------- search
 
 SIZES_X1 = {}   # level -> X1 sizes; the delay bench loads with level-1 X1
+SIZED = [lv for lv, g in GATES.items() if "sizes" not in g]   # levels of the table
+
+
+def sizes_of(level):
+    """X1 sizes a gate is benched with: its own, or those it shares."""
+    return SIZES_X1[GATES[level].get("sizes", level)]
 
 
 def level_sizes(pairs):
@@ -791,7 +816,9 @@ def load_sizes(path):
     with open(path) as f:
         js = json.load(f)
     out = {}
-    for lv in GATES:
+    for lv in SIZED:
+        if lv not in js["levels"]:
+            continue
         x1 = js["levels"][lv]["X1"]
         out[lv] = {"tail": x1["tail"], "load": x1["load"], "pair": x1["pair"]}
     return out
@@ -907,9 +934,9 @@ def check_netlists(blocks, table=None):
         for dev, sz in x1["devices"].items():
             if sz["l"] > L_MAX:
                 bad.append("%s %s: L = %g um > %g um" % (name, dev, sz["l"], L_MAX))
-            if sz["wf"] < WF_MIN:
-                bad.append("%s %s: finger %g um < %g um, narrower than a contacted Activ" %
-                           (name, dev, sz["wf"], WF_MIN))
+            if not WF_MIN <= sz["wf"] <= WF_MAX:
+                bad.append("%s %s: finger %g um outside %g-%g um, the fingers pemsyn draws" %
+                           (name, dev, sz["wf"], WF_MIN, WF_MAX))
             if dev in want[key] and sz != want[key][dev]:
                 bad.append("%s %s: %s, level-1 X1 needs %s" % (name, dev, sz, want[key][dev]))
         rs = x1.get("resistors", {})
@@ -1331,7 +1358,8 @@ def main(argv=None):
     ap.add_argument("--report", default=None)
     ap.add_argument("--keep-levels", action="store_true",
                     help="'all': verify the gate levels of the table at every corner and keep "
-                         "them (no search); size only the bias cell and the converters")
+                         "them (no search); search only levels the table lacks, and size the "
+                         "bias cell and the converters")
     a = ap.parse_args(argv)
     corners = (a.corners or ("tt,sf,fs,ss,ff" if a.mode == "all" else "tt,ss")).split(",")
     for c in corners:
@@ -1347,25 +1375,33 @@ def main(argv=None):
     SIZES_X1.clear()
     try:
         blocks = block_tables()
-        search_levels = a.mode == "all" and not a.keep_levels
-        if search_levels:
-            for lv in GATES:
-                s = search(lv, corners, a.jobs, log)
-                if s is None:
-                    print("level %s: no pair size meets the targets at every corner" % lv,
-                          file=sys.stderr)
-                    return 1
-                SIZES_X1[lv] = s
-        else:
-            SIZES_X1.update(load_sizes(a.sizes))
+        # 'all' searches every level; --keep-levels only those the table lacks
+        kept = load_sizes(a.sizes) if a.mode == "test" or a.keep_levels else {}
+        missing = [lv for lv in SIZED if lv not in kept]
+        if a.mode == "test" and missing:
+            print("error: %s has no levels %s (run make -C spice blocks); nothing written" %
+                  (a.sizes, ", ".join(missing)), file=sys.stderr)
+            return 2
+        search_levels = a.mode == "all"
+        for lv in SIZED:
+            if lv in kept:
+                SIZES_X1[lv] = kept[lv]
+                continue
+            s = search(lv, corners, a.jobs, log)
+            if s is None:
+                print("level %s: no pair size meets the targets at every corner" % lv,
+                      file=sys.stderr)
+                return 1
+            SIZES_X1[lv] = s
         results = {}
         for lv in GATES:
             while True:
-                results[lv] = evaluate(lv, SIZES_X1[lv], corners, DRIVES, True, a.jobs, a.mode)
+                results[lv] = evaluate(lv, sizes_of(lv), corners, DRIVES, True, a.jobs, a.mode)
                 nbad = sum(bool(m["fail"]) for m in results[lv].values())
                 log("level %s verified: %d of %d drive/corner points miss a target" %
                     (lv, nbad, len(results[lv])))
-                if not nbad or not search_levels or not grow(lv, log):
+                if not nbad or not search_levels or lv in kept or lv not in SIZED \
+                        or not grow(lv, log):
                     break
         bias = bias_results(corners, a.jobs, a.mode)
         found = {}

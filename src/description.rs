@@ -160,6 +160,8 @@ struct Parser {
     tails: Vec<(String, usize)>,
     /// (level, input, source, drain of P, drain of N, line, hold pair?)
     pairs: Vec<(usize, String, String, String, String, usize, bool)>,
+    /// (level, source, drain, line) of `dummy` statements.
+    dummies: Vec<(usize, String, String, usize)>,
     loads: Vec<(String, usize)>,
     named: Vec<(DeviceKind, String, String, String, String, usize)>,
     storage: Vec<(String, usize)>,
@@ -225,6 +227,17 @@ impl Parser {
                 "tail" => self.tails.push((one(&self)?, line)),
                 "load" => self.loads.push((one(&self)?, line)),
                 "storage" => self.storage.push((one(&self)?, line)),
+                "dummy" => match args {
+                    [level, source, drain] => {
+                        let level: usize = level
+                            .parse()
+                            .ok()
+                            .filter(|&l| l >= 1)
+                            .map_or_else(|| self.fail(line, format!("dummy level `{level}` is not a number from 1")), Ok)?;
+                        self.dummies.push((level, source.to_string(), drain.to_string(), line));
+                    }
+                    _ => return self.fail(line, "`dummy LEVEL SOURCE DRAIN`"),
+                },
                 "pair" | "hold" => match args {
                     [level, input, source, dp, dn] => {
                         let level: usize = level
@@ -278,6 +291,7 @@ impl Parser {
                 || !self.signals.is_empty()
                 || !self.tails.is_empty()
                 || !self.pairs.is_empty()
+                || !self.dummies.is_empty()
                 || !self.loads.is_empty()
                 || !self.named.is_empty()
                 || !self.storage.is_empty()
@@ -483,7 +497,33 @@ impl Parser {
                     drains.insert(drain.to_string());
                 }
             }
+            let dummies: Vec<_> = self.dummies.iter().filter(|d| d.0 == level).collect();
+            for (idx, (_, source, drain, line)) in dummies.iter().enumerate() {
+                for n in [source, drain] {
+                    if !known.contains(n) {
+                        return self.fail(*line, format!("unknown net `{n}`"));
+                    }
+                }
+                if !below.contains(source) {
+                    return self.fail(*line, format!("level {level} dummy has no path to the tail: its source `{source}` is not a drain of the level below"));
+                }
+                let tag = if dummies.len() > 1 { format!("{level}{}", (b'A' + idx as u8) as char) } else { level.to_string() };
+                devices.push(DeviceSpec {
+                    name: format!("MD{tag}"),
+                    kind: DeviceKind::Nmos,
+                    role: Role::Pair(level),
+                    drain: drain.to_string(),
+                    gate: VDD.into(),
+                    source: source.to_string(),
+                    bulk: VSS.into(),
+                    line: *line,
+                });
+                drains.insert(drain.to_string());
+            }
             below = drains;
+        }
+        if let Some(d) = self.dummies.iter().find(|d| d.0 > levels) {
+            return self.fail(d.3, format!("dummy at level {} above the highest pair (level {levels})", d.0));
         }
         Ok(())
     }
@@ -559,6 +599,18 @@ mod tests {
         // ... a cell with signals still does.
         let e = error_of(&BUF.replace("pins A_P A_N Z_P Z_N\n", ""));
         assert!(e.contains("no `pins` line"), "{e}");
+    }
+
+    #[test]
+    fn dummy_stands_on_the_level_below_with_its_gate_high() {
+        let and2 = "cell a\ndrive X1\nsizes 2\ninput A B\noutput Z\npins A_P A_N B_P B_N Z_P Z_N\nnet S X Y\ntail S\npair 1 B S X Y\npair 2 A X Z_N Z_P\ndummy 2 Y Z_P\nload Z_P\nload Z_N\n";
+        let d = parse(and2).unwrap();
+        let m = d.devices.iter().find(|x| x.name == "MD2").unwrap();
+        assert_eq!((m.gate.as_str(), m.source.as_str(), m.drain.as_str(), &m.role), ("VDD", "Y", "Z_P", &Role::Pair(2)));
+        let e = error_of(&and2.replace("dummy 2 Y Z_P", "dummy 2 S Z_P"));
+        assert!(e.contains("t.cell:11:") && e.contains("no path to the tail"), "{e}");
+        let e = error_of(&and2.replace("dummy 2 Y Z_P", "dummy 3 Y Z_P"));
+        assert!(e.contains("t.cell:11:") && e.contains("above the highest pair"), "{e}");
     }
 
     #[test]

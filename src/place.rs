@@ -112,20 +112,6 @@ fn resistor_lanes(t: &Tech, slice: &Slice, width: Nm) -> Vec<Lane> {
         .collect()
 }
 
-/// Most folds tried before a device is declared too tall for the slice.
-const MAX_FOLD: u32 = 8;
-
-/// A finger too wide for the slice is folded into `k` narrower fingers of
-/// the same total width and length, for the smallest `k` that fits and
-/// keeps the finger on the grid. Electrically (and for LVS, which compares
-/// total W and L) the device is unchanged.
-fn fold(size: Size, grid: Nm, fits: impl Fn(Size) -> bool) -> Option<Size> {
-    (1..=MAX_FOLD)
-        .filter(|&k| size.wf % (k as Nm * grid) == 0)
-        .map(|k| Size { wf: size.wf / k as Nm, nf: size.nf * k, l: size.l })
-        .find(|&s| fits(s))
-}
-
 pub fn place(t: &Tech, slice: &Slice, desc: &Description, sizing: &Sizing) -> Result<Placement> {
     let rules = SpacingRules::from_tech(t);
     let open_frame = slice.frame(t, (2 * FAR_COLUMNS) as Nm * slice.col_pitch);
@@ -174,24 +160,22 @@ pub fn place(t: &Tech, slice: &Slice, desc: &Description, sizing: &Sizing) -> Re
                     },
                 )
             };
-            let fits = |size: Size| {
-                if size.wf < min_wf {
-                    return false;
-                }
-                let alone = make(FAR_COLUMNS, size);
-                !(!pmos && alone.far_row > NMOS_TOP_ROW) && !rules.conflict(&alone.layout.shapes, &open_frame.shapes)
-            };
-            let size = fold(size, t.grid, fits).ok_or_else(|| {
-                Error(format!(
-                    "{}:{}: device {} ({} fingers of {} nm) does not fit the {}-track slice, even folded",
+            // The finger is drawn as the sizing table gives it: a finger too
+            // wide for the slice is an error, not silently folded, because
+            // narrower fingers are a different device for the models
+            // (narrow-width effects move the current by several percent).
+            let alone = make(FAR_COLUMNS, size);
+            if (!pmos && alone.far_row > NMOS_TOP_ROW) || rules.conflict(&alone.layout.shapes, &open_frame.shapes) {
+                return Err(Error(format!(
+                    "{}:{}: device {} ({} fingers of {} nm) does not fit the {}-track slice; size it with narrower fingers",
                     desc.path.display(),
                     spec.line,
                     spec.name,
                     size.nf,
                     size.wf,
                     SLICE_ROWS
-                ))
-            })?;
+                )));
+            }
             col = col.max(first_free_column(&row_shapes, slice.col_pitch));
             let dev = loop {
                 let d = make(col, size);
@@ -297,16 +281,5 @@ mod tests {
         assert_eq!(pin_columns(&groups, 30, &[11, 31, 51]), vec![5, 6, 15, 16, 25, 26]);
         // Order wins over the wish.
         assert_eq!(pin_columns(&groups, 30, &[41, 7, 51]), vec![20, 21, 23, 24, 26, 27]);
-    }
-
-    #[test]
-    fn fold_keeps_total_width_on_grid() {
-        let s = Size { wf: 2000, nf: 2, l: 1000 };
-        let folded = fold(s, 5, |x| x.wf <= 1615).unwrap();
-        assert_eq!((folded.wf, folded.nf, folded.l), (1000, 4, 1000));
-        // 1.35 um halved is 0.675 um, still too wide here; it folds in three.
-        let odd = fold(Size { wf: 1350, nf: 1, l: 130 }, 5, |x| x.wf <= 600).unwrap();
-        assert_eq!((odd.wf, odd.nf), (450, 3));
-        assert!(fold(s, 5, |_| false).is_none());
     }
 }

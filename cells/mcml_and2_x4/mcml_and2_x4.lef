@@ -8,7 +8,7 @@ MACRO mcml_and2_x4
     CLASS CORE  ;
     FOREIGN mcml_and2_x4 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 51.84 BY 7.56 ;
+    SIZE 56.64 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A_P
@@ -46,11 +46,11 @@ MACRO mcml_and2_x4
             LAYER Metal1 ;
                 RECT 23.375 1.995 23.805 2.205 ;
             LAYER Metal2 ;
-                RECT 23.42 1.955 23.62 3.925 ;
-                RECT 45.02 3.215 45.22 4.345 ;
+                RECT 23.42 1.955 23.62 3.085 ;
+                RECT 45.02 2.795 45.22 4.345 ;
                 RECT 45.02 3.215 45.22 4.345 ;
             LAYER Metal3 ;
-                RECT 23.375 3.68 45.265 3.88 ;
+                RECT 23.375 2.84 45.265 3.04 ;
         END
     END B_P
     PIN B_N
@@ -72,31 +72,28 @@ MACRO mcml_and2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal1 ;
-                RECT 33.615 0.81 33.775 2.625 ;
-                RECT 34.635 0.81 34.795 2.625 ;
-                RECT 35.655 0.81 35.815 2.625 ;
-                RECT 36.675 0.81 36.835 2.625 ;
-                RECT 37.695 0.81 37.855 2.625 ;
-                RECT 38.715 0.81 38.875 2.625 ;
-                RECT 39.735 0.81 39.895 2.625 ;
-                RECT 40.755 0.81 40.915 2.625 ;
-                RECT 33.615 2.415 40.915 2.625 ;
                 RECT 47.535 0.79 47.695 2.625 ;
                 RECT 48.555 0.79 48.715 2.625 ;
                 RECT 49.575 0.79 49.735 2.625 ;
                 RECT 50.595 0.79 50.755 2.625 ;
                 RECT 47.535 2.415 50.755 2.625 ;
+                RECT 52.335 0.79 52.495 2.625 ;
+                RECT 53.355 0.79 53.515 2.625 ;
+                RECT 54.375 0.79 54.535 2.625 ;
+                RECT 55.395 0.79 55.555 2.625 ;
+                RECT 52.335 2.415 55.555 2.625 ;
                 RECT 1.505 5.355 1.665 6.755 ;
                 RECT 2.625 5.355 2.785 6.755 ;
                 RECT 1.505 5.355 2.785 5.565 ;
             LAYER Metal2 ;
-                RECT 2.3 2.795 2.5 5.605 ;
-                RECT 40.22 2.37 40.42 3.09 ;
-                RECT 46.46 2.795 46.66 4.345 ;
+                RECT 2.3 5.1 2.5 5.82 ;
+                RECT 46.46 2.795 46.66 5.605 ;
                 RECT 47.9 2.37 48.1 3.09 ;
+                RECT 52.7 2.37 52.9 3.09 ;
                 RECT 46.46 3.215 46.66 4.345 ;
             LAYER Metal3 ;
-                RECT 2.255 2.84 48.145 3.04 ;
+                RECT 46.415 2.84 52.945 3.04 ;
+                RECT 2.255 5.36 46.705 5.56 ;
         END
     END Z_P
     PIN Z_N
@@ -113,13 +110,13 @@ MACRO mcml_and2_x4
                 RECT 5.985 5.355 6.145 6.755 ;
                 RECT 4.865 5.355 6.145 5.565 ;
             LAYER Metal2 ;
-                RECT 5.66 5.1 5.86 5.82 ;
+                RECT 5.66 4.89 5.86 5.61 ;
                 RECT 45.5 2.16 45.7 2.88 ;
-                RECT 46.94 2.375 47.14 5.605 ;
+                RECT 46.94 2.375 47.14 5.185 ;
                 RECT 46.94 3.215 47.14 4.345 ;
             LAYER Metal3 ;
                 RECT 45.455 2.42 47.185 2.62 ;
-                RECT 5.615 5.36 47.185 5.56 ;
+                RECT 5.615 4.94 47.185 5.14 ;
         END
     END Z_N
     PIN VSS
@@ -128,12 +125,12 @@ MACRO mcml_and2_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 51.84 0.105 ;
-                RECT -0.105 -0.105 51.945 0.105 ;
-                RECT -0.105 3.225 51.945 3.435 ;
+                RECT 0 -0.105 56.64 0.105 ;
+                RECT -0.105 -0.105 56.745 0.105 ;
+                RECT -0.105 3.225 56.745 3.435 ;
                 RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 51.735 -0.105 51.945 3.435 ;
-                RECT -0.105 3.225 51.945 3.465 ;
+                RECT 56.535 -0.105 56.745 3.435 ;
+                RECT -0.105 3.225 56.745 3.465 ;
                 RECT 0.945 0 1.105 1.655 ;
                 RECT 3.705 0 3.865 1.655 ;
                 RECT 6.465 0 6.625 1.655 ;
@@ -152,12 +149,13 @@ MACRO mcml_and2_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 51.84 7.665 ;
-                RECT -0.105 4.005 51.945 4.215 ;
-                RECT -0.105 7.455 51.945 7.665 ;
+                RECT 0 7.455 56.64 7.665 ;
+                RECT -0.105 4.005 56.745 4.215 ;
+                RECT -0.105 7.455 56.745 7.665 ;
                 RECT -0.105 4.005 0.105 7.665 ;
-                RECT 51.735 4.005 51.945 7.665 ;
-                RECT -0.105 4.005 51.945 4.305 ;
+                RECT 56.535 4.005 56.745 7.665 ;
+                RECT -0.105 4.005 56.745 4.305 ;
+                RECT 51.215 1.995 51.645 2.205 ;
                 RECT 0.945 6.495 1.105 7.56 ;
                 RECT 2.065 6.495 2.225 7.56 ;
                 RECT 3.185 6.495 3.345 7.56 ;
@@ -166,6 +164,8 @@ MACRO mcml_and2_x4
                 RECT 5.425 6.495 5.585 7.56 ;
                 RECT 6.545 6.495 6.705 7.56 ;
                 RECT 4.305 7.035 6.705 7.245 ;
+            LAYER Metal2 ;
+                RECT 51.26 1.955 51.46 4.345 ;
         END
     END VDD
     PIN VN
@@ -178,8 +178,8 @@ MACRO mcml_and2_x4
             LAYER Metal2 ;
                 RECT 0.38 0.275 0.58 2.245 ;
             LAYER Metal3 ;
-                RECT 0.335 0.32 51.505 0.52 ;
-                RECT 0 0.32 51.84 0.52 ;
+                RECT 0.335 0.32 56.305 0.52 ;
+                RECT 0 0.32 56.64 0.52 ;
         END
     END VN
     PIN VP
@@ -194,8 +194,8 @@ MACRO mcml_and2_x4
                 RECT 0.38 5.735 0.58 7.285 ;
                 RECT 3.74 5.735 3.94 7.285 ;
             LAYER Metal3 ;
-                RECT 0.335 7.04 51.505 7.24 ;
-                RECT 0 7.04 51.84 7.24 ;
+                RECT 0.335 7.04 56.305 7.24 ;
+                RECT 0 7.04 56.64 7.24 ;
         END
     END VP
     OBS
@@ -229,15 +229,24 @@ MACRO mcml_and2_x4
             RECT 23.985 0.315 32.305 0.525 ;
             RECT 24.495 2.415 31.795 2.625 ;
             RECT 33.105 0.315 33.265 1.41 ;
+            RECT 33.615 0.81 33.775 2.625 ;
             RECT 34.125 0.315 34.285 1.41 ;
+            RECT 34.635 0.81 34.795 2.625 ;
             RECT 35.145 0.315 35.305 1.41 ;
+            RECT 35.655 0.81 35.815 2.625 ;
             RECT 36.165 0.315 36.325 1.41 ;
+            RECT 36.675 0.81 36.835 2.625 ;
             RECT 37.185 0.315 37.345 1.41 ;
+            RECT 37.695 0.81 37.855 2.625 ;
             RECT 38.205 0.315 38.365 1.41 ;
+            RECT 38.715 0.81 38.875 2.625 ;
             RECT 39.225 0.315 39.385 1.41 ;
+            RECT 39.735 0.81 39.895 2.625 ;
             RECT 40.245 0.315 40.405 1.41 ;
+            RECT 40.755 0.81 40.915 2.625 ;
             RECT 41.265 0.315 41.425 1.41 ;
             RECT 33.105 0.315 41.425 0.525 ;
+            RECT 33.615 2.415 40.915 2.625 ;
             RECT 42.225 0.315 42.385 1.73 ;
             RECT 43.245 0.315 43.405 1.73 ;
             RECT 44.265 0.315 44.425 1.73 ;
@@ -250,6 +259,12 @@ MACRO mcml_and2_x4
             RECT 50.085 0.315 50.245 1.73 ;
             RECT 51.105 0.315 51.265 1.73 ;
             RECT 47.025 0.315 51.265 0.525 ;
+            RECT 51.825 0.315 51.985 1.73 ;
+            RECT 52.845 0.315 53.005 1.73 ;
+            RECT 53.865 0.315 54.025 1.73 ;
+            RECT 54.885 0.315 55.045 1.73 ;
+            RECT 55.905 0.315 56.065 1.73 ;
+            RECT 51.825 0.315 56.065 0.525 ;
         LAYER Metal2 ;
             RECT 21.5 1.115 21.7 2.665 ;
             RECT 32.06 0.275 32.26 1.405 ;
@@ -257,9 +272,12 @@ MACRO mcml_and2_x4
             RECT 31.1 0.695 31.3 2.665 ;
             RECT 45.98 0.27 46.18 0.99 ;
             RECT 47.42 0.27 47.62 0.99 ;
+            RECT 40.22 1.535 40.42 2.665 ;
+            RECT 52.22 0.275 52.42 1.825 ;
         LAYER Metal3 ;
             RECT 21.455 1.16 33.745 1.36 ;
             RECT 31.055 0.74 47.665 0.94 ;
+            RECT 40.175 1.58 52.465 1.78 ;
     END
 END mcml_and2_x4
 END LIBRARY

@@ -8,7 +8,7 @@ MACRO mcml_and3_x4
     CLASS CORE  ;
     FOREIGN mcml_and3_x4 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 95.04 BY 7.56 ;
+    SIZE 130.56 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A_P
@@ -16,13 +16,13 @@ MACRO mcml_and3_x4
         USE SIGNAL ;
         PORT
             LAYER Metal1 ;
-                RECT 76.175 2.415 76.605 2.625 ;
+                RECT 93.455 2.415 93.885 2.625 ;
             LAYER Metal2 ;
-                RECT 76.22 2.375 76.42 3.925 ;
-                RECT 80.54 3.215 80.74 4.345 ;
-                RECT 80.54 3.215 80.74 4.345 ;
+                RECT 93.5 2.375 93.7 3.925 ;
+                RECT 97.82 3.215 98.02 4.345 ;
+                RECT 97.82 3.215 98.02 4.345 ;
             LAYER Metal3 ;
-                RECT 76.175 3.68 80.785 3.88 ;
+                RECT 93.455 3.68 98.065 3.88 ;
         END
     END A_P
     PIN A_N
@@ -30,13 +30,13 @@ MACRO mcml_and3_x4
         USE SIGNAL ;
         PORT
             LAYER Metal1 ;
-                RECT 85.295 2.415 85.725 2.625 ;
+                RECT 102.575 2.415 103.005 2.625 ;
             LAYER Metal2 ;
-                RECT 81.02 2.375 81.22 4.345 ;
-                RECT 85.34 2.16 85.54 2.88 ;
-                RECT 81.02 3.215 81.22 4.345 ;
+                RECT 98.3 2.795 98.5 4.345 ;
+                RECT 102.62 2.37 102.82 3.09 ;
+                RECT 98.3 3.215 98.5 4.345 ;
             LAYER Metal3 ;
-                RECT 80.975 2.42 85.585 2.62 ;
+                RECT 98.255 2.84 102.865 3.04 ;
         END
     END A_N
     PIN B_P
@@ -47,10 +47,10 @@ MACRO mcml_and3_x4
                 RECT 41.615 1.995 42.045 2.205 ;
             LAYER Metal2 ;
                 RECT 41.66 1.955 41.86 4.345 ;
-                RECT 81.98 3.215 82.18 4.345 ;
-                RECT 81.98 3.215 82.18 4.345 ;
+                RECT 99.26 3.215 99.46 4.345 ;
+                RECT 99.26 3.215 99.46 4.345 ;
             LAYER Metal3 ;
-                RECT 41.615 4.1 82.225 4.3 ;
+                RECT 41.615 4.1 99.505 4.3 ;
         END
     END B_P
     PIN B_N
@@ -61,10 +61,10 @@ MACRO mcml_and3_x4
                 RECT 58.895 1.995 59.325 2.205 ;
             LAYER Metal2 ;
                 RECT 58.94 1.53 59.14 2.25 ;
-                RECT 82.46 1.535 82.66 4.345 ;
-                RECT 82.46 3.215 82.66 4.345 ;
+                RECT 99.74 1.535 99.94 4.345 ;
+                RECT 99.74 3.215 99.94 4.345 ;
             LAYER Metal3 ;
-                RECT 58.895 1.58 82.705 1.78 ;
+                RECT 58.895 1.58 99.985 1.78 ;
         END
     END B_N
     PIN C_P
@@ -75,10 +75,10 @@ MACRO mcml_and3_x4
                 RECT 23.375 1.995 23.805 2.205 ;
             LAYER Metal2 ;
                 RECT 23.42 1.955 23.62 5.185 ;
-                RECT 83.42 3.215 83.62 5.185 ;
-                RECT 83.42 3.215 83.62 4.345 ;
+                RECT 100.7 3.215 100.9 5.185 ;
+                RECT 100.7 3.215 100.9 4.345 ;
             LAYER Metal3 ;
-                RECT 23.375 4.94 83.665 5.14 ;
+                RECT 23.375 4.94 100.945 5.14 ;
         END
     END C_P
     PIN C_N
@@ -89,10 +89,10 @@ MACRO mcml_and3_x4
                 RECT 32.495 1.995 32.925 2.205 ;
             LAYER Metal2 ;
                 RECT 32.54 1.955 32.74 4.765 ;
-                RECT 83.9 3.215 84.1 4.765 ;
-                RECT 83.9 3.215 84.1 4.345 ;
+                RECT 101.18 3.215 101.38 4.765 ;
+                RECT 101.18 3.215 101.38 4.345 ;
             LAYER Metal3 ;
-                RECT 32.495 4.52 84.145 4.72 ;
+                RECT 32.495 4.52 101.425 4.72 ;
         END
     END C_N
     PIN Z_P
@@ -100,53 +100,45 @@ MACRO mcml_and3_x4
         USE SIGNAL ;
         PORT
             LAYER Metal1 ;
-                RECT 33.615 0.765 33.775 2.625 ;
-                RECT 34.635 0.765 34.795 2.625 ;
-                RECT 35.655 0.765 35.815 2.625 ;
-                RECT 36.675 0.765 36.835 2.625 ;
-                RECT 37.695 0.765 37.855 2.625 ;
-                RECT 38.715 0.765 38.875 2.625 ;
-                RECT 39.735 0.765 39.895 2.625 ;
-                RECT 40.755 0.765 40.915 2.625 ;
-                RECT 33.615 2.415 40.915 2.625 ;
-                RECT 60.015 0.86 60.175 2.625 ;
-                RECT 61.035 0.86 61.195 2.625 ;
-                RECT 62.055 0.86 62.215 2.625 ;
-                RECT 63.075 0.86 63.235 2.625 ;
-                RECT 64.095 0.86 64.255 2.625 ;
-                RECT 65.115 0.86 65.275 2.625 ;
-                RECT 66.135 0.86 66.295 2.625 ;
-                RECT 67.155 0.86 67.315 2.625 ;
-                RECT 68.175 0.86 68.335 2.625 ;
-                RECT 69.195 0.86 69.355 2.625 ;
-                RECT 70.215 0.86 70.375 2.625 ;
-                RECT 71.235 0.86 71.395 2.625 ;
-                RECT 72.255 0.86 72.415 2.625 ;
-                RECT 73.275 0.86 73.435 2.625 ;
-                RECT 74.295 0.86 74.455 2.625 ;
-                RECT 75.315 0.86 75.475 2.625 ;
-                RECT 60.015 2.415 75.475 2.625 ;
-                RECT 86.415 0.815 86.575 3.045 ;
-                RECT 87.435 0.815 87.595 3.045 ;
-                RECT 88.455 0.815 88.615 3.045 ;
-                RECT 89.475 0.815 89.635 3.045 ;
-                RECT 90.495 0.815 90.655 3.045 ;
-                RECT 91.515 0.815 91.675 3.045 ;
-                RECT 92.535 0.815 92.695 3.045 ;
-                RECT 93.555 0.815 93.715 3.045 ;
-                RECT 86.415 2.835 93.715 3.045 ;
+                RECT 103.695 0.815 103.855 3.045 ;
+                RECT 104.715 0.815 104.875 3.045 ;
+                RECT 105.735 0.815 105.895 3.045 ;
+                RECT 106.755 0.815 106.915 3.045 ;
+                RECT 107.775 0.815 107.935 3.045 ;
+                RECT 108.795 0.815 108.955 3.045 ;
+                RECT 109.815 0.815 109.975 3.045 ;
+                RECT 110.835 0.815 110.995 3.045 ;
+                RECT 103.695 2.835 110.995 3.045 ;
+                RECT 112.815 0.815 112.975 3.045 ;
+                RECT 113.835 0.815 113.995 3.045 ;
+                RECT 114.855 0.815 115.015 3.045 ;
+                RECT 115.875 0.815 116.035 3.045 ;
+                RECT 116.895 0.815 117.055 3.045 ;
+                RECT 117.915 0.815 118.075 3.045 ;
+                RECT 118.935 0.815 119.095 3.045 ;
+                RECT 119.955 0.815 120.115 3.045 ;
+                RECT 112.815 2.835 120.115 3.045 ;
+                RECT 121.935 0.815 122.095 3.045 ;
+                RECT 122.955 0.815 123.115 3.045 ;
+                RECT 123.975 0.815 124.135 3.045 ;
+                RECT 124.995 0.815 125.155 3.045 ;
+                RECT 126.015 0.815 126.175 3.045 ;
+                RECT 127.035 0.815 127.195 3.045 ;
+                RECT 128.055 0.815 128.215 3.045 ;
+                RECT 129.075 0.815 129.235 3.045 ;
+                RECT 121.935 2.835 129.235 3.045 ;
                 RECT 1.505 5.355 1.665 6.755 ;
                 RECT 2.625 5.355 2.785 6.755 ;
                 RECT 1.505 5.355 2.785 5.565 ;
             LAYER Metal2 ;
-                RECT 2.3 2.795 2.5 5.605 ;
-                RECT 40.22 2.37 40.42 3.09 ;
-                RECT 74.78 2.37 74.98 3.09 ;
-                RECT 84.86 2.795 85.06 4.345 ;
-                RECT 86.78 2.58 86.98 3.3 ;
-                RECT 84.86 3.215 85.06 4.345 ;
+                RECT 2.3 5.1 2.5 5.82 ;
+                RECT 104.06 2.795 104.26 5.605 ;
+                RECT 113.18 2.58 113.38 3.3 ;
+                RECT 122.3 2.58 122.5 3.3 ;
+                RECT 104.06 3.215 104.26 4.345 ;
             LAYER Metal3 ;
-                RECT 2.255 2.84 87.025 3.04 ;
+                RECT 104.015 2.84 122.545 3.04 ;
+                RECT 2.255 5.36 104.305 5.56 ;
         END
     END Z_P
     PIN Z_N
@@ -154,25 +146,25 @@ MACRO mcml_and3_x4
         USE SIGNAL ;
         PORT
             LAYER Metal1 ;
-                RECT 77.295 0.815 77.455 3.045 ;
-                RECT 78.315 0.815 78.475 3.045 ;
-                RECT 79.335 0.815 79.495 3.045 ;
-                RECT 80.355 0.815 80.515 3.045 ;
-                RECT 81.375 0.815 81.535 3.045 ;
-                RECT 82.395 0.815 82.555 3.045 ;
-                RECT 83.415 0.815 83.575 3.045 ;
-                RECT 84.435 0.815 84.595 3.045 ;
-                RECT 77.295 2.835 84.595 3.045 ;
+                RECT 94.575 0.815 94.735 3.045 ;
+                RECT 95.595 0.815 95.755 3.045 ;
+                RECT 96.615 0.815 96.775 3.045 ;
+                RECT 97.635 0.815 97.795 3.045 ;
+                RECT 98.655 0.815 98.815 3.045 ;
+                RECT 99.675 0.815 99.835 3.045 ;
+                RECT 100.695 0.815 100.855 3.045 ;
+                RECT 101.715 0.815 101.875 3.045 ;
+                RECT 94.575 2.835 101.875 3.045 ;
                 RECT 4.865 5.355 5.025 6.755 ;
                 RECT 5.985 5.355 6.145 6.755 ;
                 RECT 4.865 5.355 6.145 5.565 ;
             LAYER Metal2 ;
                 RECT 5.66 3.215 5.86 5.605 ;
-                RECT 82.94 2.79 83.14 3.51 ;
-                RECT 85.34 3.215 85.54 4.345 ;
-                RECT 85.34 3.215 85.54 4.345 ;
+                RECT 100.22 2.79 100.42 3.51 ;
+                RECT 104.54 3.215 104.74 4.345 ;
+                RECT 104.54 3.215 104.74 4.345 ;
             LAYER Metal3 ;
-                RECT 5.615 3.26 85.585 3.46 ;
+                RECT 5.615 3.26 104.785 3.46 ;
         END
     END Z_N
     PIN VSS
@@ -181,12 +173,12 @@ MACRO mcml_and3_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 95.04 0.105 ;
-                RECT -0.105 -0.105 95.145 0.105 ;
-                RECT -0.105 3.225 95.145 3.435 ;
+                RECT 0 -0.105 130.56 0.105 ;
+                RECT -0.105 -0.105 130.665 0.105 ;
+                RECT -0.105 3.225 130.665 3.435 ;
                 RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 94.935 -0.105 95.145 3.435 ;
-                RECT -0.105 3.225 95.145 3.465 ;
+                RECT 130.455 -0.105 130.665 3.435 ;
+                RECT -0.105 3.225 130.665 3.465 ;
                 RECT 0.945 0 1.105 1.655 ;
                 RECT 3.705 0 3.865 1.655 ;
                 RECT 6.465 0 6.625 1.655 ;
@@ -205,12 +197,15 @@ MACRO mcml_and3_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 95.04 7.665 ;
-                RECT -0.105 4.005 95.145 4.215 ;
-                RECT -0.105 7.455 95.145 7.665 ;
+                RECT 0 7.455 130.56 7.665 ;
+                RECT -0.105 4.005 130.665 4.215 ;
+                RECT -0.105 7.455 130.665 7.665 ;
                 RECT -0.105 4.005 0.105 7.665 ;
-                RECT 94.935 4.005 95.145 7.665 ;
-                RECT -0.105 4.005 95.145 4.305 ;
+                RECT 130.455 4.005 130.665 7.665 ;
+                RECT -0.105 4.005 130.665 4.305 ;
+                RECT 76.175 1.995 76.605 2.205 ;
+                RECT 111.695 2.415 112.125 2.625 ;
+                RECT 120.815 2.415 121.245 2.625 ;
                 RECT 0.945 6.495 1.105 7.56 ;
                 RECT 2.065 6.495 2.225 7.56 ;
                 RECT 3.185 6.495 3.345 7.56 ;
@@ -219,6 +214,12 @@ MACRO mcml_and3_x4
                 RECT 5.425 6.495 5.585 7.56 ;
                 RECT 6.545 6.495 6.705 7.56 ;
                 RECT 4.305 7.035 6.705 7.245 ;
+            LAYER Metal2 ;
+                RECT 76.22 1.955 76.42 4.345 ;
+                RECT 111.74 2.16 111.94 2.88 ;
+                RECT 120.86 2.16 121.06 2.88 ;
+            LAYER Metal3 ;
+                RECT 76.175 2.42 121.105 2.62 ;
         END
     END VDD
     PIN VN
@@ -231,8 +232,8 @@ MACRO mcml_and3_x4
             LAYER Metal2 ;
                 RECT 0.38 0.275 0.58 2.245 ;
             LAYER Metal3 ;
-                RECT 0.335 0.32 94.705 0.52 ;
-                RECT 0 0.32 95.04 0.52 ;
+                RECT 0.335 0.32 130.225 0.52 ;
+                RECT 0 0.32 130.56 0.52 ;
         END
     END VN
     PIN VP
@@ -247,8 +248,8 @@ MACRO mcml_and3_x4
                 RECT 0.38 5.735 0.58 7.285 ;
                 RECT 3.74 5.735 3.94 7.285 ;
             LAYER Metal3 ;
-                RECT 0.335 7.04 94.705 7.24 ;
-                RECT 0 7.04 95.04 7.24 ;
+                RECT 0.335 7.04 130.225 7.24 ;
+                RECT 0 7.04 130.56 7.24 ;
         END
     END VP
     OBS
@@ -282,15 +283,24 @@ MACRO mcml_and3_x4
             RECT 23.985 0.315 32.305 0.525 ;
             RECT 24.495 2.415 31.795 2.625 ;
             RECT 33.105 0.315 33.265 1.705 ;
+            RECT 33.615 0.765 33.775 2.625 ;
             RECT 34.125 0.315 34.285 1.705 ;
+            RECT 34.635 0.765 34.795 2.625 ;
             RECT 35.145 0.315 35.305 1.705 ;
+            RECT 35.655 0.765 35.815 2.625 ;
             RECT 36.165 0.315 36.325 1.705 ;
+            RECT 36.675 0.765 36.835 2.625 ;
             RECT 37.185 0.315 37.345 1.705 ;
+            RECT 37.695 0.765 37.855 2.625 ;
             RECT 38.205 0.315 38.365 1.705 ;
+            RECT 38.715 0.765 38.875 2.625 ;
             RECT 39.225 0.315 39.385 1.705 ;
+            RECT 39.735 0.765 39.895 2.625 ;
             RECT 40.245 0.315 40.405 1.705 ;
+            RECT 40.755 0.765 40.915 2.625 ;
             RECT 41.265 0.315 41.425 1.705 ;
             RECT 33.105 0.315 41.425 0.525 ;
+            RECT 33.615 2.415 40.915 2.625 ;
             RECT 42.225 0.315 42.385 1.46 ;
             RECT 42.735 0.86 42.895 2.625 ;
             RECT 43.245 0.315 43.405 1.46 ;
@@ -327,58 +337,141 @@ MACRO mcml_and3_x4
             RECT 42.225 0.315 58.705 0.525 ;
             RECT 42.735 2.415 58.195 2.625 ;
             RECT 59.505 0.315 59.665 1.46 ;
+            RECT 60.015 0.86 60.175 2.625 ;
             RECT 60.525 0.315 60.685 1.46 ;
+            RECT 61.035 0.86 61.195 2.625 ;
             RECT 61.545 0.315 61.705 1.46 ;
+            RECT 62.055 0.86 62.215 2.625 ;
             RECT 62.565 0.315 62.725 1.46 ;
+            RECT 63.075 0.86 63.235 2.625 ;
             RECT 63.585 0.315 63.745 1.46 ;
+            RECT 64.095 0.86 64.255 2.625 ;
             RECT 64.605 0.315 64.765 1.46 ;
+            RECT 65.115 0.86 65.275 2.625 ;
             RECT 65.625 0.315 65.785 1.46 ;
+            RECT 66.135 0.86 66.295 2.625 ;
             RECT 66.645 0.315 66.805 1.46 ;
+            RECT 67.155 0.86 67.315 2.625 ;
             RECT 67.665 0.315 67.825 1.46 ;
+            RECT 68.175 0.86 68.335 2.625 ;
             RECT 68.685 0.315 68.845 1.46 ;
+            RECT 69.195 0.86 69.355 2.625 ;
             RECT 69.705 0.315 69.865 1.46 ;
+            RECT 70.215 0.86 70.375 2.625 ;
             RECT 70.725 0.315 70.885 1.46 ;
+            RECT 71.235 0.86 71.395 2.625 ;
             RECT 71.745 0.315 71.905 1.46 ;
+            RECT 72.255 0.86 72.415 2.625 ;
             RECT 72.765 0.315 72.925 1.46 ;
+            RECT 73.275 0.86 73.435 2.625 ;
             RECT 73.785 0.315 73.945 1.46 ;
+            RECT 74.295 0.86 74.455 2.625 ;
             RECT 74.805 0.315 74.965 1.46 ;
+            RECT 75.315 0.86 75.475 2.625 ;
             RECT 75.825 0.315 75.985 1.46 ;
             RECT 59.505 0.315 75.985 0.525 ;
-            RECT 76.785 0.315 76.945 1.755 ;
-            RECT 77.805 0.315 77.965 1.755 ;
-            RECT 78.825 0.315 78.985 1.755 ;
-            RECT 79.845 0.315 80.005 1.755 ;
-            RECT 80.865 0.315 81.025 1.755 ;
-            RECT 81.885 0.315 82.045 1.755 ;
-            RECT 82.905 0.315 83.065 1.755 ;
-            RECT 83.925 0.315 84.085 1.755 ;
-            RECT 84.945 0.315 85.105 1.755 ;
-            RECT 76.785 0.315 85.105 0.525 ;
-            RECT 85.905 0.315 86.065 1.755 ;
-            RECT 86.925 0.315 87.085 1.755 ;
-            RECT 87.945 0.315 88.105 1.755 ;
-            RECT 88.965 0.315 89.125 1.755 ;
-            RECT 89.985 0.315 90.145 1.755 ;
-            RECT 91.005 0.315 91.165 1.755 ;
-            RECT 92.025 0.315 92.185 1.755 ;
-            RECT 93.045 0.315 93.205 1.755 ;
+            RECT 60.015 2.415 75.475 2.625 ;
+            RECT 76.785 0.315 76.945 1.46 ;
+            RECT 77.295 0.86 77.455 2.625 ;
+            RECT 77.805 0.315 77.965 1.46 ;
+            RECT 78.315 0.86 78.475 2.625 ;
+            RECT 78.825 0.315 78.985 1.46 ;
+            RECT 79.335 0.86 79.495 2.625 ;
+            RECT 79.845 0.315 80.005 1.46 ;
+            RECT 80.355 0.86 80.515 2.625 ;
+            RECT 80.865 0.315 81.025 1.46 ;
+            RECT 81.375 0.86 81.535 2.625 ;
+            RECT 81.885 0.315 82.045 1.46 ;
+            RECT 82.395 0.86 82.555 2.625 ;
+            RECT 82.905 0.315 83.065 1.46 ;
+            RECT 83.415 0.86 83.575 2.625 ;
+            RECT 83.925 0.315 84.085 1.46 ;
+            RECT 84.435 0.86 84.595 2.625 ;
+            RECT 84.945 0.315 85.105 1.46 ;
+            RECT 85.455 0.86 85.615 2.625 ;
+            RECT 85.965 0.315 86.125 1.46 ;
+            RECT 86.475 0.86 86.635 2.625 ;
+            RECT 86.985 0.315 87.145 1.46 ;
+            RECT 87.495 0.86 87.655 2.625 ;
+            RECT 88.005 0.315 88.165 1.46 ;
+            RECT 88.515 0.86 88.675 2.625 ;
+            RECT 89.025 0.315 89.185 1.46 ;
+            RECT 89.535 0.86 89.695 2.625 ;
+            RECT 90.045 0.315 90.205 1.46 ;
+            RECT 90.555 0.86 90.715 2.625 ;
+            RECT 91.065 0.315 91.225 1.46 ;
+            RECT 91.575 0.86 91.735 2.625 ;
+            RECT 92.085 0.315 92.245 1.46 ;
+            RECT 92.595 0.86 92.755 2.625 ;
+            RECT 93.105 0.315 93.265 1.46 ;
+            RECT 76.785 0.315 93.265 0.525 ;
+            RECT 77.295 2.415 92.755 2.625 ;
             RECT 94.065 0.315 94.225 1.755 ;
-            RECT 85.905 0.315 94.225 0.525 ;
+            RECT 95.085 0.315 95.245 1.755 ;
+            RECT 96.105 0.315 96.265 1.755 ;
+            RECT 97.125 0.315 97.285 1.755 ;
+            RECT 98.145 0.315 98.305 1.755 ;
+            RECT 99.165 0.315 99.325 1.755 ;
+            RECT 100.185 0.315 100.345 1.755 ;
+            RECT 101.205 0.315 101.365 1.755 ;
+            RECT 102.225 0.315 102.385 1.755 ;
+            RECT 94.065 0.315 102.385 0.525 ;
+            RECT 103.185 0.315 103.345 1.755 ;
+            RECT 104.205 0.315 104.365 1.755 ;
+            RECT 105.225 0.315 105.385 1.755 ;
+            RECT 106.245 0.315 106.405 1.755 ;
+            RECT 107.265 0.315 107.425 1.755 ;
+            RECT 108.285 0.315 108.445 1.755 ;
+            RECT 109.305 0.315 109.465 1.755 ;
+            RECT 110.325 0.315 110.485 1.755 ;
+            RECT 111.345 0.315 111.505 1.755 ;
+            RECT 103.185 0.315 111.505 0.525 ;
+            RECT 112.305 0.315 112.465 1.755 ;
+            RECT 113.325 0.315 113.485 1.755 ;
+            RECT 114.345 0.315 114.505 1.755 ;
+            RECT 115.365 0.315 115.525 1.755 ;
+            RECT 116.385 0.315 116.545 1.755 ;
+            RECT 117.405 0.315 117.565 1.755 ;
+            RECT 118.425 0.315 118.585 1.755 ;
+            RECT 119.445 0.315 119.605 1.755 ;
+            RECT 120.465 0.315 120.625 1.755 ;
+            RECT 112.305 0.315 120.625 0.525 ;
+            RECT 121.425 0.315 121.585 1.755 ;
+            RECT 122.445 0.315 122.605 1.755 ;
+            RECT 123.465 0.315 123.625 1.755 ;
+            RECT 124.485 0.315 124.645 1.755 ;
+            RECT 125.505 0.315 125.665 1.755 ;
+            RECT 126.525 0.315 126.685 1.755 ;
+            RECT 127.545 0.315 127.705 1.755 ;
+            RECT 128.565 0.315 128.725 1.755 ;
+            RECT 129.585 0.315 129.745 1.755 ;
+            RECT 121.425 0.315 129.745 0.525 ;
         LAYER Metal2 ;
             RECT 21.5 1.115 21.7 2.665 ;
             RECT 32.06 0.275 32.26 1.405 ;
             RECT 33.5 0.275 33.7 1.405 ;
+            RECT 92.06 1.115 92.26 2.665 ;
+            RECT 112.7 0.275 112.9 1.405 ;
             RECT 31.1 0.695 31.3 2.665 ;
             RECT 42.62 0.27 42.82 0.99 ;
             RECT 59.9 0.27 60.1 0.99 ;
             RECT 57.5 1.95 57.7 2.67 ;
-            RECT 84.86 0.275 85.06 2.245 ;
-            RECT 86.3 0.27 86.5 0.99 ;
+            RECT 102.14 0.275 102.34 2.245 ;
+            RECT 103.58 0.27 103.78 0.99 ;
+            RECT 40.22 1.115 40.42 2.665 ;
+            RECT 77.18 0.275 77.38 1.405 ;
+            RECT 74.78 0.695 74.98 2.665 ;
+            RECT 100.7 0.695 100.9 1.825 ;
+            RECT 121.82 0.275 122.02 1.825 ;
         LAYER Metal3 ;
             RECT 21.455 1.16 33.745 1.36 ;
+            RECT 92.015 1.16 112.945 1.36 ;
             RECT 31.055 0.74 60.145 0.94 ;
-            RECT 84.815 0.74 86.545 0.94 ;
-            RECT 57.455 2 85.105 2.2 ;
+            RECT 102.095 0.74 103.825 0.94 ;
+            RECT 57.455 2 102.385 2.2 ;
+            RECT 40.175 1.16 77.425 1.36 ;
+            RECT 74.735 0.74 100.945 0.94 ;
+            RECT 100.655 1.58 122.065 1.78 ;
     END
 END mcml_and3_x4
 END LIBRARY

@@ -8,7 +8,7 @@ MACRO mcml_ao21_x2
     CLASS CORE  ;
     FOREIGN mcml_ao21_x2 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 50.88 BY 7.56 ;
+    SIZE 69.12 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A_P
@@ -16,13 +16,13 @@ MACRO mcml_ao21_x2
         USE SIGNAL ;
         PORT
             LAYER Metal1 ;
-                RECT 40.175 2.415 40.605 2.625 ;
+                RECT 49.295 2.415 49.725 2.625 ;
             LAYER Metal2 ;
-                RECT 40.22 2.37 40.42 3.09 ;
-                RECT 42.14 2.795 42.34 4.345 ;
-                RECT 42.14 3.215 42.34 4.345 ;
+                RECT 49.34 2.37 49.54 3.09 ;
+                RECT 51.26 2.795 51.46 4.345 ;
+                RECT 51.26 3.215 51.46 4.345 ;
             LAYER Metal3 ;
-                RECT 40.175 2.84 42.385 3.04 ;
+                RECT 49.295 2.84 51.505 3.04 ;
         END
     END A_P
     PIN A_N
@@ -30,13 +30,13 @@ MACRO mcml_ao21_x2
         USE SIGNAL ;
         PORT
             LAYER Metal1 ;
-                RECT 44.975 2.415 45.405 2.625 ;
+                RECT 54.095 2.415 54.525 2.625 ;
             LAYER Metal2 ;
-                RECT 42.62 1.535 42.82 4.345 ;
-                RECT 45.02 1.535 45.22 2.665 ;
-                RECT 42.62 3.215 42.82 4.345 ;
+                RECT 51.74 1.535 51.94 4.345 ;
+                RECT 54.14 1.535 54.34 2.665 ;
+                RECT 51.74 3.215 51.94 4.345 ;
             LAYER Metal3 ;
-                RECT 42.575 1.58 45.265 1.78 ;
+                RECT 51.695 1.58 54.385 1.78 ;
         END
     END A_N
     PIN B_P
@@ -47,10 +47,10 @@ MACRO mcml_ao21_x2
                 RECT 21.935 1.995 22.365 2.205 ;
             LAYER Metal2 ;
                 RECT 21.98 1.955 22.18 4.345 ;
-                RECT 43.58 3.215 43.78 4.345 ;
-                RECT 43.58 3.215 43.78 4.345 ;
+                RECT 52.7 3.215 52.9 4.345 ;
+                RECT 52.7 3.215 52.9 4.345 ;
             LAYER Metal3 ;
-                RECT 21.935 4.1 43.825 4.3 ;
+                RECT 21.935 4.1 52.945 4.3 ;
         END
     END B_P
     PIN B_N
@@ -61,10 +61,10 @@ MACRO mcml_ao21_x2
                 RECT 31.055 1.995 31.485 2.205 ;
             LAYER Metal2 ;
                 RECT 31.1 1.955 31.3 3.925 ;
-                RECT 44.06 3.215 44.26 4.345 ;
-                RECT 44.06 3.215 44.26 4.345 ;
+                RECT 53.18 3.215 53.38 4.345 ;
+                RECT 53.18 3.215 53.38 4.345 ;
             LAYER Metal3 ;
-                RECT 31.055 3.68 44.305 3.88 ;
+                RECT 31.055 3.68 53.425 3.88 ;
         END
     END B_N
     PIN C_P
@@ -75,10 +75,10 @@ MACRO mcml_ao21_x2
                 RECT 12.335 1.995 12.765 2.205 ;
             LAYER Metal2 ;
                 RECT 12.38 1.955 12.58 4.765 ;
-                RECT 45.02 3.215 45.22 4.765 ;
-                RECT 45.02 3.215 45.22 4.345 ;
+                RECT 54.14 3.215 54.34 4.765 ;
+                RECT 54.14 3.215 54.34 4.345 ;
             LAYER Metal3 ;
-                RECT 12.335 4.52 45.265 4.72 ;
+                RECT 12.335 4.52 54.385 4.72 ;
         END
     END C_P
     PIN C_N
@@ -89,10 +89,10 @@ MACRO mcml_ao21_x2
                 RECT 17.135 1.995 17.565 2.205 ;
             LAYER Metal2 ;
                 RECT 17.18 1.115 17.38 2.245 ;
-                RECT 45.5 1.115 45.7 4.345 ;
-                RECT 45.5 3.215 45.7 4.345 ;
+                RECT 54.62 1.115 54.82 4.345 ;
+                RECT 54.62 3.215 54.82 4.345 ;
             LAYER Metal3 ;
-                RECT 17.135 1.16 45.745 1.36 ;
+                RECT 17.135 1.16 54.865 1.36 ;
         END
     END C_N
     PIN Z_P
@@ -100,29 +100,26 @@ MACRO mcml_ao21_x2
         USE SIGNAL ;
         PORT
             LAYER Metal1 ;
-                RECT 32.175 0.86 32.335 2.625 ;
-                RECT 33.195 0.86 33.355 2.625 ;
-                RECT 34.215 0.86 34.375 2.625 ;
-                RECT 35.235 0.86 35.395 2.625 ;
-                RECT 36.255 0.86 36.415 2.625 ;
-                RECT 37.275 0.86 37.435 2.625 ;
-                RECT 38.295 0.86 38.455 2.625 ;
-                RECT 39.315 0.86 39.475 2.625 ;
-                RECT 32.175 2.415 39.475 2.625 ;
-                RECT 46.095 0.815 46.255 3.045 ;
-                RECT 47.115 0.815 47.275 3.045 ;
-                RECT 48.135 0.815 48.295 3.045 ;
-                RECT 49.155 0.815 49.315 3.045 ;
-                RECT 46.095 2.835 49.315 3.045 ;
+                RECT 55.215 0.815 55.375 3.045 ;
+                RECT 56.235 0.815 56.395 3.045 ;
+                RECT 57.255 0.815 57.415 3.045 ;
+                RECT 58.275 0.815 58.435 3.045 ;
+                RECT 55.215 2.835 58.435 3.045 ;
+                RECT 64.815 0.815 64.975 3.045 ;
+                RECT 65.835 0.815 65.995 3.045 ;
+                RECT 66.855 0.815 67.015 3.045 ;
+                RECT 67.875 0.815 68.035 3.045 ;
+                RECT 64.815 2.835 68.035 3.045 ;
                 RECT 1.505 5.355 1.665 6.755 ;
                 RECT 1.265 5.355 1.695 5.565 ;
             LAYER Metal2 ;
-                RECT 1.34 2.375 1.54 5.605 ;
-                RECT 38.78 2.16 38.98 2.88 ;
-                RECT 46.46 2.375 46.66 4.345 ;
-                RECT 46.46 3.215 46.66 4.345 ;
+                RECT 1.34 5.1 1.54 5.82 ;
+                RECT 55.58 2.795 55.78 5.605 ;
+                RECT 65.18 2.58 65.38 3.3 ;
+                RECT 55.58 3.215 55.78 4.345 ;
             LAYER Metal3 ;
-                RECT 1.295 2.42 46.705 2.62 ;
+                RECT 55.535 2.84 65.425 3.04 ;
+                RECT 1.295 5.36 55.825 5.56 ;
         END
     END Z_P
     PIN Z_N
@@ -130,26 +127,26 @@ MACRO mcml_ao21_x2
         USE SIGNAL ;
         PORT
             LAYER Metal1 ;
-                RECT 13.455 0.765 13.615 2.625 ;
-                RECT 14.475 0.765 14.635 2.625 ;
-                RECT 15.495 0.765 15.655 2.625 ;
-                RECT 16.515 0.765 16.675 2.625 ;
-                RECT 13.455 2.415 16.675 2.625 ;
-                RECT 41.295 0.815 41.455 3.045 ;
-                RECT 42.315 0.815 42.475 3.045 ;
-                RECT 43.335 0.815 43.495 3.045 ;
-                RECT 44.355 0.815 44.515 3.045 ;
-                RECT 41.295 2.835 44.515 3.045 ;
+                RECT 50.415 0.815 50.575 3.045 ;
+                RECT 51.435 0.815 51.595 3.045 ;
+                RECT 52.455 0.815 52.615 3.045 ;
+                RECT 53.475 0.815 53.635 3.045 ;
+                RECT 50.415 2.835 53.635 3.045 ;
+                RECT 60.015 0.815 60.175 3.045 ;
+                RECT 61.035 0.815 61.195 3.045 ;
+                RECT 62.055 0.815 62.215 3.045 ;
+                RECT 63.075 0.815 63.235 3.045 ;
+                RECT 60.015 2.835 63.235 3.045 ;
                 RECT 3.425 5.355 3.585 6.755 ;
                 RECT 3.185 5.355 3.615 5.565 ;
             LAYER Metal2 ;
                 RECT 3.26 3.215 3.46 5.605 ;
-                RECT 16.22 2.375 16.42 3.505 ;
-                RECT 43.1 2.79 43.3 3.51 ;
-                RECT 46.94 3.215 47.14 4.345 ;
-                RECT 46.94 3.215 47.14 4.345 ;
+                RECT 52.22 2.79 52.42 3.51 ;
+                RECT 56.06 3.215 56.26 4.345 ;
+                RECT 60.38 2.79 60.58 3.51 ;
+                RECT 56.06 3.215 56.26 4.345 ;
             LAYER Metal3 ;
-                RECT 3.215 3.26 47.185 3.46 ;
+                RECT 3.215 3.26 60.625 3.46 ;
         END
     END Z_N
     PIN VSS
@@ -158,12 +155,12 @@ MACRO mcml_ao21_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 50.88 0.105 ;
-                RECT -0.105 -0.105 50.985 0.105 ;
-                RECT -0.105 3.225 50.985 3.435 ;
+                RECT 0 -0.105 69.12 0.105 ;
+                RECT -0.105 -0.105 69.225 0.105 ;
+                RECT -0.105 3.225 69.225 3.435 ;
                 RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 50.775 -0.105 50.985 3.435 ;
-                RECT -0.105 3.225 50.985 3.465 ;
+                RECT 69.015 -0.105 69.225 3.435 ;
+                RECT -0.105 3.225 69.225 3.465 ;
                 RECT 0.945 0 1.105 1.655 ;
                 RECT 3.705 0 3.865 1.655 ;
                 RECT 6.465 0 6.625 1.655 ;
@@ -178,18 +175,27 @@ MACRO mcml_ao21_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 50.88 7.665 ;
-                RECT -0.105 4.005 50.985 4.215 ;
-                RECT -0.105 7.455 50.985 7.665 ;
+                RECT 0 7.455 69.12 7.665 ;
+                RECT -0.105 4.005 69.225 4.215 ;
+                RECT -0.105 7.455 69.225 7.665 ;
                 RECT -0.105 4.005 0.105 7.665 ;
-                RECT 50.775 4.005 50.985 7.665 ;
-                RECT -0.105 4.005 50.985 4.305 ;
+                RECT 69.015 4.005 69.225 7.665 ;
+                RECT -0.105 4.005 69.225 4.305 ;
+                RECT 40.175 1.995 40.605 2.205 ;
+                RECT 58.895 2.415 59.325 2.625 ;
+                RECT 63.695 2.415 64.125 2.625 ;
                 RECT 0.945 6.495 1.105 7.56 ;
                 RECT 2.065 6.495 2.225 7.56 ;
                 RECT 0.945 7.035 2.225 7.245 ;
                 RECT 2.865 6.495 3.025 7.56 ;
                 RECT 3.985 6.495 4.145 7.56 ;
                 RECT 2.865 7.035 4.145 7.245 ;
+            LAYER Metal2 ;
+                RECT 40.22 1.955 40.42 4.345 ;
+                RECT 58.94 2.16 59.14 2.88 ;
+                RECT 63.74 2.16 63.94 2.88 ;
+            LAYER Metal3 ;
+                RECT 40.175 2.42 63.985 2.62 ;
         END
     END VDD
     PIN VN
@@ -202,8 +208,8 @@ MACRO mcml_ao21_x2
             LAYER Metal2 ;
                 RECT 0.38 0.275 0.58 2.245 ;
             LAYER Metal3 ;
-                RECT 0.335 0.32 50.545 0.52 ;
-                RECT 0 0.32 50.88 0.52 ;
+                RECT 0.335 0.32 68.785 0.52 ;
+                RECT 0 0.32 69.12 0.52 ;
         END
     END VN
     PIN VP
@@ -218,8 +224,8 @@ MACRO mcml_ao21_x2
                 RECT 0.38 5.735 0.58 7.285 ;
                 RECT 2.3 5.735 2.5 7.285 ;
             LAYER Metal3 ;
-                RECT 0.335 7.04 50.545 7.24 ;
-                RECT 0 7.04 50.88 7.24 ;
+                RECT 0.335 7.04 68.785 7.24 ;
+                RECT 0 7.04 69.12 7.24 ;
         END
     END VP
     OBS
@@ -230,11 +236,16 @@ MACRO mcml_ao21_x2
             RECT 10.605 0.715 10.765 2.625 ;
             RECT 2.325 2.415 10.765 2.625 ;
             RECT 12.945 0.315 13.105 1.705 ;
+            RECT 13.455 0.765 13.615 2.625 ;
             RECT 13.965 0.315 14.125 1.705 ;
+            RECT 14.475 0.765 14.635 2.625 ;
             RECT 14.985 0.315 15.145 1.705 ;
+            RECT 15.495 0.765 15.655 2.625 ;
             RECT 16.005 0.315 16.165 1.705 ;
+            RECT 16.515 0.765 16.675 2.625 ;
             RECT 17.025 0.315 17.185 1.705 ;
             RECT 12.945 0.315 17.185 0.525 ;
+            RECT 13.455 2.415 16.675 2.625 ;
             RECT 17.745 0.315 17.905 1.705 ;
             RECT 18.255 0.765 18.415 2.625 ;
             RECT 18.765 0.315 18.925 1.705 ;
@@ -266,42 +277,91 @@ MACRO mcml_ao21_x2
             RECT 22.545 0.315 30.865 0.525 ;
             RECT 23.055 2.415 30.355 2.625 ;
             RECT 31.665 0.315 31.825 1.46 ;
+            RECT 32.175 0.86 32.335 2.625 ;
             RECT 32.685 0.315 32.845 1.46 ;
+            RECT 33.195 0.86 33.355 2.625 ;
             RECT 33.705 0.315 33.865 1.46 ;
+            RECT 34.215 0.86 34.375 2.625 ;
             RECT 34.725 0.315 34.885 1.46 ;
+            RECT 35.235 0.86 35.395 2.625 ;
             RECT 35.745 0.315 35.905 1.46 ;
+            RECT 36.255 0.86 36.415 2.625 ;
             RECT 36.765 0.315 36.925 1.46 ;
+            RECT 37.275 0.86 37.435 2.625 ;
             RECT 37.785 0.315 37.945 1.46 ;
+            RECT 38.295 0.86 38.455 2.625 ;
             RECT 38.805 0.315 38.965 1.46 ;
+            RECT 39.315 0.86 39.475 2.625 ;
             RECT 39.825 0.315 39.985 1.46 ;
             RECT 31.665 0.315 39.985 0.525 ;
-            RECT 40.785 0.315 40.945 1.755 ;
-            RECT 41.805 0.315 41.965 1.755 ;
-            RECT 42.825 0.315 42.985 1.755 ;
-            RECT 43.845 0.315 44.005 1.755 ;
-            RECT 44.865 0.315 45.025 1.755 ;
-            RECT 40.785 0.315 45.025 0.525 ;
-            RECT 45.585 0.315 45.745 1.755 ;
-            RECT 46.605 0.315 46.765 1.755 ;
-            RECT 47.625 0.315 47.785 1.755 ;
-            RECT 48.645 0.315 48.805 1.755 ;
-            RECT 49.665 0.315 49.825 1.755 ;
-            RECT 45.585 0.315 49.825 0.525 ;
+            RECT 32.175 2.415 39.475 2.625 ;
+            RECT 40.785 0.315 40.945 1.46 ;
+            RECT 41.295 0.86 41.455 2.625 ;
+            RECT 41.805 0.315 41.965 1.46 ;
+            RECT 42.315 0.86 42.475 2.625 ;
+            RECT 42.825 0.315 42.985 1.46 ;
+            RECT 43.335 0.86 43.495 2.625 ;
+            RECT 43.845 0.315 44.005 1.46 ;
+            RECT 44.355 0.86 44.515 2.625 ;
+            RECT 44.865 0.315 45.025 1.46 ;
+            RECT 45.375 0.86 45.535 2.625 ;
+            RECT 45.885 0.315 46.045 1.46 ;
+            RECT 46.395 0.86 46.555 2.625 ;
+            RECT 46.905 0.315 47.065 1.46 ;
+            RECT 47.415 0.86 47.575 2.625 ;
+            RECT 47.925 0.315 48.085 1.46 ;
+            RECT 48.435 0.86 48.595 2.625 ;
+            RECT 48.945 0.315 49.105 1.46 ;
+            RECT 40.785 0.315 49.105 0.525 ;
+            RECT 41.295 2.415 48.595 2.625 ;
+            RECT 49.905 0.315 50.065 1.755 ;
+            RECT 50.925 0.315 51.085 1.755 ;
+            RECT 51.945 0.315 52.105 1.755 ;
+            RECT 52.965 0.315 53.125 1.755 ;
+            RECT 53.985 0.315 54.145 1.755 ;
+            RECT 49.905 0.315 54.145 0.525 ;
+            RECT 54.705 0.315 54.865 1.755 ;
+            RECT 55.725 0.315 55.885 1.755 ;
+            RECT 56.745 0.315 56.905 1.755 ;
+            RECT 57.765 0.315 57.925 1.755 ;
+            RECT 58.785 0.315 58.945 1.755 ;
+            RECT 54.705 0.315 58.945 0.525 ;
+            RECT 59.505 0.315 59.665 1.755 ;
+            RECT 60.525 0.315 60.685 1.755 ;
+            RECT 61.545 0.315 61.705 1.755 ;
+            RECT 62.565 0.315 62.725 1.755 ;
+            RECT 63.585 0.315 63.745 1.755 ;
+            RECT 59.505 0.315 63.745 0.525 ;
+            RECT 64.305 0.315 64.465 1.755 ;
+            RECT 65.325 0.315 65.485 1.755 ;
+            RECT 66.345 0.315 66.505 1.755 ;
+            RECT 67.365 0.315 67.525 1.755 ;
+            RECT 68.385 0.315 68.545 1.755 ;
+            RECT 64.305 0.315 68.545 0.525 ;
         LAYER Metal2 ;
             RECT 10.46 0.695 10.66 2.665 ;
             RECT 16.7 0.27 16.9 0.99 ;
             RECT 18.14 0.27 18.34 0.99 ;
+            RECT 47.9 2.375 48.1 5.185 ;
+            RECT 59.9 0.275 60.1 5.185 ;
             RECT 21.02 0.695 21.22 2.665 ;
             RECT 22.94 0.27 23.14 0.99 ;
             RECT 32.06 0.27 32.26 0.99 ;
             RECT 29.66 1.95 29.86 2.67 ;
-            RECT 44.54 0.275 44.74 2.245 ;
-            RECT 45.98 0.27 46.18 0.99 ;
+            RECT 53.66 0.275 53.86 2.245 ;
+            RECT 55.1 0.27 55.3 0.99 ;
+            RECT 16.22 1.535 16.42 2.665 ;
+            RECT 41.18 0.275 41.38 1.825 ;
+            RECT 38.78 2.375 38.98 6.025 ;
+            RECT 64.7 0.275 64.9 6.025 ;
         LAYER Metal3 ;
             RECT 10.415 0.74 18.385 0.94 ;
+            RECT 47.855 4.94 60.145 5.14 ;
             RECT 20.975 0.74 32.305 0.94 ;
-            RECT 44.495 0.74 46.225 0.94 ;
-            RECT 29.615 2 44.785 2.2 ;
+            RECT 53.615 0.74 55.345 0.94 ;
+            RECT 29.615 2 53.905 2.2 ;
+            RECT 16.175 1.58 41.425 1.78 ;
+            RECT 38.735 5.78 64.945 5.98 ;
     END
 END mcml_ao21_x2
 END LIBRARY

@@ -17,7 +17,7 @@ RN1 VDD rn VSS rppd w=0.5u l=14.5u
 RN2 rn na VSS rppd w=0.5u l=14.5u
 MSN na VDD xa VSS sg13_lv_nmos m=1 w=1.400u l=0.130u ng=2
 MFN VDD t75 xa VSS sg13_lv_nmos m=1 w=1.400u l=0.130u ng=2
-MTN xa VN VSS VSS sg13_lv_nmos m=1 w=4u l=1u ng=2
+MTN xa VN VSS VSS sg13_lv_nmos m=1 w=4u l=1u ng=4
 MNT sn VN VSS VSS sg13_lv_nmos m=1 w=0.5u l=1u ng=1
 MNS sn t50 VSS VSS sg13_lv_nmos m=1 w=0.3u l=2u ng=1
 MNA dna t75 sn VSS sg13_lv_nmos m=1 w=1.6u l=1u ng=1
@@ -33,7 +33,7 @@ MCN VDD VN VDD VDD sg13_lv_pmos m=1 w=6.4u l=2u ng=4
 MLP nb VP VDD VDD sg13_lv_pmos m=1 w=0.500u l=0.180u ng=1
 MSP nb VDD xb VSS sg13_lv_nmos m=1 w=1.400u l=0.130u ng=2
 MFP VDD t75 xb VSS sg13_lv_nmos m=1 w=1.400u l=0.130u ng=2
-MTP xb VN VSS VSS sg13_lv_nmos m=1 w=4u l=1u ng=2
+MTP xb VN VSS VSS sg13_lv_nmos m=1 w=4u l=1u ng=4
 MPT sp VN VSS VSS sg13_lv_nmos m=1 w=0.5u l=1u ng=1
 MPS sp t50 VSS VSS sg13_lv_nmos m=1 w=0.3u l=2u ng=1
 MPA dpa t75 sp VSS sg13_lv_nmos m=1 w=1.6u l=1u ng=1

@@ -4,7 +4,7 @@
 .SUBCKT mcml_c2m_x1 A Z_P Z_N VDD VSS VN VP
 MIN AN A VSS VSS sg13_lv_nmos m=1 w=0.500u l=0.130u ng=1
 MIP AN A VDD VDD sg13_lv_pmos m=1 w=1.000u l=0.130u ng=1
-MT S VN VSS VSS sg13_lv_nmos m=1 w=4u l=1u ng=2
+MT S VN VSS VSS sg13_lv_nmos m=1 w=4u l=1u ng=4
 M1P Z_N A S VSS sg13_lv_nmos m=1 w=1.400u l=0.130u ng=2
 M1N Z_P AN S VSS sg13_lv_nmos m=1 w=1.400u l=0.130u ng=2
 MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=0.500u l=0.180u ng=1

@@ -2,7 +2,7 @@
 * Tail 160 uA; sizes from tech/sizes.json, entry "latch", X8.
 .SUBCKT mcml_dff_x8 D_P D_N CK_P CK_N Q_P Q_N VDD VSS VN VP
 * master latch, transparent while CK is low
-MT T1 VN VSS VSS sg13_lv_nmos m=1 w=32u l=1u ng=16
+MT T1 VN VSS VSS sg13_lv_nmos m=1 w=32u l=1u ng=32
 M1AP HA CK_P T1 VSS sg13_lv_nmos m=1 w=22.400u l=0.130u ng=16
 M1AN XA CK_N T1 VSS sg13_lv_nmos m=1 w=22.400u l=0.130u ng=16
 M2AP M_N D_P XA VSS sg13_lv_nmos m=1 w=20u l=0.130u ng=16
@@ -12,7 +12,7 @@ M2BN M_P M_N HA VSS sg13_lv_nmos m=1 w=22.400u l=0.130u ng=16
 MLM_P M_P VP VDD VDD sg13_lv_pmos m=1 w=4u l=0.180u ng=8
 MLM_N M_N VP VDD VDD sg13_lv_pmos m=1 w=4u l=0.180u ng=8
 * slave latch, transparent while CK is high
-MT2 T2 VN VSS VSS sg13_lv_nmos m=1 w=32u l=1u ng=16
+MT2 T2 VN VSS VSS sg13_lv_nmos m=1 w=32u l=1u ng=32
 M1BP XB CK_P T2 VSS sg13_lv_nmos m=1 w=22.400u l=0.130u ng=16
 M1BN HB CK_N T2 VSS sg13_lv_nmos m=1 w=22.400u l=0.130u ng=16
 M2CP Q_N M_P XB VSS sg13_lv_nmos m=1 w=20u l=0.130u ng=16

@@ -1,7 +1,7 @@
 * mcml_dlat_x1: MCML D latch, transparent while CK is high, drive X1.
 * Tail 20 uA; sizes from tech/sizes.json, entry "latch", X1.
 .SUBCKT mcml_dlat_x1 D_P D_N CK_P CK_N Q_P Q_N VDD VSS VN VP
-MT T VN VSS VSS sg13_lv_nmos m=1 w=4u l=1u ng=2
+MT T VN VSS VSS sg13_lv_nmos m=1 w=4u l=1u ng=4
 M1P X1 CK_P T VSS sg13_lv_nmos m=1 w=2.800u l=0.130u ng=2
 M1N X0 CK_N T VSS sg13_lv_nmos m=1 w=2.800u l=0.130u ng=2
 M2AP Q_N D_P X1 VSS sg13_lv_nmos m=1 w=2.500u l=0.130u ng=2

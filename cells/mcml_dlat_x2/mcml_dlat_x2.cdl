@@ -1,7 +1,7 @@
 * mcml_dlat_x2: MCML D latch, transparent while CK is high, drive X2.
 * Tail 40 uA; sizes from tech/sizes.json, entry "latch", X2.
 .SUBCKT mcml_dlat_x2 D_P D_N CK_P CK_N Q_P Q_N VDD VSS VN VP
-MT T VN VSS VSS sg13_lv_nmos m=1 w=8u l=1u ng=4
+MT T VN VSS VSS sg13_lv_nmos m=1 w=8u l=1u ng=8
 M1P X1 CK_P T VSS sg13_lv_nmos m=1 w=5.600u l=0.130u ng=4
 M1N X0 CK_N T VSS sg13_lv_nmos m=1 w=5.600u l=0.130u ng=4
 M2AP Q_N D_P X1 VSS sg13_lv_nmos m=1 w=5u l=0.130u ng=4

@@ -1,7 +1,7 @@
 * mcml_dlat_x4: MCML D latch, transparent while CK is high, drive X4.
 * Tail 80 uA; sizes from tech/sizes.json, entry "latch", X4.
 .SUBCKT mcml_dlat_x4 D_P D_N CK_P CK_N Q_P Q_N VDD VSS VN VP
-MT T VN VSS VSS sg13_lv_nmos m=1 w=16u l=1u ng=8
+MT T VN VSS VSS sg13_lv_nmos m=1 w=16u l=1u ng=16
 M1P X1 CK_P T VSS sg13_lv_nmos m=1 w=11.200u l=0.130u ng=8
 M1N X0 CK_N T VSS sg13_lv_nmos m=1 w=11.200u l=0.130u ng=8
 M2AP Q_N D_P X1 VSS sg13_lv_nmos m=1 w=10u l=0.130u ng=8

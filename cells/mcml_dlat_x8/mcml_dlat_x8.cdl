@@ -1,7 +1,7 @@
 * mcml_dlat_x8: MCML D latch, transparent while CK is high, drive X8.
 * Tail 160 uA; sizes from tech/sizes.json, entry "latch", X8.
 .SUBCKT mcml_dlat_x8 D_P D_N CK_P CK_N Q_P Q_N VDD VSS VN VP
-MT T VN VSS VSS sg13_lv_nmos m=1 w=32u l=1u ng=16
+MT T VN VSS VSS sg13_lv_nmos m=1 w=32u l=1u ng=32
 M1P X1 CK_P T VSS sg13_lv_nmos m=1 w=22.400u l=0.130u ng=16
 M1N X0 CK_N T VSS sg13_lv_nmos m=1 w=22.400u l=0.130u ng=16
 M2AP Q_N D_P X1 VSS sg13_lv_nmos m=1 w=20u l=0.130u ng=16

@@ -8,7 +8,7 @@ MACRO mcml_nand2_x1
     CLASS CORE  ;
     FOREIGN mcml_nand2_x1 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 17.28 BY 7.56 ;
+    SIZE 19.2 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A_P
@@ -18,11 +18,11 @@ MACRO mcml_nand2_x1
             LAYER Metal1 ;
                 RECT 12.335 1.995 12.765 2.205 ;
             LAYER Metal2 ;
-                RECT 12.38 1.955 12.58 3.085 ;
-                RECT 12.86 2.795 13.06 4.345 ;
+                RECT 12.38 1.74 12.58 2.46 ;
+                RECT 12.86 1.955 13.06 4.345 ;
                 RECT 12.86 3.215 13.06 4.345 ;
             LAYER Metal3 ;
-                RECT 12.335 2.84 13.105 3.04 ;
+                RECT 12.335 2 13.105 2.2 ;
         END
     END A_P
     PIN A_N
@@ -33,11 +33,11 @@ MACRO mcml_nand2_x1
                 RECT 14.255 1.995 14.685 2.205 ;
             LAYER Metal2 ;
                 RECT 13.34 3.215 13.54 4.345 ;
-                RECT 13.82 1.535 14.02 3.505 ;
-                RECT 14.3 1.53 14.5 2.25 ;
+                RECT 13.82 1.955 14.02 3.505 ;
+                RECT 14.3 1.74 14.5 2.46 ;
                 RECT 13.34 3.215 13.54 4.345 ;
             LAYER Metal3 ;
-                RECT 13.775 1.58 14.545 1.78 ;
+                RECT 13.775 2 14.545 2.2 ;
                 RECT 13.295 3.26 14.065 3.46 ;
         END
     END A_N
@@ -48,11 +48,11 @@ MACRO mcml_nand2_x1
             LAYER Metal1 ;
                 RECT 6.575 1.995 7.005 2.205 ;
             LAYER Metal2 ;
-                RECT 6.62 1.955 6.82 4.345 ;
-                RECT 14.3 3.215 14.5 4.345 ;
+                RECT 6.62 1.955 6.82 3.085 ;
+                RECT 14.3 2.795 14.5 4.345 ;
                 RECT 14.3 3.215 14.5 4.345 ;
             LAYER Metal3 ;
-                RECT 6.575 4.1 14.545 4.3 ;
+                RECT 6.575 2.84 14.545 3.04 ;
         END
     END B_P
     PIN B_N
@@ -79,12 +79,13 @@ MACRO mcml_nand2_x1
                 RECT 1.505 5.355 1.665 6.755 ;
                 RECT 1.265 5.355 1.695 5.565 ;
             LAYER Metal2 ;
-                RECT 1.34 1.955 1.54 5.605 ;
-                RECT 13.34 1.95 13.54 2.67 ;
-                RECT 15.74 1.955 15.94 4.345 ;
+                RECT 1.34 4.89 1.54 5.61 ;
+                RECT 13.34 2.16 13.54 2.88 ;
+                RECT 15.74 2.375 15.94 5.185 ;
                 RECT 15.74 3.215 15.94 4.345 ;
             LAYER Metal3 ;
-                RECT 1.295 2 15.985 2.2 ;
+                RECT 13.295 2.42 15.985 2.62 ;
+                RECT 1.295 4.94 15.985 5.14 ;
         END
     END Z_P
     PIN Z_N
@@ -92,22 +93,21 @@ MACRO mcml_nand2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal1 ;
-                RECT 10.575 0.81 10.735 2.625 ;
-                RECT 11.595 0.81 11.755 2.625 ;
-                RECT 10.575 2.415 11.755 2.625 ;
                 RECT 15.375 0.79 15.535 2.625 ;
                 RECT 15.16 2.415 15.59 2.625 ;
+                RECT 17.295 0.79 17.455 2.625 ;
+                RECT 17.08 2.415 17.51 2.625 ;
                 RECT 3.425 5.355 3.585 6.755 ;
                 RECT 3.185 5.355 3.615 5.565 ;
             LAYER Metal2 ;
                 RECT 3.26 5.1 3.46 5.82 ;
-                RECT 11.42 2.375 11.62 5.605 ;
-                RECT 15.26 2.16 15.46 2.88 ;
-                RECT 16.22 2.375 16.42 4.345 ;
+                RECT 15.26 2.37 15.46 3.09 ;
+                RECT 16.22 2.795 16.42 5.605 ;
+                RECT 17.18 2.37 17.38 3.09 ;
                 RECT 16.22 3.215 16.42 4.345 ;
             LAYER Metal3 ;
-                RECT 11.375 2.42 16.465 2.62 ;
-                RECT 3.215 5.36 11.665 5.56 ;
+                RECT 15.215 2.84 17.425 3.04 ;
+                RECT 3.215 5.36 16.465 5.56 ;
         END
     END Z_N
     PIN VSS
@@ -116,12 +116,12 @@ MACRO mcml_nand2_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 17.28 0.105 ;
-                RECT -0.105 -0.105 17.385 0.105 ;
-                RECT -0.105 3.225 17.385 3.435 ;
+                RECT 0 -0.105 19.2 0.105 ;
+                RECT -0.105 -0.105 19.305 0.105 ;
+                RECT -0.105 3.225 19.305 3.435 ;
                 RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 17.175 -0.105 17.385 3.435 ;
-                RECT -0.105 3.225 17.385 3.465 ;
+                RECT 19.095 -0.105 19.305 3.435 ;
+                RECT -0.105 3.225 19.305 3.465 ;
                 RECT 0.945 0 1.105 1.655 ;
                 RECT 3.705 0 3.865 1.655 ;
                 RECT 6.465 0 6.625 1.655 ;
@@ -134,16 +134,22 @@ MACRO mcml_nand2_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 17.28 7.665 ;
-                RECT -0.105 4.005 17.385 4.215 ;
-                RECT -0.105 7.455 17.385 7.665 ;
+                RECT 0 7.455 19.2 7.665 ;
+                RECT -0.105 4.005 19.305 4.215 ;
+                RECT -0.105 7.455 19.305 7.665 ;
                 RECT -0.105 4.005 0.105 7.665 ;
-                RECT 17.175 4.005 17.385 7.665 ;
-                RECT -0.105 4.005 17.385 4.305 ;
+                RECT 19.095 4.005 19.305 7.665 ;
+                RECT -0.105 4.005 19.305 4.305 ;
+                RECT 16.175 1.995 16.605 2.205 ;
                 RECT 0.945 6.495 1.105 7.56 ;
                 RECT 0.745 7.035 1.175 7.245 ;
                 RECT 2.865 6.495 3.025 7.56 ;
                 RECT 2.665 7.035 3.095 7.245 ;
+            LAYER Metal2 ;
+                RECT 16.22 1.74 16.42 2.46 ;
+                RECT 16.7 1.955 16.9 4.345 ;
+            LAYER Metal3 ;
+                RECT 16.175 2 16.945 2.2 ;
         END
     END VDD
     PIN VN
@@ -156,8 +162,8 @@ MACRO mcml_nand2_x1
             LAYER Metal2 ;
                 RECT 0.38 0.275 0.58 2.245 ;
             LAYER Metal3 ;
-                RECT 0.335 0.32 16.945 0.52 ;
-                RECT 0 0.32 17.28 0.52 ;
+                RECT 0.335 0.32 18.865 0.52 ;
+                RECT 0 0.32 19.2 0.52 ;
         END
     END VN
     PIN VP
@@ -172,8 +178,8 @@ MACRO mcml_nand2_x1
                 RECT 0.38 5.735 0.58 7.285 ;
                 RECT 2.3 5.735 2.5 7.285 ;
             LAYER Metal3 ;
-                RECT 0.335 7.04 16.945 7.24 ;
-                RECT 0 7.04 17.28 7.24 ;
+                RECT 0.335 7.04 18.865 7.24 ;
+                RECT 0 7.04 19.2 7.24 ;
         END
     END VP
     OBS
@@ -189,15 +195,21 @@ MACRO mcml_nand2_x1
             RECT 7.185 0.315 9.385 0.525 ;
             RECT 7.695 2.415 8.875 2.625 ;
             RECT 10.065 0.315 10.225 1.41 ;
+            RECT 10.575 0.81 10.735 2.625 ;
             RECT 11.085 0.315 11.245 1.41 ;
+            RECT 11.595 0.81 11.755 2.625 ;
             RECT 12.105 0.315 12.265 1.41 ;
             RECT 10.065 0.315 12.265 0.525 ;
+            RECT 10.575 2.415 11.755 2.625 ;
             RECT 12.945 0.315 13.105 1.73 ;
             RECT 13.965 0.315 14.125 1.73 ;
             RECT 12.945 0.315 14.125 0.525 ;
             RECT 14.865 0.315 15.025 1.73 ;
             RECT 15.885 0.315 16.045 1.73 ;
             RECT 14.865 0.315 16.045 0.525 ;
+            RECT 16.785 0.315 16.945 1.73 ;
+            RECT 17.805 0.315 17.965 1.73 ;
+            RECT 16.785 0.315 17.965 0.525 ;
         LAYER Metal2 ;
             RECT 4.7 1.115 4.9 2.665 ;
             RECT 9.02 0.275 9.22 1.405 ;
@@ -205,9 +217,12 @@ MACRO mcml_nand2_x1
             RECT 8.54 0.695 8.74 2.665 ;
             RECT 13.34 0.27 13.54 0.99 ;
             RECT 15.26 0.27 15.46 0.99 ;
+            RECT 11.42 1.115 11.62 2.665 ;
+            RECT 17.18 0.275 17.38 1.405 ;
         LAYER Metal3 ;
             RECT 4.655 1.16 10.705 1.36 ;
             RECT 8.495 0.74 15.505 0.94 ;
+            RECT 11.375 1.16 17.425 1.36 ;
     END
 END mcml_nand2_x1
 END LIBRARY

@@ -8,7 +8,7 @@ MACRO mcml_nand2_x2
     CLASS CORE  ;
     FOREIGN mcml_nand2_x2 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 28.8 BY 7.56 ;
+    SIZE 31.68 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A_P
@@ -48,11 +48,11 @@ MACRO mcml_nand2_x2
             LAYER Metal1 ;
                 RECT 12.335 1.995 12.765 2.205 ;
             LAYER Metal2 ;
-                RECT 12.38 1.53 12.58 2.25 ;
-                RECT 24.38 1.535 24.58 4.345 ;
+                RECT 12.38 1.95 12.58 2.67 ;
+                RECT 24.38 2.375 24.58 4.345 ;
                 RECT 24.38 3.215 24.58 4.345 ;
             LAYER Metal3 ;
-                RECT 12.335 1.58 24.625 1.78 ;
+                RECT 12.335 2.42 24.625 2.62 ;
         END
     END B_P
     PIN B_N
@@ -80,12 +80,13 @@ MACRO mcml_nand2_x2
                 RECT 1.505 5.355 1.665 6.755 ;
                 RECT 1.265 5.355 1.695 5.565 ;
             LAYER Metal2 ;
-                RECT 1.34 2.795 1.54 5.605 ;
+                RECT 1.34 4.89 1.54 5.61 ;
                 RECT 23.9 2.37 24.1 3.09 ;
-                RECT 25.82 2.795 26.02 4.345 ;
+                RECT 25.82 2.795 26.02 5.185 ;
                 RECT 25.82 3.215 26.02 4.345 ;
             LAYER Metal3 ;
-                RECT 1.295 2.84 26.065 3.04 ;
+                RECT 23.855 2.84 26.065 3.04 ;
+                RECT 1.295 4.94 26.065 5.14 ;
         END
     END Z_P
     PIN Z_N
@@ -93,24 +94,22 @@ MACRO mcml_nand2_x2
         USE SIGNAL ;
         PORT
             LAYER Metal1 ;
-                RECT 18.255 0.81 18.415 2.625 ;
-                RECT 19.275 0.81 19.435 2.625 ;
-                RECT 20.295 0.81 20.455 2.625 ;
-                RECT 21.315 0.81 21.475 2.625 ;
-                RECT 18.255 2.415 21.475 2.625 ;
                 RECT 25.935 0.79 26.095 2.625 ;
                 RECT 26.955 0.79 27.115 2.625 ;
                 RECT 25.935 2.415 27.115 2.625 ;
+                RECT 28.815 0.79 28.975 2.625 ;
+                RECT 29.835 0.79 29.995 2.625 ;
+                RECT 28.815 2.415 29.995 2.625 ;
                 RECT 3.425 5.355 3.585 6.755 ;
                 RECT 3.185 5.355 3.615 5.565 ;
             LAYER Metal2 ;
                 RECT 3.26 5.1 3.46 5.82 ;
-                RECT 21.02 2.375 21.22 5.605 ;
-                RECT 26.3 2.375 26.5 4.345 ;
+                RECT 26.3 2.375 26.5 5.605 ;
+                RECT 29.18 2.16 29.38 2.88 ;
                 RECT 26.3 3.215 26.5 4.345 ;
             LAYER Metal3 ;
-                RECT 20.975 2.42 26.545 2.62 ;
-                RECT 3.215 5.36 21.265 5.56 ;
+                RECT 26.255 2.42 29.425 2.62 ;
+                RECT 3.215 5.36 26.545 5.56 ;
         END
     END Z_N
     PIN VSS
@@ -119,12 +118,12 @@ MACRO mcml_nand2_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 28.8 0.105 ;
-                RECT -0.105 -0.105 28.905 0.105 ;
-                RECT -0.105 3.225 28.905 3.435 ;
+                RECT 0 -0.105 31.68 0.105 ;
+                RECT -0.105 -0.105 31.785 0.105 ;
+                RECT -0.105 3.225 31.785 3.435 ;
                 RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 28.695 -0.105 28.905 3.435 ;
-                RECT -0.105 3.225 28.905 3.465 ;
+                RECT 31.575 -0.105 31.785 3.435 ;
+                RECT -0.105 3.225 31.785 3.465 ;
                 RECT 0.945 0 1.105 1.655 ;
                 RECT 3.705 0 3.865 1.655 ;
                 RECT 6.465 0 6.625 1.655 ;
@@ -139,18 +138,21 @@ MACRO mcml_nand2_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 28.8 7.665 ;
-                RECT -0.105 4.005 28.905 4.215 ;
-                RECT -0.105 7.455 28.905 7.665 ;
+                RECT 0 7.455 31.68 7.665 ;
+                RECT -0.105 4.005 31.785 4.215 ;
+                RECT -0.105 7.455 31.785 7.665 ;
                 RECT -0.105 4.005 0.105 7.665 ;
-                RECT 28.695 4.005 28.905 7.665 ;
-                RECT -0.105 4.005 28.905 4.305 ;
+                RECT 31.575 4.005 31.785 7.665 ;
+                RECT -0.105 4.005 31.785 4.305 ;
+                RECT 27.695 1.995 28.125 2.205 ;
                 RECT 0.945 6.495 1.105 7.56 ;
                 RECT 2.065 6.495 2.225 7.56 ;
                 RECT 0.945 7.035 2.225 7.245 ;
                 RECT 2.865 6.495 3.025 7.56 ;
                 RECT 3.985 6.495 4.145 7.56 ;
                 RECT 2.865 7.035 4.145 7.245 ;
+            LAYER Metal2 ;
+                RECT 27.74 1.955 27.94 4.345 ;
         END
     END VDD
     PIN VN
@@ -163,8 +165,8 @@ MACRO mcml_nand2_x2
             LAYER Metal2 ;
                 RECT 0.38 0.275 0.58 2.245 ;
             LAYER Metal3 ;
-                RECT 0.335 0.32 28.465 0.52 ;
-                RECT 0 0.32 28.8 0.52 ;
+                RECT 0.335 0.32 31.345 0.52 ;
+                RECT 0 0.32 31.68 0.52 ;
         END
     END VN
     PIN VP
@@ -179,8 +181,8 @@ MACRO mcml_nand2_x2
                 RECT 0.38 5.735 0.58 7.285 ;
                 RECT 2.3 5.735 2.5 7.285 ;
             LAYER Metal3 ;
-                RECT 0.335 7.04 28.465 7.24 ;
-                RECT 0 7.04 28.8 7.24 ;
+                RECT 0.335 7.04 31.345 7.24 ;
+                RECT 0 7.04 31.68 7.24 ;
         END
     END VP
     OBS
@@ -202,11 +204,16 @@ MACRO mcml_nand2_x2
             RECT 12.945 0.315 17.185 0.525 ;
             RECT 13.455 2.415 16.675 2.625 ;
             RECT 17.745 0.315 17.905 1.41 ;
+            RECT 18.255 0.81 18.415 2.625 ;
             RECT 18.765 0.315 18.925 1.41 ;
+            RECT 19.275 0.81 19.435 2.625 ;
             RECT 19.785 0.315 19.945 1.41 ;
+            RECT 20.295 0.81 20.455 2.625 ;
             RECT 20.805 0.315 20.965 1.41 ;
+            RECT 21.315 0.81 21.475 2.625 ;
             RECT 21.825 0.315 21.985 1.41 ;
             RECT 17.745 0.315 21.985 0.525 ;
+            RECT 18.255 2.415 21.475 2.625 ;
             RECT 22.545 0.315 22.705 1.73 ;
             RECT 23.565 0.315 23.725 1.73 ;
             RECT 24.585 0.315 24.745 1.73 ;
@@ -215,6 +222,10 @@ MACRO mcml_nand2_x2
             RECT 26.445 0.315 26.605 1.73 ;
             RECT 27.465 0.315 27.625 1.73 ;
             RECT 25.425 0.315 27.625 0.525 ;
+            RECT 28.305 0.315 28.465 1.73 ;
+            RECT 29.325 0.315 29.485 1.73 ;
+            RECT 30.345 0.315 30.505 1.73 ;
+            RECT 28.305 0.315 30.505 0.525 ;
         LAYER Metal2 ;
             RECT 10.46 1.115 10.66 2.665 ;
             RECT 16.7 0.275 16.9 1.405 ;
@@ -222,9 +233,12 @@ MACRO mcml_nand2_x2
             RECT 16.22 0.695 16.42 2.665 ;
             RECT 24.38 0.27 24.58 0.99 ;
             RECT 25.82 0.27 26.02 0.99 ;
+            RECT 21.02 1.535 21.22 2.665 ;
+            RECT 28.7 0.275 28.9 1.825 ;
         LAYER Metal3 ;
             RECT 10.415 1.16 18.385 1.36 ;
             RECT 16.175 0.74 26.065 0.94 ;
+            RECT 20.975 1.58 28.945 1.78 ;
     END
 END mcml_nand2_x2
 END LIBRARY

@@ -8,7 +8,7 @@ MACRO mcml_nand2_x8
     CLASS CORE  ;
     FOREIGN mcml_nand2_x8 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 98.88 BY 7.56 ;
+    SIZE 108.48 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A_P
@@ -46,11 +46,11 @@ MACRO mcml_nand2_x8
             LAYER Metal1 ;
                 RECT 45.455 1.995 45.885 2.205 ;
             LAYER Metal2 ;
-                RECT 45.5 1.955 45.7 3.925 ;
+                RECT 45.5 1.955 45.7 3.505 ;
                 RECT 85.82 3.215 86.02 4.345 ;
                 RECT 85.82 3.215 86.02 4.345 ;
             LAYER Metal3 ;
-                RECT 45.455 3.68 86.065 3.88 ;
+                RECT 45.455 3.26 86.065 3.46 ;
         END
     END B_P
     PIN B_N
@@ -60,11 +60,11 @@ MACRO mcml_nand2_x8
             LAYER Metal1 ;
                 RECT 62.735 1.995 63.165 2.205 ;
             LAYER Metal2 ;
-                RECT 62.78 1.955 62.98 3.505 ;
-                RECT 86.3 3.215 86.5 4.345 ;
+                RECT 62.78 1.955 62.98 3.085 ;
+                RECT 86.3 2.795 86.5 4.345 ;
                 RECT 86.3 3.215 86.5 4.345 ;
             LAYER Metal3 ;
-                RECT 62.735 3.26 86.545 3.46 ;
+                RECT 62.735 2.84 86.545 3.04 ;
         END
     END B_N
     PIN Z_P
@@ -87,11 +87,11 @@ MACRO mcml_nand2_x8
                 RECT 4.865 5.355 5.025 6.755 ;
                 RECT 1.505 5.355 5.025 5.565 ;
             LAYER Metal2 ;
-                RECT 4.7 5.1 4.9 5.82 ;
-                RECT 87.26 2.375 87.46 5.605 ;
+                RECT 4.7 4.89 4.9 5.61 ;
+                RECT 87.26 2.375 87.46 5.185 ;
                 RECT 87.26 3.215 87.46 4.345 ;
             LAYER Metal3 ;
-                RECT 4.655 5.36 87.505 5.56 ;
+                RECT 4.655 4.94 87.505 5.14 ;
         END
     END Z_P
     PIN Z_N
@@ -99,23 +99,6 @@ MACRO mcml_nand2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal1 ;
-                RECT 63.855 0.81 64.015 2.625 ;
-                RECT 64.875 0.81 65.035 2.625 ;
-                RECT 65.895 0.81 66.055 2.625 ;
-                RECT 66.915 0.81 67.075 2.625 ;
-                RECT 67.935 0.81 68.095 2.625 ;
-                RECT 68.955 0.81 69.115 2.625 ;
-                RECT 69.975 0.81 70.135 2.625 ;
-                RECT 70.995 0.81 71.155 2.625 ;
-                RECT 72.015 0.81 72.175 2.625 ;
-                RECT 73.035 0.81 73.195 2.625 ;
-                RECT 74.055 0.81 74.215 2.625 ;
-                RECT 75.075 0.81 75.235 2.625 ;
-                RECT 76.095 0.81 76.255 2.625 ;
-                RECT 77.115 0.81 77.275 2.625 ;
-                RECT 78.135 0.81 78.295 2.625 ;
-                RECT 79.155 0.81 79.315 2.625 ;
-                RECT 63.855 2.415 79.315 2.625 ;
                 RECT 90.255 0.79 90.415 2.625 ;
                 RECT 91.275 0.79 91.435 2.625 ;
                 RECT 92.295 0.79 92.455 2.625 ;
@@ -125,19 +108,29 @@ MACRO mcml_nand2_x8
                 RECT 96.375 0.79 96.535 2.625 ;
                 RECT 97.395 0.79 97.555 2.625 ;
                 RECT 90.255 2.415 97.555 2.625 ;
+                RECT 99.375 0.79 99.535 2.625 ;
+                RECT 100.395 0.79 100.555 2.625 ;
+                RECT 101.415 0.79 101.575 2.625 ;
+                RECT 102.435 0.79 102.595 2.625 ;
+                RECT 103.455 0.79 103.615 2.625 ;
+                RECT 104.475 0.79 104.635 2.625 ;
+                RECT 105.495 0.79 105.655 2.625 ;
+                RECT 106.515 0.79 106.675 2.625 ;
+                RECT 99.375 2.415 106.675 2.625 ;
                 RECT 6.785 5.355 6.945 6.755 ;
                 RECT 7.905 5.355 8.065 6.755 ;
                 RECT 9.025 5.355 9.185 6.755 ;
                 RECT 10.145 5.355 10.305 6.755 ;
                 RECT 6.785 5.355 10.305 5.565 ;
             LAYER Metal2 ;
-                RECT 9.98 2.795 10.18 5.605 ;
-                RECT 78.62 2.37 78.82 3.09 ;
-                RECT 87.74 2.795 87.94 4.345 ;
+                RECT 9.98 5.1 10.18 5.82 ;
+                RECT 87.74 2.795 87.94 5.605 ;
                 RECT 90.62 2.37 90.82 3.09 ;
+                RECT 99.74 2.37 99.94 3.09 ;
                 RECT 87.74 3.215 87.94 4.345 ;
             LAYER Metal3 ;
-                RECT 9.935 2.84 90.865 3.04 ;
+                RECT 87.695 2.84 99.985 3.04 ;
+                RECT 9.935 5.36 87.985 5.56 ;
         END
     END Z_N
     PIN VSS
@@ -146,12 +139,12 @@ MACRO mcml_nand2_x8
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 98.88 0.105 ;
-                RECT -0.105 -0.105 98.985 0.105 ;
-                RECT -0.105 3.225 98.985 3.435 ;
+                RECT 0 -0.105 108.48 0.105 ;
+                RECT -0.105 -0.105 108.585 0.105 ;
+                RECT -0.105 3.225 108.585 3.435 ;
                 RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 98.775 -0.105 98.985 3.435 ;
-                RECT -0.105 3.225 98.985 3.465 ;
+                RECT 108.375 -0.105 108.585 3.435 ;
+                RECT -0.105 3.225 108.585 3.465 ;
                 RECT 0.945 0 1.105 1.655 ;
                 RECT 3.705 0 3.865 1.655 ;
                 RECT 6.465 0 6.625 1.655 ;
@@ -178,12 +171,13 @@ MACRO mcml_nand2_x8
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 98.88 7.665 ;
-                RECT -0.105 4.005 98.985 4.215 ;
-                RECT -0.105 7.455 98.985 7.665 ;
+                RECT 0 7.455 108.48 7.665 ;
+                RECT -0.105 4.005 108.585 4.215 ;
+                RECT -0.105 7.455 108.585 7.665 ;
                 RECT -0.105 4.005 0.105 7.665 ;
-                RECT 98.775 4.005 98.985 7.665 ;
-                RECT -0.105 4.005 98.985 4.305 ;
+                RECT 108.375 4.005 108.585 7.665 ;
+                RECT -0.105 4.005 108.585 4.305 ;
+                RECT 98.255 1.995 98.685 2.205 ;
                 RECT 0.945 6.495 1.105 7.56 ;
                 RECT 2.065 6.495 2.225 7.56 ;
                 RECT 3.185 6.495 3.345 7.56 ;
@@ -196,6 +190,8 @@ MACRO mcml_nand2_x8
                 RECT 9.585 6.495 9.745 7.56 ;
                 RECT 10.705 6.495 10.865 7.56 ;
                 RECT 6.225 7.035 10.865 7.245 ;
+            LAYER Metal2 ;
+                RECT 98.3 1.955 98.5 4.345 ;
         END
     END VDD
     PIN VN
@@ -208,8 +204,8 @@ MACRO mcml_nand2_x8
             LAYER Metal2 ;
                 RECT 0.38 0.275 0.58 2.245 ;
             LAYER Metal3 ;
-                RECT 0.335 0.32 98.545 0.52 ;
-                RECT 0 0.32 98.88 0.52 ;
+                RECT 0.335 0.32 108.145 0.52 ;
+                RECT 0 0.32 108.48 0.52 ;
         END
     END VN
     PIN VP
@@ -224,8 +220,8 @@ MACRO mcml_nand2_x8
                 RECT 0.38 5.735 0.58 7.285 ;
                 RECT 5.66 5.735 5.86 7.285 ;
             LAYER Metal3 ;
-                RECT 0.335 7.04 98.545 7.24 ;
-                RECT 0 7.04 98.88 7.24 ;
+                RECT 0.335 7.04 108.145 7.24 ;
+                RECT 0 7.04 108.48 7.24 ;
         END
     END VP
     OBS
@@ -283,23 +279,40 @@ MACRO mcml_nand2_x8
             RECT 46.065 0.315 62.545 0.525 ;
             RECT 46.575 2.415 62.035 2.625 ;
             RECT 63.345 0.315 63.505 1.41 ;
+            RECT 63.855 0.81 64.015 2.625 ;
             RECT 64.365 0.315 64.525 1.41 ;
+            RECT 64.875 0.81 65.035 2.625 ;
             RECT 65.385 0.315 65.545 1.41 ;
+            RECT 65.895 0.81 66.055 2.625 ;
             RECT 66.405 0.315 66.565 1.41 ;
+            RECT 66.915 0.81 67.075 2.625 ;
             RECT 67.425 0.315 67.585 1.41 ;
+            RECT 67.935 0.81 68.095 2.625 ;
             RECT 68.445 0.315 68.605 1.41 ;
+            RECT 68.955 0.81 69.115 2.625 ;
             RECT 69.465 0.315 69.625 1.41 ;
+            RECT 69.975 0.81 70.135 2.625 ;
             RECT 70.485 0.315 70.645 1.41 ;
+            RECT 70.995 0.81 71.155 2.625 ;
             RECT 71.505 0.315 71.665 1.41 ;
+            RECT 72.015 0.81 72.175 2.625 ;
             RECT 72.525 0.315 72.685 1.41 ;
+            RECT 73.035 0.81 73.195 2.625 ;
             RECT 73.545 0.315 73.705 1.41 ;
+            RECT 74.055 0.81 74.215 2.625 ;
             RECT 74.565 0.315 74.725 1.41 ;
+            RECT 75.075 0.81 75.235 2.625 ;
             RECT 75.585 0.315 75.745 1.41 ;
+            RECT 76.095 0.81 76.255 2.625 ;
             RECT 76.605 0.315 76.765 1.41 ;
+            RECT 77.115 0.81 77.275 2.625 ;
             RECT 77.625 0.315 77.785 1.41 ;
+            RECT 78.135 0.81 78.295 2.625 ;
             RECT 78.645 0.315 78.805 1.41 ;
+            RECT 79.155 0.81 79.315 2.625 ;
             RECT 79.665 0.315 79.825 1.41 ;
             RECT 63.345 0.315 79.825 0.525 ;
+            RECT 63.855 2.415 79.315 2.625 ;
             RECT 80.625 0.315 80.785 1.73 ;
             RECT 81.645 0.315 81.805 1.73 ;
             RECT 82.665 0.315 82.825 1.73 ;
@@ -320,6 +333,16 @@ MACRO mcml_nand2_x8
             RECT 96.885 0.315 97.045 1.73 ;
             RECT 97.905 0.315 98.065 1.73 ;
             RECT 89.745 0.315 98.065 0.525 ;
+            RECT 98.865 0.315 99.025 1.73 ;
+            RECT 99.885 0.315 100.045 1.73 ;
+            RECT 100.905 0.315 101.065 1.73 ;
+            RECT 101.925 0.315 102.085 1.73 ;
+            RECT 102.945 0.315 103.105 1.73 ;
+            RECT 103.965 0.315 104.125 1.73 ;
+            RECT 104.985 0.315 105.145 1.73 ;
+            RECT 106.005 0.315 106.165 1.73 ;
+            RECT 107.025 0.315 107.185 1.73 ;
+            RECT 98.865 0.315 107.185 0.525 ;
         LAYER Metal2 ;
             RECT 43.58 1.115 43.78 2.665 ;
             RECT 62.3 0.275 62.5 1.405 ;
@@ -327,9 +350,12 @@ MACRO mcml_nand2_x8
             RECT 61.34 0.695 61.54 2.665 ;
             RECT 88.7 0.27 88.9 0.99 ;
             RECT 90.14 0.27 90.34 0.99 ;
+            RECT 78.62 1.535 78.82 2.665 ;
+            RECT 99.26 0.275 99.46 1.825 ;
         LAYER Metal3 ;
             RECT 43.535 1.16 63.985 1.36 ;
             RECT 61.295 0.74 90.385 0.94 ;
+            RECT 78.575 1.58 99.505 1.78 ;
     END
 END mcml_nand2_x8
 END LIBRARY

@@ -1,9 +1,9 @@
 * mcml_xor2_x1: MCML XOR2, Z = A ^ B, drive X1.
 * Tail 20 uA; sizes from tech/sizes.json, entry "2", X1.
 .SUBCKT mcml_xor2_x1 A_P A_N B_P B_N Z_P Z_N VDD VSS VN VP
-MT S VN VSS VSS sg13_lv_nmos m=1 w=4u l=1u ng=2
-M1P X1 B_P S VSS sg13_lv_nmos m=1 w=3.400u l=0.130u ng=2
-M1N X0 B_N S VSS sg13_lv_nmos m=1 w=3.400u l=0.130u ng=2
+MT S VN VSS VSS sg13_lv_nmos m=1 w=4u l=1u ng=4
+M1P X1 B_P S VSS sg13_lv_nmos m=1 w=3.400u l=0.130u ng=4
+M1N X0 B_N S VSS sg13_lv_nmos m=1 w=3.400u l=0.130u ng=4
 M2AP Z_P A_P X1 VSS sg13_lv_nmos m=1 w=2.300u l=0.130u ng=2
 M2AN Z_N A_N X1 VSS sg13_lv_nmos m=1 w=2.300u l=0.130u ng=2
 M2BP Z_N A_P X0 VSS sg13_lv_nmos m=1 w=2.300u l=0.130u ng=2

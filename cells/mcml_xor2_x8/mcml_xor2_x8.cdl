@@ -1,9 +1,9 @@
 * mcml_xor2_x8: MCML XOR2, Z = A ^ B, drive X8.
 * Tail 160 uA; sizes from tech/sizes.json, entry "2", X8.
 .SUBCKT mcml_xor2_x8 A_P A_N B_P B_N Z_P Z_N VDD VSS VN VP
-MT S VN VSS VSS sg13_lv_nmos m=1 w=32u l=1u ng=16
-M1P X1 B_P S VSS sg13_lv_nmos m=1 w=27.200u l=0.130u ng=16
-M1N X0 B_N S VSS sg13_lv_nmos m=1 w=27.200u l=0.130u ng=16
+MT S VN VSS VSS sg13_lv_nmos m=1 w=32u l=1u ng=32
+M1P X1 B_P S VSS sg13_lv_nmos m=1 w=27.200u l=0.130u ng=32
+M1N X0 B_N S VSS sg13_lv_nmos m=1 w=27.200u l=0.130u ng=32
 M2AP Z_P A_P X1 VSS sg13_lv_nmos m=1 w=18.400u l=0.130u ng=16
 M2AN Z_N A_N X1 VSS sg13_lv_nmos m=1 w=18.400u l=0.130u ng=16
 M2BP Z_N A_P X0 VSS sg13_lv_nmos m=1 w=18.400u l=0.130u ng=16

@@ -1,0 +1,37 @@
+# OpenSTA reads the PEMSYN Liberty files (env CHAR_LIBS), finds every cell
+# (env CHAR_CELLS) in each, and times a two-buffer chain whose path enters on
+# one rail and leaves on the other, so both rails of a pair carry arcs.
+# Prints PASS when all holds; the make target also fails on any warning.
+set ok 1
+foreach f $::env(CHAR_LIBS) {
+    read_liberty $f
+}
+foreach lib [get_libs *] {
+    set name [get_name $lib]
+    foreach cell $::env(CHAR_CELLS) {
+        if {[llength [get_lib_cells $name/$cell]] != 1} {
+            puts "FAIL: $cell missing from $name"
+            set ok 0
+        }
+    }
+}
+read_verilog char/sta_chain.v
+link_design sta_chain
+set_input_transition 0.04 [all_inputs]
+set_load 0.004 [all_outputs]
+foreach {from to} {a_n z_p a_p z_n a_p z_p a_n z_n} {
+    set paths [find_timing_paths -unconstrained -from [get_ports $from] -to [get_ports $to]]
+    if {[llength $paths] != 1} {
+        puts "FAIL: no timed path $from -> $to"
+        set ok 0
+        continue
+    }
+    set t [get_property [get_property [lindex $paths 0] endpoint] arrival_max_rise]
+    if {!($t > 0)} {
+        puts "FAIL: path $from -> $to arrives at $t"
+        set ok 0
+    }
+}
+if {$ok} {
+    puts "PASS: OpenSTA read [llength [get_libs *]] libraries, [llength $::env(CHAR_CELLS)] cells each, timed paths across both rails"
+}

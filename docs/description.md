@@ -19,6 +19,7 @@ the line (`cells/x/x.cell:9: ...`).
 | `tail NET` | a tail NMOS: drain `NET`, gate `VN`, source and bulk `VSS`; a cell of several MCML stages (flip-flop) has one a stage |
 | `pair LEVEL SIG SOURCE DRAIN_P DRAIN_N` | a differential pair at stack level `LEVEL` (1 is next to the tail): the device gated by `SIG_P` drains into `DRAIN_P`, the one gated by `SIG_N` into `DRAIN_N`; both sources on `SOURCE` |
 | `hold LEVEL SIG SOURCE DRAIN_P DRAIN_N` | a latch's hold pair: a `pair` whose inputs are the latch's own outputs, sized by the hold entry of a latch's sizes (clock, data, hold) |
+| `dummy LEVEL SOURCE DRAIN` | a stack device with its gate at VDD (the high input level), sized as the pairs of `LEVEL`; its source must be a drain of the level below. It gives the direct side of a lower pair in an AND-type gate the depth of the full stack (named `MD<level>`, `MD<level>A`...) |
 | `load NET` | a PMOS load: drain `NET`, gate `VP`, source and bulk `VDD` |
 | `nmos NAME D G S`, `pmos NAME D G S` | a device given by hand (converters, bias cell); bulk is `VSS` / `VDD`; sized by `devices.NAME` of the sizing entry |
 | `res NAME PLUS MINUS` | an rppd poly resistor, one straight segment; sized by `resistors.NAME` (`w`, `l` of the body) of the sizing entry; bulk `VSS` |

@@ -79,7 +79,7 @@ capacitance grows with I while the fixed load does not: 125 → 72 → 47 → 35
 Over the corners the measured X1 tail current is 17.5 µA (ss, −2.7 % of
 18 µA) to 22.2 µA (ff, +1.0 % of 22 µA).
 
-**Headroom of the tail.** Tail: 2 fingers × 2.0 µm, L = 1.0 µm (X1 W/L = 4),
+**Headroom of the tail.** Tail: 4 fingers × 1.0 µm, L = 1.0 µm (X1 W/L = 4),
 VN 0.39–0.44 V, Vdsat 0.15–0.23 V. L is long for matching and for a Vds
 dependence the replica can correct; the replica in the bias cell runs its tail
 at the drain voltage it has in a level-1 gate (see §5), so the remaining
@@ -111,7 +111,7 @@ output range at every corner and the load is in triode (above).
 ## 3. Sizes (found by simulation)
 
 `spice/size.py all` searches, per level, the smallest pair finger width (step
-0.05 µm, 0.30–2.00 µm, 2 fingers at X1, 4 if 2 × 2.00 µm does not pass) that
+0.05 µm, 0.30–1.60 µm, 2 fingers at X1, 4 if 2 × 1.60 µm does not pass) that
 meets every DC target above at all five corners at X1 and X8, shrinking one
 pair at a time from the top of the stack down while the whole gate keeps
 passing. Then it verifies every drive at every corner, including the delay
@@ -121,12 +121,12 @@ by 2/4/8 at the same finger width, so VN and VP are the same at every drive.
 
 | level | tail | pairs, bottom (next to tail) → top | load |
 |---|---|---|---|
-| 1 (buffer) | 2 × 2.00 / 1.00 | 2 × 0.70 / 0.13 | 1 × 0.50 / 0.18 |
-| 2 (mux2) | 2 × 2.00 / 1.00 | 2 × 1.70 / 0.13; 2 × 1.15 / 0.13 | 1 × 0.50 / 0.18 |
-| 3 (mux4) | 2 × 2.00 / 1.00 | 4 × 1.10 / 0.13; 4 × 1.90 / 0.13; 4 × 1.20 / 0.13 | 1 × 0.50 / 0.18 |
-| latch | 2 × 2.00 / 1.00 | clock 2 × 1.40 / 0.13; data 2 × 1.25 / 0.13; hold 2 × 1.40 / 0.13 | 1 × 0.50 / 0.18 |
+| 1 (buffer) | 4 × 1.00 / 1.00 | 2 × 0.70 / 0.13 | 1 × 0.50 / 0.18 |
+| 2 (mux2) | 4 × 1.00 / 1.00 | 4 × 0.85 / 0.13; 2 × 1.15 / 0.13 | 1 × 0.50 / 0.18 |
+| 3 (mux4) | 4 × 1.00 / 1.00 | 4 × 1.10 / 0.13; 8 × 0.95 / 0.13; 4 × 1.20 / 0.13 | 1 × 0.50 / 0.18 |
+| latch | 4 × 1.00 / 1.00 | clock 2 × 1.40 / 0.13; data 2 × 1.25 / 0.13; hold 2 × 1.40 / 0.13 | 1 × 0.50 / 0.18 |
 
-(nf × wf / L in µm, X1.) Every finger is ≤ 2.0 µm; the search minimises
+(nf × wf / L in µm, X1.) Every finger is ≤ 1.60 µm, the widest the slice holds, so the layout draws exactly these fingers (the search first allowed 2.0 µm, and the generator folded wider fingers: the tail's 2 × 2.0 µm, level 2's 2 × 1.70 and level 3's 4 × 1.90 were redrawn as 4 × 1.0, 4 × 0.85 and 8 × 0.95 — same total width, but the extracted X1 buffer then swung 0.26 V at tt, since narrow fingers carry less current at the same VN. The table now holds the drawn fingers and was verified again at all five corners with `make -C spice blocks`, which also re-solved the bias cell with the 4 × 1.0 µm replica tails); the search minimises
 width, so every size met its binding target with little margin against the
 bias cell it was searched with (the earlier bias cell, see §7; level-1 NM at ss
 108.2 mV against 108.0 mV; level-2/3 swing at ss 256.6 mV against 256.5 mV).
@@ -137,6 +137,29 @@ simulated (see open items).
 Measured ranges over all four drives and five corners (`reports/sizing.md`):
 level 1 swing 271.1–326.9 mV, NM 109.2–133.7 mV, gain 1.34–1.46; level 2
 NM ≥ 110.6 mV, gain ≥ 1.49; level 3 NM ≥ 122.7 mV, gain ≥ 1.71.
+
+**AND-type gates: dummy stack devices.** The sizing templates are
+multiplexers, where both sides of every lower pair reach the outputs
+through a pair above. In an AND2 (and NAND2, AND3, AO21) one side of a
+lower pair drains straight into an output. That side is stronger (it has
+no device above it), which shifts the lower input's transfer curve, and
+when that pair is off at 125 °C its leakage comes straight off the other
+side's current. First drawn that way, the AND2 with the level-2 sizes had a
+B-input NM of 80.6 mV at ss (target 108 mV) and 112 mV at tt (target
+120 mV), and the extracted AND2/AND3 swung 250/243 mV at ss (target ≥
+256.5 mV); no pair width up to 4 × 1.60 µm met every target (the swing then
+overshoots at tt). So the direct side of each lower pair gets a dummy
+device for every level above it, gate at VDD (the high input level), sized
+as that level's pairs (`dummy` in the description, `MD2`, `MD3A`... in the
+CDL): every path to an output is as deep as the full stack, as in the
+seed's balanced gates. With the dummies, AND2 (template `mcml_and2`) passes
+with the level-2 sizes and AND3 and AO21 (`mcml_and3`, `mcml_ao21`) with
+the level-3 sizes, at every drive and corner: at ss X1, AND2 swing
+262.3 mV, NM 111.8 (A) and 127.1 mV (B); AND3 261.4 mV, NM ≥ 123.0 mV; AO21
+265.0 mV, NM ≥ 132.6 mV (`size.py` verifies them as levels `and2`, `and3`,
+`ao21`, which share the sizes of levels 2 and 3 and are not searched). The
+cost is area (one dummy in AND2, three in AND3 and AO21) and a little
+output capacitance.
 
 ## 4. Latch
 
@@ -155,8 +178,7 @@ bench, 0.8 mV short, so the verification widened the latch pairs by one step.
 Pins `VDD VSS VN VP`, no enable and no reference pin: the cell starts by
 itself (below) and its only reference is a ratio of equal resistors. One
 cell drives the shared VN and VP tracks. It is drawn in the slice by the
-generator, so it uses only sg13_lv_nmos/pmos fingers of ≤ 1.6 µm (the
-replica tail's 2.0 µm fingers are folded like a gate's), L ≤ 2 µm, PMOS gate
+generator, so it uses only sg13_lv_nmos/pmos fingers of 0.30–1.60 µm, L ≤ 2 µm, PMOS gate
 capacitors of 1.6 × 2 µm fingers, and straight rppd segments; `size.py`
 checks these limits on the netlist.
 
@@ -216,7 +238,7 @@ Device list (`tech/sizes.json` levels.bias; instance X*NAME* is device
 | RD1–RD8 | rppd | 0.5 / 14.5 (w / l) | divider: t75, t50 |
 | RN1, RN2 | rppd | 0.5 / 14.5 | loop-N replica load R0 |
 | MSN, MFN, MSP, MFP | nmos | level-1 X1 pair, 2 × 0.70 / 0.13 | replica on and off devices |
-| MTN, MTP | nmos | X1 tail, 2 × 2.00 / 1.00 | replica tails |
+| MTN, MTP | nmos | X1 tail, 4 × 1.00 / 1.00 | replica tails |
 | MLP | pmos | X1 load, 1 × 0.50 / 0.18 | replica load |
 | MNT, MPT | nmos | 1 × 0.50 / 1.00 | OTA tails (gate VN) |
 | MNS, MPS | nmos | 1 × 0.30 / 2.00 | OTA start-up tails (gate t50) |
@@ -231,7 +253,7 @@ Nets: t75, t50, d1, d3, d5, d6, d7 (divider), rn, na, xa (loop-N replica),
 nb, xb (loop-P replica), sn, dna, dnb, mn (OTA N), sp, dpa, dpb, mp, ep, fp,
 gp, hp (OTA P). 20 NMOS, 13 PMOS, 10 rppd segments. Gate pitch at (L +
 0.38 µm) a finger, before the space between devices: NMOS row ≈ 42 µm
-(the two replica tails fold to 4 × 1.0 µm each), PMOS row ≈ 47 µm (of which
+(the two replica tails have 4 × 1.0 µm fingers each), PMOS row ≈ 47 µm (of which
 the capacitors 29 µm), plus ten 14.5 µm segments.
 
 The replica devices must be the level-1 X1 sizes of `tech/sizes.json`;
@@ -242,20 +264,20 @@ Measured (`reports/sizing.md`, bias tables):
 
 | corner | VN (V) | VP (V) | I(VDD) (µA) | replica swing (mV) / VDD/4 | replica tail (µA) | loop N: gain, f_u, PM | loop P: gain, f_u, PM |
 |---|---|---|---|---|---|---|---|
-| tt | 0.415 | 0.339 | 72.6 | 299.9 / 300 | 19.87 | 41 dB, 12.8 MHz, 79° | 42 dB, 4.5 MHz, 79° |
-| sf | 0.440 | 0.375 | 71.1 | 299.7 / 300 | 19.85 | 42 dB, 12.0 MHz, 80° | 43 dB, 4.6 MHz, 78° |
-| fs | 0.390 | 0.307 | 74.2 | 300.2 / 300 | 19.85 | 38 dB, 12.0 MHz, 81° | 41 dB, 4.2 MHz, 80° |
-| ss | 0.427 | 0.185 | 60.6 | 273.7 / 270 | 17.51 | 35 dB, 4.4 MHz, 85° | 30 dB, 1.4 MHz, 86° |
-| ff | 0.389 | 0.512 | 89.1 | 327.0 / 330 | 22.09 | 43 dB, 29.5 MHz, 72° | 49 dB, 12.5 MHz, 68° |
-| tt, res_wcs | 0.406 | 0.362 | 66.8 | 299.4 / 300 | 18.10 | | |
-| tt, res_bcs | 0.425 | 0.310 | 79.7 | 300.6 / 300 | 22.02 | | |
+| tt | 0.420 | 0.339 | 72.9 | 300.0 / 300 | 19.86 | 41 dB, 12.8 MHz, 79° | 42 dB, 4.5 MHz, 79° |
+| sf | 0.447 | 0.375 | 71.4 | 299.7 / 300 | 19.84 | 42 dB, 12.0 MHz, 80° | 43 dB, 4.6 MHz, 78° |
+| fs | 0.394 | 0.307 | 74.4 | 300.2 / 300 | 19.84 | 38 dB, 12.0 MHz, 81° | 41 dB, 4.2 MHz, 80° |
+| ss | 0.435 | 0.186 | 60.9 | 273.8 / 270 | 17.50 | 35 dB, 4.4 MHz, 85° | 30 dB, 1.4 MHz, 86° |
+| ff | 0.391 | 0.511 | 89.3 | 327.0 / 330 | 22.09 | 43 dB, 29.5 MHz, 72° | 49 dB, 12.5 MHz, 68° |
+| tt, res_wcs | 0.411 | 0.362 | 67.0 | 299.4 / 300 | 18.09 | | |
+| tt, res_bcs | 0.430 | 0.310 | 79.9 | 300.7 / 300 | 22.01 | | |
 
 The replica holds VDD/4 within −0.9 % … +1.4 % over the corners (ss is the
 +1.4 %: OTA P has its lowest gain there, 30 dB); the gates hold it within
 −3.1 % … +2.6 % (level 1: −0.9 % at ff … +0.4 % at ss; levels 2 and 3 lose
 up to 3.1 % at ss to the leakage of their lower off devices; the latch is
 +2.6 % at ss).
-The supply current is 61–89 µA (72.6 µA at tt; the earlier bias took
+The supply current is 61–89 µA (72.9 µA at tt; the earlier bias took
 97–139 µA). The resistor corners move the tail current by about ±10 %
 (sheet resistance) and the swing by under 0.3 %.
 
@@ -270,16 +292,15 @@ exact for a break with loading on both sides), with the cell alone and with
 5 pF on each of VN and VP; phase margin ≥ 45° required. With 5 pF the
 margins are 89–92° and the unity-gain frequency 0.08–1.3 MHz: a large block
 slows the bias, it does not destabilise it. `sizes.json` records the tt
-values VN = 0.4146 V, VP = 0.3385 V (the earlier cell: 0.3376 V).
+values VN = 0.4199 V, VP = 0.3386 V (with the earlier 2 × 2.0 µm replica tails: 0.4146 V, 0.3385 V).
 
 ## 6. Converters (spice/mcml_conv.sp)
 
-Both are at X1 current (20 µA tail from VN), MOS only, fingers ≤ 1.6 µm
-except the folded 2.0 µm X1 tail.
+Both are at X1 current (20 µA tail from VN), MOS only, fingers 0.30–1.60 µm.
 
 **CMOS to MCML, `mcml_c2m_x1`**, pins `A Z_P Z_N VDD VSS VN VP`. The
 inverter MIN/MIP (0.5 / 1.0 µm, L 0.13) makes AN; A and AN drive a level-1 X1
-stage: tail MT (2 × 2.00 / 1.00, gate VN), pair M1P (gate A, drain Z_N) and
+stage: tail MT (4 × 1.00 / 1.00, gate VN), pair M1P (gate A, drain Z_N) and
 M1N (gate AN, drain Z_P), 2 × 0.70 / 0.13, loads MLZ_P, MLZ_N (1 × 0.50 /
 0.18, gate VP). Since the stage is the library's own, its levels are the
 library's (high VDD, low VDD − ΔV) and track the bias; its pair gates see 0

@@ -72,9 +72,13 @@ and one PMOS row (loads). Three stacked levels need no more height than
 one, so level-3 cells fit the same slice. The finger width that fits is
 1.615 um in either row: an NMOS Activ starts 0.265 um above its source
 track and its gate pad must sit a track below the highest drain track. A
-finger wider than that is folded by pemsyn into two or more fingers of the
-same total width and length (`place::fold`), which is the same device for
-the circuit and for LVS.
+finger wider than that is an error naming the description line: pemsyn
+draws every device with the fingers of the sizing table and never folds
+one, because a narrower finger is a different device for the models. (An
+earlier version folded the 2.0 um tail fingers into 1.0 um ones; after
+extraction the X1 buffer then carried 18.8 uA instead of 19.9 uA under the
+same bias and swung 0.26 V instead of 0.30 V.) The sizing searches fingers
+of 0.30 um (one contact with its Activ enclosure) to 1.60 um only.
 
 Each device is a strip of vertical gates. Source/drain columns carry a
 column of contacts and a Metal1 strap; straps join a source bus and a drain

@@ -1,0 +1,259 @@
+# Characterization: post-layout checks and library views
+
+`char/` checks every generated cell after extraction and writes the library
+views: a Verilog model per cell (hand-written, `cells/<cell>/<cell>.v`),
+Liberty files for tt and ss (`lib/pemsyn_tt.lib`, `lib/pemsyn_ss.lib`) and a
+datasheet per cell (`docs/datasheet/<cell>.md`). It works on whatever cells
+`cells/*/*.cell` holds: a cell's pins, their directions and its size come
+from the LEF pemsyn writes, its logic from its Verilog model, so a new cell
+needs only its model (and a `make char-all` for its views).
+
+    make char-test     # CI: checks, planted fault, views, OpenSTA (minutes)
+    make char-all      # full characterization: char/data, Liberty, datasheets,
+                       # reports/char_bench.md (about an hour on 8 cores)
+
+Both take `B` (build folder), `SIZES` (sizing table, default
+`tech/sizes.json`), `PDK_ROOT`, `PYTHON_EXE` (the kit's Python, which has
+`klayout.db`) and `CELLS`; `char/char.mk` is included by the root Makefile.
+Everything simulated or extracted stays in `$(B)/char/`; nothing there is
+committed.
+
+| file | what |
+|---|---|
+| `char/extract.tcl` | Magic extraction with parasitics |
+| `char/bench.py` | ngspice benches: bias point, model check, DC test, full tables, CI arc check |
+| `char/model.py` | the Verilog model in Icarus: truth table, latch or flip-flop, vector comparison, X test |
+| `char/gds.py` | KLayout: planted pin swap, rail continuity |
+| `char/views.py` | Liberty and datasheets from `char/data` |
+| `char/report.py` | `reports/char_bench.md` from the stage times |
+| `char/sta.tcl`, `char/sta_chain.v` | OpenSTA reads the Liberty files |
+| `char/data/<cell>.<corner>.json` | measured data (committed; the views are written from it) |
+
+## Extraction
+
+Magic 8.3 with the kit's technology, started with
+`-rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc` (the rc file
+is used in place, not copied). `char/extract.tcl` reads the cell's GDS and
+runs `extract do resistance`, `extract all`, `ext2sim labels on`, `ext2sim`,
+`extresist tolerance 10`, `extresist all`, then `ext2spice lvs`,
+`ext2spice cthresh 0`, `ext2spice extresist on`. The netlist
+(`$(B)/char/<cell>/extracted.spice`) holds the kit devices as subcircuits
+(`sg13_lv_nmos`, `sg13_lv_pmos`, with `ad as pd ps` from the layout), every
+coupling and ground capacitance (no threshold), and the wire resistance of
+every net as a resistor network between device terminals and pins. A cell
+takes 0.3 s (X1 buffer) to 3 s (X8 flip-flop). The ports of the subcircuit
+are named by the pin labels and must equal the LEF pins, or the bench stops.
+Magic is on the image; klayout-pex is not needed.
+
+## Corners, supplies and bias
+
+| corner | models | VDD | temperature |
+|---|---|---|---|
+| tt | `.lib cornerMOSlv.lib mos_tt` | 1.20 V | 25 C |
+| ss | `.lib cornerMOSlv.lib mos_ss` | 1.08 V | 125 C |
+
+Every deck includes `cornerRES.lib res_typ` too and runs in its own folder
+beside a copy of the kit's `.spiceinit` (OSDI PSP models), with
+`PDK=ihp-sg13g2`.
+
+**Bias.** The cell under test gets Vn and Vp from ideal DC sources. Their
+values are the operating point of the bias subcircuit `mcml_bias`
+(`spice/mcml_bias.sp`, pins VDD VSS VN VP; its replica devices are the
+level-1 X1 sizes of the sizing table), one `op` a corner
+(`$(B)/char/bias_<corner>.json`). So the bias tracks supply, temperature and
+corner as it does on chip (Vn 0.415 V, Vp 0.338 V at tt; Vn 0.425 V, Vp 0.189 V
+at ss, where the loads need more gate drive), while the cell bench stays small and each copy of the
+cell sees the same bias. The bias cell's own output impedance is not in the
+bench: in a block the bias tracks are shared and strapped through the tap
+cells. `CHAR_BIAS=sizes` uses instead the `"bias": {"vn", "vp"}` entry of
+`tech/sizes.json` (the tt point) at every corner.
+
+**Inputs** are ideal sources. A differential input X drives `X_P` and `X_N`
+in opposite directions between VDD (high) and VDD - swing (low), both rails
+ramping linearly at the same time; a CMOS input (a pin without a `_P`/`_N`
+partner) swings 0 to VDD. The stated swing is `swing_v` of the sizing table
+(VDD/4 at the nominal 1.2 V) scaled with the corner's supply, since the bias
+holds the ratio: 0.300 V at tt, 0.270 V at ss. Each copy of the cell has its
+own VDD source, so its current is measured alone.
+
+## Model check (CI, tt and ss)
+
+1. The model is run first: a combinational cell's truth table comes from its
+   Verilog model, and a cell with inputs D and CK is a latch if Q follows D
+   while CK is high, a flip-flop if Q takes D only at the rising CK edge.
+2. ngspice applies every input combination to the extracted netlist. A
+   combinational cell's logic is its settled state, so every combination
+   is one DC operating point, all in one sweep of a row index that steps
+   the input sources (B sources, `pwl` of the index); how fast the cell
+   gets there is the datasheet's (delays, toggle rate). A latch or
+   flip-flop is checked in time on a D-type sequence (`model.SEQ`): D
+   rising and falling with CK low and with CK high, CK rising and falling
+   with D at 0 and at 1, one input changing a row (edges 20 ps, 4 fF on
+   each output rail), so every D change lies one row before the next clock
+   edge and one row after the last (setup and hold margins of a row; the
+   real setup and hold times are measured by `char-all`). The first two
+   rows load a state and are not compared. A row lasts 1 ns at first;
+   while any output still moves by more than 2 % of its swing over the
+   last fifth of a row, the rows double, up to 8 ns. MCML outputs settle
+   slowly at the end: near its low level the PMOS load is close to
+   saturation, so its small-signal resistance (50 kOhm at tt, 0.5/0.18 um
+   at VP = 0.339 V, 0.3 V from VDD) is over three times the 15 kOhm of its
+   large-signal swing; the X1 latch needs 4 ns rows, the X2 8 ns at tt.
+3. Each output rail is sampled (latch, flip-flop: 10 ps before the end of each row) and read as
+   1 above VDD - swing/2 (CMOS rails: above VDD/2). The rows become a vector
+   table (inputs, sampled outputs) that an Icarus Verilog testbench applies
+   to the model; it compares every rail with `!==`, so an X from the model
+   where SPICE shows a level is a mismatch, and so is a pair SPICE leaves
+   unswitched (both rails read alike).
+4. Swing: the smallest |V(X_P) - V(X_N)| over the compared rows must reach
+   95 % of the stated swing (the sizing's tolerance for complete switching);
+   a CMOS output must come within 10 % of VDD of a rail.
+5. The model's X rule is tested (below), and the rails are checked
+   continuous (below).
+
+A cell passes when all of this holds at tt and at ss.
+
+**Cells without logic.** Fill and tap (no devices): every port of the
+extracted netlist at its own voltage (VDD, 0, VDD/3, 2VDD/3); no source may
+deliver more than 1 nA (no current path between rails), and the rails are
+continuous: the merged drawn shape under each VDD, VSS, VN and VP pin reaches
+both side edges of the cell, so it joins its neighbours by abutment (KLayout,
+`gds.py rails`; this check runs on every cell). A bias cell in layout (a cell
+with devices and no signal pins) must give Vn and Vp within 10 mV of the
+schematic bias at each corner.
+
+## Verilog models and differential pins
+
+Each cell's model has one port a rail, named as in the LEF: `A_P`, `A_N`,
+..., `Z_P`, `Z_N`. Supplies and bias (VDD VSS VN VP) are not ports. The value
+of a differential signal is that of its P rail. A pair whose rails are not
+complementary (both 0, both 1, x or z) is unknown:
+
+    wire a = (A_P === ~A_N) ? A_P : 1'bx;
+
+and gives X on the outputs it drives; the N output rail is the complement of
+the P rail. The latch keeps Q under an unknown clock only where D equals Q;
+the flip-flop treats a clock change to or from X as a possible edge in the
+same way. The check tests this rule on every model: each input pair at 00
+and 11 under every value of the other inputs must give x on every output rail
+that differs between that input at 0 and at 1; for a latch or flip-flop, a
+clock cycle with D invalid, and an invalid clock while D differs from Q, must
+leave Q x.
+
+## Planted fault (CI)
+
+`gds.py swap` copies the MUX2 (`mcml_mux2_x1`) GDS and exchanges the pin
+label and pin shape of `S_P` with those of `S_N`. Extraction then names the
+wire that gates the S-side devices `S_N` and the other `S_P`, which inverts
+the select. The model check runs on that netlist with `--expect-mismatch`:
+the test passes only if the Verilog comparison itself fails (4 of the 8 rows
+differ, those with A != B); a failure of the swing alone would not do. While
+no MUX2 exists, the buffer with A swapped proves the mechanism.
+
+## Full characterization (`make char-all`)
+
+Per cell and corner, into `char/data/<cell>.<corner>.json`:
+
+* **Arcs.** Combinational: input -> output wherever some values of the other
+  inputs (its conditions) make the output follow the input; positive,
+  negative or non-unate from the truth table. Latch: D -> Q (transparent)
+  and CK -> Q (rising edge); flip-flop: CK -> Q (rising edge). For each arc,
+  input transition 25, 60, 150, 350, 800 ps x load 1, 2, 4, 8, 16 fF on each
+  output rail, a copy of the cell per condition and table point in one deck;
+  the table entry is the worst over the conditions.
+  * delay: from the input's 50 % point to the output's, that is from the
+    crossing of the input rails to the crossing of the output rails;
+  * transition: 20 % to 80 % of the output's settled swing;
+  * internal energy: VDD x the charge the copy draws above its static current
+    from the edge until the output has settled.
+
+  Every copy sees its edge after a preamble that loads a known state; the
+  time left to settle doubles (from 2 ns) until every output has settled to
+  1 % of the swing, and is stored with the arc.
+* **Input capacitance** of each rail: the charge its source delivers over a
+  rising and a falling edge (150 ps, 4 fF load, other inputs 0) over the
+  rail's voltage step. It includes the Miller charge when the output
+  switches.
+* **Maximum toggle rate.** Gates: the first arc's input toggles (25 ps
+  edges, 4 fF) at 0.125, 0.25, 0.5, 1, 2, 4, 8 GHz, then in steps of
+  2^(1/8) above the last pass; the rate is the highest at which the output
+  still reaches 90 % of the stated swing of the corner. Latch and flip-flop: the clock rate of a
+  divide-by-two (flip-flop with Q fed back inverted to D; two latches on
+  opposite clock phases in a loop), which must also toggle once per clock
+  period.
+* **Supply current**, mean and peak-to-peak, of the cell toggling at 1 GHz in
+  that bench (for the latch, one of the two).
+* **Setup and hold** (latch: against CK falling; flip-flop: against CK
+  rising), for D rising and falling, by interval narrowing to below 1 ps
+  between -150 and 300 ps.
+* **Swing** at 0.5 GHz, the bias point, area.
+
+## Liberty
+
+`char/views.py` writes `lib/pemsyn_tt.lib` and `lib/pemsyn_ss.lib` from
+`char/data`. Units ns, pF, V, uA, nW; thresholds 50 % for delay and
+20-80 % for transitions; `lu_table_template (pemsyn_delay_5x5)` over
+`input_net_transition` x `total_output_net_capacitance`.
+
+**Differential pins** appear as their two rails, each a Liberty pin:
+`A_P`, `A_N`, `Z_P`, `Z_N`. A netlist connects both rails of every pair
+(P to P, N to N), and OpenSTA and OpenROAD time each rail as a net of its
+own:
+
+* the function of an output P rail is written over the input P rails
+  (`Z_P : "A_P"` for the buffer, `"(A_P&B_P)"` for AND2); the N rail is
+  its complement (`Z_N : "!(A_P&B_P)"`), and a flip-flop or latch states
+  `ff (IQ, IQN)` / `latch (IQ, IQN)` on `CK_P` and `D_P` with
+  `Q_P : "IQ"`, `Q_N : "IQN"`;
+* every output rail has a timing arc from both rails of each input that
+  drives it. The sense flips once for each N rail on the path (`Z_P` from
+  `A_N` is negative_unate in the buffer); an N output rail rises when the
+  signal falls, so its `cell_rise` is the signal's fall table; a clock arc
+  from `CK_N` is `falling_edge`, and setup and hold of `D_N` swap their
+  rise and fall values;
+* the delay is measured between the crossings of the two rails, which is
+  where each rail passes its own 50 % point, since the rails of a pair move
+  in mirror; the same for the 20-80 % transition.
+
+`char/sta.tcl` reads both files (no warning or error allowed), finds every
+cell in each, and times a two-buffer chain (`char/sta_chain.v`) from each
+input rail to each output rail.
+
+**Power.** An MCML cell draws a constant tail current whatever it does.
+`cell_leakage_power` states it as static power, VDD x the mean supply
+current; `internal_power` per output rail and input rail holds the energy of
+a transition beyond it (pJ, from the same copies as the delay). It is small
+and of either sign: what a cell draws for one edge it largely gives back on
+the next.
+
+**Bias pins** VN and VP are not in the Liberty files (they are `USE ANALOG`
+pins in the LEF, joined by abutment and through the tap cells like well
+ties). VDD and VSS are `pg_pin`s. Fill and tap cells are in the files with
+their area, `dont_use` and `dont_touch`.
+
+## Datasheets
+
+`docs/datasheet/<cell>.md`, generated from the same data: function, area,
+bias point, measured swing against the stated one, mean supply current and
+its ripple, static power, maximum toggle rate, input capacitance of each
+rail, setup and hold (latch, flip-flop), and the delay of every arc, rise and
+fall, at 1, 4 and 16 fF for a 150 ps input transition, at tt and ss. Fill and
+tap sheets give the DC test. No plots: the tables are short enough to read.
+
+## What CI runs (`make char-test`)
+
+For every cell, in parallel with `make -j`: extraction; the model check at tt
+and ss (or the DC test); one arc re-simulated at tt and at ss (the first arc
+at 150 ps, 4 fF, with the settle time the table used) whose delays and
+transitions must be within 10 % of the committed table entry. Then once: the
+planted select swap (must fail the model check), the Liberty files and
+datasheets regenerated from `char/data` into `$(B)/char/views` and compared
+byte for byte with the committed ones, and OpenSTA. Any failing check fails
+the target. Times of each stage go to `$(B)/char/times/`, and
+`reports/char_bench.md` sums them (`make char-bench`).
+
+The views are written from committed data, not from a fresh full run,
+because the full tables take far longer than CI allows; the one-arc
+re-simulation is what ties the committed data to the current layout. When a
+cell's layout or the sizing table changes, run `make char-all` and commit
+`char/data`, `lib/`, `docs/datasheet/` together.
