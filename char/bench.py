@@ -396,12 +396,26 @@ def comb_arcs(cell, wd):
                 if c[k] == 0 and tt[c][col] != tt[hi][col]:
                     conds.append((c, tt[hi][col] == "1"))
             if conds:
+                conds = extremes(conds)
                 ups = {u for _, u in conds}
                 sense = ("non_unate" if len(ups) == 2 else
                          "positive_unate" if True in ups else "negative_unate")
                 arcs.append({"from": s, "to": o, "type": "combinational", "sense": sense,
                              "conds": conds})
     return arcs, tt
+
+
+def extremes(conds):
+    """The conditions an arc is measured under: for each output direction,
+    the first and the last in counting order (the other inputs lowest and
+    highest). In a current-steering gate the arc's delay hardly depends on
+    inputs off its path, and a MUX4 has up to 16 conditions an arc, each
+    25 copies of the cell in one deck."""
+    out = []
+    for up in (True, False):
+        c = [x for x in conds if x[1] == up]
+        out += c[:1] + c[1:][-1:]
+    return sorted(out)
 
 
 def seq_arcs(cell, kind):
@@ -560,87 +574,79 @@ def pin_caps(cell, corner, sz, bias, net, wd):
 def toggle(cell, corner, sz, bias, net, arcs, kind, wd):
     """Highest frequency at which the output still reaches 90 % of the
     stated swing of the corner.  Gate: the first arc's input toggles under
-    its first condition with the fastest table edges.  Latch and flip-flop: the clock of a divide-by-two (flip-flop with
-    Q fed back inverted to D; two latches on opposite clock phases in a loop),
-    which must also toggle once per clock period.  A coarse octave grid, then
-    eight steps of 2^(1/8) between the last pass and the first failure.
-    Also the supply current of the copy at 1 GHz: mean and peak-to-peak."""
+    its first condition with the fastest table edges.  Latch and flip-flop:
+    the clock of a divide-by-two (flip-flop with Q fed back inverted to D;
+    two latches on opposite clock phases in a loop), which must also toggle
+    once per clock period.  A coarse octave grid, then eight steps of
+    2^(1/8) between the last pass and the first failure; one deck a
+    frequency, so each runs only as long and as finely as its own period
+    needs.  Also the supply current of the copy at 1 GHz: mean and
+    peak-to-peak."""
     r = ramp(SLEWS[0])
     fcap = 1 / (4 * r)               # half period at least two edges
+    n_per = 6 if kind is None else 12
 
-    def run(freqs, name):
+    def run(f, name):
+        """(passes, output amplitude, supply current window) at f."""
         b = Bench(cell, corner, net, sz, bias)
-        vec = []
-        for k, f in enumerate(freqs):
-            tag = "t%d" % k
-            if kind is None:
-                arc = arcs[0]
-                cond = arc["conds"][0][0]
-                drive = {s: (cond[i], []) for i, (s, _) in enumerate(cell.inputs)}
-                drive[arc["from"]] = ("pulse", f, r, T_PRE)
-                b.dut(tag, drive, NOM_LOAD)
-                out, sup = arc["to"], ["VS_" + tag]
+        tag = "t"
+        if kind is None:
+            arc = arcs[0]
+            cond = arc["conds"][0][0]
+            drive = {s: (cond[i], []) for i, (s, _) in enumerate(cell.inputs)}
+            drive[arc["from"]] = ("pulse", f, r, T_PRE)
+            b.dut(tag, drive, NOM_LOAD)
+            out, sup = arc["to"], ["VS_" + tag]
+        else:
+            q = cell.outputs[0][0]
+            if kind == "flipflop":
+                b.dut(tag, {"CK": ("pulse", f, r, T_PRE), "D": None},
+                      NOM_LOAD, {"D_P": tag + "_%s_N" % q, "D_N": tag + "_%s_P" % q})
+                sup = ["VS_" + tag]
             else:
-                q = cell.outputs[0][0]
-                if kind == "flipflop":
-                    b.dut(tag, {"CK": ("pulse", f, r, T_PRE), "D": None},
-                          NOM_LOAD, {"D_P": tag + "_%s_N" % q, "D_N": tag + "_%s_P" % q})
-                    sup = ["VS_" + tag]
-                else:
-                    m, s = tag + "m", tag
-                    b.dut(m, {"CK": ("pulse", f, r, T_PRE), "D": None}, NOM_LOAD,
-                          {"D_P": s + "_%s_N" % q, "D_N": s + "_%s_P" % q})
-                    b.dut(s, {"CK": ("pulse", f, r, T_PRE + 0.5 / f), "D": None}, NOM_LOAD,
-                          {"D_P": m + "_%s_P" % q, "D_N": m + "_%s_N" % q})
-                    sup = ["VS_" + s]      # the current of one cell
-                b.lines.append(".ic v(%s_%s_P)=%g v(%s_%s_N)=%g" % (tag, q, b.vdd, tag, q,
-                                                                   b.vdd - b.sw))
-                out = q
-            vec += [(tag, sig_expr(b, tag, out)),
-                    (tag + "_i", "-(%s)" % " + ".join("i(%s)" % v for v in sup))]
-        n_per = 6 if kind is None else 12
-        tstop = T_PRE + n_per / min(freqs)
-        tab = b.run(wd, name, tstop, 0.02 / max(freqs), vec)
-        return b, tab, tstop
-
-    def judge(b, tab, tstop, freqs):
+                m, s = tag + "m", tag
+                b.dut(m, {"CK": ("pulse", f, r, T_PRE), "D": None}, NOM_LOAD,
+                      {"D_P": s + "_%s_N" % q, "D_N": s + "_%s_P" % q})
+                b.dut(s, {"CK": ("pulse", f, r, T_PRE + 0.5 / f), "D": None}, NOM_LOAD,
+                      {"D_P": m + "_%s_P" % q, "D_N": m + "_%s_N" % q})
+                sup = ["VS_" + s]      # the current of one cell
+            b.lines.append(".ic v(%s_%s_P)=%g v(%s_%s_N)=%g" % (tag, q, b.vdd, tag, q,
+                                                               b.vdd - b.sw))
+            out = q
+        vec = [("out", sig_expr(b, tag, out)),
+               ("i", "-(%s)" % " + ".join("i(%s)" % v for v in sup))]
+        tstop = T_PRE + n_per / f
+        tab = b.run(wd, "%s_%.0fMHz" % (name, f / 1e6), tstop, 0.02 / f, vec)
         t = tab["time"]
-        ok, amp = [], []
-        for k, f in enumerate(freqs):
-            per = 1 / f if kind is None else 2 / f
-            w = window(t, tab["t%d" % k], tstop - 2 * per, tstop)
-            amp.append((max(w) - min(w)) / 2)
-            good = True
-            if kind is not None:
-                n = sum(1 for a_, c_ in zip(w, w[1:]) if (a_ < 0) != (c_ < 0))
-                good = n == 4
-            ok.append(good)
-        return ok, amp
+        per = 1 / f if kind is None else 2 / f
+        w = window(t, tab["out"], tstop - 2 * per, tstop)
+        good = True
+        if kind is not None:
+            n = sum(1 for a_, c_ in zip(w, w[1:]) if (a_ < 0) != (c_ < 0))
+            good = n == 4
+        ok = good and (max(w) - min(w)) / 2 >= TOGGLE_FRAC * b.sw
+        return ok, window(t, tab["i"], tstop - 4e-9, tstop), b.sw
 
     coarse = [f for f in (0.125e9, 0.25e9, 0.5e9, 1e9, 2e9, 4e9, 8e9, 16e9) if f <= fcap]
-    b, tab, tstop = run(coarse, "toggle")
-    ok, amp = judge(b, tab, tstop, coarse)
-    ref = b.sw
-    passed = []
-    for f, o, a_ in zip(coarse, ok, amp):
-        if not (o and a_ >= TOGGLE_FRAC * ref):
+    passed, cur, ref = [], None, None
+    for f in coarse:
+        ok, w, ref = run(f, "toggle")
+        if f == 1e9:
+            cur = {"i_mean_ua": sum(w) / len(w) / 1e-6, "i_pp_ua": (max(w) - min(w)) / 1e-6}
+        if not ok:
             break
         passed.append(f)
-    i1 = coarse.index(1e9)
-    t = tab["time"]
-    w = window(t, tab["t%d_i" % i1], tstop - 4e-9, tstop)
-    cur = {"i_mean_ua": sum(w) / len(w) / 1e-6, "i_pp_ua": (max(w) - min(w)) / 1e-6}
+    if cur is None:
+        _, w, _ = run(1e9, "toggle")
+        cur = {"i_mean_ua": sum(w) / len(w) / 1e-6, "i_pp_ua": (max(w) - min(w)) / 1e-6}
     if not passed:
         raise CharError("%s %s: output does not follow a %g GHz input" % (cell.name, corner,
                                                                           coarse[0] / 1e9))
     best = passed[-1]
     limit = best == coarse[-1]
-    fine = [f for f in (best * 2 ** (k / 8) for k in range(1, 8)) if f <= fcap]
-    if not limit and fine:
-        b, tab, tstop = run(fine, "toggle_fine")
-        ok2, amp2 = judge(b, tab, tstop, fine)
-        for f, o, a_ in zip(fine, ok2, amp2):
-            if not (o and a_ >= TOGGLE_FRAC * ref):
+    if not limit:
+        for f in (best * 2 ** (k / 8) for k in range(1, 8)):
+            if f > fcap or not run(f, "toggle_fine")[0]:
                 break
             best = f
     # at_limit: the grid's top passed, so the true rate is higher

@@ -22,9 +22,18 @@ Build the library (every cell's GDS, LEF and report into `build/cells/`):
     make -j$(nproc) lib
 
 Run the tests (unit and property tests, LEF read into OpenROAD, read-back
-of every GDS and LEF, kit DRC and LVS of every cell):
+of every GDS and LEF, kit DRC and LVS of every cell, the electrical benches,
+and the post-layout checks of `docs/characterization.md`: every cell
+extracted with Magic and checked against its Verilog model at tt and ss,
+the planted select swap, Liberty and datasheets regenerated and compared,
+OpenSTA reading the Liberty, one arc per cell re-simulated):
 
     make -j$(nproc) test
+
+`make char-all` re-characterizes every cell at tt and ss into `char/data`
+and writes `lib/`, `docs/datasheet/` and `reports/char_bench.md` (run it and
+commit the results whenever a layout or the sizing table changes; the test
+command re-simulates one arc a cell against the committed tables).
 
 `.ci/run` runs the test command. Stage times go to `build/times.tsv`
 (`make times` writes `reports/times.md`); `make bench` writes
@@ -35,11 +44,15 @@ of every GDS and LEF, kit DRC and LVS of every cell):
 | path | what |
 |---|---|
 | `src/` | the generator, one module a stage: `rules` → `description` → `place` (with `slice`, `device`) → `route` → `write`; `cell` joins them |
-| `cells/<cell>/` | one folder a cell: description (`.cell`), hand-written CDL, LEF |
+| `cells/<cell>/` | one folder a cell: description (`.cell`), hand-written CDL, LEF, Verilog model |
+| `char/` | post-layout checks and views: extraction, benches, Liberty and datasheet writers (`char/char.mk`) |
+| `char/data/` | measured characterization data (committed; the views are written from it) |
+| `lib/` | Liberty, `pemsyn_tt.lib` and `pemsyn_ss.lib` |
+| `docs/datasheet/` | one generated datasheet a cell |
 | `tech/sizes.json` | device sizes found by simulation (`spice/`) |
 | `scripts/` | KLayout read-back, DRC and LVS wrappers, benchmark |
 | `tests/` | integration tests; `tests/cases/` inputs we wrote, `tests/fixtures/` inputs from elsewhere |
-| `docs/` | description format, slice, electrical design |
+| `docs/` | description format, slice, electrical design, characterization |
 | `reports/` | short generated reports |
 
 Generated layout, extraction output and waveforms go to `build/` and are never committed.

@@ -160,7 +160,11 @@ Per cell and corner, into `char/data/<cell>.<corner>.json`:
   and CK -> Q (rising edge); flip-flop: CK -> Q (rising edge). For each arc,
   input transition 25, 60, 150, 350, 800 ps x load 1, 2, 4, 8, 16 fF on each
   output rail, a copy of the cell per condition and table point in one deck;
-  the table entry is the worst over the conditions.
+  the table entry is the worst over the conditions measured: for each
+  output direction the first and the last condition in counting order
+  (the other inputs lowest and highest), since in a current-steering gate
+  the inputs off the arc's path hardly move its delay, and a MUX4 arc has
+  up to 16 conditions of 25 copies each.
   * delay: from the input's 50 % point to the output's, that is from the
     crossing of the input rails to the crossing of the output rails;
   * transition: 20 % to 80 % of the output's settled swing;
