@@ -1,7 +1,9 @@
 # PEMSYN: build the MCML library and prove it.
 #   make lib    generate every cell (GDS, LEF, report) into build/cells
 #   make test   unit and property tests, read-back, kit DRC of every cell and of
-#               the abutment array, kit LVS of every cell against its CDL
+#               the abutment array, kit LVS of every cell against its CDL,
+#               electrical benches, post-layout model checks and views (char-test)
+#   make char-all  full characterization into char/data, lib/, docs/datasheet/
 #   make lef-update  copy regenerated LEF into cells/ (committed; CI compares)
 #   make bench  generation wall time into reports/bench.md
 #   make report reports/cells.md from the last test build
@@ -105,7 +107,7 @@ lef-update: lib
 spice-test:
 	$(T) spice $(MAKE) -C spice test check-bad
 
-test: unit readback drc lvs storage faults lef-check lef-openroad spice-test
+test: unit readback drc lvs storage faults lef-check lef-openroad spice-test char-test
 
 bench: $(PEMSYN)
 	scripts/bench.sh $(SIZES) $(DESCS) >reports/bench.md

@@ -433,8 +433,10 @@ def seq_arcs(cell, kind):
 def arc_drive(cell, arc, cond, kind, slew, t1, settle):
     """Drive of one copy and the arc's input edges [(t, input rises, end of
     the output's response)].  Combinational: the input rises at t1 and falls
-    at t2, the others hold the condition.  CK -> Q: Q is loaded with 0 in the
-    preamble, D = 1 before the rising CK edge at t1, D = 0 before the one at
+    at t2, the others hold the condition.  CK -> Q: Q starts at 0 (latch:
+    transparent with D = 0 until 0.5 ns; flip-flop: an initial condition on Q,
+    with CK low so the master holds D = 0 too; a clock pulse could not load
+    an X1 flip-flop at 16 fF in the preamble), D = 1 before the rising CK edge at t1, D = 0 before the one at
     t2; CK falls half a settle time after each, where the response ends (a
     holding latch drifts to its hold level, which is no part of the arc).
     Only the arc's input edge has the given slew."""
@@ -442,7 +444,7 @@ def arc_drive(cell, arc, cond, kind, slew, t1, settle):
     t2 = t1 + settle
     if arc["from"] == "CK":
         if kind == "flipflop":
-            ck = (0, [(0.1e-9, 1, rn), (0.5e-9, 0, rn)])
+            ck = (0, [])             # Q = 0 comes from the initial condition
         else:
             ck = (1, [(0.5e-9, 0, rn)])
         ck[1].extend([(t1, 1, r), (t1 + settle / 2, 0, rn), (t2, 1, r)])
@@ -484,6 +486,10 @@ def arc_tables(cell, corner, sz, bias, net, arc, kind, slews, loads, wd, name, s
                     tag = "a%d_%d_%d" % (ci, si, li)
                     drive, edges = arc_drive(cell, arc, cond, kind, s, t1, settle)
                     b.dut(tag, drive, l)
+                    if arc["from"] == "CK" and kind == "flipflop":
+                        q = arc["to"]
+                        b.lines.append(".ic v(%s_%s_P)=%g v(%s_%s_N)=%g" % (
+                            tag, q, b.vdd - b.sw, tag, q, b.vdd))
                     copies.append((tag, si, li, edges, up))
         vec = []
         for tag, *_ in copies:
@@ -624,13 +630,15 @@ def toggle(cell, corner, sz, bias, net, arcs, kind, wd):
         if kind is not None:
             n = sum(1 for a_, c_ in zip(w, w[1:]) if (a_ < 0) != (c_ < 0))
             good = n == 4
-        ok = good and (max(w) - min(w)) / 2 >= TOGGLE_FRAC * b.sw
-        return ok, window(t, tab["i"], tstop - 4e-9, tstop), b.sw
+        amp = (max(w) - min(w)) / 2
+        return good and amp >= TOGGLE_FRAC * b.sw, window(t, tab["i"], tstop - 4e-9, tstop), amp
 
     coarse = [f for f in (0.125e9, 0.25e9, 0.5e9, 1e9, 2e9, 4e9, 8e9, 16e9) if f <= fcap]
-    passed, cur, ref = [], None, None
+    passed, cur, slow = [], None, None
     for f in coarse:
-        ok, w, ref = run(f, "toggle")
+        ok, w, amp = run(f, "toggle")
+        if slow is None:
+            slow = amp               # the swing when toggling slowly
         if f == 1e9:
             cur = {"i_mean_ua": sum(w) / len(w) / 1e-6, "i_pp_ua": (max(w) - min(w)) / 1e-6}
         if not ok:
@@ -650,7 +658,8 @@ def toggle(cell, corner, sz, bias, net, arcs, kind, wd):
                 break
             best = f
     # at_limit: the grid's top passed, so the true rate is higher
-    return dict(cur, toggle_ghz=best / 1e9, toggle_at_limit=limit, swing_ref_v=ref)
+    return dict(cur, toggle_ghz=best / 1e9, toggle_at_limit=limit, swing_slow_v=slow,
+                swing_slow_ghz=coarse[0] / 1e9)
 
 
 # ---------------------------------------------------------------- setup and hold
@@ -772,7 +781,7 @@ def cmd_full(a, sz):
 
 
 def rnd(tab):
-    return [[round(v, 3) for v in row] for row in tab]
+    return [[None if v is None else round(v, 3) for v in row] for row in tab]
 
 
 def cmd_arc(a, sz):

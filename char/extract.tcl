@@ -1,6 +1,8 @@
 # Extract one cell with parasitics: Magic with the kit's ihp-sg13g2 tech,
-# device extraction, coupling and ground capacitance of every net, and
-# wire resistance of every net (extresist), written as a SPICE subckt.
+# device extraction and the coupling and ground capacitance of every net
+# (no threshold), written as a SPICE subckt with the fingers of a device
+# merged into one instance (M=). Wire resistance is left out: see
+# docs/characterization.md, "Extraction", for the measurement behind it.
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 #      char/extract.tcl   with env CHAR_GDS, CHAR_CELL, CHAR_DIR, CHAR_OUT.
 set gds  $env(CHAR_GDS)
@@ -15,14 +17,9 @@ if {[lsearch [cellname list allcells] $cell] < 0} {
 }
 load $cell
 select top cell
-extract do resistance
 extract all
-ext2sim labels on
-ext2sim
-extresist tolerance 10
-extresist all
 ext2spice lvs
 ext2spice cthresh 0
-ext2spice extresist on
+ext2spice merge aggressive
 ext2spice -o $env(CHAR_OUT)
 quit -noprompt

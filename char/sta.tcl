@@ -17,7 +17,7 @@ foreach lib [get_libs *] {
 }
 read_verilog char/sta_chain.v
 link_design sta_chain
-set_input_transition 0.04 [all_inputs]
+set_input_transition 0.15 [all_inputs]
 set_load 0.004 [all_outputs]
 foreach {from to} {a_n z_p a_p z_n a_p z_p a_n z_n} {
     set paths [find_timing_paths -unconstrained -from [get_ports $from] -to [get_ports $to]]

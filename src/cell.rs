@@ -55,6 +55,15 @@ pub fn storage_separation(slice: &Slice) -> Nm {
     STORAGE_SEPARATION_TRACKS * slice.row_pitch
 }
 
+/// The separation between the two rails of any other differential output:
+/// one track pitch, so they never run on neighbouring tracks. The rails
+/// switch in opposite directions, so capacitance between them counts twice
+/// (Miller); run side by side along a wide cell it reached 39 fF in the X8
+/// AND3, slowing it below the X4.
+pub fn output_separation(slice: &Slice) -> Nm {
+    slice.row_pitch
+}
+
 pub fn build(t: &Tech, desc: &Description, sizing: &Sizing) -> Result<Cell> {
     let slice = Slice::new(t);
     let (cols, pin_cols, mut layout, device_count, storage) = match desc.kind {
@@ -239,6 +248,12 @@ fn routing_problem(t: &Tech, slice: &Slice, desc: &Description, pl: &Placement, 
             .storage
             .iter()
             .map(|s| (format!("{s}_P"), format!("{s}_N"), storage_separation(slice)))
+            .chain(
+                desc.signals
+                    .iter()
+                    .filter(|s| s.differential && !s.input && !desc.storage.contains(&s.name))
+                    .map(|s| (format!("{}_P", s.name), format!("{}_N", s.name), output_separation(slice))),
+            )
             .collect(),
         geometry: Geometry {
             col_pitch: slice.col_pitch,

@@ -18,11 +18,11 @@ MACRO mcml_and2_x1
             LAYER Metal1 ;
                 RECT 12.335 1.995 12.765 2.205 ;
             LAYER Metal2 ;
-                RECT 12.38 1.955 12.58 3.925 ;
-                RECT 12.86 3.215 13.06 4.345 ;
+                RECT 12.38 1.74 12.58 2.46 ;
+                RECT 12.86 1.955 13.06 4.345 ;
                 RECT 12.86 3.215 13.06 4.345 ;
             LAYER Metal3 ;
-                RECT 12.335 3.68 13.105 3.88 ;
+                RECT 12.335 2 13.105 2.2 ;
         END
     END A_P
     PIN A_N
@@ -32,13 +32,13 @@ MACRO mcml_and2_x1
             LAYER Metal1 ;
                 RECT 14.255 1.995 14.685 2.205 ;
             LAYER Metal2 ;
-                RECT 11.9 1.955 12.1 3.505 ;
                 RECT 13.34 3.215 13.54 4.345 ;
-                RECT 14.3 1.74 14.5 2.46 ;
+                RECT 13.82 2.375 14.02 3.505 ;
+                RECT 14.3 1.95 14.5 2.67 ;
                 RECT 13.34 3.215 13.54 4.345 ;
             LAYER Metal3 ;
-                RECT 11.855 2 14.545 2.2 ;
-                RECT 11.855 3.26 13.585 3.46 ;
+                RECT 13.775 2.42 14.545 2.62 ;
+                RECT 13.295 3.26 14.065 3.46 ;
         END
     END A_N
     PIN B_P
@@ -62,11 +62,11 @@ MACRO mcml_and2_x1
             LAYER Metal1 ;
                 RECT 9.455 1.995 9.885 2.205 ;
             LAYER Metal2 ;
-                RECT 9.5 1.53 9.7 2.25 ;
-                RECT 14.78 1.535 14.98 4.345 ;
+                RECT 9.5 1.955 9.7 3.085 ;
+                RECT 14.78 2.795 14.98 4.345 ;
                 RECT 14.78 3.215 14.98 4.345 ;
             LAYER Metal3 ;
-                RECT 9.455 1.58 15.025 1.78 ;
+                RECT 9.455 2.84 15.025 3.04 ;
         END
     END B_N
     PIN Z_P
@@ -81,14 +81,15 @@ MACRO mcml_and2_x1
                 RECT 1.505 5.355 1.665 6.755 ;
                 RECT 1.265 5.355 1.695 5.565 ;
             LAYER Metal2 ;
-                RECT 1.34 5.1 1.54 5.82 ;
-                RECT 15.26 2.16 15.46 2.88 ;
-                RECT 15.74 2.375 15.94 5.605 ;
-                RECT 17.18 2.16 17.38 2.88 ;
+                RECT 1.34 3.635 1.54 5.605 ;
+                RECT 15.26 1.955 15.46 3.925 ;
+                RECT 15.74 3.215 15.94 4.345 ;
+                RECT 17.18 1.95 17.38 2.67 ;
                 RECT 15.74 3.215 15.94 4.345 ;
             LAYER Metal3 ;
-                RECT 15.215 2.42 17.425 2.62 ;
-                RECT 1.295 5.36 15.985 5.56 ;
+                RECT 15.215 2 17.425 2.2 ;
+                RECT 15.215 3.26 15.985 3.46 ;
+                RECT 1.295 3.68 15.505 3.88 ;
         END
     END Z_P
     PIN Z_N
@@ -101,14 +102,16 @@ MACRO mcml_and2_x1
                 RECT 3.425 5.355 3.585 6.755 ;
                 RECT 3.185 5.355 3.615 5.565 ;
             LAYER Metal2 ;
-                RECT 3.26 2.795 3.46 5.605 ;
-                RECT 13.34 2.16 13.54 2.88 ;
-                RECT 13.82 2.37 14.02 3.09 ;
-                RECT 16.22 2.795 16.42 4.345 ;
+                RECT 3.26 5.1 3.46 5.82 ;
+                RECT 13.34 1.115 13.54 2.665 ;
+                RECT 14.3 0.69 14.5 1.41 ;
+                RECT 16.22 3.215 16.42 5.605 ;
+                RECT 18.14 0.695 18.34 5.605 ;
                 RECT 16.22 3.215 16.42 4.345 ;
             LAYER Metal3 ;
-                RECT 13.295 2.42 14.065 2.62 ;
-                RECT 3.215 2.84 16.465 3.04 ;
+                RECT 14.255 0.74 18.385 0.94 ;
+                RECT 13.295 1.16 14.545 1.36 ;
+                RECT 3.215 5.36 18.385 5.56 ;
         END
     END Z_N
     PIN VSS
@@ -147,10 +150,10 @@ MACRO mcml_and2_x1
                 RECT 2.865 6.495 3.025 7.56 ;
                 RECT 2.665 7.035 3.095 7.245 ;
             LAYER Metal2 ;
-                RECT 16.22 1.74 16.42 2.46 ;
-                RECT 16.7 1.955 16.9 4.345 ;
+                RECT 16.22 1.95 16.42 2.67 ;
+                RECT 16.7 2.375 16.9 4.345 ;
             LAYER Metal3 ;
-                RECT 16.175 2 16.945 2.2 ;
+                RECT 16.175 2.42 16.945 2.62 ;
         END
     END VDD
     PIN VN
@@ -212,18 +215,18 @@ MACRO mcml_and2_x1
             RECT 17.805 0.315 17.965 1.73 ;
             RECT 16.785 0.315 17.965 0.525 ;
         LAYER Metal2 ;
-            RECT 4.7 1.115 4.9 2.665 ;
-            RECT 9.02 0.275 9.22 1.405 ;
-            RECT 10.46 0.275 10.66 1.405 ;
-            RECT 8.54 0.695 8.74 2.665 ;
-            RECT 13.34 0.27 13.54 0.99 ;
-            RECT 15.26 0.27 15.46 0.99 ;
-            RECT 11.42 1.115 11.62 2.665 ;
-            RECT 17.18 0.275 17.38 1.405 ;
+            RECT 4.7 0.695 4.9 2.665 ;
+            RECT 9.02 0.27 9.22 0.99 ;
+            RECT 10.46 0.27 10.66 0.99 ;
+            RECT 8.54 1.535 8.74 2.665 ;
+            RECT 13.82 0.275 14.02 1.825 ;
+            RECT 15.74 0.275 15.94 1.825 ;
+            RECT 11.42 2.375 11.62 4.765 ;
+            RECT 17.66 0.275 17.86 4.765 ;
         LAYER Metal3 ;
-            RECT 4.655 1.16 10.705 1.36 ;
-            RECT 8.495 0.74 15.505 0.94 ;
-            RECT 11.375 1.16 17.425 1.36 ;
+            RECT 4.655 0.74 10.705 0.94 ;
+            RECT 8.495 1.58 15.985 1.78 ;
+            RECT 11.375 4.52 17.905 4.72 ;
     END
 END mcml_and2_x1
 END LIBRARY

@@ -83,14 +83,15 @@ MACRO mcml_and2_x2
                 RECT 1.505 5.355 1.665 6.755 ;
                 RECT 1.265 5.355 1.695 5.565 ;
             LAYER Metal2 ;
-                RECT 1.34 5.1 1.54 5.82 ;
-                RECT 25.82 2.375 26.02 5.605 ;
-                RECT 26.3 2.16 26.5 2.88 ;
-                RECT 29.18 2.16 29.38 2.88 ;
+                RECT 1.34 5.315 1.54 6.865 ;
+                RECT 25.82 3.215 26.02 6.865 ;
+                RECT 26.78 1.95 26.98 2.67 ;
+                RECT 29.18 1.955 29.38 4.345 ;
                 RECT 25.82 3.215 26.02 4.345 ;
             LAYER Metal3 ;
-                RECT 25.775 2.42 29.425 2.62 ;
-                RECT 1.295 5.36 26.065 5.56 ;
+                RECT 26.735 2 29.425 2.2 ;
+                RECT 25.775 4.1 29.425 4.3 ;
+                RECT 1.295 6.62 26.065 6.82 ;
         END
     END Z_P
     PIN Z_N

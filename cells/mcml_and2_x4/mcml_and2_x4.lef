@@ -18,11 +18,11 @@ MACRO mcml_and2_x4
             LAYER Metal1 ;
                 RECT 41.615 1.995 42.045 2.205 ;
             LAYER Metal2 ;
-                RECT 41.66 1.95 41.86 2.67 ;
-                RECT 43.58 2.375 43.78 4.345 ;
-                RECT 43.58 3.215 43.78 4.345 ;
+                RECT 0.38 2.795 0.58 4.345 ;
+                RECT 41.66 1.955 41.86 3.085 ;
+                RECT 0.38 3.215 0.58 4.345 ;
             LAYER Metal3 ;
-                RECT 41.615 2.42 43.825 2.62 ;
+                RECT 0.335 2.84 41.905 3.04 ;
         END
     END A_P
     PIN A_N
@@ -32,11 +32,11 @@ MACRO mcml_and2_x4
             LAYER Metal1 ;
                 RECT 46.415 1.995 46.845 2.205 ;
             LAYER Metal2 ;
-                RECT 44.06 1.955 44.26 4.345 ;
+                RECT 0.86 1.955 1.06 4.345 ;
                 RECT 46.46 1.74 46.66 2.46 ;
-                RECT 44.06 3.215 44.26 4.345 ;
+                RECT 0.86 3.215 1.06 4.345 ;
             LAYER Metal3 ;
-                RECT 44.015 2 46.705 2.2 ;
+                RECT 0.815 2 46.705 2.2 ;
         END
     END A_N
     PIN B_P
@@ -46,11 +46,11 @@ MACRO mcml_and2_x4
             LAYER Metal1 ;
                 RECT 23.375 1.995 23.805 2.205 ;
             LAYER Metal2 ;
-                RECT 23.42 1.955 23.62 3.085 ;
-                RECT 45.02 2.795 45.22 4.345 ;
-                RECT 45.02 3.215 45.22 4.345 ;
+                RECT 1.82 3.215 2.02 4.345 ;
+                RECT 23.42 1.955 23.62 3.925 ;
+                RECT 1.82 3.215 2.02 4.345 ;
             LAYER Metal3 ;
-                RECT 23.375 2.84 45.265 3.04 ;
+                RECT 1.775 3.68 23.665 3.88 ;
         END
     END B_P
     PIN B_N
@@ -60,11 +60,11 @@ MACRO mcml_and2_x4
             LAYER Metal1 ;
                 RECT 32.495 1.995 32.925 2.205 ;
             LAYER Metal2 ;
-                RECT 32.54 1.955 32.74 3.505 ;
-                RECT 45.5 3.215 45.7 4.345 ;
-                RECT 45.5 3.215 45.7 4.345 ;
+                RECT 2.3 2.375 2.5 4.345 ;
+                RECT 32.54 1.95 32.74 2.67 ;
+                RECT 2.3 3.215 2.5 4.345 ;
             LAYER Metal3 ;
-                RECT 32.495 3.26 45.745 3.46 ;
+                RECT 2.255 2.42 32.785 2.62 ;
         END
     END B_N
     PIN Z_P
@@ -87,13 +87,16 @@ MACRO mcml_and2_x4
                 RECT 1.505 5.355 2.785 5.565 ;
             LAYER Metal2 ;
                 RECT 2.3 5.1 2.5 5.82 ;
-                RECT 46.46 2.795 46.66 5.605 ;
-                RECT 47.9 2.37 48.1 3.09 ;
-                RECT 52.7 2.37 52.9 3.09 ;
-                RECT 46.46 3.215 46.66 4.345 ;
+                RECT 2.78 1.115 2.98 5.605 ;
+                RECT 3.26 3.215 3.46 4.345 ;
+                RECT 47.9 1.115 48.1 2.665 ;
+                RECT 52.7 2.16 52.9 2.88 ;
+                RECT 3.26 3.215 3.46 4.345 ;
             LAYER Metal3 ;
-                RECT 46.415 2.84 52.945 3.04 ;
-                RECT 2.255 5.36 46.705 5.56 ;
+                RECT 2.735 1.16 48.145 1.36 ;
+                RECT 47.855 2.42 52.945 2.62 ;
+                RECT 2.735 3.26 3.505 3.46 ;
+                RECT 2.255 5.36 3.025 5.56 ;
         END
     END Z_P
     PIN Z_N
@@ -110,13 +113,12 @@ MACRO mcml_and2_x4
                 RECT 5.985 5.355 6.145 6.755 ;
                 RECT 4.865 5.355 6.145 5.565 ;
             LAYER Metal2 ;
-                RECT 5.66 4.89 5.86 5.61 ;
-                RECT 45.5 2.16 45.7 2.88 ;
-                RECT 46.94 2.375 47.14 5.185 ;
-                RECT 46.94 3.215 47.14 4.345 ;
+                RECT 3.74 3.215 3.94 4.765 ;
+                RECT 5.18 4.475 5.38 5.605 ;
+                RECT 43.1 2.375 43.3 4.765 ;
+                RECT 3.74 3.215 3.94 4.345 ;
             LAYER Metal3 ;
-                RECT 45.455 2.42 47.185 2.62 ;
-                RECT 5.615 4.94 47.185 5.14 ;
+                RECT 3.695 4.52 43.345 4.72 ;
         END
     END Z_N
     PIN VSS
@@ -266,16 +268,16 @@ MACRO mcml_and2_x4
             RECT 55.905 0.315 56.065 1.73 ;
             RECT 51.825 0.315 56.065 0.525 ;
         LAYER Metal2 ;
-            RECT 21.5 1.115 21.7 2.665 ;
-            RECT 32.06 0.275 32.26 1.405 ;
-            RECT 33.5 0.275 33.7 1.405 ;
+            RECT 21.5 1.535 21.7 2.665 ;
+            RECT 32.06 0.275 32.26 1.825 ;
+            RECT 33.5 0.275 33.7 1.825 ;
             RECT 31.1 0.695 31.3 2.665 ;
             RECT 45.98 0.27 46.18 0.99 ;
             RECT 47.42 0.27 47.62 0.99 ;
             RECT 40.22 1.535 40.42 2.665 ;
             RECT 52.22 0.275 52.42 1.825 ;
         LAYER Metal3 ;
-            RECT 21.455 1.16 33.745 1.36 ;
+            RECT 21.455 1.58 33.745 1.78 ;
             RECT 31.055 0.74 47.665 0.94 ;
             RECT 40.175 1.58 52.465 1.78 ;
     END

@@ -18,11 +18,11 @@ MACRO mcml_and2_x8
             LAYER Metal1 ;
                 RECT 80.015 1.995 80.445 2.205 ;
             LAYER Metal2 ;
-                RECT 80.06 1.95 80.26 2.67 ;
-                RECT 84.38 2.375 84.58 4.345 ;
-                RECT 84.38 3.215 84.58 4.345 ;
+                RECT 0.38 3.215 0.58 4.345 ;
+                RECT 80.06 1.955 80.26 3.925 ;
+                RECT 0.38 3.215 0.58 4.345 ;
             LAYER Metal3 ;
-                RECT 80.015 2.42 84.625 2.62 ;
+                RECT 0.335 3.68 80.305 3.88 ;
         END
     END A_P
     PIN A_N
@@ -32,11 +32,11 @@ MACRO mcml_and2_x8
             LAYER Metal1 ;
                 RECT 89.135 1.995 89.565 2.205 ;
             LAYER Metal2 ;
-                RECT 84.86 1.955 85.06 4.345 ;
+                RECT 0.86 1.955 1.06 4.345 ;
                 RECT 89.18 1.74 89.38 2.46 ;
-                RECT 84.86 3.215 85.06 4.345 ;
+                RECT 0.86 3.215 1.06 4.345 ;
             LAYER Metal3 ;
-                RECT 84.815 2 89.425 2.2 ;
+                RECT 0.815 2 89.425 2.2 ;
         END
     END A_N
     PIN B_P
@@ -46,11 +46,11 @@ MACRO mcml_and2_x8
             LAYER Metal1 ;
                 RECT 45.455 1.995 45.885 2.205 ;
             LAYER Metal2 ;
-                RECT 45.5 1.955 45.7 3.505 ;
-                RECT 85.82 3.215 86.02 4.345 ;
-                RECT 85.82 3.215 86.02 4.345 ;
+                RECT 1.82 0.695 2.02 4.345 ;
+                RECT 45.5 0.695 45.7 2.245 ;
+                RECT 1.82 3.215 2.02 4.345 ;
             LAYER Metal3 ;
-                RECT 45.455 3.26 86.065 3.46 ;
+                RECT 1.775 0.74 45.745 0.94 ;
         END
     END B_P
     PIN B_N
@@ -60,11 +60,11 @@ MACRO mcml_and2_x8
             LAYER Metal1 ;
                 RECT 62.735 1.995 63.165 2.205 ;
             LAYER Metal2 ;
-                RECT 62.78 1.955 62.98 3.085 ;
-                RECT 86.3 2.795 86.5 4.345 ;
-                RECT 86.3 3.215 86.5 4.345 ;
+                RECT 2.3 2.375 2.5 4.345 ;
+                RECT 62.78 1.95 62.98 2.67 ;
+                RECT 2.3 3.215 2.5 4.345 ;
             LAYER Metal3 ;
-                RECT 62.735 2.84 86.545 3.04 ;
+                RECT 2.255 2.42 63.025 2.62 ;
         END
     END B_N
     PIN Z_P
@@ -96,14 +96,15 @@ MACRO mcml_and2_x8
                 RECT 4.865 5.355 5.025 6.755 ;
                 RECT 1.505 5.355 5.025 5.565 ;
             LAYER Metal2 ;
-                RECT 4.7 5.1 4.9 5.82 ;
-                RECT 87.26 2.795 87.46 5.605 ;
-                RECT 90.62 2.37 90.82 3.09 ;
-                RECT 99.74 2.37 99.94 3.09 ;
-                RECT 87.26 3.215 87.46 4.345 ;
+                RECT 2.78 1.115 2.98 5.605 ;
+                RECT 3.26 3.215 3.46 4.345 ;
+                RECT 90.62 1.115 90.82 2.665 ;
+                RECT 99.74 2.16 99.94 2.88 ;
+                RECT 3.26 3.215 3.46 4.345 ;
             LAYER Metal3 ;
-                RECT 87.215 2.84 99.985 3.04 ;
-                RECT 4.655 5.36 87.505 5.56 ;
+                RECT 2.735 1.16 90.865 1.36 ;
+                RECT 90.575 2.42 99.985 2.62 ;
+                RECT 2.735 3.26 3.505 3.46 ;
         END
     END Z_P
     PIN Z_N
@@ -126,11 +127,13 @@ MACRO mcml_and2_x8
                 RECT 10.145 5.355 10.305 6.755 ;
                 RECT 6.785 5.355 10.305 5.565 ;
             LAYER Metal2 ;
-                RECT 9.98 4.89 10.18 5.61 ;
-                RECT 87.74 2.375 87.94 5.185 ;
-                RECT 87.74 3.215 87.94 4.345 ;
+                RECT 3.74 3.215 3.94 4.345 ;
+                RECT 7.1 2.795 7.3 5.605 ;
+                RECT 81.5 2.37 81.7 3.09 ;
+                RECT 3.74 3.215 3.94 4.345 ;
             LAYER Metal3 ;
-                RECT 9.935 4.94 87.985 5.14 ;
+                RECT 7.055 2.84 81.745 3.04 ;
+                RECT 3.695 4.1 7.345 4.3 ;
         END
     END Z_N
     PIN VSS
@@ -344,16 +347,16 @@ MACRO mcml_and2_x8
             RECT 107.025 0.315 107.185 1.73 ;
             RECT 98.865 0.315 107.185 0.525 ;
         LAYER Metal2 ;
-            RECT 43.58 1.115 43.78 2.665 ;
-            RECT 62.3 0.275 62.5 1.405 ;
-            RECT 63.74 0.275 63.94 1.405 ;
+            RECT 43.58 1.535 43.78 2.665 ;
+            RECT 62.3 0.275 62.5 1.825 ;
+            RECT 63.74 0.275 63.94 1.825 ;
             RECT 61.34 0.695 61.54 2.665 ;
             RECT 88.7 0.27 88.9 0.99 ;
             RECT 90.14 0.27 90.34 0.99 ;
             RECT 78.62 1.535 78.82 2.665 ;
             RECT 99.26 0.275 99.46 1.825 ;
         LAYER Metal3 ;
-            RECT 43.535 1.16 63.985 1.36 ;
+            RECT 43.535 1.58 63.985 1.78 ;
             RECT 61.295 0.74 90.385 0.94 ;
             RECT 78.575 1.58 99.505 1.78 ;
     END

@@ -18,11 +18,11 @@ MACRO mcml_and3_x1
             LAYER Metal1 ;
                 RECT 26.735 2.415 27.165 2.625 ;
             LAYER Metal2 ;
-                RECT 26.78 2.37 26.98 3.09 ;
-                RECT 27.74 2.795 27.94 4.345 ;
-                RECT 27.74 3.215 27.94 4.345 ;
+                RECT 0.38 3.215 0.58 4.345 ;
+                RECT 26.78 2.375 26.98 3.925 ;
+                RECT 0.38 3.215 0.58 4.345 ;
             LAYER Metal3 ;
-                RECT 26.735 2.84 27.985 3.04 ;
+                RECT 0.335 3.68 27.025 3.88 ;
         END
     END A_P
     PIN A_N
@@ -32,13 +32,11 @@ MACRO mcml_and3_x1
             LAYER Metal1 ;
                 RECT 29.615 2.415 30.045 2.625 ;
             LAYER Metal2 ;
-                RECT 28.22 3.215 28.42 4.345 ;
-                RECT 29.66 1.535 29.86 2.665 ;
-                RECT 30.14 1.535 30.34 3.925 ;
-                RECT 28.22 3.215 28.42 4.345 ;
+                RECT 0.86 3.215 1.06 4.345 ;
+                RECT 29.66 2.375 29.86 3.505 ;
+                RECT 0.86 3.215 1.06 4.345 ;
             LAYER Metal3 ;
-                RECT 29.615 1.58 30.385 1.78 ;
-                RECT 28.175 3.68 30.385 3.88 ;
+                RECT 0.815 3.26 29.905 3.46 ;
         END
     END A_N
     PIN B_P
@@ -48,11 +46,11 @@ MACRO mcml_and3_x1
             LAYER Metal1 ;
                 RECT 12.335 1.995 12.765 2.205 ;
             LAYER Metal2 ;
-                RECT 12.38 1.955 12.58 4.765 ;
-                RECT 29.18 3.215 29.38 4.765 ;
-                RECT 29.18 3.215 29.38 4.345 ;
+                RECT 1.82 1.955 2.02 4.345 ;
+                RECT 12.38 1.74 12.58 2.46 ;
+                RECT 1.82 3.215 2.02 4.345 ;
             LAYER Metal3 ;
-                RECT 12.335 4.52 29.425 4.72 ;
+                RECT 1.775 2 12.625 2.2 ;
         END
     END B_P
     PIN B_N
@@ -62,11 +60,11 @@ MACRO mcml_and3_x1
             LAYER Metal1 ;
                 RECT 17.135 1.995 17.565 2.205 ;
             LAYER Metal2 ;
-                RECT 17.18 1.955 17.38 4.345 ;
-                RECT 29.66 3.215 29.86 4.345 ;
-                RECT 29.66 3.215 29.86 4.345 ;
+                RECT 2.3 2.375 2.5 4.345 ;
+                RECT 17.18 1.95 17.38 2.67 ;
+                RECT 2.3 3.215 2.5 4.345 ;
             LAYER Metal3 ;
-                RECT 17.135 4.1 29.905 4.3 ;
+                RECT 2.255 2.42 17.425 2.62 ;
         END
     END B_N
     PIN C_P
@@ -76,11 +74,11 @@ MACRO mcml_and3_x1
             LAYER Metal1 ;
                 RECT 6.575 1.995 7.005 2.205 ;
             LAYER Metal2 ;
-                RECT 6.62 1.955 6.82 6.025 ;
-                RECT 30.62 3.215 30.82 6.025 ;
-                RECT 30.62 3.215 30.82 4.345 ;
+                RECT 3.26 3.215 3.46 4.765 ;
+                RECT 6.62 1.955 6.82 4.765 ;
+                RECT 3.26 3.215 3.46 4.345 ;
             LAYER Metal3 ;
-                RECT 6.575 5.78 30.865 5.98 ;
+                RECT 3.215 4.52 6.865 4.72 ;
         END
     END C_P
     PIN C_N
@@ -90,11 +88,11 @@ MACRO mcml_and3_x1
             LAYER Metal1 ;
                 RECT 9.455 1.995 9.885 2.205 ;
             LAYER Metal2 ;
-                RECT 9.5 1.955 9.7 5.185 ;
-                RECT 31.1 3.215 31.3 5.185 ;
-                RECT 31.1 3.215 31.3 4.345 ;
+                RECT 3.74 1.535 3.94 4.345 ;
+                RECT 9.5 1.53 9.7 2.25 ;
+                RECT 3.74 3.215 3.94 4.345 ;
             LAYER Metal3 ;
-                RECT 9.455 4.94 31.345 5.14 ;
+                RECT 3.695 1.58 9.745 1.78 ;
         END
     END C_N
     PIN Z_P
@@ -114,15 +112,15 @@ MACRO mcml_and3_x1
                 RECT 1.505 5.355 1.665 6.755 ;
                 RECT 1.265 5.355 1.695 5.565 ;
             LAYER Metal2 ;
-                RECT 1.34 5.1 1.54 5.82 ;
-                RECT 31.58 2.58 31.78 3.3 ;
-                RECT 32.06 2.795 32.26 5.605 ;
+                RECT 1.34 4.055 1.54 5.605 ;
+                RECT 4.7 3.215 4.9 4.345 ;
+                RECT 31.1 2.795 31.3 4.345 ;
                 RECT 33.98 2.58 34.18 3.3 ;
                 RECT 36.86 2.58 37.06 3.3 ;
-                RECT 32.06 3.215 32.26 4.345 ;
+                RECT 4.7 3.215 4.9 4.345 ;
             LAYER Metal3 ;
-                RECT 31.535 2.84 37.105 3.04 ;
-                RECT 1.295 5.36 32.305 5.56 ;
+                RECT 31.055 2.84 37.105 3.04 ;
+                RECT 1.295 4.1 31.345 4.3 ;
         END
     END Z_P
     PIN Z_N
@@ -136,12 +134,15 @@ MACRO mcml_and3_x1
                 RECT 3.425 5.355 3.585 6.755 ;
                 RECT 3.185 5.355 3.615 5.565 ;
             LAYER Metal2 ;
-                RECT 3.26 3.215 3.46 5.605 ;
-                RECT 28.7 2.79 28.9 3.51 ;
-                RECT 32.54 3.215 32.74 4.345 ;
-                RECT 32.54 3.215 32.74 4.345 ;
+                RECT 3.26 5.1 3.46 5.82 ;
+                RECT 5.18 2.795 5.38 4.345 ;
+                RECT 28.22 1.535 28.42 3.085 ;
+                RECT 38.3 1.535 38.5 5.605 ;
+                RECT 5.18 3.215 5.38 4.345 ;
             LAYER Metal3 ;
-                RECT 3.215 3.26 32.785 3.46 ;
+                RECT 28.175 1.58 38.545 1.78 ;
+                RECT 5.135 2.84 28.465 3.04 ;
+                RECT 3.215 5.36 38.545 5.56 ;
         END
     END Z_N
     PIN VSS
@@ -301,8 +302,8 @@ MACRO mcml_and3_x1
             RECT 30.62 0.27 30.82 0.99 ;
             RECT 11.42 1.115 11.62 2.665 ;
             RECT 22.94 0.275 23.14 1.405 ;
-            RECT 21.02 2.375 21.22 6.445 ;
-            RECT 36.38 0.275 36.58 6.445 ;
+            RECT 21.02 2.375 21.22 4.765 ;
+            RECT 36.38 0.275 36.58 4.765 ;
         LAYER Metal3 ;
             RECT 4.655 1.16 10.705 1.36 ;
             RECT 25.775 1.16 33.745 1.36 ;
@@ -310,7 +311,7 @@ MACRO mcml_and3_x1
             RECT 29.135 0.74 30.865 0.94 ;
             RECT 16.175 2 29.425 2.2 ;
             RECT 11.375 1.16 23.185 1.36 ;
-            RECT 20.975 6.2 36.625 6.4 ;
+            RECT 20.975 4.52 36.625 4.72 ;
     END
 END mcml_and3_x1
 END LIBRARY

@@ -118,14 +118,15 @@ MACRO mcml_and3_x2
                 RECT 1.505 5.355 1.665 6.755 ;
                 RECT 1.265 5.355 1.695 5.565 ;
             LAYER Metal2 ;
-                RECT 1.34 5.1 1.54 5.82 ;
-                RECT 55.58 2.795 55.78 5.605 ;
-                RECT 60.38 2.58 60.58 3.3 ;
+                RECT 1.34 5.315 1.54 6.865 ;
+                RECT 55.58 2.795 55.78 6.865 ;
+                RECT 60.38 2.795 60.58 4.345 ;
                 RECT 65.18 2.58 65.38 3.3 ;
                 RECT 55.58 3.215 55.78 4.345 ;
             LAYER Metal3 ;
-                RECT 55.535 2.84 65.425 3.04 ;
-                RECT 1.295 5.36 55.825 5.56 ;
+                RECT 60.335 2.84 65.425 3.04 ;
+                RECT 55.535 4.1 60.625 4.3 ;
+                RECT 1.295 6.62 55.825 6.82 ;
         END
     END Z_P
     PIN Z_N
@@ -352,8 +353,8 @@ MACRO mcml_and3_x2
             RECT 55.1 0.27 55.3 0.99 ;
             RECT 21.02 1.115 21.22 2.665 ;
             RECT 41.18 0.275 41.38 1.405 ;
-            RECT 38.78 2.375 38.98 6.025 ;
-            RECT 64.7 0.275 64.9 6.025 ;
+            RECT 38.78 2.375 38.98 5.605 ;
+            RECT 64.7 0.275 64.9 5.605 ;
         LAYER Metal3 ;
             RECT 10.415 1.16 18.385 1.36 ;
             RECT 47.855 1.16 60.145 1.36 ;
@@ -361,7 +362,7 @@ MACRO mcml_and3_x2
             RECT 53.615 0.74 55.345 0.94 ;
             RECT 29.615 2 53.905 2.2 ;
             RECT 20.975 1.16 41.425 1.36 ;
-            RECT 38.735 5.78 64.945 5.98 ;
+            RECT 38.735 5.36 64.945 5.56 ;
     END
 END mcml_and3_x2
 END LIBRARY

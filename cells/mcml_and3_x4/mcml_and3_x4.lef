@@ -131,14 +131,15 @@ MACRO mcml_and3_x4
                 RECT 2.625 5.355 2.785 6.755 ;
                 RECT 1.505 5.355 2.785 5.565 ;
             LAYER Metal2 ;
-                RECT 2.3 5.1 2.5 5.82 ;
-                RECT 104.06 2.795 104.26 5.605 ;
-                RECT 113.18 2.58 113.38 3.3 ;
+                RECT 2.3 5.315 2.5 6.865 ;
+                RECT 104.06 2.795 104.26 6.865 ;
+                RECT 113.18 2.795 113.38 4.345 ;
                 RECT 122.3 2.58 122.5 3.3 ;
                 RECT 104.06 3.215 104.26 4.345 ;
             LAYER Metal3 ;
-                RECT 104.015 2.84 122.545 3.04 ;
-                RECT 2.255 5.36 104.305 5.56 ;
+                RECT 113.135 2.84 122.545 3.04 ;
+                RECT 104.015 4.1 113.425 4.3 ;
+                RECT 2.255 6.62 104.305 6.82 ;
         END
     END Z_P
     PIN Z_N

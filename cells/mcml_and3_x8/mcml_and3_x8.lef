@@ -46,11 +46,11 @@ MACRO mcml_and3_x8
             LAYER Metal1 ;
                 RECT 80.015 1.995 80.445 2.205 ;
             LAYER Metal2 ;
-                RECT 80.06 1.53 80.26 2.25 ;
-                RECT 190.46 1.535 190.66 4.345 ;
+                RECT 80.06 1.115 80.26 2.245 ;
+                RECT 190.46 1.115 190.66 4.345 ;
                 RECT 190.46 3.215 190.66 4.345 ;
             LAYER Metal3 ;
-                RECT 80.015 1.58 190.705 1.78 ;
+                RECT 80.015 1.16 190.705 1.36 ;
         END
     END B_P
     PIN B_N
@@ -74,11 +74,11 @@ MACRO mcml_and3_x8
             LAYER Metal1 ;
                 RECT 45.455 1.995 45.885 2.205 ;
             LAYER Metal2 ;
-                RECT 45.5 1.955 45.7 4.765 ;
-                RECT 191.9 3.215 192.1 4.765 ;
+                RECT 45.5 1.955 45.7 5.185 ;
+                RECT 191.9 3.215 192.1 5.185 ;
                 RECT 191.9 3.215 192.1 4.345 ;
             LAYER Metal3 ;
-                RECT 45.455 4.52 192.145 4.72 ;
+                RECT 45.455 4.94 192.145 5.14 ;
         END
     END C_P
     PIN C_N
@@ -88,11 +88,11 @@ MACRO mcml_and3_x8
             LAYER Metal1 ;
                 RECT 62.735 1.995 63.165 2.205 ;
             LAYER Metal2 ;
-                RECT 62.78 1.955 62.98 4.345 ;
-                RECT 192.38 3.215 192.58 4.345 ;
+                RECT 62.78 1.955 62.98 4.765 ;
+                RECT 192.38 3.215 192.58 4.765 ;
                 RECT 192.38 3.215 192.58 4.345 ;
             LAYER Metal3 ;
-                RECT 62.735 4.1 192.625 4.3 ;
+                RECT 62.735 4.52 192.625 4.72 ;
         END
     END C_N
     PIN Z_P
@@ -157,15 +157,15 @@ MACRO mcml_and3_x8
                 RECT 4.865 5.355 5.025 6.755 ;
                 RECT 1.505 5.355 5.025 5.565 ;
             LAYER Metal2 ;
-                RECT 4.7 5.1 4.9 5.82 ;
-                RECT 193.82 3.215 194.02 5.605 ;
-                RECT 199.58 2.79 199.78 3.51 ;
-                RECT 216.86 2.79 217.06 3.51 ;
-                RECT 234.14 2.79 234.34 3.51 ;
+                RECT 4.7 4.055 4.9 5.605 ;
+                RECT 193.82 3.215 194.02 4.345 ;
+                RECT 199.58 2.795 199.78 4.345 ;
+                RECT 216.86 2.58 217.06 3.3 ;
+                RECT 234.14 2.58 234.34 3.3 ;
                 RECT 193.82 3.215 194.02 4.345 ;
             LAYER Metal3 ;
-                RECT 193.775 3.26 234.385 3.46 ;
-                RECT 4.655 5.36 194.065 5.56 ;
+                RECT 199.535 2.84 234.385 3.04 ;
+                RECT 4.655 4.1 199.825 4.3 ;
         END
     END Z_P
     PIN Z_N
@@ -196,11 +196,13 @@ MACRO mcml_and3_x8
                 RECT 10.145 5.355 10.305 6.755 ;
                 RECT 6.785 5.355 10.305 5.565 ;
             LAYER Metal2 ;
-                RECT 9.98 4.89 10.18 5.61 ;
-                RECT 194.3 2.795 194.5 5.185 ;
+                RECT 0.86 1.955 1.06 6.865 ;
+                RECT 7.1 5.315 7.3 6.865 ;
+                RECT 194.3 1.955 194.5 4.345 ;
                 RECT 194.3 3.215 194.5 4.345 ;
             LAYER Metal3 ;
-                RECT 9.935 4.94 194.545 5.14 ;
+                RECT 0.815 2 194.545 2.2 ;
+                RECT 0.815 6.62 7.345 6.82 ;
         END
     END Z_N
     PIN VSS
@@ -666,28 +668,28 @@ MACRO mcml_and3_x8
             RECT 43.58 1.115 43.78 2.665 ;
             RECT 62.3 0.275 62.5 1.405 ;
             RECT 63.74 0.275 63.94 1.405 ;
-            RECT 179.42 1.115 179.62 2.665 ;
+            RECT 179.42 0.695 179.62 2.665 ;
+            RECT 191.42 0.69 191.62 1.41 ;
             RECT 216.38 0.275 216.58 1.405 ;
             RECT 61.34 0.695 61.54 2.665 ;
             RECT 81.02 0.27 81.22 0.99 ;
             RECT 114.62 0.27 114.82 0.99 ;
-            RECT 112.22 1.95 112.42 2.67 ;
-            RECT 197.66 0.275 197.86 2.245 ;
+            RECT 112.22 1.535 112.42 2.665 ;
+            RECT 197.66 0.275 197.86 1.825 ;
             RECT 199.1 0.27 199.3 0.99 ;
-            RECT 78.62 1.115 78.82 2.665 ;
-            RECT 148.22 0.275 148.42 1.405 ;
-            RECT 145.82 0.695 146.02 2.665 ;
-            RECT 191.42 0.695 191.62 1.825 ;
-            RECT 233.66 0.275 233.86 1.825 ;
+            RECT 78.62 2.37 78.82 3.09 ;
+            RECT 148.22 0.275 148.42 3.085 ;
+            RECT 145.82 2.375 146.02 5.605 ;
+            RECT 233.66 0.275 233.86 5.605 ;
         LAYER Metal3 ;
             RECT 43.535 1.16 63.985 1.36 ;
-            RECT 179.375 1.16 216.625 1.36 ;
+            RECT 179.375 0.74 191.665 0.94 ;
+            RECT 191.375 1.16 216.625 1.36 ;
             RECT 61.295 0.74 114.865 0.94 ;
             RECT 197.615 0.74 199.345 0.94 ;
-            RECT 112.175 2 197.905 2.2 ;
-            RECT 78.575 1.16 148.465 1.36 ;
-            RECT 145.775 0.74 191.665 0.94 ;
-            RECT 191.375 1.58 233.905 1.78 ;
+            RECT 112.175 1.58 197.905 1.78 ;
+            RECT 78.575 2.84 148.465 3.04 ;
+            RECT 145.775 5.36 233.905 5.56 ;
     END
 END mcml_and3_x8
 END LIBRARY

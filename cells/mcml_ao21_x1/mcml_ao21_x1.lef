@@ -18,11 +18,11 @@ MACRO mcml_ao21_x1
             LAYER Metal1 ;
                 RECT 26.735 2.415 27.165 2.625 ;
             LAYER Metal2 ;
-                RECT 26.78 2.375 26.98 4.345 ;
-                RECT 27.74 3.215 27.94 4.345 ;
+                RECT 26.78 2.37 26.98 3.09 ;
+                RECT 27.74 2.795 27.94 4.345 ;
                 RECT 27.74 3.215 27.94 4.345 ;
             LAYER Metal3 ;
-                RECT 26.735 4.1 27.985 4.3 ;
+                RECT 26.735 2.84 27.985 3.04 ;
         END
     END A_P
     PIN A_N
@@ -33,12 +33,12 @@ MACRO mcml_ao21_x1
                 RECT 29.615 2.415 30.045 2.625 ;
             LAYER Metal2 ;
                 RECT 28.22 3.215 28.42 4.345 ;
-                RECT 29.66 1.535 29.86 2.665 ;
-                RECT 30.14 1.535 30.34 3.925 ;
+                RECT 29.66 1.115 29.86 2.665 ;
+                RECT 30.14 1.115 30.34 3.505 ;
                 RECT 28.22 3.215 28.42 4.345 ;
             LAYER Metal3 ;
-                RECT 29.615 1.58 30.385 1.78 ;
-                RECT 28.175 3.68 30.385 3.88 ;
+                RECT 29.615 1.16 30.385 1.36 ;
+                RECT 28.175 3.26 30.385 3.46 ;
         END
     END A_N
     PIN B_P
@@ -48,11 +48,11 @@ MACRO mcml_ao21_x1
             LAYER Metal1 ;
                 RECT 12.335 1.995 12.765 2.205 ;
             LAYER Metal2 ;
-                RECT 12.38 1.955 12.58 5.185 ;
-                RECT 29.18 3.215 29.38 5.185 ;
+                RECT 12.38 1.955 12.58 4.345 ;
+                RECT 29.18 3.215 29.38 4.345 ;
                 RECT 29.18 3.215 29.38 4.345 ;
             LAYER Metal3 ;
-                RECT 12.335 4.94 29.425 5.14 ;
+                RECT 12.335 4.1 29.425 4.3 ;
         END
     END B_P
     PIN B_N
@@ -62,11 +62,11 @@ MACRO mcml_ao21_x1
             LAYER Metal1 ;
                 RECT 17.135 1.995 17.565 2.205 ;
             LAYER Metal2 ;
-                RECT 17.18 1.955 17.38 4.765 ;
-                RECT 29.66 3.215 29.86 4.765 ;
+                RECT 17.18 1.955 17.38 3.925 ;
+                RECT 29.66 3.215 29.86 4.345 ;
                 RECT 29.66 3.215 29.86 4.345 ;
             LAYER Metal3 ;
-                RECT 17.135 4.52 29.905 4.72 ;
+                RECT 17.135 3.68 29.905 3.88 ;
         END
     END B_N
     PIN C_P
@@ -76,11 +76,11 @@ MACRO mcml_ao21_x1
             LAYER Metal1 ;
                 RECT 6.575 1.995 7.005 2.205 ;
             LAYER Metal2 ;
-                RECT 6.62 1.955 6.82 6.025 ;
-                RECT 30.62 3.215 30.82 6.025 ;
+                RECT 6.62 1.955 6.82 5.185 ;
+                RECT 30.62 3.215 30.82 5.185 ;
                 RECT 30.62 3.215 30.82 4.345 ;
             LAYER Metal3 ;
-                RECT 6.575 5.78 30.865 5.98 ;
+                RECT 6.575 4.94 30.865 5.14 ;
         END
     END C_P
     PIN C_N
@@ -90,11 +90,11 @@ MACRO mcml_ao21_x1
             LAYER Metal1 ;
                 RECT 9.455 1.995 9.885 2.205 ;
             LAYER Metal2 ;
-                RECT 9.5 1.955 9.7 5.605 ;
-                RECT 31.1 3.215 31.3 5.605 ;
+                RECT 9.5 1.955 9.7 4.765 ;
+                RECT 31.1 3.215 31.3 4.765 ;
                 RECT 31.1 3.215 31.3 4.345 ;
             LAYER Metal3 ;
-                RECT 9.455 5.36 31.345 5.56 ;
+                RECT 9.455 4.52 31.345 4.72 ;
         END
     END C_N
     PIN Z_P
@@ -111,13 +111,15 @@ MACRO mcml_ao21_x1
                 RECT 1.505 5.355 1.665 6.755 ;
                 RECT 1.265 5.355 1.695 5.565 ;
             LAYER Metal2 ;
-                RECT 1.34 2.795 1.54 5.605 ;
-                RECT 31.58 2.58 31.78 3.3 ;
-                RECT 32.06 2.795 32.26 4.345 ;
-                RECT 36.86 2.58 37.06 3.3 ;
+                RECT 1.34 5.315 1.54 6.865 ;
+                RECT 31.58 2.795 31.78 6.865 ;
+                RECT 32.06 3.215 32.26 4.345 ;
+                RECT 36.86 2.795 37.06 5.605 ;
                 RECT 32.06 3.215 32.26 4.345 ;
             LAYER Metal3 ;
-                RECT 1.295 2.84 37.105 3.04 ;
+                RECT 31.535 4.1 32.305 4.3 ;
+                RECT 31.535 5.36 37.105 5.56 ;
+                RECT 1.295 6.62 31.825 6.82 ;
         END
     END Z_P
     PIN Z_N
@@ -134,13 +136,15 @@ MACRO mcml_ao21_x1
                 RECT 3.425 5.355 3.585 6.755 ;
                 RECT 3.185 5.355 3.615 5.565 ;
             LAYER Metal2 ;
-                RECT 3.26 3.215 3.46 5.605 ;
-                RECT 28.7 2.79 28.9 3.51 ;
+                RECT 3.26 5.1 3.46 5.82 ;
+                RECT 28.7 1.535 28.9 5.605 ;
                 RECT 32.54 3.215 32.74 4.345 ;
-                RECT 33.98 2.79 34.18 3.51 ;
+                RECT 33.98 1.535 34.18 3.505 ;
                 RECT 32.54 3.215 32.74 4.345 ;
             LAYER Metal3 ;
-                RECT 3.215 3.26 34.225 3.46 ;
+                RECT 28.655 1.58 34.225 1.78 ;
+                RECT 32.495 3.26 34.225 3.46 ;
+                RECT 3.215 5.36 28.945 5.56 ;
         END
     END Z_N
     PIN VSS
@@ -290,8 +294,8 @@ MACRO mcml_ao21_x1
             RECT 4.7 0.695 4.9 2.665 ;
             RECT 9.02 0.27 9.22 0.99 ;
             RECT 10.46 0.27 10.66 0.99 ;
-            RECT 25.82 1.115 26.02 2.665 ;
-            RECT 33.5 0.275 33.7 1.405 ;
+            RECT 25.82 2.375 26.02 6.025 ;
+            RECT 33.5 0.275 33.7 6.025 ;
             RECT 11.42 0.695 11.62 2.665 ;
             RECT 13.34 0.27 13.54 0.99 ;
             RECT 18.14 0.27 18.34 0.99 ;
@@ -304,7 +308,7 @@ MACRO mcml_ao21_x1
             RECT 36.38 0.275 36.58 6.445 ;
         LAYER Metal3 ;
             RECT 4.655 0.74 10.705 0.94 ;
-            RECT 25.775 1.16 33.745 1.36 ;
+            RECT 25.775 5.78 33.745 5.98 ;
             RECT 11.375 0.74 18.385 0.94 ;
             RECT 29.135 0.74 30.865 0.94 ;
             RECT 16.175 2 29.425 2.2 ;

@@ -32,11 +32,11 @@ MACRO mcml_ao21_x2
             LAYER Metal1 ;
                 RECT 54.095 2.415 54.525 2.625 ;
             LAYER Metal2 ;
-                RECT 51.74 1.535 51.94 4.345 ;
-                RECT 54.14 1.535 54.34 2.665 ;
+                RECT 51.74 1.115 51.94 4.345 ;
+                RECT 54.14 1.115 54.34 2.665 ;
                 RECT 51.74 3.215 51.94 4.345 ;
             LAYER Metal3 ;
-                RECT 51.695 1.58 54.385 1.78 ;
+                RECT 51.695 1.16 54.385 1.36 ;
         END
     END A_N
     PIN B_P
@@ -46,11 +46,11 @@ MACRO mcml_ao21_x2
             LAYER Metal1 ;
                 RECT 21.935 1.995 22.365 2.205 ;
             LAYER Metal2 ;
-                RECT 21.98 1.955 22.18 4.345 ;
+                RECT 21.98 1.955 22.18 3.925 ;
                 RECT 52.7 3.215 52.9 4.345 ;
                 RECT 52.7 3.215 52.9 4.345 ;
             LAYER Metal3 ;
-                RECT 21.935 4.1 52.945 4.3 ;
+                RECT 21.935 3.68 52.945 3.88 ;
         END
     END B_P
     PIN B_N
@@ -60,11 +60,11 @@ MACRO mcml_ao21_x2
             LAYER Metal1 ;
                 RECT 31.055 1.995 31.485 2.205 ;
             LAYER Metal2 ;
-                RECT 31.1 1.955 31.3 3.925 ;
+                RECT 31.1 1.955 31.3 3.505 ;
                 RECT 53.18 3.215 53.38 4.345 ;
                 RECT 53.18 3.215 53.38 4.345 ;
             LAYER Metal3 ;
-                RECT 31.055 3.68 53.425 3.88 ;
+                RECT 31.055 3.26 53.425 3.46 ;
         END
     END B_N
     PIN C_P
@@ -74,11 +74,11 @@ MACRO mcml_ao21_x2
             LAYER Metal1 ;
                 RECT 12.335 1.995 12.765 2.205 ;
             LAYER Metal2 ;
-                RECT 12.38 1.955 12.58 4.765 ;
-                RECT 54.14 3.215 54.34 4.765 ;
+                RECT 12.38 1.955 12.58 5.185 ;
+                RECT 54.14 3.215 54.34 5.185 ;
                 RECT 54.14 3.215 54.34 4.345 ;
             LAYER Metal3 ;
-                RECT 12.335 4.52 54.385 4.72 ;
+                RECT 12.335 4.94 54.385 5.14 ;
         END
     END C_P
     PIN C_N
@@ -88,11 +88,11 @@ MACRO mcml_ao21_x2
             LAYER Metal1 ;
                 RECT 17.135 1.995 17.565 2.205 ;
             LAYER Metal2 ;
-                RECT 17.18 1.115 17.38 2.245 ;
-                RECT 54.62 1.115 54.82 4.345 ;
+                RECT 17.18 1.955 17.38 4.765 ;
+                RECT 54.62 3.215 54.82 4.765 ;
                 RECT 54.62 3.215 54.82 4.345 ;
             LAYER Metal3 ;
-                RECT 17.135 1.16 54.865 1.36 ;
+                RECT 17.135 4.52 54.865 4.72 ;
         END
     END C_N
     PIN Z_P
@@ -113,13 +113,12 @@ MACRO mcml_ao21_x2
                 RECT 1.505 5.355 1.665 6.755 ;
                 RECT 1.265 5.355 1.695 5.565 ;
             LAYER Metal2 ;
-                RECT 1.34 5.1 1.54 5.82 ;
-                RECT 55.58 2.795 55.78 5.605 ;
-                RECT 65.18 2.58 65.38 3.3 ;
+                RECT 1.34 1.535 1.54 5.605 ;
+                RECT 55.58 1.535 55.78 4.345 ;
+                RECT 65.18 1.535 65.38 3.085 ;
                 RECT 55.58 3.215 55.78 4.345 ;
             LAYER Metal3 ;
-                RECT 55.535 2.84 65.425 3.04 ;
-                RECT 1.295 5.36 55.825 5.56 ;
+                RECT 1.295 1.58 65.425 1.78 ;
         END
     END Z_P
     PIN Z_N
@@ -140,13 +139,13 @@ MACRO mcml_ao21_x2
                 RECT 3.425 5.355 3.585 6.755 ;
                 RECT 3.185 5.355 3.615 5.565 ;
             LAYER Metal2 ;
-                RECT 3.26 3.215 3.46 5.605 ;
-                RECT 52.22 2.79 52.42 3.51 ;
+                RECT 3.26 4.055 3.46 5.605 ;
+                RECT 52.22 2.795 52.42 4.345 ;
                 RECT 56.06 3.215 56.26 4.345 ;
-                RECT 60.38 2.79 60.58 3.51 ;
+                RECT 60.38 2.795 60.58 4.345 ;
                 RECT 56.06 3.215 56.26 4.345 ;
             LAYER Metal3 ;
-                RECT 3.215 3.26 60.625 3.46 ;
+                RECT 3.215 4.1 60.625 4.3 ;
         END
     END Z_N
     PIN VSS
@@ -342,25 +341,25 @@ MACRO mcml_ao21_x2
             RECT 10.46 0.695 10.66 2.665 ;
             RECT 16.7 0.27 16.9 0.99 ;
             RECT 18.14 0.27 18.34 0.99 ;
-            RECT 47.9 2.375 48.1 5.185 ;
-            RECT 59.9 0.275 60.1 5.185 ;
+            RECT 47.9 2.375 48.1 5.605 ;
+            RECT 59.9 0.275 60.1 5.605 ;
             RECT 21.02 0.695 21.22 2.665 ;
             RECT 22.94 0.27 23.14 0.99 ;
             RECT 32.06 0.27 32.26 0.99 ;
             RECT 29.66 1.95 29.86 2.67 ;
             RECT 53.66 0.275 53.86 2.245 ;
             RECT 55.1 0.27 55.3 0.99 ;
-            RECT 16.22 1.535 16.42 2.665 ;
-            RECT 41.18 0.275 41.38 1.825 ;
+            RECT 16.22 1.115 16.42 2.665 ;
+            RECT 41.18 0.275 41.38 1.405 ;
             RECT 38.78 2.375 38.98 6.025 ;
             RECT 64.7 0.275 64.9 6.025 ;
         LAYER Metal3 ;
             RECT 10.415 0.74 18.385 0.94 ;
-            RECT 47.855 4.94 60.145 5.14 ;
+            RECT 47.855 5.36 60.145 5.56 ;
             RECT 20.975 0.74 32.305 0.94 ;
             RECT 53.615 0.74 55.345 0.94 ;
             RECT 29.615 2 53.905 2.2 ;
-            RECT 16.175 1.58 41.425 1.78 ;
+            RECT 16.175 1.16 41.425 1.36 ;
             RECT 38.735 5.78 64.945 5.98 ;
     END
 END mcml_ao21_x2

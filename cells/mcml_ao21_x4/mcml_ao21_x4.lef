@@ -18,11 +18,11 @@ MACRO mcml_ao21_x4
             LAYER Metal1 ;
                 RECT 93.455 2.415 93.885 2.625 ;
             LAYER Metal2 ;
-                RECT 93.5 2.375 93.7 3.925 ;
-                RECT 97.82 3.215 98.02 4.345 ;
-                RECT 97.82 3.215 98.02 4.345 ;
+                RECT 15.74 3.215 15.94 4.345 ;
+                RECT 93.5 2.375 93.7 3.505 ;
+                RECT 15.74 3.215 15.94 4.345 ;
             LAYER Metal3 ;
-                RECT 93.455 3.68 98.065 3.88 ;
+                RECT 15.695 3.26 93.745 3.46 ;
         END
     END A_P
     PIN A_N
@@ -32,11 +32,11 @@ MACRO mcml_ao21_x4
             LAYER Metal1 ;
                 RECT 102.575 2.415 103.005 2.625 ;
             LAYER Metal2 ;
-                RECT 98.3 2.795 98.5 4.345 ;
+                RECT 16.22 2.795 16.42 4.345 ;
                 RECT 102.62 2.37 102.82 3.09 ;
-                RECT 98.3 3.215 98.5 4.345 ;
+                RECT 16.22 3.215 16.42 4.345 ;
             LAYER Metal3 ;
-                RECT 98.255 2.84 102.865 3.04 ;
+                RECT 16.175 2.84 102.865 3.04 ;
         END
     END A_N
     PIN B_P
@@ -46,11 +46,11 @@ MACRO mcml_ao21_x4
             LAYER Metal1 ;
                 RECT 41.615 1.995 42.045 2.205 ;
             LAYER Metal2 ;
-                RECT 41.66 1.955 41.86 4.345 ;
-                RECT 99.26 3.215 99.46 4.345 ;
-                RECT 99.26 3.215 99.46 4.345 ;
+                RECT 41.66 1.74 41.86 2.46 ;
+                RECT 48.38 1.955 48.58 4.345 ;
+                RECT 48.38 3.215 48.58 4.345 ;
             LAYER Metal3 ;
-                RECT 41.615 4.1 99.505 4.3 ;
+                RECT 41.615 2 48.625 2.2 ;
         END
     END B_P
     PIN B_N
@@ -60,11 +60,11 @@ MACRO mcml_ao21_x4
             LAYER Metal1 ;
                 RECT 58.895 1.995 59.325 2.205 ;
             LAYER Metal2 ;
-                RECT 58.94 1.53 59.14 2.25 ;
-                RECT 99.74 1.535 99.94 4.345 ;
-                RECT 99.74 3.215 99.94 4.345 ;
+                RECT 48.86 2.375 49.06 4.345 ;
+                RECT 58.94 1.95 59.14 2.67 ;
+                RECT 48.86 3.215 49.06 4.345 ;
             LAYER Metal3 ;
-                RECT 58.895 1.58 99.985 1.78 ;
+                RECT 48.815 2.42 59.185 2.62 ;
         END
     END B_N
     PIN C_P
@@ -74,11 +74,11 @@ MACRO mcml_ao21_x4
             LAYER Metal1 ;
                 RECT 23.375 1.995 23.805 2.205 ;
             LAYER Metal2 ;
-                RECT 23.42 1.955 23.62 4.765 ;
-                RECT 100.7 3.215 100.9 4.765 ;
-                RECT 100.7 3.215 100.9 4.345 ;
+                RECT 23.42 1.955 23.62 4.345 ;
+                RECT 81.02 3.215 81.22 4.345 ;
+                RECT 81.02 3.215 81.22 4.345 ;
             LAYER Metal3 ;
-                RECT 23.375 4.52 100.945 4.72 ;
+                RECT 23.375 4.1 81.265 4.3 ;
         END
     END C_P
     PIN C_N
@@ -88,11 +88,11 @@ MACRO mcml_ao21_x4
             LAYER Metal1 ;
                 RECT 32.495 1.995 32.925 2.205 ;
             LAYER Metal2 ;
-                RECT 32.54 1.115 32.74 2.245 ;
-                RECT 101.18 1.115 101.38 4.345 ;
-                RECT 101.18 3.215 101.38 4.345 ;
+                RECT 32.54 1.955 32.74 3.925 ;
+                RECT 81.5 3.215 81.7 4.345 ;
+                RECT 81.5 3.215 81.7 4.345 ;
             LAYER Metal3 ;
-                RECT 32.495 1.16 101.425 1.36 ;
+                RECT 32.495 3.68 81.745 3.88 ;
         END
     END C_N
     PIN Z_P
@@ -122,13 +122,14 @@ MACRO mcml_ao21_x4
                 RECT 2.625 5.355 2.785 6.755 ;
                 RECT 1.505 5.355 2.785 5.565 ;
             LAYER Metal2 ;
-                RECT 2.3 5.1 2.5 5.82 ;
-                RECT 104.06 2.795 104.26 5.605 ;
-                RECT 122.3 2.58 122.5 3.3 ;
-                RECT 104.06 3.215 104.26 4.345 ;
+                RECT 2.3 5.315 2.5 6.865 ;
+                RECT 110.3 2.795 110.5 6.865 ;
+                RECT 113.66 3.215 113.86 4.345 ;
+                RECT 122.3 2.795 122.5 4.345 ;
+                RECT 113.66 3.215 113.86 4.345 ;
             LAYER Metal3 ;
-                RECT 104.015 2.84 122.545 3.04 ;
-                RECT 2.255 5.36 104.305 5.56 ;
+                RECT 110.255 4.1 122.545 4.3 ;
+                RECT 2.255 6.62 110.545 6.82 ;
         END
     END Z_P
     PIN Z_N
@@ -158,13 +159,13 @@ MACRO mcml_ao21_x4
                 RECT 5.985 5.355 6.145 6.755 ;
                 RECT 4.865 5.355 6.145 5.565 ;
             LAYER Metal2 ;
-                RECT 5.66 3.215 5.86 5.605 ;
-                RECT 100.22 2.79 100.42 3.51 ;
-                RECT 104.54 3.215 104.74 4.345 ;
-                RECT 113.18 2.79 113.38 3.51 ;
-                RECT 104.54 3.215 104.74 4.345 ;
+                RECT 5.66 5.1 5.86 5.82 ;
+                RECT 101.18 1.535 101.38 5.605 ;
+                RECT 114.14 1.535 114.34 4.345 ;
+                RECT 114.14 3.215 114.34 4.345 ;
             LAYER Metal3 ;
-                RECT 5.615 3.26 113.425 3.46 ;
+                RECT 101.135 1.58 114.385 1.78 ;
+                RECT 5.615 5.36 101.425 5.56 ;
         END
     END Z_N
     PIN VSS
@@ -450,28 +451,26 @@ MACRO mcml_ao21_x4
             RECT 21.5 0.695 21.7 2.665 ;
             RECT 32.06 0.27 32.26 0.99 ;
             RECT 33.5 0.27 33.7 0.99 ;
-            RECT 92.06 0.695 92.26 2.665 ;
-            RECT 100.7 0.695 100.9 1.825 ;
-            RECT 112.7 0.275 112.9 1.825 ;
+            RECT 92.06 1.115 92.26 2.665 ;
+            RECT 112.7 0.275 112.9 1.405 ;
             RECT 40.22 0.695 40.42 2.665 ;
             RECT 42.62 0.27 42.82 0.99 ;
             RECT 59.9 0.27 60.1 0.99 ;
             RECT 57.5 1.95 57.7 2.67 ;
             RECT 102.14 0.275 102.34 2.245 ;
             RECT 103.58 0.27 103.78 0.99 ;
-            RECT 31.1 2.37 31.3 3.09 ;
-            RECT 77.18 0.275 77.38 3.085 ;
-            RECT 74.78 2.375 74.98 5.185 ;
-            RECT 121.82 0.275 122.02 5.185 ;
+            RECT 31.1 1.115 31.3 2.665 ;
+            RECT 77.18 0.275 77.38 1.405 ;
+            RECT 74.78 2.375 74.98 4.765 ;
+            RECT 121.82 0.275 122.02 4.765 ;
         LAYER Metal3 ;
             RECT 21.455 0.74 33.745 0.94 ;
-            RECT 92.015 0.74 100.945 0.94 ;
-            RECT 100.655 1.58 112.945 1.78 ;
+            RECT 92.015 1.16 112.945 1.36 ;
             RECT 40.175 0.74 60.145 0.94 ;
             RECT 102.095 0.74 103.825 0.94 ;
             RECT 57.455 2 102.385 2.2 ;
-            RECT 31.055 2.84 77.425 3.04 ;
-            RECT 74.735 4.94 122.065 5.14 ;
+            RECT 31.055 1.16 77.425 1.36 ;
+            RECT 74.735 4.52 122.065 4.72 ;
     END
 END mcml_ao21_x4
 END LIBRARY

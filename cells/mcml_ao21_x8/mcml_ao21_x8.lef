@@ -18,11 +18,11 @@ MACRO mcml_ao21_x8
             LAYER Metal1 ;
                 RECT 180.815 2.415 181.245 2.625 ;
             LAYER Metal2 ;
-                RECT 180.86 2.37 181.06 3.09 ;
-                RECT 189.02 2.795 189.22 4.345 ;
+                RECT 180.86 2.375 181.06 3.505 ;
+                RECT 189.02 3.215 189.22 4.345 ;
                 RECT 189.02 3.215 189.22 4.345 ;
             LAYER Metal3 ;
-                RECT 180.815 2.84 189.265 3.04 ;
+                RECT 180.815 3.26 189.265 3.46 ;
         END
     END A_P
     PIN A_N
@@ -32,11 +32,11 @@ MACRO mcml_ao21_x8
             LAYER Metal1 ;
                 RECT 198.095 2.415 198.525 2.625 ;
             LAYER Metal2 ;
-                RECT 189.5 3.215 189.7 4.345 ;
-                RECT 198.14 2.375 198.34 3.925 ;
+                RECT 189.5 2.795 189.7 4.345 ;
+                RECT 198.14 2.37 198.34 3.09 ;
                 RECT 189.5 3.215 189.7 4.345 ;
             LAYER Metal3 ;
-                RECT 189.455 3.68 198.385 3.88 ;
+                RECT 189.455 2.84 198.385 3.04 ;
         END
     END A_N
     PIN B_P
@@ -60,11 +60,11 @@ MACRO mcml_ao21_x8
             LAYER Metal1 ;
                 RECT 113.615 1.995 114.045 2.205 ;
             LAYER Metal2 ;
-                RECT 113.66 1.53 113.86 2.25 ;
-                RECT 190.94 1.535 191.14 4.345 ;
+                RECT 113.66 1.955 113.86 3.925 ;
+                RECT 190.94 3.215 191.14 4.345 ;
                 RECT 190.94 3.215 191.14 4.345 ;
             LAYER Metal3 ;
-                RECT 113.615 1.58 191.185 1.78 ;
+                RECT 113.615 3.68 191.185 3.88 ;
         END
     END B_N
     PIN C_P
@@ -140,13 +140,13 @@ MACRO mcml_ao21_x8
                 RECT 4.865 5.355 5.025 6.755 ;
                 RECT 1.505 5.355 5.025 5.565 ;
             LAYER Metal2 ;
-                RECT 4.7 3.215 4.9 5.605 ;
-                RECT 193.82 3.215 194.02 4.345 ;
-                RECT 199.58 2.79 199.78 3.51 ;
-                RECT 234.14 2.79 234.34 3.51 ;
+                RECT 4.7 1.535 4.9 5.605 ;
+                RECT 193.82 1.535 194.02 4.345 ;
+                RECT 199.58 1.535 199.78 3.085 ;
+                RECT 234.14 1.535 234.34 3.085 ;
                 RECT 193.82 3.215 194.02 4.345 ;
             LAYER Metal3 ;
-                RECT 4.655 3.26 234.385 3.46 ;
+                RECT 4.655 1.58 234.385 1.78 ;
         END
     END Z_P
     PIN Z_N
@@ -195,12 +195,13 @@ MACRO mcml_ao21_x8
                 RECT 6.785 5.355 10.305 5.565 ;
             LAYER Metal2 ;
                 RECT 9.98 5.1 10.18 5.82 ;
-                RECT 194.3 2.795 194.5 5.605 ;
-                RECT 216.86 2.58 217.06 3.3 ;
+                RECT 194.3 2.795 194.5 4.345 ;
+                RECT 194.78 4.055 194.98 5.605 ;
+                RECT 216.86 2.795 217.06 4.345 ;
                 RECT 194.3 3.215 194.5 4.345 ;
             LAYER Metal3 ;
-                RECT 194.255 2.84 217.105 3.04 ;
-                RECT 9.935 5.36 194.545 5.56 ;
+                RECT 194.255 4.1 217.105 4.3 ;
+                RECT 9.935 5.36 195.025 5.56 ;
         END
     END Z_N
     PIN VSS

@@ -18,11 +18,11 @@ MACRO mcml_buf_x1
             LAYER Metal1 ;
                 RECT 7.055 1.575 7.485 1.785 ;
             LAYER Metal2 ;
-                RECT 7.1 1.32 7.3 2.04 ;
-                RECT 7.58 1.535 7.78 4.345 ;
-                RECT 7.58 3.215 7.78 4.345 ;
+                RECT 0.38 2.795 0.58 4.345 ;
+                RECT 7.1 1.535 7.3 3.085 ;
+                RECT 0.38 3.215 0.58 4.345 ;
             LAYER Metal3 ;
-                RECT 7.055 1.58 7.825 1.78 ;
+                RECT 0.335 2.84 7.345 3.04 ;
         END
     END A_P
     PIN A_N
@@ -32,13 +32,11 @@ MACRO mcml_buf_x1
             LAYER Metal1 ;
                 RECT 8.975 1.575 9.405 1.785 ;
             LAYER Metal2 ;
-                RECT 8.06 2.795 8.26 4.345 ;
-                RECT 8.54 1.535 8.74 3.085 ;
+                RECT 0.86 1.535 1.06 4.345 ;
                 RECT 9.02 1.32 9.22 2.04 ;
-                RECT 8.06 3.215 8.26 4.345 ;
+                RECT 0.86 3.215 1.06 4.345 ;
             LAYER Metal3 ;
-                RECT 8.495 1.58 9.265 1.78 ;
-                RECT 8.015 2.84 8.785 3.04 ;
+                RECT 0.815 1.58 9.265 1.78 ;
         END
     END A_N
     PIN Z_P
@@ -51,13 +49,15 @@ MACRO mcml_buf_x1
                 RECT 1.505 5.355 1.665 6.755 ;
                 RECT 1.265 5.355 1.695 5.565 ;
             LAYER Metal2 ;
-                RECT 1.34 4.89 1.54 5.61 ;
-                RECT 9.02 2.375 9.22 5.185 ;
-                RECT 9.98 1.95 10.18 2.67 ;
-                RECT 9.02 3.215 9.22 4.345 ;
+                RECT 1.34 0.695 1.54 5.605 ;
+                RECT 1.82 3.215 2.02 4.345 ;
+                RECT 9.5 0.695 9.7 2.245 ;
+                RECT 9.98 1.74 10.18 2.46 ;
+                RECT 1.82 3.215 2.02 4.345 ;
             LAYER Metal3 ;
-                RECT 8.975 2.42 10.225 2.62 ;
-                RECT 1.295 4.94 9.265 5.14 ;
+                RECT 1.295 0.74 9.745 0.94 ;
+                RECT 9.455 2 10.225 2.2 ;
+                RECT 1.295 3.26 2.065 3.46 ;
         END
     END Z_P
     PIN Z_N
@@ -70,13 +70,12 @@ MACRO mcml_buf_x1
                 RECT 3.425 5.355 3.585 6.755 ;
                 RECT 3.185 5.355 3.615 5.565 ;
             LAYER Metal2 ;
-                RECT 3.26 5.1 3.46 5.82 ;
-                RECT 8.06 1.74 8.26 2.46 ;
-                RECT 9.5 1.955 9.7 5.605 ;
-                RECT 9.5 3.215 9.7 4.345 ;
+                RECT 2.3 3.215 2.5 4.345 ;
+                RECT 3.26 4.055 3.46 5.605 ;
+                RECT 8.06 1.955 8.26 4.345 ;
+                RECT 2.3 3.215 2.5 4.345 ;
             LAYER Metal3 ;
-                RECT 8.015 2 9.745 2.2 ;
-                RECT 3.215 5.36 9.745 5.56 ;
+                RECT 2.255 4.1 8.305 4.3 ;
         END
     END Z_N
     PIN VSS
@@ -157,11 +156,11 @@ MACRO mcml_buf_x1
             RECT 10.605 0.315 10.765 1.335 ;
             RECT 9.585 0.315 10.765 0.525 ;
         LAYER Metal2 ;
-            RECT 4.7 0.695 4.9 2.665 ;
-            RECT 8.54 0.27 8.74 0.99 ;
-            RECT 9.98 0.27 10.18 0.99 ;
+            RECT 4.7 1.115 4.9 2.665 ;
+            RECT 8.54 0.275 8.74 1.405 ;
+            RECT 9.98 0.275 10.18 1.405 ;
         LAYER Metal3 ;
-            RECT 4.655 0.74 10.225 0.94 ;
+            RECT 4.655 1.16 10.225 1.36 ;
     END
 END mcml_buf_x1
 END LIBRARY

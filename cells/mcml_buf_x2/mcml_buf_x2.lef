@@ -33,12 +33,12 @@ MACRO mcml_buf_x2
                 RECT 15.215 1.575 15.645 1.785 ;
             LAYER Metal2 ;
                 RECT 13.82 2.795 14.02 4.345 ;
-                RECT 15.26 1.32 15.46 2.04 ;
-                RECT 15.74 1.535 15.94 3.085 ;
+                RECT 15.26 1.535 15.46 2.665 ;
+                RECT 16.22 2.37 16.42 3.09 ;
                 RECT 13.82 3.215 14.02 4.345 ;
             LAYER Metal3 ;
-                RECT 15.215 1.58 15.985 1.78 ;
-                RECT 13.775 2.84 15.985 3.04 ;
+                RECT 15.215 2.42 16.465 2.62 ;
+                RECT 13.775 2.84 16.465 3.04 ;
         END
     END A_N
     PIN Z_P
@@ -52,13 +52,14 @@ MACRO mcml_buf_x2
                 RECT 1.505 5.355 1.665 6.755 ;
                 RECT 1.265 5.355 1.695 5.565 ;
             LAYER Metal2 ;
-                RECT 1.34 4.89 1.54 5.61 ;
-                RECT 14.78 1.955 14.98 5.185 ;
-                RECT 16.7 1.74 16.9 2.46 ;
+                RECT 1.34 4.055 1.54 5.605 ;
+                RECT 12.86 0.695 13.06 4.345 ;
+                RECT 14.78 3.215 14.98 4.345 ;
+                RECT 16.7 0.695 16.9 2.245 ;
                 RECT 14.78 3.215 14.98 4.345 ;
             LAYER Metal3 ;
-                RECT 14.735 2 16.945 2.2 ;
-                RECT 1.295 4.94 15.025 5.14 ;
+                RECT 12.815 0.74 16.945 0.94 ;
+                RECT 1.295 4.1 15.025 4.3 ;
         END
     END Z_P
     PIN Z_N
@@ -73,12 +74,14 @@ MACRO mcml_buf_x2
                 RECT 3.185 5.355 3.615 5.565 ;
             LAYER Metal2 ;
                 RECT 3.26 5.1 3.46 5.82 ;
-                RECT 14.3 1.95 14.5 2.67 ;
-                RECT 15.26 2.375 15.46 5.605 ;
+                RECT 14.3 1.74 14.5 2.46 ;
+                RECT 15.26 3.215 15.46 4.345 ;
+                RECT 15.74 1.955 15.94 5.605 ;
                 RECT 15.26 3.215 15.46 4.345 ;
             LAYER Metal3 ;
-                RECT 14.255 2.42 15.505 2.62 ;
-                RECT 3.215 5.36 15.505 5.56 ;
+                RECT 14.255 2 15.985 2.2 ;
+                RECT 15.215 3.26 15.985 3.46 ;
+                RECT 3.215 5.36 15.985 5.56 ;
         END
     END Z_N
     PIN VSS
@@ -167,11 +170,11 @@ MACRO mcml_buf_x2
             RECT 17.865 0.315 18.025 1.335 ;
             RECT 15.825 0.315 18.025 0.525 ;
         LAYER Metal2 ;
-            RECT 10.46 0.695 10.66 2.665 ;
-            RECT 14.78 0.27 14.98 0.99 ;
-            RECT 16.22 0.27 16.42 0.99 ;
+            RECT 10.46 1.115 10.66 2.665 ;
+            RECT 14.78 0.275 14.98 1.405 ;
+            RECT 16.22 0.275 16.42 1.405 ;
         LAYER Metal3 ;
-            RECT 10.415 0.74 16.465 0.94 ;
+            RECT 10.415 1.16 16.465 1.36 ;
     END
 END mcml_buf_x2
 END LIBRARY

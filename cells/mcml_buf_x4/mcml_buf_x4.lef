@@ -53,13 +53,12 @@ MACRO mcml_buf_x4
                 RECT 2.625 5.355 2.785 6.755 ;
                 RECT 1.505 5.355 2.785 5.565 ;
             LAYER Metal2 ;
-                RECT 2.3 4.89 2.5 5.61 ;
-                RECT 26.78 1.955 26.98 5.185 ;
-                RECT 29.66 1.74 29.86 2.46 ;
+                RECT 2.3 3.215 2.5 5.605 ;
+                RECT 26.78 3.215 26.98 4.345 ;
+                RECT 29.66 1.955 29.86 3.505 ;
                 RECT 26.78 3.215 26.98 4.345 ;
             LAYER Metal3 ;
-                RECT 26.735 2 29.905 2.2 ;
-                RECT 2.255 4.94 27.025 5.14 ;
+                RECT 2.255 3.26 29.905 3.46 ;
         END
     END Z_P
     PIN Z_N
@@ -77,9 +76,13 @@ MACRO mcml_buf_x4
                 RECT 4.865 5.355 6.145 5.565 ;
             LAYER Metal2 ;
                 RECT 5.66 5.1 5.86 5.82 ;
-                RECT 27.26 1.955 27.46 5.605 ;
+                RECT 27.26 0.695 27.46 2.245 ;
+                RECT 27.26 3.215 27.46 5.605 ;
+                RECT 33.02 0.695 33.22 4.765 ;
                 RECT 27.26 3.215 27.46 4.345 ;
             LAYER Metal3 ;
+                RECT 27.215 0.74 33.265 0.94 ;
+                RECT 27.215 4.52 33.265 4.72 ;
                 RECT 5.615 5.36 27.505 5.56 ;
         END
     END Z_N
@@ -183,11 +186,11 @@ MACRO mcml_buf_x4
             RECT 32.865 0.315 33.025 1.335 ;
             RECT 28.785 0.315 33.025 0.525 ;
         LAYER Metal2 ;
-            RECT 21.5 0.695 21.7 2.665 ;
-            RECT 27.74 0.27 27.94 0.99 ;
-            RECT 29.18 0.27 29.38 0.99 ;
+            RECT 21.5 1.115 21.7 2.665 ;
+            RECT 27.74 0.275 27.94 1.405 ;
+            RECT 29.18 0.275 29.38 1.405 ;
         LAYER Metal3 ;
-            RECT 21.455 0.74 29.425 0.94 ;
+            RECT 21.455 1.16 29.425 1.36 ;
     END
 END mcml_buf_x4
 END LIBRARY

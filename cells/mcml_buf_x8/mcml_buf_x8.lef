@@ -59,13 +59,12 @@ MACRO mcml_buf_x8
                 RECT 4.865 5.355 5.025 6.755 ;
                 RECT 1.505 5.355 5.025 5.565 ;
             LAYER Metal2 ;
-                RECT 4.7 4.89 4.9 5.61 ;
-                RECT 51.26 1.955 51.46 5.185 ;
-                RECT 56.06 1.74 56.26 2.46 ;
+                RECT 4.7 3.215 4.9 5.605 ;
+                RECT 51.26 3.215 51.46 4.345 ;
+                RECT 56.06 1.955 56.26 3.505 ;
                 RECT 51.26 3.215 51.46 4.345 ;
             LAYER Metal3 ;
-                RECT 51.215 2 56.305 2.2 ;
-                RECT 4.655 4.94 51.505 5.14 ;
+                RECT 4.655 3.26 56.305 3.46 ;
         END
     END Z_P
     PIN Z_N
@@ -89,9 +88,13 @@ MACRO mcml_buf_x8
                 RECT 6.785 5.355 10.305 5.565 ;
             LAYER Metal2 ;
                 RECT 9.98 5.1 10.18 5.82 ;
-                RECT 51.74 1.955 51.94 5.605 ;
+                RECT 51.74 3.215 51.94 5.605 ;
+                RECT 53.18 0.695 53.38 2.245 ;
+                RECT 57.02 0.695 57.22 4.765 ;
                 RECT 51.74 3.215 51.94 4.345 ;
             LAYER Metal3 ;
+                RECT 53.135 0.74 57.265 0.94 ;
+                RECT 51.695 4.52 57.265 4.72 ;
                 RECT 9.935 5.36 51.985 5.56 ;
         END
     END Z_N
@@ -223,11 +226,11 @@ MACRO mcml_buf_x8
             RECT 63.345 0.315 63.505 1.335 ;
             RECT 55.185 0.315 63.505 0.525 ;
         LAYER Metal2 ;
-            RECT 43.58 0.695 43.78 2.665 ;
-            RECT 54.14 0.27 54.34 0.99 ;
-            RECT 55.58 0.27 55.78 0.99 ;
+            RECT 43.58 1.115 43.78 2.665 ;
+            RECT 54.14 0.275 54.34 1.405 ;
+            RECT 55.58 0.275 55.78 1.405 ;
         LAYER Metal3 ;
-            RECT 43.535 0.74 55.825 0.94 ;
+            RECT 43.535 1.16 55.825 1.36 ;
     END
 END mcml_buf_x8
 END LIBRARY

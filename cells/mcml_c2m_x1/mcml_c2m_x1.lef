@@ -40,13 +40,13 @@ MACRO mcml_c2m_x1
                 RECT 1.505 5.355 1.665 6.755 ;
                 RECT 1.265 5.355 1.695 5.565 ;
             LAYER Metal2 ;
-                RECT 1.34 4.475 1.54 5.605 ;
-                RECT 7.58 2.375 7.78 4.765 ;
-                RECT 11.9 1.95 12.1 2.67 ;
+                RECT 1.34 5.315 1.54 6.865 ;
+                RECT 7.58 3.215 7.78 6.865 ;
+                RECT 11.9 1.955 12.1 5.605 ;
                 RECT 7.58 3.215 7.78 4.345 ;
             LAYER Metal3 ;
-                RECT 7.535 2.42 12.145 2.62 ;
-                RECT 1.295 4.52 7.825 4.72 ;
+                RECT 7.535 5.36 12.145 5.56 ;
+                RECT 1.295 6.62 7.825 6.82 ;
         END
     END Z_P
     PIN Z_N
@@ -59,13 +59,12 @@ MACRO mcml_c2m_x1
                 RECT 3.425 5.355 3.585 6.755 ;
                 RECT 3.185 5.355 3.615 5.565 ;
             LAYER Metal2 ;
-                RECT 3.26 4.89 3.46 5.61 ;
-                RECT 8.06 2.795 8.26 5.185 ;
-                RECT 9.98 1.955 10.18 3.085 ;
+                RECT 3.26 3.215 3.46 5.605 ;
+                RECT 8.06 3.215 8.26 4.345 ;
+                RECT 9.98 1.955 10.18 3.505 ;
                 RECT 8.06 3.215 8.26 4.345 ;
             LAYER Metal3 ;
-                RECT 8.015 2.84 10.225 3.04 ;
-                RECT 3.215 4.94 8.305 5.14 ;
+                RECT 3.215 3.26 10.225 3.46 ;
         END
     END Z_N
     PIN VSS

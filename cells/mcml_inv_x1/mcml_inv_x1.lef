@@ -32,13 +32,13 @@ MACRO mcml_inv_x1
             LAYER Metal1 ;
                 RECT 8.975 1.575 9.405 1.785 ;
             LAYER Metal2 ;
-                RECT 8.06 3.215 8.26 4.345 ;
-                RECT 8.54 1.535 8.74 3.505 ;
-                RECT 9.02 1.32 9.22 2.04 ;
+                RECT 7.1 2.37 7.3 3.09 ;
+                RECT 8.06 2.795 8.26 4.345 ;
+                RECT 9.02 1.535 9.22 2.665 ;
                 RECT 8.06 3.215 8.26 4.345 ;
             LAYER Metal3 ;
-                RECT 8.495 1.58 9.265 1.78 ;
-                RECT 8.015 3.26 8.785 3.46 ;
+                RECT 7.055 2.42 9.265 2.62 ;
+                RECT 7.055 2.84 8.305 3.04 ;
         END
     END A_N
     PIN Z_P
@@ -51,12 +51,14 @@ MACRO mcml_inv_x1
                 RECT 1.505 5.355 1.665 6.755 ;
                 RECT 1.265 5.355 1.695 5.565 ;
             LAYER Metal2 ;
-                RECT 1.34 2.375 1.54 5.605 ;
-                RECT 8.06 1.95 8.26 2.67 ;
-                RECT 9.02 2.375 9.22 4.345 ;
+                RECT 1.34 4.055 1.54 5.605 ;
+                RECT 8.06 1.74 8.26 2.46 ;
+                RECT 8.54 1.955 8.74 4.345 ;
+                RECT 9.02 3.215 9.22 4.345 ;
                 RECT 9.02 3.215 9.22 4.345 ;
             LAYER Metal3 ;
-                RECT 1.295 2.42 9.265 2.62 ;
+                RECT 8.015 2 8.785 2.2 ;
+                RECT 1.295 4.1 9.265 4.3 ;
         END
     END Z_P
     PIN Z_N
@@ -70,12 +72,12 @@ MACRO mcml_inv_x1
                 RECT 3.185 5.355 3.615 5.565 ;
             LAYER Metal2 ;
                 RECT 3.26 5.1 3.46 5.82 ;
-                RECT 9.5 1.955 9.7 5.605 ;
-                RECT 9.98 1.74 10.18 2.46 ;
+                RECT 9.5 3.215 9.7 4.345 ;
+                RECT 9.98 1.955 10.18 5.605 ;
                 RECT 9.5 3.215 9.7 4.345 ;
             LAYER Metal3 ;
-                RECT 9.455 2 10.225 2.2 ;
-                RECT 3.215 5.36 9.745 5.56 ;
+                RECT 9.455 3.26 10.225 3.46 ;
+                RECT 3.215 5.36 10.225 5.56 ;
         END
     END Z_N
     PIN VSS

@@ -52,13 +52,12 @@ MACRO mcml_inv_x2
                 RECT 1.505 5.355 1.665 6.755 ;
                 RECT 1.265 5.355 1.695 5.565 ;
             LAYER Metal2 ;
-                RECT 1.34 4.89 1.54 5.61 ;
-                RECT 14.3 1.74 14.5 2.46 ;
-                RECT 14.78 1.955 14.98 5.185 ;
+                RECT 1.34 4.055 1.54 5.605 ;
+                RECT 14.3 1.955 14.5 4.345 ;
+                RECT 14.78 3.215 14.98 4.345 ;
                 RECT 14.78 3.215 14.98 4.345 ;
             LAYER Metal3 ;
-                RECT 14.255 2 15.025 2.2 ;
-                RECT 1.295 4.94 15.025 5.14 ;
+                RECT 1.295 4.1 15.025 4.3 ;
         END
     END Z_P
     PIN Z_N
@@ -73,12 +72,12 @@ MACRO mcml_inv_x2
                 RECT 3.185 5.355 3.615 5.565 ;
             LAYER Metal2 ;
                 RECT 3.26 5.1 3.46 5.82 ;
-                RECT 15.26 2.375 15.46 5.605 ;
-                RECT 16.7 1.95 16.9 2.67 ;
+                RECT 15.26 3.215 15.46 4.345 ;
+                RECT 16.7 1.955 16.9 5.605 ;
                 RECT 15.26 3.215 15.46 4.345 ;
             LAYER Metal3 ;
-                RECT 15.215 2.42 16.945 2.62 ;
-                RECT 3.215 5.36 15.505 5.56 ;
+                RECT 15.215 3.26 16.945 3.46 ;
+                RECT 3.215 5.36 16.945 5.56 ;
         END
     END Z_N
     PIN VSS

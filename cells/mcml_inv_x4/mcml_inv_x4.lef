@@ -53,11 +53,12 @@ MACRO mcml_inv_x4
                 RECT 2.625 5.355 2.785 6.755 ;
                 RECT 1.505 5.355 2.785 5.565 ;
             LAYER Metal2 ;
-                RECT 2.3 4.89 2.5 5.61 ;
-                RECT 26.78 1.955 26.98 5.185 ;
+                RECT 2.3 4.055 2.5 5.605 ;
+                RECT 26.3 1.955 26.5 4.345 ;
+                RECT 26.78 3.215 26.98 4.345 ;
                 RECT 26.78 3.215 26.98 4.345 ;
             LAYER Metal3 ;
-                RECT 2.255 4.94 27.025 5.14 ;
+                RECT 2.255 4.1 27.025 4.3 ;
         END
     END Z_P
     PIN Z_N
@@ -75,12 +76,13 @@ MACRO mcml_inv_x4
                 RECT 4.865 5.355 6.145 5.565 ;
             LAYER Metal2 ;
                 RECT 5.66 5.1 5.86 5.82 ;
-                RECT 27.26 2.375 27.46 5.605 ;
-                RECT 29.66 1.95 29.86 2.67 ;
+                RECT 27.26 3.215 27.46 4.345 ;
+                RECT 27.74 3.215 27.94 5.605 ;
+                RECT 29.66 1.955 29.86 3.505 ;
                 RECT 27.26 3.215 27.46 4.345 ;
             LAYER Metal3 ;
-                RECT 27.215 2.42 29.905 2.62 ;
-                RECT 5.615 5.36 27.505 5.56 ;
+                RECT 27.215 3.26 29.905 3.46 ;
+                RECT 5.615 5.36 27.985 5.56 ;
         END
     END Z_N
     PIN VSS

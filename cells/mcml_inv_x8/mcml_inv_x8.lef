@@ -59,11 +59,12 @@ MACRO mcml_inv_x8
                 RECT 4.865 5.355 5.025 6.755 ;
                 RECT 1.505 5.355 5.025 5.565 ;
             LAYER Metal2 ;
-                RECT 4.7 4.89 4.9 5.61 ;
-                RECT 51.26 1.955 51.46 5.185 ;
+                RECT 4.7 4.055 4.9 5.605 ;
+                RECT 50.78 1.955 50.98 4.345 ;
+                RECT 51.26 3.215 51.46 4.345 ;
                 RECT 51.26 3.215 51.46 4.345 ;
             LAYER Metal3 ;
-                RECT 4.655 4.94 51.505 5.14 ;
+                RECT 4.655 4.1 51.505 4.3 ;
         END
     END Z_P
     PIN Z_N
@@ -87,12 +88,13 @@ MACRO mcml_inv_x8
                 RECT 6.785 5.355 10.305 5.565 ;
             LAYER Metal2 ;
                 RECT 9.98 5.1 10.18 5.82 ;
-                RECT 51.74 2.375 51.94 5.605 ;
-                RECT 56.06 1.95 56.26 2.67 ;
+                RECT 51.74 3.215 51.94 4.345 ;
+                RECT 52.22 3.215 52.42 5.605 ;
+                RECT 56.06 1.955 56.26 3.505 ;
                 RECT 51.74 3.215 51.94 4.345 ;
             LAYER Metal3 ;
-                RECT 51.695 2.42 56.305 2.62 ;
-                RECT 9.935 5.36 51.985 5.56 ;
+                RECT 51.695 3.26 56.305 3.46 ;
+                RECT 9.935 5.36 52.465 5.56 ;
         END
     END Z_N
     PIN VSS

@@ -32,11 +32,11 @@ MACRO mcml_mux2_x1
             LAYER Metal1 ;
                 RECT 18.095 1.995 18.525 2.205 ;
             LAYER Metal2 ;
-                RECT 15.74 1.535 15.94 4.345 ;
-                RECT 18.14 1.53 18.34 2.25 ;
+                RECT 15.74 1.955 15.94 4.345 ;
+                RECT 18.14 1.74 18.34 2.46 ;
                 RECT 15.74 3.215 15.94 4.345 ;
             LAYER Metal3 ;
-                RECT 15.695 1.58 18.385 1.78 ;
+                RECT 15.695 2 18.385 2.2 ;
         END
     END A_N
     PIN B_P
@@ -74,11 +74,11 @@ MACRO mcml_mux2_x1
             LAYER Metal1 ;
                 RECT 6.575 1.995 7.005 2.205 ;
             LAYER Metal2 ;
-                RECT 6.62 1.955 6.82 4.765 ;
-                RECT 18.14 3.215 18.34 4.765 ;
+                RECT 6.62 1.955 6.82 5.185 ;
+                RECT 18.14 3.215 18.34 5.185 ;
                 RECT 18.14 3.215 18.34 4.345 ;
             LAYER Metal3 ;
-                RECT 6.575 4.52 18.385 4.72 ;
+                RECT 6.575 4.94 18.385 5.14 ;
         END
     END S_P
     PIN S_N
@@ -88,11 +88,11 @@ MACRO mcml_mux2_x1
             LAYER Metal1 ;
                 RECT 9.455 1.995 9.885 2.205 ;
             LAYER Metal2 ;
-                RECT 9.5 1.955 9.7 4.345 ;
-                RECT 18.62 3.215 18.82 4.345 ;
+                RECT 9.5 1.955 9.7 4.765 ;
+                RECT 18.62 3.215 18.82 4.765 ;
                 RECT 18.62 3.215 18.82 4.345 ;
             LAYER Metal3 ;
-                RECT 9.455 4.1 18.865 4.3 ;
+                RECT 9.455 4.52 18.865 4.72 ;
         END
     END S_N
     PIN Z_P
@@ -107,14 +107,16 @@ MACRO mcml_mux2_x1
                 RECT 1.505 5.355 1.665 6.755 ;
                 RECT 1.265 5.355 1.695 5.565 ;
             LAYER Metal2 ;
-                RECT 1.34 1.955 1.54 5.605 ;
-                RECT 15.26 1.95 15.46 2.67 ;
-                RECT 19.1 1.955 19.3 3.085 ;
-                RECT 19.58 2.795 19.78 4.345 ;
+                RECT 1.34 5.315 1.54 6.865 ;
+                RECT 14.78 2.375 14.98 6.865 ;
+                RECT 15.26 2.16 15.46 2.88 ;
+                RECT 19.1 2.375 19.3 4.345 ;
+                RECT 19.58 3.215 19.78 4.345 ;
                 RECT 19.58 3.215 19.78 4.345 ;
             LAYER Metal3 ;
-                RECT 1.295 2 19.345 2.2 ;
-                RECT 19.055 2.84 19.825 3.04 ;
+                RECT 14.735 2.42 15.505 2.62 ;
+                RECT 14.735 4.1 19.825 4.3 ;
+                RECT 1.295 6.62 15.025 6.82 ;
         END
     END Z_P
     PIN Z_N
@@ -130,12 +132,12 @@ MACRO mcml_mux2_x1
                 RECT 3.185 5.355 3.615 5.565 ;
             LAYER Metal2 ;
                 RECT 3.26 5.1 3.46 5.82 ;
-                RECT 13.34 2.375 13.54 5.605 ;
-                RECT 17.18 2.16 17.38 2.88 ;
-                RECT 20.06 2.375 20.26 4.345 ;
+                RECT 13.34 1.115 13.54 5.605 ;
+                RECT 17.18 1.115 17.38 2.665 ;
+                RECT 20.06 1.115 20.26 4.345 ;
                 RECT 20.06 3.215 20.26 4.345 ;
             LAYER Metal3 ;
-                RECT 13.295 2.42 20.305 2.62 ;
+                RECT 13.295 1.16 20.305 1.36 ;
                 RECT 3.215 5.36 13.585 5.56 ;
         END
     END Z_N
@@ -241,15 +243,15 @@ MACRO mcml_mux2_x1
             RECT 9.02 0.27 9.22 0.99 ;
             RECT 10.46 0.27 10.66 0.99 ;
             RECT 11.42 0.695 11.62 2.665 ;
-            RECT 17.18 0.27 17.38 0.99 ;
+            RECT 17.66 0.27 17.86 0.99 ;
             RECT 19.1 0.27 19.3 0.99 ;
-            RECT 8.54 1.115 8.74 2.665 ;
-            RECT 13.34 0.275 13.54 1.405 ;
-            RECT 15.26 0.275 15.46 1.405 ;
+            RECT 8.54 1.535 8.74 2.665 ;
+            RECT 13.82 0.275 14.02 1.825 ;
+            RECT 15.26 0.275 15.46 1.825 ;
         LAYER Metal3 ;
             RECT 4.655 0.74 10.705 0.94 ;
             RECT 11.375 0.74 19.345 0.94 ;
-            RECT 8.495 1.16 15.505 1.36 ;
+            RECT 8.495 1.58 15.505 1.78 ;
     END
 END mcml_mux2_x1
 END LIBRARY

@@ -48,11 +48,11 @@ MACRO mcml_mux2_x2
             LAYER Metal1 ;
                 RECT 21.935 1.995 22.365 2.205 ;
             LAYER Metal2 ;
-                RECT 21.98 1.53 22.18 2.25 ;
-                RECT 30.14 1.535 30.34 4.345 ;
+                RECT 21.98 1.95 22.18 2.67 ;
+                RECT 30.14 2.375 30.34 4.345 ;
                 RECT 30.14 3.215 30.34 4.345 ;
             LAYER Metal3 ;
-                RECT 21.935 1.58 30.385 1.78 ;
+                RECT 21.935 2.42 30.385 2.62 ;
         END
     END B_P
     PIN B_N
@@ -62,11 +62,11 @@ MACRO mcml_mux2_x2
             LAYER Metal1 ;
                 RECT 24.815 1.995 25.245 2.205 ;
             LAYER Metal2 ;
-                RECT 24.86 1.955 25.06 3.925 ;
-                RECT 30.62 3.215 30.82 4.345 ;
+                RECT 24.86 1.955 25.06 3.085 ;
+                RECT 30.62 2.795 30.82 4.345 ;
                 RECT 30.62 3.215 30.82 4.345 ;
             LAYER Metal3 ;
-                RECT 24.815 3.68 30.865 3.88 ;
+                RECT 24.815 2.84 30.865 3.04 ;
         END
     END B_N
     PIN S_P
@@ -111,13 +111,14 @@ MACRO mcml_mux2_x2
                 RECT 1.505 5.355 1.665 6.755 ;
                 RECT 1.265 5.355 1.695 5.565 ;
             LAYER Metal2 ;
-                RECT 1.34 2.795 1.54 5.605 ;
-                RECT 26.78 2.37 26.98 3.09 ;
-                RECT 32.54 2.37 32.74 3.09 ;
-                RECT 33.02 2.795 33.22 4.345 ;
+                RECT 1.34 3.635 1.54 5.605 ;
+                RECT 26.78 2.375 26.98 3.925 ;
+                RECT 32.54 2.375 32.74 3.925 ;
+                RECT 33.02 3.215 33.22 4.345 ;
                 RECT 33.02 3.215 33.22 4.345 ;
             LAYER Metal3 ;
-                RECT 1.295 2.84 33.265 3.04 ;
+                RECT 32.495 3.26 33.265 3.46 ;
+                RECT 1.295 3.68 32.785 3.88 ;
         END
     END Z_P
     PIN Z_N
@@ -135,13 +136,15 @@ MACRO mcml_mux2_x2
                 RECT 3.185 5.355 3.615 5.565 ;
             LAYER Metal2 ;
                 RECT 3.26 5.1 3.46 5.82 ;
-                RECT 23.9 2.375 24.1 5.605 ;
-                RECT 29.66 2.16 29.86 2.88 ;
-                RECT 33.5 2.375 33.7 4.345 ;
+                RECT 23.9 1.115 24.1 2.665 ;
+                RECT 29.66 1.115 29.86 2.665 ;
+                RECT 33.5 3.215 33.7 4.765 ;
+                RECT 33.98 1.115 34.18 5.605 ;
                 RECT 33.5 3.215 33.7 4.345 ;
             LAYER Metal3 ;
-                RECT 23.855 2.42 33.745 2.62 ;
-                RECT 3.215 5.36 24.145 5.56 ;
+                RECT 23.855 1.16 34.225 1.36 ;
+                RECT 33.455 4.52 34.225 4.72 ;
+                RECT 3.215 5.36 34.225 5.56 ;
         END
     END Z_N
     PIN VSS
@@ -266,13 +269,13 @@ MACRO mcml_mux2_x2
             RECT 21.02 0.695 21.22 2.665 ;
             RECT 30.14 0.27 30.34 0.99 ;
             RECT 31.58 0.27 31.78 0.99 ;
-            RECT 16.22 1.115 16.42 2.665 ;
-            RECT 24.38 0.275 24.58 1.405 ;
-            RECT 25.82 0.275 26.02 1.405 ;
+            RECT 16.22 1.535 16.42 2.665 ;
+            RECT 24.38 0.275 24.58 1.825 ;
+            RECT 25.82 0.275 26.02 1.825 ;
         LAYER Metal3 ;
             RECT 10.415 0.74 18.385 0.94 ;
             RECT 20.975 0.74 31.825 0.94 ;
-            RECT 16.175 1.16 26.065 1.36 ;
+            RECT 16.175 1.58 26.065 1.78 ;
     END
 END mcml_mux2_x2
 END LIBRARY

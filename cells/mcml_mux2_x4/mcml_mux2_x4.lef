@@ -18,11 +18,11 @@ MACRO mcml_mux2_x4
             LAYER Metal1 ;
                 RECT 51.215 1.995 51.645 2.205 ;
             LAYER Metal2 ;
-                RECT 51.26 1.955 51.46 3.505 ;
-                RECT 53.18 3.215 53.38 4.345 ;
+                RECT 51.26 1.95 51.46 2.67 ;
+                RECT 53.18 2.375 53.38 4.345 ;
                 RECT 53.18 3.215 53.38 4.345 ;
             LAYER Metal3 ;
-                RECT 51.215 3.26 53.425 3.46 ;
+                RECT 51.215 2.42 53.425 2.62 ;
         END
     END A_P
     PIN A_N
@@ -46,11 +46,11 @@ MACRO mcml_mux2_x4
             LAYER Metal1 ;
                 RECT 41.615 1.995 42.045 2.205 ;
             LAYER Metal2 ;
-                RECT 41.66 1.53 41.86 2.25 ;
-                RECT 54.62 1.535 54.82 4.345 ;
+                RECT 41.66 1.955 41.86 4.345 ;
+                RECT 54.62 3.215 54.82 4.345 ;
                 RECT 54.62 3.215 54.82 4.345 ;
             LAYER Metal3 ;
-                RECT 41.615 1.58 54.865 1.78 ;
+                RECT 41.615 4.1 54.865 4.3 ;
         END
     END B_P
     PIN B_N
@@ -60,11 +60,11 @@ MACRO mcml_mux2_x4
             LAYER Metal1 ;
                 RECT 46.415 1.995 46.845 2.205 ;
             LAYER Metal2 ;
-                RECT 46.46 1.955 46.66 3.925 ;
-                RECT 55.1 3.215 55.3 4.345 ;
+                RECT 46.46 1.955 46.66 3.085 ;
+                RECT 55.1 2.795 55.3 4.345 ;
                 RECT 55.1 3.215 55.3 4.345 ;
             LAYER Metal3 ;
-                RECT 46.415 3.68 55.345 3.88 ;
+                RECT 46.415 2.84 55.345 3.04 ;
         END
     END B_N
     PIN S_P
@@ -74,11 +74,11 @@ MACRO mcml_mux2_x4
             LAYER Metal1 ;
                 RECT 23.375 1.995 23.805 2.205 ;
             LAYER Metal2 ;
-                RECT 23.42 1.955 23.62 4.765 ;
-                RECT 56.06 3.215 56.26 4.765 ;
+                RECT 23.42 1.955 23.62 5.185 ;
+                RECT 56.06 3.215 56.26 5.185 ;
                 RECT 56.06 3.215 56.26 4.345 ;
             LAYER Metal3 ;
-                RECT 23.375 4.52 56.305 4.72 ;
+                RECT 23.375 4.94 56.305 5.14 ;
         END
     END S_P
     PIN S_N
@@ -88,11 +88,11 @@ MACRO mcml_mux2_x4
             LAYER Metal1 ;
                 RECT 32.495 1.995 32.925 2.205 ;
             LAYER Metal2 ;
-                RECT 32.54 1.955 32.74 4.345 ;
-                RECT 56.54 3.215 56.74 4.345 ;
+                RECT 32.54 1.955 32.74 4.765 ;
+                RECT 56.54 3.215 56.74 4.765 ;
                 RECT 56.54 3.215 56.74 4.345 ;
             LAYER Metal3 ;
-                RECT 32.495 4.1 56.785 4.3 ;
+                RECT 32.495 4.52 56.785 4.72 ;
         END
     END S_N
     PIN Z_P
@@ -114,12 +114,14 @@ MACRO mcml_mux2_x4
                 RECT 2.625 5.355 2.785 6.755 ;
                 RECT 1.505 5.355 2.785 5.565 ;
             LAYER Metal2 ;
-                RECT 2.3 2.375 2.5 5.605 ;
-                RECT 50.3 2.16 50.5 2.88 ;
-                RECT 57.5 2.375 57.7 4.345 ;
+                RECT 2.3 1.115 2.5 5.605 ;
+                RECT 50.3 1.115 50.5 2.665 ;
+                RECT 57.5 3.215 57.7 4.345 ;
+                RECT 58.94 1.115 59.14 4.345 ;
                 RECT 57.5 3.215 57.7 4.345 ;
             LAYER Metal3 ;
-                RECT 2.255 2.42 57.745 2.62 ;
+                RECT 2.255 1.16 59.185 1.36 ;
+                RECT 57.455 4.1 59.185 4.3 ;
         END
     END Z_P
     PIN Z_N
@@ -141,13 +143,14 @@ MACRO mcml_mux2_x4
                 RECT 5.985 5.355 6.145 6.755 ;
                 RECT 4.865 5.355 6.145 5.565 ;
             LAYER Metal2 ;
-                RECT 5.66 2.795 5.86 5.605 ;
-                RECT 45.5 2.37 45.7 3.09 ;
-                RECT 54.14 2.37 54.34 3.09 ;
-                RECT 57.98 2.795 58.18 4.345 ;
+                RECT 5.66 3.635 5.86 5.605 ;
+                RECT 45.5 2.375 45.7 3.925 ;
+                RECT 54.14 2.375 54.34 3.925 ;
+                RECT 57.98 3.215 58.18 4.345 ;
                 RECT 57.98 3.215 58.18 4.345 ;
             LAYER Metal3 ;
-                RECT 5.615 2.84 58.225 3.04 ;
+                RECT 54.095 3.26 58.225 3.46 ;
+                RECT 5.615 3.68 54.385 3.88 ;
         END
     END Z_N
     PIN VSS
@@ -306,13 +309,13 @@ MACRO mcml_mux2_x4
             RECT 40.22 0.695 40.42 2.665 ;
             RECT 55.58 0.27 55.78 0.99 ;
             RECT 57.02 0.27 57.22 0.99 ;
-            RECT 31.1 1.115 31.3 2.665 ;
-            RECT 45.98 0.275 46.18 1.405 ;
-            RECT 47.42 0.275 47.62 1.405 ;
+            RECT 31.1 1.535 31.3 2.665 ;
+            RECT 45.98 0.275 46.18 1.825 ;
+            RECT 47.42 0.275 47.62 1.825 ;
         LAYER Metal3 ;
             RECT 21.455 0.74 33.745 0.94 ;
             RECT 40.175 0.74 57.265 0.94 ;
-            RECT 31.055 1.16 47.665 1.36 ;
+            RECT 31.055 1.58 47.665 1.78 ;
     END
 END mcml_mux2_x4
 END LIBRARY

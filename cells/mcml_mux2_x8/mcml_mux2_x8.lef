@@ -18,11 +18,11 @@ MACRO mcml_mux2_x8
             LAYER Metal1 ;
                 RECT 98.255 1.995 98.685 2.205 ;
             LAYER Metal2 ;
-                RECT 98.3 1.955 98.5 3.505 ;
-                RECT 102.62 3.215 102.82 4.345 ;
+                RECT 98.3 1.95 98.5 2.67 ;
+                RECT 102.62 2.375 102.82 4.345 ;
                 RECT 102.62 3.215 102.82 4.345 ;
             LAYER Metal3 ;
-                RECT 98.255 3.26 102.865 3.46 ;
+                RECT 98.255 2.42 102.865 2.62 ;
         END
     END A_P
     PIN A_N
@@ -46,11 +46,11 @@ MACRO mcml_mux2_x8
             LAYER Metal1 ;
                 RECT 80.015 1.995 80.445 2.205 ;
             LAYER Metal2 ;
-                RECT 80.06 1.53 80.26 2.25 ;
-                RECT 104.06 1.535 104.26 4.345 ;
+                RECT 80.06 1.955 80.26 3.505 ;
+                RECT 104.06 3.215 104.26 4.345 ;
                 RECT 104.06 3.215 104.26 4.345 ;
             LAYER Metal3 ;
-                RECT 80.015 1.58 104.305 1.78 ;
+                RECT 80.015 3.26 104.305 3.46 ;
         END
     END B_P
     PIN B_N
@@ -60,11 +60,11 @@ MACRO mcml_mux2_x8
             LAYER Metal1 ;
                 RECT 89.135 1.995 89.565 2.205 ;
             LAYER Metal2 ;
-                RECT 89.18 1.955 89.38 3.925 ;
-                RECT 104.54 3.215 104.74 4.345 ;
+                RECT 89.18 1.955 89.38 3.085 ;
+                RECT 104.54 2.795 104.74 4.345 ;
                 RECT 104.54 3.215 104.74 4.345 ;
             LAYER Metal3 ;
-                RECT 89.135 3.68 104.785 3.88 ;
+                RECT 89.135 2.84 104.785 3.04 ;
         END
     END B_N
     PIN S_P
@@ -124,14 +124,14 @@ MACRO mcml_mux2_x8
                 RECT 4.865 5.355 5.025 6.755 ;
                 RECT 1.505 5.355 5.025 5.565 ;
             LAYER Metal2 ;
-                RECT 4.7 5.1 4.9 5.82 ;
-                RECT 96.86 2.375 97.06 5.605 ;
-                RECT 106.94 2.375 107.14 4.345 ;
-                RECT 108.86 2.16 109.06 2.88 ;
+                RECT 4.7 1.115 4.9 5.605 ;
+                RECT 96.86 1.115 97.06 2.665 ;
+                RECT 106.94 3.215 107.14 4.345 ;
+                RECT 108.86 1.115 109.06 4.345 ;
                 RECT 106.94 3.215 107.14 4.345 ;
             LAYER Metal3 ;
-                RECT 96.815 2.42 109.105 2.62 ;
-                RECT 4.655 5.36 97.105 5.56 ;
+                RECT 4.655 1.16 109.105 1.36 ;
+                RECT 106.895 4.1 109.105 4.3 ;
         END
     END Z_P
     PIN Z_N
@@ -163,13 +163,14 @@ MACRO mcml_mux2_x8
                 RECT 10.145 5.355 10.305 6.755 ;
                 RECT 6.785 5.355 10.305 5.565 ;
             LAYER Metal2 ;
-                RECT 9.98 2.795 10.18 5.605 ;
-                RECT 87.74 2.37 87.94 3.09 ;
-                RECT 105.02 2.37 105.22 3.09 ;
-                RECT 107.42 2.795 107.62 4.345 ;
+                RECT 9.98 3.635 10.18 5.605 ;
+                RECT 87.74 2.375 87.94 3.925 ;
+                RECT 105.02 2.375 105.22 3.925 ;
+                RECT 107.42 3.215 107.62 4.345 ;
                 RECT 107.42 3.215 107.62 4.345 ;
             LAYER Metal3 ;
-                RECT 9.935 2.84 107.665 3.04 ;
+                RECT 104.975 3.26 107.665 3.46 ;
+                RECT 9.935 3.68 105.265 3.88 ;
         END
     END Z_N
     PIN VSS
@@ -396,13 +397,13 @@ MACRO mcml_mux2_x8
             RECT 78.62 0.695 78.82 2.665 ;
             RECT 106.94 0.27 107.14 0.99 ;
             RECT 108.38 0.27 108.58 0.99 ;
-            RECT 61.34 1.115 61.54 2.665 ;
-            RECT 88.7 0.275 88.9 1.405 ;
-            RECT 90.14 0.275 90.34 1.405 ;
+            RECT 61.34 1.535 61.54 2.665 ;
+            RECT 88.7 0.275 88.9 1.825 ;
+            RECT 90.14 0.275 90.34 1.825 ;
         LAYER Metal3 ;
             RECT 43.535 0.74 63.985 0.94 ;
             RECT 78.575 0.74 108.625 0.94 ;
-            RECT 61.295 1.16 90.385 1.36 ;
+            RECT 61.295 1.58 90.385 1.78 ;
     END
 END mcml_mux2_x8
 END LIBRARY

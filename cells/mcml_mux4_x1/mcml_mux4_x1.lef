@@ -18,11 +18,11 @@ MACRO mcml_mux4_x1
             LAYER Metal1 ;
                 RECT 48.815 2.415 49.245 2.625 ;
             LAYER Metal2 ;
-                RECT 48.38 1.955 48.58 4.345 ;
-                RECT 48.86 1.95 49.06 2.67 ;
+                RECT 48.38 1.535 48.58 4.345 ;
+                RECT 48.86 1.535 49.06 2.665 ;
                 RECT 48.38 3.215 48.58 4.345 ;
             LAYER Metal3 ;
-                RECT 48.335 2 49.105 2.2 ;
+                RECT 48.335 1.58 49.105 1.78 ;
         END
     END D0_P
     PIN D0_N
@@ -33,11 +33,11 @@ MACRO mcml_mux4_x1
                 RECT 51.695 2.415 52.125 2.625 ;
             LAYER Metal2 ;
                 RECT 48.86 3.215 49.06 4.765 ;
-                RECT 51.74 1.95 51.94 2.67 ;
-                RECT 52.22 1.955 52.42 4.765 ;
+                RECT 51.74 1.535 51.94 2.665 ;
+                RECT 52.22 1.535 52.42 4.765 ;
                 RECT 48.86 3.215 49.06 4.345 ;
             LAYER Metal3 ;
-                RECT 51.695 2 52.465 2.2 ;
+                RECT 51.695 1.58 52.465 1.78 ;
                 RECT 48.815 4.52 52.465 4.72 ;
         END
     END D0_N
@@ -48,11 +48,11 @@ MACRO mcml_mux4_x1
             LAYER Metal1 ;
                 RECT 43.055 2.415 43.485 2.625 ;
             LAYER Metal2 ;
-                RECT 43.1 2.375 43.3 5.605 ;
-                RECT 49.82 3.215 50.02 5.605 ;
+                RECT 43.1 2.37 43.3 3.09 ;
+                RECT 49.82 2.795 50.02 4.345 ;
                 RECT 49.82 3.215 50.02 4.345 ;
             LAYER Metal3 ;
-                RECT 43.055 5.36 50.065 5.56 ;
+                RECT 43.055 2.84 50.065 3.04 ;
         END
     END D1_P
     PIN D1_N
@@ -76,11 +76,11 @@ MACRO mcml_mux4_x1
             LAYER Metal1 ;
                 RECT 37.295 2.415 37.725 2.625 ;
             LAYER Metal2 ;
-                RECT 37.34 2.375 37.54 6.445 ;
-                RECT 51.26 3.215 51.46 6.445 ;
+                RECT 37.34 2.375 37.54 6.025 ;
+                RECT 51.26 3.215 51.46 6.025 ;
                 RECT 51.26 3.215 51.46 4.345 ;
             LAYER Metal3 ;
-                RECT 37.295 6.2 51.505 6.4 ;
+                RECT 37.295 5.78 51.505 5.98 ;
         END
     END D2_P
     PIN D2_N
@@ -90,11 +90,11 @@ MACRO mcml_mux4_x1
             LAYER Metal1 ;
                 RECT 40.175 2.415 40.605 2.625 ;
             LAYER Metal2 ;
-                RECT 40.22 2.375 40.42 6.025 ;
-                RECT 51.74 3.215 51.94 6.025 ;
+                RECT 40.22 2.375 40.42 5.605 ;
+                RECT 51.74 3.215 51.94 5.605 ;
                 RECT 51.74 3.215 51.94 4.345 ;
             LAYER Metal3 ;
-                RECT 40.175 5.78 51.985 5.98 ;
+                RECT 40.175 5.36 51.985 5.56 ;
         END
     END D2_N
     PIN D3_P
@@ -104,11 +104,11 @@ MACRO mcml_mux4_x1
             LAYER Metal1 ;
                 RECT 31.535 2.415 31.965 2.625 ;
             LAYER Metal2 ;
-                RECT 31.58 2.16 31.78 2.88 ;
-                RECT 52.7 2.375 52.9 4.345 ;
+                RECT 31.58 2.375 31.78 6.865 ;
+                RECT 52.7 3.215 52.9 6.865 ;
                 RECT 52.7 3.215 52.9 4.345 ;
             LAYER Metal3 ;
-                RECT 31.535 2.42 52.945 2.62 ;
+                RECT 31.535 6.62 52.945 6.82 ;
         END
     END D3_P
     PIN D3_N
@@ -118,11 +118,11 @@ MACRO mcml_mux4_x1
             LAYER Metal1 ;
                 RECT 34.415 2.415 34.845 2.625 ;
             LAYER Metal2 ;
-                RECT 34.46 2.375 34.66 6.865 ;
-                RECT 53.18 3.215 53.38 6.865 ;
+                RECT 34.46 2.375 34.66 6.445 ;
+                RECT 53.18 3.215 53.38 6.445 ;
                 RECT 53.18 3.215 53.38 4.345 ;
             LAYER Metal3 ;
-                RECT 34.415 6.62 53.425 6.82 ;
+                RECT 34.415 6.2 53.425 6.4 ;
         END
     END D3_N
     PIN S0_P
@@ -133,12 +133,12 @@ MACRO mcml_mux4_x1
                 RECT 12.335 1.995 12.765 2.205 ;
                 RECT 21.935 1.995 22.365 2.205 ;
             LAYER Metal2 ;
-                RECT 12.38 1.115 12.58 2.245 ;
-                RECT 21.98 1.115 22.18 2.245 ;
-                RECT 54.14 1.115 54.34 4.345 ;
+                RECT 12.38 1.955 12.58 3.925 ;
+                RECT 21.98 1.955 22.18 3.925 ;
+                RECT 54.14 3.215 54.34 4.345 ;
                 RECT 54.14 3.215 54.34 4.345 ;
             LAYER Metal3 ;
-                RECT 12.335 1.16 54.385 1.36 ;
+                RECT 12.335 3.68 54.385 3.88 ;
         END
     END S0_P
     PIN S0_N
@@ -149,12 +149,12 @@ MACRO mcml_mux4_x1
                 RECT 17.135 1.995 17.565 2.205 ;
                 RECT 26.735 1.995 27.165 2.205 ;
             LAYER Metal2 ;
-                RECT 17.18 1.53 17.38 2.25 ;
-                RECT 26.78 1.53 26.98 2.25 ;
-                RECT 54.62 1.535 54.82 4.345 ;
+                RECT 17.18 1.955 17.38 3.505 ;
+                RECT 26.78 1.955 26.98 3.505 ;
+                RECT 54.62 3.215 54.82 4.345 ;
                 RECT 54.62 3.215 54.82 4.345 ;
             LAYER Metal3 ;
-                RECT 17.135 1.58 54.865 1.78 ;
+                RECT 17.135 3.26 54.865 3.46 ;
         END
     END S0_N
     PIN S1_P
@@ -164,11 +164,11 @@ MACRO mcml_mux4_x1
             LAYER Metal1 ;
                 RECT 6.575 1.995 7.005 2.205 ;
             LAYER Metal2 ;
-                RECT 6.62 1.955 6.82 3.505 ;
-                RECT 55.58 3.215 55.78 4.345 ;
+                RECT 6.62 1.95 6.82 2.67 ;
+                RECT 55.58 2.375 55.78 4.345 ;
                 RECT 55.58 3.215 55.78 4.345 ;
             LAYER Metal3 ;
-                RECT 6.575 3.26 55.825 3.46 ;
+                RECT 6.575 2.42 55.825 2.62 ;
         END
     END S1_P
     PIN S1_N
@@ -178,11 +178,11 @@ MACRO mcml_mux4_x1
             LAYER Metal1 ;
                 RECT 9.455 1.995 9.885 2.205 ;
             LAYER Metal2 ;
-                RECT 9.5 1.955 9.7 3.085 ;
-                RECT 56.06 2.795 56.26 4.345 ;
+                RECT 9.5 1.74 9.7 2.46 ;
+                RECT 56.06 1.955 56.26 4.345 ;
                 RECT 56.06 3.215 56.26 4.345 ;
             LAYER Metal3 ;
-                RECT 9.455 2.84 56.305 3.04 ;
+                RECT 9.455 2 56.305 2.2 ;
         END
     END S1_N
     PIN Z_P
@@ -205,15 +205,16 @@ MACRO mcml_mux4_x1
                 RECT 1.505 5.355 1.665 6.755 ;
                 RECT 1.265 5.355 1.695 5.565 ;
             LAYER Metal2 ;
-                RECT 1.34 4.055 1.54 5.605 ;
-                RECT 36.38 2.795 36.58 4.345 ;
-                RECT 42.14 2.795 42.34 4.345 ;
-                RECT 47.9 2.795 48.1 4.345 ;
-                RECT 53.66 2.795 53.86 4.345 ;
-                RECT 57.02 3.215 57.22 4.345 ;
+                RECT 1.34 1.115 1.54 5.605 ;
+                RECT 36.38 1.115 36.58 3.085 ;
+                RECT 42.14 1.115 42.34 3.085 ;
+                RECT 47.9 1.115 48.1 3.085 ;
+                RECT 53.66 1.115 53.86 3.085 ;
+                RECT 57.02 2.795 57.22 4.345 ;
                 RECT 57.02 3.215 57.22 4.345 ;
             LAYER Metal3 ;
-                RECT 1.295 4.1 57.265 4.3 ;
+                RECT 1.295 1.16 53.905 1.36 ;
+                RECT 53.615 2.84 57.265 3.04 ;
         END
     END Z_P
     PIN Z_N
@@ -236,15 +237,15 @@ MACRO mcml_mux4_x1
                 RECT 3.425 5.355 3.585 6.755 ;
                 RECT 3.185 5.355 3.615 5.565 ;
             LAYER Metal2 ;
-                RECT 3.26 3.635 3.46 5.605 ;
-                RECT 33.5 2.795 33.7 3.925 ;
-                RECT 39.26 2.795 39.46 3.925 ;
-                RECT 45.02 2.795 45.22 3.925 ;
-                RECT 50.78 2.795 50.98 3.925 ;
+                RECT 3.26 4.055 3.46 5.605 ;
+                RECT 33.5 2.795 33.7 4.345 ;
+                RECT 39.26 2.795 39.46 4.345 ;
+                RECT 45.02 2.795 45.22 4.345 ;
+                RECT 50.78 2.795 50.98 4.345 ;
                 RECT 57.5 3.215 57.7 4.345 ;
                 RECT 57.5 3.215 57.7 4.345 ;
             LAYER Metal3 ;
-                RECT 3.215 3.68 57.745 3.88 ;
+                RECT 3.215 4.1 57.745 4.3 ;
         END
     END Z_N
     PIN VSS
@@ -415,30 +416,29 @@ MACRO mcml_mux4_x1
             RECT 30.62 0.695 30.82 2.665 ;
             RECT 51.26 0.27 51.46 0.99 ;
             RECT 52.7 0.27 52.9 0.99 ;
-            RECT 25.82 1.95 26.02 2.67 ;
-            RECT 45.5 0.275 45.7 2.245 ;
-            RECT 46.94 0.275 47.14 2.245 ;
-            RECT 21.02 2.375 21.22 4.765 ;
-            RECT 39.74 0.275 39.94 4.765 ;
-            RECT 41.18 0.275 41.38 4.765 ;
-            RECT 16.22 2.375 16.42 5.185 ;
-            RECT 33.98 0.275 34.18 5.185 ;
-            RECT 35.42 0.275 35.62 5.185 ;
+            RECT 25.82 1.535 26.02 2.665 ;
+            RECT 45.5 0.275 45.7 1.825 ;
+            RECT 46.94 0.275 47.14 1.825 ;
+            RECT 21.02 2.37 21.22 3.09 ;
+            RECT 39.74 0.275 39.94 3.085 ;
+            RECT 41.18 0.275 41.38 3.085 ;
+            RECT 16.22 2.375 16.42 4.765 ;
+            RECT 33.98 0.275 34.18 4.765 ;
+            RECT 35.42 0.275 35.62 4.765 ;
             RECT 11.42 0.695 11.62 2.665 ;
             RECT 22.94 0.27 23.14 0.99 ;
             RECT 27.74 0.27 27.94 0.99 ;
             RECT 8.54 1.535 8.74 2.665 ;
-            RECT 13.34 0.275 13.54 2.245 ;
-            RECT 18.14 0.275 18.34 2.245 ;
+            RECT 13.34 0.275 13.54 1.825 ;
+            RECT 18.14 0.275 18.34 1.825 ;
         LAYER Metal3 ;
             RECT 4.655 0.74 10.705 0.94 ;
             RECT 30.575 0.74 52.945 0.94 ;
-            RECT 25.775 2 47.185 2.2 ;
-            RECT 20.975 4.52 41.425 4.72 ;
-            RECT 16.175 4.94 35.665 5.14 ;
+            RECT 25.775 1.58 47.185 1.78 ;
+            RECT 20.975 2.84 41.425 3.04 ;
+            RECT 16.175 4.52 35.665 4.72 ;
             RECT 11.375 0.74 27.985 0.94 ;
-            RECT 8.495 1.58 13.585 1.78 ;
-            RECT 13.295 2 18.385 2.2 ;
+            RECT 8.495 1.58 18.385 1.78 ;
     END
 END mcml_mux4_x1
 END LIBRARY

@@ -18,11 +18,11 @@ MACRO mcml_mux4_x2
             LAYER Metal1 ;
                 RECT 87.215 2.415 87.645 2.625 ;
             LAYER Metal2 ;
-                RECT 87.26 2.375 87.46 3.925 ;
-                RECT 87.74 3.215 87.94 4.345 ;
+                RECT 87.26 2.37 87.46 3.09 ;
+                RECT 87.74 2.795 87.94 4.345 ;
                 RECT 87.74 3.215 87.94 4.345 ;
             LAYER Metal3 ;
-                RECT 87.215 3.68 87.985 3.88 ;
+                RECT 87.215 2.84 87.985 3.04 ;
         END
     END D0_P
     PIN D0_N
@@ -32,11 +32,11 @@ MACRO mcml_mux4_x2
             LAYER Metal1 ;
                 RECT 92.015 2.415 92.445 2.625 ;
             LAYER Metal2 ;
-                RECT 88.22 1.535 88.42 4.345 ;
-                RECT 92.06 1.535 92.26 2.665 ;
+                RECT 88.22 1.115 88.42 4.345 ;
+                RECT 92.06 1.115 92.26 2.665 ;
                 RECT 88.22 3.215 88.42 4.345 ;
             LAYER Metal3 ;
-                RECT 88.175 1.58 92.305 1.78 ;
+                RECT 88.175 1.16 92.305 1.36 ;
         END
     END D0_N
     PIN D1_P
@@ -46,11 +46,11 @@ MACRO mcml_mux4_x2
             LAYER Metal1 ;
                 RECT 77.615 2.415 78.045 2.625 ;
             LAYER Metal2 ;
-                RECT 77.66 2.375 77.86 4.765 ;
-                RECT 89.18 3.215 89.38 4.765 ;
+                RECT 77.66 2.375 77.86 3.925 ;
+                RECT 89.18 3.215 89.38 4.345 ;
                 RECT 89.18 3.215 89.38 4.345 ;
             LAYER Metal3 ;
-                RECT 77.615 4.52 89.425 4.72 ;
+                RECT 77.615 3.68 89.425 3.88 ;
         END
     END D1_P
     PIN D1_N
@@ -60,11 +60,11 @@ MACRO mcml_mux4_x2
             LAYER Metal1 ;
                 RECT 82.415 2.415 82.845 2.625 ;
             LAYER Metal2 ;
-                RECT 82.46 2.375 82.66 4.345 ;
+                RECT 82.46 2.375 82.66 3.505 ;
                 RECT 89.66 3.215 89.86 4.345 ;
                 RECT 89.66 3.215 89.86 4.345 ;
             LAYER Metal3 ;
-                RECT 82.415 4.1 89.905 4.3 ;
+                RECT 82.415 3.26 89.905 3.46 ;
         END
     END D1_N
     PIN D2_P
@@ -74,11 +74,11 @@ MACRO mcml_mux4_x2
             LAYER Metal1 ;
                 RECT 68.015 2.415 68.445 2.625 ;
             LAYER Metal2 ;
-                RECT 68.06 2.375 68.26 5.605 ;
-                RECT 90.62 3.215 90.82 5.605 ;
+                RECT 68.06 2.375 68.26 5.185 ;
+                RECT 90.62 3.215 90.82 5.185 ;
                 RECT 90.62 3.215 90.82 4.345 ;
             LAYER Metal3 ;
-                RECT 68.015 5.36 90.865 5.56 ;
+                RECT 68.015 4.94 90.865 5.14 ;
         END
     END D2_P
     PIN D2_N
@@ -88,11 +88,11 @@ MACRO mcml_mux4_x2
             LAYER Metal1 ;
                 RECT 72.815 2.415 73.245 2.625 ;
             LAYER Metal2 ;
-                RECT 72.86 2.375 73.06 5.185 ;
-                RECT 91.1 3.215 91.3 5.185 ;
+                RECT 72.86 2.375 73.06 4.765 ;
+                RECT 91.1 3.215 91.3 4.765 ;
                 RECT 91.1 3.215 91.3 4.345 ;
             LAYER Metal3 ;
-                RECT 72.815 4.94 91.345 5.14 ;
+                RECT 72.815 4.52 91.345 4.72 ;
         END
     END D2_N
     PIN D3_P
@@ -102,11 +102,11 @@ MACRO mcml_mux4_x2
             LAYER Metal1 ;
                 RECT 58.415 2.415 58.845 2.625 ;
             LAYER Metal2 ;
-                RECT 58.46 2.375 58.66 6.445 ;
-                RECT 92.06 3.215 92.26 6.445 ;
+                RECT 58.46 2.375 58.66 6.025 ;
+                RECT 92.06 3.215 92.26 6.025 ;
                 RECT 92.06 3.215 92.26 4.345 ;
             LAYER Metal3 ;
-                RECT 58.415 6.2 92.305 6.4 ;
+                RECT 58.415 5.78 92.305 5.98 ;
         END
     END D3_P
     PIN D3_N
@@ -116,11 +116,11 @@ MACRO mcml_mux4_x2
             LAYER Metal1 ;
                 RECT 63.215 2.415 63.645 2.625 ;
             LAYER Metal2 ;
-                RECT 63.26 2.375 63.46 6.025 ;
-                RECT 92.54 3.215 92.74 6.025 ;
+                RECT 63.26 2.375 63.46 5.605 ;
+                RECT 92.54 3.215 92.74 5.605 ;
                 RECT 92.54 3.215 92.74 4.345 ;
             LAYER Metal3 ;
-                RECT 63.215 5.78 92.785 5.98 ;
+                RECT 63.215 5.36 92.785 5.56 ;
         END
     END D3_N
     PIN S0_P
@@ -162,15 +162,11 @@ MACRO mcml_mux4_x2
             LAYER Metal1 ;
                 RECT 12.335 1.995 12.765 2.205 ;
             LAYER Metal2 ;
-                RECT 12.38 1.955 12.58 4.345 ;
-                RECT 65.18 3.63 65.38 4.35 ;
-                RECT 84.38 1.115 84.58 3.925 ;
-                RECT 94.94 1.115 95.14 4.345 ;
+                RECT 12.38 1.955 12.58 6.865 ;
+                RECT 94.94 3.215 95.14 6.865 ;
                 RECT 94.94 3.215 95.14 4.345 ;
             LAYER Metal3 ;
-                RECT 84.335 1.16 95.185 1.36 ;
-                RECT 65.135 3.68 84.625 3.88 ;
-                RECT 12.335 4.1 65.425 4.3 ;
+                RECT 12.335 6.62 95.185 6.82 ;
         END
     END S1_P
     PIN S1_N
@@ -180,11 +176,11 @@ MACRO mcml_mux4_x2
             LAYER Metal1 ;
                 RECT 17.135 1.995 17.565 2.205 ;
             LAYER Metal2 ;
-                RECT 17.18 1.955 17.38 6.865 ;
-                RECT 95.42 3.215 95.62 6.865 ;
+                RECT 17.18 1.955 17.38 6.445 ;
+                RECT 95.42 3.215 95.62 6.445 ;
                 RECT 95.42 3.215 95.62 4.345 ;
             LAYER Metal3 ;
-                RECT 17.135 6.62 95.665 6.82 ;
+                RECT 17.135 6.2 95.665 6.4 ;
         END
     END S1_N
     PIN Z_P
@@ -215,15 +211,16 @@ MACRO mcml_mux4_x2
                 RECT 1.505 5.355 1.665 6.755 ;
                 RECT 1.265 5.355 1.695 5.565 ;
             LAYER Metal2 ;
-                RECT 1.34 3.215 1.54 5.605 ;
-                RECT 67.1 2.79 67.3 3.51 ;
-                RECT 76.7 2.79 76.9 3.51 ;
-                RECT 86.3 2.79 86.5 3.51 ;
-                RECT 95.9 2.79 96.1 3.51 ;
-                RECT 96.38 3.215 96.58 4.345 ;
+                RECT 1.34 1.535 1.54 5.605 ;
+                RECT 67.1 1.535 67.3 3.085 ;
+                RECT 76.7 1.535 76.9 3.085 ;
+                RECT 86.3 1.535 86.5 3.085 ;
+                RECT 95.9 1.535 96.1 3.085 ;
+                RECT 96.38 2.795 96.58 4.345 ;
                 RECT 96.38 3.215 96.58 4.345 ;
             LAYER Metal3 ;
-                RECT 1.295 3.26 96.625 3.46 ;
+                RECT 1.295 1.58 96.145 1.78 ;
+                RECT 95.855 2.84 96.625 3.04 ;
         END
     END Z_P
     PIN Z_N
@@ -254,15 +251,15 @@ MACRO mcml_mux4_x2
                 RECT 3.425 5.355 3.585 6.755 ;
                 RECT 3.185 5.355 3.615 5.565 ;
             LAYER Metal2 ;
-                RECT 3.26 2.795 3.46 5.605 ;
-                RECT 62.3 2.58 62.5 3.3 ;
-                RECT 71.9 2.58 72.1 3.3 ;
-                RECT 81.5 2.58 81.7 3.3 ;
-                RECT 90.14 2.58 90.34 3.3 ;
-                RECT 96.86 2.795 97.06 4.345 ;
+                RECT 3.26 4.055 3.46 5.605 ;
+                RECT 62.3 2.795 62.5 4.345 ;
+                RECT 71.9 2.795 72.1 4.345 ;
+                RECT 81.5 2.795 81.7 4.345 ;
+                RECT 90.14 2.795 90.34 4.345 ;
+                RECT 96.86 3.215 97.06 4.345 ;
                 RECT 96.86 3.215 97.06 4.345 ;
             LAYER Metal3 ;
-                RECT 3.215 2.84 97.105 3.04 ;
+                RECT 3.215 4.1 97.105 4.3 ;
         END
     END Z_N
     PIN VSS
@@ -498,12 +495,12 @@ MACRO mcml_mux4_x2
             RECT 47.9 1.115 48.1 2.665 ;
             RECT 81.98 0.275 82.18 1.405 ;
             RECT 83.42 0.275 83.62 1.405 ;
-            RECT 38.78 1.535 38.98 2.665 ;
-            RECT 72.38 0.275 72.58 1.825 ;
-            RECT 73.82 0.275 74.02 1.825 ;
-            RECT 29.66 2.375 29.86 3.925 ;
-            RECT 62.78 0.275 62.98 3.925 ;
-            RECT 64.22 0.275 64.42 3.925 ;
+            RECT 38.78 2.37 38.98 3.09 ;
+            RECT 72.38 0.275 72.58 3.085 ;
+            RECT 73.82 0.275 74.02 3.085 ;
+            RECT 29.66 2.375 29.86 3.505 ;
+            RECT 62.78 0.275 62.98 3.505 ;
+            RECT 64.22 0.275 64.42 3.505 ;
             RECT 21.02 0.695 21.22 2.665 ;
             RECT 41.18 0.27 41.38 0.99 ;
             RECT 50.3 0.27 50.5 0.99 ;
@@ -514,8 +511,8 @@ MACRO mcml_mux4_x2
             RECT 10.415 0.74 18.385 0.94 ;
             RECT 56.975 0.74 93.265 0.94 ;
             RECT 47.855 1.16 83.665 1.36 ;
-            RECT 38.735 1.58 74.065 1.78 ;
-            RECT 29.615 3.68 64.465 3.88 ;
+            RECT 38.735 2.84 74.065 3.04 ;
+            RECT 29.615 3.26 64.465 3.46 ;
             RECT 20.975 0.74 50.545 0.94 ;
             RECT 16.175 1.16 32.305 1.36 ;
     END

@@ -18,11 +18,11 @@ MACRO mcml_mux4_x4
             LAYER Metal1 ;
                 RECT 165.455 2.415 165.885 2.625 ;
             LAYER Metal2 ;
-                RECT 165.5 2.375 165.7 3.925 ;
-                RECT 169.82 3.215 170.02 4.345 ;
+                RECT 165.5 2.37 165.7 3.09 ;
+                RECT 169.82 2.795 170.02 4.345 ;
                 RECT 169.82 3.215 170.02 4.345 ;
             LAYER Metal3 ;
-                RECT 165.455 3.68 170.065 3.88 ;
+                RECT 165.455 2.84 170.065 3.04 ;
         END
     END D0_P
     PIN D0_N
@@ -32,11 +32,11 @@ MACRO mcml_mux4_x4
             LAYER Metal1 ;
                 RECT 174.575 2.415 175.005 2.625 ;
             LAYER Metal2 ;
-                RECT 170.3 1.535 170.5 4.345 ;
-                RECT 174.62 1.535 174.82 2.665 ;
+                RECT 170.3 1.115 170.5 4.345 ;
+                RECT 174.62 1.115 174.82 2.665 ;
                 RECT 170.3 3.215 170.5 4.345 ;
             LAYER Metal3 ;
-                RECT 170.255 1.58 174.865 1.78 ;
+                RECT 170.255 1.16 174.865 1.36 ;
         END
     END D0_N
     PIN D1_P
@@ -46,11 +46,11 @@ MACRO mcml_mux4_x4
             LAYER Metal1 ;
                 RECT 147.215 2.415 147.645 2.625 ;
             LAYER Metal2 ;
-                RECT 147.26 2.375 147.46 4.765 ;
-                RECT 171.26 3.215 171.46 4.765 ;
+                RECT 147.26 2.375 147.46 3.925 ;
+                RECT 171.26 3.215 171.46 4.345 ;
                 RECT 171.26 3.215 171.46 4.345 ;
             LAYER Metal3 ;
-                RECT 147.215 4.52 171.505 4.72 ;
+                RECT 147.215 3.68 171.505 3.88 ;
         END
     END D1_P
     PIN D1_N
@@ -60,11 +60,11 @@ MACRO mcml_mux4_x4
             LAYER Metal1 ;
                 RECT 156.335 2.415 156.765 2.625 ;
             LAYER Metal2 ;
-                RECT 156.38 2.375 156.58 4.345 ;
+                RECT 156.38 2.375 156.58 3.505 ;
                 RECT 171.74 3.215 171.94 4.345 ;
                 RECT 171.74 3.215 171.94 4.345 ;
             LAYER Metal3 ;
-                RECT 156.335 4.1 171.985 4.3 ;
+                RECT 156.335 3.26 171.985 3.46 ;
         END
     END D1_N
     PIN D2_P
@@ -74,11 +74,11 @@ MACRO mcml_mux4_x4
             LAYER Metal1 ;
                 RECT 128.975 2.415 129.405 2.625 ;
             LAYER Metal2 ;
-                RECT 129.02 2.375 129.22 5.605 ;
-                RECT 172.7 3.215 172.9 5.605 ;
+                RECT 129.02 2.375 129.22 5.185 ;
+                RECT 172.7 3.215 172.9 5.185 ;
                 RECT 172.7 3.215 172.9 4.345 ;
             LAYER Metal3 ;
-                RECT 128.975 5.36 172.945 5.56 ;
+                RECT 128.975 4.94 172.945 5.14 ;
         END
     END D2_P
     PIN D2_N
@@ -88,11 +88,11 @@ MACRO mcml_mux4_x4
             LAYER Metal1 ;
                 RECT 138.095 2.415 138.525 2.625 ;
             LAYER Metal2 ;
-                RECT 138.14 2.375 138.34 5.185 ;
-                RECT 173.18 3.215 173.38 5.185 ;
+                RECT 138.14 2.375 138.34 4.765 ;
+                RECT 173.18 3.215 173.38 4.765 ;
                 RECT 173.18 3.215 173.38 4.345 ;
             LAYER Metal3 ;
-                RECT 138.095 4.94 173.425 5.14 ;
+                RECT 138.095 4.52 173.425 4.72 ;
         END
     END D2_N
     PIN D3_P
@@ -102,11 +102,11 @@ MACRO mcml_mux4_x4
             LAYER Metal1 ;
                 RECT 110.735 2.415 111.165 2.625 ;
             LAYER Metal2 ;
-                RECT 110.78 2.375 110.98 6.445 ;
-                RECT 174.14 3.215 174.34 6.445 ;
+                RECT 110.78 2.375 110.98 6.025 ;
+                RECT 174.14 3.215 174.34 6.025 ;
                 RECT 174.14 3.215 174.34 4.345 ;
             LAYER Metal3 ;
-                RECT 110.735 6.2 174.385 6.4 ;
+                RECT 110.735 5.78 174.385 5.98 ;
         END
     END D3_P
     PIN D3_N
@@ -116,11 +116,11 @@ MACRO mcml_mux4_x4
             LAYER Metal1 ;
                 RECT 119.855 2.415 120.285 2.625 ;
             LAYER Metal2 ;
-                RECT 119.9 2.375 120.1 6.025 ;
-                RECT 174.62 3.215 174.82 6.025 ;
+                RECT 119.9 2.375 120.1 5.605 ;
+                RECT 174.62 3.215 174.82 5.605 ;
                 RECT 174.62 3.215 174.82 4.345 ;
             LAYER Metal3 ;
-                RECT 119.855 5.78 174.865 5.98 ;
+                RECT 119.855 5.36 174.865 5.56 ;
         END
     END D3_N
     PIN S0_P
@@ -162,15 +162,11 @@ MACRO mcml_mux4_x4
             LAYER Metal1 ;
                 RECT 23.375 1.995 23.805 2.205 ;
             LAYER Metal2 ;
-                RECT 23.42 1.955 23.62 4.345 ;
-                RECT 121.82 3.63 122.02 4.35 ;
-                RECT 158.3 1.115 158.5 3.925 ;
-                RECT 177.02 1.115 177.22 4.345 ;
+                RECT 23.42 1.955 23.62 6.865 ;
+                RECT 177.02 3.215 177.22 6.865 ;
                 RECT 177.02 3.215 177.22 4.345 ;
             LAYER Metal3 ;
-                RECT 158.255 1.16 177.265 1.36 ;
-                RECT 121.775 3.68 158.545 3.88 ;
-                RECT 23.375 4.1 122.065 4.3 ;
+                RECT 23.375 6.62 177.265 6.82 ;
         END
     END S1_P
     PIN S1_N
@@ -180,11 +176,11 @@ MACRO mcml_mux4_x4
             LAYER Metal1 ;
                 RECT 32.495 1.995 32.925 2.205 ;
             LAYER Metal2 ;
-                RECT 32.54 1.955 32.74 6.865 ;
-                RECT 177.5 3.215 177.7 6.865 ;
+                RECT 32.54 1.955 32.74 6.445 ;
+                RECT 177.5 3.215 177.7 6.445 ;
                 RECT 177.5 3.215 177.7 4.345 ;
             LAYER Metal3 ;
-                RECT 32.495 6.62 177.745 6.82 ;
+                RECT 32.495 6.2 177.745 6.4 ;
         END
     END S1_N
     PIN Z_P
@@ -232,14 +228,14 @@ MACRO mcml_mux4_x4
                 RECT 2.625 5.355 2.785 6.755 ;
                 RECT 1.505 5.355 2.785 5.565 ;
             LAYER Metal2 ;
-                RECT 2.3 2.795 2.5 5.605 ;
-                RECT 127.58 2.58 127.78 3.3 ;
-                RECT 145.82 2.58 146.02 3.3 ;
-                RECT 164.06 2.58 164.26 3.3 ;
-                RECT 178.46 2.795 178.66 4.345 ;
+                RECT 2.3 1.535 2.5 5.605 ;
+                RECT 127.58 1.535 127.78 3.085 ;
+                RECT 145.82 1.535 146.02 3.085 ;
+                RECT 164.06 1.535 164.26 3.085 ;
+                RECT 178.46 1.535 178.66 4.345 ;
                 RECT 178.46 3.215 178.66 4.345 ;
             LAYER Metal3 ;
-                RECT 2.255 2.84 178.705 3.04 ;
+                RECT 2.255 1.58 178.705 1.78 ;
         END
     END Z_P
     PIN Z_N
@@ -287,15 +283,15 @@ MACRO mcml_mux4_x4
                 RECT 5.985 5.355 6.145 6.755 ;
                 RECT 4.865 5.355 6.145 5.565 ;
             LAYER Metal2 ;
-                RECT 5.66 3.215 5.86 5.605 ;
-                RECT 118.46 2.79 118.66 3.51 ;
-                RECT 136.7 2.79 136.9 3.51 ;
-                RECT 154.94 2.79 155.14 3.51 ;
-                RECT 172.22 2.79 172.42 3.51 ;
+                RECT 5.66 4.055 5.86 5.605 ;
+                RECT 118.46 2.795 118.66 4.345 ;
+                RECT 136.7 2.795 136.9 4.345 ;
+                RECT 154.94 2.795 155.14 4.345 ;
+                RECT 172.22 2.795 172.42 4.345 ;
                 RECT 178.94 3.215 179.14 4.345 ;
                 RECT 178.94 3.215 179.14 4.345 ;
             LAYER Metal3 ;
-                RECT 5.615 3.26 179.185 3.46 ;
+                RECT 5.615 4.1 179.185 4.3 ;
         END
     END Z_N
     PIN VSS
@@ -653,12 +649,12 @@ MACRO mcml_mux4_x4
             RECT 92.06 1.115 92.26 2.665 ;
             RECT 155.9 0.275 156.1 1.405 ;
             RECT 157.34 0.275 157.54 1.405 ;
-            RECT 74.78 1.535 74.98 2.665 ;
-            RECT 137.66 0.275 137.86 1.825 ;
-            RECT 139.1 0.275 139.3 1.825 ;
-            RECT 57.5 2.375 57.7 3.925 ;
-            RECT 119.42 0.275 119.62 3.925 ;
-            RECT 120.86 0.275 121.06 3.925 ;
+            RECT 74.78 2.37 74.98 3.09 ;
+            RECT 137.66 0.275 137.86 3.085 ;
+            RECT 139.1 0.275 139.3 3.085 ;
+            RECT 57.5 2.375 57.7 3.505 ;
+            RECT 119.42 0.275 119.62 3.505 ;
+            RECT 120.86 0.275 121.06 3.505 ;
             RECT 40.22 0.695 40.42 2.665 ;
             RECT 77.18 0.27 77.38 0.99 ;
             RECT 94.46 0.27 94.66 0.99 ;
@@ -669,8 +665,8 @@ MACRO mcml_mux4_x4
             RECT 21.455 0.74 33.745 0.94 ;
             RECT 109.295 0.74 175.825 0.94 ;
             RECT 92.015 1.16 157.585 1.36 ;
-            RECT 74.735 1.58 139.345 1.78 ;
-            RECT 57.455 3.68 121.105 3.88 ;
+            RECT 74.735 2.84 139.345 3.04 ;
+            RECT 57.455 3.26 121.105 3.46 ;
             RECT 40.175 0.74 94.705 0.94 ;
             RECT 31.055 1.16 60.145 1.36 ;
     END

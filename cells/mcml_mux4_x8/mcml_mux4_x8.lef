@@ -18,11 +18,11 @@ MACRO mcml_mux4_x8
             LAYER Metal1 ;
                 RECT 318.095 2.415 318.525 2.625 ;
             LAYER Metal2 ;
-                RECT 318.14 2.375 318.34 3.925 ;
+                RECT 318.14 2.375 318.34 3.505 ;
                 RECT 326.3 3.215 326.5 4.345 ;
                 RECT 326.3 3.215 326.5 4.345 ;
             LAYER Metal3 ;
-                RECT 318.095 3.68 326.545 3.88 ;
+                RECT 318.095 3.26 326.545 3.46 ;
         END
     END D0_P
     PIN D0_N
@@ -32,11 +32,13 @@ MACRO mcml_mux4_x8
             LAYER Metal1 ;
                 RECT 335.375 2.415 335.805 2.625 ;
             LAYER Metal2 ;
-                RECT 326.78 1.535 326.98 4.345 ;
-                RECT 335.42 1.535 335.62 2.665 ;
+                RECT 326.78 2.795 326.98 4.345 ;
+                RECT 334.46 2.37 334.66 3.09 ;
+                RECT 335.42 2.16 335.62 2.88 ;
                 RECT 326.78 3.215 326.98 4.345 ;
             LAYER Metal3 ;
-                RECT 326.735 1.58 335.665 1.78 ;
+                RECT 334.415 2.42 335.665 2.62 ;
+                RECT 326.735 2.84 334.705 3.04 ;
         END
     END D0_N
     PIN D1_P
@@ -60,11 +62,11 @@ MACRO mcml_mux4_x8
             LAYER Metal1 ;
                 RECT 300.815 2.415 301.245 2.625 ;
             LAYER Metal2 ;
-                RECT 300.86 2.375 301.06 4.345 ;
+                RECT 300.86 2.375 301.06 3.925 ;
                 RECT 328.22 3.215 328.42 4.345 ;
                 RECT 328.22 3.215 328.42 4.345 ;
             LAYER Metal3 ;
-                RECT 300.815 4.1 328.465 4.3 ;
+                RECT 300.815 3.68 328.465 3.88 ;
         END
     END D1_N
     PIN D2_P
@@ -162,15 +164,15 @@ MACRO mcml_mux4_x8
             LAYER Metal1 ;
                 RECT 45.455 1.995 45.885 2.205 ;
             LAYER Metal2 ;
-                RECT 45.5 1.955 45.7 4.345 ;
-                RECT 233.66 3.63 233.86 4.35 ;
-                RECT 302.78 1.115 302.98 3.925 ;
+                RECT 45.5 1.955 45.7 3.925 ;
+                RECT 233.66 3.21 233.86 3.93 ;
+                RECT 302.78 1.115 302.98 3.505 ;
                 RECT 333.5 1.115 333.7 4.345 ;
                 RECT 333.5 3.215 333.7 4.345 ;
             LAYER Metal3 ;
                 RECT 302.735 1.16 333.745 1.36 ;
-                RECT 233.615 3.68 303.025 3.88 ;
-                RECT 45.455 4.1 233.905 4.3 ;
+                RECT 233.615 3.26 303.025 3.46 ;
+                RECT 45.455 3.68 233.905 3.88 ;
         END
     END S1_P
     PIN S1_N
@@ -266,15 +268,16 @@ MACRO mcml_mux4_x8
                 RECT 4.865 5.355 5.025 6.755 ;
                 RECT 1.505 5.355 5.025 5.565 ;
             LAYER Metal2 ;
-                RECT 4.7 2.795 4.9 5.605 ;
-                RECT 247.58 2.58 247.78 3.3 ;
-                RECT 282.14 2.58 282.34 3.3 ;
-                RECT 316.7 2.58 316.9 3.3 ;
-                RECT 334.94 2.795 335.14 4.345 ;
-                RECT 336.86 2.58 337.06 3.3 ;
+                RECT 4.7 1.535 4.9 5.605 ;
+                RECT 247.58 1.535 247.78 3.085 ;
+                RECT 282.14 1.535 282.34 3.085 ;
+                RECT 316.7 1.535 316.9 3.085 ;
+                RECT 334.94 3.215 335.14 4.345 ;
+                RECT 336.86 1.535 337.06 4.345 ;
                 RECT 334.94 3.215 335.14 4.345 ;
             LAYER Metal3 ;
-                RECT 4.655 2.84 337.105 3.04 ;
+                RECT 4.655 1.58 337.105 1.78 ;
+                RECT 334.895 4.1 337.105 4.3 ;
         END
     END Z_P
     PIN Z_N
@@ -356,15 +359,16 @@ MACRO mcml_mux4_x8
                 RECT 10.145 5.355 10.305 6.755 ;
                 RECT 6.785 5.355 10.305 5.565 ;
             LAYER Metal2 ;
-                RECT 9.98 3.215 10.18 5.605 ;
-                RECT 230.3 2.79 230.5 3.51 ;
-                RECT 264.86 2.79 265.06 3.51 ;
-                RECT 299.42 2.79 299.62 3.51 ;
-                RECT 333.02 2.79 333.22 3.51 ;
+                RECT 9.98 4.055 10.18 5.605 ;
+                RECT 230.3 2.795 230.5 4.345 ;
+                RECT 264.86 2.795 265.06 4.345 ;
+                RECT 299.42 2.795 299.62 4.345 ;
+                RECT 333.02 2.795 333.22 4.345 ;
                 RECT 335.42 3.215 335.62 4.345 ;
                 RECT 335.42 3.215 335.62 4.345 ;
             LAYER Metal3 ;
-                RECT 9.935 3.26 335.665 3.46 ;
+                RECT 332.975 3.26 335.665 3.46 ;
+                RECT 9.935 4.1 333.265 4.3 ;
         END
     END Z_N
     PIN VSS
@@ -966,12 +970,12 @@ MACRO mcml_mux4_x8
             RECT 179.42 1.115 179.62 2.665 ;
             RECT 300.38 0.275 300.58 1.405 ;
             RECT 301.82 0.275 302.02 1.405 ;
-            RECT 145.82 1.535 146.02 2.665 ;
-            RECT 265.82 0.275 266.02 1.825 ;
-            RECT 267.26 0.275 267.46 1.825 ;
-            RECT 112.22 2.375 112.42 3.925 ;
-            RECT 231.26 0.275 231.46 3.925 ;
-            RECT 232.7 0.275 232.9 3.925 ;
+            RECT 145.82 2.37 146.02 3.09 ;
+            RECT 265.82 0.275 266.02 3.085 ;
+            RECT 267.26 0.275 267.46 3.085 ;
+            RECT 112.22 2.375 112.42 3.505 ;
+            RECT 231.26 0.275 231.46 3.505 ;
+            RECT 232.7 0.275 232.9 3.505 ;
             RECT 78.62 0.695 78.82 2.665 ;
             RECT 148.22 0.27 148.42 0.99 ;
             RECT 181.82 0.27 182.02 0.99 ;
@@ -982,8 +986,8 @@ MACRO mcml_mux4_x8
             RECT 43.535 0.74 63.985 0.94 ;
             RECT 212.975 0.74 336.625 0.94 ;
             RECT 179.375 1.16 302.065 1.36 ;
-            RECT 145.775 1.58 267.505 1.78 ;
-            RECT 112.175 3.68 232.945 3.88 ;
+            RECT 145.775 2.84 267.505 3.04 ;
+            RECT 112.175 3.26 232.945 3.46 ;
             RECT 78.575 0.74 182.065 0.94 ;
             RECT 61.295 1.16 114.865 1.36 ;
     END

@@ -18,11 +18,13 @@ MACRO mcml_nand2_x1
             LAYER Metal1 ;
                 RECT 12.335 1.995 12.765 2.205 ;
             LAYER Metal2 ;
-                RECT 12.38 1.74 12.58 2.46 ;
-                RECT 12.86 1.955 13.06 4.345 ;
-                RECT 12.86 3.215 13.06 4.345 ;
+                RECT 0.38 2.795 0.58 4.345 ;
+                RECT 11.9 1.535 12.1 3.085 ;
+                RECT 12.38 1.53 12.58 2.25 ;
+                RECT 0.38 3.215 0.58 4.345 ;
             LAYER Metal3 ;
-                RECT 12.335 2 13.105 2.2 ;
+                RECT 11.855 1.58 12.625 1.78 ;
+                RECT 0.335 2.84 12.145 3.04 ;
         END
     END A_P
     PIN A_N
@@ -32,13 +34,11 @@ MACRO mcml_nand2_x1
             LAYER Metal1 ;
                 RECT 14.255 1.995 14.685 2.205 ;
             LAYER Metal2 ;
-                RECT 13.34 3.215 13.54 4.345 ;
-                RECT 13.82 1.955 14.02 3.505 ;
-                RECT 14.3 1.74 14.5 2.46 ;
-                RECT 13.34 3.215 13.54 4.345 ;
+                RECT 0.86 2.375 1.06 4.345 ;
+                RECT 14.3 1.95 14.5 2.67 ;
+                RECT 0.86 3.215 1.06 4.345 ;
             LAYER Metal3 ;
-                RECT 13.775 2 14.545 2.2 ;
-                RECT 13.295 3.26 14.065 3.46 ;
+                RECT 0.815 2.42 14.545 2.62 ;
         END
     END A_N
     PIN B_P
@@ -48,11 +48,11 @@ MACRO mcml_nand2_x1
             LAYER Metal1 ;
                 RECT 6.575 1.995 7.005 2.205 ;
             LAYER Metal2 ;
-                RECT 6.62 1.955 6.82 3.085 ;
-                RECT 14.3 2.795 14.5 4.345 ;
-                RECT 14.3 3.215 14.5 4.345 ;
+                RECT 1.82 1.535 2.02 4.345 ;
+                RECT 6.62 1.53 6.82 2.25 ;
+                RECT 1.82 3.215 2.02 4.345 ;
             LAYER Metal3 ;
-                RECT 6.575 2.84 14.545 3.04 ;
+                RECT 1.775 1.58 6.865 1.78 ;
         END
     END B_P
     PIN B_N
@@ -62,11 +62,11 @@ MACRO mcml_nand2_x1
             LAYER Metal1 ;
                 RECT 9.455 1.995 9.885 2.205 ;
             LAYER Metal2 ;
+                RECT 2.3 3.215 2.5 4.345 ;
                 RECT 9.5 1.955 9.7 3.925 ;
-                RECT 14.78 3.215 14.98 4.345 ;
-                RECT 14.78 3.215 14.98 4.345 ;
+                RECT 2.3 3.215 2.5 4.345 ;
             LAYER Metal3 ;
-                RECT 9.455 3.68 15.025 3.88 ;
+                RECT 2.255 3.68 9.745 3.88 ;
         END
     END B_N
     PIN Z_P
@@ -79,13 +79,13 @@ MACRO mcml_nand2_x1
                 RECT 1.505 5.355 1.665 6.755 ;
                 RECT 1.265 5.355 1.695 5.565 ;
             LAYER Metal2 ;
-                RECT 1.34 4.89 1.54 5.61 ;
-                RECT 13.34 2.16 13.54 2.88 ;
-                RECT 15.74 2.375 15.94 5.185 ;
-                RECT 15.74 3.215 15.94 4.345 ;
+                RECT 1.34 1.955 1.54 5.605 ;
+                RECT 3.26 3.215 3.46 4.345 ;
+                RECT 13.34 1.95 13.54 2.67 ;
+                RECT 3.26 3.215 3.46 4.345 ;
             LAYER Metal3 ;
-                RECT 13.295 2.42 15.985 2.62 ;
-                RECT 1.295 4.94 15.985 5.14 ;
+                RECT 1.295 2 13.585 2.2 ;
+                RECT 1.295 4.1 3.505 4.3 ;
         END
     END Z_P
     PIN Z_N
@@ -101,13 +101,17 @@ MACRO mcml_nand2_x1
                 RECT 3.185 5.355 3.615 5.565 ;
             LAYER Metal2 ;
                 RECT 3.26 5.1 3.46 5.82 ;
-                RECT 15.26 2.37 15.46 3.09 ;
-                RECT 16.22 2.795 16.42 5.605 ;
-                RECT 17.18 2.37 17.38 3.09 ;
-                RECT 16.22 3.215 16.42 4.345 ;
+                RECT 3.74 3.215 3.94 4.345 ;
+                RECT 4.22 3.215 4.42 5.605 ;
+                RECT 12.38 3.21 12.58 3.93 ;
+                RECT 15.26 2.375 15.46 3.925 ;
+                RECT 17.18 2.16 17.38 2.88 ;
+                RECT 3.74 3.215 3.94 4.345 ;
             LAYER Metal3 ;
-                RECT 15.215 2.84 17.425 3.04 ;
-                RECT 3.215 5.36 16.465 5.56 ;
+                RECT 15.215 2.42 17.425 2.62 ;
+                RECT 3.695 3.26 12.625 3.46 ;
+                RECT 12.335 3.68 15.505 3.88 ;
+                RECT 3.215 5.36 4.465 5.56 ;
         END
     END Z_N
     PIN VSS
@@ -146,10 +150,7 @@ MACRO mcml_nand2_x1
                 RECT 2.865 6.495 3.025 7.56 ;
                 RECT 2.665 7.035 3.095 7.245 ;
             LAYER Metal2 ;
-                RECT 16.22 1.74 16.42 2.46 ;
-                RECT 16.7 1.955 16.9 4.345 ;
-            LAYER Metal3 ;
-                RECT 16.175 2 16.945 2.2 ;
+                RECT 16.22 1.955 16.42 4.345 ;
         END
     END VDD
     PIN VN

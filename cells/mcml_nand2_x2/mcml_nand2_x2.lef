@@ -34,11 +34,11 @@ MACRO mcml_nand2_x2
             LAYER Metal2 ;
                 RECT 23.42 3.215 23.62 4.345 ;
                 RECT 24.86 1.74 25.06 2.46 ;
-                RECT 25.34 1.955 25.54 3.505 ;
+                RECT 25.34 1.955 25.54 3.925 ;
                 RECT 23.42 3.215 23.62 4.345 ;
             LAYER Metal3 ;
                 RECT 24.815 2 25.585 2.2 ;
-                RECT 23.375 3.26 25.585 3.46 ;
+                RECT 23.375 3.68 25.585 3.88 ;
         END
     END A_N
     PIN B_P
@@ -62,11 +62,11 @@ MACRO mcml_nand2_x2
             LAYER Metal1 ;
                 RECT 17.135 1.995 17.565 2.205 ;
             LAYER Metal2 ;
-                RECT 17.18 1.955 17.38 3.925 ;
-                RECT 24.86 3.215 25.06 4.345 ;
+                RECT 17.18 1.955 17.38 3.085 ;
+                RECT 24.86 2.795 25.06 4.345 ;
                 RECT 24.86 3.215 25.06 4.345 ;
             LAYER Metal3 ;
-                RECT 17.135 3.68 25.105 3.88 ;
+                RECT 17.135 2.84 25.105 3.04 ;
         END
     END B_N
     PIN Z_P
@@ -80,13 +80,12 @@ MACRO mcml_nand2_x2
                 RECT 1.505 5.355 1.665 6.755 ;
                 RECT 1.265 5.355 1.695 5.565 ;
             LAYER Metal2 ;
-                RECT 1.34 4.89 1.54 5.61 ;
-                RECT 23.9 2.37 24.1 3.09 ;
-                RECT 25.82 2.795 26.02 5.185 ;
+                RECT 1.34 3.215 1.54 5.605 ;
+                RECT 23.9 2.375 24.1 3.505 ;
+                RECT 25.82 3.215 26.02 4.345 ;
                 RECT 25.82 3.215 26.02 4.345 ;
             LAYER Metal3 ;
-                RECT 23.855 2.84 26.065 3.04 ;
-                RECT 1.295 4.94 26.065 5.14 ;
+                RECT 1.295 3.26 26.065 3.46 ;
         END
     END Z_P
     PIN Z_N
@@ -104,12 +103,14 @@ MACRO mcml_nand2_x2
                 RECT 3.185 5.355 3.615 5.565 ;
             LAYER Metal2 ;
                 RECT 3.26 5.1 3.46 5.82 ;
-                RECT 26.3 2.375 26.5 5.605 ;
+                RECT 26.3 3.215 26.5 4.345 ;
+                RECT 26.78 2.375 26.98 5.605 ;
                 RECT 29.18 2.16 29.38 2.88 ;
                 RECT 26.3 3.215 26.5 4.345 ;
             LAYER Metal3 ;
-                RECT 26.255 2.42 29.425 2.62 ;
-                RECT 3.215 5.36 26.545 5.56 ;
+                RECT 26.735 2.42 29.425 2.62 ;
+                RECT 26.255 4.1 27.025 4.3 ;
+                RECT 3.215 5.36 27.025 5.56 ;
         END
     END Z_N
     PIN VSS

@@ -60,11 +60,11 @@ MACRO mcml_nand2_x4
             LAYER Metal1 ;
                 RECT 32.495 1.995 32.925 2.205 ;
             LAYER Metal2 ;
-                RECT 32.54 1.955 32.74 3.505 ;
-                RECT 45.5 3.215 45.7 4.345 ;
+                RECT 32.54 1.955 32.74 3.085 ;
+                RECT 45.5 2.795 45.7 4.345 ;
                 RECT 45.5 3.215 45.7 4.345 ;
             LAYER Metal3 ;
-                RECT 32.495 3.26 45.745 3.46 ;
+                RECT 32.495 2.84 45.745 3.04 ;
         END
     END B_N
     PIN Z_P
@@ -81,13 +81,12 @@ MACRO mcml_nand2_x4
                 RECT 2.625 5.355 2.785 6.755 ;
                 RECT 1.505 5.355 2.785 5.565 ;
             LAYER Metal2 ;
-                RECT 2.3 4.89 2.5 5.61 ;
-                RECT 44.54 2.37 44.74 3.09 ;
-                RECT 46.46 2.795 46.66 5.185 ;
+                RECT 2.3 3.215 2.5 5.605 ;
+                RECT 44.54 2.375 44.74 3.505 ;
+                RECT 46.46 3.215 46.66 4.345 ;
                 RECT 46.46 3.215 46.66 4.345 ;
             LAYER Metal3 ;
-                RECT 44.495 2.84 46.705 3.04 ;
-                RECT 2.255 4.94 46.705 5.14 ;
+                RECT 2.255 3.26 46.705 3.46 ;
         END
     END Z_P
     PIN Z_N
@@ -110,13 +109,14 @@ MACRO mcml_nand2_x4
                 RECT 4.865 5.355 6.145 5.565 ;
             LAYER Metal2 ;
                 RECT 5.66 5.1 5.86 5.82 ;
-                RECT 46.94 2.375 47.14 5.605 ;
-                RECT 47.9 2.16 48.1 2.88 ;
+                RECT 46.94 3.215 47.14 4.345 ;
+                RECT 47.9 2.375 48.1 5.605 ;
                 RECT 52.7 2.16 52.9 2.88 ;
                 RECT 46.94 3.215 47.14 4.345 ;
             LAYER Metal3 ;
-                RECT 46.895 2.42 52.945 2.62 ;
-                RECT 5.615 5.36 47.185 5.56 ;
+                RECT 47.855 2.42 52.945 2.62 ;
+                RECT 46.895 4.1 48.145 4.3 ;
+                RECT 5.615 5.36 48.145 5.56 ;
         END
     END Z_N
     PIN VSS

@@ -18,11 +18,11 @@ MACRO mcml_nand2_x8
             LAYER Metal1 ;
                 RECT 80.015 1.995 80.445 2.205 ;
             LAYER Metal2 ;
-                RECT 80.06 1.95 80.26 2.67 ;
-                RECT 84.38 2.375 84.58 4.345 ;
-                RECT 84.38 3.215 84.58 4.345 ;
+                RECT 0.38 2.795 0.58 4.345 ;
+                RECT 80.06 1.955 80.26 3.085 ;
+                RECT 0.38 3.215 0.58 4.345 ;
             LAYER Metal3 ;
-                RECT 80.015 2.42 84.625 2.62 ;
+                RECT 0.335 2.84 80.305 3.04 ;
         END
     END A_P
     PIN A_N
@@ -32,11 +32,11 @@ MACRO mcml_nand2_x8
             LAYER Metal1 ;
                 RECT 89.135 1.995 89.565 2.205 ;
             LAYER Metal2 ;
-                RECT 84.86 1.955 85.06 4.345 ;
-                RECT 89.18 1.74 89.38 2.46 ;
-                RECT 84.86 3.215 85.06 4.345 ;
+                RECT 0.86 2.375 1.06 4.345 ;
+                RECT 89.18 1.95 89.38 2.67 ;
+                RECT 0.86 3.215 1.06 4.345 ;
             LAYER Metal3 ;
-                RECT 84.815 2 89.425 2.2 ;
+                RECT 0.815 2.42 89.425 2.62 ;
         END
     END A_N
     PIN B_P
@@ -46,11 +46,11 @@ MACRO mcml_nand2_x8
             LAYER Metal1 ;
                 RECT 45.455 1.995 45.885 2.205 ;
             LAYER Metal2 ;
-                RECT 45.5 1.955 45.7 3.505 ;
-                RECT 85.82 3.215 86.02 4.345 ;
-                RECT 85.82 3.215 86.02 4.345 ;
+                RECT 1.82 0.695 2.02 4.345 ;
+                RECT 45.5 0.695 45.7 2.245 ;
+                RECT 1.82 3.215 2.02 4.345 ;
             LAYER Metal3 ;
-                RECT 45.455 3.26 86.065 3.46 ;
+                RECT 1.775 0.74 45.745 0.94 ;
         END
     END B_P
     PIN B_N
@@ -60,11 +60,11 @@ MACRO mcml_nand2_x8
             LAYER Metal1 ;
                 RECT 62.735 1.995 63.165 2.205 ;
             LAYER Metal2 ;
-                RECT 62.78 1.955 62.98 3.085 ;
-                RECT 86.3 2.795 86.5 4.345 ;
-                RECT 86.3 3.215 86.5 4.345 ;
+                RECT 2.3 1.535 2.5 4.345 ;
+                RECT 62.78 1.53 62.98 2.25 ;
+                RECT 2.3 3.215 2.5 4.345 ;
             LAYER Metal3 ;
-                RECT 62.735 2.84 86.545 3.04 ;
+                RECT 2.255 1.58 63.025 1.78 ;
         END
     END B_N
     PIN Z_P
@@ -87,11 +87,13 @@ MACRO mcml_nand2_x8
                 RECT 4.865 5.355 5.025 6.755 ;
                 RECT 1.505 5.355 5.025 5.565 ;
             LAYER Metal2 ;
-                RECT 4.7 4.89 4.9 5.61 ;
-                RECT 87.26 2.375 87.46 5.185 ;
-                RECT 87.26 3.215 87.46 4.345 ;
+                RECT 2.78 1.955 2.98 5.605 ;
+                RECT 3.26 3.215 3.46 4.345 ;
+                RECT 81.5 1.95 81.7 2.67 ;
+                RECT 3.26 3.215 3.46 4.345 ;
             LAYER Metal3 ;
-                RECT 4.655 4.94 87.505 5.14 ;
+                RECT 2.735 2 81.745 2.2 ;
+                RECT 2.735 3.26 3.505 3.46 ;
         END
     END Z_P
     PIN Z_N
@@ -123,14 +125,15 @@ MACRO mcml_nand2_x8
                 RECT 10.145 5.355 10.305 6.755 ;
                 RECT 6.785 5.355 10.305 5.565 ;
             LAYER Metal2 ;
-                RECT 9.98 5.1 10.18 5.82 ;
-                RECT 87.74 2.795 87.94 5.605 ;
-                RECT 90.62 2.37 90.82 3.09 ;
-                RECT 99.74 2.37 99.94 3.09 ;
-                RECT 87.74 3.215 87.94 4.345 ;
+                RECT 3.74 3.215 3.94 4.345 ;
+                RECT 7.1 3.635 7.3 5.605 ;
+                RECT 90.62 2.375 90.82 3.925 ;
+                RECT 99.74 2.16 99.94 2.88 ;
+                RECT 3.74 3.215 3.94 4.345 ;
             LAYER Metal3 ;
-                RECT 87.695 2.84 99.985 3.04 ;
-                RECT 9.935 5.36 87.985 5.56 ;
+                RECT 90.575 2.42 99.985 2.62 ;
+                RECT 7.055 3.68 90.865 3.88 ;
+                RECT 3.695 4.1 7.345 4.3 ;
         END
     END Z_N
     PIN VSS

@@ -19,12 +19,13 @@ MACRO mcml_xor2_x1
                 RECT 12.335 1.995 12.765 2.205 ;
                 RECT 16.175 1.995 16.605 2.205 ;
             LAYER Metal2 ;
-                RECT 12.38 1.53 12.58 2.25 ;
+                RECT 12.38 1.955 12.58 3.085 ;
                 RECT 14.78 1.535 14.98 4.345 ;
                 RECT 16.22 1.53 16.42 2.25 ;
                 RECT 14.78 3.215 14.98 4.345 ;
             LAYER Metal3 ;
-                RECT 12.335 1.58 16.465 1.78 ;
+                RECT 14.735 1.58 16.465 1.78 ;
+                RECT 12.335 2.84 15.025 3.04 ;
         END
     END A_P
     PIN A_N
@@ -51,11 +52,11 @@ MACRO mcml_xor2_x1
             LAYER Metal1 ;
                 RECT 6.575 1.995 7.005 2.205 ;
             LAYER Metal2 ;
-                RECT 6.62 1.955 6.82 4.765 ;
-                RECT 16.22 3.215 16.42 4.765 ;
+                RECT 6.62 1.955 6.82 5.185 ;
+                RECT 16.22 3.215 16.42 5.185 ;
                 RECT 16.22 3.215 16.42 4.345 ;
             LAYER Metal3 ;
-                RECT 6.575 4.52 16.465 4.72 ;
+                RECT 6.575 4.94 16.465 5.14 ;
         END
     END B_P
     PIN B_N
@@ -84,13 +85,16 @@ MACRO mcml_xor2_x1
                 RECT 1.505 5.355 1.665 6.755 ;
                 RECT 1.265 5.355 1.695 5.565 ;
             LAYER Metal2 ;
-                RECT 1.34 3.215 1.54 5.605 ;
-                RECT 13.34 2.375 13.54 3.505 ;
+                RECT 1.34 2.375 1.54 5.605 ;
+                RECT 13.34 2.16 13.54 2.88 ;
+                RECT 13.82 1.115 14.02 2.665 ;
                 RECT 17.66 3.215 17.86 4.345 ;
-                RECT 19.1 2.375 19.3 3.505 ;
+                RECT 19.1 1.115 19.3 4.345 ;
                 RECT 17.66 3.215 17.86 4.345 ;
             LAYER Metal3 ;
-                RECT 1.295 3.26 19.345 3.46 ;
+                RECT 13.775 1.16 19.345 1.36 ;
+                RECT 1.295 2.42 14.065 2.62 ;
+                RECT 17.615 4.1 19.345 4.3 ;
         END
     END Z_P
     PIN Z_N
@@ -105,14 +109,16 @@ MACRO mcml_xor2_x1
                 RECT 3.425 5.355 3.585 6.755 ;
                 RECT 3.185 5.355 3.615 5.565 ;
             LAYER Metal2 ;
-                RECT 3.26 2.795 3.46 5.605 ;
+                RECT 3.26 5.1 3.46 5.82 ;
                 RECT 15.26 2.16 15.46 2.88 ;
-                RECT 17.18 2.37 17.38 3.09 ;
-                RECT 18.14 2.795 18.34 4.345 ;
+                RECT 15.74 2.375 15.94 5.605 ;
+                RECT 17.18 2.16 17.38 2.88 ;
+                RECT 18.14 3.215 18.34 4.345 ;
                 RECT 18.14 3.215 18.34 4.345 ;
             LAYER Metal3 ;
                 RECT 15.215 2.42 17.425 2.62 ;
-                RECT 3.215 2.84 18.385 3.04 ;
+                RECT 15.695 3.26 18.385 3.46 ;
+                RECT 3.215 5.36 15.985 5.56 ;
         END
     END Z_N
     PIN VSS
@@ -213,19 +219,20 @@ MACRO mcml_xor2_x1
             RECT 19.725 0.315 19.885 1.73 ;
             RECT 18.705 0.315 19.885 0.525 ;
         LAYER Metal2 ;
-            RECT 4.7 0.695 4.9 2.665 ;
-            RECT 9.02 0.27 9.22 0.99 ;
-            RECT 10.46 0.27 10.66 0.99 ;
-            RECT 11.42 0.695 11.62 2.665 ;
-            RECT 17.18 0.27 17.38 0.99 ;
-            RECT 19.1 0.27 19.3 0.99 ;
-            RECT 8.54 1.115 8.74 2.665 ;
-            RECT 13.34 0.275 13.54 1.405 ;
-            RECT 15.26 0.275 15.46 1.405 ;
+            RECT 4.7 1.115 4.9 2.665 ;
+            RECT 9.02 0.275 9.22 1.405 ;
+            RECT 10.46 0.275 10.66 1.405 ;
+            RECT 11.42 2.375 11.62 4.765 ;
+            RECT 17.66 0.27 17.86 0.99 ;
+            RECT 19.58 0.275 19.78 4.765 ;
+            RECT 8.54 0.695 8.74 2.665 ;
+            RECT 13.34 0.27 13.54 0.99 ;
+            RECT 15.26 0.27 15.46 0.99 ;
         LAYER Metal3 ;
-            RECT 4.655 0.74 10.705 0.94 ;
-            RECT 11.375 0.74 19.345 0.94 ;
-            RECT 8.495 1.16 15.505 1.36 ;
+            RECT 4.655 1.16 10.705 1.36 ;
+            RECT 17.615 0.74 19.825 0.94 ;
+            RECT 11.375 4.52 19.825 4.72 ;
+            RECT 8.495 0.74 15.505 0.94 ;
     END
 END mcml_xor2_x1
 END LIBRARY

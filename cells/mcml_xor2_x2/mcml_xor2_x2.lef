@@ -19,12 +19,12 @@ MACRO mcml_xor2_x2
                 RECT 21.935 1.995 22.365 2.205 ;
                 RECT 27.695 1.995 28.125 2.205 ;
             LAYER Metal2 ;
-                RECT 21.98 1.74 22.18 2.46 ;
-                RECT 25.82 1.955 26.02 4.345 ;
-                RECT 27.74 1.74 27.94 2.46 ;
+                RECT 21.98 1.95 22.18 2.67 ;
+                RECT 25.82 2.375 26.02 4.345 ;
+                RECT 27.74 1.95 27.94 2.67 ;
                 RECT 25.82 3.215 26.02 4.345 ;
             LAYER Metal3 ;
-                RECT 21.935 2 27.985 2.2 ;
+                RECT 21.935 2.42 27.985 2.62 ;
         END
     END A_P
     PIN A_N
@@ -50,11 +50,11 @@ MACRO mcml_xor2_x2
             LAYER Metal1 ;
                 RECT 12.335 1.995 12.765 2.205 ;
             LAYER Metal2 ;
-                RECT 12.38 1.53 12.58 2.25 ;
-                RECT 27.26 1.535 27.46 4.345 ;
+                RECT 12.38 1.955 12.58 3.085 ;
+                RECT 27.26 2.795 27.46 4.345 ;
                 RECT 27.26 3.215 27.46 4.345 ;
             LAYER Metal3 ;
-                RECT 12.335 1.58 27.505 1.78 ;
+                RECT 12.335 2.84 27.505 3.04 ;
         END
     END B_P
     PIN B_N
@@ -85,13 +85,15 @@ MACRO mcml_xor2_x2
                 RECT 1.505 5.355 1.665 6.755 ;
                 RECT 1.265 5.355 1.695 5.565 ;
             LAYER Metal2 ;
-                RECT 1.34 2.795 1.54 5.605 ;
-                RECT 23.9 2.37 24.1 3.09 ;
-                RECT 28.7 2.795 28.9 4.345 ;
-                RECT 32.06 2.37 32.26 3.09 ;
+                RECT 1.34 4.055 1.54 5.605 ;
+                RECT 23.9 0.695 24.1 4.345 ;
+                RECT 28.7 3.215 28.9 4.345 ;
+                RECT 32.06 0.695 32.26 4.345 ;
                 RECT 28.7 3.215 28.9 4.345 ;
             LAYER Metal3 ;
-                RECT 1.295 2.84 32.305 3.04 ;
+                RECT 23.855 0.74 32.305 0.94 ;
+                RECT 1.295 4.1 24.145 4.3 ;
+                RECT 28.655 4.1 32.305 4.3 ;
         END
     END Z_P
     PIN Z_N
@@ -109,11 +111,11 @@ MACRO mcml_xor2_x2
                 RECT 3.185 5.355 3.615 5.565 ;
             LAYER Metal2 ;
                 RECT 3.26 5.1 3.46 5.82 ;
-                RECT 26.78 2.375 26.98 5.605 ;
-                RECT 29.18 2.375 29.38 4.345 ;
+                RECT 26.78 1.955 26.98 5.605 ;
+                RECT 29.18 1.955 29.38 4.345 ;
                 RECT 29.18 3.215 29.38 4.345 ;
             LAYER Metal3 ;
-                RECT 26.735 2.42 29.425 2.62 ;
+                RECT 26.735 2 29.425 2.2 ;
                 RECT 3.215 5.36 27.025 5.56 ;
         END
     END Z_N
@@ -236,16 +238,16 @@ MACRO mcml_xor2_x2
             RECT 10.46 0.695 10.66 2.665 ;
             RECT 16.7 0.27 16.9 0.99 ;
             RECT 18.14 0.27 18.34 0.99 ;
-            RECT 21.02 0.695 21.22 2.665 ;
-            RECT 30.14 0.27 30.34 0.99 ;
-            RECT 31.58 0.27 31.78 0.99 ;
-            RECT 16.22 1.115 16.42 2.665 ;
-            RECT 24.38 0.275 24.58 1.405 ;
-            RECT 25.82 0.275 26.02 1.405 ;
+            RECT 21.02 1.115 21.22 2.665 ;
+            RECT 30.14 0.275 30.34 1.405 ;
+            RECT 31.58 0.275 31.78 1.405 ;
+            RECT 16.22 1.535 16.42 2.665 ;
+            RECT 24.38 0.275 24.58 1.825 ;
+            RECT 25.82 0.275 26.02 1.825 ;
         LAYER Metal3 ;
             RECT 10.415 0.74 18.385 0.94 ;
-            RECT 20.975 0.74 31.825 0.94 ;
-            RECT 16.175 1.16 26.065 1.36 ;
+            RECT 20.975 1.16 31.825 1.36 ;
+            RECT 16.175 1.58 26.065 1.78 ;
     END
 END mcml_xor2_x2
 END LIBRARY

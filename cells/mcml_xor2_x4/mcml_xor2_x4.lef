@@ -37,10 +37,11 @@ MACRO mcml_xor2_x4
             LAYER Metal2 ;
                 RECT 46.46 1.74 46.66 2.46 ;
                 RECT 48.86 1.955 49.06 4.345 ;
-                RECT 56.06 1.74 56.26 2.46 ;
+                RECT 56.06 1.95 56.26 2.67 ;
                 RECT 48.86 3.215 49.06 4.345 ;
             LAYER Metal3 ;
-                RECT 46.415 2 56.305 2.2 ;
+                RECT 46.415 2 49.105 2.2 ;
+                RECT 48.815 2.42 56.305 2.62 ;
         END
     END A_N
     PIN B_P
@@ -50,11 +51,11 @@ MACRO mcml_xor2_x4
             LAYER Metal1 ;
                 RECT 23.375 1.995 23.805 2.205 ;
             LAYER Metal2 ;
-                RECT 23.42 1.955 23.62 3.925 ;
-                RECT 49.82 3.215 50.02 4.345 ;
+                RECT 23.42 1.955 23.62 3.085 ;
+                RECT 49.82 2.795 50.02 4.345 ;
                 RECT 49.82 3.215 50.02 4.345 ;
             LAYER Metal3 ;
-                RECT 23.375 3.68 50.065 3.88 ;
+                RECT 23.375 2.84 50.065 3.04 ;
         END
     END B_P
     PIN B_N
@@ -90,13 +91,14 @@ MACRO mcml_xor2_x4
                 RECT 2.625 5.355 2.785 6.755 ;
                 RECT 1.505 5.355 2.785 5.565 ;
             LAYER Metal2 ;
-                RECT 2.3 2.795 2.5 5.605 ;
-                RECT 45.5 2.37 45.7 3.09 ;
-                RECT 51.26 2.795 51.46 4.345 ;
-                RECT 57.5 2.37 57.7 3.09 ;
+                RECT 2.3 4.055 2.5 5.605 ;
+                RECT 45.5 0.695 45.7 4.345 ;
+                RECT 51.26 3.215 51.46 4.345 ;
+                RECT 57.5 0.695 57.7 2.665 ;
                 RECT 51.26 3.215 51.46 4.345 ;
             LAYER Metal3 ;
-                RECT 2.255 2.84 57.745 3.04 ;
+                RECT 45.455 0.74 57.745 0.94 ;
+                RECT 2.255 4.1 51.505 4.3 ;
         END
     END Z_P
     PIN Z_N
@@ -119,13 +121,14 @@ MACRO mcml_xor2_x4
                 RECT 4.865 5.355 6.145 5.565 ;
             LAYER Metal2 ;
                 RECT 5.66 5.1 5.86 5.82 ;
-                RECT 50.3 2.16 50.5 2.88 ;
-                RECT 51.74 2.375 51.94 5.605 ;
-                RECT 52.7 2.16 52.9 2.88 ;
+                RECT 50.3 1.95 50.5 2.67 ;
+                RECT 51.74 3.215 51.94 4.345 ;
+                RECT 52.7 1.955 52.9 5.605 ;
                 RECT 51.74 3.215 51.94 4.345 ;
             LAYER Metal3 ;
-                RECT 50.255 2.42 52.945 2.62 ;
-                RECT 5.615 5.36 51.985 5.56 ;
+                RECT 50.255 2 52.945 2.2 ;
+                RECT 51.695 3.26 52.945 3.46 ;
+                RECT 5.615 5.36 52.945 5.56 ;
         END
     END Z_N
     PIN VSS
@@ -281,16 +284,16 @@ MACRO mcml_xor2_x4
             RECT 21.5 0.695 21.7 2.665 ;
             RECT 32.06 0.27 32.26 0.99 ;
             RECT 33.5 0.27 33.7 0.99 ;
-            RECT 40.22 0.695 40.42 2.665 ;
-            RECT 55.58 0.27 55.78 0.99 ;
-            RECT 57.02 0.27 57.22 0.99 ;
-            RECT 31.1 1.115 31.3 2.665 ;
-            RECT 45.98 0.275 46.18 1.405 ;
-            RECT 47.42 0.275 47.62 1.405 ;
+            RECT 40.22 1.115 40.42 2.665 ;
+            RECT 55.58 0.275 55.78 1.405 ;
+            RECT 57.02 0.275 57.22 1.405 ;
+            RECT 31.1 2.16 31.3 2.88 ;
+            RECT 45.98 0.275 46.18 2.665 ;
+            RECT 47.42 0.275 47.62 2.665 ;
         LAYER Metal3 ;
             RECT 21.455 0.74 33.745 0.94 ;
-            RECT 40.175 0.74 57.265 0.94 ;
-            RECT 31.055 1.16 47.665 1.36 ;
+            RECT 40.175 1.16 57.265 1.36 ;
+            RECT 31.055 2.42 47.665 2.62 ;
     END
 END mcml_xor2_x4
 END LIBRARY

@@ -19,12 +19,12 @@ MACRO mcml_xor2_x8
                 RECT 80.015 1.995 80.445 2.205 ;
                 RECT 98.255 1.995 98.685 2.205 ;
             LAYER Metal2 ;
-                RECT 80.06 1.955 80.26 3.505 ;
-                RECT 93.5 3.215 93.7 4.345 ;
-                RECT 98.3 1.955 98.5 3.505 ;
-                RECT 93.5 3.215 93.7 4.345 ;
+                RECT 0.38 2.795 0.58 4.345 ;
+                RECT 80.06 1.955 80.26 3.085 ;
+                RECT 98.3 1.955 98.5 3.085 ;
+                RECT 0.38 3.215 0.58 4.345 ;
             LAYER Metal3 ;
-                RECT 80.015 3.26 98.545 3.46 ;
+                RECT 0.335 2.84 98.545 3.04 ;
         END
     END A_P
     PIN A_N
@@ -35,12 +35,13 @@ MACRO mcml_xor2_x8
                 RECT 89.135 1.995 89.565 2.205 ;
                 RECT 107.375 1.995 107.805 2.205 ;
             LAYER Metal2 ;
-                RECT 89.18 1.74 89.38 2.46 ;
-                RECT 93.98 1.955 94.18 4.345 ;
+                RECT 0.86 2.375 1.06 4.345 ;
+                RECT 89.18 1.95 89.38 2.67 ;
                 RECT 107.42 1.74 107.62 2.46 ;
-                RECT 93.98 3.215 94.18 4.345 ;
+                RECT 0.86 3.215 1.06 4.345 ;
             LAYER Metal3 ;
                 RECT 89.135 2 107.665 2.2 ;
+                RECT 0.815 2.42 89.425 2.62 ;
         END
     END A_N
     PIN B_P
@@ -50,11 +51,11 @@ MACRO mcml_xor2_x8
             LAYER Metal1 ;
                 RECT 45.455 1.995 45.885 2.205 ;
             LAYER Metal2 ;
-                RECT 45.5 1.955 45.7 3.925 ;
-                RECT 94.94 3.215 95.14 4.345 ;
-                RECT 94.94 3.215 95.14 4.345 ;
+                RECT 1.82 1.535 2.02 4.345 ;
+                RECT 45.5 1.53 45.7 2.25 ;
+                RECT 1.82 3.215 2.02 4.345 ;
             LAYER Metal3 ;
-                RECT 45.455 3.68 95.185 3.88 ;
+                RECT 1.775 1.58 45.745 1.78 ;
         END
     END B_P
     PIN B_N
@@ -64,11 +65,11 @@ MACRO mcml_xor2_x8
             LAYER Metal1 ;
                 RECT 62.735 1.995 63.165 2.205 ;
             LAYER Metal2 ;
-                RECT 62.78 1.95 62.98 2.67 ;
-                RECT 95.42 2.375 95.62 4.345 ;
-                RECT 95.42 3.215 95.62 4.345 ;
+                RECT 2.3 3.215 2.5 4.345 ;
+                RECT 62.78 1.955 62.98 3.925 ;
+                RECT 2.3 3.215 2.5 4.345 ;
             LAYER Metal3 ;
-                RECT 62.735 2.42 95.665 2.62 ;
+                RECT 2.255 3.68 63.025 3.88 ;
         END
     END B_N
     PIN Z_P
@@ -100,13 +101,15 @@ MACRO mcml_xor2_x8
                 RECT 4.865 5.355 5.025 6.755 ;
                 RECT 1.505 5.355 5.025 5.565 ;
             LAYER Metal2 ;
-                RECT 4.7 2.795 4.9 5.605 ;
-                RECT 87.74 2.37 87.94 3.09 ;
-                RECT 96.38 2.795 96.58 4.345 ;
-                RECT 108.86 2.37 109.06 3.09 ;
-                RECT 96.38 3.215 96.58 4.345 ;
+                RECT 2.78 1.955 2.98 5.605 ;
+                RECT 3.26 3.215 3.46 4.345 ;
+                RECT 81.5 1.115 81.7 2.665 ;
+                RECT 108.86 1.115 109.06 2.665 ;
+                RECT 3.26 3.215 3.46 4.345 ;
             LAYER Metal3 ;
-                RECT 4.655 2.84 109.105 3.04 ;
+                RECT 81.455 1.16 109.105 1.36 ;
+                RECT 2.735 2 81.745 2.2 ;
+                RECT 2.735 3.26 3.505 3.46 ;
         END
     END Z_P
     PIN Z_N
@@ -138,13 +141,14 @@ MACRO mcml_xor2_x8
                 RECT 10.145 5.355 10.305 6.755 ;
                 RECT 6.785 5.355 10.305 5.565 ;
             LAYER Metal2 ;
-                RECT 9.98 5.1 10.18 5.82 ;
-                RECT 96.86 2.375 97.06 5.605 ;
+                RECT 3.74 3.215 3.94 4.345 ;
+                RECT 7.1 4.055 7.3 5.605 ;
+                RECT 90.62 2.375 90.82 4.345 ;
                 RECT 99.74 2.16 99.94 2.88 ;
-                RECT 96.86 3.215 97.06 4.345 ;
+                RECT 3.74 3.215 3.94 4.345 ;
             LAYER Metal3 ;
-                RECT 96.815 2.42 99.985 2.62 ;
-                RECT 9.935 5.36 97.105 5.56 ;
+                RECT 90.575 2.42 99.985 2.62 ;
+                RECT 3.695 4.1 90.865 4.3 ;
         END
     END Z_N
     PIN VSS
@@ -371,13 +375,13 @@ MACRO mcml_xor2_x8
             RECT 78.62 0.695 78.82 2.665 ;
             RECT 106.94 0.27 107.14 0.99 ;
             RECT 108.38 0.27 108.58 0.99 ;
-            RECT 61.34 1.115 61.54 2.665 ;
-            RECT 88.7 0.275 88.9 1.405 ;
-            RECT 90.14 0.275 90.34 1.405 ;
+            RECT 61.34 1.535 61.54 2.665 ;
+            RECT 88.7 0.275 88.9 1.825 ;
+            RECT 90.14 0.275 90.34 1.825 ;
         LAYER Metal3 ;
             RECT 43.535 0.74 63.985 0.94 ;
             RECT 78.575 0.74 108.625 0.94 ;
-            RECT 61.295 1.16 90.385 1.36 ;
+            RECT 61.295 1.58 90.385 1.78 ;
     END
 END mcml_xor2_x8
 END LIBRARY

@@ -34,16 +34,29 @@ committed.
 Magic 8.3 with the kit's technology, started with
 `-rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc` (the rc file
 is used in place, not copied). `char/extract.tcl` reads the cell's GDS and
-runs `extract do resistance`, `extract all`, `ext2sim labels on`, `ext2sim`,
-`extresist tolerance 10`, `extresist all`, then `ext2spice lvs`,
-`ext2spice cthresh 0`, `ext2spice extresist on`. The netlist
+runs `extract all`, then `ext2spice lvs`, `ext2spice cthresh 0`,
+`ext2spice merge aggressive`. The netlist
 (`$(B)/char/<cell>/extracted.spice`) holds the kit devices as subcircuits
-(`sg13_lv_nmos`, `sg13_lv_pmos`, with `ad as pd ps` from the layout), every
-coupling and ground capacitance (no threshold), and the wire resistance of
-every net as a resistor network between device terminals and pins. A cell
-takes 0.3 s (X1 buffer) to 3 s (X8 flip-flop). The ports of the subcircuit
-are named by the pin labels and must equal the LEF pins, or the bench stops.
-Magic is on the image; klayout-pex is not needed.
+(`sg13_lv_nmos`, `sg13_lv_pmos`, with `ad as pd ps` from the layout and the
+fingers of a device merged into one instance with `M=`) and every coupling
+and ground capacitance of every net (no threshold). The ports of the
+subcircuit are named by the pin labels and must equal the LEF pins, or the
+bench stops. Magic is on the image; klayout-pex is not needed.
+
+**Why no wire resistance.** A first version added it (`extract do
+resistance`, `extresist all`, `ext2spice extresist on`). Measured on
+`mcml_and2_x4` at tt (A -> Z, 25-350 ps input, 1-16 fF): the resistive
+netlist was 34-37 % slower (143 against 106 ps at 25 ps, 1 fF), but not
+for its resistance: the largest wire resistance on a signal net of the
+biggest cell, `mcml_mux4_x8`, sums to 0.8 kOhm over all its segments, small
+against the 1.9 kOhm of an X8 load. It also carried nearly twice the
+capacitance on the outputs (Z_N 25.5 fF against 13.6 fF to all nets), the
+excess as capacitance to VSS (5.95 fF against 0.57 fF), which is the drain
+diffusion that the device models already count from `ad`/`pd`: the
+resistive flow counts it twice. The lumped netlist also keeps each device
+whole (8 instances for the X4 AND2 against 80 fingers, 17 against 624 for
+the X8 MUX4), which makes the full characterization 30 times faster (0.8 s
+against 25 s for the bench above).
 
 ## Corners, supplies and bias
 
@@ -98,7 +111,7 @@ own VDD source, so its current is measured alone.
    slowly at the end: near its low level the PMOS load is close to
    saturation, so its small-signal resistance (50 kOhm at tt, 0.5/0.18 um
    at VP = 0.339 V, 0.3 V from VDD) is over three times the 15 kOhm of its
-   large-signal swing; the X1 latch needs 4 ns rows, the X2 8 ns at tt.
+   large-signal swing; the X1 latch and flip-flop need 4 ns rows at tt.
 3. Each output rail is sampled (latch, flip-flop: 10 ps before the end of each row) and read as
    1 above VDD - swing/2 (CMOS rails: above VDD/2). The rows become a vector
    table (inputs, sampled outputs) that an Icarus Verilog testbench applies
@@ -181,7 +194,8 @@ Per cell and corner, into `char/data/<cell>.<corner>.json`:
 * **Maximum toggle rate.** Gates: the first arc's input toggles (25 ps
   edges, 4 fF) at 0.125, 0.25, 0.5, 1, 2, 4, 8 GHz, then in steps of
   2^(1/8) above the last pass; the rate is the highest at which the output
-  still reaches 90 % of the stated swing of the corner. Latch and flip-flop: the clock rate of a
+  still reaches 90 % of the stated swing of the corner. One deck a
+  frequency: each runs six periods with a step of 2 % of its own period. Latch and flip-flop: the clock rate of a
   divide-by-two (flip-flop with Q fed back inverted to D; two latches on
   opposite clock phases in a loop), which must also toggle once per clock
   period.
