@@ -5,7 +5,7 @@
 #               electrical benches, post-layout model checks and views (char-test)
 #   make char-all  full characterization into char/data, lib/, docs/datasheet/
 #   make lef-update  copy regenerated LEF into cells/ (committed; CI compares)
-#   make bench  generation wall time into reports/bench.md
+#   make bench  generation wall time and characterization times into reports/bench.md
 #   make report reports/cells.md from the last test build
 # Stages are timed into build/times.tsv; `make times` summarises them in reports/times.md.
 
@@ -109,8 +109,13 @@ spice-test:
 
 test: unit readback drc lvs storage faults lef-check lef-openroad spice-test char-test
 
+# Generation wall time, then the characterization stage times of the last
+# char-test and char-all runs.
 bench: $(PEMSYN)
-	scripts/bench.sh $(SIZES) $(DESCS) >reports/bench.md
+	mkdir -p $(B)
+	scripts/bench.sh $(SIZES) $(DESCS) >$(B)/bench_gen.md
+	$(CHAR_PY) char/report.py --times $(CHAR)/times --out $(B)/bench_char.md $(CELLS)
+	cat $(B)/bench_gen.md $(B)/bench_char.md >reports/bench.md
 
 report:
 	python3 scripts/cells_report.py $(B) >reports/cells.md

@@ -624,13 +624,20 @@ def toggle(cell, corner, sz, bias, net, arcs, kind, wd):
         tstop = T_PRE + n_per / f
         tab = b.run(wd, "%s_%.0fMHz" % (name, f / 1e6), tstop, 0.02 / f, vec)
         t = tab["time"]
-        per = 1 / f if kind is None else 2 / f
-        w = window(t, tab["out"], tstop - 2 * per, tstop)
-        good = True
-        if kind is not None:
-            n = sum(1 for a_, c_ in zip(w, w[1:]) if (a_ < 0) != (c_ < 0))
-            good = n == 4
-        amp = (max(w) - min(w)) / 2
+        # The level the output holds just before each of the last four
+        # edges that move it: a gate's input edges, the flip-flop's rising
+        # clock edges, the measured latch's opening edges. Its smallest
+        # magnitude is the swing reached; the signs must alternate. (The
+        # peak would count the kick of a fast input edge through Cgd.)
+        if kind is None:
+            step, first = 0.5 / f, T_PRE
+        else:
+            step, first = 1 / f, T_PRE + (0.5 / f if kind == "latch" else 0.0)
+        n = int((tstop - first) / step + 1e-6)
+        ts = [first + k * step - 0.02 / f for k in range(n - 3, n + 1)]
+        lv = [at(t, tab["out"], x) for x in ts]
+        good = all((a_ < 0) != (c_ < 0) for a_, c_ in zip(lv, lv[1:]))
+        amp = min(abs(v) for v in lv)
         return good and amp >= TOGGLE_FRAC * b.sw, window(t, tab["i"], tstop - 4e-9, tstop), amp
 
     coarse = [f for f in (0.125e9, 0.25e9, 0.5e9, 1e9, 2e9, 4e9, 8e9, 16e9) if f <= fcap]

@@ -8,8 +8,8 @@
 #                   regenerate to the committed bytes, OpenSTA reads the Liberty,
 #                   one arc per cell re-simulated within 10 % of its table
 #   make char-all   full characterization of every cell at tt and ss into
-#                   char/data, then lib/pemsyn_{tt,ss}.lib, docs/datasheet/,
-#                   reports/char_bench.md
+#                   char/data, then lib/pemsyn_{tt,ss}.lib, docs/datasheet/
+#                   (the root Makefile's `make bench` reports the stage times)
 # CHAR_BIAS=cell (default) biases with the operating point of spice/mcml_bias.sp
 # at each corner; CHAR_BIAS=sizes with the tt "bias" of the sizing table.
 # Everything simulated lands in $(B)/char; stage times in $(B)/char/times.
@@ -36,7 +36,7 @@ CHAR_FAULT_SIG := $(if $(filter mcml_mux2_x1,$(CHAR_FAULT_CELL)),S,A)
 CHAR_LIBS := lib/pemsyn_tt.lib lib/pemsyn_ss.lib
 
 .SECONDEXPANSION:
-.PHONY: char-test char-all char-views char-bench
+.PHONY: char-test char-all char-views
 
 # Extraction with parasitics: Magic, the kit's magicrc, devices + R + C.
 $(CHAR)/%/extracted.spice: $(B)/cells/.stamp char/extract.tcl
@@ -146,7 +146,3 @@ char-views:
 
 char-all: $(foreach c,$(CELLS),$(CHAR)/$(c)/full_tt.ok $(CHAR)/$(c)/full_ss.ok)
 	$(call CHAR_VIEWS_CMDS,lib,docs/datasheet)
-	$(CHAR_PY) char/report.py --times $(CHAR)/times --out reports/char_bench.md $(CELLS)
-
-char-bench:
-	$(CHAR_PY) char/report.py --times $(CHAR)/times --out reports/char_bench.md $(CELLS)

@@ -31,7 +31,7 @@ OpenSTA reading the Liberty, one arc per cell re-simulated):
     make -j$(nproc) test
 
 `make char-all` re-characterizes every cell at tt and ss into `char/data`
-and writes `lib/`, `docs/datasheet/` and `reports/char_bench.md` (run it and
+and writes `lib/` and `docs/datasheet/` (run it and
 commit the results whenever a layout or the sizing table changes; the test
 command re-simulates one arc a cell against the committed tables).
 

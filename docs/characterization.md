@@ -8,9 +8,9 @@ datasheet per cell (`docs/datasheet/<cell>.md`). It works on whatever cells
 from the LEF pemsyn writes, its logic from its Verilog model, so a new cell
 needs only its model (and a `make char-all` for its views).
 
-    make char-test     # CI: checks, planted fault, views, OpenSTA (minutes)
-    make char-all      # full characterization: char/data, Liberty, datasheets,
-                       # reports/char_bench.md (about an hour on 8 cores)
+    make char-test     # CI: checks, planted fault, views, OpenSTA (about 20 s on 8 cores)
+    make char-all      # full characterization: char/data, Liberty, datasheets
+                       # (about 25 minutes on 8 cores)
 
 Both take `B` (build folder), `SIZES` (sizing table, default
 `tech/sizes.json`), `PDK_ROOT`, `PYTHON_EXE` (the kit's Python, which has
@@ -25,7 +25,7 @@ committed.
 | `char/model.py` | the Verilog model in Icarus: truth table, latch or flip-flop, vector comparison, X test |
 | `char/gds.py` | KLayout: planted pin swap, rail continuity |
 | `char/views.py` | Liberty and datasheets from `char/data` |
-| `char/report.py` | `reports/char_bench.md` from the stage times |
+| `char/report.py` | the characterization section of `reports/bench.md` from the stage times |
 | `char/sta.tcl`, `char/sta_chain.v` | OpenSTA reads the Liberty files |
 | `char/data/<cell>.<corner>.json` | measured data (committed; the views are written from it) |
 
@@ -194,8 +194,15 @@ Per cell and corner, into `char/data/<cell>.<corner>.json`:
 * **Maximum toggle rate.** Gates: the first arc's input toggles (25 ps
   edges, 4 fF) at 0.125, 0.25, 0.5, 1, 2, 4, 8 GHz, then in steps of
   2^(1/8) above the last pass; the rate is the highest at which the output
-  still reaches 90 % of the stated swing of the corner. One deck a
-  frequency: each runs six periods with a step of 2 % of its own period. Latch and flip-flop: the clock rate of a
+  still reaches 90 % of the stated swing of the corner: the level the
+  output holds just before each of the last four edges that move it (a
+  gate's input edges; the flip-flop's rising clock edges; the measured
+  latch's opening edges) must reach it, with alternating signs. (The peak
+  would also count the kick of a fast input edge through the gate-drain
+  capacitance: 0.35 V against 0.30 V on the X8 AND3.) One deck a
+  frequency: each runs six periods (latch, flip-flop: twelve) with a step
+  of 2 % of its own period. The datasheet's swing is that level at
+  0.125 GHz. Latch and flip-flop: the clock rate of a
   divide-by-two (flip-flop with Q fed back inverted to D; two latches on
   opposite clock phases in a loop), which must also toggle once per clock
   period.
@@ -267,8 +274,8 @@ transitions must be within 10 % of the committed table entry. Then once: the
 planted select swap (must fail the model check), the Liberty files and
 datasheets regenerated from `char/data` into `$(B)/char/views` and compared
 byte for byte with the committed ones, and OpenSTA. Any failing check fails
-the target. Times of each stage go to `$(B)/char/times/`, and
-`reports/char_bench.md` sums them (`make char-bench`).
+the target. Times of each stage go to `$(B)/char/times/`, and `make
+bench` sums them per cell and for the library in `reports/bench.md`.
 
 The views are written from committed data, not from a fresh full run,
 because the full tables take far longer than CI allows; the one-arc

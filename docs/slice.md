@@ -143,6 +143,13 @@ the 8 latch and flip-flop cells (mcml_dlat_x2, mcml_dff_x4), because the
 two rails must also reach pins on neighbouring columns and the hold pair's
 devices put their landings a track apart.
 
+**Every other differential output** gets the same separation from the
+router (`cell::output_separation`), for the same Miller reason: without it
+the X8 AND3 ran Z_P and Z_N on neighbouring tracks along the cell and
+extracted 39.0 fF between them, which made it slower than the X4 (A -> Z
+212 ps against 149 ps at tt, 150 ps, 4 fF); with it 1.9 fF (X8 AND2: 16.8
+to 0.28 fF). It is not checked from the GDS as the storage rule is.
+
 The router enforces it (a node of one rail is never placed where its
 footprint comes nearer than the rule to a node of the other;
 `route::Problem::separations`), and `scripts/storage_spacing.py` measures it
