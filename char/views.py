@@ -68,7 +68,9 @@ def expr(d, col):
 
 
 def table(name, tmpl, vals, scale):
-    rows = ", \\\n".join('"%s"' % ", ".join(num(v * scale) for v in row) for row in vals)
+    # four significant digits: 0.1 ps on a 100 ps delay, far below what the
+    # benches resolve, and it keeps each Liberty file under 1 MiB
+    rows = ", \\\n".join('"%s"' % ", ".join("%.4g" % (v * scale) for v in row) for row in vals)
     return ["%s (%s) {" % (name, tmpl), "  values ( \\", rows + " );", "}"]
 
 
