@@ -1,0 +1,359 @@
+# The demonstrator's physical flow in plain OpenROAD Tcl (docs/block.md,
+# Physical flow): floorplan on the MCML site with kit CMOS rows, tap
+# columns, bias cell, power grid, bias nets as special nets, placement
+# with mirroring, fill, global and detailed routing. Writes OUT/TOP.def,
+# OUT/TOP.odb and OUT/pnr.json (the figures the report reads) and exits 1
+# on a routing violation, an unrouted net or a cell that failed to place.
+#
+# usage: openroad -no_init -threads N -exit block/pnr.tcl
+# env:   TECH_LEF KIT_LEF SITE_LEF LEFS LIBS NETLIST TOP BIAS TAPS OUT
+#        TAP_PITCH   tap column pitch, in pemsyn_mcml sites
+#        UTIL        target utilisation of the rows (0..1)
+#        KIT_GAP_UM  least clearance between a kit row and an MCML row
+#                    (from the rule table: make computes it)
+#        KIT_ROWS    apart: kit rows in their own region, KIT_GAP_UM away
+#                    from the MCML rows; mixed: kit row pairs abut MCML rows
+#                    (for a slice whose rails match the kit's)
+foreach v {TECH_LEF KIT_LEF SITE_LEF LEFS LIBS NETLIST TOP BIAS TAPS OUT TAP_PITCH UTIL KIT_GAP_UM KIT_ROWS} {
+    if {![info exists ::env($v)]} {
+        puts "pnr: error: environment variable $v not set"
+        exit 1
+    }
+}
+set out $::env(OUT)
+file mkdir $out
+source $::env(TAPS)
+
+proc stage {name} {
+    set now [clock milliseconds]
+    if {[info exists ::stage_name]} {
+        dict set ::times $::stage_name [expr {($now - $::stage_t0) / 1000.0}]
+    }
+    set ::stage_name $name
+    set ::stage_t0 $now
+    puts "pnr: --- $name"
+}
+set times [dict create]
+
+stage read
+read_lef $::env(TECH_LEF)
+read_lef $::env(KIT_LEF)
+read_lef $::env(SITE_LEF)
+foreach f $::env(LEFS) {
+    read_lef $f
+}
+foreach f $::env(LIBS) {
+    read_liberty $f
+}
+read_verilog $::env(NETLIST)
+link_design $::env(TOP)
+set db [ord::get_db]
+set block [ord::get_db_block]
+set dbu [$block getDbUnitsPerMicron]
+proc um {v} { return [expr {double($v) / $::dbu}] }
+proc dbu {v} { return [expr {round($v * $::dbu)}] }
+
+# Supplies as the platform joins them; bias nets by the library's convention.
+add_global_connection -net VDD -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+global_connect
+source $::env(BIAS)
+
+# ---------------------------------------------------------------- sites
+proc find_site {name} {
+    foreach lib [[ord::get_db] getLibs] {
+        set s [$lib findSite $name]
+        if {$s ne "NULL"} {
+            return $s
+        }
+    }
+    puts "pnr: error: no SITE $name in the LEFs read"
+    exit 1
+}
+set msite [find_site pemsyn_mcml]
+set tap_master [$db findMaster mcml_tap]
+# The kit's site: the one its cells stand on (read from a kit cell).
+set ksite NULL
+set mcml_w 0
+set kit_w 0
+set bias_inst NULL
+foreach inst [$block getInsts] {
+    set m [$inst getMaster]
+    set s [$m getSite]
+    if {$s eq "NULL"} {
+        puts "pnr: error: [$inst getName] ([$m getName]) has no SITE"
+        exit 1
+    }
+    if {[$s getName] eq [$msite getName]} {
+        incr mcml_w [$m getWidth]
+    } else {
+        if {$ksite eq "NULL"} {
+            set ksite $s
+        } elseif {[$s getName] ne [$ksite getName]} {
+            puts "pnr: error: kit cells on two sites, [$s getName] and [$ksite getName]"
+            exit 1
+        }
+        incr kit_w [$m getWidth]
+    }
+    if {[$m getName] eq "mcml_bias"} {
+        set bias_inst $inst
+    }
+}
+if {$ksite eq "NULL" || $bias_inst eq "NULL"} {
+    puts "pnr: error: the netlist needs kit cells and one mcml_bias"
+    exit 1
+}
+set mw [$msite getWidth]
+set mh [$msite getHeight]
+set kh [$ksite getHeight]
+set kw [$ksite getWidth]
+if {$mh % $kh != 0 || $mw % $kw != 0} {
+    puts "pnr: error: the MCML site [um $mw] x [um $mh] is not a whole number of kit sites [um $kw] x [um $kh]"
+    exit 1
+}
+set pair [expr {$mh / $kh}]
+
+# ---------------------------------------------------------------- floorplan
+stage floorplan
+set util $::env(UTIL)
+set pitch [expr {$::env(TAP_PITCH) * $mw}]
+set tw [$tap_master getWidth]
+set bias_w [[$bias_inst getMaster] getWidth]
+# Row width: a whole number of tap pitches plus the last tap, about square
+# over the MCML rows, at least the bias cell and a tap on each side.
+set area [expr {double($mcml_w) * $mh / $util}]
+set n [expr {max(1, round(sqrt($area) / $pitch))}]
+while {$n * $pitch < $bias_w + $tw} {
+    incr n
+}
+set row_w [expr {$n * $pitch + $tw}]
+set taps_per_row [expr {$n + 1}]
+set free_w [expr {$row_w - $taps_per_row * $tw}]
+set n_mcml [expr {int(ceil(double($mcml_w) / $util / $free_w))}]
+# Kit rows: whole pairs (an MCML row's height), the same width.
+set n_kit [expr {int(ceil(double($kit_w) / $util / $row_w))}]
+set n_kit [expr {$pair * int(ceil(double($n_kit) / $pair))}]
+if {$::env(KIT_ROWS) eq "apart"} {
+    set gap_rows [expr {int(ceil($::env(KIT_GAP_UM) * $dbu / double($kh)))}]
+    set gap_rows [expr {$pair * int(ceil(double($gap_rows) / $pair))}]
+} elseif {$::env(KIT_ROWS) eq "mixed"} {
+    set gap_rows 0
+} else {
+    puts "pnr: error: KIT_ROWS=$::env(KIT_ROWS): apart or mixed"
+    exit 1
+}
+
+# Power ring around the core: Metal3 across, Metal4 up. Each side carries the
+# current of every row's rails, so it is as wide as all of them together;
+# spacing and core offset are the layer's minimum space (LEF).
+set rail_w 0
+foreach p [$tap_master getMTerms] {
+    if {[$p getName] eq "VSS"} {
+        foreach mp [$p getMPins] {
+            foreach g [$mp getGeometry] {
+                if {[$g yMin] <= 0 && [$g yMax] >= 0 && [$g xMin] <= 0 && [$g xMax] >= [$tap_master getWidth]} {
+                    set rail_w [expr {max($rail_w, [$g yMax] - [$g yMin])}]
+                }
+            }
+        }
+    }
+}
+set n_rows [expr {$n_kit + $n_mcml}]
+set ring_layer_h [[$db getTech] findLayer Metal3]
+set ring_layer_v [[$db getTech] findLayer Metal4]
+set ring_w [expr {$n_rows * $rail_w}]
+set ring_s [expr {max([$ring_layer_h getSpacing], [$ring_layer_v getSpacing])}]
+# The margin holds the ring (offset, two rings, their space) and room for the
+# pins' wires to cross it, rounded to the kit's site grid.
+set margin [expr {3 * $ring_s + 2 * $ring_w + 10 * $pitch / $::env(TAP_PITCH)}]
+# The placer aligns sites to the die's origin: the core starts on the MCML
+# site grid.
+set x0 [expr {$mw * int(ceil(double($margin) / $mw))}]
+set y0 [expr {$mh * int(ceil(double($margin) / $mh))}]
+set core_h [expr {($n_kit + $gap_rows) * $kh + $n_mcml * $mh}]
+initialize_floorplan -site [$ksite getName] \
+    -die_area "0 0 [um [expr {$row_w + 2 * $x0}]] [um [expr {$core_h + 2 * $y0}]]" \
+    -core_area "[um $x0] [um $y0] [um [expr {$x0 + $row_w}]] [um [expr {$y0 + $core_h}]]"
+# Kit rows from the bottom, R0 then MX (rails shared), so the region's top
+# edge is a VSS rail; then the gap; then the MCML rows, R0 first (VSS at the
+# bottom, facing the kit region's VSS), alternating so rows share rails.
+# OpenROAD's detailed placer takes rows of one site width at a time, so the
+# row plan is kept (row_specs) and the rows of one kind are made at a time.
+set row_specs {}
+set y $y0
+for {set i 0} {$i < $n_kit} {incr i} {
+    lappend row_specs [list KIT "KIT_ROW_$i" $ksite $y [expr {$i % 2 ? "MX" : "R0"}]]
+    incr y $kh
+}
+incr y [expr {$gap_rows * $kh}]
+for {set i 0} {$i < $n_mcml} {incr i} {
+    lappend row_specs [list MCML "MCML_ROW_$i" $msite $y [expr {$i % 2 ? "MX" : "R0"}]]
+    incr y $mh
+}
+set rows_now {}
+proc make_rows {kinds} {
+    if {$kinds eq $::rows_now} {
+        return
+    }
+    set ::rows_now $kinds
+    set block [ord::get_db_block]
+    foreach row [$block getRows] {
+        odb::dbRow_destroy $row
+    }
+    foreach spec $::row_specs {
+        lassign $spec kind name site y orient
+        if {$kind in $kinds} {
+            set w [$site getWidth]
+            odb::dbRow_create $block $name $site $::x0 $y $orient HORIZONTAL [expr {$::row_w / $w}] $w
+        }
+    }
+}
+make_rows {KIT MCML}
+make_tracks
+puts [format "pnr: core %.2f x %.2f um: %d kit rows, gap %d kit rows (%.2f um >= %.2f), %d MCML rows of %.2f um" \
+    [um $row_w] [um $core_h] $n_kit $gap_rows [um [expr {$gap_rows * $kh}]] $::env(KIT_GAP_UM) $n_mcml [um $row_w]]
+
+# The bias cell: top MCML row, after its first tap; then the tap columns.
+lassign [lindex $row_specs end] kind name site top_y top_orient
+$bias_inst setOrient $top_orient
+$bias_inst setLocation [expr {$x0 + $tw}] $top_y
+$bias_inst setPlacementStatus FIRM
+set n_taps [place_tap_columns mcml_tap [$msite getName] $::env(TAP_PITCH)]
+puts "pnr: $n_taps taps in columns every $::env(TAP_PITCH) sites ([um $pitch] um)"
+source $::env(BIAS)
+
+# ---------------------------------------------------------------- power grid
+stage pdn
+set_voltage_domain -name CORE -power VDD -ground VSS
+define_pdn_grid -name grid -voltage_domains CORE -pins [$ring_layer_v getName]
+add_pdn_ring -grid grid -layers "[$ring_layer_h getName] [$ring_layer_v getName]" \
+    -widths [um $ring_w] -spacings [um $ring_s] -core_offsets [um $ring_s]
+add_pdn_stripe -grid grid -layer Metal1 -width [um $rail_w] -followpins -extend_to_core_ring
+add_pdn_connect -grid grid -layers "Metal1 [$ring_layer_v getName]"
+add_pdn_connect -grid grid -layers "[$ring_layer_h getName] [$ring_layer_v getName]"
+pdngen
+
+# The placement check check_placement would make, for rows of two site
+# widths: every instance inside a row of its own site, on that row's site
+# grid, in the row's orientation or its mirror about y, and no two
+# instances overlapping.
+proc check_rows {} {
+    set block [ord::get_db_block]
+    set bad 0
+    set per_row [dict create]
+    foreach inst [$block getInsts] {
+        set b [$inst getBBox]
+        set site [[$inst getMaster] getSite]
+        set home NULL
+        foreach row [$block getRows] {
+            set r [$row getBBox]
+            if {[$row getSite] eq $site && [$r yMin] == [$b yMin] && [$r yMax] == [$b yMax] \
+                    && [$r xMin] <= [$b xMin] && [$b xMax] <= [$r xMax]} {
+                set home $row
+            }
+        }
+        if {$home eq "NULL"} {
+            puts "pnr: placement: [$inst getName] ([[$inst getMaster] getName]) is in no row of its site"
+            incr bad
+            continue
+        }
+        set ok_orient [dict get {R0 {R0 MY} MX {MX R180}} [$home getOrient]]
+        if {([$b xMin] - [[$home getBBox] xMin]) % [$site getWidth] != 0 || [$inst getOrient] ni $ok_orient} {
+            puts "pnr: placement: [$inst getName] off the site grid or orientation [$inst getOrient] in [$home getName] ([$home getOrient]) x [$b xMin] row x [[$home getBBox] xMin] site [$site getWidth]"
+            incr bad
+        }
+        dict lappend per_row [$home getName] [list [$b xMin] [$b xMax] [$inst getName]]
+    }
+    dict for {row list} $per_row {
+        set last_x1 -1
+        set last ""
+        foreach e [lsort -integer -index 0 $list] {
+            lassign $e x0 x1 name
+            if {$x0 < $last_x1} {
+                puts "pnr: placement: $name overlaps $last in $row"
+                incr bad
+            }
+            set last_x1 $x1
+            set last $name
+        }
+    }
+    if {$bad > 0} {
+        puts "pnr: error: $bad placement fault(s)"
+        exit 1
+    }
+    puts "pnr: placement: [llength [$block getInsts]] instances legal in [llength [$block getRows]] rows"
+}
+
+# ---------------------------------------------------------------- pins, placement
+stage place
+place_pins -hor_layers Metal3 -ver_layers Metal2
+global_placement -density $util -skip_io
+# Legalise one kind of row at a time: the other kind's cells stand still
+# (FIRM) meanwhile. Taps and the bias cell are FIRM throughout.
+set kit_insts {}
+set mcml_insts {}
+foreach inst [$block getInsts] {
+    if {[$inst getPlacementStatus] ne "FIRM"} {
+        if {[[[$inst getMaster] getSite] getName] eq [$msite getName]} {
+            lappend mcml_insts $inst
+        } else {
+            lappend kit_insts $inst
+        }
+    }
+}
+proc set_status {insts status} {
+    foreach i $insts {
+        $i setPlacementStatus $status
+    }
+}
+# The kit cells first: legalised into the kit rows, then the MCML cells
+# placed again around them (global placement with the kit cells standing),
+# then legalised into the MCML rows. The placer's own check wants one site
+# width too; the placement is checked once all rows are back.
+foreach {kind mine others} [list KIT $kit_insts $mcml_insts MCML $mcml_insts $kit_insts] {
+    set_status $others FIRM
+    set_status $mine PLACED
+    if {$kind eq "MCML"} {
+        make_rows {KIT MCML}
+        global_placement -density $util -skip_io
+    }
+    make_rows $kind
+    detailed_placement
+    optimize_mirroring
+}
+# Fill each kind of row with its own fill cells, the other kind standing.
+foreach {kind mine others fills} [list \
+        MCML $mcml_insts $kit_insts {mcml_fill4 mcml_fill2 mcml_fill1} \
+        KIT $kit_insts $mcml_insts {sg13g2_fill_2 sg13g2_fill_1}] {
+    set_status $others FIRM
+    set_status $mine PLACED
+    make_rows $kind
+    # (the placer's grid is rebuilt by a legalisation pass; filler_placement
+    # alone on rows made anew crashes OpenROAD 26Q2)
+    detailed_placement
+    filler_placement -prefix FILL_${kind}_ $fills
+    foreach inst [$block getInsts] {
+        if {[string match FILL_${kind}_* [$inst getName]]} {
+            $inst setPlacementStatus FIRM
+        }
+    }
+}
+set_status $kit_insts PLACED
+set_status $mcml_insts PLACED
+make_rows {KIT MCML}
+check_rows
+
+
+# ---------------------------------------------------------------- routing
+stage groute
+set_routing_layers -signal Metal2-Metal5
+global_route -verbose
+stage droute
+set drc $out/droute.rpt
+file delete $drc
+detailed_route -output_drc $drc -verbose 0
+stage write
+write_def $out/$::env(TOP).def
+write_db $out/$::env(TOP).odb
+stage done
+puts "pnr: times $times"
