@@ -10,6 +10,10 @@
 #                       inverter cell, proved equivalent
 #   make block-faults   planted faults each check must catch
 #   make block-unit     unit tests of the Liberty reader and the expressions
+#   make block-pnr      the physical flow: OpenROAD places and routes the
+#                       committed netlist, KLayout merges the GDS, the kit's
+#                       DRC and LVS check it, the pairs are measured
+#                       (block-route, block-gds, block-drc, block-lvs, block-pairs)
 #   make block          all of them (part of make test)
 
 BLK := $(B)/block
@@ -27,9 +31,10 @@ CELL_V := $(sort $(wildcard cells/*/*.v))
 BLOCK_PY := $(wildcard block/*.py) char/common.py char/logic.py
 BLOCK_VIEWS := $(B)/cells/.stamp $(TECH)
 
-.PHONY: block block-unit block-netlist block-update block-check block-sim block-equiv block-flow block-faults
+.PHONY: block block-unit block-netlist block-update block-check block-sim block-equiv block-flow block-faults \
+	block-pnr block-route block-gds block-drc block-lvs block-pairs
 
-block: block-unit block-check block-sim block-equiv block-flow block-faults
+block: block-unit block-check block-sim block-equiv block-flow block-faults block-pnr
 
 block-unit:
 	python3 block/test_block.py
@@ -139,3 +144,70 @@ block-faults: $(BLK)/formal_cells.v block-flow
 	grep -q "$(BF)/truncated.json: not valid JSON" $(BF)/truncated.log
 	test ! -e $(BF)/truncated.v
 	@echo "block-faults: all planted faults caught"
+
+# ---------------------------------------------------------------- physical flow
+# docs/block.md, Physical flow. The committed netlist is placed and routed
+# by block/pnr.tcl; its parameters:
+#   BLOCK_TAP_PITCH  tap columns every this many pemsyn_mcml sites (docs/block.md, Taps)
+#   BLOCK_UTIL       target utilisation of the rows
+#   BLOCK_KIT_ROWS   apart (kit rows in their own region) or mixed (kit row
+#                    pairs abutting MCML rows, for a slice with the kit's rails)
+BLOCK_TAP_PITCH ?= 100
+BLOCK_UTIL ?= 0.6
+BLOCK_KIT_ROWS ?= apart
+BPNR := $(BLK)/pnr
+KIT_TECH_LEF := $(KIT_REF)/lef/sg13g2_tech.lef
+KIT_CELL_LEF := $(KIT_REF)/lef/sg13g2_stdcell.lef
+BLOCK_LEFS = $(foreach c,$(CELLS),$(B)/cells/$(c)/$(c).lef)
+BLOCK_GDS = $(foreach c,$(CELLS),$(B)/cells/$(c)/$(c).gds) $(KIT_REF)/gds/sg13g2_stdcell.gds
+# The least clearance between a kit row and an MCML row that do not abut:
+# the NWell space between wells of different potential (NW.b1, the largest
+# NWell space) plus our NWell's overhang past the cell's top edge, from the
+# process view.
+BLOCK_KIT_GAP = $(shell python3 -c 'import json,sys; t=json.load(open(sys.argv[1])); s=t["slice"]; \
+	print(round(t["rules"]["NW_b1"] + (s["nwell_y1_nm"] - s["height_nm"]) / 1000, 3))' $(TECH))
+
+$(BPNR)/.ok: $(BLOCK_NETLIST) $(BLOCK_VIEWS) $(CHAR_LIBS) block/pnr.tcl block/taps.tcl tech/pemsyn_bias.tcl
+	@mkdir -p $(BPNR)
+	@echo "openroad: $(BLOCK_NETLIST) -> $(BPNR) (log $(BPNR)/pnr.log)"
+	@TECH_LEF=$(KIT_TECH_LEF) KIT_LEF=$(KIT_CELL_LEF) SITE_LEF=$(B)/cells/pemsyn_site.lef \
+	  LEFS="$(BLOCK_LEFS)" LIBS="$(firstword $(CHAR_LIBS)) $(KIT_LIB)" NETLIST=$(BLOCK_NETLIST) TOP=$(BLOCK_TOP) \
+	  BIAS=tech/pemsyn_bias.tcl TAPS=block/taps.tcl OUT=$(BPNR) TAP_PITCH=$(BLOCK_TAP_PITCH) UTIL=$(BLOCK_UTIL) \
+	  KIT_GAP_UM=$(BLOCK_KIT_GAP) KIT_ROWS=$(BLOCK_KIT_ROWS) \
+	  $(T) block-pnr openroad -no_init -threads 2 -exit block/pnr.tcl >$(BPNR)/pnr.log 2>&1; \
+	  rc=$$?; grep "^pnr:" $(BPNR)/pnr.log; [ $$rc -eq 0 ] && ! grep -q "^\[ERROR" $(BPNR)/pnr.log
+	touch $@
+
+$(BLK)/gds/$(BLOCK_TOP).gds: $(BPNR)/.ok block/merge.py
+	$(T) block-merge $(KLAYOUT) block/merge.py -rd tech=$(TECH) -rd def=$(BPNR)/$(BLOCK_TOP).def \
+	  -rd lefs="$(KIT_TECH_LEF) $(KIT_CELL_LEF) $(BLOCK_LEFS)" -rd gds="$(BLOCK_GDS)" -rd top=$(BLOCK_TOP) \
+	  -rd out=$@ -rd sheet=$(BLK)/gds/sheet.json
+
+# Kit DRC without density on the merged GDS; zero violations.
+$(BLK)/drc/.ok: $(BLK)/gds/$(BLOCK_TOP).gds scripts/drc.sh scripts/drc_verdict.py
+	$(T) block-drc-kit scripts/drc.sh $< $(BLOCK_TOP) $(BLK)/drc/run
+	$(KLAYOUT) scripts/drc_verdict.py -rd sheet=$(BLK)/gds/sheet.json -rd report=$(BLK)/drc/run/drc.lyrdb -rd outdir=$(BLK)/drc
+	touch $@
+
+# Kit LVS (deep) of the merged GDS against the netlist's CDL.
+$(BLK)/lvs/$(BLOCK_TOP).cdl: $(BLOCK_NETLIST) $(wildcard cells/*/*.cdl) block/cdl.py $(TECH)
+	python3 block/cdl.py --netlist $(BLOCK_NETLIST) --top $(BLOCK_TOP) --tech $(TECH) \
+	  --cdl $(wildcard cells/*/*.cdl) --kit-cdl $(KIT_REF)/cdl/sg13g2_stdcell.cdl --out $@
+
+$(BLK)/lvs/.ok: $(BLK)/gds/$(BLOCK_TOP).gds $(BLK)/lvs/$(BLOCK_TOP).cdl scripts/lvs.sh block/lvs_verdict.py
+	$(T) block-lvs-kit scripts/lvs.sh $< $(BLK)/lvs/$(BLOCK_TOP).cdl $(BLOCK_TOP) $(BLK)/lvs/run
+	$(KLAYOUT) block/lvs_verdict.py -rd lvsdb=$(BLK)/lvs/run/lvs.lvsdb -rd log=$(BLK)/lvs/run/run.log \
+	  -rd top=$(BLOCK_TOP) -rd out=$(BLK)/lvs/result
+	touch $@
+
+# Every pair's routed length and spacing; storage pairs against the separation.
+$(BLK)/pairs.json: $(BPNR)/.ok block/pairs.py
+	$(T) block-pairs $(KLAYOUT) block/pairs.py -rd tech=$(TECH) -rd views=$(B)/cells -rd def=$(BPNR)/$(BLOCK_TOP).def \
+	  -rd lefs=$(KIT_TECH_LEF) -rd wl=$(BPNR)/wirelength.csv -rd out=$@
+
+block-route: $(BPNR)/.ok
+block-gds: $(BLK)/gds/$(BLOCK_TOP).gds
+block-drc: $(BLK)/drc/.ok
+block-lvs: $(BLK)/lvs/.ok
+block-pairs: $(BLK)/pairs.json
+block-pnr: block-route block-gds block-drc block-lvs block-pairs

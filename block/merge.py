@@ -11,7 +11,8 @@ Fails (exit 1, nothing written) if a cell of the DEF has no layout.
 
 Run: klayout -zz -r block/merge.py -rd tech=build/tech.json -rd def=X.def
      -rd lefs="tech.lef kit.lef cells..." -rd gds="cell.gds ... kit.gds"
-     -rd top=pemsyn_demo -rd out=X.gds
+     -rd top=pemsyn_demo -rd out=X.gds [-rd sheet=X.json]
+With sheet, also writes the one-unit sheet scripts/drc_verdict.py reads.
 """
 import json
 import os
@@ -93,4 +94,10 @@ tmp = out + ".tmp.gds"
 merged.write(tmp)
 os.replace(tmp, out)
 os.remove(map_path)
+# The DRC verdict's sheet (scripts/drc_verdict.py): one unit, the block.
+if g.get("sheet"):
+    with open(g["sheet"] + ".tmp", "w") as f:
+        json.dump({"top": top_name, "units": {top_name: {"extent_nm": list(map(int, (
+            mtop.bbox().left, mtop.bbox().bottom, mtop.bbox().right, mtop.bbox().top)))}}}, f)
+    os.replace(g["sheet"] + ".tmp", g["sheet"])
 print(f"merge: {out}: {top_name}, {len(abstracts)} cells, {sum(1 for _ in mtop.each_inst())} instances")

@@ -31,7 +31,6 @@ proc stage {name} {
     }
     set ::stage_name $name
     set ::stage_t0 $now
-    puts "pnr: --- $name"
 }
 set times [dict create]
 
@@ -220,7 +219,7 @@ $bias_inst setLocation [expr {$x0 + $tw}] $top_y
 $bias_inst setPlacementStatus FIRM
 set n_taps [place_tap_columns mcml_tap [$msite getName] $::env(TAP_PITCH)]
 puts "pnr: $n_taps taps in columns every $::env(TAP_PITCH) sites ([um $pitch] um)"
-source $::env(BIAS)
+global_connect
 
 # ---------------------------------------------------------------- power grid
 stage pdn
@@ -352,8 +351,99 @@ stage droute
 set drc $out/droute.rpt
 file delete $drc
 detailed_route -output_drc $drc -verbose 0
+# ---------------------------------------------------------------- checks
+stage check
+# (the fill cells' supply and bias pins too)
+global_connect
+set failures {}
+set violations 0
+if {[file exists $drc]} {
+    set f [open $drc]
+    set violations [regexp -all -line {^violation type} [read $f]]
+    close $f
+}
+if {$violations > 0} {
+    lappend failures "$violations routing violation(s), see $drc"
+}
+set signal_nets {}
+foreach net [$block getNets] {
+    set name [$net getName]
+    if {[$net isSpecial]} {
+        if {$name in {VN VP}} {
+            if {[llength [$net getGuides]] > 0 || [$net getWire] ne "NULL"} {
+                lappend failures "$name: routed as a signal"
+            }
+        }
+        continue
+    }
+    lappend signal_nets $name
+    if {[llength [$net getITerms]] + [llength [$net getBTerms]] > 1 && [$net getWire] eq "NULL"} {
+        lappend failures "$name: not routed"
+    }
+}
+# Every instance with bias pins is on VN and VP (fills and taps included).
+foreach name {VN VP} {
+    set on [llength [[$block findNet $name] getITerms]]
+    set want 0
+    foreach inst [$block getInsts] {
+        if {[$inst findITerm $name] ne "NULL"} {
+            incr want
+        }
+    }
+    if {$on != $want} {
+        lappend failures "$name: on $on of $want instances with a $name pin"
+    }
+}
+report_wire_length -net $signal_nets -detailed_route -verbose -file $out/wirelength.csv
+
 stage write
 write_def $out/$::env(TOP).def
 write_db $out/$::env(TOP).odb
 stage done
-puts "pnr: times $times"
+
+# Figures for the report (block/report.py).
+set die [$block getDieArea]
+set counts [dict create]
+set cell_area 0
+foreach inst [$block getInsts] {
+    set m [$inst getMaster]
+    dict incr counts [$m getName]
+    if {![string match *fill* [$m getName]]} {
+        incr cell_area [expr {[$m getWidth] * [$m getHeight]}]
+    }
+}
+set row_area 0
+foreach row [$block getRows] {
+    set b [$row getBBox]
+    incr row_area [expr {[$b dx] * [$b dy]}]
+}
+set f [open $out/pnr.json w]
+puts $f "\{"
+puts $f "  \"die_um\": \[[um [$die dx]], [um [$die dy]]\],"
+puts $f "  \"core_um\": \[[um $row_w], [um $core_h]\],"
+puts $f "  \"rows\": \{\"kit\": $n_kit, \"gap_kit_rows\": $gap_rows, \"mcml\": $n_mcml\},"
+puts $f "  \"tap_pitch_um\": [um $pitch],"
+puts $f "  \"taps\": $n_taps,"
+puts $f "  \"utilisation\": [format %.3f [expr {double($cell_area) / $row_area}]],"
+puts $f "  \"routing_violations\": $violations,"
+set cl {}
+dict for {k v} $counts {
+    lappend cl "\"$k\": $v"
+}
+puts $f "  \"cells\": \{[join $cl {, }]\},"
+set tl {}
+dict for {k v} $times {
+    lappend tl "\"$k\": $v"
+}
+puts $f "  \"times_s\": \{[join $tl {, }]\}"
+puts $f "\}"
+close $f
+
+foreach m $failures {
+    puts "pnr: $m"
+}
+if {[llength $failures] > 0} {
+    puts "pnr: FAIL"
+    exit 1
+}
+puts "pnr: [llength $signal_nets] signal nets routed, $violations violations; VN and VP special on every instance"
