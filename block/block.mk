@@ -205,9 +205,13 @@ $(BLK)/pairs.json: $(BPNR)/.ok block/pairs.py
 	$(T) block-pairs $(KLAYOUT) block/pairs.py -rd tech=$(TECH) -rd views=$(B)/cells -rd def=$(BPNR)/$(BLOCK_TOP).def \
 	  -rd lefs=$(KIT_TECH_LEF) -rd wl=$(BPNR)/wirelength.csv -rd out=$@
 
+# The report (copy it to reports/block.md after a run worth keeping).
+$(BLK)/report.md: $(BLK)/drc/.ok $(BLK)/lvs/.ok $(BLK)/pairs.json block/report.py
+	python3 block/report.py --blk $(BLK) --times $(B)/times --out $@
+
 block-route: $(BPNR)/.ok
 block-gds: $(BLK)/gds/$(BLOCK_TOP).gds
 block-drc: $(BLK)/drc/.ok
 block-lvs: $(BLK)/lvs/.ok
 block-pairs: $(BLK)/pairs.json
-block-pnr: block-route block-gds block-drc block-lvs block-pairs
+block-pnr: block-route block-gds block-drc block-lvs block-pairs $(BLK)/report.md
