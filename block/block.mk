@@ -32,7 +32,7 @@ BLOCK_PY := $(wildcard block/*.py) char/common.py char/logic.py
 BLOCK_VIEWS := $(B)/cells/.stamp $(TECH)
 
 .PHONY: block block-unit block-netlist block-update block-check block-sim block-equiv block-flow block-faults \
-	block-pnr block-route block-gds block-drc block-lvs block-pairs
+	block-pnr block-route block-gds block-drc block-lvs block-pairs block-tap-pitch
 
 block: block-unit block-check block-sim block-equiv block-flow block-faults block-pnr
 
@@ -200,6 +200,19 @@ $(BLK)/lvs/.ok: $(BLK)/gds/$(BLOCK_TOP).gds $(BLK)/lvs/$(BLOCK_TOP).cdl scripts/
 	  -rd top=$(BLOCK_TOP) -rd out=$(BLK)/lvs/result
 	touch $@
 
+# The verdict must fail on the same layout against a netlist with one
+# converter's output rails swapped.
+$(BLK)/lvs-fault/.ok: $(BLK)/lvs/.ok
+	rm -rf $(@D) && mkdir -p $(@D)
+	sed '/^Xc2m_d_r_0 /s/ d_r_0_P d_r_0_N / d_r_0_N d_r_0_P /' $(BLK)/lvs/$(BLOCK_TOP).cdl >$(@D)/swap.cdl
+	! cmp -s $(BLK)/lvs/$(BLOCK_TOP).cdl $(@D)/swap.cdl
+	$(T) block-lvs-fault scripts/lvs.sh $(BLK)/gds/$(BLOCK_TOP).gds $(@D)/swap.cdl $(BLOCK_TOP) $(@D)/run
+	! $(KLAYOUT) block/lvs_verdict.py -rd lvsdb=$(@D)/run/lvs.lvsdb -rd log=$(@D)/run/run.log \
+	  -rd top=$(BLOCK_TOP) -rd out=$(@D)/result
+	grep -q "^mismatch" $(@D)/result
+	@echo "block-lvs-fault: swapped rails of c2m_d_r_0 caught"
+	touch $@
+
 # Every pair's routed length and spacing; storage pairs against the separation.
 $(BLK)/pairs.json: $(BPNR)/.ok block/pairs.py
 	$(T) block-pairs $(KLAYOUT) block/pairs.py -rd tech=$(TECH) -rd views=$(B)/cells -rd def=$(BPNR)/$(BLOCK_TOP).def \
@@ -209,9 +222,14 @@ $(BLK)/pairs.json: $(BPNR)/.ok block/pairs.py
 $(BLK)/report.md: $(BLK)/drc/.ok $(BLK)/lvs/.ok $(BLK)/pairs.json block/report.py
 	python3 block/report.py --blk $(BLK) --times $(B)/times --out $@
 
+# How far apart tap columns may stand (docs/block.md, Taps): a measurement,
+# not part of make test (about 2.5 min, one ngspice at a time).
+block-tap-pitch: $(BLOCK_VIEWS) block/tap_pitch.py
+	$(T) block-tap-pitch python3 block/tap_pitch.py --build $(B) --tech $(TECH) --sizes $(SIZES) --out $(BLK)/tap_pitch.json
+
 block-route: $(BPNR)/.ok
 block-gds: $(BLK)/gds/$(BLOCK_TOP).gds
 block-drc: $(BLK)/drc/.ok
-block-lvs: $(BLK)/lvs/.ok
+block-lvs: $(BLK)/lvs/.ok $(BLK)/lvs-fault/.ok
 block-pairs: $(BLK)/pairs.json
 block-pnr: block-route block-gds block-drc block-lvs block-pairs $(BLK)/report.md

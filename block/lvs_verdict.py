@@ -20,11 +20,12 @@ for k in ("lvsdb", "log", "top", "out"):
         sys.exit(1)
 try:
     with open(g["log"]) as f:
-        log = f.read()
+        log_text = f.read()
 except OSError as e:
     print(f"lvs: {g['log']}: cannot read: {e.strerror}", file=sys.stderr)
     sys.exit(1)
-run_ok = "Congratulations! Netlists match" in log and re.search(r"\|\s*Status\s*\|\s*PASS\b", log) is not None
+run_ok = ("Congratulations! Netlists match" in log_text
+          and re.search(r"\|\s*Status\s*\|\s*PASS\b", log_text) is not None)
 
 lvs = pya.LayoutVsSchematic()
 lvs.read(g["lvsdb"])
