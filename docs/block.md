@@ -3,12 +3,13 @@
 `block/` holds a small design built from the library and the way it is
 built: single-rail Verilog RTL in, a netlist of MCML cells and kit CMOS
 cells out, checked by simulation against a reference and proved equivalent
-to the RTL. The physical block flow (placement, bias and tap cells, routing)
-starts from the committed netlist.
+to the RTL; then placed and routed by OpenROAD beside kit CMOS rows, merged
+into one GDS and checked by the kit's DRC and LVS (Physical flow, below).
 
-    make block        # everything below, part of make test (about 15 s)
+    make block        # everything below, part of make test (about 2 min on 2 cores)
     make block-sim    # the bench on the RTL and on the committed netlist
     make block-update # after a change of the RTL, the path or the library views
+    make block-pnr    # the physical flow alone; its report build/block/report.md
 
 | file | what |
 |---|---|
@@ -22,6 +23,12 @@ starts from the committed netlist.
 | `block/formal.py`, `block/equiv.tcl` | formal cell models from the views; the equivalence check |
 | `block/flowcheck.py` | no cell spent on inversion |
 | `block/block.mk` | the make targets; `block/test_block.py` unit tests |
+| `block/pnr.tcl`, `block/taps.tcl` | OpenROAD: floorplan, tap columns, bias cell, grid, placement, fill, routing |
+| `block/merge.py` | KLayout: the routed DEF and the cells' GDS into the block's GDS |
+| `block/cdl.py` | the LVS netlist from the block's Verilog and the cells' CDL |
+| `block/lvs_verdict.py` | the block's LVS verdict |
+| `block/pairs.py`, `block/report.py` | every pair's lengths and spacings; the block report |
+| `block/tap_pitch.py` | the bench behind the tap pitch (`make block-tap-pitch`) |
 | `tests/cases/rtl_inversion.v` | an RTL full of inversions, the path's own test |
 
 ## The demonstrator
@@ -71,7 +78,9 @@ have no reset, so RA and RB are unknown until loaded.
 The clock tree: `c2m` → one `buf_x4` → three `buf_x8`, each driving eight
 flip-flops (RA, RB, Y). Supplies and the bias nets VN and VP are not in the
 netlist (they are not ports of any model); taps and fills are added by the
-physical flow.
+physical flow. Every input crosses into MCML through a c2m converter and
+every output leaves through an m2c converter; the kit registers on both
+sides stand in kit rows of the same block.
 
 ## From RTL
 
@@ -203,6 +212,198 @@ netlist differs from the one the path writes.
   correct, sensibly sized netlist; timing closure belongs to the physical
   flow and STA.
 * The CMOS side (the kit clock inverter driving 11 flip-flops) is sized by
-  Yosys's mapping only; the physical flow's repair and clock tree handle it.
+  Yosys's mapping only. The physical flow runs no repair and no clock-tree
+  synthesis (see Physical flow: a repair pass put single-ended kit buffers
+  on MCML rails), so it stays as mapped.
 * No latch in the MCML mapping view, no tie cell: RTL that needs either in
   an MCML module stops the path with an error.
+
+## Physical flow
+
+`make block-pnr` (part of `make block`) takes the committed netlist
+through plain OpenROAD Tcl, KLayout Python and the kit's KLayout decks;
+every stage fails `make` on its own verdict.
+
+| step | tool, file | checked |
+|---|---|---|
+| floorplan, taps, bias cell, grid, pins, placement, fill, routing | OpenROAD, `block/pnr.tcl` (+ `block/taps.tcl`, `tech/pemsyn_bias.tcl`) | placement legal in every row; every signal net routed; zero violations in the detailed router's report; VN and VP special on every instance and never routed |
+| merge | KLayout, `block/merge.py` | every cell of the DEF has a layout |
+| DRC | kit `run_drc.py --no_density`, deep (`scripts/drc.sh`, `scripts/drc_verdict.py`) | zero markers |
+| LVS | kit `run_lvs.py`, deep (`scripts/lvs.sh`, `block/cdl.py`, `block/lvs_verdict.py`) | netlists match, device counts equal; a netlist with one converter's rails swapped must mismatch |
+| pairs | `block/pairs.py` (KLayout on the DEF, OpenROAD's wire lengths) | a measurement (below) |
+
+The report, `build/block/report.md` (`block/report.py`), gives area,
+cells, wire length, the verdicts, every pair and each stage's time;
+`reports/block.md` is a copy of one run.
+
+### Floorplan and rows
+
+Nothing about heights, rails or rows is typed. The MCML site
+(`pemsyn_mcml`) is read from the site LEF, the kit's site from its cells'
+LEF (`CoreSite`); the MCML site must be a whole number of kit sites high
+and wide (7.56 = 2 × 3.78 µm, 0.96 = 2 × 0.48 µm), or the flow stops. Row
+width: a whole number of tap pitches plus one tap, about the square root of
+the MCML cells' area at the target utilisation `BLOCK_UTIL` (0.6), and at
+least the bias cell and a tap. MCML rows: as many as the MCML cells need
+at that utilisation after the taps. Kit rows: as many as the kit cells need
+at the same utilisation, rounded up to whole pairs (one MCML row height),
+so that the MCML rows stay on the kit's row-pair grid.
+
+`BLOCK_KIT_ROWS` chooses how the two kinds of row meet:
+
+* `apart` (today): the kit rows stand below the MCML rows, a gap away. Our
+  cells' Metal1 rails are 0.21 µm wide and the kit's 0.44 µm, so the two
+  cannot abut (`docs/slice.md`; issue 11). The gap is the least clearance
+  between a kit row and an MCML row, `NW.b1` (1.8 µm, the largest NWell
+  space) plus our NWell's overhang past the cell edge (0.39 µm) = 2.19 µm
+  from the process view, rounded up to whole kit-row pairs: 7.56 µm. The
+  kit rows run R0, MX, ... from the bottom, so the kit region's top edge is
+  a VSS rail; the MCML rows start R0 (VSS at the bottom) and alternate, so
+  VSS faces VSS across the gap and neighbouring MCML rows share their
+  rails.
+* `mixed`: no gap, kit row pairs abutting MCML rows, for a slice whose rails
+  match the kit's. The switch is there; it is not clean with today's cells.
+
+The core starts on the MCML site grid from the die's origin: OpenROAD's
+detailed placer aligns sites to the die origin, not to the row, and a
+core edge off that grid put every MCML cell half a column off.
+
+### Taps
+
+`block/taps.tcl` (`place_tap_columns`) puts an `mcml_tap` in every MCML row
+at x = core left + k × pitch, k = 0, 1, ..., in the row's orientation, as
+FIRM instances before placement. A flip about x keeps the straps' x, so the
+taps of a column stand on top of each other and their Metal4 VN and VP
+straps join from row to row: the rows' bias tracks are all one net, which
+the LVS match shows (the schematic has one VN and one VP). Where a FIRM
+instance (the bias cell) already stands, the column skips that row.
+OpenROAD's `tapcell` staggers taps row by row and cannot do this.
+
+**How far apart may the columns stand?** Between two columns a cell's VN
+and VP arrive along the row's Metal3 tracks (0.20 µm wide, 88 mΩ/□ in the
+kit's extraction table: 0.44 Ω/µm). They carry no DC current, but every
+switching cell kicks charge into them through its tail and load
+gate-drain capacitance. `make block-tap-pitch` (`block/tap_pitch.py`)
+measures it: a row segment between two taps filled with level-1 X8
+buffers (the most tail and load gate per µm of row), all switching at once
+from one input (as under a clock tree), 10 fF on each rail, VN and VP from
+the bias cell's netlist at both ends, the tracks as resistors between the
+cells; tt. The delay of the middle cell against the cell beside a tap, and
+the peak-to-peak VN and VP in the middle:
+
+| taps apart | track resistance to the middle | delay by a tap | delay in the middle | VN pp | VP pp |
+|---|---|---|---|---|---|
+| 128.6 µm (134 sites) | 28 Ω | 29.60 ps | 29.60 ps (+0.00 %) | 2.15 mV | 0.91 mV |
+| 257.3 µm | 57 Ω | 29.64 | 29.69 (+0.17 %) | 2.60 | 1.85 |
+| 514.6 µm | 113 Ω | 29.66 | 29.78 (+0.39 %) | 3.02 | 3.96 |
+| 1029 µm | 226 Ω | 29.69 | 29.84 (+0.49 %) | 3.21 | 7.86 |
+| 2058 µm | 453 Ω | 29.72 | 29.92 (+0.70 %) | 3.17 | 10.6 |
+| 4116 µm (4288 sites) | 906 Ω | 29.74 | 29.98 (+0.80 %) | 3.17 | 10.1 |
+
+What is left stays under 1 % of the delay even 4.1 mm from a tap, as
+expected if the two rails of a cell, moving in opposite directions, cancel
+most of the loads' kicks into VP and the tails see only their common
+node's small excursion. **So the bias tracks set no practical limit: the maximum tap
+pitch is at least 4288 sites (4.1 mm), longer than any row a block of this
+library needs** (the bench stops there). The pitch the flow uses,
+`BLOCK_TAP_PITCH` = 100 sites (96 µm), is a choice, not a limit: three
+columns in the demonstrator (both row ends and the middle), so every row
+reaches its neighbours at three points, at 1.92 / 96 = 2 % of the row.
+The measurement is at tt and for one segment; the bias cell's own output
+impedance, common to every row, is not part of the pitch question.
+
+### Bias cell, bias nets, power grid
+
+The bias cell is placed FIRM at the left of the top MCML row, after that
+row's first tap; its VN and VP tracks join the row's by abutment, and the
+row reaches the others through the tap columns. `tech/pemsyn_bias.tcl`
+makes VN and VP special nets of type ANALOG and joins every instance's VN
+and VP pin to them (`docs/slice.md`, Bias nets in a block); the routers
+leave them alone, and the flow fails if either router touched them or if
+an instance with a VN or VP pin (fill and taps included) is not on them.
+
+Power: a ring around the core on Metal3 (across) and Metal4 (up), and
+Metal1 followpins on every row edge reaching it. The followpins are as
+wide as our cells' rails (read from the tap's LEF: 0.21 µm), which lies
+inside the kit's 0.44 µm rails in the kit rows; the platform's 0.44 µm
+followpins would short our cells' source buses (issue 11). Each side of
+the ring carries all rows' rail current, so it is as wide as all rails
+together (28 rows × 0.21 = 5.88 µm); spacing and core offset are the
+layer's minimum spacing from the LEF. The ring's Metal4 sides are the
+block's VDD and VSS pins. No stripes cross the rows, so each row's rails
+are fed from both ends only; stripes with via stacks down to the rails,
+through our cells' Metal2/Metal3 wiring and beside the Metal3 bias
+tracks, were not tried.
+
+### Placement, mirroring, fill
+
+Pins: `place_pins` on Metal2 and Metal3. OpenROAD's detailed placer
+(and its `check_placement`) takes rows of one site width only ("Site
+widths are not equal"), so the rows of one kind are made at a time: global
+placement of everything; the kit cells legalised into the kit rows (MCML
+cells standing FIRM); global placement again with the kit cells standing;
+the MCML cells legalised into the MCML rows; `optimize_mirroring` after
+each legalisation (cells flipped about y where it shortens wires); then
+each kind of row filled with its own fill cells (`mcml_fill4/2/1`,
+`sg13g2_fill_2/1`), the other kind standing. (`filler_placement` on rows
+made anew crashes OpenROAD 26Q2; a legalisation pass first rebuilds its
+grid.) The flow then checks what `check_placement` would: every instance
+in a row of its own site, on the site grid, in the row's orientation or its
+mirror about y, no overlaps.
+
+No `repair_design`, no buffering, no clock-tree synthesis: a repair pass
+on an earlier block put 68 single-ended kit buffers on individual MCML
+rails (clk_p, ld_n, ...) and broke the logic. The netlist's buffers are
+the path's (From RTL, Drive choice).
+
+### Routing
+
+Global and detailed routing on Metal2-Metal5, OpenROAD defaults, tracks
+from the kit's technology LEF (Metal2 and Metal4 vertical at 0.48 µm,
+Metal3 and Metal5 horizontal at 0.42 µm, the grid our pins sit on). The
+detailed router's report must be empty and every signal net must have a
+wire.
+
+### Pairs: what OpenROAD can and cannot do
+
+OpenROAD routes nets, not pairs: nothing in the global or detailed router
+keeps two nets on the same layers, on neighbouring tracks or at equal
+length. What it offers per net is a non-default rule (width, spacing, via
+choice) and layer ranges. A non-default rule whose spacing is the storage
+separation (0.42 µm), on both rails of every flip-flop output, was tried:
+the spacing holds against every other net's shapes too, the readers' own
+input stubs among them (the two stubs of an input pair are one column
+apart, 0.28 µm, by the library's pin rule) and the fill cells' bias
+tracks, and the detailed router did not converge (201 violations after
+the first pass, still about 190 in the third optimisation pass; 88 after
+three iterations: 55 metal spacing, 33 shorts). It was dropped.
+
+`block/pairs.py` measures every pair as routed: the P and N lengths per
+layer (OpenROAD's `report_wire_length`), and the least spacing between
+the two rails' routed shapes on each metal and in the plane of all metals
+(0 when one rail crosses the other on another metal). For the 24 storage
+pairs (the Q rails of the flip-flops, from the cell views' `storage`
+lists) it compares the plane spacing with the separation rule of
+`docs/slice.md`. Today 2 of 24 keep it; most cross (0 µm in the plane),
+the rest run on neighbouring tracks (0.22 µm on Metal3, 0.28 µm on
+Metal2). P/N length ratios lie between 0.73 and 1.00 over all 64 pairs.
+This is a figure of `reports/unmet.md`, measured, not a test that fails
+`make`. Meeting it needs the pairs routed by something that knows they
+are pairs (a pre-route of the storage pairs, or a rule that spares the
+readers' own stubs).
+
+### Times
+
+On the development machine with `make -j2` (the stage timer's numbers,
+`build/times/`): OpenROAD 18 s (detailed routing 16 s), merge 3 s, kit
+DRC 83 s, kit LVS 10 s and its planted fault 10 s, pairs 3 s: about 2 min
+for `make block-pnr`.
+
+### Not yet
+
+* The mixed floorplan (`BLOCK_KIT_ROWS=mixed`) waits for cells whose rails
+  match the kit's.
+* Extraction of the routed block with Magic and ngspice cycles against the
+  Icarus bench (issue 12, must-have 2) are not done: a row of
+  `reports/unmet.md`.
+* Timing (OpenSTA on the routed block) is not run.
