@@ -32,7 +32,7 @@ BLOCK_PY := $(wildcard block/*.py) char/common.py char/logic.py
 BLOCK_VIEWS := $(B)/cells/.stamp $(TECH)
 
 .PHONY: block block-unit block-netlist block-update block-check block-sim block-equiv block-flow block-faults \
-	block-pnr block-route block-gds block-drc block-lvs block-pairs block-tap-pitch
+	block-pnr block-route block-gds block-drc block-lvs block-pairs block-tap-pitch block-spice
 
 block: block-unit block-check block-sim block-equiv block-flow block-faults block-pnr
 
@@ -221,6 +221,23 @@ $(BLK)/pairs.json: $(BPNR)/.ok block/pairs.py
 # The report (copy it to reports/block.md after a run worth keeping).
 $(BLK)/report.md: $(BLK)/drc/.ok $(BLK)/lvs/.ok $(BLK)/pairs.json block/report.py
 	python3 block/report.py --blk $(BLK) --times $(B)/times --out $@
+
+# The routed block extracted (Magic: devices and net capacitance, as the
+# cells are, char/extract.tcl) and a few cycles in ngspice at tt against
+# the same cycles in Icarus on the netlist.
+$(BLK)/ext/$(BLOCK_TOP).spice: $(BLK)/gds/$(BLOCK_TOP).gds char/extract.tcl
+	@mkdir -p $(@D)
+	CHAR_GDS=$(abspath $<) CHAR_CELL=$(BLOCK_TOP) CHAR_DIR=$(abspath $(@D)) CHAR_OUT=$(abspath $@).tmp \
+	  $(T) block-extract $(CHAR_MAGIC) char/extract.tcl >$(@D)/extract.log 2>&1 || \
+	  { echo "block: error: extraction failed, see $(@D)/extract.log" >&2; exit 1; }
+	mv $@.tmp $@
+
+$(BLK)/spice/.ok: $(BLK)/ext/$(BLOCK_TOP).spice $(BLOCK_NETLIST) block/spice_check.py
+	$(T) block-spice python3 block/spice_check.py --build $(B) --tech $(TECH) --netlist $(BLOCK_NETLIST) \
+	  --models "$(CELL_V) $(KIT_V)" --extracted $< --out $(@D)
+	touch $@
+
+block-spice: $(BLK)/spice/.ok
 
 # How far apart tap columns may stand (docs/block.md, Taps): a measurement,
 # not part of make test (about 2.5 min, one ngspice at a time).

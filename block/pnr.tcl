@@ -129,16 +129,78 @@ set row_w [expr {$n * $pitch + $tw}]
 set taps_per_row [expr {$n + 1}]
 set free_w [expr {$row_w - $taps_per_row * $tw}]
 set n_mcml [expr {int(ceil(double($mcml_w) / $util / $free_w))}]
-# Kit rows: whole pairs (an MCML row's height), the same width.
-set n_kit [expr {int(ceil(double($kit_w) / $util / $row_w))}]
-set n_kit [expr {$pair * int(ceil(double($n_kit) / $pair))}]
+# Kit rows: whole pairs (an MCML row's height). apart: full-width kit rows
+# below the MCML rows, the clearance away; mixed: the kit cells share the
+# lowest MCML row slots, kit row pairs on the left of each, the MCML row on
+# the right, no gap.
 if {$::env(KIT_ROWS) eq "apart"} {
+    set n_kit [expr {int(ceil(double($kit_w) / $util / $row_w))}]
+    set n_kit [expr {$pair * int(ceil(double($n_kit) / $pair))}]
+    set kit_row_w $row_w
     set gap_rows [expr {int(ceil($::env(KIT_GAP_UM) * $dbu / double($kh)))}]
     set gap_rows [expr {$pair * int(ceil(double($gap_rows) / $pair))}]
 } elseif {$::env(KIT_ROWS) eq "mixed"} {
     set gap_rows 0
+    set n_kit $pair
+    while {1} {
+        set kit_row_w [expr {$mw * int(ceil(double($kit_w) / $util / $n_kit / $mw))}]
+        if {$kit_row_w <= $row_w / 2} {
+            break
+        }
+        incr n_kit $pair
+    }
 } else {
     puts "pnr: error: KIT_ROWS=$::env(KIT_ROWS): apart or mixed"
+    exit 1
+}
+
+# The rails of a cell: {y net} of every Metal1 supply shape across its width.
+proc rails_of {master} {
+    set out {}
+    foreach p [$master getMTerms] {
+        if {[$p getSigType] ni {POWER GROUND}} {
+            continue
+        }
+        foreach mp [$p getMPins] {
+            foreach g [$mp getGeometry] {
+                if {[[$g getTechLayer] getName] eq "Metal1" && [$g xMin] <= 0 && [$g xMax] >= [$master getWidth]} {
+                    lappend out [list [expr {([$g yMin] + [$g yMax]) / 2}] [$p getSigType]]
+                }
+            }
+        }
+    }
+    return [lsort -unique -integer -index 0 $out]
+}
+# Kit-compatible slice: the MCML cells have a rail wherever a stack of kit
+# rows (R0, MX, ...) has one, of the same net. Then one rail grid serves both
+# kinds of row and the power grid follows the kit rows everywhere.
+set kit_master NULL
+foreach inst [$block getInsts] {
+    if {[[[$inst getMaster] getSite] getName] eq [$ksite getName]} {
+        set kit_master [$inst getMaster]
+        break
+    }
+}
+set kit_rails {}
+foreach r [rails_of $kit_master] {
+    lassign $r ry net
+    if {$ry == 0} {
+        set bottom_net $net
+    } else {
+        set top_net $net
+    }
+}
+for {set k 0} {$k <= $pair} {incr k} {
+    lappend kit_rails [list [expr {$k * $kh}] [expr {$k % 2 ? $top_net : $bottom_net}]]
+}
+set kit_compatible 1
+foreach r $kit_rails {
+    if {$r ni [rails_of $tap_master]} {
+        set kit_compatible 0
+    }
+}
+if {$::env(KIT_ROWS) eq "mixed" && !$kit_compatible} {
+    puts "pnr: error: KIT_ROWS=mixed: the MCML rails [rails_of $tap_master] lack rails of a stack of kit rows, $kit_rails"
     exit 1
 }
 
@@ -169,7 +231,11 @@ set margin [expr {3 * $ring_s + 2 * $ring_w + 10 * $pitch / $::env(TAP_PITCH)}]
 # site grid.
 set x0 [expr {$mw * int(ceil(double($margin) / $mw))}]
 set y0 [expr {$mh * int(ceil(double($margin) / $mh))}]
-set core_h [expr {($n_kit + $gap_rows) * $kh + $n_mcml * $mh}]
+if {$::env(KIT_ROWS) eq "apart"} {
+    set core_h [expr {($n_kit + $gap_rows) * $kh + $n_mcml * $mh}]
+} else {
+    set core_h [expr {$n_kit * $kh + $n_mcml * $mh}]
+}
 initialize_floorplan -site [$ksite getName] \
     -die_area "0 0 [um [expr {$row_w + 2 * $x0}]] [um [expr {$core_h + 2 * $y0}]]" \
     -core_area "[um $x0] [um $y0] [um [expr {$x0 + $row_w}]] [um [expr {$y0 + $core_h}]]"
@@ -180,14 +246,31 @@ initialize_floorplan -site [$ksite getName] \
 # row plan is kept (row_specs) and the rows of one kind are made at a time.
 set row_specs {}
 set y $y0
+set mcml_i 0
 for {set i 0} {$i < $n_kit} {incr i} {
-    lappend row_specs [list KIT "KIT_ROW_$i" $ksite $y [expr {$i % 2 ? "MX" : "R0"}]]
+    lappend row_specs [list KIT "KIT_ROW_$i" $ksite $x0 $y [expr {$i % 2 ? "MX" : "R0"}] $kit_row_w]
+    if {$::env(KIT_ROWS) eq "mixed" && $i % $pair == 0} {
+        lappend row_specs [list MCML "MCML_ROW_$mcml_i" $msite [expr {$x0 + $kit_row_w}] $y \
+            [expr {$mcml_i % 2 ? "MX" : "R0"}] [expr {$row_w - $kit_row_w}]]
+        incr mcml_i
+    }
     incr y $kh
 }
 incr y [expr {$gap_rows * $kh}]
 for {set i 0} {$i < $n_mcml} {incr i} {
-    lappend row_specs [list MCML "MCML_ROW_$i" $msite $y [expr {$i % 2 ? "MX" : "R0"}]]
+    lappend row_specs [list MCML "MCML_ROW_$mcml_i" $msite $x0 $y [expr {$mcml_i % 2 ? "MX" : "R0"}] $row_w]
+    incr mcml_i
     incr y $mh
+}
+# The rows the power grid follows: every row as built, or with a
+# kit-compatible slice kit rows over the whole core (their edges are every
+# rail, the MCML rows' middle rails included).
+set pdn_specs {}
+if {$kit_compatible} {
+    for {set yy $y0} {$yy < $y0 + $core_h} {incr yy $kh} {
+        set k [expr {($yy - $y0) / $kh}]
+        lappend pdn_specs [list PDN "PDN_ROW_$k" $ksite $x0 $yy [expr {$k % 2 ? "MX" : "R0"}] $row_w]
+    }
 }
 set rows_now {}
 proc make_rows {kinds} {
@@ -199,11 +282,11 @@ proc make_rows {kinds} {
     foreach row [$block getRows] {
         odb::dbRow_destroy $row
     }
-    foreach spec $::row_specs {
-        lassign $spec kind name site y orient
+    foreach spec [concat $::row_specs $::pdn_specs] {
+        lassign $spec kind name site x y orient width
         if {$kind in $kinds} {
             set w [$site getWidth]
-            odb::dbRow_create $block $name $site $::x0 $y $orient HORIZONTAL [expr {$::row_w / $w}] $w
+            odb::dbRow_create $block $name $site $x $y $orient HORIZONTAL [expr {$width / $w}] $w
         }
     }
 }
@@ -213,11 +296,11 @@ puts [format "pnr: core %.2f x %.2f um: %d kit rows, gap %d kit rows (%.2f um >=
     [um $row_w] [um $core_h] $n_kit $gap_rows [um [expr {$gap_rows * $kh}]] $::env(KIT_GAP_UM) $n_mcml [um $row_w]]
 
 # The bias cell: top MCML row, after its first tap; then the tap columns.
-lassign [lindex $row_specs end] kind name site top_y top_orient
+lassign [lindex $row_specs end] kind name site top_x top_y top_orient
 $bias_inst setOrient $top_orient
-$bias_inst setLocation [expr {$x0 + $tw}] $top_y
+$bias_inst setLocation [expr {$top_x + $tw}] $top_y
 $bias_inst setPlacementStatus FIRM
-set n_taps [place_tap_columns mcml_tap [$msite getName] $::env(TAP_PITCH)]
+set n_taps [place_tap_columns mcml_tap [$msite getName] $::env(TAP_PITCH) $x0]
 puts "pnr: $n_taps taps in columns every $::env(TAP_PITCH) sites ([um $pitch] um)"
 global_connect
 
@@ -230,7 +313,11 @@ add_pdn_ring -grid grid -layers "[$ring_layer_h getName] [$ring_layer_v getName]
 add_pdn_stripe -grid grid -layer Metal1 -width [um $rail_w] -followpins -extend_to_core_ring
 add_pdn_connect -grid grid -layers "Metal1 [$ring_layer_v getName]"
 add_pdn_connect -grid grid -layers "[$ring_layer_h getName] [$ring_layer_v getName]"
+if {$kit_compatible} {
+    make_rows PDN
+}
 pdngen
+make_rows {KIT MCML}
 
 # The placement check check_placement would make, for rows of two site
 # widths: every instance inside a row of its own site, on that row's site

@@ -3,16 +3,17 @@
 # OpenROAD's tapcell staggers taps row by row (a checkerboard), so the
 # taps' Metal4 VN and VP straps would not meet from row to row. Here every
 # row of SITE gets a tap at the same x positions: x0 + k * pitch for k =
-# 0, 1, ... while the tap fits, with x0 the core's left edge. A row keeps
+# 0, 1, ..., those that fall wholly inside the row (x0: the core's left
+# edge, so that rows starting further right keep the columns). A row keeps
 # its orientation (R0 or MX): a flip about x leaves the straps' x
 # unchanged, so the taps of a column join end to end through the rows.
 # Positions already taken by a FIXED instance (the bias cell) are skipped:
 # the column stops at that row.
 #
-#   place_tap_columns MASTER SITE PITCH_SITES
+#   place_tap_columns MASTER SITE PITCH_SITES X0
 #
 # returns the number of taps placed. Taps are named TAP_<row>_<column>.
-proc place_tap_columns {master_name site_name pitch_sites} {
+proc place_tap_columns {master_name site_name pitch_sites x0} {
     set block [ord::get_db_block]
     set master [[ord::get_db] findMaster $master_name]
     if {$master eq "NULL"} {
@@ -30,7 +31,10 @@ proc place_tap_columns {master_name site_name pitch_sites} {
         set y [$box yMin]
         set orient [$row getOrient]
         set ci 0
-        for {set x [$box xMin]} {$x + [$master getWidth] <= [$box xMax]} {incr x $pitch} {
+        for {set x $x0} {$x + [$master getWidth] <= [$box xMax]} {incr x $pitch} {
+            if {$x < [$box xMin]} {
+                continue
+            }
             if {[tap_slot_taken $block $x $y [expr {$x + [$master getWidth]}] [$box yMax]]} {
                 incr ci
                 continue
