@@ -14,6 +14,9 @@
 #                       committed netlist, KLayout merges the GDS, the kit's
 #                       DRC and LVS check it, the pairs are measured
 #                       (block-route, block-gds, block-drc, block-lvs, block-pairs)
+#   make block-report   build/block/report.md from all of it (copy to reports/block.md)
+#   make block-spice    the routed block extracted (Magic) and simulated a few
+#                       cycles in ngspice at tt against Icarus on the netlist
 #   make block          all of them (part of make test)
 
 BLK := $(B)/block
@@ -32,9 +35,9 @@ BLOCK_PY := $(wildcard block/*.py) char/common.py char/logic.py
 BLOCK_VIEWS := $(B)/cells/.stamp $(TECH)
 
 .PHONY: block block-unit block-netlist block-update block-check block-sim block-equiv block-flow block-faults \
-	block-pnr block-route block-gds block-drc block-lvs block-pairs block-tap-pitch block-spice
+	block-pnr block-route block-gds block-drc block-lvs block-pairs block-tap-pitch block-spice block-report
 
-block: block-unit block-check block-sim block-equiv block-flow block-faults block-pnr
+block: block-unit block-check block-sim block-equiv block-flow block-faults block-pnr block-spice block-report
 
 block-unit:
 	python3 block/test_block.py
@@ -219,7 +222,7 @@ $(BLK)/pairs.json: $(BPNR)/.ok block/pairs.py
 	  -rd lefs=$(KIT_TECH_LEF) -rd wl=$(BPNR)/wirelength.csv -rd out=$@
 
 # The report (copy it to reports/block.md after a run worth keeping).
-$(BLK)/report.md: $(BLK)/drc/.ok $(BLK)/lvs/.ok $(BLK)/pairs.json block/report.py
+$(BLK)/report.md: $(BLK)/drc/.ok $(BLK)/lvs/.ok $(BLK)/pairs.json $(BLK)/spice/.ok block/report.py
 	python3 block/report.py --blk $(BLK) --times $(B)/times --out $@
 
 # The routed block extracted (Magic: devices and net capacitance, as the
@@ -249,4 +252,5 @@ block-gds: $(BLK)/gds/$(BLOCK_TOP).gds
 block-drc: $(BLK)/drc/.ok
 block-lvs: $(BLK)/lvs/.ok $(BLK)/lvs-fault/.ok
 block-pairs: $(BLK)/pairs.json
-block-pnr: block-route block-gds block-drc block-lvs block-pairs $(BLK)/report.md
+block-pnr: block-route block-gds block-drc block-lvs block-pairs
+block-report: $(BLK)/report.md

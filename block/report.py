@@ -13,7 +13,9 @@ STAGES = [("block-pnr", "OpenROAD: floorplan, taps, grid, placement, fill, routi
           ("block-merge", "KLayout: DEF + cell GDS -> block GDS"),
           ("block-drc-kit", "kit DRC (deep, no density)"),
           ("block-lvs-kit", "kit LVS (deep)"),
-          ("block-pairs", "pair lengths and spacings")]
+          ("block-pairs", "pair lengths and spacings"),
+          ("block-extract", "Magic: extraction of the routed block"),
+          ("block-spice", "ngspice at tt from power-up, against Icarus")]
 
 
 def read(path):
@@ -56,6 +58,12 @@ def main():
          f"| routing violations | {pnr['routing_violations']} |",
          f"| kit DRC (no density) | {drc} violations |",
          f"| kit LVS (deep) | {lvs} |"]
+    sp_path = os.path.join(a.blk, "spice", "result.json")
+    if os.path.exists(sp_path):
+        sp = json.loads(read(sp_path))
+        n = len(sp["cycles"])
+        L.append(f"| extracted block in ngspice (tt, {sp['period_ns']:g} ns clock) against Icarus | "
+                 f"{n - sp['mismatched_cycles']} of {n} clock edges match ({sp['known_bits']} known bits) |")
     st = [p for p in pairs if "storage" in p]
     under = [p for p in st if not p["storage"]["ok"]]
     ratios = [p["ratio"] for p in pairs]

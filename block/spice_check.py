@@ -7,7 +7,9 @@ runs the committed netlist over the cells' and the kit's models in Icarus
 and prints Q before every rising clock edge; the ngspice deck drives the
 extracted block (Magic, char/extract.tcl: devices and every net's
 capacitance, no wire resistance) with the same inputs as CMOS levels with
-100 ps edges and reads Q at the same instants. A bit matches when Icarus
+100 ps edges, from power-up (VDD ramped from 0 in 1 ns, no operating
+point: one of the whole block did not converge), the clock and the inputs
+starting once the bias cell has settled, and reads Q at the same instants. A bit matches when Icarus
 knows it (not x) and ngspice has it within 10 % of VDD of the same rail.
 Every known bit of every sampled cycle must match; the stimulus loads both
 MCML registers and reads each through both select values, so every bit of
@@ -26,10 +28,17 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "char"))
 import common  # noqa: E402
 
-PERIOD_NS = 20.0
+PERIOD_NS = 10.0
 EDGE_PS = 100.0
 SETUP_NS = 2.0  # inputs change this long after a rising edge
 SAMPLE_NS = 1.0  # Q is read this long before a rising edge
+# The bias cell brings VN and VP to their operating point by itself after
+# power-up, slowly under the block's load (3.5 us to within 1 mV at tt,
+# docs/block.md); the clock starts after START_US, with the largest time
+# step MAX_STEP_NS (the sources' corners are breakpoints, and the step
+# shrinks at every edge under ngspice's error control).
+START_US = 5.0
+MAX_STEP_NS = 5.0
 TOP = "pemsyn_demo"
 # (rst_n, d, lda, ldb, sel) applied in each cycle; the kit input register
 # takes them at the cycle's falling edge, the MCML registers at the next
@@ -93,7 +102,7 @@ def pwl(values, vdd):
     pts = [(0.0, values[0] * vdd)]
     for k in range(1, len(values)):
         if values[k] != values[k - 1]:
-            at = (PERIOD_NS / 2 + k * PERIOD_NS + SETUP_NS) * 1e-9
+            at = START_US * 1e-6 + (PERIOD_NS / 2 + k * PERIOD_NS + SETUP_NS) * 1e-9
             pts += [(at, values[k - 1] * vdd), (at + EDGE_PS * 1e-12, values[k] * vdd)]
     return "PWL(" + " ".join(f"{t:.4g} {v:.4g}" for t, v in pts) + ")"
 
@@ -126,11 +135,14 @@ def main():
     except KeyError as e:
         fail(f"{a.extracted}: port {e} of {TOP} is not a pin of the block")
     n = len(STIMULUS)
-    stop = PERIOD_NS / 2 + n * PERIOD_NS
+    stop = START_US * 1000 + PERIOD_NS / 2 + n * PERIOD_NS
     deck = tech.spice_header("tt", f"{TOP} extracted, {n} cycles at {PERIOD_NS} ns")
     deck += [f".include {os.path.abspath(a.extracted)}",
-             f"VDD vdd 0 {vdd}",
-             f"VCLK clk 0 PULSE(0 {vdd} {PERIOD_NS / 2 - EDGE_PS / 2000}n {EDGE_PS}p {EDGE_PS}p "
+             # power-up from 0 V (uic): the latches start from no state and
+             # the bias cell starts by itself, as on a chip; an operating
+             # point of the whole block did not converge
+             f"VDD vdd 0 PWL(0 0 1n {vdd})",
+             f"VCLK clk 0 PULSE(0 {vdd} {START_US * 1000 + PERIOD_NS / 2 - EDGE_PS / 2000}n {EDGE_PS}p {EDGE_PS}p "
              f"{PERIOD_NS / 2 - EDGE_PS / 1000}n {PERIOD_NS}n)",
              f"VRST rst_n 0 {pwl([s[0] for s in STIMULUS], vdd)}",
              f"VLDA lda 0 {pwl([s[2] for s in STIMULUS], vdd)}",
@@ -140,14 +152,16 @@ def main():
     deck += [f"XDUT {' '.join(conn)} {TOP}"]
     # the first rising edge is at PERIOD/2, the clock's pulse starts low
     vec = [("t", "time")] + [(f"q{i}", f"v(q{i})") for i in range(8)]
-    tab = common.run_ngspice(a.out, "block", deck, [f"tran 10p {stop}n"], vec)
+    tab = common.run_ngspice(a.out, "block", deck, [f"tran {MAX_STEP_NS}n {stop}n 0 {MAX_STEP_NS}n uic"], vec)
     got = []
     for k in range(1, n + 1):
-        at = (PERIOD_NS / 2 + k * PERIOD_NS - SAMPLE_NS) * 1e-9
-        j = min(range(len(tab["t"])), key=lambda i: abs(tab["t"][i] - at))
+        at = START_US * 1e-6 + (PERIOD_NS / 2 + k * PERIOD_NS - SAMPLE_NS) * 1e-9
+        ts = tab["t"]
+        j = next(i for i in range(1, len(ts)) if ts[i] >= at)
+        f = (at - ts[j - 1]) / (ts[j] - ts[j - 1])
         bits = ""
         for i in reversed(range(8)):
-            v = tab[f"q{i}"][j]
+            v = tab[f"q{i}"][j - 1] + f * (tab[f"q{i}"][j] - tab[f"q{i}"][j - 1])
             bits += "1" if v > 0.9 * vdd else "0" if v < 0.1 * vdd else "?"
         got.append(bits)
     rows, bad, known = [], 0, 0

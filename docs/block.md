@@ -9,7 +9,9 @@ into one GDS and checked by the kit's DRC and LVS (Physical flow, below).
     make block        # everything below, part of make test (about 2 min on 2 cores)
     make block-sim    # the bench on the RTL and on the committed netlist
     make block-update # after a change of the RTL, the path or the library views
-    make block-pnr    # the physical flow alone; its report build/block/report.md
+    make block-pnr    # the physical flow alone (route, merge, DRC, LVS, pairs)
+    make block-spice  # the routed block extracted and simulated against Icarus
+    make block-report # build/block/report.md
 
 | file | what |
 |---|---|
@@ -29,6 +31,7 @@ into one GDS and checked by the kit's DRC and LVS (Physical flow, below).
 | `block/lvs_verdict.py` | the block's LVS verdict |
 | `block/pairs.py`, `block/report.py` | every pair's lengths and spacings; the block report |
 | `block/tap_pitch.py` | the bench behind the tap pitch (`make block-tap-pitch`) |
+| `block/spice_check.py` | the extracted block in ngspice against Icarus (`make block-spice`) |
 | `tests/cases/rtl_inversion.v` | an RTL full of inversions, the path's own test |
 
 ## The demonstrator
@@ -232,9 +235,11 @@ every stage fails `make` on its own verdict.
 | LVS | kit `run_lvs.py`, deep (`scripts/lvs.sh`, `block/cdl.py`, `block/lvs_verdict.py`) | netlists match, device counts equal; a netlist with one converter's rails swapped must mismatch |
 | pairs | `block/pairs.py` (KLayout on the DEF, OpenROAD's wire lengths) | a measurement (below) |
 
-The report, `build/block/report.md` (`block/report.py`), gives area,
-cells, wire length, the verdicts, every pair and each stage's time;
-`reports/block.md` is a copy of one run.
+Then `make block-spice` extracts the routed block and simulates it (below).
+The report, `build/block/report.md` (`make block-report`,
+`block/report.py`), gives area, cells, wire length, the verdicts, the
+simulation, every pair and each stage's time; `reports/block.md` is a copy
+of one run.
 
 ### Floorplan and rows
 
@@ -392,18 +397,46 @@ This is a figure of `reports/unmet.md`, measured, not a test that fails
 are pairs (a pre-route of the storage pairs, or a rule that spares the
 readers' own stubs).
 
+### Extracted block
+
+`make block-spice` extracts the merged GDS with Magic as the cells are
+extracted for characterization (`char/extract.tcl`: devices and every
+net's ground and coupling capacitance, no wire resistance; 1503 devices,
+about 19 000 capacitors) and runs `block/spice_check.py`: one directed
+stimulus of 12 clock cycles (two of reset; RA loaded with A5 and 5A, RB
+with 3C and C3, each read through both select values) drives the
+committed netlist in Icarus (the cells' and the kit's models) and the
+extracted block in ngspice at tt, the inputs as CMOS levels with 100 ps
+edges, a 10 ns clock. Q is read 1 ns before each rising edge; a bit
+matches when Icarus knows it and ngspice has it within 10 % of VDD of the
+same rail. All 12 edges match (80 known bits; every bit of Q seen at 0
+and at 1).
+
+The simulation starts from power-up (VDD ramped from 0 V in 1 ns, `uic`):
+an operating point of the whole block did not converge (gmin and source
+stepping both failed on a flip-flop's internal node, 11 minutes). The
+bias cell starts by itself but slowly under the block's load: VN and VP
+reach 0.4204 V and 0.3365 V 3.5 us after the ramp and 0.4199 V and
+0.3386 V (the sizing table's tt point) at 4.5 us; with the clock started
+at once, the block mismatched in 7 of 12 edges (VN near 0.2 V, the
+clock pair swinging 0.1 V). So the clock starts 5 us after power-up. (The
+bias bench in `docs/electrical.md` asks the replica to settle within
+1.9 us of a 1 us ramp with the cell alone.)
+
 ### Times
 
 On the development machine with `make -j2` (the stage timer's numbers,
-`build/times/`): OpenROAD 18 s (detailed routing 16 s), merge 3 s, kit
-DRC 83 s, kit LVS 10 s and its planted fault 10 s, pairs 3 s: about 2 min
-for `make block-pnr`.
+`build/times/`): OpenROAD 16-18 s (detailed routing 16 s), merge 2-3 s,
+kit DRC 75-83 s, kit LVS 10 s and its planted fault 10 s, pairs 3 s:
+`make block-pnr` 1.5 min. Extraction 1 min, ngspice 2.5 min. `make -j2
+block` (the path, the benches and all of the above) about 5.5 min.
 
 ### Not yet
 
 * The mixed floorplan (`BLOCK_KIT_ROWS=mixed`) waits for cells whose rails
-  match the kit's.
-* Extraction of the routed block with Magic and ngspice cycles against the
-  Icarus bench (issue 12, must-have 2) are not done: a row of
+  match the kit's; with today's cells the flow refuses it with the rails
+  it found.
+* The storage pairs' separation (Pairs, above): a row of
   `reports/unmet.md`.
-* Timing (OpenSTA on the routed block) is not run.
+* Timing (OpenSTA on the routed block) is not run; the ngspice run shows
+  the block working at a 10 ns clock at tt, no more.

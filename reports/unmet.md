@@ -19,4 +19,3 @@ target met.
 | CI (`make -j2 test`) on 2 cores | ≤ 60 min | 164 min | issue "CI that proves everything" (before the batched checks) | 51 separate kit DRC and LVS runs, abutment-array DRC |
 | Output transition of every cell at its smallest load, nominal 150 ps input, tt | ≤ 0.8 ns (the Liberty's maximum transition) | MUX4 X1 1.43 ns, X2 1.09, X4 1.04, X8 1.10; AND3 X1 0.87; OR3 X1 0.81 (ss: MUX4 X1 1.44, AND3 X1 0.91, OR3 X1 0.83) | `char/data` (`make char-all`); these pins get the smallest table load as `max_capacitance` | level-3 stacks: the output's own capacitance (dummies, wide pairs) on a 15 kΩ load; MUX4's select pairs at level 1 |
 | Storage pairs of the demonstrator block (flip-flop Q rails), least spacing between the two rails' routed shapes in the plane of all metals | every pair ≥ 0.42 µm (the storage separation, `docs/slice.md`) | 2 of 24 pairs; most cross on two metals (0 µm), the others 0.22 µm (Metal3) or 0.28 µm (Metal2) | `make block-pnr` (`build/block/report.md`, copy in `reports/block.md`) | OpenROAD routes nets, not pairs; a non-default spacing of 0.42 µm on the storage rails did not converge in detailed routing (it also holds against the readers' own input stubs, 0.28 µm apart) (`docs/block.md`, Pairs) |
-| Demonstrator block extracted (Magic) and simulated in ngspice at tt, a few cycles matching the Icarus bench | done | not done | — | not built yet (`docs/block.md`, Not yet) |
