@@ -6,7 +6,7 @@ cells out, checked by simulation against a reference and proved equivalent
 to the RTL; then placed and routed by OpenROAD beside kit CMOS rows, merged
 into one GDS and checked by the kit's DRC and LVS (Physical flow, below).
 
-    make block        # everything below, part of make test (about 2 min on 2 cores)
+    make block        # everything below, part of make test (4.5 min with -j2)
     make block-sim    # the bench on the RTL and on the committed netlist
     make block-update # after a change of the RTL, the path or the library views
     make block-pnr    # the physical flow alone (route, merge, DRC, LVS, pairs)
@@ -429,7 +429,7 @@ On the development machine with `make -j2` (the stage timer's numbers,
 `build/times/`): OpenROAD 16-18 s (detailed routing 16 s), merge 2-3 s,
 kit DRC 75-83 s, kit LVS 10 s and its planted fault 10 s, pairs 3 s:
 `make block-pnr` 1.5 min. Extraction 1 min, ngspice 2.5 min. `make -j2
-block` (the path, the benches and all of the above) about 5.5 min.
+block` (the path, the benches and all of the above) 4.5 min.
 
 ### Not yet
 
