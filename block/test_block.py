@@ -1,7 +1,9 @@
 """Unit tests of the RTL-to-MCML path's pure parts: the Liberty reader and
-the load limit, and the expressions written for the mapper and the formal
-models. Run: python3 block/test_block.py"""
+the load limit, the expressions written for the mapper and the formal
+models, and the block's LVS netlist writer. Run: python3 block/test_block.py"""
+import json
 import os
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -92,6 +94,56 @@ class ExpressionTest(unittest.TestCase):
     def test_formal_expression_reads_p_rails(self):
         t = views.common.logic.parse("A ^ ~C")
         self.assertEqual(formal.expr(t, {"A": "diff", "C": "cmos"}), "(A_P ^ ~C)")
+
+
+class CdlTest(unittest.TestCase):
+    """block/cdl.py: the X lines follow the .SUBCKT pin order, supplies and
+    bias nets are global, ports are expanded bit by bit, and bad input stops
+    with the file named and nothing written."""
+
+    NETLIST = """module top (a, z);
+  input [1:0] a;
+  output z;
+  wire n_P, n_N;
+  cc u1 (.A(a[0]), .Z_P(n_P), .Z_N(n_N));
+  kk u2 (.Y(z), .A(a[1]));
+endmodule
+"""
+
+    def run_cdl(self, netlist, cells):
+        d = tempfile.mkdtemp()
+        paths = {}
+        for name, text in (("n.v", netlist), ("c.cdl", cells), ("k.cdl", ".SUBCKT kk Y A VDD VSS\n.ENDS\n"),
+                           ("t.json", json.dumps({"supplies": ["VDD", "VSS"], "bias_nets": ["VN", "VP"]}))):
+            paths[name] = os.path.join(d, name)
+            with open(paths[name], "w") as f:
+                f.write(text)
+        out = os.path.join(d, "out.cdl")
+        p = subprocess.run([sys.executable, os.path.join(os.path.dirname(os.path.abspath(__file__)), "cdl.py"),
+                            "--netlist", paths["n.v"], "--top", "top", "--tech", paths["t.json"],
+                            "--cdl", paths["c.cdl"], "--kit-cdl", paths["k.cdl"], "--out", out],
+                           capture_output=True, text=True)
+        text = open(out).read() if os.path.exists(out) else None
+        return p, text, paths["n.v"]
+
+    def test_pin_order_globals_and_bits(self):
+        p, text, _ = self.run_cdl(self.NETLIST, ".SUBCKT cc A Z_P Z_N VDD VSS VN VP\n.ENDS\n")
+        self.assertEqual(p.returncode, 0, p.stderr)
+        self.assertIn(".SUBCKT top a[0] a[1] z VDD VSS", text)
+        self.assertIn("Xu1 a[0] n_P n_N VDD VSS VN VP cc", text)
+        self.assertIn("Xu2 z a[1] VDD VSS kk", text)
+
+    def test_unconnected_pin_stops_naming_the_file(self):
+        p, text, path = self.run_cdl(self.NETLIST, ".SUBCKT cc A B Z_P Z_N VDD VSS VN VP\n.ENDS\n")
+        self.assertNotEqual(p.returncode, 0)
+        self.assertIn(f"{path}: u1 (cc): pin B unconnected", p.stderr)
+        self.assertIsNone(text)
+
+    def test_missing_cdl_stops(self):
+        p, text, path = self.run_cdl(self.NETLIST, "")
+        self.assertNotEqual(p.returncode, 0)
+        self.assertIn(f"{path}: no CDL for cc", p.stderr)
+        self.assertIsNone(text)
 
 
 if __name__ == "__main__":
