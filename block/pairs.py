@@ -88,17 +88,42 @@ cfg.produce_special_routing = False
 ly = pya.Layout()
 ly.read(g["def"], opt)
 top = ly.top_cells()[0]
-shapes = {}
-for li in ly.layer_indexes():
-    name = ly.get_info(li).name
-    if name not in METALS:
+# Wires carry their net as a property; vias do not, so every net's shapes
+# are traced through the vias from its wires (the DEF alone: no cell
+# geometry joins two nets).
+index = {ly.get_info(li).name: li for li in ly.layer_indexes()}
+STACK = [n for m in METALS for n in (m, "Via" + m[5:]) if n in index]
+l2n = pya.LayoutToNetlist(pya.RecursiveShapeIterator(ly, top, []))
+lay = {n: l2n.make_layer(index[n], n) for n in STACK}
+for n in STACK:
+    l2n.connect(lay[n])
+for lo, hi in zip(STACK, STACK[1:]):
+    l2n.connect(lay[lo], lay[hi])
+l2n.extract_netlist()
+seeds = {}
+for m in METALS:
+    if m not in index:
         continue
-    it = top.begin_shapes_rec(li)
-    while not it.at_end():
-        net = it.shape().property("net")
+    for sh in top.shapes(index[m]).each():
+        net = sh.property("net")
         if net is not None:
-            shapes.setdefault(str(net), {}).setdefault(name, pya.Region()).insert(it.shape().polygon.transformed(it.trans()))
-        it.next()
+            c = sh.polygon.bbox().center()
+            seeds.setdefault(str(net), []).append((m, pya.DPoint(c.x * ly.dbu, c.y * ly.dbu)))
+shapes = {}
+
+
+def traced(net):
+    """{metal: Region} of every routed shape joined to the net's wires."""
+    if net in shapes:
+        return shapes[net]
+    found = {}
+    for m, pt in seeds.get(net, []):
+        n = l2n.probe_net(lay[m], pt)
+        if n is not None:
+            found[n.cluster_id] = n
+    shapes[net] = {m: sum((l2n.shapes_of_net(n, lay[m], True) for n in found.values()), pya.Region())
+                   for m in METALS if m in lay}
+    return shapes[net]
 
 
 def distance(a, b, probe):
@@ -115,7 +140,7 @@ def distance(a, b, probe):
 def region(net, ms):
     r = pya.Region()
     for m in ms:
-        r += shapes.get(net, {}).get(m, pya.Region())
+        r += traced(net).get(m, pya.Region())
     return r.merged()
 
 
