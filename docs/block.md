@@ -389,8 +389,8 @@ the two rails' routed shapes on each metal and in the plane of all metals
 (0 when one rail crosses the other on another metal). For the 24 storage
 pairs (the Q rails of the flip-flops, from the cell views' `storage`
 lists) it compares the plane spacing with the separation rule of
-`docs/slice.md`. Today 2 of 24 keep it; most cross (0 µm in the plane),
-the rest come within 0.24-0.38 µm; on a single metal the closest are
+`docs/slice.md`. Today 2 of 24 keep it; 18 cross (0 µm in the plane),
+four come within 0.235-0.38 µm; on a single metal the closest are
 neighbouring tracks (0.215 µm on Metal3, 0.275 µm between Metal2 via
 landings). P/N length ratios lie between 0.73 and 1.00 over all 64 pairs.
 This is a figure of `reports/unmet.md`, measured, not a test that fails

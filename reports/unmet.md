@@ -18,4 +18,4 @@ target met.
 | Generation of the whole library, one core | < 2 s | 3.01 s | `reports/bench.md` | placement slides and routing of the level-3 X8 cells |
 | CI (`make -j2 test`) on 2 cores | ≤ 60 min | 164 min | issue "CI that proves everything" (before the batched checks) | 51 separate kit DRC and LVS runs, abutment-array DRC |
 | Output transition of every cell at its smallest load, nominal 150 ps input, tt | ≤ 0.8 ns (the Liberty's maximum transition) | MUX4 X1 1.43 ns, X2 1.09, X4 1.04, X8 1.10; AND3 X1 0.87; OR3 X1 0.81 (ss: MUX4 X1 1.44, AND3 X1 0.91, OR3 X1 0.83) | `char/data` (`make char-all`); these pins get the smallest table load as `max_capacitance` | level-3 stacks: the output's own capacitance (dummies, wide pairs) on a 15 kΩ load; MUX4's select pairs at level 1 |
-| Storage pairs of the demonstrator block (flip-flop Q rails), least spacing between the two rails' routed shapes in the plane of all metals | every pair ≥ 0.42 µm (the storage separation, `docs/slice.md`) | 2 of 24 pairs; 19 cross on two metals (0 µm), 3 at 0.24-0.38 µm; on one metal as close as 0.215 µm (Metal3 neighbouring tracks) | `make block-pnr` (`build/block/report.md`, copy in `reports/block.md`) | OpenROAD routes nets, not pairs; a non-default spacing of 0.42 µm on the storage rails did not converge in detailed routing (it also holds against the readers' own input stubs, 0.28 µm apart) (`docs/block.md`, Pairs) |
+| Storage pairs of the demonstrator block (flip-flop Q rails), least spacing between the two rails' routed shapes in the plane of all metals | every pair ≥ 0.42 µm (the storage separation, `docs/slice.md`) | 2 of 24 pairs; 18 cross on two metals (0 µm), 4 at 0.235-0.38 µm; on one metal as close as 0.215 µm (Metal3 neighbouring tracks) | `make block-pnr` (`build/block/report.md`, copy in `reports/block.md`) | OpenROAD routes nets, not pairs; a non-default spacing of 0.42 µm on the storage rails did not converge in detailed routing (it also holds against the readers' own input stubs, 0.28 µm apart) (`docs/block.md`, Pairs) |
