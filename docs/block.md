@@ -381,7 +381,15 @@ input stubs among them (the two stubs of an input pair are one column
 apart, 0.28 µm, by the library's pin rule) and the fill cells' bias
 tracks, and the detailed router did not converge (201 violations after
 the first pass, still about 190 in the third optimisation pass; 88 after
-three iterations: 55 metal spacing, 33 shorts). It was dropped.
+three iterations: 55 metal spacing, 33 shorts). It was dropped. A second
+try kept each storage pair's P rail as first routed (a net without
+global-route guides keeps its wires through the detailed router) and
+routed everything else again around obstructions covering the plane
+within 0.42 µm of the P rails on Metal2-Metal5, cut back from every pin
+(so that nets still reach their stubs) and from the P rails themselves:
+the detailed router stayed between 235 and 350 violations over 25
+optimisation passes (shorts and spacing against the obstructions where
+the rails meet their readers). Not kept either.
 
 `block/pairs.py` measures every pair as routed: the P and N lengths per
 layer (OpenROAD's `report_wire_length`), and the least spacing between
