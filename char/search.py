@@ -176,12 +176,18 @@ def pin_caps(new_bench, wd):
 
 
 COARSE_HZ = (0.125e9, 0.25e9, 0.5e9, 1e9, 2e9, 4e9, 8e9, 16e9)
+# The toggle rate is searched down to here, octave by octave, when the grid's
+# lowest fails: the MUX4 X1 at ff holds 89.6 % of its swing at 0.125 GHz
+# (its slow settling), yet 0.3321 V of 0.33 V at DC.
+SLOWEST_HZ = COARSE_HZ[0] / 4
 
 
-def max_rate(run, fcap):
+def max_rate(run, fcap, floor=None):
     """Highest frequency at which run(f) -> (passes, result) passes: the
     octave grid COARSE_HZ up to fcap until the first failure, then the
-    fine grid above the last pass (passing taken as monotonic in f).
+    fine grid above the last pass (passing taken as monotonic in f).  When
+    the grid's lowest fails and a floor is given, octaves below it down to
+    the floor until one passes, then the fine grid above that.
     Returns (best, at_limit, {f: result}); best is None when the lowest
     frequency fails, at_limit True when the grid's top passed (the true
     rate is higher)."""
@@ -197,6 +203,11 @@ def max_rate(run, fcap):
         if not passes(f):
             break
         best = f
+    f = coarse[0] / 2
+    while best is None and floor is not None and f >= floor:
+        if passes(f):
+            best = f
+        f /= 2
     if best is None:
         return None, False, seen
     limit = best == coarse[-1]
@@ -220,75 +231,97 @@ def reached(t, out, f, first, step, tstop, swing):
         first, step, tstop, 0.02 / f)], swing, TOGGLE_FRAC)
 
 
+def toggle_run(new_bench, arcs, f, wd, name):
+    """(passes, (supply current window, output amplitude)) of a cell
+    toggling at f: a gate's first arc's input toggles under its first
+    condition with the fastest table edges; a latch or flip-flop clocks a
+    divide-by-two (flip-flop with Q fed back inverted to D; two latches on
+    opposite clock phases in a loop), which must also toggle once per clock
+    period.  One deck, six periods (latch, flip-flop: twelve) with a step
+    of 2 % of the period, so each runs only as long and as finely as its
+    own period needs; the current is the last 4 ns of the copy's."""
+    r = ramp(SLEWS[0])
+    b = new_bench()
+    cell, kind = b.cell, b.cell.seq
+    n_per = 6 if kind is None else 12
+    tag = "t"
+    if kind is None:
+        arc = arcs[0]
+        cond = arc["conds"][0][0]
+        drive = {s: (cond[i], []) for i, (s, _) in enumerate(cell.inputs)}
+        drive[arc["from"]] = ("pulse", f, r, T_PRE)
+        b.dut(tag, drive, NOM_LOAD)
+        out, sup = arc["to"], [tag]
+    else:
+        q, ck, d = cell.outputs[0][0], cell.clock, cell.data
+        if kind == "flipflop":
+            b.dut(tag, {ck: ("pulse", f, r, T_PRE), d: None},
+                  NOM_LOAD, {d + "_P": tag + "_%s_N" % q, d + "_N": tag + "_%s_P" % q})
+            sup = [tag]
+        else:
+            m, s = tag + "m", tag
+            b.dut(m, {ck: ("pulse", f, r, T_PRE), d: None}, NOM_LOAD,
+                  {d + "_P": s + "_%s_N" % q, d + "_N": s + "_%s_P" % q})
+            b.dut(s, {ck: ("pulse", f, r, T_PRE + 0.5 / f), d: None}, NOM_LOAD,
+                  {d + "_P": m + "_%s_P" % q, d + "_N": m + "_%s_N" % q})
+            sup = [s]              # the current of one cell
+        b.initial(tag, q, 1)
+        out = q
+    vec = [("out", b.signal(tag, out)),
+           ("i", "-(%s)" % " + ".join("i(VS_%s)" % v for v in sup))]
+    tstop = T_PRE + n_per / f
+    tab = b.run(wd, "%s_%.0fMHz" % (name, f / 1e6), tstop, 0.02 / f, vec)
+    t = tab["time"]
+    if kind is None:
+        step, first = 0.5 / f, T_PRE
+    else:
+        step, first = 1 / f, T_PRE + (0.5 / f if kind == "latch" else 0.0)
+    ok, amp = reached(t, tab["out"], f, first, step, tstop, b.half_range(out))
+    return ok, (window(t, tab["i"], tstop - 4e-9, tstop), amp)
+
+
+def supply_current(w):
+    """Mean and peak-to-peak supply current (uA) of a current window."""
+    mean, pp = measure.mean_pp(w)
+    return {"i_mean_ua": mean / 1e-6, "i_pp_ua": pp / 1e-6}
+
+
 def toggle(new_bench, arcs, wd):
     """Highest frequency at which the output still reaches 90 % of its
     swing (a pair's: the stated swing of the corner; a CMOS output's: VDD)
-    in every period.  Gate: the first arc's input toggles under its first
-    condition with the fastest table edges.  Latch and flip-flop: the clock
-    of a divide-by-two (flip-flop with Q fed back inverted to D; two latches
-    on opposite clock phases in a loop), which must also toggle once per
-    clock period.  A coarse octave grid, then steps of 2^(1/8) from the
-    last pass up to the first failure (at most seven, below the octave that
-    failed); one deck a frequency, so each runs only as long and as finely
-    as its own period needs.  Also the supply current of the copy at 1 GHz: mean and
-    peak-to-peak."""
-    r = ramp(SLEWS[0])
-    fcap = 1 / (4 * r)               # half period at least two edges
-    b0 = new_bench()
-    cell, kind = b0.cell, b0.cell.seq
-    n_per = 6 if kind is None else 12
-
-    def run(f, name):
-        """(passes, (supply current window, output amplitude)) at f."""
-        b = new_bench()
-        tag = "t"
-        if kind is None:
-            arc = arcs[0]
-            cond = arc["conds"][0][0]
-            drive = {s: (cond[i], []) for i, (s, _) in enumerate(cell.inputs)}
-            drive[arc["from"]] = ("pulse", f, r, T_PRE)
-            b.dut(tag, drive, NOM_LOAD)
-            out, sup = arc["to"], [tag]
-        else:
-            q, ck, d = cell.outputs[0][0], cell.clock, cell.data
-            if kind == "flipflop":
-                b.dut(tag, {ck: ("pulse", f, r, T_PRE), d: None},
-                      NOM_LOAD, {d + "_P": tag + "_%s_N" % q, d + "_N": tag + "_%s_P" % q})
-                sup = [tag]
-            else:
-                m, s = tag + "m", tag
-                b.dut(m, {ck: ("pulse", f, r, T_PRE), d: None}, NOM_LOAD,
-                      {d + "_P": s + "_%s_N" % q, d + "_N": s + "_%s_P" % q})
-                b.dut(s, {ck: ("pulse", f, r, T_PRE + 0.5 / f), d: None}, NOM_LOAD,
-                      {d + "_P": m + "_%s_P" % q, d + "_N": m + "_%s_N" % q})
-                sup = [s]              # the current of one cell
-            b.initial(tag, q, 1)
-            out = q
-        vec = [("out", b.signal(tag, out)),
-               ("i", "-(%s)" % " + ".join("i(VS_%s)" % v for v in sup))]
-        tstop = T_PRE + n_per / f
-        tab = b.run(wd, "%s_%.0fMHz" % (name, f / 1e6), tstop, 0.02 / f, vec)
-        t = tab["time"]
-        if kind is None:
-            step, first = 0.5 / f, T_PRE
-        else:
-            step, first = 1 / f, T_PRE + (0.5 / f if kind == "latch" else 0.0)
-        ok, amp = reached(t, tab["out"], f, first, step, tstop, b.half_range(out))
-        return ok, (window(t, tab["i"], tstop - 4e-9, tstop), amp)
-
-    def current(w):
-        mean, pp = measure.mean_pp(w)
-        return {"i_mean_ua": mean / 1e-6, "i_pp_ua": pp / 1e-6}
-
-    best, limit, seen = max_rate(lambda f: run(f, "toggle"), fcap)
-    lowest = min(seen)
+    in every period of toggle_run.  A coarse octave grid (octaves below it
+    down to SLOWEST_HZ when its lowest fails), then steps of 2^(1/8) from
+    the last pass up to the first failure (at most seven, below the octave
+    that failed).  Also the supply current of the copy at 1 GHz: mean and
+    peak-to-peak, and the swing at the grid's lowest rate."""
+    fcap = 1 / (4 * ramp(SLEWS[0]))  # half period at least two edges
+    best, limit, seen = max_rate(lambda f: toggle_run(new_bench, arcs, f, wd, "toggle"), fcap,
+                                 SLOWEST_HZ)
     if best is None:
+        b0 = new_bench()
         raise CharError("%s %s: output does not follow a %g GHz input" % (
-            cell.name, b0.corner, lowest / 1e9))
-    cur = current((seen[1e9] if 1e9 in seen else run(1e9, "toggle")[1])[0])
-    # at_limit: the grid's top passed, so the true rate is higher
-    return dict(cur, toggle_ghz=best / 1e9, toggle_at_limit=limit, swing_slow_v=seen[lowest][1],
-                swing_slow_ghz=lowest / 1e9)
+            b0.cell.name, b0.corner, min(seen) / 1e9))
+    cur = supply_current((seen[1e9] if 1e9 in seen else
+                          toggle_run(new_bench, arcs, 1e9, wd, "toggle")[1])[0])
+    # at_limit: the grid's top passed, so the true rate is higher; the
+    # swing: at the grid's lowest rate, at every corner
+    f0 = COARSE_HZ[0]
+    return dict(cur, toggle_ghz=best / 1e9, toggle_at_limit=limit, swing_slow_v=seen[f0][1],
+                swing_slow_ghz=f0 / 1e9)
+
+
+def swing_current(new_bench, arcs, wd):
+    """The swing and supply current of toggle, without the rate search: the
+    swing at the lowest rate of the grid, the current at 1 GHz (the
+    datasheet's summary at the corners without Liberty)."""
+    f0 = COARSE_HZ[0]
+    ok, (_, amp) = toggle_run(new_bench, arcs, f0, wd, "swing")
+    if not ok:
+        b0 = new_bench()
+        raise CharError("%s %s: output does not follow a %g GHz input" % (
+            b0.cell.name, b0.corner, f0 / 1e9))
+    cur = supply_current(toggle_run(new_bench, arcs, 1e9, wd, "swing")[1][0])
+    return dict(cur, swing_slow_v=amp, swing_slow_ghz=f0 / 1e9)
 
 
 SH_RANGE = (-150.0, 300.0)      # ps, where setup and hold are looked for

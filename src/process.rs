@@ -27,9 +27,23 @@ pub const CORNERS: [Corner; 5] = [
     Corner { name: "fs", models: "mos_fs", temp_c: 25.0, vdd: 1.20, liberty: None },
 ];
 
-/// Corners at which CI verifies the sizes and the extracted cells, and at
-/// which the library publishes Liberty and datasheets.
+/// Corners at which CI verifies the sizing table (the electrical benches of
+/// spice/) and the upset bench measures the latches and flip-flops.
 pub const CHECK_CORNERS: [&str; 2] = ["tt", "ss"];
+
+/// Corners at which the extracted cells are model-checked and the library
+/// publishes Liberty and full datasheet tables: every corner the kit
+/// publishes its Liberty at, in `CORNERS` order, so a flow picks our files
+/// by the kit's names.
+pub fn liberty_corners() -> Vec<&'static str> {
+    CORNERS.iter().filter(|c| c.liberty.is_some()).map(|c| c.name).collect()
+}
+
+/// The other corners (the skewed ones at nominal supply): the extracted
+/// cells are model-checked there too, and each datasheet summarizes them.
+pub fn summary_corners() -> Vec<&'static str> {
+    CORNERS.iter().filter(|c| c.liberty.is_none()).map(|c| c.name).collect()
+}
 
 /// Supply nets of every cell; they reach it by abutment on the Metal1 rails.
 pub const SUPPLIES: [&str; 2] = ["VDD", "VSS"];

@@ -19,7 +19,7 @@ use crate::cell::Cell;
 use crate::description::{Description, Kind, VDD, VN, VP, VSS};
 use crate::geom::{Lyr, Rect};
 use crate::place;
-use crate::process::{BIAS_NETS, CHECK_CORNERS, CORNERS, SUPPLIES};
+use crate::process::{liberty_corners, summary_corners, BIAS_NETS, CHECK_CORNERS, CORNERS, SUPPLIES};
 use crate::rules::{Error, METALS, NM_PER_UM, Nm, Result, Tech};
 use crate::sizing::Sizing;
 use crate::slice::{BIAS_METAL, SITE_COLUMNS, Slice};
@@ -383,6 +383,8 @@ pub fn process_view(t: &Tech, sizing: &Sizing) -> Result<String> {
     let view = json!({
         "corners": corners,
         "check_corners": CHECK_CORNERS,
+        "liberty_corners": liberty_corners(),
+        "summary_corners": summary_corners(),
         "supplies": SUPPLIES,
         "bias_nets": BIAS_NETS,
         "grid_nm": t.grid,

@@ -138,6 +138,8 @@ fn process_view_has_corners_and_drives() {
     let v: serde_json::Value = serde_json::from_slice(&o.stdout).unwrap();
     assert_eq!(v["corners"]["ss"]["liberty"], "slow_1p08V_125C");
     assert_eq!(v["corners"]["ff"]["vdd"], 1.32);
+    assert_eq!(v["liberty_corners"], serde_json::json!(["tt", "ss", "ff"]));
+    assert_eq!(v["summary_corners"], serde_json::json!(["sf", "fs"]));
     assert_eq!(v["drives"], serde_json::json!({"X1": 1, "X2": 2}));
     assert_eq!(v["layers"]["Metal2"], serde_json::json!([10, 0]));
     assert_eq!(v["rules"]["M1_b"], 0.18);
