@@ -32,7 +32,8 @@ T := scripts/timed.sh $(B)/times
 # The cells the descriptions give (one per drive or fill width), their class
 # and their function's folder, as pemsyn lists them: CELLS, PASSIVE_CELLS
 # (fill, tap: no devices), STORAGE_CELLS (latches, flip-flops) and
-# DIR_<cell>; CHAR_CORNERS, the process view's check corners;
+# DIR_<cell>; CHAR_CORNERS, CHAR_SUMMARY_CORNERS and CHAR_LIB_<corner>, the
+# process view's Liberty corners, the others and the library names (char/char.mk);
 # COMPARE_FUNCTIONS, COMPARE_KIT and COMPARE_CORNER, what `make compare`
 # measures (char/compare.py). Make builds pemsyn and this file first, then
 # reads it.
@@ -41,7 +42,7 @@ $(B)/cells.mk: $(PEMSYN) $(DESCS) $(TECH) char/bench.py char/compare.py
 	$(PEMSYN) list $(DESCS) >$@.list
 	awk '{print "CELLS += " $$1; print "DIR_" $$1 " := " $$3; if ($$2 == "passive") print "PASSIVE_CELLS += " $$1; \
 	  if ($$2 == "latch" || $$2 == "flipflop") print "STORAGE_CELLS += " $$1}' $@.list >$@.tmp
-	echo "CHAR_CORNERS := $$($(CHAR_PY) char/bench.py corners --build $(B) --tech $(TECH))" >>$@.tmp
+	$(CHAR_PY) char/bench.py make-vars --build $(B) --tech $(TECH) >>$@.tmp
 	$(CHAR_PY) char/compare.py make-vars >>$@.tmp
 	mv $@.tmp $@
 ifeq ($(filter clean,$(MAKECMDGOALS)),)
@@ -301,7 +302,7 @@ clean:
 	rm -rf $(B)
 
 # Post-layout checks and library views (issue 6): extraction, model check at
-# tt and ss, planted select swap, Liberty, datasheets, OpenSTA.
+# every corner, planted select swap, Liberty, datasheets, OpenSTA.
 include char/char.mk
 
 # The demonstrator block and the RTL-to-MCML path (docs/block.md).

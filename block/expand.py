@@ -1,7 +1,7 @@
 """Expand a single-rail mapped netlist into a netlist of MCML and kit cells.
 
     python3 block/expand.py --json build/block/pemsyn_demo.json --build build \\
-        --tech build/tech.json --lib lib/pemsyn_tt.lib --lib lib/pemsyn_ss.lib \\
+        --tech build/tech.json --lib lib/pemsyn_typ_1p20V_25C.lib ... \\
         --cmos-lib <kit Liberty> --out build/block/pemsyn_demo.v
 
 The input is Yosys's JSON of one flat module (block/synth.tcl): cells of the

@@ -7,9 +7,13 @@ netlist of each cell, at the corners of the process view.
                    (model against netlist and against the view's logic, swing,
                    X rule, rails) or, for cells without logic, the DC test
   bench.py full    --cell X --corner C --out F   every measurement of the views
+  bench.py summary --cell X --corner C --out F   the datasheet's summary at a
+                   corner without Liberty: the first arc at the nominal point,
+                   swing, supply current
   bench.py sample  --cell X --corner C --data F  the CI sample of table points
-                   re-simulated and compared with the table (tables.py)
-  bench.py corners   the check corners of the process view, for make
+                   (at a summary corner: the summary's arc) re-simulated and
+                   compared with the data (tables.py)
+  bench.py make-vars  the process view's corners as make variables
 
 Every command takes --build (cell views, extraction) and --tech (the
 process view).  Exit 0: pass; 1: the cell fails a check (named on stderr);
@@ -102,41 +106,55 @@ def rnd(tab):
     return [[None if v is None else round(v, 3) for v in row] for row in tab]
 
 
-def cmd_full(a, tech):
-    """Everything the datasheet and the Liberty file need, at one corner."""
+def measured(a, tech):
+    """The head of a data file (cell, corner, conditions) and, for a cell
+    without logic, the whole of it: its DC test, written at once.  Returns
+    (cell, data, exit code or None when the measuring goes on, t0)."""
     cell = Cell(a.build, a.cell, tech)
     t0 = time.monotonic()
     lib, temp, vdd = tech.corner(a.corner)
     data = {"cell": cell.name, "corner": a.corner, "model_lib": lib, "temp_c": temp, "vdd": vdd,
             "kind": cell.kind, "area_um2": round(cell.area, 4),
             "inputs": cell.inputs, "outputs": cell.outputs}
-    net = netlist_path(a.build, cell.name)
-    bias = load_bias(a.build, a.corner)
     if cell.kind in ("passive", "bias"):
-        msgs, dc = checks.dc_test(cell, tech, a.corner, net, bias,
+        msgs, dc = checks.dc_test(cell, tech, a.corner, netlist_path(a.build, cell.name),
+                                  load_bias(a.build, a.corner),
                                   workdir(a.build, cell.name, "dc_" + a.corner))
         data["dc"] = {k: v for k, v in dc.items() if k not in ("cell", "corner", "seconds")}
         data["seconds"] = round(time.monotonic() - t0, 1)
         write_atomic(a.out, json.dumps(data, indent=1, sort_keys=True) + "\n")
-        return fail(msgs)
-    wd = workdir(a.build, cell.name, "full_" + a.corner)
-    new_bench = lambda: Bench(cell, tech, a.corner, net, bias)
-    arcs = search.arcs_of(cell)
-    loads = loads_for(cell.factor)
-    data.update(seq_kind=cell.seq, swing_target_v=tech.swing_at(a.corner), bias=bias,
-                slews_ps=SLEWS, loads_ff=loads,
+        return cell, data, fail(msgs), t0
+    data.update(seq_kind=cell.seq, swing_target_v=tech.swing_at(a.corner),
+                bias=load_bias(a.build, a.corner),
                 nominal={"slew_ps": NOM_SLEW, "load_ff": NOM_LOAD * cell.factor})
     if cell.kind == "combinational":
         data["truth"] = [[list(k), v] for k, v in sorted(cell.truth().items())]
+    return cell, data, None, t0
+
+
+def arc_entry(arc, tabs, settle):
+    return {"from": arc["from"], "to": arc["to"], "type": arc["type"], "sense": arc["sense"],
+            "settle_ns": settle / 1e-9, **{k: rnd(v) for k, v in tabs.items()}}
+
+
+def cmd_full(a, tech):
+    """Everything the datasheet and the Liberty file need, at one corner."""
+    cell, data, done, t0 = measured(a, tech)
+    if done is not None:
+        return done
+    net = netlist_path(a.build, cell.name)
+    wd = workdir(a.build, cell.name, "full_" + a.corner)
+    new_bench = lambda: Bench(cell, tech, a.corner, net, data["bias"])
+    arcs = search.arcs_of(cell)
+    loads = loads_for(cell.factor)
+    data.update(slews_ps=SLEWS, loads_ff=loads)
     msgs, out = [], []
     for n, arc in enumerate(arcs):
         (tabs, m, settle), = search.arc_tables(new_bench, [
             {"arc": arc, "slews": SLEWS, "loads": loads, "settle": 2e-9, "tag": "a"}],
             wd, "arc%d" % n)
         msgs += m
-        out.append({"from": arc["from"], "to": arc["to"], "type": arc["type"],
-                    "sense": arc["sense"], "settle_ns": settle / 1e-9,
-                    **{k: rnd(v) for k, v in tabs.items()}})
+        out.append(arc_entry(arc, tabs, settle))
     data["arcs"] = out
     data["pin_cap_ff"] = {k: round(v, 4) for k, v in search.pin_caps(new_bench, wd).items()}
     tg = search.toggle(new_bench, arcs, wd)
@@ -149,6 +167,36 @@ def cmd_full(a, tech):
     write_atomic(a.out, json.dumps(data, indent=1, sort_keys=True) + "\n")
     print("full %s %s: %d arcs, toggle %.2f GHz, I %.2f uA, %.1f s" % (
         cell.name, a.corner, len(out), data["toggle_ghz"], data["i_mean_ua"], data["seconds"]))
+    return 0
+
+
+def cmd_summary(a, tech):
+    """The datasheet's summary at a corner without Liberty: the first arc
+    (a gate's first input to its output, a latch's D -> Q, a flip-flop's
+    CK -> Q) at the nominal point, the swing at the lowest rate of the
+    toggle grid, the supply current at 1 GHz (search.swing_current)."""
+    cell, data, done, t0 = measured(a, tech)
+    if done is not None:
+        return done
+    net = netlist_path(a.build, cell.name)
+    wd = workdir(a.build, cell.name, "summary_" + a.corner)
+    new_bench = lambda: Bench(cell, tech, a.corner, net, data["bias"])
+    arc = search.arcs_of(cell)[0]
+    nom = data["nominal"]
+    data.update(slews_ps=[nom["slew_ps"]], loads_ff=[nom["load_ff"]])
+    (tabs, msgs, settle), = search.arc_tables(new_bench, [
+        {"arc": arc, "slews": data["slews_ps"], "loads": data["loads_ff"], "settle": 2e-9,
+         "tag": "a"}], wd, "arc0")
+    if msgs:
+        return fail(msgs)
+    data["arcs"] = [arc_entry(arc, tabs, settle)]
+    sc = search.swing_current(new_bench, [arc], wd)
+    data.update({k: round(v, 4) for k, v in sc.items()})
+    data["seconds"] = round(time.monotonic() - t0, 1)
+    write_atomic(a.out, json.dumps(data, indent=1, sort_keys=True) + "\n")
+    print("summary %s %s: %s -> %s %.1f/%.1f ps, swing %.4f V, I %.2f uA, %.1f s" % (
+        cell.name, a.corner, arc["from"], arc["to"], tabs["rise_delay"][0][0],
+        tabs["fall_delay"][0][0], data["swing_slow_v"], data["i_mean_ua"], data["seconds"]))
     return 0
 
 
@@ -166,6 +214,8 @@ def cmd_sample(a, tech):
         raise CharError("%s: holds %s %s, not %s %s" % (a.data, data.get("cell"),
                                                         data.get("corner"), cell.name, a.corner))
     arcs = search.arcs_of(cell)
+    if a.corner in tech.summary_corners:
+        arcs = arcs[:1]          # the summary measures the first arc
     points = tables.sample(data, a.data, cell, tech)
     msgs = ["%s %s: arc %d is %s -> %s, the table's is %s -> %s (make char-all)" % (
         cell.name, a.corner, k, arc["from"], arc["to"], ref["from"], ref["to"])
@@ -204,15 +254,20 @@ def cmd_sample(a, tech):
     return fail(msgs)
 
 
-def cmd_corners(a, tech):
-    """The check corners on stdout, for make."""
-    print(" ".join(tech.check_corners))
+def cmd_make_vars(a, tech):
+    """For make (the root Makefile's cells.mk): CHAR_CORNERS, the Liberty
+    corners; CHAR_SUMMARY_CORNERS, the others; CHAR_LIB_<corner>, the
+    library name of each Liberty corner."""
+    print("CHAR_CORNERS := " + " ".join(tech.liberty_corners))
+    print("CHAR_SUMMARY_CORNERS := " + " ".join(tech.summary_corners))
+    for k in tech.liberty_corners:
+        print("CHAR_LIB_%s := %s" % (k, tech.library(k)))
     return 0
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("cmd", choices=("bias", "check", "full", "sample", "corners"))
+    ap.add_argument("cmd", choices=("bias", "check", "full", "summary", "sample", "make-vars"))
     ap.add_argument("--build", required=True)
     ap.add_argument("--tech", required=True, help="the process view, build/tech.json")
     ap.add_argument("--corner")
@@ -226,18 +281,24 @@ def main():
     ap.add_argument("--expect-mismatch", action="store_true",
                     help="check: pass only when the model comparison fails (planted fault)")
     a = ap.parse_args()
-    if a.cmd not in ("bias", "corners") and not a.cell:
+    if a.cmd not in ("bias", "make-vars") and not a.cell:
         ap.error("--cell is needed")
-    if a.cmd != "corners" and not a.corner:
+    if a.cmd != "make-vars" and not a.corner:
         ap.error("--corner is needed")
-    if a.cmd == "full" and not a.out or a.cmd == "sample" and not a.data:
+    if a.cmd in ("full", "summary") and not a.out or a.cmd == "sample" and not a.data:
         ap.error("%s needs %s" % (a.cmd, "--data" if a.cmd == "sample" else "--out"))
     try:
         tech = Tech(a.tech)
         if a.corner:
             tech.corner(a.corner)
-        return {"bias": cmd_bias, "check": cmd_check, "full": cmd_full, "sample": cmd_sample,
-                "corners": cmd_corners}[a.cmd](a, tech)
+        # full tables at the Liberty corners, the summary at the others
+        for cmd, where, name in (("full", tech.liberty_corners, "Liberty"),
+                                 ("summary", tech.summary_corners, "summary")):
+            if a.cmd == cmd and a.corner not in where:
+                raise CharError("%s: %s is not a %s corner; `%s` runs at %s" % (
+                    tech.path, a.corner, name, cmd, " ".join(where)))
+        return {"bias": cmd_bias, "check": cmd_check, "full": cmd_full, "summary": cmd_summary,
+                "sample": cmd_sample, "make-vars": cmd_make_vars}[a.cmd](a, tech)
     except CharError as e:
         print("char: error: %s" % e, file=sys.stderr)
         return 2

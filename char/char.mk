@@ -4,20 +4,24 @@
 # from $(B)/cells.mk, which the root Makefile has pemsyn write).
 #
 #   make char-test  CI: extract every cell with parasitics, check it against its
-#                   Verilog model at each check corner (swing too; DC test for
+#                   Verilog model at every corner (swing too; DC test for
 #                   cells without logic), re-simulate the sample of table points
 #                   (docs/characterization.md) against char/data, check every
 #                   table's structure, planted faults (select swap, a halved
 #                   delay) must be caught, views regenerate to the committed
-#                   bytes, OpenSTA reads the Liberty
-#   make char-all   full characterization of every cell at each check corner into
-#                   char/data, then lib/pemsyn_<corner>.lib, docs/datasheet/
+#                   bytes, OpenSTA reads the Liberty files with no warning
+#   make char-all   full characterization of every cell at each Liberty corner
+#                   and the summary at the others, into char/data, then
+#                   lib/pemsyn_<kit corner name>.lib, docs/datasheet/
 #   make char-views Liberty and datasheets from the committed char/data
 #   make compare    every drive of MUX2, XOR2, DLAT beside sg13g2_mux2_1, xor2_1,
 #                   dlhq_1 (extracted alike), the DFF's divide-by-two, at
 #                   COMPARE_CORNER: reports/compare.md, plots in $(B)/compare
 #                   (the root Makefile's `make bench` reports the stage times)
-# The corners are the process view's check_corners ($(TECH), `pemsyn tech`).
+# The corners are the process view's ($(TECH), `pemsyn tech`): CHAR_CORNERS
+# its liberty_corners (tt ss ff: full tables, Liberty), CHAR_SUMMARY_CORNERS
+# its summary_corners (sf fs: model check and the datasheet's summary), and
+# CHAR_LIB_<corner> the library named as the kit names the corner.
 # CHAR_BIAS=cell (default) biases with the operating point of spice/mcml_bias.sp
 # at each corner; CHAR_BIAS=sizes with the tt "bias" of the sizing table.
 # Everything simulated lands in $(B)/char; stage times in $(B)/times.
@@ -42,7 +46,8 @@ CHAR_MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/m
 # The cell views name the Verilog files of each cell; make cannot read them,
 # so every check depends on all models.
 CHAR_V := $(wildcard cells/*/*.v)
-CHAR_LIBS = $(CHAR_CORNERS:%=lib/pemsyn_%.lib)
+CHAR_LIBS = $(foreach k,$(CHAR_CORNERS),lib/$(CHAR_LIB_$(k)).lib)
+CHAR_MODEL_CORNERS = $(CHAR_CORNERS) $(CHAR_SUMMARY_CORNERS)
 # Planted faults, both on the MUX2 X1 at the first check corner: its select
 # pair swapped in the layout; the fall delay of its S -> Z arc halved at
 # 25 ps / 16 fF, the point the CI sample re-simulates for that arc.
@@ -106,6 +111,11 @@ $(CHAR)/%.full.ok: $(CHAR_DEPS)
 	  --out char/data/$(*D).$(*F).json
 	@touch $@
 
+$(CHAR)/%.summary.ok: $(CHAR_DEPS)
+	$(CHAR_T) summary-$(*D)-$(*F) $(CHAR_BENCH) summary --corner $(*F) --cell $(*D) \
+	  --out char/data/$(*D).$(*F).json
+	@touch $@
+
 char/data/%.json:
 	@echo "char: error: $@ missing; run make char-all" >&2; exit 1
 
@@ -144,8 +154,8 @@ $(CHAR)/liberty_fault/fault.ok: $(CHAR)/$(CHAR_FAULT_CELL)/$(CHAR_FAULT_CORNER).
 # Views from char/data: $(1) folder of the Liberty files, $(2) of the datasheets.
 define CHAR_VIEWS_CMDS
 	@mkdir -p $(1) $(2)
-	@for k in $(CHAR_CORNERS); do \
-	  $(CHAR_VIEWS) liberty --corner $$k --out $(1)/pemsyn_$$k.lib $(CELLS) || exit 1; done
+	@$(foreach k,$(CHAR_CORNERS),\
+	  $(CHAR_VIEWS) liberty --corner $(k) --out $(1)/$(CHAR_LIB_$(k)).lib $(CELLS) &&) true
 	@for c in $(CELLS); do \
 	  $(CHAR_VIEWS) datasheet --out $(2)/$$c.md $$c || exit 1; done
 endef
@@ -190,12 +200,14 @@ $(CHAR)/unit.ok: $(wildcard char/*.py)
 	@touch $@
 
 char-test: $(CHAR)/unit.ok $(CHAR)/tables.ok \
-  $(foreach c,$(CELLS),$(foreach k,$(CHAR_CORNERS),$(CHAR)/$(c)/$(k).check.ok $(CHAR)/$(c)/$(k).sample.ok)) \
+  $(foreach c,$(CELLS),$(foreach k,$(CHAR_MODEL_CORNERS),$(CHAR)/$(c)/$(k).check.ok $(CHAR)/$(c)/$(k).sample.ok)) \
   $(CHAR)/fault/fault.ok $(CHAR)/liberty_fault/fault.ok $(CHAR)/views.ok $(CHAR)/sta.ok
-	@echo "char-test: pass ($(words $(CELLS)) cells at $(CHAR_CORNERS))"
+	@echo "char-test: pass ($(words $(CELLS)) cells at $(CHAR_MODEL_CORNERS))"
 
-# Full characterization, one job per cell and corner, straight into char/data.
-char-all: $(foreach c,$(CELLS),$(foreach k,$(CHAR_CORNERS),$(CHAR)/$(c)/$(k).full.ok))
+# Full characterization at the Liberty corners and the summary at the
+# others, one job per cell and corner, straight into char/data.
+char-all: $(foreach c,$(CELLS),$(foreach k,$(CHAR_CORNERS),$(CHAR)/$(c)/$(k).full.ok) \
+  $(foreach k,$(CHAR_SUMMARY_CORNERS),$(CHAR)/$(c)/$(k).summary.ok))
 	$(call CHAR_VIEWS_CMDS,lib,docs/datasheet)
 
 char-views: $(B)/cells/.stamp $(TECH)

@@ -60,23 +60,41 @@ def need(js, key, kind, path, where=""):
 
 class Tech:
     """The process view (`pemsyn tech`, docs/views.md): corners, the corners
-    CI checks and the library publishes, supply and bias net names, the
+    CI checks the sizing at (check_corners), the corners the library
+    publishes Liberty at (liberty_corners, each with the kit's name for it)
+    and the others (summary_corners), supply and bias net names, the
     nominal supply and the stated swing, the drive rows."""
 
     def __init__(self, path):
         self.path = path
         js = read_json(path)
-        self.corners = {}
+        self.corners, self.liberty = {}, {}
         for name, c in need(js, "corners", dict, path).items():
             w = "corners.%s." % name
             self.corners[name] = (need(c, "models", str, path, w), need(c, "temp_c", float, path, w),
                                   need(c, "vdd", float, path, w))
+            if c.get("liberty") is not None:
+                self.liberty[name] = need(c, "liberty", str, path, w)
         self.check_corners = need(js, "check_corners", list, path)
         if not self.check_corners:
             raise CharError("%s: check_corners is empty" % path)
         for c in self.check_corners:
             if c not in self.corners:
                 raise CharError("%s: check corner %r is not in corners" % (path, c))
+        self.liberty_corners = need(js, "liberty_corners", list, path)
+        self.summary_corners = need(js, "summary_corners", list, path)
+        if not self.liberty_corners:
+            raise CharError("%s: liberty_corners is empty" % path)
+        if sorted(self.liberty_corners) != sorted(self.liberty):
+            raise CharError("%s: liberty_corners %s are not the corners with a liberty name (%s)"
+                            % (path, self.liberty_corners, " ".join(sorted(self.liberty))))
+        if sorted(self.liberty_corners + self.summary_corners) != sorted(self.corners):
+            raise CharError("%s: liberty_corners %s and summary_corners %s are not the corners "
+                            "(%s), each once" % (path, self.liberty_corners,
+                                                 self.summary_corners,
+                                                 " ".join(sorted(self.corners))))
+        # every corner the extracted cells are checked at
+        self.model_corners = self.liberty_corners + self.summary_corners
         self.supplies = need(js, "supplies", list, path)
         if len(self.supplies) != 2:
             raise CharError("%s: supplies %s is not [power, ground]" % (path, self.supplies))
@@ -96,6 +114,14 @@ class Tech:
             raise CharError("%s: no corner %r (has %s)" % (self.path, name,
                                                            " ".join(sorted(self.corners))))
         return self.corners[name]
+
+    def library(self, corner):
+        """Name of our Liberty library at a Liberty corner: the kit's name
+        for the corner after ours, as the kit's sg13g2_stdcell_<name>."""
+        if corner not in self.liberty:
+            raise CharError("%s: corner %r has no Liberty name (the Liberty corners are %s)" % (
+                self.path, corner, " ".join(self.liberty_corners)))
+        return "pemsyn_" + self.liberty[corner]
 
     def vdd_at(self, corner):
         return self.corner(corner)[2]

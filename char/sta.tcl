@@ -1,10 +1,21 @@
-# OpenSTA reads the PEMSYN Liberty files (env CHAR_LIBS), finds every cell
-# (env CHAR_CELLS) in each, and times a two-buffer chain whose path enters on
-# one rail and leaves on the other, so both rails of a pair carry arcs.
+# OpenSTA reads the PEMSYN Liberty files (env CHAR_LIBS), each a library
+# named as its file, finds every cell (env CHAR_CELLS) in each, and times a
+# two-buffer chain whose path enters on one rail and leaves on the other, so
+# both rails of a pair carry arcs.
 # Prints PASS when all holds; the make target also fails on any warning.
 set ok 1
 foreach f $::env(CHAR_LIBS) {
     read_liberty $f
+    # named as its file, the kit's way (sg13g2_stdcell_typ_1p20V_25C)
+    set want [file rootname [file tail $f]]
+    if {[llength [get_libs -quiet $want]] != 1} {
+        puts "FAIL: $f holds no library $want"
+        set ok 0
+    }
+}
+if {[llength [get_libs *]] != [llength $::env(CHAR_LIBS)]} {
+    puts "FAIL: [llength [get_libs *]] libraries read from [llength $::env(CHAR_LIBS)] files"
+    set ok 0
 }
 foreach lib [get_libs *] {
     set name [get_name $lib]

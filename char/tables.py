@@ -3,8 +3,9 @@
 their points CI re-simulates, and a structural check of every table.
 
   tables.py check --data DIR --tech F CELL...
-      every table of every cell at every check corner well formed:
-      delays positive and non-decreasing in load at each input transition,
+      every table of every cell at every corner well formed (the full
+      tables at the Liberty corners, the summary at the others): delays
+      positive and non-decreasing in load at each input transition,
       transitions positive and shorter than the settle time they were
       measured in, no missing or non-finite value.  Exit 1 on a problem.
   tables.py plant --data IN --out OUT --build B --tech F --arc FROM --key K
@@ -17,7 +18,8 @@ the cycle nominal (150 ps, 4 fF), (min slew, min load), (min, max),
 (max, min), (max, max), starting at the position of the cell's drive in
 the process view's drives (X1 0, X2 1, X4 2, X8 3), so every point of the
 cycle is re-simulated in each function's family of drives; the first arc
-of an X1 cell keeps the nominal point."""
+of an X1 cell keeps the nominal point.  At a summary corner (no Liberty)
+the sample is the summary's one arc at its one point, the nominal."""
 import argparse
 import json
 import math
@@ -55,6 +57,10 @@ def sample(data, path, cell, tech):
             slews.index(s), loads.index(l)
     except (KeyError, TypeError, ValueError, IndexError) as e:
         raise CharError("%s: no table axes with the nominal point on them (%s)" % (path, e))
+    if data.get("corner") in tech.summary_corners:
+        if narcs != 1:
+            raise CharError("%s: a summary of %d arcs, not 1" % (path, narcs))
+        return [(slews[0], loads[0], 0, 0)]
     if cell.drive not in tech.drives:
         raise CharError("%s: drive %r is not a drive of %s (%s)" % (cell.view, cell.drive,
                                                                    tech.path,
@@ -66,8 +72,10 @@ def finite(v):
     return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
 
 
-def problems(d, path):
-    """Structural problems of one table file, as messages naming it."""
+def problems(d, path, summary=False):
+    """Structural problems of one table file, as messages naming it; a
+    summary (summary corners) has one arc at one point, the swing and the
+    supply current, no pin capacitance, toggle rate or setup and hold."""
     out = []
 
     def bad(msg):
@@ -86,6 +94,13 @@ def problems(d, path):
     if not isinstance(arcs, list) or not arcs:
         bad("no arcs")
         return out
+    if summary:
+        if len(arcs) != 1 or len(slews) != 1 or len(loads) != 1:
+            bad("a summary holds one arc at one point, not %d arcs on %d x %d" % (
+                len(arcs), len(slews), len(loads)))
+        for k in ("i_mean_ua", "swing_slow_v"):
+            if not finite(d.get(k)) or d[k] <= 0:
+                bad("%s %r is not positive" % (k, d.get(k)))
     for arc in arcs:
         name = "%s -> %s" % (arc.get("from"), arc.get("to"))
         settle = arc.get("settle_ns")
@@ -113,6 +128,8 @@ def problems(d, path):
                 if key.endswith("_tran") and max(row) >= settle * 1e3:
                     bad("%s: %g ps is not shorter than the %g ns the edge was measured in" % (
                         where, max(row), settle))
+    if summary:
+        return out
     caps = d.get("pin_cap_ff")
     if not isinstance(caps, dict) or not caps or not all(finite(v) and v > 0
                                                          for v in caps.values()):
@@ -130,11 +147,11 @@ def cmd_check(a):
     tech = Tech(a.tech)
     msgs, n = [], 0
     for c in a.cells:
-        for corner in tech.check_corners:
+        for corner in tech.model_corners:
             path = os.path.join(a.data, "%s.%s.json" % (c, corner))
             if not os.path.isfile(path):
                 raise CharError("%s: missing; run `make char-all`" % path)
-            msgs += problems(read_json(path), path)
+            msgs += problems(read_json(path), path, corner in tech.summary_corners)
             n += 1
     for m in msgs:
         print("char: FAIL: " + m, file=sys.stderr)

@@ -21,8 +21,10 @@ TECH = {
     "corners": {"tt": {"models": "mos_tt", "temp_c": 25.0, "vdd": 1.2,
                        "liberty": "typ_1p20V_25C"},
                 "ss": {"models": "mos_ss", "temp_c": 125.0, "vdd": 1.08,
-                       "liberty": "slow_1p08V_125C"}},
-    "check_corners": ["tt", "ss"], "supplies": ["VDD", "VSS"], "bias_nets": ["VN", "VP"],
+                       "liberty": "slow_1p08V_125C"},
+                "sf": {"models": "mos_sf", "temp_c": 25.0, "vdd": 1.2, "liberty": None}},
+    "check_corners": ["tt", "ss"], "liberty_corners": ["tt", "ss"], "summary_corners": ["sf"],
+    "supplies": ["VDD", "VSS"], "bias_nets": ["VN", "VP"],
     "vdd": 1.2, "swing_v": 0.3, "drives": {"X1": 1, "X2": 2, "X4": 4, "X8": 8},
 }
 
@@ -90,6 +92,10 @@ class ProcessView(Temp):
     def test_read(self):
         self.assertEqual(self.tech.corner("ss"), ("mos_ss", 125.0, 1.08))
         self.assertEqual(self.tech.check_corners, ["tt", "ss"])
+        self.assertEqual(self.tech.model_corners, ["tt", "ss", "sf"])
+        self.assertEqual(self.tech.library("ss"), "pemsyn_slow_1p08V_125C")
+        with self.raises(self.tech_path, "corner 'sf' has no Liberty name"):
+            self.tech.library("sf")
         self.assertAlmostEqual(self.tech.swing_at("ss"), 0.27)
         self.assertEqual(self.tech.drives, ["X1", "X2", "X4", "X8"])
         self.assertEqual(self.tech.spice_header("ss", "t")[1:],
@@ -108,6 +114,16 @@ class ProcessView(Temp):
     def test_check_corner_not_a_corner(self):
         p = write_tech(self.d, check_corners=["tt", "ff"])
         with self.raises(p, "check corner 'ff' is not in corners"):
+            Tech(p)
+
+    def test_liberty_corner_without_a_kit_name(self):
+        p = write_tech(self.d, liberty_corners=["tt", "ss", "sf"], summary_corners=[])
+        with self.raises(p, "are not the corners with a liberty name (ss tt)"):
+            Tech(p)
+
+    def test_corner_neither_liberty_nor_summary(self):
+        p = write_tech(self.d, summary_corners=[])
+        with self.raises(p, "are not the corners (sf ss tt), each once"):
             Tech(p)
 
     def test_bad_corner_entry(self):
@@ -290,7 +306,8 @@ class Views(Temp):
                 "vdd": 1.2, "temp_c": 25.0, "model_lib": "mos_tt", "seq_kind": None,
                 "inputs": [["A", "diff"], ["B", "diff"]], "outputs": [["Z", "diff"]],
                 "truth": [[[0, 0], "01"], [[0, 1], "01"], [[1, 0], "01"], [[1, 1], "10"]]}
-        for k in ("arcs", "pin_cap_ff", "slews_ps", "loads_ff", "i_mean_ua", "toggle_ghz"):
+        for k in ("arcs", "pin_cap_ff", "slews_ps", "loads_ff", "nominal", "i_mean_ua",
+                  "i_pp_ua", "swing_slow_v", "bias", "toggle_ghz"):
             data[k] = 1
         with open(os.path.join(self.d, "mcml_a.tt.json"), "w") as f:
             json.dump(data, f)

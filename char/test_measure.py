@@ -223,6 +223,39 @@ class Toggle(unittest.TestCase):
         self.assertFalse(m.toggle_reached([0.29, -0.29] * 5 + [0.26, -0.29], 0.3, 0.9)[0])
 
 
+class MaxRate(unittest.TestCase):
+    """search.max_rate on a cell that passes below a known rate."""
+
+    def rate(self, limit, floor=None):
+        import search
+        tried = []
+
+        def run(f):
+            tried.append(f)
+            return f <= limit, None
+        return search.max_rate(run, 6e9, floor), tried
+
+    def test_grid_then_fine_steps(self):
+        (best, at_limit, _), tried = self.rate(0.3e9)
+        self.assertAlmostEqual(best, 0.25e9 * 2 ** (2 / 8))
+        self.assertFalse(at_limit)
+        self.assertEqual(tried[:3], [0.125e9, 0.25e9, 0.5e9])
+
+    def test_below_the_grid_without_a_floor(self):
+        (best, _, seen), tried = self.rate(0.1e9)
+        self.assertIsNone(best)
+        self.assertEqual(tried, [0.125e9])
+
+    def test_below_the_grid_down_to_the_floor(self):
+        (best, at_limit, seen), tried = self.rate(0.1e9, 0.125e9 / 4)
+        self.assertEqual(tried[:2], [0.125e9, 0.0625e9])
+        self.assertAlmostEqual(best, 0.0625e9 * 2 ** (5 / 8))
+        self.assertFalse(at_limit)
+        (best, _, _), tried = self.rate(0.01e9, 0.125e9 / 4)
+        self.assertIsNone(best)
+        self.assertEqual(tried, [0.125e9, 0.0625e9, 0.03125e9])
+
+
 class SetupHold(unittest.TestCase):
     def test_points(self):
         self.assertEqual(m.search_points(0, 50, 6, True), [0, 10, 20, 30, 40, 50])

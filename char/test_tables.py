@@ -36,6 +36,19 @@ def good_data(narcs=3):
             "pin_cap_ff": {"A_P": 5.0, "A_N": 5.1}, "i_mean_ua": 20.0, "toggle_ghz": 0.3}
 
 
+def summary_data(narcs=1):
+    """A summary (a corner without Liberty): the first arc at the nominal
+    point, swing and current."""
+    d = good_data(narcs)
+    for a in d["arcs"]:
+        for k in tables.TABLES:
+            a[k] = [[a[k][2][2]]]
+    d.update(corner="sf", slews_ps=[150], loads_ff=[4], swing_slow_v=0.29)
+    for k in ("pin_cap_ff", "toggle_ghz"):
+        del d[k]
+    return d
+
+
 class Sample(unittest.TestCase):
     def test_cycle(self):
         self.assertEqual(tables.cycle(SLEWS, LOADS, NOM),
@@ -74,6 +87,13 @@ class SampleOfACell(Temp):
         c = Cell(self.d, "mcml_t_x3", self.tech)
         with self.raises(p, "drive 'X3'"):
             tables.sample(good_data(), "f.json", c, self.tech)
+
+    def test_summary_corner_samples_its_one_point(self):
+        write_view(self.d, "mcml_t_x4", drive="X4")
+        c = Cell(self.d, "mcml_t_x4", self.tech)
+        self.assertEqual(tables.sample(summary_data(), "f.json", c, self.tech), [(150, 4, 0, 0)])
+        with self.raises("f.json", "a summary of 2 arcs"):
+            tables.sample(summary_data(2), "f.json", c, self.tech)
 
     def test_nominal_off_the_axes(self):
         write_view(self.d, "mcml_t_x1")
@@ -138,6 +158,18 @@ class Structure(unittest.TestCase):
     def test_setup_hold(self):
         p = self.damaged(lambda d: d.__setitem__("seq_kind", "latch"))
         self.assertIn("setup and hold", p[0])
+
+    def test_summary(self):
+        self.assertEqual(tables.problems(summary_data(), "f.json", summary=True), [])
+        d = summary_data()
+        del d["swing_slow_v"]
+        self.assertIn("swing_slow_v None is not positive",
+                      tables.problems(d, "f.json", summary=True)[0])
+        self.assertIn("one arc at one point, not 2 arcs on 1 x 1",
+                      tables.problems(summary_data(2), "f.json", summary=True)[0])
+        # full tables where a summary belongs, and the other way round
+        self.assertIn("not 3 arcs on 5 x 5", tables.problems(good_data(), "f", summary=True)[0])
+        self.assertTrue(tables.problems(summary_data(), "f.json"))
 
     def test_cells_without_logic(self):
         self.assertEqual(tables.problems({"kind": "passive", "dc": {"pass": True}}, "f"), [])

@@ -1,7 +1,7 @@
 # PEMSYN upset bench (docs/upset.md): the critical charge of every node of
 # every latch and flip-flop after extraction, at the check corners, beside
 # the kit latch. Included from the root Makefile after char/char.mk (uses B,
-# TECH, CHAR, CHAR_PY, CHAR_T, STORAGE_CELLS, CHAR_CORNERS).
+# TECH, CHAR, CHAR_PY, CHAR_T, STORAGE_CELLS).
 #
 #   make upset       every node of every cell and corner, the tail-current
 #                    sweep, the capacitance study, the storage spacing; writes

@@ -36,7 +36,7 @@ M2C_TOGGLE = 1e9        # m2c into its CMOS load
 # router may hang a whole select bus on one X4 converter.
 FANOUT_PER_X = 2
 LIBERTY = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
-                       "lib", "pemsyn_tt.lib")
+                       "lib", "pemsyn_typ_1p20V_25C.lib")
 
 
 def max_transition(path=LIBERTY):

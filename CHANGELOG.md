@@ -5,6 +5,20 @@ cut only while `reports/unmet.md` lists no figure (`make release-check`).
 
 ## Unreleased
 
+- Liberty and datasheets at the kit's three corners, named as the kit
+  names them: `lib/pemsyn_typ_1p20V_25C.lib`, `pemsyn_slow_1p08V_125C.lib`
+  and the new `pemsyn_fast_1p32V_m40C.lib` (ff, 1.32 V, -40 C; library and
+  operating conditions of the same name), where there were
+  `pemsyn_tt.lib` and `pemsyn_ss.lib`. The model check after extraction
+  runs at all five corners; at sf and fs each datasheet gives a summary
+  (first arc at the nominal point, swing, current), which CI re-simulates
+  like the sampled table points. The process view states
+  `liberty_corners` and `summary_corners`, derived in `src/process.rs` from
+  the corners' kit Liberty names; `check_corners` (tt, ss) is what the
+  sizing benches and the upset bench use. OpenSTA checks that each file
+  holds the library named as the file. The toggle-rate search goes down to
+  31.25 MHz when 0.125 GHz fails (the MUX4 X1 at ff), and the swing is
+  always the one at 0.125 GHz.
 - Maximum toggle rate (datasheets, Liberty data): 90 % of the swing in
   every period of the run (every edge but the first), where only the last
   four edges counted (the DFF X4 at tt reaches 0.899 of the swing in its

@@ -48,9 +48,11 @@ run against the hand-written CDL, each with a verdict per cell; planted
 faults every check must catch; no cell equal to a kit cell
 (`docs/checks.md`); the electrical benches of the sizing table
 (`docs/electrical.md`); every cell extracted and checked against its
-Verilog model at tt and ss, a fixed sample of Liberty table points
-re-simulated, every table's structure, Liberty and datasheets regenerated
-and compared, OpenSTA reading the Liberty (`docs/characterization.md`); the
+Verilog model at all five corners (tt, ss, ff, sf, fs), a fixed sample of
+Liberty table points re-simulated at tt, ss and ff and the datasheet
+summary's point at sf and fs, every table's structure, Liberty and
+datasheets regenerated and compared, OpenSTA reading the three Liberty
+files with no warning (`docs/characterization.md`); the
 demonstrator's netlist regenerated from its RTL, simulated and proved
 equivalent (`docs/block.md`); the weakest upset strikes re-run
 (`docs/upset.md`); and the release check's own test. `.ci/run` runs it and
@@ -65,7 +67,7 @@ run, the sizing benches and the characterization checks.
 
 | command | what | time |
 |---|---|---|
-| `make char-all` | full characterization of every cell at the check corners into `char/data`, then `lib/` and `docs/datasheet/` (run and commit after a layout or sizing change) | about an hour on 8 cores |
+| `make char-all` | full characterization of every cell at tt, ss and ff and the summary at sf and fs into `char/data`, then `lib/` and `docs/datasheet/` (run and commit after a layout or sizing change) | @@CHARALL@@ |
 | `make char-views` | Liberty and datasheets from the committed `char/data` | seconds |
 | `make compare` | MUX2, XOR2, DLAT beside the kit's sg13g2_mux2_1, xor2_1, dlhq_1, and the DFF's divide-by-two, into `reports/compare.md` (a benchmark) | a few minutes |
 | `make upset` | critical charge of every latch and flip-flop node into `char/data/upset.json` and `docs/upset.md` | about 45 minutes on 3 cores |
@@ -89,7 +91,7 @@ A picture of a cell with the kit's layer colours:
 | `spice/` | sizing by simulation: targets, stimulus, measurements, searches, report (`docs/electrical.md`) |
 | `char/` | post-layout checks and library views: extraction, stimulus, measurements, searches, Liberty and datasheet writers, the comparison and upset benches (`char/char.mk`, `char/upset.mk`) |
 | `char/data/` | measured characterization and upset data (committed; the views are written from it) |
-| `lib/`, `docs/datasheet/` | Liberty at each check corner; one datasheet a cell |
+| `lib/`, `docs/datasheet/` | Liberty at the kit's three corners, named as the kit names them (`pemsyn_typ_1p20V_25C.lib`, `pemsyn_slow_1p08V_125C.lib`, `pemsyn_fast_1p32V_m40C.lib`); one datasheet a cell (those three corners, and sf and fs summarized) |
 | `scripts/` | KLayout read-back, library sheets with the kit DRC and LVS and their per-cell verdicts, abutment array, kit XOR, planted faults, stage timer |
 | `block/` | the demonstrator (RTL, committed netlist, bench) and the path from single-rail RTL to MCML cells (`docs/block.md`) |
 | `tests/` | integration tests; `tests/cases/` inputs we wrote |

@@ -31,10 +31,12 @@ the sizing table. This page walks through both kinds of addition, the way
    pemsyn stops with the file and line if the description is inconsistent
    (an unknown net, a pair with one side, a level not standing on the one
    below, an output without `logic`, a drive without a row in the table).
-5. **Characterize** (about 4 minutes a level-3 cell and corner on one
-   core) and write the library views:
+5. **Characterize** (about 4 minutes a level-3 cell and Liberty corner on
+   one core; the summary at sf and fs takes seconds) and write the library
+   views:
 
-       make -j$(nproc) $(for x in 1 2 4 8; do echo build/char/mcml_or3_x$x/full_tt.ok build/char/mcml_or3_x$x/full_ss.ok; done)
+       make -j$(nproc) $(for x in 1 2 4 8; do for k in tt ss ff; do echo build/char/mcml_or3_x$x/$k.full.ok; done; \
+         for k in sf fs; do echo build/char/mcml_or3_x$x/$k.summary.ok; done; done)
        make char-views            # lib/*.lib and docs/datasheet/ for every cell
 
    Commit `char/data/mcml_or3_*.json`, `lib/` and `docs/datasheet/mcml_or3_*.md`.
@@ -49,7 +51,7 @@ That is five hand-written files (description, model, four CDL) and the
 generated ones. `make test` then checks the new cells like every other:
 kit DRC and LVS, abutment in the array, the cell view and LEF read back
 against the GDS, committed LEF and wrappers equal to regenerated ones,
-extraction and the model check at tt and ss, Liberty and datasheets equal
+extraction and the model check at all five corners, Liberty and datasheets equal
 to what `char/data` gives, OpenSTA reading the Liberty, and the sampled
 Liberty points re-simulated.
 

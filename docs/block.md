@@ -86,7 +86,8 @@ CMOS cells. The path, for the demonstrator (`make block-netlist`), with
     RTL=block/rtl/pemsyn_demo.v TOP=pemsyn_demo SRLIB=build/block/pemsyn_sr.lib \
       KITLIB=$KIT_LIB OUT=build/block/pemsyn_demo.json yosys -c block/synth.tcl
     python3 block/expand.py --json build/block/pemsyn_demo.json --build build \
-      --tech build/tech.json --lib lib/pemsyn_tt.lib --lib lib/pemsyn_ss.lib \
+      --tech build/tech.json --lib lib/pemsyn_typ_1p20V_25C.lib --lib lib/pemsyn_slow_1p08V_125C.lib \
+      --lib lib/pemsyn_fast_1p32V_m40C.lib \
       --cmos-lib $KIT_LIB --out build/block/pemsyn_demo.v
 
 **1. A single-rail view of the library, generated** (`block/srlib.py`). One
@@ -128,7 +129,7 @@ the cell's Liberty tables stays within the library's
 are characterized at), at every input transition of the tables, along each
 table row, extrapolated linearly from the last two loads when the row ends
 below the limit (an MCML output is an RC: its transition grows linearly
-with the load), and the smallest over the Liberty files given (tt and ss).
+with the load), and the smallest over the Liberty files given (tt, ss and ff).
 The Liberty's `max_capacitance` cannot serve: it is the end of the
 characterized load range, 16 fF for every drive, and one `mcml_dff_x1`
 clock pin alone is 17.4 fF. The load of a net is the sum of the pin

@@ -1,9 +1,13 @@
 # Characterization: post-layout checks and library views
 
 `char/` checks every generated cell after extraction and writes the library
-views: a Verilog model per cell (hand-written), Liberty files at each check
-corner (`lib/pemsyn_tt.lib`, `lib/pemsyn_ss.lib`) and a datasheet per cell
-(`docs/datasheet/<cell>.md`). It works on whatever cells pemsyn builds, and
+views: a Verilog model per cell (hand-written), Liberty files at the kit's
+three Liberty corners, named as the kit names them
+(`lib/pemsyn_typ_1p20V_25C.lib`, `lib/pemsyn_slow_1p08V_125C.lib`,
+`lib/pemsyn_fast_1p32V_m40C.lib` beside the kit's
+`sg13g2_stdcell_typ_1p20V_25C.lib` ...) and a datasheet per cell
+(`docs/datasheet/<cell>.md`) with those three corners and a summary at sf
+and fs. It works on whatever cells pemsyn builds, and
 it reads every fact about them from the views pemsyn writes
 (`docs/views.md`); no tool here parses LEF text or Verilog comments:
 
@@ -16,8 +20,10 @@ it reads every fact about them from the views pemsyn writes
   `area_um2`, `width_nm` and `pins` (the supply and bias pin shapes of the
   rail check);
 * from the **process view** `build/tech.json` (`pemsyn tech`): `corners`
-  (`models`, `temp_c`, `vdd` of each), `check_corners` (the corners CI
-  checks and the library publishes), `supplies` (power, ground),
+  (`models`, `temp_c`, `vdd` and the kit's `liberty` name of each),
+  `liberty_corners` (tt ss ff: the corners the kit publishes Liberty at,
+  where the library publishes full tables), `summary_corners` (sf fs: the
+  others, where the datasheet gives a summary), `supplies` (power, ground),
   `bias_nets`, `vdd` and `swing_v` (the stated swing at each corner) and
   `drives` (their order).
 
@@ -33,19 +39,20 @@ All take `B` (build folder), `TECH` (the process view, default
 `$(B)/tech.json`), `SIZES` (sizing table, default `tech/sizes.json`, read
 for `CHAR_BIAS=sizes`), `PDK_ROOT`, `PYTHON_EXE` (the kit's Python, which
 has `klayout.db`) and `CELLS`; `char/char.mk` is included by the root
-Makefile. Make learns the check corners from the process view, which exists
-only once pemsyn has run, so each of the three targets builds the layout and
-`$(TECH)` and then runs a second make with `CHAR_CORNERS` set (from
-`bench.py corners`). Everything simulated or extracted stays in
+Makefile. Make learns the corners from the process view: the root Makefile
+has `bench.py make-vars` write `CHAR_CORNERS` (the Liberty corners),
+`CHAR_SUMMARY_CORNERS` (the others) and `CHAR_LIB_<corner>` (the library
+name, `pemsyn_typ_1p20V_25C`) into `$(B)/cells.mk`, which it builds (with
+pemsyn and `$(TECH)`) before reading it. No corner is typed in `char/`. Everything simulated or extracted stays in
 `$(B)/char/`; nothing there is committed.
 
 | file | what |
 |---|---|
 | `char/extract.tcl` | Magic extraction with parasitics |
-| `char/bench.py` | command-line front of the benches: bias point, check, full characterization, CI sample, the check corners for make |
+| `char/bench.py` | command-line front of the benches: bias point, check, full characterization, summary, CI sample, the corners for make |
 | `char/stimulus.py` | decks and sources: the `Bench` around copies of an extracted cell, table axes, input waveforms of model-check rows and arc edges |
 | `char/measure.py` | measurements, pure arithmetic on sampled waveforms and truth tables: interpolation, crossing, window, integral, arc conditions and unateness, settling, delay and transition of an edge, energy, toggle levels, setup/hold interval narrowing |
-| `char/search.py` | the runs that fill the tables: arc tables (settle time doubled until settled; several arcs in one deck), pin capacitance, toggle-rate search, setup/hold narrowing |
+| `char/search.py` | the runs that fill the tables: arc tables (settle time doubled until settled; several arcs in one deck), pin capacitance, toggle-rate search, swing and current, setup/hold narrowing |
 | `char/checks.py` | the post-layout checks of a cell at a corner: model check, DC test |
 | `char/tables.py` | the CI sample of table points, the structural check of every table, the planted table fault |
 | `char/logic.py` | parser and evaluator of the views' `logic` expressions, Liberty functions from them |
@@ -55,9 +62,9 @@ only once pemsyn has run, so each of the three targets builds the layout and
 | `char/views.py` | Liberty and datasheets from `char/data` and the views |
 | `char/report.py` | the characterization section of `reports/bench.md` from the stage times |
 | `char/compare.py`, `char/plot.py` | `make compare`: our cells beside the kit's (see the last section), its PNG plots |
-| `char/sta.tcl`, `char/sta_chain.v` | OpenSTA reads the Liberty files |
+| `char/sta.tcl`, `char/sta_chain.v` | OpenSTA reads the Liberty files, each a library named as its file |
 | `char/test_*.py` | unit tests (`make char-test` runs them first): every measurement on hand-made waveforms, the expression grammar, the sample and the table check, the views read and refused, the model against the view, the comparison's arithmetic and PNG |
-| `char/data/<cell>.<corner>.json` | measured data (committed; the views are written from it) |
+| `char/data/<cell>.<corner>.json` | measured data (committed; the views are written from it): full tables at tt, ss, ff, the summary at sf, fs |
 | `char/upset.py` | command-line front of the upset bench (below): the make jobs, the strikes of one node, Vn of a tail-current scale, the capacitance study, the CI re-run, the report |
 | `char/upset_nodes.py` | the nodes struck, from the extracted netlist: storage rails and stack nodes, the diffusions on each, the clock level each pair holds under; the extraction matched to the CDL; the kit latch's table |
 | `char/strike.py` | upset stimulus: the double-exponential pulse, the preamble that stores and holds a state, the strike deck |
@@ -97,13 +104,23 @@ against 25 s for the bench above).
 ## Corners, supplies and bias
 
 The corners are the process view's (`corners`, defined once in pemsyn's
-`src/process.rs`); CI checks and the library publishes its `check_corners`,
-today tt and ss:
+`src/process.rs`). CI model-checks every cell at all five after
+extraction; the library publishes Liberty and full datasheet tables at the
+three the kit publishes Liberty at (`liberty_corners`, the corners with a
+kit `liberty` name, named as the kit names them so a flow picks our file
+the way it picks the kit's), and a summary at the two skewed ones
+(`summary_corners`):
 
-| corner | models | VDD | temperature |
-|---|---|---|---|
-| tt | `.lib cornerMOSlv.lib mos_tt` | 1.20 V | 25 C |
-| ss | `.lib cornerMOSlv.lib mos_ss` | 1.08 V | 125 C |
+| corner | models | VDD | temperature | Liberty | data |
+|---|---|---|---|---|---|
+| tt | `.lib cornerMOSlv.lib mos_tt` | 1.20 V | 25 C | `lib/pemsyn_typ_1p20V_25C.lib` | full |
+| ss | `.lib cornerMOSlv.lib mos_ss` | 1.08 V | 125 C | `lib/pemsyn_slow_1p08V_125C.lib` | full |
+| ff | `.lib cornerMOSlv.lib mos_ff` | 1.32 V | -40 C | `lib/pemsyn_fast_1p32V_m40C.lib` | full |
+| sf | `.lib cornerMOSlv.lib mos_sf` | 1.20 V | 25 C | none (the kit has none) | summary |
+| fs | `.lib cornerMOSlv.lib mos_fs` | 1.20 V | 25 C | none | summary |
+
+(The sizing table is verified at the process view's `check_corners`, tt
+and ss, by the electrical benches; `docs/electrical.md`.)
 
 Every deck includes `cornerRES.lib res_typ` too and runs in its own folder
 beside a copy of the kit's `.spiceinit` (OSDI PSP models), with
@@ -131,7 +148,7 @@ process view (from the sizing table; VDD/4 at the nominal `vdd` 1.2 V) scaled wi
 holds the ratio: 0.300 V at tt, 0.270 V at ss. Each copy of the cell has its
 own VDD source, so its current is measured alone.
 
-## Model check (CI, at each check corner)
+## Model check (CI, at every corner)
 
 1. The model is compiled from the files of the view's `verilog` (the
    function's behavioural model and the drive's wrapper, a module named as
@@ -171,7 +188,7 @@ own VDD source, so its current is measured alone.
 5. The model's X rule is tested (below), and the rails are checked
    continuous (below).
 
-A cell passes when all of this holds at every check corner.
+A cell passes when all of this holds at every corner, tt, ss, ff, sf and fs.
 
 **Cells without logic.** Passive cells (fill, tap): every port of the
 extracted netlist at its own voltage (VDD, 0, VDD/3, 2VDD/3); no source may
@@ -224,7 +241,8 @@ it and the library.
 
 ## Full characterization (`make char-all`)
 
-Per cell and corner, into `char/data/<cell>.<corner>.json`:
+Per cell and Liberty corner (tt, ss, ff), into
+`char/data/<cell>.<corner>.json`:
 
 * **Arcs.** Combinational (classes combinational and converter): input ->
   output wherever some values of the other inputs (its conditions) make the
@@ -278,9 +296,18 @@ Per cell and corner, into `char/data/<cell>.<corner>.json`:
   between -150 and 300 ps.
 * **Swing** at 0.125 GHz (above), the bias point, area (the view's).
 
+**Summary** (`bench.py summary`), per cell at sf and fs, into the same
+files: the first arc (a gate's first input to its first output, the
+latch's D -> Q, the flip-flop's CK -> Q) at the nominal point, 150 ps and
+4 fF per unit of drive, measured as above; the swing at 0.125 GHz and the
+supply current at 1 GHz of the toggle bench (no rate search). Cells
+without logic: the DC test, as at every corner.
+
 ## Liberty
 
-`char/views.py` writes `lib/pemsyn_<corner>.lib` for each check corner from
+`char/views.py` writes `lib/pemsyn_<kit name>.lib` for each Liberty corner
+(`library (pemsyn_fast_1p32V_m40C)` with `operating_conditions` of the same
+name, as the kit's `sg13g2_stdcell_fast_1p32V_m40C`) from
 `char/data`, the cell views (pins, class, logic, area) and the process view
 (corner, supply names). It refuses data measured on something else than
 the views now state: other signals, class, area, corner conditions, or a
@@ -313,9 +340,12 @@ own:
   where each rail passes its own 50 % point, since the rails of a pair move
   in mirror; the same for the 20-80 % transition.
 
-`char/sta.tcl` reads every file (no warning or error allowed), finds every
-cell in each, and times a two-buffer chain (`char/sta_chain.v`) from each
-input rail to each output rail.
+`char/sta.tcl` reads the three files in one OpenSTA session, checks that
+each holds the library named as the file (`pemsyn_fast_1p32V_m40C` in
+`pemsyn_fast_1p32V_m40C.lib`), finds every cell in each, and times a
+two-buffer chain (`char/sta_chain.v`) from each input rail to each output
+rail; the make target fails on any line of the log with `Warning` or
+`Error`.
 
 **Power.** An MCML cell draws a constant tail current whatever it does.
 `cell_leakage_power` states it as static power, VDD x the mean supply
@@ -337,13 +367,17 @@ sentence from its class and clock), area,
 bias point, measured swing against the stated one, mean supply current and
 its ripple, static power, maximum toggle rate, input capacitance of each
 rail, setup and hold (latch, flip-flop), and the delay of every arc, rise and
-fall, at 1, 4 and 16 fF for a 150 ps input transition, at each check corner. Fill and
-tap sheets give the DC test. No plots: the tables are short enough to read.
+fall, at 1, 4 and 16 fF for a 150 ps input transition, at tt, ss and ff;
+then "Skewed corners": the summary at sf and fs beside tt (bias point,
+swing, mean supply current, the first arc's delay and transition at the
+nominal point). Fill and tap sheets give the DC test at all five corners.
+No plots: the tables are short enough to read.
 
 ## What CI runs (`make char-test`)
 
 First the unit tests (`char/test_*.py`) and the structural check of every
-table of `char/data` at each check corner (`tables.py check`): every value
+table of `char/data` at every corner (`tables.py check`; at sf and fs the
+summary: one arc at one point, a positive swing and current): every value
 present and finite, delays positive and non-decreasing in load at each input
 transition, transitions positive and shorter than the settle time the edge
 was measured in, axes increasing, input capacitances and supply current
@@ -357,10 +391,11 @@ are above 0.8 ns. That is what the cells do; the `max_capacitance` of 16 fF
 the Liberty states for every output is more than those cells can drive
 within 0.8 ns, which a `max_capacitance` per cell would have to say.)
 
-Then, for every cell, in parallel with `make -j`: extraction; at each check
+Then, for every cell, in parallel with `make -j`: extraction; at every
 corner the model check (or the DC test) and the **sample of table points**:
 one point of each arc re-simulated, its rise and fall delays and
-transitions each within 10 % of the committed table entry. The points of a
+transitions each within 10 % of the committed table entry (at sf and fs
+the summary's one arc at its nominal point). The points of a
 cell's arcs run through the cycle
 
 | position | input transition | load |

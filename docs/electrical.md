@@ -400,7 +400,7 @@ wire per select input on each line (the delay bench's 5 fF per two inputs:
 20 fF a line for eight), one 100 MHz period; the 20–80 % transition of
 Z_P − Z_N between its settled levels, as the Liberty measures one, must
 stay within the Liberty's largest transition, `default_max_transition` of
-`lib/pemsyn_tt.lib` (0.8 ns, the top of its slew axis; `spec.py` reads it
+`lib/pemsyn_typ_1p20V_25C.lib` (0.8 ns, the top of its slew axis; `spec.py` reads it
 there). So X4 drives eight MUX2 select inputs, X2 four, X1 two.
 Targets: c2m swing within ±5 % of VDD/4, tail current ±10 % of n · 20 µA
 (scaled with VDD), the heavy X4 gate's swing ≥ 95 % of VDD/4 once

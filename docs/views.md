@@ -44,7 +44,9 @@ kit's rule table, electrical targets from the sizing table named by
 | key | what |
 |---|---|
 | `corners` | `{name: {models, temp_c, vdd, liberty}}` for `tt ss ff sf fs`: the section of `cornerMOSlv.lib`, temperature, supply; `liberty` is the kit's corner name (`typ_1p20V_25C`), `null` for sf and fs, which the kit does not publish |
-| `check_corners` | the corners at which CI verifies the sizes and the extracted cells and the library publishes Liberty (`["tt", "ss"]`) |
+| `check_corners` | the corners at which CI verifies the sizing table with the electrical benches and the upset bench runs (`["tt", "ss"]`) |
+| `liberty_corners` | the corners with a kit `liberty` name, in the order of `src/process.rs` (`["tt", "ss", "ff"]`): the extracted cells are model-checked there and the library publishes Liberty (`lib/pemsyn_<liberty>.lib`, library `pemsyn_<liberty>`) and full datasheet tables |
+| `summary_corners` | the other corners (`["sf", "fs"]`): the extracted cells are model-checked there and each datasheet summarizes them |
 | `rules` | the kit's DRC rule table as pemsyn reads it (default JSON with the pycell JSON merged over it), `{key: value}` in um as in the kit's file (`"M1_b": 0.18`) |
 | `supplies`, `bias_nets` | `["VDD", "VSS"]`, `["VN", "VP"]` |
 | `grid_nm` | manufacturing grid |
