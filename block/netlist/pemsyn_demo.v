@@ -12,8 +12,8 @@
 //     19 sg13g2_dfrbpq_1
 //      1 sg13g2_inv_1
 // Buffered nets (load limits from the Liberty, liberty.Library.max_load):
-//   sel_r: 8 sinks, 193.0 fF > 113.3 fF the largest c2m carries: 1 x mcml_buf_x8
-//   clk: 24 sinks, 608.7 fF > 113.3 fF the largest c2m carries: 3 x mcml_buf_x8
+//   sel_r: 8 sinks, 195.9 fF > 113.3 fF the largest c2m carries: 1 x mcml_buf_x8
+//   clk: 24 sinks, 625.9 fF > 113.3 fF the largest c2m carries: 3 x mcml_buf_x8
 `timescale 1ns/1ps
 module pemsyn_demo (clk, rst_n, d, lda, ldb, sel, q);
   input clk;

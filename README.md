@@ -67,7 +67,7 @@ run, the sizing benches and the characterization checks.
 
 | command | what | time |
 |---|---|---|
-| `make char-all` | full characterization of every cell at tt, ss and ff and the summary at sf and fs into `char/data`, then `lib/` and `docs/datasheet/` (run and commit after a layout or sizing change) | @@CHARALL@@ |
+| `make char-all` | full characterization of every cell at tt, ss and ff and the summary at sf and fs into `char/data`, then `lib/` and `docs/datasheet/` (run and commit after a layout or sizing change) | about 2 hours on 2 cores (`-j2`): about 42 minutes a Liberty corner (ff: 5030 s of CPU, the MUX4s 11 minutes each), a minute for sf and fs together |
 | `make char-views` | Liberty and datasheets from the committed `char/data` | seconds |
 | `make compare` | MUX2, XOR2, DLAT beside the kit's sg13g2_mux2_1, xor2_1, dlhq_1, and the DFF's divide-by-two, into `reports/compare.md` (a benchmark) | a few minutes |
 | `make upset` | critical charge of every latch and flip-flop node into `char/data/upset.json` and `docs/upset.md` | about 45 minutes on 3 cores |

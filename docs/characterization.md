@@ -32,7 +32,8 @@ So a new cell needs only its model (and a `make char-all` for its views).
     make char-test     # CI: checks, sampled table points, planted faults, views, OpenSTA
                        # (about 3 minutes on 2 cores, see "What CI runs")
     make char-all      # full characterization: char/data, Liberty, datasheets
-                       # (about 40 minutes on 8 cores)
+                       # (about 2 hours on 2 cores: 42 minutes a Liberty corner,
+                       # a minute for the summaries at sf and fs)
     make char-views    # Liberty and datasheets from the committed char/data
 
 All take `B` (build folder), `TECH` (the process view, default
@@ -385,9 +386,13 @@ positive, setup and hold present for a latch or flip-flop, a passing DC test
 for cells without logic. (Transitions are not held to the Liberty's
 `default_max_transition` of 0.8 ns: with slow inputs and large loads every
 MUX4 and AND3, the AO21 and the X1 latch, flip-flop and MUX2 (and at ss the
-NAND2 and XOR2 X1) give longer ones, up to 1.77 ns (MUX4 X1, S1 -> Z rise
-at 800 ps and 16 fF, ss); 1711 of the 10 600 transition entries at tt and ss
-are above 0.8 ns. That is what the cells do; the `max_capacitance` of 16 fF
+NAND2 and XOR2 X1) give longer ones, up to 1.77 ns at ss (MUX4 X1, S1 -> Z
+rise at 800 ps and 16 fF) and 2.10 ns at ff (the same arc at 350 ps and
+32 fF); 995 of the 6220 transition entries at tt, 1166 of 6220 at ss and
+2440 of 7320 at ff are above 0.8 ns (the ff tables, measured after the
+load axes came to scale with the drive, run to 32 fF a unit of drive; tt
+and ss, measured before, to 16 fF at every drive, but for the latches and
+flip-flops, until the next `make char-all`). That is what the cells do; the `max_capacitance` of 16 fF
 the Liberty states for every output is more than those cells can drive
 within 0.8 ns, which a `max_capacitance` per cell would have to say.)
 
@@ -416,9 +421,10 @@ arc each, four of them; the converters, one arc and one drive, the nominal
 point only). The set is fixed by the views: no randomness, the same points on
 every run. All the sampled arcs of a cell go into one deck (each copy with
 its arc's own settle time from the table), so the sample costs one ngspice
-run a cell and corner, as the single nominal arc did before. All 106 arcs
-of a corner are sampled: 424 of its 10 600 delay and transition entries
-(4 %, against 180 when only the first arc's nominal point was).
+run a cell and corner, as the single nominal arc did before. All 122 arcs
+of a Liberty corner are sampled: 488 of its 12 200 delay and transition
+entries at tt and ss (14 640 at ff, whose tables have six loads), 3-4 %;
+at sf and fs the 54 summary arcs, all of their entries.
 
 Then once: the planted faults (the select swap must fail the model check;
 the halved delay must fail the sample, see "Planted faults"), the Liberty
@@ -428,7 +434,13 @@ failing check fails the target. Times of each stage go to
 `$(B)/char/times/`, and `make bench` sums them per cell and for the library
 in `reports/bench.md`.
 
-Time on 2 cores (`taskset -c 0,1 make -j2 char-test`, layout built,
+With the model check at all five corners and the sample at all five
+(`taskset -c 0,1 make -j2 test` from an empty build folder, on the shared
+machine): the char-test stages sum to 515 s (extraction 29 s; check and
+sample 207 s at tt and ss, 278 s at ff, sf and fs: the model checks 46-56 s
+a corner, the samples 55-58 s at tt, ss and ff and 30 s at sf and fs, one
+arc a cell), so the three new corners add about 2.3 minutes of wall time on
+two cores to a `make test` of about 13 minutes. Before, on 2 cores (`taskset -c 0,1 make -j2 char-test`, layout built,
 `$(B)/char` empty, on a shared machine whose other jobs kept the load at
 6-8): 154 s and 181 s wall, 157 s and 165 s of CPU (user + system) in two
 runs, against 112 s and 125 s wall, 124 s and 134 s CPU when CI
