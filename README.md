@@ -54,14 +54,19 @@ summary's point at sf and fs, every table's structure, Liberty and
 datasheets regenerated and compared, OpenSTA reading the three Liberty
 files with no warning (`docs/characterization.md`); the
 demonstrator's netlist regenerated from its RTL, simulated and proved
-equivalent (`docs/block.md`); the weakest upset strikes re-run
+equivalent, then placed and routed by OpenROAD beside kit CMOS rows with
+zero routing violations, its merged GDS clean in the kit DRC and matching
+in the kit LVS, extracted and simulated in ngspice against Icarus
+(`docs/block.md`); the weakest upset strikes re-run
 (`docs/upset.md`); and the release check's own test. `.ci/run` runs it and
 prints `reports/unmet.md`, the one list of figures the library misses.
 
 How long it takes (`reports/times.md` has the stages): about 15 minutes on
 2 cores (`taskset -c 0,1 make -j2 test`) and about 7 minutes on 8, from a
 clean clone with the crates already fetched; most of it is the kit DRC
-run, the sizing benches and the characterization checks.
+run, the sizing benches and the characterization checks. (Measured before
+the demonstrator's physical flow joined it; `make -j2 block` alone takes
+4.5 minutes, its extracted simulation 2.5 of them on one core.)
 
 ## Other commands
 
@@ -93,7 +98,7 @@ A picture of a cell with the kit's layer colours:
 | `char/data/` | measured characterization and upset data (committed; the views are written from it) |
 | `lib/`, `docs/datasheet/` | Liberty at the kit's three corners, named as the kit names them (`pemsyn_typ_1p20V_25C.lib`, `pemsyn_slow_1p08V_125C.lib`, `pemsyn_fast_1p32V_m40C.lib`); one datasheet a cell (those three corners, and sf and fs summarized) |
 | `scripts/` | KLayout read-back, library sheets with the kit DRC and LVS and their per-cell verdicts, abutment array, kit XOR, planted faults, stage timer |
-| `block/` | the demonstrator (RTL, committed netlist, bench) and the path from single-rail RTL to MCML cells (`docs/block.md`) |
+| `block/` | the demonstrator (RTL, committed netlist, bench), the path from single-rail RTL to MCML cells, and its physical flow (OpenROAD Tcl, KLayout merge, kit DRC and LVS, extraction; `docs/block.md`) |
 | `tests/` | integration tests; `tests/cases/` inputs we wrote |
 | `docs/` | description format, views, slice, electrical design, characterization, checks, upset, block, adding a cell |
 | `reports/` | short generated reports; `unmet.md` the figures not met |
