@@ -267,8 +267,17 @@ so that the MCML rows stay on the kit's row-pair grid.
   a VSS rail; the MCML rows start R0 (VSS at the bottom) and alternate, so
   VSS faces VSS across the gap and neighbouring MCML rows share their
   rails.
-* `mixed`: no gap, kit row pairs abutting MCML rows, for a slice whose rails
-  match the kit's. The switch is there; it is not clean with today's cells.
+* `mixed`: for a slice whose rails lie where a stack of kit rows has its
+  own (the flow checks it from the tap's and a kit cell's LEF: a rail of
+  the same net at every kit row edge, and refuses `mixed` otherwise,
+  naming the rails it found). No gap: the kit cells share the lowest MCML
+  row slots, a stack of kit rows (a whole number of pairs, at most half the
+  row wide) on the left of each slot and an MCML row on the right, abutting
+  it; the MCML rows above abut the kit rows' top edge. The power grid then
+  follows kit rows laid over the whole core, whose edges are every rail,
+  the MCML rows' middle ones included. The placement, fill and routing run
+  as in `apart` (tried with the rail check forced: legal placement, zero
+  routing violations); DRC and LVS wait for the new cells.
 
 The core starts on the MCML site grid from the die's origin: OpenROAD's
 detailed placer aligns sites to the die origin, not to the row, and a
@@ -332,7 +341,7 @@ Power: a ring around the core on Metal3 (across) and Metal4 (up), and
 Metal1 followpins on every row edge reaching it. The followpins are as
 wide as our cells' rails (read from the tap's LEF: 0.21 µm), which lies
 inside the kit's 0.44 µm rails in the kit rows; the platform's 0.44 µm
-followpins would short our cells' source buses (issue 11). Each side of
+followpins gave 1233 kit DRC errors against our cells (issue 11). Each side of
 the ring carries all rows' rail current, so it is as wide as all rails
 together (28 rows × 0.21 = 5.88 µm); spacing and core offset are the
 layer's minimum spacing from the LEF. The ring's Metal4 sides are the
@@ -444,8 +453,8 @@ block` (the path, the benches and all of the above) 4.5 min.
 ### Not yet
 
 * The mixed floorplan (`BLOCK_KIT_ROWS=mixed`) waits for cells whose rails
-  match the kit's; with today's cells the flow refuses it with the rails
-  it found.
+  match the kit's; with today's cells the flow refuses it, naming the
+  rails it found.
 * The storage pairs' separation (Pairs, above): a row of
   `reports/unmet.md`.
 * Timing (OpenSTA on the routed block) is not run; the ngspice run shows
