@@ -63,7 +63,8 @@ def main():
         sp = json.loads(read(sp_path))
         n = len(sp["cycles"])
         L.append(f"| extracted block in ngspice (tt, {sp['period_ns']:g} ns clock) against Icarus | "
-                 f"{n - sp['mismatched_cycles']} of {n} clock edges match ({sp['known_bits']} known bits) |")
+                 f"{n - sp['mismatched_cycles']} of {n} clock edges match ({sp['known_bits']} known bits); "
+                 f"supply current {sp['supply_ma']:.2f} mA |")
     st = [p for p in pairs if "storage" in p]
     under = [p for p in st if not p["storage"]["ok"]]
     ratios = [p["ratio"] for p in pairs]

@@ -151,7 +151,7 @@ def main():
     deck += [f"VD{i} d{i} 0 {pwl([(s[1] >> i) & 1 for s in STIMULUS], vdd)}" for i in range(8)]
     deck += [f"XDUT {' '.join(conn)} {TOP}"]
     # the first rising edge is at PERIOD/2, the clock's pulse starts low
-    vec = [("t", "time")] + [(f"q{i}", f"v(q{i})") for i in range(8)]
+    vec = [("t", "time"), ("ivdd", "-i(VDD)")] + [(f"q{i}", f"v(q{i})") for i in range(8)]
     tab = common.run_ngspice(a.out, "block", deck, [f"tran {MAX_STEP_NS}n {stop}n 0 {MAX_STEP_NS}n uic"], vec)
     got = []
     for k in range(1, n + 1):
@@ -173,9 +173,15 @@ def main():
         rows.append({"cycle": k + 1, "icarus": e, "ngspice": g, "match": ok})
         print(f"spice_check: edge {k + 1:2d}: icarus {e} ngspice {g} {'ok' if ok else 'MISMATCH'}")
     both = all((i, b) in seen for i in range(8) for b in "01")
-    result = {"period_ns": PERIOD_NS, "corner": "tt", "cycles": rows, "known_bits": known,
+    # the block's mean supply current over the clocked cycles after reset
+    ts, iv = tab["t"], tab["ivdd"]
+    t0 = START_US * 1e-6 + (PERIOD_NS / 2 + 2 * PERIOD_NS) * 1e-9
+    area = sum((ts[k] - ts[k - 1]) * (iv[k] + iv[k - 1]) / 2 for k in range(1, len(ts)) if ts[k - 1] >= t0)
+    i_mean_ma = 1e3 * area / (ts[-1] - t0)
+    result = {"period_ns": PERIOD_NS, "corner": "tt", "supply_ma": round(i_mean_ma, 3), "cycles": rows, "known_bits": known,
               "mismatched_cycles": bad, "every_bit_both_values": both}
     common.write_atomic(os.path.join(a.out, "result.json"), json.dumps(result, indent=1) + "\n")
+    print(f"spice_check: mean supply current {i_mean_ma:.3f} mA while clocked")
     print(f"spice_check: {n} edges, {known} known bits, {bad} cycle(s) mismatched; "
           f"every bit seen at 0 and 1: {'yes' if both else 'no'}")
     sys.exit(1 if bad or not both else 0)

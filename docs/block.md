@@ -348,7 +348,14 @@ layer's minimum spacing from the LEF. The ring's Metal4 sides are the
 block's VDD and VSS pins. No stripes cross the rows, so each row's rails
 are fed from both ends only; stripes with via stacks down to the rails,
 through our cells' Metal2/Metal3 wiring and beside the Metal3 bias
-tracks, were not tried.
+tracks, were not tried. What that costs, estimated from the extracted
+simulation's supply current (3.83 mA at tt, clocked; MCML current is
+static): 0.16 mA a row on average over the 24 MCML rows, a rail between
+two flipped rows carrying two rows' current, Metal1 at 110 mΩ/□ (Magic's
+extraction table) over 0.21 × 193.92 µm, fed from both ends: about 4 mV
+at the middle of a VDD rail and as much on VSS, under 1 % of VDD; a row
+drawing three times the average loses three times that. Not simulated
+(the extraction has no wire resistance).
 
 ### Placement, mirroring, fill
 

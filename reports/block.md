@@ -17,7 +17,7 @@ the flow is described in `docs/block.md`.
 | routing violations | 0 |
 | kit DRC (no density) | 0 violations |
 | kit LVS (deep) | match: pemsyn_demo, 12 circuits, 1503 devices in the layout, 1503 in the schematic |
-| extracted block in ngspice (tt, 10 ns clock) against Icarus | 12 of 12 clock edges match (80 known bits) |
+| extracted block in ngspice (tt, 10 ns clock) against Icarus | 12 of 12 clock edges match (80 known bits); supply current 3.83 mA |
 | pairs | 64; P/N length ratio 0.73 to 1.00 |
 | storage pairs at or above the separation (in the plane) | 2 of 24 |
 
@@ -47,15 +47,15 @@ the flow is described in `docs/block.md`.
 
 | stage | what | s |
 |---|---|---|
-| block-pnr | OpenROAD: floorplan, taps, grid, placement, fill, routing | 16.53 |
-| block-merge | KLayout: DEF + cell GDS -> block GDS | 2.40 |
-| block-drc-kit | kit DRC (deep, no density) | 82.84 |
-| block-lvs-kit | kit LVS (deep) | 12.80 |
-| block-pairs | pair lengths and spacings | 2.41 |
-| block-extract | Magic: extraction of the routed block | 68.96 |
-| block-spice | ngspice at tt from power-up, against Icarus | 167.50 |
+| block-pnr | OpenROAD: floorplan, taps, grid, placement, fill, routing | 15.30 |
+| block-merge | KLayout: DEF + cell GDS -> block GDS | 3.04 |
+| block-drc-kit | kit DRC (deep, no density) | 83.25 |
+| block-lvs-kit | kit LVS (deep) | 10.49 |
+| block-pairs | pair lengths and spacings | 3.13 |
+| block-extract | Magic: extraction of the routed block | 68.59 |
+| block-spice | ngspice at tt from power-up, against Icarus | 145.78 |
 
-OpenROAD's own steps (s): read 0.2, floorplan 0.0, pdn 0.0, place 0.6, groute 0.1, droute 15.2, check 0.0, write 0.0
+OpenROAD's own steps (s): read 0.2, floorplan 0.0, pdn 0.0, place 0.3, groute 0.1, droute 14.2, check 0.0, write 0.0
 
 ## Pairs
 
