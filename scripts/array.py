@@ -26,6 +26,14 @@ cell beside every other literally grows with the square of the library
 (35 cells: 17.5 mm of row, longer than a CI run allows); `-rd full=1`
 builds that literal array for a manual run.
 
+Beside the kit's rows (issue 11): every cell is also placed in a row with
+a kit row above and below it (kit cells instanced from the kit's GDS for
+this check only), once with our row in R0 and once in MX, and between every
+two of its cells a kit stack (a kit row in R0 under one in MX) fills the
+same 7.56 um. Over every row of the array lie the ihp-sg13g2 platform's
+Metal1 followpins (the kit's rail width, on every kit row edge). The script
+fails if Metal1 then joins a VDD followpin to a VSS one (a short).
+
 Run: klayout -zz -r scripts/array.py -rd tech=build/tech.json -rd dir=build/cells -rd out=build/array/pemsyn_array.gds
 """
 import glob
@@ -115,17 +123,24 @@ def place(name, x, row, flip_x):
     return w
 
 
-def band(name, right):
-    """The cell's geometry within EDGE_BAND of one edge, as a comparable key."""
+def band(name, right, side="x"):
+    """The cell's geometry within EDGE_BAND of one edge (its right or left
+    side, or with side "y" its top or bottom edge), as a comparable key."""
     cell = ly.cell(name)
     w = reports[name]["width_nm"]
     big = 10 * H
-    shift = pya.Trans(-w, 0) if right else pya.Trans(0, 0)
+    if side == "y":
+        shift = pya.Trans(0, -H) if right else pya.Trans(0, 0)
+    else:
+        shift = pya.Trans(-w, 0) if right else pya.Trans(0, 0)
     key = []
     for li in ly.layer_indexes():
         info = ly.get_info(li)
         b = NWELL_BAND if (info.layer, info.datatype) == NWELL else EDGE_BAND
-        box = pya.Box(w - b, -big, w + big, big) if right else pya.Box(-big, -big, b, big)
+        if side == "y":
+            box = pya.Box(-big, H - b, big, H + big) if right else pya.Box(-big, -big, big, b)
+        else:
+            box = pya.Box(w - b, -big, w + big, big) if right else pya.Box(-big, -big, b, big)
         region = (pya.Region(cell.begin_shapes_rec(li)) & pya.Region(box)).merged().transformed(shift)
         if not region.is_empty():
             key.append((info.layer, info.datatype, " ".join(sorted(str(p) for p in region.each()))))
@@ -236,6 +251,107 @@ for r, row in enumerate(rows):
     x = 0
     for name, fx in row:
         x += place(name, x, r, fx)
+
+# --- Beside the kit's rows --------------------------------------------------
+KIT_GDS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+# Kit cells of every kind near our edges: logic, sequential, tie, fill, decap.
+KIT_CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_mux2_1", "sg13g2_dfrbp_1", "sg13g2_xor2_1", "sg13g2_a21oi_1",
+             "sg13g2_dlhq_1", "sg13g2_buf_4", "sg13g2_tiehi", "sg13g2_decap_4", "sg13g2_fill_1", "sg13g2_fill_2"]
+ly.read(KIT_GDS)
+KH = tech.slice["half_height_nm"]
+if 2 * KH != H:
+    pv.fail(f"cells are {H} nm high, not two kit rows ({KH} nm)")
+
+
+def kit_width(name):
+    """A kit cell's width: its VSS rail runs from edge to edge."""
+    rail = pya.Region(ly.cell(name).begin_shapes_rec(ly.layer(*tech.layer("Metal1")))) & pya.Region(pya.Box(-H, -1, 10 * H, 1))
+    return rail.bbox().width()
+
+
+def kit_place(name, x, y, mirror, flip_x=False):
+    """A kit cell with its left edge at x; its VSS edge at y (R0) or its
+    VDD edge at y (MX: VSS on top, at y + KH)."""
+    w = kit_width(name)
+    if not mirror:
+        t = pya.Trans(pya.Trans.M90, x + w, y) if flip_x else pya.Trans(pya.Trans.R0, x, y)
+    else:
+        t = pya.Trans(pya.Trans.R180, x + w, y + KH) if flip_x else pya.Trans(pya.Trans.M0, x, y + KH)
+    top.insert(pya.CellInstArray(ly.cell(name).cell_index(), t))
+    return w
+
+
+def kit_row(x0, x1, y, mirror, k=0):
+    """Kit cells from x0 until x1 is covered, cycling through KIT_CELLS."""
+    x = x0
+    while x < x1:
+        x += kit_place(KIT_CELLS[k % len(KIT_CELLS)], x, y, mirror, k % 3 == 1)
+        k += 1
+    return x
+
+
+def kit_stack(x, y, k):
+    """Two kit rows in our 7.56 um: R0 below (VSS at y, VDD at y + KH), MX
+    above (VDD at y + KH, VSS at y + 2 KH), padded to one width with fills."""
+    a, b = KIT_CELLS[k % len(KIT_CELLS)], KIT_CELLS[(k + 5) % len(KIT_CELLS)]
+    w = max(kit_width(a), kit_width(b))
+    for name, yy, mirror in ((a, y, False), (b, y + KH, True)):
+        xx = x + kit_place(name, x, yy, mirror, k % 2 == 1)
+        while xx < x + w:
+            xx += kit_place("sg13g2_fill_1", xx, yy, mirror)
+    return w
+
+
+# Of the cells showing a given top, bottom, left or right band, the
+# narrowest stands beside the kit's rows (the band decides how it abuts).
+def narrowest_per_class(side, right):
+    by_class = {}
+    for name in sorted(cells, key=lambda n: (reports[n]["width_nm"], n)):
+        by_class.setdefault(band(name, right, side), name)
+    return set(by_class.values())
+
+
+representatives = sorted(set().union(*(narrowest_per_class(sd, r) for sd in ("x", "y") for r in (False, True))),
+                         key=lambda n: (reports[n]["width_nm"], n))
+# Followpins: (x0, x1, y, net) of every kit row edge over the array.
+followpins = [(0, top.bbox().right, r * KH, "VSS" if r % 2 == 0 else "VDD") for r in range(2 * len(rows) + 1)]
+GAP = 4 * H
+y0 = len(rows) * H + GAP
+for mirror in (False, True):
+    # Kit row (MX, VSS on top) / our row / kit row (R0, VSS at the bottom).
+    x = 0
+    ours = representatives
+    yr = y0 + KH
+    for i, name in enumerate(ours):
+        x += kit_stack(x, yr, i)
+        w = reports[name]["width_nm"]
+        t = (pya.Trans(pya.Trans.M0, x, yr + H) if mirror else pya.Trans(pya.Trans.R0, x, yr)) if not mirror else \
+            pya.Trans(pya.Trans.R180, x + w, yr + H)
+        top.insert(pya.CellInstArray(ly.cell(name).cell_index(), t))
+        x += w
+    x += kit_stack(x, yr, len(ours))
+    x_end = max(kit_row(0, x, y0, True), kit_row(0, x, yr + H, False, 3))
+    followpins += [(0, x_end, y0 + r * KH, "VDD" if r % 2 == 0 else "VSS") for r in range(5)]
+    y0 += 4 * KH + GAP
+
+metal1 = tech.layer("Metal1")
+m1 = ly.layer(*metal1)
+half = tech.slice["rail_width_nm"] // 2
+for x0, x1, y, _ in followpins:
+    top.shapes(m1).insert(pya.Box(x0, y - half, x1, y + half))
+
+# No Metal1 may join a VDD followpin to a VSS one.
+merged = pya.Region(top.begin_shapes_rec(m1)).merged()
+for net in ("VDD", "VSS"):
+    lines = pya.Region([pya.Box(x0, y - half, x1, y + half) for x0, x1, y, n in followpins if n == net])
+    others = pya.Region([pya.Box(x0, y - half, x1, y + half) for x0, x1, y, n in followpins if n != net])
+    joined = merged.interacting(lines).interacting(others)
+    if not joined.is_empty():
+        b = joined.bbox()
+        pv.fail(f"VDD and VSS followpins joined by Metal1 (a short) near ({b.left / 1000:g}, {b.bottom / 1000:g}) um")
+print(f"array: kit rows above and below {len(representatives)} cells (every distinct top, bottom, left and right band) "
+      f"in R0 and MX, kit stacks beside each, "
+      f"{len(followpins)} followpins of {2 * half / 1000:g} um; no VDD-VSS short on Metal1")
 
 os.makedirs(os.path.dirname(out), exist_ok=True)  # noqa: F821 (out from -rd)
 ly.write(out + ".tmp.gds")  # noqa: F821

@@ -47,6 +47,7 @@ class Tech:
             self.layers[name] = tuple(ld)
         self.names = {ld: name for name, ld in self.layers.items()}
         self.grid_nm = self.nm("grid")
+        self.slice = data.get("slice", {})
 
     def rule(self, key):
         v = self.rules.get(key)

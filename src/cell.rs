@@ -9,10 +9,7 @@ use crate::place::{self, Placement};
 use crate::route::{self, Geometry, NetSpec, Node, Problem, Terminal};
 use crate::rules::{Error, Nm, Result, Tech};
 use crate::sizing::Sizing;
-use crate::slice::{
-    SITE_COLUMNS, BIAS_METAL, PIN_METAL, PIN_ROWS, SLICE_ROWS, STORAGE_SEPARATION_TRACKS, Slice, VDD_LANDING_ROW, VN_ROW, VP_ROW,
-    VSS_LANDING_ROW,
-};
+use crate::slice::{BIAS_METAL, PIN_METAL, SITE_COLUMNS, STORAGE_SEPARATION_TRACKS, Slice};
 
 /// A pin as LEF and the read-back see it.
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -79,25 +76,35 @@ pub fn build(t: &Tech, desc: &Description, sizing: &Sizing) -> Result<Cell> {
     let width = cols as Nm * slice.col_pitch;
     let mut pins = Vec::new();
     let (w2, pad2) = (t.wire_width(PIN_METAL as usize), t.via_pad_len(PIN_METAL as usize));
+    let pin_rows = slice.pin_rows();
     for (name, col) in desc.pins().zip(&pin_cols) {
         let x = *col as Nm * slice.col_pitch;
-        let (y0, y1) = (slice.row_y(PIN_ROWS[0]), slice.row_y(PIN_ROWS[PIN_ROWS.len() - 1]));
+        let (y0, y1) = (slice.row_y(pin_rows[0]), slice.row_y(pin_rows[pin_rows.len() - 1]));
         let r = Rect::new(x - w2 / 2, y0 - pad2 / 2, x + w2 / 2, y1 + pad2 / 2);
         layout.add(Lyr::Metal(PIN_METAL), r, Some(name));
         pins.push(Pin { name: name.clone(), metal: PIN_METAL, rect: r });
     }
-    let m = slice.ring_m1 / 2;
-    for (name, y) in [(VSS, 0), (VDD, slice.height)] {
-        pins.push(Pin { name: name.into(), metal: 1, rect: Rect::new(0, y - m, width, y + m) });
+    // Every rail carries a pin shape and label; the LEF port of VDD and VSS
+    // holds all their metal (`write::lef`), so each is one pin.
+    let m = slice.rail_width / 2;
+    let mut rail_pins = Vec::new();
+    for k in 0..=slice.half_rows {
+        let (name, y) = (Slice::rail_net(k), k as Nm * slice.half_height);
+        let pin = Pin { name: name.into(), metal: 1, rect: Rect::new(0, y - m, width, y + m) };
+        if pins.iter().any(|p: &Pin| p.name == name) {
+            rail_pins.push(pin);
+        } else {
+            pins.push(pin);
+        }
     }
     let wb = t.wire_width(BIAS_METAL as usize);
-    for (name, row) in [(VN, VN_ROW), (VP, VP_ROW)] {
+    for (name, row) in [(VN, slice.vn_row()), (VP, slice.vp_row())] {
         let y = slice.row_y(row);
         let r = Rect::new(0, y - wb / 2, width, y + wb / 2);
         layout.add(Lyr::Metal(BIAS_METAL), r, Some(name));
         pins.push(Pin { name: name.into(), metal: BIAS_METAL, rect: r });
     }
-    for p in &pins {
+    for p in pins.iter().chain(&rail_pins) {
         layout.add(Lyr::Pin(p.metal), p.rect, Some(&p.name));
         let (cx, cy) = ((p.rect.x0 + p.rect.x1) / 2, (p.rect.y0 + p.rect.y1) / 2);
         layout.labels.push(Label { metal: p.metal, x: cx, y: cy, text: p.name.clone() });
@@ -138,8 +145,9 @@ fn place_and_route(
     Err(Error(format!("{}: cell {}: could not route net(s) {}", desc.path.display(), desc.cell, unrouted.join(", "))))
 }
 
-/// Sites a cell may grow by when its nets do not route at its placed width.
-const MAX_WIDEN_SITES: usize = 4;
+/// Sites a cell may grow by when its nets do not route at its placed width
+/// (eight columns, 3.84 um).
+const MAX_WIDEN_SITES: usize = 8;
 
 type Routed = (Placement, Vec<usize>, Layout, Vec<StorageRule>);
 
@@ -166,8 +174,8 @@ fn try_pins(
             return Err(Error(format!("{}: router produced a bad result: {}", desc.path.display(), problems.join("; "))));
         }
         let mut layout = slice.frame(t, width);
-        layout.extend(placement.layout());
-        draw_routes(t, slice, &problem, &routes, &mut layout);
+        layout.extend(placement.layout(slice));
+        draw_routes(t, slice, &problem, &routes, &landings(slice, placement), &mut layout);
         // The view lists the storage nodes only (docs/views.md): the other
         // differential outputs keep their separation in the router, but it
         // is not a rule checked from the GDS.
@@ -190,7 +198,7 @@ fn try_pins(
 /// two columns; taps stacked in a column of rows join them end to end.
 fn bias_straps(t: &Tech, slice: &Slice, lay: &mut Layout) {
     let (w, v) = (t.wire_width(BIAS_METAL as usize + 1), t.via(BIAS_METAL as usize).width);
-    for (col, (name, row)) in [(1, (VN, VN_ROW)), (2, (VP, VP_ROW))] {
+    for (col, (name, row)) in [(1, (VN, slice.vn_row())), (2, (VP, slice.vp_row()))] {
         let x = col as Nm * slice.col_pitch;
         lay.add(Lyr::Metal(BIAS_METAL + 1), Rect::new(x - w / 2, 0, x + w / 2, slice.height), Some(name));
         lay.add(Lyr::Via(BIAS_METAL), Rect::centered(x, slice.row_y(row), v, v), Some(name));
@@ -198,7 +206,7 @@ fn bias_straps(t: &Tech, slice: &Slice, lay: &mut Layout) {
 }
 
 fn routing_problem(t: &Tech, slice: &Slice, desc: &Description, pl: &Placement, pin_cols: &[usize]) -> Problem {
-    let (cols, rows) = (pl.cols + 1, SLICE_ROWS + 1);
+    let (cols, rows) = (pl.cols + 1, slice.rows() + 1);
     let mut blocked = BTreeSet::new();
     for layer in 0..2 {
         for r in 0..rows {
@@ -207,7 +215,7 @@ fn routing_problem(t: &Tech, slice: &Slice, desc: &Description, pl: &Placement, 
         }
         for c in 0..cols {
             blocked.insert(Node::new(layer, c, 0));
-            blocked.insert(Node::new(layer, c, SLICE_ROWS));
+            blocked.insert(Node::new(layer, c, slice.rows()));
         }
     }
     let mut terminals: BTreeMap<String, Vec<Terminal>> = BTreeMap::new();
@@ -219,20 +227,23 @@ fn routing_problem(t: &Tech, slice: &Slice, desc: &Description, pl: &Placement, 
         }
     }
     for (name, &col) in desc.pins().zip(pin_cols) {
-        let nodes = PIN_ROWS.iter().map(|&r| Node::new(0, col, r)).collect();
+        let nodes = slice.pin_rows().iter().map(|&r| Node::new(0, col, r)).collect();
         terminals.entry(name.clone()).or_default().push(Terminal { nodes, drawn: true });
     }
-    for (name, row) in [(VN, VN_ROW), (VP, VP_ROW)] {
+    for (name, row) in [(VN, slice.vn_row()), (VP, slice.vp_row())] {
         if let Some(ts) = terminals.get_mut(name) {
             let nodes = (1..pl.cols).map(|c| Node::new(1, c, row)).collect();
             ts.push(Terminal { nodes, drawn: true });
         }
     }
-    // Supply terminals the devices do not strap to a rail land on the ring
-    // strip's ledge, on any column free of pins.
-    for (name, row) in [(VSS, VSS_LANDING_ROW), (VDD, VDD_LANDING_ROW)] {
+    // Supply terminals the devices do not strap to a rail land on a P+
+    // guard strip (VSS) or the VDD rail, on any column free of pins.
+    for (name, rows) in [(VSS, slice.vss_rows()), (VDD, slice.vdd_rows())] {
         if let Some(ts) = terminals.get_mut(name) {
-            let nodes = (1..pl.cols).filter(|c| !pin_cols.contains(c)).map(|c| Node::new(0, c, row)).collect();
+            let nodes = (1..pl.cols)
+                .filter(|c| !pin_cols.contains(c))
+                .flat_map(|c| rows.iter().map(move |&r| Node::new(0, c, r)))
+                .collect();
             ts.push(Terminal { nodes, drawn: false });
         }
     }
@@ -274,21 +285,47 @@ fn min_len(t: &Tech, n: usize) -> Nm {
     t.snap(((t.metal(n).min_area + w - 1) / w) as Nm)
 }
 
+/// Where each landing's Via1 sits: the y of the bus at (net, column, row),
+/// which may lie off the row's track by up to `Slice::max_offset`.
+type Landings = BTreeMap<(String, usize, usize), Nm>;
+
+fn landings(slice: &Slice, pl: &Placement) -> Landings {
+    let mut out = Landings::new();
+    for a in pl.devices.iter().flat_map(|d| &d.access) {
+        for &c in &a.cols {
+            out.insert((a.net.clone(), c, a.row), a.y);
+        }
+    }
+    let supplies = slice
+        .ptap_ys()
+        .into_iter()
+        .map(|y| (VSS, y))
+        .chain((1..slice.half_rows).step_by(2).map(|k| (VDD, k as Nm * slice.half_height)));
+    for (net, y) in supplies {
+        for c in 1..pl.cols {
+            out.insert((net.to_string(), c, slice.row_of(y)), y);
+        }
+    }
+    out
+}
+
 /// Wires are drawn from each net's routed nodes together with the nodes of
 /// its drawn terminals, so a wire that ends on a pin stub or a bias track
-/// overlaps it instead of stopping short.
-fn draw_routes(t: &Tech, slice: &Slice, p: &Problem, routes: &[route::NetRoute], lay: &mut Layout) {
-    for (spec, r) in p.nets.iter().zip(routes) {
+/// overlaps it instead of stopping short. A Via1 lands on its bus, off the
+/// node's track where the bus is, with Metal2 from the node to it.
+fn draw_routes(t: &Tech, slice: &Slice, p: &Problem, routes: &[route::NetRoute], at_y: &Landings, lay: &mut Layout) {
+    // Runs of consecutive nodes along each layer's direction:
+    // (net, layer, track, start, end) in nm along the track.
+    let mut runs: Vec<(usize, u8, u16, Nm, Nm)> = Vec::new();
+    for (k, (spec, r)) in p.nets.iter().zip(routes).enumerate() {
         if r.nodes.is_empty() {
             continue;
         }
         let mut nodes = r.nodes.clone();
         nodes.extend(spec.terminals.iter().filter(|t| t.drawn).flat_map(|t| t.nodes.iter().copied()));
-        let net = Some(r.name.as_str());
         for layer in 0..2u8 {
-            let metal = layer as usize + 2;
-            let (w, pad, min) = (t.wire_width(metal), t.via_pad_len(metal), min_len(t, metal));
-            // Runs of consecutive nodes along the layer's direction.
+            let pad = t.via_pad_len(layer as usize + 2);
+            let along = if layer == 0 { slice.row_pitch } else { slice.col_pitch };
             let mut by_track: BTreeMap<u16, Vec<u16>> = BTreeMap::new();
             for n in nodes.iter().filter(|n| n.layer == layer) {
                 let (track, pos) = if layer == 0 { (n.col, n.row) } else { (n.row, n.col) };
@@ -296,32 +333,56 @@ fn draw_routes(t: &Tech, slice: &Slice, p: &Problem, routes: &[route::NetRoute],
             }
             for (track, mut pos) in by_track {
                 pos.sort();
-                let mut runs: Vec<(u16, u16)> = Vec::new();
-                for p in pos {
-                    match runs.last_mut() {
-                        Some(run) if run.1 + 1 == p => run.1 = p,
-                        _ => runs.push((p, p)),
+                let mut spans: Vec<(u16, u16)> = Vec::new();
+                for q in pos {
+                    match spans.last_mut() {
+                        Some(run) if run.1 + 1 == q => run.1 = q,
+                        _ => spans.push((q, q)),
                     }
                 }
-                for (a, b) in runs {
-                    let along = if layer == 0 { slice.row_pitch } else { slice.col_pitch };
-                    let (mut s0, mut s1) = (a as Nm * along - pad / 2, b as Nm * along + pad / 2);
-                    if s1 - s0 < min {
-                        let grow = t.snap((min - (s1 - s0) + 1) / 2);
-                        s0 -= grow;
-                        s1 += grow;
-                    }
-                    let c = track as Nm * if layer == 0 { slice.col_pitch } else { slice.row_pitch };
-                    let rect = if layer == 0 {
-                        Rect::new(c - w / 2, s0, c + w / 2, s1)
-                    } else {
-                        Rect::new(s0, c - w / 2, s1, c + w / 2)
-                    };
-                    lay.add(Lyr::Metal(metal as u8), rect, net);
-                }
+                runs.extend(spans.into_iter().map(|(a, b)| (k, layer, track, a as Nm * along - pad / 2, b as Nm * along + pad / 2)));
             }
         }
-        let at = |c: u16, rw: u16| (c as Nm * slice.col_pitch, rw as Nm * slice.row_pitch);
+        // A landing off its node's track: Metal2 reaches down or up to it.
+        let pad = t.via_pad_len(2);
+        for a in &r.access {
+            let y = a.row as Nm * slice.row_pitch;
+            let yv = at_y.get(&(r.name.clone(), a.col as usize, a.row as usize)).copied().unwrap_or(y);
+            if let Some(run) = runs.iter_mut().find(|x| x.0 == k && x.1 == 0 && x.2 == a.col && x.3 <= y && y <= x.4) {
+                run.3 = run.3.min(yv - pad / 2);
+                run.4 = run.4.max(yv + pad / 2);
+            }
+        }
+    }
+    // Runs shorter than the minimum area allows grow along their track, to
+    // the side where no other net's wire on the track comes too near.
+    for i in 0..runs.len() {
+        let (k, layer, track, s0, s1) = runs[i];
+        let metal = layer as usize + 2;
+        let (min, space) = (min_len(t, metal), t.metal(metal).min_space);
+        if s1 - s0 >= min {
+            continue;
+        }
+        let grow = t.snap(min - (s1 - s0));
+        let half = t.snap((grow + 1) / 2);
+        let clear = |a: Nm, b: Nm| {
+            runs.iter().all(|&(k2, l2, t2, o0, o1)| k2 == k || l2 != layer || t2 != track || o1 + space <= a || b + space <= o0)
+        };
+        let options = [(s0 - half, s1 + half), (s0, s1 + grow), (s0 - grow, s1)];
+        let (a, b) = options.into_iter().find(|&(a, b)| clear(a, b)).unwrap_or(options[0]);
+        runs[i].3 = a;
+        runs[i].4 = b;
+    }
+    for &(k, layer, track, s0, s1) in &runs {
+        let metal = layer as usize + 2;
+        let w = t.wire_width(metal);
+        let c = track as Nm * if layer == 0 { slice.col_pitch } else { slice.row_pitch };
+        let rect = if layer == 0 { Rect::new(c - w / 2, s0, c + w / 2, s1) } else { Rect::new(s0, c - w / 2, s1, c + w / 2) };
+        lay.add(Lyr::Metal(metal as u8), rect, Some(routes[k].name.as_str()));
+    }
+    let at = |c: u16, rw: u16| (c as Nm * slice.col_pitch, rw as Nm * slice.row_pitch);
+    for r in routes.iter().filter(|r| !r.nodes.is_empty()) {
+        let net = Some(r.name.as_str());
         for &(c, rw) in &r.vias {
             let (x, y) = at(c, rw);
             let v = t.via(2).width;
@@ -329,8 +390,9 @@ fn draw_routes(t: &Tech, slice: &Slice, p: &Problem, routes: &[route::NetRoute],
         }
         for a in &r.access {
             let (x, y) = at(a.col, a.row);
+            let yv = at_y.get(&(r.name.clone(), a.col as usize, a.row as usize)).copied().unwrap_or(y);
             let v = t.via(1).width;
-            lay.add(Lyr::Via(1), Rect::centered(x, y, v, v), net);
+            lay.add(Lyr::Via(1), Rect::centered(x, yv, v, v), net);
         }
     }
 }

@@ -32,6 +32,8 @@ pub enum Lyr {
     PTie,
     /// Marker: the pSD a PMOS needs around it (drawn later, merged per row).
     PSdNeed,
+    /// Marker: beyond the cell's sides, where a neighbour stands.
+    Outside,
 }
 
 impl Lyr {
@@ -188,6 +190,16 @@ impl SpacingRules {
         ];
         for n in 1..=crate::rules::METALS {
             pairs.push((Metal(n as u8), Metal(n as u8), t.metal(n).min_space));
+        }
+        // A neighbour keeps half of each space from its side too.
+        let half = |s: Nm| t.snap((s + 1) / 2);
+        pairs.extend([
+            (Outside, Activ, half(t.act_space)),
+            (Outside, GatPoly, half(t.gat_space)),
+            (Outside, Cont, half(t.cnt_space)),
+        ]);
+        for n in 1..=crate::rules::METALS {
+            pairs.push((Outside, Metal(n as u8), half(t.metal(n).min_space)));
         }
         SpacingRules { pairs }
     }

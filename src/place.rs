@@ -1,15 +1,17 @@
-//! Placement on the symbolic grid: NMOS devices (tail, then the pairs level
-//! by level) left to right in the NMOS row, PMOS loads in the PMOS row. Each
-//! device slides right one column at a time until the kit's spacing rules
-//! hold against the guard ring and the devices already placed; the cell is
-//! then as narrow as the rows and the pins allow, in whole columns.
+//! Placement on the symbolic grid: each device goes to a band (the NMOS or
+//! PMOS band of a half-row, [`assign_bands`]) and stands left to right in
+//! it, sliding right one column at a time until the kit's spacing rules hold
+//! against the slice's strips and the band's devices; the cell is then as
+//! narrow as its widest band and the pins allow, in whole columns.
 
-use crate::description::{Description, DeviceKind, DeviceSpec, VDD, VSS};
-use crate::device::{self, Growth, Lane, MosArgs, Placed, ResArgs};
-use crate::geom::{Layout, Lyr, Shape, SpacingRules};
+use std::collections::BTreeMap;
+
+use crate::description::{Description, DeviceKind, Role, VDD, VN, VSS};
+use crate::device::{self, Lane, MosArgs, Placed, ResArgs};
+use crate::geom::{Layout, Lyr, Rect, Shape, SpacingRules};
 use crate::rules::{Error, Nm, Result, Tech};
-use crate::sizing::{Size, Sizing};
-use crate::slice::{NMOS_SOURCE_ROW, NMOS_TOP_ROW, PIN_METAL, PMOS_SOURCE_ROW, SITE_COLUMNS, SLICE_ROWS, Slice};
+use crate::sizing::Sizing;
+use crate::slice::{Band, PIN_METAL, SITE_COLUMNS, Slice};
 
 #[derive(Clone, Debug)]
 pub struct Placement {
@@ -100,36 +102,26 @@ pub fn pin_min_columns(groups: &[Vec<String>], gaps: &[usize]) -> usize {
 /// slice's horizontal strips alone.
 const FAR_COLUMNS: usize = 1024;
 
-/// A device placed in a row starts no further left than the column under
-/// the row's rightmost shape: nothing left of that can be legal, and the
+/// A device placed in a band starts no further left than the column under
+/// the band's rightmost shape: nothing left of that can be legal, and the
 /// slide then has only a few columns to test.
 fn first_free_column(row: &[Shape], col_pitch: Nm) -> usize {
     row.iter().map(|s| s.rect.x1).max().map_or(1, |x| (x / col_pitch).max(1) as usize)
 }
 
-/// Resistors stacked in the NMOS ring's height: two fit between its strips.
-const RESISTOR_LANES: usize = 2;
-
-/// Lanes for resistor bodies in the NMOS ring: the lowest as close to the
-/// ring's bottom strip as the EXTBlock-to-pSD space allows, the next one
-/// resistor pitch above (SalBlock, EXTBlock and pSD spaces). Each lane is
-/// reached on its nearest track.
-fn resistor_lanes(t: &Tech, slice: &Slice, width: Nm) -> Vec<Lane> {
+/// The resistor lane of an NMOS band: as close to the rail's strip as the
+/// EXTBlock-to-pSD space allows, moved up to within the router's offset of
+/// a track; reached on that track.
+fn resistor_lane(t: &Tech, slice: &Slice, band: Band, width: Nm) -> Lane {
     let half = device::rppd_half_height(t, width);
     let ring_psd_top = slice.ring_act / 2 + slice.ring_psd_enc;
-    let first = t.snap(ring_psd_top + t.ext_space_psd + half);
-    let pitch = t.snap(
-        (2 * half + t.sal_space)
-            .max(2 * half + t.ext_space)
-            .max(2 * half + t.psd_space)
-            .max(2 * half + t.ext_space_psd),
-    );
-    (0..RESISTOR_LANES)
-        .map(|i| {
-            let y = first + i as Nm * pitch;
-            Lane { y, row: ((y + slice.row_pitch / 2) / slice.row_pitch) as usize }
-        })
-        .collect()
+    let frame = slice.band_frame(band);
+    let mut local = t.snap(ring_psd_top + t.ext_space_psd + half);
+    while (frame.y(local) - slice.row_y(slice.row_of(frame.y(local)))).abs() > slice.max_offset {
+        local += t.grid;
+    }
+    let y = frame.y(local);
+    Lane { y, row: slice.row_of(y), band }
 }
 
 /// Narrowest finger pemsyn draws: it must hold a contact column, Cont plus
@@ -139,177 +131,187 @@ pub fn finger_min(t: &Tech) -> Nm {
     t.cnt_width + 2 * t.cnt_act_enc
 }
 
-/// A device placed far to the right fits its row: NMOS drain buses stay at
-/// or below the highest NMOS track, and nothing breaks a spacing rule
-/// against the slice's strips.
-fn fits_alone(rules: &SpacingRules, open_frame: &Layout, alone: &Placed, pmos: bool) -> bool {
-    (pmos || alone.far_row <= NMOS_TOP_ROW) && !rules.conflict(&alone.layout.shapes, &open_frame.shapes)
+/// Widest finger (on the grid) of each device class: (NMOS, PMOS) x
+/// (source on its rail, source on a bus). The sizing searches up to these.
+pub fn finger_max(slice: &Slice) -> [[Nm; 2]; 2] {
+    [slice.nmos, slice.pmos].map(|p| [p.finger_max(true), p.finger_max(false)])
 }
 
-/// Widest finger (on the grid) that fits both rows, for a device at the
-/// kit's shortest gate with its source on its rail or not: the sizing
-/// searches finger widths up to this.
-pub fn finger_max(t: &Tech, slice: &Slice) -> Nm {
-    let rules = SpacingRules::from_tech(t);
-    let open_frame = slice.frame(t, (2 * FAR_COLUMNS) as Nm * slice.col_pitch);
-    let fits = |wf: Nm| {
-        [false, true].into_iter().all(|pmos| {
-            let (rail, supply) = if pmos { (SLICE_ROWS, VDD) } else { (0, VSS) };
-            [None, Some(rail)].into_iter().all(|source_rail| {
-                let d = device::mos(
-                    t,
-                    slice.row_pitch,
-                    slice.col_pitch,
-                    &MosArgs {
-                        name: "M",
-                        pmos,
-                        size: Size { wf, nf: 2, l: t.gat_width },
-                        drain: "D",
-                        gate: "G",
-                        source: if source_rail.is_some() { supply } else { "S" },
-                        gate_col: FAR_COLUMNS,
-                        source_row: if pmos { PMOS_SOURCE_ROW } else { NMOS_SOURCE_ROW },
-                        growth: if pmos { Growth::Down } else { Growth::Up },
-                        source_rail,
-                    },
-                );
-                fits_alone(&rules, &open_frame, &d, pmos)
-            })
-        })
-    };
-    // Bisection on the grid between a finger that fits and one a slice high.
-    let (mut lo, mut hi) = (finger_min(t), slice.height);
-    while hi - lo > t.grid {
-        let mid = lo + (hi - lo) / (2 * t.grid) * t.grid;
-        if fits(mid) { lo = mid } else { hi = mid }
+/// Which band each device stands in (half-row 0 is the bottom one). Tails
+/// and every device gated by Vn stand in the lowest NMOS band, beside the Vn
+/// track; the first stack level joins them when higher levels exist, which
+/// then fill the other NMOS band, so each stack reads upwards from its tail
+/// through the cell; a cell of one level puts its pairs in the other band.
+/// Loads stand in the PMOS band of the half-row whose NMOS band holds the
+/// devices they load. Devices given by hand and resistors go where the
+/// band is least filled.
+fn assign_bands(slice: &Slice, desc: &Description, widths: &[Nm]) -> Vec<Band> {
+    let top = slice.half_rows - 1;
+    let deepest = desc.devices.iter().filter_map(|d| match d.role { Role::Pair(l) | Role::Hold(l) => Some(l), _ => None }).max().unwrap_or(0);
+    let mut filled: BTreeMap<Band, Nm> = BTreeMap::new();
+    let mut out: Vec<Option<Band>> = vec![None; desc.devices.len()];
+    let nmos = |half| Band { half, pmos: false };
+    for (i, d) in desc.devices.iter().enumerate() {
+        let b = match (&d.kind, &d.role) {
+            (DeviceKind::Nmos, Role::Tail) => Some(nmos(0)),
+            (DeviceKind::Nmos, _) if d.gate == VN => Some(nmos(0)),
+            (DeviceKind::Nmos, Role::Pair(1)) if deepest > 1 => Some(nmos(0)),
+            (DeviceKind::Nmos, Role::Pair(_) | Role::Hold(_)) => Some(nmos(top)),
+            _ => None,
+        };
+        if let Some(b) = b {
+            *filled.entry(b).or_default() += widths[i];
+            out[i] = Some(b);
+        }
     }
-    lo
+    // Loads: beside the band of the devices whose drains they share.
+    for (i, d) in desc.devices.iter().enumerate() {
+        if d.role == Role::Load {
+            let half = desc
+                .devices
+                .iter()
+                .zip(&out)
+                .find_map(|(e, b)| (e.kind == DeviceKind::Nmos && e.drain == d.drain).then_some(*b).flatten())
+                .map_or(0, |b| b.half);
+            let b = Band { half, pmos: true };
+            *filled.entry(b).or_default() += widths[i];
+            out[i] = Some(b);
+        }
+    }
+    for (i, d) in desc.devices.iter().enumerate() {
+        if out[i].is_none() {
+            let pmos = d.kind == DeviceKind::Pmos;
+            let b = (0..slice.half_rows)
+                .map(|half| Band { half, pmos })
+                .min_by_key(|b| filled.get(b).copied().unwrap_or(0))
+                .expect("a slice has a half-row");
+            *filled.entry(b).or_default() += widths[i];
+            out[i] = Some(b);
+        }
+    }
+    out.into_iter().map(|b| b.expect("every device has a band")).collect()
 }
 
 pub fn place(t: &Tech, slice: &Slice, desc: &Description, sizing: &Sizing) -> Result<Placement> {
     let rules = SpacingRules::from_tech(t);
     let row = sizing.row(&desc.sizes, desc.drive.as_ref()).map_err(|e| Error(format!("{}: cell {}: {e}", desc.path.display(), desc.cell)))?;
     let open_frame = slice.frame(t, (2 * FAR_COLUMNS) as Nm * slice.col_pitch);
-    let mut placed: Vec<Placed> = Vec::new();
-    for kind in [DeviceKind::Nmos, DeviceKind::Pmos] {
-        let mut col = 1;
-        let mut row_shapes: Vec<Shape> = Vec::new();
-        for spec in desc.devices.iter().filter(|d| d.kind == kind) {
-            let size = row.size(&spec.role, t.grid)?;
-            let min_wf = finger_min(t);
-            if size.wf < min_wf {
-                return Err(Error(format!(
-                    "{}:{}: device {} has fingers of {} nm, narrower than a contacted Activ ({} nm)",
-                    desc.path.display(),
-                    spec.line,
-                    spec.name,
-                    size.wf,
-                    min_wf
-                )));
-            }
-            let pmos = kind == DeviceKind::Pmos;
-            let rail = match spec.source.as_str() {
-                VSS if !pmos => Some(0),
-                VDD if pmos => Some(SLICE_ROWS),
-                _ => None,
-            };
-            let make = |gate_col: usize, size: Size| {
-                device::mos(
-                    t,
-                    slice.row_pitch,
-                    slice.col_pitch,
-                    &MosArgs {
-                        name: &spec.name,
-                        pmos,
-                        size,
-                        drain: &spec.drain,
-                        gate: &spec.gate,
-                        source: &spec.source,
-                        gate_col,
-                        source_row: if pmos { PMOS_SOURCE_ROW } else { NMOS_SOURCE_ROW },
-                        growth: if pmos { Growth::Down } else { Growth::Up },
-                        source_rail: rail,
-                    },
-                )
-            };
-            // The finger is drawn as the sizing table gives it: a finger too
-            // wide for the slice is an error, not silently folded, because
-            // narrower fingers are a different device for the models
-            // (narrow-width effects move the current by several percent).
-            if !fits_alone(&rules, &open_frame, &make(FAR_COLUMNS, size), pmos) {
-                return Err(Error(format!(
-                    "{}:{}: device {} ({} fingers of {} nm) does not fit the {}-track slice; size it with narrower fingers",
-                    desc.path.display(),
-                    spec.line,
-                    spec.name,
-                    size.nf,
-                    size.wf,
-                    SLICE_ROWS
-                )));
-            }
-            col = col.max(first_free_column(&row_shapes, slice.col_pitch));
-            let dev = loop {
-                let d = make(col, size);
-                if !rules.conflict(&d.layout.shapes, &open_frame.shapes)
-                    && !rules.conflict(&d.layout.shapes, &row_shapes)
-                {
-                    break d;
-                }
-                col += 1;
-            };
-            col += 1;
-            row_shapes.extend(dev.layout.shapes.iter().cloned());
-            placed.push(dev);
-        }
-        if kind == DeviceKind::Nmos {
-            // Resistors follow the NMOS devices in the P+ ring, one per lane.
-            let res: Vec<&DeviceSpec> = desc.devices.iter().filter(|d| d.kind == DeviceKind::Rppd).collect();
-            for group in res.chunks(RESISTOR_LANES) {
-                let mut args = Vec::new();
-                for d in group {
-                    let s = row.size(&d.role, t.grid)?;
-                    if s.wf < t.rppd_min_width {
-                        return Err(Error(format!(
-                            "{}:{}: resistor {} is {} nm wide, below Rppd.a ({} nm)",
-                            desc.path.display(),
-                            d.line,
-                            d.name,
-                            s.wf,
-                            t.rppd_min_width
-                        )));
-                    }
-                    args.push(ResArgs { name: &d.name, width: s.wf, length: s.l, plus: &d.drain, minus: &d.source });
-                }
-                let width = args.iter().map(|a| a.width).max().unwrap_or(0);
-                let lanes = resistor_lanes(t, slice, width);
-                let make = |c: usize| device::rppd_group(t, slice.col_pitch, c, &lanes, &args);
-                if rules.conflict(&make(FAR_COLUMNS).layout.shapes, &open_frame.shapes) {
-                    return Err(Error(format!(
-                        "{}:{}: resistor {} ({} nm wide) does not fit the slice",
-                        desc.path.display(),
-                        group[0].line,
-                        group[0].name,
-                        width
-                    )));
-                }
-                col = col.max(first_free_column(&row_shapes, slice.col_pitch));
-                let dev = loop {
-                    let d = make(col);
-                    if !rules.conflict(&d.layout.shapes, &open_frame.shapes)
-                        && !rules.conflict(&d.layout.shapes, &row_shapes)
-                    {
-                        break d;
-                    }
-                    col += 1;
-                };
-                col += 1;
-                row_shapes.extend(dev.layout.shapes.iter().cloned());
-                placed.push(dev);
-            }
-        }
+    let mut sizes = Vec::new();
+    for d in &desc.devices {
+        sizes.push(row.size(&d.role, t.grid)?);
     }
-    // Narrowest width whose right-hand ring strip clears every device and
-    // that holds the pins.
+    // Width a device takes along its band, to balance the bands.
+    let widths: Vec<Nm> = desc
+        .devices
+        .iter()
+        .zip(&sizes)
+        .map(|(d, s)| if d.kind == DeviceKind::Rppd { s.l } else { s.nf as Nm * t.contacted_gate_pitch(s.l) })
+        .collect();
+    let bands = assign_bands(slice, desc, &widths);
+    let mut placed: Vec<Placed> = Vec::new();
+    let mut band_shapes: BTreeMap<Band, Vec<Shape>> = BTreeMap::new();
+    let mut cursor: BTreeMap<Band, usize> = BTreeMap::new();
+    // Slide `make` right from the band's cursor until it clears the frame
+    // and the band's devices.
+    let mut slide = |band: Band, make: &dyn Fn(usize) -> Placed, placed: &mut Vec<Placed>| {
+        let shapes = band_shapes.entry(band).or_default();
+        let mut col = cursor.get(&band).copied().unwrap_or(1).max(first_free_column(shapes, slice.col_pitch));
+        let dev = loop {
+            let d = make(col);
+            if !rules.conflict(&d.layout.shapes, &open_frame.shapes) && !rules.conflict(&d.layout.shapes, shapes) {
+                break d;
+            }
+            col += 1;
+        };
+        cursor.insert(band, col + 1);
+        shapes.extend(dev.layout.shapes.iter().cloned());
+        placed.push(dev);
+    };
+    for (i, spec) in desc.devices.iter().enumerate().filter(|(_, d)| d.kind != DeviceKind::Rppd) {
+        let (size, band) = (sizes[i], bands[i]);
+        let pmos = spec.kind == DeviceKind::Pmos;
+        let min_wf = finger_min(t);
+        if size.wf < min_wf {
+            return Err(Error(format!(
+                "{}:{}: device {} has fingers of {} nm, narrower than a contacted Activ ({} nm)",
+                desc.path.display(),
+                spec.line,
+                spec.name,
+                size.wf,
+                min_wf
+            )));
+        }
+        let on_rail = spec.source == if pmos { VDD } else { VSS };
+        let plan = slice.plan(band);
+        // The finger is drawn as the sizing table gives it: a finger too wide
+        // for the band is an error, not silently folded, because narrower
+        // fingers are a different device for the models (narrow-width
+        // effects move the current by several percent).
+        let max = plan.finger_max(on_rail);
+        if size.wf > max {
+            return Err(Error(format!(
+                "{}:{}: device {} ({} fingers of {} nm) does not fit the slice: a {} finger with its source {} is at most {} nm; size it with narrower fingers",
+                desc.path.display(),
+                spec.line,
+                spec.name,
+                size.nf,
+                size.wf,
+                if pmos { "PMOS" } else { "NMOS" },
+                if on_rail { "on its rail" } else { "on a bus" },
+                max
+            )));
+        }
+        let make = |gate_col: usize| {
+            device::mos(
+                t,
+                slice.row_pitch,
+                slice.col_pitch,
+                &MosArgs {
+                    name: &spec.name,
+                    pmos,
+                    size,
+                    drain: &spec.drain,
+                    gate: &spec.gate,
+                    source: &spec.source,
+                    gate_col,
+                    band,
+                    plan,
+                    frame: slice.band_frame(band),
+                    source_on_rail: on_rail,
+                },
+            )
+        };
+        slide(band, &make, &mut placed);
+    }
+    // Resistors, one to a lane, in the NMOS band of their half-row.
+    for (i, d) in desc.devices.iter().enumerate().filter(|(_, d)| d.kind == DeviceKind::Rppd) {
+        let s = sizes[i];
+        if s.wf < t.rppd_min_width {
+            return Err(Error(format!(
+                "{}:{}: resistor {} is {} nm wide, below Rppd.a ({} nm)",
+                desc.path.display(),
+                d.line,
+                d.name,
+                s.wf,
+                t.rppd_min_width
+            )));
+        }
+        let band = Band { half: bands[i].half, pmos: false };
+        let args = [ResArgs { name: &d.name, width: s.wf, length: s.l, plus: &d.drain, minus: &d.source }];
+        let lanes = [resistor_lane(t, slice, band, s.wf)];
+        let make = |c: usize| device::rppd_group(t, slice.col_pitch, c, &lanes, &args);
+        if rules.conflict(&make(FAR_COLUMNS).layout.shapes, &open_frame.shapes) {
+            return Err(Error(format!(
+                "{}:{}: resistor {} ({} nm wide) does not fit the slice",
+                desc.path.display(),
+                d.line,
+                d.name,
+                s.wf
+            )));
+        }
+        slide(band, &make, &mut placed);
+    }
+    // Narrowest width whose frame clears every device and that holds the pins.
     let all: Vec<Shape> = placed.iter().flat_map(|d| d.layout.shapes.iter().cloned()).collect();
     let pin_gaps = pin_gaps(t, slice, desc);
     let min_cols = pin_min_columns(&desc.pin_groups, &pin_gaps);
@@ -324,15 +326,23 @@ pub fn place(t: &Tech, slice: &Slice, desc: &Description, sizing: &Sizing) -> Re
 }
 
 impl Placement {
-    /// Device shapes merged into one layout, with the pSD that the PMOS row
-    /// needs drawn as one rectangle over the whole row.
-    pub fn layout(&self) -> Layout {
+    /// Device shapes merged into one layout, with the pSD that each PMOS
+    /// band needs drawn as one rectangle over the band, reaching the P+
+    /// guard strip's pSD so that no gap narrower than pSD.b opens between.
+    pub fn layout(&self, slice: &Slice) -> Layout {
         let mut l = Layout::default();
         for d in &self.devices {
             l.extend(d.layout.clone());
         }
-        if let Some(r) = l.bbox(Lyr::PSdNeed) {
-            l.add(Lyr::PSd, r, None);
+        for band in slice.bands().into_iter().filter(|b| b.pmos) {
+            let mut need = Layout::default();
+            for d in self.devices.iter().filter(|d| d.band == band) {
+                need.extend(d.layout.clone());
+            }
+            if let Some(r) = need.bbox(Lyr::PSdNeed) {
+                let strip = slice.ptap_ys()[band.half];
+                l.add(Lyr::PSd, Rect::new(r.x0, r.y0.min(strip), r.x1, r.y1.max(strip)), None);
+            }
         }
         l
     }

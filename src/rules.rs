@@ -77,6 +77,9 @@ impl Kit {
     pub fn tech_lef(&self) -> PathBuf {
         self.root.join("libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
     }
+    pub fn stdcell_lef(&self) -> PathBuf {
+        self.root.join("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
+    }
 }
 
 fn read(path: &Path) -> Result<String> {
@@ -209,6 +212,34 @@ fn lef_pitches(kit: &Kit) -> Result<BTreeMap<String, Nm>> {
     Ok(out)
 }
 
+/// The kit's standard-cell row, read from its cell LEF: the height of a
+/// cell (its CoreSite) and the width of the Metal1 rail centred on the row
+/// edge (the VSS port of the first cell), in nm. Our cells abut the kit's
+/// rows, so both are facts of the kit, not choices.
+fn kit_row(kit: &Kit) -> Result<(Nm, Nm)> {
+    let path = kit.stdcell_lef();
+    let text = read(&path)?;
+    let um = |w: &str| -> Result<Nm> {
+        w.parse::<f64>().map(|v| (v * NM_PER_UM).round() as Nm).map_err(|_| Error(format!("{}: bad number \"{w}\"", path.display())))
+    };
+    let (mut height, mut in_vss) = (None, false);
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            ["SIZE", _, "BY", h, ..] if height.is_none() => height = Some(um(h)?),
+            ["PIN", "VSS", ..] => in_vss = true,
+            ["END", "VSS", ..] => in_vss = false,
+            ["RECT", _, y0, _, y1, ..] if in_vss => {
+                if let Some(h) = height {
+                    return Ok((h, um(y1)? - um(y0)?));
+                }
+            }
+            _ => {}
+        }
+    }
+    err(format!("{}: no cell with a SIZE and a VSS port rectangle", path.display()))
+}
+
 /// Round up to the manufacturing grid.
 pub fn snap_up(x: Nm, grid: Nm) -> Nm {
     (x + grid - 1).div_euclid(grid) * grid
@@ -299,6 +330,14 @@ pub struct Tech {
     pub vias: Vec<Via>,
     /// Kit routing-track pitch per metal (index 0 is Metal1).
     pub track_pitch: Vec<Nm>,
+    /// Space to a Metal1 line wider than M1.e_w over a parallel run longer than M1.e_cr (a rail).
+    pub m1_wide_space: Nm,
+    pub nw_enc_pact: Nm,
+    pub nw_space_nact: Nm,
+    /// Height of the kit's standard-cell row (CoreSite) and width of its
+    /// Metal1 rails (`kit_row`).
+    pub kit_row_height: Nm,
+    pub kit_rail_width: Nm,
 }
 
 /// Number of metals pemsyn draws on: Metal1 to Metal5 are the thin metals
@@ -310,10 +349,16 @@ impl Tech {
         let rules = RuleTable::load(kit)?;
         let layers = LayerMap::load(kit)?;
         let pitches = lef_pitches(kit)?;
-        Tech::from_tables(&rules, layers, &pitches, &kit.tech_lef())
+        Tech::from_tables(&rules, layers, &pitches, &kit.tech_lef(), kit_row(kit)?)
     }
 
-    pub fn from_tables(r: &RuleTable, layers: LayerMap, pitches: &BTreeMap<String, Nm>, lef: &Path) -> Result<Tech> {
+    pub fn from_tables(
+        r: &RuleTable,
+        layers: LayerMap,
+        pitches: &BTreeMap<String, Nm>,
+        lef: &Path,
+        (kit_row_height, kit_rail_width): (Nm, Nm),
+    ) -> Result<Tech> {
         let area = |k: &str| -> Result<i128> { Ok((r.um(k)? * NM_PER_UM * NM_PER_UM).round() as i128) };
         let mut metals = Vec::new();
         let mut vias = Vec::new();
@@ -398,6 +443,11 @@ impl Tech {
             metals,
             vias,
             track_pitch,
+            m1_wide_space: r.nm("M1_e")?,
+            nw_enc_pact: r.nm("NW_c")?,
+            nw_space_nact: r.nm("NW_d")?,
+            kit_row_height,
+            kit_rail_width,
         };
         t.check_pitches(lef)?;
         Ok(t)
@@ -512,6 +562,8 @@ mod tests {
         }
         assert_eq!(t.metal(1).drw, (8, 0));
         assert_eq!(t.metal(3).text, (30, 25));
+        // The kit's row: 3.78 um high, 0.44 um Metal1 rails.
+        assert_eq!((t.kit_row_height, t.kit_rail_width), (3780, 440));
     }
 
     #[test]

@@ -1,51 +1,29 @@
 //! The MCML slice: the one cell height every pemsyn cell shares, its rails,
-//! guard rings, bias tracks and pin rows. `docs/slice.md` explains the
-//! choices; every distance here is derived from the rule table.
+//! guard strips, bands, bias tracks and pin rows. `docs/slice.md` explains
+//! the choices; every distance here is derived from the rule table and the
+//! kit's row (`Tech::kit_row_height`, `Tech::kit_rail_width`).
 //!
-//! Rows are Metal1/Metal3 tracks of the kit's technology LEF (pitch 0.42 um),
-//! columns are Metal2 tracks (0.48 um, the width of the kit's CoreSite).
-//! Row 0 is the VSS rail, row [`SLICE_ROWS`] the VDD rail; both sit on the cell
-//! edge so that rows flipped about x share them. The NMOS devices stand in a
-//! P+ guard ring tied to VSS, the PMOS loads in an N+ guard ring tied to VDD
-//! inside the NWell; the rings' side strips lie on the cell's left and right
-//! edges, so abutted cells share them.
+//! A slice is [`HALF_ROWS`] half-rows, each exactly one kit row: a VSS edge
+//! (the kit's Metal1 rail centred on it, a P+ strip under it), an NMOS band,
+//! a P+ guard strip, the NWell with a PMOS band, and a VDD edge (rail, N+
+//! strip). Odd half-rows are mirrored, so neighbouring half-rows share their
+//! rail: two half-rows give VSS at both cell edges and VDD through the
+//! middle, the PMOS of both halves in one NWell around it. Rows are
+//! Metal1/Metal3 tracks of the kit's technology LEF (pitch 0.42 um),
+//! columns Metal2 tracks (0.48 um, the kit's CoreSite width).
 
 use crate::geom::{Layout, Lyr, Rect};
 use crate::rules::{Nm, Tech};
 
-/// Slice height in Metal1 tracks: two kit CoreSite heights (2 x 9 tracks,
-/// 7.56 um). One NMOS row holds every stack level side by side, so three
-/// levels need no more height than one; what sets the height is a finger
-/// width of about 1.6 um in each row, which keeps an X1 tail and loads in
-/// one or two fingers. An MCML row lines up with every second sg13g2 row.
-pub const SLICE_ROWS: usize = 18;
-/// NMOS source buses sit on the first track above the VSS rail.
-pub const NMOS_SOURCE_ROW: usize = 1;
-/// PMOS source buses sit on the first track below the VDD rail.
-pub const PMOS_SOURCE_ROW: usize = SLICE_ROWS - 1;
-/// Highest track an NMOS drain bus may use; the guard-ring strips between
-/// the NMOS and PMOS rows are derived from it. Seven leaves the PMOS row the
-/// same finger-width budget as the NMOS row.
-pub const NMOS_TOP_ROW: usize = 7;
-/// Vn runs on Metal3 over the NMOS sources, next to the tail it biases.
-pub const VN_ROW: usize = 1;
-/// Vp runs on Metal3 over the PMOS sources, next to the loads it biases.
-pub const VP_ROW: usize = SLICE_ROWS - 1;
-/// Signal pins are Metal2 stubs across these rows, between the two guard
-/// rings where no device needs the grid: three tracks give the block
-/// router three places to land a Via2.
-pub const PIN_ROWS: [usize; 3] = [NMOS_TOP_ROW + 1, NMOS_TOP_ROW + 2, NMOS_TOP_ROW + 3];
-/// Track on which the router reaches VSS: the P+ ring strip above the NMOS
-/// row widens to it (for resistors and devices whose VSS terminal is not a
-/// source next to the rail).
-pub const VSS_LANDING_ROW: usize = NMOS_TOP_ROW + 1;
-/// Track on which the router reaches VDD: the N+ ring strip below the PMOS
-/// row widens to it.
-pub const VDD_LANDING_ROW: usize = NMOS_TOP_ROW + 3;
-/// Site width in columns. Two columns are the narrowest slice whose guard
-/// ring side strips clear each other (one column leaves less than the Activ
-/// space between them), so every cell width is a whole number of
-/// two-column sites, and a one-site fill can fill any gap.
+/// Half-rows (kit rows) in a slice: two give 7.56 um, the height every cell
+/// has today; one would give a cell exactly one kit row high.
+pub const HALF_ROWS: usize = 2;
+/// Site width in columns. No guard strip reaches a cell's side (see
+/// [`Slice::strip_inset`]), but the layers every cell carries across its
+/// full width must meet their minimum area in a cell on its own: the bias
+/// tracks (Metal3, 0.20 um wide: M3.d needs 0.72 um) and the rail strips'
+/// pSD (0.36 um high: pSD.k needs 0.69 um). One column (0.48 um) holds
+/// neither, two do; `tests` checks both against the rule table.
 pub const SITE_COLUMNS: usize = 2;
 /// Minimum distance between the routed metal of a latch's complementary
 /// storage rails, in Metal3 track pitches: one pitch (0.42 um) is more than
@@ -57,24 +35,85 @@ pub const BIAS_METAL: u8 = 3;
 /// Metal layer of the signal pins.
 pub const PIN_METAL: u8 = 2;
 
+/// Where a device stands: the NMOS or the PMOS band of a half-row.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub struct Band {
+    pub half: usize,
+    pub pmos: bool,
+}
+
+/// A band's frame in the cell: its rail edge and the direction into the
+/// half-row. Devices are drawn with the rail at y = 0, growing up, then
+/// placed through it.
+#[derive(Clone, Copy, Debug)]
+pub struct BandFrame {
+    pub origin: Nm,
+    pub up: bool,
+}
+
+impl BandFrame {
+    pub fn y(&self, local: Nm) -> Nm {
+        if self.up { self.origin + local } else { self.origin - local }
+    }
+    pub fn rect(&self, r: Rect) -> Rect {
+        if self.up { r.shift(0, self.origin) } else { r.flip_y(0).shift(0, self.origin) }
+    }
+}
+
+/// Vertical plan of a band, in the band's frame (distance from its rail
+/// edge: VSS for NMOS, VDD for PMOS).
+#[derive(Clone, Copy, Debug)]
+pub struct BandPlan {
+    /// Activ edge nearest the rail, for a device whose source straps run to
+    /// the rail.
+    pub act_rail: Nm,
+    /// Source bus of a device whose source is not the rail's net.
+    pub source_bus: Nm,
+    /// Activ edge nearest the rail, for such a device.
+    pub act_bus: Nm,
+    /// Farthest Activ edge.
+    pub act_far: Nm,
+    /// Gate bar and drain bus (one line: the gate contact at its left end).
+    pub gate_drain: Nm,
+}
+
+impl BandPlan {
+    /// Widest finger that fits, with the source on the rail or on a bus.
+    pub fn finger_max(&self, source_on_rail: bool) -> Nm {
+        self.act_far - if source_on_rail { self.act_rail } else { self.act_bus }
+    }
+}
+
 /// The vertical plan of the slice, independent of cell width.
 #[derive(Clone, Debug)]
 pub struct Slice {
     pub row_pitch: Nm,
     pub col_pitch: Nm,
+    pub half_rows: usize,
+    /// One half-row: the kit's row height.
+    pub half_height: Nm,
     pub height: Nm,
-    /// Guard-ring Activ strip width: one contact with its Activ enclosure.
+    /// Metal1 rail width: the kit's.
+    pub rail_width: Nm,
+    /// Guard-strip Activ width: one contact with its Activ enclosure.
     pub ring_act: Nm,
-    /// Guard-ring and rail Metal1 width: wide enough to land a Via1.
+    /// Guard-strip Metal1 width: wide enough to land a Via1.
     pub ring_m1: Nm,
-    /// pSD enclosure of the P+ ring.
+    /// pSD enclosure of P+ strips.
     pub ring_psd_enc: Nm,
-    /// Centre of the P+ ring strip above the NMOS row.
-    pub ptap_top: Nm,
-    /// Centre of the N+ ring strip below the PMOS row.
-    pub ntap_bottom: Nm,
-    /// NWell enclosure of the N+ ring.
-    pub nwell_enc: Nm,
+    /// Centre of the P+ guard strip over an NMOS band, from the VSS edge.
+    pub ptap: Nm,
+    /// NWell edge, from the VSS edge.
+    pub nwell_edge: Nm,
+    /// How far the P+ guard strip's Activ stays inside the cell's sides: a
+    /// neighbour's NWell may reach past its edge by the NWell tie enclosure
+    /// (NW.e; the kit's cells do), and a substrate tie keeps NW.f from it.
+    pub strip_inset: Nm,
+    pub nmos: BandPlan,
+    pub pmos: BandPlan,
+    /// Largest distance of a bus from the track its router node is on
+    /// (`docs/slice.md`, Devices).
+    pub max_offset: Nm,
 }
 
 impl Slice {
@@ -82,94 +121,253 @@ impl Slice {
         let row_pitch = t.track_pitch[0];
         assert_eq!(row_pitch, t.track_pitch[2], "Metal1 and Metal3 tracks must coincide");
         let col_pitch = t.track_pitch[1];
+        let h = t.kit_row_height;
+        assert_eq!(h % row_pitch, 0, "the kit's row must be a whole number of tracks");
+        let rh = t.kit_rail_width / 2;
         let ring_act = t.snap(t.cnt_width + 2 * t.cnt_act_enc);
         let ring_m1 = t.wire_width(1);
         let bus = t.wire_width(1);
         let m1s = t.metal(1).min_space;
-        let ptap_top = t.snap(NMOS_TOP_ROW as Nm * row_pitch + bus / 2 + m1s + ring_m1 / 2);
-        let ntap_bottom = t.snap(ptap_top + ring_act + t.nw_space_ptie + t.nw_enc_ntie);
         let ring_psd_enc = t.psd_enc_pact_pwell.max(t.psd_over_pcnt - (ring_act - t.cnt_width) / 2);
-        Slice {
+        // Metal1 straps start this far past their Activ edge (the contact's
+        // Activ enclosure less its Metal1 endcap).
+        let strap_drop = t.cnt_act_enc - t.m1_cnt_endcap;
+        let poly_pad = t.cnt_width + 2 * t.cnt_gat_enc;
+        // A device's far Activ edge below its gate/drain line: source straps
+        // clear the drain bus, Activ clears the gate bar and its contact.
+        let gate_clear = (bus / 2 + m1s - strap_drop)
+            .max(poly_pad / 2 + t.gat_space_act)
+            .max(t.cnt_width / 2 + t.cnt_gat_space_act);
+        // A bus not on the rail's net keeps the wide-line space from the rail.
+        let source_bus = rh + t.m1_wide_space + bus / 2;
+        let act_bus = source_bus + bus / 2 + m1s - strap_drop;
+        // Beside the rail: drain straps clear the rail, the gate endcap the
+        // rail's strip, and the device's implant the strip's.
+        let ring_half = ring_act / 2;
+        let common_rail = (rh + m1s - strap_drop).max(ring_half + t.gat_space_act + t.gat_endcap).max(ring_half + t.act_space);
+        let psd_top = ring_half + ring_psd_enc;
+        let nmos_rail = common_rail.max(psd_top + t.psd_space_nact_pwell).max(psd_top + t.psd_space_ngate);
+        let pmos_rail = common_rail.max(ring_half + t.psd_space_nact_nwell + t.psd_enc_pgate);
+        // The P+ strip over the NMOS band, from its gate/drain line: Metal1
+        // space, the gate bar's space to Activ, and the NMOS implant spaces.
+        let strip_above = (bus / 2 + m1s + ring_m1 / 2)
+            .max(poly_pad / 2 + t.gat_space_act + ring_half)
+            .max(-gate_clear + t.psd_space_ngate + psd_top);
+        let nwell_above = ring_half + t.nw_space_ptie;
+        // The PMOS far Activ edge, from the P+ strip: inside the NWell by
+        // NW.c, its gate/drain line clear of the strip's Metal1 and Activ.
+        let pmos_gd_above = (ring_m1 / 2 + m1s + bus / 2).max(ring_half + t.gat_space_act + poly_pad / 2);
+        let pmos_far_above = (nwell_above + t.nw_enc_pact).max(pmos_gd_above + gate_clear);
+        // The NMOS band takes all the height the PMOS band does not need to
+        // hold one contacted finger of a PMOS whose source is not VDD.
+        let pmos_act_bus = act_bus.max(pmos_rail);
+        let chain = strip_above + pmos_far_above;
+        let gd = (h - pmos_act_bus - crate::place::finger_min(t) - chain) / t.grid * t.grid;
+        let ptap = gd + strip_above;
+        let nwell_edge = ptap + nwell_above;
+        let pmos_far_y = ptap + pmos_far_above;
+        let pmos_gd_y = pmos_far_y - gate_clear;
+        let s = Slice {
             row_pitch,
             col_pitch,
-            height: SLICE_ROWS as Nm * row_pitch,
+            half_rows: HALF_ROWS,
+            half_height: h,
+            height: HALF_ROWS as Nm * h,
+            rail_width: t.kit_rail_width,
             ring_act,
             ring_m1,
             ring_psd_enc,
-            ptap_top,
-            ntap_bottom,
-            nwell_enc: t.nw_enc_ntie,
+            ptap,
+            nwell_edge,
+            strip_inset: t.nw_enc_ntie + t.nw_space_ptie,
+            nmos: BandPlan {
+                act_rail: nmos_rail,
+                source_bus,
+                act_bus: act_bus.max(nmos_rail),
+                act_far: gd - gate_clear,
+                gate_drain: gd,
+            },
+            pmos: BandPlan {
+                act_rail: pmos_rail,
+                source_bus,
+                act_bus: pmos_act_bus,
+                act_far: h - pmos_far_y,
+                gate_drain: h - pmos_gd_y,
+            },
+            max_offset: (2 * row_pitch - t.via_pad_len(2) - t.metal(2).min_space) / 2,
+        };
+        for (what, y) in [
+            ("NMOS source bus", s.nmos.source_bus),
+            ("NMOS gate/drain line", s.nmos.gate_drain),
+            ("P+ guard strip", s.ptap),
+            ("PMOS gate/drain line", h - s.pmos.gate_drain),
+            ("PMOS source bus", h - s.pmos.source_bus),
+        ] {
+            let off = s.offset(y);
+            assert!(off.abs() <= s.max_offset, "{what} at {y} nm is {off} nm off its track (at most {})", s.max_offset);
         }
+        s
     }
 
-    /// Bottom and top of the NWell: the N+ ring with the NWell's enclosure.
-    pub fn nwell_y(&self) -> (Nm, Nm) {
-        let nw = self.ring_act / 2 + self.nwell_enc;
-        (self.ntap_bottom - nw, self.height + nw)
+    /// Tracks in a slice (the top edge's is `rows()`).
+    pub fn rows(&self) -> usize {
+        (self.height / self.row_pitch) as usize
+    }
+
+    /// Tracks in a half-row.
+    pub fn half_tracks(&self) -> usize {
+        (self.half_height / self.row_pitch) as usize
     }
 
     pub fn row_y(&self, row: usize) -> Nm {
         row as Nm * self.row_pitch
     }
 
-    /// Rails, both guard rings and the NWell of a cell `width` wide.
+    /// The track nearest `y`, where the router reaches a bus at `y`.
+    pub fn row_of(&self, y: Nm) -> usize {
+        ((y + self.row_pitch / 2).div_euclid(self.row_pitch)) as usize
+    }
+
+    fn offset(&self, y: Nm) -> Nm {
+        y - self.row_y(self.row_of(y))
+    }
+
+    /// VSS edge of half-row `half` and whether the half-row grows up from it.
+    fn vss_edge(&self, half: usize) -> (Nm, bool) {
+        if half % 2 == 0 { (half as Nm * self.half_height, true) } else { ((half + 1) as Nm * self.half_height, false) }
+    }
+
+    /// Every band of the slice, NMOS bands first.
+    pub fn bands(&self) -> Vec<Band> {
+        [false, true].into_iter().flat_map(|pmos| (0..self.half_rows).map(move |half| Band { half, pmos })).collect()
+    }
+
+    pub fn plan(&self, band: Band) -> &BandPlan {
+        if band.pmos { &self.pmos } else { &self.nmos }
+    }
+
+    pub fn band_frame(&self, band: Band) -> BandFrame {
+        let (vss, up) = self.vss_edge(band.half);
+        if band.pmos {
+            let vdd = if up { vss + self.half_height } else { vss - self.half_height };
+            BandFrame { origin: vdd, up: !up }
+        } else {
+            BandFrame { origin: vss, up }
+        }
+    }
+
+    /// Net of the rail on edge `k` (0 at the bottom).
+    pub fn rail_net(k: usize) -> &'static str {
+        if k % 2 == 0 { "VSS" } else { "VDD" }
+    }
+
+    /// y of every P+ guard strip's centre.
+    pub fn ptap_ys(&self) -> Vec<Nm> {
+        (0..self.half_rows).map(|h| BandFrame { origin: self.vss_edge(h).0, up: self.vss_edge(h).1 }.y(self.ptap)).collect()
+    }
+
+    /// Tracks of the VDD rails (inside the slice) and of the P+ strips,
+    /// where the router lands VDD and VSS terminals the devices do not strap.
+    pub fn vdd_rows(&self) -> Vec<usize> {
+        (1..self.half_rows).step_by(2).map(|k| self.row_of(k as Nm * self.half_height)).collect()
+    }
+
+    pub fn vss_rows(&self) -> Vec<usize> {
+        self.ptap_ys().into_iter().map(|y| self.row_of(y)).collect()
+    }
+
+    /// Signal pins are Metal2 stubs on the three tracks centred on the first
+    /// VDD rail, where no device has a landing of its own: the block router
+    /// gets three places to land a Via2.
+    pub fn pin_rows(&self) -> [usize; 3] {
+        let r = self.half_tracks();
+        [r - 1, r, r + 1]
+    }
+
+    /// Vn runs on Metal3 on the first track over the lowest NMOS band, where
+    /// the tails stand.
+    pub fn vn_row(&self) -> usize {
+        1
+    }
+
+    /// Vp runs on Metal3 over the lowest PMOS band, clear of the pin rows.
+    pub fn vp_row(&self) -> usize {
+        self.half_tracks() - 2
+    }
+
+    /// Bottom and top of each NWell (one around each VDD rail).
+    pub fn nwells(&self, t: &Tech) -> Vec<(Nm, Nm)> {
+        let reach = self.half_height - self.nwell_edge;
+        let past_edge = self.ring_act / 2 + t.nw_enc_ntie;
+        (0..=self.half_rows)
+            .filter(|k| k % 2 == 1)
+            .map(|k| {
+                let y = k as Nm * self.half_height;
+                let top = if k == self.half_rows { y + past_edge } else { y + reach };
+                (y - reach, top)
+            })
+            .collect()
+    }
+
+    /// Rails, guard strips and NWell of a cell `width` wide. Rails and their
+    /// strips run the full width, as the kit's do, so that rows of either
+    /// library abut; the P+ guard strips stay `strip_inset` inside the
+    /// sides, and Metal1 straps at both sides tie them to the VSS rails.
     pub fn frame(&self, t: &Tech, width: Nm) -> Layout {
         let mut l = Layout::default();
-        let (a, m) = (self.ring_act / 2, self.ring_m1 / 2);
-        let top = self.height;
-        // (ring bottom, ring top, net, P+ ring?)
-        let rings = [(0, self.ptap_top, "VSS", true), (self.ntap_bottom, top, "VDD", false)];
-        for (y0, y1, net, ptap) in rings {
-            let strips = [
-                Rect::new(-a, y0 - a, width + a, y0 + a),
-                Rect::new(-a, y1 - a, width + a, y1 + a),
-                Rect::new(-a, y0 - a, a, y1 + a),
-                Rect::new(width - a, y0 - a, width + a, y1 + a),
-            ];
-            for s in strips {
-                l.add(Lyr::Activ, s, Some(net));
-                l.add(if ptap { Lyr::PTie } else { Lyr::NTie }, s, Some(net));
-                if ptap {
-                    l.add(Lyr::PSd, s.grow(self.ring_psd_enc, self.ring_psd_enc), Some(net));
-                }
-            }
-            for (x0, yy0, x1, yy1) in [
-                (-m, y0 - m, width + m, y0 + m),
-                (-m, y1 - m, width + m, y1 + m),
-                (-m, y0 - m, m, y1 + m),
-                (width - m, y0 - m, width + m, y1 + m),
-            ] {
-                l.add(Lyr::Metal(1), Rect::new(x0, yy0, x1, yy1), Some(net));
-            }
-            // The inner strip widens to the nearest track, where the router lands the supply.
-            let (inner, row) = if ptap { (y1, VSS_LANDING_ROW) } else { (y0, VDD_LANDING_ROW) };
-            let land = self.row_y(row);
-            let ledge = Rect::new(-m, inner.min(land) - m, width + m, inner.max(land) + m);
-            l.add(Lyr::Metal(1), ledge, Some(net));
-            // Contacts: one per column on the horizontal strips, midway between
-            // tracks so that abutted cells repeat the same pattern; one per row
-            // on the side strips, clear of the horizontal strips' contacts.
-            let c = t.cnt_width;
-            let cols = (width / self.col_pitch) as usize;
-            for y in [y0, y1] {
-                for i in 0..cols {
-                    let x = i as Nm * self.col_pitch + self.col_pitch / 2;
+        let (a, c) = (self.ring_act / 2, t.cnt_width);
+        let cols = (width / self.col_pitch) as usize;
+        let mid_contacts = |l: &mut Layout, y: Nm, x0: Nm, x1: Nm, net: &str| {
+            for i in 0..cols {
+                let x = i as Nm * self.col_pitch + self.col_pitch / 2;
+                if x - c / 2 - t.cnt_act_enc >= x0 && x + c / 2 + t.cnt_act_enc <= x1 {
                     l.add(Lyr::Cont, Rect::centered(x, y, c, c), Some(net));
                 }
             }
-            let clear = c + t.cnt_space;
-            for row in 0..=SLICE_ROWS {
-                let y = self.row_y(row);
-                if y - y0 >= clear && y1 - y >= clear {
-                    for x in [0, width] {
-                        l.add(Lyr::Cont, Rect::centered(x, y, c, c), Some(net));
-                    }
-                }
+        };
+        for k in 0..=self.half_rows {
+            let y = k as Nm * self.half_height;
+            let net = Self::rail_net(k);
+            let vss = net == "VSS";
+            let strip = Rect::new(0, y - a, width, y + a);
+            l.add(Lyr::Activ, strip, Some(net));
+            l.add(if vss { Lyr::PTie } else { Lyr::NTie }, strip, Some(net));
+            if vss {
+                l.add(Lyr::PSd, strip.grow(self.ring_psd_enc, self.ring_psd_enc), Some(net));
+            }
+            l.add(Lyr::Metal(1), Rect::new(0, y - self.rail_width / 2, width, y + self.rail_width / 2), Some(net));
+            mid_contacts(&mut l, y, 0, width, net);
+        }
+        let m1_in = t.metal(1).min_space / 2;
+        let m = self.ring_m1 / 2;
+        for half in 0..self.half_rows {
+            let (edge, up) = self.vss_edge(half);
+            let y = BandFrame { origin: edge, up }.y(self.ptap);
+            let (x0, x1) = (self.strip_inset, width - self.strip_inset);
+            if x1 - x0 >= self.ring_act {
+                let s = Rect::new(x0, y - a, x1, y + a);
+                l.add(Lyr::Activ, s, Some("VSS"));
+                l.add(Lyr::PTie, s, Some("VSS"));
+                l.add(Lyr::PSd, s.grow(self.ring_psd_enc, self.ring_psd_enc), Some("VSS"));
+                mid_contacts(&mut l, y, x0, x1, "VSS");
+            }
+            l.add(Lyr::Metal(1), Rect::new(m1_in, y - m, width - m1_in, y + m), Some("VSS"));
+            let (lo, hi) = (edge.min(y), edge.max(y));
+            for x in [m1_in, width - m1_in - self.ring_m1] {
+                l.add(Lyr::Metal(1), Rect::new(x, lo, x + self.ring_m1, hi + m), Some("VSS"));
             }
         }
-        let (y0, y1) = self.nwell_y();
-        let nw = self.ring_act / 2 + self.nwell_enc;
-        l.add(Lyr::NWell, Rect::new(-nw, y0, width + nw, y1), Some("VDD"));
+        // The N+ strips end at the sides: the NWell encloses them by NW.e.
+        let nw = t.nw_enc_ntie;
+        for (y0, y1) in self.nwells(t) {
+            l.add(Lyr::NWell, Rect::new(-nw, y0, width + nw, y1), Some("VDD"));
+        }
+        // Beyond the sides stands a neighbour, ours or the kit's: devices keep
+        // half of each space rule from the outline (`SpacingRules`).
+        let far = self.height;
+        for r in [Rect::new(-far, -far, 0, 2 * far), Rect::new(width, -far, width + far, 2 * far)] {
+            l.add(Lyr::Outside, r, None);
+        }
         l
     }
 }

@@ -351,6 +351,7 @@ pub fn wrapper(desc: &Description) -> Option<String> {
 /// table, each defined once in pemsyn and printed for the other tools.
 pub fn process_view(t: &Tech, sizing: &Sizing) -> Result<String> {
     let slice = Slice::new(t);
+    let fingers = place::finger_max(&slice);
     let corners: serde_json::Map<String, Value> = CORNERS
         .iter()
         .map(|c| {
@@ -387,7 +388,13 @@ pub fn process_view(t: &Tech, sizing: &Sizing) -> Result<String> {
         "bias_nets": BIAS_NETS,
         "grid_nm": t.grid,
         "finger_min_nm": place::finger_min(t),
-        "finger_max_nm": place::finger_max(t, &slice),
+        "finger_max_nm": fingers.iter().flatten().copied().max().expect("four classes"),
+        "finger_max_by_class_nm": {
+            "nmos_source_vss": fingers[0][0],
+            "nmos_source_bus": fingers[0][1],
+            "pmos_source_vdd": fingers[1][0],
+            "pmos_source_bus": fingers[1][1],
+        },
         "layers": layers,
         "rules": rules,
         "slice": {
@@ -395,8 +402,10 @@ pub fn process_view(t: &Tech, sizing: &Sizing) -> Result<String> {
             "col_pitch_nm": slice.col_pitch,
             "row_pitch_nm": slice.row_pitch,
             "site_columns": SITE_COLUMNS,
-            "nwell_y0_nm": slice.nwell_y().0,
-            "nwell_y1_nm": slice.nwell_y().1,
+            "half_rows": slice.half_rows,
+            "half_height_nm": slice.half_height,
+            "rail_width_nm": slice.rail_width,
+            "nwells_nm": slice.nwells(t),
         },
         "vdd": sizing.header("vdd")?,
         "swing_v": sizing.header("swing_v")?,
