@@ -33,6 +33,8 @@ pub struct Cell {
     /// bias cell). Every other cell only takes its bias from them.
     pub bias_driven: BTreeSet<String>,
     pub storage: Vec<StorageRule>,
+    /// The separations between inputs the router kept ([`separations`]).
+    pub coupling_separation: Coupling,
 }
 
 /// The separation kept between the two rails of a storage node, with a
@@ -61,16 +63,16 @@ pub fn output_separation(slice: &Slice) -> Nm {
 
 pub fn build(t: &Tech, desc: &Description, sizing: &Sizing) -> Result<Cell> {
     let slice = Slice::new(t);
-    let (cols, pin_cols, mut layout, device_count, storage) = match desc.kind {
+    let (cols, pin_cols, mut layout, device_count, storage, coupling) = match desc.kind {
         Kind::Circuit => {
-            let (pl, pins, layout, storage) = place_and_route(t, &slice, desc, sizing)?;
-            (pl.cols, pins, layout, desc.devices.len(), storage)
+            let (pl, pins, layout, storage, coupling) = place_and_route(t, &slice, desc, sizing)?;
+            (pl.cols, pins, layout, desc.devices.len(), storage, coupling)
         }
-        Kind::Fill(cols) => (cols, vec![], slice.frame(t, cols as Nm * slice.col_pitch), 0, vec![]),
+        Kind::Fill(cols) => (cols, vec![], slice.frame(t, cols as Nm * slice.col_pitch), 0, vec![], Coupling::None),
         Kind::Tap(cols) => {
             let mut l = slice.frame(t, cols as Nm * slice.col_pitch);
             bias_straps(t, &slice, &mut l);
-            (cols, vec![], l, 0, vec![])
+            (cols, vec![], l, 0, vec![], Coupling::None)
         }
     };
     let width = cols as Nm * slice.col_pitch;
@@ -117,6 +119,7 @@ pub fn build(t: &Tech, desc: &Description, sizing: &Sizing) -> Result<Cell> {
         pins,
         device_count,
         storage,
+        coupling_separation: coupling,
         inputs: desc.signals.iter().filter(|s| s.input).flat_map(|s| s.rails()).collect(),
         bias_driven: desc.devices.iter().map(|d| d.drain.clone()).filter(|n| n == VN || n == VP).collect(),
     })
@@ -138,18 +141,22 @@ fn place_and_route(
             placement.cols += SITE_COLUMNS;
             placement.pin_choices = place::pin_choices(&desc.pin_groups, &placement.pin_gaps, placement.cols, &placement.devices);
         }
-        if let Some(done) = try_pins(t, slice, desc, &placement, &mut unrouted)? {
-            return Ok(done);
+        // Keep inputs apart too where the cell routes with it at this width.
+        for coupling in COUPLING_LEVELS {
+            if let Some(done) = try_pins(t, slice, desc, &placement, coupling, &mut unrouted)? {
+                return Ok(done);
+            }
         }
     }
     Err(Error(format!("{}: cell {}: could not route net(s) {}", desc.path.display(), desc.cell, unrouted.join(", "))))
 }
 
-/// Sites a cell may grow by when its nets do not route at its placed width
-/// (eight columns, 3.84 um).
-const MAX_WIDEN_SITES: usize = 8;
+/// Sites a cell may grow by when its nets do not route at its placed width.
+const MAX_WIDEN_SITES: usize = 4;
 
-type Routed = (Placement, Vec<usize>, Layout, Vec<StorageRule>);
+/// Placement, pin columns, layout, storage rules, and the coupling
+/// separations that held ([`separations`]).
+type Routed = (Placement, Vec<usize>, Layout, Vec<StorageRule>, Coupling);
 
 /// Route with each pin arrangement in turn; the first that routes is drawn.
 fn try_pins(
@@ -157,11 +164,12 @@ fn try_pins(
     slice: &Slice,
     desc: &Description,
     placement: &Placement,
+    coupling: Coupling,
     unrouted: &mut Vec<String>,
 ) -> Result<Option<Routed>> {
     let width = placement.cols as Nm * slice.col_pitch;
     for pin_cols in &placement.pin_choices {
-        let problem = routing_problem(t, slice, desc, &placement, pin_cols);
+        let problem = routing_problem(t, slice, desc, placement, pin_cols, coupling);
         let routes = match route::route(&problem) {
             Ok(r) => r,
             Err(e) => {
@@ -189,7 +197,7 @@ fn try_pins(
             };
             storage.push(StorageRule { rails: [a.clone(), b.clone()], min: *min, seeds: [seed(a)?, seed(b)?] });
         }
-        return Ok(Some((placement.clone(), pin_cols.clone(), layout, storage)));
+        return Ok(Some((placement.clone(), pin_cols.clone(), layout, storage, coupling)));
     }
     Ok(None)
 }
@@ -205,7 +213,63 @@ fn bias_straps(t: &Tech, slice: &Slice, lay: &mut Layout) {
     }
 }
 
-fn routing_problem(t: &Tech, slice: &Slice, desc: &Description, pl: &Placement, pin_cols: &[usize]) -> Problem {
+/// How far the router keeps inputs apart, strictest first: each level is
+/// tried in turn at each width ([`separations`]).
+pub const COUPLING_LEVELS: [Coupling; 3] = [Coupling::InputsAndOutputs, Coupling::InputPairs, Coupling::None];
+
+/// Separations beyond the storage nodes and outputs.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Coupling {
+    /// The two rails of every input, and every input rail from every output rail.
+    InputsAndOutputs,
+    /// The two rails of every input.
+    InputPairs,
+    None,
+}
+
+impl Coupling {
+    pub fn name(self) -> &'static str {
+        match self {
+            Coupling::InputsAndOutputs => "inputs and outputs",
+            Coupling::InputPairs => "input pairs",
+            Coupling::None => "none",
+        }
+    }
+}
+
+/// Pairs of nets the router keeps apart (`route::Problem::separations`):
+/// the rails of every storage node (the storage rule) and of every other
+/// differential output, always; then as `coupling` says, the two rails of
+/// every differential input, and every input rail from every output rail.
+/// Rails that switch in opposite directions couple twice (Miller): run side
+/// by side along the X8 XOR2, A_N and A_P extracted 19 fF and A_N and Z_P
+/// 18 fF, which made it slower than the X4. An input beside an output adds
+/// that capacitance to the gate's own feedback.
+pub fn separations(slice: &Slice, desc: &Description, coupling: Coupling) -> Vec<(String, String, Nm)> {
+    let diff = |input: bool| desc.signals.iter().filter(move |s| s.differential && s.input == input);
+    let mut out: Vec<(String, String, Nm)> =
+        desc.storage.iter().map(|s| (format!("{s}_P"), format!("{s}_N"), storage_separation(slice))).collect();
+    for s in diff(false).filter(|s| !desc.storage.contains(&s.name)) {
+        out.push((format!("{}_P", s.name), format!("{}_N", s.name), output_separation(slice)));
+    }
+    if coupling != Coupling::None {
+        for s in diff(true) {
+            out.push((format!("{}_P", s.name), format!("{}_N", s.name), output_separation(slice)));
+        }
+    }
+    if coupling == Coupling::InputsAndOutputs {
+        let inputs: Vec<String> = desc.signals.iter().filter(|s| s.input).flat_map(|s| s.rails()).collect();
+        let outputs: Vec<String> = desc.signals.iter().filter(|s| !s.input).flat_map(|s| s.rails()).collect();
+        for i in &inputs {
+            for o in &outputs {
+                out.push((i.clone(), o.clone(), output_separation(slice)));
+            }
+        }
+    }
+    out
+}
+
+fn routing_problem(t: &Tech, slice: &Slice, desc: &Description, pl: &Placement, pin_cols: &[usize], coupling: Coupling) -> Problem {
     let (cols, rows) = (pl.cols + 1, slice.rows() + 1);
     let mut blocked = BTreeSet::new();
     for layer in 0..2 {
@@ -254,17 +318,7 @@ fn routing_problem(t: &Tech, slice: &Slice, desc: &Description, pl: &Placement, 
         rows,
         blocked,
         nets,
-        separations: desc
-            .storage
-            .iter()
-            .map(|s| (format!("{s}_P"), format!("{s}_N"), storage_separation(slice)))
-            .chain(
-                desc.signals
-                    .iter()
-                    .filter(|s| s.differential && !s.input && !desc.storage.contains(&s.name))
-                    .map(|s| (format!("{}_P", s.name), format!("{}_N", s.name), output_separation(slice))),
-            )
-            .collect(),
+        separations: separations(slice, desc, coupling),
         geometry: Geometry {
             col_pitch: slice.col_pitch,
             row_pitch: slice.row_pitch,

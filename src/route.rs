@@ -587,10 +587,12 @@ pub fn verify(p: &Problem, routes: &[NetRoute]) -> Vec<String> {
         let ib = p.nets.iter().position(|n| &n.name == b);
         if let (Some(ia), Some(ib)) = (ia, ib) {
             // Wires against wires; and against the other net's drawn
-            // terminals where those keep the distance themselves.
+            // terminals where the two nets' drawn terminals keep the
+            // distance themselves.
+            let drawn_too = apart.iter().any(|&(k, j, _)| k == ia && j == ib);
             let with_drawn = |i: usize| -> BTreeSet<Node> {
                 let mut n = routed[i].clone();
-                if apart.iter().any(|&(k, _, _)| k == i) {
+                if drawn_too {
                     n.extend(drawn_nodes(&p.nets[i]));
                 }
                 n

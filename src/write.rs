@@ -298,6 +298,7 @@ pub fn cell_view(t: &Tech, desc: &Description, sizing: &Sizing, cell: &Cell) -> 
         "layers": layers,
         "pins": pins,
         "devices": cell.device_count,
+        "coupling_separation": cell.coupling_separation.name(),
         "storage": cell.storage.iter().map(|s| json!({
             "rails": s.rails,
             "min_nm": s.min,
