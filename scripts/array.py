@@ -353,6 +353,9 @@ print(f"array: kit rows above and below {len(representatives)} cells (every dist
       f"in R0 and MX, kit stacks beside each, "
       f"{len(followpins)} followpins of {2 * half / 1000:g} um; no VDD-VSS short on Metal1")
 
+# Kit cells not placed leave the file.
+for c in [c for c in ly.top_cells() if c.name != TOP]:
+    ly.prune_cell(c.cell_index(), -1)
 os.makedirs(os.path.dirname(out), exist_ok=True)  # noqa: F821 (out from -rd)
 ly.write(out + ".tmp.gds")  # noqa: F821
 os.replace(out + ".tmp.gds", out)  # noqa: F821

@@ -2,8 +2,11 @@
 LVS cannot match: it drops nets that touch no device, so a device-less
 cell extracts without ports (the kit's own sg13g2_fill_1 fails it the same
 way). Here klayout.db traces the cell's conductors (Activ, Cont, Metal1-4
-and vias) and checks that VDD, VSS, VN and VP are each one net carrying all
-of its pin shapes and labels, and that no two of them touch.
+and vias, and the substrate: as the kit's LVS connects it, the p-well
+outside NWell joins every P+ Activ outside NWell, which is how a slice's
+two VSS rails are one net) and checks that VDD, VSS, VN and VP are each one
+net carrying all of its pin shapes and labels, and that no two of them
+touch.
 
 Run: klayout -zz -r scripts/frame_check.py -rd tech=build/tech.json -rd dir=build/cells -rd cell=mcml_fill1
 Exit 1 on any fault.
@@ -34,6 +37,16 @@ for n in stack:
     l2n.connect(lay[n])
 for a, b in zip(stack, stack[1:]):
     l2n.connect(lay[a], lay[b])
+nwell = l2n.make_layer(ly.layer(*T.layer("NWell")), "NWell")
+psd = l2n.make_layer(ly.layer(*T.layer("pSD")), "pSD")
+ptap = (lay["Activ"] & psd) - nwell
+pwell = pya.Region(top.bbox().enlarged(1, 1)) - nwell
+l2n.register(ptap, "ptap")
+l2n.register(pwell, "pwell")
+l2n.connect(ptap)
+l2n.connect(pwell)
+l2n.connect(ptap, lay["Activ"])
+l2n.connect(pwell, ptap)
 for m in range(1, 5):
     text = l2n.make_text_layer(ly.layer(*T.layer(f"Metal{m}.text")), f"Metal{m}.text")
     l2n.connect(lay[f"Metal{m}"], text)

@@ -48,6 +48,7 @@ class Tech:
         self.names = {ld: name for name, ld in self.layers.items()}
         self.grid_nm = self.nm("grid")
         self.slice = data.get("slice", {})
+        self.deck_layers = {tuple(ld) for ld in data.get("deck_layers", [])}
 
     def rule(self, key):
         v = self.rules.get(key)
@@ -99,8 +100,8 @@ def reach_nm(tech, drawn, who):
     families = set()
     for ld in drawn:
         name = tech.name(ld)
-        if name.endswith((".pin", ".text")):
-            continue
+        if name.endswith((".pin", ".text")) or (tech.deck_layers and tuple(ld) not in tech.deck_layers):
+            continue  # labels, and layers no kit rule reads (a kit cell's outline)
         if name not in FAMILIES:
             fail(f"{who}: draws {name} ({ld[0]}/{ld[1]}), for which no rule family is known (scripts/pemsyn_views.py FAMILIES)")
         families.update(FAMILIES[name])

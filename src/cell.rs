@@ -450,3 +450,30 @@ fn draw_routes(t: &Tech, slice: &Slice, p: &Problem, routes: &[route::NetRoute],
         }
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn xor2() -> Description {
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/xor2/mcml_xor2.cell");
+        Description::load(&path).unwrap().remove(0)
+    }
+
+    #[test]
+    fn coupling_levels_keep_inputs_apart() {
+        let t = Tech::load(&crate::rules::Kit::from_env().unwrap()).unwrap();
+        let slice = Slice::new(&t);
+        let d = xor2();
+        let has = |c: Coupling, a: &str, b: &str| separations(&slice, &d, c).iter().any(|(x, y, _)| x == a && y == b);
+        // Outputs always; input pairs from the middle level; inputs from
+        // outputs only at the strictest.
+        for c in COUPLING_LEVELS {
+            assert!(has(c, "Z_P", "Z_N"));
+        }
+        assert!(has(Coupling::InputPairs, "A_P", "A_N") && has(Coupling::InputPairs, "B_P", "B_N"));
+        assert!(!has(Coupling::None, "A_P", "A_N"));
+        assert!(has(Coupling::InputsAndOutputs, "A_N", "Z_P") && !has(Coupling::InputPairs, "A_N", "Z_P"));
+        assert!(separations(&slice, &d, Coupling::InputsAndOutputs).iter().all(|s| s.2 >= slice.row_pitch));
+    }
+}

@@ -726,6 +726,44 @@ mod tests {
         assert_eq!(r[0].vias.len(), 1);
     }
 
+    /// The two rails of an input, from adjacent pins to gates side by side
+    /// at the far end of the cell: unconstrained, the shortest routes run
+    /// on neighbouring tracks the whole way (the X8 XOR2's 19 fF); kept one
+    /// track apart, no wire of one comes nearer than that to a wire of the
+    /// other anywhere.
+    #[test]
+    fn input_rails_do_not_run_side_by_side() {
+        let pin = |c: usize| Terminal { nodes: (3..=5).map(|r| Node::new(0, c, r)).collect(), drawn: true };
+        let mut p = problem(vec![
+            NetSpec { name: "A_P".into(), terminals: vec![pin(1), cand(&[(10, 8)])] },
+            NetSpec { name: "A_N".into(), terminals: vec![pin(2), cand(&[(11, 8)])] },
+        ]);
+        p.cols = 14;
+        let g = p.geometry;
+        let closest = |r: &[NetRoute]| {
+            let mut d = f64::MAX;
+            for x in &r[0].nodes {
+                for y in &r[1].nodes {
+                    d = d.min(g.footprint(*x).distance(&g.footprint(*y)));
+                }
+            }
+            d
+        };
+        let free = route(&p).unwrap();
+        assert!(closest(&free) < 420.0, "the unconstrained routes should run side by side: {}", closest(&free));
+        p.separations = vec![("A_P".into(), "A_N".into(), 420)];
+        let kept = route(&p).expect("routable apart");
+        assert!(verify(&p, &kept).is_empty(), "{:?}", verify(&p, &kept));
+        // Landings on the gates are exempt (the devices place them); every
+        // other wire node keeps the distance.
+        let wires = |r: &NetRoute| r.nodes.iter().filter(|n| !r.access.contains(n)).copied().collect::<Vec<_>>();
+        for x in wires(&kept[0]) {
+            for y in wires(&kept[1]) {
+                assert!(g.footprint(x).distance(&g.footprint(y)) >= 420.0, "{x:?} {y:?}");
+            }
+        }
+    }
+
     proptest! {
         #![proptest_config(ProptestConfig::with_cases(200))]
         /// Whatever the pins and obstacles, a routed result is never open,

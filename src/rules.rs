@@ -183,6 +183,14 @@ impl LayerMap {
         Ok(LayerMap { map, source: path.display().to_string() })
     }
 
+    /// Every (layer, datatype) the kit's DRC deck defines.
+    pub fn all(&self) -> Vec<(i16, i16)> {
+        let mut v: Vec<(i16, i16)> = self.map.values().copied().collect();
+        v.sort();
+        v.dedup();
+        v
+    }
+
     pub fn get(&self, name: &str) -> Result<(i16, i16)> {
         self.map.get(name).copied().ok_or_else(|| Error(format!("{}: layer \"{name}\" not defined", self.source)))
     }
@@ -338,6 +346,9 @@ pub struct Tech {
     /// Metal1 rails (`kit_row`).
     pub kit_row_height: Nm,
     pub kit_rail_width: Nm,
+    /// Every layer the kit's DRC deck reads (layers_def.drc): a layer not
+    /// among them is one no kit rule checks (a kit cell's outline).
+    pub deck_layers: Vec<(i16, i16)>,
 }
 
 /// Number of metals pemsyn draws on: Metal1 to Metal5 are the thin metals
@@ -398,7 +409,9 @@ impl Tech {
                 endcap_above: r.nm("Vn_c1")?,
             });
         }
+        let deck_layers = layers.all();
         let t = Tech {
+            deck_layers,
             grid: r.nm("grid")?,
             rules: r.clone(),
             activ: layers.get("activ_drw")?,

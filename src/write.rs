@@ -397,6 +397,7 @@ pub fn process_view(t: &Tech, sizing: &Sizing) -> Result<String> {
             "pmos_source_bus": fingers[1][1],
         },
         "layers": layers,
+        "deck_layers": t.deck_layers,
         "rules": rules,
         "slice": {
             "height_nm": slice.height,

@@ -7,105 +7,176 @@ technology LEF; none is typed into the generator.
 
 ## Height and grid
 
-* **Height: 18 Metal1 tracks = 7.56 um**, with the kit's horizontal pitch of
-  0.42 um (Metal1, Metal3, Metal5). That is exactly two kit CoreSite heights
-  (2 x 3.78 um), so an MCML row lines up with every second row of
-  sg13g2 standard cells, and converters can sit in a region that mixes both.
+* **A slice is two half-rows, each exactly one kit row** (3.78 um, the
+  kit's CoreSite height, read from the kit's cell LEF): **height 18 Metal1
+  tracks = 7.56 um**. The lower half-row has its VSS edge at the bottom and
+  its VDD edge on top; the upper one is its mirror image about y = 3.78. So
+  **VSS runs along both cell edges and VDD through the middle** (y = 3.78),
+  exactly where two kit rows stacked R0 then MX have their rails: a kit row
+  abuts an MCML row above and below (sharing a VSS edge) in either
+  orientation, and a stack of two kit rows stands beside MCML cells in the
+  same 7.56 um. The number of half-rows is one constant (`HALF_ROWS` in
+  `src/slice.rs`); the plan below is drawn per half-row, so a cell one kit
+  row high (VSS bottom, VDD top) would come from the same code.
 * **Rows** are Metal1/Metal3 tracks at y = k x 0.42 um, k = 0..18. **Columns**
   are Metal2 tracks at x = k x 0.48 um, the kit's vertical pitch and CoreSite
   width. The grid router uses these tracks only; the Metal2 and Metal3
   pitch the rules require (0.41 um: 0.19 via + 2 x 0.005 enclosure = 0.20 wire,
   + 0.21 space; 0.19 via + 0.22 via space) is below both, and pemsyn refuses
   to start if a kit LEF pitch is ever below it.
-* **Site: `pemsyn_mcml`, 0.96 x 7.56 um (two columns)**, `SYMMETRY Y`.
-  Two columns is the narrowest width whose guard-ring side strips clear each
-  other (one column leaves 0.18 um between the 0.30 um Activ strips, below
-  Act.b = 0.21 um), so every cell is a whole number of two-column sites and
-  the one-site fill `mcml_fill1` fills any gap. Written by `pemsyn site`.
+* **Site: `pemsyn_mcml`, 0.96 x 7.56 um (two columns)**, `SYMMETRY Y`. No
+  guard strip reaches a cell's side any more, so the rings no longer set the
+  site; what does is the minimum area of the layers every cell carries
+  across its full width: a bias track alone (Metal3, 0.20 um wide) needs
+  0.72 um (M3.d, 0.144 um2) and a rail strip's pSD (0.36 um high) 0.69 um
+  (pSD.k, 0.25 um2). A one-column fill failed both in the kit DRC; two
+  columns hold both. Every cell is a whole number of sites and the one-site
+  fill `mcml_fill1` fills any gap. Written by `pemsyn site`.
 
 ## From bottom to top
 
+The lower half-row, from its VSS edge (the upper half-row is the mirror
+image about y = 3.78, the NWell one band across both). A bus that is not on
+a track is reached from the nearest track (see Devices).
+
 | y (um) | what | layer, net |
 |---|---|---|
-| 0 | VSS rail on the cell edge, bottom strip of the P+ guard ring | Metal1 0.21 wide over Activ 0.30 + pSD, VSS |
-| 0.42 | NMOS source buses; **Vn bias track** | Metal1; Metal3 0.20 wide, VN |
-| 0.685 | NMOS Activ starts (source-bus space plus strap endcap) | Activ |
-| up to 2.94 | NMOS gate pads and drain buses (highest drain bus: track 7) | Metal1 |
-| 3.33 | top strip of the P+ ring | Activ, pSD, Metal1, VSS |
+| 0 | **VSS rail**, the kit's width, centred on the edge; P+ strip under it, a contact at every column midpoint | Metal1 0.44 (-0.22..0.22), Activ 0.30 + pSD 0.36, VSS |
+| 0.42 | **Vn bias track** (track 1) | Metal3 0.20, VN |
+| 0.48 | NMOS Activ of a device whose source is VSS (pSD.j: 0.30 from the strip's pSD) | Activ |
+| 0.545 | source bus of an NMOS whose source is not VSS (M1.e: 0.22 from the wide rail); reached on track 1 | Metal1 0.21 |
+| 0.81 | NMOS Activ of such a device | Activ |
+| 1.58 | **NMOS gate/drain line**: the GatPoly bar joining the gates, its contact at the left end under a Metal1 pad, and the drain bus beside it (track 4) | GatPoly, Metal1 |
+| 1.97 | **P+ guard strip** over the NMOS band, a contact at every column midpoint; VSS landing (track 5) | Activ 0.30, pSD, Metal1 0.21, VSS |
+| 2.36 | NWell edge (NW.f: 0.24 from the P+ strip) | NWell |
+| 2.405 | **PMOS gate/drain line** (track 6) | GatPoly, Metal1 |
+| 2.67 | far Activ edge of every PMOS (NW.c: 0.31 inside the NWell) | Activ, pSD |
+| 2.94 | **Vp bias track** (track 7) | Metal3 0.20, VP |
+| 2.97 | PMOS Activ edge of a device whose source is not VDD; its source bus at 3.235 (track 8) | Activ, Metal1 |
+| 3.30 | PMOS Activ edge of a device whose source is VDD (pSD.i 0.30 + pSD.d1 0.03 from the N+ strip) | Activ |
 | 3.36-4.20 | **signal pins**: Metal2 stubs across tracks 8-10 | Metal2, pin + label |
-| 3.72 | NWell starts (0.24 past the P+ strip, NW.f; 0.24 before the N+ strip, NW.e) | NWell |
-| 4.11 | bottom strip of the N+ ring | Activ, Metal1, VDD |
-| from 4.62 | PMOS drain buses, gate pads, Activ (mirror of the NMOS row) | Metal1, pSD |
-| 7.14 | PMOS source buses; **Vp bias track** | Metal1; Metal3 0.20 wide, VP |
-| 7.56 | VDD rail on the cell edge, top strip of the N+ ring | Metal1 over Activ, VDD |
+| 3.78 | **VDD rail**, the kit's width; N+ strip (NWell tie) under it; VDD landing (track 9) | Metal1 0.44, Activ 0.30, VDD |
+| 5.20 | NWell ends (mirror of 2.36) | NWell |
+| 5.59, 5.98 | upper P+ guard strip, upper NMOS gate/drain line | |
+| 7.56 | **VSS rail** (mirror of y = 0) | Metal1 0.44, VSS |
 
-Rails and the rings' side strips are centred on the cell edges. Abutted
-cells (N beside N, N beside FN) lay identical strips on the shared edge;
-rows flipped about x (MX) share the rail. Contacts on the horizontal strips
-sit midway between columns, one per column, so they repeat across
-abutment; contacts on the side strips sit on rows, clear of the corners.
+Rails and the strips under them run the full width of the cell and end at
+its sides, as the kit's do, so rows of either library abut; their pSD and
+the NWell reach past the sides (0.03 and NW.e 0.24 um), as the kit's do.
+With the platform's followpins (0.44 um Metal1 on every kit row edge) over
+the row, the followpins lie exactly on the rails.
 
-## Guard rings
+## Guard strips
 
-Each cell has two closed rings. The NMOS devices stand inside a P+
-(Activ + pSD) substrate-tie ring tied to VSS; the PMOS loads inside an N+
-NWell-tie ring tied to VDD. The rings keep the constant-current MCML
-devices apart from the substrate noise of neighbouring blocks, tie every
-cell on its own (no well taps are needed), and the VSS and VDD rails are
-their outer strips. Ring Activ is one contact wide (0.16 + 2 x 0.07 =
-0.30 um), ring and rail Metal1 wide enough to land a Via1 (0.19 + 2 x 0.01 =
-0.21 um).
+Each NMOS band lies between two P+ (Activ + pSD) strips tied to VSS: the
+strip under its VSS rail and the **P+ guard strip** between it and the
+NWell. The PMOS band lies between the NWell's edge and the N+ strip under
+the VDD rail (the NWell tie). Both P+ strips carry a contact at every
+column midpoint, so the substrate is tied every 0.48 um along the row, as
+are the N+ strips in the NWell; no cell needs well taps.
+
+The strips are open at the cell's sides: the P+ guard strip's Activ stops
+0.48 um inside each side (`Slice::strip_inset`), and two Metal1 straps,
+0.09 um inside the sides, tie its Metal1 to the VSS rail. A closed ring
+would need P+ side strips at the cell's edge, and the kit's cells, standing
+beside ours, reach past their edge with NWell by 0.24 um (NW.e, their N+
+strip's enclosure) from 1.6 um above their VSS edge, where a P+ tie must
+keep NW.f (0.24 um) from it: 0.24 + 0.24 = 0.48 um. The old slice had
+closed rings whose side strips were shared across the edge; beside kit cells
+they overlapped the kit's NWell. Every device keeps half of each space rule
+(Activ, GatPoly, Cont, every metal) from the sides (a marker beyond the
+outline in the placer's spacing check), as the kit's cells do, so that any
+neighbour keeping the other half abuts.
+
+Why the strips at all: the constant-current devices of MCML put little
+noise into the substrate themselves, but the pairs must not pick up the
+substrate noise of CMOS blocks around them; the P+ guard strip separates
+every NMOS band from the NWell and the PMOS band of its half-row, and the
+rails' strips separate it from the rows above and below.
 
 ## Bias tracks
 
 Vn (tail gates) and Vp (PMOS load gates) run the whole cell width on
-Metal3 on their own tracks, 0.42 um from the rails: Vn on track 1 over the
-NMOS sources, Vp on track 17 over the PMOS sources. They join by abutment
-along a row. The tap slice `mcml_tap` carries them up to full-height
-Metal4 straps (columns 1 and 2) through which the block feeds its rows;
-taps stacked in a column of rows join end to end.
+Metal3, **one track each**: Vn on track 1 over the lower NMOS band, where
+every tail (and every device gated by Vn) stands, Vp on track 7 over the
+lower PMOS band, clear of the pin tracks. They join by abutment along a
+row. The tap slice `mcml_tap` carries them up to full-height Metal4 straps
+(columns 1 and 2) through which the block feeds its rows; taps stacked in a
+column of rows join end to end.
 
 ## Devices
 
-Devices stand in one NMOS row (tail, then every stack level side by side)
-and one PMOS row (loads). Three stacked levels need no more height than
-one, so level-3 cells fit the same slice. The finger width that fits is
-1.615 um in either row: an NMOS Activ starts 0.265 um above its source
-track and its gate pad must sit a track below the highest drain track. A
-finger wider than that is an error naming the description line: pemsyn
-draws every device with the fingers of the sizing table and never folds
-one, because a narrower finger is a different device for the models. (An
-earlier version folded the 2.0 um tail fingers into 1.0 um ones; after
-extraction the X1 buffer then carried 18.8 uA instead of 19.9 uA under the
-same bias and swung 0.26 V instead of 0.30 V.) The sizing searches fingers
-of 0.30 um (one contact with its Activ enclosure) to 1.60 um only.
+**Bands.** Each half-row has an NMOS band (between its VSS edge and its P+
+guard strip) and a PMOS band (in the NWell, towards its VDD edge)
+(`place::assign_bands`): tails and devices gated by Vn stand in the lower
+NMOS band beside the Vn track; the first stack level joins them when the
+cell has higher levels, which then fill the upper NMOS band, so each stack
+reads upwards from its tail; a cell of one level puts its pairs in the
+upper band. Loads stand in the PMOS band of the half-row whose NMOS band
+holds the drains they load; devices given by hand and resistors go where
+their band is least filled. In a band devices stand left to right in the
+description's order, the two sides of a pair side by side.
 
-Each device is a strip of vertical gates. Source/drain columns carry a
-column of contacts and a Metal1 strap; straps join a source bus and a drain
-bus on tracks, gates join in a GatPoly bar with one contact under a Metal1
-gate pad on a track. A tail's or load's source straps run straight to the
-rail. The router reaches every other terminal with a Via1 on a column.
+**Drawing.** Each device is a strip of vertical gates. Source/drain columns
+carry a column of contacts and a Metal1 strap. The gates join in a GatPoly
+bar beyond the Activ, with one contact at its left end under a Metal1 gate
+pad, and **the drain bus runs on the same line** over the bar, beside the
+pad (the first drain strap keeps M1.b from the pad): one line serves gate
+and drain, which the half-row's height needs. A source on the band's rail
+net (VSS for NMOS, VDD for PMOS) runs its straps straight to the rail; any
+other source has a bus between the rail and the Activ, 0.545 um from the
+edge. Buses lie where the rules put them, not on tracks: the router
+reaches a bus on the nearest track and draws its Via1 on the bus, with
+Metal2 from the track to it. No bus is more than 0.17 um from its track
+(`Slice::max_offset`: two such landings two tracks apart still keep the
+Metal2 space), which pemsyn asserts for every line of the plan.
+
+**Finger limits** (`pemsyn tech`: `finger_min_nm`, `finger_max_nm`, the
+widest drawn, and `finger_max_by_class_nm`):
+
+| device | widest finger | set by |
+|---|---|---|
+| NMOS, source on VSS | 0.835 um | Activ from 0.48 (pSD.j from the rail strip's pSD) to 0.265 below the gate/drain line at 1.58 (its source straps keep M1.b from the drain bus) |
+| NMOS, source not VSS | 0.505 um | the source bus keeps M1.e (0.22) from the 0.44 um rail: Activ from 0.81 |
+| PMOS, source on VDD | 0.630 um | Activ from 0.48 below the VDD edge (pSD.i + pSD.d1 to the N+ strip) to NW.c inside the NWell |
+| PMOS, source not VDD | 0.300 um | source bus as for the NMOS; one contacted finger |
+| any, narrowest | 0.300 um | Cont + 2 x Cnt.c: one contacted column |
+
+A half-row must hold, rail to rail: the rail's clearance, an NMOS device,
+the P+ guard strip (0.30 um of Activ with Metal1 for VSS landings, 0.39 um
+from the gate/drain line), NW.f, NW.c and a PMOS device. NMOS and PMOS share
+what is left: an NMOS finger on VSS plus a PMOS finger on VDD is 1.465 um
+in all. The split (the NMOS gate/drain line at 1.58 um) is the highest that
+still gives a PMOS whose source is not VDD (the bias cell's cascodes) one
+contacted finger. L is not limited by the slice; it sets the gate pitch.
+
+pemsyn draws every device with the fingers of the sizing table and never
+folds one, because a narrower finger is a different device for the models.
+(An earlier version folded the 2.0 um tail fingers into 1.0 um ones; after
+extraction the X1 buffer then carried 18.8 uA instead of 19.9 uA under the
+same bias and swung 0.26 V instead of 0.30 V.) A finger wider than its
+class allows is an error naming the description line and the limit.
 
 ## Resistors and supply landings
 
 rppd resistors (the bias cell) are drawn as the kit draws them: a straight
 GatPoly strip whose body lies under SalBlock and the PolyRes marker, a
 contact head at each end exactly 0.20 um from the SalBlock (Rppd.c), all in
-pSD and EXTBlock. They stand in the NMOS ring after the NMOS devices, in
-two lanes: the lower as close to the ring's bottom strip as the EXTBlock
-to pSD space (EXTB.c, 0.31 um) allows, the upper one resistor pitch above
-(the SalBlock space, Sal.b, sets it: 0.90 + 0.42 = 1.32 um). Each head rises
-or falls in Metal1 to a bus on the nearest track.
+pSD and EXTBlock. One lane runs along each NMOS band, as close to the rail's
+strip as the EXTBlock-to-pSD space (EXTB.c, 0.31 um) allows, moved into
+reach of a track; each head carries a Metal1 bus along the body's line,
+where the router lands.
 
 A terminal on VSS or VDD that is not a source beside its rail (a
-resistor's end) is routed like any net, to a Via1 on the ring strip next
-to the pin rows: the P+ strip above the NMOS row widens to track 8 for
-VSS, the N+ strip below the PMOS row to track 10 for VDD.
+resistor's end, a drain on a supply) is routed like any net, to a Via1 on
+a P+ guard strip (VSS, tracks 5 and 13) or on the VDD rail (track 9), on
+any column free of pins.
 
 ## Pins
 
-Signal pins are Metal2 stubs on columns across tracks 8-10, between the
-two rings where no device needs the grid. The P and N rail of each input
+Signal pins are Metal2 stubs on columns across tracks 8-10, centred on the
+VDD rail, where no device lands (a PMOS whose source is not VDD has its
+source bus on track 8 or 10, and the router then keeps it off pin columns). The P and N rail of each input
 and output sit on adjacent columns, in the order the description's `pins`
 line gives (inputs, then outputs), with one free column between pairs;
 the rails of a storage node (the Q of a latch or flip-flop) have a free
@@ -225,6 +296,23 @@ extracted 39.0 fF between them, which made it slower than the X4 (A -> Z
 212 ps against 149 ps at tt, 150 ps, 4 fF); with it 1.9 fF (X8 AND2: 16.8
 to 0.28 fF). It is not checked from the GDS as the storage rule is.
 
+**Inputs** (`cell::separations`, `Coupling`): the X8 XOR2 extracted 19 fF
+between A_N and A_P and 18 fF between A_N and Z_P (about 6 fF per A rail at
+X4): the router had run the two rails of an input, and an input beside an
+output, side by side along the cell. The router now also keeps the two
+rails of every differential input one track apart and, where the cell
+routes with it, every input rail from every output rail. It tries the
+strictest level first at each width, then the input pairs alone, then
+neither, and the cell view records the level that held
+(`coupling_separation`). With the development sizes of this slice 18 cells
+keep inputs from outputs too, every other logic cell keeps its input pairs
+apart, and only the four MUX4 drives (four inputs whose pairs cross a
+two-level select tree in one band) route with neither. A unit test
+(`route::tests::input_rails_do_not_run_side_by_side`) routes two input
+rails from adjacent pins to adjacent gates at the far end of a cell: the
+unconstrained routes run side by side, the separated ones keep one track
+everywhere but at the gate landings.
+
 The router enforces it (a node of one rail is never placed where its
 footprint comes nearer than the rule to a node of the other;
 `route::Problem::separations`), and `scripts/storage_spacing.py` measures it
@@ -247,30 +335,38 @@ shape) widened towards the other's.
 ## Abutment array
 
 `scripts/array.py` builds the array the kit DRC checks in CI (in the same
-run as the cells, `docs/checks.md`). Rows are stacked with MX flips so
-that rails and bias tracks are shared, and tap cells stand at both ends of
-every row and after every eight cells. Only geometry near an edge can
-interact across it, so the script groups cells by their geometry within a
-band of each edge: for NWell the longest NWell rule (NW.b1, 1.8 um) plus
-the NWell overhang past the outline (0.39 um), 2.19 um; for every other
-layer the longest minimum space of the layers drawn (Sal.b, 0.42 um) plus
-their overhang (0.18 um), 0.6 um; both from the rule table in
-`build/tech.json` and the cells. Every distinct right edge then stands
-beside every distinct left edge (N N), every left beside every left
-(FN N) and every right beside every right (N FN); FN beside FN is the
-mirror image of N N. The pairs stand in a chain: each edge between two
-neighbours is a pair not yet abutted while one is left, so each placed
-cell serves two pairs, and of the cells with a given left and right band
-the narrowest stands in. The script then checks that its rows abut every
-pair and stops if one is missing. A row of every cell in N and in FN
-between taps follows. For the 51 cells that is 8 distinct right and 11
-distinct left edges, 273 edge pairs in a chain of 475 cells, 16 rows and
-592 instances, DRC-clean.
+run as the cells, `docs/checks.md`). Rows are stacked with MX flips, and
+tap cells stand at both ends of every row and after every eight cells.
+Only geometry near an edge can interact across it, so the script groups
+cells by their geometry within a band of each edge: for NWell the longest
+NWell rule (NW.b1, 1.8 um) plus the NWell overhang past the outline, for
+every other layer the longest minimum space of the layers drawn plus their
+overhang; both from the rule table in `build/tech.json` and the cells.
+Every distinct right edge then stands beside every distinct left edge (N
+N), every left beside every left (FN N) and every right beside every right
+(N FN); FN beside FN is the mirror image of N N. The pairs stand in a
+chain: each edge between two neighbours is a pair not yet abutted while
+one is left, so each placed cell serves two pairs, and of the cells with a
+given left and right band the narrowest stands in. The script then checks
+that its rows abut every pair and stops if one is missing. A row of every
+cell in N and in FN between taps follows.
+
+**Beside the kit's rows** (issue 11): of the cells showing each distinct
+top, bottom, left and right band, the narrowest is placed in a row with a
+row of kit cells above and below it (sharing its VSS edges), once with our
+row in R0 and once in MX, and between every two of them, and at both ends,
+a kit stack: a kit row in R0 under one in MX in the same 7.56 um. The kit
+cells (inverter, NAND2, MUX2, flip-flop with reset, XOR2, AOI21, latch,
+buffer, tie, decap, fills; flipped and not) are instanced from the kit's
+GDS for this check only and never enter the library. Over every row of the
+array lie the ihp-sg13g2 platform's Metal1 followpins (0.44 um, the kit's
+rail width read from its LEF, on every kit row edge, as `pdn.tcl` of the
+platform draws them). The script fails if Metal1 then joins a VDD followpin
+to a VSS one (a short; the old slice had VDD on its top edge, so a kit stack
+beside it joined the kit's VSS rail to our VDD rail).
 
 The earlier array placed each pair on its own (A, B and a fill) and put a
 tap after every eighth cell counted: one pair in each row of twelve had a
-tap between its two cells, so 28 of its 333 pairs were never abutted. It
-had 1050 instances and took 154 s of CPU in the kit DRC on 2 cores; the
-chain takes 114 s. The literal array of every cell beside every other
-(`-rd full=1`) is 17.5 mm long for 35 cells; its DRC did not finish in 15
-minutes on 8 cores, so it is not run in CI.
+tap between its two cells, so 28 of its 333 pairs were never abutted. The
+literal array of every cell beside every other (`-rd full=1`) is not run in
+CI.
