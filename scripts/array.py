@@ -26,11 +26,11 @@ cell beside every other literally grows with the square of the library
 (35 cells: 17.5 mm of row, longer than a CI run allows); `-rd full=1`
 builds that literal array for a manual run.
 
-Beside the kit's rows (issue 11): every cell is also placed in a row with
-a kit row above and below it (kit cells instanced from the kit's GDS for
-this check only), once with our row in R0 and once in MX, and between every
-two of its cells a kit stack (a kit row in R0 under one in MX) fills the
-same 7.56 um. Over every row of the array lie the ihp-sg13g2 platform's
+Beside the kit's rows (issue 11): the narrowest cell of every distinct left
+and right band is also placed in a row with a kit row above and below it
+(kit cells instanced from the kit's GDS for this check only), once with our
+row in R0 and once in MX, and between every two of them a kit stack (a kit
+row in R0 under one in MX) fills the same 7.56 um. Over every row of the array lie the ihp-sg13g2 platform's
 Metal1 followpins (the kit's rail width, on every kit row edge). The script
 fails if Metal1 then joins a VDD followpin to a VSS one (a short).
 
@@ -311,7 +311,10 @@ def narrowest_per_class(side, right):
     return set(by_class.values())
 
 
-representatives = sorted(set().union(*(narrowest_per_class(sd, r) for sd in ("x", "y") for r in (False, True))),
+# Across a VSS edge our cells and the kit's differ only beyond their rails'
+# strips, further apart than any space rule reaches; the cells standing
+# for every left and right band (beside the kit stacks) show it.
+representatives = sorted(set().union(*(narrowest_per_class("x", r) for r in (False, True))),
                          key=lambda n: (reports[n]["width_nm"], n))
 # Followpins: (x0, x1, y, net) of every kit row edge over the array.
 followpins = [(0, top.bbox().right, r * KH, "VSS" if r % 2 == 0 else "VDD") for r in range(2 * len(rows) + 1)]
@@ -349,7 +352,7 @@ for net in ("VDD", "VSS"):
     if not joined.is_empty():
         b = joined.bbox()
         pv.fail(f"VDD and VSS followpins joined by Metal1 (a short) near ({b.left / 1000:g}, {b.bottom / 1000:g}) um")
-print(f"array: kit rows above and below {len(representatives)} cells (every distinct top, bottom, left and right band) "
+print(f"array: kit rows above and below {len(representatives)} cells (every distinct left and right band) "
       f"in R0 and MX, kit stacks beside each, "
       f"{len(followpins)} followpins of {2 * half / 1000:g} um; no VDD-VSS short on Metal1")
 

@@ -119,7 +119,7 @@ pub struct DeviceSpec {
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Kind {
     Circuit,
-    /// Frame only (rails, guard rings, bias tracks), this many columns wide.
+    /// Frame only (rails, guard strips, bias tracks), this many columns wide.
     Fill(usize),
     /// A fill that also brings Vn and Vp up to Metal4 straps, for the block
     /// to feed the bias tracks of its rows.

@@ -139,30 +139,52 @@ pub fn finger_max(slice: &Slice) -> [[Nm; 2]; 2] {
 
 /// Which band each device stands in (half-row 0 is the bottom one). Tails
 /// and every device gated by Vn stand in the lowest NMOS band, beside the Vn
-/// track; the first stack level joins them when higher levels exist, which
-/// then fill the other NMOS band, so each stack reads upwards from its tail
-/// through the cell; a cell of one level puts its pairs in the other band.
-/// Loads stand in the PMOS band of the half-row whose NMOS band holds the
-/// devices they load. Devices given by hand and resistors go where the
+/// track. The other NMOS devices follow in the description's order, the two
+/// sides of a pair together, each into the NMOS band least filled so far, so
+/// that the bands, whose widest sets the cell's width, come out even. Loads
+/// stand in the PMOS band of the half-row whose NMOS band holds the devices
+/// whose drains they share; other PMOS devices and resistors go where their
 /// band is least filled.
 fn assign_bands(slice: &Slice, desc: &Description, widths: &[Nm]) -> Vec<Band> {
-    let top = slice.half_rows - 1;
-    let deepest = desc.devices.iter().filter_map(|d| match d.role { Role::Pair(l) | Role::Hold(l) => Some(l), _ => None }).max().unwrap_or(0);
     let mut filled: BTreeMap<Band, Nm> = BTreeMap::new();
     let mut out: Vec<Option<Band>> = vec![None; desc.devices.len()];
-    let nmos = |half| Band { half, pmos: false };
+    let least = |filled: &BTreeMap<Band, Nm>, pmos: bool| {
+        (0..slice.half_rows)
+            .map(|half| Band { half, pmos })
+            .min_by_key(|b| (filled.get(b).copied().unwrap_or(0), b.half))
+            .expect("a slice has a half-row")
+    };
     for (i, d) in desc.devices.iter().enumerate() {
-        let b = match (&d.kind, &d.role) {
-            (DeviceKind::Nmos, Role::Tail) => Some(nmos(0)),
-            (DeviceKind::Nmos, _) if d.gate == VN => Some(nmos(0)),
-            (DeviceKind::Nmos, Role::Pair(1)) if deepest > 1 => Some(nmos(0)),
-            (DeviceKind::Nmos, Role::Pair(_) | Role::Hold(_)) => Some(nmos(top)),
-            _ => None,
-        };
-        if let Some(b) = b {
+        if d.kind == DeviceKind::Nmos && (d.role == Role::Tail || d.gate == VN) {
+            let b = Band { half: 0, pmos: false };
             *filled.entry(b).or_default() += widths[i];
             out[i] = Some(b);
         }
+    }
+    // The other NMOS devices, a pair's two sides (same role and source,
+    // next to each other in the description) as one group.
+    let mut i = 0;
+    while i < desc.devices.len() {
+        let d = &desc.devices[i];
+        if d.kind != DeviceKind::Nmos || out[i].is_some() {
+            i += 1;
+            continue;
+        }
+        let mut j = i + 1;
+        while j < desc.devices.len() && j < i + 2 {
+            let e = &desc.devices[j];
+            if e.kind == d.kind && e.role == d.role && e.source == d.source && out[j].is_none() && matches!(d.role, Role::Pair(_) | Role::Hold(_)) {
+                j += 1;
+            } else {
+                break;
+            }
+        }
+        let b = least(&filled, false);
+        for k in i..j {
+            *filled.entry(b).or_default() += widths[k];
+            out[k] = Some(b);
+        }
+        i = j;
     }
     // Loads: beside the band of the devices whose drains they share.
     for (i, d) in desc.devices.iter().enumerate() {
@@ -180,11 +202,7 @@ fn assign_bands(slice: &Slice, desc: &Description, widths: &[Nm]) -> Vec<Band> {
     }
     for (i, d) in desc.devices.iter().enumerate() {
         if out[i].is_none() {
-            let pmos = d.kind == DeviceKind::Pmos;
-            let b = (0..slice.half_rows)
-                .map(|half| Band { half, pmos })
-                .min_by_key(|b| filled.get(b).copied().unwrap_or(0))
-                .expect("a slice has a half-row");
+            let b = least(&filled, d.kind == DeviceKind::Pmos);
             *filled.entry(b).or_default() += widths[i];
             out[i] = Some(b);
         }
@@ -200,12 +218,15 @@ pub fn place(t: &Tech, slice: &Slice, desc: &Description, sizing: &Sizing) -> Re
     for d in &desc.devices {
         sizes.push(row.size(&d.role, t.grid)?);
     }
-    // Width a device takes along its band, to balance the bands.
+    // Width a device takes along its band, to balance the bands: its gates,
+    // and about two columns for its gate contact and the space to the next.
     let widths: Vec<Nm> = desc
         .devices
         .iter()
         .zip(&sizes)
-        .map(|(d, s)| if d.kind == DeviceKind::Rppd { s.l } else { s.nf as Nm * t.contacted_gate_pitch(s.l) })
+        .map(|(d, s)| {
+            2 * slice.col_pitch + if d.kind == DeviceKind::Rppd { s.l } else { s.nf as Nm * t.contacted_gate_pitch(s.l) }
+        })
         .collect();
     let bands = assign_bands(slice, desc, &widths);
     let mut placed: Vec<Placed> = Vec::new();
@@ -327,8 +348,9 @@ pub fn place(t: &Tech, slice: &Slice, desc: &Description, sizing: &Sizing) -> Re
 
 impl Placement {
     /// Device shapes merged into one layout, with the pSD that each PMOS
-    /// band needs drawn as one rectangle over the band, reaching the P+
-    /// guard strip's pSD so that no gap narrower than pSD.b opens between.
+    /// band needs drawn as one rectangle across the cell (so that it meets a
+    /// neighbour's, the kit's reaching past its side), reaching the P+ guard
+    /// strip's pSD so that no gap narrower than pSD.b opens between.
     pub fn layout(&self, slice: &Slice) -> Layout {
         let mut l = Layout::default();
         for d in &self.devices {
@@ -341,7 +363,8 @@ impl Placement {
             }
             if let Some(r) = need.bbox(Lyr::PSdNeed) {
                 let strip = slice.ptap_ys()[band.half];
-                l.add(Lyr::PSd, Rect::new(r.x0, r.y0.min(strip), r.x1, r.y1.max(strip)), None);
+                let width = self.cols as Nm * slice.col_pitch;
+                l.add(Lyr::PSd, Rect::new(0, r.y0.min(strip), width, r.y1.max(strip)), None);
             }
         }
         l

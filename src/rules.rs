@@ -342,6 +342,8 @@ pub struct Tech {
     pub m1_wide_space: Nm,
     pub nw_enc_pact: Nm,
     pub nw_space_nact: Nm,
+    /// Minimum pSD area, nm².
+    pub psd_min_area: i128,
     /// Height of the kit's standard-cell row (CoreSite) and width of its
     /// Metal1 rails (`kit_row`).
     pub kit_row_height: Nm,
@@ -459,6 +461,7 @@ impl Tech {
             m1_wide_space: r.nm("M1_e")?,
             nw_enc_pact: r.nm("NW_c")?,
             nw_space_nact: r.nm("NW_d")?,
+            psd_min_area: area("pSD_k")?,
             kit_row_height,
             kit_rail_width,
         };

@@ -106,8 +106,8 @@ pub struct Slice {
     /// NWell edge, from the VSS edge.
     pub nwell_edge: Nm,
     /// How far the P+ guard strip's Activ stays inside the cell's sides: a
-    /// neighbour's NWell may reach past its edge by the NWell tie enclosure
-    /// (NW.e; the kit's cells do), and a substrate tie keeps NW.f from it.
+    /// neighbour's NWell may reach one column past its side (the kit's
+    /// cells reach 0.24 to 0.30 um), and a substrate tie keeps NW.f from it.
     pub strip_inset: Nm,
     pub nmos: BandPlan,
     pub pmos: BandPlan,
@@ -179,7 +179,7 @@ impl Slice {
             ring_psd_enc,
             ptap,
             nwell_edge,
-            strip_inset: t.nw_enc_ntie + t.nw_space_ptie,
+            strip_inset: col_pitch + t.nw_space_ptie,
             nmos: BandPlan {
                 act_rail: nmos_rail,
                 source_bus,
@@ -309,6 +309,14 @@ impl Slice {
             .collect()
     }
 
+    /// A cell `width` wide has a P+ guard strip if the strip between the
+    /// insets holds a contact and its pSD meets the minimum area (pSD.k).
+    fn has_strip(&self, t: &Tech, width: Nm) -> bool {
+        let len = width - 2 * self.strip_inset;
+        let psd = (len + 2 * self.ring_psd_enc) as i128 * (self.ring_act + 2 * self.ring_psd_enc) as i128;
+        len >= self.ring_act && psd >= t.psd_min_area
+    }
+
     /// Rails, guard strips and NWell of a cell `width` wide. Rails and their
     /// strips run the full width, as the kit's do, so that rows of either
     /// library abut; the P+ guard strips stay `strip_inset` inside the
@@ -344,7 +352,7 @@ impl Slice {
             let (edge, up) = self.vss_edge(half);
             let y = BandFrame { origin: edge, up }.y(self.ptap);
             let (x0, x1) = (self.strip_inset, width - self.strip_inset);
-            if x1 - x0 >= self.ring_act {
+            if self.has_strip(t, width) {
                 let s = Rect::new(x0, y - a, x1, y + a);
                 l.add(Lyr::Activ, s, Some("VSS"));
                 l.add(Lyr::PTie, s, Some("VSS"));
@@ -359,8 +367,31 @@ impl Slice {
         }
         // The N+ strips end at the sides: the NWell encloses them by NW.e.
         let nw = t.nw_enc_ntie;
+        // Beside the P+ guard strip's inset the NWell reaches down as far as
+        // the NMOS Activ allows (NW.d): a neighbour's NWell (the kit's starts
+        // lower than ours) then meets it without a notch. A cell too narrow
+        // for a guard strip has its NWell that low across its width.
+        let ear = self.nmos.act_far + t.nw_space_nact;
+        let ear_w = self.strip_inset - t.nw_space_ptie;
+        let no_strip = !self.has_strip(t, width);
         for (y0, y1) in self.nwells(t) {
             l.add(Lyr::NWell, Rect::new(-nw, y0, width + nw, y1), Some("VDD"));
+            for k in 0..self.half_rows {
+                let (edge, up) = self.vss_edge(k);
+                let f = BandFrame { origin: edge, up };
+                let (a, b) = (f.y(ear), f.y(self.nwell_edge));
+                let (lo, hi) = (a.min(b), a.max(b));
+                if hi < y0 || lo > y1 {
+                    continue; // not this NWell's side
+                }
+                // Not past the sides: a neighbour's NMOS may stand just beyond.
+                if no_strip {
+                    l.add(Lyr::NWell, Rect::new(0, lo, width, hi), Some("VDD"));
+                } else {
+                    l.add(Lyr::NWell, Rect::new(0, lo, ear_w, hi), Some("VDD"));
+                    l.add(Lyr::NWell, Rect::new(width - ear_w, lo, width, hi), Some("VDD"));
+                }
+            }
         }
         // Beyond the sides stands a neighbour, ours or the kit's: devices keep
         // half of each space rule from the outline (`SpacingRules`).

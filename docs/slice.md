@@ -109,13 +109,13 @@ column of rows join end to end.
 **Bands.** Each half-row has an NMOS band (between its VSS edge and its P+
 guard strip) and a PMOS band (in the NWell, towards its VDD edge)
 (`place::assign_bands`): tails and devices gated by Vn stand in the lower
-NMOS band beside the Vn track; the first stack level joins them when the
-cell has higher levels, which then fill the upper NMOS band, so each stack
-reads upwards from its tail; a cell of one level puts its pairs in the
-upper band. Loads stand in the PMOS band of the half-row whose NMOS band
-holds the drains they load; devices given by hand and resistors go where
-their band is least filled. In a band devices stand left to right in the
-description's order, the two sides of a pair side by side.
+NMOS band beside the Vn track; every other NMOS device follows in the
+description's order, the two sides of a pair together, into the NMOS band
+least filled so far, so that the two bands, the wider of which sets the
+cell's width, come out even. Loads stand in the PMOS band of the half-row
+whose NMOS band holds the drains they load, beside them; devices given by
+hand and resistors go where their band is least filled. In a band devices
+stand left to right in that order, the two sides of a pair side by side.
 
 **Drawing.** Each device is a strip of vertical gates. Source/drain columns
 carry a column of contacts and a Metal1 strap. The gates join in a GatPoly
