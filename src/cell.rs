@@ -133,18 +133,21 @@ fn place_and_route(
     desc: &Description,
     sizing: &Sizing,
 ) -> Result<Routed> {
-    let mut placement = place::place(t, slice, desc, sizing)?;
     let mut unrouted = Vec::new();
-    for widen in 0..=MAX_WIDEN_SITES {
-        if widen > 0 {
-            // Nothing routed at this width: one more site of routing room.
-            placement.cols += SITE_COLUMNS;
-            placement.pin_choices = place::pin_choices(&desc.pin_groups, &placement.pin_gaps, placement.cols, &placement.devices);
-        }
-        // Keep inputs apart too where the cell routes with it at this width.
-        for coupling in COUPLING_LEVELS {
-            if let Some(done) = try_pins(t, slice, desc, &placement, coupling, &mut unrouted)? {
-                return Ok(done);
+    // Bands balanced first, then by stack level.
+    for by_level in [false, true] {
+        let mut placement = place::place(t, slice, desc, sizing, by_level)?;
+        for widen in 0..=MAX_WIDEN_SITES {
+            if widen > 0 {
+                // Nothing routed at this width: one more site of routing room.
+                placement.cols += SITE_COLUMNS;
+                placement.pin_choices = place::pin_choices(&desc.pin_groups, &placement.pin_gaps, placement.cols, &placement.devices);
+            }
+            // Keep inputs apart too where the cell routes with it at this width.
+            for coupling in COUPLING_LEVELS {
+                if let Some(done) = try_pins(t, slice, desc, &placement, coupling, &mut unrouted)? {
+                    return Ok(done);
+                }
             }
         }
     }

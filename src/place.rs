@@ -144,8 +144,10 @@ pub fn finger_max(slice: &Slice) -> [[Nm; 2]; 2] {
 /// that the bands, whose widest sets the cell's width, come out even. Loads
 /// stand in the PMOS band of the half-row whose NMOS band holds the devices
 /// whose drains they share; other PMOS devices and resistors go where their
-/// band is least filled.
-fn assign_bands(slice: &Slice, desc: &Description, widths: &[Nm]) -> Vec<Band> {
+/// band is least filled. With `by_level`, the NMOS devices go by stack level
+/// instead (the first level beside the tails when higher levels exist, the
+/// rest in the top band), which routes some cells the balanced bands do not.
+fn assign_bands(slice: &Slice, desc: &Description, widths: &[Nm], by_level: bool) -> Vec<Band> {
     let mut filled: BTreeMap<Band, Nm> = BTreeMap::new();
     let mut out: Vec<Option<Band>> = vec![None; desc.devices.len()];
     let least = |filled: &BTreeMap<Band, Nm>, pmos: bool| {
@@ -179,7 +181,14 @@ fn assign_bands(slice: &Slice, desc: &Description, widths: &[Nm]) -> Vec<Band> {
                 break;
             }
         }
-        let b = least(&filled, false);
+        // By level instead: the first level beside the tails when higher
+        // levels exist, the rest in the top band.
+        let deepest = desc.devices.iter().filter_map(|d| match d.role { Role::Pair(l) | Role::Hold(l) => Some(l), _ => None }).max();
+        let b = match (by_level, &d.role) {
+            (true, Role::Pair(1)) if deepest > Some(1) => Band { half: 0, pmos: false },
+            (true, _) => Band { half: slice.half_rows - 1, pmos: false },
+            (false, _) => least(&filled, false),
+        };
         for k in i..j {
             *filled.entry(b).or_default() += widths[k];
             out[k] = Some(b);
@@ -210,7 +219,7 @@ fn assign_bands(slice: &Slice, desc: &Description, widths: &[Nm]) -> Vec<Band> {
     out.into_iter().map(|b| b.expect("every device has a band")).collect()
 }
 
-pub fn place(t: &Tech, slice: &Slice, desc: &Description, sizing: &Sizing) -> Result<Placement> {
+pub fn place(t: &Tech, slice: &Slice, desc: &Description, sizing: &Sizing, by_level: bool) -> Result<Placement> {
     let rules = SpacingRules::from_tech(t);
     let row = sizing.row(&desc.sizes, desc.drive.as_ref()).map_err(|e| Error(format!("{}: cell {}: {e}", desc.path.display(), desc.cell)))?;
     let open_frame = slice.frame(t, (2 * FAR_COLUMNS) as Nm * slice.col_pitch);
@@ -228,7 +237,7 @@ pub fn place(t: &Tech, slice: &Slice, desc: &Description, sizing: &Sizing) -> Re
             2 * slice.col_pitch + if d.kind == DeviceKind::Rppd { s.l } else { s.nf as Nm * t.contacted_gate_pitch(s.l) }
         })
         .collect();
-    let bands = assign_bands(slice, desc, &widths);
+    let bands = assign_bands(slice, desc, &widths, by_level);
     let mut placed: Vec<Placed> = Vec::new();
     let mut band_shapes: BTreeMap<Band, Vec<Shape>> = BTreeMap::new();
     let mut cursor: BTreeMap<Band, usize> = BTreeMap::new();
