@@ -185,7 +185,7 @@ fn try_pins(
             return Err(Error(format!("{}: router produced a bad result: {}", desc.path.display(), problems.join("; "))));
         }
         let mut layout = slice.frame(t, width);
-        layout.extend(placement.layout(slice));
+        layout.extend(placement.layout());
         draw_routes(t, slice, &problem, &routes, &landings(slice, placement), &mut layout);
         // The view lists the storage nodes only (docs/views.md): the other
         // differential outputs keep their separation in the router, but it
@@ -297,10 +297,13 @@ fn routing_problem(t: &Tech, slice: &Slice, desc: &Description, pl: &Placement, 
         let nodes = slice.pin_rows().iter().map(|&r| Node::new(0, col, r)).collect();
         terminals.entry(name.clone()).or_default().push(Terminal { nodes, drawn: true });
     }
+    // The bias tracks are drawn in every cell: a terminal of their net where
+    // the cell uses it, blocked for every other net where it does not.
     for (name, row) in [(VN, slice.vn_row()), (VP, slice.vp_row())] {
-        if let Some(ts) = terminals.get_mut(name) {
-            let nodes = (1..pl.cols).map(|c| Node::new(1, c, row)).collect();
-            ts.push(Terminal { nodes, drawn: true });
+        let nodes: Vec<Node> = (1..pl.cols).map(|c| Node::new(1, c, row)).collect();
+        match terminals.get_mut(name) {
+            Some(ts) => ts.push(Terminal { nodes, drawn: true }),
+            None => blocked.extend(nodes),
         }
     }
     // Supply terminals the devices do not strap to a rail land on a P+

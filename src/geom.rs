@@ -191,15 +191,16 @@ impl SpacingRules {
         for n in 1..=crate::rules::METALS {
             pairs.push((Metal(n as u8), Metal(n as u8), t.metal(n).min_space));
         }
-        // A neighbour keeps half of each space from its side too.
-        let half = |s: Nm| t.snap((s + 1) / 2);
-        pairs.extend([
-            (Outside, Activ, half(t.act_space)),
-            (Outside, GatPoly, half(t.gat_space)),
-            (Outside, Cont, half(t.cnt_space)),
-        ]);
+        // Devices keep the longest of these spaces from the cell's sides:
+        // whatever stands beside (ours or the kit's) then meets only the
+        // slice's own strips within a space rule of the edge, so every cell
+        // abuts every other alike.
+        let edge = pairs.iter().map(|p| p.2).max().unwrap_or(0);
+        for l in [Activ, GatPoly, Cont, PSd, PSdNeed, SalBlock, ExtBlock] {
+            pairs.push((Outside, l, edge));
+        }
         for n in 1..=crate::rules::METALS {
-            pairs.push((Outside, Metal(n as u8), half(t.metal(n).min_space)));
+            pairs.push((Outside, Metal(n as u8), edge));
         }
         SpacingRules { pairs }
     }

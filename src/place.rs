@@ -8,7 +8,7 @@ use std::collections::BTreeMap;
 
 use crate::description::{Description, DeviceKind, Role, VDD, VN, VSS};
 use crate::device::{self, Lane, MosArgs, Placed, ResArgs};
-use crate::geom::{Layout, Lyr, Rect, Shape, SpacingRules};
+use crate::geom::{Layout, Shape, SpacingRules};
 use crate::rules::{Error, Nm, Result, Tech};
 use crate::sizing::Sizing;
 use crate::slice::{Band, PIN_METAL, SITE_COLUMNS, Slice};
@@ -257,7 +257,20 @@ pub fn place(t: &Tech, slice: &Slice, desc: &Description, sizing: &Sizing, by_le
         shapes.extend(dev.layout.shapes.iter().cloned());
         placed.push(dev);
     };
-    for (i, spec) in desc.devices.iter().enumerate().filter(|(_, d)| d.kind != DeviceKind::Rppd) {
+    // Loads stand in the order of the devices whose drains they share, so
+    // that each sits under its own drains and the two rails of an output
+    // need not cross between the bands.
+    let key = |i: usize| -> usize {
+        let d = &desc.devices[i];
+        if d.role != Role::Load {
+            return i;
+        }
+        desc.devices.iter().position(|e| e.kind == DeviceKind::Nmos && e.drain == d.drain).unwrap_or(i)
+    };
+    let mut order: Vec<usize> = (0..desc.devices.len()).filter(|&i| desc.devices[i].kind != DeviceKind::Rppd).collect();
+    order.sort_by_key(|&i| (key(i), i));
+    for i in order {
+        let spec = &desc.devices[i];
         let (size, band) = (sizes[i], bands[i]);
         let pmos = spec.kind == DeviceKind::Pmos;
         let min_wf = finger_min(t);
@@ -356,25 +369,12 @@ pub fn place(t: &Tech, slice: &Slice, desc: &Description, sizing: &Sizing, by_le
 }
 
 impl Placement {
-    /// Device shapes merged into one layout, with the pSD that each PMOS
-    /// band needs drawn as one rectangle across the cell (so that it meets a
-    /// neighbour's, the kit's reaching past its side), reaching the P+ guard
-    /// strip's pSD so that no gap narrower than pSD.b opens between.
-    pub fn layout(&self, slice: &Slice) -> Layout {
+    /// Device shapes merged into one layout (the pSD the PMOS need is the
+    /// slice's, over each PMOS band).
+    pub fn layout(&self) -> Layout {
         let mut l = Layout::default();
         for d in &self.devices {
             l.extend(d.layout.clone());
-        }
-        for band in slice.bands().into_iter().filter(|b| b.pmos) {
-            let mut need = Layout::default();
-            for d in self.devices.iter().filter(|d| d.band == band) {
-                need.extend(d.layout.clone());
-            }
-            if let Some(r) = need.bbox(Lyr::PSdNeed) {
-                let strip = slice.ptap_ys()[band.half];
-                let width = self.cols as Nm * slice.col_pitch;
-                l.add(Lyr::PSd, Rect::new(0, r.y0.min(strip), width, r.y1.max(strip)), None);
-            }
         }
         l
     }

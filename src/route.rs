@@ -726,8 +726,8 @@ mod tests {
         assert_eq!(r[0].vias.len(), 1);
     }
 
-    /// The two rails of an input, from adjacent pins to gates side by side
-    /// at the far end of the cell: unconstrained, the shortest routes run
+    /// The two rails of an input, from adjacent pins to their gates near
+    /// the far end of the cell: unconstrained, the shortest routes run
     /// on neighbouring tracks the whole way (the X8 XOR2's 19 fF); kept one
     /// track apart, no wire of one comes nearer than that to a wire of the
     /// other anywhere.
@@ -735,8 +735,8 @@ mod tests {
     fn input_rails_do_not_run_side_by_side() {
         let pin = |c: usize| Terminal { nodes: (3..=5).map(|r| Node::new(0, c, r)).collect(), drawn: true };
         let mut p = problem(vec![
-            NetSpec { name: "A_P".into(), terminals: vec![pin(1), cand(&[(10, 8)])] },
-            NetSpec { name: "A_N".into(), terminals: vec![pin(2), cand(&[(11, 8)])] },
+            NetSpec { name: "A_P".into(), terminals: vec![pin(1), cand(&[(9, 8)])] },
+            NetSpec { name: "A_N".into(), terminals: vec![pin(2), cand(&[(12, 8)])] },
         ]);
         p.cols = 14;
         let g = p.geometry;

@@ -367,6 +367,16 @@ impl Slice {
         }
         // The N+ strips end at the sides: the NWell encloses them by NW.e.
         let nw = t.nw_enc_ntie;
+        // pSD over each PMOS band, across the cell as the kit's cells draw
+        // theirs: from the P+ guard strip's pSD to pSD.d1 short of the N+
+        // strip under the VDD rail.
+        let psd_top = self.half_height - self.ring_act / 2 - t.psd_space_nact_nwell;
+        for half in 0..self.half_rows {
+            let (edge, up) = self.vss_edge(half);
+            let f = BandFrame { origin: edge, up };
+            let (a, b) = (f.y(self.ptap), f.y(psd_top));
+            l.add(Lyr::PSd, Rect::new(0, a.min(b), width, a.max(b)), None);
+        }
         // Beside the P+ guard strip's inset the NWell reaches down as far as
         // the NMOS Activ allows (NW.d): a neighbour's NWell (the kit's starts
         // lower than ours) then meets it without a notch. A cell too narrow
