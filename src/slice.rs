@@ -18,13 +18,14 @@ use crate::rules::{Nm, Tech};
 /// Half-rows (kit rows) in a slice: two give 7.56 um, the height every cell
 /// has today; one would give a cell exactly one kit row high.
 pub const HALF_ROWS: usize = 2;
-/// Site width in columns. No guard strip reaches a cell's side (see
-/// [`Slice::strip_inset`]), but the layers every cell carries across its
-/// full width must meet their minimum area in a cell on its own: the bias
-/// tracks (Metal3, 0.20 um wide: M3.d needs 0.72 um) and the rail strips'
-/// pSD (0.36 um high: pSD.k needs 0.69 um). One column (0.48 um) holds
-/// neither, two do; `tests` checks both against the rule table.
-pub const SITE_COLUMNS: usize = 2;
+/// Site width in columns: the narrowest cell between two neighbours whose
+/// NWell reaches past their sides, as the kit's cells' does by NW.e (their
+/// N+ strip's enclosure; 0.24 to 0.30 um), that leaves no notch narrower
+/// than NW.b (0.62 um) under our NWell, which starts higher than the kit's:
+/// 3 x 0.48 - 2 x 0.30 = 0.84 um; two columns left 0.36 to 0.48 um. It
+/// also holds the minimum area of the layers every cell carries across its
+/// width (a bias track, M3.d; a rail strip's pSD, pSD.k).
+pub const SITE_COLUMNS: usize = 3;
 /// Minimum distance between the routed metal of a latch's complementary
 /// storage rails, in Metal3 track pitches: one pitch (0.42 um) is more than
 /// the gap between wires on neighbouring tracks, so the two rails never run
@@ -377,31 +378,8 @@ impl Slice {
             let (a, b) = (f.y(self.ptap), f.y(psd_top));
             l.add(Lyr::PSd, Rect::new(0, a.min(b), width, a.max(b)), None);
         }
-        // Beside the P+ guard strip's inset the NWell reaches down as far as
-        // the NMOS Activ allows (NW.d): a neighbour's NWell (the kit's starts
-        // lower than ours) then meets it without a notch. A cell too narrow
-        // for a guard strip has its NWell that low across its width.
-        let ear = self.nmos.act_far + t.nw_space_nact;
-        let ear_w = self.strip_inset - t.nw_space_ptie;
-        let no_strip = !self.has_strip(t, width);
         for (y0, y1) in self.nwells(t) {
             l.add(Lyr::NWell, Rect::new(-nw, y0, width + nw, y1), Some("VDD"));
-            for k in 0..self.half_rows {
-                let (edge, up) = self.vss_edge(k);
-                let f = BandFrame { origin: edge, up };
-                let (a, b) = (f.y(ear), f.y(self.nwell_edge));
-                let (lo, hi) = (a.min(b), a.max(b));
-                if hi < y0 || lo > y1 {
-                    continue; // not this NWell's side
-                }
-                // Not past the sides: a neighbour's NMOS may stand just beyond.
-                if no_strip {
-                    l.add(Lyr::NWell, Rect::new(0, lo, width, hi), Some("VDD"));
-                } else {
-                    l.add(Lyr::NWell, Rect::new(0, lo, ear_w, hi), Some("VDD"));
-                    l.add(Lyr::NWell, Rect::new(width - ear_w, lo, width, hi), Some("VDD"));
-                }
-            }
         }
         // Beyond the sides stands a neighbour, ours or the kit's: devices keep
         // half of each space rule from the outline (`SpacingRules`).

@@ -10,7 +10,7 @@ the line (`cells/x/x.cell:9: ...`).
 |---|---|
 | `cell NAME` | the function's name (`mcml_mux2`): the module of its behavioural Verilog model, and the stem of its cells' names |
 | `drives DRIVE...` | the drives to build, each a row of the sizing table (`X1 X2 X4 X8`); drive `X<n>` gives the cell `NAME_x<n>`, whose tail current and devices are n times X1's. A description without `drives` gives one cell named `NAME`, sized by its entry's only row (the bias cell) |
-| `fill SITES...`, `tap SITES` | a slice without devices, this many two-column sites wide; a fill of several widths gives `NAME<sites>` for each (`mcml_fill1`, `mcml_fill2`...), a tap one cell `NAME`; takes no other statement |
+| `fill SITES...`, `tap SITES` | a slice without devices, this many sites wide (`pemsyn_mcml`, three columns); a fill of several widths gives `NAME<sites>` for each (`mcml_fill1`, `mcml_fill2`...), a tap one cell `NAME`; takes no other statement |
 | `logic OUT = EXPR` | the function of output `OUT` of a combinational cell or converter: Verilog operators `~ & ^ \| ?:` and parentheses on input signal names; a differential signal's value is its `_P` rail's. Every output has one, every input is read by one |
 | `latch Q D CLOCK`, `flipflop Q D CLOCK` | the function of a latch (`Q` follows `D` while `CLOCK` is high) or a flip-flop (`Q` takes `D` at the rising edge of `CLOCK`) |
 | `sizes KEY` | entry of `tech/sizes.json` that sizes this cell (`1`, `2`, `3` stack levels, `latch`) |

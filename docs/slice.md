@@ -24,14 +24,18 @@ technology LEF; none is typed into the generator.
   pitch the rules require (0.41 um: 0.19 via + 2 x 0.005 enclosure = 0.20 wire,
   + 0.21 space; 0.19 via + 0.22 via space) is below both, and pemsyn refuses
   to start if a kit LEF pitch is ever below it.
-* **Site: `pemsyn_mcml`, 0.96 x 7.56 um (two columns)**, `SYMMETRY Y`. No
-  guard strip reaches a cell's side any more, so the rings no longer set the
-  site; what does is the minimum area of the layers every cell carries
-  across its full width: a bias track alone (Metal3, 0.20 um wide) needs
-  0.72 um (M3.d, 0.144 um2) and a rail strip's pSD (0.36 um high) 0.69 um
-  (pSD.k, 0.25 um2). A one-column fill failed both in the kit DRC; two
-  columns hold both. Every cell is a whole number of sites and the one-site
-  fill `mcml_fill1` fills any gap. Written by `pemsyn site`.
+* **Site: `pemsyn_mcml`, 1.44 x 7.56 um (three columns)**, `SYMMETRY Y`.
+  No guard strip reaches a cell's side any more, so the rings no longer set
+  the site. What does: a cell between two neighbours whose NWell reaches
+  past their sides (the kit's cells reach 0.24 to 0.30 um, their N+ strip's
+  NW.e enclosure, from 1.6 um above their VSS edge, lower than ours at 2.36
+  um) must leave no notch narrower than NW.b (0.62 um) between them under
+  our NWell: three columns leave 1.44 - 2 x 0.30 = 0.84 um, two left 0.36 to
+  0.48 um, which the kit DRC of the abutment array flagged. Three columns
+  also hold the minimum area of what every cell carries across its width (a
+  bias track alone needs 0.72 um, M3.d; a rail strip's pSD 0.69 um, pSD.k).
+  Every cell is a whole number of sites and the one-site fill `mcml_fill1`
+  fills any gap. Written by `pemsyn site`.
 
 ## From bottom to top
 
@@ -76,17 +80,22 @@ column midpoint, so the substrate is tied every 0.48 um along the row, as
 are the N+ strips in the NWell; no cell needs well taps.
 
 The strips are open at the cell's sides: the P+ guard strip's Activ stops
-0.48 um inside each side (`Slice::strip_inset`), and two Metal1 straps,
+0.72 um inside each side (`Slice::strip_inset`), and two Metal1 straps,
 0.09 um inside the sides, tie its Metal1 to the VSS rail. A closed ring
 would need P+ side strips at the cell's edge, and the kit's cells, standing
 beside ours, reach past their edge with NWell by 0.24 um (NW.e, their N+
 strip's enclosure) from 1.6 um above their VSS edge, where a P+ tie must
-keep NW.f (0.24 um) from it: 0.24 + 0.24 = 0.48 um. The old slice had
+keep NW.f (0.24 um) from it; the inset allows a neighbour's NWell one
+column (0.48 um) past its side: 0.48 + 0.24 = 0.72 um. The old slice had
 closed rings whose side strips were shared across the edge; beside kit cells
-they overlapped the kit's NWell. Every device keeps half of each space rule
-(Activ, GatPoly, Cont, every metal) from the sides (a marker beyond the
-outline in the placer's spacing check), as the kit's cells do, so that any
-neighbour keeping the other half abuts.
+they overlapped the kit's NWell. pSD covers each PMOS band across the cell,
+from the guard strip to pSD.d1 (0.03 um) short of the N+ strip, as the
+kit's cells cover theirs.
+
+Devices keep the longest space of the placer's rule pairs (0.42 um, Sal.b)
+from the sides (a marker beyond the outline in the placer's spacing
+check): whatever stands beside, ours or the kit's, meets only the slice's
+own strips within a space rule of the edge.
 
 Why the strips at all: the constant-current devices of MCML put little
 noise into the substrate themselves, but the pairs must not pick up the
@@ -115,7 +124,11 @@ least filled so far, so that the two bands, the wider of which sets the
 cell's width, come out even. Loads stand in the PMOS band of the half-row
 whose NMOS band holds the drains they load, beside them; devices given by
 hand and resistors go where their band is least filled. In a band devices
-stand left to right in that order, the two sides of a pair side by side.
+stand left to right in that order, the two sides of a pair side by side,
+and loads in the order of the drains they share, so that the rails of an
+output need not cross between the bands. Where the balanced bands do not
+route, the placer tries the bands by stack level (the first level beside
+the tails when higher levels exist, the rest in the other band).
 
 **Drawing.** Each device is a strip of vertical gates. Source/drain columns
 carry a column of contacts and a Metal1 strap. The gates join in a GatPoly
@@ -304,10 +317,9 @@ rails of every differential input one track apart and, where the cell
 routes with it, every input rail from every output rail. It tries the
 strictest level first at each width, then the input pairs alone, then
 neither, and the cell view records the level that held
-(`coupling_separation`). With the development sizes of this slice 18 cells
+(`coupling_separation`). With the development sizes of this slice 21 cells
 keep inputs from outputs too, every other logic cell keeps its input pairs
-apart, and only the four MUX4 drives (four inputs whose pairs cross a
-two-level select tree in one band) route with neither. A unit test
+apart, and only the four MUX4 drives route with neither. A unit test
 (`route::tests::input_rails_do_not_run_side_by_side`) routes two input
 rails from adjacent pins to adjacent gates at the far end of a cell: the
 unconstrained routes run side by side, the separated ones keep one track
