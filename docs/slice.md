@@ -83,7 +83,7 @@ The strips are open at the cell's sides: the P+ guard strip's Activ stops
 0.72 um inside each side (`Slice::strip_inset`), and two Metal1 straps,
 0.09 um inside the sides, tie its Metal1 to the VSS rail. A closed ring
 would need P+ side strips at the cell's edge, and the kit's cells, standing
-beside ours, reach past their edge with NWell by 0.24 um (NW.e, their N+
+beside ours, reach past their edge with NWell by 0.24 to 0.30 um (NW.e, their N+
 strip's enclosure) from 1.6 um above their VSS edge, where a P+ tie must
 keep NW.f (0.24 um) from it; the inset allows a neighbour's NWell one
 column (0.48 um) past its side: 0.48 + 0.24 = 0.72 um. The old slice had
