@@ -187,6 +187,14 @@ fn try_pins(
         let mut layout = slice.frame(t, width);
         layout.extend(placement.layout());
         draw_routes(t, slice, &problem, &routes, &landings(slice, placement), &mut layout);
+        // The router leaves the landings of a storage rail exempt (the
+        // devices place them); where a landing's Metal2 then comes nearer
+        // the other rail's wiring than the storage rule, this arrangement
+        // is refused like one that does not route.
+        if let Some((a, b)) = storage_too_close(slice, desc, &layout) {
+            *unrouted = vec![format!("{a}/{b} (storage separation)")];
+            continue;
+        }
         // The view lists the storage nodes only (docs/views.md): the other
         // differential outputs keep their separation in the router, but it
         // is not a rule checked from the GDS.
@@ -203,6 +211,28 @@ fn try_pins(
         return Ok(Some((placement.clone(), pin_cols.clone(), layout, storage, coupling)));
     }
     Ok(None)
+}
+
+/// The first storage node whose two rails' routing metal (Metal2 and
+/// Metal3, in the plane, as `scripts/storage_spacing.py` measures them)
+/// comes nearer than the storage rule.
+fn storage_too_close(slice: &Slice, desc: &Description, lay: &Layout) -> Option<(String, String)> {
+    let min = storage_separation(slice) as f64;
+    let routing = |net: &str| -> Vec<Rect> {
+        lay.shapes
+            .iter()
+            .filter(|s| matches!(s.layer, Lyr::Metal(2) | Lyr::Metal(3)) && s.net.as_deref() == Some(net))
+            .map(|s| s.rect)
+            .collect()
+    };
+    for n in &desc.storage {
+        let (a, b) = (format!("{n}_P"), format!("{n}_N"));
+        let (ra, rb) = (routing(&a), routing(&b));
+        if ra.iter().any(|x| rb.iter().any(|y| x.distance(y) < min)) {
+            return Some((a, b));
+        }
+    }
+    None
 }
 
 /// Tap cells carry Vn and Vp up to full-height Metal4 straps on their first

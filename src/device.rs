@@ -51,6 +51,10 @@ pub struct MosArgs<'a> {
     pub frame: BandFrame,
     /// The source is the band's rail net: its straps run to the rail.
     pub source_on_rail: bool,
+    /// Metal1 space between the gate pad and the drain bus beside it: the
+    /// Metal1 space, or more where gate and drain must keep apart (the
+    /// rails of a storage node in a latch's hold pair).
+    pub gate_drain_space: Nm,
 }
 
 /// Bus extent along a track, grown to hold at least one Via1 landing on a
@@ -90,7 +94,6 @@ pub fn mos(t: &Tech, row_pitch: Nm, col_pitch: Nm, a: &MosArgs) -> Placed {
     let Size { wf, nf, l } = a.size;
     let cw = t.cnt_width;
     let bus = t.wire_width(1);
-    let m1s = t.metal(1).min_space;
     // --- vertical plan, in the band's frame.
     let act_bot = if a.source_on_rail { a.plan.act_rail } else { a.plan.act_bus };
     let act_top = act_bot + wf;
@@ -108,7 +111,7 @@ pub fn mos(t: &Tech, row_pitch: Nm, col_pitch: Nm, a: &MosArgs) -> Placed {
         .max(cw + 2 * t.m1_cnt_endcap);
     let gate_m1 = Rect::new(x_g - v1pad / 2, y_g - bus / 2, x_g - v1pad / 2 + gate_m1_len, y_g + bus / 2);
     let gp = t.contacted_gate_pitch(l);
-    let act_left = gate_m1.x1 + m1s - t.cnt_act_enc - gp;
+    let act_left = gate_m1.x1 + a.gate_drain_space - t.cnt_act_enc - gp;
     let col_x = |i: u32| act_left + t.cnt_act_enc + cw / 2 + i as Nm * gp;
     let act_right = col_x(nf) + cw / 2 + t.cnt_act_enc;
 
@@ -166,7 +169,7 @@ pub fn mos(t: &Tech, row_pitch: Nm, col_pitch: Nm, a: &MosArgs) -> Placed {
     let place = |y: Nm| a.frame.y(y);
     let row_of = |y: Nm| ((place(y) + row_pitch / 2).div_euclid(row_pitch)) as usize;
     let mut access = Vec::new();
-    let mut buses = vec![(&d_cols, y_g, a.drain, gate_m1.x1 + m1s)];
+    let mut buses = vec![(&d_cols, y_g, a.drain, gate_m1.x1 + a.gate_drain_space)];
     if !a.source_on_rail {
         buses.push((&s_cols, a.plan.source_bus, a.source, Nm::MIN));
     }

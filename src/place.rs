@@ -304,6 +304,12 @@ pub fn place(t: &Tech, slice: &Slice, desc: &Description, sizing: &Sizing, by_le
                 max
             )));
         }
+        let storage_pair = desc.storage.iter().any(|n| {
+            let (p, q) = (format!("{n}_P"), format!("{n}_N"));
+            (spec.gate == p && spec.drain == q) || (spec.gate == q && spec.drain == p)
+        });
+        let gate_drain_space =
+            if storage_pair { crate::cell::storage_separation(slice) } else { t.metal(1).min_space };
         let make = |gate_col: usize| {
             device::mos(
                 t,
@@ -321,6 +327,7 @@ pub fn place(t: &Tech, slice: &Slice, desc: &Description, sizing: &Sizing, by_le
                     plan,
                     frame: slice.band_frame(band),
                     source_on_rail: on_rail,
+                    gate_drain_space,
                 },
             )
         };
