@@ -7,7 +7,7 @@ END UNITS
 SITE pemsyn_mcml
     CLASS CORE ;
     SYMMETRY Y ;
-    SIZE 0.96 BY 7.56 ;
+    SIZE 1.44 BY 7.56 ;
 END pemsyn_mcml
 END LIBRARY
 

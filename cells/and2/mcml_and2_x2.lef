@@ -8,7 +8,7 @@ MACRO mcml_and2_x2
     CLASS CORE  ;
     FOREIGN mcml_and2_x2 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 31.68 BY 7.56 ;
+    SIZE 33.12 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A_P
@@ -16,7 +16,7 @@ MACRO mcml_and2_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 22.94 3.215 23.14 4.345 ;
+                RECT 21.98 3.215 22.18 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_and2_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 23.42 3.215 23.62 4.345 ;
+                RECT 22.46 3.215 22.66 4.345 ;
         END
     END A_N
     PIN B_P
@@ -32,7 +32,7 @@ MACRO mcml_and2_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 24.38 3.215 24.58 4.345 ;
+                RECT 23.42 3.215 23.62 4.345 ;
         END
     END B_P
     PIN B_N
@@ -40,7 +40,7 @@ MACRO mcml_and2_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 24.86 3.215 25.06 4.345 ;
+                RECT 23.9 3.215 24.1 4.345 ;
         END
     END B_N
     PIN Z_P
@@ -48,7 +48,7 @@ MACRO mcml_and2_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 25.82 3.215 26.02 4.345 ;
+                RECT 24.86 3.215 25.06 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -56,7 +56,7 @@ MACRO mcml_and2_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 26.3 3.215 26.5 4.345 ;
+                RECT 25.34 3.215 25.54 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -65,18 +65,23 @@ MACRO mcml_and2_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 31.68 0.105 ;
-                RECT -0.105 -0.105 31.785 0.105 ;
-                RECT -0.105 3.225 31.785 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 31.575 -0.105 31.785 3.435 ;
-                RECT -0.105 3.225 31.785 3.465 ;
-                RECT 0.945 0 1.105 1.655 ;
-                RECT 3.705 0 3.865 1.655 ;
-                RECT 6.465 0 6.625 1.655 ;
-                RECT 9.225 0 9.385 1.655 ;
-                RECT 11.985 0 12.145 1.655 ;
-                RECT 0.945 0.315 12.145 0.525 ;
+                RECT 0 -0.22 33.12 0.22 ;
+                RECT 0 7.34 33.12 7.78 ;
+                RECT 0.09 1.865 33.03 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 32.82 0 33.03 2.075 ;
+                RECT 0.09 5.485 33.03 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 32.82 5.59 33.03 7.665 ;
+                RECT 0.525 0 0.685 0.86 ;
+                RECT 3.285 0 3.445 0.86 ;
+                RECT 6.045 0 6.205 0.86 ;
+                RECT 8.805 0 8.965 0.86 ;
+                RECT 11.565 0 11.725 0.86 ;
+                RECT 14.325 0 14.485 0.86 ;
+                RECT 17.085 0 17.245 0.86 ;
+                RECT 19.845 0 20.005 0.86 ;
+                RECT 22.605 0 22.765 0.86 ;
         END
     END VSS
     PIN VDD
@@ -85,21 +90,17 @@ MACRO mcml_and2_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 31.68 7.665 ;
-                RECT -0.105 4.005 31.785 4.215 ;
-                RECT -0.105 7.455 31.785 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 31.575 4.005 31.785 7.665 ;
-                RECT -0.105 4.005 31.785 4.305 ;
-                RECT 27.695 1.995 28.125 2.205 ;
-                RECT 0.945 6.495 1.105 7.56 ;
-                RECT 2.065 6.495 2.225 7.56 ;
-                RECT 0.945 7.035 2.225 7.245 ;
-                RECT 2.865 6.495 3.025 7.56 ;
-                RECT 3.985 6.495 4.145 7.56 ;
-                RECT 2.865 7.035 4.145 7.245 ;
+                RECT 0 3.56 33.12 4 ;
+                RECT 0.865 3.78 1.025 4.64 ;
+                RECT 1.985 3.78 2.145 4.64 ;
+                RECT 2.785 3.78 2.945 4.64 ;
+                RECT 3.905 3.78 4.065 4.64 ;
+                RECT 23.375 1.475 23.805 1.685 ;
             LAYER Metal2 ;
-                RECT 27.74 1.955 27.94 4.345 ;
+                RECT 23.42 1.435 23.62 2.665 ;
+                RECT 24.38 2.375 24.58 3.925 ;
+            LAYER Metal3 ;
+                RECT 23.375 2.42 24.625 2.62 ;
         END
     END VDD
     PIN VN
@@ -108,7 +109,7 @@ MACRO mcml_and2_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 31.68 0.52 ;
+                RECT 0 0.32 33.12 0.52 ;
         END
     END VN
     PIN VP
@@ -117,109 +118,153 @@ MACRO mcml_and2_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 31.68 7.24 ;
+                RECT 0 2.84 33.12 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.335 1.995 0.765 2.205 ;
-            RECT 2.325 0.715 2.485 2.625 ;
-            RECT 5.085 0.715 5.245 2.625 ;
-            RECT 7.845 0.715 8.005 2.625 ;
-            RECT 10.605 0.715 10.765 2.625 ;
-            RECT 2.325 2.415 10.765 2.625 ;
-            RECT 12.335 1.995 12.765 2.205 ;
-            RECT 12.945 0.315 13.105 1.41 ;
-            RECT 13.455 0.81 13.615 2.625 ;
-            RECT 13.965 0.315 14.125 1.41 ;
-            RECT 14.475 0.81 14.635 2.625 ;
-            RECT 14.985 0.315 15.145 1.41 ;
-            RECT 15.495 0.81 15.655 2.625 ;
-            RECT 16.005 0.315 16.165 1.41 ;
-            RECT 16.515 0.81 16.675 2.625 ;
-            RECT 17.025 0.315 17.185 1.41 ;
-            RECT 12.945 0.315 17.185 0.525 ;
-            RECT 13.455 2.415 16.675 2.625 ;
-            RECT 17.135 1.995 17.565 2.205 ;
-            RECT 17.745 0.315 17.905 1.41 ;
-            RECT 18.255 0.81 18.415 2.625 ;
-            RECT 18.765 0.315 18.925 1.41 ;
-            RECT 19.275 0.81 19.435 2.625 ;
-            RECT 19.785 0.315 19.945 1.41 ;
-            RECT 20.295 0.81 20.455 2.625 ;
-            RECT 20.805 0.315 20.965 1.41 ;
-            RECT 21.315 0.81 21.475 2.625 ;
-            RECT 21.825 0.315 21.985 1.41 ;
-            RECT 17.745 0.315 21.985 0.525 ;
-            RECT 18.255 2.415 21.475 2.625 ;
-            RECT 21.935 1.995 22.365 2.205 ;
-            RECT 22.545 0.315 22.705 1.73 ;
-            RECT 23.055 0.79 23.215 2.625 ;
-            RECT 23.565 0.315 23.725 1.73 ;
-            RECT 24.075 0.79 24.235 2.625 ;
-            RECT 24.585 0.315 24.745 1.73 ;
-            RECT 22.545 0.315 24.745 0.525 ;
-            RECT 23.055 2.415 24.235 2.625 ;
-            RECT 24.815 1.995 25.245 2.205 ;
-            RECT 25.425 0.315 25.585 1.73 ;
-            RECT 25.935 0.79 26.095 2.625 ;
-            RECT 26.445 0.315 26.605 1.73 ;
-            RECT 26.955 0.79 27.115 2.625 ;
-            RECT 27.465 0.315 27.625 1.73 ;
-            RECT 25.425 0.315 27.625 0.525 ;
-            RECT 25.935 2.415 27.115 2.625 ;
-            RECT 28.305 0.315 28.465 1.73 ;
-            RECT 28.815 0.79 28.975 2.625 ;
-            RECT 29.325 0.315 29.485 1.73 ;
-            RECT 29.835 0.79 29.995 2.625 ;
-            RECT 30.345 0.315 30.505 1.73 ;
-            RECT 28.305 0.315 30.505 0.525 ;
-            RECT 28.815 2.415 29.995 2.625 ;
-            RECT 0.335 5.775 0.765 5.985 ;
-            RECT 1.505 5.355 1.665 6.755 ;
-            RECT 1.265 5.355 1.695 5.565 ;
-            RECT 2.255 5.775 2.685 5.985 ;
-            RECT 3.425 5.355 3.585 6.755 ;
-            RECT 3.185 5.355 3.615 5.565 ;
+            RECT 1.295 1.475 1.725 1.685 ;
+            RECT 1.905 0.6 2.065 1.685 ;
+            RECT 4.665 0.6 4.825 1.685 ;
+            RECT 7.425 0.6 7.585 1.685 ;
+            RECT 10.185 0.6 10.345 1.685 ;
+            RECT 12.945 0.6 13.105 1.685 ;
+            RECT 15.705 0.6 15.865 1.685 ;
+            RECT 18.465 0.6 18.625 1.685 ;
+            RECT 21.225 0.6 21.385 1.685 ;
+            RECT 1.905 1.475 21.385 1.685 ;
+            RECT 0.815 5.875 1.245 6.085 ;
+            RECT 0.915 6.41 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.67 ;
+            RECT 1.935 6.41 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.67 ;
+            RECT 2.955 6.41 3.115 7.12 ;
+            RECT 3.465 5.875 3.625 6.67 ;
+            RECT 3.975 6.41 4.135 7.12 ;
+            RECT 4.485 5.875 4.645 6.67 ;
+            RECT 4.995 6.41 5.155 7.12 ;
+            RECT 5.505 5.875 5.665 6.67 ;
+            RECT 6.015 6.41 6.175 7.12 ;
+            RECT 6.525 5.875 6.685 6.67 ;
+            RECT 7.035 6.41 7.195 7.12 ;
+            RECT 7.545 5.875 7.705 6.67 ;
+            RECT 8.055 6.41 8.215 7.12 ;
+            RECT 8.565 5.875 8.725 6.67 ;
+            RECT 9.075 6.41 9.235 7.12 ;
+            RECT 1.425 5.875 8.725 6.085 ;
+            RECT 0.915 6.91 9.235 7.12 ;
+            RECT 9.935 5.875 10.365 6.085 ;
+            RECT 10.035 6.41 10.195 7.12 ;
+            RECT 10.545 5.875 10.705 6.67 ;
+            RECT 11.055 6.41 11.215 7.12 ;
+            RECT 11.565 5.875 11.725 6.67 ;
+            RECT 12.075 6.41 12.235 7.12 ;
+            RECT 12.585 5.875 12.745 6.67 ;
+            RECT 13.095 6.41 13.255 7.12 ;
+            RECT 13.605 5.875 13.765 6.67 ;
+            RECT 14.115 6.41 14.275 7.12 ;
+            RECT 14.625 5.875 14.785 6.67 ;
+            RECT 15.135 6.41 15.295 7.12 ;
+            RECT 15.645 5.875 15.805 6.67 ;
+            RECT 16.155 6.41 16.315 7.12 ;
+            RECT 16.665 5.875 16.825 6.67 ;
+            RECT 17.175 6.41 17.335 7.12 ;
+            RECT 17.685 5.875 17.845 6.67 ;
+            RECT 18.195 6.41 18.355 7.12 ;
+            RECT 10.545 5.875 17.845 6.085 ;
+            RECT 10.035 6.91 18.355 7.12 ;
+            RECT 19.055 5.875 19.485 6.085 ;
+            RECT 19.155 6.43 19.315 7.12 ;
+            RECT 19.665 5.875 19.825 6.69 ;
+            RECT 20.175 6.43 20.335 7.12 ;
+            RECT 20.685 5.875 20.845 6.69 ;
+            RECT 21.195 6.43 21.355 7.12 ;
+            RECT 21.705 5.875 21.865 6.69 ;
+            RECT 22.215 6.43 22.375 7.12 ;
+            RECT 22.725 5.875 22.885 6.69 ;
+            RECT 23.235 6.43 23.395 7.12 ;
+            RECT 23.745 5.875 23.905 6.69 ;
+            RECT 24.255 6.43 24.415 7.12 ;
+            RECT 24.765 5.875 24.925 6.69 ;
+            RECT 25.275 6.43 25.435 7.12 ;
+            RECT 19.665 5.875 24.925 6.085 ;
+            RECT 19.155 6.91 25.435 7.12 ;
+            RECT 0.815 5.05 1.245 5.26 ;
+            RECT 1.425 4.38 1.585 5.26 ;
+            RECT 1.425 5.05 2.065 5.26 ;
+            RECT 25.775 5.875 26.205 6.085 ;
+            RECT 25.875 6.43 26.035 7.12 ;
+            RECT 26.385 5.875 26.545 6.69 ;
+            RECT 26.895 6.43 27.055 7.12 ;
+            RECT 27.405 5.875 27.565 6.69 ;
+            RECT 27.915 6.43 28.075 7.12 ;
+            RECT 28.425 5.875 28.585 6.69 ;
+            RECT 28.935 6.43 29.095 7.12 ;
+            RECT 29.445 5.875 29.605 6.69 ;
+            RECT 29.955 6.43 30.115 7.12 ;
+            RECT 30.465 5.875 30.625 6.69 ;
+            RECT 30.975 6.43 31.135 7.12 ;
+            RECT 31.485 5.875 31.645 6.69 ;
+            RECT 31.995 6.43 32.155 7.12 ;
+            RECT 26.385 5.875 31.645 6.085 ;
+            RECT 25.875 6.91 32.155 7.12 ;
+            RECT 2.735 5.05 3.165 5.26 ;
+            RECT 3.345 4.38 3.505 5.26 ;
+            RECT 3.345 5.05 3.985 5.26 ;
+            RECT 23.475 0.44 23.635 1.13 ;
+            RECT 23.985 0.87 24.145 1.685 ;
+            RECT 24.495 0.44 24.655 1.13 ;
+            RECT 25.005 0.87 25.165 1.685 ;
+            RECT 25.515 0.44 25.675 1.13 ;
+            RECT 26.025 0.87 26.185 1.685 ;
+            RECT 26.535 0.44 26.695 1.13 ;
+            RECT 27.045 0.87 27.205 1.685 ;
+            RECT 27.555 0.44 27.715 1.13 ;
+            RECT 28.065 0.87 28.225 1.685 ;
+            RECT 28.575 0.44 28.735 1.13 ;
+            RECT 29.085 0.87 29.245 1.685 ;
+            RECT 29.595 0.44 29.755 1.13 ;
+            RECT 23.985 1.475 29.245 1.685 ;
+            RECT 23.475 0.44 29.755 0.65 ;
         LAYER Metal2 ;
-            RECT 24.86 1.74 25.06 2.46 ;
-            RECT 25.34 1.955 25.54 3.925 ;
-            RECT 21.98 1.74 22.18 2.46 ;
-            RECT 22.94 1.955 23.14 3.215 ;
-            RECT 17.18 1.955 17.38 3.085 ;
-            RECT 24.86 2.795 25.06 3.215 ;
-            RECT 12.38 1.95 12.58 2.67 ;
-            RECT 24.38 2.375 24.58 3.215 ;
-            RECT 10.46 1.115 10.66 2.665 ;
-            RECT 16.7 0.275 16.9 1.405 ;
-            RECT 18.14 0.275 18.34 1.405 ;
-            RECT 0.38 0.275 0.58 2.245 ;
-            RECT 0.38 5.735 0.58 7.285 ;
-            RECT 2.3 5.735 2.5 7.285 ;
-            RECT 16.22 0.695 16.42 2.665 ;
-            RECT 24.38 0.27 24.58 0.99 ;
-            RECT 25.82 0.27 26.02 0.99 ;
-            RECT 21.02 1.535 21.22 2.665 ;
-            RECT 28.7 0.275 28.9 1.825 ;
-            RECT 3.26 3.215 3.46 5.605 ;
-            RECT 23.9 2.375 24.1 3.505 ;
-            RECT 1.34 5.315 1.54 6.865 ;
-            RECT 25.82 4.345 26.02 6.865 ;
-            RECT 26.78 1.95 26.98 2.67 ;
-            RECT 29.18 1.955 29.38 4.345 ;
+            RECT 25.82 4.055 26.02 6.125 ;
+            RECT 19.1 3.215 19.3 6.125 ;
+            RECT 9.98 5.315 10.18 6.125 ;
+            RECT 23.9 4.345 24.1 5.605 ;
+            RECT 0.86 5.57 1.06 6.29 ;
+            RECT 1.34 3.635 1.54 6.025 ;
+            RECT 22.94 3.21 23.14 3.93 ;
+            RECT 8.54 1.435 8.74 7.285 ;
+            RECT 10.46 6.715 10.66 7.44 ;
+            RECT 1.34 0.275 1.54 1.825 ;
+            RECT 0.86 2.795 1.06 5.3 ;
+            RECT 2.78 4.735 2.98 5.46 ;
+            RECT 8.06 5.735 8.26 6.865 ;
+            RECT 24.86 6.57 25.06 7.29 ;
+            RECT 26.3 6.715 26.5 7.44 ;
+            RECT 17.18 1.535 17.38 6.125 ;
+            RECT 23.9 0.275 24.1 1.825 ;
+            RECT 1.82 4.895 2.02 6.445 ;
+            RECT 24.38 5.73 24.58 6.45 ;
+            RECT 25.34 4.345 25.54 6.025 ;
+            RECT 3.74 1.955 3.94 5.3 ;
+            RECT 24.86 1.435 25.06 3.215 ;
+            RECT 26.78 1.955 26.98 6.125 ;
         LAYER Metal3 ;
-            RECT 24.815 2 25.585 2.2 ;
-            RECT 23.375 3.68 25.585 3.88 ;
-            RECT 21.935 2 23.185 2.2 ;
-            RECT 17.135 2.84 25.105 3.04 ;
-            RECT 12.335 2.42 24.625 2.62 ;
-            RECT 10.415 1.16 18.385 1.36 ;
-            RECT 16.175 0.74 26.065 0.94 ;
-            RECT 20.975 1.58 28.945 1.78 ;
-            RECT 3.215 3.26 26.545 3.46 ;
-            RECT 26.735 2 29.425 2.2 ;
-            RECT 25.775 4.1 29.425 4.3 ;
-            RECT 1.295 6.62 26.065 6.82 ;
+            RECT 22.415 4.1 26.065 4.3 ;
+            RECT 19.055 3.26 22.225 3.46 ;
+            RECT 9.935 5.36 24.145 5.56 ;
+            RECT 22.895 3.26 23.665 3.46 ;
+            RECT 1.295 3.68 23.185 3.88 ;
+            RECT 0.815 5.78 1.585 5.98 ;
+            RECT 8.495 7.04 10.705 7.24 ;
+            RECT 0.815 4.94 3.025 5.14 ;
+            RECT 8.015 6.62 25.105 6.82 ;
+            RECT 24.815 7.04 26.545 7.24 ;
+            RECT 17.135 1.58 24.145 1.78 ;
+            RECT 24.335 5.78 25.585 5.98 ;
+            RECT 1.775 6.2 24.625 6.4 ;
+            RECT 3.695 2 27.025 2.2 ;
     END
 END mcml_and2_x2
 END LIBRARY

@@ -8,7 +8,7 @@ MACRO mcml_ao21_x1
     CLASS CORE  ;
     FOREIGN mcml_ao21_x1 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 39.36 BY 7.56 ;
+    SIZE 44.64 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A_P
@@ -16,7 +16,7 @@ MACRO mcml_ao21_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 27.74 3.215 27.94 4.345 ;
+                RECT 5.18 3.215 5.38 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_ao21_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 28.22 3.215 28.42 4.345 ;
+                RECT 5.66 3.215 5.86 4.345 ;
         END
     END A_N
     PIN B_P
@@ -32,7 +32,7 @@ MACRO mcml_ao21_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 29.18 3.215 29.38 4.345 ;
+                RECT 16.22 3.215 16.42 4.345 ;
         END
     END B_P
     PIN B_N
@@ -40,7 +40,7 @@ MACRO mcml_ao21_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 29.66 3.215 29.86 4.345 ;
+                RECT 16.7 3.215 16.9 4.345 ;
         END
     END B_N
     PIN C_P
@@ -48,7 +48,7 @@ MACRO mcml_ao21_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 30.62 3.215 30.82 4.345 ;
+                RECT 27.26 3.215 27.46 4.345 ;
         END
     END C_P
     PIN C_N
@@ -56,7 +56,7 @@ MACRO mcml_ao21_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 31.1 3.215 31.3 4.345 ;
+                RECT 27.74 3.215 27.94 4.345 ;
         END
     END C_N
     PIN Z_P
@@ -64,7 +64,7 @@ MACRO mcml_ao21_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 32.06 3.215 32.26 4.345 ;
+                RECT 38.3 3.215 38.5 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -72,7 +72,7 @@ MACRO mcml_ao21_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 32.54 3.215 32.74 4.345 ;
+                RECT 38.78 3.215 38.98 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -81,16 +81,19 @@ MACRO mcml_ao21_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 39.36 0.105 ;
-                RECT -0.105 -0.105 39.465 0.105 ;
-                RECT -0.105 3.225 39.465 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 39.255 -0.105 39.465 3.435 ;
-                RECT -0.105 3.225 39.465 3.465 ;
-                RECT 0.945 0 1.105 1.655 ;
-                RECT 3.705 0 3.865 1.655 ;
-                RECT 6.465 0 6.625 1.655 ;
-                RECT 0.945 0.315 6.625 0.525 ;
+                RECT 0 -0.22 44.64 0.22 ;
+                RECT 0 7.34 44.64 7.78 ;
+                RECT 0.09 1.865 44.55 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 44.34 0 44.55 2.075 ;
+                RECT 0.09 5.485 44.55 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 44.34 5.59 44.55 7.665 ;
+                RECT 0.525 0 0.685 0.86 ;
+                RECT 3.285 0 3.445 0.86 ;
+                RECT 6.045 0 6.205 0.86 ;
+                RECT 8.805 0 8.965 0.86 ;
+                RECT 11.565 0 11.725 0.86 ;
         END
     END VSS
     PIN VDD
@@ -99,25 +102,18 @@ MACRO mcml_ao21_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 39.36 7.665 ;
-                RECT -0.105 4.005 39.465 4.215 ;
-                RECT -0.105 7.455 39.465 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 39.255 4.005 39.465 7.665 ;
-                RECT -0.105 4.005 39.465 4.305 ;
-                RECT 21.935 1.995 22.365 2.205 ;
-                RECT 32.495 2.415 32.925 2.625 ;
-                RECT 35.375 2.415 35.805 2.625 ;
-                RECT 0.945 6.495 1.105 7.56 ;
-                RECT 0.745 7.035 1.175 7.245 ;
-                RECT 2.865 6.495 3.025 7.56 ;
-                RECT 2.665 7.035 3.095 7.245 ;
+                RECT 0 3.56 44.64 4 ;
+                RECT 14.255 5.875 14.685 6.085 ;
+                RECT 0.865 3.78 1.025 4.64 ;
+                RECT 2.305 3.78 2.465 4.64 ;
+                RECT 30.575 1.475 31.005 1.685 ;
+                RECT 37.295 1.475 37.725 1.685 ;
             LAYER Metal2 ;
-                RECT 21.98 1.955 22.18 4.345 ;
-                RECT 32.54 2.16 32.74 2.88 ;
-                RECT 35.42 2.16 35.62 2.88 ;
+                RECT 14.3 1.955 14.5 6.125 ;
+                RECT 30.62 1.435 30.82 2.245 ;
+                RECT 37.34 1.435 37.54 2.245 ;
             LAYER Metal3 ;
-                RECT 21.935 2.42 35.665 2.62 ;
+                RECT 14.255 2 37.585 2.2 ;
         END
     END VDD
     PIN VN
@@ -126,7 +122,7 @@ MACRO mcml_ao21_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 39.36 0.52 ;
+                RECT 0 0.32 44.64 0.52 ;
         END
     END VN
     PIN VP
@@ -135,158 +131,235 @@ MACRO mcml_ao21_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 39.36 7.24 ;
+                RECT 0 2.84 44.64 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.335 1.995 0.765 2.205 ;
-            RECT 2.325 0.715 2.485 2.625 ;
-            RECT 5.085 0.715 5.245 2.625 ;
-            RECT 2.325 2.415 5.245 2.625 ;
-            RECT 6.575 1.995 7.005 2.205 ;
-            RECT 7.185 0.315 7.345 1.705 ;
-            RECT 7.695 0.765 7.855 2.625 ;
-            RECT 8.205 0.315 8.365 1.705 ;
-            RECT 8.715 0.765 8.875 2.625 ;
-            RECT 9.225 0.315 9.385 1.705 ;
-            RECT 7.185 0.315 9.385 0.525 ;
-            RECT 7.695 2.415 8.875 2.625 ;
-            RECT 9.455 1.995 9.885 2.205 ;
-            RECT 10.065 0.315 10.225 1.705 ;
-            RECT 10.575 0.765 10.735 2.625 ;
-            RECT 11.085 0.315 11.245 1.705 ;
-            RECT 11.595 0.765 11.755 2.625 ;
-            RECT 12.105 0.315 12.265 1.705 ;
-            RECT 10.065 0.315 12.265 0.525 ;
-            RECT 10.575 2.415 11.755 2.625 ;
-            RECT 12.335 1.995 12.765 2.205 ;
-            RECT 12.945 0.315 13.105 1.46 ;
-            RECT 13.455 0.86 13.615 2.625 ;
-            RECT 13.965 0.315 14.125 1.46 ;
-            RECT 14.475 0.86 14.635 2.625 ;
-            RECT 14.985 0.315 15.145 1.46 ;
-            RECT 15.495 0.86 15.655 2.625 ;
-            RECT 16.005 0.315 16.165 1.46 ;
-            RECT 16.515 0.86 16.675 2.625 ;
-            RECT 17.025 0.315 17.185 1.46 ;
-            RECT 12.945 0.315 17.185 0.525 ;
-            RECT 13.455 2.415 16.675 2.625 ;
-            RECT 17.135 1.995 17.565 2.205 ;
-            RECT 17.745 0.315 17.905 1.46 ;
-            RECT 18.255 0.86 18.415 2.625 ;
-            RECT 18.765 0.315 18.925 1.46 ;
-            RECT 19.275 0.86 19.435 2.625 ;
-            RECT 19.785 0.315 19.945 1.46 ;
-            RECT 20.295 0.86 20.455 2.625 ;
-            RECT 20.805 0.315 20.965 1.46 ;
-            RECT 21.315 0.86 21.475 2.625 ;
-            RECT 21.825 0.315 21.985 1.46 ;
-            RECT 17.745 0.315 21.985 0.525 ;
-            RECT 18.255 2.415 21.475 2.625 ;
-            RECT 22.545 0.315 22.705 1.46 ;
-            RECT 23.055 0.86 23.215 2.625 ;
-            RECT 23.565 0.315 23.725 1.46 ;
-            RECT 24.075 0.86 24.235 2.625 ;
-            RECT 24.585 0.315 24.745 1.46 ;
-            RECT 25.095 0.86 25.255 2.625 ;
-            RECT 25.605 0.315 25.765 1.46 ;
-            RECT 26.115 0.86 26.275 2.625 ;
-            RECT 26.625 0.315 26.785 1.46 ;
-            RECT 22.545 0.315 26.785 0.525 ;
-            RECT 23.055 2.415 26.275 2.625 ;
-            RECT 26.735 2.415 27.165 2.625 ;
-            RECT 27.345 0.315 27.505 1.755 ;
-            RECT 27.855 0.815 28.015 3.045 ;
-            RECT 28.365 0.315 28.525 1.755 ;
-            RECT 28.875 0.815 29.035 3.045 ;
-            RECT 29.385 0.315 29.545 1.755 ;
-            RECT 27.345 0.315 29.545 0.525 ;
-            RECT 27.855 2.835 29.035 3.045 ;
-            RECT 29.615 2.415 30.045 2.625 ;
-            RECT 30.225 0.315 30.385 1.755 ;
-            RECT 30.735 0.815 30.895 3.045 ;
-            RECT 31.245 0.315 31.405 1.755 ;
-            RECT 31.755 0.815 31.915 3.045 ;
-            RECT 32.265 0.315 32.425 1.755 ;
-            RECT 30.225 0.315 32.425 0.525 ;
-            RECT 30.735 2.835 31.915 3.045 ;
-            RECT 33.105 0.315 33.265 1.755 ;
-            RECT 33.615 0.815 33.775 3.045 ;
-            RECT 34.125 0.315 34.285 1.755 ;
-            RECT 34.635 0.815 34.795 3.045 ;
-            RECT 35.145 0.315 35.305 1.755 ;
-            RECT 33.105 0.315 35.305 0.525 ;
-            RECT 33.615 2.835 34.795 3.045 ;
-            RECT 35.985 0.315 36.145 1.755 ;
-            RECT 36.495 0.815 36.655 3.045 ;
-            RECT 37.005 0.315 37.165 1.755 ;
-            RECT 37.515 0.815 37.675 3.045 ;
-            RECT 38.025 0.315 38.185 1.755 ;
-            RECT 35.985 0.315 38.185 0.525 ;
-            RECT 36.495 2.835 37.675 3.045 ;
-            RECT 0.335 5.775 0.765 5.985 ;
-            RECT 1.505 5.355 1.665 6.755 ;
-            RECT 1.265 5.355 1.695 5.565 ;
-            RECT 2.255 5.775 2.685 5.985 ;
-            RECT 3.425 5.355 3.585 6.755 ;
-            RECT 3.185 5.355 3.615 5.565 ;
+            RECT 1.295 1.475 1.725 1.685 ;
+            RECT 1.905 0.6 2.065 1.685 ;
+            RECT 4.665 0.6 4.825 1.685 ;
+            RECT 7.425 0.6 7.585 1.685 ;
+            RECT 10.185 0.6 10.345 1.685 ;
+            RECT 1.905 1.475 10.345 1.685 ;
+            RECT 0.815 5.875 1.245 6.085 ;
+            RECT 0.915 6.44 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.7 ;
+            RECT 1.935 6.44 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.7 ;
+            RECT 2.955 6.44 3.115 7.12 ;
+            RECT 3.465 5.875 3.625 6.7 ;
+            RECT 3.975 6.44 4.135 7.12 ;
+            RECT 4.485 5.875 4.645 6.7 ;
+            RECT 4.995 6.44 5.155 7.12 ;
+            RECT 5.505 5.875 5.665 6.7 ;
+            RECT 6.015 6.44 6.175 7.12 ;
+            RECT 6.525 5.875 6.685 6.7 ;
+            RECT 7.035 6.44 7.195 7.12 ;
+            RECT 1.425 5.875 6.685 6.085 ;
+            RECT 0.915 6.91 7.195 7.12 ;
+            RECT 7.535 5.875 7.965 6.085 ;
+            RECT 7.635 6.44 7.795 7.12 ;
+            RECT 8.145 5.875 8.305 6.7 ;
+            RECT 8.655 6.44 8.815 7.12 ;
+            RECT 9.165 5.875 9.325 6.7 ;
+            RECT 9.675 6.44 9.835 7.12 ;
+            RECT 10.185 5.875 10.345 6.7 ;
+            RECT 10.695 6.44 10.855 7.12 ;
+            RECT 11.205 5.875 11.365 6.7 ;
+            RECT 11.715 6.44 11.875 7.12 ;
+            RECT 12.225 5.875 12.385 6.7 ;
+            RECT 12.735 6.44 12.895 7.12 ;
+            RECT 13.245 5.875 13.405 6.7 ;
+            RECT 13.755 6.44 13.915 7.12 ;
+            RECT 8.145 5.875 13.405 6.085 ;
+            RECT 7.635 6.91 13.915 7.12 ;
+            RECT 12.335 1.475 12.765 1.685 ;
+            RECT 12.435 0.44 12.595 1.175 ;
+            RECT 12.945 0.915 13.105 1.685 ;
+            RECT 13.455 0.44 13.615 1.175 ;
+            RECT 13.965 0.915 14.125 1.685 ;
+            RECT 14.475 0.44 14.635 1.175 ;
+            RECT 14.985 0.915 15.145 1.685 ;
+            RECT 15.495 0.44 15.655 1.175 ;
+            RECT 16.005 0.915 16.165 1.685 ;
+            RECT 16.515 0.44 16.675 1.175 ;
+            RECT 17.025 0.915 17.185 1.685 ;
+            RECT 17.535 0.44 17.695 1.175 ;
+            RECT 18.045 0.915 18.205 1.685 ;
+            RECT 18.555 0.44 18.715 1.175 ;
+            RECT 19.065 0.915 19.225 1.685 ;
+            RECT 19.575 0.44 19.735 1.175 ;
+            RECT 20.085 0.915 20.245 1.685 ;
+            RECT 20.595 0.44 20.755 1.175 ;
+            RECT 12.945 1.475 20.245 1.685 ;
+            RECT 12.435 0.44 20.755 0.65 ;
+            RECT 21.455 1.475 21.885 1.685 ;
+            RECT 21.555 0.44 21.715 1.175 ;
+            RECT 22.065 0.915 22.225 1.685 ;
+            RECT 22.575 0.44 22.735 1.175 ;
+            RECT 23.085 0.915 23.245 1.685 ;
+            RECT 23.595 0.44 23.755 1.175 ;
+            RECT 24.105 0.915 24.265 1.685 ;
+            RECT 24.615 0.44 24.775 1.175 ;
+            RECT 25.125 0.915 25.285 1.685 ;
+            RECT 25.635 0.44 25.795 1.175 ;
+            RECT 26.145 0.915 26.305 1.685 ;
+            RECT 26.655 0.44 26.815 1.175 ;
+            RECT 27.165 0.915 27.325 1.685 ;
+            RECT 27.675 0.44 27.835 1.175 ;
+            RECT 28.185 0.915 28.345 1.685 ;
+            RECT 28.695 0.44 28.855 1.175 ;
+            RECT 29.205 0.915 29.365 1.685 ;
+            RECT 29.715 0.44 29.875 1.175 ;
+            RECT 22.065 1.475 29.365 1.685 ;
+            RECT 21.555 0.44 29.875 0.65 ;
+            RECT 14.355 6.385 14.515 7.12 ;
+            RECT 14.865 5.875 15.025 6.645 ;
+            RECT 15.375 6.385 15.535 7.12 ;
+            RECT 15.885 5.875 16.045 6.645 ;
+            RECT 16.395 6.385 16.555 7.12 ;
+            RECT 16.905 5.875 17.065 6.645 ;
+            RECT 17.415 6.385 17.575 7.12 ;
+            RECT 17.925 5.875 18.085 6.645 ;
+            RECT 18.435 6.385 18.595 7.12 ;
+            RECT 18.945 5.875 19.105 6.645 ;
+            RECT 19.455 6.385 19.615 7.12 ;
+            RECT 19.965 5.875 20.125 6.645 ;
+            RECT 20.475 6.385 20.635 7.12 ;
+            RECT 20.985 5.875 21.145 6.645 ;
+            RECT 21.495 6.385 21.655 7.12 ;
+            RECT 22.005 5.875 22.165 6.645 ;
+            RECT 22.515 6.385 22.675 7.12 ;
+            RECT 14.865 5.875 22.165 6.085 ;
+            RECT 14.355 6.91 22.675 7.12 ;
+            RECT 23.375 5.875 23.805 6.085 ;
+            RECT 23.475 6.42 23.635 7.12 ;
+            RECT 23.985 5.875 24.145 6.68 ;
+            RECT 24.495 6.42 24.655 7.12 ;
+            RECT 25.005 5.875 25.165 6.68 ;
+            RECT 25.515 6.42 25.675 7.12 ;
+            RECT 26.025 5.875 26.185 6.68 ;
+            RECT 26.535 6.42 26.695 7.12 ;
+            RECT 27.045 5.875 27.205 6.68 ;
+            RECT 27.555 6.42 27.715 7.12 ;
+            RECT 28.065 5.875 28.225 6.68 ;
+            RECT 28.575 6.42 28.735 7.12 ;
+            RECT 29.085 5.875 29.245 6.68 ;
+            RECT 29.595 6.42 29.755 7.12 ;
+            RECT 23.985 5.875 29.245 6.085 ;
+            RECT 23.475 6.91 29.755 7.12 ;
+            RECT 0.815 5.05 1.245 5.26 ;
+            RECT 1.425 4.38 1.585 5.26 ;
+            RECT 1.425 5.05 2.065 5.26 ;
+            RECT 30.095 5.875 30.525 6.085 ;
+            RECT 30.195 6.42 30.355 7.12 ;
+            RECT 30.705 5.875 30.865 6.68 ;
+            RECT 31.215 6.42 31.375 7.12 ;
+            RECT 31.725 5.875 31.885 6.68 ;
+            RECT 32.235 6.42 32.395 7.12 ;
+            RECT 32.745 5.875 32.905 6.68 ;
+            RECT 33.255 6.42 33.415 7.12 ;
+            RECT 33.765 5.875 33.925 6.68 ;
+            RECT 34.275 6.42 34.435 7.12 ;
+            RECT 34.785 5.875 34.945 6.68 ;
+            RECT 35.295 6.42 35.455 7.12 ;
+            RECT 35.805 5.875 35.965 6.68 ;
+            RECT 36.315 6.42 36.475 7.12 ;
+            RECT 30.705 5.875 35.965 6.085 ;
+            RECT 30.195 6.91 36.475 7.12 ;
+            RECT 2.255 5.05 2.685 5.26 ;
+            RECT 2.865 4.38 3.025 5.26 ;
+            RECT 2.865 5.05 3.505 5.26 ;
+            RECT 30.675 0.44 30.835 1.14 ;
+            RECT 31.185 0.88 31.345 1.685 ;
+            RECT 31.695 0.44 31.855 1.14 ;
+            RECT 32.205 0.88 32.365 1.685 ;
+            RECT 32.715 0.44 32.875 1.14 ;
+            RECT 33.225 0.88 33.385 1.685 ;
+            RECT 33.735 0.44 33.895 1.14 ;
+            RECT 34.245 0.88 34.405 1.685 ;
+            RECT 34.755 0.44 34.915 1.14 ;
+            RECT 35.265 0.88 35.425 1.685 ;
+            RECT 35.775 0.44 35.935 1.14 ;
+            RECT 36.285 0.88 36.445 1.685 ;
+            RECT 36.795 0.44 36.955 1.14 ;
+            RECT 31.185 1.475 36.445 1.685 ;
+            RECT 30.675 0.44 36.955 0.65 ;
+            RECT 37.395 0.44 37.555 1.14 ;
+            RECT 37.905 0.88 38.065 1.685 ;
+            RECT 38.415 0.44 38.575 1.14 ;
+            RECT 38.925 0.88 39.085 1.685 ;
+            RECT 39.435 0.44 39.595 1.14 ;
+            RECT 39.945 0.88 40.105 1.685 ;
+            RECT 40.455 0.44 40.615 1.14 ;
+            RECT 40.965 0.88 41.125 1.685 ;
+            RECT 41.475 0.44 41.635 1.14 ;
+            RECT 41.985 0.88 42.145 1.685 ;
+            RECT 42.495 0.44 42.655 1.14 ;
+            RECT 43.005 0.88 43.165 1.685 ;
+            RECT 43.515 0.44 43.675 1.14 ;
+            RECT 37.905 1.475 43.165 1.685 ;
+            RECT 37.395 0.44 43.675 0.65 ;
         LAYER Metal2 ;
-            RECT 29.66 1.115 29.86 2.665 ;
-            RECT 30.14 1.115 30.34 3.505 ;
-            RECT 26.78 2.37 26.98 3.09 ;
-            RECT 27.74 2.795 27.94 3.215 ;
-            RECT 17.18 1.955 17.38 3.925 ;
-            RECT 12.38 1.955 12.58 4.345 ;
-            RECT 9.5 1.955 9.7 4.765 ;
-            RECT 31.1 4.345 31.3 4.765 ;
-            RECT 6.62 1.955 6.82 5.185 ;
-            RECT 30.62 4.345 30.82 5.185 ;
-            RECT 4.7 0.695 4.9 2.665 ;
-            RECT 9.02 0.27 9.22 0.99 ;
-            RECT 10.46 0.27 10.66 0.99 ;
-            RECT 0.38 0.275 0.58 2.245 ;
-            RECT 0.38 5.735 0.58 7.285 ;
-            RECT 2.3 5.735 2.5 7.285 ;
-            RECT 25.82 2.375 26.02 6.025 ;
-            RECT 33.5 0.275 33.7 6.025 ;
-            RECT 11.42 0.695 11.62 2.665 ;
-            RECT 13.34 0.27 13.54 0.99 ;
-            RECT 18.14 0.27 18.34 0.99 ;
-            RECT 16.22 1.95 16.42 2.67 ;
-            RECT 29.18 0.275 29.38 2.245 ;
-            RECT 30.62 0.27 30.82 0.99 ;
-            RECT 8.54 1.115 8.74 2.665 ;
-            RECT 22.94 0.275 23.14 1.405 ;
-            RECT 21.02 2.375 21.22 6.445 ;
-            RECT 36.38 0.275 36.58 6.445 ;
-            RECT 3.26 5.1 3.46 5.82 ;
-            RECT 28.7 1.535 28.9 5.605 ;
-            RECT 33.98 1.535 34.18 3.505 ;
-            RECT 1.34 5.315 1.54 6.865 ;
-            RECT 31.58 2.795 31.78 6.865 ;
-            RECT 36.86 2.795 37.06 5.605 ;
+            RECT 30.14 4.055 30.34 6.125 ;
+            RECT 4.7 3.215 4.9 5.605 ;
+            RECT 23.42 5.315 23.62 6.125 ;
+            RECT 16.7 4.345 16.9 4.765 ;
+            RECT 21.5 1.435 21.7 4.765 ;
+            RECT 12.38 1.435 12.58 3.505 ;
+            RECT 7.58 5.57 7.78 6.29 ;
+            RECT 27.74 4.345 27.94 6.025 ;
+            RECT 0.86 5.57 1.06 6.29 ;
+            RECT 1.34 2.375 1.54 6.025 ;
+            RECT 17.18 2.375 17.38 3.505 ;
+            RECT 6.62 1.435 6.82 7.285 ;
+            RECT 8.06 6.57 8.26 7.29 ;
+            RECT 1.34 0.275 1.54 1.825 ;
+            RECT 0.86 2.795 1.06 5.3 ;
+            RECT 2.3 2.795 2.5 5.3 ;
+            RECT 21.02 4.895 21.22 6.125 ;
+            RECT 31.1 0.275 31.3 5.185 ;
+            RECT 12.86 0.275 13.06 6.125 ;
+            RECT 21.98 0.27 22.18 0.99 ;
+            RECT 19.58 1.27 19.78 1.99 ;
+            RECT 29.18 1.535 29.38 7.285 ;
+            RECT 30.62 6.57 30.82 7.29 ;
+            RECT 6.14 5.73 6.34 6.45 ;
+            RECT 14.78 6.155 14.98 7.285 ;
+            RECT 28.7 1.11 28.9 1.83 ;
+            RECT 37.82 0.275 38.02 1.405 ;
+            RECT 1.82 3.635 2.02 5.3 ;
+            RECT 28.7 3.215 28.9 6.125 ;
+            RECT 35.9 1.435 36.1 3.505 ;
+            RECT 3.26 4.735 3.46 5.46 ;
+            RECT 7.1 4.895 7.3 7.285 ;
+            RECT 29.66 5.735 29.86 7.285 ;
+            RECT 35.42 5.57 35.62 6.29 ;
+            RECT 38.3 4.345 38.5 6.025 ;
+            RECT 39.74 1.435 39.94 6.025 ;
         LAYER Metal3 ;
-            RECT 29.615 1.16 30.385 1.36 ;
-            RECT 28.175 3.26 30.385 3.46 ;
-            RECT 26.735 2.84 27.985 3.04 ;
-            RECT 17.135 3.68 29.905 3.88 ;
-            RECT 12.335 4.1 29.425 4.3 ;
-            RECT 9.455 4.52 31.345 4.72 ;
-            RECT 6.575 4.94 30.865 5.14 ;
-            RECT 4.655 0.74 10.705 0.94 ;
-            RECT 25.775 5.78 33.745 5.98 ;
-            RECT 11.375 0.74 18.385 0.94 ;
-            RECT 29.135 0.74 30.865 0.94 ;
-            RECT 16.175 2 29.425 2.2 ;
-            RECT 8.495 1.16 23.185 1.36 ;
-            RECT 20.975 6.2 36.625 6.4 ;
-            RECT 28.655 1.58 34.225 1.78 ;
-            RECT 32.495 3.26 34.225 3.46 ;
-            RECT 3.215 5.36 28.945 5.56 ;
-            RECT 31.535 4.1 32.305 4.3 ;
-            RECT 31.535 5.36 37.105 5.56 ;
-            RECT 1.295 6.62 31.825 6.82 ;
+            RECT 5.615 4.1 30.385 4.3 ;
+            RECT 4.655 3.26 5.425 3.46 ;
+            RECT 4.655 5.36 23.665 5.56 ;
+            RECT 16.655 4.52 21.745 4.72 ;
+            RECT 12.335 3.26 16.465 3.46 ;
+            RECT 7.535 5.78 27.985 5.98 ;
+            RECT 1.295 2.42 17.425 2.62 ;
+            RECT 17.135 3.26 27.505 3.46 ;
+            RECT 0.815 5.78 1.585 5.98 ;
+            RECT 6.575 6.62 8.305 6.82 ;
+            RECT 20.975 4.94 31.345 5.14 ;
+            RECT 12.815 0.74 22.225 0.94 ;
+            RECT 19.535 1.58 29.425 1.78 ;
+            RECT 29.135 6.62 30.865 6.82 ;
+            RECT 6.095 6.2 15.025 6.4 ;
+            RECT 28.655 1.16 38.065 1.36 ;
+            RECT 28.655 3.26 39.025 3.46 ;
+            RECT 1.775 3.68 28.945 3.88 ;
+            RECT 3.215 4.94 7.345 5.14 ;
+            RECT 29.615 5.78 39.985 5.98 ;
+            RECT 7.055 7.04 29.905 7.24 ;
     END
 END mcml_ao21_x1
 END LIBRARY

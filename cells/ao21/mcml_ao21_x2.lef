@@ -8,7 +8,7 @@ MACRO mcml_ao21_x2
     CLASS CORE  ;
     FOREIGN mcml_ao21_x2 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 69.12 BY 7.56 ;
+    SIZE 83.52 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A_P
@@ -16,7 +16,7 @@ MACRO mcml_ao21_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 51.26 3.215 51.46 4.345 ;
+                RECT 50.3 3.215 50.5 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_ao21_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 51.74 3.215 51.94 4.345 ;
+                RECT 50.78 3.215 50.98 4.345 ;
         END
     END A_N
     PIN B_P
@@ -32,7 +32,7 @@ MACRO mcml_ao21_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 52.7 3.215 52.9 4.345 ;
+                RECT 51.74 3.215 51.94 4.345 ;
         END
     END B_P
     PIN B_N
@@ -40,7 +40,7 @@ MACRO mcml_ao21_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 53.18 3.215 53.38 4.345 ;
+                RECT 52.22 3.215 52.42 4.345 ;
         END
     END B_N
     PIN C_P
@@ -48,7 +48,7 @@ MACRO mcml_ao21_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 54.14 3.215 54.34 4.345 ;
+                RECT 53.18 3.215 53.38 4.345 ;
         END
     END C_P
     PIN C_N
@@ -56,7 +56,7 @@ MACRO mcml_ao21_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 54.62 3.215 54.82 4.345 ;
+                RECT 53.66 3.215 53.86 4.345 ;
         END
     END C_N
     PIN Z_P
@@ -64,7 +64,7 @@ MACRO mcml_ao21_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 55.58 3.215 55.78 4.345 ;
+                RECT 61.82 3.215 62.02 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -72,7 +72,7 @@ MACRO mcml_ao21_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 56.06 3.215 56.26 4.345 ;
+                RECT 62.3 3.215 62.5 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -81,18 +81,23 @@ MACRO mcml_ao21_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 69.12 0.105 ;
-                RECT -0.105 -0.105 69.225 0.105 ;
-                RECT -0.105 3.225 69.225 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 69.015 -0.105 69.225 3.435 ;
-                RECT -0.105 3.225 69.225 3.465 ;
-                RECT 0.945 0 1.105 1.655 ;
-                RECT 3.705 0 3.865 1.655 ;
-                RECT 6.465 0 6.625 1.655 ;
-                RECT 9.225 0 9.385 1.655 ;
-                RECT 11.985 0 12.145 1.655 ;
-                RECT 0.945 0.315 12.145 0.525 ;
+                RECT 0 -0.22 83.52 0.22 ;
+                RECT 0 7.34 83.52 7.78 ;
+                RECT 0.09 1.865 83.43 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 83.22 0 83.43 2.075 ;
+                RECT 0.09 5.485 83.43 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 83.22 5.59 83.43 7.665 ;
+                RECT 0.525 0 0.685 0.86 ;
+                RECT 3.285 0 3.445 0.86 ;
+                RECT 6.045 0 6.205 0.86 ;
+                RECT 8.805 0 8.965 0.86 ;
+                RECT 11.565 0 11.725 0.86 ;
+                RECT 14.325 0 14.485 0.86 ;
+                RECT 17.085 0 17.245 0.86 ;
+                RECT 19.845 0 20.005 0.86 ;
+                RECT 22.605 0 22.765 0.86 ;
         END
     END VSS
     PIN VDD
@@ -101,27 +106,20 @@ MACRO mcml_ao21_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 69.12 7.665 ;
-                RECT -0.105 4.005 69.225 4.215 ;
-                RECT -0.105 7.455 69.225 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 69.015 4.005 69.225 7.665 ;
-                RECT -0.105 4.005 69.225 4.305 ;
-                RECT 40.175 1.995 40.605 2.205 ;
-                RECT 58.895 2.415 59.325 2.625 ;
-                RECT 63.695 2.415 64.125 2.625 ;
-                RECT 0.945 6.495 1.105 7.56 ;
-                RECT 2.065 6.495 2.225 7.56 ;
-                RECT 0.945 7.035 2.225 7.245 ;
-                RECT 2.865 6.495 3.025 7.56 ;
-                RECT 3.985 6.495 4.145 7.56 ;
-                RECT 2.865 7.035 4.145 7.245 ;
+                RECT 0 3.56 83.52 4 ;
+                RECT 26.735 5.875 27.165 6.085 ;
+                RECT 0.865 3.78 1.025 4.64 ;
+                RECT 1.985 3.78 2.145 4.64 ;
+                RECT 2.785 3.78 2.945 4.64 ;
+                RECT 3.905 3.78 4.065 4.64 ;
+                RECT 57.935 1.475 58.365 1.685 ;
+                RECT 69.935 5.875 70.365 6.085 ;
             LAYER Metal2 ;
-                RECT 40.22 1.955 40.42 4.345 ;
-                RECT 58.94 2.16 59.14 2.88 ;
-                RECT 63.74 2.16 63.94 2.88 ;
+                RECT 26.78 1.955 26.98 6.125 ;
+                RECT 57.98 1.435 58.18 2.245 ;
+                RECT 69.98 1.955 70.18 6.125 ;
             LAYER Metal3 ;
-                RECT 40.175 2.42 63.985 2.62 ;
+                RECT 26.735 2 70.225 2.2 ;
         END
     END VDD
     PIN VN
@@ -130,7 +128,7 @@ MACRO mcml_ao21_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 69.12 0.52 ;
+                RECT 0 0.32 83.52 0.52 ;
         END
     END VN
     PIN VP
@@ -139,203 +137,356 @@ MACRO mcml_ao21_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 69.12 7.24 ;
+                RECT 0 2.84 83.52 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.335 1.995 0.765 2.205 ;
-            RECT 2.325 0.715 2.485 2.625 ;
-            RECT 5.085 0.715 5.245 2.625 ;
-            RECT 7.845 0.715 8.005 2.625 ;
-            RECT 10.605 0.715 10.765 2.625 ;
-            RECT 2.325 2.415 10.765 2.625 ;
-            RECT 12.335 1.995 12.765 2.205 ;
-            RECT 12.945 0.315 13.105 1.705 ;
-            RECT 13.455 0.765 13.615 2.625 ;
-            RECT 13.965 0.315 14.125 1.705 ;
-            RECT 14.475 0.765 14.635 2.625 ;
-            RECT 14.985 0.315 15.145 1.705 ;
-            RECT 15.495 0.765 15.655 2.625 ;
-            RECT 16.005 0.315 16.165 1.705 ;
-            RECT 16.515 0.765 16.675 2.625 ;
-            RECT 17.025 0.315 17.185 1.705 ;
-            RECT 12.945 0.315 17.185 0.525 ;
-            RECT 13.455 2.415 16.675 2.625 ;
-            RECT 17.135 1.995 17.565 2.205 ;
-            RECT 17.745 0.315 17.905 1.705 ;
-            RECT 18.255 0.765 18.415 2.625 ;
-            RECT 18.765 0.315 18.925 1.705 ;
-            RECT 19.275 0.765 19.435 2.625 ;
-            RECT 19.785 0.315 19.945 1.705 ;
-            RECT 20.295 0.765 20.455 2.625 ;
-            RECT 20.805 0.315 20.965 1.705 ;
-            RECT 21.315 0.765 21.475 2.625 ;
-            RECT 21.825 0.315 21.985 1.705 ;
-            RECT 17.745 0.315 21.985 0.525 ;
-            RECT 18.255 2.415 21.475 2.625 ;
-            RECT 21.935 1.995 22.365 2.205 ;
-            RECT 22.545 0.315 22.705 1.46 ;
-            RECT 23.055 0.86 23.215 2.625 ;
-            RECT 23.565 0.315 23.725 1.46 ;
-            RECT 24.075 0.86 24.235 2.625 ;
-            RECT 24.585 0.315 24.745 1.46 ;
-            RECT 25.095 0.86 25.255 2.625 ;
-            RECT 25.605 0.315 25.765 1.46 ;
-            RECT 26.115 0.86 26.275 2.625 ;
-            RECT 26.625 0.315 26.785 1.46 ;
-            RECT 27.135 0.86 27.295 2.625 ;
-            RECT 27.645 0.315 27.805 1.46 ;
-            RECT 28.155 0.86 28.315 2.625 ;
-            RECT 28.665 0.315 28.825 1.46 ;
-            RECT 29.175 0.86 29.335 2.625 ;
-            RECT 29.685 0.315 29.845 1.46 ;
-            RECT 30.195 0.86 30.355 2.625 ;
-            RECT 30.705 0.315 30.865 1.46 ;
-            RECT 22.545 0.315 30.865 0.525 ;
-            RECT 23.055 2.415 30.355 2.625 ;
-            RECT 31.055 1.995 31.485 2.205 ;
-            RECT 31.665 0.315 31.825 1.46 ;
-            RECT 32.175 0.86 32.335 2.625 ;
-            RECT 32.685 0.315 32.845 1.46 ;
-            RECT 33.195 0.86 33.355 2.625 ;
-            RECT 33.705 0.315 33.865 1.46 ;
-            RECT 34.215 0.86 34.375 2.625 ;
-            RECT 34.725 0.315 34.885 1.46 ;
-            RECT 35.235 0.86 35.395 2.625 ;
-            RECT 35.745 0.315 35.905 1.46 ;
-            RECT 36.255 0.86 36.415 2.625 ;
-            RECT 36.765 0.315 36.925 1.46 ;
-            RECT 37.275 0.86 37.435 2.625 ;
-            RECT 37.785 0.315 37.945 1.46 ;
-            RECT 38.295 0.86 38.455 2.625 ;
-            RECT 38.805 0.315 38.965 1.46 ;
-            RECT 39.315 0.86 39.475 2.625 ;
-            RECT 39.825 0.315 39.985 1.46 ;
-            RECT 31.665 0.315 39.985 0.525 ;
-            RECT 32.175 2.415 39.475 2.625 ;
-            RECT 40.785 0.315 40.945 1.46 ;
-            RECT 41.295 0.86 41.455 2.625 ;
-            RECT 41.805 0.315 41.965 1.46 ;
-            RECT 42.315 0.86 42.475 2.625 ;
-            RECT 42.825 0.315 42.985 1.46 ;
-            RECT 43.335 0.86 43.495 2.625 ;
-            RECT 43.845 0.315 44.005 1.46 ;
-            RECT 44.355 0.86 44.515 2.625 ;
-            RECT 44.865 0.315 45.025 1.46 ;
-            RECT 45.375 0.86 45.535 2.625 ;
-            RECT 45.885 0.315 46.045 1.46 ;
-            RECT 46.395 0.86 46.555 2.625 ;
-            RECT 46.905 0.315 47.065 1.46 ;
-            RECT 47.415 0.86 47.575 2.625 ;
-            RECT 47.925 0.315 48.085 1.46 ;
-            RECT 48.435 0.86 48.595 2.625 ;
-            RECT 48.945 0.315 49.105 1.46 ;
-            RECT 40.785 0.315 49.105 0.525 ;
-            RECT 41.295 2.415 48.595 2.625 ;
-            RECT 49.295 2.415 49.725 2.625 ;
-            RECT 49.905 0.315 50.065 1.755 ;
-            RECT 50.415 0.815 50.575 3.045 ;
-            RECT 50.925 0.315 51.085 1.755 ;
-            RECT 51.435 0.815 51.595 3.045 ;
-            RECT 51.945 0.315 52.105 1.755 ;
-            RECT 52.455 0.815 52.615 3.045 ;
-            RECT 52.965 0.315 53.125 1.755 ;
-            RECT 53.475 0.815 53.635 3.045 ;
-            RECT 53.985 0.315 54.145 1.755 ;
-            RECT 49.905 0.315 54.145 0.525 ;
-            RECT 50.415 2.835 53.635 3.045 ;
-            RECT 54.095 2.415 54.525 2.625 ;
-            RECT 54.705 0.315 54.865 1.755 ;
-            RECT 55.215 0.815 55.375 3.045 ;
-            RECT 55.725 0.315 55.885 1.755 ;
-            RECT 56.235 0.815 56.395 3.045 ;
-            RECT 56.745 0.315 56.905 1.755 ;
-            RECT 57.255 0.815 57.415 3.045 ;
-            RECT 57.765 0.315 57.925 1.755 ;
-            RECT 58.275 0.815 58.435 3.045 ;
-            RECT 58.785 0.315 58.945 1.755 ;
-            RECT 54.705 0.315 58.945 0.525 ;
-            RECT 55.215 2.835 58.435 3.045 ;
-            RECT 59.505 0.315 59.665 1.755 ;
-            RECT 60.015 0.815 60.175 3.045 ;
-            RECT 60.525 0.315 60.685 1.755 ;
-            RECT 61.035 0.815 61.195 3.045 ;
-            RECT 61.545 0.315 61.705 1.755 ;
-            RECT 62.055 0.815 62.215 3.045 ;
-            RECT 62.565 0.315 62.725 1.755 ;
-            RECT 63.075 0.815 63.235 3.045 ;
-            RECT 63.585 0.315 63.745 1.755 ;
-            RECT 59.505 0.315 63.745 0.525 ;
-            RECT 60.015 2.835 63.235 3.045 ;
-            RECT 64.305 0.315 64.465 1.755 ;
-            RECT 64.815 0.815 64.975 3.045 ;
-            RECT 65.325 0.315 65.485 1.755 ;
-            RECT 65.835 0.815 65.995 3.045 ;
-            RECT 66.345 0.315 66.505 1.755 ;
-            RECT 66.855 0.815 67.015 3.045 ;
-            RECT 67.365 0.315 67.525 1.755 ;
-            RECT 67.875 0.815 68.035 3.045 ;
-            RECT 68.385 0.315 68.545 1.755 ;
-            RECT 64.305 0.315 68.545 0.525 ;
-            RECT 64.815 2.835 68.035 3.045 ;
-            RECT 0.335 5.775 0.765 5.985 ;
-            RECT 1.505 5.355 1.665 6.755 ;
-            RECT 1.265 5.355 1.695 5.565 ;
-            RECT 2.255 5.775 2.685 5.985 ;
-            RECT 3.425 5.355 3.585 6.755 ;
-            RECT 3.185 5.355 3.615 5.565 ;
+            RECT 1.295 1.475 1.725 1.685 ;
+            RECT 1.905 0.6 2.065 1.685 ;
+            RECT 4.665 0.6 4.825 1.685 ;
+            RECT 7.425 0.6 7.585 1.685 ;
+            RECT 10.185 0.6 10.345 1.685 ;
+            RECT 12.945 0.6 13.105 1.685 ;
+            RECT 15.705 0.6 15.865 1.685 ;
+            RECT 18.465 0.6 18.625 1.685 ;
+            RECT 21.225 0.6 21.385 1.685 ;
+            RECT 1.905 1.475 21.385 1.685 ;
+            RECT 0.815 5.875 1.245 6.085 ;
+            RECT 0.915 6.44 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.7 ;
+            RECT 1.935 6.44 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.7 ;
+            RECT 2.955 6.44 3.115 7.12 ;
+            RECT 3.465 5.875 3.625 6.7 ;
+            RECT 3.975 6.44 4.135 7.12 ;
+            RECT 4.485 5.875 4.645 6.7 ;
+            RECT 4.995 6.44 5.155 7.12 ;
+            RECT 5.505 5.875 5.665 6.7 ;
+            RECT 6.015 6.44 6.175 7.12 ;
+            RECT 6.525 5.875 6.685 6.7 ;
+            RECT 7.035 6.44 7.195 7.12 ;
+            RECT 7.545 5.875 7.705 6.7 ;
+            RECT 8.055 6.44 8.215 7.12 ;
+            RECT 8.565 5.875 8.725 6.7 ;
+            RECT 9.075 6.44 9.235 7.12 ;
+            RECT 9.585 5.875 9.745 6.7 ;
+            RECT 10.095 6.44 10.255 7.12 ;
+            RECT 10.605 5.875 10.765 6.7 ;
+            RECT 11.115 6.44 11.275 7.12 ;
+            RECT 11.625 5.875 11.785 6.7 ;
+            RECT 12.135 6.44 12.295 7.12 ;
+            RECT 12.645 5.875 12.805 6.7 ;
+            RECT 13.155 6.44 13.315 7.12 ;
+            RECT 1.425 5.875 12.805 6.085 ;
+            RECT 0.915 6.91 13.315 7.12 ;
+            RECT 13.775 5.875 14.205 6.085 ;
+            RECT 13.875 6.44 14.035 7.12 ;
+            RECT 14.385 5.875 14.545 6.7 ;
+            RECT 14.895 6.44 15.055 7.12 ;
+            RECT 15.405 5.875 15.565 6.7 ;
+            RECT 15.915 6.44 16.075 7.12 ;
+            RECT 16.425 5.875 16.585 6.7 ;
+            RECT 16.935 6.44 17.095 7.12 ;
+            RECT 17.445 5.875 17.605 6.7 ;
+            RECT 17.955 6.44 18.115 7.12 ;
+            RECT 18.465 5.875 18.625 6.7 ;
+            RECT 18.975 6.44 19.135 7.12 ;
+            RECT 19.485 5.875 19.645 6.7 ;
+            RECT 19.995 6.44 20.155 7.12 ;
+            RECT 20.505 5.875 20.665 6.7 ;
+            RECT 21.015 6.44 21.175 7.12 ;
+            RECT 21.525 5.875 21.685 6.7 ;
+            RECT 22.035 6.44 22.195 7.12 ;
+            RECT 22.545 5.875 22.705 6.7 ;
+            RECT 23.055 6.44 23.215 7.12 ;
+            RECT 23.565 5.875 23.725 6.7 ;
+            RECT 24.075 6.44 24.235 7.12 ;
+            RECT 24.585 5.875 24.745 6.7 ;
+            RECT 25.095 6.44 25.255 7.12 ;
+            RECT 25.605 5.875 25.765 6.7 ;
+            RECT 26.115 6.44 26.275 7.12 ;
+            RECT 14.385 5.875 25.765 6.085 ;
+            RECT 13.875 6.91 26.275 7.12 ;
+            RECT 23.375 1.475 23.805 1.685 ;
+            RECT 23.475 0.44 23.635 1.175 ;
+            RECT 23.985 0.915 24.145 1.685 ;
+            RECT 24.495 0.44 24.655 1.175 ;
+            RECT 25.005 0.915 25.165 1.685 ;
+            RECT 25.515 0.44 25.675 1.175 ;
+            RECT 26.025 0.915 26.185 1.685 ;
+            RECT 26.535 0.44 26.695 1.175 ;
+            RECT 27.045 0.915 27.205 1.685 ;
+            RECT 27.555 0.44 27.715 1.175 ;
+            RECT 28.065 0.915 28.225 1.685 ;
+            RECT 28.575 0.44 28.735 1.175 ;
+            RECT 29.085 0.915 29.245 1.685 ;
+            RECT 29.595 0.44 29.755 1.175 ;
+            RECT 30.105 0.915 30.265 1.685 ;
+            RECT 30.615 0.44 30.775 1.175 ;
+            RECT 31.125 0.915 31.285 1.685 ;
+            RECT 31.635 0.44 31.795 1.175 ;
+            RECT 32.145 0.915 32.305 1.685 ;
+            RECT 32.655 0.44 32.815 1.175 ;
+            RECT 33.165 0.915 33.325 1.685 ;
+            RECT 33.675 0.44 33.835 1.175 ;
+            RECT 34.185 0.915 34.345 1.685 ;
+            RECT 34.695 0.44 34.855 1.175 ;
+            RECT 35.205 0.915 35.365 1.685 ;
+            RECT 35.715 0.44 35.875 1.175 ;
+            RECT 36.225 0.915 36.385 1.685 ;
+            RECT 36.735 0.44 36.895 1.175 ;
+            RECT 37.245 0.915 37.405 1.685 ;
+            RECT 37.755 0.44 37.915 1.175 ;
+            RECT 38.265 0.915 38.425 1.685 ;
+            RECT 38.775 0.44 38.935 1.175 ;
+            RECT 39.285 0.915 39.445 1.685 ;
+            RECT 39.795 0.44 39.955 1.175 ;
+            RECT 23.985 1.475 39.445 1.685 ;
+            RECT 23.475 0.44 39.955 0.65 ;
+            RECT 40.655 1.475 41.085 1.685 ;
+            RECT 40.755 0.44 40.915 1.175 ;
+            RECT 41.265 0.915 41.425 1.685 ;
+            RECT 41.775 0.44 41.935 1.175 ;
+            RECT 42.285 0.915 42.445 1.685 ;
+            RECT 42.795 0.44 42.955 1.175 ;
+            RECT 43.305 0.915 43.465 1.685 ;
+            RECT 43.815 0.44 43.975 1.175 ;
+            RECT 44.325 0.915 44.485 1.685 ;
+            RECT 44.835 0.44 44.995 1.175 ;
+            RECT 45.345 0.915 45.505 1.685 ;
+            RECT 45.855 0.44 46.015 1.175 ;
+            RECT 46.365 0.915 46.525 1.685 ;
+            RECT 46.875 0.44 47.035 1.175 ;
+            RECT 47.385 0.915 47.545 1.685 ;
+            RECT 47.895 0.44 48.055 1.175 ;
+            RECT 48.405 0.915 48.565 1.685 ;
+            RECT 48.915 0.44 49.075 1.175 ;
+            RECT 49.425 0.915 49.585 1.685 ;
+            RECT 49.935 0.44 50.095 1.175 ;
+            RECT 50.445 0.915 50.605 1.685 ;
+            RECT 50.955 0.44 51.115 1.175 ;
+            RECT 51.465 0.915 51.625 1.685 ;
+            RECT 51.975 0.44 52.135 1.175 ;
+            RECT 52.485 0.915 52.645 1.685 ;
+            RECT 52.995 0.44 53.155 1.175 ;
+            RECT 53.505 0.915 53.665 1.685 ;
+            RECT 54.015 0.44 54.175 1.175 ;
+            RECT 54.525 0.915 54.685 1.685 ;
+            RECT 55.035 0.44 55.195 1.175 ;
+            RECT 55.545 0.915 55.705 1.685 ;
+            RECT 56.055 0.44 56.215 1.175 ;
+            RECT 56.565 0.915 56.725 1.685 ;
+            RECT 57.075 0.44 57.235 1.175 ;
+            RECT 41.265 1.475 56.725 1.685 ;
+            RECT 40.755 0.44 57.235 0.65 ;
+            RECT 26.835 6.385 26.995 7.12 ;
+            RECT 27.345 5.875 27.505 6.645 ;
+            RECT 27.855 6.385 28.015 7.12 ;
+            RECT 28.365 5.875 28.525 6.645 ;
+            RECT 28.875 6.385 29.035 7.12 ;
+            RECT 29.385 5.875 29.545 6.645 ;
+            RECT 29.895 6.385 30.055 7.12 ;
+            RECT 30.405 5.875 30.565 6.645 ;
+            RECT 30.915 6.385 31.075 7.12 ;
+            RECT 31.425 5.875 31.585 6.645 ;
+            RECT 31.935 6.385 32.095 7.12 ;
+            RECT 32.445 5.875 32.605 6.645 ;
+            RECT 32.955 6.385 33.115 7.12 ;
+            RECT 33.465 5.875 33.625 6.645 ;
+            RECT 33.975 6.385 34.135 7.12 ;
+            RECT 34.485 5.875 34.645 6.645 ;
+            RECT 34.995 6.385 35.155 7.12 ;
+            RECT 35.505 5.875 35.665 6.645 ;
+            RECT 36.015 6.385 36.175 7.12 ;
+            RECT 36.525 5.875 36.685 6.645 ;
+            RECT 37.035 6.385 37.195 7.12 ;
+            RECT 37.545 5.875 37.705 6.645 ;
+            RECT 38.055 6.385 38.215 7.12 ;
+            RECT 38.565 5.875 38.725 6.645 ;
+            RECT 39.075 6.385 39.235 7.12 ;
+            RECT 39.585 5.875 39.745 6.645 ;
+            RECT 40.095 6.385 40.255 7.12 ;
+            RECT 40.605 5.875 40.765 6.645 ;
+            RECT 41.115 6.385 41.275 7.12 ;
+            RECT 41.625 5.875 41.785 6.645 ;
+            RECT 42.135 6.385 42.295 7.12 ;
+            RECT 42.645 5.875 42.805 6.645 ;
+            RECT 43.155 6.385 43.315 7.12 ;
+            RECT 27.345 5.875 42.805 6.085 ;
+            RECT 26.835 6.91 43.315 7.12 ;
+            RECT 44.015 5.875 44.445 6.085 ;
+            RECT 44.115 6.42 44.275 7.12 ;
+            RECT 44.625 5.875 44.785 6.68 ;
+            RECT 45.135 6.42 45.295 7.12 ;
+            RECT 45.645 5.875 45.805 6.68 ;
+            RECT 46.155 6.42 46.315 7.12 ;
+            RECT 46.665 5.875 46.825 6.68 ;
+            RECT 47.175 6.42 47.335 7.12 ;
+            RECT 47.685 5.875 47.845 6.68 ;
+            RECT 48.195 6.42 48.355 7.12 ;
+            RECT 48.705 5.875 48.865 6.68 ;
+            RECT 49.215 6.42 49.375 7.12 ;
+            RECT 49.725 5.875 49.885 6.68 ;
+            RECT 50.235 6.42 50.395 7.12 ;
+            RECT 50.745 5.875 50.905 6.68 ;
+            RECT 51.255 6.42 51.415 7.12 ;
+            RECT 51.765 5.875 51.925 6.68 ;
+            RECT 52.275 6.42 52.435 7.12 ;
+            RECT 52.785 5.875 52.945 6.68 ;
+            RECT 53.295 6.42 53.455 7.12 ;
+            RECT 53.805 5.875 53.965 6.68 ;
+            RECT 54.315 6.42 54.475 7.12 ;
+            RECT 54.825 5.875 54.985 6.68 ;
+            RECT 55.335 6.42 55.495 7.12 ;
+            RECT 55.845 5.875 56.005 6.68 ;
+            RECT 56.355 6.42 56.515 7.12 ;
+            RECT 44.625 5.875 56.005 6.085 ;
+            RECT 44.115 6.91 56.515 7.12 ;
+            RECT 0.815 5.05 1.245 5.26 ;
+            RECT 1.425 4.38 1.585 5.26 ;
+            RECT 1.425 5.05 2.065 5.26 ;
+            RECT 56.975 5.875 57.405 6.085 ;
+            RECT 57.075 6.42 57.235 7.12 ;
+            RECT 57.585 5.875 57.745 6.68 ;
+            RECT 58.095 6.42 58.255 7.12 ;
+            RECT 58.605 5.875 58.765 6.68 ;
+            RECT 59.115 6.42 59.275 7.12 ;
+            RECT 59.625 5.875 59.785 6.68 ;
+            RECT 60.135 6.42 60.295 7.12 ;
+            RECT 60.645 5.875 60.805 6.68 ;
+            RECT 61.155 6.42 61.315 7.12 ;
+            RECT 61.665 5.875 61.825 6.68 ;
+            RECT 62.175 6.42 62.335 7.12 ;
+            RECT 62.685 5.875 62.845 6.68 ;
+            RECT 63.195 6.42 63.355 7.12 ;
+            RECT 63.705 5.875 63.865 6.68 ;
+            RECT 64.215 6.42 64.375 7.12 ;
+            RECT 64.725 5.875 64.885 6.68 ;
+            RECT 65.235 6.42 65.395 7.12 ;
+            RECT 65.745 5.875 65.905 6.68 ;
+            RECT 66.255 6.42 66.415 7.12 ;
+            RECT 66.765 5.875 66.925 6.68 ;
+            RECT 67.275 6.42 67.435 7.12 ;
+            RECT 67.785 5.875 67.945 6.68 ;
+            RECT 68.295 6.42 68.455 7.12 ;
+            RECT 68.805 5.875 68.965 6.68 ;
+            RECT 69.315 6.42 69.475 7.12 ;
+            RECT 57.585 5.875 68.965 6.085 ;
+            RECT 57.075 6.91 69.475 7.12 ;
+            RECT 2.735 5.05 3.165 5.26 ;
+            RECT 3.345 4.38 3.505 5.26 ;
+            RECT 3.345 5.05 3.985 5.26 ;
+            RECT 58.035 0.44 58.195 1.14 ;
+            RECT 58.545 0.88 58.705 1.685 ;
+            RECT 59.055 0.44 59.215 1.14 ;
+            RECT 59.565 0.88 59.725 1.685 ;
+            RECT 60.075 0.44 60.235 1.14 ;
+            RECT 60.585 0.88 60.745 1.685 ;
+            RECT 61.095 0.44 61.255 1.14 ;
+            RECT 61.605 0.88 61.765 1.685 ;
+            RECT 62.115 0.44 62.275 1.14 ;
+            RECT 62.625 0.88 62.785 1.685 ;
+            RECT 63.135 0.44 63.295 1.14 ;
+            RECT 63.645 0.88 63.805 1.685 ;
+            RECT 64.155 0.44 64.315 1.14 ;
+            RECT 64.665 0.88 64.825 1.685 ;
+            RECT 65.175 0.44 65.335 1.14 ;
+            RECT 65.685 0.88 65.845 1.685 ;
+            RECT 66.195 0.44 66.355 1.14 ;
+            RECT 66.705 0.88 66.865 1.685 ;
+            RECT 67.215 0.44 67.375 1.14 ;
+            RECT 67.725 0.88 67.885 1.685 ;
+            RECT 68.235 0.44 68.395 1.14 ;
+            RECT 68.745 0.88 68.905 1.685 ;
+            RECT 69.255 0.44 69.415 1.14 ;
+            RECT 69.765 0.88 69.925 1.685 ;
+            RECT 70.275 0.44 70.435 1.14 ;
+            RECT 58.545 1.475 69.925 1.685 ;
+            RECT 58.035 0.44 70.435 0.65 ;
+            RECT 70.035 6.42 70.195 7.12 ;
+            RECT 70.545 5.875 70.705 6.68 ;
+            RECT 71.055 6.42 71.215 7.12 ;
+            RECT 71.565 5.875 71.725 6.68 ;
+            RECT 72.075 6.42 72.235 7.12 ;
+            RECT 72.585 5.875 72.745 6.68 ;
+            RECT 73.095 6.42 73.255 7.12 ;
+            RECT 73.605 5.875 73.765 6.68 ;
+            RECT 74.115 6.42 74.275 7.12 ;
+            RECT 74.625 5.875 74.785 6.68 ;
+            RECT 75.135 6.42 75.295 7.12 ;
+            RECT 75.645 5.875 75.805 6.68 ;
+            RECT 76.155 6.42 76.315 7.12 ;
+            RECT 76.665 5.875 76.825 6.68 ;
+            RECT 77.175 6.42 77.335 7.12 ;
+            RECT 77.685 5.875 77.845 6.68 ;
+            RECT 78.195 6.42 78.355 7.12 ;
+            RECT 78.705 5.875 78.865 6.68 ;
+            RECT 79.215 6.42 79.375 7.12 ;
+            RECT 79.725 5.875 79.885 6.68 ;
+            RECT 80.235 6.42 80.395 7.12 ;
+            RECT 80.745 5.875 80.905 6.68 ;
+            RECT 81.255 6.42 81.415 7.12 ;
+            RECT 81.765 5.875 81.925 6.68 ;
+            RECT 82.275 6.42 82.435 7.12 ;
+            RECT 70.545 5.875 81.925 6.085 ;
+            RECT 70.035 6.91 82.435 7.12 ;
         LAYER Metal2 ;
-            RECT 51.74 1.115 51.94 3.215 ;
-            RECT 54.14 1.115 54.34 2.665 ;
-            RECT 49.34 2.37 49.54 3.09 ;
-            RECT 51.26 2.795 51.46 3.215 ;
-            RECT 31.1 1.955 31.3 3.505 ;
-            RECT 21.98 1.955 22.18 3.925 ;
-            RECT 17.18 1.955 17.38 4.765 ;
-            RECT 54.62 4.345 54.82 4.765 ;
-            RECT 12.38 1.955 12.58 5.185 ;
-            RECT 54.14 4.345 54.34 5.185 ;
-            RECT 10.46 0.695 10.66 2.665 ;
-            RECT 16.7 0.27 16.9 0.99 ;
-            RECT 18.14 0.27 18.34 0.99 ;
-            RECT 0.38 0.275 0.58 2.245 ;
-            RECT 0.38 5.735 0.58 7.285 ;
-            RECT 2.3 5.735 2.5 7.285 ;
-            RECT 47.9 2.375 48.1 5.605 ;
-            RECT 59.9 0.275 60.1 5.605 ;
-            RECT 21.02 0.695 21.22 2.665 ;
-            RECT 22.94 0.27 23.14 0.99 ;
-            RECT 32.06 0.27 32.26 0.99 ;
-            RECT 29.66 1.95 29.86 2.67 ;
-            RECT 53.66 0.275 53.86 2.245 ;
-            RECT 55.1 0.27 55.3 0.99 ;
-            RECT 16.22 1.115 16.42 2.665 ;
-            RECT 41.18 0.275 41.38 1.405 ;
-            RECT 38.78 2.375 38.98 6.025 ;
-            RECT 64.7 0.275 64.9 6.025 ;
-            RECT 3.26 4.055 3.46 5.605 ;
-            RECT 52.22 2.795 52.42 4.345 ;
-            RECT 60.38 2.795 60.58 4.345 ;
-            RECT 1.34 1.535 1.54 5.605 ;
-            RECT 55.58 1.535 55.78 3.215 ;
-            RECT 65.18 1.535 65.38 3.085 ;
+            RECT 57.02 4.055 57.22 6.125 ;
+            RECT 44.06 3.215 44.26 6.125 ;
+            RECT 40.7 1.27 40.9 1.99 ;
+            RECT 52.22 1.535 52.42 3.215 ;
+            RECT 23.42 1.435 23.62 5.605 ;
+            RECT 51.74 4.345 51.94 5.605 ;
+            RECT 13.82 5.57 14.02 6.29 ;
+            RECT 53.66 4.345 53.86 6.025 ;
+            RECT 0.86 5.57 1.06 6.29 ;
+            RECT 1.34 3.635 1.54 6.025 ;
+            RECT 51.26 3.21 51.46 3.93 ;
+            RECT 12.86 1.435 13.06 7.285 ;
+            RECT 14.3 6.715 14.5 7.44 ;
+            RECT 1.34 0.275 1.54 1.825 ;
+            RECT 0.86 2.795 1.06 5.3 ;
+            RECT 2.78 2.795 2.98 5.3 ;
+            RECT 42.14 4.895 42.34 6.125 ;
+            RECT 58.46 0.275 58.66 5.185 ;
+            RECT 23.9 0.275 24.1 6.125 ;
+            RECT 41.18 0.27 41.38 0.99 ;
+            RECT 38.78 1.435 38.98 2.665 ;
+            RECT 56.06 2.375 56.26 7.285 ;
+            RECT 57.5 6.57 57.7 7.29 ;
+            RECT 12.38 5.735 12.58 6.865 ;
+            RECT 27.26 6.57 27.46 7.29 ;
+            RECT 56.06 1.27 56.26 1.99 ;
+            RECT 70.46 1.535 70.66 7.285 ;
+            RECT 1.82 4.895 2.02 6.445 ;
+            RECT 55.58 5.735 55.78 7.285 ;
+            RECT 62.3 1.435 62.5 3.215 ;
+            RECT 71.9 3.215 72.1 7.285 ;
+            RECT 3.74 4.475 3.94 5.3 ;
+            RECT 61.82 4.345 62.02 6.125 ;
+            RECT 70.94 5.57 71.14 6.29 ;
         LAYER Metal3 ;
-            RECT 51.695 1.16 54.385 1.36 ;
-            RECT 49.295 2.84 51.505 3.04 ;
-            RECT 31.055 3.26 53.425 3.46 ;
-            RECT 21.935 3.68 52.945 3.88 ;
-            RECT 17.135 4.52 54.865 4.72 ;
-            RECT 12.335 4.94 54.385 5.14 ;
-            RECT 10.415 0.74 18.385 0.94 ;
-            RECT 47.855 5.36 60.145 5.56 ;
-            RECT 20.975 0.74 32.305 0.94 ;
-            RECT 53.615 0.74 55.345 0.94 ;
-            RECT 29.615 2 53.905 2.2 ;
-            RECT 16.175 1.16 41.425 1.36 ;
-            RECT 38.735 5.78 64.945 5.98 ;
-            RECT 3.215 4.1 60.625 4.3 ;
-            RECT 1.295 1.58 65.425 1.78 ;
+            RECT 50.735 4.1 57.265 4.3 ;
+            RECT 44.015 3.26 50.545 3.46 ;
+            RECT 40.655 1.58 52.465 1.78 ;
+            RECT 23.375 5.36 51.985 5.56 ;
+            RECT 13.775 5.78 53.905 5.98 ;
+            RECT 51.215 3.26 53.425 3.46 ;
+            RECT 1.295 3.68 51.505 3.88 ;
+            RECT 0.815 5.78 1.585 5.98 ;
+            RECT 12.815 7.04 14.545 7.24 ;
+            RECT 42.095 4.94 58.705 5.14 ;
+            RECT 23.855 0.74 41.425 0.94 ;
+            RECT 38.735 2.42 56.305 2.62 ;
+            RECT 56.015 6.62 57.745 6.82 ;
+            RECT 12.335 6.62 27.505 6.82 ;
+            RECT 56.015 1.58 70.705 1.78 ;
+            RECT 62.255 3.26 72.145 3.46 ;
+            RECT 1.775 6.2 55.825 6.4 ;
+            RECT 55.535 7.04 72.145 7.24 ;
+            RECT 3.695 4.52 62.065 4.72 ;
+            RECT 61.775 5.78 71.185 5.98 ;
     END
 END mcml_ao21_x2
 END LIBRARY

@@ -8,7 +8,7 @@ MACRO mcml_buf_x1
     CLASS CORE  ;
     FOREIGN mcml_buf_x1 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 11.52 BY 7.56 ;
+    SIZE 12.96 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A_P
@@ -16,7 +16,7 @@ MACRO mcml_buf_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.38 3.215 0.58 4.345 ;
+                RECT 1.82 3.215 2.02 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_buf_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.86 3.215 1.06 4.345 ;
+                RECT 2.3 3.215 2.5 4.345 ;
         END
     END A_N
     PIN Z_P
@@ -32,7 +32,7 @@ MACRO mcml_buf_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 1.82 3.215 2.02 4.345 ;
+                RECT 3.26 3.215 3.46 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -40,7 +40,7 @@ MACRO mcml_buf_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 2.3 3.215 2.5 4.345 ;
+                RECT 3.74 3.215 3.94 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -49,16 +49,19 @@ MACRO mcml_buf_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 11.52 0.105 ;
-                RECT -0.105 -0.105 11.625 0.105 ;
-                RECT -0.105 3.225 11.625 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 11.415 -0.105 11.625 3.435 ;
-                RECT -0.105 3.225 11.625 3.465 ;
-                RECT 0.945 0 1.105 1.655 ;
-                RECT 3.705 0 3.865 1.655 ;
-                RECT 6.465 0 6.625 1.655 ;
-                RECT 0.945 0.315 6.625 0.525 ;
+                RECT 0 -0.22 12.96 0.22 ;
+                RECT 0 7.34 12.96 7.78 ;
+                RECT 0.09 1.865 12.87 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 12.66 0 12.87 2.075 ;
+                RECT 0.09 5.485 12.87 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 12.66 5.59 12.87 7.665 ;
+                RECT 0.525 0 0.685 0.86 ;
+                RECT 3.285 0 3.445 0.86 ;
+                RECT 6.045 0 6.205 0.86 ;
+                RECT 8.805 0 8.965 0.86 ;
+                RECT 11.565 0 11.725 0.86 ;
         END
     END VSS
     PIN VDD
@@ -67,16 +70,9 @@ MACRO mcml_buf_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 11.52 7.665 ;
-                RECT -0.105 4.005 11.625 4.215 ;
-                RECT -0.105 7.455 11.625 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 11.415 4.005 11.625 7.665 ;
-                RECT -0.105 4.005 11.625 4.305 ;
-                RECT 0.945 6.495 1.105 7.56 ;
-                RECT 0.745 7.035 1.175 7.245 ;
-                RECT 2.865 6.495 3.025 7.56 ;
-                RECT 2.665 7.035 3.095 7.245 ;
+                RECT 0 3.56 12.96 4 ;
+                RECT 0.865 3.78 1.025 4.64 ;
+                RECT 2.305 3.78 2.465 4.64 ;
         END
     END VDD
     PIN VN
@@ -85,7 +81,7 @@ MACRO mcml_buf_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 11.52 0.52 ;
+                RECT 0 0.32 12.96 0.52 ;
         END
     END VN
     PIN VP
@@ -94,57 +90,64 @@ MACRO mcml_buf_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 11.52 7.24 ;
+                RECT 0 2.84 12.96 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.335 1.995 0.765 2.205 ;
-            RECT 2.325 0.715 2.485 2.625 ;
-            RECT 5.085 0.715 5.245 2.625 ;
-            RECT 2.325 2.415 5.245 2.625 ;
-            RECT 7.055 1.575 7.485 1.785 ;
-            RECT 7.665 0.315 7.825 1.335 ;
-            RECT 8.175 0.735 8.335 2.205 ;
-            RECT 8.685 0.315 8.845 1.335 ;
-            RECT 7.665 0.315 8.845 0.525 ;
-            RECT 7.96 1.995 8.39 2.205 ;
-            RECT 8.975 1.575 9.405 1.785 ;
-            RECT 9.585 0.315 9.745 1.335 ;
-            RECT 10.095 0.735 10.255 2.205 ;
-            RECT 10.605 0.315 10.765 1.335 ;
-            RECT 9.585 0.315 10.765 0.525 ;
-            RECT 9.88 1.995 10.31 2.205 ;
-            RECT 0.335 5.775 0.765 5.985 ;
-            RECT 1.505 5.355 1.665 6.755 ;
-            RECT 1.265 5.355 1.695 5.565 ;
-            RECT 2.255 5.775 2.685 5.985 ;
-            RECT 3.425 5.355 3.585 6.755 ;
-            RECT 3.185 5.355 3.615 5.565 ;
+            RECT 1.295 1.475 1.725 1.685 ;
+            RECT 1.905 0.6 2.065 1.685 ;
+            RECT 4.665 0.6 4.825 1.685 ;
+            RECT 7.425 0.6 7.585 1.685 ;
+            RECT 10.185 0.6 10.345 1.685 ;
+            RECT 1.905 1.475 10.345 1.685 ;
+            RECT 0.815 5.875 1.245 6.085 ;
+            RECT 0.915 6.445 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.705 ;
+            RECT 1.935 6.445 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.705 ;
+            RECT 2.955 6.445 3.115 7.12 ;
+            RECT 1.425 5.875 2.605 6.085 ;
+            RECT 0.915 6.91 3.115 7.12 ;
+            RECT 0.815 5.05 1.245 5.26 ;
+            RECT 1.425 4.38 1.585 5.26 ;
+            RECT 1.425 5.05 2.065 5.26 ;
+            RECT 3.695 5.875 4.125 6.085 ;
+            RECT 3.795 6.445 3.955 7.12 ;
+            RECT 4.305 5.875 4.465 6.705 ;
+            RECT 4.815 6.445 4.975 7.12 ;
+            RECT 5.325 5.875 5.485 6.705 ;
+            RECT 5.835 6.445 5.995 7.12 ;
+            RECT 4.305 5.875 5.485 6.085 ;
+            RECT 3.795 6.91 5.995 7.12 ;
+            RECT 2.255 5.05 2.685 5.26 ;
+            RECT 2.865 4.38 3.025 5.26 ;
+            RECT 2.865 5.05 3.505 5.26 ;
         LAYER Metal2 ;
-            RECT 0.86 1.535 1.06 3.215 ;
-            RECT 9.02 1.32 9.22 2.04 ;
-            RECT 0.38 2.795 0.58 3.215 ;
-            RECT 7.1 1.535 7.3 3.085 ;
-            RECT 4.7 1.115 4.9 2.665 ;
-            RECT 8.54 0.275 8.74 1.405 ;
-            RECT 9.98 0.275 10.18 1.405 ;
-            RECT 0.38 0.275 0.58 2.245 ;
-            RECT 0.38 5.735 0.58 7.285 ;
-            RECT 2.3 5.735 2.5 7.285 ;
-            RECT 3.26 4.055 3.46 5.605 ;
-            RECT 8.06 1.955 8.26 4.345 ;
-            RECT 1.34 0.695 1.54 5.605 ;
-            RECT 9.5 0.695 9.7 2.245 ;
-            RECT 9.98 1.74 10.18 2.46 ;
+            RECT 2.3 1.955 2.5 3.215 ;
+            RECT 3.74 5.315 3.94 6.125 ;
+            RECT 4.22 1.955 4.42 5.605 ;
+            RECT 0.86 5.57 1.06 6.29 ;
+            RECT 1.34 4.055 1.54 6.025 ;
+            RECT 2.78 1.435 2.98 7.285 ;
+            RECT 4.22 6.715 4.42 7.44 ;
+            RECT 1.34 0.275 1.54 1.825 ;
+            RECT 0.86 2.795 1.06 5.3 ;
+            RECT 2.3 4.735 2.5 5.46 ;
+            RECT 0.38 3.215 0.58 5.605 ;
+            RECT 1.82 4.895 2.02 6.125 ;
+            RECT 3.26 4.345 3.46 6.025 ;
+            RECT 4.7 5.57 4.9 6.29 ;
         LAYER Metal3 ;
-            RECT 0.815 1.58 9.265 1.78 ;
-            RECT 0.335 2.84 7.345 3.04 ;
-            RECT 4.655 1.16 10.225 1.36 ;
-            RECT 2.255 4.1 8.305 4.3 ;
-            RECT 1.295 0.74 9.745 0.94 ;
-            RECT 9.455 2 10.225 2.2 ;
-            RECT 1.295 3.26 2.065 3.46 ;
+            RECT 2.255 2 4.465 2.2 ;
+            RECT 3.695 5.36 4.465 5.56 ;
+            RECT 1.295 4.1 2.065 4.3 ;
+            RECT 0.815 5.78 1.585 5.98 ;
+            RECT 2.735 7.04 4.465 7.24 ;
+            RECT 0.815 4.94 2.545 5.14 ;
+            RECT 0.335 3.26 3.985 3.46 ;
+            RECT 0.335 5.36 2.065 5.56 ;
+            RECT 3.215 5.78 4.945 5.98 ;
     END
 END mcml_buf_x1
 END LIBRARY

@@ -8,7 +8,7 @@ MACRO mcml_buf_x4
     CLASS CORE  ;
     FOREIGN mcml_buf_x4 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 33.6 BY 7.56 ;
+    SIZE 46.08 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A_P
@@ -16,7 +16,7 @@ MACRO mcml_buf_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 25.34 3.215 25.54 4.345 ;
+                RECT 0.38 3.215 0.58 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_buf_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 25.82 3.215 26.02 4.345 ;
+                RECT 0.86 3.215 1.06 4.345 ;
         END
     END A_N
     PIN Z_P
@@ -32,7 +32,7 @@ MACRO mcml_buf_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 26.78 3.215 26.98 4.345 ;
+                RECT 1.82 3.215 2.02 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -40,7 +40,7 @@ MACRO mcml_buf_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 27.26 3.215 27.46 4.345 ;
+                RECT 2.3 3.215 2.5 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -49,22 +49,31 @@ MACRO mcml_buf_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 33.6 0.105 ;
-                RECT -0.105 -0.105 33.705 0.105 ;
-                RECT -0.105 3.225 33.705 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 33.495 -0.105 33.705 3.435 ;
-                RECT -0.105 3.225 33.705 3.465 ;
-                RECT 0.945 0 1.105 1.655 ;
-                RECT 3.705 0 3.865 1.655 ;
-                RECT 6.465 0 6.625 1.655 ;
-                RECT 9.225 0 9.385 1.655 ;
-                RECT 11.985 0 12.145 1.655 ;
-                RECT 14.745 0 14.905 1.655 ;
-                RECT 17.505 0 17.665 1.655 ;
-                RECT 20.265 0 20.425 1.655 ;
-                RECT 23.025 0 23.185 1.655 ;
-                RECT 0.945 0.315 23.185 0.525 ;
+                RECT 0 -0.22 46.08 0.22 ;
+                RECT 0 7.34 46.08 7.78 ;
+                RECT 0.09 1.865 45.99 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 45.78 0 45.99 2.075 ;
+                RECT 0.09 5.485 45.99 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 45.78 5.59 45.99 7.665 ;
+                RECT 0.525 0 0.685 0.86 ;
+                RECT 3.285 0 3.445 0.86 ;
+                RECT 6.045 0 6.205 0.86 ;
+                RECT 8.805 0 8.965 0.86 ;
+                RECT 11.565 0 11.725 0.86 ;
+                RECT 14.325 0 14.485 0.86 ;
+                RECT 17.085 0 17.245 0.86 ;
+                RECT 19.845 0 20.005 0.86 ;
+                RECT 22.605 0 22.765 0.86 ;
+                RECT 25.365 0 25.525 0.86 ;
+                RECT 28.125 0 28.285 0.86 ;
+                RECT 30.885 0 31.045 0.86 ;
+                RECT 33.645 0 33.805 0.86 ;
+                RECT 36.405 0 36.565 0.86 ;
+                RECT 39.165 0 39.325 0.86 ;
+                RECT 41.925 0 42.085 0.86 ;
+                RECT 44.685 0 44.845 0.86 ;
         END
     END VSS
     PIN VDD
@@ -73,20 +82,13 @@ MACRO mcml_buf_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 33.6 7.665 ;
-                RECT -0.105 4.005 33.705 4.215 ;
-                RECT -0.105 7.455 33.705 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 33.495 4.005 33.705 7.665 ;
-                RECT -0.105 4.005 33.705 4.305 ;
-                RECT 0.945 6.495 1.105 7.56 ;
-                RECT 2.065 6.495 2.225 7.56 ;
-                RECT 3.185 6.495 3.345 7.56 ;
-                RECT 0.945 7.035 3.345 7.245 ;
-                RECT 4.305 6.495 4.465 7.56 ;
-                RECT 5.425 6.495 5.585 7.56 ;
-                RECT 6.545 6.495 6.705 7.56 ;
-                RECT 4.305 7.035 6.705 7.245 ;
+                RECT 0 3.56 46.08 4 ;
+                RECT 0.865 3.78 1.025 4.64 ;
+                RECT 1.985 3.78 2.145 4.64 ;
+                RECT 3.105 3.78 3.265 4.64 ;
+                RECT 3.745 3.78 3.905 4.64 ;
+                RECT 4.865 3.78 5.025 4.64 ;
+                RECT 5.985 3.78 6.145 4.64 ;
         END
     END VDD
     PIN VN
@@ -95,7 +97,7 @@ MACRO mcml_buf_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 33.6 0.52 ;
+                RECT 0 0.32 46.08 0.52 ;
         END
     END VN
     PIN VP
@@ -104,78 +106,99 @@ MACRO mcml_buf_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 33.6 7.24 ;
+                RECT 0 2.84 46.08 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.335 1.995 0.765 2.205 ;
-            RECT 2.325 0.715 2.485 2.625 ;
-            RECT 5.085 0.715 5.245 2.625 ;
-            RECT 7.845 0.715 8.005 2.625 ;
-            RECT 10.605 0.715 10.765 2.625 ;
-            RECT 13.365 0.715 13.525 2.625 ;
-            RECT 16.125 0.715 16.285 2.625 ;
-            RECT 18.885 0.715 19.045 2.625 ;
-            RECT 21.645 0.715 21.805 2.625 ;
-            RECT 2.325 2.415 21.805 2.625 ;
-            RECT 23.375 1.575 23.805 1.785 ;
-            RECT 23.985 0.315 24.145 1.335 ;
-            RECT 24.495 0.735 24.655 2.205 ;
-            RECT 25.005 0.315 25.165 1.335 ;
-            RECT 25.515 0.735 25.675 2.205 ;
-            RECT 26.025 0.315 26.185 1.335 ;
-            RECT 26.535 0.735 26.695 2.205 ;
-            RECT 27.045 0.315 27.205 1.335 ;
-            RECT 27.555 0.735 27.715 2.205 ;
-            RECT 28.065 0.315 28.225 1.335 ;
-            RECT 23.985 0.315 28.225 0.525 ;
-            RECT 24.495 1.995 27.715 2.205 ;
-            RECT 28.175 1.575 28.605 1.785 ;
-            RECT 28.785 0.315 28.945 1.335 ;
-            RECT 29.295 0.735 29.455 2.205 ;
-            RECT 29.805 0.315 29.965 1.335 ;
-            RECT 30.315 0.735 30.475 2.205 ;
-            RECT 30.825 0.315 30.985 1.335 ;
-            RECT 31.335 0.735 31.495 2.205 ;
-            RECT 31.845 0.315 32.005 1.335 ;
-            RECT 32.355 0.735 32.515 2.205 ;
-            RECT 32.865 0.315 33.025 1.335 ;
-            RECT 28.785 0.315 33.025 0.525 ;
-            RECT 29.295 1.995 32.515 2.205 ;
-            RECT 0.335 5.775 0.765 5.985 ;
-            RECT 1.505 5.355 1.665 6.755 ;
-            RECT 2.625 5.355 2.785 6.755 ;
-            RECT 1.505 5.355 2.785 5.565 ;
-            RECT 3.695 5.775 4.125 5.985 ;
-            RECT 4.865 5.355 5.025 6.755 ;
-            RECT 5.985 5.355 6.145 6.755 ;
-            RECT 4.865 5.355 6.145 5.565 ;
+            RECT 1.295 1.475 1.725 1.685 ;
+            RECT 1.905 0.6 2.065 1.685 ;
+            RECT 4.665 0.6 4.825 1.685 ;
+            RECT 7.425 0.6 7.585 1.685 ;
+            RECT 10.185 0.6 10.345 1.685 ;
+            RECT 12.945 0.6 13.105 1.685 ;
+            RECT 15.705 0.6 15.865 1.685 ;
+            RECT 18.465 0.6 18.625 1.685 ;
+            RECT 21.225 0.6 21.385 1.685 ;
+            RECT 23.985 0.6 24.145 1.685 ;
+            RECT 26.745 0.6 26.905 1.685 ;
+            RECT 29.505 0.6 29.665 1.685 ;
+            RECT 32.265 0.6 32.425 1.685 ;
+            RECT 35.025 0.6 35.185 1.685 ;
+            RECT 37.785 0.6 37.945 1.685 ;
+            RECT 40.545 0.6 40.705 1.685 ;
+            RECT 43.305 0.6 43.465 1.685 ;
+            RECT 1.905 1.475 43.465 1.685 ;
+            RECT 0.815 5.875 1.245 6.085 ;
+            RECT 0.915 6.445 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.705 ;
+            RECT 1.935 6.445 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.705 ;
+            RECT 2.955 6.445 3.115 7.12 ;
+            RECT 3.465 5.875 3.625 6.705 ;
+            RECT 3.975 6.445 4.135 7.12 ;
+            RECT 4.485 5.875 4.645 6.705 ;
+            RECT 4.995 6.445 5.155 7.12 ;
+            RECT 5.505 5.875 5.665 6.705 ;
+            RECT 6.015 6.445 6.175 7.12 ;
+            RECT 6.525 5.875 6.685 6.705 ;
+            RECT 7.035 6.445 7.195 7.12 ;
+            RECT 7.545 5.875 7.705 6.705 ;
+            RECT 8.055 6.445 8.215 7.12 ;
+            RECT 8.565 5.875 8.725 6.705 ;
+            RECT 9.075 6.445 9.235 7.12 ;
+            RECT 1.425 5.875 8.725 6.085 ;
+            RECT 0.915 6.91 9.235 7.12 ;
+            RECT 0.815 5.05 1.245 5.26 ;
+            RECT 1.425 4.38 1.585 5.26 ;
+            RECT 2.545 4.38 2.705 5.26 ;
+            RECT 1.425 5.05 2.705 5.26 ;
+            RECT 9.935 5.875 10.365 6.085 ;
+            RECT 10.035 6.445 10.195 7.12 ;
+            RECT 10.545 5.875 10.705 6.705 ;
+            RECT 11.055 6.445 11.215 7.12 ;
+            RECT 11.565 5.875 11.725 6.705 ;
+            RECT 12.075 6.445 12.235 7.12 ;
+            RECT 12.585 5.875 12.745 6.705 ;
+            RECT 13.095 6.445 13.255 7.12 ;
+            RECT 13.605 5.875 13.765 6.705 ;
+            RECT 14.115 6.445 14.275 7.12 ;
+            RECT 14.625 5.875 14.785 6.705 ;
+            RECT 15.135 6.445 15.295 7.12 ;
+            RECT 15.645 5.875 15.805 6.705 ;
+            RECT 16.155 6.445 16.315 7.12 ;
+            RECT 16.665 5.875 16.825 6.705 ;
+            RECT 17.175 6.445 17.335 7.12 ;
+            RECT 17.685 5.875 17.845 6.705 ;
+            RECT 18.195 6.445 18.355 7.12 ;
+            RECT 10.545 5.875 17.845 6.085 ;
+            RECT 10.035 6.91 18.355 7.12 ;
+            RECT 3.695 5.05 4.125 5.26 ;
+            RECT 4.305 4.38 4.465 5.26 ;
+            RECT 5.425 4.38 5.585 5.26 ;
+            RECT 4.305 5.05 5.585 5.26 ;
         LAYER Metal2 ;
-            RECT 25.82 1.535 26.02 3.215 ;
-            RECT 28.22 1.32 28.42 2.04 ;
-            RECT 23.42 1.53 23.62 2.25 ;
-            RECT 25.34 1.955 25.54 3.215 ;
-            RECT 21.5 1.115 21.7 2.665 ;
-            RECT 27.74 0.275 27.94 1.405 ;
-            RECT 29.18 0.275 29.38 1.405 ;
-            RECT 0.38 0.275 0.58 2.245 ;
-            RECT 0.38 5.735 0.58 7.285 ;
-            RECT 3.74 5.735 3.94 7.285 ;
-            RECT 5.66 5.1 5.86 5.82 ;
-            RECT 27.26 0.695 27.46 2.245 ;
-            RECT 27.26 4.345 27.46 5.605 ;
-            RECT 33.02 0.695 33.22 4.765 ;
-            RECT 2.3 3.215 2.5 5.605 ;
-            RECT 29.66 1.955 29.86 3.505 ;
+            RECT 0.86 1.955 1.06 3.215 ;
+            RECT 9.98 5.735 10.18 6.865 ;
+            RECT 11.9 1.955 12.1 6.865 ;
+            RECT 0.38 4.345 0.58 6.025 ;
+            RECT 0.86 5.57 1.06 6.29 ;
+            RECT 8.54 1.435 8.74 7.285 ;
+            RECT 10.46 6.715 10.66 7.44 ;
+            RECT 1.34 0.275 1.54 1.825 ;
+            RECT 0.86 4.58 1.06 5.3 ;
+            RECT 3.74 2.795 3.94 5.3 ;
+            RECT 2.3 4.345 2.5 6.125 ;
+            RECT 4.7 3.215 4.9 5.3 ;
+            RECT 10.94 4.475 11.14 6.125 ;
         LAYER Metal3 ;
-            RECT 25.775 1.58 28.465 1.78 ;
-            RECT 23.375 2 25.585 2.2 ;
-            RECT 21.455 1.16 29.425 1.36 ;
-            RECT 27.215 0.74 33.265 0.94 ;
-            RECT 27.215 4.52 33.265 4.72 ;
-            RECT 5.615 5.36 27.505 5.56 ;
-            RECT 2.255 3.26 29.905 3.46 ;
+            RECT 0.815 2 12.145 2.2 ;
+            RECT 9.935 6.62 12.145 6.82 ;
+            RECT 0.335 5.78 1.105 5.98 ;
+            RECT 8.495 7.04 10.705 7.24 ;
+            RECT 0.815 4.94 3.985 5.14 ;
+            RECT 1.775 3.26 4.945 3.46 ;
+            RECT 4.655 4.52 11.185 4.72 ;
     END
 END mcml_buf_x4
 END LIBRARY

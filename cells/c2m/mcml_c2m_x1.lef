@@ -8,7 +8,7 @@ MACRO mcml_c2m_x1
     CLASS CORE  ;
     FOREIGN mcml_c2m_x1 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 13.44 BY 7.56 ;
+    SIZE 12.96 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A
@@ -16,7 +16,7 @@ MACRO mcml_c2m_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 6.62 3.215 6.82 4.345 ;
+                RECT 1.34 3.215 1.54 4.345 ;
         END
     END A
     PIN Z_P
@@ -24,7 +24,7 @@ MACRO mcml_c2m_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 7.58 3.215 7.78 4.345 ;
+                RECT 3.74 3.215 3.94 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -32,7 +32,7 @@ MACRO mcml_c2m_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 8.06 3.215 8.26 4.345 ;
+                RECT 4.22 3.215 4.42 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -41,18 +41,20 @@ MACRO mcml_c2m_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 13.44 0.105 ;
-                RECT -0.105 -0.105 13.545 0.105 ;
-                RECT -0.105 3.225 13.545 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 13.335 -0.105 13.545 3.435 ;
-                RECT -0.105 3.225 13.545 3.465 ;
-                RECT 0.945 0 1.105 1.655 ;
-                RECT 3.705 0 3.865 1.655 ;
-                RECT 6.465 0 6.625 1.655 ;
-                RECT 0.945 0.315 6.625 0.525 ;
-                RECT 7.665 0 7.825 1.065 ;
-                RECT 7.465 0.315 7.895 0.525 ;
+                RECT 0 -0.22 12.96 0.22 ;
+                RECT 0 7.34 12.96 7.78 ;
+                RECT 0.09 1.865 12.87 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 12.66 0 12.87 2.075 ;
+                RECT 0.09 5.485 12.87 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 12.66 5.59 12.87 7.665 ;
+                RECT 0.525 0 0.685 0.86 ;
+                RECT 3.285 0 3.445 0.86 ;
+                RECT 6.045 0 6.205 0.86 ;
+                RECT 8.805 0 8.965 0.86 ;
+                RECT 11.565 0 11.725 0.86 ;
+                RECT 0.915 6.7 1.075 7.56 ;
         END
     END VSS
     PIN VDD
@@ -61,18 +63,11 @@ MACRO mcml_c2m_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 13.44 7.665 ;
-                RECT -0.105 4.005 13.545 4.215 ;
-                RECT -0.105 7.455 13.545 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 13.335 4.005 13.545 7.665 ;
-                RECT -0.105 4.005 13.545 4.305 ;
-                RECT 0.945 6.495 1.105 7.56 ;
-                RECT 0.745 7.035 1.175 7.245 ;
-                RECT 2.865 6.495 3.025 7.56 ;
-                RECT 2.665 7.035 3.095 7.245 ;
-                RECT 4.785 5.905 4.945 7.56 ;
-                RECT 4.585 7.035 5.015 7.245 ;
+                RECT 0 3.56 12.96 4 ;
+                RECT 0.915 2.92 1.075 3.78 ;
+                RECT 1.935 2.92 2.095 3.78 ;
+                RECT 0.865 3.78 1.025 4.64 ;
+                RECT 2.305 3.78 2.465 4.64 ;
         END
     END VDD
     PIN VN
@@ -81,7 +76,7 @@ MACRO mcml_c2m_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 13.44 0.52 ;
+                RECT 0 0.32 12.96 0.52 ;
         END
     END VN
     PIN VP
@@ -90,67 +85,77 @@ MACRO mcml_c2m_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 13.44 7.24 ;
+                RECT 0 2.84 12.96 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.335 1.995 0.765 2.205 ;
-            RECT 2.325 0.715 2.485 2.625 ;
-            RECT 5.085 0.715 5.245 2.625 ;
-            RECT 2.325 2.415 5.245 2.625 ;
-            RECT 7.055 1.575 7.485 1.785 ;
-            RECT 8.175 0.805 8.335 2.205 ;
-            RECT 7.96 1.995 8.39 2.205 ;
-            RECT 8.975 1.575 9.405 1.785 ;
-            RECT 9.585 0.315 9.745 1.335 ;
-            RECT 10.095 0.735 10.255 2.205 ;
-            RECT 10.605 0.315 10.765 1.335 ;
-            RECT 9.585 0.315 10.765 0.525 ;
-            RECT 9.88 1.995 10.31 2.205 ;
-            RECT 10.895 1.575 11.325 1.785 ;
-            RECT 11.505 0.315 11.665 1.335 ;
-            RECT 12.015 0.735 12.175 2.205 ;
-            RECT 12.525 0.315 12.685 1.335 ;
-            RECT 11.505 0.315 12.685 0.525 ;
-            RECT 11.8 1.995 12.23 2.205 ;
-            RECT 0.335 5.775 0.765 5.985 ;
-            RECT 1.505 5.355 1.665 6.755 ;
-            RECT 1.265 5.355 1.695 5.565 ;
-            RECT 2.255 5.775 2.685 5.985 ;
-            RECT 3.425 5.355 3.585 6.755 ;
-            RECT 3.185 5.355 3.615 5.565 ;
-            RECT 4.175 5.355 4.605 5.565 ;
-            RECT 5.295 4.935 5.455 6.845 ;
-            RECT 5.08 4.935 5.51 5.145 ;
+            RECT 1.295 1.475 1.725 1.685 ;
+            RECT 1.905 0.6 2.065 1.685 ;
+            RECT 4.665 0.6 4.825 1.685 ;
+            RECT 7.425 0.6 7.585 1.685 ;
+            RECT 10.185 0.6 10.345 1.685 ;
+            RECT 1.905 1.475 10.345 1.685 ;
+            RECT 0.815 5.875 1.245 6.085 ;
+            RECT 1.425 5.875 1.585 6.96 ;
+            RECT 1.425 5.875 2.065 6.085 ;
+            RECT 0.815 2.3 1.245 2.51 ;
+            RECT 1.425 2.3 1.585 3.18 ;
+            RECT 1.425 2.3 2.065 2.51 ;
+            RECT 0.815 5.05 1.245 5.26 ;
+            RECT 1.425 4.38 1.585 5.26 ;
+            RECT 1.425 5.05 2.065 5.26 ;
+            RECT 2.255 5.875 2.685 6.085 ;
+            RECT 2.355 6.445 2.515 7.12 ;
+            RECT 2.865 5.875 3.025 6.705 ;
+            RECT 3.375 6.445 3.535 7.12 ;
+            RECT 3.885 5.875 4.045 6.705 ;
+            RECT 4.395 6.445 4.555 7.12 ;
+            RECT 2.865 5.875 4.045 6.085 ;
+            RECT 2.355 6.91 4.555 7.12 ;
+            RECT 2.255 5.05 2.685 5.26 ;
+            RECT 2.865 4.38 3.025 5.26 ;
+            RECT 2.865 5.05 3.505 5.26 ;
+            RECT 5.135 5.875 5.565 6.085 ;
+            RECT 5.235 6.445 5.395 7.12 ;
+            RECT 5.745 5.875 5.905 6.705 ;
+            RECT 6.255 6.445 6.415 7.12 ;
+            RECT 6.765 5.875 6.925 6.705 ;
+            RECT 7.275 6.445 7.435 7.12 ;
+            RECT 5.745 5.875 6.925 6.085 ;
+            RECT 5.235 6.91 7.435 7.12 ;
         LAYER Metal2 ;
-            RECT 4.22 5.1 4.42 5.82 ;
-            RECT 6.62 1.535 6.82 3.215 ;
-            RECT 6.62 4.345 6.82 5.605 ;
-            RECT 7.1 1.32 7.3 2.04 ;
-            RECT 9.02 1.32 9.22 2.04 ;
-            RECT 5.18 1.955 5.38 5.185 ;
-            RECT 8.06 1.74 8.26 2.46 ;
-            RECT 10.94 1.53 11.14 2.25 ;
-            RECT 4.7 0.695 4.9 2.665 ;
-            RECT 10.46 0.27 10.66 0.99 ;
-            RECT 11.9 0.27 12.1 0.99 ;
-            RECT 0.38 0.275 0.58 2.245 ;
-            RECT 0.38 5.735 0.58 7.285 ;
-            RECT 2.3 5.735 2.5 7.285 ;
-            RECT 3.26 3.215 3.46 5.605 ;
-            RECT 9.98 1.955 10.18 3.505 ;
-            RECT 1.34 5.315 1.54 6.865 ;
-            RECT 7.58 4.345 7.78 6.865 ;
-            RECT 11.9 1.955 12.1 5.605 ;
+            RECT 0.86 2.1 1.06 2.825 ;
+            RECT 0.86 5.57 1.06 6.29 ;
+            RECT 1.34 2.375 1.54 3.215 ;
+            RECT 1.34 4.345 1.54 6.025 ;
+            RECT 2.3 5.57 2.5 6.29 ;
+            RECT 1.82 2.26 2.02 3.505 ;
+            RECT 1.82 5.73 2.02 6.45 ;
+            RECT 2.78 3.215 2.98 6.445 ;
+            RECT 5.18 5.73 5.38 6.45 ;
+            RECT 4.22 6.715 4.42 7.44 ;
+            RECT 5.66 1.435 5.86 7.285 ;
+            RECT 1.34 0.275 1.54 1.825 ;
+            RECT 0.86 4.58 1.06 5.3 ;
+            RECT 2.3 2.795 2.5 5.3 ;
+            RECT 0.38 1.955 0.58 6.865 ;
+            RECT 1.82 4.475 2.02 5.3 ;
+            RECT 3.26 5.735 3.46 6.865 ;
+            RECT 4.22 1.955 4.42 3.215 ;
+            RECT 3.26 4.055 3.46 5.3 ;
+            RECT 6.14 4.055 6.34 6.125 ;
         LAYER Metal3 ;
-            RECT 6.575 1.58 9.265 1.78 ;
-            RECT 4.175 5.36 6.865 5.56 ;
-            RECT 5.135 2 11.185 2.2 ;
-            RECT 4.655 0.74 12.145 0.94 ;
-            RECT 3.215 3.26 10.225 3.46 ;
-            RECT 7.535 5.36 12.145 5.56 ;
-            RECT 1.295 6.62 7.825 6.82 ;
+            RECT 0.815 2.42 1.585 2.62 ;
+            RECT 0.815 5.78 2.545 5.98 ;
+            RECT 1.775 3.26 3.025 3.46 ;
+            RECT 1.775 6.2 5.425 6.4 ;
+            RECT 4.175 7.04 5.905 7.24 ;
+            RECT 0.815 4.94 2.545 5.14 ;
+            RECT 0.335 2 4.465 2.2 ;
+            RECT 0.335 4.52 2.065 4.72 ;
+            RECT 0.335 6.62 3.505 6.82 ;
+            RECT 3.215 4.1 6.385 4.3 ;
     END
 END mcml_c2m_x1
 END LIBRARY

@@ -8,7 +8,7 @@ MACRO mcml_c2m_x2
     CLASS CORE  ;
     FOREIGN mcml_c2m_x2 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 21.12 BY 7.56 ;
+    SIZE 24.48 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A
@@ -16,7 +16,7 @@ MACRO mcml_c2m_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 9.98 3.215 10.18 4.345 ;
+                RECT 5.66 3.215 5.86 4.345 ;
         END
     END A
     PIN Z_P
@@ -24,7 +24,7 @@ MACRO mcml_c2m_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 11.9 3.215 12.1 4.345 ;
+                RECT 17.66 3.215 17.86 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -32,7 +32,7 @@ MACRO mcml_c2m_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 12.38 3.215 12.58 4.345 ;
+                RECT 18.14 3.215 18.34 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -41,21 +41,25 @@ MACRO mcml_c2m_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 21.12 0.105 ;
-                RECT -0.105 -0.105 21.225 0.105 ;
-                RECT -0.105 3.225 21.225 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 21.015 -0.105 21.225 3.435 ;
-                RECT -0.105 3.225 21.225 3.465 ;
-                RECT 0.945 0 1.105 1.655 ;
-                RECT 3.705 0 3.865 1.655 ;
-                RECT 6.465 0 6.625 1.655 ;
-                RECT 9.225 0 9.385 1.655 ;
-                RECT 11.985 0 12.145 1.655 ;
-                RECT 0.945 0.315 12.145 0.525 ;
-                RECT 12.945 0 13.105 1.065 ;
-                RECT 13.965 0 14.125 1.065 ;
-                RECT 12.945 0.315 14.125 0.525 ;
+                RECT 0 -0.22 24.48 0.22 ;
+                RECT 0 7.34 24.48 7.78 ;
+                RECT 0.09 1.865 24.39 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 24.18 0 24.39 2.075 ;
+                RECT 0.09 5.485 24.39 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 24.18 5.59 24.39 7.665 ;
+                RECT 0.525 0 0.685 0.86 ;
+                RECT 3.285 0 3.445 0.86 ;
+                RECT 6.045 0 6.205 0.86 ;
+                RECT 8.805 0 8.965 0.86 ;
+                RECT 11.565 0 11.725 0.86 ;
+                RECT 14.325 0 14.485 0.86 ;
+                RECT 17.085 0 17.245 0.86 ;
+                RECT 19.845 0 20.005 0.86 ;
+                RECT 22.605 0 22.765 0.86 ;
+                RECT 0.915 6.7 1.075 7.56 ;
+                RECT 1.935 6.7 2.095 7.56 ;
         END
     END VSS
     PIN VDD
@@ -64,21 +68,14 @@ MACRO mcml_c2m_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 21.12 7.665 ;
-                RECT -0.105 4.005 21.225 4.215 ;
-                RECT -0.105 7.455 21.225 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 21.015 4.005 21.225 7.665 ;
-                RECT -0.105 4.005 21.225 4.305 ;
-                RECT 0.945 6.495 1.105 7.56 ;
-                RECT 2.065 6.495 2.225 7.56 ;
-                RECT 0.945 7.035 2.225 7.245 ;
-                RECT 2.865 6.495 3.025 7.56 ;
-                RECT 3.985 6.495 4.145 7.56 ;
-                RECT 2.865 7.035 4.145 7.245 ;
-                RECT 4.785 5.905 4.945 7.56 ;
-                RECT 5.805 5.905 5.965 7.56 ;
-                RECT 4.785 7.035 5.965 7.245 ;
+                RECT 0 3.56 24.48 4 ;
+                RECT 0.915 2.92 1.075 3.78 ;
+                RECT 1.935 2.92 2.095 3.78 ;
+                RECT 2.955 2.92 3.115 3.78 ;
+                RECT 0.865 3.78 1.025 4.64 ;
+                RECT 1.985 3.78 2.145 4.64 ;
+                RECT 2.785 3.78 2.945 4.64 ;
+                RECT 3.905 3.78 4.065 4.64 ;
         END
     END VDD
     PIN VN
@@ -87,7 +84,7 @@ MACRO mcml_c2m_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 21.12 0.52 ;
+                RECT 0 0.32 24.48 0.52 ;
         END
     END VN
     PIN VP
@@ -96,74 +93,92 @@ MACRO mcml_c2m_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 21.12 7.24 ;
+                RECT 0 2.84 24.48 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.335 1.995 0.765 2.205 ;
-            RECT 2.325 0.715 2.485 2.625 ;
-            RECT 5.085 0.715 5.245 2.625 ;
-            RECT 7.845 0.715 8.005 2.625 ;
-            RECT 10.605 0.715 10.765 2.625 ;
-            RECT 2.325 2.415 10.765 2.625 ;
-            RECT 12.335 1.575 12.765 1.785 ;
-            RECT 13.455 0.805 13.615 2.205 ;
-            RECT 13.24 1.995 13.67 2.205 ;
-            RECT 14.255 1.575 14.685 1.785 ;
-            RECT 14.865 0.315 15.025 1.335 ;
-            RECT 15.375 0.735 15.535 2.205 ;
-            RECT 15.885 0.315 16.045 1.335 ;
-            RECT 16.395 0.735 16.555 2.205 ;
-            RECT 16.905 0.315 17.065 1.335 ;
-            RECT 14.865 0.315 17.065 0.525 ;
-            RECT 15.375 1.995 16.555 2.205 ;
-            RECT 17.135 1.575 17.565 1.785 ;
-            RECT 17.745 0.315 17.905 1.335 ;
-            RECT 18.255 0.735 18.415 2.205 ;
-            RECT 18.765 0.315 18.925 1.335 ;
-            RECT 19.275 0.735 19.435 2.205 ;
-            RECT 19.785 0.315 19.945 1.335 ;
-            RECT 17.745 0.315 19.945 0.525 ;
-            RECT 18.255 1.995 19.435 2.205 ;
-            RECT 0.335 5.775 0.765 5.985 ;
-            RECT 1.505 5.355 1.665 6.755 ;
-            RECT 1.265 5.355 1.695 5.565 ;
-            RECT 2.255 5.775 2.685 5.985 ;
-            RECT 3.425 5.355 3.585 6.755 ;
-            RECT 3.185 5.355 3.615 5.565 ;
-            RECT 4.175 5.355 4.605 5.565 ;
-            RECT 5.295 4.935 5.455 6.845 ;
-            RECT 5.08 4.935 5.51 5.145 ;
+            RECT 1.295 1.475 1.725 1.685 ;
+            RECT 1.905 0.6 2.065 1.685 ;
+            RECT 4.665 0.6 4.825 1.685 ;
+            RECT 7.425 0.6 7.585 1.685 ;
+            RECT 10.185 0.6 10.345 1.685 ;
+            RECT 12.945 0.6 13.105 1.685 ;
+            RECT 15.705 0.6 15.865 1.685 ;
+            RECT 18.465 0.6 18.625 1.685 ;
+            RECT 21.225 0.6 21.385 1.685 ;
+            RECT 1.905 1.475 21.385 1.685 ;
+            RECT 0.815 5.875 1.245 6.085 ;
+            RECT 1.425 5.875 1.585 6.96 ;
+            RECT 1.425 5.875 2.065 6.085 ;
+            RECT 0.815 2.3 1.245 2.51 ;
+            RECT 1.425 2.3 1.585 3.18 ;
+            RECT 2.445 2.3 2.605 3.18 ;
+            RECT 1.425 2.3 2.605 2.51 ;
+            RECT 0.815 5.05 1.245 5.26 ;
+            RECT 1.425 4.38 1.585 5.26 ;
+            RECT 1.425 5.05 2.065 5.26 ;
+            RECT 2.735 5.875 3.165 6.085 ;
+            RECT 2.835 6.445 2.995 7.12 ;
+            RECT 3.345 5.875 3.505 6.705 ;
+            RECT 3.855 6.445 4.015 7.12 ;
+            RECT 4.365 5.875 4.525 6.705 ;
+            RECT 4.875 6.445 5.035 7.12 ;
+            RECT 5.385 5.875 5.545 6.705 ;
+            RECT 5.895 6.445 6.055 7.12 ;
+            RECT 6.405 5.875 6.565 6.705 ;
+            RECT 6.915 6.445 7.075 7.12 ;
+            RECT 3.345 5.875 6.565 6.085 ;
+            RECT 2.835 6.91 7.075 7.12 ;
+            RECT 2.735 5.05 3.165 5.26 ;
+            RECT 3.345 4.38 3.505 5.26 ;
+            RECT 3.345 5.05 3.985 5.26 ;
+            RECT 7.535 5.875 7.965 6.085 ;
+            RECT 7.635 6.445 7.795 7.12 ;
+            RECT 8.145 5.875 8.305 6.705 ;
+            RECT 8.655 6.445 8.815 7.12 ;
+            RECT 9.165 5.875 9.325 6.705 ;
+            RECT 9.675 6.445 9.835 7.12 ;
+            RECT 10.185 5.875 10.345 6.705 ;
+            RECT 10.695 6.445 10.855 7.12 ;
+            RECT 11.205 5.875 11.365 6.705 ;
+            RECT 11.715 6.445 11.875 7.12 ;
+            RECT 8.145 5.875 11.365 6.085 ;
+            RECT 7.635 6.91 11.875 7.12 ;
         LAYER Metal2 ;
-            RECT 4.22 5.1 4.42 5.82 ;
-            RECT 9.98 1.535 10.18 3.215 ;
-            RECT 9.98 4.345 10.18 5.605 ;
-            RECT 12.38 1.32 12.58 2.04 ;
-            RECT 14.3 1.32 14.5 2.04 ;
-            RECT 5.18 4.68 5.38 5.4 ;
-            RECT 13.34 1.955 13.54 5.185 ;
-            RECT 17.18 1.53 17.38 2.25 ;
-            RECT 10.46 0.695 10.66 2.665 ;
-            RECT 16.7 0.27 16.9 0.99 ;
-            RECT 18.14 0.27 18.34 0.99 ;
-            RECT 0.38 0.275 0.58 2.245 ;
-            RECT 0.38 5.735 0.58 7.285 ;
-            RECT 2.3 5.735 2.5 7.285 ;
-            RECT 3.26 3.215 3.46 5.605 ;
-            RECT 15.74 1.955 15.94 3.505 ;
-            RECT 1.34 5.315 1.54 6.865 ;
-            RECT 11.9 4.345 12.1 6.865 ;
-            RECT 18.62 1.955 18.82 5.605 ;
+            RECT 0.38 2.375 0.58 6.025 ;
+            RECT 0.86 2.1 1.06 2.825 ;
+            RECT 0.86 5.73 1.06 6.45 ;
+            RECT 2.78 5.73 2.98 6.45 ;
+            RECT 5.66 2.375 5.86 3.215 ;
+            RECT 1.82 5.57 2.02 6.29 ;
+            RECT 2.3 2.26 2.5 6.025 ;
+            RECT 7.58 5.57 7.78 6.29 ;
+            RECT 6.62 6.57 6.82 7.29 ;
+            RECT 8.06 1.435 8.26 7.285 ;
+            RECT 1.34 0.275 1.54 1.825 ;
+            RECT 0.86 4.735 1.06 5.46 ;
+            RECT 2.78 2.795 2.98 5.3 ;
+            RECT 1.82 3.635 2.02 5.3 ;
+            RECT 4.7 3.635 4.9 5.605 ;
+            RECT 6.14 5.315 6.34 6.125 ;
+            RECT 6.62 4.055 6.82 5.605 ;
+            RECT 3.74 4.895 3.94 7.285 ;
+            RECT 10.94 5.735 11.14 7.285 ;
+            RECT 19.1 3.215 19.3 6.025 ;
         LAYER Metal3 ;
-            RECT 9.935 1.58 14.545 1.78 ;
-            RECT 4.175 5.36 10.225 5.56 ;
-            RECT 13.295 2 17.425 2.2 ;
-            RECT 5.135 4.94 13.585 5.14 ;
-            RECT 10.415 0.74 18.385 0.94 ;
-            RECT 3.215 3.26 15.985 3.46 ;
-            RECT 11.855 5.36 18.865 5.56 ;
-            RECT 1.295 6.62 12.145 6.82 ;
+            RECT 0.335 2.42 5.905 2.62 ;
+            RECT 0.335 5.78 1.105 5.98 ;
+            RECT 0.815 6.2 3.025 6.4 ;
+            RECT 1.775 5.78 7.825 5.98 ;
+            RECT 6.575 6.62 8.305 6.82 ;
+            RECT 0.815 4.94 3.025 5.14 ;
+            RECT 1.775 3.68 4.945 3.88 ;
+            RECT 6.575 4.1 18.385 4.3 ;
+            RECT 4.655 5.36 6.865 5.56 ;
+            RECT 17.615 3.26 19.345 3.46 ;
+            RECT 10.895 5.78 19.345 5.98 ;
+            RECT 3.695 7.04 11.185 7.24 ;
     END
 END mcml_c2m_x2
 END LIBRARY

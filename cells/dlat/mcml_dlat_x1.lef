@@ -8,7 +8,7 @@ MACRO mcml_dlat_x1
     CLASS CORE  ;
     FOREIGN mcml_dlat_x1 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 19.2 BY 7.56 ;
+    SIZE 23.04 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN D_P
@@ -16,7 +16,7 @@ MACRO mcml_dlat_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.38 3.215 0.58 4.345 ;
+                RECT 11.9 3.215 12.1 4.345 ;
         END
     END D_P
     PIN D_N
@@ -24,7 +24,7 @@ MACRO mcml_dlat_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.86 3.215 1.06 4.345 ;
+                RECT 12.38 3.215 12.58 4.345 ;
         END
     END D_N
     PIN CK_P
@@ -32,7 +32,7 @@ MACRO mcml_dlat_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 1.82 3.215 2.02 4.345 ;
+                RECT 13.34 3.215 13.54 4.345 ;
         END
     END CK_P
     PIN CK_N
@@ -40,7 +40,7 @@ MACRO mcml_dlat_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 2.3 3.215 2.5 4.345 ;
+                RECT 13.82 3.215 14.02 4.345 ;
         END
     END CK_N
     PIN Q_P
@@ -48,7 +48,7 @@ MACRO mcml_dlat_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 3.26 3.215 3.46 4.345 ;
+                RECT 14.78 3.215 14.98 4.345 ;
         END
     END Q_P
     PIN Q_N
@@ -56,7 +56,7 @@ MACRO mcml_dlat_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 4.22 3.215 4.42 4.345 ;
+                RECT 15.74 3.215 15.94 4.345 ;
         END
     END Q_N
     PIN VSS
@@ -65,16 +65,19 @@ MACRO mcml_dlat_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 19.2 0.105 ;
-                RECT -0.105 -0.105 19.305 0.105 ;
-                RECT -0.105 3.225 19.305 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 19.095 -0.105 19.305 3.435 ;
-                RECT -0.105 3.225 19.305 3.465 ;
-                RECT 0.945 0 1.105 1.655 ;
-                RECT 3.705 0 3.865 1.655 ;
-                RECT 6.465 0 6.625 1.655 ;
-                RECT 0.945 0.315 6.625 0.525 ;
+                RECT 0 -0.22 23.04 0.22 ;
+                RECT 0 7.34 23.04 7.78 ;
+                RECT 0.09 1.865 22.95 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 22.74 0 22.95 2.075 ;
+                RECT 0.09 5.485 22.95 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 22.74 5.59 22.95 7.665 ;
+                RECT 0.525 0 0.685 0.86 ;
+                RECT 3.285 0 3.445 0.86 ;
+                RECT 6.045 0 6.205 0.86 ;
+                RECT 8.805 0 8.965 0.86 ;
+                RECT 11.565 0 11.725 0.86 ;
         END
     END VSS
     PIN VDD
@@ -83,16 +86,9 @@ MACRO mcml_dlat_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 19.2 7.665 ;
-                RECT -0.105 4.005 19.305 4.215 ;
-                RECT -0.105 7.455 19.305 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 19.095 4.005 19.305 7.665 ;
-                RECT -0.105 4.005 19.305 4.305 ;
-                RECT 0.945 6.495 1.105 7.56 ;
-                RECT 0.745 7.035 1.175 7.245 ;
-                RECT 2.865 6.495 3.025 7.56 ;
-                RECT 2.665 7.035 3.095 7.245 ;
+                RECT 0 3.56 23.04 4 ;
+                RECT 0.865 3.78 1.025 4.64 ;
+                RECT 2.305 3.78 2.465 4.64 ;
         END
     END VDD
     PIN VN
@@ -101,7 +97,7 @@ MACRO mcml_dlat_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 19.2 0.52 ;
+                RECT 0 0.32 23.04 0.52 ;
         END
     END VN
     PIN VP
@@ -110,104 +106,139 @@ MACRO mcml_dlat_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 19.2 7.24 ;
+                RECT 0 2.84 23.04 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.335 1.995 0.765 2.205 ;
-            RECT 2.325 0.715 2.485 2.625 ;
-            RECT 5.085 0.715 5.245 2.625 ;
-            RECT 2.325 2.415 5.245 2.625 ;
-            RECT 6.575 2.415 7.005 2.625 ;
-            RECT 7.185 0.315 7.345 2.025 ;
-            RECT 7.695 0.745 7.855 3.045 ;
-            RECT 8.205 0.315 8.365 2.025 ;
-            RECT 7.185 0.315 8.365 0.525 ;
-            RECT 7.48 2.835 7.91 3.045 ;
-            RECT 8.495 2.415 8.925 2.625 ;
-            RECT 9.105 0.315 9.265 2.025 ;
-            RECT 9.615 0.745 9.775 3.045 ;
-            RECT 10.125 0.315 10.285 2.025 ;
-            RECT 9.105 0.315 10.285 0.525 ;
-            RECT 9.4 2.835 9.83 3.045 ;
-            RECT 10.415 2.415 10.845 2.625 ;
-            RECT 11.025 0.315 11.185 1.78 ;
-            RECT 11.535 0.84 11.695 3.045 ;
-            RECT 12.045 0.315 12.205 1.78 ;
-            RECT 11.025 0.315 12.205 0.525 ;
-            RECT 11.32 2.835 11.75 3.045 ;
-            RECT 12.335 2.415 12.765 2.625 ;
-            RECT 12.945 0.315 13.105 1.78 ;
-            RECT 13.455 0.84 13.615 3.045 ;
-            RECT 13.965 0.315 14.125 1.78 ;
-            RECT 12.945 0.315 14.125 0.525 ;
-            RECT 13.24 2.835 13.67 3.045 ;
-            RECT 14.255 2.415 14.685 2.625 ;
-            RECT 14.865 0.315 15.025 2.025 ;
-            RECT 15.375 0.745 15.535 3.045 ;
-            RECT 15.885 0.315 16.045 2.025 ;
-            RECT 14.865 0.315 16.045 0.525 ;
-            RECT 15.16 2.835 15.59 3.045 ;
-            RECT 16.175 2.415 16.605 2.625 ;
-            RECT 16.785 0.315 16.945 2.025 ;
-            RECT 17.295 0.745 17.455 3.045 ;
-            RECT 17.805 0.315 17.965 2.025 ;
-            RECT 16.785 0.315 17.965 0.525 ;
-            RECT 17.08 2.835 17.51 3.045 ;
-            RECT 0.335 5.775 0.765 5.985 ;
-            RECT 1.505 5.355 1.665 6.755 ;
-            RECT 1.265 5.355 1.695 5.565 ;
-            RECT 2.255 5.775 2.685 5.985 ;
-            RECT 3.425 5.355 3.585 6.755 ;
-            RECT 3.185 5.355 3.615 5.565 ;
+            RECT 1.295 1.475 1.725 1.685 ;
+            RECT 1.905 0.6 2.065 1.685 ;
+            RECT 4.665 0.6 4.825 1.685 ;
+            RECT 7.425 0.6 7.585 1.685 ;
+            RECT 10.185 0.6 10.345 1.685 ;
+            RECT 1.905 1.475 10.345 1.685 ;
+            RECT 0.815 5.875 1.245 6.085 ;
+            RECT 0.915 6.445 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.705 ;
+            RECT 1.935 6.445 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.705 ;
+            RECT 2.955 6.445 3.115 7.12 ;
+            RECT 3.465 5.875 3.625 6.705 ;
+            RECT 3.975 6.445 4.135 7.12 ;
+            RECT 4.485 5.875 4.645 6.705 ;
+            RECT 4.995 6.445 5.155 7.12 ;
+            RECT 1.425 5.875 4.645 6.085 ;
+            RECT 0.915 6.91 5.155 7.12 ;
+            RECT 5.615 5.875 6.045 6.085 ;
+            RECT 5.715 6.445 5.875 7.12 ;
+            RECT 6.225 5.875 6.385 6.705 ;
+            RECT 6.735 6.445 6.895 7.12 ;
+            RECT 7.245 5.875 7.405 6.705 ;
+            RECT 7.755 6.445 7.915 7.12 ;
+            RECT 8.265 5.875 8.425 6.705 ;
+            RECT 8.775 6.445 8.935 7.12 ;
+            RECT 9.285 5.875 9.445 6.705 ;
+            RECT 9.795 6.445 9.955 7.12 ;
+            RECT 6.225 5.875 9.445 6.085 ;
+            RECT 5.715 6.91 9.955 7.12 ;
+            RECT 10.415 5.875 10.845 6.085 ;
+            RECT 10.515 6.415 10.675 7.12 ;
+            RECT 11.025 5.875 11.185 6.675 ;
+            RECT 11.535 6.415 11.695 7.12 ;
+            RECT 12.045 5.875 12.205 6.675 ;
+            RECT 12.555 6.415 12.715 7.12 ;
+            RECT 13.065 5.875 13.225 6.675 ;
+            RECT 13.575 6.415 13.735 7.12 ;
+            RECT 11.025 5.875 13.225 6.085 ;
+            RECT 10.515 6.91 13.735 7.12 ;
+            RECT 0.815 5.05 1.245 5.26 ;
+            RECT 1.425 4.38 1.585 5.26 ;
+            RECT 1.425 5.05 2.065 5.26 ;
+            RECT 14.255 5.875 14.685 6.085 ;
+            RECT 14.355 6.415 14.515 7.12 ;
+            RECT 14.865 5.875 15.025 6.675 ;
+            RECT 15.375 6.415 15.535 7.12 ;
+            RECT 15.885 5.875 16.045 6.675 ;
+            RECT 16.395 6.415 16.555 7.12 ;
+            RECT 16.905 5.875 17.065 6.675 ;
+            RECT 17.415 6.415 17.575 7.12 ;
+            RECT 14.865 5.875 17.065 6.085 ;
+            RECT 14.355 6.91 17.575 7.12 ;
+            RECT 2.255 5.05 2.685 5.26 ;
+            RECT 2.865 4.38 3.025 5.26 ;
+            RECT 2.865 5.05 3.505 5.26 ;
+            RECT 11.855 1.475 12.285 1.685 ;
+            RECT 12.195 0.44 12.355 1.115 ;
+            RECT 12.705 0.855 12.865 1.685 ;
+            RECT 13.215 0.44 13.375 1.115 ;
+            RECT 13.725 0.855 13.885 1.685 ;
+            RECT 14.235 0.44 14.395 1.115 ;
+            RECT 14.745 0.855 14.905 1.685 ;
+            RECT 15.255 0.44 15.415 1.115 ;
+            RECT 15.765 0.855 15.925 1.685 ;
+            RECT 16.275 0.44 16.435 1.115 ;
+            RECT 12.705 1.475 15.925 1.685 ;
+            RECT 12.195 0.44 16.435 0.65 ;
+            RECT 16.655 1.475 17.085 1.685 ;
+            RECT 16.995 0.44 17.155 1.115 ;
+            RECT 17.505 0.855 17.665 1.685 ;
+            RECT 18.015 0.44 18.175 1.115 ;
+            RECT 18.525 0.855 18.685 1.685 ;
+            RECT 19.035 0.44 19.195 1.115 ;
+            RECT 19.545 0.855 19.705 1.685 ;
+            RECT 20.055 0.44 20.215 1.115 ;
+            RECT 20.565 0.855 20.725 1.685 ;
+            RECT 21.075 0.44 21.235 1.115 ;
+            RECT 17.505 1.475 20.725 1.685 ;
+            RECT 16.995 0.44 21.235 0.65 ;
         LAYER Metal2 ;
-            RECT 2.3 2.375 2.5 3.215 ;
-            RECT 8.54 2.16 8.74 2.88 ;
-            RECT 6.62 2.375 6.82 3.505 ;
-            RECT 12.38 2.375 12.58 3.925 ;
-            RECT 0.38 4.345 0.58 4.765 ;
-            RECT 10.46 2.375 10.66 4.765 ;
-            RECT 3.26 5.1 3.46 5.82 ;
-            RECT 4.22 2.795 4.42 3.215 ;
-            RECT 4.22 4.345 4.42 5.605 ;
-            RECT 11.42 2.795 11.62 4.345 ;
-            RECT 15.26 2.375 15.46 4.345 ;
-            RECT 16.22 2.16 16.42 2.88 ;
-            RECT 1.34 4.055 1.54 5.605 ;
-            RECT 3.26 1.535 3.46 3.215 ;
-            RECT 13.34 1.535 13.54 3.085 ;
-            RECT 14.3 1.115 14.5 2.665 ;
-            RECT 17.18 1.115 17.38 3.085 ;
-            RECT 4.7 0.695 4.9 2.665 ;
-            RECT 8.06 0.27 8.26 0.99 ;
-            RECT 9.5 0.27 9.7 0.99 ;
-            RECT 0.38 0.275 0.58 2.245 ;
-            RECT 0.38 5.735 0.58 7.285 ;
-            RECT 2.3 5.735 2.5 7.285 ;
-            RECT 9.5 1.955 9.7 3.085 ;
-            RECT 15.74 0.275 15.94 2.245 ;
-            RECT 17.66 0.27 17.86 0.99 ;
-            RECT 7.58 1.115 7.78 3.085 ;
-            RECT 11.42 0.275 11.62 1.405 ;
-            RECT 13.34 0.27 13.54 0.99 ;
+            RECT 5.66 4.055 5.86 6.125 ;
+            RECT 0.86 5.57 1.06 6.29 ;
+            RECT 2.78 1.115 2.98 6.025 ;
+            RECT 13.34 1.115 13.54 3.215 ;
+            RECT 14.3 3.215 14.5 6.125 ;
+            RECT 10.46 5.57 10.66 6.29 ;
+            RECT 11.9 4.345 12.1 6.025 ;
+            RECT 1.82 3.635 2.02 5.3 ;
+            RECT 12.86 1.535 13.06 6.125 ;
+            RECT 15.26 1.27 15.46 1.99 ;
+            RECT 15.74 1.535 15.94 3.215 ;
+            RECT 16.7 1.27 16.9 1.99 ;
+            RECT 0.38 2.375 0.58 7.285 ;
+            RECT 3.26 4.735 3.46 5.46 ;
+            RECT 5.18 4.895 5.38 7.285 ;
+            RECT 11.9 1.435 12.1 2.665 ;
+            RECT 13.82 5.735 14.02 7.285 ;
+            RECT 14.78 4.345 14.98 6.025 ;
+            RECT 15.26 5.57 15.46 6.29 ;
+            RECT 17.66 1.435 17.86 6.025 ;
+            RECT 4.7 1.435 4.9 7.285 ;
+            RECT 6.14 6.155 6.34 7.285 ;
+            RECT 1.34 0.275 1.54 1.825 ;
+            RECT 0.86 2.795 1.06 5.3 ;
+            RECT 2.3 2.795 2.5 5.3 ;
+            RECT 9.02 1.955 9.22 6.125 ;
+            RECT 12.38 0.275 12.58 2.245 ;
+            RECT 17.18 0.27 17.38 0.99 ;
+            RECT 4.22 5.735 4.42 6.865 ;
+            RECT 10.94 6.57 11.14 7.29 ;
+            RECT 14.78 6.57 14.98 7.29 ;
         LAYER Metal3 ;
-            RECT 2.255 2.42 8.785 2.62 ;
-            RECT 1.775 3.26 6.865 3.46 ;
-            RECT 0.815 3.68 12.625 3.88 ;
-            RECT 0.335 4.52 10.705 4.72 ;
-            RECT 15.215 2.42 16.465 2.62 ;
-            RECT 4.175 2.84 11.665 3.04 ;
-            RECT 11.375 4.1 15.505 4.3 ;
-            RECT 3.215 5.36 4.465 5.56 ;
-            RECT 14.255 1.16 17.425 1.36 ;
-            RECT 3.215 1.58 14.545 1.78 ;
-            RECT 1.295 4.1 3.505 4.3 ;
-            RECT 4.655 0.74 9.745 0.94 ;
-            RECT 15.695 0.74 17.905 0.94 ;
-            RECT 9.455 2 15.985 2.2 ;
-            RECT 11.375 0.74 13.585 0.94 ;
-            RECT 7.535 1.16 11.665 1.36 ;
+            RECT 5.615 4.1 14.065 4.3 ;
+            RECT 2.735 1.16 13.585 1.36 ;
+            RECT 0.815 5.78 3.025 5.98 ;
+            RECT 12.335 3.26 14.545 3.46 ;
+            RECT 10.415 5.78 12.145 5.98 ;
+            RECT 12.815 1.58 16.945 1.78 ;
+            RECT 1.775 3.68 13.105 3.88 ;
+            RECT 0.335 2.42 12.145 2.62 ;
+            RECT 3.215 4.94 5.425 5.14 ;
+            RECT 13.775 5.78 17.905 5.98 ;
+            RECT 0.335 7.04 14.065 7.24 ;
+            RECT 4.655 6.2 6.385 6.4 ;
+            RECT 12.335 0.74 17.425 0.94 ;
+            RECT 8.975 2 12.625 2.2 ;
+            RECT 4.175 6.62 15.025 6.82 ;
     END
 END mcml_dlat_x1
 END LIBRARY

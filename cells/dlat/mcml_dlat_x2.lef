@@ -8,7 +8,7 @@ MACRO mcml_dlat_x2
     CLASS CORE  ;
     FOREIGN mcml_dlat_x2 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 30.72 BY 7.56 ;
+    SIZE 41.76 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN D_P
@@ -16,7 +16,7 @@ MACRO mcml_dlat_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.38 3.215 0.58 4.345 ;
+                RECT 6.62 3.215 6.82 4.345 ;
         END
     END D_P
     PIN D_N
@@ -24,7 +24,7 @@ MACRO mcml_dlat_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.86 3.215 1.06 4.345 ;
+                RECT 7.1 3.215 7.3 4.345 ;
         END
     END D_N
     PIN CK_P
@@ -32,7 +32,7 @@ MACRO mcml_dlat_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 1.82 3.215 2.02 4.345 ;
+                RECT 20.54 3.215 20.74 4.345 ;
         END
     END CK_P
     PIN CK_N
@@ -40,7 +40,7 @@ MACRO mcml_dlat_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 2.3 3.215 2.5 4.345 ;
+                RECT 21.02 3.215 21.22 4.345 ;
         END
     END CK_N
     PIN Q_P
@@ -48,7 +48,7 @@ MACRO mcml_dlat_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 3.26 3.215 3.46 4.345 ;
+                RECT 33.98 3.215 34.18 4.345 ;
         END
     END Q_P
     PIN Q_N
@@ -56,7 +56,7 @@ MACRO mcml_dlat_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 4.22 3.215 4.42 4.345 ;
+                RECT 34.94 3.215 35.14 4.345 ;
         END
     END Q_N
     PIN VSS
@@ -65,18 +65,23 @@ MACRO mcml_dlat_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 30.72 0.105 ;
-                RECT -0.105 -0.105 30.825 0.105 ;
-                RECT -0.105 3.225 30.825 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 30.615 -0.105 30.825 3.435 ;
-                RECT -0.105 3.225 30.825 3.465 ;
-                RECT 0.945 0 1.105 1.655 ;
-                RECT 3.705 0 3.865 1.655 ;
-                RECT 6.465 0 6.625 1.655 ;
-                RECT 9.225 0 9.385 1.655 ;
-                RECT 11.985 0 12.145 1.655 ;
-                RECT 0.945 0.315 12.145 0.525 ;
+                RECT 0 -0.22 41.76 0.22 ;
+                RECT 0 7.34 41.76 7.78 ;
+                RECT 0.09 1.865 41.67 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 41.46 0 41.67 2.075 ;
+                RECT 0.09 5.485 41.67 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 41.46 5.59 41.67 7.665 ;
+                RECT 0.525 0 0.685 0.86 ;
+                RECT 3.285 0 3.445 0.86 ;
+                RECT 6.045 0 6.205 0.86 ;
+                RECT 8.805 0 8.965 0.86 ;
+                RECT 11.565 0 11.725 0.86 ;
+                RECT 14.325 0 14.485 0.86 ;
+                RECT 17.085 0 17.245 0.86 ;
+                RECT 19.845 0 20.005 0.86 ;
+                RECT 22.605 0 22.765 0.86 ;
         END
     END VSS
     PIN VDD
@@ -85,18 +90,11 @@ MACRO mcml_dlat_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 30.72 7.665 ;
-                RECT -0.105 4.005 30.825 4.215 ;
-                RECT -0.105 7.455 30.825 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 30.615 4.005 30.825 7.665 ;
-                RECT -0.105 4.005 30.825 4.305 ;
-                RECT 0.945 6.495 1.105 7.56 ;
-                RECT 2.065 6.495 2.225 7.56 ;
-                RECT 0.945 7.035 2.225 7.245 ;
-                RECT 2.865 6.495 3.025 7.56 ;
-                RECT 3.985 6.495 4.145 7.56 ;
-                RECT 2.865 7.035 4.145 7.245 ;
+                RECT 0 3.56 41.76 4 ;
+                RECT 0.865 3.78 1.025 4.64 ;
+                RECT 1.985 3.78 2.145 4.64 ;
+                RECT 2.785 3.78 2.945 4.64 ;
+                RECT 3.905 3.78 4.065 4.64 ;
         END
     END VDD
     PIN VN
@@ -105,7 +103,7 @@ MACRO mcml_dlat_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 30.72 0.52 ;
+                RECT 0 0.32 41.76 0.52 ;
         END
     END VN
     PIN VP
@@ -114,116 +112,187 @@ MACRO mcml_dlat_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 30.72 7.24 ;
+                RECT 0 2.84 41.76 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.335 1.995 0.765 2.205 ;
-            RECT 2.325 0.715 2.485 2.625 ;
-            RECT 5.085 0.715 5.245 2.625 ;
-            RECT 7.845 0.715 8.005 2.625 ;
-            RECT 10.605 0.715 10.765 2.625 ;
-            RECT 2.325 2.415 10.765 2.625 ;
-            RECT 12.335 2.415 12.765 2.625 ;
-            RECT 12.945 0.315 13.105 2.025 ;
-            RECT 13.455 0.745 13.615 3.045 ;
-            RECT 13.965 0.315 14.125 2.025 ;
-            RECT 14.475 0.745 14.635 3.045 ;
-            RECT 14.985 0.315 15.145 2.025 ;
-            RECT 12.945 0.315 15.145 0.525 ;
-            RECT 13.455 2.835 14.635 3.045 ;
-            RECT 15.215 2.415 15.645 2.625 ;
-            RECT 15.825 0.315 15.985 2.025 ;
-            RECT 16.335 0.745 16.495 3.045 ;
-            RECT 16.845 0.315 17.005 2.025 ;
-            RECT 17.355 0.745 17.515 3.045 ;
-            RECT 17.865 0.315 18.025 2.025 ;
-            RECT 15.825 0.315 18.025 0.525 ;
-            RECT 16.335 2.835 17.515 3.045 ;
-            RECT 18.095 2.415 18.525 2.625 ;
-            RECT 18.705 0.315 18.865 1.78 ;
-            RECT 19.215 0.84 19.375 3.045 ;
-            RECT 19.725 0.315 19.885 1.78 ;
-            RECT 20.235 0.84 20.395 3.045 ;
-            RECT 20.745 0.315 20.905 1.78 ;
-            RECT 18.705 0.315 20.905 0.525 ;
-            RECT 19.215 2.835 20.395 3.045 ;
-            RECT 20.975 2.415 21.405 2.625 ;
-            RECT 21.585 0.315 21.745 1.78 ;
-            RECT 22.095 0.84 22.255 3.045 ;
-            RECT 22.605 0.315 22.765 1.78 ;
-            RECT 23.115 0.84 23.275 3.045 ;
-            RECT 23.625 0.315 23.785 1.78 ;
-            RECT 21.585 0.315 23.785 0.525 ;
-            RECT 22.095 2.835 23.275 3.045 ;
-            RECT 23.855 2.415 24.285 2.625 ;
-            RECT 24.465 0.315 24.625 2.025 ;
-            RECT 24.975 0.745 25.135 3.045 ;
-            RECT 25.485 0.315 25.645 2.025 ;
-            RECT 25.995 0.745 26.155 3.045 ;
-            RECT 26.505 0.315 26.665 2.025 ;
-            RECT 24.465 0.315 26.665 0.525 ;
-            RECT 24.975 2.835 26.155 3.045 ;
-            RECT 26.735 2.415 27.165 2.625 ;
-            RECT 27.345 0.315 27.505 2.025 ;
-            RECT 27.855 0.745 28.015 3.045 ;
-            RECT 28.365 0.315 28.525 2.025 ;
-            RECT 28.875 0.745 29.035 3.045 ;
-            RECT 29.385 0.315 29.545 2.025 ;
-            RECT 27.345 0.315 29.545 0.525 ;
-            RECT 27.855 2.835 29.035 3.045 ;
-            RECT 0.335 5.775 0.765 5.985 ;
-            RECT 1.505 5.355 1.665 6.755 ;
-            RECT 1.265 5.355 1.695 5.565 ;
-            RECT 2.255 5.775 2.685 5.985 ;
-            RECT 3.425 5.355 3.585 6.755 ;
-            RECT 3.185 5.355 3.615 5.565 ;
+            RECT 1.295 1.475 1.725 1.685 ;
+            RECT 1.905 0.6 2.065 1.685 ;
+            RECT 4.665 0.6 4.825 1.685 ;
+            RECT 7.425 0.6 7.585 1.685 ;
+            RECT 10.185 0.6 10.345 1.685 ;
+            RECT 12.945 0.6 13.105 1.685 ;
+            RECT 15.705 0.6 15.865 1.685 ;
+            RECT 18.465 0.6 18.625 1.685 ;
+            RECT 21.225 0.6 21.385 1.685 ;
+            RECT 1.905 1.475 21.385 1.685 ;
+            RECT 0.815 5.875 1.245 6.085 ;
+            RECT 0.915 6.445 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.705 ;
+            RECT 1.935 6.445 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.705 ;
+            RECT 2.955 6.445 3.115 7.12 ;
+            RECT 3.465 5.875 3.625 6.705 ;
+            RECT 3.975 6.445 4.135 7.12 ;
+            RECT 4.485 5.875 4.645 6.705 ;
+            RECT 4.995 6.445 5.155 7.12 ;
+            RECT 5.505 5.875 5.665 6.705 ;
+            RECT 6.015 6.445 6.175 7.12 ;
+            RECT 6.525 5.875 6.685 6.705 ;
+            RECT 7.035 6.445 7.195 7.12 ;
+            RECT 7.545 5.875 7.705 6.705 ;
+            RECT 8.055 6.445 8.215 7.12 ;
+            RECT 8.565 5.875 8.725 6.705 ;
+            RECT 9.075 6.445 9.235 7.12 ;
+            RECT 1.425 5.875 8.725 6.085 ;
+            RECT 0.915 6.91 9.235 7.12 ;
+            RECT 9.935 5.875 10.365 6.085 ;
+            RECT 10.035 6.445 10.195 7.12 ;
+            RECT 10.545 5.875 10.705 6.705 ;
+            RECT 11.055 6.445 11.215 7.12 ;
+            RECT 11.565 5.875 11.725 6.705 ;
+            RECT 12.075 6.445 12.235 7.12 ;
+            RECT 12.585 5.875 12.745 6.705 ;
+            RECT 13.095 6.445 13.255 7.12 ;
+            RECT 13.605 5.875 13.765 6.705 ;
+            RECT 14.115 6.445 14.275 7.12 ;
+            RECT 14.625 5.875 14.785 6.705 ;
+            RECT 15.135 6.445 15.295 7.12 ;
+            RECT 15.645 5.875 15.805 6.705 ;
+            RECT 16.155 6.445 16.315 7.12 ;
+            RECT 16.665 5.875 16.825 6.705 ;
+            RECT 17.175 6.445 17.335 7.12 ;
+            RECT 17.685 5.875 17.845 6.705 ;
+            RECT 18.195 6.445 18.355 7.12 ;
+            RECT 10.545 5.875 17.845 6.085 ;
+            RECT 10.035 6.91 18.355 7.12 ;
+            RECT 19.055 5.875 19.485 6.085 ;
+            RECT 19.155 6.415 19.315 7.12 ;
+            RECT 19.665 5.875 19.825 6.675 ;
+            RECT 20.175 6.415 20.335 7.12 ;
+            RECT 20.685 5.875 20.845 6.675 ;
+            RECT 21.195 6.415 21.355 7.12 ;
+            RECT 21.705 5.875 21.865 6.675 ;
+            RECT 22.215 6.415 22.375 7.12 ;
+            RECT 22.725 5.875 22.885 6.675 ;
+            RECT 23.235 6.415 23.395 7.12 ;
+            RECT 23.745 5.875 23.905 6.675 ;
+            RECT 24.255 6.415 24.415 7.12 ;
+            RECT 24.765 5.875 24.925 6.675 ;
+            RECT 25.275 6.415 25.435 7.12 ;
+            RECT 19.665 5.875 24.925 6.085 ;
+            RECT 19.155 6.91 25.435 7.12 ;
+            RECT 0.815 5.05 1.245 5.26 ;
+            RECT 1.425 4.38 1.585 5.26 ;
+            RECT 1.425 5.05 2.065 5.26 ;
+            RECT 25.775 5.875 26.205 6.085 ;
+            RECT 25.875 6.415 26.035 7.12 ;
+            RECT 26.385 5.875 26.545 6.675 ;
+            RECT 26.895 6.415 27.055 7.12 ;
+            RECT 27.405 5.875 27.565 6.675 ;
+            RECT 27.915 6.415 28.075 7.12 ;
+            RECT 28.425 5.875 28.585 6.675 ;
+            RECT 28.935 6.415 29.095 7.12 ;
+            RECT 29.445 5.875 29.605 6.675 ;
+            RECT 29.955 6.415 30.115 7.12 ;
+            RECT 30.465 5.875 30.625 6.675 ;
+            RECT 30.975 6.415 31.135 7.12 ;
+            RECT 31.485 5.875 31.645 6.675 ;
+            RECT 31.995 6.415 32.155 7.12 ;
+            RECT 26.385 5.875 31.645 6.085 ;
+            RECT 25.875 6.91 32.155 7.12 ;
+            RECT 2.735 5.05 3.165 5.26 ;
+            RECT 3.345 4.38 3.505 5.26 ;
+            RECT 3.345 5.05 3.985 5.26 ;
+            RECT 22.895 1.475 23.325 1.685 ;
+            RECT 23.235 0.44 23.395 1.115 ;
+            RECT 23.745 0.855 23.905 1.685 ;
+            RECT 24.255 0.44 24.415 1.115 ;
+            RECT 24.765 0.855 24.925 1.685 ;
+            RECT 25.275 0.44 25.435 1.115 ;
+            RECT 25.785 0.855 25.945 1.685 ;
+            RECT 26.295 0.44 26.455 1.115 ;
+            RECT 26.805 0.855 26.965 1.685 ;
+            RECT 27.315 0.44 27.475 1.115 ;
+            RECT 27.825 0.855 27.985 1.685 ;
+            RECT 28.335 0.44 28.495 1.115 ;
+            RECT 28.845 0.855 29.005 1.685 ;
+            RECT 29.355 0.44 29.515 1.115 ;
+            RECT 29.865 0.855 30.025 1.685 ;
+            RECT 30.375 0.44 30.535 1.115 ;
+            RECT 30.885 0.855 31.045 1.685 ;
+            RECT 31.395 0.44 31.555 1.115 ;
+            RECT 23.745 1.475 31.045 1.685 ;
+            RECT 23.235 0.44 31.555 0.65 ;
+            RECT 32.015 1.475 32.445 1.685 ;
+            RECT 32.355 0.44 32.515 1.115 ;
+            RECT 32.865 0.855 33.025 1.685 ;
+            RECT 33.375 0.44 33.535 1.115 ;
+            RECT 33.885 0.855 34.045 1.685 ;
+            RECT 34.395 0.44 34.555 1.115 ;
+            RECT 34.905 0.855 35.065 1.685 ;
+            RECT 35.415 0.44 35.575 1.115 ;
+            RECT 35.925 0.855 36.085 1.685 ;
+            RECT 36.435 0.44 36.595 1.115 ;
+            RECT 36.945 0.855 37.105 1.685 ;
+            RECT 37.455 0.44 37.615 1.115 ;
+            RECT 37.965 0.855 38.125 1.685 ;
+            RECT 38.475 0.44 38.635 1.115 ;
+            RECT 38.985 0.855 39.145 1.685 ;
+            RECT 39.495 0.44 39.655 1.115 ;
+            RECT 40.005 0.855 40.165 1.685 ;
+            RECT 40.515 0.44 40.675 1.115 ;
+            RECT 32.865 1.475 40.165 1.685 ;
+            RECT 32.355 0.44 40.675 0.65 ;
         LAYER Metal2 ;
-            RECT 2.3 2.375 2.5 3.215 ;
-            RECT 15.26 2.16 15.46 2.88 ;
-            RECT 12.38 2.375 12.58 3.505 ;
-            RECT 21.02 2.375 21.22 3.925 ;
-            RECT 0.38 4.345 0.58 4.765 ;
-            RECT 18.14 2.375 18.34 4.765 ;
-            RECT 3.26 5.1 3.46 5.82 ;
-            RECT 4.22 2.795 4.42 3.215 ;
-            RECT 4.22 4.345 4.42 5.605 ;
-            RECT 19.58 2.795 19.78 4.345 ;
-            RECT 25.34 2.375 25.54 4.345 ;
-            RECT 26.78 2.16 26.98 2.88 ;
-            RECT 1.34 4.055 1.54 5.605 ;
-            RECT 3.26 1.535 3.46 3.215 ;
-            RECT 22.46 1.535 22.66 3.085 ;
-            RECT 23.9 1.115 24.1 2.665 ;
-            RECT 28.22 1.115 28.42 3.085 ;
-            RECT 10.46 0.695 10.66 2.665 ;
-            RECT 14.78 0.27 14.98 0.99 ;
-            RECT 16.22 0.27 16.42 0.99 ;
-            RECT 0.38 0.275 0.58 2.245 ;
-            RECT 0.38 5.735 0.58 7.285 ;
-            RECT 2.3 5.735 2.5 7.285 ;
-            RECT 17.18 0.695 17.38 3.085 ;
-            RECT 24.86 0.27 25.06 0.99 ;
-            RECT 27.74 0.27 27.94 0.99 ;
-            RECT 14.3 1.115 14.5 3.085 ;
-            RECT 19.1 0.275 19.3 1.405 ;
-            RECT 21.98 0.275 22.18 1.405 ;
+            RECT 9.98 5.315 10.18 6.125 ;
+            RECT 21.5 3.215 21.7 5.605 ;
+            RECT 0.86 5.73 1.06 6.45 ;
+            RECT 8.54 4.055 8.74 6.445 ;
+            RECT 7.1 4.345 7.3 4.765 ;
+            RECT 25.82 4.475 26.02 6.125 ;
+            RECT 6.14 3.215 6.34 6.025 ;
+            RECT 19.1 5.57 19.3 6.29 ;
+            RECT 1.82 0.695 2.02 5.3 ;
+            RECT 24.38 5.735 24.58 7.285 ;
+            RECT 30.62 0.695 30.82 1.825 ;
+            RECT 32.06 0.695 32.26 1.825 ;
+            RECT 34.94 0.695 35.14 3.215 ;
+            RECT 34.94 4.345 35.14 7.285 ;
+            RECT 3.74 1.955 3.94 5.3 ;
+            RECT 22.94 1.435 23.14 3.505 ;
+            RECT 31.1 3.215 31.3 6.125 ;
+            RECT 33.98 1.435 34.18 3.215 ;
+            RECT 33.98 4.345 34.18 6.025 ;
+            RECT 8.54 6.715 8.74 7.44 ;
+            RECT 10.46 1.435 10.66 7.285 ;
+            RECT 1.34 0.275 1.54 1.825 ;
+            RECT 0.86 2.795 1.06 5.3 ;
+            RECT 2.78 2.795 2.98 5.3 ;
+            RECT 17.18 2.375 17.38 6.125 ;
+            RECT 23.42 0.275 23.62 2.665 ;
+            RECT 32.54 0.275 32.74 1.405 ;
+            RECT 8.06 5.735 8.26 6.865 ;
+            RECT 24.86 6.57 25.06 7.29 ;
+            RECT 26.3 6.57 26.5 7.29 ;
         LAYER Metal3 ;
-            RECT 2.255 2.42 15.505 2.62 ;
-            RECT 1.775 3.26 12.625 3.46 ;
-            RECT 0.815 3.68 21.265 3.88 ;
-            RECT 0.335 4.52 18.385 4.72 ;
-            RECT 25.295 2.42 27.025 2.62 ;
-            RECT 4.175 2.84 19.825 3.04 ;
-            RECT 19.535 4.1 25.585 4.3 ;
-            RECT 3.215 5.36 4.465 5.56 ;
-            RECT 23.855 1.16 28.465 1.36 ;
-            RECT 3.215 1.58 24.145 1.78 ;
-            RECT 1.295 4.1 3.505 4.3 ;
-            RECT 10.415 0.74 16.465 0.94 ;
-            RECT 17.135 0.74 27.985 0.94 ;
-            RECT 14.255 1.16 22.225 1.36 ;
+            RECT 20.975 3.26 21.745 3.46 ;
+            RECT 9.935 5.36 21.745 5.56 ;
+            RECT 8.495 4.1 20.785 4.3 ;
+            RECT 0.815 6.2 8.785 6.4 ;
+            RECT 7.055 4.52 26.065 4.72 ;
+            RECT 6.095 3.26 6.865 3.46 ;
+            RECT 6.095 5.78 19.345 5.98 ;
+            RECT 1.775 0.74 35.185 0.94 ;
+            RECT 24.335 7.04 35.185 7.24 ;
+            RECT 3.695 2 23.185 2.2 ;
+            RECT 22.895 3.26 31.345 3.46 ;
+            RECT 31.055 5.78 34.225 5.98 ;
+            RECT 8.495 7.04 10.705 7.24 ;
+            RECT 23.375 1.16 32.785 1.36 ;
+            RECT 17.135 2.42 23.665 2.62 ;
+            RECT 8.015 6.62 26.545 6.82 ;
     END
 END mcml_dlat_x2
 END LIBRARY

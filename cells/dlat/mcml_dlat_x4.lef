@@ -8,7 +8,7 @@ MACRO mcml_dlat_x4
     CLASS CORE  ;
     FOREIGN mcml_dlat_x4 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 52.8 BY 7.56 ;
+    SIZE 80.64 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN D_P
@@ -16,7 +16,7 @@ MACRO mcml_dlat_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 34.94 3.215 35.14 4.345 ;
+                RECT 12.86 3.215 13.06 4.345 ;
         END
     END D_P
     PIN D_N
@@ -24,7 +24,7 @@ MACRO mcml_dlat_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 35.42 3.215 35.62 4.345 ;
+                RECT 13.34 3.215 13.54 4.345 ;
         END
     END D_N
     PIN CK_P
@@ -32,7 +32,7 @@ MACRO mcml_dlat_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 36.38 3.215 36.58 4.345 ;
+                RECT 39.74 3.215 39.94 4.345 ;
         END
     END CK_P
     PIN CK_N
@@ -40,7 +40,7 @@ MACRO mcml_dlat_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 36.86 3.215 37.06 4.345 ;
+                RECT 40.22 3.215 40.42 4.345 ;
         END
     END CK_N
     PIN Q_P
@@ -48,7 +48,7 @@ MACRO mcml_dlat_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 37.82 3.215 38.02 4.345 ;
+                RECT 66.62 3.215 66.82 4.345 ;
         END
     END Q_P
     PIN Q_N
@@ -56,7 +56,7 @@ MACRO mcml_dlat_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 38.78 3.215 38.98 4.345 ;
+                RECT 67.58 3.215 67.78 4.345 ;
         END
     END Q_N
     PIN VSS
@@ -65,22 +65,31 @@ MACRO mcml_dlat_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 52.8 0.105 ;
-                RECT -0.105 -0.105 52.905 0.105 ;
-                RECT -0.105 3.225 52.905 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 52.695 -0.105 52.905 3.435 ;
-                RECT -0.105 3.225 52.905 3.465 ;
-                RECT 0.945 0 1.105 1.655 ;
-                RECT 3.705 0 3.865 1.655 ;
-                RECT 6.465 0 6.625 1.655 ;
-                RECT 9.225 0 9.385 1.655 ;
-                RECT 11.985 0 12.145 1.655 ;
-                RECT 14.745 0 14.905 1.655 ;
-                RECT 17.505 0 17.665 1.655 ;
-                RECT 20.265 0 20.425 1.655 ;
-                RECT 23.025 0 23.185 1.655 ;
-                RECT 0.945 0.315 23.185 0.525 ;
+                RECT 0 -0.22 80.64 0.22 ;
+                RECT 0 7.34 80.64 7.78 ;
+                RECT 0.09 1.865 80.55 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 80.34 0 80.55 2.075 ;
+                RECT 0.09 5.485 80.55 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 80.34 5.59 80.55 7.665 ;
+                RECT 0.525 0 0.685 0.86 ;
+                RECT 3.285 0 3.445 0.86 ;
+                RECT 6.045 0 6.205 0.86 ;
+                RECT 8.805 0 8.965 0.86 ;
+                RECT 11.565 0 11.725 0.86 ;
+                RECT 14.325 0 14.485 0.86 ;
+                RECT 17.085 0 17.245 0.86 ;
+                RECT 19.845 0 20.005 0.86 ;
+                RECT 22.605 0 22.765 0.86 ;
+                RECT 25.365 0 25.525 0.86 ;
+                RECT 28.125 0 28.285 0.86 ;
+                RECT 30.885 0 31.045 0.86 ;
+                RECT 33.645 0 33.805 0.86 ;
+                RECT 36.405 0 36.565 0.86 ;
+                RECT 39.165 0 39.325 0.86 ;
+                RECT 41.925 0 42.085 0.86 ;
+                RECT 44.685 0 44.845 0.86 ;
         END
     END VSS
     PIN VDD
@@ -89,20 +98,13 @@ MACRO mcml_dlat_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 52.8 7.665 ;
-                RECT -0.105 4.005 52.905 4.215 ;
-                RECT -0.105 7.455 52.905 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 52.695 4.005 52.905 7.665 ;
-                RECT -0.105 4.005 52.905 4.305 ;
-                RECT 0.945 6.495 1.105 7.56 ;
-                RECT 2.065 6.495 2.225 7.56 ;
-                RECT 3.185 6.495 3.345 7.56 ;
-                RECT 0.945 7.035 3.345 7.245 ;
-                RECT 4.305 6.495 4.465 7.56 ;
-                RECT 5.425 6.495 5.585 7.56 ;
-                RECT 6.545 6.495 6.705 7.56 ;
-                RECT 4.305 7.035 6.705 7.245 ;
+                RECT 0 3.56 80.64 4 ;
+                RECT 0.865 3.78 1.025 4.64 ;
+                RECT 1.985 3.78 2.145 4.64 ;
+                RECT 3.105 3.78 3.265 4.64 ;
+                RECT 3.745 3.78 3.905 4.64 ;
+                RECT 4.865 3.78 5.025 4.64 ;
+                RECT 5.985 3.78 6.145 4.64 ;
         END
     END VDD
     PIN VN
@@ -111,7 +113,7 @@ MACRO mcml_dlat_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 52.8 0.52 ;
+                RECT 0 0.32 80.64 0.52 ;
         END
     END VN
     PIN VP
@@ -120,145 +122,287 @@ MACRO mcml_dlat_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 52.8 7.24 ;
+                RECT 0 2.84 80.64 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.335 1.995 0.765 2.205 ;
-            RECT 2.325 0.715 2.485 2.625 ;
-            RECT 5.085 0.715 5.245 2.625 ;
-            RECT 7.845 0.715 8.005 2.625 ;
-            RECT 10.605 0.715 10.765 2.625 ;
-            RECT 13.365 0.715 13.525 2.625 ;
-            RECT 16.125 0.715 16.285 2.625 ;
-            RECT 18.885 0.715 19.045 2.625 ;
-            RECT 21.645 0.715 21.805 2.625 ;
-            RECT 2.325 2.415 21.805 2.625 ;
-            RECT 23.375 2.415 23.805 2.625 ;
-            RECT 23.985 0.315 24.145 2.025 ;
-            RECT 24.495 0.745 24.655 3.045 ;
-            RECT 25.005 0.315 25.165 2.025 ;
-            RECT 25.515 0.745 25.675 3.045 ;
-            RECT 26.025 0.315 26.185 2.025 ;
-            RECT 26.535 0.745 26.695 3.045 ;
-            RECT 27.045 0.315 27.205 2.025 ;
-            RECT 27.555 0.745 27.715 3.045 ;
-            RECT 28.065 0.315 28.225 2.025 ;
-            RECT 23.985 0.315 28.225 0.525 ;
-            RECT 24.495 2.835 27.715 3.045 ;
-            RECT 28.175 2.415 28.605 2.625 ;
-            RECT 28.785 0.315 28.945 2.025 ;
-            RECT 29.295 0.745 29.455 3.045 ;
-            RECT 29.805 0.315 29.965 2.025 ;
-            RECT 30.315 0.745 30.475 3.045 ;
-            RECT 30.825 0.315 30.985 2.025 ;
-            RECT 31.335 0.745 31.495 3.045 ;
-            RECT 31.845 0.315 32.005 2.025 ;
-            RECT 32.355 0.745 32.515 3.045 ;
-            RECT 32.865 0.315 33.025 2.025 ;
-            RECT 28.785 0.315 33.025 0.525 ;
-            RECT 29.295 2.835 32.515 3.045 ;
-            RECT 32.975 2.415 33.405 2.625 ;
-            RECT 33.585 0.315 33.745 1.78 ;
-            RECT 34.095 0.84 34.255 3.045 ;
-            RECT 34.605 0.315 34.765 1.78 ;
-            RECT 35.115 0.84 35.275 3.045 ;
-            RECT 35.625 0.315 35.785 1.78 ;
-            RECT 36.135 0.84 36.295 3.045 ;
-            RECT 36.645 0.315 36.805 1.78 ;
-            RECT 37.155 0.84 37.315 3.045 ;
-            RECT 37.665 0.315 37.825 1.78 ;
-            RECT 33.585 0.315 37.825 0.525 ;
-            RECT 34.095 2.835 37.315 3.045 ;
-            RECT 37.775 2.415 38.205 2.625 ;
-            RECT 38.385 0.315 38.545 1.78 ;
-            RECT 38.895 0.84 39.055 3.045 ;
-            RECT 39.405 0.315 39.565 1.78 ;
-            RECT 39.915 0.84 40.075 3.045 ;
-            RECT 40.425 0.315 40.585 1.78 ;
-            RECT 40.935 0.84 41.095 3.045 ;
-            RECT 41.445 0.315 41.605 1.78 ;
-            RECT 41.955 0.84 42.115 3.045 ;
-            RECT 42.465 0.315 42.625 1.78 ;
-            RECT 38.385 0.315 42.625 0.525 ;
-            RECT 38.895 2.835 42.115 3.045 ;
-            RECT 42.575 2.415 43.005 2.625 ;
-            RECT 43.185 0.315 43.345 2.025 ;
-            RECT 43.695 0.745 43.855 3.045 ;
-            RECT 44.205 0.315 44.365 2.025 ;
-            RECT 44.715 0.745 44.875 3.045 ;
-            RECT 45.225 0.315 45.385 2.025 ;
-            RECT 45.735 0.745 45.895 3.045 ;
-            RECT 46.245 0.315 46.405 2.025 ;
-            RECT 46.755 0.745 46.915 3.045 ;
-            RECT 47.265 0.315 47.425 2.025 ;
-            RECT 43.185 0.315 47.425 0.525 ;
-            RECT 43.695 2.835 46.915 3.045 ;
-            RECT 47.375 2.415 47.805 2.625 ;
-            RECT 47.985 0.315 48.145 2.025 ;
-            RECT 48.495 0.745 48.655 3.045 ;
-            RECT 49.005 0.315 49.165 2.025 ;
-            RECT 49.515 0.745 49.675 3.045 ;
-            RECT 50.025 0.315 50.185 2.025 ;
-            RECT 50.535 0.745 50.695 3.045 ;
-            RECT 51.045 0.315 51.205 2.025 ;
-            RECT 51.555 0.745 51.715 3.045 ;
-            RECT 52.065 0.315 52.225 2.025 ;
-            RECT 47.985 0.315 52.225 0.525 ;
-            RECT 48.495 2.835 51.715 3.045 ;
-            RECT 0.335 5.775 0.765 5.985 ;
-            RECT 1.505 5.355 1.665 6.755 ;
-            RECT 2.625 5.355 2.785 6.755 ;
-            RECT 1.505 5.355 2.785 5.565 ;
-            RECT 3.695 5.775 4.125 5.985 ;
-            RECT 4.865 5.355 5.025 6.755 ;
-            RECT 5.985 5.355 6.145 6.755 ;
-            RECT 4.865 5.355 6.145 5.565 ;
+            RECT 1.295 1.475 1.725 1.685 ;
+            RECT 1.905 0.6 2.065 1.685 ;
+            RECT 4.665 0.6 4.825 1.685 ;
+            RECT 7.425 0.6 7.585 1.685 ;
+            RECT 10.185 0.6 10.345 1.685 ;
+            RECT 12.945 0.6 13.105 1.685 ;
+            RECT 15.705 0.6 15.865 1.685 ;
+            RECT 18.465 0.6 18.625 1.685 ;
+            RECT 21.225 0.6 21.385 1.685 ;
+            RECT 23.985 0.6 24.145 1.685 ;
+            RECT 26.745 0.6 26.905 1.685 ;
+            RECT 29.505 0.6 29.665 1.685 ;
+            RECT 32.265 0.6 32.425 1.685 ;
+            RECT 35.025 0.6 35.185 1.685 ;
+            RECT 37.785 0.6 37.945 1.685 ;
+            RECT 40.545 0.6 40.705 1.685 ;
+            RECT 43.305 0.6 43.465 1.685 ;
+            RECT 1.905 1.475 43.465 1.685 ;
+            RECT 0.815 5.875 1.245 6.085 ;
+            RECT 0.915 6.445 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.705 ;
+            RECT 1.935 6.445 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.705 ;
+            RECT 2.955 6.445 3.115 7.12 ;
+            RECT 3.465 5.875 3.625 6.705 ;
+            RECT 3.975 6.445 4.135 7.12 ;
+            RECT 4.485 5.875 4.645 6.705 ;
+            RECT 4.995 6.445 5.155 7.12 ;
+            RECT 5.505 5.875 5.665 6.705 ;
+            RECT 6.015 6.445 6.175 7.12 ;
+            RECT 6.525 5.875 6.685 6.705 ;
+            RECT 7.035 6.445 7.195 7.12 ;
+            RECT 7.545 5.875 7.705 6.705 ;
+            RECT 8.055 6.445 8.215 7.12 ;
+            RECT 8.565 5.875 8.725 6.705 ;
+            RECT 9.075 6.445 9.235 7.12 ;
+            RECT 9.585 5.875 9.745 6.705 ;
+            RECT 10.095 6.445 10.255 7.12 ;
+            RECT 10.605 5.875 10.765 6.705 ;
+            RECT 11.115 6.445 11.275 7.12 ;
+            RECT 11.625 5.875 11.785 6.705 ;
+            RECT 12.135 6.445 12.295 7.12 ;
+            RECT 12.645 5.875 12.805 6.705 ;
+            RECT 13.155 6.445 13.315 7.12 ;
+            RECT 13.665 5.875 13.825 6.705 ;
+            RECT 14.175 6.445 14.335 7.12 ;
+            RECT 14.685 5.875 14.845 6.705 ;
+            RECT 15.195 6.445 15.355 7.12 ;
+            RECT 15.705 5.875 15.865 6.705 ;
+            RECT 16.215 6.445 16.375 7.12 ;
+            RECT 16.725 5.875 16.885 6.705 ;
+            RECT 17.235 6.445 17.395 7.12 ;
+            RECT 1.425 5.875 16.885 6.085 ;
+            RECT 0.915 6.91 17.395 7.12 ;
+            RECT 18.095 5.875 18.525 6.085 ;
+            RECT 18.195 6.445 18.355 7.12 ;
+            RECT 18.705 5.875 18.865 6.705 ;
+            RECT 19.215 6.445 19.375 7.12 ;
+            RECT 19.725 5.875 19.885 6.705 ;
+            RECT 20.235 6.445 20.395 7.12 ;
+            RECT 20.745 5.875 20.905 6.705 ;
+            RECT 21.255 6.445 21.415 7.12 ;
+            RECT 21.765 5.875 21.925 6.705 ;
+            RECT 22.275 6.445 22.435 7.12 ;
+            RECT 22.785 5.875 22.945 6.705 ;
+            RECT 23.295 6.445 23.455 7.12 ;
+            RECT 23.805 5.875 23.965 6.705 ;
+            RECT 24.315 6.445 24.475 7.12 ;
+            RECT 24.825 5.875 24.985 6.705 ;
+            RECT 25.335 6.445 25.495 7.12 ;
+            RECT 25.845 5.875 26.005 6.705 ;
+            RECT 26.355 6.445 26.515 7.12 ;
+            RECT 26.865 5.875 27.025 6.705 ;
+            RECT 27.375 6.445 27.535 7.12 ;
+            RECT 27.885 5.875 28.045 6.705 ;
+            RECT 28.395 6.445 28.555 7.12 ;
+            RECT 28.905 5.875 29.065 6.705 ;
+            RECT 29.415 6.445 29.575 7.12 ;
+            RECT 29.925 5.875 30.085 6.705 ;
+            RECT 30.435 6.445 30.595 7.12 ;
+            RECT 30.945 5.875 31.105 6.705 ;
+            RECT 31.455 6.445 31.615 7.12 ;
+            RECT 31.965 5.875 32.125 6.705 ;
+            RECT 32.475 6.445 32.635 7.12 ;
+            RECT 32.985 5.875 33.145 6.705 ;
+            RECT 33.495 6.445 33.655 7.12 ;
+            RECT 34.005 5.875 34.165 6.705 ;
+            RECT 34.515 6.445 34.675 7.12 ;
+            RECT 18.705 5.875 34.165 6.085 ;
+            RECT 18.195 6.91 34.675 7.12 ;
+            RECT 35.375 5.875 35.805 6.085 ;
+            RECT 35.475 6.415 35.635 7.12 ;
+            RECT 35.985 5.875 36.145 6.675 ;
+            RECT 36.495 6.415 36.655 7.12 ;
+            RECT 37.005 5.875 37.165 6.675 ;
+            RECT 37.515 6.415 37.675 7.12 ;
+            RECT 38.025 5.875 38.185 6.675 ;
+            RECT 38.535 6.415 38.695 7.12 ;
+            RECT 39.045 5.875 39.205 6.675 ;
+            RECT 39.555 6.415 39.715 7.12 ;
+            RECT 40.065 5.875 40.225 6.675 ;
+            RECT 40.575 6.415 40.735 7.12 ;
+            RECT 41.085 5.875 41.245 6.675 ;
+            RECT 41.595 6.415 41.755 7.12 ;
+            RECT 42.105 5.875 42.265 6.675 ;
+            RECT 42.615 6.415 42.775 7.12 ;
+            RECT 43.125 5.875 43.285 6.675 ;
+            RECT 43.635 6.415 43.795 7.12 ;
+            RECT 44.145 5.875 44.305 6.675 ;
+            RECT 44.655 6.415 44.815 7.12 ;
+            RECT 45.165 5.875 45.325 6.675 ;
+            RECT 45.675 6.415 45.835 7.12 ;
+            RECT 46.185 5.875 46.345 6.675 ;
+            RECT 46.695 6.415 46.855 7.12 ;
+            RECT 47.205 5.875 47.365 6.675 ;
+            RECT 47.715 6.415 47.875 7.12 ;
+            RECT 35.985 5.875 47.365 6.085 ;
+            RECT 35.475 6.91 47.875 7.12 ;
+            RECT 0.815 5.05 1.245 5.26 ;
+            RECT 1.425 4.38 1.585 5.26 ;
+            RECT 2.545 4.38 2.705 5.26 ;
+            RECT 1.425 5.05 2.705 5.26 ;
+            RECT 48.335 5.875 48.765 6.085 ;
+            RECT 48.435 6.415 48.595 7.12 ;
+            RECT 48.945 5.875 49.105 6.675 ;
+            RECT 49.455 6.415 49.615 7.12 ;
+            RECT 49.965 5.875 50.125 6.675 ;
+            RECT 50.475 6.415 50.635 7.12 ;
+            RECT 50.985 5.875 51.145 6.675 ;
+            RECT 51.495 6.415 51.655 7.12 ;
+            RECT 52.005 5.875 52.165 6.675 ;
+            RECT 52.515 6.415 52.675 7.12 ;
+            RECT 53.025 5.875 53.185 6.675 ;
+            RECT 53.535 6.415 53.695 7.12 ;
+            RECT 54.045 5.875 54.205 6.675 ;
+            RECT 54.555 6.415 54.715 7.12 ;
+            RECT 55.065 5.875 55.225 6.675 ;
+            RECT 55.575 6.415 55.735 7.12 ;
+            RECT 56.085 5.875 56.245 6.675 ;
+            RECT 56.595 6.415 56.755 7.12 ;
+            RECT 57.105 5.875 57.265 6.675 ;
+            RECT 57.615 6.415 57.775 7.12 ;
+            RECT 58.125 5.875 58.285 6.675 ;
+            RECT 58.635 6.415 58.795 7.12 ;
+            RECT 59.145 5.875 59.305 6.675 ;
+            RECT 59.655 6.415 59.815 7.12 ;
+            RECT 60.165 5.875 60.325 6.675 ;
+            RECT 60.675 6.415 60.835 7.12 ;
+            RECT 48.945 5.875 60.325 6.085 ;
+            RECT 48.435 6.91 60.835 7.12 ;
+            RECT 3.695 5.05 4.125 5.26 ;
+            RECT 4.305 4.38 4.465 5.26 ;
+            RECT 5.425 4.38 5.585 5.26 ;
+            RECT 4.305 5.05 5.585 5.26 ;
+            RECT 44.975 1.475 45.405 1.685 ;
+            RECT 45.315 0.44 45.475 1.115 ;
+            RECT 45.825 0.855 45.985 1.685 ;
+            RECT 46.335 0.44 46.495 1.115 ;
+            RECT 46.845 0.855 47.005 1.685 ;
+            RECT 47.355 0.44 47.515 1.115 ;
+            RECT 47.865 0.855 48.025 1.685 ;
+            RECT 48.375 0.44 48.535 1.115 ;
+            RECT 48.885 0.855 49.045 1.685 ;
+            RECT 49.395 0.44 49.555 1.115 ;
+            RECT 49.905 0.855 50.065 1.685 ;
+            RECT 50.415 0.44 50.575 1.115 ;
+            RECT 50.925 0.855 51.085 1.685 ;
+            RECT 51.435 0.44 51.595 1.115 ;
+            RECT 51.945 0.855 52.105 1.685 ;
+            RECT 52.455 0.44 52.615 1.115 ;
+            RECT 52.965 0.855 53.125 1.685 ;
+            RECT 53.475 0.44 53.635 1.115 ;
+            RECT 53.985 0.855 54.145 1.685 ;
+            RECT 54.495 0.44 54.655 1.115 ;
+            RECT 55.005 0.855 55.165 1.685 ;
+            RECT 55.515 0.44 55.675 1.115 ;
+            RECT 56.025 0.855 56.185 1.685 ;
+            RECT 56.535 0.44 56.695 1.115 ;
+            RECT 57.045 0.855 57.205 1.685 ;
+            RECT 57.555 0.44 57.715 1.115 ;
+            RECT 58.065 0.855 58.225 1.685 ;
+            RECT 58.575 0.44 58.735 1.115 ;
+            RECT 59.085 0.855 59.245 1.685 ;
+            RECT 59.595 0.44 59.755 1.115 ;
+            RECT 60.105 0.855 60.265 1.685 ;
+            RECT 60.615 0.44 60.775 1.115 ;
+            RECT 61.125 0.855 61.285 1.685 ;
+            RECT 61.635 0.44 61.795 1.115 ;
+            RECT 45.825 1.475 61.285 1.685 ;
+            RECT 45.315 0.44 61.795 0.65 ;
+            RECT 62.255 1.475 62.685 1.685 ;
+            RECT 62.595 0.44 62.755 1.115 ;
+            RECT 63.105 0.855 63.265 1.685 ;
+            RECT 63.615 0.44 63.775 1.115 ;
+            RECT 64.125 0.855 64.285 1.685 ;
+            RECT 64.635 0.44 64.795 1.115 ;
+            RECT 65.145 0.855 65.305 1.685 ;
+            RECT 65.655 0.44 65.815 1.115 ;
+            RECT 66.165 0.855 66.325 1.685 ;
+            RECT 66.675 0.44 66.835 1.115 ;
+            RECT 67.185 0.855 67.345 1.685 ;
+            RECT 67.695 0.44 67.855 1.115 ;
+            RECT 68.205 0.855 68.365 1.685 ;
+            RECT 68.715 0.44 68.875 1.115 ;
+            RECT 69.225 0.855 69.385 1.685 ;
+            RECT 69.735 0.44 69.895 1.115 ;
+            RECT 70.245 0.855 70.405 1.685 ;
+            RECT 70.755 0.44 70.915 1.115 ;
+            RECT 71.265 0.855 71.425 1.685 ;
+            RECT 71.775 0.44 71.935 1.115 ;
+            RECT 72.285 0.855 72.445 1.685 ;
+            RECT 72.795 0.44 72.955 1.115 ;
+            RECT 73.305 0.855 73.465 1.685 ;
+            RECT 73.815 0.44 73.975 1.115 ;
+            RECT 74.325 0.855 74.485 1.685 ;
+            RECT 74.835 0.44 74.995 1.115 ;
+            RECT 75.345 0.855 75.505 1.685 ;
+            RECT 75.855 0.44 76.015 1.115 ;
+            RECT 76.365 0.855 76.525 1.685 ;
+            RECT 76.875 0.44 77.035 1.115 ;
+            RECT 77.385 0.855 77.545 1.685 ;
+            RECT 77.895 0.44 78.055 1.115 ;
+            RECT 78.405 0.855 78.565 1.685 ;
+            RECT 78.915 0.44 79.075 1.115 ;
+            RECT 63.105 1.475 78.565 1.685 ;
+            RECT 62.595 0.44 79.075 0.65 ;
         LAYER Metal2 ;
-            RECT 28.22 2.16 28.42 2.88 ;
-            RECT 36.86 2.375 37.06 3.215 ;
-            RECT 23.42 2.37 23.62 3.09 ;
-            RECT 36.38 2.795 36.58 3.215 ;
-            RECT 35.42 1.955 35.62 3.215 ;
-            RECT 37.82 1.95 38.02 2.67 ;
-            RECT 33.02 2.375 33.22 3.505 ;
-            RECT 5.66 5.1 5.86 5.82 ;
-            RECT 35.9 2.795 36.1 5.605 ;
-            RECT 38.78 4.345 38.98 5.605 ;
-            RECT 44.06 2.375 44.26 4.345 ;
-            RECT 47.42 2.16 47.62 2.88 ;
-            RECT 2.3 1.535 2.5 5.605 ;
-            RECT 37.34 1.535 37.54 3.505 ;
-            RECT 39.74 1.535 39.94 3.085 ;
-            RECT 42.62 1.115 42.82 2.665 ;
-            RECT 48.86 1.115 49.06 3.085 ;
-            RECT 21.5 0.695 21.7 2.665 ;
-            RECT 27.74 0.27 27.94 0.99 ;
-            RECT 29.18 0.27 29.38 0.99 ;
-            RECT 0.38 0.275 0.58 2.245 ;
-            RECT 0.38 5.735 0.58 7.285 ;
-            RECT 3.74 5.735 3.94 7.285 ;
-            RECT 32.06 0.695 32.26 3.085 ;
-            RECT 43.58 0.27 43.78 0.99 ;
-            RECT 48.38 0.27 48.58 0.99 ;
-            RECT 27.26 1.115 27.46 3.085 ;
-            RECT 33.98 0.275 34.18 1.405 ;
-            RECT 38.78 0.275 38.98 1.405 ;
+            RECT 18.14 5.57 18.34 6.29 ;
+            RECT 19.58 5.735 19.78 7.285 ;
+            RECT 40.7 3.215 40.9 7.285 ;
+            RECT 0.86 5.73 1.06 6.45 ;
+            RECT 16.7 4.055 16.9 6.445 ;
+            RECT 39.26 3.215 39.46 4.765 ;
+            RECT 48.38 4.475 48.58 6.125 ;
+            RECT 12.86 4.345 13.06 5.605 ;
+            RECT 35.42 5.315 35.62 6.125 ;
+            RECT 1.82 0.695 2.02 5.3 ;
+            RECT 46.94 5.735 47.14 7.285 ;
+            RECT 60.86 0.695 61.06 1.825 ;
+            RECT 62.3 0.695 62.5 1.825 ;
+            RECT 67.58 0.695 67.78 3.215 ;
+            RECT 67.58 4.345 67.78 7.285 ;
+            RECT 5.18 1.955 5.38 5.3 ;
+            RECT 45.02 1.435 45.22 3.505 ;
+            RECT 59.9 3.215 60.1 6.125 ;
+            RECT 66.62 1.435 66.82 3.215 ;
+            RECT 66.62 4.345 66.82 6.025 ;
+            RECT 16.7 6.715 16.9 7.44 ;
+            RECT 18.62 1.435 18.82 7.285 ;
+            RECT 1.34 0.275 1.54 1.825 ;
+            RECT 0.86 2.795 1.06 5.3 ;
+            RECT 3.74 2.795 3.94 5.3 ;
+            RECT 33.5 2.375 33.7 6.125 ;
+            RECT 45.5 0.275 45.7 2.665 ;
+            RECT 62.78 0.275 62.98 1.405 ;
+            RECT 16.22 5.735 16.42 6.865 ;
+            RECT 47.42 6.57 47.62 7.29 ;
+            RECT 48.86 6.57 49.06 7.29 ;
         LAYER Metal3 ;
-            RECT 28.175 2.42 37.105 2.62 ;
-            RECT 23.375 2.84 36.625 3.04 ;
-            RECT 35.375 2 38.065 2.2 ;
-            RECT 32.975 3.26 35.185 3.46 ;
-            RECT 44.015 2.42 47.665 2.62 ;
-            RECT 38.735 4.1 44.305 4.3 ;
-            RECT 5.615 5.36 39.025 5.56 ;
-            RECT 42.575 1.16 49.105 1.36 ;
-            RECT 2.255 1.58 42.865 1.78 ;
-            RECT 37.295 3.26 38.065 3.46 ;
-            RECT 21.455 0.74 29.425 0.94 ;
-            RECT 32.015 0.74 48.625 0.94 ;
-            RECT 27.215 1.16 39.025 1.36 ;
+            RECT 40.175 3.26 40.945 3.46 ;
+            RECT 18.095 5.78 19.825 5.98 ;
+            RECT 19.535 7.04 40.945 7.24 ;
+            RECT 16.655 4.1 39.985 4.3 ;
+            RECT 0.815 6.2 16.945 6.4 ;
+            RECT 13.295 3.26 39.505 3.46 ;
+            RECT 39.215 4.52 48.625 4.72 ;
+            RECT 12.815 5.36 35.665 5.56 ;
+            RECT 1.775 0.74 67.825 0.94 ;
+            RECT 46.895 7.04 67.825 7.24 ;
+            RECT 5.135 2 45.265 2.2 ;
+            RECT 44.975 3.26 60.145 3.46 ;
+            RECT 59.855 5.78 66.865 5.98 ;
+            RECT 16.655 7.04 18.865 7.24 ;
+            RECT 45.455 1.16 63.025 1.36 ;
+            RECT 33.455 2.42 45.745 2.62 ;
+            RECT 16.175 6.62 49.105 6.82 ;
     END
 END mcml_dlat_x4
 END LIBRARY

@@ -8,7 +8,7 @@ MACRO mcml_fill1
     CLASS CORE  ;
     FOREIGN mcml_fill1 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 0.96 BY 7.56 ;
+    SIZE 1.44 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN VSS
@@ -17,12 +17,14 @@ MACRO mcml_fill1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 0.96 0.105 ;
-                RECT -0.105 -0.105 1.065 0.105 ;
-                RECT -0.105 3.225 1.065 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 0.855 -0.105 1.065 3.435 ;
-                RECT -0.105 3.225 1.065 3.465 ;
+                RECT 0 -0.22 1.44 0.22 ;
+                RECT 0 7.34 1.44 7.78 ;
+                RECT 0.09 1.865 1.35 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 1.14 0 1.35 2.075 ;
+                RECT 0.09 5.485 1.35 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 1.14 5.59 1.35 7.665 ;
         END
     END VSS
     PIN VDD
@@ -31,12 +33,7 @@ MACRO mcml_fill1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 0.96 7.665 ;
-                RECT -0.105 4.005 1.065 4.215 ;
-                RECT -0.105 7.455 1.065 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 0.855 4.005 1.065 7.665 ;
-                RECT -0.105 4.005 1.065 4.305 ;
+                RECT 0 3.56 1.44 4 ;
         END
     END VDD
     PIN VN
@@ -45,7 +42,7 @@ MACRO mcml_fill1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 0.96 0.52 ;
+                RECT 0 0.32 1.44 0.52 ;
         END
     END VN
     PIN VP
@@ -54,7 +51,7 @@ MACRO mcml_fill1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 0.96 7.24 ;
+                RECT 0 2.84 1.44 3.04 ;
         END
     END VP
 END mcml_fill1

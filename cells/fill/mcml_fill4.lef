@@ -8,7 +8,7 @@ MACRO mcml_fill4
     CLASS CORE  ;
     FOREIGN mcml_fill4 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 3.84 BY 7.56 ;
+    SIZE 5.76 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN VSS
@@ -17,12 +17,14 @@ MACRO mcml_fill4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 3.84 0.105 ;
-                RECT -0.105 -0.105 3.945 0.105 ;
-                RECT -0.105 3.225 3.945 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 3.735 -0.105 3.945 3.435 ;
-                RECT -0.105 3.225 3.945 3.465 ;
+                RECT 0 -0.22 5.76 0.22 ;
+                RECT 0 7.34 5.76 7.78 ;
+                RECT 0.09 1.865 5.67 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 5.46 0 5.67 2.075 ;
+                RECT 0.09 5.485 5.67 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 5.46 5.59 5.67 7.665 ;
         END
     END VSS
     PIN VDD
@@ -31,12 +33,7 @@ MACRO mcml_fill4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 3.84 7.665 ;
-                RECT -0.105 4.005 3.945 4.215 ;
-                RECT -0.105 7.455 3.945 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 3.735 4.005 3.945 7.665 ;
-                RECT -0.105 4.005 3.945 4.305 ;
+                RECT 0 3.56 5.76 4 ;
         END
     END VDD
     PIN VN
@@ -45,7 +42,7 @@ MACRO mcml_fill4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 3.84 0.52 ;
+                RECT 0 0.32 5.76 0.52 ;
         END
     END VN
     PIN VP
@@ -54,7 +51,7 @@ MACRO mcml_fill4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 3.84 7.24 ;
+                RECT 0 2.84 5.76 3.04 ;
         END
     END VP
 END mcml_fill4

@@ -8,7 +8,7 @@ MACRO mcml_inv_x2
     CLASS CORE  ;
     FOREIGN mcml_inv_x2 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 19.2 BY 7.56 ;
+    SIZE 24.48 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A_P
@@ -16,7 +16,7 @@ MACRO mcml_inv_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 13.34 3.215 13.54 4.345 ;
+                RECT 0.38 3.215 0.58 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_inv_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 13.82 3.215 14.02 4.345 ;
+                RECT 0.86 3.215 1.06 4.345 ;
         END
     END A_N
     PIN Z_P
@@ -32,7 +32,7 @@ MACRO mcml_inv_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 14.78 3.215 14.98 4.345 ;
+                RECT 1.82 3.215 2.02 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -40,7 +40,7 @@ MACRO mcml_inv_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 15.26 3.215 15.46 4.345 ;
+                RECT 2.3 3.215 2.5 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -49,18 +49,23 @@ MACRO mcml_inv_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 19.2 0.105 ;
-                RECT -0.105 -0.105 19.305 0.105 ;
-                RECT -0.105 3.225 19.305 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 19.095 -0.105 19.305 3.435 ;
-                RECT -0.105 3.225 19.305 3.465 ;
-                RECT 0.945 0 1.105 1.655 ;
-                RECT 3.705 0 3.865 1.655 ;
-                RECT 6.465 0 6.625 1.655 ;
-                RECT 9.225 0 9.385 1.655 ;
-                RECT 11.985 0 12.145 1.655 ;
-                RECT 0.945 0.315 12.145 0.525 ;
+                RECT 0 -0.22 24.48 0.22 ;
+                RECT 0 7.34 24.48 7.78 ;
+                RECT 0.09 1.865 24.39 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 24.18 0 24.39 2.075 ;
+                RECT 0.09 5.485 24.39 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 24.18 5.59 24.39 7.665 ;
+                RECT 0.525 0 0.685 0.86 ;
+                RECT 3.285 0 3.445 0.86 ;
+                RECT 6.045 0 6.205 0.86 ;
+                RECT 8.805 0 8.965 0.86 ;
+                RECT 11.565 0 11.725 0.86 ;
+                RECT 14.325 0 14.485 0.86 ;
+                RECT 17.085 0 17.245 0.86 ;
+                RECT 19.845 0 20.005 0.86 ;
+                RECT 22.605 0 22.765 0.86 ;
         END
     END VSS
     PIN VDD
@@ -69,18 +74,11 @@ MACRO mcml_inv_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 19.2 7.665 ;
-                RECT -0.105 4.005 19.305 4.215 ;
-                RECT -0.105 7.455 19.305 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 19.095 4.005 19.305 7.665 ;
-                RECT -0.105 4.005 19.305 4.305 ;
-                RECT 0.945 6.495 1.105 7.56 ;
-                RECT 2.065 6.495 2.225 7.56 ;
-                RECT 0.945 7.035 2.225 7.245 ;
-                RECT 2.865 6.495 3.025 7.56 ;
-                RECT 3.985 6.495 4.145 7.56 ;
-                RECT 2.865 7.035 4.145 7.245 ;
+                RECT 0 3.56 24.48 4 ;
+                RECT 0.865 3.78 1.025 4.64 ;
+                RECT 1.985 3.78 2.145 4.64 ;
+                RECT 2.785 3.78 2.945 4.64 ;
+                RECT 3.905 3.78 4.065 4.64 ;
         END
     END VDD
     PIN VN
@@ -89,7 +87,7 @@ MACRO mcml_inv_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 19.2 0.52 ;
+                RECT 0 0.32 24.48 0.52 ;
         END
     END VN
     PIN VP
@@ -98,63 +96,71 @@ MACRO mcml_inv_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 19.2 7.24 ;
+                RECT 0 2.84 24.48 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.335 1.995 0.765 2.205 ;
-            RECT 2.325 0.715 2.485 2.625 ;
-            RECT 5.085 0.715 5.245 2.625 ;
-            RECT 7.845 0.715 8.005 2.625 ;
-            RECT 10.605 0.715 10.765 2.625 ;
-            RECT 2.325 2.415 10.765 2.625 ;
-            RECT 12.335 1.575 12.765 1.785 ;
-            RECT 12.945 0.315 13.105 1.335 ;
-            RECT 13.455 0.735 13.615 2.205 ;
-            RECT 13.965 0.315 14.125 1.335 ;
-            RECT 14.475 0.735 14.635 2.205 ;
-            RECT 14.985 0.315 15.145 1.335 ;
-            RECT 12.945 0.315 15.145 0.525 ;
-            RECT 13.455 1.995 14.635 2.205 ;
-            RECT 15.215 1.575 15.645 1.785 ;
-            RECT 15.825 0.315 15.985 1.335 ;
-            RECT 16.335 0.735 16.495 2.205 ;
-            RECT 16.845 0.315 17.005 1.335 ;
-            RECT 17.355 0.735 17.515 2.205 ;
-            RECT 17.865 0.315 18.025 1.335 ;
-            RECT 15.825 0.315 18.025 0.525 ;
-            RECT 16.335 1.995 17.515 2.205 ;
-            RECT 0.335 5.775 0.765 5.985 ;
-            RECT 1.505 5.355 1.665 6.755 ;
-            RECT 1.265 5.355 1.695 5.565 ;
-            RECT 2.255 5.775 2.685 5.985 ;
-            RECT 3.425 5.355 3.585 6.755 ;
-            RECT 3.185 5.355 3.615 5.565 ;
+            RECT 1.295 1.475 1.725 1.685 ;
+            RECT 1.905 0.6 2.065 1.685 ;
+            RECT 4.665 0.6 4.825 1.685 ;
+            RECT 7.425 0.6 7.585 1.685 ;
+            RECT 10.185 0.6 10.345 1.685 ;
+            RECT 12.945 0.6 13.105 1.685 ;
+            RECT 15.705 0.6 15.865 1.685 ;
+            RECT 18.465 0.6 18.625 1.685 ;
+            RECT 21.225 0.6 21.385 1.685 ;
+            RECT 1.905 1.475 21.385 1.685 ;
+            RECT 0.815 5.875 1.245 6.085 ;
+            RECT 0.915 6.445 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.705 ;
+            RECT 1.935 6.445 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.705 ;
+            RECT 2.955 6.445 3.115 7.12 ;
+            RECT 3.465 5.875 3.625 6.705 ;
+            RECT 3.975 6.445 4.135 7.12 ;
+            RECT 4.485 5.875 4.645 6.705 ;
+            RECT 4.995 6.445 5.155 7.12 ;
+            RECT 1.425 5.875 4.645 6.085 ;
+            RECT 0.915 6.91 5.155 7.12 ;
+            RECT 0.815 5.05 1.245 5.26 ;
+            RECT 1.425 4.38 1.585 5.26 ;
+            RECT 1.425 5.05 2.065 5.26 ;
+            RECT 5.615 5.875 6.045 6.085 ;
+            RECT 5.715 6.445 5.875 7.12 ;
+            RECT 6.225 5.875 6.385 6.705 ;
+            RECT 6.735 6.445 6.895 7.12 ;
+            RECT 7.245 5.875 7.405 6.705 ;
+            RECT 7.755 6.445 7.915 7.12 ;
+            RECT 8.265 5.875 8.425 6.705 ;
+            RECT 8.775 6.445 8.935 7.12 ;
+            RECT 9.285 5.875 9.445 6.705 ;
+            RECT 9.795 6.445 9.955 7.12 ;
+            RECT 6.225 5.875 9.445 6.085 ;
+            RECT 5.715 6.91 9.955 7.12 ;
+            RECT 2.735 5.05 3.165 5.26 ;
+            RECT 3.345 4.38 3.505 5.26 ;
+            RECT 3.345 5.05 3.985 5.26 ;
         LAYER Metal2 ;
-            RECT 13.82 2.795 14.02 3.215 ;
-            RECT 15.26 1.32 15.46 2.04 ;
-            RECT 15.74 1.535 15.94 3.085 ;
-            RECT 12.38 1.32 12.58 2.04 ;
-            RECT 13.34 1.535 13.54 3.215 ;
-            RECT 10.46 0.695 10.66 2.665 ;
-            RECT 14.78 0.27 14.98 0.99 ;
-            RECT 16.22 0.27 16.42 0.99 ;
-            RECT 0.38 0.275 0.58 2.245 ;
-            RECT 0.38 5.735 0.58 7.285 ;
-            RECT 2.3 5.735 2.5 7.285 ;
-            RECT 3.26 5.1 3.46 5.82 ;
-            RECT 16.7 1.955 16.9 5.605 ;
-            RECT 1.34 4.055 1.54 5.605 ;
-            RECT 14.3 1.955 14.5 4.345 ;
+            RECT 0.86 1.955 1.06 3.215 ;
+            RECT 5.66 1.955 5.86 6.125 ;
+            RECT 0.38 4.345 0.58 6.025 ;
+            RECT 0.86 5.57 1.06 6.29 ;
+            RECT 4.7 1.435 4.9 7.285 ;
+            RECT 6.14 6.57 6.34 7.29 ;
+            RECT 1.34 0.275 1.54 1.825 ;
+            RECT 0.86 4.58 1.06 5.3 ;
+            RECT 2.78 2.795 2.98 5.3 ;
+            RECT 3.74 3.215 3.94 7.285 ;
+            RECT 6.62 5.735 6.82 7.285 ;
+            RECT 1.82 4.345 2.02 6.125 ;
         LAYER Metal3 ;
-            RECT 15.215 1.58 15.985 1.78 ;
-            RECT 13.775 2.84 15.985 3.04 ;
-            RECT 12.335 1.58 13.585 1.78 ;
-            RECT 10.415 0.74 16.465 0.94 ;
-            RECT 15.215 3.26 16.945 3.46 ;
-            RECT 3.215 5.36 16.945 5.56 ;
-            RECT 1.295 4.1 15.025 4.3 ;
+            RECT 0.815 2 5.905 2.2 ;
+            RECT 0.335 5.78 1.105 5.98 ;
+            RECT 4.655 6.62 6.385 6.82 ;
+            RECT 0.815 4.94 3.025 5.14 ;
+            RECT 2.255 3.26 3.985 3.46 ;
+            RECT 3.695 7.04 6.865 7.24 ;
     END
 END mcml_inv_x2
 END LIBRARY

@@ -16,7 +16,7 @@ MACRO mcml_m2c_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 25.34 3.215 25.54 4.345 ;
+                RECT 2.78 3.215 2.98 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_m2c_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 25.82 3.215 26.02 4.345 ;
+                RECT 3.26 3.215 3.46 4.345 ;
         END
     END A_N
     PIN Z
@@ -32,7 +32,7 @@ MACRO mcml_m2c_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 30.14 3.215 30.34 4.345 ;
+                RECT 12.86 3.215 13.06 4.345 ;
         END
     END Z
     PIN VSS
@@ -41,38 +41,43 @@ MACRO mcml_m2c_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 46.08 0.105 ;
-                RECT -0.105 -0.105 46.185 0.105 ;
-                RECT -0.105 3.225 46.185 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 45.975 -0.105 46.185 3.435 ;
-                RECT -0.105 3.225 46.185 3.465 ;
-                RECT 0.945 0 1.105 1.655 ;
-                RECT 3.705 0 3.865 1.655 ;
-                RECT 6.465 0 6.625 1.655 ;
-                RECT 9.225 0 9.385 1.655 ;
-                RECT 11.985 0 12.145 1.655 ;
-                RECT 14.745 0 14.905 1.655 ;
-                RECT 17.505 0 17.665 1.655 ;
-                RECT 20.265 0 20.425 1.655 ;
-                RECT 23.025 0 23.185 1.655 ;
-                RECT 0.945 0.315 23.185 0.525 ;
-                RECT 33.585 0 33.745 1.115 ;
-                RECT 34.605 0 34.765 1.115 ;
-                RECT 35.625 0 35.785 1.115 ;
-                RECT 33.585 0.315 35.785 0.525 ;
-                RECT 36.465 0 36.625 1.31 ;
-                RECT 37.485 0 37.645 1.31 ;
-                RECT 38.505 0 38.665 1.31 ;
-                RECT 36.465 0.315 38.665 0.525 ;
-                RECT 39.825 0 39.985 0.965 ;
-                RECT 40.845 0 41.005 0.965 ;
-                RECT 41.865 0 42.025 0.965 ;
-                RECT 39.825 0.315 42.025 0.525 ;
-                RECT 42.705 0 42.865 1.355 ;
-                RECT 43.725 0 43.885 1.355 ;
-                RECT 44.745 0 44.905 1.355 ;
-                RECT 42.705 0.315 44.905 0.525 ;
+                RECT 0 -0.22 46.08 0.22 ;
+                RECT 0 7.34 46.08 7.78 ;
+                RECT 0.09 1.865 45.99 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 45.78 0 45.99 2.075 ;
+                RECT 0.09 5.485 45.99 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 45.78 5.59 45.99 7.665 ;
+                RECT 0.525 0 0.685 0.86 ;
+                RECT 3.285 0 3.445 0.86 ;
+                RECT 6.045 0 6.205 0.86 ;
+                RECT 8.805 0 8.965 0.86 ;
+                RECT 11.565 0 11.725 0.86 ;
+                RECT 14.325 0 14.485 0.86 ;
+                RECT 17.085 0 17.245 0.86 ;
+                RECT 19.845 0 20.005 0.86 ;
+                RECT 22.605 0 22.765 0.86 ;
+                RECT 25.365 0 25.525 0.86 ;
+                RECT 28.125 0 28.285 0.86 ;
+                RECT 30.885 0 31.045 0.86 ;
+                RECT 33.645 0 33.805 0.86 ;
+                RECT 36.405 0 36.565 0.86 ;
+                RECT 39.165 0 39.325 0.86 ;
+                RECT 41.925 0 42.085 0.86 ;
+                RECT 44.685 0 44.845 0.86 ;
+                RECT 10.515 6.65 10.675 7.56 ;
+                RECT 11.535 6.65 11.695 7.56 ;
+                RECT 12.555 6.65 12.715 7.56 ;
+                RECT 13.395 6.455 13.555 7.56 ;
+                RECT 14.415 6.455 14.575 7.56 ;
+                RECT 15.435 6.455 15.595 7.56 ;
+                RECT 16.275 6.8 16.435 7.56 ;
+                RECT 17.295 6.8 17.455 7.56 ;
+                RECT 18.315 6.8 18.475 7.56 ;
+                RECT 19.155 6.41 19.315 7.56 ;
+                RECT 20.175 6.41 20.335 7.56 ;
+                RECT 21.195 6.41 21.355 7.56 ;
         END
     END VSS
     PIN VDD
@@ -81,36 +86,31 @@ MACRO mcml_m2c_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 46.08 7.665 ;
-                RECT -0.105 4.005 46.185 4.215 ;
-                RECT -0.105 7.455 46.185 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 45.975 4.005 46.185 7.665 ;
-                RECT -0.105 4.005 46.185 4.305 ;
-                RECT 0.945 6.495 1.105 7.56 ;
-                RECT 1.965 6.495 2.125 7.56 ;
-                RECT 2.985 6.495 3.145 7.56 ;
-                RECT 0.945 7.035 3.145 7.245 ;
-                RECT 3.825 6.495 3.985 7.56 ;
-                RECT 4.845 6.495 5.005 7.56 ;
-                RECT 5.865 6.495 6.025 7.56 ;
-                RECT 3.825 7.035 6.025 7.245 ;
-                RECT 6.705 5.905 6.865 7.56 ;
-                RECT 7.725 5.905 7.885 7.56 ;
-                RECT 8.745 5.905 8.905 7.56 ;
-                RECT 6.705 7.035 8.905 7.245 ;
-                RECT 9.585 5.905 9.745 7.56 ;
-                RECT 10.605 5.905 10.765 7.56 ;
-                RECT 11.625 5.905 11.785 7.56 ;
-                RECT 9.585 7.035 11.785 7.245 ;
-                RECT 12.945 6.445 13.105 7.56 ;
-                RECT 13.965 6.445 14.125 7.56 ;
-                RECT 14.985 6.445 15.145 7.56 ;
-                RECT 12.945 7.035 15.145 7.245 ;
-                RECT 15.825 5.845 15.985 7.56 ;
-                RECT 16.845 5.845 17.005 7.56 ;
-                RECT 17.865 5.845 18.025 7.56 ;
-                RECT 15.825 7.035 18.025 7.245 ;
+                RECT 0 3.56 46.08 4 ;
+                RECT 0.915 2.92 1.075 3.78 ;
+                RECT 1.935 2.92 2.095 3.78 ;
+                RECT 2.955 2.92 3.115 3.78 ;
+                RECT 0.915 3.78 1.075 4.64 ;
+                RECT 1.935 3.78 2.095 4.64 ;
+                RECT 2.955 3.78 3.115 4.64 ;
+                RECT 3.795 2.92 3.955 3.78 ;
+                RECT 4.815 2.92 4.975 3.78 ;
+                RECT 5.835 2.92 5.995 3.78 ;
+                RECT 6.855 2.92 7.015 3.78 ;
+                RECT 7.875 2.92 8.035 3.78 ;
+                RECT 3.795 3.78 3.955 4.64 ;
+                RECT 4.815 3.78 4.975 4.64 ;
+                RECT 5.835 3.78 5.995 4.64 ;
+                RECT 6.855 3.78 7.015 4.64 ;
+                RECT 7.875 3.78 8.035 4.64 ;
+                RECT 8.595 2.87 8.755 3.78 ;
+                RECT 9.615 2.87 9.775 3.78 ;
+                RECT 10.635 2.87 10.795 3.78 ;
+                RECT 8.595 3.78 8.755 4.67 ;
+                RECT 9.615 3.78 9.775 4.67 ;
+                RECT 10.635 3.78 10.795 4.67 ;
+                RECT 11.655 3.78 11.815 4.67 ;
+                RECT 12.675 3.78 12.835 4.67 ;
         END
     END VDD
     PIN VN
@@ -128,129 +128,142 @@ MACRO mcml_m2c_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 46.08 7.24 ;
+                RECT 0 2.84 46.08 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.335 1.995 0.765 2.205 ;
-            RECT 2.325 0.715 2.485 2.625 ;
-            RECT 5.085 0.715 5.245 2.625 ;
-            RECT 7.845 0.715 8.005 2.625 ;
-            RECT 10.605 0.715 10.765 2.625 ;
-            RECT 13.365 0.715 13.525 2.625 ;
-            RECT 16.125 0.715 16.285 2.625 ;
-            RECT 18.885 0.715 19.045 2.625 ;
-            RECT 21.645 0.715 21.805 2.625 ;
-            RECT 2.325 2.415 21.805 2.625 ;
-            RECT 23.375 1.575 23.805 1.785 ;
-            RECT 23.985 0.315 24.145 1.015 ;
-            RECT 24.495 0.755 24.655 2.205 ;
-            RECT 25.005 0.315 25.165 1.015 ;
-            RECT 25.515 0.755 25.675 2.205 ;
-            RECT 26.025 0.315 26.185 1.015 ;
-            RECT 26.535 0.755 26.695 2.205 ;
-            RECT 27.045 0.315 27.205 1.015 ;
-            RECT 27.555 0.755 27.715 2.205 ;
-            RECT 28.065 0.315 28.225 1.015 ;
-            RECT 23.985 0.315 28.225 0.525 ;
-            RECT 24.495 1.995 27.715 2.205 ;
-            RECT 28.175 1.575 28.605 1.785 ;
-            RECT 28.785 0.315 28.945 1.015 ;
-            RECT 29.295 0.755 29.455 2.205 ;
-            RECT 29.805 0.315 29.965 1.015 ;
-            RECT 30.315 0.755 30.475 2.205 ;
-            RECT 30.825 0.315 30.985 1.015 ;
-            RECT 31.335 0.755 31.495 2.205 ;
-            RECT 31.845 0.315 32.005 1.015 ;
-            RECT 32.355 0.755 32.515 2.205 ;
-            RECT 32.865 0.315 33.025 1.015 ;
-            RECT 28.785 0.315 33.025 0.525 ;
-            RECT 29.295 1.995 32.515 2.205 ;
-            RECT 32.975 1.575 33.405 1.785 ;
-            RECT 34.095 0.855 34.255 2.205 ;
-            RECT 35.115 0.855 35.275 2.205 ;
-            RECT 34.095 1.995 35.275 2.205 ;
-            RECT 35.855 1.575 36.285 1.785 ;
-            RECT 36.975 0.71 37.135 2.205 ;
-            RECT 37.995 0.71 38.155 2.205 ;
-            RECT 36.975 1.995 38.155 2.205 ;
-            RECT 39.215 1.155 39.645 1.365 ;
-            RECT 40.335 0.705 40.495 1.785 ;
-            RECT 41.355 0.705 41.515 1.785 ;
-            RECT 40.335 1.575 41.515 1.785 ;
-            RECT 42.095 1.575 42.525 1.785 ;
-            RECT 43.215 0.755 43.375 2.205 ;
-            RECT 44.235 0.755 44.395 2.205 ;
-            RECT 43.215 1.995 44.395 2.205 ;
-            RECT 0.335 5.775 0.765 5.985 ;
-            RECT 1.455 5.355 1.615 6.755 ;
-            RECT 2.475 5.355 2.635 6.755 ;
-            RECT 1.455 5.355 2.635 5.565 ;
-            RECT 3.215 5.775 3.645 5.985 ;
-            RECT 4.335 5.355 4.495 6.755 ;
-            RECT 5.355 5.355 5.515 6.755 ;
-            RECT 4.335 5.355 5.515 5.565 ;
-            RECT 6.095 5.355 6.525 5.565 ;
-            RECT 7.215 4.935 7.375 6.845 ;
-            RECT 8.235 4.935 8.395 6.845 ;
-            RECT 7.215 4.935 8.395 5.145 ;
-            RECT 8.975 5.355 9.405 5.565 ;
-            RECT 10.095 4.935 10.255 6.845 ;
-            RECT 11.115 4.935 11.275 6.845 ;
-            RECT 10.095 4.935 11.275 5.145 ;
-            RECT 12.335 5.775 12.765 5.985 ;
-            RECT 13.455 5.355 13.615 6.705 ;
-            RECT 14.475 5.355 14.635 6.705 ;
-            RECT 13.455 5.355 14.635 5.565 ;
-            RECT 15.215 5.355 15.645 5.565 ;
-            RECT 16.335 4.935 16.495 6.785 ;
-            RECT 17.355 4.935 17.515 6.785 ;
-            RECT 16.335 4.935 17.515 5.145 ;
+            RECT 1.295 1.475 1.725 1.685 ;
+            RECT 1.905 0.6 2.065 1.685 ;
+            RECT 4.665 0.6 4.825 1.685 ;
+            RECT 7.425 0.6 7.585 1.685 ;
+            RECT 10.185 0.6 10.345 1.685 ;
+            RECT 12.945 0.6 13.105 1.685 ;
+            RECT 15.705 0.6 15.865 1.685 ;
+            RECT 18.465 0.6 18.625 1.685 ;
+            RECT 21.225 0.6 21.385 1.685 ;
+            RECT 23.985 0.6 24.145 1.685 ;
+            RECT 26.745 0.6 26.905 1.685 ;
+            RECT 29.505 0.6 29.665 1.685 ;
+            RECT 32.265 0.6 32.425 1.685 ;
+            RECT 35.025 0.6 35.185 1.685 ;
+            RECT 37.785 0.6 37.945 1.685 ;
+            RECT 40.545 0.6 40.705 1.685 ;
+            RECT 43.305 0.6 43.465 1.685 ;
+            RECT 1.905 1.475 43.465 1.685 ;
+            RECT 0.815 5.875 1.245 6.085 ;
+            RECT 0.915 6.42 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.68 ;
+            RECT 1.935 6.42 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.68 ;
+            RECT 2.955 6.42 3.115 7.12 ;
+            RECT 3.465 5.875 3.625 6.68 ;
+            RECT 3.975 6.42 4.135 7.12 ;
+            RECT 4.485 5.875 4.645 6.68 ;
+            RECT 4.995 6.42 5.155 7.12 ;
+            RECT 1.425 5.875 4.645 6.085 ;
+            RECT 0.915 6.91 5.155 7.12 ;
+            RECT 5.615 5.875 6.045 6.085 ;
+            RECT 5.715 6.42 5.875 7.12 ;
+            RECT 6.225 5.875 6.385 6.68 ;
+            RECT 6.735 6.42 6.895 7.12 ;
+            RECT 7.245 5.875 7.405 6.68 ;
+            RECT 7.755 6.42 7.915 7.12 ;
+            RECT 8.265 5.875 8.425 6.68 ;
+            RECT 8.775 6.42 8.935 7.12 ;
+            RECT 9.285 5.875 9.445 6.68 ;
+            RECT 9.795 6.42 9.955 7.12 ;
+            RECT 6.225 5.875 9.445 6.085 ;
+            RECT 5.715 6.91 9.955 7.12 ;
+            RECT 0.815 2.3 1.245 2.51 ;
+            RECT 1.425 2.3 1.585 3.18 ;
+            RECT 2.445 2.3 2.605 3.18 ;
+            RECT 1.425 2.3 2.605 2.51 ;
+            RECT 0.815 5.05 1.245 5.26 ;
+            RECT 1.425 4.38 1.585 5.26 ;
+            RECT 2.445 4.38 2.605 5.26 ;
+            RECT 1.425 5.05 2.605 5.26 ;
+            RECT 3.695 2.3 4.125 2.51 ;
+            RECT 4.305 2.3 4.465 3.18 ;
+            RECT 5.325 2.3 5.485 3.18 ;
+            RECT 6.345 2.3 6.505 3.18 ;
+            RECT 7.365 2.3 7.525 3.18 ;
+            RECT 4.305 2.3 7.525 2.51 ;
+            RECT 3.695 5.05 4.125 5.26 ;
+            RECT 4.305 4.38 4.465 5.26 ;
+            RECT 5.325 4.38 5.485 5.26 ;
+            RECT 6.345 4.38 6.505 5.26 ;
+            RECT 7.365 4.38 7.525 5.26 ;
+            RECT 4.305 5.05 7.525 5.26 ;
+            RECT 10.415 5.875 10.845 6.085 ;
+            RECT 11.025 5.875 11.185 6.91 ;
+            RECT 12.045 5.875 12.205 6.91 ;
+            RECT 11.025 5.875 12.205 6.085 ;
+            RECT 13.295 5.875 13.725 6.085 ;
+            RECT 13.905 5.875 14.065 7.055 ;
+            RECT 14.925 5.875 15.085 7.055 ;
+            RECT 13.905 5.875 15.085 6.085 ;
+            RECT 16.175 5.875 16.605 6.085 ;
+            RECT 16.785 5.875 16.945 7.06 ;
+            RECT 17.805 5.875 17.965 7.06 ;
+            RECT 16.785 5.875 17.965 6.085 ;
+            RECT 8.495 2.3 8.925 2.51 ;
+            RECT 9.105 2.3 9.265 3.13 ;
+            RECT 10.125 2.3 10.285 3.13 ;
+            RECT 9.105 2.3 10.285 2.51 ;
+            RECT 19.055 5.875 19.485 6.085 ;
+            RECT 19.665 5.875 19.825 7.01 ;
+            RECT 20.685 5.875 20.845 7.01 ;
+            RECT 19.665 5.875 20.845 6.085 ;
+            RECT 8.495 5.05 8.925 5.26 ;
+            RECT 9.105 4.41 9.265 5.26 ;
+            RECT 10.125 4.41 10.285 5.26 ;
+            RECT 11.145 4.41 11.305 5.26 ;
+            RECT 12.165 4.41 12.325 5.26 ;
+            RECT 9.105 5.05 12.325 5.26 ;
         LAYER Metal2 ;
-            RECT 25.82 1.535 26.02 3.215 ;
-            RECT 28.22 1.32 28.42 2.04 ;
-            RECT 23.42 1.53 23.62 2.25 ;
-            RECT 25.34 1.955 25.54 3.215 ;
-            RECT 0.38 5.31 0.58 6.03 ;
-            RECT 1.82 5.1 2.02 5.82 ;
-            RECT 6.14 5.1 6.34 5.82 ;
-            RECT 24.86 1.955 25.06 5.605 ;
-            RECT 3.26 5.52 3.46 6.24 ;
-            RECT 4.7 5.31 4.9 6.03 ;
-            RECT 9.02 5.31 9.22 6.03 ;
-            RECT 29.66 1.955 29.86 6.025 ;
-            RECT 10.94 4.68 11.14 5.4 ;
-            RECT 33.02 1.535 33.22 5.185 ;
-            RECT 34.46 1.74 34.66 2.46 ;
-            RECT 35.9 1.53 36.1 2.25 ;
-            RECT 21.5 0.695 21.7 2.665 ;
-            RECT 27.74 0.27 27.94 0.99 ;
-            RECT 29.18 0.27 29.38 0.99 ;
-            RECT 0.38 0.275 0.58 2.245 ;
-            RECT 8.06 4.47 8.26 5.19 ;
-            RECT 12.38 4.475 12.58 6.025 ;
-            RECT 37.82 1.955 38.02 4.765 ;
-            RECT 39.26 1.115 39.46 2.245 ;
-            RECT 14.3 4.055 14.5 5.605 ;
-            RECT 15.26 4.055 15.46 5.605 ;
-            RECT 41.18 1.535 41.38 4.345 ;
-            RECT 42.14 1.32 42.34 2.04 ;
-            RECT 17.18 3.635 17.38 5.185 ;
-            RECT 43.58 1.955 43.78 3.925 ;
+            RECT 5.66 4.055 5.86 6.125 ;
+            RECT 0.86 5.57 1.06 6.29 ;
+            RECT 1.34 3.215 1.54 6.025 ;
+            RECT 0.86 2.1 1.06 2.825 ;
+            RECT 1.82 2.1 2.02 2.825 ;
+            RECT 3.74 2.1 3.94 2.825 ;
+            RECT 4.22 2.375 4.42 6.125 ;
+            RECT 0.86 4.58 1.06 5.3 ;
+            RECT 1.82 4.735 2.02 5.46 ;
+            RECT 3.74 4.735 3.94 5.46 ;
+            RECT 7.58 4.895 7.78 6.125 ;
+            RECT 7.1 4.895 7.3 6.025 ;
+            RECT 10.46 5.57 10.66 6.29 ;
+            RECT 11.42 5.57 11.62 6.29 ;
+            RECT 13.34 5.57 13.54 6.29 ;
+            RECT 4.7 1.435 4.9 7.285 ;
+            RECT 6.14 6.715 6.34 7.44 ;
+            RECT 1.34 0.275 1.54 1.825 ;
+            RECT 7.1 2.1 7.3 2.825 ;
+            RECT 8.54 2.1 8.74 2.825 ;
+            RECT 14.78 2.375 14.98 6.125 ;
+            RECT 16.22 5.57 16.42 6.29 ;
+            RECT 8.54 4.735 8.74 5.46 ;
+            RECT 9.5 2.26 9.7 5.185 ;
+            RECT 17.66 4.895 17.86 6.125 ;
+            RECT 19.1 5.57 19.3 6.29 ;
+            RECT 11.9 4.475 12.1 5.3 ;
+            RECT 12.86 4.345 13.06 4.765 ;
+            RECT 20.06 4.475 20.26 6.125 ;
         LAYER Metal3 ;
-            RECT 25.775 1.58 28.465 1.78 ;
-            RECT 23.375 2 25.585 2.2 ;
-            RECT 0.335 5.36 25.105 5.56 ;
-            RECT 3.215 5.78 29.905 5.98 ;
-            RECT 32.975 2 36.145 2.2 ;
-            RECT 10.895 4.94 33.265 5.14 ;
-            RECT 21.455 0.74 29.425 0.94 ;
-            RECT 37.775 2 39.505 2.2 ;
-            RECT 8.015 4.52 38.065 4.72 ;
-            RECT 41.135 1.58 42.385 1.78 ;
-            RECT 14.255 4.1 41.425 4.3 ;
-            RECT 17.135 3.68 43.825 3.88 ;
+            RECT 3.215 4.1 5.905 4.3 ;
+            RECT 1.295 3.26 3.025 3.46 ;
+            RECT 0.815 5.78 1.585 5.98 ;
+            RECT 0.815 2.42 4.465 2.62 ;
+            RECT 0.815 4.94 7.825 5.14 ;
+            RECT 7.055 5.78 13.585 5.98 ;
+            RECT 4.655 7.04 6.385 7.24 ;
+            RECT 7.055 2.42 15.025 2.62 ;
+            RECT 14.735 5.78 16.465 5.98 ;
+            RECT 8.495 4.94 17.905 5.14 ;
+            RECT 17.615 5.78 19.345 5.98 ;
+            RECT 11.855 4.52 20.305 4.72 ;
     END
 END mcml_m2c_x4
 END LIBRARY

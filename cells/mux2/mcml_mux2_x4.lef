@@ -8,7 +8,7 @@ MACRO mcml_mux2_x4
     CLASS CORE  ;
     FOREIGN mcml_mux2_x4 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 61.44 BY 7.56 ;
+    SIZE 72 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A_P
@@ -16,7 +16,7 @@ MACRO mcml_mux2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 53.18 3.215 53.38 4.345 ;
+                RECT 51.74 3.215 51.94 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_mux2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 53.66 3.215 53.86 4.345 ;
+                RECT 52.22 3.215 52.42 4.345 ;
         END
     END A_N
     PIN B_P
@@ -32,7 +32,7 @@ MACRO mcml_mux2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 54.62 3.215 54.82 4.345 ;
+                RECT 53.18 3.215 53.38 4.345 ;
         END
     END B_P
     PIN B_N
@@ -40,7 +40,7 @@ MACRO mcml_mux2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 55.1 3.215 55.3 4.345 ;
+                RECT 53.66 3.215 53.86 4.345 ;
         END
     END B_N
     PIN S_P
@@ -48,7 +48,7 @@ MACRO mcml_mux2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 56.06 3.215 56.26 4.345 ;
+                RECT 54.62 3.215 54.82 4.345 ;
         END
     END S_P
     PIN S_N
@@ -56,7 +56,7 @@ MACRO mcml_mux2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 56.54 3.215 56.74 4.345 ;
+                RECT 55.1 3.215 55.3 4.345 ;
         END
     END S_N
     PIN Z_P
@@ -64,7 +64,7 @@ MACRO mcml_mux2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 57.5 3.215 57.7 4.345 ;
+                RECT 56.06 3.215 56.26 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -72,7 +72,7 @@ MACRO mcml_mux2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 57.98 3.215 58.18 4.345 ;
+                RECT 56.54 3.215 56.74 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -81,22 +81,31 @@ MACRO mcml_mux2_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 61.44 0.105 ;
-                RECT -0.105 -0.105 61.545 0.105 ;
-                RECT -0.105 3.225 61.545 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 61.335 -0.105 61.545 3.435 ;
-                RECT -0.105 3.225 61.545 3.465 ;
-                RECT 0.945 0 1.105 1.655 ;
-                RECT 3.705 0 3.865 1.655 ;
-                RECT 6.465 0 6.625 1.655 ;
-                RECT 9.225 0 9.385 1.655 ;
-                RECT 11.985 0 12.145 1.655 ;
-                RECT 14.745 0 14.905 1.655 ;
-                RECT 17.505 0 17.665 1.655 ;
-                RECT 20.265 0 20.425 1.655 ;
-                RECT 23.025 0 23.185 1.655 ;
-                RECT 0.945 0.315 23.185 0.525 ;
+                RECT 0 -0.22 72 0.22 ;
+                RECT 0 7.34 72 7.78 ;
+                RECT 0.09 1.865 71.91 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 71.7 0 71.91 2.075 ;
+                RECT 0.09 5.485 71.91 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 71.7 5.59 71.91 7.665 ;
+                RECT 0.525 0 0.685 0.86 ;
+                RECT 3.285 0 3.445 0.86 ;
+                RECT 6.045 0 6.205 0.86 ;
+                RECT 8.805 0 8.965 0.86 ;
+                RECT 11.565 0 11.725 0.86 ;
+                RECT 14.325 0 14.485 0.86 ;
+                RECT 17.085 0 17.245 0.86 ;
+                RECT 19.845 0 20.005 0.86 ;
+                RECT 22.605 0 22.765 0.86 ;
+                RECT 25.365 0 25.525 0.86 ;
+                RECT 28.125 0 28.285 0.86 ;
+                RECT 30.885 0 31.045 0.86 ;
+                RECT 33.645 0 33.805 0.86 ;
+                RECT 36.405 0 36.565 0.86 ;
+                RECT 39.165 0 39.325 0.86 ;
+                RECT 41.925 0 42.085 0.86 ;
+                RECT 44.685 0 44.845 0.86 ;
         END
     END VSS
     PIN VDD
@@ -105,20 +114,13 @@ MACRO mcml_mux2_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 61.44 7.665 ;
-                RECT -0.105 4.005 61.545 4.215 ;
-                RECT -0.105 7.455 61.545 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 61.335 4.005 61.545 7.665 ;
-                RECT -0.105 4.005 61.545 4.305 ;
-                RECT 0.945 6.495 1.105 7.56 ;
-                RECT 2.065 6.495 2.225 7.56 ;
-                RECT 3.185 6.495 3.345 7.56 ;
-                RECT 0.945 7.035 3.345 7.245 ;
-                RECT 4.305 6.495 4.465 7.56 ;
-                RECT 5.425 6.495 5.585 7.56 ;
-                RECT 6.545 6.495 6.705 7.56 ;
-                RECT 4.305 7.035 6.705 7.245 ;
+                RECT 0 3.56 72 4 ;
+                RECT 0.865 3.78 1.025 4.64 ;
+                RECT 1.985 3.78 2.145 4.64 ;
+                RECT 3.105 3.78 3.265 4.64 ;
+                RECT 3.745 3.78 3.905 4.64 ;
+                RECT 4.865 3.78 5.025 4.64 ;
+                RECT 5.985 3.78 6.145 4.64 ;
         END
     END VDD
     PIN VN
@@ -127,7 +129,7 @@ MACRO mcml_mux2_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 61.44 0.52 ;
+                RECT 0 0.32 72 0.52 ;
         END
     END VN
     PIN VP
@@ -136,161 +138,269 @@ MACRO mcml_mux2_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 61.44 7.24 ;
+                RECT 0 2.84 72 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.335 1.995 0.765 2.205 ;
-            RECT 2.325 0.715 2.485 2.625 ;
-            RECT 5.085 0.715 5.245 2.625 ;
-            RECT 7.845 0.715 8.005 2.625 ;
-            RECT 10.605 0.715 10.765 2.625 ;
-            RECT 13.365 0.715 13.525 2.625 ;
-            RECT 16.125 0.715 16.285 2.625 ;
-            RECT 18.885 0.715 19.045 2.625 ;
-            RECT 21.645 0.715 21.805 2.625 ;
-            RECT 2.325 2.415 21.805 2.625 ;
-            RECT 23.375 1.995 23.805 2.205 ;
-            RECT 23.985 0.315 24.145 1.41 ;
-            RECT 24.495 0.81 24.655 2.625 ;
-            RECT 25.005 0.315 25.165 1.41 ;
-            RECT 25.515 0.81 25.675 2.625 ;
-            RECT 26.025 0.315 26.185 1.41 ;
-            RECT 26.535 0.81 26.695 2.625 ;
-            RECT 27.045 0.315 27.205 1.41 ;
-            RECT 27.555 0.81 27.715 2.625 ;
-            RECT 28.065 0.315 28.225 1.41 ;
-            RECT 28.575 0.81 28.735 2.625 ;
-            RECT 29.085 0.315 29.245 1.41 ;
-            RECT 29.595 0.81 29.755 2.625 ;
-            RECT 30.105 0.315 30.265 1.41 ;
-            RECT 30.615 0.81 30.775 2.625 ;
-            RECT 31.125 0.315 31.285 1.41 ;
-            RECT 31.635 0.81 31.795 2.625 ;
-            RECT 32.145 0.315 32.305 1.41 ;
-            RECT 23.985 0.315 32.305 0.525 ;
-            RECT 24.495 2.415 31.795 2.625 ;
-            RECT 32.495 1.995 32.925 2.205 ;
-            RECT 33.105 0.315 33.265 1.41 ;
-            RECT 33.615 0.81 33.775 2.625 ;
-            RECT 34.125 0.315 34.285 1.41 ;
-            RECT 34.635 0.81 34.795 2.625 ;
-            RECT 35.145 0.315 35.305 1.41 ;
-            RECT 35.655 0.81 35.815 2.625 ;
-            RECT 36.165 0.315 36.325 1.41 ;
-            RECT 36.675 0.81 36.835 2.625 ;
-            RECT 37.185 0.315 37.345 1.41 ;
-            RECT 37.695 0.81 37.855 2.625 ;
-            RECT 38.205 0.315 38.365 1.41 ;
-            RECT 38.715 0.81 38.875 2.625 ;
-            RECT 39.225 0.315 39.385 1.41 ;
-            RECT 39.735 0.81 39.895 2.625 ;
-            RECT 40.245 0.315 40.405 1.41 ;
-            RECT 40.755 0.81 40.915 2.625 ;
-            RECT 41.265 0.315 41.425 1.41 ;
-            RECT 33.105 0.315 41.425 0.525 ;
-            RECT 33.615 2.415 40.915 2.625 ;
-            RECT 41.615 1.995 42.045 2.205 ;
-            RECT 42.225 0.315 42.385 1.73 ;
-            RECT 42.735 0.79 42.895 2.625 ;
-            RECT 43.245 0.315 43.405 1.73 ;
-            RECT 43.755 0.79 43.915 2.625 ;
-            RECT 44.265 0.315 44.425 1.73 ;
-            RECT 44.775 0.79 44.935 2.625 ;
-            RECT 45.285 0.315 45.445 1.73 ;
-            RECT 45.795 0.79 45.955 2.625 ;
-            RECT 46.305 0.315 46.465 1.73 ;
-            RECT 42.225 0.315 46.465 0.525 ;
-            RECT 42.735 2.415 45.955 2.625 ;
-            RECT 46.415 1.995 46.845 2.205 ;
-            RECT 47.025 0.315 47.185 1.73 ;
-            RECT 47.535 0.79 47.695 2.625 ;
-            RECT 48.045 0.315 48.205 1.73 ;
-            RECT 48.555 0.79 48.715 2.625 ;
-            RECT 49.065 0.315 49.225 1.73 ;
-            RECT 49.575 0.79 49.735 2.625 ;
-            RECT 50.085 0.315 50.245 1.73 ;
-            RECT 50.595 0.79 50.755 2.625 ;
-            RECT 51.105 0.315 51.265 1.73 ;
-            RECT 47.025 0.315 51.265 0.525 ;
-            RECT 47.535 2.415 50.755 2.625 ;
-            RECT 51.215 1.995 51.645 2.205 ;
-            RECT 51.825 0.315 51.985 1.73 ;
-            RECT 52.335 0.79 52.495 2.625 ;
-            RECT 52.845 0.315 53.005 1.73 ;
-            RECT 53.355 0.79 53.515 2.625 ;
-            RECT 53.865 0.315 54.025 1.73 ;
-            RECT 54.375 0.79 54.535 2.625 ;
-            RECT 54.885 0.315 55.045 1.73 ;
-            RECT 55.395 0.79 55.555 2.625 ;
-            RECT 55.905 0.315 56.065 1.73 ;
-            RECT 51.825 0.315 56.065 0.525 ;
-            RECT 52.335 2.415 55.555 2.625 ;
-            RECT 56.015 1.995 56.445 2.205 ;
-            RECT 56.625 0.315 56.785 1.73 ;
-            RECT 57.135 0.79 57.295 2.625 ;
-            RECT 57.645 0.315 57.805 1.73 ;
-            RECT 58.155 0.79 58.315 2.625 ;
-            RECT 58.665 0.315 58.825 1.73 ;
-            RECT 59.175 0.79 59.335 2.625 ;
-            RECT 59.685 0.315 59.845 1.73 ;
-            RECT 60.195 0.79 60.355 2.625 ;
-            RECT 60.705 0.315 60.865 1.73 ;
-            RECT 56.625 0.315 60.865 0.525 ;
-            RECT 57.135 2.415 60.355 2.625 ;
-            RECT 0.335 5.775 0.765 5.985 ;
-            RECT 1.505 5.355 1.665 6.755 ;
-            RECT 2.625 5.355 2.785 6.755 ;
-            RECT 1.505 5.355 2.785 5.565 ;
-            RECT 3.695 5.775 4.125 5.985 ;
-            RECT 4.865 5.355 5.025 6.755 ;
-            RECT 5.985 5.355 6.145 6.755 ;
-            RECT 4.865 5.355 6.145 5.565 ;
+            RECT 1.295 1.475 1.725 1.685 ;
+            RECT 1.905 0.6 2.065 1.685 ;
+            RECT 4.665 0.6 4.825 1.685 ;
+            RECT 7.425 0.6 7.585 1.685 ;
+            RECT 10.185 0.6 10.345 1.685 ;
+            RECT 12.945 0.6 13.105 1.685 ;
+            RECT 15.705 0.6 15.865 1.685 ;
+            RECT 18.465 0.6 18.625 1.685 ;
+            RECT 21.225 0.6 21.385 1.685 ;
+            RECT 23.985 0.6 24.145 1.685 ;
+            RECT 26.745 0.6 26.905 1.685 ;
+            RECT 29.505 0.6 29.665 1.685 ;
+            RECT 32.265 0.6 32.425 1.685 ;
+            RECT 35.025 0.6 35.185 1.685 ;
+            RECT 37.785 0.6 37.945 1.685 ;
+            RECT 40.545 0.6 40.705 1.685 ;
+            RECT 43.305 0.6 43.465 1.685 ;
+            RECT 1.905 1.475 43.465 1.685 ;
+            RECT 0.815 5.875 1.245 6.085 ;
+            RECT 0.915 6.41 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.67 ;
+            RECT 1.935 6.41 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.67 ;
+            RECT 2.955 6.41 3.115 7.12 ;
+            RECT 3.465 5.875 3.625 6.67 ;
+            RECT 3.975 6.41 4.135 7.12 ;
+            RECT 4.485 5.875 4.645 6.67 ;
+            RECT 4.995 6.41 5.155 7.12 ;
+            RECT 5.505 5.875 5.665 6.67 ;
+            RECT 6.015 6.41 6.175 7.12 ;
+            RECT 6.525 5.875 6.685 6.67 ;
+            RECT 7.035 6.41 7.195 7.12 ;
+            RECT 7.545 5.875 7.705 6.67 ;
+            RECT 8.055 6.41 8.215 7.12 ;
+            RECT 8.565 5.875 8.725 6.67 ;
+            RECT 9.075 6.41 9.235 7.12 ;
+            RECT 9.585 5.875 9.745 6.67 ;
+            RECT 10.095 6.41 10.255 7.12 ;
+            RECT 10.605 5.875 10.765 6.67 ;
+            RECT 11.115 6.41 11.275 7.12 ;
+            RECT 11.625 5.875 11.785 6.67 ;
+            RECT 12.135 6.41 12.295 7.12 ;
+            RECT 12.645 5.875 12.805 6.67 ;
+            RECT 13.155 6.41 13.315 7.12 ;
+            RECT 13.665 5.875 13.825 6.67 ;
+            RECT 14.175 6.41 14.335 7.12 ;
+            RECT 14.685 5.875 14.845 6.67 ;
+            RECT 15.195 6.41 15.355 7.12 ;
+            RECT 15.705 5.875 15.865 6.67 ;
+            RECT 16.215 6.41 16.375 7.12 ;
+            RECT 16.725 5.875 16.885 6.67 ;
+            RECT 17.235 6.41 17.395 7.12 ;
+            RECT 1.425 5.875 16.885 6.085 ;
+            RECT 0.915 6.91 17.395 7.12 ;
+            RECT 18.095 5.875 18.525 6.085 ;
+            RECT 18.195 6.41 18.355 7.12 ;
+            RECT 18.705 5.875 18.865 6.67 ;
+            RECT 19.215 6.41 19.375 7.12 ;
+            RECT 19.725 5.875 19.885 6.67 ;
+            RECT 20.235 6.41 20.395 7.12 ;
+            RECT 20.745 5.875 20.905 6.67 ;
+            RECT 21.255 6.41 21.415 7.12 ;
+            RECT 21.765 5.875 21.925 6.67 ;
+            RECT 22.275 6.41 22.435 7.12 ;
+            RECT 22.785 5.875 22.945 6.67 ;
+            RECT 23.295 6.41 23.455 7.12 ;
+            RECT 23.805 5.875 23.965 6.67 ;
+            RECT 24.315 6.41 24.475 7.12 ;
+            RECT 24.825 5.875 24.985 6.67 ;
+            RECT 25.335 6.41 25.495 7.12 ;
+            RECT 25.845 5.875 26.005 6.67 ;
+            RECT 26.355 6.41 26.515 7.12 ;
+            RECT 26.865 5.875 27.025 6.67 ;
+            RECT 27.375 6.41 27.535 7.12 ;
+            RECT 27.885 5.875 28.045 6.67 ;
+            RECT 28.395 6.41 28.555 7.12 ;
+            RECT 28.905 5.875 29.065 6.67 ;
+            RECT 29.415 6.41 29.575 7.12 ;
+            RECT 29.925 5.875 30.085 6.67 ;
+            RECT 30.435 6.41 30.595 7.12 ;
+            RECT 30.945 5.875 31.105 6.67 ;
+            RECT 31.455 6.41 31.615 7.12 ;
+            RECT 31.965 5.875 32.125 6.67 ;
+            RECT 32.475 6.41 32.635 7.12 ;
+            RECT 32.985 5.875 33.145 6.67 ;
+            RECT 33.495 6.41 33.655 7.12 ;
+            RECT 34.005 5.875 34.165 6.67 ;
+            RECT 34.515 6.41 34.675 7.12 ;
+            RECT 18.705 5.875 34.165 6.085 ;
+            RECT 18.195 6.91 34.675 7.12 ;
+            RECT 35.375 5.875 35.805 6.085 ;
+            RECT 35.475 6.43 35.635 7.12 ;
+            RECT 35.985 5.875 36.145 6.69 ;
+            RECT 36.495 6.43 36.655 7.12 ;
+            RECT 37.005 5.875 37.165 6.69 ;
+            RECT 37.515 6.43 37.675 7.12 ;
+            RECT 38.025 5.875 38.185 6.69 ;
+            RECT 38.535 6.43 38.695 7.12 ;
+            RECT 39.045 5.875 39.205 6.69 ;
+            RECT 39.555 6.43 39.715 7.12 ;
+            RECT 40.065 5.875 40.225 6.69 ;
+            RECT 40.575 6.43 40.735 7.12 ;
+            RECT 41.085 5.875 41.245 6.69 ;
+            RECT 41.595 6.43 41.755 7.12 ;
+            RECT 42.105 5.875 42.265 6.69 ;
+            RECT 42.615 6.43 42.775 7.12 ;
+            RECT 43.125 5.875 43.285 6.69 ;
+            RECT 43.635 6.43 43.795 7.12 ;
+            RECT 44.145 5.875 44.305 6.69 ;
+            RECT 44.655 6.43 44.815 7.12 ;
+            RECT 45.165 5.875 45.325 6.69 ;
+            RECT 45.675 6.43 45.835 7.12 ;
+            RECT 46.185 5.875 46.345 6.69 ;
+            RECT 46.695 6.43 46.855 7.12 ;
+            RECT 47.205 5.875 47.365 6.69 ;
+            RECT 47.715 6.43 47.875 7.12 ;
+            RECT 35.985 5.875 47.365 6.085 ;
+            RECT 35.475 6.91 47.875 7.12 ;
+            RECT 0.815 5.05 1.245 5.26 ;
+            RECT 1.425 4.38 1.585 5.26 ;
+            RECT 2.545 4.38 2.705 5.26 ;
+            RECT 1.425 5.05 2.705 5.26 ;
+            RECT 48.335 5.875 48.765 6.085 ;
+            RECT 48.435 6.43 48.595 7.12 ;
+            RECT 48.945 5.875 49.105 6.69 ;
+            RECT 49.455 6.43 49.615 7.12 ;
+            RECT 49.965 5.875 50.125 6.69 ;
+            RECT 50.475 6.43 50.635 7.12 ;
+            RECT 50.985 5.875 51.145 6.69 ;
+            RECT 51.495 6.43 51.655 7.12 ;
+            RECT 52.005 5.875 52.165 6.69 ;
+            RECT 52.515 6.43 52.675 7.12 ;
+            RECT 53.025 5.875 53.185 6.69 ;
+            RECT 53.535 6.43 53.695 7.12 ;
+            RECT 54.045 5.875 54.205 6.69 ;
+            RECT 54.555 6.43 54.715 7.12 ;
+            RECT 55.065 5.875 55.225 6.69 ;
+            RECT 55.575 6.43 55.735 7.12 ;
+            RECT 56.085 5.875 56.245 6.69 ;
+            RECT 56.595 6.43 56.755 7.12 ;
+            RECT 57.105 5.875 57.265 6.69 ;
+            RECT 57.615 6.43 57.775 7.12 ;
+            RECT 58.125 5.875 58.285 6.69 ;
+            RECT 58.635 6.43 58.795 7.12 ;
+            RECT 59.145 5.875 59.305 6.69 ;
+            RECT 59.655 6.43 59.815 7.12 ;
+            RECT 60.165 5.875 60.325 6.69 ;
+            RECT 60.675 6.43 60.835 7.12 ;
+            RECT 48.945 5.875 60.325 6.085 ;
+            RECT 48.435 6.91 60.835 7.12 ;
+            RECT 3.695 5.05 4.125 5.26 ;
+            RECT 4.305 4.38 4.465 5.26 ;
+            RECT 5.425 4.38 5.585 5.26 ;
+            RECT 4.305 5.05 5.585 5.26 ;
+            RECT 45.455 1.475 45.885 1.685 ;
+            RECT 45.555 0.44 45.715 1.13 ;
+            RECT 46.065 0.87 46.225 1.685 ;
+            RECT 46.575 0.44 46.735 1.13 ;
+            RECT 47.085 0.87 47.245 1.685 ;
+            RECT 47.595 0.44 47.755 1.13 ;
+            RECT 48.105 0.87 48.265 1.685 ;
+            RECT 48.615 0.44 48.775 1.13 ;
+            RECT 49.125 0.87 49.285 1.685 ;
+            RECT 49.635 0.44 49.795 1.13 ;
+            RECT 50.145 0.87 50.305 1.685 ;
+            RECT 50.655 0.44 50.815 1.13 ;
+            RECT 51.165 0.87 51.325 1.685 ;
+            RECT 51.675 0.44 51.835 1.13 ;
+            RECT 52.185 0.87 52.345 1.685 ;
+            RECT 52.695 0.44 52.855 1.13 ;
+            RECT 53.205 0.87 53.365 1.685 ;
+            RECT 53.715 0.44 53.875 1.13 ;
+            RECT 54.225 0.87 54.385 1.685 ;
+            RECT 54.735 0.44 54.895 1.13 ;
+            RECT 55.245 0.87 55.405 1.685 ;
+            RECT 55.755 0.44 55.915 1.13 ;
+            RECT 56.265 0.87 56.425 1.685 ;
+            RECT 56.775 0.44 56.935 1.13 ;
+            RECT 57.285 0.87 57.445 1.685 ;
+            RECT 57.795 0.44 57.955 1.13 ;
+            RECT 46.065 1.475 57.445 1.685 ;
+            RECT 45.555 0.44 57.955 0.65 ;
+            RECT 58.415 1.475 58.845 1.685 ;
+            RECT 58.515 0.44 58.675 1.13 ;
+            RECT 59.025 0.87 59.185 1.685 ;
+            RECT 59.535 0.44 59.695 1.13 ;
+            RECT 60.045 0.87 60.205 1.685 ;
+            RECT 60.555 0.44 60.715 1.13 ;
+            RECT 61.065 0.87 61.225 1.685 ;
+            RECT 61.575 0.44 61.735 1.13 ;
+            RECT 62.085 0.87 62.245 1.685 ;
+            RECT 62.595 0.44 62.755 1.13 ;
+            RECT 63.105 0.87 63.265 1.685 ;
+            RECT 63.615 0.44 63.775 1.13 ;
+            RECT 64.125 0.87 64.285 1.685 ;
+            RECT 64.635 0.44 64.795 1.13 ;
+            RECT 65.145 0.87 65.305 1.685 ;
+            RECT 65.655 0.44 65.815 1.13 ;
+            RECT 66.165 0.87 66.325 1.685 ;
+            RECT 66.675 0.44 66.835 1.13 ;
+            RECT 67.185 0.87 67.345 1.685 ;
+            RECT 67.695 0.44 67.855 1.13 ;
+            RECT 68.205 0.87 68.365 1.685 ;
+            RECT 68.715 0.44 68.875 1.13 ;
+            RECT 69.225 0.87 69.385 1.685 ;
+            RECT 69.735 0.44 69.895 1.13 ;
+            RECT 70.245 0.87 70.405 1.685 ;
+            RECT 70.755 0.44 70.915 1.13 ;
+            RECT 59.025 1.475 70.405 1.685 ;
+            RECT 58.515 0.44 70.915 0.65 ;
         LAYER Metal2 ;
-            RECT 53.66 1.955 53.86 3.215 ;
-            RECT 56.06 1.74 56.26 2.46 ;
-            RECT 51.26 1.95 51.46 2.67 ;
+            RECT 58.46 1.435 58.66 3.505 ;
+            RECT 45.5 1.435 45.7 4.345 ;
+            RECT 48.38 5.73 48.58 6.45 ;
+            RECT 53.66 4.345 53.86 6.445 ;
+            RECT 35.42 2.375 35.62 6.125 ;
             RECT 53.18 2.375 53.38 3.215 ;
-            RECT 46.46 1.955 46.66 3.085 ;
-            RECT 55.1 2.795 55.3 3.215 ;
-            RECT 41.66 1.955 41.86 4.345 ;
-            RECT 32.54 1.955 32.74 4.765 ;
-            RECT 56.54 4.345 56.74 4.765 ;
-            RECT 23.42 1.955 23.62 5.185 ;
-            RECT 56.06 4.345 56.26 5.185 ;
-            RECT 21.5 0.695 21.7 2.665 ;
-            RECT 32.06 0.27 32.26 0.99 ;
-            RECT 33.5 0.27 33.7 0.99 ;
-            RECT 0.38 0.275 0.58 2.245 ;
-            RECT 0.38 5.735 0.58 7.285 ;
-            RECT 3.74 5.735 3.94 7.285 ;
-            RECT 40.22 0.695 40.42 2.665 ;
-            RECT 55.58 0.27 55.78 0.99 ;
-            RECT 57.02 0.27 57.22 0.99 ;
-            RECT 31.1 1.535 31.3 2.665 ;
-            RECT 45.98 0.275 46.18 1.825 ;
-            RECT 47.42 0.275 47.62 1.825 ;
-            RECT 5.66 3.635 5.86 5.605 ;
-            RECT 45.5 2.375 45.7 3.925 ;
-            RECT 54.14 2.375 54.34 3.925 ;
-            RECT 2.3 1.115 2.5 5.605 ;
-            RECT 50.3 1.115 50.5 2.665 ;
-            RECT 58.94 1.115 59.14 4.345 ;
+            RECT 18.14 4.475 18.34 6.125 ;
+            RECT 55.1 4.345 55.3 4.765 ;
+            RECT 0.86 5.57 1.06 6.29 ;
+            RECT 3.26 1.535 3.46 6.025 ;
+            RECT 54.62 1.535 54.82 3.215 ;
+            RECT 2.78 1.435 2.98 7.285 ;
+            RECT 18.62 6.155 18.82 7.285 ;
+            RECT 1.34 0.275 1.54 1.825 ;
+            RECT 0.86 2.795 1.06 5.3 ;
+            RECT 3.74 2.795 3.94 5.3 ;
+            RECT 33.5 5.57 33.7 6.29 ;
+            RECT 57.5 0.275 57.7 6.025 ;
+            RECT 58.94 0.27 59.14 0.99 ;
+            RECT 16.22 5.735 16.42 6.865 ;
+            RECT 47.42 6.57 47.62 7.29 ;
+            RECT 48.86 6.57 49.06 7.29 ;
+            RECT 2.3 3.635 2.5 5.3 ;
+            RECT 46.94 1.955 47.14 6.125 ;
+            RECT 56.54 1.435 56.74 3.215 ;
+            RECT 5.18 4.735 5.38 5.46 ;
+            RECT 17.18 4.895 17.38 7.285 ;
+            RECT 47.9 5.315 48.1 7.285 ;
+            RECT 56.06 4.345 56.26 6.125 ;
+            RECT 59.42 1.435 59.62 5.605 ;
         LAYER Metal3 ;
-            RECT 53.615 2 56.305 2.2 ;
-            RECT 51.215 2.42 53.425 2.62 ;
-            RECT 46.415 2.84 55.345 3.04 ;
-            RECT 41.615 4.1 54.865 4.3 ;
-            RECT 32.495 4.52 56.785 4.72 ;
-            RECT 23.375 4.94 56.305 5.14 ;
-            RECT 21.455 0.74 33.745 0.94 ;
-            RECT 40.175 0.74 57.265 0.94 ;
-            RECT 31.055 1.58 47.665 1.78 ;
-            RECT 54.095 3.26 58.225 3.46 ;
-            RECT 5.615 3.68 54.385 3.88 ;
-            RECT 2.255 1.16 59.185 1.36 ;
-            RECT 57.455 4.1 59.185 4.3 ;
+            RECT 52.175 3.26 58.705 3.46 ;
+            RECT 45.455 4.1 51.985 4.3 ;
+            RECT 48.335 6.2 53.905 6.4 ;
+            RECT 35.375 2.42 53.425 2.62 ;
+            RECT 18.095 4.52 55.345 4.72 ;
+            RECT 3.215 1.58 54.865 1.78 ;
+            RECT 0.815 5.78 3.505 5.98 ;
+            RECT 2.735 6.2 18.865 6.4 ;
+            RECT 57.455 0.74 59.185 0.94 ;
+            RECT 33.455 5.78 57.745 5.98 ;
+            RECT 16.175 6.62 49.105 6.82 ;
+            RECT 46.895 2 56.785 2.2 ;
+            RECT 2.255 3.68 47.185 3.88 ;
+            RECT 5.135 4.94 17.425 5.14 ;
+            RECT 47.855 5.36 59.665 5.56 ;
+            RECT 17.135 7.04 48.145 7.24 ;
     END
 END mcml_mux2_x4
 END LIBRARY

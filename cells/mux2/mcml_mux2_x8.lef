@@ -8,7 +8,7 @@ MACRO mcml_mux2_x8
     CLASS CORE  ;
     FOREIGN mcml_mux2_x8 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 117.12 BY 7.56 ;
+    SIZE 141.12 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A_P
@@ -16,7 +16,7 @@ MACRO mcml_mux2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 102.62 3.215 102.82 4.345 ;
+                RECT 102.14 3.215 102.34 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_mux2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 103.1 3.215 103.3 4.345 ;
+                RECT 102.62 3.215 102.82 4.345 ;
         END
     END A_N
     PIN B_P
@@ -32,7 +32,7 @@ MACRO mcml_mux2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 104.06 3.215 104.26 4.345 ;
+                RECT 103.58 3.215 103.78 4.345 ;
         END
     END B_P
     PIN B_N
@@ -40,7 +40,7 @@ MACRO mcml_mux2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 104.54 3.215 104.74 4.345 ;
+                RECT 104.06 3.215 104.26 4.345 ;
         END
     END B_N
     PIN S_P
@@ -48,7 +48,7 @@ MACRO mcml_mux2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 105.5 3.215 105.7 4.345 ;
+                RECT 105.02 3.215 105.22 4.345 ;
         END
     END S_P
     PIN S_N
@@ -56,7 +56,7 @@ MACRO mcml_mux2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 105.98 3.215 106.18 4.345 ;
+                RECT 105.5 3.215 105.7 4.345 ;
         END
     END S_N
     PIN Z_P
@@ -64,7 +64,7 @@ MACRO mcml_mux2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 106.94 3.215 107.14 4.345 ;
+                RECT 106.46 3.215 106.66 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -72,7 +72,7 @@ MACRO mcml_mux2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 107.42 3.215 107.62 4.345 ;
+                RECT 106.94 3.215 107.14 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -81,30 +81,47 @@ MACRO mcml_mux2_x8
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 117.12 0.105 ;
-                RECT -0.105 -0.105 117.225 0.105 ;
-                RECT -0.105 3.225 117.225 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 117.015 -0.105 117.225 3.435 ;
-                RECT -0.105 3.225 117.225 3.465 ;
-                RECT 0.945 0 1.105 1.655 ;
-                RECT 3.705 0 3.865 1.655 ;
-                RECT 6.465 0 6.625 1.655 ;
-                RECT 9.225 0 9.385 1.655 ;
-                RECT 11.985 0 12.145 1.655 ;
-                RECT 14.745 0 14.905 1.655 ;
-                RECT 17.505 0 17.665 1.655 ;
-                RECT 20.265 0 20.425 1.655 ;
-                RECT 23.025 0 23.185 1.655 ;
-                RECT 25.785 0 25.945 1.655 ;
-                RECT 28.545 0 28.705 1.655 ;
-                RECT 31.305 0 31.465 1.655 ;
-                RECT 34.065 0 34.225 1.655 ;
-                RECT 36.825 0 36.985 1.655 ;
-                RECT 39.585 0 39.745 1.655 ;
-                RECT 42.345 0 42.505 1.655 ;
-                RECT 45.105 0 45.265 1.655 ;
-                RECT 0.945 0.315 45.265 0.525 ;
+                RECT 0 -0.22 141.12 0.22 ;
+                RECT 0 7.34 141.12 7.78 ;
+                RECT 0.09 1.865 141.03 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 140.82 0 141.03 2.075 ;
+                RECT 0.09 5.485 141.03 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 140.82 5.59 141.03 7.665 ;
+                RECT 0.525 0 0.685 0.86 ;
+                RECT 3.285 0 3.445 0.86 ;
+                RECT 6.045 0 6.205 0.86 ;
+                RECT 8.805 0 8.965 0.86 ;
+                RECT 11.565 0 11.725 0.86 ;
+                RECT 14.325 0 14.485 0.86 ;
+                RECT 17.085 0 17.245 0.86 ;
+                RECT 19.845 0 20.005 0.86 ;
+                RECT 22.605 0 22.765 0.86 ;
+                RECT 25.365 0 25.525 0.86 ;
+                RECT 28.125 0 28.285 0.86 ;
+                RECT 30.885 0 31.045 0.86 ;
+                RECT 33.645 0 33.805 0.86 ;
+                RECT 36.405 0 36.565 0.86 ;
+                RECT 39.165 0 39.325 0.86 ;
+                RECT 41.925 0 42.085 0.86 ;
+                RECT 44.685 0 44.845 0.86 ;
+                RECT 47.445 0 47.605 0.86 ;
+                RECT 50.205 0 50.365 0.86 ;
+                RECT 52.965 0 53.125 0.86 ;
+                RECT 55.725 0 55.885 0.86 ;
+                RECT 58.485 0 58.645 0.86 ;
+                RECT 61.245 0 61.405 0.86 ;
+                RECT 64.005 0 64.165 0.86 ;
+                RECT 66.765 0 66.925 0.86 ;
+                RECT 69.525 0 69.685 0.86 ;
+                RECT 72.285 0 72.445 0.86 ;
+                RECT 75.045 0 75.205 0.86 ;
+                RECT 77.805 0 77.965 0.86 ;
+                RECT 80.565 0 80.725 0.86 ;
+                RECT 83.325 0 83.485 0.86 ;
+                RECT 86.085 0 86.245 0.86 ;
+                RECT 88.845 0 89.005 0.86 ;
         END
     END VSS
     PIN VDD
@@ -113,24 +130,17 @@ MACRO mcml_mux2_x8
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 117.12 7.665 ;
-                RECT -0.105 4.005 117.225 4.215 ;
-                RECT -0.105 7.455 117.225 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 117.015 4.005 117.225 7.665 ;
-                RECT -0.105 4.005 117.225 4.305 ;
-                RECT 0.945 6.495 1.105 7.56 ;
-                RECT 2.065 6.495 2.225 7.56 ;
-                RECT 3.185 6.495 3.345 7.56 ;
-                RECT 4.305 6.495 4.465 7.56 ;
-                RECT 5.425 6.495 5.585 7.56 ;
-                RECT 0.945 7.035 5.585 7.245 ;
-                RECT 6.225 6.495 6.385 7.56 ;
-                RECT 7.345 6.495 7.505 7.56 ;
-                RECT 8.465 6.495 8.625 7.56 ;
-                RECT 9.585 6.495 9.745 7.56 ;
-                RECT 10.705 6.495 10.865 7.56 ;
-                RECT 6.225 7.035 10.865 7.245 ;
+                RECT 0 3.56 141.12 4 ;
+                RECT 0.865 3.78 1.025 4.64 ;
+                RECT 1.985 3.78 2.145 4.64 ;
+                RECT 3.105 3.78 3.265 4.64 ;
+                RECT 4.225 3.78 4.385 4.64 ;
+                RECT 5.345 3.78 5.505 4.64 ;
+                RECT 6.145 3.78 6.305 4.64 ;
+                RECT 7.265 3.78 7.425 4.64 ;
+                RECT 8.385 3.78 8.545 4.64 ;
+                RECT 9.505 3.78 9.665 4.64 ;
+                RECT 10.625 3.78 10.785 4.64 ;
         END
     END VDD
     PIN VN
@@ -139,7 +149,7 @@ MACRO mcml_mux2_x8
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 117.12 0.52 ;
+                RECT 0 0.32 141.12 0.52 ;
         END
     END VN
     PIN VP
@@ -148,236 +158,449 @@ MACRO mcml_mux2_x8
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 117.12 7.24 ;
+                RECT 0 2.84 141.12 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.335 1.995 0.765 2.205 ;
-            RECT 2.325 0.715 2.485 2.625 ;
-            RECT 5.085 0.715 5.245 2.625 ;
-            RECT 7.845 0.715 8.005 2.625 ;
-            RECT 10.605 0.715 10.765 2.625 ;
-            RECT 13.365 0.715 13.525 2.625 ;
-            RECT 16.125 0.715 16.285 2.625 ;
-            RECT 18.885 0.715 19.045 2.625 ;
-            RECT 21.645 0.715 21.805 2.625 ;
-            RECT 24.405 0.715 24.565 2.625 ;
-            RECT 27.165 0.715 27.325 2.625 ;
-            RECT 29.925 0.715 30.085 2.625 ;
-            RECT 32.685 0.715 32.845 2.625 ;
-            RECT 35.445 0.715 35.605 2.625 ;
-            RECT 38.205 0.715 38.365 2.625 ;
-            RECT 40.965 0.715 41.125 2.625 ;
-            RECT 43.725 0.715 43.885 2.625 ;
-            RECT 2.325 2.415 43.885 2.625 ;
-            RECT 45.455 1.995 45.885 2.205 ;
-            RECT 46.065 0.315 46.225 1.41 ;
-            RECT 46.575 0.81 46.735 2.625 ;
-            RECT 47.085 0.315 47.245 1.41 ;
-            RECT 47.595 0.81 47.755 2.625 ;
-            RECT 48.105 0.315 48.265 1.41 ;
-            RECT 48.615 0.81 48.775 2.625 ;
-            RECT 49.125 0.315 49.285 1.41 ;
-            RECT 49.635 0.81 49.795 2.625 ;
-            RECT 50.145 0.315 50.305 1.41 ;
-            RECT 50.655 0.81 50.815 2.625 ;
-            RECT 51.165 0.315 51.325 1.41 ;
-            RECT 51.675 0.81 51.835 2.625 ;
-            RECT 52.185 0.315 52.345 1.41 ;
-            RECT 52.695 0.81 52.855 2.625 ;
-            RECT 53.205 0.315 53.365 1.41 ;
-            RECT 53.715 0.81 53.875 2.625 ;
-            RECT 54.225 0.315 54.385 1.41 ;
-            RECT 54.735 0.81 54.895 2.625 ;
-            RECT 55.245 0.315 55.405 1.41 ;
-            RECT 55.755 0.81 55.915 2.625 ;
-            RECT 56.265 0.315 56.425 1.41 ;
-            RECT 56.775 0.81 56.935 2.625 ;
-            RECT 57.285 0.315 57.445 1.41 ;
-            RECT 57.795 0.81 57.955 2.625 ;
-            RECT 58.305 0.315 58.465 1.41 ;
-            RECT 58.815 0.81 58.975 2.625 ;
-            RECT 59.325 0.315 59.485 1.41 ;
-            RECT 59.835 0.81 59.995 2.625 ;
-            RECT 60.345 0.315 60.505 1.41 ;
-            RECT 60.855 0.81 61.015 2.625 ;
-            RECT 61.365 0.315 61.525 1.41 ;
-            RECT 61.875 0.81 62.035 2.625 ;
-            RECT 62.385 0.315 62.545 1.41 ;
-            RECT 46.065 0.315 62.545 0.525 ;
-            RECT 46.575 2.415 62.035 2.625 ;
-            RECT 62.735 1.995 63.165 2.205 ;
-            RECT 63.345 0.315 63.505 1.41 ;
-            RECT 63.855 0.81 64.015 2.625 ;
-            RECT 64.365 0.315 64.525 1.41 ;
-            RECT 64.875 0.81 65.035 2.625 ;
-            RECT 65.385 0.315 65.545 1.41 ;
-            RECT 65.895 0.81 66.055 2.625 ;
-            RECT 66.405 0.315 66.565 1.41 ;
-            RECT 66.915 0.81 67.075 2.625 ;
-            RECT 67.425 0.315 67.585 1.41 ;
-            RECT 67.935 0.81 68.095 2.625 ;
-            RECT 68.445 0.315 68.605 1.41 ;
-            RECT 68.955 0.81 69.115 2.625 ;
-            RECT 69.465 0.315 69.625 1.41 ;
-            RECT 69.975 0.81 70.135 2.625 ;
-            RECT 70.485 0.315 70.645 1.41 ;
-            RECT 70.995 0.81 71.155 2.625 ;
-            RECT 71.505 0.315 71.665 1.41 ;
-            RECT 72.015 0.81 72.175 2.625 ;
-            RECT 72.525 0.315 72.685 1.41 ;
-            RECT 73.035 0.81 73.195 2.625 ;
-            RECT 73.545 0.315 73.705 1.41 ;
-            RECT 74.055 0.81 74.215 2.625 ;
-            RECT 74.565 0.315 74.725 1.41 ;
-            RECT 75.075 0.81 75.235 2.625 ;
-            RECT 75.585 0.315 75.745 1.41 ;
-            RECT 76.095 0.81 76.255 2.625 ;
-            RECT 76.605 0.315 76.765 1.41 ;
-            RECT 77.115 0.81 77.275 2.625 ;
-            RECT 77.625 0.315 77.785 1.41 ;
-            RECT 78.135 0.81 78.295 2.625 ;
-            RECT 78.645 0.315 78.805 1.41 ;
-            RECT 79.155 0.81 79.315 2.625 ;
-            RECT 79.665 0.315 79.825 1.41 ;
-            RECT 63.345 0.315 79.825 0.525 ;
-            RECT 63.855 2.415 79.315 2.625 ;
-            RECT 80.015 1.995 80.445 2.205 ;
-            RECT 80.625 0.315 80.785 1.73 ;
-            RECT 81.135 0.79 81.295 2.625 ;
-            RECT 81.645 0.315 81.805 1.73 ;
-            RECT 82.155 0.79 82.315 2.625 ;
-            RECT 82.665 0.315 82.825 1.73 ;
-            RECT 83.175 0.79 83.335 2.625 ;
-            RECT 83.685 0.315 83.845 1.73 ;
-            RECT 84.195 0.79 84.355 2.625 ;
-            RECT 84.705 0.315 84.865 1.73 ;
-            RECT 85.215 0.79 85.375 2.625 ;
-            RECT 85.725 0.315 85.885 1.73 ;
-            RECT 86.235 0.79 86.395 2.625 ;
-            RECT 86.745 0.315 86.905 1.73 ;
-            RECT 87.255 0.79 87.415 2.625 ;
-            RECT 87.765 0.315 87.925 1.73 ;
-            RECT 88.275 0.79 88.435 2.625 ;
-            RECT 88.785 0.315 88.945 1.73 ;
-            RECT 80.625 0.315 88.945 0.525 ;
-            RECT 81.135 2.415 88.435 2.625 ;
-            RECT 89.135 1.995 89.565 2.205 ;
-            RECT 89.745 0.315 89.905 1.73 ;
-            RECT 90.255 0.79 90.415 2.625 ;
-            RECT 90.765 0.315 90.925 1.73 ;
-            RECT 91.275 0.79 91.435 2.625 ;
-            RECT 91.785 0.315 91.945 1.73 ;
-            RECT 92.295 0.79 92.455 2.625 ;
-            RECT 92.805 0.315 92.965 1.73 ;
-            RECT 93.315 0.79 93.475 2.625 ;
-            RECT 93.825 0.315 93.985 1.73 ;
-            RECT 94.335 0.79 94.495 2.625 ;
-            RECT 94.845 0.315 95.005 1.73 ;
-            RECT 95.355 0.79 95.515 2.625 ;
-            RECT 95.865 0.315 96.025 1.73 ;
-            RECT 96.375 0.79 96.535 2.625 ;
-            RECT 96.885 0.315 97.045 1.73 ;
-            RECT 97.395 0.79 97.555 2.625 ;
-            RECT 97.905 0.315 98.065 1.73 ;
-            RECT 89.745 0.315 98.065 0.525 ;
-            RECT 90.255 2.415 97.555 2.625 ;
-            RECT 98.255 1.995 98.685 2.205 ;
-            RECT 98.865 0.315 99.025 1.73 ;
-            RECT 99.375 0.79 99.535 2.625 ;
-            RECT 99.885 0.315 100.045 1.73 ;
-            RECT 100.395 0.79 100.555 2.625 ;
-            RECT 100.905 0.315 101.065 1.73 ;
-            RECT 101.415 0.79 101.575 2.625 ;
-            RECT 101.925 0.315 102.085 1.73 ;
-            RECT 102.435 0.79 102.595 2.625 ;
-            RECT 102.945 0.315 103.105 1.73 ;
-            RECT 103.455 0.79 103.615 2.625 ;
-            RECT 103.965 0.315 104.125 1.73 ;
-            RECT 104.475 0.79 104.635 2.625 ;
-            RECT 104.985 0.315 105.145 1.73 ;
-            RECT 105.495 0.79 105.655 2.625 ;
-            RECT 106.005 0.315 106.165 1.73 ;
-            RECT 106.515 0.79 106.675 2.625 ;
-            RECT 107.025 0.315 107.185 1.73 ;
-            RECT 98.865 0.315 107.185 0.525 ;
-            RECT 99.375 2.415 106.675 2.625 ;
-            RECT 107.375 1.995 107.805 2.205 ;
-            RECT 107.985 0.315 108.145 1.73 ;
-            RECT 108.495 0.79 108.655 2.625 ;
-            RECT 109.005 0.315 109.165 1.73 ;
-            RECT 109.515 0.79 109.675 2.625 ;
-            RECT 110.025 0.315 110.185 1.73 ;
-            RECT 110.535 0.79 110.695 2.625 ;
-            RECT 111.045 0.315 111.205 1.73 ;
-            RECT 111.555 0.79 111.715 2.625 ;
-            RECT 112.065 0.315 112.225 1.73 ;
-            RECT 112.575 0.79 112.735 2.625 ;
-            RECT 113.085 0.315 113.245 1.73 ;
-            RECT 113.595 0.79 113.755 2.625 ;
-            RECT 114.105 0.315 114.265 1.73 ;
-            RECT 114.615 0.79 114.775 2.625 ;
-            RECT 115.125 0.315 115.285 1.73 ;
-            RECT 115.635 0.79 115.795 2.625 ;
-            RECT 116.145 0.315 116.305 1.73 ;
-            RECT 107.985 0.315 116.305 0.525 ;
-            RECT 108.495 2.415 115.795 2.625 ;
-            RECT 0.335 5.775 0.765 5.985 ;
-            RECT 1.505 5.355 1.665 6.755 ;
-            RECT 2.625 5.355 2.785 6.755 ;
-            RECT 3.745 5.355 3.905 6.755 ;
-            RECT 4.865 5.355 5.025 6.755 ;
-            RECT 1.505 5.355 5.025 5.565 ;
-            RECT 5.615 5.775 6.045 5.985 ;
-            RECT 6.785 5.355 6.945 6.755 ;
-            RECT 7.905 5.355 8.065 6.755 ;
-            RECT 9.025 5.355 9.185 6.755 ;
-            RECT 10.145 5.355 10.305 6.755 ;
-            RECT 6.785 5.355 10.305 5.565 ;
+            RECT 1.295 1.475 1.725 1.685 ;
+            RECT 1.905 0.6 2.065 1.685 ;
+            RECT 4.665 0.6 4.825 1.685 ;
+            RECT 7.425 0.6 7.585 1.685 ;
+            RECT 10.185 0.6 10.345 1.685 ;
+            RECT 12.945 0.6 13.105 1.685 ;
+            RECT 15.705 0.6 15.865 1.685 ;
+            RECT 18.465 0.6 18.625 1.685 ;
+            RECT 21.225 0.6 21.385 1.685 ;
+            RECT 23.985 0.6 24.145 1.685 ;
+            RECT 26.745 0.6 26.905 1.685 ;
+            RECT 29.505 0.6 29.665 1.685 ;
+            RECT 32.265 0.6 32.425 1.685 ;
+            RECT 35.025 0.6 35.185 1.685 ;
+            RECT 37.785 0.6 37.945 1.685 ;
+            RECT 40.545 0.6 40.705 1.685 ;
+            RECT 43.305 0.6 43.465 1.685 ;
+            RECT 46.065 0.6 46.225 1.685 ;
+            RECT 48.825 0.6 48.985 1.685 ;
+            RECT 51.585 0.6 51.745 1.685 ;
+            RECT 54.345 0.6 54.505 1.685 ;
+            RECT 57.105 0.6 57.265 1.685 ;
+            RECT 59.865 0.6 60.025 1.685 ;
+            RECT 62.625 0.6 62.785 1.685 ;
+            RECT 65.385 0.6 65.545 1.685 ;
+            RECT 68.145 0.6 68.305 1.685 ;
+            RECT 70.905 0.6 71.065 1.685 ;
+            RECT 73.665 0.6 73.825 1.685 ;
+            RECT 76.425 0.6 76.585 1.685 ;
+            RECT 79.185 0.6 79.345 1.685 ;
+            RECT 81.945 0.6 82.105 1.685 ;
+            RECT 84.705 0.6 84.865 1.685 ;
+            RECT 87.465 0.6 87.625 1.685 ;
+            RECT 1.905 1.475 87.625 1.685 ;
+            RECT 0.815 5.875 1.245 6.085 ;
+            RECT 0.915 6.41 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.67 ;
+            RECT 1.935 6.41 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.67 ;
+            RECT 2.955 6.41 3.115 7.12 ;
+            RECT 3.465 5.875 3.625 6.67 ;
+            RECT 3.975 6.41 4.135 7.12 ;
+            RECT 4.485 5.875 4.645 6.67 ;
+            RECT 4.995 6.41 5.155 7.12 ;
+            RECT 5.505 5.875 5.665 6.67 ;
+            RECT 6.015 6.41 6.175 7.12 ;
+            RECT 6.525 5.875 6.685 6.67 ;
+            RECT 7.035 6.41 7.195 7.12 ;
+            RECT 7.545 5.875 7.705 6.67 ;
+            RECT 8.055 6.41 8.215 7.12 ;
+            RECT 8.565 5.875 8.725 6.67 ;
+            RECT 9.075 6.41 9.235 7.12 ;
+            RECT 9.585 5.875 9.745 6.67 ;
+            RECT 10.095 6.41 10.255 7.12 ;
+            RECT 10.605 5.875 10.765 6.67 ;
+            RECT 11.115 6.41 11.275 7.12 ;
+            RECT 11.625 5.875 11.785 6.67 ;
+            RECT 12.135 6.41 12.295 7.12 ;
+            RECT 12.645 5.875 12.805 6.67 ;
+            RECT 13.155 6.41 13.315 7.12 ;
+            RECT 13.665 5.875 13.825 6.67 ;
+            RECT 14.175 6.41 14.335 7.12 ;
+            RECT 14.685 5.875 14.845 6.67 ;
+            RECT 15.195 6.41 15.355 7.12 ;
+            RECT 15.705 5.875 15.865 6.67 ;
+            RECT 16.215 6.41 16.375 7.12 ;
+            RECT 16.725 5.875 16.885 6.67 ;
+            RECT 17.235 6.41 17.395 7.12 ;
+            RECT 17.745 5.875 17.905 6.67 ;
+            RECT 18.255 6.41 18.415 7.12 ;
+            RECT 18.765 5.875 18.925 6.67 ;
+            RECT 19.275 6.41 19.435 7.12 ;
+            RECT 19.785 5.875 19.945 6.67 ;
+            RECT 20.295 6.41 20.455 7.12 ;
+            RECT 20.805 5.875 20.965 6.67 ;
+            RECT 21.315 6.41 21.475 7.12 ;
+            RECT 21.825 5.875 21.985 6.67 ;
+            RECT 22.335 6.41 22.495 7.12 ;
+            RECT 22.845 5.875 23.005 6.67 ;
+            RECT 23.355 6.41 23.515 7.12 ;
+            RECT 23.865 5.875 24.025 6.67 ;
+            RECT 24.375 6.41 24.535 7.12 ;
+            RECT 24.885 5.875 25.045 6.67 ;
+            RECT 25.395 6.41 25.555 7.12 ;
+            RECT 25.905 5.875 26.065 6.67 ;
+            RECT 26.415 6.41 26.575 7.12 ;
+            RECT 26.925 5.875 27.085 6.67 ;
+            RECT 27.435 6.41 27.595 7.12 ;
+            RECT 27.945 5.875 28.105 6.67 ;
+            RECT 28.455 6.41 28.615 7.12 ;
+            RECT 28.965 5.875 29.125 6.67 ;
+            RECT 29.475 6.41 29.635 7.12 ;
+            RECT 29.985 5.875 30.145 6.67 ;
+            RECT 30.495 6.41 30.655 7.12 ;
+            RECT 31.005 5.875 31.165 6.67 ;
+            RECT 31.515 6.41 31.675 7.12 ;
+            RECT 32.025 5.875 32.185 6.67 ;
+            RECT 32.535 6.41 32.695 7.12 ;
+            RECT 33.045 5.875 33.205 6.67 ;
+            RECT 33.555 6.41 33.715 7.12 ;
+            RECT 1.425 5.875 33.205 6.085 ;
+            RECT 0.915 6.91 33.715 7.12 ;
+            RECT 34.415 5.875 34.845 6.085 ;
+            RECT 34.515 6.41 34.675 7.12 ;
+            RECT 35.025 5.875 35.185 6.67 ;
+            RECT 35.535 6.41 35.695 7.12 ;
+            RECT 36.045 5.875 36.205 6.67 ;
+            RECT 36.555 6.41 36.715 7.12 ;
+            RECT 37.065 5.875 37.225 6.67 ;
+            RECT 37.575 6.41 37.735 7.12 ;
+            RECT 38.085 5.875 38.245 6.67 ;
+            RECT 38.595 6.41 38.755 7.12 ;
+            RECT 39.105 5.875 39.265 6.67 ;
+            RECT 39.615 6.41 39.775 7.12 ;
+            RECT 40.125 5.875 40.285 6.67 ;
+            RECT 40.635 6.41 40.795 7.12 ;
+            RECT 41.145 5.875 41.305 6.67 ;
+            RECT 41.655 6.41 41.815 7.12 ;
+            RECT 42.165 5.875 42.325 6.67 ;
+            RECT 42.675 6.41 42.835 7.12 ;
+            RECT 43.185 5.875 43.345 6.67 ;
+            RECT 43.695 6.41 43.855 7.12 ;
+            RECT 44.205 5.875 44.365 6.67 ;
+            RECT 44.715 6.41 44.875 7.12 ;
+            RECT 45.225 5.875 45.385 6.67 ;
+            RECT 45.735 6.41 45.895 7.12 ;
+            RECT 46.245 5.875 46.405 6.67 ;
+            RECT 46.755 6.41 46.915 7.12 ;
+            RECT 47.265 5.875 47.425 6.67 ;
+            RECT 47.775 6.41 47.935 7.12 ;
+            RECT 48.285 5.875 48.445 6.67 ;
+            RECT 48.795 6.41 48.955 7.12 ;
+            RECT 49.305 5.875 49.465 6.67 ;
+            RECT 49.815 6.41 49.975 7.12 ;
+            RECT 50.325 5.875 50.485 6.67 ;
+            RECT 50.835 6.41 50.995 7.12 ;
+            RECT 51.345 5.875 51.505 6.67 ;
+            RECT 51.855 6.41 52.015 7.12 ;
+            RECT 52.365 5.875 52.525 6.67 ;
+            RECT 52.875 6.41 53.035 7.12 ;
+            RECT 53.385 5.875 53.545 6.67 ;
+            RECT 53.895 6.41 54.055 7.12 ;
+            RECT 54.405 5.875 54.565 6.67 ;
+            RECT 54.915 6.41 55.075 7.12 ;
+            RECT 55.425 5.875 55.585 6.67 ;
+            RECT 55.935 6.41 56.095 7.12 ;
+            RECT 56.445 5.875 56.605 6.67 ;
+            RECT 56.955 6.41 57.115 7.12 ;
+            RECT 57.465 5.875 57.625 6.67 ;
+            RECT 57.975 6.41 58.135 7.12 ;
+            RECT 58.485 5.875 58.645 6.67 ;
+            RECT 58.995 6.41 59.155 7.12 ;
+            RECT 59.505 5.875 59.665 6.67 ;
+            RECT 60.015 6.41 60.175 7.12 ;
+            RECT 60.525 5.875 60.685 6.67 ;
+            RECT 61.035 6.41 61.195 7.12 ;
+            RECT 61.545 5.875 61.705 6.67 ;
+            RECT 62.055 6.41 62.215 7.12 ;
+            RECT 62.565 5.875 62.725 6.67 ;
+            RECT 63.075 6.41 63.235 7.12 ;
+            RECT 63.585 5.875 63.745 6.67 ;
+            RECT 64.095 6.41 64.255 7.12 ;
+            RECT 64.605 5.875 64.765 6.67 ;
+            RECT 65.115 6.41 65.275 7.12 ;
+            RECT 65.625 5.875 65.785 6.67 ;
+            RECT 66.135 6.41 66.295 7.12 ;
+            RECT 66.645 5.875 66.805 6.67 ;
+            RECT 67.155 6.41 67.315 7.12 ;
+            RECT 35.025 5.875 66.805 6.085 ;
+            RECT 34.515 6.91 67.315 7.12 ;
+            RECT 68.015 5.875 68.445 6.085 ;
+            RECT 68.115 6.43 68.275 7.12 ;
+            RECT 68.625 5.875 68.785 6.69 ;
+            RECT 69.135 6.43 69.295 7.12 ;
+            RECT 69.645 5.875 69.805 6.69 ;
+            RECT 70.155 6.43 70.315 7.12 ;
+            RECT 70.665 5.875 70.825 6.69 ;
+            RECT 71.175 6.43 71.335 7.12 ;
+            RECT 71.685 5.875 71.845 6.69 ;
+            RECT 72.195 6.43 72.355 7.12 ;
+            RECT 72.705 5.875 72.865 6.69 ;
+            RECT 73.215 6.43 73.375 7.12 ;
+            RECT 73.725 5.875 73.885 6.69 ;
+            RECT 74.235 6.43 74.395 7.12 ;
+            RECT 74.745 5.875 74.905 6.69 ;
+            RECT 75.255 6.43 75.415 7.12 ;
+            RECT 75.765 5.875 75.925 6.69 ;
+            RECT 76.275 6.43 76.435 7.12 ;
+            RECT 76.785 5.875 76.945 6.69 ;
+            RECT 77.295 6.43 77.455 7.12 ;
+            RECT 77.805 5.875 77.965 6.69 ;
+            RECT 78.315 6.43 78.475 7.12 ;
+            RECT 78.825 5.875 78.985 6.69 ;
+            RECT 79.335 6.43 79.495 7.12 ;
+            RECT 79.845 5.875 80.005 6.69 ;
+            RECT 80.355 6.43 80.515 7.12 ;
+            RECT 80.865 5.875 81.025 6.69 ;
+            RECT 81.375 6.43 81.535 7.12 ;
+            RECT 81.885 5.875 82.045 6.69 ;
+            RECT 82.395 6.43 82.555 7.12 ;
+            RECT 82.905 5.875 83.065 6.69 ;
+            RECT 83.415 6.43 83.575 7.12 ;
+            RECT 83.925 5.875 84.085 6.69 ;
+            RECT 84.435 6.43 84.595 7.12 ;
+            RECT 84.945 5.875 85.105 6.69 ;
+            RECT 85.455 6.43 85.615 7.12 ;
+            RECT 85.965 5.875 86.125 6.69 ;
+            RECT 86.475 6.43 86.635 7.12 ;
+            RECT 86.985 5.875 87.145 6.69 ;
+            RECT 87.495 6.43 87.655 7.12 ;
+            RECT 88.005 5.875 88.165 6.69 ;
+            RECT 88.515 6.43 88.675 7.12 ;
+            RECT 89.025 5.875 89.185 6.69 ;
+            RECT 89.535 6.43 89.695 7.12 ;
+            RECT 90.045 5.875 90.205 6.69 ;
+            RECT 90.555 6.43 90.715 7.12 ;
+            RECT 91.065 5.875 91.225 6.69 ;
+            RECT 91.575 6.43 91.735 7.12 ;
+            RECT 92.085 5.875 92.245 6.69 ;
+            RECT 92.595 6.43 92.755 7.12 ;
+            RECT 68.625 5.875 92.245 6.085 ;
+            RECT 68.115 6.91 92.755 7.12 ;
+            RECT 0.815 5.05 1.245 5.26 ;
+            RECT 1.425 4.38 1.585 5.26 ;
+            RECT 2.545 4.38 2.705 5.26 ;
+            RECT 3.665 4.38 3.825 5.26 ;
+            RECT 4.785 4.38 4.945 5.26 ;
+            RECT 1.425 5.05 4.945 5.26 ;
+            RECT 93.455 5.875 93.885 6.085 ;
+            RECT 93.555 6.43 93.715 7.12 ;
+            RECT 94.065 5.875 94.225 6.69 ;
+            RECT 94.575 6.43 94.735 7.12 ;
+            RECT 95.085 5.875 95.245 6.69 ;
+            RECT 95.595 6.43 95.755 7.12 ;
+            RECT 96.105 5.875 96.265 6.69 ;
+            RECT 96.615 6.43 96.775 7.12 ;
+            RECT 97.125 5.875 97.285 6.69 ;
+            RECT 97.635 6.43 97.795 7.12 ;
+            RECT 98.145 5.875 98.305 6.69 ;
+            RECT 98.655 6.43 98.815 7.12 ;
+            RECT 99.165 5.875 99.325 6.69 ;
+            RECT 99.675 6.43 99.835 7.12 ;
+            RECT 100.185 5.875 100.345 6.69 ;
+            RECT 100.695 6.43 100.855 7.12 ;
+            RECT 101.205 5.875 101.365 6.69 ;
+            RECT 101.715 6.43 101.875 7.12 ;
+            RECT 102.225 5.875 102.385 6.69 ;
+            RECT 102.735 6.43 102.895 7.12 ;
+            RECT 103.245 5.875 103.405 6.69 ;
+            RECT 103.755 6.43 103.915 7.12 ;
+            RECT 104.265 5.875 104.425 6.69 ;
+            RECT 104.775 6.43 104.935 7.12 ;
+            RECT 105.285 5.875 105.445 6.69 ;
+            RECT 105.795 6.43 105.955 7.12 ;
+            RECT 106.305 5.875 106.465 6.69 ;
+            RECT 106.815 6.43 106.975 7.12 ;
+            RECT 107.325 5.875 107.485 6.69 ;
+            RECT 107.835 6.43 107.995 7.12 ;
+            RECT 108.345 5.875 108.505 6.69 ;
+            RECT 108.855 6.43 109.015 7.12 ;
+            RECT 109.365 5.875 109.525 6.69 ;
+            RECT 109.875 6.43 110.035 7.12 ;
+            RECT 110.385 5.875 110.545 6.69 ;
+            RECT 110.895 6.43 111.055 7.12 ;
+            RECT 111.405 5.875 111.565 6.69 ;
+            RECT 111.915 6.43 112.075 7.12 ;
+            RECT 112.425 5.875 112.585 6.69 ;
+            RECT 112.935 6.43 113.095 7.12 ;
+            RECT 113.445 5.875 113.605 6.69 ;
+            RECT 113.955 6.43 114.115 7.12 ;
+            RECT 114.465 5.875 114.625 6.69 ;
+            RECT 114.975 6.43 115.135 7.12 ;
+            RECT 115.485 5.875 115.645 6.69 ;
+            RECT 115.995 6.43 116.155 7.12 ;
+            RECT 116.505 5.875 116.665 6.69 ;
+            RECT 117.015 6.43 117.175 7.12 ;
+            RECT 117.525 5.875 117.685 6.69 ;
+            RECT 118.035 6.43 118.195 7.12 ;
+            RECT 94.065 5.875 117.685 6.085 ;
+            RECT 93.555 6.91 118.195 7.12 ;
+            RECT 6.095 5.05 6.525 5.26 ;
+            RECT 6.705 4.38 6.865 5.26 ;
+            RECT 7.825 4.38 7.985 5.26 ;
+            RECT 8.945 4.38 9.105 5.26 ;
+            RECT 10.065 4.38 10.225 5.26 ;
+            RECT 6.705 5.05 10.225 5.26 ;
+            RECT 89.615 1.475 90.045 1.685 ;
+            RECT 89.715 0.44 89.875 1.13 ;
+            RECT 90.225 0.87 90.385 1.685 ;
+            RECT 90.735 0.44 90.895 1.13 ;
+            RECT 91.245 0.87 91.405 1.685 ;
+            RECT 91.755 0.44 91.915 1.13 ;
+            RECT 92.265 0.87 92.425 1.685 ;
+            RECT 92.775 0.44 92.935 1.13 ;
+            RECT 93.285 0.87 93.445 1.685 ;
+            RECT 93.795 0.44 93.955 1.13 ;
+            RECT 94.305 0.87 94.465 1.685 ;
+            RECT 94.815 0.44 94.975 1.13 ;
+            RECT 95.325 0.87 95.485 1.685 ;
+            RECT 95.835 0.44 95.995 1.13 ;
+            RECT 96.345 0.87 96.505 1.685 ;
+            RECT 96.855 0.44 97.015 1.13 ;
+            RECT 97.365 0.87 97.525 1.685 ;
+            RECT 97.875 0.44 98.035 1.13 ;
+            RECT 98.385 0.87 98.545 1.685 ;
+            RECT 98.895 0.44 99.055 1.13 ;
+            RECT 99.405 0.87 99.565 1.685 ;
+            RECT 99.915 0.44 100.075 1.13 ;
+            RECT 100.425 0.87 100.585 1.685 ;
+            RECT 100.935 0.44 101.095 1.13 ;
+            RECT 101.445 0.87 101.605 1.685 ;
+            RECT 101.955 0.44 102.115 1.13 ;
+            RECT 102.465 0.87 102.625 1.685 ;
+            RECT 102.975 0.44 103.135 1.13 ;
+            RECT 103.485 0.87 103.645 1.685 ;
+            RECT 103.995 0.44 104.155 1.13 ;
+            RECT 104.505 0.87 104.665 1.685 ;
+            RECT 105.015 0.44 105.175 1.13 ;
+            RECT 105.525 0.87 105.685 1.685 ;
+            RECT 106.035 0.44 106.195 1.13 ;
+            RECT 106.545 0.87 106.705 1.685 ;
+            RECT 107.055 0.44 107.215 1.13 ;
+            RECT 107.565 0.87 107.725 1.685 ;
+            RECT 108.075 0.44 108.235 1.13 ;
+            RECT 108.585 0.87 108.745 1.685 ;
+            RECT 109.095 0.44 109.255 1.13 ;
+            RECT 109.605 0.87 109.765 1.685 ;
+            RECT 110.115 0.44 110.275 1.13 ;
+            RECT 110.625 0.87 110.785 1.685 ;
+            RECT 111.135 0.44 111.295 1.13 ;
+            RECT 111.645 0.87 111.805 1.685 ;
+            RECT 112.155 0.44 112.315 1.13 ;
+            RECT 112.665 0.87 112.825 1.685 ;
+            RECT 113.175 0.44 113.335 1.13 ;
+            RECT 113.685 0.87 113.845 1.685 ;
+            RECT 114.195 0.44 114.355 1.13 ;
+            RECT 90.225 1.475 113.845 1.685 ;
+            RECT 89.715 0.44 114.355 0.65 ;
+            RECT 115.055 1.475 115.485 1.685 ;
+            RECT 115.155 0.44 115.315 1.13 ;
+            RECT 115.665 0.87 115.825 1.685 ;
+            RECT 116.175 0.44 116.335 1.13 ;
+            RECT 116.685 0.87 116.845 1.685 ;
+            RECT 117.195 0.44 117.355 1.13 ;
+            RECT 117.705 0.87 117.865 1.685 ;
+            RECT 118.215 0.44 118.375 1.13 ;
+            RECT 118.725 0.87 118.885 1.685 ;
+            RECT 119.235 0.44 119.395 1.13 ;
+            RECT 119.745 0.87 119.905 1.685 ;
+            RECT 120.255 0.44 120.415 1.13 ;
+            RECT 120.765 0.87 120.925 1.685 ;
+            RECT 121.275 0.44 121.435 1.13 ;
+            RECT 121.785 0.87 121.945 1.685 ;
+            RECT 122.295 0.44 122.455 1.13 ;
+            RECT 122.805 0.87 122.965 1.685 ;
+            RECT 123.315 0.44 123.475 1.13 ;
+            RECT 123.825 0.87 123.985 1.685 ;
+            RECT 124.335 0.44 124.495 1.13 ;
+            RECT 124.845 0.87 125.005 1.685 ;
+            RECT 125.355 0.44 125.515 1.13 ;
+            RECT 125.865 0.87 126.025 1.685 ;
+            RECT 126.375 0.44 126.535 1.13 ;
+            RECT 126.885 0.87 127.045 1.685 ;
+            RECT 127.395 0.44 127.555 1.13 ;
+            RECT 127.905 0.87 128.065 1.685 ;
+            RECT 128.415 0.44 128.575 1.13 ;
+            RECT 128.925 0.87 129.085 1.685 ;
+            RECT 129.435 0.44 129.595 1.13 ;
+            RECT 129.945 0.87 130.105 1.685 ;
+            RECT 130.455 0.44 130.615 1.13 ;
+            RECT 130.965 0.87 131.125 1.685 ;
+            RECT 131.475 0.44 131.635 1.13 ;
+            RECT 131.985 0.87 132.145 1.685 ;
+            RECT 132.495 0.44 132.655 1.13 ;
+            RECT 133.005 0.87 133.165 1.685 ;
+            RECT 133.515 0.44 133.675 1.13 ;
+            RECT 134.025 0.87 134.185 1.685 ;
+            RECT 134.535 0.44 134.695 1.13 ;
+            RECT 135.045 0.87 135.205 1.685 ;
+            RECT 135.555 0.44 135.715 1.13 ;
+            RECT 136.065 0.87 136.225 1.685 ;
+            RECT 136.575 0.44 136.735 1.13 ;
+            RECT 137.085 0.87 137.245 1.685 ;
+            RECT 137.595 0.44 137.755 1.13 ;
+            RECT 138.105 0.87 138.265 1.685 ;
+            RECT 138.615 0.44 138.775 1.13 ;
+            RECT 139.125 0.87 139.285 1.685 ;
+            RECT 139.635 0.44 139.795 1.13 ;
+            RECT 115.665 1.475 139.285 1.685 ;
+            RECT 115.155 0.44 139.795 0.65 ;
         LAYER Metal2 ;
-            RECT 103.1 1.955 103.3 3.215 ;
-            RECT 107.42 1.74 107.62 2.46 ;
-            RECT 98.3 1.95 98.5 2.67 ;
-            RECT 102.62 2.375 102.82 3.215 ;
-            RECT 89.18 1.955 89.38 3.085 ;
-            RECT 104.54 2.795 104.74 3.215 ;
-            RECT 80.06 1.955 80.26 3.505 ;
-            RECT 62.78 1.955 62.98 4.345 ;
-            RECT 45.5 1.955 45.7 4.765 ;
+            RECT 115.1 1.435 115.3 3.505 ;
+            RECT 89.66 1.435 89.86 4.345 ;
+            RECT 93.5 5.73 93.7 6.45 ;
+            RECT 104.06 4.345 104.26 6.445 ;
+            RECT 68.06 2.375 68.26 6.125 ;
+            RECT 103.58 2.375 103.78 3.215 ;
+            RECT 34.46 4.475 34.66 6.125 ;
             RECT 105.5 4.345 105.7 4.765 ;
-            RECT 43.58 0.695 43.78 2.665 ;
-            RECT 62.3 0.27 62.5 0.99 ;
-            RECT 63.74 0.27 63.94 0.99 ;
-            RECT 0.38 0.275 0.58 2.245 ;
-            RECT 0.38 5.735 0.58 7.285 ;
-            RECT 5.66 5.735 5.86 7.285 ;
-            RECT 78.62 0.695 78.82 2.665 ;
-            RECT 106.94 0.27 107.14 0.99 ;
-            RECT 108.38 0.27 108.58 0.99 ;
-            RECT 61.34 1.535 61.54 2.665 ;
-            RECT 88.7 0.275 88.9 1.825 ;
-            RECT 90.14 0.275 90.34 1.825 ;
-            RECT 9.98 3.635 10.18 5.605 ;
-            RECT 87.74 2.375 87.94 3.925 ;
-            RECT 105.02 2.375 105.22 3.925 ;
-            RECT 4.7 1.115 4.9 5.605 ;
-            RECT 96.86 1.115 97.06 2.665 ;
-            RECT 108.86 1.115 109.06 4.345 ;
+            RECT 0.86 5.57 1.06 6.29 ;
+            RECT 1.82 1.535 2.02 6.025 ;
+            RECT 105.02 1.535 105.22 3.215 ;
+            RECT 2.3 1.435 2.5 7.285 ;
+            RECT 34.94 6.155 35.14 7.285 ;
+            RECT 1.34 0.275 1.54 1.825 ;
+            RECT 0.86 2.795 1.06 5.3 ;
+            RECT 6.14 2.795 6.34 5.3 ;
+            RECT 66.14 5.57 66.34 6.29 ;
+            RECT 113.66 0.275 113.86 6.025 ;
+            RECT 115.58 0.27 115.78 0.99 ;
+            RECT 32.54 5.735 32.74 6.865 ;
+            RECT 92.06 6.57 92.26 7.29 ;
+            RECT 93.98 6.57 94.18 7.29 ;
+            RECT 4.7 3.635 4.9 5.3 ;
+            RECT 91.58 1.955 91.78 6.125 ;
+            RECT 106.94 1.435 107.14 3.215 ;
+            RECT 9.98 4.735 10.18 5.46 ;
+            RECT 33.5 4.895 33.7 7.285 ;
+            RECT 92.54 5.315 92.74 7.285 ;
+            RECT 106.46 4.345 106.66 6.125 ;
+            RECT 116.06 1.435 116.26 5.605 ;
         LAYER Metal3 ;
-            RECT 103.055 2 107.665 2.2 ;
-            RECT 98.255 2.42 102.865 2.62 ;
-            RECT 89.135 2.84 104.785 3.04 ;
-            RECT 80.015 3.26 104.305 3.46 ;
-            RECT 62.735 4.1 106.225 4.3 ;
-            RECT 45.455 4.52 105.745 4.72 ;
-            RECT 43.535 0.74 63.985 0.94 ;
-            RECT 78.575 0.74 108.625 0.94 ;
-            RECT 61.295 1.58 90.385 1.78 ;
-            RECT 104.975 3.26 107.665 3.46 ;
-            RECT 9.935 3.68 105.265 3.88 ;
-            RECT 4.655 1.16 109.105 1.36 ;
-            RECT 106.895 4.1 109.105 4.3 ;
+            RECT 102.575 3.26 115.345 3.46 ;
+            RECT 89.615 4.1 102.385 4.3 ;
+            RECT 93.455 6.2 104.305 6.4 ;
+            RECT 68.015 2.42 103.825 2.62 ;
+            RECT 34.415 4.52 105.745 4.72 ;
+            RECT 1.775 1.58 105.265 1.78 ;
+            RECT 0.815 5.78 2.065 5.98 ;
+            RECT 2.255 6.2 35.185 6.4 ;
+            RECT 113.615 0.74 115.825 0.94 ;
+            RECT 66.095 5.78 113.905 5.98 ;
+            RECT 32.495 6.62 94.225 6.82 ;
+            RECT 91.535 2 107.185 2.2 ;
+            RECT 4.655 3.68 91.825 3.88 ;
+            RECT 9.935 4.94 33.745 5.14 ;
+            RECT 92.495 5.36 116.305 5.56 ;
+            RECT 33.455 7.04 92.785 7.24 ;
     END
 END mcml_mux2_x8
 END LIBRARY

@@ -8,7 +8,7 @@ MACRO mcml_tap
     CLASS CORE  ;
     FOREIGN mcml_tap 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 1.92 BY 7.56 ;
+    SIZE 2.88 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN VSS
@@ -17,12 +17,14 @@ MACRO mcml_tap
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 1.92 0.105 ;
-                RECT -0.105 -0.105 2.025 0.105 ;
-                RECT -0.105 3.225 2.025 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 1.815 -0.105 2.025 3.435 ;
-                RECT -0.105 3.225 2.025 3.465 ;
+                RECT 0 -0.22 2.88 0.22 ;
+                RECT 0 7.34 2.88 7.78 ;
+                RECT 0.09 1.865 2.79 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 2.58 0 2.79 2.075 ;
+                RECT 0.09 5.485 2.79 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 2.58 5.59 2.79 7.665 ;
         END
     END VSS
     PIN VDD
@@ -31,12 +33,7 @@ MACRO mcml_tap
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 1.92 7.665 ;
-                RECT -0.105 4.005 2.025 4.215 ;
-                RECT -0.105 7.455 2.025 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 1.815 4.005 2.025 7.665 ;
-                RECT -0.105 4.005 2.025 4.305 ;
+                RECT 0 3.56 2.88 4 ;
         END
     END VDD
     PIN VN
@@ -45,7 +42,7 @@ MACRO mcml_tap
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 1.92 0.52 ;
+                RECT 0 0.32 2.88 0.52 ;
             LAYER Metal4 ;
                 RECT 0.38 0 0.58 7.56 ;
         END
@@ -56,7 +53,7 @@ MACRO mcml_tap
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 1.92 7.24 ;
+                RECT 0 2.84 2.88 3.04 ;
             LAYER Metal4 ;
                 RECT 0.86 0 1.06 7.56 ;
         END

@@ -8,7 +8,7 @@ MACRO mcml_xor2_x1
     CLASS CORE  ;
     FOREIGN mcml_xor2_x1 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 21.12 BY 7.56 ;
+    SIZE 20.16 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A_P
@@ -16,7 +16,7 @@ MACRO mcml_xor2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 14.78 3.215 14.98 4.345 ;
+                RECT 12.86 3.215 13.06 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_xor2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 15.26 3.215 15.46 4.345 ;
+                RECT 13.34 3.215 13.54 4.345 ;
         END
     END A_N
     PIN B_P
@@ -32,7 +32,7 @@ MACRO mcml_xor2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 16.22 3.215 16.42 4.345 ;
+                RECT 14.3 3.215 14.5 4.345 ;
         END
     END B_P
     PIN B_N
@@ -40,7 +40,7 @@ MACRO mcml_xor2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 16.7 3.215 16.9 4.345 ;
+                RECT 14.78 3.215 14.98 4.345 ;
         END
     END B_N
     PIN Z_P
@@ -48,7 +48,7 @@ MACRO mcml_xor2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 17.66 3.215 17.86 4.345 ;
+                RECT 15.74 3.215 15.94 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -56,7 +56,7 @@ MACRO mcml_xor2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 18.14 3.215 18.34 4.345 ;
+                RECT 16.22 3.215 16.42 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -65,16 +65,19 @@ MACRO mcml_xor2_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 21.12 0.105 ;
-                RECT -0.105 -0.105 21.225 0.105 ;
-                RECT -0.105 3.225 21.225 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 21.015 -0.105 21.225 3.435 ;
-                RECT -0.105 3.225 21.225 3.465 ;
-                RECT 0.945 0 1.105 1.655 ;
-                RECT 3.705 0 3.865 1.655 ;
-                RECT 6.465 0 6.625 1.655 ;
-                RECT 0.945 0.315 6.625 0.525 ;
+                RECT 0 -0.22 20.16 0.22 ;
+                RECT 0 7.34 20.16 7.78 ;
+                RECT 0.09 1.865 20.07 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 19.86 0 20.07 2.075 ;
+                RECT 0.09 5.485 20.07 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 19.86 5.59 20.07 7.665 ;
+                RECT 0.525 0 0.685 0.86 ;
+                RECT 3.285 0 3.445 0.86 ;
+                RECT 6.045 0 6.205 0.86 ;
+                RECT 8.805 0 8.965 0.86 ;
+                RECT 11.565 0 11.725 0.86 ;
         END
     END VSS
     PIN VDD
@@ -83,16 +86,9 @@ MACRO mcml_xor2_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 21.12 7.665 ;
-                RECT -0.105 4.005 21.225 4.215 ;
-                RECT -0.105 7.455 21.225 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 21.015 4.005 21.225 7.665 ;
-                RECT -0.105 4.005 21.225 4.305 ;
-                RECT 0.945 6.495 1.105 7.56 ;
-                RECT 0.745 7.035 1.175 7.245 ;
-                RECT 2.865 6.495 3.025 7.56 ;
-                RECT 2.665 7.035 3.095 7.245 ;
+                RECT 0 3.56 20.16 4 ;
+                RECT 0.865 3.78 1.025 4.64 ;
+                RECT 2.305 3.78 2.465 4.64 ;
         END
     END VDD
     PIN VN
@@ -101,7 +97,7 @@ MACRO mcml_xor2_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 21.12 0.52 ;
+                RECT 0 0.32 20.16 0.52 ;
         END
     END VN
     PIN VP
@@ -110,107 +106,133 @@ MACRO mcml_xor2_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 21.12 7.24 ;
+                RECT 0 2.84 20.16 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.335 1.995 0.765 2.205 ;
-            RECT 2.325 0.715 2.485 2.625 ;
-            RECT 5.085 0.715 5.245 2.625 ;
-            RECT 2.325 2.415 5.245 2.625 ;
-            RECT 6.575 1.995 7.005 2.205 ;
-            RECT 7.185 0.315 7.345 1.41 ;
-            RECT 7.695 0.81 7.855 2.625 ;
-            RECT 8.205 0.315 8.365 1.41 ;
-            RECT 8.715 0.81 8.875 2.625 ;
-            RECT 9.225 0.315 9.385 1.41 ;
-            RECT 7.185 0.315 9.385 0.525 ;
-            RECT 7.695 2.415 8.875 2.625 ;
-            RECT 9.455 1.995 9.885 2.205 ;
-            RECT 10.065 0.315 10.225 1.41 ;
-            RECT 10.575 0.81 10.735 2.625 ;
-            RECT 11.085 0.315 11.245 1.41 ;
-            RECT 11.595 0.81 11.755 2.625 ;
-            RECT 12.105 0.315 12.265 1.41 ;
-            RECT 10.065 0.315 12.265 0.525 ;
-            RECT 10.575 2.415 11.755 2.625 ;
-            RECT 12.335 1.995 12.765 2.205 ;
-            RECT 12.945 0.315 13.105 1.73 ;
-            RECT 13.455 0.79 13.615 2.625 ;
-            RECT 13.965 0.315 14.125 1.73 ;
-            RECT 12.945 0.315 14.125 0.525 ;
-            RECT 13.24 2.415 13.67 2.625 ;
-            RECT 14.255 1.995 14.685 2.205 ;
-            RECT 14.865 0.315 15.025 1.73 ;
-            RECT 15.375 0.79 15.535 2.625 ;
-            RECT 15.885 0.315 16.045 1.73 ;
-            RECT 14.865 0.315 16.045 0.525 ;
-            RECT 15.16 2.415 15.59 2.625 ;
-            RECT 16.175 1.995 16.605 2.205 ;
-            RECT 16.785 0.315 16.945 1.73 ;
-            RECT 17.295 0.79 17.455 2.625 ;
-            RECT 17.805 0.315 17.965 1.73 ;
-            RECT 16.785 0.315 17.965 0.525 ;
-            RECT 17.08 2.415 17.51 2.625 ;
-            RECT 18.095 1.995 18.525 2.205 ;
-            RECT 18.705 0.315 18.865 1.73 ;
-            RECT 19.215 0.79 19.375 2.625 ;
-            RECT 19.725 0.315 19.885 1.73 ;
-            RECT 18.705 0.315 19.885 0.525 ;
-            RECT 19 2.415 19.43 2.625 ;
-            RECT 0.335 5.775 0.765 5.985 ;
-            RECT 1.505 5.355 1.665 6.755 ;
-            RECT 1.265 5.355 1.695 5.565 ;
-            RECT 2.255 5.775 2.685 5.985 ;
-            RECT 3.425 5.355 3.585 6.755 ;
-            RECT 3.185 5.355 3.615 5.565 ;
+            RECT 1.295 1.475 1.725 1.685 ;
+            RECT 1.905 0.6 2.065 1.685 ;
+            RECT 4.665 0.6 4.825 1.685 ;
+            RECT 7.425 0.6 7.585 1.685 ;
+            RECT 10.185 0.6 10.345 1.685 ;
+            RECT 1.905 1.475 10.345 1.685 ;
+            RECT 0.815 5.875 1.245 6.085 ;
+            RECT 0.915 6.41 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.67 ;
+            RECT 1.935 6.41 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.67 ;
+            RECT 2.955 6.41 3.115 7.12 ;
+            RECT 3.465 5.875 3.625 6.67 ;
+            RECT 3.975 6.41 4.135 7.12 ;
+            RECT 4.485 5.875 4.645 6.67 ;
+            RECT 4.995 6.41 5.155 7.12 ;
+            RECT 1.425 5.875 4.645 6.085 ;
+            RECT 0.915 6.91 5.155 7.12 ;
+            RECT 5.615 5.875 6.045 6.085 ;
+            RECT 5.715 6.41 5.875 7.12 ;
+            RECT 6.225 5.875 6.385 6.67 ;
+            RECT 6.735 6.41 6.895 7.12 ;
+            RECT 7.245 5.875 7.405 6.67 ;
+            RECT 7.755 6.41 7.915 7.12 ;
+            RECT 8.265 5.875 8.425 6.67 ;
+            RECT 8.775 6.41 8.935 7.12 ;
+            RECT 9.285 5.875 9.445 6.67 ;
+            RECT 9.795 6.41 9.955 7.12 ;
+            RECT 6.225 5.875 9.445 6.085 ;
+            RECT 5.715 6.91 9.955 7.12 ;
+            RECT 10.415 5.875 10.845 6.085 ;
+            RECT 10.515 6.43 10.675 7.12 ;
+            RECT 11.025 5.875 11.185 6.69 ;
+            RECT 11.535 6.43 11.695 7.12 ;
+            RECT 12.045 5.875 12.205 6.69 ;
+            RECT 12.555 6.43 12.715 7.12 ;
+            RECT 13.065 5.875 13.225 6.69 ;
+            RECT 13.575 6.43 13.735 7.12 ;
+            RECT 11.025 5.875 13.225 6.085 ;
+            RECT 10.515 6.91 13.735 7.12 ;
+            RECT 0.815 5.05 1.245 5.26 ;
+            RECT 1.425 4.38 1.585 5.26 ;
+            RECT 1.425 5.05 2.065 5.26 ;
+            RECT 14.255 5.875 14.685 6.085 ;
+            RECT 14.355 6.43 14.515 7.12 ;
+            RECT 14.865 5.875 15.025 6.69 ;
+            RECT 15.375 6.43 15.535 7.12 ;
+            RECT 15.885 5.875 16.045 6.69 ;
+            RECT 16.395 6.43 16.555 7.12 ;
+            RECT 16.905 5.875 17.065 6.69 ;
+            RECT 17.415 6.43 17.575 7.12 ;
+            RECT 14.865 5.875 17.065 6.085 ;
+            RECT 14.355 6.91 17.575 7.12 ;
+            RECT 2.255 5.05 2.685 5.26 ;
+            RECT 2.865 4.38 3.025 5.26 ;
+            RECT 2.865 5.05 3.505 5.26 ;
+            RECT 12.335 1.475 12.765 1.685 ;
+            RECT 12.435 0.44 12.595 1.13 ;
+            RECT 12.945 0.87 13.105 1.685 ;
+            RECT 13.455 0.44 13.615 1.13 ;
+            RECT 13.965 0.87 14.125 1.685 ;
+            RECT 14.475 0.44 14.635 1.13 ;
+            RECT 14.985 0.87 15.145 1.685 ;
+            RECT 15.495 0.44 15.655 1.13 ;
+            RECT 12.945 1.475 15.145 1.685 ;
+            RECT 12.435 0.44 15.655 0.65 ;
+            RECT 16.175 1.475 16.605 1.685 ;
+            RECT 16.275 0.44 16.435 1.13 ;
+            RECT 16.785 0.87 16.945 1.685 ;
+            RECT 17.295 0.44 17.455 1.13 ;
+            RECT 17.805 0.87 17.965 1.685 ;
+            RECT 18.315 0.44 18.475 1.13 ;
+            RECT 18.825 0.87 18.985 1.685 ;
+            RECT 19.335 0.44 19.495 1.13 ;
+            RECT 16.785 1.475 18.985 1.685 ;
+            RECT 16.275 0.44 19.495 0.65 ;
         LAYER Metal2 ;
-            RECT 14.3 1.955 14.5 3.925 ;
-            RECT 18.14 1.74 18.34 2.46 ;
-            RECT 12.38 1.955 12.58 3.085 ;
-            RECT 14.78 1.535 14.98 3.215 ;
-            RECT 16.22 1.53 16.42 2.25 ;
-            RECT 9.5 1.955 9.7 4.345 ;
-            RECT 6.62 1.955 6.82 5.185 ;
-            RECT 16.22 4.345 16.42 5.185 ;
-            RECT 4.7 1.115 4.9 2.665 ;
-            RECT 9.02 0.275 9.22 1.405 ;
-            RECT 10.46 0.275 10.66 1.405 ;
-            RECT 0.38 0.275 0.58 2.245 ;
-            RECT 0.38 5.735 0.58 7.285 ;
-            RECT 2.3 5.735 2.5 7.285 ;
-            RECT 11.42 2.375 11.62 4.765 ;
-            RECT 17.66 0.27 17.86 0.99 ;
-            RECT 19.58 0.275 19.78 4.765 ;
-            RECT 8.54 0.695 8.74 2.665 ;
-            RECT 13.34 0.27 13.54 0.99 ;
-            RECT 15.26 0.27 15.46 0.99 ;
-            RECT 3.26 5.1 3.46 5.82 ;
-            RECT 15.26 2.16 15.46 2.88 ;
-            RECT 15.74 2.375 15.94 5.605 ;
-            RECT 17.18 2.16 17.38 2.88 ;
-            RECT 1.34 2.375 1.54 5.605 ;
-            RECT 13.34 2.16 13.54 2.88 ;
-            RECT 13.82 1.115 14.02 2.665 ;
-            RECT 19.1 1.115 19.3 4.345 ;
+            RECT 13.34 4.345 13.54 6.025 ;
+            RECT 14.3 5.57 14.5 6.29 ;
+            RECT 15.26 1.955 15.46 6.025 ;
+            RECT 16.22 1.435 16.42 2.245 ;
+            RECT 10.46 3.215 10.66 6.125 ;
+            RECT 12.38 1.435 12.58 3.505 ;
+            RECT 5.66 4.055 5.86 6.125 ;
+            RECT 0.86 5.57 1.06 6.29 ;
+            RECT 1.34 2.375 1.54 6.025 ;
+            RECT 14.3 2.375 14.5 3.215 ;
+            RECT 4.7 1.435 4.9 7.285 ;
+            RECT 6.14 6.715 6.34 7.44 ;
+            RECT 1.34 0.275 1.54 1.825 ;
+            RECT 0.86 2.795 1.06 5.3 ;
+            RECT 2.3 2.795 2.5 5.3 ;
+            RECT 9.02 1.955 9.22 6.125 ;
+            RECT 12.86 0.275 13.06 2.245 ;
+            RECT 16.7 0.27 16.9 0.99 ;
+            RECT 4.22 5.735 4.42 6.865 ;
+            RECT 10.94 6.57 11.14 7.29 ;
+            RECT 14.78 6.57 14.98 7.29 ;
+            RECT 3.26 4.475 3.46 5.3 ;
+            RECT 13.82 1.435 14.02 5.605 ;
+            RECT 16.22 4.345 16.42 6.125 ;
+            RECT 1.82 4.895 2.02 6.445 ;
+            RECT 12.86 5.735 13.06 7.285 ;
+            RECT 15.74 1.535 15.94 3.215 ;
+            RECT 17.18 1.27 17.38 1.99 ;
+            RECT 17.66 1.535 17.86 7.285 ;
         LAYER Metal3 ;
-            RECT 14.255 2 18.385 2.2 ;
-            RECT 14.255 3.68 15.505 3.88 ;
-            RECT 14.735 1.58 16.465 1.78 ;
-            RECT 12.335 2.84 15.025 3.04 ;
-            RECT 9.455 4.1 16.945 4.3 ;
-            RECT 6.575 4.94 16.465 5.14 ;
-            RECT 4.655 1.16 10.705 1.36 ;
-            RECT 17.615 0.74 19.825 0.94 ;
-            RECT 11.375 4.52 19.825 4.72 ;
-            RECT 8.495 0.74 15.505 0.94 ;
-            RECT 15.215 2.42 17.425 2.62 ;
-            RECT 15.695 3.26 18.385 3.46 ;
-            RECT 3.215 5.36 15.985 5.56 ;
-            RECT 13.775 1.16 19.345 1.36 ;
-            RECT 1.295 2.42 14.065 2.62 ;
-            RECT 17.615 4.1 19.345 4.3 ;
+            RECT 15.215 2 16.465 2.2 ;
+            RECT 13.295 5.78 15.505 5.98 ;
+            RECT 10.415 3.26 13.105 3.46 ;
+            RECT 5.615 4.1 15.025 4.3 ;
+            RECT 1.295 2.42 14.545 2.62 ;
+            RECT 0.815 5.78 1.585 5.98 ;
+            RECT 4.655 7.04 6.385 7.24 ;
+            RECT 12.815 0.74 16.945 0.94 ;
+            RECT 8.975 2 13.105 2.2 ;
+            RECT 4.175 6.62 15.025 6.82 ;
+            RECT 3.215 4.52 14.065 4.72 ;
+            RECT 13.775 5.36 16.465 5.56 ;
+            RECT 15.695 1.58 17.905 1.78 ;
+            RECT 1.775 6.2 13.105 6.4 ;
+            RECT 12.815 7.04 17.905 7.24 ;
     END
 END mcml_xor2_x1
 END LIBRARY

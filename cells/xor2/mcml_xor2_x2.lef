@@ -8,7 +8,7 @@ MACRO mcml_xor2_x2
     CLASS CORE  ;
     FOREIGN mcml_xor2_x2 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 34.56 BY 7.56 ;
+    SIZE 37.44 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A_P
@@ -16,7 +16,7 @@ MACRO mcml_xor2_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 25.82 3.215 26.02 4.345 ;
+                RECT 24.38 3.215 24.58 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_xor2_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 26.3 3.215 26.5 4.345 ;
+                RECT 24.86 3.215 25.06 4.345 ;
         END
     END A_N
     PIN B_P
@@ -32,7 +32,7 @@ MACRO mcml_xor2_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 27.26 3.215 27.46 4.345 ;
+                RECT 25.82 3.215 26.02 4.345 ;
         END
     END B_P
     PIN B_N
@@ -40,7 +40,7 @@ MACRO mcml_xor2_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 27.74 3.215 27.94 4.345 ;
+                RECT 26.3 3.215 26.5 4.345 ;
         END
     END B_N
     PIN Z_P
@@ -48,7 +48,7 @@ MACRO mcml_xor2_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 28.7 3.215 28.9 4.345 ;
+                RECT 27.26 3.215 27.46 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -56,7 +56,7 @@ MACRO mcml_xor2_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 29.18 3.215 29.38 4.345 ;
+                RECT 27.74 3.215 27.94 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -65,18 +65,23 @@ MACRO mcml_xor2_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 34.56 0.105 ;
-                RECT -0.105 -0.105 34.665 0.105 ;
-                RECT -0.105 3.225 34.665 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 34.455 -0.105 34.665 3.435 ;
-                RECT -0.105 3.225 34.665 3.465 ;
-                RECT 0.945 0 1.105 1.655 ;
-                RECT 3.705 0 3.865 1.655 ;
-                RECT 6.465 0 6.625 1.655 ;
-                RECT 9.225 0 9.385 1.655 ;
-                RECT 11.985 0 12.145 1.655 ;
-                RECT 0.945 0.315 12.145 0.525 ;
+                RECT 0 -0.22 37.44 0.22 ;
+                RECT 0 7.34 37.44 7.78 ;
+                RECT 0.09 1.865 37.35 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 37.14 0 37.35 2.075 ;
+                RECT 0.09 5.485 37.35 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 37.14 5.59 37.35 7.665 ;
+                RECT 0.525 0 0.685 0.86 ;
+                RECT 3.285 0 3.445 0.86 ;
+                RECT 6.045 0 6.205 0.86 ;
+                RECT 8.805 0 8.965 0.86 ;
+                RECT 11.565 0 11.725 0.86 ;
+                RECT 14.325 0 14.485 0.86 ;
+                RECT 17.085 0 17.245 0.86 ;
+                RECT 19.845 0 20.005 0.86 ;
+                RECT 22.605 0 22.765 0.86 ;
         END
     END VSS
     PIN VDD
@@ -85,18 +90,11 @@ MACRO mcml_xor2_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 34.56 7.665 ;
-                RECT -0.105 4.005 34.665 4.215 ;
-                RECT -0.105 7.455 34.665 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 34.455 4.005 34.665 7.665 ;
-                RECT -0.105 4.005 34.665 4.305 ;
-                RECT 0.945 6.495 1.105 7.56 ;
-                RECT 2.065 6.495 2.225 7.56 ;
-                RECT 0.945 7.035 2.225 7.245 ;
-                RECT 2.865 6.495 3.025 7.56 ;
-                RECT 3.985 6.495 4.145 7.56 ;
-                RECT 2.865 7.035 4.145 7.245 ;
+                RECT 0 3.56 37.44 4 ;
+                RECT 0.865 3.78 1.025 4.64 ;
+                RECT 1.985 3.78 2.145 4.64 ;
+                RECT 2.785 3.78 2.945 4.64 ;
+                RECT 3.905 3.78 4.065 4.64 ;
         END
     END VDD
     PIN VN
@@ -105,7 +103,7 @@ MACRO mcml_xor2_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 34.56 0.52 ;
+                RECT 0 0.32 37.44 0.52 ;
         END
     END VN
     PIN VP
@@ -114,119 +112,178 @@ MACRO mcml_xor2_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 34.56 7.24 ;
+                RECT 0 2.84 37.44 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.335 1.995 0.765 2.205 ;
-            RECT 2.325 0.715 2.485 2.625 ;
-            RECT 5.085 0.715 5.245 2.625 ;
-            RECT 7.845 0.715 8.005 2.625 ;
-            RECT 10.605 0.715 10.765 2.625 ;
-            RECT 2.325 2.415 10.765 2.625 ;
-            RECT 12.335 1.995 12.765 2.205 ;
-            RECT 12.945 0.315 13.105 1.41 ;
-            RECT 13.455 0.81 13.615 2.625 ;
-            RECT 13.965 0.315 14.125 1.41 ;
-            RECT 14.475 0.81 14.635 2.625 ;
-            RECT 14.985 0.315 15.145 1.41 ;
-            RECT 15.495 0.81 15.655 2.625 ;
-            RECT 16.005 0.315 16.165 1.41 ;
-            RECT 16.515 0.81 16.675 2.625 ;
-            RECT 17.025 0.315 17.185 1.41 ;
-            RECT 12.945 0.315 17.185 0.525 ;
-            RECT 13.455 2.415 16.675 2.625 ;
-            RECT 17.135 1.995 17.565 2.205 ;
-            RECT 17.745 0.315 17.905 1.41 ;
-            RECT 18.255 0.81 18.415 2.625 ;
-            RECT 18.765 0.315 18.925 1.41 ;
-            RECT 19.275 0.81 19.435 2.625 ;
-            RECT 19.785 0.315 19.945 1.41 ;
-            RECT 20.295 0.81 20.455 2.625 ;
-            RECT 20.805 0.315 20.965 1.41 ;
-            RECT 21.315 0.81 21.475 2.625 ;
-            RECT 21.825 0.315 21.985 1.41 ;
-            RECT 17.745 0.315 21.985 0.525 ;
-            RECT 18.255 2.415 21.475 2.625 ;
-            RECT 21.935 1.995 22.365 2.205 ;
-            RECT 22.545 0.315 22.705 1.73 ;
-            RECT 23.055 0.79 23.215 2.625 ;
-            RECT 23.565 0.315 23.725 1.73 ;
-            RECT 24.075 0.79 24.235 2.625 ;
-            RECT 24.585 0.315 24.745 1.73 ;
-            RECT 22.545 0.315 24.745 0.525 ;
-            RECT 23.055 2.415 24.235 2.625 ;
-            RECT 24.815 1.995 25.245 2.205 ;
-            RECT 25.425 0.315 25.585 1.73 ;
-            RECT 25.935 0.79 26.095 2.625 ;
-            RECT 26.445 0.315 26.605 1.73 ;
-            RECT 26.955 0.79 27.115 2.625 ;
-            RECT 27.465 0.315 27.625 1.73 ;
-            RECT 25.425 0.315 27.625 0.525 ;
-            RECT 25.935 2.415 27.115 2.625 ;
-            RECT 27.695 1.995 28.125 2.205 ;
-            RECT 28.305 0.315 28.465 1.73 ;
-            RECT 28.815 0.79 28.975 2.625 ;
-            RECT 29.325 0.315 29.485 1.73 ;
-            RECT 29.835 0.79 29.995 2.625 ;
-            RECT 30.345 0.315 30.505 1.73 ;
-            RECT 28.305 0.315 30.505 0.525 ;
-            RECT 28.815 2.415 29.995 2.625 ;
-            RECT 30.575 1.995 31.005 2.205 ;
-            RECT 31.185 0.315 31.345 1.73 ;
-            RECT 31.695 0.79 31.855 2.625 ;
-            RECT 32.205 0.315 32.365 1.73 ;
-            RECT 32.715 0.79 32.875 2.625 ;
-            RECT 33.225 0.315 33.385 1.73 ;
-            RECT 31.185 0.315 33.385 0.525 ;
-            RECT 31.695 2.415 32.875 2.625 ;
-            RECT 0.335 5.775 0.765 5.985 ;
-            RECT 1.505 5.355 1.665 6.755 ;
-            RECT 1.265 5.355 1.695 5.565 ;
-            RECT 2.255 5.775 2.685 5.985 ;
-            RECT 3.425 5.355 3.585 6.755 ;
-            RECT 3.185 5.355 3.615 5.565 ;
+            RECT 1.295 1.475 1.725 1.685 ;
+            RECT 1.905 0.6 2.065 1.685 ;
+            RECT 4.665 0.6 4.825 1.685 ;
+            RECT 7.425 0.6 7.585 1.685 ;
+            RECT 10.185 0.6 10.345 1.685 ;
+            RECT 12.945 0.6 13.105 1.685 ;
+            RECT 15.705 0.6 15.865 1.685 ;
+            RECT 18.465 0.6 18.625 1.685 ;
+            RECT 21.225 0.6 21.385 1.685 ;
+            RECT 1.905 1.475 21.385 1.685 ;
+            RECT 0.815 5.875 1.245 6.085 ;
+            RECT 0.915 6.41 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.67 ;
+            RECT 1.935 6.41 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.67 ;
+            RECT 2.955 6.41 3.115 7.12 ;
+            RECT 3.465 5.875 3.625 6.67 ;
+            RECT 3.975 6.41 4.135 7.12 ;
+            RECT 4.485 5.875 4.645 6.67 ;
+            RECT 4.995 6.41 5.155 7.12 ;
+            RECT 5.505 5.875 5.665 6.67 ;
+            RECT 6.015 6.41 6.175 7.12 ;
+            RECT 6.525 5.875 6.685 6.67 ;
+            RECT 7.035 6.41 7.195 7.12 ;
+            RECT 7.545 5.875 7.705 6.67 ;
+            RECT 8.055 6.41 8.215 7.12 ;
+            RECT 8.565 5.875 8.725 6.67 ;
+            RECT 9.075 6.41 9.235 7.12 ;
+            RECT 1.425 5.875 8.725 6.085 ;
+            RECT 0.915 6.91 9.235 7.12 ;
+            RECT 9.935 5.875 10.365 6.085 ;
+            RECT 10.035 6.41 10.195 7.12 ;
+            RECT 10.545 5.875 10.705 6.67 ;
+            RECT 11.055 6.41 11.215 7.12 ;
+            RECT 11.565 5.875 11.725 6.67 ;
+            RECT 12.075 6.41 12.235 7.12 ;
+            RECT 12.585 5.875 12.745 6.67 ;
+            RECT 13.095 6.41 13.255 7.12 ;
+            RECT 13.605 5.875 13.765 6.67 ;
+            RECT 14.115 6.41 14.275 7.12 ;
+            RECT 14.625 5.875 14.785 6.67 ;
+            RECT 15.135 6.41 15.295 7.12 ;
+            RECT 15.645 5.875 15.805 6.67 ;
+            RECT 16.155 6.41 16.315 7.12 ;
+            RECT 16.665 5.875 16.825 6.67 ;
+            RECT 17.175 6.41 17.335 7.12 ;
+            RECT 17.685 5.875 17.845 6.67 ;
+            RECT 18.195 6.41 18.355 7.12 ;
+            RECT 10.545 5.875 17.845 6.085 ;
+            RECT 10.035 6.91 18.355 7.12 ;
+            RECT 19.055 5.875 19.485 6.085 ;
+            RECT 19.155 6.43 19.315 7.12 ;
+            RECT 19.665 5.875 19.825 6.69 ;
+            RECT 20.175 6.43 20.335 7.12 ;
+            RECT 20.685 5.875 20.845 6.69 ;
+            RECT 21.195 6.43 21.355 7.12 ;
+            RECT 21.705 5.875 21.865 6.69 ;
+            RECT 22.215 6.43 22.375 7.12 ;
+            RECT 22.725 5.875 22.885 6.69 ;
+            RECT 23.235 6.43 23.395 7.12 ;
+            RECT 23.745 5.875 23.905 6.69 ;
+            RECT 24.255 6.43 24.415 7.12 ;
+            RECT 24.765 5.875 24.925 6.69 ;
+            RECT 25.275 6.43 25.435 7.12 ;
+            RECT 19.665 5.875 24.925 6.085 ;
+            RECT 19.155 6.91 25.435 7.12 ;
+            RECT 0.815 5.05 1.245 5.26 ;
+            RECT 1.425 4.38 1.585 5.26 ;
+            RECT 1.425 5.05 2.065 5.26 ;
+            RECT 25.775 5.875 26.205 6.085 ;
+            RECT 25.875 6.43 26.035 7.12 ;
+            RECT 26.385 5.875 26.545 6.69 ;
+            RECT 26.895 6.43 27.055 7.12 ;
+            RECT 27.405 5.875 27.565 6.69 ;
+            RECT 27.915 6.43 28.075 7.12 ;
+            RECT 28.425 5.875 28.585 6.69 ;
+            RECT 28.935 6.43 29.095 7.12 ;
+            RECT 29.445 5.875 29.605 6.69 ;
+            RECT 29.955 6.43 30.115 7.12 ;
+            RECT 30.465 5.875 30.625 6.69 ;
+            RECT 30.975 6.43 31.135 7.12 ;
+            RECT 31.485 5.875 31.645 6.69 ;
+            RECT 31.995 6.43 32.155 7.12 ;
+            RECT 26.385 5.875 31.645 6.085 ;
+            RECT 25.875 6.91 32.155 7.12 ;
+            RECT 2.735 5.05 3.165 5.26 ;
+            RECT 3.345 4.38 3.505 5.26 ;
+            RECT 3.345 5.05 3.985 5.26 ;
+            RECT 23.375 1.475 23.805 1.685 ;
+            RECT 23.475 0.44 23.635 1.13 ;
+            RECT 23.985 0.87 24.145 1.685 ;
+            RECT 24.495 0.44 24.655 1.13 ;
+            RECT 25.005 0.87 25.165 1.685 ;
+            RECT 25.515 0.44 25.675 1.13 ;
+            RECT 26.025 0.87 26.185 1.685 ;
+            RECT 26.535 0.44 26.695 1.13 ;
+            RECT 27.045 0.87 27.205 1.685 ;
+            RECT 27.555 0.44 27.715 1.13 ;
+            RECT 28.065 0.87 28.225 1.685 ;
+            RECT 28.575 0.44 28.735 1.13 ;
+            RECT 29.085 0.87 29.245 1.685 ;
+            RECT 29.595 0.44 29.755 1.13 ;
+            RECT 23.985 1.475 29.245 1.685 ;
+            RECT 23.475 0.44 29.755 0.65 ;
+            RECT 30.095 1.475 30.525 1.685 ;
+            RECT 30.195 0.44 30.355 1.13 ;
+            RECT 30.705 0.87 30.865 1.685 ;
+            RECT 31.215 0.44 31.375 1.13 ;
+            RECT 31.725 0.87 31.885 1.685 ;
+            RECT 32.235 0.44 32.395 1.13 ;
+            RECT 32.745 0.87 32.905 1.685 ;
+            RECT 33.255 0.44 33.415 1.13 ;
+            RECT 33.765 0.87 33.925 1.685 ;
+            RECT 34.275 0.44 34.435 1.13 ;
+            RECT 34.785 0.87 34.945 1.685 ;
+            RECT 35.295 0.44 35.455 1.13 ;
+            RECT 35.805 0.87 35.965 1.685 ;
+            RECT 36.315 0.44 36.475 1.13 ;
+            RECT 30.705 1.475 35.965 1.685 ;
+            RECT 30.195 0.44 36.475 0.65 ;
         LAYER Metal2 ;
-            RECT 24.86 1.955 25.06 3.505 ;
-            RECT 30.62 1.955 30.82 3.505 ;
-            RECT 21.98 1.95 22.18 2.67 ;
-            RECT 25.82 2.375 26.02 3.215 ;
-            RECT 27.74 1.95 27.94 2.67 ;
-            RECT 17.18 1.955 17.38 3.925 ;
-            RECT 12.38 1.955 12.58 3.085 ;
-            RECT 27.26 2.795 27.46 3.215 ;
-            RECT 10.46 0.695 10.66 2.665 ;
-            RECT 16.7 0.27 16.9 0.99 ;
-            RECT 18.14 0.27 18.34 0.99 ;
-            RECT 0.38 0.275 0.58 2.245 ;
-            RECT 0.38 5.735 0.58 7.285 ;
-            RECT 2.3 5.735 2.5 7.285 ;
-            RECT 21.02 1.115 21.22 2.665 ;
-            RECT 30.14 0.275 30.34 1.405 ;
-            RECT 31.58 0.275 31.78 1.405 ;
-            RECT 16.22 1.535 16.42 2.665 ;
-            RECT 24.38 0.275 24.58 1.825 ;
-            RECT 25.82 0.275 26.02 1.825 ;
-            RECT 3.26 5.1 3.46 5.82 ;
-            RECT 26.78 1.955 26.98 5.605 ;
-            RECT 29.18 1.955 29.38 3.215 ;
-            RECT 1.34 4.055 1.54 5.605 ;
-            RECT 23.9 0.695 24.1 4.345 ;
-            RECT 32.06 0.695 32.26 4.345 ;
+            RECT 24.86 4.345 25.06 6.025 ;
+            RECT 25.82 5.57 26.02 6.29 ;
+            RECT 30.14 1.435 30.34 6.025 ;
+            RECT 19.1 3.215 19.3 6.125 ;
+            RECT 23.42 1.435 23.62 3.505 ;
+            RECT 9.98 4.475 10.18 6.125 ;
+            RECT 26.3 4.345 26.5 4.765 ;
+            RECT 0.86 5.57 1.06 6.29 ;
+            RECT 1.34 2.375 1.54 6.025 ;
+            RECT 25.34 2.375 25.54 3.505 ;
+            RECT 2.3 1.435 2.5 7.285 ;
+            RECT 10.46 6.155 10.66 7.285 ;
+            RECT 1.34 0.275 1.54 1.825 ;
+            RECT 0.86 2.795 1.06 5.3 ;
+            RECT 2.78 2.795 2.98 5.3 ;
+            RECT 17.18 5.315 17.38 6.125 ;
+            RECT 29.18 0.275 29.38 5.605 ;
+            RECT 30.62 0.275 30.82 1.405 ;
+            RECT 8.06 5.735 8.26 6.865 ;
+            RECT 24.86 6.57 25.06 7.29 ;
+            RECT 26.3 6.57 26.5 7.29 ;
+            RECT 3.74 4.735 3.94 5.46 ;
+            RECT 9.02 4.895 9.22 7.285 ;
+            RECT 27.74 0.695 27.94 3.215 ;
+            RECT 31.1 5.57 31.3 6.29 ;
+            RECT 32.06 0.695 32.26 7.285 ;
+            RECT 1.82 3.635 2.02 5.3 ;
+            RECT 23.9 3.635 24.1 6.125 ;
+            RECT 31.1 1.435 31.3 4.345 ;
         LAYER Metal3 ;
-            RECT 24.815 3.26 30.865 3.46 ;
-            RECT 21.935 2.42 27.985 2.62 ;
-            RECT 17.135 3.68 27.985 3.88 ;
-            RECT 12.335 2.84 27.505 3.04 ;
-            RECT 10.415 0.74 18.385 0.94 ;
-            RECT 20.975 1.16 31.825 1.36 ;
-            RECT 16.175 1.58 26.065 1.78 ;
-            RECT 26.735 2 29.425 2.2 ;
-            RECT 3.215 5.36 27.025 5.56 ;
-            RECT 23.855 0.74 32.305 0.94 ;
-            RECT 1.295 4.1 24.145 4.3 ;
-            RECT 28.655 4.1 32.305 4.3 ;
+            RECT 24.815 5.78 30.385 5.98 ;
+            RECT 19.055 3.26 24.625 3.46 ;
+            RECT 9.935 4.52 26.545 4.72 ;
+            RECT 1.295 2.42 25.585 2.62 ;
+            RECT 25.295 3.26 26.065 3.46 ;
+            RECT 0.815 5.78 1.585 5.98 ;
+            RECT 2.255 6.2 10.705 6.4 ;
+            RECT 29.135 1.16 30.865 1.36 ;
+            RECT 17.135 5.36 29.425 5.56 ;
+            RECT 8.015 6.62 26.545 6.82 ;
+            RECT 27.695 0.74 32.305 0.94 ;
+            RECT 3.695 4.94 9.265 5.14 ;
+            RECT 31.055 5.78 32.305 5.98 ;
+            RECT 8.975 7.04 32.305 7.24 ;
+            RECT 1.775 3.68 24.145 3.88 ;
+            RECT 23.855 4.1 31.345 4.3 ;
     END
 END mcml_xor2_x2
 END LIBRARY
