@@ -4,8 +4,9 @@ fault sheet places beside their undamaged originals.
   kind=space  copy cell `src` as `name` and add a rectangle on `layer`
               (kit name, e.g. Metal1) one grid step closer to a shape of
               that layer than the space rule `rule` (key of the rule table,
-              e.g. M1_b) allows, in free space otherwise: the kit DRC must
-              report that space rule in this cell.
+              e.g. M1_b) allows, in free space otherwise (where no edge has
+              room beside it, two new rectangles that close to each other):
+              the kit DRC must report that space rule in this cell.
   kind=abut   a cell `name` holding two instances of `src` side by side,
               the second moved so that their `layer` shapes come one grid
               step closer than `rule` across the shared edge: the marker
@@ -82,7 +83,20 @@ def plant_space():
             if (keep_clear - pya.Region(poly)).interacting(halo).is_empty():
                 cell.shapes(li).insert(box)
                 return f"{layer_name} {box} {below} nm from {view['cell']}'s {layer_name} (rule {rule_key} = {space} nm)"
-    pv.fail(f"{view['gds']}: no free place beside a {layer_name} edge of {view['cell']}")
+    # No edge with free space beside it (a dense cell): two new rectangles
+    # `below` apart where the layer (and, for GatPoly, Activ) leaves room.
+    pair = pya.Box(0, 0, 4 * width + below, 4 * width)
+    step = 4 * grid * 10
+    for y in range(0, view["height_nm"] - pair.height(), step):
+        for x in range(0, view["width_nm"] - pair.width(), step):
+            box = pair.moved(x, y)
+            if keep_clear.interacting(pya.Region(box.enlarged(space, space))).is_empty():
+                a = pya.Box(box.left, box.bottom, box.left + 2 * width, box.top)
+                b = pya.Box(a.right + below, box.bottom, a.right + below + 2 * width, box.top)
+                cell.shapes(li).insert(a)
+                cell.shapes(li).insert(b)
+                return f"{layer_name} {a} and {b} {below} nm apart in free space of {view['cell']} (rule {rule_key} = {space} nm)"
+    pv.fail(f"{view['gds']}: no free place for a {layer_name} fault in {view['cell']}")
 
 
 def plant_abut():

@@ -338,8 +338,14 @@ Metal3 wire of one rail crossed the other rail's Metal2 (0 um in the
 plane): its pin stub in four, its Via1 landing in mcml_dlat_x8; the check
 of that time left pin stubs and Via1 landings out and saw none of it. The
 router still lets a wire pass a landing of the other rail (the device puts
-the landings where they are); the check would now catch it. Now the closest shapes are the hold pair's Metal1, 0.52 um (X1) and
-0.69 um apart. Two planted faults (`scripts/plant_storage_fault.py`,
+the landings where they are), and on the half-row slice a landing's Via1
+sits on its bus, off the track, with Metal2 reaching it: pemsyn therefore
+measures the drawn Metal2 and Metal3 of both rails in the plane before it
+accepts a routing, and refuses one below the rule like one that does not
+route (two flip-flops needed another pin arrangement). The hold pair's gate
+and drain, on one line in the half-row's devices, keep the rule between
+the gate pad and the drain bus (0.42 um instead of M1.b). Now the closest
+shapes of every storage node are that Metal1, exactly 0.42 um. Two planted faults (`scripts/plant_storage_fault.py`,
 `make faults`) on `mcml_dlat_x1` must both be caught: a routed wire of one
 rail stretched towards the other, and one rail's pin stub (drawn and pin
 shape) widened towards the other's.
