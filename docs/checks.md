@@ -10,7 +10,7 @@ without dropping a check.
 | target | what | verdict files |
 |---|---|---|
 | `make drc` | one kit DRC run (`run_drc.py --no_density`, deep mode, main tables and the maximal deck) over every cell and the abutment array | `build/drc/<unit>.errors` |
-| `make lvs` | one deep kit LVS run over every cell with devices against all their CDLs; the frame check (`scripts/frame_check.py`) of the cells without devices | `build/lvs/<cell>.result`, `build/frame/<cell>.ok` |
+| `make lvs` | one deep kit LVS run over every cell with devices against all their CDLs; the frame check (`scripts/frame_check.py`) of the cells without devices (it traces the substrate as the kit's LVS does: the p-well joins the P+ strips, which is how the two VSS rails of a slice are one net) | `build/lvs/<cell>.result`, `build/frame/<cell>.ok` |
 | `make kit-xor` | no cell, and no half of one, equal to a kit standard cell | `build/kit_xor.txt` |
 | `make faults` | every planted fault caught by the check meant for it | `build/fault/*/` |
 
@@ -137,7 +137,7 @@ flagged (DRC: with the expected rule) and each control to be clean.
 |---|---|---|---|
 | `fault_buf_x1_m1`: a Metal1 rectangle one grid step closer than M1_b to the buffer's metal | `plant_drc.py kind=space` | kit DRC | M1.b in that cell |
 | `fault_mux2_x1_m2`: the same on Metal2 (Mn_b) in the MUX2 | `plant_drc.py kind=space` | kit DRC | M2.b in that cell |
-| `fault_mux2_x1_gatpoly`: the same on GatPoly (Gat_b), off Activ | `plant_drc.py kind=space` | kit DRC | Gat.b in that cell |
+| `fault_mux2_x1_gatpoly`: the same on GatPoly (Gat_b), off Activ (in the half-row slice no gate edge of the MUX2 has room beside it: two new rectangles one grid step closer than Gat_b in free space) | `plant_drc.py kind=space` | kit DRC | Gat.b in that cell |
 | `fault_inv_x1_abut`: two inverters whose Metal1 comes one grid step closer than M1_b across their shared edge | `plant_drc.py kind=abut` | kit DRC | M1.b in that unit, not in `mcml_inv_x1` (the marker arises in the parent) |
 | `fault_inv_x1_contact`: the only Cont of a node removed (a gate contact: its gates float) | `plant_lvs.py kind=contact` | kit LVS | mismatch of that cell |
 | `fault_mux2_x1_cut`: the metal of an internal node (the tail node T) cut across | `plant_lvs.py kind=cut` | kit LVS | mismatch of that cell |
