@@ -390,3 +390,47 @@ impl Slice {
         l
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::rules::Kit;
+
+    fn tech() -> Tech {
+        Tech::load(&Kit::from_env().expect("tests need PDK_ROOT with ihp-sg13g2")).unwrap()
+    }
+
+    #[test]
+    fn half_rows_are_kit_rows_and_every_class_holds_a_finger() {
+        let t = tech();
+        let s = Slice::new(&t);
+        assert_eq!(s.height, s.half_rows as Nm * t.kit_row_height);
+        assert_eq!(s.rail_width, t.kit_rail_width);
+        let min = crate::place::finger_min(&t);
+        // The split gives the narrowest class exactly one contacted finger.
+        assert_eq!(s.pmos.finger_max(false), min);
+        for p in [s.nmos, s.pmos] {
+            assert!(p.finger_max(true) > p.finger_max(false) && p.finger_max(false) >= min);
+        }
+        // The NWell keeps NW.f from the P+ guard strip, the PMOS NW.c inside it.
+        assert_eq!(s.nwell_edge, s.ptap + s.ring_act / 2 + t.nw_space_ptie);
+        assert!(t.kit_row_height - s.pmos.act_far - s.nwell_edge >= t.nw_enc_pact);
+    }
+
+    #[test]
+    fn site_holds_the_full_width_layers_and_leaves_no_nwell_notch() {
+        let t = tech();
+        let s = Slice::new(&t);
+        let w = SITE_COLUMNS as Nm * s.col_pitch;
+        // A bias track and a rail strip's pSD alone in one site meet their areas.
+        assert!(w as i128 * t.wire_width(BIAS_METAL as usize) as i128 >= t.metal(BIAS_METAL as usize).min_area);
+        assert!((w + 2 * s.ring_psd_enc) as i128 * (s.ring_act + 2 * s.ring_psd_enc) as i128 >= t.psd_min_area);
+        // Between two neighbours whose NWell reaches past their sides (the
+        // kit's cells: NW.e, 0.24 um, up to 0.30 um), no notch below NW.b;
+        // one column less would leave one even at NW.e.
+        let notch = t.rules.nm("NW_b").unwrap();
+        let kit_reach = 300;
+        assert!(w - 2 * kit_reach >= notch);
+        assert!((SITE_COLUMNS as Nm - 1) * s.col_pitch - 2 * t.nw_enc_ntie < notch);
+    }
+}

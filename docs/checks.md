@@ -58,6 +58,10 @@ complete (a deck without its completion line, a Python error).
 core of the machine) are 1: `make -j` already keeps every core busy. On 2
 pinned cores, with the machine shared:
 
+* on the half-row slice (the array of 15 rows, 1504 instances, with the
+  kit rows above and below and the kit stacks beside), the one DRC run over
+  the 59 cells and the array took 4 min 8 s of wall time with `KIT_MP=2`
+  (7 min 22 s of CPU), with the development sizes;
 * the abutment array alone took 154 s of CPU (main tables 50 s, maximal
   deck 137 s wall). In the maximal deck the derivations before its first
   rule (NW.a: NWell rings, ties, merged wells) take 35 s, LU.a (P+Activ in
