@@ -202,6 +202,10 @@ cell, and its VN and VP reach the row's tracks by abutment.
 
 ### What the LEF shows a router
 
+(The timings below were measured on the earlier slice, 0.21 um rails and
+pins between the rings; the LEF is written the same way on this one, and
+`make lef-bias` routes its row without a violation.)
+
 * **A signal PIN is its Metal2 stub and nothing else.** Every other metal
   of the net (Metal1 device straps, Metal2 drops, Metal3 runs) is `OBS` on
   its layer, with all other metal of the cell, cut clear of the stub so
@@ -370,8 +374,8 @@ that its rows abut every pair and stops if one is missing. A row of every
 cell in N and in FN between taps follows.
 
 **Beside the kit's rows** (issue 11): of the cells showing each distinct
-top, bottom, left and right band, the narrowest is placed in a row with a
-row of kit cells above and below it (sharing its VSS edges), once with our
+left and right band, the narrowest is placed in a row with a row of kit
+cells above and below it (sharing its VSS edges), once with our
 row in R0 and once in MX, and between every two of them, and at both ends,
 a kit stack: a kit row in R0 under one in MX in the same 7.56 um. The kit
 cells (inverter, NAND2, MUX2, flip-flop with reset, XOR2, AOI21, latch,
@@ -381,7 +385,17 @@ array lie the ihp-sg13g2 platform's Metal1 followpins (0.44 um, the kit's
 rail width read from its LEF, on every kit row edge, as `pdn.tcl` of the
 platform draws them). The script fails if Metal1 then joins a VDD followpin
 to a VSS one (a short; the old slice had VDD on its top edge, so a kit stack
-beside it joined the kit's VSS rail to our VDD rail).
+beside it joined the kit's VSS rail to our VDD rail). Across a VSS edge our
+cells and the kit's differ only beyond their rails' strips, further apart
+than any space rule reaches, so the cells standing for every side band
+also stand for every top and bottom edge.
+
+With the development sizes: 3 distinct right and 13 left edges, 217 edge
+pairs in a chain of 443 cells, 14 cells beside kit stacks under and over
+kit rows, 15 rows, 1504 instances and 41 followpins, DRC-clean and without
+a short; with the electrical helper's draft sizes (23:18) the same, 1214
+instances. On the old slice the same kit rows gave 1109 errors (M1.b 974,
+M1.e 135), the followpins 1233.
 
 The earlier array placed each pair on its own (A, B and a fill) and put a
 tap after every eighth cell counted: one pair in each row of twelve had a
