@@ -33,6 +33,7 @@ the sizing table. Lengths in nm unless the key says otherwise.
 | `gds_bbox_nm`, `layers` | bounding box of the drawn shapes, GDS (layer, datatype) pairs drawn |
 | `pins` | every LEF pin shape: `{name, lef_layer, pin_layer, text_layer, rect_nm}` |
 | `devices` | device count of the circuit |
+| `coupling_separation` | which separations between inputs the router kept: `inputs and outputs`, `input pairs` or `none` (`docs/slice.md`, Storage-node separation) |
 
 ## The process view: `pemsyn tech`
 
@@ -48,8 +49,10 @@ kit's rule table, electrical targets from the sizing table named by
 | `rules` | the kit's DRC rule table as pemsyn reads it (default JSON with the pycell JSON merged over it), `{key: value}` in um as in the kit's file (`"M1_b": 0.18`) |
 | `supplies`, `bias_nets` | `["VDD", "VSS"]`, `["VN", "VP"]` |
 | `grid_nm` | manufacturing grid |
-| `finger_min_nm`, `finger_max_nm` | narrowest finger pemsyn draws (a contacted Activ, Cnt.a + 2 Cnt.c) and widest that fits a slice row |
+| `finger_min_nm`, `finger_max_nm` | narrowest finger pemsyn draws (a contacted Activ, Cnt.a + 2 Cnt.c) and the widest it draws in any band (an NMOS with its source on VSS) |
+| `finger_max_by_class_nm` | widest finger of each device class: `nmos_source_vss`, `nmos_source_bus`, `pmos_source_vdd`, `pmos_source_bus` (`docs/slice.md`, Devices) |
 | `layers` | `{name: [layer, datatype]}` for every drawing, pin and text layer pemsyn uses, with the kit's names (`Metal1`, `Metal1.pin`, `Metal1.text`, `Activ`, `GatPoly`, `NWell`...) |
-| `slice` | `{height_nm, col_pitch_nm, row_pitch_nm, site_columns, nwell_y0_nm, nwell_y1_nm}` |
+| `deck_layers` | every `[layer, datatype]` the kit's DRC deck reads (`layers_def.drc`): a layer not among them (a kit cell's outline) no kit rule checks |
+| `slice` | `{height_nm, col_pitch_nm, row_pitch_nm, site_columns, half_rows, half_height_nm, rail_width_nm, nwells_nm}`: `nwells_nm` a `[bottom, top]` per NWell |
 | `vdd`, `swing_v`, `itail_x1_ua` | nominal supply, stated single-ended swing and X1 tail current, from the sizing table |
 | `drives` | the drive rows of the sizing table, `{name: factor}` |
