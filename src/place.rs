@@ -7,7 +7,7 @@
 use std::collections::BTreeMap;
 
 use crate::description::{Description, DeviceKind, Role, VDD, VN, VSS};
-use crate::device::{self, Lane, MosArgs, Placed, ResArgs};
+use crate::device::{self, Lane, MosArgs, Partner, Placed, ResArgs};
 use crate::geom::{Layout, Shape, SpacingRules};
 use crate::rules::{Error, Nm, Result, Tech};
 use crate::sizing::Sizing;
@@ -269,7 +269,23 @@ pub fn place(t: &Tech, slice: &Slice, desc: &Description, sizing: &Sizing, by_le
     };
     let mut order: Vec<usize> = (0..desc.devices.len()).filter(|&i| desc.devices[i].kind != DeviceKind::Rppd).collect();
     order.sort_by_key(|&i| (key(i), i));
-    for i in order {
+    // The two sides of a pair, or two loads, next to each other in a band
+    // with the same size, source and an even finger count share the source
+    // column between them in one Activ.
+    let shares = |i: usize, j: usize| {
+        let (a, b) = (&desc.devices[i], &desc.devices[j]);
+        let same_role = match (&a.role, &b.role) {
+            (Role::Pair(x), Role::Pair(y)) | (Role::Hold(x), Role::Hold(y)) => x == y,
+            (Role::Load, Role::Load) => true,
+            _ => false,
+        };
+        same_role && a.kind == b.kind && a.source == b.source && bands[i] == bands[j] && sizes[i] == sizes[j] && sizes[i].nf % 2 == 0
+    };
+    let mut k = 0;
+    while k < order.len() {
+        let i = order[k];
+        let partner = order.get(k + 1).copied().filter(|&j| shares(i, j));
+        k += if partner.is_some() { 2 } else { 1 };
         let spec = &desc.devices[i];
         let (size, band) = (sizes[i], bands[i]);
         let pmos = spec.kind == DeviceKind::Pmos;
@@ -304,9 +320,15 @@ pub fn place(t: &Tech, slice: &Slice, desc: &Description, sizing: &Sizing, by_le
                 max
             )));
         }
+        // Gate pads and drain buses on the line keep the storage rule where
+        // they carry both rails of a storage node.
+        let mut on_line = vec![&spec.gate, &spec.drain];
+        if let Some(j) = partner {
+            on_line.extend([&desc.devices[j].gate, &desc.devices[j].drain]);
+        }
         let storage_pair = desc.storage.iter().any(|n| {
             let (p, q) = (format!("{n}_P"), format!("{n}_N"));
-            (spec.gate == p && spec.drain == q) || (spec.gate == q && spec.drain == p)
+            on_line.contains(&&p) && on_line.contains(&&q)
         });
         let gate_drain_space =
             if storage_pair { crate::cell::storage_separation(slice) } else { t.metal(1).min_space };
@@ -328,6 +350,11 @@ pub fn place(t: &Tech, slice: &Slice, desc: &Description, sizing: &Sizing, by_le
                     frame: slice.band_frame(band),
                     source_on_rail: on_rail,
                     gate_drain_space,
+                    partner: partner.map(|j| Partner {
+                        name: &desc.devices[j].name,
+                        gate: &desc.devices[j].gate,
+                        drain: &desc.devices[j].drain,
+                    }),
                 },
             )
         };
