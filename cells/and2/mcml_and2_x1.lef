@@ -16,7 +16,7 @@ MACRO mcml_and2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 11.9 3.215 12.1 4.345 ;
+                RECT 11.42 3.215 11.62 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_and2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 12.38 3.215 12.58 4.345 ;
+                RECT 11.9 3.215 12.1 4.345 ;
         END
     END A_N
     PIN B_P
@@ -32,7 +32,7 @@ MACRO mcml_and2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 13.34 3.215 13.54 4.345 ;
+                RECT 12.86 3.215 13.06 4.345 ;
         END
     END B_P
     PIN B_N
@@ -40,7 +40,7 @@ MACRO mcml_and2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 13.82 3.215 14.02 4.345 ;
+                RECT 13.34 3.215 13.54 4.345 ;
         END
     END B_N
     PIN Z_P
@@ -48,7 +48,7 @@ MACRO mcml_and2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 14.78 3.215 14.98 4.345 ;
+                RECT 14.3 3.215 14.5 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -56,7 +56,7 @@ MACRO mcml_and2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 15.26 3.215 15.46 4.345 ;
+                RECT 14.78 3.215 14.98 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -91,10 +91,10 @@ MACRO mcml_and2_x1
                 RECT 2.305 3.78 2.465 4.64 ;
                 RECT 12.335 1.475 12.765 1.685 ;
             LAYER Metal2 ;
-                RECT 11.42 1.535 11.62 3.925 ;
+                RECT 10.94 1.535 11.14 3.925 ;
                 RECT 12.38 1.27 12.58 1.99 ;
             LAYER Metal3 ;
-                RECT 11.375 1.58 12.625 1.78 ;
+                RECT 10.895 1.58 12.625 1.78 ;
         END
     END VDD
     PIN VN
@@ -124,6 +124,7 @@ MACRO mcml_and2_x1
             RECT 10.185 0.6 10.345 1.685 ;
             RECT 1.905 1.475 10.345 1.685 ;
             RECT 0.815 5.875 1.245 6.085 ;
+            RECT 9.315 5.875 9.745 6.085 ;
             RECT 0.915 6.41 1.075 7.12 ;
             RECT 1.425 5.875 1.585 6.67 ;
             RECT 1.935 6.41 2.095 7.12 ;
@@ -133,43 +134,40 @@ MACRO mcml_and2_x1
             RECT 3.975 6.41 4.135 7.12 ;
             RECT 4.485 5.875 4.645 6.67 ;
             RECT 4.995 6.41 5.155 7.12 ;
+            RECT 5.505 5.875 5.665 6.67 ;
+            RECT 6.015 6.41 6.175 7.12 ;
+            RECT 6.525 5.875 6.685 6.67 ;
+            RECT 7.035 6.41 7.195 7.12 ;
+            RECT 7.545 5.875 7.705 6.67 ;
+            RECT 8.055 6.41 8.215 7.12 ;
+            RECT 8.565 5.875 8.725 6.67 ;
+            RECT 9.075 6.41 9.235 7.12 ;
             RECT 1.425 5.875 4.645 6.085 ;
-            RECT 0.915 6.91 5.155 7.12 ;
-            RECT 5.615 5.875 6.045 6.085 ;
-            RECT 5.715 6.41 5.875 7.12 ;
-            RECT 6.225 5.875 6.385 6.67 ;
-            RECT 6.735 6.41 6.895 7.12 ;
-            RECT 7.245 5.875 7.405 6.67 ;
-            RECT 7.755 6.41 7.915 7.12 ;
-            RECT 8.265 5.875 8.425 6.67 ;
-            RECT 8.775 6.41 8.935 7.12 ;
-            RECT 9.285 5.875 9.445 6.67 ;
-            RECT 9.795 6.41 9.955 7.12 ;
-            RECT 6.225 5.875 9.445 6.085 ;
-            RECT 5.715 6.91 9.955 7.12 ;
-            RECT 10.415 5.875 10.845 6.085 ;
-            RECT 10.515 6.43 10.675 7.12 ;
-            RECT 11.025 5.875 11.185 6.69 ;
-            RECT 11.535 6.43 11.695 7.12 ;
-            RECT 12.045 5.875 12.205 6.69 ;
-            RECT 12.555 6.43 12.715 7.12 ;
-            RECT 13.065 5.875 13.225 6.69 ;
-            RECT 13.575 6.43 13.735 7.12 ;
-            RECT 11.025 5.875 13.225 6.085 ;
-            RECT 10.515 6.91 13.735 7.12 ;
+            RECT 5.505 5.875 8.725 6.085 ;
+            RECT 0.915 6.91 9.235 7.12 ;
+            RECT 9.935 5.875 10.365 6.085 ;
+            RECT 10.035 6.43 10.195 7.12 ;
+            RECT 10.545 5.875 10.705 6.69 ;
+            RECT 11.055 6.43 11.215 7.12 ;
+            RECT 11.565 5.875 11.725 6.69 ;
+            RECT 12.075 6.43 12.235 7.12 ;
+            RECT 12.585 5.875 12.745 6.69 ;
+            RECT 13.095 6.43 13.255 7.12 ;
+            RECT 10.545 5.875 12.745 6.085 ;
+            RECT 10.035 6.91 13.255 7.12 ;
             RECT 0.815 5.05 1.245 5.26 ;
             RECT 1.425 4.38 1.585 5.26 ;
             RECT 1.425 5.05 2.065 5.26 ;
-            RECT 14.255 5.875 14.685 6.085 ;
-            RECT 14.355 6.43 14.515 7.12 ;
-            RECT 14.865 5.875 15.025 6.69 ;
-            RECT 15.375 6.43 15.535 7.12 ;
-            RECT 15.885 5.875 16.045 6.69 ;
-            RECT 16.395 6.43 16.555 7.12 ;
-            RECT 16.905 5.875 17.065 6.69 ;
-            RECT 17.415 6.43 17.575 7.12 ;
-            RECT 14.865 5.875 17.065 6.085 ;
-            RECT 14.355 6.91 17.575 7.12 ;
+            RECT 13.775 5.875 14.205 6.085 ;
+            RECT 13.875 6.43 14.035 7.12 ;
+            RECT 14.385 5.875 14.545 6.69 ;
+            RECT 14.895 6.43 15.055 7.12 ;
+            RECT 15.405 5.875 15.565 6.69 ;
+            RECT 15.915 6.43 16.075 7.12 ;
+            RECT 16.425 5.875 16.585 6.69 ;
+            RECT 16.935 6.43 17.095 7.12 ;
+            RECT 14.385 5.875 16.585 6.085 ;
+            RECT 13.875 6.91 17.095 7.12 ;
             RECT 2.255 5.05 2.685 5.26 ;
             RECT 2.865 4.38 3.025 5.26 ;
             RECT 2.865 5.05 3.505 5.26 ;
@@ -183,43 +181,41 @@ MACRO mcml_and2_x1
             RECT 12.945 1.475 15.145 1.685 ;
             RECT 12.435 0.44 15.655 0.65 ;
         LAYER Metal2 ;
-            RECT 12.38 4.345 12.58 6.025 ;
-            RECT 14.3 5.57 14.5 6.29 ;
-            RECT 10.46 3.215 10.66 6.125 ;
-            RECT 5.66 5.315 5.86 6.125 ;
-            RECT 13.82 4.345 14.02 5.605 ;
+            RECT 11.9 4.345 12.1 6.025 ;
+            RECT 13.82 5.57 14.02 6.29 ;
+            RECT 9.98 3.215 10.18 6.125 ;
+            RECT 9.5 5.315 9.7 6.125 ;
+            RECT 13.34 4.345 13.54 5.605 ;
             RECT 0.86 5.57 1.06 6.29 ;
             RECT 1.34 2.375 1.54 6.025 ;
-            RECT 12.86 2.375 13.06 3.505 ;
-            RECT 4.7 1.435 4.9 7.285 ;
-            RECT 6.14 6.715 6.34 7.44 ;
+            RECT 12.38 2.375 12.58 3.505 ;
+            RECT 2.78 1.435 2.98 7.285 ;
             RECT 1.34 0.275 1.54 1.825 ;
             RECT 0.86 2.795 1.06 5.3 ;
             RECT 2.3 4.735 2.5 5.46 ;
             RECT 4.22 5.735 4.42 6.865 ;
-            RECT 10.94 6.57 11.14 7.29 ;
-            RECT 14.78 6.57 14.98 7.29 ;
-            RECT 9.02 0.695 9.22 6.125 ;
-            RECT 12.86 0.27 13.06 0.99 ;
+            RECT 10.46 6.57 10.66 7.29 ;
+            RECT 14.3 6.57 14.5 7.29 ;
+            RECT 8.06 3.635 8.26 6.125 ;
+            RECT 13.82 0.275 14.02 3.925 ;
             RECT 1.82 4.895 2.02 6.445 ;
-            RECT 12.86 4.055 13.06 6.445 ;
+            RECT 12.38 4.055 12.58 6.445 ;
             RECT 3.26 1.955 3.46 5.3 ;
-            RECT 14.78 1.435 14.98 3.215 ;
-            RECT 16.22 1.955 16.42 6.125 ;
+            RECT 14.3 1.435 14.5 3.215 ;
+            RECT 15.74 1.955 15.94 6.125 ;
         LAYER Metal3 ;
-            RECT 12.335 5.78 14.545 5.98 ;
-            RECT 10.415 3.26 12.145 3.46 ;
-            RECT 5.615 5.36 14.065 5.56 ;
-            RECT 1.295 2.42 13.105 2.62 ;
-            RECT 12.815 3.26 13.585 3.46 ;
+            RECT 11.855 5.78 14.065 5.98 ;
+            RECT 9.935 3.26 11.665 3.46 ;
+            RECT 9.455 5.36 13.585 5.56 ;
+            RECT 1.295 2.42 12.625 2.62 ;
+            RECT 12.335 3.26 13.105 3.46 ;
             RECT 0.815 5.78 1.585 5.98 ;
-            RECT 4.655 7.04 6.385 7.24 ;
             RECT 0.815 4.94 2.545 5.14 ;
-            RECT 4.175 6.62 15.025 6.82 ;
-            RECT 8.975 0.74 13.105 0.94 ;
-            RECT 12.815 4.1 15.505 4.3 ;
-            RECT 1.775 6.2 13.105 6.4 ;
-            RECT 3.215 2 16.465 2.2 ;
+            RECT 4.175 6.62 14.545 6.82 ;
+            RECT 8.015 3.68 14.065 3.88 ;
+            RECT 12.335 4.1 15.025 4.3 ;
+            RECT 1.775 6.2 12.625 6.4 ;
+            RECT 3.215 2 15.985 2.2 ;
     END
 END mcml_and2_x1
 END LIBRARY

@@ -16,7 +16,7 @@ MACRO mcml_and2_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 21.98 3.215 22.18 4.345 ;
+                RECT 21.02 3.215 21.22 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_and2_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 22.46 3.215 22.66 4.345 ;
+                RECT 21.5 3.215 21.7 4.345 ;
         END
     END A_N
     PIN B_P
@@ -32,7 +32,7 @@ MACRO mcml_and2_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 23.42 3.215 23.62 4.345 ;
+                RECT 22.46 3.215 22.66 4.345 ;
         END
     END B_P
     PIN B_N
@@ -40,7 +40,7 @@ MACRO mcml_and2_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 23.9 3.215 24.1 4.345 ;
+                RECT 22.94 3.215 23.14 4.345 ;
         END
     END B_N
     PIN Z_P
@@ -48,7 +48,7 @@ MACRO mcml_and2_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 24.86 3.215 25.06 4.345 ;
+                RECT 23.9 3.215 24.1 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -56,7 +56,7 @@ MACRO mcml_and2_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 25.34 3.215 25.54 4.345 ;
+                RECT 24.38 3.215 24.58 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -97,10 +97,7 @@ MACRO mcml_and2_x2
                 RECT 3.905 3.78 4.065 4.64 ;
                 RECT 23.375 1.475 23.805 1.685 ;
             LAYER Metal2 ;
-                RECT 23.42 1.435 23.62 2.665 ;
-                RECT 24.38 2.375 24.58 3.925 ;
-            LAYER Metal3 ;
-                RECT 23.375 2.42 24.625 2.62 ;
+                RECT 23.42 1.435 23.62 3.925 ;
         END
     END VDD
     PIN VN
@@ -134,6 +131,7 @@ MACRO mcml_and2_x2
             RECT 21.225 0.6 21.385 1.685 ;
             RECT 1.905 1.475 21.385 1.685 ;
             RECT 0.815 5.875 1.245 6.085 ;
+            RECT 17.475 5.875 17.905 6.085 ;
             RECT 0.915 6.41 1.075 7.12 ;
             RECT 1.425 5.875 1.585 6.67 ;
             RECT 1.935 6.41 2.095 7.12 ;
@@ -151,63 +149,60 @@ MACRO mcml_and2_x2
             RECT 8.055 6.41 8.215 7.12 ;
             RECT 8.565 5.875 8.725 6.67 ;
             RECT 9.075 6.41 9.235 7.12 ;
+            RECT 9.585 5.875 9.745 6.67 ;
+            RECT 10.095 6.41 10.255 7.12 ;
+            RECT 10.605 5.875 10.765 6.67 ;
+            RECT 11.115 6.41 11.275 7.12 ;
+            RECT 11.625 5.875 11.785 6.67 ;
+            RECT 12.135 6.41 12.295 7.12 ;
+            RECT 12.645 5.875 12.805 6.67 ;
+            RECT 13.155 6.41 13.315 7.12 ;
+            RECT 13.665 5.875 13.825 6.67 ;
+            RECT 14.175 6.41 14.335 7.12 ;
+            RECT 14.685 5.875 14.845 6.67 ;
+            RECT 15.195 6.41 15.355 7.12 ;
+            RECT 15.705 5.875 15.865 6.67 ;
+            RECT 16.215 6.41 16.375 7.12 ;
+            RECT 16.725 5.875 16.885 6.67 ;
+            RECT 17.235 6.41 17.395 7.12 ;
             RECT 1.425 5.875 8.725 6.085 ;
-            RECT 0.915 6.91 9.235 7.12 ;
-            RECT 9.935 5.875 10.365 6.085 ;
-            RECT 10.035 6.41 10.195 7.12 ;
-            RECT 10.545 5.875 10.705 6.67 ;
-            RECT 11.055 6.41 11.215 7.12 ;
-            RECT 11.565 5.875 11.725 6.67 ;
-            RECT 12.075 6.41 12.235 7.12 ;
-            RECT 12.585 5.875 12.745 6.67 ;
-            RECT 13.095 6.41 13.255 7.12 ;
-            RECT 13.605 5.875 13.765 6.67 ;
-            RECT 14.115 6.41 14.275 7.12 ;
-            RECT 14.625 5.875 14.785 6.67 ;
-            RECT 15.135 6.41 15.295 7.12 ;
-            RECT 15.645 5.875 15.805 6.67 ;
-            RECT 16.155 6.41 16.315 7.12 ;
-            RECT 16.665 5.875 16.825 6.67 ;
-            RECT 17.175 6.41 17.335 7.12 ;
-            RECT 17.685 5.875 17.845 6.67 ;
-            RECT 18.195 6.41 18.355 7.12 ;
-            RECT 10.545 5.875 17.845 6.085 ;
-            RECT 10.035 6.91 18.355 7.12 ;
-            RECT 19.055 5.875 19.485 6.085 ;
-            RECT 19.155 6.43 19.315 7.12 ;
-            RECT 19.665 5.875 19.825 6.69 ;
-            RECT 20.175 6.43 20.335 7.12 ;
-            RECT 20.685 5.875 20.845 6.69 ;
-            RECT 21.195 6.43 21.355 7.12 ;
-            RECT 21.705 5.875 21.865 6.69 ;
-            RECT 22.215 6.43 22.375 7.12 ;
-            RECT 22.725 5.875 22.885 6.69 ;
-            RECT 23.235 6.43 23.395 7.12 ;
-            RECT 23.745 5.875 23.905 6.69 ;
-            RECT 24.255 6.43 24.415 7.12 ;
-            RECT 24.765 5.875 24.925 6.69 ;
-            RECT 25.275 6.43 25.435 7.12 ;
-            RECT 19.665 5.875 24.925 6.085 ;
-            RECT 19.155 6.91 25.435 7.12 ;
+            RECT 9.585 5.875 16.885 6.085 ;
+            RECT 0.915 6.91 17.395 7.12 ;
+            RECT 18.095 5.875 18.525 6.085 ;
+            RECT 18.195 6.43 18.355 7.12 ;
+            RECT 18.705 5.875 18.865 6.69 ;
+            RECT 19.215 6.43 19.375 7.12 ;
+            RECT 19.725 5.875 19.885 6.69 ;
+            RECT 20.235 6.43 20.395 7.12 ;
+            RECT 20.745 5.875 20.905 6.69 ;
+            RECT 21.255 6.43 21.415 7.12 ;
+            RECT 21.765 5.875 21.925 6.69 ;
+            RECT 22.275 6.43 22.435 7.12 ;
+            RECT 22.785 5.875 22.945 6.69 ;
+            RECT 23.295 6.43 23.455 7.12 ;
+            RECT 23.805 5.875 23.965 6.69 ;
+            RECT 24.315 6.43 24.475 7.12 ;
+            RECT 18.705 5.875 23.965 6.085 ;
+            RECT 18.195 6.91 24.475 7.12 ;
             RECT 0.815 5.05 1.245 5.26 ;
             RECT 1.425 4.38 1.585 5.26 ;
             RECT 1.425 5.05 2.065 5.26 ;
-            RECT 25.775 5.875 26.205 6.085 ;
-            RECT 25.875 6.43 26.035 7.12 ;
-            RECT 26.385 5.875 26.545 6.69 ;
-            RECT 26.895 6.43 27.055 7.12 ;
-            RECT 27.405 5.875 27.565 6.69 ;
-            RECT 27.915 6.43 28.075 7.12 ;
-            RECT 28.425 5.875 28.585 6.69 ;
-            RECT 28.935 6.43 29.095 7.12 ;
-            RECT 29.445 5.875 29.605 6.69 ;
-            RECT 29.955 6.43 30.115 7.12 ;
-            RECT 30.465 5.875 30.625 6.69 ;
-            RECT 30.975 6.43 31.135 7.12 ;
-            RECT 31.485 5.875 31.645 6.69 ;
-            RECT 31.995 6.43 32.155 7.12 ;
-            RECT 26.385 5.875 31.645 6.085 ;
-            RECT 25.875 6.91 32.155 7.12 ;
+            RECT 24.815 5.875 25.245 6.085 ;
+            RECT 24.915 6.43 25.075 7.12 ;
+            RECT 25.425 5.875 25.585 6.69 ;
+            RECT 25.935 6.43 26.095 7.12 ;
+            RECT 26.445 5.875 26.605 6.69 ;
+            RECT 26.955 6.43 27.115 7.12 ;
+            RECT 27.465 5.875 27.625 6.69 ;
+            RECT 27.975 6.43 28.135 7.12 ;
+            RECT 28.485 5.875 28.645 6.69 ;
+            RECT 28.995 6.43 29.155 7.12 ;
+            RECT 29.505 5.875 29.665 6.69 ;
+            RECT 30.015 6.43 30.175 7.12 ;
+            RECT 30.525 5.875 30.685 6.69 ;
+            RECT 31.035 6.43 31.195 7.12 ;
+            RECT 25.425 5.875 30.685 6.085 ;
+            RECT 24.915 6.91 31.195 7.12 ;
             RECT 2.735 5.05 3.165 5.26 ;
             RECT 3.345 4.38 3.505 5.26 ;
             RECT 3.345 5.05 3.985 5.26 ;
@@ -227,44 +222,44 @@ MACRO mcml_and2_x2
             RECT 23.985 1.475 29.245 1.685 ;
             RECT 23.475 0.44 29.755 0.65 ;
         LAYER Metal2 ;
-            RECT 25.82 4.055 26.02 6.125 ;
-            RECT 19.1 3.215 19.3 6.125 ;
-            RECT 9.98 5.315 10.18 6.125 ;
-            RECT 23.9 4.345 24.1 5.605 ;
+            RECT 24.86 4.055 25.06 6.125 ;
+            RECT 18.14 1.955 18.34 6.125 ;
+            RECT 21.02 1.955 21.22 3.215 ;
+            RECT 17.66 5.315 17.86 6.125 ;
+            RECT 22.94 4.345 23.14 5.605 ;
             RECT 0.86 5.57 1.06 6.29 ;
-            RECT 1.34 3.635 1.54 6.025 ;
-            RECT 22.94 3.21 23.14 3.93 ;
-            RECT 8.54 1.435 8.74 7.285 ;
-            RECT 10.46 6.715 10.66 7.44 ;
+            RECT 1.34 2.375 1.54 6.025 ;
+            RECT 22.46 2.375 22.66 3.215 ;
+            RECT 2.3 1.435 2.5 7.285 ;
             RECT 1.34 0.275 1.54 1.825 ;
             RECT 0.86 2.795 1.06 5.3 ;
             RECT 2.78 4.735 2.98 5.46 ;
             RECT 8.06 5.735 8.26 6.865 ;
-            RECT 24.86 6.57 25.06 7.29 ;
-            RECT 26.3 6.715 26.5 7.44 ;
-            RECT 17.18 1.535 17.38 6.125 ;
-            RECT 23.9 0.275 24.1 1.825 ;
+            RECT 23.9 6.57 24.1 7.29 ;
+            RECT 25.34 6.715 25.54 7.44 ;
+            RECT 16.22 4.895 16.42 6.125 ;
+            RECT 25.34 0.275 25.54 5.185 ;
             RECT 1.82 4.895 2.02 6.445 ;
-            RECT 24.38 5.73 24.58 6.45 ;
-            RECT 25.34 4.345 25.54 6.025 ;
-            RECT 3.74 1.955 3.94 5.3 ;
-            RECT 24.86 1.435 25.06 3.215 ;
-            RECT 26.78 1.955 26.98 6.125 ;
+            RECT 23.42 5.73 23.62 6.45 ;
+            RECT 24.38 4.345 24.58 6.025 ;
+            RECT 3.74 3.215 3.94 5.3 ;
+            RECT 23.9 1.535 24.1 3.215 ;
+            RECT 24.38 1.27 24.58 1.99 ;
+            RECT 25.82 1.535 26.02 6.125 ;
         LAYER Metal3 ;
-            RECT 22.415 4.1 26.065 4.3 ;
-            RECT 19.055 3.26 22.225 3.46 ;
-            RECT 9.935 5.36 24.145 5.56 ;
-            RECT 22.895 3.26 23.665 3.46 ;
-            RECT 1.295 3.68 23.185 3.88 ;
+            RECT 21.455 4.1 25.105 4.3 ;
+            RECT 18.095 2 21.265 2.2 ;
+            RECT 17.615 5.36 23.185 5.56 ;
+            RECT 1.295 2.42 22.705 2.62 ;
             RECT 0.815 5.78 1.585 5.98 ;
-            RECT 8.495 7.04 10.705 7.24 ;
             RECT 0.815 4.94 3.025 5.14 ;
-            RECT 8.015 6.62 25.105 6.82 ;
-            RECT 24.815 7.04 26.545 7.24 ;
-            RECT 17.135 1.58 24.145 1.78 ;
-            RECT 24.335 5.78 25.585 5.98 ;
-            RECT 1.775 6.2 24.625 6.4 ;
-            RECT 3.695 2 27.025 2.2 ;
+            RECT 8.015 6.62 24.145 6.82 ;
+            RECT 23.855 7.04 25.585 7.24 ;
+            RECT 16.175 4.94 25.585 5.14 ;
+            RECT 23.375 5.78 24.625 5.98 ;
+            RECT 1.775 6.2 23.665 6.4 ;
+            RECT 23.855 1.58 26.065 1.78 ;
+            RECT 3.695 3.26 24.145 3.46 ;
     END
 END mcml_and2_x2
 END LIBRARY

@@ -8,7 +8,7 @@ MACRO mcml_and2_x4
     CLASS CORE  ;
     FOREIGN mcml_and2_x4 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 61.92 BY 7.56 ;
+    SIZE 60.48 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A_P
@@ -16,7 +16,7 @@ MACRO mcml_and2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 9.98 3.215 10.18 4.345 ;
+                RECT 9.5 3.215 9.7 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_and2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 10.46 3.215 10.66 4.345 ;
+                RECT 9.98 3.215 10.18 4.345 ;
         END
     END A_N
     PIN B_P
@@ -32,7 +32,7 @@ MACRO mcml_and2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 30.62 3.215 30.82 4.345 ;
+                RECT 29.66 3.215 29.86 4.345 ;
         END
     END B_P
     PIN B_N
@@ -40,7 +40,7 @@ MACRO mcml_and2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 31.1 3.215 31.3 4.345 ;
+                RECT 30.14 3.215 30.34 4.345 ;
         END
     END B_N
     PIN Z_P
@@ -48,7 +48,7 @@ MACRO mcml_and2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 51.26 3.215 51.46 4.345 ;
+                RECT 49.82 3.215 50.02 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -56,7 +56,7 @@ MACRO mcml_and2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 51.74 3.215 51.94 4.345 ;
+                RECT 50.3 3.215 50.5 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -65,14 +65,14 @@ MACRO mcml_and2_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.22 61.92 0.22 ;
-                RECT 0 7.34 61.92 7.78 ;
-                RECT 0.09 1.865 61.83 2.075 ;
+                RECT 0 -0.22 60.48 0.22 ;
+                RECT 0 7.34 60.48 7.78 ;
+                RECT 0.09 1.865 60.39 2.075 ;
                 RECT 0.09 0 0.3 2.075 ;
-                RECT 61.62 0 61.83 2.075 ;
-                RECT 0.09 5.485 61.83 5.695 ;
+                RECT 60.18 0 60.39 2.075 ;
+                RECT 0.09 5.485 60.39 5.695 ;
                 RECT 0.09 5.59 0.3 7.665 ;
-                RECT 61.62 5.59 61.83 7.665 ;
+                RECT 60.18 5.59 60.39 7.665 ;
                 RECT 0.525 0 0.685 0.86 ;
                 RECT 3.285 0 3.445 0.86 ;
                 RECT 6.045 0 6.205 0.86 ;
@@ -98,7 +98,7 @@ MACRO mcml_and2_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 3.56 61.92 4 ;
+                RECT 0 3.56 60.48 4 ;
                 RECT 0.865 3.78 1.025 4.64 ;
                 RECT 1.985 3.78 2.145 4.64 ;
                 RECT 3.105 3.78 3.265 4.64 ;
@@ -116,7 +116,7 @@ MACRO mcml_and2_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 61.92 0.52 ;
+                RECT 0 0.32 60.48 0.52 ;
         END
     END VN
     PIN VP
@@ -125,7 +125,7 @@ MACRO mcml_and2_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 2.84 61.92 3.04 ;
+                RECT 0 2.84 60.48 3.04 ;
         END
     END VP
     OBS
@@ -149,6 +149,7 @@ MACRO mcml_and2_x4
             RECT 43.305 0.6 43.465 1.685 ;
             RECT 1.905 1.475 43.465 1.685 ;
             RECT 0.815 5.875 1.245 6.085 ;
+            RECT 33.795 5.875 34.225 6.085 ;
             RECT 0.915 6.41 1.075 7.12 ;
             RECT 1.425 5.875 1.585 6.67 ;
             RECT 1.935 6.41 2.095 7.12 ;
@@ -182,104 +183,101 @@ MACRO mcml_and2_x4
             RECT 16.215 6.41 16.375 7.12 ;
             RECT 16.725 5.875 16.885 6.67 ;
             RECT 17.235 6.41 17.395 7.12 ;
+            RECT 17.745 5.875 17.905 6.67 ;
+            RECT 18.255 6.41 18.415 7.12 ;
+            RECT 18.765 5.875 18.925 6.67 ;
+            RECT 19.275 6.41 19.435 7.12 ;
+            RECT 19.785 5.875 19.945 6.67 ;
+            RECT 20.295 6.41 20.455 7.12 ;
+            RECT 20.805 5.875 20.965 6.67 ;
+            RECT 21.315 6.41 21.475 7.12 ;
+            RECT 21.825 5.875 21.985 6.67 ;
+            RECT 22.335 6.41 22.495 7.12 ;
+            RECT 22.845 5.875 23.005 6.67 ;
+            RECT 23.355 6.41 23.515 7.12 ;
+            RECT 23.865 5.875 24.025 6.67 ;
+            RECT 24.375 6.41 24.535 7.12 ;
+            RECT 24.885 5.875 25.045 6.67 ;
+            RECT 25.395 6.41 25.555 7.12 ;
+            RECT 25.905 5.875 26.065 6.67 ;
+            RECT 26.415 6.41 26.575 7.12 ;
+            RECT 26.925 5.875 27.085 6.67 ;
+            RECT 27.435 6.41 27.595 7.12 ;
+            RECT 27.945 5.875 28.105 6.67 ;
+            RECT 28.455 6.41 28.615 7.12 ;
+            RECT 28.965 5.875 29.125 6.67 ;
+            RECT 29.475 6.41 29.635 7.12 ;
+            RECT 29.985 5.875 30.145 6.67 ;
+            RECT 30.495 6.41 30.655 7.12 ;
+            RECT 31.005 5.875 31.165 6.67 ;
+            RECT 31.515 6.41 31.675 7.12 ;
+            RECT 32.025 5.875 32.185 6.67 ;
+            RECT 32.535 6.41 32.695 7.12 ;
+            RECT 33.045 5.875 33.205 6.67 ;
+            RECT 33.555 6.41 33.715 7.12 ;
             RECT 1.425 5.875 16.885 6.085 ;
-            RECT 0.915 6.91 17.395 7.12 ;
-            RECT 18.095 5.875 18.525 6.085 ;
-            RECT 18.195 6.41 18.355 7.12 ;
-            RECT 18.705 5.875 18.865 6.67 ;
-            RECT 19.215 6.41 19.375 7.12 ;
-            RECT 19.725 5.875 19.885 6.67 ;
-            RECT 20.235 6.41 20.395 7.12 ;
-            RECT 20.745 5.875 20.905 6.67 ;
-            RECT 21.255 6.41 21.415 7.12 ;
-            RECT 21.765 5.875 21.925 6.67 ;
-            RECT 22.275 6.41 22.435 7.12 ;
-            RECT 22.785 5.875 22.945 6.67 ;
-            RECT 23.295 6.41 23.455 7.12 ;
-            RECT 23.805 5.875 23.965 6.67 ;
-            RECT 24.315 6.41 24.475 7.12 ;
-            RECT 24.825 5.875 24.985 6.67 ;
-            RECT 25.335 6.41 25.495 7.12 ;
-            RECT 25.845 5.875 26.005 6.67 ;
-            RECT 26.355 6.41 26.515 7.12 ;
-            RECT 26.865 5.875 27.025 6.67 ;
-            RECT 27.375 6.41 27.535 7.12 ;
-            RECT 27.885 5.875 28.045 6.67 ;
-            RECT 28.395 6.41 28.555 7.12 ;
-            RECT 28.905 5.875 29.065 6.67 ;
-            RECT 29.415 6.41 29.575 7.12 ;
-            RECT 29.925 5.875 30.085 6.67 ;
-            RECT 30.435 6.41 30.595 7.12 ;
-            RECT 30.945 5.875 31.105 6.67 ;
-            RECT 31.455 6.41 31.615 7.12 ;
-            RECT 31.965 5.875 32.125 6.67 ;
-            RECT 32.475 6.41 32.635 7.12 ;
-            RECT 32.985 5.875 33.145 6.67 ;
-            RECT 33.495 6.41 33.655 7.12 ;
-            RECT 34.005 5.875 34.165 6.67 ;
-            RECT 34.515 6.41 34.675 7.12 ;
-            RECT 18.705 5.875 34.165 6.085 ;
-            RECT 18.195 6.91 34.675 7.12 ;
-            RECT 35.375 5.875 35.805 6.085 ;
-            RECT 35.475 6.43 35.635 7.12 ;
-            RECT 35.985 5.875 36.145 6.69 ;
-            RECT 36.495 6.43 36.655 7.12 ;
-            RECT 37.005 5.875 37.165 6.69 ;
-            RECT 37.515 6.43 37.675 7.12 ;
-            RECT 38.025 5.875 38.185 6.69 ;
-            RECT 38.535 6.43 38.695 7.12 ;
-            RECT 39.045 5.875 39.205 6.69 ;
-            RECT 39.555 6.43 39.715 7.12 ;
-            RECT 40.065 5.875 40.225 6.69 ;
-            RECT 40.575 6.43 40.735 7.12 ;
-            RECT 41.085 5.875 41.245 6.69 ;
-            RECT 41.595 6.43 41.755 7.12 ;
-            RECT 42.105 5.875 42.265 6.69 ;
-            RECT 42.615 6.43 42.775 7.12 ;
-            RECT 43.125 5.875 43.285 6.69 ;
-            RECT 43.635 6.43 43.795 7.12 ;
-            RECT 44.145 5.875 44.305 6.69 ;
-            RECT 44.655 6.43 44.815 7.12 ;
-            RECT 45.165 5.875 45.325 6.69 ;
-            RECT 45.675 6.43 45.835 7.12 ;
-            RECT 46.185 5.875 46.345 6.69 ;
-            RECT 46.695 6.43 46.855 7.12 ;
-            RECT 47.205 5.875 47.365 6.69 ;
-            RECT 47.715 6.43 47.875 7.12 ;
-            RECT 35.985 5.875 47.365 6.085 ;
-            RECT 35.475 6.91 47.875 7.12 ;
+            RECT 17.745 5.875 33.205 6.085 ;
+            RECT 0.915 6.91 33.715 7.12 ;
+            RECT 34.415 5.875 34.845 6.085 ;
+            RECT 34.515 6.43 34.675 7.12 ;
+            RECT 35.025 5.875 35.185 6.69 ;
+            RECT 35.535 6.43 35.695 7.12 ;
+            RECT 36.045 5.875 36.205 6.69 ;
+            RECT 36.555 6.43 36.715 7.12 ;
+            RECT 37.065 5.875 37.225 6.69 ;
+            RECT 37.575 6.43 37.735 7.12 ;
+            RECT 38.085 5.875 38.245 6.69 ;
+            RECT 38.595 6.43 38.755 7.12 ;
+            RECT 39.105 5.875 39.265 6.69 ;
+            RECT 39.615 6.43 39.775 7.12 ;
+            RECT 40.125 5.875 40.285 6.69 ;
+            RECT 40.635 6.43 40.795 7.12 ;
+            RECT 41.145 5.875 41.305 6.69 ;
+            RECT 41.655 6.43 41.815 7.12 ;
+            RECT 42.165 5.875 42.325 6.69 ;
+            RECT 42.675 6.43 42.835 7.12 ;
+            RECT 43.185 5.875 43.345 6.69 ;
+            RECT 43.695 6.43 43.855 7.12 ;
+            RECT 44.205 5.875 44.365 6.69 ;
+            RECT 44.715 6.43 44.875 7.12 ;
+            RECT 45.225 5.875 45.385 6.69 ;
+            RECT 45.735 6.43 45.895 7.12 ;
+            RECT 46.245 5.875 46.405 6.69 ;
+            RECT 46.755 6.43 46.915 7.12 ;
+            RECT 35.025 5.875 46.405 6.085 ;
+            RECT 34.515 6.91 46.915 7.12 ;
             RECT 0.815 5.05 1.245 5.26 ;
             RECT 1.425 4.38 1.585 5.26 ;
             RECT 2.545 4.38 2.705 5.26 ;
             RECT 1.425 5.05 2.705 5.26 ;
-            RECT 48.335 5.875 48.765 6.085 ;
-            RECT 48.435 6.43 48.595 7.12 ;
-            RECT 48.945 5.875 49.105 6.69 ;
-            RECT 49.455 6.43 49.615 7.12 ;
-            RECT 49.965 5.875 50.125 6.69 ;
-            RECT 50.475 6.43 50.635 7.12 ;
-            RECT 50.985 5.875 51.145 6.69 ;
-            RECT 51.495 6.43 51.655 7.12 ;
-            RECT 52.005 5.875 52.165 6.69 ;
-            RECT 52.515 6.43 52.675 7.12 ;
-            RECT 53.025 5.875 53.185 6.69 ;
-            RECT 53.535 6.43 53.695 7.12 ;
-            RECT 54.045 5.875 54.205 6.69 ;
-            RECT 54.555 6.43 54.715 7.12 ;
-            RECT 55.065 5.875 55.225 6.69 ;
-            RECT 55.575 6.43 55.735 7.12 ;
-            RECT 56.085 5.875 56.245 6.69 ;
-            RECT 56.595 6.43 56.755 7.12 ;
-            RECT 57.105 5.875 57.265 6.69 ;
-            RECT 57.615 6.43 57.775 7.12 ;
-            RECT 58.125 5.875 58.285 6.69 ;
-            RECT 58.635 6.43 58.795 7.12 ;
-            RECT 59.145 5.875 59.305 6.69 ;
-            RECT 59.655 6.43 59.815 7.12 ;
-            RECT 60.165 5.875 60.325 6.69 ;
-            RECT 60.675 6.43 60.835 7.12 ;
-            RECT 48.945 5.875 60.325 6.085 ;
-            RECT 48.435 6.91 60.835 7.12 ;
+            RECT 47.375 5.875 47.805 6.085 ;
+            RECT 47.475 6.43 47.635 7.12 ;
+            RECT 47.985 5.875 48.145 6.69 ;
+            RECT 48.495 6.43 48.655 7.12 ;
+            RECT 49.005 5.875 49.165 6.69 ;
+            RECT 49.515 6.43 49.675 7.12 ;
+            RECT 50.025 5.875 50.185 6.69 ;
+            RECT 50.535 6.43 50.695 7.12 ;
+            RECT 51.045 5.875 51.205 6.69 ;
+            RECT 51.555 6.43 51.715 7.12 ;
+            RECT 52.065 5.875 52.225 6.69 ;
+            RECT 52.575 6.43 52.735 7.12 ;
+            RECT 53.085 5.875 53.245 6.69 ;
+            RECT 53.595 6.43 53.755 7.12 ;
+            RECT 54.105 5.875 54.265 6.69 ;
+            RECT 54.615 6.43 54.775 7.12 ;
+            RECT 55.125 5.875 55.285 6.69 ;
+            RECT 55.635 6.43 55.795 7.12 ;
+            RECT 56.145 5.875 56.305 6.69 ;
+            RECT 56.655 6.43 56.815 7.12 ;
+            RECT 57.165 5.875 57.325 6.69 ;
+            RECT 57.675 6.43 57.835 7.12 ;
+            RECT 58.185 5.875 58.345 6.69 ;
+            RECT 58.695 6.43 58.855 7.12 ;
+            RECT 59.205 5.875 59.365 6.69 ;
+            RECT 59.715 6.43 59.875 7.12 ;
+            RECT 47.985 5.875 59.365 6.085 ;
+            RECT 47.475 6.91 59.875 7.12 ;
             RECT 3.695 5.05 4.125 5.26 ;
             RECT 4.305 4.38 4.465 5.26 ;
             RECT 5.425 4.38 5.585 5.26 ;
@@ -312,49 +310,47 @@ MACRO mcml_and2_x4
             RECT 46.065 1.475 57.445 1.685 ;
             RECT 45.555 0.44 57.955 0.65 ;
         LAYER Metal2 ;
-            RECT 48.38 4.055 48.58 6.125 ;
-            RECT 9.5 3.215 9.7 5.605 ;
-            RECT 35.42 5.315 35.62 6.125 ;
-            RECT 18.14 5.57 18.34 6.29 ;
-            RECT 31.58 3.215 31.78 6.025 ;
+            RECT 47.42 4.055 47.62 6.125 ;
+            RECT 9.02 3.215 9.22 6.025 ;
+            RECT 34.46 5.57 34.66 6.29 ;
+            RECT 30.14 4.345 30.34 5.605 ;
+            RECT 33.98 5.315 34.18 6.125 ;
             RECT 0.38 3.635 0.58 6.025 ;
             RECT 0.86 5.57 1.06 6.29 ;
             RECT 3.26 3.635 3.46 6.025 ;
-            RECT 16.7 4.475 16.9 6.025 ;
-            RECT 30.62 4.345 30.82 4.765 ;
-            RECT 15.74 1.435 15.94 7.285 ;
-            RECT 18.62 6.155 18.82 7.285 ;
+            RECT 6.14 5.31 6.34 6.03 ;
+            RECT 10.46 3.215 10.66 5.605 ;
+            RECT 2.78 1.435 2.98 7.285 ;
             RECT 1.34 0.275 1.54 1.825 ;
             RECT 0.86 2.795 1.06 5.3 ;
             RECT 3.74 4.735 3.94 5.46 ;
             RECT 16.22 5.735 16.42 6.865 ;
-            RECT 47.42 6.57 47.62 7.29 ;
-            RECT 48.86 6.57 49.06 7.29 ;
-            RECT 33.5 5.57 33.7 6.29 ;
-            RECT 45.98 0.275 46.18 6.025 ;
+            RECT 46.46 6.57 46.66 7.29 ;
+            RECT 47.9 6.57 48.1 7.29 ;
+            RECT 32.54 4.895 32.74 6.125 ;
+            RECT 45.98 0.275 46.18 5.185 ;
             RECT 2.3 4.895 2.5 7.285 ;
-            RECT 46.94 5.735 47.14 7.285 ;
-            RECT 51.74 4.345 51.94 7.285 ;
+            RECT 45.98 5.735 46.18 7.285 ;
+            RECT 50.3 4.345 50.5 7.285 ;
             RECT 5.18 1.955 5.38 5.3 ;
-            RECT 50.78 3.215 50.98 6.125 ;
-            RECT 51.26 1.435 51.46 3.215 ;
+            RECT 49.34 3.215 49.54 6.125 ;
+            RECT 49.82 1.435 50.02 3.215 ;
         LAYER Metal3 ;
-            RECT 10.415 4.1 48.625 4.3 ;
-            RECT 9.455 3.26 10.225 3.46 ;
-            RECT 9.455 5.36 35.665 5.56 ;
-            RECT 31.055 3.26 31.825 3.46 ;
-            RECT 18.095 5.78 31.825 5.98 ;
+            RECT 9.935 4.1 47.665 4.3 ;
+            RECT 8.975 3.26 9.745 3.46 ;
+            RECT 8.975 5.78 34.705 5.98 ;
+            RECT 30.095 5.36 34.225 5.56 ;
+            RECT 10.415 3.26 29.905 3.46 ;
             RECT 0.335 3.68 3.505 3.88 ;
-            RECT 16.655 4.52 30.865 4.72 ;
+            RECT 6.095 5.36 10.705 5.56 ;
             RECT 0.335 5.78 1.105 5.98 ;
-            RECT 3.215 5.78 16.945 5.98 ;
-            RECT 15.695 6.2 18.865 6.4 ;
+            RECT 3.215 5.78 6.385 5.98 ;
             RECT 0.815 4.94 3.985 5.14 ;
-            RECT 16.175 6.62 49.105 6.82 ;
-            RECT 33.455 5.78 46.225 5.98 ;
-            RECT 2.255 7.04 51.985 7.24 ;
-            RECT 5.135 2 51.505 2.2 ;
-            RECT 50.735 3.26 51.505 3.46 ;
+            RECT 16.175 6.62 48.145 6.82 ;
+            RECT 32.495 4.94 46.225 5.14 ;
+            RECT 2.255 7.04 50.545 7.24 ;
+            RECT 5.135 2 50.065 2.2 ;
+            RECT 49.295 3.26 50.065 3.46 ;
     END
 END mcml_and2_x4
 END LIBRARY

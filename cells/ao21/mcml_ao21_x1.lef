@@ -16,7 +16,7 @@ MACRO mcml_ao21_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 5.18 3.215 5.38 4.345 ;
+                RECT 25.82 3.215 26.02 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_ao21_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 5.66 3.215 5.86 4.345 ;
+                RECT 26.3 3.215 26.5 4.345 ;
         END
     END A_N
     PIN B_P
@@ -32,7 +32,7 @@ MACRO mcml_ao21_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 16.22 3.215 16.42 4.345 ;
+                RECT 27.26 3.215 27.46 4.345 ;
         END
     END B_P
     PIN B_N
@@ -40,7 +40,7 @@ MACRO mcml_ao21_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 16.7 3.215 16.9 4.345 ;
+                RECT 27.74 3.215 27.94 4.345 ;
         END
     END B_N
     PIN C_P
@@ -48,7 +48,7 @@ MACRO mcml_ao21_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 27.26 3.215 27.46 4.345 ;
+                RECT 28.7 3.215 28.9 4.345 ;
         END
     END C_P
     PIN C_N
@@ -56,7 +56,7 @@ MACRO mcml_ao21_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 27.74 3.215 27.94 4.345 ;
+                RECT 29.18 3.215 29.38 4.345 ;
         END
     END C_N
     PIN Z_P
@@ -64,7 +64,7 @@ MACRO mcml_ao21_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 38.3 3.215 38.5 4.345 ;
+                RECT 31.1 3.215 31.3 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -72,7 +72,7 @@ MACRO mcml_ao21_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 38.78 3.215 38.98 4.345 ;
+                RECT 31.58 3.215 31.78 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -103,17 +103,17 @@ MACRO mcml_ao21_x1
         PORT
             LAYER Metal1 ;
                 RECT 0 3.56 44.64 4 ;
-                RECT 14.255 5.875 14.685 6.085 ;
+                RECT 13.775 5.875 14.205 6.085 ;
                 RECT 0.865 3.78 1.025 4.64 ;
                 RECT 2.305 3.78 2.465 4.64 ;
-                RECT 30.575 1.475 31.005 1.685 ;
-                RECT 37.295 1.475 37.725 1.685 ;
+                RECT 29.615 1.475 30.045 1.685 ;
+                RECT 36.335 1.475 36.765 1.685 ;
             LAYER Metal2 ;
-                RECT 14.3 1.955 14.5 6.125 ;
-                RECT 30.62 1.435 30.82 2.245 ;
-                RECT 37.34 1.435 37.54 2.245 ;
+                RECT 13.82 1.955 14.02 6.125 ;
+                RECT 29.66 1.435 29.86 2.245 ;
+                RECT 36.38 1.435 36.58 2.245 ;
             LAYER Metal3 ;
-                RECT 14.255 2 37.585 2.2 ;
+                RECT 13.775 2 36.625 2.2 ;
         END
     END VDD
     PIN VN
@@ -143,6 +143,7 @@ MACRO mcml_ao21_x1
             RECT 10.185 0.6 10.345 1.685 ;
             RECT 1.905 1.475 10.345 1.685 ;
             RECT 0.815 5.875 1.245 6.085 ;
+            RECT 13.155 5.875 13.585 6.085 ;
             RECT 0.915 6.44 1.075 7.12 ;
             RECT 1.425 5.875 1.585 6.7 ;
             RECT 1.935 6.44 2.095 7.12 ;
@@ -156,25 +157,23 @@ MACRO mcml_ao21_x1
             RECT 6.015 6.44 6.175 7.12 ;
             RECT 6.525 5.875 6.685 6.7 ;
             RECT 7.035 6.44 7.195 7.12 ;
+            RECT 7.545 5.875 7.705 6.7 ;
+            RECT 8.055 6.44 8.215 7.12 ;
+            RECT 8.565 5.875 8.725 6.7 ;
+            RECT 9.075 6.44 9.235 7.12 ;
+            RECT 9.585 5.875 9.745 6.7 ;
+            RECT 10.095 6.44 10.255 7.12 ;
+            RECT 10.605 5.875 10.765 6.7 ;
+            RECT 11.115 6.44 11.275 7.12 ;
+            RECT 11.625 5.875 11.785 6.7 ;
+            RECT 12.135 6.44 12.295 7.12 ;
+            RECT 12.645 5.875 12.805 6.7 ;
+            RECT 13.155 6.44 13.315 7.12 ;
             RECT 1.425 5.875 6.685 6.085 ;
-            RECT 0.915 6.91 7.195 7.12 ;
-            RECT 7.535 5.875 7.965 6.085 ;
-            RECT 7.635 6.44 7.795 7.12 ;
-            RECT 8.145 5.875 8.305 6.7 ;
-            RECT 8.655 6.44 8.815 7.12 ;
-            RECT 9.165 5.875 9.325 6.7 ;
-            RECT 9.675 6.44 9.835 7.12 ;
-            RECT 10.185 5.875 10.345 6.7 ;
-            RECT 10.695 6.44 10.855 7.12 ;
-            RECT 11.205 5.875 11.365 6.7 ;
-            RECT 11.715 6.44 11.875 7.12 ;
-            RECT 12.225 5.875 12.385 6.7 ;
-            RECT 12.735 6.44 12.895 7.12 ;
-            RECT 13.245 5.875 13.405 6.7 ;
-            RECT 13.755 6.44 13.915 7.12 ;
-            RECT 8.145 5.875 13.405 6.085 ;
-            RECT 7.635 6.91 13.915 7.12 ;
+            RECT 7.545 5.875 12.805 6.085 ;
+            RECT 0.915 6.91 13.315 7.12 ;
             RECT 12.335 1.475 12.765 1.685 ;
+            RECT 28.995 1.475 29.425 1.685 ;
             RECT 12.435 0.44 12.595 1.175 ;
             RECT 12.945 0.915 13.105 1.685 ;
             RECT 13.455 0.44 13.615 1.175 ;
@@ -192,174 +191,165 @@ MACRO mcml_ao21_x1
             RECT 19.575 0.44 19.735 1.175 ;
             RECT 20.085 0.915 20.245 1.685 ;
             RECT 20.595 0.44 20.755 1.175 ;
+            RECT 21.105 0.915 21.265 1.685 ;
+            RECT 21.615 0.44 21.775 1.175 ;
+            RECT 22.125 0.915 22.285 1.685 ;
+            RECT 22.635 0.44 22.795 1.175 ;
+            RECT 23.145 0.915 23.305 1.685 ;
+            RECT 23.655 0.44 23.815 1.175 ;
+            RECT 24.165 0.915 24.325 1.685 ;
+            RECT 24.675 0.44 24.835 1.175 ;
+            RECT 25.185 0.915 25.345 1.685 ;
+            RECT 25.695 0.44 25.855 1.175 ;
+            RECT 26.205 0.915 26.365 1.685 ;
+            RECT 26.715 0.44 26.875 1.175 ;
+            RECT 27.225 0.915 27.385 1.685 ;
+            RECT 27.735 0.44 27.895 1.175 ;
+            RECT 28.245 0.915 28.405 1.685 ;
+            RECT 28.755 0.44 28.915 1.175 ;
             RECT 12.945 1.475 20.245 1.685 ;
-            RECT 12.435 0.44 20.755 0.65 ;
-            RECT 21.455 1.475 21.885 1.685 ;
-            RECT 21.555 0.44 21.715 1.175 ;
-            RECT 22.065 0.915 22.225 1.685 ;
-            RECT 22.575 0.44 22.735 1.175 ;
-            RECT 23.085 0.915 23.245 1.685 ;
-            RECT 23.595 0.44 23.755 1.175 ;
-            RECT 24.105 0.915 24.265 1.685 ;
-            RECT 24.615 0.44 24.775 1.175 ;
-            RECT 25.125 0.915 25.285 1.685 ;
-            RECT 25.635 0.44 25.795 1.175 ;
-            RECT 26.145 0.915 26.305 1.685 ;
-            RECT 26.655 0.44 26.815 1.175 ;
-            RECT 27.165 0.915 27.325 1.685 ;
-            RECT 27.675 0.44 27.835 1.175 ;
-            RECT 28.185 0.915 28.345 1.685 ;
-            RECT 28.695 0.44 28.855 1.175 ;
-            RECT 29.205 0.915 29.365 1.685 ;
-            RECT 29.715 0.44 29.875 1.175 ;
-            RECT 22.065 1.475 29.365 1.685 ;
-            RECT 21.555 0.44 29.875 0.65 ;
-            RECT 14.355 6.385 14.515 7.12 ;
-            RECT 14.865 5.875 15.025 6.645 ;
-            RECT 15.375 6.385 15.535 7.12 ;
-            RECT 15.885 5.875 16.045 6.645 ;
-            RECT 16.395 6.385 16.555 7.12 ;
-            RECT 16.905 5.875 17.065 6.645 ;
-            RECT 17.415 6.385 17.575 7.12 ;
-            RECT 17.925 5.875 18.085 6.645 ;
-            RECT 18.435 6.385 18.595 7.12 ;
-            RECT 18.945 5.875 19.105 6.645 ;
-            RECT 19.455 6.385 19.615 7.12 ;
-            RECT 19.965 5.875 20.125 6.645 ;
-            RECT 20.475 6.385 20.635 7.12 ;
-            RECT 20.985 5.875 21.145 6.645 ;
-            RECT 21.495 6.385 21.655 7.12 ;
-            RECT 22.005 5.875 22.165 6.645 ;
-            RECT 22.515 6.385 22.675 7.12 ;
-            RECT 14.865 5.875 22.165 6.085 ;
-            RECT 14.355 6.91 22.675 7.12 ;
-            RECT 23.375 5.875 23.805 6.085 ;
-            RECT 23.475 6.42 23.635 7.12 ;
-            RECT 23.985 5.875 24.145 6.68 ;
-            RECT 24.495 6.42 24.655 7.12 ;
-            RECT 25.005 5.875 25.165 6.68 ;
-            RECT 25.515 6.42 25.675 7.12 ;
-            RECT 26.025 5.875 26.185 6.68 ;
-            RECT 26.535 6.42 26.695 7.12 ;
-            RECT 27.045 5.875 27.205 6.68 ;
-            RECT 27.555 6.42 27.715 7.12 ;
-            RECT 28.065 5.875 28.225 6.68 ;
-            RECT 28.575 6.42 28.735 7.12 ;
-            RECT 29.085 5.875 29.245 6.68 ;
-            RECT 29.595 6.42 29.755 7.12 ;
-            RECT 23.985 5.875 29.245 6.085 ;
-            RECT 23.475 6.91 29.755 7.12 ;
+            RECT 21.105 1.475 28.405 1.685 ;
+            RECT 12.435 0.44 28.915 0.65 ;
+            RECT 13.875 6.385 14.035 7.12 ;
+            RECT 14.385 5.875 14.545 6.645 ;
+            RECT 14.895 6.385 15.055 7.12 ;
+            RECT 15.405 5.875 15.565 6.645 ;
+            RECT 15.915 6.385 16.075 7.12 ;
+            RECT 16.425 5.875 16.585 6.645 ;
+            RECT 16.935 6.385 17.095 7.12 ;
+            RECT 17.445 5.875 17.605 6.645 ;
+            RECT 17.955 6.385 18.115 7.12 ;
+            RECT 18.465 5.875 18.625 6.645 ;
+            RECT 18.975 6.385 19.135 7.12 ;
+            RECT 19.485 5.875 19.645 6.645 ;
+            RECT 19.995 6.385 20.155 7.12 ;
+            RECT 20.505 5.875 20.665 6.645 ;
+            RECT 21.015 6.385 21.175 7.12 ;
+            RECT 21.525 5.875 21.685 6.645 ;
+            RECT 22.035 6.385 22.195 7.12 ;
+            RECT 14.385 5.875 21.685 6.085 ;
+            RECT 13.875 6.91 22.195 7.12 ;
+            RECT 22.895 5.875 23.325 6.085 ;
+            RECT 22.995 6.42 23.155 7.12 ;
+            RECT 23.505 5.875 23.665 6.68 ;
+            RECT 24.015 6.42 24.175 7.12 ;
+            RECT 24.525 5.875 24.685 6.68 ;
+            RECT 25.035 6.42 25.195 7.12 ;
+            RECT 25.545 5.875 25.705 6.68 ;
+            RECT 26.055 6.42 26.215 7.12 ;
+            RECT 26.565 5.875 26.725 6.68 ;
+            RECT 27.075 6.42 27.235 7.12 ;
+            RECT 27.585 5.875 27.745 6.68 ;
+            RECT 28.095 6.42 28.255 7.12 ;
+            RECT 28.605 5.875 28.765 6.68 ;
+            RECT 29.115 6.42 29.275 7.12 ;
+            RECT 23.505 5.875 28.765 6.085 ;
+            RECT 22.995 6.91 29.275 7.12 ;
             RECT 0.815 5.05 1.245 5.26 ;
             RECT 1.425 4.38 1.585 5.26 ;
             RECT 1.425 5.05 2.065 5.26 ;
-            RECT 30.095 5.875 30.525 6.085 ;
-            RECT 30.195 6.42 30.355 7.12 ;
-            RECT 30.705 5.875 30.865 6.68 ;
-            RECT 31.215 6.42 31.375 7.12 ;
-            RECT 31.725 5.875 31.885 6.68 ;
-            RECT 32.235 6.42 32.395 7.12 ;
-            RECT 32.745 5.875 32.905 6.68 ;
-            RECT 33.255 6.42 33.415 7.12 ;
-            RECT 33.765 5.875 33.925 6.68 ;
-            RECT 34.275 6.42 34.435 7.12 ;
-            RECT 34.785 5.875 34.945 6.68 ;
-            RECT 35.295 6.42 35.455 7.12 ;
-            RECT 35.805 5.875 35.965 6.68 ;
-            RECT 36.315 6.42 36.475 7.12 ;
-            RECT 30.705 5.875 35.965 6.085 ;
-            RECT 30.195 6.91 36.475 7.12 ;
+            RECT 29.615 5.875 30.045 6.085 ;
+            RECT 29.715 6.42 29.875 7.12 ;
+            RECT 30.225 5.875 30.385 6.68 ;
+            RECT 30.735 6.42 30.895 7.12 ;
+            RECT 31.245 5.875 31.405 6.68 ;
+            RECT 31.755 6.42 31.915 7.12 ;
+            RECT 32.265 5.875 32.425 6.68 ;
+            RECT 32.775 6.42 32.935 7.12 ;
+            RECT 33.285 5.875 33.445 6.68 ;
+            RECT 33.795 6.42 33.955 7.12 ;
+            RECT 34.305 5.875 34.465 6.68 ;
+            RECT 34.815 6.42 34.975 7.12 ;
+            RECT 35.325 5.875 35.485 6.68 ;
+            RECT 35.835 6.42 35.995 7.12 ;
+            RECT 30.225 5.875 35.485 6.085 ;
+            RECT 29.715 6.91 35.995 7.12 ;
             RECT 2.255 5.05 2.685 5.26 ;
             RECT 2.865 4.38 3.025 5.26 ;
             RECT 2.865 5.05 3.505 5.26 ;
-            RECT 30.675 0.44 30.835 1.14 ;
-            RECT 31.185 0.88 31.345 1.685 ;
-            RECT 31.695 0.44 31.855 1.14 ;
-            RECT 32.205 0.88 32.365 1.685 ;
-            RECT 32.715 0.44 32.875 1.14 ;
-            RECT 33.225 0.88 33.385 1.685 ;
-            RECT 33.735 0.44 33.895 1.14 ;
-            RECT 34.245 0.88 34.405 1.685 ;
-            RECT 34.755 0.44 34.915 1.14 ;
-            RECT 35.265 0.88 35.425 1.685 ;
-            RECT 35.775 0.44 35.935 1.14 ;
-            RECT 36.285 0.88 36.445 1.685 ;
-            RECT 36.795 0.44 36.955 1.14 ;
-            RECT 31.185 1.475 36.445 1.685 ;
-            RECT 30.675 0.44 36.955 0.65 ;
-            RECT 37.395 0.44 37.555 1.14 ;
-            RECT 37.905 0.88 38.065 1.685 ;
-            RECT 38.415 0.44 38.575 1.14 ;
-            RECT 38.925 0.88 39.085 1.685 ;
-            RECT 39.435 0.44 39.595 1.14 ;
-            RECT 39.945 0.88 40.105 1.685 ;
-            RECT 40.455 0.44 40.615 1.14 ;
-            RECT 40.965 0.88 41.125 1.685 ;
-            RECT 41.475 0.44 41.635 1.14 ;
-            RECT 41.985 0.88 42.145 1.685 ;
-            RECT 42.495 0.44 42.655 1.14 ;
-            RECT 43.005 0.88 43.165 1.685 ;
-            RECT 43.515 0.44 43.675 1.14 ;
-            RECT 37.905 1.475 43.165 1.685 ;
-            RECT 37.395 0.44 43.675 0.65 ;
+            RECT 29.715 0.44 29.875 1.14 ;
+            RECT 30.225 0.88 30.385 1.685 ;
+            RECT 30.735 0.44 30.895 1.14 ;
+            RECT 31.245 0.88 31.405 1.685 ;
+            RECT 31.755 0.44 31.915 1.14 ;
+            RECT 32.265 0.88 32.425 1.685 ;
+            RECT 32.775 0.44 32.935 1.14 ;
+            RECT 33.285 0.88 33.445 1.685 ;
+            RECT 33.795 0.44 33.955 1.14 ;
+            RECT 34.305 0.88 34.465 1.685 ;
+            RECT 34.815 0.44 34.975 1.14 ;
+            RECT 35.325 0.88 35.485 1.685 ;
+            RECT 35.835 0.44 35.995 1.14 ;
+            RECT 30.225 1.475 35.485 1.685 ;
+            RECT 29.715 0.44 35.995 0.65 ;
+            RECT 36.435 0.44 36.595 1.14 ;
+            RECT 36.945 0.88 37.105 1.685 ;
+            RECT 37.455 0.44 37.615 1.14 ;
+            RECT 37.965 0.88 38.125 1.685 ;
+            RECT 38.475 0.44 38.635 1.14 ;
+            RECT 38.985 0.88 39.145 1.685 ;
+            RECT 39.495 0.44 39.655 1.14 ;
+            RECT 40.005 0.88 40.165 1.685 ;
+            RECT 40.515 0.44 40.675 1.14 ;
+            RECT 41.025 0.88 41.185 1.685 ;
+            RECT 41.535 0.44 41.695 1.14 ;
+            RECT 42.045 0.88 42.205 1.685 ;
+            RECT 42.555 0.44 42.715 1.14 ;
+            RECT 36.945 1.475 42.205 1.685 ;
+            RECT 36.435 0.44 42.715 0.65 ;
         LAYER Metal2 ;
-            RECT 30.14 4.055 30.34 6.125 ;
-            RECT 4.7 3.215 4.9 5.605 ;
-            RECT 23.42 5.315 23.62 6.125 ;
-            RECT 16.7 4.345 16.9 4.765 ;
-            RECT 21.5 1.435 21.7 4.765 ;
-            RECT 12.38 1.435 12.58 3.505 ;
-            RECT 7.58 5.57 7.78 6.29 ;
-            RECT 27.74 4.345 27.94 6.025 ;
+            RECT 29.66 4.055 29.86 6.125 ;
+            RECT 22.94 2.375 23.14 6.125 ;
+            RECT 25.82 2.375 26.02 3.215 ;
+            RECT 27.74 2.375 27.94 3.215 ;
+            RECT 29.18 1.435 29.38 2.665 ;
+            RECT 12.38 1.435 12.58 4.765 ;
+            RECT 27.26 4.345 27.46 4.765 ;
+            RECT 13.34 5.57 13.54 6.29 ;
+            RECT 29.18 4.345 29.38 6.025 ;
             RECT 0.86 5.57 1.06 6.29 ;
-            RECT 1.34 2.375 1.54 6.025 ;
-            RECT 17.18 2.375 17.38 3.505 ;
-            RECT 6.62 1.435 6.82 7.285 ;
-            RECT 8.06 6.57 8.26 7.29 ;
+            RECT 1.34 3.215 1.54 6.025 ;
+            RECT 2.78 1.435 2.98 7.285 ;
             RECT 1.34 0.275 1.54 1.825 ;
             RECT 0.86 2.795 1.06 5.3 ;
             RECT 2.3 2.795 2.5 5.3 ;
-            RECT 21.02 4.895 21.22 6.125 ;
-            RECT 31.1 0.275 31.3 5.185 ;
-            RECT 12.86 0.275 13.06 6.125 ;
-            RECT 21.98 0.27 22.18 0.99 ;
-            RECT 19.58 1.27 19.78 1.99 ;
-            RECT 29.18 1.535 29.38 7.285 ;
-            RECT 30.62 6.57 30.82 7.29 ;
-            RECT 6.14 5.73 6.34 6.45 ;
-            RECT 14.78 6.155 14.98 7.285 ;
-            RECT 28.7 1.11 28.9 1.83 ;
-            RECT 37.82 0.275 38.02 1.405 ;
+            RECT 21.02 1.115 21.22 6.125 ;
+            RECT 30.14 0.275 30.34 1.405 ;
+            RECT 12.38 5.315 12.58 6.125 ;
+            RECT 12.86 0.275 13.06 5.605 ;
+            RECT 19.58 1.435 19.78 5.605 ;
+            RECT 28.7 5.315 28.9 7.285 ;
+            RECT 30.14 6.57 30.34 7.29 ;
+            RECT 6.14 5.735 6.34 6.865 ;
+            RECT 14.3 6.57 14.5 7.29 ;
+            RECT 27.74 0.695 27.94 1.825 ;
+            RECT 36.86 0.27 37.06 0.99 ;
             RECT 1.82 3.635 2.02 5.3 ;
-            RECT 28.7 3.215 28.9 6.125 ;
-            RECT 35.9 1.435 36.1 3.505 ;
+            RECT 28.22 1.535 28.42 6.125 ;
+            RECT 31.58 1.435 31.78 3.215 ;
             RECT 3.26 4.735 3.46 5.46 ;
-            RECT 7.1 4.895 7.3 7.285 ;
-            RECT 29.66 5.735 29.86 7.285 ;
-            RECT 35.42 5.57 35.62 6.29 ;
-            RECT 38.3 4.345 38.5 6.025 ;
-            RECT 39.74 1.435 39.94 6.025 ;
+            RECT 21.98 4.895 22.18 7.285 ;
+            RECT 31.1 4.345 31.3 7.285 ;
+            RECT 37.34 1.435 37.54 5.605 ;
         LAYER Metal3 ;
-            RECT 5.615 4.1 30.385 4.3 ;
-            RECT 4.655 3.26 5.425 3.46 ;
-            RECT 4.655 5.36 23.665 5.56 ;
-            RECT 16.655 4.52 21.745 4.72 ;
-            RECT 12.335 3.26 16.465 3.46 ;
-            RECT 7.535 5.78 27.985 5.98 ;
-            RECT 1.295 2.42 17.425 2.62 ;
-            RECT 17.135 3.26 27.505 3.46 ;
+            RECT 26.255 4.1 29.905 4.3 ;
+            RECT 22.895 2.42 26.065 2.62 ;
+            RECT 27.695 2.42 29.425 2.62 ;
+            RECT 12.335 4.52 27.505 4.72 ;
+            RECT 13.295 5.78 29.425 5.98 ;
+            RECT 1.295 3.26 28.945 3.46 ;
             RECT 0.815 5.78 1.585 5.98 ;
-            RECT 6.575 6.62 8.305 6.82 ;
-            RECT 20.975 4.94 31.345 5.14 ;
-            RECT 12.815 0.74 22.225 0.94 ;
-            RECT 19.535 1.58 29.425 1.78 ;
-            RECT 29.135 6.62 30.865 6.82 ;
-            RECT 6.095 6.2 15.025 6.4 ;
-            RECT 28.655 1.16 38.065 1.36 ;
-            RECT 28.655 3.26 39.025 3.46 ;
-            RECT 1.775 3.68 28.945 3.88 ;
-            RECT 3.215 4.94 7.345 5.14 ;
-            RECT 29.615 5.78 39.985 5.98 ;
-            RECT 7.055 7.04 29.905 7.24 ;
+            RECT 20.975 1.16 30.385 1.36 ;
+            RECT 12.335 5.36 13.105 5.56 ;
+            RECT 19.535 5.36 28.945 5.56 ;
+            RECT 28.655 6.62 30.385 6.82 ;
+            RECT 6.095 6.62 14.545 6.82 ;
+            RECT 27.695 0.74 37.105 0.94 ;
+            RECT 28.175 1.58 31.825 1.78 ;
+            RECT 1.775 3.68 28.465 3.88 ;
+            RECT 3.215 4.94 22.225 5.14 ;
+            RECT 31.055 5.36 37.585 5.56 ;
+            RECT 21.935 7.04 31.345 7.24 ;
     END
 END mcml_ao21_x1
 END LIBRARY

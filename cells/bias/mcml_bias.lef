@@ -43,7 +43,7 @@ MACRO mcml_bias
                 RECT 32.165 0 32.325 0.76 ;
                 RECT 41.285 0 41.445 0.86 ;
                 RECT 44.645 0 44.805 0.86 ;
-                RECT 111.695 0.835 112.13 1.045 ;
+                RECT 111.63 0.835 112.065 1.045 ;
             LAYER Metal2 ;
                 RECT 111.74 0.695 111.94 2.245 ;
         END
@@ -128,8 +128,8 @@ MACRO mcml_bias
                 RECT 103.545 4.33 103.705 5.26 ;
                 RECT 105.925 3.78 106.085 4.59 ;
                 RECT 32.145 5.05 103.705 5.26 ;
-                RECT 44.36 6.515 44.795 6.725 ;
-                RECT 109.64 6.515 110.075 6.725 ;
+                RECT 44.355 6.515 44.79 6.725 ;
+                RECT 109.635 6.515 110.07 6.725 ;
             LAYER Metal2 ;
                 RECT 0.86 3.635 1.06 6.125 ;
                 RECT 4.7 5.57 4.9 6.29 ;
@@ -294,7 +294,7 @@ MACRO mcml_bias
             RECT 37.925 6.37 38.085 7.12 ;
             RECT 40.305 5.875 40.465 6.63 ;
             RECT 40.305 5.875 40.945 6.085 ;
-            RECT 37.775 6.91 38.205 7.12 ;
+            RECT 37.715 6.91 38.145 7.12 ;
             RECT 43.055 1.475 43.485 1.685 ;
             RECT 43.665 0.6 43.825 1.685 ;
             RECT 43.665 1.475 44.305 1.685 ;
@@ -302,28 +302,28 @@ MACRO mcml_bias
             RECT 41.285 6.37 41.445 7.12 ;
             RECT 43.665 5.875 43.825 6.63 ;
             RECT 43.665 5.875 44.305 6.085 ;
-            RECT 41.135 6.91 41.565 7.12 ;
+            RECT 41.075 6.91 41.505 7.12 ;
             RECT 46.415 1.475 46.845 1.685 ;
             RECT 47.025 0.6 47.185 1.685 ;
             RECT 47.025 1.475 47.665 1.685 ;
             RECT 31.535 5.05 31.965 5.26 ;
-            RECT 59.375 6.515 59.81 6.725 ;
-            RECT 47.72 0.835 48.155 1.045 ;
-            RECT 62.735 0.835 63.17 1.045 ;
-            RECT 60.68 6.515 61.115 6.725 ;
-            RECT 75.695 6.515 76.13 6.725 ;
-            RECT 64.04 0.835 64.475 1.045 ;
-            RECT 79.055 0.835 79.49 1.045 ;
-            RECT 77 6.515 77.435 6.725 ;
-            RECT 92.015 6.515 92.45 6.725 ;
-            RECT 80.36 0.835 80.795 1.045 ;
-            RECT 95.375 0.835 95.81 1.045 ;
-            RECT 93.32 6.515 93.755 6.725 ;
-            RECT 108.335 6.515 108.77 6.725 ;
-            RECT 96.68 0.835 97.115 1.045 ;
-            RECT 124.655 6.515 125.09 6.725 ;
-            RECT 113 0.835 113.435 1.045 ;
-            RECT 128.015 0.835 128.45 1.045 ;
+            RECT 59.31 6.515 59.745 6.725 ;
+            RECT 47.715 0.835 48.15 1.045 ;
+            RECT 62.67 0.835 63.105 1.045 ;
+            RECT 60.675 6.515 61.11 6.725 ;
+            RECT 75.63 6.515 76.065 6.725 ;
+            RECT 64.035 0.835 64.47 1.045 ;
+            RECT 78.99 0.835 79.425 1.045 ;
+            RECT 76.995 6.515 77.43 6.725 ;
+            RECT 91.95 6.515 92.385 6.725 ;
+            RECT 80.355 0.835 80.79 1.045 ;
+            RECT 95.31 0.835 95.745 1.045 ;
+            RECT 93.315 6.515 93.75 6.725 ;
+            RECT 108.27 6.515 108.705 6.725 ;
+            RECT 96.675 0.835 97.11 1.045 ;
+            RECT 124.59 6.515 125.025 6.725 ;
+            RECT 112.995 0.835 113.43 1.045 ;
+            RECT 127.95 0.835 128.385 1.045 ;
         LAYER Metal2 ;
             RECT 1.34 0.275 1.54 1.825 ;
             RECT 6.14 4.735 6.34 5.46 ;

@@ -8,7 +8,7 @@ MACRO mcml_dff_x4
     CLASS CORE  ;
     FOREIGN mcml_dff_x4 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 159.84 BY 7.56 ;
+    SIZE 155.52 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN D_P
@@ -16,7 +16,7 @@ MACRO mcml_dff_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 7.1 3.215 7.3 4.345 ;
+                RECT 74.3 3.215 74.5 4.345 ;
         END
     END D_P
     PIN D_N
@@ -24,7 +24,7 @@ MACRO mcml_dff_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 7.58 3.215 7.78 4.345 ;
+                RECT 74.78 3.215 74.98 4.345 ;
         END
     END D_N
     PIN CK_P
@@ -32,7 +32,7 @@ MACRO mcml_dff_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 116.06 3.215 116.26 4.345 ;
+                RECT 75.74 3.215 75.94 4.345 ;
         END
     END CK_P
     PIN CK_N
@@ -40,7 +40,7 @@ MACRO mcml_dff_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 116.54 3.215 116.74 4.345 ;
+                RECT 76.22 3.215 76.42 4.345 ;
         END
     END CK_N
     PIN Q_P
@@ -48,7 +48,7 @@ MACRO mcml_dff_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 117.5 3.215 117.7 4.345 ;
+                RECT 119.42 3.215 119.62 4.345 ;
         END
     END Q_P
     PIN Q_N
@@ -56,7 +56,7 @@ MACRO mcml_dff_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 118.46 3.215 118.66 4.345 ;
+                RECT 120.38 3.215 120.58 4.345 ;
         END
     END Q_N
     PIN VSS
@@ -65,14 +65,14 @@ MACRO mcml_dff_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.22 159.84 0.22 ;
-                RECT 0 7.34 159.84 7.78 ;
-                RECT 0.09 1.865 159.75 2.075 ;
+                RECT 0 -0.22 155.52 0.22 ;
+                RECT 0 7.34 155.52 7.78 ;
+                RECT 0.09 1.865 155.43 2.075 ;
                 RECT 0.09 0 0.3 2.075 ;
-                RECT 159.54 0 159.75 2.075 ;
-                RECT 0.09 5.485 159.75 5.695 ;
+                RECT 155.22 0 155.43 2.075 ;
+                RECT 0.09 5.485 155.43 5.695 ;
                 RECT 0.09 5.59 0.3 7.665 ;
-                RECT 159.54 5.59 159.75 7.665 ;
+                RECT 155.22 5.59 155.43 7.665 ;
                 RECT 0.525 0 0.685 0.86 ;
                 RECT 3.285 0 3.445 0.86 ;
                 RECT 6.045 0 6.205 0.86 ;
@@ -115,7 +115,7 @@ MACRO mcml_dff_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 3.56 159.84 4 ;
+                RECT 0 3.56 155.52 4 ;
                 RECT 0.865 3.78 1.025 4.64 ;
                 RECT 1.985 3.78 2.145 4.64 ;
                 RECT 3.105 3.78 3.265 4.64 ;
@@ -136,7 +136,7 @@ MACRO mcml_dff_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 159.84 0.52 ;
+                RECT 0 0.32 155.52 0.52 ;
         END
     END VN
     PIN VP
@@ -145,7 +145,7 @@ MACRO mcml_dff_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 2.84 159.84 3.04 ;
+                RECT 0 2.84 155.52 3.04 ;
         END
     END VP
     OBS
@@ -186,506 +186,491 @@ MACRO mcml_dff_x4
             RECT 85.665 0.6 85.825 1.685 ;
             RECT 88.425 0.6 88.585 1.685 ;
             RECT 47.025 1.475 88.585 1.685 ;
-            RECT 90.575 1.475 91.005 1.685 ;
-            RECT 90.675 0.44 90.835 1.115 ;
-            RECT 91.185 0.855 91.345 1.685 ;
-            RECT 91.695 0.44 91.855 1.115 ;
-            RECT 92.205 0.855 92.365 1.685 ;
-            RECT 92.715 0.44 92.875 1.115 ;
-            RECT 93.225 0.855 93.385 1.685 ;
-            RECT 93.735 0.44 93.895 1.115 ;
-            RECT 94.245 0.855 94.405 1.685 ;
-            RECT 94.755 0.44 94.915 1.115 ;
-            RECT 95.265 0.855 95.425 1.685 ;
-            RECT 95.775 0.44 95.935 1.115 ;
-            RECT 96.285 0.855 96.445 1.685 ;
-            RECT 96.795 0.44 96.955 1.115 ;
-            RECT 97.305 0.855 97.465 1.685 ;
-            RECT 97.815 0.44 97.975 1.115 ;
-            RECT 98.325 0.855 98.485 1.685 ;
-            RECT 98.835 0.44 98.995 1.115 ;
-            RECT 99.345 0.855 99.505 1.685 ;
-            RECT 99.855 0.44 100.015 1.115 ;
-            RECT 100.365 0.855 100.525 1.685 ;
-            RECT 100.875 0.44 101.035 1.115 ;
-            RECT 101.385 0.855 101.545 1.685 ;
-            RECT 101.895 0.44 102.055 1.115 ;
-            RECT 102.405 0.855 102.565 1.685 ;
-            RECT 102.915 0.44 103.075 1.115 ;
-            RECT 103.425 0.855 103.585 1.685 ;
-            RECT 103.935 0.44 104.095 1.115 ;
-            RECT 104.445 0.855 104.605 1.685 ;
-            RECT 104.955 0.44 105.115 1.115 ;
-            RECT 105.465 0.855 105.625 1.685 ;
-            RECT 105.975 0.44 106.135 1.115 ;
-            RECT 106.485 0.855 106.645 1.685 ;
-            RECT 106.995 0.44 107.155 1.115 ;
-            RECT 91.185 1.475 106.645 1.685 ;
-            RECT 90.675 0.44 107.155 0.65 ;
-            RECT 107.855 1.475 108.285 1.685 ;
-            RECT 107.955 0.44 108.115 1.115 ;
-            RECT 108.465 0.855 108.625 1.685 ;
-            RECT 108.975 0.44 109.135 1.115 ;
-            RECT 109.485 0.855 109.645 1.685 ;
-            RECT 109.995 0.44 110.155 1.115 ;
-            RECT 110.505 0.855 110.665 1.685 ;
-            RECT 111.015 0.44 111.175 1.115 ;
-            RECT 111.525 0.855 111.685 1.685 ;
-            RECT 112.035 0.44 112.195 1.115 ;
-            RECT 112.545 0.855 112.705 1.685 ;
-            RECT 113.055 0.44 113.215 1.115 ;
-            RECT 113.565 0.855 113.725 1.685 ;
-            RECT 114.075 0.44 114.235 1.115 ;
-            RECT 114.585 0.855 114.745 1.685 ;
-            RECT 115.095 0.44 115.255 1.115 ;
-            RECT 115.605 0.855 115.765 1.685 ;
-            RECT 116.115 0.44 116.275 1.115 ;
-            RECT 116.625 0.855 116.785 1.685 ;
-            RECT 117.135 0.44 117.295 1.115 ;
-            RECT 117.645 0.855 117.805 1.685 ;
-            RECT 118.155 0.44 118.315 1.115 ;
-            RECT 118.665 0.855 118.825 1.685 ;
-            RECT 119.175 0.44 119.335 1.115 ;
-            RECT 119.685 0.855 119.845 1.685 ;
-            RECT 120.195 0.44 120.355 1.115 ;
-            RECT 120.705 0.855 120.865 1.685 ;
-            RECT 121.215 0.44 121.375 1.115 ;
-            RECT 121.725 0.855 121.885 1.685 ;
-            RECT 122.235 0.44 122.395 1.115 ;
-            RECT 122.745 0.855 122.905 1.685 ;
-            RECT 123.255 0.44 123.415 1.115 ;
-            RECT 123.765 0.855 123.925 1.685 ;
-            RECT 124.275 0.44 124.435 1.115 ;
-            RECT 108.465 1.475 123.925 1.685 ;
-            RECT 107.955 0.44 124.435 0.65 ;
-            RECT 125.135 1.475 125.565 1.685 ;
-            RECT 125.235 0.44 125.395 1.115 ;
-            RECT 125.745 0.855 125.905 1.685 ;
-            RECT 126.255 0.44 126.415 1.115 ;
-            RECT 126.765 0.855 126.925 1.685 ;
-            RECT 127.275 0.44 127.435 1.115 ;
-            RECT 127.785 0.855 127.945 1.685 ;
-            RECT 128.295 0.44 128.455 1.115 ;
-            RECT 128.805 0.855 128.965 1.685 ;
-            RECT 129.315 0.44 129.475 1.115 ;
-            RECT 129.825 0.855 129.985 1.685 ;
-            RECT 130.335 0.44 130.495 1.115 ;
-            RECT 130.845 0.855 131.005 1.685 ;
-            RECT 131.355 0.44 131.515 1.115 ;
-            RECT 131.865 0.855 132.025 1.685 ;
-            RECT 132.375 0.44 132.535 1.115 ;
-            RECT 132.885 0.855 133.045 1.685 ;
-            RECT 133.395 0.44 133.555 1.115 ;
-            RECT 133.905 0.855 134.065 1.685 ;
-            RECT 134.415 0.44 134.575 1.115 ;
-            RECT 134.925 0.855 135.085 1.685 ;
-            RECT 135.435 0.44 135.595 1.115 ;
-            RECT 135.945 0.855 136.105 1.685 ;
-            RECT 136.455 0.44 136.615 1.115 ;
-            RECT 136.965 0.855 137.125 1.685 ;
-            RECT 137.475 0.44 137.635 1.115 ;
-            RECT 137.985 0.855 138.145 1.685 ;
-            RECT 138.495 0.44 138.655 1.115 ;
-            RECT 139.005 0.855 139.165 1.685 ;
-            RECT 139.515 0.44 139.675 1.115 ;
-            RECT 140.025 0.855 140.185 1.685 ;
-            RECT 140.535 0.44 140.695 1.115 ;
-            RECT 141.045 0.855 141.205 1.685 ;
-            RECT 141.555 0.44 141.715 1.115 ;
-            RECT 125.745 1.475 141.205 1.685 ;
-            RECT 125.235 0.44 141.715 0.65 ;
-            RECT 142.415 1.475 142.845 1.685 ;
-            RECT 142.515 0.44 142.675 1.115 ;
-            RECT 143.025 0.855 143.185 1.685 ;
-            RECT 143.535 0.44 143.695 1.115 ;
-            RECT 144.045 0.855 144.205 1.685 ;
-            RECT 144.555 0.44 144.715 1.115 ;
-            RECT 145.065 0.855 145.225 1.685 ;
-            RECT 145.575 0.44 145.735 1.115 ;
-            RECT 146.085 0.855 146.245 1.685 ;
-            RECT 146.595 0.44 146.755 1.115 ;
-            RECT 147.105 0.855 147.265 1.685 ;
-            RECT 147.615 0.44 147.775 1.115 ;
-            RECT 148.125 0.855 148.285 1.685 ;
-            RECT 148.635 0.44 148.795 1.115 ;
-            RECT 149.145 0.855 149.305 1.685 ;
-            RECT 149.655 0.44 149.815 1.115 ;
-            RECT 150.165 0.855 150.325 1.685 ;
-            RECT 150.675 0.44 150.835 1.115 ;
-            RECT 151.185 0.855 151.345 1.685 ;
-            RECT 151.695 0.44 151.855 1.115 ;
-            RECT 152.205 0.855 152.365 1.685 ;
-            RECT 152.715 0.44 152.875 1.115 ;
-            RECT 153.225 0.855 153.385 1.685 ;
-            RECT 153.735 0.44 153.895 1.115 ;
-            RECT 154.245 0.855 154.405 1.685 ;
-            RECT 154.755 0.44 154.915 1.115 ;
-            RECT 155.265 0.855 155.425 1.685 ;
-            RECT 155.775 0.44 155.935 1.115 ;
-            RECT 156.285 0.855 156.445 1.685 ;
-            RECT 156.795 0.44 156.955 1.115 ;
-            RECT 157.305 0.855 157.465 1.685 ;
-            RECT 157.815 0.44 157.975 1.115 ;
-            RECT 158.325 0.855 158.485 1.685 ;
-            RECT 158.835 0.44 158.995 1.115 ;
-            RECT 143.025 1.475 158.485 1.685 ;
-            RECT 142.515 0.44 158.995 0.65 ;
             RECT 0.815 5.875 1.245 6.085 ;
-            RECT 0.915 6.415 1.075 7.12 ;
-            RECT 1.425 5.875 1.585 6.675 ;
-            RECT 1.935 6.415 2.095 7.12 ;
-            RECT 2.445 5.875 2.605 6.675 ;
-            RECT 2.955 6.415 3.115 7.12 ;
-            RECT 3.465 5.875 3.625 6.675 ;
-            RECT 3.975 6.415 4.135 7.12 ;
-            RECT 4.485 5.875 4.645 6.675 ;
-            RECT 4.995 6.415 5.155 7.12 ;
-            RECT 5.505 5.875 5.665 6.675 ;
-            RECT 6.015 6.415 6.175 7.12 ;
-            RECT 6.525 5.875 6.685 6.675 ;
-            RECT 7.035 6.415 7.195 7.12 ;
-            RECT 7.545 5.875 7.705 6.675 ;
-            RECT 8.055 6.415 8.215 7.12 ;
-            RECT 8.565 5.875 8.725 6.675 ;
-            RECT 9.075 6.415 9.235 7.12 ;
-            RECT 9.585 5.875 9.745 6.675 ;
-            RECT 10.095 6.415 10.255 7.12 ;
-            RECT 10.605 5.875 10.765 6.675 ;
-            RECT 11.115 6.415 11.275 7.12 ;
-            RECT 11.625 5.875 11.785 6.675 ;
-            RECT 12.135 6.415 12.295 7.12 ;
-            RECT 12.645 5.875 12.805 6.675 ;
-            RECT 13.155 6.415 13.315 7.12 ;
-            RECT 1.425 5.875 12.805 6.085 ;
-            RECT 0.915 6.91 13.315 7.12 ;
+            RECT 33.795 5.875 34.225 6.085 ;
+            RECT 0.915 6.445 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.705 ;
+            RECT 1.935 6.445 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.705 ;
+            RECT 2.955 6.445 3.115 7.12 ;
+            RECT 3.465 5.875 3.625 6.705 ;
+            RECT 3.975 6.445 4.135 7.12 ;
+            RECT 4.485 5.875 4.645 6.705 ;
+            RECT 4.995 6.445 5.155 7.12 ;
+            RECT 5.505 5.875 5.665 6.705 ;
+            RECT 6.015 6.445 6.175 7.12 ;
+            RECT 6.525 5.875 6.685 6.705 ;
+            RECT 7.035 6.445 7.195 7.12 ;
+            RECT 7.545 5.875 7.705 6.705 ;
+            RECT 8.055 6.445 8.215 7.12 ;
+            RECT 8.565 5.875 8.725 6.705 ;
+            RECT 9.075 6.445 9.235 7.12 ;
+            RECT 9.585 5.875 9.745 6.705 ;
+            RECT 10.095 6.445 10.255 7.12 ;
+            RECT 10.605 5.875 10.765 6.705 ;
+            RECT 11.115 6.445 11.275 7.12 ;
+            RECT 11.625 5.875 11.785 6.705 ;
+            RECT 12.135 6.445 12.295 7.12 ;
+            RECT 12.645 5.875 12.805 6.705 ;
+            RECT 13.155 6.445 13.315 7.12 ;
+            RECT 13.665 5.875 13.825 6.705 ;
+            RECT 14.175 6.445 14.335 7.12 ;
+            RECT 14.685 5.875 14.845 6.705 ;
+            RECT 15.195 6.445 15.355 7.12 ;
+            RECT 15.705 5.875 15.865 6.705 ;
+            RECT 16.215 6.445 16.375 7.12 ;
+            RECT 16.725 5.875 16.885 6.705 ;
+            RECT 17.235 6.445 17.395 7.12 ;
+            RECT 17.745 5.875 17.905 6.705 ;
+            RECT 18.255 6.445 18.415 7.12 ;
+            RECT 18.765 5.875 18.925 6.705 ;
+            RECT 19.275 6.445 19.435 7.12 ;
+            RECT 19.785 5.875 19.945 6.705 ;
+            RECT 20.295 6.445 20.455 7.12 ;
+            RECT 20.805 5.875 20.965 6.705 ;
+            RECT 21.315 6.445 21.475 7.12 ;
+            RECT 21.825 5.875 21.985 6.705 ;
+            RECT 22.335 6.445 22.495 7.12 ;
+            RECT 22.845 5.875 23.005 6.705 ;
+            RECT 23.355 6.445 23.515 7.12 ;
+            RECT 23.865 5.875 24.025 6.705 ;
+            RECT 24.375 6.445 24.535 7.12 ;
+            RECT 24.885 5.875 25.045 6.705 ;
+            RECT 25.395 6.445 25.555 7.12 ;
+            RECT 25.905 5.875 26.065 6.705 ;
+            RECT 26.415 6.445 26.575 7.12 ;
+            RECT 26.925 5.875 27.085 6.705 ;
+            RECT 27.435 6.445 27.595 7.12 ;
+            RECT 27.945 5.875 28.105 6.705 ;
+            RECT 28.455 6.445 28.615 7.12 ;
+            RECT 28.965 5.875 29.125 6.705 ;
+            RECT 29.475 6.445 29.635 7.12 ;
+            RECT 29.985 5.875 30.145 6.705 ;
+            RECT 30.495 6.445 30.655 7.12 ;
+            RECT 31.005 5.875 31.165 6.705 ;
+            RECT 31.515 6.445 31.675 7.12 ;
+            RECT 32.025 5.875 32.185 6.705 ;
+            RECT 32.535 6.445 32.695 7.12 ;
+            RECT 33.045 5.875 33.205 6.705 ;
+            RECT 33.555 6.445 33.715 7.12 ;
+            RECT 1.425 5.875 16.885 6.085 ;
+            RECT 17.745 5.875 33.205 6.085 ;
+            RECT 0.915 6.91 33.715 7.12 ;
+            RECT 34.415 5.875 34.845 6.085 ;
+            RECT 67.395 5.875 67.825 6.085 ;
+            RECT 34.515 6.445 34.675 7.12 ;
+            RECT 35.025 5.875 35.185 6.705 ;
+            RECT 35.535 6.445 35.695 7.12 ;
+            RECT 36.045 5.875 36.205 6.705 ;
+            RECT 36.555 6.445 36.715 7.12 ;
+            RECT 37.065 5.875 37.225 6.705 ;
+            RECT 37.575 6.445 37.735 7.12 ;
+            RECT 38.085 5.875 38.245 6.705 ;
+            RECT 38.595 6.445 38.755 7.12 ;
+            RECT 39.105 5.875 39.265 6.705 ;
+            RECT 39.615 6.445 39.775 7.12 ;
+            RECT 40.125 5.875 40.285 6.705 ;
+            RECT 40.635 6.445 40.795 7.12 ;
+            RECT 41.145 5.875 41.305 6.705 ;
+            RECT 41.655 6.445 41.815 7.12 ;
+            RECT 42.165 5.875 42.325 6.705 ;
+            RECT 42.675 6.445 42.835 7.12 ;
+            RECT 43.185 5.875 43.345 6.705 ;
+            RECT 43.695 6.445 43.855 7.12 ;
+            RECT 44.205 5.875 44.365 6.705 ;
+            RECT 44.715 6.445 44.875 7.12 ;
+            RECT 45.225 5.875 45.385 6.705 ;
+            RECT 45.735 6.445 45.895 7.12 ;
+            RECT 46.245 5.875 46.405 6.705 ;
+            RECT 46.755 6.445 46.915 7.12 ;
+            RECT 47.265 5.875 47.425 6.705 ;
+            RECT 47.775 6.445 47.935 7.12 ;
+            RECT 48.285 5.875 48.445 6.705 ;
+            RECT 48.795 6.445 48.955 7.12 ;
+            RECT 49.305 5.875 49.465 6.705 ;
+            RECT 49.815 6.445 49.975 7.12 ;
+            RECT 50.325 5.875 50.485 6.705 ;
+            RECT 50.835 6.445 50.995 7.12 ;
+            RECT 51.345 5.875 51.505 6.705 ;
+            RECT 51.855 6.445 52.015 7.12 ;
+            RECT 52.365 5.875 52.525 6.705 ;
+            RECT 52.875 6.445 53.035 7.12 ;
+            RECT 53.385 5.875 53.545 6.705 ;
+            RECT 53.895 6.445 54.055 7.12 ;
+            RECT 54.405 5.875 54.565 6.705 ;
+            RECT 54.915 6.445 55.075 7.12 ;
+            RECT 55.425 5.875 55.585 6.705 ;
+            RECT 55.935 6.445 56.095 7.12 ;
+            RECT 56.445 5.875 56.605 6.705 ;
+            RECT 56.955 6.445 57.115 7.12 ;
+            RECT 57.465 5.875 57.625 6.705 ;
+            RECT 57.975 6.445 58.135 7.12 ;
+            RECT 58.485 5.875 58.645 6.705 ;
+            RECT 58.995 6.445 59.155 7.12 ;
+            RECT 59.505 5.875 59.665 6.705 ;
+            RECT 60.015 6.445 60.175 7.12 ;
+            RECT 60.525 5.875 60.685 6.705 ;
+            RECT 61.035 6.445 61.195 7.12 ;
+            RECT 61.545 5.875 61.705 6.705 ;
+            RECT 62.055 6.445 62.215 7.12 ;
+            RECT 62.565 5.875 62.725 6.705 ;
+            RECT 63.075 6.445 63.235 7.12 ;
+            RECT 63.585 5.875 63.745 6.705 ;
+            RECT 64.095 6.445 64.255 7.12 ;
+            RECT 64.605 5.875 64.765 6.705 ;
+            RECT 65.115 6.445 65.275 7.12 ;
+            RECT 65.625 5.875 65.785 6.705 ;
+            RECT 66.135 6.445 66.295 7.12 ;
+            RECT 66.645 5.875 66.805 6.705 ;
+            RECT 67.155 6.445 67.315 7.12 ;
+            RECT 35.025 5.875 50.485 6.085 ;
+            RECT 51.345 5.875 66.805 6.085 ;
+            RECT 34.515 6.91 67.315 7.12 ;
+            RECT 68.015 5.875 68.445 6.085 ;
+            RECT 68.115 6.415 68.275 7.12 ;
+            RECT 68.625 5.875 68.785 6.675 ;
+            RECT 69.135 6.415 69.295 7.12 ;
+            RECT 69.645 5.875 69.805 6.675 ;
+            RECT 70.155 6.415 70.315 7.12 ;
+            RECT 70.665 5.875 70.825 6.675 ;
+            RECT 71.175 6.415 71.335 7.12 ;
+            RECT 71.685 5.875 71.845 6.675 ;
+            RECT 72.195 6.415 72.355 7.12 ;
+            RECT 72.705 5.875 72.865 6.675 ;
+            RECT 73.215 6.415 73.375 7.12 ;
+            RECT 73.725 5.875 73.885 6.675 ;
+            RECT 74.235 6.415 74.395 7.12 ;
+            RECT 74.745 5.875 74.905 6.675 ;
+            RECT 75.255 6.415 75.415 7.12 ;
+            RECT 75.765 5.875 75.925 6.675 ;
+            RECT 76.275 6.415 76.435 7.12 ;
+            RECT 76.785 5.875 76.945 6.675 ;
+            RECT 77.295 6.415 77.455 7.12 ;
+            RECT 77.805 5.875 77.965 6.675 ;
+            RECT 78.315 6.415 78.475 7.12 ;
+            RECT 78.825 5.875 78.985 6.675 ;
+            RECT 79.335 6.415 79.495 7.12 ;
+            RECT 79.845 5.875 80.005 6.675 ;
+            RECT 80.355 6.415 80.515 7.12 ;
+            RECT 68.625 5.875 80.005 6.085 ;
+            RECT 68.115 6.91 80.515 7.12 ;
             RECT 0.815 5.05 1.245 5.26 ;
             RECT 1.425 4.38 1.585 5.26 ;
             RECT 2.545 4.38 2.705 5.26 ;
             RECT 1.425 5.05 2.705 5.26 ;
-            RECT 13.775 5.875 14.205 6.085 ;
-            RECT 13.875 6.415 14.035 7.12 ;
-            RECT 14.385 5.875 14.545 6.675 ;
-            RECT 14.895 6.415 15.055 7.12 ;
-            RECT 15.405 5.875 15.565 6.675 ;
-            RECT 15.915 6.415 16.075 7.12 ;
-            RECT 16.425 5.875 16.585 6.675 ;
-            RECT 16.935 6.415 17.095 7.12 ;
-            RECT 17.445 5.875 17.605 6.675 ;
-            RECT 17.955 6.415 18.115 7.12 ;
-            RECT 18.465 5.875 18.625 6.675 ;
-            RECT 18.975 6.415 19.135 7.12 ;
-            RECT 19.485 5.875 19.645 6.675 ;
-            RECT 19.995 6.415 20.155 7.12 ;
-            RECT 20.505 5.875 20.665 6.675 ;
-            RECT 21.015 6.415 21.175 7.12 ;
-            RECT 21.525 5.875 21.685 6.675 ;
-            RECT 22.035 6.415 22.195 7.12 ;
-            RECT 22.545 5.875 22.705 6.675 ;
-            RECT 23.055 6.415 23.215 7.12 ;
-            RECT 23.565 5.875 23.725 6.675 ;
-            RECT 24.075 6.415 24.235 7.12 ;
-            RECT 24.585 5.875 24.745 6.675 ;
-            RECT 25.095 6.415 25.255 7.12 ;
-            RECT 25.605 5.875 25.765 6.675 ;
-            RECT 26.115 6.415 26.275 7.12 ;
-            RECT 14.385 5.875 25.765 6.085 ;
-            RECT 13.875 6.91 26.275 7.12 ;
+            RECT 80.975 5.875 81.405 6.085 ;
+            RECT 81.075 6.415 81.235 7.12 ;
+            RECT 81.585 5.875 81.745 6.675 ;
+            RECT 82.095 6.415 82.255 7.12 ;
+            RECT 82.605 5.875 82.765 6.675 ;
+            RECT 83.115 6.415 83.275 7.12 ;
+            RECT 83.625 5.875 83.785 6.675 ;
+            RECT 84.135 6.415 84.295 7.12 ;
+            RECT 84.645 5.875 84.805 6.675 ;
+            RECT 85.155 6.415 85.315 7.12 ;
+            RECT 85.665 5.875 85.825 6.675 ;
+            RECT 86.175 6.415 86.335 7.12 ;
+            RECT 86.685 5.875 86.845 6.675 ;
+            RECT 87.195 6.415 87.355 7.12 ;
+            RECT 87.705 5.875 87.865 6.675 ;
+            RECT 88.215 6.415 88.375 7.12 ;
+            RECT 88.725 5.875 88.885 6.675 ;
+            RECT 89.235 6.415 89.395 7.12 ;
+            RECT 89.745 5.875 89.905 6.675 ;
+            RECT 90.255 6.415 90.415 7.12 ;
+            RECT 90.765 5.875 90.925 6.675 ;
+            RECT 91.275 6.415 91.435 7.12 ;
+            RECT 91.785 5.875 91.945 6.675 ;
+            RECT 92.295 6.415 92.455 7.12 ;
+            RECT 92.805 5.875 92.965 6.675 ;
+            RECT 93.315 6.415 93.475 7.12 ;
+            RECT 81.585 5.875 92.965 6.085 ;
+            RECT 81.075 6.91 93.475 7.12 ;
             RECT 3.695 5.05 4.125 5.26 ;
             RECT 4.305 4.38 4.465 5.26 ;
             RECT 5.425 4.38 5.585 5.26 ;
             RECT 4.305 5.05 5.585 5.26 ;
-            RECT 26.735 5.875 27.165 6.085 ;
-            RECT 27.075 6.445 27.235 7.12 ;
-            RECT 27.585 5.875 27.745 6.705 ;
-            RECT 28.095 6.445 28.255 7.12 ;
-            RECT 28.605 5.875 28.765 6.705 ;
-            RECT 29.115 6.445 29.275 7.12 ;
-            RECT 29.625 5.875 29.785 6.705 ;
-            RECT 30.135 6.445 30.295 7.12 ;
-            RECT 30.645 5.875 30.805 6.705 ;
-            RECT 31.155 6.445 31.315 7.12 ;
-            RECT 31.665 5.875 31.825 6.705 ;
-            RECT 32.175 6.445 32.335 7.12 ;
-            RECT 32.685 5.875 32.845 6.705 ;
-            RECT 33.195 6.445 33.355 7.12 ;
-            RECT 33.705 5.875 33.865 6.705 ;
-            RECT 34.215 6.445 34.375 7.12 ;
-            RECT 34.725 5.875 34.885 6.705 ;
-            RECT 35.235 6.445 35.395 7.12 ;
-            RECT 35.745 5.875 35.905 6.705 ;
-            RECT 36.255 6.445 36.415 7.12 ;
-            RECT 36.765 5.875 36.925 6.705 ;
-            RECT 37.275 6.445 37.435 7.12 ;
-            RECT 37.785 5.875 37.945 6.705 ;
-            RECT 38.295 6.445 38.455 7.12 ;
-            RECT 38.805 5.875 38.965 6.705 ;
-            RECT 39.315 6.445 39.475 7.12 ;
-            RECT 39.825 5.875 39.985 6.705 ;
-            RECT 40.335 6.445 40.495 7.12 ;
-            RECT 40.845 5.875 41.005 6.705 ;
-            RECT 41.355 6.445 41.515 7.12 ;
-            RECT 41.865 5.875 42.025 6.705 ;
-            RECT 42.375 6.445 42.535 7.12 ;
-            RECT 42.885 5.875 43.045 6.705 ;
-            RECT 43.395 6.445 43.555 7.12 ;
-            RECT 27.585 5.875 43.045 6.085 ;
-            RECT 27.075 6.91 43.555 7.12 ;
-            RECT 44.015 5.875 44.445 6.085 ;
-            RECT 44.355 6.445 44.515 7.12 ;
-            RECT 44.865 5.875 45.025 6.705 ;
-            RECT 45.375 6.445 45.535 7.12 ;
-            RECT 45.885 5.875 46.045 6.705 ;
-            RECT 46.395 6.445 46.555 7.12 ;
-            RECT 46.905 5.875 47.065 6.705 ;
-            RECT 47.415 6.445 47.575 7.12 ;
-            RECT 47.925 5.875 48.085 6.705 ;
-            RECT 48.435 6.445 48.595 7.12 ;
-            RECT 48.945 5.875 49.105 6.705 ;
-            RECT 49.455 6.445 49.615 7.12 ;
-            RECT 49.965 5.875 50.125 6.705 ;
-            RECT 50.475 6.445 50.635 7.12 ;
-            RECT 50.985 5.875 51.145 6.705 ;
-            RECT 51.495 6.445 51.655 7.12 ;
-            RECT 52.005 5.875 52.165 6.705 ;
-            RECT 52.515 6.445 52.675 7.12 ;
-            RECT 53.025 5.875 53.185 6.705 ;
-            RECT 53.535 6.445 53.695 7.12 ;
-            RECT 54.045 5.875 54.205 6.705 ;
-            RECT 54.555 6.445 54.715 7.12 ;
-            RECT 55.065 5.875 55.225 6.705 ;
-            RECT 55.575 6.445 55.735 7.12 ;
-            RECT 56.085 5.875 56.245 6.705 ;
-            RECT 56.595 6.445 56.755 7.12 ;
-            RECT 57.105 5.875 57.265 6.705 ;
-            RECT 57.615 6.445 57.775 7.12 ;
-            RECT 58.125 5.875 58.285 6.705 ;
-            RECT 58.635 6.445 58.795 7.12 ;
-            RECT 59.145 5.875 59.305 6.705 ;
-            RECT 59.655 6.445 59.815 7.12 ;
-            RECT 60.165 5.875 60.325 6.705 ;
-            RECT 60.675 6.445 60.835 7.12 ;
-            RECT 44.865 5.875 60.325 6.085 ;
-            RECT 44.355 6.91 60.835 7.12 ;
-            RECT 61.295 5.875 61.725 6.085 ;
-            RECT 61.395 6.415 61.555 7.12 ;
-            RECT 61.905 5.875 62.065 6.675 ;
-            RECT 62.415 6.415 62.575 7.12 ;
-            RECT 62.925 5.875 63.085 6.675 ;
-            RECT 63.435 6.415 63.595 7.12 ;
-            RECT 63.945 5.875 64.105 6.675 ;
-            RECT 64.455 6.415 64.615 7.12 ;
-            RECT 64.965 5.875 65.125 6.675 ;
-            RECT 65.475 6.415 65.635 7.12 ;
-            RECT 65.985 5.875 66.145 6.675 ;
-            RECT 66.495 6.415 66.655 7.12 ;
-            RECT 67.005 5.875 67.165 6.675 ;
-            RECT 67.515 6.415 67.675 7.12 ;
-            RECT 68.025 5.875 68.185 6.675 ;
-            RECT 68.535 6.415 68.695 7.12 ;
-            RECT 69.045 5.875 69.205 6.675 ;
-            RECT 69.555 6.415 69.715 7.12 ;
-            RECT 70.065 5.875 70.225 6.675 ;
-            RECT 70.575 6.415 70.735 7.12 ;
-            RECT 71.085 5.875 71.245 6.675 ;
-            RECT 71.595 6.415 71.755 7.12 ;
-            RECT 72.105 5.875 72.265 6.675 ;
-            RECT 72.615 6.415 72.775 7.12 ;
-            RECT 73.125 5.875 73.285 6.675 ;
-            RECT 73.635 6.415 73.795 7.12 ;
-            RECT 61.905 5.875 73.285 6.085 ;
-            RECT 61.395 6.91 73.795 7.12 ;
+            RECT 90.095 1.475 90.525 1.685 ;
+            RECT 123.555 1.475 123.985 1.685 ;
+            RECT 90.435 0.44 90.595 1.115 ;
+            RECT 90.945 0.855 91.105 1.685 ;
+            RECT 91.455 0.44 91.615 1.115 ;
+            RECT 91.965 0.855 92.125 1.685 ;
+            RECT 92.475 0.44 92.635 1.115 ;
+            RECT 92.985 0.855 93.145 1.685 ;
+            RECT 93.495 0.44 93.655 1.115 ;
+            RECT 94.005 0.855 94.165 1.685 ;
+            RECT 94.515 0.44 94.675 1.115 ;
+            RECT 95.025 0.855 95.185 1.685 ;
+            RECT 95.535 0.44 95.695 1.115 ;
+            RECT 96.045 0.855 96.205 1.685 ;
+            RECT 96.555 0.44 96.715 1.115 ;
+            RECT 97.065 0.855 97.225 1.685 ;
+            RECT 97.575 0.44 97.735 1.115 ;
+            RECT 98.085 0.855 98.245 1.685 ;
+            RECT 98.595 0.44 98.755 1.115 ;
+            RECT 99.105 0.855 99.265 1.685 ;
+            RECT 99.615 0.44 99.775 1.115 ;
+            RECT 100.125 0.855 100.285 1.685 ;
+            RECT 100.635 0.44 100.795 1.115 ;
+            RECT 101.145 0.855 101.305 1.685 ;
+            RECT 101.655 0.44 101.815 1.115 ;
+            RECT 102.165 0.855 102.325 1.685 ;
+            RECT 102.675 0.44 102.835 1.115 ;
+            RECT 103.185 0.855 103.345 1.685 ;
+            RECT 103.695 0.44 103.855 1.115 ;
+            RECT 104.205 0.855 104.365 1.685 ;
+            RECT 104.715 0.44 104.875 1.115 ;
+            RECT 105.225 0.855 105.385 1.685 ;
+            RECT 105.735 0.44 105.895 1.115 ;
+            RECT 106.245 0.855 106.405 1.685 ;
+            RECT 106.755 0.44 106.915 1.115 ;
+            RECT 107.265 0.855 107.425 1.685 ;
+            RECT 107.775 0.44 107.935 1.115 ;
+            RECT 108.285 0.855 108.445 1.685 ;
+            RECT 108.795 0.44 108.955 1.115 ;
+            RECT 109.305 0.855 109.465 1.685 ;
+            RECT 109.815 0.44 109.975 1.115 ;
+            RECT 110.325 0.855 110.485 1.685 ;
+            RECT 110.835 0.44 110.995 1.115 ;
+            RECT 111.345 0.855 111.505 1.685 ;
+            RECT 111.855 0.44 112.015 1.115 ;
+            RECT 112.365 0.855 112.525 1.685 ;
+            RECT 112.875 0.44 113.035 1.115 ;
+            RECT 113.385 0.855 113.545 1.685 ;
+            RECT 113.895 0.44 114.055 1.115 ;
+            RECT 114.405 0.855 114.565 1.685 ;
+            RECT 114.915 0.44 115.075 1.115 ;
+            RECT 115.425 0.855 115.585 1.685 ;
+            RECT 115.935 0.44 116.095 1.115 ;
+            RECT 116.445 0.855 116.605 1.685 ;
+            RECT 116.955 0.44 117.115 1.115 ;
+            RECT 117.465 0.855 117.625 1.685 ;
+            RECT 117.975 0.44 118.135 1.115 ;
+            RECT 118.485 0.855 118.645 1.685 ;
+            RECT 118.995 0.44 119.155 1.115 ;
+            RECT 119.505 0.855 119.665 1.685 ;
+            RECT 120.015 0.44 120.175 1.115 ;
+            RECT 120.525 0.855 120.685 1.685 ;
+            RECT 121.035 0.44 121.195 1.115 ;
+            RECT 121.545 0.855 121.705 1.685 ;
+            RECT 122.055 0.44 122.215 1.115 ;
+            RECT 122.565 0.855 122.725 1.685 ;
+            RECT 123.075 0.44 123.235 1.115 ;
+            RECT 90.945 1.475 106.405 1.685 ;
+            RECT 107.265 1.475 122.725 1.685 ;
+            RECT 90.435 0.44 123.235 0.65 ;
+            RECT 93.935 5.875 94.365 6.085 ;
+            RECT 94.035 6.415 94.195 7.12 ;
+            RECT 94.545 5.875 94.705 6.675 ;
+            RECT 95.055 6.415 95.215 7.12 ;
+            RECT 95.565 5.875 95.725 6.675 ;
+            RECT 96.075 6.415 96.235 7.12 ;
+            RECT 96.585 5.875 96.745 6.675 ;
+            RECT 97.095 6.415 97.255 7.12 ;
+            RECT 97.605 5.875 97.765 6.675 ;
+            RECT 98.115 6.415 98.275 7.12 ;
+            RECT 98.625 5.875 98.785 6.675 ;
+            RECT 99.135 6.415 99.295 7.12 ;
+            RECT 99.645 5.875 99.805 6.675 ;
+            RECT 100.155 6.415 100.315 7.12 ;
+            RECT 100.665 5.875 100.825 6.675 ;
+            RECT 101.175 6.415 101.335 7.12 ;
+            RECT 101.685 5.875 101.845 6.675 ;
+            RECT 102.195 6.415 102.355 7.12 ;
+            RECT 102.705 5.875 102.865 6.675 ;
+            RECT 103.215 6.415 103.375 7.12 ;
+            RECT 103.725 5.875 103.885 6.675 ;
+            RECT 104.235 6.415 104.395 7.12 ;
+            RECT 104.745 5.875 104.905 6.675 ;
+            RECT 105.255 6.415 105.415 7.12 ;
+            RECT 105.765 5.875 105.925 6.675 ;
+            RECT 106.275 6.415 106.435 7.12 ;
+            RECT 94.545 5.875 105.925 6.085 ;
+            RECT 94.035 6.91 106.435 7.12 ;
             RECT 6.575 5.05 7.005 5.26 ;
             RECT 7.185 4.38 7.345 5.26 ;
             RECT 8.305 4.38 8.465 5.26 ;
             RECT 7.185 5.05 8.465 5.26 ;
-            RECT 74.255 5.875 74.685 6.085 ;
-            RECT 74.355 6.415 74.515 7.12 ;
-            RECT 74.865 5.875 75.025 6.675 ;
-            RECT 75.375 6.415 75.535 7.12 ;
-            RECT 75.885 5.875 76.045 6.675 ;
-            RECT 76.395 6.415 76.555 7.12 ;
-            RECT 76.905 5.875 77.065 6.675 ;
-            RECT 77.415 6.415 77.575 7.12 ;
-            RECT 77.925 5.875 78.085 6.675 ;
-            RECT 78.435 6.415 78.595 7.12 ;
-            RECT 78.945 5.875 79.105 6.675 ;
-            RECT 79.455 6.415 79.615 7.12 ;
-            RECT 79.965 5.875 80.125 6.675 ;
-            RECT 80.475 6.415 80.635 7.12 ;
-            RECT 80.985 5.875 81.145 6.675 ;
-            RECT 81.495 6.415 81.655 7.12 ;
-            RECT 82.005 5.875 82.165 6.675 ;
-            RECT 82.515 6.415 82.675 7.12 ;
-            RECT 83.025 5.875 83.185 6.675 ;
-            RECT 83.535 6.415 83.695 7.12 ;
-            RECT 84.045 5.875 84.205 6.675 ;
-            RECT 84.555 6.415 84.715 7.12 ;
-            RECT 85.065 5.875 85.225 6.675 ;
-            RECT 85.575 6.415 85.735 7.12 ;
-            RECT 86.085 5.875 86.245 6.675 ;
-            RECT 86.595 6.415 86.755 7.12 ;
-            RECT 74.865 5.875 86.245 6.085 ;
-            RECT 74.355 6.91 86.755 7.12 ;
+            RECT 106.895 5.875 107.325 6.085 ;
+            RECT 106.995 6.415 107.155 7.12 ;
+            RECT 107.505 5.875 107.665 6.675 ;
+            RECT 108.015 6.415 108.175 7.12 ;
+            RECT 108.525 5.875 108.685 6.675 ;
+            RECT 109.035 6.415 109.195 7.12 ;
+            RECT 109.545 5.875 109.705 6.675 ;
+            RECT 110.055 6.415 110.215 7.12 ;
+            RECT 110.565 5.875 110.725 6.675 ;
+            RECT 111.075 6.415 111.235 7.12 ;
+            RECT 111.585 5.875 111.745 6.675 ;
+            RECT 112.095 6.415 112.255 7.12 ;
+            RECT 112.605 5.875 112.765 6.675 ;
+            RECT 113.115 6.415 113.275 7.12 ;
+            RECT 113.625 5.875 113.785 6.675 ;
+            RECT 114.135 6.415 114.295 7.12 ;
+            RECT 114.645 5.875 114.805 6.675 ;
+            RECT 115.155 6.415 115.315 7.12 ;
+            RECT 115.665 5.875 115.825 6.675 ;
+            RECT 116.175 6.415 116.335 7.12 ;
+            RECT 116.685 5.875 116.845 6.675 ;
+            RECT 117.195 6.415 117.355 7.12 ;
+            RECT 117.705 5.875 117.865 6.675 ;
+            RECT 118.215 6.415 118.375 7.12 ;
+            RECT 118.725 5.875 118.885 6.675 ;
+            RECT 119.235 6.415 119.395 7.12 ;
+            RECT 107.505 5.875 118.885 6.085 ;
+            RECT 106.995 6.91 119.395 7.12 ;
             RECT 9.455 5.05 9.885 5.26 ;
             RECT 10.065 4.38 10.225 5.26 ;
             RECT 11.185 4.38 11.345 5.26 ;
             RECT 10.065 5.05 11.345 5.26 ;
-            RECT 87.215 5.875 87.645 6.085 ;
-            RECT 87.555 6.445 87.715 7.12 ;
-            RECT 88.065 5.875 88.225 6.705 ;
-            RECT 88.575 6.445 88.735 7.12 ;
-            RECT 89.085 5.875 89.245 6.705 ;
-            RECT 89.595 6.445 89.755 7.12 ;
-            RECT 90.105 5.875 90.265 6.705 ;
-            RECT 90.615 6.445 90.775 7.12 ;
-            RECT 91.125 5.875 91.285 6.705 ;
-            RECT 91.635 6.445 91.795 7.12 ;
-            RECT 92.145 5.875 92.305 6.705 ;
-            RECT 92.655 6.445 92.815 7.12 ;
-            RECT 93.165 5.875 93.325 6.705 ;
-            RECT 93.675 6.445 93.835 7.12 ;
-            RECT 94.185 5.875 94.345 6.705 ;
-            RECT 94.695 6.445 94.855 7.12 ;
-            RECT 95.205 5.875 95.365 6.705 ;
-            RECT 95.715 6.445 95.875 7.12 ;
-            RECT 96.225 5.875 96.385 6.705 ;
-            RECT 96.735 6.445 96.895 7.12 ;
-            RECT 97.245 5.875 97.405 6.705 ;
-            RECT 97.755 6.445 97.915 7.12 ;
-            RECT 98.265 5.875 98.425 6.705 ;
-            RECT 98.775 6.445 98.935 7.12 ;
-            RECT 99.285 5.875 99.445 6.705 ;
-            RECT 99.795 6.445 99.955 7.12 ;
-            RECT 100.305 5.875 100.465 6.705 ;
-            RECT 100.815 6.445 100.975 7.12 ;
-            RECT 101.325 5.875 101.485 6.705 ;
-            RECT 101.835 6.445 101.995 7.12 ;
-            RECT 102.345 5.875 102.505 6.705 ;
-            RECT 102.855 6.445 103.015 7.12 ;
-            RECT 103.365 5.875 103.525 6.705 ;
-            RECT 103.875 6.445 104.035 7.12 ;
-            RECT 88.065 5.875 103.525 6.085 ;
-            RECT 87.555 6.91 104.035 7.12 ;
-            RECT 104.495 5.875 104.925 6.085 ;
-            RECT 104.835 6.445 104.995 7.12 ;
-            RECT 105.345 5.875 105.505 6.705 ;
-            RECT 105.855 6.445 106.015 7.12 ;
-            RECT 106.365 5.875 106.525 6.705 ;
-            RECT 106.875 6.445 107.035 7.12 ;
-            RECT 107.385 5.875 107.545 6.705 ;
-            RECT 107.895 6.445 108.055 7.12 ;
-            RECT 108.405 5.875 108.565 6.705 ;
-            RECT 108.915 6.445 109.075 7.12 ;
-            RECT 109.425 5.875 109.585 6.705 ;
-            RECT 109.935 6.445 110.095 7.12 ;
-            RECT 110.445 5.875 110.605 6.705 ;
-            RECT 110.955 6.445 111.115 7.12 ;
-            RECT 111.465 5.875 111.625 6.705 ;
-            RECT 111.975 6.445 112.135 7.12 ;
-            RECT 112.485 5.875 112.645 6.705 ;
-            RECT 112.995 6.445 113.155 7.12 ;
-            RECT 113.505 5.875 113.665 6.705 ;
-            RECT 114.015 6.445 114.175 7.12 ;
-            RECT 114.525 5.875 114.685 6.705 ;
-            RECT 115.035 6.445 115.195 7.12 ;
-            RECT 115.545 5.875 115.705 6.705 ;
-            RECT 116.055 6.445 116.215 7.12 ;
-            RECT 116.565 5.875 116.725 6.705 ;
-            RECT 117.075 6.445 117.235 7.12 ;
-            RECT 117.585 5.875 117.745 6.705 ;
-            RECT 118.095 6.445 118.255 7.12 ;
-            RECT 118.605 5.875 118.765 6.705 ;
-            RECT 119.115 6.445 119.275 7.12 ;
-            RECT 119.625 5.875 119.785 6.705 ;
-            RECT 120.135 6.445 120.295 7.12 ;
-            RECT 120.645 5.875 120.805 6.705 ;
-            RECT 121.155 6.445 121.315 7.12 ;
-            RECT 105.345 5.875 120.805 6.085 ;
-            RECT 104.835 6.91 121.315 7.12 ;
+            RECT 119.855 5.875 120.285 6.085 ;
+            RECT 153.315 5.875 153.745 6.085 ;
+            RECT 120.195 6.445 120.355 7.12 ;
+            RECT 120.705 5.875 120.865 6.705 ;
+            RECT 121.215 6.445 121.375 7.12 ;
+            RECT 121.725 5.875 121.885 6.705 ;
+            RECT 122.235 6.445 122.395 7.12 ;
+            RECT 122.745 5.875 122.905 6.705 ;
+            RECT 123.255 6.445 123.415 7.12 ;
+            RECT 123.765 5.875 123.925 6.705 ;
+            RECT 124.275 6.445 124.435 7.12 ;
+            RECT 124.785 5.875 124.945 6.705 ;
+            RECT 125.295 6.445 125.455 7.12 ;
+            RECT 125.805 5.875 125.965 6.705 ;
+            RECT 126.315 6.445 126.475 7.12 ;
+            RECT 126.825 5.875 126.985 6.705 ;
+            RECT 127.335 6.445 127.495 7.12 ;
+            RECT 127.845 5.875 128.005 6.705 ;
+            RECT 128.355 6.445 128.515 7.12 ;
+            RECT 128.865 5.875 129.025 6.705 ;
+            RECT 129.375 6.445 129.535 7.12 ;
+            RECT 129.885 5.875 130.045 6.705 ;
+            RECT 130.395 6.445 130.555 7.12 ;
+            RECT 130.905 5.875 131.065 6.705 ;
+            RECT 131.415 6.445 131.575 7.12 ;
+            RECT 131.925 5.875 132.085 6.705 ;
+            RECT 132.435 6.445 132.595 7.12 ;
+            RECT 132.945 5.875 133.105 6.705 ;
+            RECT 133.455 6.445 133.615 7.12 ;
+            RECT 133.965 5.875 134.125 6.705 ;
+            RECT 134.475 6.445 134.635 7.12 ;
+            RECT 134.985 5.875 135.145 6.705 ;
+            RECT 135.495 6.445 135.655 7.12 ;
+            RECT 136.005 5.875 136.165 6.705 ;
+            RECT 136.515 6.445 136.675 7.12 ;
+            RECT 137.025 5.875 137.185 6.705 ;
+            RECT 137.535 6.445 137.695 7.12 ;
+            RECT 138.045 5.875 138.205 6.705 ;
+            RECT 138.555 6.445 138.715 7.12 ;
+            RECT 139.065 5.875 139.225 6.705 ;
+            RECT 139.575 6.445 139.735 7.12 ;
+            RECT 140.085 5.875 140.245 6.705 ;
+            RECT 140.595 6.445 140.755 7.12 ;
+            RECT 141.105 5.875 141.265 6.705 ;
+            RECT 141.615 6.445 141.775 7.12 ;
+            RECT 142.125 5.875 142.285 6.705 ;
+            RECT 142.635 6.445 142.795 7.12 ;
+            RECT 143.145 5.875 143.305 6.705 ;
+            RECT 143.655 6.445 143.815 7.12 ;
+            RECT 144.165 5.875 144.325 6.705 ;
+            RECT 144.675 6.445 144.835 7.12 ;
+            RECT 145.185 5.875 145.345 6.705 ;
+            RECT 145.695 6.445 145.855 7.12 ;
+            RECT 146.205 5.875 146.365 6.705 ;
+            RECT 146.715 6.445 146.875 7.12 ;
+            RECT 147.225 5.875 147.385 6.705 ;
+            RECT 147.735 6.445 147.895 7.12 ;
+            RECT 148.245 5.875 148.405 6.705 ;
+            RECT 148.755 6.445 148.915 7.12 ;
+            RECT 149.265 5.875 149.425 6.705 ;
+            RECT 149.775 6.445 149.935 7.12 ;
+            RECT 150.285 5.875 150.445 6.705 ;
+            RECT 150.795 6.445 150.955 7.12 ;
+            RECT 151.305 5.875 151.465 6.705 ;
+            RECT 151.815 6.445 151.975 7.12 ;
+            RECT 152.325 5.875 152.485 6.705 ;
+            RECT 152.835 6.445 152.995 7.12 ;
+            RECT 120.705 5.875 136.165 6.085 ;
+            RECT 137.025 5.875 152.485 6.085 ;
+            RECT 120.195 6.91 152.995 7.12 ;
         LAYER Metal2 ;
-            RECT 107.9 1.435 108.1 3.505 ;
-            RECT 142.46 1.435 142.66 3.505 ;
-            RECT 90.62 1.435 90.82 4.765 ;
-            RECT 106.94 0.695 107.14 4.765 ;
-            RECT 116.06 4.345 116.26 4.765 ;
-            RECT 125.18 0.695 125.38 1.825 ;
-            RECT 13.82 4.055 14.02 6.125 ;
-            RECT 0.86 5.57 1.06 6.29 ;
-            RECT 2.78 1.955 2.98 6.025 ;
-            RECT 7.1 1.955 7.3 3.215 ;
-            RECT 43.1 5.315 43.3 7.285 ;
-            RECT 60.38 5.315 60.58 7.285 ;
-            RECT 91.58 1.435 91.78 5.605 ;
-            RECT 103.58 6.57 103.78 7.29 ;
-            RECT 120.86 6.57 121.06 7.29 ;
-            RECT 143.42 1.435 143.62 7.285 ;
-            RECT 2.3 4.895 2.5 6.445 ;
-            RECT 12.38 4.475 12.58 6.445 ;
-            RECT 42.62 4.475 42.82 6.125 ;
-            RECT 44.06 5.57 44.26 6.29 ;
-            RECT 74.3 4.475 74.5 6.125 ;
-            RECT 5.18 3.215 5.38 5.3 ;
-            RECT 25.34 5.57 25.54 6.29 ;
-            RECT 26.78 5.735 26.98 7.285 ;
-            RECT 45.02 5.735 45.22 7.285 ;
-            RECT 61.34 5.735 61.54 7.285 ;
-            RECT 75.26 3.215 75.46 7.285 ;
+            RECT 33.98 5.57 34.18 6.29 ;
+            RECT 67.58 5.57 67.78 6.29 ;
+            RECT 76.22 4.345 76.42 6.025 ;
+            RECT 0.86 5.73 1.06 6.45 ;
+            RECT 34.46 5.315 34.66 6.445 ;
+            RECT 75.74 4.345 75.94 5.605 ;
+            RECT 81.02 4.055 81.22 6.125 ;
+            RECT 68.06 5.73 68.26 6.45 ;
+            RECT 74.3 4.345 74.5 6.445 ;
+            RECT 16.22 1.955 16.42 6.125 ;
+            RECT 90.62 0.275 90.82 2.245 ;
+            RECT 66.14 2.375 66.34 6.125 ;
+            RECT 121.34 2.375 121.54 7.285 ;
+            RECT 2.3 3.215 2.5 5.3 ;
+            RECT 79.58 3.215 79.78 6.125 ;
+            RECT 105.98 1.435 106.18 3.505 ;
+            RECT 106.94 3.215 107.14 6.125 ;
+            RECT 123.74 1.435 123.94 3.505 ;
+            RECT 5.18 4.735 5.38 5.46 ;
+            RECT 33.5 4.895 33.7 7.285 ;
+            RECT 90.14 0.695 90.34 1.825 ;
+            RECT 92.54 5.57 92.74 6.29 ;
+            RECT 93.98 5.735 94.18 7.285 ;
+            RECT 107.42 0.695 107.62 1.825 ;
+            RECT 119.42 5.315 119.62 7.285 ;
+            RECT 124.7 0.695 124.9 5.605 ;
             RECT 8.06 3.635 8.26 5.3 ;
-            RECT 72.86 3.635 73.06 6.125 ;
-            RECT 103.1 5.57 103.3 6.29 ;
-            RECT 104.54 1.955 104.74 6.125 ;
-            RECT 118.46 1.955 118.66 3.215 ;
+            RECT 105.5 1.955 105.7 6.125 ;
+            RECT 120.38 1.955 120.58 3.215 ;
+            RECT 120.38 4.345 120.58 4.765 ;
+            RECT 120.86 4.475 121.06 6.125 ;
+            RECT 153.5 4.475 153.7 6.125 ;
             RECT 10.94 4.895 11.14 6.865 ;
-            RECT 85.82 5.735 86.02 6.865 ;
-            RECT 87.26 5.735 87.46 7.285 ;
-            RECT 117.5 4.345 117.7 7.285 ;
-            RECT 43.1 1.11 43.3 1.83 ;
-            RECT 106.46 0.275 106.66 1.405 ;
-            RECT 108.38 0.275 108.58 1.405 ;
-            RECT 88.22 1.27 88.42 1.99 ;
-            RECT 141.02 0.275 141.22 1.825 ;
-            RECT 142.94 0.27 143.14 0.99 ;
+            RECT 118.46 3.635 118.66 6.125 ;
+            RECT 119.9 5.735 120.1 6.865 ;
+            RECT 120.38 6.57 120.58 7.29 ;
+            RECT 137.18 5.735 137.38 7.285 ;
+            RECT 2.78 1.435 2.98 7.285 ;
+            RECT 47.42 1.435 47.62 7.285 ;
             RECT 1.34 0.275 1.54 1.825 ;
             RECT 46.46 0.275 46.66 1.825 ;
             RECT 0.86 2.795 1.06 5.3 ;
             RECT 3.74 2.795 3.94 5.3 ;
             RECT 6.62 2.795 6.82 5.3 ;
             RECT 9.5 2.795 9.7 5.3 ;
-            RECT 12.86 6.715 13.06 7.44 ;
-            RECT 14.3 2.375 14.5 7.285 ;
-            RECT 108.86 1.435 109.06 2.665 ;
-            RECT 73.34 6.155 73.54 7.285 ;
-            RECT 74.78 6.155 74.98 7.285 ;
-            RECT 126.14 1.435 126.34 6.445 ;
+            RECT 32.54 4.475 32.74 6.125 ;
+            RECT 80.06 4.475 80.26 7.285 ;
+            RECT 81.5 6.155 81.7 7.285 ;
+            RECT 49.82 4.895 50.02 6.125 ;
+            RECT 105.98 4.895 106.18 7.285 ;
+            RECT 107.42 6.155 107.62 7.285 ;
         LAYER Metal3 ;
-            RECT 107.855 3.26 142.705 3.46 ;
-            RECT 106.895 0.74 125.425 0.94 ;
-            RECT 90.575 4.52 116.305 4.72 ;
-            RECT 7.535 4.1 14.065 4.3 ;
-            RECT 2.735 2 7.345 2.2 ;
-            RECT 0.815 5.78 3.025 5.98 ;
-            RECT 43.055 5.36 91.825 5.56 ;
-            RECT 103.535 6.62 121.105 6.82 ;
-            RECT 120.815 7.04 143.665 7.24 ;
-            RECT 12.335 4.52 74.545 4.72 ;
-            RECT 42.575 5.78 44.305 5.98 ;
-            RECT 2.255 6.2 12.625 6.4 ;
-            RECT 5.135 3.26 75.505 3.46 ;
-            RECT 25.295 5.78 27.025 5.98 ;
-            RECT 26.735 7.04 75.505 7.24 ;
-            RECT 104.495 2 118.705 2.2 ;
-            RECT 8.015 3.68 73.105 3.88 ;
-            RECT 72.815 4.1 104.785 4.3 ;
-            RECT 103.055 5.78 104.785 5.98 ;
-            RECT 85.775 5.78 87.505 5.98 ;
-            RECT 10.895 6.62 86.065 6.82 ;
-            RECT 87.215 7.04 117.745 7.24 ;
-            RECT 43.055 1.16 108.625 1.36 ;
-            RECT 140.975 0.74 143.185 0.94 ;
-            RECT 88.175 1.58 141.265 1.78 ;
-            RECT 14.255 2.42 109.105 2.62 ;
-            RECT 12.815 7.04 14.545 7.24 ;
-            RECT 73.295 6.2 126.385 6.4 ;
+            RECT 33.935 5.78 76.465 5.98 ;
+            RECT 34.415 5.36 75.985 5.56 ;
+            RECT 0.815 6.2 34.705 6.4 ;
+            RECT 74.735 4.1 81.265 4.3 ;
+            RECT 68.015 6.2 74.545 6.4 ;
+            RECT 16.175 2 90.865 2.2 ;
+            RECT 66.095 2.42 121.585 2.62 ;
+            RECT 2.255 3.26 123.985 3.46 ;
+            RECT 90.095 0.74 124.945 0.94 ;
+            RECT 5.135 4.94 33.745 5.14 ;
+            RECT 119.375 5.36 124.945 5.56 ;
+            RECT 92.495 5.78 94.225 5.98 ;
+            RECT 33.455 7.04 119.665 7.24 ;
+            RECT 105.455 2 120.625 2.2 ;
+            RECT 8.015 3.68 105.745 3.88 ;
+            RECT 120.335 4.52 153.745 4.72 ;
+            RECT 118.415 3.68 119.665 3.88 ;
+            RECT 118.415 5.78 120.145 5.98 ;
+            RECT 10.895 6.62 120.625 6.82 ;
+            RECT 120.335 7.04 137.425 7.24 ;
+            RECT 32.495 4.52 80.305 4.72 ;
+            RECT 80.015 6.2 81.745 6.4 ;
+            RECT 49.775 4.94 106.225 5.14 ;
+            RECT 105.935 6.2 107.665 6.4 ;
     END
 END mcml_dff_x4
 END LIBRARY

@@ -128,6 +128,7 @@ MACRO mcml_dlat_x2
             RECT 21.225 0.6 21.385 1.685 ;
             RECT 1.905 1.475 21.385 1.685 ;
             RECT 0.815 5.875 1.245 6.085 ;
+            RECT 17.475 5.875 17.905 6.085 ;
             RECT 0.915 6.445 1.075 7.12 ;
             RECT 1.425 5.875 1.585 6.705 ;
             RECT 1.935 6.445 2.095 7.12 ;
@@ -145,67 +146,65 @@ MACRO mcml_dlat_x2
             RECT 8.055 6.445 8.215 7.12 ;
             RECT 8.565 5.875 8.725 6.705 ;
             RECT 9.075 6.445 9.235 7.12 ;
+            RECT 9.585 5.875 9.745 6.705 ;
+            RECT 10.095 6.445 10.255 7.12 ;
+            RECT 10.605 5.875 10.765 6.705 ;
+            RECT 11.115 6.445 11.275 7.12 ;
+            RECT 11.625 5.875 11.785 6.705 ;
+            RECT 12.135 6.445 12.295 7.12 ;
+            RECT 12.645 5.875 12.805 6.705 ;
+            RECT 13.155 6.445 13.315 7.12 ;
+            RECT 13.665 5.875 13.825 6.705 ;
+            RECT 14.175 6.445 14.335 7.12 ;
+            RECT 14.685 5.875 14.845 6.705 ;
+            RECT 15.195 6.445 15.355 7.12 ;
+            RECT 15.705 5.875 15.865 6.705 ;
+            RECT 16.215 6.445 16.375 7.12 ;
+            RECT 16.725 5.875 16.885 6.705 ;
+            RECT 17.235 6.445 17.395 7.12 ;
             RECT 1.425 5.875 8.725 6.085 ;
-            RECT 0.915 6.91 9.235 7.12 ;
-            RECT 9.935 5.875 10.365 6.085 ;
-            RECT 10.035 6.445 10.195 7.12 ;
-            RECT 10.545 5.875 10.705 6.705 ;
-            RECT 11.055 6.445 11.215 7.12 ;
-            RECT 11.565 5.875 11.725 6.705 ;
-            RECT 12.075 6.445 12.235 7.12 ;
-            RECT 12.585 5.875 12.745 6.705 ;
-            RECT 13.095 6.445 13.255 7.12 ;
-            RECT 13.605 5.875 13.765 6.705 ;
-            RECT 14.115 6.445 14.275 7.12 ;
-            RECT 14.625 5.875 14.785 6.705 ;
-            RECT 15.135 6.445 15.295 7.12 ;
-            RECT 15.645 5.875 15.805 6.705 ;
-            RECT 16.155 6.445 16.315 7.12 ;
-            RECT 16.665 5.875 16.825 6.705 ;
-            RECT 17.175 6.445 17.335 7.12 ;
-            RECT 17.685 5.875 17.845 6.705 ;
-            RECT 18.195 6.445 18.355 7.12 ;
-            RECT 10.545 5.875 17.845 6.085 ;
-            RECT 10.035 6.91 18.355 7.12 ;
-            RECT 19.055 5.875 19.485 6.085 ;
-            RECT 19.155 6.415 19.315 7.12 ;
-            RECT 19.665 5.875 19.825 6.675 ;
-            RECT 20.175 6.415 20.335 7.12 ;
-            RECT 20.685 5.875 20.845 6.675 ;
-            RECT 21.195 6.415 21.355 7.12 ;
-            RECT 21.705 5.875 21.865 6.675 ;
-            RECT 22.215 6.415 22.375 7.12 ;
-            RECT 22.725 5.875 22.885 6.675 ;
-            RECT 23.235 6.415 23.395 7.12 ;
-            RECT 23.745 5.875 23.905 6.675 ;
-            RECT 24.255 6.415 24.415 7.12 ;
-            RECT 24.765 5.875 24.925 6.675 ;
-            RECT 25.275 6.415 25.435 7.12 ;
-            RECT 19.665 5.875 24.925 6.085 ;
-            RECT 19.155 6.91 25.435 7.12 ;
+            RECT 9.585 5.875 16.885 6.085 ;
+            RECT 0.915 6.91 17.395 7.12 ;
+            RECT 18.095 5.875 18.525 6.085 ;
+            RECT 18.195 6.415 18.355 7.12 ;
+            RECT 18.705 5.875 18.865 6.675 ;
+            RECT 19.215 6.415 19.375 7.12 ;
+            RECT 19.725 5.875 19.885 6.675 ;
+            RECT 20.235 6.415 20.395 7.12 ;
+            RECT 20.745 5.875 20.905 6.675 ;
+            RECT 21.255 6.415 21.415 7.12 ;
+            RECT 21.765 5.875 21.925 6.675 ;
+            RECT 22.275 6.415 22.435 7.12 ;
+            RECT 22.785 5.875 22.945 6.675 ;
+            RECT 23.295 6.415 23.455 7.12 ;
+            RECT 23.805 5.875 23.965 6.675 ;
+            RECT 24.315 6.415 24.475 7.12 ;
+            RECT 18.705 5.875 23.965 6.085 ;
+            RECT 18.195 6.91 24.475 7.12 ;
             RECT 0.815 5.05 1.245 5.26 ;
             RECT 1.425 4.38 1.585 5.26 ;
             RECT 1.425 5.05 2.065 5.26 ;
-            RECT 25.775 5.875 26.205 6.085 ;
-            RECT 25.875 6.415 26.035 7.12 ;
-            RECT 26.385 5.875 26.545 6.675 ;
-            RECT 26.895 6.415 27.055 7.12 ;
-            RECT 27.405 5.875 27.565 6.675 ;
-            RECT 27.915 6.415 28.075 7.12 ;
-            RECT 28.425 5.875 28.585 6.675 ;
-            RECT 28.935 6.415 29.095 7.12 ;
-            RECT 29.445 5.875 29.605 6.675 ;
-            RECT 29.955 6.415 30.115 7.12 ;
-            RECT 30.465 5.875 30.625 6.675 ;
-            RECT 30.975 6.415 31.135 7.12 ;
-            RECT 31.485 5.875 31.645 6.675 ;
-            RECT 31.995 6.415 32.155 7.12 ;
-            RECT 26.385 5.875 31.645 6.085 ;
-            RECT 25.875 6.91 32.155 7.12 ;
+            RECT 24.815 5.875 25.245 6.085 ;
+            RECT 24.915 6.415 25.075 7.12 ;
+            RECT 25.425 5.875 25.585 6.675 ;
+            RECT 25.935 6.415 26.095 7.12 ;
+            RECT 26.445 5.875 26.605 6.675 ;
+            RECT 26.955 6.415 27.115 7.12 ;
+            RECT 27.465 5.875 27.625 6.675 ;
+            RECT 27.975 6.415 28.135 7.12 ;
+            RECT 28.485 5.875 28.645 6.675 ;
+            RECT 28.995 6.415 29.155 7.12 ;
+            RECT 29.505 5.875 29.665 6.675 ;
+            RECT 30.015 6.415 30.175 7.12 ;
+            RECT 30.525 5.875 30.685 6.675 ;
+            RECT 31.035 6.415 31.195 7.12 ;
+            RECT 25.425 5.875 30.685 6.085 ;
+            RECT 24.915 6.91 31.195 7.12 ;
             RECT 2.735 5.05 3.165 5.26 ;
             RECT 3.345 4.38 3.505 5.26 ;
             RECT 3.345 5.05 3.985 5.26 ;
             RECT 22.895 1.475 23.325 1.685 ;
+            RECT 40.035 1.475 40.465 1.685 ;
             RECT 23.235 0.44 23.395 1.115 ;
             RECT 23.745 0.855 23.905 1.685 ;
             RECT 24.255 0.44 24.415 1.115 ;
@@ -223,76 +222,70 @@ MACRO mcml_dlat_x2
             RECT 30.375 0.44 30.535 1.115 ;
             RECT 30.885 0.855 31.045 1.685 ;
             RECT 31.395 0.44 31.555 1.115 ;
+            RECT 31.905 0.855 32.065 1.685 ;
+            RECT 32.415 0.44 32.575 1.115 ;
+            RECT 32.925 0.855 33.085 1.685 ;
+            RECT 33.435 0.44 33.595 1.115 ;
+            RECT 33.945 0.855 34.105 1.685 ;
+            RECT 34.455 0.44 34.615 1.115 ;
+            RECT 34.965 0.855 35.125 1.685 ;
+            RECT 35.475 0.44 35.635 1.115 ;
+            RECT 35.985 0.855 36.145 1.685 ;
+            RECT 36.495 0.44 36.655 1.115 ;
+            RECT 37.005 0.855 37.165 1.685 ;
+            RECT 37.515 0.44 37.675 1.115 ;
+            RECT 38.025 0.855 38.185 1.685 ;
+            RECT 38.535 0.44 38.695 1.115 ;
+            RECT 39.045 0.855 39.205 1.685 ;
+            RECT 39.555 0.44 39.715 1.115 ;
             RECT 23.745 1.475 31.045 1.685 ;
-            RECT 23.235 0.44 31.555 0.65 ;
-            RECT 32.015 1.475 32.445 1.685 ;
-            RECT 32.355 0.44 32.515 1.115 ;
-            RECT 32.865 0.855 33.025 1.685 ;
-            RECT 33.375 0.44 33.535 1.115 ;
-            RECT 33.885 0.855 34.045 1.685 ;
-            RECT 34.395 0.44 34.555 1.115 ;
-            RECT 34.905 0.855 35.065 1.685 ;
-            RECT 35.415 0.44 35.575 1.115 ;
-            RECT 35.925 0.855 36.085 1.685 ;
-            RECT 36.435 0.44 36.595 1.115 ;
-            RECT 36.945 0.855 37.105 1.685 ;
-            RECT 37.455 0.44 37.615 1.115 ;
-            RECT 37.965 0.855 38.125 1.685 ;
-            RECT 38.475 0.44 38.635 1.115 ;
-            RECT 38.985 0.855 39.145 1.685 ;
-            RECT 39.495 0.44 39.655 1.115 ;
-            RECT 40.005 0.855 40.165 1.685 ;
-            RECT 40.515 0.44 40.675 1.115 ;
-            RECT 32.865 1.475 40.165 1.685 ;
-            RECT 32.355 0.44 40.675 0.65 ;
+            RECT 31.905 1.475 39.205 1.685 ;
+            RECT 23.235 0.44 39.715 0.65 ;
         LAYER Metal2 ;
-            RECT 9.98 5.315 10.18 6.125 ;
-            RECT 21.5 3.215 21.7 5.605 ;
+            RECT 17.66 5.735 17.86 7.285 ;
+            RECT 21.5 3.215 21.7 7.285 ;
             RECT 0.86 5.73 1.06 6.45 ;
             RECT 8.54 4.055 8.74 6.445 ;
             RECT 7.1 4.345 7.3 4.765 ;
-            RECT 25.82 4.475 26.02 6.125 ;
+            RECT 24.86 4.475 25.06 6.125 ;
             RECT 6.14 3.215 6.34 6.025 ;
-            RECT 19.1 5.57 19.3 6.29 ;
+            RECT 18.14 5.57 18.34 6.29 ;
             RECT 1.82 0.695 2.02 5.3 ;
-            RECT 24.38 5.735 24.58 7.285 ;
+            RECT 23.42 5.735 23.62 7.285 ;
             RECT 30.62 0.695 30.82 1.825 ;
-            RECT 32.06 0.695 32.26 1.825 ;
             RECT 34.94 0.695 35.14 3.215 ;
             RECT 34.94 4.345 35.14 7.285 ;
+            RECT 40.22 1.435 40.42 3.505 ;
             RECT 3.74 1.955 3.94 5.3 ;
             RECT 22.94 1.435 23.14 3.505 ;
-            RECT 31.1 3.215 31.3 6.125 ;
+            RECT 30.14 3.215 30.34 6.125 ;
             RECT 33.98 1.435 34.18 3.215 ;
             RECT 33.98 4.345 34.18 6.025 ;
-            RECT 8.54 6.715 8.74 7.44 ;
-            RECT 10.46 1.435 10.66 7.285 ;
+            RECT 2.3 1.435 2.5 7.285 ;
             RECT 1.34 0.275 1.54 1.825 ;
             RECT 0.86 2.795 1.06 5.3 ;
             RECT 2.78 2.795 2.98 5.3 ;
-            RECT 17.18 2.375 17.38 6.125 ;
+            RECT 16.22 2.375 16.42 6.125 ;
             RECT 23.42 0.275 23.62 2.665 ;
-            RECT 32.54 0.275 32.74 1.405 ;
             RECT 8.06 5.735 8.26 6.865 ;
-            RECT 24.86 6.57 25.06 7.29 ;
-            RECT 26.3 6.57 26.5 7.29 ;
+            RECT 23.9 6.57 24.1 7.29 ;
+            RECT 25.34 6.57 25.54 7.29 ;
         LAYER Metal3 ;
             RECT 20.975 3.26 21.745 3.46 ;
-            RECT 9.935 5.36 21.745 5.56 ;
+            RECT 17.615 7.04 21.745 7.24 ;
             RECT 8.495 4.1 20.785 4.3 ;
             RECT 0.815 6.2 8.785 6.4 ;
-            RECT 7.055 4.52 26.065 4.72 ;
+            RECT 7.055 4.52 25.105 4.72 ;
             RECT 6.095 3.26 6.865 3.46 ;
-            RECT 6.095 5.78 19.345 5.98 ;
+            RECT 6.095 5.78 18.385 5.98 ;
             RECT 1.775 0.74 35.185 0.94 ;
-            RECT 24.335 7.04 35.185 7.24 ;
+            RECT 34.895 3.26 40.465 3.46 ;
+            RECT 23.375 7.04 35.185 7.24 ;
             RECT 3.695 2 23.185 2.2 ;
-            RECT 22.895 3.26 31.345 3.46 ;
-            RECT 31.055 5.78 34.225 5.98 ;
-            RECT 8.495 7.04 10.705 7.24 ;
-            RECT 23.375 1.16 32.785 1.36 ;
-            RECT 17.135 2.42 23.665 2.62 ;
-            RECT 8.015 6.62 26.545 6.82 ;
+            RECT 22.895 3.26 30.385 3.46 ;
+            RECT 30.095 5.78 34.225 5.98 ;
+            RECT 16.175 2.42 23.665 2.62 ;
+            RECT 8.015 6.62 25.585 6.82 ;
     END
 END mcml_dlat_x2
 END LIBRARY

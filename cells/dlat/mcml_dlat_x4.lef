@@ -146,6 +146,7 @@ MACRO mcml_dlat_x4
             RECT 43.305 0.6 43.465 1.685 ;
             RECT 1.905 1.475 43.465 1.685 ;
             RECT 0.815 5.875 1.245 6.085 ;
+            RECT 33.795 5.875 34.225 6.085 ;
             RECT 0.915 6.445 1.075 7.12 ;
             RECT 1.425 5.875 1.585 6.705 ;
             RECT 1.935 6.445 2.095 7.12 ;
@@ -179,109 +180,107 @@ MACRO mcml_dlat_x4
             RECT 16.215 6.445 16.375 7.12 ;
             RECT 16.725 5.875 16.885 6.705 ;
             RECT 17.235 6.445 17.395 7.12 ;
+            RECT 17.745 5.875 17.905 6.705 ;
+            RECT 18.255 6.445 18.415 7.12 ;
+            RECT 18.765 5.875 18.925 6.705 ;
+            RECT 19.275 6.445 19.435 7.12 ;
+            RECT 19.785 5.875 19.945 6.705 ;
+            RECT 20.295 6.445 20.455 7.12 ;
+            RECT 20.805 5.875 20.965 6.705 ;
+            RECT 21.315 6.445 21.475 7.12 ;
+            RECT 21.825 5.875 21.985 6.705 ;
+            RECT 22.335 6.445 22.495 7.12 ;
+            RECT 22.845 5.875 23.005 6.705 ;
+            RECT 23.355 6.445 23.515 7.12 ;
+            RECT 23.865 5.875 24.025 6.705 ;
+            RECT 24.375 6.445 24.535 7.12 ;
+            RECT 24.885 5.875 25.045 6.705 ;
+            RECT 25.395 6.445 25.555 7.12 ;
+            RECT 25.905 5.875 26.065 6.705 ;
+            RECT 26.415 6.445 26.575 7.12 ;
+            RECT 26.925 5.875 27.085 6.705 ;
+            RECT 27.435 6.445 27.595 7.12 ;
+            RECT 27.945 5.875 28.105 6.705 ;
+            RECT 28.455 6.445 28.615 7.12 ;
+            RECT 28.965 5.875 29.125 6.705 ;
+            RECT 29.475 6.445 29.635 7.12 ;
+            RECT 29.985 5.875 30.145 6.705 ;
+            RECT 30.495 6.445 30.655 7.12 ;
+            RECT 31.005 5.875 31.165 6.705 ;
+            RECT 31.515 6.445 31.675 7.12 ;
+            RECT 32.025 5.875 32.185 6.705 ;
+            RECT 32.535 6.445 32.695 7.12 ;
+            RECT 33.045 5.875 33.205 6.705 ;
+            RECT 33.555 6.445 33.715 7.12 ;
             RECT 1.425 5.875 16.885 6.085 ;
-            RECT 0.915 6.91 17.395 7.12 ;
-            RECT 18.095 5.875 18.525 6.085 ;
-            RECT 18.195 6.445 18.355 7.12 ;
-            RECT 18.705 5.875 18.865 6.705 ;
-            RECT 19.215 6.445 19.375 7.12 ;
-            RECT 19.725 5.875 19.885 6.705 ;
-            RECT 20.235 6.445 20.395 7.12 ;
-            RECT 20.745 5.875 20.905 6.705 ;
-            RECT 21.255 6.445 21.415 7.12 ;
-            RECT 21.765 5.875 21.925 6.705 ;
-            RECT 22.275 6.445 22.435 7.12 ;
-            RECT 22.785 5.875 22.945 6.705 ;
-            RECT 23.295 6.445 23.455 7.12 ;
-            RECT 23.805 5.875 23.965 6.705 ;
-            RECT 24.315 6.445 24.475 7.12 ;
-            RECT 24.825 5.875 24.985 6.705 ;
-            RECT 25.335 6.445 25.495 7.12 ;
-            RECT 25.845 5.875 26.005 6.705 ;
-            RECT 26.355 6.445 26.515 7.12 ;
-            RECT 26.865 5.875 27.025 6.705 ;
-            RECT 27.375 6.445 27.535 7.12 ;
-            RECT 27.885 5.875 28.045 6.705 ;
-            RECT 28.395 6.445 28.555 7.12 ;
-            RECT 28.905 5.875 29.065 6.705 ;
-            RECT 29.415 6.445 29.575 7.12 ;
-            RECT 29.925 5.875 30.085 6.705 ;
-            RECT 30.435 6.445 30.595 7.12 ;
-            RECT 30.945 5.875 31.105 6.705 ;
-            RECT 31.455 6.445 31.615 7.12 ;
-            RECT 31.965 5.875 32.125 6.705 ;
-            RECT 32.475 6.445 32.635 7.12 ;
-            RECT 32.985 5.875 33.145 6.705 ;
-            RECT 33.495 6.445 33.655 7.12 ;
-            RECT 34.005 5.875 34.165 6.705 ;
-            RECT 34.515 6.445 34.675 7.12 ;
-            RECT 18.705 5.875 34.165 6.085 ;
-            RECT 18.195 6.91 34.675 7.12 ;
-            RECT 35.375 5.875 35.805 6.085 ;
-            RECT 35.475 6.415 35.635 7.12 ;
-            RECT 35.985 5.875 36.145 6.675 ;
-            RECT 36.495 6.415 36.655 7.12 ;
-            RECT 37.005 5.875 37.165 6.675 ;
-            RECT 37.515 6.415 37.675 7.12 ;
-            RECT 38.025 5.875 38.185 6.675 ;
-            RECT 38.535 6.415 38.695 7.12 ;
-            RECT 39.045 5.875 39.205 6.675 ;
-            RECT 39.555 6.415 39.715 7.12 ;
-            RECT 40.065 5.875 40.225 6.675 ;
-            RECT 40.575 6.415 40.735 7.12 ;
-            RECT 41.085 5.875 41.245 6.675 ;
-            RECT 41.595 6.415 41.755 7.12 ;
-            RECT 42.105 5.875 42.265 6.675 ;
-            RECT 42.615 6.415 42.775 7.12 ;
-            RECT 43.125 5.875 43.285 6.675 ;
-            RECT 43.635 6.415 43.795 7.12 ;
-            RECT 44.145 5.875 44.305 6.675 ;
-            RECT 44.655 6.415 44.815 7.12 ;
-            RECT 45.165 5.875 45.325 6.675 ;
-            RECT 45.675 6.415 45.835 7.12 ;
-            RECT 46.185 5.875 46.345 6.675 ;
-            RECT 46.695 6.415 46.855 7.12 ;
-            RECT 47.205 5.875 47.365 6.675 ;
-            RECT 47.715 6.415 47.875 7.12 ;
-            RECT 35.985 5.875 47.365 6.085 ;
-            RECT 35.475 6.91 47.875 7.12 ;
+            RECT 17.745 5.875 33.205 6.085 ;
+            RECT 0.915 6.91 33.715 7.12 ;
+            RECT 34.415 5.875 34.845 6.085 ;
+            RECT 34.515 6.415 34.675 7.12 ;
+            RECT 35.025 5.875 35.185 6.675 ;
+            RECT 35.535 6.415 35.695 7.12 ;
+            RECT 36.045 5.875 36.205 6.675 ;
+            RECT 36.555 6.415 36.715 7.12 ;
+            RECT 37.065 5.875 37.225 6.675 ;
+            RECT 37.575 6.415 37.735 7.12 ;
+            RECT 38.085 5.875 38.245 6.675 ;
+            RECT 38.595 6.415 38.755 7.12 ;
+            RECT 39.105 5.875 39.265 6.675 ;
+            RECT 39.615 6.415 39.775 7.12 ;
+            RECT 40.125 5.875 40.285 6.675 ;
+            RECT 40.635 6.415 40.795 7.12 ;
+            RECT 41.145 5.875 41.305 6.675 ;
+            RECT 41.655 6.415 41.815 7.12 ;
+            RECT 42.165 5.875 42.325 6.675 ;
+            RECT 42.675 6.415 42.835 7.12 ;
+            RECT 43.185 5.875 43.345 6.675 ;
+            RECT 43.695 6.415 43.855 7.12 ;
+            RECT 44.205 5.875 44.365 6.675 ;
+            RECT 44.715 6.415 44.875 7.12 ;
+            RECT 45.225 5.875 45.385 6.675 ;
+            RECT 45.735 6.415 45.895 7.12 ;
+            RECT 46.245 5.875 46.405 6.675 ;
+            RECT 46.755 6.415 46.915 7.12 ;
+            RECT 35.025 5.875 46.405 6.085 ;
+            RECT 34.515 6.91 46.915 7.12 ;
             RECT 0.815 5.05 1.245 5.26 ;
             RECT 1.425 4.38 1.585 5.26 ;
             RECT 2.545 4.38 2.705 5.26 ;
             RECT 1.425 5.05 2.705 5.26 ;
-            RECT 48.335 5.875 48.765 6.085 ;
-            RECT 48.435 6.415 48.595 7.12 ;
-            RECT 48.945 5.875 49.105 6.675 ;
-            RECT 49.455 6.415 49.615 7.12 ;
-            RECT 49.965 5.875 50.125 6.675 ;
-            RECT 50.475 6.415 50.635 7.12 ;
-            RECT 50.985 5.875 51.145 6.675 ;
-            RECT 51.495 6.415 51.655 7.12 ;
-            RECT 52.005 5.875 52.165 6.675 ;
-            RECT 52.515 6.415 52.675 7.12 ;
-            RECT 53.025 5.875 53.185 6.675 ;
-            RECT 53.535 6.415 53.695 7.12 ;
-            RECT 54.045 5.875 54.205 6.675 ;
-            RECT 54.555 6.415 54.715 7.12 ;
-            RECT 55.065 5.875 55.225 6.675 ;
-            RECT 55.575 6.415 55.735 7.12 ;
-            RECT 56.085 5.875 56.245 6.675 ;
-            RECT 56.595 6.415 56.755 7.12 ;
-            RECT 57.105 5.875 57.265 6.675 ;
-            RECT 57.615 6.415 57.775 7.12 ;
-            RECT 58.125 5.875 58.285 6.675 ;
-            RECT 58.635 6.415 58.795 7.12 ;
-            RECT 59.145 5.875 59.305 6.675 ;
-            RECT 59.655 6.415 59.815 7.12 ;
-            RECT 60.165 5.875 60.325 6.675 ;
-            RECT 60.675 6.415 60.835 7.12 ;
-            RECT 48.945 5.875 60.325 6.085 ;
-            RECT 48.435 6.91 60.835 7.12 ;
+            RECT 47.375 5.875 47.805 6.085 ;
+            RECT 47.475 6.415 47.635 7.12 ;
+            RECT 47.985 5.875 48.145 6.675 ;
+            RECT 48.495 6.415 48.655 7.12 ;
+            RECT 49.005 5.875 49.165 6.675 ;
+            RECT 49.515 6.415 49.675 7.12 ;
+            RECT 50.025 5.875 50.185 6.675 ;
+            RECT 50.535 6.415 50.695 7.12 ;
+            RECT 51.045 5.875 51.205 6.675 ;
+            RECT 51.555 6.415 51.715 7.12 ;
+            RECT 52.065 5.875 52.225 6.675 ;
+            RECT 52.575 6.415 52.735 7.12 ;
+            RECT 53.085 5.875 53.245 6.675 ;
+            RECT 53.595 6.415 53.755 7.12 ;
+            RECT 54.105 5.875 54.265 6.675 ;
+            RECT 54.615 6.415 54.775 7.12 ;
+            RECT 55.125 5.875 55.285 6.675 ;
+            RECT 55.635 6.415 55.795 7.12 ;
+            RECT 56.145 5.875 56.305 6.675 ;
+            RECT 56.655 6.415 56.815 7.12 ;
+            RECT 57.165 5.875 57.325 6.675 ;
+            RECT 57.675 6.415 57.835 7.12 ;
+            RECT 58.185 5.875 58.345 6.675 ;
+            RECT 58.695 6.415 58.855 7.12 ;
+            RECT 59.205 5.875 59.365 6.675 ;
+            RECT 59.715 6.415 59.875 7.12 ;
+            RECT 47.985 5.875 59.365 6.085 ;
+            RECT 47.475 6.91 59.875 7.12 ;
             RECT 3.695 5.05 4.125 5.26 ;
             RECT 4.305 4.38 4.465 5.26 ;
             RECT 5.425 4.38 5.585 5.26 ;
             RECT 4.305 5.05 5.585 5.26 ;
             RECT 44.975 1.475 45.405 1.685 ;
+            RECT 78.435 1.475 78.865 1.685 ;
             RECT 45.315 0.44 45.475 1.115 ;
             RECT 45.825 0.855 45.985 1.685 ;
             RECT 46.335 0.44 46.495 1.115 ;
@@ -315,94 +314,86 @@ MACRO mcml_dlat_x4
             RECT 60.615 0.44 60.775 1.115 ;
             RECT 61.125 0.855 61.285 1.685 ;
             RECT 61.635 0.44 61.795 1.115 ;
+            RECT 62.145 0.855 62.305 1.685 ;
+            RECT 62.655 0.44 62.815 1.115 ;
+            RECT 63.165 0.855 63.325 1.685 ;
+            RECT 63.675 0.44 63.835 1.115 ;
+            RECT 64.185 0.855 64.345 1.685 ;
+            RECT 64.695 0.44 64.855 1.115 ;
+            RECT 65.205 0.855 65.365 1.685 ;
+            RECT 65.715 0.44 65.875 1.115 ;
+            RECT 66.225 0.855 66.385 1.685 ;
+            RECT 66.735 0.44 66.895 1.115 ;
+            RECT 67.245 0.855 67.405 1.685 ;
+            RECT 67.755 0.44 67.915 1.115 ;
+            RECT 68.265 0.855 68.425 1.685 ;
+            RECT 68.775 0.44 68.935 1.115 ;
+            RECT 69.285 0.855 69.445 1.685 ;
+            RECT 69.795 0.44 69.955 1.115 ;
+            RECT 70.305 0.855 70.465 1.685 ;
+            RECT 70.815 0.44 70.975 1.115 ;
+            RECT 71.325 0.855 71.485 1.685 ;
+            RECT 71.835 0.44 71.995 1.115 ;
+            RECT 72.345 0.855 72.505 1.685 ;
+            RECT 72.855 0.44 73.015 1.115 ;
+            RECT 73.365 0.855 73.525 1.685 ;
+            RECT 73.875 0.44 74.035 1.115 ;
+            RECT 74.385 0.855 74.545 1.685 ;
+            RECT 74.895 0.44 75.055 1.115 ;
+            RECT 75.405 0.855 75.565 1.685 ;
+            RECT 75.915 0.44 76.075 1.115 ;
+            RECT 76.425 0.855 76.585 1.685 ;
+            RECT 76.935 0.44 77.095 1.115 ;
+            RECT 77.445 0.855 77.605 1.685 ;
+            RECT 77.955 0.44 78.115 1.115 ;
             RECT 45.825 1.475 61.285 1.685 ;
-            RECT 45.315 0.44 61.795 0.65 ;
-            RECT 62.255 1.475 62.685 1.685 ;
-            RECT 62.595 0.44 62.755 1.115 ;
-            RECT 63.105 0.855 63.265 1.685 ;
-            RECT 63.615 0.44 63.775 1.115 ;
-            RECT 64.125 0.855 64.285 1.685 ;
-            RECT 64.635 0.44 64.795 1.115 ;
-            RECT 65.145 0.855 65.305 1.685 ;
-            RECT 65.655 0.44 65.815 1.115 ;
-            RECT 66.165 0.855 66.325 1.685 ;
-            RECT 66.675 0.44 66.835 1.115 ;
-            RECT 67.185 0.855 67.345 1.685 ;
-            RECT 67.695 0.44 67.855 1.115 ;
-            RECT 68.205 0.855 68.365 1.685 ;
-            RECT 68.715 0.44 68.875 1.115 ;
-            RECT 69.225 0.855 69.385 1.685 ;
-            RECT 69.735 0.44 69.895 1.115 ;
-            RECT 70.245 0.855 70.405 1.685 ;
-            RECT 70.755 0.44 70.915 1.115 ;
-            RECT 71.265 0.855 71.425 1.685 ;
-            RECT 71.775 0.44 71.935 1.115 ;
-            RECT 72.285 0.855 72.445 1.685 ;
-            RECT 72.795 0.44 72.955 1.115 ;
-            RECT 73.305 0.855 73.465 1.685 ;
-            RECT 73.815 0.44 73.975 1.115 ;
-            RECT 74.325 0.855 74.485 1.685 ;
-            RECT 74.835 0.44 74.995 1.115 ;
-            RECT 75.345 0.855 75.505 1.685 ;
-            RECT 75.855 0.44 76.015 1.115 ;
-            RECT 76.365 0.855 76.525 1.685 ;
-            RECT 76.875 0.44 77.035 1.115 ;
-            RECT 77.385 0.855 77.545 1.685 ;
-            RECT 77.895 0.44 78.055 1.115 ;
-            RECT 78.405 0.855 78.565 1.685 ;
-            RECT 78.915 0.44 79.075 1.115 ;
-            RECT 63.105 1.475 78.565 1.685 ;
-            RECT 62.595 0.44 79.075 0.65 ;
+            RECT 62.145 1.475 77.605 1.685 ;
+            RECT 45.315 0.44 78.115 0.65 ;
         LAYER Metal2 ;
-            RECT 18.14 5.57 18.34 6.29 ;
-            RECT 19.58 5.735 19.78 7.285 ;
+            RECT 33.98 5.735 34.18 7.285 ;
             RECT 40.7 3.215 40.9 7.285 ;
             RECT 0.86 5.73 1.06 6.45 ;
             RECT 16.7 4.055 16.9 6.445 ;
-            RECT 39.26 3.215 39.46 4.765 ;
-            RECT 48.38 4.475 48.58 6.125 ;
-            RECT 12.86 4.345 13.06 5.605 ;
-            RECT 35.42 5.315 35.62 6.125 ;
+            RECT 13.34 4.345 13.54 4.765 ;
+            RECT 47.42 4.475 47.62 6.125 ;
+            RECT 12.38 3.215 12.58 6.025 ;
+            RECT 34.46 5.57 34.66 6.29 ;
             RECT 1.82 0.695 2.02 5.3 ;
-            RECT 46.94 5.735 47.14 7.285 ;
+            RECT 45.98 5.735 46.18 7.285 ;
             RECT 60.86 0.695 61.06 1.825 ;
-            RECT 62.3 0.695 62.5 1.825 ;
             RECT 67.58 0.695 67.78 3.215 ;
             RECT 67.58 4.345 67.78 7.285 ;
+            RECT 78.62 1.435 78.82 3.505 ;
             RECT 5.18 1.955 5.38 5.3 ;
             RECT 45.02 1.435 45.22 3.505 ;
-            RECT 59.9 3.215 60.1 6.125 ;
+            RECT 58.94 3.215 59.14 6.125 ;
             RECT 66.62 1.435 66.82 3.215 ;
             RECT 66.62 4.345 66.82 6.025 ;
-            RECT 16.7 6.715 16.9 7.44 ;
-            RECT 18.62 1.435 18.82 7.285 ;
+            RECT 2.78 1.435 2.98 7.285 ;
             RECT 1.34 0.275 1.54 1.825 ;
             RECT 0.86 2.795 1.06 5.3 ;
             RECT 3.74 2.795 3.94 5.3 ;
-            RECT 33.5 2.375 33.7 6.125 ;
+            RECT 32.54 2.375 32.74 6.125 ;
             RECT 45.5 0.275 45.7 2.665 ;
-            RECT 62.78 0.275 62.98 1.405 ;
             RECT 16.22 5.735 16.42 6.865 ;
-            RECT 47.42 6.57 47.62 7.29 ;
-            RECT 48.86 6.57 49.06 7.29 ;
+            RECT 46.46 6.57 46.66 7.29 ;
+            RECT 47.9 6.57 48.1 7.29 ;
         LAYER Metal3 ;
             RECT 40.175 3.26 40.945 3.46 ;
-            RECT 18.095 5.78 19.825 5.98 ;
-            RECT 19.535 7.04 40.945 7.24 ;
+            RECT 33.935 7.04 40.945 7.24 ;
             RECT 16.655 4.1 39.985 4.3 ;
             RECT 0.815 6.2 16.945 6.4 ;
-            RECT 13.295 3.26 39.505 3.46 ;
-            RECT 39.215 4.52 48.625 4.72 ;
-            RECT 12.815 5.36 35.665 5.56 ;
+            RECT 13.295 4.52 47.665 4.72 ;
+            RECT 12.335 3.26 13.105 3.46 ;
+            RECT 12.335 5.78 34.705 5.98 ;
             RECT 1.775 0.74 67.825 0.94 ;
-            RECT 46.895 7.04 67.825 7.24 ;
+            RECT 67.535 3.26 78.865 3.46 ;
+            RECT 45.935 7.04 67.825 7.24 ;
             RECT 5.135 2 45.265 2.2 ;
-            RECT 44.975 3.26 60.145 3.46 ;
-            RECT 59.855 5.78 66.865 5.98 ;
-            RECT 16.655 7.04 18.865 7.24 ;
-            RECT 45.455 1.16 63.025 1.36 ;
-            RECT 33.455 2.42 45.745 2.62 ;
-            RECT 16.175 6.62 49.105 6.82 ;
+            RECT 44.975 3.26 59.185 3.46 ;
+            RECT 58.895 5.78 66.865 5.98 ;
+            RECT 32.495 2.42 45.745 2.62 ;
+            RECT 16.175 6.62 48.145 6.82 ;
     END
 END mcml_dlat_x4
 END LIBRARY

@@ -16,7 +16,7 @@ MACRO mcml_mux2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 13.82 3.215 14.02 4.345 ;
+                RECT 14.3 3.215 14.5 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_mux2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 14.3 3.215 14.5 4.345 ;
+                RECT 14.78 3.215 14.98 4.345 ;
         END
     END A_N
     PIN B_P
@@ -32,7 +32,7 @@ MACRO mcml_mux2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 15.26 3.215 15.46 4.345 ;
+                RECT 15.74 3.215 15.94 4.345 ;
         END
     END B_P
     PIN B_N
@@ -40,7 +40,7 @@ MACRO mcml_mux2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 15.74 3.215 15.94 4.345 ;
+                RECT 16.22 3.215 16.42 4.345 ;
         END
     END B_N
     PIN S_P
@@ -48,7 +48,7 @@ MACRO mcml_mux2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 16.7 3.215 16.9 4.345 ;
+                RECT 17.18 3.215 17.38 4.345 ;
         END
     END S_P
     PIN S_N
@@ -56,7 +56,7 @@ MACRO mcml_mux2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 17.18 3.215 17.38 4.345 ;
+                RECT 17.66 3.215 17.86 4.345 ;
         END
     END S_N
     PIN Z_P
@@ -64,7 +64,7 @@ MACRO mcml_mux2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 18.14 3.215 18.34 4.345 ;
+                RECT 18.62 3.215 18.82 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -72,7 +72,7 @@ MACRO mcml_mux2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 18.62 3.215 18.82 4.345 ;
+                RECT 19.1 3.215 19.3 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -134,6 +134,7 @@ MACRO mcml_mux2_x1
             RECT 10.185 0.6 10.345 1.685 ;
             RECT 1.905 1.475 10.345 1.685 ;
             RECT 0.815 5.875 1.245 6.085 ;
+            RECT 9.315 5.875 9.745 6.085 ;
             RECT 0.915 6.41 1.075 7.12 ;
             RECT 1.425 5.875 1.585 6.67 ;
             RECT 1.935 6.41 2.095 7.12 ;
@@ -143,47 +144,45 @@ MACRO mcml_mux2_x1
             RECT 3.975 6.41 4.135 7.12 ;
             RECT 4.485 5.875 4.645 6.67 ;
             RECT 4.995 6.41 5.155 7.12 ;
+            RECT 5.505 5.875 5.665 6.67 ;
+            RECT 6.015 6.41 6.175 7.12 ;
+            RECT 6.525 5.875 6.685 6.67 ;
+            RECT 7.035 6.41 7.195 7.12 ;
+            RECT 7.545 5.875 7.705 6.67 ;
+            RECT 8.055 6.41 8.215 7.12 ;
+            RECT 8.565 5.875 8.725 6.67 ;
+            RECT 9.075 6.41 9.235 7.12 ;
             RECT 1.425 5.875 4.645 6.085 ;
-            RECT 0.915 6.91 5.155 7.12 ;
-            RECT 5.615 5.875 6.045 6.085 ;
-            RECT 5.715 6.41 5.875 7.12 ;
-            RECT 6.225 5.875 6.385 6.67 ;
-            RECT 6.735 6.41 6.895 7.12 ;
-            RECT 7.245 5.875 7.405 6.67 ;
-            RECT 7.755 6.41 7.915 7.12 ;
-            RECT 8.265 5.875 8.425 6.67 ;
-            RECT 8.775 6.41 8.935 7.12 ;
-            RECT 9.285 5.875 9.445 6.67 ;
-            RECT 9.795 6.41 9.955 7.12 ;
-            RECT 6.225 5.875 9.445 6.085 ;
-            RECT 5.715 6.91 9.955 7.12 ;
-            RECT 10.415 5.875 10.845 6.085 ;
-            RECT 10.515 6.43 10.675 7.12 ;
-            RECT 11.025 5.875 11.185 6.69 ;
-            RECT 11.535 6.43 11.695 7.12 ;
-            RECT 12.045 5.875 12.205 6.69 ;
-            RECT 12.555 6.43 12.715 7.12 ;
-            RECT 13.065 5.875 13.225 6.69 ;
-            RECT 13.575 6.43 13.735 7.12 ;
-            RECT 11.025 5.875 13.225 6.085 ;
-            RECT 10.515 6.91 13.735 7.12 ;
+            RECT 5.505 5.875 8.725 6.085 ;
+            RECT 0.915 6.91 9.235 7.12 ;
+            RECT 9.935 5.875 10.365 6.085 ;
+            RECT 10.035 6.43 10.195 7.12 ;
+            RECT 10.545 5.875 10.705 6.69 ;
+            RECT 11.055 6.43 11.215 7.12 ;
+            RECT 11.565 5.875 11.725 6.69 ;
+            RECT 12.075 6.43 12.235 7.12 ;
+            RECT 12.585 5.875 12.745 6.69 ;
+            RECT 13.095 6.43 13.255 7.12 ;
+            RECT 10.545 5.875 12.745 6.085 ;
+            RECT 10.035 6.91 13.255 7.12 ;
             RECT 0.815 5.05 1.245 5.26 ;
             RECT 1.425 4.38 1.585 5.26 ;
             RECT 1.425 5.05 2.065 5.26 ;
-            RECT 14.255 5.875 14.685 6.085 ;
-            RECT 14.355 6.43 14.515 7.12 ;
-            RECT 14.865 5.875 15.025 6.69 ;
-            RECT 15.375 6.43 15.535 7.12 ;
-            RECT 15.885 5.875 16.045 6.69 ;
-            RECT 16.395 6.43 16.555 7.12 ;
-            RECT 16.905 5.875 17.065 6.69 ;
-            RECT 17.415 6.43 17.575 7.12 ;
-            RECT 14.865 5.875 17.065 6.085 ;
-            RECT 14.355 6.91 17.575 7.12 ;
+            RECT 13.775 5.875 14.205 6.085 ;
+            RECT 13.875 6.43 14.035 7.12 ;
+            RECT 14.385 5.875 14.545 6.69 ;
+            RECT 14.895 6.43 15.055 7.12 ;
+            RECT 15.405 5.875 15.565 6.69 ;
+            RECT 15.915 6.43 16.075 7.12 ;
+            RECT 16.425 5.875 16.585 6.69 ;
+            RECT 16.935 6.43 17.095 7.12 ;
+            RECT 14.385 5.875 16.585 6.085 ;
+            RECT 13.875 6.91 17.095 7.12 ;
             RECT 2.255 5.05 2.685 5.26 ;
             RECT 2.865 4.38 3.025 5.26 ;
             RECT 2.865 5.05 3.505 5.26 ;
             RECT 12.335 1.475 12.765 1.685 ;
+            RECT 18.435 1.475 18.865 1.685 ;
             RECT 12.435 0.44 12.595 1.13 ;
             RECT 12.945 0.87 13.105 1.685 ;
             RECT 13.455 0.44 13.615 1.13 ;
@@ -191,72 +190,66 @@ MACRO mcml_mux2_x1
             RECT 14.475 0.44 14.635 1.13 ;
             RECT 14.985 0.87 15.145 1.685 ;
             RECT 15.495 0.44 15.655 1.13 ;
+            RECT 16.005 0.87 16.165 1.685 ;
+            RECT 16.515 0.44 16.675 1.13 ;
+            RECT 17.025 0.87 17.185 1.685 ;
+            RECT 17.535 0.44 17.695 1.13 ;
+            RECT 18.045 0.87 18.205 1.685 ;
+            RECT 18.555 0.44 18.715 1.13 ;
             RECT 12.945 1.475 15.145 1.685 ;
-            RECT 12.435 0.44 15.655 0.65 ;
-            RECT 16.175 1.475 16.605 1.685 ;
-            RECT 16.275 0.44 16.435 1.13 ;
-            RECT 16.785 0.87 16.945 1.685 ;
-            RECT 17.295 0.44 17.455 1.13 ;
-            RECT 17.805 0.87 17.965 1.685 ;
-            RECT 18.315 0.44 18.475 1.13 ;
-            RECT 18.825 0.87 18.985 1.685 ;
-            RECT 19.335 0.44 19.495 1.13 ;
-            RECT 16.785 1.475 18.985 1.685 ;
-            RECT 16.275 0.44 19.495 0.65 ;
+            RECT 16.005 1.475 18.205 1.685 ;
+            RECT 12.435 0.44 18.715 0.65 ;
         LAYER Metal2 ;
-            RECT 16.22 1.435 16.42 4.345 ;
-            RECT 12.38 1.435 12.58 3.505 ;
-            RECT 14.3 5.315 14.5 6.125 ;
-            RECT 15.74 4.345 15.94 5.605 ;
-            RECT 10.46 2.375 10.66 6.125 ;
-            RECT 15.26 2.375 15.46 3.215 ;
-            RECT 5.66 5.57 5.86 6.29 ;
-            RECT 7.1 5.73 7.3 6.45 ;
-            RECT 17.18 4.345 17.38 6.445 ;
+            RECT 14.78 1.535 14.98 3.215 ;
+            RECT 18.62 1.27 18.82 1.99 ;
+            RECT 12.38 1.27 12.58 1.99 ;
+            RECT 12.86 1.535 13.06 4.345 ;
+            RECT 13.82 5.315 14.02 6.125 ;
+            RECT 16.7 4.055 16.9 5.605 ;
+            RECT 9.98 1.955 10.18 6.125 ;
+            RECT 15.74 1.955 15.94 3.215 ;
+            RECT 9.5 5.73 9.7 6.45 ;
+            RECT 17.66 4.345 17.86 6.445 ;
             RECT 0.86 5.57 1.06 6.29 ;
-            RECT 2.78 1.535 2.98 6.025 ;
-            RECT 16.7 1.535 16.9 3.215 ;
-            RECT 4.7 1.435 4.9 7.285 ;
-            RECT 6.14 6.155 6.34 7.285 ;
+            RECT 1.34 2.375 1.54 6.025 ;
+            RECT 17.18 2.375 17.38 3.215 ;
+            RECT 2.78 1.435 2.98 7.285 ;
             RECT 1.34 0.275 1.54 1.825 ;
             RECT 0.86 2.795 1.06 5.3 ;
             RECT 2.3 2.795 2.5 5.3 ;
-            RECT 9.02 1.955 9.22 6.125 ;
-            RECT 12.86 0.275 13.06 2.245 ;
-            RECT 16.7 0.27 16.9 0.99 ;
+            RECT 8.06 3.635 8.26 6.125 ;
+            RECT 13.34 0.275 13.54 3.925 ;
             RECT 4.22 5.735 4.42 6.865 ;
-            RECT 10.94 6.57 11.14 7.29 ;
-            RECT 14.78 6.57 14.98 7.29 ;
-            RECT 1.82 3.635 2.02 5.3 ;
-            RECT 12.86 3.635 13.06 6.125 ;
-            RECT 14.78 1.435 14.98 4.765 ;
-            RECT 3.26 4.735 3.46 5.46 ;
-            RECT 5.18 4.895 5.38 7.285 ;
-            RECT 13.82 5.735 14.02 7.285 ;
-            RECT 16.7 5.57 16.9 6.29 ;
-            RECT 18.14 4.345 18.34 6.025 ;
-            RECT 18.62 1.27 18.82 1.99 ;
-            RECT 19.58 1.535 19.78 6.025 ;
+            RECT 10.46 6.57 10.66 7.29 ;
+            RECT 14.3 6.57 14.5 7.29 ;
+            RECT 1.82 3.215 2.02 5.3 ;
+            RECT 12.38 3.215 12.58 6.125 ;
+            RECT 13.82 1.435 14.02 3.505 ;
+            RECT 0.38 0.695 0.58 6.445 ;
+            RECT 3.26 4.895 3.46 6.445 ;
+            RECT 9.02 4.895 9.22 7.285 ;
+            RECT 13.34 5.735 13.54 7.285 ;
+            RECT 16.22 0.695 16.42 1.825 ;
+            RECT 16.22 5.57 16.42 6.29 ;
+            RECT 18.62 4.345 18.82 6.025 ;
         LAYER Metal3 ;
-            RECT 14.255 4.1 16.465 4.3 ;
-            RECT 12.335 3.26 14.065 3.46 ;
-            RECT 14.255 5.36 15.985 5.56 ;
-            RECT 10.415 2.42 15.505 2.62 ;
-            RECT 5.615 5.78 7.345 5.98 ;
-            RECT 7.055 6.2 17.425 6.4 ;
-            RECT 2.735 1.58 16.945 1.78 ;
-            RECT 0.815 5.78 3.025 5.98 ;
-            RECT 4.655 6.2 6.385 6.4 ;
-            RECT 12.815 0.74 16.945 0.94 ;
-            RECT 8.975 2 13.105 2.2 ;
-            RECT 4.175 6.62 15.025 6.82 ;
-            RECT 14.735 3.26 18.865 3.46 ;
-            RECT 1.775 3.68 13.105 3.88 ;
-            RECT 12.815 4.52 15.025 4.72 ;
-            RECT 18.575 1.58 19.825 1.78 ;
-            RECT 3.215 4.94 5.425 5.14 ;
-            RECT 13.775 5.78 19.825 5.98 ;
-            RECT 5.135 7.04 14.065 7.24 ;
+            RECT 14.735 1.58 18.865 1.78 ;
+            RECT 12.335 1.58 13.105 1.78 ;
+            RECT 12.815 4.1 14.545 4.3 ;
+            RECT 16.175 4.1 16.945 4.3 ;
+            RECT 13.775 5.36 16.945 5.56 ;
+            RECT 9.935 2 15.985 2.2 ;
+            RECT 9.455 6.2 17.905 6.4 ;
+            RECT 1.295 2.42 17.425 2.62 ;
+            RECT 0.815 5.78 1.585 5.98 ;
+            RECT 8.015 3.68 13.585 3.88 ;
+            RECT 4.175 6.62 14.545 6.82 ;
+            RECT 1.775 3.26 19.345 3.46 ;
+            RECT 0.335 0.74 16.465 0.94 ;
+            RECT 3.215 4.94 9.265 5.14 ;
+            RECT 13.295 5.78 18.865 5.98 ;
+            RECT 0.335 6.2 3.505 6.4 ;
+            RECT 8.975 7.04 13.585 7.24 ;
     END
 END mcml_mux2_x1
 END LIBRARY

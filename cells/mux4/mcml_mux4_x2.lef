@@ -8,7 +8,7 @@ MACRO mcml_mux4_x2
     CLASS CORE  ;
     FOREIGN mcml_mux4_x2 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 113.76 BY 7.56 ;
+    SIZE 112.32 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN D0_P
@@ -16,7 +16,7 @@ MACRO mcml_mux4_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.38 3.215 0.58 4.345 ;
+                RECT 97.34 3.215 97.54 4.345 ;
         END
     END D0_P
     PIN D0_N
@@ -24,7 +24,7 @@ MACRO mcml_mux4_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.86 3.215 1.06 4.345 ;
+                RECT 97.82 3.215 98.02 4.345 ;
         END
     END D0_N
     PIN D1_P
@@ -32,7 +32,7 @@ MACRO mcml_mux4_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 1.82 3.215 2.02 4.345 ;
+                RECT 98.78 3.215 98.98 4.345 ;
         END
     END D1_P
     PIN D1_N
@@ -40,7 +40,7 @@ MACRO mcml_mux4_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 2.3 3.215 2.5 4.345 ;
+                RECT 99.26 3.215 99.46 4.345 ;
         END
     END D1_N
     PIN D2_P
@@ -48,7 +48,7 @@ MACRO mcml_mux4_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 3.26 3.215 3.46 4.345 ;
+                RECT 100.22 3.215 100.42 4.345 ;
         END
     END D2_P
     PIN D2_N
@@ -56,7 +56,7 @@ MACRO mcml_mux4_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 3.74 3.215 3.94 4.345 ;
+                RECT 100.7 3.215 100.9 4.345 ;
         END
     END D2_N
     PIN D3_P
@@ -64,7 +64,7 @@ MACRO mcml_mux4_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 4.7 3.215 4.9 4.345 ;
+                RECT 101.66 3.215 101.86 4.345 ;
         END
     END D3_P
     PIN D3_N
@@ -72,7 +72,7 @@ MACRO mcml_mux4_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 5.18 3.215 5.38 4.345 ;
+                RECT 102.14 3.215 102.34 4.345 ;
         END
     END D3_N
     PIN S0_P
@@ -80,7 +80,7 @@ MACRO mcml_mux4_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 6.14 3.215 6.34 4.345 ;
+                RECT 103.1 3.215 103.3 4.345 ;
         END
     END S0_P
     PIN S0_N
@@ -88,7 +88,7 @@ MACRO mcml_mux4_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 6.62 3.215 6.82 4.345 ;
+                RECT 103.58 3.215 103.78 4.345 ;
         END
     END S0_N
     PIN S1_P
@@ -96,7 +96,7 @@ MACRO mcml_mux4_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 7.58 3.215 7.78 4.345 ;
+                RECT 104.54 3.215 104.74 4.345 ;
         END
     END S1_P
     PIN S1_N
@@ -104,7 +104,7 @@ MACRO mcml_mux4_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 8.06 3.215 8.26 4.345 ;
+                RECT 105.02 3.215 105.22 4.345 ;
         END
     END S1_N
     PIN Z_P
@@ -112,7 +112,7 @@ MACRO mcml_mux4_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 9.02 3.215 9.22 4.345 ;
+                RECT 105.98 3.215 106.18 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -120,7 +120,7 @@ MACRO mcml_mux4_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 9.5 3.215 9.7 4.345 ;
+                RECT 106.46 3.215 106.66 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -129,14 +129,14 @@ MACRO mcml_mux4_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.22 113.76 0.22 ;
-                RECT 0 7.34 113.76 7.78 ;
-                RECT 0.09 1.865 113.67 2.075 ;
+                RECT 0 -0.22 112.32 0.22 ;
+                RECT 0 7.34 112.32 7.78 ;
+                RECT 0.09 1.865 112.23 2.075 ;
                 RECT 0.09 0 0.3 2.075 ;
-                RECT 113.46 0 113.67 2.075 ;
-                RECT 0.09 5.485 113.67 5.695 ;
+                RECT 112.02 0 112.23 2.075 ;
+                RECT 0.09 5.485 112.23 5.695 ;
                 RECT 0.09 5.59 0.3 7.665 ;
-                RECT 113.46 5.59 113.67 7.665 ;
+                RECT 112.02 5.59 112.23 7.665 ;
                 RECT 0.525 0 0.685 0.86 ;
                 RECT 3.285 0 3.445 0.86 ;
                 RECT 6.045 0 6.205 0.86 ;
@@ -154,7 +154,7 @@ MACRO mcml_mux4_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 3.56 113.76 4 ;
+                RECT 0 3.56 112.32 4 ;
                 RECT 0.865 2.92 1.025 3.78 ;
                 RECT 1.985 2.92 2.145 3.78 ;
                 RECT 2.785 2.92 2.945 3.78 ;
@@ -167,7 +167,7 @@ MACRO mcml_mux4_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 113.76 0.52 ;
+                RECT 0 0.32 112.32 0.52 ;
         END
     END VN
     PIN VP
@@ -176,7 +176,7 @@ MACRO mcml_mux4_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 2.84 113.76 3.04 ;
+                RECT 0 2.84 112.32 3.04 ;
         END
     END VP
     OBS
@@ -192,6 +192,7 @@ MACRO mcml_mux4_x2
             RECT 21.225 0.6 21.385 1.685 ;
             RECT 1.905 1.475 21.385 1.685 ;
             RECT 0.815 5.875 1.245 6.085 ;
+            RECT 25.635 5.875 26.065 6.085 ;
             RECT 0.915 6.44 1.075 7.12 ;
             RECT 1.425 5.875 1.585 6.7 ;
             RECT 1.935 6.44 2.095 7.12 ;
@@ -217,37 +218,35 @@ MACRO mcml_mux4_x2
             RECT 12.135 6.44 12.295 7.12 ;
             RECT 12.645 5.875 12.805 6.7 ;
             RECT 13.155 6.44 13.315 7.12 ;
+            RECT 13.665 5.875 13.825 6.7 ;
+            RECT 14.175 6.44 14.335 7.12 ;
+            RECT 14.685 5.875 14.845 6.7 ;
+            RECT 15.195 6.44 15.355 7.12 ;
+            RECT 15.705 5.875 15.865 6.7 ;
+            RECT 16.215 6.44 16.375 7.12 ;
+            RECT 16.725 5.875 16.885 6.7 ;
+            RECT 17.235 6.44 17.395 7.12 ;
+            RECT 17.745 5.875 17.905 6.7 ;
+            RECT 18.255 6.44 18.415 7.12 ;
+            RECT 18.765 5.875 18.925 6.7 ;
+            RECT 19.275 6.44 19.435 7.12 ;
+            RECT 19.785 5.875 19.945 6.7 ;
+            RECT 20.295 6.44 20.455 7.12 ;
+            RECT 20.805 5.875 20.965 6.7 ;
+            RECT 21.315 6.44 21.475 7.12 ;
+            RECT 21.825 5.875 21.985 6.7 ;
+            RECT 22.335 6.44 22.495 7.12 ;
+            RECT 22.845 5.875 23.005 6.7 ;
+            RECT 23.355 6.44 23.515 7.12 ;
+            RECT 23.865 5.875 24.025 6.7 ;
+            RECT 24.375 6.44 24.535 7.12 ;
+            RECT 24.885 5.875 25.045 6.7 ;
+            RECT 25.395 6.44 25.555 7.12 ;
             RECT 1.425 5.875 12.805 6.085 ;
-            RECT 0.915 6.91 13.315 7.12 ;
-            RECT 13.775 5.875 14.205 6.085 ;
-            RECT 13.875 6.44 14.035 7.12 ;
-            RECT 14.385 5.875 14.545 6.7 ;
-            RECT 14.895 6.44 15.055 7.12 ;
-            RECT 15.405 5.875 15.565 6.7 ;
-            RECT 15.915 6.44 16.075 7.12 ;
-            RECT 16.425 5.875 16.585 6.7 ;
-            RECT 16.935 6.44 17.095 7.12 ;
-            RECT 17.445 5.875 17.605 6.7 ;
-            RECT 17.955 6.44 18.115 7.12 ;
-            RECT 18.465 5.875 18.625 6.7 ;
-            RECT 18.975 6.44 19.135 7.12 ;
-            RECT 19.485 5.875 19.645 6.7 ;
-            RECT 19.995 6.44 20.155 7.12 ;
-            RECT 20.505 5.875 20.665 6.7 ;
-            RECT 21.015 6.44 21.175 7.12 ;
-            RECT 21.525 5.875 21.685 6.7 ;
-            RECT 22.035 6.44 22.195 7.12 ;
-            RECT 22.545 5.875 22.705 6.7 ;
-            RECT 23.055 6.44 23.215 7.12 ;
-            RECT 23.565 5.875 23.725 6.7 ;
-            RECT 24.075 6.44 24.235 7.12 ;
-            RECT 24.585 5.875 24.745 6.7 ;
-            RECT 25.095 6.44 25.255 7.12 ;
-            RECT 25.605 5.875 25.765 6.7 ;
-            RECT 26.115 6.44 26.275 7.12 ;
-            RECT 14.385 5.875 25.765 6.085 ;
-            RECT 13.875 6.91 26.275 7.12 ;
+            RECT 13.665 5.875 25.045 6.085 ;
+            RECT 0.915 6.91 25.555 7.12 ;
             RECT 23.375 1.475 23.805 1.685 ;
+            RECT 56.355 1.475 56.785 1.685 ;
             RECT 23.475 0.44 23.635 1.175 ;
             RECT 23.985 0.915 24.145 1.685 ;
             RECT 24.495 0.44 24.655 1.175 ;
@@ -281,451 +280,413 @@ MACRO mcml_mux4_x2
             RECT 38.775 0.44 38.935 1.175 ;
             RECT 39.285 0.915 39.445 1.685 ;
             RECT 39.795 0.44 39.955 1.175 ;
+            RECT 40.305 0.915 40.465 1.685 ;
+            RECT 40.815 0.44 40.975 1.175 ;
+            RECT 41.325 0.915 41.485 1.685 ;
+            RECT 41.835 0.44 41.995 1.175 ;
+            RECT 42.345 0.915 42.505 1.685 ;
+            RECT 42.855 0.44 43.015 1.175 ;
+            RECT 43.365 0.915 43.525 1.685 ;
+            RECT 43.875 0.44 44.035 1.175 ;
+            RECT 44.385 0.915 44.545 1.685 ;
+            RECT 44.895 0.44 45.055 1.175 ;
+            RECT 45.405 0.915 45.565 1.685 ;
+            RECT 45.915 0.44 46.075 1.175 ;
+            RECT 46.425 0.915 46.585 1.685 ;
+            RECT 46.935 0.44 47.095 1.175 ;
+            RECT 47.445 0.915 47.605 1.685 ;
+            RECT 47.955 0.44 48.115 1.175 ;
+            RECT 48.465 0.915 48.625 1.685 ;
+            RECT 48.975 0.44 49.135 1.175 ;
+            RECT 49.485 0.915 49.645 1.685 ;
+            RECT 49.995 0.44 50.155 1.175 ;
+            RECT 50.505 0.915 50.665 1.685 ;
+            RECT 51.015 0.44 51.175 1.175 ;
+            RECT 51.525 0.915 51.685 1.685 ;
+            RECT 52.035 0.44 52.195 1.175 ;
+            RECT 52.545 0.915 52.705 1.685 ;
+            RECT 53.055 0.44 53.215 1.175 ;
+            RECT 53.565 0.915 53.725 1.685 ;
+            RECT 54.075 0.44 54.235 1.175 ;
+            RECT 54.585 0.915 54.745 1.685 ;
+            RECT 55.095 0.44 55.255 1.175 ;
+            RECT 55.605 0.915 55.765 1.685 ;
+            RECT 56.115 0.44 56.275 1.175 ;
             RECT 23.985 1.475 39.445 1.685 ;
-            RECT 23.475 0.44 39.955 0.65 ;
-            RECT 40.655 1.475 41.085 1.685 ;
-            RECT 40.755 0.44 40.915 1.175 ;
-            RECT 41.265 0.915 41.425 1.685 ;
-            RECT 41.775 0.44 41.935 1.175 ;
-            RECT 42.285 0.915 42.445 1.685 ;
-            RECT 42.795 0.44 42.955 1.175 ;
-            RECT 43.305 0.915 43.465 1.685 ;
-            RECT 43.815 0.44 43.975 1.175 ;
-            RECT 44.325 0.915 44.485 1.685 ;
-            RECT 44.835 0.44 44.995 1.175 ;
-            RECT 45.345 0.915 45.505 1.685 ;
-            RECT 45.855 0.44 46.015 1.175 ;
-            RECT 46.365 0.915 46.525 1.685 ;
-            RECT 46.875 0.44 47.035 1.175 ;
-            RECT 47.385 0.915 47.545 1.685 ;
-            RECT 47.895 0.44 48.055 1.175 ;
-            RECT 48.405 0.915 48.565 1.685 ;
-            RECT 48.915 0.44 49.075 1.175 ;
-            RECT 49.425 0.915 49.585 1.685 ;
-            RECT 49.935 0.44 50.095 1.175 ;
-            RECT 50.445 0.915 50.605 1.685 ;
-            RECT 50.955 0.44 51.115 1.175 ;
-            RECT 51.465 0.915 51.625 1.685 ;
-            RECT 51.975 0.44 52.135 1.175 ;
-            RECT 52.485 0.915 52.645 1.685 ;
-            RECT 52.995 0.44 53.155 1.175 ;
-            RECT 53.505 0.915 53.665 1.685 ;
-            RECT 54.015 0.44 54.175 1.175 ;
-            RECT 54.525 0.915 54.685 1.685 ;
-            RECT 55.035 0.44 55.195 1.175 ;
-            RECT 55.545 0.915 55.705 1.685 ;
-            RECT 56.055 0.44 56.215 1.175 ;
-            RECT 56.565 0.915 56.725 1.685 ;
-            RECT 57.075 0.44 57.235 1.175 ;
-            RECT 41.265 1.475 56.725 1.685 ;
-            RECT 40.755 0.44 57.235 0.65 ;
-            RECT 26.735 5.875 27.165 6.085 ;
-            RECT 26.835 6.385 26.995 7.12 ;
-            RECT 27.345 5.875 27.505 6.645 ;
-            RECT 27.855 6.385 28.015 7.12 ;
-            RECT 28.365 5.875 28.525 6.645 ;
-            RECT 28.875 6.385 29.035 7.12 ;
-            RECT 29.385 5.875 29.545 6.645 ;
-            RECT 29.895 6.385 30.055 7.12 ;
-            RECT 30.405 5.875 30.565 6.645 ;
-            RECT 30.915 6.385 31.075 7.12 ;
-            RECT 31.425 5.875 31.585 6.645 ;
-            RECT 31.935 6.385 32.095 7.12 ;
-            RECT 32.445 5.875 32.605 6.645 ;
-            RECT 32.955 6.385 33.115 7.12 ;
-            RECT 33.465 5.875 33.625 6.645 ;
-            RECT 33.975 6.385 34.135 7.12 ;
-            RECT 34.485 5.875 34.645 6.645 ;
-            RECT 34.995 6.385 35.155 7.12 ;
-            RECT 35.505 5.875 35.665 6.645 ;
-            RECT 36.015 6.385 36.175 7.12 ;
-            RECT 36.525 5.875 36.685 6.645 ;
-            RECT 37.035 6.385 37.195 7.12 ;
-            RECT 37.545 5.875 37.705 6.645 ;
-            RECT 38.055 6.385 38.215 7.12 ;
-            RECT 38.565 5.875 38.725 6.645 ;
-            RECT 39.075 6.385 39.235 7.12 ;
-            RECT 39.585 5.875 39.745 6.645 ;
-            RECT 40.095 6.385 40.255 7.12 ;
-            RECT 40.605 5.875 40.765 6.645 ;
-            RECT 41.115 6.385 41.275 7.12 ;
-            RECT 41.625 5.875 41.785 6.645 ;
-            RECT 42.135 6.385 42.295 7.12 ;
-            RECT 42.645 5.875 42.805 6.645 ;
-            RECT 43.155 6.385 43.315 7.12 ;
-            RECT 27.345 5.875 42.805 6.085 ;
-            RECT 26.835 6.91 43.315 7.12 ;
-            RECT 44.015 5.875 44.445 6.085 ;
-            RECT 44.115 6.385 44.275 7.12 ;
-            RECT 44.625 5.875 44.785 6.645 ;
-            RECT 45.135 6.385 45.295 7.12 ;
-            RECT 45.645 5.875 45.805 6.645 ;
-            RECT 46.155 6.385 46.315 7.12 ;
-            RECT 46.665 5.875 46.825 6.645 ;
-            RECT 47.175 6.385 47.335 7.12 ;
-            RECT 47.685 5.875 47.845 6.645 ;
-            RECT 48.195 6.385 48.355 7.12 ;
-            RECT 48.705 5.875 48.865 6.645 ;
-            RECT 49.215 6.385 49.375 7.12 ;
-            RECT 49.725 5.875 49.885 6.645 ;
-            RECT 50.235 6.385 50.395 7.12 ;
-            RECT 50.745 5.875 50.905 6.645 ;
-            RECT 51.255 6.385 51.415 7.12 ;
-            RECT 51.765 5.875 51.925 6.645 ;
-            RECT 52.275 6.385 52.435 7.12 ;
-            RECT 52.785 5.875 52.945 6.645 ;
-            RECT 53.295 6.385 53.455 7.12 ;
-            RECT 53.805 5.875 53.965 6.645 ;
-            RECT 54.315 6.385 54.475 7.12 ;
-            RECT 54.825 5.875 54.985 6.645 ;
-            RECT 55.335 6.385 55.495 7.12 ;
-            RECT 55.845 5.875 56.005 6.645 ;
-            RECT 56.355 6.385 56.515 7.12 ;
-            RECT 56.865 5.875 57.025 6.645 ;
-            RECT 57.375 6.385 57.535 7.12 ;
-            RECT 57.885 5.875 58.045 6.645 ;
-            RECT 58.395 6.385 58.555 7.12 ;
-            RECT 58.905 5.875 59.065 6.645 ;
-            RECT 59.415 6.385 59.575 7.12 ;
-            RECT 59.925 5.875 60.085 6.645 ;
-            RECT 60.435 6.385 60.595 7.12 ;
-            RECT 44.625 5.875 60.085 6.085 ;
-            RECT 44.115 6.91 60.595 7.12 ;
-            RECT 57.935 1.475 58.365 1.685 ;
-            RECT 58.035 0.44 58.195 1.14 ;
-            RECT 58.545 0.88 58.705 1.685 ;
-            RECT 59.055 0.44 59.215 1.14 ;
-            RECT 59.565 0.88 59.725 1.685 ;
-            RECT 60.075 0.44 60.235 1.14 ;
-            RECT 60.585 0.88 60.745 1.685 ;
-            RECT 61.095 0.44 61.255 1.14 ;
-            RECT 61.605 0.88 61.765 1.685 ;
-            RECT 62.115 0.44 62.275 1.14 ;
-            RECT 62.625 0.88 62.785 1.685 ;
-            RECT 63.135 0.44 63.295 1.14 ;
-            RECT 63.645 0.88 63.805 1.685 ;
-            RECT 64.155 0.44 64.315 1.14 ;
-            RECT 64.665 0.88 64.825 1.685 ;
-            RECT 65.175 0.44 65.335 1.14 ;
-            RECT 65.685 0.88 65.845 1.685 ;
-            RECT 66.195 0.44 66.355 1.14 ;
-            RECT 66.705 0.88 66.865 1.685 ;
-            RECT 67.215 0.44 67.375 1.14 ;
-            RECT 67.725 0.88 67.885 1.685 ;
-            RECT 68.235 0.44 68.395 1.14 ;
-            RECT 68.745 0.88 68.905 1.685 ;
-            RECT 69.255 0.44 69.415 1.14 ;
-            RECT 69.765 0.88 69.925 1.685 ;
-            RECT 70.275 0.44 70.435 1.14 ;
-            RECT 58.545 1.475 69.925 1.685 ;
-            RECT 58.035 0.44 70.435 0.65 ;
+            RECT 40.305 1.475 55.765 1.685 ;
+            RECT 23.475 0.44 56.275 0.65 ;
+            RECT 26.255 5.875 26.685 6.085 ;
+            RECT 59.235 5.875 59.665 6.085 ;
+            RECT 26.355 6.385 26.515 7.12 ;
+            RECT 26.865 5.875 27.025 6.645 ;
+            RECT 27.375 6.385 27.535 7.12 ;
+            RECT 27.885 5.875 28.045 6.645 ;
+            RECT 28.395 6.385 28.555 7.12 ;
+            RECT 28.905 5.875 29.065 6.645 ;
+            RECT 29.415 6.385 29.575 7.12 ;
+            RECT 29.925 5.875 30.085 6.645 ;
+            RECT 30.435 6.385 30.595 7.12 ;
+            RECT 30.945 5.875 31.105 6.645 ;
+            RECT 31.455 6.385 31.615 7.12 ;
+            RECT 31.965 5.875 32.125 6.645 ;
+            RECT 32.475 6.385 32.635 7.12 ;
+            RECT 32.985 5.875 33.145 6.645 ;
+            RECT 33.495 6.385 33.655 7.12 ;
+            RECT 34.005 5.875 34.165 6.645 ;
+            RECT 34.515 6.385 34.675 7.12 ;
+            RECT 35.025 5.875 35.185 6.645 ;
+            RECT 35.535 6.385 35.695 7.12 ;
+            RECT 36.045 5.875 36.205 6.645 ;
+            RECT 36.555 6.385 36.715 7.12 ;
+            RECT 37.065 5.875 37.225 6.645 ;
+            RECT 37.575 6.385 37.735 7.12 ;
+            RECT 38.085 5.875 38.245 6.645 ;
+            RECT 38.595 6.385 38.755 7.12 ;
+            RECT 39.105 5.875 39.265 6.645 ;
+            RECT 39.615 6.385 39.775 7.12 ;
+            RECT 40.125 5.875 40.285 6.645 ;
+            RECT 40.635 6.385 40.795 7.12 ;
+            RECT 41.145 5.875 41.305 6.645 ;
+            RECT 41.655 6.385 41.815 7.12 ;
+            RECT 42.165 5.875 42.325 6.645 ;
+            RECT 42.675 6.385 42.835 7.12 ;
+            RECT 43.185 5.875 43.345 6.645 ;
+            RECT 43.695 6.385 43.855 7.12 ;
+            RECT 44.205 5.875 44.365 6.645 ;
+            RECT 44.715 6.385 44.875 7.12 ;
+            RECT 45.225 5.875 45.385 6.645 ;
+            RECT 45.735 6.385 45.895 7.12 ;
+            RECT 46.245 5.875 46.405 6.645 ;
+            RECT 46.755 6.385 46.915 7.12 ;
+            RECT 47.265 5.875 47.425 6.645 ;
+            RECT 47.775 6.385 47.935 7.12 ;
+            RECT 48.285 5.875 48.445 6.645 ;
+            RECT 48.795 6.385 48.955 7.12 ;
+            RECT 49.305 5.875 49.465 6.645 ;
+            RECT 49.815 6.385 49.975 7.12 ;
+            RECT 50.325 5.875 50.485 6.645 ;
+            RECT 50.835 6.385 50.995 7.12 ;
+            RECT 51.345 5.875 51.505 6.645 ;
+            RECT 51.855 6.385 52.015 7.12 ;
+            RECT 52.365 5.875 52.525 6.645 ;
+            RECT 52.875 6.385 53.035 7.12 ;
+            RECT 53.385 5.875 53.545 6.645 ;
+            RECT 53.895 6.385 54.055 7.12 ;
+            RECT 54.405 5.875 54.565 6.645 ;
+            RECT 54.915 6.385 55.075 7.12 ;
+            RECT 55.425 5.875 55.585 6.645 ;
+            RECT 55.935 6.385 56.095 7.12 ;
+            RECT 56.445 5.875 56.605 6.645 ;
+            RECT 56.955 6.385 57.115 7.12 ;
+            RECT 57.465 5.875 57.625 6.645 ;
+            RECT 57.975 6.385 58.135 7.12 ;
+            RECT 58.485 5.875 58.645 6.645 ;
+            RECT 58.995 6.385 59.155 7.12 ;
+            RECT 26.865 5.875 42.325 6.085 ;
+            RECT 43.185 5.875 58.645 6.085 ;
+            RECT 26.355 6.91 59.155 7.12 ;
+            RECT 56.975 1.475 57.405 1.685 ;
+            RECT 57.075 0.44 57.235 1.14 ;
+            RECT 57.585 0.88 57.745 1.685 ;
+            RECT 58.095 0.44 58.255 1.14 ;
+            RECT 58.605 0.88 58.765 1.685 ;
+            RECT 59.115 0.44 59.275 1.14 ;
+            RECT 59.625 0.88 59.785 1.685 ;
+            RECT 60.135 0.44 60.295 1.14 ;
+            RECT 60.645 0.88 60.805 1.685 ;
+            RECT 61.155 0.44 61.315 1.14 ;
+            RECT 61.665 0.88 61.825 1.685 ;
+            RECT 62.175 0.44 62.335 1.14 ;
+            RECT 62.685 0.88 62.845 1.685 ;
+            RECT 63.195 0.44 63.355 1.14 ;
+            RECT 63.705 0.88 63.865 1.685 ;
+            RECT 64.215 0.44 64.375 1.14 ;
+            RECT 64.725 0.88 64.885 1.685 ;
+            RECT 65.235 0.44 65.395 1.14 ;
+            RECT 65.745 0.88 65.905 1.685 ;
+            RECT 66.255 0.44 66.415 1.14 ;
+            RECT 66.765 0.88 66.925 1.685 ;
+            RECT 67.275 0.44 67.435 1.14 ;
+            RECT 67.785 0.88 67.945 1.685 ;
+            RECT 68.295 0.44 68.455 1.14 ;
+            RECT 68.805 0.88 68.965 1.685 ;
+            RECT 69.315 0.44 69.475 1.14 ;
+            RECT 57.585 1.475 68.965 1.685 ;
+            RECT 57.075 0.44 69.475 0.65 ;
             RECT 0.815 2.3 1.245 2.51 ;
             RECT 1.425 2.3 1.585 3.18 ;
             RECT 1.425 2.3 2.065 2.51 ;
-            RECT 70.895 1.475 71.325 1.685 ;
-            RECT 70.995 0.44 71.155 1.14 ;
-            RECT 71.505 0.88 71.665 1.685 ;
-            RECT 72.015 0.44 72.175 1.14 ;
-            RECT 72.525 0.88 72.685 1.685 ;
-            RECT 73.035 0.44 73.195 1.14 ;
-            RECT 73.545 0.88 73.705 1.685 ;
-            RECT 74.055 0.44 74.215 1.14 ;
-            RECT 74.565 0.88 74.725 1.685 ;
-            RECT 75.075 0.44 75.235 1.14 ;
-            RECT 75.585 0.88 75.745 1.685 ;
-            RECT 76.095 0.44 76.255 1.14 ;
-            RECT 76.605 0.88 76.765 1.685 ;
-            RECT 77.115 0.44 77.275 1.14 ;
-            RECT 77.625 0.88 77.785 1.685 ;
-            RECT 78.135 0.44 78.295 1.14 ;
-            RECT 78.645 0.88 78.805 1.685 ;
-            RECT 79.155 0.44 79.315 1.14 ;
-            RECT 79.665 0.88 79.825 1.685 ;
-            RECT 80.175 0.44 80.335 1.14 ;
-            RECT 80.685 0.88 80.845 1.685 ;
-            RECT 81.195 0.44 81.355 1.14 ;
-            RECT 81.705 0.88 81.865 1.685 ;
-            RECT 82.215 0.44 82.375 1.14 ;
-            RECT 82.725 0.88 82.885 1.685 ;
-            RECT 83.235 0.44 83.395 1.14 ;
-            RECT 71.505 1.475 82.885 1.685 ;
-            RECT 70.995 0.44 83.395 0.65 ;
+            RECT 69.935 1.475 70.365 1.685 ;
+            RECT 70.035 0.44 70.195 1.14 ;
+            RECT 70.545 0.88 70.705 1.685 ;
+            RECT 71.055 0.44 71.215 1.14 ;
+            RECT 71.565 0.88 71.725 1.685 ;
+            RECT 72.075 0.44 72.235 1.14 ;
+            RECT 72.585 0.88 72.745 1.685 ;
+            RECT 73.095 0.44 73.255 1.14 ;
+            RECT 73.605 0.88 73.765 1.685 ;
+            RECT 74.115 0.44 74.275 1.14 ;
+            RECT 74.625 0.88 74.785 1.685 ;
+            RECT 75.135 0.44 75.295 1.14 ;
+            RECT 75.645 0.88 75.805 1.685 ;
+            RECT 76.155 0.44 76.315 1.14 ;
+            RECT 76.665 0.88 76.825 1.685 ;
+            RECT 77.175 0.44 77.335 1.14 ;
+            RECT 77.685 0.88 77.845 1.685 ;
+            RECT 78.195 0.44 78.355 1.14 ;
+            RECT 78.705 0.88 78.865 1.685 ;
+            RECT 79.215 0.44 79.375 1.14 ;
+            RECT 79.725 0.88 79.885 1.685 ;
+            RECT 80.235 0.44 80.395 1.14 ;
+            RECT 80.745 0.88 80.905 1.685 ;
+            RECT 81.255 0.44 81.415 1.14 ;
+            RECT 81.765 0.88 81.925 1.685 ;
+            RECT 82.275 0.44 82.435 1.14 ;
+            RECT 70.545 1.475 81.925 1.685 ;
+            RECT 70.035 0.44 82.435 0.65 ;
             RECT 2.735 2.3 3.165 2.51 ;
             RECT 3.345 2.3 3.505 3.18 ;
             RECT 3.345 2.3 3.985 2.51 ;
-            RECT 61.295 5.875 61.725 6.085 ;
-            RECT 61.395 6.42 61.555 7.12 ;
-            RECT 61.905 5.875 62.065 6.68 ;
-            RECT 62.415 6.42 62.575 7.12 ;
-            RECT 62.925 5.875 63.085 6.68 ;
-            RECT 63.435 6.42 63.595 7.12 ;
-            RECT 63.945 5.875 64.105 6.68 ;
-            RECT 64.455 6.42 64.615 7.12 ;
-            RECT 64.965 5.875 65.125 6.68 ;
-            RECT 65.475 6.42 65.635 7.12 ;
-            RECT 65.985 5.875 66.145 6.68 ;
-            RECT 66.495 6.42 66.655 7.12 ;
-            RECT 67.005 5.875 67.165 6.68 ;
-            RECT 67.515 6.42 67.675 7.12 ;
-            RECT 68.025 5.875 68.185 6.68 ;
-            RECT 68.535 6.42 68.695 7.12 ;
-            RECT 69.045 5.875 69.205 6.68 ;
-            RECT 69.555 6.42 69.715 7.12 ;
-            RECT 70.065 5.875 70.225 6.68 ;
-            RECT 70.575 6.42 70.735 7.12 ;
-            RECT 71.085 5.875 71.245 6.68 ;
-            RECT 71.595 6.42 71.755 7.12 ;
-            RECT 72.105 5.875 72.265 6.68 ;
-            RECT 72.615 6.42 72.775 7.12 ;
-            RECT 73.125 5.875 73.285 6.68 ;
-            RECT 73.635 6.42 73.795 7.12 ;
-            RECT 61.905 5.875 73.285 6.085 ;
-            RECT 61.395 6.91 73.795 7.12 ;
-            RECT 74.255 5.875 74.685 6.085 ;
-            RECT 74.355 6.42 74.515 7.12 ;
-            RECT 74.865 5.875 75.025 6.68 ;
-            RECT 75.375 6.42 75.535 7.12 ;
-            RECT 75.885 5.875 76.045 6.68 ;
-            RECT 76.395 6.42 76.555 7.12 ;
-            RECT 76.905 5.875 77.065 6.68 ;
-            RECT 77.415 6.42 77.575 7.12 ;
-            RECT 77.925 5.875 78.085 6.68 ;
-            RECT 78.435 6.42 78.595 7.12 ;
-            RECT 78.945 5.875 79.105 6.68 ;
-            RECT 79.455 6.42 79.615 7.12 ;
-            RECT 79.965 5.875 80.125 6.68 ;
-            RECT 80.475 6.42 80.635 7.12 ;
-            RECT 80.985 5.875 81.145 6.68 ;
-            RECT 81.495 6.42 81.655 7.12 ;
-            RECT 82.005 5.875 82.165 6.68 ;
-            RECT 82.515 6.42 82.675 7.12 ;
-            RECT 83.025 5.875 83.185 6.68 ;
-            RECT 83.535 6.42 83.695 7.12 ;
-            RECT 84.045 5.875 84.205 6.68 ;
-            RECT 84.555 6.42 84.715 7.12 ;
-            RECT 85.065 5.875 85.225 6.68 ;
-            RECT 85.575 6.42 85.735 7.12 ;
-            RECT 86.085 5.875 86.245 6.68 ;
-            RECT 86.595 6.42 86.755 7.12 ;
-            RECT 74.865 5.875 86.245 6.085 ;
-            RECT 74.355 6.91 86.755 7.12 ;
-            RECT 83.855 1.475 84.285 1.685 ;
-            RECT 83.955 0.44 84.115 1.14 ;
-            RECT 84.465 0.88 84.625 1.685 ;
-            RECT 84.975 0.44 85.135 1.14 ;
-            RECT 85.485 0.88 85.645 1.685 ;
-            RECT 85.995 0.44 86.155 1.14 ;
-            RECT 86.505 0.88 86.665 1.685 ;
-            RECT 87.015 0.44 87.175 1.14 ;
-            RECT 87.525 0.88 87.685 1.685 ;
-            RECT 88.035 0.44 88.195 1.14 ;
-            RECT 88.545 0.88 88.705 1.685 ;
-            RECT 89.055 0.44 89.215 1.14 ;
-            RECT 89.565 0.88 89.725 1.685 ;
-            RECT 90.075 0.44 90.235 1.14 ;
-            RECT 90.585 0.88 90.745 1.685 ;
-            RECT 91.095 0.44 91.255 1.14 ;
-            RECT 91.605 0.88 91.765 1.685 ;
-            RECT 92.115 0.44 92.275 1.14 ;
-            RECT 92.625 0.88 92.785 1.685 ;
-            RECT 93.135 0.44 93.295 1.14 ;
-            RECT 93.645 0.88 93.805 1.685 ;
-            RECT 94.155 0.44 94.315 1.14 ;
-            RECT 94.665 0.88 94.825 1.685 ;
-            RECT 95.175 0.44 95.335 1.14 ;
-            RECT 95.685 0.88 95.845 1.685 ;
-            RECT 96.195 0.44 96.355 1.14 ;
-            RECT 84.465 1.475 95.845 1.685 ;
-            RECT 83.955 0.44 96.355 0.65 ;
-            RECT 96.815 1.475 97.245 1.685 ;
-            RECT 96.915 0.44 97.075 1.14 ;
-            RECT 97.425 0.88 97.585 1.685 ;
-            RECT 97.935 0.44 98.095 1.14 ;
-            RECT 98.445 0.88 98.605 1.685 ;
-            RECT 98.955 0.44 99.115 1.14 ;
-            RECT 99.465 0.88 99.625 1.685 ;
-            RECT 99.975 0.44 100.135 1.14 ;
-            RECT 100.485 0.88 100.645 1.685 ;
-            RECT 100.995 0.44 101.155 1.14 ;
-            RECT 101.505 0.88 101.665 1.685 ;
-            RECT 102.015 0.44 102.175 1.14 ;
-            RECT 102.525 0.88 102.685 1.685 ;
-            RECT 103.035 0.44 103.195 1.14 ;
-            RECT 103.545 0.88 103.705 1.685 ;
-            RECT 104.055 0.44 104.215 1.14 ;
-            RECT 104.565 0.88 104.725 1.685 ;
-            RECT 105.075 0.44 105.235 1.14 ;
-            RECT 105.585 0.88 105.745 1.685 ;
-            RECT 106.095 0.44 106.255 1.14 ;
-            RECT 106.605 0.88 106.765 1.685 ;
-            RECT 107.115 0.44 107.275 1.14 ;
-            RECT 107.625 0.88 107.785 1.685 ;
-            RECT 108.135 0.44 108.295 1.14 ;
-            RECT 108.645 0.88 108.805 1.685 ;
-            RECT 109.155 0.44 109.315 1.14 ;
-            RECT 97.425 1.475 108.805 1.685 ;
-            RECT 96.915 0.44 109.315 0.65 ;
-            RECT 87.215 5.875 87.645 6.085 ;
-            RECT 87.315 6.42 87.475 7.12 ;
-            RECT 87.825 5.875 87.985 6.68 ;
-            RECT 88.335 6.42 88.495 7.12 ;
-            RECT 88.845 5.875 89.005 6.68 ;
-            RECT 89.355 6.42 89.515 7.12 ;
-            RECT 89.865 5.875 90.025 6.68 ;
-            RECT 90.375 6.42 90.535 7.12 ;
-            RECT 90.885 5.875 91.045 6.68 ;
-            RECT 91.395 6.42 91.555 7.12 ;
-            RECT 91.905 5.875 92.065 6.68 ;
-            RECT 92.415 6.42 92.575 7.12 ;
-            RECT 92.925 5.875 93.085 6.68 ;
-            RECT 93.435 6.42 93.595 7.12 ;
-            RECT 93.945 5.875 94.105 6.68 ;
-            RECT 94.455 6.42 94.615 7.12 ;
-            RECT 94.965 5.875 95.125 6.68 ;
-            RECT 95.475 6.42 95.635 7.12 ;
-            RECT 95.985 5.875 96.145 6.68 ;
-            RECT 96.495 6.42 96.655 7.12 ;
-            RECT 97.005 5.875 97.165 6.68 ;
-            RECT 97.515 6.42 97.675 7.12 ;
-            RECT 98.025 5.875 98.185 6.68 ;
-            RECT 98.535 6.42 98.695 7.12 ;
-            RECT 99.045 5.875 99.205 6.68 ;
-            RECT 99.555 6.42 99.715 7.12 ;
-            RECT 87.825 5.875 99.205 6.085 ;
-            RECT 87.315 6.91 99.715 7.12 ;
-            RECT 100.175 5.875 100.605 6.085 ;
-            RECT 100.275 6.42 100.435 7.12 ;
-            RECT 100.785 5.875 100.945 6.68 ;
-            RECT 101.295 6.42 101.455 7.12 ;
-            RECT 101.805 5.875 101.965 6.68 ;
-            RECT 102.315 6.42 102.475 7.12 ;
-            RECT 102.825 5.875 102.985 6.68 ;
-            RECT 103.335 6.42 103.495 7.12 ;
-            RECT 103.845 5.875 104.005 6.68 ;
-            RECT 104.355 6.42 104.515 7.12 ;
-            RECT 104.865 5.875 105.025 6.68 ;
-            RECT 105.375 6.42 105.535 7.12 ;
-            RECT 105.885 5.875 106.045 6.68 ;
-            RECT 106.395 6.42 106.555 7.12 ;
-            RECT 106.905 5.875 107.065 6.68 ;
-            RECT 107.415 6.42 107.575 7.12 ;
-            RECT 107.925 5.875 108.085 6.68 ;
-            RECT 108.435 6.42 108.595 7.12 ;
-            RECT 108.945 5.875 109.105 6.68 ;
-            RECT 109.455 6.42 109.615 7.12 ;
-            RECT 109.965 5.875 110.125 6.68 ;
-            RECT 110.475 6.42 110.635 7.12 ;
-            RECT 110.985 5.875 111.145 6.68 ;
-            RECT 111.495 6.42 111.655 7.12 ;
-            RECT 112.005 5.875 112.165 6.68 ;
-            RECT 112.515 6.42 112.675 7.12 ;
-            RECT 100.785 5.875 112.165 6.085 ;
-            RECT 100.275 6.91 112.675 7.12 ;
+            RECT 59.855 5.875 60.285 6.085 ;
+            RECT 84.675 5.875 85.105 6.085 ;
+            RECT 59.955 6.42 60.115 7.12 ;
+            RECT 60.465 5.875 60.625 6.68 ;
+            RECT 60.975 6.42 61.135 7.12 ;
+            RECT 61.485 5.875 61.645 6.68 ;
+            RECT 61.995 6.42 62.155 7.12 ;
+            RECT 62.505 5.875 62.665 6.68 ;
+            RECT 63.015 6.42 63.175 7.12 ;
+            RECT 63.525 5.875 63.685 6.68 ;
+            RECT 64.035 6.42 64.195 7.12 ;
+            RECT 64.545 5.875 64.705 6.68 ;
+            RECT 65.055 6.42 65.215 7.12 ;
+            RECT 65.565 5.875 65.725 6.68 ;
+            RECT 66.075 6.42 66.235 7.12 ;
+            RECT 66.585 5.875 66.745 6.68 ;
+            RECT 67.095 6.42 67.255 7.12 ;
+            RECT 67.605 5.875 67.765 6.68 ;
+            RECT 68.115 6.42 68.275 7.12 ;
+            RECT 68.625 5.875 68.785 6.68 ;
+            RECT 69.135 6.42 69.295 7.12 ;
+            RECT 69.645 5.875 69.805 6.68 ;
+            RECT 70.155 6.42 70.315 7.12 ;
+            RECT 70.665 5.875 70.825 6.68 ;
+            RECT 71.175 6.42 71.335 7.12 ;
+            RECT 71.685 5.875 71.845 6.68 ;
+            RECT 72.195 6.42 72.355 7.12 ;
+            RECT 72.705 5.875 72.865 6.68 ;
+            RECT 73.215 6.42 73.375 7.12 ;
+            RECT 73.725 5.875 73.885 6.68 ;
+            RECT 74.235 6.42 74.395 7.12 ;
+            RECT 74.745 5.875 74.905 6.68 ;
+            RECT 75.255 6.42 75.415 7.12 ;
+            RECT 75.765 5.875 75.925 6.68 ;
+            RECT 76.275 6.42 76.435 7.12 ;
+            RECT 76.785 5.875 76.945 6.68 ;
+            RECT 77.295 6.42 77.455 7.12 ;
+            RECT 77.805 5.875 77.965 6.68 ;
+            RECT 78.315 6.42 78.475 7.12 ;
+            RECT 78.825 5.875 78.985 6.68 ;
+            RECT 79.335 6.42 79.495 7.12 ;
+            RECT 79.845 5.875 80.005 6.68 ;
+            RECT 80.355 6.42 80.515 7.12 ;
+            RECT 80.865 5.875 81.025 6.68 ;
+            RECT 81.375 6.42 81.535 7.12 ;
+            RECT 81.885 5.875 82.045 6.68 ;
+            RECT 82.395 6.42 82.555 7.12 ;
+            RECT 82.905 5.875 83.065 6.68 ;
+            RECT 83.415 6.42 83.575 7.12 ;
+            RECT 83.925 5.875 84.085 6.68 ;
+            RECT 84.435 6.42 84.595 7.12 ;
+            RECT 60.465 5.875 71.845 6.085 ;
+            RECT 72.705 5.875 84.085 6.085 ;
+            RECT 59.955 6.91 84.595 7.12 ;
+            RECT 82.895 1.475 83.325 1.685 ;
+            RECT 107.715 1.475 108.145 1.685 ;
+            RECT 82.995 0.44 83.155 1.14 ;
+            RECT 83.505 0.88 83.665 1.685 ;
+            RECT 84.015 0.44 84.175 1.14 ;
+            RECT 84.525 0.88 84.685 1.685 ;
+            RECT 85.035 0.44 85.195 1.14 ;
+            RECT 85.545 0.88 85.705 1.685 ;
+            RECT 86.055 0.44 86.215 1.14 ;
+            RECT 86.565 0.88 86.725 1.685 ;
+            RECT 87.075 0.44 87.235 1.14 ;
+            RECT 87.585 0.88 87.745 1.685 ;
+            RECT 88.095 0.44 88.255 1.14 ;
+            RECT 88.605 0.88 88.765 1.685 ;
+            RECT 89.115 0.44 89.275 1.14 ;
+            RECT 89.625 0.88 89.785 1.685 ;
+            RECT 90.135 0.44 90.295 1.14 ;
+            RECT 90.645 0.88 90.805 1.685 ;
+            RECT 91.155 0.44 91.315 1.14 ;
+            RECT 91.665 0.88 91.825 1.685 ;
+            RECT 92.175 0.44 92.335 1.14 ;
+            RECT 92.685 0.88 92.845 1.685 ;
+            RECT 93.195 0.44 93.355 1.14 ;
+            RECT 93.705 0.88 93.865 1.685 ;
+            RECT 94.215 0.44 94.375 1.14 ;
+            RECT 94.725 0.88 94.885 1.685 ;
+            RECT 95.235 0.44 95.395 1.14 ;
+            RECT 95.745 0.88 95.905 1.685 ;
+            RECT 96.255 0.44 96.415 1.14 ;
+            RECT 96.765 0.88 96.925 1.685 ;
+            RECT 97.275 0.44 97.435 1.14 ;
+            RECT 97.785 0.88 97.945 1.685 ;
+            RECT 98.295 0.44 98.455 1.14 ;
+            RECT 98.805 0.88 98.965 1.685 ;
+            RECT 99.315 0.44 99.475 1.14 ;
+            RECT 99.825 0.88 99.985 1.685 ;
+            RECT 100.335 0.44 100.495 1.14 ;
+            RECT 100.845 0.88 101.005 1.685 ;
+            RECT 101.355 0.44 101.515 1.14 ;
+            RECT 101.865 0.88 102.025 1.685 ;
+            RECT 102.375 0.44 102.535 1.14 ;
+            RECT 102.885 0.88 103.045 1.685 ;
+            RECT 103.395 0.44 103.555 1.14 ;
+            RECT 103.905 0.88 104.065 1.685 ;
+            RECT 104.415 0.44 104.575 1.14 ;
+            RECT 104.925 0.88 105.085 1.685 ;
+            RECT 105.435 0.44 105.595 1.14 ;
+            RECT 105.945 0.88 106.105 1.685 ;
+            RECT 106.455 0.44 106.615 1.14 ;
+            RECT 106.965 0.88 107.125 1.685 ;
+            RECT 107.475 0.44 107.635 1.14 ;
+            RECT 83.505 1.475 94.885 1.685 ;
+            RECT 95.745 1.475 107.125 1.685 ;
+            RECT 82.995 0.44 107.635 0.65 ;
+            RECT 85.295 5.875 85.725 6.085 ;
+            RECT 110.115 5.875 110.545 6.085 ;
+            RECT 85.395 6.42 85.555 7.12 ;
+            RECT 85.905 5.875 86.065 6.68 ;
+            RECT 86.415 6.42 86.575 7.12 ;
+            RECT 86.925 5.875 87.085 6.68 ;
+            RECT 87.435 6.42 87.595 7.12 ;
+            RECT 87.945 5.875 88.105 6.68 ;
+            RECT 88.455 6.42 88.615 7.12 ;
+            RECT 88.965 5.875 89.125 6.68 ;
+            RECT 89.475 6.42 89.635 7.12 ;
+            RECT 89.985 5.875 90.145 6.68 ;
+            RECT 90.495 6.42 90.655 7.12 ;
+            RECT 91.005 5.875 91.165 6.68 ;
+            RECT 91.515 6.42 91.675 7.12 ;
+            RECT 92.025 5.875 92.185 6.68 ;
+            RECT 92.535 6.42 92.695 7.12 ;
+            RECT 93.045 5.875 93.205 6.68 ;
+            RECT 93.555 6.42 93.715 7.12 ;
+            RECT 94.065 5.875 94.225 6.68 ;
+            RECT 94.575 6.42 94.735 7.12 ;
+            RECT 95.085 5.875 95.245 6.68 ;
+            RECT 95.595 6.42 95.755 7.12 ;
+            RECT 96.105 5.875 96.265 6.68 ;
+            RECT 96.615 6.42 96.775 7.12 ;
+            RECT 97.125 5.875 97.285 6.68 ;
+            RECT 97.635 6.42 97.795 7.12 ;
+            RECT 98.145 5.875 98.305 6.68 ;
+            RECT 98.655 6.42 98.815 7.12 ;
+            RECT 99.165 5.875 99.325 6.68 ;
+            RECT 99.675 6.42 99.835 7.12 ;
+            RECT 100.185 5.875 100.345 6.68 ;
+            RECT 100.695 6.42 100.855 7.12 ;
+            RECT 101.205 5.875 101.365 6.68 ;
+            RECT 101.715 6.42 101.875 7.12 ;
+            RECT 102.225 5.875 102.385 6.68 ;
+            RECT 102.735 6.42 102.895 7.12 ;
+            RECT 103.245 5.875 103.405 6.68 ;
+            RECT 103.755 6.42 103.915 7.12 ;
+            RECT 104.265 5.875 104.425 6.68 ;
+            RECT 104.775 6.42 104.935 7.12 ;
+            RECT 105.285 5.875 105.445 6.68 ;
+            RECT 105.795 6.42 105.955 7.12 ;
+            RECT 106.305 5.875 106.465 6.68 ;
+            RECT 106.815 6.42 106.975 7.12 ;
+            RECT 107.325 5.875 107.485 6.68 ;
+            RECT 107.835 6.42 107.995 7.12 ;
+            RECT 108.345 5.875 108.505 6.68 ;
+            RECT 108.855 6.42 109.015 7.12 ;
+            RECT 109.365 5.875 109.525 6.68 ;
+            RECT 109.875 6.42 110.035 7.12 ;
+            RECT 85.905 5.875 97.285 6.085 ;
+            RECT 98.145 5.875 109.525 6.085 ;
+            RECT 85.395 6.91 110.035 7.12 ;
         LAYER Metal2 ;
-            RECT 0.86 4.345 1.06 5.185 ;
-            RECT 100.22 4.895 100.42 6.125 ;
-            RECT 0.38 4.345 0.58 4.765 ;
-            RECT 87.26 4.475 87.46 6.125 ;
-            RECT 96.86 1.435 97.06 3.925 ;
-            RECT 11.42 3.215 11.62 4.345 ;
-            RECT 83.9 1.435 84.1 4.345 ;
-            RECT 3.74 4.345 3.94 6.025 ;
-            RECT 41.18 2.375 41.38 6.025 ;
-            RECT 74.3 2.375 74.5 6.125 ;
-            RECT 3.26 1.535 3.46 3.215 ;
-            RECT 37.82 1.535 38.02 3.505 ;
-            RECT 61.34 3.215 61.54 6.125 ;
-            RECT 5.18 4.345 5.38 6.445 ;
-            RECT 55.1 1.955 55.3 6.445 ;
-            RECT 70.94 1.435 71.14 2.245 ;
-            RECT 4.7 4.345 4.9 6.865 ;
-            RECT 24.38 6.57 24.58 7.29 ;
-            RECT 57.98 1.435 58.18 7.285 ;
-            RECT 6.62 1.955 6.82 3.215 ;
-            RECT 40.7 1.435 40.9 2.245 ;
-            RECT 44.06 1.955 44.26 6.125 ;
-            RECT 6.14 2.375 6.34 3.215 ;
-            RECT 23.42 1.435 23.62 2.665 ;
-            RECT 26.78 2.375 26.98 6.125 ;
-            RECT 8.06 0.695 8.26 3.215 ;
-            RECT 13.82 0.695 14.02 6.125 ;
-            RECT 0.86 5.57 1.06 6.29 ;
-            RECT 1.34 5.31 1.54 6.03 ;
-            RECT 7.58 4.345 7.78 5.605 ;
-            RECT 12.86 1.435 13.06 7.285 ;
-            RECT 14.3 6.715 14.5 7.44 ;
+            RECT 97.82 4.345 98.02 5.185 ;
+            RECT 110.3 4.895 110.5 6.125 ;
+            RECT 85.34 4.475 85.54 6.125 ;
+            RECT 97.34 4.345 97.54 4.765 ;
+            RECT 99.26 1.535 99.46 3.215 ;
+            RECT 107.9 1.27 108.1 1.99 ;
+            RECT 82.94 1.435 83.14 2.245 ;
+            RECT 98.78 1.955 98.98 3.215 ;
+            RECT 84.86 3.635 85.06 6.125 ;
+            RECT 59.9 3.215 60.1 6.125 ;
+            RECT 69.98 1.435 70.18 2.665 ;
+            RECT 102.14 2.375 102.34 3.215 ;
+            RECT 57.02 1.11 57.22 1.83 ;
+            RECT 101.66 1.115 101.86 3.215 ;
+            RECT 56.54 1.27 56.74 1.99 ;
+            RECT 59.42 1.535 59.62 6.125 ;
+            RECT 103.58 4.345 103.78 6.025 ;
+            RECT 23.42 1.435 23.62 5.605 ;
+            RECT 26.3 5.315 26.5 6.125 ;
+            RECT 103.1 4.345 103.3 5.605 ;
+            RECT 25.82 5.73 26.02 6.45 ;
+            RECT 105.02 4.345 105.22 6.445 ;
+            RECT 0.86 5.735 1.06 6.865 ;
+            RECT 104.54 4.345 104.74 6.865 ;
+            RECT 2.3 1.435 2.5 7.285 ;
             RECT 1.34 0.275 1.54 1.825 ;
-            RECT 0.86 2.1 1.06 2.825 ;
+            RECT 0.86 2.26 1.06 3.085 ;
             RECT 2.78 2.26 2.98 3.085 ;
-            RECT 59.42 5.735 59.62 6.865 ;
-            RECT 99.26 6.57 99.46 7.29 ;
-            RECT 100.7 6.57 100.9 7.29 ;
-            RECT 42.14 5.57 42.34 6.29 ;
-            RECT 95.9 0.275 96.1 6.025 ;
-            RECT 97.34 0.27 97.54 0.99 ;
-            RECT 56.06 1.435 56.26 6.445 ;
-            RECT 73.34 6.155 73.54 7.285 ;
-            RECT 74.78 6.155 74.98 7.285 ;
-            RECT 38.78 1.27 38.98 1.99 ;
-            RECT 69.98 0.275 70.18 1.825 ;
-            RECT 71.42 0.27 71.62 0.99 ;
-            RECT 25.34 5.735 25.54 6.865 ;
-            RECT 27.26 6.57 27.46 7.29 ;
-            RECT 44.54 6.57 44.74 7.29 ;
-            RECT 12.38 3.215 12.58 6.125 ;
-            RECT 23.9 0.275 24.1 3.505 ;
-            RECT 41.18 0.27 41.38 0.99 ;
-            RECT 1.82 1.115 2.02 2.665 ;
-            RECT 9.5 1.115 9.7 3.215 ;
-            RECT 58.94 1.11 59.14 1.83 ;
-            RECT 62.3 1.115 62.5 6.125 ;
-            RECT 84.86 1.435 85.06 3.505 ;
-            RECT 88.22 3.215 88.42 6.125 ;
-            RECT 3.74 2.1 3.94 2.825 ;
-            RECT 4.22 2.375 4.42 4.345 ;
-            RECT 8.54 4.055 8.74 5.605 ;
-            RECT 60.86 5.315 61.06 7.285 ;
-            RECT 75.26 5.735 75.46 7.285 ;
-            RECT 82.46 0.695 82.66 1.825 ;
-            RECT 89.18 0.695 89.38 7.285 ;
-            RECT 101.18 1.435 101.38 7.285 ;
+            RECT 57.98 4.895 58.18 6.125 ;
+            RECT 85.82 4.895 86.02 7.285 ;
+            RECT 41.66 3.635 41.86 6.125 ;
+            RECT 83.42 0.275 83.62 3.925 ;
+            RECT 55.1 1.435 55.3 4.765 ;
+            RECT 60.38 4.475 60.58 7.285 ;
+            RECT 38.78 0.695 38.98 1.825 ;
+            RECT 69.02 0.27 69.22 0.99 ;
+            RECT 70.46 0.27 70.66 0.99 ;
+            RECT 24.38 5.57 24.58 6.29 ;
+            RECT 26.78 5.735 26.98 7.285 ;
+            RECT 12.38 1.955 12.58 6.125 ;
+            RECT 23.9 0.275 24.1 2.245 ;
+            RECT 1.82 2.26 2.02 4.345 ;
+            RECT 68.54 1.435 68.74 4.345 ;
+            RECT 71.42 4.055 71.62 6.125 ;
+            RECT 94.46 1.435 94.66 4.345 ;
+            RECT 96.86 4.055 97.06 6.125 ;
+            RECT 0.38 1.115 0.58 7.285 ;
+            RECT 3.74 1.115 3.94 2.665 ;
+            RECT 81.5 0.695 81.7 1.825 ;
+            RECT 83.42 5.735 83.62 7.285 ;
+            RECT 105.98 0.695 106.18 3.215 ;
+            RECT 107.42 1.955 107.62 7.285 ;
         LAYER Metal3 ;
-            RECT 0.815 4.94 100.465 5.14 ;
-            RECT 0.335 4.52 87.505 4.72 ;
-            RECT 2.255 3.68 97.105 3.88 ;
-            RECT 1.775 3.26 11.665 3.46 ;
-            RECT 11.375 4.1 84.145 4.3 ;
-            RECT 41.135 2.42 74.545 2.62 ;
-            RECT 3.695 5.78 41.425 5.98 ;
-            RECT 3.215 1.58 38.065 1.78 ;
-            RECT 37.775 3.26 61.585 3.46 ;
-            RECT 55.055 2 71.185 2.2 ;
-            RECT 5.135 6.2 55.345 6.4 ;
-            RECT 4.655 6.62 24.625 6.82 ;
-            RECT 24.335 7.04 58.225 7.24 ;
-            RECT 6.575 2 44.305 2.2 ;
-            RECT 6.095 2.42 27.025 2.62 ;
-            RECT 8.015 0.74 14.065 0.94 ;
-            RECT 1.295 5.36 7.825 5.56 ;
-            RECT 0.815 5.78 1.585 5.98 ;
-            RECT 12.815 7.04 14.545 7.24 ;
-            RECT 0.815 2.42 3.025 2.62 ;
-            RECT 59.375 6.62 100.945 6.82 ;
-            RECT 95.855 0.74 97.585 0.94 ;
-            RECT 42.095 5.78 96.145 5.98 ;
-            RECT 56.015 6.2 75.025 6.4 ;
-            RECT 69.935 0.74 71.665 0.94 ;
-            RECT 38.735 1.58 70.225 1.78 ;
-            RECT 25.295 6.62 44.785 6.82 ;
-            RECT 23.855 0.74 41.425 0.94 ;
-            RECT 12.335 3.26 24.145 3.46 ;
-            RECT 1.775 1.16 62.545 1.36 ;
-            RECT 62.255 3.26 88.465 3.46 ;
-            RECT 82.415 0.74 89.425 0.94 ;
-            RECT 3.695 2.42 4.465 2.62 ;
-            RECT 4.175 4.1 9.265 4.3 ;
-            RECT 8.495 5.36 61.105 5.56 ;
-            RECT 60.815 7.04 101.425 7.24 ;
+            RECT 97.775 4.94 110.545 5.14 ;
+            RECT 85.295 4.52 97.585 4.72 ;
+            RECT 99.215 1.58 108.145 1.78 ;
+            RECT 82.895 2 99.025 2.2 ;
+            RECT 84.815 3.68 100.945 3.88 ;
+            RECT 59.855 3.26 100.465 3.46 ;
+            RECT 69.935 2.42 102.385 2.62 ;
+            RECT 56.975 1.16 101.905 1.36 ;
+            RECT 56.495 1.58 59.665 1.78 ;
+            RECT 59.375 5.78 103.825 5.98 ;
+            RECT 23.375 5.36 103.345 5.56 ;
+            RECT 25.775 6.2 105.265 6.4 ;
+            RECT 0.815 6.62 104.785 6.82 ;
+            RECT 57.935 4.94 86.065 5.14 ;
+            RECT 41.615 3.68 83.665 3.88 ;
+            RECT 55.055 4.52 60.625 4.72 ;
+            RECT 38.735 0.74 70.705 0.94 ;
+            RECT 24.335 5.78 27.025 5.98 ;
+            RECT 12.335 2 24.145 2.2 ;
+            RECT 1.775 4.1 106.705 4.3 ;
+            RECT 81.455 0.74 106.225 0.94 ;
+            RECT 0.335 1.16 3.985 1.36 ;
+            RECT 105.935 2 107.665 2.2 ;
+            RECT 0.335 7.04 107.665 7.24 ;
     END
 END mcml_mux4_x2
 END LIBRARY

@@ -16,7 +16,7 @@ MACRO mcml_xor2_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 24.38 3.215 24.58 4.345 ;
+                RECT 25.34 3.215 25.54 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_xor2_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 24.86 3.215 25.06 4.345 ;
+                RECT 25.82 3.215 26.02 4.345 ;
         END
     END A_N
     PIN B_P
@@ -32,7 +32,7 @@ MACRO mcml_xor2_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 25.82 3.215 26.02 4.345 ;
+                RECT 26.78 3.215 26.98 4.345 ;
         END
     END B_P
     PIN B_N
@@ -40,7 +40,7 @@ MACRO mcml_xor2_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 26.3 3.215 26.5 4.345 ;
+                RECT 27.26 3.215 27.46 4.345 ;
         END
     END B_N
     PIN Z_P
@@ -48,7 +48,7 @@ MACRO mcml_xor2_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 27.26 3.215 27.46 4.345 ;
+                RECT 28.22 3.215 28.42 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -56,7 +56,7 @@ MACRO mcml_xor2_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 27.74 3.215 27.94 4.345 ;
+                RECT 28.7 3.215 28.9 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -128,6 +128,7 @@ MACRO mcml_xor2_x2
             RECT 21.225 0.6 21.385 1.685 ;
             RECT 1.905 1.475 21.385 1.685 ;
             RECT 0.815 5.875 1.245 6.085 ;
+            RECT 17.475 5.875 17.905 6.085 ;
             RECT 0.915 6.41 1.075 7.12 ;
             RECT 1.425 5.875 1.585 6.67 ;
             RECT 1.935 6.41 2.095 7.12 ;
@@ -145,67 +146,65 @@ MACRO mcml_xor2_x2
             RECT 8.055 6.41 8.215 7.12 ;
             RECT 8.565 5.875 8.725 6.67 ;
             RECT 9.075 6.41 9.235 7.12 ;
+            RECT 9.585 5.875 9.745 6.67 ;
+            RECT 10.095 6.41 10.255 7.12 ;
+            RECT 10.605 5.875 10.765 6.67 ;
+            RECT 11.115 6.41 11.275 7.12 ;
+            RECT 11.625 5.875 11.785 6.67 ;
+            RECT 12.135 6.41 12.295 7.12 ;
+            RECT 12.645 5.875 12.805 6.67 ;
+            RECT 13.155 6.41 13.315 7.12 ;
+            RECT 13.665 5.875 13.825 6.67 ;
+            RECT 14.175 6.41 14.335 7.12 ;
+            RECT 14.685 5.875 14.845 6.67 ;
+            RECT 15.195 6.41 15.355 7.12 ;
+            RECT 15.705 5.875 15.865 6.67 ;
+            RECT 16.215 6.41 16.375 7.12 ;
+            RECT 16.725 5.875 16.885 6.67 ;
+            RECT 17.235 6.41 17.395 7.12 ;
             RECT 1.425 5.875 8.725 6.085 ;
-            RECT 0.915 6.91 9.235 7.12 ;
-            RECT 9.935 5.875 10.365 6.085 ;
-            RECT 10.035 6.41 10.195 7.12 ;
-            RECT 10.545 5.875 10.705 6.67 ;
-            RECT 11.055 6.41 11.215 7.12 ;
-            RECT 11.565 5.875 11.725 6.67 ;
-            RECT 12.075 6.41 12.235 7.12 ;
-            RECT 12.585 5.875 12.745 6.67 ;
-            RECT 13.095 6.41 13.255 7.12 ;
-            RECT 13.605 5.875 13.765 6.67 ;
-            RECT 14.115 6.41 14.275 7.12 ;
-            RECT 14.625 5.875 14.785 6.67 ;
-            RECT 15.135 6.41 15.295 7.12 ;
-            RECT 15.645 5.875 15.805 6.67 ;
-            RECT 16.155 6.41 16.315 7.12 ;
-            RECT 16.665 5.875 16.825 6.67 ;
-            RECT 17.175 6.41 17.335 7.12 ;
-            RECT 17.685 5.875 17.845 6.67 ;
-            RECT 18.195 6.41 18.355 7.12 ;
-            RECT 10.545 5.875 17.845 6.085 ;
-            RECT 10.035 6.91 18.355 7.12 ;
-            RECT 19.055 5.875 19.485 6.085 ;
-            RECT 19.155 6.43 19.315 7.12 ;
-            RECT 19.665 5.875 19.825 6.69 ;
-            RECT 20.175 6.43 20.335 7.12 ;
-            RECT 20.685 5.875 20.845 6.69 ;
-            RECT 21.195 6.43 21.355 7.12 ;
-            RECT 21.705 5.875 21.865 6.69 ;
-            RECT 22.215 6.43 22.375 7.12 ;
-            RECT 22.725 5.875 22.885 6.69 ;
-            RECT 23.235 6.43 23.395 7.12 ;
-            RECT 23.745 5.875 23.905 6.69 ;
-            RECT 24.255 6.43 24.415 7.12 ;
-            RECT 24.765 5.875 24.925 6.69 ;
-            RECT 25.275 6.43 25.435 7.12 ;
-            RECT 19.665 5.875 24.925 6.085 ;
-            RECT 19.155 6.91 25.435 7.12 ;
+            RECT 9.585 5.875 16.885 6.085 ;
+            RECT 0.915 6.91 17.395 7.12 ;
+            RECT 18.095 5.875 18.525 6.085 ;
+            RECT 18.195 6.43 18.355 7.12 ;
+            RECT 18.705 5.875 18.865 6.69 ;
+            RECT 19.215 6.43 19.375 7.12 ;
+            RECT 19.725 5.875 19.885 6.69 ;
+            RECT 20.235 6.43 20.395 7.12 ;
+            RECT 20.745 5.875 20.905 6.69 ;
+            RECT 21.255 6.43 21.415 7.12 ;
+            RECT 21.765 5.875 21.925 6.69 ;
+            RECT 22.275 6.43 22.435 7.12 ;
+            RECT 22.785 5.875 22.945 6.69 ;
+            RECT 23.295 6.43 23.455 7.12 ;
+            RECT 23.805 5.875 23.965 6.69 ;
+            RECT 24.315 6.43 24.475 7.12 ;
+            RECT 18.705 5.875 23.965 6.085 ;
+            RECT 18.195 6.91 24.475 7.12 ;
             RECT 0.815 5.05 1.245 5.26 ;
             RECT 1.425 4.38 1.585 5.26 ;
             RECT 1.425 5.05 2.065 5.26 ;
-            RECT 25.775 5.875 26.205 6.085 ;
-            RECT 25.875 6.43 26.035 7.12 ;
-            RECT 26.385 5.875 26.545 6.69 ;
-            RECT 26.895 6.43 27.055 7.12 ;
-            RECT 27.405 5.875 27.565 6.69 ;
-            RECT 27.915 6.43 28.075 7.12 ;
-            RECT 28.425 5.875 28.585 6.69 ;
-            RECT 28.935 6.43 29.095 7.12 ;
-            RECT 29.445 5.875 29.605 6.69 ;
-            RECT 29.955 6.43 30.115 7.12 ;
-            RECT 30.465 5.875 30.625 6.69 ;
-            RECT 30.975 6.43 31.135 7.12 ;
-            RECT 31.485 5.875 31.645 6.69 ;
-            RECT 31.995 6.43 32.155 7.12 ;
-            RECT 26.385 5.875 31.645 6.085 ;
-            RECT 25.875 6.91 32.155 7.12 ;
+            RECT 24.815 5.875 25.245 6.085 ;
+            RECT 24.915 6.43 25.075 7.12 ;
+            RECT 25.425 5.875 25.585 6.69 ;
+            RECT 25.935 6.43 26.095 7.12 ;
+            RECT 26.445 5.875 26.605 6.69 ;
+            RECT 26.955 6.43 27.115 7.12 ;
+            RECT 27.465 5.875 27.625 6.69 ;
+            RECT 27.975 6.43 28.135 7.12 ;
+            RECT 28.485 5.875 28.645 6.69 ;
+            RECT 28.995 6.43 29.155 7.12 ;
+            RECT 29.505 5.875 29.665 6.69 ;
+            RECT 30.015 6.43 30.175 7.12 ;
+            RECT 30.525 5.875 30.685 6.69 ;
+            RECT 31.035 6.43 31.195 7.12 ;
+            RECT 25.425 5.875 30.685 6.085 ;
+            RECT 24.915 6.91 31.195 7.12 ;
             RECT 2.735 5.05 3.165 5.26 ;
             RECT 3.345 4.38 3.505 5.26 ;
             RECT 3.345 5.05 3.985 5.26 ;
             RECT 23.375 1.475 23.805 1.685 ;
+            RECT 35.715 1.475 36.145 1.685 ;
             RECT 23.475 0.44 23.635 1.13 ;
             RECT 23.985 0.87 24.145 1.685 ;
             RECT 24.495 0.44 24.655 1.13 ;
@@ -219,71 +218,65 @@ MACRO mcml_xor2_x2
             RECT 28.575 0.44 28.735 1.13 ;
             RECT 29.085 0.87 29.245 1.685 ;
             RECT 29.595 0.44 29.755 1.13 ;
+            RECT 30.105 0.87 30.265 1.685 ;
+            RECT 30.615 0.44 30.775 1.13 ;
+            RECT 31.125 0.87 31.285 1.685 ;
+            RECT 31.635 0.44 31.795 1.13 ;
+            RECT 32.145 0.87 32.305 1.685 ;
+            RECT 32.655 0.44 32.815 1.13 ;
+            RECT 33.165 0.87 33.325 1.685 ;
+            RECT 33.675 0.44 33.835 1.13 ;
+            RECT 34.185 0.87 34.345 1.685 ;
+            RECT 34.695 0.44 34.855 1.13 ;
+            RECT 35.205 0.87 35.365 1.685 ;
+            RECT 35.715 0.44 35.875 1.13 ;
             RECT 23.985 1.475 29.245 1.685 ;
-            RECT 23.475 0.44 29.755 0.65 ;
-            RECT 30.095 1.475 30.525 1.685 ;
-            RECT 30.195 0.44 30.355 1.13 ;
-            RECT 30.705 0.87 30.865 1.685 ;
-            RECT 31.215 0.44 31.375 1.13 ;
-            RECT 31.725 0.87 31.885 1.685 ;
-            RECT 32.235 0.44 32.395 1.13 ;
-            RECT 32.745 0.87 32.905 1.685 ;
-            RECT 33.255 0.44 33.415 1.13 ;
-            RECT 33.765 0.87 33.925 1.685 ;
-            RECT 34.275 0.44 34.435 1.13 ;
-            RECT 34.785 0.87 34.945 1.685 ;
-            RECT 35.295 0.44 35.455 1.13 ;
-            RECT 35.805 0.87 35.965 1.685 ;
-            RECT 36.315 0.44 36.475 1.13 ;
-            RECT 30.705 1.475 35.965 1.685 ;
-            RECT 30.195 0.44 36.475 0.65 ;
+            RECT 30.105 1.475 35.365 1.685 ;
+            RECT 23.475 0.44 35.875 0.65 ;
         LAYER Metal2 ;
-            RECT 24.86 4.345 25.06 6.025 ;
-            RECT 25.82 5.57 26.02 6.29 ;
-            RECT 30.14 1.435 30.34 6.025 ;
-            RECT 19.1 3.215 19.3 6.125 ;
-            RECT 23.42 1.435 23.62 3.505 ;
-            RECT 9.98 4.475 10.18 6.125 ;
-            RECT 26.3 4.345 26.5 4.765 ;
+            RECT 24.86 5.315 25.06 6.125 ;
+            RECT 25.82 4.345 26.02 5.605 ;
+            RECT 35.9 1.435 36.1 5.605 ;
+            RECT 18.14 2.375 18.34 6.125 ;
+            RECT 23.42 1.435 23.62 2.665 ;
+            RECT 25.34 1.535 25.54 3.215 ;
+            RECT 17.66 5.73 17.86 6.45 ;
+            RECT 27.26 4.345 27.46 6.445 ;
             RECT 0.86 5.57 1.06 6.29 ;
-            RECT 1.34 2.375 1.54 6.025 ;
-            RECT 25.34 2.375 25.54 3.505 ;
+            RECT 1.34 3.215 1.54 6.025 ;
             RECT 2.3 1.435 2.5 7.285 ;
-            RECT 10.46 6.155 10.66 7.285 ;
             RECT 1.34 0.275 1.54 1.825 ;
             RECT 0.86 2.795 1.06 5.3 ;
             RECT 2.78 2.795 2.98 5.3 ;
-            RECT 17.18 5.315 17.38 6.125 ;
-            RECT 29.18 0.275 29.38 5.605 ;
-            RECT 30.62 0.275 30.82 1.405 ;
+            RECT 16.22 1.955 16.42 6.125 ;
+            RECT 23.9 0.275 24.1 2.245 ;
             RECT 8.06 5.735 8.26 6.865 ;
-            RECT 24.86 6.57 25.06 7.29 ;
-            RECT 26.3 6.57 26.5 7.29 ;
+            RECT 23.9 6.57 24.1 7.29 ;
+            RECT 25.34 6.57 25.54 7.29 ;
             RECT 3.74 4.735 3.94 5.46 ;
-            RECT 9.02 4.895 9.22 7.285 ;
-            RECT 27.74 0.695 27.94 3.215 ;
-            RECT 31.1 5.57 31.3 6.29 ;
-            RECT 32.06 0.695 32.26 7.285 ;
+            RECT 17.18 4.895 17.38 7.285 ;
+            RECT 24.38 5.735 24.58 7.285 ;
+            RECT 28.7 0.695 28.9 3.215 ;
+            RECT 30.14 5.57 30.34 6.29 ;
+            RECT 31.58 0.695 31.78 6.025 ;
             RECT 1.82 3.635 2.02 5.3 ;
-            RECT 23.9 3.635 24.1 6.125 ;
-            RECT 31.1 1.435 31.3 4.345 ;
+            RECT 23.42 3.635 23.62 6.125 ;
+            RECT 30.62 1.435 30.82 4.345 ;
         LAYER Metal3 ;
-            RECT 24.815 5.78 30.385 5.98 ;
-            RECT 19.055 3.26 24.625 3.46 ;
-            RECT 9.935 4.52 26.545 4.72 ;
-            RECT 1.295 2.42 25.585 2.62 ;
-            RECT 25.295 3.26 26.065 3.46 ;
+            RECT 24.815 5.36 36.145 5.56 ;
+            RECT 23.375 1.58 25.585 1.78 ;
+            RECT 18.095 2.42 23.665 2.62 ;
+            RECT 17.615 6.2 27.505 6.4 ;
+            RECT 1.295 3.26 27.025 3.46 ;
             RECT 0.815 5.78 1.585 5.98 ;
-            RECT 2.255 6.2 10.705 6.4 ;
-            RECT 29.135 1.16 30.865 1.36 ;
-            RECT 17.135 5.36 29.425 5.56 ;
-            RECT 8.015 6.62 26.545 6.82 ;
-            RECT 27.695 0.74 32.305 0.94 ;
-            RECT 3.695 4.94 9.265 5.14 ;
-            RECT 31.055 5.78 32.305 5.98 ;
-            RECT 8.975 7.04 32.305 7.24 ;
-            RECT 1.775 3.68 24.145 3.88 ;
-            RECT 23.855 4.1 31.345 4.3 ;
+            RECT 16.175 2 24.145 2.2 ;
+            RECT 8.015 6.62 25.585 6.82 ;
+            RECT 28.655 0.74 31.825 0.94 ;
+            RECT 3.695 4.94 17.425 5.14 ;
+            RECT 24.335 5.78 31.825 5.98 ;
+            RECT 17.135 7.04 24.625 7.24 ;
+            RECT 1.775 3.68 23.665 3.88 ;
+            RECT 23.375 4.1 30.865 4.3 ;
     END
 END mcml_xor2_x2
 END LIBRARY

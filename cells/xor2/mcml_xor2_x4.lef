@@ -16,7 +16,7 @@ MACRO mcml_xor2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 46.46 3.215 46.66 4.345 ;
+                RECT 48.86 3.215 49.06 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_xor2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 46.94 3.215 47.14 4.345 ;
+                RECT 49.34 3.215 49.54 4.345 ;
         END
     END A_N
     PIN B_P
@@ -32,7 +32,7 @@ MACRO mcml_xor2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 47.9 3.215 48.1 4.345 ;
+                RECT 50.3 3.215 50.5 4.345 ;
         END
     END B_P
     PIN B_N
@@ -40,7 +40,7 @@ MACRO mcml_xor2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 48.38 3.215 48.58 4.345 ;
+                RECT 50.78 3.215 50.98 4.345 ;
         END
     END B_N
     PIN Z_P
@@ -48,7 +48,7 @@ MACRO mcml_xor2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 50.78 3.215 50.98 4.345 ;
+                RECT 51.74 3.215 51.94 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -56,7 +56,7 @@ MACRO mcml_xor2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 51.26 3.215 51.46 4.345 ;
+                RECT 52.22 3.215 52.42 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -146,6 +146,7 @@ MACRO mcml_xor2_x4
             RECT 43.305 0.6 43.465 1.685 ;
             RECT 1.905 1.475 43.465 1.685 ;
             RECT 0.815 5.875 1.245 6.085 ;
+            RECT 33.795 5.875 34.225 6.085 ;
             RECT 0.915 6.41 1.075 7.12 ;
             RECT 1.425 5.875 1.585 6.67 ;
             RECT 1.935 6.41 2.095 7.12 ;
@@ -179,109 +180,107 @@ MACRO mcml_xor2_x4
             RECT 16.215 6.41 16.375 7.12 ;
             RECT 16.725 5.875 16.885 6.67 ;
             RECT 17.235 6.41 17.395 7.12 ;
+            RECT 17.745 5.875 17.905 6.67 ;
+            RECT 18.255 6.41 18.415 7.12 ;
+            RECT 18.765 5.875 18.925 6.67 ;
+            RECT 19.275 6.41 19.435 7.12 ;
+            RECT 19.785 5.875 19.945 6.67 ;
+            RECT 20.295 6.41 20.455 7.12 ;
+            RECT 20.805 5.875 20.965 6.67 ;
+            RECT 21.315 6.41 21.475 7.12 ;
+            RECT 21.825 5.875 21.985 6.67 ;
+            RECT 22.335 6.41 22.495 7.12 ;
+            RECT 22.845 5.875 23.005 6.67 ;
+            RECT 23.355 6.41 23.515 7.12 ;
+            RECT 23.865 5.875 24.025 6.67 ;
+            RECT 24.375 6.41 24.535 7.12 ;
+            RECT 24.885 5.875 25.045 6.67 ;
+            RECT 25.395 6.41 25.555 7.12 ;
+            RECT 25.905 5.875 26.065 6.67 ;
+            RECT 26.415 6.41 26.575 7.12 ;
+            RECT 26.925 5.875 27.085 6.67 ;
+            RECT 27.435 6.41 27.595 7.12 ;
+            RECT 27.945 5.875 28.105 6.67 ;
+            RECT 28.455 6.41 28.615 7.12 ;
+            RECT 28.965 5.875 29.125 6.67 ;
+            RECT 29.475 6.41 29.635 7.12 ;
+            RECT 29.985 5.875 30.145 6.67 ;
+            RECT 30.495 6.41 30.655 7.12 ;
+            RECT 31.005 5.875 31.165 6.67 ;
+            RECT 31.515 6.41 31.675 7.12 ;
+            RECT 32.025 5.875 32.185 6.67 ;
+            RECT 32.535 6.41 32.695 7.12 ;
+            RECT 33.045 5.875 33.205 6.67 ;
+            RECT 33.555 6.41 33.715 7.12 ;
             RECT 1.425 5.875 16.885 6.085 ;
-            RECT 0.915 6.91 17.395 7.12 ;
-            RECT 18.095 5.875 18.525 6.085 ;
-            RECT 18.195 6.41 18.355 7.12 ;
-            RECT 18.705 5.875 18.865 6.67 ;
-            RECT 19.215 6.41 19.375 7.12 ;
-            RECT 19.725 5.875 19.885 6.67 ;
-            RECT 20.235 6.41 20.395 7.12 ;
-            RECT 20.745 5.875 20.905 6.67 ;
-            RECT 21.255 6.41 21.415 7.12 ;
-            RECT 21.765 5.875 21.925 6.67 ;
-            RECT 22.275 6.41 22.435 7.12 ;
-            RECT 22.785 5.875 22.945 6.67 ;
-            RECT 23.295 6.41 23.455 7.12 ;
-            RECT 23.805 5.875 23.965 6.67 ;
-            RECT 24.315 6.41 24.475 7.12 ;
-            RECT 24.825 5.875 24.985 6.67 ;
-            RECT 25.335 6.41 25.495 7.12 ;
-            RECT 25.845 5.875 26.005 6.67 ;
-            RECT 26.355 6.41 26.515 7.12 ;
-            RECT 26.865 5.875 27.025 6.67 ;
-            RECT 27.375 6.41 27.535 7.12 ;
-            RECT 27.885 5.875 28.045 6.67 ;
-            RECT 28.395 6.41 28.555 7.12 ;
-            RECT 28.905 5.875 29.065 6.67 ;
-            RECT 29.415 6.41 29.575 7.12 ;
-            RECT 29.925 5.875 30.085 6.67 ;
-            RECT 30.435 6.41 30.595 7.12 ;
-            RECT 30.945 5.875 31.105 6.67 ;
-            RECT 31.455 6.41 31.615 7.12 ;
-            RECT 31.965 5.875 32.125 6.67 ;
-            RECT 32.475 6.41 32.635 7.12 ;
-            RECT 32.985 5.875 33.145 6.67 ;
-            RECT 33.495 6.41 33.655 7.12 ;
-            RECT 34.005 5.875 34.165 6.67 ;
-            RECT 34.515 6.41 34.675 7.12 ;
-            RECT 18.705 5.875 34.165 6.085 ;
-            RECT 18.195 6.91 34.675 7.12 ;
-            RECT 35.375 5.875 35.805 6.085 ;
-            RECT 35.475 6.43 35.635 7.12 ;
-            RECT 35.985 5.875 36.145 6.69 ;
-            RECT 36.495 6.43 36.655 7.12 ;
-            RECT 37.005 5.875 37.165 6.69 ;
-            RECT 37.515 6.43 37.675 7.12 ;
-            RECT 38.025 5.875 38.185 6.69 ;
-            RECT 38.535 6.43 38.695 7.12 ;
-            RECT 39.045 5.875 39.205 6.69 ;
-            RECT 39.555 6.43 39.715 7.12 ;
-            RECT 40.065 5.875 40.225 6.69 ;
-            RECT 40.575 6.43 40.735 7.12 ;
-            RECT 41.085 5.875 41.245 6.69 ;
-            RECT 41.595 6.43 41.755 7.12 ;
-            RECT 42.105 5.875 42.265 6.69 ;
-            RECT 42.615 6.43 42.775 7.12 ;
-            RECT 43.125 5.875 43.285 6.69 ;
-            RECT 43.635 6.43 43.795 7.12 ;
-            RECT 44.145 5.875 44.305 6.69 ;
-            RECT 44.655 6.43 44.815 7.12 ;
-            RECT 45.165 5.875 45.325 6.69 ;
-            RECT 45.675 6.43 45.835 7.12 ;
-            RECT 46.185 5.875 46.345 6.69 ;
-            RECT 46.695 6.43 46.855 7.12 ;
-            RECT 47.205 5.875 47.365 6.69 ;
-            RECT 47.715 6.43 47.875 7.12 ;
-            RECT 35.985 5.875 47.365 6.085 ;
-            RECT 35.475 6.91 47.875 7.12 ;
+            RECT 17.745 5.875 33.205 6.085 ;
+            RECT 0.915 6.91 33.715 7.12 ;
+            RECT 34.415 5.875 34.845 6.085 ;
+            RECT 34.515 6.43 34.675 7.12 ;
+            RECT 35.025 5.875 35.185 6.69 ;
+            RECT 35.535 6.43 35.695 7.12 ;
+            RECT 36.045 5.875 36.205 6.69 ;
+            RECT 36.555 6.43 36.715 7.12 ;
+            RECT 37.065 5.875 37.225 6.69 ;
+            RECT 37.575 6.43 37.735 7.12 ;
+            RECT 38.085 5.875 38.245 6.69 ;
+            RECT 38.595 6.43 38.755 7.12 ;
+            RECT 39.105 5.875 39.265 6.69 ;
+            RECT 39.615 6.43 39.775 7.12 ;
+            RECT 40.125 5.875 40.285 6.69 ;
+            RECT 40.635 6.43 40.795 7.12 ;
+            RECT 41.145 5.875 41.305 6.69 ;
+            RECT 41.655 6.43 41.815 7.12 ;
+            RECT 42.165 5.875 42.325 6.69 ;
+            RECT 42.675 6.43 42.835 7.12 ;
+            RECT 43.185 5.875 43.345 6.69 ;
+            RECT 43.695 6.43 43.855 7.12 ;
+            RECT 44.205 5.875 44.365 6.69 ;
+            RECT 44.715 6.43 44.875 7.12 ;
+            RECT 45.225 5.875 45.385 6.69 ;
+            RECT 45.735 6.43 45.895 7.12 ;
+            RECT 46.245 5.875 46.405 6.69 ;
+            RECT 46.755 6.43 46.915 7.12 ;
+            RECT 35.025 5.875 46.405 6.085 ;
+            RECT 34.515 6.91 46.915 7.12 ;
             RECT 0.815 5.05 1.245 5.26 ;
             RECT 1.425 4.38 1.585 5.26 ;
             RECT 2.545 4.38 2.705 5.26 ;
             RECT 1.425 5.05 2.705 5.26 ;
-            RECT 48.335 5.875 48.765 6.085 ;
-            RECT 48.435 6.43 48.595 7.12 ;
-            RECT 48.945 5.875 49.105 6.69 ;
-            RECT 49.455 6.43 49.615 7.12 ;
-            RECT 49.965 5.875 50.125 6.69 ;
-            RECT 50.475 6.43 50.635 7.12 ;
-            RECT 50.985 5.875 51.145 6.69 ;
-            RECT 51.495 6.43 51.655 7.12 ;
-            RECT 52.005 5.875 52.165 6.69 ;
-            RECT 52.515 6.43 52.675 7.12 ;
-            RECT 53.025 5.875 53.185 6.69 ;
-            RECT 53.535 6.43 53.695 7.12 ;
-            RECT 54.045 5.875 54.205 6.69 ;
-            RECT 54.555 6.43 54.715 7.12 ;
-            RECT 55.065 5.875 55.225 6.69 ;
-            RECT 55.575 6.43 55.735 7.12 ;
-            RECT 56.085 5.875 56.245 6.69 ;
-            RECT 56.595 6.43 56.755 7.12 ;
-            RECT 57.105 5.875 57.265 6.69 ;
-            RECT 57.615 6.43 57.775 7.12 ;
-            RECT 58.125 5.875 58.285 6.69 ;
-            RECT 58.635 6.43 58.795 7.12 ;
-            RECT 59.145 5.875 59.305 6.69 ;
-            RECT 59.655 6.43 59.815 7.12 ;
-            RECT 60.165 5.875 60.325 6.69 ;
-            RECT 60.675 6.43 60.835 7.12 ;
-            RECT 48.945 5.875 60.325 6.085 ;
-            RECT 48.435 6.91 60.835 7.12 ;
+            RECT 47.375 5.875 47.805 6.085 ;
+            RECT 47.475 6.43 47.635 7.12 ;
+            RECT 47.985 5.875 48.145 6.69 ;
+            RECT 48.495 6.43 48.655 7.12 ;
+            RECT 49.005 5.875 49.165 6.69 ;
+            RECT 49.515 6.43 49.675 7.12 ;
+            RECT 50.025 5.875 50.185 6.69 ;
+            RECT 50.535 6.43 50.695 7.12 ;
+            RECT 51.045 5.875 51.205 6.69 ;
+            RECT 51.555 6.43 51.715 7.12 ;
+            RECT 52.065 5.875 52.225 6.69 ;
+            RECT 52.575 6.43 52.735 7.12 ;
+            RECT 53.085 5.875 53.245 6.69 ;
+            RECT 53.595 6.43 53.755 7.12 ;
+            RECT 54.105 5.875 54.265 6.69 ;
+            RECT 54.615 6.43 54.775 7.12 ;
+            RECT 55.125 5.875 55.285 6.69 ;
+            RECT 55.635 6.43 55.795 7.12 ;
+            RECT 56.145 5.875 56.305 6.69 ;
+            RECT 56.655 6.43 56.815 7.12 ;
+            RECT 57.165 5.875 57.325 6.69 ;
+            RECT 57.675 6.43 57.835 7.12 ;
+            RECT 58.185 5.875 58.345 6.69 ;
+            RECT 58.695 6.43 58.855 7.12 ;
+            RECT 59.205 5.875 59.365 6.69 ;
+            RECT 59.715 6.43 59.875 7.12 ;
+            RECT 47.985 5.875 59.365 6.085 ;
+            RECT 47.475 6.91 59.875 7.12 ;
             RECT 3.695 5.05 4.125 5.26 ;
             RECT 4.305 4.38 4.465 5.26 ;
             RECT 5.425 4.38 5.585 5.26 ;
             RECT 4.305 5.05 5.585 5.26 ;
             RECT 45.455 1.475 45.885 1.685 ;
+            RECT 70.275 1.475 70.705 1.685 ;
             RECT 45.555 0.44 45.715 1.13 ;
             RECT 46.065 0.87 46.225 1.685 ;
             RECT 46.575 0.44 46.735 1.13 ;
@@ -307,84 +306,77 @@ MACRO mcml_xor2_x4
             RECT 56.775 0.44 56.935 1.13 ;
             RECT 57.285 0.87 57.445 1.685 ;
             RECT 57.795 0.44 57.955 1.13 ;
+            RECT 58.305 0.87 58.465 1.685 ;
+            RECT 58.815 0.44 58.975 1.13 ;
+            RECT 59.325 0.87 59.485 1.685 ;
+            RECT 59.835 0.44 59.995 1.13 ;
+            RECT 60.345 0.87 60.505 1.685 ;
+            RECT 60.855 0.44 61.015 1.13 ;
+            RECT 61.365 0.87 61.525 1.685 ;
+            RECT 61.875 0.44 62.035 1.13 ;
+            RECT 62.385 0.87 62.545 1.685 ;
+            RECT 62.895 0.44 63.055 1.13 ;
+            RECT 63.405 0.87 63.565 1.685 ;
+            RECT 63.915 0.44 64.075 1.13 ;
+            RECT 64.425 0.87 64.585 1.685 ;
+            RECT 64.935 0.44 65.095 1.13 ;
+            RECT 65.445 0.87 65.605 1.685 ;
+            RECT 65.955 0.44 66.115 1.13 ;
+            RECT 66.465 0.87 66.625 1.685 ;
+            RECT 66.975 0.44 67.135 1.13 ;
+            RECT 67.485 0.87 67.645 1.685 ;
+            RECT 67.995 0.44 68.155 1.13 ;
+            RECT 68.505 0.87 68.665 1.685 ;
+            RECT 69.015 0.44 69.175 1.13 ;
+            RECT 69.525 0.87 69.685 1.685 ;
+            RECT 70.035 0.44 70.195 1.13 ;
             RECT 46.065 1.475 57.445 1.685 ;
-            RECT 45.555 0.44 57.955 0.65 ;
-            RECT 58.415 1.475 58.845 1.685 ;
-            RECT 58.515 0.44 58.675 1.13 ;
-            RECT 59.025 0.87 59.185 1.685 ;
-            RECT 59.535 0.44 59.695 1.13 ;
-            RECT 60.045 0.87 60.205 1.685 ;
-            RECT 60.555 0.44 60.715 1.13 ;
-            RECT 61.065 0.87 61.225 1.685 ;
-            RECT 61.575 0.44 61.735 1.13 ;
-            RECT 62.085 0.87 62.245 1.685 ;
-            RECT 62.595 0.44 62.755 1.13 ;
-            RECT 63.105 0.87 63.265 1.685 ;
-            RECT 63.615 0.44 63.775 1.13 ;
-            RECT 64.125 0.87 64.285 1.685 ;
-            RECT 64.635 0.44 64.795 1.13 ;
-            RECT 65.145 0.87 65.305 1.685 ;
-            RECT 65.655 0.44 65.815 1.13 ;
-            RECT 66.165 0.87 66.325 1.685 ;
-            RECT 66.675 0.44 66.835 1.13 ;
-            RECT 67.185 0.87 67.345 1.685 ;
-            RECT 67.695 0.44 67.855 1.13 ;
-            RECT 68.205 0.87 68.365 1.685 ;
-            RECT 68.715 0.44 68.875 1.13 ;
-            RECT 69.225 0.87 69.385 1.685 ;
-            RECT 69.735 0.44 69.895 1.13 ;
-            RECT 70.245 0.87 70.405 1.685 ;
-            RECT 70.755 0.44 70.915 1.13 ;
-            RECT 59.025 1.475 70.405 1.685 ;
-            RECT 58.515 0.44 70.915 0.65 ;
+            RECT 58.305 1.475 69.685 1.685 ;
+            RECT 45.555 0.44 70.195 0.65 ;
         LAYER Metal2 ;
-            RECT 46.94 4.345 47.14 5.605 ;
-            RECT 48.38 5.315 48.58 6.125 ;
-            RECT 58.46 1.435 58.66 5.605 ;
-            RECT 35.42 3.215 35.62 6.125 ;
+            RECT 47.42 5.315 47.62 6.125 ;
+            RECT 49.34 4.345 49.54 5.605 ;
+            RECT 70.46 1.435 70.66 5.605 ;
+            RECT 34.46 3.215 34.66 6.125 ;
             RECT 45.5 1.435 45.7 3.505 ;
-            RECT 18.14 4.475 18.34 6.125 ;
-            RECT 48.38 4.345 48.58 4.765 ;
+            RECT 33.98 5.73 34.18 6.45 ;
+            RECT 50.78 4.345 50.98 6.445 ;
             RECT 0.86 5.57 1.06 6.29 ;
-            RECT 1.34 2.375 1.54 6.025 ;
-            RECT 47.42 2.375 47.62 3.505 ;
+            RECT 1.34 4.475 1.54 6.025 ;
+            RECT 49.82 3.215 50.02 4.765 ;
             RECT 2.78 1.435 2.98 7.285 ;
-            RECT 18.62 6.155 18.82 7.285 ;
             RECT 1.34 0.275 1.54 1.825 ;
             RECT 0.86 2.795 1.06 5.3 ;
             RECT 3.74 2.795 3.94 5.3 ;
-            RECT 33.5 4.895 33.7 6.125 ;
-            RECT 57.5 0.275 57.7 5.185 ;
-            RECT 58.94 0.275 59.14 1.405 ;
+            RECT 32.54 1.955 32.74 6.125 ;
+            RECT 45.98 0.275 46.18 2.245 ;
             RECT 16.22 5.735 16.42 6.865 ;
-            RECT 47.42 6.57 47.62 7.29 ;
-            RECT 48.86 6.57 49.06 7.29 ;
+            RECT 46.46 6.57 46.66 7.29 ;
+            RECT 47.9 6.57 48.1 7.29 ;
             RECT 5.18 4.735 5.38 5.46 ;
-            RECT 17.18 4.895 17.38 7.285 ;
-            RECT 47.9 5.735 48.1 7.285 ;
-            RECT 51.26 0.695 51.46 3.215 ;
-            RECT 59.9 5.57 60.1 6.29 ;
-            RECT 60.38 0.695 60.58 6.025 ;
+            RECT 33.5 4.895 33.7 7.285 ;
+            RECT 46.94 5.735 47.14 7.285 ;
+            RECT 52.22 0.695 52.42 3.215 ;
+            RECT 58.94 5.57 59.14 6.29 ;
+            RECT 59.42 0.695 59.62 6.025 ;
             RECT 2.3 3.635 2.5 5.3 ;
             RECT 45.98 3.635 46.18 6.125 ;
-            RECT 59.42 1.435 59.62 4.345 ;
+            RECT 58.46 1.435 58.66 4.345 ;
         LAYER Metal3 ;
-            RECT 46.895 5.36 58.705 5.56 ;
-            RECT 35.375 3.26 46.705 3.46 ;
-            RECT 18.095 4.52 48.625 4.72 ;
-            RECT 1.295 2.42 47.665 2.62 ;
-            RECT 47.375 3.26 48.145 3.46 ;
+            RECT 47.375 5.36 70.705 5.56 ;
+            RECT 34.415 3.26 49.105 3.46 ;
+            RECT 33.935 6.2 51.025 6.4 ;
+            RECT 49.775 3.26 50.545 3.46 ;
+            RECT 1.295 4.52 50.065 4.72 ;
             RECT 0.815 5.78 1.585 5.98 ;
-            RECT 2.735 6.2 18.865 6.4 ;
-            RECT 57.455 1.16 59.185 1.36 ;
-            RECT 33.455 4.94 57.745 5.14 ;
-            RECT 16.175 6.62 49.105 6.82 ;
-            RECT 51.215 0.74 60.625 0.94 ;
-            RECT 5.135 4.94 17.425 5.14 ;
-            RECT 47.855 5.78 60.625 5.98 ;
-            RECT 17.135 7.04 48.145 7.24 ;
+            RECT 32.495 2 46.225 2.2 ;
+            RECT 16.175 6.62 48.145 6.82 ;
+            RECT 52.175 0.74 59.665 0.94 ;
+            RECT 5.135 4.94 33.745 5.14 ;
+            RECT 46.895 5.78 59.665 5.98 ;
+            RECT 33.455 7.04 47.185 7.24 ;
             RECT 2.255 3.68 46.225 3.88 ;
-            RECT 45.935 4.1 59.665 4.3 ;
+            RECT 45.935 4.1 58.705 4.3 ;
     END
 END mcml_xor2_x4
 END LIBRARY

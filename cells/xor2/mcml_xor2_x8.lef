@@ -16,7 +16,7 @@ MACRO mcml_xor2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 91.1 3.215 91.3 4.345 ;
+                RECT 96.86 3.215 97.06 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_xor2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 91.58 3.215 91.78 4.345 ;
+                RECT 97.34 3.215 97.54 4.345 ;
         END
     END A_N
     PIN B_P
@@ -32,7 +32,7 @@ MACRO mcml_xor2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 92.54 3.215 92.74 4.345 ;
+                RECT 98.3 3.215 98.5 4.345 ;
         END
     END B_P
     PIN B_N
@@ -40,7 +40,7 @@ MACRO mcml_xor2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 93.02 3.215 93.22 4.345 ;
+                RECT 98.78 3.215 98.98 4.345 ;
         END
     END B_N
     PIN Z_P
@@ -48,7 +48,7 @@ MACRO mcml_xor2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 96.86 3.215 97.06 4.345 ;
+                RECT 99.74 3.215 99.94 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -56,7 +56,7 @@ MACRO mcml_xor2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 97.34 3.215 97.54 4.345 ;
+                RECT 100.22 3.215 100.42 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -182,6 +182,7 @@ MACRO mcml_xor2_x8
             RECT 87.465 0.6 87.625 1.685 ;
             RECT 1.905 1.475 87.625 1.685 ;
             RECT 0.815 5.875 1.245 6.085 ;
+            RECT 66.435 5.875 66.865 6.085 ;
             RECT 0.915 6.41 1.075 7.12 ;
             RECT 1.425 5.875 1.585 6.67 ;
             RECT 1.935 6.41 2.095 7.12 ;
@@ -247,186 +248,183 @@ MACRO mcml_xor2_x8
             RECT 32.535 6.41 32.695 7.12 ;
             RECT 33.045 5.875 33.205 6.67 ;
             RECT 33.555 6.41 33.715 7.12 ;
+            RECT 34.065 5.875 34.225 6.67 ;
+            RECT 34.575 6.41 34.735 7.12 ;
+            RECT 35.085 5.875 35.245 6.67 ;
+            RECT 35.595 6.41 35.755 7.12 ;
+            RECT 36.105 5.875 36.265 6.67 ;
+            RECT 36.615 6.41 36.775 7.12 ;
+            RECT 37.125 5.875 37.285 6.67 ;
+            RECT 37.635 6.41 37.795 7.12 ;
+            RECT 38.145 5.875 38.305 6.67 ;
+            RECT 38.655 6.41 38.815 7.12 ;
+            RECT 39.165 5.875 39.325 6.67 ;
+            RECT 39.675 6.41 39.835 7.12 ;
+            RECT 40.185 5.875 40.345 6.67 ;
+            RECT 40.695 6.41 40.855 7.12 ;
+            RECT 41.205 5.875 41.365 6.67 ;
+            RECT 41.715 6.41 41.875 7.12 ;
+            RECT 42.225 5.875 42.385 6.67 ;
+            RECT 42.735 6.41 42.895 7.12 ;
+            RECT 43.245 5.875 43.405 6.67 ;
+            RECT 43.755 6.41 43.915 7.12 ;
+            RECT 44.265 5.875 44.425 6.67 ;
+            RECT 44.775 6.41 44.935 7.12 ;
+            RECT 45.285 5.875 45.445 6.67 ;
+            RECT 45.795 6.41 45.955 7.12 ;
+            RECT 46.305 5.875 46.465 6.67 ;
+            RECT 46.815 6.41 46.975 7.12 ;
+            RECT 47.325 5.875 47.485 6.67 ;
+            RECT 47.835 6.41 47.995 7.12 ;
+            RECT 48.345 5.875 48.505 6.67 ;
+            RECT 48.855 6.41 49.015 7.12 ;
+            RECT 49.365 5.875 49.525 6.67 ;
+            RECT 49.875 6.41 50.035 7.12 ;
+            RECT 50.385 5.875 50.545 6.67 ;
+            RECT 50.895 6.41 51.055 7.12 ;
+            RECT 51.405 5.875 51.565 6.67 ;
+            RECT 51.915 6.41 52.075 7.12 ;
+            RECT 52.425 5.875 52.585 6.67 ;
+            RECT 52.935 6.41 53.095 7.12 ;
+            RECT 53.445 5.875 53.605 6.67 ;
+            RECT 53.955 6.41 54.115 7.12 ;
+            RECT 54.465 5.875 54.625 6.67 ;
+            RECT 54.975 6.41 55.135 7.12 ;
+            RECT 55.485 5.875 55.645 6.67 ;
+            RECT 55.995 6.41 56.155 7.12 ;
+            RECT 56.505 5.875 56.665 6.67 ;
+            RECT 57.015 6.41 57.175 7.12 ;
+            RECT 57.525 5.875 57.685 6.67 ;
+            RECT 58.035 6.41 58.195 7.12 ;
+            RECT 58.545 5.875 58.705 6.67 ;
+            RECT 59.055 6.41 59.215 7.12 ;
+            RECT 59.565 5.875 59.725 6.67 ;
+            RECT 60.075 6.41 60.235 7.12 ;
+            RECT 60.585 5.875 60.745 6.67 ;
+            RECT 61.095 6.41 61.255 7.12 ;
+            RECT 61.605 5.875 61.765 6.67 ;
+            RECT 62.115 6.41 62.275 7.12 ;
+            RECT 62.625 5.875 62.785 6.67 ;
+            RECT 63.135 6.41 63.295 7.12 ;
+            RECT 63.645 5.875 63.805 6.67 ;
+            RECT 64.155 6.41 64.315 7.12 ;
+            RECT 64.665 5.875 64.825 6.67 ;
+            RECT 65.175 6.41 65.335 7.12 ;
+            RECT 65.685 5.875 65.845 6.67 ;
+            RECT 66.195 6.41 66.355 7.12 ;
             RECT 1.425 5.875 33.205 6.085 ;
-            RECT 0.915 6.91 33.715 7.12 ;
-            RECT 34.415 5.875 34.845 6.085 ;
-            RECT 34.515 6.41 34.675 7.12 ;
-            RECT 35.025 5.875 35.185 6.67 ;
-            RECT 35.535 6.41 35.695 7.12 ;
-            RECT 36.045 5.875 36.205 6.67 ;
-            RECT 36.555 6.41 36.715 7.12 ;
-            RECT 37.065 5.875 37.225 6.67 ;
-            RECT 37.575 6.41 37.735 7.12 ;
-            RECT 38.085 5.875 38.245 6.67 ;
-            RECT 38.595 6.41 38.755 7.12 ;
-            RECT 39.105 5.875 39.265 6.67 ;
-            RECT 39.615 6.41 39.775 7.12 ;
-            RECT 40.125 5.875 40.285 6.67 ;
-            RECT 40.635 6.41 40.795 7.12 ;
-            RECT 41.145 5.875 41.305 6.67 ;
-            RECT 41.655 6.41 41.815 7.12 ;
-            RECT 42.165 5.875 42.325 6.67 ;
-            RECT 42.675 6.41 42.835 7.12 ;
-            RECT 43.185 5.875 43.345 6.67 ;
-            RECT 43.695 6.41 43.855 7.12 ;
-            RECT 44.205 5.875 44.365 6.67 ;
-            RECT 44.715 6.41 44.875 7.12 ;
-            RECT 45.225 5.875 45.385 6.67 ;
-            RECT 45.735 6.41 45.895 7.12 ;
-            RECT 46.245 5.875 46.405 6.67 ;
-            RECT 46.755 6.41 46.915 7.12 ;
-            RECT 47.265 5.875 47.425 6.67 ;
-            RECT 47.775 6.41 47.935 7.12 ;
-            RECT 48.285 5.875 48.445 6.67 ;
-            RECT 48.795 6.41 48.955 7.12 ;
-            RECT 49.305 5.875 49.465 6.67 ;
-            RECT 49.815 6.41 49.975 7.12 ;
-            RECT 50.325 5.875 50.485 6.67 ;
-            RECT 50.835 6.41 50.995 7.12 ;
-            RECT 51.345 5.875 51.505 6.67 ;
-            RECT 51.855 6.41 52.015 7.12 ;
-            RECT 52.365 5.875 52.525 6.67 ;
-            RECT 52.875 6.41 53.035 7.12 ;
-            RECT 53.385 5.875 53.545 6.67 ;
-            RECT 53.895 6.41 54.055 7.12 ;
-            RECT 54.405 5.875 54.565 6.67 ;
-            RECT 54.915 6.41 55.075 7.12 ;
-            RECT 55.425 5.875 55.585 6.67 ;
-            RECT 55.935 6.41 56.095 7.12 ;
-            RECT 56.445 5.875 56.605 6.67 ;
-            RECT 56.955 6.41 57.115 7.12 ;
-            RECT 57.465 5.875 57.625 6.67 ;
-            RECT 57.975 6.41 58.135 7.12 ;
-            RECT 58.485 5.875 58.645 6.67 ;
-            RECT 58.995 6.41 59.155 7.12 ;
-            RECT 59.505 5.875 59.665 6.67 ;
-            RECT 60.015 6.41 60.175 7.12 ;
-            RECT 60.525 5.875 60.685 6.67 ;
-            RECT 61.035 6.41 61.195 7.12 ;
-            RECT 61.545 5.875 61.705 6.67 ;
-            RECT 62.055 6.41 62.215 7.12 ;
-            RECT 62.565 5.875 62.725 6.67 ;
-            RECT 63.075 6.41 63.235 7.12 ;
-            RECT 63.585 5.875 63.745 6.67 ;
-            RECT 64.095 6.41 64.255 7.12 ;
-            RECT 64.605 5.875 64.765 6.67 ;
-            RECT 65.115 6.41 65.275 7.12 ;
-            RECT 65.625 5.875 65.785 6.67 ;
-            RECT 66.135 6.41 66.295 7.12 ;
-            RECT 66.645 5.875 66.805 6.67 ;
-            RECT 67.155 6.41 67.315 7.12 ;
-            RECT 35.025 5.875 66.805 6.085 ;
-            RECT 34.515 6.91 67.315 7.12 ;
-            RECT 68.015 5.875 68.445 6.085 ;
-            RECT 68.115 6.43 68.275 7.12 ;
-            RECT 68.625 5.875 68.785 6.69 ;
-            RECT 69.135 6.43 69.295 7.12 ;
-            RECT 69.645 5.875 69.805 6.69 ;
-            RECT 70.155 6.43 70.315 7.12 ;
-            RECT 70.665 5.875 70.825 6.69 ;
-            RECT 71.175 6.43 71.335 7.12 ;
-            RECT 71.685 5.875 71.845 6.69 ;
-            RECT 72.195 6.43 72.355 7.12 ;
-            RECT 72.705 5.875 72.865 6.69 ;
-            RECT 73.215 6.43 73.375 7.12 ;
-            RECT 73.725 5.875 73.885 6.69 ;
-            RECT 74.235 6.43 74.395 7.12 ;
-            RECT 74.745 5.875 74.905 6.69 ;
-            RECT 75.255 6.43 75.415 7.12 ;
-            RECT 75.765 5.875 75.925 6.69 ;
-            RECT 76.275 6.43 76.435 7.12 ;
-            RECT 76.785 5.875 76.945 6.69 ;
-            RECT 77.295 6.43 77.455 7.12 ;
-            RECT 77.805 5.875 77.965 6.69 ;
-            RECT 78.315 6.43 78.475 7.12 ;
-            RECT 78.825 5.875 78.985 6.69 ;
-            RECT 79.335 6.43 79.495 7.12 ;
-            RECT 79.845 5.875 80.005 6.69 ;
-            RECT 80.355 6.43 80.515 7.12 ;
-            RECT 80.865 5.875 81.025 6.69 ;
-            RECT 81.375 6.43 81.535 7.12 ;
-            RECT 81.885 5.875 82.045 6.69 ;
-            RECT 82.395 6.43 82.555 7.12 ;
-            RECT 82.905 5.875 83.065 6.69 ;
-            RECT 83.415 6.43 83.575 7.12 ;
-            RECT 83.925 5.875 84.085 6.69 ;
-            RECT 84.435 6.43 84.595 7.12 ;
-            RECT 84.945 5.875 85.105 6.69 ;
-            RECT 85.455 6.43 85.615 7.12 ;
-            RECT 85.965 5.875 86.125 6.69 ;
-            RECT 86.475 6.43 86.635 7.12 ;
-            RECT 86.985 5.875 87.145 6.69 ;
-            RECT 87.495 6.43 87.655 7.12 ;
-            RECT 88.005 5.875 88.165 6.69 ;
-            RECT 88.515 6.43 88.675 7.12 ;
-            RECT 89.025 5.875 89.185 6.69 ;
-            RECT 89.535 6.43 89.695 7.12 ;
-            RECT 90.045 5.875 90.205 6.69 ;
-            RECT 90.555 6.43 90.715 7.12 ;
-            RECT 91.065 5.875 91.225 6.69 ;
-            RECT 91.575 6.43 91.735 7.12 ;
-            RECT 92.085 5.875 92.245 6.69 ;
-            RECT 92.595 6.43 92.755 7.12 ;
-            RECT 68.625 5.875 92.245 6.085 ;
-            RECT 68.115 6.91 92.755 7.12 ;
+            RECT 34.065 5.875 65.845 6.085 ;
+            RECT 0.915 6.91 66.355 7.12 ;
+            RECT 67.055 5.875 67.485 6.085 ;
+            RECT 67.155 6.43 67.315 7.12 ;
+            RECT 67.665 5.875 67.825 6.69 ;
+            RECT 68.175 6.43 68.335 7.12 ;
+            RECT 68.685 5.875 68.845 6.69 ;
+            RECT 69.195 6.43 69.355 7.12 ;
+            RECT 69.705 5.875 69.865 6.69 ;
+            RECT 70.215 6.43 70.375 7.12 ;
+            RECT 70.725 5.875 70.885 6.69 ;
+            RECT 71.235 6.43 71.395 7.12 ;
+            RECT 71.745 5.875 71.905 6.69 ;
+            RECT 72.255 6.43 72.415 7.12 ;
+            RECT 72.765 5.875 72.925 6.69 ;
+            RECT 73.275 6.43 73.435 7.12 ;
+            RECT 73.785 5.875 73.945 6.69 ;
+            RECT 74.295 6.43 74.455 7.12 ;
+            RECT 74.805 5.875 74.965 6.69 ;
+            RECT 75.315 6.43 75.475 7.12 ;
+            RECT 75.825 5.875 75.985 6.69 ;
+            RECT 76.335 6.43 76.495 7.12 ;
+            RECT 76.845 5.875 77.005 6.69 ;
+            RECT 77.355 6.43 77.515 7.12 ;
+            RECT 77.865 5.875 78.025 6.69 ;
+            RECT 78.375 6.43 78.535 7.12 ;
+            RECT 78.885 5.875 79.045 6.69 ;
+            RECT 79.395 6.43 79.555 7.12 ;
+            RECT 79.905 5.875 80.065 6.69 ;
+            RECT 80.415 6.43 80.575 7.12 ;
+            RECT 80.925 5.875 81.085 6.69 ;
+            RECT 81.435 6.43 81.595 7.12 ;
+            RECT 81.945 5.875 82.105 6.69 ;
+            RECT 82.455 6.43 82.615 7.12 ;
+            RECT 82.965 5.875 83.125 6.69 ;
+            RECT 83.475 6.43 83.635 7.12 ;
+            RECT 83.985 5.875 84.145 6.69 ;
+            RECT 84.495 6.43 84.655 7.12 ;
+            RECT 85.005 5.875 85.165 6.69 ;
+            RECT 85.515 6.43 85.675 7.12 ;
+            RECT 86.025 5.875 86.185 6.69 ;
+            RECT 86.535 6.43 86.695 7.12 ;
+            RECT 87.045 5.875 87.205 6.69 ;
+            RECT 87.555 6.43 87.715 7.12 ;
+            RECT 88.065 5.875 88.225 6.69 ;
+            RECT 88.575 6.43 88.735 7.12 ;
+            RECT 89.085 5.875 89.245 6.69 ;
+            RECT 89.595 6.43 89.755 7.12 ;
+            RECT 90.105 5.875 90.265 6.69 ;
+            RECT 90.615 6.43 90.775 7.12 ;
+            RECT 91.125 5.875 91.285 6.69 ;
+            RECT 91.635 6.43 91.795 7.12 ;
+            RECT 67.665 5.875 91.285 6.085 ;
+            RECT 67.155 6.91 91.795 7.12 ;
             RECT 0.815 5.05 1.245 5.26 ;
             RECT 1.425 4.38 1.585 5.26 ;
             RECT 2.545 4.38 2.705 5.26 ;
             RECT 3.665 4.38 3.825 5.26 ;
             RECT 4.785 4.38 4.945 5.26 ;
             RECT 1.425 5.05 4.945 5.26 ;
-            RECT 93.455 5.875 93.885 6.085 ;
-            RECT 93.555 6.43 93.715 7.12 ;
-            RECT 94.065 5.875 94.225 6.69 ;
-            RECT 94.575 6.43 94.735 7.12 ;
-            RECT 95.085 5.875 95.245 6.69 ;
-            RECT 95.595 6.43 95.755 7.12 ;
-            RECT 96.105 5.875 96.265 6.69 ;
-            RECT 96.615 6.43 96.775 7.12 ;
-            RECT 97.125 5.875 97.285 6.69 ;
-            RECT 97.635 6.43 97.795 7.12 ;
-            RECT 98.145 5.875 98.305 6.69 ;
-            RECT 98.655 6.43 98.815 7.12 ;
-            RECT 99.165 5.875 99.325 6.69 ;
-            RECT 99.675 6.43 99.835 7.12 ;
-            RECT 100.185 5.875 100.345 6.69 ;
-            RECT 100.695 6.43 100.855 7.12 ;
-            RECT 101.205 5.875 101.365 6.69 ;
-            RECT 101.715 6.43 101.875 7.12 ;
-            RECT 102.225 5.875 102.385 6.69 ;
-            RECT 102.735 6.43 102.895 7.12 ;
-            RECT 103.245 5.875 103.405 6.69 ;
-            RECT 103.755 6.43 103.915 7.12 ;
-            RECT 104.265 5.875 104.425 6.69 ;
-            RECT 104.775 6.43 104.935 7.12 ;
-            RECT 105.285 5.875 105.445 6.69 ;
-            RECT 105.795 6.43 105.955 7.12 ;
-            RECT 106.305 5.875 106.465 6.69 ;
-            RECT 106.815 6.43 106.975 7.12 ;
-            RECT 107.325 5.875 107.485 6.69 ;
-            RECT 107.835 6.43 107.995 7.12 ;
-            RECT 108.345 5.875 108.505 6.69 ;
-            RECT 108.855 6.43 109.015 7.12 ;
-            RECT 109.365 5.875 109.525 6.69 ;
-            RECT 109.875 6.43 110.035 7.12 ;
-            RECT 110.385 5.875 110.545 6.69 ;
-            RECT 110.895 6.43 111.055 7.12 ;
-            RECT 111.405 5.875 111.565 6.69 ;
-            RECT 111.915 6.43 112.075 7.12 ;
-            RECT 112.425 5.875 112.585 6.69 ;
-            RECT 112.935 6.43 113.095 7.12 ;
-            RECT 113.445 5.875 113.605 6.69 ;
-            RECT 113.955 6.43 114.115 7.12 ;
-            RECT 114.465 5.875 114.625 6.69 ;
-            RECT 114.975 6.43 115.135 7.12 ;
-            RECT 115.485 5.875 115.645 6.69 ;
-            RECT 115.995 6.43 116.155 7.12 ;
-            RECT 116.505 5.875 116.665 6.69 ;
-            RECT 117.015 6.43 117.175 7.12 ;
-            RECT 117.525 5.875 117.685 6.69 ;
-            RECT 118.035 6.43 118.195 7.12 ;
-            RECT 94.065 5.875 117.685 6.085 ;
-            RECT 93.555 6.91 118.195 7.12 ;
+            RECT 92.495 5.875 92.925 6.085 ;
+            RECT 92.595 6.43 92.755 7.12 ;
+            RECT 93.105 5.875 93.265 6.69 ;
+            RECT 93.615 6.43 93.775 7.12 ;
+            RECT 94.125 5.875 94.285 6.69 ;
+            RECT 94.635 6.43 94.795 7.12 ;
+            RECT 95.145 5.875 95.305 6.69 ;
+            RECT 95.655 6.43 95.815 7.12 ;
+            RECT 96.165 5.875 96.325 6.69 ;
+            RECT 96.675 6.43 96.835 7.12 ;
+            RECT 97.185 5.875 97.345 6.69 ;
+            RECT 97.695 6.43 97.855 7.12 ;
+            RECT 98.205 5.875 98.365 6.69 ;
+            RECT 98.715 6.43 98.875 7.12 ;
+            RECT 99.225 5.875 99.385 6.69 ;
+            RECT 99.735 6.43 99.895 7.12 ;
+            RECT 100.245 5.875 100.405 6.69 ;
+            RECT 100.755 6.43 100.915 7.12 ;
+            RECT 101.265 5.875 101.425 6.69 ;
+            RECT 101.775 6.43 101.935 7.12 ;
+            RECT 102.285 5.875 102.445 6.69 ;
+            RECT 102.795 6.43 102.955 7.12 ;
+            RECT 103.305 5.875 103.465 6.69 ;
+            RECT 103.815 6.43 103.975 7.12 ;
+            RECT 104.325 5.875 104.485 6.69 ;
+            RECT 104.835 6.43 104.995 7.12 ;
+            RECT 105.345 5.875 105.505 6.69 ;
+            RECT 105.855 6.43 106.015 7.12 ;
+            RECT 106.365 5.875 106.525 6.69 ;
+            RECT 106.875 6.43 107.035 7.12 ;
+            RECT 107.385 5.875 107.545 6.69 ;
+            RECT 107.895 6.43 108.055 7.12 ;
+            RECT 108.405 5.875 108.565 6.69 ;
+            RECT 108.915 6.43 109.075 7.12 ;
+            RECT 109.425 5.875 109.585 6.69 ;
+            RECT 109.935 6.43 110.095 7.12 ;
+            RECT 110.445 5.875 110.605 6.69 ;
+            RECT 110.955 6.43 111.115 7.12 ;
+            RECT 111.465 5.875 111.625 6.69 ;
+            RECT 111.975 6.43 112.135 7.12 ;
+            RECT 112.485 5.875 112.645 6.69 ;
+            RECT 112.995 6.43 113.155 7.12 ;
+            RECT 113.505 5.875 113.665 6.69 ;
+            RECT 114.015 6.43 114.175 7.12 ;
+            RECT 114.525 5.875 114.685 6.69 ;
+            RECT 115.035 6.43 115.195 7.12 ;
+            RECT 115.545 5.875 115.705 6.69 ;
+            RECT 116.055 6.43 116.215 7.12 ;
+            RECT 116.565 5.875 116.725 6.69 ;
+            RECT 117.075 6.43 117.235 7.12 ;
+            RECT 93.105 5.875 116.725 6.085 ;
+            RECT 92.595 6.91 117.235 7.12 ;
             RECT 6.095 5.05 6.525 5.26 ;
             RECT 6.705 4.38 6.865 5.26 ;
             RECT 7.825 4.38 7.985 5.26 ;
@@ -434,6 +432,7 @@ MACRO mcml_xor2_x8
             RECT 10.065 4.38 10.225 5.26 ;
             RECT 6.705 5.05 10.225 5.26 ;
             RECT 89.615 1.475 90.045 1.685 ;
+            RECT 138.915 1.475 139.345 1.685 ;
             RECT 89.715 0.44 89.875 1.13 ;
             RECT 90.225 0.87 90.385 1.685 ;
             RECT 90.735 0.44 90.895 1.13 ;
@@ -483,106 +482,98 @@ MACRO mcml_xor2_x8
             RECT 113.175 0.44 113.335 1.13 ;
             RECT 113.685 0.87 113.845 1.685 ;
             RECT 114.195 0.44 114.355 1.13 ;
+            RECT 114.705 0.87 114.865 1.685 ;
+            RECT 115.215 0.44 115.375 1.13 ;
+            RECT 115.725 0.87 115.885 1.685 ;
+            RECT 116.235 0.44 116.395 1.13 ;
+            RECT 116.745 0.87 116.905 1.685 ;
+            RECT 117.255 0.44 117.415 1.13 ;
+            RECT 117.765 0.87 117.925 1.685 ;
+            RECT 118.275 0.44 118.435 1.13 ;
+            RECT 118.785 0.87 118.945 1.685 ;
+            RECT 119.295 0.44 119.455 1.13 ;
+            RECT 119.805 0.87 119.965 1.685 ;
+            RECT 120.315 0.44 120.475 1.13 ;
+            RECT 120.825 0.87 120.985 1.685 ;
+            RECT 121.335 0.44 121.495 1.13 ;
+            RECT 121.845 0.87 122.005 1.685 ;
+            RECT 122.355 0.44 122.515 1.13 ;
+            RECT 122.865 0.87 123.025 1.685 ;
+            RECT 123.375 0.44 123.535 1.13 ;
+            RECT 123.885 0.87 124.045 1.685 ;
+            RECT 124.395 0.44 124.555 1.13 ;
+            RECT 124.905 0.87 125.065 1.685 ;
+            RECT 125.415 0.44 125.575 1.13 ;
+            RECT 125.925 0.87 126.085 1.685 ;
+            RECT 126.435 0.44 126.595 1.13 ;
+            RECT 126.945 0.87 127.105 1.685 ;
+            RECT 127.455 0.44 127.615 1.13 ;
+            RECT 127.965 0.87 128.125 1.685 ;
+            RECT 128.475 0.44 128.635 1.13 ;
+            RECT 128.985 0.87 129.145 1.685 ;
+            RECT 129.495 0.44 129.655 1.13 ;
+            RECT 130.005 0.87 130.165 1.685 ;
+            RECT 130.515 0.44 130.675 1.13 ;
+            RECT 131.025 0.87 131.185 1.685 ;
+            RECT 131.535 0.44 131.695 1.13 ;
+            RECT 132.045 0.87 132.205 1.685 ;
+            RECT 132.555 0.44 132.715 1.13 ;
+            RECT 133.065 0.87 133.225 1.685 ;
+            RECT 133.575 0.44 133.735 1.13 ;
+            RECT 134.085 0.87 134.245 1.685 ;
+            RECT 134.595 0.44 134.755 1.13 ;
+            RECT 135.105 0.87 135.265 1.685 ;
+            RECT 135.615 0.44 135.775 1.13 ;
+            RECT 136.125 0.87 136.285 1.685 ;
+            RECT 136.635 0.44 136.795 1.13 ;
+            RECT 137.145 0.87 137.305 1.685 ;
+            RECT 137.655 0.44 137.815 1.13 ;
+            RECT 138.165 0.87 138.325 1.685 ;
+            RECT 138.675 0.44 138.835 1.13 ;
             RECT 90.225 1.475 113.845 1.685 ;
-            RECT 89.715 0.44 114.355 0.65 ;
-            RECT 115.055 1.475 115.485 1.685 ;
-            RECT 115.155 0.44 115.315 1.13 ;
-            RECT 115.665 0.87 115.825 1.685 ;
-            RECT 116.175 0.44 116.335 1.13 ;
-            RECT 116.685 0.87 116.845 1.685 ;
-            RECT 117.195 0.44 117.355 1.13 ;
-            RECT 117.705 0.87 117.865 1.685 ;
-            RECT 118.215 0.44 118.375 1.13 ;
-            RECT 118.725 0.87 118.885 1.685 ;
-            RECT 119.235 0.44 119.395 1.13 ;
-            RECT 119.745 0.87 119.905 1.685 ;
-            RECT 120.255 0.44 120.415 1.13 ;
-            RECT 120.765 0.87 120.925 1.685 ;
-            RECT 121.275 0.44 121.435 1.13 ;
-            RECT 121.785 0.87 121.945 1.685 ;
-            RECT 122.295 0.44 122.455 1.13 ;
-            RECT 122.805 0.87 122.965 1.685 ;
-            RECT 123.315 0.44 123.475 1.13 ;
-            RECT 123.825 0.87 123.985 1.685 ;
-            RECT 124.335 0.44 124.495 1.13 ;
-            RECT 124.845 0.87 125.005 1.685 ;
-            RECT 125.355 0.44 125.515 1.13 ;
-            RECT 125.865 0.87 126.025 1.685 ;
-            RECT 126.375 0.44 126.535 1.13 ;
-            RECT 126.885 0.87 127.045 1.685 ;
-            RECT 127.395 0.44 127.555 1.13 ;
-            RECT 127.905 0.87 128.065 1.685 ;
-            RECT 128.415 0.44 128.575 1.13 ;
-            RECT 128.925 0.87 129.085 1.685 ;
-            RECT 129.435 0.44 129.595 1.13 ;
-            RECT 129.945 0.87 130.105 1.685 ;
-            RECT 130.455 0.44 130.615 1.13 ;
-            RECT 130.965 0.87 131.125 1.685 ;
-            RECT 131.475 0.44 131.635 1.13 ;
-            RECT 131.985 0.87 132.145 1.685 ;
-            RECT 132.495 0.44 132.655 1.13 ;
-            RECT 133.005 0.87 133.165 1.685 ;
-            RECT 133.515 0.44 133.675 1.13 ;
-            RECT 134.025 0.87 134.185 1.685 ;
-            RECT 134.535 0.44 134.695 1.13 ;
-            RECT 135.045 0.87 135.205 1.685 ;
-            RECT 135.555 0.44 135.715 1.13 ;
-            RECT 136.065 0.87 136.225 1.685 ;
-            RECT 136.575 0.44 136.735 1.13 ;
-            RECT 137.085 0.87 137.245 1.685 ;
-            RECT 137.595 0.44 137.755 1.13 ;
-            RECT 138.105 0.87 138.265 1.685 ;
-            RECT 138.615 0.44 138.775 1.13 ;
-            RECT 139.125 0.87 139.285 1.685 ;
-            RECT 139.635 0.44 139.795 1.13 ;
-            RECT 115.665 1.475 139.285 1.685 ;
-            RECT 115.155 0.44 139.795 0.65 ;
+            RECT 114.705 1.475 138.325 1.685 ;
+            RECT 89.715 0.44 138.835 0.65 ;
         LAYER Metal2 ;
-            RECT 91.58 4.345 91.78 6.025 ;
-            RECT 93.5 5.57 93.7 6.29 ;
-            RECT 115.1 1.435 115.3 6.025 ;
-            RECT 68.06 3.215 68.26 6.125 ;
+            RECT 92.54 5.57 92.74 6.29 ;
+            RECT 97.34 4.345 97.54 6.025 ;
+            RECT 139.1 1.435 139.3 6.025 ;
+            RECT 67.1 3.215 67.3 6.125 ;
             RECT 89.66 1.435 89.86 3.505 ;
-            RECT 34.46 5.735 34.66 6.865 ;
-            RECT 93.02 4.345 93.22 6.865 ;
+            RECT 66.62 5.315 66.82 6.125 ;
+            RECT 98.78 4.345 98.98 5.605 ;
             RECT 0.86 5.57 1.06 6.29 ;
-            RECT 1.34 4.475 1.54 6.025 ;
-            RECT 92.06 3.215 92.26 4.765 ;
-            RECT 33.02 1.435 33.22 7.285 ;
-            RECT 34.94 6.715 35.14 7.44 ;
+            RECT 1.34 2.375 1.54 6.025 ;
+            RECT 97.82 2.375 98.02 3.505 ;
+            RECT 2.3 1.435 2.5 7.285 ;
             RECT 1.34 0.275 1.54 1.825 ;
             RECT 0.86 2.795 1.06 5.3 ;
             RECT 6.14 2.795 6.34 5.3 ;
-            RECT 66.14 5.315 66.34 6.125 ;
-            RECT 113.66 0.275 113.86 5.605 ;
-            RECT 115.58 0.275 115.78 1.405 ;
-            RECT 32.54 5.73 32.74 6.45 ;
-            RECT 92.06 6.155 92.26 7.285 ;
-            RECT 93.98 6.715 94.18 7.44 ;
-            RECT 0.38 1.955 0.58 6.445 ;
-            RECT 7.1 4.895 7.3 6.445 ;
-            RECT 97.34 0.695 97.54 3.215 ;
-            RECT 117.02 0.695 117.22 6.125 ;
+            RECT 65.18 1.955 65.38 6.125 ;
+            RECT 90.14 0.275 90.34 2.245 ;
+            RECT 32.54 5.735 32.74 6.865 ;
+            RECT 91.1 6.57 91.3 7.29 ;
+            RECT 93.02 6.57 93.22 7.29 ;
+            RECT 9.98 4.735 10.18 5.46 ;
+            RECT 66.14 4.895 66.34 7.285 ;
+            RECT 100.22 0.695 100.42 3.215 ;
+            RECT 116.06 0.695 116.26 7.285 ;
             RECT 4.7 3.635 4.9 5.3 ;
             RECT 90.62 3.635 90.82 6.125 ;
-            RECT 116.06 1.435 116.26 4.345 ;
+            RECT 115.1 1.435 115.3 4.345 ;
         LAYER Metal3 ;
-            RECT 91.535 5.78 115.345 5.98 ;
-            RECT 68.015 3.26 91.345 3.46 ;
-            RECT 34.415 6.62 93.265 6.82 ;
-            RECT 92.015 3.26 92.785 3.46 ;
-            RECT 1.295 4.52 92.305 4.72 ;
+            RECT 92.495 5.78 139.345 5.98 ;
+            RECT 67.055 3.26 97.105 3.46 ;
+            RECT 66.575 5.36 99.025 5.56 ;
+            RECT 1.295 2.42 98.065 2.62 ;
+            RECT 97.775 3.26 98.545 3.46 ;
             RECT 0.815 5.78 1.585 5.98 ;
-            RECT 32.975 7.04 35.185 7.24 ;
-            RECT 113.615 1.16 115.825 1.36 ;
-            RECT 66.095 5.36 113.905 5.56 ;
-            RECT 32.495 6.2 92.305 6.4 ;
-            RECT 92.015 7.04 94.225 7.24 ;
-            RECT 97.295 0.74 117.265 0.94 ;
-            RECT 0.335 2 97.585 2.2 ;
-            RECT 0.335 6.2 7.345 6.4 ;
+            RECT 65.135 2 90.385 2.2 ;
+            RECT 32.495 6.62 93.265 6.82 ;
+            RECT 100.175 0.74 116.305 0.94 ;
+            RECT 9.935 4.94 66.385 5.14 ;
+            RECT 66.095 7.04 116.305 7.24 ;
             RECT 4.655 3.68 90.865 3.88 ;
-            RECT 90.575 4.1 116.305 4.3 ;
+            RECT 90.575 4.1 115.345 4.3 ;
     END
 END mcml_xor2_x8
 END LIBRARY

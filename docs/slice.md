@@ -144,6 +144,15 @@ Metal2 from the track to it. No bus is more than 0.17 um from its track
 (`Slice::max_offset`: two such landings two tracks apart still keep the
 Metal2 space), which pemsyn asserts for every line of the plan.
 
+**Shared diffusion.** The two sides of a pair (and two loads) standing
+next to each other in a band with the same size, source and an even finger
+count are drawn in one Activ: the source column between them is shared,
+the second side's gate bar runs to a contact at the right end, and the two
+drain buses keep the Metal1 space (the storage rule where they carry both
+rails of a storage node) between them. With the electrical helper's draft
+sizes this takes the MUX2 X1 from 98.0 to 87.1 um2 and the library from
+18115 to 17026 um2 (all cells but the bias cell).
+
 **Finger limits** (`pemsyn tech`: `finger_min_nm`, `finger_max_nm`, the
 widest drawn, and `finger_max_by_class_nm`):
 

@@ -14,15 +14,15 @@ Inputs kept apart: what the router's coupling separations held (docs/slice.md).
 |---|---|---|---|---|---|---|---|---|---|
 | mcml_and2_x1 | 18.72 | 7.56 | 141.52 | 145.15 | sg13g2_and2_1 9.07, 15.6x | 8 | input pairs | 0 | match |
 | mcml_and2_x2 | 33.12 | 7.56 | 250.39 | 239.50 | sg13g2_and2_1 9.07, 27.6x | 8 | input pairs | 0 | match |
-| mcml_and2_x4 | 61.92 | 7.56 | 468.12 | 428.20 | sg13g2_and2_1 9.07, 51.6x | 8 | inputs and outputs | 0 | match |
-| mcml_and2_x8 | 119.52 | 7.56 | 903.57 | 820.11 | sg13g2_and2_1 9.07, 99.6x | 8 | inputs and outputs | 0 | match |
+| mcml_and2_x4 | 60.48 | 7.56 | 457.23 | 428.20 | sg13g2_and2_1 9.07, 50.4x | 8 | inputs and outputs | 0 | match |
+| mcml_and2_x8 | 118.08 | 7.56 | 892.68 | 820.11 | sg13g2_and2_1 9.07, 98.4x | 8 | inputs and outputs | 0 | match |
 | mcml_and3_x1 | 44.64 | 7.56 | 337.48 | 297.56 | sg13g2_and3_1 12.70, 26.6x | 12 | input pairs | 0 | match |
 | mcml_and3_x2 | 83.52 | 7.56 | 631.41 | 522.55 | sg13g2_and3_1 12.70, 49.7x | 12 | input pairs | 0 | match |
-| mcml_and3_x4 | 162.72 | 7.56 | 1230.16 | 987.03 | sg13g2_and3_1 12.70, 96.9x | 12 | input pairs | 0 | match |
+| mcml_and3_x4 | 161.28 | 7.56 | 1219.28 | 987.03 | sg13g2_and3_1 12.70, 96.0x | 12 | input pairs | 0 | match |
 | mcml_and3_x8 | 316.80 | 7.56 | 2395.01 | 1894.23 | sg13g2_and3_1 12.70, 188.6x | 12 | input pairs | 0 | match |
 | mcml_ao21_x1 | 44.64 | 7.56 | 337.48 | 297.56 | sg13g2_a21o_1 12.70, 26.6x | 12 | input pairs | 0 | match |
 | mcml_ao21_x2 | 83.52 | 7.56 | 631.41 | 522.55 | sg13g2_a21o_1 12.70, 49.7x | 12 | input pairs | 0 | match |
-| mcml_ao21_x4 | 162.72 | 7.56 | 1230.16 | 987.03 | sg13g2_a21o_1 12.70, 96.9x | 12 | input pairs | 0 | match |
+| mcml_ao21_x4 | 161.28 | 7.56 | 1219.28 | 987.03 | sg13g2_a21o_1 12.70, 96.0x | 12 | input pairs | 0 | match |
 | mcml_ao21_x8 | 316.80 | 7.56 | 2395.01 | 1894.23 | sg13g2_a21o_1 12.70, 188.6x | 12 | input pairs | 0 | match |
 | mcml_bias | 129.60 | 7.56 | 979.78 | 1095.90 |  | 43 | inputs and outputs | 0 | match |
 | mcml_buf_x1 | 12.96 | 7.56 | 97.98 | 87.09 | sg13g2_buf_1 7.26, 13.5x | 5 | input pairs | 0 | match |
@@ -32,10 +32,10 @@ Inputs kept apart: what the router's coupling separations held (docs/slice.md).
 | mcml_c2m_x1 | 12.96 | 7.56 | 97.98 | 101.61 |  | 7 | input pairs | 0 | match |
 | mcml_c2m_x2 | 24.48 | 7.56 | 185.07 | new |  | 7 | inputs and outputs | 0 | match |
 | mcml_c2m_x4 | 46.08 | 7.56 | 348.36 | new |  | 7 | inputs and outputs | 0 | match |
-| mcml_dff_x1 | 44.64 | 7.56 | 337.48 | 275.79 | sg13g2_dfrbp_1 52.62, 6.4x | 18 | input pairs | 0 | match |
-| mcml_dff_x2 | 83.52 | 7.56 | 631.41 | 449.97 | sg13g2_dfrbp_1 52.62, 12.0x | 18 | input pairs | 0 | match |
-| mcml_dff_x4 | 159.84 | 7.56 | 1208.39 | 791.08 | sg13g2_dfrbp_1 52.62, 23.0x | 18 | input pairs | 0 | match |
-| mcml_dff_x8 | 303.84 | 7.56 | 2297.03 | 1516.84 | sg13g2_dfrbp_1 52.62, 43.7x | 18 | inputs and outputs | 0 | match |
+| mcml_dff_x1 | 44.64 | 7.56 | 337.48 | 275.79 | sg13g2_dfrbp_1 52.62, 6.4x | 18 | none | 0 | match |
+| mcml_dff_x2 | 82.08 | 7.56 | 620.52 | 449.97 | sg13g2_dfrbp_1 52.62, 11.8x | 18 | none | 0 | match |
+| mcml_dff_x4 | 155.52 | 7.56 | 1175.73 | 791.08 | sg13g2_dfrbp_1 52.62, 22.3x | 18 | none | 0 | match |
+| mcml_dff_x8 | 302.40 | 7.56 | 2286.14 | 1516.84 | sg13g2_dfrbp_1 52.62, 43.4x | 18 | none | 0 | match |
 | mcml_dlat_x1 | 23.04 | 7.56 | 174.18 | 145.15 | sg13g2_dlhq_1 30.84, 5.6x | 9 | input pairs | 0 | match |
 | mcml_dlat_x2 | 41.76 | 7.56 | 315.71 | 232.24 | sg13g2_dlhq_1 30.84, 10.2x | 9 | inputs and outputs | 0 | match |
 | mcml_dlat_x4 | 80.64 | 7.56 | 609.64 | 399.17 | sg13g2_dlhq_1 30.84, 19.8x | 9 | inputs and outputs | 0 | match |
@@ -54,17 +54,17 @@ Inputs kept apart: what the router's coupling separations held (docs/slice.md).
 | mcml_mux2_x2 | 37.44 | 7.56 | 283.05 | 261.27 | sg13g2_mux2_1 18.14, 15.6x | 9 | input pairs | 0 | match |
 | mcml_mux2_x4 | 72.00 | 7.56 | 544.32 | 464.49 | sg13g2_mux2_1 18.14, 30.0x | 9 | input pairs | 0 | match |
 | mcml_mux2_x8 | 141.12 | 7.56 | 1066.87 | 885.43 | sg13g2_mux2_1 18.14, 58.8x | 9 | input pairs | 0 | match |
-| mcml_mux4_x1 | 92.16 | 7.56 | 696.73 | 442.71 | sg13g2_mux4_1 38.10, 18.3x | 17 | none | 0 | match |
-| mcml_mux4_x2 | 113.76 | 7.56 | 860.03 | 740.28 | sg13g2_mux4_1 38.10, 22.6x | 17 | none | 0 | match |
-| mcml_mux4_x4 | 221.76 | 7.56 | 1676.51 | 1393.46 | sg13g2_mux4_1 38.10, 44.0x | 17 | none | 0 | match |
-| mcml_mux4_x8 | 665.28 | 7.56 | 5029.52 | 2670.80 | sg13g2_mux4_1 38.10, 132.0x | 17 | none | 0 | match |
+| mcml_mux4_x1 | 57.60 | 7.56 | 435.46 | 442.71 | sg13g2_mux4_1 38.10, 11.4x | 17 | none | 0 | match |
+| mcml_mux4_x2 | 112.32 | 7.56 | 849.14 | 740.28 | sg13g2_mux4_1 38.10, 22.3x | 17 | none | 0 | match |
+| mcml_mux4_x4 | 217.44 | 7.56 | 1643.85 | 1393.46 | sg13g2_mux4_1 38.10, 43.1x | 17 | none | 0 | match |
+| mcml_mux4_x8 | 430.56 | 7.56 | 3255.03 | 2670.80 | sg13g2_mux4_1 38.10, 85.4x | 17 | none | 0 | match |
 | mcml_nand2_x1 | 18.72 | 7.56 | 141.52 | 145.15 | sg13g2_nand2_1 7.26, 19.5x | 8 | input pairs | 0 | match |
 | mcml_nand2_x2 | 33.12 | 7.56 | 250.39 | 239.50 | sg13g2_nand2_1 7.26, 34.5x | 8 | input pairs | 0 | match |
-| mcml_nand2_x4 | 61.92 | 7.56 | 468.12 | 428.20 | sg13g2_nand2_1 7.26, 64.5x | 8 | inputs and outputs | 0 | match |
-| mcml_nand2_x8 | 119.52 | 7.56 | 903.57 | 820.11 | sg13g2_nand2_1 7.26, 124.5x | 8 | inputs and outputs | 0 | match |
+| mcml_nand2_x4 | 60.48 | 7.56 | 457.23 | 428.20 | sg13g2_nand2_1 7.26, 63.0x | 8 | inputs and outputs | 0 | match |
+| mcml_nand2_x8 | 118.08 | 7.56 | 892.68 | 820.11 | sg13g2_nand2_1 7.26, 123.0x | 8 | inputs and outputs | 0 | match |
 | mcml_or3_x1 | 44.64 | 7.56 | 337.48 | new | sg13g2_or3_1 12.70, 26.6x | 12 | input pairs | 0 | match |
 | mcml_or3_x2 | 83.52 | 7.56 | 631.41 | new | sg13g2_or3_1 12.70, 49.7x | 12 | input pairs | 0 | match |
-| mcml_or3_x4 | 162.72 | 7.56 | 1230.16 | new | sg13g2_or3_1 12.70, 96.9x | 12 | input pairs | 0 | match |
+| mcml_or3_x4 | 161.28 | 7.56 | 1219.28 | new | sg13g2_or3_1 12.70, 96.0x | 12 | input pairs | 0 | match |
 | mcml_or3_x8 | 316.80 | 7.56 | 2395.01 | new | sg13g2_or3_1 12.70, 188.6x | 12 | input pairs | 0 | match |
 | mcml_tap | 2.88 | 7.56 | 21.77 | 14.52 |  | 0 | none | 0 | no devices: frame check ok |
 | mcml_xor2_x1 | 20.16 | 7.56 | 152.41 | 159.67 | sg13g2_xor2_1 14.52, 10.5x | 9 | input pairs | 0 | match |
