@@ -587,10 +587,12 @@ pub fn verify(p: &Problem, routes: &[NetRoute]) -> Vec<String> {
         let ib = p.nets.iter().position(|n| &n.name == b);
         if let (Some(ia), Some(ib)) = (ia, ib) {
             // Wires against wires; and against the other net's drawn
-            // terminals where those keep the distance themselves.
+            // terminals where the two nets' drawn terminals keep the
+            // distance themselves.
+            let drawn_too = apart.iter().any(|&(k, j, _)| k == ia && j == ib);
             let with_drawn = |i: usize| -> BTreeSet<Node> {
                 let mut n = routed[i].clone();
-                if apart.iter().any(|&(k, _, _)| k == i) {
+                if drawn_too {
                     n.extend(drawn_nodes(&p.nets[i]));
                 }
                 n
@@ -722,6 +724,44 @@ mod tests {
         let r = route(&p).unwrap();
         assert!(verify(&p, &r).is_empty());
         assert_eq!(r[0].vias.len(), 1);
+    }
+
+    /// The two rails of an input, from adjacent pins to their gates near
+    /// the far end of the cell: unconstrained, the shortest routes run
+    /// on neighbouring tracks the whole way (the X8 XOR2's 19 fF); kept one
+    /// track apart, no wire of one comes nearer than that to a wire of the
+    /// other anywhere.
+    #[test]
+    fn input_rails_do_not_run_side_by_side() {
+        let pin = |c: usize| Terminal { nodes: (3..=5).map(|r| Node::new(0, c, r)).collect(), drawn: true };
+        let mut p = problem(vec![
+            NetSpec { name: "A_P".into(), terminals: vec![pin(1), cand(&[(9, 8)])] },
+            NetSpec { name: "A_N".into(), terminals: vec![pin(2), cand(&[(12, 8)])] },
+        ]);
+        p.cols = 14;
+        let g = p.geometry;
+        let closest = |r: &[NetRoute]| {
+            let mut d = f64::MAX;
+            for x in &r[0].nodes {
+                for y in &r[1].nodes {
+                    d = d.min(g.footprint(*x).distance(&g.footprint(*y)));
+                }
+            }
+            d
+        };
+        let free = route(&p).unwrap();
+        assert!(closest(&free) < 420.0, "the unconstrained routes should run side by side: {}", closest(&free));
+        p.separations = vec![("A_P".into(), "A_N".into(), 420)];
+        let kept = route(&p).expect("routable apart");
+        assert!(verify(&p, &kept).is_empty(), "{:?}", verify(&p, &kept));
+        // Landings on the gates are exempt (the devices place them); every
+        // other wire node keeps the distance.
+        let wires = |r: &NetRoute| r.nodes.iter().filter(|n| !r.access.contains(n)).copied().collect::<Vec<_>>();
+        for x in wires(&kept[0]) {
+            for y in wires(&kept[1]) {
+                assert!(g.footprint(x).distance(&g.footprint(y)) >= 420.0, "{x:?} {y:?}");
+            }
+        }
     }
 
     proptest! {
