@@ -26,17 +26,32 @@ def mean(a, b):
     return None if a is None or b is None else (a + b) / 2
 
 
-def itail_target(x, vdd, vdd_nom):
-    """Tail current of drive factor x: X1 current scaled with the supply."""
-    return x * spec.ITAIL_X1 * vdd / vdd_nom
+def itail_target(x, corner):
+    """Tail current of drive factor x at the nominal corner; None at the
+    others, where the load sets it (VP at VSS)."""
+    return x * spec.ITAIL_X1 if corner.name == spec.NOMINAL else None
 
 
-def itail_miss(it, target):
-    """The tail-current miss as text, or None."""
-    if it is None or abs(it / target - 1) > spec.ITAIL_TOL:
-        return "tail current %s vs %.1f uA +-%d%%" % (fmt(it, 1e6, "%.2f"), target * 1e6,
-                                                      spec.ITAIL_TOL * 100)
-    return None
+def itail_miss(it, target, irep=None, x=1):
+    """The tail-current misses as text: against the nominal target (at the
+    nominal corner) and against x times the bias cell's replica tail irep
+    (every corner: the gates follow the bias)."""
+    bad = []
+    if target is not None and (it is None or abs(it / target - 1) > spec.ITAIL_TOL):
+        bad.append("tail current %s vs %.1f uA +-%d%%" % (fmt(it, 1e6, "%.2f"), target * 1e6,
+                                                          spec.ITAIL_TOL * 100))
+    if irep is not None and (it is None or abs(it / (x * irep) - 1) > spec.MIRROR_TOL):
+        bad.append("tail current %s vs %d x the replica's %.2f uA +-%d%%" % (
+            fmt(it, 1e6, "%.2f"), x, irep * 1e6, spec.MIRROR_TOL * 100))
+    return bad
+
+
+def load_ratio(g1, g2):
+    """Load resistance at the output-low level over that at output-high:
+    the load at VOH carries (almost) no current and conducts most."""
+    if g1 is None or g2 is None or min(g1, g2) <= 0:
+        return None
+    return max(g1, g2) / min(g1, g2)
 
 
 # ---------------------------------------------------------------- gates
@@ -45,9 +60,12 @@ def gate_metrics(level, x, corner, vdd_nom, r):
     """Turn raw results into the reported numbers; None marks a failed meas.
     Swing: the smaller of the two settled output levels; NM: from the
     unity-gain points against the gate's own output levels."""
-    m = {"itail": r.get("op_itail"),
-         "itail_target": itail_target(x, corner.vdd, vdd_nom),
-         "swing_target": spec.SWING_RATIO * corner.vdd, "inputs": {}}
+    g = [r.get("op_xl%d_gds" % k) for k in (1, 2)]
+    m = {"itail": r.get("op_itail"), "irep": r.get("op_irep"), "x": x,
+         "itail_target": itail_target(x, corner),
+         "swing_target": spec.SWING_RATIO * corner.vdd, "inputs": {},
+         "load_ratio": load_ratio(*g),
+         "r_load": None if None in g or min(g) <= 0 else (1 / max(g), 1 / min(g))}
     for pin in GATES[level]["tests"]:
         k = pin.lower()
         vals = [r.get("%s_%s" % (k, q)) for q in ("gain", "vhi", "vlo", "vun", "vup")]
@@ -71,16 +89,18 @@ def gate_failures(level, m, tran):
     """Every target this gate misses at this drive and corner, as text."""
     bad = []
     swt = m["swing_target"]
-    miss = itail_miss(m["itail"], m["itail_target"])
-    if miss:
-        bad.append(miss)
+    bad += itail_miss(m["itail"], m["itail_target"], m["irep"], m["x"])
+    if m["load_ratio"] is None or m["load_ratio"] > spec.LOAD_RATIO:
+        bad.append("load resistance at VOL %s x that at VOH (> %.1f)" %
+                   (fmt(m["load_ratio"], 1, "%.2f"), spec.LOAD_RATIO))
     for pin, x in m["inputs"].items():
         if x is None:
             bad.append("%s: transfer curve has no unity-gain points" % pin)
             continue
-        if abs(x["swing"] / swt - 1) > spec.SWING_TOL:
-            bad.append("%s: swing %.1f mV vs %.1f mV +-%d%%" %
-                       (pin, x["swing"] * 1e3, swt * 1e3, spec.SWING_TOL * 100))
+        if not spec.SWING_MIN <= x["swing"] / swt <= 1 + spec.SWING_TOL:
+            bad.append("%s: swing %.1f mV outside %.0f-%.0f %% of %.1f mV" %
+                       (pin, x["swing"] * 1e3, spec.SWING_MIN * 100,
+                        (1 + spec.SWING_TOL) * 100, swt * 1e3))
         if x["nm"] < spec.NM_FRAC * swt:
             bad.append("%s: NM %.1f mV < %.1f mV" % (pin, x["nm"] * 1e3, spec.NM_FRAC * swt * 1e3))
         if x["gain"] <= spec.GAIN_MIN:
@@ -164,9 +184,7 @@ def conv_metrics(kind, x, corner, vdd_nom, r, fanout=None, slew_max=None):
         return int(round(h * 1e12))
     m = {"raw": r, "itail": r["itail"], "fail": []}
     bad = m["fail"]
-    miss = itail_miss(r["itail"], itail_target(x, vdd, vdd_nom))
-    if miss:
-        bad.append(miss)
+    bad += itail_miss(r["itail"], itail_target(x, corner), r.get("irep"), x)
     if kind == "c2m":
         name = "c1"
         m["swing"] = None if None in (r["d_hi"], r["d_lo"]) else min(r["d_hi"], -r["d_lo"])
@@ -179,14 +197,14 @@ def conv_metrics(kind, x, corner, vdd_nom, r, fanout=None, slew_max=None):
             return None not in (hi, lo) and min(hi, -lo) >= (1 - spec.NM_FRAC) * sw
         m["toggle"] = max_toggle(ok)
         if (m["toggle"] or 0) < spec.C2M_TOGGLE:
-            bad.append("eye centre short of %.0f %% of VDD/4 at %.0f MHz" %
+            bad.append("eye centre short of %.0f %% of the swing at %.0f MHz" %
                        ((1 - spec.NM_FRAC) * 100, spec.C2M_TOGGLE / 1e6))
         # the converter drives an X4 input slowly, but the X4 gate must
         # reach its full swing once settled
         m["heavy"] = None if None in (r["o3_hi"], r["o3_lo"]) else min(r["o3_hi"], -r["o3_lo"])
-        if m["heavy"] is None or m["heavy"] < (1 - spec.SWING_TOL) * sw:
+        if m["heavy"] is None or m["heavy"] < spec.SWING_MIN * sw:
             bad.append("X4 level-3 gate swing %s mV < %.1f mV" %
-                       (fmt(m["heavy"], 1e3, "%.1f"), (1 - spec.SWING_TOL) * sw * 1e3))
+                       (fmt(m["heavy"], 1e3, "%.1f"), spec.SWING_MIN * sw * 1e3))
         m["tr3"], m["tf3"] = r["c3_tr"], r["c3_tf"]
         m["i_static"], m["i_fast"] = r["i_slow"], r["i_fast"]
         if fanout is not None:

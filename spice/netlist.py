@@ -4,6 +4,8 @@ subcircuit is device NAME of its tech/sizes.json entry."""
 import os
 import re
 
+from process import device_class
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 
 
@@ -68,10 +70,11 @@ def on_grid(x, grid, what):
     return round(g, 3)
 
 
-def netlist_sizes(file, name, grid):
+def netlist_sizes(file, name, grid, with_classes=False):
     """Devices of a subcircuit in table form: {"devices": {NAME: {wf, nf, l}},
     "resistors": {NAME: {w, l}}} in um, on the manufacturing grid (um);
-    expressions take the defaults of the .subckt parameters."""
+    expressions take the defaults of the .subckt parameters.  with_classes:
+    also {NAME: finger class} (process.device_class)."""
     lines = []
     for raw in subckt(file, name).splitlines():
         if raw.startswith("+") and lines:
@@ -90,7 +93,7 @@ def netlist_sizes(file, name, grid):
             except Exception as e:
                 raise NetlistError("%s: %s: %s" % (file, what, e))
         return num(v)
-    devs, res = {}, {}
+    devs, res, classes = {}, {}, {}
     for line in lines[1:-1]:
         f = line.split()
         kv = dict(x.split("=", 1) for x in f if "=" in x)
@@ -104,6 +107,7 @@ def netlist_sizes(file, name, grid):
             nf = int(round(value(kv.get("ng", "1"), where)))
             devs[inst[1:]] = {"wf": on_grid(w / nf, grid, where + " wf"), "nf": nf,
                               "l": on_grid(l, grid, where + " l")}
+            classes[inst[1:]] = device_class(model == MOS[1], pos[3])
         elif model == "rppd":
             res[inst[1:]] = {"w": on_grid(w, grid, where + " w"),
                              "l": on_grid(l, grid, where + " l")}
@@ -112,7 +116,7 @@ def netlist_sizes(file, name, grid):
     out = {"devices": devs}
     if res:
         out["resistors"] = res
-    return out
+    return (out, classes) if with_classes else out
 
 
 def block_tables(drives, grid):
@@ -135,9 +139,9 @@ def times(sz, x):
     return {"wf": sz["wf"], "nf": sz["nf"] * x, "l": sz["l"]}
 
 
-def check_netlists(blocks, l1, drives, finger, searched, table=None):
-    """Layout limits of every device (finger = (narrowest, widest) finger
-    pemsyn draws); the replica devices of the bias cell and the MCML stage
+def check_netlists(blocks, l1, drives, finger, searched, table=None, grid=0.005):
+    """Layout limits of every device (finger = (narrowest finger, {class:
+    widest finger}) pemsyn draws); the replica devices of the bias cell and the MCML stage
     of each converter must be the level-1 sizes of their drive (what is drawn
     is what was simulated); a converter's Xn netlist is its X1 netlist with
     every finger count times n, but for the device searched[key] (its
@@ -149,19 +153,21 @@ def check_netlists(blocks, l1, drives, finger, searched, table=None):
             x = drives[d]
             name = block_name(key, x)
             tail, pair, load = times(l1["tail"], x), times(l1["pair"][0], x), times(l1["load"], x)
-            want = {"bias": {"MSN": pair, "MSP": pair, "MTN": tail, "MTP": tail, "MLP": load},
+            want = {"bias": {"MSP": pair, "MFP": pair, "MTP": tail, "MLP": load},
                     "c2m": {"MT": tail, "M1P": pair, "M1N": pair, "MLZ_P": load, "MLZ_N": load},
                     "m2c": {"MT": tail}}[key]
             if key in ("c2m", "m2c") and x > 1 and "X1" in rows:
                 for dev, sz in rows["X1"]["devices"].items():
                     if dev != searched.get(key):
                         want.setdefault(dev, times(sz, x))
+            cls = netlist_sizes(file, name, grid, True)[1]
             for dev, sz in e["devices"].items():
                 if sz["l"] > L_MAX:
                     bad.append("%s %s: L = %g um > %g um" % (name, dev, sz["l"], L_MAX))
-                if not finger[0] <= sz["wf"] <= finger[1]:
-                    bad.append("%s %s: finger %g um outside %g-%g um, the fingers pemsyn draws" %
-                               (name, dev, sz["wf"], finger[0], finger[1]))
+                hi = finger[1][cls[dev]]
+                if not finger[0] <= sz["wf"] <= hi:
+                    bad.append("%s %s: finger %g um outside %g-%g um, the fingers pemsyn draws "
+                               "for %s" % (name, dev, sz["wf"], finger[0], hi, cls[dev]))
                 if dev in want and sz != want[dev]:
                     bad.append("%s %s: %s, should be %s" % (name, dev, sz, want[dev]))
             missing = set(want) - set(e["devices"])

@@ -5,6 +5,17 @@ import json
 import math
 from collections import namedtuple
 
+# Device classes of the slice, by kind and where the source sits.
+CLASSES = ("nmos_source_vss", "nmos_source_bus", "pmos_source_vdd", "pmos_source_bus")
+
+
+def device_class(pmos, source):
+    """The finger class of a device from its kind and its source net."""
+    if pmos:
+        return "pmos_source_vdd" if source.upper() == "VDD" else "pmos_source_bus"
+    return "nmos_source_vss" if source.upper() == "VSS" else "nmos_source_bus"
+
+
 # One corner: section of cornerMOSlv.lib, temperature (C), supply (V).
 Corner = namedtuple("Corner", "name models temp vdd")
 
@@ -47,6 +58,15 @@ class Process:
         if not 0 < self.finger_min <= self.finger_max:
             raise ProcessError("%s: finger_min_nm %g > finger_max_nm %g" %
                                (path, self.finger_min * 1e3, self.finger_max * 1e3))
+        # the widest finger of each device class (docs/slice.md): NMOS and
+        # PMOS with their source on their rail or on a bus; a process view
+        # without the classes limits every device to finger_max_nm
+        by = js.get("finger_max_by_class_nm", {c: js["finger_max_nm"] for c in CLASSES})
+        if not isinstance(by, dict) or set(by) != set(CLASSES) or \
+                not all(isinstance(v, int) and v >= self.finger_min * 1000 for v in by.values()):
+            raise ProcessError("%s: finger_max_by_class_nm must give %s in nm, each at least "
+                               "finger_min_nm" % (path, ", ".join(CLASSES)))
+        self.finger_max_by = {c: v / 1000 for c, v in by.items()}
 
     def _get(self, js, key, kind):
         if key not in js:
@@ -61,8 +81,9 @@ class Process:
                                (self.path, where, name, ", ".join(self.corners)))
         return self.corners[name]
 
-    def finger_range(self, step):
-        """The finger widths pemsyn draws that lie on a search step (um)."""
+    def finger_range(self, step, cls="nmos_source_bus"):
+        """The finger widths pemsyn draws for a device class that lie on a
+        search step (um); by default those of a pair device."""
         lo = math.ceil(round(self.finger_min / step, 6)) * step
-        hi = math.floor(round(self.finger_max / step, 6)) * step
+        hi = math.floor(round(self.finger_max_by[cls] / step, 6)) * step
         return round(lo, 3), round(hi, 3)

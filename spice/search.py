@@ -10,10 +10,14 @@ from stimulus import GATES
 
 # Device choices fixed by hand (reasoning in docs/electrical.md); the pair
 # finger widths are searched.  X-drive multiplies every finger count by X.
-TAIL = {"wf": 1.0, "nf": 4, "l": 1.0}
-LOAD = {"wf": 0.5, "nf": 1, "l": 0.18}
+TAIL = {"wf": 1.0, "nf": 2, "l": 0.5}
+# The load of a stack of depth d is sized for its swing: the leakage of the
+# lower off devices comes off the tail current that reaches the output, so
+# deeper stacks take a narrower (higher-resistance) load.
+LOAD = {lv: {"wf": wf, "nf": 2, "l": 0.5}
+        for lv, wf in (("1", 0.42), ("2", 0.33), ("3", 0.28), ("latch", 0.35))}
 PAIR_L = 0.13
-PAIR_NF = (2, 4)        # X1 pair finger counts tried, fewest first
+PAIR_NF = (4, 8)        # X1 pair finger counts tried, fewest first
 WF_STEP = 0.05          # um, step of every width search
 # The m2c output node is pulled up by one mirror and down by two, so the
 # finger width of the last mirror device sets the balance of its rise and
@@ -22,7 +26,7 @@ WF_STEP = 0.05          # um, step of every width search
 # worst duty-cycle error 1.8 % with MIN/MIP = 0.5/1.0 um, 1.8 % with
 # MIN = 2 um, 1.1 % with a weak MIP = 0.3 um; it keeps the sg13g2-like
 # 0.5/1.0 um fingers.)
-BALANCE = {"m2c": ("MNM", 0.30, 1.50)}
+BALANCE = {"m2c": ("MNM", 0.50, 0.80)}
 # Levels of the table; the others are verified with the sizes they share.
 SIZED = [lv for lv, g in GATES.items() if "sizes" not in g]
 
@@ -85,12 +89,13 @@ def gate_bench(run, level, sz1, drives, tran):
 def passes(run, level, pairs):
     """DC and hold benches at the smallest and the largest drive."""
     ds = list(run.process.drives.items())
-    res, = simulate(run, gate_bench(run, level, level_sizes(pairs), dict([ds[0], ds[-1]]), False))
+    res, = simulate(run, gate_bench(run, level, level_sizes(level, pairs), dict([ds[0], ds[-1]]),
+                                    False))
     return all(not m["fail"] for m in res.values())
 
 
-def level_sizes(pairs):
-    return {"tail": dict(TAIL), "load": dict(LOAD),
+def level_sizes(level, pairs):
+    return {"tail": dict(TAIL), "load": dict(LOAD[level]),
             "pair": [{"wf": round(wf, 3), "nf": nf, "l": PAIR_L} for wf, nf in pairs]}
 
 
@@ -121,7 +126,7 @@ def search(run, level):
                 lo = mid
         pairs[i] = (round(hi * WF_STEP, 3), pairs[i][1])
         run.log("level %s pair %d: wf %.2f um x %d" % (level, i + 1, pairs[i][0], pairs[i][1]))
-    return level_sizes(pairs)
+    return level_sizes(level, pairs)
 
 
 def grow(run, level):
@@ -132,11 +137,27 @@ def grow(run, level):
     pairs = run.x1[level]["pair"]
     if all(p["wf"] >= run.wf_max for p in pairs):
         return False
-    run.x1[level] = level_sizes([(min(run.wf_max, round(p["wf"] + WF_STEP, 3)), p["nf"])
+    run.x1[level] = level_sizes(level, [(min(run.wf_max, round(p["wf"] + WF_STEP, 3)), p["nf"])
                                  for p in pairs])
     run.log("level %s: widened every pair by %.2f um after the full verification" %
             (level, WF_STEP))
     return True
+
+
+def check_gate_fingers(run):
+    """Every gate level's tail, pairs and load within the widest finger of
+    its class (tail: NMOS on VSS; pairs: NMOS on a bus; load: PMOS on VDD)."""
+    bad = []
+    lim = run.process.finger_max_by
+    for lv, s in run.x1.items():
+        for what, cls, szs in (("tail", "nmos_source_vss", [s["tail"]]),
+                               ("pair", "nmos_source_bus", s["pair"]),
+                               ("load", "pmos_source_vdd", [s["load"]])):
+            for sz in szs:
+                if not run.process.finger_min <= sz["wf"] <= lim[cls]:
+                    bad.append("level %s %s: finger %g um outside %g-%g um (%s)" % (
+                        lv, what, sz["wf"], run.process.finger_min, lim[cls], cls))
+    return bad
 
 
 def log_verified(run, level, res):
@@ -273,3 +294,76 @@ def check_balance(run, found):
             bad.append("spice/%s %s X%s: wf = %g um, the balance search found %g um; "
                        "update the netlist" % (file, name, inst, got["wf"], wf))
     return bad
+
+
+# ---------------------------------------------------------------- pre-layout estimate
+
+EST_COARSE = (0.25e9, 0.5e9, 1e9, 2e9, 4e9, 8e9)
+EST_TOGGLE_FRAC = 0.90          # the output holds 90 % of the stated swing before every edge
+
+
+def held(r, sw):
+    """(passes, smallest level): the levels held before successive edges
+    alternate in sign and each reaches EST_TOGGLE_FRAC of the swing."""
+    lv = [r.get("lv%d" % k) for k in range(2 * stimulus.EST_COUNT)]
+    if None in lv:
+        return False, None
+    alt = all((a < 0) != (b < 0) for a, b in zip(lv, lv[1:]))
+    amp = min(abs(v) for v in lv)
+    return alt and amp >= EST_TOGGLE_FRAC * sw, amp
+
+
+def max_rate(run, name, deck_of, sw):
+    """Highest rate of EST_COARSE, then of steps of 2^(1/8) above the last
+    coarse pass, at which the output holds its swing in every period; with
+    the results of every rate run."""
+    seen = {}
+
+    def batch(fs):
+        raw = run_all(run.jobs, [(f, "%s_%s_%.0fMHz" % (run.tag, name, f / 1e6), spec.NOMINAL,
+                                  deck_of(f)) for f in fs])
+        seen.update({f: (held(r, sw), r) for f, r in raw.items()})
+    batch(EST_COARSE)
+    best = None
+    for f in EST_COARSE:
+        if not seen[f][0][0]:
+            break
+        best = f
+    if best is not None and best != EST_COARSE[-1]:
+        batch([best * 2 ** (k / 8) for k in range(1, 8)])
+        for f in sorted(seen):
+            if f > best and f < 2 * best:
+                if not seen[f][0][0]:
+                    break
+                best = f
+    return best, seen
+
+
+def estimate(run):
+    """Pre-layout estimate at the nominal corner of the targets of issue 10
+    that only a chain of extracted cells measures: MUX2 X1 A->Z delay at
+    fanout 4, its toggle rate at fanout 1 and its supply current toggling
+    at 1 GHz, and the divide-by-two rate of a DFF X4; for each wiring
+    capacitance per rail of stimulus.EST_WIRE."""
+    c = run.process.corner(spec.NOMINAL)
+    sizes = {lv: run.sizes_of(lv) for lv in ("1", "2", "latch")}
+    sw = spec.SWING_RATIO * c.vdd
+    out = {}
+    for cw in stimulus.EST_WIRE:
+        tag = "%.1ffF" % (cw * 1e15)
+        d, = run_all(run.jobs, [("fo4", "%s_est_mux2_fo4_%s" % (run.tag, tag), c.name,
+                                 stimulus.est_mux2_deck(c, sizes, cw, stimulus.EST_FANOUT))]).values()
+        tog, seen = max_rate(run, "est_mux2_fo1_" + tag,
+                             lambda f: stimulus.est_mux2_deck(c, sizes, cw, 1, f), sw)
+        (ok1, amp1), r1 = seen[1e9]
+        div, _ = max_rate(run, "est_dff4_" + tag,
+                          lambda f: stimulus.est_dff_deck(c, sizes, cw, 4, f), sw)
+        out[cw] = {"tr": d.get("tr"), "tf": d.get("tf"), "toggle": tog, "div2": div,
+                   "i_mean": r1.get("imean"),
+                   "i_pp": None if None in (r1.get("imax"), r1.get("imin")) else r1["imax"] - r1["imin"],
+                   "full_1g": ok1, "amp_1g": None if amp1 is None else amp1 / sw}
+        run.log("estimate, %s wiring per rail: MUX2 X1 FO4 A->Z %s / %s ps, toggle %s GHz, "
+                "DFF X4 div2 %s GHz" % (tag, measure.fmt(d.get("tr"), 1e12, "%.0f"),
+                                        measure.fmt(d.get("tf"), 1e12, "%.0f"),
+                                        measure.fmt(tog, 1e-9, "%.2f"), measure.fmt(div, 1e-9, "%.2f")))
+    return out

@@ -12,6 +12,11 @@
                 as they are; levels it lacks are searched
   size.py test  verify every row of tech/sizes.json and the netlists at the
                 check corners; writes nothing in the repository
+  size.py estimate
+                the pre-layout estimate of the speed and supply-current
+                targets of issue 10 for the table (nominal corner, a chain of
+                schematic cells with a stated wiring capacitance per rail);
+                'all' runs it too and puts it in reports/sizing.md
 
 Corners, check corners, drives and finger limits come from the process view
 (--tech, build/tech.json); the targets from spec.py.  Both modes exit 1
@@ -44,7 +49,7 @@ from stimulus import GATES
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("mode", choices=("all", "test"))
+    ap.add_argument("mode", choices=("all", "test", "estimate"))
     ap.add_argument("--corners", default=None,
                     help="comma list (default: every corner of the process view for 'all', "
                          "its check corners for 'test')")
@@ -67,7 +72,8 @@ def main(argv=None):
     try:
         process = Process(a.tech)
         corners = (a.corners.split(",") if a.corners else
-                   list(process.corners) if a.mode == "all" else process.check_corners)
+                   list(process.corners) if a.mode == "all" else
+                   [spec.NOMINAL] if a.mode == "estimate" else process.check_corners)
         for c in corners:
             if c not in process.corners:
                 ap.error("unknown corner %s (%s has %s)" % (c, a.tech, ", ".join(process.corners)))
@@ -79,12 +85,20 @@ def main(argv=None):
         conv_drives = {k: netlist.block_drives(k, drives) for k in ("c2m", "m2c")}
         blocks = netlist.block_tables(drives, process.grid)
         tab, kept = (table.load(a.sizes, SIZED, drives, run.vdd_nom)
-                     if a.mode == "test" or a.keep_levels else ({}, {}))
+                     if a.mode != "all" or a.keep_levels else ({}, {}))
         searched = [lv for lv in SIZED if lv not in kept]
-        if a.mode == "test" and searched:
+        if a.mode != "all" and searched:
             print("error: %s has no levels %s (run make -C spice blocks); nothing written" %
                   (a.sizes, ", ".join(searched)), file=sys.stderr)
             return 2
+        if a.mode == "estimate":
+            run.x1.update(kept)
+            est = search.estimate(run)
+            text = report.estimate_report(est)
+            rpt = a.report or os.path.join(BUILD, "estimate.md")
+            table.write_atomic(rpt, text)
+            print(text)
+            return 0
         for lv in SIZED:
             run.x1[lv] = kept.get(lv) or search.search(run, lv)
             if run.x1[lv] is None:
@@ -108,16 +122,24 @@ def main(argv=None):
             search.log_verified(run, lv, res)
         bias, conv = done[-2:]
         mism = netlist.check_netlists(blocks, run.x1["1"], drives,
-                                      (process.finger_min, process.finger_max),
+                                      (process.finger_min, process.finger_max_by),
                                       {k: v[0] for k, v in BALANCE.items()},
-                                      tab if a.mode == "test" else None)
+                                      tab if a.mode == "test" else None, process.grid)
+        mism += search.check_gate_fingers(run)
         mism += search.check_balance(run, found)
     except (DeckError, netlist.NetlistError, ProcessError, table.TableError, ValueError) as e:
         print("error: %s; nothing written" % e, file=sys.stderr)
         return 2
     mode = a.mode + (" --keep-levels" if a.keep_levels else "")
+    est = None
+    if a.mode == "all" and not mism:
+        try:
+            est = search.estimate(run)
+        except DeckError as e:
+            print("error: %s; nothing written" % e, file=sys.stderr)
+            return 2
     text, nfail = report.report(run, results, bias, conv, mode,
-                                log_lines if a.mode == "all" else [], slew_max)
+                                log_lines if a.mode == "all" else [], slew_max, est)
     for s in mism:
         print("error: " + s, file=sys.stderr)
     nfail += len(mism)

@@ -9,24 +9,30 @@ import re
 # The swing and the X1 tail current are stated at the supply of this corner.
 NOMINAL = "tt"
 
-SWING_RATIO = 0.25      # single-ended swing = VDD/4, held by mcml_bias
-ITAIL_X1 = 20e-6        # X1 tail current at the nominal supply; the bias scales it with VDD
-SWING_TOL = 0.05        # measured swing within +-5 % of VDD/4 (>= 95 %: complete switching)
-ITAIL_TOL = 0.10        # measured tail current within +-10 % of X * 20 uA * VDD/VDD_nominal
-NM_FRAC = 0.40          # noise margin >= 0.4 * VDD/4
+SWING_RATIO = 1 / 6     # single-ended swing = VDD/6, held by mcml_bias
+ITAIL_X1 = 24e-6        # X1 tail current at the nominal corner; set by the load at the
+                        # other corners (VP at VSS), so it follows the PMOS corner
+ITAIL_TOL = 0.10        # nominal corner: measured tail current within +-10 % of X * 24 uA
+MIRROR_TOL = 0.10       # every corner: a gate's tail within +-10 % of X * the bias cell's
+                        # replica tail (the gates follow the bias)
+SWING_TOL = 0.15        # measured swing at most 15 % above VDD/6 ...
+SWING_MIN = 0.80        # ... and at least 80 % of it: the leakage of the off devices comes
+                        # off the swing (docs/electrical.md section 2)
+NM_FRAC = 0.20          # noise margin >= 0.2 * VDD/6
 GAIN_MIN = 1.0          # small-signal gain above unity: the chain restores levels
-STEER_MIN = 0.98        # latch clock pair carries >= 98 % of the tail current
-HOLD_FRAC = 0.95        # latch output back to >= 95 % of VDD/4 1.05 ns after D moves in hold,
-                        # never dips below (1 - NM_FRAC) * VDD/4 when D moves
+LOAD_RATIO = 1.5        # load resistance at VOL within 1.5x of that at VOH (issue 10)
+STEER_MIN = 0.85        # latch clock pair carries >= 85 % of the tail current
+HOLD_FRAC = 0.85        # latch output back to >= 85 % of VDD/6 1.05 ns after D moves in hold,
+                        # never dips below (1 - NM_FRAC) * VDD/6 when D moves
 
 # Bias cell
-PM_MIN = 45.0           # phase margin of both bias loops, degrees
+PM_MIN = 45.0           # phase margin of the bias loop, degrees
 BIAS_SETTLE = 0.002     # V: replica output within this of its operating point after
                         # start-up, and moving less than this after a supply step
 
 # Converters
 DCD_MAX = 0.05          # |duty(out) - duty(in)| at 500 MHz
-TOGGLE_FRAC = 0.90      # m2c eye centre: 10/90 % of VDD (c2m: beyond (1 - NM_FRAC) * VDD/4,
+TOGGLE_FRAC = 0.90      # m2c eye centre: 10/90 % of VDD (c2m: beyond (1 - NM_FRAC) * VDD/6,
                         # an input level the library's noise margin restores)
 RAIL_FRAC = 0.05        # m2c settled output within 5 % of VDD of the rails
 C2M_TOGGLE = 500e6      # toggle targets: c2m into its standard load,

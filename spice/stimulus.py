@@ -190,7 +190,9 @@ def gate_dc_deck(level, sz1, l1, drive, corner, hold):
     ctl = list(CONTROL)
     for pin in GATES[level]["tests"]:
         k = pin.lower()
-        ctl += ["dc Vd_%s %g %g %g" % (pin, -sw, sw, DC_STEP),
+        # one step beyond +-sw each way, so that the levels measured at
+        # +-sw lie inside the sweep whatever the rounding of sw
+        ctl += ["dc Vd_%s %g %g %g" % (pin, -sw - DC_STEP, sw + DC_STEP, DC_STEP),
                 "let vod = v(y) - v(yn)",
                 "let ga = abs(deriv(vod))"]
         ctl += meas("dc", k + "_gain", "max ga")
@@ -206,9 +208,16 @@ def gate_dc_deck(level, sz1, l1, drive, corner, hold):
 
 
 def op_dump(level, inst, tag):
-    """Echo tail current, stack node voltages and every device's bias."""
+    """Echo tail current, the bias cell's replica tail current, stack node
+    voltages, every device's bias and the small-signal conductance of both
+    loads (one sits at the output-high level, the other at output-low)."""
     ctl = ['let it = @n.%s.xt.nsg13_lv_nmos[ids]' % inst,
-           'echo "RES %s_itail $&it"' % tag]
+           'echo "RES %s_itail $&it"' % tag,
+           'let it = @n.xb.xmtp.nsg13_lv_nmos[ids]',
+           'echo "RES %s_irep $&it"' % tag]
+    for d in ("xl1", "xl2"):
+        ctl += ['let t = @n.%s.%s.nsg13_lv_pmos[gds]' % (inst, d),
+                'echo "RES %s_%s_gds $&t"' % (tag, d)]
     for n in NODES[level]:
         node = n if n in ("y", "yn") else "%s.%s" % (inst, n)
         ctl.append('echo "RES %s_v_%s $&v(%s)"' % (tag, n, node))
@@ -307,9 +316,9 @@ def bias_deck(l1, corner, res="res_typ"):
     out += "XB vdd 0 vn vp mcml_bias %s\n" % bias_params(l1)
     ctl = CONTROL + ["op"]
     for n, e in (("vn", "v(vn)"), ("vp", "v(vp)"), ("ivdd", "-i(VDD)"),
-                 ("nb", "v(xb.nb)"), ("t75", "v(xb.t75)"), ("na", "v(xb.na)")):
+                 ("nb", "v(xb.nb)"), ("t83", "v(xb.t83)")):
         ctl += ["let r = %s" % e, 'echo "RES op_%s $&r"' % n]
-    ctl += ["let r = @n.xb.xmtn.nsg13_lv_nmos[ids]", 'echo "RES op_irep $&r"',
+    ctl += ["let r = @n.xb.xmtp.nsg13_lv_nmos[ids]", 'echo "RES op_irep $&r"',
             "tran 2n 5u"]
     ctl += meas("tran", "up_nb", "find v(xb.nb) at=2.9u")
     ctl += meas("tran", "st_min", "min v(xb.nb) from=3.5u to=5u")
@@ -317,10 +326,10 @@ def bias_deck(l1, corner, res="res_typ"):
     return out + end(ctl)
 
 
-# Loop-gain bench: each loop is broken at the gate it drives in its replica
-# (loop N at MTN, loop P at MLP), with nothing else on VN or VP and with a
-# block's worth of gate capacitance on both.
-BIAS_LOOPS = {"N": ("XMTN", "vn"), "P": ("XMLP", "vp")}
+# Loop-gain bench: the loop is broken at the gate it drives in its replica
+# (MTP), with nothing else on VN and with a block's worth of gate
+# capacitance on VN and VP.
+BIAS_LOOPS = {"N": ("XMTP", "vn")}
 BIAS_CLOAD = (0.0, 5e-12)
 
 
@@ -340,7 +349,7 @@ def broken_bias(inst):
 
 
 def bias_loop_deck(l1, corner):
-    """Loop gain of both bias loops by Middlebrook's double injection: a
+    """Loop gain of the bias loop by Middlebrook's double injection: a
     voltage source in series at the break, then a current source into the
     driving side; T = (Tv*Ti - 1)/(Tv + Ti + 2) is exact for a bilateral
     break, so the open gate need not be an ideal load."""
@@ -471,6 +480,7 @@ def c2m_deck(corner, x, sizes, sub, extra="", fast=CONV_FAST):
         out += "Cw_%s %s 0 %g\n" % (n, n, c)
     ctl = CONTROL + ["op",
            "let r = @n.xc1.xmt.nsg13_lv_nmos[ids]", 'echo "RES itail $&r"',
+           "let r = @n.xb.xmtp.nsg13_lv_nmos[ids]", 'echo "RES irep $&r"',
            "tran 5p %g" % tend,
            "let d1 = v(z1p) - v(z1n)", "let d3 = v(z3p) - v(z3n)",
            "let o3 = v(o3p) - v(o3n)", "let ic = -i(VDDC)"]
@@ -532,6 +542,7 @@ def m2c_deck(corner, x, sizes, sub, extra="", fast=CONV_FAST):
         sub, cmos_driver(x), x * C_CMOS)
     ctl = CONTROL + ["op",
            "let r = @n.xm.xmt.nsg13_lv_nmos[ids]", 'echo "RES itail $&r"',
+           "let r = @n.xb.xmtp.nsg13_lv_nmos[ids]", 'echo "RES irep $&r"',
            "tran 5p %g" % tend, "let da = v(ap) - v(an)", "let im = -i(VDDM)"]
     hi_t, lo_t = edges[1] - 20e-12, edges[2] - 20e-12
     ctl += meas("tran", "z_hi", "find v(z) at=%g" % hi_t) + meas("tran", "z_lo", "find v(z) at=%g" % lo_t)
@@ -543,3 +554,104 @@ def m2c_deck(corner, x, sizes, sub, extra="", fast=CONV_FAST):
 
 
 CONV_DECKS = {"c2m": c2m_deck, "m2c": m2c_deck}
+
+
+# ---------------------------------------------------------------- pre-layout estimate
+
+# Before layout exists, the speed targets of issue 10 (a chain of
+# identical cells after extraction) are estimated on the schematic: every
+# output rail and every internal rail of a flip-flop carries EST_WIRE of
+# wiring to ground besides the devices' own capacitance, which the kit's
+# models give (their junction areas follow from w and ng).
+EST_WIRE = (4e-15, 6.5e-15)
+EST_EDGE = 50e-12       # input edges, as the comparison with the kit uses
+EST_PERIODS = 8         # periods of a toggle run; the last EST_COUNT are judged
+EST_COUNT = 4
+EST_LEAD = 0.02         # output level sampled this fraction of a period before each edge
+EST_FANOUT = 4
+
+
+def est_header(title, corner, sizes):
+    vdd = corner.vdd
+    sw = spec.SWING_RATIO * vdd
+    out = header(title, corner)
+    out += "XB vdd 0 vn vp mcml_bias %s\n" % bias_params(sizes["1"])
+    out += "VDDD vddd 0 %g\nVhi hi 0 %g\nVlo lo 0 %g\n" % (vdd, vdd, vdd - sw)
+    return out, vdd, sw
+
+
+def est_mux2_deck(corner, sizes, cw, fanout, freq=None):
+    """MUX2 X1 (level-2 sizes) in a chain of identical cells, A input, S
+    high, B low: a source with EST_EDGE edges drives cell 1, whose output
+    drives fanout cells (the second is the cell under test, on its own
+    supply VDDD), whose output drives fanout more; cw on every output rail.
+    Without freq: one pulse, A->Z delay rise and fall.  With freq: the
+    input toggles at freq; the output level EST_LEAD of a period before
+    each of the last 2 * EST_COUNT input edges, and the mean and
+    peak-to-peak supply current of the cell over the last EST_COUNT periods."""
+    out, vdd, sw = est_header("estimate mux2 fanout %d %s" % (fanout, corner.name), corner, sizes)
+    p2 = gate_params(sizes["2"])
+    if freq is None:
+        src, tstop = "PULSE(%g %g 0.2n %g %g 1.5n 3.2n)" % (-sw, sw, EST_EDGE, EST_EDGE), 3.4e-9
+    else:
+        per = 1 / freq
+        src = "PULSE(%g %g 0.2n %g %g %g %g)" % (-sw, sw, EST_EDGE, EST_EDGE,
+                                                 per / 2 - EST_EDGE, per)
+        tstop = 0.2e-9 + EST_PERIODS * per
+    out += "Vin in 0 %s\n" % src + diff_src("in", "ip", "inn", "in", vdd, sw)
+
+    def mux(name, a, y, sup="vdd"):
+        return "X%s hi lo %s %sn lo hi %s %sn %s 0 vn vp mcml_l2 %s\n" % (name, a, a, y, y, sup, p2)
+    out += mux("c0", "ip", "a1").replace("ipn", "inn")
+    out += mux("dut", "a1", "a2", "vddd")
+    for k in range(fanout - 1):
+        out += mux("f1_%d" % k, "a1", "d1_%d" % k)
+    for k in range(fanout):
+        out += mux("f2_%d" % k, "a2", "d2_%d" % k)
+    for n in ("a1", "a1n", "a2", "a2n"):
+        out += "Cw_%s %s 0 %g\n" % (n, n, cw)
+    ctl = list(CONTROL)
+    if freq is None:
+        ctl += ["tran 2p %g" % tstop, "let vi = v(a1) - v(a1n)", "let vo = v(a2) - v(a2n)"]
+        ctl += meas("tran", "tr", "trig vi val=0 cross=1 targ vo val=0 cross=1")
+        ctl += meas("tran", "tf", "trig vi val=0 cross=2 targ vo val=0 cross=2")
+        return out + end(ctl)
+    per = 1 / freq
+    ctl += ["tran %g %g" % (min(2e-12, per / 200), tstop), "let vo = v(a2) - v(a2n)",
+            "let idd = -i(VDDD)"]
+    first = 0.2e-9 + (EST_PERIODS - EST_COUNT) * per
+    for k in range(2 * EST_COUNT):
+        ctl += meas("tran", "lv%d" % k, "find vo at=%g" % (first + (k + 1) * per / 2 - EST_LEAD * per))
+    t0, t1 = first, 0.2e-9 + EST_PERIODS * per
+    ctl += meas("tran", "imean", "avg idd from=%g to=%g" % (t0, t1))
+    ctl += meas("tran", "imax", "max idd from=%g to=%g" % (t0, t1))
+    ctl += meas("tran", "imin", "min idd from=%g to=%g" % (t0, t1))
+    return out + end(ctl)
+
+
+def est_dff_deck(corner, sizes, cw, x, freq):
+    """DFF Xx (two latches of the latch sizes, master transparent while CK
+    is low) dividing its clock by two, Q_N fed back to D, Q driving the D
+    input of a copy (fanout 1); cw on every rail of both.  Ideal clock with
+    EST_EDGE edges at freq.  Q EST_LEAD of a period before each of the last
+    2 * EST_COUNT rising clock edges."""
+    out, vdd, sw = est_header("estimate dff X%d %s" % (x, corner.name), corner, sizes)
+    pl = gate_params(scaled(sizes["latch"], x))
+    per = 1 / freq
+    out += "Vck ck 0 PULSE(%g %g %g %g %g %g %g)\n" % (
+        -sw, sw, per / 2, EST_EDGE, EST_EDGE, per / 2 - EST_EDGE, per)
+    out += diff_src("ck", "ckp", "ckn", "ck", vdd, sw)
+    # u divides by two (D from its own Q_N); v, a copy, takes u's Q at D
+    for c, d, dn in (("u", "uqn", "uq"), ("v", "uq", "uqn")):
+        # master transparent while CK is low: its clock pins take CK swapped
+        out += "X%sm ckn ckp %s %s %sm %smn vdd 0 vn vp mcml_latch %s\n" % (c, d, dn, c, c, pl)
+        out += "X%ss ckp ckn %sm %smn %sq %sqn vdd 0 vn vp mcml_latch %s\n" % (c, c, c, c, c, pl)
+        for n in ("m", "mn", "q", "qn"):
+            out += "Cw_%s%s %s%s 0 %g\n" % (c, n, c, n, cw)
+    out += ".ic v(um)=%g v(umn)=%g v(vm)=%g v(vmn)=%g\n" % (vdd, vdd - sw, vdd, vdd - sw)
+    tstop = EST_PERIODS * 2 * per
+    ctl = CONTROL + ["tran %g %g" % (min(2e-12, per / 200), tstop), "let vo = v(uq) - v(uqn)"]
+    for k in range(2 * EST_COUNT):
+        t = tstop - (2 * EST_COUNT - k) * per + per / 2 - EST_LEAD * per
+        ctl += meas("tran", "lv%d" % k, "find vo at=%g" % t)
+    return out + end(ctl)

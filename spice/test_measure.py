@@ -15,10 +15,12 @@ SS = Corner("ss", "mos_ss", 125.0, 1.08)
 
 
 def gate_raw(**over):
-    """Raw results of a passing level-1 X1 gate at tt: swing 300 mV, unity
-    gain at +-0.18 V, so NM = 0.3 - 0.18 = 120 mV."""
-    r = {"op_itail": 20e-6, "a_gain": 1.4, "a_vhi": 0.300, "a_vlo": -0.302,
-         "a_vun": -0.180, "a_vup": 0.180, "a_tr": 120e-12, "a_tf": 130e-12}
+    """Raw results of a passing level-1 X1 gate at tt: swing 200 mV, unity
+    gain at +-0.12 V, so NM = 0.2 - 0.12 = 80 mV; tail current 24 uA, the
+    bias cell's replica tail the same; loads of 8 and 10 kOhm."""
+    r = {"op_itail": 24e-6, "op_irep": 24e-6, "op_xl1_gds": 1 / 8e3, "op_xl2_gds": 1 / 10e3,
+         "a_gain": 1.4, "a_vhi": 0.200, "a_vlo": -0.202,
+         "a_vun": -0.120, "a_vup": 0.120, "a_tr": 120e-12, "a_tf": 130e-12}
     r.update(over)
     return r
 
@@ -38,32 +40,49 @@ class Gate(unittest.TestCase):
     def test_swing_nm_gain(self):
         m, bad = self.metrics(gate_raw())
         a = m["inputs"]["A"]
-        self.assertAlmostEqual(a["swing"], 0.300)          # the smaller of the two levels
-        self.assertAlmostEqual(a["nm"], 0.120)             # min(0.300-0.180, 0.302-0.180)
+        self.assertAlmostEqual(a["swing"], 0.200)          # the smaller of the two levels
+        self.assertAlmostEqual(a["nm"], 0.080)             # min(0.200-0.120, 0.202-0.120)
+        self.assertAlmostEqual(m["load_ratio"], 1.25)      # 10 kOhm at VOL over 8 at VOH
         self.assertEqual(bad, [])
 
     def test_nm_is_the_worse_side(self):
-        m, _ = self.metrics(gate_raw(a_vun=-0.200))
-        self.assertAlmostEqual(m["inputs"]["A"]["nm"], 0.102)
+        m, _ = self.metrics(gate_raw(a_vun=-0.135))
+        self.assertAlmostEqual(m["inputs"]["A"]["nm"], 0.067)
 
-    def test_nm_target_is_a_fraction_of_vdd4(self):
-        # 0.4 * 300 mV = 120 mV: 119 mV misses
-        _, bad = self.metrics(gate_raw(a_vup=0.181, a_vun=-0.183))
-        self.assertTrue(any("NM 119.0 mV < 120.0 mV" in b for b in bad), bad)
+    def test_nm_target_is_a_fraction_of_vdd6(self):
+        # 0.2 * 200 mV = 40 mV: 39 mV misses
+        _, bad = self.metrics(gate_raw(a_vup=0.161, a_vun=-0.163))
+        self.assertTrue(any("NM 39.0 mV < 40.0 mV" in b for b in bad), bad)
 
-    def test_swing_tolerance(self):
-        _, bad = self.metrics(gate_raw(a_vhi=0.286, a_vlo=-0.286, a_vup=0.16, a_vun=-0.16))
-        self.assertEqual(bad, [])                          # -4.7 %
-        _, bad = self.metrics(gate_raw(a_vhi=0.284, a_vlo=-0.284, a_vup=0.16, a_vun=-0.16))
-        self.assertTrue(any("swing 284.0 mV" in b for b in bad), bad)
+    def test_swing_window(self):
+        _, bad = self.metrics(gate_raw(a_vhi=0.161, a_vlo=-0.161, a_vup=0.1, a_vun=-0.1))
+        self.assertEqual(bad, [])                          # 80.5 %
+        _, bad = self.metrics(gate_raw(a_vhi=0.159, a_vlo=-0.2, a_vup=0.1, a_vun=-0.1))
+        self.assertTrue(any("swing 159.0 mV outside 80-115 %" in b for b in bad), bad)
+        _, bad = self.metrics(gate_raw(a_vhi=0.231, a_vlo=-0.232))
+        self.assertTrue(any("swing 231.0 mV outside" in b for b in bad), bad)
 
-    def test_tail_current_scales_with_drive_and_supply(self):
-        # X4 at ss: 4 * 20 uA * 1.08/1.2 = 72 uA, +-10 %
-        r = gate_raw(op_itail=79e-6, a_vhi=0.27, a_vlo=-0.27, a_vup=0.15, a_vun=-0.15)
+    def test_load_linearity(self):
+        _, bad = self.metrics(gate_raw(op_xl2_gds=1 / 12.4e3))
+        self.assertTrue(any("load resistance at VOL 1.55 x that at VOH (> 1.5)" in b
+                            for b in bad), bad)
+        _, bad = self.metrics(gate_raw(op_xl2_gds=None))
+        self.assertTrue(any("load resistance at VOL n/a" in b for b in bad), bad)
+
+    def test_tail_current(self):
+        # X4 at tt: 4 * 24 uA = 96 uA, +-10 %
+        _, bad = self.metrics(gate_raw(op_itail=105e-6, op_irep=26e-6), x=4)
+        self.assertEqual(bad, [])
+        _, bad = self.metrics(gate_raw(op_itail=106e-6, op_irep=26.5e-6), x=4)
+        self.assertTrue(any("tail current 106.00 vs 96.0 uA" in b for b in bad), bad)
+        # at ss only against the replica: 4 * 14 uA = 56 uA, +-10 %
+        r = gate_raw(op_itail=61e-6, op_irep=14e-6, a_vhi=0.18, a_vlo=-0.18, a_vup=0.1,
+                     a_vun=-0.1)
         _, bad = self.metrics(r, x=4, corner=SS)
         self.assertEqual(bad, [])
-        _, bad = self.metrics(dict(r, op_itail=80e-6), x=4, corner=SS)
-        self.assertTrue(any("tail current 80.00 vs 72.0 uA" in b for b in bad), bad)
+        _, bad = self.metrics(dict(r, op_itail=62e-6), x=4, corner=SS)
+        self.assertTrue(any("tail current 62.00 vs 4 x the replica's 14.00 uA" in b
+                            for b in bad), bad)
 
     def test_gain_and_missing_points(self):
         _, bad = self.metrics(gate_raw(a_gain=1.0))
@@ -74,39 +93,38 @@ class Gate(unittest.TestCase):
         self.assertTrue(any("did not switch" in b for b in bad), bad)
 
     def test_latch_hold_and_steer(self):
-        r = {"op_itail": 20e-6, "d_gain": 1.5, "d_vhi": 0.3, "d_vlo": -0.3, "d_vun": -0.17,
-             "d_vup": 0.17, "steer_on": 0.99, "steer_hold": 0.985, "hold": 0.25,
-             "hold_end": 0.29, "ckq": 3e-10, "dq_f": 2e-10, "dq_r": 2e-10,
-             "held": -0.25, "held_end": -0.29}
+        r = gate_raw(d_gain=1.5, d_vhi=0.2, d_vlo=-0.2, d_vun=-0.11, d_vup=0.11,
+                     steer_on=0.93, steer_hold=0.92, hold=0.18, hold_end=0.19, ckq=3e-10,
+                     dq_f=2e-10, dq_r=2e-10, held=-0.18, held_end=-0.19)
         m, bad = self.metrics(r, level="latch")
-        self.assertAlmostEqual(m["held"], 0.25)            # the delay bench holds Q low
+        self.assertAlmostEqual(m["held"], 0.18)            # the delay bench holds Q low
         self.assertEqual(bad, [])
-        _, bad = self.metrics(dict(r, steer_hold=0.979, held_end=-0.28), level="latch")
-        self.assertTrue(any("steer_hold 0.9790 < 0.98" in b for b in bad), bad)
-        self.assertTrue(any("delay bench: Q held at 280.0 mV (< 285.0 mV)" in b for b in bad), bad)
+        _, bad = self.metrics(dict(r, steer_hold=0.849, held_end=-0.169), level="latch")
+        self.assertTrue(any("steer_hold 0.8490 < 0.85" in b for b in bad), bad)
+        self.assertTrue(any("delay bench: Q held at 169.0 mV (< 170.0 mV)" in b for b in bad), bad)
 
 
 class Bias(unittest.TestCase):
-    RAW = {"op_nb": 0.9, "up_nb": 0.901, "st_min": 0.899, "st_max": 0.9005}
+    RAW = {"op_nb": 1.0, "up_nb": 1.001, "st_min": 0.999, "st_max": 1.0005}
 
     def test_start_up_and_step(self):
         self.assertEqual(measure.bias_metrics(TT, self.RAW)["fail"], [])
-        b = measure.bias_metrics(TT, dict(self.RAW, up_nb=0.903))
+        b = measure.bias_metrics(TT, dict(self.RAW, up_nb=1.003))
         self.assertIn("does not start up to its operating point", b["fail"])
-        b = measure.bias_metrics(TT, dict(self.RAW, st_max=0.9015))
+        b = measure.bias_metrics(TT, dict(self.RAW, st_max=1.0015))
         self.assertTrue(any("still moves 2.5 mV" in f for f in b["fail"]), b["fail"])
 
     def test_phase_margin(self):
         loop = {}
-        for lp in "np":
+        for lp in "n":
             for k in (0, 1):
                 loop.update({"loop_%s%d_gain" % (lp, k): 40.0, "loop_%s%d_ugf" % (lp, k): 1e7,
                              "loop_%s%d_ph" % (lp, k): -100.0})
         self.assertEqual(measure.bias_metrics(TT, self.RAW, loop)["fail"], [])
-        loop["loop_p1_ph"] = -140.0                        # 40 deg
+        loop["loop_n1_ph"] = -140.0                        # 40 deg
         b = measure.bias_metrics(TT, self.RAW, loop)
-        self.assertEqual(b["loops"][("P", 5e-12)][2], 40.0)
-        self.assertTrue(any("loop P with 5 pF: phase margin 40.0" in f for f in b["fail"]))
+        self.assertEqual(b["loops"][("N", 5e-12)][2], 40.0)
+        self.assertTrue(any("loop N with 5 pF: phase margin 40.0" in f for f in b["fail"]))
 
 
 class Converter(unittest.TestCase):
@@ -118,12 +136,13 @@ class Converter(unittest.TestCase):
         return r
 
     def c2m_raw(self, **over):
-        r = {"itail": 20e-6, "d_hi": 0.3, "d_lo": -0.3, "o3_hi": 0.3, "o3_lo": -0.3,
+        r = {"itail": 24e-6, "irep": 24e-6, "d_hi": 0.2, "d_lo": -0.2, "o3_hi": 0.2,
+             "o3_lo": -0.2,
              "c1_tr": 1.5e-10, "c1_tf": 1.4e-10, "c3_tr": 3e-10, "c3_tf": 3e-10,
              "c1_hi_in": 1.0e-9, "c1_hi_out": 1.02e-9, "i_slow": 2e-5, "i_fast": 2.2e-5}
-        # eye beyond 0.6 * 300 mV down to 350 ps half periods
-        r.update(self.eyes(lambda h: 0.2 if h > 300e-12 else 0.1,
-                           lambda h: -0.2 if h > 300e-12 else -0.1))
+        # eye beyond 0.8 * 200 mV down to 350 ps half periods
+        r.update(self.eyes(lambda h: 0.17 if h > 300e-12 else 0.1,
+                           lambda h: -0.17 if h > 300e-12 else -0.1))
         r.update(over)
         return r
 
@@ -148,17 +167,17 @@ class Converter(unittest.TestCase):
         m = measure.conv_metrics("c2m", 4, TT, 1.2, self.c2m_raw(),
                                  dict(fo, slew_f=810e-12), 800e-12)
         self.assertTrue(any("fan-out transition 810 ps > 800 ps" in f for f in m["fail"]))
-        self.assertTrue(any("tail current 20.00 vs 80.0 uA" in f for f in m["fail"]))
+        self.assertTrue(any("tail current 24.00 vs 96.0 uA" in f for f in m["fail"]))
 
     def test_c2m_eye_below_target(self):
-        r = self.c2m_raw(**self.eyes(lambda h: 0.2 if h > 800e-12 else 0.1, lambda h: -0.2))
+        r = self.c2m_raw(**self.eyes(lambda h: 0.17 if h > 800e-12 else 0.1, lambda h: -0.17))
         m = measure.conv_metrics("c2m", 1, TT, 1.2, r, {"slew_r": 1e-10, "slew_f": 1e-10}, 8e-10)
         self.assertAlmostEqual(m["toggle"], 1 / 2e-9)
         self.assertTrue(any("eye centre short" in f for f in m["fail"]))
 
     def test_m2c_rails(self):
-        r = {"itail": 20e-6, "z_hi": 1.19, "z_lo": 0.07, "m_tr": 3e-10, "m_tf": 3e-10,
-             "m_hi_in": 1e-9, "m_hi_out": 1e-9, "i_hi": 2e-5, "i_lo": 6e-5, "i_fast": 5e-5}
+        r = {"itail": 24e-6, "irep": 24e-6, "z_hi": 1.19, "z_lo": 0.07, "m_tr": 3e-10,
+             "m_tf": 3e-10, "m_hi_in": 1e-9, "m_hi_out": 1e-9, "i_hi": 2e-5, "i_lo": 6e-5, "i_fast": 5e-5}
         r.update(self.eyes(lambda h: 1.15, lambda h: 0.05))
         m = measure.conv_metrics("m2c", 1, TT, 1.2, r)
         self.assertAlmostEqual(m["i_static"], 4e-5)
@@ -189,6 +208,14 @@ class ProcessView(unittest.TestCase):
         self.assertEqual(p.corner("tt").vdd, 1.2)
         self.assertEqual(list(p.drives), ["X1", "X4"])      # smallest first
         self.assertEqual(p.finger_range(0.05), (0.3, 1.6))  # 1.615 um is off the step
+        self.js["finger_max_by_class_nm"] = {"nmos_source_vss": 835, "nmos_source_bus": 505,
+                                             "pmos_source_vdd": 630, "pmos_source_bus": 300}
+        p = self.load()
+        self.assertEqual(p.finger_range(0.05), (0.3, 0.5))  # a pair: NMOS, source on a bus
+        self.assertEqual(p.finger_range(0.05, "pmos_source_vdd"), (0.3, 0.6))
+        self.js["finger_max_by_class_nm"]["pmos_source_bus"] = 250
+        with self.assertRaisesRegex(ProcessError, r"tech\.json: finger_max_by_class_nm"):
+            self.load()
 
     def test_bad_views_name_file_and_key(self):
         self.js["check_corners"] = ["ss"]
