@@ -44,10 +44,10 @@ XMTP xb VN VSS VSS sg13_lv_nmos w={wt*nt} l={lt} ng={nt}
 * OTA N
 XMNT sn VN VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1
 XMNS sn t50 VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1
-XMNA dna t83 sn VSS sg13_lv_nmos w=1u l=1u ng=2
-XMNB dnb nb sn VSS sg13_lv_nmos w=1u l=1u ng=2
-XMNC dna dna VDD VDD sg13_lv_pmos w=1u l=0.5u ng=2
-XMND dnb dnb VDD VDD sg13_lv_pmos w=1u l=0.5u ng=2
+XMNA dna t83 sn VSS sg13_lv_nmos w=2u l=0.13u ng=4
+XMNB dnb nb sn VSS sg13_lv_nmos w=2u l=0.13u ng=4
+XMNC dna dna VDD VDD sg13_lv_pmos w=1u l=1u ng=2
+XMND dnb dnb VDD VDD sg13_lv_pmos w=1u l=1u ng=2
 XMNE mn dna VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1
 XMNF VN dnb VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1
 XMNG mn mn VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1

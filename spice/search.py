@@ -14,8 +14,9 @@ TAIL = {"wf": 1.0, "nf": 2, "l": 0.5}
 # The load of a stack of depth d is sized for its swing: the leakage of the
 # lower off devices comes off the tail current that reaches the output, so
 # deeper stacks take a narrower (higher-resistance) load.
-LOAD = {lv: {"wf": wf, "nf": 2, "l": 0.5}
-        for lv, wf in (("1", 0.42), ("2", 0.33), ("3", 0.28), ("latch", 0.35))}
+LOAD = {lv: {"wf": wf, "nf": nf, "l": 0.5}
+        for lv, wf, nf in (("1", 0.42, 2), ("2", 0.33, 2), ("3", 0.33, 2), ("ao21", 0.36, 2),
+                           ("latch", 0.38, 2))}
 PAIR_L = 0.13
 PAIR_NF = (4, 8)        # X1 pair finger counts tried, fewest first
 WF_STEP = 0.05          # um, step of every width search

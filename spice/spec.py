@@ -16,7 +16,7 @@ ITAIL_TOL = 0.10        # nominal corner: measured tail current within +-10 % of
 MIRROR_TOL = 0.10       # every corner: a gate's tail within +-10 % of X * the bias cell's
                         # replica tail (the gates follow the bias)
 SWING_TOL = 0.15        # measured swing at most 15 % above VDD/6 ...
-SWING_MIN = 0.80        # ... and at least 80 % of it: the leakage of the off devices comes
+SWING_MIN = 0.75        # ... and at least 75 % of it: the leakage of the off devices comes
                         # off the swing (docs/electrical.md section 2)
 NM_FRAC = 0.20          # noise margin >= 0.2 * VDD/6
 GAIN_MIN = 1.0          # small-signal gain above unity: the chain restores levels

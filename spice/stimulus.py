@@ -43,12 +43,14 @@ GATES = {
           "tests": ["D3", "S0", "S1"], "npair": 3},
     # AND-type cells: verified with the sizes of the multiplexer of the same
     # depth ("sizes"), not searched.  Every input high is the state whose low
-    # side an off device could rob (AO21: C low).
+    # side an off device could rob (AO21: C low).  The AO21 has sizes of its
+    # own: its off devices leak less into its outputs than the MUX4's, so
+    # the level-3 load would swing it too far for the load's linearity.
     "and2": {"sub": "mcml_and2", "sizes": "2", "pins": ["A", "B"],
              "static": {"A": 1, "B": 1}, "tests": ["A", "B"], "npair": 2},
     "and3": {"sub": "mcml_and3", "sizes": "3", "pins": ["A", "B", "C"],
              "static": {"A": 1, "B": 1, "C": 1}, "tests": ["A", "B", "C"], "npair": 3},
-    "ao21": {"sub": "mcml_ao21", "sizes": "3", "pins": ["A", "B", "C"],
+    "ao21": {"sub": "mcml_ao21", "pins": ["A", "B", "C"],
              "static": {"A": 1, "B": 1, "C": -1}, "tests": ["A", "B"], "npair": 3},
     "latch": {"sub": "mcml_latch", "pins": ["CK", "D"],
               "static": {"CK": 1, "D": 1}, "tests": ["D"], "npair": 3},

@@ -1,13 +1,13 @@
 * mcml_and2_x4: MCML AND2, Z = A & B, drive X4.
-* Tail 80 uA; sizes from tech/sizes.json, entry "2", X4.
+* Tail 96 uA; sizes from tech/sizes.json, entry "2", X4.
 .SUBCKT mcml_and2_x4 A_P A_N B_P B_N Z_P Z_N VDD VSS VN VP
-MT S VN VSS VSS sg13_lv_nmos m=1 w=16u l=1u ng=16
-M1P X B_P S VSS sg13_lv_nmos m=1 w=13.600u l=0.130u ng=16
-M1N Y B_N S VSS sg13_lv_nmos m=1 w=13.600u l=0.130u ng=16
-M2P Z_N A_P X VSS sg13_lv_nmos m=1 w=9.200u l=0.130u ng=8
-M2N Z_P A_N X VSS sg13_lv_nmos m=1 w=9.200u l=0.130u ng=8
+MT S VN VSS VSS sg13_lv_nmos m=1 w=6.400u l=0.500u ng=8
+M1P X B_P S VSS sg13_lv_nmos m=1 w=8.000u l=0.130u ng=16
+M1N Y B_N S VSS sg13_lv_nmos m=1 w=8.000u l=0.130u ng=16
+M2P Z_N A_P X VSS sg13_lv_nmos m=1 w=8.000u l=0.130u ng=16
+M2N Z_P A_N X VSS sg13_lv_nmos m=1 w=8.000u l=0.130u ng=16
 * dummy top device: the B pair's N side sees the same stack as its P side
-MD2 Z_P VDD Y VSS sg13_lv_nmos m=1 w=9.200u l=0.130u ng=8
-MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=2u l=0.180u ng=4
-MLZ_N Z_N VP VDD VDD sg13_lv_pmos m=1 w=2u l=0.180u ng=4
+MD2 Z_P VDD Y VSS sg13_lv_nmos m=1 w=8.000u l=0.130u ng=16
+MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=2.640u l=0.500u ng=8
+MLZ_N Z_N VP VDD VDD sg13_lv_pmos m=1 w=2.640u l=0.500u ng=8
 .ENDS

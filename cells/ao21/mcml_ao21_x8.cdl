@@ -1,17 +1,17 @@
 * mcml_ao21_x8: MCML AND-OR, Z = (A & B) | C, drive X8.
-* Tail 160 uA; sizes from tech/sizes.json, entry "3", X8.
+* Tail 192 uA; sizes from tech/sizes.json, entry "ao21", X8.
 .SUBCKT mcml_ao21_x8 A_P A_N B_P B_N C_P C_N Z_P Z_N VDD VSS VN VP
-MT S VN VSS VSS sg13_lv_nmos m=1 w=32u l=1u ng=32
-M1P Y1 C_P S VSS sg13_lv_nmos m=1 w=35.200u l=0.130u ng=32
-M1N X C_N S VSS sg13_lv_nmos m=1 w=35.200u l=0.130u ng=32
-M2P Y B_P X VSS sg13_lv_nmos m=1 w=60.800u l=0.130u ng=64
-M2N Y2 B_N X VSS sg13_lv_nmos m=1 w=60.800u l=0.130u ng=64
-M3P Z_N A_P Y VSS sg13_lv_nmos m=1 w=38.400u l=0.130u ng=32
-M3N Z_P A_N Y VSS sg13_lv_nmos m=1 w=38.400u l=0.130u ng=32
+MT S VN VSS VSS sg13_lv_nmos m=1 w=12.800u l=0.500u ng=16
+M1P Y1 C_P S VSS sg13_lv_nmos m=1 w=16.000u l=0.130u ng=32
+M1N X C_N S VSS sg13_lv_nmos m=1 w=16.000u l=0.130u ng=32
+M2P Y B_P X VSS sg13_lv_nmos m=1 w=24.000u l=0.130u ng=48
+M2N Y2 B_N X VSS sg13_lv_nmos m=1 w=24.000u l=0.130u ng=48
+M3P Z_N A_P Y VSS sg13_lv_nmos m=1 w=32.000u l=0.130u ng=64
+M3N Z_P A_N Y VSS sg13_lv_nmos m=1 w=32.000u l=0.130u ng=64
 * dummies (gate VDD): every path to the outputs as deep as the full stack
-MD2 W1 VDD Y1 VSS sg13_lv_nmos m=1 w=60.800u l=0.130u ng=64
-MD3A Z_N VDD W1 VSS sg13_lv_nmos m=1 w=38.400u l=0.130u ng=32
-MD3B Z_P VDD Y2 VSS sg13_lv_nmos m=1 w=38.400u l=0.130u ng=32
-MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=4u l=0.180u ng=8
-MLZ_N Z_N VP VDD VDD sg13_lv_pmos m=1 w=4u l=0.180u ng=8
+MD2 W1 VDD Y1 VSS sg13_lv_nmos m=1 w=24.000u l=0.130u ng=48
+MD3A Z_N VDD W1 VSS sg13_lv_nmos m=1 w=32.000u l=0.130u ng=64
+MD3B Z_P VDD Y2 VSS sg13_lv_nmos m=1 w=32.000u l=0.130u ng=64
+MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=5.760u l=0.500u ng=16
+MLZ_N Z_N VP VDD VDD sg13_lv_pmos m=1 w=5.760u l=0.500u ng=16
 .ENDS

@@ -1,9 +1,9 @@
 * mcml_buf_x4: MCML buffer, Z = A, drive X4.
-* Tail 80 uA; sizes from tech/sizes.json, entry "1", X4.
+* Tail 96 uA; sizes from tech/sizes.json, entry "1", X4.
 .SUBCKT mcml_buf_x4 A_P A_N Z_P Z_N VDD VSS VN VP
-MT S VN VSS VSS sg13_lv_nmos m=1 w=16u l=1u ng=16
-M1P Z_N A_P S VSS sg13_lv_nmos m=1 w=5.600u l=0.130u ng=8
-M1N Z_P A_N S VSS sg13_lv_nmos m=1 w=5.600u l=0.130u ng=8
-MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=2u l=0.180u ng=4
-MLZ_N Z_N VP VDD VDD sg13_lv_pmos m=1 w=2u l=0.180u ng=4
+MT S VN VSS VSS sg13_lv_nmos m=1 w=6.400u l=0.500u ng=8
+M1P Z_N A_P S VSS sg13_lv_nmos m=1 w=8.000u l=0.130u ng=16
+M1N Z_P A_N S VSS sg13_lv_nmos m=1 w=8.000u l=0.130u ng=16
+MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=3.360u l=0.500u ng=8
+MLZ_N Z_N VP VDD VDD sg13_lv_pmos m=1 w=3.360u l=0.500u ng=8
 .ENDS

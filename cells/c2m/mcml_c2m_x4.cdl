@@ -1,12 +1,12 @@
 * mcml_c2m_x4: CMOS-to-MCML converter, Z = A, drive X4.
-* MIN/MIP invert A; A and AN steer a level-1 X4 stage (tail 80 uA).
+* MIN/MIP invert A; A and AN steer a level-1 X4 stage (tail 96 uA).
 * Sizes from tech/sizes.json, entry "c2m", X4.
 .SUBCKT mcml_c2m_x4 A Z_P Z_N VDD VSS VN VP
 MIN AN A VSS VSS sg13_lv_nmos m=1 w=2.000u l=0.130u ng=4
-MIP AN A VDD VDD sg13_lv_pmos m=1 w=4.000u l=0.130u ng=4
-MT S VN VSS VSS sg13_lv_nmos m=1 w=16u l=1u ng=16
-M1P Z_N A S VSS sg13_lv_nmos m=1 w=5.600u l=0.130u ng=8
-M1N Z_P AN S VSS sg13_lv_nmos m=1 w=5.600u l=0.130u ng=8
-MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=2.000u l=0.180u ng=4
-MLZ_N Z_N VP VDD VDD sg13_lv_pmos m=1 w=2.000u l=0.180u ng=4
+MIP AN A VDD VDD sg13_lv_pmos m=1 w=4.000u l=0.130u ng=8
+MT S VN VSS VSS sg13_lv_nmos m=1 w=6.400u l=0.500u ng=8
+M1P Z_N A S VSS sg13_lv_nmos m=1 w=8.000u l=0.130u ng=16
+M1N Z_P AN S VSS sg13_lv_nmos m=1 w=8.000u l=0.130u ng=16
+MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=3.360u l=0.500u ng=8
+MLZ_N Z_N VP VDD VDD sg13_lv_pmos m=1 w=3.360u l=0.500u ng=8
 .ENDS

@@ -4,17 +4,17 @@
 * MI1 and MI2 (sg13g2_inv_2 size) restore the edges and drive Z.
 * Sizes from tech/sizes.json, entry "m2c", X2.
 .SUBCKT mcml_m2c_x2 A_P A_N Z VDD VSS VN VP
-MT S VN VSS VSS sg13_lv_nmos m=1 w=8u l=1u ng=8
+MT S VN VSS VSS sg13_lv_nmos m=1 w=3.200u l=0.500u ng=4
 M1P D1 A_P S VSS sg13_lv_nmos m=1 w=1.600u l=0.130u ng=4
 M1N D2 A_N S VSS sg13_lv_nmos m=1 w=1.600u l=0.130u ng=4
 MPD1 D1 D1 VDD VDD sg13_lv_pmos m=1 w=1.000u l=0.130u ng=2
 MPD2 D2 D2 VDD VDD sg13_lv_pmos m=1 w=1.000u l=0.130u ng=2
-MPM1 Y D1 VDD VDD sg13_lv_pmos m=1 w=2.000u l=0.130u ng=2
-MPM2 O2 D2 VDD VDD sg13_lv_pmos m=1 w=2.000u l=0.130u ng=2
+MPM1 Y D1 VDD VDD sg13_lv_pmos m=1 w=2.000u l=0.130u ng=4
+MPM2 O2 D2 VDD VDD sg13_lv_pmos m=1 w=2.000u l=0.130u ng=4
 MND O2 O2 VSS VSS sg13_lv_nmos m=1 w=1.200u l=0.130u ng=2
 MNM Y O2 VSS VSS sg13_lv_nmos m=1 w=1.300u l=0.130u ng=2
 MI1N YB Y VSS VSS sg13_lv_nmos m=1 w=0.600u l=0.130u ng=2
 MI1P YB Y VDD VDD sg13_lv_pmos m=1 w=1.200u l=0.130u ng=2
 MI2N Z YB VSS VSS sg13_lv_nmos m=1 w=1.480u l=0.130u ng=2
-MI2P Z YB VDD VDD sg13_lv_pmos m=1 w=2.240u l=0.130u ng=2
+MI2P Z YB VDD VDD sg13_lv_pmos m=1 w=2.240u l=0.130u ng=4
 .ENDS

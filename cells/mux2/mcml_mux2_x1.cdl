@@ -1,13 +1,13 @@
 * mcml_mux2_x1: MCML MUX2, Z = S ? B : A, drive X1.
-* Tail 20 uA; sizes from tech/sizes.json, entry "2", X1.
+* Tail 24 uA; sizes from tech/sizes.json, entry "2", X1.
 .SUBCKT mcml_mux2_x1 A_P A_N B_P B_N S_P S_N Z_P Z_N VDD VSS VN VP
-MT T VN VSS VSS sg13_lv_nmos m=1 w=4u l=1u ng=4
-M1P X1 S_P T VSS sg13_lv_nmos m=1 w=3.400u l=0.130u ng=4
-M1N X0 S_N T VSS sg13_lv_nmos m=1 w=3.400u l=0.130u ng=4
-M2AP Z_N B_P X1 VSS sg13_lv_nmos m=1 w=2.300u l=0.130u ng=2
-M2AN Z_P B_N X1 VSS sg13_lv_nmos m=1 w=2.300u l=0.130u ng=2
-M2BP Z_N A_P X0 VSS sg13_lv_nmos m=1 w=2.300u l=0.130u ng=2
-M2BN Z_P A_N X0 VSS sg13_lv_nmos m=1 w=2.300u l=0.130u ng=2
-MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=0.500u l=0.180u ng=1
-MLZ_N Z_N VP VDD VDD sg13_lv_pmos m=1 w=0.500u l=0.180u ng=1
+MT T VN VSS VSS sg13_lv_nmos m=1 w=1.600u l=0.500u ng=2
+M1P X1 S_P T VSS sg13_lv_nmos m=1 w=2.000u l=0.130u ng=4
+M1N X0 S_N T VSS sg13_lv_nmos m=1 w=2.000u l=0.130u ng=4
+M2AP Z_N B_P X1 VSS sg13_lv_nmos m=1 w=2.000u l=0.130u ng=4
+M2AN Z_P B_N X1 VSS sg13_lv_nmos m=1 w=2.000u l=0.130u ng=4
+M2BP Z_N A_P X0 VSS sg13_lv_nmos m=1 w=2.000u l=0.130u ng=4
+M2BN Z_P A_N X0 VSS sg13_lv_nmos m=1 w=2.000u l=0.130u ng=4
+MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=0.660u l=0.500u ng=2
+MLZ_N Z_N VP VDD VDD sg13_lv_pmos m=1 w=0.660u l=0.500u ng=2
 .ENDS

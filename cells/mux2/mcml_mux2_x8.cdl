@@ -1,13 +1,13 @@
 * mcml_mux2_x8: MCML MUX2, Z = S ? B : A, drive X8.
-* Tail 160 uA; sizes from tech/sizes.json, entry "2", X8.
+* Tail 192 uA; sizes from tech/sizes.json, entry "2", X8.
 .SUBCKT mcml_mux2_x8 A_P A_N B_P B_N S_P S_N Z_P Z_N VDD VSS VN VP
-MT T VN VSS VSS sg13_lv_nmos m=1 w=32u l=1u ng=32
-M1P X1 S_P T VSS sg13_lv_nmos m=1 w=27.200u l=0.130u ng=32
-M1N X0 S_N T VSS sg13_lv_nmos m=1 w=27.200u l=0.130u ng=32
-M2AP Z_N B_P X1 VSS sg13_lv_nmos m=1 w=18.400u l=0.130u ng=16
-M2AN Z_P B_N X1 VSS sg13_lv_nmos m=1 w=18.400u l=0.130u ng=16
-M2BP Z_N A_P X0 VSS sg13_lv_nmos m=1 w=18.400u l=0.130u ng=16
-M2BN Z_P A_N X0 VSS sg13_lv_nmos m=1 w=18.400u l=0.130u ng=16
-MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=4u l=0.180u ng=8
-MLZ_N Z_N VP VDD VDD sg13_lv_pmos m=1 w=4u l=0.180u ng=8
+MT T VN VSS VSS sg13_lv_nmos m=1 w=12.800u l=0.500u ng=16
+M1P X1 S_P T VSS sg13_lv_nmos m=1 w=16.000u l=0.130u ng=32
+M1N X0 S_N T VSS sg13_lv_nmos m=1 w=16.000u l=0.130u ng=32
+M2AP Z_N B_P X1 VSS sg13_lv_nmos m=1 w=16.000u l=0.130u ng=32
+M2AN Z_P B_N X1 VSS sg13_lv_nmos m=1 w=16.000u l=0.130u ng=32
+M2BP Z_N A_P X0 VSS sg13_lv_nmos m=1 w=16.000u l=0.130u ng=32
+M2BN Z_P A_N X0 VSS sg13_lv_nmos m=1 w=16.000u l=0.130u ng=32
+MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=5.280u l=0.500u ng=16
+MLZ_N Z_N VP VDD VDD sg13_lv_pmos m=1 w=5.280u l=0.500u ng=16
 .ENDS

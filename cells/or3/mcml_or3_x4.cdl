@@ -1,18 +1,18 @@
 * mcml_or3_x4: MCML OR3, Z = A | B | C, drive X4 (the AND3 stack on the other rail
 * of every input and of the output).
-* Tail 80 uA; sizes from tech/sizes.json, entry "3", X4.
+* Tail 96 uA; sizes from tech/sizes.json, entry "3", X4.
 .SUBCKT mcml_or3_x4 A_P A_N B_P B_N C_P C_N Z_P Z_N VDD VSS VN VP
-MT S VN VSS VSS sg13_lv_nmos m=1 w=16u l=1u ng=16
-M1P Y1 C_P S VSS sg13_lv_nmos m=1 w=17.600u l=0.130u ng=16
-M1N X1 C_N S VSS sg13_lv_nmos m=1 w=17.600u l=0.130u ng=16
-M2P Y2 B_P X1 VSS sg13_lv_nmos m=1 w=30.400u l=0.130u ng=32
-M2N X2 B_N X1 VSS sg13_lv_nmos m=1 w=30.400u l=0.130u ng=32
-M3P Z_N A_P X2 VSS sg13_lv_nmos m=1 w=19.200u l=0.130u ng=16
-M3N Z_P A_N X2 VSS sg13_lv_nmos m=1 w=19.200u l=0.130u ng=16
+MT S VN VSS VSS sg13_lv_nmos m=1 w=6.400u l=0.500u ng=8
+M1P Y1 C_P S VSS sg13_lv_nmos m=1 w=8.000u l=0.130u ng=16
+M1N X1 C_N S VSS sg13_lv_nmos m=1 w=8.000u l=0.130u ng=16
+M2P Y2 B_P X1 VSS sg13_lv_nmos m=1 w=12.000u l=0.130u ng=24
+M2N X2 B_N X1 VSS sg13_lv_nmos m=1 w=12.000u l=0.130u ng=24
+M3P Z_N A_P X2 VSS sg13_lv_nmos m=1 w=16.000u l=0.130u ng=32
+M3N Z_P A_N X2 VSS sg13_lv_nmos m=1 w=16.000u l=0.130u ng=32
 * dummies (gate VDD): every path to Z_N as deep as the full stack
-MD2 W1 VDD Y1 VSS sg13_lv_nmos m=1 w=30.400u l=0.130u ng=32
-MD3A Z_N VDD W1 VSS sg13_lv_nmos m=1 w=19.200u l=0.130u ng=16
-MD3B Z_N VDD Y2 VSS sg13_lv_nmos m=1 w=19.200u l=0.130u ng=16
-MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=2u l=0.180u ng=4
-MLZ_N Z_N VP VDD VDD sg13_lv_pmos m=1 w=2u l=0.180u ng=4
+MD2 W1 VDD Y1 VSS sg13_lv_nmos m=1 w=12.000u l=0.130u ng=24
+MD3A Z_N VDD W1 VSS sg13_lv_nmos m=1 w=16.000u l=0.130u ng=32
+MD3B Z_N VDD Y2 VSS sg13_lv_nmos m=1 w=16.000u l=0.130u ng=32
+MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=2.640u l=0.500u ng=8
+MLZ_N Z_N VP VDD VDD sg13_lv_pmos m=1 w=2.640u l=0.500u ng=8
 .ENDS

@@ -127,8 +127,8 @@ cells. `CHAR_BIAS=sizes` uses instead the `"bias": {"vn", "vp"}` entry of
 in opposite directions between VDD (high) and VDD - swing (low), both rails
 ramping linearly at the same time; a CMOS input (a signal the view marks
 not differential) swings 0 to VDD. The stated swing is `swing_v` of the
-process view (from the sizing table; VDD/4 at the nominal `vdd` 1.2 V) scaled with the corner's supply, since the bias
-holds the ratio: 0.300 V at tt, 0.270 V at ss. Each copy of the cell has its
+process view (from the sizing table; VDD/6 at the nominal `vdd` 1.2 V) scaled with the corner's supply, since the bias
+holds the ratio: 0.200 V at tt, 0.180 V at ss. Each copy of the cell has its
 own VDD source, so its current is measured alone.
 
 ## Model check (CI, at each check corner)
@@ -166,7 +166,8 @@ own VDD source, so its current is measured alone.
    where SPICE shows a level is a mismatch, and so is a pair SPICE leaves
    unswitched (both rails read alike).
 4. Swing: the smallest |V(X_P) - V(X_N)| over the compared rows must reach
-   95 % of the stated swing (the sizing's tolerance for complete switching);
+   75 % of the stated swing (the sizing's floor, `SWING_MIN` of
+   `spice/spec.py`: the off devices of a stack leak, docs/electrical.md);
    a CMOS output must come within 10 % of VDD of a rail.
 5. The model's X rule is tested (below), and the rails are checked
    continuous (below).
