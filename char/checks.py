@@ -16,8 +16,7 @@ from stimulus import NOM_LOAD, Bench, row_events, row_values
 T_ROW = 1e-9                     # one input state of the model check, at first
 T_ROW_MAX = 8e-9                 # ... doubled until the outputs settle, up to this
 ROW_SETTLE = 0.02                # settled: last fifth of a row moves < 2 % of the swing
-SWING_MIN = 0.75                 # a logic output reaches >= 75 % of the stated swing, the
-                                 # sizing's floor (spice/spec.py SWING_MIN: off devices leak)
+SWING_MIN = 0.95                 # a logic output reaches >= 95 % of the stated swing
 CMOS_LO, CMOS_HI = 0.1, 0.9      # a CMOS output reaches the rails within 10 % of VDD
 LEAK_MAX = 1e-9                  # A, DC test: no current path between rails
 BIAS_WINDOW = 0.010              # V, bias cell: Vn, Vp within this of the schematic bias

@@ -564,8 +564,11 @@ CONV_DECKS = {"c2m": c2m_deck, "m2c": m2c_deck}
 # identical cells after extraction) are estimated on the schematic: every
 # output rail and every internal rail of a flip-flop carries EST_WIRE of
 # wiring to ground besides the devices' own capacitance, which the kit's
-# models give (their junction areas follow from w and ng).
-EST_WIRE = (4e-15, 6.5e-15)
+# models give (their junction areas follow from w and ng).  8 fF is the
+# wiring of the layout before the slice (about 12 fF of own capacitance
+# per rail extracted from the MUX2 X1, of it 4.1 fF its devices' in the
+# models); 4 fF the estimate for the compacted slice (docs/electrical.md).
+EST_WIRE = (4e-15, 8e-15)
 EST_EDGE = 50e-12       # input edges, as the comparison with the kit uses
 EST_PERIODS = 8         # periods of a toggle run; the last EST_COUNT are judged
 EST_COUNT = 4

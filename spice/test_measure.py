@@ -55,10 +55,10 @@ class Gate(unittest.TestCase):
         self.assertTrue(any("NM 39.0 mV < 40.0 mV" in b for b in bad), bad)
 
     def test_swing_window(self):
-        _, bad = self.metrics(gate_raw(a_vhi=0.161, a_vlo=-0.161, a_vup=0.1, a_vun=-0.1))
-        self.assertEqual(bad, [])                          # 80.5 %
-        _, bad = self.metrics(gate_raw(a_vhi=0.159, a_vlo=-0.2, a_vup=0.1, a_vun=-0.1))
-        self.assertTrue(any("swing 159.0 mV outside 80-115 %" in b for b in bad), bad)
+        _, bad = self.metrics(gate_raw(a_vhi=0.151, a_vlo=-0.151, a_vup=0.1, a_vun=-0.1))
+        self.assertEqual(bad, [])                          # 75.5 %
+        _, bad = self.metrics(gate_raw(a_vhi=0.149, a_vlo=-0.2, a_vup=0.1, a_vun=-0.1))
+        self.assertTrue(any("swing 149.0 mV outside 75-115 %" in b for b in bad), bad)
         _, bad = self.metrics(gate_raw(a_vhi=0.231, a_vlo=-0.232))
         self.assertTrue(any("swing 231.0 mV outside" in b for b in bad), bad)
 

@@ -166,8 +166,7 @@ own VDD source, so its current is measured alone.
    where SPICE shows a level is a mismatch, and so is a pair SPICE leaves
    unswitched (both rails read alike).
 4. Swing: the smallest |V(X_P) - V(X_N)| over the compared rows must reach
-   75 % of the stated swing (the sizing's floor, `SWING_MIN` of
-   `spice/spec.py`: the off devices of a stack leak, docs/electrical.md);
+   95 % of the stated swing (complete switching);
    a CMOS output must come within 10 % of VDD of a rail.
 5. The model's X rule is tested (below), and the rails are checked
    continuous (below).

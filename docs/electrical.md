@@ -1,30 +1,35 @@
 # PEMSYN electrical design (IHP SG13G2, 1.2 V)
 
 This fixes the library's electrical targets and explains where every device
-size comes from. The sizes themselves are found by simulation
+size comes from. The sizes are verified by simulation at five corners
 (`spice/size.py`, kit models `cornerMOSlv.lib`, devices `sg13_lv_nmos` and
 `sg13_lv_pmos`) and land in `tech/sizes.json`; every measured number quoted
 below is from `reports/sizing.md`, which the same run writes. Run
 `make -C spice all` to size everything and report (search of every gate
 level, then the bias cell and the converters), `make -C spice blocks` to
 keep the gate levels of the table (verified at every corner, not searched
-again) and size only the bias cell and the converters (5 minutes with three
-jobs on a shared machine; the current table was written this way, see §7),
-`make -C spice test` to re-verify every row of the table, the bias cell and
-every drive of the converters at the check corners (3 minutes on two
-cores of the shared machine, §8), `make -C spice check-bad` for the bad-input tests and
-`make -C spice unit` for the unit tests of the measurement arithmetic.
+again) and size only the bias cell and the converters (the current table
+was written this way, §3), `make -C spice test` to re-verify every row of
+the table, the load linearity, the bias cell and every drive of the
+converters at the check corners (§8), `make -C spice check-bad` for the
+bad-input tests and `make -C spice unit` for the unit tests of the
+measurement arithmetic. `python3 spice/size.py estimate` runs only the
+pre-layout estimate of §3.
 
 The benches take the process facts from the process view `pemsyn tech`
 writes (`build/tech.json`, docs/views.md; `TECH=` names another): the
 corners (model section, temperature, supply), the check corners (tt and ss,
 at which `test` runs), the drive rows of the table (X1, X2, X4, X8: a new
-drive is a new row of `drives` and a sizing run) and the narrowest and widest
-finger pemsyn draws. The targets below are the sizing's own specification
-and live in one place, `spice/spec.py`; `tech/sizes.json` carries the
-nominal supply (that of the tt corner), the swing and the X1 tail current
-from there, and `test` refuses a table that states others or whose gate
-rows are not its X1 row times the drive (the rows the benches verify).
+drive is a new row of `drives` and a sizing run), the narrowest finger and
+the widest finger of each device class the slice holds
+(`finger_max_by_class_nm`, docs/slice.md: NMOS with its source on VSS
+0.835 µm, NMOS with its source on a bus — pairs, dummies — 0.505 µm, PMOS
+with its source on VDD — loads — 0.630 µm, PMOS with its source on a bus
+0.300 µm). The targets below are the sizing's own specification and live
+in one place, `spice/spec.py`; `tech/sizes.json` carries the nominal supply
+(that of the tt corner), the swing and the X1 tail current from there, and
+`test` refuses a table that states others or whose gate rows are not its
+X1 row times the drive (the rows the benches verify).
 
 Corners: tt 25 °C, sf and fs 25 °C, all at 1.20 V; slow = `mos_ss`, 1.08 V,
 125 °C; fast = `mos_ff`, 1.32 V, −40 °C. Resistors use `res_typ` at every
@@ -34,286 +39,269 @@ The code follows OpenRAM's split: `stimulus.py` writes the decks,
 `ngspice.py` runs them (each in `build/spice` beside the kit's
 `.spiceinit`, with `PDK=ihp-sg13g2` set for the run and one thread a deck),
 `measure.py` turns their numbers into metrics and misses against
-`spec.py`, `search.py` holds the searches and the verification benches,
-`netlist.py` the hand-sized subcircuits and the layout limits, `table.py`
-and `report.py` the outputs, `size.py` the command line.
+`spec.py`, `search.py` holds the searches, the verification benches and the
+estimate, `netlist.py` the hand-sized subcircuits and the layout limits,
+`table.py` and `report.py` the outputs, `size.py` the command line.
 
 ## 1. Targets
 
+Re-fixed for issue 10 (the first design, VDD/4 swing, PMOS loads biased
+near saturation, 20 µA, is in the history of this file).
+
 | quantity | target | checked as |
 |---|---|---|
-| swing ΔV (single-ended, = VOH − VOL; differential ±ΔV) | **VDD/4**: 300 mV at 1.2 V, 270 mV slow, 330 mV fast | measured swing within ±5 % of VDD/4 at every level, drive, corner; the −5 % bound is the complete-switching check |
-| tail current | **X1 = 20 µA at 1.2 V**, X2/X4/X8 = 40/80/160 µA; the bias scales it with VDD (I = (VDD/4)/R0) | measured tail current within ±10 % of X · 20 µA · VDD/1.2 |
-| noise margin | **NM ≥ 0.4 · VDD/4** (120 mV typ, 108 mV slow, 132 mV fast) | from the DC transfer curve of every input |
+| load linearity | the PMOS load's small-signal resistance at the output-low level **within 1.5×** of that at the output-high level | 1/gds of both loads at the operating point of every level, drive and corner (`test`: tt, ss; `all`: five corners) |
+| swing ΔV (single-ended, = VOH − VOL; differential ±ΔV) | **VDD/6**: 200 mV at 1.2 V, 180 mV slow, 220 mV fast, held by the bias cell's replica | every level, drive, corner: **75 %–115 %** of VDD/6 |
+| load and its bias | deep-triode PMOS, L = 0.5 µm, **gate at VSS** (the bias cell holds the VP track there) | the linearity check above |
+| tail current | **X1 = 24 µA at tt**, X2/X4/X8 = 48/96/192 µA; at the other corners the load sets it (it follows the PMOS corner) | at tt within ±10 % of X · 24 µA; at every corner within ±10 % of X times the bias cell's replica tail (the gates follow the bias) |
+| noise margin | **NM ≥ 0.2 · VDD/6** (40 mV typ, 36 mV slow, 44 mV fast) | from the DC transfer curve of every input |
 | gain | peak small-signal gain > 1 | from the DC transfer curve |
-| latch | clock pair carries ≥ 98 % of the tail current in both clock states; in hold, Q never drops below 0.6 · VDD/4 when D moves and is back to ≥ 0.95 · VDD/4 1.05 ns later | hold bench and delay bench |
+| latch | clock pair carries ≥ 85 % of the tail current in both clock states; in hold, Q never drops below 0.8 · VDD/6 when D moves and is back to ≥ 0.85 · VDD/6 1.05 ns later | hold bench and delay bench |
 
 Noise margin is measured, not modelled: the differential transfer curve
-V(Y)−V(YN) against V(A)−V(AN) is swept over ±VDD/4 around the input common mode
-VDD − ΔV/2; VIH and VIL are the inputs where |gain| = 1; NM = min(VOH − VIH,
-VIL − VOL) with VOH/VOL the gate's own output levels (so a chain of equal gates
-is covered). Being differential volts, it is also the noise one input wire
-alone may carry.
+V(Y)−V(YN) against V(A)−V(AN) is swept over ±VDD/6 around the input common
+mode VDD − ΔV/2 (one step beyond each end); VIH and VIL are the inputs where
+|gain| = 1; NM = min(VOH − VIH, VIL − VOL) with VOH/VOL the gate's own output
+levels. Being differential volts, it is also the noise one input wire alone
+may carry.
 
-## 2. Reasoning, redone for 1.2 V
+The targets of issue 10 for a chain of extracted cells (MUX2 X1 A→Z at
+fanout 4 ≤ 200 ps, toggle ≥ 1.5 GHz at fanout 1, DFF X4 divide-by-two
+≥ 3 GHz, ripple ≤ 2 µA at 1 GHz with full swing, mean ≤ 29.5 µA, area
+≤ 72.6 µm², DFF X4 critical charge ≥ the kit latch's) are measured by
+`make compare` and `make upset` after layout; §3 gives a pre-layout
+estimate of the speed ones.
 
-**Swing.** The seed library at 0.18 µm used 320 mV at 1.8 V, 20 µA, NM 100 mV
-(000, §3.1 Table 3.1). At 1.2 V two limits close in on ΔV:
+## 2. Reasoning
 
-* Upper limit, top pair out of triode: the on device of the top pair has its
-  gate at VDD and its drain at VDD − ΔV, so it stays saturated while
-  ΔV < Vth (000, §2.2.2: "Vgd = R_D·I_SS ≤ V_T,n"). The body-affected Vth of
-  the top-pair devices is 0.49–0.54 V at all corners (level-3 table in
-  `reports/sizing.md`); at ss the top on device XD31 has Vds − Vdsat = +122 mV.
-* Upper limit, PMOS load in triode: the load drops ΔV at
-  |Vgs| = VDD − VP. Measured (level 3, load XL2): tt |Vgs| 0.862 V,
-  |Vth| 0.41 V, Vds 0.302 V against Vdsat 0.378 V; ss 0.267 V against 0.422 V;
-  ff 0.333 V against 0.346 V. The load is in triode at every corner, at ff only
-  just (13 mV). A larger ΔV would push the fast-corner load into saturation
-  (output resistance no longer ≈ ΔV/I, and a 003 §5.4 note: "the PMOS loads
-  must operate in the linear region").
-* Lower limit, complete switching: the off device of a pair sits ΔV below the
-  on device's Vgs, so its share of the tail current falls by one decade per
-  subthreshold slope (≈ 100 mV/decade at 125 °C). With ΔV = 270 mV at ss the
-  off devices of a level-3 stack carry 0.28, 0.21 and 0.09 µA of 17.6 µA
-  (≈ 3 %), and the swing is 261.8 mV = 97.0 % of VDD/4 (the Carleton 95 %
-  voltage swing ratio, 003 §2.5.5, is the limit). The condition ΔV ≥ VDD − Vx − Vt for the
-  off device (003 §5.1.1, eq. 5.1.2) is what the swept transfer curve checks.
+**Why the first design was slow.** In the first design (VDD/4, 20 µA,
+load 0.5/0.18 µm at VP ≈ 0.34 V) the load ran 76 mV from saturation at VOL
+(tt): its small-signal resistance was 40 kΩ there against 8.4 kΩ at VOH, so
+the falling rail's last 10 % took 1.4 ns (issue 10). A triode PMOS has
+gds = β(Vov − Vsd) (square law), so r(VOL)/r(VOH) = Vov/(Vov − ΔV): a ratio
+≤ 1.5 needs Vov ≥ 3 ΔV.
 
-ΔV = VDD/4 sits between these limits at every corner. It is a ratio of VDD
-because the bias cell derives it from a divider of equal poly resistors, which
-is process- and temperature-independent; the slow corner loses swing
-(270 mV) together with supply, the fast corner gains both. The bias
-replica carries the leakage of an off pair device like a gate (§5), so the
-leakage of the gates' off devices no longer comes off the low-side swing.
+**Load and its bias (decision: deep triode, gate at VSS).** With its gate at
+VSS the load has the largest overdrive the supply allows, VDD − |Vtp|. The
+bare device (W = 0.5 µm, simulated at each corner, Vsd from 0 to ΔV) gives
+r(VOL)/r(VOH) at VP = 0:
 
-**Tail current and delay.** The delay is ≈ 0.69 · C · ΔV / I (000 §3.1,
-τ = V_SWING/I_bias·(Ci + CL); 003 §2.5.1). With I = 20 µA and ΔV = 300 mV,
-the measured level-1 X1 delay at tt, 125 ps (load: two X1 level-1 inputs plus
-5 fF per output line), corresponds to C = t·I/(0.69·ΔV) = 12 fF per output.
-X2/X4/X8 double the current and every device each step, so the gate's own
-capacitance grows with I while the fixed load does not: 125 → 72 → 47 → 35 ps
-(tt). X1 power is 24 µW at 1.2 V (20 µA); the load resistance is
-ΔV/I = 15 kΩ. 20 µA is the seed library's bias current (000, Table 3.1); at
-1.2 V it gives level-1 delays near 125 ps with the small devices found below.
-Over the corners the measured X1 tail current is 17.5 µA (ss, −2.7 % of
-18 µA) to 22.2 µA (ff, +1.0 % of 22 µA).
+| L (µm) | ΔV = VDD/4: tt / ss / ff | VDD/5: tt / ss / ff | VDD/6: tt / ss / ff |
+|---|---|---|---|
+| 0.13 | 2.02 / 2.21 / 1.90 | 1.68 / 1.81 / 1.60 | 1.50 / 1.59 / 1.44 |
+| 0.30 | 1.84 / 1.97 / 1.68 | 1.55 / 1.63 / 1.45 | 1.40 / 1.46 / 1.34 |
+| 0.50 | 1.72 / 1.85 / 1.57 | 1.48 / 1.56 / 1.39 | 1.36 / 1.42 / 1.29 |
+| 1.00 | 1.64 / 1.77 / 1.50 | 1.44 / 1.52 / 1.35 | 1.33 / 1.40 / 1.27 |
 
-**Headroom of the tail.** Tail: 4 fingers × 1.0 µm, L = 1.0 µm (X1 W/L = 4),
-VN 0.39–0.44 V, Vdsat 0.15–0.23 V. L is long for matching and for a Vds
-dependence the replica can correct; the replica in the bias cell runs its tail
-at the drain voltage it has in a level-1 gate (see §5), so the remaining
-error is the difference between levels: level 1 to level 3 is within 0.7 %
-at every corner. In the deepest stack (level 3, ss) the tail has
-Vds = 0.454 V against Vdsat = 0.231 V.
+Any VP above VSS lowers the overdrive and raises the ratio (at L = 0.5 µm,
+VDD/6: 1.42 at ss with VP = 0, 1.55 with VP = 0.1 V). So the 1.5× target
+fixes both the swing and the bias: **ΔV = VDD/6 and VP = VSS**, L = 0.5 µm
+(0.3 µm leaves 1.46 at ss; 1.0 µm costs twice the gate area for 0.02).
+A regulated VP cannot hold the ratio: a constant current (resistor
+reference, as before) needs the load's current at ΔV to be the same at every
+corner, but at fixed VP that current spreads 2.6× from ss to ff (8.4 to
+21.6 µA for 0.5/0.5 µm), so the VP that gives the current at ff leaves the
+load near saturation there. A symmetric (Maneatis) load does not help at
+this swing: its diode stays below threshold for Vsd < |Vtp| ≈ 0.4 V (a
+1–8 µm diode beside the load moved the ratio at VDD/4 from 1.70 to at best
+1.50 at tt and 1.69 at fs). With the gate at VSS the bias regulates the
+current instead: the tail current is whatever makes the load drop VDD/6,
+so it follows the PMOS corner (§5).
 
-**Stack and input levels (decision).** Every input of every level takes the
-level-1 output levels: high = VDD, low = VDD − ΔV. No input is level-shifted,
-and every output of every cell drives any input of any cell. This works
-because the on device of a lower pair is a switch in triode (Vds 28–41 mV in
-the level-3 table), exactly as 003 §5.2.2 describes ("the cascading of the
-NMOS transistors ... causes the lower-level transistors ... to operate in
-triode when their respective branches are on"); the node under a pair sits one
-top-pair Vgs below VDD and the lower off device is ΔV below its on partner.
-The lower pairs must be wider than the top pair to keep that triode drop
-small, as in the seed's tables (000, Table 3.13: W1 3.6 > W2 3.0 > W3 2.6 µm).
-The cost is delay on the lower inputs: at tt X1, level 2 S 228 ps against
-A 147 ps; level 3 S1 468 ps, S0 365 ps, D3 233 ps. Timing views must keep
-per-pin delays; put critical signals on top inputs. `docs/headroom.md`
-shows every node of the level-3 stack.
+**Swing VDD/6: what it costs.** The swing is now 200 mV, and an off device
+sits only ΔV below its on partner. The top pair's off device leaks
+2–3 % of the tail at tt; the off devices of the lower pairs of a stack leak
+more (their source is the same node as the on device's, which runs in
+triode and so needs a high Vgs): in the level-3 stack at ff the bottom off
+device XS12 carries 3.5 µA of 36.9 µA (`reports/sizing.md`, level-3
+stack). At 125 °C (ss, 100 mV a decade) this grows. The leakage comes off
+the swing, and it is why the swing window is 75–115 % (a level-3 gate
+swings 79–80 % at ss) and why the loads of deeper stacks are narrower
+(higher resistance, §3): each level's load is chosen so that its swing
+stays in the window at every corner and its ratio below 1.5. Longer pair
+channels do not help: the kit's lv NMOS has a strong reverse short-channel
+effect (Vth 0.47 V at L = 0.13 µm, 0.40 V at 0.18 µm, 0.27 V at 0.5 µm, ss),
+so L = 0.13 µm is the highest threshold, the least leakage.
 
-**PMOS loads.** One load size for every level: 1 finger × 0.5 µm,
-L = 0.18 µm, X-drive = X fingers. VP is set by the bias cell so that
-load × on-side current = ΔV; it ranges 0.185 V (ss) to 0.512 V (ff), 0.339 V at tt.
-The L and W were chosen so that VP stays well inside the bias amplifier's
-output range at every corner and the load is in triode (above).
+**Upper limits on ΔV**, both far away now: the top pair stays saturated
+while ΔV < Vth (0.49–0.51 V with body effect), and the load's linearity is
+checked directly.
 
-## 3. Sizes (found by simulation)
+**Tail current and delay.** The delay is ≈ 0.69 · C · ΔV / I (000 §3.1).
+X1 = 24 µA at tt (the load 2 × 0.42/0.5 µm at VDD/6): below the kit
+mux2_1's 29.5 µA mean at 1 GHz, the issue's current budget, and 20 % more
+than before. R = ΔV/I = 8.3 kΩ (was 15 kΩ). Over the corners the X1 tail
+is 14.2 µA (ss) to 36.8 µA (ff): the current, and so the power and the
+speed, follow the PMOS corner as a CMOS gate's do. The X1 power is 29 µW at
+tt.
 
-`spice/size.py all` searches, per level, the smallest pair finger width (step
-0.05 µm over the fingers pemsyn draws, 0.30–1.615 µm in the process view,
-so 0.30–1.60 µm; 2 fingers at X1, 4 if 2 × 1.60 µm does not pass) that
-meets every DC target above at all five corners at X1 and X8, shrinking one
-pair at a time from the top of the stack down while the whole gate keeps
-passing. Then it verifies every drive at every corner, including the delay
-bench; if a level misses there, it widens its pairs by one step and verifies
-again (the latch needed one step). X2/X4/X8 multiply every finger count of X1
-by 2/4/8 at the same finger width, so VN and VP are the same at every drive.
+**Tail.** 2 × 0.80 / 0.50 µm (X1): 0.80 µm fits the 0.835 µm the slice
+holds for an NMOS on VSS; L = 0.5 µm (was 1.0) halves the tail's area, and
+the replica runs its tail at a level-1 drain voltage, so the Vds dependence
+costs the gates of other levels at most a few per cent of current (the
+±10 % mirror check). VN 0.47–0.54 V over the corners.
+
+**Stack and input levels (unchanged decision).** Every input of every
+level takes the level-1 output levels: high = VDD, low = VDD − ΔV. The lower
+pairs are triode switches (Vds 55–68 mV in the level-3 table). No input is
+level-shifted.
+
+**Dummy stack devices** of the AND-type gates are kept (a lower pair's
+direct side gets a dummy for each level above it, gate at VDD), for the
+reasons of the first design.
+
+## 3. Sizes
+
+The pair widths were chosen from a scan of the MUX2 chain's speed against
+the DC targets at five corners (`build/` exploration, not kept: top-pair
+widths 0.8–4 µm, lower 1.2–4 µm; a wider top pair raises the gain and the
+swing but loads the previous stage: 4 µm gave a fanout-4 delay of
+325 / 238 ps against 246 / 146 ps for 2 µm at 4 fF wiring), then verified
+at every drive and corner with `make -C spice blocks` (`size.py all
+--keep-levels`), which also sized the bias cell and the converters.
+X2/X4/X8 multiply every finger count of X1 by 2/4/8 at the same finger
+width, so VN is the same at every drive. `make -C spice all` (a fresh search
+of the smallest pair widths, from the slice's widest pair finger, 0.50 µm on
+the search's 50 nm steps, at 4 and 8 fingers) has not been run on this
+design.
 
 | level | tail | pairs, bottom (next to tail) → top | load |
 |---|---|---|---|
-| 1 (buffer) | 4 × 1.00 / 1.00 | 2 × 0.70 / 0.13 | 1 × 0.50 / 0.18 |
-| 2 (mux2) | 4 × 1.00 / 1.00 | 4 × 0.85 / 0.13; 2 × 1.15 / 0.13 | 1 × 0.50 / 0.18 |
-| 3 (mux4) | 4 × 1.00 / 1.00 | 4 × 1.10 / 0.13; 8 × 0.95 / 0.13; 4 × 1.20 / 0.13 | 1 × 0.50 / 0.18 |
-| latch | 4 × 1.00 / 1.00 | clock 2 × 1.40 / 0.13; data 2 × 1.25 / 0.13; hold 2 × 1.40 / 0.13 | 1 × 0.50 / 0.18 |
+| 1 (buffer) | 2 × 0.80 / 0.50 | 4 × 0.50 / 0.13 | 2 × 0.42 / 0.50 |
+| 2 (mux2, and2) | 2 × 0.80 / 0.50 | 4 × 0.50 / 0.13; 4 × 0.50 / 0.13 | 2 × 0.33 / 0.50 |
+| 3 (mux4, and3, or3) | 2 × 0.80 / 0.50 | 4 × 0.50; 6 × 0.50; 8 × 0.50 (L 0.13) | 2 × 0.33 / 0.50 |
+| ao21 | 2 × 0.80 / 0.50 | as level 3 | 2 × 0.36 / 0.50 |
+| latch | 2 × 0.80 / 0.50 | clock 4 × 0.50; data 4 × 0.50; hold 12 × 0.50 (L 0.13) | 2 × 0.38 / 0.50 |
 
-(nf × wf / L in µm, X1.) Every finger is ≤ 1.60 µm, the widest the slice holds, so the layout draws exactly these fingers (the search first allowed 2.0 µm, and the generator folded wider fingers: the tail's 2 × 2.0 µm, level 2's 2 × 1.70 and level 3's 4 × 1.90 were redrawn as 4 × 1.0, 4 × 0.85 and 8 × 0.95 — same total width, but the extracted X1 buffer then swung 0.26 V at tt, since narrow fingers carry less current at the same VN. The table now holds the drawn fingers and was verified again at all five corners with `make -C spice blocks`, which also re-solved the bias cell with the 4 × 1.0 µm replica tails); the search minimises
-width, so every size met its binding target with little margin against the
-bias cell it was searched with (the earlier bias cell, see §7; level-1 NM at ss
-108.2 mV against 108.0 mV; level-2/3 swing at ss 256.6 mV against 256.5 mV).
-These sizes are kept; with the present bias cell they have more margin at
-ss (level-1 NM 109.2 mV, level-2/3 swing 261.7 mV). Mismatch is not
-simulated (see open items).
+(nf × wf / L in µm, X1.) Every pair finger is 0.50 µm, the widest on the
+search step within the 0.505 µm the slice holds for an NMOS whose source is
+not on VSS; the tail's 0.80 µm within 0.835 µm; the loads within 0.630 µm.
+`size.py` checks every finger against its class.
 
-Measured ranges over all four drives and five corners (`reports/sizing.md`):
-level 1 swing 271.1–326.9 mV, NM 109.2–133.7 mV, gain 1.34–1.46; level 2
-NM ≥ 110.6 mV, gain ≥ 1.49; level 3 NM ≥ 122.7 mV, gain ≥ 1.71.
+* **Loads per level.** The level-1 load sets the current (the bias replica
+  is a level-1 half gate). Deeper stacks lose more to the leakage of their
+  lower off devices, so their loads are narrower: 0.66 µm for levels 2 and
+  3, against 0.84 µm for level 1. The AO21 leaks less into its outputs
+  than the MUX4 (C low routes the bottom pair's off current through the
+  dummies into the output that is low anyway), so the level-3 load swung
+  it too far for the ratio (1.59–1.67 with the earlier 0.56 µm load); it
+  has its own table entry `ao21` with 0.72 µm. The latch's hold pair needs
+  the swing to hold (loop gain of the cross-coupled pair): 0.76 µm.
+* **Top pairs wide in the stacks.** The level-3 top pair (8 × 0.50) runs
+  at a lower Vgs, which leaves the lower off devices further off; the
+  middle pair (6 × 0.50) lifts the AND3's B-input NM at ss from 34.5 to
+  47 mV.
+* **Hold pair 12 × 0.50**: with 8 × 0.50 the X8 latch held 138 mV at ss in
+  the delay bench (target 153 mV).
 
-**AND-type gates: dummy stack devices.** The sizing templates are
-multiplexers, where both sides of every lower pair reach the outputs
-through a pair above. In an AND2 (and NAND2, AND3, AO21) one side of a
-lower pair drains straight into an output. That side is stronger (it has
-no device above it), which shifts the lower input's transfer curve, and
-when that pair is off at 125 °C its leakage comes straight off the other
-side's current. First drawn that way, the AND2 with the level-2 sizes had a
-B-input NM of 80.6 mV at ss (target 108 mV) and 112 mV at tt (target
-120 mV), and the extracted AND2/AND3 swung 250/243 mV at ss (target ≥
-256.5 mV); no pair width up to 4 × 1.60 µm met every target (the swing then
-overshoots at tt). So the direct side of each lower pair gets a dummy
-device for every level above it, gate at VDD (the high input level), sized
-as that level's pairs (`dummy` in the description, `MD2`, `MD3A`... in the
-CDL): every path to an output is as deep as the full stack, as in the
-seed's balanced gates. With the dummies, AND2 (template `mcml_and2`) passes
-with the level-2 sizes and AND3 and AO21 (`mcml_and3`, `mcml_ao21`) with
-the level-3 sizes, at every drive and corner: at ss X1, AND2 swing
-262.3 mV, NM 111.8 (A) and 127.1 mV (B); AND3 261.4 mV, NM ≥ 123.0 mV; AO21
-265.0 mV, NM ≥ 132.6 mV (`size.py` verifies them as levels `and2`, `and3`,
-`ao21`, which share the sizes of levels 2 and 3 and are not searched). The
-cost is area (one dummy in AND2, three in AND3 and AO21) and a little
-output capacitance.
+Measured ranges over all drives and five corners (`reports/sizing.md`):
+see the level tables there; level 1 swings 88–94 % of VDD/6, level 3
+79–93 %, the latch 106–114 %.
+
+**Load linearity** (`reports/sizing.md`, "Load linearity"; level-1 X1 load,
+r at VOH / r at VOL, and the worst ratio over every level and drive):
+
+LINEARITY_TABLE
+
+**Pre-layout estimate of the chain targets** (`reports/sizing.md`, last
+section; `size.py estimate`). The targets are measured after extraction;
+before the new layout exists the MUX2 X1 and DFF X4 are simulated as
+schematics in a chain of identical cells, tt, 50 ps edges, with an explicit
+wiring capacitance to ground on every output rail and every internal rail
+of the flip-flop. Main's extracted MUX2 X1 has about 12 fF of its own per
+rail (the intercept of delay against load, issue 10); its devices give
+4.1 fF per rail in the models (AC at the outputs, tt), so its wiring was
+about 8 fF. The compacted slice (half-row bands, pair devices side by side,
+fewer and shorter rails; the new devices give 4.6 fF) is estimated at
+**4 fF** per rail; 8 fF (main's wiring) is the pessimistic bound.
+
+ESTIMATE_TABLE
+
+EXPECT_TEXT
 
 ## 4. Latch
 
 Template: clock pair (bottom) steers the tail either to the data pair (CK
-high, transparent) or to the cross-coupled hold pair (CK low). A latch that
-loses its state at low tail current is the known failure; the checks are the
-clock pair's share of the tail current in both states (≥ 98 %, measured
-0.9817–0.9996, lowest at ss X8, so only 0.17 % above the limit) and the held
-output: at ss X1 Q dips to 246 mV when D moves during hold (limit 162 mV)
-and returns to ≥ 95 % of VDD/4. The
-first search result (clock pair 1.35 µm) held 255.7 mV at ss X8 in the delay
-bench, 0.8 mV short, so the verification widened the latch pairs by one step.
+high, transparent) or to the cross-coupled hold pair (CK low). At VDD/6 the
+clock pair's off device leaks 5–10 % of the tail (lowest share 0.894 at
+ss), so the steer target is 85 %; what matters, the held output, is
+checked directly: when D moves during hold, Q must stay above 0.8 · VDD/6
+and be back at ≥ 0.85 · VDD/6 1.05 ns later (hold bench and delay bench, every
+drive and corner). LATCH_TEXT
 
 ## 5. Bias cell `mcml_bias` (spice/mcml_bias.sp)
 
 Pins `VDD VSS VN VP`, no enable and no reference pin: the cell starts by
-itself (below) and its only reference is a ratio of equal resistors. One
-cell drives the shared VN and VP tracks. It is drawn in the slice by the
-generator, so it uses only sg13_lv_nmos/pmos fingers of 0.30–1.60 µm, L ≤ 2 µm, PMOS gate
-capacitors of 1.6 × 2 µm fingers, and straight rppd segments; `size.py`
-checks these limits on the netlist.
+itself and its only reference is a ratio of equal resistors. One cell
+drives the shared VN and VP tracks. It is drawn in the slice by the
+generator, so it uses only sg13_lv_nmos/pmos fingers within the slice's
+class limits, L ≤ 2 µm, and straight rppd segments; `size.py` checks these
+limits on the netlist.
 
-**Why resistors.** The swing must be a fixed fraction of VDD at every corner
-and temperature, and the X1 current (VDD/4)/R must not follow the MOS
-corners. A MOS-only divider cannot give that: stacked NMOS share the VSS
-bulk (body effect makes the stack unequal), the PMOS share one NWell, and a
-MOS "resistor" in triode moves with Vth and mobility by tens of percent over
-the corners. Equal rppd segments give an exact ratio and a sheet resistance
-that moves only ±10 % (res_bcs/res_wcs) and +2 %/−1 % from 25 °C to
-125 °C/−40 °C. So the cell keeps rppd, ten equal segments.
-
-* **Resistors**: ten equal rppd segments, 0.5 × 14.5 µm body, 7.5 kΩ each
-  (`res_typ`). RD1–RD8 form the divider: t75 = 0.75 · VDD after two
-  segments (the output-low reference, swing = VDD − t75 = VDD/4), t50 =
-  VDD/2 after four (start-up bias of the OTA tails). RN1 + RN2 = R0 = 15 kΩ
-  is the loop-N replica load. Divider current VDD/60 kΩ = 20 µA at 1.2 V.
-* **Loop N**: a half-gate replica with the level-1 X1 devices: tail MTN (gate
-  VN), on device MSN (gate VDD) into R0, off device MFN (gate t75, a low
-  input; drain VDD, where a gate's off side sits). OTA N moves VN until
-  na = t75, so the on side carries exactly (VDD/4)/R0 = 20 µA at 1.2 V and
-  the tail that plus the off device's leakage, at the drain voltage a
+* **VP**: MVP, an NMOS switch (0.5/0.13 µm, gate VDD), holds the VP track
+  at VSS. The loads' gates carry no DC current; the switch only has to hold
+  the track against the loads' gate coupling, which is differential and
+  mostly cancels. (A resistor divider or a loop could not give a lower VP,
+  and any higher VP breaks the linearity target, §2.)
+* **Resistors**: six equal rppd segments RD1–RD6, 0.5 × 14.5 µm, 7.5 kΩ
+  each (`res_typ`): t83 = (5/6) VDD after one (the output-low reference,
+  swing = VDD/6), t50 = VDD/2 after three (start-up bias of the OTA tail).
+  Divider current VDD/45 kΩ = 26.7 µA at 1.2 V. The resistors no longer
+  set the current (the first design's R0 did): the swing is still a ratio
+  of equal resistors, process- and temperature-independent.
+* **Loop N**: a half-gate replica with the level-1 X1 devices: load MLP
+  (gate VP), on device MSP (gate VDD), off device MFP (gate t83, a low input,
+  drain VDD, where a gate's off side sits), tail MTP (gate VN). OTA N moves
+  VN until nb = t83, so the load drops VDD/6 at the on-side current, and the
+  tail carries that plus the off device's leakage, at the drain voltage a
   level-1 tail has in a gate.
-* **Loop P**: the same half gate (MTP, MSP, MFP) with the gate load MLP
-  (gate VP); OTA P moves VP until nb = t75, so load × on-side current =
-  VDD/4. The off device is what is new against the earlier bias: a gate's
-  low side carries the tail current minus its off devices' leakage (at ss
-  the bottom off device of level 3 carries 0.28 µA of 17.6 µA), and the
-  replica now does too, so that leakage no longer comes off the gates'
-  swing (level-1 ss swing 271.1 mV, was 265.7 mV).
-* **OTAs**: symmetrical OTAs (NMOS pair 1.6/1 µm, PMOS diodes 1/0.5, output
-  mirrors 0.5/2, NMOS mirror 0.5/2) so the outputs reach close to the rails
-  (VP goes down to 0.185 V at ss). Single stage: the only high-impedance node
-  is the output, so a large load on VN or VP (a block's tail and load gates)
-  only lowers the dominant pole. The output mirrors are 1:8 so the unity-gain
-  frequency of the cell alone stays far below the mirror poles. OTA P, whose
-  output sits at 0.19 V at ss, has its output mirrors as stacks of two
-  0.5/2 devices (MPE/MPK, MPF/MPL, MPG/MPI, MPH/MPJ, 1:16): a single device
-  left an offset of −5.2 mV at ss and +5.1 mV at ff from its output
-  resistance, the stacks −3.7 mV and +3.0 mV. OTA tails: MNT/MPT (0.5/1, gate
-  VN) mirror the replica tail, so the OTA current tracks the X1 current
-  (2.0–2.7 µA over the corners in a prototype run, instead of 2.6–11.7 µA
-  with a tail biased from t50); MNS/MPS (0.3/2, gate t50) keep the OTAs alive when VN is still 0
-  at power-up.
-* **Compensation**: MCN (4 fingers) on VN, MCP (8 fingers) on VP, PMOS gate
-  capacitors of 1.6 × 2 µm fingers with source, drain and bulk at VDD: at
-  VN ≈ 0.4 V an NMOS gate would sit near threshold (little capacitance), a
-  PMOS with its gate 0.8 V below VDD is inverted. Before OTA P had stacked
-  mirrors, 4 fingers on VP gave loop P 56° at ff and 8 fingers 65°; the cell
-  keeps 8 (68° now).
+* **OTA N**: symmetrical (NMOS pair MNA/MNB 4 × 0.50/0.13 µm, PMOS diodes
+  MNC/MND 2 × 0.50/1.0 µm, output mirrors MNE/MNF 0.5/2 µm, NMOS mirror
+  MNG/MNH 0.5/2 µm), single stage, dominant pole at the output. The input
+  common mode is high (t83 = 1.0 V at tt): a long-channel pair (1 µm, low
+  threshold by the reverse short-channel effect) sat with its drain 0.12 V
+  above its source, in triode, and the loop's residual error was 10 mV at
+  tt and 14 mV at ss; the short pair with the longer diodes leaves
+  3–5 mV. Tails: MNT (0.5/1, gate VN) mirrors the replica tail, MNS
+  (0.3/2, gate t50) keeps the OTA alive when VN is still 0 at power-up.
+* **Compensation**: MCN, a PMOS gate capacitor (8 × 0.60/2 µm, source,
+  drain and bulk at VDD) on VN.
 
 Device list (`tech/sizes.json` levels.bias; instance X*NAME* is device
 *NAME*; nf × wf / L in µm):
 
 | devices | type | nf × wf / L | role |
 |---|---|---|---|
-| RD1–RD8 | rppd | 0.5 / 14.5 (w / l) | divider: t75, t50 |
-| RN1, RN2 | rppd | 0.5 / 14.5 | loop-N replica load R0 |
-| MSN, MFN, MSP, MFP | nmos | level-1 X1 pair, 2 × 0.70 / 0.13 | replica on and off devices |
-| MTN, MTP | nmos | X1 tail, 4 × 1.00 / 1.00 | replica tails |
-| MLP | pmos | X1 load, 1 × 0.50 / 0.18 | replica load |
-| MNT, MPT | nmos | 1 × 0.50 / 1.00 | OTA tails (gate VN) |
-| MNS, MPS | nmos | 1 × 0.30 / 2.00 | OTA start-up tails (gate t50) |
-| MNA, MNB, MPA, MPB | nmos | 1 × 1.60 / 1.00 | OTA input pairs |
-| MNC, MND, MPC, MPD | pmos | 1 × 1.00 / 0.50 | OTA PMOS diodes |
-| MNE, MNF, MPE, MPF, MPK, MPL | pmos | 1 × 0.50 / 2.00 | OTA PMOS output mirrors (P: stacked) |
-| MNG, MNH, MPG, MPH, MPI, MPJ | nmos | 1 × 0.50 / 2.00 | OTA NMOS mirrors (P: stacked) |
-| MCN | pmos | 4 × 1.60 / 2.00 | VN compensation (gate VN, rest VDD) |
-| MCP | pmos | 8 × 1.60 / 2.00 | VP compensation (gate VP, rest VDD) |
+| RD1–RD6 | rppd | 0.5 / 14.5 (w / l) | divider: t83, t50 |
+| MVP | nmos | 1 × 0.50 / 0.13 | holds VP at VSS |
+| MSP, MFP | nmos | level-1 X1 pair, 4 × 0.50 / 0.13 | replica on and off devices |
+| MTP | nmos | X1 tail, 2 × 0.80 / 0.50 | replica tail |
+| MLP | pmos | level-1 X1 load, 2 × 0.42 / 0.50 | replica load |
+| MNT | nmos | 1 × 0.50 / 1.00 | OTA tail (gate VN) |
+| MNS | nmos | 1 × 0.30 / 2.00 | OTA start-up tail (gate t50) |
+| MNA, MNB | nmos | 4 × 0.50 / 0.13 | OTA input pair |
+| MNC, MND | pmos | 2 × 0.50 / 1.00 | OTA PMOS diodes |
+| MNE, MNF | pmos | 1 × 0.50 / 2.00 | OTA PMOS output mirrors |
+| MNG, MNH | nmos | 1 × 0.50 / 2.00 | OTA NMOS mirror |
+| MCN | pmos | 8 × 0.60 / 2.00 | VN compensation (gate VN, rest VDD) |
 
-Nets: t75, t50, d1, d3, d5, d6, d7 (divider), rn, na, xa (loop-N replica),
-nb, xb (loop-P replica), sn, dna, dnb, mn (OTA N), sp, dpa, dpb, mp, ep, fp,
-gp, hp (OTA P). 20 NMOS, 13 PMOS, 10 rppd segments. Gate pitch at (L +
-0.38 µm) a finger, before the space between devices: NMOS row ≈ 42 µm
-(the two replica tails have 4 × 1.0 µm fingers each), PMOS row ≈ 47 µm (of which
-the capacitors 29 µm), plus ten 14.5 µm segments.
+Nets: t83, d2, t50, d4, d5 (divider), nb, xb (replica), sn, dna, dnb, mn
+(OTA). 12 NMOS, 6 PMOS, 6 rppd segments (the first design: 20, 13 and 10).
 
 The replica devices must be the level-1 X1 sizes of `tech/sizes.json`;
 `size.py` passes them as parameters and fails if the subcircuit defaults
 differ.
 
-Measured (`reports/sizing.md`, bias tables):
+BIAS_TABLE
 
-| corner | VN (V) | VP (V) | I(VDD) (µA) | replica swing (mV) / VDD/4 | replica tail (µA) | loop N: gain, f_u, PM | loop P: gain, f_u, PM |
-|---|---|---|---|---|---|---|---|
-| tt | 0.420 | 0.339 | 72.9 | 300.0 / 300 | 19.86 | 41 dB, 12.8 MHz, 79° | 42 dB, 4.5 MHz, 79° |
-| sf | 0.447 | 0.375 | 71.4 | 299.7 / 300 | 19.84 | 42 dB, 12.0 MHz, 80° | 43 dB, 4.6 MHz, 78° |
-| fs | 0.394 | 0.307 | 74.4 | 300.2 / 300 | 19.84 | 38 dB, 12.0 MHz, 81° | 41 dB, 4.2 MHz, 80° |
-| ss | 0.435 | 0.186 | 60.9 | 273.8 / 270 | 17.50 | 35 dB, 4.4 MHz, 85° | 30 dB, 1.4 MHz, 86° |
-| ff | 0.391 | 0.511 | 89.3 | 327.0 / 330 | 22.09 | 43 dB, 29.5 MHz, 72° | 49 dB, 12.5 MHz, 68° |
-| tt, res_wcs | 0.411 | 0.362 | 67.0 | 299.4 / 300 | 18.09 | | |
-| tt, res_bcs | 0.430 | 0.310 | 79.9 | 300.7 / 300 | 22.01 | | |
-
-The replica holds VDD/4 within −0.9 % … +1.4 % over the corners (ss is the
-+1.4 %: OTA P has its lowest gain there, 30 dB); the gates hold it within
-−3.1 % … +2.6 % (level 1: −0.9 % at ff … +0.4 % at ss; levels 2 and 3 lose
-up to 3.1 % at ss to the leakage of their lower off devices; the latch is
-+2.6 % at ss).
-The supply current is 61–89 µA (72.9 µA at tt; the earlier bias took
-97–139 µA). The resistor corners move the tail current by about ±10 %
-(sheet resistance) and the swing by under 0.3 %.
-
-Benches (all in `size.py`, every corner): the operating point; start-up from
-a 1 µs supply ramp (the replica output must be within 2 mV of the operating
-point 1.9 µs after the ramp ends); a +5 % supply step (the replica output
-must move less than 2 mV from 0.5 µs to 2 µs after it); and the loop gain
-of both loops, broken at the replica gate each loop drives (MTN for loop N,
-MLP for loop P) by Middlebrook's double injection (a series voltage source
-and a shunt current source, two AC runs, T = (Tv·Ti − 1)/(Tv + Ti + 2),
-exact for a break with loading on both sides), with the cell alone and with
-5 pF on each of VN and VP; phase margin ≥ 45° required. With 5 pF the
-margins are 89–92° and the unity-gain frequency 0.08–1.3 MHz: a large block
-slows the bias, it does not destabilise it. `sizes.json` records the tt
-values VN = 0.4199 V, VP = 0.3386 V (with the earlier 2 × 2.0 µm replica tails: 0.4146 V, 0.3385 V).
+Benches (all in `size.py`, every corner): the operating point; start-up
+from a 1 µs supply ramp (the replica output must be within 2 mV of the
+operating point 1.9 µs after the ramp ends); a +5 % supply step (the replica
+output must move less than 2 mV from 0.5 µs to 2 µs after it); and the loop
+gain, broken at the replica tail's gate by Middlebrook's double injection (a
+series voltage source and a shunt current source, two AC runs,
+T = (Tv·Ti − 1)/(Tv + Ti + 2)), with the cell alone and with 5 pF on VN and
+VP; phase margin ≥ 45° required.
 
 ## 6. Converters (spice/mcml_conv.sp)
 
@@ -322,7 +310,7 @@ Both come in X1, X2 and X4 (`mcml_c2m_x1` … `mcml_m2c_x4`; the table rows
 `size.py` refuses a subcircuit for a drive the process view does not list).
 MOS only, whole fingers of the widths pemsyn draws. A drive Xn is the X1
 circuit with every finger count times n, as the gates scale: the tail
-carries n · 20 µA from VN, the c2m's MCML stage is the level-1 Xn stage, its
+carries n · 24 µA (tt) from VN, the c2m's MCML stage is the level-1 Xn stage, its
 inverter MIN/MIP grows with the pair it drives, the m2c's comparator and
 mirrors carry n times the current into n times the load and its output
 inverter MI2 is sg13g2_inv_n's. `size.py` checks it: the replica-like
@@ -332,23 +320,24 @@ searches again at every drive (below).
 
 | device | c2m X1 | X2 | X4 |
 |---|---|---|---|
-| MIN (nmos) / MIP (pmos) | 1 × 0.50 / 1 × 1.00, L 0.13 | 2 × 0.50 / 2 × 1.00 | 4 × 0.50 / 4 × 1.00 |
-| MT (tail) | 4 × 1.00 / 1.00 | 8 × 1.00 / 1.00 | 16 × 1.00 / 1.00 |
-| M1P, M1N | 2 × 0.70 / 0.13 | 4 × 0.70 / 0.13 | 8 × 0.70 / 0.13 |
-| MLZ_P, MLZ_N | 1 × 0.50 / 0.18 | 2 × 0.50 / 0.18 | 4 × 0.50 / 0.18 |
+| MIN (nmos) / MIP (pmos) | 1 × 0.50 / 2 × 0.50, L 0.13 | 2 × 0.50 / 4 × 0.50 | 4 × 0.50 / 8 × 0.50 |
+| MT (tail) | 2 × 0.80 / 0.50 | 4 × 0.80 / 0.50 | 8 × 0.80 / 0.50 |
+| M1P, M1N | 4 × 0.50 / 0.13 | 8 × 0.50 / 0.13 | 16 × 0.50 / 0.13 |
+| MLZ_P, MLZ_N | 2 × 0.42 / 0.50 | 4 × 0.42 / 0.50 | 8 × 0.42 / 0.50 |
 
 | device | m2c X1 | X2 | X4 |
 |---|---|---|---|
-| MT (tail) | 4 × 1.00 / 1.00 | 8 × 1.00 / 1.00 | 16 × 1.00 / 1.00 |
+| MT (tail) | 2 × 0.80 / 0.50 | 4 × 0.80 / 0.50 | 8 × 0.80 / 0.50 |
 | M1P, M1N | 2 × 0.40 / 0.13 | 4 × 0.40 | 8 × 0.40 |
 | MPD1, MPD2 | 1 × 0.50 / 0.13 | 2 × 0.50 | 4 × 0.50 |
-| MPM1, MPM2 | 1 × 1.00 / 0.13 | 2 × 1.00 | 4 × 1.00 |
+| MPM1, MPM2 | 2 × 0.50 / 0.13 | 4 × 0.50 | 8 × 0.50 |
 | MND / MNM | 1 × 0.60 / 1 × 0.65, L 0.13 | 2 × 0.60 / 2 × 0.65 | 4 × 0.60 / 4 × 0.65 |
 | MI1N / MI1P | 1 × 0.30 / 1 × 0.60, L 0.13 | 2 × 0.30 / 2 × 0.60 | 4 × 0.30 / 4 × 0.60 |
-| MI2N / MI2P | 1 × 0.74 / 1 × 1.12, L 0.13 | 2 × 0.74 / 2 × 1.12 | 4 × 0.74 / 4 × 1.12 |
+| MI2N / MI2P | 1 × 0.74 / 2 × 0.56, L 0.13 | 2 × 0.74 / 4 × 0.56 | 4 × 0.74 / 8 × 0.56 |
 
-(nf × wf / L in µm.) The hand-written CDL of X2 and X4 is in
-`spice/new_cdl/`, for the move into `cells/c2m/` and `cells/m2c/`.
+(nf × wf / L in µm.) The PMOS devices wider than the slice's 0.63 µm PMOS
+finger (MIP 1.00, MPM 1.00, MI2P 1.12 µm) are split into two fingers of
+the same total width.
 
 **CMOS to MCML, `mcml_c2m_x*`**, pins `A Z_P Z_N VDD VSS VN VP`. The
 inverter MIN/MIP makes AN; A and AN drive a level-1 stage of the drive:
