@@ -48,15 +48,21 @@ estimate, `netlist.py` the hand-sized subcircuits and the layout limits,
 Re-fixed for issue 10 (the first design, VDD/4 swing, PMOS loads biased
 near saturation, 20 µA, is in the history of this file).
 
-| quantity | target | checked as |
+| quantity | target | checked by `size.py` (every level, drive, corner) |
 |---|---|---|
-| load linearity | the PMOS load's small-signal resistance at the output-low level **within 1.5×** of that at the output-high level | 1/gds of both loads at the operating point of every level, drive and corner (`test`: tt, ss; `all`: five corners) |
-| swing ΔV (single-ended, = VOH − VOL; differential ±ΔV) | **VDD/6**: 200 mV at 1.2 V, 180 mV slow, 220 mV fast, held by the bias cell's replica | every level, drive, corner: **75 %–115 %** of VDD/6 |
-| load and its bias | deep-triode PMOS, L = 0.5 µm, **gate at VSS** (the bias cell holds the VP track there) | the linearity check above |
+| load linearity (issue 10) | the PMOS load's small-signal resistance at the output-low level **within 1.5×** of that at the output-high level | the target itself: 1/gds of both loads at the operating point |
+| swing ΔV (single-ended, = VOH − VOL; differential ±ΔV) | **VDD/6**: 200 mV at 1.2 V, 180 mV slow, 220 mV fast, held by the bias cell's replica; complete switching: every output ≥ **95 %** of it | 75 %–115 % of VDD/6: the floor the stacks reach at ss (§2), **not** the 95 % target, which 3-high stacks and the AO21 miss at every corner and every level misses somewhere (`reports/unmet.md`) |
+| load and its bias | deep-triode PMOS, L = 0.5 µm, **gate at VSS** (the bias cell holds the VP track there) | the linearity check |
 | tail current | **X1 = 24 µA at tt**, X2/X4/X8 = 48/96/192 µA; at the other corners the load sets it (it follows the PMOS corner) | at tt within ±10 % of X · 24 µA; at every corner within ±10 % of X times the bias cell's replica tail (the gates follow the bias) |
-| noise margin | **NM ≥ 0.2 · VDD/6** (40 mV typ, 36 mV slow, 44 mV fast) | from the DC transfer curve of every input |
-| gain | peak small-signal gain > 1 | from the DC transfer curve |
-| latch | clock pair carries ≥ 85 % of the tail current in both clock states; in hold, Q never drops below 0.8 · VDD/6 when D moves and is back to ≥ 0.85 · VDD/6 1.05 ns later | hold bench and delay bench |
+| noise margin | **NM ≥ 0.4 · VDD/6** (80 mV typ, 72 mV slow) | NM ≥ 0.2 · VDD/6 (40 / 36 mV): the floor of the stacks; level 1 and the latch meet 0.4, levels 2 and 3 do not (`reports/unmet.md`) |
+| gain | peak small-signal gain > 1 | the target |
+| latch | clock pair carries ≥ 85 % of the tail current in both clock states; in hold, Q never drops below 0.8 · VDD/6 when D moves and is back to ≥ 0.85 · VDD/6 1.05 ns later | the target (hold bench and delay bench) |
+
+The two floors are where this design lands, set while it was sized, so they
+guard against regressions and claim nothing more; the targets they fall
+short of stand in `reports/unmet.md` with the measured values. Why the
+linearity target and complete switching of stacks exclude each other with
+one PMOS load at 1.2 V is §2 and §7.
 
 Noise margin is measured, not modelled: the differential transfer curve
 V(Y)−V(YN) against V(A)−V(AN) is swept over ±VDD/6 around the input common
@@ -201,7 +207,13 @@ see the level tables there; level 1 swings 88–94 % of VDD/6, level 3
 **Load linearity** (`reports/sizing.md`, "Load linearity"; level-1 X1 load,
 r at VOH / r at VOL, and the worst ratio over every level and drive):
 
-LINEARITY_TABLE
+| corner | level-1 X1: r at VOH / r at VOL (kOhm) | ratio level 1 X1 | worst ratio over all levels and drives (where) | result |
+|---|---|---|---|---|
+| ff | 5.31 / 6.80 | 1.28 | 1.33 (level ao21 X2) | pass |
+| fs | 7.47 / 10.15 | 1.36 | 1.43 (level ao21 X2) | pass |
+| sf | 7.00 / 9.26 | 1.32 | 1.38 (level ao21 X4) | pass |
+| ss | 10.85 / 15.07 | 1.39 | 1.46 (level latch X1) | pass |
+| tt | 7.27 / 9.75 | 1.34 | 1.41 (level ao21 X2) | pass |
 
 **Pre-layout estimate of the chain targets** (`reports/sizing.md`, last
 section; `size.py estimate`). The targets are measured after extraction;
@@ -215,9 +227,44 @@ about 8 fF. The compacted slice (half-row bands, pair devices side by side,
 fewer and shorter rails; the new devices give 4.6 fF) is estimated at
 **4 fF** per rail; 8 fF (main's wiring) is the pessimistic bound.
 
-ESTIMATE_TABLE
+| wiring per rail | MUX2 X1 A->Z FO4 rise / fall (ps) | MUX2 X1 toggle FO1 (GHz) | MUX2 X1 at 1 GHz: swing held / mean / ripple (uA) | DFF X4 divide-by-two (GHz) |
+|---|---|---|---|---|
+| 4.0 fF | 247 / 156 | 0.65 | 74 % (short) / 24.1 / 2.62 | 1.19 |
+| 8.0 fF | 292 / 182 | 0.50 | 52 % (short) / 24.1 / 2.12 | 1.19 |
 
-EXPECT_TEXT
+What this predicts for the targets of issue 10 (measured after layout by
+`make compare` and `make upset`; the lead replaces the estimates in
+`reports/unmet.md` with those measurements):
+
+* **MUX2 X1 A→Z at fanout 4 ≤ 200 ps: expected to miss.** 247 / 156 ps
+  (rise / fall) at 4 fF, 292 / 182 ps at 8 fF; the worse edge is 25–45 %
+  over. The rise/fall asymmetry is the leakage: with B low the B pair routes
+  the select pair's off current into one output all the time. The chain's
+  small-signal gain is 1.3–1.5, so its edges stay soft: the delay is about
+  one RC (8.3 kΩ × 25–30 fF), not 0.69 RC.
+* **MUX2 X1 toggle ≥ 1.5 GHz at fanout 1: expected to miss** (0.65 GHz at
+  4 fF, 0.50 at 8 fF). Reaching 90 % of the swing takes about 2.3 RC; at
+  fanout 1 the output rail carries its own 4.6 fF, one input (~3 fF), the
+  next cell's Miller share and the wiring, ~15–20 fF on 8.3 kΩ, so 2.3 RC is
+  0.3–0.4 ns against a 0.33 ns half period at 1.5 GHz. The load linearity
+  itself is met: both rails settle with the same time constant.
+* **DFF X4 divide-by-two ≥ 3 GHz: expected to miss** (1.19 GHz at either
+  wiring value: the internal rails are dominated by the 12-finger hold
+  pairs and the data pair of the next latch, not by the wiring).
+* **Supply ripple ≤ 2.0 µA at 1 GHz at full swing: expected to miss as
+  worded** — the ripple is 2.1–2.6 µA (against 5–8 µA before), but the
+  output does not reach full swing at 1 GHz (74 % at 4 fF).
+* **Mean supply ≤ 29.5 µA: expected to be met** (24.1 µA at tt; the tail
+  current follows the PMOS corner: 14.6 µA ss, 37.0 µA ff).
+* **Area ≤ 72.6 µm²**: a layout figure (slice helper); the devices are
+  smaller than before (MUX2 X1 gate area of the pairs 1.56 µm² against
+  2.08, tail 0.8 µm² against 4 µm²), the loads larger (0.66 µm² against
+  0.18, for the linearity).
+* **DFF X4 critical charge ≥ 10.1 fC: expected to be met, not measured.**
+  Q_crit ≈ C_rail · ΔV + I_tail · t_strike: the swing falls from 0.30 to
+  0.20 V, the X4 tail rises from 80 to 97 µA and the hold pair's rail
+  capacitance grows; the first design had 21.4 fC at tt, so about
+  15–18 fC is expected. `make upset` after layout decides.
 
 ## 4. Latch
 
@@ -227,7 +274,12 @@ clock pair's off device leaks 5–10 % of the tail (lowest share 0.894 at
 ss), so the steer target is 85 %; what matters, the held output, is
 checked directly: when D moves during hold, Q must stay above 0.8 · VDD/6
 and be back at ≥ 0.85 · VDD/6 1.05 ns later (hold bench and delay bench, every
-drive and corner). LATCH_TEXT
+drive and corner). Measured (`reports/sizing.md`): clock steer
+0.895 (ss) to 0.960, held output 155–220 mV (≥ 0.86 · VDD/6 at ss), D
+swing 103–105 % of VDD/6, NM ≥ 91 mV, load ratio ≤ 1.46 (X1 ss, the
+worst of the library). D→Q 198 ps, CK→Q 248 ps at tt X1; 149 / 184 ps at
+X4. The hold pair is three times the data pair (12 × 0.50 µm): with
+8 × 0.50 the X8 latch held only 138 mV at ss.
 
 ## 5. Bias cell `mcml_bias` (spice/mcml_bias.sp)
 
@@ -292,7 +344,19 @@ The replica devices must be the level-1 X1 sizes of `tech/sizes.json`;
 `size.py` passes them as parameters and fails if the subcircuit defaults
 differ.
 
-BIAS_TABLE
+Measured (`reports/sizing.md`, bias tables; VP is 0 V at every corner):
+
+| corner | resistors | VN (V) | VP (V) | I(VDD) (uA) | replica swing (mV) | VDD/6 (mV) | replica tail (uA) | result |
+|---|---|---|---|---|---|---|---|---|
+| ff | res_typ | 0.5074 | 0.0000 | 86.9 | 217.3 | 220.0 | 37.73 | pass |
+| fs | res_typ | 0.4735 | 0.0000 | 61.7 | 194.9 | 200.0 | 23.68 | pass |
+| sf | res_typ | 0.5448 | 0.0000 | 62.9 | 197.2 | 200.0 | 25.82 | pass |
+| ss | res_typ | 0.4846 | 0.0000 | 44.3 | 176.1 | 180.0 | 14.95 | pass |
+| tt | res_bcs | 0.5087 | 0.0000 | 65.2 | 196.9 | 200.0 | 24.75 | pass |
+| tt | res_typ | 0.5087 | 0.0000 | 62.3 | 196.9 | 200.0 | 24.75 | pass |
+| tt | res_wcs | 0.5087 | 0.0000 | 59.9 | 196.9 | 200.0 | 24.75 | pass |
+
+Loop gain, cell alone / with 5 pF on VN and VP: DC gain 27.9 (fs) to 42.8 dB (sf), unity-gain frequency 15.5–49.5 MHz alone and 0.33–1.26 MHz with 5 pF, phase margin 69.6–83.1° alone and 89.9–92.1° with 5 pF. The replica swing is 0.974–0.988 of VDD/6 (the OTA's residual error, 3–5 mV); the supply current 44–87 µA (62 µA at tt, of it 26.7 µA the divider).
 
 Benches (all in `size.py`, every corner): the operating point; start-up
 from a 1 µs supply ramp (the replica output must be within 2 mV of the
@@ -346,17 +410,19 @@ Z_P), loads MLZ_P, MLZ_N (gate VP). Since the stage is the library's own,
 its levels are the library's (high VDD, low VDD − ΔV) and track the bias;
 its pair gates see 0 and VDD, so it switches completely. The table entry
 also gives it `tail`, `pair`, `load` (the level-1 sizes of its drive). Its
-off device has no leakage, so its swing is above a gate's at ss (282.3 mV,
-+4.6 %: the bias adds a gate's off-device leakage to the tail). The
+off device has no leakage, so its swing is above a level-1 gate's (204.9 mV
+at tt, 187.7 mV at ss: the bias adds a gate's off-device leakage to the
+tail). The
 inverter hardly moves the duty cycle or the delay (X1: worst case over the
 corners 1.8 % with MIN/MIP = 0.5/1.0 µm, 1.8 % with MIN = 2 µm, 1.1 % with
 a weak MIP = 0.3 µm; X4 with an X1-size inverter: delays within 7 ps and
 duty-cycle errors within 0.15 % of the 4-finger one at tt, ss, ff), so
-it keeps the sg13g2-like 0.5/1.0 µm fingers and grows with its pair, which
+it keeps the sg13g2-like 0.5/1.0 µm widths (MIP now two 0.5 µm fingers)
+and grows with its pair, which
 keeps the A-to-AN skew of X1 at every drive.
 
 **MCML to CMOS, `mcml_m2c_x*`**, pins `A_P A_N Z VDD VSS VN VP`. A
-symmetrical comparator: pair M1P/M1N (0.40 µm fingers: half a level-1
+symmetrical comparator: pair M1P/M1N (2 × 0.40 µm: 40 % of a level-1
 input's gate width of the same drive, so any MCML output drives it) on the
 tail MT (gate VN) into PMOS diodes MPD1/MPD2; MPM1 mirrors the A_P side
 current up into Y, MPM2 and the NMOS mirror MND/MNM the A_N side current
@@ -366,9 +432,9 @@ keep Y fast; 0.30 µm is the narrowest finger that holds a contact, Cnt.a +
 0.40, which the layout could not contact) and MI2N/MI2P (the sg13g2_inv_n
 devices) drive Z = A. Y is pulled up through one mirror and down through
 two, so MNM sets the balance of rise and fall: `size.py all` bisects its
-finger width (50 nm steps, 0.30–1.50 µm, the drive's finger count) for the
+finger width (50 nm steps, 0.50–0.80 µm, the drive's finger count) for the
 smallest worst-case duty-cycle error over the corners and fails if a
-netlist differs: 0.65 µm at every drive (0.53 %, 0.54 %, 0.55 % at X1,
+netlist differs: 0.65 µm at every drive (1.04 %, 0.97 %, 0.95 % at X1,
 X2, X4). A 5T amplifier (PMOS mirror load) was not used: by hand estimate
 its output only falls to the pair's source, 0.5–0.65 V, too close to an
 inverter's threshold. Bleeder currents (from VN) in the PMOS diodes were
@@ -391,82 +457,72 @@ Z_P − Z_N between its settled levels, as the Liberty measures one, must
 stay within the Liberty's largest transition, `default_max_transition` of
 `lib/pemsyn_tt.lib` (0.8 ns, the top of its slew axis; `spec.py` reads it
 there). So X4 drives eight MUX2 select inputs, X2 four, X1 two.
-Targets: c2m swing within ±5 % of VDD/4, tail current ±10 % of n · 20 µA
-(scaled with VDD), the heavy X4 gate's swing ≥ 95 % of VDD/4 once
-settled, eye centre (the output half a half-period after the input edge
-plus the slow-period delay) beyond 0.6 · VDD/4, the input level the
-library's noise margin restores, up to ≥ 500 MHz, fan-out transition ≤
-0.8 ns; m2c settled levels within 5 % of VDD of the rails, eye centre
-below 10 % and above 90 % of VDD up to ≥ 1 GHz; both |duty(out) −
-duty(in)| ≤ 5 % at 500 MHz. Every target is met at every drive and corner:
+Targets: c2m swing within 75–115 % of VDD/6 (it has no leaking off device),
+tail current as the gates' (±10 % of n · 24 µA at tt, ±10 % of n times the
+replica's tail at every corner), the heavy X4 gate's swing ≥ 75 % of VDD/6
+once settled, eye centre (the output half a half-period after the input
+edge plus the slow-period delay) beyond 0.8 · VDD/6 up to ≥ 500 MHz,
+fan-out transition ≤ 0.8 ns; m2c settled levels within 5 % of VDD of the
+rails, eye centre below 10 % and above 90 % of VDD up to ≥ 1 GHz; both
+|duty(out) − duty(in)| ≤ 5 % at 500 MHz. The m2c's balance device MNM is
+searched between 0.50 and 0.80 µm (the ends of the earlier 0.30–1.50 µm
+range no longer switch at every corner with the smaller input swing, and
+1.50 µm exceeds the slice's NMOS finger) and stays 0.65 µm at every drive
+(worst duty-cycle error 1.04 %, 0.97 %, 0.95 % at X1, X2, X4). Every target
+is met at every drive and corner:
 
 | drive | corner | c2m delay std r/f (ps) | c2m heavy r/f (ps) | c2m fan-out transition r/f (ps) | c2m swing (mV) | c2m DCD | c2m I static / 500 MHz (µA) | m2c delay r/f (ps) | m2c DCD | m2c I static / 500 MHz (µA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| X1 | tt | 159 / 141 | 358 / 333 | 427 / 414 | 302.4 | −0.88 % | 20.2 / 21.8 | 289 / 282 | −0.34 % | 41.4 / 58.4 |
-| X1 | ss | 172 / 138 | 369 / 332 | 420 / 405 | 282.3 | −1.73 % | 17.8 / 19.2 | 380 / 378 | −0.08 % | 37.8 / 52.1 |
-| X1 | ff | 155 / 144 | 359 / 337 | 449 / 436 | 327.5 | −0.58 % | 22.5 / 24.2 | 237 / 226 | −0.53 % | 45.0 / 65.2 |
-| X1 | sf | 159 / 139 | 354 / 326 | 425 / 412 | 301.6 | −1.01 % | 20.2 / 21.7 | 282 / 279 | −0.18 % | 39.1 / 56.7 |
-| X1 | fs | 158 / 144 | 362 / 339 | 430 / 418 | 302.7 | −0.77 % | 20.2 / 21.8 | 305 / 294 | −0.53 % | 44.5 / 60.8 |
-| X2 | tt | 154 / 138 | 189 / 172 | 423 / 411 | 302.4 | −0.81 % | 40.4 / 42.9 | 253 / 246 | −0.34 % | 82.8 / 114.0 |
-| X2 | ss | 165 / 135 | 199 / 169 | 418 / 404 | 282.4 | −1.51 % | 35.5 / 37.8 | 331 / 328 | −0.12 % | 75.6 / 101.7 |
-| X2 | ff | 151 / 139 | 188 / 175 | 445 / 432 | 327.3 | −0.57 % | 44.9 / 47.8 | 208 / 199 | −0.49 % | 90.0 / 127.1 |
-| X2 | sf | 153 / 135 | 188 / 168 | 422 / 409 | 301.6 | −0.92 % | 40.3 / 42.9 | 247 / 244 | −0.15 % | 78.2 / 110.3 |
-| X2 | fs | 154 / 140 | 191 / 175 | 427 / 415 | 302.7 | −0.72 % | 40.3 / 42.9 | 267 / 256 | −0.54 % | 88.9 / 119.0 |
-| X4 | tt | 151 / 136 | 112 / 96 | 422 / 410 | 302.4 | −0.78 % | 80.6 / 85.5 | 241 / 234 | −0.34 % | 165.6 / 225.9 |
-| X4 | ss | 162 / 134 | 123 / 95 | 417 / 404 | 282.4 | −1.42 % | 71.0 / 75.2 | 315 / 312 | −0.13 % | 151.2 / 201.8 |
-| X4 | ff | 148 / 137 | 110 / 99 | 443 / 431 | 327.2 | −0.57 % | 89.7 / 95.2 | 199 / 189 | −0.48 % | 180.1 / 251.8 |
-| X4 | sf | 151 / 134 | 112 / 94 | 420 / 408 | 301.6 | −0.89 % | 80.5 / 85.4 | 235 / 233 | −0.14 % | 156.5 / 218.6 |
-| X4 | fs | 152 / 138 | 112 / 98 | 426 / 414 | 302.8 | −0.70 % | 80.6 / 85.4 | 254 / 243 | −0.55 % | 177.9 / 236.0 |
+| X1 | ff | 88 / 80 | 118 / 110 | 137 / 134 | 223.5 | -0.42 % | 38.1 / 39.9 | 200 / 185 | -0.77 % | 93.0 / 109.6 |
+| X1 | fs | 124 / 115 | 164 / 155 | 189 / 186 | 202.5 | -0.45 % | 24.0 / 25.6 | 337 / 316 | -1.04 % | 60.1 / 73.9 |
+| X1 | sf | 116 / 102 | 152 / 138 | 174 / 171 | 204.5 | -0.68 % | 26.2 / 27.7 | 267 / 257 | -0.51 % | 59.0 / 74.0 |
+| X1 | ss | 178 / 159 | 228 / 210 | 261 / 259 | 187.6 | -0.93 % | 15.3 / 16.6 | 456 / 443 | -0.67 % | 35.5 / 48.1 |
+| X1 | tt | 120 / 109 | 158 / 147 | 182 / 180 | 204.9 | -0.57 % | 25.1 / 26.7 | 290 / 277 | -0.66 % | 59.4 / 73.9 |
+| X2 | ff | 86 / 79 | 76 / 68 | 137 / 134 | 223.5 | -0.38 % | 76.2 / 79.4 | 182 / 168 | -0.71 % | 185.9 / 217.2 |
+| X2 | fs | 122 / 114 | 106 / 98 | 189 / 186 | 202.5 | -0.39 % | 48.0 / 50.9 | 304 / 285 | -0.97 % | 120.2 / 146.1 |
+| X2 | sf | 113 / 101 | 99 / 87 | 174 / 171 | 204.6 | -0.59 % | 52.3 / 55.1 | 242 / 233 | -0.44 % | 118.1 / 146.2 |
+| X2 | ss | 174 / 158 | 150 / 134 | 261 / 259 | 187.7 | -0.77 % | 30.5 / 33.0 | 409 / 398 | -0.59 % | 71.1 / 94.6 |
+| X2 | tt | 118 / 108 | 103 / 92 | 182 / 180 | 204.9 | -0.49 % | 50.2 / 53.0 | 263 / 251 | -0.60 % | 118.9 / 146.0 |
+| X4 | ff | 86 / 79 | 56 / 48 | 136 / 134 | 223.6 | -0.35 % | 152.3 / 158.4 | 175 / 162 | -0.69 % | 371.8 / 432.9 |
+| X4 | fs | 121 / 113 | 79 / 70 | 189 / 186 | 202.5 | -0.36 % | 96.0 / 101.4 | 292 / 273 | -0.95 % | 240.5 / 291.0 |
+| X4 | sf | 112 / 101 | 75 / 63 | 174 / 171 | 204.6 | -0.55 % | 104.5 / 109.8 | 232 / 224 | -0.41 % | 236.1 / 290.9 |
+| X4 | ss | 172 / 158 | 114 / 98 | 261 / 259 | 187.7 | -0.71 % | 60.9 / 65.6 | 392 / 381 | -0.57 % | 142.2 / 187.9 |
+| X4 | tt | 117 / 108 | 77 / 67 | 182 / 180 | 204.9 | -0.45 % | 100.3 / 105.6 | 252 / 241 | -0.59 % | 237.8 / 290.7 |
 
-(DCD = duty(out) − duty(in), in % of the period.) Every c2m toggles to
-1.0 GHz (the eye at 1.43 GHz is below 0.6 · VDD/4: its output time
-constant is that of a gate output of its drive under n times the X1 load),
-every m2c to the top of the bench's list, 2 GHz. The X4 c2m drives eight
-MUX2 X1 select inputs and 20 fF a line with a 0.40–0.44 ns transition at
-every corner (target 0.8 ns); in the same bench an X1 c2m driving eight of
-them takes 1.41–1.50 ns (tt, ss, ff; the "2.66 ns" quoted for it earlier
-came from another load), so a select bus wants the X4. The heavy load
-shows the same: an X4 level-3 input costs the X1 converter ~0.35 ns, the
-X4 converter ~0.11 ns.
-The m2c's tail current is 16.5–21.2 µA at X1, 32.9–42.3 µA at X2 and
-65.9–84.7 µA at X4 (−8.6 % of the target at ss: its pair works in triode,
-which lowers the tail's Vds). Static current at X1: 23–32 µA with A high
-(about the tail: MPM1 pulls Y to VDD and carries nothing), 48–64 µA with A
-low (the tail plus the doubled A_N-side current through MPM2 and MND); n
-times that at Xn; the table gives the mean of the two.
+(DCD = duty(out) − duty(in), in % of the period.) c2m toggle rates 1000 / 714 MHz,
+m2c M1000 / 714 MHz (the top of the bench's list). The X4 c2m drives eight MUX2 X1
+select inputs and 20 fF a line within the Liberty's 0.8 ns at every corner
+(the fan-out column), so a select bus still wants the X4. The m2c's tail
+current is 14.0–143.3 µA over the drives and corners (it follows the PMOS corner
+like the gates').
 
 ## 7. Open items
 
-* Mismatch: no Monte Carlo (`mos_tt_mismatch` exists in the kit). The search
-  leaves minimal margin (see §3); offsets of a few mV in a pair eat directly
-  into the noise margin.
+* **Linearity against complete switching.** With one PMOS load at 1.2 V the
+  1.5× linearity target allows at most VDD/6 (§2), and at VDD/6 the off
+  devices of 3-high stacks leak 10–20 % of the tail at ss (level 3 swings
+  80 % of VDD/6 at ss, AO21 78 %); complete switching (95 %) of a 3-high
+  stack needs about VDD/4 (the first design: 3.3 % at ss). Sparser pairs
+  barely move it (level 3 with 6 µm pairs at the level-1 load: 69 % at ss;
+  top pair at L 0.3 µm: 71 %). Ways out, none taken here: 2-high stacks
+  only (MUX4, AND3, OR3, AO21 built from 2-level gates), or giving up the
+  linearity target at ss.
+* Mismatch: no Monte Carlo (`mos_tt_mismatch` exists in the kit). The
+  pairs are 2 µm × 0.13 µm; offsets of a few mV come straight off NMs of
+  40–100 mV.
 * rppd corners are only run at tt for the bias cell, not combined with the
-  MOS corners in the gate benches.
-* The fast-corner PMOS load is 13 mV from saturation; a larger swing or a
-  weaker load would cross it.
-* `make -C spice all` (full re-search) with the present bias cell does not
-  reproduce the table: it found level 1 unchanged (2 × 0.70), level 2
-  2 × 1.00; 2 × 1.10 (now 1.70; 1.15), level 3 4 × 0.85; 4 × 1.80; 4 × 1.00
-  (now 1.10; 1.90; 1.20), and for the latch it stops: its search starts from
-  2 × 2.00 µm pairs, which now swing 288 mV at ss (+6.7 %, the hold pair's
-  leakage adds to a larger base swing), and 4 × 2.00 also fails, so `all`
-  exits without writing. (That run searched from 2.00 µm fingers; the
-  search now starts from the widest finger pemsyn draws, 1.60 µm, and has
-  not been run again.) The table was written with `make -C spice blocks`,
-  which keeps and verifies the gate levels. Whether to re-size the gates
-  (smaller level-2/3 pairs, cells to regenerate) and how the latch search
-  should start is for the lead.
-* The c2m's swing is +4.6 % at ss at every drive (limit +5 %): it has no
-  leaking off device, and the bias adds a gate's leakage to the tail.
+  MOS corners in the gate benches (the resistors now set only the swing's
+  ratio, not the current).
+* `make -C spice all` (a fresh search of the pair widths) has not been run
+  on this design: the table's pairs were chosen by the speed scan (§3) and
+  verified with `make -C spice blocks`; the search returns the narrowest
+  pairs that meet the floors, not the fastest.
+* The tail current follows the PMOS corner (14.6 µA at ss, 37 µA at ff for
+  X1): the Liberty corners see that spread in delay and power.
 * The c2m fan-out bench loads the select lines with lumped wire capacitance
-  (2.5 fF per input); a routed select bus has distributed RC, which only the
-  post-layout characterisation of a block would show.
-* The X2 and X4 converters are sized, benched and have hand-written CDL
-  (`spice/new_cdl/`); their descriptions, layout, LVS and characterisation
-  come with the move into `cells/c2m/` and `cells/m2c/`.
-* The latch clock pair carries 98.17 % of the tail at ss X8 (limit 98 %).
-* The delay bench uses one fixed load (two X1 inputs, 5 fF); no Liberty
-  characterisation is done here.
+  (2.5 fF per input); a routed select bus has distributed RC.
+* The delay bench uses one fixed load (two X1 inputs, 5 fF); the chain
+  targets are estimated in §3 and measured by `make compare`.
 
 ## 8. Run time of the benches
 
