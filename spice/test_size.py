@@ -90,7 +90,7 @@ class BadInput(unittest.TestCase):
 
         with mock.patch.object(ngspice, "run_deck", flaky), \
                 mock.patch.object(search, "search", lambda run, lv: search.level_sizes(
-                    [(1.6, 4)] * search.GATES[lv]["npair"])):
+                    lv, [(0.5, 4)] * search.GATES[lv]["npair"])):
             rc, err = run_main(["all", "--tech", TECH, "--corners", "tt", "--jobs", "1"]
                                + self.out)
         self.assertNotEqual(rc, 0)
