@@ -116,8 +116,8 @@ sources. Their values are the operating point of the bias subcircuit
 `mcml_bias` (`spice/mcml_bias.sp`, pins VDD VSS VN VP; its replica devices
 are the level-1 X1 sizes of the sizing table), one `op` a corner
 (`$(B)/char/bias_<corner>.json`). So the bias tracks supply, temperature and
-corner as it does on chip (Vn 0.420 V, Vp 0.339 V at tt; Vn 0.435 V, Vp 0.186 V
-at ss, where the loads need more gate drive), while the cell bench stays small and each copy of the
+corner as it does on chip (Vn 0.509 V at tt, 0.485 V at ss; Vp 0 V at every
+corner: the loads are deep-triode with their gates at VSS), while the cell bench stays small and each copy of the
 cell sees the same bias. The bias cell's own output impedance is not in the
 bench: in a block the bias tracks are shared and strapped through the tap
 cells. `CHAR_BIAS=sizes` uses instead the `"bias": {"vn", "vp"}` entry of
@@ -154,11 +154,11 @@ own VDD source, so its current is measured alone.
    real setup and hold times are measured by `char-all`). The first two
    rows load a state and are not compared. A row lasts 1 ns at first;
    while any output still moves by more than 2 % of its swing over the
-   last fifth of a row, the rows double, up to 8 ns. MCML outputs settle
-   slowly at the end: near its low level the PMOS load is close to
-   saturation, so its small-signal resistance (50 kOhm at tt, 0.5/0.18 um
-   at VP = 0.339 V, 0.3 V from VDD) is over three times the 15 kOhm of its
-   large-signal swing; the X1 latch and flip-flop need 4 ns rows at tt.
+   last fifth of a row, the rows double, up to 8 ns. (The first design's
+   PMOS load was near saturation at its low level, 50 kOhm small-signal
+   against 15 kOhm large-signal, and its X1 latch and flip-flop needed 4 ns
+   rows at tt; the deep-triode load of the present sizing stays within
+   1.5x, docs/electrical.md.)
 3. Each output rail is sampled (latch, flip-flop: 10 ps before the end of each row) and read as
    1 above VDD - swing/2 (CMOS rails: above VDD/2). The rows become a vector
    table (inputs, sampled outputs) that an Icarus Verilog testbench applies
