@@ -160,9 +160,10 @@ reasons of the first design.
 
 The pair widths were chosen from a scan of the MUX2 chain's speed against
 the DC targets at five corners (`build/` exploration, not kept: top-pair
-widths 0.8–4 µm, lower 1.2–4 µm; a wider top pair raises the gain and the
-swing but loads the previous stage: 4 µm gave a fanout-4 delay of
-325 / 238 ps against 246 / 146 ps for 2 µm at 4 fF wiring), then verified
+widths 0.8–4 µm, lower 1.2–4 µm, in 1.0 µm fingers before the slice's
+limits were known; a wider top pair raises the gain and the swing but
+loads the previous stage: 4 µm gave a fanout-4 delay of 325 / 238 ps
+against 246 / 146 ps for 2 µm at 4 fF wiring), then verified
 at every drive and corner with `make -C spice blocks` (`size.py all
 --keep-levels`), which also sized the bias cell and the converters.
 X2/X4/X8 multiply every finger count of X1 by 2/4/8 at the same finger
@@ -201,8 +202,11 @@ not on VSS; the tail's 0.80 µm within 0.835 µm; the loads within 0.630 µm.
   the delay bench (target 153 mV).
 
 Measured ranges over all drives and five corners (`reports/sizing.md`):
-see the level tables there; level 1 swings 88–94 % of VDD/6, level 3
-79–93 %, the latch 106–114 %.
+level 1 swings 93–96 % of VDD/6, level 2 (and AND2) 94–101 %, level 3
+(and AND3) 79–93 %, AO21 78–92 %, the latch 103–105 %; NM ≥ 78.7 mV
+(0.43 · VDD/6) at level 1, ≥ 51 mV (0.28) at level 2, ≥ 42.5 mV (0.24) at
+level 3, ≥ 54 mV (0.30) for the AO21, ≥ 91 mV (0.51) for the latch; gain
+1.10–2.06.
 
 **Load linearity** (`reports/sizing.md`, "Load linearity"; level-1 X1 load,
 r at VOH / r at VOL, and the worst ratio over every level and drive):
