@@ -118,9 +118,11 @@ so it follows the PMOS corner (§5).
 sits only ΔV below its on partner. The top pair's off device leaks
 2–3 % of the tail at tt; the off devices of the lower pairs of a stack leak
 more (their source is the same node as the on device's, which runs in
-triode and so needs a high Vgs): in the level-3 stack at ff the bottom off
-device XS12 carries 3.5 µA of 36.9 µA (`reports/sizing.md`, level-3
-stack). At 125 °C (ss, 100 mV a decade) this grows. The leakage comes off
+triode and so needs a high Vgs): in the level-3 stack at ss the bottom off
+device XS12 carries 1.73 µA of the 14.55 µA tail, and the three off
+devices of the current path together 20 % (`reports/sizing.md`, level-3
+stack; docs/headroom.md). At 125 °C the subthreshold slope is about
+100 mV a decade, so 180 mV is less than two decades. The leakage comes off
 the swing, and it is why the swing window is 75–115 % (a level-3 gate
 swings 79–80 % at ss) and why the loads of deeper stacks are narrower
 (higher resistance, §3): each level's load is chosen so that its swing
@@ -137,7 +139,7 @@ checked directly.
 X1 = 24 µA at tt (the load 2 × 0.42/0.5 µm at VDD/6): below the kit
 mux2_1's 29.5 µA mean at 1 GHz, the issue's current budget, and 20 % more
 than before. R = ΔV/I = 8.3 kΩ (was 15 kΩ). Over the corners the X1 tail
-is 14.2 µA (ss) to 36.8 µA (ff): the current, and so the power and the
+is 14.6 µA (ss) to 37.7 µA (ff): the current, and so the power and the
 speed, follow the PMOS corner as a CMOS gate's do. The X1 power is 29 µW at
 tt.
 
@@ -149,7 +151,7 @@ costs the gates of other levels at most a few per cent of current (the
 
 **Stack and input levels (unchanged decision).** Every input of every
 level takes the level-1 output levels: high = VDD, low = VDD − ΔV. The lower
-pairs are triode switches (Vds 55–68 mV in the level-3 table). No input is
+pairs are triode switches (Vds 54–67 mV at ss in the level-3 table). No input is
 level-shifted.
 
 **Dummy stack devices** of the AND-type gates are kept (a lower pair's
@@ -531,7 +533,10 @@ like the gates').
 ## 8. Run time of the benches
 
 `make -C spice test` verifies every level at every drive at the check
-corners, the bias cell and every drive of both converters. Where the time
+corners (load linearity included), the bias cell and every drive of both
+converters: 1 min 14 s with three jobs on the shared machine for the
+present table (216 s CPU). The rest of this section is the earlier bench
+optimisation, measured on the first design's table. Where the time
 went before (546 s of ngspice CPU in 66 decks, one thread a deck): each gate
 deck held the DC sweeps and the delay bench in one netlist, so every point
 of a DC sweep solved the delay bench's gates too (level 3: a driver, a copy
