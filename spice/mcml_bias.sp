@@ -23,9 +23,9 @@
 *   power-up, when VN is still 0.
 * MCN: PMOS gate capacitor to VDD (inverted at VN, where an NMOS gate would
 *   sit near threshold).
-* Parameters: the replica devices are the level-1 X1 tail (MTP), pair (MSP,
-* MFP) and load (MLP); size.py passes the sizes of tech/sizes.json and
-* checks that these defaults equal them.
+* Parameters: the replica devices are the level-1 X1 tail (MTP) and pair
+* (MSP, MFP) and the replica load (MLP, netlist.REPLICA_LOAD); size.py
+* passes them and checks that these defaults equal them.
 .subckt mcml_bias VDD VSS VN VP
 + wt=0.8u nt=2 lt=0.5u w1=0.5u n1=4 l1=0.13u wl=0.42u nl=2 ll=0.5u
 XRD1 VDD t83 VSS rppd w=0.5u l=14.5u

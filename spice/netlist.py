@@ -21,6 +21,10 @@ BLOCKS = {"bias": ("mcml_bias.sp", "mcml_bias"),
 # What the layout generator can draw (docs/slice.md): MOS length, rppd
 # segments of one width up to a body length, and their number in a cell.
 L_MAX, RES_W, RES_L_MAX, RES_MAX = 2.0, 0.5, 20.0, 12
+# The bias replica's load.  It sets the tail current (the current at which
+# it drops VDD/6); every gate level's load is then sized for that level's
+# swing at this current, the level-1 load too (docs/electrical.md section 3).
+REPLICA_LOAD = {"wf": 0.42, "nf": 2, "l": 0.5}
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
@@ -153,7 +157,7 @@ def check_netlists(blocks, l1, drives, finger, searched, table=None, grid=0.005)
             x = drives[d]
             name = block_name(key, x)
             tail, pair, load = times(l1["tail"], x), times(l1["pair"][0], x), times(l1["load"], x)
-            want = {"bias": {"MSP": pair, "MFP": pair, "MTP": tail, "MLP": load},
+            want = {"bias": {"MSP": pair, "MFP": pair, "MTP": tail, "MLP": REPLICA_LOAD},
                     "c2m": {"MT": tail, "M1P": pair, "M1N": pair, "MLZ_P": load, "MLZ_N": load},
                     "m2c": {"MT": tail}}[key]
             if key in ("c2m", "m2c") and x > 1 and "X1" in rows:

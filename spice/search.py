@@ -11,11 +11,12 @@ from stimulus import GATES
 # Device choices fixed by hand (reasoning in docs/electrical.md); the pair
 # finger widths are searched.  X-drive multiplies every finger count by X.
 TAIL = {"wf": 1.0, "nf": 2, "l": 0.5}
-# The load of a stack of depth d is sized for its swing: the leakage of the
-# lower off devices comes off the tail current that reaches the output, so
-# deeper stacks take a narrower (higher-resistance) load.
+# The bias replica's load (netlist.REPLICA_LOAD) sets the tail current;
+# each level's load is sized for its swing at that current: the leakage of
+# the off devices comes off the current that reaches the output, so deeper
+# stacks take a narrower (higher-resistance) load.
 LOAD = {lv: {"wf": wf, "nf": nf, "l": 0.5}
-        for lv, wf, nf in (("1", 0.42, 2), ("2", 0.33, 2), ("3", 0.33, 2), ("ao21", 0.36, 2),
+        for lv, wf, nf in (("1", 0.40, 2), ("2", 0.32, 2), ("3", 0.33, 2), ("ao21", 0.36, 2),
                            ("latch", 0.38, 2))}
 PAIR_L = 0.13
 PAIR_NF = (4, 8)        # X1 pair finger counts tried, fewest first

@@ -16,8 +16,13 @@ ITAIL_TOL = 0.10        # nominal corner: measured tail current within +-10 % of
 MIRROR_TOL = 0.10       # every corner: a gate's tail within +-10 % of X * the bias cell's
                         # replica tail (the gates follow the bias)
 SWING_TOL = 0.15        # measured swing at most 15 % above VDD/6 ...
-SWING_MIN = 0.75        # ... and at least 75 % of it: the leakage of the off devices comes
-                        # off the swing (docs/electrical.md section 2)
+SWING_MIN = 0.95        # ... and at least 95 % of it: complete switching
+# Stacks of three pairs do not switch completely at VDD/6 (the swing the
+# load's linearity allows): their off devices leak 10-20 % of the tail at
+# 125 C.  They are held to this floor instead, and the gap stands in
+# reports/unmet.md (docs/electrical.md sections 1, 2 and 7).
+SWING_MIN_STACK3 = 0.75
+STACK3 = ("3", "and3", "ao21")
 NM_FRAC = 0.20          # noise margin >= 0.2 * VDD/6
 GAIN_MIN = 1.0          # small-signal gain above unity: the chain restores levels
 LOAD_RATIO = 1.5        # load resistance at VOL within 1.5x of that at VOH (issue 10)

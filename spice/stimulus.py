@@ -103,8 +103,9 @@ def gate_params(sz):
 
 
 def bias_params(l1):
-    """mcml_bias replica sizes: the level-1 X1 tail, load and pair."""
-    t, ld, p = l1["tail"], l1["load"], l1["pair"][0]
+    """mcml_bias replica sizes: the level-1 X1 tail and pair, the replica
+    load (netlist.REPLICA_LOAD)."""
+    t, ld, p = l1["tail"], netlist.REPLICA_LOAD, l1["pair"][0]
     return ("wt=%s nt=%d lt=%s w1=%s n1=%d l1=%s wl=%s nl=%d ll=%s" %
             (um(t["wf"]), t["nf"], um(t["l"]), um(p["wf"]), p["nf"], um(p["l"]),
              um(ld["wf"]), ld["nf"], um(ld["l"])))

@@ -55,12 +55,18 @@ class Gate(unittest.TestCase):
         self.assertTrue(any("NM 39.0 mV < 40.0 mV" in b for b in bad), bad)
 
     def test_swing_window(self):
-        _, bad = self.metrics(gate_raw(a_vhi=0.151, a_vlo=-0.151, a_vup=0.1, a_vun=-0.1))
-        self.assertEqual(bad, [])                          # 75.5 %
-        _, bad = self.metrics(gate_raw(a_vhi=0.149, a_vlo=-0.2, a_vup=0.1, a_vun=-0.1))
-        self.assertTrue(any("swing 149.0 mV outside 75-115 %" in b for b in bad), bad)
+        _, bad = self.metrics(gate_raw(a_vhi=0.191, a_vlo=-0.191, a_vup=0.11, a_vun=-0.11))
+        self.assertEqual(bad, [])                          # 95.5 %
+        _, bad = self.metrics(gate_raw(a_vhi=0.189, a_vlo=-0.2, a_vup=0.1, a_vun=-0.1))
+        self.assertTrue(any("swing 189.0 mV outside 95-115 %" in b for b in bad), bad)
         _, bad = self.metrics(gate_raw(a_vhi=0.231, a_vlo=-0.232))
         self.assertTrue(any("swing 231.0 mV outside" in b for b in bad), bad)
+
+    def test_stacks_of_three_have_their_own_floor(self):
+        self.assertEqual(measure.swing_floor("1"), 0.95)
+        self.assertEqual(measure.swing_floor("latch"), 0.95)
+        self.assertEqual(measure.swing_floor("3"), 0.75)
+        self.assertEqual(measure.swing_floor("ao21"), 0.75)
 
     def test_load_linearity(self):
         _, bad = self.metrics(gate_raw(op_xl2_gds=1 / 12.4e3))
@@ -76,7 +82,7 @@ class Gate(unittest.TestCase):
         _, bad = self.metrics(gate_raw(op_itail=106e-6, op_irep=26.5e-6), x=4)
         self.assertTrue(any("tail current 106.00 vs 96.0 uA" in b for b in bad), bad)
         # at ss only against the replica: 4 * 14 uA = 56 uA, +-10 %
-        r = gate_raw(op_itail=61e-6, op_irep=14e-6, a_vhi=0.18, a_vlo=-0.18, a_vup=0.1,
+        r = gate_raw(op_itail=61e-6, op_irep=14e-6, a_vhi=0.175, a_vlo=-0.175, a_vup=0.1,
                      a_vun=-0.1)
         _, bad = self.metrics(r, x=4, corner=SS)
         self.assertEqual(bad, [])
@@ -136,8 +142,8 @@ class Converter(unittest.TestCase):
         return r
 
     def c2m_raw(self, **over):
-        r = {"itail": 24e-6, "irep": 24e-6, "d_hi": 0.2, "d_lo": -0.2, "o3_hi": 0.2,
-             "o3_lo": -0.2,
+        r = {"itail": 24e-6, "irep": 24e-6, "d_hi": 0.2, "d_lo": -0.2, "o3_hi": 0.16,
+             "o3_lo": -0.16,
              "c1_tr": 1.5e-10, "c1_tf": 1.4e-10, "c3_tr": 3e-10, "c3_tf": 3e-10,
              "c1_hi_in": 1.0e-9, "c1_hi_out": 1.02e-9, "i_slow": 2e-5, "i_fast": 2.2e-5}
         # eye beyond 0.8 * 200 mV down to 350 ps half periods

@@ -51,16 +51,17 @@ near saturation, 20 µA, is in the history of this file).
 | quantity | target | checked by `size.py` (every level, drive, corner) |
 |---|---|---|
 | load linearity (issue 10) | the PMOS load's small-signal resistance at the output-low level **within 1.5×** of that at the output-high level | the target itself: 1/gds of both loads at the operating point |
-| swing ΔV (single-ended, = VOH − VOL; differential ±ΔV) | **VDD/6**: 200 mV at 1.2 V, 180 mV slow, 220 mV fast, held by the bias cell's replica; complete switching: every output ≥ **95 %** of it | 75 %–115 % of VDD/6: the floor the stacks reach at ss (§2), **not** the 95 % target, which 3-high stacks and the AO21 miss at every corner and every level misses somewhere (`reports/unmet.md`) |
+| swing ΔV (single-ended, = VOH − VOL; differential ±ΔV) | **VDD/6**: 200 mV at 1.2 V, 180 mV slow, 220 mV fast, held by the bias cell's replica; complete switching: every output ≥ **95 %** of it | 95 %–115 % of VDD/6 at levels 1 and 2, the latch and the c2m; the stacks of three (MUX4, AND3, OR3, AO21) only from **75 %**, the floor they reach at ss (§2): they miss the 95 % target (`reports/unmet.md`) |
 | load and its bias | deep-triode PMOS, L = 0.5 µm, **gate at VSS** (the bias cell holds the VP track there) | the linearity check |
 | tail current | **X1 = 24 µA at tt**, X2/X4/X8 = 48/96/192 µA; at the other corners the load sets it (it follows the PMOS corner) | at tt within ±10 % of X · 24 µA; at every corner within ±10 % of X times the bias cell's replica tail (the gates follow the bias) |
 | noise margin | **NM ≥ 0.4 · VDD/6** (80 mV typ, 72 mV slow) | NM ≥ 0.2 · VDD/6 (40 / 36 mV): the floor of the stacks; level 1 and the latch meet 0.4, levels 2 and 3 do not (`reports/unmet.md`) |
 | gain | peak small-signal gain > 1 | the target |
 | latch | clock pair carries ≥ 85 % of the tail current in both clock states; in hold, Q never drops below 0.8 · VDD/6 when D moves and is back to ≥ 0.85 · VDD/6 1.05 ns later | the target (hold bench and delay bench) |
 
-The two floors are where this design lands, set while it was sized, so they
-guard against regressions and claim nothing more; the targets they fall
-short of stand in `reports/unmet.md` with the measured values. Why the
+The two floors (75 % swing for the stacks of three, NM 0.2 · VDD/6) are
+where this design lands, set while it was sized, so they guard against
+regressions and claim nothing more; the targets they fall short of stand in
+`reports/unmet.md` with the measured values. Why the
 linearity target and complete switching of stacks exclude each other with
 one PMOS load at 1.2 V is §2 and §7.
 
@@ -136,7 +137,7 @@ while ΔV < Vth (0.49–0.51 V with body effect), and the load's linearity is
 checked directly.
 
 **Tail current and delay.** The delay is ≈ 0.69 · C · ΔV / I (000 §3.1).
-X1 = 24 µA at tt (the load 2 × 0.42/0.5 µm at VDD/6): below the kit
+X1 = 24 µA at tt (the replica's load 2 × 0.42/0.5 µm at VDD/6): below the kit
 mux2_1's 29.5 µA mean at 1 GHz, the issue's current budget, and 20 % more
 than before. R = ΔV/I = 8.3 kΩ (was 15 kΩ). Over the corners the X1 tail
 is 14.6 µA (ss) to 37.7 µA (ff): the current, and so the power and the
@@ -176,8 +177,8 @@ design.
 
 | level | tail | pairs, bottom (next to tail) → top | load |
 |---|---|---|---|
-| 1 (buffer) | 2 × 0.80 / 0.50 | 4 × 0.50 / 0.13 | 2 × 0.42 / 0.50 |
-| 2 (mux2, and2) | 2 × 0.80 / 0.50 | 4 × 0.50 / 0.13; 4 × 0.50 / 0.13 | 2 × 0.33 / 0.50 |
+| 1 (buffer) | 2 × 0.80 / 0.50 | 4 × 0.50 / 0.13 | 2 × 0.40 / 0.50 |
+| 2 (mux2, and2) | 2 × 0.80 / 0.50 | 4 × 0.50 / 0.13; 4 × 0.50 / 0.13 | 2 × 0.32 / 0.50 |
 | 3 (mux4, and3, or3) | 2 × 0.80 / 0.50 | 4 × 0.50; 6 × 0.50; 8 × 0.50 (L 0.13) | 2 × 0.33 / 0.50 |
 | ao21 | 2 × 0.80 / 0.50 | as level 3 | 2 × 0.36 / 0.50 |
 | latch | 2 × 0.80 / 0.50 | clock 4 × 0.50; data 4 × 0.50; hold 12 × 0.50 (L 0.13) | 2 × 0.38 / 0.50 |
@@ -187,10 +188,14 @@ search step within the 0.505 µm the slice holds for an NMOS whose source is
 not on VSS; the tail's 0.80 µm within 0.835 µm; the loads within 0.630 µm.
 `size.py` checks every finger against its class.
 
-* **Loads per level.** The level-1 load sets the current (the bias replica
-  is a level-1 half gate). Deeper stacks lose more to the leakage of their
-  lower off devices, so their loads are narrower: 0.66 µm for levels 2 and
-  3, against 0.84 µm for level 1. The AO21 leaks less into its outputs
+* **Loads per level.** The replica's load (2 × 0.42 / 0.50 µm,
+  `netlist.REPLICA_LOAD`) sets the current: the current at which it drops
+  VDD/6. Each level's load is then sized for that level's swing at this
+  current, since the off devices' leakage comes off the current that
+  reaches the output: 0.80 µm for level 1 (its top off device leaks ~5 % at
+  ss; with the replica's 0.84 µm it swung 93 % at ss), 0.64 µm for level 2,
+  0.66 µm for level 3 (the widest that keeps its ratio at fs below 1.5 with
+  the swing at ff under 115 %). The AO21 leaks less into its outputs
   than the MUX4 (C low routes the bottom pair's off current through the
   dummies into the output that is low anyway), so the level-3 load swung
   it too far for the ratio (1.59–1.67 with the earlier 0.56 µm load); it
@@ -204,22 +209,23 @@ not on VSS; the tail's 0.80 µm within 0.835 µm; the loads within 0.630 µm.
   the delay bench (target 153 mV).
 
 Measured ranges over all drives and five corners (`reports/sizing.md`):
-level 1 swings 93–96 % of VDD/6, level 2 (and AND2) 94–101 %, level 3
-(and AND3) 79–93 %, AO21 78–92 %, the latch 103–105 %; NM ≥ 78.7 mV
-(0.43 · VDD/6) at level 1, ≥ 51 mV (0.28) at level 2, ≥ 42.5 mV (0.24) at
-level 3, ≥ 54 mV (0.30) for the AO21, ≥ 91 mV (0.51) for the latch; gain
-1.10–2.06.
+level 1 swings 98–101 % of VDD/6, level 2 (and AND2) 97–104 %, the latch
+103–105 %, the c2m 101–104 %; level 3 (and AND3) 79–93 % and AO21 78–92 %
+(below the 95 % target, §1); NM ≥ 77.7 mV (0.43 · VDD/6) at level 1,
+≥ 51.5 mV (0.29) at level 2, ≥ 42.5 mV (0.24) at level 3, ≥ 54 mV (0.30)
+for the AO21, ≥ 91 mV (0.51) for the latch; gain 1.10–2.06; load ratio
+≤ 1.46 everywhere.
 
 **Load linearity** (`reports/sizing.md`, "Load linearity"; level-1 X1 load,
 r at VOH / r at VOL, and the worst ratio over every level and drive):
 
 | corner | level-1 X1: r at VOH / r at VOL (kOhm) | ratio level 1 X1 | worst ratio over all levels and drives (where) | result |
 |---|---|---|---|---|
-| ff | 5.31 / 6.80 | 1.28 | 1.33 (level ao21 X2) | pass |
-| fs | 7.47 / 10.15 | 1.36 | 1.43 (level ao21 X2) | pass |
-| sf | 7.00 / 9.26 | 1.32 | 1.38 (level ao21 X4) | pass |
-| ss | 10.85 / 15.07 | 1.39 | 1.46 (level latch X1) | pass |
-| tt | 7.27 / 9.75 | 1.34 | 1.41 (level ao21 X2) | pass |
+| ff | 5.53 / 7.20 | 1.30 | 1.33 (level ao21 X2) | pass |
+| fs | 7.80 / 10.83 | 1.39 | 1.44 (level 2 X1) | pass |
+| sf | 7.30 / 9.85 | 1.35 | 1.39 (level 2 X2) | pass |
+| ss | 11.35 / 16.15 | 1.42 | 1.46 (level 2 X1) | pass |
+| tt | 7.59 / 10.39 | 1.37 | 1.41 (level 2 X2) | pass |
 
 **Pre-layout estimate of the chain targets** (`reports/sizing.md`, last
 section; `size.py estimate`). The targets are measured after extraction;
@@ -235,21 +241,21 @@ fewer and shorter rails; the new devices give 4.6 fF) is estimated at
 
 | wiring per rail | MUX2 X1 A->Z FO4 rise / fall (ps) | MUX2 X1 toggle FO1 (GHz) | MUX2 X1 at 1 GHz: swing held / mean / ripple (uA) | DFF X4 divide-by-two (GHz) |
 |---|---|---|---|---|
-| 4.0 fF | 247 / 156 | 0.65 | 74 % (short) / 24.1 / 2.62 | 1.19 |
-| 8.0 fF | 292 / 182 | 0.50 | 52 % (short) / 24.1 / 2.12 | 1.19 |
+| 4.0 fF | 254 / 159 | 0.71 | 75 % (short) / 24.1 / 2.73 | 1.19 |
+| 8.0 fF | 300 / 185 | 0.55 | 52 % (short) / 24.1 / 2.20 | 1.19 |
 
 What this predicts for the targets of issue 10 (measured after layout by
 `make compare` and `make upset`; the lead replaces the estimates in
 `reports/unmet.md` with those measurements):
 
-* **MUX2 X1 A→Z at fanout 4 ≤ 200 ps: expected to miss.** 247 / 156 ps
-  (rise / fall) at 4 fF, 292 / 182 ps at 8 fF; the worse edge is 25–45 %
+* **MUX2 X1 A→Z at fanout 4 ≤ 200 ps: expected to miss.** 254 / 159 ps
+  (rise / fall) at 4 fF, 300 / 185 ps at 8 fF; the worse edge is 27–50 %
   over. The rise/fall asymmetry is the leakage: with B low the B pair routes
   the select pair's off current into one output all the time. The chain's
   small-signal gain is 1.3–1.5, so its edges stay soft: the delay is about
   one RC (8.3 kΩ × 25–30 fF), not 0.69 RC.
-* **MUX2 X1 toggle ≥ 1.5 GHz at fanout 1: expected to miss** (0.65 GHz at
-  4 fF, 0.50 at 8 fF). Reaching 90 % of the swing takes about 2.3 RC; at
+* **MUX2 X1 toggle ≥ 1.5 GHz at fanout 1: expected to miss** (0.71 GHz at
+  4 fF, 0.55 at 8 fF). Reaching 90 % of the swing takes about 2.3 RC; at
   fanout 1 the output rail carries its own 4.6 fF, one input (~3 fF), the
   next cell's Miller share and the wiring, ~15–20 fF on 8.3 kΩ, so 2.3 RC is
   0.3–0.4 ns against a 0.33 ns half period at 1.5 GHz. The load linearity
@@ -258,8 +264,8 @@ What this predicts for the targets of issue 10 (measured after layout by
   wiring value: the internal rails are dominated by the 12-finger hold
   pairs and the data pair of the next latch, not by the wiring).
 * **Supply ripple ≤ 2.0 µA at 1 GHz at full swing: expected to miss as
-  worded** — the ripple is 2.1–2.6 µA (against 5–8 µA before), but the
-  output does not reach full swing at 1 GHz (74 % at 4 fF).
+  worded** — the ripple is 2.2–2.7 µA (against 5–8 µA before), but the
+  output does not reach full swing at 1 GHz (75 % at 4 fF).
 * **Mean supply ≤ 29.5 µA: expected to be met** (24.1 µA at tt; the tail
   current follows the PMOS corner: 14.6 µA ss, 37.0 µA ff).
 * **Area ≤ 72.6 µm²**: a layout figure (slice helper); the devices are
@@ -281,10 +287,9 @@ ss), so the steer target is 85 %; what matters, the held output, is
 checked directly: when D moves during hold, Q must stay above 0.8 · VDD/6
 and be back at ≥ 0.85 · VDD/6 1.05 ns later (hold bench and delay bench, every
 drive and corner). Measured (`reports/sizing.md`): clock steer
-0.895 (ss) to 0.960, held output 155–220 mV (≥ 0.86 · VDD/6 at ss), D
-swing 103–105 % of VDD/6, NM ≥ 91 mV, load ratio ≤ 1.46 (X1 ss, the
-worst of the library). D→Q 198 ps, CK→Q 248 ps at tt X1; 149 / 184 ps at
-X4. The hold pair is three times the data pair (12 × 0.50 µm): with
+0.895 (ss) to 0.960, held output ≥ 162 mV (0.90 · VDD/6 at ss), D
+swing 103–105 % of VDD/6, NM ≥ 91 mV, load ratio ≤ 1.46. D→Q 195 ps,
+CK→Q 249 ps at tt X1; 147 / 184 ps at X4. The hold pair is three times the data pair (12 × 0.50 µm): with
 8 × 0.50 the X8 latch held only 138 mV at ss.
 
 ## 5. Bias cell `mcml_bias` (spice/mcml_bias.sp)
@@ -307,8 +312,8 @@ limits on the netlist.
   Divider current VDD/45 kΩ = 26.7 µA at 1.2 V. The resistors no longer
   set the current (the first design's R0 did): the swing is still a ratio
   of equal resistors, process- and temperature-independent.
-* **Loop N**: a half-gate replica with the level-1 X1 devices: load MLP
-  (gate VP), on device MSP (gate VDD), off device MFP (gate t83, a low input,
+* **Loop N**: a half-gate replica with the level-1 X1 tail and pair and
+  the replica load MLP (gate VP), on device MSP (gate VDD), off device MFP (gate t83, a low input,
   drain VDD, where a gate's off side sits), tail MTP (gate VN). OTA N moves
   VN until nb = t83, so the load drops VDD/6 at the on-side current, and the
   tail carries that plus the off device's leakage, at the drain voltage a
@@ -334,7 +339,7 @@ Device list (`tech/sizes.json` levels.bias; instance X*NAME* is device
 | MVP | nmos | 1 × 0.50 / 0.13 | holds VP at VSS |
 | MSP, MFP | nmos | level-1 X1 pair, 4 × 0.50 / 0.13 | replica on and off devices |
 | MTP | nmos | X1 tail, 2 × 0.80 / 0.50 | replica tail |
-| MLP | pmos | level-1 X1 load, 2 × 0.42 / 0.50 | replica load |
+| MLP | pmos | replica load, 2 × 0.42 / 0.50 | replica load: sets the tail current |
 | MNT | nmos | 1 × 0.50 / 1.00 | OTA tail (gate VN) |
 | MNS | nmos | 1 × 0.30 / 2.00 | OTA start-up tail (gate t50) |
 | MNA, MNB | nmos | 4 × 0.50 / 0.13 | OTA input pair |
@@ -346,9 +351,9 @@ Device list (`tech/sizes.json` levels.bias; instance X*NAME* is device
 Nets: t83, d2, t50, d4, d5 (divider), nb, xb (replica), sn, dna, dnb, mn
 (OTA). 12 NMOS, 6 PMOS, 6 rppd segments (the first design: 20, 13 and 10).
 
-The replica devices must be the level-1 X1 sizes of `tech/sizes.json`;
-`size.py` passes them as parameters and fails if the subcircuit defaults
-differ.
+The replica's tail and pair must be the level-1 X1 sizes of
+`tech/sizes.json` and its load `netlist.REPLICA_LOAD`; `size.py` passes
+them as parameters and fails if the subcircuit defaults differ.
 
 Measured (`reports/sizing.md`, bias tables; VP is 0 V at every corner):
 
@@ -393,7 +398,7 @@ searches again at every drive (below).
 | MIN (nmos) / MIP (pmos) | 1 × 0.50 / 2 × 0.50, L 0.13 | 2 × 0.50 / 4 × 0.50 | 4 × 0.50 / 8 × 0.50 |
 | MT (tail) | 2 × 0.80 / 0.50 | 4 × 0.80 / 0.50 | 8 × 0.80 / 0.50 |
 | M1P, M1N | 4 × 0.50 / 0.13 | 8 × 0.50 / 0.13 | 16 × 0.50 / 0.13 |
-| MLZ_P, MLZ_N | 2 × 0.42 / 0.50 | 4 × 0.42 / 0.50 | 8 × 0.42 / 0.50 |
+| MLZ_P, MLZ_N | 2 × 0.40 / 0.50 | 4 × 0.40 / 0.50 | 8 × 0.40 / 0.50 |
 
 | device | m2c X1 | X2 | X4 |
 |---|---|---|---|
@@ -463,7 +468,7 @@ Z_P − Z_N between its settled levels, as the Liberty measures one, must
 stay within the Liberty's largest transition, `default_max_transition` of
 `lib/pemsyn_tt.lib` (0.8 ns, the top of its slew axis; `spec.py` reads it
 there). So X4 drives eight MUX2 select inputs, X2 four, X1 two.
-Targets: c2m swing within 75–115 % of VDD/6 (it has no leaking off device),
+Targets: c2m swing within 95–115 % of VDD/6 (it has no leaking off device),
 tail current as the gates' (±10 % of n · 24 µA at tt, ±10 % of n times the
 replica's tail at every corner), the heavy X4 gate's swing ≥ 75 % of VDD/6
 once settled, eye centre (the output half a half-period after the input
@@ -474,32 +479,32 @@ rails, eye centre below 10 % and above 90 % of VDD up to ≥ 1 GHz; both
 searched between 0.50 and 0.80 µm (the ends of the earlier 0.30–1.50 µm
 range no longer switch at every corner with the smaller input swing, and
 1.50 µm exceeds the slice's NMOS finger) and stays 0.65 µm at every drive
-(worst duty-cycle error 1.04 %, 0.97 %, 0.95 % at X1, X2, X4). Every target
+(worst duty-cycle error 0.93 %, 0.88 %, 0.86 % at X1, X2, X4). Every target
 is met at every drive and corner:
 
 | drive | corner | c2m delay std r/f (ps) | c2m heavy r/f (ps) | c2m fan-out transition r/f (ps) | c2m swing (mV) | c2m DCD | c2m I static / 500 MHz (µA) | m2c delay r/f (ps) | m2c DCD | m2c I static / 500 MHz (µA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| X1 | ff | 88 / 80 | 118 / 110 | 137 / 134 | 223.5 | -0.42 % | 38.1 / 39.9 | 200 / 185 | -0.77 % | 93.0 / 109.6 |
-| X1 | fs | 124 / 115 | 164 / 155 | 189 / 186 | 202.5 | -0.45 % | 24.0 / 25.6 | 337 / 316 | -1.04 % | 60.1 / 73.9 |
-| X1 | sf | 116 / 102 | 152 / 138 | 174 / 171 | 204.5 | -0.68 % | 26.2 / 27.7 | 267 / 257 | -0.51 % | 59.0 / 74.0 |
-| X1 | ss | 178 / 159 | 228 / 210 | 261 / 259 | 187.6 | -0.93 % | 15.3 / 16.6 | 456 / 443 | -0.67 % | 35.5 / 48.1 |
-| X1 | tt | 120 / 109 | 158 / 147 | 182 / 180 | 204.9 | -0.57 % | 25.1 / 26.7 | 290 / 277 | -0.66 % | 59.4 / 73.9 |
-| X2 | ff | 86 / 79 | 76 / 68 | 137 / 134 | 223.5 | -0.38 % | 76.2 / 79.4 | 182 / 168 | -0.71 % | 185.9 / 217.2 |
-| X2 | fs | 122 / 114 | 106 / 98 | 189 / 186 | 202.5 | -0.39 % | 48.0 / 50.9 | 304 / 285 | -0.97 % | 120.2 / 146.1 |
-| X2 | sf | 113 / 101 | 99 / 87 | 174 / 171 | 204.6 | -0.59 % | 52.3 / 55.1 | 242 / 233 | -0.44 % | 118.1 / 146.2 |
-| X2 | ss | 174 / 158 | 150 / 134 | 261 / 259 | 187.7 | -0.77 % | 30.5 / 33.0 | 409 / 398 | -0.59 % | 71.1 / 94.6 |
-| X2 | tt | 118 / 108 | 103 / 92 | 182 / 180 | 204.9 | -0.49 % | 50.2 / 53.0 | 263 / 251 | -0.60 % | 118.9 / 146.0 |
-| X4 | ff | 86 / 79 | 56 / 48 | 136 / 134 | 223.6 | -0.35 % | 152.3 / 158.4 | 175 / 162 | -0.69 % | 371.8 / 432.9 |
-| X4 | fs | 121 / 113 | 79 / 70 | 189 / 186 | 202.5 | -0.36 % | 96.0 / 101.4 | 292 / 273 | -0.95 % | 240.5 / 291.0 |
-| X4 | sf | 112 / 101 | 75 / 63 | 174 / 171 | 204.6 | -0.55 % | 104.5 / 109.8 | 232 / 224 | -0.41 % | 236.1 / 290.9 |
-| X4 | ss | 172 / 158 | 114 / 98 | 261 / 259 | 187.7 | -0.71 % | 60.9 / 65.6 | 392 / 381 | -0.57 % | 142.2 / 187.9 |
-| X4 | tt | 117 / 108 | 77 / 67 | 182 / 180 | 204.9 | -0.45 % | 100.3 / 105.6 | 252 / 241 | -0.59 % | 237.8 / 290.7 |
+| X1 | ff | 91 / 82 | 122 / 114 | 143 / 140 | 234.5 | -0.42 % | 38.1 / 39.9 | 197 / 182 | -0.72 % | 91.5 / 108.3 |
+| X1 | fs | 128 / 119 | 170 / 161 | 198 / 195 | 213.3 | -0.45 % | 24.0 / 25.6 | 328 / 309 | -0.93 % | 59.3 / 73.3 |
+| X1 | sf | 119 / 106 | 157 / 144 | 182 / 179 | 215.1 | -0.68 % | 26.2 / 27.7 | 264 / 254 | -0.48 % | 58.1 / 73.2 |
+| X1 | ss | 184 / 166 | 237 / 219 | 275 / 272 | 198.3 | -0.93 % | 15.3 / 16.6 | 447 / 435 | -0.64 % | 35.0 / 47.7 |
+| X1 | tt | 124 / 113 | 164 / 153 | 191 / 188 | 215.6 | -0.56 % | 25.1 / 26.7 | 285 / 273 | -0.62 % | 58.5 / 73.2 |
+| X2 | ff | 89 / 81 | 78 / 70 | 142 / 140 | 234.6 | -0.38 % | 76.2 / 79.4 | 179 / 166 | -0.67 % | 183.1 / 214.7 |
+| X2 | fs | 126 / 118 | 109 / 101 | 198 / 195 | 213.3 | -0.39 % | 48.0 / 50.9 | 296 / 279 | -0.88 % | 118.6 / 144.8 |
+| X2 | sf | 117 / 105 | 101 / 89 | 182 / 179 | 215.1 | -0.59 % | 52.3 / 55.1 | 239 / 231 | -0.41 % | 116.2 / 144.5 |
+| X2 | ss | 180 / 165 | 154 / 138 | 275 / 273 | 198.3 | -0.77 % | 30.5 / 32.9 | 402 / 391 | -0.57 % | 70.0 / 93.7 |
+| X2 | tt | 122 / 112 | 105 / 95 | 191 / 188 | 215.6 | -0.49 % | 50.1 / 53.0 | 259 / 247 | -0.57 % | 117.0 / 144.5 |
+| X4 | ff | 88 / 81 | 57 / 49 | 142 / 140 | 234.6 | -0.36 % | 152.3 / 158.4 | 173 / 160 | -0.64 % | 366.2 / 427.8 |
+| X4 | fs | 125 / 118 | 81 / 72 | 198 / 195 | 213.4 | -0.36 % | 96.0 / 101.4 | 284 / 267 | -0.86 % | 237.3 / 288.4 |
+| X4 | sf | 116 / 105 | 76 / 64 | 181 / 179 | 215.1 | -0.55 % | 104.5 / 109.8 | 230 / 222 | -0.39 % | 232.3 / 287.6 |
+| X4 | ss | 178 / 164 | 116 / 101 | 275 / 273 | 198.4 | -0.71 % | 60.9 / 65.6 | 385 / 374 | -0.55 % | 140.0 / 186.2 |
+| X4 | tt | 121 / 112 | 79 / 68 | 190 / 188 | 215.7 | -0.45 % | 100.2 / 105.6 | 248 / 237 | -0.55 % | 234.1 / 287.5 |
 
-(DCD = duty(out) − duty(in), in % of the period.) c2m toggle rates 1000 / 714 MHz,
-m2c M1000 / 714 MHz (the top of the bench's list). The X4 c2m drives eight MUX2 X1
+(DCD = duty(out) − duty(in), in % of the period.) c2m toggle rates 1000 / 1429 / 714 MHz,
+m2c M1000 / 1429 / 714 MHz (the top of the bench's list). The X4 c2m drives eight MUX2 X1
 select inputs and 20 fF a line within the Liberty's 0.8 ns at every corner
 (the fan-out column), so a select bus still wants the X4. The m2c's tail
-current is 14.0–143.3 µA over the drives and corners (it follows the PMOS corner
+current is 14.0–143.1 µA over the drives and corners (it follows the PMOS corner
 like the gates').
 
 ## 7. Open items
@@ -534,8 +539,8 @@ like the gates').
 
 `make -C spice test` verifies every level at every drive at the check
 corners (load linearity included), the bias cell and every drive of both
-converters: 1 min 14 s with three jobs on the shared machine for the
-present table (216 s CPU). The rest of this section is the earlier bench
+converters: 1 min 14 s to 1 min 26 s with three jobs on the shared machine
+for the present table (about 220 s CPU). The rest of this section is the earlier bench
 optimisation, measured on the first design's table. Where the time
 went before (546 s of ngspice CPU in 66 decks, one thread a deck): each gate
 deck held the DC sweeps and the delay bench in one netlist, so every point
