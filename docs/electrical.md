@@ -54,7 +54,7 @@ near saturation, 20 µA, is in the history of this file).
 | swing ΔV (single-ended, = VOH − VOL; differential ±ΔV) | **VDD/6**: 200 mV at 1.2 V, 180 mV slow, 220 mV fast, held by the bias cell's replica; complete switching: every output ≥ **95 %** of it | 95 %–115 % of VDD/6 at levels 1 and 2, the latch and the c2m; the stacks of three (MUX4, AND3, OR3, AO21) only from **75 %**, the floor they reach at ss (§2): they miss the 95 % target (`reports/unmet.md`) |
 | load and its bias | deep-triode PMOS, L = 0.5 µm, **gate at VSS** (the bias cell holds the VP track there) | the linearity check |
 | tail current | **X1 = 24 µA at tt**, X2/X4/X8 = 48/96/192 µA; at the other corners the load sets it (it follows the PMOS corner) | at tt within ±10 % of X · 24 µA; at every corner within ±10 % of X times the bias cell's replica tail (the gates follow the bias) |
-| noise margin | **NM ≥ 0.4 · VDD/6** (80 mV typ, 72 mV slow) | NM ≥ 0.2 · VDD/6 (40 / 36 mV): the floor of the stacks; level 1 and the latch meet 0.4, levels 2 and 3 do not (`reports/unmet.md`) |
+| noise margin | **NM ≥ 0.4 · VDD/6** (80 mV typ, 72 mV slow), kept from the first design as a fraction of the swing | NM ≥ 0.2 · VDD/6 (40 / 36 mV): the floor of the stacks; level 1 and the latch meet 0.4, levels 2 and 3 do not (`reports/unmet.md`) |
 | gain | peak small-signal gain > 1 | the target |
 | latch | clock pair carries ≥ 85 % of the tail current in both clock states; in hold, Q never drops below 0.8 · VDD/6 when D moves and is back to ≥ 0.85 · VDD/6 1.05 ns later | the target (hold bench and delay bench) |
 
@@ -104,11 +104,15 @@ Any VP above VSS lowers the overdrive and raises the ratio (at L = 0.5 µm,
 VDD/6: 1.42 at ss with VP = 0, 1.55 with VP = 0.1 V). So the 1.5× target
 fixes both the swing and the bias: **ΔV = VDD/6 and VP = VSS**, L = 0.5 µm
 (0.3 µm leaves 1.46 at ss; 1.0 µm costs twice the gate area for 0.02).
-A regulated VP cannot hold the ratio: a constant current (resistor
-reference, as before) needs the load's current at ΔV to be the same at every
-corner, but at fixed VP that current spreads 2.6× from ss to ff (8.4 to
-21.6 µA for 0.5/0.5 µm), so the VP that gives the current at ff leaves the
-load near saturation there. A symmetric (Maneatis) load does not help at
+At L = 0.5 µm, VDD/6 and VP = 0 the five corners give tt 1.36, ss 1.42,
+ff 1.29, sf 1.34, fs 1.38. A replica loop on VP (the first design's) cannot
+hold the ratio: it keeps the current constant (resistor reference), so the
+load's current at ΔV must be the same at every corner, but at fixed VP that
+current spreads 2.6× from ss to ff (8.4 to 21.6 µA for 0.5/0.5 µm). A load
+sized to give the current at ss with VP = 0 would need VP ≈ 0.47 V at ff,
+where its ratio is about 2.2. The cost of VP at VSS is the other way round:
+the current follows the PMOS corner (X1 14.6 µA at ss, 37.7 µA at ff, §2
+below), as a CMOS gate's drive does. A symmetric (Maneatis) load does not help at
 this swing: its diode stays below threshold for Vsd < |Vtp| ≈ 0.4 V (a
 1–8 µm diode beside the load moved the ratio at VDD/4 from 1.70 to at best
 1.50 at tt and 1.69 at fs). With the gate at VSS the bias regulates the
