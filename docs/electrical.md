@@ -198,8 +198,8 @@ not on VSS; the tail's 0.80 µm within 0.835 µm; the loads within 0.630 µm.
   current, since the off devices' leakage comes off the current that
   reaches the output: 0.80 µm for level 1 (its top off device leaks ~5 % at
   ss; with the replica's 0.84 µm it swung 93 % at ss), 0.64 µm for level 2,
-  0.66 µm for level 3 (the widest that keeps its ratio at fs below 1.5 with
-  the swing at ff under 115 %). The AO21 leaks less into its outputs
+  0.66 µm for level 3 (a 0.60 µm load swung 115 % at ff and reached a ratio
+  of 1.51 at fs; a wider one lowers its 80 % swing at ss further). The AO21 leaks less into its outputs
   than the MUX4 (C low routes the bottom pair's off current through the
   dummies into the output that is low anyway), so the level-3 load swung
   it too far for the ratio (1.59–1.67 with the earlier 0.56 µm load); it
@@ -271,10 +271,10 @@ What this predicts for the targets of issue 10 (measured after layout by
   worded** — the ripple is 2.2–2.7 µA (against 5–8 µA before), but the
   output does not reach full swing at 1 GHz (75 % at 4 fF).
 * **Mean supply ≤ 29.5 µA: expected to be met** (24.1 µA at tt; the tail
-  current follows the PMOS corner: 14.6 µA ss, 37.0 µA ff).
+  current follows the PMOS corner: 14.6 µA ss, 37.7 µA ff).
 * **Area ≤ 72.6 µm²**: a layout figure (slice helper); the devices are
   smaller than before (MUX2 X1 gate area of the pairs 1.56 µm² against
-  2.08, tail 0.8 µm² against 4 µm²), the loads larger (0.66 µm² against
+  2.08, tail 0.8 µm² against 4 µm²), the loads larger (0.64 µm² against
   0.18, for the linearity).
 * **DFF X4 critical charge ≥ 10.1 fC: expected to be met, not measured.**
   Q_crit ≈ C_rail · ΔV + I_tail · t_strike: the swing falls from 0.30 to
