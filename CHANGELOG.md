@@ -5,6 +5,19 @@ cut only while `reports/unmet.md` lists no figure (`make release-check`).
 
 ## Unreleased
 
+- Electrical redesign (issue 10, `docs/electrical.md`): swing VDD/6
+  (200 mV) with deep-triode PMOS loads (L 0.5 µm) whose gates the bias cell
+  holds at VSS, so the load's resistance at the low level stays within 1.5×
+  of that at the high level at every corner (worst 1.46; was 4.8×);
+  `make -C spice test` asserts it. X1 tail 24 µA at tt, set by the bias
+  cell's replica (one loop on VN; six-segment divider), following the PMOS
+  corner (14.6-37.7 µA). Every finger within the slice's class limits
+  (pairs 0.50 µm, tails 0.80 µm, loads <= 0.42 µm); each level's load sized
+  for its swing; the AO21 has its own table entry. Stacks of three miss
+  complete switching (79-80 % of the swing at ss) and NM >= 0.4 swing:
+  `reports/unmet.md`. `size.py estimate`: a pre-layout estimate of the
+  chain targets in `reports/sizing.md`. All CDL edited by hand.
+
 - Maximum toggle rate (datasheets, Liberty data): 90 % of the swing in
   every period of the run (every edge but the first), where only the last
   four edges counted (the DFF X4 at tt reaches 0.899 of the swing in its
