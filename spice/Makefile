@@ -8,6 +8,9 @@
 #   make blocks     as 'all', but keep the gate levels of tech/sizes.json
 #                   (verified at every corner, not searched again); sizes the
 #                   bias cell and the converters
+#   make estimate   pre-layout estimate of the chain targets of issue 10 at tt
+#                   (MUX2 X1 fanout-4 delay, toggle rate, ripple; DFF X4
+#                   divide-by-two) into build/spice/estimate.md; a benchmark
 #   make check-bad  a missing model file, process view or netlist, or a
 #                   non-converging deck stops with a message naming the file,
 #                   or deck and corner, and writes no table
@@ -22,7 +25,7 @@ TECH ?= $(abspath ../build/tech.json)
 JOBS ?= $(shell nproc)
 SIZE := $(PYTHON) size.py --tech $(TECH) --jobs $(JOBS)
 
-.PHONY: test all blocks check-bad unit
+.PHONY: test all blocks estimate check-bad unit
 test:
 	$(SIZE) test
 
@@ -31,6 +34,9 @@ all:
 
 blocks:
 	$(SIZE) all --keep-levels
+
+estimate:
+	$(SIZE) estimate
 
 check-bad:
 	TECH=$(TECH) $(PYTHON) -m unittest -v test_size

@@ -13,7 +13,7 @@ was written this way, §3), `make -C spice test` to re-verify every row of
 the table, the load linearity, the bias cell and every drive of the
 converters at the check corners (§8), `make -C spice check-bad` for the
 bad-input tests and `make -C spice unit` for the unit tests of the
-measurement arithmetic. `python3 spice/size.py estimate` runs only the
+measurement arithmetic. `make -C spice estimate` runs only the
 pre-layout estimate of §3.
 
 The benches take the process facts from the process view `pemsyn tech`
