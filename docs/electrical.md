@@ -294,7 +294,11 @@ drive and corner). Measured (`reports/sizing.md`): clock steer
 0.895 (ss) to 0.960, held output ≥ 162 mV (0.90 · VDD/6 at ss), D
 swing 103–105 % of VDD/6, NM ≥ 91 mV, load ratio ≤ 1.46. D→Q 195 ps,
 CK→Q 249 ps at tt X1; 147 / 184 ps at X4. The hold pair is three times the data pair (12 × 0.50 µm): with
-8 × 0.50 the X8 latch held only 138 mV at ss.
+8 × 0.50 the X8 latch held only 138 mV at ss. In hold with D opposing Q
+the data pair's share (the clock pair's off current, 10.5 % at ss) pulls
+against the hold pair, so Q holds 90 % of VDD/6 at ss: short of complete
+switching (`reports/unmet.md`; a 6-finger clock pair gave 94 %, a 16-finger
+hold pair 84–93 %, a narrower load crosses the 1.5 ratio at ss).
 
 ## 5. Bias cell `mcml_bias` (spice/mcml_bias.sp)
 

@@ -18,5 +18,5 @@ target met.
 | Generation of the whole library, one core | < 2 s | 3.01 s | `reports/bench.md` | placement slides and routing of the level-3 X8 cells |
 | CI (`make -j2 test`) on 2 cores | ≤ 60 min | 164 min | issue "CI that proves everything" (before the batched checks) | 51 separate kit DRC and LVS runs, abutment-array DRC |
 | Output transition of every cell at its smallest load, nominal 150 ps input, tt | ≤ 0.8 ns (the Liberty's maximum transition) | MUX4 X1 1.43 ns, X2 1.09, X4 1.04, X8 1.10; AND3 X1 0.87; OR3 X1 0.81 (ss: MUX4 X1 1.44, AND3 X1 0.91, OR3 X1 0.83) | `char/data` (`make char-all`); these pins get the smallest table load as `max_capacitance` | level-3 stacks: the output's own capacitance (dummies, wide pairs) on a 15 kΩ load; MUX4's select pairs at level 1 |
-| MCML outputs switch completely: every gate output ≥ 95 % of VDD/6 at every corner (docs/electrical.md §1) | ≥ 95 % | stacks of three (schematic, `make -C spice blocks`): MUX4, AND3, OR3 79–80 % at ss, 90 % at tt; AO21 78 % at ss, 86 % at tt (levels 1 and 2, the latch and the c2m meet it: 97–105 %) | `reports/sizing.md` (size.py holds the stacks of three to a 75 % floor) | the load-linearity target (issue 10) allows at most VDD/6 with one PMOS load at 1.2 V; at VDD/6 the off devices of a stack sit ~30 mV under threshold and leak 10–20 % of the tail at 125 °C (docs/electrical.md §2, §7) |
+| MCML outputs switch completely: every gate output ≥ 95 % of VDD/6 at every corner (docs/electrical.md §1) | ≥ 95 % | stacks of three (schematic, `make -C spice blocks`): MUX4, AND3, OR3 79–80 % at ss, 90 % at tt; AO21 78 % at ss, 86 % at tt; the latch in hold (D opposing Q) 90 % at ss (levels 1 and 2, the latch while transparent and the c2m meet it: 97–105 %). Model check on main's layout with these sizes (extracted, `char/checks.py`): mcml_mux4_x1 tt 90.4 %, mcml_ao21_x1 tt 85.5 %, mcml_dff_x4 ss 89.3 % fail; mcml_mux2_x1 tt 103 % and ss 97.6 %, mcml_buf_x1 ss 98 % pass | `reports/sizing.md` (size.py holds the stacks of three to a 75 % floor) | the load-linearity target (issue 10) allows at most VDD/6 with one PMOS load at 1.2 V; at VDD/6 the off devices of a stack sit ~30 mV under threshold and leak 10–20 % of the tail at 125 °C (docs/electrical.md §2, §7) |
 | Noise margin ≥ 0.4 · VDD/6 at every input, level and corner (docs/electrical.md §1) | ≥ 80 mV tt, 72 mV ss | ss: level 2 A 52 mV (0.29), AND2 52 mV, level 3 D3 44 mV (0.24), AND3 43 mV, AO21 54 mV; level 1 and the latch meet it | `reports/sizing.md` (size.py checks a 0.2 · VDD/6 floor) | the same leakage: the low side of a stack loses swing, and the gain of a 200 mV pair in moderate inversion is 1.1–1.7 |
