@@ -8,13 +8,13 @@
 * holds the VP track at VSS.  The swing is then set by the tail current,
 * which loop N sets through VN.
 *
-* Six equal rppd segments RD1..RD6 (0.5 x 14.5 um, 7.5 kOhm): t83 =
-*   (5/6) VDD, the output-low reference (swing = VDD/6 as a resistor ratio),
+* Eight equal rppd segments RD1..RD8 (0.5 x 14.5 um, 7.5 kOhm): t75 =
+*   (3/4) VDD, the output-low reference (swing = VDD/4 as a resistor ratio),
 *   and t50 = VDD/2 (start-up bias of the OTA tail).
 * Loop N: half-gate replica, tail MTP (gate VN), on device MSP (gate VDD)
-*   into the gate load MLP (gate VP), off device MFP (gate t83, a low input)
-*   into VDD, as in a gate.  OTA N moves VN until nb = t83: the load drops
-*   VDD/6 at the on-side current, and the tail carries that plus the
+*   into the gate load MLP (gate VP), off device MFP (gate t75, a low input)
+*   into VDD, as in a gate.  OTA N moves VN until nb = t75: the load drops
+*   VDD/4 at the on-side current, and the tail carries that plus the
 *   leakage of the off device.
 * OTA N: symmetrical (NMOS pair, PMOS mirrors, NMOS mirror) so that VN
 *   reaches close to the rails; single stage, dominant pole at the output,
@@ -27,24 +27,26 @@
 * (MSP, MFP) and the replica load (MLP, netlist.REPLICA_LOAD); size.py
 * passes them and checks that these defaults equal them.
 .subckt mcml_bias VDD VSS VN VP
-+ wt=0.8u nt=2 lt=0.5u w1=0.5u n1=4 l1=0.13u wl=0.42u nl=2 ll=0.5u
-XRD1 VDD t83 VSS rppd w=0.5u l=14.5u
-XRD2 t83 d2 VSS rppd w=0.5u l=14.5u
-XRD3 d2 t50 VSS rppd w=0.5u l=14.5u
-XRD4 t50 d4 VSS rppd w=0.5u l=14.5u
-XRD5 d4 d5 VSS rppd w=0.5u l=14.5u
-XRD6 d5 VSS VSS rppd w=0.5u l=14.5u
++ wt=0.8u nt=2 lt=0.5u w1=0.5u n1=4 l1=0.13u wl=0.44u nl=2 ll=0.75u
+XRD1 VDD d1 VSS rppd w=0.5u l=14.5u
+XRD2 d1 t75 VSS rppd w=0.5u l=14.5u
+XRD3 t75 d3 VSS rppd w=0.5u l=14.5u
+XRD4 d3 t50 VSS rppd w=0.5u l=14.5u
+XRD5 t50 d5 VSS rppd w=0.5u l=14.5u
+XRD6 d5 d6 VSS rppd w=0.5u l=14.5u
+XRD7 d6 d7 VSS rppd w=0.5u l=14.5u
+XRD8 d7 VSS VSS rppd w=0.5u l=14.5u
 * VP held at VSS
 XMVP VP VDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * loop N: replica half gate
 XMLP nb VP VDD VDD sg13_lv_pmos w={wl*nl} l={ll} ng={nl}
 XMSP nb VDD xb VSS sg13_lv_nmos w={w1*n1} l={l1} ng={n1}
-XMFP VDD t83 xb VSS sg13_lv_nmos w={w1*n1} l={l1} ng={n1}
+XMFP VDD t75 xb VSS sg13_lv_nmos w={w1*n1} l={l1} ng={n1}
 XMTP xb VN VSS VSS sg13_lv_nmos w={wt*nt} l={lt} ng={nt}
 * OTA N
 XMNT sn VN VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1
 XMNS sn t50 VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1
-XMNA dna t83 sn VSS sg13_lv_nmos w=2u l=0.13u ng=4
+XMNA dna t75 sn VSS sg13_lv_nmos w=2u l=0.13u ng=4
 XMNB dnb nb sn VSS sg13_lv_nmos w=2u l=0.13u ng=4
 XMNC dna dna VDD VDD sg13_lv_pmos w=1u l=1u ng=2
 XMND dnb dnb VDD VDD sg13_lv_pmos w=1u l=1u ng=2

@@ -11,8 +11,8 @@ XMIP AN A VDD VDD sg13_lv_pmos w=1u l=0.13u ng=2
 XMT S VN VSS VSS sg13_lv_nmos w=1.6u l=0.5u ng=2
 XM1P Z_N A S VSS sg13_lv_nmos w=2u l=0.13u ng=4
 XM1N Z_P AN S VSS sg13_lv_nmos w=2u l=0.13u ng=4
-XMLZ_P Z_P VP VDD VDD sg13_lv_pmos w=0.8u l=0.5u ng=2
-XMLZ_N Z_N VP VDD VDD sg13_lv_pmos w=0.8u l=0.5u ng=2
+XMLZ_P Z_P VP VDD VDD sg13_lv_pmos w=0.870u l=0.75u ng=2
+XMLZ_N Z_N VP VDD VDD sg13_lv_pmos w=0.870u l=0.75u ng=2
 .ends mcml_c2m_x1
 
 * mcml_m2c_x1: MCML pair A (library levels) to full-swing CMOS Z.
@@ -47,8 +47,8 @@ XMIP AN A VDD VDD sg13_lv_pmos w=2u l=0.13u ng=4
 XMT S VN VSS VSS sg13_lv_nmos w=3.2u l=0.5u ng=4
 XM1P Z_N A S VSS sg13_lv_nmos w=4u l=0.13u ng=8
 XM1N Z_P AN S VSS sg13_lv_nmos w=4u l=0.13u ng=8
-XMLZ_P Z_P VP VDD VDD sg13_lv_pmos w=1.6u l=0.5u ng=4
-XMLZ_N Z_N VP VDD VDD sg13_lv_pmos w=1.6u l=0.5u ng=4
+XMLZ_P Z_P VP VDD VDD sg13_lv_pmos w=1.740u l=0.75u ng=4
+XMLZ_N Z_N VP VDD VDD sg13_lv_pmos w=1.740u l=0.75u ng=4
 .ends mcml_c2m_x2
 
 .subckt mcml_c2m_x4 A Z_P Z_N VDD VSS VN VP
@@ -57,8 +57,8 @@ XMIP AN A VDD VDD sg13_lv_pmos w=4u l=0.13u ng=8
 XMT S VN VSS VSS sg13_lv_nmos w=6.4u l=0.5u ng=8
 XM1P Z_N A S VSS sg13_lv_nmos w=8u l=0.13u ng=16
 XM1N Z_P AN S VSS sg13_lv_nmos w=8u l=0.13u ng=16
-XMLZ_P Z_P VP VDD VDD sg13_lv_pmos w=3.2u l=0.5u ng=8
-XMLZ_N Z_N VP VDD VDD sg13_lv_pmos w=3.2u l=0.5u ng=8
+XMLZ_P Z_P VP VDD VDD sg13_lv_pmos w=3.480u l=0.75u ng=8
+XMLZ_N Z_N VP VDD VDD sg13_lv_pmos w=3.480u l=0.75u ng=8
 .ends mcml_c2m_x4
 
 * mcml_m2c_x2, mcml_m2c_x4: mcml_m2c_x1 with every finger count times the

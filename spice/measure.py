@@ -85,11 +85,6 @@ def gate_metrics(level, x, corner, vdd_nom, r):
     return m
 
 
-def swing_floor(level):
-    """The smallest swing a level must reach, as a fraction of VDD/6."""
-    return spec.SWING_MIN_STACK3 if level in spec.STACK3 else spec.SWING_MIN
-
-
 def gate_failures(level, m, tran):
     """Every target this gate misses at this drive and corner, as text."""
     bad = []
@@ -102,7 +97,7 @@ def gate_failures(level, m, tran):
         if x is None:
             bad.append("%s: transfer curve has no unity-gain points" % pin)
             continue
-        lo = swing_floor(level)
+        lo = spec.SWING_MIN
         if not lo <= x["swing"] / swt <= 1 + spec.SWING_TOL:
             bad.append("%s: swing %.1f mV outside %.0f-%.0f %% of %.1f mV" %
                        (pin, x["swing"] * 1e3, lo * 100, (1 + spec.SWING_TOL) * 100, swt * 1e3))
@@ -193,9 +188,9 @@ def conv_metrics(kind, x, corner, vdd_nom, r, fanout=None, slew_max=None):
     if kind == "c2m":
         name = "c1"
         m["swing"] = None if None in (r["d_hi"], r["d_lo"]) else min(r["d_hi"], -r["d_lo"])
-        if m["swing"] is None or not swing_floor("1") <= m["swing"] / sw <= 1 + spec.SWING_TOL:
+        if m["swing"] is None or not spec.SWING_MIN <= m["swing"] / sw <= 1 + spec.SWING_TOL:
             bad.append("swing %s mV outside %.0f-%.0f %% of %.1f mV" %
-                       (fmt(m["swing"], 1e3, "%.1f"), swing_floor("1") * 100,
+                       (fmt(m["swing"], 1e3, "%.1f"), spec.SWING_MIN * 100,
                         (1 + spec.SWING_TOL) * 100, sw * 1e3))
 
         def ok(h):
@@ -208,9 +203,9 @@ def conv_metrics(kind, x, corner, vdd_nom, r, fanout=None, slew_max=None):
         # the converter drives an X4 input slowly, but the X4 gate must
         # reach its full swing once settled
         m["heavy"] = None if None in (r["o3_hi"], r["o3_lo"]) else min(r["o3_hi"], -r["o3_lo"])
-        if m["heavy"] is None or m["heavy"] < swing_floor("3") * sw:
+        if m["heavy"] is None or m["heavy"] < spec.SWING_MIN * sw:
             bad.append("X4 level-3 gate swing %s mV < %.1f mV" %
-                       (fmt(m["heavy"], 1e3, "%.1f"), swing_floor("3") * sw * 1e3))
+                       (fmt(m["heavy"], 1e3, "%.1f"), spec.SWING_MIN * sw * 1e3))
         m["tr3"], m["tf3"] = r["c3_tr"], r["c3_tf"]
         m["i_static"], m["i_fast"] = r["i_slow"], r["i_fast"]
         if fanout is not None:

@@ -22,9 +22,9 @@ BLOCKS = {"bias": ("mcml_bias.sp", "mcml_bias"),
 # segments of one width up to a body length, and their number in a cell.
 L_MAX, RES_W, RES_L_MAX, RES_MAX = 2.0, 0.5, 20.0, 12
 # The bias replica's load.  It sets the tail current (the current at which
-# it drops VDD/6); every gate level's load is then sized for that level's
+# it drops VDD/4); every gate level's load is then sized for that level's
 # swing at this current, the level-1 load too (docs/electrical.md section 3).
-REPLICA_LOAD = {"wf": 0.42, "nf": 2, "l": 0.5}
+REPLICA_LOAD = {"wf": 0.44, "nf": 2, "l": 0.75}
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 

@@ -9,26 +9,27 @@ import re
 # The swing and the X1 tail current are stated at the supply of this corner.
 NOMINAL = "tt"
 
-SWING_RATIO = 1 / 6     # single-ended swing = VDD/6, held by mcml_bias
+SWING_RATIO = 0.25      # single-ended swing = VDD/4, held by mcml_bias
 ITAIL_X1 = 24e-6        # X1 tail current at the nominal corner; set by the load at the
                         # other corners (VP at VSS), so it follows the PMOS corner
 ITAIL_TOL = 0.10        # nominal corner: measured tail current within +-10 % of X * 24 uA
 MIRROR_TOL = 0.10       # every corner: a gate's tail within +-10 % of X * the bias cell's
                         # replica tail (the gates follow the bias)
-SWING_TOL = 0.15        # measured swing at most 15 % above VDD/6 ...
-SWING_MIN = 0.95        # ... and at least 95 % of it: complete switching
-# Stacks of three pairs do not switch completely at VDD/6 (the swing the
-# load's linearity allows): their off devices leak 10-20 % of the tail at
-# 125 C.  They are held to this floor instead, and the gap stands in
-# reports/unmet.md (docs/electrical.md sections 1, 2 and 7).
-SWING_MIN_STACK3 = 0.75
-STACK3 = ("3", "and3", "ao21")
-NM_FRAC = 0.20          # noise margin >= 0.2 * VDD/6
+SWING_TOL = 0.05        # measured swing within +-5 % of VDD/4 at every level, drive and
+SWING_MIN = 1 - SWING_TOL   # corner; the -5 % bound is the complete-switching check
+NM_FRAC = 0.40          # noise margin >= 0.4 * VDD/4
 GAIN_MIN = 1.0          # small-signal gain above unity: the chain restores levels
-LOAD_RATIO = 1.5        # load resistance at VOL within 1.5x of that at VOH (issue 10)
-STEER_MIN = 0.85        # latch clock pair carries >= 85 % of the tail current
-HOLD_FRAC = 0.85        # latch output back to >= 85 % of VDD/6 1.05 ns after D moves in hold,
-                        # never dips below (1 - NM_FRAC) * VDD/6 when D moves
+# Load linearity.  Issue 10 asks for r(VOL)/r(VOH) <= 1.5; with one PMOS load
+# at 1.2 V that caps the swing at VDD/6, where stacks of three do not switch
+# completely, so that target stands in reports/unmet.md.  What the design
+# states for itself (docs/electrical.md section 1): the load stays in the
+# lower half of its triode region, Vsd <= Vov/2, i.e. r(VOL)/r(VOH) <= 2 at
+# every corner (square law); a load biased near saturation, as in the first
+# design (4.8x), or a VP lifted off VSS fails it.
+LOAD_RATIO = 2.0
+STEER_MIN = 0.98        # latch clock pair carries >= 98 % of the tail current
+HOLD_FRAC = 0.95        # latch output back to >= 95 % of VDD/4 1.05 ns after D moves in hold,
+                        # never dips below (1 - NM_FRAC) * VDD/4 when D moves
 
 # Bias cell
 PM_MIN = 45.0           # phase margin of the bias loop, degrees
@@ -37,7 +38,7 @@ BIAS_SETTLE = 0.002     # V: replica output within this of its operating point a
 
 # Converters
 DCD_MAX = 0.05          # |duty(out) - duty(in)| at 500 MHz
-TOGGLE_FRAC = 0.90      # m2c eye centre: 10/90 % of VDD (c2m: beyond (1 - NM_FRAC) * VDD/6,
+TOGGLE_FRAC = 0.90      # m2c eye centre: 10/90 % of VDD (c2m: beyond (1 - NM_FRAC) * VDD/4,
                         # an input level the library's noise margin restores)
 RAIL_FRAC = 0.05        # m2c settled output within 5 % of VDD of the rails
 C2M_TOGGLE = 500e6      # toggle targets: c2m into its standard load,

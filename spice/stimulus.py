@@ -319,7 +319,7 @@ def bias_deck(l1, corner, res="res_typ"):
     out += "XB vdd 0 vn vp mcml_bias %s\n" % bias_params(l1)
     ctl = CONTROL + ["op"]
     for n, e in (("vn", "v(vn)"), ("vp", "v(vp)"), ("ivdd", "-i(VDD)"),
-                 ("nb", "v(xb.nb)"), ("t83", "v(xb.t83)")):
+                 ("nb", "v(xb.nb)"), ("t75", "v(xb.t75)")):
         ctl += ["let r = %s" % e, 'echo "RES op_%s $&r"' % n]
     ctl += ["let r = @n.xb.xmtp.nsg13_lv_nmos[ids]", 'echo "RES op_irep $&r"',
             "tran 2n 5u"]
@@ -543,6 +543,10 @@ def m2c_deck(corner, x, sizes, sub, extra="", fast=CONV_FAST):
     out += "VDDM vddm 0 %g\n" % vdd
     out += "Xm ap an z vddm 0 vn vp %s\nXld zo z vdd 0 %s\nCw z 0 %g\n" % (
         sub, cmos_driver(x), x * C_CMOS)
+    # A start for the bias loop's operating point (VN is 0.47-0.54 V at every
+    # corner): without it gmin stepping failed in this deck for one MNM width
+    # at tt and sf; a hint, it does not change the solution.
+    out += ".nodeset v(vn)=0.5\n"
     ctl = CONTROL + ["op",
            "let r = @n.xm.xmt.nsg13_lv_nmos[ids]", 'echo "RES itail $&r"',
            "let r = @n.xb.xmtp.nsg13_lv_nmos[ids]", 'echo "RES irep $&r"',

@@ -15,12 +15,12 @@ SS = Corner("ss", "mos_ss", 125.0, 1.08)
 
 
 def gate_raw(**over):
-    """Raw results of a passing level-1 X1 gate at tt: swing 200 mV, unity
-    gain at +-0.12 V, so NM = 0.2 - 0.12 = 80 mV; tail current 24 uA, the
-    bias cell's replica tail the same; loads of 8 and 10 kOhm."""
-    r = {"op_itail": 24e-6, "op_irep": 24e-6, "op_xl1_gds": 1 / 8e3, "op_xl2_gds": 1 / 10e3,
-         "a_gain": 1.4, "a_vhi": 0.200, "a_vlo": -0.202,
-         "a_vun": -0.120, "a_vup": 0.120, "a_tr": 120e-12, "a_tf": 130e-12}
+    """Raw results of a passing level-1 X1 gate at tt: swing 300 mV, unity
+    gain at +-0.17 V, so NM = 0.3 - 0.17 = 130 mV; tail current 24 uA, the
+    bias cell's replica tail the same; loads of 12 and 15 kOhm."""
+    r = {"op_itail": 24e-6, "op_irep": 24e-6, "op_xl1_gds": 1 / 12e3, "op_xl2_gds": 1 / 15e3,
+         "a_gain": 1.4, "a_vhi": 0.300, "a_vlo": -0.302,
+         "a_vun": -0.170, "a_vup": 0.170, "a_tr": 120e-12, "a_tf": 130e-12}
     r.update(over)
     return r
 
@@ -40,37 +40,36 @@ class Gate(unittest.TestCase):
     def test_swing_nm_gain(self):
         m, bad = self.metrics(gate_raw())
         a = m["inputs"]["A"]
-        self.assertAlmostEqual(a["swing"], 0.200)          # the smaller of the two levels
-        self.assertAlmostEqual(a["nm"], 0.080)             # min(0.200-0.120, 0.202-0.120)
-        self.assertAlmostEqual(m["load_ratio"], 1.25)      # 10 kOhm at VOL over 8 at VOH
+        self.assertAlmostEqual(a["swing"], 0.300)          # the smaller of the two levels
+        self.assertAlmostEqual(a["nm"], 0.130)             # min(0.300-0.170, 0.302-0.170)
+        self.assertAlmostEqual(m["load_ratio"], 1.25)      # 15 kOhm at VOL over 12 at VOH
         self.assertEqual(bad, [])
 
     def test_nm_is_the_worse_side(self):
-        m, _ = self.metrics(gate_raw(a_vun=-0.135))
-        self.assertAlmostEqual(m["inputs"]["A"]["nm"], 0.067)
+        m, _ = self.metrics(gate_raw(a_vun=-0.185))
+        self.assertAlmostEqual(m["inputs"]["A"]["nm"], 0.117)
 
-    def test_nm_target_is_a_fraction_of_vdd6(self):
-        # 0.2 * 200 mV = 40 mV: 39 mV misses
-        _, bad = self.metrics(gate_raw(a_vup=0.161, a_vun=-0.163))
-        self.assertTrue(any("NM 39.0 mV < 40.0 mV" in b for b in bad), bad)
+    def test_nm_target_is_a_fraction_of_the_swing(self):
+        # 0.4 * 300 mV = 120 mV: 119 mV misses
+        _, bad = self.metrics(gate_raw(a_vup=0.181, a_vun=-0.183))
+        self.assertTrue(any("NM 119.0 mV < 120.0 mV" in b for b in bad), bad)
 
     def test_swing_window(self):
-        _, bad = self.metrics(gate_raw(a_vhi=0.191, a_vlo=-0.191, a_vup=0.11, a_vun=-0.11))
-        self.assertEqual(bad, [])                          # 95.5 %
-        _, bad = self.metrics(gate_raw(a_vhi=0.189, a_vlo=-0.2, a_vup=0.1, a_vun=-0.1))
-        self.assertTrue(any("swing 189.0 mV outside 95-115 %" in b for b in bad), bad)
-        _, bad = self.metrics(gate_raw(a_vhi=0.231, a_vlo=-0.232))
-        self.assertTrue(any("swing 231.0 mV outside" in b for b in bad), bad)
-
-    def test_stacks_of_three_have_their_own_floor(self):
-        self.assertEqual(measure.swing_floor("1"), 0.95)
-        self.assertEqual(measure.swing_floor("latch"), 0.95)
-        self.assertEqual(measure.swing_floor("3"), 0.75)
-        self.assertEqual(measure.swing_floor("ao21"), 0.75)
+        # complete switching: 95-105 % of VDD/4 at every level (no floor of its own
+        # for deeper stacks)
+        _, bad = self.metrics(gate_raw(a_vhi=0.286, a_vlo=-0.286, a_vup=0.16, a_vun=-0.16))
+        self.assertEqual(bad, [])                          # 95.3 %
+        _, bad = self.metrics(gate_raw(a_vhi=0.284, a_vlo=-0.3, a_vup=0.16, a_vun=-0.16))
+        self.assertTrue(any("swing 284.0 mV outside 95-105 %" in b for b in bad), bad)
+        _, bad = self.metrics(gate_raw(a_vhi=0.316, a_vlo=-0.317))
+        self.assertTrue(any("swing 316.0 mV outside" in b for b in bad), bad)
 
     def test_load_linearity(self):
-        _, bad = self.metrics(gate_raw(op_xl2_gds=1 / 12.4e3))
-        self.assertTrue(any("load resistance at VOL 1.55 x that at VOH (> 1.5)" in b
+        # the ratio the design states for itself, 2.0 (Vsd <= Vov/2)
+        _, bad = self.metrics(gate_raw(op_xl2_gds=1 / 23.9e3))
+        self.assertEqual(bad, [])                          # 1.99
+        _, bad = self.metrics(gate_raw(op_xl2_gds=1 / 24.6e3))
+        self.assertTrue(any("load resistance at VOL 2.05 x that at VOH (> 2.0)" in b
                             for b in bad), bad)
         _, bad = self.metrics(gate_raw(op_xl2_gds=None))
         self.assertTrue(any("load resistance at VOL n/a" in b for b in bad), bad)
@@ -82,8 +81,8 @@ class Gate(unittest.TestCase):
         _, bad = self.metrics(gate_raw(op_itail=106e-6, op_irep=26.5e-6), x=4)
         self.assertTrue(any("tail current 106.00 vs 96.0 uA" in b for b in bad), bad)
         # at ss only against the replica: 4 * 14 uA = 56 uA, +-10 %
-        r = gate_raw(op_itail=61e-6, op_irep=14e-6, a_vhi=0.175, a_vlo=-0.175, a_vup=0.1,
-                     a_vun=-0.1)
+        r = gate_raw(op_itail=61e-6, op_irep=14e-6, a_vhi=0.265, a_vlo=-0.265, a_vup=0.14,
+                     a_vun=-0.14)
         _, bad = self.metrics(r, x=4, corner=SS)
         self.assertEqual(bad, [])
         _, bad = self.metrics(dict(r, op_itail=62e-6), x=4, corner=SS)
@@ -99,25 +98,28 @@ class Gate(unittest.TestCase):
         self.assertTrue(any("did not switch" in b for b in bad), bad)
 
     def test_latch_hold_and_steer(self):
-        r = gate_raw(d_gain=1.5, d_vhi=0.2, d_vlo=-0.2, d_vun=-0.11, d_vup=0.11,
-                     steer_on=0.93, steer_hold=0.92, hold=0.18, hold_end=0.19, ckq=3e-10,
-                     dq_f=2e-10, dq_r=2e-10, held=-0.18, held_end=-0.19)
+        r = gate_raw(d_gain=1.5, d_vhi=0.3, d_vlo=-0.3, d_vun=-0.17, d_vup=0.17,
+                     steer_on=0.99, steer_hold=0.985, hold=0.27, hold_end=0.29, ckq=3e-10,
+                     dq_f=2e-10, dq_r=2e-10, held=-0.27, held_end=-0.29)
         m, bad = self.metrics(r, level="latch")
-        self.assertAlmostEqual(m["held"], 0.18)            # the delay bench holds Q low
+        self.assertAlmostEqual(m["held"], 0.27)            # the delay bench holds Q low
         self.assertEqual(bad, [])
-        _, bad = self.metrics(dict(r, steer_hold=0.849, held_end=-0.169), level="latch")
-        self.assertTrue(any("steer_hold 0.8490 < 0.85" in b for b in bad), bad)
-        self.assertTrue(any("delay bench: Q held at 169.0 mV (< 170.0 mV)" in b for b in bad), bad)
+        _, bad = self.metrics(dict(r, steer_hold=0.979, held_end=-0.284, hold=0.179),
+                              level="latch")
+        self.assertTrue(any("steer_hold 0.9790 < 0.98" in b for b in bad), bad)
+        self.assertTrue(any("delay bench: Q held at 284.0 mV (< 285.0 mV)" in b for b in bad), bad)
+        self.assertTrue(any("hold bench: Q dips to 179.0 mV in hold (< 180.0 mV)" in b
+                            for b in bad), bad)
 
 
 class Bias(unittest.TestCase):
-    RAW = {"op_nb": 1.0, "up_nb": 1.001, "st_min": 0.999, "st_max": 1.0005}
+    RAW = {"op_nb": 0.9, "up_nb": 0.901, "st_min": 0.899, "st_max": 0.9005}
 
     def test_start_up_and_step(self):
         self.assertEqual(measure.bias_metrics(TT, self.RAW)["fail"], [])
-        b = measure.bias_metrics(TT, dict(self.RAW, up_nb=1.003))
+        b = measure.bias_metrics(TT, dict(self.RAW, up_nb=0.903))
         self.assertIn("does not start up to its operating point", b["fail"])
-        b = measure.bias_metrics(TT, dict(self.RAW, st_max=1.0015))
+        b = measure.bias_metrics(TT, dict(self.RAW, st_max=0.9015))
         self.assertTrue(any("still moves 2.5 mV" in f for f in b["fail"]), b["fail"])
 
     def test_phase_margin(self):
@@ -142,13 +144,13 @@ class Converter(unittest.TestCase):
         return r
 
     def c2m_raw(self, **over):
-        r = {"itail": 24e-6, "irep": 24e-6, "d_hi": 0.2, "d_lo": -0.2, "o3_hi": 0.16,
-             "o3_lo": -0.16,
+        r = {"itail": 24e-6, "irep": 24e-6, "d_hi": 0.3, "d_lo": -0.3, "o3_hi": 0.29,
+             "o3_lo": -0.29,
              "c1_tr": 1.5e-10, "c1_tf": 1.4e-10, "c3_tr": 3e-10, "c3_tf": 3e-10,
              "c1_hi_in": 1.0e-9, "c1_hi_out": 1.02e-9, "i_slow": 2e-5, "i_fast": 2.2e-5}
-        # eye beyond 0.8 * 200 mV down to 350 ps half periods
-        r.update(self.eyes(lambda h: 0.17 if h > 300e-12 else 0.1,
-                           lambda h: -0.17 if h > 300e-12 else -0.1))
+        # eye beyond 0.6 * 300 mV down to 350 ps half periods
+        r.update(self.eyes(lambda h: 0.25 if h > 300e-12 else 0.15,
+                           lambda h: -0.25 if h > 300e-12 else -0.15))
         r.update(over)
         return r
 
@@ -176,7 +178,7 @@ class Converter(unittest.TestCase):
         self.assertTrue(any("tail current 24.00 vs 96.0 uA" in f for f in m["fail"]))
 
     def test_c2m_eye_below_target(self):
-        r = self.c2m_raw(**self.eyes(lambda h: 0.17 if h > 800e-12 else 0.1, lambda h: -0.17))
+        r = self.c2m_raw(**self.eyes(lambda h: 0.25 if h > 800e-12 else 0.15, lambda h: -0.25))
         m = measure.conv_metrics("c2m", 1, TT, 1.2, r, {"slew_r": 1e-10, "slew_f": 1e-10}, 8e-10)
         self.assertAlmostEqual(m["toggle"], 1 / 2e-9)
         self.assertTrue(any("eye centre short" in f for f in m["fail"]))

@@ -8,6 +8,6 @@ M2P Z_N A_P X VSS sg13_lv_nmos m=1 w=8.000u l=0.130u ng=16
 M2N Z_P A_N X VSS sg13_lv_nmos m=1 w=8.000u l=0.130u ng=16
 * dummy top device: the B pair's N side sees the same stack as its P side
 MD2 Z_P VDD Y VSS sg13_lv_nmos m=1 w=8.000u l=0.130u ng=16
-MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=2.560u l=0.500u ng=8
-MLZ_N Z_N VP VDD VDD sg13_lv_pmos m=1 w=2.560u l=0.500u ng=8
+MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=3.280u l=0.750u ng=8
+MLZ_N Z_N VP VDD VDD sg13_lv_pmos m=1 w=3.280u l=0.750u ng=8
 .ENDS

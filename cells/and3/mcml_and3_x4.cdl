@@ -12,6 +12,6 @@ M3N Z_P A_N X2 VSS sg13_lv_nmos m=1 w=16.000u l=0.130u ng=32
 MD2 W1 VDD Y1 VSS sg13_lv_nmos m=1 w=12.000u l=0.130u ng=24
 MD3A Z_P VDD W1 VSS sg13_lv_nmos m=1 w=16.000u l=0.130u ng=32
 MD3B Z_P VDD Y2 VSS sg13_lv_nmos m=1 w=16.000u l=0.130u ng=32
-MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=2.640u l=0.500u ng=8
-MLZ_N Z_N VP VDD VDD sg13_lv_pmos m=1 w=2.640u l=0.500u ng=8
+MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=3.240u l=0.750u ng=8
+MLZ_N Z_N VP VDD VDD sg13_lv_pmos m=1 w=3.240u l=0.750u ng=8
 .ENDS

@@ -12,6 +12,6 @@ M3N Z_P A_N X2 VSS sg13_lv_nmos m=1 w=32.000u l=0.130u ng=64
 MD2 W1 VDD Y1 VSS sg13_lv_nmos m=1 w=24.000u l=0.130u ng=48
 MD3A Z_P VDD W1 VSS sg13_lv_nmos m=1 w=32.000u l=0.130u ng=64
 MD3B Z_P VDD Y2 VSS sg13_lv_nmos m=1 w=32.000u l=0.130u ng=64
-MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=5.280u l=0.500u ng=16
-MLZ_N Z_N VP VDD VDD sg13_lv_pmos m=1 w=5.280u l=0.500u ng=16
+MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=6.480u l=0.750u ng=16
+MLZ_N Z_N VP VDD VDD sg13_lv_pmos m=1 w=6.480u l=0.750u ng=16
 .ENDS

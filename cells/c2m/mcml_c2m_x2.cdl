@@ -7,6 +7,6 @@ MIP AN A VDD VDD sg13_lv_pmos m=1 w=2.000u l=0.130u ng=4
 MT S VN VSS VSS sg13_lv_nmos m=1 w=3.200u l=0.500u ng=4
 M1P Z_N A S VSS sg13_lv_nmos m=1 w=4.000u l=0.130u ng=8
 M1N Z_P AN S VSS sg13_lv_nmos m=1 w=4.000u l=0.130u ng=8
-MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=1.600u l=0.500u ng=4
-MLZ_N Z_N VP VDD VDD sg13_lv_pmos m=1 w=1.600u l=0.500u ng=4
+MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=1.740u l=0.750u ng=4
+MLZ_N Z_N VP VDD VDD sg13_lv_pmos m=1 w=1.740u l=0.750u ng=4
 .ENDS

@@ -4,6 +4,6 @@
 MT S VN VSS VSS sg13_lv_nmos m=1 w=6.400u l=0.500u ng=8
 M1P Z_P A_P S VSS sg13_lv_nmos m=1 w=8.000u l=0.130u ng=16
 M1N Z_N A_N S VSS sg13_lv_nmos m=1 w=8.000u l=0.130u ng=16
-MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=3.200u l=0.500u ng=8
-MLZ_N Z_N VP VDD VDD sg13_lv_pmos m=1 w=3.200u l=0.500u ng=8
+MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=3.480u l=0.750u ng=8
+MLZ_N Z_N VP VDD VDD sg13_lv_pmos m=1 w=3.480u l=0.750u ng=8
 .ENDS

@@ -16,6 +16,6 @@ M3CP Z_N D1_P W1 VSS sg13_lv_nmos m=1 w=4.000u l=0.130u ng=8
 M3CN Z_P D1_N W1 VSS sg13_lv_nmos m=1 w=4.000u l=0.130u ng=8
 M3DP Z_N D0_P W0 VSS sg13_lv_nmos m=1 w=4.000u l=0.130u ng=8
 M3DN Z_P D0_N W0 VSS sg13_lv_nmos m=1 w=4.000u l=0.130u ng=8
-MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=0.660u l=0.500u ng=2
-MLZ_N Z_N VP VDD VDD sg13_lv_pmos m=1 w=0.660u l=0.500u ng=2
+MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=0.810u l=0.750u ng=2
+MLZ_N Z_N VP VDD VDD sg13_lv_pmos m=1 w=0.810u l=0.750u ng=2
 .ENDS

@@ -8,6 +8,6 @@ M2P Z_P A_P X VSS sg13_lv_nmos m=1 w=2.000u l=0.130u ng=4
 M2N Z_N A_N X VSS sg13_lv_nmos m=1 w=2.000u l=0.130u ng=4
 * dummy top device: the B pair's N side sees the same stack as its P side
 MD2 Z_N VDD Y VSS sg13_lv_nmos m=1 w=2.000u l=0.130u ng=4
-MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=0.640u l=0.500u ng=2
-MLZ_N Z_N VP VDD VDD sg13_lv_pmos m=1 w=0.640u l=0.500u ng=2
+MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=0.820u l=0.750u ng=2
+MLZ_N Z_N VP VDD VDD sg13_lv_pmos m=1 w=0.820u l=0.750u ng=2
 .ENDS

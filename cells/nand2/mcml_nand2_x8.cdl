@@ -8,6 +8,6 @@ M2P Z_P A_P X VSS sg13_lv_nmos m=1 w=16.000u l=0.130u ng=32
 M2N Z_N A_N X VSS sg13_lv_nmos m=1 w=16.000u l=0.130u ng=32
 * dummy top device: the B pair's N side sees the same stack as its P side
 MD2 Z_N VDD Y VSS sg13_lv_nmos m=1 w=16.000u l=0.130u ng=32
-MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=5.120u l=0.500u ng=16
-MLZ_N Z_N VP VDD VDD sg13_lv_pmos m=1 w=5.120u l=0.500u ng=16
+MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=6.560u l=0.750u ng=16
+MLZ_N Z_N VP VDD VDD sg13_lv_pmos m=1 w=6.560u l=0.750u ng=16
 .ENDS

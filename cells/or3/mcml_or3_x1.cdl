@@ -13,6 +13,6 @@ M3N Z_P A_N X2 VSS sg13_lv_nmos m=1 w=4.000u l=0.130u ng=8
 MD2 W1 VDD Y1 VSS sg13_lv_nmos m=1 w=3.000u l=0.130u ng=6
 MD3A Z_N VDD W1 VSS sg13_lv_nmos m=1 w=4.000u l=0.130u ng=8
 MD3B Z_N VDD Y2 VSS sg13_lv_nmos m=1 w=4.000u l=0.130u ng=8
-MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=0.660u l=0.500u ng=2
-MLZ_N Z_N VP VDD VDD sg13_lv_pmos m=1 w=0.660u l=0.500u ng=2
+MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=0.810u l=0.750u ng=2
+MLZ_N Z_N VP VDD VDD sg13_lv_pmos m=1 w=0.810u l=0.750u ng=2
 .ENDS

@@ -13,6 +13,6 @@ M3N Z_P A_N X2 VSS sg13_lv_nmos m=1 w=8.000u l=0.130u ng=16
 MD2 W1 VDD Y1 VSS sg13_lv_nmos m=1 w=6.000u l=0.130u ng=12
 MD3A Z_N VDD W1 VSS sg13_lv_nmos m=1 w=8.000u l=0.130u ng=16
 MD3B Z_N VDD Y2 VSS sg13_lv_nmos m=1 w=8.000u l=0.130u ng=16
-MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=1.320u l=0.500u ng=4
-MLZ_N Z_N VP VDD VDD sg13_lv_pmos m=1 w=1.320u l=0.500u ng=4
+MLZ_P Z_P VP VDD VDD sg13_lv_pmos m=1 w=1.620u l=0.750u ng=4
+MLZ_N Z_N VP VDD VDD sg13_lv_pmos m=1 w=1.620u l=0.750u ng=4
 .ENDS
