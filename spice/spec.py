@@ -10,17 +10,29 @@ import re
 NOMINAL = "tt"
 
 SWING_RATIO = 0.25      # single-ended swing = VDD/4, held by mcml_bias
-ITAIL_X1 = 20e-6        # X1 tail current at the nominal supply; the bias scales it with VDD
-SWING_TOL = 0.05        # measured swing within +-5 % of VDD/4 (>= 95 %: complete switching)
-ITAIL_TOL = 0.10        # measured tail current within +-10 % of X * 20 uA * VDD/VDD_nominal
+ITAIL_X1 = 24e-6        # X1 tail current at the nominal corner; set by the load at the
+                        # other corners (VP at VSS), so it follows the PMOS corner
+ITAIL_TOL = 0.10        # nominal corner: measured tail current within +-10 % of X * 24 uA
+MIRROR_TOL = 0.10       # every corner: a gate's tail within +-10 % of X * the bias cell's
+                        # replica tail (the gates follow the bias)
+SWING_TOL = 0.05        # measured swing within +-5 % of VDD/4 at every level, drive and
+SWING_MIN = 1 - SWING_TOL   # corner; the -5 % bound is the complete-switching check
 NM_FRAC = 0.40          # noise margin >= 0.4 * VDD/4
 GAIN_MIN = 1.0          # small-signal gain above unity: the chain restores levels
+# Load linearity.  Issue 10 asks for r(VOL)/r(VOH) <= 1.5; with one PMOS load
+# at 1.2 V that caps the swing at VDD/6, where stacks of three do not switch
+# completely, so that target stands in reports/unmet.md.  What the design
+# states for itself (docs/electrical.md section 1): the load stays in the
+# lower half of its triode region, Vsd <= Vov/2, i.e. r(VOL)/r(VOH) <= 2 at
+# every corner (square law); a load biased near saturation, as in the first
+# design (4.8x), or a VP lifted off VSS fails it.
+LOAD_RATIO = 2.0
 STEER_MIN = 0.98        # latch clock pair carries >= 98 % of the tail current
 HOLD_FRAC = 0.95        # latch output back to >= 95 % of VDD/4 1.05 ns after D moves in hold,
                         # never dips below (1 - NM_FRAC) * VDD/4 when D moves
 
 # Bias cell
-PM_MIN = 45.0           # phase margin of both bias loops, degrees
+PM_MIN = 45.0           # phase margin of the bias loop, degrees
 BIAS_SETTLE = 0.002     # V: replica output within this of its operating point after
                         # start-up, and moving less than this after a supply step
 
