@@ -17,7 +17,7 @@ TAIL = {"wf": 1.0, "nf": 2, "l": 0.5}
 # stacks take a narrower (higher-resistance) load.
 LOAD = {lv: {"wf": wf, "nf": nf, "l": 0.75}
         for lv, wf, nf in (("1", 0.435, 2), ("2", 0.41, 2), ("3", 0.405, 2), ("ao21", 0.405, 2),
-                           ("latch", 0.43, 2))}
+                           ("latch", 0.42, 2))}
 PAIR_L = 0.13
 PAIR_NF = (4, 8)        # X1 pair finger counts tried, fewest first
 WF_STEP = 0.05          # um, step of every width search

@@ -112,8 +112,15 @@ def bias_params(l1):
 
 
 def header(title, corner, res="res_typ"):
+    # gminsteps=0: an operating point that direct Newton misses goes
+    # straight to source stepping.  At VDD/4 gmin stepping failed in some
+    # decks that hang many cells on the bias cell's VN (with VN from an
+    # ideal source they converge), while source stepping converges in all;
+    # a deck that does not converge still stops the run (ngspice.FAIL_PATTERNS:
+    # failed source stepping, the transient-op fallback).
     return "\n".join([
         "* %s" % title,
+        ".option gminsteps=0",
         ".lib cornerMOSlv.lib %s" % corner.models,
         ".lib cornerRES.lib %s" % res,
         ".include %s" % os.path.join(HERE, "mcml_bias.sp"),
@@ -543,10 +550,6 @@ def m2c_deck(corner, x, sizes, sub, extra="", fast=CONV_FAST):
     out += "VDDM vddm 0 %g\n" % vdd
     out += "Xm ap an z vddm 0 vn vp %s\nXld zo z vdd 0 %s\nCw z 0 %g\n" % (
         sub, cmos_driver(x), x * C_CMOS)
-    # A start for the bias loop's operating point (VN is 0.47-0.54 V at every
-    # corner): without it gmin stepping failed in this deck for one MNM width
-    # at tt and sf; a hint, it does not change the solution.
-    out += ".nodeset v(vn)=0.5\n"
     ctl = CONTROL + ["op",
            "let r = @n.xm.xmt.nsg13_lv_nmos[ids]", 'echo "RES itail $&r"',
            "let r = @n.xb.xmtp.nsg13_lv_nmos[ids]", 'echo "RES irep $&r"',

@@ -9,8 +9,8 @@ M2AP M_N D_P XA VSS sg13_lv_nmos m=1 w=4.000u l=0.130u ng=8
 M2AN M_P D_N XA VSS sg13_lv_nmos m=1 w=4.000u l=0.130u ng=8
 M2BP M_N M_P HA VSS sg13_lv_nmos m=1 w=6.000u l=0.130u ng=12
 M2BN M_P M_N HA VSS sg13_lv_nmos m=1 w=6.000u l=0.130u ng=12
-MLM_P M_P VP VDD VDD sg13_lv_pmos m=1 w=0.860u l=0.750u ng=2
-MLM_N M_N VP VDD VDD sg13_lv_pmos m=1 w=0.860u l=0.750u ng=2
+MLM_P M_P VP VDD VDD sg13_lv_pmos m=1 w=0.840u l=0.750u ng=2
+MLM_N M_N VP VDD VDD sg13_lv_pmos m=1 w=0.840u l=0.750u ng=2
 * slave latch, transparent while CK is high
 MT2 T2 VN VSS VSS sg13_lv_nmos m=1 w=1.600u l=0.500u ng=2
 M1BP XB CK_P T2 VSS sg13_lv_nmos m=1 w=2.000u l=0.130u ng=4
@@ -19,6 +19,6 @@ M2CP Q_N M_P XB VSS sg13_lv_nmos m=1 w=4.000u l=0.130u ng=8
 M2CN Q_P M_N XB VSS sg13_lv_nmos m=1 w=4.000u l=0.130u ng=8
 M2DP Q_N Q_P HB VSS sg13_lv_nmos m=1 w=6.000u l=0.130u ng=12
 M2DN Q_P Q_N HB VSS sg13_lv_nmos m=1 w=6.000u l=0.130u ng=12
-MLQ_P Q_P VP VDD VDD sg13_lv_pmos m=1 w=0.860u l=0.750u ng=2
-MLQ_N Q_N VP VDD VDD sg13_lv_pmos m=1 w=0.860u l=0.750u ng=2
+MLQ_P Q_P VP VDD VDD sg13_lv_pmos m=1 w=0.840u l=0.750u ng=2
+MLQ_N Q_N VP VDD VDD sg13_lv_pmos m=1 w=0.840u l=0.750u ng=2
 .ENDS

@@ -9,8 +9,8 @@ M2AP M_N D_P XA VSS sg13_lv_nmos m=1 w=32.000u l=0.130u ng=64
 M2AN M_P D_N XA VSS sg13_lv_nmos m=1 w=32.000u l=0.130u ng=64
 M2BP M_N M_P HA VSS sg13_lv_nmos m=1 w=48.000u l=0.130u ng=96
 M2BN M_P M_N HA VSS sg13_lv_nmos m=1 w=48.000u l=0.130u ng=96
-MLM_P M_P VP VDD VDD sg13_lv_pmos m=1 w=6.880u l=0.750u ng=16
-MLM_N M_N VP VDD VDD sg13_lv_pmos m=1 w=6.880u l=0.750u ng=16
+MLM_P M_P VP VDD VDD sg13_lv_pmos m=1 w=6.720u l=0.750u ng=16
+MLM_N M_N VP VDD VDD sg13_lv_pmos m=1 w=6.720u l=0.750u ng=16
 * slave latch, transparent while CK is high
 MT2 T2 VN VSS VSS sg13_lv_nmos m=1 w=12.800u l=0.500u ng=16
 M1BP XB CK_P T2 VSS sg13_lv_nmos m=1 w=16.000u l=0.130u ng=32
@@ -19,6 +19,6 @@ M2CP Q_N M_P XB VSS sg13_lv_nmos m=1 w=32.000u l=0.130u ng=64
 M2CN Q_P M_N XB VSS sg13_lv_nmos m=1 w=32.000u l=0.130u ng=64
 M2DP Q_N Q_P HB VSS sg13_lv_nmos m=1 w=48.000u l=0.130u ng=96
 M2DN Q_P Q_N HB VSS sg13_lv_nmos m=1 w=48.000u l=0.130u ng=96
-MLQ_P Q_P VP VDD VDD sg13_lv_pmos m=1 w=6.880u l=0.750u ng=16
-MLQ_N Q_N VP VDD VDD sg13_lv_pmos m=1 w=6.880u l=0.750u ng=16
+MLQ_P Q_P VP VDD VDD sg13_lv_pmos m=1 w=6.720u l=0.750u ng=16
+MLQ_N Q_N VP VDD VDD sg13_lv_pmos m=1 w=6.720u l=0.750u ng=16
 .ENDS

@@ -5,18 +5,21 @@ cut only while `reports/unmet.md` lists no figure (`make release-check`).
 
 ## Unreleased
 
-- Electrical redesign (issue 10, `docs/electrical.md`): swing VDD/6
-  (200 mV) with deep-triode PMOS loads (L 0.5 µm) whose gates the bias cell
-  holds at VSS, so the load's resistance at the low level stays within 1.5×
-  of that at the high level at every corner (worst 1.46; was 4.8×);
-  `make -C spice test` asserts it. X1 tail 24 µA at tt, set by the bias
-  cell's replica (one loop on VN; six-segment divider), following the PMOS
-  corner (14.6-37.7 µA). Every finger within the slice's class limits
-  (pairs 0.50 µm, tails 0.80 µm, loads <= 0.42 µm); each level's load sized
-  for its swing; the AO21 has its own table entry. Stacks of three miss
-  complete switching (79-80 % of the swing at ss) and NM >= 0.4 swing:
-  `reports/unmet.md`. `size.py estimate`: a pre-layout estimate of the
-  chain targets in `reports/sizing.md`. All CDL edited by hand.
+- Electrical redesign (issue 10, `docs/electrical.md`): deep-triode PMOS
+  loads (2 fingers, L 0.75 µm) whose gates the bias cell holds at VSS, the
+  most linear single PMOS load; swing VDD/4 (300 mV), the smallest ratio at
+  which every family (stacks of three, AO21, latch steer and hold, c2m)
+  switches completely (>= 95 % at every corner and drive) with NM >= 0.4
+  swing: the first design's checks, all kept. The load ratio r(VOL)/r(VOH)
+  is 1.5-1.9 (was 4.8x): the 1.5x target of issue 10 would need VDD/6,
+  where stacks of three swing only 78-80 % at ss, so it stands in
+  `reports/unmet.md`; size.py asserts the design's own bound, 2.0. X1 tail
+  24 µA at tt, set by the bias cell's replica (one loop on VN; eight-segment
+  divider), following the PMOS corner. Every finger within the slice's
+  class limits (pairs 0.50 µm, tails 0.80 µm, loads <= 0.44 µm); each
+  level's load centres its swing; latch data pair 8 fingers (clock steer
+  at ss). `size.py estimate`: a pre-layout estimate of the chain targets in
+  `reports/sizing.md`. All CDL edited by hand.
 
 - Maximum toggle rate (datasheets, Liberty data): 90 % of the swing in
   every period of the run (every edge but the first), where only the last

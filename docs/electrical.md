@@ -46,27 +46,29 @@ estimate, `netlist.py` the hand-sized subcircuits and the layout limits,
 ## 1. Targets
 
 Re-fixed for issue 10 (the first design, VDD/4 swing, PMOS loads biased
-near saturation, 20 µA, is in the history of this file).
+near saturation, 20 µA, is in the history of this file). Correctness of
+every cell comes first: every output of every cell switches completely at
+every level, drive and corner, with the noise margin and the latch criteria
+the library has always had. The load linearity of issue 10 yields where the
+two conflict (§2), and stands in `reports/unmet.md`.
 
 | quantity | target | checked by `size.py` (every level, drive, corner) |
 |---|---|---|
-| load linearity (issue 10) | the PMOS load's small-signal resistance at the output-low level **within 1.5×** of that at the output-high level | the target itself: 1/gds of both loads at the operating point |
-| swing ΔV (single-ended, = VOH − VOL; differential ±ΔV) | **VDD/6**: 200 mV at 1.2 V, 180 mV slow, 220 mV fast, held by the bias cell's replica; complete switching: every output ≥ **95 %** of it | 95 %–115 % of VDD/6 at levels 1 and 2, the latch and the c2m; the stacks of three (MUX4, AND3, OR3, AO21) only from **75 %**, the floor they reach at ss (§2): they miss the 95 % target (`reports/unmet.md`) |
-| load and its bias | deep-triode PMOS, L = 0.5 µm, **gate at VSS** (the bias cell holds the VP track there) | the linearity check |
+| swing ΔV (single-ended, = VOH − VOL; differential ±ΔV) | **VDD/4**: 300 mV at 1.2 V, 270 mV slow, 330 mV fast, held by the bias cell's replica (a ratio of equal resistors) | measured swing within ±5 % of VDD/4 at every level (stacks of three included), the latch and the c2m; the −5 % bound is the complete-switching check |
+| load and its bias | deep-triode PMOS, 2 fingers × L 0.75 µm, **gate at VSS** (the bias cell holds the VP track there) | the load-resistance check below |
+| load linearity | issue 10 asks for r(VOL) ≤ 1.5 · r(VOH) at every corner: **not met** at VDD/4 (§2, `reports/unmet.md`). What this design states for itself, fixed before its numbers were known: the load stays in the lower half of its triode region, Vsd ≤ Vov/2, i.e. **r(VOL)/r(VOH) ≤ 2.0** at every corner (square law: Vov/(Vov − ΔV)) | 1/gds of both loads at the operating point, ≤ 2.0 (a load biased towards saturation, as the first design's at 4.8×, or a VP lifted off VSS fails it) |
 | tail current | **X1 = 24 µA at tt**, X2/X4/X8 = 48/96/192 µA; at the other corners the load sets it (it follows the PMOS corner) | at tt within ±10 % of X · 24 µA; at every corner within ±10 % of X times the bias cell's replica tail (the gates follow the bias) |
-| noise margin | **NM ≥ 0.4 · VDD/6** (80 mV typ, 72 mV slow), kept from the first design as a fraction of the swing | NM ≥ 0.2 · VDD/6 (40 / 36 mV): the floor of the stacks; level 1 and the latch meet 0.4, levels 2 and 3 do not (`reports/unmet.md`) |
+| noise margin | **NM ≥ 0.4 · VDD/4** (120 mV typ, 108 mV slow, 132 mV fast) | the target |
 | gain | peak small-signal gain > 1 | the target |
-| latch | clock pair carries ≥ 85 % of the tail current in both clock states; in hold, Q never drops below 0.8 · VDD/6 when D moves and is back to ≥ 0.85 · VDD/6 1.05 ns later | the target (hold bench and delay bench) |
+| latch | clock pair carries ≥ 98 % of the tail current in both clock states; in hold, Q never drops below 0.6 · VDD/4 when D moves and is back to ≥ 0.95 · VDD/4 1.05 ns later | the target (hold bench and delay bench) |
 
-The two floors (75 % swing for the stacks of three, NM 0.2 · VDD/6) are
-where this design lands, set while it was sized, so they guard against
-regressions and claim nothing more; the targets they fall short of stand in
-`reports/unmet.md` with the measured values. Why the
-linearity target and complete switching of stacks exclude each other with
-one PMOS load at 1.2 V is §2 and §7.
+These are the first design's swing, noise-margin and latch criteria, back
+after an attempt at VDD/6 (the largest swing the 1.5× linearity allows)
+left the stacks of three at 78–80 % of their swing at ss and the noise
+margin of levels 2 and 3 at 0.24–0.30 · ΔV (§2).
 
 Noise margin is measured, not modelled: the differential transfer curve
-V(Y)−V(YN) against V(A)−V(AN) is swept over ±VDD/6 around the input common
+V(Y)−V(YN) against V(A)−V(AN) is swept over ±VDD/4 around the input common
 mode VDD − ΔV/2 (one step beyond each end); VIH and VIL are the inputs where
 |gain| = 1; NM = min(VOH − VIH, VIL − VOL) with VOH/VOL the gate's own output
 levels. Being differential volts, it is also the noise one input wire alone
@@ -101,52 +103,82 @@ r(VOL)/r(VOH) at VP = 0:
 | 1.00 | 1.64 / 1.77 / 1.50 | 1.44 / 1.52 / 1.35 | 1.33 / 1.40 / 1.27 |
 
 Any VP above VSS lowers the overdrive and raises the ratio (at L = 0.5 µm,
-VDD/6: 1.42 at ss with VP = 0, 1.55 with VP = 0.1 V). So the 1.5× target
-fixes both the swing and the bias: **ΔV = VDD/6 and VP = VSS**, L = 0.5 µm
-(0.3 µm leaves 1.46 at ss; 1.0 µm costs twice the gate area for 0.02).
-At L = 0.5 µm, VDD/6 and VP = 0 the five corners give tt 1.36, ss 1.42,
-ff 1.29, sf 1.34, fs 1.38. A replica loop on VP (the first design's) cannot
-hold the ratio: it keeps the current constant (resistor reference), so the
-load's current at ΔV must be the same at every corner, but at fixed VP that
-current spreads 2.6× from ss to ff (8.4 to 21.6 µA for 0.5/0.5 µm). A load
-sized to give the current at ss with VP = 0 would need VP ≈ 0.47 V at ff,
-where its ratio is about 2.2. The cost of VP at VSS is the other way round:
-the current follows the PMOS corner (X1 14.6 µA at ss, 37.7 µA at ff, §2
-below), as a CMOS gate's drive does. A symmetric (Maneatis) load does not help at
-this swing: its diode stays below threshold for Vsd < |Vtp| ≈ 0.4 V (a
+VDD/6: 1.42 at ss with VP = 0, 1.55 with VP = 0.1 V), so the gate at VSS
+is the most linear single PMOS load at any swing, and **VP = VSS** is kept.
+A replica loop on VP (the first design's) is worse for linearity: it keeps
+the current constant (resistor reference), so the load's current at ΔV
+must be the same at every corner, but at fixed VP that current spreads 2.6×
+from ss to ff (8.4 to 21.6 µA for 0.5/0.5 µm); a load sized to give the
+current at ss with VP = 0 would need VP ≈ 0.47 V at ff, where its ratio is
+about 2.2 at VDD/6 already. The cost of VP at VSS is the other way round:
+the current follows the PMOS corner (X1 about 14 µA at ss, 37 µA at ff), as
+a CMOS gate's drive does; the bias regulates the current instead, so that
+the replica's load drops exactly ΔV (§5). A symmetric (Maneatis) load does
+not help: its diode stays below threshold for Vsd < |Vtp| ≈ 0.4 V (a
 1–8 µm diode beside the load moved the ratio at VDD/4 from 1.70 to at best
-1.50 at tt and 1.69 at fs). With the gate at VSS the bias regulates the
-current instead: the tail current is whatever makes the load drop VDD/6,
-so it follows the PMOS corner (§5).
+1.50 at tt and 1.69 at fs).
 
-**Swing VDD/6: what it costs.** The swing is now 200 mV, and an off device
-sits only ΔV below its on partner. The top pair's off device leaks
-2–3 % of the tail at tt; the off devices of the lower pairs of a stack leak
-more (their source is the same node as the on device's, which runs in
-triode and so needs a high Vgs): in the level-3 stack at ss the bottom off
-device XS12 carries 1.73 µA of the 14.55 µA tail, and the three off
-devices of the current path together 20 % (`reports/sizing.md`, level-3
-stack; docs/headroom.md). At 125 °C the subthreshold slope is about
-100 mV a decade, so 180 mV is less than two decades. The leakage comes off
-the swing, and it is why the swing window is 75–115 % (a level-3 gate
-swings 79–80 % at ss) and why the loads of deeper stacks are narrower
-(higher resistance, §3): each level's load is chosen so that its swing
-stays in the window at every corner and its ratio below 1.5. Longer pair
-channels do not help: the kit's lv NMOS has a strong reverse short-channel
-effect (Vth 0.47 V at L = 0.13 µm, 0.40 V at 0.18 µm, 0.27 V at 0.5 µm, ss),
-so L = 0.13 µm is the highest threshold, the least leakage.
+By the table, the 1.5× target allows at most VDD/6 at ss (1.42 at
+L = 0.5 µm; VDD/5 gives 1.56). That swing does not switch stacks
+completely (below), so the linearity target yields: it stands in
+`reports/unmet.md`.
 
-**Upper limits on ΔV**, both far away now: the top pair stays saturated
-while ΔV < Vth (0.49–0.51 V with body effect), and the load's linearity is
-checked directly.
+**Swing: the smallest ratio of VDD at which every family switches
+completely.** An off device sits only ΔV below its on partner, and the off
+devices of the lower pairs of a stack leak more than the top pair's: their
+source is the on device's source, and the on device runs in triode (its
+drain is the upper pair's common source), so it needs a high Vgs, and its
+off partner sits closer to threshold. At 125 °C the subthreshold slope is
+about 100 mV a decade. The leakage comes off the output swing, and it grows
+with the depth of the stack and the temperature, so it differs between
+corners; a load narrower than the replica's (more resistance) can centre a
+level's swing, but not shrink its spread over the corners. The same
+effect, in the latch, is the clock pair's off current. Scan (schematic,
+X1, five corners, `build/` exploration; every level's load equal to the
+replica's, L scaled so that the X1 tail stays ≈ 24 µA at tt; the divider
+ideal; the swing as a fraction of the stated one, lowest (ss) to highest
+(ff)):
+
+| swing | level 1 | level 2 | level 3 | AO21 | lowest NM / ΔV (level 2, ss) | latch clock steer, ss (on / hold) |
+|---|---|---|---|---|---|---|
+| VDD/6 (the linearity limit; per-level loads) | 0.98–1.01 | 0.97–1.04 | 0.79–0.93 | 0.78–0.92 | 0.29 (level 3: 0.24) | 0.895 |
+| VDD/5 | 0.96–0.99 | 0.83–0.90 | 0.76–0.87 | 0.79–0.89 | 0.35 (level 3: 0.32) | 0.942 / 0.966 |
+| VDD/4.5 | 0.97–0.99 | 0.88–0.94 | 0.83–0.92 | 0.84–0.93 | 0.38 (level 3: 0.37) | 0.963 / 0.979 |
+| VDD/4 | 0.98–0.99 | 0.91–0.96 | 0.88–0.95 | 0.89–0.95 | 0.41 (level 3: 0.42) | 0.980 / 0.989 |
+
+Complete switching within the ±5 % window needs a level's spread over the
+corners (highest / lowest) below 1.05/0.95 = 1.105; centring by the load
+then places it inside. Level 3 spreads 1.14 at VDD/5, 1.11 at VDD/4.5 and
+1.08 at VDD/4; the noise margin of level 2 reaches 0.4 · ΔV only at VDD/4
+(0.38 at VDD/4.5, and a load centred for the swing raises it by a few
+hundredths at most); the latch's clock steer reaches 98 % at ss only at
+VDD/4. VDD/4 is the smallest ratio the divider makes (a ratio of equal
+resistors: 4, 4.5 = 9/2, 5, 6 segments) at which every family meets all
+three, so **ΔV = VDD/4**: 300 mV at 1.2 V, 270 mV at ss, 330 mV at ff —
+the first design's swing, now with the linear load. Longer pair channels
+do not help the leakage: the kit's lv NMOS has a strong reverse
+short-channel effect (Vth 0.47 V at L = 0.13 µm, 0.40 V at 0.18 µm,
+0.27 V at 0.5 µm, ss), so L = 0.13 µm is the highest threshold, the least
+leakage.
+
+**Load length.** At VDD/4 with the gate at VSS the load ratio is 1.72 /
+1.85 / 1.57 (tt / ss / ff) at L = 0.5 µm and 1.64 / 1.77 / 1.50 at 1.0 µm
+(bare device, table above). In the gates (level 1, X1, five corners) the
+worst ratio was 1.83 at L = 0.5 µm (one finger of 0.56 µm), 1.78 at 0.75 µm
+(two of 0.44 µm) and 1.75 at 1.0 µm (two of 0.58 µm): **L = 0.75 µm**,
+two fingers, takes most of the gain of the longer channel for two thirds
+of the 1.0 µm load's gate area (and its drain capacitance on the output).
+
+**Upper limits on ΔV**: the top pair stays saturated while ΔV < Vth
+(0.49–0.54 V with body effect), and the load's linearity is checked
+directly.
 
 **Tail current and delay.** The delay is ≈ 0.69 · C · ΔV / I (000 §3.1).
-X1 = 24 µA at tt (the replica's load 2 × 0.42/0.5 µm at VDD/6): below the kit
-mux2_1's 29.5 µA mean at 1 GHz, the issue's current budget, and 20 % more
-than before. R = ΔV/I = 8.3 kΩ (was 15 kΩ). Over the corners the X1 tail
-is 14.6 µA (ss) to 37.7 µA (ff): the current, and so the power and the
-speed, follow the PMOS corner as a CMOS gate's do. The X1 power is 29 µW at
-tt.
+X1 = 24 µA at tt (the replica's load 2 × 0.44/0.75 µm at VDD/4): below the
+kit mux2_1's 29.5 µA mean at 1 GHz, the issue's current budget.
+R = ΔV/I = 12.5 kΩ (the first design: 15 kΩ, at VDD/6 8.3 kΩ). Over the
+corners the X1 tail follows the PMOS corner (§3, bias table): the current,
+and so the power and the speed, follow it as a CMOS gate's do.
 
 **Tail.** 2 × 0.80 / 0.50 µm (X1): 0.80 µm fits the 0.835 µm the slice
 holds for an NMOS on VSS; L = 0.5 µm (was 1.0) halves the tail's area, and
@@ -181,30 +213,36 @@ design.
 
 | level | tail | pairs, bottom (next to tail) → top | load |
 |---|---|---|---|
-| 1 (buffer) | 2 × 0.80 / 0.50 | 4 × 0.50 / 0.13 | 2 × 0.40 / 0.50 |
-| 2 (mux2, and2) | 2 × 0.80 / 0.50 | 4 × 0.50 / 0.13; 4 × 0.50 / 0.13 | 2 × 0.32 / 0.50 |
-| 3 (mux4, and3, or3) | 2 × 0.80 / 0.50 | 4 × 0.50; 6 × 0.50; 8 × 0.50 (L 0.13) | 2 × 0.33 / 0.50 |
-| ao21 | 2 × 0.80 / 0.50 | as level 3 | 2 × 0.36 / 0.50 |
-| latch | 2 × 0.80 / 0.50 | clock 4 × 0.50; data 4 × 0.50; hold 12 × 0.50 (L 0.13) | 2 × 0.38 / 0.50 |
+| 1 (buffer) | 2 × 0.80 / 0.50 | 4 × 0.50 / 0.13 | 2 × 0.435 / 0.75 |
+| 2 (mux2, and2) | 2 × 0.80 / 0.50 | 4 × 0.50 / 0.13; 4 × 0.50 / 0.13 | 2 × 0.41 / 0.75 |
+| 3 (mux4, and3, or3) | 2 × 0.80 / 0.50 | 4 × 0.50; 6 × 0.50; 8 × 0.50 (L 0.13) | 2 × 0.405 / 0.75 |
+| ao21 | 2 × 0.80 / 0.50 | as level 3 | 2 × 0.405 / 0.75 |
+| latch | 2 × 0.80 / 0.50 | clock 4 × 0.50; data 8 × 0.50; hold 12 × 0.50 (L 0.13) | 2 × 0.42 / 0.75 |
 
 (nf × wf / L in µm, X1.) Every pair finger is 0.50 µm, the widest on the
 search step within the 0.505 µm the slice holds for an NMOS whose source is
 not on VSS; the tail's 0.80 µm within 0.835 µm; the loads within 0.630 µm.
-`size.py` checks every finger against its class.
+`size.py` checks every finger against its class. The pairs and tails are
+those of the VDD/6 sizing (below); at VDD/4 only the loads and the latch's
+data pair changed.
 
-* **Loads per level.** The replica's load (2 × 0.42 / 0.50 µm,
+* **Loads per level.** The replica's load (2 × 0.44 / 0.75 µm,
   `netlist.REPLICA_LOAD`) sets the current: the current at which it drops
-  VDD/6. Each level's load is then sized for that level's swing at this
-  current, since the off devices' leakage comes off the current that
-  reaches the output: 0.80 µm for level 1 (its top off device leaks ~5 % at
-  ss; with the replica's 0.84 µm it swung 93 % at ss), 0.64 µm for level 2,
-  0.66 µm for level 3 (a 0.60 µm load swung 115 % at ff and reached a ratio
-  of 1.51 at fs; a wider one lowers its 80 % swing at ss further). The AO21 leaks less into its outputs
-  than the MUX4 (C low routes the bottom pair's off current through the
-  dummies into the output that is low anyway), so the level-3 load swung
-  it too far for the ratio (1.59–1.67 with the earlier 0.56 µm load); it
-  has its own table entry `ao21` with 0.72 µm. The latch's hold pair needs
-  the swing to hold (loop gain of the cross-coupled pair): 0.76 µm.
+  VDD/4, 24.0 µA at tt. Each level's load is then sized to centre that
+  level's swing over the five corners in the ±5 % window at this current,
+  since the off devices' leakage comes off the current that reaches the
+  output, and more at ss (125 °C) than at ff (−40 °C). With the replica's
+  load every level swung (ss–ff) 0.981–0.993 (level 1), 0.911–0.958
+  (level 2), 0.879–0.948 (level 3), 0.888–0.950 (AO21), 0.951–0.969
+  (latch); the loads 0.435, 0.41, 0.405, 0.405 and 0.43 µm put them at the
+  ranges measured below. The c2m's MCML stage takes the level-1 load.
+* **Latch data pair 8 × 0.50** (was 4): the clock pair's on device has its
+  drain at the data pair's common source, so it runs in triode and needs a
+  high Vgs, which leaves its off partner above threshold at ss (Vgs 0.38 V
+  against Vth 0.33 V): the steer was 0.978 at ss with 4 fingers, 0.979 with
+  a 6- or 8-finger clock pair, worse with longer clock channels (0.951 at
+  L = 0.18 µm). A wider data pair needs less Vgs, lifts the common source
+  and gives the clock device room: 0.986 (on) / 0.988 (hold) at ss.
 * **Top pairs wide in the stacks.** The level-3 top pair (8 × 0.50) runs
   at a lower Vgs, which leaves the lower off devices further off; the
   middle pair (6 × 0.50) lifts the AND3's B-input NM at ss from 34.5 to
@@ -285,20 +323,14 @@ What this predicts for the targets of issue 10 (measured after layout by
 ## 4. Latch
 
 Template: clock pair (bottom) steers the tail either to the data pair (CK
-high, transparent) or to the cross-coupled hold pair (CK low). At VDD/6 the
-clock pair's off device leaks 5–10 % of the tail (lowest share 0.894 at
-ss), so the steer target is 85 %; what matters, the held output, is
-checked directly: when D moves during hold, Q must stay above 0.8 · VDD/6
-and be back at ≥ 0.85 · VDD/6 1.05 ns later (hold bench and delay bench, every
-drive and corner). Measured (`reports/sizing.md`): clock steer
-0.895 (ss) to 0.960, held output ≥ 162 mV (0.90 · VDD/6 at ss), D
-swing 103–105 % of VDD/6, NM ≥ 91 mV, load ratio ≤ 1.46. D→Q 195 ps,
-CK→Q 249 ps at tt X1; 147 / 184 ps at X4. The hold pair is three times the data pair (12 × 0.50 µm): with
-8 × 0.50 the X8 latch held only 138 mV at ss. In hold with D opposing Q
-the data pair's share (the clock pair's off current, 10.5 % at ss) pulls
-against the hold pair, so Q holds 90 % of VDD/6 at ss: short of complete
-switching (`reports/unmet.md`; a 6-finger clock pair gave 94 %, a 16-finger
-hold pair 84–93 %, a narrower load crosses the 1.5 ratio at ss).
+high, transparent) or to the cross-coupled hold pair (CK low). The clock
+pair must carry ≥ 98 % of the tail current in both clock states, and in
+hold, when D moves, Q must stay above 0.6 · VDD/4 and be back at
+≥ 0.95 · VDD/4 1.05 ns later (hold bench and delay bench, every drive and
+corner): the first design's criteria. The data pair is 8 × 0.50 µm (§3:
+the clock pair's steer at ss), the hold pair 12 × 0.50 µm (three times the
+VDD/6 data pair: with 8 × 0.50 the X8 latch held only 138 mV of 180 at ss
+at VDD/6). Measured: LATCH_MEASURED
 
 ## 5. Bias cell `mcml_bias` (spice/mcml_bias.sp)
 
@@ -314,22 +346,22 @@ limits on the netlist.
   the track against the loads' gate coupling, which is differential and
   mostly cancels. (A resistor divider or a loop could not give a lower VP,
   and any higher VP breaks the linearity target, §2.)
-* **Resistors**: six equal rppd segments RD1–RD6, 0.5 × 14.5 µm, 7.5 kΩ
-  each (`res_typ`): t83 = (5/6) VDD after one (the output-low reference,
-  swing = VDD/6), t50 = VDD/2 after three (start-up bias of the OTA tail).
-  Divider current VDD/45 kΩ = 26.7 µA at 1.2 V. The resistors no longer
+* **Resistors**: eight equal rppd segments RD1–RD8, 0.5 × 14.5 µm, 7.5 kΩ
+  each (`res_typ`): t75 = (3/4) VDD after two (the output-low reference,
+  swing = VDD/4), t50 = VDD/2 after four (start-up bias of the OTA tail).
+  Divider current VDD/60 kΩ = 20 µA at 1.2 V. The resistors no longer
   set the current (the first design's R0 did): the swing is still a ratio
   of equal resistors, process- and temperature-independent.
 * **Loop N**: a half-gate replica with the level-1 X1 tail and pair and
-  the replica load MLP (gate VP), on device MSP (gate VDD), off device MFP (gate t83, a low input,
+  the replica load MLP (gate VP), on device MSP (gate VDD), off device MFP (gate t75, a low input,
   drain VDD, where a gate's off side sits), tail MTP (gate VN). OTA N moves
-  VN until nb = t83, so the load drops VDD/6 at the on-side current, and the
+  VN until nb = t75, so the load drops VDD/4 at the on-side current, and the
   tail carries that plus the off device's leakage, at the drain voltage a
   level-1 tail has in a gate.
 * **OTA N**: symmetrical (NMOS pair MNA/MNB 4 × 0.50/0.13 µm, PMOS diodes
   MNC/MND 2 × 0.50/1.0 µm, output mirrors MNE/MNF 0.5/2 µm, NMOS mirror
   MNG/MNH 0.5/2 µm), single stage, dominant pole at the output. The input
-  common mode is high (t83 = 1.0 V at tt): a long-channel pair (1 µm, low
+  common mode is high (t75 = 0.9 V at tt; 1.0 V at the VDD/6 of the previous sizing): a long-channel pair (1 µm, low
   threshold by the reverse short-channel effect) sat with its drain 0.12 V
   above its source, in triode, and the loop's residual error was 10 mV at
   tt and 14 mV at ss; the short pair with the longer diodes leaves
@@ -343,11 +375,11 @@ Device list (`tech/sizes.json` levels.bias; instance X*NAME* is device
 
 | devices | type | nf × wf / L | role |
 |---|---|---|---|
-| RD1–RD6 | rppd | 0.5 / 14.5 (w / l) | divider: t83, t50 |
+| RD1–RD8 | rppd | 0.5 / 14.5 (w / l) | divider: t75, t50 |
 | MVP | nmos | 1 × 0.50 / 0.13 | holds VP at VSS |
 | MSP, MFP | nmos | level-1 X1 pair, 4 × 0.50 / 0.13 | replica on and off devices |
 | MTP | nmos | X1 tail, 2 × 0.80 / 0.50 | replica tail |
-| MLP | pmos | replica load, 2 × 0.42 / 0.50 | replica load: sets the tail current |
+| MLP | pmos | replica load, 2 × 0.44 / 0.75 | replica load: sets the tail current |
 | MNT | nmos | 1 × 0.50 / 1.00 | OTA tail (gate VN) |
 | MNS | nmos | 1 × 0.30 / 2.00 | OTA start-up tail (gate t50) |
 | MNA, MNB | nmos | 4 × 0.50 / 0.13 | OTA input pair |
@@ -356,8 +388,8 @@ Device list (`tech/sizes.json` levels.bias; instance X*NAME* is device
 | MNG, MNH | nmos | 1 × 0.50 / 2.00 | OTA NMOS mirror |
 | MCN | pmos | 8 × 0.60 / 2.00 | VN compensation (gate VN, rest VDD) |
 
-Nets: t83, d2, t50, d4, d5 (divider), nb, xb (replica), sn, dna, dnb, mn
-(OTA). 12 NMOS, 6 PMOS, 6 rppd segments (the first design: 20, 13 and 10).
+Nets: d1, t75, d3, t50, d5, d6, d7 (divider), nb, xb (replica), sn, dna, dnb, mn
+(OTA). 12 NMOS, 6 PMOS, 8 rppd segments (the first design: 20, 13 and 10).
 
 The replica's tail and pair must be the level-1 X1 sizes of
 `tech/sizes.json` and its load `netlist.REPLICA_LOAD`; `size.py` passes
@@ -365,17 +397,17 @@ them as parameters and fails if the subcircuit defaults differ.
 
 Measured (`reports/sizing.md`, bias tables; VP is 0 V at every corner):
 
-| corner | resistors | VN (V) | VP (V) | I(VDD) (uA) | replica swing (mV) | VDD/6 (mV) | replica tail (uA) | result |
+| corner | resistors | VN (V) | VP (V) | I(VDD) (uA) | replica swing (mV) | VDD/4 (mV) | replica tail (uA) | result |
 |---|---|---|---|---|---|---|---|---|
-| ff | res_typ | 0.5074 | 0.0000 | 86.9 | 217.3 | 220.0 | 37.73 | pass |
-| fs | res_typ | 0.4735 | 0.0000 | 61.7 | 194.9 | 200.0 | 23.68 | pass |
-| sf | res_typ | 0.5448 | 0.0000 | 62.9 | 197.2 | 200.0 | 25.82 | pass |
-| ss | res_typ | 0.4846 | 0.0000 | 44.3 | 176.1 | 180.0 | 14.95 | pass |
-| tt | res_bcs | 0.5087 | 0.0000 | 65.2 | 196.9 | 200.0 | 24.75 | pass |
-| tt | res_typ | 0.5087 | 0.0000 | 62.3 | 196.9 | 200.0 | 24.75 | pass |
-| tt | res_wcs | 0.5087 | 0.0000 | 59.9 | 196.9 | 200.0 | 24.75 | pass |
+| ff | res_typ | 0.5056 | 0.0000 | 78.4 | 327.8 | 330.0 | 37.10 | pass |
+| fs | res_typ | 0.4715 | 0.0000 | 54.3 | 297.5 | 300.0 | 23.21 | pass |
+| sf | res_typ | 0.5411 | 0.0000 | 55.0 | 297.3 | 300.0 | 25.01 | pass |
+| ss | res_typ | 0.4775 | 0.0000 | 37.2 | 266.7 | 270.0 | 14.11 | pass |
+| tt | res_bcs | 0.5053 | 0.0000 | 56.7 | 297.4 | 300.0 | 24.02 | pass |
+| tt | res_typ | 0.5053 | 0.0000 | 54.5 | 297.4 | 300.0 | 24.02 | pass |
+| tt | res_wcs | 0.5053 | 0.0000 | 52.7 | 297.4 | 300.0 | 24.02 | pass |
 
-Loop gain, cell alone / with 5 pF on VN and VP: DC gain 27.9 (fs) to 42.8 dB (sf), unity-gain frequency 15.5–49.5 MHz alone and 0.33–1.26 MHz with 5 pF, phase margin 69.6–83.1° alone and 89.9–92.1° with 5 pF. The replica swing is 0.974–0.988 of VDD/6 (the OTA's residual error, 3–5 mV); the supply current 44–87 µA (62 µA at tt, of it 26.7 µA the divider).
+Loop gain, cell alone / with 5 pF on VN and VP: DC gain 46.1 (fs) to 49.1 dB (sf), unity-gain frequency 30.7–100.4 MHz alone and 0.70–2.75 MHz with 5 pF, phase margin 48.9 (ff)–59.2° alone and 89.1–89.6° with 5 pF. The replica swing is 0.988–0.993 of VDD/4 (the OTA's residual error, 2–3 mV); the supply current 37–78 µA (54.5 µA at tt, of it 20 µA the divider and 24 µA the replica).
 
 Benches (all in `size.py`, every corner): the operating point; start-up
 from a 1 µs supply ramp (the replica output must be within 2 mV of the
@@ -406,7 +438,7 @@ searches again at every drive (below).
 | MIN (nmos) / MIP (pmos) | 1 × 0.50 / 2 × 0.50, L 0.13 | 2 × 0.50 / 4 × 0.50 | 4 × 0.50 / 8 × 0.50 |
 | MT (tail) | 2 × 0.80 / 0.50 | 4 × 0.80 / 0.50 | 8 × 0.80 / 0.50 |
 | M1P, M1N | 4 × 0.50 / 0.13 | 8 × 0.50 / 0.13 | 16 × 0.50 / 0.13 |
-| MLZ_P, MLZ_N | 2 × 0.40 / 0.50 | 4 × 0.40 / 0.50 | 8 × 0.40 / 0.50 |
+| MLZ_P, MLZ_N | 2 × 0.435 / 0.75 | 4 × 0.435 / 0.75 | 8 × 0.435 / 0.75 |
 
 | device | m2c X1 | X2 | X4 |
 |---|---|---|---|
@@ -476,56 +508,59 @@ Z_P − Z_N between its settled levels, as the Liberty measures one, must
 stay within the Liberty's largest transition, `default_max_transition` of
 `lib/pemsyn_tt.lib` (0.8 ns, the top of its slew axis; `spec.py` reads it
 there). So X4 drives eight MUX2 select inputs, X2 four, X1 two.
-Targets: c2m swing within 95–115 % of VDD/6 (it has no leaking off device),
+Targets: c2m swing within ±5 % of VDD/4,
 tail current as the gates' (±10 % of n · 24 µA at tt, ±10 % of n times the
-replica's tail at every corner), the heavy X4 gate's swing ≥ 75 % of VDD/6
+replica's tail at every corner), the heavy X4 gate's swing ≥ 95 % of VDD/4
 once settled, eye centre (the output half a half-period after the input
-edge plus the slow-period delay) beyond 0.8 · VDD/6 up to ≥ 500 MHz,
+edge plus the slow-period delay) beyond 0.6 · VDD/4 (the noise margin restores the rest) up to ≥ 500 MHz,
 fan-out transition ≤ 0.8 ns; m2c settled levels within 5 % of VDD of the
 rails, eye centre below 10 % and above 90 % of VDD up to ≥ 1 GHz; both
 |duty(out) − duty(in)| ≤ 5 % at 500 MHz. The m2c's balance device MNM is
 searched between 0.50 and 0.80 µm (the ends of the earlier 0.30–1.50 µm
 range no longer switch at every corner with the smaller input swing, and
 1.50 µm exceeds the slice's NMOS finger) and stays 0.65 µm at every drive
-(worst duty-cycle error 0.93 %, 0.88 %, 0.86 % at X1, X2, X4). Every target
+(worst duty-cycle error 0.63 %, 0.62 %, 0.61 % at X1, X2, X4). Every target
 is met at every drive and corner:
 
 | drive | corner | c2m delay std r/f (ps) | c2m heavy r/f (ps) | c2m fan-out transition r/f (ps) | c2m swing (mV) | c2m DCD | c2m I static / 500 MHz (µA) | m2c delay r/f (ps) | m2c DCD | m2c I static / 500 MHz (µA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| X1 | ff | 91 / 82 | 122 / 114 | 143 / 140 | 234.5 | -0.42 % | 38.1 / 39.9 | 197 / 182 | -0.72 % | 91.5 / 108.3 |
-| X1 | fs | 128 / 119 | 170 / 161 | 198 / 195 | 213.3 | -0.45 % | 24.0 / 25.6 | 328 / 309 | -0.93 % | 59.3 / 73.3 |
-| X1 | sf | 119 / 106 | 157 / 144 | 182 / 179 | 215.1 | -0.68 % | 26.2 / 27.7 | 264 / 254 | -0.48 % | 58.1 / 73.2 |
-| X1 | ss | 184 / 166 | 237 / 219 | 275 / 272 | 198.3 | -0.93 % | 15.3 / 16.6 | 447 / 435 | -0.64 % | 35.0 / 47.7 |
-| X1 | tt | 124 / 113 | 164 / 153 | 191 / 188 | 215.6 | -0.56 % | 25.1 / 26.7 | 285 / 273 | -0.62 % | 58.5 / 73.2 |
-| X2 | ff | 89 / 81 | 78 / 70 | 142 / 140 | 234.6 | -0.38 % | 76.2 / 79.4 | 179 / 166 | -0.67 % | 183.1 / 214.7 |
-| X2 | fs | 126 / 118 | 109 / 101 | 198 / 195 | 213.3 | -0.39 % | 48.0 / 50.9 | 296 / 279 | -0.88 % | 118.6 / 144.8 |
-| X2 | sf | 117 / 105 | 101 / 89 | 182 / 179 | 215.1 | -0.59 % | 52.3 / 55.1 | 239 / 231 | -0.41 % | 116.2 / 144.5 |
-| X2 | ss | 180 / 165 | 154 / 138 | 275 / 273 | 198.3 | -0.77 % | 30.5 / 32.9 | 402 / 391 | -0.57 % | 70.0 / 93.7 |
-| X2 | tt | 122 / 112 | 105 / 95 | 191 / 188 | 215.6 | -0.49 % | 50.1 / 53.0 | 259 / 247 | -0.57 % | 117.0 / 144.5 |
-| X4 | ff | 88 / 81 | 57 / 49 | 142 / 140 | 234.6 | -0.36 % | 152.3 / 158.4 | 173 / 160 | -0.64 % | 366.2 / 427.8 |
-| X4 | fs | 125 / 118 | 81 / 72 | 198 / 195 | 213.4 | -0.36 % | 96.0 / 101.4 | 284 / 267 | -0.86 % | 237.3 / 288.4 |
-| X4 | sf | 116 / 105 | 76 / 64 | 181 / 179 | 215.1 | -0.55 % | 104.5 / 109.8 | 230 / 222 | -0.39 % | 232.3 / 287.6 |
-| X4 | ss | 178 / 164 | 116 / 101 | 275 / 273 | 198.4 | -0.71 % | 60.9 / 65.6 | 385 / 374 | -0.55 % | 140.0 / 186.2 |
-| X4 | tt | 121 / 112 | 79 / 68 | 190 / 188 | 215.7 | -0.45 % | 100.2 / 105.6 | 248 / 237 | -0.55 % | 234.1 / 287.5 |
+| X1 | ff | 125 / 117 | 170 / 161 | 218 / 216 | 331.9 | -0.43 % | 37.5 / 39.3 | 187 / 177 | -0.46 % | 76.9 / 95.8 |
+| X1 | fs | 178 / 169 | 236 / 227 | 305 / 303 | 302.4 | -0.45 % | 23.6 / 25.2 | 292 / 279 | -0.63 % | 50.0 / 65.9 |
+| X1 | sf | 165 / 152 | 219 / 205 | 281 / 278 | 301.8 | -0.68 % | 25.4 / 27.0 | 257 / 252 | -0.25 % | 48.5 / 65.4 |
+| X1 | ss | 258 / 240 | 333 / 315 | 430 / 429 | 273.3 | -0.96 % | 14.5 / 15.9 | 425 / 414 | -0.55 % | 28.5 / 42.8 |
+| X1 | tt | 172 / 161 | 228 / 217 | 294 / 291 | 302.2 | -0.56 % | 24.4 / 26.0 | 270 / 262 | -0.43 % | 48.7 / 65.2 |
+| X2 | ff | 124 / 116 | 108 / 100 | 217 / 216 | 331.9 | -0.39 % | 75.0 / 78.2 | 171 / 162 | -0.44 % | 153.8 / 189.4 |
+| X2 | fs | 175 / 167 | 151 / 143 | 304 / 302 | 302.5 | -0.41 % | 47.2 / 50.0 | 266 / 254 | -0.62 % | 99.9 / 129.8 |
+| X2 | sf | 163 / 151 | 141 / 129 | 281 / 278 | 301.8 | -0.60 % | 50.7 / 53.6 | 234 / 229 | -0.22 % | 97.0 / 128.7 |
+| X2 | ss | 253 / 239 | 215 / 201 | 429 / 428 | 273.3 | -0.81 % | 28.9 / 31.4 | 384 / 374 | -0.50 % | 57.0 / 83.7 |
+| X2 | tt | 169 / 160 | 146 / 136 | 293 / 291 | 302.3 | -0.50 % | 48.8 / 51.6 | 246 / 238 | -0.41 % | 97.4 / 128.4 |
+| X4 | ff | 123 / 116 | 78 / 70 | 218 / 216 | 332.0 | -0.37 % | 149.9 / 156.1 | 165 / 157 | -0.42 % | 307.6 / 377.0 |
+| X4 | fs | 174 / 167 | 109 / 102 | 304 / 302 | 302.5 | -0.38 % | 94.2 / 99.7 | 256 / 244 | -0.61 % | 199.8 / 258.1 |
+| X4 | sf | 161 / 150 | 102 / 91 | 281 / 278 | 301.9 | -0.56 % | 101.4 / 106.8 | 225 / 221 | -0.21 % | 193.9 / 255.7 |
+| X4 | ss | 252 / 238 | 158 / 144 | 429 / 428 | 273.3 | -0.76 % | 57.6 / 62.5 | 369 / 359 | -0.49 % | 114.0 / 166.0 |
+| X4 | tt | 168 / 159 | 106 / 97 | 293 / 291 | 302.3 | -0.47 % | 97.5 / 102.9 | 237 / 229 | -0.40 % | 194.9 / 255.1 |
 
-(DCD = duty(out) − duty(in), in % of the period.) c2m toggle rates 1000 / 1429 / 714 MHz,
-m2c M1000 / 1429 / 714 MHz (the top of the bench's list). The X4 c2m drives eight MUX2 X1
-select inputs and 20 fF a line within the Liberty's 0.8 ns at every corner
-(the fan-out column), so a select bus still wants the X4. The m2c's tail
-current is 14.0–143.1 µA over the drives and corners (it follows the PMOS corner
-like the gates').
+(DCD = duty(out) − duty(in), in % of the period.) c2m toggle rates 1000 MHz
+(tt, sf, fs), 1429 MHz (ff), 714 MHz (ss); m2c 2000 MHz (the top of the
+bench's list), 1429 MHz at ss. The X4 c2m drives eight MUX2 X1 select
+inputs and 20 fF a line within the Liberty's 0.8 ns at every corner (the
+fan-out column, worst 430 ps at ss), and the heavy X4 level-3 gate swings
+263 mV at ss (97.4 % of VDD/4). The m2c's tail current is 13.1–139.7 µA over
+the drives and corners (it follows the PMOS corner like the gates').
 
 ## 7. Open items
 
 * **Linearity against complete switching.** With one PMOS load at 1.2 V the
-  1.5× linearity target allows at most VDD/6 (§2), and at VDD/6 the off
-  devices of 3-high stacks leak 10–20 % of the tail at ss (level 3 swings
-  80 % of VDD/6 at ss, AO21 78 %); complete switching (95 %) of a 3-high
-  stack needs about VDD/4 (the first design: 3.3 % at ss). Sparser pairs
-  barely move it (level 3 with 6 µm pairs at the level-1 load: 69 % at ss;
-  top pair at L 0.3 µm: 71 %). Ways out, none taken here: 2-high stacks
-  only (MUX4, AND3, OR3, AO21 built from 2-level gates), or giving up the
-  linearity target at ss.
+  1.5× linearity target of issue 10 allows at most VDD/6 (§2), and at
+  VDD/6 the off devices of 3-high stacks leak 10–20 % of the tail at ss
+  (level 3 swung 79–80 % of VDD/6 at ss, AO21 78 %, the latch in hold with
+  D opposing 90 %; model check after extraction: mcml_mux4_x1 90.4 % and
+  mcml_ao21_x1 85.5 % at tt, mcml_dff_x4 89.3 % at ss). Complete switching
+  of every cell comes first, so the swing is VDD/4 (§2) and the load ratio
+  is 1.5–1.9 (§3): the linearity target stands in `reports/unmet.md`. Ways
+  out, none taken here: 2-high stacks only (MUX4, AND3, OR3, AO21 built
+  from 2-level gates, which would allow a smaller swing but not VDD/6 for
+  the latch's clock steer), or a load that is not a single PMOS.
 * Mismatch: no Monte Carlo (`mos_tt_mismatch` exists in the kit). The
   pairs are 2 µm × 0.13 µm; offsets of a few mV come straight off NMs of
   40–100 mV.
@@ -533,11 +568,11 @@ like the gates').
   MOS corners in the gate benches (the resistors now set only the swing's
   ratio, not the current).
 * `make -C spice all` (a fresh search of the pair widths) has not been run
-  on this design: the table's pairs were chosen by the speed scan (§3) and
-  verified with `make -C spice blocks`; the search returns the narrowest
-  pairs that meet the floors, not the fastest.
-* The tail current follows the PMOS corner (14.6 µA at ss, 37 µA at ff for
-  X1): the Liberty corners see that spread in delay and power.
+  on this design: the table's pairs were chosen by the speed scan (§3) at
+  VDD/6 and verified at VDD/4 with `make -C spice blocks`; the search
+  returns the narrowest pairs that meet the targets, not the fastest.
+* The tail current follows the PMOS corner (about 14 µA at ss, 37 µA at ff
+  for X1): the Liberty corners see that spread in delay and power.
 * The c2m fan-out bench loads the select lines with lumped wire capacitance
   (2.5 fF per input); a routed select bus has distributed RC.
 * The delay bench uses one fixed load (two X1 inputs, 5 fF); the chain
