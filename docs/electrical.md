@@ -250,24 +250,31 @@ data pair changed.
 * **Hold pair 12 × 0.50**: with 8 × 0.50 the X8 latch held 138 mV at ss in
   the delay bench (target 153 mV).
 
-Measured ranges over all drives and five corners (`reports/sizing.md`):
-level 1 swings 98–101 % of VDD/6, level 2 (and AND2) 97–104 %, the latch
-103–105 %, the c2m 101–104 %; level 3 (and AND3) 79–93 % and AO21 78–92 %
-(below the 95 % target, §1); NM ≥ 77.7 mV (0.43 · VDD/6) at level 1,
-≥ 51.5 mV (0.29) at level 2, ≥ 42.5 mV (0.24) at level 3, ≥ 54 mV (0.30)
-for the AO21, ≥ 91 mV (0.51) for the latch; gain 1.10–2.06; load ratio
-≤ 1.46 everywhere.
+Measured ranges over all drives and five corners (`reports/sizing.md`;
+swing as a fraction of VDD/4, lowest at ss, highest at ff or fs): level 1
+0.995–1.005, level 2 (and AND2) 0.992–1.031, level 3 (and AND3)
+0.971–1.033, AO21 0.982–1.037, latch 1.026–1.031, c2m 1.006–1.012 (its
+heavy X4 level-3 load 0.974 at ss); NM ≥ 121.8 mV (0.45 · VDD/4, level 2
+X1 at ss), level 3 ≥ 0.47, AO21 ≥ 0.48, latch ≥ 0.54; gain 1.64–2.39; load
+ratio ≤ 1.87 (AO21 at ss). Model check after extraction (main's generator,
+these sizes, `char/checks.py`, 95 % of the stated swing), the families
+that failed at VDD/6: mcml_mux4_x1 tt 305.4 mV (101.8 %), ss 262.2 mV
+(97.1 %); mcml_and3_x1 the same; mcml_ao21_x1 tt 306.2 mV (102.1 %), ss
+265.1 mV (98.2 %); mcml_dff_x4 tt 304.2 mV (101.4 %), ss 270.2 mV
+(100.1 %); mcml_dlat_x1 tt 306.3 mV (102.1 %), ss 271.0 mV (100.4 %): all
+pass.
 
 **Load linearity** (`reports/sizing.md`, "Load linearity"; level-1 X1 load,
-r at VOH / r at VOL, and the worst ratio over every level and drive):
+r at VOH / r at VOL, and the worst ratio over every level and drive; the
+design's own bound 2.0, issue 10's 1.5 in `reports/unmet.md`):
 
 | corner | level-1 X1: r at VOH / r at VOL (kOhm) | ratio level 1 X1 | worst ratio over all levels and drives (where) | result |
 |---|---|---|---|---|
-| ff | 5.53 / 7.20 | 1.30 | 1.33 (level ao21 X2) | pass |
-| fs | 7.80 / 10.83 | 1.39 | 1.44 (level 2 X1) | pass |
-| sf | 7.30 / 9.85 | 1.35 | 1.39 (level 2 X2) | pass |
-| ss | 11.35 / 16.15 | 1.42 | 1.46 (level 2 X1) | pass |
-| tt | 7.59 / 10.39 | 1.37 | 1.41 (level 2 X2) | pass |
+| ff | 7.50 / 11.44 | 1.53 | 1.57 (level ao21 X2) | pass |
+| fs | 10.40 / 18.00 | 1.73 | 1.81 (level ao21 X1) | pass |
+| sf | 9.86 / 15.99 | 1.62 | 1.68 (level ao21 X1) | pass |
+| ss | 15.19 / 27.36 | 1.80 | 1.87 (level ao21 X4) | pass |
+| tt | 10.16 / 17.01 | 1.67 | 1.74 (level ao21 X1) | pass |
 
 **Pre-layout estimate of the chain targets** (`reports/sizing.md`, last
 section; `size.py estimate`). The targets are measured after extraction;
@@ -283,42 +290,41 @@ fewer and shorter rails; the new devices give 4.6 fF) is estimated at
 
 | wiring per rail | MUX2 X1 A->Z FO4 rise / fall (ps) | MUX2 X1 toggle FO1 (GHz) | MUX2 X1 at 1 GHz: swing held / mean / ripple (uA) | DFF X4 divide-by-two (GHz) |
 |---|---|---|---|---|
-| 4.0 fF | 254 / 159 | 0.71 | 75 % (short) / 24.1 / 2.73 | 1.19 |
-| 8.0 fF | 300 / 185 | 0.55 | 52 % (short) / 24.1 / 2.20 | 1.19 |
+| 4.0 fF | 243 / 228 | 0.71 | 70 % (short) / 23.3 / 2.95 | 0.71 |
+| 8.0 fF | 286 / 265 | 0.55 | 50 % (short) / 23.3 / 2.34 | 0.65 |
 
-What this predicts for the targets of issue 10 (measured after layout by
-`make compare` and `make upset`; the lead replaces the estimates in
-`reports/unmet.md` with those measurements):
+(At VDD/6, with the same pairs and the 4-finger latch data pair: 254 / 159
+ps, 0.71 GHz, 2.73 µA, DFF 1.19 GHz at 4 fF.) What this predicts for the
+targets of issue 10 (measured after layout by `make compare` and
+`make upset`; the lead replaces the estimates in `reports/unmet.md` with
+those measurements):
 
-* **MUX2 X1 A→Z at fanout 4 ≤ 200 ps: expected to miss.** 254 / 159 ps
-  (rise / fall) at 4 fF, 300 / 185 ps at 8 fF; the worse edge is 27–50 %
-  over. The rise/fall asymmetry is the leakage: with B low the B pair routes
-  the select pair's off current into one output all the time. The chain's
-  small-signal gain is 1.3–1.5, so its edges stay soft: the delay is about
-  one RC (8.3 kΩ × 25–30 fF), not 0.69 RC.
+* **MUX2 X1 A→Z at fanout 4 ≤ 200 ps: expected to miss.** 243 / 228 ps
+  (rise / fall) at 4 fF, 286 / 265 ps at 8 fF. The swing is 1.5× that of
+  VDD/6 at the same current, but the edges are sharper (gain 1.7–2.4
+  against 1.3–1.5) and the rise/fall asymmetry of VDD/6 (the select pair's
+  leakage routed into one output) is gone: the worse edge is a little
+  faster than at VDD/6 (254 ps), the better one slower (159 ps).
 * **MUX2 X1 toggle ≥ 1.5 GHz at fanout 1: expected to miss** (0.71 GHz at
-  4 fF, 0.55 at 8 fF). Reaching 90 % of the swing takes about 2.3 RC; at
-  fanout 1 the output rail carries its own 4.6 fF, one input (~3 fF), the
-  next cell's Miller share and the wiring, ~15–20 fF on 8.3 kΩ, so 2.3 RC is
-  0.3–0.4 ns against a 0.33 ns half period at 1.5 GHz. The load linearity
-  itself is met: both rails settle with the same time constant.
-* **DFF X4 divide-by-two ≥ 3 GHz: expected to miss** (1.19 GHz at either
-  wiring value: the internal rails are dominated by the 12-finger hold
-  pairs and the data pair of the next latch, not by the wiring).
-* **Supply ripple ≤ 2.0 µA at 1 GHz at full swing: expected to miss as
-  worded** — the ripple is 2.2–2.7 µA (against 5–8 µA before), but the
-  output does not reach full swing at 1 GHz (75 % at 4 fF).
-* **Mean supply ≤ 29.5 µA: expected to be met** (24.1 µA at tt; the tail
-  current follows the PMOS corner: 14.6 µA ss, 37.7 µA ff).
-* **Area ≤ 72.6 µm²**: a layout figure (slice helper); the devices are
-  smaller than before (MUX2 X1 gate area of the pairs 1.56 µm² against
-  2.08, tail 0.8 µm² against 4 µm²), the loads larger (0.64 µm² against
-  0.18, for the linearity).
+  4 fF, 0.55 at 8 fF, as at VDD/6). Reaching 90 % of the swing takes about
+  2.3 RC, with R = 12.5 kΩ and 15–20 fF per rail at fanout 1.
+* **DFF X4 divide-by-two ≥ 3 GHz: expected to miss** (0.71 GHz at 4 fF,
+  0.65 at 8 fF; 1.19 GHz at VDD/6): the internal rails carry the 12-finger
+  hold pairs and the 8-finger data pair of the next latch (the data pair
+  doubled for the clock steer at ss, §3), charged over 1.5× the swing.
+* **Supply ripple ≤ 2.0 µA at 1 GHz at full swing: expected to miss** — the
+  ripple is 2.3–3.0 µA, and the output does not reach full swing at 1 GHz
+  (70 % at 4 fF).
+* **Mean supply ≤ 29.5 µA: expected to be met** (23.3 µA at tt; the X1
+  tail current follows the PMOS corner: 14.1 µA ss, 37.1 µA ff).
+* **Area ≤ 72.6 µm²**: a layout figure (slice helper); the loads are
+  larger than the first design's (2 × 0.41 × 0.75 = 0.62 µm² a side for
+  the MUX2 against 0.09, for the linearity).
 * **DFF X4 critical charge ≥ 10.1 fC: expected to be met, not measured.**
-  Q_crit ≈ C_rail · ΔV + I_tail · t_strike: the swing falls from 0.30 to
-  0.20 V, the X4 tail rises from 80 to 97 µA and the hold pair's rail
-  capacitance grows; the first design had 21.4 fC at tt, so about
-  15–18 fC is expected. `make upset` after layout decides.
+  Q_crit ≈ C_rail · ΔV + I_tail · t_strike: the swing is the first
+  design's 0.30 V, the X4 tail 96 µA (80 µA before) and the rails carry
+  more capacitance (wider hold and data pairs); the first design had
+  21.4 fC at tt. `make upset` after layout decides.
 
 ## 4. Latch
 
@@ -330,7 +336,11 @@ hold, when D moves, Q must stay above 0.6 · VDD/4 and be back at
 corner): the first design's criteria. The data pair is 8 × 0.50 µm (§3:
 the clock pair's steer at ss), the hold pair 12 × 0.50 µm (three times the
 VDD/6 data pair: with 8 × 0.50 the X8 latch held only 138 mV of 180 at ss
-at VDD/6). Measured: LATCH_MEASURED
+at VDD/6). Measured (`reports/sizing.md`): clock steer 0.986 (on) / 0.988
+(hold) at ss, ≥ 0.995 elsewhere; Q in hold dips to 181 mV at ss X1 (0.67 ·
+VDD/4) and is back at 263.3 mV (0.975) 1.05 ns later; D swing 1.026–1.031
+of VDD/4, NM ≥ 145.7 mV (0.54), load ratio ≤ 1.85. D→Q 233 ps, CK→Q
+346 ps at tt X1; 188 / 262 ps at X4.
 
 ## 5. Bias cell `mcml_bias` (spice/mcml_bias.sp)
 
@@ -563,7 +573,7 @@ the drives and corners (it follows the PMOS corner like the gates').
   the latch's clock steer), or a load that is not a single PMOS.
 * Mismatch: no Monte Carlo (`mos_tt_mismatch` exists in the kit). The
   pairs are 2 µm × 0.13 µm; offsets of a few mV come straight off NMs of
-  40–100 mV.
+  120–180 mV.
 * rppd corners are only run at tt for the bias cell, not combined with the
   MOS corners in the gate benches (the resistors now set only the swing's
   ratio, not the current).
@@ -582,8 +592,8 @@ the drives and corners (it follows the PMOS corner like the gates').
 
 `make -C spice test` verifies every level at every drive at the check
 corners (load linearity included), the bias cell and every drive of both
-converters: 1 min 14 s to 1 min 26 s with three jobs on the shared machine
-for the present table (about 220 s CPU). The rest of this section is the earlier bench
+converters: about 2 min with three jobs on the shared machine for the
+present table. The rest of this section is the earlier bench
 optimisation, measured on the first design's table. Where the time
 went before (546 s of ngspice CPU in 66 decks, one thread a deck): each gate
 deck held the DC sweeps and the delay bench in one netlist, so every point

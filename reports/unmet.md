@@ -11,7 +11,7 @@ target met.
 |---|---|---|---|---|
 | MUX2 X1 A→Z delay, chain at fanout 4, tt, extracted | ≤ 200 ps | 402 ps (X8 300 ps; sg13g2_mux2_1 162 ps); **pre-layout estimate of the VDD/4 sizing, not a measurement**: 243 / 228 ps (rise / fall) with 4 fF wiring per rail, 286 / 265 ps with 8 fF (`reports/sizing.md`, last section) | `make compare` (`reports/compare.md`) | output C per tail current: about 14 fF own (the intercept of delay against load) + 4 × 6.7 fF inputs (the 2 × 1.15 µm data pair, Miller included) charged by 20 µA over 0.3 V (15 kΩ; 9.8 ps/fF between 10 fF and fanout 4); both scale with the drive, so X2-X8 stay at 300-330 ps |
 | MUX2 X1 maximum toggle rate, fanout 1, 90 % of swing every period | ≥ 1.5 GHz | 0.324 GHz (sg13g2_mux2_1 2.59 GHz); **pre-layout estimate of the VDD/4 sizing, not a measurement**: 0.71 GHz (4 fF wiring), 0.55 GHz (8 fF) | `make compare` (`reports/compare.md`) | the last 10 % of the swing: 194 ps to the 50 % point but 1.5 ns to 90 %; the PMOS load near VOL (50 kΩ small-signal against 15 kΩ large-signal, `docs/characterization.md`) slows the falling rail's tail; at 1 GHz the output reaches 55 % of its swing |
-| DFF X4 divide-by-two clock rate, fanout 1, Q at 90 % of swing every period | ≥ 3 GHz | 0.324 GHz (0.386 GHz at 10 fF); **pre-layout estimate of the VDD/4 sizing, not a measurement**: DFF_EST | `make compare` (`reports/compare.md`) | the same tail on Q: CK→Q is 339/349 ps, but Q needs about 3 ns to come within 10 % of its swing; at 1 GHz it reaches 40 % |
+| DFF X4 divide-by-two clock rate, fanout 1, Q at 90 % of swing every period | ≥ 3 GHz | 0.324 GHz (0.386 GHz at 10 fF); **pre-layout estimate of the VDD/4 sizing, not a measurement**: 0.71 GHz (4 fF wiring), 0.65 GHz (8 fF); 1.19 GHz at VDD/6 before the latch data pair doubled | `make compare` (`reports/compare.md`) | the same tail on Q: CK→Q is 339/349 ps, but Q needs about 3 ns to come within 10 % of its swing; at 1 GHz it reaches 40 % |
 | MUX2 X1 supply-current ripple at 1 GHz, output at full swing, fanout 1 | ≤ 2.0 µA | not at full swing at 1 GHz (55 % of the swing; 6.37 µA there); 8.21 µA at 0.324 GHz, its maximum rate (−25.5 dB against sg13g2_mux2_1's 154 µA at its own; the kit 168 µA at 1 GHz); **pre-layout estimate of the VDD/4 sizing, not a measurement**: 2.95 µA (4 fF wiring) / 2.34 µA (8 fF) at 1 GHz, output at 70 % / 50 % of its swing, mean 23.3 µA | `make compare` (`reports/compare.md`) | the output does not reach full swing at 1 GHz; where it does, the rails' capacitance charges through the loads out of step with the tail (the rising rail fast, the falling one slow) and each 50 ps input edge kicks the current (plot in `build/compare/`): 41 % of the 19.9 µA mean |
 | MUX2 X1 area | ≤ 4 × sg13g2_mux2_1 = 72.6 µm² | 159.7 µm² (21.12 × 7.56 µm, 8.8 × the kit cell) | `make compare` (`reports/compare.md`) (area of the cell view) | one device row in a 7.56 µm slice (twice the kit's 3.78 µm row), no shared diffusion between devices |
 | MCML row abutting kit rows (shared VDD and VSS edges), kit DRC | 0 errors | 1109 (M1.b 974, M1.e 135) | issue "Cells a router and a kit row can live with" | our Metal1 rails are 0.21 µm wide, the kit's 0.44 µm; NMOS/PMOS source buses 0.315 µm from the edge |
