@@ -1,7 +1,7 @@
 * PEMSYN converters between sg13g2 CMOS and MCML (IHP SG13G2, 1.2 V).
 * Instance XNAME is device NAME of tech/sizes.json (levels.c2m / levels.m2c).
 
-* mcml_c2m_x1: full-swing CMOS A to the MCML pair Z (high VDD, low VDD - VDD/6).
+* mcml_c2m_x1: full-swing CMOS A to the MCML pair Z (high VDD, low VDD - VDD/4).
 * MIN/MIP make AN; A and AN steer a level-1 X1 stage (tail MT from VN, pair
 * M1P/M1N, loads from VP), so Z has the library's levels and tracks the bias.
 * The pair gates see 0 and VDD, so it switches completely.

@@ -56,7 +56,7 @@ two conflict (§2), and stands in `reports/unmet.md`.
 |---|---|---|
 | swing ΔV (single-ended, = VOH − VOL; differential ±ΔV) | **VDD/4**: 300 mV at 1.2 V, 270 mV slow, 330 mV fast, held by the bias cell's replica (a ratio of equal resistors) | measured swing within ±5 % of VDD/4 at every level (stacks of three included), the latch and the c2m; the −5 % bound is the complete-switching check |
 | load and its bias | deep-triode PMOS, 2 fingers × L 0.75 µm, **gate at VSS** (the bias cell holds the VP track there) | the load-resistance check below |
-| load linearity | issue 10 asks for r(VOL) ≤ 1.5 · r(VOH) at every corner: **not met** at VDD/4 (§2, `reports/unmet.md`). What this design states for itself, fixed before its numbers were known: the load stays in the lower half of its triode region, Vsd ≤ Vov/2, i.e. **r(VOL)/r(VOH) ≤ 2.0** at every corner (square law: Vov/(Vov − ΔV)) | 1/gds of both loads at the operating point, ≤ 2.0 (a load biased towards saturation, as the first design's at 4.8×, or a VP lifted off VSS fails it) |
+| load linearity | issue 10 asks for r(VOL) ≤ 1.5 · r(VOH) at every corner: **not met** at VDD/4 (§2, `reports/unmet.md`). What this design states for itself, fixed from the square law before the final sizing run (the swing scans of §2 had shown 1.5–1.9): the load stays in the lower half of its triode region, Vsd ≤ Vov/2, i.e. **r(VOL)/r(VOH) ≤ 2.0** at every corner (square law: Vov/(Vov − ΔV)) | 1/gds of both loads at the operating point, ≤ 2.0 (a load biased towards saturation, as the first design's at 4.8×, or a VP lifted off VSS fails it) |
 | tail current | **X1 = 24 µA at tt**, X2/X4/X8 = 48/96/192 µA; at the other corners the load sets it (it follows the PMOS corner) | at tt within ±10 % of X · 24 µA; at every corner within ±10 % of X times the bias cell's replica tail (the gates follow the bias) |
 | noise margin | **NM ≥ 0.4 · VDD/4** (120 mV typ, 108 mV slow, 132 mV fast) | the target |
 | gain | peak small-signal gain > 1 | the target |
@@ -188,7 +188,7 @@ costs the gates of other levels at most a few per cent of current (the
 
 **Stack and input levels (unchanged decision).** Every input of every
 level takes the level-1 output levels: high = VDD, low = VDD − ΔV. The lower
-pairs are triode switches (Vds 54–67 mV at ss in the level-3 table). No input is
+pairs are triode switches (Vds 43–59 mV at ss in the level-3 table). No input is
 level-shifted.
 
 **Dummy stack devices** of the AND-type gates are kept (a lower pair's
@@ -495,7 +495,7 @@ devices) drive Z = A. Y is pulled up through one mirror and down through
 two, so MNM sets the balance of rise and fall: `size.py all` bisects its
 finger width (50 nm steps, 0.50–0.80 µm, the drive's finger count) for the
 smallest worst-case duty-cycle error over the corners and fails if a
-netlist differs: 0.65 µm at every drive (1.04 %, 0.97 %, 0.95 % at X1,
+netlist differs: 0.65 µm at every drive (0.63 %, 0.62 %, 0.61 % at X1,
 X2, X4). A 5T amplifier (PMOS mirror load) was not used: by hand estimate
 its output only falls to the pair's source, 0.5–0.65 V, too close to an
 inverter's threshold. Bleeder currents (from VN) in the PMOS diodes were
