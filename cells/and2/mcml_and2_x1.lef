@@ -8,7 +8,7 @@ MACRO mcml_and2_x1
     CLASS CORE  ;
     FOREIGN mcml_and2_x1 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 18.72 BY 7.56 ;
+    SIZE 8.64 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A_P
@@ -16,7 +16,7 @@ MACRO mcml_and2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 11.42 3.215 11.62 4.345 ;
+                RECT 0.38 3.215 0.58 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_and2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 11.9 3.215 12.1 4.345 ;
+                RECT 0.86 3.215 1.06 4.345 ;
         END
     END A_N
     PIN B_P
@@ -32,7 +32,7 @@ MACRO mcml_and2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 12.86 3.215 13.06 4.345 ;
+                RECT 1.82 3.215 2.02 4.345 ;
         END
     END B_P
     PIN B_N
@@ -40,7 +40,7 @@ MACRO mcml_and2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 13.34 3.215 13.54 4.345 ;
+                RECT 2.3 3.215 2.5 4.345 ;
         END
     END B_N
     PIN Z_P
@@ -48,7 +48,7 @@ MACRO mcml_and2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 14.3 3.215 14.5 4.345 ;
+                RECT 3.26 3.215 3.46 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -56,7 +56,7 @@ MACRO mcml_and2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 14.78 3.215 14.98 4.345 ;
+                RECT 3.74 3.215 3.94 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -65,19 +65,16 @@ MACRO mcml_and2_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.22 18.72 0.22 ;
-                RECT 0 7.34 18.72 7.78 ;
-                RECT 0.09 1.865 18.63 2.075 ;
+                RECT 0 -0.22 8.64 0.22 ;
+                RECT 0 7.34 8.64 7.78 ;
+                RECT 0.09 1.865 8.55 2.075 ;
                 RECT 0.09 0 0.3 2.075 ;
-                RECT 18.42 0 18.63 2.075 ;
-                RECT 0.09 5.485 18.63 5.695 ;
+                RECT 8.34 0 8.55 2.075 ;
+                RECT 0.09 5.485 8.55 5.695 ;
                 RECT 0.09 5.59 0.3 7.665 ;
-                RECT 18.42 5.59 18.63 7.665 ;
-                RECT 0.525 0 0.685 0.86 ;
-                RECT 3.285 0 3.445 0.86 ;
-                RECT 6.045 0 6.205 0.86 ;
-                RECT 8.805 0 8.965 0.86 ;
-                RECT 11.565 0 11.725 0.86 ;
+                RECT 8.34 5.59 8.55 7.665 ;
+                RECT 0.545 0 0.705 1.18 ;
+                RECT 2.305 0 2.465 1.18 ;
         END
     END VSS
     PIN VDD
@@ -86,15 +83,17 @@ MACRO mcml_and2_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 3.56 18.72 4 ;
-                RECT 0.865 3.78 1.025 4.64 ;
-                RECT 2.305 3.78 2.465 4.64 ;
-                RECT 12.335 1.475 12.765 1.685 ;
+                RECT 0 3.56 8.64 4 ;
+                RECT 0.775 2.965 0.935 3.78 ;
+                RECT 3.035 2.965 3.195 3.78 ;
+                RECT 3.655 2.965 3.815 3.78 ;
+                RECT 5.915 2.965 6.075 3.78 ;
+                RECT 5.615 5.875 6.045 6.085 ;
             LAYER Metal2 ;
-                RECT 10.94 1.535 11.14 3.925 ;
-                RECT 12.38 1.27 12.58 1.99 ;
+                RECT 5.66 4.475 5.86 6.125 ;
+                RECT 7.1 3.635 7.3 4.765 ;
             LAYER Metal3 ;
-                RECT 10.895 1.58 12.625 1.78 ;
+                RECT 5.615 4.52 7.345 4.72 ;
         END
     END VDD
     PIN VN
@@ -103,7 +102,7 @@ MACRO mcml_and2_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 18.72 0.52 ;
+                RECT 0 0.32 8.64 0.52 ;
         END
     END VN
     PIN VP
@@ -112,110 +111,101 @@ MACRO mcml_and2_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 2.84 18.72 3.04 ;
+                RECT 0 2.84 8.64 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 1.295 1.475 1.725 1.685 ;
-            RECT 1.905 0.6 2.065 1.685 ;
-            RECT 4.665 0.6 4.825 1.685 ;
-            RECT 7.425 0.6 7.585 1.685 ;
-            RECT 10.185 0.6 10.345 1.685 ;
-            RECT 1.905 1.475 10.345 1.685 ;
+            RECT 0.815 1.475 1.245 1.685 ;
+            RECT 1.425 0.58 1.585 1.685 ;
+            RECT 1.425 1.475 2.065 1.685 ;
             RECT 0.815 5.875 1.245 6.085 ;
-            RECT 9.315 5.875 9.745 6.085 ;
-            RECT 0.915 6.41 1.075 7.12 ;
-            RECT 1.425 5.875 1.585 6.67 ;
-            RECT 1.935 6.41 2.095 7.12 ;
-            RECT 2.445 5.875 2.605 6.67 ;
-            RECT 2.955 6.41 3.115 7.12 ;
-            RECT 3.465 5.875 3.625 6.67 ;
-            RECT 3.975 6.41 4.135 7.12 ;
-            RECT 4.485 5.875 4.645 6.67 ;
-            RECT 4.995 6.41 5.155 7.12 ;
-            RECT 5.505 5.875 5.665 6.67 ;
-            RECT 6.015 6.41 6.175 7.12 ;
-            RECT 6.525 5.875 6.685 6.67 ;
-            RECT 7.035 6.41 7.195 7.12 ;
-            RECT 7.545 5.875 7.705 6.67 ;
-            RECT 8.055 6.41 8.215 7.12 ;
-            RECT 8.565 5.875 8.725 6.67 ;
-            RECT 9.075 6.41 9.235 7.12 ;
-            RECT 1.425 5.875 4.645 6.085 ;
-            RECT 5.505 5.875 8.725 6.085 ;
-            RECT 0.915 6.91 9.235 7.12 ;
-            RECT 9.935 5.875 10.365 6.085 ;
-            RECT 10.035 6.43 10.195 7.12 ;
-            RECT 10.545 5.875 10.705 6.69 ;
-            RECT 11.055 6.43 11.215 7.12 ;
-            RECT 11.565 5.875 11.725 6.69 ;
-            RECT 12.075 6.43 12.235 7.12 ;
-            RECT 12.585 5.875 12.745 6.69 ;
-            RECT 13.095 6.43 13.255 7.12 ;
-            RECT 10.545 5.875 12.745 6.085 ;
-            RECT 10.035 6.91 13.255 7.12 ;
-            RECT 0.815 5.05 1.245 5.26 ;
-            RECT 1.425 4.38 1.585 5.26 ;
-            RECT 1.425 5.05 2.065 5.26 ;
-            RECT 13.775 5.875 14.205 6.085 ;
-            RECT 13.875 6.43 14.035 7.12 ;
-            RECT 14.385 5.875 14.545 6.69 ;
-            RECT 14.895 6.43 15.055 7.12 ;
-            RECT 15.405 5.875 15.565 6.69 ;
-            RECT 15.915 6.43 16.075 7.12 ;
-            RECT 16.425 5.875 16.585 6.69 ;
-            RECT 16.935 6.43 17.095 7.12 ;
-            RECT 14.385 5.875 16.585 6.085 ;
-            RECT 13.875 6.91 17.095 7.12 ;
-            RECT 2.255 5.05 2.685 5.26 ;
-            RECT 2.865 4.38 3.025 5.26 ;
-            RECT 2.865 5.05 3.505 5.26 ;
-            RECT 12.435 0.44 12.595 1.13 ;
-            RECT 12.945 0.87 13.105 1.685 ;
-            RECT 13.455 0.44 13.615 1.13 ;
-            RECT 13.965 0.87 14.125 1.685 ;
-            RECT 14.475 0.44 14.635 1.13 ;
-            RECT 14.985 0.87 15.145 1.685 ;
-            RECT 15.495 0.44 15.655 1.13 ;
-            RECT 12.945 1.475 15.145 1.685 ;
-            RECT 12.435 0.44 15.655 0.65 ;
+            RECT 4.995 5.875 5.425 6.085 ;
+            RECT 0.915 6.37 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.63 ;
+            RECT 1.935 6.37 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.63 ;
+            RECT 2.955 6.37 3.115 7.12 ;
+            RECT 3.465 5.875 3.625 6.63 ;
+            RECT 3.975 6.37 4.135 7.12 ;
+            RECT 4.485 5.875 4.645 6.63 ;
+            RECT 4.995 6.37 5.155 7.12 ;
+            RECT 1.425 5.875 2.605 6.085 ;
+            RECT 3.465 5.875 4.645 6.085 ;
+            RECT 0.915 6.91 5.155 7.12 ;
+            RECT 2.735 1.475 3.165 1.685 ;
+            RECT 2.835 0.44 2.995 1.19 ;
+            RECT 3.345 0.93 3.505 1.685 ;
+            RECT 3.855 0.44 4.015 1.19 ;
+            RECT 4.365 0.93 4.525 1.685 ;
+            RECT 4.875 0.44 5.035 1.19 ;
+            RECT 3.345 1.475 4.525 1.685 ;
+            RECT 2.835 0.44 5.035 0.65 ;
+            RECT 1.295 2.3 1.725 2.51 ;
+            RECT 1.905 2.3 2.065 3.225 ;
+            RECT 1.905 2.3 2.545 2.51 ;
+            RECT 5.615 1.475 6.045 1.685 ;
+            RECT 5.715 0.44 5.875 1.19 ;
+            RECT 6.225 0.93 6.385 1.685 ;
+            RECT 6.735 0.44 6.895 1.19 ;
+            RECT 7.245 0.93 7.405 1.685 ;
+            RECT 7.755 0.44 7.915 1.19 ;
+            RECT 6.225 1.475 7.405 1.685 ;
+            RECT 5.715 0.44 7.915 0.65 ;
+            RECT 4.175 2.3 4.605 2.51 ;
+            RECT 4.785 2.3 4.945 3.225 ;
+            RECT 4.785 2.3 5.425 2.51 ;
+            RECT 5.715 6.37 5.875 7.12 ;
+            RECT 6.225 5.875 6.385 6.63 ;
+            RECT 6.735 6.37 6.895 7.12 ;
+            RECT 7.245 5.875 7.405 6.63 ;
+            RECT 7.755 6.37 7.915 7.12 ;
+            RECT 6.225 5.875 7.405 6.085 ;
+            RECT 5.715 6.91 7.915 7.12 ;
         LAYER Metal2 ;
-            RECT 11.9 4.345 12.1 6.025 ;
-            RECT 13.82 5.57 14.02 6.29 ;
-            RECT 9.98 3.215 10.18 6.125 ;
-            RECT 9.5 5.315 9.7 6.125 ;
-            RECT 13.34 4.345 13.54 5.605 ;
+            RECT 0.86 4.345 1.06 4.765 ;
+            RECT 2.78 3.635 2.98 4.765 ;
+            RECT 5.66 1.435 5.86 3.925 ;
+            RECT 0.38 1.535 0.58 3.215 ;
+            RECT 2.78 1.27 2.98 1.99 ;
+            RECT 5.18 4.055 5.38 6.125 ;
             RECT 0.86 5.57 1.06 6.29 ;
-            RECT 1.34 2.375 1.54 6.025 ;
-            RECT 12.38 2.375 12.58 3.505 ;
-            RECT 2.78 1.435 2.98 7.285 ;
-            RECT 1.34 0.275 1.54 1.825 ;
-            RECT 0.86 2.795 1.06 5.3 ;
-            RECT 2.3 4.735 2.5 5.46 ;
-            RECT 4.22 5.735 4.42 6.865 ;
-            RECT 10.46 6.57 10.66 7.29 ;
-            RECT 14.3 6.57 14.5 7.29 ;
-            RECT 8.06 3.635 8.26 6.125 ;
-            RECT 13.82 0.275 14.02 3.925 ;
-            RECT 1.82 4.895 2.02 6.445 ;
-            RECT 12.38 4.055 12.58 6.445 ;
-            RECT 3.26 1.955 3.46 5.3 ;
-            RECT 14.3 1.435 14.5 3.215 ;
-            RECT 15.74 1.955 15.94 6.125 ;
+            RECT 1.34 3.215 1.54 6.025 ;
+            RECT 1.82 1.435 2.02 2.245 ;
+            RECT 4.22 6.57 4.42 7.29 ;
+            RECT 7.58 1.955 7.78 6.865 ;
+            RECT 0.86 0.275 1.06 1.825 ;
+            RECT 1.34 2.1 1.54 2.825 ;
+            RECT 4.22 2.26 4.42 3.085 ;
+            RECT 2.3 4.895 2.5 6.125 ;
+            RECT 4.7 0.275 4.9 1.405 ;
+            RECT 6.14 0.275 6.34 5.185 ;
+            RECT 4.22 5.57 4.42 6.29 ;
+            RECT 6.14 5.735 6.34 7.285 ;
+            RECT 2.3 0.695 2.5 2.665 ;
+            RECT 3.74 4.345 3.94 4.765 ;
+            RECT 4.22 0.695 4.42 1.825 ;
+            RECT 4.7 4.475 4.9 7.285 ;
+            RECT 8.06 0.695 8.26 7.285 ;
+            RECT 5.18 2.26 5.38 3.505 ;
+            RECT 6.62 1.435 6.82 6.125 ;
         LAYER Metal3 ;
-            RECT 11.855 5.78 14.065 5.98 ;
-            RECT 9.935 3.26 11.665 3.46 ;
-            RECT 9.455 5.36 13.585 5.56 ;
-            RECT 1.295 2.42 12.625 2.62 ;
-            RECT 12.335 3.26 13.105 3.46 ;
+            RECT 2.735 3.68 5.905 3.88 ;
+            RECT 0.815 4.52 3.025 4.72 ;
+            RECT 0.335 1.58 3.025 1.78 ;
+            RECT 2.255 4.1 5.425 4.3 ;
+            RECT 1.295 3.26 2.065 3.46 ;
             RECT 0.815 5.78 1.585 5.98 ;
-            RECT 0.815 4.94 2.545 5.14 ;
-            RECT 4.175 6.62 14.545 6.82 ;
-            RECT 8.015 3.68 14.065 3.88 ;
-            RECT 12.335 4.1 15.025 4.3 ;
-            RECT 1.775 6.2 12.625 6.4 ;
-            RECT 3.215 2 15.985 2.2 ;
+            RECT 1.775 2 7.825 2.2 ;
+            RECT 4.175 6.62 7.825 6.82 ;
+            RECT 1.295 2.42 4.465 2.62 ;
+            RECT 4.655 1.16 6.385 1.36 ;
+            RECT 2.255 4.94 6.385 5.14 ;
+            RECT 4.175 5.78 6.385 5.98 ;
+            RECT 2.255 0.74 8.305 0.94 ;
+            RECT 3.695 4.52 4.945 4.72 ;
+            RECT 4.655 7.04 8.305 7.24 ;
+            RECT 3.215 3.26 6.865 3.46 ;
     END
 END mcml_and2_x1
 END LIBRARY

@@ -8,7 +8,7 @@ MACRO mcml_c2m_x2
     CLASS CORE  ;
     FOREIGN mcml_c2m_x2 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 24.48 BY 7.56 ;
+    SIZE 10.08 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A
@@ -16,7 +16,7 @@ MACRO mcml_c2m_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 5.66 3.215 5.86 4.345 ;
+                RECT 1.34 3.215 1.54 4.345 ;
         END
     END A
     PIN Z_P
@@ -24,7 +24,7 @@ MACRO mcml_c2m_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 17.66 3.215 17.86 4.345 ;
+                RECT 4.7 3.215 4.9 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -32,7 +32,7 @@ MACRO mcml_c2m_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 18.14 3.215 18.34 4.345 ;
+                RECT 5.18 3.215 5.38 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -41,23 +41,17 @@ MACRO mcml_c2m_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.22 24.48 0.22 ;
-                RECT 0 7.34 24.48 7.78 ;
-                RECT 0.09 1.865 24.39 2.075 ;
+                RECT 0 -0.22 10.08 0.22 ;
+                RECT 0 7.34 10.08 7.78 ;
+                RECT 0.09 1.865 9.99 2.075 ;
                 RECT 0.09 0 0.3 2.075 ;
-                RECT 24.18 0 24.39 2.075 ;
-                RECT 0.09 5.485 24.39 5.695 ;
+                RECT 9.78 0 9.99 2.075 ;
+                RECT 0.09 5.485 9.99 5.695 ;
                 RECT 0.09 5.59 0.3 7.665 ;
-                RECT 24.18 5.59 24.39 7.665 ;
-                RECT 0.525 0 0.685 0.86 ;
-                RECT 3.285 0 3.445 0.86 ;
-                RECT 6.045 0 6.205 0.86 ;
-                RECT 8.805 0 8.965 0.86 ;
-                RECT 11.565 0 11.725 0.86 ;
-                RECT 14.325 0 14.485 0.86 ;
-                RECT 17.085 0 17.245 0.86 ;
-                RECT 19.845 0 20.005 0.86 ;
-                RECT 22.605 0 22.765 0.86 ;
+                RECT 9.78 5.59 9.99 7.665 ;
+                RECT 0.545 0 0.705 1.18 ;
+                RECT 2.305 0 2.465 1.18 ;
+                RECT 4.065 0 4.225 1.18 ;
                 RECT 0.915 6.7 1.075 7.56 ;
                 RECT 1.935 6.7 2.095 7.56 ;
         END
@@ -68,14 +62,16 @@ MACRO mcml_c2m_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 3.56 24.48 4 ;
+                RECT 0 3.56 10.08 4 ;
                 RECT 0.915 2.92 1.075 3.78 ;
                 RECT 1.935 2.92 2.095 3.78 ;
                 RECT 2.955 2.92 3.115 3.78 ;
-                RECT 0.865 3.78 1.025 4.64 ;
-                RECT 1.985 3.78 2.145 4.64 ;
-                RECT 2.785 3.78 2.945 4.64 ;
-                RECT 3.905 3.78 4.065 4.64 ;
+                RECT 0.775 3.78 0.935 4.605 ;
+                RECT 3.035 3.78 3.195 4.605 ;
+                RECT 5.295 3.78 5.455 4.605 ;
+                RECT 3.655 2.955 3.815 3.78 ;
+                RECT 5.915 2.955 6.075 3.78 ;
+                RECT 8.175 2.955 8.335 3.78 ;
         END
     END VDD
     PIN VN
@@ -84,7 +80,7 @@ MACRO mcml_c2m_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 24.48 0.52 ;
+                RECT 0 0.32 10.08 0.52 ;
         END
     END VN
     PIN VP
@@ -93,21 +89,15 @@ MACRO mcml_c2m_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 2.84 24.48 3.04 ;
+                RECT 0 2.84 10.08 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 1.295 1.475 1.725 1.685 ;
-            RECT 1.905 0.6 2.065 1.685 ;
-            RECT 4.665 0.6 4.825 1.685 ;
-            RECT 7.425 0.6 7.585 1.685 ;
-            RECT 10.185 0.6 10.345 1.685 ;
-            RECT 12.945 0.6 13.105 1.685 ;
-            RECT 15.705 0.6 15.865 1.685 ;
-            RECT 18.465 0.6 18.625 1.685 ;
-            RECT 21.225 0.6 21.385 1.685 ;
-            RECT 1.905 1.475 21.385 1.685 ;
+            RECT 0.815 1.475 1.245 1.685 ;
+            RECT 1.425 0.58 1.585 1.685 ;
+            RECT 3.185 0.58 3.345 1.685 ;
+            RECT 1.425 1.475 3.345 1.685 ;
             RECT 0.815 5.875 1.245 6.085 ;
             RECT 1.425 5.875 1.585 6.96 ;
             RECT 1.425 5.875 2.065 6.085 ;
@@ -115,70 +105,62 @@ MACRO mcml_c2m_x2
             RECT 1.425 2.3 1.585 3.18 ;
             RECT 2.445 2.3 2.605 3.18 ;
             RECT 1.425 2.3 2.605 2.51 ;
-            RECT 0.815 5.05 1.245 5.26 ;
-            RECT 1.425 4.38 1.585 5.26 ;
-            RECT 1.425 5.05 2.065 5.26 ;
+            RECT 1.295 5.05 1.725 5.26 ;
+            RECT 1.905 4.345 2.065 5.26 ;
+            RECT 4.165 4.345 4.325 5.26 ;
+            RECT 1.905 5.05 4.325 5.26 ;
             RECT 2.735 5.875 3.165 6.085 ;
-            RECT 2.835 6.445 2.995 7.12 ;
-            RECT 3.345 5.875 3.505 6.705 ;
-            RECT 3.855 6.445 4.015 7.12 ;
-            RECT 4.365 5.875 4.525 6.705 ;
-            RECT 4.875 6.445 5.035 7.12 ;
-            RECT 5.385 5.875 5.545 6.705 ;
-            RECT 5.895 6.445 6.055 7.12 ;
-            RECT 6.405 5.875 6.565 6.705 ;
-            RECT 6.915 6.445 7.075 7.12 ;
+            RECT 2.835 6.37 2.995 7.12 ;
+            RECT 3.345 5.875 3.505 6.63 ;
+            RECT 3.855 6.37 4.015 7.12 ;
+            RECT 4.365 5.875 4.525 6.63 ;
+            RECT 4.875 6.37 5.035 7.12 ;
+            RECT 5.385 5.875 5.545 6.63 ;
+            RECT 5.895 6.37 6.055 7.12 ;
+            RECT 6.405 5.875 6.565 6.63 ;
+            RECT 6.915 6.37 7.075 7.12 ;
             RECT 3.345 5.875 6.565 6.085 ;
             RECT 2.835 6.91 7.075 7.12 ;
-            RECT 2.735 5.05 3.165 5.26 ;
-            RECT 3.345 4.38 3.505 5.26 ;
-            RECT 3.345 5.05 3.985 5.26 ;
-            RECT 7.535 5.875 7.965 6.085 ;
-            RECT 7.635 6.445 7.795 7.12 ;
-            RECT 8.145 5.875 8.305 6.705 ;
-            RECT 8.655 6.445 8.815 7.12 ;
-            RECT 9.165 5.875 9.325 6.705 ;
-            RECT 9.675 6.445 9.835 7.12 ;
-            RECT 10.185 5.875 10.345 6.705 ;
-            RECT 10.695 6.445 10.855 7.12 ;
-            RECT 11.205 5.875 11.365 6.705 ;
-            RECT 11.715 6.445 11.875 7.12 ;
-            RECT 8.145 5.875 11.365 6.085 ;
-            RECT 7.635 6.91 11.875 7.12 ;
+            RECT 4.175 2.3 4.605 2.51 ;
+            RECT 4.785 2.3 4.945 3.215 ;
+            RECT 7.045 2.3 7.205 3.215 ;
+            RECT 4.785 2.3 7.205 2.51 ;
+            RECT 4.655 1.475 5.085 1.685 ;
+            RECT 4.755 0.44 4.915 1.19 ;
+            RECT 5.265 0.93 5.425 1.685 ;
+            RECT 5.775 0.44 5.935 1.19 ;
+            RECT 6.285 0.93 6.445 1.685 ;
+            RECT 6.795 0.44 6.955 1.19 ;
+            RECT 7.305 0.93 7.465 1.685 ;
+            RECT 7.815 0.44 7.975 1.19 ;
+            RECT 8.325 0.93 8.485 1.685 ;
+            RECT 8.835 0.44 8.995 1.19 ;
+            RECT 5.265 1.475 8.485 1.685 ;
+            RECT 4.755 0.44 8.995 0.65 ;
         LAYER Metal2 ;
-            RECT 0.38 2.375 0.58 6.025 ;
-            RECT 0.86 2.1 1.06 2.825 ;
-            RECT 0.86 5.73 1.06 6.45 ;
+            RECT 0.86 2.26 1.06 6.445 ;
+            RECT 1.34 2.375 1.54 3.215 ;
             RECT 2.78 5.73 2.98 6.45 ;
-            RECT 5.66 2.375 5.86 3.215 ;
-            RECT 1.82 5.57 2.02 6.29 ;
-            RECT 2.3 2.26 2.5 6.025 ;
-            RECT 7.58 5.57 7.78 6.29 ;
-            RECT 6.62 6.57 6.82 7.29 ;
-            RECT 8.06 1.435 8.26 7.285 ;
-            RECT 1.34 0.275 1.54 1.825 ;
-            RECT 0.86 4.735 1.06 5.46 ;
-            RECT 2.78 2.795 2.98 5.3 ;
-            RECT 1.82 3.635 2.02 5.3 ;
-            RECT 4.7 3.635 4.9 5.605 ;
-            RECT 6.14 5.315 6.34 6.125 ;
-            RECT 6.62 4.055 6.82 5.605 ;
-            RECT 3.74 4.895 3.94 7.285 ;
-            RECT 10.94 5.735 11.14 7.285 ;
-            RECT 19.1 3.215 19.3 6.025 ;
+            RECT 1.82 1.955 2.02 6.125 ;
+            RECT 4.7 1.435 4.9 2.245 ;
+            RECT 2.78 0.695 2.98 1.825 ;
+            RECT 3.26 0.695 3.46 7.285 ;
+            RECT 5.18 0.27 5.38 0.99 ;
+            RECT 0.86 0.275 1.06 1.825 ;
+            RECT 0.38 2.795 0.58 5.185 ;
+            RECT 1.34 4.735 1.54 5.46 ;
+            RECT 4.22 2.26 4.42 3.085 ;
+            RECT 3.74 4.89 3.94 5.61 ;
+            RECT 5.18 4.345 5.38 6.125 ;
+            RECT 6.14 1.435 6.34 3.505 ;
         LAYER Metal3 ;
-            RECT 0.335 2.42 5.905 2.62 ;
-            RECT 0.335 5.78 1.105 5.98 ;
+            RECT 0.815 2.42 1.585 2.62 ;
             RECT 0.815 6.2 3.025 6.4 ;
-            RECT 1.775 5.78 7.825 5.98 ;
-            RECT 6.575 6.62 8.305 6.82 ;
-            RECT 0.815 4.94 3.025 5.14 ;
-            RECT 1.775 3.68 4.945 3.88 ;
-            RECT 6.575 4.1 18.385 4.3 ;
-            RECT 4.655 5.36 6.865 5.56 ;
-            RECT 17.615 3.26 19.345 3.46 ;
-            RECT 10.895 5.78 19.345 5.98 ;
-            RECT 3.695 7.04 11.185 7.24 ;
+            RECT 1.775 2 4.945 2.2 ;
+            RECT 2.735 0.74 5.425 0.94 ;
+            RECT 0.335 4.94 1.585 5.14 ;
+            RECT 3.695 5.36 5.425 5.56 ;
+            RECT 4.655 3.26 6.385 3.46 ;
     END
 END mcml_c2m_x2
 END LIBRARY

@@ -8,7 +8,7 @@ MACRO mcml_dlat_x1
     CLASS CORE  ;
     FOREIGN mcml_dlat_x1 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 23.04 BY 7.56 ;
+    SIZE 20.16 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN D_P
@@ -16,7 +16,7 @@ MACRO mcml_dlat_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 11.42 3.215 11.62 4.345 ;
+                RECT 4.7 3.215 4.9 4.345 ;
         END
     END D_P
     PIN D_N
@@ -24,7 +24,7 @@ MACRO mcml_dlat_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 11.9 3.215 12.1 4.345 ;
+                RECT 5.18 3.215 5.38 4.345 ;
         END
     END D_N
     PIN CK_P
@@ -32,7 +32,7 @@ MACRO mcml_dlat_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 12.86 3.215 13.06 4.345 ;
+                RECT 6.14 3.215 6.34 4.345 ;
         END
     END CK_P
     PIN CK_N
@@ -40,7 +40,7 @@ MACRO mcml_dlat_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 13.34 3.215 13.54 4.345 ;
+                RECT 6.62 3.215 6.82 4.345 ;
         END
     END CK_N
     PIN Q_P
@@ -48,7 +48,7 @@ MACRO mcml_dlat_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 14.3 3.215 14.5 4.345 ;
+                RECT 9.5 3.215 9.7 4.345 ;
         END
     END Q_P
     PIN Q_N
@@ -56,7 +56,7 @@ MACRO mcml_dlat_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 15.26 3.215 15.46 4.345 ;
+                RECT 10.46 3.215 10.66 4.345 ;
         END
     END Q_N
     PIN VSS
@@ -65,19 +65,16 @@ MACRO mcml_dlat_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.22 23.04 0.22 ;
-                RECT 0 7.34 23.04 7.78 ;
-                RECT 0.09 1.865 22.95 2.075 ;
+                RECT 0 -0.22 20.16 0.22 ;
+                RECT 0 7.34 20.16 7.78 ;
+                RECT 0.09 1.865 20.07 2.075 ;
                 RECT 0.09 0 0.3 2.075 ;
-                RECT 22.74 0 22.95 2.075 ;
-                RECT 0.09 5.485 22.95 5.695 ;
+                RECT 19.86 0 20.07 2.075 ;
+                RECT 0.09 5.485 20.07 5.695 ;
                 RECT 0.09 5.59 0.3 7.665 ;
-                RECT 22.74 5.59 22.95 7.665 ;
-                RECT 0.525 0 0.685 0.86 ;
-                RECT 3.285 0 3.445 0.86 ;
-                RECT 6.045 0 6.205 0.86 ;
-                RECT 8.805 0 8.965 0.86 ;
-                RECT 11.565 0 11.725 0.86 ;
+                RECT 19.86 5.59 20.07 7.665 ;
+                RECT 0.545 0 0.705 1.18 ;
+                RECT 2.305 0 2.465 1.18 ;
         END
     END VSS
     PIN VDD
@@ -86,9 +83,11 @@ MACRO mcml_dlat_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 3.56 23.04 4 ;
-                RECT 0.865 3.78 1.025 4.64 ;
-                RECT 2.305 3.78 2.465 4.64 ;
+                RECT 0 3.56 20.16 4 ;
+                RECT 0.775 2.96 0.935 3.78 ;
+                RECT 3.035 2.96 3.195 3.78 ;
+                RECT 3.655 2.96 3.815 3.78 ;
+                RECT 5.915 2.96 6.075 3.78 ;
         END
     END VDD
     PIN VN
@@ -97,7 +96,7 @@ MACRO mcml_dlat_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 23.04 0.52 ;
+                RECT 0 0.32 20.16 0.52 ;
         END
     END VN
     PIN VP
@@ -106,129 +105,137 @@ MACRO mcml_dlat_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 2.84 23.04 3.04 ;
+                RECT 0 2.84 20.16 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 1.295 1.475 1.725 1.685 ;
-            RECT 1.905 0.6 2.065 1.685 ;
-            RECT 4.665 0.6 4.825 1.685 ;
-            RECT 7.425 0.6 7.585 1.685 ;
-            RECT 10.185 0.6 10.345 1.685 ;
-            RECT 1.905 1.475 10.345 1.685 ;
+            RECT 0.815 1.475 1.245 1.685 ;
+            RECT 1.425 0.58 1.585 1.685 ;
+            RECT 1.425 1.475 2.065 1.685 ;
             RECT 0.815 5.875 1.245 6.085 ;
-            RECT 9.315 5.875 9.745 6.085 ;
-            RECT 0.915 6.445 1.075 7.12 ;
-            RECT 1.425 5.875 1.585 6.705 ;
-            RECT 1.935 6.445 2.095 7.12 ;
-            RECT 2.445 5.875 2.605 6.705 ;
-            RECT 2.955 6.445 3.115 7.12 ;
-            RECT 3.465 5.875 3.625 6.705 ;
-            RECT 3.975 6.445 4.135 7.12 ;
-            RECT 4.485 5.875 4.645 6.705 ;
-            RECT 4.995 6.445 5.155 7.12 ;
-            RECT 5.505 5.875 5.665 6.705 ;
-            RECT 6.015 6.445 6.175 7.12 ;
-            RECT 6.525 5.875 6.685 6.705 ;
-            RECT 7.035 6.445 7.195 7.12 ;
-            RECT 7.545 5.875 7.705 6.705 ;
-            RECT 8.055 6.445 8.215 7.12 ;
-            RECT 8.565 5.875 8.725 6.705 ;
-            RECT 9.075 6.445 9.235 7.12 ;
-            RECT 1.425 5.875 4.645 6.085 ;
-            RECT 5.505 5.875 8.725 6.085 ;
-            RECT 0.915 6.91 9.235 7.12 ;
-            RECT 9.935 5.875 10.365 6.085 ;
-            RECT 10.035 6.415 10.195 7.12 ;
-            RECT 10.545 5.875 10.705 6.675 ;
-            RECT 11.055 6.415 11.215 7.12 ;
-            RECT 11.565 5.875 11.725 6.675 ;
-            RECT 12.075 6.415 12.235 7.12 ;
-            RECT 12.585 5.875 12.745 6.675 ;
-            RECT 13.095 6.415 13.255 7.12 ;
-            RECT 10.545 5.875 12.745 6.085 ;
-            RECT 10.035 6.91 13.255 7.12 ;
-            RECT 0.815 5.05 1.245 5.26 ;
-            RECT 1.425 4.38 1.585 5.26 ;
-            RECT 1.425 5.05 2.065 5.26 ;
-            RECT 13.775 5.875 14.205 6.085 ;
-            RECT 13.875 6.415 14.035 7.12 ;
-            RECT 14.385 5.875 14.545 6.675 ;
-            RECT 14.895 6.415 15.055 7.12 ;
-            RECT 15.405 5.875 15.565 6.675 ;
-            RECT 15.915 6.415 16.075 7.12 ;
-            RECT 16.425 5.875 16.585 6.675 ;
-            RECT 16.935 6.415 17.095 7.12 ;
-            RECT 14.385 5.875 16.585 6.085 ;
-            RECT 13.875 6.91 17.095 7.12 ;
-            RECT 2.255 5.05 2.685 5.26 ;
-            RECT 2.865 4.38 3.025 5.26 ;
-            RECT 2.865 5.05 3.505 5.26 ;
-            RECT 11.855 1.475 12.285 1.685 ;
-            RECT 20.835 1.475 21.265 1.685 ;
-            RECT 12.195 0.44 12.355 1.115 ;
-            RECT 12.705 0.855 12.865 1.685 ;
-            RECT 13.215 0.44 13.375 1.115 ;
-            RECT 13.725 0.855 13.885 1.685 ;
-            RECT 14.235 0.44 14.395 1.115 ;
-            RECT 14.745 0.855 14.905 1.685 ;
-            RECT 15.255 0.44 15.415 1.115 ;
-            RECT 15.765 0.855 15.925 1.685 ;
-            RECT 16.275 0.44 16.435 1.115 ;
-            RECT 16.785 0.855 16.945 1.685 ;
-            RECT 17.295 0.44 17.455 1.115 ;
-            RECT 17.805 0.855 17.965 1.685 ;
-            RECT 18.315 0.44 18.475 1.115 ;
-            RECT 18.825 0.855 18.985 1.685 ;
-            RECT 19.335 0.44 19.495 1.115 ;
-            RECT 19.845 0.855 20.005 1.685 ;
-            RECT 20.355 0.44 20.515 1.115 ;
-            RECT 12.705 1.475 15.925 1.685 ;
-            RECT 16.785 1.475 20.005 1.685 ;
-            RECT 12.195 0.44 20.515 0.65 ;
+            RECT 4.995 5.875 5.425 6.085 ;
+            RECT 0.915 6.37 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.63 ;
+            RECT 1.935 6.37 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.63 ;
+            RECT 2.955 6.37 3.115 7.12 ;
+            RECT 3.465 5.875 3.625 6.63 ;
+            RECT 3.975 6.37 4.135 7.12 ;
+            RECT 4.485 5.875 4.645 6.63 ;
+            RECT 4.995 6.37 5.155 7.12 ;
+            RECT 1.425 5.875 2.605 6.085 ;
+            RECT 3.465 5.875 4.645 6.085 ;
+            RECT 0.915 6.91 5.155 7.12 ;
+            RECT 2.735 1.475 3.165 1.685 ;
+            RECT 2.835 0.44 2.995 1.19 ;
+            RECT 3.345 0.93 3.505 1.685 ;
+            RECT 3.855 0.44 4.015 1.19 ;
+            RECT 4.365 0.93 4.525 1.685 ;
+            RECT 4.875 0.44 5.035 1.19 ;
+            RECT 5.385 0.93 5.545 1.685 ;
+            RECT 5.895 0.44 6.055 1.19 ;
+            RECT 6.405 0.93 6.565 1.685 ;
+            RECT 6.915 0.44 7.075 1.19 ;
+            RECT 3.345 1.475 6.565 1.685 ;
+            RECT 2.835 0.44 7.075 0.65 ;
+            RECT 1.295 2.3 1.725 2.51 ;
+            RECT 1.905 2.3 2.065 3.22 ;
+            RECT 1.905 2.3 2.545 2.51 ;
+            RECT 7.535 1.475 7.965 1.685 ;
+            RECT 7.635 0.44 7.795 1.19 ;
+            RECT 8.145 0.93 8.305 1.685 ;
+            RECT 8.655 0.44 8.815 1.19 ;
+            RECT 9.165 0.93 9.325 1.685 ;
+            RECT 9.675 0.44 9.835 1.19 ;
+            RECT 10.185 0.93 10.345 1.685 ;
+            RECT 10.695 0.44 10.855 1.19 ;
+            RECT 11.205 0.93 11.365 1.685 ;
+            RECT 11.715 0.44 11.875 1.19 ;
+            RECT 8.145 1.475 11.365 1.685 ;
+            RECT 7.635 0.44 11.875 0.65 ;
+            RECT 4.175 2.3 4.605 2.51 ;
+            RECT 4.785 2.3 4.945 3.22 ;
+            RECT 4.785 2.3 5.425 2.51 ;
+            RECT 5.615 5.875 6.045 6.085 ;
+            RECT 18.435 5.875 18.865 6.085 ;
+            RECT 5.955 6.37 6.115 7.12 ;
+            RECT 6.465 5.875 6.625 6.63 ;
+            RECT 6.975 6.37 7.135 7.12 ;
+            RECT 7.485 5.875 7.645 6.63 ;
+            RECT 7.995 6.37 8.155 7.12 ;
+            RECT 8.505 5.875 8.665 6.63 ;
+            RECT 9.015 6.37 9.175 7.12 ;
+            RECT 9.525 5.875 9.685 6.63 ;
+            RECT 10.035 6.37 10.195 7.12 ;
+            RECT 10.545 5.875 10.705 6.63 ;
+            RECT 11.055 6.37 11.215 7.12 ;
+            RECT 11.565 5.875 11.725 6.63 ;
+            RECT 12.075 6.37 12.235 7.12 ;
+            RECT 12.585 5.875 12.745 6.63 ;
+            RECT 13.095 6.37 13.255 7.12 ;
+            RECT 13.605 5.875 13.765 6.63 ;
+            RECT 14.115 6.37 14.275 7.12 ;
+            RECT 14.625 5.875 14.785 6.63 ;
+            RECT 15.135 6.37 15.295 7.12 ;
+            RECT 15.645 5.875 15.805 6.63 ;
+            RECT 16.155 6.37 16.315 7.12 ;
+            RECT 16.665 5.875 16.825 6.63 ;
+            RECT 17.175 6.37 17.335 7.12 ;
+            RECT 17.685 5.875 17.845 6.63 ;
+            RECT 18.195 6.37 18.355 7.12 ;
+            RECT 6.465 5.875 11.725 6.085 ;
+            RECT 12.585 5.875 17.845 6.085 ;
+            RECT 5.955 6.91 18.355 7.12 ;
         LAYER Metal2 ;
-            RECT 9.5 5.57 9.7 6.29 ;
-            RECT 13.34 4.345 13.54 6.025 ;
+            RECT 5.18 5.57 5.38 6.29 ;
+            RECT 6.62 4.345 6.82 6.025 ;
+            RECT 0.38 1.955 0.58 6.025 ;
             RECT 0.86 5.57 1.06 6.29 ;
-            RECT 2.78 1.955 2.98 6.025 ;
-            RECT 12.86 1.955 13.06 3.215 ;
-            RECT 13.82 4.055 14.02 6.125 ;
-            RECT 9.98 2.375 10.18 6.125 ;
-            RECT 11.42 2.375 11.62 3.215 ;
-            RECT 1.82 4.895 2.02 6.445 ;
-            RECT 12.38 5.735 12.58 7.285 ;
-            RECT 15.26 0.695 15.46 3.215 ;
-            RECT 21.02 0.695 21.22 7.285 ;
-            RECT 3.26 3.215 3.46 5.3 ;
-            RECT 10.94 1.535 11.14 3.505 ;
-            RECT 11.9 1.27 12.1 1.99 ;
-            RECT 14.3 4.345 14.5 6.025 ;
-            RECT 14.78 5.57 14.98 6.29 ;
-            RECT 17.18 1.435 17.38 6.025 ;
-            RECT 3.74 1.435 3.94 7.285 ;
-            RECT 1.34 0.275 1.54 1.825 ;
-            RECT 0.86 2.795 1.06 5.3 ;
-            RECT 2.3 2.795 2.5 5.3 ;
-            RECT 8.06 3.635 8.26 6.125 ;
-            RECT 12.38 0.275 12.58 3.925 ;
+            RECT 6.14 2.375 6.34 3.215 ;
+            RECT 6.62 1.95 6.82 2.67 ;
+            RECT 7.58 1.435 7.78 4.345 ;
+            RECT 2.78 1.435 2.98 3.505 ;
+            RECT 2.3 1.115 2.5 2.665 ;
+            RECT 6.14 1.11 6.34 1.83 ;
+            RECT 7.1 1.535 7.3 5.605 ;
+            RECT 10.46 4.345 10.66 6.125 ;
+            RECT 18.62 4.475 18.82 6.125 ;
+            RECT 3.74 2.375 3.94 3.925 ;
+            RECT 5.18 2.1 5.38 2.825 ;
+            RECT 5.66 3.635 5.86 7.285 ;
+            RECT 9.5 1.435 9.7 3.215 ;
+            RECT 17.18 5.735 17.38 7.285 ;
+            RECT 19.58 1.955 19.78 7.285 ;
+            RECT 1.34 4.895 1.54 7.285 ;
+            RECT 1.82 1.435 2.02 5.185 ;
+            RECT 0.86 0.275 1.06 1.825 ;
+            RECT 1.34 2.26 1.54 3.085 ;
+            RECT 4.22 2.26 4.42 3.085 ;
             RECT 4.22 5.735 4.42 6.865 ;
-            RECT 10.46 6.57 10.66 7.29 ;
-            RECT 14.3 6.57 14.5 7.29 ;
+            RECT 6.14 6.57 6.34 7.29 ;
+            RECT 2.3 4.055 2.5 6.125 ;
+            RECT 3.26 0.275 3.46 4.345 ;
+            RECT 8.06 0.27 8.26 0.99 ;
         LAYER Metal3 ;
-            RECT 9.455 5.78 13.585 5.98 ;
-            RECT 2.735 2 13.105 2.2 ;
-            RECT 0.815 5.78 3.025 5.98 ;
-            RECT 11.855 4.1 14.065 4.3 ;
-            RECT 9.935 2.42 11.665 2.62 ;
-            RECT 15.215 0.74 21.265 0.94 ;
-            RECT 1.775 6.2 12.625 6.4 ;
-            RECT 12.335 7.04 21.265 7.24 ;
-            RECT 10.895 1.58 12.145 1.78 ;
-            RECT 3.215 3.26 14.545 3.46 ;
-            RECT 14.255 5.78 17.425 5.98 ;
-            RECT 8.015 3.68 12.625 3.88 ;
-            RECT 4.175 6.62 14.545 6.82 ;
+            RECT 5.135 5.78 6.865 5.98 ;
+            RECT 0.335 2 6.865 2.2 ;
+            RECT 6.095 2.42 6.865 2.62 ;
+            RECT 0.335 5.78 1.105 5.98 ;
+            RECT 5.135 4.1 7.825 4.3 ;
+            RECT 2.735 3.26 4.945 3.46 ;
+            RECT 2.255 1.16 6.385 1.36 ;
+            RECT 6.095 1.58 7.345 1.78 ;
+            RECT 10.415 4.52 18.865 4.72 ;
+            RECT 7.055 5.36 10.705 5.56 ;
+            RECT 9.455 2 19.825 2.2 ;
+            RECT 3.695 2.42 5.425 2.62 ;
+            RECT 3.695 3.68 5.905 3.88 ;
+            RECT 5.615 7.04 19.825 7.24 ;
+            RECT 1.295 4.94 2.065 5.14 ;
+            RECT 4.175 6.62 6.385 6.82 ;
+            RECT 3.215 0.74 8.305 0.94 ;
+            RECT 2.255 4.1 3.505 4.3 ;
     END
 END mcml_dlat_x1
 END LIBRARY

@@ -8,7 +8,7 @@ MACRO mcml_mux4_x1
     CLASS CORE  ;
     FOREIGN mcml_mux4_x1 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 57.6 BY 7.56 ;
+    SIZE 31.68 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN D0_P
@@ -16,7 +16,7 @@ MACRO mcml_mux4_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 47.42 3.215 47.62 4.345 ;
+                RECT 21.5 3.215 21.7 4.345 ;
         END
     END D0_P
     PIN D0_N
@@ -24,7 +24,7 @@ MACRO mcml_mux4_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 47.9 3.215 48.1 4.345 ;
+                RECT 21.98 3.215 22.18 4.345 ;
         END
     END D0_N
     PIN D1_P
@@ -32,7 +32,7 @@ MACRO mcml_mux4_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 48.86 3.215 49.06 4.345 ;
+                RECT 22.94 3.215 23.14 4.345 ;
         END
     END D1_P
     PIN D1_N
@@ -40,7 +40,7 @@ MACRO mcml_mux4_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 49.34 3.215 49.54 4.345 ;
+                RECT 23.42 3.215 23.62 4.345 ;
         END
     END D1_N
     PIN D2_P
@@ -48,7 +48,7 @@ MACRO mcml_mux4_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 50.3 3.215 50.5 4.345 ;
+                RECT 24.38 3.215 24.58 4.345 ;
         END
     END D2_P
     PIN D2_N
@@ -56,7 +56,7 @@ MACRO mcml_mux4_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 50.78 3.215 50.98 4.345 ;
+                RECT 24.86 3.215 25.06 4.345 ;
         END
     END D2_N
     PIN D3_P
@@ -64,7 +64,7 @@ MACRO mcml_mux4_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 51.74 3.215 51.94 4.345 ;
+                RECT 25.82 3.215 26.02 4.345 ;
         END
     END D3_P
     PIN D3_N
@@ -72,7 +72,7 @@ MACRO mcml_mux4_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 52.22 3.215 52.42 4.345 ;
+                RECT 26.3 3.215 26.5 4.345 ;
         END
     END D3_N
     PIN S0_P
@@ -80,7 +80,7 @@ MACRO mcml_mux4_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 53.18 3.215 53.38 4.345 ;
+                RECT 27.26 3.215 27.46 4.345 ;
         END
     END S0_P
     PIN S0_N
@@ -88,7 +88,7 @@ MACRO mcml_mux4_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 53.66 3.215 53.86 4.345 ;
+                RECT 27.74 3.215 27.94 4.345 ;
         END
     END S0_N
     PIN S1_P
@@ -96,7 +96,7 @@ MACRO mcml_mux4_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 54.62 3.215 54.82 4.345 ;
+                RECT 28.7 3.215 28.9 4.345 ;
         END
     END S1_P
     PIN S1_N
@@ -104,7 +104,7 @@ MACRO mcml_mux4_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 55.1 3.215 55.3 4.345 ;
+                RECT 29.18 3.215 29.38 4.345 ;
         END
     END S1_N
     PIN Z_P
@@ -112,7 +112,7 @@ MACRO mcml_mux4_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 56.06 3.215 56.26 4.345 ;
+                RECT 30.14 3.215 30.34 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -120,7 +120,7 @@ MACRO mcml_mux4_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 56.54 3.215 56.74 4.345 ;
+                RECT 30.62 3.215 30.82 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -129,19 +129,16 @@ MACRO mcml_mux4_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.22 57.6 0.22 ;
-                RECT 0 7.34 57.6 7.78 ;
-                RECT 0.09 1.865 57.51 2.075 ;
+                RECT 0 -0.22 31.68 0.22 ;
+                RECT 0 7.34 31.68 7.78 ;
+                RECT 0.09 1.865 31.59 2.075 ;
                 RECT 0.09 0 0.3 2.075 ;
-                RECT 57.3 0 57.51 2.075 ;
-                RECT 0.09 5.485 57.51 5.695 ;
+                RECT 31.38 0 31.59 2.075 ;
+                RECT 0.09 5.485 31.59 5.695 ;
                 RECT 0.09 5.59 0.3 7.665 ;
-                RECT 57.3 5.59 57.51 7.665 ;
-                RECT 0.525 0 0.685 0.86 ;
-                RECT 3.285 0 3.445 0.86 ;
-                RECT 6.045 0 6.205 0.86 ;
-                RECT 8.805 0 8.965 0.86 ;
-                RECT 11.565 0 11.725 0.86 ;
+                RECT 31.38 5.59 31.59 7.665 ;
+                RECT 0.545 0 0.705 1.18 ;
+                RECT 2.305 0 2.465 1.18 ;
         END
     END VSS
     PIN VDD
@@ -150,9 +147,11 @@ MACRO mcml_mux4_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 3.56 57.6 4 ;
-                RECT 0.865 2.92 1.025 3.78 ;
-                RECT 2.305 2.92 2.465 3.78 ;
+                RECT 0 3.56 31.68 4 ;
+                RECT 0.775 2.97 0.935 3.78 ;
+                RECT 3.035 2.97 3.195 3.78 ;
+                RECT 3.655 2.97 3.815 3.78 ;
+                RECT 5.915 2.97 6.075 3.78 ;
         END
     END VDD
     PIN VN
@@ -161,7 +160,7 @@ MACRO mcml_mux4_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 57.6 0.52 ;
+                RECT 0 0.32 31.68 0.52 ;
         END
     END VN
     PIN VP
@@ -170,328 +169,239 @@ MACRO mcml_mux4_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 2.84 57.6 3.04 ;
+                RECT 0 2.84 31.68 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 1.295 1.475 1.725 1.685 ;
-            RECT 1.905 0.6 2.065 1.685 ;
-            RECT 4.665 0.6 4.825 1.685 ;
-            RECT 7.425 0.6 7.585 1.685 ;
-            RECT 10.185 0.6 10.345 1.685 ;
-            RECT 1.905 1.475 10.345 1.685 ;
+            RECT 0.815 1.475 1.245 1.685 ;
+            RECT 1.425 0.58 1.585 1.685 ;
+            RECT 1.425 1.475 2.065 1.685 ;
             RECT 0.815 5.875 1.245 6.085 ;
-            RECT 13.155 5.875 13.585 6.085 ;
-            RECT 0.915 6.44 1.075 7.12 ;
-            RECT 1.425 5.875 1.585 6.7 ;
-            RECT 1.935 6.44 2.095 7.12 ;
-            RECT 2.445 5.875 2.605 6.7 ;
-            RECT 2.955 6.44 3.115 7.12 ;
-            RECT 3.465 5.875 3.625 6.7 ;
-            RECT 3.975 6.44 4.135 7.12 ;
-            RECT 4.485 5.875 4.645 6.7 ;
-            RECT 4.995 6.44 5.155 7.12 ;
-            RECT 5.505 5.875 5.665 6.7 ;
-            RECT 6.015 6.44 6.175 7.12 ;
-            RECT 6.525 5.875 6.685 6.7 ;
-            RECT 7.035 6.44 7.195 7.12 ;
-            RECT 7.545 5.875 7.705 6.7 ;
-            RECT 8.055 6.44 8.215 7.12 ;
-            RECT 8.565 5.875 8.725 6.7 ;
-            RECT 9.075 6.44 9.235 7.12 ;
-            RECT 9.585 5.875 9.745 6.7 ;
-            RECT 10.095 6.44 10.255 7.12 ;
-            RECT 10.605 5.875 10.765 6.7 ;
-            RECT 11.115 6.44 11.275 7.12 ;
-            RECT 11.625 5.875 11.785 6.7 ;
-            RECT 12.135 6.44 12.295 7.12 ;
-            RECT 12.645 5.875 12.805 6.7 ;
-            RECT 13.155 6.44 13.315 7.12 ;
-            RECT 1.425 5.875 6.685 6.085 ;
-            RECT 7.545 5.875 12.805 6.085 ;
-            RECT 0.915 6.91 13.315 7.12 ;
-            RECT 12.335 1.475 12.765 1.685 ;
-            RECT 28.995 1.475 29.425 1.685 ;
-            RECT 12.435 0.44 12.595 1.175 ;
-            RECT 12.945 0.915 13.105 1.685 ;
-            RECT 13.455 0.44 13.615 1.175 ;
-            RECT 13.965 0.915 14.125 1.685 ;
-            RECT 14.475 0.44 14.635 1.175 ;
-            RECT 14.985 0.915 15.145 1.685 ;
-            RECT 15.495 0.44 15.655 1.175 ;
-            RECT 16.005 0.915 16.165 1.685 ;
-            RECT 16.515 0.44 16.675 1.175 ;
-            RECT 17.025 0.915 17.185 1.685 ;
-            RECT 17.535 0.44 17.695 1.175 ;
-            RECT 18.045 0.915 18.205 1.685 ;
-            RECT 18.555 0.44 18.715 1.175 ;
-            RECT 19.065 0.915 19.225 1.685 ;
-            RECT 19.575 0.44 19.735 1.175 ;
-            RECT 20.085 0.915 20.245 1.685 ;
-            RECT 20.595 0.44 20.755 1.175 ;
-            RECT 21.105 0.915 21.265 1.685 ;
-            RECT 21.615 0.44 21.775 1.175 ;
-            RECT 22.125 0.915 22.285 1.685 ;
-            RECT 22.635 0.44 22.795 1.175 ;
-            RECT 23.145 0.915 23.305 1.685 ;
-            RECT 23.655 0.44 23.815 1.175 ;
-            RECT 24.165 0.915 24.325 1.685 ;
-            RECT 24.675 0.44 24.835 1.175 ;
-            RECT 25.185 0.915 25.345 1.685 ;
-            RECT 25.695 0.44 25.855 1.175 ;
-            RECT 26.205 0.915 26.365 1.685 ;
-            RECT 26.715 0.44 26.875 1.175 ;
-            RECT 27.225 0.915 27.385 1.685 ;
-            RECT 27.735 0.44 27.895 1.175 ;
-            RECT 28.245 0.915 28.405 1.685 ;
-            RECT 28.755 0.44 28.915 1.175 ;
-            RECT 12.945 1.475 20.245 1.685 ;
-            RECT 21.105 1.475 28.405 1.685 ;
-            RECT 12.435 0.44 28.915 0.65 ;
-            RECT 13.775 5.875 14.205 6.085 ;
-            RECT 30.435 5.875 30.865 6.085 ;
-            RECT 13.875 6.385 14.035 7.12 ;
-            RECT 14.385 5.875 14.545 6.645 ;
-            RECT 14.895 6.385 15.055 7.12 ;
-            RECT 15.405 5.875 15.565 6.645 ;
-            RECT 15.915 6.385 16.075 7.12 ;
-            RECT 16.425 5.875 16.585 6.645 ;
-            RECT 16.935 6.385 17.095 7.12 ;
-            RECT 17.445 5.875 17.605 6.645 ;
-            RECT 17.955 6.385 18.115 7.12 ;
-            RECT 18.465 5.875 18.625 6.645 ;
-            RECT 18.975 6.385 19.135 7.12 ;
-            RECT 19.485 5.875 19.645 6.645 ;
-            RECT 19.995 6.385 20.155 7.12 ;
-            RECT 20.505 5.875 20.665 6.645 ;
-            RECT 21.015 6.385 21.175 7.12 ;
-            RECT 21.525 5.875 21.685 6.645 ;
-            RECT 22.035 6.385 22.195 7.12 ;
-            RECT 22.545 5.875 22.705 6.645 ;
-            RECT 23.055 6.385 23.215 7.12 ;
-            RECT 23.565 5.875 23.725 6.645 ;
-            RECT 24.075 6.385 24.235 7.12 ;
-            RECT 24.585 5.875 24.745 6.645 ;
-            RECT 25.095 6.385 25.255 7.12 ;
-            RECT 25.605 5.875 25.765 6.645 ;
-            RECT 26.115 6.385 26.275 7.12 ;
-            RECT 26.625 5.875 26.785 6.645 ;
-            RECT 27.135 6.385 27.295 7.12 ;
-            RECT 27.645 5.875 27.805 6.645 ;
-            RECT 28.155 6.385 28.315 7.12 ;
-            RECT 28.665 5.875 28.825 6.645 ;
-            RECT 29.175 6.385 29.335 7.12 ;
-            RECT 29.685 5.875 29.845 6.645 ;
-            RECT 30.195 6.385 30.355 7.12 ;
-            RECT 14.385 5.875 21.685 6.085 ;
-            RECT 22.545 5.875 29.845 6.085 ;
-            RECT 13.875 6.91 30.355 7.12 ;
-            RECT 29.615 1.475 30.045 1.685 ;
-            RECT 29.715 0.44 29.875 1.14 ;
-            RECT 30.225 0.88 30.385 1.685 ;
-            RECT 30.735 0.44 30.895 1.14 ;
-            RECT 31.245 0.88 31.405 1.685 ;
-            RECT 31.755 0.44 31.915 1.14 ;
-            RECT 32.265 0.88 32.425 1.685 ;
-            RECT 32.775 0.44 32.935 1.14 ;
-            RECT 33.285 0.88 33.445 1.685 ;
-            RECT 33.795 0.44 33.955 1.14 ;
-            RECT 34.305 0.88 34.465 1.685 ;
-            RECT 34.815 0.44 34.975 1.14 ;
-            RECT 35.325 0.88 35.485 1.685 ;
-            RECT 35.835 0.44 35.995 1.14 ;
-            RECT 30.225 1.475 35.485 1.685 ;
-            RECT 29.715 0.44 35.995 0.65 ;
-            RECT 0.815 2.3 1.245 2.51 ;
-            RECT 1.425 2.3 1.585 3.18 ;
-            RECT 1.425 2.3 2.065 2.51 ;
-            RECT 36.335 1.475 36.765 1.685 ;
-            RECT 36.435 0.44 36.595 1.14 ;
-            RECT 36.945 0.88 37.105 1.685 ;
-            RECT 37.455 0.44 37.615 1.14 ;
-            RECT 37.965 0.88 38.125 1.685 ;
-            RECT 38.475 0.44 38.635 1.14 ;
-            RECT 38.985 0.88 39.145 1.685 ;
-            RECT 39.495 0.44 39.655 1.14 ;
-            RECT 40.005 0.88 40.165 1.685 ;
-            RECT 40.515 0.44 40.675 1.14 ;
-            RECT 41.025 0.88 41.185 1.685 ;
-            RECT 41.535 0.44 41.695 1.14 ;
-            RECT 42.045 0.88 42.205 1.685 ;
-            RECT 42.555 0.44 42.715 1.14 ;
-            RECT 36.945 1.475 42.205 1.685 ;
-            RECT 36.435 0.44 42.715 0.65 ;
-            RECT 2.255 2.3 2.685 2.51 ;
-            RECT 2.865 2.3 3.025 3.18 ;
-            RECT 2.865 2.3 3.505 2.51 ;
-            RECT 31.055 5.875 31.485 6.085 ;
-            RECT 43.395 5.875 43.825 6.085 ;
-            RECT 31.155 6.42 31.315 7.12 ;
-            RECT 31.665 5.875 31.825 6.68 ;
-            RECT 32.175 6.42 32.335 7.12 ;
-            RECT 32.685 5.875 32.845 6.68 ;
-            RECT 33.195 6.42 33.355 7.12 ;
-            RECT 33.705 5.875 33.865 6.68 ;
-            RECT 34.215 6.42 34.375 7.12 ;
-            RECT 34.725 5.875 34.885 6.68 ;
-            RECT 35.235 6.42 35.395 7.12 ;
-            RECT 35.745 5.875 35.905 6.68 ;
-            RECT 36.255 6.42 36.415 7.12 ;
-            RECT 36.765 5.875 36.925 6.68 ;
-            RECT 37.275 6.42 37.435 7.12 ;
-            RECT 37.785 5.875 37.945 6.68 ;
-            RECT 38.295 6.42 38.455 7.12 ;
-            RECT 38.805 5.875 38.965 6.68 ;
-            RECT 39.315 6.42 39.475 7.12 ;
-            RECT 39.825 5.875 39.985 6.68 ;
-            RECT 40.335 6.42 40.495 7.12 ;
-            RECT 40.845 5.875 41.005 6.68 ;
-            RECT 41.355 6.42 41.515 7.12 ;
-            RECT 41.865 5.875 42.025 6.68 ;
-            RECT 42.375 6.42 42.535 7.12 ;
-            RECT 42.885 5.875 43.045 6.68 ;
-            RECT 43.395 6.42 43.555 7.12 ;
-            RECT 31.665 5.875 36.925 6.085 ;
-            RECT 37.785 5.875 43.045 6.085 ;
-            RECT 31.155 6.91 43.555 7.12 ;
-            RECT 43.055 1.475 43.485 1.685 ;
-            RECT 55.395 1.475 55.825 1.685 ;
-            RECT 43.155 0.44 43.315 1.14 ;
-            RECT 43.665 0.88 43.825 1.685 ;
-            RECT 44.175 0.44 44.335 1.14 ;
-            RECT 44.685 0.88 44.845 1.685 ;
-            RECT 45.195 0.44 45.355 1.14 ;
-            RECT 45.705 0.88 45.865 1.685 ;
-            RECT 46.215 0.44 46.375 1.14 ;
-            RECT 46.725 0.88 46.885 1.685 ;
-            RECT 47.235 0.44 47.395 1.14 ;
-            RECT 47.745 0.88 47.905 1.685 ;
-            RECT 48.255 0.44 48.415 1.14 ;
-            RECT 48.765 0.88 48.925 1.685 ;
-            RECT 49.275 0.44 49.435 1.14 ;
-            RECT 49.785 0.88 49.945 1.685 ;
-            RECT 50.295 0.44 50.455 1.14 ;
-            RECT 50.805 0.88 50.965 1.685 ;
-            RECT 51.315 0.44 51.475 1.14 ;
-            RECT 51.825 0.88 51.985 1.685 ;
-            RECT 52.335 0.44 52.495 1.14 ;
-            RECT 52.845 0.88 53.005 1.685 ;
-            RECT 53.355 0.44 53.515 1.14 ;
-            RECT 53.865 0.88 54.025 1.685 ;
-            RECT 54.375 0.44 54.535 1.14 ;
-            RECT 54.885 0.88 55.045 1.685 ;
-            RECT 55.395 0.44 55.555 1.14 ;
-            RECT 43.665 1.475 48.925 1.685 ;
-            RECT 49.785 1.475 55.045 1.685 ;
-            RECT 43.155 0.44 55.555 0.65 ;
-            RECT 44.015 5.875 44.445 6.085 ;
-            RECT 56.355 5.875 56.785 6.085 ;
-            RECT 44.115 6.42 44.275 7.12 ;
-            RECT 44.625 5.875 44.785 6.68 ;
-            RECT 45.135 6.42 45.295 7.12 ;
-            RECT 45.645 5.875 45.805 6.68 ;
-            RECT 46.155 6.42 46.315 7.12 ;
-            RECT 46.665 5.875 46.825 6.68 ;
-            RECT 47.175 6.42 47.335 7.12 ;
-            RECT 47.685 5.875 47.845 6.68 ;
-            RECT 48.195 6.42 48.355 7.12 ;
-            RECT 48.705 5.875 48.865 6.68 ;
-            RECT 49.215 6.42 49.375 7.12 ;
-            RECT 49.725 5.875 49.885 6.68 ;
-            RECT 50.235 6.42 50.395 7.12 ;
-            RECT 50.745 5.875 50.905 6.68 ;
-            RECT 51.255 6.42 51.415 7.12 ;
-            RECT 51.765 5.875 51.925 6.68 ;
-            RECT 52.275 6.42 52.435 7.12 ;
-            RECT 52.785 5.875 52.945 6.68 ;
-            RECT 53.295 6.42 53.455 7.12 ;
-            RECT 53.805 5.875 53.965 6.68 ;
-            RECT 54.315 6.42 54.475 7.12 ;
-            RECT 54.825 5.875 54.985 6.68 ;
-            RECT 55.335 6.42 55.495 7.12 ;
-            RECT 55.845 5.875 56.005 6.68 ;
-            RECT 56.355 6.42 56.515 7.12 ;
-            RECT 44.625 5.875 49.885 6.085 ;
-            RECT 50.745 5.875 56.005 6.085 ;
-            RECT 44.115 6.91 56.515 7.12 ;
+            RECT 4.995 5.875 5.425 6.085 ;
+            RECT 0.915 6.37 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.63 ;
+            RECT 1.935 6.37 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.63 ;
+            RECT 2.955 6.37 3.115 7.12 ;
+            RECT 3.465 5.875 3.625 6.63 ;
+            RECT 3.975 6.37 4.135 7.12 ;
+            RECT 4.485 5.875 4.645 6.63 ;
+            RECT 4.995 6.37 5.155 7.12 ;
+            RECT 1.425 5.875 2.605 6.085 ;
+            RECT 3.465 5.875 4.645 6.085 ;
+            RECT 0.915 6.91 5.155 7.12 ;
+            RECT 2.735 1.475 3.165 1.685 ;
+            RECT 8.835 1.475 9.265 1.685 ;
+            RECT 2.835 0.44 2.995 1.19 ;
+            RECT 3.345 0.93 3.505 1.685 ;
+            RECT 3.855 0.44 4.015 1.19 ;
+            RECT 4.365 0.93 4.525 1.685 ;
+            RECT 4.875 0.44 5.035 1.19 ;
+            RECT 5.385 0.93 5.545 1.685 ;
+            RECT 5.895 0.44 6.055 1.19 ;
+            RECT 6.405 0.93 6.565 1.685 ;
+            RECT 6.915 0.44 7.075 1.19 ;
+            RECT 7.425 0.93 7.585 1.685 ;
+            RECT 7.935 0.44 8.095 1.19 ;
+            RECT 8.445 0.93 8.605 1.685 ;
+            RECT 8.955 0.44 9.115 1.19 ;
+            RECT 3.345 1.475 5.545 1.685 ;
+            RECT 6.405 1.475 8.605 1.685 ;
+            RECT 2.835 0.44 9.115 0.65 ;
+            RECT 5.615 5.875 6.045 6.085 ;
+            RECT 11.715 5.875 12.145 6.085 ;
+            RECT 5.715 6.37 5.875 7.12 ;
+            RECT 6.225 5.875 6.385 6.63 ;
+            RECT 6.735 6.37 6.895 7.12 ;
+            RECT 7.245 5.875 7.405 6.63 ;
+            RECT 7.755 6.37 7.915 7.12 ;
+            RECT 8.265 5.875 8.425 6.63 ;
+            RECT 8.775 6.37 8.935 7.12 ;
+            RECT 9.285 5.875 9.445 6.63 ;
+            RECT 9.795 6.37 9.955 7.12 ;
+            RECT 10.305 5.875 10.465 6.63 ;
+            RECT 10.815 6.37 10.975 7.12 ;
+            RECT 11.325 5.875 11.485 6.63 ;
+            RECT 11.835 6.37 11.995 7.12 ;
+            RECT 6.225 5.875 8.425 6.085 ;
+            RECT 9.285 5.875 11.485 6.085 ;
+            RECT 5.715 6.91 11.995 7.12 ;
+            RECT 9.455 1.475 9.885 1.685 ;
+            RECT 9.555 0.44 9.715 1.19 ;
+            RECT 10.065 0.93 10.225 1.685 ;
+            RECT 10.575 0.44 10.735 1.19 ;
+            RECT 11.085 0.93 11.245 1.685 ;
+            RECT 11.595 0.44 11.755 1.19 ;
+            RECT 12.105 0.93 12.265 1.685 ;
+            RECT 12.615 0.44 12.775 1.19 ;
+            RECT 13.125 0.93 13.285 1.685 ;
+            RECT 13.635 0.44 13.795 1.19 ;
+            RECT 10.065 1.475 13.285 1.685 ;
+            RECT 9.555 0.44 13.795 0.65 ;
+            RECT 1.295 2.3 1.725 2.51 ;
+            RECT 1.905 2.3 2.065 3.23 ;
+            RECT 1.905 2.3 2.545 2.51 ;
+            RECT 14.255 1.475 14.685 1.685 ;
+            RECT 14.355 0.44 14.515 1.19 ;
+            RECT 14.865 0.93 15.025 1.685 ;
+            RECT 15.375 0.44 15.535 1.19 ;
+            RECT 15.885 0.93 16.045 1.685 ;
+            RECT 16.395 0.44 16.555 1.19 ;
+            RECT 16.905 0.93 17.065 1.685 ;
+            RECT 17.415 0.44 17.575 1.19 ;
+            RECT 17.925 0.93 18.085 1.685 ;
+            RECT 18.435 0.44 18.595 1.19 ;
+            RECT 14.865 1.475 18.085 1.685 ;
+            RECT 14.355 0.44 18.595 0.65 ;
+            RECT 4.175 2.3 4.605 2.51 ;
+            RECT 4.785 2.3 4.945 3.23 ;
+            RECT 4.785 2.3 5.425 2.51 ;
+            RECT 12.335 5.875 12.765 6.085 ;
+            RECT 20.835 5.875 21.265 6.085 ;
+            RECT 12.435 6.37 12.595 7.12 ;
+            RECT 12.945 5.875 13.105 6.63 ;
+            RECT 13.455 6.37 13.615 7.12 ;
+            RECT 13.965 5.875 14.125 6.63 ;
+            RECT 14.475 6.37 14.635 7.12 ;
+            RECT 14.985 5.875 15.145 6.63 ;
+            RECT 15.495 6.37 15.655 7.12 ;
+            RECT 16.005 5.875 16.165 6.63 ;
+            RECT 16.515 6.37 16.675 7.12 ;
+            RECT 17.025 5.875 17.185 6.63 ;
+            RECT 17.535 6.37 17.695 7.12 ;
+            RECT 18.045 5.875 18.205 6.63 ;
+            RECT 18.555 6.37 18.715 7.12 ;
+            RECT 19.065 5.875 19.225 6.63 ;
+            RECT 19.575 6.37 19.735 7.12 ;
+            RECT 20.085 5.875 20.245 6.63 ;
+            RECT 20.595 6.37 20.755 7.12 ;
+            RECT 12.945 5.875 16.165 6.085 ;
+            RECT 17.025 5.875 20.245 6.085 ;
+            RECT 12.435 6.91 20.755 7.12 ;
+            RECT 19.055 1.475 19.485 1.685 ;
+            RECT 27.555 1.475 27.985 1.685 ;
+            RECT 19.155 0.44 19.315 1.19 ;
+            RECT 19.665 0.93 19.825 1.685 ;
+            RECT 20.175 0.44 20.335 1.19 ;
+            RECT 20.685 0.93 20.845 1.685 ;
+            RECT 21.195 0.44 21.355 1.19 ;
+            RECT 21.705 0.93 21.865 1.685 ;
+            RECT 22.215 0.44 22.375 1.19 ;
+            RECT 22.725 0.93 22.885 1.685 ;
+            RECT 23.235 0.44 23.395 1.19 ;
+            RECT 23.745 0.93 23.905 1.685 ;
+            RECT 24.255 0.44 24.415 1.19 ;
+            RECT 24.765 0.93 24.925 1.685 ;
+            RECT 25.275 0.44 25.435 1.19 ;
+            RECT 25.785 0.93 25.945 1.685 ;
+            RECT 26.295 0.44 26.455 1.19 ;
+            RECT 26.805 0.93 26.965 1.685 ;
+            RECT 27.315 0.44 27.475 1.19 ;
+            RECT 19.665 1.475 22.885 1.685 ;
+            RECT 23.745 1.475 26.965 1.685 ;
+            RECT 19.155 0.44 27.475 0.65 ;
+            RECT 21.455 5.875 21.885 6.085 ;
+            RECT 29.955 5.875 30.385 6.085 ;
+            RECT 21.555 6.37 21.715 7.12 ;
+            RECT 22.065 5.875 22.225 6.63 ;
+            RECT 22.575 6.37 22.735 7.12 ;
+            RECT 23.085 5.875 23.245 6.63 ;
+            RECT 23.595 6.37 23.755 7.12 ;
+            RECT 24.105 5.875 24.265 6.63 ;
+            RECT 24.615 6.37 24.775 7.12 ;
+            RECT 25.125 5.875 25.285 6.63 ;
+            RECT 25.635 6.37 25.795 7.12 ;
+            RECT 26.145 5.875 26.305 6.63 ;
+            RECT 26.655 6.37 26.815 7.12 ;
+            RECT 27.165 5.875 27.325 6.63 ;
+            RECT 27.675 6.37 27.835 7.12 ;
+            RECT 28.185 5.875 28.345 6.63 ;
+            RECT 28.695 6.37 28.855 7.12 ;
+            RECT 29.205 5.875 29.365 6.63 ;
+            RECT 29.715 6.37 29.875 7.12 ;
+            RECT 22.065 5.875 25.285 6.085 ;
+            RECT 26.145 5.875 29.365 6.085 ;
+            RECT 21.555 6.91 29.875 7.12 ;
         LAYER Metal2 ;
-            RECT 47.9 4.345 48.1 6.445 ;
-            RECT 56.54 5.73 56.74 6.45 ;
-            RECT 44.06 3.215 44.26 6.125 ;
-            RECT 49.34 1.535 49.54 3.215 ;
-            RECT 55.58 1.27 55.78 1.99 ;
-            RECT 43.1 1.11 43.3 1.83 ;
-            RECT 48.86 1.115 49.06 3.215 ;
-            RECT 43.58 5.735 43.78 6.865 ;
-            RECT 50.78 4.345 50.98 6.865 ;
-            RECT 31.1 5.57 31.3 6.29 ;
-            RECT 50.3 4.345 50.5 6.025 ;
-            RECT 36.38 1.435 36.58 2.245 ;
-            RECT 52.22 1.955 52.42 3.215 ;
-            RECT 29.66 1.435 29.86 2.665 ;
-            RECT 51.74 2.375 51.94 3.215 ;
-            RECT 29.18 1.435 29.38 4.345 ;
-            RECT 30.62 4.055 30.82 6.125 ;
-            RECT 12.38 1.435 12.58 3.925 ;
-            RECT 13.82 3.635 14.02 6.125 ;
-            RECT 13.34 5.315 13.54 6.125 ;
-            RECT 55.1 4.345 55.3 5.605 ;
-            RECT 0.86 4.895 1.06 6.125 ;
-            RECT 54.62 4.345 54.82 5.185 ;
-            RECT 2.78 1.435 2.98 7.285 ;
-            RECT 1.34 0.275 1.54 1.825 ;
-            RECT 0.86 2.26 1.06 3.085 ;
-            RECT 2.3 2.26 2.5 3.085 ;
-            RECT 29.18 5.73 29.38 6.45 ;
-            RECT 44.54 6.155 44.74 7.285 ;
-            RECT 21.02 1.535 21.22 6.125 ;
-            RECT 43.58 0.275 43.78 1.825 ;
-            RECT 27.74 1.435 27.94 6.865 ;
-            RECT 31.58 6.57 31.78 7.29 ;
-            RECT 19.58 1.11 19.78 1.83 ;
-            RECT 35.42 0.275 35.62 1.405 ;
-            RECT 36.86 0.275 37.06 1.405 ;
-            RECT 12.38 5.735 12.58 6.865 ;
-            RECT 14.3 6.57 14.5 7.29 ;
-            RECT 6.14 1.955 6.34 6.125 ;
-            RECT 12.86 0.275 13.06 2.245 ;
-            RECT 1.82 2.26 2.02 4.765 ;
-            RECT 34.94 1.435 35.14 4.765 ;
-            RECT 36.38 4.475 36.58 6.125 ;
-            RECT 48.38 1.435 48.58 6.125 ;
-            RECT 0.38 1.115 0.58 7.285 ;
-            RECT 3.26 0.695 3.46 2.665 ;
-            RECT 37.34 0.695 37.54 1.825 ;
-            RECT 42.62 5.735 42.82 7.285 ;
-            RECT 50.3 0.695 50.5 1.825 ;
-            RECT 55.58 5.735 55.78 7.285 ;
-            RECT 56.06 4.345 56.26 6.025 ;
+            RECT 21.98 4.345 22.18 5.185 ;
+            RECT 30.14 4.895 30.34 6.125 ;
+            RECT 21.5 4.345 21.7 6.125 ;
+            RECT 23.42 1.955 23.62 3.215 ;
+            RECT 27.74 1.435 27.94 2.245 ;
+            RECT 19.1 1.27 19.3 1.99 ;
+            RECT 22.94 1.535 23.14 3.215 ;
+            RECT 21.02 4.475 21.22 6.125 ;
+            RECT 24.86 4.345 25.06 4.765 ;
+            RECT 12.38 3.635 12.58 6.125 ;
+            RECT 14.3 1.435 14.5 2.665 ;
+            RECT 26.3 2.375 26.5 3.215 ;
+            RECT 9.5 1.435 9.7 3.505 ;
+            RECT 9.02 1.435 9.22 6.025 ;
+            RECT 11.9 5.57 12.1 6.29 ;
+            RECT 27.74 4.345 27.94 6.025 ;
+            RECT 2.78 1.435 2.98 5.605 ;
+            RECT 5.66 5.315 5.86 6.125 ;
+            RECT 27.26 4.345 27.46 5.605 ;
+            RECT 5.18 5.73 5.38 6.45 ;
+            RECT 29.18 4.345 29.38 6.445 ;
+            RECT 0.86 5.735 1.06 6.865 ;
+            RECT 28.7 4.345 28.9 6.865 ;
+            RECT 1.34 4.895 1.54 7.285 ;
+            RECT 1.82 1.435 2.02 5.185 ;
+            RECT 0.86 0.275 1.06 1.825 ;
+            RECT 1.34 2.26 1.54 3.085 ;
+            RECT 4.22 2.26 4.42 3.085 ;
+            RECT 10.94 1.955 11.14 6.125 ;
+            RECT 21.98 1.115 22.18 2.245 ;
+            RECT 25.34 1.115 25.54 7.285 ;
+            RECT 8.06 4.475 8.26 6.125 ;
+            RECT 19.58 0.275 19.78 4.765 ;
+            RECT 7.58 1.435 7.78 5.185 ;
+            RECT 12.86 4.895 13.06 7.285 ;
+            RECT 4.7 1.11 4.9 1.83 ;
+            RECT 9.98 0.275 10.18 1.405 ;
+            RECT 14.78 0.275 14.98 1.405 ;
+            RECT 4.22 5.57 4.42 6.29 ;
+            RECT 6.14 5.735 6.34 7.285 ;
+            RECT 2.3 5.57 2.5 6.29 ;
+            RECT 3.26 0.275 3.46 6.025 ;
+            RECT 2.3 2.26 2.5 4.345 ;
+            RECT 12.86 1.435 13.06 4.345 ;
+            RECT 15.74 4.055 15.94 6.125 ;
+            RECT 22.46 1.435 22.66 4.345 ;
+            RECT 23.9 4.055 24.1 6.125 ;
+            RECT 0.38 0.695 0.58 7.285 ;
+            RECT 5.18 0.695 5.38 2.665 ;
+            RECT 17.18 5.735 17.38 7.285 ;
+            RECT 17.66 0.695 17.86 1.825 ;
+            RECT 26.3 0.695 26.5 1.825 ;
+            RECT 26.3 5.735 26.5 7.285 ;
+            RECT 30.14 1.535 30.34 3.215 ;
         LAYER Metal3 ;
-            RECT 47.855 6.2 56.785 6.4 ;
-            RECT 44.015 3.26 47.665 3.46 ;
-            RECT 49.295 1.58 55.825 1.78 ;
-            RECT 43.055 1.16 49.105 1.36 ;
-            RECT 43.535 6.62 51.025 6.82 ;
-            RECT 31.055 5.78 50.545 5.98 ;
-            RECT 36.335 2 52.465 2.2 ;
-            RECT 29.615 2.42 51.985 2.62 ;
-            RECT 29.135 4.1 53.905 4.3 ;
-            RECT 12.335 3.68 53.425 3.88 ;
-            RECT 13.295 5.36 55.345 5.56 ;
-            RECT 0.815 4.94 54.865 5.14 ;
-            RECT 29.135 6.2 44.785 6.4 ;
-            RECT 20.975 1.58 43.825 1.78 ;
-            RECT 27.695 6.62 31.825 6.82 ;
-            RECT 19.535 1.16 37.105 1.36 ;
-            RECT 12.335 6.62 14.545 6.82 ;
-            RECT 6.095 2 13.105 2.2 ;
-            RECT 48.335 3.26 56.785 3.46 ;
-            RECT 1.775 4.52 48.625 4.72 ;
-            RECT 3.215 0.74 50.545 0.94 ;
-            RECT 0.335 1.16 3.505 1.36 ;
-            RECT 55.535 5.78 56.305 5.98 ;
-            RECT 0.335 7.04 55.825 7.24 ;
+            RECT 21.935 4.94 30.385 5.14 ;
+            RECT 23.375 2 27.985 2.2 ;
+            RECT 19.055 1.58 23.185 1.78 ;
+            RECT 20.975 4.52 25.105 4.72 ;
+            RECT 12.335 3.68 24.625 3.88 ;
+            RECT 14.255 2.42 26.545 2.62 ;
+            RECT 9.455 3.26 26.065 3.46 ;
+            RECT 8.975 5.78 27.985 5.98 ;
+            RECT 2.735 5.36 27.505 5.56 ;
+            RECT 5.135 6.2 29.425 6.4 ;
+            RECT 0.815 6.62 28.945 6.82 ;
+            RECT 1.295 4.94 2.065 5.14 ;
+            RECT 21.935 1.16 25.585 1.36 ;
+            RECT 10.895 2 22.225 2.2 ;
+            RECT 8.015 4.52 19.825 4.72 ;
+            RECT 7.535 4.94 13.105 5.14 ;
+            RECT 4.655 1.16 15.025 1.36 ;
+            RECT 4.175 5.78 6.385 5.98 ;
+            RECT 2.255 5.78 3.505 5.98 ;
+            RECT 2.255 4.1 30.865 4.3 ;
+            RECT 0.335 0.74 26.545 0.94 ;
+            RECT 26.255 1.58 30.385 1.78 ;
+            RECT 0.335 7.04 26.545 7.24 ;
     END
 END mcml_mux4_x1
 END LIBRARY

@@ -8,7 +8,7 @@ MACRO mcml_nand2_x2
     CLASS CORE  ;
     FOREIGN mcml_nand2_x2 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 33.12 BY 7.56 ;
+    SIZE 15.84 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A_P
@@ -16,7 +16,7 @@ MACRO mcml_nand2_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 21.02 3.215 21.22 4.345 ;
+                RECT 6.62 3.215 6.82 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_nand2_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 21.5 3.215 21.7 4.345 ;
+                RECT 7.1 3.215 7.3 4.345 ;
         END
     END A_N
     PIN B_P
@@ -32,7 +32,7 @@ MACRO mcml_nand2_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 22.46 3.215 22.66 4.345 ;
+                RECT 8.06 3.215 8.26 4.345 ;
         END
     END B_P
     PIN B_N
@@ -40,7 +40,7 @@ MACRO mcml_nand2_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 22.94 3.215 23.14 4.345 ;
+                RECT 8.54 3.215 8.74 4.345 ;
         END
     END B_N
     PIN Z_P
@@ -48,7 +48,7 @@ MACRO mcml_nand2_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 23.9 3.215 24.1 4.345 ;
+                RECT 9.5 3.215 9.7 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -56,7 +56,7 @@ MACRO mcml_nand2_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 24.38 3.215 24.58 4.345 ;
+                RECT 9.98 3.215 10.18 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -65,23 +65,17 @@ MACRO mcml_nand2_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.22 33.12 0.22 ;
-                RECT 0 7.34 33.12 7.78 ;
-                RECT 0.09 1.865 33.03 2.075 ;
+                RECT 0 -0.22 15.84 0.22 ;
+                RECT 0 7.34 15.84 7.78 ;
+                RECT 0.09 1.865 15.75 2.075 ;
                 RECT 0.09 0 0.3 2.075 ;
-                RECT 32.82 0 33.03 2.075 ;
-                RECT 0.09 5.485 33.03 5.695 ;
+                RECT 15.54 0 15.75 2.075 ;
+                RECT 0.09 5.485 15.75 5.695 ;
                 RECT 0.09 5.59 0.3 7.665 ;
-                RECT 32.82 5.59 33.03 7.665 ;
-                RECT 0.525 0 0.685 0.86 ;
-                RECT 3.285 0 3.445 0.86 ;
-                RECT 6.045 0 6.205 0.86 ;
-                RECT 8.805 0 8.965 0.86 ;
-                RECT 11.565 0 11.725 0.86 ;
-                RECT 14.325 0 14.485 0.86 ;
-                RECT 17.085 0 17.245 0.86 ;
-                RECT 19.845 0 20.005 0.86 ;
-                RECT 22.605 0 22.765 0.86 ;
+                RECT 15.54 5.59 15.75 7.665 ;
+                RECT 0.545 0 0.705 1.18 ;
+                RECT 2.305 0 2.465 1.18 ;
+                RECT 4.065 0 4.225 1.18 ;
         END
     END VSS
     PIN VDD
@@ -90,17 +84,19 @@ MACRO mcml_nand2_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 3.56 33.12 4 ;
-                RECT 0.865 3.78 1.025 4.64 ;
-                RECT 1.985 3.78 2.145 4.64 ;
-                RECT 2.785 3.78 2.945 4.64 ;
-                RECT 3.905 3.78 4.065 4.64 ;
-                RECT 23.375 1.475 23.805 1.685 ;
+                RECT 0 3.56 15.84 4 ;
+                RECT 0.775 2.965 0.935 3.78 ;
+                RECT 3.035 2.965 3.195 3.78 ;
+                RECT 5.295 2.965 5.455 3.78 ;
+                RECT 6.055 2.965 6.215 3.78 ;
+                RECT 8.315 2.965 8.475 3.78 ;
+                RECT 10.575 2.965 10.735 3.78 ;
+                RECT 9.935 5.875 10.365 6.085 ;
             LAYER Metal2 ;
-                RECT 23.42 1.435 23.62 2.665 ;
-                RECT 24.86 2.375 25.06 3.925 ;
+                RECT 9.02 3.635 9.22 5.185 ;
+                RECT 9.98 4.895 10.18 6.125 ;
             LAYER Metal3 ;
-                RECT 23.375 2.42 25.105 2.62 ;
+                RECT 8.975 4.94 10.225 5.14 ;
         END
     END VDD
     PIN VN
@@ -109,7 +105,7 @@ MACRO mcml_nand2_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 33.12 0.52 ;
+                RECT 0 0.32 15.84 0.52 ;
         END
     END VN
     PIN VP
@@ -118,150 +114,115 @@ MACRO mcml_nand2_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 2.84 33.12 3.04 ;
+                RECT 0 2.84 15.84 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 1.295 1.475 1.725 1.685 ;
-            RECT 1.905 0.6 2.065 1.685 ;
-            RECT 4.665 0.6 4.825 1.685 ;
-            RECT 7.425 0.6 7.585 1.685 ;
-            RECT 10.185 0.6 10.345 1.685 ;
-            RECT 12.945 0.6 13.105 1.685 ;
-            RECT 15.705 0.6 15.865 1.685 ;
-            RECT 18.465 0.6 18.625 1.685 ;
-            RECT 21.225 0.6 21.385 1.685 ;
-            RECT 1.905 1.475 21.385 1.685 ;
+            RECT 0.815 1.475 1.245 1.685 ;
+            RECT 1.425 0.58 1.585 1.685 ;
+            RECT 3.185 0.58 3.345 1.685 ;
+            RECT 1.425 1.475 3.345 1.685 ;
             RECT 0.815 5.875 1.245 6.085 ;
-            RECT 17.475 5.875 17.905 6.085 ;
-            RECT 0.915 6.41 1.075 7.12 ;
-            RECT 1.425 5.875 1.585 6.67 ;
-            RECT 1.935 6.41 2.095 7.12 ;
-            RECT 2.445 5.875 2.605 6.67 ;
-            RECT 2.955 6.41 3.115 7.12 ;
-            RECT 3.465 5.875 3.625 6.67 ;
-            RECT 3.975 6.41 4.135 7.12 ;
-            RECT 4.485 5.875 4.645 6.67 ;
-            RECT 4.995 6.41 5.155 7.12 ;
-            RECT 5.505 5.875 5.665 6.67 ;
-            RECT 6.015 6.41 6.175 7.12 ;
-            RECT 6.525 5.875 6.685 6.67 ;
-            RECT 7.035 6.41 7.195 7.12 ;
-            RECT 7.545 5.875 7.705 6.67 ;
-            RECT 8.055 6.41 8.215 7.12 ;
-            RECT 8.565 5.875 8.725 6.67 ;
-            RECT 9.075 6.41 9.235 7.12 ;
-            RECT 9.585 5.875 9.745 6.67 ;
-            RECT 10.095 6.41 10.255 7.12 ;
-            RECT 10.605 5.875 10.765 6.67 ;
-            RECT 11.115 6.41 11.275 7.12 ;
-            RECT 11.625 5.875 11.785 6.67 ;
-            RECT 12.135 6.41 12.295 7.12 ;
-            RECT 12.645 5.875 12.805 6.67 ;
-            RECT 13.155 6.41 13.315 7.12 ;
-            RECT 13.665 5.875 13.825 6.67 ;
-            RECT 14.175 6.41 14.335 7.12 ;
-            RECT 14.685 5.875 14.845 6.67 ;
-            RECT 15.195 6.41 15.355 7.12 ;
-            RECT 15.705 5.875 15.865 6.67 ;
-            RECT 16.215 6.41 16.375 7.12 ;
-            RECT 16.725 5.875 16.885 6.67 ;
-            RECT 17.235 6.41 17.395 7.12 ;
-            RECT 1.425 5.875 8.725 6.085 ;
-            RECT 9.585 5.875 16.885 6.085 ;
-            RECT 0.915 6.91 17.395 7.12 ;
-            RECT 18.095 5.875 18.525 6.085 ;
-            RECT 18.195 6.43 18.355 7.12 ;
-            RECT 18.705 5.875 18.865 6.69 ;
-            RECT 19.215 6.43 19.375 7.12 ;
-            RECT 19.725 5.875 19.885 6.69 ;
-            RECT 20.235 6.43 20.395 7.12 ;
-            RECT 20.745 5.875 20.905 6.69 ;
-            RECT 21.255 6.43 21.415 7.12 ;
-            RECT 21.765 5.875 21.925 6.69 ;
-            RECT 22.275 6.43 22.435 7.12 ;
-            RECT 22.785 5.875 22.945 6.69 ;
-            RECT 23.295 6.43 23.455 7.12 ;
-            RECT 23.805 5.875 23.965 6.69 ;
-            RECT 24.315 6.43 24.475 7.12 ;
-            RECT 18.705 5.875 23.965 6.085 ;
-            RECT 18.195 6.91 24.475 7.12 ;
-            RECT 0.815 5.05 1.245 5.26 ;
-            RECT 1.425 4.38 1.585 5.26 ;
-            RECT 1.425 5.05 2.065 5.26 ;
-            RECT 24.815 5.875 25.245 6.085 ;
-            RECT 24.915 6.43 25.075 7.12 ;
-            RECT 25.425 5.875 25.585 6.69 ;
-            RECT 25.935 6.43 26.095 7.12 ;
-            RECT 26.445 5.875 26.605 6.69 ;
-            RECT 26.955 6.43 27.115 7.12 ;
-            RECT 27.465 5.875 27.625 6.69 ;
-            RECT 27.975 6.43 28.135 7.12 ;
-            RECT 28.485 5.875 28.645 6.69 ;
-            RECT 28.995 6.43 29.155 7.12 ;
-            RECT 29.505 5.875 29.665 6.69 ;
-            RECT 30.015 6.43 30.175 7.12 ;
-            RECT 30.525 5.875 30.685 6.69 ;
-            RECT 31.035 6.43 31.195 7.12 ;
-            RECT 25.425 5.875 30.685 6.085 ;
-            RECT 24.915 6.91 31.195 7.12 ;
-            RECT 2.735 5.05 3.165 5.26 ;
-            RECT 3.345 4.38 3.505 5.26 ;
-            RECT 3.345 5.05 3.985 5.26 ;
-            RECT 23.475 0.44 23.635 1.13 ;
-            RECT 23.985 0.87 24.145 1.685 ;
-            RECT 24.495 0.44 24.655 1.13 ;
-            RECT 25.005 0.87 25.165 1.685 ;
-            RECT 25.515 0.44 25.675 1.13 ;
-            RECT 26.025 0.87 26.185 1.685 ;
-            RECT 26.535 0.44 26.695 1.13 ;
-            RECT 27.045 0.87 27.205 1.685 ;
-            RECT 27.555 0.44 27.715 1.13 ;
-            RECT 28.065 0.87 28.225 1.685 ;
-            RECT 28.575 0.44 28.735 1.13 ;
-            RECT 29.085 0.87 29.245 1.685 ;
-            RECT 29.595 0.44 29.755 1.13 ;
-            RECT 23.985 1.475 29.245 1.685 ;
-            RECT 23.475 0.44 29.755 0.65 ;
+            RECT 9.315 5.875 9.745 6.085 ;
+            RECT 0.915 6.37 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.63 ;
+            RECT 1.935 6.37 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.63 ;
+            RECT 2.955 6.37 3.115 7.12 ;
+            RECT 3.465 5.875 3.625 6.63 ;
+            RECT 3.975 6.37 4.135 7.12 ;
+            RECT 4.485 5.875 4.645 6.63 ;
+            RECT 4.995 6.37 5.155 7.12 ;
+            RECT 5.505 5.875 5.665 6.63 ;
+            RECT 6.015 6.37 6.175 7.12 ;
+            RECT 6.525 5.875 6.685 6.63 ;
+            RECT 7.035 6.37 7.195 7.12 ;
+            RECT 7.545 5.875 7.705 6.63 ;
+            RECT 8.055 6.37 8.215 7.12 ;
+            RECT 8.565 5.875 8.725 6.63 ;
+            RECT 9.075 6.37 9.235 7.12 ;
+            RECT 1.425 5.875 4.645 6.085 ;
+            RECT 5.505 5.875 8.725 6.085 ;
+            RECT 0.915 6.91 9.235 7.12 ;
+            RECT 4.655 1.475 5.085 1.685 ;
+            RECT 4.755 0.44 4.915 1.19 ;
+            RECT 5.265 0.93 5.425 1.685 ;
+            RECT 5.775 0.44 5.935 1.19 ;
+            RECT 6.285 0.93 6.445 1.685 ;
+            RECT 6.795 0.44 6.955 1.19 ;
+            RECT 7.305 0.93 7.465 1.685 ;
+            RECT 7.815 0.44 7.975 1.19 ;
+            RECT 8.325 0.93 8.485 1.685 ;
+            RECT 8.835 0.44 8.995 1.19 ;
+            RECT 5.265 1.475 8.485 1.685 ;
+            RECT 4.755 0.44 8.995 0.65 ;
+            RECT 1.295 2.3 1.725 2.51 ;
+            RECT 1.905 2.3 2.065 3.225 ;
+            RECT 4.165 2.3 4.325 3.225 ;
+            RECT 1.905 2.3 4.325 2.51 ;
+            RECT 9.455 1.475 9.885 1.685 ;
+            RECT 9.555 0.44 9.715 1.19 ;
+            RECT 10.065 0.93 10.225 1.685 ;
+            RECT 10.575 0.44 10.735 1.19 ;
+            RECT 11.085 0.93 11.245 1.685 ;
+            RECT 11.595 0.44 11.755 1.19 ;
+            RECT 12.105 0.93 12.265 1.685 ;
+            RECT 12.615 0.44 12.775 1.19 ;
+            RECT 13.125 0.93 13.285 1.685 ;
+            RECT 13.635 0.44 13.795 1.19 ;
+            RECT 10.065 1.475 13.285 1.685 ;
+            RECT 9.555 0.44 13.795 0.65 ;
+            RECT 6.575 2.3 7.005 2.51 ;
+            RECT 7.185 2.3 7.345 3.225 ;
+            RECT 9.445 2.3 9.605 3.225 ;
+            RECT 7.185 2.3 9.605 2.51 ;
+            RECT 10.035 6.37 10.195 7.12 ;
+            RECT 10.545 5.875 10.705 6.63 ;
+            RECT 11.055 6.37 11.215 7.12 ;
+            RECT 11.565 5.875 11.725 6.63 ;
+            RECT 12.075 6.37 12.235 7.12 ;
+            RECT 12.585 5.875 12.745 6.63 ;
+            RECT 13.095 6.37 13.255 7.12 ;
+            RECT 13.605 5.875 13.765 6.63 ;
+            RECT 14.115 6.37 14.275 7.12 ;
+            RECT 10.545 5.875 13.765 6.085 ;
+            RECT 10.035 6.91 14.275 7.12 ;
         LAYER Metal2 ;
-            RECT 21.5 4.345 21.7 5.605 ;
-            RECT 24.86 5.315 25.06 6.125 ;
-            RECT 18.14 3.215 18.34 6.125 ;
-            RECT 17.66 5.735 17.86 6.865 ;
-            RECT 22.94 4.345 23.14 6.865 ;
-            RECT 0.86 5.57 1.06 6.29 ;
-            RECT 1.34 4.475 1.54 6.025 ;
-            RECT 21.98 3.215 22.18 4.765 ;
-            RECT 2.3 1.435 2.5 7.285 ;
-            RECT 1.34 0.275 1.54 1.825 ;
-            RECT 0.86 2.795 1.06 5.3 ;
-            RECT 2.78 4.735 2.98 5.46 ;
-            RECT 8.06 5.57 8.26 6.29 ;
-            RECT 23.9 5.735 24.1 7.285 ;
-            RECT 25.34 6.715 25.54 7.44 ;
-            RECT 16.22 4.895 16.42 6.125 ;
-            RECT 25.34 0.275 25.54 5.185 ;
-            RECT 3.74 1.955 3.94 5.3 ;
-            RECT 24.38 1.435 24.58 3.215 ;
-            RECT 25.82 3.215 26.02 6.125 ;
-            RECT 1.82 4.895 2.02 6.445 ;
-            RECT 23.42 4.055 23.62 6.445 ;
+            RECT 7.1 1.535 7.3 3.215 ;
+            RECT 9.5 1.27 9.7 1.99 ;
+            RECT 4.7 1.435 4.9 4.765 ;
+            RECT 6.62 4.345 6.82 4.765 ;
+            RECT 8.54 4.345 8.74 6.025 ;
+            RECT 9.5 5.57 9.7 6.29 ;
+            RECT 0.86 3.215 1.06 6.125 ;
+            RECT 1.82 1.435 2.02 7.285 ;
+            RECT 0.86 0.275 1.06 1.825 ;
+            RECT 1.34 2.26 1.54 3.085 ;
+            RECT 6.14 2.37 6.34 3.09 ;
+            RECT 6.62 2.1 6.82 2.825 ;
+            RECT 4.22 0.695 4.42 6.125 ;
+            RECT 5.18 0.27 5.38 0.99 ;
+            RECT 9.98 0.27 10.18 0.99 ;
+            RECT 8.06 5.735 8.26 7.285 ;
+            RECT 10.46 6.715 10.66 7.44 ;
+            RECT 9.02 1.95 9.22 2.67 ;
+            RECT 10.46 1.435 10.66 3.505 ;
+            RECT 10.94 3.215 11.14 6.125 ;
+            RECT 3.74 1.95 3.94 2.67 ;
+            RECT 5.66 1.435 5.86 4.345 ;
         LAYER Metal3 ;
-            RECT 21.455 5.36 25.105 5.56 ;
-            RECT 18.095 3.26 21.265 3.46 ;
-            RECT 17.615 6.62 23.185 6.82 ;
-            RECT 21.935 3.26 22.705 3.46 ;
-            RECT 1.295 4.52 22.225 4.72 ;
-            RECT 0.815 5.78 1.585 5.98 ;
-            RECT 0.815 4.94 3.025 5.14 ;
-            RECT 8.015 5.78 24.145 5.98 ;
-            RECT 23.855 7.04 25.585 7.24 ;
-            RECT 16.175 4.94 25.585 5.14 ;
-            RECT 3.695 2 24.625 2.2 ;
-            RECT 24.335 3.26 26.065 3.46 ;
-            RECT 23.375 4.1 24.145 4.3 ;
-            RECT 1.775 6.2 23.665 6.4 ;
+            RECT 7.055 1.58 9.745 1.78 ;
+            RECT 4.655 4.52 6.865 4.72 ;
+            RECT 8.495 5.78 9.745 5.98 ;
+            RECT 0.815 3.26 8.305 3.46 ;
+            RECT 6.095 2.42 6.865 2.62 ;
+            RECT 4.175 0.74 10.225 0.94 ;
+            RECT 8.015 7.04 10.705 7.24 ;
+            RECT 8.975 2 10.705 2.2 ;
+            RECT 9.935 3.26 11.185 3.46 ;
+            RECT 3.695 2 5.905 2.2 ;
+            RECT 5.615 4.1 9.745 4.3 ;
     END
 END mcml_nand2_x2
 END LIBRARY

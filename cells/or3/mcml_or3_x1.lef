@@ -8,7 +8,7 @@ MACRO mcml_or3_x1
     CLASS CORE  ;
     FOREIGN mcml_or3_x1 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 44.64 BY 7.56 ;
+    SIZE 20.16 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A_P
@@ -16,7 +16,7 @@ MACRO mcml_or3_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 25.82 3.215 26.02 4.345 ;
+                RECT 11.42 3.215 11.62 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_or3_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 26.3 3.215 26.5 4.345 ;
+                RECT 11.9 3.215 12.1 4.345 ;
         END
     END A_N
     PIN B_P
@@ -32,7 +32,7 @@ MACRO mcml_or3_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 27.26 3.215 27.46 4.345 ;
+                RECT 12.86 3.215 13.06 4.345 ;
         END
     END B_P
     PIN B_N
@@ -40,7 +40,7 @@ MACRO mcml_or3_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 27.74 3.215 27.94 4.345 ;
+                RECT 13.34 3.215 13.54 4.345 ;
         END
     END B_N
     PIN C_P
@@ -48,7 +48,7 @@ MACRO mcml_or3_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 28.7 3.215 28.9 4.345 ;
+                RECT 14.3 3.215 14.5 4.345 ;
         END
     END C_P
     PIN C_N
@@ -56,7 +56,7 @@ MACRO mcml_or3_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 29.18 3.215 29.38 4.345 ;
+                RECT 14.78 3.215 14.98 4.345 ;
         END
     END C_N
     PIN Z_P
@@ -64,7 +64,7 @@ MACRO mcml_or3_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 31.1 3.215 31.3 4.345 ;
+                RECT 15.74 3.215 15.94 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -72,7 +72,7 @@ MACRO mcml_or3_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 31.58 3.215 31.78 4.345 ;
+                RECT 16.22 3.215 16.42 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -81,19 +81,16 @@ MACRO mcml_or3_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.22 44.64 0.22 ;
-                RECT 0 7.34 44.64 7.78 ;
-                RECT 0.09 1.865 44.55 2.075 ;
+                RECT 0 -0.22 20.16 0.22 ;
+                RECT 0 7.34 20.16 7.78 ;
+                RECT 0.09 1.865 20.07 2.075 ;
                 RECT 0.09 0 0.3 2.075 ;
-                RECT 44.34 0 44.55 2.075 ;
-                RECT 0.09 5.485 44.55 5.695 ;
+                RECT 19.86 0 20.07 2.075 ;
+                RECT 0.09 5.485 20.07 5.695 ;
                 RECT 0.09 5.59 0.3 7.665 ;
-                RECT 44.34 5.59 44.55 7.665 ;
-                RECT 0.525 0 0.685 0.86 ;
-                RECT 3.285 0 3.445 0.86 ;
-                RECT 6.045 0 6.205 0.86 ;
-                RECT 8.805 0 8.965 0.86 ;
-                RECT 11.565 0 11.725 0.86 ;
+                RECT 19.86 5.59 20.07 7.665 ;
+                RECT 0.545 0 0.705 1.18 ;
+                RECT 2.305 0 2.465 1.18 ;
         END
     END VSS
     PIN VDD
@@ -102,18 +99,21 @@ MACRO mcml_or3_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 3.56 44.64 4 ;
-                RECT 13.775 5.875 14.205 6.085 ;
-                RECT 0.865 3.78 1.025 4.64 ;
-                RECT 2.305 3.78 2.465 4.64 ;
-                RECT 29.615 1.475 30.045 1.685 ;
-                RECT 36.335 1.475 36.765 1.685 ;
+                RECT 0 3.56 20.16 4 ;
+                RECT 5.615 5.875 6.045 6.085 ;
+                RECT 0.775 3.78 0.935 4.59 ;
+                RECT 3.035 3.78 3.195 4.59 ;
+                RECT 3.655 3.78 3.815 4.59 ;
+                RECT 5.915 3.78 6.075 4.59 ;
+                RECT 9.455 1.475 9.885 1.685 ;
+                RECT 14.255 1.475 14.685 1.685 ;
             LAYER Metal2 ;
-                RECT 13.82 1.955 14.02 6.125 ;
-                RECT 29.66 1.435 29.86 2.245 ;
-                RECT 36.38 1.435 36.58 2.245 ;
+                RECT 5.66 1.535 5.86 6.125 ;
+                RECT 9.5 1.11 9.7 1.83 ;
+                RECT 14.3 1.11 14.5 1.83 ;
             LAYER Metal3 ;
-                RECT 13.775 2 36.625 2.2 ;
+                RECT 9.455 1.16 14.545 1.36 ;
+                RECT 5.615 1.58 9.745 1.78 ;
         END
     END VDD
     PIN VN
@@ -122,7 +122,7 @@ MACRO mcml_or3_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 44.64 0.52 ;
+                RECT 0 0.32 20.16 0.52 ;
         END
     END VN
     PIN VP
@@ -131,223 +131,160 @@ MACRO mcml_or3_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 2.84 44.64 3.04 ;
+                RECT 0 2.84 20.16 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 1.295 1.475 1.725 1.685 ;
-            RECT 1.905 0.6 2.065 1.685 ;
-            RECT 4.665 0.6 4.825 1.685 ;
-            RECT 7.425 0.6 7.585 1.685 ;
-            RECT 10.185 0.6 10.345 1.685 ;
-            RECT 1.905 1.475 10.345 1.685 ;
+            RECT 0.815 1.475 1.245 1.685 ;
+            RECT 1.425 0.58 1.585 1.685 ;
+            RECT 1.425 1.475 2.065 1.685 ;
             RECT 0.815 5.875 1.245 6.085 ;
-            RECT 13.155 5.875 13.585 6.085 ;
-            RECT 0.915 6.44 1.075 7.12 ;
-            RECT 1.425 5.875 1.585 6.7 ;
-            RECT 1.935 6.44 2.095 7.12 ;
-            RECT 2.445 5.875 2.605 6.7 ;
-            RECT 2.955 6.44 3.115 7.12 ;
-            RECT 3.465 5.875 3.625 6.7 ;
-            RECT 3.975 6.44 4.135 7.12 ;
-            RECT 4.485 5.875 4.645 6.7 ;
-            RECT 4.995 6.44 5.155 7.12 ;
-            RECT 5.505 5.875 5.665 6.7 ;
-            RECT 6.015 6.44 6.175 7.12 ;
-            RECT 6.525 5.875 6.685 6.7 ;
-            RECT 7.035 6.44 7.195 7.12 ;
-            RECT 7.545 5.875 7.705 6.7 ;
-            RECT 8.055 6.44 8.215 7.12 ;
-            RECT 8.565 5.875 8.725 6.7 ;
-            RECT 9.075 6.44 9.235 7.12 ;
-            RECT 9.585 5.875 9.745 6.7 ;
-            RECT 10.095 6.44 10.255 7.12 ;
-            RECT 10.605 5.875 10.765 6.7 ;
-            RECT 11.115 6.44 11.275 7.12 ;
-            RECT 11.625 5.875 11.785 6.7 ;
-            RECT 12.135 6.44 12.295 7.12 ;
-            RECT 12.645 5.875 12.805 6.7 ;
-            RECT 13.155 6.44 13.315 7.12 ;
-            RECT 1.425 5.875 6.685 6.085 ;
-            RECT 7.545 5.875 12.805 6.085 ;
-            RECT 0.915 6.91 13.315 7.12 ;
-            RECT 12.335 1.475 12.765 1.685 ;
-            RECT 28.995 1.475 29.425 1.685 ;
-            RECT 12.435 0.44 12.595 1.175 ;
-            RECT 12.945 0.915 13.105 1.685 ;
-            RECT 13.455 0.44 13.615 1.175 ;
-            RECT 13.965 0.915 14.125 1.685 ;
-            RECT 14.475 0.44 14.635 1.175 ;
-            RECT 14.985 0.915 15.145 1.685 ;
-            RECT 15.495 0.44 15.655 1.175 ;
-            RECT 16.005 0.915 16.165 1.685 ;
-            RECT 16.515 0.44 16.675 1.175 ;
-            RECT 17.025 0.915 17.185 1.685 ;
-            RECT 17.535 0.44 17.695 1.175 ;
-            RECT 18.045 0.915 18.205 1.685 ;
-            RECT 18.555 0.44 18.715 1.175 ;
-            RECT 19.065 0.915 19.225 1.685 ;
-            RECT 19.575 0.44 19.735 1.175 ;
-            RECT 20.085 0.915 20.245 1.685 ;
-            RECT 20.595 0.44 20.755 1.175 ;
-            RECT 21.105 0.915 21.265 1.685 ;
-            RECT 21.615 0.44 21.775 1.175 ;
-            RECT 22.125 0.915 22.285 1.685 ;
-            RECT 22.635 0.44 22.795 1.175 ;
-            RECT 23.145 0.915 23.305 1.685 ;
-            RECT 23.655 0.44 23.815 1.175 ;
-            RECT 24.165 0.915 24.325 1.685 ;
-            RECT 24.675 0.44 24.835 1.175 ;
-            RECT 25.185 0.915 25.345 1.685 ;
-            RECT 25.695 0.44 25.855 1.175 ;
-            RECT 26.205 0.915 26.365 1.685 ;
-            RECT 26.715 0.44 26.875 1.175 ;
-            RECT 27.225 0.915 27.385 1.685 ;
-            RECT 27.735 0.44 27.895 1.175 ;
-            RECT 28.245 0.915 28.405 1.685 ;
-            RECT 28.755 0.44 28.915 1.175 ;
-            RECT 12.945 1.475 20.245 1.685 ;
-            RECT 21.105 1.475 28.405 1.685 ;
-            RECT 12.435 0.44 28.915 0.65 ;
-            RECT 13.875 6.385 14.035 7.12 ;
-            RECT 14.385 5.875 14.545 6.645 ;
-            RECT 14.895 6.385 15.055 7.12 ;
-            RECT 15.405 5.875 15.565 6.645 ;
-            RECT 15.915 6.385 16.075 7.12 ;
-            RECT 16.425 5.875 16.585 6.645 ;
-            RECT 16.935 6.385 17.095 7.12 ;
-            RECT 17.445 5.875 17.605 6.645 ;
-            RECT 17.955 6.385 18.115 7.12 ;
-            RECT 18.465 5.875 18.625 6.645 ;
-            RECT 18.975 6.385 19.135 7.12 ;
-            RECT 19.485 5.875 19.645 6.645 ;
-            RECT 19.995 6.385 20.155 7.12 ;
-            RECT 20.505 5.875 20.665 6.645 ;
-            RECT 21.015 6.385 21.175 7.12 ;
-            RECT 21.525 5.875 21.685 6.645 ;
-            RECT 22.035 6.385 22.195 7.12 ;
-            RECT 14.385 5.875 21.685 6.085 ;
-            RECT 13.875 6.91 22.195 7.12 ;
-            RECT 22.895 5.875 23.325 6.085 ;
-            RECT 22.995 6.42 23.155 7.12 ;
-            RECT 23.505 5.875 23.665 6.68 ;
-            RECT 24.015 6.42 24.175 7.12 ;
-            RECT 24.525 5.875 24.685 6.68 ;
-            RECT 25.035 6.42 25.195 7.12 ;
-            RECT 25.545 5.875 25.705 6.68 ;
-            RECT 26.055 6.42 26.215 7.12 ;
-            RECT 26.565 5.875 26.725 6.68 ;
-            RECT 27.075 6.42 27.235 7.12 ;
-            RECT 27.585 5.875 27.745 6.68 ;
-            RECT 28.095 6.42 28.255 7.12 ;
-            RECT 28.605 5.875 28.765 6.68 ;
-            RECT 29.115 6.42 29.275 7.12 ;
-            RECT 23.505 5.875 28.765 6.085 ;
-            RECT 22.995 6.91 29.275 7.12 ;
-            RECT 0.815 5.05 1.245 5.26 ;
-            RECT 1.425 4.38 1.585 5.26 ;
-            RECT 1.425 5.05 2.065 5.26 ;
-            RECT 29.615 5.875 30.045 6.085 ;
-            RECT 29.715 6.42 29.875 7.12 ;
-            RECT 30.225 5.875 30.385 6.68 ;
-            RECT 30.735 6.42 30.895 7.12 ;
-            RECT 31.245 5.875 31.405 6.68 ;
-            RECT 31.755 6.42 31.915 7.12 ;
-            RECT 32.265 5.875 32.425 6.68 ;
-            RECT 32.775 6.42 32.935 7.12 ;
-            RECT 33.285 5.875 33.445 6.68 ;
-            RECT 33.795 6.42 33.955 7.12 ;
-            RECT 34.305 5.875 34.465 6.68 ;
-            RECT 34.815 6.42 34.975 7.12 ;
-            RECT 35.325 5.875 35.485 6.68 ;
-            RECT 35.835 6.42 35.995 7.12 ;
-            RECT 30.225 5.875 35.485 6.085 ;
-            RECT 29.715 6.91 35.995 7.12 ;
-            RECT 2.255 5.05 2.685 5.26 ;
-            RECT 2.865 4.38 3.025 5.26 ;
-            RECT 2.865 5.05 3.505 5.26 ;
-            RECT 29.715 0.44 29.875 1.14 ;
-            RECT 30.225 0.88 30.385 1.685 ;
-            RECT 30.735 0.44 30.895 1.14 ;
-            RECT 31.245 0.88 31.405 1.685 ;
-            RECT 31.755 0.44 31.915 1.14 ;
-            RECT 32.265 0.88 32.425 1.685 ;
-            RECT 32.775 0.44 32.935 1.14 ;
-            RECT 33.285 0.88 33.445 1.685 ;
-            RECT 33.795 0.44 33.955 1.14 ;
-            RECT 34.305 0.88 34.465 1.685 ;
-            RECT 34.815 0.44 34.975 1.14 ;
-            RECT 35.325 0.88 35.485 1.685 ;
-            RECT 35.835 0.44 35.995 1.14 ;
-            RECT 30.225 1.475 35.485 1.685 ;
-            RECT 29.715 0.44 35.995 0.65 ;
-            RECT 36.435 0.44 36.595 1.14 ;
-            RECT 36.945 0.88 37.105 1.685 ;
-            RECT 37.455 0.44 37.615 1.14 ;
-            RECT 37.965 0.88 38.125 1.685 ;
-            RECT 38.475 0.44 38.635 1.14 ;
-            RECT 38.985 0.88 39.145 1.685 ;
-            RECT 39.495 0.44 39.655 1.14 ;
-            RECT 40.005 0.88 40.165 1.685 ;
-            RECT 40.515 0.44 40.675 1.14 ;
-            RECT 41.025 0.88 41.185 1.685 ;
-            RECT 41.535 0.44 41.695 1.14 ;
-            RECT 42.045 0.88 42.205 1.685 ;
-            RECT 42.555 0.44 42.715 1.14 ;
-            RECT 36.945 1.475 42.205 1.685 ;
-            RECT 36.435 0.44 42.715 0.65 ;
+            RECT 4.995 5.875 5.425 6.085 ;
+            RECT 0.915 6.37 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.63 ;
+            RECT 1.935 6.37 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.63 ;
+            RECT 2.955 6.37 3.115 7.12 ;
+            RECT 3.465 5.875 3.625 6.63 ;
+            RECT 3.975 6.37 4.135 7.12 ;
+            RECT 4.485 5.875 4.645 6.63 ;
+            RECT 4.995 6.37 5.155 7.12 ;
+            RECT 1.425 5.875 2.605 6.085 ;
+            RECT 3.465 5.875 4.645 6.085 ;
+            RECT 0.915 6.91 5.155 7.12 ;
+            RECT 2.735 1.475 3.165 1.685 ;
+            RECT 8.835 1.475 9.265 1.685 ;
+            RECT 2.835 0.44 2.995 1.19 ;
+            RECT 3.345 0.93 3.505 1.685 ;
+            RECT 3.855 0.44 4.015 1.19 ;
+            RECT 4.365 0.93 4.525 1.685 ;
+            RECT 4.875 0.44 5.035 1.19 ;
+            RECT 5.385 0.93 5.545 1.685 ;
+            RECT 5.895 0.44 6.055 1.19 ;
+            RECT 6.405 0.93 6.565 1.685 ;
+            RECT 6.915 0.44 7.075 1.19 ;
+            RECT 7.425 0.93 7.585 1.685 ;
+            RECT 7.935 0.44 8.095 1.19 ;
+            RECT 8.445 0.93 8.605 1.685 ;
+            RECT 8.955 0.44 9.115 1.19 ;
+            RECT 3.345 1.475 5.545 1.685 ;
+            RECT 6.405 1.475 8.605 1.685 ;
+            RECT 2.835 0.44 9.115 0.65 ;
+            RECT 5.715 6.37 5.875 7.12 ;
+            RECT 6.225 5.875 6.385 6.63 ;
+            RECT 6.735 6.37 6.895 7.12 ;
+            RECT 7.245 5.875 7.405 6.63 ;
+            RECT 7.755 6.37 7.915 7.12 ;
+            RECT 8.265 5.875 8.425 6.63 ;
+            RECT 8.775 6.37 8.935 7.12 ;
+            RECT 6.225 5.875 8.425 6.085 ;
+            RECT 5.715 6.91 8.935 7.12 ;
+            RECT 9.455 5.875 9.885 6.085 ;
+            RECT 9.555 6.37 9.715 7.12 ;
+            RECT 10.065 5.875 10.225 6.63 ;
+            RECT 10.575 6.37 10.735 7.12 ;
+            RECT 11.085 5.875 11.245 6.63 ;
+            RECT 11.595 6.37 11.755 7.12 ;
+            RECT 12.105 5.875 12.265 6.63 ;
+            RECT 12.615 6.37 12.775 7.12 ;
+            RECT 13.125 5.875 13.285 6.63 ;
+            RECT 13.635 6.37 13.795 7.12 ;
+            RECT 10.065 5.875 13.285 6.085 ;
+            RECT 9.555 6.91 13.795 7.12 ;
+            RECT 1.295 5.05 1.725 5.26 ;
+            RECT 1.905 4.33 2.065 5.26 ;
+            RECT 1.905 5.05 2.545 5.26 ;
+            RECT 14.255 5.875 14.685 6.085 ;
+            RECT 14.355 6.37 14.515 7.12 ;
+            RECT 14.865 5.875 15.025 6.63 ;
+            RECT 15.375 6.37 15.535 7.12 ;
+            RECT 15.885 5.875 16.045 6.63 ;
+            RECT 16.395 6.37 16.555 7.12 ;
+            RECT 16.905 5.875 17.065 6.63 ;
+            RECT 17.415 6.37 17.575 7.12 ;
+            RECT 17.925 5.875 18.085 6.63 ;
+            RECT 18.435 6.37 18.595 7.12 ;
+            RECT 14.865 5.875 18.085 6.085 ;
+            RECT 14.355 6.91 18.595 7.12 ;
+            RECT 4.175 5.05 4.605 5.26 ;
+            RECT 4.785 4.33 4.945 5.26 ;
+            RECT 4.785 5.05 5.425 5.26 ;
+            RECT 9.555 0.44 9.715 1.19 ;
+            RECT 10.065 0.93 10.225 1.685 ;
+            RECT 10.575 0.44 10.735 1.19 ;
+            RECT 11.085 0.93 11.245 1.685 ;
+            RECT 11.595 0.44 11.755 1.19 ;
+            RECT 12.105 0.93 12.265 1.685 ;
+            RECT 12.615 0.44 12.775 1.19 ;
+            RECT 13.125 0.93 13.285 1.685 ;
+            RECT 13.635 0.44 13.795 1.19 ;
+            RECT 10.065 1.475 13.285 1.685 ;
+            RECT 9.555 0.44 13.795 0.65 ;
+            RECT 14.355 0.44 14.515 1.19 ;
+            RECT 14.865 0.93 15.025 1.685 ;
+            RECT 15.375 0.44 15.535 1.19 ;
+            RECT 15.885 0.93 16.045 1.685 ;
+            RECT 16.395 0.44 16.555 1.19 ;
+            RECT 16.905 0.93 17.065 1.685 ;
+            RECT 17.415 0.44 17.575 1.19 ;
+            RECT 17.925 0.93 18.085 1.685 ;
+            RECT 18.435 0.44 18.595 1.19 ;
+            RECT 14.865 1.475 18.085 1.685 ;
+            RECT 14.355 0.44 18.595 0.65 ;
         LAYER Metal2 ;
-            RECT 29.66 4.055 29.86 6.125 ;
-            RECT 22.94 3.215 23.14 6.125 ;
-            RECT 27.74 1.115 27.94 3.215 ;
-            RECT 29.18 1.11 29.38 1.83 ;
-            RECT 12.38 1.435 12.58 4.765 ;
-            RECT 27.26 4.345 27.46 4.765 ;
-            RECT 13.34 5.57 13.54 6.29 ;
-            RECT 29.18 4.345 29.38 6.025 ;
-            RECT 0.86 5.57 1.06 6.29 ;
-            RECT 1.34 2.375 1.54 6.025 ;
-            RECT 28.7 2.375 28.9 3.215 ;
-            RECT 2.78 1.435 2.98 7.285 ;
-            RECT 1.34 0.275 1.54 1.825 ;
-            RECT 0.86 2.795 1.06 5.3 ;
-            RECT 2.3 2.795 2.5 5.3 ;
-            RECT 21.02 5.315 21.22 6.125 ;
-            RECT 30.14 0.275 30.34 5.605 ;
-            RECT 12.38 5.315 12.58 6.125 ;
-            RECT 12.86 0.275 13.06 5.605 ;
-            RECT 26.78 1.435 26.98 6.865 ;
-            RECT 28.7 6.57 28.9 7.29 ;
-            RECT 30.14 6.57 30.34 7.29 ;
-            RECT 6.14 5.735 6.34 6.865 ;
-            RECT 14.3 6.57 14.5 7.29 ;
-            RECT 19.58 0.695 19.78 1.825 ;
-            RECT 36.86 0.27 37.06 0.99 ;
-            RECT 1.82 3.635 2.02 5.3 ;
-            RECT 28.22 1.535 28.42 6.125 ;
-            RECT 31.58 1.435 31.78 3.215 ;
-            RECT 37.34 1.27 37.54 1.99 ;
-            RECT 3.26 4.735 3.46 5.46 ;
-            RECT 21.98 4.895 22.18 7.285 ;
-            RECT 31.1 4.345 31.3 7.285 ;
+            RECT 11.9 4.345 12.1 6.025 ;
+            RECT 14.3 5.57 14.5 6.29 ;
+            RECT 9.5 3.215 9.7 6.125 ;
+            RECT 9.02 1.435 9.22 2.245 ;
+            RECT 13.34 1.955 13.54 3.215 ;
+            RECT 2.78 1.435 2.98 4.345 ;
+            RECT 5.18 5.57 5.38 6.29 ;
+            RECT 10.94 5.31 11.14 6.03 ;
+            RECT 14.78 4.345 14.98 5.605 ;
+            RECT 0.86 2.375 1.06 6.125 ;
+            RECT 13.82 2.375 14.02 3.505 ;
+            RECT 1.82 1.435 2.02 5.185 ;
+            RECT 2.78 4.895 2.98 7.285 ;
+            RECT 0.86 0.275 1.06 1.825 ;
+            RECT 1.34 2.795 1.54 5.3 ;
+            RECT 4.22 2.795 4.42 5.3 ;
+            RECT 7.58 0.695 7.78 6.125 ;
+            RECT 9.98 0.27 10.18 0.99 ;
+            RECT 3.74 0.275 3.94 6.125 ;
+            RECT 8.06 1.435 8.26 5.605 ;
+            RECT 9.98 5.315 10.18 7.285 ;
+            RECT 14.78 6.57 14.98 7.29 ;
+            RECT 2.3 5.735 2.5 7.285 ;
+            RECT 6.14 6.715 6.34 7.44 ;
+            RECT 4.7 1.435 4.9 4.765 ;
+            RECT 15.26 0.275 15.46 4.765 ;
+            RECT 2.3 3.635 2.5 5.3 ;
+            RECT 12.38 1.535 12.58 6.125 ;
+            RECT 12.86 1.27 13.06 1.99 ;
+            RECT 16.22 1.435 16.42 3.215 ;
+            RECT 5.18 4.58 5.38 5.3 ;
+            RECT 9.02 4.895 9.22 7.285 ;
+            RECT 15.74 4.345 15.94 7.285 ;
         LAYER Metal3 ;
-            RECT 26.255 4.1 29.905 4.3 ;
-            RECT 22.895 3.26 26.065 3.46 ;
-            RECT 27.695 1.16 29.425 1.36 ;
-            RECT 12.335 4.52 27.505 4.72 ;
-            RECT 13.295 5.78 29.425 5.98 ;
-            RECT 1.295 2.42 28.945 2.62 ;
-            RECT 0.815 5.78 1.585 5.98 ;
-            RECT 20.975 5.36 30.385 5.56 ;
-            RECT 12.335 5.36 13.105 5.56 ;
-            RECT 26.735 6.62 30.385 6.82 ;
-            RECT 6.095 6.62 14.545 6.82 ;
-            RECT 19.535 0.74 37.105 0.94 ;
-            RECT 28.175 1.58 37.585 1.78 ;
-            RECT 1.775 3.68 28.465 3.88 ;
-            RECT 3.215 4.94 22.225 5.14 ;
-            RECT 21.935 7.04 31.345 7.24 ;
+            RECT 11.855 5.78 14.545 5.98 ;
+            RECT 9.455 3.26 11.665 3.46 ;
+            RECT 8.975 2 13.585 2.2 ;
+            RECT 2.735 4.1 13.105 4.3 ;
+            RECT 10.895 5.36 15.025 5.56 ;
+            RECT 5.135 5.78 11.185 5.98 ;
+            RECT 0.815 2.42 14.065 2.62 ;
+            RECT 13.775 3.26 14.545 3.46 ;
+            RECT 1.775 4.94 3.025 5.14 ;
+            RECT 7.535 0.74 10.225 0.94 ;
+            RECT 8.015 5.36 10.225 5.56 ;
+            RECT 9.935 6.62 15.025 6.82 ;
+            RECT 2.255 7.04 6.385 7.24 ;
+            RECT 4.655 4.52 15.505 4.72 ;
+            RECT 12.335 1.58 16.465 1.78 ;
+            RECT 2.255 3.68 12.625 3.88 ;
+            RECT 5.135 4.94 9.265 5.14 ;
+            RECT 8.975 7.04 15.985 7.24 ;
     END
 END mcml_or3_x1
 END LIBRARY

@@ -8,7 +8,7 @@ MACRO mcml_xor2_x1
     CLASS CORE  ;
     FOREIGN mcml_xor2_x1 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 20.16 BY 7.56 ;
+    SIZE 11.52 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A_P
@@ -16,7 +16,7 @@ MACRO mcml_xor2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 13.34 3.215 13.54 4.345 ;
+                RECT 5.66 3.215 5.86 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_xor2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 13.82 3.215 14.02 4.345 ;
+                RECT 6.14 3.215 6.34 4.345 ;
         END
     END A_N
     PIN B_P
@@ -32,7 +32,7 @@ MACRO mcml_xor2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 14.78 3.215 14.98 4.345 ;
+                RECT 7.1 3.215 7.3 4.345 ;
         END
     END B_P
     PIN B_N
@@ -40,7 +40,7 @@ MACRO mcml_xor2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 15.26 3.215 15.46 4.345 ;
+                RECT 7.58 3.215 7.78 4.345 ;
         END
     END B_N
     PIN Z_P
@@ -48,7 +48,7 @@ MACRO mcml_xor2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 16.22 3.215 16.42 4.345 ;
+                RECT 8.54 3.215 8.74 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -56,7 +56,7 @@ MACRO mcml_xor2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 16.7 3.215 16.9 4.345 ;
+                RECT 9.02 3.215 9.22 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -65,19 +65,16 @@ MACRO mcml_xor2_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.22 20.16 0.22 ;
-                RECT 0 7.34 20.16 7.78 ;
-                RECT 0.09 1.865 20.07 2.075 ;
+                RECT 0 -0.22 11.52 0.22 ;
+                RECT 0 7.34 11.52 7.78 ;
+                RECT 0.09 1.865 11.43 2.075 ;
                 RECT 0.09 0 0.3 2.075 ;
-                RECT 19.86 0 20.07 2.075 ;
-                RECT 0.09 5.485 20.07 5.695 ;
+                RECT 11.22 0 11.43 2.075 ;
+                RECT 0.09 5.485 11.43 5.695 ;
                 RECT 0.09 5.59 0.3 7.665 ;
-                RECT 19.86 5.59 20.07 7.665 ;
-                RECT 0.525 0 0.685 0.86 ;
-                RECT 3.285 0 3.445 0.86 ;
-                RECT 6.045 0 6.205 0.86 ;
-                RECT 8.805 0 8.965 0.86 ;
-                RECT 11.565 0 11.725 0.86 ;
+                RECT 11.22 5.59 11.43 7.665 ;
+                RECT 0.545 0 0.705 1.18 ;
+                RECT 2.305 0 2.465 1.18 ;
         END
     END VSS
     PIN VDD
@@ -86,9 +83,11 @@ MACRO mcml_xor2_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 3.56 20.16 4 ;
-                RECT 0.865 3.78 1.025 4.64 ;
-                RECT 2.305 3.78 2.465 4.64 ;
+                RECT 0 3.56 11.52 4 ;
+                RECT 0.775 2.965 0.935 3.78 ;
+                RECT 3.035 2.965 3.195 3.78 ;
+                RECT 3.655 2.965 3.815 3.78 ;
+                RECT 5.915 2.965 6.075 3.78 ;
         END
     END VDD
     PIN VN
@@ -97,7 +96,7 @@ MACRO mcml_xor2_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 20.16 0.52 ;
+                RECT 0 0.32 11.52 0.52 ;
         END
     END VN
     PIN VP
@@ -106,123 +105,106 @@ MACRO mcml_xor2_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 2.84 20.16 3.04 ;
+                RECT 0 2.84 11.52 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 1.295 1.475 1.725 1.685 ;
-            RECT 1.905 0.6 2.065 1.685 ;
-            RECT 4.665 0.6 4.825 1.685 ;
-            RECT 7.425 0.6 7.585 1.685 ;
-            RECT 10.185 0.6 10.345 1.685 ;
-            RECT 1.905 1.475 10.345 1.685 ;
+            RECT 0.815 1.475 1.245 1.685 ;
+            RECT 1.425 0.58 1.585 1.685 ;
+            RECT 1.425 1.475 2.065 1.685 ;
             RECT 0.815 5.875 1.245 6.085 ;
-            RECT 9.315 5.875 9.745 6.085 ;
-            RECT 0.915 6.41 1.075 7.12 ;
-            RECT 1.425 5.875 1.585 6.67 ;
-            RECT 1.935 6.41 2.095 7.12 ;
-            RECT 2.445 5.875 2.605 6.67 ;
-            RECT 2.955 6.41 3.115 7.12 ;
-            RECT 3.465 5.875 3.625 6.67 ;
-            RECT 3.975 6.41 4.135 7.12 ;
-            RECT 4.485 5.875 4.645 6.67 ;
-            RECT 4.995 6.41 5.155 7.12 ;
-            RECT 5.505 5.875 5.665 6.67 ;
-            RECT 6.015 6.41 6.175 7.12 ;
-            RECT 6.525 5.875 6.685 6.67 ;
-            RECT 7.035 6.41 7.195 7.12 ;
-            RECT 7.545 5.875 7.705 6.67 ;
-            RECT 8.055 6.41 8.215 7.12 ;
-            RECT 8.565 5.875 8.725 6.67 ;
-            RECT 9.075 6.41 9.235 7.12 ;
-            RECT 1.425 5.875 4.645 6.085 ;
-            RECT 5.505 5.875 8.725 6.085 ;
-            RECT 0.915 6.91 9.235 7.12 ;
-            RECT 9.935 5.875 10.365 6.085 ;
-            RECT 10.035 6.43 10.195 7.12 ;
-            RECT 10.545 5.875 10.705 6.69 ;
-            RECT 11.055 6.43 11.215 7.12 ;
-            RECT 11.565 5.875 11.725 6.69 ;
-            RECT 12.075 6.43 12.235 7.12 ;
-            RECT 12.585 5.875 12.745 6.69 ;
-            RECT 13.095 6.43 13.255 7.12 ;
-            RECT 10.545 5.875 12.745 6.085 ;
-            RECT 10.035 6.91 13.255 7.12 ;
-            RECT 0.815 5.05 1.245 5.26 ;
-            RECT 1.425 4.38 1.585 5.26 ;
-            RECT 1.425 5.05 2.065 5.26 ;
-            RECT 13.775 5.875 14.205 6.085 ;
-            RECT 13.875 6.43 14.035 7.12 ;
-            RECT 14.385 5.875 14.545 6.69 ;
-            RECT 14.895 6.43 15.055 7.12 ;
-            RECT 15.405 5.875 15.565 6.69 ;
-            RECT 15.915 6.43 16.075 7.12 ;
-            RECT 16.425 5.875 16.585 6.69 ;
-            RECT 16.935 6.43 17.095 7.12 ;
-            RECT 14.385 5.875 16.585 6.085 ;
-            RECT 13.875 6.91 17.095 7.12 ;
-            RECT 2.255 5.05 2.685 5.26 ;
-            RECT 2.865 4.38 3.025 5.26 ;
-            RECT 2.865 5.05 3.505 5.26 ;
-            RECT 12.335 1.475 12.765 1.685 ;
-            RECT 18.435 1.475 18.865 1.685 ;
-            RECT 12.435 0.44 12.595 1.13 ;
-            RECT 12.945 0.87 13.105 1.685 ;
-            RECT 13.455 0.44 13.615 1.13 ;
-            RECT 13.965 0.87 14.125 1.685 ;
-            RECT 14.475 0.44 14.635 1.13 ;
-            RECT 14.985 0.87 15.145 1.685 ;
-            RECT 15.495 0.44 15.655 1.13 ;
-            RECT 16.005 0.87 16.165 1.685 ;
-            RECT 16.515 0.44 16.675 1.13 ;
-            RECT 17.025 0.87 17.185 1.685 ;
-            RECT 17.535 0.44 17.695 1.13 ;
-            RECT 18.045 0.87 18.205 1.685 ;
-            RECT 18.555 0.44 18.715 1.13 ;
-            RECT 12.945 1.475 15.145 1.685 ;
-            RECT 16.005 1.475 18.205 1.685 ;
-            RECT 12.435 0.44 18.715 0.65 ;
+            RECT 4.995 5.875 5.425 6.085 ;
+            RECT 0.915 6.37 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.63 ;
+            RECT 1.935 6.37 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.63 ;
+            RECT 2.955 6.37 3.115 7.12 ;
+            RECT 3.465 5.875 3.625 6.63 ;
+            RECT 3.975 6.37 4.135 7.12 ;
+            RECT 4.485 5.875 4.645 6.63 ;
+            RECT 4.995 6.37 5.155 7.12 ;
+            RECT 1.425 5.875 2.605 6.085 ;
+            RECT 3.465 5.875 4.645 6.085 ;
+            RECT 0.915 6.91 5.155 7.12 ;
+            RECT 2.735 1.475 3.165 1.685 ;
+            RECT 2.835 0.44 2.995 1.19 ;
+            RECT 3.345 0.93 3.505 1.685 ;
+            RECT 3.855 0.44 4.015 1.19 ;
+            RECT 4.365 0.93 4.525 1.685 ;
+            RECT 4.875 0.44 5.035 1.19 ;
+            RECT 3.345 1.475 4.525 1.685 ;
+            RECT 2.835 0.44 5.035 0.65 ;
+            RECT 1.295 2.3 1.725 2.51 ;
+            RECT 1.905 2.3 2.065 3.225 ;
+            RECT 1.905 2.3 2.545 2.51 ;
+            RECT 5.615 1.475 6.045 1.685 ;
+            RECT 5.715 0.44 5.875 1.19 ;
+            RECT 6.225 0.93 6.385 1.685 ;
+            RECT 6.735 0.44 6.895 1.19 ;
+            RECT 7.245 0.93 7.405 1.685 ;
+            RECT 7.755 0.44 7.915 1.19 ;
+            RECT 6.225 1.475 7.405 1.685 ;
+            RECT 5.715 0.44 7.915 0.65 ;
+            RECT 4.175 2.3 4.605 2.51 ;
+            RECT 4.785 2.3 4.945 3.225 ;
+            RECT 4.785 2.3 5.425 2.51 ;
+            RECT 5.615 5.875 6.045 6.085 ;
+            RECT 9.795 5.875 10.225 6.085 ;
+            RECT 5.715 6.37 5.875 7.12 ;
+            RECT 6.225 5.875 6.385 6.63 ;
+            RECT 6.735 6.37 6.895 7.12 ;
+            RECT 7.245 5.875 7.405 6.63 ;
+            RECT 7.755 6.37 7.915 7.12 ;
+            RECT 8.265 5.875 8.425 6.63 ;
+            RECT 8.775 6.37 8.935 7.12 ;
+            RECT 9.285 5.875 9.445 6.63 ;
+            RECT 9.795 6.37 9.955 7.12 ;
+            RECT 6.225 5.875 7.405 6.085 ;
+            RECT 8.265 5.875 9.445 6.085 ;
+            RECT 5.715 6.91 9.955 7.12 ;
         LAYER Metal2 ;
-            RECT 13.82 4.345 14.02 6.125 ;
-            RECT 18.62 1.435 18.82 4.345 ;
-            RECT 9.98 3.215 10.18 6.125 ;
-            RECT 12.38 1.435 12.58 3.505 ;
-            RECT 9.5 5.315 9.7 6.125 ;
-            RECT 15.26 4.345 15.46 5.605 ;
-            RECT 0.86 5.57 1.06 6.29 ;
-            RECT 2.78 1.955 2.98 6.025 ;
-            RECT 14.78 1.955 14.98 3.215 ;
-            RECT 3.74 1.435 3.94 7.285 ;
-            RECT 1.34 0.275 1.54 1.825 ;
-            RECT 0.86 2.795 1.06 5.3 ;
-            RECT 2.3 2.795 2.5 5.3 ;
-            RECT 8.06 2.375 8.26 6.125 ;
-            RECT 12.86 0.275 13.06 2.665 ;
+            RECT 5.66 1.435 5.86 2.245 ;
+            RECT 6.14 1.955 6.34 3.215 ;
+            RECT 9.98 1.955 10.18 6.125 ;
+            RECT 2.78 1.435 2.98 4.345 ;
+            RECT 5.66 4.345 5.86 6.125 ;
+            RECT 5.18 5.57 5.38 6.29 ;
+            RECT 7.58 4.345 7.78 6.025 ;
+            RECT 0.86 4.475 1.06 6.125 ;
+            RECT 5.18 3.215 5.38 4.765 ;
+            RECT 1.34 4.895 1.54 7.285 ;
+            RECT 1.82 1.435 2.02 5.185 ;
+            RECT 0.86 0.275 1.06 1.825 ;
+            RECT 1.34 2.26 1.54 3.085 ;
+            RECT 4.22 2.26 4.42 3.085 ;
             RECT 4.22 5.735 4.42 6.865 ;
-            RECT 10.46 6.57 10.66 7.29 ;
-            RECT 14.3 6.57 14.5 7.29 ;
-            RECT 3.26 4.475 3.46 5.3 ;
-            RECT 14.3 1.435 14.5 6.025 ;
-            RECT 16.22 5.57 16.42 6.29 ;
-            RECT 16.7 4.345 16.9 6.025 ;
-            RECT 1.82 4.895 2.02 6.445 ;
-            RECT 12.38 5.735 12.58 7.285 ;
-            RECT 16.22 1.435 16.42 3.215 ;
-            RECT 17.66 1.955 17.86 7.285 ;
+            RECT 6.14 6.57 6.34 7.29 ;
+            RECT 2.3 3.215 2.5 6.125 ;
+            RECT 3.26 0.275 3.46 3.505 ;
+            RECT 6.14 0.27 6.34 0.99 ;
+            RECT 5.18 1.535 5.38 2.665 ;
+            RECT 6.62 1.535 6.82 6.125 ;
+            RECT 7.1 1.27 7.3 1.99 ;
+            RECT 9.02 1.535 9.22 3.215 ;
+            RECT 2.3 2.1 2.5 2.825 ;
+            RECT 3.74 1.435 3.94 3.925 ;
+            RECT 4.7 3.635 4.9 7.285 ;
+            RECT 8.54 4.345 8.74 7.285 ;
         LAYER Metal3 ;
-            RECT 13.775 4.1 18.865 4.3 ;
-            RECT 9.935 3.26 13.585 3.46 ;
-            RECT 9.455 5.36 15.505 5.56 ;
-            RECT 2.735 2 15.025 2.2 ;
-            RECT 0.815 5.78 3.025 5.98 ;
-            RECT 8.015 2.42 13.105 2.62 ;
-            RECT 4.175 6.62 14.545 6.82 ;
-            RECT 3.215 4.52 14.545 4.72 ;
-            RECT 14.255 5.78 16.945 5.98 ;
-            RECT 16.175 2 17.905 2.2 ;
-            RECT 1.775 6.2 12.625 6.4 ;
-            RECT 12.335 7.04 17.905 7.24 ;
+            RECT 5.615 2 10.225 2.2 ;
+            RECT 2.735 4.1 5.905 4.3 ;
+            RECT 5.135 5.78 7.825 5.98 ;
+            RECT 5.135 3.26 7.345 3.46 ;
+            RECT 0.815 4.52 5.425 4.72 ;
+            RECT 1.295 4.94 2.065 5.14 ;
+            RECT 4.175 6.62 6.385 6.82 ;
+            RECT 3.215 0.74 6.385 0.94 ;
+            RECT 2.255 3.26 3.505 3.46 ;
+            RECT 5.135 1.58 9.265 1.78 ;
+            RECT 2.255 2.42 3.985 2.62 ;
+            RECT 3.695 3.68 4.945 3.88 ;
+            RECT 4.655 7.04 8.785 7.24 ;
     END
 END mcml_xor2_x1
 END LIBRARY

@@ -8,7 +8,7 @@ MACRO mcml_xor2_x8
     CLASS CORE  ;
     FOREIGN mcml_xor2_x8 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 141.12 BY 7.56 ;
+    SIZE 69.12 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A_P
@@ -16,7 +16,7 @@ MACRO mcml_xor2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 96.86 3.215 97.06 4.345 ;
+                RECT 36.86 3.215 37.06 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_xor2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 97.34 3.215 97.54 4.345 ;
+                RECT 37.34 3.215 37.54 4.345 ;
         END
     END A_N
     PIN B_P
@@ -32,7 +32,7 @@ MACRO mcml_xor2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 98.3 3.215 98.5 4.345 ;
+                RECT 38.3 3.215 38.5 4.345 ;
         END
     END B_P
     PIN B_N
@@ -40,7 +40,7 @@ MACRO mcml_xor2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 98.78 3.215 98.98 4.345 ;
+                RECT 38.78 3.215 38.98 4.345 ;
         END
     END B_N
     PIN Z_P
@@ -48,7 +48,7 @@ MACRO mcml_xor2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 99.74 3.215 99.94 4.345 ;
+                RECT 39.74 3.215 39.94 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -56,7 +56,7 @@ MACRO mcml_xor2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 100.22 3.215 100.42 4.345 ;
+                RECT 40.22 3.215 40.42 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -65,47 +65,23 @@ MACRO mcml_xor2_x8
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.22 141.12 0.22 ;
-                RECT 0 7.34 141.12 7.78 ;
-                RECT 0.09 1.865 141.03 2.075 ;
+                RECT 0 -0.22 69.12 0.22 ;
+                RECT 0 7.34 69.12 7.78 ;
+                RECT 0.09 1.865 69.03 2.075 ;
                 RECT 0.09 0 0.3 2.075 ;
-                RECT 140.82 0 141.03 2.075 ;
-                RECT 0.09 5.485 141.03 5.695 ;
+                RECT 68.82 0 69.03 2.075 ;
+                RECT 0.09 5.485 69.03 5.695 ;
                 RECT 0.09 5.59 0.3 7.665 ;
-                RECT 140.82 5.59 141.03 7.665 ;
-                RECT 0.525 0 0.685 0.86 ;
-                RECT 3.285 0 3.445 0.86 ;
-                RECT 6.045 0 6.205 0.86 ;
-                RECT 8.805 0 8.965 0.86 ;
-                RECT 11.565 0 11.725 0.86 ;
-                RECT 14.325 0 14.485 0.86 ;
-                RECT 17.085 0 17.245 0.86 ;
-                RECT 19.845 0 20.005 0.86 ;
-                RECT 22.605 0 22.765 0.86 ;
-                RECT 25.365 0 25.525 0.86 ;
-                RECT 28.125 0 28.285 0.86 ;
-                RECT 30.885 0 31.045 0.86 ;
-                RECT 33.645 0 33.805 0.86 ;
-                RECT 36.405 0 36.565 0.86 ;
-                RECT 39.165 0 39.325 0.86 ;
-                RECT 41.925 0 42.085 0.86 ;
-                RECT 44.685 0 44.845 0.86 ;
-                RECT 47.445 0 47.605 0.86 ;
-                RECT 50.205 0 50.365 0.86 ;
-                RECT 52.965 0 53.125 0.86 ;
-                RECT 55.725 0 55.885 0.86 ;
-                RECT 58.485 0 58.645 0.86 ;
-                RECT 61.245 0 61.405 0.86 ;
-                RECT 64.005 0 64.165 0.86 ;
-                RECT 66.765 0 66.925 0.86 ;
-                RECT 69.525 0 69.685 0.86 ;
-                RECT 72.285 0 72.445 0.86 ;
-                RECT 75.045 0 75.205 0.86 ;
-                RECT 77.805 0 77.965 0.86 ;
-                RECT 80.565 0 80.725 0.86 ;
-                RECT 83.325 0 83.485 0.86 ;
-                RECT 86.085 0 86.245 0.86 ;
-                RECT 88.845 0 89.005 0.86 ;
+                RECT 68.82 5.59 69.03 7.665 ;
+                RECT 0.545 0 0.705 1.18 ;
+                RECT 2.305 0 2.465 1.18 ;
+                RECT 4.065 0 4.225 1.18 ;
+                RECT 5.825 0 5.985 1.18 ;
+                RECT 7.585 0 7.745 1.18 ;
+                RECT 9.345 0 9.505 1.18 ;
+                RECT 11.105 0 11.265 1.18 ;
+                RECT 12.865 0 13.025 1.18 ;
+                RECT 14.625 0 14.785 1.18 ;
         END
     END VSS
     PIN VDD
@@ -114,17 +90,25 @@ MACRO mcml_xor2_x8
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 3.56 141.12 4 ;
-                RECT 0.865 3.78 1.025 4.64 ;
-                RECT 1.985 3.78 2.145 4.64 ;
-                RECT 3.105 3.78 3.265 4.64 ;
-                RECT 4.225 3.78 4.385 4.64 ;
-                RECT 5.345 3.78 5.505 4.64 ;
-                RECT 6.145 3.78 6.305 4.64 ;
-                RECT 7.265 3.78 7.425 4.64 ;
-                RECT 8.385 3.78 8.545 4.64 ;
-                RECT 9.505 3.78 9.665 4.64 ;
-                RECT 10.625 3.78 10.785 4.64 ;
+                RECT 0 3.56 69.12 4 ;
+                RECT 0.775 2.965 0.935 3.78 ;
+                RECT 3.035 2.965 3.195 3.78 ;
+                RECT 5.295 2.965 5.455 3.78 ;
+                RECT 7.555 2.965 7.715 3.78 ;
+                RECT 9.815 2.965 9.975 3.78 ;
+                RECT 12.075 2.965 12.235 3.78 ;
+                RECT 14.335 2.965 14.495 3.78 ;
+                RECT 16.595 2.965 16.755 3.78 ;
+                RECT 18.855 2.965 19.015 3.78 ;
+                RECT 19.495 2.965 19.655 3.78 ;
+                RECT 21.755 2.965 21.915 3.78 ;
+                RECT 24.015 2.965 24.175 3.78 ;
+                RECT 26.275 2.965 26.435 3.78 ;
+                RECT 28.535 2.965 28.695 3.78 ;
+                RECT 30.795 2.965 30.955 3.78 ;
+                RECT 33.055 2.965 33.215 3.78 ;
+                RECT 35.315 2.965 35.475 3.78 ;
+                RECT 37.575 2.965 37.735 3.78 ;
         END
     END VDD
     PIN VN
@@ -133,7 +117,7 @@ MACRO mcml_xor2_x8
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 141.12 0.52 ;
+                RECT 0 0.32 69.12 0.52 ;
         END
     END VN
     PIN VP
@@ -142,438 +126,291 @@ MACRO mcml_xor2_x8
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 2.84 141.12 3.04 ;
+                RECT 0 2.84 69.12 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 1.295 1.475 1.725 1.685 ;
-            RECT 1.905 0.6 2.065 1.685 ;
-            RECT 4.665 0.6 4.825 1.685 ;
-            RECT 7.425 0.6 7.585 1.685 ;
-            RECT 10.185 0.6 10.345 1.685 ;
-            RECT 12.945 0.6 13.105 1.685 ;
-            RECT 15.705 0.6 15.865 1.685 ;
-            RECT 18.465 0.6 18.625 1.685 ;
-            RECT 21.225 0.6 21.385 1.685 ;
-            RECT 23.985 0.6 24.145 1.685 ;
-            RECT 26.745 0.6 26.905 1.685 ;
-            RECT 29.505 0.6 29.665 1.685 ;
-            RECT 32.265 0.6 32.425 1.685 ;
-            RECT 35.025 0.6 35.185 1.685 ;
-            RECT 37.785 0.6 37.945 1.685 ;
-            RECT 40.545 0.6 40.705 1.685 ;
-            RECT 43.305 0.6 43.465 1.685 ;
-            RECT 46.065 0.6 46.225 1.685 ;
-            RECT 48.825 0.6 48.985 1.685 ;
-            RECT 51.585 0.6 51.745 1.685 ;
-            RECT 54.345 0.6 54.505 1.685 ;
-            RECT 57.105 0.6 57.265 1.685 ;
-            RECT 59.865 0.6 60.025 1.685 ;
-            RECT 62.625 0.6 62.785 1.685 ;
-            RECT 65.385 0.6 65.545 1.685 ;
-            RECT 68.145 0.6 68.305 1.685 ;
-            RECT 70.905 0.6 71.065 1.685 ;
-            RECT 73.665 0.6 73.825 1.685 ;
-            RECT 76.425 0.6 76.585 1.685 ;
-            RECT 79.185 0.6 79.345 1.685 ;
-            RECT 81.945 0.6 82.105 1.685 ;
-            RECT 84.705 0.6 84.865 1.685 ;
-            RECT 87.465 0.6 87.625 1.685 ;
-            RECT 1.905 1.475 87.625 1.685 ;
+            RECT 0.815 1.475 1.245 1.685 ;
+            RECT 1.425 0.58 1.585 1.685 ;
+            RECT 3.185 0.58 3.345 1.685 ;
+            RECT 4.945 0.58 5.105 1.685 ;
+            RECT 6.705 0.58 6.865 1.685 ;
+            RECT 8.465 0.58 8.625 1.685 ;
+            RECT 10.225 0.58 10.385 1.685 ;
+            RECT 11.985 0.58 12.145 1.685 ;
+            RECT 13.745 0.58 13.905 1.685 ;
+            RECT 1.425 1.475 13.905 1.685 ;
             RECT 0.815 5.875 1.245 6.085 ;
-            RECT 66.435 5.875 66.865 6.085 ;
-            RECT 0.915 6.41 1.075 7.12 ;
-            RECT 1.425 5.875 1.585 6.67 ;
-            RECT 1.935 6.41 2.095 7.12 ;
-            RECT 2.445 5.875 2.605 6.67 ;
-            RECT 2.955 6.41 3.115 7.12 ;
-            RECT 3.465 5.875 3.625 6.67 ;
-            RECT 3.975 6.41 4.135 7.12 ;
-            RECT 4.485 5.875 4.645 6.67 ;
-            RECT 4.995 6.41 5.155 7.12 ;
-            RECT 5.505 5.875 5.665 6.67 ;
-            RECT 6.015 6.41 6.175 7.12 ;
-            RECT 6.525 5.875 6.685 6.67 ;
-            RECT 7.035 6.41 7.195 7.12 ;
-            RECT 7.545 5.875 7.705 6.67 ;
-            RECT 8.055 6.41 8.215 7.12 ;
-            RECT 8.565 5.875 8.725 6.67 ;
-            RECT 9.075 6.41 9.235 7.12 ;
-            RECT 9.585 5.875 9.745 6.67 ;
-            RECT 10.095 6.41 10.255 7.12 ;
-            RECT 10.605 5.875 10.765 6.67 ;
-            RECT 11.115 6.41 11.275 7.12 ;
-            RECT 11.625 5.875 11.785 6.67 ;
-            RECT 12.135 6.41 12.295 7.12 ;
-            RECT 12.645 5.875 12.805 6.67 ;
-            RECT 13.155 6.41 13.315 7.12 ;
-            RECT 13.665 5.875 13.825 6.67 ;
-            RECT 14.175 6.41 14.335 7.12 ;
-            RECT 14.685 5.875 14.845 6.67 ;
-            RECT 15.195 6.41 15.355 7.12 ;
-            RECT 15.705 5.875 15.865 6.67 ;
-            RECT 16.215 6.41 16.375 7.12 ;
-            RECT 16.725 5.875 16.885 6.67 ;
-            RECT 17.235 6.41 17.395 7.12 ;
-            RECT 17.745 5.875 17.905 6.67 ;
-            RECT 18.255 6.41 18.415 7.12 ;
-            RECT 18.765 5.875 18.925 6.67 ;
-            RECT 19.275 6.41 19.435 7.12 ;
-            RECT 19.785 5.875 19.945 6.67 ;
-            RECT 20.295 6.41 20.455 7.12 ;
-            RECT 20.805 5.875 20.965 6.67 ;
-            RECT 21.315 6.41 21.475 7.12 ;
-            RECT 21.825 5.875 21.985 6.67 ;
-            RECT 22.335 6.41 22.495 7.12 ;
-            RECT 22.845 5.875 23.005 6.67 ;
-            RECT 23.355 6.41 23.515 7.12 ;
-            RECT 23.865 5.875 24.025 6.67 ;
-            RECT 24.375 6.41 24.535 7.12 ;
-            RECT 24.885 5.875 25.045 6.67 ;
-            RECT 25.395 6.41 25.555 7.12 ;
-            RECT 25.905 5.875 26.065 6.67 ;
-            RECT 26.415 6.41 26.575 7.12 ;
-            RECT 26.925 5.875 27.085 6.67 ;
-            RECT 27.435 6.41 27.595 7.12 ;
-            RECT 27.945 5.875 28.105 6.67 ;
-            RECT 28.455 6.41 28.615 7.12 ;
-            RECT 28.965 5.875 29.125 6.67 ;
-            RECT 29.475 6.41 29.635 7.12 ;
-            RECT 29.985 5.875 30.145 6.67 ;
-            RECT 30.495 6.41 30.655 7.12 ;
-            RECT 31.005 5.875 31.165 6.67 ;
-            RECT 31.515 6.41 31.675 7.12 ;
-            RECT 32.025 5.875 32.185 6.67 ;
-            RECT 32.535 6.41 32.695 7.12 ;
-            RECT 33.045 5.875 33.205 6.67 ;
-            RECT 33.555 6.41 33.715 7.12 ;
-            RECT 34.065 5.875 34.225 6.67 ;
-            RECT 34.575 6.41 34.735 7.12 ;
-            RECT 35.085 5.875 35.245 6.67 ;
-            RECT 35.595 6.41 35.755 7.12 ;
-            RECT 36.105 5.875 36.265 6.67 ;
-            RECT 36.615 6.41 36.775 7.12 ;
-            RECT 37.125 5.875 37.285 6.67 ;
-            RECT 37.635 6.41 37.795 7.12 ;
-            RECT 38.145 5.875 38.305 6.67 ;
-            RECT 38.655 6.41 38.815 7.12 ;
-            RECT 39.165 5.875 39.325 6.67 ;
-            RECT 39.675 6.41 39.835 7.12 ;
-            RECT 40.185 5.875 40.345 6.67 ;
-            RECT 40.695 6.41 40.855 7.12 ;
-            RECT 41.205 5.875 41.365 6.67 ;
-            RECT 41.715 6.41 41.875 7.12 ;
-            RECT 42.225 5.875 42.385 6.67 ;
-            RECT 42.735 6.41 42.895 7.12 ;
-            RECT 43.245 5.875 43.405 6.67 ;
-            RECT 43.755 6.41 43.915 7.12 ;
-            RECT 44.265 5.875 44.425 6.67 ;
-            RECT 44.775 6.41 44.935 7.12 ;
-            RECT 45.285 5.875 45.445 6.67 ;
-            RECT 45.795 6.41 45.955 7.12 ;
-            RECT 46.305 5.875 46.465 6.67 ;
-            RECT 46.815 6.41 46.975 7.12 ;
-            RECT 47.325 5.875 47.485 6.67 ;
-            RECT 47.835 6.41 47.995 7.12 ;
-            RECT 48.345 5.875 48.505 6.67 ;
-            RECT 48.855 6.41 49.015 7.12 ;
-            RECT 49.365 5.875 49.525 6.67 ;
-            RECT 49.875 6.41 50.035 7.12 ;
-            RECT 50.385 5.875 50.545 6.67 ;
-            RECT 50.895 6.41 51.055 7.12 ;
-            RECT 51.405 5.875 51.565 6.67 ;
-            RECT 51.915 6.41 52.075 7.12 ;
-            RECT 52.425 5.875 52.585 6.67 ;
-            RECT 52.935 6.41 53.095 7.12 ;
-            RECT 53.445 5.875 53.605 6.67 ;
-            RECT 53.955 6.41 54.115 7.12 ;
-            RECT 54.465 5.875 54.625 6.67 ;
-            RECT 54.975 6.41 55.135 7.12 ;
-            RECT 55.485 5.875 55.645 6.67 ;
-            RECT 55.995 6.41 56.155 7.12 ;
-            RECT 56.505 5.875 56.665 6.67 ;
-            RECT 57.015 6.41 57.175 7.12 ;
-            RECT 57.525 5.875 57.685 6.67 ;
-            RECT 58.035 6.41 58.195 7.12 ;
-            RECT 58.545 5.875 58.705 6.67 ;
-            RECT 59.055 6.41 59.215 7.12 ;
-            RECT 59.565 5.875 59.725 6.67 ;
-            RECT 60.075 6.41 60.235 7.12 ;
-            RECT 60.585 5.875 60.745 6.67 ;
-            RECT 61.095 6.41 61.255 7.12 ;
-            RECT 61.605 5.875 61.765 6.67 ;
-            RECT 62.115 6.41 62.275 7.12 ;
-            RECT 62.625 5.875 62.785 6.67 ;
-            RECT 63.135 6.41 63.295 7.12 ;
-            RECT 63.645 5.875 63.805 6.67 ;
-            RECT 64.155 6.41 64.315 7.12 ;
-            RECT 64.665 5.875 64.825 6.67 ;
-            RECT 65.175 6.41 65.335 7.12 ;
-            RECT 65.685 5.875 65.845 6.67 ;
-            RECT 66.195 6.41 66.355 7.12 ;
-            RECT 1.425 5.875 33.205 6.085 ;
-            RECT 34.065 5.875 65.845 6.085 ;
-            RECT 0.915 6.91 66.355 7.12 ;
-            RECT 67.055 5.875 67.485 6.085 ;
-            RECT 67.155 6.43 67.315 7.12 ;
-            RECT 67.665 5.875 67.825 6.69 ;
-            RECT 68.175 6.43 68.335 7.12 ;
-            RECT 68.685 5.875 68.845 6.69 ;
-            RECT 69.195 6.43 69.355 7.12 ;
-            RECT 69.705 5.875 69.865 6.69 ;
-            RECT 70.215 6.43 70.375 7.12 ;
-            RECT 70.725 5.875 70.885 6.69 ;
-            RECT 71.235 6.43 71.395 7.12 ;
-            RECT 71.745 5.875 71.905 6.69 ;
-            RECT 72.255 6.43 72.415 7.12 ;
-            RECT 72.765 5.875 72.925 6.69 ;
-            RECT 73.275 6.43 73.435 7.12 ;
-            RECT 73.785 5.875 73.945 6.69 ;
-            RECT 74.295 6.43 74.455 7.12 ;
-            RECT 74.805 5.875 74.965 6.69 ;
-            RECT 75.315 6.43 75.475 7.12 ;
-            RECT 75.825 5.875 75.985 6.69 ;
-            RECT 76.335 6.43 76.495 7.12 ;
-            RECT 76.845 5.875 77.005 6.69 ;
-            RECT 77.355 6.43 77.515 7.12 ;
-            RECT 77.865 5.875 78.025 6.69 ;
-            RECT 78.375 6.43 78.535 7.12 ;
-            RECT 78.885 5.875 79.045 6.69 ;
-            RECT 79.395 6.43 79.555 7.12 ;
-            RECT 79.905 5.875 80.065 6.69 ;
-            RECT 80.415 6.43 80.575 7.12 ;
-            RECT 80.925 5.875 81.085 6.69 ;
-            RECT 81.435 6.43 81.595 7.12 ;
-            RECT 81.945 5.875 82.105 6.69 ;
-            RECT 82.455 6.43 82.615 7.12 ;
-            RECT 82.965 5.875 83.125 6.69 ;
-            RECT 83.475 6.43 83.635 7.12 ;
-            RECT 83.985 5.875 84.145 6.69 ;
-            RECT 84.495 6.43 84.655 7.12 ;
-            RECT 85.005 5.875 85.165 6.69 ;
-            RECT 85.515 6.43 85.675 7.12 ;
-            RECT 86.025 5.875 86.185 6.69 ;
-            RECT 86.535 6.43 86.695 7.12 ;
-            RECT 87.045 5.875 87.205 6.69 ;
-            RECT 87.555 6.43 87.715 7.12 ;
-            RECT 88.065 5.875 88.225 6.69 ;
-            RECT 88.575 6.43 88.735 7.12 ;
-            RECT 89.085 5.875 89.245 6.69 ;
-            RECT 89.595 6.43 89.755 7.12 ;
-            RECT 90.105 5.875 90.265 6.69 ;
-            RECT 90.615 6.43 90.775 7.12 ;
-            RECT 91.125 5.875 91.285 6.69 ;
-            RECT 91.635 6.43 91.795 7.12 ;
-            RECT 67.665 5.875 91.285 6.085 ;
-            RECT 67.155 6.91 91.795 7.12 ;
-            RECT 0.815 5.05 1.245 5.26 ;
-            RECT 1.425 4.38 1.585 5.26 ;
-            RECT 2.545 4.38 2.705 5.26 ;
-            RECT 3.665 4.38 3.825 5.26 ;
-            RECT 4.785 4.38 4.945 5.26 ;
-            RECT 1.425 5.05 4.945 5.26 ;
-            RECT 92.495 5.875 92.925 6.085 ;
-            RECT 92.595 6.43 92.755 7.12 ;
-            RECT 93.105 5.875 93.265 6.69 ;
-            RECT 93.615 6.43 93.775 7.12 ;
-            RECT 94.125 5.875 94.285 6.69 ;
-            RECT 94.635 6.43 94.795 7.12 ;
-            RECT 95.145 5.875 95.305 6.69 ;
-            RECT 95.655 6.43 95.815 7.12 ;
-            RECT 96.165 5.875 96.325 6.69 ;
-            RECT 96.675 6.43 96.835 7.12 ;
-            RECT 97.185 5.875 97.345 6.69 ;
-            RECT 97.695 6.43 97.855 7.12 ;
-            RECT 98.205 5.875 98.365 6.69 ;
-            RECT 98.715 6.43 98.875 7.12 ;
-            RECT 99.225 5.875 99.385 6.69 ;
-            RECT 99.735 6.43 99.895 7.12 ;
-            RECT 100.245 5.875 100.405 6.69 ;
-            RECT 100.755 6.43 100.915 7.12 ;
-            RECT 101.265 5.875 101.425 6.69 ;
-            RECT 101.775 6.43 101.935 7.12 ;
-            RECT 102.285 5.875 102.445 6.69 ;
-            RECT 102.795 6.43 102.955 7.12 ;
-            RECT 103.305 5.875 103.465 6.69 ;
-            RECT 103.815 6.43 103.975 7.12 ;
-            RECT 104.325 5.875 104.485 6.69 ;
-            RECT 104.835 6.43 104.995 7.12 ;
-            RECT 105.345 5.875 105.505 6.69 ;
-            RECT 105.855 6.43 106.015 7.12 ;
-            RECT 106.365 5.875 106.525 6.69 ;
-            RECT 106.875 6.43 107.035 7.12 ;
-            RECT 107.385 5.875 107.545 6.69 ;
-            RECT 107.895 6.43 108.055 7.12 ;
-            RECT 108.405 5.875 108.565 6.69 ;
-            RECT 108.915 6.43 109.075 7.12 ;
-            RECT 109.425 5.875 109.585 6.69 ;
-            RECT 109.935 6.43 110.095 7.12 ;
-            RECT 110.445 5.875 110.605 6.69 ;
-            RECT 110.955 6.43 111.115 7.12 ;
-            RECT 111.465 5.875 111.625 6.69 ;
-            RECT 111.975 6.43 112.135 7.12 ;
-            RECT 112.485 5.875 112.645 6.69 ;
-            RECT 112.995 6.43 113.155 7.12 ;
-            RECT 113.505 5.875 113.665 6.69 ;
-            RECT 114.015 6.43 114.175 7.12 ;
-            RECT 114.525 5.875 114.685 6.69 ;
-            RECT 115.035 6.43 115.195 7.12 ;
-            RECT 115.545 5.875 115.705 6.69 ;
-            RECT 116.055 6.43 116.215 7.12 ;
-            RECT 116.565 5.875 116.725 6.69 ;
-            RECT 117.075 6.43 117.235 7.12 ;
-            RECT 93.105 5.875 116.725 6.085 ;
-            RECT 92.595 6.91 117.235 7.12 ;
-            RECT 6.095 5.05 6.525 5.26 ;
-            RECT 6.705 4.38 6.865 5.26 ;
-            RECT 7.825 4.38 7.985 5.26 ;
-            RECT 8.945 4.38 9.105 5.26 ;
-            RECT 10.065 4.38 10.225 5.26 ;
-            RECT 6.705 5.05 10.225 5.26 ;
-            RECT 89.615 1.475 90.045 1.685 ;
-            RECT 138.915 1.475 139.345 1.685 ;
-            RECT 89.715 0.44 89.875 1.13 ;
-            RECT 90.225 0.87 90.385 1.685 ;
-            RECT 90.735 0.44 90.895 1.13 ;
-            RECT 91.245 0.87 91.405 1.685 ;
-            RECT 91.755 0.44 91.915 1.13 ;
-            RECT 92.265 0.87 92.425 1.685 ;
-            RECT 92.775 0.44 92.935 1.13 ;
-            RECT 93.285 0.87 93.445 1.685 ;
-            RECT 93.795 0.44 93.955 1.13 ;
-            RECT 94.305 0.87 94.465 1.685 ;
-            RECT 94.815 0.44 94.975 1.13 ;
-            RECT 95.325 0.87 95.485 1.685 ;
-            RECT 95.835 0.44 95.995 1.13 ;
-            RECT 96.345 0.87 96.505 1.685 ;
-            RECT 96.855 0.44 97.015 1.13 ;
-            RECT 97.365 0.87 97.525 1.685 ;
-            RECT 97.875 0.44 98.035 1.13 ;
-            RECT 98.385 0.87 98.545 1.685 ;
-            RECT 98.895 0.44 99.055 1.13 ;
-            RECT 99.405 0.87 99.565 1.685 ;
-            RECT 99.915 0.44 100.075 1.13 ;
-            RECT 100.425 0.87 100.585 1.685 ;
-            RECT 100.935 0.44 101.095 1.13 ;
-            RECT 101.445 0.87 101.605 1.685 ;
-            RECT 101.955 0.44 102.115 1.13 ;
-            RECT 102.465 0.87 102.625 1.685 ;
-            RECT 102.975 0.44 103.135 1.13 ;
-            RECT 103.485 0.87 103.645 1.685 ;
-            RECT 103.995 0.44 104.155 1.13 ;
-            RECT 104.505 0.87 104.665 1.685 ;
-            RECT 105.015 0.44 105.175 1.13 ;
-            RECT 105.525 0.87 105.685 1.685 ;
-            RECT 106.035 0.44 106.195 1.13 ;
-            RECT 106.545 0.87 106.705 1.685 ;
-            RECT 107.055 0.44 107.215 1.13 ;
-            RECT 107.565 0.87 107.725 1.685 ;
-            RECT 108.075 0.44 108.235 1.13 ;
-            RECT 108.585 0.87 108.745 1.685 ;
-            RECT 109.095 0.44 109.255 1.13 ;
-            RECT 109.605 0.87 109.765 1.685 ;
-            RECT 110.115 0.44 110.275 1.13 ;
-            RECT 110.625 0.87 110.785 1.685 ;
-            RECT 111.135 0.44 111.295 1.13 ;
-            RECT 111.645 0.87 111.805 1.685 ;
-            RECT 112.155 0.44 112.315 1.13 ;
-            RECT 112.665 0.87 112.825 1.685 ;
-            RECT 113.175 0.44 113.335 1.13 ;
-            RECT 113.685 0.87 113.845 1.685 ;
-            RECT 114.195 0.44 114.355 1.13 ;
-            RECT 114.705 0.87 114.865 1.685 ;
-            RECT 115.215 0.44 115.375 1.13 ;
-            RECT 115.725 0.87 115.885 1.685 ;
-            RECT 116.235 0.44 116.395 1.13 ;
-            RECT 116.745 0.87 116.905 1.685 ;
-            RECT 117.255 0.44 117.415 1.13 ;
-            RECT 117.765 0.87 117.925 1.685 ;
-            RECT 118.275 0.44 118.435 1.13 ;
-            RECT 118.785 0.87 118.945 1.685 ;
-            RECT 119.295 0.44 119.455 1.13 ;
-            RECT 119.805 0.87 119.965 1.685 ;
-            RECT 120.315 0.44 120.475 1.13 ;
-            RECT 120.825 0.87 120.985 1.685 ;
-            RECT 121.335 0.44 121.495 1.13 ;
-            RECT 121.845 0.87 122.005 1.685 ;
-            RECT 122.355 0.44 122.515 1.13 ;
-            RECT 122.865 0.87 123.025 1.685 ;
-            RECT 123.375 0.44 123.535 1.13 ;
-            RECT 123.885 0.87 124.045 1.685 ;
-            RECT 124.395 0.44 124.555 1.13 ;
-            RECT 124.905 0.87 125.065 1.685 ;
-            RECT 125.415 0.44 125.575 1.13 ;
-            RECT 125.925 0.87 126.085 1.685 ;
-            RECT 126.435 0.44 126.595 1.13 ;
-            RECT 126.945 0.87 127.105 1.685 ;
-            RECT 127.455 0.44 127.615 1.13 ;
-            RECT 127.965 0.87 128.125 1.685 ;
-            RECT 128.475 0.44 128.635 1.13 ;
-            RECT 128.985 0.87 129.145 1.685 ;
-            RECT 129.495 0.44 129.655 1.13 ;
-            RECT 130.005 0.87 130.165 1.685 ;
-            RECT 130.515 0.44 130.675 1.13 ;
-            RECT 131.025 0.87 131.185 1.685 ;
-            RECT 131.535 0.44 131.695 1.13 ;
-            RECT 132.045 0.87 132.205 1.685 ;
-            RECT 132.555 0.44 132.715 1.13 ;
-            RECT 133.065 0.87 133.225 1.685 ;
-            RECT 133.575 0.44 133.735 1.13 ;
-            RECT 134.085 0.87 134.245 1.685 ;
-            RECT 134.595 0.44 134.755 1.13 ;
-            RECT 135.105 0.87 135.265 1.685 ;
-            RECT 135.615 0.44 135.775 1.13 ;
-            RECT 136.125 0.87 136.285 1.685 ;
-            RECT 136.635 0.44 136.795 1.13 ;
-            RECT 137.145 0.87 137.305 1.685 ;
-            RECT 137.655 0.44 137.815 1.13 ;
-            RECT 138.165 0.87 138.325 1.685 ;
-            RECT 138.675 0.44 138.835 1.13 ;
-            RECT 90.225 1.475 113.845 1.685 ;
-            RECT 114.705 1.475 138.325 1.685 ;
-            RECT 89.715 0.44 138.835 0.65 ;
+            RECT 33.795 5.875 34.225 6.085 ;
+            RECT 0.915 6.37 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.63 ;
+            RECT 1.935 6.37 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.63 ;
+            RECT 2.955 6.37 3.115 7.12 ;
+            RECT 3.465 5.875 3.625 6.63 ;
+            RECT 3.975 6.37 4.135 7.12 ;
+            RECT 4.485 5.875 4.645 6.63 ;
+            RECT 4.995 6.37 5.155 7.12 ;
+            RECT 5.505 5.875 5.665 6.63 ;
+            RECT 6.015 6.37 6.175 7.12 ;
+            RECT 6.525 5.875 6.685 6.63 ;
+            RECT 7.035 6.37 7.195 7.12 ;
+            RECT 7.545 5.875 7.705 6.63 ;
+            RECT 8.055 6.37 8.215 7.12 ;
+            RECT 8.565 5.875 8.725 6.63 ;
+            RECT 9.075 6.37 9.235 7.12 ;
+            RECT 9.585 5.875 9.745 6.63 ;
+            RECT 10.095 6.37 10.255 7.12 ;
+            RECT 10.605 5.875 10.765 6.63 ;
+            RECT 11.115 6.37 11.275 7.12 ;
+            RECT 11.625 5.875 11.785 6.63 ;
+            RECT 12.135 6.37 12.295 7.12 ;
+            RECT 12.645 5.875 12.805 6.63 ;
+            RECT 13.155 6.37 13.315 7.12 ;
+            RECT 13.665 5.875 13.825 6.63 ;
+            RECT 14.175 6.37 14.335 7.12 ;
+            RECT 14.685 5.875 14.845 6.63 ;
+            RECT 15.195 6.37 15.355 7.12 ;
+            RECT 15.705 5.875 15.865 6.63 ;
+            RECT 16.215 6.37 16.375 7.12 ;
+            RECT 16.725 5.875 16.885 6.63 ;
+            RECT 17.235 6.37 17.395 7.12 ;
+            RECT 17.745 5.875 17.905 6.63 ;
+            RECT 18.255 6.37 18.415 7.12 ;
+            RECT 18.765 5.875 18.925 6.63 ;
+            RECT 19.275 6.37 19.435 7.12 ;
+            RECT 19.785 5.875 19.945 6.63 ;
+            RECT 20.295 6.37 20.455 7.12 ;
+            RECT 20.805 5.875 20.965 6.63 ;
+            RECT 21.315 6.37 21.475 7.12 ;
+            RECT 21.825 5.875 21.985 6.63 ;
+            RECT 22.335 6.37 22.495 7.12 ;
+            RECT 22.845 5.875 23.005 6.63 ;
+            RECT 23.355 6.37 23.515 7.12 ;
+            RECT 23.865 5.875 24.025 6.63 ;
+            RECT 24.375 6.37 24.535 7.12 ;
+            RECT 24.885 5.875 25.045 6.63 ;
+            RECT 25.395 6.37 25.555 7.12 ;
+            RECT 25.905 5.875 26.065 6.63 ;
+            RECT 26.415 6.37 26.575 7.12 ;
+            RECT 26.925 5.875 27.085 6.63 ;
+            RECT 27.435 6.37 27.595 7.12 ;
+            RECT 27.945 5.875 28.105 6.63 ;
+            RECT 28.455 6.37 28.615 7.12 ;
+            RECT 28.965 5.875 29.125 6.63 ;
+            RECT 29.475 6.37 29.635 7.12 ;
+            RECT 29.985 5.875 30.145 6.63 ;
+            RECT 30.495 6.37 30.655 7.12 ;
+            RECT 31.005 5.875 31.165 6.63 ;
+            RECT 31.515 6.37 31.675 7.12 ;
+            RECT 32.025 5.875 32.185 6.63 ;
+            RECT 32.535 6.37 32.695 7.12 ;
+            RECT 33.045 5.875 33.205 6.63 ;
+            RECT 33.555 6.37 33.715 7.12 ;
+            RECT 1.425 5.875 16.885 6.085 ;
+            RECT 17.745 5.875 33.205 6.085 ;
+            RECT 0.915 6.91 33.715 7.12 ;
+            RECT 15.215 1.475 15.645 1.685 ;
+            RECT 15.315 0.44 15.475 1.19 ;
+            RECT 15.825 0.93 15.985 1.685 ;
+            RECT 16.335 0.44 16.495 1.19 ;
+            RECT 16.845 0.93 17.005 1.685 ;
+            RECT 17.355 0.44 17.515 1.19 ;
+            RECT 17.865 0.93 18.025 1.685 ;
+            RECT 18.375 0.44 18.535 1.19 ;
+            RECT 18.885 0.93 19.045 1.685 ;
+            RECT 19.395 0.44 19.555 1.19 ;
+            RECT 19.905 0.93 20.065 1.685 ;
+            RECT 20.415 0.44 20.575 1.19 ;
+            RECT 20.925 0.93 21.085 1.685 ;
+            RECT 21.435 0.44 21.595 1.19 ;
+            RECT 21.945 0.93 22.105 1.685 ;
+            RECT 22.455 0.44 22.615 1.19 ;
+            RECT 22.965 0.93 23.125 1.685 ;
+            RECT 23.475 0.44 23.635 1.19 ;
+            RECT 23.985 0.93 24.145 1.685 ;
+            RECT 24.495 0.44 24.655 1.19 ;
+            RECT 25.005 0.93 25.165 1.685 ;
+            RECT 25.515 0.44 25.675 1.19 ;
+            RECT 26.025 0.93 26.185 1.685 ;
+            RECT 26.535 0.44 26.695 1.19 ;
+            RECT 27.045 0.93 27.205 1.685 ;
+            RECT 27.555 0.44 27.715 1.19 ;
+            RECT 28.065 0.93 28.225 1.685 ;
+            RECT 28.575 0.44 28.735 1.19 ;
+            RECT 29.085 0.93 29.245 1.685 ;
+            RECT 29.595 0.44 29.755 1.19 ;
+            RECT 30.105 0.93 30.265 1.685 ;
+            RECT 30.615 0.44 30.775 1.19 ;
+            RECT 31.125 0.93 31.285 1.685 ;
+            RECT 31.635 0.44 31.795 1.19 ;
+            RECT 15.825 1.475 31.285 1.685 ;
+            RECT 15.315 0.44 31.795 0.65 ;
+            RECT 1.295 2.3 1.725 2.51 ;
+            RECT 1.905 2.3 2.065 3.225 ;
+            RECT 4.165 2.3 4.325 3.225 ;
+            RECT 6.425 2.3 6.585 3.225 ;
+            RECT 8.685 2.3 8.845 3.225 ;
+            RECT 10.945 2.3 11.105 3.225 ;
+            RECT 13.205 2.3 13.365 3.225 ;
+            RECT 15.465 2.3 15.625 3.225 ;
+            RECT 17.725 2.3 17.885 3.225 ;
+            RECT 1.905 2.3 17.885 2.51 ;
+            RECT 32.495 1.475 32.925 1.685 ;
+            RECT 32.595 0.44 32.755 1.19 ;
+            RECT 33.105 0.93 33.265 1.685 ;
+            RECT 33.615 0.44 33.775 1.19 ;
+            RECT 34.125 0.93 34.285 1.685 ;
+            RECT 34.635 0.44 34.795 1.19 ;
+            RECT 35.145 0.93 35.305 1.685 ;
+            RECT 35.655 0.44 35.815 1.19 ;
+            RECT 36.165 0.93 36.325 1.685 ;
+            RECT 36.675 0.44 36.835 1.19 ;
+            RECT 37.185 0.93 37.345 1.685 ;
+            RECT 37.695 0.44 37.855 1.19 ;
+            RECT 38.205 0.93 38.365 1.685 ;
+            RECT 38.715 0.44 38.875 1.19 ;
+            RECT 39.225 0.93 39.385 1.685 ;
+            RECT 39.735 0.44 39.895 1.19 ;
+            RECT 40.245 0.93 40.405 1.685 ;
+            RECT 40.755 0.44 40.915 1.19 ;
+            RECT 41.265 0.93 41.425 1.685 ;
+            RECT 41.775 0.44 41.935 1.19 ;
+            RECT 42.285 0.93 42.445 1.685 ;
+            RECT 42.795 0.44 42.955 1.19 ;
+            RECT 43.305 0.93 43.465 1.685 ;
+            RECT 43.815 0.44 43.975 1.19 ;
+            RECT 44.325 0.93 44.485 1.685 ;
+            RECT 44.835 0.44 44.995 1.19 ;
+            RECT 45.345 0.93 45.505 1.685 ;
+            RECT 45.855 0.44 46.015 1.19 ;
+            RECT 46.365 0.93 46.525 1.685 ;
+            RECT 46.875 0.44 47.035 1.19 ;
+            RECT 47.385 0.93 47.545 1.685 ;
+            RECT 47.895 0.44 48.055 1.19 ;
+            RECT 48.405 0.93 48.565 1.685 ;
+            RECT 48.915 0.44 49.075 1.19 ;
+            RECT 33.105 1.475 48.565 1.685 ;
+            RECT 32.595 0.44 49.075 0.65 ;
+            RECT 20.015 2.3 20.445 2.51 ;
+            RECT 20.625 2.3 20.785 3.225 ;
+            RECT 22.885 2.3 23.045 3.225 ;
+            RECT 25.145 2.3 25.305 3.225 ;
+            RECT 27.405 2.3 27.565 3.225 ;
+            RECT 29.665 2.3 29.825 3.225 ;
+            RECT 31.925 2.3 32.085 3.225 ;
+            RECT 34.185 2.3 34.345 3.225 ;
+            RECT 36.445 2.3 36.605 3.225 ;
+            RECT 20.625 2.3 36.605 2.51 ;
+            RECT 34.415 5.875 34.845 6.085 ;
+            RECT 67.395 5.875 67.825 6.085 ;
+            RECT 34.515 6.37 34.675 7.12 ;
+            RECT 35.025 5.875 35.185 6.63 ;
+            RECT 35.535 6.37 35.695 7.12 ;
+            RECT 36.045 5.875 36.205 6.63 ;
+            RECT 36.555 6.37 36.715 7.12 ;
+            RECT 37.065 5.875 37.225 6.63 ;
+            RECT 37.575 6.37 37.735 7.12 ;
+            RECT 38.085 5.875 38.245 6.63 ;
+            RECT 38.595 6.37 38.755 7.12 ;
+            RECT 39.105 5.875 39.265 6.63 ;
+            RECT 39.615 6.37 39.775 7.12 ;
+            RECT 40.125 5.875 40.285 6.63 ;
+            RECT 40.635 6.37 40.795 7.12 ;
+            RECT 41.145 5.875 41.305 6.63 ;
+            RECT 41.655 6.37 41.815 7.12 ;
+            RECT 42.165 5.875 42.325 6.63 ;
+            RECT 42.675 6.37 42.835 7.12 ;
+            RECT 43.185 5.875 43.345 6.63 ;
+            RECT 43.695 6.37 43.855 7.12 ;
+            RECT 44.205 5.875 44.365 6.63 ;
+            RECT 44.715 6.37 44.875 7.12 ;
+            RECT 45.225 5.875 45.385 6.63 ;
+            RECT 45.735 6.37 45.895 7.12 ;
+            RECT 46.245 5.875 46.405 6.63 ;
+            RECT 46.755 6.37 46.915 7.12 ;
+            RECT 47.265 5.875 47.425 6.63 ;
+            RECT 47.775 6.37 47.935 7.12 ;
+            RECT 48.285 5.875 48.445 6.63 ;
+            RECT 48.795 6.37 48.955 7.12 ;
+            RECT 49.305 5.875 49.465 6.63 ;
+            RECT 49.815 6.37 49.975 7.12 ;
+            RECT 50.325 5.875 50.485 6.63 ;
+            RECT 50.835 6.37 50.995 7.12 ;
+            RECT 51.345 5.875 51.505 6.63 ;
+            RECT 51.855 6.37 52.015 7.12 ;
+            RECT 52.365 5.875 52.525 6.63 ;
+            RECT 52.875 6.37 53.035 7.12 ;
+            RECT 53.385 5.875 53.545 6.63 ;
+            RECT 53.895 6.37 54.055 7.12 ;
+            RECT 54.405 5.875 54.565 6.63 ;
+            RECT 54.915 6.37 55.075 7.12 ;
+            RECT 55.425 5.875 55.585 6.63 ;
+            RECT 55.935 6.37 56.095 7.12 ;
+            RECT 56.445 5.875 56.605 6.63 ;
+            RECT 56.955 6.37 57.115 7.12 ;
+            RECT 57.465 5.875 57.625 6.63 ;
+            RECT 57.975 6.37 58.135 7.12 ;
+            RECT 58.485 5.875 58.645 6.63 ;
+            RECT 58.995 6.37 59.155 7.12 ;
+            RECT 59.505 5.875 59.665 6.63 ;
+            RECT 60.015 6.37 60.175 7.12 ;
+            RECT 60.525 5.875 60.685 6.63 ;
+            RECT 61.035 6.37 61.195 7.12 ;
+            RECT 61.545 5.875 61.705 6.63 ;
+            RECT 62.055 6.37 62.215 7.12 ;
+            RECT 62.565 5.875 62.725 6.63 ;
+            RECT 63.075 6.37 63.235 7.12 ;
+            RECT 63.585 5.875 63.745 6.63 ;
+            RECT 64.095 6.37 64.255 7.12 ;
+            RECT 64.605 5.875 64.765 6.63 ;
+            RECT 65.115 6.37 65.275 7.12 ;
+            RECT 65.625 5.875 65.785 6.63 ;
+            RECT 66.135 6.37 66.295 7.12 ;
+            RECT 66.645 5.875 66.805 6.63 ;
+            RECT 67.155 6.37 67.315 7.12 ;
+            RECT 35.025 5.875 50.485 6.085 ;
+            RECT 51.345 5.875 66.805 6.085 ;
+            RECT 34.515 6.91 67.315 7.12 ;
         LAYER Metal2 ;
-            RECT 92.54 5.57 92.74 6.29 ;
-            RECT 97.34 4.345 97.54 6.025 ;
-            RECT 139.1 1.435 139.3 6.025 ;
-            RECT 67.1 3.215 67.3 6.125 ;
-            RECT 89.66 1.435 89.86 3.505 ;
-            RECT 66.62 5.315 66.82 6.125 ;
-            RECT 98.78 4.345 98.98 5.605 ;
-            RECT 0.86 5.57 1.06 6.29 ;
-            RECT 1.34 2.375 1.54 6.025 ;
-            RECT 97.82 2.375 98.02 3.505 ;
-            RECT 2.3 1.435 2.5 7.285 ;
-            RECT 1.34 0.275 1.54 1.825 ;
-            RECT 0.86 2.795 1.06 5.3 ;
-            RECT 6.14 2.795 6.34 5.3 ;
-            RECT 65.18 1.955 65.38 6.125 ;
-            RECT 90.14 0.275 90.34 2.245 ;
-            RECT 32.54 5.735 32.74 6.865 ;
-            RECT 91.1 6.57 91.3 7.29 ;
-            RECT 93.02 6.57 93.22 7.29 ;
-            RECT 9.98 4.735 10.18 5.46 ;
-            RECT 66.14 4.895 66.34 7.285 ;
-            RECT 100.22 0.695 100.42 3.215 ;
-            RECT 116.06 0.695 116.26 7.285 ;
-            RECT 4.7 3.635 4.9 5.3 ;
-            RECT 90.62 3.635 90.82 6.125 ;
-            RECT 115.1 1.435 115.3 4.345 ;
+            RECT 32.54 1.27 32.74 1.99 ;
+            RECT 37.34 1.535 37.54 3.215 ;
+            RECT 67.58 1.535 67.78 6.125 ;
+            RECT 15.26 1.435 15.46 3.505 ;
+            RECT 34.46 3.215 34.66 6.125 ;
+            RECT 36.86 4.345 37.06 6.025 ;
+            RECT 33.98 5.315 34.18 6.125 ;
+            RECT 38.78 4.345 38.98 5.605 ;
+            RECT 0.86 3.635 1.06 6.125 ;
+            RECT 35.42 3.21 35.62 3.93 ;
+            RECT 1.82 1.435 2.02 7.285 ;
+            RECT 0.86 0.275 1.06 1.825 ;
+            RECT 1.34 2.26 1.54 3.085 ;
+            RECT 20.06 2.26 20.26 3.085 ;
+            RECT 32.54 5.735 32.74 7.285 ;
+            RECT 34.94 6.715 35.14 7.44 ;
+            RECT 15.74 0.275 15.94 6.125 ;
+            RECT 33.02 0.27 33.22 0.99 ;
+            RECT 35.9 1.95 36.1 2.67 ;
+            RECT 40.22 1.435 40.42 3.215 ;
+            RECT 49.82 5.735 50.02 7.285 ;
+            RECT 52.7 1.955 52.9 7.285 ;
+            RECT 17.18 2.26 17.38 4.345 ;
+            RECT 30.62 1.435 30.82 4.345 ;
+            RECT 51.74 4.055 51.94 6.125 ;
         LAYER Metal3 ;
-            RECT 92.495 5.78 139.345 5.98 ;
-            RECT 67.055 3.26 97.105 3.46 ;
-            RECT 66.575 5.36 99.025 5.56 ;
-            RECT 1.295 2.42 98.065 2.62 ;
-            RECT 97.775 3.26 98.545 3.46 ;
-            RECT 0.815 5.78 1.585 5.98 ;
-            RECT 65.135 2 90.385 2.2 ;
-            RECT 32.495 6.62 93.265 6.82 ;
-            RECT 100.175 0.74 116.305 0.94 ;
-            RECT 9.935 4.94 66.385 5.14 ;
-            RECT 66.095 7.04 116.305 7.24 ;
-            RECT 4.655 3.68 90.865 3.88 ;
-            RECT 90.575 4.1 115.345 4.3 ;
+            RECT 32.495 1.58 67.825 1.78 ;
+            RECT 15.215 3.26 34.705 3.46 ;
+            RECT 34.415 5.78 37.105 5.98 ;
+            RECT 33.935 5.36 39.025 5.56 ;
+            RECT 35.375 3.26 38.545 3.46 ;
+            RECT 0.815 3.68 35.665 3.88 ;
+            RECT 32.495 7.04 35.185 7.24 ;
+            RECT 15.695 0.74 33.265 0.94 ;
+            RECT 35.855 2 52.945 2.2 ;
+            RECT 49.775 7.04 52.945 7.24 ;
+            RECT 17.135 4.1 51.985 4.3 ;
     END
 END mcml_xor2_x8
 END LIBRARY
