@@ -32,6 +32,8 @@ pub enum Lyr {
     PTie,
     /// Marker: the pSD a PMOS needs around it (drawn later, merged per row).
     PSdNeed,
+    /// Marker: beyond the cell's sides, where a neighbour stands.
+    Outside,
 }
 
 impl Lyr {
@@ -188,6 +190,17 @@ impl SpacingRules {
         ];
         for n in 1..=crate::rules::METALS {
             pairs.push((Metal(n as u8), Metal(n as u8), t.metal(n).min_space));
+        }
+        // Devices keep the longest of these spaces from the cell's sides:
+        // whatever stands beside (ours or the kit's) then meets only the
+        // slice's own strips within a space rule of the edge, so every cell
+        // abuts every other alike.
+        let edge = pairs.iter().map(|p| p.2).max().unwrap_or(0);
+        for l in [Activ, GatPoly, Cont, PSd, PSdNeed, SalBlock, ExtBlock] {
+            pairs.push((Outside, l, edge));
+        }
+        for n in 1..=crate::rules::METALS {
+            pairs.push((Outside, Metal(n as u8), edge));
         }
         SpacingRules { pairs }
     }

@@ -8,7 +8,7 @@ MACRO mcml_ao21_x1
     CLASS CORE  ;
     FOREIGN mcml_ao21_x1 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 39.36 BY 7.56 ;
+    SIZE 20.16 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A_P
@@ -16,7 +16,7 @@ MACRO mcml_ao21_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 27.74 3.215 27.94 4.345 ;
+                RECT 11.42 3.215 11.62 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_ao21_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 28.22 3.215 28.42 4.345 ;
+                RECT 11.9 3.215 12.1 4.345 ;
         END
     END A_N
     PIN B_P
@@ -32,7 +32,7 @@ MACRO mcml_ao21_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 29.18 3.215 29.38 4.345 ;
+                RECT 12.86 3.215 13.06 4.345 ;
         END
     END B_P
     PIN B_N
@@ -40,7 +40,7 @@ MACRO mcml_ao21_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 29.66 3.215 29.86 4.345 ;
+                RECT 13.34 3.215 13.54 4.345 ;
         END
     END B_N
     PIN C_P
@@ -48,7 +48,7 @@ MACRO mcml_ao21_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 30.62 3.215 30.82 4.345 ;
+                RECT 14.3 3.215 14.5 4.345 ;
         END
     END C_P
     PIN C_N
@@ -56,7 +56,7 @@ MACRO mcml_ao21_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 31.1 3.215 31.3 4.345 ;
+                RECT 14.78 3.215 14.98 4.345 ;
         END
     END C_N
     PIN Z_P
@@ -64,7 +64,7 @@ MACRO mcml_ao21_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 32.06 3.215 32.26 4.345 ;
+                RECT 15.74 3.215 15.94 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -72,7 +72,7 @@ MACRO mcml_ao21_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 32.54 3.215 32.74 4.345 ;
+                RECT 16.22 3.215 16.42 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -81,16 +81,16 @@ MACRO mcml_ao21_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 39.36 0.105 ;
-                RECT -0.105 -0.105 39.465 0.105 ;
-                RECT -0.105 3.225 39.465 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 39.255 -0.105 39.465 3.435 ;
-                RECT -0.105 3.225 39.465 3.465 ;
-                RECT 0.945 0 1.105 1.655 ;
-                RECT 3.705 0 3.865 1.655 ;
-                RECT 6.465 0 6.625 1.655 ;
-                RECT 0.945 0.315 6.625 0.525 ;
+                RECT 0 -0.22 20.16 0.22 ;
+                RECT 0 7.34 20.16 7.78 ;
+                RECT 0.09 1.865 20.07 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 19.86 0 20.07 2.075 ;
+                RECT 0.09 5.485 20.07 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 19.86 5.59 20.07 7.665 ;
+                RECT 0.545 0 0.705 1.18 ;
+                RECT 2.305 0 2.465 1.18 ;
         END
     END VSS
     PIN VDD
@@ -99,25 +99,20 @@ MACRO mcml_ao21_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 39.36 7.665 ;
-                RECT -0.105 4.005 39.465 4.215 ;
-                RECT -0.105 7.455 39.465 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 39.255 4.005 39.465 7.665 ;
-                RECT -0.105 4.005 39.465 4.305 ;
-                RECT 21.935 1.995 22.365 2.205 ;
-                RECT 32.495 2.415 32.925 2.625 ;
-                RECT 35.375 2.415 35.805 2.625 ;
-                RECT 0.945 6.495 1.105 7.56 ;
-                RECT 0.745 7.035 1.175 7.245 ;
-                RECT 2.865 6.495 3.025 7.56 ;
-                RECT 2.665 7.035 3.095 7.245 ;
+                RECT 0 3.56 20.16 4 ;
+                RECT 5.615 5.875 6.045 6.085 ;
+                RECT 0.775 3.78 0.935 4.59 ;
+                RECT 3.035 3.78 3.195 4.59 ;
+                RECT 3.655 3.78 3.815 4.59 ;
+                RECT 5.915 3.78 6.075 4.59 ;
+                RECT 9.455 1.475 9.885 1.685 ;
+                RECT 14.255 1.475 14.685 1.685 ;
             LAYER Metal2 ;
-                RECT 21.98 1.955 22.18 4.345 ;
-                RECT 32.54 2.16 32.74 2.88 ;
-                RECT 35.42 2.16 35.62 2.88 ;
+                RECT 5.66 1.535 5.86 6.125 ;
+                RECT 9.5 1.27 9.7 1.99 ;
+                RECT 14.3 1.27 14.5 1.99 ;
             LAYER Metal3 ;
-                RECT 21.935 2.42 35.665 2.62 ;
+                RECT 5.615 1.58 14.545 1.78 ;
         END
     END VDD
     PIN VN
@@ -126,7 +121,7 @@ MACRO mcml_ao21_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 39.36 0.52 ;
+                RECT 0 0.32 20.16 0.52 ;
         END
     END VN
     PIN VP
@@ -135,158 +130,165 @@ MACRO mcml_ao21_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 39.36 7.24 ;
+                RECT 0 2.84 20.16 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.335 1.995 0.765 2.205 ;
-            RECT 2.325 0.715 2.485 2.625 ;
-            RECT 5.085 0.715 5.245 2.625 ;
-            RECT 2.325 2.415 5.245 2.625 ;
-            RECT 6.575 1.995 7.005 2.205 ;
-            RECT 7.185 0.315 7.345 1.705 ;
-            RECT 7.695 0.765 7.855 2.625 ;
-            RECT 8.205 0.315 8.365 1.705 ;
-            RECT 8.715 0.765 8.875 2.625 ;
-            RECT 9.225 0.315 9.385 1.705 ;
-            RECT 7.185 0.315 9.385 0.525 ;
-            RECT 7.695 2.415 8.875 2.625 ;
-            RECT 9.455 1.995 9.885 2.205 ;
-            RECT 10.065 0.315 10.225 1.705 ;
-            RECT 10.575 0.765 10.735 2.625 ;
-            RECT 11.085 0.315 11.245 1.705 ;
-            RECT 11.595 0.765 11.755 2.625 ;
-            RECT 12.105 0.315 12.265 1.705 ;
-            RECT 10.065 0.315 12.265 0.525 ;
-            RECT 10.575 2.415 11.755 2.625 ;
-            RECT 12.335 1.995 12.765 2.205 ;
-            RECT 12.945 0.315 13.105 1.46 ;
-            RECT 13.455 0.86 13.615 2.625 ;
-            RECT 13.965 0.315 14.125 1.46 ;
-            RECT 14.475 0.86 14.635 2.625 ;
-            RECT 14.985 0.315 15.145 1.46 ;
-            RECT 15.495 0.86 15.655 2.625 ;
-            RECT 16.005 0.315 16.165 1.46 ;
-            RECT 16.515 0.86 16.675 2.625 ;
-            RECT 17.025 0.315 17.185 1.46 ;
-            RECT 12.945 0.315 17.185 0.525 ;
-            RECT 13.455 2.415 16.675 2.625 ;
-            RECT 17.135 1.995 17.565 2.205 ;
-            RECT 17.745 0.315 17.905 1.46 ;
-            RECT 18.255 0.86 18.415 2.625 ;
-            RECT 18.765 0.315 18.925 1.46 ;
-            RECT 19.275 0.86 19.435 2.625 ;
-            RECT 19.785 0.315 19.945 1.46 ;
-            RECT 20.295 0.86 20.455 2.625 ;
-            RECT 20.805 0.315 20.965 1.46 ;
-            RECT 21.315 0.86 21.475 2.625 ;
-            RECT 21.825 0.315 21.985 1.46 ;
-            RECT 17.745 0.315 21.985 0.525 ;
-            RECT 18.255 2.415 21.475 2.625 ;
-            RECT 22.545 0.315 22.705 1.46 ;
-            RECT 23.055 0.86 23.215 2.625 ;
-            RECT 23.565 0.315 23.725 1.46 ;
-            RECT 24.075 0.86 24.235 2.625 ;
-            RECT 24.585 0.315 24.745 1.46 ;
-            RECT 25.095 0.86 25.255 2.625 ;
-            RECT 25.605 0.315 25.765 1.46 ;
-            RECT 26.115 0.86 26.275 2.625 ;
-            RECT 26.625 0.315 26.785 1.46 ;
-            RECT 22.545 0.315 26.785 0.525 ;
-            RECT 23.055 2.415 26.275 2.625 ;
-            RECT 26.735 2.415 27.165 2.625 ;
-            RECT 27.345 0.315 27.505 1.755 ;
-            RECT 27.855 0.815 28.015 3.045 ;
-            RECT 28.365 0.315 28.525 1.755 ;
-            RECT 28.875 0.815 29.035 3.045 ;
-            RECT 29.385 0.315 29.545 1.755 ;
-            RECT 27.345 0.315 29.545 0.525 ;
-            RECT 27.855 2.835 29.035 3.045 ;
-            RECT 29.615 2.415 30.045 2.625 ;
-            RECT 30.225 0.315 30.385 1.755 ;
-            RECT 30.735 0.815 30.895 3.045 ;
-            RECT 31.245 0.315 31.405 1.755 ;
-            RECT 31.755 0.815 31.915 3.045 ;
-            RECT 32.265 0.315 32.425 1.755 ;
-            RECT 30.225 0.315 32.425 0.525 ;
-            RECT 30.735 2.835 31.915 3.045 ;
-            RECT 33.105 0.315 33.265 1.755 ;
-            RECT 33.615 0.815 33.775 3.045 ;
-            RECT 34.125 0.315 34.285 1.755 ;
-            RECT 34.635 0.815 34.795 3.045 ;
-            RECT 35.145 0.315 35.305 1.755 ;
-            RECT 33.105 0.315 35.305 0.525 ;
-            RECT 33.615 2.835 34.795 3.045 ;
-            RECT 35.985 0.315 36.145 1.755 ;
-            RECT 36.495 0.815 36.655 3.045 ;
-            RECT 37.005 0.315 37.165 1.755 ;
-            RECT 37.515 0.815 37.675 3.045 ;
-            RECT 38.025 0.315 38.185 1.755 ;
-            RECT 35.985 0.315 38.185 0.525 ;
-            RECT 36.495 2.835 37.675 3.045 ;
-            RECT 0.335 5.775 0.765 5.985 ;
-            RECT 1.505 5.355 1.665 6.755 ;
-            RECT 1.265 5.355 1.695 5.565 ;
-            RECT 2.255 5.775 2.685 5.985 ;
-            RECT 3.425 5.355 3.585 6.755 ;
-            RECT 3.185 5.355 3.615 5.565 ;
+            RECT 0.815 1.475 1.245 1.685 ;
+            RECT 1.425 0.58 1.585 1.685 ;
+            RECT 1.425 1.475 2.065 1.685 ;
+            RECT 0.815 5.875 1.245 6.085 ;
+            RECT 4.995 5.875 5.425 6.085 ;
+            RECT 0.915 6.37 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.63 ;
+            RECT 1.935 6.37 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.63 ;
+            RECT 2.955 6.37 3.115 7.12 ;
+            RECT 3.465 5.875 3.625 6.63 ;
+            RECT 3.975 6.37 4.135 7.12 ;
+            RECT 4.485 5.875 4.645 6.63 ;
+            RECT 4.995 6.37 5.155 7.12 ;
+            RECT 1.425 5.875 2.605 6.085 ;
+            RECT 3.465 5.875 4.645 6.085 ;
+            RECT 0.915 6.91 5.155 7.12 ;
+            RECT 2.735 1.475 3.165 1.685 ;
+            RECT 8.835 1.475 9.265 1.685 ;
+            RECT 2.835 0.44 2.995 1.19 ;
+            RECT 3.345 0.93 3.505 1.685 ;
+            RECT 3.855 0.44 4.015 1.19 ;
+            RECT 4.365 0.93 4.525 1.685 ;
+            RECT 4.875 0.44 5.035 1.19 ;
+            RECT 5.385 0.93 5.545 1.685 ;
+            RECT 5.895 0.44 6.055 1.19 ;
+            RECT 6.405 0.93 6.565 1.685 ;
+            RECT 6.915 0.44 7.075 1.19 ;
+            RECT 7.425 0.93 7.585 1.685 ;
+            RECT 7.935 0.44 8.095 1.19 ;
+            RECT 8.445 0.93 8.605 1.685 ;
+            RECT 8.955 0.44 9.115 1.19 ;
+            RECT 3.345 1.475 5.545 1.685 ;
+            RECT 6.405 1.475 8.605 1.685 ;
+            RECT 2.835 0.44 9.115 0.65 ;
+            RECT 5.715 6.37 5.875 7.12 ;
+            RECT 6.225 5.875 6.385 6.63 ;
+            RECT 6.735 6.37 6.895 7.12 ;
+            RECT 7.245 5.875 7.405 6.63 ;
+            RECT 7.755 6.37 7.915 7.12 ;
+            RECT 8.265 5.875 8.425 6.63 ;
+            RECT 8.775 6.37 8.935 7.12 ;
+            RECT 6.225 5.875 8.425 6.085 ;
+            RECT 5.715 6.91 8.935 7.12 ;
+            RECT 9.455 5.875 9.885 6.085 ;
+            RECT 9.555 6.37 9.715 7.12 ;
+            RECT 10.065 5.875 10.225 6.63 ;
+            RECT 10.575 6.37 10.735 7.12 ;
+            RECT 11.085 5.875 11.245 6.63 ;
+            RECT 11.595 6.37 11.755 7.12 ;
+            RECT 12.105 5.875 12.265 6.63 ;
+            RECT 12.615 6.37 12.775 7.12 ;
+            RECT 13.125 5.875 13.285 6.63 ;
+            RECT 13.635 6.37 13.795 7.12 ;
+            RECT 10.065 5.875 13.285 6.085 ;
+            RECT 9.555 6.91 13.795 7.12 ;
+            RECT 1.295 5.05 1.725 5.26 ;
+            RECT 1.905 4.33 2.065 5.26 ;
+            RECT 1.905 5.05 2.545 5.26 ;
+            RECT 14.255 5.875 14.685 6.085 ;
+            RECT 14.355 6.37 14.515 7.12 ;
+            RECT 14.865 5.875 15.025 6.63 ;
+            RECT 15.375 6.37 15.535 7.12 ;
+            RECT 15.885 5.875 16.045 6.63 ;
+            RECT 16.395 6.37 16.555 7.12 ;
+            RECT 16.905 5.875 17.065 6.63 ;
+            RECT 17.415 6.37 17.575 7.12 ;
+            RECT 17.925 5.875 18.085 6.63 ;
+            RECT 18.435 6.37 18.595 7.12 ;
+            RECT 14.865 5.875 18.085 6.085 ;
+            RECT 14.355 6.91 18.595 7.12 ;
+            RECT 4.175 5.05 4.605 5.26 ;
+            RECT 4.785 4.33 4.945 5.26 ;
+            RECT 4.785 5.05 5.425 5.26 ;
+            RECT 9.555 0.44 9.715 1.19 ;
+            RECT 10.065 0.93 10.225 1.685 ;
+            RECT 10.575 0.44 10.735 1.19 ;
+            RECT 11.085 0.93 11.245 1.685 ;
+            RECT 11.595 0.44 11.755 1.19 ;
+            RECT 12.105 0.93 12.265 1.685 ;
+            RECT 12.615 0.44 12.775 1.19 ;
+            RECT 13.125 0.93 13.285 1.685 ;
+            RECT 13.635 0.44 13.795 1.19 ;
+            RECT 10.065 1.475 13.285 1.685 ;
+            RECT 9.555 0.44 13.795 0.65 ;
+            RECT 14.355 0.44 14.515 1.19 ;
+            RECT 14.865 0.93 15.025 1.685 ;
+            RECT 15.375 0.44 15.535 1.19 ;
+            RECT 15.885 0.93 16.045 1.685 ;
+            RECT 16.395 0.44 16.555 1.19 ;
+            RECT 16.905 0.93 17.065 1.685 ;
+            RECT 17.415 0.44 17.575 1.19 ;
+            RECT 17.925 0.93 18.085 1.685 ;
+            RECT 18.435 0.44 18.595 1.19 ;
+            RECT 14.865 1.475 18.085 1.685 ;
+            RECT 14.355 0.44 18.595 0.65 ;
         LAYER Metal2 ;
-            RECT 29.66 1.115 29.86 2.665 ;
-            RECT 30.14 1.115 30.34 3.505 ;
-            RECT 26.78 2.37 26.98 3.09 ;
-            RECT 27.74 2.795 27.94 3.215 ;
-            RECT 17.18 1.955 17.38 3.925 ;
-            RECT 12.38 1.955 12.58 4.345 ;
-            RECT 9.5 1.955 9.7 4.765 ;
-            RECT 31.1 4.345 31.3 4.765 ;
-            RECT 6.62 1.955 6.82 5.185 ;
-            RECT 30.62 4.345 30.82 5.185 ;
-            RECT 4.7 0.695 4.9 2.665 ;
-            RECT 9.02 0.27 9.22 0.99 ;
-            RECT 10.46 0.27 10.66 0.99 ;
-            RECT 0.38 0.275 0.58 2.245 ;
-            RECT 0.38 5.735 0.58 7.285 ;
+            RECT 11.9 4.345 12.1 6.025 ;
+            RECT 14.3 5.57 14.5 6.29 ;
+            RECT 9.5 2.375 9.7 6.125 ;
+            RECT 11.42 2.375 11.62 3.215 ;
+            RECT 9.02 1.435 9.22 2.245 ;
+            RECT 13.34 1.955 13.54 3.215 ;
+            RECT 2.78 1.435 2.98 3.925 ;
+            RECT 10.94 3.63 11.14 4.35 ;
+            RECT 5.18 5.73 5.38 6.45 ;
+            RECT 15.26 4.055 15.46 6.445 ;
+            RECT 0.86 5.57 1.06 6.29 ;
+            RECT 3.26 1.115 3.46 6.025 ;
+            RECT 12.86 1.115 13.06 2.665 ;
+            RECT 14.3 2.375 14.5 3.215 ;
+            RECT 1.82 1.435 2.02 5.185 ;
+            RECT 2.78 4.895 2.98 7.285 ;
+            RECT 0.86 0.275 1.06 1.825 ;
+            RECT 1.34 2.795 1.54 5.3 ;
+            RECT 4.22 2.795 4.42 5.3 ;
+            RECT 8.06 4.475 8.26 6.125 ;
+            RECT 10.46 0.275 10.66 4.765 ;
+            RECT 3.74 0.275 3.94 6.125 ;
+            RECT 5.18 1.435 5.38 4.345 ;
+            RECT 9.98 4.055 10.18 7.285 ;
+            RECT 14.78 6.57 14.98 7.29 ;
             RECT 2.3 5.735 2.5 7.285 ;
-            RECT 25.82 2.375 26.02 6.025 ;
-            RECT 33.5 0.275 33.7 6.025 ;
-            RECT 11.42 0.695 11.62 2.665 ;
-            RECT 13.34 0.27 13.54 0.99 ;
-            RECT 18.14 0.27 18.34 0.99 ;
-            RECT 16.22 1.95 16.42 2.67 ;
-            RECT 29.18 0.275 29.38 2.245 ;
-            RECT 30.62 0.27 30.82 0.99 ;
-            RECT 8.54 1.115 8.74 2.665 ;
-            RECT 22.94 0.275 23.14 1.405 ;
-            RECT 21.02 2.375 21.22 6.445 ;
-            RECT 36.38 0.275 36.58 6.445 ;
-            RECT 3.26 5.1 3.46 5.82 ;
-            RECT 28.7 1.535 28.9 5.605 ;
-            RECT 33.98 1.535 34.18 3.505 ;
-            RECT 1.34 5.315 1.54 6.865 ;
-            RECT 31.58 2.795 31.78 6.865 ;
-            RECT 36.86 2.795 37.06 5.605 ;
+            RECT 6.14 6.715 6.34 7.44 ;
+            RECT 8.06 0.695 8.26 1.825 ;
+            RECT 14.78 0.27 14.98 0.99 ;
+            RECT 2.3 3.215 2.5 5.3 ;
+            RECT 12.38 1.435 12.58 6.125 ;
+            RECT 5.18 4.735 5.38 5.46 ;
+            RECT 9.02 4.895 9.22 7.285 ;
+            RECT 13.82 5.315 14.02 7.285 ;
+            RECT 15.74 4.345 15.94 6.125 ;
+            RECT 17.18 1.435 17.38 5.605 ;
         LAYER Metal3 ;
-            RECT 29.615 1.16 30.385 1.36 ;
-            RECT 28.175 3.26 30.385 3.46 ;
-            RECT 26.735 2.84 27.985 3.04 ;
-            RECT 17.135 3.68 29.905 3.88 ;
-            RECT 12.335 4.1 29.425 4.3 ;
-            RECT 9.455 4.52 31.345 4.72 ;
-            RECT 6.575 4.94 30.865 5.14 ;
-            RECT 4.655 0.74 10.705 0.94 ;
-            RECT 25.775 5.78 33.745 5.98 ;
-            RECT 11.375 0.74 18.385 0.94 ;
-            RECT 29.135 0.74 30.865 0.94 ;
-            RECT 16.175 2 29.425 2.2 ;
-            RECT 8.495 1.16 23.185 1.36 ;
-            RECT 20.975 6.2 36.625 6.4 ;
-            RECT 28.655 1.58 34.225 1.78 ;
-            RECT 32.495 3.26 34.225 3.46 ;
-            RECT 3.215 5.36 28.945 5.56 ;
-            RECT 31.535 4.1 32.305 4.3 ;
-            RECT 31.535 5.36 37.105 5.56 ;
-            RECT 1.295 6.62 31.825 6.82 ;
+            RECT 11.855 5.78 14.545 5.98 ;
+            RECT 9.455 2.42 11.665 2.62 ;
+            RECT 8.975 2 13.585 2.2 ;
+            RECT 2.735 3.68 11.185 3.88 ;
+            RECT 10.895 4.1 13.105 4.3 ;
+            RECT 14.735 4.1 15.505 4.3 ;
+            RECT 5.135 6.2 15.505 6.4 ;
+            RECT 3.215 1.16 13.105 1.36 ;
+            RECT 12.815 2.42 14.545 2.62 ;
+            RECT 0.815 5.78 3.505 5.98 ;
+            RECT 1.775 4.94 3.025 5.14 ;
+            RECT 8.015 4.52 10.705 4.72 ;
+            RECT 5.135 4.1 10.225 4.3 ;
+            RECT 9.935 6.62 15.025 6.82 ;
+            RECT 2.255 7.04 6.385 7.24 ;
+            RECT 8.015 0.74 15.025 0.94 ;
+            RECT 2.255 3.26 16.465 3.46 ;
+            RECT 5.135 4.94 9.265 5.14 ;
+            RECT 13.775 5.36 17.425 5.56 ;
+            RECT 8.975 7.04 14.065 7.24 ;
     END
 END mcml_ao21_x1
 END LIBRARY

@@ -8,7 +8,7 @@ MACRO mcml_c2m_x1
     CLASS CORE  ;
     FOREIGN mcml_c2m_x1 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 13.44 BY 7.56 ;
+    SIZE 7.2 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A
@@ -16,7 +16,7 @@ MACRO mcml_c2m_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 6.62 3.215 6.82 4.345 ;
+                RECT 1.34 3.215 1.54 4.345 ;
         END
     END A
     PIN Z_P
@@ -24,7 +24,7 @@ MACRO mcml_c2m_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 7.58 3.215 7.78 4.345 ;
+                RECT 3.26 3.215 3.46 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -32,7 +32,7 @@ MACRO mcml_c2m_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 8.06 3.215 8.26 4.345 ;
+                RECT 3.74 3.215 3.94 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -41,18 +41,17 @@ MACRO mcml_c2m_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 13.44 0.105 ;
-                RECT -0.105 -0.105 13.545 0.105 ;
-                RECT -0.105 3.225 13.545 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 13.335 -0.105 13.545 3.435 ;
-                RECT -0.105 3.225 13.545 3.465 ;
-                RECT 0.945 0 1.105 1.655 ;
-                RECT 3.705 0 3.865 1.655 ;
-                RECT 6.465 0 6.625 1.655 ;
-                RECT 0.945 0.315 6.625 0.525 ;
-                RECT 7.665 0 7.825 1.065 ;
-                RECT 7.465 0.315 7.895 0.525 ;
+                RECT 0 -0.22 7.2 0.22 ;
+                RECT 0 7.34 7.2 7.78 ;
+                RECT 0.09 1.865 7.11 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 6.9 0 7.11 2.075 ;
+                RECT 0.09 5.485 7.11 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 6.9 5.59 7.11 7.665 ;
+                RECT 0.545 0 0.705 1.18 ;
+                RECT 2.305 0 2.465 1.18 ;
+                RECT 0.915 6.7 1.075 7.56 ;
         END
     END VSS
     PIN VDD
@@ -61,18 +60,13 @@ MACRO mcml_c2m_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 13.44 7.665 ;
-                RECT -0.105 4.005 13.545 4.215 ;
-                RECT -0.105 7.455 13.545 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 13.335 4.005 13.545 7.665 ;
-                RECT -0.105 4.005 13.545 4.305 ;
-                RECT 0.945 6.495 1.105 7.56 ;
-                RECT 0.745 7.035 1.175 7.245 ;
-                RECT 2.865 6.495 3.025 7.56 ;
-                RECT 2.665 7.035 3.095 7.245 ;
-                RECT 4.785 5.905 4.945 7.56 ;
-                RECT 4.585 7.035 5.015 7.245 ;
+                RECT 0 3.56 7.2 4 ;
+                RECT 0.915 2.92 1.075 3.78 ;
+                RECT 1.935 2.92 2.095 3.78 ;
+                RECT 0.775 3.78 0.935 4.605 ;
+                RECT 3.035 3.78 3.195 4.605 ;
+                RECT 2.695 2.955 2.855 3.78 ;
+                RECT 4.955 2.955 5.115 3.78 ;
         END
     END VDD
     PIN VN
@@ -81,7 +75,7 @@ MACRO mcml_c2m_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 13.44 0.52 ;
+                RECT 0 0.32 7.2 0.52 ;
         END
     END VN
     PIN VP
@@ -90,67 +84,73 @@ MACRO mcml_c2m_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 13.44 7.24 ;
+                RECT 0 2.84 7.2 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.335 1.995 0.765 2.205 ;
-            RECT 2.325 0.715 2.485 2.625 ;
-            RECT 5.085 0.715 5.245 2.625 ;
-            RECT 2.325 2.415 5.245 2.625 ;
-            RECT 7.055 1.575 7.485 1.785 ;
-            RECT 8.175 0.805 8.335 2.205 ;
-            RECT 7.96 1.995 8.39 2.205 ;
-            RECT 8.975 1.575 9.405 1.785 ;
-            RECT 9.585 0.315 9.745 1.335 ;
-            RECT 10.095 0.735 10.255 2.205 ;
-            RECT 10.605 0.315 10.765 1.335 ;
-            RECT 9.585 0.315 10.765 0.525 ;
-            RECT 9.88 1.995 10.31 2.205 ;
-            RECT 10.895 1.575 11.325 1.785 ;
-            RECT 11.505 0.315 11.665 1.335 ;
-            RECT 12.015 0.735 12.175 2.205 ;
-            RECT 12.525 0.315 12.685 1.335 ;
-            RECT 11.505 0.315 12.685 0.525 ;
-            RECT 11.8 1.995 12.23 2.205 ;
-            RECT 0.335 5.775 0.765 5.985 ;
-            RECT 1.505 5.355 1.665 6.755 ;
-            RECT 1.265 5.355 1.695 5.565 ;
-            RECT 2.255 5.775 2.685 5.985 ;
-            RECT 3.425 5.355 3.585 6.755 ;
-            RECT 3.185 5.355 3.615 5.565 ;
-            RECT 4.175 5.355 4.605 5.565 ;
-            RECT 5.295 4.935 5.455 6.845 ;
-            RECT 5.08 4.935 5.51 5.145 ;
+            RECT 0.815 1.475 1.245 1.685 ;
+            RECT 1.425 0.58 1.585 1.685 ;
+            RECT 1.425 1.475 2.065 1.685 ;
+            RECT 0.815 5.875 1.245 6.085 ;
+            RECT 1.425 5.875 1.585 6.96 ;
+            RECT 1.425 5.875 2.065 6.085 ;
+            RECT 0.815 2.3 1.245 2.51 ;
+            RECT 1.425 2.3 1.585 3.18 ;
+            RECT 1.425 2.3 2.065 2.51 ;
+            RECT 1.295 5.05 1.725 5.26 ;
+            RECT 1.905 4.345 2.065 5.26 ;
+            RECT 1.905 5.05 2.545 5.26 ;
+            RECT 2.255 5.875 2.685 6.085 ;
+            RECT 2.355 6.37 2.515 7.12 ;
+            RECT 2.865 5.875 3.025 6.63 ;
+            RECT 3.375 6.37 3.535 7.12 ;
+            RECT 3.885 5.875 4.045 6.63 ;
+            RECT 4.395 6.37 4.555 7.12 ;
+            RECT 2.865 5.875 4.045 6.085 ;
+            RECT 2.355 6.91 4.555 7.12 ;
+            RECT 3.215 2.3 3.645 2.51 ;
+            RECT 3.825 2.3 3.985 3.215 ;
+            RECT 3.825 2.3 4.465 2.51 ;
+            RECT 2.735 1.475 3.165 1.685 ;
+            RECT 2.835 0.44 2.995 1.19 ;
+            RECT 3.345 0.93 3.505 1.685 ;
+            RECT 3.855 0.44 4.015 1.19 ;
+            RECT 4.365 0.93 4.525 1.685 ;
+            RECT 4.875 0.44 5.035 1.19 ;
+            RECT 3.345 1.475 4.525 1.685 ;
+            RECT 2.835 0.44 5.035 0.65 ;
         LAYER Metal2 ;
-            RECT 4.22 5.1 4.42 5.82 ;
-            RECT 6.62 1.535 6.82 3.215 ;
-            RECT 6.62 4.345 6.82 5.605 ;
-            RECT 7.1 1.32 7.3 2.04 ;
-            RECT 9.02 1.32 9.22 2.04 ;
-            RECT 5.18 1.955 5.38 5.185 ;
-            RECT 8.06 1.74 8.26 2.46 ;
-            RECT 10.94 1.53 11.14 2.25 ;
-            RECT 4.7 0.695 4.9 2.665 ;
-            RECT 10.46 0.27 10.66 0.99 ;
-            RECT 11.9 0.27 12.1 0.99 ;
-            RECT 0.38 0.275 0.58 2.245 ;
-            RECT 0.38 5.735 0.58 7.285 ;
-            RECT 2.3 5.735 2.5 7.285 ;
-            RECT 3.26 3.215 3.46 5.605 ;
-            RECT 9.98 1.955 10.18 3.505 ;
-            RECT 1.34 5.315 1.54 6.865 ;
-            RECT 7.58 4.345 7.78 6.865 ;
-            RECT 11.9 1.955 12.1 5.605 ;
+            RECT 0.86 2.26 1.06 6.445 ;
+            RECT 1.34 2.375 1.54 3.215 ;
+            RECT 2.3 5.73 2.5 6.45 ;
+            RECT 1.82 2.26 2.02 6.125 ;
+            RECT 2.78 1.435 2.98 3.925 ;
+            RECT 1.82 0.695 2.02 1.825 ;
+            RECT 3.26 0.27 3.46 0.99 ;
+            RECT 4.22 6.715 4.42 7.44 ;
+            RECT 4.7 0.695 4.9 7.285 ;
+            RECT 0.86 0.275 1.06 1.825 ;
+            RECT 0.38 2.795 0.58 5.185 ;
+            RECT 1.34 4.735 1.54 5.46 ;
+            RECT 3.26 2.1 3.46 2.825 ;
+            RECT 5.18 2.37 5.38 3.09 ;
+            RECT 2.3 4.475 2.5 5.3 ;
+            RECT 3.74 4.345 3.94 6.125 ;
+            RECT 2.3 1.535 2.5 3.505 ;
+            RECT 3.74 1.27 3.94 1.99 ;
+            RECT 4.22 1.535 4.42 2.665 ;
         LAYER Metal3 ;
-            RECT 6.575 1.58 9.265 1.78 ;
-            RECT 4.175 5.36 6.865 5.56 ;
-            RECT 5.135 2 11.185 2.2 ;
-            RECT 4.655 0.74 12.145 0.94 ;
-            RECT 3.215 3.26 10.225 3.46 ;
-            RECT 7.535 5.36 12.145 5.56 ;
-            RECT 1.295 6.62 7.825 6.82 ;
+            RECT 0.815 2.42 1.585 2.62 ;
+            RECT 0.815 6.2 2.545 6.4 ;
+            RECT 1.775 3.68 3.025 3.88 ;
+            RECT 1.775 0.74 4.945 0.94 ;
+            RECT 4.175 7.04 4.945 7.24 ;
+            RECT 3.215 2.42 5.425 2.62 ;
+            RECT 0.335 4.94 1.585 5.14 ;
+            RECT 2.255 4.52 3.985 4.72 ;
+            RECT 2.255 1.58 4.465 1.78 ;
+            RECT 2.255 3.26 3.505 3.46 ;
     END
 END mcml_c2m_x1
 END LIBRARY

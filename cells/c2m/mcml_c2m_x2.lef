@@ -8,7 +8,7 @@ MACRO mcml_c2m_x2
     CLASS CORE  ;
     FOREIGN mcml_c2m_x2 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 21.12 BY 7.56 ;
+    SIZE 10.08 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A
@@ -16,7 +16,7 @@ MACRO mcml_c2m_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 9.98 3.215 10.18 4.345 ;
+                RECT 1.34 3.215 1.54 4.345 ;
         END
     END A
     PIN Z_P
@@ -24,7 +24,7 @@ MACRO mcml_c2m_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 11.9 3.215 12.1 4.345 ;
+                RECT 4.7 3.215 4.9 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -32,7 +32,7 @@ MACRO mcml_c2m_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 12.38 3.215 12.58 4.345 ;
+                RECT 5.18 3.215 5.38 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -41,21 +41,19 @@ MACRO mcml_c2m_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 21.12 0.105 ;
-                RECT -0.105 -0.105 21.225 0.105 ;
-                RECT -0.105 3.225 21.225 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 21.015 -0.105 21.225 3.435 ;
-                RECT -0.105 3.225 21.225 3.465 ;
-                RECT 0.945 0 1.105 1.655 ;
-                RECT 3.705 0 3.865 1.655 ;
-                RECT 6.465 0 6.625 1.655 ;
-                RECT 9.225 0 9.385 1.655 ;
-                RECT 11.985 0 12.145 1.655 ;
-                RECT 0.945 0.315 12.145 0.525 ;
-                RECT 12.945 0 13.105 1.065 ;
-                RECT 13.965 0 14.125 1.065 ;
-                RECT 12.945 0.315 14.125 0.525 ;
+                RECT 0 -0.22 10.08 0.22 ;
+                RECT 0 7.34 10.08 7.78 ;
+                RECT 0.09 1.865 9.99 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 9.78 0 9.99 2.075 ;
+                RECT 0.09 5.485 9.99 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 9.78 5.59 9.99 7.665 ;
+                RECT 0.545 0 0.705 1.18 ;
+                RECT 2.305 0 2.465 1.18 ;
+                RECT 4.065 0 4.225 1.18 ;
+                RECT 0.915 6.7 1.075 7.56 ;
+                RECT 1.935 6.7 2.095 7.56 ;
         END
     END VSS
     PIN VDD
@@ -64,21 +62,16 @@ MACRO mcml_c2m_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 21.12 7.665 ;
-                RECT -0.105 4.005 21.225 4.215 ;
-                RECT -0.105 7.455 21.225 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 21.015 4.005 21.225 7.665 ;
-                RECT -0.105 4.005 21.225 4.305 ;
-                RECT 0.945 6.495 1.105 7.56 ;
-                RECT 2.065 6.495 2.225 7.56 ;
-                RECT 0.945 7.035 2.225 7.245 ;
-                RECT 2.865 6.495 3.025 7.56 ;
-                RECT 3.985 6.495 4.145 7.56 ;
-                RECT 2.865 7.035 4.145 7.245 ;
-                RECT 4.785 5.905 4.945 7.56 ;
-                RECT 5.805 5.905 5.965 7.56 ;
-                RECT 4.785 7.035 5.965 7.245 ;
+                RECT 0 3.56 10.08 4 ;
+                RECT 0.915 2.92 1.075 3.78 ;
+                RECT 1.935 2.92 2.095 3.78 ;
+                RECT 2.955 2.92 3.115 3.78 ;
+                RECT 0.775 3.78 0.935 4.605 ;
+                RECT 3.035 3.78 3.195 4.605 ;
+                RECT 5.295 3.78 5.455 4.605 ;
+                RECT 3.655 2.955 3.815 3.78 ;
+                RECT 5.915 2.955 6.075 3.78 ;
+                RECT 8.175 2.955 8.335 3.78 ;
         END
     END VDD
     PIN VN
@@ -87,7 +80,7 @@ MACRO mcml_c2m_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 21.12 0.52 ;
+                RECT 0 0.32 10.08 0.52 ;
         END
     END VN
     PIN VP
@@ -96,74 +89,78 @@ MACRO mcml_c2m_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 21.12 7.24 ;
+                RECT 0 2.84 10.08 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.335 1.995 0.765 2.205 ;
-            RECT 2.325 0.715 2.485 2.625 ;
-            RECT 5.085 0.715 5.245 2.625 ;
-            RECT 7.845 0.715 8.005 2.625 ;
-            RECT 10.605 0.715 10.765 2.625 ;
-            RECT 2.325 2.415 10.765 2.625 ;
-            RECT 12.335 1.575 12.765 1.785 ;
-            RECT 13.455 0.805 13.615 2.205 ;
-            RECT 13.24 1.995 13.67 2.205 ;
-            RECT 14.255 1.575 14.685 1.785 ;
-            RECT 14.865 0.315 15.025 1.335 ;
-            RECT 15.375 0.735 15.535 2.205 ;
-            RECT 15.885 0.315 16.045 1.335 ;
-            RECT 16.395 0.735 16.555 2.205 ;
-            RECT 16.905 0.315 17.065 1.335 ;
-            RECT 14.865 0.315 17.065 0.525 ;
-            RECT 15.375 1.995 16.555 2.205 ;
-            RECT 17.135 1.575 17.565 1.785 ;
-            RECT 17.745 0.315 17.905 1.335 ;
-            RECT 18.255 0.735 18.415 2.205 ;
-            RECT 18.765 0.315 18.925 1.335 ;
-            RECT 19.275 0.735 19.435 2.205 ;
-            RECT 19.785 0.315 19.945 1.335 ;
-            RECT 17.745 0.315 19.945 0.525 ;
-            RECT 18.255 1.995 19.435 2.205 ;
-            RECT 0.335 5.775 0.765 5.985 ;
-            RECT 1.505 5.355 1.665 6.755 ;
-            RECT 1.265 5.355 1.695 5.565 ;
-            RECT 2.255 5.775 2.685 5.985 ;
-            RECT 3.425 5.355 3.585 6.755 ;
-            RECT 3.185 5.355 3.615 5.565 ;
-            RECT 4.175 5.355 4.605 5.565 ;
-            RECT 5.295 4.935 5.455 6.845 ;
-            RECT 5.08 4.935 5.51 5.145 ;
+            RECT 0.815 1.475 1.245 1.685 ;
+            RECT 1.425 0.58 1.585 1.685 ;
+            RECT 3.185 0.58 3.345 1.685 ;
+            RECT 1.425 1.475 3.345 1.685 ;
+            RECT 0.815 5.875 1.245 6.085 ;
+            RECT 1.425 5.875 1.585 6.96 ;
+            RECT 1.425 5.875 2.065 6.085 ;
+            RECT 0.815 2.3 1.245 2.51 ;
+            RECT 1.425 2.3 1.585 3.18 ;
+            RECT 2.445 2.3 2.605 3.18 ;
+            RECT 1.425 2.3 2.605 2.51 ;
+            RECT 1.295 5.05 1.725 5.26 ;
+            RECT 1.905 4.345 2.065 5.26 ;
+            RECT 4.165 4.345 4.325 5.26 ;
+            RECT 1.905 5.05 4.325 5.26 ;
+            RECT 2.735 5.875 3.165 6.085 ;
+            RECT 2.835 6.37 2.995 7.12 ;
+            RECT 3.345 5.875 3.505 6.63 ;
+            RECT 3.855 6.37 4.015 7.12 ;
+            RECT 4.365 5.875 4.525 6.63 ;
+            RECT 4.875 6.37 5.035 7.12 ;
+            RECT 5.385 5.875 5.545 6.63 ;
+            RECT 5.895 6.37 6.055 7.12 ;
+            RECT 6.405 5.875 6.565 6.63 ;
+            RECT 6.915 6.37 7.075 7.12 ;
+            RECT 3.345 5.875 6.565 6.085 ;
+            RECT 2.835 6.91 7.075 7.12 ;
+            RECT 4.175 2.3 4.605 2.51 ;
+            RECT 4.785 2.3 4.945 3.215 ;
+            RECT 7.045 2.3 7.205 3.215 ;
+            RECT 4.785 2.3 7.205 2.51 ;
+            RECT 4.655 1.475 5.085 1.685 ;
+            RECT 4.755 0.44 4.915 1.19 ;
+            RECT 5.265 0.93 5.425 1.685 ;
+            RECT 5.775 0.44 5.935 1.19 ;
+            RECT 6.285 0.93 6.445 1.685 ;
+            RECT 6.795 0.44 6.955 1.19 ;
+            RECT 7.305 0.93 7.465 1.685 ;
+            RECT 7.815 0.44 7.975 1.19 ;
+            RECT 8.325 0.93 8.485 1.685 ;
+            RECT 8.835 0.44 8.995 1.19 ;
+            RECT 5.265 1.475 8.485 1.685 ;
+            RECT 4.755 0.44 8.995 0.65 ;
         LAYER Metal2 ;
-            RECT 4.22 5.1 4.42 5.82 ;
-            RECT 9.98 1.535 10.18 3.215 ;
-            RECT 9.98 4.345 10.18 5.605 ;
-            RECT 12.38 1.32 12.58 2.04 ;
-            RECT 14.3 1.32 14.5 2.04 ;
-            RECT 5.18 4.68 5.38 5.4 ;
-            RECT 13.34 1.955 13.54 5.185 ;
-            RECT 17.18 1.53 17.38 2.25 ;
-            RECT 10.46 0.695 10.66 2.665 ;
-            RECT 16.7 0.27 16.9 0.99 ;
-            RECT 18.14 0.27 18.34 0.99 ;
-            RECT 0.38 0.275 0.58 2.245 ;
-            RECT 0.38 5.735 0.58 7.285 ;
-            RECT 2.3 5.735 2.5 7.285 ;
-            RECT 3.26 3.215 3.46 5.605 ;
-            RECT 15.74 1.955 15.94 3.505 ;
-            RECT 1.34 5.315 1.54 6.865 ;
-            RECT 11.9 4.345 12.1 6.865 ;
-            RECT 18.62 1.955 18.82 5.605 ;
+            RECT 0.86 2.26 1.06 6.445 ;
+            RECT 1.34 2.375 1.54 3.215 ;
+            RECT 2.78 5.73 2.98 6.45 ;
+            RECT 1.82 1.955 2.02 6.125 ;
+            RECT 4.7 1.435 4.9 2.245 ;
+            RECT 2.78 0.695 2.98 1.825 ;
+            RECT 3.26 0.695 3.46 7.285 ;
+            RECT 5.18 0.27 5.38 0.99 ;
+            RECT 0.86 0.275 1.06 1.825 ;
+            RECT 0.38 2.795 0.58 5.185 ;
+            RECT 1.34 4.735 1.54 5.46 ;
+            RECT 4.22 2.26 4.42 3.085 ;
+            RECT 3.74 4.89 3.94 5.61 ;
+            RECT 5.18 4.345 5.38 6.125 ;
+            RECT 6.14 1.435 6.34 3.505 ;
         LAYER Metal3 ;
-            RECT 9.935 1.58 14.545 1.78 ;
-            RECT 4.175 5.36 10.225 5.56 ;
-            RECT 13.295 2 17.425 2.2 ;
-            RECT 5.135 4.94 13.585 5.14 ;
-            RECT 10.415 0.74 18.385 0.94 ;
-            RECT 3.215 3.26 15.985 3.46 ;
-            RECT 11.855 5.36 18.865 5.56 ;
-            RECT 1.295 6.62 12.145 6.82 ;
+            RECT 0.815 2.42 1.585 2.62 ;
+            RECT 0.815 6.2 3.025 6.4 ;
+            RECT 1.775 2 4.945 2.2 ;
+            RECT 2.735 0.74 5.425 0.94 ;
+            RECT 0.335 4.94 1.585 5.14 ;
+            RECT 3.695 5.36 5.425 5.56 ;
+            RECT 4.655 3.26 6.385 3.46 ;
     END
 END mcml_c2m_x2
 END LIBRARY

@@ -8,7 +8,7 @@ MACRO mcml_dlat_x1
     CLASS CORE  ;
     FOREIGN mcml_dlat_x1 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 19.2 BY 7.56 ;
+    SIZE 20.16 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN D_P
@@ -16,7 +16,7 @@ MACRO mcml_dlat_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.38 3.215 0.58 4.345 ;
+                RECT 4.7 3.215 4.9 4.345 ;
         END
     END D_P
     PIN D_N
@@ -24,7 +24,7 @@ MACRO mcml_dlat_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.86 3.215 1.06 4.345 ;
+                RECT 5.18 3.215 5.38 4.345 ;
         END
     END D_N
     PIN CK_P
@@ -32,7 +32,7 @@ MACRO mcml_dlat_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 1.82 3.215 2.02 4.345 ;
+                RECT 6.14 3.215 6.34 4.345 ;
         END
     END CK_P
     PIN CK_N
@@ -40,7 +40,7 @@ MACRO mcml_dlat_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 2.3 3.215 2.5 4.345 ;
+                RECT 6.62 3.215 6.82 4.345 ;
         END
     END CK_N
     PIN Q_P
@@ -48,7 +48,7 @@ MACRO mcml_dlat_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 3.26 3.215 3.46 4.345 ;
+                RECT 9.5 3.215 9.7 4.345 ;
         END
     END Q_P
     PIN Q_N
@@ -56,7 +56,7 @@ MACRO mcml_dlat_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 4.22 3.215 4.42 4.345 ;
+                RECT 10.46 3.215 10.66 4.345 ;
         END
     END Q_N
     PIN VSS
@@ -65,16 +65,16 @@ MACRO mcml_dlat_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 19.2 0.105 ;
-                RECT -0.105 -0.105 19.305 0.105 ;
-                RECT -0.105 3.225 19.305 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 19.095 -0.105 19.305 3.435 ;
-                RECT -0.105 3.225 19.305 3.465 ;
-                RECT 0.945 0 1.105 1.655 ;
-                RECT 3.705 0 3.865 1.655 ;
-                RECT 6.465 0 6.625 1.655 ;
-                RECT 0.945 0.315 6.625 0.525 ;
+                RECT 0 -0.22 20.16 0.22 ;
+                RECT 0 7.34 20.16 7.78 ;
+                RECT 0.09 1.865 20.07 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 19.86 0 20.07 2.075 ;
+                RECT 0.09 5.485 20.07 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 19.86 5.59 20.07 7.665 ;
+                RECT 0.545 0 0.705 1.18 ;
+                RECT 2.305 0 2.465 1.18 ;
         END
     END VSS
     PIN VDD
@@ -83,16 +83,11 @@ MACRO mcml_dlat_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 19.2 7.665 ;
-                RECT -0.105 4.005 19.305 4.215 ;
-                RECT -0.105 7.455 19.305 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 19.095 4.005 19.305 7.665 ;
-                RECT -0.105 4.005 19.305 4.305 ;
-                RECT 0.945 6.495 1.105 7.56 ;
-                RECT 0.745 7.035 1.175 7.245 ;
-                RECT 2.865 6.495 3.025 7.56 ;
-                RECT 2.665 7.035 3.095 7.245 ;
+                RECT 0 3.56 20.16 4 ;
+                RECT 0.775 2.96 0.935 3.78 ;
+                RECT 3.035 2.96 3.195 3.78 ;
+                RECT 3.655 2.96 3.815 3.78 ;
+                RECT 5.915 2.96 6.075 3.78 ;
         END
     END VDD
     PIN VN
@@ -101,7 +96,7 @@ MACRO mcml_dlat_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 19.2 0.52 ;
+                RECT 0 0.32 20.16 0.52 ;
         END
     END VN
     PIN VP
@@ -110,104 +105,137 @@ MACRO mcml_dlat_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 19.2 7.24 ;
+                RECT 0 2.84 20.16 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.335 1.995 0.765 2.205 ;
-            RECT 2.325 0.715 2.485 2.625 ;
-            RECT 5.085 0.715 5.245 2.625 ;
-            RECT 2.325 2.415 5.245 2.625 ;
-            RECT 6.575 2.415 7.005 2.625 ;
-            RECT 7.185 0.315 7.345 2.025 ;
-            RECT 7.695 0.745 7.855 3.045 ;
-            RECT 8.205 0.315 8.365 2.025 ;
-            RECT 7.185 0.315 8.365 0.525 ;
-            RECT 7.48 2.835 7.91 3.045 ;
-            RECT 8.495 2.415 8.925 2.625 ;
-            RECT 9.105 0.315 9.265 2.025 ;
-            RECT 9.615 0.745 9.775 3.045 ;
-            RECT 10.125 0.315 10.285 2.025 ;
-            RECT 9.105 0.315 10.285 0.525 ;
-            RECT 9.4 2.835 9.83 3.045 ;
-            RECT 10.415 2.415 10.845 2.625 ;
-            RECT 11.025 0.315 11.185 1.78 ;
-            RECT 11.535 0.84 11.695 3.045 ;
-            RECT 12.045 0.315 12.205 1.78 ;
-            RECT 11.025 0.315 12.205 0.525 ;
-            RECT 11.32 2.835 11.75 3.045 ;
-            RECT 12.335 2.415 12.765 2.625 ;
-            RECT 12.945 0.315 13.105 1.78 ;
-            RECT 13.455 0.84 13.615 3.045 ;
-            RECT 13.965 0.315 14.125 1.78 ;
-            RECT 12.945 0.315 14.125 0.525 ;
-            RECT 13.24 2.835 13.67 3.045 ;
-            RECT 14.255 2.415 14.685 2.625 ;
-            RECT 14.865 0.315 15.025 2.025 ;
-            RECT 15.375 0.745 15.535 3.045 ;
-            RECT 15.885 0.315 16.045 2.025 ;
-            RECT 14.865 0.315 16.045 0.525 ;
-            RECT 15.16 2.835 15.59 3.045 ;
-            RECT 16.175 2.415 16.605 2.625 ;
-            RECT 16.785 0.315 16.945 2.025 ;
-            RECT 17.295 0.745 17.455 3.045 ;
-            RECT 17.805 0.315 17.965 2.025 ;
-            RECT 16.785 0.315 17.965 0.525 ;
-            RECT 17.08 2.835 17.51 3.045 ;
-            RECT 0.335 5.775 0.765 5.985 ;
-            RECT 1.505 5.355 1.665 6.755 ;
-            RECT 1.265 5.355 1.695 5.565 ;
-            RECT 2.255 5.775 2.685 5.985 ;
-            RECT 3.425 5.355 3.585 6.755 ;
-            RECT 3.185 5.355 3.615 5.565 ;
+            RECT 0.815 1.475 1.245 1.685 ;
+            RECT 1.425 0.58 1.585 1.685 ;
+            RECT 1.425 1.475 2.065 1.685 ;
+            RECT 0.815 5.875 1.245 6.085 ;
+            RECT 4.995 5.875 5.425 6.085 ;
+            RECT 0.915 6.37 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.63 ;
+            RECT 1.935 6.37 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.63 ;
+            RECT 2.955 6.37 3.115 7.12 ;
+            RECT 3.465 5.875 3.625 6.63 ;
+            RECT 3.975 6.37 4.135 7.12 ;
+            RECT 4.485 5.875 4.645 6.63 ;
+            RECT 4.995 6.37 5.155 7.12 ;
+            RECT 1.425 5.875 2.605 6.085 ;
+            RECT 3.465 5.875 4.645 6.085 ;
+            RECT 0.915 6.91 5.155 7.12 ;
+            RECT 2.735 1.475 3.165 1.685 ;
+            RECT 2.835 0.44 2.995 1.19 ;
+            RECT 3.345 0.93 3.505 1.685 ;
+            RECT 3.855 0.44 4.015 1.19 ;
+            RECT 4.365 0.93 4.525 1.685 ;
+            RECT 4.875 0.44 5.035 1.19 ;
+            RECT 5.385 0.93 5.545 1.685 ;
+            RECT 5.895 0.44 6.055 1.19 ;
+            RECT 6.405 0.93 6.565 1.685 ;
+            RECT 6.915 0.44 7.075 1.19 ;
+            RECT 3.345 1.475 6.565 1.685 ;
+            RECT 2.835 0.44 7.075 0.65 ;
+            RECT 1.295 2.3 1.725 2.51 ;
+            RECT 1.905 2.3 2.065 3.22 ;
+            RECT 1.905 2.3 2.545 2.51 ;
+            RECT 7.535 1.475 7.965 1.685 ;
+            RECT 7.635 0.44 7.795 1.19 ;
+            RECT 8.145 0.93 8.305 1.685 ;
+            RECT 8.655 0.44 8.815 1.19 ;
+            RECT 9.165 0.93 9.325 1.685 ;
+            RECT 9.675 0.44 9.835 1.19 ;
+            RECT 10.185 0.93 10.345 1.685 ;
+            RECT 10.695 0.44 10.855 1.19 ;
+            RECT 11.205 0.93 11.365 1.685 ;
+            RECT 11.715 0.44 11.875 1.19 ;
+            RECT 8.145 1.475 11.365 1.685 ;
+            RECT 7.635 0.44 11.875 0.65 ;
+            RECT 4.175 2.3 4.605 2.51 ;
+            RECT 4.785 2.3 4.945 3.22 ;
+            RECT 4.785 2.3 5.425 2.51 ;
+            RECT 5.615 5.875 6.045 6.085 ;
+            RECT 18.435 5.875 18.865 6.085 ;
+            RECT 5.955 6.37 6.115 7.12 ;
+            RECT 6.465 5.875 6.625 6.63 ;
+            RECT 6.975 6.37 7.135 7.12 ;
+            RECT 7.485 5.875 7.645 6.63 ;
+            RECT 7.995 6.37 8.155 7.12 ;
+            RECT 8.505 5.875 8.665 6.63 ;
+            RECT 9.015 6.37 9.175 7.12 ;
+            RECT 9.525 5.875 9.685 6.63 ;
+            RECT 10.035 6.37 10.195 7.12 ;
+            RECT 10.545 5.875 10.705 6.63 ;
+            RECT 11.055 6.37 11.215 7.12 ;
+            RECT 11.565 5.875 11.725 6.63 ;
+            RECT 12.075 6.37 12.235 7.12 ;
+            RECT 12.585 5.875 12.745 6.63 ;
+            RECT 13.095 6.37 13.255 7.12 ;
+            RECT 13.605 5.875 13.765 6.63 ;
+            RECT 14.115 6.37 14.275 7.12 ;
+            RECT 14.625 5.875 14.785 6.63 ;
+            RECT 15.135 6.37 15.295 7.12 ;
+            RECT 15.645 5.875 15.805 6.63 ;
+            RECT 16.155 6.37 16.315 7.12 ;
+            RECT 16.665 5.875 16.825 6.63 ;
+            RECT 17.175 6.37 17.335 7.12 ;
+            RECT 17.685 5.875 17.845 6.63 ;
+            RECT 18.195 6.37 18.355 7.12 ;
+            RECT 6.465 5.875 11.725 6.085 ;
+            RECT 12.585 5.875 17.845 6.085 ;
+            RECT 5.955 6.91 18.355 7.12 ;
         LAYER Metal2 ;
-            RECT 2.3 2.375 2.5 3.215 ;
-            RECT 8.54 2.16 8.74 2.88 ;
-            RECT 6.62 2.375 6.82 3.505 ;
-            RECT 12.38 2.375 12.58 3.925 ;
-            RECT 0.38 4.345 0.58 4.765 ;
-            RECT 10.46 2.375 10.66 4.765 ;
-            RECT 3.26 5.1 3.46 5.82 ;
-            RECT 4.22 2.795 4.42 3.215 ;
-            RECT 4.22 4.345 4.42 5.605 ;
-            RECT 11.42 2.795 11.62 4.345 ;
-            RECT 15.26 2.375 15.46 4.345 ;
-            RECT 16.22 2.16 16.42 2.88 ;
-            RECT 1.34 4.055 1.54 5.605 ;
-            RECT 3.26 1.535 3.46 3.215 ;
-            RECT 13.34 1.535 13.54 3.085 ;
-            RECT 14.3 1.115 14.5 2.665 ;
-            RECT 17.18 1.115 17.38 3.085 ;
-            RECT 4.7 0.695 4.9 2.665 ;
+            RECT 5.18 5.57 5.38 6.29 ;
+            RECT 6.62 4.345 6.82 6.025 ;
+            RECT 0.38 1.955 0.58 6.025 ;
+            RECT 0.86 5.57 1.06 6.29 ;
+            RECT 6.14 2.375 6.34 3.215 ;
+            RECT 6.62 1.95 6.82 2.67 ;
+            RECT 7.58 1.435 7.78 4.345 ;
+            RECT 2.78 1.435 2.98 3.505 ;
+            RECT 2.3 1.115 2.5 2.665 ;
+            RECT 6.14 1.11 6.34 1.83 ;
+            RECT 7.1 1.535 7.3 5.605 ;
+            RECT 10.46 4.345 10.66 6.125 ;
+            RECT 18.62 4.475 18.82 6.125 ;
+            RECT 3.74 2.375 3.94 3.925 ;
+            RECT 5.18 2.1 5.38 2.825 ;
+            RECT 5.66 3.635 5.86 7.285 ;
+            RECT 9.5 1.435 9.7 3.215 ;
+            RECT 17.18 5.735 17.38 7.285 ;
+            RECT 19.58 1.955 19.78 7.285 ;
+            RECT 1.34 4.895 1.54 7.285 ;
+            RECT 1.82 1.435 2.02 5.185 ;
+            RECT 0.86 0.275 1.06 1.825 ;
+            RECT 1.34 2.26 1.54 3.085 ;
+            RECT 4.22 2.26 4.42 3.085 ;
+            RECT 4.22 5.735 4.42 6.865 ;
+            RECT 6.14 6.57 6.34 7.29 ;
+            RECT 2.3 4.055 2.5 6.125 ;
+            RECT 3.26 0.275 3.46 4.345 ;
             RECT 8.06 0.27 8.26 0.99 ;
-            RECT 9.5 0.27 9.7 0.99 ;
-            RECT 0.38 0.275 0.58 2.245 ;
-            RECT 0.38 5.735 0.58 7.285 ;
-            RECT 2.3 5.735 2.5 7.285 ;
-            RECT 9.5 1.955 9.7 3.085 ;
-            RECT 15.74 0.275 15.94 2.245 ;
-            RECT 17.66 0.27 17.86 0.99 ;
-            RECT 7.58 1.115 7.78 3.085 ;
-            RECT 11.42 0.275 11.62 1.405 ;
-            RECT 13.34 0.27 13.54 0.99 ;
         LAYER Metal3 ;
-            RECT 2.255 2.42 8.785 2.62 ;
-            RECT 1.775 3.26 6.865 3.46 ;
-            RECT 0.815 3.68 12.625 3.88 ;
-            RECT 0.335 4.52 10.705 4.72 ;
-            RECT 15.215 2.42 16.465 2.62 ;
-            RECT 4.175 2.84 11.665 3.04 ;
-            RECT 11.375 4.1 15.505 4.3 ;
-            RECT 3.215 5.36 4.465 5.56 ;
-            RECT 14.255 1.16 17.425 1.36 ;
-            RECT 3.215 1.58 14.545 1.78 ;
-            RECT 1.295 4.1 3.505 4.3 ;
-            RECT 4.655 0.74 9.745 0.94 ;
-            RECT 15.695 0.74 17.905 0.94 ;
-            RECT 9.455 2 15.985 2.2 ;
-            RECT 11.375 0.74 13.585 0.94 ;
-            RECT 7.535 1.16 11.665 1.36 ;
+            RECT 5.135 5.78 6.865 5.98 ;
+            RECT 0.335 2 6.865 2.2 ;
+            RECT 6.095 2.42 6.865 2.62 ;
+            RECT 0.335 5.78 1.105 5.98 ;
+            RECT 5.135 4.1 7.825 4.3 ;
+            RECT 2.735 3.26 4.945 3.46 ;
+            RECT 2.255 1.16 6.385 1.36 ;
+            RECT 6.095 1.58 7.345 1.78 ;
+            RECT 10.415 4.52 18.865 4.72 ;
+            RECT 7.055 5.36 10.705 5.56 ;
+            RECT 9.455 2 19.825 2.2 ;
+            RECT 3.695 2.42 5.425 2.62 ;
+            RECT 3.695 3.68 5.905 3.88 ;
+            RECT 5.615 7.04 19.825 7.24 ;
+            RECT 1.295 4.94 2.065 5.14 ;
+            RECT 4.175 6.62 6.385 6.82 ;
+            RECT 3.215 0.74 8.305 0.94 ;
+            RECT 2.255 4.1 3.505 4.3 ;
     END
 END mcml_dlat_x1
 END LIBRARY

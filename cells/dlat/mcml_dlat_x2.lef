@@ -8,7 +8,7 @@ MACRO mcml_dlat_x2
     CLASS CORE  ;
     FOREIGN mcml_dlat_x2 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 30.72 BY 7.56 ;
+    SIZE 37.44 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN D_P
@@ -16,7 +16,7 @@ MACRO mcml_dlat_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.38 3.215 0.58 4.345 ;
+                RECT 9.02 3.215 9.22 4.345 ;
         END
     END D_P
     PIN D_N
@@ -24,7 +24,7 @@ MACRO mcml_dlat_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.86 3.215 1.06 4.345 ;
+                RECT 9.5 3.215 9.7 4.345 ;
         END
     END D_N
     PIN CK_P
@@ -32,7 +32,7 @@ MACRO mcml_dlat_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 1.82 3.215 2.02 4.345 ;
+                RECT 10.46 3.215 10.66 4.345 ;
         END
     END CK_P
     PIN CK_N
@@ -40,7 +40,7 @@ MACRO mcml_dlat_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 2.3 3.215 2.5 4.345 ;
+                RECT 10.94 3.215 11.14 4.345 ;
         END
     END CK_N
     PIN Q_P
@@ -48,7 +48,7 @@ MACRO mcml_dlat_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 3.26 3.215 3.46 4.345 ;
+                RECT 17.18 3.215 17.38 4.345 ;
         END
     END Q_P
     PIN Q_N
@@ -56,7 +56,7 @@ MACRO mcml_dlat_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 4.22 3.215 4.42 4.345 ;
+                RECT 18.14 3.215 18.34 4.345 ;
         END
     END Q_N
     PIN VSS
@@ -65,18 +65,17 @@ MACRO mcml_dlat_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 30.72 0.105 ;
-                RECT -0.105 -0.105 30.825 0.105 ;
-                RECT -0.105 3.225 30.825 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 30.615 -0.105 30.825 3.435 ;
-                RECT -0.105 3.225 30.825 3.465 ;
-                RECT 0.945 0 1.105 1.655 ;
-                RECT 3.705 0 3.865 1.655 ;
-                RECT 6.465 0 6.625 1.655 ;
-                RECT 9.225 0 9.385 1.655 ;
-                RECT 11.985 0 12.145 1.655 ;
-                RECT 0.945 0.315 12.145 0.525 ;
+                RECT 0 -0.22 37.44 0.22 ;
+                RECT 0 7.34 37.44 7.78 ;
+                RECT 0.09 1.865 37.35 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 37.14 0 37.35 2.075 ;
+                RECT 0.09 5.485 37.35 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 37.14 5.59 37.35 7.665 ;
+                RECT 0.545 0 0.705 1.18 ;
+                RECT 2.305 0 2.465 1.18 ;
+                RECT 4.065 0 4.225 1.18 ;
         END
     END VSS
     PIN VDD
@@ -85,18 +84,13 @@ MACRO mcml_dlat_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 30.72 7.665 ;
-                RECT -0.105 4.005 30.825 4.215 ;
-                RECT -0.105 7.455 30.825 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 30.615 4.005 30.825 7.665 ;
-                RECT -0.105 4.005 30.825 4.305 ;
-                RECT 0.945 6.495 1.105 7.56 ;
-                RECT 2.065 6.495 2.225 7.56 ;
-                RECT 0.945 7.035 2.225 7.245 ;
-                RECT 2.865 6.495 3.025 7.56 ;
-                RECT 3.985 6.495 4.145 7.56 ;
-                RECT 2.865 7.035 4.145 7.245 ;
+                RECT 0 3.56 37.44 4 ;
+                RECT 0.775 2.96 0.935 3.78 ;
+                RECT 3.035 2.96 3.195 3.78 ;
+                RECT 5.295 2.96 5.455 3.78 ;
+                RECT 6.055 2.96 6.215 3.78 ;
+                RECT 8.315 2.96 8.475 3.78 ;
+                RECT 10.575 2.96 10.735 3.78 ;
         END
     END VDD
     PIN VN
@@ -105,7 +99,7 @@ MACRO mcml_dlat_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 30.72 0.52 ;
+                RECT 0 0.32 37.44 0.52 ;
         END
     END VN
     PIN VP
@@ -114,116 +108,179 @@ MACRO mcml_dlat_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 30.72 7.24 ;
+                RECT 0 2.84 37.44 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.335 1.995 0.765 2.205 ;
-            RECT 2.325 0.715 2.485 2.625 ;
-            RECT 5.085 0.715 5.245 2.625 ;
-            RECT 7.845 0.715 8.005 2.625 ;
-            RECT 10.605 0.715 10.765 2.625 ;
-            RECT 2.325 2.415 10.765 2.625 ;
-            RECT 12.335 2.415 12.765 2.625 ;
-            RECT 12.945 0.315 13.105 2.025 ;
-            RECT 13.455 0.745 13.615 3.045 ;
-            RECT 13.965 0.315 14.125 2.025 ;
-            RECT 14.475 0.745 14.635 3.045 ;
-            RECT 14.985 0.315 15.145 2.025 ;
-            RECT 12.945 0.315 15.145 0.525 ;
-            RECT 13.455 2.835 14.635 3.045 ;
-            RECT 15.215 2.415 15.645 2.625 ;
-            RECT 15.825 0.315 15.985 2.025 ;
-            RECT 16.335 0.745 16.495 3.045 ;
-            RECT 16.845 0.315 17.005 2.025 ;
-            RECT 17.355 0.745 17.515 3.045 ;
-            RECT 17.865 0.315 18.025 2.025 ;
-            RECT 15.825 0.315 18.025 0.525 ;
-            RECT 16.335 2.835 17.515 3.045 ;
-            RECT 18.095 2.415 18.525 2.625 ;
-            RECT 18.705 0.315 18.865 1.78 ;
-            RECT 19.215 0.84 19.375 3.045 ;
-            RECT 19.725 0.315 19.885 1.78 ;
-            RECT 20.235 0.84 20.395 3.045 ;
-            RECT 20.745 0.315 20.905 1.78 ;
-            RECT 18.705 0.315 20.905 0.525 ;
-            RECT 19.215 2.835 20.395 3.045 ;
-            RECT 20.975 2.415 21.405 2.625 ;
-            RECT 21.585 0.315 21.745 1.78 ;
-            RECT 22.095 0.84 22.255 3.045 ;
-            RECT 22.605 0.315 22.765 1.78 ;
-            RECT 23.115 0.84 23.275 3.045 ;
-            RECT 23.625 0.315 23.785 1.78 ;
-            RECT 21.585 0.315 23.785 0.525 ;
-            RECT 22.095 2.835 23.275 3.045 ;
-            RECT 23.855 2.415 24.285 2.625 ;
-            RECT 24.465 0.315 24.625 2.025 ;
-            RECT 24.975 0.745 25.135 3.045 ;
-            RECT 25.485 0.315 25.645 2.025 ;
-            RECT 25.995 0.745 26.155 3.045 ;
-            RECT 26.505 0.315 26.665 2.025 ;
-            RECT 24.465 0.315 26.665 0.525 ;
-            RECT 24.975 2.835 26.155 3.045 ;
-            RECT 26.735 2.415 27.165 2.625 ;
-            RECT 27.345 0.315 27.505 2.025 ;
-            RECT 27.855 0.745 28.015 3.045 ;
-            RECT 28.365 0.315 28.525 2.025 ;
-            RECT 28.875 0.745 29.035 3.045 ;
-            RECT 29.385 0.315 29.545 2.025 ;
-            RECT 27.345 0.315 29.545 0.525 ;
-            RECT 27.855 2.835 29.035 3.045 ;
-            RECT 0.335 5.775 0.765 5.985 ;
-            RECT 1.505 5.355 1.665 6.755 ;
-            RECT 1.265 5.355 1.695 5.565 ;
-            RECT 2.255 5.775 2.685 5.985 ;
-            RECT 3.425 5.355 3.585 6.755 ;
-            RECT 3.185 5.355 3.615 5.565 ;
+            RECT 0.815 1.475 1.245 1.685 ;
+            RECT 1.425 0.58 1.585 1.685 ;
+            RECT 3.185 0.58 3.345 1.685 ;
+            RECT 1.425 1.475 3.345 1.685 ;
+            RECT 0.815 5.875 1.245 6.085 ;
+            RECT 9.315 5.875 9.745 6.085 ;
+            RECT 0.915 6.37 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.63 ;
+            RECT 1.935 6.37 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.63 ;
+            RECT 2.955 6.37 3.115 7.12 ;
+            RECT 3.465 5.875 3.625 6.63 ;
+            RECT 3.975 6.37 4.135 7.12 ;
+            RECT 4.485 5.875 4.645 6.63 ;
+            RECT 4.995 6.37 5.155 7.12 ;
+            RECT 5.505 5.875 5.665 6.63 ;
+            RECT 6.015 6.37 6.175 7.12 ;
+            RECT 6.525 5.875 6.685 6.63 ;
+            RECT 7.035 6.37 7.195 7.12 ;
+            RECT 7.545 5.875 7.705 6.63 ;
+            RECT 8.055 6.37 8.215 7.12 ;
+            RECT 8.565 5.875 8.725 6.63 ;
+            RECT 9.075 6.37 9.235 7.12 ;
+            RECT 1.425 5.875 4.645 6.085 ;
+            RECT 5.505 5.875 8.725 6.085 ;
+            RECT 0.915 6.91 9.235 7.12 ;
+            RECT 4.655 1.475 5.085 1.685 ;
+            RECT 4.755 0.44 4.915 1.19 ;
+            RECT 5.265 0.93 5.425 1.685 ;
+            RECT 5.775 0.44 5.935 1.19 ;
+            RECT 6.285 0.93 6.445 1.685 ;
+            RECT 6.795 0.44 6.955 1.19 ;
+            RECT 7.305 0.93 7.465 1.685 ;
+            RECT 7.815 0.44 7.975 1.19 ;
+            RECT 8.325 0.93 8.485 1.685 ;
+            RECT 8.835 0.44 8.995 1.19 ;
+            RECT 9.345 0.93 9.505 1.685 ;
+            RECT 9.855 0.44 10.015 1.19 ;
+            RECT 10.365 0.93 10.525 1.685 ;
+            RECT 10.875 0.44 11.035 1.19 ;
+            RECT 11.385 0.93 11.545 1.685 ;
+            RECT 11.895 0.44 12.055 1.19 ;
+            RECT 12.405 0.93 12.565 1.685 ;
+            RECT 12.915 0.44 13.075 1.19 ;
+            RECT 5.265 1.475 12.565 1.685 ;
+            RECT 4.755 0.44 13.075 0.65 ;
+            RECT 1.295 2.3 1.725 2.51 ;
+            RECT 1.905 2.3 2.065 3.22 ;
+            RECT 4.165 2.3 4.325 3.22 ;
+            RECT 1.905 2.3 4.325 2.51 ;
+            RECT 13.775 1.475 14.205 1.685 ;
+            RECT 13.875 0.44 14.035 1.19 ;
+            RECT 14.385 0.93 14.545 1.685 ;
+            RECT 14.895 0.44 15.055 1.19 ;
+            RECT 15.405 0.93 15.565 1.685 ;
+            RECT 15.915 0.44 16.075 1.19 ;
+            RECT 16.425 0.93 16.585 1.685 ;
+            RECT 16.935 0.44 17.095 1.19 ;
+            RECT 17.445 0.93 17.605 1.685 ;
+            RECT 17.955 0.44 18.115 1.19 ;
+            RECT 18.465 0.93 18.625 1.685 ;
+            RECT 18.975 0.44 19.135 1.19 ;
+            RECT 19.485 0.93 19.645 1.685 ;
+            RECT 19.995 0.44 20.155 1.19 ;
+            RECT 20.505 0.93 20.665 1.685 ;
+            RECT 21.015 0.44 21.175 1.19 ;
+            RECT 21.525 0.93 21.685 1.685 ;
+            RECT 22.035 0.44 22.195 1.19 ;
+            RECT 14.385 1.475 21.685 1.685 ;
+            RECT 13.875 0.44 22.195 0.65 ;
+            RECT 6.575 2.3 7.005 2.51 ;
+            RECT 7.185 2.3 7.345 3.22 ;
+            RECT 9.445 2.3 9.605 3.22 ;
+            RECT 7.185 2.3 9.605 2.51 ;
+            RECT 9.935 5.875 10.365 6.085 ;
+            RECT 35.235 5.875 35.665 6.085 ;
+            RECT 10.275 6.37 10.435 7.12 ;
+            RECT 10.785 5.875 10.945 6.63 ;
+            RECT 11.295 6.37 11.455 7.12 ;
+            RECT 11.805 5.875 11.965 6.63 ;
+            RECT 12.315 6.37 12.475 7.12 ;
+            RECT 12.825 5.875 12.985 6.63 ;
+            RECT 13.335 6.37 13.495 7.12 ;
+            RECT 13.845 5.875 14.005 6.63 ;
+            RECT 14.355 6.37 14.515 7.12 ;
+            RECT 14.865 5.875 15.025 6.63 ;
+            RECT 15.375 6.37 15.535 7.12 ;
+            RECT 15.885 5.875 16.045 6.63 ;
+            RECT 16.395 6.37 16.555 7.12 ;
+            RECT 16.905 5.875 17.065 6.63 ;
+            RECT 17.415 6.37 17.575 7.12 ;
+            RECT 17.925 5.875 18.085 6.63 ;
+            RECT 18.435 6.37 18.595 7.12 ;
+            RECT 18.945 5.875 19.105 6.63 ;
+            RECT 19.455 6.37 19.615 7.12 ;
+            RECT 19.965 5.875 20.125 6.63 ;
+            RECT 20.475 6.37 20.635 7.12 ;
+            RECT 20.985 5.875 21.145 6.63 ;
+            RECT 21.495 6.37 21.655 7.12 ;
+            RECT 22.005 5.875 22.165 6.63 ;
+            RECT 22.515 6.37 22.675 7.12 ;
+            RECT 23.025 5.875 23.185 6.63 ;
+            RECT 23.535 6.37 23.695 7.12 ;
+            RECT 24.045 5.875 24.205 6.63 ;
+            RECT 24.555 6.37 24.715 7.12 ;
+            RECT 25.065 5.875 25.225 6.63 ;
+            RECT 25.575 6.37 25.735 7.12 ;
+            RECT 26.085 5.875 26.245 6.63 ;
+            RECT 26.595 6.37 26.755 7.12 ;
+            RECT 27.105 5.875 27.265 6.63 ;
+            RECT 27.615 6.37 27.775 7.12 ;
+            RECT 28.125 5.875 28.285 6.63 ;
+            RECT 28.635 6.37 28.795 7.12 ;
+            RECT 29.145 5.875 29.305 6.63 ;
+            RECT 29.655 6.37 29.815 7.12 ;
+            RECT 30.165 5.875 30.325 6.63 ;
+            RECT 30.675 6.37 30.835 7.12 ;
+            RECT 31.185 5.875 31.345 6.63 ;
+            RECT 31.695 6.37 31.855 7.12 ;
+            RECT 32.205 5.875 32.365 6.63 ;
+            RECT 32.715 6.37 32.875 7.12 ;
+            RECT 33.225 5.875 33.385 6.63 ;
+            RECT 33.735 6.37 33.895 7.12 ;
+            RECT 34.245 5.875 34.405 6.63 ;
+            RECT 34.755 6.37 34.915 7.12 ;
+            RECT 10.785 5.875 22.165 6.085 ;
+            RECT 23.025 5.875 34.405 6.085 ;
+            RECT 10.275 6.91 34.915 7.12 ;
         LAYER Metal2 ;
-            RECT 2.3 2.375 2.5 3.215 ;
-            RECT 15.26 2.16 15.46 2.88 ;
-            RECT 12.38 2.375 12.58 3.505 ;
-            RECT 21.02 2.375 21.22 3.925 ;
-            RECT 0.38 4.345 0.58 4.765 ;
-            RECT 18.14 2.375 18.34 4.765 ;
-            RECT 3.26 5.1 3.46 5.82 ;
-            RECT 4.22 2.795 4.42 3.215 ;
-            RECT 4.22 4.345 4.42 5.605 ;
-            RECT 19.58 2.795 19.78 4.345 ;
-            RECT 25.34 2.375 25.54 4.345 ;
-            RECT 26.78 2.16 26.98 2.88 ;
-            RECT 1.34 4.055 1.54 5.605 ;
-            RECT 3.26 1.535 3.46 3.215 ;
-            RECT 22.46 1.535 22.66 3.085 ;
-            RECT 23.9 1.115 24.1 2.665 ;
-            RECT 28.22 1.115 28.42 3.085 ;
-            RECT 10.46 0.695 10.66 2.665 ;
-            RECT 14.78 0.27 14.98 0.99 ;
-            RECT 16.22 0.27 16.42 0.99 ;
-            RECT 0.38 0.275 0.58 2.245 ;
-            RECT 0.38 5.735 0.58 7.285 ;
-            RECT 2.3 5.735 2.5 7.285 ;
-            RECT 17.18 0.695 17.38 3.085 ;
-            RECT 24.86 0.27 25.06 0.99 ;
-            RECT 27.74 0.27 27.94 0.99 ;
-            RECT 14.3 1.115 14.5 3.085 ;
-            RECT 19.1 0.275 19.3 1.405 ;
-            RECT 21.98 0.275 22.18 1.405 ;
+            RECT 9.5 5.57 9.7 6.29 ;
+            RECT 10.94 4.345 11.14 6.025 ;
+            RECT 0.86 4.475 1.06 6.125 ;
+            RECT 9.98 3.215 10.18 4.765 ;
+            RECT 13.82 1.435 14.02 4.345 ;
+            RECT 4.7 1.435 4.9 3.505 ;
+            RECT 3.74 2.26 3.94 3.925 ;
+            RECT 11.9 1.435 12.1 5.605 ;
+            RECT 18.14 4.345 18.34 6.125 ;
+            RECT 35.42 4.475 35.62 6.125 ;
+            RECT 9.02 0.695 9.22 2.665 ;
+            RECT 9.98 5.735 10.18 7.285 ;
+            RECT 17.18 0.695 17.38 3.215 ;
+            RECT 33.98 5.735 34.18 7.285 ;
+            RECT 36.38 1.955 36.58 7.285 ;
+            RECT 1.82 1.435 2.02 7.285 ;
+            RECT 0.86 0.275 1.06 1.825 ;
+            RECT 1.34 2.26 1.54 3.085 ;
+            RECT 6.62 2.26 6.82 3.085 ;
+            RECT 8.06 5.735 8.26 6.865 ;
+            RECT 10.46 6.57 10.66 7.29 ;
+            RECT 4.22 0.695 4.42 6.125 ;
+            RECT 5.18 0.275 5.38 1.405 ;
+            RECT 14.3 0.275 14.5 1.405 ;
         LAYER Metal3 ;
-            RECT 2.255 2.42 15.505 2.62 ;
-            RECT 1.775 3.26 12.625 3.46 ;
-            RECT 0.815 3.68 21.265 3.88 ;
-            RECT 0.335 4.52 18.385 4.72 ;
-            RECT 25.295 2.42 27.025 2.62 ;
-            RECT 4.175 2.84 19.825 3.04 ;
-            RECT 19.535 4.1 25.585 4.3 ;
-            RECT 3.215 5.36 4.465 5.56 ;
-            RECT 23.855 1.16 28.465 1.36 ;
-            RECT 3.215 1.58 24.145 1.78 ;
-            RECT 1.295 4.1 3.505 4.3 ;
-            RECT 10.415 0.74 16.465 0.94 ;
-            RECT 17.135 0.74 27.985 0.94 ;
-            RECT 14.255 1.16 22.225 1.36 ;
+            RECT 9.455 5.78 11.185 5.98 ;
+            RECT 9.935 3.26 10.705 3.46 ;
+            RECT 0.815 4.52 10.225 4.72 ;
+            RECT 9.455 4.1 14.065 4.3 ;
+            RECT 4.655 3.26 9.265 3.46 ;
+            RECT 3.695 3.68 12.145 3.88 ;
+            RECT 18.095 4.52 35.665 4.72 ;
+            RECT 11.855 5.36 18.385 5.56 ;
+            RECT 8.975 0.74 17.425 0.94 ;
+            RECT 17.135 2 36.625 2.2 ;
+            RECT 9.935 7.04 36.625 7.24 ;
+            RECT 8.015 6.62 10.705 6.82 ;
+            RECT 4.175 0.74 5.425 0.94 ;
+            RECT 5.135 1.16 14.545 1.36 ;
     END
 END mcml_dlat_x2
 END LIBRARY

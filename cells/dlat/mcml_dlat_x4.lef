@@ -8,7 +8,7 @@ MACRO mcml_dlat_x4
     CLASS CORE  ;
     FOREIGN mcml_dlat_x4 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 52.8 BY 7.56 ;
+    SIZE 69.12 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN D_P
@@ -16,7 +16,7 @@ MACRO mcml_dlat_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 34.94 3.215 35.14 4.345 ;
+                RECT 16.22 3.215 16.42 4.345 ;
         END
     END D_P
     PIN D_N
@@ -24,7 +24,7 @@ MACRO mcml_dlat_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 35.42 3.215 35.62 4.345 ;
+                RECT 16.7 3.215 16.9 4.345 ;
         END
     END D_N
     PIN CK_P
@@ -32,7 +32,7 @@ MACRO mcml_dlat_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 36.38 3.215 36.58 4.345 ;
+                RECT 17.66 3.215 17.86 4.345 ;
         END
     END CK_P
     PIN CK_N
@@ -40,7 +40,7 @@ MACRO mcml_dlat_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 36.86 3.215 37.06 4.345 ;
+                RECT 18.14 3.215 18.34 4.345 ;
         END
     END CK_N
     PIN Q_P
@@ -48,7 +48,7 @@ MACRO mcml_dlat_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 37.82 3.215 38.02 4.345 ;
+                RECT 31.58 3.215 31.78 4.345 ;
         END
     END Q_P
     PIN Q_N
@@ -56,7 +56,7 @@ MACRO mcml_dlat_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 38.78 3.215 38.98 4.345 ;
+                RECT 32.54 3.215 32.74 4.345 ;
         END
     END Q_N
     PIN VSS
@@ -65,22 +65,19 @@ MACRO mcml_dlat_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 52.8 0.105 ;
-                RECT -0.105 -0.105 52.905 0.105 ;
-                RECT -0.105 3.225 52.905 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 52.695 -0.105 52.905 3.435 ;
-                RECT -0.105 3.225 52.905 3.465 ;
-                RECT 0.945 0 1.105 1.655 ;
-                RECT 3.705 0 3.865 1.655 ;
-                RECT 6.465 0 6.625 1.655 ;
-                RECT 9.225 0 9.385 1.655 ;
-                RECT 11.985 0 12.145 1.655 ;
-                RECT 14.745 0 14.905 1.655 ;
-                RECT 17.505 0 17.665 1.655 ;
-                RECT 20.265 0 20.425 1.655 ;
-                RECT 23.025 0 23.185 1.655 ;
-                RECT 0.945 0.315 23.185 0.525 ;
+                RECT 0 -0.22 69.12 0.22 ;
+                RECT 0 7.34 69.12 7.78 ;
+                RECT 0.09 1.865 69.03 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 68.82 0 69.03 2.075 ;
+                RECT 0.09 5.485 69.03 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 68.82 5.59 69.03 7.665 ;
+                RECT 0.545 0 0.705 1.18 ;
+                RECT 2.305 0 2.465 1.18 ;
+                RECT 4.065 0 4.225 1.18 ;
+                RECT 5.825 0 5.985 1.18 ;
+                RECT 7.585 0 7.745 1.18 ;
         END
     END VSS
     PIN VDD
@@ -89,20 +86,17 @@ MACRO mcml_dlat_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 52.8 7.665 ;
-                RECT -0.105 4.005 52.905 4.215 ;
-                RECT -0.105 7.455 52.905 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 52.695 4.005 52.905 7.665 ;
-                RECT -0.105 4.005 52.905 4.305 ;
-                RECT 0.945 6.495 1.105 7.56 ;
-                RECT 2.065 6.495 2.225 7.56 ;
-                RECT 3.185 6.495 3.345 7.56 ;
-                RECT 0.945 7.035 3.345 7.245 ;
-                RECT 4.305 6.495 4.465 7.56 ;
-                RECT 5.425 6.495 5.585 7.56 ;
-                RECT 6.545 6.495 6.705 7.56 ;
-                RECT 4.305 7.035 6.705 7.245 ;
+                RECT 0 3.56 69.12 4 ;
+                RECT 0.775 2.96 0.935 3.78 ;
+                RECT 3.035 2.96 3.195 3.78 ;
+                RECT 5.295 2.96 5.455 3.78 ;
+                RECT 7.555 2.96 7.715 3.78 ;
+                RECT 9.815 2.96 9.975 3.78 ;
+                RECT 10.375 2.96 10.535 3.78 ;
+                RECT 12.635 2.96 12.795 3.78 ;
+                RECT 14.895 2.96 15.055 3.78 ;
+                RECT 17.155 2.96 17.315 3.78 ;
+                RECT 19.415 2.96 19.575 3.78 ;
         END
     END VDD
     PIN VN
@@ -111,7 +105,7 @@ MACRO mcml_dlat_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 52.8 0.52 ;
+                RECT 0 0.32 69.12 0.52 ;
         END
     END VN
     PIN VP
@@ -120,145 +114,283 @@ MACRO mcml_dlat_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 52.8 7.24 ;
+                RECT 0 2.84 69.12 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.335 1.995 0.765 2.205 ;
-            RECT 2.325 0.715 2.485 2.625 ;
-            RECT 5.085 0.715 5.245 2.625 ;
-            RECT 7.845 0.715 8.005 2.625 ;
-            RECT 10.605 0.715 10.765 2.625 ;
-            RECT 13.365 0.715 13.525 2.625 ;
-            RECT 16.125 0.715 16.285 2.625 ;
-            RECT 18.885 0.715 19.045 2.625 ;
-            RECT 21.645 0.715 21.805 2.625 ;
-            RECT 2.325 2.415 21.805 2.625 ;
-            RECT 23.375 2.415 23.805 2.625 ;
-            RECT 23.985 0.315 24.145 2.025 ;
-            RECT 24.495 0.745 24.655 3.045 ;
-            RECT 25.005 0.315 25.165 2.025 ;
-            RECT 25.515 0.745 25.675 3.045 ;
-            RECT 26.025 0.315 26.185 2.025 ;
-            RECT 26.535 0.745 26.695 3.045 ;
-            RECT 27.045 0.315 27.205 2.025 ;
-            RECT 27.555 0.745 27.715 3.045 ;
-            RECT 28.065 0.315 28.225 2.025 ;
-            RECT 23.985 0.315 28.225 0.525 ;
-            RECT 24.495 2.835 27.715 3.045 ;
-            RECT 28.175 2.415 28.605 2.625 ;
-            RECT 28.785 0.315 28.945 2.025 ;
-            RECT 29.295 0.745 29.455 3.045 ;
-            RECT 29.805 0.315 29.965 2.025 ;
-            RECT 30.315 0.745 30.475 3.045 ;
-            RECT 30.825 0.315 30.985 2.025 ;
-            RECT 31.335 0.745 31.495 3.045 ;
-            RECT 31.845 0.315 32.005 2.025 ;
-            RECT 32.355 0.745 32.515 3.045 ;
-            RECT 32.865 0.315 33.025 2.025 ;
-            RECT 28.785 0.315 33.025 0.525 ;
-            RECT 29.295 2.835 32.515 3.045 ;
-            RECT 32.975 2.415 33.405 2.625 ;
-            RECT 33.585 0.315 33.745 1.78 ;
-            RECT 34.095 0.84 34.255 3.045 ;
-            RECT 34.605 0.315 34.765 1.78 ;
-            RECT 35.115 0.84 35.275 3.045 ;
-            RECT 35.625 0.315 35.785 1.78 ;
-            RECT 36.135 0.84 36.295 3.045 ;
-            RECT 36.645 0.315 36.805 1.78 ;
-            RECT 37.155 0.84 37.315 3.045 ;
-            RECT 37.665 0.315 37.825 1.78 ;
-            RECT 33.585 0.315 37.825 0.525 ;
-            RECT 34.095 2.835 37.315 3.045 ;
-            RECT 37.775 2.415 38.205 2.625 ;
-            RECT 38.385 0.315 38.545 1.78 ;
-            RECT 38.895 0.84 39.055 3.045 ;
-            RECT 39.405 0.315 39.565 1.78 ;
-            RECT 39.915 0.84 40.075 3.045 ;
-            RECT 40.425 0.315 40.585 1.78 ;
-            RECT 40.935 0.84 41.095 3.045 ;
-            RECT 41.445 0.315 41.605 1.78 ;
-            RECT 41.955 0.84 42.115 3.045 ;
-            RECT 42.465 0.315 42.625 1.78 ;
-            RECT 38.385 0.315 42.625 0.525 ;
-            RECT 38.895 2.835 42.115 3.045 ;
-            RECT 42.575 2.415 43.005 2.625 ;
-            RECT 43.185 0.315 43.345 2.025 ;
-            RECT 43.695 0.745 43.855 3.045 ;
-            RECT 44.205 0.315 44.365 2.025 ;
-            RECT 44.715 0.745 44.875 3.045 ;
-            RECT 45.225 0.315 45.385 2.025 ;
-            RECT 45.735 0.745 45.895 3.045 ;
-            RECT 46.245 0.315 46.405 2.025 ;
-            RECT 46.755 0.745 46.915 3.045 ;
-            RECT 47.265 0.315 47.425 2.025 ;
-            RECT 43.185 0.315 47.425 0.525 ;
-            RECT 43.695 2.835 46.915 3.045 ;
-            RECT 47.375 2.415 47.805 2.625 ;
-            RECT 47.985 0.315 48.145 2.025 ;
-            RECT 48.495 0.745 48.655 3.045 ;
-            RECT 49.005 0.315 49.165 2.025 ;
-            RECT 49.515 0.745 49.675 3.045 ;
-            RECT 50.025 0.315 50.185 2.025 ;
-            RECT 50.535 0.745 50.695 3.045 ;
-            RECT 51.045 0.315 51.205 2.025 ;
-            RECT 51.555 0.745 51.715 3.045 ;
-            RECT 52.065 0.315 52.225 2.025 ;
-            RECT 47.985 0.315 52.225 0.525 ;
-            RECT 48.495 2.835 51.715 3.045 ;
-            RECT 0.335 5.775 0.765 5.985 ;
-            RECT 1.505 5.355 1.665 6.755 ;
-            RECT 2.625 5.355 2.785 6.755 ;
-            RECT 1.505 5.355 2.785 5.565 ;
-            RECT 3.695 5.775 4.125 5.985 ;
-            RECT 4.865 5.355 5.025 6.755 ;
-            RECT 5.985 5.355 6.145 6.755 ;
-            RECT 4.865 5.355 6.145 5.565 ;
+            RECT 0.815 1.475 1.245 1.685 ;
+            RECT 1.425 0.58 1.585 1.685 ;
+            RECT 3.185 0.58 3.345 1.685 ;
+            RECT 4.945 0.58 5.105 1.685 ;
+            RECT 6.705 0.58 6.865 1.685 ;
+            RECT 1.425 1.475 6.865 1.685 ;
+            RECT 0.815 5.875 1.245 6.085 ;
+            RECT 17.475 5.875 17.905 6.085 ;
+            RECT 0.915 6.37 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.63 ;
+            RECT 1.935 6.37 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.63 ;
+            RECT 2.955 6.37 3.115 7.12 ;
+            RECT 3.465 5.875 3.625 6.63 ;
+            RECT 3.975 6.37 4.135 7.12 ;
+            RECT 4.485 5.875 4.645 6.63 ;
+            RECT 4.995 6.37 5.155 7.12 ;
+            RECT 5.505 5.875 5.665 6.63 ;
+            RECT 6.015 6.37 6.175 7.12 ;
+            RECT 6.525 5.875 6.685 6.63 ;
+            RECT 7.035 6.37 7.195 7.12 ;
+            RECT 7.545 5.875 7.705 6.63 ;
+            RECT 8.055 6.37 8.215 7.12 ;
+            RECT 8.565 5.875 8.725 6.63 ;
+            RECT 9.075 6.37 9.235 7.12 ;
+            RECT 9.585 5.875 9.745 6.63 ;
+            RECT 10.095 6.37 10.255 7.12 ;
+            RECT 10.605 5.875 10.765 6.63 ;
+            RECT 11.115 6.37 11.275 7.12 ;
+            RECT 11.625 5.875 11.785 6.63 ;
+            RECT 12.135 6.37 12.295 7.12 ;
+            RECT 12.645 5.875 12.805 6.63 ;
+            RECT 13.155 6.37 13.315 7.12 ;
+            RECT 13.665 5.875 13.825 6.63 ;
+            RECT 14.175 6.37 14.335 7.12 ;
+            RECT 14.685 5.875 14.845 6.63 ;
+            RECT 15.195 6.37 15.355 7.12 ;
+            RECT 15.705 5.875 15.865 6.63 ;
+            RECT 16.215 6.37 16.375 7.12 ;
+            RECT 16.725 5.875 16.885 6.63 ;
+            RECT 17.235 6.37 17.395 7.12 ;
+            RECT 1.425 5.875 8.725 6.085 ;
+            RECT 9.585 5.875 16.885 6.085 ;
+            RECT 0.915 6.91 17.395 7.12 ;
+            RECT 8.015 1.475 8.445 1.685 ;
+            RECT 8.115 0.44 8.275 1.19 ;
+            RECT 8.625 0.93 8.785 1.685 ;
+            RECT 9.135 0.44 9.295 1.19 ;
+            RECT 9.645 0.93 9.805 1.685 ;
+            RECT 10.155 0.44 10.315 1.19 ;
+            RECT 10.665 0.93 10.825 1.685 ;
+            RECT 11.175 0.44 11.335 1.19 ;
+            RECT 11.685 0.93 11.845 1.685 ;
+            RECT 12.195 0.44 12.355 1.19 ;
+            RECT 12.705 0.93 12.865 1.685 ;
+            RECT 13.215 0.44 13.375 1.19 ;
+            RECT 13.725 0.93 13.885 1.685 ;
+            RECT 14.235 0.44 14.395 1.19 ;
+            RECT 14.745 0.93 14.905 1.685 ;
+            RECT 15.255 0.44 15.415 1.19 ;
+            RECT 15.765 0.93 15.925 1.685 ;
+            RECT 16.275 0.44 16.435 1.19 ;
+            RECT 16.785 0.93 16.945 1.685 ;
+            RECT 17.295 0.44 17.455 1.19 ;
+            RECT 17.805 0.93 17.965 1.685 ;
+            RECT 18.315 0.44 18.475 1.19 ;
+            RECT 18.825 0.93 18.985 1.685 ;
+            RECT 19.335 0.44 19.495 1.19 ;
+            RECT 19.845 0.93 20.005 1.685 ;
+            RECT 20.355 0.44 20.515 1.19 ;
+            RECT 20.865 0.93 21.025 1.685 ;
+            RECT 21.375 0.44 21.535 1.19 ;
+            RECT 21.885 0.93 22.045 1.685 ;
+            RECT 22.395 0.44 22.555 1.19 ;
+            RECT 22.905 0.93 23.065 1.685 ;
+            RECT 23.415 0.44 23.575 1.19 ;
+            RECT 23.925 0.93 24.085 1.685 ;
+            RECT 24.435 0.44 24.595 1.19 ;
+            RECT 8.625 1.475 24.085 1.685 ;
+            RECT 8.115 0.44 24.595 0.65 ;
+            RECT 1.295 2.3 1.725 2.51 ;
+            RECT 1.905 2.3 2.065 3.22 ;
+            RECT 4.165 2.3 4.325 3.22 ;
+            RECT 6.425 2.3 6.585 3.22 ;
+            RECT 8.685 2.3 8.845 3.22 ;
+            RECT 1.905 2.3 8.845 2.51 ;
+            RECT 25.295 1.475 25.725 1.685 ;
+            RECT 25.395 0.44 25.555 1.19 ;
+            RECT 25.905 0.93 26.065 1.685 ;
+            RECT 26.415 0.44 26.575 1.19 ;
+            RECT 26.925 0.93 27.085 1.685 ;
+            RECT 27.435 0.44 27.595 1.19 ;
+            RECT 27.945 0.93 28.105 1.685 ;
+            RECT 28.455 0.44 28.615 1.19 ;
+            RECT 28.965 0.93 29.125 1.685 ;
+            RECT 29.475 0.44 29.635 1.19 ;
+            RECT 29.985 0.93 30.145 1.685 ;
+            RECT 30.495 0.44 30.655 1.19 ;
+            RECT 31.005 0.93 31.165 1.685 ;
+            RECT 31.515 0.44 31.675 1.19 ;
+            RECT 32.025 0.93 32.185 1.685 ;
+            RECT 32.535 0.44 32.695 1.19 ;
+            RECT 33.045 0.93 33.205 1.685 ;
+            RECT 33.555 0.44 33.715 1.19 ;
+            RECT 34.065 0.93 34.225 1.685 ;
+            RECT 34.575 0.44 34.735 1.19 ;
+            RECT 35.085 0.93 35.245 1.685 ;
+            RECT 35.595 0.44 35.755 1.19 ;
+            RECT 36.105 0.93 36.265 1.685 ;
+            RECT 36.615 0.44 36.775 1.19 ;
+            RECT 37.125 0.93 37.285 1.685 ;
+            RECT 37.635 0.44 37.795 1.19 ;
+            RECT 38.145 0.93 38.305 1.685 ;
+            RECT 38.655 0.44 38.815 1.19 ;
+            RECT 39.165 0.93 39.325 1.685 ;
+            RECT 39.675 0.44 39.835 1.19 ;
+            RECT 40.185 0.93 40.345 1.685 ;
+            RECT 40.695 0.44 40.855 1.19 ;
+            RECT 41.205 0.93 41.365 1.685 ;
+            RECT 41.715 0.44 41.875 1.19 ;
+            RECT 25.905 1.475 41.365 1.685 ;
+            RECT 25.395 0.44 41.875 0.65 ;
+            RECT 10.895 2.3 11.325 2.51 ;
+            RECT 11.505 2.3 11.665 3.22 ;
+            RECT 13.765 2.3 13.925 3.22 ;
+            RECT 16.025 2.3 16.185 3.22 ;
+            RECT 18.285 2.3 18.445 3.22 ;
+            RECT 11.505 2.3 18.445 2.51 ;
+            RECT 18.095 5.875 18.525 6.085 ;
+            RECT 67.875 5.875 68.305 6.085 ;
+            RECT 18.435 6.37 18.595 7.12 ;
+            RECT 18.945 5.875 19.105 6.63 ;
+            RECT 19.455 6.37 19.615 7.12 ;
+            RECT 19.965 5.875 20.125 6.63 ;
+            RECT 20.475 6.37 20.635 7.12 ;
+            RECT 20.985 5.875 21.145 6.63 ;
+            RECT 21.495 6.37 21.655 7.12 ;
+            RECT 22.005 5.875 22.165 6.63 ;
+            RECT 22.515 6.37 22.675 7.12 ;
+            RECT 23.025 5.875 23.185 6.63 ;
+            RECT 23.535 6.37 23.695 7.12 ;
+            RECT 24.045 5.875 24.205 6.63 ;
+            RECT 24.555 6.37 24.715 7.12 ;
+            RECT 25.065 5.875 25.225 6.63 ;
+            RECT 25.575 6.37 25.735 7.12 ;
+            RECT 26.085 5.875 26.245 6.63 ;
+            RECT 26.595 6.37 26.755 7.12 ;
+            RECT 27.105 5.875 27.265 6.63 ;
+            RECT 27.615 6.37 27.775 7.12 ;
+            RECT 28.125 5.875 28.285 6.63 ;
+            RECT 28.635 6.37 28.795 7.12 ;
+            RECT 29.145 5.875 29.305 6.63 ;
+            RECT 29.655 6.37 29.815 7.12 ;
+            RECT 30.165 5.875 30.325 6.63 ;
+            RECT 30.675 6.37 30.835 7.12 ;
+            RECT 31.185 5.875 31.345 6.63 ;
+            RECT 31.695 6.37 31.855 7.12 ;
+            RECT 32.205 5.875 32.365 6.63 ;
+            RECT 32.715 6.37 32.875 7.12 ;
+            RECT 33.225 5.875 33.385 6.63 ;
+            RECT 33.735 6.37 33.895 7.12 ;
+            RECT 34.245 5.875 34.405 6.63 ;
+            RECT 34.755 6.37 34.915 7.12 ;
+            RECT 35.265 5.875 35.425 6.63 ;
+            RECT 35.775 6.37 35.935 7.12 ;
+            RECT 36.285 5.875 36.445 6.63 ;
+            RECT 36.795 6.37 36.955 7.12 ;
+            RECT 37.305 5.875 37.465 6.63 ;
+            RECT 37.815 6.37 37.975 7.12 ;
+            RECT 38.325 5.875 38.485 6.63 ;
+            RECT 38.835 6.37 38.995 7.12 ;
+            RECT 39.345 5.875 39.505 6.63 ;
+            RECT 39.855 6.37 40.015 7.12 ;
+            RECT 40.365 5.875 40.525 6.63 ;
+            RECT 40.875 6.37 41.035 7.12 ;
+            RECT 41.385 5.875 41.545 6.63 ;
+            RECT 41.895 6.37 42.055 7.12 ;
+            RECT 42.405 5.875 42.565 6.63 ;
+            RECT 42.915 6.37 43.075 7.12 ;
+            RECT 43.425 5.875 43.585 6.63 ;
+            RECT 43.935 6.37 44.095 7.12 ;
+            RECT 44.445 5.875 44.605 6.63 ;
+            RECT 44.955 6.37 45.115 7.12 ;
+            RECT 45.465 5.875 45.625 6.63 ;
+            RECT 45.975 6.37 46.135 7.12 ;
+            RECT 46.485 5.875 46.645 6.63 ;
+            RECT 46.995 6.37 47.155 7.12 ;
+            RECT 47.505 5.875 47.665 6.63 ;
+            RECT 48.015 6.37 48.175 7.12 ;
+            RECT 48.525 5.875 48.685 6.63 ;
+            RECT 49.035 6.37 49.195 7.12 ;
+            RECT 49.545 5.875 49.705 6.63 ;
+            RECT 50.055 6.37 50.215 7.12 ;
+            RECT 50.565 5.875 50.725 6.63 ;
+            RECT 51.075 6.37 51.235 7.12 ;
+            RECT 51.585 5.875 51.745 6.63 ;
+            RECT 52.095 6.37 52.255 7.12 ;
+            RECT 52.605 5.875 52.765 6.63 ;
+            RECT 53.115 6.37 53.275 7.12 ;
+            RECT 53.625 5.875 53.785 6.63 ;
+            RECT 54.135 6.37 54.295 7.12 ;
+            RECT 54.645 5.875 54.805 6.63 ;
+            RECT 55.155 6.37 55.315 7.12 ;
+            RECT 55.665 5.875 55.825 6.63 ;
+            RECT 56.175 6.37 56.335 7.12 ;
+            RECT 56.685 5.875 56.845 6.63 ;
+            RECT 57.195 6.37 57.355 7.12 ;
+            RECT 57.705 5.875 57.865 6.63 ;
+            RECT 58.215 6.37 58.375 7.12 ;
+            RECT 58.725 5.875 58.885 6.63 ;
+            RECT 59.235 6.37 59.395 7.12 ;
+            RECT 59.745 5.875 59.905 6.63 ;
+            RECT 60.255 6.37 60.415 7.12 ;
+            RECT 60.765 5.875 60.925 6.63 ;
+            RECT 61.275 6.37 61.435 7.12 ;
+            RECT 61.785 5.875 61.945 6.63 ;
+            RECT 62.295 6.37 62.455 7.12 ;
+            RECT 62.805 5.875 62.965 6.63 ;
+            RECT 63.315 6.37 63.475 7.12 ;
+            RECT 63.825 5.875 63.985 6.63 ;
+            RECT 64.335 6.37 64.495 7.12 ;
+            RECT 64.845 5.875 65.005 6.63 ;
+            RECT 65.355 6.37 65.515 7.12 ;
+            RECT 65.865 5.875 66.025 6.63 ;
+            RECT 66.375 6.37 66.535 7.12 ;
+            RECT 66.885 5.875 67.045 6.63 ;
+            RECT 67.395 6.37 67.555 7.12 ;
+            RECT 18.945 5.875 42.565 6.085 ;
+            RECT 43.425 5.875 67.045 6.085 ;
+            RECT 18.435 6.91 67.555 7.12 ;
         LAYER Metal2 ;
-            RECT 28.22 2.16 28.42 2.88 ;
-            RECT 36.86 2.375 37.06 3.215 ;
-            RECT 23.42 2.37 23.62 3.09 ;
-            RECT 36.38 2.795 36.58 3.215 ;
-            RECT 35.42 1.955 35.62 3.215 ;
-            RECT 37.82 1.95 38.02 2.67 ;
-            RECT 33.02 2.375 33.22 3.505 ;
-            RECT 5.66 5.1 5.86 5.82 ;
-            RECT 35.9 2.795 36.1 5.605 ;
-            RECT 38.78 4.345 38.98 5.605 ;
-            RECT 44.06 2.375 44.26 4.345 ;
-            RECT 47.42 2.16 47.62 2.88 ;
-            RECT 2.3 1.535 2.5 5.605 ;
-            RECT 37.34 1.535 37.54 3.505 ;
-            RECT 39.74 1.535 39.94 3.085 ;
-            RECT 42.62 1.115 42.82 2.665 ;
-            RECT 48.86 1.115 49.06 3.085 ;
-            RECT 21.5 0.695 21.7 2.665 ;
-            RECT 27.74 0.27 27.94 0.99 ;
-            RECT 29.18 0.27 29.38 0.99 ;
-            RECT 0.38 0.275 0.58 2.245 ;
-            RECT 0.38 5.735 0.58 7.285 ;
-            RECT 3.74 5.735 3.94 7.285 ;
-            RECT 32.06 0.695 32.26 3.085 ;
-            RECT 43.58 0.27 43.78 0.99 ;
-            RECT 48.38 0.27 48.58 0.99 ;
-            RECT 27.26 1.115 27.46 3.085 ;
-            RECT 33.98 0.275 34.18 1.405 ;
-            RECT 38.78 0.275 38.98 1.405 ;
+            RECT 17.66 5.57 17.86 6.29 ;
+            RECT 18.62 4.055 18.82 6.025 ;
+            RECT 0.86 3.215 1.06 6.125 ;
+            RECT 16.7 1.535 16.9 3.215 ;
+            RECT 25.34 1.27 25.54 1.99 ;
+            RECT 8.06 1.27 8.26 1.99 ;
+            RECT 9.5 1.535 9.7 4.345 ;
+            RECT 8.54 2.26 8.74 3.925 ;
+            RECT 23.42 1.435 23.62 5.605 ;
+            RECT 32.54 4.345 32.74 6.125 ;
+            RECT 68.06 4.475 68.26 6.125 ;
+            RECT 7.58 0.695 7.78 5.605 ;
+            RECT 18.14 0.695 18.34 2.665 ;
+            RECT 18.14 5.315 18.34 7.285 ;
+            RECT 31.58 0.695 31.78 3.215 ;
+            RECT 43.58 5.735 43.78 7.285 ;
+            RECT 1.82 1.435 2.02 7.285 ;
+            RECT 0.86 0.275 1.06 1.825 ;
+            RECT 1.34 2.26 1.54 3.085 ;
+            RECT 10.94 2.26 11.14 3.085 ;
+            RECT 16.22 5.735 16.42 6.865 ;
+            RECT 18.62 6.57 18.82 7.29 ;
+            RECT 8.06 2.375 8.26 6.125 ;
+            RECT 9.02 0.275 9.22 2.665 ;
+            RECT 25.82 0.275 26.02 1.405 ;
         LAYER Metal3 ;
-            RECT 28.175 2.42 37.105 2.62 ;
-            RECT 23.375 2.84 36.625 3.04 ;
-            RECT 35.375 2 38.065 2.2 ;
-            RECT 32.975 3.26 35.185 3.46 ;
-            RECT 44.015 2.42 47.665 2.62 ;
-            RECT 38.735 4.1 44.305 4.3 ;
-            RECT 5.615 5.36 39.025 5.56 ;
-            RECT 42.575 1.16 49.105 1.36 ;
-            RECT 2.255 1.58 42.865 1.78 ;
-            RECT 37.295 3.26 38.065 3.46 ;
-            RECT 21.455 0.74 29.425 0.94 ;
-            RECT 32.015 0.74 48.625 0.94 ;
-            RECT 27.215 1.16 39.025 1.36 ;
+            RECT 18.095 4.1 18.865 4.3 ;
+            RECT 17.615 5.78 18.865 5.98 ;
+            RECT 0.815 3.26 17.905 3.46 ;
+            RECT 16.655 1.58 25.585 1.78 ;
+            RECT 8.015 1.58 9.745 1.78 ;
+            RECT 9.455 4.1 16.465 4.3 ;
+            RECT 8.495 3.68 23.665 3.88 ;
+            RECT 32.495 4.52 68.305 4.72 ;
+            RECT 23.375 5.36 32.785 5.56 ;
+            RECT 7.535 0.74 31.825 0.94 ;
+            RECT 7.535 5.36 18.385 5.56 ;
+            RECT 18.095 7.04 43.825 7.24 ;
+            RECT 16.175 6.62 18.865 6.82 ;
+            RECT 8.975 1.16 26.065 1.36 ;
+            RECT 8.015 2.42 9.265 2.62 ;
     END
 END mcml_dlat_x4
 END LIBRARY

@@ -8,7 +8,7 @@ MACRO mcml_inv_x1
     CLASS CORE  ;
     FOREIGN mcml_inv_x1 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 11.52 BY 7.56 ;
+    SIZE 7.2 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A_P
@@ -16,7 +16,7 @@ MACRO mcml_inv_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 7.58 3.215 7.78 4.345 ;
+                RECT 0.38 3.215 0.58 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_inv_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 8.06 3.215 8.26 4.345 ;
+                RECT 0.86 3.215 1.06 4.345 ;
         END
     END A_N
     PIN Z_P
@@ -32,7 +32,7 @@ MACRO mcml_inv_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 9.02 3.215 9.22 4.345 ;
+                RECT 1.82 3.215 2.02 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -40,7 +40,7 @@ MACRO mcml_inv_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 9.5 3.215 9.7 4.345 ;
+                RECT 2.3 3.215 2.5 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -49,16 +49,16 @@ MACRO mcml_inv_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 11.52 0.105 ;
-                RECT -0.105 -0.105 11.625 0.105 ;
-                RECT -0.105 3.225 11.625 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 11.415 -0.105 11.625 3.435 ;
-                RECT -0.105 3.225 11.625 3.465 ;
-                RECT 0.945 0 1.105 1.655 ;
-                RECT 3.705 0 3.865 1.655 ;
-                RECT 6.465 0 6.625 1.655 ;
-                RECT 0.945 0.315 6.625 0.525 ;
+                RECT 0 -0.22 7.2 0.22 ;
+                RECT 0 7.34 7.2 7.78 ;
+                RECT 0.09 1.865 7.11 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 6.9 0 7.11 2.075 ;
+                RECT 0.09 5.485 7.11 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 6.9 5.59 7.11 7.665 ;
+                RECT 0.545 0 0.705 1.18 ;
+                RECT 2.305 0 2.465 1.18 ;
         END
     END VSS
     PIN VDD
@@ -67,16 +67,11 @@ MACRO mcml_inv_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 11.52 7.665 ;
-                RECT -0.105 4.005 11.625 4.215 ;
-                RECT -0.105 7.455 11.625 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 11.415 4.005 11.625 7.665 ;
-                RECT -0.105 4.005 11.625 4.305 ;
-                RECT 0.945 6.495 1.105 7.56 ;
-                RECT 0.745 7.035 1.175 7.245 ;
-                RECT 2.865 6.495 3.025 7.56 ;
-                RECT 2.665 7.035 3.095 7.245 ;
+                RECT 0 3.56 7.2 4 ;
+                RECT 0.775 3.78 0.935 4.605 ;
+                RECT 3.035 3.78 3.195 4.605 ;
+                RECT 3.655 3.78 3.815 4.605 ;
+                RECT 5.915 3.78 6.075 4.605 ;
         END
     END VDD
     PIN VN
@@ -85,7 +80,7 @@ MACRO mcml_inv_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 11.52 0.52 ;
+                RECT 0 0.32 7.2 0.52 ;
         END
     END VN
     PIN VP
@@ -94,59 +89,61 @@ MACRO mcml_inv_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 11.52 7.24 ;
+                RECT 0 2.84 7.2 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.335 1.995 0.765 2.205 ;
-            RECT 2.325 0.715 2.485 2.625 ;
-            RECT 5.085 0.715 5.245 2.625 ;
-            RECT 2.325 2.415 5.245 2.625 ;
-            RECT 7.055 1.575 7.485 1.785 ;
-            RECT 7.665 0.315 7.825 1.335 ;
-            RECT 8.175 0.735 8.335 2.205 ;
-            RECT 8.685 0.315 8.845 1.335 ;
-            RECT 7.665 0.315 8.845 0.525 ;
-            RECT 7.96 1.995 8.39 2.205 ;
-            RECT 8.975 1.575 9.405 1.785 ;
-            RECT 9.585 0.315 9.745 1.335 ;
-            RECT 10.095 0.735 10.255 2.205 ;
-            RECT 10.605 0.315 10.765 1.335 ;
-            RECT 9.585 0.315 10.765 0.525 ;
-            RECT 9.88 1.995 10.31 2.205 ;
-            RECT 0.335 5.775 0.765 5.985 ;
-            RECT 1.505 5.355 1.665 6.755 ;
-            RECT 1.265 5.355 1.695 5.565 ;
-            RECT 2.255 5.775 2.685 5.985 ;
-            RECT 3.425 5.355 3.585 6.755 ;
-            RECT 3.185 5.355 3.615 5.565 ;
+            RECT 0.815 1.475 1.245 1.685 ;
+            RECT 1.425 0.58 1.585 1.685 ;
+            RECT 1.425 1.475 2.065 1.685 ;
+            RECT 0.815 5.875 1.245 6.085 ;
+            RECT 0.915 6.37 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.63 ;
+            RECT 1.935 6.37 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.63 ;
+            RECT 2.955 6.37 3.115 7.12 ;
+            RECT 1.425 5.875 2.605 6.085 ;
+            RECT 0.915 6.91 3.115 7.12 ;
+            RECT 1.295 5.05 1.725 5.26 ;
+            RECT 1.905 4.345 2.065 5.26 ;
+            RECT 1.905 5.05 2.545 5.26 ;
+            RECT 3.695 5.875 4.125 6.085 ;
+            RECT 3.795 6.37 3.955 7.12 ;
+            RECT 4.305 5.875 4.465 6.63 ;
+            RECT 4.815 6.37 4.975 7.12 ;
+            RECT 5.325 5.875 5.485 6.63 ;
+            RECT 5.835 6.37 5.995 7.12 ;
+            RECT 4.305 5.875 5.485 6.085 ;
+            RECT 3.795 6.91 5.995 7.12 ;
+            RECT 4.175 5.05 4.605 5.26 ;
+            RECT 4.785 4.345 4.945 5.26 ;
+            RECT 4.785 5.05 5.425 5.26 ;
         LAYER Metal2 ;
-            RECT 7.1 2.37 7.3 3.09 ;
-            RECT 8.06 2.795 8.26 3.215 ;
-            RECT 9.02 1.535 9.22 2.665 ;
-            RECT 7.1 1.32 7.3 2.04 ;
-            RECT 7.58 1.535 7.78 3.215 ;
-            RECT 4.7 0.695 4.9 2.665 ;
-            RECT 8.54 0.27 8.74 0.99 ;
-            RECT 9.98 0.27 10.18 0.99 ;
-            RECT 0.38 0.275 0.58 2.245 ;
-            RECT 0.38 5.735 0.58 7.285 ;
-            RECT 2.3 5.735 2.5 7.285 ;
-            RECT 3.26 5.1 3.46 5.82 ;
-            RECT 9.98 1.955 10.18 5.605 ;
-            RECT 1.34 4.055 1.54 5.605 ;
-            RECT 8.06 1.74 8.26 2.46 ;
-            RECT 8.54 1.955 8.74 4.345 ;
+            RECT 0.38 1.95 0.58 2.67 ;
+            RECT 0.86 2.375 1.06 3.215 ;
+            RECT 3.74 5.735 3.94 6.865 ;
+            RECT 6.14 1.955 6.34 6.865 ;
+            RECT 0.38 4.345 0.58 6.445 ;
+            RECT 0.86 5.73 1.06 6.45 ;
+            RECT 1.82 1.435 2.02 2.665 ;
+            RECT 2.78 2.375 2.98 7.285 ;
+            RECT 4.22 6.715 4.42 7.44 ;
+            RECT 0.86 0.275 1.06 1.825 ;
+            RECT 1.34 2.795 1.54 5.3 ;
+            RECT 4.22 2.795 4.42 5.3 ;
+            RECT 5.18 3.215 5.38 6.125 ;
+            RECT 1.82 4.345 2.02 6.125 ;
+            RECT 2.3 4.89 2.5 5.61 ;
         LAYER Metal3 ;
-            RECT 7.055 2.42 9.265 2.62 ;
-            RECT 7.055 2.84 8.305 3.04 ;
-            RECT 7.055 1.58 7.825 1.78 ;
-            RECT 4.655 0.74 10.225 0.94 ;
-            RECT 9.455 3.26 10.225 3.46 ;
-            RECT 3.215 5.36 10.225 5.56 ;
-            RECT 8.015 2 8.785 2.2 ;
-            RECT 1.295 4.1 9.265 4.3 ;
+            RECT 0.335 2 6.385 2.2 ;
+            RECT 0.335 2.42 1.105 2.62 ;
+            RECT 3.695 6.62 6.385 6.82 ;
+            RECT 0.335 6.2 1.105 6.4 ;
+            RECT 1.775 2.42 3.025 2.62 ;
+            RECT 2.735 7.04 4.465 7.24 ;
+            RECT 2.255 3.26 5.425 3.46 ;
+            RECT 1.775 5.36 2.545 5.56 ;
     END
 END mcml_inv_x1
 END LIBRARY

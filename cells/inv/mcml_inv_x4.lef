@@ -8,7 +8,7 @@ MACRO mcml_inv_x4
     CLASS CORE  ;
     FOREIGN mcml_inv_x4 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 33.6 BY 7.56 ;
+    SIZE 21.6 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A_P
@@ -16,7 +16,7 @@ MACRO mcml_inv_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 25.34 3.215 25.54 4.345 ;
+                RECT 5.18 3.215 5.38 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_inv_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 25.82 3.215 26.02 4.345 ;
+                RECT 5.66 3.215 5.86 4.345 ;
         END
     END A_N
     PIN Z_P
@@ -32,7 +32,7 @@ MACRO mcml_inv_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 26.78 3.215 26.98 4.345 ;
+                RECT 9.5 3.215 9.7 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -40,7 +40,7 @@ MACRO mcml_inv_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 27.26 3.215 27.46 4.345 ;
+                RECT 9.98 3.215 10.18 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -49,22 +49,19 @@ MACRO mcml_inv_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 33.6 0.105 ;
-                RECT -0.105 -0.105 33.705 0.105 ;
-                RECT -0.105 3.225 33.705 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 33.495 -0.105 33.705 3.435 ;
-                RECT -0.105 3.225 33.705 3.465 ;
-                RECT 0.945 0 1.105 1.655 ;
-                RECT 3.705 0 3.865 1.655 ;
-                RECT 6.465 0 6.625 1.655 ;
-                RECT 9.225 0 9.385 1.655 ;
-                RECT 11.985 0 12.145 1.655 ;
-                RECT 14.745 0 14.905 1.655 ;
-                RECT 17.505 0 17.665 1.655 ;
-                RECT 20.265 0 20.425 1.655 ;
-                RECT 23.025 0 23.185 1.655 ;
-                RECT 0.945 0.315 23.185 0.525 ;
+                RECT 0 -0.22 21.6 0.22 ;
+                RECT 0 7.34 21.6 7.78 ;
+                RECT 0.09 1.865 21.51 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 21.3 0 21.51 2.075 ;
+                RECT 0.09 5.485 21.51 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 21.3 5.59 21.51 7.665 ;
+                RECT 0.545 0 0.705 1.18 ;
+                RECT 2.305 0 2.465 1.18 ;
+                RECT 4.065 0 4.225 1.18 ;
+                RECT 5.825 0 5.985 1.18 ;
+                RECT 7.585 0 7.745 1.18 ;
         END
     END VSS
     PIN VDD
@@ -73,20 +70,17 @@ MACRO mcml_inv_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 33.6 7.665 ;
-                RECT -0.105 4.005 33.705 4.215 ;
-                RECT -0.105 7.455 33.705 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 33.495 4.005 33.705 7.665 ;
-                RECT -0.105 4.005 33.705 4.305 ;
-                RECT 0.945 6.495 1.105 7.56 ;
-                RECT 2.065 6.495 2.225 7.56 ;
-                RECT 3.185 6.495 3.345 7.56 ;
-                RECT 0.945 7.035 3.345 7.245 ;
-                RECT 4.305 6.495 4.465 7.56 ;
-                RECT 5.425 6.495 5.585 7.56 ;
-                RECT 6.545 6.495 6.705 7.56 ;
-                RECT 4.305 7.035 6.705 7.245 ;
+                RECT 0 3.56 21.6 4 ;
+                RECT 0.775 3.78 0.935 4.605 ;
+                RECT 3.035 3.78 3.195 4.605 ;
+                RECT 5.295 3.78 5.455 4.605 ;
+                RECT 7.555 3.78 7.715 4.605 ;
+                RECT 9.815 3.78 9.975 4.605 ;
+                RECT 10.375 3.78 10.535 4.605 ;
+                RECT 12.635 3.78 12.795 4.605 ;
+                RECT 14.895 3.78 15.055 4.605 ;
+                RECT 17.155 3.78 17.315 4.605 ;
+                RECT 19.415 3.78 19.575 4.605 ;
         END
     END VDD
     PIN VN
@@ -95,7 +89,7 @@ MACRO mcml_inv_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 33.6 0.52 ;
+                RECT 0 0.32 21.6 0.52 ;
         END
     END VN
     PIN VP
@@ -104,76 +98,92 @@ MACRO mcml_inv_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 33.6 7.24 ;
+                RECT 0 2.84 21.6 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.335 1.995 0.765 2.205 ;
-            RECT 2.325 0.715 2.485 2.625 ;
-            RECT 5.085 0.715 5.245 2.625 ;
-            RECT 7.845 0.715 8.005 2.625 ;
-            RECT 10.605 0.715 10.765 2.625 ;
-            RECT 13.365 0.715 13.525 2.625 ;
-            RECT 16.125 0.715 16.285 2.625 ;
-            RECT 18.885 0.715 19.045 2.625 ;
-            RECT 21.645 0.715 21.805 2.625 ;
-            RECT 2.325 2.415 21.805 2.625 ;
-            RECT 23.375 1.575 23.805 1.785 ;
-            RECT 23.985 0.315 24.145 1.335 ;
-            RECT 24.495 0.735 24.655 2.205 ;
-            RECT 25.005 0.315 25.165 1.335 ;
-            RECT 25.515 0.735 25.675 2.205 ;
-            RECT 26.025 0.315 26.185 1.335 ;
-            RECT 26.535 0.735 26.695 2.205 ;
-            RECT 27.045 0.315 27.205 1.335 ;
-            RECT 27.555 0.735 27.715 2.205 ;
-            RECT 28.065 0.315 28.225 1.335 ;
-            RECT 23.985 0.315 28.225 0.525 ;
-            RECT 24.495 1.995 27.715 2.205 ;
-            RECT 28.175 1.575 28.605 1.785 ;
-            RECT 28.785 0.315 28.945 1.335 ;
-            RECT 29.295 0.735 29.455 2.205 ;
-            RECT 29.805 0.315 29.965 1.335 ;
-            RECT 30.315 0.735 30.475 2.205 ;
-            RECT 30.825 0.315 30.985 1.335 ;
-            RECT 31.335 0.735 31.495 2.205 ;
-            RECT 31.845 0.315 32.005 1.335 ;
-            RECT 32.355 0.735 32.515 2.205 ;
-            RECT 32.865 0.315 33.025 1.335 ;
-            RECT 28.785 0.315 33.025 0.525 ;
-            RECT 29.295 1.995 32.515 2.205 ;
-            RECT 0.335 5.775 0.765 5.985 ;
-            RECT 1.505 5.355 1.665 6.755 ;
-            RECT 2.625 5.355 2.785 6.755 ;
-            RECT 1.505 5.355 2.785 5.565 ;
-            RECT 3.695 5.775 4.125 5.985 ;
-            RECT 4.865 5.355 5.025 6.755 ;
-            RECT 5.985 5.355 6.145 6.755 ;
-            RECT 4.865 5.355 6.145 5.565 ;
+            RECT 0.815 1.475 1.245 1.685 ;
+            RECT 1.425 0.58 1.585 1.685 ;
+            RECT 3.185 0.58 3.345 1.685 ;
+            RECT 4.945 0.58 5.105 1.685 ;
+            RECT 6.705 0.58 6.865 1.685 ;
+            RECT 1.425 1.475 6.865 1.685 ;
+            RECT 0.815 5.875 1.245 6.085 ;
+            RECT 0.915 6.37 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.63 ;
+            RECT 1.935 6.37 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.63 ;
+            RECT 2.955 6.37 3.115 7.12 ;
+            RECT 3.465 5.875 3.625 6.63 ;
+            RECT 3.975 6.37 4.135 7.12 ;
+            RECT 4.485 5.875 4.645 6.63 ;
+            RECT 4.995 6.37 5.155 7.12 ;
+            RECT 5.505 5.875 5.665 6.63 ;
+            RECT 6.015 6.37 6.175 7.12 ;
+            RECT 6.525 5.875 6.685 6.63 ;
+            RECT 7.035 6.37 7.195 7.12 ;
+            RECT 7.545 5.875 7.705 6.63 ;
+            RECT 8.055 6.37 8.215 7.12 ;
+            RECT 8.565 5.875 8.725 6.63 ;
+            RECT 9.075 6.37 9.235 7.12 ;
+            RECT 1.425 5.875 8.725 6.085 ;
+            RECT 0.915 6.91 9.235 7.12 ;
+            RECT 1.295 5.05 1.725 5.26 ;
+            RECT 1.905 4.345 2.065 5.26 ;
+            RECT 4.165 4.345 4.325 5.26 ;
+            RECT 6.425 4.345 6.585 5.26 ;
+            RECT 8.685 4.345 8.845 5.26 ;
+            RECT 1.905 5.05 8.845 5.26 ;
+            RECT 9.935 5.875 10.365 6.085 ;
+            RECT 10.035 6.37 10.195 7.12 ;
+            RECT 10.545 5.875 10.705 6.63 ;
+            RECT 11.055 6.37 11.215 7.12 ;
+            RECT 11.565 5.875 11.725 6.63 ;
+            RECT 12.075 6.37 12.235 7.12 ;
+            RECT 12.585 5.875 12.745 6.63 ;
+            RECT 13.095 6.37 13.255 7.12 ;
+            RECT 13.605 5.875 13.765 6.63 ;
+            RECT 14.115 6.37 14.275 7.12 ;
+            RECT 14.625 5.875 14.785 6.63 ;
+            RECT 15.135 6.37 15.295 7.12 ;
+            RECT 15.645 5.875 15.805 6.63 ;
+            RECT 16.155 6.37 16.315 7.12 ;
+            RECT 16.665 5.875 16.825 6.63 ;
+            RECT 17.175 6.37 17.335 7.12 ;
+            RECT 17.685 5.875 17.845 6.63 ;
+            RECT 18.195 6.37 18.355 7.12 ;
+            RECT 10.545 5.875 17.845 6.085 ;
+            RECT 10.035 6.91 18.355 7.12 ;
+            RECT 10.895 5.05 11.325 5.26 ;
+            RECT 11.505 4.345 11.665 5.26 ;
+            RECT 13.765 4.345 13.925 5.26 ;
+            RECT 16.025 4.345 16.185 5.26 ;
+            RECT 18.285 4.345 18.445 5.26 ;
+            RECT 11.505 5.05 18.445 5.26 ;
         LAYER Metal2 ;
-            RECT 25.82 1.535 26.02 3.215 ;
-            RECT 28.22 1.32 28.42 2.04 ;
-            RECT 23.42 1.53 23.62 2.25 ;
-            RECT 25.34 1.955 25.54 3.215 ;
-            RECT 21.5 0.695 21.7 2.665 ;
-            RECT 27.74 0.27 27.94 0.99 ;
-            RECT 29.18 0.27 29.38 0.99 ;
-            RECT 0.38 0.275 0.58 2.245 ;
-            RECT 0.38 5.735 0.58 7.285 ;
-            RECT 3.74 5.735 3.94 7.285 ;
-            RECT 5.66 5.1 5.86 5.82 ;
-            RECT 27.74 3.215 27.94 5.605 ;
-            RECT 29.66 1.955 29.86 3.505 ;
-            RECT 2.3 4.055 2.5 5.605 ;
-            RECT 26.3 1.955 26.5 4.345 ;
+            RECT 5.66 1.955 5.86 3.215 ;
+            RECT 9.98 5.735 10.18 6.865 ;
+            RECT 12.86 1.955 13.06 6.865 ;
+            RECT 0.86 3.635 1.06 6.125 ;
+            RECT 4.7 3.63 4.9 4.35 ;
+            RECT 1.82 1.435 2.02 7.285 ;
+            RECT 10.46 6.715 10.66 7.44 ;
+            RECT 0.86 0.275 1.06 1.825 ;
+            RECT 1.34 2.795 1.54 5.3 ;
+            RECT 10.94 2.795 11.14 5.3 ;
+            RECT 11.9 4.055 12.1 6.125 ;
+            RECT 8.06 5.57 8.26 6.29 ;
+            RECT 8.54 3.215 8.74 6.025 ;
         LAYER Metal3 ;
-            RECT 25.775 1.58 28.465 1.78 ;
-            RECT 23.375 2 25.585 2.2 ;
-            RECT 21.455 0.74 29.425 0.94 ;
-            RECT 27.215 3.26 29.905 3.46 ;
-            RECT 5.615 5.36 27.985 5.56 ;
-            RECT 2.255 4.1 27.025 4.3 ;
+            RECT 5.615 2 13.105 2.2 ;
+            RECT 9.935 6.62 13.105 6.82 ;
+            RECT 0.815 3.68 4.945 3.88 ;
+            RECT 4.655 4.1 5.425 4.3 ;
+            RECT 1.775 7.04 10.705 7.24 ;
+            RECT 9.935 4.1 12.145 4.3 ;
+            RECT 8.495 3.26 9.745 3.46 ;
+            RECT 8.015 5.78 8.785 5.98 ;
     END
 END mcml_inv_x4
 END LIBRARY

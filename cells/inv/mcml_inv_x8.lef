@@ -8,7 +8,7 @@ MACRO mcml_inv_x8
     CLASS CORE  ;
     FOREIGN mcml_inv_x8 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 64.32 BY 7.56 ;
+    SIZE 38.88 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A_P
@@ -16,7 +16,7 @@ MACRO mcml_inv_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 49.82 3.215 50.02 4.345 ;
+                RECT 9.02 3.215 9.22 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_inv_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 50.3 3.215 50.5 4.345 ;
+                RECT 9.5 3.215 9.7 4.345 ;
         END
     END A_N
     PIN Z_P
@@ -32,7 +32,7 @@ MACRO mcml_inv_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 51.26 3.215 51.46 4.345 ;
+                RECT 18.14 3.215 18.34 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -40,7 +40,7 @@ MACRO mcml_inv_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 51.74 3.215 51.94 4.345 ;
+                RECT 18.62 3.215 18.82 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -49,30 +49,23 @@ MACRO mcml_inv_x8
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 64.32 0.105 ;
-                RECT -0.105 -0.105 64.425 0.105 ;
-                RECT -0.105 3.225 64.425 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 64.215 -0.105 64.425 3.435 ;
-                RECT -0.105 3.225 64.425 3.465 ;
-                RECT 0.945 0 1.105 1.655 ;
-                RECT 3.705 0 3.865 1.655 ;
-                RECT 6.465 0 6.625 1.655 ;
-                RECT 9.225 0 9.385 1.655 ;
-                RECT 11.985 0 12.145 1.655 ;
-                RECT 14.745 0 14.905 1.655 ;
-                RECT 17.505 0 17.665 1.655 ;
-                RECT 20.265 0 20.425 1.655 ;
-                RECT 23.025 0 23.185 1.655 ;
-                RECT 25.785 0 25.945 1.655 ;
-                RECT 28.545 0 28.705 1.655 ;
-                RECT 31.305 0 31.465 1.655 ;
-                RECT 34.065 0 34.225 1.655 ;
-                RECT 36.825 0 36.985 1.655 ;
-                RECT 39.585 0 39.745 1.655 ;
-                RECT 42.345 0 42.505 1.655 ;
-                RECT 45.105 0 45.265 1.655 ;
-                RECT 0.945 0.315 45.265 0.525 ;
+                RECT 0 -0.22 38.88 0.22 ;
+                RECT 0 7.34 38.88 7.78 ;
+                RECT 0.09 1.865 38.79 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 38.58 0 38.79 2.075 ;
+                RECT 0.09 5.485 38.79 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 38.58 5.59 38.79 7.665 ;
+                RECT 0.545 0 0.705 1.18 ;
+                RECT 2.305 0 2.465 1.18 ;
+                RECT 4.065 0 4.225 1.18 ;
+                RECT 5.825 0 5.985 1.18 ;
+                RECT 7.585 0 7.745 1.18 ;
+                RECT 9.345 0 9.505 1.18 ;
+                RECT 11.105 0 11.265 1.18 ;
+                RECT 12.865 0 13.025 1.18 ;
+                RECT 14.625 0 14.785 1.18 ;
         END
     END VSS
     PIN VDD
@@ -81,24 +74,25 @@ MACRO mcml_inv_x8
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 64.32 7.665 ;
-                RECT -0.105 4.005 64.425 4.215 ;
-                RECT -0.105 7.455 64.425 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 64.215 4.005 64.425 7.665 ;
-                RECT -0.105 4.005 64.425 4.305 ;
-                RECT 0.945 6.495 1.105 7.56 ;
-                RECT 2.065 6.495 2.225 7.56 ;
-                RECT 3.185 6.495 3.345 7.56 ;
-                RECT 4.305 6.495 4.465 7.56 ;
-                RECT 5.425 6.495 5.585 7.56 ;
-                RECT 0.945 7.035 5.585 7.245 ;
-                RECT 6.225 6.495 6.385 7.56 ;
-                RECT 7.345 6.495 7.505 7.56 ;
-                RECT 8.465 6.495 8.625 7.56 ;
-                RECT 9.585 6.495 9.745 7.56 ;
-                RECT 10.705 6.495 10.865 7.56 ;
-                RECT 6.225 7.035 10.865 7.245 ;
+                RECT 0 3.56 38.88 4 ;
+                RECT 0.775 3.78 0.935 4.605 ;
+                RECT 3.035 3.78 3.195 4.605 ;
+                RECT 5.295 3.78 5.455 4.605 ;
+                RECT 7.555 3.78 7.715 4.605 ;
+                RECT 9.815 3.78 9.975 4.605 ;
+                RECT 12.075 3.78 12.235 4.605 ;
+                RECT 14.335 3.78 14.495 4.605 ;
+                RECT 16.595 3.78 16.755 4.605 ;
+                RECT 18.855 3.78 19.015 4.605 ;
+                RECT 19.495 3.78 19.655 4.605 ;
+                RECT 21.755 3.78 21.915 4.605 ;
+                RECT 24.015 3.78 24.175 4.605 ;
+                RECT 26.275 3.78 26.435 4.605 ;
+                RECT 28.535 3.78 28.695 4.605 ;
+                RECT 30.795 3.78 30.955 4.605 ;
+                RECT 33.055 3.78 33.215 4.605 ;
+                RECT 35.315 3.78 35.475 4.605 ;
+                RECT 37.575 3.78 37.735 4.605 ;
         END
     END VDD
     PIN VN
@@ -107,7 +101,7 @@ MACRO mcml_inv_x8
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 64.32 0.52 ;
+                RECT 0 0.32 38.88 0.52 ;
         END
     END VN
     PIN VP
@@ -116,104 +110,139 @@ MACRO mcml_inv_x8
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 64.32 7.24 ;
+                RECT 0 2.84 38.88 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.335 1.995 0.765 2.205 ;
-            RECT 2.325 0.715 2.485 2.625 ;
-            RECT 5.085 0.715 5.245 2.625 ;
-            RECT 7.845 0.715 8.005 2.625 ;
-            RECT 10.605 0.715 10.765 2.625 ;
-            RECT 13.365 0.715 13.525 2.625 ;
-            RECT 16.125 0.715 16.285 2.625 ;
-            RECT 18.885 0.715 19.045 2.625 ;
-            RECT 21.645 0.715 21.805 2.625 ;
-            RECT 24.405 0.715 24.565 2.625 ;
-            RECT 27.165 0.715 27.325 2.625 ;
-            RECT 29.925 0.715 30.085 2.625 ;
-            RECT 32.685 0.715 32.845 2.625 ;
-            RECT 35.445 0.715 35.605 2.625 ;
-            RECT 38.205 0.715 38.365 2.625 ;
-            RECT 40.965 0.715 41.125 2.625 ;
-            RECT 43.725 0.715 43.885 2.625 ;
-            RECT 2.325 2.415 43.885 2.625 ;
-            RECT 45.455 1.575 45.885 1.785 ;
-            RECT 46.065 0.315 46.225 1.335 ;
-            RECT 46.575 0.735 46.735 2.205 ;
-            RECT 47.085 0.315 47.245 1.335 ;
-            RECT 47.595 0.735 47.755 2.205 ;
-            RECT 48.105 0.315 48.265 1.335 ;
-            RECT 48.615 0.735 48.775 2.205 ;
-            RECT 49.125 0.315 49.285 1.335 ;
-            RECT 49.635 0.735 49.795 2.205 ;
-            RECT 50.145 0.315 50.305 1.335 ;
-            RECT 50.655 0.735 50.815 2.205 ;
-            RECT 51.165 0.315 51.325 1.335 ;
-            RECT 51.675 0.735 51.835 2.205 ;
-            RECT 52.185 0.315 52.345 1.335 ;
-            RECT 52.695 0.735 52.855 2.205 ;
-            RECT 53.205 0.315 53.365 1.335 ;
-            RECT 53.715 0.735 53.875 2.205 ;
-            RECT 54.225 0.315 54.385 1.335 ;
-            RECT 46.065 0.315 54.385 0.525 ;
-            RECT 46.575 1.995 53.875 2.205 ;
-            RECT 54.575 1.575 55.005 1.785 ;
-            RECT 55.185 0.315 55.345 1.335 ;
-            RECT 55.695 0.735 55.855 2.205 ;
-            RECT 56.205 0.315 56.365 1.335 ;
-            RECT 56.715 0.735 56.875 2.205 ;
-            RECT 57.225 0.315 57.385 1.335 ;
-            RECT 57.735 0.735 57.895 2.205 ;
-            RECT 58.245 0.315 58.405 1.335 ;
-            RECT 58.755 0.735 58.915 2.205 ;
-            RECT 59.265 0.315 59.425 1.335 ;
-            RECT 59.775 0.735 59.935 2.205 ;
-            RECT 60.285 0.315 60.445 1.335 ;
-            RECT 60.795 0.735 60.955 2.205 ;
-            RECT 61.305 0.315 61.465 1.335 ;
-            RECT 61.815 0.735 61.975 2.205 ;
-            RECT 62.325 0.315 62.485 1.335 ;
-            RECT 62.835 0.735 62.995 2.205 ;
-            RECT 63.345 0.315 63.505 1.335 ;
-            RECT 55.185 0.315 63.505 0.525 ;
-            RECT 55.695 1.995 62.995 2.205 ;
-            RECT 0.335 5.775 0.765 5.985 ;
-            RECT 1.505 5.355 1.665 6.755 ;
-            RECT 2.625 5.355 2.785 6.755 ;
-            RECT 3.745 5.355 3.905 6.755 ;
-            RECT 4.865 5.355 5.025 6.755 ;
-            RECT 1.505 5.355 5.025 5.565 ;
-            RECT 5.615 5.775 6.045 5.985 ;
-            RECT 6.785 5.355 6.945 6.755 ;
-            RECT 7.905 5.355 8.065 6.755 ;
-            RECT 9.025 5.355 9.185 6.755 ;
-            RECT 10.145 5.355 10.305 6.755 ;
-            RECT 6.785 5.355 10.305 5.565 ;
+            RECT 0.815 1.475 1.245 1.685 ;
+            RECT 1.425 0.58 1.585 1.685 ;
+            RECT 3.185 0.58 3.345 1.685 ;
+            RECT 4.945 0.58 5.105 1.685 ;
+            RECT 6.705 0.58 6.865 1.685 ;
+            RECT 8.465 0.58 8.625 1.685 ;
+            RECT 10.225 0.58 10.385 1.685 ;
+            RECT 11.985 0.58 12.145 1.685 ;
+            RECT 13.745 0.58 13.905 1.685 ;
+            RECT 1.425 1.475 13.905 1.685 ;
+            RECT 0.815 5.875 1.245 6.085 ;
+            RECT 0.915 6.37 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.63 ;
+            RECT 1.935 6.37 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.63 ;
+            RECT 2.955 6.37 3.115 7.12 ;
+            RECT 3.465 5.875 3.625 6.63 ;
+            RECT 3.975 6.37 4.135 7.12 ;
+            RECT 4.485 5.875 4.645 6.63 ;
+            RECT 4.995 6.37 5.155 7.12 ;
+            RECT 5.505 5.875 5.665 6.63 ;
+            RECT 6.015 6.37 6.175 7.12 ;
+            RECT 6.525 5.875 6.685 6.63 ;
+            RECT 7.035 6.37 7.195 7.12 ;
+            RECT 7.545 5.875 7.705 6.63 ;
+            RECT 8.055 6.37 8.215 7.12 ;
+            RECT 8.565 5.875 8.725 6.63 ;
+            RECT 9.075 6.37 9.235 7.12 ;
+            RECT 9.585 5.875 9.745 6.63 ;
+            RECT 10.095 6.37 10.255 7.12 ;
+            RECT 10.605 5.875 10.765 6.63 ;
+            RECT 11.115 6.37 11.275 7.12 ;
+            RECT 11.625 5.875 11.785 6.63 ;
+            RECT 12.135 6.37 12.295 7.12 ;
+            RECT 12.645 5.875 12.805 6.63 ;
+            RECT 13.155 6.37 13.315 7.12 ;
+            RECT 13.665 5.875 13.825 6.63 ;
+            RECT 14.175 6.37 14.335 7.12 ;
+            RECT 14.685 5.875 14.845 6.63 ;
+            RECT 15.195 6.37 15.355 7.12 ;
+            RECT 15.705 5.875 15.865 6.63 ;
+            RECT 16.215 6.37 16.375 7.12 ;
+            RECT 16.725 5.875 16.885 6.63 ;
+            RECT 17.235 6.37 17.395 7.12 ;
+            RECT 1.425 5.875 16.885 6.085 ;
+            RECT 0.915 6.91 17.395 7.12 ;
+            RECT 1.295 5.05 1.725 5.26 ;
+            RECT 1.905 4.345 2.065 5.26 ;
+            RECT 4.165 4.345 4.325 5.26 ;
+            RECT 6.425 4.345 6.585 5.26 ;
+            RECT 8.685 4.345 8.845 5.26 ;
+            RECT 10.945 4.345 11.105 5.26 ;
+            RECT 13.205 4.345 13.365 5.26 ;
+            RECT 15.465 4.345 15.625 5.26 ;
+            RECT 17.725 4.345 17.885 5.26 ;
+            RECT 1.905 5.05 17.885 5.26 ;
+            RECT 18.095 5.875 18.525 6.085 ;
+            RECT 18.195 6.37 18.355 7.12 ;
+            RECT 18.705 5.875 18.865 6.63 ;
+            RECT 19.215 6.37 19.375 7.12 ;
+            RECT 19.725 5.875 19.885 6.63 ;
+            RECT 20.235 6.37 20.395 7.12 ;
+            RECT 20.745 5.875 20.905 6.63 ;
+            RECT 21.255 6.37 21.415 7.12 ;
+            RECT 21.765 5.875 21.925 6.63 ;
+            RECT 22.275 6.37 22.435 7.12 ;
+            RECT 22.785 5.875 22.945 6.63 ;
+            RECT 23.295 6.37 23.455 7.12 ;
+            RECT 23.805 5.875 23.965 6.63 ;
+            RECT 24.315 6.37 24.475 7.12 ;
+            RECT 24.825 5.875 24.985 6.63 ;
+            RECT 25.335 6.37 25.495 7.12 ;
+            RECT 25.845 5.875 26.005 6.63 ;
+            RECT 26.355 6.37 26.515 7.12 ;
+            RECT 26.865 5.875 27.025 6.63 ;
+            RECT 27.375 6.37 27.535 7.12 ;
+            RECT 27.885 5.875 28.045 6.63 ;
+            RECT 28.395 6.37 28.555 7.12 ;
+            RECT 28.905 5.875 29.065 6.63 ;
+            RECT 29.415 6.37 29.575 7.12 ;
+            RECT 29.925 5.875 30.085 6.63 ;
+            RECT 30.435 6.37 30.595 7.12 ;
+            RECT 30.945 5.875 31.105 6.63 ;
+            RECT 31.455 6.37 31.615 7.12 ;
+            RECT 31.965 5.875 32.125 6.63 ;
+            RECT 32.475 6.37 32.635 7.12 ;
+            RECT 32.985 5.875 33.145 6.63 ;
+            RECT 33.495 6.37 33.655 7.12 ;
+            RECT 34.005 5.875 34.165 6.63 ;
+            RECT 34.515 6.37 34.675 7.12 ;
+            RECT 18.705 5.875 34.165 6.085 ;
+            RECT 18.195 6.91 34.675 7.12 ;
+            RECT 20.015 5.05 20.445 5.26 ;
+            RECT 20.625 4.345 20.785 5.26 ;
+            RECT 22.885 4.345 23.045 5.26 ;
+            RECT 25.145 4.345 25.305 5.26 ;
+            RECT 27.405 4.345 27.565 5.26 ;
+            RECT 29.665 4.345 29.825 5.26 ;
+            RECT 31.925 4.345 32.085 5.26 ;
+            RECT 34.185 4.345 34.345 5.26 ;
+            RECT 36.445 4.345 36.605 5.26 ;
+            RECT 20.625 5.05 36.605 5.26 ;
         LAYER Metal2 ;
-            RECT 50.3 1.535 50.5 3.215 ;
-            RECT 54.62 1.32 54.82 2.04 ;
-            RECT 45.5 1.53 45.7 2.25 ;
-            RECT 49.82 1.955 50.02 3.215 ;
-            RECT 43.58 0.695 43.78 2.665 ;
-            RECT 54.14 0.27 54.34 0.99 ;
-            RECT 55.58 0.27 55.78 0.99 ;
-            RECT 0.38 0.275 0.58 2.245 ;
-            RECT 0.38 5.735 0.58 7.285 ;
-            RECT 5.66 5.735 5.86 7.285 ;
-            RECT 9.98 5.1 10.18 5.82 ;
-            RECT 52.22 3.215 52.42 5.605 ;
-            RECT 56.06 1.955 56.26 3.505 ;
-            RECT 4.7 4.055 4.9 5.605 ;
-            RECT 50.78 1.955 50.98 4.345 ;
+            RECT 9.5 1.955 9.7 3.215 ;
+            RECT 18.14 5.735 18.34 6.865 ;
+            RECT 19.58 6.57 19.78 7.29 ;
+            RECT 21.98 1.955 22.18 7.285 ;
+            RECT 0.86 3.635 1.06 6.125 ;
+            RECT 8.54 3.63 8.74 4.35 ;
+            RECT 1.82 1.435 2.02 7.285 ;
+            RECT 18.62 6.715 18.82 7.44 ;
+            RECT 0.86 0.275 1.06 1.825 ;
+            RECT 1.34 2.795 1.54 5.3 ;
+            RECT 20.06 2.795 20.26 5.3 ;
+            RECT 19.1 4.055 19.3 6.125 ;
+            RECT 21.02 4.055 21.22 5.3 ;
+            RECT 16.22 5.57 16.42 6.29 ;
+            RECT 17.18 3.215 17.38 6.025 ;
         LAYER Metal3 ;
-            RECT 50.255 1.58 54.865 1.78 ;
-            RECT 45.455 2 50.065 2.2 ;
-            RECT 43.535 0.74 55.825 0.94 ;
-            RECT 51.695 3.26 56.305 3.46 ;
-            RECT 9.935 5.36 52.465 5.56 ;
-            RECT 4.655 4.1 51.505 4.3 ;
+            RECT 9.455 2 22.225 2.2 ;
+            RECT 18.095 6.62 19.825 6.82 ;
+            RECT 19.535 7.04 22.225 7.24 ;
+            RECT 0.815 3.68 8.785 3.88 ;
+            RECT 8.495 4.1 9.265 4.3 ;
+            RECT 1.775 7.04 18.865 7.24 ;
+            RECT 18.575 4.1 21.265 4.3 ;
+            RECT 17.135 3.26 18.385 3.46 ;
+            RECT 16.175 5.78 17.425 5.98 ;
     END
 END mcml_inv_x8
 END LIBRARY

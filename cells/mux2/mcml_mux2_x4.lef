@@ -8,7 +8,7 @@ MACRO mcml_mux2_x4
     CLASS CORE  ;
     FOREIGN mcml_mux2_x4 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 61.44 BY 7.56 ;
+    SIZE 36 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A_P
@@ -16,7 +16,7 @@ MACRO mcml_mux2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 53.18 3.215 53.38 4.345 ;
+                RECT 0.38 3.215 0.58 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_mux2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 53.66 3.215 53.86 4.345 ;
+                RECT 0.86 3.215 1.06 4.345 ;
         END
     END A_N
     PIN B_P
@@ -32,7 +32,7 @@ MACRO mcml_mux2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 54.62 3.215 54.82 4.345 ;
+                RECT 1.82 3.215 2.02 4.345 ;
         END
     END B_P
     PIN B_N
@@ -40,7 +40,7 @@ MACRO mcml_mux2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 55.1 3.215 55.3 4.345 ;
+                RECT 2.3 3.215 2.5 4.345 ;
         END
     END B_N
     PIN S_P
@@ -48,7 +48,7 @@ MACRO mcml_mux2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 56.06 3.215 56.26 4.345 ;
+                RECT 3.26 3.215 3.46 4.345 ;
         END
     END S_P
     PIN S_N
@@ -56,7 +56,7 @@ MACRO mcml_mux2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 56.54 3.215 56.74 4.345 ;
+                RECT 3.74 3.215 3.94 4.345 ;
         END
     END S_N
     PIN Z_P
@@ -64,7 +64,7 @@ MACRO mcml_mux2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 57.5 3.215 57.7 4.345 ;
+                RECT 4.7 3.215 4.9 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -72,7 +72,7 @@ MACRO mcml_mux2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 57.98 3.215 58.18 4.345 ;
+                RECT 5.18 3.215 5.38 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -81,22 +81,19 @@ MACRO mcml_mux2_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 61.44 0.105 ;
-                RECT -0.105 -0.105 61.545 0.105 ;
-                RECT -0.105 3.225 61.545 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 61.335 -0.105 61.545 3.435 ;
-                RECT -0.105 3.225 61.545 3.465 ;
-                RECT 0.945 0 1.105 1.655 ;
-                RECT 3.705 0 3.865 1.655 ;
-                RECT 6.465 0 6.625 1.655 ;
-                RECT 9.225 0 9.385 1.655 ;
-                RECT 11.985 0 12.145 1.655 ;
-                RECT 14.745 0 14.905 1.655 ;
-                RECT 17.505 0 17.665 1.655 ;
-                RECT 20.265 0 20.425 1.655 ;
-                RECT 23.025 0 23.185 1.655 ;
-                RECT 0.945 0.315 23.185 0.525 ;
+                RECT 0 -0.22 36 0.22 ;
+                RECT 0 7.34 36 7.78 ;
+                RECT 0.09 1.865 35.91 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 35.7 0 35.91 2.075 ;
+                RECT 0.09 5.485 35.91 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 35.7 5.59 35.91 7.665 ;
+                RECT 0.545 0 0.705 1.18 ;
+                RECT 2.305 0 2.465 1.18 ;
+                RECT 4.065 0 4.225 1.18 ;
+                RECT 5.825 0 5.985 1.18 ;
+                RECT 7.585 0 7.745 1.18 ;
         END
     END VSS
     PIN VDD
@@ -105,20 +102,17 @@ MACRO mcml_mux2_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 61.44 7.665 ;
-                RECT -0.105 4.005 61.545 4.215 ;
-                RECT -0.105 7.455 61.545 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 61.335 4.005 61.545 7.665 ;
-                RECT -0.105 4.005 61.545 4.305 ;
-                RECT 0.945 6.495 1.105 7.56 ;
-                RECT 2.065 6.495 2.225 7.56 ;
-                RECT 3.185 6.495 3.345 7.56 ;
-                RECT 0.945 7.035 3.345 7.245 ;
-                RECT 4.305 6.495 4.465 7.56 ;
-                RECT 5.425 6.495 5.585 7.56 ;
-                RECT 6.545 6.495 6.705 7.56 ;
-                RECT 4.305 7.035 6.705 7.245 ;
+                RECT 0 3.56 36 4 ;
+                RECT 0.775 2.965 0.935 3.78 ;
+                RECT 3.035 2.965 3.195 3.78 ;
+                RECT 5.295 2.965 5.455 3.78 ;
+                RECT 7.555 2.965 7.715 3.78 ;
+                RECT 9.815 2.965 9.975 3.78 ;
+                RECT 10.375 2.965 10.535 3.78 ;
+                RECT 12.635 2.965 12.795 3.78 ;
+                RECT 14.895 2.965 15.055 3.78 ;
+                RECT 17.155 2.965 17.315 3.78 ;
+                RECT 19.415 2.965 19.575 3.78 ;
         END
     END VDD
     PIN VN
@@ -127,7 +121,7 @@ MACRO mcml_mux2_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 61.44 0.52 ;
+                RECT 0 0.32 36 0.52 ;
         END
     END VN
     PIN VP
@@ -136,161 +130,190 @@ MACRO mcml_mux2_x4
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 61.44 7.24 ;
+                RECT 0 2.84 36 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.335 1.995 0.765 2.205 ;
-            RECT 2.325 0.715 2.485 2.625 ;
-            RECT 5.085 0.715 5.245 2.625 ;
-            RECT 7.845 0.715 8.005 2.625 ;
-            RECT 10.605 0.715 10.765 2.625 ;
-            RECT 13.365 0.715 13.525 2.625 ;
-            RECT 16.125 0.715 16.285 2.625 ;
-            RECT 18.885 0.715 19.045 2.625 ;
-            RECT 21.645 0.715 21.805 2.625 ;
-            RECT 2.325 2.415 21.805 2.625 ;
-            RECT 23.375 1.995 23.805 2.205 ;
-            RECT 23.985 0.315 24.145 1.41 ;
-            RECT 24.495 0.81 24.655 2.625 ;
-            RECT 25.005 0.315 25.165 1.41 ;
-            RECT 25.515 0.81 25.675 2.625 ;
-            RECT 26.025 0.315 26.185 1.41 ;
-            RECT 26.535 0.81 26.695 2.625 ;
-            RECT 27.045 0.315 27.205 1.41 ;
-            RECT 27.555 0.81 27.715 2.625 ;
-            RECT 28.065 0.315 28.225 1.41 ;
-            RECT 28.575 0.81 28.735 2.625 ;
-            RECT 29.085 0.315 29.245 1.41 ;
-            RECT 29.595 0.81 29.755 2.625 ;
-            RECT 30.105 0.315 30.265 1.41 ;
-            RECT 30.615 0.81 30.775 2.625 ;
-            RECT 31.125 0.315 31.285 1.41 ;
-            RECT 31.635 0.81 31.795 2.625 ;
-            RECT 32.145 0.315 32.305 1.41 ;
-            RECT 23.985 0.315 32.305 0.525 ;
-            RECT 24.495 2.415 31.795 2.625 ;
-            RECT 32.495 1.995 32.925 2.205 ;
-            RECT 33.105 0.315 33.265 1.41 ;
-            RECT 33.615 0.81 33.775 2.625 ;
-            RECT 34.125 0.315 34.285 1.41 ;
-            RECT 34.635 0.81 34.795 2.625 ;
-            RECT 35.145 0.315 35.305 1.41 ;
-            RECT 35.655 0.81 35.815 2.625 ;
-            RECT 36.165 0.315 36.325 1.41 ;
-            RECT 36.675 0.81 36.835 2.625 ;
-            RECT 37.185 0.315 37.345 1.41 ;
-            RECT 37.695 0.81 37.855 2.625 ;
-            RECT 38.205 0.315 38.365 1.41 ;
-            RECT 38.715 0.81 38.875 2.625 ;
-            RECT 39.225 0.315 39.385 1.41 ;
-            RECT 39.735 0.81 39.895 2.625 ;
-            RECT 40.245 0.315 40.405 1.41 ;
-            RECT 40.755 0.81 40.915 2.625 ;
-            RECT 41.265 0.315 41.425 1.41 ;
-            RECT 33.105 0.315 41.425 0.525 ;
-            RECT 33.615 2.415 40.915 2.625 ;
-            RECT 41.615 1.995 42.045 2.205 ;
-            RECT 42.225 0.315 42.385 1.73 ;
-            RECT 42.735 0.79 42.895 2.625 ;
-            RECT 43.245 0.315 43.405 1.73 ;
-            RECT 43.755 0.79 43.915 2.625 ;
-            RECT 44.265 0.315 44.425 1.73 ;
-            RECT 44.775 0.79 44.935 2.625 ;
-            RECT 45.285 0.315 45.445 1.73 ;
-            RECT 45.795 0.79 45.955 2.625 ;
-            RECT 46.305 0.315 46.465 1.73 ;
-            RECT 42.225 0.315 46.465 0.525 ;
-            RECT 42.735 2.415 45.955 2.625 ;
-            RECT 46.415 1.995 46.845 2.205 ;
-            RECT 47.025 0.315 47.185 1.73 ;
-            RECT 47.535 0.79 47.695 2.625 ;
-            RECT 48.045 0.315 48.205 1.73 ;
-            RECT 48.555 0.79 48.715 2.625 ;
-            RECT 49.065 0.315 49.225 1.73 ;
-            RECT 49.575 0.79 49.735 2.625 ;
-            RECT 50.085 0.315 50.245 1.73 ;
-            RECT 50.595 0.79 50.755 2.625 ;
-            RECT 51.105 0.315 51.265 1.73 ;
-            RECT 47.025 0.315 51.265 0.525 ;
-            RECT 47.535 2.415 50.755 2.625 ;
-            RECT 51.215 1.995 51.645 2.205 ;
-            RECT 51.825 0.315 51.985 1.73 ;
-            RECT 52.335 0.79 52.495 2.625 ;
-            RECT 52.845 0.315 53.005 1.73 ;
-            RECT 53.355 0.79 53.515 2.625 ;
-            RECT 53.865 0.315 54.025 1.73 ;
-            RECT 54.375 0.79 54.535 2.625 ;
-            RECT 54.885 0.315 55.045 1.73 ;
-            RECT 55.395 0.79 55.555 2.625 ;
-            RECT 55.905 0.315 56.065 1.73 ;
-            RECT 51.825 0.315 56.065 0.525 ;
-            RECT 52.335 2.415 55.555 2.625 ;
-            RECT 56.015 1.995 56.445 2.205 ;
-            RECT 56.625 0.315 56.785 1.73 ;
-            RECT 57.135 0.79 57.295 2.625 ;
-            RECT 57.645 0.315 57.805 1.73 ;
-            RECT 58.155 0.79 58.315 2.625 ;
-            RECT 58.665 0.315 58.825 1.73 ;
-            RECT 59.175 0.79 59.335 2.625 ;
-            RECT 59.685 0.315 59.845 1.73 ;
-            RECT 60.195 0.79 60.355 2.625 ;
-            RECT 60.705 0.315 60.865 1.73 ;
-            RECT 56.625 0.315 60.865 0.525 ;
-            RECT 57.135 2.415 60.355 2.625 ;
-            RECT 0.335 5.775 0.765 5.985 ;
-            RECT 1.505 5.355 1.665 6.755 ;
-            RECT 2.625 5.355 2.785 6.755 ;
-            RECT 1.505 5.355 2.785 5.565 ;
-            RECT 3.695 5.775 4.125 5.985 ;
-            RECT 4.865 5.355 5.025 6.755 ;
-            RECT 5.985 5.355 6.145 6.755 ;
-            RECT 4.865 5.355 6.145 5.565 ;
+            RECT 0.815 1.475 1.245 1.685 ;
+            RECT 1.425 0.58 1.585 1.685 ;
+            RECT 3.185 0.58 3.345 1.685 ;
+            RECT 4.945 0.58 5.105 1.685 ;
+            RECT 6.705 0.58 6.865 1.685 ;
+            RECT 1.425 1.475 6.865 1.685 ;
+            RECT 0.815 5.875 1.245 6.085 ;
+            RECT 17.475 5.875 17.905 6.085 ;
+            RECT 0.915 6.37 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.63 ;
+            RECT 1.935 6.37 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.63 ;
+            RECT 2.955 6.37 3.115 7.12 ;
+            RECT 3.465 5.875 3.625 6.63 ;
+            RECT 3.975 6.37 4.135 7.12 ;
+            RECT 4.485 5.875 4.645 6.63 ;
+            RECT 4.995 6.37 5.155 7.12 ;
+            RECT 5.505 5.875 5.665 6.63 ;
+            RECT 6.015 6.37 6.175 7.12 ;
+            RECT 6.525 5.875 6.685 6.63 ;
+            RECT 7.035 6.37 7.195 7.12 ;
+            RECT 7.545 5.875 7.705 6.63 ;
+            RECT 8.055 6.37 8.215 7.12 ;
+            RECT 8.565 5.875 8.725 6.63 ;
+            RECT 9.075 6.37 9.235 7.12 ;
+            RECT 9.585 5.875 9.745 6.63 ;
+            RECT 10.095 6.37 10.255 7.12 ;
+            RECT 10.605 5.875 10.765 6.63 ;
+            RECT 11.115 6.37 11.275 7.12 ;
+            RECT 11.625 5.875 11.785 6.63 ;
+            RECT 12.135 6.37 12.295 7.12 ;
+            RECT 12.645 5.875 12.805 6.63 ;
+            RECT 13.155 6.37 13.315 7.12 ;
+            RECT 13.665 5.875 13.825 6.63 ;
+            RECT 14.175 6.37 14.335 7.12 ;
+            RECT 14.685 5.875 14.845 6.63 ;
+            RECT 15.195 6.37 15.355 7.12 ;
+            RECT 15.705 5.875 15.865 6.63 ;
+            RECT 16.215 6.37 16.375 7.12 ;
+            RECT 16.725 5.875 16.885 6.63 ;
+            RECT 17.235 6.37 17.395 7.12 ;
+            RECT 1.425 5.875 8.725 6.085 ;
+            RECT 9.585 5.875 16.885 6.085 ;
+            RECT 0.915 6.91 17.395 7.12 ;
+            RECT 8.015 1.475 8.445 1.685 ;
+            RECT 8.115 0.44 8.275 1.19 ;
+            RECT 8.625 0.93 8.785 1.685 ;
+            RECT 9.135 0.44 9.295 1.19 ;
+            RECT 9.645 0.93 9.805 1.685 ;
+            RECT 10.155 0.44 10.315 1.19 ;
+            RECT 10.665 0.93 10.825 1.685 ;
+            RECT 11.175 0.44 11.335 1.19 ;
+            RECT 11.685 0.93 11.845 1.685 ;
+            RECT 12.195 0.44 12.355 1.19 ;
+            RECT 12.705 0.93 12.865 1.685 ;
+            RECT 13.215 0.44 13.375 1.19 ;
+            RECT 13.725 0.93 13.885 1.685 ;
+            RECT 14.235 0.44 14.395 1.19 ;
+            RECT 14.745 0.93 14.905 1.685 ;
+            RECT 15.255 0.44 15.415 1.19 ;
+            RECT 15.765 0.93 15.925 1.685 ;
+            RECT 16.275 0.44 16.435 1.19 ;
+            RECT 8.625 1.475 15.925 1.685 ;
+            RECT 8.115 0.44 16.435 0.65 ;
+            RECT 1.295 2.3 1.725 2.51 ;
+            RECT 1.905 2.3 2.065 3.225 ;
+            RECT 4.165 2.3 4.325 3.225 ;
+            RECT 6.425 2.3 6.585 3.225 ;
+            RECT 8.685 2.3 8.845 3.225 ;
+            RECT 1.905 2.3 8.845 2.51 ;
+            RECT 17.135 1.475 17.565 1.685 ;
+            RECT 17.235 0.44 17.395 1.19 ;
+            RECT 17.745 0.93 17.905 1.685 ;
+            RECT 18.255 0.44 18.415 1.19 ;
+            RECT 18.765 0.93 18.925 1.685 ;
+            RECT 19.275 0.44 19.435 1.19 ;
+            RECT 19.785 0.93 19.945 1.685 ;
+            RECT 20.295 0.44 20.455 1.19 ;
+            RECT 20.805 0.93 20.965 1.685 ;
+            RECT 21.315 0.44 21.475 1.19 ;
+            RECT 21.825 0.93 21.985 1.685 ;
+            RECT 22.335 0.44 22.495 1.19 ;
+            RECT 22.845 0.93 23.005 1.685 ;
+            RECT 23.355 0.44 23.515 1.19 ;
+            RECT 23.865 0.93 24.025 1.685 ;
+            RECT 24.375 0.44 24.535 1.19 ;
+            RECT 24.885 0.93 25.045 1.685 ;
+            RECT 25.395 0.44 25.555 1.19 ;
+            RECT 17.745 1.475 25.045 1.685 ;
+            RECT 17.235 0.44 25.555 0.65 ;
+            RECT 10.895 2.3 11.325 2.51 ;
+            RECT 11.505 2.3 11.665 3.225 ;
+            RECT 13.765 2.3 13.925 3.225 ;
+            RECT 16.025 2.3 16.185 3.225 ;
+            RECT 18.285 2.3 18.445 3.225 ;
+            RECT 11.505 2.3 18.445 2.51 ;
+            RECT 18.095 5.875 18.525 6.085 ;
+            RECT 34.755 5.875 35.185 6.085 ;
+            RECT 18.195 6.37 18.355 7.12 ;
+            RECT 18.705 5.875 18.865 6.63 ;
+            RECT 19.215 6.37 19.375 7.12 ;
+            RECT 19.725 5.875 19.885 6.63 ;
+            RECT 20.235 6.37 20.395 7.12 ;
+            RECT 20.745 5.875 20.905 6.63 ;
+            RECT 21.255 6.37 21.415 7.12 ;
+            RECT 21.765 5.875 21.925 6.63 ;
+            RECT 22.275 6.37 22.435 7.12 ;
+            RECT 22.785 5.875 22.945 6.63 ;
+            RECT 23.295 6.37 23.455 7.12 ;
+            RECT 23.805 5.875 23.965 6.63 ;
+            RECT 24.315 6.37 24.475 7.12 ;
+            RECT 24.825 5.875 24.985 6.63 ;
+            RECT 25.335 6.37 25.495 7.12 ;
+            RECT 25.845 5.875 26.005 6.63 ;
+            RECT 26.355 6.37 26.515 7.12 ;
+            RECT 26.865 5.875 27.025 6.63 ;
+            RECT 27.375 6.37 27.535 7.12 ;
+            RECT 27.885 5.875 28.045 6.63 ;
+            RECT 28.395 6.37 28.555 7.12 ;
+            RECT 28.905 5.875 29.065 6.63 ;
+            RECT 29.415 6.37 29.575 7.12 ;
+            RECT 29.925 5.875 30.085 6.63 ;
+            RECT 30.435 6.37 30.595 7.12 ;
+            RECT 30.945 5.875 31.105 6.63 ;
+            RECT 31.455 6.37 31.615 7.12 ;
+            RECT 31.965 5.875 32.125 6.63 ;
+            RECT 32.475 6.37 32.635 7.12 ;
+            RECT 32.985 5.875 33.145 6.63 ;
+            RECT 33.495 6.37 33.655 7.12 ;
+            RECT 34.005 5.875 34.165 6.63 ;
+            RECT 34.515 6.37 34.675 7.12 ;
+            RECT 18.705 5.875 26.005 6.085 ;
+            RECT 26.865 5.875 34.165 6.085 ;
+            RECT 18.195 6.91 34.675 7.12 ;
         LAYER Metal2 ;
-            RECT 53.66 1.955 53.86 3.215 ;
-            RECT 56.06 1.74 56.26 2.46 ;
-            RECT 51.26 1.95 51.46 2.67 ;
-            RECT 53.18 2.375 53.38 3.215 ;
-            RECT 46.46 1.955 46.66 3.085 ;
-            RECT 55.1 2.795 55.3 3.215 ;
-            RECT 41.66 1.955 41.86 4.345 ;
-            RECT 32.54 1.955 32.74 4.765 ;
-            RECT 56.54 4.345 56.74 4.765 ;
-            RECT 23.42 1.955 23.62 5.185 ;
-            RECT 56.06 4.345 56.26 5.185 ;
-            RECT 21.5 0.695 21.7 2.665 ;
-            RECT 32.06 0.27 32.26 0.99 ;
-            RECT 33.5 0.27 33.7 0.99 ;
-            RECT 0.38 0.275 0.58 2.245 ;
-            RECT 0.38 5.735 0.58 7.285 ;
-            RECT 3.74 5.735 3.94 7.285 ;
-            RECT 40.22 0.695 40.42 2.665 ;
-            RECT 55.58 0.27 55.78 0.99 ;
-            RECT 57.02 0.27 57.22 0.99 ;
-            RECT 31.1 1.535 31.3 2.665 ;
-            RECT 45.98 0.275 46.18 1.825 ;
-            RECT 47.42 0.275 47.62 1.825 ;
-            RECT 5.66 3.635 5.86 5.605 ;
-            RECT 45.5 2.375 45.7 3.925 ;
-            RECT 54.14 2.375 54.34 3.925 ;
-            RECT 2.3 1.115 2.5 5.605 ;
-            RECT 50.3 1.115 50.5 2.665 ;
-            RECT 58.94 1.115 59.14 4.345 ;
+            RECT 7.1 3.215 7.3 4.765 ;
+            RECT 34.94 4.475 35.14 6.125 ;
+            RECT 0.38 4.345 0.58 6.025 ;
+            RECT 18.14 5.57 18.34 6.29 ;
+            RECT 17.18 1.435 17.38 4.345 ;
+            RECT 1.82 1.955 2.02 3.215 ;
+            RECT 8.06 1.435 8.26 2.245 ;
+            RECT 3.74 2.375 3.94 3.215 ;
+            RECT 4.22 2.375 4.42 3.925 ;
+            RECT 17.66 3.635 17.86 6.125 ;
+            RECT 0.86 5.315 1.06 6.125 ;
+            RECT 3.26 4.345 3.46 5.605 ;
+            RECT 2.78 1.435 2.98 7.285 ;
+            RECT 0.86 0.275 1.06 1.825 ;
+            RECT 1.34 2.26 1.54 3.085 ;
+            RECT 10.94 2.26 11.14 3.085 ;
+            RECT 16.22 5.735 16.42 6.865 ;
+            RECT 18.62 6.57 18.82 7.29 ;
+            RECT 8.06 3.215 8.26 6.125 ;
+            RECT 8.54 0.275 8.74 3.505 ;
+            RECT 17.66 0.27 17.86 0.99 ;
+            RECT 5.18 2.26 5.38 3.215 ;
+            RECT 9.02 1.435 9.22 5.605 ;
+            RECT 19.1 5.315 19.3 6.125 ;
+            RECT 4.7 4.345 4.9 7.285 ;
+            RECT 18.14 1.535 18.34 2.665 ;
+            RECT 24.38 1.27 24.58 1.99 ;
+            RECT 27.26 1.535 27.46 7.285 ;
         LAYER Metal3 ;
-            RECT 53.615 2 56.305 2.2 ;
-            RECT 51.215 2.42 53.425 2.62 ;
-            RECT 46.415 2.84 55.345 3.04 ;
-            RECT 41.615 4.1 54.865 4.3 ;
-            RECT 32.495 4.52 56.785 4.72 ;
-            RECT 23.375 4.94 56.305 5.14 ;
-            RECT 21.455 0.74 33.745 0.94 ;
-            RECT 40.175 0.74 57.265 0.94 ;
-            RECT 31.055 1.58 47.665 1.78 ;
-            RECT 54.095 3.26 58.225 3.46 ;
-            RECT 5.615 3.68 54.385 3.88 ;
-            RECT 2.255 1.16 59.185 1.36 ;
-            RECT 57.455 4.1 59.185 4.3 ;
+            RECT 0.815 3.26 7.345 3.46 ;
+            RECT 7.055 4.52 35.185 4.72 ;
+            RECT 0.335 5.78 18.385 5.98 ;
+            RECT 2.255 4.1 17.425 4.3 ;
+            RECT 1.775 2 8.305 2.2 ;
+            RECT 3.695 2.42 4.465 2.62 ;
+            RECT 4.175 3.68 17.905 3.88 ;
+            RECT 0.815 5.36 3.505 5.56 ;
+            RECT 16.175 6.62 18.865 6.82 ;
+            RECT 8.495 0.74 17.905 0.94 ;
+            RECT 8.015 3.26 8.785 3.46 ;
+            RECT 5.135 2.42 9.265 2.62 ;
+            RECT 8.975 5.36 19.345 5.56 ;
+            RECT 18.095 1.58 27.505 1.78 ;
+            RECT 4.655 7.04 27.505 7.24 ;
     END
 END mcml_mux2_x4
 END LIBRARY

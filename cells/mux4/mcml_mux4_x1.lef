@@ -8,7 +8,7 @@ MACRO mcml_mux4_x1
     CLASS CORE  ;
     FOREIGN mcml_mux4_x1 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 58.56 BY 7.56 ;
+    SIZE 31.68 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN D0_P
@@ -16,7 +16,7 @@ MACRO mcml_mux4_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 48.38 3.215 48.58 4.345 ;
+                RECT 21.5 3.215 21.7 4.345 ;
         END
     END D0_P
     PIN D0_N
@@ -24,7 +24,7 @@ MACRO mcml_mux4_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 48.86 3.215 49.06 4.345 ;
+                RECT 21.98 3.215 22.18 4.345 ;
         END
     END D0_N
     PIN D1_P
@@ -32,7 +32,7 @@ MACRO mcml_mux4_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 49.82 3.215 50.02 4.345 ;
+                RECT 22.94 3.215 23.14 4.345 ;
         END
     END D1_P
     PIN D1_N
@@ -40,7 +40,7 @@ MACRO mcml_mux4_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 50.3 3.215 50.5 4.345 ;
+                RECT 23.42 3.215 23.62 4.345 ;
         END
     END D1_N
     PIN D2_P
@@ -48,7 +48,7 @@ MACRO mcml_mux4_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 51.26 3.215 51.46 4.345 ;
+                RECT 24.38 3.215 24.58 4.345 ;
         END
     END D2_P
     PIN D2_N
@@ -56,7 +56,7 @@ MACRO mcml_mux4_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 51.74 3.215 51.94 4.345 ;
+                RECT 24.86 3.215 25.06 4.345 ;
         END
     END D2_N
     PIN D3_P
@@ -64,7 +64,7 @@ MACRO mcml_mux4_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 52.7 3.215 52.9 4.345 ;
+                RECT 25.82 3.215 26.02 4.345 ;
         END
     END D3_P
     PIN D3_N
@@ -72,7 +72,7 @@ MACRO mcml_mux4_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 53.18 3.215 53.38 4.345 ;
+                RECT 26.3 3.215 26.5 4.345 ;
         END
     END D3_N
     PIN S0_P
@@ -80,7 +80,7 @@ MACRO mcml_mux4_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 54.14 3.215 54.34 4.345 ;
+                RECT 27.26 3.215 27.46 4.345 ;
         END
     END S0_P
     PIN S0_N
@@ -88,7 +88,7 @@ MACRO mcml_mux4_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 54.62 3.215 54.82 4.345 ;
+                RECT 27.74 3.215 27.94 4.345 ;
         END
     END S0_N
     PIN S1_P
@@ -96,7 +96,7 @@ MACRO mcml_mux4_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 55.58 3.215 55.78 4.345 ;
+                RECT 28.7 3.215 28.9 4.345 ;
         END
     END S1_P
     PIN S1_N
@@ -104,7 +104,7 @@ MACRO mcml_mux4_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 56.06 3.215 56.26 4.345 ;
+                RECT 29.18 3.215 29.38 4.345 ;
         END
     END S1_N
     PIN Z_P
@@ -112,7 +112,7 @@ MACRO mcml_mux4_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 57.02 3.215 57.22 4.345 ;
+                RECT 30.14 3.215 30.34 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -120,7 +120,7 @@ MACRO mcml_mux4_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 57.5 3.215 57.7 4.345 ;
+                RECT 30.62 3.215 30.82 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -129,16 +129,16 @@ MACRO mcml_mux4_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 58.56 0.105 ;
-                RECT -0.105 -0.105 58.665 0.105 ;
-                RECT -0.105 3.225 58.665 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 58.455 -0.105 58.665 3.435 ;
-                RECT -0.105 3.225 58.665 3.465 ;
-                RECT 0.945 0 1.105 1.655 ;
-                RECT 3.705 0 3.865 1.655 ;
-                RECT 6.465 0 6.625 1.655 ;
-                RECT 0.945 0.315 6.625 0.525 ;
+                RECT 0 -0.22 31.68 0.22 ;
+                RECT 0 7.34 31.68 7.78 ;
+                RECT 0.09 1.865 31.59 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 31.38 0 31.59 2.075 ;
+                RECT 0.09 5.485 31.59 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 31.38 5.59 31.59 7.665 ;
+                RECT 0.545 0 0.705 1.18 ;
+                RECT 2.305 0 2.465 1.18 ;
         END
     END VSS
     PIN VDD
@@ -147,16 +147,11 @@ MACRO mcml_mux4_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 58.56 7.665 ;
-                RECT -0.105 4.005 58.665 4.215 ;
-                RECT -0.105 7.455 58.665 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 58.455 4.005 58.665 7.665 ;
-                RECT -0.105 4.005 58.665 4.305 ;
-                RECT 0.945 6.495 1.105 7.56 ;
-                RECT 0.745 7.035 1.175 7.245 ;
-                RECT 2.865 6.495 3.025 7.56 ;
-                RECT 2.665 7.035 3.095 7.245 ;
+                RECT 0 3.56 31.68 4 ;
+                RECT 0.775 2.97 0.935 3.78 ;
+                RECT 3.035 2.97 3.195 3.78 ;
+                RECT 3.655 2.97 3.815 3.78 ;
+                RECT 5.915 2.97 6.075 3.78 ;
         END
     END VDD
     PIN VN
@@ -165,7 +160,7 @@ MACRO mcml_mux4_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 58.56 0.52 ;
+                RECT 0 0.32 31.68 0.52 ;
         END
     END VN
     PIN VP
@@ -174,234 +169,239 @@ MACRO mcml_mux4_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 58.56 7.24 ;
+                RECT 0 2.84 31.68 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.335 1.995 0.765 2.205 ;
-            RECT 2.325 0.715 2.485 2.625 ;
-            RECT 5.085 0.715 5.245 2.625 ;
-            RECT 2.325 2.415 5.245 2.625 ;
-            RECT 6.575 1.995 7.005 2.205 ;
-            RECT 7.185 0.315 7.345 1.705 ;
-            RECT 7.695 0.765 7.855 2.625 ;
-            RECT 8.205 0.315 8.365 1.705 ;
-            RECT 8.715 0.765 8.875 2.625 ;
-            RECT 9.225 0.315 9.385 1.705 ;
-            RECT 7.185 0.315 9.385 0.525 ;
-            RECT 7.695 2.415 8.875 2.625 ;
-            RECT 9.455 1.995 9.885 2.205 ;
-            RECT 10.065 0.315 10.225 1.705 ;
-            RECT 10.575 0.765 10.735 2.625 ;
-            RECT 11.085 0.315 11.245 1.705 ;
-            RECT 11.595 0.765 11.755 2.625 ;
-            RECT 12.105 0.315 12.265 1.705 ;
-            RECT 10.065 0.315 12.265 0.525 ;
-            RECT 10.575 2.415 11.755 2.625 ;
-            RECT 12.335 1.995 12.765 2.205 ;
-            RECT 12.945 0.315 13.105 1.46 ;
-            RECT 13.455 0.86 13.615 2.625 ;
-            RECT 13.965 0.315 14.125 1.46 ;
-            RECT 14.475 0.86 14.635 2.625 ;
-            RECT 14.985 0.315 15.145 1.46 ;
-            RECT 15.495 0.86 15.655 2.625 ;
-            RECT 16.005 0.315 16.165 1.46 ;
-            RECT 16.515 0.86 16.675 2.625 ;
-            RECT 17.025 0.315 17.185 1.46 ;
-            RECT 12.945 0.315 17.185 0.525 ;
-            RECT 13.455 2.415 16.675 2.625 ;
-            RECT 17.135 1.995 17.565 2.205 ;
-            RECT 17.745 0.315 17.905 1.46 ;
-            RECT 18.255 0.86 18.415 2.625 ;
-            RECT 18.765 0.315 18.925 1.46 ;
-            RECT 19.275 0.86 19.435 2.625 ;
-            RECT 19.785 0.315 19.945 1.46 ;
-            RECT 20.295 0.86 20.455 2.625 ;
-            RECT 20.805 0.315 20.965 1.46 ;
-            RECT 21.315 0.86 21.475 2.625 ;
-            RECT 21.825 0.315 21.985 1.46 ;
-            RECT 17.745 0.315 21.985 0.525 ;
-            RECT 18.255 2.415 21.475 2.625 ;
-            RECT 21.935 1.995 22.365 2.205 ;
-            RECT 22.545 0.315 22.705 1.46 ;
-            RECT 23.055 0.86 23.215 2.625 ;
-            RECT 23.565 0.315 23.725 1.46 ;
-            RECT 24.075 0.86 24.235 2.625 ;
-            RECT 24.585 0.315 24.745 1.46 ;
-            RECT 25.095 0.86 25.255 2.625 ;
-            RECT 25.605 0.315 25.765 1.46 ;
-            RECT 26.115 0.86 26.275 2.625 ;
-            RECT 26.625 0.315 26.785 1.46 ;
-            RECT 22.545 0.315 26.785 0.525 ;
-            RECT 23.055 2.415 26.275 2.625 ;
-            RECT 26.735 1.995 27.165 2.205 ;
-            RECT 27.345 0.315 27.505 1.46 ;
-            RECT 27.855 0.86 28.015 2.625 ;
-            RECT 28.365 0.315 28.525 1.46 ;
-            RECT 28.875 0.86 29.035 2.625 ;
-            RECT 29.385 0.315 29.545 1.46 ;
-            RECT 29.895 0.86 30.055 2.625 ;
-            RECT 30.405 0.315 30.565 1.46 ;
-            RECT 30.915 0.86 31.075 2.625 ;
-            RECT 31.425 0.315 31.585 1.46 ;
-            RECT 27.345 0.315 31.585 0.525 ;
-            RECT 27.855 2.415 31.075 2.625 ;
-            RECT 31.535 2.415 31.965 2.625 ;
-            RECT 32.145 0.315 32.305 1.755 ;
-            RECT 32.655 0.815 32.815 3.045 ;
-            RECT 33.165 0.315 33.325 1.755 ;
-            RECT 33.675 0.815 33.835 3.045 ;
-            RECT 34.185 0.315 34.345 1.755 ;
-            RECT 32.145 0.315 34.345 0.525 ;
-            RECT 32.655 2.835 33.835 3.045 ;
-            RECT 34.415 2.415 34.845 2.625 ;
-            RECT 35.025 0.315 35.185 1.755 ;
-            RECT 35.535 0.815 35.695 3.045 ;
-            RECT 36.045 0.315 36.205 1.755 ;
-            RECT 36.555 0.815 36.715 3.045 ;
-            RECT 37.065 0.315 37.225 1.755 ;
-            RECT 35.025 0.315 37.225 0.525 ;
-            RECT 35.535 2.835 36.715 3.045 ;
-            RECT 37.295 2.415 37.725 2.625 ;
-            RECT 37.905 0.315 38.065 1.755 ;
-            RECT 38.415 0.815 38.575 3.045 ;
-            RECT 38.925 0.315 39.085 1.755 ;
-            RECT 39.435 0.815 39.595 3.045 ;
-            RECT 39.945 0.315 40.105 1.755 ;
-            RECT 37.905 0.315 40.105 0.525 ;
-            RECT 38.415 2.835 39.595 3.045 ;
-            RECT 40.175 2.415 40.605 2.625 ;
-            RECT 40.785 0.315 40.945 1.755 ;
-            RECT 41.295 0.815 41.455 3.045 ;
-            RECT 41.805 0.315 41.965 1.755 ;
-            RECT 42.315 0.815 42.475 3.045 ;
-            RECT 42.825 0.315 42.985 1.755 ;
-            RECT 40.785 0.315 42.985 0.525 ;
-            RECT 41.295 2.835 42.475 3.045 ;
-            RECT 43.055 2.415 43.485 2.625 ;
-            RECT 43.665 0.315 43.825 1.755 ;
-            RECT 44.175 0.815 44.335 3.045 ;
-            RECT 44.685 0.315 44.845 1.755 ;
-            RECT 45.195 0.815 45.355 3.045 ;
-            RECT 45.705 0.315 45.865 1.755 ;
-            RECT 43.665 0.315 45.865 0.525 ;
-            RECT 44.175 2.835 45.355 3.045 ;
-            RECT 45.935 2.415 46.365 2.625 ;
-            RECT 46.545 0.315 46.705 1.755 ;
-            RECT 47.055 0.815 47.215 3.045 ;
-            RECT 47.565 0.315 47.725 1.755 ;
-            RECT 48.075 0.815 48.235 3.045 ;
-            RECT 48.585 0.315 48.745 1.755 ;
-            RECT 46.545 0.315 48.745 0.525 ;
-            RECT 47.055 2.835 48.235 3.045 ;
-            RECT 48.815 2.415 49.245 2.625 ;
-            RECT 49.425 0.315 49.585 1.755 ;
-            RECT 49.935 0.815 50.095 3.045 ;
-            RECT 50.445 0.315 50.605 1.755 ;
-            RECT 50.955 0.815 51.115 3.045 ;
-            RECT 51.465 0.315 51.625 1.755 ;
-            RECT 49.425 0.315 51.625 0.525 ;
-            RECT 49.935 2.835 51.115 3.045 ;
-            RECT 51.695 2.415 52.125 2.625 ;
-            RECT 52.305 0.315 52.465 1.755 ;
-            RECT 52.815 0.815 52.975 3.045 ;
-            RECT 53.325 0.315 53.485 1.755 ;
-            RECT 53.835 0.815 53.995 3.045 ;
-            RECT 54.345 0.315 54.505 1.755 ;
-            RECT 52.305 0.315 54.505 0.525 ;
-            RECT 52.815 2.835 53.995 3.045 ;
-            RECT 0.335 5.775 0.765 5.985 ;
-            RECT 1.505 5.355 1.665 6.755 ;
-            RECT 1.265 5.355 1.695 5.565 ;
-            RECT 2.255 5.775 2.685 5.985 ;
-            RECT 3.425 5.355 3.585 6.755 ;
-            RECT 3.185 5.355 3.615 5.565 ;
+            RECT 0.815 1.475 1.245 1.685 ;
+            RECT 1.425 0.58 1.585 1.685 ;
+            RECT 1.425 1.475 2.065 1.685 ;
+            RECT 0.815 5.875 1.245 6.085 ;
+            RECT 4.995 5.875 5.425 6.085 ;
+            RECT 0.915 6.37 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.63 ;
+            RECT 1.935 6.37 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.63 ;
+            RECT 2.955 6.37 3.115 7.12 ;
+            RECT 3.465 5.875 3.625 6.63 ;
+            RECT 3.975 6.37 4.135 7.12 ;
+            RECT 4.485 5.875 4.645 6.63 ;
+            RECT 4.995 6.37 5.155 7.12 ;
+            RECT 1.425 5.875 2.605 6.085 ;
+            RECT 3.465 5.875 4.645 6.085 ;
+            RECT 0.915 6.91 5.155 7.12 ;
+            RECT 2.735 1.475 3.165 1.685 ;
+            RECT 8.835 1.475 9.265 1.685 ;
+            RECT 2.835 0.44 2.995 1.19 ;
+            RECT 3.345 0.93 3.505 1.685 ;
+            RECT 3.855 0.44 4.015 1.19 ;
+            RECT 4.365 0.93 4.525 1.685 ;
+            RECT 4.875 0.44 5.035 1.19 ;
+            RECT 5.385 0.93 5.545 1.685 ;
+            RECT 5.895 0.44 6.055 1.19 ;
+            RECT 6.405 0.93 6.565 1.685 ;
+            RECT 6.915 0.44 7.075 1.19 ;
+            RECT 7.425 0.93 7.585 1.685 ;
+            RECT 7.935 0.44 8.095 1.19 ;
+            RECT 8.445 0.93 8.605 1.685 ;
+            RECT 8.955 0.44 9.115 1.19 ;
+            RECT 3.345 1.475 5.545 1.685 ;
+            RECT 6.405 1.475 8.605 1.685 ;
+            RECT 2.835 0.44 9.115 0.65 ;
+            RECT 5.615 5.875 6.045 6.085 ;
+            RECT 11.715 5.875 12.145 6.085 ;
+            RECT 5.715 6.37 5.875 7.12 ;
+            RECT 6.225 5.875 6.385 6.63 ;
+            RECT 6.735 6.37 6.895 7.12 ;
+            RECT 7.245 5.875 7.405 6.63 ;
+            RECT 7.755 6.37 7.915 7.12 ;
+            RECT 8.265 5.875 8.425 6.63 ;
+            RECT 8.775 6.37 8.935 7.12 ;
+            RECT 9.285 5.875 9.445 6.63 ;
+            RECT 9.795 6.37 9.955 7.12 ;
+            RECT 10.305 5.875 10.465 6.63 ;
+            RECT 10.815 6.37 10.975 7.12 ;
+            RECT 11.325 5.875 11.485 6.63 ;
+            RECT 11.835 6.37 11.995 7.12 ;
+            RECT 6.225 5.875 8.425 6.085 ;
+            RECT 9.285 5.875 11.485 6.085 ;
+            RECT 5.715 6.91 11.995 7.12 ;
+            RECT 9.455 1.475 9.885 1.685 ;
+            RECT 9.555 0.44 9.715 1.19 ;
+            RECT 10.065 0.93 10.225 1.685 ;
+            RECT 10.575 0.44 10.735 1.19 ;
+            RECT 11.085 0.93 11.245 1.685 ;
+            RECT 11.595 0.44 11.755 1.19 ;
+            RECT 12.105 0.93 12.265 1.685 ;
+            RECT 12.615 0.44 12.775 1.19 ;
+            RECT 13.125 0.93 13.285 1.685 ;
+            RECT 13.635 0.44 13.795 1.19 ;
+            RECT 10.065 1.475 13.285 1.685 ;
+            RECT 9.555 0.44 13.795 0.65 ;
+            RECT 1.295 2.3 1.725 2.51 ;
+            RECT 1.905 2.3 2.065 3.23 ;
+            RECT 1.905 2.3 2.545 2.51 ;
+            RECT 14.255 1.475 14.685 1.685 ;
+            RECT 14.355 0.44 14.515 1.19 ;
+            RECT 14.865 0.93 15.025 1.685 ;
+            RECT 15.375 0.44 15.535 1.19 ;
+            RECT 15.885 0.93 16.045 1.685 ;
+            RECT 16.395 0.44 16.555 1.19 ;
+            RECT 16.905 0.93 17.065 1.685 ;
+            RECT 17.415 0.44 17.575 1.19 ;
+            RECT 17.925 0.93 18.085 1.685 ;
+            RECT 18.435 0.44 18.595 1.19 ;
+            RECT 14.865 1.475 18.085 1.685 ;
+            RECT 14.355 0.44 18.595 0.65 ;
+            RECT 4.175 2.3 4.605 2.51 ;
+            RECT 4.785 2.3 4.945 3.23 ;
+            RECT 4.785 2.3 5.425 2.51 ;
+            RECT 12.335 5.875 12.765 6.085 ;
+            RECT 20.835 5.875 21.265 6.085 ;
+            RECT 12.435 6.37 12.595 7.12 ;
+            RECT 12.945 5.875 13.105 6.63 ;
+            RECT 13.455 6.37 13.615 7.12 ;
+            RECT 13.965 5.875 14.125 6.63 ;
+            RECT 14.475 6.37 14.635 7.12 ;
+            RECT 14.985 5.875 15.145 6.63 ;
+            RECT 15.495 6.37 15.655 7.12 ;
+            RECT 16.005 5.875 16.165 6.63 ;
+            RECT 16.515 6.37 16.675 7.12 ;
+            RECT 17.025 5.875 17.185 6.63 ;
+            RECT 17.535 6.37 17.695 7.12 ;
+            RECT 18.045 5.875 18.205 6.63 ;
+            RECT 18.555 6.37 18.715 7.12 ;
+            RECT 19.065 5.875 19.225 6.63 ;
+            RECT 19.575 6.37 19.735 7.12 ;
+            RECT 20.085 5.875 20.245 6.63 ;
+            RECT 20.595 6.37 20.755 7.12 ;
+            RECT 12.945 5.875 16.165 6.085 ;
+            RECT 17.025 5.875 20.245 6.085 ;
+            RECT 12.435 6.91 20.755 7.12 ;
+            RECT 19.055 1.475 19.485 1.685 ;
+            RECT 27.555 1.475 27.985 1.685 ;
+            RECT 19.155 0.44 19.315 1.19 ;
+            RECT 19.665 0.93 19.825 1.685 ;
+            RECT 20.175 0.44 20.335 1.19 ;
+            RECT 20.685 0.93 20.845 1.685 ;
+            RECT 21.195 0.44 21.355 1.19 ;
+            RECT 21.705 0.93 21.865 1.685 ;
+            RECT 22.215 0.44 22.375 1.19 ;
+            RECT 22.725 0.93 22.885 1.685 ;
+            RECT 23.235 0.44 23.395 1.19 ;
+            RECT 23.745 0.93 23.905 1.685 ;
+            RECT 24.255 0.44 24.415 1.19 ;
+            RECT 24.765 0.93 24.925 1.685 ;
+            RECT 25.275 0.44 25.435 1.19 ;
+            RECT 25.785 0.93 25.945 1.685 ;
+            RECT 26.295 0.44 26.455 1.19 ;
+            RECT 26.805 0.93 26.965 1.685 ;
+            RECT 27.315 0.44 27.475 1.19 ;
+            RECT 19.665 1.475 22.885 1.685 ;
+            RECT 23.745 1.475 26.965 1.685 ;
+            RECT 19.155 0.44 27.475 0.65 ;
+            RECT 21.455 5.875 21.885 6.085 ;
+            RECT 29.955 5.875 30.385 6.085 ;
+            RECT 21.555 6.37 21.715 7.12 ;
+            RECT 22.065 5.875 22.225 6.63 ;
+            RECT 22.575 6.37 22.735 7.12 ;
+            RECT 23.085 5.875 23.245 6.63 ;
+            RECT 23.595 6.37 23.755 7.12 ;
+            RECT 24.105 5.875 24.265 6.63 ;
+            RECT 24.615 6.37 24.775 7.12 ;
+            RECT 25.125 5.875 25.285 6.63 ;
+            RECT 25.635 6.37 25.795 7.12 ;
+            RECT 26.145 5.875 26.305 6.63 ;
+            RECT 26.655 6.37 26.815 7.12 ;
+            RECT 27.165 5.875 27.325 6.63 ;
+            RECT 27.675 6.37 27.835 7.12 ;
+            RECT 28.185 5.875 28.345 6.63 ;
+            RECT 28.695 6.37 28.855 7.12 ;
+            RECT 29.205 5.875 29.365 6.63 ;
+            RECT 29.715 6.37 29.875 7.12 ;
+            RECT 22.065 5.875 25.285 6.085 ;
+            RECT 26.145 5.875 29.365 6.085 ;
+            RECT 21.555 6.91 29.875 7.12 ;
         LAYER Metal2 ;
-            RECT 48.86 4.345 49.06 4.765 ;
-            RECT 51.74 1.535 51.94 2.665 ;
-            RECT 52.22 1.535 52.42 4.765 ;
-            RECT 48.38 1.535 48.58 3.215 ;
-            RECT 48.86 1.535 49.06 2.665 ;
-            RECT 45.98 2.375 46.18 5.185 ;
-            RECT 50.3 4.345 50.5 5.185 ;
-            RECT 43.1 2.37 43.3 3.09 ;
-            RECT 49.82 2.795 50.02 3.215 ;
-            RECT 40.22 2.375 40.42 5.605 ;
-            RECT 51.74 4.345 51.94 5.605 ;
-            RECT 37.34 2.375 37.54 6.025 ;
-            RECT 51.26 4.345 51.46 6.025 ;
-            RECT 34.46 2.375 34.66 6.445 ;
-            RECT 53.18 4.345 53.38 6.445 ;
-            RECT 31.58 2.375 31.78 6.865 ;
-            RECT 52.7 4.345 52.9 6.865 ;
-            RECT 17.18 1.955 17.38 3.505 ;
-            RECT 26.78 1.955 26.98 3.505 ;
-            RECT 12.38 1.955 12.58 3.925 ;
-            RECT 21.98 1.955 22.18 3.925 ;
-            RECT 9.5 1.74 9.7 2.46 ;
-            RECT 56.06 1.955 56.26 3.215 ;
-            RECT 6.62 1.95 6.82 2.67 ;
-            RECT 55.58 2.375 55.78 3.215 ;
-            RECT 4.7 0.695 4.9 2.665 ;
-            RECT 9.02 0.27 9.22 0.99 ;
-            RECT 10.46 0.27 10.66 0.99 ;
-            RECT 0.38 0.275 0.58 2.245 ;
-            RECT 0.38 5.735 0.58 7.285 ;
-            RECT 2.3 5.735 2.5 7.285 ;
-            RECT 30.62 0.695 30.82 2.665 ;
-            RECT 51.26 0.27 51.46 0.99 ;
-            RECT 52.7 0.27 52.9 0.99 ;
-            RECT 25.82 1.535 26.02 2.665 ;
-            RECT 45.5 0.275 45.7 1.825 ;
-            RECT 46.94 0.275 47.14 1.825 ;
-            RECT 21.02 2.37 21.22 3.09 ;
-            RECT 39.74 0.275 39.94 3.085 ;
-            RECT 41.18 0.275 41.38 3.085 ;
-            RECT 16.22 2.375 16.42 4.765 ;
-            RECT 33.98 0.275 34.18 4.765 ;
-            RECT 35.42 0.275 35.62 4.765 ;
-            RECT 11.42 0.695 11.62 2.665 ;
-            RECT 22.94 0.27 23.14 0.99 ;
-            RECT 27.74 0.27 27.94 0.99 ;
-            RECT 8.54 1.535 8.74 2.665 ;
-            RECT 13.34 0.275 13.54 1.825 ;
-            RECT 18.14 0.275 18.34 1.825 ;
-            RECT 3.26 4.055 3.46 5.605 ;
-            RECT 33.5 2.795 33.7 4.345 ;
-            RECT 39.26 2.795 39.46 4.345 ;
-            RECT 45.02 2.795 45.22 4.345 ;
-            RECT 50.78 2.795 50.98 4.345 ;
-            RECT 1.34 1.115 1.54 5.605 ;
-            RECT 36.38 1.115 36.58 3.085 ;
-            RECT 42.14 1.115 42.34 3.085 ;
-            RECT 47.9 1.115 48.1 3.085 ;
-            RECT 53.66 1.115 53.86 3.085 ;
-            RECT 57.02 2.795 57.22 3.215 ;
+            RECT 21.98 4.345 22.18 5.185 ;
+            RECT 30.14 4.895 30.34 6.125 ;
+            RECT 21.5 4.345 21.7 6.125 ;
+            RECT 23.42 1.955 23.62 3.215 ;
+            RECT 27.74 1.435 27.94 2.245 ;
+            RECT 19.1 1.27 19.3 1.99 ;
+            RECT 22.94 1.535 23.14 3.215 ;
+            RECT 21.02 4.475 21.22 6.125 ;
+            RECT 24.86 4.345 25.06 4.765 ;
+            RECT 12.38 3.635 12.58 6.125 ;
+            RECT 14.3 1.435 14.5 2.665 ;
+            RECT 26.3 2.375 26.5 3.215 ;
+            RECT 9.5 1.435 9.7 3.505 ;
+            RECT 9.02 1.435 9.22 6.025 ;
+            RECT 11.9 5.57 12.1 6.29 ;
+            RECT 27.74 4.345 27.94 6.025 ;
+            RECT 2.78 1.435 2.98 5.605 ;
+            RECT 5.66 5.315 5.86 6.125 ;
+            RECT 27.26 4.345 27.46 5.605 ;
+            RECT 5.18 5.73 5.38 6.45 ;
+            RECT 29.18 4.345 29.38 6.445 ;
+            RECT 0.86 5.735 1.06 6.865 ;
+            RECT 28.7 4.345 28.9 6.865 ;
+            RECT 1.34 4.895 1.54 7.285 ;
+            RECT 1.82 1.435 2.02 5.185 ;
+            RECT 0.86 0.275 1.06 1.825 ;
+            RECT 1.34 2.26 1.54 3.085 ;
+            RECT 4.22 2.26 4.42 3.085 ;
+            RECT 10.94 1.955 11.14 6.125 ;
+            RECT 21.98 1.115 22.18 2.245 ;
+            RECT 25.34 1.115 25.54 7.285 ;
+            RECT 8.06 4.475 8.26 6.125 ;
+            RECT 19.58 0.275 19.78 4.765 ;
+            RECT 7.58 1.435 7.78 5.185 ;
+            RECT 12.86 4.895 13.06 7.285 ;
+            RECT 4.7 1.11 4.9 1.83 ;
+            RECT 9.98 0.275 10.18 1.405 ;
+            RECT 14.78 0.275 14.98 1.405 ;
+            RECT 4.22 5.57 4.42 6.29 ;
+            RECT 6.14 5.735 6.34 7.285 ;
+            RECT 2.3 5.57 2.5 6.29 ;
+            RECT 3.26 0.275 3.46 6.025 ;
+            RECT 2.3 2.26 2.5 4.345 ;
+            RECT 12.86 1.435 13.06 4.345 ;
+            RECT 15.74 4.055 15.94 6.125 ;
+            RECT 22.46 1.435 22.66 4.345 ;
+            RECT 23.9 4.055 24.1 6.125 ;
+            RECT 0.38 0.695 0.58 7.285 ;
+            RECT 5.18 0.695 5.38 2.665 ;
+            RECT 17.18 5.735 17.38 7.285 ;
+            RECT 17.66 0.695 17.86 1.825 ;
+            RECT 26.3 0.695 26.5 1.825 ;
+            RECT 26.3 5.735 26.5 7.285 ;
+            RECT 30.14 1.535 30.34 3.215 ;
         LAYER Metal3 ;
-            RECT 51.695 1.58 52.465 1.78 ;
-            RECT 48.815 4.52 52.465 4.72 ;
-            RECT 48.335 1.58 49.105 1.78 ;
-            RECT 45.935 4.94 50.545 5.14 ;
-            RECT 43.055 2.84 50.065 3.04 ;
-            RECT 40.175 5.36 51.985 5.56 ;
-            RECT 37.295 5.78 51.505 5.98 ;
-            RECT 34.415 6.2 53.425 6.4 ;
-            RECT 31.535 6.62 52.945 6.82 ;
-            RECT 17.135 3.26 54.865 3.46 ;
-            RECT 12.335 3.68 54.385 3.88 ;
-            RECT 9.455 2 56.305 2.2 ;
-            RECT 6.575 2.42 55.825 2.62 ;
-            RECT 4.655 0.74 10.705 0.94 ;
-            RECT 30.575 0.74 52.945 0.94 ;
-            RECT 25.775 1.58 47.185 1.78 ;
-            RECT 20.975 2.84 41.425 3.04 ;
-            RECT 16.175 4.52 35.665 4.72 ;
-            RECT 11.375 0.74 27.985 0.94 ;
-            RECT 8.495 1.58 18.385 1.78 ;
-            RECT 3.215 4.1 57.745 4.3 ;
-            RECT 1.295 1.16 53.905 1.36 ;
-            RECT 53.615 2.84 57.265 3.04 ;
+            RECT 21.935 4.94 30.385 5.14 ;
+            RECT 23.375 2 27.985 2.2 ;
+            RECT 19.055 1.58 23.185 1.78 ;
+            RECT 20.975 4.52 25.105 4.72 ;
+            RECT 12.335 3.68 24.625 3.88 ;
+            RECT 14.255 2.42 26.545 2.62 ;
+            RECT 9.455 3.26 26.065 3.46 ;
+            RECT 8.975 5.78 27.985 5.98 ;
+            RECT 2.735 5.36 27.505 5.56 ;
+            RECT 5.135 6.2 29.425 6.4 ;
+            RECT 0.815 6.62 28.945 6.82 ;
+            RECT 1.295 4.94 2.065 5.14 ;
+            RECT 21.935 1.16 25.585 1.36 ;
+            RECT 10.895 2 22.225 2.2 ;
+            RECT 8.015 4.52 19.825 4.72 ;
+            RECT 7.535 4.94 13.105 5.14 ;
+            RECT 4.655 1.16 15.025 1.36 ;
+            RECT 4.175 5.78 6.385 5.98 ;
+            RECT 2.255 5.78 3.505 5.98 ;
+            RECT 2.255 4.1 30.865 4.3 ;
+            RECT 0.335 0.74 26.545 0.94 ;
+            RECT 26.255 1.58 30.385 1.78 ;
+            RECT 0.335 7.04 26.545 7.24 ;
     END
 END mcml_mux4_x1
 END LIBRARY

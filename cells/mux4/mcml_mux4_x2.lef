@@ -8,7 +8,7 @@ MACRO mcml_mux4_x2
     CLASS CORE  ;
     FOREIGN mcml_mux4_x2 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 97.92 BY 7.56 ;
+    SIZE 59.04 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN D0_P
@@ -16,7 +16,7 @@ MACRO mcml_mux4_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 87.74 3.215 87.94 4.345 ;
+                RECT 48.38 3.215 48.58 4.345 ;
         END
     END D0_P
     PIN D0_N
@@ -24,7 +24,7 @@ MACRO mcml_mux4_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 88.22 3.215 88.42 4.345 ;
+                RECT 48.86 3.215 49.06 4.345 ;
         END
     END D0_N
     PIN D1_P
@@ -32,7 +32,7 @@ MACRO mcml_mux4_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 89.18 3.215 89.38 4.345 ;
+                RECT 49.82 3.215 50.02 4.345 ;
         END
     END D1_P
     PIN D1_N
@@ -40,7 +40,7 @@ MACRO mcml_mux4_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 89.66 3.215 89.86 4.345 ;
+                RECT 50.3 3.215 50.5 4.345 ;
         END
     END D1_N
     PIN D2_P
@@ -48,7 +48,7 @@ MACRO mcml_mux4_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 90.62 3.215 90.82 4.345 ;
+                RECT 51.26 3.215 51.46 4.345 ;
         END
     END D2_P
     PIN D2_N
@@ -56,7 +56,7 @@ MACRO mcml_mux4_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 91.1 3.215 91.3 4.345 ;
+                RECT 51.74 3.215 51.94 4.345 ;
         END
     END D2_N
     PIN D3_P
@@ -64,7 +64,7 @@ MACRO mcml_mux4_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 92.06 3.215 92.26 4.345 ;
+                RECT 52.7 3.215 52.9 4.345 ;
         END
     END D3_P
     PIN D3_N
@@ -72,7 +72,7 @@ MACRO mcml_mux4_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 92.54 3.215 92.74 4.345 ;
+                RECT 53.18 3.215 53.38 4.345 ;
         END
     END D3_N
     PIN S0_P
@@ -80,7 +80,7 @@ MACRO mcml_mux4_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 93.5 3.215 93.7 4.345 ;
+                RECT 54.14 3.215 54.34 4.345 ;
         END
     END S0_P
     PIN S0_N
@@ -88,7 +88,7 @@ MACRO mcml_mux4_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 93.98 3.215 94.18 4.345 ;
+                RECT 54.62 3.215 54.82 4.345 ;
         END
     END S0_N
     PIN S1_P
@@ -96,7 +96,7 @@ MACRO mcml_mux4_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 94.94 3.215 95.14 4.345 ;
+                RECT 55.58 3.215 55.78 4.345 ;
         END
     END S1_P
     PIN S1_N
@@ -104,7 +104,7 @@ MACRO mcml_mux4_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 95.42 3.215 95.62 4.345 ;
+                RECT 56.06 3.215 56.26 4.345 ;
         END
     END S1_N
     PIN Z_P
@@ -112,7 +112,7 @@ MACRO mcml_mux4_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 96.38 3.215 96.58 4.345 ;
+                RECT 57.02 3.215 57.22 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -120,7 +120,7 @@ MACRO mcml_mux4_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 96.86 3.215 97.06 4.345 ;
+                RECT 57.5 3.215 57.7 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -129,18 +129,17 @@ MACRO mcml_mux4_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 97.92 0.105 ;
-                RECT -0.105 -0.105 98.025 0.105 ;
-                RECT -0.105 3.225 98.025 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 97.815 -0.105 98.025 3.435 ;
-                RECT -0.105 3.225 98.025 3.465 ;
-                RECT 0.945 0 1.105 1.655 ;
-                RECT 3.705 0 3.865 1.655 ;
-                RECT 6.465 0 6.625 1.655 ;
-                RECT 9.225 0 9.385 1.655 ;
-                RECT 11.985 0 12.145 1.655 ;
-                RECT 0.945 0.315 12.145 0.525 ;
+                RECT 0 -0.22 59.04 0.22 ;
+                RECT 0 7.34 59.04 7.78 ;
+                RECT 0.09 1.865 58.95 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 58.74 0 58.95 2.075 ;
+                RECT 0.09 5.485 58.95 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 58.74 5.59 58.95 7.665 ;
+                RECT 0.545 0 0.705 1.18 ;
+                RECT 2.305 0 2.465 1.18 ;
+                RECT 4.065 0 4.225 1.18 ;
         END
     END VSS
     PIN VDD
@@ -149,18 +148,13 @@ MACRO mcml_mux4_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 97.92 7.665 ;
-                RECT -0.105 4.005 98.025 4.215 ;
-                RECT -0.105 7.455 98.025 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 97.815 4.005 98.025 7.665 ;
-                RECT -0.105 4.005 98.025 4.305 ;
-                RECT 0.945 6.495 1.105 7.56 ;
-                RECT 2.065 6.495 2.225 7.56 ;
-                RECT 0.945 7.035 2.225 7.245 ;
-                RECT 2.865 6.495 3.025 7.56 ;
-                RECT 3.985 6.495 4.145 7.56 ;
-                RECT 2.865 7.035 4.145 7.245 ;
+                RECT 0 3.56 59.04 4 ;
+                RECT 0.775 2.97 0.935 3.78 ;
+                RECT 3.035 2.97 3.195 3.78 ;
+                RECT 5.295 2.97 5.455 3.78 ;
+                RECT 6.055 2.97 6.215 3.78 ;
+                RECT 8.315 2.97 8.475 3.78 ;
+                RECT 10.575 2.97 10.735 3.78 ;
         END
     END VDD
     PIN VN
@@ -169,7 +163,7 @@ MACRO mcml_mux4_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 97.92 0.52 ;
+                RECT 0 0.32 59.04 0.52 ;
         END
     END VN
     PIN VP
@@ -178,306 +172,342 @@ MACRO mcml_mux4_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 97.92 7.24 ;
+                RECT 0 2.84 59.04 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.335 1.995 0.765 2.205 ;
-            RECT 2.325 0.715 2.485 2.625 ;
-            RECT 5.085 0.715 5.245 2.625 ;
-            RECT 7.845 0.715 8.005 2.625 ;
-            RECT 10.605 0.715 10.765 2.625 ;
-            RECT 2.325 2.415 10.765 2.625 ;
-            RECT 12.335 1.995 12.765 2.205 ;
-            RECT 12.945 0.315 13.105 1.705 ;
-            RECT 13.455 0.765 13.615 2.625 ;
-            RECT 13.965 0.315 14.125 1.705 ;
-            RECT 14.475 0.765 14.635 2.625 ;
-            RECT 14.985 0.315 15.145 1.705 ;
-            RECT 15.495 0.765 15.655 2.625 ;
-            RECT 16.005 0.315 16.165 1.705 ;
-            RECT 16.515 0.765 16.675 2.625 ;
-            RECT 17.025 0.315 17.185 1.705 ;
-            RECT 12.945 0.315 17.185 0.525 ;
-            RECT 13.455 2.415 16.675 2.625 ;
-            RECT 17.135 1.995 17.565 2.205 ;
-            RECT 17.745 0.315 17.905 1.705 ;
-            RECT 18.255 0.765 18.415 2.625 ;
-            RECT 18.765 0.315 18.925 1.705 ;
-            RECT 19.275 0.765 19.435 2.625 ;
-            RECT 19.785 0.315 19.945 1.705 ;
-            RECT 20.295 0.765 20.455 2.625 ;
-            RECT 20.805 0.315 20.965 1.705 ;
-            RECT 21.315 0.765 21.475 2.625 ;
-            RECT 21.825 0.315 21.985 1.705 ;
-            RECT 17.745 0.315 21.985 0.525 ;
-            RECT 18.255 2.415 21.475 2.625 ;
-            RECT 21.935 1.995 22.365 2.205 ;
-            RECT 22.545 0.315 22.705 1.46 ;
-            RECT 23.055 0.86 23.215 2.625 ;
-            RECT 23.565 0.315 23.725 1.46 ;
-            RECT 24.075 0.86 24.235 2.625 ;
-            RECT 24.585 0.315 24.745 1.46 ;
-            RECT 25.095 0.86 25.255 2.625 ;
-            RECT 25.605 0.315 25.765 1.46 ;
-            RECT 26.115 0.86 26.275 2.625 ;
-            RECT 26.625 0.315 26.785 1.46 ;
-            RECT 27.135 0.86 27.295 2.625 ;
-            RECT 27.645 0.315 27.805 1.46 ;
-            RECT 28.155 0.86 28.315 2.625 ;
-            RECT 28.665 0.315 28.825 1.46 ;
-            RECT 29.175 0.86 29.335 2.625 ;
-            RECT 29.685 0.315 29.845 1.46 ;
-            RECT 30.195 0.86 30.355 2.625 ;
-            RECT 30.705 0.315 30.865 1.46 ;
-            RECT 22.545 0.315 30.865 0.525 ;
-            RECT 23.055 2.415 30.355 2.625 ;
-            RECT 31.055 1.995 31.485 2.205 ;
-            RECT 31.665 0.315 31.825 1.46 ;
-            RECT 32.175 0.86 32.335 2.625 ;
-            RECT 32.685 0.315 32.845 1.46 ;
-            RECT 33.195 0.86 33.355 2.625 ;
-            RECT 33.705 0.315 33.865 1.46 ;
-            RECT 34.215 0.86 34.375 2.625 ;
-            RECT 34.725 0.315 34.885 1.46 ;
-            RECT 35.235 0.86 35.395 2.625 ;
-            RECT 35.745 0.315 35.905 1.46 ;
-            RECT 36.255 0.86 36.415 2.625 ;
-            RECT 36.765 0.315 36.925 1.46 ;
-            RECT 37.275 0.86 37.435 2.625 ;
-            RECT 37.785 0.315 37.945 1.46 ;
-            RECT 38.295 0.86 38.455 2.625 ;
-            RECT 38.805 0.315 38.965 1.46 ;
-            RECT 39.315 0.86 39.475 2.625 ;
-            RECT 39.825 0.315 39.985 1.46 ;
-            RECT 31.665 0.315 39.985 0.525 ;
-            RECT 32.175 2.415 39.475 2.625 ;
-            RECT 40.175 1.995 40.605 2.205 ;
-            RECT 40.785 0.315 40.945 1.46 ;
-            RECT 41.295 0.86 41.455 2.625 ;
-            RECT 41.805 0.315 41.965 1.46 ;
-            RECT 42.315 0.86 42.475 2.625 ;
-            RECT 42.825 0.315 42.985 1.46 ;
-            RECT 43.335 0.86 43.495 2.625 ;
-            RECT 43.845 0.315 44.005 1.46 ;
-            RECT 44.355 0.86 44.515 2.625 ;
-            RECT 44.865 0.315 45.025 1.46 ;
-            RECT 45.375 0.86 45.535 2.625 ;
-            RECT 45.885 0.315 46.045 1.46 ;
-            RECT 46.395 0.86 46.555 2.625 ;
-            RECT 46.905 0.315 47.065 1.46 ;
-            RECT 47.415 0.86 47.575 2.625 ;
-            RECT 47.925 0.315 48.085 1.46 ;
-            RECT 48.435 0.86 48.595 2.625 ;
-            RECT 48.945 0.315 49.105 1.46 ;
-            RECT 40.785 0.315 49.105 0.525 ;
-            RECT 41.295 2.415 48.595 2.625 ;
-            RECT 49.295 1.995 49.725 2.205 ;
-            RECT 49.905 0.315 50.065 1.46 ;
-            RECT 50.415 0.86 50.575 2.625 ;
-            RECT 50.925 0.315 51.085 1.46 ;
-            RECT 51.435 0.86 51.595 2.625 ;
-            RECT 51.945 0.315 52.105 1.46 ;
-            RECT 52.455 0.86 52.615 2.625 ;
-            RECT 52.965 0.315 53.125 1.46 ;
-            RECT 53.475 0.86 53.635 2.625 ;
-            RECT 53.985 0.315 54.145 1.46 ;
-            RECT 54.495 0.86 54.655 2.625 ;
-            RECT 55.005 0.315 55.165 1.46 ;
-            RECT 55.515 0.86 55.675 2.625 ;
-            RECT 56.025 0.315 56.185 1.46 ;
-            RECT 56.535 0.86 56.695 2.625 ;
-            RECT 57.045 0.315 57.205 1.46 ;
-            RECT 57.555 0.86 57.715 2.625 ;
-            RECT 58.065 0.315 58.225 1.46 ;
-            RECT 49.905 0.315 58.225 0.525 ;
-            RECT 50.415 2.415 57.715 2.625 ;
-            RECT 58.415 2.415 58.845 2.625 ;
-            RECT 59.025 0.315 59.185 1.755 ;
-            RECT 59.535 0.815 59.695 3.045 ;
-            RECT 60.045 0.315 60.205 1.755 ;
-            RECT 60.555 0.815 60.715 3.045 ;
-            RECT 61.065 0.315 61.225 1.755 ;
-            RECT 61.575 0.815 61.735 3.045 ;
-            RECT 62.085 0.315 62.245 1.755 ;
-            RECT 62.595 0.815 62.755 3.045 ;
-            RECT 63.105 0.315 63.265 1.755 ;
-            RECT 59.025 0.315 63.265 0.525 ;
-            RECT 59.535 2.835 62.755 3.045 ;
-            RECT 63.215 2.415 63.645 2.625 ;
-            RECT 63.825 0.315 63.985 1.755 ;
-            RECT 64.335 0.815 64.495 3.045 ;
-            RECT 64.845 0.315 65.005 1.755 ;
-            RECT 65.355 0.815 65.515 3.045 ;
-            RECT 65.865 0.315 66.025 1.755 ;
-            RECT 66.375 0.815 66.535 3.045 ;
-            RECT 66.885 0.315 67.045 1.755 ;
-            RECT 67.395 0.815 67.555 3.045 ;
-            RECT 67.905 0.315 68.065 1.755 ;
-            RECT 63.825 0.315 68.065 0.525 ;
-            RECT 64.335 2.835 67.555 3.045 ;
-            RECT 68.015 2.415 68.445 2.625 ;
-            RECT 68.625 0.315 68.785 1.755 ;
-            RECT 69.135 0.815 69.295 3.045 ;
-            RECT 69.645 0.315 69.805 1.755 ;
-            RECT 70.155 0.815 70.315 3.045 ;
-            RECT 70.665 0.315 70.825 1.755 ;
-            RECT 71.175 0.815 71.335 3.045 ;
-            RECT 71.685 0.315 71.845 1.755 ;
-            RECT 72.195 0.815 72.355 3.045 ;
-            RECT 72.705 0.315 72.865 1.755 ;
-            RECT 68.625 0.315 72.865 0.525 ;
-            RECT 69.135 2.835 72.355 3.045 ;
-            RECT 72.815 2.415 73.245 2.625 ;
-            RECT 73.425 0.315 73.585 1.755 ;
-            RECT 73.935 0.815 74.095 3.045 ;
-            RECT 74.445 0.315 74.605 1.755 ;
-            RECT 74.955 0.815 75.115 3.045 ;
-            RECT 75.465 0.315 75.625 1.755 ;
-            RECT 75.975 0.815 76.135 3.045 ;
-            RECT 76.485 0.315 76.645 1.755 ;
-            RECT 76.995 0.815 77.155 3.045 ;
-            RECT 77.505 0.315 77.665 1.755 ;
-            RECT 73.425 0.315 77.665 0.525 ;
-            RECT 73.935 2.835 77.155 3.045 ;
-            RECT 77.615 2.415 78.045 2.625 ;
-            RECT 78.225 0.315 78.385 1.755 ;
-            RECT 78.735 0.815 78.895 3.045 ;
-            RECT 79.245 0.315 79.405 1.755 ;
-            RECT 79.755 0.815 79.915 3.045 ;
-            RECT 80.265 0.315 80.425 1.755 ;
-            RECT 80.775 0.815 80.935 3.045 ;
-            RECT 81.285 0.315 81.445 1.755 ;
-            RECT 81.795 0.815 81.955 3.045 ;
-            RECT 82.305 0.315 82.465 1.755 ;
-            RECT 78.225 0.315 82.465 0.525 ;
-            RECT 78.735 2.835 81.955 3.045 ;
-            RECT 82.415 2.415 82.845 2.625 ;
-            RECT 83.025 0.315 83.185 1.755 ;
-            RECT 83.535 0.815 83.695 3.045 ;
-            RECT 84.045 0.315 84.205 1.755 ;
-            RECT 84.555 0.815 84.715 3.045 ;
-            RECT 85.065 0.315 85.225 1.755 ;
-            RECT 85.575 0.815 85.735 3.045 ;
-            RECT 86.085 0.315 86.245 1.755 ;
-            RECT 86.595 0.815 86.755 3.045 ;
-            RECT 87.105 0.315 87.265 1.755 ;
-            RECT 83.025 0.315 87.265 0.525 ;
-            RECT 83.535 2.835 86.755 3.045 ;
-            RECT 87.215 2.415 87.645 2.625 ;
-            RECT 87.825 0.315 87.985 1.755 ;
-            RECT 88.335 0.815 88.495 3.045 ;
-            RECT 88.845 0.315 89.005 1.755 ;
-            RECT 89.355 0.815 89.515 3.045 ;
-            RECT 89.865 0.315 90.025 1.755 ;
-            RECT 90.375 0.815 90.535 3.045 ;
-            RECT 90.885 0.315 91.045 1.755 ;
-            RECT 91.395 0.815 91.555 3.045 ;
-            RECT 91.905 0.315 92.065 1.755 ;
-            RECT 87.825 0.315 92.065 0.525 ;
-            RECT 88.335 2.835 91.555 3.045 ;
-            RECT 92.015 2.415 92.445 2.625 ;
-            RECT 92.625 0.315 92.785 1.755 ;
-            RECT 93.135 0.815 93.295 3.045 ;
-            RECT 93.645 0.315 93.805 1.755 ;
-            RECT 94.155 0.815 94.315 3.045 ;
-            RECT 94.665 0.315 94.825 1.755 ;
-            RECT 95.175 0.815 95.335 3.045 ;
-            RECT 95.685 0.315 95.845 1.755 ;
-            RECT 96.195 0.815 96.355 3.045 ;
-            RECT 96.705 0.315 96.865 1.755 ;
-            RECT 92.625 0.315 96.865 0.525 ;
-            RECT 93.135 2.835 96.355 3.045 ;
-            RECT 0.335 5.775 0.765 5.985 ;
-            RECT 1.505 5.355 1.665 6.755 ;
-            RECT 1.265 5.355 1.695 5.565 ;
-            RECT 2.255 5.775 2.685 5.985 ;
-            RECT 3.425 5.355 3.585 6.755 ;
-            RECT 3.185 5.355 3.615 5.565 ;
+            RECT 0.815 1.475 1.245 1.685 ;
+            RECT 1.425 0.58 1.585 1.685 ;
+            RECT 3.185 0.58 3.345 1.685 ;
+            RECT 1.425 1.475 3.345 1.685 ;
+            RECT 0.815 5.875 1.245 6.085 ;
+            RECT 9.315 5.875 9.745 6.085 ;
+            RECT 0.915 6.37 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.63 ;
+            RECT 1.935 6.37 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.63 ;
+            RECT 2.955 6.37 3.115 7.12 ;
+            RECT 3.465 5.875 3.625 6.63 ;
+            RECT 3.975 6.37 4.135 7.12 ;
+            RECT 4.485 5.875 4.645 6.63 ;
+            RECT 4.995 6.37 5.155 7.12 ;
+            RECT 5.505 5.875 5.665 6.63 ;
+            RECT 6.015 6.37 6.175 7.12 ;
+            RECT 6.525 5.875 6.685 6.63 ;
+            RECT 7.035 6.37 7.195 7.12 ;
+            RECT 7.545 5.875 7.705 6.63 ;
+            RECT 8.055 6.37 8.215 7.12 ;
+            RECT 8.565 5.875 8.725 6.63 ;
+            RECT 9.075 6.37 9.235 7.12 ;
+            RECT 1.425 5.875 4.645 6.085 ;
+            RECT 5.505 5.875 8.725 6.085 ;
+            RECT 0.915 6.91 9.235 7.12 ;
+            RECT 4.655 1.475 5.085 1.685 ;
+            RECT 16.995 1.475 17.425 1.685 ;
+            RECT 4.755 0.44 4.915 1.19 ;
+            RECT 5.265 0.93 5.425 1.685 ;
+            RECT 5.775 0.44 5.935 1.19 ;
+            RECT 6.285 0.93 6.445 1.685 ;
+            RECT 6.795 0.44 6.955 1.19 ;
+            RECT 7.305 0.93 7.465 1.685 ;
+            RECT 7.815 0.44 7.975 1.19 ;
+            RECT 8.325 0.93 8.485 1.685 ;
+            RECT 8.835 0.44 8.995 1.19 ;
+            RECT 9.345 0.93 9.505 1.685 ;
+            RECT 9.855 0.44 10.015 1.19 ;
+            RECT 10.365 0.93 10.525 1.685 ;
+            RECT 10.875 0.44 11.035 1.19 ;
+            RECT 11.385 0.93 11.545 1.685 ;
+            RECT 11.895 0.44 12.055 1.19 ;
+            RECT 12.405 0.93 12.565 1.685 ;
+            RECT 12.915 0.44 13.075 1.19 ;
+            RECT 13.425 0.93 13.585 1.685 ;
+            RECT 13.935 0.44 14.095 1.19 ;
+            RECT 14.445 0.93 14.605 1.685 ;
+            RECT 14.955 0.44 15.115 1.19 ;
+            RECT 15.465 0.93 15.625 1.685 ;
+            RECT 15.975 0.44 16.135 1.19 ;
+            RECT 16.485 0.93 16.645 1.685 ;
+            RECT 16.995 0.44 17.155 1.19 ;
+            RECT 5.265 1.475 10.525 1.685 ;
+            RECT 11.385 1.475 16.645 1.685 ;
+            RECT 4.755 0.44 17.155 0.65 ;
+            RECT 9.935 5.875 10.365 6.085 ;
+            RECT 22.275 5.875 22.705 6.085 ;
+            RECT 10.035 6.37 10.195 7.12 ;
+            RECT 10.545 5.875 10.705 6.63 ;
+            RECT 11.055 6.37 11.215 7.12 ;
+            RECT 11.565 5.875 11.725 6.63 ;
+            RECT 12.075 6.37 12.235 7.12 ;
+            RECT 12.585 5.875 12.745 6.63 ;
+            RECT 13.095 6.37 13.255 7.12 ;
+            RECT 13.605 5.875 13.765 6.63 ;
+            RECT 14.115 6.37 14.275 7.12 ;
+            RECT 14.625 5.875 14.785 6.63 ;
+            RECT 15.135 6.37 15.295 7.12 ;
+            RECT 15.645 5.875 15.805 6.63 ;
+            RECT 16.155 6.37 16.315 7.12 ;
+            RECT 16.665 5.875 16.825 6.63 ;
+            RECT 17.175 6.37 17.335 7.12 ;
+            RECT 17.685 5.875 17.845 6.63 ;
+            RECT 18.195 6.37 18.355 7.12 ;
+            RECT 18.705 5.875 18.865 6.63 ;
+            RECT 19.215 6.37 19.375 7.12 ;
+            RECT 19.725 5.875 19.885 6.63 ;
+            RECT 20.235 6.37 20.395 7.12 ;
+            RECT 20.745 5.875 20.905 6.63 ;
+            RECT 21.255 6.37 21.415 7.12 ;
+            RECT 21.765 5.875 21.925 6.63 ;
+            RECT 22.275 6.37 22.435 7.12 ;
+            RECT 10.545 5.875 15.805 6.085 ;
+            RECT 16.665 5.875 21.925 6.085 ;
+            RECT 10.035 6.91 22.435 7.12 ;
+            RECT 17.615 1.475 18.045 1.685 ;
+            RECT 17.715 0.44 17.875 1.19 ;
+            RECT 18.225 0.93 18.385 1.685 ;
+            RECT 18.735 0.44 18.895 1.19 ;
+            RECT 19.245 0.93 19.405 1.685 ;
+            RECT 19.755 0.44 19.915 1.19 ;
+            RECT 20.265 0.93 20.425 1.685 ;
+            RECT 20.775 0.44 20.935 1.19 ;
+            RECT 21.285 0.93 21.445 1.685 ;
+            RECT 21.795 0.44 21.955 1.19 ;
+            RECT 22.305 0.93 22.465 1.685 ;
+            RECT 22.815 0.44 22.975 1.19 ;
+            RECT 23.325 0.93 23.485 1.685 ;
+            RECT 23.835 0.44 23.995 1.19 ;
+            RECT 24.345 0.93 24.505 1.685 ;
+            RECT 24.855 0.44 25.015 1.19 ;
+            RECT 25.365 0.93 25.525 1.685 ;
+            RECT 25.875 0.44 26.035 1.19 ;
+            RECT 18.225 1.475 25.525 1.685 ;
+            RECT 17.715 0.44 26.035 0.65 ;
+            RECT 1.295 2.3 1.725 2.51 ;
+            RECT 1.905 2.3 2.065 3.23 ;
+            RECT 4.165 2.3 4.325 3.23 ;
+            RECT 1.905 2.3 4.325 2.51 ;
+            RECT 26.735 1.475 27.165 1.685 ;
+            RECT 26.835 0.44 26.995 1.19 ;
+            RECT 27.345 0.93 27.505 1.685 ;
+            RECT 27.855 0.44 28.015 1.19 ;
+            RECT 28.365 0.93 28.525 1.685 ;
+            RECT 28.875 0.44 29.035 1.19 ;
+            RECT 29.385 0.93 29.545 1.685 ;
+            RECT 29.895 0.44 30.055 1.19 ;
+            RECT 30.405 0.93 30.565 1.685 ;
+            RECT 30.915 0.44 31.075 1.19 ;
+            RECT 31.425 0.93 31.585 1.685 ;
+            RECT 31.935 0.44 32.095 1.19 ;
+            RECT 32.445 0.93 32.605 1.685 ;
+            RECT 32.955 0.44 33.115 1.19 ;
+            RECT 33.465 0.93 33.625 1.685 ;
+            RECT 33.975 0.44 34.135 1.19 ;
+            RECT 34.485 0.93 34.645 1.685 ;
+            RECT 34.995 0.44 35.155 1.19 ;
+            RECT 27.345 1.475 34.645 1.685 ;
+            RECT 26.835 0.44 35.155 0.65 ;
+            RECT 6.575 2.3 7.005 2.51 ;
+            RECT 7.185 2.3 7.345 3.23 ;
+            RECT 9.445 2.3 9.605 3.23 ;
+            RECT 7.185 2.3 9.605 2.51 ;
+            RECT 22.895 5.875 23.325 6.085 ;
+            RECT 39.555 5.875 39.985 6.085 ;
+            RECT 22.995 6.37 23.155 7.12 ;
+            RECT 23.505 5.875 23.665 6.63 ;
+            RECT 24.015 6.37 24.175 7.12 ;
+            RECT 24.525 5.875 24.685 6.63 ;
+            RECT 25.035 6.37 25.195 7.12 ;
+            RECT 25.545 5.875 25.705 6.63 ;
+            RECT 26.055 6.37 26.215 7.12 ;
+            RECT 26.565 5.875 26.725 6.63 ;
+            RECT 27.075 6.37 27.235 7.12 ;
+            RECT 27.585 5.875 27.745 6.63 ;
+            RECT 28.095 6.37 28.255 7.12 ;
+            RECT 28.605 5.875 28.765 6.63 ;
+            RECT 29.115 6.37 29.275 7.12 ;
+            RECT 29.625 5.875 29.785 6.63 ;
+            RECT 30.135 6.37 30.295 7.12 ;
+            RECT 30.645 5.875 30.805 6.63 ;
+            RECT 31.155 6.37 31.315 7.12 ;
+            RECT 31.665 5.875 31.825 6.63 ;
+            RECT 32.175 6.37 32.335 7.12 ;
+            RECT 32.685 5.875 32.845 6.63 ;
+            RECT 33.195 6.37 33.355 7.12 ;
+            RECT 33.705 5.875 33.865 6.63 ;
+            RECT 34.215 6.37 34.375 7.12 ;
+            RECT 34.725 5.875 34.885 6.63 ;
+            RECT 35.235 6.37 35.395 7.12 ;
+            RECT 35.745 5.875 35.905 6.63 ;
+            RECT 36.255 6.37 36.415 7.12 ;
+            RECT 36.765 5.875 36.925 6.63 ;
+            RECT 37.275 6.37 37.435 7.12 ;
+            RECT 37.785 5.875 37.945 6.63 ;
+            RECT 38.295 6.37 38.455 7.12 ;
+            RECT 38.805 5.875 38.965 6.63 ;
+            RECT 39.315 6.37 39.475 7.12 ;
+            RECT 23.505 5.875 30.805 6.085 ;
+            RECT 31.665 5.875 38.965 6.085 ;
+            RECT 22.995 6.91 39.475 7.12 ;
+            RECT 35.855 1.475 36.285 1.685 ;
+            RECT 52.515 1.475 52.945 1.685 ;
+            RECT 35.955 0.44 36.115 1.19 ;
+            RECT 36.465 0.93 36.625 1.685 ;
+            RECT 36.975 0.44 37.135 1.19 ;
+            RECT 37.485 0.93 37.645 1.685 ;
+            RECT 37.995 0.44 38.155 1.19 ;
+            RECT 38.505 0.93 38.665 1.685 ;
+            RECT 39.015 0.44 39.175 1.19 ;
+            RECT 39.525 0.93 39.685 1.685 ;
+            RECT 40.035 0.44 40.195 1.19 ;
+            RECT 40.545 0.93 40.705 1.685 ;
+            RECT 41.055 0.44 41.215 1.19 ;
+            RECT 41.565 0.93 41.725 1.685 ;
+            RECT 42.075 0.44 42.235 1.19 ;
+            RECT 42.585 0.93 42.745 1.685 ;
+            RECT 43.095 0.44 43.255 1.19 ;
+            RECT 43.605 0.93 43.765 1.685 ;
+            RECT 44.115 0.44 44.275 1.19 ;
+            RECT 44.625 0.93 44.785 1.685 ;
+            RECT 45.135 0.44 45.295 1.19 ;
+            RECT 45.645 0.93 45.805 1.685 ;
+            RECT 46.155 0.44 46.315 1.19 ;
+            RECT 46.665 0.93 46.825 1.685 ;
+            RECT 47.175 0.44 47.335 1.19 ;
+            RECT 47.685 0.93 47.845 1.685 ;
+            RECT 48.195 0.44 48.355 1.19 ;
+            RECT 48.705 0.93 48.865 1.685 ;
+            RECT 49.215 0.44 49.375 1.19 ;
+            RECT 49.725 0.93 49.885 1.685 ;
+            RECT 50.235 0.44 50.395 1.19 ;
+            RECT 50.745 0.93 50.905 1.685 ;
+            RECT 51.255 0.44 51.415 1.19 ;
+            RECT 51.765 0.93 51.925 1.685 ;
+            RECT 52.275 0.44 52.435 1.19 ;
+            RECT 36.465 1.475 43.765 1.685 ;
+            RECT 44.625 1.475 51.925 1.685 ;
+            RECT 35.955 0.44 52.435 0.65 ;
+            RECT 40.175 5.875 40.605 6.085 ;
+            RECT 56.835 5.875 57.265 6.085 ;
+            RECT 40.275 6.37 40.435 7.12 ;
+            RECT 40.785 5.875 40.945 6.63 ;
+            RECT 41.295 6.37 41.455 7.12 ;
+            RECT 41.805 5.875 41.965 6.63 ;
+            RECT 42.315 6.37 42.475 7.12 ;
+            RECT 42.825 5.875 42.985 6.63 ;
+            RECT 43.335 6.37 43.495 7.12 ;
+            RECT 43.845 5.875 44.005 6.63 ;
+            RECT 44.355 6.37 44.515 7.12 ;
+            RECT 44.865 5.875 45.025 6.63 ;
+            RECT 45.375 6.37 45.535 7.12 ;
+            RECT 45.885 5.875 46.045 6.63 ;
+            RECT 46.395 6.37 46.555 7.12 ;
+            RECT 46.905 5.875 47.065 6.63 ;
+            RECT 47.415 6.37 47.575 7.12 ;
+            RECT 47.925 5.875 48.085 6.63 ;
+            RECT 48.435 6.37 48.595 7.12 ;
+            RECT 48.945 5.875 49.105 6.63 ;
+            RECT 49.455 6.37 49.615 7.12 ;
+            RECT 49.965 5.875 50.125 6.63 ;
+            RECT 50.475 6.37 50.635 7.12 ;
+            RECT 50.985 5.875 51.145 6.63 ;
+            RECT 51.495 6.37 51.655 7.12 ;
+            RECT 52.005 5.875 52.165 6.63 ;
+            RECT 52.515 6.37 52.675 7.12 ;
+            RECT 53.025 5.875 53.185 6.63 ;
+            RECT 53.535 6.37 53.695 7.12 ;
+            RECT 54.045 5.875 54.205 6.63 ;
+            RECT 54.555 6.37 54.715 7.12 ;
+            RECT 55.065 5.875 55.225 6.63 ;
+            RECT 55.575 6.37 55.735 7.12 ;
+            RECT 56.085 5.875 56.245 6.63 ;
+            RECT 56.595 6.37 56.755 7.12 ;
+            RECT 40.785 5.875 48.085 6.085 ;
+            RECT 48.945 5.875 56.245 6.085 ;
+            RECT 40.275 6.91 56.755 7.12 ;
         LAYER Metal2 ;
-            RECT 88.22 1.115 88.42 3.215 ;
-            RECT 92.06 1.115 92.26 2.665 ;
-            RECT 87.26 2.37 87.46 3.09 ;
-            RECT 87.74 2.795 87.94 3.215 ;
-            RECT 82.46 2.375 82.66 3.505 ;
-            RECT 77.66 2.375 77.86 3.925 ;
-            RECT 72.86 2.375 73.06 4.765 ;
-            RECT 91.1 4.345 91.3 4.765 ;
-            RECT 68.06 2.375 68.26 5.185 ;
-            RECT 90.62 4.345 90.82 5.185 ;
-            RECT 63.26 2.375 63.46 5.605 ;
-            RECT 92.54 4.345 92.74 5.605 ;
-            RECT 58.46 2.375 58.66 6.025 ;
-            RECT 92.06 4.345 92.26 6.025 ;
-            RECT 31.1 1.74 31.3 2.46 ;
-            RECT 49.34 1.74 49.54 2.46 ;
-            RECT 93.98 1.955 94.18 3.215 ;
-            RECT 21.98 1.95 22.18 2.67 ;
-            RECT 40.22 1.95 40.42 2.67 ;
-            RECT 93.5 2.375 93.7 3.215 ;
-            RECT 17.18 1.955 17.38 6.445 ;
-            RECT 95.42 4.345 95.62 6.445 ;
-            RECT 12.38 1.955 12.58 6.865 ;
-            RECT 94.94 4.345 95.14 6.865 ;
-            RECT 10.46 0.695 10.66 2.665 ;
-            RECT 16.7 0.27 16.9 0.99 ;
-            RECT 18.14 0.27 18.34 0.99 ;
-            RECT 0.38 0.275 0.58 2.245 ;
-            RECT 0.38 5.735 0.58 7.285 ;
-            RECT 2.3 5.735 2.5 7.285 ;
-            RECT 57.02 0.695 57.22 2.665 ;
-            RECT 91.58 0.27 91.78 0.99 ;
-            RECT 93.02 0.27 93.22 0.99 ;
-            RECT 47.9 1.115 48.1 2.665 ;
-            RECT 81.98 0.275 82.18 1.405 ;
-            RECT 83.42 0.275 83.62 1.405 ;
-            RECT 38.78 2.37 38.98 3.09 ;
-            RECT 72.38 0.275 72.58 3.085 ;
-            RECT 73.82 0.275 74.02 3.085 ;
-            RECT 29.66 2.375 29.86 3.505 ;
-            RECT 62.78 0.275 62.98 3.505 ;
-            RECT 64.22 0.275 64.42 3.505 ;
-            RECT 21.02 0.695 21.22 2.665 ;
-            RECT 41.18 0.27 41.38 0.99 ;
-            RECT 50.3 0.27 50.5 0.99 ;
-            RECT 16.22 1.115 16.42 2.665 ;
-            RECT 22.94 0.275 23.14 1.405 ;
-            RECT 32.06 0.275 32.26 1.405 ;
-            RECT 3.26 4.055 3.46 5.605 ;
-            RECT 62.3 2.795 62.5 4.345 ;
-            RECT 71.9 2.795 72.1 4.345 ;
-            RECT 81.5 2.795 81.7 4.345 ;
-            RECT 90.14 2.795 90.34 4.345 ;
-            RECT 1.34 1.535 1.54 5.605 ;
-            RECT 67.1 1.535 67.3 3.085 ;
-            RECT 76.7 1.535 76.9 3.085 ;
-            RECT 86.3 1.535 86.5 3.085 ;
-            RECT 95.9 1.535 96.1 3.085 ;
-            RECT 96.38 2.795 96.58 3.215 ;
+            RECT 48.86 4.345 49.06 5.185 ;
+            RECT 57.02 4.895 57.22 6.125 ;
+            RECT 40.22 4.475 40.42 6.125 ;
+            RECT 48.38 4.345 48.58 4.765 ;
+            RECT 50.3 1.955 50.5 3.215 ;
+            RECT 52.7 1.435 52.9 2.245 ;
+            RECT 35.9 1.27 36.1 1.99 ;
+            RECT 49.82 1.535 50.02 3.215 ;
+            RECT 39.74 3.635 39.94 6.125 ;
+            RECT 22.94 3.215 23.14 6.125 ;
+            RECT 26.78 1.435 26.98 2.665 ;
+            RECT 53.18 2.375 53.38 3.215 ;
+            RECT 17.66 1.435 17.86 2.245 ;
+            RECT 49.34 1.955 49.54 4.765 ;
+            RECT 52.7 4.345 52.9 4.765 ;
+            RECT 17.18 1.27 17.38 1.99 ;
+            RECT 22.46 1.535 22.66 6.125 ;
+            RECT 54.62 4.345 54.82 6.025 ;
+            RECT 4.7 1.435 4.9 5.605 ;
+            RECT 9.98 5.315 10.18 6.125 ;
+            RECT 54.14 4.345 54.34 5.605 ;
+            RECT 9.5 5.73 9.7 6.45 ;
+            RECT 56.06 4.345 56.26 6.445 ;
+            RECT 0.86 5.735 1.06 6.865 ;
+            RECT 53.66 4.475 53.86 6.865 ;
+            RECT 55.58 4.345 55.78 4.765 ;
+            RECT 1.82 1.435 2.02 7.285 ;
+            RECT 0.86 0.275 1.06 1.825 ;
+            RECT 1.34 2.26 1.54 3.085 ;
+            RECT 6.62 2.26 6.82 3.085 ;
+            RECT 21.5 4.895 21.7 6.125 ;
+            RECT 40.7 4.895 40.9 7.285 ;
+            RECT 15.26 3.635 15.46 6.125 ;
+            RECT 36.38 0.275 36.58 3.925 ;
+            RECT 16.22 1.435 16.42 7.285 ;
+            RECT 23.42 6.715 23.62 7.44 ;
+            RECT 9.98 1.11 10.18 1.83 ;
+            RECT 18.14 0.275 18.34 1.405 ;
+            RECT 27.26 0.275 27.46 1.405 ;
+            RECT 8.06 5.735 8.26 7.285 ;
+            RECT 10.46 6.715 10.66 7.44 ;
+            RECT 4.22 0.695 4.42 6.125 ;
+            RECT 5.18 0.27 5.38 0.99 ;
+            RECT 3.74 2.26 3.94 4.345 ;
+            RECT 24.86 1.435 25.06 4.345 ;
+            RECT 30.14 4.055 30.34 6.125 ;
+            RECT 43.1 1.435 43.3 4.345 ;
+            RECT 47.42 4.055 47.62 6.125 ;
+            RECT 9.02 0.695 9.22 2.665 ;
+            RECT 33.98 0.695 34.18 1.825 ;
+            RECT 38.3 5.735 38.5 7.285 ;
+            RECT 51.26 0.695 51.46 1.825 ;
+            RECT 55.58 5.735 55.78 7.285 ;
+            RECT 57.02 1.535 57.22 3.215 ;
+            RECT 58.46 1.535 58.66 6.025 ;
         LAYER Metal3 ;
-            RECT 88.175 1.16 92.305 1.36 ;
-            RECT 87.215 2.84 87.985 3.04 ;
-            RECT 82.415 3.26 89.905 3.46 ;
-            RECT 77.615 3.68 89.425 3.88 ;
-            RECT 72.815 4.52 91.345 4.72 ;
-            RECT 68.015 4.94 90.865 5.14 ;
-            RECT 63.215 5.36 92.785 5.56 ;
-            RECT 58.415 5.78 92.305 5.98 ;
-            RECT 31.055 2 94.225 2.2 ;
-            RECT 21.935 2.42 93.745 2.62 ;
-            RECT 17.135 6.2 95.665 6.4 ;
-            RECT 12.335 6.62 95.185 6.82 ;
-            RECT 10.415 0.74 18.385 0.94 ;
-            RECT 56.975 0.74 93.265 0.94 ;
-            RECT 47.855 1.16 83.665 1.36 ;
-            RECT 38.735 2.84 74.065 3.04 ;
-            RECT 29.615 3.26 64.465 3.46 ;
-            RECT 20.975 0.74 50.545 0.94 ;
-            RECT 16.175 1.16 32.305 1.36 ;
-            RECT 3.215 4.1 97.105 4.3 ;
-            RECT 1.295 1.58 96.145 1.78 ;
-            RECT 95.855 2.84 96.625 3.04 ;
+            RECT 48.815 4.94 57.265 5.14 ;
+            RECT 40.175 4.52 48.625 4.72 ;
+            RECT 50.255 2 52.945 2.2 ;
+            RECT 35.855 1.58 50.065 1.78 ;
+            RECT 39.695 3.68 51.985 3.88 ;
+            RECT 22.895 3.26 51.505 3.46 ;
+            RECT 26.735 2.42 53.425 2.62 ;
+            RECT 17.615 2 49.585 2.2 ;
+            RECT 49.295 4.52 52.945 4.72 ;
+            RECT 17.135 1.58 22.705 1.78 ;
+            RECT 22.415 5.78 54.865 5.98 ;
+            RECT 4.655 5.36 54.385 5.56 ;
+            RECT 9.455 6.2 56.305 6.4 ;
+            RECT 53.615 4.52 55.825 4.72 ;
+            RECT 0.815 6.62 53.905 6.82 ;
+            RECT 21.455 4.94 40.945 5.14 ;
+            RECT 15.215 3.68 36.625 3.88 ;
+            RECT 16.175 7.04 23.665 7.24 ;
+            RECT 9.935 1.16 27.505 1.36 ;
+            RECT 8.015 7.04 10.705 7.24 ;
+            RECT 4.175 0.74 5.425 0.94 ;
+            RECT 3.695 4.1 57.745 4.3 ;
+            RECT 8.975 0.74 51.505 0.94 ;
+            RECT 51.215 1.58 58.705 1.78 ;
+            RECT 55.535 5.78 58.705 5.98 ;
+            RECT 38.255 7.04 55.825 7.24 ;
     END
 END mcml_mux4_x2
 END LIBRARY

@@ -8,7 +8,7 @@ MACRO mcml_nand2_x1
     CLASS CORE  ;
     FOREIGN mcml_nand2_x1 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 19.2 BY 7.56 ;
+    SIZE 8.64 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A_P
@@ -65,16 +65,16 @@ MACRO mcml_nand2_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 19.2 0.105 ;
-                RECT -0.105 -0.105 19.305 0.105 ;
-                RECT -0.105 3.225 19.305 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 19.095 -0.105 19.305 3.435 ;
-                RECT -0.105 3.225 19.305 3.465 ;
-                RECT 0.945 0 1.105 1.655 ;
-                RECT 3.705 0 3.865 1.655 ;
-                RECT 6.465 0 6.625 1.655 ;
-                RECT 0.945 0.315 6.625 0.525 ;
+                RECT 0 -0.22 8.64 0.22 ;
+                RECT 0 7.34 8.64 7.78 ;
+                RECT 0.09 1.865 8.55 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 8.34 0 8.55 2.075 ;
+                RECT 0.09 5.485 8.55 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 8.34 5.59 8.55 7.665 ;
+                RECT 0.545 0 0.705 1.18 ;
+                RECT 2.305 0 2.465 1.18 ;
         END
     END VSS
     PIN VDD
@@ -83,19 +83,17 @@ MACRO mcml_nand2_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 19.2 7.665 ;
-                RECT -0.105 4.005 19.305 4.215 ;
-                RECT -0.105 7.455 19.305 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 19.095 4.005 19.305 7.665 ;
-                RECT -0.105 4.005 19.305 4.305 ;
-                RECT 16.175 1.995 16.605 2.205 ;
-                RECT 0.945 6.495 1.105 7.56 ;
-                RECT 0.745 7.035 1.175 7.245 ;
-                RECT 2.865 6.495 3.025 7.56 ;
-                RECT 2.665 7.035 3.095 7.245 ;
+                RECT 0 3.56 8.64 4 ;
+                RECT 0.775 2.965 0.935 3.78 ;
+                RECT 3.035 2.965 3.195 3.78 ;
+                RECT 3.655 2.965 3.815 3.78 ;
+                RECT 5.915 2.965 6.075 3.78 ;
+                RECT 5.615 5.875 6.045 6.085 ;
             LAYER Metal2 ;
-                RECT 16.22 1.955 16.42 4.345 ;
+                RECT 5.66 5.315 5.86 6.125 ;
+                RECT 7.58 3.635 7.78 5.605 ;
+            LAYER Metal3 ;
+                RECT 5.615 5.36 7.825 5.56 ;
         END
     END VDD
     PIN VN
@@ -104,7 +102,7 @@ MACRO mcml_nand2_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 19.2 0.52 ;
+                RECT 0 0.32 8.64 0.52 ;
         END
     END VN
     PIN VP
@@ -113,96 +111,97 @@ MACRO mcml_nand2_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 19.2 7.24 ;
+                RECT 0 2.84 8.64 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.335 1.995 0.765 2.205 ;
-            RECT 2.325 0.715 2.485 2.625 ;
-            RECT 5.085 0.715 5.245 2.625 ;
-            RECT 2.325 2.415 5.245 2.625 ;
-            RECT 6.575 1.995 7.005 2.205 ;
-            RECT 7.185 0.315 7.345 1.41 ;
-            RECT 7.695 0.81 7.855 2.625 ;
-            RECT 8.205 0.315 8.365 1.41 ;
-            RECT 8.715 0.81 8.875 2.625 ;
-            RECT 9.225 0.315 9.385 1.41 ;
-            RECT 7.185 0.315 9.385 0.525 ;
-            RECT 7.695 2.415 8.875 2.625 ;
-            RECT 9.455 1.995 9.885 2.205 ;
-            RECT 10.065 0.315 10.225 1.41 ;
-            RECT 10.575 0.81 10.735 2.625 ;
-            RECT 11.085 0.315 11.245 1.41 ;
-            RECT 11.595 0.81 11.755 2.625 ;
-            RECT 12.105 0.315 12.265 1.41 ;
-            RECT 10.065 0.315 12.265 0.525 ;
-            RECT 10.575 2.415 11.755 2.625 ;
-            RECT 12.335 1.995 12.765 2.205 ;
-            RECT 12.945 0.315 13.105 1.73 ;
-            RECT 13.455 0.79 13.615 2.625 ;
-            RECT 13.965 0.315 14.125 1.73 ;
-            RECT 12.945 0.315 14.125 0.525 ;
-            RECT 13.24 2.415 13.67 2.625 ;
-            RECT 14.255 1.995 14.685 2.205 ;
-            RECT 14.865 0.315 15.025 1.73 ;
-            RECT 15.375 0.79 15.535 2.625 ;
-            RECT 15.885 0.315 16.045 1.73 ;
-            RECT 14.865 0.315 16.045 0.525 ;
-            RECT 15.16 2.415 15.59 2.625 ;
-            RECT 16.785 0.315 16.945 1.73 ;
-            RECT 17.295 0.79 17.455 2.625 ;
-            RECT 17.805 0.315 17.965 1.73 ;
-            RECT 16.785 0.315 17.965 0.525 ;
-            RECT 17.08 2.415 17.51 2.625 ;
-            RECT 0.335 5.775 0.765 5.985 ;
-            RECT 1.505 5.355 1.665 6.755 ;
-            RECT 1.265 5.355 1.695 5.565 ;
-            RECT 2.255 5.775 2.685 5.985 ;
-            RECT 3.425 5.355 3.585 6.755 ;
-            RECT 3.185 5.355 3.615 5.565 ;
+            RECT 0.815 1.475 1.245 1.685 ;
+            RECT 1.425 0.58 1.585 1.685 ;
+            RECT 1.425 1.475 2.065 1.685 ;
+            RECT 0.815 5.875 1.245 6.085 ;
+            RECT 4.995 5.875 5.425 6.085 ;
+            RECT 0.915 6.37 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.63 ;
+            RECT 1.935 6.37 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.63 ;
+            RECT 2.955 6.37 3.115 7.12 ;
+            RECT 3.465 5.875 3.625 6.63 ;
+            RECT 3.975 6.37 4.135 7.12 ;
+            RECT 4.485 5.875 4.645 6.63 ;
+            RECT 4.995 6.37 5.155 7.12 ;
+            RECT 1.425 5.875 2.605 6.085 ;
+            RECT 3.465 5.875 4.645 6.085 ;
+            RECT 0.915 6.91 5.155 7.12 ;
+            RECT 2.735 1.475 3.165 1.685 ;
+            RECT 2.835 0.44 2.995 1.19 ;
+            RECT 3.345 0.93 3.505 1.685 ;
+            RECT 3.855 0.44 4.015 1.19 ;
+            RECT 4.365 0.93 4.525 1.685 ;
+            RECT 4.875 0.44 5.035 1.19 ;
+            RECT 3.345 1.475 4.525 1.685 ;
+            RECT 2.835 0.44 5.035 0.65 ;
+            RECT 1.295 2.3 1.725 2.51 ;
+            RECT 1.905 2.3 2.065 3.225 ;
+            RECT 1.905 2.3 2.545 2.51 ;
+            RECT 5.615 1.475 6.045 1.685 ;
+            RECT 5.715 0.44 5.875 1.19 ;
+            RECT 6.225 0.93 6.385 1.685 ;
+            RECT 6.735 0.44 6.895 1.19 ;
+            RECT 7.245 0.93 7.405 1.685 ;
+            RECT 7.755 0.44 7.915 1.19 ;
+            RECT 6.225 1.475 7.405 1.685 ;
+            RECT 5.715 0.44 7.915 0.65 ;
+            RECT 4.175 2.3 4.605 2.51 ;
+            RECT 4.785 2.3 4.945 3.225 ;
+            RECT 4.785 2.3 5.425 2.51 ;
+            RECT 5.715 6.37 5.875 7.12 ;
+            RECT 6.225 5.875 6.385 6.63 ;
+            RECT 6.735 6.37 6.895 7.12 ;
+            RECT 7.245 5.875 7.405 6.63 ;
+            RECT 7.755 6.37 7.915 7.12 ;
+            RECT 6.225 5.875 7.405 6.085 ;
+            RECT 5.715 6.91 7.915 7.12 ;
         LAYER Metal2 ;
-            RECT 0.86 2.375 1.06 3.215 ;
-            RECT 14.3 1.95 14.5 2.67 ;
-            RECT 0.38 2.795 0.58 3.215 ;
-            RECT 11.9 1.535 12.1 3.085 ;
-            RECT 12.38 1.53 12.58 2.25 ;
-            RECT 9.5 1.955 9.7 3.925 ;
-            RECT 1.82 1.535 2.02 3.215 ;
-            RECT 6.62 1.53 6.82 2.25 ;
-            RECT 4.7 1.115 4.9 2.665 ;
-            RECT 9.02 0.275 9.22 1.405 ;
-            RECT 10.46 0.275 10.66 1.405 ;
-            RECT 0.38 0.275 0.58 2.245 ;
-            RECT 0.38 5.735 0.58 7.285 ;
-            RECT 2.3 5.735 2.5 7.285 ;
-            RECT 8.54 0.695 8.74 2.665 ;
-            RECT 13.34 0.27 13.54 0.99 ;
-            RECT 15.26 0.27 15.46 0.99 ;
-            RECT 11.42 1.115 11.62 2.665 ;
-            RECT 17.18 0.275 17.38 1.405 ;
-            RECT 3.26 5.1 3.46 5.82 ;
-            RECT 4.22 3.215 4.42 5.605 ;
-            RECT 12.38 3.21 12.58 3.93 ;
-            RECT 15.26 2.375 15.46 3.925 ;
-            RECT 17.18 2.16 17.38 2.88 ;
-            RECT 1.34 1.955 1.54 5.605 ;
-            RECT 13.34 1.95 13.54 2.67 ;
+            RECT 0.86 4.345 1.06 4.765 ;
+            RECT 5.66 1.435 5.86 4.765 ;
+            RECT 0.38 1.535 0.58 3.215 ;
+            RECT 2.78 1.27 2.98 1.99 ;
+            RECT 5.18 4.055 5.38 6.125 ;
+            RECT 0.86 5.57 1.06 6.29 ;
+            RECT 1.34 3.215 1.54 6.025 ;
+            RECT 1.82 1.435 2.02 2.245 ;
+            RECT 4.7 6.57 4.9 7.29 ;
+            RECT 6.14 1.955 6.34 6.865 ;
+            RECT 0.86 0.275 1.06 1.825 ;
+            RECT 1.34 2.1 1.54 2.825 ;
+            RECT 4.22 2.26 4.42 3.085 ;
+            RECT 2.3 4.895 2.5 6.125 ;
+            RECT 4.7 0.275 4.9 5.185 ;
+            RECT 6.14 0.275 6.34 1.405 ;
+            RECT 4.22 5.73 4.42 6.45 ;
+            RECT 7.58 6.155 7.78 7.285 ;
+            RECT 5.18 2.26 5.38 3.505 ;
+            RECT 6.62 1.435 6.82 6.125 ;
+            RECT 2.3 0.695 2.5 2.665 ;
+            RECT 3.26 4.345 3.46 7.285 ;
+            RECT 4.22 0.695 4.42 1.825 ;
+            RECT 8.06 0.695 8.26 7.285 ;
         LAYER Metal3 ;
-            RECT 0.815 2.42 14.545 2.62 ;
-            RECT 11.855 1.58 12.625 1.78 ;
-            RECT 0.335 2.84 12.145 3.04 ;
-            RECT 2.255 3.68 9.745 3.88 ;
-            RECT 1.775 1.58 6.865 1.78 ;
-            RECT 4.655 1.16 10.705 1.36 ;
-            RECT 8.495 0.74 15.505 0.94 ;
-            RECT 11.375 1.16 17.425 1.36 ;
-            RECT 15.215 2.42 17.425 2.62 ;
-            RECT 3.695 3.26 12.625 3.46 ;
-            RECT 12.335 3.68 15.505 3.88 ;
-            RECT 3.215 5.36 4.465 5.56 ;
-            RECT 1.295 2 13.585 2.2 ;
-            RECT 1.295 4.1 3.505 4.3 ;
+            RECT 0.815 4.52 5.905 4.72 ;
+            RECT 0.335 1.58 3.025 1.78 ;
+            RECT 2.255 4.1 5.425 4.3 ;
+            RECT 1.295 3.26 2.065 3.46 ;
+            RECT 0.815 5.78 1.585 5.98 ;
+            RECT 1.775 2 6.385 2.2 ;
+            RECT 4.655 6.62 6.385 6.82 ;
+            RECT 1.295 2.42 4.465 2.62 ;
+            RECT 4.655 1.16 6.385 1.36 ;
+            RECT 2.255 4.94 4.945 5.14 ;
+            RECT 4.175 6.2 7.825 6.4 ;
+            RECT 3.695 3.26 6.865 3.46 ;
+            RECT 2.255 0.74 8.305 0.94 ;
+            RECT 3.215 7.04 8.305 7.24 ;
     END
 END mcml_nand2_x1
 END LIBRARY

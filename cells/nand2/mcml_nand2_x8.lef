@@ -8,7 +8,7 @@ MACRO mcml_nand2_x8
     CLASS CORE  ;
     FOREIGN mcml_nand2_x8 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 108.48 BY 7.56 ;
+    SIZE 51.84 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A_P
@@ -16,7 +16,7 @@ MACRO mcml_nand2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.38 3.215 0.58 4.345 ;
+                RECT 23.42 3.215 23.62 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_nand2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.86 3.215 1.06 4.345 ;
+                RECT 23.9 3.215 24.1 4.345 ;
         END
     END A_N
     PIN B_P
@@ -32,7 +32,7 @@ MACRO mcml_nand2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 1.82 3.215 2.02 4.345 ;
+                RECT 24.86 3.215 25.06 4.345 ;
         END
     END B_P
     PIN B_N
@@ -40,7 +40,7 @@ MACRO mcml_nand2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 2.3 3.215 2.5 4.345 ;
+                RECT 25.34 3.215 25.54 4.345 ;
         END
     END B_N
     PIN Z_P
@@ -48,7 +48,7 @@ MACRO mcml_nand2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 3.26 3.215 3.46 4.345 ;
+                RECT 28.22 3.215 28.42 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -56,7 +56,7 @@ MACRO mcml_nand2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 3.74 3.215 3.94 4.345 ;
+                RECT 28.7 3.215 28.9 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -65,30 +65,23 @@ MACRO mcml_nand2_x8
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 108.48 0.105 ;
-                RECT -0.105 -0.105 108.585 0.105 ;
-                RECT -0.105 3.225 108.585 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 108.375 -0.105 108.585 3.435 ;
-                RECT -0.105 3.225 108.585 3.465 ;
-                RECT 0.945 0 1.105 1.655 ;
-                RECT 3.705 0 3.865 1.655 ;
-                RECT 6.465 0 6.625 1.655 ;
-                RECT 9.225 0 9.385 1.655 ;
-                RECT 11.985 0 12.145 1.655 ;
-                RECT 14.745 0 14.905 1.655 ;
-                RECT 17.505 0 17.665 1.655 ;
-                RECT 20.265 0 20.425 1.655 ;
-                RECT 23.025 0 23.185 1.655 ;
-                RECT 25.785 0 25.945 1.655 ;
-                RECT 28.545 0 28.705 1.655 ;
-                RECT 31.305 0 31.465 1.655 ;
-                RECT 34.065 0 34.225 1.655 ;
-                RECT 36.825 0 36.985 1.655 ;
-                RECT 39.585 0 39.745 1.655 ;
-                RECT 42.345 0 42.505 1.655 ;
-                RECT 45.105 0 45.265 1.655 ;
-                RECT 0.945 0.315 45.265 0.525 ;
+                RECT 0 -0.22 51.84 0.22 ;
+                RECT 0 7.34 51.84 7.78 ;
+                RECT 0.09 1.865 51.75 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 51.54 0 51.75 2.075 ;
+                RECT 0.09 5.485 51.75 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 51.54 5.59 51.75 7.665 ;
+                RECT 0.545 0 0.705 1.18 ;
+                RECT 2.305 0 2.465 1.18 ;
+                RECT 4.065 0 4.225 1.18 ;
+                RECT 5.825 0 5.985 1.18 ;
+                RECT 7.585 0 7.745 1.18 ;
+                RECT 9.345 0 9.505 1.18 ;
+                RECT 11.105 0 11.265 1.18 ;
+                RECT 12.865 0 13.025 1.18 ;
+                RECT 14.625 0 14.785 1.18 ;
         END
     END VSS
     PIN VDD
@@ -97,27 +90,28 @@ MACRO mcml_nand2_x8
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 108.48 7.665 ;
-                RECT -0.105 4.005 108.585 4.215 ;
-                RECT -0.105 7.455 108.585 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 108.375 4.005 108.585 7.665 ;
-                RECT -0.105 4.005 108.585 4.305 ;
-                RECT 98.255 1.995 98.685 2.205 ;
-                RECT 0.945 6.495 1.105 7.56 ;
-                RECT 2.065 6.495 2.225 7.56 ;
-                RECT 3.185 6.495 3.345 7.56 ;
-                RECT 4.305 6.495 4.465 7.56 ;
-                RECT 5.425 6.495 5.585 7.56 ;
-                RECT 0.945 7.035 5.585 7.245 ;
-                RECT 6.225 6.495 6.385 7.56 ;
-                RECT 7.345 6.495 7.505 7.56 ;
-                RECT 8.465 6.495 8.625 7.56 ;
-                RECT 9.585 6.495 9.745 7.56 ;
-                RECT 10.705 6.495 10.865 7.56 ;
-                RECT 6.225 7.035 10.865 7.245 ;
+                RECT 0 3.56 51.84 4 ;
+                RECT 0.775 2.965 0.935 3.78 ;
+                RECT 3.035 2.965 3.195 3.78 ;
+                RECT 5.295 2.965 5.455 3.78 ;
+                RECT 7.555 2.965 7.715 3.78 ;
+                RECT 9.815 2.965 9.975 3.78 ;
+                RECT 12.075 2.965 12.235 3.78 ;
+                RECT 14.335 2.965 14.495 3.78 ;
+                RECT 16.595 2.965 16.755 3.78 ;
+                RECT 18.855 2.965 19.015 3.78 ;
+                RECT 19.495 2.965 19.655 3.78 ;
+                RECT 21.755 2.965 21.915 3.78 ;
+                RECT 24.015 2.965 24.175 3.78 ;
+                RECT 26.275 2.965 26.435 3.78 ;
+                RECT 28.535 2.965 28.695 3.78 ;
+                RECT 30.795 2.965 30.955 3.78 ;
+                RECT 33.055 2.965 33.215 3.78 ;
+                RECT 35.315 2.965 35.475 3.78 ;
+                RECT 37.575 2.965 37.735 3.78 ;
+                RECT 34.415 5.875 34.845 6.085 ;
             LAYER Metal2 ;
-                RECT 98.3 1.955 98.5 4.345 ;
+                RECT 34.46 3.635 34.66 6.125 ;
         END
     END VDD
     PIN VN
@@ -126,7 +120,7 @@ MACRO mcml_nand2_x8
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 108.48 0.52 ;
+                RECT 0 0.32 51.84 0.52 ;
         END
     END VN
     PIN VP
@@ -135,210 +129,254 @@ MACRO mcml_nand2_x8
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 108.48 7.24 ;
+                RECT 0 2.84 51.84 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.335 1.995 0.765 2.205 ;
-            RECT 2.325 0.715 2.485 2.625 ;
-            RECT 5.085 0.715 5.245 2.625 ;
-            RECT 7.845 0.715 8.005 2.625 ;
-            RECT 10.605 0.715 10.765 2.625 ;
-            RECT 13.365 0.715 13.525 2.625 ;
-            RECT 16.125 0.715 16.285 2.625 ;
-            RECT 18.885 0.715 19.045 2.625 ;
-            RECT 21.645 0.715 21.805 2.625 ;
-            RECT 24.405 0.715 24.565 2.625 ;
-            RECT 27.165 0.715 27.325 2.625 ;
-            RECT 29.925 0.715 30.085 2.625 ;
-            RECT 32.685 0.715 32.845 2.625 ;
-            RECT 35.445 0.715 35.605 2.625 ;
-            RECT 38.205 0.715 38.365 2.625 ;
-            RECT 40.965 0.715 41.125 2.625 ;
-            RECT 43.725 0.715 43.885 2.625 ;
-            RECT 2.325 2.415 43.885 2.625 ;
-            RECT 45.455 1.995 45.885 2.205 ;
-            RECT 46.065 0.315 46.225 1.41 ;
-            RECT 46.575 0.81 46.735 2.625 ;
-            RECT 47.085 0.315 47.245 1.41 ;
-            RECT 47.595 0.81 47.755 2.625 ;
-            RECT 48.105 0.315 48.265 1.41 ;
-            RECT 48.615 0.81 48.775 2.625 ;
-            RECT 49.125 0.315 49.285 1.41 ;
-            RECT 49.635 0.81 49.795 2.625 ;
-            RECT 50.145 0.315 50.305 1.41 ;
-            RECT 50.655 0.81 50.815 2.625 ;
-            RECT 51.165 0.315 51.325 1.41 ;
-            RECT 51.675 0.81 51.835 2.625 ;
-            RECT 52.185 0.315 52.345 1.41 ;
-            RECT 52.695 0.81 52.855 2.625 ;
-            RECT 53.205 0.315 53.365 1.41 ;
-            RECT 53.715 0.81 53.875 2.625 ;
-            RECT 54.225 0.315 54.385 1.41 ;
-            RECT 54.735 0.81 54.895 2.625 ;
-            RECT 55.245 0.315 55.405 1.41 ;
-            RECT 55.755 0.81 55.915 2.625 ;
-            RECT 56.265 0.315 56.425 1.41 ;
-            RECT 56.775 0.81 56.935 2.625 ;
-            RECT 57.285 0.315 57.445 1.41 ;
-            RECT 57.795 0.81 57.955 2.625 ;
-            RECT 58.305 0.315 58.465 1.41 ;
-            RECT 58.815 0.81 58.975 2.625 ;
-            RECT 59.325 0.315 59.485 1.41 ;
-            RECT 59.835 0.81 59.995 2.625 ;
-            RECT 60.345 0.315 60.505 1.41 ;
-            RECT 60.855 0.81 61.015 2.625 ;
-            RECT 61.365 0.315 61.525 1.41 ;
-            RECT 61.875 0.81 62.035 2.625 ;
-            RECT 62.385 0.315 62.545 1.41 ;
-            RECT 46.065 0.315 62.545 0.525 ;
-            RECT 46.575 2.415 62.035 2.625 ;
-            RECT 62.735 1.995 63.165 2.205 ;
-            RECT 63.345 0.315 63.505 1.41 ;
-            RECT 63.855 0.81 64.015 2.625 ;
-            RECT 64.365 0.315 64.525 1.41 ;
-            RECT 64.875 0.81 65.035 2.625 ;
-            RECT 65.385 0.315 65.545 1.41 ;
-            RECT 65.895 0.81 66.055 2.625 ;
-            RECT 66.405 0.315 66.565 1.41 ;
-            RECT 66.915 0.81 67.075 2.625 ;
-            RECT 67.425 0.315 67.585 1.41 ;
-            RECT 67.935 0.81 68.095 2.625 ;
-            RECT 68.445 0.315 68.605 1.41 ;
-            RECT 68.955 0.81 69.115 2.625 ;
-            RECT 69.465 0.315 69.625 1.41 ;
-            RECT 69.975 0.81 70.135 2.625 ;
-            RECT 70.485 0.315 70.645 1.41 ;
-            RECT 70.995 0.81 71.155 2.625 ;
-            RECT 71.505 0.315 71.665 1.41 ;
-            RECT 72.015 0.81 72.175 2.625 ;
-            RECT 72.525 0.315 72.685 1.41 ;
-            RECT 73.035 0.81 73.195 2.625 ;
-            RECT 73.545 0.315 73.705 1.41 ;
-            RECT 74.055 0.81 74.215 2.625 ;
-            RECT 74.565 0.315 74.725 1.41 ;
-            RECT 75.075 0.81 75.235 2.625 ;
-            RECT 75.585 0.315 75.745 1.41 ;
-            RECT 76.095 0.81 76.255 2.625 ;
-            RECT 76.605 0.315 76.765 1.41 ;
-            RECT 77.115 0.81 77.275 2.625 ;
-            RECT 77.625 0.315 77.785 1.41 ;
-            RECT 78.135 0.81 78.295 2.625 ;
-            RECT 78.645 0.315 78.805 1.41 ;
-            RECT 79.155 0.81 79.315 2.625 ;
-            RECT 79.665 0.315 79.825 1.41 ;
-            RECT 63.345 0.315 79.825 0.525 ;
-            RECT 63.855 2.415 79.315 2.625 ;
-            RECT 80.015 1.995 80.445 2.205 ;
-            RECT 80.625 0.315 80.785 1.73 ;
-            RECT 81.135 0.79 81.295 2.625 ;
-            RECT 81.645 0.315 81.805 1.73 ;
-            RECT 82.155 0.79 82.315 2.625 ;
-            RECT 82.665 0.315 82.825 1.73 ;
-            RECT 83.175 0.79 83.335 2.625 ;
-            RECT 83.685 0.315 83.845 1.73 ;
-            RECT 84.195 0.79 84.355 2.625 ;
-            RECT 84.705 0.315 84.865 1.73 ;
-            RECT 85.215 0.79 85.375 2.625 ;
-            RECT 85.725 0.315 85.885 1.73 ;
-            RECT 86.235 0.79 86.395 2.625 ;
-            RECT 86.745 0.315 86.905 1.73 ;
-            RECT 87.255 0.79 87.415 2.625 ;
-            RECT 87.765 0.315 87.925 1.73 ;
-            RECT 88.275 0.79 88.435 2.625 ;
-            RECT 88.785 0.315 88.945 1.73 ;
-            RECT 80.625 0.315 88.945 0.525 ;
-            RECT 81.135 2.415 88.435 2.625 ;
-            RECT 89.135 1.995 89.565 2.205 ;
-            RECT 89.745 0.315 89.905 1.73 ;
-            RECT 90.255 0.79 90.415 2.625 ;
-            RECT 90.765 0.315 90.925 1.73 ;
-            RECT 91.275 0.79 91.435 2.625 ;
-            RECT 91.785 0.315 91.945 1.73 ;
-            RECT 92.295 0.79 92.455 2.625 ;
-            RECT 92.805 0.315 92.965 1.73 ;
-            RECT 93.315 0.79 93.475 2.625 ;
-            RECT 93.825 0.315 93.985 1.73 ;
-            RECT 94.335 0.79 94.495 2.625 ;
-            RECT 94.845 0.315 95.005 1.73 ;
-            RECT 95.355 0.79 95.515 2.625 ;
-            RECT 95.865 0.315 96.025 1.73 ;
-            RECT 96.375 0.79 96.535 2.625 ;
-            RECT 96.885 0.315 97.045 1.73 ;
-            RECT 97.395 0.79 97.555 2.625 ;
-            RECT 97.905 0.315 98.065 1.73 ;
-            RECT 89.745 0.315 98.065 0.525 ;
-            RECT 90.255 2.415 97.555 2.625 ;
-            RECT 98.865 0.315 99.025 1.73 ;
-            RECT 99.375 0.79 99.535 2.625 ;
-            RECT 99.885 0.315 100.045 1.73 ;
-            RECT 100.395 0.79 100.555 2.625 ;
-            RECT 100.905 0.315 101.065 1.73 ;
-            RECT 101.415 0.79 101.575 2.625 ;
-            RECT 101.925 0.315 102.085 1.73 ;
-            RECT 102.435 0.79 102.595 2.625 ;
-            RECT 102.945 0.315 103.105 1.73 ;
-            RECT 103.455 0.79 103.615 2.625 ;
-            RECT 103.965 0.315 104.125 1.73 ;
-            RECT 104.475 0.79 104.635 2.625 ;
-            RECT 104.985 0.315 105.145 1.73 ;
-            RECT 105.495 0.79 105.655 2.625 ;
-            RECT 106.005 0.315 106.165 1.73 ;
-            RECT 106.515 0.79 106.675 2.625 ;
-            RECT 107.025 0.315 107.185 1.73 ;
-            RECT 98.865 0.315 107.185 0.525 ;
-            RECT 99.375 2.415 106.675 2.625 ;
-            RECT 0.335 5.775 0.765 5.985 ;
-            RECT 1.505 5.355 1.665 6.755 ;
-            RECT 2.625 5.355 2.785 6.755 ;
-            RECT 3.745 5.355 3.905 6.755 ;
-            RECT 4.865 5.355 5.025 6.755 ;
-            RECT 1.505 5.355 5.025 5.565 ;
-            RECT 5.615 5.775 6.045 5.985 ;
-            RECT 6.785 5.355 6.945 6.755 ;
-            RECT 7.905 5.355 8.065 6.755 ;
-            RECT 9.025 5.355 9.185 6.755 ;
-            RECT 10.145 5.355 10.305 6.755 ;
-            RECT 6.785 5.355 10.305 5.565 ;
+            RECT 0.815 1.475 1.245 1.685 ;
+            RECT 1.425 0.58 1.585 1.685 ;
+            RECT 3.185 0.58 3.345 1.685 ;
+            RECT 4.945 0.58 5.105 1.685 ;
+            RECT 6.705 0.58 6.865 1.685 ;
+            RECT 8.465 0.58 8.625 1.685 ;
+            RECT 10.225 0.58 10.385 1.685 ;
+            RECT 11.985 0.58 12.145 1.685 ;
+            RECT 13.745 0.58 13.905 1.685 ;
+            RECT 1.425 1.475 13.905 1.685 ;
+            RECT 0.815 5.875 1.245 6.085 ;
+            RECT 33.795 5.875 34.225 6.085 ;
+            RECT 0.915 6.37 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.63 ;
+            RECT 1.935 6.37 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.63 ;
+            RECT 2.955 6.37 3.115 7.12 ;
+            RECT 3.465 5.875 3.625 6.63 ;
+            RECT 3.975 6.37 4.135 7.12 ;
+            RECT 4.485 5.875 4.645 6.63 ;
+            RECT 4.995 6.37 5.155 7.12 ;
+            RECT 5.505 5.875 5.665 6.63 ;
+            RECT 6.015 6.37 6.175 7.12 ;
+            RECT 6.525 5.875 6.685 6.63 ;
+            RECT 7.035 6.37 7.195 7.12 ;
+            RECT 7.545 5.875 7.705 6.63 ;
+            RECT 8.055 6.37 8.215 7.12 ;
+            RECT 8.565 5.875 8.725 6.63 ;
+            RECT 9.075 6.37 9.235 7.12 ;
+            RECT 9.585 5.875 9.745 6.63 ;
+            RECT 10.095 6.37 10.255 7.12 ;
+            RECT 10.605 5.875 10.765 6.63 ;
+            RECT 11.115 6.37 11.275 7.12 ;
+            RECT 11.625 5.875 11.785 6.63 ;
+            RECT 12.135 6.37 12.295 7.12 ;
+            RECT 12.645 5.875 12.805 6.63 ;
+            RECT 13.155 6.37 13.315 7.12 ;
+            RECT 13.665 5.875 13.825 6.63 ;
+            RECT 14.175 6.37 14.335 7.12 ;
+            RECT 14.685 5.875 14.845 6.63 ;
+            RECT 15.195 6.37 15.355 7.12 ;
+            RECT 15.705 5.875 15.865 6.63 ;
+            RECT 16.215 6.37 16.375 7.12 ;
+            RECT 16.725 5.875 16.885 6.63 ;
+            RECT 17.235 6.37 17.395 7.12 ;
+            RECT 17.745 5.875 17.905 6.63 ;
+            RECT 18.255 6.37 18.415 7.12 ;
+            RECT 18.765 5.875 18.925 6.63 ;
+            RECT 19.275 6.37 19.435 7.12 ;
+            RECT 19.785 5.875 19.945 6.63 ;
+            RECT 20.295 6.37 20.455 7.12 ;
+            RECT 20.805 5.875 20.965 6.63 ;
+            RECT 21.315 6.37 21.475 7.12 ;
+            RECT 21.825 5.875 21.985 6.63 ;
+            RECT 22.335 6.37 22.495 7.12 ;
+            RECT 22.845 5.875 23.005 6.63 ;
+            RECT 23.355 6.37 23.515 7.12 ;
+            RECT 23.865 5.875 24.025 6.63 ;
+            RECT 24.375 6.37 24.535 7.12 ;
+            RECT 24.885 5.875 25.045 6.63 ;
+            RECT 25.395 6.37 25.555 7.12 ;
+            RECT 25.905 5.875 26.065 6.63 ;
+            RECT 26.415 6.37 26.575 7.12 ;
+            RECT 26.925 5.875 27.085 6.63 ;
+            RECT 27.435 6.37 27.595 7.12 ;
+            RECT 27.945 5.875 28.105 6.63 ;
+            RECT 28.455 6.37 28.615 7.12 ;
+            RECT 28.965 5.875 29.125 6.63 ;
+            RECT 29.475 6.37 29.635 7.12 ;
+            RECT 29.985 5.875 30.145 6.63 ;
+            RECT 30.495 6.37 30.655 7.12 ;
+            RECT 31.005 5.875 31.165 6.63 ;
+            RECT 31.515 6.37 31.675 7.12 ;
+            RECT 32.025 5.875 32.185 6.63 ;
+            RECT 32.535 6.37 32.695 7.12 ;
+            RECT 33.045 5.875 33.205 6.63 ;
+            RECT 33.555 6.37 33.715 7.12 ;
+            RECT 1.425 5.875 16.885 6.085 ;
+            RECT 17.745 5.875 33.205 6.085 ;
+            RECT 0.915 6.91 33.715 7.12 ;
+            RECT 15.215 1.475 15.645 1.685 ;
+            RECT 15.315 0.44 15.475 1.19 ;
+            RECT 15.825 0.93 15.985 1.685 ;
+            RECT 16.335 0.44 16.495 1.19 ;
+            RECT 16.845 0.93 17.005 1.685 ;
+            RECT 17.355 0.44 17.515 1.19 ;
+            RECT 17.865 0.93 18.025 1.685 ;
+            RECT 18.375 0.44 18.535 1.19 ;
+            RECT 18.885 0.93 19.045 1.685 ;
+            RECT 19.395 0.44 19.555 1.19 ;
+            RECT 19.905 0.93 20.065 1.685 ;
+            RECT 20.415 0.44 20.575 1.19 ;
+            RECT 20.925 0.93 21.085 1.685 ;
+            RECT 21.435 0.44 21.595 1.19 ;
+            RECT 21.945 0.93 22.105 1.685 ;
+            RECT 22.455 0.44 22.615 1.19 ;
+            RECT 22.965 0.93 23.125 1.685 ;
+            RECT 23.475 0.44 23.635 1.19 ;
+            RECT 23.985 0.93 24.145 1.685 ;
+            RECT 24.495 0.44 24.655 1.19 ;
+            RECT 25.005 0.93 25.165 1.685 ;
+            RECT 25.515 0.44 25.675 1.19 ;
+            RECT 26.025 0.93 26.185 1.685 ;
+            RECT 26.535 0.44 26.695 1.19 ;
+            RECT 27.045 0.93 27.205 1.685 ;
+            RECT 27.555 0.44 27.715 1.19 ;
+            RECT 28.065 0.93 28.225 1.685 ;
+            RECT 28.575 0.44 28.735 1.19 ;
+            RECT 29.085 0.93 29.245 1.685 ;
+            RECT 29.595 0.44 29.755 1.19 ;
+            RECT 30.105 0.93 30.265 1.685 ;
+            RECT 30.615 0.44 30.775 1.19 ;
+            RECT 31.125 0.93 31.285 1.685 ;
+            RECT 31.635 0.44 31.795 1.19 ;
+            RECT 15.825 1.475 31.285 1.685 ;
+            RECT 15.315 0.44 31.795 0.65 ;
+            RECT 1.295 2.3 1.725 2.51 ;
+            RECT 1.905 2.3 2.065 3.225 ;
+            RECT 4.165 2.3 4.325 3.225 ;
+            RECT 6.425 2.3 6.585 3.225 ;
+            RECT 8.685 2.3 8.845 3.225 ;
+            RECT 10.945 2.3 11.105 3.225 ;
+            RECT 13.205 2.3 13.365 3.225 ;
+            RECT 15.465 2.3 15.625 3.225 ;
+            RECT 17.725 2.3 17.885 3.225 ;
+            RECT 1.905 2.3 17.885 2.51 ;
+            RECT 32.495 1.475 32.925 1.685 ;
+            RECT 32.595 0.44 32.755 1.19 ;
+            RECT 33.105 0.93 33.265 1.685 ;
+            RECT 33.615 0.44 33.775 1.19 ;
+            RECT 34.125 0.93 34.285 1.685 ;
+            RECT 34.635 0.44 34.795 1.19 ;
+            RECT 35.145 0.93 35.305 1.685 ;
+            RECT 35.655 0.44 35.815 1.19 ;
+            RECT 36.165 0.93 36.325 1.685 ;
+            RECT 36.675 0.44 36.835 1.19 ;
+            RECT 37.185 0.93 37.345 1.685 ;
+            RECT 37.695 0.44 37.855 1.19 ;
+            RECT 38.205 0.93 38.365 1.685 ;
+            RECT 38.715 0.44 38.875 1.19 ;
+            RECT 39.225 0.93 39.385 1.685 ;
+            RECT 39.735 0.44 39.895 1.19 ;
+            RECT 40.245 0.93 40.405 1.685 ;
+            RECT 40.755 0.44 40.915 1.19 ;
+            RECT 41.265 0.93 41.425 1.685 ;
+            RECT 41.775 0.44 41.935 1.19 ;
+            RECT 42.285 0.93 42.445 1.685 ;
+            RECT 42.795 0.44 42.955 1.19 ;
+            RECT 43.305 0.93 43.465 1.685 ;
+            RECT 43.815 0.44 43.975 1.19 ;
+            RECT 44.325 0.93 44.485 1.685 ;
+            RECT 44.835 0.44 44.995 1.19 ;
+            RECT 45.345 0.93 45.505 1.685 ;
+            RECT 45.855 0.44 46.015 1.19 ;
+            RECT 46.365 0.93 46.525 1.685 ;
+            RECT 46.875 0.44 47.035 1.19 ;
+            RECT 47.385 0.93 47.545 1.685 ;
+            RECT 47.895 0.44 48.055 1.19 ;
+            RECT 48.405 0.93 48.565 1.685 ;
+            RECT 48.915 0.44 49.075 1.19 ;
+            RECT 33.105 1.475 48.565 1.685 ;
+            RECT 32.595 0.44 49.075 0.65 ;
+            RECT 20.015 2.3 20.445 2.51 ;
+            RECT 20.625 2.3 20.785 3.225 ;
+            RECT 22.885 2.3 23.045 3.225 ;
+            RECT 25.145 2.3 25.305 3.225 ;
+            RECT 27.405 2.3 27.565 3.225 ;
+            RECT 29.665 2.3 29.825 3.225 ;
+            RECT 31.925 2.3 32.085 3.225 ;
+            RECT 34.185 2.3 34.345 3.225 ;
+            RECT 36.445 2.3 36.605 3.225 ;
+            RECT 20.625 2.3 36.605 2.51 ;
+            RECT 34.515 6.37 34.675 7.12 ;
+            RECT 35.025 5.875 35.185 6.63 ;
+            RECT 35.535 6.37 35.695 7.12 ;
+            RECT 36.045 5.875 36.205 6.63 ;
+            RECT 36.555 6.37 36.715 7.12 ;
+            RECT 37.065 5.875 37.225 6.63 ;
+            RECT 37.575 6.37 37.735 7.12 ;
+            RECT 38.085 5.875 38.245 6.63 ;
+            RECT 38.595 6.37 38.755 7.12 ;
+            RECT 39.105 5.875 39.265 6.63 ;
+            RECT 39.615 6.37 39.775 7.12 ;
+            RECT 40.125 5.875 40.285 6.63 ;
+            RECT 40.635 6.37 40.795 7.12 ;
+            RECT 41.145 5.875 41.305 6.63 ;
+            RECT 41.655 6.37 41.815 7.12 ;
+            RECT 42.165 5.875 42.325 6.63 ;
+            RECT 42.675 6.37 42.835 7.12 ;
+            RECT 43.185 5.875 43.345 6.63 ;
+            RECT 43.695 6.37 43.855 7.12 ;
+            RECT 44.205 5.875 44.365 6.63 ;
+            RECT 44.715 6.37 44.875 7.12 ;
+            RECT 45.225 5.875 45.385 6.63 ;
+            RECT 45.735 6.37 45.895 7.12 ;
+            RECT 46.245 5.875 46.405 6.63 ;
+            RECT 46.755 6.37 46.915 7.12 ;
+            RECT 47.265 5.875 47.425 6.63 ;
+            RECT 47.775 6.37 47.935 7.12 ;
+            RECT 48.285 5.875 48.445 6.63 ;
+            RECT 48.795 6.37 48.955 7.12 ;
+            RECT 49.305 5.875 49.465 6.63 ;
+            RECT 49.815 6.37 49.975 7.12 ;
+            RECT 50.325 5.875 50.485 6.63 ;
+            RECT 50.835 6.37 50.995 7.12 ;
+            RECT 35.025 5.875 50.485 6.085 ;
+            RECT 34.515 6.91 50.995 7.12 ;
         LAYER Metal2 ;
-            RECT 0.86 2.375 1.06 3.215 ;
-            RECT 89.18 1.95 89.38 2.67 ;
-            RECT 0.38 2.795 0.58 3.215 ;
-            RECT 80.06 1.955 80.26 3.085 ;
-            RECT 2.3 1.535 2.5 3.215 ;
-            RECT 62.78 1.53 62.98 2.25 ;
-            RECT 1.82 0.695 2.02 3.215 ;
-            RECT 45.5 0.695 45.7 2.245 ;
-            RECT 43.58 1.115 43.78 2.665 ;
-            RECT 62.3 0.275 62.5 1.405 ;
-            RECT 63.74 0.275 63.94 1.405 ;
-            RECT 0.38 0.275 0.58 2.245 ;
-            RECT 0.38 5.735 0.58 7.285 ;
-            RECT 5.66 5.735 5.86 7.285 ;
-            RECT 61.34 0.695 61.54 2.665 ;
-            RECT 88.7 0.27 88.9 0.99 ;
-            RECT 90.14 0.27 90.34 0.99 ;
-            RECT 78.62 1.535 78.82 2.665 ;
-            RECT 99.26 0.275 99.46 1.825 ;
-            RECT 7.1 3.635 7.3 5.605 ;
-            RECT 90.62 2.375 90.82 3.925 ;
-            RECT 99.74 2.16 99.94 2.88 ;
-            RECT 2.78 1.955 2.98 5.605 ;
-            RECT 81.5 1.95 81.7 2.67 ;
+            RECT 23.9 4.345 24.1 5.605 ;
+            RECT 32.54 1.435 32.74 5.605 ;
+            RECT 15.26 1.435 15.46 3.925 ;
+            RECT 22.94 3.21 23.14 3.93 ;
+            RECT 25.34 4.345 25.54 6.025 ;
+            RECT 33.98 5.57 34.18 6.29 ;
+            RECT 0.86 4.895 1.06 6.125 ;
+            RECT 24.38 3.215 24.58 5.185 ;
+            RECT 1.82 1.435 2.02 7.285 ;
+            RECT 0.86 0.275 1.06 1.825 ;
+            RECT 1.34 2.26 1.54 3.085 ;
+            RECT 20.06 2.26 20.26 3.085 ;
+            RECT 15.74 0.275 15.94 6.125 ;
+            RECT 33.02 0.275 33.22 1.825 ;
+            RECT 32.06 5.735 32.26 7.285 ;
+            RECT 34.94 6.715 35.14 7.44 ;
+            RECT 28.7 2.26 28.9 3.215 ;
+            RECT 31.58 0.695 31.78 3.505 ;
+            RECT 33.5 0.695 33.7 1.825 ;
+            RECT 35.42 0.695 35.62 6.125 ;
+            RECT 17.18 1.115 17.38 2.665 ;
+            RECT 27.74 1.115 27.94 4.345 ;
         LAYER Metal3 ;
-            RECT 0.815 2.42 89.425 2.62 ;
-            RECT 0.335 2.84 80.305 3.04 ;
-            RECT 2.255 1.58 63.025 1.78 ;
-            RECT 1.775 0.74 45.745 0.94 ;
-            RECT 43.535 1.16 63.985 1.36 ;
-            RECT 61.295 0.74 90.385 0.94 ;
-            RECT 78.575 1.58 99.505 1.78 ;
-            RECT 90.575 2.42 99.985 2.62 ;
-            RECT 7.055 3.68 90.865 3.88 ;
-            RECT 3.695 4.1 7.345 4.3 ;
-            RECT 2.735 2 81.745 2.2 ;
-            RECT 2.735 3.26 3.505 3.46 ;
+            RECT 23.855 5.36 32.785 5.56 ;
+            RECT 22.895 3.26 23.665 3.46 ;
+            RECT 15.215 3.68 23.185 3.88 ;
+            RECT 25.295 5.78 34.225 5.98 ;
+            RECT 24.335 3.26 25.105 3.46 ;
+            RECT 0.815 4.94 24.625 5.14 ;
+            RECT 15.695 1.58 33.265 1.78 ;
+            RECT 32.015 7.04 35.185 7.24 ;
+            RECT 31.535 0.74 35.665 0.94 ;
+            RECT 28.655 3.26 31.825 3.46 ;
+            RECT 17.135 1.16 27.985 1.36 ;
+            RECT 27.695 4.1 28.465 4.3 ;
     END
 END mcml_nand2_x8
 END LIBRARY

@@ -8,7 +8,7 @@ MACRO mcml_or3_x2
     CLASS CORE  ;
     FOREIGN mcml_or3_x2 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 69.12 BY 7.56 ;
+    SIZE 36 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A_P
@@ -16,7 +16,7 @@ MACRO mcml_or3_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 51.26 3.215 51.46 4.345 ;
+                RECT 21.02 3.215 21.22 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_or3_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 51.74 3.215 51.94 4.345 ;
+                RECT 21.5 3.215 21.7 4.345 ;
         END
     END A_N
     PIN B_P
@@ -32,7 +32,7 @@ MACRO mcml_or3_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 52.7 3.215 52.9 4.345 ;
+                RECT 22.46 3.215 22.66 4.345 ;
         END
     END B_P
     PIN B_N
@@ -40,7 +40,7 @@ MACRO mcml_or3_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 53.18 3.215 53.38 4.345 ;
+                RECT 22.94 3.215 23.14 4.345 ;
         END
     END B_N
     PIN C_P
@@ -48,7 +48,7 @@ MACRO mcml_or3_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 54.14 3.215 54.34 4.345 ;
+                RECT 23.9 3.215 24.1 4.345 ;
         END
     END C_P
     PIN C_N
@@ -56,7 +56,7 @@ MACRO mcml_or3_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 54.62 3.215 54.82 4.345 ;
+                RECT 24.38 3.215 24.58 4.345 ;
         END
     END C_N
     PIN Z_P
@@ -64,7 +64,7 @@ MACRO mcml_or3_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 55.58 3.215 55.78 4.345 ;
+                RECT 25.34 3.215 25.54 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -72,7 +72,7 @@ MACRO mcml_or3_x2
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 56.06 3.215 56.26 4.345 ;
+                RECT 25.82 3.215 26.02 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -81,18 +81,17 @@ MACRO mcml_or3_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 69.12 0.105 ;
-                RECT -0.105 -0.105 69.225 0.105 ;
-                RECT -0.105 3.225 69.225 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 69.015 -0.105 69.225 3.435 ;
-                RECT -0.105 3.225 69.225 3.465 ;
-                RECT 0.945 0 1.105 1.655 ;
-                RECT 3.705 0 3.865 1.655 ;
-                RECT 6.465 0 6.625 1.655 ;
-                RECT 9.225 0 9.385 1.655 ;
-                RECT 11.985 0 12.145 1.655 ;
-                RECT 0.945 0.315 12.145 0.525 ;
+                RECT 0 -0.22 36 0.22 ;
+                RECT 0 7.34 36 7.78 ;
+                RECT 0.09 1.865 35.91 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 35.7 0 35.91 2.075 ;
+                RECT 0.09 5.485 35.91 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 35.7 5.59 35.91 7.665 ;
+                RECT 0.545 0 0.705 1.18 ;
+                RECT 2.305 0 2.465 1.18 ;
+                RECT 4.065 0 4.225 1.18 ;
         END
     END VSS
     PIN VDD
@@ -101,27 +100,22 @@ MACRO mcml_or3_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 69.12 7.665 ;
-                RECT -0.105 4.005 69.225 4.215 ;
-                RECT -0.105 7.455 69.225 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 69.015 4.005 69.225 7.665 ;
-                RECT -0.105 4.005 69.225 4.305 ;
-                RECT 40.175 1.995 40.605 2.205 ;
-                RECT 58.895 2.415 59.325 2.625 ;
-                RECT 63.695 2.415 64.125 2.625 ;
-                RECT 0.945 6.495 1.105 7.56 ;
-                RECT 2.065 6.495 2.225 7.56 ;
-                RECT 0.945 7.035 2.225 7.245 ;
-                RECT 2.865 6.495 3.025 7.56 ;
-                RECT 3.985 6.495 4.145 7.56 ;
-                RECT 2.865 7.035 4.145 7.245 ;
+                RECT 0 3.56 36 4 ;
+                RECT 9.935 5.875 10.365 6.085 ;
+                RECT 0.775 3.78 0.935 4.59 ;
+                RECT 3.035 3.78 3.195 4.59 ;
+                RECT 5.295 3.78 5.455 4.59 ;
+                RECT 6.055 3.78 6.215 4.59 ;
+                RECT 8.315 3.78 8.475 4.59 ;
+                RECT 10.575 3.78 10.735 4.59 ;
+                RECT 17.615 1.475 18.045 1.685 ;
+                RECT 26.735 1.475 27.165 1.685 ;
             LAYER Metal2 ;
-                RECT 40.22 1.955 40.42 4.345 ;
-                RECT 58.94 2.16 59.14 2.88 ;
-                RECT 63.74 2.16 63.94 2.88 ;
+                RECT 9.98 1.955 10.18 6.125 ;
+                RECT 17.66 1.435 17.86 2.245 ;
+                RECT 26.78 1.435 26.98 2.245 ;
             LAYER Metal3 ;
-                RECT 40.175 2.42 63.985 2.62 ;
+                RECT 9.935 2 27.025 2.2 ;
         END
     END VDD
     PIN VN
@@ -130,7 +124,7 @@ MACRO mcml_or3_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 69.12 0.52 ;
+                RECT 0 0.32 36 0.52 ;
         END
     END VN
     PIN VP
@@ -139,206 +133,217 @@ MACRO mcml_or3_x2
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 69.12 7.24 ;
+                RECT 0 2.84 36 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.335 1.995 0.765 2.205 ;
-            RECT 2.325 0.715 2.485 2.625 ;
-            RECT 5.085 0.715 5.245 2.625 ;
-            RECT 7.845 0.715 8.005 2.625 ;
-            RECT 10.605 0.715 10.765 2.625 ;
-            RECT 2.325 2.415 10.765 2.625 ;
-            RECT 12.335 1.995 12.765 2.205 ;
-            RECT 12.945 0.315 13.105 1.705 ;
-            RECT 13.455 0.765 13.615 2.625 ;
-            RECT 13.965 0.315 14.125 1.705 ;
-            RECT 14.475 0.765 14.635 2.625 ;
-            RECT 14.985 0.315 15.145 1.705 ;
-            RECT 15.495 0.765 15.655 2.625 ;
-            RECT 16.005 0.315 16.165 1.705 ;
-            RECT 16.515 0.765 16.675 2.625 ;
-            RECT 17.025 0.315 17.185 1.705 ;
-            RECT 12.945 0.315 17.185 0.525 ;
-            RECT 13.455 2.415 16.675 2.625 ;
-            RECT 17.135 1.995 17.565 2.205 ;
-            RECT 17.745 0.315 17.905 1.705 ;
-            RECT 18.255 0.765 18.415 2.625 ;
-            RECT 18.765 0.315 18.925 1.705 ;
-            RECT 19.275 0.765 19.435 2.625 ;
-            RECT 19.785 0.315 19.945 1.705 ;
-            RECT 20.295 0.765 20.455 2.625 ;
-            RECT 20.805 0.315 20.965 1.705 ;
-            RECT 21.315 0.765 21.475 2.625 ;
-            RECT 21.825 0.315 21.985 1.705 ;
-            RECT 17.745 0.315 21.985 0.525 ;
-            RECT 18.255 2.415 21.475 2.625 ;
-            RECT 21.935 1.995 22.365 2.205 ;
-            RECT 22.545 0.315 22.705 1.46 ;
-            RECT 23.055 0.86 23.215 2.625 ;
-            RECT 23.565 0.315 23.725 1.46 ;
-            RECT 24.075 0.86 24.235 2.625 ;
-            RECT 24.585 0.315 24.745 1.46 ;
-            RECT 25.095 0.86 25.255 2.625 ;
-            RECT 25.605 0.315 25.765 1.46 ;
-            RECT 26.115 0.86 26.275 2.625 ;
-            RECT 26.625 0.315 26.785 1.46 ;
-            RECT 27.135 0.86 27.295 2.625 ;
-            RECT 27.645 0.315 27.805 1.46 ;
-            RECT 28.155 0.86 28.315 2.625 ;
-            RECT 28.665 0.315 28.825 1.46 ;
-            RECT 29.175 0.86 29.335 2.625 ;
-            RECT 29.685 0.315 29.845 1.46 ;
-            RECT 30.195 0.86 30.355 2.625 ;
-            RECT 30.705 0.315 30.865 1.46 ;
-            RECT 22.545 0.315 30.865 0.525 ;
-            RECT 23.055 2.415 30.355 2.625 ;
-            RECT 31.055 1.995 31.485 2.205 ;
-            RECT 31.665 0.315 31.825 1.46 ;
-            RECT 32.175 0.86 32.335 2.625 ;
-            RECT 32.685 0.315 32.845 1.46 ;
-            RECT 33.195 0.86 33.355 2.625 ;
-            RECT 33.705 0.315 33.865 1.46 ;
-            RECT 34.215 0.86 34.375 2.625 ;
-            RECT 34.725 0.315 34.885 1.46 ;
-            RECT 35.235 0.86 35.395 2.625 ;
-            RECT 35.745 0.315 35.905 1.46 ;
-            RECT 36.255 0.86 36.415 2.625 ;
-            RECT 36.765 0.315 36.925 1.46 ;
-            RECT 37.275 0.86 37.435 2.625 ;
-            RECT 37.785 0.315 37.945 1.46 ;
-            RECT 38.295 0.86 38.455 2.625 ;
-            RECT 38.805 0.315 38.965 1.46 ;
-            RECT 39.315 0.86 39.475 2.625 ;
-            RECT 39.825 0.315 39.985 1.46 ;
-            RECT 31.665 0.315 39.985 0.525 ;
-            RECT 32.175 2.415 39.475 2.625 ;
-            RECT 40.785 0.315 40.945 1.46 ;
-            RECT 41.295 0.86 41.455 2.625 ;
-            RECT 41.805 0.315 41.965 1.46 ;
-            RECT 42.315 0.86 42.475 2.625 ;
-            RECT 42.825 0.315 42.985 1.46 ;
-            RECT 43.335 0.86 43.495 2.625 ;
-            RECT 43.845 0.315 44.005 1.46 ;
-            RECT 44.355 0.86 44.515 2.625 ;
-            RECT 44.865 0.315 45.025 1.46 ;
-            RECT 45.375 0.86 45.535 2.625 ;
-            RECT 45.885 0.315 46.045 1.46 ;
-            RECT 46.395 0.86 46.555 2.625 ;
-            RECT 46.905 0.315 47.065 1.46 ;
-            RECT 47.415 0.86 47.575 2.625 ;
-            RECT 47.925 0.315 48.085 1.46 ;
-            RECT 48.435 0.86 48.595 2.625 ;
-            RECT 48.945 0.315 49.105 1.46 ;
-            RECT 40.785 0.315 49.105 0.525 ;
-            RECT 41.295 2.415 48.595 2.625 ;
-            RECT 49.295 2.415 49.725 2.625 ;
-            RECT 49.905 0.315 50.065 1.755 ;
-            RECT 50.415 0.815 50.575 3.045 ;
-            RECT 50.925 0.315 51.085 1.755 ;
-            RECT 51.435 0.815 51.595 3.045 ;
-            RECT 51.945 0.315 52.105 1.755 ;
-            RECT 52.455 0.815 52.615 3.045 ;
-            RECT 52.965 0.315 53.125 1.755 ;
-            RECT 53.475 0.815 53.635 3.045 ;
-            RECT 53.985 0.315 54.145 1.755 ;
-            RECT 49.905 0.315 54.145 0.525 ;
-            RECT 50.415 2.835 53.635 3.045 ;
-            RECT 54.095 2.415 54.525 2.625 ;
-            RECT 54.705 0.315 54.865 1.755 ;
-            RECT 55.215 0.815 55.375 3.045 ;
-            RECT 55.725 0.315 55.885 1.755 ;
-            RECT 56.235 0.815 56.395 3.045 ;
-            RECT 56.745 0.315 56.905 1.755 ;
-            RECT 57.255 0.815 57.415 3.045 ;
-            RECT 57.765 0.315 57.925 1.755 ;
-            RECT 58.275 0.815 58.435 3.045 ;
-            RECT 58.785 0.315 58.945 1.755 ;
-            RECT 54.705 0.315 58.945 0.525 ;
-            RECT 55.215 2.835 58.435 3.045 ;
-            RECT 59.505 0.315 59.665 1.755 ;
-            RECT 60.015 0.815 60.175 3.045 ;
-            RECT 60.525 0.315 60.685 1.755 ;
-            RECT 61.035 0.815 61.195 3.045 ;
-            RECT 61.545 0.315 61.705 1.755 ;
-            RECT 62.055 0.815 62.215 3.045 ;
-            RECT 62.565 0.315 62.725 1.755 ;
-            RECT 63.075 0.815 63.235 3.045 ;
-            RECT 63.585 0.315 63.745 1.755 ;
-            RECT 59.505 0.315 63.745 0.525 ;
-            RECT 60.015 2.835 63.235 3.045 ;
-            RECT 64.305 0.315 64.465 1.755 ;
-            RECT 64.815 0.815 64.975 3.045 ;
-            RECT 65.325 0.315 65.485 1.755 ;
-            RECT 65.835 0.815 65.995 3.045 ;
-            RECT 66.345 0.315 66.505 1.755 ;
-            RECT 66.855 0.815 67.015 3.045 ;
-            RECT 67.365 0.315 67.525 1.755 ;
-            RECT 67.875 0.815 68.035 3.045 ;
-            RECT 68.385 0.315 68.545 1.755 ;
-            RECT 64.305 0.315 68.545 0.525 ;
-            RECT 64.815 2.835 68.035 3.045 ;
-            RECT 0.335 5.775 0.765 5.985 ;
-            RECT 1.505 5.355 1.665 6.755 ;
-            RECT 1.265 5.355 1.695 5.565 ;
-            RECT 2.255 5.775 2.685 5.985 ;
-            RECT 3.425 5.355 3.585 6.755 ;
-            RECT 3.185 5.355 3.615 5.565 ;
+            RECT 0.815 1.475 1.245 1.685 ;
+            RECT 1.425 0.58 1.585 1.685 ;
+            RECT 3.185 0.58 3.345 1.685 ;
+            RECT 1.425 1.475 3.345 1.685 ;
+            RECT 0.815 5.875 1.245 6.085 ;
+            RECT 9.315 5.875 9.745 6.085 ;
+            RECT 0.915 6.37 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.63 ;
+            RECT 1.935 6.37 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.63 ;
+            RECT 2.955 6.37 3.115 7.12 ;
+            RECT 3.465 5.875 3.625 6.63 ;
+            RECT 3.975 6.37 4.135 7.12 ;
+            RECT 4.485 5.875 4.645 6.63 ;
+            RECT 4.995 6.37 5.155 7.12 ;
+            RECT 5.505 5.875 5.665 6.63 ;
+            RECT 6.015 6.37 6.175 7.12 ;
+            RECT 6.525 5.875 6.685 6.63 ;
+            RECT 7.035 6.37 7.195 7.12 ;
+            RECT 7.545 5.875 7.705 6.63 ;
+            RECT 8.055 6.37 8.215 7.12 ;
+            RECT 8.565 5.875 8.725 6.63 ;
+            RECT 9.075 6.37 9.235 7.12 ;
+            RECT 1.425 5.875 4.645 6.085 ;
+            RECT 5.505 5.875 8.725 6.085 ;
+            RECT 0.915 6.91 9.235 7.12 ;
+            RECT 4.655 1.475 5.085 1.685 ;
+            RECT 16.995 1.475 17.425 1.685 ;
+            RECT 4.755 0.44 4.915 1.19 ;
+            RECT 5.265 0.93 5.425 1.685 ;
+            RECT 5.775 0.44 5.935 1.19 ;
+            RECT 6.285 0.93 6.445 1.685 ;
+            RECT 6.795 0.44 6.955 1.19 ;
+            RECT 7.305 0.93 7.465 1.685 ;
+            RECT 7.815 0.44 7.975 1.19 ;
+            RECT 8.325 0.93 8.485 1.685 ;
+            RECT 8.835 0.44 8.995 1.19 ;
+            RECT 9.345 0.93 9.505 1.685 ;
+            RECT 9.855 0.44 10.015 1.19 ;
+            RECT 10.365 0.93 10.525 1.685 ;
+            RECT 10.875 0.44 11.035 1.19 ;
+            RECT 11.385 0.93 11.545 1.685 ;
+            RECT 11.895 0.44 12.055 1.19 ;
+            RECT 12.405 0.93 12.565 1.685 ;
+            RECT 12.915 0.44 13.075 1.19 ;
+            RECT 13.425 0.93 13.585 1.685 ;
+            RECT 13.935 0.44 14.095 1.19 ;
+            RECT 14.445 0.93 14.605 1.685 ;
+            RECT 14.955 0.44 15.115 1.19 ;
+            RECT 15.465 0.93 15.625 1.685 ;
+            RECT 15.975 0.44 16.135 1.19 ;
+            RECT 16.485 0.93 16.645 1.685 ;
+            RECT 16.995 0.44 17.155 1.19 ;
+            RECT 5.265 1.475 10.525 1.685 ;
+            RECT 11.385 1.475 16.645 1.685 ;
+            RECT 4.755 0.44 17.155 0.65 ;
+            RECT 10.035 6.37 10.195 7.12 ;
+            RECT 10.545 5.875 10.705 6.63 ;
+            RECT 11.055 6.37 11.215 7.12 ;
+            RECT 11.565 5.875 11.725 6.63 ;
+            RECT 12.075 6.37 12.235 7.12 ;
+            RECT 12.585 5.875 12.745 6.63 ;
+            RECT 13.095 6.37 13.255 7.12 ;
+            RECT 13.605 5.875 13.765 6.63 ;
+            RECT 14.115 6.37 14.275 7.12 ;
+            RECT 14.625 5.875 14.785 6.63 ;
+            RECT 15.135 6.37 15.295 7.12 ;
+            RECT 15.645 5.875 15.805 6.63 ;
+            RECT 16.155 6.37 16.315 7.12 ;
+            RECT 10.545 5.875 15.805 6.085 ;
+            RECT 10.035 6.91 16.315 7.12 ;
+            RECT 16.655 5.875 17.085 6.085 ;
+            RECT 16.755 6.37 16.915 7.12 ;
+            RECT 17.265 5.875 17.425 6.63 ;
+            RECT 17.775 6.37 17.935 7.12 ;
+            RECT 18.285 5.875 18.445 6.63 ;
+            RECT 18.795 6.37 18.955 7.12 ;
+            RECT 19.305 5.875 19.465 6.63 ;
+            RECT 19.815 6.37 19.975 7.12 ;
+            RECT 20.325 5.875 20.485 6.63 ;
+            RECT 20.835 6.37 20.995 7.12 ;
+            RECT 21.345 5.875 21.505 6.63 ;
+            RECT 21.855 6.37 22.015 7.12 ;
+            RECT 22.365 5.875 22.525 6.63 ;
+            RECT 22.875 6.37 23.035 7.12 ;
+            RECT 23.385 5.875 23.545 6.63 ;
+            RECT 23.895 6.37 24.055 7.12 ;
+            RECT 24.405 5.875 24.565 6.63 ;
+            RECT 24.915 6.37 25.075 7.12 ;
+            RECT 17.265 5.875 24.565 6.085 ;
+            RECT 16.755 6.91 25.075 7.12 ;
+            RECT 1.295 5.05 1.725 5.26 ;
+            RECT 1.905 4.33 2.065 5.26 ;
+            RECT 4.165 4.33 4.325 5.26 ;
+            RECT 1.905 5.05 4.325 5.26 ;
+            RECT 25.775 5.875 26.205 6.085 ;
+            RECT 25.875 6.37 26.035 7.12 ;
+            RECT 26.385 5.875 26.545 6.63 ;
+            RECT 26.895 6.37 27.055 7.12 ;
+            RECT 27.405 5.875 27.565 6.63 ;
+            RECT 27.915 6.37 28.075 7.12 ;
+            RECT 28.425 5.875 28.585 6.63 ;
+            RECT 28.935 6.37 29.095 7.12 ;
+            RECT 29.445 5.875 29.605 6.63 ;
+            RECT 29.955 6.37 30.115 7.12 ;
+            RECT 30.465 5.875 30.625 6.63 ;
+            RECT 30.975 6.37 31.135 7.12 ;
+            RECT 31.485 5.875 31.645 6.63 ;
+            RECT 31.995 6.37 32.155 7.12 ;
+            RECT 32.505 5.875 32.665 6.63 ;
+            RECT 33.015 6.37 33.175 7.12 ;
+            RECT 33.525 5.875 33.685 6.63 ;
+            RECT 34.035 6.37 34.195 7.12 ;
+            RECT 26.385 5.875 33.685 6.085 ;
+            RECT 25.875 6.91 34.195 7.12 ;
+            RECT 6.575 5.05 7.005 5.26 ;
+            RECT 7.185 4.33 7.345 5.26 ;
+            RECT 9.445 4.33 9.605 5.26 ;
+            RECT 7.185 5.05 9.605 5.26 ;
+            RECT 17.715 0.44 17.875 1.19 ;
+            RECT 18.225 0.93 18.385 1.685 ;
+            RECT 18.735 0.44 18.895 1.19 ;
+            RECT 19.245 0.93 19.405 1.685 ;
+            RECT 19.755 0.44 19.915 1.19 ;
+            RECT 20.265 0.93 20.425 1.685 ;
+            RECT 20.775 0.44 20.935 1.19 ;
+            RECT 21.285 0.93 21.445 1.685 ;
+            RECT 21.795 0.44 21.955 1.19 ;
+            RECT 22.305 0.93 22.465 1.685 ;
+            RECT 22.815 0.44 22.975 1.19 ;
+            RECT 23.325 0.93 23.485 1.685 ;
+            RECT 23.835 0.44 23.995 1.19 ;
+            RECT 24.345 0.93 24.505 1.685 ;
+            RECT 24.855 0.44 25.015 1.19 ;
+            RECT 25.365 0.93 25.525 1.685 ;
+            RECT 25.875 0.44 26.035 1.19 ;
+            RECT 18.225 1.475 25.525 1.685 ;
+            RECT 17.715 0.44 26.035 0.65 ;
+            RECT 26.835 0.44 26.995 1.19 ;
+            RECT 27.345 0.93 27.505 1.685 ;
+            RECT 27.855 0.44 28.015 1.19 ;
+            RECT 28.365 0.93 28.525 1.685 ;
+            RECT 28.875 0.44 29.035 1.19 ;
+            RECT 29.385 0.93 29.545 1.685 ;
+            RECT 29.895 0.44 30.055 1.19 ;
+            RECT 30.405 0.93 30.565 1.685 ;
+            RECT 30.915 0.44 31.075 1.19 ;
+            RECT 31.425 0.93 31.585 1.685 ;
+            RECT 31.935 0.44 32.095 1.19 ;
+            RECT 32.445 0.93 32.605 1.685 ;
+            RECT 32.955 0.44 33.115 1.19 ;
+            RECT 33.465 0.93 33.625 1.685 ;
+            RECT 33.975 0.44 34.135 1.19 ;
+            RECT 34.485 0.93 34.645 1.685 ;
+            RECT 34.995 0.44 35.155 1.19 ;
+            RECT 27.345 1.475 34.645 1.685 ;
+            RECT 26.835 0.44 35.155 0.65 ;
         LAYER Metal2 ;
-            RECT 51.74 1.955 51.94 3.215 ;
-            RECT 54.14 1.95 54.34 2.67 ;
-            RECT 49.34 2.37 49.54 3.09 ;
-            RECT 51.26 2.795 51.46 3.215 ;
-            RECT 31.1 1.955 31.3 3.505 ;
-            RECT 21.98 1.955 22.18 3.925 ;
-            RECT 17.18 1.53 17.38 2.25 ;
-            RECT 54.62 1.535 54.82 3.215 ;
-            RECT 12.38 1.955 12.58 4.765 ;
-            RECT 54.14 4.345 54.34 4.765 ;
-            RECT 10.46 0.695 10.66 2.665 ;
-            RECT 16.7 0.27 16.9 0.99 ;
+            RECT 21.5 4.345 21.7 5.605 ;
+            RECT 25.82 5.315 26.02 6.125 ;
+            RECT 16.7 3.215 16.9 6.125 ;
+            RECT 17.18 1.11 17.38 1.83 ;
+            RECT 22.94 1.115 23.14 3.215 ;
+            RECT 4.7 1.435 4.9 4.345 ;
+            RECT 9.5 5.57 9.7 6.29 ;
+            RECT 24.38 4.345 24.58 6.025 ;
+            RECT 0.86 4.475 1.06 6.125 ;
+            RECT 21.98 3.215 22.18 4.765 ;
+            RECT 1.82 1.435 2.02 7.285 ;
+            RECT 0.86 0.275 1.06 1.825 ;
+            RECT 1.34 2.795 1.54 5.3 ;
+            RECT 6.62 2.795 6.82 5.3 ;
+            RECT 15.26 0.695 15.46 6.125 ;
             RECT 18.14 0.27 18.34 0.99 ;
-            RECT 0.38 0.275 0.58 2.245 ;
-            RECT 0.38 5.735 0.58 7.285 ;
-            RECT 2.3 5.735 2.5 7.285 ;
-            RECT 47.9 1.115 48.1 2.665 ;
-            RECT 59.9 0.275 60.1 1.405 ;
-            RECT 21.02 0.695 21.22 2.665 ;
-            RECT 22.94 0.27 23.14 0.99 ;
-            RECT 32.06 0.27 32.26 0.99 ;
-            RECT 38.78 0.695 38.98 2.665 ;
-            RECT 53.66 0.27 53.86 0.99 ;
-            RECT 55.1 0.27 55.3 0.99 ;
-            RECT 16.22 1.115 16.42 2.665 ;
-            RECT 41.18 0.275 41.38 1.405 ;
-            RECT 29.66 2.375 29.86 5.185 ;
-            RECT 64.7 0.275 64.9 5.185 ;
-            RECT 3.26 5.1 3.46 5.82 ;
-            RECT 52.22 2.58 52.42 3.3 ;
-            RECT 56.06 1.535 56.26 3.215 ;
-            RECT 60.38 1.535 60.58 5.605 ;
-            RECT 65.18 2.58 65.38 3.3 ;
-            RECT 1.34 4.055 1.54 5.605 ;
-            RECT 55.58 2.795 55.78 3.215 ;
+            RECT 5.66 0.275 5.86 6.125 ;
+            RECT 16.22 1.435 16.42 6.865 ;
+            RECT 17.18 6.57 17.38 7.29 ;
+            RECT 26.3 6.57 26.5 7.29 ;
+            RECT 4.22 5.735 4.42 6.865 ;
+            RECT 10.46 6.57 10.66 7.29 ;
+            RECT 9.5 1.435 9.7 2.665 ;
+            RECT 27.26 0.275 27.46 2.665 ;
+            RECT 3.74 3.635 3.94 5.3 ;
+            RECT 23.42 1.535 23.62 6.125 ;
+            RECT 24.86 1.27 25.06 1.99 ;
+            RECT 27.74 1.435 27.94 3.505 ;
+            RECT 9.02 4.895 9.22 7.285 ;
+            RECT 25.34 4.345 25.54 7.285 ;
+            RECT 26.78 5.57 26.98 6.29 ;
         LAYER Metal3 ;
-            RECT 51.695 2 54.385 2.2 ;
-            RECT 49.295 2.84 51.505 3.04 ;
-            RECT 31.055 3.26 53.425 3.46 ;
-            RECT 21.935 3.68 52.945 3.88 ;
-            RECT 17.135 1.58 54.865 1.78 ;
-            RECT 12.335 4.52 54.385 4.72 ;
-            RECT 10.415 0.74 18.385 0.94 ;
-            RECT 47.855 1.16 60.145 1.36 ;
-            RECT 20.975 0.74 32.305 0.94 ;
-            RECT 38.735 0.74 55.345 0.94 ;
-            RECT 16.175 1.16 41.425 1.36 ;
-            RECT 29.615 4.94 64.945 5.14 ;
-            RECT 56.015 1.58 60.625 1.78 ;
-            RECT 52.175 2.84 56.305 3.04 ;
-            RECT 60.335 2.84 65.425 3.04 ;
-            RECT 3.215 5.36 60.625 5.56 ;
-            RECT 1.295 4.1 55.825 4.3 ;
+            RECT 21.455 5.36 26.065 5.56 ;
+            RECT 16.655 3.26 21.265 3.46 ;
+            RECT 17.135 1.16 23.185 1.36 ;
+            RECT 4.655 4.1 22.705 4.3 ;
+            RECT 9.455 5.78 24.625 5.98 ;
+            RECT 21.935 3.26 24.145 3.46 ;
+            RECT 0.815 4.52 22.225 4.72 ;
+            RECT 15.215 0.74 18.385 0.94 ;
+            RECT 16.175 6.62 26.545 6.82 ;
+            RECT 4.175 6.62 10.705 6.82 ;
+            RECT 9.455 2.42 27.505 2.62 ;
+            RECT 23.375 1.58 27.985 1.78 ;
+            RECT 25.775 3.26 27.985 3.46 ;
+            RECT 3.695 3.68 23.665 3.88 ;
+            RECT 25.295 5.78 27.025 5.98 ;
+            RECT 8.975 7.04 25.585 7.24 ;
     END
 END mcml_or3_x2
 END LIBRARY

@@ -8,7 +8,7 @@ MACRO mcml_xor2_x1
     CLASS CORE  ;
     FOREIGN mcml_xor2_x1 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 21.12 BY 7.56 ;
+    SIZE 11.52 BY 7.56 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml ;
     PIN A_P
@@ -16,7 +16,7 @@ MACRO mcml_xor2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 14.78 3.215 14.98 4.345 ;
+                RECT 5.66 3.215 5.86 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_xor2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 15.26 3.215 15.46 4.345 ;
+                RECT 6.14 3.215 6.34 4.345 ;
         END
     END A_N
     PIN B_P
@@ -32,7 +32,7 @@ MACRO mcml_xor2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 16.22 3.215 16.42 4.345 ;
+                RECT 7.1 3.215 7.3 4.345 ;
         END
     END B_P
     PIN B_N
@@ -40,7 +40,7 @@ MACRO mcml_xor2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 16.7 3.215 16.9 4.345 ;
+                RECT 7.58 3.215 7.78 4.345 ;
         END
     END B_N
     PIN Z_P
@@ -48,7 +48,7 @@ MACRO mcml_xor2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 17.66 3.215 17.86 4.345 ;
+                RECT 8.54 3.215 8.74 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -56,7 +56,7 @@ MACRO mcml_xor2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 18.14 3.215 18.34 4.345 ;
+                RECT 9.02 3.215 9.22 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -65,16 +65,16 @@ MACRO mcml_xor2_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.105 21.12 0.105 ;
-                RECT -0.105 -0.105 21.225 0.105 ;
-                RECT -0.105 3.225 21.225 3.435 ;
-                RECT -0.105 -0.105 0.105 3.435 ;
-                RECT 21.015 -0.105 21.225 3.435 ;
-                RECT -0.105 3.225 21.225 3.465 ;
-                RECT 0.945 0 1.105 1.655 ;
-                RECT 3.705 0 3.865 1.655 ;
-                RECT 6.465 0 6.625 1.655 ;
-                RECT 0.945 0.315 6.625 0.525 ;
+                RECT 0 -0.22 11.52 0.22 ;
+                RECT 0 7.34 11.52 7.78 ;
+                RECT 0.09 1.865 11.43 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 11.22 0 11.43 2.075 ;
+                RECT 0.09 5.485 11.43 5.695 ;
+                RECT 0.09 5.59 0.3 7.665 ;
+                RECT 11.22 5.59 11.43 7.665 ;
+                RECT 0.545 0 0.705 1.18 ;
+                RECT 2.305 0 2.465 1.18 ;
         END
     END VSS
     PIN VDD
@@ -83,16 +83,11 @@ MACRO mcml_xor2_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 7.455 21.12 7.665 ;
-                RECT -0.105 4.005 21.225 4.215 ;
-                RECT -0.105 7.455 21.225 7.665 ;
-                RECT -0.105 4.005 0.105 7.665 ;
-                RECT 21.015 4.005 21.225 7.665 ;
-                RECT -0.105 4.005 21.225 4.305 ;
-                RECT 0.945 6.495 1.105 7.56 ;
-                RECT 0.745 7.035 1.175 7.245 ;
-                RECT 2.865 6.495 3.025 7.56 ;
-                RECT 2.665 7.035 3.095 7.245 ;
+                RECT 0 3.56 11.52 4 ;
+                RECT 0.775 2.965 0.935 3.78 ;
+                RECT 3.035 2.965 3.195 3.78 ;
+                RECT 3.655 2.965 3.815 3.78 ;
+                RECT 5.915 2.965 6.075 3.78 ;
         END
     END VDD
     PIN VN
@@ -101,7 +96,7 @@ MACRO mcml_xor2_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 21.12 0.52 ;
+                RECT 0 0.32 11.52 0.52 ;
         END
     END VN
     PIN VP
@@ -110,107 +105,106 @@ MACRO mcml_xor2_x1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 7.04 21.12 7.24 ;
+                RECT 0 2.84 11.52 3.04 ;
         END
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.335 1.995 0.765 2.205 ;
-            RECT 2.325 0.715 2.485 2.625 ;
-            RECT 5.085 0.715 5.245 2.625 ;
-            RECT 2.325 2.415 5.245 2.625 ;
-            RECT 6.575 1.995 7.005 2.205 ;
-            RECT 7.185 0.315 7.345 1.41 ;
-            RECT 7.695 0.81 7.855 2.625 ;
-            RECT 8.205 0.315 8.365 1.41 ;
-            RECT 8.715 0.81 8.875 2.625 ;
-            RECT 9.225 0.315 9.385 1.41 ;
-            RECT 7.185 0.315 9.385 0.525 ;
-            RECT 7.695 2.415 8.875 2.625 ;
-            RECT 9.455 1.995 9.885 2.205 ;
-            RECT 10.065 0.315 10.225 1.41 ;
-            RECT 10.575 0.81 10.735 2.625 ;
-            RECT 11.085 0.315 11.245 1.41 ;
-            RECT 11.595 0.81 11.755 2.625 ;
-            RECT 12.105 0.315 12.265 1.41 ;
-            RECT 10.065 0.315 12.265 0.525 ;
-            RECT 10.575 2.415 11.755 2.625 ;
-            RECT 12.335 1.995 12.765 2.205 ;
-            RECT 12.945 0.315 13.105 1.73 ;
-            RECT 13.455 0.79 13.615 2.625 ;
-            RECT 13.965 0.315 14.125 1.73 ;
-            RECT 12.945 0.315 14.125 0.525 ;
-            RECT 13.24 2.415 13.67 2.625 ;
-            RECT 14.255 1.995 14.685 2.205 ;
-            RECT 14.865 0.315 15.025 1.73 ;
-            RECT 15.375 0.79 15.535 2.625 ;
-            RECT 15.885 0.315 16.045 1.73 ;
-            RECT 14.865 0.315 16.045 0.525 ;
-            RECT 15.16 2.415 15.59 2.625 ;
-            RECT 16.175 1.995 16.605 2.205 ;
-            RECT 16.785 0.315 16.945 1.73 ;
-            RECT 17.295 0.79 17.455 2.625 ;
-            RECT 17.805 0.315 17.965 1.73 ;
-            RECT 16.785 0.315 17.965 0.525 ;
-            RECT 17.08 2.415 17.51 2.625 ;
-            RECT 18.095 1.995 18.525 2.205 ;
-            RECT 18.705 0.315 18.865 1.73 ;
-            RECT 19.215 0.79 19.375 2.625 ;
-            RECT 19.725 0.315 19.885 1.73 ;
-            RECT 18.705 0.315 19.885 0.525 ;
-            RECT 19 2.415 19.43 2.625 ;
-            RECT 0.335 5.775 0.765 5.985 ;
-            RECT 1.505 5.355 1.665 6.755 ;
-            RECT 1.265 5.355 1.695 5.565 ;
-            RECT 2.255 5.775 2.685 5.985 ;
-            RECT 3.425 5.355 3.585 6.755 ;
-            RECT 3.185 5.355 3.615 5.565 ;
+            RECT 0.815 1.475 1.245 1.685 ;
+            RECT 1.425 0.58 1.585 1.685 ;
+            RECT 1.425 1.475 2.065 1.685 ;
+            RECT 0.815 5.875 1.245 6.085 ;
+            RECT 4.995 5.875 5.425 6.085 ;
+            RECT 0.915 6.37 1.075 7.12 ;
+            RECT 1.425 5.875 1.585 6.63 ;
+            RECT 1.935 6.37 2.095 7.12 ;
+            RECT 2.445 5.875 2.605 6.63 ;
+            RECT 2.955 6.37 3.115 7.12 ;
+            RECT 3.465 5.875 3.625 6.63 ;
+            RECT 3.975 6.37 4.135 7.12 ;
+            RECT 4.485 5.875 4.645 6.63 ;
+            RECT 4.995 6.37 5.155 7.12 ;
+            RECT 1.425 5.875 2.605 6.085 ;
+            RECT 3.465 5.875 4.645 6.085 ;
+            RECT 0.915 6.91 5.155 7.12 ;
+            RECT 2.735 1.475 3.165 1.685 ;
+            RECT 2.835 0.44 2.995 1.19 ;
+            RECT 3.345 0.93 3.505 1.685 ;
+            RECT 3.855 0.44 4.015 1.19 ;
+            RECT 4.365 0.93 4.525 1.685 ;
+            RECT 4.875 0.44 5.035 1.19 ;
+            RECT 3.345 1.475 4.525 1.685 ;
+            RECT 2.835 0.44 5.035 0.65 ;
+            RECT 1.295 2.3 1.725 2.51 ;
+            RECT 1.905 2.3 2.065 3.225 ;
+            RECT 1.905 2.3 2.545 2.51 ;
+            RECT 5.615 1.475 6.045 1.685 ;
+            RECT 5.715 0.44 5.875 1.19 ;
+            RECT 6.225 0.93 6.385 1.685 ;
+            RECT 6.735 0.44 6.895 1.19 ;
+            RECT 7.245 0.93 7.405 1.685 ;
+            RECT 7.755 0.44 7.915 1.19 ;
+            RECT 6.225 1.475 7.405 1.685 ;
+            RECT 5.715 0.44 7.915 0.65 ;
+            RECT 4.175 2.3 4.605 2.51 ;
+            RECT 4.785 2.3 4.945 3.225 ;
+            RECT 4.785 2.3 5.425 2.51 ;
+            RECT 5.615 5.875 6.045 6.085 ;
+            RECT 9.795 5.875 10.225 6.085 ;
+            RECT 5.715 6.37 5.875 7.12 ;
+            RECT 6.225 5.875 6.385 6.63 ;
+            RECT 6.735 6.37 6.895 7.12 ;
+            RECT 7.245 5.875 7.405 6.63 ;
+            RECT 7.755 6.37 7.915 7.12 ;
+            RECT 8.265 5.875 8.425 6.63 ;
+            RECT 8.775 6.37 8.935 7.12 ;
+            RECT 9.285 5.875 9.445 6.63 ;
+            RECT 9.795 6.37 9.955 7.12 ;
+            RECT 6.225 5.875 7.405 6.085 ;
+            RECT 8.265 5.875 9.445 6.085 ;
+            RECT 5.715 6.91 9.955 7.12 ;
         LAYER Metal2 ;
-            RECT 14.3 1.955 14.5 3.925 ;
-            RECT 18.14 1.74 18.34 2.46 ;
-            RECT 12.38 1.955 12.58 3.085 ;
-            RECT 14.78 1.535 14.98 3.215 ;
-            RECT 16.22 1.53 16.42 2.25 ;
-            RECT 9.5 1.955 9.7 4.345 ;
-            RECT 6.62 1.955 6.82 5.185 ;
-            RECT 16.22 4.345 16.42 5.185 ;
-            RECT 4.7 1.115 4.9 2.665 ;
-            RECT 9.02 0.275 9.22 1.405 ;
-            RECT 10.46 0.275 10.66 1.405 ;
-            RECT 0.38 0.275 0.58 2.245 ;
-            RECT 0.38 5.735 0.58 7.285 ;
-            RECT 2.3 5.735 2.5 7.285 ;
-            RECT 11.42 2.375 11.62 4.765 ;
-            RECT 17.66 0.27 17.86 0.99 ;
-            RECT 19.58 0.275 19.78 4.765 ;
-            RECT 8.54 0.695 8.74 2.665 ;
-            RECT 13.34 0.27 13.54 0.99 ;
-            RECT 15.26 0.27 15.46 0.99 ;
-            RECT 3.26 5.1 3.46 5.82 ;
-            RECT 15.26 2.16 15.46 2.88 ;
-            RECT 15.74 2.375 15.94 5.605 ;
-            RECT 17.18 2.16 17.38 2.88 ;
-            RECT 1.34 2.375 1.54 5.605 ;
-            RECT 13.34 2.16 13.54 2.88 ;
-            RECT 13.82 1.115 14.02 2.665 ;
-            RECT 19.1 1.115 19.3 4.345 ;
+            RECT 5.66 1.435 5.86 2.245 ;
+            RECT 6.14 1.955 6.34 3.215 ;
+            RECT 9.98 1.955 10.18 6.125 ;
+            RECT 2.78 1.435 2.98 4.345 ;
+            RECT 5.66 4.345 5.86 6.125 ;
+            RECT 5.18 5.57 5.38 6.29 ;
+            RECT 7.58 4.345 7.78 6.025 ;
+            RECT 0.86 4.475 1.06 6.125 ;
+            RECT 5.18 3.215 5.38 4.765 ;
+            RECT 1.34 4.895 1.54 7.285 ;
+            RECT 1.82 1.435 2.02 5.185 ;
+            RECT 0.86 0.275 1.06 1.825 ;
+            RECT 1.34 2.26 1.54 3.085 ;
+            RECT 4.22 2.26 4.42 3.085 ;
+            RECT 4.22 5.735 4.42 6.865 ;
+            RECT 6.14 6.57 6.34 7.29 ;
+            RECT 2.3 3.215 2.5 6.125 ;
+            RECT 3.26 0.275 3.46 3.505 ;
+            RECT 6.14 0.27 6.34 0.99 ;
+            RECT 5.18 1.535 5.38 2.665 ;
+            RECT 6.62 1.535 6.82 6.125 ;
+            RECT 7.1 1.27 7.3 1.99 ;
+            RECT 9.02 1.535 9.22 3.215 ;
+            RECT 2.3 2.1 2.5 2.825 ;
+            RECT 3.74 1.435 3.94 3.925 ;
+            RECT 4.7 3.635 4.9 7.285 ;
+            RECT 8.54 4.345 8.74 7.285 ;
         LAYER Metal3 ;
-            RECT 14.255 2 18.385 2.2 ;
-            RECT 14.255 3.68 15.505 3.88 ;
-            RECT 14.735 1.58 16.465 1.78 ;
-            RECT 12.335 2.84 15.025 3.04 ;
-            RECT 9.455 4.1 16.945 4.3 ;
-            RECT 6.575 4.94 16.465 5.14 ;
-            RECT 4.655 1.16 10.705 1.36 ;
-            RECT 17.615 0.74 19.825 0.94 ;
-            RECT 11.375 4.52 19.825 4.72 ;
-            RECT 8.495 0.74 15.505 0.94 ;
-            RECT 15.215 2.42 17.425 2.62 ;
-            RECT 15.695 3.26 18.385 3.46 ;
-            RECT 3.215 5.36 15.985 5.56 ;
-            RECT 13.775 1.16 19.345 1.36 ;
-            RECT 1.295 2.42 14.065 2.62 ;
-            RECT 17.615 4.1 19.345 4.3 ;
+            RECT 5.615 2 10.225 2.2 ;
+            RECT 2.735 4.1 5.905 4.3 ;
+            RECT 5.135 5.78 7.825 5.98 ;
+            RECT 5.135 3.26 7.345 3.46 ;
+            RECT 0.815 4.52 5.425 4.72 ;
+            RECT 1.295 4.94 2.065 5.14 ;
+            RECT 4.175 6.62 6.385 6.82 ;
+            RECT 3.215 0.74 6.385 0.94 ;
+            RECT 2.255 3.26 3.505 3.46 ;
+            RECT 5.135 1.58 9.265 1.78 ;
+            RECT 2.255 2.42 3.985 2.62 ;
+            RECT 3.695 3.68 4.945 3.88 ;
+            RECT 4.655 7.04 8.785 7.24 ;
     END
 END mcml_xor2_x1
 END LIBRARY

@@ -19,6 +19,22 @@ cut only while `reports/unmet.md` lists no figure (`make release-check`).
   holds the library named as the file. The toggle-rate search goes down to
   31.25 MHz when 0.125 GHz fails (the MUX4 X1 at ff), and the swing is
   always the one at 0.125 GHz.
+- Electrical redesign (issue 10, `docs/electrical.md`): deep-triode PMOS
+  loads (2 fingers, L 0.75 µm) whose gates the bias cell holds at VSS, the
+  most linear single PMOS load; swing VDD/4 (300 mV), the smallest ratio at
+  which every family (stacks of three, AO21, latch steer and hold, c2m)
+  switches completely (>= 95 % at every corner and drive) with NM >= 0.4
+  swing: the first design's checks, all kept. The load ratio r(VOL)/r(VOH)
+  is 1.5-1.9 (was 4.8x): the 1.5x target of issue 10 would need VDD/6,
+  where stacks of three swing only 78-80 % at ss, so it stands in
+  `reports/unmet.md`; size.py asserts the design's own bound, 2.0. X1 tail
+  24 µA at tt, set by the bias cell's replica (one loop on VN; eight-segment
+  divider), following the PMOS corner. Every finger within the slice's
+  class limits (pairs 0.50 µm, tails 0.80 µm, loads <= 0.44 µm); each
+  level's load centres its swing; latch data pair 8 fingers (clock steer
+  at ss). `size.py estimate`: a pre-layout estimate of the chain targets in
+  `reports/sizing.md`. All CDL edited by hand.
+
 - Maximum toggle rate (datasheets, Liberty data): 90 % of the swing in
   every period of the run (every edge but the first), where only the last
   four edges counted (the DFF X4 at tt reaches 0.899 of the swing in its
