@@ -8,7 +8,11 @@ For every cell folder under `dir` (or only `cell`), klayout.db reads
  2. every OBS rectangle lies on drawn metal of its layer;
  3. every drawn metal shape is covered by the PIN ports and OBS of its
     layer (nothing left unblocked), and every GDS pin shape (MetalN.pin) by
-    the LEF port of the pin whose label it carries.
+    the LEF port of the pin whose label it carries;
+ 4. every signal pin can be reached from above: somewhere along its Metal2
+    port a Via2 with its Metal3 landing fits clear of all drawn Metal3 by
+    the Metal3 space (a stub walled in on Metal3 leaves a block router only
+    Metal2 jogs into the cell, which it may not fit).
 Layer numbers come from the process view pemsyn writes (build/tech.json);
 a LEF layer is matched to the kit layer of the same name.
 
@@ -29,6 +33,11 @@ T = pv.Tech(tech)  # noqa: F821 (tech from -rd)
 # Conductors traced for nets: metals and the vias between them. Contacts
 # and poly are left out: a poly resistor would join its two ends.
 METALS = [f"Metal{n}" for n in range(1, 6)]
+_process = pv.read_json(tech, ["supplies", "bias_nets"])  # noqa: F821
+NOT_SIGNALS = set(_process["supplies"]) | set(_process["bias_nets"])
+# A Via2 landing (rule names of the kit's Metal-n/Via-n table): the via, its
+# Metal3 enclosure along and across a horizontal wire, the Metal3 space.
+VIA, END, SIDE, SPACE = (T.rule(k) for k in ("Vn_a", "Vn_c1", "Mn_c", "Mn_b"))
 VIAS = [f"Via{n}" for n in range(1, 5)]
 SHOW = 3  # pieces named per fault
 
@@ -183,6 +192,16 @@ def check(base, cell, errors):
                 errors.append(
                     f"{lef}: GDS pin shape of {names[0]} on {m} not in LEF PIN {names[0]} at {boxes(uncovered, ly.dbu)}"
                 )
+    # 4. A Via2 landing from above on every signal pin.
+    um = lambda v: round(v / ly.dbu)  # noqa: E731
+    keep_out = flat["Metal3"].sized(um(SPACE + VIA / 2 + END), um(SPACE + VIA / 2 + SIDE), 2)
+    for (pin, m), port in sorted(ports.items()):
+        if m != "Metal2" or pin in NOT_SIGNALS:
+            continue
+        # Via centres that keep the via inside the port with its end enclosure.
+        centres = port.sized(-um(VIA / 2), -um(VIA / 2 + END), 2) - keep_out
+        if centres.is_empty():
+            errors.append(f"{lef}: PIN {pin} on Metal2 has no Via2 landing free of Metal3 at {boxes(port, ly.dbu)}")
 
 
 errors = []

@@ -324,8 +324,15 @@ fn routing_problem(t: &Tech, slice: &Slice, desc: &Description, pl: &Placement, 
         }
     }
     for (name, &col) in desc.pins().zip(pin_cols) {
-        let nodes = slice.pin_rows().iter().map(|&r| Node::new(0, col, r)).collect();
+        let rows = slice.pin_rows();
+        let nodes = rows.iter().map(|&r| Node::new(0, col, r)).collect();
         terminals.entry(name.clone()).or_default().push(Terminal { nodes, drawn: true });
+        // Metal3 over the middle of the stub stays free, and so do its
+        // neighbours along the row (a wire ending there would come nearer a
+        // via's landing than the Metal3 space), so a block router can always
+        // land a Via2 on the pin from above.
+        let mid = rows[rows.len() / 2];
+        blocked.extend((col - 1..=col + 1).map(|c| Node::new(1, c, mid)));
     }
     // The bias tracks are drawn in every cell: a terminal of their net where
     // the cell uses it, blocked for every other net where it does not.

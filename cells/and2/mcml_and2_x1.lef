@@ -16,7 +16,7 @@ MACRO mcml_and2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.38 3.215 0.58 4.345 ;
+                RECT 3.74 3.215 3.94 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_and2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.86 3.215 1.06 4.345 ;
+                RECT 4.22 3.215 4.42 4.345 ;
         END
     END A_N
     PIN B_P
@@ -32,7 +32,7 @@ MACRO mcml_and2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 1.82 3.215 2.02 4.345 ;
+                RECT 5.18 3.215 5.38 4.345 ;
         END
     END B_P
     PIN B_N
@@ -40,7 +40,7 @@ MACRO mcml_and2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 2.3 3.215 2.5 4.345 ;
+                RECT 5.66 3.215 5.86 4.345 ;
         END
     END B_N
     PIN Z_P
@@ -48,7 +48,7 @@ MACRO mcml_and2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 3.26 3.215 3.46 4.345 ;
+                RECT 6.62 3.215 6.82 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -56,7 +56,7 @@ MACRO mcml_and2_x1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 3.74 3.215 3.94 4.345 ;
+                RECT 7.1 3.215 7.3 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -90,10 +90,10 @@ MACRO mcml_and2_x1
                 RECT 5.915 2.965 6.075 3.78 ;
                 RECT 5.615 5.875 6.045 6.085 ;
             LAYER Metal2 ;
-                RECT 5.66 4.475 5.86 6.125 ;
-                RECT 7.1 3.635 7.3 4.765 ;
+                RECT 4.7 3.635 4.9 6.025 ;
+                RECT 5.66 5.57 5.86 6.29 ;
             LAYER Metal3 ;
-                RECT 5.615 4.52 7.345 4.72 ;
+                RECT 4.655 5.78 5.905 5.98 ;
         END
     END VDD
     PIN VN
@@ -163,49 +163,47 @@ MACRO mcml_and2_x1
             RECT 6.225 5.875 7.405 6.085 ;
             RECT 5.715 6.91 7.915 7.12 ;
         LAYER Metal2 ;
-            RECT 0.86 4.345 1.06 4.765 ;
-            RECT 2.78 3.635 2.98 4.765 ;
-            RECT 5.66 1.435 5.86 3.925 ;
-            RECT 0.38 1.535 0.58 3.215 ;
-            RECT 2.78 1.27 2.98 1.99 ;
-            RECT 5.18 4.055 5.38 6.125 ;
-            RECT 0.86 5.57 1.06 6.29 ;
-            RECT 1.34 3.215 1.54 6.025 ;
-            RECT 1.82 1.435 2.02 2.245 ;
-            RECT 4.22 6.57 4.42 7.29 ;
-            RECT 7.58 1.955 7.78 6.865 ;
+            RECT 4.22 4.345 4.42 5.185 ;
+            RECT 5.66 1.27 5.86 1.99 ;
+            RECT 6.14 1.535 6.34 5.185 ;
+            RECT 2.78 1.435 2.98 3.505 ;
+            RECT 5.18 5.315 5.38 6.125 ;
+            RECT 7.58 3.215 7.78 5.605 ;
+            RECT 0.86 4.055 1.06 6.125 ;
+            RECT 1.34 4.895 1.54 7.285 ;
+            RECT 1.82 1.435 2.02 5.185 ;
             RECT 0.86 0.275 1.06 1.825 ;
-            RECT 1.34 2.1 1.54 2.825 ;
-            RECT 4.22 2.26 4.42 3.085 ;
-            RECT 2.3 4.895 2.5 6.125 ;
-            RECT 4.7 0.275 4.9 1.405 ;
-            RECT 6.14 0.275 6.34 5.185 ;
-            RECT 4.22 5.57 4.42 6.29 ;
-            RECT 6.14 5.735 6.34 7.285 ;
-            RECT 2.3 0.695 2.5 2.665 ;
-            RECT 3.74 4.345 3.94 4.765 ;
-            RECT 4.22 0.695 4.42 1.825 ;
-            RECT 4.7 4.475 4.9 7.285 ;
-            RECT 8.06 0.695 8.26 7.285 ;
-            RECT 5.18 2.26 5.38 3.505 ;
-            RECT 6.62 1.435 6.82 6.125 ;
+            RECT 1.34 2.26 1.54 3.085 ;
+            RECT 4.22 2.1 4.42 2.825 ;
+            RECT 4.7 2.37 4.9 3.09 ;
+            RECT 2.3 5.315 2.5 6.125 ;
+            RECT 3.26 0.275 3.46 5.605 ;
+            RECT 6.14 0.27 6.34 0.99 ;
+            RECT 4.22 5.735 4.42 7.285 ;
+            RECT 6.14 6.715 6.34 7.44 ;
+            RECT 2.3 1.535 2.5 4.765 ;
+            RECT 3.74 1.27 3.94 1.99 ;
+            RECT 7.1 4.345 7.3 4.765 ;
+            RECT 5.18 1.95 5.38 2.67 ;
+            RECT 6.62 1.435 6.82 3.215 ;
+            RECT 7.1 5.57 7.3 6.29 ;
+            RECT 8.06 1.955 8.26 6.025 ;
         LAYER Metal3 ;
-            RECT 2.735 3.68 5.905 3.88 ;
-            RECT 0.815 4.52 3.025 4.72 ;
-            RECT 0.335 1.58 3.025 1.78 ;
-            RECT 2.255 4.1 5.425 4.3 ;
-            RECT 1.295 3.26 2.065 3.46 ;
-            RECT 0.815 5.78 1.585 5.98 ;
-            RECT 1.775 2 7.825 2.2 ;
-            RECT 4.175 6.62 7.825 6.82 ;
-            RECT 1.295 2.42 4.465 2.62 ;
-            RECT 4.655 1.16 6.385 1.36 ;
-            RECT 2.255 4.94 6.385 5.14 ;
-            RECT 4.175 5.78 6.385 5.98 ;
-            RECT 2.255 0.74 8.305 0.94 ;
-            RECT 3.695 4.52 4.945 4.72 ;
-            RECT 4.655 7.04 8.305 7.24 ;
-            RECT 3.215 3.26 6.865 3.46 ;
+            RECT 5.615 1.58 6.385 1.78 ;
+            RECT 4.175 4.94 6.385 5.14 ;
+            RECT 2.735 3.26 3.985 3.46 ;
+            RECT 5.615 3.26 7.825 3.46 ;
+            RECT 5.135 5.36 7.825 5.56 ;
+            RECT 0.815 4.1 5.425 4.3 ;
+            RECT 1.295 4.94 2.065 5.14 ;
+            RECT 4.175 2.42 4.945 2.62 ;
+            RECT 3.215 0.74 6.385 0.94 ;
+            RECT 2.255 5.36 3.505 5.56 ;
+            RECT 4.175 7.04 6.385 7.24 ;
+            RECT 2.255 1.58 3.985 1.78 ;
+            RECT 2.255 4.52 7.345 4.72 ;
+            RECT 5.135 2 8.305 2.2 ;
+            RECT 7.055 5.78 8.305 5.98 ;
     END
 END mcml_and2_x1
 END LIBRARY

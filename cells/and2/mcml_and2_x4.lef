@@ -16,7 +16,7 @@ MACRO mcml_and2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.38 3.215 0.58 4.345 ;
+                RECT 12.38 3.215 12.58 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_and2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.86 3.215 1.06 4.345 ;
+                RECT 12.86 3.215 13.06 4.345 ;
         END
     END A_N
     PIN B_P
@@ -32,7 +32,7 @@ MACRO mcml_and2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 1.82 3.215 2.02 4.345 ;
+                RECT 13.82 3.215 14.02 4.345 ;
         END
     END B_P
     PIN B_N
@@ -40,7 +40,7 @@ MACRO mcml_and2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 2.3 3.215 2.5 4.345 ;
+                RECT 14.3 3.215 14.5 4.345 ;
         END
     END B_N
     PIN Z_P
@@ -48,7 +48,7 @@ MACRO mcml_and2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 3.26 3.215 3.46 4.345 ;
+                RECT 15.26 3.215 15.46 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -56,7 +56,7 @@ MACRO mcml_and2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 3.74 3.215 3.94 4.345 ;
+                RECT 15.74 3.215 15.94 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -99,10 +99,7 @@ MACRO mcml_and2_x4
                 RECT 19.415 2.965 19.575 3.78 ;
                 RECT 18.095 5.875 18.525 6.085 ;
             LAYER Metal2 ;
-                RECT 17.66 3.63 17.86 4.35 ;
-                RECT 18.14 4.055 18.34 6.125 ;
-            LAYER Metal3 ;
-                RECT 17.615 4.1 18.385 4.3 ;
+                RECT 18.14 3.635 18.34 6.125 ;
         END
     END VDD
     PIN VN
@@ -241,46 +238,44 @@ MACRO mcml_and2_x4
             RECT 18.705 5.875 26.005 6.085 ;
             RECT 18.195 6.91 26.515 7.12 ;
         LAYER Metal2 ;
-            RECT 0.86 4.345 1.06 5.185 ;
-            RECT 1.82 4.895 2.02 7.285 ;
+            RECT 13.34 3.215 13.54 7.285 ;
             RECT 17.18 0.695 17.38 1.825 ;
             RECT 20.06 0.695 20.26 7.285 ;
-            RECT 0.38 1.115 0.58 3.215 ;
-            RECT 8.06 1.11 8.26 1.83 ;
-            RECT 2.3 4.345 2.5 6.865 ;
-            RECT 17.66 5.735 17.86 6.865 ;
-            RECT 0.86 5.57 1.06 6.29 ;
-            RECT 1.34 3.215 1.54 6.025 ;
-            RECT 4.22 1.435 4.42 7.285 ;
+            RECT 8.06 1.435 8.26 4.345 ;
+            RECT 14.3 4.345 14.5 5.605 ;
+            RECT 17.66 5.315 17.86 6.125 ;
+            RECT 0.86 5.315 1.06 6.125 ;
+            RECT 11.9 2.375 12.1 5.605 ;
+            RECT 13.82 2.375 14.02 3.215 ;
+            RECT 1.82 1.435 2.02 7.285 ;
             RECT 0.86 0.275 1.06 1.825 ;
-            RECT 1.34 2.1 1.54 2.825 ;
-            RECT 2.78 2.37 2.98 3.09 ;
+            RECT 1.34 2.26 1.54 3.085 ;
             RECT 10.94 2.26 11.14 3.085 ;
-            RECT 8.06 2.375 8.26 6.125 ;
-            RECT 8.54 0.275 8.74 2.665 ;
-            RECT 17.66 0.275 17.86 2.665 ;
-            RECT 16.22 5.73 16.42 6.45 ;
-            RECT 18.62 6.155 18.82 7.285 ;
-            RECT 3.74 2.26 3.94 3.215 ;
-            RECT 9.02 1.435 9.22 3.505 ;
-            RECT 3.26 4.345 3.46 5.605 ;
-            RECT 11.9 2.26 12.1 5.605 ;
-            RECT 18.14 1.435 18.34 3.505 ;
-            RECT 19.1 3.215 19.3 6.125 ;
+            RECT 8.06 4.895 8.26 6.125 ;
+            RECT 8.54 0.275 8.74 5.185 ;
+            RECT 17.66 0.275 17.86 1.825 ;
+            RECT 16.22 5.735 16.42 6.865 ;
+            RECT 18.62 6.57 18.82 7.29 ;
+            RECT 7.1 0.695 7.3 2.665 ;
+            RECT 15.26 0.695 15.46 1.825 ;
+            RECT 15.74 1.115 15.94 3.215 ;
+            RECT 18.14 2.1 18.34 2.825 ;
+            RECT 19.1 1.435 19.3 6.125 ;
         LAYER Metal3 ;
             RECT 17.135 0.74 20.305 0.94 ;
-            RECT 0.815 4.94 2.065 5.14 ;
-            RECT 1.775 7.04 20.305 7.24 ;
-            RECT 0.335 1.16 8.305 1.36 ;
-            RECT 2.255 6.62 17.905 6.82 ;
-            RECT 1.295 3.26 2.065 3.46 ;
-            RECT 0.815 5.78 1.585 5.98 ;
-            RECT 1.295 2.42 3.025 2.62 ;
-            RECT 8.015 2.42 17.905 2.62 ;
-            RECT 16.175 6.2 18.865 6.4 ;
-            RECT 3.695 3.26 9.265 3.46 ;
-            RECT 11.855 3.26 19.345 3.46 ;
-            RECT 3.215 5.36 12.145 5.56 ;
+            RECT 12.815 3.26 13.585 3.46 ;
+            RECT 13.295 7.04 20.305 7.24 ;
+            RECT 8.015 4.1 12.625 4.3 ;
+            RECT 14.255 5.36 17.905 5.56 ;
+            RECT 11.855 2.42 14.065 2.62 ;
+            RECT 0.815 5.36 12.145 5.56 ;
+            RECT 8.495 1.58 17.905 1.78 ;
+            RECT 8.015 4.94 8.785 5.14 ;
+            RECT 16.175 6.62 18.865 6.82 ;
+            RECT 7.055 0.74 15.505 0.94 ;
+            RECT 15.215 1.16 15.985 1.36 ;
+            RECT 18.095 2.42 19.345 2.62 ;
+            RECT 15.215 4.1 19.345 4.3 ;
     END
 END mcml_and2_x4
 END LIBRARY

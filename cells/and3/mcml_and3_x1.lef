@@ -233,26 +233,25 @@ MACRO mcml_and3_x1
             RECT 14.865 1.475 18.085 1.685 ;
             RECT 14.355 0.44 18.595 0.65 ;
         LAYER Metal2 ;
-            RECT 2.3 1.955 2.5 3.215 ;
-            RECT 13.82 1.955 14.02 6.025 ;
-            RECT 14.3 5.57 14.5 6.29 ;
-            RECT 9.5 4.055 9.7 6.125 ;
-            RECT 9.02 1.435 9.22 3.505 ;
-            RECT 2.78 1.27 2.98 1.99 ;
-            RECT 3.26 1.535 3.46 4.765 ;
-            RECT 7.1 4.345 7.3 4.765 ;
+            RECT 14.3 3.215 14.5 6.125 ;
+            RECT 1.82 4.345 2.02 4.765 ;
+            RECT 9.5 4.475 9.7 6.125 ;
+            RECT 9.02 1.435 9.22 4.345 ;
+            RECT 2.78 1.435 2.98 2.245 ;
+            RECT 7.1 1.955 7.3 3.215 ;
             RECT 5.18 5.57 5.38 6.29 ;
             RECT 12.38 4.345 12.58 6.025 ;
-            RECT 0.86 3.635 1.06 6.125 ;
-            RECT 9.98 3.21 10.18 3.93 ;
+            RECT 0.86 5.57 1.06 6.29 ;
+            RECT 3.26 0.695 3.46 6.025 ;
+            RECT 11.9 0.695 12.1 3.215 ;
             RECT 0.38 2.375 0.58 7.285 ;
             RECT 1.34 6.715 1.54 7.44 ;
             RECT 1.82 1.435 2.02 2.665 ;
             RECT 0.86 0.275 1.06 1.825 ;
             RECT 1.34 2.795 1.54 5.3 ;
             RECT 4.22 2.795 4.42 5.3 ;
-            RECT 8.06 4.475 8.26 6.125 ;
-            RECT 10.46 0.275 10.66 4.765 ;
+            RECT 8.06 1.955 8.26 6.125 ;
+            RECT 9.98 0.275 10.18 2.245 ;
             RECT 1.82 5.315 2.02 6.125 ;
             RECT 6.14 0.275 6.34 5.605 ;
             RECT 4.7 1.435 4.9 6.865 ;
@@ -260,8 +259,8 @@ MACRO mcml_and3_x1
             RECT 14.78 6.57 14.98 7.29 ;
             RECT 4.22 5.735 4.42 7.285 ;
             RECT 6.14 6.715 6.34 7.44 ;
-            RECT 8.06 0.695 8.26 1.825 ;
-            RECT 14.78 0.27 14.98 0.99 ;
+            RECT 6.62 1.435 6.82 5.185 ;
+            RECT 14.78 0.275 14.98 5.185 ;
             RECT 2.3 4.735 2.5 5.46 ;
             RECT 2.78 4.895 2.98 6.445 ;
             RECT 12.86 4.055 13.06 6.445 ;
@@ -271,22 +270,20 @@ MACRO mcml_and3_x1
             RECT 17.66 5.57 17.86 6.29 ;
             RECT 18.62 1.535 18.82 6.025 ;
         LAYER Metal3 ;
-            RECT 2.255 2 14.065 2.2 ;
-            RECT 13.775 5.78 14.545 5.98 ;
-            RECT 1.775 4.1 9.745 4.3 ;
-            RECT 7.535 3.26 9.265 3.46 ;
-            RECT 2.735 1.58 3.505 1.78 ;
-            RECT 3.215 4.52 7.345 4.72 ;
+            RECT 2.255 3.26 14.545 3.46 ;
+            RECT 1.775 4.52 9.745 4.72 ;
+            RECT 7.535 4.1 9.265 4.3 ;
+            RECT 2.735 2 7.345 2.2 ;
             RECT 5.135 5.78 12.625 5.98 ;
-            RECT 9.935 3.26 12.145 3.46 ;
-            RECT 0.815 3.68 10.225 3.88 ;
+            RECT 3.215 0.74 12.145 0.94 ;
+            RECT 0.815 5.78 3.505 5.98 ;
             RECT 0.335 2.42 2.065 2.62 ;
             RECT 0.335 7.04 1.585 7.24 ;
-            RECT 8.015 4.52 10.705 4.72 ;
+            RECT 8.015 2 10.225 2.2 ;
             RECT 1.775 5.36 6.385 5.56 ;
             RECT 4.655 6.62 15.025 6.82 ;
             RECT 4.175 7.04 6.385 7.24 ;
-            RECT 8.015 0.74 15.025 0.94 ;
+            RECT 6.575 4.94 15.025 5.14 ;
             RECT 12.815 4.1 17.905 4.3 ;
             RECT 2.255 4.94 3.025 5.14 ;
             RECT 2.735 6.2 13.105 6.4 ;

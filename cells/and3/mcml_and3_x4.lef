@@ -426,24 +426,24 @@ MACRO mcml_and3_x4
             RECT 51.345 1.475 66.805 1.685 ;
             RECT 50.835 0.44 67.315 0.65 ;
         LAYER Metal2 ;
-            RECT 39.74 2.375 39.94 3.215 ;
-            RECT 48.38 2.375 48.58 6.125 ;
-            RECT 31.1 4.055 31.3 6.125 ;
+            RECT 48.38 4.055 48.58 6.125 ;
+            RECT 31.1 2.375 31.3 6.125 ;
+            RECT 39.26 2.375 39.46 3.215 ;
             RECT 33.02 1.27 33.22 1.99 ;
             RECT 41.18 1.535 41.38 3.215 ;
-            RECT 8.06 1.435 8.26 3.925 ;
-            RECT 40.22 3.63 40.42 4.35 ;
+            RECT 8.06 1.435 8.26 4.765 ;
+            RECT 40.7 4.345 40.9 4.765 ;
             RECT 17.66 5.735 17.86 6.865 ;
-            RECT 42.62 1.115 42.82 3.215 ;
-            RECT 43.1 1.115 43.3 6.865 ;
-            RECT 0.86 4.475 1.06 6.125 ;
-            RECT 42.14 4.345 42.34 4.765 ;
+            RECT 42.62 4.345 42.82 6.865 ;
+            RECT 0.86 5.57 1.06 6.29 ;
+            RECT 9.02 1.115 9.22 6.025 ;
+            RECT 42.14 1.115 42.34 3.215 ;
             RECT 1.82 1.435 2.02 7.285 ;
             RECT 0.86 0.275 1.06 1.825 ;
             RECT 1.34 2.795 1.54 5.3 ;
             RECT 10.94 2.795 11.14 5.3 ;
-            RECT 29.66 2.375 29.86 6.125 ;
-            RECT 33.98 0.275 34.18 2.665 ;
+            RECT 29.66 3.635 29.86 6.125 ;
+            RECT 33.98 0.275 34.18 3.925 ;
             RECT 7.58 0.695 7.78 6.125 ;
             RECT 8.54 0.27 8.74 0.99 ;
             RECT 19.58 1.435 19.78 5.605 ;
@@ -459,15 +459,14 @@ MACRO mcml_and3_x4
             RECT 43.58 1.435 43.78 3.215 ;
             RECT 51.74 1.435 51.94 6.125 ;
         LAYER Metal3 ;
-            RECT 39.695 2.42 48.625 2.62 ;
-            RECT 31.055 4.1 39.505 4.3 ;
+            RECT 39.695 4.1 48.625 4.3 ;
+            RECT 31.055 2.42 39.505 2.62 ;
             RECT 32.975 1.58 41.425 1.78 ;
-            RECT 8.015 3.68 40.465 3.88 ;
-            RECT 40.175 4.1 40.945 4.3 ;
-            RECT 42.575 1.16 43.345 1.36 ;
-            RECT 17.615 6.62 43.345 6.82 ;
-            RECT 0.815 4.52 42.385 4.72 ;
-            RECT 29.615 2.42 34.225 2.62 ;
+            RECT 8.015 4.52 40.945 4.72 ;
+            RECT 17.615 6.62 42.865 6.82 ;
+            RECT 8.975 1.16 42.385 1.36 ;
+            RECT 0.815 5.78 9.265 5.98 ;
+            RECT 29.615 3.68 34.225 3.88 ;
             RECT 7.535 0.74 8.785 0.94 ;
             RECT 19.535 5.36 31.825 5.56 ;
             RECT 31.535 7.04 49.105 7.24 ;

@@ -689,15 +689,15 @@ MACRO mcml_and3_x8
             RECT 77.66 4.345 77.86 4.765 ;
             RECT 33.98 5.57 34.18 6.29 ;
             RECT 79.58 4.345 79.78 6.025 ;
-            RECT 0.86 3.635 1.06 6.125 ;
-            RECT 77.18 2.375 77.38 3.925 ;
-            RECT 79.1 2.375 79.3 3.215 ;
+            RECT 0.86 5.57 1.06 6.29 ;
+            RECT 16.7 1.115 16.9 6.025 ;
+            RECT 79.1 1.115 79.3 3.215 ;
             RECT 1.82 1.435 2.02 7.285 ;
             RECT 0.86 0.275 1.06 1.825 ;
             RECT 1.34 2.795 1.54 5.3 ;
             RECT 20.06 2.795 20.26 5.3 ;
-            RECT 57.98 4.055 58.18 6.125 ;
-            RECT 65.66 0.275 65.86 4.345 ;
+            RECT 57.98 3.635 58.18 6.125 ;
+            RECT 65.66 0.275 65.86 3.925 ;
             RECT 15.74 0.275 15.94 6.125 ;
             RECT 38.78 1.435 38.98 5.605 ;
             RECT 60.38 5.315 60.58 7.285 ;
@@ -717,9 +717,9 @@ MACRO mcml_and3_x8
             RECT 64.655 1.58 78.385 1.78 ;
             RECT 15.215 4.52 77.905 4.72 ;
             RECT 33.935 5.78 79.825 5.98 ;
-            RECT 77.135 2.42 79.345 2.62 ;
-            RECT 0.815 3.68 77.425 3.88 ;
-            RECT 57.935 4.1 65.905 4.3 ;
+            RECT 16.655 1.16 79.345 1.36 ;
+            RECT 0.815 5.78 16.945 5.98 ;
+            RECT 57.935 3.68 65.905 3.88 ;
             RECT 38.735 5.36 60.625 5.56 ;
             RECT 60.335 7.04 94.225 7.24 ;
             RECT 32.495 7.04 35.185 7.24 ;

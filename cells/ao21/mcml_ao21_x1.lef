@@ -238,21 +238,21 @@ MACRO mcml_ao21_x1
             RECT 11.42 2.375 11.62 3.215 ;
             RECT 9.02 1.435 9.22 2.245 ;
             RECT 13.34 1.955 13.54 3.215 ;
-            RECT 2.78 1.435 2.98 3.925 ;
-            RECT 10.94 3.63 11.14 4.35 ;
+            RECT 2.78 1.435 2.98 4.765 ;
+            RECT 12.86 4.345 13.06 4.765 ;
             RECT 5.18 5.73 5.38 6.45 ;
             RECT 15.26 4.055 15.46 6.445 ;
             RECT 0.86 5.57 1.06 6.29 ;
             RECT 3.26 1.115 3.46 6.025 ;
             RECT 12.86 1.115 13.06 2.665 ;
             RECT 14.3 2.375 14.5 3.215 ;
-            RECT 1.82 1.435 2.02 5.185 ;
-            RECT 2.78 4.895 2.98 7.285 ;
+            RECT 1.82 1.435 2.02 3.925 ;
+            RECT 4.7 3.635 4.9 7.285 ;
             RECT 0.86 0.275 1.06 1.825 ;
             RECT 1.34 2.795 1.54 5.3 ;
             RECT 4.22 2.795 4.42 5.3 ;
-            RECT 8.06 4.475 8.26 6.125 ;
-            RECT 10.46 0.275 10.66 4.765 ;
+            RECT 8.06 3.635 8.26 6.125 ;
+            RECT 10.46 0.275 10.66 3.925 ;
             RECT 3.74 0.275 3.94 6.125 ;
             RECT 5.18 1.435 5.38 4.345 ;
             RECT 9.98 4.055 10.18 7.285 ;
@@ -272,15 +272,14 @@ MACRO mcml_ao21_x1
             RECT 11.855 5.78 14.545 5.98 ;
             RECT 9.455 2.42 11.665 2.62 ;
             RECT 8.975 2 13.585 2.2 ;
-            RECT 2.735 3.68 11.185 3.88 ;
-            RECT 10.895 4.1 13.105 4.3 ;
+            RECT 2.735 4.52 13.105 4.72 ;
             RECT 14.735 4.1 15.505 4.3 ;
             RECT 5.135 6.2 15.505 6.4 ;
             RECT 3.215 1.16 13.105 1.36 ;
             RECT 12.815 2.42 14.545 2.62 ;
             RECT 0.815 5.78 3.505 5.98 ;
-            RECT 1.775 4.94 3.025 5.14 ;
-            RECT 8.015 4.52 10.705 4.72 ;
+            RECT 1.775 3.68 4.945 3.88 ;
+            RECT 8.015 3.68 10.705 3.88 ;
             RECT 5.135 4.1 10.225 4.3 ;
             RECT 9.935 6.62 15.025 6.82 ;
             RECT 2.255 7.04 6.385 7.24 ;

@@ -298,20 +298,22 @@ MACRO mcml_ao21_x2
         LAYER Metal2 ;
             RECT 21.5 4.345 21.7 5.605 ;
             RECT 25.82 5.315 26.02 6.125 ;
-            RECT 16.7 3.215 16.9 6.125 ;
+            RECT 16.7 2.375 16.9 6.125 ;
+            RECT 21.02 2.375 21.22 3.215 ;
             RECT 17.18 1.11 17.38 1.83 ;
             RECT 22.94 1.115 23.14 3.215 ;
             RECT 4.7 1.435 4.9 4.345 ;
             RECT 9.5 5.57 9.7 6.29 ;
             RECT 24.38 4.345 24.58 6.025 ;
             RECT 0.86 4.475 1.06 6.125 ;
-            RECT 21.98 3.215 22.18 4.765 ;
+            RECT 21.98 2.375 22.18 4.765 ;
+            RECT 23.9 2.375 24.1 3.215 ;
             RECT 1.82 1.435 2.02 7.285 ;
             RECT 0.86 0.275 1.06 1.825 ;
             RECT 1.34 2.795 1.54 5.3 ;
             RECT 6.62 2.795 6.82 5.3 ;
-            RECT 15.26 2.375 15.46 6.125 ;
-            RECT 18.14 0.275 18.34 2.665 ;
+            RECT 15.26 3.635 15.46 6.125 ;
+            RECT 18.14 0.275 18.34 3.925 ;
             RECT 5.66 0.275 5.86 6.125 ;
             RECT 9.5 1.435 9.7 5.185 ;
             RECT 17.18 4.895 17.38 7.285 ;
@@ -320,7 +322,7 @@ MACRO mcml_ao21_x2
             RECT 10.46 6.57 10.66 7.29 ;
             RECT 16.22 0.695 16.42 1.825 ;
             RECT 27.26 0.27 27.46 0.99 ;
-            RECT 3.74 3.635 3.94 5.3 ;
+            RECT 3.74 3.215 3.94 5.3 ;
             RECT 23.42 1.535 23.62 6.125 ;
             RECT 24.86 1.27 25.06 1.99 ;
             RECT 25.82 1.535 26.02 3.215 ;
@@ -330,19 +332,19 @@ MACRO mcml_ao21_x2
             RECT 27.74 1.435 27.94 6.025 ;
         LAYER Metal3 ;
             RECT 21.455 5.36 26.065 5.56 ;
-            RECT 16.655 3.26 21.265 3.46 ;
+            RECT 16.655 2.42 21.265 2.62 ;
             RECT 17.135 1.16 23.185 1.36 ;
             RECT 4.655 4.1 22.705 4.3 ;
             RECT 9.455 5.78 24.625 5.98 ;
-            RECT 21.935 3.26 24.145 3.46 ;
+            RECT 21.935 2.42 24.145 2.62 ;
             RECT 0.815 4.52 22.225 4.72 ;
-            RECT 15.215 2.42 18.385 2.62 ;
+            RECT 15.215 3.68 18.385 3.88 ;
             RECT 9.455 4.94 17.425 5.14 ;
             RECT 17.135 6.62 26.545 6.82 ;
             RECT 4.175 6.62 10.705 6.82 ;
             RECT 16.175 0.74 27.505 0.94 ;
             RECT 23.375 1.58 26.065 1.78 ;
-            RECT 3.695 3.68 23.665 3.88 ;
+            RECT 3.695 3.26 23.665 3.46 ;
             RECT 25.295 5.78 27.985 5.98 ;
             RECT 8.975 7.04 25.585 7.24 ;
     END

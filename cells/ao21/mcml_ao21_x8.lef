@@ -681,13 +681,14 @@ MACRO mcml_ao21_x8
             RECT 98.835 0.44 131.635 0.65 ;
         LAYER Metal2 ;
             RECT 93.5 3.215 93.7 6.125 ;
-            RECT 59.9 4.055 60.1 6.125 ;
+            RECT 59.9 5.57 60.1 6.29 ;
+            RECT 76.22 4.345 76.42 6.025 ;
             RECT 64.7 1.27 64.9 1.99 ;
             RECT 78.14 1.535 78.34 3.215 ;
-            RECT 15.26 1.435 15.46 5.185 ;
-            RECT 77.66 4.345 77.86 5.185 ;
-            RECT 33.98 5.57 34.18 6.29 ;
-            RECT 79.58 4.345 79.78 6.025 ;
+            RECT 15.26 1.435 15.46 4.765 ;
+            RECT 77.66 4.345 77.86 4.765 ;
+            RECT 33.98 5.73 34.18 6.45 ;
+            RECT 79.58 4.345 79.78 6.445 ;
             RECT 0.86 2.375 1.06 6.125 ;
             RECT 79.1 2.375 79.3 3.215 ;
             RECT 1.82 1.435 2.02 7.285 ;
@@ -708,16 +709,15 @@ MACRO mcml_ao21_x8
             RECT 81.02 0.695 81.22 3.215 ;
             RECT 91.58 5.735 91.78 7.285 ;
             RECT 100.7 0.695 100.9 7.285 ;
-            RECT 35.9 4.475 36.1 5.3 ;
-            RECT 77.18 4.05 77.38 4.77 ;
+            RECT 35.9 4.055 36.1 5.3 ;
             RECT 94.46 4.055 94.66 6.125 ;
             RECT 99.74 1.435 99.94 4.345 ;
         LAYER Metal3 ;
             RECT 76.655 3.26 93.745 3.46 ;
-            RECT 59.855 4.1 76.465 4.3 ;
+            RECT 59.855 5.78 76.465 5.98 ;
             RECT 64.655 1.58 78.385 1.78 ;
-            RECT 15.215 4.94 77.905 5.14 ;
-            RECT 33.935 5.78 79.825 5.98 ;
+            RECT 15.215 4.52 77.905 4.72 ;
+            RECT 33.935 6.2 79.825 6.4 ;
             RECT 0.815 2.42 79.345 2.62 ;
             RECT 57.935 3.26 65.905 3.46 ;
             RECT 38.735 5.36 60.625 5.56 ;
@@ -726,8 +726,7 @@ MACRO mcml_ao21_x8
             RECT 63.215 1.16 99.505 1.36 ;
             RECT 15.695 0.74 100.945 0.94 ;
             RECT 91.535 7.04 100.945 7.24 ;
-            RECT 77.135 4.1 99.985 4.3 ;
-            RECT 35.855 4.52 77.425 4.72 ;
+            RECT 35.855 4.1 99.985 4.3 ;
     END
 END mcml_ao21_x8
 END LIBRARY

@@ -125,7 +125,7 @@ MACRO mcml_c2m_x1
             RECT 1.34 2.375 1.54 3.215 ;
             RECT 2.3 5.73 2.5 6.45 ;
             RECT 1.82 2.26 2.02 6.125 ;
-            RECT 2.78 1.435 2.98 3.925 ;
+            RECT 2.78 1.435 2.98 4.345 ;
             RECT 1.82 0.695 2.02 1.825 ;
             RECT 3.26 0.27 3.46 0.99 ;
             RECT 4.22 6.715 4.42 7.44 ;
@@ -143,7 +143,7 @@ MACRO mcml_c2m_x1
         LAYER Metal3 ;
             RECT 0.815 2.42 1.585 2.62 ;
             RECT 0.815 6.2 2.545 6.4 ;
-            RECT 1.775 3.68 3.025 3.88 ;
+            RECT 1.775 4.1 3.025 4.3 ;
             RECT 1.775 0.74 4.945 0.94 ;
             RECT 4.175 7.04 4.945 7.24 ;
             RECT 3.215 2.42 5.425 2.62 ;

@@ -284,14 +284,14 @@ MACRO mcml_dff_x1
             RECT 2.3 5.57 2.5 6.29 ;
             RECT 3.26 5.31 3.46 6.03 ;
             RECT 7.58 4.89 7.78 5.61 ;
-            RECT 11.42 0.275 11.62 5.185 ;
+            RECT 11.9 0.275 12.1 5.185 ;
             RECT 8.54 1.11 8.74 1.83 ;
             RECT 23.9 0.275 24.1 1.405 ;
             RECT 2.3 3.635 2.5 5.3 ;
             RECT 6.62 3.635 6.82 6.125 ;
-            RECT 10.94 1.435 11.14 3.925 ;
-            RECT 20.06 3.635 20.26 6.125 ;
-            RECT 22.94 1.435 23.14 3.925 ;
+            RECT 11.42 1.435 11.62 4.765 ;
+            RECT 20.06 4.475 20.26 6.125 ;
+            RECT 22.94 1.435 23.14 4.765 ;
             RECT 0.38 1.955 0.58 7.285 ;
             RECT 4.7 4.895 4.9 7.285 ;
             RECT 5.18 4.58 5.38 5.3 ;
@@ -304,7 +304,7 @@ MACRO mcml_dff_x1
             RECT 25.82 1.435 26.02 3.215 ;
             RECT 25.82 4.345 26.02 7.285 ;
             RECT 36.38 1.435 36.58 3.505 ;
-            RECT 10.94 4.475 11.14 5.3 ;
+            RECT 10.94 3.635 11.14 5.3 ;
             RECT 23.42 0.695 23.62 6.125 ;
             RECT 24.86 4.345 25.06 6.025 ;
             RECT 30.62 0.695 30.82 1.825 ;
@@ -332,11 +332,12 @@ MACRO mcml_dff_x1
             RECT 8.015 4.1 8.785 4.3 ;
             RECT 8.495 5.36 10.705 5.56 ;
             RECT 5.615 1.58 7.825 1.78 ;
-            RECT 7.535 4.94 11.665 5.14 ;
+            RECT 7.535 4.94 12.145 5.14 ;
             RECT 3.215 5.36 7.825 5.56 ;
             RECT 2.255 5.78 3.505 5.98 ;
             RECT 8.495 1.16 24.145 1.36 ;
-            RECT 2.255 3.68 23.185 3.88 ;
+            RECT 2.255 3.68 6.865 3.88 ;
+            RECT 6.575 4.52 23.185 4.72 ;
             RECT 9.935 0.74 17.425 0.94 ;
             RECT 0.335 2 10.225 2.2 ;
             RECT 4.655 4.94 5.425 5.14 ;
@@ -346,7 +347,7 @@ MACRO mcml_dff_x1
             RECT 8.015 6.2 18.865 6.4 ;
             RECT 18.575 7.04 26.065 7.24 ;
             RECT 23.375 0.74 30.865 0.94 ;
-            RECT 10.895 4.52 23.665 4.72 ;
+            RECT 10.895 3.68 23.665 3.88 ;
             RECT 23.375 5.78 25.105 5.98 ;
             RECT 1.775 4.94 3.025 5.14 ;
             RECT 4.175 0.74 5.905 0.94 ;

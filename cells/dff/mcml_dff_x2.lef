@@ -386,26 +386,24 @@ MACRO mcml_dff_x2
             RECT 0.86 5.735 1.06 7.285 ;
             RECT 8.54 1.535 8.74 7.285 ;
             RECT 9.02 1.27 9.22 1.99 ;
-            RECT 11.42 3.635 11.62 7.285 ;
-            RECT 15.26 3.63 15.46 4.35 ;
+            RECT 11.42 4.055 11.62 7.285 ;
             RECT 14.78 4.345 14.98 5.185 ;
             RECT 16.22 4.895 16.42 6.025 ;
             RECT 19.1 5.57 19.3 6.29 ;
-            RECT 9.98 2.375 10.18 6.125 ;
-            RECT 14.3 2.375 14.5 3.215 ;
-            RECT 4.22 4.055 4.42 6.125 ;
-            RECT 13.34 1.535 13.54 4.345 ;
-            RECT 18.62 0.275 18.82 1.825 ;
-            RECT 15.74 1.435 15.94 2.665 ;
-            RECT 44.54 0.275 44.74 2.665 ;
-            RECT 3.74 3.215 3.94 5.3 ;
-            RECT 16.7 3.215 16.9 6.125 ;
+            RECT 9.98 3.215 10.18 6.125 ;
+            RECT 4.22 1.115 4.42 6.125 ;
+            RECT 18.62 0.275 18.82 1.405 ;
+            RECT 15.74 1.27 15.94 1.99 ;
+            RECT 44.54 0.275 44.74 1.825 ;
+            RECT 3.74 3.635 3.94 5.3 ;
+            RECT 10.94 3.635 11.14 4.765 ;
+            RECT 16.7 4.475 16.9 6.125 ;
             RECT 29.66 1.435 29.86 6.025 ;
             RECT 37.34 5.57 37.54 6.29 ;
             RECT 43.58 1.435 43.78 6.025 ;
-            RECT 0.38 1.115 0.58 6.445 ;
+            RECT 0.38 2.375 0.58 6.445 ;
             RECT 9.02 4.895 9.22 6.865 ;
-            RECT 18.14 0.695 18.34 1.825 ;
+            RECT 18.14 0.695 18.34 2.665 ;
             RECT 20.06 5.735 20.26 6.865 ;
             RECT 28.22 5.735 28.42 6.865 ;
             RECT 31.58 0.695 31.78 1.825 ;
@@ -438,20 +436,18 @@ MACRO mcml_dff_x2
             RECT 10.415 2 17.905 2.2 ;
             RECT 9.455 5.78 10.705 5.98 ;
             RECT 8.495 1.58 9.265 1.78 ;
-            RECT 11.375 3.68 15.505 3.88 ;
-            RECT 15.215 4.1 15.985 4.3 ;
+            RECT 11.375 4.1 15.985 4.3 ;
             RECT 0.815 7.04 11.665 7.24 ;
             RECT 14.735 4.94 16.465 5.14 ;
             RECT 16.175 5.78 19.345 5.98 ;
-            RECT 9.935 2.42 14.545 2.62 ;
-            RECT 13.295 1.58 18.865 1.78 ;
-            RECT 4.175 4.1 13.585 4.3 ;
-            RECT 15.695 2.42 44.785 2.62 ;
-            RECT 3.695 3.26 16.945 3.46 ;
-            RECT 16.655 4.52 29.905 4.72 ;
+            RECT 9.935 3.26 14.545 3.46 ;
+            RECT 4.175 1.16 18.865 1.36 ;
+            RECT 15.695 1.58 44.785 1.78 ;
+            RECT 3.695 3.68 11.185 3.88 ;
+            RECT 10.895 4.52 29.905 4.72 ;
             RECT 29.615 5.78 43.825 5.98 ;
             RECT 18.095 0.74 31.825 0.94 ;
-            RECT 0.335 1.16 18.385 1.36 ;
+            RECT 0.335 2.42 18.385 2.62 ;
             RECT 0.335 6.2 9.265 6.4 ;
             RECT 8.975 6.62 28.465 6.82 ;
             RECT 46.415 0.74 58.705 0.94 ;

@@ -595,20 +595,24 @@ MACRO mcml_dff_x4
             RECT 108.705 1.475 132.325 1.685 ;
             RECT 83.715 0.44 132.835 0.65 ;
         LAYER Metal2 ;
-            RECT 17.66 5.57 17.86 6.29 ;
-            RECT 28.7 4.055 28.9 6.025 ;
-            RECT 32.54 1.435 32.74 4.345 ;
-            RECT 0.86 3.215 1.06 6.125 ;
-            RECT 15.74 1.435 15.94 3.505 ;
-            RECT 26.78 4.345 26.98 4.765 ;
-            RECT 35.42 4.475 35.62 6.125 ;
-            RECT 18.14 2.375 18.34 6.125 ;
-            RECT 26.3 2.375 26.5 3.215 ;
+            RECT 17.66 2.375 17.86 6.125 ;
+            RECT 28.22 2.375 28.42 3.215 ;
+            RECT 32.54 1.435 32.74 2.665 ;
+            RECT 0.86 5.735 1.06 6.865 ;
+            RECT 15.74 1.435 15.94 6.865 ;
+            RECT 18.62 3.635 18.82 6.865 ;
+            RECT 25.34 3.63 25.54 4.35 ;
+            RECT 26.78 1.535 26.98 3.215 ;
+            RECT 35.42 1.535 35.62 6.125 ;
+            RECT 18.14 5.315 18.34 6.125 ;
+            RECT 19.58 5.315 19.78 6.865 ;
+            RECT 26.3 4.345 26.5 6.865 ;
             RECT 8.06 1.115 8.26 6.125 ;
             RECT 33.5 0.275 33.7 1.405 ;
-            RECT 31.1 1.27 31.3 1.99 ;
+            RECT 31.1 0.695 31.3 1.825 ;
+            RECT 80.54 0.695 80.74 1.825 ;
             RECT 84.86 0.275 85.06 1.825 ;
-            RECT 8.54 3.635 8.74 5.3 ;
+            RECT 8.54 3.215 8.74 5.3 ;
             RECT 33.5 3.215 33.7 6.125 ;
             RECT 57.02 1.435 57.22 3.505 ;
             RECT 69.98 3.215 70.18 6.125 ;
@@ -640,22 +644,24 @@ MACRO mcml_dff_x4
             RECT 10.94 2.795 11.14 5.3 ;
             RECT 20.54 2.795 20.74 5.3 ;
             RECT 30.14 2.795 30.34 5.3 ;
-            RECT 16.22 5.735 16.42 6.865 ;
-            RECT 18.62 6.155 18.82 7.285 ;
+            RECT 16.22 5.57 16.42 6.29 ;
+            RECT 19.1 5.735 19.3 7.285 ;
             RECT 35.9 6.155 36.1 7.285 ;
             RECT 22.94 1.435 23.14 5.605 ;
             RECT 53.18 5.315 53.38 7.285 ;
             RECT 70.46 5.315 70.66 7.285 ;
         LAYER Metal3 ;
-            RECT 28.175 4.1 32.785 4.3 ;
-            RECT 17.615 5.78 28.945 5.98 ;
-            RECT 0.815 3.26 27.985 3.46 ;
-            RECT 26.735 4.52 35.665 4.72 ;
-            RECT 18.095 2.42 26.545 2.62 ;
+            RECT 17.615 2.42 32.785 2.62 ;
+            RECT 18.575 3.68 25.585 3.88 ;
+            RECT 25.295 4.1 27.985 4.3 ;
+            RECT 0.815 6.62 18.865 6.82 ;
+            RECT 26.735 1.58 35.665 1.78 ;
+            RECT 18.095 5.36 19.825 5.56 ;
+            RECT 19.535 6.62 26.545 6.82 ;
             RECT 8.015 1.16 33.745 1.36 ;
-            RECT 31.055 1.58 85.105 1.78 ;
-            RECT 33.455 3.26 70.225 3.46 ;
-            RECT 8.495 3.68 33.745 3.88 ;
+            RECT 31.055 0.74 80.785 0.94 ;
+            RECT 80.495 1.58 85.105 1.78 ;
+            RECT 8.495 3.26 70.225 3.46 ;
             RECT 69.935 5.78 83.185 5.98 ;
             RECT 81.455 0.74 84.145 0.94 ;
             RECT 7.535 2 33.265 2.2 ;
@@ -670,8 +676,8 @@ MACRO mcml_dff_x4
             RECT 37.295 4.52 83.665 4.72 ;
             RECT 83.375 5.36 109.105 5.56 ;
             RECT 14.255 0.74 16.465 0.94 ;
-            RECT 18.575 6.2 36.145 6.4 ;
-            RECT 16.175 6.62 18.865 6.82 ;
+            RECT 16.175 5.78 19.345 5.98 ;
+            RECT 19.055 6.2 36.145 6.4 ;
             RECT 22.895 5.36 70.705 5.56 ;
     END
 END mcml_dff_x4

@@ -1027,29 +1027,29 @@ MACRO mcml_dff_x8
             RECT 212.865 1.475 260.965 1.685 ;
             RECT 163.395 0.44 261.475 0.65 ;
         LAYER Metal2 ;
-            RECT 33.98 5.735 34.18 6.865 ;
-            RECT 52.7 4.345 52.9 6.865 ;
-            RECT 53.18 1.955 53.38 4.345 ;
-            RECT 63.26 1.435 63.46 2.245 ;
-            RECT 0.86 3.215 1.06 6.125 ;
-            RECT 30.14 1.435 30.34 3.505 ;
+            RECT 33.98 2.375 34.18 6.125 ;
+            RECT 52.7 2.375 52.9 3.215 ;
+            RECT 63.26 1.435 63.46 2.665 ;
+            RECT 0.86 5.735 1.06 6.865 ;
+            RECT 30.14 1.435 30.34 6.865 ;
+            RECT 52.22 4.345 52.42 6.865 ;
             RECT 51.26 1.535 51.46 3.215 ;
             RECT 68.06 1.535 68.26 6.125 ;
-            RECT 34.46 1.955 34.66 6.125 ;
-            RECT 49.82 1.955 50.02 4.345 ;
+            RECT 34.46 3.635 34.66 6.125 ;
+            RECT 49.82 3.63 50.02 4.35 ;
             RECT 15.74 4.475 15.94 6.125 ;
             RECT 64.22 0.275 64.42 4.765 ;
             RECT 61.82 1.11 62.02 1.83 ;
             RECT 164.06 0.275 164.26 1.405 ;
-            RECT 17.18 3.635 17.38 5.3 ;
+            RECT 17.18 3.215 17.38 5.3 ;
             RECT 66.14 3.215 66.34 6.125 ;
             RECT 112.22 1.435 112.42 3.505 ;
             RECT 135.26 3.215 135.46 6.125 ;
             RECT 162.62 1.435 162.82 6.025 ;
-            RECT 16.22 2.375 16.42 6.445 ;
+            RECT 16.22 1.955 16.42 6.445 ;
             RECT 21.02 4.895 21.22 6.445 ;
             RECT 33.5 6.155 33.7 7.285 ;
-            RECT 63.74 1.435 63.94 2.665 ;
+            RECT 63.74 1.435 63.94 2.245 ;
             RECT 69.02 5.735 69.22 7.285 ;
             RECT 101.66 5.735 101.86 7.285 ;
             RECT 160.7 0.695 160.9 1.825 ;
@@ -1082,20 +1082,17 @@ MACRO mcml_dff_x8
             RECT 102.14 5.315 102.34 7.285 ;
             RECT 135.74 5.315 135.94 7.285 ;
         LAYER Metal3 ;
-            RECT 53.135 2 63.505 2.2 ;
-            RECT 52.655 4.1 53.425 4.3 ;
-            RECT 33.935 6.62 52.945 6.82 ;
-            RECT 0.815 3.26 52.465 3.46 ;
+            RECT 33.935 2.42 63.505 2.62 ;
+            RECT 0.815 6.62 52.465 6.82 ;
             RECT 51.215 1.58 68.305 1.78 ;
-            RECT 34.415 2 50.065 2.2 ;
+            RECT 34.415 3.68 50.065 3.88 ;
             RECT 49.775 4.1 51.025 4.3 ;
             RECT 15.695 4.52 64.465 4.72 ;
             RECT 61.775 1.16 164.305 1.36 ;
-            RECT 66.095 3.26 135.505 3.46 ;
-            RECT 17.135 3.68 66.385 3.88 ;
+            RECT 17.135 3.26 135.505 3.46 ;
             RECT 135.215 5.78 162.865 5.98 ;
             RECT 160.655 0.74 163.825 0.94 ;
-            RECT 16.175 2.42 63.985 2.62 ;
+            RECT 16.175 2 63.985 2.2 ;
             RECT 68.975 5.78 101.905 5.98 ;
             RECT 16.175 6.2 33.745 6.4 ;
             RECT 33.455 7.04 69.265 7.24 ;

@@ -195,15 +195,16 @@ MACRO mcml_dlat_x1
             RECT 6.14 2.375 6.34 3.215 ;
             RECT 6.62 1.95 6.82 2.67 ;
             RECT 7.58 1.435 7.78 4.345 ;
-            RECT 2.78 1.435 2.98 3.505 ;
+            RECT 2.78 1.27 2.98 1.99 ;
+            RECT 4.7 1.535 4.9 3.215 ;
             RECT 2.3 1.115 2.5 2.665 ;
             RECT 6.14 1.11 6.34 1.83 ;
             RECT 7.1 1.535 7.3 5.605 ;
             RECT 10.46 4.345 10.66 6.125 ;
             RECT 18.62 4.475 18.82 6.125 ;
-            RECT 3.74 2.375 3.94 3.925 ;
+            RECT 3.74 2.375 3.94 3.505 ;
             RECT 5.18 2.1 5.38 2.825 ;
-            RECT 5.66 3.635 5.86 7.285 ;
+            RECT 5.66 3.215 5.86 7.285 ;
             RECT 9.5 1.435 9.7 3.215 ;
             RECT 17.18 5.735 17.38 7.285 ;
             RECT 19.58 1.955 19.78 7.285 ;
@@ -214,8 +215,8 @@ MACRO mcml_dlat_x1
             RECT 4.22 2.26 4.42 3.085 ;
             RECT 4.22 5.735 4.42 6.865 ;
             RECT 6.14 6.57 6.34 7.29 ;
-            RECT 2.3 4.055 2.5 6.125 ;
-            RECT 3.26 0.275 3.46 4.345 ;
+            RECT 2.3 3.635 2.5 6.125 ;
+            RECT 3.26 0.275 3.46 3.925 ;
             RECT 8.06 0.27 8.26 0.99 ;
         LAYER Metal3 ;
             RECT 5.135 5.78 6.865 5.98 ;
@@ -223,19 +224,19 @@ MACRO mcml_dlat_x1
             RECT 6.095 2.42 6.865 2.62 ;
             RECT 0.335 5.78 1.105 5.98 ;
             RECT 5.135 4.1 7.825 4.3 ;
-            RECT 2.735 3.26 4.945 3.46 ;
+            RECT 2.735 1.58 4.945 1.78 ;
             RECT 2.255 1.16 6.385 1.36 ;
             RECT 6.095 1.58 7.345 1.78 ;
             RECT 10.415 4.52 18.865 4.72 ;
             RECT 7.055 5.36 10.705 5.56 ;
             RECT 9.455 2 19.825 2.2 ;
             RECT 3.695 2.42 5.425 2.62 ;
-            RECT 3.695 3.68 5.905 3.88 ;
+            RECT 3.695 3.26 5.905 3.46 ;
             RECT 5.615 7.04 19.825 7.24 ;
             RECT 1.295 4.94 2.065 5.14 ;
             RECT 4.175 6.62 6.385 6.82 ;
             RECT 3.215 0.74 8.305 0.94 ;
-            RECT 2.255 4.1 3.505 4.3 ;
+            RECT 2.255 3.68 3.505 3.88 ;
     END
 END mcml_dlat_x1
 END LIBRARY

@@ -244,11 +244,12 @@ MACRO mcml_dlat_x2
         LAYER Metal2 ;
             RECT 9.5 5.57 9.7 6.29 ;
             RECT 10.94 4.345 11.14 6.025 ;
-            RECT 0.86 4.475 1.06 6.125 ;
-            RECT 9.98 3.215 10.18 4.765 ;
-            RECT 13.82 1.435 14.02 4.345 ;
-            RECT 4.7 1.435 4.9 3.505 ;
-            RECT 3.74 2.26 3.94 3.925 ;
+            RECT 0.86 3.215 1.06 6.125 ;
+            RECT 9.5 1.535 9.7 3.215 ;
+            RECT 13.82 1.27 14.02 1.99 ;
+            RECT 4.7 1.435 4.9 4.765 ;
+            RECT 9.02 4.345 9.22 4.765 ;
+            RECT 3.74 2.26 3.94 4.345 ;
             RECT 11.9 1.435 12.1 5.605 ;
             RECT 18.14 4.345 18.34 6.125 ;
             RECT 35.42 4.475 35.62 6.125 ;
@@ -268,11 +269,10 @@ MACRO mcml_dlat_x2
             RECT 14.3 0.275 14.5 1.405 ;
         LAYER Metal3 ;
             RECT 9.455 5.78 11.185 5.98 ;
-            RECT 9.935 3.26 10.705 3.46 ;
-            RECT 0.815 4.52 10.225 4.72 ;
-            RECT 9.455 4.1 14.065 4.3 ;
-            RECT 4.655 3.26 9.265 3.46 ;
-            RECT 3.695 3.68 12.145 3.88 ;
+            RECT 0.815 3.26 10.705 3.46 ;
+            RECT 9.455 1.58 14.065 1.78 ;
+            RECT 4.655 4.52 9.265 4.72 ;
+            RECT 3.695 4.1 12.145 4.3 ;
             RECT 18.095 4.52 35.665 4.72 ;
             RECT 11.855 5.36 18.385 5.56 ;
             RECT 8.975 0.74 17.425 0.94 ;

@@ -351,13 +351,15 @@ MACRO mcml_dlat_x4
             RECT 18.435 6.91 67.555 7.12 ;
         LAYER Metal2 ;
             RECT 17.66 5.57 17.86 6.29 ;
-            RECT 18.62 4.055 18.82 6.025 ;
-            RECT 0.86 3.215 1.06 6.125 ;
+            RECT 18.62 3.215 18.82 6.025 ;
+            RECT 0.86 4.475 1.06 6.125 ;
+            RECT 17.66 4.345 17.86 4.765 ;
             RECT 16.7 1.535 16.9 3.215 ;
             RECT 25.34 1.27 25.54 1.99 ;
             RECT 8.06 1.27 8.26 1.99 ;
-            RECT 9.5 1.535 9.7 4.345 ;
-            RECT 8.54 2.26 8.74 3.925 ;
+            RECT 9.5 1.535 9.7 5.185 ;
+            RECT 16.22 4.345 16.42 5.185 ;
+            RECT 8.54 2.26 8.74 4.345 ;
             RECT 23.42 1.435 23.62 5.605 ;
             RECT 32.54 4.345 32.74 6.125 ;
             RECT 68.06 4.475 68.26 6.125 ;
@@ -376,13 +378,13 @@ MACRO mcml_dlat_x4
             RECT 9.02 0.275 9.22 2.665 ;
             RECT 25.82 0.275 26.02 1.405 ;
         LAYER Metal3 ;
-            RECT 18.095 4.1 18.865 4.3 ;
+            RECT 18.095 3.26 18.865 3.46 ;
             RECT 17.615 5.78 18.865 5.98 ;
-            RECT 0.815 3.26 17.905 3.46 ;
+            RECT 0.815 4.52 17.905 4.72 ;
             RECT 16.655 1.58 25.585 1.78 ;
             RECT 8.015 1.58 9.745 1.78 ;
-            RECT 9.455 4.1 16.465 4.3 ;
-            RECT 8.495 3.68 23.665 3.88 ;
+            RECT 9.455 4.94 16.465 5.14 ;
+            RECT 8.495 4.1 23.665 4.3 ;
             RECT 32.495 4.52 68.305 4.72 ;
             RECT 23.375 5.36 32.785 5.56 ;
             RECT 7.535 0.74 31.825 0.94 ;

@@ -566,12 +566,14 @@ MACRO mcml_dlat_x8
             RECT 84.225 5.875 132.325 6.085 ;
             RECT 34.755 6.91 132.835 7.12 ;
         LAYER Metal2 ;
-            RECT 33.98 4.055 34.18 6.125 ;
-            RECT 0.86 3.215 1.06 6.125 ;
+            RECT 33.98 3.215 34.18 6.125 ;
+            RECT 0.86 5.57 1.06 6.29 ;
+            RECT 33.02 4.345 33.22 6.025 ;
             RECT 32.06 1.535 32.26 3.215 ;
             RECT 48.86 1.27 49.06 1.99 ;
-            RECT 15.26 1.435 15.46 4.345 ;
-            RECT 17.18 2.26 17.38 3.925 ;
+            RECT 15.26 1.435 15.46 4.765 ;
+            RECT 31.58 4.345 31.78 4.765 ;
+            RECT 17.18 2.26 17.38 4.345 ;
             RECT 46.94 1.435 47.14 5.605 ;
             RECT 61.82 4.345 62.02 6.125 ;
             RECT 133.34 4.475 133.54 6.125 ;
@@ -589,11 +591,11 @@ MACRO mcml_dlat_x8
             RECT 15.74 0.275 15.94 6.125 ;
             RECT 49.34 0.275 49.54 1.405 ;
         LAYER Metal3 ;
-            RECT 33.455 4.1 34.225 4.3 ;
-            RECT 0.815 3.26 33.265 3.46 ;
+            RECT 33.455 3.26 34.225 3.46 ;
+            RECT 0.815 5.78 33.265 5.98 ;
             RECT 32.015 1.58 49.105 1.78 ;
-            RECT 15.215 4.1 31.825 4.3 ;
-            RECT 17.135 3.68 47.185 3.88 ;
+            RECT 15.215 4.52 31.825 4.72 ;
+            RECT 17.135 4.1 47.185 4.3 ;
             RECT 61.775 4.52 133.585 4.72 ;
             RECT 46.895 5.36 62.065 5.56 ;
             RECT 35.855 0.74 61.105 0.94 ;

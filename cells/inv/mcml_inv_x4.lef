@@ -165,8 +165,8 @@ MACRO mcml_inv_x4
             RECT 5.66 1.955 5.86 3.215 ;
             RECT 9.98 5.735 10.18 6.865 ;
             RECT 12.86 1.955 13.06 6.865 ;
-            RECT 0.86 3.635 1.06 6.125 ;
-            RECT 4.7 3.63 4.9 4.35 ;
+            RECT 0.86 3.215 1.06 6.125 ;
+            RECT 4.7 3.215 4.9 4.345 ;
             RECT 1.82 1.435 2.02 7.285 ;
             RECT 10.46 6.715 10.66 7.44 ;
             RECT 0.86 0.275 1.06 1.825 ;
@@ -178,7 +178,7 @@ MACRO mcml_inv_x4
         LAYER Metal3 ;
             RECT 5.615 2 13.105 2.2 ;
             RECT 9.935 6.62 13.105 6.82 ;
-            RECT 0.815 3.68 4.945 3.88 ;
+            RECT 0.815 3.26 4.945 3.46 ;
             RECT 4.655 4.1 5.425 4.3 ;
             RECT 1.775 7.04 10.705 7.24 ;
             RECT 9.935 4.1 12.145 4.3 ;

@@ -222,8 +222,8 @@ MACRO mcml_inv_x8
             RECT 18.14 5.735 18.34 6.865 ;
             RECT 19.58 6.57 19.78 7.29 ;
             RECT 21.98 1.955 22.18 7.285 ;
-            RECT 0.86 3.635 1.06 6.125 ;
-            RECT 8.54 3.63 8.74 4.35 ;
+            RECT 0.86 3.215 1.06 6.125 ;
+            RECT 8.54 3.215 8.74 4.345 ;
             RECT 1.82 1.435 2.02 7.285 ;
             RECT 18.62 6.715 18.82 7.44 ;
             RECT 0.86 0.275 1.06 1.825 ;
@@ -237,7 +237,7 @@ MACRO mcml_inv_x8
             RECT 9.455 2 22.225 2.2 ;
             RECT 18.095 6.62 19.825 6.82 ;
             RECT 19.535 7.04 22.225 7.24 ;
-            RECT 0.815 3.68 8.785 3.88 ;
+            RECT 0.815 3.26 8.785 3.46 ;
             RECT 8.495 4.1 9.265 4.3 ;
             RECT 1.775 7.04 18.865 7.24 ;
             RECT 18.575 4.1 21.265 4.3 ;

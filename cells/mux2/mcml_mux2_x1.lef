@@ -180,53 +180,54 @@ MACRO mcml_mux2_x1
             RECT 8.265 5.875 9.445 6.085 ;
             RECT 5.715 6.91 9.955 7.12 ;
         LAYER Metal2 ;
-            RECT 6.14 1.955 6.34 3.215 ;
-            RECT 9.5 1.955 9.7 6.025 ;
-            RECT 9.98 5.57 10.18 6.29 ;
-            RECT 5.66 4.345 5.86 6.125 ;
+            RECT 6.14 4.345 6.34 5.185 ;
+            RECT 9.98 4.895 10.18 6.125 ;
+            RECT 4.7 2.375 4.9 6.445 ;
+            RECT 5.66 2.375 5.86 3.215 ;
+            RECT 5.66 5.73 5.86 6.45 ;
             RECT 5.66 1.27 5.86 1.99 ;
             RECT 7.58 1.535 7.78 3.215 ;
-            RECT 2.78 1.435 2.98 4.765 ;
-            RECT 7.1 4.345 7.3 4.765 ;
-            RECT 5.18 4.055 5.38 6.125 ;
-            RECT 0.86 2.375 1.06 6.125 ;
-            RECT 8.54 2.375 8.74 3.215 ;
+            RECT 2.78 1.435 2.98 4.345 ;
+            RECT 5.18 5.57 5.38 6.29 ;
+            RECT 9.5 4.055 9.7 6.025 ;
+            RECT 0.86 3.215 1.06 6.125 ;
             RECT 1.34 4.895 1.54 7.285 ;
             RECT 1.82 1.435 2.02 5.185 ;
             RECT 0.86 0.275 1.06 1.825 ;
             RECT 1.34 2.26 1.54 3.085 ;
             RECT 4.22 2.26 4.42 3.085 ;
-            RECT 4.22 5.735 4.42 7.285 ;
-            RECT 6.14 6.715 6.34 7.44 ;
-            RECT 2.3 3.215 2.5 6.125 ;
-            RECT 3.26 0.275 3.46 3.505 ;
-            RECT 6.14 0.27 6.34 0.99 ;
-            RECT 2.3 1.95 2.5 2.67 ;
-            RECT 3.74 1.435 3.94 5.185 ;
-            RECT 4.7 4.895 4.9 6.865 ;
-            RECT 7.1 5.735 7.3 7.285 ;
-            RECT 10.46 4.345 10.66 7.285 ;
-            RECT 5.18 2.26 5.38 3.505 ;
-            RECT 6.62 1.435 6.82 3.505 ;
-            RECT 8.06 3.215 8.26 6.025 ;
-            RECT 8.54 5.57 8.74 6.29 ;
+            RECT 4.22 5.735 4.42 6.865 ;
+            RECT 6.14 6.57 6.34 7.29 ;
+            RECT 2.3 3.635 2.5 6.125 ;
+            RECT 3.26 0.275 3.46 3.925 ;
+            RECT 6.14 0.275 6.34 1.405 ;
+            RECT 2.3 2.1 2.5 2.825 ;
+            RECT 3.74 1.435 3.94 4.765 ;
+            RECT 6.62 4.475 6.82 6.125 ;
+            RECT 10.46 4.345 10.66 4.765 ;
+            RECT 0.38 0.695 0.58 7.285 ;
+            RECT 5.18 0.695 5.38 2.665 ;
+            RECT 7.1 1.435 7.3 2.245 ;
+            RECT 8.54 5.735 8.74 7.285 ;
+            RECT 9.98 1.955 10.18 3.215 ;
         LAYER Metal3 ;
-            RECT 6.095 2 9.745 2.2 ;
-            RECT 9.455 5.78 10.225 5.98 ;
+            RECT 6.095 4.94 10.225 5.14 ;
+            RECT 4.655 2.42 5.905 2.62 ;
+            RECT 4.655 6.2 5.905 6.4 ;
             RECT 5.615 1.58 7.825 1.78 ;
-            RECT 2.735 4.52 7.345 4.72 ;
-            RECT 5.135 4.1 9.265 4.3 ;
-            RECT 0.815 2.42 8.785 2.62 ;
+            RECT 2.735 4.1 7.345 4.3 ;
+            RECT 8.975 4.1 9.745 4.3 ;
+            RECT 5.135 5.78 9.745 5.98 ;
+            RECT 0.815 3.26 8.785 3.46 ;
             RECT 1.295 4.94 2.065 5.14 ;
-            RECT 4.175 7.04 6.385 7.24 ;
-            RECT 3.215 0.74 6.385 0.94 ;
-            RECT 2.255 3.26 3.505 3.46 ;
-            RECT 2.255 2 3.985 2.2 ;
-            RECT 3.695 4.94 4.945 5.14 ;
-            RECT 4.655 6.62 7.345 6.82 ;
-            RECT 7.055 7.04 10.705 7.24 ;
-            RECT 5.135 3.26 10.225 3.46 ;
-            RECT 8.015 5.78 8.785 5.98 ;
+            RECT 4.175 6.62 6.385 6.82 ;
+            RECT 3.215 1.16 6.385 1.36 ;
+            RECT 2.255 3.68 3.505 3.88 ;
+            RECT 2.255 2.42 3.985 2.62 ;
+            RECT 3.695 4.52 10.705 4.72 ;
+            RECT 0.335 0.74 5.425 0.94 ;
+            RECT 5.135 2 10.225 2.2 ;
+            RECT 0.335 7.04 8.785 7.24 ;
     END
 END mcml_mux2_x1
 END LIBRARY

@@ -210,17 +210,17 @@ MACRO mcml_mux2_x2
             RECT 14.625 5.875 17.845 6.085 ;
             RECT 10.035 6.91 18.355 7.12 ;
         LAYER Metal2 ;
-            RECT 14.3 4.345 14.5 6.025 ;
-            RECT 18.62 5.57 18.82 6.29 ;
-            RECT 9.98 1.955 10.18 6.125 ;
-            RECT 13.82 1.955 14.02 3.215 ;
-            RECT 9.5 1.27 9.7 1.99 ;
-            RECT 15.74 1.535 15.94 3.215 ;
+            RECT 14.3 4.345 14.5 5.605 ;
+            RECT 18.62 5.315 18.82 6.125 ;
+            RECT 9.98 3.215 10.18 6.125 ;
+            RECT 9.5 1.435 9.7 2.245 ;
+            RECT 15.74 1.955 15.94 3.215 ;
             RECT 4.7 1.435 4.9 4.765 ;
             RECT 15.26 4.345 15.46 4.765 ;
-            RECT 9.5 5.315 9.7 6.125 ;
-            RECT 17.18 4.345 17.38 5.605 ;
-            RECT 0.86 3.215 1.06 6.125 ;
+            RECT 9.5 5.73 9.7 6.45 ;
+            RECT 17.66 3.215 17.86 6.445 ;
+            RECT 0.86 4.895 1.06 6.125 ;
+            RECT 16.7 4.345 16.9 5.185 ;
             RECT 1.82 1.435 2.02 7.285 ;
             RECT 0.86 0.275 1.06 1.825 ;
             RECT 1.34 2.26 1.54 3.085 ;
@@ -231,27 +231,27 @@ MACRO mcml_mux2_x2
             RECT 5.18 0.27 5.38 0.99 ;
             RECT 9.98 0.27 10.18 0.99 ;
             RECT 3.74 2.1 3.94 2.825 ;
-            RECT 6.14 1.435 6.34 6.025 ;
-            RECT 13.34 5.735 13.54 7.285 ;
-            RECT 19.1 3.215 19.3 7.285 ;
-            RECT 9.02 2.1 9.22 2.825 ;
-            RECT 12.86 1.435 13.06 4.345 ;
-            RECT 16.22 4.055 16.42 6.125 ;
+            RECT 6.14 1.435 6.34 4.345 ;
+            RECT 13.34 4.055 13.54 6.125 ;
+            RECT 9.02 1.535 9.22 2.665 ;
+            RECT 12.86 1.27 13.06 1.99 ;
+            RECT 17.18 5.57 17.38 6.29 ;
+            RECT 18.14 1.535 18.34 3.215 ;
+            RECT 19.58 1.535 19.78 6.025 ;
         LAYER Metal3 ;
-            RECT 14.255 5.78 18.865 5.98 ;
-            RECT 9.935 2 14.065 2.2 ;
-            RECT 9.455 1.58 15.985 1.78 ;
+            RECT 14.255 5.36 18.865 5.56 ;
+            RECT 9.935 3.26 14.065 3.46 ;
+            RECT 9.455 2 15.985 2.2 ;
             RECT 4.655 4.52 15.505 4.72 ;
-            RECT 9.455 5.36 17.425 5.56 ;
-            RECT 0.815 3.26 16.945 3.46 ;
+            RECT 17.135 3.26 17.905 3.46 ;
+            RECT 9.455 6.2 17.905 6.4 ;
+            RECT 0.815 4.94 16.945 5.14 ;
             RECT 8.015 7.04 10.705 7.24 ;
             RECT 4.175 0.74 10.225 0.94 ;
             RECT 3.695 2.42 6.385 2.62 ;
-            RECT 18.575 3.26 19.345 3.46 ;
-            RECT 6.095 5.78 13.585 5.98 ;
-            RECT 13.295 7.04 19.345 7.24 ;
-            RECT 8.975 2.42 13.105 2.62 ;
-            RECT 12.815 4.1 18.385 4.3 ;
+            RECT 6.095 4.1 18.865 4.3 ;
+            RECT 8.975 1.58 19.825 1.78 ;
+            RECT 17.135 5.78 19.825 5.98 ;
     END
 END mcml_mux2_x2
 END LIBRARY

@@ -16,7 +16,7 @@ MACRO mcml_mux2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.38 3.215 0.58 4.345 ;
+                RECT 26.3 3.215 26.5 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_mux2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.86 3.215 1.06 4.345 ;
+                RECT 26.78 3.215 26.98 4.345 ;
         END
     END A_N
     PIN B_P
@@ -32,7 +32,7 @@ MACRO mcml_mux2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 1.82 3.215 2.02 4.345 ;
+                RECT 27.74 3.215 27.94 4.345 ;
         END
     END B_P
     PIN B_N
@@ -40,7 +40,7 @@ MACRO mcml_mux2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 2.3 3.215 2.5 4.345 ;
+                RECT 28.22 3.215 28.42 4.345 ;
         END
     END B_N
     PIN S_P
@@ -48,7 +48,7 @@ MACRO mcml_mux2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 3.26 3.215 3.46 4.345 ;
+                RECT 29.18 3.215 29.38 4.345 ;
         END
     END S_P
     PIN S_N
@@ -56,7 +56,7 @@ MACRO mcml_mux2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 3.74 3.215 3.94 4.345 ;
+                RECT 29.66 3.215 29.86 4.345 ;
         END
     END S_N
     PIN Z_P
@@ -64,7 +64,7 @@ MACRO mcml_mux2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 4.7 3.215 4.9 4.345 ;
+                RECT 30.62 3.215 30.82 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -72,7 +72,7 @@ MACRO mcml_mux2_x4
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 5.18 3.215 5.38 4.345 ;
+                RECT 31.1 3.215 31.3 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -270,50 +270,48 @@ MACRO mcml_mux2_x4
             RECT 26.865 5.875 34.165 6.085 ;
             RECT 18.195 6.91 34.675 7.12 ;
         LAYER Metal2 ;
-            RECT 7.1 3.215 7.3 4.765 ;
-            RECT 34.94 4.475 35.14 6.125 ;
-            RECT 0.38 4.345 0.58 6.025 ;
-            RECT 18.14 5.57 18.34 6.29 ;
-            RECT 17.18 1.435 17.38 4.345 ;
-            RECT 1.82 1.955 2.02 3.215 ;
-            RECT 8.06 1.435 8.26 2.245 ;
-            RECT 3.74 2.375 3.94 3.215 ;
-            RECT 4.22 2.375 4.42 3.925 ;
-            RECT 17.66 3.635 17.86 6.125 ;
+            RECT 26.78 4.345 26.98 6.025 ;
+            RECT 34.94 5.57 35.14 6.29 ;
+            RECT 18.14 3.215 18.34 6.125 ;
+            RECT 17.18 1.435 17.38 2.245 ;
+            RECT 28.22 1.955 28.42 3.215 ;
+            RECT 8.06 1.435 8.26 4.765 ;
+            RECT 27.74 4.345 27.94 4.765 ;
+            RECT 17.66 5.315 17.86 6.125 ;
+            RECT 29.66 4.345 29.86 5.605 ;
             RECT 0.86 5.315 1.06 6.125 ;
-            RECT 3.26 4.345 3.46 5.605 ;
-            RECT 2.78 1.435 2.98 7.285 ;
+            RECT 11.42 2.375 11.62 5.605 ;
+            RECT 27.26 2.375 27.46 3.505 ;
+            RECT 1.82 1.435 2.02 7.285 ;
             RECT 0.86 0.275 1.06 1.825 ;
             RECT 1.34 2.26 1.54 3.085 ;
             RECT 10.94 2.26 11.14 3.085 ;
-            RECT 16.22 5.735 16.42 6.865 ;
-            RECT 18.62 6.57 18.82 7.29 ;
-            RECT 8.06 3.215 8.26 6.125 ;
-            RECT 8.54 0.275 8.74 3.505 ;
+            RECT 16.22 5.735 16.42 7.285 ;
+            RECT 18.62 6.715 18.82 7.44 ;
+            RECT 7.58 0.695 7.78 6.125 ;
+            RECT 8.54 0.27 8.74 0.99 ;
             RECT 17.66 0.27 17.86 0.99 ;
-            RECT 5.18 2.26 5.38 3.215 ;
-            RECT 9.02 1.435 9.22 5.605 ;
-            RECT 19.1 5.315 19.3 6.125 ;
-            RECT 4.7 4.345 4.9 7.285 ;
+            RECT 8.54 2.1 8.74 2.825 ;
+            RECT 10.46 1.435 10.66 4.345 ;
+            RECT 25.34 4.055 25.54 6.125 ;
             RECT 18.14 1.535 18.34 2.665 ;
             RECT 24.38 1.27 24.58 1.99 ;
-            RECT 27.26 1.535 27.46 7.285 ;
+            RECT 32.06 1.535 32.26 6.125 ;
         LAYER Metal3 ;
-            RECT 0.815 3.26 7.345 3.46 ;
-            RECT 7.055 4.52 35.185 4.72 ;
-            RECT 0.335 5.78 18.385 5.98 ;
-            RECT 2.255 4.1 17.425 4.3 ;
-            RECT 1.775 2 8.305 2.2 ;
-            RECT 3.695 2.42 4.465 2.62 ;
-            RECT 4.175 3.68 17.905 3.88 ;
-            RECT 0.815 5.36 3.505 5.56 ;
-            RECT 16.175 6.62 18.865 6.82 ;
-            RECT 8.495 0.74 17.905 0.94 ;
-            RECT 8.015 3.26 8.785 3.46 ;
-            RECT 5.135 2.42 9.265 2.62 ;
-            RECT 8.975 5.36 19.345 5.56 ;
-            RECT 18.095 1.58 27.505 1.78 ;
-            RECT 4.655 7.04 27.505 7.24 ;
+            RECT 26.735 5.78 35.185 5.98 ;
+            RECT 18.095 3.26 26.545 3.46 ;
+            RECT 17.135 2 28.465 2.2 ;
+            RECT 8.015 4.52 27.985 4.72 ;
+            RECT 17.615 5.36 29.905 5.56 ;
+            RECT 11.375 2.42 27.505 2.62 ;
+            RECT 27.215 3.26 29.425 3.46 ;
+            RECT 0.815 5.36 11.665 5.56 ;
+            RECT 16.175 7.04 18.865 7.24 ;
+            RECT 7.535 0.74 17.905 0.94 ;
+            RECT 8.495 2.42 10.705 2.62 ;
+            RECT 10.415 4.1 31.345 4.3 ;
+            RECT 18.095 1.58 32.305 1.78 ;
+            RECT 30.575 3.26 32.305 3.46 ;
     END
 END mcml_mux2_x4
 END LIBRARY

@@ -16,7 +16,7 @@ MACRO mcml_mux2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.38 3.215 0.58 4.345 ;
+                RECT 50.78 3.215 50.98 4.345 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_mux2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.86 3.215 1.06 4.345 ;
+                RECT 51.26 3.215 51.46 4.345 ;
         END
     END A_N
     PIN B_P
@@ -32,7 +32,7 @@ MACRO mcml_mux2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 1.82 3.215 2.02 4.345 ;
+                RECT 52.22 3.215 52.42 4.345 ;
         END
     END B_P
     PIN B_N
@@ -40,7 +40,7 @@ MACRO mcml_mux2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 2.3 3.215 2.5 4.345 ;
+                RECT 52.7 3.215 52.9 4.345 ;
         END
     END B_N
     PIN S_P
@@ -48,7 +48,7 @@ MACRO mcml_mux2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 3.26 3.215 3.46 4.345 ;
+                RECT 53.66 3.215 53.86 4.345 ;
         END
     END S_P
     PIN S_N
@@ -56,7 +56,7 @@ MACRO mcml_mux2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 3.74 3.215 3.94 4.345 ;
+                RECT 54.14 3.215 54.34 4.345 ;
         END
     END S_N
     PIN Z_P
@@ -64,7 +64,7 @@ MACRO mcml_mux2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 4.7 3.215 4.9 4.345 ;
+                RECT 55.1 3.215 55.3 4.345 ;
         END
     END Z_P
     PIN Z_N
@@ -72,7 +72,7 @@ MACRO mcml_mux2_x8
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 5.18 3.215 5.38 4.345 ;
+                RECT 55.58 3.215 55.78 4.345 ;
         END
     END Z_N
     PIN VSS
@@ -390,47 +390,44 @@ MACRO mcml_mux2_x8
             RECT 51.345 5.875 66.805 6.085 ;
             RECT 34.515 6.91 67.315 7.12 ;
         LAYER Metal2 ;
-            RECT 67.58 4.055 67.78 6.125 ;
-            RECT 0.38 1.535 0.58 3.215 ;
-            RECT 34.46 5.735 34.66 6.865 ;
-            RECT 68.54 1.535 68.74 6.865 ;
-            RECT 2.3 4.345 2.5 4.765 ;
-            RECT 32.54 1.435 32.74 4.765 ;
-            RECT 1.82 1.955 2.02 3.215 ;
-            RECT 15.26 1.435 15.46 2.245 ;
-            RECT 33.98 3.215 34.18 6.125 ;
-            RECT 0.86 5.315 1.06 6.125 ;
-            RECT 3.26 4.345 3.46 5.605 ;
-            RECT 2.78 1.435 2.98 7.285 ;
+            RECT 51.26 4.345 51.46 6.025 ;
+            RECT 67.58 5.57 67.78 6.29 ;
+            RECT 34.46 3.215 34.66 6.125 ;
+            RECT 32.54 1.435 32.74 2.245 ;
+            RECT 52.7 1.955 52.9 3.215 ;
+            RECT 15.26 1.435 15.46 4.765 ;
+            RECT 52.22 4.345 52.42 4.765 ;
+            RECT 33.98 5.315 34.18 6.125 ;
+            RECT 54.14 4.345 54.34 5.605 ;
+            RECT 0.86 2.375 1.06 6.125 ;
+            RECT 51.74 2.375 51.94 3.505 ;
+            RECT 1.82 1.435 2.02 7.285 ;
             RECT 0.86 0.275 1.06 1.825 ;
             RECT 1.34 2.26 1.54 3.085 ;
             RECT 20.06 2.26 20.26 3.085 ;
-            RECT 32.54 5.73 32.74 6.45 ;
-            RECT 34.94 6.155 35.14 7.285 ;
+            RECT 32.54 5.735 32.74 7.285 ;
+            RECT 34.94 6.715 35.14 7.44 ;
             RECT 15.74 0.275 15.94 6.125 ;
             RECT 33.02 0.27 33.22 0.99 ;
-            RECT 5.18 2.26 5.38 3.215 ;
-            RECT 16.22 1.435 16.42 5.605 ;
-            RECT 35.42 5.315 35.62 6.125 ;
-            RECT 4.7 4.345 4.9 7.285 ;
-            RECT 35.9 2.1 36.1 2.825 ;
-            RECT 36.38 1.435 36.58 7.285 ;
-            RECT 51.74 4.475 51.94 6.125 ;
+            RECT 17.18 2.26 17.38 4.345 ;
+            RECT 30.62 1.435 30.82 4.345 ;
+            RECT 49.82 4.055 50.02 6.125 ;
+            RECT 35.9 1.535 36.1 2.665 ;
+            RECT 47.9 1.27 48.1 1.99 ;
+            RECT 56.54 1.535 56.74 6.125 ;
         LAYER Metal3 ;
-            RECT 0.815 4.1 67.825 4.3 ;
-            RECT 0.335 1.58 68.785 1.78 ;
-            RECT 34.415 6.62 68.785 6.82 ;
-            RECT 2.255 4.52 32.785 4.72 ;
-            RECT 1.775 2 15.505 2.2 ;
-            RECT 3.695 3.26 34.225 3.46 ;
-            RECT 0.815 5.36 3.505 5.56 ;
-            RECT 32.495 6.2 35.185 6.4 ;
+            RECT 51.215 5.78 67.825 5.98 ;
+            RECT 34.415 3.26 51.025 3.46 ;
+            RECT 32.495 2 52.945 2.2 ;
+            RECT 15.215 4.52 52.465 4.72 ;
+            RECT 33.935 5.36 54.385 5.56 ;
+            RECT 0.815 2.42 51.985 2.62 ;
+            RECT 51.695 3.26 53.905 3.46 ;
+            RECT 32.495 7.04 35.185 7.24 ;
             RECT 15.695 0.74 33.265 0.94 ;
-            RECT 5.135 2.42 16.465 2.62 ;
-            RECT 16.175 5.36 35.665 5.56 ;
-            RECT 35.855 2.42 36.625 2.62 ;
-            RECT 36.335 4.52 51.985 4.72 ;
-            RECT 4.655 7.04 36.625 7.24 ;
+            RECT 17.135 4.1 55.825 4.3 ;
+            RECT 35.855 1.58 56.785 1.78 ;
+            RECT 55.055 3.26 56.785 3.46 ;
     END
 END mcml_mux2_x8
 END LIBRARY

@@ -324,48 +324,50 @@ MACRO mcml_mux4_x1
             RECT 26.145 5.875 29.365 6.085 ;
             RECT 21.555 6.91 29.875 7.12 ;
         LAYER Metal2 ;
-            RECT 21.98 4.345 22.18 5.185 ;
-            RECT 30.14 4.895 30.34 6.125 ;
+            RECT 21.98 1.115 22.18 3.215 ;
+            RECT 29.66 1.115 29.86 5.605 ;
+            RECT 30.14 5.315 30.34 6.125 ;
             RECT 21.5 4.345 21.7 6.125 ;
-            RECT 23.42 1.955 23.62 3.215 ;
-            RECT 27.74 1.435 27.94 2.245 ;
+            RECT 23.42 4.345 23.62 6.865 ;
+            RECT 26.78 2.375 26.98 6.865 ;
+            RECT 27.74 1.435 27.94 2.665 ;
             RECT 19.1 1.27 19.3 1.99 ;
             RECT 22.94 1.535 23.14 3.215 ;
-            RECT 21.02 4.475 21.22 6.125 ;
-            RECT 24.86 4.345 25.06 4.765 ;
-            RECT 12.38 3.635 12.58 6.125 ;
-            RECT 14.3 1.435 14.5 2.665 ;
-            RECT 26.3 2.375 26.5 3.215 ;
-            RECT 9.5 1.435 9.7 3.505 ;
-            RECT 9.02 1.435 9.22 6.025 ;
-            RECT 11.9 5.57 12.1 6.29 ;
-            RECT 27.74 4.345 27.94 6.025 ;
-            RECT 2.78 1.435 2.98 5.605 ;
-            RECT 5.66 5.315 5.86 6.125 ;
-            RECT 27.26 4.345 27.46 5.605 ;
-            RECT 5.18 5.73 5.38 6.45 ;
-            RECT 29.18 4.345 29.38 6.445 ;
-            RECT 0.86 5.735 1.06 6.865 ;
-            RECT 28.7 4.345 28.9 6.865 ;
+            RECT 21.02 5.315 21.22 6.125 ;
+            RECT 24.86 4.345 25.06 5.605 ;
+            RECT 12.38 4.895 12.58 6.125 ;
+            RECT 24.38 4.345 24.58 5.185 ;
+            RECT 14.3 1.435 14.5 2.245 ;
+            RECT 26.3 1.955 26.5 3.215 ;
+            RECT 9.5 1.435 9.7 2.665 ;
+            RECT 25.82 2.375 26.02 3.215 ;
+            RECT 9.02 1.435 9.22 3.505 ;
+            RECT 11.9 3.215 12.1 6.125 ;
+            RECT 2.78 1.435 2.98 6.445 ;
+            RECT 5.66 5.73 5.86 6.45 ;
+            RECT 27.26 4.345 27.46 6.445 ;
+            RECT 5.18 5.57 5.38 6.29 ;
+            RECT 29.18 4.345 29.38 6.025 ;
+            RECT 0.86 4.475 1.06 6.125 ;
+            RECT 28.7 4.345 28.9 4.765 ;
             RECT 1.34 4.895 1.54 7.285 ;
             RECT 1.82 1.435 2.02 5.185 ;
             RECT 0.86 0.275 1.06 1.825 ;
             RECT 1.34 2.26 1.54 3.085 ;
             RECT 4.22 2.26 4.42 3.085 ;
-            RECT 10.94 1.955 11.14 6.125 ;
-            RECT 21.98 1.115 22.18 2.245 ;
-            RECT 25.34 1.115 25.54 7.285 ;
-            RECT 8.06 4.475 8.26 6.125 ;
-            RECT 19.58 0.275 19.78 4.765 ;
-            RECT 7.58 1.435 7.78 5.185 ;
-            RECT 12.86 4.895 13.06 7.285 ;
+            RECT 10.94 5.735 11.14 6.865 ;
+            RECT 21.98 6.57 22.18 7.29 ;
+            RECT 8.06 3.635 8.26 6.125 ;
+            RECT 19.58 0.275 19.78 3.925 ;
+            RECT 7.58 1.435 7.78 5.605 ;
+            RECT 12.86 5.315 13.06 7.285 ;
             RECT 4.7 1.11 4.9 1.83 ;
             RECT 9.98 0.275 10.18 1.405 ;
             RECT 14.78 0.275 14.98 1.405 ;
-            RECT 4.22 5.57 4.42 6.29 ;
-            RECT 6.14 5.735 6.34 7.285 ;
-            RECT 2.3 5.57 2.5 6.29 ;
-            RECT 3.26 0.275 3.46 6.025 ;
+            RECT 4.22 5.735 4.42 6.865 ;
+            RECT 6.14 6.57 6.34 7.29 ;
+            RECT 2.3 5.315 2.5 6.125 ;
+            RECT 3.26 0.275 3.46 5.605 ;
             RECT 2.3 2.26 2.5 4.345 ;
             RECT 12.86 1.435 13.06 4.345 ;
             RECT 15.74 4.055 15.94 6.125 ;
@@ -375,32 +377,33 @@ MACRO mcml_mux4_x1
             RECT 5.18 0.695 5.38 2.665 ;
             RECT 17.18 5.735 17.38 7.285 ;
             RECT 17.66 0.695 17.86 1.825 ;
-            RECT 26.3 0.695 26.5 1.825 ;
+            RECT 25.82 0.695 26.02 1.825 ;
             RECT 26.3 5.735 26.5 7.285 ;
             RECT 30.14 1.535 30.34 3.215 ;
         LAYER Metal3 ;
-            RECT 21.935 4.94 30.385 5.14 ;
-            RECT 23.375 2 27.985 2.2 ;
+            RECT 21.935 1.16 29.905 1.36 ;
+            RECT 29.615 5.36 30.385 5.56 ;
+            RECT 26.735 2.42 27.985 2.62 ;
+            RECT 23.375 6.62 27.025 6.82 ;
             RECT 19.055 1.58 23.185 1.78 ;
-            RECT 20.975 4.52 25.105 4.72 ;
-            RECT 12.335 3.68 24.625 3.88 ;
-            RECT 14.255 2.42 26.545 2.62 ;
-            RECT 9.455 3.26 26.065 3.46 ;
-            RECT 8.975 5.78 27.985 5.98 ;
-            RECT 2.735 5.36 27.505 5.56 ;
-            RECT 5.135 6.2 29.425 6.4 ;
-            RECT 0.815 6.62 28.945 6.82 ;
+            RECT 20.975 5.36 25.105 5.56 ;
+            RECT 12.335 4.94 24.625 5.14 ;
+            RECT 14.255 2 26.545 2.2 ;
+            RECT 9.455 2.42 26.065 2.62 ;
+            RECT 8.975 3.26 27.985 3.46 ;
+            RECT 2.735 6.2 27.505 6.4 ;
+            RECT 5.135 5.78 29.425 5.98 ;
+            RECT 0.815 4.52 28.945 4.72 ;
             RECT 1.295 4.94 2.065 5.14 ;
-            RECT 21.935 1.16 25.585 1.36 ;
-            RECT 10.895 2 22.225 2.2 ;
-            RECT 8.015 4.52 19.825 4.72 ;
-            RECT 7.535 4.94 13.105 5.14 ;
+            RECT 10.895 6.62 22.225 6.82 ;
+            RECT 8.015 3.68 19.825 3.88 ;
+            RECT 7.535 5.36 13.105 5.56 ;
             RECT 4.655 1.16 15.025 1.36 ;
-            RECT 4.175 5.78 6.385 5.98 ;
-            RECT 2.255 5.78 3.505 5.98 ;
+            RECT 4.175 6.62 6.385 6.82 ;
+            RECT 2.255 5.36 3.505 5.56 ;
             RECT 2.255 4.1 30.865 4.3 ;
-            RECT 0.335 0.74 26.545 0.94 ;
-            RECT 26.255 1.58 30.385 1.78 ;
+            RECT 0.335 0.74 26.065 0.94 ;
+            RECT 25.775 1.58 30.385 1.78 ;
             RECT 0.335 7.04 26.545 7.24 ;
     END
 END mcml_mux4_x1

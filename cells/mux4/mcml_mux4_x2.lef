@@ -434,8 +434,9 @@ MACRO mcml_mux4_x2
             RECT 52.7 1.435 52.9 2.245 ;
             RECT 35.9 1.27 36.1 1.99 ;
             RECT 49.82 1.535 50.02 3.215 ;
-            RECT 39.74 3.635 39.94 6.125 ;
-            RECT 22.94 3.215 23.14 6.125 ;
+            RECT 39.74 3.215 39.94 6.125 ;
+            RECT 22.94 5.73 23.14 6.45 ;
+            RECT 51.26 4.345 51.46 6.445 ;
             RECT 26.78 1.435 26.98 2.665 ;
             RECT 53.18 2.375 53.38 3.215 ;
             RECT 17.66 1.435 17.86 2.245 ;
@@ -447,19 +448,19 @@ MACRO mcml_mux4_x2
             RECT 4.7 1.435 4.9 5.605 ;
             RECT 9.98 5.315 10.18 6.125 ;
             RECT 54.14 4.345 54.34 5.605 ;
-            RECT 9.5 5.73 9.7 6.45 ;
-            RECT 56.06 4.345 56.26 6.445 ;
-            RECT 0.86 5.735 1.06 6.865 ;
-            RECT 53.66 4.475 53.86 6.865 ;
-            RECT 55.58 4.345 55.78 4.765 ;
+            RECT 9.5 5.735 9.7 6.865 ;
+            RECT 56.06 4.345 56.26 6.865 ;
+            RECT 0.86 4.895 1.06 6.125 ;
+            RECT 28.22 1.115 28.42 5.185 ;
+            RECT 55.58 1.115 55.78 3.215 ;
             RECT 1.82 1.435 2.02 7.285 ;
             RECT 0.86 0.275 1.06 1.825 ;
             RECT 1.34 2.26 1.54 3.085 ;
             RECT 6.62 2.26 6.82 3.085 ;
-            RECT 21.5 4.895 21.7 6.125 ;
-            RECT 40.7 4.895 40.9 7.285 ;
-            RECT 15.26 3.635 15.46 6.125 ;
-            RECT 36.38 0.275 36.58 3.925 ;
+            RECT 21.5 3.635 21.7 6.125 ;
+            RECT 40.7 3.635 40.9 7.285 ;
+            RECT 15.26 3.215 15.46 6.125 ;
+            RECT 36.38 0.275 36.58 3.505 ;
             RECT 16.22 1.435 16.42 7.285 ;
             RECT 23.42 6.715 23.62 7.44 ;
             RECT 9.98 1.11 10.18 1.83 ;
@@ -486,19 +487,19 @@ MACRO mcml_mux4_x2
             RECT 40.175 4.52 48.625 4.72 ;
             RECT 50.255 2 52.945 2.2 ;
             RECT 35.855 1.58 50.065 1.78 ;
-            RECT 39.695 3.68 51.985 3.88 ;
-            RECT 22.895 3.26 51.505 3.46 ;
+            RECT 39.695 3.26 51.985 3.46 ;
+            RECT 22.895 6.2 51.505 6.4 ;
             RECT 26.735 2.42 53.425 2.62 ;
             RECT 17.615 2 49.585 2.2 ;
             RECT 49.295 4.52 52.945 4.72 ;
             RECT 17.135 1.58 22.705 1.78 ;
             RECT 22.415 5.78 54.865 5.98 ;
             RECT 4.655 5.36 54.385 5.56 ;
-            RECT 9.455 6.2 56.305 6.4 ;
-            RECT 53.615 4.52 55.825 4.72 ;
-            RECT 0.815 6.62 53.905 6.82 ;
-            RECT 21.455 4.94 40.945 5.14 ;
-            RECT 15.215 3.68 36.625 3.88 ;
+            RECT 9.455 6.62 56.305 6.82 ;
+            RECT 28.175 1.16 55.825 1.36 ;
+            RECT 0.815 4.94 28.465 5.14 ;
+            RECT 21.455 3.68 40.945 3.88 ;
+            RECT 15.215 3.26 36.625 3.46 ;
             RECT 16.175 7.04 23.665 7.24 ;
             RECT 9.935 1.16 27.505 1.36 ;
             RECT 8.015 7.04 10.705 7.24 ;

@@ -630,87 +630,93 @@ MACRO mcml_mux4_x4
             RECT 94.065 5.875 109.525 6.085 ;
             RECT 77.235 6.91 110.035 7.12 ;
         LAYER Metal2 ;
-            RECT 93.98 4.345 94.18 5.185 ;
-            RECT 110.3 4.895 110.5 6.125 ;
-            RECT 77.18 4.475 77.38 6.125 ;
-            RECT 93.5 4.345 93.7 4.765 ;
-            RECT 95.42 1.955 95.62 3.215 ;
+            RECT 93.98 4.345 94.18 6.445 ;
+            RECT 110.3 5.73 110.5 6.45 ;
+            RECT 77.18 2.375 77.38 6.125 ;
+            RECT 93.5 2.375 93.7 3.215 ;
+            RECT 95.42 4.345 95.62 5.185 ;
             RECT 101.18 1.435 101.38 2.245 ;
+            RECT 103.1 1.955 103.3 5.185 ;
             RECT 68.06 1.27 68.26 1.99 ;
             RECT 94.94 1.535 95.14 3.215 ;
-            RECT 76.7 3.635 76.9 6.125 ;
-            RECT 43.58 3.215 43.78 6.125 ;
-            RECT 50.78 1.435 50.98 2.665 ;
-            RECT 98.3 2.375 98.5 3.215 ;
-            RECT 33.5 1.11 33.7 1.83 ;
-            RECT 97.82 1.115 98.02 3.215 ;
-            RECT 33.02 1.27 33.22 1.99 ;
-            RECT 43.1 1.535 43.3 6.125 ;
-            RECT 99.74 4.345 99.94 6.025 ;
-            RECT 8.06 1.435 8.26 2.245 ;
-            RECT 18.14 1.955 18.34 6.125 ;
-            RECT 99.26 4.345 99.46 5.605 ;
-            RECT 17.66 5.73 17.86 6.45 ;
-            RECT 101.18 4.345 101.38 6.445 ;
-            RECT 0.86 5.735 1.06 6.865 ;
-            RECT 100.7 4.345 100.9 6.865 ;
+            RECT 76.7 5.735 76.9 6.865 ;
+            RECT 96.86 4.345 97.06 6.865 ;
+            RECT 43.58 4.895 43.78 6.125 ;
+            RECT 94.46 2.375 94.66 5.185 ;
+            RECT 96.38 2.375 96.58 3.215 ;
+            RECT 50.78 1.435 50.98 2.245 ;
+            RECT 98.3 1.955 98.5 3.215 ;
+            RECT 33.5 1.435 33.7 4.345 ;
+            RECT 33.02 1.11 33.22 1.83 ;
+            RECT 43.1 5.57 43.3 6.29 ;
+            RECT 99.74 2.375 99.94 3.215 ;
+            RECT 100.22 1.115 100.42 6.025 ;
+            RECT 8.06 1.435 8.26 4.765 ;
+            RECT 18.14 4.475 18.34 6.125 ;
+            RECT 99.26 4.345 99.46 4.765 ;
+            RECT 17.66 5.315 17.86 6.125 ;
+            RECT 101.18 4.345 101.38 5.605 ;
+            RECT 0.86 3.215 1.06 6.125 ;
             RECT 1.82 1.435 2.02 7.285 ;
             RECT 0.86 0.275 1.06 1.825 ;
             RECT 1.34 2.26 1.54 3.085 ;
             RECT 10.94 2.26 11.14 3.085 ;
-            RECT 41.66 4.895 41.86 6.125 ;
-            RECT 77.66 4.895 77.86 7.285 ;
-            RECT 29.66 1.955 29.86 6.125 ;
-            RECT 68.54 0.275 68.74 2.245 ;
-            RECT 31.58 1.435 31.78 4.765 ;
-            RECT 44.06 4.475 44.26 7.285 ;
-            RECT 19.58 0.695 19.78 1.825 ;
-            RECT 33.98 0.27 34.18 0.99 ;
-            RECT 51.26 0.27 51.46 0.99 ;
-            RECT 16.22 5.57 16.42 6.29 ;
-            RECT 18.62 5.735 18.82 7.285 ;
-            RECT 8.06 3.215 8.26 6.125 ;
-            RECT 9.02 0.275 9.22 3.505 ;
-            RECT 8.54 2.26 8.74 4.345 ;
-            RECT 48.86 1.435 49.06 4.345 ;
-            RECT 58.94 4.055 59.14 6.125 ;
-            RECT 83.42 1.435 83.62 4.345 ;
-            RECT 92.54 4.055 92.74 6.125 ;
-            RECT 7.58 1.115 7.78 5.605 ;
-            RECT 11.9 1.115 12.1 2.665 ;
-            RECT 17.18 5.315 17.38 7.285 ;
+            RECT 41.66 5.73 41.86 6.45 ;
+            RECT 77.66 6.155 77.86 7.285 ;
+            RECT 29.66 2.375 29.86 6.125 ;
+            RECT 68.54 0.275 68.74 2.665 ;
+            RECT 31.58 1.435 31.78 6.865 ;
+            RECT 44.06 6.57 44.26 7.29 ;
+            RECT 19.58 1.27 19.78 1.99 ;
+            RECT 33.98 0.275 34.18 1.825 ;
+            RECT 51.26 0.275 51.46 1.825 ;
+            RECT 16.22 5.735 16.42 7.285 ;
+            RECT 18.62 6.715 18.82 7.44 ;
+            RECT 8.06 5.315 8.26 6.125 ;
+            RECT 9.02 0.275 9.22 5.605 ;
+            RECT 8.54 2.26 8.74 3.925 ;
+            RECT 48.86 1.435 49.06 3.925 ;
+            RECT 58.94 3.635 59.14 6.125 ;
+            RECT 83.42 1.435 83.62 3.925 ;
+            RECT 92.54 3.635 92.74 7.285 ;
+            RECT 102.62 4.345 102.82 7.285 ;
+            RECT 7.58 0.695 7.78 5.185 ;
+            RECT 18.14 0.695 18.34 2.665 ;
+            RECT 42.62 4.895 42.82 7.285 ;
+            RECT 60.86 5.735 61.06 7.285 ;
             RECT 66.14 0.695 66.34 1.825 ;
-            RECT 75.26 5.735 75.46 7.285 ;
             RECT 99.74 0.695 99.94 1.825 ;
-            RECT 102.14 1.535 102.34 3.215 ;
-            RECT 103.58 1.535 103.78 7.285 ;
+            RECT 101.66 1.535 101.86 6.125 ;
         LAYER Metal3 ;
-            RECT 93.935 4.94 110.545 5.14 ;
-            RECT 77.135 4.52 93.745 4.72 ;
-            RECT 95.375 2 101.425 2.2 ;
+            RECT 93.935 6.2 110.545 6.4 ;
+            RECT 77.135 2.42 93.745 2.62 ;
+            RECT 101.135 2 103.345 2.2 ;
+            RECT 95.375 4.94 103.345 5.14 ;
             RECT 68.015 1.58 95.185 1.78 ;
-            RECT 76.655 3.68 97.105 3.88 ;
-            RECT 43.535 3.26 96.625 3.46 ;
-            RECT 50.735 2.42 98.545 2.62 ;
-            RECT 33.455 1.16 98.065 1.36 ;
-            RECT 32.975 1.58 43.345 1.78 ;
-            RECT 43.055 5.78 99.985 5.98 ;
-            RECT 8.015 2 18.385 2.2 ;
-            RECT 18.095 5.36 99.505 5.56 ;
-            RECT 17.615 6.2 101.425 6.4 ;
-            RECT 0.815 6.62 100.945 6.82 ;
-            RECT 41.615 4.94 77.905 5.14 ;
-            RECT 29.615 2 68.785 2.2 ;
-            RECT 31.535 4.52 44.305 4.72 ;
-            RECT 19.535 0.74 51.505 0.94 ;
-            RECT 16.175 5.78 18.865 5.98 ;
-            RECT 8.015 3.26 9.265 3.46 ;
-            RECT 8.495 4.1 102.865 4.3 ;
-            RECT 66.095 0.74 99.985 0.94 ;
-            RECT 7.535 1.16 12.145 1.36 ;
-            RECT 99.695 1.58 103.825 1.78 ;
-            RECT 7.535 5.36 17.425 5.56 ;
-            RECT 17.135 7.04 103.825 7.24 ;
+            RECT 76.655 6.62 97.105 6.82 ;
+            RECT 94.415 2.42 96.625 2.62 ;
+            RECT 43.535 4.94 94.705 5.14 ;
+            RECT 50.735 2 98.545 2.2 ;
+            RECT 33.455 4.1 98.065 4.3 ;
+            RECT 32.975 1.16 100.465 1.36 ;
+            RECT 99.695 2.42 100.465 2.62 ;
+            RECT 43.055 5.78 100.465 5.98 ;
+            RECT 8.015 4.52 99.505 4.72 ;
+            RECT 17.615 5.36 101.425 5.56 ;
+            RECT 0.815 3.26 100.945 3.46 ;
+            RECT 41.615 6.2 77.905 6.4 ;
+            RECT 29.615 2.42 68.785 2.62 ;
+            RECT 31.535 6.62 44.305 6.82 ;
+            RECT 19.535 1.58 51.505 1.78 ;
+            RECT 16.175 7.04 18.865 7.24 ;
+            RECT 8.015 5.36 9.265 5.56 ;
+            RECT 8.495 3.68 92.785 3.88 ;
+            RECT 92.495 7.04 102.865 7.24 ;
+            RECT 7.535 0.74 99.985 0.94 ;
+            RECT 99.695 1.58 101.905 1.78 ;
+            RECT 101.615 3.26 102.385 3.46 ;
+            RECT 7.535 4.94 42.865 5.14 ;
+            RECT 42.575 7.04 61.105 7.24 ;
     END
 END mcml_mux4_x4
 END LIBRARY

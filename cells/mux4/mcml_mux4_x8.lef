@@ -1038,84 +1038,90 @@ MACRO mcml_mux4_x8
             RECT 183.825 5.875 215.605 6.085 ;
             RECT 150.675 6.91 216.115 7.12 ;
         LAYER Metal2 ;
-            RECT 183.74 4.345 183.94 5.185 ;
-            RECT 216.38 4.895 216.58 6.125 ;
-            RECT 150.62 4.475 150.82 6.125 ;
-            RECT 183.26 4.345 183.46 4.765 ;
-            RECT 185.18 1.535 185.38 3.215 ;
-            RECT 198.14 1.27 198.34 1.99 ;
-            RECT 132.38 1.435 132.58 2.245 ;
-            RECT 184.7 1.955 184.9 3.215 ;
-            RECT 150.14 3.635 150.34 6.125 ;
-            RECT 84.38 3.215 84.58 6.125 ;
-            RECT 98.78 1.435 98.98 2.665 ;
-            RECT 188.06 2.375 188.26 3.215 ;
-            RECT 65.18 1.11 65.38 1.83 ;
-            RECT 187.58 1.115 187.78 3.215 ;
+            RECT 183.74 4.345 183.94 6.445 ;
+            RECT 216.38 5.73 216.58 6.45 ;
+            RECT 150.62 2.375 150.82 6.125 ;
+            RECT 183.26 2.375 183.46 3.215 ;
+            RECT 185.18 1.115 185.38 3.215 ;
+            RECT 198.14 1.11 198.34 1.83 ;
+            RECT 132.38 1.435 132.58 5.185 ;
+            RECT 184.7 4.345 184.9 5.185 ;
+            RECT 150.14 5.735 150.34 6.865 ;
+            RECT 186.62 4.345 186.82 6.865 ;
+            RECT 84.38 4.895 84.58 6.125 ;
+            RECT 100.22 1.115 100.42 5.185 ;
+            RECT 184.22 1.115 184.42 2.665 ;
+            RECT 186.14 2.375 186.34 3.215 ;
+            RECT 98.78 1.435 98.98 2.245 ;
+            RECT 188.06 1.955 188.26 3.215 ;
+            RECT 65.18 1.435 65.38 4.345 ;
             RECT 64.7 1.27 64.9 1.99 ;
-            RECT 83.9 1.535 84.1 6.125 ;
-            RECT 189.5 4.345 189.7 6.025 ;
-            RECT 15.26 1.435 15.46 2.245 ;
-            RECT 34.46 1.955 34.66 6.125 ;
-            RECT 189.02 4.345 189.22 5.605 ;
-            RECT 33.98 5.73 34.18 6.45 ;
-            RECT 190.94 4.345 191.14 6.445 ;
-            RECT 0.86 5.735 1.06 6.865 ;
-            RECT 190.46 4.345 190.66 6.865 ;
+            RECT 83.9 5.57 84.1 6.29 ;
+            RECT 189.5 1.535 189.7 3.215 ;
+            RECT 189.98 1.955 190.18 6.025 ;
+            RECT 15.26 1.435 15.46 4.765 ;
+            RECT 34.46 4.475 34.66 6.125 ;
+            RECT 189.02 4.345 189.22 4.765 ;
+            RECT 33.98 5.315 34.18 6.125 ;
+            RECT 190.94 4.345 191.14 5.605 ;
+            RECT 0.86 3.215 1.06 6.125 ;
             RECT 1.82 1.435 2.02 7.285 ;
             RECT 0.86 0.275 1.06 1.825 ;
             RECT 1.34 2.26 1.54 3.085 ;
             RECT 20.06 2.26 20.26 3.085 ;
-            RECT 82.46 4.895 82.66 6.125 ;
-            RECT 151.1 4.895 151.3 7.285 ;
-            RECT 57.98 3.635 58.18 6.125 ;
-            RECT 132.86 0.275 133.06 3.925 ;
-            RECT 63.26 1.435 63.46 4.765 ;
-            RECT 84.86 4.475 85.06 7.285 ;
-            RECT 38.78 0.695 38.98 1.825 ;
-            RECT 65.66 0.27 65.86 0.99 ;
-            RECT 99.26 0.27 99.46 0.99 ;
-            RECT 32.54 5.57 32.74 6.29 ;
-            RECT 34.94 5.735 35.14 7.285 ;
+            RECT 82.46 5.73 82.66 6.45 ;
+            RECT 151.1 6.155 151.3 7.285 ;
+            RECT 57.98 2.375 58.18 6.125 ;
+            RECT 132.86 0.275 133.06 2.665 ;
+            RECT 63.26 1.435 63.46 6.865 ;
+            RECT 84.86 6.57 85.06 7.29 ;
+            RECT 38.78 1.11 38.98 1.83 ;
+            RECT 65.66 0.275 65.86 1.405 ;
+            RECT 99.26 0.275 99.46 1.405 ;
+            RECT 32.54 5.735 32.74 7.285 ;
+            RECT 34.94 6.715 35.14 7.44 ;
             RECT 16.22 0.275 16.42 6.125 ;
-            RECT 17.18 2.26 17.38 4.345 ;
-            RECT 96.86 1.435 97.06 4.345 ;
-            RECT 116.06 4.055 116.26 6.125 ;
-            RECT 164.06 1.435 164.26 4.345 ;
-            RECT 182.3 4.055 182.5 6.125 ;
-            RECT 15.74 1.115 15.94 5.605 ;
-            RECT 21.02 1.115 21.22 2.665 ;
-            RECT 33.5 5.315 33.7 7.285 ;
+            RECT 17.18 2.26 17.38 3.925 ;
+            RECT 96.86 1.435 97.06 3.925 ;
+            RECT 116.06 3.635 116.26 6.125 ;
+            RECT 164.06 1.435 164.26 3.925 ;
+            RECT 182.3 3.635 182.5 7.285 ;
+            RECT 192.38 4.345 192.58 7.285 ;
+            RECT 15.74 0.695 15.94 5.185 ;
+            RECT 35.9 0.695 36.1 2.665 ;
+            RECT 83.42 4.895 83.62 7.285 ;
+            RECT 117.98 5.735 118.18 7.285 ;
             RECT 130.46 0.695 130.66 1.825 ;
-            RECT 148.7 5.735 148.9 7.285 ;
+            RECT 191.42 3.215 191.62 6.125 ;
             RECT 191.9 0.695 192.1 3.215 ;
-            RECT 193.34 1.955 193.54 7.285 ;
         LAYER Metal3 ;
-            RECT 183.695 4.94 216.625 5.14 ;
-            RECT 150.575 4.52 183.505 4.72 ;
-            RECT 185.135 1.58 198.385 1.78 ;
-            RECT 132.335 2 184.945 2.2 ;
-            RECT 150.095 3.68 186.865 3.88 ;
-            RECT 84.335 3.26 186.385 3.46 ;
-            RECT 98.735 2.42 188.305 2.62 ;
-            RECT 65.135 1.16 187.825 1.36 ;
-            RECT 64.655 1.58 84.145 1.78 ;
-            RECT 83.855 5.78 189.745 5.98 ;
-            RECT 15.215 2 34.705 2.2 ;
-            RECT 34.415 5.36 189.265 5.56 ;
-            RECT 33.935 6.2 191.185 6.4 ;
-            RECT 0.815 6.62 190.705 6.82 ;
-            RECT 82.415 4.94 151.345 5.14 ;
-            RECT 57.935 3.68 133.105 3.88 ;
-            RECT 63.215 4.52 85.105 4.72 ;
-            RECT 38.735 0.74 99.505 0.94 ;
-            RECT 32.495 5.78 35.185 5.98 ;
-            RECT 17.135 4.1 192.625 4.3 ;
-            RECT 130.415 0.74 192.145 0.94 ;
-            RECT 15.695 1.16 21.265 1.36 ;
-            RECT 191.855 2 193.585 2.2 ;
-            RECT 15.695 5.36 33.745 5.56 ;
-            RECT 33.455 7.04 193.585 7.24 ;
+            RECT 183.695 6.2 216.625 6.4 ;
+            RECT 150.575 2.42 183.505 2.62 ;
+            RECT 185.135 1.16 198.385 1.36 ;
+            RECT 132.335 4.94 184.945 5.14 ;
+            RECT 150.095 6.62 186.865 6.82 ;
+            RECT 100.175 1.16 184.465 1.36 ;
+            RECT 184.175 2.42 186.385 2.62 ;
+            RECT 84.335 4.94 100.465 5.14 ;
+            RECT 98.735 2 188.305 2.2 ;
+            RECT 65.135 4.1 187.825 4.3 ;
+            RECT 64.655 1.58 189.745 1.78 ;
+            RECT 189.455 2 190.225 2.2 ;
+            RECT 83.855 5.78 190.225 5.98 ;
+            RECT 15.215 4.52 189.265 4.72 ;
+            RECT 33.935 5.36 191.185 5.56 ;
+            RECT 0.815 3.26 190.705 3.46 ;
+            RECT 82.415 6.2 151.345 6.4 ;
+            RECT 57.935 2.42 133.105 2.62 ;
+            RECT 63.215 6.62 85.105 6.82 ;
+            RECT 38.735 1.16 99.505 1.36 ;
+            RECT 32.495 7.04 35.185 7.24 ;
+            RECT 17.135 3.68 182.545 3.88 ;
+            RECT 182.255 7.04 192.625 7.24 ;
+            RECT 15.695 0.74 192.145 0.94 ;
+            RECT 191.375 3.26 192.145 3.46 ;
+            RECT 15.695 4.94 83.665 5.14 ;
+            RECT 83.375 7.04 118.225 7.24 ;
     END
 END mcml_mux4_x8
 END LIBRARY

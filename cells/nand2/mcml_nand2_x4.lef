@@ -238,39 +238,41 @@ MACRO mcml_nand2_x4
             RECT 18.705 5.875 26.005 6.085 ;
             RECT 18.195 6.91 26.515 7.12 ;
         LAYER Metal2 ;
-            RECT 17.18 1.435 17.38 3.505 ;
-            RECT 8.06 1.435 8.26 4.765 ;
-            RECT 12.38 4.345 12.58 4.765 ;
+            RECT 13.34 3.215 13.54 7.285 ;
+            RECT 17.18 0.695 17.38 1.825 ;
+            RECT 20.06 0.695 20.26 7.285 ;
+            RECT 8.06 1.435 8.26 4.345 ;
             RECT 14.3 4.345 14.5 5.605 ;
             RECT 17.66 5.315 17.86 6.125 ;
-            RECT 0.86 5.57 1.06 6.29 ;
-            RECT 1.82 1.955 2.02 6.025 ;
-            RECT 13.82 1.955 14.02 3.215 ;
-            RECT 2.3 1.435 2.5 7.285 ;
+            RECT 0.86 5.315 1.06 6.125 ;
+            RECT 11.9 2.375 12.1 5.605 ;
+            RECT 13.82 2.375 14.02 3.215 ;
+            RECT 1.82 1.435 2.02 7.285 ;
             RECT 0.86 0.275 1.06 1.825 ;
             RECT 1.34 2.26 1.54 3.085 ;
             RECT 10.94 2.26 11.14 3.085 ;
-            RECT 7.58 0.695 7.78 6.125 ;
-            RECT 8.54 0.27 8.74 0.99 ;
-            RECT 17.66 0.27 17.86 0.99 ;
-            RECT 16.22 5.735 16.42 7.285 ;
-            RECT 18.62 6.715 18.82 7.44 ;
-            RECT 15.74 2.26 15.94 3.215 ;
-            RECT 18.14 1.435 18.34 2.665 ;
-            RECT 19.1 2.375 19.3 6.125 ;
-            RECT 8.54 2.1 8.74 2.825 ;
-            RECT 10.46 1.435 10.66 4.345 ;
+            RECT 8.06 4.895 8.26 6.125 ;
+            RECT 8.54 0.275 8.74 5.185 ;
+            RECT 17.66 0.275 17.86 1.405 ;
+            RECT 16.22 5.735 16.42 6.865 ;
+            RECT 18.62 6.57 18.82 7.29 ;
+            RECT 16.22 2.26 16.42 4.345 ;
+            RECT 19.1 1.435 19.3 6.125 ;
+            RECT 7.1 0.695 7.3 2.665 ;
+            RECT 15.26 0.695 15.46 3.215 ;
         LAYER Metal3 ;
-            RECT 12.815 3.26 17.425 3.46 ;
-            RECT 8.015 4.52 12.625 4.72 ;
+            RECT 17.135 0.74 20.305 0.94 ;
+            RECT 12.815 3.26 13.585 3.46 ;
+            RECT 13.295 7.04 20.305 7.24 ;
+            RECT 8.015 4.1 12.625 4.3 ;
             RECT 14.255 5.36 17.905 5.56 ;
-            RECT 1.775 2 14.065 2.2 ;
-            RECT 0.815 5.78 2.065 5.98 ;
-            RECT 7.535 0.74 17.905 0.94 ;
-            RECT 16.175 7.04 18.865 7.24 ;
-            RECT 15.695 2.42 19.345 2.62 ;
-            RECT 8.495 2.42 10.705 2.62 ;
-            RECT 10.415 4.1 15.505 4.3 ;
+            RECT 11.855 2.42 14.065 2.62 ;
+            RECT 0.815 5.36 12.145 5.56 ;
+            RECT 8.495 1.16 17.905 1.36 ;
+            RECT 8.015 4.94 8.785 5.14 ;
+            RECT 16.175 6.62 18.865 6.82 ;
+            RECT 15.695 4.1 19.345 4.3 ;
+            RECT 7.055 0.74 15.505 0.94 ;
     END
 END mcml_nand2_x4
 END LIBRARY

@@ -344,8 +344,8 @@ MACRO mcml_nand2_x8
         LAYER Metal2 ;
             RECT 23.9 4.345 24.1 5.605 ;
             RECT 32.54 1.435 32.74 5.605 ;
-            RECT 15.26 1.435 15.46 3.925 ;
-            RECT 22.94 3.21 23.14 3.93 ;
+            RECT 15.26 1.435 15.46 4.345 ;
+            RECT 22.94 3.215 23.14 4.345 ;
             RECT 25.34 4.345 25.54 6.025 ;
             RECT 33.98 5.57 34.18 6.29 ;
             RECT 0.86 4.895 1.06 6.125 ;
@@ -367,7 +367,7 @@ MACRO mcml_nand2_x8
         LAYER Metal3 ;
             RECT 23.855 5.36 32.785 5.56 ;
             RECT 22.895 3.26 23.665 3.46 ;
-            RECT 15.215 3.68 23.185 3.88 ;
+            RECT 15.215 4.1 23.185 4.3 ;
             RECT 25.295 5.78 34.225 5.98 ;
             RECT 24.335 3.26 25.105 3.46 ;
             RECT 0.815 4.94 24.625 5.14 ;

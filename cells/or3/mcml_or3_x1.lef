@@ -235,22 +235,24 @@ MACRO mcml_or3_x1
         LAYER Metal2 ;
             RECT 11.9 4.345 12.1 6.025 ;
             RECT 14.3 5.57 14.5 6.29 ;
-            RECT 9.5 3.215 9.7 6.125 ;
+            RECT 9.5 2.375 9.7 6.125 ;
+            RECT 11.42 2.375 11.62 3.215 ;
             RECT 9.02 1.435 9.22 2.245 ;
             RECT 13.34 1.955 13.54 3.215 ;
             RECT 2.78 1.435 2.98 4.345 ;
             RECT 5.18 5.57 5.38 6.29 ;
             RECT 10.94 5.31 11.14 6.03 ;
             RECT 14.78 4.345 14.98 5.605 ;
-            RECT 0.86 2.375 1.06 6.125 ;
-            RECT 13.82 2.375 14.02 3.505 ;
+            RECT 0.86 5.57 1.06 6.29 ;
+            RECT 3.26 0.695 3.46 6.025 ;
+            RECT 13.82 0.695 14.02 3.505 ;
             RECT 1.82 1.435 2.02 5.185 ;
             RECT 2.78 4.895 2.98 7.285 ;
             RECT 0.86 0.275 1.06 1.825 ;
             RECT 1.34 2.795 1.54 5.3 ;
             RECT 4.22 2.795 4.42 5.3 ;
-            RECT 7.58 0.695 7.78 6.125 ;
-            RECT 9.98 0.27 10.18 0.99 ;
+            RECT 7.58 3.635 7.78 6.125 ;
+            RECT 9.98 0.275 10.18 3.925 ;
             RECT 3.74 0.275 3.94 6.125 ;
             RECT 8.06 1.435 8.26 5.605 ;
             RECT 9.98 5.315 10.18 7.285 ;
@@ -259,7 +261,7 @@ MACRO mcml_or3_x1
             RECT 6.14 6.715 6.34 7.44 ;
             RECT 4.7 1.435 4.9 4.765 ;
             RECT 15.26 0.275 15.46 4.765 ;
-            RECT 2.3 3.635 2.5 5.3 ;
+            RECT 2.3 3.215 2.5 5.3 ;
             RECT 12.38 1.535 12.58 6.125 ;
             RECT 12.86 1.27 13.06 1.99 ;
             RECT 16.22 1.435 16.42 3.215 ;
@@ -268,21 +270,22 @@ MACRO mcml_or3_x1
             RECT 15.74 4.345 15.94 7.285 ;
         LAYER Metal3 ;
             RECT 11.855 5.78 14.545 5.98 ;
-            RECT 9.455 3.26 11.665 3.46 ;
+            RECT 9.455 2.42 11.665 2.62 ;
             RECT 8.975 2 13.585 2.2 ;
             RECT 2.735 4.1 13.105 4.3 ;
             RECT 10.895 5.36 15.025 5.56 ;
             RECT 5.135 5.78 11.185 5.98 ;
-            RECT 0.815 2.42 14.065 2.62 ;
+            RECT 3.215 0.74 14.065 0.94 ;
             RECT 13.775 3.26 14.545 3.46 ;
+            RECT 0.815 5.78 3.505 5.98 ;
             RECT 1.775 4.94 3.025 5.14 ;
-            RECT 7.535 0.74 10.225 0.94 ;
+            RECT 7.535 3.68 10.225 3.88 ;
             RECT 8.015 5.36 10.225 5.56 ;
             RECT 9.935 6.62 15.025 6.82 ;
             RECT 2.255 7.04 6.385 7.24 ;
             RECT 4.655 4.52 15.505 4.72 ;
             RECT 12.335 1.58 16.465 1.78 ;
-            RECT 2.255 3.68 12.625 3.88 ;
+            RECT 2.255 3.26 12.625 3.46 ;
             RECT 5.135 4.94 9.265 5.14 ;
             RECT 8.975 7.04 15.985 7.24 ;
     END

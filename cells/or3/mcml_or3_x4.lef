@@ -427,16 +427,16 @@ MACRO mcml_or3_x4
             RECT 50.835 0.44 67.315 0.65 ;
         LAYER Metal2 ;
             RECT 48.38 3.215 48.58 6.125 ;
-            RECT 31.1 5.315 31.3 6.125 ;
-            RECT 39.26 4.345 39.46 5.605 ;
+            RECT 31.1 5.57 31.3 6.29 ;
+            RECT 39.26 4.345 39.46 6.025 ;
             RECT 33.02 1.27 33.22 1.99 ;
             RECT 41.18 1.535 41.38 3.215 ;
-            RECT 8.06 1.435 8.26 5.185 ;
-            RECT 40.7 4.345 40.9 5.185 ;
-            RECT 17.66 5.735 17.86 7.285 ;
-            RECT 42.62 2.375 42.82 3.215 ;
-            RECT 44.54 2.375 44.74 7.285 ;
-            RECT 0.86 4.055 1.06 6.125 ;
+            RECT 8.06 1.435 8.26 4.765 ;
+            RECT 40.7 4.345 40.9 4.765 ;
+            RECT 17.66 5.315 17.86 6.125 ;
+            RECT 42.62 4.345 42.82 5.605 ;
+            RECT 0.86 2.375 1.06 6.125 ;
+            RECT 42.14 2.375 42.34 3.215 ;
             RECT 1.82 1.435 2.02 7.285 ;
             RECT 0.86 0.275 1.06 1.825 ;
             RECT 1.34 2.795 1.54 5.3 ;
@@ -446,8 +446,8 @@ MACRO mcml_or3_x4
             RECT 9.98 0.275 10.18 6.125 ;
             RECT 31.58 1.435 31.78 7.285 ;
             RECT 48.86 6.57 49.06 7.29 ;
-            RECT 8.06 5.735 8.26 6.865 ;
-            RECT 18.62 6.57 18.82 7.29 ;
+            RECT 8.06 5.735 8.26 7.285 ;
+            RECT 18.62 6.715 18.82 7.44 ;
             RECT 19.58 1.11 19.78 1.83 ;
             RECT 51.26 0.275 51.46 1.405 ;
             RECT 8.54 4.895 8.74 6.445 ;
@@ -455,26 +455,23 @@ MACRO mcml_or3_x4
             RECT 46.46 5.735 46.66 7.285 ;
             RECT 50.3 1.535 50.5 7.285 ;
             RECT 51.74 1.27 51.94 1.99 ;
-            RECT 18.14 4.475 18.34 5.3 ;
-            RECT 43.1 4.05 43.3 4.77 ;
+            RECT 18.14 4.055 18.34 5.3 ;
             RECT 49.34 4.055 49.54 6.125 ;
         LAYER Metal3 ;
             RECT 39.695 3.26 48.625 3.46 ;
-            RECT 31.055 5.36 39.505 5.56 ;
+            RECT 31.055 5.78 39.505 5.98 ;
             RECT 32.975 1.58 41.425 1.78 ;
-            RECT 8.015 4.94 40.945 5.14 ;
-            RECT 42.575 2.42 44.785 2.62 ;
-            RECT 17.615 7.04 44.785 7.24 ;
-            RECT 0.815 4.1 42.385 4.3 ;
+            RECT 8.015 4.52 40.945 4.72 ;
+            RECT 17.615 5.36 42.865 5.56 ;
+            RECT 0.815 2.42 42.385 2.62 ;
             RECT 29.615 0.74 34.225 0.94 ;
             RECT 31.535 6.62 49.105 6.82 ;
-            RECT 8.015 6.62 18.865 6.82 ;
+            RECT 8.015 7.04 18.865 7.24 ;
             RECT 19.535 1.16 51.505 1.36 ;
             RECT 44.015 1.58 51.985 1.78 ;
             RECT 8.495 6.2 46.705 6.4 ;
             RECT 46.415 7.04 50.545 7.24 ;
-            RECT 43.055 4.1 49.585 4.3 ;
-            RECT 18.095 4.52 43.345 4.72 ;
+            RECT 18.095 4.1 49.585 4.3 ;
     END
 END mcml_or3_x4
 END LIBRARY

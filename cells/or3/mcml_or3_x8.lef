@@ -681,13 +681,14 @@ MACRO mcml_or3_x8
             RECT 98.835 0.44 131.635 0.65 ;
         LAYER Metal2 ;
             RECT 93.5 3.215 93.7 6.125 ;
-            RECT 59.9 4.055 60.1 6.125 ;
+            RECT 59.9 5.57 60.1 6.29 ;
+            RECT 76.22 4.345 76.42 6.025 ;
             RECT 64.7 1.27 64.9 1.99 ;
             RECT 78.14 1.535 78.34 3.215 ;
-            RECT 15.26 1.435 15.46 5.605 ;
-            RECT 77.66 4.345 77.86 5.605 ;
-            RECT 33.98 5.57 34.18 6.29 ;
-            RECT 79.58 4.345 79.78 6.025 ;
+            RECT 15.26 1.435 15.46 4.765 ;
+            RECT 77.66 4.345 77.86 4.765 ;
+            RECT 33.98 5.315 34.18 6.125 ;
+            RECT 79.58 4.345 79.78 5.605 ;
             RECT 0.86 5.315 1.06 6.125 ;
             RECT 13.82 1.115 14.02 5.605 ;
             RECT 79.1 1.115 79.3 3.215 ;
@@ -702,33 +703,33 @@ MACRO mcml_or3_x8
             RECT 93.98 6.57 94.18 7.29 ;
             RECT 16.22 5.735 16.42 7.285 ;
             RECT 34.94 6.715 35.14 7.44 ;
-            RECT 38.78 1.435 38.98 3.925 ;
-            RECT 99.26 0.275 99.46 3.925 ;
+            RECT 38.78 1.435 38.98 3.505 ;
+            RECT 75.74 0.695 75.94 3.505 ;
+            RECT 99.26 0.27 99.46 0.99 ;
             RECT 17.18 1.955 17.38 5.3 ;
             RECT 81.02 1.435 81.22 3.215 ;
             RECT 91.58 5.735 91.78 7.285 ;
             RECT 95.42 1.535 95.62 7.285 ;
             RECT 99.74 1.27 99.94 1.99 ;
-            RECT 35.9 4.475 36.1 5.3 ;
-            RECT 77.18 4.05 77.38 4.77 ;
+            RECT 35.9 4.055 36.1 5.3 ;
             RECT 94.46 4.055 94.66 6.125 ;
         LAYER Metal3 ;
             RECT 76.655 3.26 93.745 3.46 ;
-            RECT 59.855 4.1 76.465 4.3 ;
+            RECT 59.855 5.78 76.465 5.98 ;
             RECT 64.655 1.58 78.385 1.78 ;
-            RECT 15.215 5.36 77.905 5.56 ;
-            RECT 33.935 5.78 79.825 5.98 ;
+            RECT 15.215 4.52 77.905 4.72 ;
+            RECT 33.935 5.36 79.825 5.56 ;
             RECT 13.775 1.16 79.345 1.36 ;
             RECT 0.815 5.36 14.065 5.56 ;
             RECT 57.935 0.74 65.905 0.94 ;
             RECT 60.335 6.62 94.225 6.82 ;
             RECT 16.175 7.04 35.185 7.24 ;
-            RECT 38.735 3.68 99.505 3.88 ;
+            RECT 75.695 0.74 99.505 0.94 ;
+            RECT 38.735 3.26 75.985 3.46 ;
             RECT 80.975 1.58 99.985 1.78 ;
             RECT 17.135 2 81.265 2.2 ;
             RECT 91.535 7.04 95.665 7.24 ;
-            RECT 77.135 4.1 94.705 4.3 ;
-            RECT 35.855 4.52 77.425 4.72 ;
+            RECT 35.855 4.1 94.705 4.3 ;
     END
 END mcml_or3_x8
 END LIBRARY

@@ -262,8 +262,9 @@ MACRO mcml_xor2_x4
             RECT 19.1 4.345 19.3 6.025 ;
             RECT 17.66 5.315 17.86 6.125 ;
             RECT 21.02 4.345 21.22 5.605 ;
-            RECT 0.86 3.635 1.06 6.125 ;
-            RECT 20.06 3.21 20.26 3.93 ;
+            RECT 0.86 5.315 1.06 6.125 ;
+            RECT 11.42 2.375 11.62 5.605 ;
+            RECT 20.06 2.375 20.26 3.505 ;
             RECT 1.82 1.435 2.02 7.285 ;
             RECT 0.86 0.275 1.06 1.825 ;
             RECT 1.34 2.26 1.54 3.085 ;
@@ -285,8 +286,9 @@ MACRO mcml_xor2_x4
             RECT 8.015 3.26 18.385 3.46 ;
             RECT 18.095 5.78 19.345 5.98 ;
             RECT 17.615 5.36 21.265 5.56 ;
+            RECT 11.375 2.42 20.305 2.62 ;
             RECT 20.015 3.26 20.785 3.46 ;
-            RECT 0.815 3.68 20.305 3.88 ;
+            RECT 0.815 5.36 11.665 5.56 ;
             RECT 16.175 7.04 18.865 7.24 ;
             RECT 7.535 0.74 17.905 0.94 ;
             RECT 18.095 2 28.465 2.2 ;

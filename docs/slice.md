@@ -227,12 +227,15 @@ pins between the rings; the LEF is written the same way on this one, and
   (100 instances, 616 pins, 2 threads) pin access took 6 s and found access
   on every pin; detailed routing then stopped at 2 violations, both at
   `D2_N` of `mcml_mux4_x1`, whose stub has other nets' Metal3 over it on all
-  three pin tracks (48 of the 310 stubs of the library have no Metal3 spot
-  free for a Via2 on any pin track; the router reaches most of them with a
-  Metal2 jog). A Metal3 landing added to the pin where the net's own Metal3
-  crosses its stub inside the pin band (45 stubs) was tried and left out:
-  the same 2 violations, 0.3 % less wire, 4 % fewer vias, and pin access
-  9 s instead of 6 s.
+  three pin tracks. **Every stub now keeps a landing from above:** the
+  cell router leaves the Metal3 node over the middle of each stub, and its
+  two neighbours along the row, to no net, so a Via2 with its Metal3
+  landing fits on every signal pin clear of the cell's Metal3 by the
+  Metal3 space (before, 88 of the 354 stubs had no such spot and a block
+  router reached them with Metal2 jogs, one of which, into the 0.55 um gap
+  between a stub and another net's Metal2 below it, left the one violation
+  of `make lef-bias` on the half-row cells). `scripts/lef_gds.py` checks it
+  on every pin from the GDS (`docs/checks.md`).
 * **VDD and VSS** carry all of their metal, as rails do.
 * **VN and VP: `USE ANALOG`, `SHAPE ABUTMENT`.** The port is the Metal3
   track across the cell, and in `mcml_tap` also the Metal4 straps above it,
@@ -276,7 +279,10 @@ rectangle lies on drawn metal of its own net (nets traced through the
 metals and Via1-Via4 from the labels on MetalN.text); every OBS rectangle
 lies on drawn metal; every drawn metal shape is covered by PIN ports and
 OBS, and every GDS pin shape (MetalN.pin) by the LEF port of the pin whose
-label it carries. Layer numbers come from the kit's `layers_def.drc`. Two
+label it carries; and every signal pin can take a Via2 from above whose
+Metal3 landing clears all drawn Metal3 by the Metal3 space (via size,
+enclosures and space from the rule table). Run on the cells before this
+check existed it names 88 stubs. Layer numbers come from the kit's `layers_def.drc`. Two
 planted faults in `mcml_buf_x1` (`make lef-faults`, `scripts/plant_lef.py`)
 must fail it: the `A_P` port moved one column pitch onto `A_N`'s stub, and
 one Metal2 rectangle dropped from OBS.
