@@ -155,9 +155,9 @@ block-faults: $(BLK)/formal_cells.v block-flow
 #   BLOCK_UTIL       target utilisation of the rows
 #   BLOCK_KIT_ROWS   apart (kit rows in their own region) or mixed (kit row
 #                    pairs abutting MCML rows, for a slice with the kit's rails)
-BLOCK_TAP_PITCH ?= 100
+BLOCK_TAP_PITCH ?= 67
 BLOCK_UTIL ?= 0.6
-BLOCK_KIT_ROWS ?= apart
+BLOCK_KIT_ROWS ?= mixed
 BPNR := $(BLK)/pnr
 KIT_TECH_LEF := $(KIT_REF)/lef/sg13g2_tech.lef
 KIT_CELL_LEF := $(KIT_REF)/lef/sg13g2_stdcell.lef
@@ -165,10 +165,11 @@ BLOCK_LEFS = $(foreach c,$(CELLS),$(B)/cells/$(c)/$(c).lef)
 BLOCK_GDS = $(foreach c,$(CELLS),$(B)/cells/$(c)/$(c).gds) $(KIT_REF)/gds/sg13g2_stdcell.gds
 # The least clearance between a kit row and an MCML row that do not abut:
 # the NWell space between wells of different potential (NW.b1, the largest
-# NWell space) plus our NWell's overhang past the cell's top edge, from the
-# process view.
+# NWell space) plus our NWell's overhang past the cell's edge (none when the
+# NWell lies inside the slice), from the process view.
 BLOCK_KIT_GAP = $(shell python3 -c 'import json,sys; t=json.load(open(sys.argv[1])); s=t["slice"]; \
-	print(round(t["rules"]["NW_b1"] + (s["nwell_y1_nm"] - s["height_nm"]) / 1000, 3))' $(TECH))
+	o=max([0] + [max(y1 - s["height_nm"], -y0) for y0, y1 in s["nwells_nm"]]); \
+	print(round(t["rules"]["NW_b1"] + o / 1000, 3))' $(TECH))
 
 $(BPNR)/.ok: $(BLOCK_NETLIST) $(BLOCK_VIEWS) $(CHAR_LIBS) block/pnr.tcl block/taps.tcl tech/pemsyn_bias.tcl
 	@mkdir -p $(BPNR)

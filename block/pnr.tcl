@@ -205,8 +205,7 @@ if {$::env(KIT_ROWS) eq "mixed" && !$kit_compatible} {
 }
 
 # Power ring around the core: Metal3 across, Metal4 up. Each side carries the
-# current of every row's rails, so it is as wide as all of them together;
-# spacing and core offset are the layer's minimum space (LEF).
+# current of every row's rails, so it is as wide as all of them together.
 set rail_w 0
 foreach p [$tap_master getMTerms] {
     if {[$p getName] eq "VSS"} {
@@ -223,7 +222,16 @@ set n_rows [expr {$n_kit + $n_mcml}]
 set ring_layer_h [[$db getTech] findLayer Metal3]
 set ring_layer_v [[$db getTech] findLayer Metal4]
 set ring_w [expr {$n_rows * $rail_w}]
-set ring_s [expr {max([$ring_layer_h getSpacing], [$ring_layer_v getSpacing])}]
+if {$::env(KIT_ROWS) eq "apart"} {
+    set core_h [expr {($n_kit + $gap_rows) * $kh + $n_mcml * $mh}]
+} else {
+    set core_h [expr {$n_kit * $kh + $n_mcml * $mh}]
+}
+# The ring is wide metal: its spacing (to itself and to the core, whose
+# bias tracks and tap straps run beside it) is the LEF's spacing for its
+# width over a run as long as a side.
+set ring_run [expr {max($row_w, $core_h) + 2 * $ring_w}]
+set ring_s [expr {max([$ring_layer_h getSpacing $ring_w $ring_run], [$ring_layer_v getSpacing $ring_w $ring_run])}]
 # The margin holds the ring (offset, two rings, their space) and room for the
 # pins' wires to cross it, rounded to the kit's site grid.
 set margin [expr {3 * $ring_s + 2 * $ring_w + 10 * $pitch / $::env(TAP_PITCH)}]
@@ -231,11 +239,6 @@ set margin [expr {3 * $ring_s + 2 * $ring_w + 10 * $pitch / $::env(TAP_PITCH)}]
 # site grid.
 set x0 [expr {$mw * int(ceil(double($margin) / $mw))}]
 set y0 [expr {$mh * int(ceil(double($margin) / $mh))}]
-if {$::env(KIT_ROWS) eq "apart"} {
-    set core_h [expr {($n_kit + $gap_rows) * $kh + $n_mcml * $mh}]
-} else {
-    set core_h [expr {$n_kit * $kh + $n_mcml * $mh}]
-}
 initialize_floorplan -site [$ksite getName] \
     -die_area "0 0 [um [expr {$row_w + 2 * $x0}]] [um [expr {$core_h + 2 * $y0}]]" \
     -core_area "[um $x0] [um $y0] [um [expr {$x0 + $row_w}]] [um [expr {$y0 + $core_h}]]"
@@ -396,6 +399,11 @@ proc set_status {insts status} {
 # placed again around them (global placement with the kit cells standing),
 # then legalised into the MCML rows. The placer's own check wants one site
 # width too; the placement is checked once all rows are back.
+# While the kit cells are legalised, the MCML cells wait at the top MCML
+# row, clear of the kit rows (global placement puts some over them).
+foreach inst $mcml_insts {
+    $inst setLocation $x0 $top_y
+}
 foreach {kind mine others} [list KIT $kit_insts $mcml_insts MCML $mcml_insts $kit_insts] {
     set_status $others FIRM
     set_status $mine PLACED
@@ -437,7 +445,7 @@ global_route -verbose
 stage droute
 set drc $out/droute.rpt
 file delete $drc
-detailed_route -output_drc $drc -verbose 0
+detailed_route -output_drc $drc -verbose 1
 # ---------------------------------------------------------------- checks
 stage check
 # (the fill cells' supply and bias pins too)
