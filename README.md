@@ -66,7 +66,7 @@ How long it takes (`reports/times.md` has the stages): about 15 minutes on
 clean clone with the crates already fetched; most of it is the kit DRC
 run, the sizing benches and the characterization checks. (Measured before
 the demonstrator's physical flow joined it; `make -j2 block` alone takes
-4.5 minutes, its extracted simulation 2.5 of them on one core.)
+about 5 minutes, its extracted simulation 2.4 of them on one core.)
 
 ## Other commands
 

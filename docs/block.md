@@ -6,7 +6,7 @@ cells out, checked by simulation against a reference and proved equivalent
 to the RTL; then placed and routed by OpenROAD beside kit CMOS rows, merged
 into one GDS and checked by the kit's DRC and LVS (Physical flow, below).
 
-    make block        # everything below, part of make test (4.5 min with -j2)
+    make block        # everything below, part of make test (about 5 min with -j2)
     make block-sim    # the bench on the RTL and on the committed netlist
     make block-update # after a change of the RTL, the path or the library views
     make block-pnr    # the physical flow alone (route, merge, DRC, LVS, pairs)
@@ -247,7 +247,7 @@ of one run.
 Nothing about heights, rails or rows is typed. The MCML site
 (`pemsyn_mcml`) is read from the site LEF, the kit's site from its cells'
 LEF (`CoreSite`); the MCML site must be a whole number of kit sites high
-and wide (7.56 = 2 × 3.78 µm, 0.96 = 2 × 0.48 µm), or the flow stops. Row
+and wide (7.56 = 2 × 3.78 µm, 1.44 = 3 × 0.48 µm), or the flow stops. Row
 width: a whole number of tap pitches plus one tap, about the square root of
 the MCML cells' area at the target utilisation `BLOCK_UTIL` (0.6), and at
 least the bias cell and a tap. MCML rows: as many as the MCML cells need
@@ -257,27 +257,25 @@ so that the MCML rows stay on the kit's row-pair grid.
 
 `BLOCK_KIT_ROWS` chooses how the two kinds of row meet:
 
-* `apart` (today): the kit rows stand below the MCML rows, a gap away. Our
-  cells' Metal1 rails are 0.21 µm wide and the kit's 0.44 µm, so the two
-  cannot abut (`docs/slice.md`; issue 11). The gap is the least clearance
-  between a kit row and an MCML row, `NW.b1` (1.8 µm, the largest NWell
-  space) plus our NWell's overhang past the cell edge (0.39 µm) = 2.19 µm
-  from the process view, rounded up to whole kit-row pairs: 7.56 µm. The
-  kit rows run R0, MX, ... from the bottom, so the kit region's top edge is
-  a VSS rail; the MCML rows start R0 (VSS at the bottom) and alternate, so
-  VSS faces VSS across the gap and neighbouring MCML rows share their
-  rails.
-* `mixed`: for a slice whose rails lie where a stack of kit rows has its
-  own (the flow checks it from the tap's and a kit cell's LEF: a rail of
-  the same net at every kit row edge, and refuses `mixed` otherwise,
-  naming the rails it found). No gap: the kit cells share the lowest MCML
-  row slots, a stack of kit rows (a whole number of pairs, at most half the
-  row wide) on the left of each slot and an MCML row on the right, abutting
-  it; the MCML rows above abut the kit rows' top edge. The power grid then
-  follows kit rows laid over the whole core, whose edges are every rail,
-  the MCML rows' middle ones included. The placement, fill and routing run
-  as in `apart` (tried with the rail check forced: legal placement, zero
-  routing violations); DRC and LVS wait for the new cells.
+* `mixed` (the default): for a slice whose rails lie where a stack of kit
+  rows has its own (the flow checks it from the tap's and a kit cell's
+  LEF: a rail of the same net at every kit row edge, and refuses `mixed`
+  otherwise, naming the rails it found). The half-row slice has them: VSS
+  on both edges and VDD through the middle, all 0.44 µm, as two kit rows
+  R0 and MX. No gap: the kit cells share the lowest MCML row slots, a stack
+  of kit rows (a whole number of pairs, at most half the row wide) on the
+  left of each slot and an MCML row on the right, abutting it; the MCML
+  rows above abut the kit rows' top edge. The power grid follows kit rows
+  laid over the whole core, whose edges are every rail, the MCML rows'
+  middle ones included. Kit DRC clean and LVS match on the demonstrator
+  (6 kit rows in three shared slots, 20 MCML rows).
+* `apart`: the kit rows stand below the MCML rows, a gap away, for a slice
+  that cannot abut them (the earlier slice: 0.21 µm rails, 1109 kit DRC
+  errors when abutted, issue 11). The gap is the least clearance between a
+  kit row and an MCML row, `NW.b1` (1.8 µm, the largest NWell space) plus
+  our NWell's overhang past the cell edge (none in the half-row slice; it
+  was 0.39 µm), from the process view, rounded up to whole kit-row pairs:
+  7.56 µm. With the half-row cells it also routes without a violation.
 
 The core starts on the MCML site grid from the die's origin: OpenROAD's
 detailed placer aligns sites to the die origin, not to the row, and a
@@ -308,22 +306,24 @@ the peak-to-peak VN and VP in the middle:
 
 | taps apart | track resistance to the middle | delay by a tap | delay in the middle | VN pp | VP pp |
 |---|---|---|---|---|---|
-| 128.6 µm (134 sites) | 28 Ω | 29.60 ps | 29.60 ps (+0.00 %) | 2.15 mV | 0.91 mV |
-| 257.3 µm | 57 Ω | 29.64 | 29.69 (+0.17 %) | 2.60 | 1.85 |
-| 514.6 µm | 113 Ω | 29.66 | 29.78 (+0.39 %) | 3.02 | 3.96 |
-| 1029 µm | 226 Ω | 29.69 | 29.84 (+0.49 %) | 3.21 | 7.86 |
-| 2058 µm | 453 Ω | 29.72 | 29.92 (+0.70 %) | 3.17 | 10.6 |
-| 4116 µm (4288 sites) | 906 Ω | 29.74 | 29.98 (+0.80 %) | 3.17 | 10.1 |
+| 77.8 µm (54 sites) | 17 Ω | 50.30 ps | 50.30 ps (+0.00 %) | 3.28 mV | 11.75 mV |
+| 155.5 µm | 34 Ω | 50.46 | 50.45 (-0.01 %) | 4.49 | 11.76 |
+| 311.0 µm | 68 Ω | 50.59 | 50.58 (-0.03 %) | 5.54 | 11.73 |
+| 622.1 µm | 137 Ω | 50.68 | 50.68 (+0.00 %) | 6.45 | 11.75 |
+| 1244 µm | 274 Ω | 50.69 | 50.77 (+0.15 %) | 7.13 | 11.66 |
+| 2488 µm (1728 sites) | 547 Ω | 50.70 | 50.79 (+0.19 %) | 7.07 | 11.66 |
 
-What is left stays under 1 % of the delay even 4.1 mm from a tap, as
-expected if the two rails of a cell, moving in opposite directions, cancel
-most of the loads' kicks into VP and the tails see only their common
-node's small excursion. **So the bias tracks set no practical limit: the maximum tap
-pitch is at least 4288 sites (4.1 mm), longer than any row a block of this
-library needs** (the bench stops there). The pitch the flow uses,
-`BLOCK_TAP_PITCH` = 100 sites (96 µm), is a choice, not a limit: three
-columns in the demonstrator (both row ends and the middle), so every row
-reaches its neighbours at three points, at 1.92 / 96 = 2 % of the row.
+(The half-row cells at VDD/4, X8 buffers 38.88 µm wide. With the
+earlier cells, 64.32 µm X8 buffers, it was +0.80 % at 4.1 mm.) The middle
+cell stays within 0.2 % of the delay even 2.5 mm from a tap; VP's ripple
+is the same at every length (the bias cell's own), VN's grows with the
+track but stays a few mV. **So the bias tracks set no practical limit:
+the maximum tap pitch is at least 1728 sites (2.5 mm), longer than any
+row a block of this library needs** (the bench stops there). The pitch the
+flow uses, `BLOCK_TAP_PITCH` = 67 sites (96.48 µm), is a choice, not a
+limit: three columns in the demonstrator (both row ends and the middle),
+so every row reaches its neighbours at three points, at 2.88 / 96.48 = 3 %
+of the row.
 The measurement is at tt and for one segment; the bias cell's own output
 impedance, common to every row, is not part of the pitch question.
 
@@ -338,24 +338,25 @@ leave them alone, and the flow fails if either router touched them or if
 an instance with a VN or VP pin (fill and taps included) is not on them.
 
 Power: a ring around the core on Metal3 (across) and Metal4 (up), and
-Metal1 followpins on every row edge reaching it. The followpins are as
-wide as our cells' rails (read from the tap's LEF: 0.21 µm), which lies
-inside the kit's 0.44 µm rails in the kit rows; the platform's 0.44 µm
-followpins gave 1233 kit DRC errors against our cells (issue 11). Each side of
+Metal1 followpins on every rail reaching it: on the kit rail grid over the
+whole core (every 3.78 µm, VSS and VDD in turn), as wide as our cells'
+rails (read from the tap's LEF: 0.44 µm, the kit's width). Each side of
 the ring carries all rows' rail current, so it is as wide as all rails
-together (28 rows × 0.21 = 5.88 µm); spacing and core offset are the
-layer's minimum spacing from the LEF. The ring's Metal4 sides are the
+together (26 rows × 0.44 = 11.44 µm). That is wide metal: its spacing, to
+itself and to the core (whose bias tracks and tap straps run beside it),
+is the LEF's spacing for its width over a side's run, 0.60 µm; the base
+0.21 µm gave M3.f and M4.f in the kit DRC. The ring's Metal4 sides are the
 block's VDD and VSS pins. No stripes cross the rows, so each row's rails
-are fed from both ends only; stripes with via stacks down to the rails,
-through our cells' Metal2/Metal3 wiring and beside the Metal3 bias
-tracks, were not tried. What that costs, estimated from the extracted
-simulation's supply current (3.83 mA at tt, clocked; MCML current is
-static): 0.16 mA a row on average over the 24 MCML rows, a rail between
-two flipped rows carrying two rows' current, Metal1 at 110 mΩ/□ (Magic's
-extraction table) over 0.21 × 193.92 µm, fed from both ends: about 4 mV
-at the middle of a VDD rail and as much on VSS, under 1 % of VDD; a row
-drawing three times the average loses three times that. Not simulated
-(the extraction has no wire resistance).
+are fed from both ends only; stripes with via stacks down to the rails
+were not tried. What that costs, estimated from the extracted
+simulation's supply current (4.46 mA at tt, clocked; MCML current is
+static): 0.22 mA a row on average over the 20 MCML rows, each rail
+carrying about one row's current (the middle VDD rail its own row's, each
+edge VSS rail half of each neighbour's), Metal1 at 110 mΩ/□ (Magic's
+extraction table) over 0.44 × 195.84 µm, fed from both ends: about 1.4 mV
+at the middle of a rail, on VDD and on VSS; a row drawing three times the
+average loses three times that. Not simulated (the extraction has no wire
+resistance).
 
 ### Placement, mirroring, fill
 
@@ -363,7 +364,8 @@ Pins: `place_pins` on Metal2 and Metal3. OpenROAD's detailed placer
 (and its `check_placement`) takes rows of one site width only ("Site
 widths are not equal"), so the rows of one kind are made at a time: global
 placement of everything; the kit cells legalised into the kit rows (MCML
-cells standing FIRM); global placement again with the kit cells standing;
+cells standing FIRM, parked in the top MCML row, since global placement
+puts some of them over the kit rows); global placement again with the kit cells standing;
 the MCML cells legalised into the MCML rows; `optimize_mirroring` after
 each legalisation (cells flipped about y where it shortens wires); then
 each kind of row filled with its own fill cells (`mcml_fill4/2/1`,
@@ -414,10 +416,11 @@ the two rails' routed shapes on each metal and in the plane of all metals
 (0 when one rail crosses the other on another metal). For the 24 storage
 pairs (the Q rails of the flip-flops, from the cell views' `storage`
 lists) it compares the plane spacing with the separation rule of
-`docs/slice.md`. Today 2 of 24 keep it; 18 cross (0 µm in the plane),
-four come within 0.235-0.38 µm; on a single metal the closest are
+`docs/slice.md`. Today 1 of 24 keeps it; 20 cross (0 µm in the plane),
+three come within 0.39-0.40 µm; on a single metal the closest are
 neighbouring tracks (0.215 µm on Metal3, 0.275 µm between Metal2 via
-landings). P/N length ratios lie between 0.73 and 1.00 over all 64 pairs.
+landings). P/N length ratios lie between 0.62 and 1.00 over all 64 pairs
+(the earlier cells: 2 of 24, 0.73 to 1.00).
 This is a figure of `reports/unmet.md`, measured, not a test that fails
 `make`. Meeting it needs the pairs routed by something that knows they
 are pairs (a pre-route of the storage pairs, or a rule that spares the
@@ -427,41 +430,38 @@ readers' own stubs).
 
 `make block-spice` extracts the merged GDS with Magic as the cells are
 extracted for characterization (`char/extract.tcl`: devices and every
-net's ground and coupling capacitance, no wire resistance; 1503 devices,
-about 19 000 capacitors) and runs `block/spice_check.py`: one directed
-stimulus of 12 clock cycles (two of reset; RA loaded with A5 and 5A, RB
-with 3C and C3, each read through both select values) drives the
-committed netlist in Icarus (the cells' and the kit's models) and the
-extracted block in ngspice at tt, the inputs as CMOS levels with 100 ps
-edges, a 10 ns clock. Q is read 1 ns before each rising edge; a bit
-matches when Icarus knows it and ngspice has it within 10 % of VDD of the
-same rail. All 12 edges match (80 known bits; every bit of Q seen at 0
-and at 1).
+net's ground and coupling capacitance, no wire resistance; 1485 devices)
+and runs `block/spice_check.py`: one directed stimulus of 12 clock cycles
+(two of reset; RA loaded with A5 and 5A, RB with 3C and C3, each read
+through both select values) drives the committed netlist in Icarus (the
+cells' and the kit's models) and the extracted block in ngspice at tt,
+the inputs as CMOS levels with 100 ps edges, a 10 ns clock. Q is read
+1 ns before each rising edge; a bit matches when Icarus knows it and
+ngspice has it within 10 % of VDD of the same rail. All 12 edges match
+(80 known bits; every bit of Q seen at 0 and at 1); the block draws
+4.46 mA.
 
 The simulation starts from power-up (VDD ramped from 0 V in 1 ns, `uic`):
 an operating point of the whole block did not converge (gmin and source
-stepping both failed on a flip-flop's internal node, 11 minutes). The
-bias cell starts by itself but slowly under the block's load: VN and VP
-reach 0.4204 V and 0.3365 V 3.5 us after the ramp and 0.4199 V and
-0.3386 V (the sizing table's tt point) at 4.5 us; with the clock started
-at once, the block mismatched in 7 of 12 edges (VN near 0.2 V, the
-clock pair swinging 0.1 V). So the clock starts 5 us after power-up. (The
-bias bench in `docs/electrical.md` asks the replica to settle within
-1.9 us of a 1 us ramp with the cell alone.)
+stepping both failed on a flip-flop's internal node, 11 minutes, on the
+earlier cells). The clock starts 5 us after power-up, once the bias cell
+has settled: with the half-row cells VN reaches 0.4810 V at 0.1 us and
+0.5053 V (the sizing table's tt point; VP is 0 V in this design) by
+0.5 us. The earlier bias took 3.5 us under the block's load, and with the
+clock started at once the block mismatched in 7 of 12 edges (VN near
+0.2 V, the clock pair swinging 0.1 V): the check fails when the bias is
+not there.
 
 ### Times
 
 On the development machine with `make -j2` (the stage timer's numbers,
-`build/times/`): OpenROAD 16-18 s (detailed routing 16 s), merge 2-3 s,
-kit DRC 75-83 s, kit LVS 10 s and its planted fault 10 s, pairs 3 s:
-`make block-pnr` 1.5 min. Extraction 1 min, ngspice 2.5 min. `make -j2
-block` (the path, the benches and all of the above) 4.5 min.
+`build/times/`), half-row cells: OpenROAD 29 s, merge 3 s, kit DRC 59 s,
+kit LVS 11 s and its planted fault 11 s, pairs 3 s; `make block-pnr`
+about 1.5 min. Extraction 55 s, ngspice 2.4 min. `make -j2 block` (the
+path, the benches and all of the above) about 5 min.
 
 ### Not yet
 
-* The mixed floorplan (`BLOCK_KIT_ROWS=mixed`) waits for cells whose rails
-  match the kit's; with today's cells the flow refuses it, naming the
-  rails it found.
 * The storage pairs' separation (Pairs, above): a row of
   `reports/unmet.md`.
 * Timing (OpenSTA on the routed block) is not run; the ngspice run shows

@@ -113,12 +113,12 @@ row. The tap slice `mcml_tap` carries them up to full-height Metal4 straps
 (columns 1 and 2) through which the block feeds its rows; taps stacked in a
 column of rows join end to end. `block/taps.tcl` places
 them so, in columns at a fixed pitch (OpenROAD's `tapcell` staggers them).
-**Maximum tap pitch: at least 4288 sites (4.1 mm)**, measured, not a
+**Maximum tap pitch: at least 1728 sites (2.5 mm)**, measured, not a
 rule: with a row segment of X8 buffers all switching at once between two
-taps, the middle cell's delay stays within 0.8 % of the cell beside a tap
+taps, the middle cell's delay stays within 0.2 % of the cell beside a tap
 at that length (`make block-tap-pitch`; `docs/block.md`, Taps), so the
 Metal3 tracks' resistance sets no practical limit. The demonstrator uses
-100 sites.
+67 sites (96.48 um).
 
 ## Devices
 
