@@ -13,7 +13,9 @@ from measure import PS, at, integral, window
 from stimulus import FF, NOM_LOAD, NOM_SLEW, SLEWS, T_PRE, arc_drive, ramp
 
 TOGGLE_FRAC = 0.9                # max toggle rate: output reaches 90 % of its swing
-SETTLE_MAX = 16e-9               # an arc that needs longer does not settle
+SETTLE_MAX = 32e-9               # an arc that needs longer does not settle (as in
+                                 # compare.py: an X1 flip-flop at ss with 32 fF on Q
+                                 # needs the 16 ns clock phase of a 32 ns settle)
 SETTLE_TOL = 0.01                # settled: within 1 % of the swing
 
 
@@ -324,8 +326,10 @@ def swing_current(new_bench, arcs, wd):
     return dict(cur, swing_slow_v=amp, swing_slow_ghz=f0 / 1e9)
 
 
-SH_RANGE = (-150.0, 300.0)      # ps, where setup and hold are looked for
-SH_POINTS, SH_ROUNDS = 6, 4     # points a round, rounds: 450 ps / 5^4 < 1 ps
+SH_RANGE = (-150.0, 1000.0)     # ps, where setup and hold are looked for: up to
+                                 # 250 ps after the master opens (the X2 flip-flop
+                                 # at ss needs more than 300 ps)
+SH_POINTS, SH_ROUNDS = 6, 5     # points a round, rounds: 1150 ps / 5^5 < 1 ps
 
 
 def setup_hold(new_bench, wd):
