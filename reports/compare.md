@@ -12,112 +12,112 @@ Every cell is extracted by the same Magic flow (`char/extract.tcl`; the kit cell
 
 | target | goal | measured | the kit cell, same conditions | |
 |---|---|---|---|---|
-| MUX2 X1 A→Z delay, fanout 4 (worse of rise and fall) | ≤ 200 ps | 402 ps | 162 ps | **missed** |
-| MUX2 X1 maximum toggle rate, fanout 1, 90 % of the swing every period | ≥ 1.5 GHz | 0.324 GHz | 2.59 GHz | **missed** |
-| DFF X4 divide-by-two clock rate, fanout 1, Q at 90 % of the swing every period | ≥ 3 GHz | 0.324 GHz | — | **missed** |
-| MUX2 X1 supply ripple (peak-to-peak) toggling at 1 GHz at full swing, fanout 1 | ≤ 2 µA | not at full swing: the output reaches 55 % of its swing at 1 GHz; 8.21 µA at 0.324 GHz, its maximum rate | 168 µA | **missed** |
-| MUX2 X1 mean supply current toggling at 1 GHz, fanout 1 | ≤ 29.5 µA | 19.9 µA | 21.7 µA | met |
-| MUX2 X1 area, against 4 × sg13g2_mux2_1 | ≤ 72.6 µm² | 160 µm² | 18.1 µm² | **missed** |
+| MUX2 X1 A→Z delay, fanout 4 (worse of rise and fall) | ≤ 200 ps | 374 ps | 162 ps | **missed** |
+| MUX2 X1 maximum toggle rate, fanout 1, 90 % of the swing every period | ≥ 1.5 GHz | 0.545 GHz | 2.59 GHz | **missed** |
+| DFF X4 divide-by-two clock rate, fanout 1, Q at 90 % of the swing every period | ≥ 3 GHz | 0.386 GHz | — | **missed** |
+| MUX2 X1 supply ripple (peak-to-peak) toggling at 1 GHz at full swing, fanout 1 | ≤ 2 µA | not at full swing: the output reaches 62 % of its swing at 1 GHz; 4.65 µA at 0.545 GHz, its maximum rate | 168 µA | **missed** |
+| MUX2 X1 mean supply current toggling at 1 GHz, fanout 1 | ≤ 29.5 µA | 23.5 µA | 21.7 µA | met |
+| MUX2 X1 area, against 4 × sg13g2_mux2_1 | ≤ 72.6 µm² | 87.1 µm² | 18.1 µm² | **missed** |
 
 ## MUX2: mcml_mux2_x1 mcml_mux2_x2 mcml_mux2_x4 mcml_mux2_x8 beside sg13g2_mux2_1
 
 | | sg13g2_mux2_1 | X1 | X2 | X4 | X8 |
 |---|---|---|---|---|---|
-| area (µm²) | 18.14 | 159.7 | 261.3 | 464.5 | 885.4 |
-| area against the kit cell | 1.0× | 8.8× | 14.4× | 25.6× | 48.8× |
-| A→Z delay, 10 fF (ps, rise / fall) | 126 / 156 | 233 / 237 | 146 / 148 | 119 / 108 | 105 / 96.8 |
-| B→Z delay, 10 fF (ps, rise / fall) | 128 / 164 | 245 / 240 | 148 / 146 | 122 / 113 | 108 / 102 |
-| S→Z delay, 10 fF (ps, rise / fall) | 176 / 206 | 389 / 390 | 282 / 281 | 238 / 224 | 213 / 213 |
-| A→Z delay, fanout 1 (ps, rise / fall) | 102 / 132 | 191 / 194 | 146 / 148 | 141 / 126 | 137 / 126 |
-| B→Z delay, fanout 1 (ps, rise / fall) | 106 / 141 | 207 / 201 | 163 / 159 | 153 / 140 | 154 / 145 |
-| S→Z delay, fanout 1 (ps, rise / fall) | 160 / 190 | 428 / 424 | 358 / 353 | 321 / 308 | 312 / 309 |
-| A→Z delay, fanout 4 (ps, rise / fall) | 131 / 162 | 402 / 401 | 325 / 330 | 309 / 286 | 300 / 281 |
-| B→Z delay, fanout 4 (ps, rise / fall) | 140 / 175 | 435 / 426 | 389 / 380 | 357 / 328 | 364 / 346 |
-| S→Z delay, fanout 4 (ps, rise / fall) | 207 / 234 | 918 / 899 | 798 / 776 | 674 / 668 | 674 / 667 |
-| maximum toggle rate (input), 10 fF (GHz) | 2 | 0.273 | 0.459 | 0.545 | 0.595 |
-| maximum toggle rate (input), fanout 1 (GHz) | 2.59 | 0.324 | 0.459 | 0.459 | 0.459 |
-| maximum toggle rate (input), fanout 4 (GHz) | 1.41 | 0.177 | 0.21 | 0.229 | 0.229 |
-| supply current at 1 GHz, 10 fF: mean / ripple (µA) | 29.1 / 208 | 19.9 / 5.05 | 39.8 / 14.2 | 79.5 / 34.7 | 159 / 69.4 |
-| ripple against the kit's, at 1 GHz, 10 fF (dB) | reference | -32.3 | -23.3 | -15.5 | -9.5 |
-| swing reached at 1 GHz, 10 fF (of 90 % needed) | 100 % | 47 % | 70 % | 75 % | 79 % |
-| supply current at 1 GHz, fanout 1: mean / ripple (µA) | 21.7 / 168 | 19.9 / 6.37 | 39.8 / 13.8 | 79.5 / 30.1 | 159 / 57.6 |
-| ripple against the kit's, at 1 GHz, fanout 1 (dB) | reference | -28.4 | -21.7 | -14.9 | -9.3 |
-| swing reached at 1 GHz, fanout 1 (of 90 % needed) | 100 % | 55 % | 66 % | 65 % | 66 % |
-| supply current at 1 GHz, fanout 4: mean / ripple (µA) | 36.9 / 213 | 19.9 / 3.41 | 39.8 / 7.01 | 79.6 / 14.3 | 159 / 29.2 |
-| ripple against the kit's, at 1 GHz, fanout 4 (dB) | reference | -35.9 | -29.7 | -23.5 | -17.2 |
-| swing reached at 1 GHz, fanout 4 (of 90 % needed) | 100 % | 8 % | 20 % | 22 % | 24 % |
-| supply current each at its own maximum rate, 10 fF: mean / ripple (µA) | 57.3 / 203 | 19.9 / 7.42 | 39.8 / 16.8 | 79.5 / 36.1 | 159 / 70 |
-| ripple against the kit's, each at its own maximum rate, 10 fF (dB) | reference | -28.8 | -21.6 | -15.0 | -9.3 |
-| supply current each at its own maximum rate, fanout 1: mean / ripple (µA) | 51.7 / 154 | 19.9 / 8.21 | 39.8 / 16.6 | 79.5 / 33.6 | 159 / 63.2 |
-| ripple against the kit's, each at its own maximum rate, fanout 1 (dB) | reference | -25.5 | -19.3 | -13.2 | -7.7 |
-| supply current each at its own maximum rate, fanout 4: mean / ripple (µA) | 51.5 / 211 | 19.9 / 6.65 | 39.8 / 12.6 | 79.5 / 25.6 | 159 / 50 |
-| ripple against the kit's, each at its own maximum rate, fanout 4 (dB) | reference | -30.0 | -24.4 | -18.3 | -12.5 |
+| area (µm²) | 18.14 | 87.09 | 152.4 | 272.2 | 522.5 |
+| area against the kit cell | 1.0× | 4.8× | 8.4× | 15.0× | 28.8× |
+| A→Z delay, 10 fF (ps, rise / fall) | 126 / 156 | 219 / 207 | 149 / 149 | 118 / 118 | 103 / 103 |
+| B→Z delay, 10 fF (ps, rise / fall) | 128 / 164 | 235 / 224 | 159 / 156 | 126 / 125 | 110 / 110 |
+| S→Z delay, 10 fF (ps, rise / fall) | 176 / 206 | 314 / 321 | 228 / 227 | 192 / 192 | 176 / 177 |
+| A→Z delay, fanout 1 (ps, rise / fall) | 102 / 132 | 185 / 171 | 150 / 149 | 137 / 137 | 132 / 132 |
+| B→Z delay, fanout 1 (ps, rise / fall) | 106 / 141 | 204 / 192 | 173 / 169 | 156 / 155 | 149 / 149 |
+| S→Z delay, fanout 1 (ps, rise / fall) | 160 / 190 | 292 / 298 | 241 / 238 | 223 / 223 | 219 / 219 |
+| A→Z delay, fanout 4 (ps, rise / fall) | 131 / 162 | 374 / 352 | 311 / 310 | 283 / 283 | 272 / 272 |
+| B→Z delay, fanout 4 (ps, rise / fall) | 140 / 175 | 420 / 400 | 387 / 377 | 345 / 343 | 327 / 327 |
+| S→Z delay, fanout 4 (ps, rise / fall) | 207 / 234 | 522 / 523 | 432 / 427 | 398 / 397 | 390 / 389 |
+| maximum toggle rate (input), 10 fF (GHz) | 2 | 0.459 | 0.707 | 0.841 | 1 |
+| maximum toggle rate (input), fanout 1 (GHz) | 2.59 | 0.545 | 0.648 | 0.707 | 0.707 |
+| maximum toggle rate (input), fanout 4 (GHz) | 1.41 | 0.297 | 0.324 | 0.354 | 0.354 |
+| supply current at 1 GHz, 10 fF: mean / ripple (µA) | 29.1 / 208 | 23.5 / 3.01 | 47.1 / 8.01 | 94.1 / 19.7 | 188 / 41.8 |
+| ripple against the kit's, at 1 GHz, 10 fF (dB) | reference | -36.8 | -28.3 | -20.5 | -13.9 |
+| swing reached at 1 GHz, 10 fF (of 90 % needed) | 100 % | 52 % | 77 % | 87 % | 91 % |
+| supply current at 1 GHz, fanout 1: mean / ripple (µA) | 21.7 / 168 | 23.5 / 4.21 | 47.1 / 8.44 | 94.1 / 19 | 188 / 37.5 |
+| ripple against the kit's, at 1 GHz, fanout 1 (dB) | reference | -32.0 | -26.0 | -18.9 | -13.0 |
+| swing reached at 1 GHz, fanout 1 (of 90 % needed) | 100 % | 62 % | 72 % | 76 % | 78 % |
+| supply current at 1 GHz, fanout 4: mean / ripple (µA) | 36.9 / 213 | 23.5 / 3.35 | 47.1 / 4.9 | 94.1 / 11.9 | 188 / 23.5 |
+| ripple against the kit's, at 1 GHz, fanout 4 (dB) | reference | -36.1 | -32.8 | -25.0 | -19.1 |
+| swing reached at 1 GHz, fanout 4 (of 90 % needed) | 100 % | 13 % | 24 % | 29 % | 32 % |
+| supply current each at its own maximum rate, 10 fF: mean / ripple (µA) | 57.3 / 203 | 23.5 / 3.81 | 47.1 / 8.74 | 94.1 / 20.4 | 188 / 41.9 |
+| ripple against the kit's, each at its own maximum rate, 10 fF (dB) | reference | -34.5 | -27.3 | -20.0 | -13.7 |
+| supply current each at its own maximum rate, fanout 1: mean / ripple (µA) | 51.7 / 154 | 23.5 / 4.65 | 47.1 / 9.4 | 94.1 / 20.3 | 188 / 39.8 |
+| ripple against the kit's, each at its own maximum rate, fanout 1 (dB) | reference | -30.4 | -24.3 | -17.6 | -11.7 |
+| supply current each at its own maximum rate, fanout 4: mean / ripple (µA) | 51.5 / 211 | 23.5 / 4.63 | 47.1 / 8.29 | 94.1 / 18.2 | 188 / 36.6 |
+| ripple against the kit's, each at its own maximum rate, fanout 4 (dB) | reference | -33.2 | -28.1 | -21.3 | -15.2 |
 
-Plot `build/compare/current_mux2.png`: supply current over two periods of the output with the input toggling at 1 GHz, fanout 1; time 0 to 2 ns across (grid every 0.25 ns), current -50 to 200 µA up (grid every 50 µA); blue sg13g2_mux2_1, red mcml_mux2_x1, orange mcml_mux2_x2, green mcml_mux2_x4, black mcml_mux2_x8.
+Plot `build/compare/current_mux2.png`: supply current over two periods of the output with the input toggling at 1 GHz, fanout 1; time 0 to 2 ns across (grid every 0.25 ns), current -50 to 250 µA up (grid every 50 µA); blue sg13g2_mux2_1, red mcml_mux2_x1, orange mcml_mux2_x2, green mcml_mux2_x4, black mcml_mux2_x8.
 
 ## XOR2: mcml_xor2_x1 mcml_xor2_x2 mcml_xor2_x4 mcml_xor2_x8 beside sg13g2_xor2_1
 
 | | sg13g2_xor2_1 | X1 | X2 | X4 | X8 |
 |---|---|---|---|---|---|
-| area (µm²) | 14.52 | 159.7 | 261.3 | 464.5 | 885.4 |
-| area against the kit cell | 1.0× | 11.0× | 18.0× | 32.0× | 61.0× |
-| A→Z delay, 10 fF (ps, rise / fall) | 140 / 135 | 203 / 199 | 128 / 118 | 92.9 / 87.4 | 112 / 96.8 |
-| B→Z delay, 10 fF (ps, rise / fall) | 142 / 130 | 365 / 372 | 275 / 264 | 230 / 228 | 232 / 228 |
-| A→Z delay, fanout 1 (ps, rise / fall) | 115 / 122 | 213 / 208 | 163 / 150 | 149 / 141 | 250 / 224 |
-| B→Z delay, fanout 1 (ps, rise / fall) | 117 / 115 | 370 / 378 | 316 / 304 | 313 / 304 | 322 / 315 |
-| A→Z delay, fanout 4 (ps, rise / fall) | 220 / 166 | 560 / 558 | 429 / 411 | 404 / 392 | 701 / 665 |
-| B→Z delay, fanout 4 (ps, rise / fall) | 220 / 155 | 766 / 790 | 654 / 626 | 675 / 639 | 670 / 664 |
-| maximum toggle rate (input), 10 fF (GHz) | 1.54 | 0.297 | 0.459 | 0.648 | 0.595 |
-| maximum toggle rate (input), fanout 1 (GHz) | 1.83 | 0.324 | 0.386 | 0.42 | 0.297 |
-| maximum toggle rate (input), fanout 4 (GHz) | 0.841 | 0.136 | 0.162 | 0.177 | < 0.125 |
-| supply current at 1 GHz, 10 fF: mean / ripple (µA) | 27.5 / 250 | 19.9 / 4.17 | 39.7 / 12.1 | 79.5 / 25.1 | 159 / 112 |
-| ripple against the kit's, at 1 GHz, 10 fF (dB) | reference | -35.6 | -26.3 | -20.0 | -7.0 |
-| swing reached at 1 GHz, 10 fF (of 90 % needed) | 100 % | 52 % | 71 % | 81 % | 80 % |
-| supply current at 1 GHz, fanout 1: mean / ripple (µA) | 23.2 / 250 | 19.9 / 4.35 | 39.8 / 10.3 | 79.6 / 19 | 159 / 77.5 |
-| ripple against the kit's, at 1 GHz, fanout 1 (dB) | reference | -35.2 | -27.7 | -22.4 | -10.2 |
-| swing reached at 1 GHz, fanout 1 (of 90 % needed) | 100 % | 51 % | 61 % | 66 % | 39 % |
-| supply current at 1 GHz, fanout 4: mean / ripple (µA) | 46 / 270 | 20 / 2.12 | 40 / 4.33 | 80 / 8.23 | 160 / 37 |
-| ripple against the kit's, at 1 GHz, fanout 4 (dB) | reference | -42.1 | -35.9 | -30.3 | -17.3 |
-| swing reached at 1 GHz, fanout 4 (of 90 % needed) | 78 % | 7 % | 4 % | 8 % | 5 % |
-| supply current each at its own maximum rate, 10 fF: mean / ripple (µA) | 42.1 / 254 | 19.9 / 6.43 | 39.7 / 14.3 | 79.5 / 26.2 | 159 / 116 |
-| ripple against the kit's, each at its own maximum rate, 10 fF (dB) | reference | -31.9 | -25.0 | -19.7 | -6.8 |
-| supply current each at its own maximum rate, fanout 1: mean / ripple (µA) | 42.2 / 253 | 19.9 / 5.46 | 39.8 / 13 | 79.5 / 23.4 | 159 / 81.7 |
-| ripple against the kit's, each at its own maximum rate, fanout 1 (dB) | reference | -33.3 | -25.8 | -20.7 | -9.8 |
-| supply current each at its own maximum rate, fanout 4: mean / ripple (µA) | 39.4 / 257 | 19.9 / 4.33 | 39.8 / 9.79 | 79.5 / 18.7 | — |
-| ripple against the kit's, each at its own maximum rate, fanout 4 (dB) | reference | -35.5 | -28.4 | -22.8 | — |
+| area (µm²) | 14.52 | 87.09 | 152.4 | 272.2 | 522.5 |
+| area against the kit cell | 1.0× | 6.0× | 10.5× | 18.8× | 36.0× |
+| A→Z delay, 10 fF (ps, rise / fall) | 140 / 135 | 189 / 194 | 129 / 131 | 98.9 / 99.9 | 85.3 / 85.9 |
+| B→Z delay, 10 fF (ps, rise / fall) | 142 / 130 | 295 / 293 | 225 / 227 | 189 / 187 | 175 / 176 |
+| A→Z delay, fanout 1 (ps, rise / fall) | 115 / 122 | 193 / 194 | 158 / 159 | 148 / 148 | 144 / 143 |
+| B→Z delay, fanout 1 (ps, rise / fall) | 117 / 115 | 266 / 262 | 233 / 236 | 215 / 212 | 211 / 213 |
+| A→Z delay, fanout 4 (ps, rise / fall) | 220 / 166 | 489 / 482 | 388 / 387 | 372 / 371 | 361 / 358 |
+| B→Z delay, fanout 4 (ps, rise / fall) | 220 / 155 | 470 / 460 | 414 / 417 | 372 / 371 | 369 / 374 |
+| maximum toggle rate (input), 10 fF (GHz) | 1.54 | 0.545 | 0.771 | 1 | 1.09 |
+| maximum toggle rate (input), fanout 1 (GHz) | 1.83 | 0.595 | 0.648 | 0.707 | 0.707 |
+| maximum toggle rate (input), fanout 4 (GHz) | 0.841 | 0.25 | 0.297 | 0.297 | 0.297 |
+| supply current at 1 GHz, 10 fF: mean / ripple (µA) | 27.5 / 250 | 23.5 / 3.73 | 47 / 6.67 | 94.1 / 16.5 | 188 / 39.3 |
+| ripple against the kit's, at 1 GHz, 10 fF (dB) | reference | -36.5 | -31.5 | -23.6 | -16.1 |
+| swing reached at 1 GHz, 10 fF (of 90 % needed) | 100 % | 63 % | 80 % | 90 % | 94 % |
+| supply current at 1 GHz, fanout 1: mean / ripple (µA) | 23.2 / 250 | 23.5 / 3.74 | 47 / 6.21 | 94.1 / 13.5 | 188 / 30.3 |
+| ripple against the kit's, at 1 GHz, fanout 1 (dB) | reference | -36.5 | -32.1 | -25.3 | -18.3 |
+| swing reached at 1 GHz, fanout 1 (of 90 % needed) | 100 % | 67 % | 73 % | 77 % | 78 % |
+| supply current at 1 GHz, fanout 4: mean / ripple (µA) | 46 / 270 | 23.5 / 1.41 | 47.1 / 2.81 | 94.1 / 5.55 | 188 / 15.6 |
+| ripple against the kit's, at 1 GHz, fanout 4 (dB) | reference | -45.6 | -39.7 | -33.7 | -24.8 |
+| swing reached at 1 GHz, fanout 4 (of 90 % needed) | 78 % | 6 % | 16 % | 20 % | 20 % |
+| supply current each at its own maximum rate, 10 fF: mean / ripple (µA) | 42.1 / 254 | 23.5 / 4.39 | 47 / 7.01 | 94 / 16.5 | 188 / 39.1 |
+| ripple against the kit's, each at its own maximum rate, 10 fF (dB) | reference | -35.2 | -31.2 | -23.7 | -16.2 |
+| supply current each at its own maximum rate, fanout 1: mean / ripple (µA) | 42.2 / 253 | 23.5 / 4.53 | 47.1 / 6.81 | 94.1 / 14.9 | 188 / 34.6 |
+| ripple against the kit's, each at its own maximum rate, fanout 1 (dB) | reference | -34.9 | -31.4 | -24.6 | -17.3 |
+| supply current each at its own maximum rate, fanout 4: mean / ripple (µA) | 39.4 / 257 | 23.5 / 3.51 | 47.1 / 5.66 | 94.1 / 12.7 | 188 / 30.8 |
+| ripple against the kit's, each at its own maximum rate, fanout 4 (dB) | reference | -37.3 | -33.1 | -26.1 | -18.4 |
 
-Plot `build/compare/current_xor2.png`: supply current over two periods of the output with the input toggling at 1 GHz, fanout 1; time 0 to 2 ns across (grid every 0.25 ns), current -100 to 200 µA up (grid every 50 µA); blue sg13g2_xor2_1, red mcml_xor2_x1, orange mcml_xor2_x2, green mcml_xor2_x4, black mcml_xor2_x8.
+Plot `build/compare/current_xor2.png`: supply current over two periods of the output with the input toggling at 1 GHz, fanout 1; time 0 to 2 ns across (grid every 0.25 ns), current -100 to 250 µA up (grid every 50 µA); blue sg13g2_xor2_1, red mcml_xor2_x1, orange mcml_xor2_x2, green mcml_xor2_x4, black mcml_xor2_x8.
 
 ## DLAT: mcml_dlat_x1 mcml_dlat_x2 mcml_dlat_x4 mcml_dlat_x8 beside sg13g2_dlhq_1
 
 | | sg13g2_dlhq_1 | X1 | X2 | X4 | X8 |
 |---|---|---|---|---|---|
-| area (µm²) | 30.84 | 145.2 | 232.2 | 399.2 | 762 |
-| area against the kit cell | 1.0× | 4.7× | 7.5× | 12.9× | 24.7× |
-| D→Q delay, 10 fF (ps, rise / fall) | 248 / 216 | 321 / 293 | 235 / 220 | 208 / 205 | 180 / 169 |
-| CK→Q delay, 10 fF (ps, rise / fall) | 226 / 236 | 410 / 391 | 335 / 316 | 303 / 292 | 264 / 252 |
-| D→Q delay, fanout 1 (ps, rise / fall) | 224 / 195 | 330 / 301 | 244 / 228 | 254 / 251 | 217 / 208 |
-| CK→Q delay, fanout 1 (ps, rise / fall) | 202 / 215 | 420 / 398 | 344 / 326 | 352 / 337 | 308 / 294 |
-| D→Q delay, fanout 4 (ps, rise / fall) | 247 / 215 | 693 / 664 | 445 / 432 | 490 / 487 | 382 / 367 |
-| CK→Q delay, fanout 4 (ps, rise / fall) | 226 / 236 | 794 / 771 | 555 / 535 | 603 / 570 | 476 / 464 |
-| maximum toggle rate (input), 10 fF (GHz) | 1.41 | 0.25 | 0.324 | 0.354 | 0.42 |
-| maximum toggle rate (input), fanout 1 (GHz) | 1.54 | 0.229 | 0.297 | 0.297 | 0.354 |
-| maximum toggle rate (input), fanout 4 (GHz) | 1.19 | < 0.125 | 0.162 | 0.149 | 0.193 |
-| supply current at 1 GHz, 10 fF: mean / ripple (µA) | 50.3 / 252 | 19.9 / 5.57 | 39.7 / 14.3 | 79.5 / 26.1 | 159 / 63 |
-| ripple against the kit's, at 1 GHz, 10 fF (dB) | reference | -33.1 | -24.9 | -19.7 | -12.1 |
-| swing reached at 1 GHz, 10 fF (of 90 % needed) | 100 % | 25 % | 45 % | 51 % | 60 % |
-| supply current at 1 GHz, fanout 1: mean / ripple (µA) | 42.1 / 214 | 19.9 / 5.91 | 39.7 / 14.6 | 79.5 / 22.9 | 159 / 52.8 |
-| ripple against the kit's, at 1 GHz, fanout 1 (dB) | reference | -31.2 | -23.3 | -19.4 | -12.2 |
-| swing reached at 1 GHz, fanout 1 (of 90 % needed) | 100 % | 21 % | 40 % | 38 % | 46 % |
-| supply current at 1 GHz, fanout 4: mean / ripple (µA) | 55.1 / 251 | 19.9 / 2.71 | 39.7 / 7.82 | 79.5 / 17.3 | 159 / 27.8 |
-| ripple against the kit's, at 1 GHz, fanout 4 (dB) | reference | -39.3 | -30.2 | -23.3 | -19.1 |
-| swing reached at 1 GHz, fanout 4 (of 90 % needed) | 100 % | 5 % | 1 % | 4 % | 10 % |
-| supply current each at its own maximum rate, 10 fF: mean / ripple (µA) | 71 / 252 | 19.9 / 7.94 | 39.8 / 17.5 | 79.5 / 31.2 | 159 / 70.4 |
-| ripple against the kit's, each at its own maximum rate, 10 fF (dB) | reference | -30.0 | -23.2 | -18.1 | -11.1 |
-| supply current each at its own maximum rate, fanout 1: mean / ripple (µA) | 64.6 / 214 | 19.9 / 8.13 | 39.8 / 17.2 | 79.5 / 28.2 | 159 / 63.6 |
-| ripple against the kit's, each at its own maximum rate, fanout 1 (dB) | reference | -28.4 | -21.9 | -17.6 | -10.5 |
-| supply current each at its own maximum rate, fanout 4: mean / ripple (µA) | 65.5 / 251 | — | 39.8 / 13 | 79.5 / 28.1 | 159 / 51.8 |
-| ripple against the kit's, each at its own maximum rate, fanout 4 (dB) | reference | — | -25.7 | -19.0 | -13.7 |
+| area (µm²) | 30.84 | 152.4 | 283 | 522.5 | 1023 |
+| area against the kit cell | 1.0× | 4.9× | 9.2× | 16.9× | 33.2× |
+| D→Q delay, 10 fF (ps, rise / fall) | 248 / 216 | 453 / 454 | 395 / 392 | 363 / 357 | 349 / 349 |
+| CK→Q delay, 10 fF (ps, rise / fall) | 226 / 236 | 544 / 558 | 487 / 475 | 462 / 436 | 433 / 425 |
+| D→Q delay, fanout 1 (ps, rise / fall) | 224 / 195 | 449 / 449 | 428 / 426 | 415 / 410 | 410 / 411 |
+| CK→Q delay, fanout 1 (ps, rise / fall) | 202 / 215 | 536 / 554 | 518 / 509 | 509 / 493 | 491 / 490 |
+| D→Q delay, fanout 4 (ps, rise / fall) | 247 / 215 | 728 / 727 | 683 / 685 | 656 / 655 | 646 / 653 |
+| CK→Q delay, fanout 4 (ps, rise / fall) | 226 / 236 | 807 / 840 | 773 / 771 | 740 / 749 | 721 / 737 |
+| maximum toggle rate (input), 10 fF (GHz) | 1.41 | 0.25 | 0.273 | 0.297 | 0.324 |
+| maximum toggle rate (input), fanout 1 (GHz) | 1.54 | 0.229 | 0.25 | 0.25 | 0.25 |
+| maximum toggle rate (input), fanout 4 (GHz) | 1.19 | 0.136 | 0.149 | 0.149 | 0.149 |
+| supply current at 1 GHz, 10 fF: mean / ripple (µA) | 50.3 / 252 | 23.7 / 2.49 | 47.3 / 6.52 | 94.7 / 13.6 | 189 / 29.7 |
+| ripple against the kit's, at 1 GHz, 10 fF (dB) | reference | -40.1 | -31.7 | -25.4 | -18.6 |
+| swing reached at 1 GHz, 10 fF (of 90 % needed) | 100 % | 0 % | 11 % | 17 % | 20 % |
+| supply current at 1 GHz, fanout 1: mean / ripple (µA) | 42.1 / 214 | 23.7 / 2.72 | 47.3 / 6.57 | 94.7 / 12.4 | 189 / 25 |
+| ripple against the kit's, at 1 GHz, fanout 1 (dB) | reference | -37.9 | -30.3 | -24.7 | -18.7 |
+| swing reached at 1 GHz, fanout 1 (of 90 % needed) | 100 % | 1 % | 4 % | 6 % | 7 % |
+| supply current at 1 GHz, fanout 4: mean / ripple (µA) | 55.1 / 251 | 23.7 / 1.82 | 47.4 / 4.19 | 94.7 / 7.64 | 189 / 14.7 |
+| ripple against the kit's, at 1 GHz, fanout 4 (dB) | reference | -42.8 | -35.6 | -30.3 | -24.7 |
+| swing reached at 1 GHz, fanout 4 (of 90 % needed) | 100 % | 0 % | 3 % | 6 % | 6 % |
+| supply current each at its own maximum rate, 10 fF: mean / ripple (µA) | 71 / 252 | 23.7 / 4.3 | 47.4 / 9.19 | 94.8 / 18.1 | 190 / 38.4 |
+| ripple against the kit's, each at its own maximum rate, 10 fF (dB) | reference | -35.3 | -28.8 | -22.9 | -16.3 |
+| supply current each at its own maximum rate, fanout 1: mean / ripple (µA) | 64.6 / 214 | 23.7 / 4.92 | 47.4 / 9.95 | 94.8 / 18.8 | 190 / 37.9 |
+| ripple against the kit's, each at its own maximum rate, fanout 1 (dB) | reference | -32.8 | -26.6 | -21.1 | -15.0 |
+| supply current each at its own maximum rate, fanout 4: mean / ripple (µA) | 65.5 / 251 | 23.7 / 4.98 | 47.4 / 9.98 | 94.8 / 19.2 | 190 / 37.9 |
+| ripple against the kit's, each at its own maximum rate, fanout 4 (dB) | reference | -34.1 | -28.0 | -22.4 | -16.4 |
 
 Plot `build/compare/current_dlat.png`: supply current over two periods of the output with the input toggling at 1 GHz, fanout 1; time 0 to 2 ns across (grid every 0.25 ns), current -50 to 200 µA up (grid every 50 µA); blue sg13g2_dlhq_1, red mcml_dlat_x1, orange mcml_dlat_x2, green mcml_dlat_x4, black mcml_dlat_x8.
 
@@ -125,25 +125,21 @@ Plot `build/compare/current_dlat.png`: supply current over two periods of the ou
 
 | | X1 | X2 | X4 | X8 |
 |---|---|---|---|---|
-| area (µm²) | 275.8 | 450 | 791.1 | 1517 |
-| CK→Q delay, 10 fF (ps, rise / fall) | 498 / 557 | 390 / 382 | 324 / 334 | 321 / 307 |
-| CK→Q delay, fanout 1 (ps, rise / fall) | 575 / 645 | 381 / 379 | 339 / 349 | 350 / 337 |
-| CK→Q delay, fanout 4 (ps, rise / fall) | 1124 / 1180 | 515 / 528 | 459 / 473 | 471 / 455 |
-| maximum toggle rate (clock of a divide-by-two), 10 fF (GHz) | 0.177 | 0.229 | 0.386 | 0.459 |
-| maximum toggle rate (clock of a divide-by-two), fanout 1 (GHz) | 0.162 | 0.229 | 0.324 | 0.386 |
-| maximum toggle rate (clock of a divide-by-two), fanout 4 (GHz) | < 0.125 | 0.177 | 0.229 | 0.25 |
-| supply current at 1 GHz, 10 fF: mean / ripple (µA) | 39.6 / 6.06 | 79.4 / 6.7 | 159 / 25.9 | 318 / 42.8 |
-| swing reached at 1 GHz, 10 fF (of 90 % needed) | 19 % | 32 % | 52 % | 66 % |
-| supply current at 1 GHz, fanout 1: mean / ripple (µA) | 39.6 / 7.02 | 79.3 / 9.1 | 159 / 28.5 | 318 / 45 |
-| swing reached at 1 GHz, fanout 1 (of 90 % needed) | 1 % | 28 % | 40 % | 51 % |
-| supply current at 1 GHz, fanout 4: mean / ripple (µA) | 39.6 / 7.78 | 79.2 / 12.7 | 158 / 28.6 | 317 / 56.9 |
-| swing reached at 1 GHz, fanout 4 (of 90 % needed) | 1 % | 10 % | 5 % | 3 % |
-| supply current each at its own maximum rate, 10 fF: mean / ripple (µA) | 39.8 / 6.94 | 79.5 / 6.99 | 159 / 23.3 | 318 / 40.9 |
-| supply current each at its own maximum rate, fanout 1: mean / ripple (µA) | 39.8 / 6.52 | 79.5 / 8.33 | 159 / 27.1 | 318 / 44.5 |
-| supply current each at its own maximum rate, fanout 4: mean / ripple (µA) | — | 79.5 / 16.3 | 159 / 33.9 | 318 / 63.4 |
+| area (µm²) | 283 | 533.4 | 1023 | 1992 |
+| CK→Q delay, 10 fF (ps, rise / fall) | 575 / 595 | 520 / 525 | 484 / 473 | 463 / 450 |
+| CK→Q delay, fanout 1 (ps, rise / fall) | 563 / 590 | 549 / 552 | 528 / 524 | 518 / 504 |
+| CK→Q delay, fanout 4 (ps, rise / fall) | 795 / 849 | 771 / 766 | 725 / 740 | 716 / 696 |
+| maximum toggle rate (clock of a divide-by-two), 10 fF (GHz) | 0.386 | 0.459 | 0.5 | 0.5 |
+| maximum toggle rate (clock of a divide-by-two), fanout 1 (GHz) | 0.354 | 0.354 | 0.386 | 0.386 |
+| maximum toggle rate (clock of a divide-by-two), fanout 4 (GHz) | 0.21 | 0.21 | 0.21 | 0.21 |
+| supply current at 1 GHz, 10 fF: mean / ripple (µA) | 47.1 / 4.55 | 94 / 8.25 | 188 / 14 | 376 / 21.5 |
+| swing reached at 1 GHz, 10 fF (of 90 % needed) | 0 % | 0 % | 12 % | 23 % |
+| supply current at 1 GHz, fanout 1: mean / ripple (µA) | 47 / 4.39 | 94 / 7.45 | 188 / 14 | 376 / 25.1 |
+| swing reached at 1 GHz, fanout 1 (of 90 % needed) | 2 % | 7 % | 1 % | 0 % |
+| supply current at 1 GHz, fanout 4: mean / ripple (µA) | 47 / 5.26 | 94 / 8.73 | 188 / 16.4 | 376 / 30.5 |
+| swing reached at 1 GHz, fanout 4 (of 90 % needed) | 1 % | 5 % | 6 % | 2 % |
+| supply current each at its own maximum rate, 10 fF: mean / ripple (µA) | 47.4 / 3.66 | 94.7 / 8.28 | 189 / 13.3 | 379 / 17.1 |
+| supply current each at its own maximum rate, fanout 1: mean / ripple (µA) | 47.4 / 3.17 | 94.7 / 6.37 | 189 / 12 | 379 / 20.2 |
+| supply current each at its own maximum rate, fanout 4: mean / ripple (µA) | 47.4 / 4.94 | 94.7 / 10.6 | 189 / 22.1 | 379 / 40.3 |
 
-Plot `build/compare/current_dff.png`: supply current over two periods of the output with the clock of a divide-by-two toggling at 1 GHz, fanout 1; time 0 to 2 ns across (grid every 0.25 ns), current 0 to 350 µA up (grid every 50 µA); blue mcml_dff_x1, red mcml_dff_x2, orange mcml_dff_x4, green mcml_dff_x8.
-
-## Time
-
-19 measuring jobs, 599 s of simulation in all, 205 s from the first start to the last end (`make -jN compare` runs N at once; see `build/char/times`).
+Plot `build/compare/current_dff.png`: supply current over two periods of the output with the clock of a divide-by-two toggling at 1 GHz, fanout 1; time 0 to 2 ns across (grid every 0.25 ns), current 0 to 400 µA up (grid every 50 µA); blue mcml_dff_x1, red mcml_dff_x2, orange mcml_dff_x4, green mcml_dff_x8.

@@ -9,12 +9,11 @@ target met.
 
 | figure | target | measured | measured by | what limits it |
 |---|---|---|---|---|
-| MUX2 X1 A→Z delay, chain at fanout 4, tt, extracted | ≤ 200 ps | 402 ps (X8 300 ps; sg13g2_mux2_1 162 ps); **pre-layout estimate of the VDD/4 sizing, not a measurement**: 243 / 228 ps (rise / fall) with 4 fF wiring per rail, 286 / 265 ps with 8 fF (`reports/sizing.md`, last section) | `make compare` (`reports/compare.md`) | output C per tail current: about 14 fF own (the intercept of delay against load) + 4 × 6.7 fF inputs (the 2 × 1.15 µm data pair, Miller included) charged by 20 µA over 0.3 V (15 kΩ; 9.8 ps/fF between 10 fF and fanout 4); both scale with the drive, so X2-X8 stay at 300-330 ps |
-| MUX2 X1 maximum toggle rate, fanout 1, 90 % of swing every period | ≥ 1.5 GHz | 0.324 GHz (sg13g2_mux2_1 2.59 GHz); **pre-layout estimate of the VDD/4 sizing, not a measurement**: 0.71 GHz (4 fF wiring), 0.55 GHz (8 fF) | `make compare` (`reports/compare.md`) | the last 10 % of the swing: 194 ps to the 50 % point but 1.5 ns to 90 %; the PMOS load near VOL (50 kΩ small-signal against 15 kΩ large-signal, `docs/characterization.md`) slows the falling rail's tail; at 1 GHz the output reaches 55 % of its swing |
-| DFF X4 divide-by-two clock rate, fanout 1, Q at 90 % of swing every period | ≥ 3 GHz | 0.324 GHz (0.386 GHz at 10 fF); **pre-layout estimate of the VDD/4 sizing, not a measurement**: 0.71 GHz (4 fF wiring), 0.65 GHz (8 fF); 1.19 GHz at VDD/6 before the latch data pair doubled | `make compare` (`reports/compare.md`) | the same tail on Q: CK→Q is 339/349 ps, but Q needs about 3 ns to come within 10 % of its swing; at 1 GHz it reaches 40 % |
-| MUX2 X1 supply-current ripple at 1 GHz, output at full swing, fanout 1 | ≤ 2.0 µA | not at full swing at 1 GHz (55 % of the swing; 6.37 µA there); 8.21 µA at 0.324 GHz, its maximum rate (−25.5 dB against sg13g2_mux2_1's 154 µA at its own; the kit 168 µA at 1 GHz); **pre-layout estimate of the VDD/4 sizing, not a measurement**: 2.95 µA (4 fF wiring) / 2.34 µA (8 fF) at 1 GHz, output at 70 % / 50 % of its swing, mean 23.3 µA | `make compare` (`reports/compare.md`) | the output does not reach full swing at 1 GHz; where it does, the rails' capacitance charges through the loads out of step with the tail (the rising rail fast, the falling one slow) and each 50 ps input edge kicks the current (plot in `build/compare/`): 41 % of the 19.9 µA mean |
-| MUX2 X1 area | ≤ 4 × sg13g2_mux2_1 = 72.6 µm² | 159.7 µm² (21.12 × 7.56 µm, 8.8 × the kit cell) | `make compare` (`reports/compare.md`) (area of the cell view) | one device row in a 7.56 µm slice (twice the kit's 3.78 µm row), no shared diffusion between devices |
-| MCML row abutting kit rows (shared VDD and VSS edges), kit DRC | 0 errors | 1109 (M1.b 974, M1.e 135) | issue "Cells a router and a kit row can live with" | our Metal1 rails are 0.21 µm wide, the kit's 0.44 µm; NMOS/PMOS source buses 0.315 µm from the edge |
+| MUX2 X1 A→Z delay, chain at fanout 4, tt, extracted | ≤ 200 ps | 374 ps (X8 272 ps; sg13g2_mux2_1 162 ps) | `make compare` (`reports/compare.md`) | output C per tail current at a 300 mV swing (VDD/4, which complete switching of the stacks of three needs, `docs/electrical.md`): 24 µA into the cell's own rail capacitance plus four data-pair inputs (4 × 0.5 µm at X1); X2-X8 scale both, so they stay at 270-310 ps |
+| MUX2 X1 maximum toggle rate, fanout 1, 90 % of swing every period | ≥ 1.5 GHz | 0.545 GHz (was 0.324 with the old loads; sg13g2_mux2_1 2.59 GHz) | `make compare` (`reports/compare.md`) | the same R·C: about 185 ps to the 50 % point, and the last 10 % of the swing on the deep-triode load (its resistance 1.7× higher at VOL than at VOH at tt) |
+| DFF X4 divide-by-two clock rate, fanout 1, Q at 90 % of swing every period | ≥ 3 GHz | 0.386 GHz (0.5 GHz at 10 fF) | `make compare` (`reports/compare.md`) | the latch's data pair doubled for clock steer at ss (`docs/electrical.md`) adds input capacitance on the feedback path; Q settles to 90 % in about 1.3 ns |
+| MUX2 X1 supply-current ripple at 1 GHz, output at full swing, fanout 1 | ≤ 2.0 µA | not at full swing at 1 GHz (62 % of the swing; 4.21 µA there); 4.65 µA at 0.545 GHz, its maximum rate (−30.4 dB against sg13g2_mux2_1's 154 µA at its own; −32.0 dB against the kit's 168 µA at 1 GHz) | `make compare` (`reports/compare.md`) | the output does not reach full swing at 1 GHz; where it does, the rails' capacitance charges through loads of unequal resistance at the two levels, and each 50 ps input edge kicks the current |
+| MUX2 X1 area | ≤ 4 × sg13g2_mux2_1 = 72.6 µm² | 87.1 µm² (11.52 × 7.56 µm, 4.8 × the kit cell; was 159.7) | `make compare` (`reports/compare.md`) (area of the cell view) | fingers of 0.5 µm (pairs) and 0.8 µm (tails) in bands of one kit row each: the guard strips, NWell spacing and rails of two half-rows take most of the 7.56 µm |
 | Generation of the whole library, one core | < 2 s | 3.01 s | `reports/bench.md` | placement slides and routing of the level-3 X8 cells |
 | CI (`make -j2 test`) on 2 cores | ≤ 60 min | 164 min | issue "CI that proves everything" (before the batched checks) | 51 separate kit DRC and LVS runs, abutment-array DRC |
 | Output transition of every cell at its smallest load, nominal 150 ps input, tt | ≤ 0.8 ns (the Liberty's maximum transition) | MUX4 X1 1.43 ns, X2 1.09, X4 1.04, X8 1.10; AND3 X1 0.87; OR3 X1 0.81 (ss: MUX4 X1 1.44, AND3 X1 0.91, OR3 X1 0.83; ff, on the drive-scaled load axes, smallest load n fF for Xn: MUX4 X1 1.46, X2 1.15, X4 1.11, X8 1.19, AND3 X1 0.90, OR3 X1 0.85) | `char/data` (`make char-all`); these pins get the smallest table load as `max_capacitance` | level-3 stacks: the output's own capacitance (dummies, wide pairs) on a 15 kΩ load; MUX4's select pairs at level 1 |
