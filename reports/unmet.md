@@ -11,7 +11,7 @@ target met.
 |---|---|---|---|---|
 | MUX2 X1 A→Z delay, chain at fanout 4, tt, extracted | ≤ 200 ps | 374 ps (X8 272 ps; sg13g2_mux2_1 162 ps) | `make compare` (`reports/compare.md`) | output C per tail current at a 300 mV swing (VDD/4, which complete switching of the stacks of three needs, `docs/electrical.md`): 24 µA into the cell's own rail capacitance plus four data-pair inputs (4 × 0.5 µm at X1); X2-X8 scale both, so they stay at 270-310 ps |
 | MUX2 X1 maximum toggle rate, fanout 1, 90 % of swing every period | ≥ 1.5 GHz | 0.545 GHz (was 0.324 with the old loads; sg13g2_mux2_1 2.59 GHz) | `make compare` (`reports/compare.md`) | the same R·C: about 185 ps to the 50 % point, and the last 10 % of the swing on the deep-triode load (its resistance 1.7× higher at VOL than at VOH at tt) |
-| DFF X4 divide-by-two clock rate, fanout 1, Q at 90 % of swing every period | ≥ 3 GHz | 0.386 GHz (0.5 GHz at 10 fF) | `make compare` (`reports/compare.md`) | the latch's data pair doubled for clock steer at ss (`docs/electrical.md`) adds input capacitance on the feedback path; Q settles to 90 % in about 1.3 ns |
+| DFF X4 divide-by-two clock rate, fanout 1, Q at 90 % of swing every period | ≥ 3 GHz | 0.386 GHz (0.5 GHz at 10 fF) | `make compare` (`reports/compare.md`) | the latch's data pair doubled for clock steer at ss (`docs/electrical.md`) adds input capacitance on the feedback path (Q_N drives D); at the limit Q has one clock period, 2.6 ns, to reach 90 % of its swing |
 | MUX2 X1 supply-current ripple at 1 GHz, output at full swing, fanout 1 | ≤ 2.0 µA | not at full swing at 1 GHz (62 % of the swing; 4.21 µA there); 4.65 µA at 0.545 GHz, its maximum rate (−30.4 dB against sg13g2_mux2_1's 154 µA at its own; −32.0 dB against the kit's 168 µA at 1 GHz) | `make compare` (`reports/compare.md`) | the output does not reach full swing at 1 GHz; where it does, the rails' capacitance charges through loads of unequal resistance at the two levels, and each 50 ps input edge kicks the current |
 | MUX2 X1 area | ≤ 4 × sg13g2_mux2_1 = 72.6 µm² | 87.1 µm² (11.52 × 7.56 µm, 4.8 × the kit cell; was 159.7) | `make compare` (`reports/compare.md`) (area of the cell view) | fingers of 0.5 µm (pairs) and 0.8 µm (tails) in bands of one kit row each: the guard strips, NWell spacing and rails of two half-rows take most of the 7.56 µm |
 | Generation of the whole library, one core | < 2 s | 3.01 s | `reports/bench.md` | placement slides and routing of the level-3 X8 cells |
