@@ -34,7 +34,12 @@ row in R0 under one in MX) fills the same 7.56 um. Over every row of the array l
 Metal1 followpins (the kit's rail width, on every kit row edge). The script
 fails if Metal1 then joins a VDD followpin to a VSS one (a short).
 
-Run: klayout -zz -r scripts/array.py -rd tech=build/tech.json -rd dir=build/cells -rd out=build/array/pemsyn_array.gds
+One slice height at a time (`-rd height=N`, its half-rows; 2 unless
+given): the array of the cells one kit row high stands beside kit rows in
+the same way, a kit row above and below sharing its edges and single kit
+rows beside it in its own row.
+
+Run: klayout -zz -r scripts/array.py -rd tech=build/tech.json -rd dir=build/cells -rd height=2 -rd out=build/array/pemsyn_array.gds
 """
 import glob
 import json
@@ -47,20 +52,25 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pemsyn_views as pv  # noqa: E402
 
 pv.PROG = "array"
-TOP = "pemsyn_array"
-TAP = "mcml_tap"
 # Cells between taps.
 TAP_EVERY = 8
 # Cells per row of the edge-pair chain.
 CHAIN_PER_ROW = 40
 
 tech = pv.Tech(globals().get("tech", "build/tech.json"))
+HALF_ROWS = int(globals().get("height", 2))
+kind = [h for h in tech.heights if h["half_rows"] == HALF_ROWS]
+if not kind:
+    pv.fail(f"height {HALF_ROWS}: the process view has no slice of {HALF_ROWS} half-rows")
+TOP = "pemsyn_array" + kind[0]["suffix"]
+TAP = "mcml_tap" + kind[0]["suffix"]
 NWELL = tech.layer("NWell")
 reports = {}
 for path in sorted(glob.glob(os.path.join(dir, "*", "*.json"))):  # noqa: F821 (dir from -rd)
     with open(path) as f:
         r = json.load(f)
-    reports[r["cell"]] = r
+    if r.get("half_rows") == HALF_ROWS:
+        reports[r["cell"]] = r
 
 ly = pya.Layout()
 ly.dbu = 0.001
@@ -259,8 +269,8 @@ KIT_CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_mux2_1", "sg13g2_dfrbp_1"
              "sg13g2_dlhq_1", "sg13g2_buf_4", "sg13g2_tiehi", "sg13g2_decap_4", "sg13g2_fill_1", "sg13g2_fill_2"]
 ly.read(KIT_GDS)
 KH = tech.slice["half_height_nm"]
-if 2 * KH != H:
-    pv.fail(f"cells are {H} nm high, not two kit rows ({KH} nm)")
+if HALF_ROWS * KH != H:
+    pv.fail(f"cells are {H} nm high, not {HALF_ROWS} kit row(s) ({KH} nm)")
 
 
 def kit_width(name):
@@ -317,25 +327,39 @@ def narrowest_per_class(side, right):
 representatives = sorted(set().union(*(narrowest_per_class("x", r) for r in (False, True))),
                          key=lambda n: (reports[n]["width_nm"], n))
 # Followpins: (x0, x1, y, net) of every kit row edge over the array.
-followpins = [(0, top.bbox().right, r * KH, "VSS" if r % 2 == 0 else "VDD") for r in range(2 * len(rows) + 1)]
+followpins = [(0, top.bbox().right, r * KH, "VSS" if r % 2 == 0 else "VDD") for r in range(len(rows) * H // KH + 1)]
 GAP = 4 * H
 y0 = len(rows) * H + GAP
 for mirror in (False, True):
-    # Kit row (MX, VSS on top) / our row / kit row (R0, VSS at the bottom).
+    # Kit row / our row / kit row, each kit row sharing an edge of ours: for
+    # two kit rows high (VSS at both edges) a kit row in MX below and one in
+    # R0 above, kit stacks of two rows beside each cell; for one kit row high
+    # kit rows of the other orientation than ours above and below (MX around
+    # R0: VSS below, VDD above), single kit cells beside in our orientation.
     x = 0
     ours = representatives
     yr = y0 + KH
+    below, above = (True, False) if HALF_ROWS == 2 else (not mirror, not mirror)
+
+    def beside(x, k):
+        if HALF_ROWS == 2:
+            return kit_stack(x, yr, k)
+        return kit_place(KIT_CELLS[k % len(KIT_CELLS)], x, yr, mirror, k % 2 == 1)
+
     for i, name in enumerate(ours):
-        x += kit_stack(x, yr, i)
+        x += beside(x, i)
         w = reports[name]["width_nm"]
-        t = (pya.Trans(pya.Trans.M0, x, yr + H) if mirror else pya.Trans(pya.Trans.R0, x, yr)) if not mirror else \
-            pya.Trans(pya.Trans.R180, x + w, yr + H)
+        t = pya.Trans(pya.Trans.R180, x + w, yr + H) if mirror and HALF_ROWS == 2 else \
+            pya.Trans(pya.Trans.M0, x, yr + H) if mirror else pya.Trans(pya.Trans.R0, x, yr)
         top.insert(pya.CellInstArray(ly.cell(name).cell_index(), t))
         x += w
-    x += kit_stack(x, yr, len(ours))
-    x_end = max(kit_row(0, x, y0, True), kit_row(0, x, yr + H, False, 3))
-    followpins += [(0, x_end, y0 + r * KH, "VDD" if r % 2 == 0 else "VSS") for r in range(5)]
-    y0 += 4 * KH + GAP
+    x += beside(x, len(ours))
+    x_end = max(kit_row(0, x, y0, below), kit_row(0, x, yr + H, above, 3))
+    # The kit row below starts with VDD at y0 in MX, VSS in R0.
+    first = "VDD" if below else "VSS"
+    other = "VSS" if below else "VDD"
+    followpins += [(0, x_end, y0 + r * KH, first if r % 2 == 0 else other) for r in range(H // KH + 3)]
+    y0 += (H // KH + 2) * KH + GAP
 
 metal1 = tech.layer("Metal1")
 m1 = ly.layer(*metal1)

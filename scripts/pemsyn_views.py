@@ -48,6 +48,7 @@ class Tech:
         self.names = {ld: name for name, ld in self.layers.items()}
         self.grid_nm = self.nm("grid")
         self.slice = data.get("slice", {})
+        self.heights = data.get("heights", [])
         self.deck_layers = {tuple(ld) for ld in data.get("deck_layers", [])}
 
     def rule(self, key):

@@ -257,6 +257,7 @@ cdl_out = os.path.join(out, name + ".cdl")
 pv.write_atomic(cdl_out, new_cdl)
 new_view = {k: v for k, v in view.items() if k != "gds"}
 new_view["cell"] = name
+new_view["schematic"] = name
 new_view["cdl"] = os.path.relpath(cdl_out, root)
 pv.write_atomic(os.path.join(out, name + ".json"), json.dumps(new_view, indent=1) + "\n")
 print(f"planted: {name} (from {view['cell']}): {what}")

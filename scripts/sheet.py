@@ -44,7 +44,7 @@ if not g.get("out") or not g.get("top"):
 out, top_name = g["out"], g["top"]
 cdl_out = g.get("cdl")
 root = g.get("root", ".")
-keys = ("cell", "width_nm", "height_nm", "devices") + (("cdl",) if cdl_out else ())
+keys = ("cell", "width_nm", "height_nm", "devices") + (("cdl", "schematic") if cdl_out else ())
 cell_views = [pv.read_view(p, keys) for p in pv.split_paths(g.get("views"), "cell views (-rd views=...)")]
 extra = (g.get("units") or "").split()
 
@@ -138,16 +138,27 @@ def read_cdl(v):
         if not words:
             continue
         key = words[0].upper()
-        if key == ".SUBCKT" and len(words) >= 2 and words[1] == v["cell"]:
+        if key == ".SUBCKT" and len(words) >= 2 and words[1] == v["schematic"]:
             pins, inside = words[2:], True
         elif key == ".ENDS":
             inside = False
         elif inside and key.startswith("M") and len(words) >= 6 and "nmos" in words[5].lower():
             bulks.add(words[4])
     if pins is None:
-        pv.fail(f"{path}: no .SUBCKT {v['cell']}")
+        pv.fail(f"{path}: no .SUBCKT {v['schematic']}")
     if len(bulks) > 1 or not bulks <= set(pins):
-        pv.fail(f"{path}: NMOS bulks {sorted(bulks)} are not one pin of {v['cell']}")
+        pv.fail(f"{path}: NMOS bulks {sorted(bulks)} are not one pin of {v['schematic']}")
+    if v["schematic"] != v["cell"]:
+        # The same circuit at another slice height: the hand-written
+        # subcircuit under the cell's name (its header line renamed), so
+        # that each layout cell has a schematic circuit of its own name.
+        lines = text.splitlines()
+        for i, line in enumerate(lines):
+            w = line.split()
+            if len(w) >= 2 and w[0].upper() == ".SUBCKT" and w[1] == v["schematic"]:
+                lines[i] = line.replace(v["schematic"], v["cell"], 1)
+        text = "\n".join(lines) + "\n"
+        text = f"* {v['cell']}: {v['schematic']} of {v['cdl']} at another slice height\n" + text
     return text, pins, next(iter(bulks), None)
 
 

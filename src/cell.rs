@@ -9,7 +9,7 @@ use crate::place::{self, Placement};
 use crate::route::{self, Geometry, NetSpec, Node, Problem, Terminal};
 use crate::rules::{Error, Nm, Result, Tech};
 use crate::sizing::Sizing;
-use crate::slice::{BIAS_METAL, PIN_METAL, SITE_COLUMNS, STORAGE_SEPARATION_TRACKS, Slice};
+use crate::slice::{BIAS_METAL, Height, PIN_METAL, SITE_COLUMNS, STORAGE_SEPARATION_TRACKS, Slice};
 
 /// A pin as LEF and the read-back see it.
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -22,6 +22,8 @@ pub struct Pin {
 #[derive(Clone, Debug)]
 pub struct Cell {
     pub name: String,
+    /// The slice height the cell is drawn at.
+    pub kind: Height,
     pub width: Nm,
     pub height: Nm,
     pub layout: Layout,
@@ -61,8 +63,9 @@ pub fn output_separation(slice: &Slice) -> Nm {
     slice.row_pitch
 }
 
-pub fn build(t: &Tech, desc: &Description, sizing: &Sizing) -> Result<Cell> {
-    let slice = Slice::new(t);
+/// The cell of `desc` at slice height `height`, named by it ([`Height::cell_name`]).
+pub fn build(t: &Tech, desc: &Description, sizing: &Sizing, height: Height) -> Result<Cell> {
+    let slice = Slice::new(t, height);
     let (cols, pin_cols, mut layout, device_count, storage, coupling) = match desc.kind {
         Kind::Circuit => {
             let (pl, pins, layout, storage, coupling) = place_and_route(t, &slice, desc, sizing)?;
@@ -112,7 +115,8 @@ pub fn build(t: &Tech, desc: &Description, sizing: &Sizing) -> Result<Cell> {
         layout.labels.push(Label { metal: p.metal, x: cx, y: cy, text: p.name.clone() });
     }
     Ok(Cell {
-        name: desc.cell.clone(),
+        name: height.cell_name(&desc.cell),
+        kind: height,
         width,
         height: slice.height,
         layout,
@@ -134,19 +138,25 @@ fn place_and_route(
     sizing: &Sizing,
 ) -> Result<Routed> {
     let mut unrouted = Vec::new();
-    // Bands balanced first, then by stack level.
-    for by_level in [false, true] {
-        let mut placement = place::place(t, slice, desc, sizing, by_level)?;
-        for widen in 0..=MAX_WIDEN_SITES {
-            if widen > 0 {
-                // Nothing routed at this width: one more site of routing room.
-                placement.cols += SITE_COLUMNS;
-                placement.pin_choices = place::pin_choices(&desc.pin_groups, &placement.pin_gaps, placement.cols, &placement.devices);
-            }
-            // Keep inputs apart too where the cell routes with it at this width.
-            for coupling in COUPLING_LEVELS {
-                if let Some(done) = try_pins(t, slice, desc, &placement, coupling, &mut unrouted)? {
-                    return Ok(done);
+    // Output rails beside each other only where no width routes them apart
+    // (the slice one kit row high, whose six free Metal3 tracks rarely hold
+    // the separation; docs/slice.md).
+    for levels in [&COUPLING_LEVELS[..], &[Coupling::OutputsBeside]] {
+        // Bands balanced first, then by stack level (one band: the same).
+        for by_level in [false, true].into_iter().take(slice.half_rows) {
+            let mut placement = place::place(t, slice, desc, sizing, by_level)?;
+            for widen in 0..=MAX_WIDEN_SITES {
+                if widen > 0 {
+                    // Nothing routed at this width: one more site of routing room.
+                    placement.cols += SITE_COLUMNS;
+                    placement.pin_choices =
+                        place::pin_choices(&desc.pin_groups, &placement.pin_gaps, placement.cols, &placement.devices, &slice.pin_rows());
+                }
+                // Keep inputs apart too where the cell routes with it at this width.
+                for &coupling in levels {
+                    if let Some(done) = try_pins(t, slice, desc, &placement, coupling, &mut unrouted)? {
+                        return Ok(done);
+                    }
                 }
             }
         }
@@ -258,6 +268,8 @@ pub enum Coupling {
     /// The two rails of every input.
     InputPairs,
     None,
+    /// Not even the two rails of an output: only the storage rule holds.
+    OutputsBeside,
 }
 
 impl Coupling {
@@ -266,6 +278,7 @@ impl Coupling {
             Coupling::InputsAndOutputs => "inputs and outputs",
             Coupling::InputPairs => "input pairs",
             Coupling::None => "none",
+            Coupling::OutputsBeside => "none, outputs beside",
         }
     }
 }
@@ -282,10 +295,10 @@ pub fn separations(slice: &Slice, desc: &Description, coupling: Coupling) -> Vec
     let diff = |input: bool| desc.signals.iter().filter(move |s| s.differential && s.input == input);
     let mut out: Vec<(String, String, Nm)> =
         desc.storage.iter().map(|s| (format!("{s}_P"), format!("{s}_N"), storage_separation(slice))).collect();
-    for s in diff(false).filter(|s| !desc.storage.contains(&s.name)) {
+    for s in diff(false).filter(|s| !desc.storage.contains(&s.name) && coupling != Coupling::OutputsBeside) {
         out.push((format!("{}_P", s.name), format!("{}_N", s.name), output_separation(slice)));
     }
-    if coupling != Coupling::None {
+    if !matches!(coupling, Coupling::None | Coupling::OutputsBeside) {
         for s in diff(true) {
             out.push((format!("{}_P", s.name), format!("{}_N", s.name), output_separation(slice)));
         }
@@ -499,7 +512,7 @@ mod tests {
     #[test]
     fn coupling_levels_keep_inputs_apart() {
         let t = Tech::load(&crate::rules::Kit::from_env().unwrap()).unwrap();
-        let slice = Slice::new(&t);
+        let slice = Slice::new(&t, crate::slice::HEIGHTS[0]);
         let d = xor2();
         let has = |c: Coupling, a: &str, b: &str| separations(&slice, &d, c).iter().any(|(x, y, _)| x == a && y == b);
         // Outputs always; input pairs from the middle level; inputs from

@@ -4,9 +4,9 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use pemsyn::description::Description;
-use pemsyn::rules::{Error, Kit, Nm, Result, Tech};
+use pemsyn::rules::{Error, Kit, Result, Tech};
 use pemsyn::sizing::Sizing;
-use pemsyn::slice::{SITE_COLUMNS, Slice};
+use pemsyn::slice::{HEIGHTS, Height};
 use pemsyn::{cell, write};
 
 const HELP: &str = "\
@@ -14,14 +14,18 @@ pemsyn: MOS current-mode logic cells for IHP SG13G2, from a symbolic
 description to DRC-clean layout.
 
 usage:
-  pemsyn build --out DIR [--sizes FILE] DESCRIPTION...
-      every cell of each description (one per drive or fill width) into
-      DIR/<cell>/: GDS, LEF, the Verilog wrapper of the drive and the cell
-      view (<cell>.json, docs/views.md); a cell is written whole or not at all
-  pemsyn list DESCRIPTION...
-      the cells the descriptions give, one a line: name, class, folder
+  pemsyn build --out DIR [--sizes FILE] [--height N] DESCRIPTION...
+      every cell of each description (one per drive or fill width) at every
+      slice height into DIR/<cell>/: GDS, LEF, the Verilog wrapper of the
+      drive and the cell view (<cell>.json, docs/views.md); a cell is
+      written whole or not at all. --height N (repeatable): only the
+      height of N half-rows (kit rows): 2 (names as described) or 1
+      (names + `_r1`)
+  pemsyn list [--height N] DESCRIPTION...
+      the cells the descriptions give at every height, one a line: name,
+      class, folder, half-rows
   pemsyn site --out FILE
-      the LEF site of the slice
+      the LEF sites of the slice heights
   pemsyn tech [--sizes FILE]
       the process view on stdout (JSON, docs/views.md): corners, supplies,
       layers, the kit's rule table, slice, electrical targets, drives
@@ -48,6 +52,7 @@ fn run(args: Vec<String>) -> Result<()> {
     let mut out: Option<PathBuf> = None;
     let mut sizes = PathBuf::from("tech/sizes.json");
     let mut inputs = Vec::new();
+    let mut heights: Vec<Height> = Vec::new();
     let mut it = args.iter();
     let cmd = it.next().ok_or_else(|| usage("no command"))?;
     match cmd.as_str() {
@@ -65,9 +70,22 @@ fn run(args: Vec<String>) -> Result<()> {
         match a.as_str() {
             "--out" => out = Some(it.next().map(PathBuf::from).ok_or_else(|| usage("--out needs a path"))?),
             "--sizes" => sizes = it.next().map(PathBuf::from).ok_or_else(|| usage("--sizes needs a path"))?,
+            "--height" => {
+                let n = it.next().ok_or_else(|| usage("--height needs a number of half-rows"))?;
+                let h = n.parse().ok().and_then(Height::of).ok_or_else(|| {
+                    let known: Vec<String> = HEIGHTS.iter().map(|h| h.half_rows.to_string()).collect();
+                    usage(&format!("--height {n}: the slice heights are {} half-rows", known.join(" or ")))
+                })?;
+                if !heights.contains(&h) {
+                    heights.push(h);
+                }
+            }
             s if s.starts_with("--") => return Err(usage(&format!("unknown option {s}"))),
             s => inputs.push(PathBuf::from(s)),
         }
+    }
+    if heights.is_empty() {
+        heights = HEIGHTS.to_vec();
     }
     let needs_out = || out.clone().ok_or_else(|| usage(&format!("`{cmd}` needs --out")));
     match cmd.as_str() {
@@ -78,16 +96,16 @@ fn run(args: Vec<String>) -> Result<()> {
             let mut text = String::new();
             for path in &inputs {
                 for d in Description::load(path)? {
-                    text += &format!("{} {} {}\n", d.cell, d.class().name(), d.folder().display());
+                    for h in &heights {
+                        text += &format!("{} {} {} {}\n", h.cell_name(&d.cell), d.class().name(), d.folder().display(), h.half_rows);
+                    }
                 }
             }
             print!("{text}");
             Ok(())
         }
         "site" => {
-            let tech = tech()?;
-            let s = Slice::new(&tech);
-            let lef = write::site_lef(s.col_pitch * SITE_COLUMNS as Nm, s.height)?;
+            let lef = write::site_lef(&tech()?)?;
             write::write_all(&[(needs_out()?, lef.into_bytes())])
         }
         "tech" => {
@@ -113,10 +131,12 @@ fn run(args: Vec<String>) -> Result<()> {
                     }
                 };
                 for desc in &descs {
-                    cells += 1;
-                    if let Err(e) = build_one(&tech, &sizing, desc, &out) {
-                        eprintln!("pemsyn: {e}");
-                        failed += 1;
+                    for &h in &heights {
+                        cells += 1;
+                        if let Err(e) = build_one(&tech, &sizing, desc, h, &out) {
+                            eprintln!("pemsyn: {e}");
+                            failed += 1;
+                        }
                     }
                 }
             }
@@ -131,15 +151,15 @@ fn tech() -> Result<Tech> {
 }
 
 /// Every view of a cell is made in memory first; files are written only if all succeed.
-fn build_one(tech: &Tech, sizing: &Sizing, desc: &Description, out: &Path) -> Result<()> {
-    let c = cell::build(tech, desc, sizing)?;
+fn build_one(tech: &Tech, sizing: &Sizing, desc: &Description, height: Height, out: &Path) -> Result<()> {
+    let c = cell::build(tech, desc, sizing, height)?;
     let dir = out.join(&c.name);
     let mut files = vec![
         (dir.join(format!("{}.gds", c.name)), write::gds(tech, &c)?),
         (dir.join(format!("{}.lef", c.name)), write::lef(tech, &c)?.into_bytes()),
         (dir.join(format!("{}.json", c.name)), write::cell_view(tech, desc, sizing, &c)?.into_bytes()),
     ];
-    if let Some(v) = write::wrapper(desc) {
+    if let Some(v) = write::wrapper(desc, &c.name) {
         files.push((dir.join(format!("{}.v", c.name)), v.into_bytes()));
     }
     write::write_all(&files)

@@ -4,7 +4,7 @@
 //! against the slice's strips and the band's devices; the cell is then as
 //! narrow as its widest band and the pins allow, in whole columns.
 
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 
 use crate::description::{Description, DeviceKind, Role, VDD, VN, VSS};
 use crate::device::{self, Lane, MosArgs, Partner, Placed, ResArgs};
@@ -65,11 +65,43 @@ pub fn pin_gaps(t: &Tech, slice: &Slice, desc: &Description) -> Vec<usize> {
         .collect()
 }
 
+/// [`pin_columns`] moved right, signal by signal, off the `taken` columns:
+/// `None` if the pins then no longer fit.
+fn pin_columns_off(groups: &[Vec<String>], gaps: &[usize], cols: usize, first: &[usize], taken: &BTreeSet<usize>) -> Option<Vec<usize>> {
+    let mut out = Vec::new();
+    let (mut lo, mut k) = (1, 0);
+    for (g, gap) in groups.iter().zip(gaps) {
+        let step = gap + 1;
+        let mut start = first[k].max(lo);
+        while (0..g.len()).any(|i| taken.contains(&(start + i * step))) {
+            start += 1;
+        }
+        let end = start + (g.len() - 1) * step;
+        if end + 1 >= cols {
+            return None;
+        }
+        out.extend((0..g.len()).map(|i| start + i * step));
+        lo = end + 2;
+        k += g.len();
+    }
+    Some(out)
+}
+
+/// Columns a pin stub on `pin_rows` may not take: a device lands on the
+/// pin rows or the track next to them there (in a slice one kit row high,
+/// every load's gate/drain line), and a stub would block that landing.
+pub fn pin_blocked_columns(pin_rows: &[usize], placed: &[Placed]) -> BTreeSet<usize> {
+    let (lo, hi) = (pin_rows[0].saturating_sub(1), pin_rows[pin_rows.len() - 1] + 1);
+    placed.iter().flat_map(|d| &d.access).filter(|a| a.row >= lo && a.row <= hi).flat_map(|a| a.cols.clone()).collect()
+}
+
 /// Pin arrangements to try, in this order: each signal near the device
 /// terminals it joins; all packed at the left; spread evenly over the
-/// width. Which one routes depends on the cell; the router takes the first
-/// that does.
-pub fn pin_choices(groups: &[Vec<String>], gaps: &[usize], cols: usize, placed: &[Placed]) -> Vec<Vec<usize>> {
+/// width; each moved off the columns where a stub would block a device's
+/// landing ([`pin_blocked_columns`]). Which one routes depends on the cell;
+/// the router takes the first that does.
+pub fn pin_choices(groups: &[Vec<String>], gaps: &[usize], cols: usize, placed: &[Placed], pin_rows: &[usize]) -> Vec<Vec<usize>> {
+    let taken = pin_blocked_columns(pin_rows, placed);
     let near: Vec<i64> = groups
         .iter()
         .map(|g| {
@@ -83,7 +115,13 @@ pub fn pin_choices(groups: &[Vec<String>], gaps: &[usize], cols: usize, placed: 
     let spread: Vec<i64> = (0..groups.len()).map(|i| ((2 * i + 1) * cols / n) as i64).collect();
     let mut out: Vec<Vec<usize>> = Vec::new();
     for want in [near, packed, spread] {
-        let c = pin_columns(groups, gaps, cols, &want);
+        let mut c = pin_columns(groups, gaps, cols, &want);
+        if c.iter().any(|x| taken.contains(x)) {
+            match pin_columns_off(groups, gaps, cols, &c, &taken) {
+                Some(off) => c = off,
+                None => continue,
+            }
+        }
         if !out.contains(&c) {
             out.push(c);
         }
@@ -398,7 +436,7 @@ pub fn place(t: &Tech, slice: &Slice, desc: &Description, sizing: &Sizing, by_le
     while rules.conflict(&all, &slice.frame(t, cols as Nm * slice.col_pitch).shapes) {
         cols += SITE_COLUMNS;
     }
-    let pin_choices = pin_choices(&desc.pin_groups, &pin_gaps, cols, &placed);
+    let pin_choices = pin_choices(&desc.pin_groups, &pin_gaps, cols, &placed, &slice.pin_rows());
     Ok(Placement { cols, devices: placed, pin_choices, pin_gaps })
 }
 

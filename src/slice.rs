@@ -3,21 +3,49 @@
 //! the choices; every distance here is derived from the rule table and the
 //! kit's row (`Tech::kit_row_height`, `Tech::kit_rail_width`).
 //!
-//! A slice is [`HALF_ROWS`] half-rows, each exactly one kit row: a VSS edge
+//! A slice is a number of half-rows ([`Height`]), each exactly one kit row: a VSS edge
 //! (the kit's Metal1 rail centred on it, a P+ strip under it), an NMOS band,
 //! a P+ guard strip, the NWell with a PMOS band, and a VDD edge (rail, N+
 //! strip). Odd half-rows are mirrored, so neighbouring half-rows share their
 //! rail: two half-rows give VSS at both cell edges and VDD through the
-//! middle, the PMOS of both halves in one NWell around it. Rows are
+//! middle, the PMOS of both halves in one NWell around it; one gives a
+//! cell one kit row high, VSS at the bottom and VDD on top. Rows are
 //! Metal1/Metal3 tracks of the kit's technology LEF (pitch 0.42 um),
 //! columns Metal2 tracks (0.48 um, the kit's CoreSite width).
 
 use crate::geom::{Layout, Lyr, Rect};
 use crate::rules::{Nm, Tech};
 
-/// Half-rows (kit rows) in a slice: two give 7.56 um, the height every cell
-/// has today; one would give a cell exactly one kit row high.
-pub const HALF_ROWS: usize = 2;
+/// One slice height of the library: its half-rows (kit rows) and the
+/// suffix its cells' names and its LEF site carry.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Height {
+    pub half_rows: usize,
+    pub suffix: &'static str,
+}
+
+/// The heights every cell is generated at, from the same description
+/// (docs/slice.md): two kit rows (7.56 um, the two NMOS bands balanced; the
+/// names without suffix) and one kit row (3.78 um, `_r1`: a cell that sits
+/// in any kit row, at the cost of length).
+pub const HEIGHTS: [Height; 2] = [Height { half_rows: 2, suffix: "" }, Height { half_rows: 1, suffix: "_r1" }];
+
+impl Height {
+    /// The cell of the schematic (and CDL subcircuit) `schematic` at this height.
+    pub fn cell_name(&self, schematic: &str) -> String {
+        format!("{schematic}{}", self.suffix)
+    }
+
+    /// Name of this height's placement site in LEF.
+    pub fn site(&self) -> String {
+        format!("pemsyn_mcml{}", self.suffix)
+    }
+
+    /// The height of `half_rows` half-rows, if the library has it.
+    pub fn of(half_rows: usize) -> Option<Height> {
+        HEIGHTS.into_iter().find(|h| h.half_rows == half_rows)
+    }
+}
 /// Site width in columns: the narrowest cell between two neighbours whose
 /// NWell reaches past their sides, as the kit's cells' does by NW.e (their
 /// N+ strip's enclosure; 0.24 to 0.30 um), that leaves no notch narrower
@@ -88,6 +116,7 @@ impl BandPlan {
 /// The vertical plan of the slice, independent of cell width.
 #[derive(Clone, Debug)]
 pub struct Slice {
+    pub kind: Height,
     pub row_pitch: Nm,
     pub col_pitch: Nm,
     pub half_rows: usize,
@@ -118,7 +147,7 @@ pub struct Slice {
 }
 
 impl Slice {
-    pub fn new(t: &Tech) -> Slice {
+    pub fn new(t: &Tech, kind: Height) -> Slice {
         let row_pitch = t.track_pitch[0];
         assert_eq!(row_pitch, t.track_pitch[2], "Metal1 and Metal3 tracks must coincide");
         let col_pitch = t.track_pitch[1];
@@ -169,11 +198,12 @@ impl Slice {
         let pmos_far_y = ptap + pmos_far_above;
         let pmos_gd_y = pmos_far_y - gate_clear;
         let s = Slice {
+            kind,
             row_pitch,
             col_pitch,
-            half_rows: HALF_ROWS,
+            half_rows: kind.half_rows,
             half_height: h,
-            height: HALF_ROWS as Nm * h,
+            height: kind.half_rows as Nm * h,
             rail_width: t.kit_rail_width,
             ring_act,
             ring_m1,
@@ -277,12 +307,19 @@ impl Slice {
         self.ptap_ys().into_iter().map(|y| self.row_of(y)).collect()
     }
 
-    /// Signal pins are Metal2 stubs on the three tracks centred on the first
-    /// VDD rail, where no device has a landing of its own: the block router
-    /// gets three places to land a Via2.
-    pub fn pin_rows(&self) -> [usize; 3] {
+    /// Signal pins are Metal2 stubs where no device has a landing of its
+    /// own: on the three tracks centred on the first VDD rail where it runs
+    /// through the slice (the block router gets three places to land a
+    /// Via2); in a slice one kit row high, whose VDD rail is its top edge,
+    /// on the tracks between the PMOS gate/drain line and that edge, so that
+    /// a stub blocks the Metal2 of no NMOS landing.
+    pub fn pin_rows(&self) -> Vec<usize> {
         let r = self.half_tracks();
-        [r - 1, r, r + 1]
+        if self.half_rows > 1 {
+            vec![r - 1, r, r + 1]
+        } else {
+            (self.row_of(r as Nm * self.row_pitch - self.pmos.gate_drain) + 1..r).collect()
+        }
     }
 
     /// Vn runs on Metal3 on the first track over the lowest NMOS band, where
@@ -403,8 +440,13 @@ mod tests {
     #[test]
     fn half_rows_are_kit_rows_and_every_class_holds_a_finger() {
         let t = tech();
-        let s = Slice::new(&t);
-        assert_eq!(s.height, s.half_rows as Nm * t.kit_row_height);
+        for h in HEIGHTS {
+            let s = Slice::new(&t, h);
+            assert_eq!(s.height, h.half_rows as Nm * t.kit_row_height);
+            // Pins lie inside the cell, clear of its edge tracks.
+            assert!(s.pin_rows().len() >= 2 && s.pin_rows().iter().all(|&r| r > 0 && r < s.rows()));
+        }
+        let s = Slice::new(&t, HEIGHTS[0]);
         assert_eq!(s.rail_width, t.kit_rail_width);
         let min = crate::place::finger_min(&t);
         // The split gives the narrowest class exactly one contacted finger.
@@ -420,7 +462,7 @@ mod tests {
     #[test]
     fn site_holds_the_full_width_layers_and_leaves_no_nwell_notch() {
         let t = tech();
-        let s = Slice::new(&t);
+        let s = Slice::new(&t, HEIGHTS[0]);
         let w = SITE_COLUMNS as Nm * s.col_pitch;
         // A bias track and a rail strip's pSD alone in one site meet their areas.
         assert!(w as i128 * t.wire_width(BIAS_METAL as usize) as i128 >= t.metal(BIAS_METAL as usize).min_area);

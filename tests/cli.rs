@@ -144,5 +144,8 @@ fn process_view_has_corners_and_drives() {
     assert_eq!(v["layers"]["Metal2"], serde_json::json!([10, 0]));
     assert_eq!(v["rules"]["M1_b"], 0.18);
     let (lo, hi) = (v["finger_min_nm"].as_i64().unwrap(), v["finger_max_nm"].as_i64().unwrap());
-    assert!(lo < hi && hi < v["slice"]["height_nm"].as_i64().unwrap() / 2, "{lo} {hi}");
+    assert!(lo < hi && hi < v["slice"]["half_height_nm"].as_i64().unwrap() / 2, "{lo} {hi}");
+    assert_eq!(v["heights"][0]["site"], "pemsyn_mcml");
+    assert_eq!(v["heights"][1]["site"], "pemsyn_mcml_r1");
+    assert_eq!(v["heights"][0]["height_nm"], 2 * v["heights"][1]["height_nm"].as_i64().unwrap());
 }
