@@ -29,10 +29,11 @@ DESCS := $(sort $(wildcard cells/*/*.cell))
 SRC := $(wildcard src/*.rs) Cargo.toml Cargo.lock
 T := scripts/timed.sh $(B)/times
 
-# The cells the descriptions give (one per drive or fill width), their class
-# and their function's folder, as pemsyn lists them: CELLS, PASSIVE_CELLS
-# (fill, tap: no devices), STORAGE_CELLS (latches, flip-flops) and
-# DIR_<cell>; CHAR_CORNERS, CHAR_SUMMARY_CORNERS and CHAR_LIB_<corner>, the
+# The cells the descriptions give (one per drive or fill width, at every
+# slice height), their class and their function's folder, as pemsyn lists
+# them: CELLS, PASSIVE_CELLS (fill, tap: no devices), STORAGE_CELLS
+# (latches, flip-flops), DIR_<cell>, HEIGHT_<cell> (its half-rows) and
+# CELLS_H<n> (the cells of n half-rows, docs/slice.md); CHAR_CORNERS, CHAR_SUMMARY_CORNERS and CHAR_LIB_<corner>, the
 # process view's Liberty corners, the others and the library names (char/char.mk);
 # COMPARE_FUNCTIONS, COMPARE_KIT and COMPARE_CORNER, what `make compare`
 # measures (char/compare.py). Make builds pemsyn and this file first, then
@@ -40,7 +41,8 @@ T := scripts/timed.sh $(B)/times
 $(B)/cells.mk: $(PEMSYN) $(DESCS) $(TECH) char/bench.py char/compare.py
 	@mkdir -p $(@D)
 	$(PEMSYN) list $(DESCS) >$@.list
-	awk '{print "CELLS += " $$1; print "DIR_" $$1 " := " $$3; if ($$2 == "passive") print "PASSIVE_CELLS += " $$1; \
+	awk '{print "CELLS += " $$1; print "DIR_" $$1 " := " $$3; print "HEIGHT_" $$1 " := " $$4; \
+	  print "CELLS_H" $$4 " += " $$1; if ($$2 == "passive") print "PASSIVE_CELLS += " $$1; \
 	  if ($$2 == "latch" || $$2 == "flipflop") print "STORAGE_CELLS += " $$1}' $@.list >$@.tmp
 	$(CHAR_PY) char/bench.py make-vars --build $(B) --tech $(TECH) >>$@.tmp
 	$(CHAR_PY) char/compare.py make-vars >>$@.tmp
@@ -53,6 +55,12 @@ endif
 LVS_CELLS := $(filter-out $(PASSIVE_CELLS),$(CELLS))
 # Each cell with its function's folder, for shell loops: cell:folder.
 CELL_DIRS = $(foreach c,$(CELLS),$(c):$(DIR_$(c)))
+# Slice heights (half-rows) and the abutment array of each: the two-row
+# slice's is pemsyn_array, the one-row slice's pemsyn_array_r1.
+HEIGHTS := $(sort $(foreach c,$(CELLS),$(HEIGHT_$(c))))
+ARRAY_NAME_2 := pemsyn_array
+ARRAY_NAME_1 := pemsyn_array_r1
+ARRAYS = $(foreach h,$(HEIGHTS),$(B)/array/$(ARRAY_NAME_$(h)).gds)
 
 .SECONDEXPANSION:
 
@@ -95,14 +103,17 @@ readback: lib
 	$(T) lef-gds klayout -zz -r scripts/lef_gds.py -rd tech=$(TECH) -rd dir=$(B)/cells
 
 $(B)/array/pemsyn_array.gds: $(B)/cells/.stamp $(TECH) scripts/array.py scripts/pemsyn_views.py
-	$(T) array $(KLAYOUT) scripts/array.py -rd tech=$(TECH) -rd dir=$(B)/cells -rd out=$@
+	$(T) array $(KLAYOUT) scripts/array.py -rd tech=$(TECH) -rd dir=$(B)/cells -rd height=2 -rd out=$@
+
+$(B)/array/pemsyn_array_r1.gds: $(B)/cells/.stamp $(TECH) scripts/array.py scripts/pemsyn_views.py
+	$(T) array-r1 $(KLAYOUT) scripts/array.py -rd tech=$(TECH) -rd dir=$(B)/cells -rd height=1 -rd out=$@
 
 # DRC: one kit run over a sheet of every cell placed apart and the abutment
-# array beside them; every marker is attributed to its cell or to the array
-# (build/drc/<unit>.errors).
-$(B)/drc/sheet.gds: $(B)/cells/.stamp $(TECH) $(B)/array/pemsyn_array.gds scripts/sheet.py scripts/pemsyn_views.py
+# array of each height beside them; every marker is attributed to its cell
+# or to its array (build/drc/<unit>.errors).
+$(B)/drc/sheet.gds: $(B)/cells/.stamp $(TECH) $$(ARRAYS) scripts/sheet.py scripts/pemsyn_views.py
 	$(T) drc-sheet $(KLAYOUT) scripts/sheet.py -rd tech=$(TECH) -rd views="$(call view,$(CELLS))" \
-	  -rd units=$(B)/array/pemsyn_array.gds -rd top=pemsyn_drc -rd out=$@
+	  -rd units="$(ARRAYS)" -rd top=pemsyn_drc -rd out=$@
 
 $(B)/drc/run/drc.lyrdb: $(B)/drc/sheet.gds scripts/drc.sh
 	$(T) drc-kit scripts/drc.sh $< pemsyn_drc $(@D)

@@ -1,5 +1,6 @@
 # The demonstrator block and the RTL-to-MCML path (docs/block.md).
-# Included from the root Makefile; uses B, TECH, PDK_ROOT and CHAR_LIBS.
+# Included from the root Makefile; uses B, TECH, PDK_ROOT and CHAR_LIBS_OF
+# (the block is built of the two-row cells: BLOCK_LIBS).
 #
 #   make block-netlist  RTL -> $(BLK)/pemsyn_demo.v through the path
 #   make block-update   copy it to block/netlist/ (committed)
@@ -21,6 +22,8 @@ KIT_REF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 # The kit's cells at the typical corner: what Yosys maps the CMOS part to and
 # reads the functions and pin loads from.
 KIT_LIB := $(KIT_REF)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+# Liberty of the cells the block uses: the two-row slice's.
+BLOCK_LIBS = $(call CHAR_LIBS_OF,2)
 KIT_V := $(KIT_REF)/verilog/sg13g2_stdcell.v $(KIT_REF)/verilog/sg13g2_udp.v
 # Every model and wrapper of our cells (the netlist names which it uses).
 CELL_V := $(sort $(wildcard cells/*/*.v))
@@ -49,10 +52,10 @@ define BLOCK_PATH
 	  $(T) block-synth-$(2) yosys -q -l $(3)/synth.log -c block/synth.tcl >/dev/null 2>&1 || \
 	  { echo "block: error: Yosys failed on $(1), see $(3)/synth.log" >&2; exit 1; }
 	python3 block/expand.py --json $(3)/$(2).json --build $(B) --tech $(TECH) \
-	  $(foreach l,$(CHAR_LIBS),--lib $(l)) --cmos-lib $(KIT_LIB) --out $(3)/$(2).v
+	  $(foreach l,$(BLOCK_LIBS),--lib $(l)) --cmos-lib $(KIT_LIB) --out $(3)/$(2).v
 endef
 
-$(BLK)/$(BLOCK_TOP).v: $(BLOCK_RTL) $(BLK)/pemsyn_sr.lib block/synth.tcl $(BLOCK_PY) $(CHAR_LIBS)
+$(BLK)/$(BLOCK_TOP).v: $(BLOCK_RTL) $(BLK)/pemsyn_sr.lib block/synth.tcl $(BLOCK_PY) $(BLOCK_LIBS)
 	$(call BLOCK_PATH,$<,$(BLOCK_TOP),$(BLK))
 
 block-netlist: $(BLK)/$(BLOCK_TOP).v
@@ -134,7 +137,7 @@ block-faults: $(BLK)/formal_cells.v block-flow
 	for f in swap_d swap_ck bad_pair unswap; do grep -q "NOT equivalent" $(BF)/$$f/equiv.log || exit 1; done
 	head -c 300 $(BLOCK_INV)/rtl_inversion.json >$(BF)/truncated.json
 	! python3 block/expand.py --json $(BF)/truncated.json --build $(B) --tech $(TECH) \
-	  $(foreach l,$(CHAR_LIBS),--lib $(l)) --cmos-lib $(KIT_LIB) --out $(BF)/truncated.v \
+	  $(foreach l,$(BLOCK_LIBS),--lib $(l)) --cmos-lib $(KIT_LIB) --out $(BF)/truncated.v \
 	  2>$(BF)/truncated.log
 	grep -q "$(BF)/truncated.json: not valid JSON" $(BF)/truncated.log
 	test ! -e $(BF)/truncated.v

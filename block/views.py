@@ -60,7 +60,11 @@ class Function:
 
 
 class Library:
-    """Every cell view under build/cells, grouped into functions."""
+    """Every cell view under build/cells of the block's slice height (two kit
+    rows, site pemsyn_mcml: its rows are the platform's rows paired; the
+    one-row cells are a library of their own), grouped into functions."""
+
+    HALF_ROWS = 2
 
     def __init__(self, build, tech_path):
         self.tech = common.Tech(tech_path)
@@ -73,6 +77,8 @@ class Library:
             if os.path.basename(v) != name + ".json":
                 continue
             c = common.Cell(build, name, self.tech)
+            if c.half_rows != self.HALF_ROWS:
+                continue
             js = common.read_json(c.view)
             c.function = common.need(js, "function", str, c.view)
             c.model = common.need(js, "model", str, c.view)

@@ -257,11 +257,14 @@ def cmd_sample(a, tech):
 def cmd_make_vars(a, tech):
     """For make (the root Makefile's cells.mk): CHAR_CORNERS, the Liberty
     corners; CHAR_SUMMARY_CORNERS, the others; CHAR_LIB_<corner>, the
-    library name of each Liberty corner."""
+    library name of each Liberty corner, and CHAR_LIB_H<n>_<corner> that of
+    the cells n half-rows high (each slice height its own library)."""
     print("CHAR_CORNERS := " + " ".join(tech.liberty_corners))
     print("CHAR_SUMMARY_CORNERS := " + " ".join(tech.summary_corners))
     for k in tech.liberty_corners:
         print("CHAR_LIB_%s := %s" % (k, tech.library(k)))
+        for n, suffix in sorted(tech.heights.items()):
+            print("CHAR_LIB_H%d_%s := %s" % (n, k, tech.library(k, suffix)))
     return 0
 
 

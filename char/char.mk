@@ -46,7 +46,10 @@ CHAR_MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/m
 # The cell views name the Verilog files of each cell; make cannot read them,
 # so every check depends on all models.
 CHAR_V := $(wildcard cells/*/*.v)
-CHAR_LIBS = $(foreach k,$(CHAR_CORNERS),lib/$(CHAR_LIB_$(k)).lib)
+# One Liberty file per corner and slice height: lib/pemsyn_<kit corner>.lib
+# (two kit rows), lib/pemsyn_r1_<kit corner>.lib (one kit row).
+CHAR_LIBS_OF = $(foreach k,$(CHAR_CORNERS),lib/$(CHAR_LIB_H$(1)_$(k)).lib)
+CHAR_LIBS = $(foreach h,$(HEIGHTS),$(call CHAR_LIBS_OF,$(h)))
 CHAR_MODEL_CORNERS = $(CHAR_CORNERS) $(CHAR_SUMMARY_CORNERS)
 # Planted faults, both on the MUX2 X1 at the first check corner: its select
 # pair swapped in the layout; the fall delay of its S -> Z arc halved at
@@ -154,8 +157,8 @@ $(CHAR)/liberty_fault/fault.ok: $(CHAR)/$(CHAR_FAULT_CELL)/$(CHAR_FAULT_CORNER).
 # Views from char/data: $(1) folder of the Liberty files, $(2) of the datasheets.
 define CHAR_VIEWS_CMDS
 	@mkdir -p $(1) $(2)
-	@$(foreach k,$(CHAR_CORNERS),\
-	  $(CHAR_VIEWS) liberty --corner $(k) --out $(1)/$(CHAR_LIB_$(k)).lib $(CELLS) &&) true
+	@$(foreach h,$(HEIGHTS),$(foreach k,$(CHAR_CORNERS),\
+	  $(CHAR_VIEWS) liberty --corner $(k) --out $(1)/$(CHAR_LIB_H$(h)_$(k)).lib $(CELLS_H$(h)) &&)) true
 	@for c in $(CELLS); do \
 	  $(CHAR_VIEWS) datasheet --out $(2)/$$c.md $$c || exit 1; done
 endef

@@ -105,6 +105,9 @@ class Tech:
         if not 0 < self.swing < self.vdd:
             raise CharError("%s: swing_v %g is not between 0 and vdd %g" % (path, self.swing,
                                                                              self.vdd))
+        # {half-rows: name suffix} of every slice height (docs/slice.md)
+        self.heights = {need(h, "half_rows", int, path): need(h, "suffix", str, path)
+                        for h in need(js, "heights", list, path)}
         drives = need(js, "drives", dict, path)
         self.drives = sorted(drives, key=lambda d: (drives[d], d))
 
@@ -115,13 +118,15 @@ class Tech:
                                                            " ".join(sorted(self.corners))))
         return self.corners[name]
 
-    def library(self, corner):
+    def library(self, corner, suffix=""):
         """Name of our Liberty library at a Liberty corner: the kit's name
-        for the corner after ours, as the kit's sg13g2_stdcell_<name>."""
+        for the corner after ours, as the kit's sg13g2_stdcell_<name>; the
+        cells of a slice height whose names carry `suffix` (`_r1`) have a
+        library of their own, pemsyn_r1_<name>."""
         if corner not in self.liberty:
             raise CharError("%s: corner %r has no Liberty name (the Liberty corners are %s)" % (
                 self.path, corner, " ".join(self.liberty_corners)))
-        return "pemsyn_" + self.liberty[corner]
+        return "pemsyn%s_%s" % (suffix, self.liberty[corner])
 
     def vdd_at(self, corner):
         return self.corner(corner)[2]
@@ -168,6 +173,7 @@ class Cell:
                      "flipflop": "sequential"}.get(self.cls, self.cls)
         self.seq = self.cls if self.kind == "sequential" else None
         self.area = need(js, "area_um2", float, p)
+        self.half_rows = need(js, "half_rows", int, p)
         self.width_nm = need(js, "width_nm", int, p)
         self.pin_shapes = need(js, "pins", list, p)
         self.drive = js.get("drive")

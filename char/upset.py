@@ -91,7 +91,7 @@ class Target:
         self.netlist = os.path.join(build, "char", name, "extracted.spice")
         self.ext = Netlist.read(self.netlist, name)
         cdl = os.path.join(ROOT, self.view.get("cdl") or "")
-        ref = Netlist.read(cdl, name)
+        ref = Netlist.read(cdl, self.view.get("schematic") or name)
         storage = self.view.get("storage") or []
         if not storage:
             raise CharError("%s: a %s without storage nodes" % (self.cell.view, self.cell.cls))

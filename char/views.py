@@ -113,7 +113,12 @@ def liberty(corner, data_dir, build, tech, names):
     idx1 = ", ".join(num(s * 1e-3) for s in slews)
     # the library and its operating conditions are named as the kit's
     # sg13g2_stdcell_<corner> are, so a flow picks ours by the same name
-    cond = tech.library(corner)
+    # of the cells' one slice height (each height has its library)
+    heights = {c.half_rows for c in cells}
+    if len(heights) != 1:
+        raise CharError("cells of %s slice heights in one library: %s" % (
+            len(heights), " ".join(c.name for c in cells)))
+    cond = tech.library(corner, tech.heights[heights.pop()])
     out = ["/* PEMSYN MCML standard cells, IHP SG13G2, corner %s (%s, %.2f V, %g C)." %
            (corner, lib, vdd, temp),
            " * Written by char/views.py from char/data; regenerate with `make char-all`.",
