@@ -377,7 +377,7 @@ for net in ("VDD", "VSS"):
         b = joined.bbox()
         pv.fail(f"VDD and VSS followpins joined by Metal1 (a short) near ({b.left / 1000:g}, {b.bottom / 1000:g}) um")
 print(f"array: kit rows above and below {len(representatives)} cells (every distinct left and right band) "
-      f"in R0 and MX, kit stacks beside each, "
+      f"in R0 and MX, kit {'stacks' if HALF_ROWS == 2 else 'cells'} beside each, "
       f"{len(followpins)} followpins of {2 * half / 1000:g} um; no VDD-VSS short on Metal1")
 
 # Kit cells not placed leave the file.

@@ -1,0 +1,55 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+UNITS
+    DATABASE MICRONS 1000 ;
+END UNITS
+MACRO mcml_fill1_r1
+    CLASS CORE  ;
+    FOREIGN mcml_fill1_r1 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 1.44 BY 3.78 ;
+    SYMMETRY X Y ;
+    SITE pemsyn_mcml_r1 ;
+    PIN VSS
+        DIRECTION INOUT ;
+        USE GROUND ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER Metal1 ;
+                RECT 0 -0.22 1.44 0.22 ;
+                RECT 0.09 1.865 1.35 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 1.14 0 1.35 2.075 ;
+        END
+    END VSS
+    PIN VDD
+        DIRECTION INOUT ;
+        USE POWER ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER Metal1 ;
+                RECT 0 3.56 1.44 4 ;
+        END
+    END VDD
+    PIN VN
+        DIRECTION INPUT ;
+        USE ANALOG ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER Metal3 ;
+                RECT 0 0.32 1.44 0.52 ;
+        END
+    END VN
+    PIN VP
+        DIRECTION INPUT ;
+        USE ANALOG ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER Metal3 ;
+                RECT 0 2.84 1.44 3.04 ;
+        END
+    END VP
+END mcml_fill1_r1
+END LIBRARY
+

@@ -1,9 +1,46 @@
 # The MCML slice
 
-Every pemsyn cell is one slice high. The numbers below are what
-`src/slice.rs` derives from the kit's rule table (`sg13g2_tech_default.json`
-with `sg13g2_tech_mod.json` merged over it) and track pitches of the kit's
-technology LEF; none is typed into the generator.
+Every pemsyn cell is one slice high, at one of two slice heights. The
+numbers below are what `src/slice.rs` derives from the kit's rule table
+(`sg13g2_tech_default.json` with `sg13g2_tech_mod.json` merged over it) and
+track pitches of the kit's technology LEF; none is typed into the generator.
+
+## Two heights
+
+Every description gives its cells at both heights (`HEIGHTS` in
+`src/slice.rs`, the one place; `pemsyn build` makes both, `--height N`
+one), with the same sizing table, the same half-row and so the same finger
+limits, and no description per height:
+
+| height | half-rows | cell names | LEF site | why |
+|---|---|---|---|---|
+| 7.56 um | 2 | as described (`mcml_mux2_x1`) | `pemsyn_mcml`, 1.44 x 7.56 | two NMOS bands balanced: the stacked logic (two and three levels) fits in half the length, and the router has two half-rows of tracks |
+| 3.78 um | 1 | the name + `_r1` (`mcml_mux2_x1_r1`) | `pemsyn_mcml_r1`, 1.44 x 3.78 | exactly one kit row, VSS at the bottom and VDD on top as the kit's cells: it sits in any kit row, in R0 or MX, so converters and X1 cells stand beside CMOS with no pairing of rows; every device in one NMOS and one PMOS band, so a cell is longer than half its two-row length |
+
+The name suffix is derived in one place (`Height::cell_name`); the cell
+view states `half_rows`, `site` and `schematic` (the CDL subcircuit, the
+same for both heights: the hand-written CDL of a drive serves both, and the
+LVS sheet renames its `.SUBCKT` line for the `_r1` cell, `scripts/sheet.py`).
+`pemsyn site` writes both sites into `tech/pemsyn_site.lef`. The one-row
+cells have their own Liberty files (`lib/pemsyn_r1_<kit corner>.lib`,
+library `pemsyn_r1_<kit corner>`), so a flow reads the height it places;
+the demonstrator block uses the two-row cells.
+
+In the one-row slice the VDD rail is the cell's top edge, so the signal
+pins cannot sit across it: they are Metal2 stubs on the two tracks under
+it (tracks 7 and 8, over the PMOS band; the block router lands a Via2 on
+track 8, track 7 carrying Vp), on columns where no load lands on its
+gate/drain line (track 6) beside them (`place::pin_blocked_columns`).
+The router has eight tracks (1-8), of which Vn and Vp take two on Metal3:
+where no width routes the two rails of an output a track apart, the cell
+is routed with them beside each other (`coupling_separation` "none, outputs
+beside" in the view; the storage rule always holds). With the committed
+sizes (tech/sizes.json, 23:59) 17 of the 59 one-row cells route: BUF and
+INV at every drive, C2M X1-X4, M2C X2 and X4 (all with outputs beside),
+the fills and the tap; no cell with a stack of two or more levels (AND2,
+AND3, AO21, NAND2, OR3, XOR2, MUX2, MUX4, DLAT, DFF), nor M2C X1, nor the
+bias cell routes, and a gate tied to VDD (the dummies) has no VDD landing
+inside a one-row cell. `reports/unmet.md` lists it.
 
 ## Height and grid
 
@@ -15,16 +52,18 @@ technology LEF; none is typed into the generator.
   exactly where two kit rows stacked R0 then MX have their rails: a kit row
   abuts an MCML row above and below (sharing a VSS edge) in either
   orientation, and a stack of two kit rows stands beside MCML cells in the
-  same 7.56 um. The number of half-rows is one constant (`HALF_ROWS` in
-  `src/slice.rs`); the plan below is drawn per half-row, so a cell one kit
-  row high (VSS bottom, VDD top) would come from the same code.
+  same 7.56 um. The number of half-rows is the slice height (`Height` in
+  `src/slice.rs`); the plan below is drawn per half-row, and the one-row
+  slice is its lower half-row alone (VSS bottom, VDD top).
 * **Rows** are Metal1/Metal3 tracks at y = k x 0.42 um, k = 0..18. **Columns**
   are Metal2 tracks at x = k x 0.48 um, the kit's vertical pitch and CoreSite
   width. The grid router uses these tracks only; the Metal2 and Metal3
   pitch the rules require (0.41 um: 0.19 via + 2 x 0.005 enclosure = 0.20 wire,
   + 0.21 space; 0.19 via + 0.22 via space) is below both, and pemsyn refuses
   to start if a kit LEF pitch is ever below it.
-* **Site: `pemsyn_mcml`, 1.44 x 7.56 um (three columns)**, `SYMMETRY Y`.
+* **Site: `pemsyn_mcml`, 1.44 x 7.56 um (three columns)**, `SYMMETRY Y`
+  (`pemsyn_mcml_r1`, 1.44 x 3.78 um, for the one-row cells: the same
+  columns for the same reasons).
   No guard strip reaches a cell's side any more, so the rings no longer set
   the site. What does: a cell between two neighbours whose NWell reaches
   past their sides (the kit's cells reach 0.24 to 0.30 um, their N+ strip's
@@ -405,6 +444,14 @@ kit rows, 15 rows, 1504 instances and 41 followpins, DRC-clean and without
 a short; with the electrical helper's draft sizes (23:18) the same, 1214
 instances. On the old slice the same kit rows gave 1109 errors (M1.b 974,
 M1.e 135), the followpins 1233.
+
+The one-row cells have an array of their own (`-rd height=1`,
+`pemsyn_array_r1` on the same DRC sheet): the same chain of edge pairs in
+rows stacked R0/MX, then the cells standing for every side band in a row
+between kit rows, once in R0 (kit rows in MX above and below, sharing its
+VSS and VDD edges) and once in MX (kit rows in R0), with single kit cells
+of the same orientation beside them in the row, and the followpins over
+all.
 
 The earlier array placed each pair on its own (A, B and a fill) and put a
 tap after every eighth cell counted: one pair in each row of twelve had a
