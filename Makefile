@@ -23,6 +23,9 @@ export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 SIZES ?= tech/sizes.json
 B ?= build
+# Slice heights to generate, as pemsyn options: every height (docs/slice.md)
+# unless given, e.g. HEIGHT_ARGS="--height 2" for the two-row cells alone.
+HEIGHT_ARGS ?=
 PEMSYN := target/release/pemsyn
 TECH := $(B)/tech.json
 DESCS := $(sort $(wildcard cells/*/*.cell))
@@ -40,7 +43,7 @@ T := scripts/timed.sh $(B)/times
 # reads it.
 $(B)/cells.mk: $(PEMSYN) $(DESCS) $(TECH) char/bench.py char/compare.py
 	@mkdir -p $(@D)
-	$(PEMSYN) list $(DESCS) >$@.list
+	$(PEMSYN) list $(HEIGHT_ARGS) $(DESCS) >$@.list
 	awk '{print "CELLS += " $$1; print "DIR_" $$1 " := " $$3; print "HEIGHT_" $$1 " := " $$4; \
 	  print "CELLS_H" $$4 " += " $$1; if ($$2 == "passive") print "PASSIVE_CELLS += " $$1; \
 	  if ($$2 == "latch" || $$2 == "flipflop") print "STORAGE_CELLS += " $$1}' $@.list >$@.tmp
@@ -82,7 +85,7 @@ $(PEMSYN): $(SRC)
 # One pemsyn run builds every cell; the stamp stands for all of them.
 $(B)/cells/.stamp: $(PEMSYN) $(DESCS) $(SIZES)
 	rm -rf $(B)/cells
-	$(T) generate $(PEMSYN) build --out $(B)/cells --sizes $(SIZES) $(DESCS)
+	$(T) generate $(PEMSYN) build --out $(B)/cells --sizes $(SIZES) $(HEIGHT_ARGS) $(DESCS)
 	$(PEMSYN) site --out $(B)/cells/pemsyn_site.lef
 	touch $@
 

@@ -42,8 +42,9 @@ for `CHAR_BIAS=sizes`), `PDK_ROOT`, `PYTHON_EXE` (the kit's Python, which
 has `klayout.db`) and `CELLS`; `char/char.mk` is included by the root
 Makefile. Make learns the corners from the process view: the root Makefile
 has `bench.py make-vars` write `CHAR_CORNERS` (the Liberty corners),
-`CHAR_SUMMARY_CORNERS` (the others) and `CHAR_LIB_<corner>` (the library
-name, `pemsyn_typ_1p20V_25C`) into `$(B)/cells.mk`, which it builds (with
+`CHAR_SUMMARY_CORNERS` (the others), `CHAR_LIB_<corner>` (the library
+name, `pemsyn_typ_1p20V_25C`) and `CHAR_LIB_H<n>_<corner>` (the library of
+the cells n kit rows high: `pemsyn_r1_typ_1p20V_25C` for one) into `$(B)/cells.mk`, which it builds (with
 pemsyn and `$(TECH)`) before reading it. No corner is typed in `char/`. Everything simulated or extracted stays in
 `$(B)/char/`; nothing there is committed.
 
@@ -308,7 +309,12 @@ without logic: the DC test, as at every corner.
 
 `char/views.py` writes `lib/pemsyn_<kit name>.lib` for each Liberty corner
 (`library (pemsyn_fast_1p32V_m40C)` with `operating_conditions` of the same
-name, as the kit's `sg13g2_stdcell_fast_1p32V_m40C`) from
+name, as the kit's `sg13g2_stdcell_fast_1p32V_m40C`), and for the cells one
+kit row high (`docs/slice.md`, Two heights) `lib/pemsyn_r1_<kit name>.lib`
+(library `pemsyn_r1_fast_1p32V_m40C`): one file per height and corner, so
+that a flow reads the Liberty of the height its rows have; the one-row
+cells are characterized like any cell (`make char-all` runs every cell the
+views give) from
 `char/data`, the cell views (pins, class, logic, area) and the process view
 (corner, supply names). It refuses data measured on something else than
 the views now state: other signals, class, area, corner conditions, or a

@@ -9,7 +9,7 @@ without dropping a check.
 
 | target | what | verdict files |
 |---|---|---|
-| `make drc` | one kit DRC run (`run_drc.py --no_density`, deep mode, main tables and the maximal deck) over every cell and the abutment array | `build/drc/<unit>.errors` |
+| `make drc` | one kit DRC run (`run_drc.py --no_density`, deep mode, main tables and the maximal deck) over every cell and the abutment array of each slice height (`pemsyn_array`, `pemsyn_array_r1`) | `build/drc/<unit>.errors` |
 | `make lvs` | one deep kit LVS run over every cell with devices against all their CDLs; the frame check (`scripts/frame_check.py`) of the cells without devices (it traces the substrate as the kit's LVS does: the p-well joins the P+ strips, which is how the two VSS rails of a slice are one net) | `build/lvs/<cell>.result`, `build/frame/<cell>.ok` |
 | `make kit-xor` | no cell, and no half of one, equal to a kit standard cell | `build/kit_xor.txt` |
 | `make faults` | every planted fault caught by the check meant for it | `build/fault/*/` |
@@ -91,6 +91,10 @@ names, so every pin is a pin of the top circuit too. In deep mode the kit
 gives the whole sheet one p-substrate (the layout's extent), so the
 substrate pin of every cell (the bulk of its NMOS, `VSS`) is one net: its
 labels are copied under its own name and the schematic joins those pins.
+A one-row cell (`mcml_mux2_x1_r1`) is the same circuit as its two-row
+cell: its schematic is the same hand-written CDL, whose `.SUBCKT` line the
+sheet's netlist carries renamed to the cell (the view's `schematic` names
+the subcircuit; nothing else of the CDL changes).
 
 `scripts/lvs.sh` runs `run_lvs.py --run_mode=deep` once (it exits 0 even
 when the netlists differ) and `scripts/lvs_verdict.py` reads the database

@@ -11,11 +11,13 @@ the sizing table. Lengths in nm unless the key says otherwise.
 
 | key | what |
 |---|---|
-| `cell` | cell name (GDS structure, LEF macro, CDL subcircuit) |
+| `cell` | cell name (GDS structure, LEF macro; `_r1` after the schematic's name for the one-row height) |
+| `schematic` | the CDL subcircuit of the cell, the same at both heights (`mcml_mux2_x1` for `mcml_mux2_x1_r1`) |
+| `half_rows`, `site` | the slice height in kit rows (2 or 1) and its LEF site (`pemsyn_mcml`, `pemsyn_mcml_r1`; docs/slice.md) |
 | `function` | the function folder, `cells/<function>/` |
 | `folder` | that folder, relative to the repository (`cells/mux2`) |
 | `model` | the behavioural Verilog module of the function (`mcml_mux2`), in `<folder>/<model>.v` |
-| `cdl` | the hand-written CDL of this drive, relative to the repository (`cells/mux2/mcml_mux2_x1.cdl`) |
+| `cdl` | the hand-written CDL of this drive, relative to the repository (`cells/mux2/mcml_mux2_x1.cdl`), the same at both heights |
 | `verilog` | the Verilog files of this cell, relative to the repository: the function's behavioural model and this drive's wrapper (`["cells/mux2/mcml_mux2.v", "cells/mux2/mcml_mux2_x1.v"]`); the wrapper module is named as the cell |
 | `lef` | the committed LEF of this drive (`cells/mux2/mcml_mux2_x1.lef`) |
 | `drive` | the drive, a row of the sizing table (`X1`); `null` for fill and tap |
@@ -33,7 +35,7 @@ the sizing table. Lengths in nm unless the key says otherwise.
 | `gds_bbox_nm`, `layers` | bounding box of the drawn shapes, GDS (layer, datatype) pairs drawn |
 | `pins` | every LEF pin shape: `{name, lef_layer, pin_layer, text_layer, rect_nm}` |
 | `devices` | device count of the circuit |
-| `coupling_separation` | which separations between inputs the router kept: `inputs and outputs`, `input pairs` or `none` (`docs/slice.md`, Storage-node separation) |
+| `coupling_separation` | which separations between inputs the router kept: `inputs and outputs`, `input pairs` or `none` (`docs/slice.md`, Storage-node separation); `none, outputs beside` where not even an output's two rails are a track apart (one-row cells only) |
 
 ## The process view: `pemsyn tech`
 
@@ -46,7 +48,7 @@ kit's rule table, electrical targets from the sizing table named by
 |---|---|
 | `corners` | `{name: {models, temp_c, vdd, liberty}}` for `tt ss ff sf fs`: the section of `cornerMOSlv.lib`, temperature, supply; `liberty` is the kit's corner name (`typ_1p20V_25C`), `null` for sf and fs, which the kit does not publish |
 | `check_corners` | the corners at which CI verifies the sizing table with the electrical benches and the upset bench runs (`["tt", "ss"]`) |
-| `liberty_corners` | the corners with a kit `liberty` name, in the order of `src/process.rs` (`["tt", "ss", "ff"]`): the extracted cells are model-checked there and the library publishes Liberty (`lib/pemsyn_<liberty>.lib`, library `pemsyn_<liberty>`) and full datasheet tables |
+| `liberty_corners` | the corners with a kit `liberty` name, in the order of `src/process.rs` (`["tt", "ss", "ff"]`): the extracted cells are model-checked there and the library publishes Liberty (`lib/pemsyn_<liberty>.lib`, library `pemsyn_<liberty>`; the one-row cells `lib/pemsyn_r1_<liberty>.lib`) and full datasheet tables |
 | `summary_corners` | the other corners (`["sf", "fs"]`): the extracted cells are model-checked there and each datasheet summarizes them |
 | `rules` | the kit's DRC rule table as pemsyn reads it (default JSON with the pycell JSON merged over it), `{key: value}` in um as in the kit's file (`"M1_b": 0.18`) |
 | `supplies`, `bias_nets` | `["VDD", "VSS"]`, `["VN", "VP"]` |
@@ -55,6 +57,7 @@ kit's rule table, electrical targets from the sizing table named by
 | `finger_max_by_class_nm` | widest finger of each device class: `nmos_source_vss`, `nmos_source_bus`, `pmos_source_vdd`, `pmos_source_bus` (`docs/slice.md`, Devices) |
 | `layers` | `{name: [layer, datatype]}` for every drawing, pin and text layer pemsyn uses, with the kit's names (`Metal1`, `Metal1.pin`, `Metal1.text`, `Activ`, `GatPoly`, `NWell`...) |
 | `deck_layers` | every `[layer, datatype]` the kit's DRC deck reads (`layers_def.drc`): a layer not among them (a kit cell's outline) no kit rule checks |
-| `slice` | `{height_nm, col_pitch_nm, row_pitch_nm, site_columns, half_rows, half_height_nm, rail_width_nm, nwells_nm}`: `nwells_nm` a `[bottom, top]` per NWell |
+| `slice` | `{col_pitch_nm, row_pitch_nm, site_columns, half_height_nm, rail_width_nm}`: what every height shares |
+| `heights` | one entry per slice height, `{half_rows, suffix, site, height_nm, nwells_nm}`: `suffix` what the cell names carry (`""`, `"_r1"`), `nwells_nm` a `[bottom, top]` per NWell |
 | `vdd`, `swing_v`, `itail_x1_ua` | nominal supply, stated single-ended swing and X1 tail current, from the sizing table |
 | `drives` | the drive rows of the sizing table, `{name: factor}` |
