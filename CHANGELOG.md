@@ -5,6 +5,21 @@ cut only while `reports/unmet.md` lists no figure (`make release-check`).
 
 ## Unreleased
 
+- A second slice height from the same descriptions (issue 16): one kit
+  row, 3.78 um (VSS bottom, VDD top), beside the two-row 7.56 um slice.
+  `HEIGHTS` in `src/slice.rs` is the one place; `pemsyn build` makes every
+  cell at both (`--height N` one), the one-row names carry `_r1`
+  (`mcml_buf_x1_r1`), its site is `pemsyn_mcml_r1` (1.44 x 3.78 um, in
+  `tech/pemsyn_site.lef` beside `pemsyn_mcml`), its Liberty files
+  `lib/pemsyn_r1_<kit corner>.lib`. The cell view states `half_rows`,
+  `site` and `schematic`; the LVS sheet checks a one-row cell against the
+  same hand-written CDL, its `.SUBCKT` line renamed. The DRC sheet holds
+  an abutment array per height (`pemsyn_array_r1`: one-row cells between
+  kit rows in R0 and MX, kit cells beside, followpins). Two-row cells are
+  byte-identical to before. Only 17 of the 59 one-row cells route (BUF,
+  INV, C2M X1-X4, M2C X2-X4, fills, tap), with their output rails beside
+  each other; `reports/unmet.md` lists the rest.
+
 - Liberty and datasheets at the kit's three corners, named as the kit
   names them: `lib/pemsyn_typ_1p20V_25C.lib`, `pemsyn_slow_1p08V_125C.lib`
   and the new `pemsyn_fast_1p32V_m40C.lib` (ff, 1.32 V, -40 C; library and
