@@ -36,8 +36,8 @@ where no width routes the two rails of an output a track apart, the cell
 is routed with them beside each other (`coupling_separation` "none, outputs
 beside" in the view; the storage rule always holds). With the committed
 sizes (tech/sizes.json, 23:59) 17 of the 59 one-row cells route: BUF and
-INV at every drive, C2M X1-X4, M2C X2 and X4 (all with outputs beside),
-the fills and the tap; no cell with a stack of two or more levels (AND2,
+INV at every drive and C2M X1-X4 (all with their output rails beside each
+other), M2C X2 and X4 (a CMOS output), the fills and the tap; no cell with a stack of two or more levels (AND2,
 AND3, AO21, NAND2, OR3, XOR2, MUX2, MUX4, DLAT, DFF), nor M2C X1, nor the
 bias cell routes, and a gate tied to VDD (the dummies) has no VDD landing
 inside a one-row cell. `reports/unmet.md` lists it.

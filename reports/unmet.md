@@ -20,4 +20,4 @@ target met.
 | Output transition of every cell at its smallest load, nominal 150 ps input, tt | ≤ 0.8 ns (the Liberty's maximum transition) | MUX4 X1 1.43 ns, X2 1.09, X4 1.04, X8 1.10; AND3 X1 0.87; OR3 X1 0.81 (ss: MUX4 X1 1.44, AND3 X1 0.91, OR3 X1 0.83; ff, on the drive-scaled load axes, smallest load n fF for Xn: MUX4 X1 1.46, X2 1.15, X4 1.11, X8 1.19, AND3 X1 0.90, OR3 X1 0.85) | `char/data` (`make char-all`); these pins get the smallest table load as `max_capacitance` | level-3 stacks: the output's own capacitance (dummies, wide pairs) on a 15 kΩ load; MUX4's select pairs at level 1 |
 | MCML outputs switch completely: every gate output ≥ 95 % of VDD/6 at every corner (docs/electrical.md §1) | ≥ 95 % | stacks of three (schematic, `make -C spice blocks`): MUX4, AND3, OR3 79–80 % at ss, 90 % at tt; AO21 78 % at ss, 86 % at tt; the latch in hold (D opposing Q) 90 % at ss (levels 1 and 2, the latch while transparent and the c2m meet it: 97–105 %). Model check on main's layout with these sizes (extracted, `char/checks.py`): mcml_mux4_x1 tt 90.4 %, mcml_ao21_x1 tt 85.5 %, mcml_dff_x4 ss 89.3 % fail; mcml_mux2_x1 tt 103 % and ss 97.6 %, mcml_buf_x1 ss 98 % pass | `reports/sizing.md` (size.py holds the stacks of three to a 75 % floor) | the load-linearity target (issue 10) allows at most VDD/6 with one PMOS load at 1.2 V; at VDD/6 the off devices of a stack sit ~30 mV under threshold and leak 10–20 % of the tail at 125 °C (docs/electrical.md §2, §7) |
 | Noise margin ≥ 0.4 · VDD/6 at every input, level and corner (docs/electrical.md §1) | ≥ 80 mV tt, 72 mV ss | ss: level 2 A 52 mV (0.29), AND2 52 mV, level 3 D3 44 mV (0.24), AND3 43 mV, AO21 54 mV; level 1 and the latch meet it | `reports/sizing.md` (size.py checks a 0.2 · VDD/6 floor) | the same leakage: the low side of a stack loses swing, and the gain of a 200 mV pair in moderate inversion is 1.1–1.7 |
-| Every cell generated at the second slice height (one kit row, `_r1`), issue 16 must-have 1 | 59 of 59 cells | 17 of 59 route (BUF, INV X1-X8, C2M X1-X4, M2C X2-X4, fills, tap; the routed logic cells with the two rails of each output beside each other); 42 fail: every cell with a stack of two or more levels, M2C X1, the bias cell; branch `height` with tech/sizes.json | `make lib` (pemsyn build) | the one-row grid has tracks 1-8, two of them Vn and Vp on Metal3: six free Metal3 tracks for every horizontal run, against the two half-rows' fourteen; gates tied to VDD (dummies) have no VDD landing (the VDD rail is the top edge) |
+| Every cell generated at the second slice height (one kit row, `_r1`), issue 16 must-have 1 | 59 of 59 cells | 17 of 59 route (BUF, INV X1-X8, C2M X1-X4 with the two rails of their output beside each other; M2C X2, X4; fills, tap); 42 fail: every cell with a stack of two or more levels, M2C X1, the bias cell; branch `height` with tech/sizes.json | `make lib` (pemsyn build) | the one-row grid has tracks 1-8, two of them Vn and Vp on Metal3: six free Metal3 tracks for every horizontal run, against the two half-rows' fourteen; gates tied to VDD (dummies) have no VDD landing (the VDD rail is the top edge) |
