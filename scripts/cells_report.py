@@ -79,13 +79,15 @@ CHAR_DATA = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "char
 
 
 def tt(name):
-    """(delay ps, ripple uA) of a cell from char/data at tt, or None."""
+    """(delay ps, ripple uA) of a cell from char/data at tt; None without
+    data, or where the data was measured on a layout of another area (the
+    views' check in char/views.py: `make char-all` again)."""
     try:
         with open(os.path.join(CHAR_DATA, name + ".tt.json")) as f:
             d = json.load(f)
     except OSError:
         return None
-    if not d.get("arcs"):
+    if not d.get("arcs") or abs(d["area_um2"] - views[name]["area_um2"]) > 0.01:
         return None
     i, j = d["slews_ps"].index(d["nominal"]["slew_ps"]), d["loads_ff"].index(d["nominal"]["load_ff"])
     a = d["arcs"][0]
@@ -121,7 +123,8 @@ print(f"\nAbutment arrays (`scripts/array.py`): two kit rows {arrays['pemsyn_arr
 print("\n## Two heights\n")
 print("Each schematic at two kit rows (7.56 um, names as described) and at one (3.78 um, `_r1`),")
 print("from the same description. Delay: first arc at tt, mean of rise and fall at the nominal slew")
-print("and load; ripple: peak-to-peak supply current at tt (char/data; `no data` until `make char-all`).\n")
+print("and load; ripple: peak-to-peak supply current at tt (char/data; `no data` until `make char-all` has")
+print("measured the cell as it is now).\n")
 print("| cell | width 2 rows (um) | area 2 rows (um2) | width 1 row (um) | area 1 row (um2) | 1 row / 2 rows "
       "| delay 2 rows (ps) | delay 1 row (ps) | ripple 2 rows (uA) | ripple 1 row (uA) |")
 print("|---|---|---|---|---|---|---|---|---|---|")
