@@ -42,6 +42,14 @@ AND3, AO21, NAND2, OR3, XOR2, MUX2, MUX4, DLAT, DFF), nor M2C X1, nor the
 bias cell routes, and a gate tied to VDD (the dummies) has no VDD landing
 inside a one-row cell. `reports/unmet.md` lists it.
 
+Measured (tech/sizes.json, extracted, tt, `char/bench.py full`, first arc
+at 150 ps and the nominal load): BUF X1 102.7 ps (rise/fall 101.5/104.0)
+at two rows, 106.9 ps (106.6/107.3) at one, in 32.7 instead of 54.4 um2;
+INV X1 103.0 / 107.1 ps; BUF X8 96.5 / 97.8 ps in 190.5 instead of 293.9
+um2. Both pass the model check at tt. The one-row cells are longer (BUF
+X1 8.64 against 7.20 um) but less than half as high, so smaller: the
+two-row slice leaves a band nearly empty when a cell has one level.
+
 ## Height and grid
 
 * **A slice is two half-rows, each exactly one kit row** (3.78 um, the
