@@ -26,6 +26,7 @@ TECH = {
     "check_corners": ["tt", "ss"], "liberty_corners": ["tt", "ss"], "summary_corners": ["sf"],
     "supplies": ["VDD", "VSS"], "bias_nets": ["VN", "VP"],
     "vdd": 1.2, "swing_v": 0.3, "drives": {"X1": 1, "X2": 2, "X4": 4, "X8": 8},
+    "heights": [{"half_rows": 2, "suffix": ""}, {"half_rows": 1, "suffix": "_r1"}],
 }
 
 
@@ -53,7 +54,7 @@ def write_view(build, name, cls="combinational", signals=None, logic=None, **cha
           "supplies": ["VDD", "VSS"],
           "bias": [{"name": "VN", "direction": "input"}, {"name": "VP", "direction": "input"}],
           "verilog": ["cells/%s/%s.v" % (name, name)], "area_um2": 145.152,
-          "width_nm": 19200, "height_nm": 7560, "pins": []}
+          "width_nm": 19200, "height_nm": 7560, "half_rows": 2, "pins": []}
     js.update(change)
     path = os.path.join(build, "cells", name, name + ".json")
     os.makedirs(os.path.dirname(path), exist_ok=True)
@@ -94,6 +95,8 @@ class ProcessView(Temp):
         self.assertEqual(self.tech.check_corners, ["tt", "ss"])
         self.assertEqual(self.tech.model_corners, ["tt", "ss", "sf"])
         self.assertEqual(self.tech.library("ss"), "pemsyn_slow_1p08V_125C")
+        # the one-row cells have a library of their own at each corner
+        self.assertEqual(self.tech.library("ss", self.tech.heights[1]), "pemsyn_r1_slow_1p08V_125C")
         with self.raises(self.tech_path, "corner 'sf' has no Liberty name"):
             self.tech.library("sf")
         self.assertAlmostEqual(self.tech.swing_at("ss"), 0.27)
