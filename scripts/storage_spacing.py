@@ -4,7 +4,7 @@ latch and flip-flop from its GDS, and fail below the library rule.
 The rule (docs/slice.md, "Storage-node separation"): the two rails of a
 storage node keep `min_nm` (from the cell view) apart over every shape of
 both nets: on each metal pemsyn draws on its own (Metal1 to Metal5), and on the
-router's two layers, Metal2 and Metal3, together in the plane (a crossing
+router's layers, Metal2, Metal3 and (one-row cells) Metal4, together in the plane (a crossing
 is 0). Pin stubs and Via1 landings count like any other shape. The cell
 view names the rails, the rule and a seed point on each rail; this script
 traces each rail's net through the metal and via layers with klayout.db's
@@ -33,7 +33,7 @@ T = pv.Tech(tech)  # noqa: F821 (tech, dir from -rd)
 STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
 METALS = [n for n in STACK if n.startswith("Metal")]
 # The router's layers (docs/slice.md): their shapes are measured together in the plane.
-ROUTING = ("Metal2", "Metal3")
+ROUTING = ("Metal2", "Metal3", "Metal4")
 
 
 def distance(a, b, probe):

@@ -223,15 +223,15 @@ fn try_pins(
     Ok(None)
 }
 
-/// The first storage node whose two rails' routing metal (Metal2 and
-/// Metal3, in the plane, as `scripts/storage_spacing.py` measures them)
+/// The first storage node whose two rails' routing metal (Metal2 to
+/// Metal4, in the plane, as `scripts/storage_spacing.py` measures them)
 /// comes nearer than the storage rule.
 fn storage_too_close(slice: &Slice, desc: &Description, lay: &Layout) -> Option<(String, String)> {
     let min = storage_separation(slice) as f64;
     let routing = |net: &str| -> Vec<Rect> {
         lay.shapes
             .iter()
-            .filter(|s| matches!(s.layer, Lyr::Metal(2) | Lyr::Metal(3)) && s.net.as_deref() == Some(net))
+            .filter(|s| matches!(s.layer, Lyr::Metal(2..=4)) && s.net.as_deref() == Some(net))
             .map(|s| s.rect)
             .collect()
     };
@@ -317,8 +317,9 @@ pub fn separations(slice: &Slice, desc: &Description, coupling: Coupling) -> Vec
 
 fn routing_problem(t: &Tech, slice: &Slice, desc: &Description, pl: &Placement, pin_cols: &[usize], coupling: Coupling) -> Problem {
     let (cols, rows) = (pl.cols + 1, slice.rows() + 1);
+    let layers = slice.routing_layers();
     let mut blocked = BTreeSet::new();
-    for layer in 0..2 {
+    for layer in 0..layers as u8 {
         for r in 0..rows {
             blocked.insert(Node::new(layer, 0, r));
             blocked.insert(Node::new(layer, pl.cols, r));
@@ -350,19 +351,33 @@ fn routing_problem(t: &Tech, slice: &Slice, desc: &Description, pl: &Placement, 
         }
     }
     // Supply terminals the devices do not strap to a rail land on a P+
-    // guard strip (VSS) or the VDD rail, on any column free of pins.
+    // guard strip (VSS) or the VDD rail, on any column free of pins; a VDD
+    // landing on a strap down from the rail (one kit row) only where the
+    // strap keeps the Metal1 space from every device's metal.
+    let device_m1: Vec<Rect> = pl.layout().shapes.into_iter().filter(|s| s.layer == Lyr::Metal(1)).map(|s| s.rect).collect();
+    let rail_bottom = slice.height - slice.rail_width / 2;
+    let strap_clear = |c: usize, r: usize| match slice.vdd_strap(t, c, r) {
+        Some(s) => {
+            let below_rail = Rect::new(s.x0, s.y0, s.x1, rail_bottom);
+            device_m1.iter().all(|d| d.distance(&below_rail) >= t.metal(1).min_space as f64)
+        }
+        None => true,
+    };
     for (name, rows) in [(VSS, slice.vss_rows()), (VDD, slice.vdd_rows())] {
         if let Some(ts) = terminals.get_mut(name) {
             let nodes = (1..pl.cols)
                 .filter(|c| !pin_cols.contains(c))
-                .flat_map(|c| rows.iter().map(move |&r| Node::new(0, c, r)))
+                .flat_map(|c| rows.iter().map(move |&r| (c, r)))
+                .filter(|&(c, r)| name == VSS || strap_clear(c, r))
+                .map(|(c, r)| Node::new(0, c, r))
                 .collect();
             ts.push(Terminal { nodes, drawn: false });
         }
     }
     let nets = terminals.into_iter().map(|(name, terminals)| NetSpec { name, terminals }).collect();
-    let (m2, m3) = (node_reach(t, 2), node_reach(t, 3));
+    let (m2, m3, m4) = (node_reach(t, 2), node_reach(t, 3), node_reach(t, 4));
     Problem {
+        layers,
         cols,
         rows,
         blocked,
@@ -371,7 +386,7 @@ fn routing_problem(t: &Tech, slice: &Slice, desc: &Description, pl: &Placement, 
         geometry: Geometry {
             col_pitch: slice.col_pitch,
             row_pitch: slice.row_pitch,
-            reach: [(m2.0, m2.1), (m3.1, m3.0)],
+            reach: [(m2.0, m2.1), (m3.1, m3.0), (m4.1, m4.0)],
         },
     }
 }
@@ -426,12 +441,12 @@ fn draw_routes(t: &Tech, slice: &Slice, p: &Problem, routes: &[route::NetRoute],
         }
         let mut nodes = r.nodes.clone();
         nodes.extend(spec.terminals.iter().filter(|t| t.drawn).flat_map(|t| t.nodes.iter().copied()));
-        for layer in 0..2u8 {
+        for layer in 0..p.layers as u8 {
             let pad = t.via_pad_len(layer as usize + 2);
-            let along = if layer == 0 { slice.row_pitch } else { slice.col_pitch };
+            let along = if route::vertical(layer) { slice.row_pitch } else { slice.col_pitch };
             let mut by_track: BTreeMap<u16, Vec<u16>> = BTreeMap::new();
             for n in nodes.iter().filter(|n| n.layer == layer) {
-                let (track, pos) = if layer == 0 { (n.col, n.row) } else { (n.row, n.col) };
+                let (track, pos) = if route::vertical(layer) { (n.col, n.row) } else { (n.row, n.col) };
                 by_track.entry(track).or_default().push(pos);
             }
             for (track, mut pos) in by_track {
@@ -479,23 +494,28 @@ fn draw_routes(t: &Tech, slice: &Slice, p: &Problem, routes: &[route::NetRoute],
     for &(k, layer, track, s0, s1) in &runs {
         let metal = layer as usize + 2;
         let w = t.wire_width(metal);
-        let c = track as Nm * if layer == 0 { slice.col_pitch } else { slice.row_pitch };
-        let rect = if layer == 0 { Rect::new(c - w / 2, s0, c + w / 2, s1) } else { Rect::new(s0, c - w / 2, s1, c + w / 2) };
+        let c = track as Nm * if route::vertical(layer) { slice.col_pitch } else { slice.row_pitch };
+        let rect = if route::vertical(layer) { Rect::new(c - w / 2, s0, c + w / 2, s1) } else { Rect::new(s0, c - w / 2, s1, c + w / 2) };
         lay.add(Lyr::Metal(metal as u8), rect, Some(routes[k].name.as_str()));
     }
     let at = |c: u16, rw: u16| (c as Nm * slice.col_pitch, rw as Nm * slice.row_pitch);
     for r in routes.iter().filter(|r| !r.nodes.is_empty()) {
         let net = Some(r.name.as_str());
-        for &(c, rw) in &r.vias {
-            let (x, y) = at(c, rw);
-            let v = t.via(2).width;
-            lay.add(Lyr::Via(2), Rect::centered(x, y, v, v), net);
+        for (via, set) in [(2, &r.vias), (3, &r.vias_up)] {
+            for &(c, rw) in set {
+                let (x, y) = at(c, rw);
+                let v = t.via(via).width;
+                lay.add(Lyr::Via(via as u8), Rect::centered(x, y, v, v), net);
+            }
         }
         for a in &r.access {
             let (x, y) = at(a.col, a.row);
             let yv = at_y.get(&(r.name.clone(), a.col as usize, a.row as usize)).copied().unwrap_or(y);
             let v = t.via(1).width;
             lay.add(Lyr::Via(1), Rect::centered(x, yv, v, v), net);
+            if let Some(strap) = slice.vdd_strap(t, a.col as usize, a.row as usize).filter(|_| r.name == VDD) {
+                lay.add(Lyr::Metal(1), strap, net);
+            }
         }
     }
 }

@@ -1,8 +1,10 @@
 //! Grid router for the nets inside one cell.
 //!
-//! The grid has two routing layers: layer 0 runs vertically (Metal2) and
-//! layer 1 horizontally (Metal3); a via joins them at any node. Each layer is
-//! used in its preferred direction only, so wires on neighbouring tracks are
+//! The grid has two or three routing layers: layer 0 runs vertically
+//! (Metal2), layer 1 horizontally (Metal3) and, where a problem has it,
+//! layer 2 horizontally too (Metal4, in the slice one kit row high whose
+//! Metal3 holds too few free tracks; docs/slice.md); a via joins
+//! neighbouring layers at any node. Each layer is used in one direction only, so wires on neighbouring tracks are
 //! always one pitch apart, and the track pitch is legal by construction (see
 //! [`crate::rules::Tech::derived_pitch`]). The one rule the grid itself must
 //! enforce is end-to-end spacing: two nodes next to each other along a
@@ -33,7 +35,7 @@ use std::collections::{BTreeMap, BTreeSet, BinaryHeap, HashMap};
 use crate::geom::Rect;
 use crate::rules::Nm;
 
-/// Routing layer: 0 is vertical, 1 is horizontal.
+/// Routing layer: 0 is vertical, 1 and 2 are horizontal.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub struct Node {
     pub layer: u8,
@@ -68,7 +70,15 @@ pub struct Geometry {
     pub row_pitch: Nm,
     /// Half extents (x, y) of the metal a node may carry, per layer,
     /// including any end extension the writer may add.
-    pub reach: [(Nm, Nm); 2],
+    pub reach: [(Nm, Nm); MAX_LAYERS],
+}
+
+/// Most routing layers a problem may have (Metal2 to Metal4).
+pub const MAX_LAYERS: usize = 3;
+
+/// Does `layer` run vertically (along a column)?
+pub fn vertical(layer: u8) -> bool {
+    layer == 0
 }
 
 impl Geometry {
@@ -81,6 +91,8 @@ impl Geometry {
 
 #[derive(Clone, Debug)]
 pub struct Problem {
+    /// Routing layers in use, 2 or [`MAX_LAYERS`].
+    pub layers: usize,
     pub cols: usize,
     pub rows: usize,
     /// Nodes no net may use.
@@ -98,6 +110,8 @@ pub struct NetRoute {
     pub nodes: BTreeSet<Node>,
     /// Layer-0 to layer-1 vias, at (col, row).
     pub vias: BTreeSet<(u16, u16)>,
+    /// Layer-1 to layer-2 vias, at (col, row).
+    pub vias_up: BTreeSet<(u16, u16)>,
     /// The chosen access point of each candidate terminal, in terminal order
     /// (drawn terminals are skipped).
     pub access: Vec<Node>,
@@ -146,7 +160,7 @@ struct State<'p> {
 
 impl<'p> State<'p> {
     fn new(p: &'p Problem) -> State<'p> {
-        let size = 2 * p.cols * p.rows;
+        let size = p.layers * p.cols * p.rows;
         let index: BTreeMap<&str, usize> = p.nets.iter().enumerate().map(|(i, n)| (n.name.as_str(), i)).collect();
         let mut keep_away = vec![Vec::new(); p.nets.len()];
         for (a, b, d) in &p.separations {
@@ -218,24 +232,24 @@ impl<'p> State<'p> {
     }
 
     fn in_grid(&self, layer: u8, col: i64, row: i64) -> Option<Node> {
-        (layer < 2 && col >= 0 && row >= 0 && (col as usize) < self.p.cols && (row as usize) < self.p.rows)
+        ((layer as usize) < self.p.layers && col >= 0 && row >= 0 && (col as usize) < self.p.cols && (row as usize) < self.p.rows)
             .then(|| Node::new(layer, col as usize, row as usize))
     }
 
     fn track_neighbours(&self, n: Node) -> impl Iterator<Item = Node> + '_ {
         let (c, r) = (n.col as i64, n.row as i64);
-        let d: [(i64, i64); 2] = if n.layer == 0 { [(0, -1), (0, 1)] } else { [(-1, 0), (1, 0)] };
+        let d: [(i64, i64); 2] = if vertical(n.layer) { [(0, -1), (0, 1)] } else { [(-1, 0), (1, 0)] };
         d.into_iter().filter_map(move |(dc, dr)| self.in_grid(n.layer, c + dc, r + dr))
     }
 
-    /// Nodes on either layer whose footprint comes nearer than `d` to that of `n`.
+    /// Nodes on any layer whose footprint comes nearer than `d` to that of `n`.
     fn within(&self, n: Node, d: Nm) -> Vec<Node> {
         let g = &self.p.geometry;
         let fp = g.footprint(n);
         let reach = d + 2 * g.reach.iter().map(|r| r.0.max(r.1)).max().unwrap_or(0);
         let (dc, dr) = (reach / g.col_pitch + 1, reach / g.row_pitch + 1);
         let mut out = Vec::new();
-        for layer in 0..2 {
+        for layer in 0..self.p.layers as u8 {
             for c in (n.col as i64 - dc)..=(n.col as i64 + dc) {
                 for r in (n.row as i64 - dr)..=(n.row as i64 + dr) {
                     if let Some(m) = self.in_grid(layer, c, r) {
@@ -336,8 +350,10 @@ impl<'p> State<'p> {
                 }
             }
             for w in path.windows(2) {
-                if w[0].layer != w[1].layer {
-                    route.vias.insert((w[0].col, w[0].row));
+                match w[0].layer.min(w[1].layer) {
+                    _ if w[0].layer == w[1].layer => {}
+                    0 => _ = route.vias.insert((w[0].col, w[0].row)),
+                    _ => _ = route.vias_up.insert((w[0].col, w[0].row)),
                 }
             }
             for n in path {
@@ -398,8 +414,9 @@ impl<'p> State<'p> {
                 path.reverse();
                 return Some(path);
             }
-            let via = Node { layer: 1 - n.layer, ..n };
-            let steps = self.track_neighbours(n).map(|m| (m, STEP_COST)).chain(std::iter::once((via, VIA_COST)));
+            let vias = [n.layer.checked_sub(1), Some(n.layer + 1).filter(|&l| (l as usize) < self.p.layers)];
+            let vias = vias.into_iter().flatten().map(|l| (Node { layer: l, ..n }, VIA_COST));
+            let steps = self.track_neighbours(n).map(|m| (m, STEP_COST)).chain(vias);
             for (m, c) in steps {
                 let mi = self.idx(m);
                 if !self.usable(m, k, is_target[mi]) {
@@ -529,14 +546,15 @@ pub fn verify(p: &Problem, routes: &[NetRoute]) -> Vec<String> {
         // Connectivity through track steps within a net's nodes and its vias.
         let linked = |a: Node, b: Node| -> bool {
             if a.layer == b.layer {
-                let along = if a.layer == 0 {
+                let along = if vertical(a.layer) {
                     a.col == b.col && a.row.abs_diff(b.row) == 1
                 } else {
                     a.row == b.row && a.col.abs_diff(b.col) == 1
                 };
                 along
             } else {
-                a.col == b.col && a.row == b.row && r.vias.contains(&(a.col, a.row))
+                let vias = if a.layer.min(b.layer) == 0 { &r.vias } else { &r.vias_up };
+                a.col == b.col && a.row == b.row && a.layer.abs_diff(b.layer) == 1 && vias.contains(&(a.col, a.row))
             }
         };
         let Some(&start) = nodes.iter().next() else { continue };
@@ -544,9 +562,9 @@ pub fn verify(p: &Problem, routes: &[NetRoute]) -> Vec<String> {
         let mut stack = vec![start];
         while let Some(a) = stack.pop() {
             let (c, rw) = (a.col as i32, a.row as i32);
-            let near = [(a.layer, c, rw - 1), (a.layer, c, rw + 1), (a.layer, c - 1, rw), (a.layer, c + 1, rw), (1 - a.layer, c, rw)];
+            let near = [(a.layer, c, rw - 1), (a.layer, c, rw + 1), (a.layer, c - 1, rw), (a.layer, c + 1, rw), (a.layer.wrapping_sub(1), c, rw), (a.layer + 1, c, rw)];
             for (l, c, rw) in near {
-                if c < 0 || rw < 0 {
+                if c < 0 || rw < 0 || l as usize >= MAX_LAYERS {
                     continue;
                 }
                 let b = Node { layer: l, col: c as u16, row: rw as u16 };
@@ -571,7 +589,7 @@ pub fn verify(p: &Problem, routes: &[NetRoute]) -> Vec<String> {
             }
         }
         for n in nodes {
-            for (dc, dr) in if n.layer == 0 { [(0i32, 1i32)] } else { [(1, 0)] } {
+            for (dc, dr) in if vertical(n.layer) { [(0i32, 1i32)] } else { [(1, 0)] } {
                 let m = Node { layer: n.layer, col: (n.col as i32 + dc) as u16, row: (n.row as i32 + dr) as u16 };
                 if let Some(&o) = owner.get(&m) {
                     if o != k {
@@ -621,7 +639,7 @@ mod tests {
     use proptest::prelude::*;
 
     fn geometry() -> Geometry {
-        Geometry { col_pitch: 480, row_pitch: 420, reach: [(100, 360), (360, 100)] }
+        Geometry { col_pitch: 480, row_pitch: 420, reach: [(100, 360), (360, 100), (360, 100)] }
     }
 
     fn cand(nodes: &[(usize, usize)]) -> Terminal {
@@ -629,7 +647,7 @@ mod tests {
     }
 
     fn problem(nets: Vec<NetSpec>) -> Problem {
-        Problem { cols: 12, rows: 10, blocked: BTreeSet::new(), nets, separations: vec![], geometry: geometry() }
+        Problem { layers: 2, cols: 12, rows: 10, blocked: BTreeSet::new(), nets, separations: vec![], geometry: geometry() }
     }
 
     #[test]

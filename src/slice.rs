@@ -299,12 +299,35 @@ impl Slice {
 
     /// Tracks of the VDD rails (inside the slice) and of the P+ strips,
     /// where the router lands VDD and VSS terminals the devices do not strap.
+    /// In the slice one kit row high the VDD rail is its top edge: VDD lands
+    /// on the track under it, on a Metal1 strap down from the rail
+    /// ([`Slice::vdd_strap`]).
     pub fn vdd_rows(&self) -> Vec<usize> {
+        if self.half_rows == 1 {
+            return vec![self.half_tracks() - 1];
+        }
         (1..self.half_rows).step_by(2).map(|k| self.row_of(k as Nm * self.half_height)).collect()
+    }
+
+    /// The Metal1 strap that carries a VDD landing at (`col`, `row`) to
+    /// the VDD rail, where the rail is the slice's top edge (one kit row):
+    /// the Via1 pad on the track, up into the rail. None where the landing
+    /// sits on a rail itself.
+    pub fn vdd_strap(&self, t: &Tech, col: usize, row: usize) -> Option<Rect> {
+        let (x, w, pad) = (col as Nm * self.col_pitch, t.wire_width(1), t.via_pad_len(1));
+        (self.half_rows == 1).then(|| Rect::new(x - w / 2, self.row_y(row) - pad / 2, x + w / 2, self.height))
     }
 
     pub fn vss_rows(&self) -> Vec<usize> {
         self.ptap_ys().into_iter().map(|y| self.row_of(y)).collect()
+    }
+
+    /// Routing layers of the cell router: Metal2 and Metal3, and Metal4
+    /// (horizontal, on the Metal3 tracks) in a slice one kit row high, whose
+    /// bias tracks leave Metal3 six free tracks, too few for stacked logic
+    /// (docs/slice.md). The two-row slice leaves Metal4 to the block.
+    pub fn routing_layers(&self) -> usize {
+        if self.half_rows == 1 { crate::route::MAX_LAYERS } else { 2 }
     }
 
     /// Signal pins are Metal2 stubs where no device has a landing of its
