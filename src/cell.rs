@@ -65,6 +65,16 @@ pub fn output_separation(slice: &Slice) -> Nm {
 
 /// The cell of `desc` at slice height `height`, named by it ([`Height::cell_name`]).
 pub fn build(t: &Tech, desc: &Description, sizing: &Sizing, height: Height) -> Result<Cell> {
+    if !desc.heights.contains(&height) {
+        let listed: Vec<String> = desc.heights.iter().map(|h| h.half_rows.to_string()).collect();
+        return Err(Error(format!(
+            "{}: cell {}: height {} is not in the description's `heights` ({})",
+            desc.path.display(),
+            desc.cell,
+            height.half_rows,
+            listed.join(" ")
+        )));
+    }
     let slice = Slice::new(t, height);
     let (cols, pin_cols, mut layout, device_count, storage, coupling) = match desc.kind {
         Kind::Circuit => {
@@ -527,6 +537,16 @@ mod tests {
     fn xor2() -> Description {
         let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/xor2/mcml_xor2.cell");
         Description::load(&path).unwrap().remove(0)
+    }
+
+    #[test]
+    fn a_height_the_description_does_not_list_is_refused() {
+        let t = Tech::load(&crate::rules::Kit::from_env().unwrap()).unwrap();
+        let sizing = Sizing::load(&std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tech/sizes.json")).unwrap();
+        let mut d = xor2();
+        d.heights = vec![crate::slice::HEIGHTS[0]];
+        let e = build(&t, &d, &sizing, crate::slice::HEIGHTS[1]).err().expect("refused").0;
+        assert!(e.contains("mcml_xor2.cell") && e.contains("height 1 is not in the description's `heights` (2)"), "{e}");
     }
 
     #[test]

@@ -16,7 +16,7 @@ use std::path::{Path, PathBuf};
 use crate::logic::Expr;
 use crate::process::{BIAS_NETS, SUPPLIES};
 use crate::rules::{Error, Result};
-use crate::slice::SITE_COLUMNS;
+use crate::slice::{HEIGHTS, Height, SITE_COLUMNS};
 
 /// Supply and bias nets every cell has; they reach it by abutment.
 pub const VDD: &str = SUPPLIES[0];
@@ -166,6 +166,10 @@ pub struct Description {
     /// Output signal and its function, for combinational cells and converters.
     pub logic: Vec<(String, Expr)>,
     pub sequential: Option<Sequential>,
+    /// The slice heights the cell is generated at (`heights`; the two-row
+    /// slice alone where the description gives none): only those that
+    /// route, so the set built at each height has one source.
+    pub heights: Vec<Height>,
 }
 
 impl Description {
@@ -213,6 +217,7 @@ struct Parser {
     /// Fill or tap: its kind and widths in sites.
     frame: Option<(fn(usize) -> Kind, Vec<usize>, usize)>,
     drives: Option<(Vec<Drive>, usize)>,
+    heights: Option<Vec<Height>>,
     sizes: Option<String>,
     signals: Vec<(Signal, usize)>,
     pins: Option<(Vec<String>, usize)>,
@@ -265,6 +270,24 @@ impl Parser {
                     self.drives = Some((drives, line));
                 }
                 "sizes" => self.sizes = Some(one(&self)?),
+                "heights" => {
+                    let known: Vec<String> = HEIGHTS.iter().map(|h| h.half_rows.to_string()).collect();
+                    if args.is_empty() {
+                        return self.fail(line, format!("`heights` needs at least one slice height ({} half-rows)", known.join(" or ")));
+                    }
+                    let mut heights = Vec::new();
+                    for a in args {
+                        let h = a.parse().ok().and_then(Height::of).map_or_else(
+                            || self.fail(line, format!("height `{a}` is not a slice height ({} half-rows)", known.join(" or "))),
+                            Ok,
+                        )?;
+                        if heights.contains(&h) {
+                            return self.fail(line, format!("height `{a}` is listed twice"));
+                        }
+                        heights.push(h);
+                    }
+                    self.heights = Some(heights);
+                }
                 "fill" | "tap" => {
                     if args.is_empty() || (key == "tap" && args.len() > 1) {
                         return self.fail(line, format!("`{key}` takes {} width in sites", if key == "tap" { "one" } else { "at least one" }));
@@ -390,6 +413,7 @@ impl Parser {
             storage: vec![],
             logic: vec![],
             sequential: None,
+            heights: self.heights(),
         };
         if let Some((kind, sites, line)) = &self.frame {
             let extra = self.drives.is_some()
@@ -423,6 +447,11 @@ impl Parser {
                 .map(|d| Description { cell: format!("{cell}_x{}", d.factor), drive: Some(d.clone()), ..circuit.clone() })
                 .collect(),
         })
+    }
+
+    /// The heights listed, or the two-row slice alone.
+    fn heights(&self) -> Vec<Height> {
+        self.heights.clone().unwrap_or_else(|| vec![HEIGHTS[0]])
     }
 
     /// The circuit of the description, for any drive.
@@ -540,6 +569,7 @@ impl Parser {
             storage: self.storage.iter().map(|s| s.0.clone()).collect(),
             logic: self.logic.iter().map(|(o, e, _)| (o.clone(), e.clone())).collect(),
             sequential: self.sequential.as_ref().map(|s| s.0.clone()),
+            heights: self.heights(),
         })
     }
 
@@ -741,6 +771,19 @@ mod tests {
         for bad in ["drives X0", "drives 4", "drives X04", "drives X1 X1"] {
             let e = error_of(&BUF.replace("drives X1", bad));
             assert!(e.contains("t.cell:2:"), "{bad}: {e}");
+        }
+    }
+
+    #[test]
+    fn heights_default_to_two_rows_and_are_checked() {
+        let half_rows = |d: &Description| d.heights.iter().map(|h| h.half_rows).collect::<Vec<_>>();
+        assert_eq!(half_rows(&parse(BUF).unwrap()), [2]);
+        assert_eq!(half_rows(&parse(&BUF.replace("sizes 1", "heights 2 1\nsizes 1")).unwrap()), [2, 1]);
+        let fills = parse_all("cell f\nheights 1\nfill 1 2\n").unwrap();
+        assert!(fills.iter().all(|d| half_rows(d) == [1]));
+        for bad in ["heights", "heights 3", "heights 2 2", "heights x"] {
+            let e = error_of(&BUF.replace("sizes 1", &format!("{bad}\nsizes 1")));
+            assert!(e.contains("t.cell:3:"), "{bad}: {e}");
         }
     }
 

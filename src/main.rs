@@ -15,14 +15,15 @@ description to DRC-clean layout.
 
 usage:
   pemsyn build --out DIR [--sizes FILE] [--height N] DESCRIPTION...
-      every cell of each description (one per drive or fill width) at every
-      slice height into DIR/<cell>/: GDS, LEF, the Verilog wrapper of the
-      drive and the cell view (<cell>.json, docs/views.md); a cell is
-      written whole or not at all. --height N (repeatable): only the
-      height of N half-rows (kit rows): 2 (names as described) or 1
-      (names + `_r1`)
+      every cell of each description (one per drive or fill width) at each
+      slice height its `heights` line lists (2 alone if none) into
+      DIR/<cell>/: GDS, LEF, the Verilog wrapper of the drive and the cell
+      view (<cell>.json, docs/views.md); a cell is written whole or not at
+      all. --height N (repeatable): only the height of N half-rows (kit
+      rows): 2 (names as described) or 1 (names + `_r1`); a description
+      that does not list it is refused
   pemsyn list [--height N] DESCRIPTION...
-      the cells the descriptions give at every height, one a line: name,
+      the cells the descriptions give at their heights, one a line: name,
       class, folder, half-rows
   pemsyn site --out FILE
       the LEF sites of the slice heights
@@ -84,9 +85,9 @@ fn run(args: Vec<String>) -> Result<()> {
             s => inputs.push(PathBuf::from(s)),
         }
     }
-    if heights.is_empty() {
-        heights = HEIGHTS.to_vec();
-    }
+    // Each description at the heights it lists, unless --height names some:
+    // then those, and a description that does not list one is refused.
+    let heights_of = |d: &Description| -> Vec<Height> { if heights.is_empty() { d.heights.clone() } else { heights.clone() } };
     let needs_out = || out.clone().ok_or_else(|| usage(&format!("`{cmd}` needs --out")));
     match cmd.as_str() {
         "list" => {
@@ -96,7 +97,15 @@ fn run(args: Vec<String>) -> Result<()> {
             let mut text = String::new();
             for path in &inputs {
                 for d in Description::load(path)? {
-                    for h in &heights {
+                    for h in &heights_of(&d) {
+                        if !d.heights.contains(h) {
+                            return Err(Error(format!(
+                                "{}: cell {}: height {} is not in the description's `heights`",
+                                path.display(),
+                                d.cell,
+                                h.half_rows
+                            )));
+                        }
                         text += &format!("{} {} {} {}\n", h.cell_name(&d.cell), d.class().name(), d.folder().display(), h.half_rows);
                     }
                 }
@@ -131,7 +140,7 @@ fn run(args: Vec<String>) -> Result<()> {
                     }
                 };
                 for desc in &descs {
-                    for &h in &heights {
+                    for h in heights_of(desc) {
                         cells += 1;
                         if let Err(e) = build_one(&tech, &sizing, desc, h, &out) {
                             eprintln!("pemsyn: {e}");
