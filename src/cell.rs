@@ -148,25 +148,20 @@ fn place_and_route(
     sizing: &Sizing,
 ) -> Result<Routed> {
     let mut unrouted = Vec::new();
-    // Output rails beside each other only where no width routes them apart
-    // (the slice one kit row high, whose six free Metal3 tracks rarely hold
-    // the separation; docs/slice.md).
-    for levels in [&COUPLING_LEVELS[..], &[Coupling::OutputsBeside]] {
-        // Bands balanced first, then by stack level (one band: the same).
-        for by_level in [false, true].into_iter().take(slice.half_rows) {
-            let mut placement = place::place(t, slice, desc, sizing, by_level)?;
-            for widen in 0..=MAX_WIDEN_SITES {
-                if widen > 0 {
-                    // Nothing routed at this width: one more site of routing room.
-                    placement.cols += SITE_COLUMNS;
-                    placement.pin_choices =
-                        place::pin_choices(&desc.pin_groups, &placement.pin_gaps, placement.cols, &placement.devices, &slice.pin_rows());
-                }
-                // Keep inputs apart too where the cell routes with it at this width.
-                for &coupling in levels {
-                    if let Some(done) = try_pins(t, slice, desc, &placement, coupling, &mut unrouted)? {
-                        return Ok(done);
-                    }
+    // Bands balanced first, then by stack level (one band: the same).
+    for by_level in [false, true].into_iter().take(slice.half_rows) {
+        let mut placement = place::place(t, slice, desc, sizing, by_level)?;
+        for widen in 0..=MAX_WIDEN_SITES {
+            if widen > 0 {
+                // Nothing routed at this width: one more site of routing room.
+                placement.cols += SITE_COLUMNS;
+                placement.pin_choices =
+                    place::pin_choices(&desc.pin_groups, &placement.pin_gaps, placement.cols, &placement.devices, &slice.pin_rows());
+            }
+            // Keep inputs apart too where the cell routes with it at this width.
+            for coupling in COUPLING_LEVELS {
+                if let Some(done) = try_pins(t, slice, desc, &placement, coupling, &mut unrouted)? {
+                    return Ok(done);
                 }
             }
         }
@@ -278,8 +273,6 @@ pub enum Coupling {
     /// The two rails of every input.
     InputPairs,
     None,
-    /// Not even the two rails of an output: only the storage rule holds.
-    OutputsBeside,
 }
 
 impl Coupling {
@@ -288,7 +281,6 @@ impl Coupling {
             Coupling::InputsAndOutputs => "inputs and outputs",
             Coupling::InputPairs => "input pairs",
             Coupling::None => "none",
-            Coupling::OutputsBeside => "none, outputs beside",
         }
     }
 }
@@ -305,10 +297,10 @@ pub fn separations(slice: &Slice, desc: &Description, coupling: Coupling) -> Vec
     let diff = |input: bool| desc.signals.iter().filter(move |s| s.differential && s.input == input);
     let mut out: Vec<(String, String, Nm)> =
         desc.storage.iter().map(|s| (format!("{s}_P"), format!("{s}_N"), storage_separation(slice))).collect();
-    for s in diff(false).filter(|s| !desc.storage.contains(&s.name) && coupling != Coupling::OutputsBeside) {
+    for s in diff(false).filter(|s| !desc.storage.contains(&s.name)) {
         out.push((format!("{}_P", s.name), format!("{}_N", s.name), output_separation(slice)));
     }
-    if !matches!(coupling, Coupling::None | Coupling::OutputsBeside) {
+    if coupling != Coupling::None {
         for s in diff(true) {
             out.push((format!("{}_P", s.name), format!("{}_N", s.name), output_separation(slice)));
         }

@@ -217,7 +217,8 @@ struct Parser {
     /// Fill or tap: its kind and widths in sites.
     frame: Option<(fn(usize) -> Kind, Vec<usize>, usize)>,
     drives: Option<(Vec<Drive>, usize)>,
-    heights: Option<Vec<Height>>,
+    /// Each height listed, with the drives it is limited to (`1:X2,X4`).
+    heights: Option<(Vec<(Height, Option<Vec<String>>)>, usize)>,
     sizes: Option<String>,
     signals: Vec<(Signal, usize)>,
     pins: Option<(Vec<String>, usize)>,
@@ -275,18 +276,22 @@ impl Parser {
                     if args.is_empty() {
                         return self.fail(line, format!("`heights` needs at least one slice height ({} half-rows)", known.join(" or ")));
                     }
-                    let mut heights = Vec::new();
+                    let mut heights: Vec<(Height, Option<Vec<String>>)> = Vec::new();
                     for a in args {
-                        let h = a.parse().ok().and_then(Height::of).map_or_else(
-                            || self.fail(line, format!("height `{a}` is not a slice height ({} half-rows)", known.join(" or "))),
+                        let (n, drives) = match a.split_once(':') {
+                            Some((n, d)) => (n, Some(d.split(',').map(str::to_string).collect::<Vec<_>>())),
+                            None => (*a, None),
+                        };
+                        let h = n.parse().ok().and_then(Height::of).map_or_else(
+                            || self.fail(line, format!("height `{n}` is not a slice height ({} half-rows)", known.join(" or "))),
                             Ok,
                         )?;
-                        if heights.contains(&h) {
-                            return self.fail(line, format!("height `{a}` is listed twice"));
+                        if heights.iter().any(|(k, _)| *k == h) {
+                            return self.fail(line, format!("height `{n}` is listed twice"));
                         }
-                        heights.push(h);
+                        heights.push((h, drives));
                     }
-                    self.heights = Some(heights);
+                    self.heights = Some((heights, line));
                 }
                 "fill" | "tap" => {
                     if args.is_empty() || (key == "tap" && args.len() > 1) {
@@ -400,6 +405,7 @@ impl Parser {
     fn finish(self) -> Result<Vec<Description>> {
         let last = 0;
         let cell = self.cell.clone().map_or_else(|| self.fail(last, "no `cell` line"), Ok)?;
+        self.check_height_drives()?;
         let blank = |name: String, kind: Kind| Description {
             path: self.path.to_path_buf(),
             cell: name,
@@ -413,7 +419,7 @@ impl Parser {
             storage: vec![],
             logic: vec![],
             sequential: None,
-            heights: self.heights(),
+            heights: self.heights(None),
         };
         if let Some((kind, sites, line)) = &self.frame {
             let extra = self.drives.is_some()
@@ -444,14 +450,41 @@ impl Parser {
             None => vec![Description { drive: None, ..circuit }],
             Some((drives, _)) => drives
                 .iter()
-                .map(|d| Description { cell: format!("{cell}_x{}", d.factor), drive: Some(d.clone()), ..circuit.clone() })
+                .map(|d| Description {
+                    cell: format!("{cell}_x{}", d.factor),
+                    drive: Some(d.clone()),
+                    heights: self.heights(Some(d)),
+                    ..circuit.clone()
+                })
                 .collect(),
         })
     }
 
-    /// The heights listed, or the two-row slice alone.
-    fn heights(&self) -> Vec<Height> {
-        self.heights.clone().unwrap_or_else(|| vec![HEIGHTS[0]])
+    /// The heights listed for `drive` (a height limited to some drives
+    /// only for those), or the two-row slice alone.
+    fn heights(&self, drive: Option<&Drive>) -> Vec<Height> {
+        let Some((listed, _)) = &self.heights else { return vec![HEIGHTS[0]] };
+        let at = |only: &Option<Vec<String>>| match (only, drive) {
+            (None, _) => true,
+            (Some(only), Some(d)) => only.contains(&d.name),
+            (Some(_), None) => false,
+        };
+        listed.iter().filter(|(_, only)| at(only)).map(|(h, _)| *h).collect()
+    }
+
+    /// Every drive a `heights` line limits a height to is one of the
+    /// description's drives.
+    fn check_height_drives(&self) -> Result<()> {
+        let Some((listed, line)) = &self.heights else { return Ok(()) };
+        let drives: Vec<&str> = self.drives.iter().flat_map(|(d, _)| d.iter().map(|d| d.name.as_str())).collect();
+        for (h, only) in listed {
+            for d in only.iter().flatten() {
+                if !drives.contains(&d.as_str()) {
+                    return self.fail(*line, format!("height {} lists drive `{d}`, which the `drives` line does not give", h.half_rows));
+                }
+            }
+        }
+        Ok(())
     }
 
     /// The circuit of the description, for any drive.
@@ -569,7 +602,7 @@ impl Parser {
             storage: self.storage.iter().map(|s| s.0.clone()).collect(),
             logic: self.logic.iter().map(|(o, e, _)| (o.clone(), e.clone())).collect(),
             sequential: self.sequential.as_ref().map(|s| s.0.clone()),
-            heights: self.heights(),
+            heights: self.heights(None),
         })
     }
 
@@ -781,7 +814,10 @@ mod tests {
         assert_eq!(half_rows(&parse(&BUF.replace("sizes 1", "heights 2 1\nsizes 1")).unwrap()), [2, 1]);
         let fills = parse_all("cell f\nheights 1\nfill 1 2\n").unwrap();
         assert!(fills.iter().all(|d| half_rows(d) == [1]));
-        for bad in ["heights", "heights 3", "heights 2 2", "heights x"] {
+        let by_drive = parse_all(&BUF.replace("drives X1", "drives X1 X2\nheights 2 1:X2")).unwrap();
+        assert_eq!(by_drive.iter().map(half_rows).collect::<Vec<_>>(), [vec![2], vec![2, 1]]);
+        assert!(parse_all("cell f\nheights 1:X1\nfill 1\n").unwrap_err().0.contains("t.cell:2:"));
+        for bad in ["heights", "heights 3", "heights 2 2", "heights x", "heights 2 1:X4"] {
             let e = error_of(&BUF.replace("sizes 1", &format!("{bad}\nsizes 1")));
             assert!(e.contains("t.cell:3:"), "{bad}: {e}");
         }

@@ -53,16 +53,22 @@ pub fn pin_columns(groups: &[Vec<String>], gaps: &[usize], cols: usize, want2: &
 /// Free columns between the neighbouring rails of each pin group. The two
 /// pins of a storage node (`storage` in the description) keep the storage
 /// separation of docs/slice.md, like their routed wires: the fewest free
-/// columns that leave that much between the stubs (one). Every other pair
-/// sits on adjacent columns.
+/// columns that leave that much between the stubs (one). In the slice one
+/// kit row high so do the two pins of every differential output: its rails
+/// leave their stubs on Metal2 downwards (the Metal3 over a stub is its
+/// landing from above, the track under it Vp), and from adjacent columns
+/// they would run a column apart, nearer than the output separation.
+/// Every other pair sits on adjacent columns.
 pub fn pin_gaps(t: &Tech, slice: &Slice, desc: &Description) -> Vec<usize> {
     let stub = t.wire_width(PIN_METAL as usize);
-    let min = crate::cell::storage_separation(slice);
-    let storage_gap = (0..).find(|&g: &usize| (g as Nm + 1) * slice.col_pitch - stub >= min).expect("some gap is wide enough");
-    desc.pin_groups
-        .iter()
-        .map(|g| if desc.storage.iter().any(|s| g.contains(&format!("{s}_P"))) { storage_gap } else { 0 })
-        .collect()
+    let min = crate::cell::storage_separation(slice).max(crate::cell::output_separation(slice));
+    let gap = (0..).find(|&g: &usize| (g as Nm + 1) * slice.col_pitch - stub >= min).expect("some gap is wide enough");
+    let apart = |g: &Vec<String>| {
+        let storage = desc.storage.iter().any(|s| g.contains(&format!("{s}_P")));
+        let output = slice.half_rows == 1 && g.len() == 2 && !desc.is_input(&g[0]);
+        storage || output
+    };
+    desc.pin_groups.iter().map(|g| if apart(g) { gap } else { 0 }).collect()
 }
 
 /// [`pin_columns`] moved right, signal by signal, off the `taken` columns:

@@ -311,11 +311,12 @@ impl Slice {
 
     /// The Metal1 strap that carries a VDD landing at (`col`, `row`) to
     /// the VDD rail, where the rail is the slice's top edge (one kit row):
-    /// the Via1 pad on the track, up into the rail. None where the landing
-    /// sits on a rail itself.
+    /// the Via1 pad on the track, up into the rail. None for any other
+    /// row (a device's own VDD landing) and where VDD lands on a rail.
     pub fn vdd_strap(&self, t: &Tech, col: usize, row: usize) -> Option<Rect> {
         let (x, w, pad) = (col as Nm * self.col_pitch, t.wire_width(1), t.via_pad_len(1));
-        (self.half_rows == 1).then(|| Rect::new(x - w / 2, self.row_y(row) - pad / 2, x + w / 2, self.height))
+        (self.half_rows == 1 && self.vdd_rows() == [row])
+            .then(|| Rect::new(x - w / 2, self.row_y(row) - pad / 2, x + w / 2, self.height))
     }
 
     pub fn vss_rows(&self) -> Vec<usize> {

@@ -105,16 +105,26 @@ fn help_and_version_go_to_stdout() {
 
 #[test]
 fn list_gives_one_line_per_drive_and_height() {
+    // The test buffer lists no `heights`: the two-row cells alone, height 1 refused.
     let o = pemsyn(&["list", &buffer()]);
     assert!(o.status.success());
     let folder = std::path::Path::new(&buffer()).parent().unwrap().display().to_string();
-    let want = format!(
-        "mcml_buf_x1 combinational {folder} 2\nmcml_buf_x1_r1 combinational {folder} 1\n\
-         mcml_buf_x2 combinational {folder} 2\nmcml_buf_x2_r1 combinational {folder} 1\n"
-    );
+    assert_eq!(String::from_utf8_lossy(&o.stdout), format!("mcml_buf_x1 combinational {folder} 2\nmcml_buf_x2 combinational {folder} 2\n"));
+    let out = scratch("list_refused");
+    for cmd in [&["list"][..], &["build", "--out", out.to_str().unwrap(), "--sizes", &sizes()]] {
+        let o = pemsyn(&[cmd, &["--height", "1", &buffer()]].concat());
+        let err = String::from_utf8_lossy(&o.stderr);
+        assert!(!o.status.success() && err.contains("mcml_buf_x1: height 1 is not in the description's `heights`"), "{cmd:?}: {err}");
+    }
+    // With both heights, one of them for X2 alone.
+    let both = scratch("list_heights").join("mcml_buf.cell");
+    std::fs::write(&both, std::fs::read_to_string(buffer()).unwrap().replace("drives X1 X2", "drives X1 X2\nheights 2 1:X2")).unwrap();
+    let o = pemsyn(&["list", both.to_str().unwrap()]);
+    let dir = both.parent().unwrap().display().to_string();
+    let want = format!("mcml_buf_x1 combinational {dir} 2\nmcml_buf_x2 combinational {dir} 2\nmcml_buf_x2_r1 combinational {dir} 1\n");
     assert_eq!(String::from_utf8_lossy(&o.stdout), want);
-    let o = pemsyn(&["list", "--height", "1", &buffer()]);
-    assert_eq!(String::from_utf8_lossy(&o.stdout), format!("mcml_buf_x1_r1 combinational {folder} 1\nmcml_buf_x2_r1 combinational {folder} 1\n"));
+    let o = pemsyn(&["list", "--height", "1", both.to_str().unwrap()]);
+    assert!(!o.status.success(), "X1 does not list height 1");
     let o = pemsyn(&["list", "--height", "3", &buffer()]);
     assert!(!o.status.success() && String::from_utf8_lossy(&o.stderr).contains("--height 3"));
 }
@@ -133,11 +143,16 @@ fn cell_view_states_what_the_tools_need() {
     assert_eq!(v["signals"][0]["rails"], serde_json::json!(["A_P", "A_N"]));
     assert_eq!(v["signals"][1]["direction"], "output");
     assert!(v["cdl"].as_str().unwrap().ends_with("buf/mcml_buf_x2.cdl"));
-    // The one-row cell: its own name and site, the same schematic and CDL.
+    // The one-row cell of the library buffer (tech/sizes.json): its own
+    // name and site, the same schematic and CDL.
+    let lib = root().join("cells/buf/mcml_buf.cell").display().to_string();
+    let lib_sizes = root().join("tech/sizes.json").display().to_string();
+    let o = pemsyn(&["build", "--out", out.to_str().unwrap(), "--sizes", &lib_sizes, "--height", "1", &lib]);
+    assert!(o.status.success(), "{}", String::from_utf8_lossy(&o.stderr));
     let r1: serde_json::Value =
         serde_json::from_str(&std::fs::read_to_string(out.join("mcml_buf_x2_r1/mcml_buf_x2_r1.json")).unwrap()).unwrap();
     assert_eq!((r1["schematic"].as_str(), r1["site"].as_str(), r1["half_rows"].as_u64()), (Some("mcml_buf_x2"), Some("pemsyn_mcml_r1"), Some(1)));
-    assert_eq!(r1["cdl"], v["cdl"]);
+    assert!(r1["cdl"].as_str().unwrap().ends_with("buf/mcml_buf_x2.cdl"), "{}", r1["cdl"]);
     assert_eq!(2 * r1["height_nm"].as_i64().unwrap(), v["height_nm"].as_i64().unwrap());
     let wrapper = std::fs::read_to_string(out.join("mcml_buf_x2/mcml_buf_x2.v")).unwrap();
     assert!(wrapper.contains("module mcml_buf_x2 (input A_P, input A_N, output Z_P, output Z_N);"), "{wrapper}");
