@@ -150,6 +150,8 @@ impl Slice {
     pub fn new(t: &Tech, kind: Height) -> Slice {
         let row_pitch = t.track_pitch[0];
         assert_eq!(row_pitch, t.track_pitch[2], "Metal1 and Metal3 tracks must coincide");
+        // One-row cells route Metal4 on the Metal3 tracks (`routing_layers`).
+        assert!(row_pitch >= t.derived_pitch(4), "Metal4 on the Metal3 tracks needs a pitch of {} nm", t.derived_pitch(4));
         let col_pitch = t.track_pitch[1];
         let h = t.kit_row_height;
         assert_eq!(h % row_pitch, 0, "the kit's row must be a whole number of tracks");

@@ -8,7 +8,7 @@ MACRO mcml_buf_x1_r1
     CLASS CORE  ;
     FOREIGN mcml_buf_x1_r1 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 8.64 BY 3.78 ;
+    SIZE 10.08 BY 3.78 ;
     SYMMETRY X Y ;
     SITE pemsyn_mcml_r1 ;
     PIN A_P
@@ -40,7 +40,7 @@ MACRO mcml_buf_x1_r1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 7.58 2.795 7.78 3.505 ;
+                RECT 8.06 2.795 8.26 3.505 ;
         END
     END Z_N
     PIN VSS
@@ -49,10 +49,10 @@ MACRO mcml_buf_x1_r1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 -0.22 8.64 0.22 ;
-                RECT 0.09 1.865 8.55 2.075 ;
+                RECT 0 -0.22 10.08 0.22 ;
+                RECT 0.09 1.865 9.99 2.075 ;
                 RECT 0.09 0 0.3 2.075 ;
-                RECT 8.34 0 8.55 2.075 ;
+                RECT 9.78 0 9.99 2.075 ;
                 RECT 0.545 0 0.705 1.18 ;
                 RECT 2.305 0 2.465 1.18 ;
         END
@@ -63,7 +63,7 @@ MACRO mcml_buf_x1_r1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal1 ;
-                RECT 0 3.56 8.64 4 ;
+                RECT 0 3.56 10.08 4 ;
                 RECT 0.775 2.955 0.935 3.78 ;
                 RECT 3.035 2.955 3.195 3.78 ;
                 RECT 3.655 2.955 3.815 3.78 ;
@@ -76,7 +76,7 @@ MACRO mcml_buf_x1_r1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 0.32 8.64 0.52 ;
+                RECT 0 0.32 10.08 0.52 ;
         END
     END VN
     PIN VP
@@ -85,7 +85,7 @@ MACRO mcml_buf_x1_r1
         SHAPE ABUTMENT ;
         PORT
             LAYER Metal3 ;
-                RECT 0 2.84 8.64 3.04 ;
+                RECT 0 2.84 10.08 3.04 ;
         END
     END VP
     OBS
@@ -116,28 +116,32 @@ MACRO mcml_buf_x1_r1
             RECT 4.785 2.3 4.945 3.215 ;
             RECT 4.785 2.3 5.425 2.51 ;
         LAYER Metal2 ;
-            RECT 5.66 1.435 5.86 2.245 ;
-            RECT 6.14 1.955 6.34 2.795 ;
-            RECT 2.78 1.435 2.98 3.505 ;
-            RECT 5.66 2.79 5.86 2.795 ;
-            RECT 5.66 3.505 5.86 3.51 ;
+            RECT 5.66 1.27 5.86 1.99 ;
+            RECT 6.14 1.535 6.34 2.795 ;
+            RECT 2.78 1.435 2.98 2.665 ;
+            RECT 5.66 2.375 5.86 2.795 ;
             RECT 1.82 0.695 2.02 1.825 ;
             RECT 3.26 0.27 3.46 0.99 ;
             RECT 6.14 0.27 6.34 0.99 ;
             RECT 0.86 0.275 1.06 1.825 ;
             RECT 1.34 2.26 1.54 3.085 ;
             RECT 4.22 2.26 4.42 3.085 ;
-            RECT 2.3 1.535 2.5 2.665 ;
-            RECT 4.22 1.27 4.42 1.99 ;
-            RECT 7.58 1.535 7.78 2.795 ;
-            RECT 5.18 2.1 5.38 2.825 ;
+            RECT 0.38 0.695 0.58 2.245 ;
+            RECT 2.3 1.95 2.5 2.67 ;
+            RECT 3.74 1.435 3.94 2.245 ;
+            RECT 8.06 0.695 8.26 2.795 ;
+            RECT 5.18 1.95 5.38 2.67 ;
             RECT 7.1 1.435 7.3 2.795 ;
         LAYER Metal3 ;
-            RECT 5.615 2 6.385 2.2 ;
-            RECT 2.735 3.26 5.905 3.46 ;
+            RECT 5.615 1.58 6.385 1.78 ;
+            RECT 2.735 2.42 5.905 2.62 ;
             RECT 1.775 0.74 6.385 0.94 ;
-            RECT 2.255 1.58 7.825 1.78 ;
-            RECT 5.135 2.42 7.345 2.62 ;
+            RECT 0.12 0.74 0.84 0.94 ;
+            RECT 7.8 0.74 8.52 0.94 ;
+            RECT 0.335 2 3.985 2.2 ;
+            RECT 5.135 2 7.345 2.2 ;
+        LAYER Metal4 ;
+            RECT 0.335 0.74 8.305 0.94 ;
     END
 END mcml_buf_x1_r1
 END LIBRARY

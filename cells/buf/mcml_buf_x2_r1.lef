@@ -40,7 +40,7 @@ MACRO mcml_buf_x2_r1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 11.42 2.795 11.62 3.505 ;
+                RECT 11.9 2.795 12.1 3.505 ;
         END
     END Z_N
     PIN VSS
@@ -132,26 +132,25 @@ MACRO mcml_buf_x2_r1
         LAYER Metal2 ;
             RECT 9.5 1.27 9.7 1.99 ;
             RECT 9.98 1.535 10.18 2.795 ;
-            RECT 4.7 1.435 4.9 3.505 ;
-            RECT 9.5 2.79 9.7 2.795 ;
-            RECT 9.5 3.505 9.7 3.51 ;
-            RECT 2.78 0.695 2.98 1.825 ;
-            RECT 5.18 0.27 5.38 0.99 ;
-            RECT 9.98 0.27 10.18 0.99 ;
+            RECT 4.7 1.435 4.9 2.665 ;
+            RECT 9.5 2.375 9.7 2.795 ;
+            RECT 2.78 1.11 2.98 1.83 ;
+            RECT 5.18 0.275 5.38 1.405 ;
+            RECT 10.46 0.275 10.66 1.405 ;
             RECT 0.86 0.275 1.06 1.825 ;
             RECT 1.34 2.26 1.54 3.085 ;
             RECT 6.62 2.26 6.82 3.085 ;
-            RECT 3.74 1.95 3.94 2.67 ;
-            RECT 8.06 1.435 8.26 2.245 ;
-            RECT 11.42 1.955 11.62 2.795 ;
-            RECT 9.02 2.1 9.22 2.825 ;
+            RECT 3.74 0.695 3.94 2.665 ;
+            RECT 6.62 0.695 6.82 1.825 ;
+            RECT 11.9 0.695 12.1 2.795 ;
+            RECT 9.02 1.95 9.22 2.67 ;
             RECT 10.94 1.435 11.14 2.795 ;
         LAYER Metal3 ;
             RECT 9.455 1.58 10.225 1.78 ;
-            RECT 4.655 3.26 9.745 3.46 ;
-            RECT 2.735 0.74 10.225 0.94 ;
-            RECT 3.695 2 11.665 2.2 ;
-            RECT 8.975 2.42 11.185 2.62 ;
+            RECT 4.655 2.42 9.745 2.62 ;
+            RECT 2.735 1.16 10.705 1.36 ;
+            RECT 3.695 0.74 12.145 0.94 ;
+            RECT 8.975 2 11.185 2.2 ;
     END
 END mcml_buf_x2_r1
 END LIBRARY

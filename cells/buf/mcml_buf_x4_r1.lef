@@ -40,7 +40,7 @@ MACRO mcml_buf_x4_r1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 20.54 2.795 20.74 3.505 ;
+                RECT 21.02 2.795 21.22 3.505 ;
         END
     END Z_N
     PIN VSS
@@ -160,25 +160,24 @@ MACRO mcml_buf_x4_r1
         LAYER Metal2 ;
             RECT 17.18 1.27 17.38 1.99 ;
             RECT 19.1 1.535 19.3 2.795 ;
-            RECT 8.06 1.435 8.26 3.505 ;
-            RECT 18.62 2.79 18.82 2.795 ;
-            RECT 18.62 3.505 18.82 3.51 ;
-            RECT 6.62 0.695 6.82 1.825 ;
-            RECT 8.54 0.27 8.74 0.99 ;
-            RECT 17.66 0.27 17.86 0.99 ;
+            RECT 8.06 1.435 8.26 2.245 ;
+            RECT 18.62 1.955 18.82 2.795 ;
+            RECT 6.62 1.11 6.82 1.83 ;
+            RECT 9.02 0.275 9.22 1.405 ;
+            RECT 17.66 0.275 17.86 1.405 ;
             RECT 0.86 0.275 1.06 1.825 ;
             RECT 1.34 2.26 1.54 3.085 ;
             RECT 10.94 2.26 11.14 3.085 ;
-            RECT 8.54 1.95 8.74 2.67 ;
-            RECT 15.26 1.435 15.46 2.245 ;
-            RECT 20.54 1.955 20.74 2.795 ;
+            RECT 8.54 0.695 8.74 2.665 ;
+            RECT 15.26 0.695 15.46 1.825 ;
+            RECT 21.02 0.695 21.22 2.795 ;
             RECT 18.14 2.1 18.34 2.825 ;
             RECT 20.06 1.435 20.26 2.795 ;
         LAYER Metal3 ;
             RECT 17.135 1.58 19.345 1.78 ;
-            RECT 8.015 3.26 18.865 3.46 ;
-            RECT 6.575 0.74 17.905 0.94 ;
-            RECT 8.495 2 20.785 2.2 ;
+            RECT 8.015 2 18.865 2.2 ;
+            RECT 6.575 1.16 17.905 1.36 ;
+            RECT 8.495 0.74 21.265 0.94 ;
             RECT 18.095 2.42 20.305 2.62 ;
     END
 END mcml_buf_x4_r1

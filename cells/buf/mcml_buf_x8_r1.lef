@@ -40,7 +40,7 @@ MACRO mcml_buf_x8_r1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 38.3 2.795 38.5 3.505 ;
+                RECT 38.78 2.795 38.98 3.505 ;
         END
     END Z_N
     PIN VSS
@@ -216,25 +216,25 @@ MACRO mcml_buf_x8_r1
         LAYER Metal2 ;
             RECT 32.54 1.27 32.74 1.99 ;
             RECT 36.86 1.535 37.06 2.795 ;
-            RECT 15.26 1.435 15.46 3.505 ;
-            RECT 36.38 2.79 36.58 2.795 ;
-            RECT 36.38 3.505 36.58 3.51 ;
+            RECT 15.26 1.435 15.46 2.245 ;
+            RECT 36.38 1.955 36.58 2.795 ;
             RECT 13.34 0.695 13.54 1.825 ;
-            RECT 15.74 0.27 15.94 0.99 ;
-            RECT 33.02 0.27 33.22 0.99 ;
+            RECT 15.74 0.275 15.94 1.405 ;
+            RECT 33.02 0.275 33.22 1.405 ;
             RECT 0.86 0.275 1.06 1.825 ;
             RECT 1.34 2.26 1.54 3.085 ;
             RECT 20.06 2.26 20.26 3.085 ;
-            RECT 17.18 1.95 17.38 2.67 ;
-            RECT 30.62 1.435 30.82 2.245 ;
-            RECT 38.3 1.955 38.5 2.795 ;
+            RECT 17.18 0.695 17.38 2.665 ;
+            RECT 30.62 0.695 30.82 1.825 ;
+            RECT 38.78 0.695 38.98 2.795 ;
             RECT 35.9 2.1 36.1 2.825 ;
             RECT 37.82 1.435 38.02 2.795 ;
         LAYER Metal3 ;
             RECT 32.495 1.58 37.105 1.78 ;
-            RECT 15.215 3.26 36.625 3.46 ;
-            RECT 13.295 0.74 33.265 0.94 ;
-            RECT 17.135 2 38.545 2.2 ;
+            RECT 15.215 2 36.625 2.2 ;
+            RECT 13.295 0.74 15.985 0.94 ;
+            RECT 15.695 1.16 33.265 1.36 ;
+            RECT 17.135 0.74 39.025 0.94 ;
             RECT 35.855 2.42 38.065 2.62 ;
     END
 END mcml_buf_x8_r1

@@ -16,7 +16,7 @@ MACRO mcml_c2m_x1_r1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 2.3 2.795 2.5 3.505 ;
+                RECT 0.38 2.795 0.58 3.505 ;
         END
     END A
     PIN Z_P
@@ -24,7 +24,7 @@ MACRO mcml_c2m_x1_r1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 6.62 2.795 6.82 3.505 ;
+                RECT 1.34 2.795 1.54 3.505 ;
         END
     END Z_P
     PIN Z_N
@@ -32,7 +32,7 @@ MACRO mcml_c2m_x1_r1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 7.1 2.795 7.3 3.505 ;
+                RECT 2.3 2.795 2.5 3.505 ;
         END
     END Z_N
     PIN VSS
@@ -59,10 +59,10 @@ MACRO mcml_c2m_x1_r1
                 RECT 0 3.56 10.08 4 ;
                 RECT 0.915 2.92 1.075 3.78 ;
                 RECT 1.935 2.92 2.095 3.78 ;
-                RECT 2.465 2.97 2.625 3.78 ;
-                RECT 4.225 2.97 4.385 3.78 ;
-                RECT 4.865 2.97 5.025 3.78 ;
-                RECT 6.625 2.97 6.785 3.78 ;
+                RECT 2.695 2.955 2.855 3.78 ;
+                RECT 4.955 2.955 5.115 3.78 ;
+                RECT 5.575 2.955 5.735 3.78 ;
+                RECT 7.835 2.955 7.995 3.78 ;
         END
     END VDD
     PIN VN
@@ -94,9 +94,9 @@ MACRO mcml_c2m_x1_r1
             RECT 0.815 2.3 1.245 2.51 ;
             RECT 1.425 2.3 1.585 3.18 ;
             RECT 1.425 2.3 2.065 2.51 ;
-            RECT 2.735 2.3 3.165 2.51 ;
-            RECT 3.345 2.3 3.505 3.23 ;
-            RECT 3.345 2.3 3.985 2.51 ;
+            RECT 3.215 2.3 3.645 2.51 ;
+            RECT 3.825 2.3 3.985 3.215 ;
+            RECT 3.825 2.3 4.465 2.51 ;
             RECT 4.175 1.475 4.605 1.685 ;
             RECT 4.275 0.44 4.435 1.19 ;
             RECT 4.785 0.93 4.945 1.685 ;
@@ -105,9 +105,9 @@ MACRO mcml_c2m_x1_r1
             RECT 6.315 0.44 6.475 1.19 ;
             RECT 4.785 1.475 5.965 1.685 ;
             RECT 4.275 0.44 6.475 0.65 ;
-            RECT 5.135 2.3 5.565 2.51 ;
-            RECT 5.745 2.3 5.905 3.23 ;
-            RECT 5.745 2.3 6.385 2.51 ;
+            RECT 6.095 2.3 6.525 2.51 ;
+            RECT 6.705 2.3 6.865 3.215 ;
+            RECT 6.705 2.3 7.345 2.51 ;
             RECT 7.055 1.475 7.485 1.685 ;
             RECT 7.155 0.44 7.315 1.19 ;
             RECT 7.665 0.93 7.825 1.685 ;
@@ -117,35 +117,39 @@ MACRO mcml_c2m_x1_r1
             RECT 7.665 1.475 8.845 1.685 ;
             RECT 7.155 0.44 9.355 0.65 ;
         LAYER Metal2 ;
+            RECT 0.38 1.535 0.58 2.795 ;
             RECT 0.86 2.1 1.06 2.825 ;
-            RECT 2.3 1.535 2.5 2.795 ;
-            RECT 2.78 1.27 2.98 1.99 ;
-            RECT 4.22 1.27 4.42 1.99 ;
-            RECT 1.82 2.26 2.02 3.505 ;
-            RECT 3.26 1.115 3.46 3.505 ;
-            RECT 3.74 1.11 3.94 1.83 ;
-            RECT 7.1 1.11 7.3 1.83 ;
-            RECT 1.82 0.695 2.02 1.825 ;
-            RECT 4.7 0.27 4.9 0.99 ;
-            RECT 7.58 0.27 7.78 0.99 ;
+            RECT 2.78 1.11 2.98 1.83 ;
+            RECT 4.22 1.11 4.42 1.83 ;
+            RECT 1.82 2.1 2.02 2.825 ;
+            RECT 3.74 1.435 3.94 2.665 ;
+            RECT 7.1 1.27 7.3 1.99 ;
+            RECT 1.82 1.11 2.02 1.83 ;
+            RECT 6.14 0.275 6.34 1.405 ;
+            RECT 7.58 0.275 7.78 1.405 ;
             RECT 0.86 0.275 1.06 1.825 ;
-            RECT 2.78 2.26 2.98 3.085 ;
-            RECT 5.18 2.26 5.38 3.085 ;
-            RECT 3.74 2.1 3.94 2.825 ;
-            RECT 5.66 1.435 5.86 2.665 ;
-            RECT 7.1 2.375 7.3 2.795 ;
-            RECT 6.14 2.26 6.34 3.505 ;
-            RECT 6.62 2.79 6.82 2.795 ;
-            RECT 6.62 3.505 6.82 3.51 ;
-            RECT 8.06 1.435 8.26 3.505 ;
+            RECT 3.26 2.26 3.46 3.085 ;
+            RECT 6.14 2.26 6.34 3.085 ;
+            RECT 2.3 1.955 2.5 2.795 ;
+            RECT 4.22 2.26 4.42 3.505 ;
+            RECT 5.18 1.435 5.38 3.505 ;
+            RECT 1.34 0.695 1.54 2.795 ;
+            RECT 7.1 2.26 7.3 2.98 ;
+            RECT 8.06 0.695 8.26 2.665 ;
         LAYER Metal3 ;
-            RECT 2.255 1.58 4.465 1.78 ;
-            RECT 0.815 2.42 2.545 2.62 ;
-            RECT 3.215 1.16 7.345 1.36 ;
-            RECT 1.775 3.26 3.505 3.46 ;
-            RECT 1.775 0.74 7.825 0.94 ;
-            RECT 3.695 2.42 7.345 2.62 ;
-            RECT 6.095 3.26 8.305 3.46 ;
+            RECT 2.735 1.16 4.465 1.36 ;
+            RECT 0.335 1.58 3.025 1.78 ;
+            RECT 0.335 2.42 1.105 2.62 ;
+            RECT 3.695 1.58 7.345 1.78 ;
+            RECT 1.775 2.42 3.985 2.62 ;
+            RECT 1.56 1.16 2.28 1.36 ;
+            RECT 6.095 1.16 7.825 1.36 ;
+            RECT 2.255 2 5.425 2.2 ;
+            RECT 4.175 3.26 5.425 3.46 ;
+            RECT 1.295 0.74 8.305 0.94 ;
+            RECT 7.055 2.42 8.305 2.62 ;
+        LAYER Metal4 ;
+            RECT 1.775 1.16 6.385 1.36 ;
     END
 END mcml_c2m_x1_r1
 END LIBRARY

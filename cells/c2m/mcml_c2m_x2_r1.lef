@@ -24,7 +24,7 @@ MACRO mcml_c2m_x2_r1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 10.94 2.795 11.14 3.505 ;
+                RECT 12.38 2.795 12.58 3.505 ;
         END
     END Z_P
     PIN Z_N
@@ -32,7 +32,7 @@ MACRO mcml_c2m_x2_r1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 11.42 2.795 11.62 3.505 ;
+                RECT 13.34 2.795 13.54 3.505 ;
         END
     END Z_N
     PIN VSS
@@ -62,12 +62,12 @@ MACRO mcml_c2m_x2_r1
                 RECT 0.915 2.92 1.075 3.78 ;
                 RECT 1.935 2.92 2.095 3.78 ;
                 RECT 2.955 2.92 3.115 3.78 ;
-                RECT 3.905 2.97 4.065 3.78 ;
-                RECT 5.665 2.97 5.825 3.78 ;
-                RECT 7.425 2.97 7.585 3.78 ;
-                RECT 8.225 2.97 8.385 3.78 ;
-                RECT 9.985 2.97 10.145 3.78 ;
-                RECT 11.745 2.97 11.905 3.78 ;
+                RECT 3.655 2.955 3.815 3.78 ;
+                RECT 5.915 2.955 6.075 3.78 ;
+                RECT 8.175 2.955 8.335 3.78 ;
+                RECT 8.935 2.955 9.095 3.78 ;
+                RECT 11.195 2.955 11.355 3.78 ;
+                RECT 13.455 2.955 13.615 3.78 ;
         END
     END VDD
     PIN VN
@@ -102,9 +102,9 @@ MACRO mcml_c2m_x2_r1
             RECT 2.445 2.3 2.605 3.18 ;
             RECT 1.425 2.3 2.605 2.51 ;
             RECT 4.175 2.3 4.605 2.51 ;
-            RECT 4.785 2.3 4.945 3.23 ;
-            RECT 6.545 2.3 6.705 3.23 ;
-            RECT 4.785 2.3 6.705 2.51 ;
+            RECT 4.785 2.3 4.945 3.215 ;
+            RECT 7.045 2.3 7.205 3.215 ;
+            RECT 4.785 2.3 7.205 2.51 ;
             RECT 6.575 1.475 7.005 1.685 ;
             RECT 6.675 0.44 6.835 1.19 ;
             RECT 7.185 0.93 7.345 1.685 ;
@@ -117,10 +117,10 @@ MACRO mcml_c2m_x2_r1
             RECT 10.755 0.44 10.915 1.19 ;
             RECT 7.185 1.475 10.405 1.685 ;
             RECT 6.675 0.44 10.915 0.65 ;
-            RECT 8.495 2.3 8.925 2.51 ;
-            RECT 9.105 2.3 9.265 3.23 ;
-            RECT 10.865 2.3 11.025 3.23 ;
-            RECT 9.105 2.3 11.025 2.51 ;
+            RECT 9.455 2.3 9.885 2.51 ;
+            RECT 10.065 2.3 10.225 3.215 ;
+            RECT 12.325 2.3 12.485 3.215 ;
+            RECT 10.065 2.3 12.485 2.51 ;
             RECT 11.375 1.475 11.805 1.685 ;
             RECT 11.475 0.44 11.635 1.19 ;
             RECT 11.985 0.93 12.145 1.685 ;
@@ -135,32 +135,33 @@ MACRO mcml_c2m_x2_r1
             RECT 11.475 0.44 15.715 0.65 ;
         LAYER Metal2 ;
             RECT 0.86 2.1 1.06 2.825 ;
-            RECT 3.74 1.535 3.94 2.795 ;
-            RECT 4.7 1.27 4.9 1.99 ;
-            RECT 6.62 1.27 6.82 1.99 ;
+            RECT 3.74 1.115 3.94 2.795 ;
+            RECT 4.7 1.11 4.9 1.83 ;
+            RECT 6.62 1.11 6.82 1.83 ;
             RECT 2.3 1.95 2.5 2.67 ;
             RECT 5.66 1.435 5.86 2.245 ;
             RECT 11.42 1.435 11.62 2.245 ;
             RECT 2.78 0.695 2.98 1.825 ;
-            RECT 7.1 0.27 7.3 0.99 ;
-            RECT 11.9 0.27 12.1 0.99 ;
+            RECT 7.1 0.275 7.3 1.825 ;
+            RECT 11.9 0.275 12.1 1.825 ;
             RECT 0.86 0.275 1.06 1.825 ;
             RECT 4.22 2.26 4.42 3.085 ;
-            RECT 8.54 2.26 8.74 3.085 ;
-            RECT 6.14 2.26 6.34 3.505 ;
-            RECT 9.02 1.435 9.22 3.505 ;
-            RECT 11.42 2.79 11.62 2.795 ;
-            RECT 11.42 3.505 11.62 3.51 ;
-            RECT 10.46 2.1 10.66 2.825 ;
-            RECT 10.94 2.375 11.14 2.795 ;
-            RECT 12.38 1.435 12.58 2.665 ;
+            RECT 9.5 2.26 9.7 3.085 ;
+            RECT 6.62 2.26 6.82 3.505 ;
+            RECT 8.06 0.695 8.26 3.505 ;
+            RECT 9.5 0.695 9.7 1.825 ;
+            RECT 13.34 0.695 13.54 2.795 ;
+            RECT 11.9 2.1 12.1 2.825 ;
+            RECT 12.38 1.435 12.58 2.795 ;
         LAYER Metal3 ;
-            RECT 3.695 1.58 6.865 1.78 ;
+            RECT 3.695 1.16 6.865 1.36 ;
             RECT 0.815 2.42 3.985 2.62 ;
             RECT 2.255 2 11.665 2.2 ;
-            RECT 2.735 0.74 12.145 0.94 ;
-            RECT 6.095 3.26 11.665 3.46 ;
-            RECT 10.415 2.42 12.625 2.62 ;
+            RECT 2.735 0.74 7.345 0.94 ;
+            RECT 7.055 1.58 12.145 1.78 ;
+            RECT 8.015 0.74 13.585 0.94 ;
+            RECT 6.575 3.26 8.305 3.46 ;
+            RECT 11.855 2.42 12.625 2.62 ;
     END
 END mcml_c2m_x2_r1
 END LIBRARY

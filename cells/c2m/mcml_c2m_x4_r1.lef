@@ -24,7 +24,7 @@ MACRO mcml_c2m_x4_r1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 20.06 2.795 20.26 3.505 ;
+                RECT 23.42 2.795 23.62 3.505 ;
         END
     END Z_P
     PIN Z_N
@@ -32,7 +32,7 @@ MACRO mcml_c2m_x4_r1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 20.54 2.795 20.74 3.505 ;
+                RECT 24.38 2.795 24.58 3.505 ;
         END
     END Z_N
     PIN VSS
@@ -67,16 +67,16 @@ MACRO mcml_c2m_x4_r1
                 RECT 2.955 2.92 3.115 3.78 ;
                 RECT 3.975 2.92 4.135 3.78 ;
                 RECT 4.995 2.92 5.155 3.78 ;
-                RECT 5.825 2.97 5.985 3.78 ;
-                RECT 7.585 2.97 7.745 3.78 ;
-                RECT 9.345 2.97 9.505 3.78 ;
-                RECT 11.105 2.97 11.265 3.78 ;
-                RECT 12.865 2.97 13.025 3.78 ;
-                RECT 13.505 2.97 13.665 3.78 ;
-                RECT 15.265 2.97 15.425 3.78 ;
-                RECT 17.025 2.97 17.185 3.78 ;
-                RECT 18.785 2.97 18.945 3.78 ;
-                RECT 20.545 2.97 20.705 3.78 ;
+                RECT 5.575 2.955 5.735 3.78 ;
+                RECT 7.835 2.955 7.995 3.78 ;
+                RECT 10.095 2.955 10.255 3.78 ;
+                RECT 12.355 2.955 12.515 3.78 ;
+                RECT 14.615 2.955 14.775 3.78 ;
+                RECT 15.175 2.955 15.335 3.78 ;
+                RECT 17.435 2.955 17.595 3.78 ;
+                RECT 19.695 2.955 19.855 3.78 ;
+                RECT 21.955 2.955 22.115 3.78 ;
+                RECT 24.215 2.955 24.375 3.78 ;
         END
     END VDD
     PIN VN
@@ -116,11 +116,11 @@ MACRO mcml_c2m_x4_r1
             RECT 4.485 2.3 4.645 3.18 ;
             RECT 1.425 2.3 4.645 2.51 ;
             RECT 6.095 2.3 6.525 2.51 ;
-            RECT 6.705 2.3 6.865 3.23 ;
-            RECT 8.465 2.3 8.625 3.23 ;
-            RECT 10.225 2.3 10.385 3.23 ;
-            RECT 11.985 2.3 12.145 3.23 ;
-            RECT 6.705 2.3 12.145 2.51 ;
+            RECT 6.705 2.3 6.865 3.215 ;
+            RECT 8.965 2.3 9.125 3.215 ;
+            RECT 11.225 2.3 11.385 3.215 ;
+            RECT 13.485 2.3 13.645 3.215 ;
+            RECT 6.705 2.3 13.645 2.51 ;
             RECT 10.895 1.475 11.325 1.685 ;
             RECT 10.995 0.44 11.155 1.19 ;
             RECT 11.505 0.93 11.665 1.685 ;
@@ -141,12 +141,12 @@ MACRO mcml_c2m_x4_r1
             RECT 19.155 0.44 19.315 1.19 ;
             RECT 11.505 1.475 18.805 1.685 ;
             RECT 10.995 0.44 19.315 0.65 ;
-            RECT 13.775 2.3 14.205 2.51 ;
-            RECT 14.385 2.3 14.545 3.23 ;
-            RECT 16.145 2.3 16.305 3.23 ;
-            RECT 17.905 2.3 18.065 3.23 ;
-            RECT 19.665 2.3 19.825 3.23 ;
-            RECT 14.385 2.3 19.825 2.51 ;
+            RECT 15.695 2.3 16.125 2.51 ;
+            RECT 16.305 2.3 16.465 3.215 ;
+            RECT 18.565 2.3 18.725 3.215 ;
+            RECT 20.825 2.3 20.985 3.215 ;
+            RECT 23.085 2.3 23.245 3.215 ;
+            RECT 16.305 2.3 23.245 2.51 ;
             RECT 20.015 1.475 20.445 1.685 ;
             RECT 20.115 0.44 20.275 1.19 ;
             RECT 20.625 0.93 20.785 1.685 ;
@@ -169,31 +169,34 @@ MACRO mcml_c2m_x4_r1
             RECT 20.115 0.44 28.435 0.65 ;
         LAYER Metal2 ;
             RECT 0.86 2.1 1.06 2.825 ;
-            RECT 6.62 1.955 6.82 2.795 ;
-            RECT 8.06 1.435 8.26 2.245 ;
-            RECT 10.94 1.435 11.14 2.245 ;
-            RECT 4.22 1.535 4.42 2.665 ;
-            RECT 9.5 1.27 9.7 1.99 ;
+            RECT 5.66 1.115 5.86 2.665 ;
+            RECT 6.62 2.375 6.82 2.795 ;
+            RECT 8.06 1.11 8.26 1.83 ;
+            RECT 10.94 1.11 11.14 1.83 ;
+            RECT 4.22 1.95 4.42 2.67 ;
+            RECT 9.5 1.435 9.7 2.245 ;
             RECT 20.06 1.27 20.26 1.99 ;
-            RECT 6.14 0.695 6.34 1.825 ;
+            RECT 6.62 0.695 6.82 1.825 ;
             RECT 11.42 0.27 11.62 0.99 ;
-            RECT 20.54 0.27 20.74 0.99 ;
+            RECT 12.38 0.69 12.58 1.41 ;
+            RECT 20.54 0.275 20.74 1.405 ;
             RECT 0.86 0.275 1.06 1.825 ;
             RECT 6.14 2.26 6.34 3.085 ;
-            RECT 13.82 2.26 14.02 3.085 ;
-            RECT 11.9 1.95 12.1 2.67 ;
-            RECT 18.14 1.435 18.34 2.245 ;
-            RECT 20.54 1.955 20.74 2.795 ;
-            RECT 19.58 2.1 19.78 2.825 ;
-            RECT 20.06 2.375 20.26 2.795 ;
-            RECT 21.02 1.435 21.22 2.665 ;
+            RECT 15.74 2.26 15.94 3.085 ;
+            RECT 13.34 0.695 13.54 2.665 ;
+            RECT 18.14 0.695 18.34 1.825 ;
+            RECT 24.38 0.695 24.58 2.795 ;
+            RECT 22.94 2.1 23.14 2.825 ;
+            RECT 23.42 1.435 23.62 2.795 ;
         LAYER Metal3 ;
-            RECT 6.575 2 11.185 2.2 ;
+            RECT 5.615 1.16 11.185 1.36 ;
             RECT 0.815 2.42 6.865 2.62 ;
-            RECT 4.175 1.58 20.305 1.78 ;
-            RECT 6.095 0.74 20.785 0.94 ;
-            RECT 11.855 2 20.785 2.2 ;
-            RECT 19.535 2.42 21.265 2.62 ;
+            RECT 9.455 1.58 20.305 1.78 ;
+            RECT 4.175 2 9.745 2.2 ;
+            RECT 6.575 0.74 12.625 0.94 ;
+            RECT 12.335 1.16 20.785 1.36 ;
+            RECT 13.295 0.74 24.625 0.94 ;
+            RECT 22.895 2.42 23.665 2.62 ;
     END
 END mcml_c2m_x4_r1
 END LIBRARY

@@ -16,7 +16,7 @@ MACRO mcml_inv_x2_r1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 9.5 2.795 9.7 3.505 ;
+                RECT 0.38 2.795 0.58 3.505 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_inv_x2_r1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 9.98 2.795 10.18 3.505 ;
+                RECT 0.86 2.795 1.06 3.505 ;
         END
     END A_N
     PIN Z_P
@@ -32,7 +32,7 @@ MACRO mcml_inv_x2_r1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 10.94 2.795 11.14 3.505 ;
+                RECT 4.22 2.795 4.42 3.505 ;
         END
     END Z_P
     PIN Z_N
@@ -40,7 +40,7 @@ MACRO mcml_inv_x2_r1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 11.42 2.795 11.62 3.505 ;
+                RECT 5.18 2.795 5.38 3.505 ;
         END
     END Z_N
     PIN VSS
@@ -130,28 +130,30 @@ MACRO mcml_inv_x2_r1
             RECT 9.445 2.3 9.605 3.215 ;
             RECT 7.185 2.3 9.605 2.51 ;
         LAYER Metal2 ;
+            RECT 0.86 2.375 1.06 2.795 ;
+            RECT 3.26 1.95 3.46 2.67 ;
             RECT 9.5 1.435 9.7 2.245 ;
-            RECT 9.98 1.955 10.18 2.795 ;
-            RECT 4.7 1.435 4.9 3.505 ;
-            RECT 9.5 2.79 9.7 2.795 ;
-            RECT 9.5 3.505 9.7 3.51 ;
+            RECT 0.38 1.535 0.58 2.795 ;
+            RECT 4.7 1.27 4.9 1.99 ;
             RECT 2.78 0.695 2.98 1.825 ;
             RECT 5.18 0.27 5.38 0.99 ;
             RECT 9.98 0.27 10.18 0.99 ;
             RECT 0.86 0.275 1.06 1.825 ;
             RECT 1.34 2.26 1.54 3.085 ;
             RECT 6.62 2.26 6.82 3.085 ;
-            RECT 9.02 2.1 9.22 2.825 ;
-            RECT 11.42 1.435 11.62 2.795 ;
-            RECT 3.74 1.535 3.94 2.665 ;
-            RECT 8.06 1.27 8.26 1.99 ;
-            RECT 10.94 1.535 11.14 2.795 ;
+            RECT 5.18 2.375 5.38 2.795 ;
+            RECT 7.58 2.1 7.78 2.825 ;
+            RECT 10.46 1.435 10.66 2.665 ;
+            RECT 3.74 1.115 3.94 2.665 ;
+            RECT 4.22 1.115 4.42 2.795 ;
+            RECT 5.66 1.11 5.86 1.83 ;
         LAYER Metal3 ;
-            RECT 9.455 2 10.225 2.2 ;
-            RECT 4.655 3.26 9.745 3.46 ;
+            RECT 3.215 2 9.745 2.2 ;
+            RECT 0.815 2.42 3.505 2.62 ;
+            RECT 0.335 1.58 4.945 1.78 ;
             RECT 2.735 0.74 10.225 0.94 ;
-            RECT 8.975 2.42 11.665 2.62 ;
-            RECT 3.695 1.58 11.185 1.78 ;
+            RECT 5.135 2.42 10.705 2.62 ;
+            RECT 3.695 1.16 5.905 1.36 ;
     END
 END mcml_inv_x2_r1
 END LIBRARY

@@ -16,7 +16,7 @@ MACRO mcml_inv_x4_r1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 18.62 2.795 18.82 3.505 ;
+                RECT 0.38 2.795 0.58 3.505 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_inv_x4_r1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 19.1 2.795 19.3 3.505 ;
+                RECT 0.86 2.795 1.06 3.505 ;
         END
     END A_N
     PIN Z_P
@@ -32,7 +32,7 @@ MACRO mcml_inv_x4_r1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 20.06 2.795 20.26 3.505 ;
+                RECT 9.02 2.795 9.22 3.505 ;
         END
     END Z_P
     PIN Z_N
@@ -40,7 +40,7 @@ MACRO mcml_inv_x4_r1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 20.54 2.795 20.74 3.505 ;
+                RECT 9.98 2.795 10.18 3.505 ;
         END
     END Z_N
     PIN VSS
@@ -158,28 +158,30 @@ MACRO mcml_inv_x4_r1
             RECT 18.285 2.3 18.445 3.215 ;
             RECT 11.505 2.3 18.445 2.51 ;
         LAYER Metal2 ;
+            RECT 0.86 2.375 1.06 2.795 ;
+            RECT 7.58 1.95 7.78 2.67 ;
             RECT 17.18 1.435 17.38 2.245 ;
-            RECT 19.1 1.955 19.3 2.795 ;
-            RECT 8.06 1.435 8.26 3.505 ;
-            RECT 18.62 2.79 18.82 2.795 ;
-            RECT 18.62 3.505 18.82 3.51 ;
+            RECT 0.38 1.115 0.58 2.795 ;
+            RECT 8.06 1.11 8.26 1.83 ;
             RECT 6.62 0.695 6.82 1.825 ;
             RECT 8.54 0.27 8.74 0.99 ;
             RECT 17.66 0.27 17.86 0.99 ;
             RECT 0.86 0.275 1.06 1.825 ;
             RECT 1.34 2.26 1.54 3.085 ;
             RECT 10.94 2.26 11.14 3.085 ;
-            RECT 18.14 2.1 18.34 2.825 ;
-            RECT 20.54 1.435 20.74 2.795 ;
+            RECT 9.98 2.375 10.18 2.795 ;
+            RECT 11.9 2.26 12.1 3.505 ;
+            RECT 18.14 1.435 18.34 3.505 ;
             RECT 8.54 1.535 8.74 2.665 ;
-            RECT 15.26 1.27 15.46 1.99 ;
-            RECT 20.06 1.535 20.26 2.795 ;
+            RECT 9.02 1.435 9.22 2.795 ;
         LAYER Metal3 ;
-            RECT 17.135 2 19.345 2.2 ;
-            RECT 8.015 3.26 18.865 3.46 ;
+            RECT 7.535 2 17.425 2.2 ;
+            RECT 0.815 2.42 7.825 2.62 ;
+            RECT 0.335 1.16 8.305 1.36 ;
             RECT 6.575 0.74 17.905 0.94 ;
-            RECT 18.095 2.42 20.785 2.62 ;
-            RECT 8.495 1.58 20.305 1.78 ;
+            RECT 9.935 2.42 12.145 2.62 ;
+            RECT 11.855 3.26 18.385 3.46 ;
+            RECT 8.495 1.58 9.265 1.78 ;
     END
 END mcml_inv_x4_r1
 END LIBRARY

@@ -16,7 +16,7 @@ MACRO mcml_inv_x8_r1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 36.38 2.795 36.58 3.505 ;
+                RECT 0.38 2.795 0.58 3.505 ;
         END
     END A_P
     PIN A_N
@@ -24,7 +24,7 @@ MACRO mcml_inv_x8_r1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 36.86 2.795 37.06 3.505 ;
+                RECT 0.86 2.795 1.06 3.505 ;
         END
     END A_N
     PIN Z_P
@@ -32,7 +32,7 @@ MACRO mcml_inv_x8_r1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 37.82 2.795 38.02 3.505 ;
+                RECT 17.66 2.795 17.86 3.505 ;
         END
     END Z_P
     PIN Z_N
@@ -40,7 +40,7 @@ MACRO mcml_inv_x8_r1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 38.3 2.795 38.5 3.505 ;
+                RECT 18.62 2.795 18.82 3.505 ;
         END
     END Z_N
     PIN VSS
@@ -214,28 +214,30 @@ MACRO mcml_inv_x8_r1
             RECT 36.445 2.3 36.605 3.215 ;
             RECT 20.625 2.3 36.605 2.51 ;
         LAYER Metal2 ;
+            RECT 0.86 2.375 1.06 2.795 ;
+            RECT 16.7 1.95 16.9 2.67 ;
             RECT 32.54 1.435 32.74 2.245 ;
-            RECT 36.86 1.955 37.06 2.795 ;
-            RECT 15.26 1.435 15.46 3.505 ;
-            RECT 36.38 2.79 36.58 2.795 ;
-            RECT 36.38 3.505 36.58 3.51 ;
+            RECT 0.38 1.535 0.58 2.795 ;
+            RECT 15.26 1.27 15.46 1.99 ;
             RECT 13.34 0.695 13.54 1.825 ;
             RECT 15.74 0.27 15.94 0.99 ;
             RECT 33.02 0.27 33.22 0.99 ;
             RECT 0.86 0.275 1.06 1.825 ;
             RECT 1.34 2.26 1.54 3.085 ;
             RECT 20.06 2.26 20.26 3.085 ;
-            RECT 35.9 2.1 36.1 2.825 ;
-            RECT 38.3 1.435 38.5 2.795 ;
+            RECT 18.62 2.375 18.82 2.795 ;
+            RECT 21.02 2.26 21.22 3.505 ;
+            RECT 33.5 1.435 33.7 3.505 ;
             RECT 17.18 1.535 17.38 2.665 ;
-            RECT 30.62 1.27 30.82 1.99 ;
-            RECT 37.82 1.535 38.02 2.795 ;
+            RECT 17.66 1.435 17.86 2.795 ;
         LAYER Metal3 ;
-            RECT 32.495 2 37.105 2.2 ;
-            RECT 15.215 3.26 36.625 3.46 ;
+            RECT 16.655 2 32.785 2.2 ;
+            RECT 0.815 2.42 16.945 2.62 ;
+            RECT 0.335 1.58 15.505 1.78 ;
             RECT 13.295 0.74 33.265 0.94 ;
-            RECT 35.855 2.42 38.545 2.62 ;
-            RECT 17.135 1.58 38.065 1.78 ;
+            RECT 18.575 2.42 21.265 2.62 ;
+            RECT 20.975 3.26 33.745 3.46 ;
+            RECT 17.135 1.58 17.905 1.78 ;
     END
 END mcml_inv_x8_r1
 END LIBRARY

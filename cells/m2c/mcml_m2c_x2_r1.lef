@@ -156,58 +156,61 @@ MACRO mcml_m2c_x2_r1
             RECT 13.965 2.3 14.125 3.15 ;
             RECT 12.945 2.3 14.125 2.51 ;
         LAYER Metal2 ;
-            RECT 7.1 1.535 7.3 2.795 ;
-            RECT 7.58 1.27 7.78 1.99 ;
-            RECT 4.7 1.11 4.9 1.83 ;
-            RECT 6.62 1.115 6.82 2.795 ;
+            RECT 7.1 1.115 7.3 2.795 ;
+            RECT 7.58 1.11 7.78 1.83 ;
+            RECT 4.7 1.27 4.9 1.99 ;
+            RECT 6.62 1.535 6.82 2.795 ;
             RECT 0.86 2.1 1.06 2.825 ;
             RECT 1.82 2.1 2.02 2.825 ;
-            RECT 4.7 2.1 4.9 2.825 ;
-            RECT 5.18 1.535 5.38 2.665 ;
-            RECT 5.66 1.27 5.86 1.99 ;
+            RECT 4.7 2.26 4.9 2.98 ;
+            RECT 5.18 1.115 5.38 2.665 ;
+            RECT 5.66 1.11 5.86 1.83 ;
             RECT 2.78 1.95 2.98 2.67 ;
-            RECT 3.74 1.955 3.94 3.505 ;
-            RECT 7.58 2.26 7.78 3.505 ;
-            RECT 8.06 1.115 8.26 3.505 ;
-            RECT 8.54 1.11 8.74 1.83 ;
+            RECT 3.74 1.95 3.94 2.67 ;
+            RECT 7.58 2.1 7.78 2.825 ;
+            RECT 8.06 1.535 8.26 2.665 ;
+            RECT 8.54 1.27 8.74 1.99 ;
             RECT 9.02 2.1 9.22 2.825 ;
             RECT 9.5 1.535 9.7 2.665 ;
             RECT 10.46 1.27 10.66 1.99 ;
             RECT 11.42 1.27 11.62 1.99 ;
             RECT 12.38 1.27 12.58 1.99 ;
             RECT 2.3 0.695 2.5 1.825 ;
-            RECT 5.18 0.27 5.38 0.99 ;
-            RECT 9.02 0.27 9.22 0.99 ;
+            RECT 6.14 0.27 6.34 0.99 ;
+            RECT 8.06 0.27 8.26 0.99 ;
             RECT 0.86 0.275 1.06 1.825 ;
-            RECT 6.14 1.95 6.34 2.67 ;
+            RECT 6.14 2.1 6.34 2.825 ;
             RECT 10.46 2.26 10.66 2.98 ;
-            RECT 10.94 1.95 11.14 2.67 ;
             RECT 13.34 1.27 13.54 1.99 ;
             RECT 14.3 1.435 14.5 2.665 ;
             RECT 11.42 2.26 11.62 3.505 ;
             RECT 12.38 2.26 12.58 3.505 ;
-            RECT 15.26 1.435 15.46 3.505 ;
+            RECT 12.86 1.955 13.06 3.505 ;
+            RECT 15.26 1.435 15.46 2.245 ;
             RECT 16.22 1.27 16.42 1.99 ;
-            RECT 13.82 1.95 14.02 2.67 ;
-            RECT 14.78 1.955 14.98 2.795 ;
-            RECT 17.18 1.435 17.38 2.245 ;
+            RECT 13.82 1.115 14.02 2.665 ;
+            RECT 14.78 1.115 14.98 2.795 ;
+            RECT 17.18 1.11 17.38 1.83 ;
         LAYER Metal3 ;
-            RECT 7.055 1.58 7.825 1.78 ;
-            RECT 4.655 1.16 6.865 1.36 ;
-            RECT 5.135 1.58 5.905 1.78 ;
+            RECT 7.055 1.16 7.825 1.36 ;
+            RECT 4.655 1.58 6.865 1.78 ;
+            RECT 5.135 1.16 5.905 1.36 ;
             RECT 0.815 2.42 5.425 2.62 ;
-            RECT 8.015 1.16 8.785 1.36 ;
-            RECT 2.735 2 3.985 2.2 ;
-            RECT 3.695 3.26 8.305 3.46 ;
+            RECT 8.015 1.58 8.785 1.78 ;
+            RECT 2.735 2 8.305 2.2 ;
+            RECT 7.535 2.42 8.305 2.62 ;
             RECT 9.455 1.58 12.625 1.78 ;
             RECT 8.975 2.42 9.745 2.62 ;
-            RECT 2.255 0.74 9.265 0.94 ;
+            RECT 2.255 0.74 8.305 0.94 ;
             RECT 13.295 1.58 14.545 1.78 ;
-            RECT 6.095 2 11.185 2.2 ;
+            RECT 5.88 2.42 6.6 2.62 ;
             RECT 10.415 2.42 14.545 2.62 ;
             RECT 15.215 1.58 16.465 1.78 ;
-            RECT 11.375 3.26 15.505 3.46 ;
-            RECT 13.775 2 17.425 2.2 ;
+            RECT 12.815 2 15.505 2.2 ;
+            RECT 11.375 3.26 13.105 3.46 ;
+            RECT 13.775 1.16 17.425 1.36 ;
+        LAYER Metal4 ;
+            RECT 6.095 2.42 10.705 2.62 ;
     END
 END mcml_m2c_x2_r1
 END LIBRARY

@@ -194,18 +194,18 @@ MACRO mcml_m2c_x4_r1
             RECT 22.725 2.3 22.885 3.15 ;
             RECT 19.665 2.3 22.885 2.51 ;
         LAYER Metal2 ;
-            RECT 10.94 2.375 11.14 2.795 ;
-            RECT 12.86 1.435 13.06 2.665 ;
-            RECT 8.06 1.27 8.26 1.99 ;
-            RECT 10.46 1.535 10.66 2.795 ;
+            RECT 10.94 1.535 11.14 2.795 ;
+            RECT 12.86 1.27 13.06 1.99 ;
+            RECT 8.06 1.11 8.26 1.83 ;
+            RECT 10.46 1.115 10.66 2.795 ;
             RECT 0.86 2.1 1.06 2.825 ;
             RECT 1.82 2.1 2.02 2.825 ;
             RECT 6.62 1.95 6.82 2.67 ;
             RECT 9.02 1.435 9.22 2.245 ;
             RECT 3.74 1.95 3.94 2.67 ;
-            RECT 4.7 1.955 4.9 3.505 ;
-            RECT 11.42 1.535 11.62 3.505 ;
-            RECT 13.82 1.27 14.02 1.99 ;
+            RECT 4.7 1.95 4.9 2.67 ;
+            RECT 11.42 1.95 11.62 2.67 ;
+            RECT 13.82 1.435 14.02 2.245 ;
             RECT 14.78 1.535 14.98 2.665 ;
             RECT 17.66 1.27 17.86 1.99 ;
             RECT 18.62 1.27 18.82 1.99 ;
@@ -214,7 +214,7 @@ MACRO mcml_m2c_x4_r1
             RECT 11.9 0.27 12.1 0.99 ;
             RECT 13.34 0.27 13.54 0.99 ;
             RECT 0.86 0.275 1.06 1.825 ;
-            RECT 9.98 1.95 10.18 2.67 ;
+            RECT 9.98 2.1 10.18 2.825 ;
             RECT 16.22 1.95 16.42 2.67 ;
             RECT 21.98 1.435 22.18 2.245 ;
             RECT 23.42 1.27 23.62 1.99 ;
@@ -222,25 +222,26 @@ MACRO mcml_m2c_x4_r1
             RECT 19.1 2.1 19.3 2.825 ;
             RECT 24.86 1.435 25.06 2.665 ;
             RECT 26.3 1.27 26.5 1.99 ;
-            RECT 22.46 2.26 22.66 3.505 ;
-            RECT 22.94 2.79 23.14 2.795 ;
-            RECT 22.94 3.505 23.14 3.51 ;
-            RECT 27.26 1.435 27.46 3.505 ;
+            RECT 22.46 1.115 22.66 2.665 ;
+            RECT 22.94 1.115 23.14 2.795 ;
+            RECT 27.26 1.11 27.46 1.83 ;
         LAYER Metal3 ;
-            RECT 10.895 2.42 13.105 2.62 ;
-            RECT 8.015 1.58 10.705 1.78 ;
+            RECT 10.895 1.58 13.105 1.78 ;
+            RECT 8.015 1.16 10.705 1.36 ;
             RECT 6.575 2 9.265 2.2 ;
             RECT 0.815 2.42 6.865 2.62 ;
-            RECT 11.375 1.58 14.065 1.78 ;
-            RECT 3.695 2 4.945 2.2 ;
-            RECT 4.655 3.26 11.665 3.46 ;
+            RECT 3.695 2 5.905 2.2 ;
+            RECT 11.375 2 14.065 2.2 ;
             RECT 14.735 1.58 20.785 1.78 ;
             RECT 6.095 0.74 13.585 0.94 ;
             RECT 21.935 1.58 23.665 1.78 ;
-            RECT 9.935 2 22.225 2.2 ;
+            RECT 16.175 2 22.225 2.2 ;
+            RECT 9.935 2.42 16.465 2.62 ;
             RECT 24.815 1.58 26.545 1.78 ;
             RECT 17.615 2.42 25.105 2.62 ;
-            RECT 22.415 3.26 27.505 3.46 ;
+            RECT 22.415 1.16 27.505 1.36 ;
+        LAYER Metal4 ;
+            RECT 5.615 2 11.665 2.2 ;
     END
 END mcml_m2c_x4_r1
 END LIBRARY

@@ -7,18 +7,24 @@ cut only while `reports/unmet.md` lists no figure (`make release-check`).
 
 - A second slice height from the same descriptions (issue 16): one kit
   row, 3.78 um (VSS bottom, VDD top), beside the two-row 7.56 um slice.
-  `HEIGHTS` in `src/slice.rs` is the one place; `pemsyn build` makes every
-  cell at both (`--height N` one), the one-row names carry `_r1`
-  (`mcml_buf_x1_r1`), its site is `pemsyn_mcml_r1` (1.44 x 3.78 um, in
-  `tech/pemsyn_site.lef` beside `pemsyn_mcml`), its Liberty files
-  `lib/pemsyn_r1_<kit corner>.lib`. The cell view states `half_rows`,
-  `site` and `schematic`; the LVS sheet checks a one-row cell against the
-  same hand-written CDL, its `.SUBCKT` line renamed. The DRC sheet holds
-  an abutment array per height (`pemsyn_array_r1`: one-row cells between
-  kit rows in R0 and MX, kit cells beside, followpins). Two-row cells are
-  byte-identical to before. Only 17 of the 59 one-row cells route (BUF,
-  INV, C2M X1-X4, M2C X2-X4, fills, tap), with their output rails beside
-  each other; `reports/unmet.md` lists the rest.
+  `HEIGHTS` in `src/slice.rs` is the one place for the heights; a
+  description's `heights` line (`heights 2 1`, `heights 2 1:X2,X4,X8`)
+  is the one place for which of its cells are built at each (two rows
+  alone without it; `pemsyn build --height N` refuses a description that
+  does not list `N`). The one-row names carry `_r1` (`mcml_buf_x1_r1`),
+  its site is `pemsyn_mcml_r1` (1.44 x 3.78 um, in `tech/pemsyn_site.lef`
+  beside `pemsyn_mcml`), its Liberty files `lib/pemsyn_r1_<kit
+  corner>.lib`. The cell view states `half_rows`, `site` and `schematic`;
+  the LVS sheet checks a one-row cell against the same hand-written CDL,
+  its `.SUBCKT` line renamed. The DRC sheet holds an abutment array per
+  height (`pemsyn_array_r1`: one-row cells between kit rows in R0 and MX,
+  kit cells beside, followpins). At one row only (two-row cells
+  byte-identical): the router also uses Metal4, horizontal on the Metal3
+  tracks (`OBS` in the LEF); VDD lands on a Metal1 strap down from the top
+  rail (the dummies' gates); the two pins of every differential output sit
+  a column apart, so the output rails keep the same separation as in the
+  two-row cells. 34 of the 59 cells are built at one row (docs/slice.md,
+  Two heights); `reports/unmet.md` lists the rest.
 
 - Liberty and datasheets at the kit's three corners, named as the kit
   names them: `lib/pemsyn_typ_1p20V_25C.lib`, `pemsyn_slow_1p08V_125C.lib`

@@ -10,6 +10,7 @@ the line (`cells/x/x.cell:9: ...`).
 |---|---|
 | `cell NAME` | the function's name (`mcml_mux2`): the module of its behavioural Verilog model, and the stem of its cells' names |
 | `drives DRIVE...` | the drives to build, each a row of the sizing table (`X1 X2 X4 X8`); drive `X<n>` gives the cell `NAME_x<n>`, whose tail current and devices are n times X1's. A description without `drives` gives one cell named `NAME`, sized by its entry's only row (the bias cell) |
+| `heights H...` | the slice heights the cells are generated at, in half-rows (kit rows): `2` (7.56 um, names as described) and `1` (3.78 um, names + `_r1`; `docs/slice.md`, Two heights); `1:X2,X4,X8` limits a height to those drives. Without it a description gives the two-row cells alone. A height is listed only where its cells route: it is the one place that says which cells exist at each height, and `pemsyn build --height N` refuses a description that does not list `N` |
 | `fill SITES...`, `tap SITES` | a slice without devices, this many sites wide (`pemsyn_mcml`, three columns); a fill of several widths gives `NAME<sites>` for each (`mcml_fill1`, `mcml_fill2`...), a tap one cell `NAME`; takes no other statement |
 | `logic OUT = EXPR` | the function of output `OUT` of a combinational cell or converter: Verilog operators `~ & ^ \| ?:` and parentheses on input signal names; a differential signal's value is its `_P` rail's. Every output has one, every input is read by one |
 | `latch Q D CLOCK`, `flipflop Q D CLOCK` | the function of a latch (`Q` follows `D` while `CLOCK` is high) or a flip-flop (`Q` takes `D` at the rising edge of `CLOCK`) |
@@ -43,6 +44,8 @@ the line (`cells/x/x.cell:9: ...`).
   is skipped;
 * every output rail is a device's drain, every input rail a device's gate,
   and `pins` lists exactly the rails, P directly before N;
+* `heights` names only slice heights, each once, and only drives the
+  `drives` line gives;
 * every finger holds a contact column: it is at least Cont wide plus the
   Activ enclosure on both sides (Cnt.a + 2 Cnt.c = 0.30 um), read from the
   rule table;

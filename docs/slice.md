@@ -7,15 +7,20 @@ track pitches of the kit's technology LEF; none is typed into the generator.
 
 ## Two heights
 
-Every description gives its cells at both heights (`HEIGHTS` in
-`src/slice.rs`, the one place; `pemsyn build` makes both, `--height N`
-one), with the same sizing table, the same half-row and so the same finger
-limits, and no description per height:
+The library has two slice heights (`HEIGHTS` in `src/slice.rs`, the one
+place), with the same sizing table, the same half-row and so the same
+finger limits, and no description per height. Each description lists the
+heights its cells are generated at (`heights 2 1`, or `heights 2
+1:X2,X4,X8` for some drives; `docs/description.md`); without the line it
+gives the two-row cells alone. A height is listed only where every cell
+it names routes, so the `heights` lines are the one source of which cells
+exist at one row: `pemsyn build` and `pemsyn list` follow them, and
+`pemsyn build --height N` refuses a description that does not list `N`.
 
 | height | half-rows | cell names | LEF site | why |
 |---|---|---|---|---|
 | 7.56 um | 2 | as described (`mcml_mux2_x1`) | `pemsyn_mcml`, 1.44 x 7.56 | two NMOS bands balanced: the stacked logic (two and three levels) fits in half the length, and the router has two half-rows of tracks |
-| 3.78 um | 1 | the name + `_r1` (`mcml_mux2_x1_r1`) | `pemsyn_mcml_r1`, 1.44 x 3.78 | exactly one kit row, VSS at the bottom and VDD on top as the kit's cells: it sits in any kit row, in R0 or MX, so converters and X1 cells stand beside CMOS with no pairing of rows; every device in one NMOS and one PMOS band, so a cell is longer than half its two-row length |
+| 3.78 um | 1 | the name + `_r1` (`mcml_mux2_x2_r1`) | `pemsyn_mcml_r1`, 1.44 x 3.78 | exactly one kit row, VSS at the bottom and VDD on top as the kit's cells: it sits in any kit row, in R0 or MX, so converters and small cells stand beside CMOS with no pairing of rows; every device in one NMOS and one PMOS band, so a cell is longer than half its two-row length |
 
 The name suffix is derived in one place (`Height::cell_name`); the cell
 view states `half_rows`, `site` and `schematic` (the CDL subcircuit, the
@@ -26,29 +31,68 @@ cells have their own Liberty files (`lib/pemsyn_r1_<kit corner>.lib`,
 library `pemsyn_r1_<kit corner>`), so a flow reads the height it places;
 the demonstrator block uses the two-row cells.
 
+### Routing one kit row
+
 In the one-row slice the VDD rail is the cell's top edge, so the signal
 pins cannot sit across it: they are Metal2 stubs on the two tracks under
-it (tracks 7 and 8, over the PMOS band; the block router lands a Via2 on
-track 8, track 7 carrying Vp), on columns where no load lands on its
-gate/drain line (track 6) beside them (`place::pin_blocked_columns`).
-The router has eight tracks (1-8), of which Vn and Vp take two on Metal3:
-where no width routes the two rails of an output a track apart, the cell
-is routed with them beside each other (`coupling_separation` "none, outputs
-beside" in the view; the storage rule always holds). With the committed
-sizes (tech/sizes.json, 23:59) 17 of the 59 one-row cells route: BUF and
-INV at every drive and C2M X1-X4 (all with their output rails beside each
-other), M2C X2 and X4 (a CMOS output), the fills and the tap; no cell with a stack of two or more levels (AND2,
-AND3, AO21, NAND2, OR3, XOR2, MUX2, MUX4, DLAT, DFF), nor M2C X1, nor the
-bias cell routes, and a gate tied to VDD (the dummies) has no VDD landing
-inside a one-row cell. `reports/unmet.md` lists it.
+it (tracks 7 and 8, over the PMOS band), on columns where no load lands on
+its gate/drain line (track 6) beside them (`place::pin_blocked_columns`).
+Track 7 carries Vp on Metal3 and the Metal3 over track 8 at every stub is
+kept free for a block router's Via2 (What the LEF shows a router, below),
+so the rails leave their stubs on Metal2 downwards. Three things differ
+from the two-row slice, each only at one row (the two-row cells are
+byte-identical to what they were without them):
 
-Measured (tech/sizes.json, extracted, tt, `char/bench.py full`, first arc
-at 150 ps and the nominal load): BUF X1 102.7 ps (rise/fall 101.5/104.0)
-at two rows, 106.9 ps (106.6/107.3) at one, in 32.7 instead of 54.4 um2;
-INV X1 103.0 / 107.1 ps; BUF X8 96.5 / 97.8 ps in 190.5 instead of 293.9
-um2. Both pass the model check at tt. The one-row cells are longer (BUF
-X1 8.64 against 7.20 um) but less than half as high, so smaller: the
-two-row slice leaves a band nearly empty when a cell has one level.
+* **Metal4 inside the cell.** The router has eight tracks (1-8), two of
+  them Vn and Vp on Metal3: six free Metal3 tracks for every horizontal
+  run, against fourteen in the two-row slice. At one row it routes on a
+  third layer, Metal4, horizontal on the same tracks
+  (`Slice::routing_layers`; Via3 from Metal3; width, space, enclosure and
+  minimum area from the rule table like Metal2 and Metal3; pemsyn
+  asserts that the track pitch holds the Metal4 pitch the rules require). The LEF shows the cell's Metal4 as `OBS`; a block router keeps
+  Metal4 over the rest of the row and all of Metal5. The separations
+  (storage, outputs, inputs) hold on Metal2 to Metal4 together in the
+  plane, and `scripts/storage_spacing.py` measures them so.
+* **A VDD landing.** A gate tied to VDD (the dummies of AND2, AND3, AO21,
+  NAND2, OR3) is routed to VDD like any terminal. In the two-row slice it
+  lands on the VDD rail through the middle; at one row the rail is the
+  top edge, so the router lands it on track 8 on a Metal1 strap down from
+  the rail (`Slice::vdd_strap`: the wire width, from the Via1 pad into
+  the rail), on a column free of pins where the strap keeps the Metal1
+  space from every device's metal.
+* **Output pins a column apart.** The two pins of every differential
+  output keep the output separation as a storage node's do (one free
+  column, `place::pin_gaps`): from adjacent columns the two rails would
+  run down a column apart on Metal2, nearer than the separation the
+  router keeps between them (`cell::output_separation`). An earlier
+  version let them run side by side instead; that loosening is gone, and
+  every one-row cell keeps the same separations as the two-row cells
+  (`coupling_separation` in its view).
+
+**What routes** (tech/sizes.json, `make lib`): 34 of the 59 cells, listed
+by the descriptions' `heights` lines: BUF X1-X8, C2M X1-X4, INV X2-X8,
+M2C X2 and X4, AND2, NAND2, OR3, MUX2 and XOR2 X2-X8, AND3 X4 and X8,
+AO21 X8, the three fills and the tap. What does not: every X1 of a logic
+function but BUF (AND2, AND3, AO21, INV, MUX2, NAND2, OR3, XOR2) and M2C
+X1, AND3 X2, AO21 X2 and X4: an output or input rail finds no way from
+its stub past the other rails' stubs and the loads' landings beside them
+(the X1 cells are the shortest, so their pins stand over the devices
+they reach; the pins shifted up to four columns either way did not route
+any of the twelve, nor did ten more sites of width instead of four the
+X1 of AND2, INV, MUX2, NAND2 and XOR2);
+MUX4 (all drives), DLAT and DFF (the two rails of a storage node meet the
+storage rule nowhere: a landing's Metal2 comes within 0.42 um of the
+other rail), and the bias cell (its net `nb`). `reports/unmet.md` lists
+it.
+
+Area, one row against two (`reports/cells.md`): 8437 against 9373 um2 for
+the 34 cells (0.90); one-level cells gain most (BUF and INV X2-X8 0.62 to
+0.65, the fills and the tap 0.50), because the two-row slice leaves a band
+nearly empty when a cell has one level; the stacked cells come out even
+(AND2, NAND2, OR3, AND3, AO21 0.91 to 1.00; MUX2, XOR2 0.82 to 0.86),
+being about twice as long. No delay of a one-row cell is measured on this
+layout yet: their characterization (`make char-all`) is the lead's next
+run.
 
 ## Height and grid
 

@@ -35,7 +35,7 @@ the sizing table. Lengths in nm unless the key says otherwise.
 | `gds_bbox_nm`, `layers` | bounding box of the drawn shapes, GDS (layer, datatype) pairs drawn |
 | `pins` | every LEF pin shape: `{name, lef_layer, pin_layer, text_layer, rect_nm}` |
 | `devices` | device count of the circuit |
-| `coupling_separation` | which separations between inputs the router kept: `inputs and outputs`, `input pairs` or `none` (`docs/slice.md`, Storage-node separation); `none, outputs beside` where not even an output's two rails are a track apart (one-row cells only) |
+| `coupling_separation` | which separations between inputs the router kept: `inputs and outputs`, `input pairs` or `none` (`docs/slice.md`, Storage-node separation) |
 
 ## The process view: `pemsyn tech`
 
