@@ -80,13 +80,6 @@ impl Kit {
     pub fn stdcell_lef(&self) -> PathBuf {
         self.root.join("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
     }
-    pub fn stdcell_gds(&self) -> PathBuf {
-        self.root.join("libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
-    }
-    /// The kit DRC's main deck, where its derived layers are defined.
-    pub fn drc_deck(&self) -> PathBuf {
-        self.root.join("libs.tech/klayout/tech/drc/ihp-sg13g2.drc")
-    }
 }
 
 fn read(path: &Path) -> Result<String> {
@@ -255,54 +248,6 @@ fn kit_row(kit: &Kit) -> Result<(Nm, Nm)> {
     err(format!("{}: no cell with a SIZE and a VSS port rectangle", path.display()))
 }
 
-/// The kit DRC derives nBuLay from NWell (`nbulay_gen_sized =
-/// nwell_drw.sized(-S.um).sized(...)` in its main deck): NWell at least 2 S
-/// wide gets nBuLay, and two nBuLay pieces must keep NBL.b. Returns S, and
-/// the highest lower edge of the NWell of any kit standard cell above its
-/// VSS edge (per cell the highest, over its width, of the lowest NWell),
-/// read from the kit's GDS: a one-row cell's NWell, merged with the NWell
-/// of a kit row above it, must reach 2 S with every kit cell, as two kit
-/// rows do, or the nBuLay under a kit row breaks off beside it (NBL.b in
-/// the abutment array; `docs/slice.md`).
-fn kit_nbulay(kit: &Kit, nwell: (i16, i16)) -> Result<(Nm, Nm)> {
-    let deck = kit.drc_deck();
-    let text = read(&deck)?;
-    let key = "nwell_drw.sized(-";
-    let shrink = text
-        .lines()
-        .find(|l| l.trim_start().starts_with("nbulay_gen_sized") && l.contains(key))
-        .and_then(|l| l.split(key).nth(1)?.split(".um").next()?.parse::<f64>().ok())
-        .ok_or_else(|| Error(format!("{}: no `nbulay_gen_sized = {key}<um>.um)` line", deck.display())))?;
-    let gds_path = kit.stdcell_gds();
-    let lib = gds21::GdsLibrary::load(&gds_path).map_err(|e| Error(format!("{}: cannot read: {e:?}", gds_path.display())))?;
-    let nm = lib.units.db_unit() * 1e9;
-    let mut highest: Option<Nm> = None;
-    for st in lib.structs.iter().filter(|s| s.name.starts_with("sg13g2_")) {
-        // Horizontal edges of the cell's NWell polygons: its lower edge at x
-        // is the lowest edge crossing x.
-        let mut edges = Vec::new();
-        for e in &st.elems {
-            if let gds21::GdsElement::GdsBoundary(b) = e {
-                if (b.layer, b.datatype) == nwell {
-                    let pts: Vec<(Nm, Nm)> = b.xy.iter().map(|p| ((p.x as f64 * nm).round() as Nm, (p.y as f64 * nm).round() as Nm)).collect();
-                    edges.extend(pts.windows(2).filter(|w| w[0].1 == w[1].1).map(|w| (w[0].0.min(w[1].0), w[0].0.max(w[1].0), w[0].1)));
-                }
-            }
-        }
-        let mut xs: Vec<Nm> = edges.iter().flat_map(|e| [e.0, e.1]).collect();
-        xs.sort();
-        xs.dedup();
-        for w in xs.windows(2) {
-            let mid = (w[0] + w[1]) / 2;
-            if let Some(low) = edges.iter().filter(|e| e.0 < mid && mid < e.1).map(|e| e.2).min() {
-                highest = Some(highest.map_or(low, |h| h.max(low)));
-            }
-        }
-    }
-    let highest = highest.ok_or_else(|| Error(format!("{}: no kit cell with NWell", gds_path.display())))?;
-    Ok(((shrink * NM_PER_UM).round() as Nm, highest))
-}
-
 /// Round up to the manufacturing grid.
 pub fn snap_up(x: Nm, grid: Nm) -> Nm {
     (x + grid - 1).div_euclid(grid) * grid
@@ -403,11 +348,6 @@ pub struct Tech {
     /// Metal1 rails (`kit_row`).
     pub kit_row_height: Nm,
     pub kit_rail_width: Nm,
-    /// nBuLay the kit's DRC derives from NWell ([`kit_nbulay`]): NWell at
-    /// least `2 * nbl_gen_shrink` wide gets it, and the highest lower edge
-    /// of a kit cell's NWell above its VSS edge.
-    pub nbl_gen_shrink: Nm,
-    pub kit_nwell_low_max: Nm,
     /// Every layer the kit's DRC deck reads (layers_def.drc): a layer not
     /// among them is one no kit rule checks (a kit cell's outline).
     pub deck_layers: Vec<(i16, i16)>,
@@ -422,8 +362,7 @@ impl Tech {
         let rules = RuleTable::load(kit)?;
         let layers = LayerMap::load(kit)?;
         let pitches = lef_pitches(kit)?;
-        let nbulay = kit_nbulay(kit, layers.get("nwell_drw")?)?;
-        Tech::from_tables(&rules, layers, &pitches, &kit.tech_lef(), kit_row(kit)?, nbulay)
+        Tech::from_tables(&rules, layers, &pitches, &kit.tech_lef(), kit_row(kit)?)
     }
 
     pub fn from_tables(
@@ -432,7 +371,6 @@ impl Tech {
         pitches: &BTreeMap<String, Nm>,
         lef: &Path,
         (kit_row_height, kit_rail_width): (Nm, Nm),
-        (nbl_gen_shrink, kit_nwell_low_max): (Nm, Nm),
     ) -> Result<Tech> {
         let area = |k: &str| -> Result<i128> { Ok((r.um(k)? * NM_PER_UM * NM_PER_UM).round() as i128) };
         let mut metals = Vec::new();
@@ -526,8 +464,6 @@ impl Tech {
             psd_min_area: area("pSD_k")?,
             kit_row_height,
             kit_rail_width,
-            nbl_gen_shrink,
-            kit_nwell_low_max,
         };
         t.check_pitches(lef)?;
         Ok(t)
@@ -644,7 +580,6 @@ mod tests {
         assert_eq!(t.metal(3).text, (30, 25));
         // The kit's row: 3.78 um high, 0.44 um Metal1 rails.
         assert_eq!((t.kit_row_height, t.kit_rail_width), (3780, 440));
-        assert_eq!((t.nbl_gen_shrink, t.kit_nwell_low_max), (1495, 2215));
     }
 
     #[test]

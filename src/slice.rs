@@ -195,13 +195,6 @@ impl Slice {
         let pmos_act_bus = act_bus.max(pmos_rail);
         let chain = strip_above + pmos_far_above;
         let gd = (h - pmos_act_bus - crate::place::finger_min(t) - chain) / t.grid * t.grid;
-        // One kit row: its NWell, merged with that of a kit row above (MX,
-        // sharing the VDD edge), must be as wide as the kit DRC's nBuLay
-        // derivation needs with every kit cell, as two kit rows are, or the
-        // nBuLay under the kit row breaks off beside the cell (NBL.b); the
-        // whole plan moves down by what it lacks (docs/slice.md, Two heights).
-        let nwell_limit = 2 * h - t.kit_nwell_low_max - 2 * t.nbl_gen_shrink;
-        let gd = if kind.half_rows == 1 { gd - t.snap((gd + strip_above + nwell_above - nwell_limit).max(0)) } else { gd };
         let ptap = gd + strip_above;
         let nwell_edge = ptap + nwell_above;
         let pmos_far_y = ptap + pmos_far_above;

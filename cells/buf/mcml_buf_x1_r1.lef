@@ -50,9 +50,9 @@ MACRO mcml_buf_x1_r1
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 10.08 0.22 ;
-                RECT 0.09 1.86 9.99 2.07 ;
-                RECT 0.09 0 0.3 2.07 ;
-                RECT 9.78 0 9.99 2.07 ;
+                RECT 0.09 1.865 9.99 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 9.78 0 9.99 2.075 ;
                 RECT 0.545 0 0.705 1.18 ;
                 RECT 2.305 0 2.465 1.18 ;
         END
@@ -90,48 +90,48 @@ MACRO mcml_buf_x1_r1
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.815 1.47 1.245 1.68 ;
-            RECT 1.425 0.58 1.585 1.68 ;
-            RECT 1.425 1.47 2.065 1.68 ;
-            RECT 2.735 1.47 3.165 1.68 ;
+            RECT 0.815 1.475 1.245 1.685 ;
+            RECT 1.425 0.58 1.585 1.685 ;
+            RECT 1.425 1.475 2.065 1.685 ;
+            RECT 2.735 1.475 3.165 1.685 ;
             RECT 2.835 0.44 2.995 1.19 ;
-            RECT 3.345 0.93 3.505 1.68 ;
+            RECT 3.345 0.93 3.505 1.685 ;
             RECT 3.855 0.44 4.015 1.19 ;
-            RECT 4.365 0.93 4.525 1.68 ;
+            RECT 4.365 0.93 4.525 1.685 ;
             RECT 4.875 0.44 5.035 1.19 ;
-            RECT 3.345 1.47 4.525 1.68 ;
+            RECT 3.345 1.475 4.525 1.685 ;
             RECT 2.835 0.44 5.035 0.65 ;
-            RECT 1.295 2.295 1.725 2.505 ;
-            RECT 1.905 2.295 2.065 3.215 ;
-            RECT 1.905 2.295 2.545 2.505 ;
-            RECT 5.615 1.47 6.045 1.68 ;
+            RECT 1.295 2.3 1.725 2.51 ;
+            RECT 1.905 2.3 2.065 3.215 ;
+            RECT 1.905 2.3 2.545 2.51 ;
+            RECT 5.615 1.475 6.045 1.685 ;
             RECT 5.715 0.44 5.875 1.19 ;
-            RECT 6.225 0.93 6.385 1.68 ;
+            RECT 6.225 0.93 6.385 1.685 ;
             RECT 6.735 0.44 6.895 1.19 ;
-            RECT 7.245 0.93 7.405 1.68 ;
+            RECT 7.245 0.93 7.405 1.685 ;
             RECT 7.755 0.44 7.915 1.19 ;
-            RECT 6.225 1.47 7.405 1.68 ;
+            RECT 6.225 1.475 7.405 1.685 ;
             RECT 5.715 0.44 7.915 0.65 ;
-            RECT 4.175 2.295 4.605 2.505 ;
-            RECT 4.785 2.295 4.945 3.215 ;
-            RECT 4.785 2.295 5.425 2.505 ;
+            RECT 4.175 2.3 4.605 2.51 ;
+            RECT 4.785 2.3 4.945 3.215 ;
+            RECT 4.785 2.3 5.425 2.51 ;
         LAYER Metal2 ;
-            RECT 5.66 1.265 5.86 1.99 ;
+            RECT 5.66 1.27 5.86 1.99 ;
             RECT 6.14 1.535 6.34 2.795 ;
-            RECT 2.78 1.43 2.98 2.665 ;
+            RECT 2.78 1.435 2.98 2.665 ;
             RECT 5.66 2.375 5.86 2.795 ;
             RECT 1.82 0.695 2.02 1.825 ;
             RECT 3.26 0.27 3.46 0.99 ;
             RECT 6.14 0.27 6.34 0.99 ;
             RECT 0.86 0.275 1.06 1.825 ;
-            RECT 1.34 2.255 1.54 3.085 ;
-            RECT 4.22 2.255 4.42 3.085 ;
+            RECT 1.34 2.26 1.54 3.085 ;
+            RECT 4.22 2.26 4.42 3.085 ;
             RECT 0.38 0.695 0.58 2.245 ;
             RECT 2.3 1.95 2.5 2.67 ;
-            RECT 3.74 1.43 3.94 2.245 ;
+            RECT 3.74 1.435 3.94 2.245 ;
             RECT 8.06 0.695 8.26 2.795 ;
             RECT 5.18 1.95 5.38 2.67 ;
-            RECT 7.1 1.43 7.3 2.795 ;
+            RECT 7.1 1.435 7.3 2.795 ;
         LAYER Metal3 ;
             RECT 5.615 1.58 6.385 1.78 ;
             RECT 2.735 2.42 5.905 2.62 ;

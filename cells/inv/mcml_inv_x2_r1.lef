@@ -50,9 +50,9 @@ MACRO mcml_inv_x2_r1
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 14.4 0.22 ;
-                RECT 0.09 1.86 14.31 2.07 ;
-                RECT 0.09 0 0.3 2.07 ;
-                RECT 14.1 0 14.31 2.07 ;
+                RECT 0.09 1.865 14.31 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 14.1 0 14.31 2.075 ;
                 RECT 0.545 0 0.705 1.18 ;
                 RECT 2.305 0 2.465 1.18 ;
                 RECT 4.065 0 4.225 1.18 ;
@@ -93,57 +93,57 @@ MACRO mcml_inv_x2_r1
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.815 1.47 1.245 1.68 ;
-            RECT 1.425 0.58 1.585 1.68 ;
-            RECT 3.185 0.58 3.345 1.68 ;
-            RECT 1.425 1.47 3.345 1.68 ;
-            RECT 4.655 1.47 5.085 1.68 ;
+            RECT 0.815 1.475 1.245 1.685 ;
+            RECT 1.425 0.58 1.585 1.685 ;
+            RECT 3.185 0.58 3.345 1.685 ;
+            RECT 1.425 1.475 3.345 1.685 ;
+            RECT 4.655 1.475 5.085 1.685 ;
             RECT 4.755 0.44 4.915 1.19 ;
-            RECT 5.265 0.93 5.425 1.68 ;
+            RECT 5.265 0.93 5.425 1.685 ;
             RECT 5.775 0.44 5.935 1.19 ;
-            RECT 6.285 0.93 6.445 1.68 ;
+            RECT 6.285 0.93 6.445 1.685 ;
             RECT 6.795 0.44 6.955 1.19 ;
-            RECT 7.305 0.93 7.465 1.68 ;
+            RECT 7.305 0.93 7.465 1.685 ;
             RECT 7.815 0.44 7.975 1.19 ;
-            RECT 8.325 0.93 8.485 1.68 ;
+            RECT 8.325 0.93 8.485 1.685 ;
             RECT 8.835 0.44 8.995 1.19 ;
-            RECT 5.265 1.47 8.485 1.68 ;
+            RECT 5.265 1.475 8.485 1.685 ;
             RECT 4.755 0.44 8.995 0.65 ;
-            RECT 1.295 2.295 1.725 2.505 ;
-            RECT 1.905 2.295 2.065 3.215 ;
-            RECT 4.165 2.295 4.325 3.215 ;
-            RECT 1.905 2.295 4.325 2.505 ;
-            RECT 9.455 1.47 9.885 1.68 ;
+            RECT 1.295 2.3 1.725 2.51 ;
+            RECT 1.905 2.3 2.065 3.215 ;
+            RECT 4.165 2.3 4.325 3.215 ;
+            RECT 1.905 2.3 4.325 2.51 ;
+            RECT 9.455 1.475 9.885 1.685 ;
             RECT 9.555 0.44 9.715 1.19 ;
-            RECT 10.065 0.93 10.225 1.68 ;
+            RECT 10.065 0.93 10.225 1.685 ;
             RECT 10.575 0.44 10.735 1.19 ;
-            RECT 11.085 0.93 11.245 1.68 ;
+            RECT 11.085 0.93 11.245 1.685 ;
             RECT 11.595 0.44 11.755 1.19 ;
-            RECT 12.105 0.93 12.265 1.68 ;
+            RECT 12.105 0.93 12.265 1.685 ;
             RECT 12.615 0.44 12.775 1.19 ;
-            RECT 13.125 0.93 13.285 1.68 ;
+            RECT 13.125 0.93 13.285 1.685 ;
             RECT 13.635 0.44 13.795 1.19 ;
-            RECT 10.065 1.47 13.285 1.68 ;
+            RECT 10.065 1.475 13.285 1.685 ;
             RECT 9.555 0.44 13.795 0.65 ;
-            RECT 6.575 2.295 7.005 2.505 ;
-            RECT 7.185 2.295 7.345 3.215 ;
-            RECT 9.445 2.295 9.605 3.215 ;
-            RECT 7.185 2.295 9.605 2.505 ;
+            RECT 6.575 2.3 7.005 2.51 ;
+            RECT 7.185 2.3 7.345 3.215 ;
+            RECT 9.445 2.3 9.605 3.215 ;
+            RECT 7.185 2.3 9.605 2.51 ;
         LAYER Metal2 ;
             RECT 0.86 2.375 1.06 2.795 ;
             RECT 3.26 1.95 3.46 2.67 ;
-            RECT 9.5 1.43 9.7 2.245 ;
+            RECT 9.5 1.435 9.7 2.245 ;
             RECT 0.38 1.535 0.58 2.795 ;
-            RECT 4.7 1.265 4.9 1.99 ;
+            RECT 4.7 1.27 4.9 1.99 ;
             RECT 2.78 0.695 2.98 1.825 ;
             RECT 5.18 0.27 5.38 0.99 ;
             RECT 9.98 0.27 10.18 0.99 ;
             RECT 0.86 0.275 1.06 1.825 ;
-            RECT 1.34 2.255 1.54 3.085 ;
-            RECT 6.62 2.255 6.82 3.085 ;
+            RECT 1.34 2.26 1.54 3.085 ;
+            RECT 6.62 2.26 6.82 3.085 ;
             RECT 5.18 2.375 5.38 2.795 ;
-            RECT 7.58 2.1 7.78 2.82 ;
-            RECT 10.46 1.43 10.66 2.665 ;
+            RECT 7.58 2.1 7.78 2.825 ;
+            RECT 10.46 1.435 10.66 2.665 ;
             RECT 3.74 1.115 3.94 2.665 ;
             RECT 4.22 1.115 4.42 2.795 ;
             RECT 5.66 1.11 5.86 1.83 ;

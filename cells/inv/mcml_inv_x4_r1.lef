@@ -50,9 +50,9 @@ MACRO mcml_inv_x4_r1
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 27.36 0.22 ;
-                RECT 0.09 1.86 27.27 2.07 ;
-                RECT 0.09 0 0.3 2.07 ;
-                RECT 27.06 0 27.27 2.07 ;
+                RECT 0.09 1.865 27.27 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 27.06 0 27.27 2.075 ;
                 RECT 0.545 0 0.705 1.18 ;
                 RECT 2.305 0 2.465 1.18 ;
                 RECT 4.065 0 4.225 1.18 ;
@@ -99,81 +99,81 @@ MACRO mcml_inv_x4_r1
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.815 1.47 1.245 1.68 ;
-            RECT 1.425 0.58 1.585 1.68 ;
-            RECT 3.185 0.58 3.345 1.68 ;
-            RECT 4.945 0.58 5.105 1.68 ;
-            RECT 6.705 0.58 6.865 1.68 ;
-            RECT 1.425 1.47 6.865 1.68 ;
-            RECT 8.015 1.47 8.445 1.68 ;
+            RECT 0.815 1.475 1.245 1.685 ;
+            RECT 1.425 0.58 1.585 1.685 ;
+            RECT 3.185 0.58 3.345 1.685 ;
+            RECT 4.945 0.58 5.105 1.685 ;
+            RECT 6.705 0.58 6.865 1.685 ;
+            RECT 1.425 1.475 6.865 1.685 ;
+            RECT 8.015 1.475 8.445 1.685 ;
             RECT 8.115 0.44 8.275 1.19 ;
-            RECT 8.625 0.93 8.785 1.68 ;
+            RECT 8.625 0.93 8.785 1.685 ;
             RECT 9.135 0.44 9.295 1.19 ;
-            RECT 9.645 0.93 9.805 1.68 ;
+            RECT 9.645 0.93 9.805 1.685 ;
             RECT 10.155 0.44 10.315 1.19 ;
-            RECT 10.665 0.93 10.825 1.68 ;
+            RECT 10.665 0.93 10.825 1.685 ;
             RECT 11.175 0.44 11.335 1.19 ;
-            RECT 11.685 0.93 11.845 1.68 ;
+            RECT 11.685 0.93 11.845 1.685 ;
             RECT 12.195 0.44 12.355 1.19 ;
-            RECT 12.705 0.93 12.865 1.68 ;
+            RECT 12.705 0.93 12.865 1.685 ;
             RECT 13.215 0.44 13.375 1.19 ;
-            RECT 13.725 0.93 13.885 1.68 ;
+            RECT 13.725 0.93 13.885 1.685 ;
             RECT 14.235 0.44 14.395 1.19 ;
-            RECT 14.745 0.93 14.905 1.68 ;
+            RECT 14.745 0.93 14.905 1.685 ;
             RECT 15.255 0.44 15.415 1.19 ;
-            RECT 15.765 0.93 15.925 1.68 ;
+            RECT 15.765 0.93 15.925 1.685 ;
             RECT 16.275 0.44 16.435 1.19 ;
-            RECT 8.625 1.47 15.925 1.68 ;
+            RECT 8.625 1.475 15.925 1.685 ;
             RECT 8.115 0.44 16.435 0.65 ;
-            RECT 1.295 2.295 1.725 2.505 ;
-            RECT 1.905 2.295 2.065 3.215 ;
-            RECT 4.165 2.295 4.325 3.215 ;
-            RECT 6.425 2.295 6.585 3.215 ;
-            RECT 8.685 2.295 8.845 3.215 ;
-            RECT 1.905 2.295 8.845 2.505 ;
-            RECT 17.135 1.47 17.565 1.68 ;
+            RECT 1.295 2.3 1.725 2.51 ;
+            RECT 1.905 2.3 2.065 3.215 ;
+            RECT 4.165 2.3 4.325 3.215 ;
+            RECT 6.425 2.3 6.585 3.215 ;
+            RECT 8.685 2.3 8.845 3.215 ;
+            RECT 1.905 2.3 8.845 2.51 ;
+            RECT 17.135 1.475 17.565 1.685 ;
             RECT 17.235 0.44 17.395 1.19 ;
-            RECT 17.745 0.93 17.905 1.68 ;
+            RECT 17.745 0.93 17.905 1.685 ;
             RECT 18.255 0.44 18.415 1.19 ;
-            RECT 18.765 0.93 18.925 1.68 ;
+            RECT 18.765 0.93 18.925 1.685 ;
             RECT 19.275 0.44 19.435 1.19 ;
-            RECT 19.785 0.93 19.945 1.68 ;
+            RECT 19.785 0.93 19.945 1.685 ;
             RECT 20.295 0.44 20.455 1.19 ;
-            RECT 20.805 0.93 20.965 1.68 ;
+            RECT 20.805 0.93 20.965 1.685 ;
             RECT 21.315 0.44 21.475 1.19 ;
-            RECT 21.825 0.93 21.985 1.68 ;
+            RECT 21.825 0.93 21.985 1.685 ;
             RECT 22.335 0.44 22.495 1.19 ;
-            RECT 22.845 0.93 23.005 1.68 ;
+            RECT 22.845 0.93 23.005 1.685 ;
             RECT 23.355 0.44 23.515 1.19 ;
-            RECT 23.865 0.93 24.025 1.68 ;
+            RECT 23.865 0.93 24.025 1.685 ;
             RECT 24.375 0.44 24.535 1.19 ;
-            RECT 24.885 0.93 25.045 1.68 ;
+            RECT 24.885 0.93 25.045 1.685 ;
             RECT 25.395 0.44 25.555 1.19 ;
-            RECT 17.745 1.47 25.045 1.68 ;
+            RECT 17.745 1.475 25.045 1.685 ;
             RECT 17.235 0.44 25.555 0.65 ;
-            RECT 10.895 2.295 11.325 2.505 ;
-            RECT 11.505 2.295 11.665 3.215 ;
-            RECT 13.765 2.295 13.925 3.215 ;
-            RECT 16.025 2.295 16.185 3.215 ;
-            RECT 18.285 2.295 18.445 3.215 ;
-            RECT 11.505 2.295 18.445 2.505 ;
+            RECT 10.895 2.3 11.325 2.51 ;
+            RECT 11.505 2.3 11.665 3.215 ;
+            RECT 13.765 2.3 13.925 3.215 ;
+            RECT 16.025 2.3 16.185 3.215 ;
+            RECT 18.285 2.3 18.445 3.215 ;
+            RECT 11.505 2.3 18.445 2.51 ;
         LAYER Metal2 ;
             RECT 0.86 2.375 1.06 2.795 ;
             RECT 7.58 1.95 7.78 2.67 ;
-            RECT 17.18 1.43 17.38 2.245 ;
+            RECT 17.18 1.435 17.38 2.245 ;
             RECT 0.38 1.115 0.58 2.795 ;
             RECT 8.06 1.11 8.26 1.83 ;
             RECT 6.62 0.695 6.82 1.825 ;
             RECT 8.54 0.27 8.74 0.99 ;
             RECT 17.66 0.27 17.86 0.99 ;
             RECT 0.86 0.275 1.06 1.825 ;
-            RECT 1.34 2.255 1.54 3.085 ;
-            RECT 10.94 2.255 11.14 3.085 ;
+            RECT 1.34 2.26 1.54 3.085 ;
+            RECT 10.94 2.26 11.14 3.085 ;
             RECT 9.98 2.375 10.18 2.795 ;
-            RECT 11.9 2.255 12.1 3.505 ;
-            RECT 18.14 1.43 18.34 3.505 ;
+            RECT 11.9 2.26 12.1 3.505 ;
+            RECT 18.14 1.435 18.34 3.505 ;
             RECT 8.54 1.535 8.74 2.665 ;
-            RECT 9.02 1.43 9.22 2.795 ;
+            RECT 9.02 1.435 9.22 2.795 ;
         LAYER Metal3 ;
             RECT 7.535 2 17.425 2.2 ;
             RECT 0.815 2.42 7.825 2.62 ;

@@ -50,9 +50,9 @@ MACRO mcml_inv_x8_r1
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 50.4 0.22 ;
-                RECT 0.09 1.86 50.31 2.07 ;
-                RECT 0.09 0 0.3 2.07 ;
-                RECT 50.1 0 50.31 2.07 ;
+                RECT 0.09 1.865 50.31 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 50.1 0 50.31 2.075 ;
                 RECT 0.545 0 0.705 1.18 ;
                 RECT 2.305 0 2.465 1.18 ;
                 RECT 4.065 0 4.225 1.18 ;
@@ -111,125 +111,125 @@ MACRO mcml_inv_x8_r1
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.815 1.47 1.245 1.68 ;
-            RECT 1.425 0.58 1.585 1.68 ;
-            RECT 3.185 0.58 3.345 1.68 ;
-            RECT 4.945 0.58 5.105 1.68 ;
-            RECT 6.705 0.58 6.865 1.68 ;
-            RECT 8.465 0.58 8.625 1.68 ;
-            RECT 10.225 0.58 10.385 1.68 ;
-            RECT 11.985 0.58 12.145 1.68 ;
-            RECT 13.745 0.58 13.905 1.68 ;
-            RECT 1.425 1.47 13.905 1.68 ;
-            RECT 15.215 1.47 15.645 1.68 ;
+            RECT 0.815 1.475 1.245 1.685 ;
+            RECT 1.425 0.58 1.585 1.685 ;
+            RECT 3.185 0.58 3.345 1.685 ;
+            RECT 4.945 0.58 5.105 1.685 ;
+            RECT 6.705 0.58 6.865 1.685 ;
+            RECT 8.465 0.58 8.625 1.685 ;
+            RECT 10.225 0.58 10.385 1.685 ;
+            RECT 11.985 0.58 12.145 1.685 ;
+            RECT 13.745 0.58 13.905 1.685 ;
+            RECT 1.425 1.475 13.905 1.685 ;
+            RECT 15.215 1.475 15.645 1.685 ;
             RECT 15.315 0.44 15.475 1.19 ;
-            RECT 15.825 0.93 15.985 1.68 ;
+            RECT 15.825 0.93 15.985 1.685 ;
             RECT 16.335 0.44 16.495 1.19 ;
-            RECT 16.845 0.93 17.005 1.68 ;
+            RECT 16.845 0.93 17.005 1.685 ;
             RECT 17.355 0.44 17.515 1.19 ;
-            RECT 17.865 0.93 18.025 1.68 ;
+            RECT 17.865 0.93 18.025 1.685 ;
             RECT 18.375 0.44 18.535 1.19 ;
-            RECT 18.885 0.93 19.045 1.68 ;
+            RECT 18.885 0.93 19.045 1.685 ;
             RECT 19.395 0.44 19.555 1.19 ;
-            RECT 19.905 0.93 20.065 1.68 ;
+            RECT 19.905 0.93 20.065 1.685 ;
             RECT 20.415 0.44 20.575 1.19 ;
-            RECT 20.925 0.93 21.085 1.68 ;
+            RECT 20.925 0.93 21.085 1.685 ;
             RECT 21.435 0.44 21.595 1.19 ;
-            RECT 21.945 0.93 22.105 1.68 ;
+            RECT 21.945 0.93 22.105 1.685 ;
             RECT 22.455 0.44 22.615 1.19 ;
-            RECT 22.965 0.93 23.125 1.68 ;
+            RECT 22.965 0.93 23.125 1.685 ;
             RECT 23.475 0.44 23.635 1.19 ;
-            RECT 23.985 0.93 24.145 1.68 ;
+            RECT 23.985 0.93 24.145 1.685 ;
             RECT 24.495 0.44 24.655 1.19 ;
-            RECT 25.005 0.93 25.165 1.68 ;
+            RECT 25.005 0.93 25.165 1.685 ;
             RECT 25.515 0.44 25.675 1.19 ;
-            RECT 26.025 0.93 26.185 1.68 ;
+            RECT 26.025 0.93 26.185 1.685 ;
             RECT 26.535 0.44 26.695 1.19 ;
-            RECT 27.045 0.93 27.205 1.68 ;
+            RECT 27.045 0.93 27.205 1.685 ;
             RECT 27.555 0.44 27.715 1.19 ;
-            RECT 28.065 0.93 28.225 1.68 ;
+            RECT 28.065 0.93 28.225 1.685 ;
             RECT 28.575 0.44 28.735 1.19 ;
-            RECT 29.085 0.93 29.245 1.68 ;
+            RECT 29.085 0.93 29.245 1.685 ;
             RECT 29.595 0.44 29.755 1.19 ;
-            RECT 30.105 0.93 30.265 1.68 ;
+            RECT 30.105 0.93 30.265 1.685 ;
             RECT 30.615 0.44 30.775 1.19 ;
-            RECT 31.125 0.93 31.285 1.68 ;
+            RECT 31.125 0.93 31.285 1.685 ;
             RECT 31.635 0.44 31.795 1.19 ;
-            RECT 15.825 1.47 31.285 1.68 ;
+            RECT 15.825 1.475 31.285 1.685 ;
             RECT 15.315 0.44 31.795 0.65 ;
-            RECT 1.295 2.295 1.725 2.505 ;
-            RECT 1.905 2.295 2.065 3.215 ;
-            RECT 4.165 2.295 4.325 3.215 ;
-            RECT 6.425 2.295 6.585 3.215 ;
-            RECT 8.685 2.295 8.845 3.215 ;
-            RECT 10.945 2.295 11.105 3.215 ;
-            RECT 13.205 2.295 13.365 3.215 ;
-            RECT 15.465 2.295 15.625 3.215 ;
-            RECT 17.725 2.295 17.885 3.215 ;
-            RECT 1.905 2.295 17.885 2.505 ;
-            RECT 32.495 1.47 32.925 1.68 ;
+            RECT 1.295 2.3 1.725 2.51 ;
+            RECT 1.905 2.3 2.065 3.215 ;
+            RECT 4.165 2.3 4.325 3.215 ;
+            RECT 6.425 2.3 6.585 3.215 ;
+            RECT 8.685 2.3 8.845 3.215 ;
+            RECT 10.945 2.3 11.105 3.215 ;
+            RECT 13.205 2.3 13.365 3.215 ;
+            RECT 15.465 2.3 15.625 3.215 ;
+            RECT 17.725 2.3 17.885 3.215 ;
+            RECT 1.905 2.3 17.885 2.51 ;
+            RECT 32.495 1.475 32.925 1.685 ;
             RECT 32.595 0.44 32.755 1.19 ;
-            RECT 33.105 0.93 33.265 1.68 ;
+            RECT 33.105 0.93 33.265 1.685 ;
             RECT 33.615 0.44 33.775 1.19 ;
-            RECT 34.125 0.93 34.285 1.68 ;
+            RECT 34.125 0.93 34.285 1.685 ;
             RECT 34.635 0.44 34.795 1.19 ;
-            RECT 35.145 0.93 35.305 1.68 ;
+            RECT 35.145 0.93 35.305 1.685 ;
             RECT 35.655 0.44 35.815 1.19 ;
-            RECT 36.165 0.93 36.325 1.68 ;
+            RECT 36.165 0.93 36.325 1.685 ;
             RECT 36.675 0.44 36.835 1.19 ;
-            RECT 37.185 0.93 37.345 1.68 ;
+            RECT 37.185 0.93 37.345 1.685 ;
             RECT 37.695 0.44 37.855 1.19 ;
-            RECT 38.205 0.93 38.365 1.68 ;
+            RECT 38.205 0.93 38.365 1.685 ;
             RECT 38.715 0.44 38.875 1.19 ;
-            RECT 39.225 0.93 39.385 1.68 ;
+            RECT 39.225 0.93 39.385 1.685 ;
             RECT 39.735 0.44 39.895 1.19 ;
-            RECT 40.245 0.93 40.405 1.68 ;
+            RECT 40.245 0.93 40.405 1.685 ;
             RECT 40.755 0.44 40.915 1.19 ;
-            RECT 41.265 0.93 41.425 1.68 ;
+            RECT 41.265 0.93 41.425 1.685 ;
             RECT 41.775 0.44 41.935 1.19 ;
-            RECT 42.285 0.93 42.445 1.68 ;
+            RECT 42.285 0.93 42.445 1.685 ;
             RECT 42.795 0.44 42.955 1.19 ;
-            RECT 43.305 0.93 43.465 1.68 ;
+            RECT 43.305 0.93 43.465 1.685 ;
             RECT 43.815 0.44 43.975 1.19 ;
-            RECT 44.325 0.93 44.485 1.68 ;
+            RECT 44.325 0.93 44.485 1.685 ;
             RECT 44.835 0.44 44.995 1.19 ;
-            RECT 45.345 0.93 45.505 1.68 ;
+            RECT 45.345 0.93 45.505 1.685 ;
             RECT 45.855 0.44 46.015 1.19 ;
-            RECT 46.365 0.93 46.525 1.68 ;
+            RECT 46.365 0.93 46.525 1.685 ;
             RECT 46.875 0.44 47.035 1.19 ;
-            RECT 47.385 0.93 47.545 1.68 ;
+            RECT 47.385 0.93 47.545 1.685 ;
             RECT 47.895 0.44 48.055 1.19 ;
-            RECT 48.405 0.93 48.565 1.68 ;
+            RECT 48.405 0.93 48.565 1.685 ;
             RECT 48.915 0.44 49.075 1.19 ;
-            RECT 33.105 1.47 48.565 1.68 ;
+            RECT 33.105 1.475 48.565 1.685 ;
             RECT 32.595 0.44 49.075 0.65 ;
-            RECT 20.015 2.295 20.445 2.505 ;
-            RECT 20.625 2.295 20.785 3.215 ;
-            RECT 22.885 2.295 23.045 3.215 ;
-            RECT 25.145 2.295 25.305 3.215 ;
-            RECT 27.405 2.295 27.565 3.215 ;
-            RECT 29.665 2.295 29.825 3.215 ;
-            RECT 31.925 2.295 32.085 3.215 ;
-            RECT 34.185 2.295 34.345 3.215 ;
-            RECT 36.445 2.295 36.605 3.215 ;
-            RECT 20.625 2.295 36.605 2.505 ;
+            RECT 20.015 2.3 20.445 2.51 ;
+            RECT 20.625 2.3 20.785 3.215 ;
+            RECT 22.885 2.3 23.045 3.215 ;
+            RECT 25.145 2.3 25.305 3.215 ;
+            RECT 27.405 2.3 27.565 3.215 ;
+            RECT 29.665 2.3 29.825 3.215 ;
+            RECT 31.925 2.3 32.085 3.215 ;
+            RECT 34.185 2.3 34.345 3.215 ;
+            RECT 36.445 2.3 36.605 3.215 ;
+            RECT 20.625 2.3 36.605 2.51 ;
         LAYER Metal2 ;
             RECT 0.86 2.375 1.06 2.795 ;
             RECT 16.7 1.95 16.9 2.67 ;
-            RECT 32.54 1.43 32.74 2.245 ;
+            RECT 32.54 1.435 32.74 2.245 ;
             RECT 0.38 1.535 0.58 2.795 ;
-            RECT 15.26 1.265 15.46 1.99 ;
+            RECT 15.26 1.27 15.46 1.99 ;
             RECT 13.34 0.695 13.54 1.825 ;
             RECT 15.74 0.27 15.94 0.99 ;
             RECT 33.02 0.27 33.22 0.99 ;
             RECT 0.86 0.275 1.06 1.825 ;
-            RECT 1.34 2.255 1.54 3.085 ;
-            RECT 20.06 2.255 20.26 3.085 ;
+            RECT 1.34 2.26 1.54 3.085 ;
+            RECT 20.06 2.26 20.26 3.085 ;
             RECT 18.62 2.375 18.82 2.795 ;
-            RECT 21.02 2.255 21.22 3.505 ;
-            RECT 33.5 1.43 33.7 3.505 ;
+            RECT 21.02 2.26 21.22 3.505 ;
+            RECT 33.5 1.435 33.7 3.505 ;
             RECT 17.18 1.535 17.38 2.665 ;
-            RECT 17.66 1.43 17.86 2.795 ;
+            RECT 17.66 1.435 17.86 2.795 ;
         LAYER Metal3 ;
             RECT 16.655 2 32.785 2.2 ;
             RECT 0.815 2.42 16.945 2.62 ;

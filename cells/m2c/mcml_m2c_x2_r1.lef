@@ -42,9 +42,9 @@ MACRO mcml_m2c_x2_r1
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 18.72 0.22 ;
-                RECT 0.09 1.86 18.63 2.07 ;
-                RECT 0.09 0 0.3 2.07 ;
-                RECT 18.42 0 18.63 2.07 ;
+                RECT 0.09 1.865 18.63 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 18.42 0 18.63 2.075 ;
                 RECT 0.545 0 0.705 1.18 ;
                 RECT 2.305 0 2.465 1.18 ;
                 RECT 4.065 0 4.225 1.18 ;
@@ -102,92 +102,92 @@ MACRO mcml_m2c_x2_r1
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.815 1.47 1.245 1.68 ;
-            RECT 1.425 0.58 1.585 1.68 ;
-            RECT 3.185 0.58 3.345 1.68 ;
-            RECT 1.425 1.47 3.345 1.68 ;
-            RECT 4.655 1.47 5.085 1.68 ;
+            RECT 0.815 1.475 1.245 1.685 ;
+            RECT 1.425 0.58 1.585 1.685 ;
+            RECT 3.185 0.58 3.345 1.685 ;
+            RECT 1.425 1.475 3.345 1.685 ;
+            RECT 4.655 1.475 5.085 1.685 ;
             RECT 4.755 0.44 4.915 1.14 ;
-            RECT 5.265 0.88 5.425 1.68 ;
+            RECT 5.265 0.88 5.425 1.685 ;
             RECT 5.775 0.44 5.935 1.14 ;
-            RECT 6.285 0.88 6.445 1.68 ;
+            RECT 6.285 0.88 6.445 1.685 ;
             RECT 6.795 0.44 6.955 1.14 ;
-            RECT 5.265 1.47 6.445 1.68 ;
+            RECT 5.265 1.475 6.445 1.685 ;
             RECT 4.755 0.44 6.955 0.65 ;
-            RECT 7.535 1.47 7.965 1.68 ;
+            RECT 7.535 1.475 7.965 1.685 ;
             RECT 7.635 0.44 7.795 1.14 ;
-            RECT 8.145 0.88 8.305 1.68 ;
+            RECT 8.145 0.88 8.305 1.685 ;
             RECT 8.655 0.44 8.815 1.14 ;
-            RECT 9.165 0.88 9.325 1.68 ;
+            RECT 9.165 0.88 9.325 1.685 ;
             RECT 9.675 0.44 9.835 1.14 ;
-            RECT 8.145 1.47 9.325 1.68 ;
+            RECT 8.145 1.475 9.325 1.685 ;
             RECT 7.635 0.44 9.835 0.65 ;
-            RECT 0.815 2.295 1.245 2.505 ;
-            RECT 1.425 2.295 1.585 3.18 ;
-            RECT 1.425 2.295 2.065 2.505 ;
-            RECT 2.735 2.295 3.165 2.505 ;
-            RECT 3.345 2.295 3.505 3.18 ;
-            RECT 3.345 2.295 3.985 2.505 ;
-            RECT 4.655 2.295 5.085 2.505 ;
-            RECT 5.265 2.295 5.425 3.18 ;
-            RECT 6.285 2.295 6.445 3.18 ;
-            RECT 5.265 2.295 6.445 2.505 ;
-            RECT 7.535 2.295 7.965 2.505 ;
-            RECT 8.145 2.295 8.305 3.18 ;
-            RECT 9.165 2.295 9.325 3.18 ;
-            RECT 8.145 2.295 9.325 2.505 ;
-            RECT 10.415 1.47 10.845 1.68 ;
-            RECT 11.025 0.65 11.185 1.68 ;
-            RECT 11.025 1.47 11.665 1.68 ;
-            RECT 12.335 1.47 12.765 1.68 ;
-            RECT 12.945 0.505 13.105 1.68 ;
-            RECT 12.945 1.47 13.585 1.68 ;
-            RECT 14.255 1.47 14.685 1.68 ;
-            RECT 14.865 0.5 15.025 1.68 ;
-            RECT 14.865 1.47 15.505 1.68 ;
-            RECT 10.415 2.295 10.845 2.505 ;
-            RECT 11.025 2.295 11.185 3.13 ;
-            RECT 11.025 2.295 11.665 2.505 ;
-            RECT 16.175 1.47 16.605 1.68 ;
-            RECT 16.785 0.55 16.945 1.68 ;
-            RECT 16.785 1.47 17.425 1.68 ;
-            RECT 12.335 2.295 12.765 2.505 ;
-            RECT 12.945 2.295 13.105 3.15 ;
-            RECT 13.965 2.295 14.125 3.15 ;
-            RECT 12.945 2.295 14.125 2.505 ;
+            RECT 0.815 2.3 1.245 2.51 ;
+            RECT 1.425 2.3 1.585 3.18 ;
+            RECT 1.425 2.3 2.065 2.51 ;
+            RECT 2.735 2.3 3.165 2.51 ;
+            RECT 3.345 2.3 3.505 3.18 ;
+            RECT 3.345 2.3 3.985 2.51 ;
+            RECT 4.655 2.3 5.085 2.51 ;
+            RECT 5.265 2.3 5.425 3.18 ;
+            RECT 6.285 2.3 6.445 3.18 ;
+            RECT 5.265 2.3 6.445 2.51 ;
+            RECT 7.535 2.3 7.965 2.51 ;
+            RECT 8.145 2.3 8.305 3.18 ;
+            RECT 9.165 2.3 9.325 3.18 ;
+            RECT 8.145 2.3 9.325 2.51 ;
+            RECT 10.415 1.475 10.845 1.685 ;
+            RECT 11.025 0.65 11.185 1.685 ;
+            RECT 11.025 1.475 11.665 1.685 ;
+            RECT 12.335 1.475 12.765 1.685 ;
+            RECT 12.945 0.505 13.105 1.685 ;
+            RECT 12.945 1.475 13.585 1.685 ;
+            RECT 14.255 1.475 14.685 1.685 ;
+            RECT 14.865 0.5 15.025 1.685 ;
+            RECT 14.865 1.475 15.505 1.685 ;
+            RECT 10.415 2.3 10.845 2.51 ;
+            RECT 11.025 2.3 11.185 3.13 ;
+            RECT 11.025 2.3 11.665 2.51 ;
+            RECT 16.175 1.475 16.605 1.685 ;
+            RECT 16.785 0.55 16.945 1.685 ;
+            RECT 16.785 1.475 17.425 1.685 ;
+            RECT 12.335 2.3 12.765 2.51 ;
+            RECT 12.945 2.3 13.105 3.15 ;
+            RECT 13.965 2.3 14.125 3.15 ;
+            RECT 12.945 2.3 14.125 2.51 ;
         LAYER Metal2 ;
             RECT 7.1 1.115 7.3 2.795 ;
             RECT 7.58 1.11 7.78 1.83 ;
-            RECT 4.7 1.265 4.9 1.99 ;
+            RECT 4.7 1.27 4.9 1.99 ;
             RECT 6.62 1.535 6.82 2.795 ;
-            RECT 0.86 2.1 1.06 2.82 ;
-            RECT 1.82 2.1 2.02 2.82 ;
-            RECT 4.7 2.255 4.9 2.975 ;
+            RECT 0.86 2.1 1.06 2.825 ;
+            RECT 1.82 2.1 2.02 2.825 ;
+            RECT 4.7 2.26 4.9 2.98 ;
             RECT 5.18 1.115 5.38 2.665 ;
             RECT 5.66 1.11 5.86 1.83 ;
             RECT 2.78 1.95 2.98 2.67 ;
             RECT 3.74 1.95 3.94 2.67 ;
-            RECT 7.58 2.1 7.78 2.82 ;
+            RECT 7.58 2.1 7.78 2.825 ;
             RECT 8.06 1.535 8.26 2.665 ;
-            RECT 8.54 1.265 8.74 1.99 ;
-            RECT 9.02 2.1 9.22 2.82 ;
+            RECT 8.54 1.27 8.74 1.99 ;
+            RECT 9.02 2.1 9.22 2.825 ;
             RECT 9.5 1.535 9.7 2.665 ;
-            RECT 10.46 1.265 10.66 1.99 ;
-            RECT 11.42 1.265 11.62 1.99 ;
-            RECT 12.38 1.265 12.58 1.99 ;
+            RECT 10.46 1.27 10.66 1.99 ;
+            RECT 11.42 1.27 11.62 1.99 ;
+            RECT 12.38 1.27 12.58 1.99 ;
             RECT 2.3 0.695 2.5 1.825 ;
             RECT 6.14 0.27 6.34 0.99 ;
             RECT 8.06 0.27 8.26 0.99 ;
             RECT 0.86 0.275 1.06 1.825 ;
-            RECT 6.14 2.1 6.34 2.82 ;
-            RECT 10.46 2.255 10.66 2.975 ;
-            RECT 13.34 1.265 13.54 1.99 ;
-            RECT 14.3 1.43 14.5 2.665 ;
-            RECT 11.42 2.255 11.62 3.505 ;
-            RECT 12.38 2.255 12.58 3.505 ;
+            RECT 6.14 2.1 6.34 2.825 ;
+            RECT 10.46 2.26 10.66 2.98 ;
+            RECT 13.34 1.27 13.54 1.99 ;
+            RECT 14.3 1.435 14.5 2.665 ;
+            RECT 11.42 2.26 11.62 3.505 ;
+            RECT 12.38 2.26 12.58 3.505 ;
             RECT 12.86 1.955 13.06 3.505 ;
-            RECT 15.26 1.43 15.46 2.245 ;
-            RECT 16.22 1.265 16.42 1.99 ;
+            RECT 15.26 1.435 15.46 2.245 ;
+            RECT 16.22 1.27 16.42 1.99 ;
             RECT 13.82 1.115 14.02 2.665 ;
             RECT 14.78 1.115 14.98 2.795 ;
             RECT 17.18 1.11 17.38 1.83 ;

@@ -42,9 +42,9 @@ MACRO mcml_m2c_x4_r1
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 30.24 0.22 ;
-                RECT 0.09 1.86 30.15 2.07 ;
-                RECT 0.09 0 0.3 2.07 ;
-                RECT 29.94 0 30.15 2.07 ;
+                RECT 0.09 1.865 30.15 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 29.94 0 30.15 2.075 ;
                 RECT 0.545 0 0.705 1.18 ;
                 RECT 2.305 0 2.465 1.18 ;
                 RECT 4.065 0 4.225 1.18 ;
@@ -117,111 +117,111 @@ MACRO mcml_m2c_x4_r1
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.815 1.47 1.245 1.68 ;
-            RECT 1.425 0.58 1.585 1.68 ;
-            RECT 3.185 0.58 3.345 1.68 ;
-            RECT 4.945 0.58 5.105 1.68 ;
-            RECT 6.705 0.58 6.865 1.68 ;
-            RECT 1.425 1.47 6.865 1.68 ;
-            RECT 8.015 1.47 8.445 1.68 ;
+            RECT 0.815 1.475 1.245 1.685 ;
+            RECT 1.425 0.58 1.585 1.685 ;
+            RECT 3.185 0.58 3.345 1.685 ;
+            RECT 4.945 0.58 5.105 1.685 ;
+            RECT 6.705 0.58 6.865 1.685 ;
+            RECT 1.425 1.475 6.865 1.685 ;
+            RECT 8.015 1.475 8.445 1.685 ;
             RECT 8.115 0.44 8.275 1.14 ;
-            RECT 8.625 0.88 8.785 1.68 ;
+            RECT 8.625 0.88 8.785 1.685 ;
             RECT 9.135 0.44 9.295 1.14 ;
-            RECT 9.645 0.88 9.805 1.68 ;
+            RECT 9.645 0.88 9.805 1.685 ;
             RECT 10.155 0.44 10.315 1.14 ;
-            RECT 10.665 0.88 10.825 1.68 ;
+            RECT 10.665 0.88 10.825 1.685 ;
             RECT 11.175 0.44 11.335 1.14 ;
-            RECT 11.685 0.88 11.845 1.68 ;
+            RECT 11.685 0.88 11.845 1.685 ;
             RECT 12.195 0.44 12.355 1.14 ;
-            RECT 8.625 1.47 11.845 1.68 ;
+            RECT 8.625 1.475 11.845 1.685 ;
             RECT 8.115 0.44 12.355 0.65 ;
-            RECT 12.815 1.47 13.245 1.68 ;
+            RECT 12.815 1.475 13.245 1.685 ;
             RECT 12.915 0.44 13.075 1.14 ;
-            RECT 13.425 0.88 13.585 1.68 ;
+            RECT 13.425 0.88 13.585 1.685 ;
             RECT 13.935 0.44 14.095 1.14 ;
-            RECT 14.445 0.88 14.605 1.68 ;
+            RECT 14.445 0.88 14.605 1.685 ;
             RECT 14.955 0.44 15.115 1.14 ;
-            RECT 15.465 0.88 15.625 1.68 ;
+            RECT 15.465 0.88 15.625 1.685 ;
             RECT 15.975 0.44 16.135 1.14 ;
-            RECT 16.485 0.88 16.645 1.68 ;
+            RECT 16.485 0.88 16.645 1.685 ;
             RECT 16.995 0.44 17.155 1.14 ;
-            RECT 13.425 1.47 16.645 1.68 ;
+            RECT 13.425 1.475 16.645 1.685 ;
             RECT 12.915 0.44 17.155 0.65 ;
-            RECT 0.815 2.295 1.245 2.505 ;
-            RECT 1.425 2.295 1.585 3.18 ;
-            RECT 2.445 2.295 2.605 3.18 ;
-            RECT 1.425 2.295 2.605 2.505 ;
-            RECT 3.695 2.295 4.125 2.505 ;
-            RECT 4.305 2.295 4.465 3.18 ;
-            RECT 5.325 2.295 5.485 3.18 ;
-            RECT 4.305 2.295 5.485 2.505 ;
-            RECT 6.575 2.295 7.005 2.505 ;
-            RECT 7.185 2.295 7.345 3.18 ;
-            RECT 8.205 2.295 8.365 3.18 ;
-            RECT 9.225 2.295 9.385 3.18 ;
-            RECT 10.245 2.295 10.405 3.18 ;
-            RECT 7.185 2.295 10.405 2.505 ;
-            RECT 11.375 2.295 11.805 2.505 ;
-            RECT 11.985 2.295 12.145 3.18 ;
-            RECT 13.005 2.295 13.165 3.18 ;
-            RECT 14.025 2.295 14.185 3.18 ;
-            RECT 15.045 2.295 15.205 3.18 ;
-            RECT 11.985 2.295 15.205 2.505 ;
-            RECT 17.615 1.47 18.045 1.68 ;
-            RECT 18.225 0.65 18.385 1.68 ;
-            RECT 19.245 0.65 19.405 1.68 ;
-            RECT 18.225 1.47 19.405 1.68 ;
-            RECT 20.495 1.47 20.925 1.68 ;
-            RECT 21.105 0.505 21.265 1.68 ;
-            RECT 22.125 0.505 22.285 1.68 ;
-            RECT 21.105 1.47 22.285 1.68 ;
-            RECT 23.375 1.47 23.805 1.68 ;
-            RECT 23.985 0.5 24.145 1.68 ;
-            RECT 25.005 0.5 25.165 1.68 ;
-            RECT 23.985 1.47 25.165 1.68 ;
-            RECT 16.175 2.295 16.605 2.505 ;
-            RECT 16.785 2.295 16.945 3.13 ;
-            RECT 17.805 2.295 17.965 3.13 ;
-            RECT 16.785 2.295 17.965 2.505 ;
-            RECT 26.255 1.47 26.685 1.68 ;
-            RECT 26.865 0.55 27.025 1.68 ;
-            RECT 27.885 0.55 28.045 1.68 ;
-            RECT 26.865 1.47 28.045 1.68 ;
-            RECT 19.055 2.295 19.485 2.505 ;
-            RECT 19.665 2.295 19.825 3.15 ;
-            RECT 20.685 2.295 20.845 3.15 ;
-            RECT 21.705 2.295 21.865 3.15 ;
-            RECT 22.725 2.295 22.885 3.15 ;
-            RECT 19.665 2.295 22.885 2.505 ;
+            RECT 0.815 2.3 1.245 2.51 ;
+            RECT 1.425 2.3 1.585 3.18 ;
+            RECT 2.445 2.3 2.605 3.18 ;
+            RECT 1.425 2.3 2.605 2.51 ;
+            RECT 3.695 2.3 4.125 2.51 ;
+            RECT 4.305 2.3 4.465 3.18 ;
+            RECT 5.325 2.3 5.485 3.18 ;
+            RECT 4.305 2.3 5.485 2.51 ;
+            RECT 6.575 2.3 7.005 2.51 ;
+            RECT 7.185 2.3 7.345 3.18 ;
+            RECT 8.205 2.3 8.365 3.18 ;
+            RECT 9.225 2.3 9.385 3.18 ;
+            RECT 10.245 2.3 10.405 3.18 ;
+            RECT 7.185 2.3 10.405 2.51 ;
+            RECT 11.375 2.3 11.805 2.51 ;
+            RECT 11.985 2.3 12.145 3.18 ;
+            RECT 13.005 2.3 13.165 3.18 ;
+            RECT 14.025 2.3 14.185 3.18 ;
+            RECT 15.045 2.3 15.205 3.18 ;
+            RECT 11.985 2.3 15.205 2.51 ;
+            RECT 17.615 1.475 18.045 1.685 ;
+            RECT 18.225 0.65 18.385 1.685 ;
+            RECT 19.245 0.65 19.405 1.685 ;
+            RECT 18.225 1.475 19.405 1.685 ;
+            RECT 20.495 1.475 20.925 1.685 ;
+            RECT 21.105 0.505 21.265 1.685 ;
+            RECT 22.125 0.505 22.285 1.685 ;
+            RECT 21.105 1.475 22.285 1.685 ;
+            RECT 23.375 1.475 23.805 1.685 ;
+            RECT 23.985 0.5 24.145 1.685 ;
+            RECT 25.005 0.5 25.165 1.685 ;
+            RECT 23.985 1.475 25.165 1.685 ;
+            RECT 16.175 2.3 16.605 2.51 ;
+            RECT 16.785 2.3 16.945 3.13 ;
+            RECT 17.805 2.3 17.965 3.13 ;
+            RECT 16.785 2.3 17.965 2.51 ;
+            RECT 26.255 1.475 26.685 1.685 ;
+            RECT 26.865 0.55 27.025 1.685 ;
+            RECT 27.885 0.55 28.045 1.685 ;
+            RECT 26.865 1.475 28.045 1.685 ;
+            RECT 19.055 2.3 19.485 2.51 ;
+            RECT 19.665 2.3 19.825 3.15 ;
+            RECT 20.685 2.3 20.845 3.15 ;
+            RECT 21.705 2.3 21.865 3.15 ;
+            RECT 22.725 2.3 22.885 3.15 ;
+            RECT 19.665 2.3 22.885 2.51 ;
         LAYER Metal2 ;
             RECT 10.94 1.535 11.14 2.795 ;
-            RECT 12.86 1.265 13.06 1.99 ;
+            RECT 12.86 1.27 13.06 1.99 ;
             RECT 8.06 1.11 8.26 1.83 ;
             RECT 10.46 1.115 10.66 2.795 ;
-            RECT 0.86 2.1 1.06 2.82 ;
-            RECT 1.82 2.1 2.02 2.82 ;
+            RECT 0.86 2.1 1.06 2.825 ;
+            RECT 1.82 2.1 2.02 2.825 ;
             RECT 6.62 1.95 6.82 2.67 ;
-            RECT 9.02 1.43 9.22 2.245 ;
+            RECT 9.02 1.435 9.22 2.245 ;
             RECT 3.74 1.95 3.94 2.67 ;
             RECT 4.7 1.95 4.9 2.67 ;
             RECT 11.42 1.95 11.62 2.67 ;
-            RECT 13.82 1.43 14.02 2.245 ;
+            RECT 13.82 1.435 14.02 2.245 ;
             RECT 14.78 1.535 14.98 2.665 ;
-            RECT 17.66 1.265 17.86 1.99 ;
-            RECT 18.62 1.265 18.82 1.99 ;
-            RECT 20.54 1.265 20.74 1.99 ;
+            RECT 17.66 1.27 17.86 1.99 ;
+            RECT 18.62 1.27 18.82 1.99 ;
+            RECT 20.54 1.27 20.74 1.99 ;
             RECT 6.14 0.695 6.34 1.825 ;
             RECT 11.9 0.27 12.1 0.99 ;
             RECT 13.34 0.27 13.54 0.99 ;
             RECT 0.86 0.275 1.06 1.825 ;
-            RECT 9.98 2.1 10.18 2.82 ;
+            RECT 9.98 2.1 10.18 2.825 ;
             RECT 16.22 1.95 16.42 2.67 ;
-            RECT 21.98 1.43 22.18 2.245 ;
-            RECT 23.42 1.265 23.62 1.99 ;
-            RECT 17.66 2.255 17.86 2.975 ;
-            RECT 19.1 2.1 19.3 2.82 ;
-            RECT 24.86 1.43 25.06 2.665 ;
-            RECT 26.3 1.265 26.5 1.99 ;
+            RECT 21.98 1.435 22.18 2.245 ;
+            RECT 23.42 1.27 23.62 1.99 ;
+            RECT 17.66 2.26 17.86 2.98 ;
+            RECT 19.1 2.1 19.3 2.825 ;
+            RECT 24.86 1.435 25.06 2.665 ;
+            RECT 26.3 1.27 26.5 1.99 ;
             RECT 22.46 1.115 22.66 2.665 ;
             RECT 22.94 1.115 23.14 2.795 ;
             RECT 27.26 1.11 27.46 1.83 ;

@@ -82,9 +82,9 @@ MACRO mcml_mux2_x2_r1
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 33.12 0.22 ;
-                RECT 0.09 1.86 33.03 2.07 ;
-                RECT 0.09 0 0.3 2.07 ;
-                RECT 32.82 0 33.03 2.07 ;
+                RECT 0.09 1.865 33.03 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 32.82 0 33.03 2.075 ;
                 RECT 0.545 0 0.705 1.18 ;
                 RECT 2.305 0 2.465 1.18 ;
                 RECT 4.065 0 4.225 1.18 ;
@@ -125,107 +125,107 @@ MACRO mcml_mux2_x2_r1
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.815 1.47 1.245 1.68 ;
-            RECT 1.425 0.58 1.585 1.68 ;
-            RECT 3.185 0.58 3.345 1.68 ;
-            RECT 1.425 1.47 3.345 1.68 ;
-            RECT 4.655 1.47 5.085 1.68 ;
-            RECT 13.155 1.47 13.585 1.68 ;
+            RECT 0.815 1.475 1.245 1.685 ;
+            RECT 1.425 0.58 1.585 1.685 ;
+            RECT 3.185 0.58 3.345 1.685 ;
+            RECT 1.425 1.475 3.345 1.685 ;
+            RECT 4.655 1.475 5.085 1.685 ;
+            RECT 13.155 1.475 13.585 1.685 ;
             RECT 4.755 0.44 4.915 1.19 ;
-            RECT 5.265 0.93 5.425 1.68 ;
+            RECT 5.265 0.93 5.425 1.685 ;
             RECT 5.775 0.44 5.935 1.19 ;
-            RECT 6.285 0.93 6.445 1.68 ;
+            RECT 6.285 0.93 6.445 1.685 ;
             RECT 6.795 0.44 6.955 1.19 ;
-            RECT 7.305 0.93 7.465 1.68 ;
+            RECT 7.305 0.93 7.465 1.685 ;
             RECT 7.815 0.44 7.975 1.19 ;
-            RECT 8.325 0.93 8.485 1.68 ;
+            RECT 8.325 0.93 8.485 1.685 ;
             RECT 8.835 0.44 8.995 1.19 ;
-            RECT 9.345 0.93 9.505 1.68 ;
+            RECT 9.345 0.93 9.505 1.685 ;
             RECT 9.855 0.44 10.015 1.19 ;
-            RECT 10.365 0.93 10.525 1.68 ;
+            RECT 10.365 0.93 10.525 1.685 ;
             RECT 10.875 0.44 11.035 1.19 ;
-            RECT 11.385 0.93 11.545 1.68 ;
+            RECT 11.385 0.93 11.545 1.685 ;
             RECT 11.895 0.44 12.055 1.19 ;
-            RECT 12.405 0.93 12.565 1.68 ;
+            RECT 12.405 0.93 12.565 1.685 ;
             RECT 12.915 0.44 13.075 1.19 ;
-            RECT 5.265 1.47 8.485 1.68 ;
-            RECT 9.345 1.47 12.565 1.68 ;
+            RECT 5.265 1.475 8.485 1.685 ;
+            RECT 9.345 1.475 12.565 1.685 ;
             RECT 4.755 0.44 13.075 0.65 ;
-            RECT 13.775 1.47 14.205 1.68 ;
+            RECT 13.775 1.475 14.205 1.685 ;
             RECT 13.875 0.44 14.035 1.19 ;
-            RECT 14.385 0.93 14.545 1.68 ;
+            RECT 14.385 0.93 14.545 1.685 ;
             RECT 14.895 0.44 15.055 1.19 ;
-            RECT 15.405 0.93 15.565 1.68 ;
+            RECT 15.405 0.93 15.565 1.685 ;
             RECT 15.915 0.44 16.075 1.19 ;
-            RECT 16.425 0.93 16.585 1.68 ;
+            RECT 16.425 0.93 16.585 1.685 ;
             RECT 16.935 0.44 17.095 1.19 ;
-            RECT 17.445 0.93 17.605 1.68 ;
+            RECT 17.445 0.93 17.605 1.685 ;
             RECT 17.955 0.44 18.115 1.19 ;
-            RECT 14.385 1.47 17.605 1.68 ;
+            RECT 14.385 1.475 17.605 1.685 ;
             RECT 13.875 0.44 18.115 0.65 ;
-            RECT 1.295 2.295 1.725 2.505 ;
-            RECT 1.905 2.295 2.065 3.225 ;
-            RECT 4.165 2.295 4.325 3.225 ;
-            RECT 1.905 2.295 4.325 2.505 ;
-            RECT 18.575 1.47 19.005 1.68 ;
+            RECT 1.295 2.3 1.725 2.51 ;
+            RECT 1.905 2.3 2.065 3.225 ;
+            RECT 4.165 2.3 4.325 3.225 ;
+            RECT 1.905 2.3 4.325 2.51 ;
+            RECT 18.575 1.475 19.005 1.685 ;
             RECT 18.675 0.44 18.835 1.19 ;
-            RECT 19.185 0.93 19.345 1.68 ;
+            RECT 19.185 0.93 19.345 1.685 ;
             RECT 19.695 0.44 19.855 1.19 ;
-            RECT 20.205 0.93 20.365 1.68 ;
+            RECT 20.205 0.93 20.365 1.685 ;
             RECT 20.715 0.44 20.875 1.19 ;
-            RECT 21.225 0.93 21.385 1.68 ;
+            RECT 21.225 0.93 21.385 1.685 ;
             RECT 21.735 0.44 21.895 1.19 ;
-            RECT 22.245 0.93 22.405 1.68 ;
+            RECT 22.245 0.93 22.405 1.685 ;
             RECT 22.755 0.44 22.915 1.19 ;
-            RECT 19.185 1.47 22.405 1.68 ;
+            RECT 19.185 1.475 22.405 1.685 ;
             RECT 18.675 0.44 22.915 0.65 ;
-            RECT 6.575 2.295 7.005 2.505 ;
-            RECT 7.185 2.295 7.345 3.225 ;
-            RECT 9.445 2.295 9.605 3.225 ;
-            RECT 7.185 2.295 9.605 2.505 ;
-            RECT 23.375 1.47 23.805 1.68 ;
-            RECT 31.875 1.47 32.305 1.68 ;
+            RECT 6.575 2.3 7.005 2.51 ;
+            RECT 7.185 2.3 7.345 3.225 ;
+            RECT 9.445 2.3 9.605 3.225 ;
+            RECT 7.185 2.3 9.605 2.51 ;
+            RECT 23.375 1.475 23.805 1.685 ;
+            RECT 31.875 1.475 32.305 1.685 ;
             RECT 23.475 0.44 23.635 1.19 ;
-            RECT 23.985 0.93 24.145 1.68 ;
+            RECT 23.985 0.93 24.145 1.685 ;
             RECT 24.495 0.44 24.655 1.19 ;
-            RECT 25.005 0.93 25.165 1.68 ;
+            RECT 25.005 0.93 25.165 1.685 ;
             RECT 25.515 0.44 25.675 1.19 ;
-            RECT 26.025 0.93 26.185 1.68 ;
+            RECT 26.025 0.93 26.185 1.685 ;
             RECT 26.535 0.44 26.695 1.19 ;
-            RECT 27.045 0.93 27.205 1.68 ;
+            RECT 27.045 0.93 27.205 1.685 ;
             RECT 27.555 0.44 27.715 1.19 ;
-            RECT 28.065 0.93 28.225 1.68 ;
+            RECT 28.065 0.93 28.225 1.685 ;
             RECT 28.575 0.44 28.735 1.19 ;
-            RECT 29.085 0.93 29.245 1.68 ;
+            RECT 29.085 0.93 29.245 1.685 ;
             RECT 29.595 0.44 29.755 1.19 ;
-            RECT 30.105 0.93 30.265 1.68 ;
+            RECT 30.105 0.93 30.265 1.685 ;
             RECT 30.615 0.44 30.775 1.19 ;
-            RECT 31.125 0.93 31.285 1.68 ;
+            RECT 31.125 0.93 31.285 1.685 ;
             RECT 31.635 0.44 31.795 1.19 ;
-            RECT 23.985 1.47 27.205 1.68 ;
-            RECT 28.065 1.47 31.285 1.68 ;
+            RECT 23.985 1.475 27.205 1.685 ;
+            RECT 28.065 1.475 31.285 1.685 ;
             RECT 23.475 0.44 31.795 0.65 ;
         LAYER Metal2 ;
             RECT 4.7 2.375 4.9 2.795 ;
             RECT 26.3 1.535 26.5 2.665 ;
-            RECT 32.06 1.265 32.26 1.99 ;
+            RECT 32.06 1.27 32.26 1.99 ;
             RECT 4.22 1.535 4.42 2.795 ;
-            RECT 23.42 1.265 23.62 1.99 ;
+            RECT 23.42 1.27 23.62 1.99 ;
             RECT 12.38 1.535 12.58 2.795 ;
-            RECT 18.62 1.265 18.82 1.99 ;
+            RECT 18.62 1.27 18.82 1.99 ;
             RECT 11.9 1.955 12.1 2.795 ;
-            RECT 13.82 1.43 14.02 2.245 ;
-            RECT 13.34 1.43 13.54 3.505 ;
+            RECT 13.82 1.435 14.02 2.245 ;
+            RECT 13.34 1.435 13.54 3.505 ;
             RECT 14.78 1.955 14.98 3.505 ;
             RECT 20.54 1.955 20.74 2.795 ;
             RECT 4.7 1.11 4.9 1.83 ;
             RECT 20.06 1.115 20.26 2.795 ;
-            RECT 2.78 1.43 2.98 2.245 ;
+            RECT 2.78 1.435 2.98 2.245 ;
             RECT 5.18 0.275 5.38 2.245 ;
             RECT 0.86 0.275 1.06 1.825 ;
-            RECT 1.34 2.255 1.54 3.085 ;
-            RECT 6.62 2.255 6.82 3.085 ;
-            RECT 10.94 1.43 11.14 2.245 ;
+            RECT 1.34 2.26 1.54 3.085 ;
+            RECT 6.62 2.26 6.82 3.085 ;
+            RECT 10.94 1.435 11.14 2.245 ;
             RECT 23.9 0.275 24.1 2.245 ;
             RECT 8.06 1.11 8.26 1.83 ;
             RECT 14.3 0.275 14.5 1.405 ;
@@ -234,10 +234,10 @@ MACRO mcml_mux2_x2_r1
             RECT 17.18 0.695 17.38 1.825 ;
             RECT 26.78 0.695 26.98 1.825 ;
             RECT 29.18 0.695 29.38 2.795 ;
-            RECT 9.02 2.255 9.22 3.505 ;
-            RECT 21.98 1.43 22.18 3.505 ;
+            RECT 9.02 2.26 9.22 3.505 ;
+            RECT 21.98 1.435 22.18 3.505 ;
             RECT 27.26 2.375 27.46 3.505 ;
-            RECT 28.22 1.43 28.42 2.795 ;
+            RECT 28.22 1.435 28.42 2.795 ;
         LAYER Metal3 ;
             RECT 26.255 1.58 32.305 1.78 ;
             RECT 4.655 2.42 26.545 2.62 ;

@@ -82,9 +82,9 @@ MACRO mcml_mux2_x4_r1
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 61.92 0.22 ;
-                RECT 0.09 1.86 61.83 2.07 ;
-                RECT 0.09 0 0.3 2.07 ;
-                RECT 61.62 0 61.83 2.07 ;
+                RECT 0.09 1.865 61.83 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 61.62 0 61.83 2.075 ;
                 RECT 0.545 0 0.705 1.18 ;
                 RECT 2.305 0 2.465 1.18 ;
                 RECT 4.065 0 4.225 1.18 ;
@@ -131,161 +131,161 @@ MACRO mcml_mux2_x4_r1
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.815 1.47 1.245 1.68 ;
-            RECT 1.425 0.58 1.585 1.68 ;
-            RECT 3.185 0.58 3.345 1.68 ;
-            RECT 4.945 0.58 5.105 1.68 ;
-            RECT 6.705 0.58 6.865 1.68 ;
-            RECT 1.425 1.47 6.865 1.68 ;
-            RECT 8.015 1.47 8.445 1.68 ;
-            RECT 24.675 1.47 25.105 1.68 ;
+            RECT 0.815 1.475 1.245 1.685 ;
+            RECT 1.425 0.58 1.585 1.685 ;
+            RECT 3.185 0.58 3.345 1.685 ;
+            RECT 4.945 0.58 5.105 1.685 ;
+            RECT 6.705 0.58 6.865 1.685 ;
+            RECT 1.425 1.475 6.865 1.685 ;
+            RECT 8.015 1.475 8.445 1.685 ;
+            RECT 24.675 1.475 25.105 1.685 ;
             RECT 8.115 0.44 8.275 1.19 ;
-            RECT 8.625 0.93 8.785 1.68 ;
+            RECT 8.625 0.93 8.785 1.685 ;
             RECT 9.135 0.44 9.295 1.19 ;
-            RECT 9.645 0.93 9.805 1.68 ;
+            RECT 9.645 0.93 9.805 1.685 ;
             RECT 10.155 0.44 10.315 1.19 ;
-            RECT 10.665 0.93 10.825 1.68 ;
+            RECT 10.665 0.93 10.825 1.685 ;
             RECT 11.175 0.44 11.335 1.19 ;
-            RECT 11.685 0.93 11.845 1.68 ;
+            RECT 11.685 0.93 11.845 1.685 ;
             RECT 12.195 0.44 12.355 1.19 ;
-            RECT 12.705 0.93 12.865 1.68 ;
+            RECT 12.705 0.93 12.865 1.685 ;
             RECT 13.215 0.44 13.375 1.19 ;
-            RECT 13.725 0.93 13.885 1.68 ;
+            RECT 13.725 0.93 13.885 1.685 ;
             RECT 14.235 0.44 14.395 1.19 ;
-            RECT 14.745 0.93 14.905 1.68 ;
+            RECT 14.745 0.93 14.905 1.685 ;
             RECT 15.255 0.44 15.415 1.19 ;
-            RECT 15.765 0.93 15.925 1.68 ;
+            RECT 15.765 0.93 15.925 1.685 ;
             RECT 16.275 0.44 16.435 1.19 ;
-            RECT 16.785 0.93 16.945 1.68 ;
+            RECT 16.785 0.93 16.945 1.685 ;
             RECT 17.295 0.44 17.455 1.19 ;
-            RECT 17.805 0.93 17.965 1.68 ;
+            RECT 17.805 0.93 17.965 1.685 ;
             RECT 18.315 0.44 18.475 1.19 ;
-            RECT 18.825 0.93 18.985 1.68 ;
+            RECT 18.825 0.93 18.985 1.685 ;
             RECT 19.335 0.44 19.495 1.19 ;
-            RECT 19.845 0.93 20.005 1.68 ;
+            RECT 19.845 0.93 20.005 1.685 ;
             RECT 20.355 0.44 20.515 1.19 ;
-            RECT 20.865 0.93 21.025 1.68 ;
+            RECT 20.865 0.93 21.025 1.685 ;
             RECT 21.375 0.44 21.535 1.19 ;
-            RECT 21.885 0.93 22.045 1.68 ;
+            RECT 21.885 0.93 22.045 1.685 ;
             RECT 22.395 0.44 22.555 1.19 ;
-            RECT 22.905 0.93 23.065 1.68 ;
+            RECT 22.905 0.93 23.065 1.685 ;
             RECT 23.415 0.44 23.575 1.19 ;
-            RECT 23.925 0.93 24.085 1.68 ;
+            RECT 23.925 0.93 24.085 1.685 ;
             RECT 24.435 0.44 24.595 1.19 ;
-            RECT 8.625 1.47 15.925 1.68 ;
-            RECT 16.785 1.47 24.085 1.68 ;
+            RECT 8.625 1.475 15.925 1.685 ;
+            RECT 16.785 1.475 24.085 1.685 ;
             RECT 8.115 0.44 24.595 0.65 ;
-            RECT 25.295 1.47 25.725 1.68 ;
+            RECT 25.295 1.475 25.725 1.685 ;
             RECT 25.395 0.44 25.555 1.19 ;
-            RECT 25.905 0.93 26.065 1.68 ;
+            RECT 25.905 0.93 26.065 1.685 ;
             RECT 26.415 0.44 26.575 1.19 ;
-            RECT 26.925 0.93 27.085 1.68 ;
+            RECT 26.925 0.93 27.085 1.685 ;
             RECT 27.435 0.44 27.595 1.19 ;
-            RECT 27.945 0.93 28.105 1.68 ;
+            RECT 27.945 0.93 28.105 1.685 ;
             RECT 28.455 0.44 28.615 1.19 ;
-            RECT 28.965 0.93 29.125 1.68 ;
+            RECT 28.965 0.93 29.125 1.685 ;
             RECT 29.475 0.44 29.635 1.19 ;
-            RECT 29.985 0.93 30.145 1.68 ;
+            RECT 29.985 0.93 30.145 1.685 ;
             RECT 30.495 0.44 30.655 1.19 ;
-            RECT 31.005 0.93 31.165 1.68 ;
+            RECT 31.005 0.93 31.165 1.685 ;
             RECT 31.515 0.44 31.675 1.19 ;
-            RECT 32.025 0.93 32.185 1.68 ;
+            RECT 32.025 0.93 32.185 1.685 ;
             RECT 32.535 0.44 32.695 1.19 ;
-            RECT 33.045 0.93 33.205 1.68 ;
+            RECT 33.045 0.93 33.205 1.685 ;
             RECT 33.555 0.44 33.715 1.19 ;
-            RECT 25.905 1.47 33.205 1.68 ;
+            RECT 25.905 1.475 33.205 1.685 ;
             RECT 25.395 0.44 33.715 0.65 ;
-            RECT 1.295 2.295 1.725 2.505 ;
-            RECT 1.905 2.295 2.065 3.225 ;
-            RECT 4.165 2.295 4.325 3.225 ;
-            RECT 6.425 2.295 6.585 3.225 ;
-            RECT 8.685 2.295 8.845 3.225 ;
-            RECT 1.905 2.295 8.845 2.505 ;
-            RECT 34.415 1.47 34.845 1.68 ;
+            RECT 1.295 2.3 1.725 2.51 ;
+            RECT 1.905 2.3 2.065 3.225 ;
+            RECT 4.165 2.3 4.325 3.225 ;
+            RECT 6.425 2.3 6.585 3.225 ;
+            RECT 8.685 2.3 8.845 3.225 ;
+            RECT 1.905 2.3 8.845 2.51 ;
+            RECT 34.415 1.475 34.845 1.685 ;
             RECT 34.515 0.44 34.675 1.19 ;
-            RECT 35.025 0.93 35.185 1.68 ;
+            RECT 35.025 0.93 35.185 1.685 ;
             RECT 35.535 0.44 35.695 1.19 ;
-            RECT 36.045 0.93 36.205 1.68 ;
+            RECT 36.045 0.93 36.205 1.685 ;
             RECT 36.555 0.44 36.715 1.19 ;
-            RECT 37.065 0.93 37.225 1.68 ;
+            RECT 37.065 0.93 37.225 1.685 ;
             RECT 37.575 0.44 37.735 1.19 ;
-            RECT 38.085 0.93 38.245 1.68 ;
+            RECT 38.085 0.93 38.245 1.685 ;
             RECT 38.595 0.44 38.755 1.19 ;
-            RECT 39.105 0.93 39.265 1.68 ;
+            RECT 39.105 0.93 39.265 1.685 ;
             RECT 39.615 0.44 39.775 1.19 ;
-            RECT 40.125 0.93 40.285 1.68 ;
+            RECT 40.125 0.93 40.285 1.685 ;
             RECT 40.635 0.44 40.795 1.19 ;
-            RECT 41.145 0.93 41.305 1.68 ;
+            RECT 41.145 0.93 41.305 1.685 ;
             RECT 41.655 0.44 41.815 1.19 ;
-            RECT 42.165 0.93 42.325 1.68 ;
+            RECT 42.165 0.93 42.325 1.685 ;
             RECT 42.675 0.44 42.835 1.19 ;
-            RECT 35.025 1.47 42.325 1.68 ;
+            RECT 35.025 1.475 42.325 1.685 ;
             RECT 34.515 0.44 42.835 0.65 ;
-            RECT 10.895 2.295 11.325 2.505 ;
-            RECT 11.505 2.295 11.665 3.225 ;
-            RECT 13.765 2.295 13.925 3.225 ;
-            RECT 16.025 2.295 16.185 3.225 ;
-            RECT 18.285 2.295 18.445 3.225 ;
-            RECT 11.505 2.295 18.445 2.505 ;
-            RECT 43.535 1.47 43.965 1.68 ;
-            RECT 60.195 1.47 60.625 1.68 ;
+            RECT 10.895 2.3 11.325 2.51 ;
+            RECT 11.505 2.3 11.665 3.225 ;
+            RECT 13.765 2.3 13.925 3.225 ;
+            RECT 16.025 2.3 16.185 3.225 ;
+            RECT 18.285 2.3 18.445 3.225 ;
+            RECT 11.505 2.3 18.445 2.51 ;
+            RECT 43.535 1.475 43.965 1.685 ;
+            RECT 60.195 1.475 60.625 1.685 ;
             RECT 43.635 0.44 43.795 1.19 ;
-            RECT 44.145 0.93 44.305 1.68 ;
+            RECT 44.145 0.93 44.305 1.685 ;
             RECT 44.655 0.44 44.815 1.19 ;
-            RECT 45.165 0.93 45.325 1.68 ;
+            RECT 45.165 0.93 45.325 1.685 ;
             RECT 45.675 0.44 45.835 1.19 ;
-            RECT 46.185 0.93 46.345 1.68 ;
+            RECT 46.185 0.93 46.345 1.685 ;
             RECT 46.695 0.44 46.855 1.19 ;
-            RECT 47.205 0.93 47.365 1.68 ;
+            RECT 47.205 0.93 47.365 1.685 ;
             RECT 47.715 0.44 47.875 1.19 ;
-            RECT 48.225 0.93 48.385 1.68 ;
+            RECT 48.225 0.93 48.385 1.685 ;
             RECT 48.735 0.44 48.895 1.19 ;
-            RECT 49.245 0.93 49.405 1.68 ;
+            RECT 49.245 0.93 49.405 1.685 ;
             RECT 49.755 0.44 49.915 1.19 ;
-            RECT 50.265 0.93 50.425 1.68 ;
+            RECT 50.265 0.93 50.425 1.685 ;
             RECT 50.775 0.44 50.935 1.19 ;
-            RECT 51.285 0.93 51.445 1.68 ;
+            RECT 51.285 0.93 51.445 1.685 ;
             RECT 51.795 0.44 51.955 1.19 ;
-            RECT 52.305 0.93 52.465 1.68 ;
+            RECT 52.305 0.93 52.465 1.685 ;
             RECT 52.815 0.44 52.975 1.19 ;
-            RECT 53.325 0.93 53.485 1.68 ;
+            RECT 53.325 0.93 53.485 1.685 ;
             RECT 53.835 0.44 53.995 1.19 ;
-            RECT 54.345 0.93 54.505 1.68 ;
+            RECT 54.345 0.93 54.505 1.685 ;
             RECT 54.855 0.44 55.015 1.19 ;
-            RECT 55.365 0.93 55.525 1.68 ;
+            RECT 55.365 0.93 55.525 1.685 ;
             RECT 55.875 0.44 56.035 1.19 ;
-            RECT 56.385 0.93 56.545 1.68 ;
+            RECT 56.385 0.93 56.545 1.685 ;
             RECT 56.895 0.44 57.055 1.19 ;
-            RECT 57.405 0.93 57.565 1.68 ;
+            RECT 57.405 0.93 57.565 1.685 ;
             RECT 57.915 0.44 58.075 1.19 ;
-            RECT 58.425 0.93 58.585 1.68 ;
+            RECT 58.425 0.93 58.585 1.685 ;
             RECT 58.935 0.44 59.095 1.19 ;
-            RECT 59.445 0.93 59.605 1.68 ;
+            RECT 59.445 0.93 59.605 1.685 ;
             RECT 59.955 0.44 60.115 1.19 ;
-            RECT 44.145 1.47 51.445 1.68 ;
-            RECT 52.305 1.47 59.605 1.68 ;
+            RECT 44.145 1.475 51.445 1.685 ;
+            RECT 52.305 1.475 59.605 1.685 ;
             RECT 43.635 0.44 60.115 0.65 ;
         LAYER Metal2 ;
             RECT 52.22 1.535 52.42 2.795 ;
-            RECT 60.38 1.265 60.58 1.99 ;
-            RECT 43.58 1.43 43.78 2.245 ;
+            RECT 60.38 1.27 60.58 1.99 ;
+            RECT 43.58 1.435 43.78 2.245 ;
             RECT 51.74 1.955 51.94 2.795 ;
-            RECT 34.46 1.43 34.66 2.245 ;
+            RECT 34.46 1.435 34.66 2.245 ;
             RECT 53.66 1.955 53.86 2.795 ;
-            RECT 25.34 1.265 25.54 1.99 ;
+            RECT 25.34 1.27 25.54 1.99 ;
             RECT 35.9 1.11 36.1 1.83 ;
             RECT 53.18 1.115 53.38 2.795 ;
-            RECT 24.86 1.43 25.06 2.665 ;
+            RECT 24.86 1.435 25.06 2.665 ;
             RECT 55.1 1.955 55.3 2.795 ;
             RECT 57.5 1.95 57.7 2.67 ;
             RECT 8.06 1.11 8.26 1.83 ;
             RECT 54.62 1.115 54.82 2.795 ;
-            RECT 6.62 1.265 6.82 1.99 ;
+            RECT 6.62 1.27 6.82 1.99 ;
             RECT 9.02 0.275 9.22 1.825 ;
             RECT 0.86 0.275 1.06 1.825 ;
-            RECT 1.34 2.255 1.54 3.085 ;
-            RECT 10.94 2.255 11.14 3.085 ;
-            RECT 23.42 1.265 23.62 1.99 ;
+            RECT 1.34 2.26 1.54 3.085 ;
+            RECT 10.94 2.26 11.14 3.085 ;
+            RECT 23.42 1.27 23.62 1.99 ;
             RECT 44.06 0.275 44.26 1.825 ;
             RECT 15.26 1.11 15.46 1.83 ;
             RECT 25.82 0.275 26.02 1.405 ;
@@ -294,10 +294,10 @@ MACRO mcml_mux2_x4_r1
             RECT 32.54 0.695 32.74 1.825 ;
             RECT 50.78 0.695 50.98 1.825 ;
             RECT 57.02 0.695 57.22 2.795 ;
-            RECT 18.14 2.255 18.34 3.505 ;
-            RECT 41.66 1.43 41.86 3.505 ;
+            RECT 18.14 2.26 18.34 3.505 ;
+            RECT 41.66 1.435 41.86 3.505 ;
             RECT 50.78 2.375 50.98 3.505 ;
-            RECT 56.06 1.43 56.26 2.795 ;
+            RECT 56.06 1.435 56.26 2.795 ;
         LAYER Metal3 ;
             RECT 52.175 1.58 60.625 1.78 ;
             RECT 43.535 2 51.985 2.2 ;

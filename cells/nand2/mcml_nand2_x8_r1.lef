@@ -66,9 +66,9 @@ MACRO mcml_nand2_x8_r1
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 100.8 0.22 ;
-                RECT 0.09 1.86 100.71 2.07 ;
-                RECT 0.09 0 0.3 2.07 ;
-                RECT 100.5 0 100.71 2.07 ;
+                RECT 0.09 1.865 100.71 2.075 ;
+                RECT 0.09 0 0.3 2.075 ;
+                RECT 100.5 0 100.71 2.075 ;
                 RECT 0.545 0 0.705 1.18 ;
                 RECT 2.305 0 2.465 1.18 ;
                 RECT 4.065 0 4.225 1.18 ;
@@ -105,10 +105,10 @@ MACRO mcml_nand2_x8_r1
                 RECT 33.055 2.965 33.215 3.78 ;
                 RECT 35.315 2.965 35.475 3.78 ;
                 RECT 37.575 2.965 37.735 3.78 ;
-                RECT 83.375 1.47 83.805 1.68 ;
+                RECT 83.375 1.475 83.805 1.685 ;
                 RECT 83.415 3.215 83.625 3.78 ;
             LAYER Metal2 ;
-                RECT 83.42 1.43 83.62 3.505 ;
+                RECT 83.42 1.435 83.62 3.505 ;
         END
     END VDD
     PIN VN
@@ -131,240 +131,240 @@ MACRO mcml_nand2_x8_r1
     END VP
     OBS
         LAYER Metal1 ;
-            RECT 0.815 1.47 1.245 1.68 ;
-            RECT 1.425 0.58 1.585 1.68 ;
-            RECT 3.185 0.58 3.345 1.68 ;
-            RECT 4.945 0.58 5.105 1.68 ;
-            RECT 6.705 0.58 6.865 1.68 ;
-            RECT 8.465 0.58 8.625 1.68 ;
-            RECT 10.225 0.58 10.385 1.68 ;
-            RECT 11.985 0.58 12.145 1.68 ;
-            RECT 13.745 0.58 13.905 1.68 ;
-            RECT 1.425 1.47 13.905 1.68 ;
-            RECT 15.215 1.47 15.645 1.68 ;
-            RECT 48.195 1.47 48.625 1.68 ;
+            RECT 0.815 1.475 1.245 1.685 ;
+            RECT 1.425 0.58 1.585 1.685 ;
+            RECT 3.185 0.58 3.345 1.685 ;
+            RECT 4.945 0.58 5.105 1.685 ;
+            RECT 6.705 0.58 6.865 1.685 ;
+            RECT 8.465 0.58 8.625 1.685 ;
+            RECT 10.225 0.58 10.385 1.685 ;
+            RECT 11.985 0.58 12.145 1.685 ;
+            RECT 13.745 0.58 13.905 1.685 ;
+            RECT 1.425 1.475 13.905 1.685 ;
+            RECT 15.215 1.475 15.645 1.685 ;
+            RECT 48.195 1.475 48.625 1.685 ;
             RECT 15.315 0.44 15.475 1.19 ;
-            RECT 15.825 0.93 15.985 1.68 ;
+            RECT 15.825 0.93 15.985 1.685 ;
             RECT 16.335 0.44 16.495 1.19 ;
-            RECT 16.845 0.93 17.005 1.68 ;
+            RECT 16.845 0.93 17.005 1.685 ;
             RECT 17.355 0.44 17.515 1.19 ;
-            RECT 17.865 0.93 18.025 1.68 ;
+            RECT 17.865 0.93 18.025 1.685 ;
             RECT 18.375 0.44 18.535 1.19 ;
-            RECT 18.885 0.93 19.045 1.68 ;
+            RECT 18.885 0.93 19.045 1.685 ;
             RECT 19.395 0.44 19.555 1.19 ;
-            RECT 19.905 0.93 20.065 1.68 ;
+            RECT 19.905 0.93 20.065 1.685 ;
             RECT 20.415 0.44 20.575 1.19 ;
-            RECT 20.925 0.93 21.085 1.68 ;
+            RECT 20.925 0.93 21.085 1.685 ;
             RECT 21.435 0.44 21.595 1.19 ;
-            RECT 21.945 0.93 22.105 1.68 ;
+            RECT 21.945 0.93 22.105 1.685 ;
             RECT 22.455 0.44 22.615 1.19 ;
-            RECT 22.965 0.93 23.125 1.68 ;
+            RECT 22.965 0.93 23.125 1.685 ;
             RECT 23.475 0.44 23.635 1.19 ;
-            RECT 23.985 0.93 24.145 1.68 ;
+            RECT 23.985 0.93 24.145 1.685 ;
             RECT 24.495 0.44 24.655 1.19 ;
-            RECT 25.005 0.93 25.165 1.68 ;
+            RECT 25.005 0.93 25.165 1.685 ;
             RECT 25.515 0.44 25.675 1.19 ;
-            RECT 26.025 0.93 26.185 1.68 ;
+            RECT 26.025 0.93 26.185 1.685 ;
             RECT 26.535 0.44 26.695 1.19 ;
-            RECT 27.045 0.93 27.205 1.68 ;
+            RECT 27.045 0.93 27.205 1.685 ;
             RECT 27.555 0.44 27.715 1.19 ;
-            RECT 28.065 0.93 28.225 1.68 ;
+            RECT 28.065 0.93 28.225 1.685 ;
             RECT 28.575 0.44 28.735 1.19 ;
-            RECT 29.085 0.93 29.245 1.68 ;
+            RECT 29.085 0.93 29.245 1.685 ;
             RECT 29.595 0.44 29.755 1.19 ;
-            RECT 30.105 0.93 30.265 1.68 ;
+            RECT 30.105 0.93 30.265 1.685 ;
             RECT 30.615 0.44 30.775 1.19 ;
-            RECT 31.125 0.93 31.285 1.68 ;
+            RECT 31.125 0.93 31.285 1.685 ;
             RECT 31.635 0.44 31.795 1.19 ;
-            RECT 32.145 0.93 32.305 1.68 ;
+            RECT 32.145 0.93 32.305 1.685 ;
             RECT 32.655 0.44 32.815 1.19 ;
-            RECT 33.165 0.93 33.325 1.68 ;
+            RECT 33.165 0.93 33.325 1.685 ;
             RECT 33.675 0.44 33.835 1.19 ;
-            RECT 34.185 0.93 34.345 1.68 ;
+            RECT 34.185 0.93 34.345 1.685 ;
             RECT 34.695 0.44 34.855 1.19 ;
-            RECT 35.205 0.93 35.365 1.68 ;
+            RECT 35.205 0.93 35.365 1.685 ;
             RECT 35.715 0.44 35.875 1.19 ;
-            RECT 36.225 0.93 36.385 1.68 ;
+            RECT 36.225 0.93 36.385 1.685 ;
             RECT 36.735 0.44 36.895 1.19 ;
-            RECT 37.245 0.93 37.405 1.68 ;
+            RECT 37.245 0.93 37.405 1.685 ;
             RECT 37.755 0.44 37.915 1.19 ;
-            RECT 38.265 0.93 38.425 1.68 ;
+            RECT 38.265 0.93 38.425 1.685 ;
             RECT 38.775 0.44 38.935 1.19 ;
-            RECT 39.285 0.93 39.445 1.68 ;
+            RECT 39.285 0.93 39.445 1.685 ;
             RECT 39.795 0.44 39.955 1.19 ;
-            RECT 40.305 0.93 40.465 1.68 ;
+            RECT 40.305 0.93 40.465 1.685 ;
             RECT 40.815 0.44 40.975 1.19 ;
-            RECT 41.325 0.93 41.485 1.68 ;
+            RECT 41.325 0.93 41.485 1.685 ;
             RECT 41.835 0.44 41.995 1.19 ;
-            RECT 42.345 0.93 42.505 1.68 ;
+            RECT 42.345 0.93 42.505 1.685 ;
             RECT 42.855 0.44 43.015 1.19 ;
-            RECT 43.365 0.93 43.525 1.68 ;
+            RECT 43.365 0.93 43.525 1.685 ;
             RECT 43.875 0.44 44.035 1.19 ;
-            RECT 44.385 0.93 44.545 1.68 ;
+            RECT 44.385 0.93 44.545 1.685 ;
             RECT 44.895 0.44 45.055 1.19 ;
-            RECT 45.405 0.93 45.565 1.68 ;
+            RECT 45.405 0.93 45.565 1.685 ;
             RECT 45.915 0.44 46.075 1.19 ;
-            RECT 46.425 0.93 46.585 1.68 ;
+            RECT 46.425 0.93 46.585 1.685 ;
             RECT 46.935 0.44 47.095 1.19 ;
-            RECT 47.445 0.93 47.605 1.68 ;
+            RECT 47.445 0.93 47.605 1.685 ;
             RECT 47.955 0.44 48.115 1.19 ;
-            RECT 15.825 1.47 31.285 1.68 ;
-            RECT 32.145 1.47 47.605 1.68 ;
+            RECT 15.825 1.475 31.285 1.685 ;
+            RECT 32.145 1.475 47.605 1.685 ;
             RECT 15.315 0.44 48.115 0.65 ;
-            RECT 48.815 1.47 49.245 1.68 ;
+            RECT 48.815 1.475 49.245 1.685 ;
             RECT 48.915 0.44 49.075 1.19 ;
-            RECT 49.425 0.93 49.585 1.68 ;
+            RECT 49.425 0.93 49.585 1.685 ;
             RECT 49.935 0.44 50.095 1.19 ;
-            RECT 50.445 0.93 50.605 1.68 ;
+            RECT 50.445 0.93 50.605 1.685 ;
             RECT 50.955 0.44 51.115 1.19 ;
-            RECT 51.465 0.93 51.625 1.68 ;
+            RECT 51.465 0.93 51.625 1.685 ;
             RECT 51.975 0.44 52.135 1.19 ;
-            RECT 52.485 0.93 52.645 1.68 ;
+            RECT 52.485 0.93 52.645 1.685 ;
             RECT 52.995 0.44 53.155 1.19 ;
-            RECT 53.505 0.93 53.665 1.68 ;
+            RECT 53.505 0.93 53.665 1.685 ;
             RECT 54.015 0.44 54.175 1.19 ;
-            RECT 54.525 0.93 54.685 1.68 ;
+            RECT 54.525 0.93 54.685 1.685 ;
             RECT 55.035 0.44 55.195 1.19 ;
-            RECT 55.545 0.93 55.705 1.68 ;
+            RECT 55.545 0.93 55.705 1.685 ;
             RECT 56.055 0.44 56.215 1.19 ;
-            RECT 56.565 0.93 56.725 1.68 ;
+            RECT 56.565 0.93 56.725 1.685 ;
             RECT 57.075 0.44 57.235 1.19 ;
-            RECT 57.585 0.93 57.745 1.68 ;
+            RECT 57.585 0.93 57.745 1.685 ;
             RECT 58.095 0.44 58.255 1.19 ;
-            RECT 58.605 0.93 58.765 1.68 ;
+            RECT 58.605 0.93 58.765 1.685 ;
             RECT 59.115 0.44 59.275 1.19 ;
-            RECT 59.625 0.93 59.785 1.68 ;
+            RECT 59.625 0.93 59.785 1.685 ;
             RECT 60.135 0.44 60.295 1.19 ;
-            RECT 60.645 0.93 60.805 1.68 ;
+            RECT 60.645 0.93 60.805 1.685 ;
             RECT 61.155 0.44 61.315 1.19 ;
-            RECT 61.665 0.93 61.825 1.68 ;
+            RECT 61.665 0.93 61.825 1.685 ;
             RECT 62.175 0.44 62.335 1.19 ;
-            RECT 62.685 0.93 62.845 1.68 ;
+            RECT 62.685 0.93 62.845 1.685 ;
             RECT 63.195 0.44 63.355 1.19 ;
-            RECT 63.705 0.93 63.865 1.68 ;
+            RECT 63.705 0.93 63.865 1.685 ;
             RECT 64.215 0.44 64.375 1.19 ;
-            RECT 64.725 0.93 64.885 1.68 ;
+            RECT 64.725 0.93 64.885 1.685 ;
             RECT 65.235 0.44 65.395 1.19 ;
-            RECT 49.425 1.47 64.885 1.68 ;
+            RECT 49.425 1.475 64.885 1.685 ;
             RECT 48.915 0.44 65.395 0.65 ;
-            RECT 1.295 2.295 1.725 2.505 ;
-            RECT 1.905 2.295 2.065 3.225 ;
-            RECT 4.165 2.295 4.325 3.225 ;
-            RECT 6.425 2.295 6.585 3.225 ;
-            RECT 8.685 2.295 8.845 3.225 ;
-            RECT 10.945 2.295 11.105 3.225 ;
-            RECT 13.205 2.295 13.365 3.225 ;
-            RECT 15.465 2.295 15.625 3.225 ;
-            RECT 17.725 2.295 17.885 3.225 ;
-            RECT 1.905 2.295 17.885 2.505 ;
-            RECT 66.095 1.47 66.525 1.68 ;
+            RECT 1.295 2.3 1.725 2.51 ;
+            RECT 1.905 2.3 2.065 3.225 ;
+            RECT 4.165 2.3 4.325 3.225 ;
+            RECT 6.425 2.3 6.585 3.225 ;
+            RECT 8.685 2.3 8.845 3.225 ;
+            RECT 10.945 2.3 11.105 3.225 ;
+            RECT 13.205 2.3 13.365 3.225 ;
+            RECT 15.465 2.3 15.625 3.225 ;
+            RECT 17.725 2.3 17.885 3.225 ;
+            RECT 1.905 2.3 17.885 2.51 ;
+            RECT 66.095 1.475 66.525 1.685 ;
             RECT 66.195 0.44 66.355 1.19 ;
-            RECT 66.705 0.93 66.865 1.68 ;
+            RECT 66.705 0.93 66.865 1.685 ;
             RECT 67.215 0.44 67.375 1.19 ;
-            RECT 67.725 0.93 67.885 1.68 ;
+            RECT 67.725 0.93 67.885 1.685 ;
             RECT 68.235 0.44 68.395 1.19 ;
-            RECT 68.745 0.93 68.905 1.68 ;
+            RECT 68.745 0.93 68.905 1.685 ;
             RECT 69.255 0.44 69.415 1.19 ;
-            RECT 69.765 0.93 69.925 1.68 ;
+            RECT 69.765 0.93 69.925 1.685 ;
             RECT 70.275 0.44 70.435 1.19 ;
-            RECT 70.785 0.93 70.945 1.68 ;
+            RECT 70.785 0.93 70.945 1.685 ;
             RECT 71.295 0.44 71.455 1.19 ;
-            RECT 71.805 0.93 71.965 1.68 ;
+            RECT 71.805 0.93 71.965 1.685 ;
             RECT 72.315 0.44 72.475 1.19 ;
-            RECT 72.825 0.93 72.985 1.68 ;
+            RECT 72.825 0.93 72.985 1.685 ;
             RECT 73.335 0.44 73.495 1.19 ;
-            RECT 73.845 0.93 74.005 1.68 ;
+            RECT 73.845 0.93 74.005 1.685 ;
             RECT 74.355 0.44 74.515 1.19 ;
-            RECT 74.865 0.93 75.025 1.68 ;
+            RECT 74.865 0.93 75.025 1.685 ;
             RECT 75.375 0.44 75.535 1.19 ;
-            RECT 75.885 0.93 76.045 1.68 ;
+            RECT 75.885 0.93 76.045 1.685 ;
             RECT 76.395 0.44 76.555 1.19 ;
-            RECT 76.905 0.93 77.065 1.68 ;
+            RECT 76.905 0.93 77.065 1.685 ;
             RECT 77.415 0.44 77.575 1.19 ;
-            RECT 77.925 0.93 78.085 1.68 ;
+            RECT 77.925 0.93 78.085 1.685 ;
             RECT 78.435 0.44 78.595 1.19 ;
-            RECT 78.945 0.93 79.105 1.68 ;
+            RECT 78.945 0.93 79.105 1.685 ;
             RECT 79.455 0.44 79.615 1.19 ;
-            RECT 79.965 0.93 80.125 1.68 ;
+            RECT 79.965 0.93 80.125 1.685 ;
             RECT 80.475 0.44 80.635 1.19 ;
-            RECT 80.985 0.93 81.145 1.68 ;
+            RECT 80.985 0.93 81.145 1.685 ;
             RECT 81.495 0.44 81.655 1.19 ;
-            RECT 82.005 0.93 82.165 1.68 ;
+            RECT 82.005 0.93 82.165 1.685 ;
             RECT 82.515 0.44 82.675 1.19 ;
-            RECT 66.705 1.47 82.165 1.68 ;
+            RECT 66.705 1.475 82.165 1.685 ;
             RECT 66.195 0.44 82.675 0.65 ;
-            RECT 20.015 2.295 20.445 2.505 ;
-            RECT 20.625 2.295 20.785 3.225 ;
-            RECT 22.885 2.295 23.045 3.225 ;
-            RECT 25.145 2.295 25.305 3.225 ;
-            RECT 27.405 2.295 27.565 3.225 ;
-            RECT 29.665 2.295 29.825 3.225 ;
-            RECT 31.925 2.295 32.085 3.225 ;
-            RECT 34.185 2.295 34.345 3.225 ;
-            RECT 36.445 2.295 36.605 3.225 ;
-            RECT 20.625 2.295 36.605 2.505 ;
+            RECT 20.015 2.3 20.445 2.51 ;
+            RECT 20.625 2.3 20.785 3.225 ;
+            RECT 22.885 2.3 23.045 3.225 ;
+            RECT 25.145 2.3 25.305 3.225 ;
+            RECT 27.405 2.3 27.565 3.225 ;
+            RECT 29.665 2.3 29.825 3.225 ;
+            RECT 31.925 2.3 32.085 3.225 ;
+            RECT 34.185 2.3 34.345 3.225 ;
+            RECT 36.445 2.3 36.605 3.225 ;
+            RECT 20.625 2.3 36.605 2.51 ;
             RECT 83.475 0.44 83.635 1.19 ;
-            RECT 83.985 0.93 84.145 1.68 ;
+            RECT 83.985 0.93 84.145 1.685 ;
             RECT 84.495 0.44 84.655 1.19 ;
-            RECT 85.005 0.93 85.165 1.68 ;
+            RECT 85.005 0.93 85.165 1.685 ;
             RECT 85.515 0.44 85.675 1.19 ;
-            RECT 86.025 0.93 86.185 1.68 ;
+            RECT 86.025 0.93 86.185 1.685 ;
             RECT 86.535 0.44 86.695 1.19 ;
-            RECT 87.045 0.93 87.205 1.68 ;
+            RECT 87.045 0.93 87.205 1.685 ;
             RECT 87.555 0.44 87.715 1.19 ;
-            RECT 88.065 0.93 88.225 1.68 ;
+            RECT 88.065 0.93 88.225 1.685 ;
             RECT 88.575 0.44 88.735 1.19 ;
-            RECT 89.085 0.93 89.245 1.68 ;
+            RECT 89.085 0.93 89.245 1.685 ;
             RECT 89.595 0.44 89.755 1.19 ;
-            RECT 90.105 0.93 90.265 1.68 ;
+            RECT 90.105 0.93 90.265 1.685 ;
             RECT 90.615 0.44 90.775 1.19 ;
-            RECT 91.125 0.93 91.285 1.68 ;
+            RECT 91.125 0.93 91.285 1.685 ;
             RECT 91.635 0.44 91.795 1.19 ;
-            RECT 92.145 0.93 92.305 1.68 ;
+            RECT 92.145 0.93 92.305 1.685 ;
             RECT 92.655 0.44 92.815 1.19 ;
-            RECT 93.165 0.93 93.325 1.68 ;
+            RECT 93.165 0.93 93.325 1.685 ;
             RECT 93.675 0.44 93.835 1.19 ;
-            RECT 94.185 0.93 94.345 1.68 ;
+            RECT 94.185 0.93 94.345 1.685 ;
             RECT 94.695 0.44 94.855 1.19 ;
-            RECT 95.205 0.93 95.365 1.68 ;
+            RECT 95.205 0.93 95.365 1.685 ;
             RECT 95.715 0.44 95.875 1.19 ;
-            RECT 96.225 0.93 96.385 1.68 ;
+            RECT 96.225 0.93 96.385 1.685 ;
             RECT 96.735 0.44 96.895 1.19 ;
-            RECT 97.245 0.93 97.405 1.68 ;
+            RECT 97.245 0.93 97.405 1.685 ;
             RECT 97.755 0.44 97.915 1.19 ;
-            RECT 98.265 0.93 98.425 1.68 ;
+            RECT 98.265 0.93 98.425 1.685 ;
             RECT 98.775 0.44 98.935 1.19 ;
-            RECT 99.285 0.93 99.445 1.68 ;
+            RECT 99.285 0.93 99.445 1.685 ;
             RECT 99.795 0.44 99.955 1.19 ;
-            RECT 83.985 1.47 99.445 1.68 ;
+            RECT 83.985 1.475 99.445 1.685 ;
             RECT 83.475 0.44 99.955 0.65 ;
         LAYER Metal2 ;
             RECT 0.86 2.375 1.06 2.795 ;
             RECT 19.1 1.95 19.3 2.67 ;
-            RECT 66.14 1.43 66.34 2.245 ;
+            RECT 66.14 1.435 66.34 2.245 ;
             RECT 0.38 1.535 0.58 2.795 ;
-            RECT 48.86 1.265 49.06 1.99 ;
+            RECT 48.86 1.27 49.06 1.99 ;
             RECT 18.14 0.695 18.34 2.795 ;
             RECT 29.66 0.695 29.86 1.825 ;
             RECT 47.9 1.535 48.1 2.665 ;
-            RECT 48.38 1.43 48.58 2.665 ;
-            RECT 15.26 1.43 15.46 2.245 ;
+            RECT 48.38 1.435 48.58 2.665 ;
+            RECT 15.26 1.435 15.46 2.245 ;
             RECT 17.66 1.955 17.86 2.795 ;
             RECT 13.34 0.695 13.54 1.825 ;
             RECT 15.74 0.27 15.94 0.99 ;
             RECT 0.86 0.275 1.06 1.825 ;
-            RECT 1.34 2.255 1.54 3.085 ;
-            RECT 20.06 2.255 20.26 3.085 ;
+            RECT 1.34 2.26 1.54 3.085 ;
+            RECT 20.06 2.26 20.26 3.085 ;
             RECT 30.62 0.695 30.82 1.825 ;
             RECT 49.34 0.27 49.54 0.99 ;
             RECT 66.62 0.27 66.82 0.99 ;
-            RECT 46.94 1.43 47.14 2.665 ;
+            RECT 46.94 1.435 47.14 2.665 ;
             RECT 83.9 0.275 84.1 2.665 ;
             RECT 20.54 2.375 20.74 2.795 ;
-            RECT 21.02 2.1 21.22 2.82 ;
+            RECT 21.02 2.1 21.22 2.825 ;
             RECT 37.82 2.375 38.02 3.505 ;
-            RECT 67.1 1.43 67.3 3.505 ;
-            RECT 84.38 1.265 84.58 1.99 ;
+            RECT 67.1 1.435 67.3 3.505 ;
+            RECT 84.38 1.27 84.58 1.99 ;
             RECT 15.74 1.535 15.94 2.665 ;
             RECT 19.58 1.115 19.78 2.795 ;
             RECT 49.82 1.11 50.02 1.83 ;
