@@ -127,7 +127,7 @@ pub struct Slice {
     pub rail_width: Nm,
     /// Guard-strip Activ width: one contact with its Activ enclosure.
     pub ring_act: Nm,
-    /// Guard-strip Metal1 width: wide enough to land a Via1.
+    /// Guard-strip Metal1 width: wide enough to land a Via1 (two rows).
     pub ring_m1: Nm,
     /// pSD enclosure of P+ strips.
     pub ring_psd_enc: Nm,
@@ -157,7 +157,13 @@ impl Slice {
         assert_eq!(h % row_pitch, 0, "the kit's row must be a whole number of tracks");
         let rh = t.kit_rail_width / 2;
         let ring_act = t.snap(t.cnt_width + 2 * t.cnt_act_enc);
-        let ring_m1 = t.wire_width(1);
+        // The P+ guard strip's Metal1: wide enough to land a Via1 (VSS) in
+        // the two-row slice; at one row the Metal1 width alone, which brings
+        // the strip and the NWell over it 20 nm down: the one-row NWell,
+        // merged with a kit row's above it (MX, sharing the VDD edge), is
+        // then as wide as the kit DRC's nBuLay derivation needs with every
+        // kit cell, as two kit rows are (docs/slice.md, Two heights).
+        let ring_m1 = if kind.half_rows == 1 { t.metal(1).min_width } else { t.wire_width(1) };
         let bus = t.wire_width(1);
         let m1s = t.metal(1).min_space;
         let ring_psd_enc = t.psd_enc_pact_pwell.max(t.psd_over_pcnt - (ring_act - t.cnt_width) / 2);
@@ -182,19 +188,24 @@ impl Slice {
         let pmos_rail = common_rail.max(ring_half + t.psd_space_nact_nwell + t.psd_enc_pgate);
         // The P+ strip over the NMOS band, from its gate/drain line: Metal1
         // space, the gate bar's space to Activ, and the NMOS implant spaces.
-        let strip_above = (bus / 2 + m1s + ring_m1 / 2)
-            .max(poly_pad / 2 + t.gat_space_act + ring_half)
-            .max(-gate_clear + t.psd_space_ngate + psd_top);
+        let strip_above_for = |strip_m1: Nm| {
+            (bus / 2 + m1s + strip_m1 / 2).max(poly_pad / 2 + t.gat_space_act + ring_half).max(-gate_clear + t.psd_space_ngate + psd_top)
+        };
         let nwell_above = ring_half + t.nw_space_ptie;
         // The PMOS far Activ edge, from the P+ strip: inside the NWell by
         // NW.c, its gate/drain line clear of the strip's Metal1 and Activ.
-        let pmos_gd_above = (ring_m1 / 2 + m1s + bus / 2).max(ring_half + t.gat_space_act + poly_pad / 2);
-        let pmos_far_above = (nwell_above + t.nw_enc_pact).max(pmos_gd_above + gate_clear);
+        let pmos_far_above_for = |strip_m1: Nm| {
+            let pmos_gd_above = (strip_m1 / 2 + m1s + bus / 2).max(ring_half + t.gat_space_act + poly_pad / 2);
+            (nwell_above + t.nw_enc_pact).max(pmos_gd_above + gate_clear)
+        };
         // The NMOS band takes all the height the PMOS band does not need to
-        // hold one contacted finger of a PMOS whose source is not VDD.
+        // hold one contacted finger of a PMOS whose source is not VDD, with
+        // the two-row slice's strip (so both heights share the NMOS line).
         let pmos_act_bus = act_bus.max(pmos_rail);
-        let chain = strip_above + pmos_far_above;
+        let full = t.wire_width(1);
+        let chain = strip_above_for(full) + pmos_far_above_for(full);
         let gd = (h - pmos_act_bus - crate::place::finger_min(t) - chain) / t.grid * t.grid;
+        let (strip_above, pmos_far_above) = (strip_above_for(ring_m1), pmos_far_above_for(ring_m1));
         let ptap = gd + strip_above;
         let nwell_edge = ptap + nwell_above;
         let pmos_far_y = ptap + pmos_far_above;
@@ -321,7 +332,11 @@ impl Slice {
             .then(|| Rect::new(x - w / 2, self.row_y(row) - pad / 2, x + w / 2, self.height))
     }
 
+    /// None at one row: its guard strip's Metal1 is too narrow for a Via1.
     pub fn vss_rows(&self) -> Vec<usize> {
+        if self.half_rows == 1 {
+            return vec![];
+        }
         self.ptap_ys().into_iter().map(|y| self.row_of(y)).collect()
     }
 

@@ -66,9 +66,9 @@ MACRO mcml_and2_x2_r1
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 30.24 0.22 ;
-                RECT 0.09 1.865 30.15 2.075 ;
-                RECT 0.09 0 0.3 2.075 ;
-                RECT 29.94 0 30.15 2.075 ;
+                RECT 0.09 1.87 30.15 2.03 ;
+                RECT 0.09 0 0.25 2.03 ;
+                RECT 29.99 0 30.15 2.03 ;
                 RECT 0.545 0 0.705 1.18 ;
                 RECT 2.305 0 2.465 1.18 ;
                 RECT 4.065 0 4.225 1.18 ;
@@ -151,10 +151,10 @@ MACRO mcml_and2_x2_r1
             RECT 17.955 0.44 18.115 1.19 ;
             RECT 14.385 1.475 17.605 1.685 ;
             RECT 13.875 0.44 18.115 0.65 ;
-            RECT 1.295 2.3 1.725 2.51 ;
-            RECT 1.905 2.3 2.065 3.225 ;
-            RECT 4.165 2.3 4.325 3.225 ;
-            RECT 1.905 2.3 4.325 2.51 ;
+            RECT 1.295 2.28 1.725 2.49 ;
+            RECT 1.905 2.28 2.065 3.225 ;
+            RECT 4.165 2.28 4.325 3.225 ;
+            RECT 1.905 2.28 4.325 2.49 ;
             RECT 18.575 1.475 19.005 1.685 ;
             RECT 18.675 0.44 18.835 1.19 ;
             RECT 19.185 0.93 19.345 1.685 ;
@@ -167,10 +167,10 @@ MACRO mcml_and2_x2_r1
             RECT 22.755 0.44 22.915 1.19 ;
             RECT 19.185 1.475 22.405 1.685 ;
             RECT 18.675 0.44 22.915 0.65 ;
-            RECT 6.575 2.3 7.005 2.51 ;
-            RECT 7.185 2.3 7.345 3.225 ;
-            RECT 9.445 2.3 9.605 3.225 ;
-            RECT 7.185 2.3 9.605 2.51 ;
+            RECT 6.575 2.28 7.005 2.49 ;
+            RECT 7.185 2.28 7.345 3.225 ;
+            RECT 9.445 2.28 9.605 3.225 ;
+            RECT 7.185 2.28 9.605 2.49 ;
             RECT 23.475 0.44 23.635 1.19 ;
             RECT 23.985 0.93 24.145 1.685 ;
             RECT 24.495 0.44 24.655 1.19 ;
@@ -195,8 +195,8 @@ MACRO mcml_and2_x2_r1
             RECT 2.78 1.435 2.98 2.245 ;
             RECT 5.66 0.275 5.86 2.245 ;
             RECT 0.86 0.275 1.06 1.825 ;
-            RECT 1.34 2.26 1.54 3.085 ;
-            RECT 6.62 2.26 6.82 3.085 ;
+            RECT 1.34 2.24 1.54 3.085 ;
+            RECT 6.62 2.24 6.82 3.085 ;
             RECT 8.06 1.11 8.26 1.83 ;
             RECT 14.3 0.275 14.5 1.405 ;
             RECT 19.1 0.275 19.3 1.405 ;
@@ -205,7 +205,7 @@ MACRO mcml_and2_x2_r1
             RECT 3.74 0.695 3.94 2.665 ;
             RECT 17.18 0.695 17.38 1.825 ;
             RECT 25.34 0.695 25.54 2.795 ;
-            RECT 8.54 2.26 8.74 3.505 ;
+            RECT 8.54 2.24 8.74 3.505 ;
             RECT 21.98 1.435 22.18 3.505 ;
             RECT 24.38 1.435 24.58 2.795 ;
         LAYER Metal3 ;

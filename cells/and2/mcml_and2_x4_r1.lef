@@ -66,9 +66,9 @@ MACRO mcml_and2_x4_r1
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 54.72 0.22 ;
-                RECT 0.09 1.865 54.63 2.075 ;
-                RECT 0.09 0 0.3 2.075 ;
-                RECT 54.42 0 54.63 2.075 ;
+                RECT 0.09 1.87 54.63 2.03 ;
+                RECT 0.09 0 0.25 2.03 ;
+                RECT 54.47 0 54.63 2.03 ;
                 RECT 0.545 0 0.705 1.18 ;
                 RECT 2.305 0 2.465 1.18 ;
                 RECT 4.065 0 4.225 1.18 ;
@@ -183,12 +183,12 @@ MACRO mcml_and2_x4_r1
             RECT 33.555 0.44 33.715 1.19 ;
             RECT 25.905 1.475 33.205 1.685 ;
             RECT 25.395 0.44 33.715 0.65 ;
-            RECT 1.295 2.3 1.725 2.51 ;
-            RECT 1.905 2.3 2.065 3.225 ;
-            RECT 4.165 2.3 4.325 3.225 ;
-            RECT 6.425 2.3 6.585 3.225 ;
-            RECT 8.685 2.3 8.845 3.225 ;
-            RECT 1.905 2.3 8.845 2.51 ;
+            RECT 1.295 2.28 1.725 2.49 ;
+            RECT 1.905 2.28 2.065 3.225 ;
+            RECT 4.165 2.28 4.325 3.225 ;
+            RECT 6.425 2.28 6.585 3.225 ;
+            RECT 8.685 2.28 8.845 3.225 ;
+            RECT 1.905 2.28 8.845 2.49 ;
             RECT 34.415 1.475 34.845 1.685 ;
             RECT 34.515 0.44 34.675 1.19 ;
             RECT 35.025 0.93 35.185 1.685 ;
@@ -209,12 +209,12 @@ MACRO mcml_and2_x4_r1
             RECT 42.675 0.44 42.835 1.19 ;
             RECT 35.025 1.475 42.325 1.685 ;
             RECT 34.515 0.44 42.835 0.65 ;
-            RECT 10.895 2.3 11.325 2.51 ;
-            RECT 11.505 2.3 11.665 3.225 ;
-            RECT 13.765 2.3 13.925 3.225 ;
-            RECT 16.025 2.3 16.185 3.225 ;
-            RECT 18.285 2.3 18.445 3.225 ;
-            RECT 11.505 2.3 18.445 2.51 ;
+            RECT 10.895 2.28 11.325 2.49 ;
+            RECT 11.505 2.28 11.665 3.225 ;
+            RECT 13.765 2.28 13.925 3.225 ;
+            RECT 16.025 2.28 16.185 3.225 ;
+            RECT 18.285 2.28 18.445 3.225 ;
+            RECT 11.505 2.28 18.445 2.49 ;
             RECT 43.635 0.44 43.795 1.19 ;
             RECT 44.145 0.93 44.305 1.685 ;
             RECT 44.655 0.44 44.815 1.19 ;
@@ -246,8 +246,8 @@ MACRO mcml_and2_x4_r1
             RECT 6.62 1.11 6.82 1.83 ;
             RECT 9.02 0.275 9.22 1.405 ;
             RECT 0.86 0.275 1.06 1.825 ;
-            RECT 1.34 2.26 1.54 3.085 ;
-            RECT 10.94 2.26 11.14 3.085 ;
+            RECT 1.34 2.24 1.54 3.085 ;
+            RECT 10.94 2.24 11.14 3.085 ;
             RECT 15.26 1.11 15.46 1.83 ;
             RECT 25.82 0.275 26.02 1.405 ;
             RECT 34.94 0.275 35.14 1.405 ;
@@ -256,7 +256,7 @@ MACRO mcml_and2_x4_r1
             RECT 8.54 0.695 8.74 2.665 ;
             RECT 32.54 0.695 32.74 1.825 ;
             RECT 45.98 0.695 46.18 2.795 ;
-            RECT 18.14 2.26 18.34 3.505 ;
+            RECT 18.14 2.24 18.34 3.505 ;
             RECT 41.66 1.435 41.86 3.505 ;
             RECT 45.02 1.435 45.22 2.795 ;
         LAYER Metal3 ;

@@ -50,9 +50,9 @@ MACRO mcml_buf_x1_r1
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 10.08 0.22 ;
-                RECT 0.09 1.865 9.99 2.075 ;
-                RECT 0.09 0 0.3 2.075 ;
-                RECT 9.78 0 9.99 2.075 ;
+                RECT 0.09 1.87 9.99 2.03 ;
+                RECT 0.09 0 0.25 2.03 ;
+                RECT 9.83 0 9.99 2.03 ;
                 RECT 0.545 0 0.705 1.18 ;
                 RECT 2.305 0 2.465 1.18 ;
         END
@@ -101,9 +101,9 @@ MACRO mcml_buf_x1_r1
             RECT 4.875 0.44 5.035 1.19 ;
             RECT 3.345 1.475 4.525 1.685 ;
             RECT 2.835 0.44 5.035 0.65 ;
-            RECT 1.295 2.3 1.725 2.51 ;
-            RECT 1.905 2.3 2.065 3.215 ;
-            RECT 1.905 2.3 2.545 2.51 ;
+            RECT 1.295 2.28 1.725 2.49 ;
+            RECT 1.905 2.28 2.065 3.215 ;
+            RECT 1.905 2.28 2.545 2.49 ;
             RECT 5.615 1.475 6.045 1.685 ;
             RECT 5.715 0.44 5.875 1.19 ;
             RECT 6.225 0.93 6.385 1.685 ;
@@ -112,9 +112,9 @@ MACRO mcml_buf_x1_r1
             RECT 7.755 0.44 7.915 1.19 ;
             RECT 6.225 1.475 7.405 1.685 ;
             RECT 5.715 0.44 7.915 0.65 ;
-            RECT 4.175 2.3 4.605 2.51 ;
-            RECT 4.785 2.3 4.945 3.215 ;
-            RECT 4.785 2.3 5.425 2.51 ;
+            RECT 4.175 2.28 4.605 2.49 ;
+            RECT 4.785 2.28 4.945 3.215 ;
+            RECT 4.785 2.28 5.425 2.49 ;
         LAYER Metal2 ;
             RECT 5.66 1.27 5.86 1.99 ;
             RECT 6.14 1.535 6.34 2.795 ;
@@ -124,8 +124,8 @@ MACRO mcml_buf_x1_r1
             RECT 3.26 0.27 3.46 0.99 ;
             RECT 6.14 0.27 6.34 0.99 ;
             RECT 0.86 0.275 1.06 1.825 ;
-            RECT 1.34 2.26 1.54 3.085 ;
-            RECT 4.22 2.26 4.42 3.085 ;
+            RECT 1.34 2.24 1.54 3.085 ;
+            RECT 4.22 2.24 4.42 3.085 ;
             RECT 0.38 0.695 0.58 2.245 ;
             RECT 2.3 1.95 2.5 2.67 ;
             RECT 3.74 1.435 3.94 2.245 ;

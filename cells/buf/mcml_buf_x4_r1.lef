@@ -50,9 +50,9 @@ MACRO mcml_buf_x4_r1
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 27.36 0.22 ;
-                RECT 0.09 1.865 27.27 2.075 ;
-                RECT 0.09 0 0.3 2.075 ;
-                RECT 27.06 0 27.27 2.075 ;
+                RECT 0.09 1.87 27.27 2.03 ;
+                RECT 0.09 0 0.25 2.03 ;
+                RECT 27.11 0 27.27 2.03 ;
                 RECT 0.545 0 0.705 1.18 ;
                 RECT 2.305 0 2.465 1.18 ;
                 RECT 4.065 0 4.225 1.18 ;
@@ -125,12 +125,12 @@ MACRO mcml_buf_x4_r1
             RECT 16.275 0.44 16.435 1.19 ;
             RECT 8.625 1.475 15.925 1.685 ;
             RECT 8.115 0.44 16.435 0.65 ;
-            RECT 1.295 2.3 1.725 2.51 ;
-            RECT 1.905 2.3 2.065 3.215 ;
-            RECT 4.165 2.3 4.325 3.215 ;
-            RECT 6.425 2.3 6.585 3.215 ;
-            RECT 8.685 2.3 8.845 3.215 ;
-            RECT 1.905 2.3 8.845 2.51 ;
+            RECT 1.295 2.28 1.725 2.49 ;
+            RECT 1.905 2.28 2.065 3.215 ;
+            RECT 4.165 2.28 4.325 3.215 ;
+            RECT 6.425 2.28 6.585 3.215 ;
+            RECT 8.685 2.28 8.845 3.215 ;
+            RECT 1.905 2.28 8.845 2.49 ;
             RECT 17.135 1.475 17.565 1.685 ;
             RECT 17.235 0.44 17.395 1.19 ;
             RECT 17.745 0.93 17.905 1.685 ;
@@ -151,12 +151,12 @@ MACRO mcml_buf_x4_r1
             RECT 25.395 0.44 25.555 1.19 ;
             RECT 17.745 1.475 25.045 1.685 ;
             RECT 17.235 0.44 25.555 0.65 ;
-            RECT 10.895 2.3 11.325 2.51 ;
-            RECT 11.505 2.3 11.665 3.215 ;
-            RECT 13.765 2.3 13.925 3.215 ;
-            RECT 16.025 2.3 16.185 3.215 ;
-            RECT 18.285 2.3 18.445 3.215 ;
-            RECT 11.505 2.3 18.445 2.51 ;
+            RECT 10.895 2.28 11.325 2.49 ;
+            RECT 11.505 2.28 11.665 3.215 ;
+            RECT 13.765 2.28 13.925 3.215 ;
+            RECT 16.025 2.28 16.185 3.215 ;
+            RECT 18.285 2.28 18.445 3.215 ;
+            RECT 11.505 2.28 18.445 2.49 ;
         LAYER Metal2 ;
             RECT 17.18 1.27 17.38 1.99 ;
             RECT 19.1 1.535 19.3 2.795 ;
@@ -166,12 +166,12 @@ MACRO mcml_buf_x4_r1
             RECT 9.02 0.275 9.22 1.405 ;
             RECT 17.66 0.275 17.86 1.405 ;
             RECT 0.86 0.275 1.06 1.825 ;
-            RECT 1.34 2.26 1.54 3.085 ;
-            RECT 10.94 2.26 11.14 3.085 ;
+            RECT 1.34 2.24 1.54 3.085 ;
+            RECT 10.94 2.24 11.14 3.085 ;
             RECT 8.54 0.695 8.74 2.665 ;
             RECT 15.26 0.695 15.46 1.825 ;
             RECT 21.02 0.695 21.22 2.795 ;
-            RECT 18.14 2.1 18.34 2.825 ;
+            RECT 18.14 2.09 18.34 2.815 ;
             RECT 20.06 1.435 20.26 2.795 ;
         LAYER Metal3 ;
             RECT 17.135 1.58 19.345 1.78 ;

@@ -50,9 +50,9 @@ MACRO mcml_buf_x8_r1
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 50.4 0.22 ;
-                RECT 0.09 1.865 50.31 2.075 ;
-                RECT 0.09 0 0.3 2.075 ;
-                RECT 50.1 0 50.31 2.075 ;
+                RECT 0.09 1.87 50.31 2.03 ;
+                RECT 0.09 0 0.25 2.03 ;
+                RECT 50.15 0 50.31 2.03 ;
                 RECT 0.545 0 0.705 1.18 ;
                 RECT 2.305 0 2.465 1.18 ;
                 RECT 4.065 0 4.225 1.18 ;
@@ -157,16 +157,16 @@ MACRO mcml_buf_x8_r1
             RECT 31.635 0.44 31.795 1.19 ;
             RECT 15.825 1.475 31.285 1.685 ;
             RECT 15.315 0.44 31.795 0.65 ;
-            RECT 1.295 2.3 1.725 2.51 ;
-            RECT 1.905 2.3 2.065 3.215 ;
-            RECT 4.165 2.3 4.325 3.215 ;
-            RECT 6.425 2.3 6.585 3.215 ;
-            RECT 8.685 2.3 8.845 3.215 ;
-            RECT 10.945 2.3 11.105 3.215 ;
-            RECT 13.205 2.3 13.365 3.215 ;
-            RECT 15.465 2.3 15.625 3.215 ;
-            RECT 17.725 2.3 17.885 3.215 ;
-            RECT 1.905 2.3 17.885 2.51 ;
+            RECT 1.295 2.28 1.725 2.49 ;
+            RECT 1.905 2.28 2.065 3.215 ;
+            RECT 4.165 2.28 4.325 3.215 ;
+            RECT 6.425 2.28 6.585 3.215 ;
+            RECT 8.685 2.28 8.845 3.215 ;
+            RECT 10.945 2.28 11.105 3.215 ;
+            RECT 13.205 2.28 13.365 3.215 ;
+            RECT 15.465 2.28 15.625 3.215 ;
+            RECT 17.725 2.28 17.885 3.215 ;
+            RECT 1.905 2.28 17.885 2.49 ;
             RECT 32.495 1.475 32.925 1.685 ;
             RECT 32.595 0.44 32.755 1.19 ;
             RECT 33.105 0.93 33.265 1.685 ;
@@ -203,16 +203,16 @@ MACRO mcml_buf_x8_r1
             RECT 48.915 0.44 49.075 1.19 ;
             RECT 33.105 1.475 48.565 1.685 ;
             RECT 32.595 0.44 49.075 0.65 ;
-            RECT 20.015 2.3 20.445 2.51 ;
-            RECT 20.625 2.3 20.785 3.215 ;
-            RECT 22.885 2.3 23.045 3.215 ;
-            RECT 25.145 2.3 25.305 3.215 ;
-            RECT 27.405 2.3 27.565 3.215 ;
-            RECT 29.665 2.3 29.825 3.215 ;
-            RECT 31.925 2.3 32.085 3.215 ;
-            RECT 34.185 2.3 34.345 3.215 ;
-            RECT 36.445 2.3 36.605 3.215 ;
-            RECT 20.625 2.3 36.605 2.51 ;
+            RECT 20.015 2.28 20.445 2.49 ;
+            RECT 20.625 2.28 20.785 3.215 ;
+            RECT 22.885 2.28 23.045 3.215 ;
+            RECT 25.145 2.28 25.305 3.215 ;
+            RECT 27.405 2.28 27.565 3.215 ;
+            RECT 29.665 2.28 29.825 3.215 ;
+            RECT 31.925 2.28 32.085 3.215 ;
+            RECT 34.185 2.28 34.345 3.215 ;
+            RECT 36.445 2.28 36.605 3.215 ;
+            RECT 20.625 2.28 36.605 2.49 ;
         LAYER Metal2 ;
             RECT 32.54 1.27 32.74 1.99 ;
             RECT 36.86 1.535 37.06 2.795 ;
@@ -222,12 +222,12 @@ MACRO mcml_buf_x8_r1
             RECT 15.74 0.275 15.94 1.405 ;
             RECT 33.02 0.275 33.22 1.405 ;
             RECT 0.86 0.275 1.06 1.825 ;
-            RECT 1.34 2.26 1.54 3.085 ;
-            RECT 20.06 2.26 20.26 3.085 ;
+            RECT 1.34 2.24 1.54 3.085 ;
+            RECT 20.06 2.24 20.26 3.085 ;
             RECT 17.18 0.695 17.38 2.665 ;
             RECT 30.62 0.695 30.82 1.825 ;
             RECT 38.78 0.695 38.98 2.795 ;
-            RECT 35.9 2.1 36.1 2.825 ;
+            RECT 35.9 2.09 36.1 2.815 ;
             RECT 37.82 1.435 38.02 2.795 ;
         LAYER Metal3 ;
             RECT 32.495 1.58 37.105 1.78 ;

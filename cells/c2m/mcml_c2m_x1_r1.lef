@@ -42,9 +42,9 @@ MACRO mcml_c2m_x1_r1
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 10.08 0.22 ;
-                RECT 0.09 1.865 9.99 2.075 ;
-                RECT 0.09 0 0.3 2.075 ;
-                RECT 9.78 0 9.99 2.075 ;
+                RECT 0.09 1.87 9.99 2.03 ;
+                RECT 0.09 0 0.25 2.03 ;
+                RECT 9.83 0 9.99 2.03 ;
                 RECT 0.545 0 0.705 1.18 ;
                 RECT 2.305 0 2.465 1.18 ;
                 RECT 2.835 0 2.995 0.86 ;
@@ -91,12 +91,12 @@ MACRO mcml_c2m_x1_r1
             RECT 2.735 1.475 3.165 1.685 ;
             RECT 3.345 0.6 3.505 1.685 ;
             RECT 3.345 1.475 3.985 1.685 ;
-            RECT 0.815 2.3 1.245 2.51 ;
-            RECT 1.425 2.3 1.585 3.18 ;
-            RECT 1.425 2.3 2.065 2.51 ;
-            RECT 3.215 2.3 3.645 2.51 ;
-            RECT 3.825 2.3 3.985 3.215 ;
-            RECT 3.825 2.3 4.465 2.51 ;
+            RECT 0.815 2.28 1.245 2.49 ;
+            RECT 1.425 2.28 1.585 3.18 ;
+            RECT 1.425 2.28 2.065 2.49 ;
+            RECT 3.215 2.28 3.645 2.49 ;
+            RECT 3.825 2.28 3.985 3.215 ;
+            RECT 3.825 2.28 4.465 2.49 ;
             RECT 4.175 1.475 4.605 1.685 ;
             RECT 4.275 0.44 4.435 1.19 ;
             RECT 4.785 0.93 4.945 1.685 ;
@@ -105,9 +105,9 @@ MACRO mcml_c2m_x1_r1
             RECT 6.315 0.44 6.475 1.19 ;
             RECT 4.785 1.475 5.965 1.685 ;
             RECT 4.275 0.44 6.475 0.65 ;
-            RECT 6.095 2.3 6.525 2.51 ;
-            RECT 6.705 2.3 6.865 3.215 ;
-            RECT 6.705 2.3 7.345 2.51 ;
+            RECT 6.095 2.28 6.525 2.49 ;
+            RECT 6.705 2.28 6.865 3.215 ;
+            RECT 6.705 2.28 7.345 2.49 ;
             RECT 7.055 1.475 7.485 1.685 ;
             RECT 7.155 0.44 7.315 1.19 ;
             RECT 7.665 0.93 7.825 1.685 ;
@@ -118,23 +118,23 @@ MACRO mcml_c2m_x1_r1
             RECT 7.155 0.44 9.355 0.65 ;
         LAYER Metal2 ;
             RECT 0.38 1.535 0.58 2.795 ;
-            RECT 0.86 2.1 1.06 2.825 ;
+            RECT 0.86 2.09 1.06 2.815 ;
             RECT 2.78 1.11 2.98 1.83 ;
             RECT 4.22 1.11 4.42 1.83 ;
-            RECT 1.82 2.1 2.02 2.825 ;
+            RECT 1.82 2.09 2.02 2.815 ;
             RECT 3.74 1.435 3.94 2.665 ;
             RECT 7.1 1.27 7.3 1.99 ;
             RECT 1.82 1.11 2.02 1.83 ;
             RECT 6.14 0.275 6.34 1.405 ;
             RECT 7.58 0.275 7.78 1.405 ;
             RECT 0.86 0.275 1.06 1.825 ;
-            RECT 3.26 2.26 3.46 3.085 ;
-            RECT 6.14 2.26 6.34 3.085 ;
+            RECT 3.26 2.24 3.46 3.085 ;
+            RECT 6.14 2.24 6.34 3.085 ;
             RECT 2.3 1.955 2.5 2.795 ;
-            RECT 4.22 2.26 4.42 3.505 ;
+            RECT 4.22 2.24 4.42 3.505 ;
             RECT 5.18 1.435 5.38 3.505 ;
             RECT 1.34 0.695 1.54 2.795 ;
-            RECT 7.1 2.26 7.3 2.98 ;
+            RECT 7.1 2.24 7.3 2.96 ;
             RECT 8.06 0.695 8.26 2.665 ;
         LAYER Metal3 ;
             RECT 2.735 1.16 4.465 1.36 ;

@@ -42,9 +42,9 @@ MACRO mcml_c2m_x2_r1
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 17.28 0.22 ;
-                RECT 0.09 1.865 17.19 2.075 ;
-                RECT 0.09 0 0.3 2.075 ;
-                RECT 16.98 0 17.19 2.075 ;
+                RECT 0.09 1.87 17.19 2.03 ;
+                RECT 0.09 0 0.25 2.03 ;
+                RECT 17.03 0 17.19 2.03 ;
                 RECT 0.545 0 0.705 1.18 ;
                 RECT 2.305 0 2.465 1.18 ;
                 RECT 4.065 0 4.225 1.18 ;
@@ -97,14 +97,14 @@ MACRO mcml_c2m_x2_r1
             RECT 4.655 1.475 5.085 1.685 ;
             RECT 5.265 0.6 5.425 1.685 ;
             RECT 5.265 1.475 5.905 1.685 ;
-            RECT 0.815 2.3 1.245 2.51 ;
-            RECT 1.425 2.3 1.585 3.18 ;
-            RECT 2.445 2.3 2.605 3.18 ;
-            RECT 1.425 2.3 2.605 2.51 ;
-            RECT 4.175 2.3 4.605 2.51 ;
-            RECT 4.785 2.3 4.945 3.215 ;
-            RECT 7.045 2.3 7.205 3.215 ;
-            RECT 4.785 2.3 7.205 2.51 ;
+            RECT 0.815 2.28 1.245 2.49 ;
+            RECT 1.425 2.28 1.585 3.18 ;
+            RECT 2.445 2.28 2.605 3.18 ;
+            RECT 1.425 2.28 2.605 2.49 ;
+            RECT 4.175 2.28 4.605 2.49 ;
+            RECT 4.785 2.28 4.945 3.215 ;
+            RECT 7.045 2.28 7.205 3.215 ;
+            RECT 4.785 2.28 7.205 2.49 ;
             RECT 6.575 1.475 7.005 1.685 ;
             RECT 6.675 0.44 6.835 1.19 ;
             RECT 7.185 0.93 7.345 1.685 ;
@@ -117,10 +117,10 @@ MACRO mcml_c2m_x2_r1
             RECT 10.755 0.44 10.915 1.19 ;
             RECT 7.185 1.475 10.405 1.685 ;
             RECT 6.675 0.44 10.915 0.65 ;
-            RECT 9.455 2.3 9.885 2.51 ;
-            RECT 10.065 2.3 10.225 3.215 ;
-            RECT 12.325 2.3 12.485 3.215 ;
-            RECT 10.065 2.3 12.485 2.51 ;
+            RECT 9.455 2.28 9.885 2.49 ;
+            RECT 10.065 2.28 10.225 3.215 ;
+            RECT 12.325 2.28 12.485 3.215 ;
+            RECT 10.065 2.28 12.485 2.49 ;
             RECT 11.375 1.475 11.805 1.685 ;
             RECT 11.475 0.44 11.635 1.19 ;
             RECT 11.985 0.93 12.145 1.685 ;
@@ -134,7 +134,7 @@ MACRO mcml_c2m_x2_r1
             RECT 11.985 1.475 15.205 1.685 ;
             RECT 11.475 0.44 15.715 0.65 ;
         LAYER Metal2 ;
-            RECT 0.86 2.1 1.06 2.825 ;
+            RECT 0.86 2.09 1.06 2.815 ;
             RECT 3.74 1.115 3.94 2.795 ;
             RECT 4.7 1.11 4.9 1.83 ;
             RECT 6.62 1.11 6.82 1.83 ;
@@ -145,13 +145,13 @@ MACRO mcml_c2m_x2_r1
             RECT 7.1 0.275 7.3 1.825 ;
             RECT 11.9 0.275 12.1 1.825 ;
             RECT 0.86 0.275 1.06 1.825 ;
-            RECT 4.22 2.26 4.42 3.085 ;
-            RECT 9.5 2.26 9.7 3.085 ;
-            RECT 6.62 2.26 6.82 3.505 ;
+            RECT 4.22 2.24 4.42 3.085 ;
+            RECT 9.5 2.24 9.7 3.085 ;
+            RECT 6.62 2.24 6.82 3.505 ;
             RECT 8.06 0.695 8.26 3.505 ;
             RECT 9.5 0.695 9.7 1.825 ;
             RECT 13.34 0.695 13.54 2.795 ;
-            RECT 11.9 2.1 12.1 2.825 ;
+            RECT 11.9 2.09 12.1 2.815 ;
             RECT 12.38 1.435 12.58 2.795 ;
         LAYER Metal3 ;
             RECT 3.695 1.16 6.865 1.36 ;

@@ -42,9 +42,9 @@ MACRO mcml_c2m_x4_r1
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 30.24 0.22 ;
-                RECT 0.09 1.865 30.15 2.075 ;
-                RECT 0.09 0 0.3 2.075 ;
-                RECT 29.94 0 30.15 2.075 ;
+                RECT 0.09 1.87 30.15 2.03 ;
+                RECT 0.09 0 0.25 2.03 ;
+                RECT 29.99 0 30.15 2.03 ;
                 RECT 0.545 0 0.705 1.18 ;
                 RECT 2.305 0 2.465 1.18 ;
                 RECT 4.065 0 4.225 1.18 ;
@@ -109,18 +109,18 @@ MACRO mcml_c2m_x4_r1
             RECT 8.625 0.6 8.785 1.685 ;
             RECT 9.645 0.6 9.805 1.685 ;
             RECT 8.625 1.475 9.805 1.685 ;
-            RECT 0.815 2.3 1.245 2.51 ;
-            RECT 1.425 2.3 1.585 3.18 ;
-            RECT 2.445 2.3 2.605 3.18 ;
-            RECT 3.465 2.3 3.625 3.18 ;
-            RECT 4.485 2.3 4.645 3.18 ;
-            RECT 1.425 2.3 4.645 2.51 ;
-            RECT 6.095 2.3 6.525 2.51 ;
-            RECT 6.705 2.3 6.865 3.215 ;
-            RECT 8.965 2.3 9.125 3.215 ;
-            RECT 11.225 2.3 11.385 3.215 ;
-            RECT 13.485 2.3 13.645 3.215 ;
-            RECT 6.705 2.3 13.645 2.51 ;
+            RECT 0.815 2.28 1.245 2.49 ;
+            RECT 1.425 2.28 1.585 3.18 ;
+            RECT 2.445 2.28 2.605 3.18 ;
+            RECT 3.465 2.28 3.625 3.18 ;
+            RECT 4.485 2.28 4.645 3.18 ;
+            RECT 1.425 2.28 4.645 2.49 ;
+            RECT 6.095 2.28 6.525 2.49 ;
+            RECT 6.705 2.28 6.865 3.215 ;
+            RECT 8.965 2.28 9.125 3.215 ;
+            RECT 11.225 2.28 11.385 3.215 ;
+            RECT 13.485 2.28 13.645 3.215 ;
+            RECT 6.705 2.28 13.645 2.49 ;
             RECT 10.895 1.475 11.325 1.685 ;
             RECT 10.995 0.44 11.155 1.19 ;
             RECT 11.505 0.93 11.665 1.685 ;
@@ -141,12 +141,12 @@ MACRO mcml_c2m_x4_r1
             RECT 19.155 0.44 19.315 1.19 ;
             RECT 11.505 1.475 18.805 1.685 ;
             RECT 10.995 0.44 19.315 0.65 ;
-            RECT 15.695 2.3 16.125 2.51 ;
-            RECT 16.305 2.3 16.465 3.215 ;
-            RECT 18.565 2.3 18.725 3.215 ;
-            RECT 20.825 2.3 20.985 3.215 ;
-            RECT 23.085 2.3 23.245 3.215 ;
-            RECT 16.305 2.3 23.245 2.51 ;
+            RECT 15.695 2.28 16.125 2.49 ;
+            RECT 16.305 2.28 16.465 3.215 ;
+            RECT 18.565 2.28 18.725 3.215 ;
+            RECT 20.825 2.28 20.985 3.215 ;
+            RECT 23.085 2.28 23.245 3.215 ;
+            RECT 16.305 2.28 23.245 2.49 ;
             RECT 20.015 1.475 20.445 1.685 ;
             RECT 20.115 0.44 20.275 1.19 ;
             RECT 20.625 0.93 20.785 1.685 ;
@@ -168,7 +168,7 @@ MACRO mcml_c2m_x4_r1
             RECT 20.625 1.475 27.925 1.685 ;
             RECT 20.115 0.44 28.435 0.65 ;
         LAYER Metal2 ;
-            RECT 0.86 2.1 1.06 2.825 ;
+            RECT 0.86 2.09 1.06 2.815 ;
             RECT 5.66 1.115 5.86 2.665 ;
             RECT 6.62 2.375 6.82 2.795 ;
             RECT 8.06 1.11 8.26 1.83 ;
@@ -181,12 +181,12 @@ MACRO mcml_c2m_x4_r1
             RECT 12.38 0.69 12.58 1.41 ;
             RECT 20.54 0.275 20.74 1.405 ;
             RECT 0.86 0.275 1.06 1.825 ;
-            RECT 6.14 2.26 6.34 3.085 ;
-            RECT 15.74 2.26 15.94 3.085 ;
+            RECT 6.14 2.24 6.34 3.085 ;
+            RECT 15.74 2.24 15.94 3.085 ;
             RECT 13.34 0.695 13.54 2.665 ;
             RECT 18.14 0.695 18.34 1.825 ;
             RECT 24.38 0.695 24.58 2.795 ;
-            RECT 22.94 2.1 23.14 2.825 ;
+            RECT 22.94 2.09 23.14 2.815 ;
             RECT 23.42 1.435 23.62 2.795 ;
         LAYER Metal3 ;
             RECT 5.615 1.16 11.185 1.36 ;

@@ -18,9 +18,9 @@ MACRO mcml_fill1_r1
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 1.44 0.22 ;
-                RECT 0.09 1.865 1.35 2.075 ;
-                RECT 0.09 0 0.3 2.075 ;
-                RECT 1.14 0 1.35 2.075 ;
+                RECT 0.09 1.87 1.35 2.03 ;
+                RECT 0.09 0 0.25 2.03 ;
+                RECT 1.19 0 1.35 2.03 ;
         END
     END VSS
     PIN VDD

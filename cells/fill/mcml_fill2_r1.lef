@@ -18,9 +18,9 @@ MACRO mcml_fill2_r1
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 2.88 0.22 ;
-                RECT 0.09 1.865 2.79 2.075 ;
-                RECT 0.09 0 0.3 2.075 ;
-                RECT 2.58 0 2.79 2.075 ;
+                RECT 0.09 1.87 2.79 2.03 ;
+                RECT 0.09 0 0.25 2.03 ;
+                RECT 2.63 0 2.79 2.03 ;
         END
     END VSS
     PIN VDD

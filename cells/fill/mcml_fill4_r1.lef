@@ -18,9 +18,9 @@ MACRO mcml_fill4_r1
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 5.76 0.22 ;
-                RECT 0.09 1.865 5.67 2.075 ;
-                RECT 0.09 0 0.3 2.075 ;
-                RECT 5.46 0 5.67 2.075 ;
+                RECT 0.09 1.87 5.67 2.03 ;
+                RECT 0.09 0 0.25 2.03 ;
+                RECT 5.51 0 5.67 2.03 ;
         END
     END VSS
     PIN VDD

@@ -50,9 +50,9 @@ MACRO mcml_inv_x2_r1
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 14.4 0.22 ;
-                RECT 0.09 1.865 14.31 2.075 ;
-                RECT 0.09 0 0.3 2.075 ;
-                RECT 14.1 0 14.31 2.075 ;
+                RECT 0.09 1.87 14.31 2.03 ;
+                RECT 0.09 0 0.25 2.03 ;
+                RECT 14.15 0 14.31 2.03 ;
                 RECT 0.545 0 0.705 1.18 ;
                 RECT 2.305 0 2.465 1.18 ;
                 RECT 4.065 0 4.225 1.18 ;
@@ -109,10 +109,10 @@ MACRO mcml_inv_x2_r1
             RECT 8.835 0.44 8.995 1.19 ;
             RECT 5.265 1.475 8.485 1.685 ;
             RECT 4.755 0.44 8.995 0.65 ;
-            RECT 1.295 2.3 1.725 2.51 ;
-            RECT 1.905 2.3 2.065 3.215 ;
-            RECT 4.165 2.3 4.325 3.215 ;
-            RECT 1.905 2.3 4.325 2.51 ;
+            RECT 1.295 2.28 1.725 2.49 ;
+            RECT 1.905 2.28 2.065 3.215 ;
+            RECT 4.165 2.28 4.325 3.215 ;
+            RECT 1.905 2.28 4.325 2.49 ;
             RECT 9.455 1.475 9.885 1.685 ;
             RECT 9.555 0.44 9.715 1.19 ;
             RECT 10.065 0.93 10.225 1.685 ;
@@ -125,10 +125,10 @@ MACRO mcml_inv_x2_r1
             RECT 13.635 0.44 13.795 1.19 ;
             RECT 10.065 1.475 13.285 1.685 ;
             RECT 9.555 0.44 13.795 0.65 ;
-            RECT 6.575 2.3 7.005 2.51 ;
-            RECT 7.185 2.3 7.345 3.215 ;
-            RECT 9.445 2.3 9.605 3.215 ;
-            RECT 7.185 2.3 9.605 2.51 ;
+            RECT 6.575 2.28 7.005 2.49 ;
+            RECT 7.185 2.28 7.345 3.215 ;
+            RECT 9.445 2.28 9.605 3.215 ;
+            RECT 7.185 2.28 9.605 2.49 ;
         LAYER Metal2 ;
             RECT 0.86 2.375 1.06 2.795 ;
             RECT 3.26 1.95 3.46 2.67 ;
@@ -139,10 +139,10 @@ MACRO mcml_inv_x2_r1
             RECT 5.18 0.27 5.38 0.99 ;
             RECT 9.98 0.27 10.18 0.99 ;
             RECT 0.86 0.275 1.06 1.825 ;
-            RECT 1.34 2.26 1.54 3.085 ;
-            RECT 6.62 2.26 6.82 3.085 ;
+            RECT 1.34 2.24 1.54 3.085 ;
+            RECT 6.62 2.24 6.82 3.085 ;
             RECT 5.18 2.375 5.38 2.795 ;
-            RECT 7.58 2.1 7.78 2.825 ;
+            RECT 7.58 2.09 7.78 2.815 ;
             RECT 10.46 1.435 10.66 2.665 ;
             RECT 3.74 1.115 3.94 2.665 ;
             RECT 4.22 1.115 4.42 2.795 ;

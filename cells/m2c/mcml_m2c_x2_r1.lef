@@ -42,9 +42,9 @@ MACRO mcml_m2c_x2_r1
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 18.72 0.22 ;
-                RECT 0.09 1.865 18.63 2.075 ;
-                RECT 0.09 0 0.3 2.075 ;
-                RECT 18.42 0 18.63 2.075 ;
+                RECT 0.09 1.87 18.63 2.03 ;
+                RECT 0.09 0 0.25 2.03 ;
+                RECT 18.47 0 18.63 2.03 ;
                 RECT 0.545 0 0.705 1.18 ;
                 RECT 2.305 0 2.465 1.18 ;
                 RECT 4.065 0 4.225 1.18 ;
@@ -122,20 +122,20 @@ MACRO mcml_m2c_x2_r1
             RECT 9.675 0.44 9.835 1.14 ;
             RECT 8.145 1.475 9.325 1.685 ;
             RECT 7.635 0.44 9.835 0.65 ;
-            RECT 0.815 2.3 1.245 2.51 ;
-            RECT 1.425 2.3 1.585 3.18 ;
-            RECT 1.425 2.3 2.065 2.51 ;
-            RECT 2.735 2.3 3.165 2.51 ;
-            RECT 3.345 2.3 3.505 3.18 ;
-            RECT 3.345 2.3 3.985 2.51 ;
-            RECT 4.655 2.3 5.085 2.51 ;
-            RECT 5.265 2.3 5.425 3.18 ;
-            RECT 6.285 2.3 6.445 3.18 ;
-            RECT 5.265 2.3 6.445 2.51 ;
-            RECT 7.535 2.3 7.965 2.51 ;
-            RECT 8.145 2.3 8.305 3.18 ;
-            RECT 9.165 2.3 9.325 3.18 ;
-            RECT 8.145 2.3 9.325 2.51 ;
+            RECT 0.815 2.28 1.245 2.49 ;
+            RECT 1.425 2.28 1.585 3.18 ;
+            RECT 1.425 2.28 2.065 2.49 ;
+            RECT 2.735 2.28 3.165 2.49 ;
+            RECT 3.345 2.28 3.505 3.18 ;
+            RECT 3.345 2.28 3.985 2.49 ;
+            RECT 4.655 2.28 5.085 2.49 ;
+            RECT 5.265 2.28 5.425 3.18 ;
+            RECT 6.285 2.28 6.445 3.18 ;
+            RECT 5.265 2.28 6.445 2.49 ;
+            RECT 7.535 2.28 7.965 2.49 ;
+            RECT 8.145 2.28 8.305 3.18 ;
+            RECT 9.165 2.28 9.325 3.18 ;
+            RECT 8.145 2.28 9.325 2.49 ;
             RECT 10.415 1.475 10.845 1.685 ;
             RECT 11.025 0.65 11.185 1.685 ;
             RECT 11.025 1.475 11.665 1.685 ;
@@ -145,32 +145,32 @@ MACRO mcml_m2c_x2_r1
             RECT 14.255 1.475 14.685 1.685 ;
             RECT 14.865 0.5 15.025 1.685 ;
             RECT 14.865 1.475 15.505 1.685 ;
-            RECT 10.415 2.3 10.845 2.51 ;
-            RECT 11.025 2.3 11.185 3.13 ;
-            RECT 11.025 2.3 11.665 2.51 ;
+            RECT 10.415 2.28 10.845 2.49 ;
+            RECT 11.025 2.28 11.185 3.13 ;
+            RECT 11.025 2.28 11.665 2.49 ;
             RECT 16.175 1.475 16.605 1.685 ;
             RECT 16.785 0.55 16.945 1.685 ;
             RECT 16.785 1.475 17.425 1.685 ;
-            RECT 12.335 2.3 12.765 2.51 ;
-            RECT 12.945 2.3 13.105 3.15 ;
-            RECT 13.965 2.3 14.125 3.15 ;
-            RECT 12.945 2.3 14.125 2.51 ;
+            RECT 12.335 2.28 12.765 2.49 ;
+            RECT 12.945 2.28 13.105 3.15 ;
+            RECT 13.965 2.28 14.125 3.15 ;
+            RECT 12.945 2.28 14.125 2.49 ;
         LAYER Metal2 ;
             RECT 7.1 1.115 7.3 2.795 ;
             RECT 7.58 1.11 7.78 1.83 ;
             RECT 4.7 1.27 4.9 1.99 ;
             RECT 6.62 1.535 6.82 2.795 ;
-            RECT 0.86 2.1 1.06 2.825 ;
-            RECT 1.82 2.1 2.02 2.825 ;
-            RECT 4.7 2.26 4.9 2.98 ;
+            RECT 0.86 2.09 1.06 2.815 ;
+            RECT 1.82 2.09 2.02 2.815 ;
+            RECT 4.7 2.24 4.9 2.96 ;
             RECT 5.18 1.115 5.38 2.665 ;
             RECT 5.66 1.11 5.86 1.83 ;
             RECT 2.78 1.95 2.98 2.67 ;
             RECT 3.74 1.95 3.94 2.67 ;
-            RECT 7.58 2.1 7.78 2.825 ;
+            RECT 7.58 2.09 7.78 2.815 ;
             RECT 8.06 1.535 8.26 2.665 ;
             RECT 8.54 1.27 8.74 1.99 ;
-            RECT 9.02 2.1 9.22 2.825 ;
+            RECT 9.02 2.09 9.22 2.815 ;
             RECT 9.5 1.535 9.7 2.665 ;
             RECT 10.46 1.27 10.66 1.99 ;
             RECT 11.42 1.27 11.62 1.99 ;
@@ -179,12 +179,12 @@ MACRO mcml_m2c_x2_r1
             RECT 6.14 0.27 6.34 0.99 ;
             RECT 8.06 0.27 8.26 0.99 ;
             RECT 0.86 0.275 1.06 1.825 ;
-            RECT 6.14 2.1 6.34 2.825 ;
-            RECT 10.46 2.26 10.66 2.98 ;
+            RECT 6.14 2.09 6.34 2.815 ;
+            RECT 10.46 2.24 10.66 2.96 ;
             RECT 13.34 1.27 13.54 1.99 ;
             RECT 14.3 1.435 14.5 2.665 ;
-            RECT 11.42 2.26 11.62 3.505 ;
-            RECT 12.38 2.26 12.58 3.505 ;
+            RECT 11.42 2.24 11.62 3.505 ;
+            RECT 12.38 2.24 12.58 3.505 ;
             RECT 12.86 1.955 13.06 3.505 ;
             RECT 15.26 1.435 15.46 2.245 ;
             RECT 16.22 1.27 16.42 1.99 ;

@@ -42,9 +42,9 @@ MACRO mcml_m2c_x4_r1
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 30.24 0.22 ;
-                RECT 0.09 1.865 30.15 2.075 ;
-                RECT 0.09 0 0.3 2.075 ;
-                RECT 29.94 0 30.15 2.075 ;
+                RECT 0.09 1.87 30.15 2.03 ;
+                RECT 0.09 0 0.25 2.03 ;
+                RECT 29.99 0 30.15 2.03 ;
                 RECT 0.545 0 0.705 1.18 ;
                 RECT 2.305 0 2.465 1.18 ;
                 RECT 4.065 0 4.225 1.18 ;
@@ -147,26 +147,26 @@ MACRO mcml_m2c_x4_r1
             RECT 16.995 0.44 17.155 1.14 ;
             RECT 13.425 1.475 16.645 1.685 ;
             RECT 12.915 0.44 17.155 0.65 ;
-            RECT 0.815 2.3 1.245 2.51 ;
-            RECT 1.425 2.3 1.585 3.18 ;
-            RECT 2.445 2.3 2.605 3.18 ;
-            RECT 1.425 2.3 2.605 2.51 ;
-            RECT 3.695 2.3 4.125 2.51 ;
-            RECT 4.305 2.3 4.465 3.18 ;
-            RECT 5.325 2.3 5.485 3.18 ;
-            RECT 4.305 2.3 5.485 2.51 ;
-            RECT 6.575 2.3 7.005 2.51 ;
-            RECT 7.185 2.3 7.345 3.18 ;
-            RECT 8.205 2.3 8.365 3.18 ;
-            RECT 9.225 2.3 9.385 3.18 ;
-            RECT 10.245 2.3 10.405 3.18 ;
-            RECT 7.185 2.3 10.405 2.51 ;
-            RECT 11.375 2.3 11.805 2.51 ;
-            RECT 11.985 2.3 12.145 3.18 ;
-            RECT 13.005 2.3 13.165 3.18 ;
-            RECT 14.025 2.3 14.185 3.18 ;
-            RECT 15.045 2.3 15.205 3.18 ;
-            RECT 11.985 2.3 15.205 2.51 ;
+            RECT 0.815 2.28 1.245 2.49 ;
+            RECT 1.425 2.28 1.585 3.18 ;
+            RECT 2.445 2.28 2.605 3.18 ;
+            RECT 1.425 2.28 2.605 2.49 ;
+            RECT 3.695 2.28 4.125 2.49 ;
+            RECT 4.305 2.28 4.465 3.18 ;
+            RECT 5.325 2.28 5.485 3.18 ;
+            RECT 4.305 2.28 5.485 2.49 ;
+            RECT 6.575 2.28 7.005 2.49 ;
+            RECT 7.185 2.28 7.345 3.18 ;
+            RECT 8.205 2.28 8.365 3.18 ;
+            RECT 9.225 2.28 9.385 3.18 ;
+            RECT 10.245 2.28 10.405 3.18 ;
+            RECT 7.185 2.28 10.405 2.49 ;
+            RECT 11.375 2.28 11.805 2.49 ;
+            RECT 11.985 2.28 12.145 3.18 ;
+            RECT 13.005 2.28 13.165 3.18 ;
+            RECT 14.025 2.28 14.185 3.18 ;
+            RECT 15.045 2.28 15.205 3.18 ;
+            RECT 11.985 2.28 15.205 2.49 ;
             RECT 17.615 1.475 18.045 1.685 ;
             RECT 18.225 0.65 18.385 1.685 ;
             RECT 19.245 0.65 19.405 1.685 ;
@@ -179,27 +179,27 @@ MACRO mcml_m2c_x4_r1
             RECT 23.985 0.5 24.145 1.685 ;
             RECT 25.005 0.5 25.165 1.685 ;
             RECT 23.985 1.475 25.165 1.685 ;
-            RECT 16.175 2.3 16.605 2.51 ;
-            RECT 16.785 2.3 16.945 3.13 ;
-            RECT 17.805 2.3 17.965 3.13 ;
-            RECT 16.785 2.3 17.965 2.51 ;
+            RECT 16.175 2.28 16.605 2.49 ;
+            RECT 16.785 2.28 16.945 3.13 ;
+            RECT 17.805 2.28 17.965 3.13 ;
+            RECT 16.785 2.28 17.965 2.49 ;
             RECT 26.255 1.475 26.685 1.685 ;
             RECT 26.865 0.55 27.025 1.685 ;
             RECT 27.885 0.55 28.045 1.685 ;
             RECT 26.865 1.475 28.045 1.685 ;
-            RECT 19.055 2.3 19.485 2.51 ;
-            RECT 19.665 2.3 19.825 3.15 ;
-            RECT 20.685 2.3 20.845 3.15 ;
-            RECT 21.705 2.3 21.865 3.15 ;
-            RECT 22.725 2.3 22.885 3.15 ;
-            RECT 19.665 2.3 22.885 2.51 ;
+            RECT 19.055 2.28 19.485 2.49 ;
+            RECT 19.665 2.28 19.825 3.15 ;
+            RECT 20.685 2.28 20.845 3.15 ;
+            RECT 21.705 2.28 21.865 3.15 ;
+            RECT 22.725 2.28 22.885 3.15 ;
+            RECT 19.665 2.28 22.885 2.49 ;
         LAYER Metal2 ;
             RECT 10.94 1.535 11.14 2.795 ;
             RECT 12.86 1.27 13.06 1.99 ;
             RECT 8.06 1.11 8.26 1.83 ;
             RECT 10.46 1.115 10.66 2.795 ;
-            RECT 0.86 2.1 1.06 2.825 ;
-            RECT 1.82 2.1 2.02 2.825 ;
+            RECT 0.86 2.09 1.06 2.815 ;
+            RECT 1.82 2.09 2.02 2.815 ;
             RECT 6.62 1.95 6.82 2.67 ;
             RECT 9.02 1.435 9.22 2.245 ;
             RECT 3.74 1.95 3.94 2.67 ;
@@ -214,12 +214,12 @@ MACRO mcml_m2c_x4_r1
             RECT 11.9 0.27 12.1 0.99 ;
             RECT 13.34 0.27 13.54 0.99 ;
             RECT 0.86 0.275 1.06 1.825 ;
-            RECT 9.98 2.1 10.18 2.825 ;
+            RECT 9.98 2.09 10.18 2.815 ;
             RECT 16.22 1.95 16.42 2.67 ;
             RECT 21.98 1.435 22.18 2.245 ;
             RECT 23.42 1.27 23.62 1.99 ;
-            RECT 17.66 2.26 17.86 2.98 ;
-            RECT 19.1 2.1 19.3 2.825 ;
+            RECT 17.66 2.24 17.86 2.96 ;
+            RECT 19.1 2.09 19.3 2.815 ;
             RECT 24.86 1.435 25.06 2.665 ;
             RECT 26.3 1.27 26.5 1.99 ;
             RECT 22.46 1.115 22.66 2.665 ;

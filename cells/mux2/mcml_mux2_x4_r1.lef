@@ -82,9 +82,9 @@ MACRO mcml_mux2_x4_r1
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 61.92 0.22 ;
-                RECT 0.09 1.865 61.83 2.075 ;
-                RECT 0.09 0 0.3 2.075 ;
-                RECT 61.62 0 61.83 2.075 ;
+                RECT 0.09 1.87 61.83 2.03 ;
+                RECT 0.09 0 0.25 2.03 ;
+                RECT 61.67 0 61.83 2.03 ;
                 RECT 0.545 0 0.705 1.18 ;
                 RECT 2.305 0 2.465 1.18 ;
                 RECT 4.065 0 4.225 1.18 ;
@@ -195,12 +195,12 @@ MACRO mcml_mux2_x4_r1
             RECT 33.555 0.44 33.715 1.19 ;
             RECT 25.905 1.475 33.205 1.685 ;
             RECT 25.395 0.44 33.715 0.65 ;
-            RECT 1.295 2.3 1.725 2.51 ;
-            RECT 1.905 2.3 2.065 3.225 ;
-            RECT 4.165 2.3 4.325 3.225 ;
-            RECT 6.425 2.3 6.585 3.225 ;
-            RECT 8.685 2.3 8.845 3.225 ;
-            RECT 1.905 2.3 8.845 2.51 ;
+            RECT 1.295 2.28 1.725 2.49 ;
+            RECT 1.905 2.28 2.065 3.225 ;
+            RECT 4.165 2.28 4.325 3.225 ;
+            RECT 6.425 2.28 6.585 3.225 ;
+            RECT 8.685 2.28 8.845 3.225 ;
+            RECT 1.905 2.28 8.845 2.49 ;
             RECT 34.415 1.475 34.845 1.685 ;
             RECT 34.515 0.44 34.675 1.19 ;
             RECT 35.025 0.93 35.185 1.685 ;
@@ -221,12 +221,12 @@ MACRO mcml_mux2_x4_r1
             RECT 42.675 0.44 42.835 1.19 ;
             RECT 35.025 1.475 42.325 1.685 ;
             RECT 34.515 0.44 42.835 0.65 ;
-            RECT 10.895 2.3 11.325 2.51 ;
-            RECT 11.505 2.3 11.665 3.225 ;
-            RECT 13.765 2.3 13.925 3.225 ;
-            RECT 16.025 2.3 16.185 3.225 ;
-            RECT 18.285 2.3 18.445 3.225 ;
-            RECT 11.505 2.3 18.445 2.51 ;
+            RECT 10.895 2.28 11.325 2.49 ;
+            RECT 11.505 2.28 11.665 3.225 ;
+            RECT 13.765 2.28 13.925 3.225 ;
+            RECT 16.025 2.28 16.185 3.225 ;
+            RECT 18.285 2.28 18.445 3.225 ;
+            RECT 11.505 2.28 18.445 2.49 ;
             RECT 43.535 1.475 43.965 1.685 ;
             RECT 60.195 1.475 60.625 1.685 ;
             RECT 43.635 0.44 43.795 1.19 ;
@@ -283,8 +283,8 @@ MACRO mcml_mux2_x4_r1
             RECT 6.62 1.27 6.82 1.99 ;
             RECT 9.02 0.275 9.22 1.825 ;
             RECT 0.86 0.275 1.06 1.825 ;
-            RECT 1.34 2.26 1.54 3.085 ;
-            RECT 10.94 2.26 11.14 3.085 ;
+            RECT 1.34 2.24 1.54 3.085 ;
+            RECT 10.94 2.24 11.14 3.085 ;
             RECT 23.42 1.27 23.62 1.99 ;
             RECT 44.06 0.275 44.26 1.825 ;
             RECT 15.26 1.11 15.46 1.83 ;
@@ -294,7 +294,7 @@ MACRO mcml_mux2_x4_r1
             RECT 32.54 0.695 32.74 1.825 ;
             RECT 50.78 0.695 50.98 1.825 ;
             RECT 57.02 0.695 57.22 2.795 ;
-            RECT 18.14 2.26 18.34 3.505 ;
+            RECT 18.14 2.24 18.34 3.505 ;
             RECT 41.66 1.435 41.86 3.505 ;
             RECT 50.78 2.375 50.98 3.505 ;
             RECT 56.06 1.435 56.26 2.795 ;

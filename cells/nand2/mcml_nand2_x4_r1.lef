@@ -66,9 +66,9 @@ MACRO mcml_nand2_x4_r1
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 53.28 0.22 ;
-                RECT 0.09 1.865 53.19 2.075 ;
-                RECT 0.09 0 0.3 2.075 ;
-                RECT 52.98 0 53.19 2.075 ;
+                RECT 0.09 1.87 53.19 2.03 ;
+                RECT 0.09 0 0.25 2.03 ;
+                RECT 53.03 0 53.19 2.03 ;
                 RECT 0.545 0 0.705 1.18 ;
                 RECT 2.305 0 2.465 1.18 ;
                 RECT 4.065 0 4.225 1.18 ;
@@ -183,12 +183,12 @@ MACRO mcml_nand2_x4_r1
             RECT 33.555 0.44 33.715 1.19 ;
             RECT 25.905 1.475 33.205 1.685 ;
             RECT 25.395 0.44 33.715 0.65 ;
-            RECT 1.295 2.3 1.725 2.51 ;
-            RECT 1.905 2.3 2.065 3.225 ;
-            RECT 4.165 2.3 4.325 3.225 ;
-            RECT 6.425 2.3 6.585 3.225 ;
-            RECT 8.685 2.3 8.845 3.225 ;
-            RECT 1.905 2.3 8.845 2.51 ;
+            RECT 1.295 2.28 1.725 2.49 ;
+            RECT 1.905 2.28 2.065 3.225 ;
+            RECT 4.165 2.28 4.325 3.225 ;
+            RECT 6.425 2.28 6.585 3.225 ;
+            RECT 8.685 2.28 8.845 3.225 ;
+            RECT 1.905 2.28 8.845 2.49 ;
             RECT 34.415 1.475 34.845 1.685 ;
             RECT 34.515 0.44 34.675 1.19 ;
             RECT 35.025 0.93 35.185 1.685 ;
@@ -209,12 +209,12 @@ MACRO mcml_nand2_x4_r1
             RECT 42.675 0.44 42.835 1.19 ;
             RECT 35.025 1.475 42.325 1.685 ;
             RECT 34.515 0.44 42.835 0.65 ;
-            RECT 10.895 2.3 11.325 2.51 ;
-            RECT 11.505 2.3 11.665 3.225 ;
-            RECT 13.765 2.3 13.925 3.225 ;
-            RECT 16.025 2.3 16.185 3.225 ;
-            RECT 18.285 2.3 18.445 3.225 ;
-            RECT 11.505 2.3 18.445 2.51 ;
+            RECT 10.895 2.28 11.325 2.49 ;
+            RECT 11.505 2.28 11.665 3.225 ;
+            RECT 13.765 2.28 13.925 3.225 ;
+            RECT 16.025 2.28 16.185 3.225 ;
+            RECT 18.285 2.28 18.445 3.225 ;
+            RECT 11.505 2.28 18.445 2.49 ;
             RECT 43.635 0.44 43.795 1.19 ;
             RECT 44.145 0.93 44.305 1.685 ;
             RECT 44.655 0.44 44.815 1.19 ;
@@ -249,15 +249,15 @@ MACRO mcml_nand2_x4_r1
             RECT 6.62 0.695 6.82 1.825 ;
             RECT 8.54 0.27 8.74 0.99 ;
             RECT 0.86 0.275 1.06 1.825 ;
-            RECT 1.34 2.26 1.54 3.085 ;
-            RECT 10.94 2.26 11.14 3.085 ;
+            RECT 1.34 2.24 1.54 3.085 ;
+            RECT 10.94 2.24 11.14 3.085 ;
             RECT 15.26 0.695 15.46 1.825 ;
             RECT 25.82 0.27 26.02 0.99 ;
             RECT 34.94 0.27 35.14 0.99 ;
             RECT 23.42 1.435 23.62 2.665 ;
             RECT 44.06 0.275 44.26 2.665 ;
             RECT 11.42 2.375 11.62 2.795 ;
-            RECT 11.9 2.1 12.1 2.825 ;
+            RECT 11.9 2.09 12.1 2.815 ;
             RECT 19.58 2.375 19.78 3.505 ;
             RECT 35.42 1.435 35.62 3.505 ;
             RECT 44.54 1.27 44.74 1.99 ;

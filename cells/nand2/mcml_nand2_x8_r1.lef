@@ -66,9 +66,9 @@ MACRO mcml_nand2_x8_r1
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 100.8 0.22 ;
-                RECT 0.09 1.865 100.71 2.075 ;
-                RECT 0.09 0 0.3 2.075 ;
-                RECT 100.5 0 100.71 2.075 ;
+                RECT 0.09 1.87 100.71 2.03 ;
+                RECT 0.09 0 0.25 2.03 ;
+                RECT 100.55 0 100.71 2.03 ;
                 RECT 0.545 0 0.705 1.18 ;
                 RECT 2.305 0 2.465 1.18 ;
                 RECT 4.065 0 4.225 1.18 ;
@@ -247,16 +247,16 @@ MACRO mcml_nand2_x8_r1
             RECT 65.235 0.44 65.395 1.19 ;
             RECT 49.425 1.475 64.885 1.685 ;
             RECT 48.915 0.44 65.395 0.65 ;
-            RECT 1.295 2.3 1.725 2.51 ;
-            RECT 1.905 2.3 2.065 3.225 ;
-            RECT 4.165 2.3 4.325 3.225 ;
-            RECT 6.425 2.3 6.585 3.225 ;
-            RECT 8.685 2.3 8.845 3.225 ;
-            RECT 10.945 2.3 11.105 3.225 ;
-            RECT 13.205 2.3 13.365 3.225 ;
-            RECT 15.465 2.3 15.625 3.225 ;
-            RECT 17.725 2.3 17.885 3.225 ;
-            RECT 1.905 2.3 17.885 2.51 ;
+            RECT 1.295 2.28 1.725 2.49 ;
+            RECT 1.905 2.28 2.065 3.225 ;
+            RECT 4.165 2.28 4.325 3.225 ;
+            RECT 6.425 2.28 6.585 3.225 ;
+            RECT 8.685 2.28 8.845 3.225 ;
+            RECT 10.945 2.28 11.105 3.225 ;
+            RECT 13.205 2.28 13.365 3.225 ;
+            RECT 15.465 2.28 15.625 3.225 ;
+            RECT 17.725 2.28 17.885 3.225 ;
+            RECT 1.905 2.28 17.885 2.49 ;
             RECT 66.095 1.475 66.525 1.685 ;
             RECT 66.195 0.44 66.355 1.19 ;
             RECT 66.705 0.93 66.865 1.685 ;
@@ -293,16 +293,16 @@ MACRO mcml_nand2_x8_r1
             RECT 82.515 0.44 82.675 1.19 ;
             RECT 66.705 1.475 82.165 1.685 ;
             RECT 66.195 0.44 82.675 0.65 ;
-            RECT 20.015 2.3 20.445 2.51 ;
-            RECT 20.625 2.3 20.785 3.225 ;
-            RECT 22.885 2.3 23.045 3.225 ;
-            RECT 25.145 2.3 25.305 3.225 ;
-            RECT 27.405 2.3 27.565 3.225 ;
-            RECT 29.665 2.3 29.825 3.225 ;
-            RECT 31.925 2.3 32.085 3.225 ;
-            RECT 34.185 2.3 34.345 3.225 ;
-            RECT 36.445 2.3 36.605 3.225 ;
-            RECT 20.625 2.3 36.605 2.51 ;
+            RECT 20.015 2.28 20.445 2.49 ;
+            RECT 20.625 2.28 20.785 3.225 ;
+            RECT 22.885 2.28 23.045 3.225 ;
+            RECT 25.145 2.28 25.305 3.225 ;
+            RECT 27.405 2.28 27.565 3.225 ;
+            RECT 29.665 2.28 29.825 3.225 ;
+            RECT 31.925 2.28 32.085 3.225 ;
+            RECT 34.185 2.28 34.345 3.225 ;
+            RECT 36.445 2.28 36.605 3.225 ;
+            RECT 20.625 2.28 36.605 2.49 ;
             RECT 83.475 0.44 83.635 1.19 ;
             RECT 83.985 0.93 84.145 1.685 ;
             RECT 84.495 0.44 84.655 1.19 ;
@@ -353,15 +353,15 @@ MACRO mcml_nand2_x8_r1
             RECT 13.34 0.695 13.54 1.825 ;
             RECT 15.74 0.27 15.94 0.99 ;
             RECT 0.86 0.275 1.06 1.825 ;
-            RECT 1.34 2.26 1.54 3.085 ;
-            RECT 20.06 2.26 20.26 3.085 ;
+            RECT 1.34 2.24 1.54 3.085 ;
+            RECT 20.06 2.24 20.26 3.085 ;
             RECT 30.62 0.695 30.82 1.825 ;
             RECT 49.34 0.27 49.54 0.99 ;
             RECT 66.62 0.27 66.82 0.99 ;
             RECT 46.94 1.435 47.14 2.665 ;
             RECT 83.9 0.275 84.1 2.665 ;
             RECT 20.54 2.375 20.74 2.795 ;
-            RECT 21.02 2.1 21.22 2.825 ;
+            RECT 21.02 2.09 21.22 2.815 ;
             RECT 37.82 2.375 38.02 3.505 ;
             RECT 67.1 1.435 67.3 3.505 ;
             RECT 84.38 1.27 84.58 1.99 ;

@@ -82,9 +82,9 @@ MACRO mcml_or3_x2_r1
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 70.56 0.22 ;
-                RECT 0.09 1.865 70.47 2.075 ;
-                RECT 0.09 0 0.3 2.075 ;
-                RECT 70.26 0 70.47 2.075 ;
+                RECT 0.09 1.87 70.47 2.03 ;
+                RECT 0.09 0 0.25 2.03 ;
+                RECT 70.31 0 70.47 2.03 ;
                 RECT 0.545 0 0.705 1.18 ;
                 RECT 2.305 0 2.465 1.18 ;
                 RECT 4.065 0 4.225 1.18 ;
@@ -227,10 +227,10 @@ MACRO mcml_or3_x2_r1
             RECT 41.715 0.44 41.875 1.19 ;
             RECT 34.065 1.475 41.365 1.685 ;
             RECT 33.555 0.44 41.875 0.65 ;
-            RECT 1.295 2.3 1.725 2.51 ;
-            RECT 1.905 2.3 2.065 3.23 ;
-            RECT 4.165 2.3 4.325 3.23 ;
-            RECT 1.905 2.3 4.325 2.51 ;
+            RECT 1.295 2.28 1.725 2.49 ;
+            RECT 1.905 2.28 2.065 3.23 ;
+            RECT 4.165 2.28 4.325 3.23 ;
+            RECT 1.905 2.28 4.325 2.49 ;
             RECT 42.575 1.475 43.005 1.685 ;
             RECT 42.675 0.44 42.835 1.19 ;
             RECT 43.185 0.93 43.345 1.685 ;
@@ -251,10 +251,10 @@ MACRO mcml_or3_x2_r1
             RECT 50.835 0.44 50.995 1.19 ;
             RECT 43.185 1.475 50.485 1.685 ;
             RECT 42.675 0.44 50.995 0.65 ;
-            RECT 6.575 2.3 7.005 2.51 ;
-            RECT 7.185 2.3 7.345 3.23 ;
-            RECT 9.445 2.3 9.605 3.23 ;
-            RECT 7.185 2.3 9.605 2.51 ;
+            RECT 6.575 2.28 7.005 2.49 ;
+            RECT 7.185 2.28 7.345 3.23 ;
+            RECT 9.445 2.28 9.605 3.23 ;
+            RECT 7.185 2.28 9.605 2.49 ;
             RECT 51.795 0.44 51.955 1.19 ;
             RECT 52.305 0.93 52.465 1.685 ;
             RECT 52.815 0.44 52.975 1.19 ;
@@ -312,8 +312,8 @@ MACRO mcml_or3_x2_r1
             RECT 2.78 1.11 2.98 1.83 ;
             RECT 5.18 0.275 5.38 1.405 ;
             RECT 0.86 0.275 1.06 1.825 ;
-            RECT 1.34 2.26 1.54 3.085 ;
-            RECT 6.62 2.26 6.82 3.085 ;
+            RECT 1.34 2.24 1.54 3.085 ;
+            RECT 6.62 2.24 6.82 3.085 ;
             RECT 32.06 1.11 32.26 1.83 ;
             RECT 52.22 0.275 52.42 1.405 ;
             RECT 11.9 0.695 12.1 1.825 ;
@@ -331,7 +331,7 @@ MACRO mcml_or3_x2_r1
             RECT 58.94 1.11 59.14 1.83 ;
             RECT 61.82 1.115 62.02 2.795 ;
             RECT 62.3 0.69 62.5 1.41 ;
-            RECT 8.54 2.26 8.74 3.505 ;
+            RECT 8.54 2.24 8.74 3.505 ;
             RECT 49.82 1.435 50.02 3.505 ;
             RECT 59.9 2.375 60.1 3.505 ;
             RECT 60.86 2.375 61.06 2.795 ;

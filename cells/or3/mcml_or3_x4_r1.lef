@@ -82,9 +82,9 @@ MACRO mcml_or3_x4_r1
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 133.92 0.22 ;
-                RECT 0.09 1.865 133.83 2.075 ;
-                RECT 0.09 0 0.3 2.075 ;
-                RECT 133.62 0 133.83 2.075 ;
+                RECT 0.09 1.87 133.83 2.03 ;
+                RECT 0.09 0 0.25 2.03 ;
+                RECT 133.67 0 133.83 2.03 ;
                 RECT 0.545 0 0.705 1.18 ;
                 RECT 2.305 0 2.465 1.18 ;
                 RECT 4.065 0 4.225 1.18 ;
@@ -302,12 +302,12 @@ MACRO mcml_or3_x4_r1
             RECT 80.115 0.44 80.275 1.19 ;
             RECT 64.305 1.475 79.765 1.685 ;
             RECT 63.795 0.44 80.275 0.65 ;
-            RECT 1.295 2.3 1.725 2.51 ;
-            RECT 1.905 2.3 2.065 3.23 ;
-            RECT 4.165 2.3 4.325 3.23 ;
-            RECT 6.425 2.3 6.585 3.23 ;
-            RECT 8.685 2.3 8.845 3.23 ;
-            RECT 1.905 2.3 8.845 2.51 ;
+            RECT 1.295 2.28 1.725 2.49 ;
+            RECT 1.905 2.28 2.065 3.23 ;
+            RECT 4.165 2.28 4.325 3.23 ;
+            RECT 6.425 2.28 6.585 3.23 ;
+            RECT 8.685 2.28 8.845 3.23 ;
+            RECT 1.905 2.28 8.845 2.49 ;
             RECT 80.975 1.475 81.405 1.685 ;
             RECT 81.075 0.44 81.235 1.19 ;
             RECT 81.585 0.93 81.745 1.685 ;
@@ -344,12 +344,12 @@ MACRO mcml_or3_x4_r1
             RECT 97.395 0.44 97.555 1.19 ;
             RECT 81.585 1.475 97.045 1.685 ;
             RECT 81.075 0.44 97.555 0.65 ;
-            RECT 10.895 2.3 11.325 2.51 ;
-            RECT 11.505 2.3 11.665 3.23 ;
-            RECT 13.765 2.3 13.925 3.23 ;
-            RECT 16.025 2.3 16.185 3.23 ;
-            RECT 18.285 2.3 18.445 3.23 ;
-            RECT 11.505 2.3 18.445 2.51 ;
+            RECT 10.895 2.28 11.325 2.49 ;
+            RECT 11.505 2.28 11.665 3.23 ;
+            RECT 13.765 2.28 13.925 3.23 ;
+            RECT 16.025 2.28 16.185 3.23 ;
+            RECT 18.285 2.28 18.445 3.23 ;
+            RECT 11.505 2.28 18.445 2.49 ;
             RECT 98.355 0.44 98.515 1.19 ;
             RECT 98.865 0.93 99.025 1.685 ;
             RECT 99.375 0.44 99.535 1.19 ;
@@ -438,8 +438,8 @@ MACRO mcml_or3_x4_r1
             RECT 6.62 1.11 6.82 1.83 ;
             RECT 9.02 0.275 9.22 1.405 ;
             RECT 0.86 0.275 1.06 1.825 ;
-            RECT 1.34 2.26 1.54 3.085 ;
-            RECT 10.94 2.26 11.14 3.085 ;
+            RECT 1.34 2.24 1.54 3.085 ;
+            RECT 10.94 2.24 11.14 3.085 ;
             RECT 62.3 1.11 62.5 1.83 ;
             RECT 98.78 0.275 98.98 1.405 ;
             RECT 23.42 0.695 23.62 1.825 ;
@@ -456,7 +456,7 @@ MACRO mcml_or3_x4_r1
             RECT 64.7 1.27 64.9 1.99 ;
             RECT 113.66 1.11 113.86 1.83 ;
             RECT 117.5 0.695 117.7 2.795 ;
-            RECT 17.18 2.26 17.38 3.505 ;
+            RECT 17.18 2.24 17.38 3.505 ;
             RECT 96.38 1.435 96.58 3.505 ;
             RECT 114.62 2.375 114.82 3.505 ;
             RECT 116.54 2.375 116.74 2.795 ;

@@ -82,9 +82,9 @@ MACRO mcml_or3_x8_r1
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 262.08 0.22 ;
-                RECT 0.09 1.865 261.99 2.075 ;
-                RECT 0.09 0 0.3 2.075 ;
-                RECT 261.78 0 261.99 2.075 ;
+                RECT 0.09 1.87 261.99 2.03 ;
+                RECT 0.09 0 0.25 2.03 ;
+                RECT 261.83 0 261.99 2.03 ;
                 RECT 0.545 0 0.705 1.18 ;
                 RECT 2.305 0 2.465 1.18 ;
                 RECT 4.065 0 4.225 1.18 ;
@@ -454,16 +454,16 @@ MACRO mcml_or3_x8_r1
             RECT 156.915 0.44 157.075 1.19 ;
             RECT 124.785 1.475 156.565 1.685 ;
             RECT 124.275 0.44 157.075 0.65 ;
-            RECT 1.295 2.3 1.725 2.51 ;
-            RECT 1.905 2.3 2.065 3.23 ;
-            RECT 4.165 2.3 4.325 3.23 ;
-            RECT 6.425 2.3 6.585 3.23 ;
-            RECT 8.685 2.3 8.845 3.23 ;
-            RECT 10.945 2.3 11.105 3.23 ;
-            RECT 13.205 2.3 13.365 3.23 ;
-            RECT 15.465 2.3 15.625 3.23 ;
-            RECT 17.725 2.3 17.885 3.23 ;
-            RECT 1.905 2.3 17.885 2.51 ;
+            RECT 1.295 2.28 1.725 2.49 ;
+            RECT 1.905 2.28 2.065 3.23 ;
+            RECT 4.165 2.28 4.325 3.23 ;
+            RECT 6.425 2.28 6.585 3.23 ;
+            RECT 8.685 2.28 8.845 3.23 ;
+            RECT 10.945 2.28 11.105 3.23 ;
+            RECT 13.205 2.28 13.365 3.23 ;
+            RECT 15.465 2.28 15.625 3.23 ;
+            RECT 17.725 2.28 17.885 3.23 ;
+            RECT 1.905 2.28 17.885 2.49 ;
             RECT 157.775 1.475 158.205 1.685 ;
             RECT 157.875 0.44 158.035 1.19 ;
             RECT 158.385 0.93 158.545 1.685 ;
@@ -532,16 +532,16 @@ MACRO mcml_or3_x8_r1
             RECT 190.515 0.44 190.675 1.19 ;
             RECT 158.385 1.475 190.165 1.685 ;
             RECT 157.875 0.44 190.675 0.65 ;
-            RECT 20.015 2.3 20.445 2.51 ;
-            RECT 20.625 2.3 20.785 3.23 ;
-            RECT 22.885 2.3 23.045 3.23 ;
-            RECT 25.145 2.3 25.305 3.23 ;
-            RECT 27.405 2.3 27.565 3.23 ;
-            RECT 29.665 2.3 29.825 3.23 ;
-            RECT 31.925 2.3 32.085 3.23 ;
-            RECT 34.185 2.3 34.345 3.23 ;
-            RECT 36.445 2.3 36.605 3.23 ;
-            RECT 20.625 2.3 36.605 2.51 ;
+            RECT 20.015 2.28 20.445 2.49 ;
+            RECT 20.625 2.28 20.785 3.23 ;
+            RECT 22.885 2.28 23.045 3.23 ;
+            RECT 25.145 2.28 25.305 3.23 ;
+            RECT 27.405 2.28 27.565 3.23 ;
+            RECT 29.665 2.28 29.825 3.23 ;
+            RECT 31.925 2.28 32.085 3.23 ;
+            RECT 34.185 2.28 34.345 3.23 ;
+            RECT 36.445 2.28 36.605 3.23 ;
+            RECT 20.625 2.28 36.605 2.49 ;
             RECT 191.475 0.44 191.635 1.19 ;
             RECT 191.985 0.93 192.145 1.685 ;
             RECT 192.495 0.44 192.655 1.19 ;
@@ -694,8 +694,8 @@ MACRO mcml_or3_x8_r1
             RECT 13.34 0.695 13.54 1.825 ;
             RECT 15.74 0.27 15.94 0.99 ;
             RECT 0.86 0.275 1.06 1.825 ;
-            RECT 1.34 2.26 1.54 3.085 ;
-            RECT 20.06 2.26 20.26 3.085 ;
+            RECT 1.34 2.24 1.54 3.085 ;
+            RECT 20.06 2.24 20.26 3.085 ;
             RECT 122.3 1.11 122.5 1.83 ;
             RECT 191.9 0.275 192.1 1.405 ;
             RECT 46.94 0.695 47.14 1.825 ;
@@ -713,7 +713,7 @@ MACRO mcml_or3_x8_r1
             RECT 223.1 1.11 223.3 1.83 ;
             RECT 226.46 0.69 226.66 1.41 ;
             RECT 229.34 1.115 229.54 2.795 ;
-            RECT 35.42 2.26 35.62 3.505 ;
+            RECT 35.42 2.24 35.62 3.505 ;
             RECT 189.5 1.435 189.7 3.505 ;
             RECT 227.42 2.375 227.62 3.505 ;
             RECT 228.38 2.375 228.58 2.795 ;

@@ -23,8 +23,12 @@ cut only while `reports/unmet.md` lists no figure (`make release-check`).
   tracks (`OBS` in the LEF); VDD lands on a Metal1 strap down from the top
   rail (the dummies' gates); the two pins of every differential output sit
   a column apart, so the output rails keep the same separation as in the
-  two-row cells. 34 of the 59 cells are built at one row (docs/slice.md,
-  Two heights); `reports/unmet.md` lists the rest.
+  two-row cells; the half-row plan stands 5 nm lower, so that the NWell
+  of a one-row cell and of any kit row above it reach the width at which
+  the kit DRC derives nBuLay (NBL.b in the one-row abutment array;
+  derived from the kit's deck and cells at run time). 34 of the 59 cells
+  are built at one row (docs/slice.md, Two heights); `reports/unmet.md`
+  lists the rest.
 
 - Liberty and datasheets at the kit's three corners, named as the kit
   names them: `lib/pemsyn_typ_1p20V_25C.lib`, `pemsyn_slow_1p08V_125C.lib`

@@ -8,9 +8,9 @@ differential-pair levels, PMOS loads, pin order, the drives to build, the
 logic; `docs/description.md`), places the devices on a symbolic grid,
 routes them with a grid router, and writes per cell GDS (gds21), LEF
 (lef21), a Verilog wrapper and a cell view (JSON) the other tools read
-(`docs/views.md`), each at two slice heights: two kit rows (7.56 um, names
-as described) and one kit row (3.78 um, names ending `_r1`;
-`docs/slice.md`). Every width, space, enclosure and pitch comes from the
+(`docs/views.md`), at two slice heights: two kit rows (7.56 um, names
+as described; every cell) and one kit row (3.78 um, names ending `_r1`;
+the 34 cells whose description's `heights` line lists it; `docs/slice.md`). Every width, space, enclosure and pitch comes from the
 kit's own rule table, read at run time from `$PDK_ROOT/ihp-sg13g2`
 (`src/rules.rs`). The library is checked with the kit's KLayout DRC and
 LVS, extracted with Magic and simulated with ngspice against its Verilog

@@ -8,8 +8,8 @@ track pitches of the kit's technology LEF; none is typed into the generator.
 ## Two heights
 
 The library has two slice heights (`HEIGHTS` in `src/slice.rs`, the one
-place), with the same sizing table, the same half-row and so the same
-finger limits, and no description per height. Each description lists the
+place), with the same sizing table, the same half-row plan (at one row 5
+nm lower, below) and no description per height. Each description lists the
 heights its cells are generated at (`heights 2 1`, or `heights 2
 1:X2,X4,X8` for some drives; `docs/description.md`); without the line it
 gives the two-row cells alone. A height is listed only where every cell
@@ -30,6 +30,26 @@ LVS sheet renames its `.SUBCKT` line for the `_r1` cell, `scripts/sheet.py`).
 cells have their own Liberty files (`lib/pemsyn_r1_<kit corner>.lib`,
 library `pemsyn_r1_<kit corner>`), so a flow reads the height it places;
 the demonstrator block uses the two-row cells.
+
+**NWell and nBuLay at one row.** The kit's DRC derives nBuLay from NWell
+(its main deck shrinks NWell by 1.495 um and grows it back by 0.495: NWell
+at least 2.99 um wide gets nBuLay) and requires two nBuLay pieces to keep
+NBL.b (1.5 um). Two kit rows sharing a VDD edge always merge into NWell
+that wide, so a kit row's nBuLay runs unbroken. A one-row cell's NWell
+merged with a kit row above it (MX) must be as wide with every kit cell,
+or the nBuLay under the kit row breaks off beside the cell: with the
+NWell edge of the half-row at 2.36 um, a flip-flop above (sg13g2_dfrbp_1,
+whose NWell's lower edge reaches 2.215 um above its VSS edge, the highest
+of the kit's cells) left 2.985 um, and the abutment array's kit DRC found
+NBL.b 0.45 um at the seam of `mcml_c2m_x1_r1` and `sg13g2_xor2_1` under
+it. So at one row the whole plan stands 5 nm lower (`Slice::new`: NWell
+edge at 2.355 um, from the deck's shrink and the kit cells' highest NWell
+edge, both read from the kit at run time, `rules::kit_nbulay`): an NMOS
+finger on VSS holds 0.830 um there instead of 0.835 (the widest in
+tech/sizes.json is 0.8), a PMOS finger 5 nm more. Two one-row rows
+sharing a VDD edge (2.85 um of NWell) make no nBuLay between them; beside
+a kit row over one of them, that is a gap in nBuLay whose width the
+placement sets, which no check here covers yet.
 
 ### Routing one kit row
 
