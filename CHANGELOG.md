@@ -23,10 +23,10 @@ cut only while `reports/unmet.md` lists no figure (`make release-check`).
   tracks (`OBS` in the LEF); VDD lands on a Metal1 strap down from the top
   rail (the dummies' gates); the two pins of every differential output sit
   a column apart, so the output rails keep the same separation as in the
-  two-row cells; the half-row plan stands 5 nm lower, so that the NWell
-  of a one-row cell and of any kit row above it reach the width at which
-  the kit DRC derives nBuLay (NBL.b in the one-row abutment array;
-  derived from the kit's deck and cells at run time). 34 of the 59 cells
+  two-row cells; the P+ guard strip's Metal1 is the Metal1 width, so the
+  strip and the NWell stand 20 nm lower and the NWell of a one-row cell
+  and of any kit row above it reach the width at which the kit DRC
+  derives nBuLay (NBL.b in the one-row abutment array). 34 of the 59 cells
   are built at one row (docs/slice.md, Two heights); `reports/unmet.md`
   lists the rest.
 

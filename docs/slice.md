@@ -8,8 +8,9 @@ track pitches of the kit's technology LEF; none is typed into the generator.
 ## Two heights
 
 The library has two slice heights (`HEIGHTS` in `src/slice.rs`, the one
-place), with the same sizing table, the same half-row plan (at one row 5
-nm lower, below) and no description per height. Each description lists the
+place), with the same sizing table, the same half-row plan (at one row
+with a narrower guard-strip Metal1, below), the same NMOS finger limits,
+and no description per height. Each description lists the
 heights its cells are generated at (`heights 2 1`, or `heights 2
 1:X2,X4,X8` for some drives; `docs/description.md`); without the line it
 gives the two-row cells alone. A height is listed only where every cell
@@ -33,7 +34,7 @@ the demonstrator block uses the two-row cells.
 
 **NWell and nBuLay at one row.** The kit's DRC derives nBuLay from NWell
 (its main deck shrinks NWell by 1.495 um and grows it back by 0.495: NWell
-at least 2.99 um wide gets nBuLay) and requires two nBuLay pieces to keep
+more than 2.99 um wide gets nBuLay) and requires two nBuLay pieces to keep
 NBL.b (1.5 um). Two kit rows sharing a VDD edge always merge into NWell
 that wide, so a kit row's nBuLay runs unbroken. A one-row cell's NWell
 merged with a kit row above it (MX) must be as wide with every kit cell,
@@ -42,12 +43,15 @@ NWell edge of the half-row at 2.36 um, a flip-flop above (sg13g2_dfrbp_1,
 whose NWell's lower edge reaches 2.215 um above its VSS edge, the highest
 of the kit's cells) left 2.985 um, and the abutment array's kit DRC found
 NBL.b 0.45 um at the seam of `mcml_c2m_x1_r1` and `sg13g2_xor2_1` under
-it. So at one row the whole plan stands 5 nm lower (`Slice::new`: NWell
-edge at 2.355 um, from the deck's shrink and the kit cells' highest NWell
-edge, both read from the kit at run time, `rules::kit_nbulay`): an NMOS
-finger on VSS holds 0.830 um there instead of 0.835 (the widest in
-tech/sizes.json is 0.8), a PMOS finger 5 nm more. Two one-row rows
-sharing a VDD edge (2.85 um of NWell) make no nBuLay between them; beside
+it. So at one row the P+ guard strip's Metal1 is the Metal1 width (0.16
+um) instead of a Via1 landing's (0.21 um): the strip, the NWell edge over
+it and the PMOS band stand 20 nm lower (NWell edge 2.34 um, 3.005 um with
+the flip-flop above), the NMOS gate/drain line where it is in the two-row
+slice (`Slice::new`), and VSS has no landing on the strip at one row (no
+one-row cell needs one). The whole plan 5 nm lower was tried first: 2.99
+um exactly shrinks to nothing and the marker stayed; 10 nm lower leaves a
+level-2 pair finger (0.5 um, source on a bus) no room. Two one-row rows
+sharing a VDD edge (2.88 um of NWell) make no nBuLay between them; beside
 a kit row over one of them, that is a gap in nBuLay whose width the
 placement sets, which no check here covers yet.
 
