@@ -413,7 +413,8 @@ The two rails of a latch's or flip-flop's storage node (`storage` in the
 description: `Q` of `mcml_dlat_*`, `M` and `Q` of `mcml_dff_*`) are the two
 sides of the regenerative pair. **Rule: every shape of the two nets stays
 at least 0.42 um from every shape of the other**, on each metal on its own
-and on the routing metals (Metal2 and Metal3) together in the plane (one
+and on the routing metals (Metal2 and Metal3, and Metal4 at one row)
+together in the plane (one
 Metal3 track pitch, `STORAGE_SEPARATION_TRACKS` in `src/slice.rs`). Pin
 stubs and Via1 landings count like any wire: the pins of a storage node
 sit two columns apart (0.76 um between the 0.20 um stubs; one column, 0.28
@@ -474,7 +475,7 @@ of that time left pin stubs and Via1 landings out and saw none of it. The
 router still lets a wire pass a landing of the other rail (the device puts
 the landings where they are), and on the half-row slice a landing's Via1
 sits on its bus, off the track, with Metal2 reaching it: pemsyn therefore
-measures the drawn Metal2 and Metal3 of both rails in the plane before it
+measures the drawn Metal2 to Metal4 of both rails in the plane before it
 accepts a routing, and refuses one below the rule like one that does not
 route (two flip-flops needed another pin arrangement). The hold pair's gate
 and drain, on one line in the half-row's devices, keep the rule between
