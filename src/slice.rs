@@ -3,21 +3,49 @@
 //! the choices; every distance here is derived from the rule table and the
 //! kit's row (`Tech::kit_row_height`, `Tech::kit_rail_width`).
 //!
-//! A slice is [`HALF_ROWS`] half-rows, each exactly one kit row: a VSS edge
+//! A slice is a number of half-rows ([`Height`]), each exactly one kit row: a VSS edge
 //! (the kit's Metal1 rail centred on it, a P+ strip under it), an NMOS band,
 //! a P+ guard strip, the NWell with a PMOS band, and a VDD edge (rail, N+
 //! strip). Odd half-rows are mirrored, so neighbouring half-rows share their
 //! rail: two half-rows give VSS at both cell edges and VDD through the
-//! middle, the PMOS of both halves in one NWell around it. Rows are
+//! middle, the PMOS of both halves in one NWell around it; one gives a
+//! cell one kit row high, VSS at the bottom and VDD on top. Rows are
 //! Metal1/Metal3 tracks of the kit's technology LEF (pitch 0.42 um),
 //! columns Metal2 tracks (0.48 um, the kit's CoreSite width).
 
 use crate::geom::{Layout, Lyr, Rect};
 use crate::rules::{Nm, Tech};
 
-/// Half-rows (kit rows) in a slice: two give 7.56 um, the height every cell
-/// has today; one would give a cell exactly one kit row high.
-pub const HALF_ROWS: usize = 2;
+/// One slice height of the library: its half-rows (kit rows) and the
+/// suffix its cells' names and its LEF site carry.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Height {
+    pub half_rows: usize,
+    pub suffix: &'static str,
+}
+
+/// The heights every cell is generated at, from the same description
+/// (docs/slice.md): two kit rows (7.56 um, the two NMOS bands balanced; the
+/// names without suffix) and one kit row (3.78 um, `_r1`: a cell that sits
+/// in any kit row, at the cost of length).
+pub const HEIGHTS: [Height; 2] = [Height { half_rows: 2, suffix: "" }, Height { half_rows: 1, suffix: "_r1" }];
+
+impl Height {
+    /// The cell of the schematic (and CDL subcircuit) `schematic` at this height.
+    pub fn cell_name(&self, schematic: &str) -> String {
+        format!("{schematic}{}", self.suffix)
+    }
+
+    /// Name of this height's placement site in LEF.
+    pub fn site(&self) -> String {
+        format!("pemsyn_mcml{}", self.suffix)
+    }
+
+    /// The height of `half_rows` half-rows, if the library has it.
+    pub fn of(half_rows: usize) -> Option<Height> {
+        HEIGHTS.into_iter().find(|h| h.half_rows == half_rows)
+    }
+}
 /// Site width in columns: the narrowest cell between two neighbours whose
 /// NWell reaches past their sides, as the kit's cells' does by NW.e (their
 /// N+ strip's enclosure; 0.24 to 0.30 um), that leaves no notch narrower
@@ -88,6 +116,7 @@ impl BandPlan {
 /// The vertical plan of the slice, independent of cell width.
 #[derive(Clone, Debug)]
 pub struct Slice {
+    pub kind: Height,
     pub row_pitch: Nm,
     pub col_pitch: Nm,
     pub half_rows: usize,
@@ -98,7 +127,7 @@ pub struct Slice {
     pub rail_width: Nm,
     /// Guard-strip Activ width: one contact with its Activ enclosure.
     pub ring_act: Nm,
-    /// Guard-strip Metal1 width: wide enough to land a Via1.
+    /// Guard-strip Metal1 width: wide enough to land a Via1 (two rows).
     pub ring_m1: Nm,
     /// pSD enclosure of P+ strips.
     pub ring_psd_enc: Nm,
@@ -118,15 +147,23 @@ pub struct Slice {
 }
 
 impl Slice {
-    pub fn new(t: &Tech) -> Slice {
+    pub fn new(t: &Tech, kind: Height) -> Slice {
         let row_pitch = t.track_pitch[0];
         assert_eq!(row_pitch, t.track_pitch[2], "Metal1 and Metal3 tracks must coincide");
+        // One-row cells route Metal4 on the Metal3 tracks (`routing_layers`).
+        assert!(row_pitch >= t.derived_pitch(4), "Metal4 on the Metal3 tracks needs a pitch of {} nm", t.derived_pitch(4));
         let col_pitch = t.track_pitch[1];
         let h = t.kit_row_height;
         assert_eq!(h % row_pitch, 0, "the kit's row must be a whole number of tracks");
         let rh = t.kit_rail_width / 2;
         let ring_act = t.snap(t.cnt_width + 2 * t.cnt_act_enc);
-        let ring_m1 = t.wire_width(1);
+        // The P+ guard strip's Metal1: wide enough to land a Via1 (VSS) in
+        // the two-row slice; at one row the Metal1 width alone, which brings
+        // the strip and the NWell over it 20 nm down: the one-row NWell,
+        // merged with a kit row's above it (MX, sharing the VDD edge), is
+        // then as wide as the kit DRC's nBuLay derivation needs with every
+        // kit cell, as two kit rows are (docs/slice.md, Two heights).
+        let ring_m1 = if kind.half_rows == 1 { t.metal(1).min_width } else { t.wire_width(1) };
         let bus = t.wire_width(1);
         let m1s = t.metal(1).min_space;
         let ring_psd_enc = t.psd_enc_pact_pwell.max(t.psd_over_pcnt - (ring_act - t.cnt_width) / 2);
@@ -151,29 +188,35 @@ impl Slice {
         let pmos_rail = common_rail.max(ring_half + t.psd_space_nact_nwell + t.psd_enc_pgate);
         // The P+ strip over the NMOS band, from its gate/drain line: Metal1
         // space, the gate bar's space to Activ, and the NMOS implant spaces.
-        let strip_above = (bus / 2 + m1s + ring_m1 / 2)
-            .max(poly_pad / 2 + t.gat_space_act + ring_half)
-            .max(-gate_clear + t.psd_space_ngate + psd_top);
+        let strip_above_for = |strip_m1: Nm| {
+            (bus / 2 + m1s + strip_m1 / 2).max(poly_pad / 2 + t.gat_space_act + ring_half).max(-gate_clear + t.psd_space_ngate + psd_top)
+        };
         let nwell_above = ring_half + t.nw_space_ptie;
         // The PMOS far Activ edge, from the P+ strip: inside the NWell by
         // NW.c, its gate/drain line clear of the strip's Metal1 and Activ.
-        let pmos_gd_above = (ring_m1 / 2 + m1s + bus / 2).max(ring_half + t.gat_space_act + poly_pad / 2);
-        let pmos_far_above = (nwell_above + t.nw_enc_pact).max(pmos_gd_above + gate_clear);
+        let pmos_far_above_for = |strip_m1: Nm| {
+            let pmos_gd_above = (strip_m1 / 2 + m1s + bus / 2).max(ring_half + t.gat_space_act + poly_pad / 2);
+            (nwell_above + t.nw_enc_pact).max(pmos_gd_above + gate_clear)
+        };
         // The NMOS band takes all the height the PMOS band does not need to
-        // hold one contacted finger of a PMOS whose source is not VDD.
+        // hold one contacted finger of a PMOS whose source is not VDD, with
+        // the two-row slice's strip (so both heights share the NMOS line).
         let pmos_act_bus = act_bus.max(pmos_rail);
-        let chain = strip_above + pmos_far_above;
+        let full = t.wire_width(1);
+        let chain = strip_above_for(full) + pmos_far_above_for(full);
         let gd = (h - pmos_act_bus - crate::place::finger_min(t) - chain) / t.grid * t.grid;
+        let (strip_above, pmos_far_above) = (strip_above_for(ring_m1), pmos_far_above_for(ring_m1));
         let ptap = gd + strip_above;
         let nwell_edge = ptap + nwell_above;
         let pmos_far_y = ptap + pmos_far_above;
         let pmos_gd_y = pmos_far_y - gate_clear;
         let s = Slice {
+            kind,
             row_pitch,
             col_pitch,
-            half_rows: HALF_ROWS,
+            half_rows: kind.half_rows,
             half_height: h,
-            height: HALF_ROWS as Nm * h,
+            height: kind.half_rows as Nm * h,
             rail_width: t.kit_rail_width,
             ring_act,
             ring_m1,
@@ -269,20 +312,55 @@ impl Slice {
 
     /// Tracks of the VDD rails (inside the slice) and of the P+ strips,
     /// where the router lands VDD and VSS terminals the devices do not strap.
+    /// In the slice one kit row high the VDD rail is its top edge: VDD lands
+    /// on the track under it, on a Metal1 strap down from the rail
+    /// ([`Slice::vdd_strap`]).
     pub fn vdd_rows(&self) -> Vec<usize> {
+        if self.half_rows == 1 {
+            return vec![self.half_tracks() - 1];
+        }
         (1..self.half_rows).step_by(2).map(|k| self.row_of(k as Nm * self.half_height)).collect()
     }
 
+    /// The Metal1 strap that carries a VDD landing at (`col`, `row`) to
+    /// the VDD rail, where the rail is the slice's top edge (one kit row):
+    /// the Via1 pad on the track, up into the rail. None for any other
+    /// row (a device's own VDD landing) and where VDD lands on a rail.
+    pub fn vdd_strap(&self, t: &Tech, col: usize, row: usize) -> Option<Rect> {
+        let (x, w, pad) = (col as Nm * self.col_pitch, t.wire_width(1), t.via_pad_len(1));
+        (self.half_rows == 1 && self.vdd_rows() == [row])
+            .then(|| Rect::new(x - w / 2, self.row_y(row) - pad / 2, x + w / 2, self.height))
+    }
+
+    /// None at one row: its guard strip's Metal1 is too narrow for a Via1.
     pub fn vss_rows(&self) -> Vec<usize> {
+        if self.half_rows == 1 {
+            return vec![];
+        }
         self.ptap_ys().into_iter().map(|y| self.row_of(y)).collect()
     }
 
-    /// Signal pins are Metal2 stubs on the three tracks centred on the first
-    /// VDD rail, where no device has a landing of its own: the block router
-    /// gets three places to land a Via2.
-    pub fn pin_rows(&self) -> [usize; 3] {
+    /// Routing layers of the cell router: Metal2 and Metal3, and Metal4
+    /// (horizontal, on the Metal3 tracks) in a slice one kit row high, whose
+    /// bias tracks leave Metal3 six free tracks, too few for stacked logic
+    /// (docs/slice.md). The two-row slice leaves Metal4 to the block.
+    pub fn routing_layers(&self) -> usize {
+        if self.half_rows == 1 { crate::route::MAX_LAYERS } else { 2 }
+    }
+
+    /// Signal pins are Metal2 stubs where no device has a landing of its
+    /// own: on the three tracks centred on the first VDD rail where it runs
+    /// through the slice (the block router gets three places to land a
+    /// Via2); in a slice one kit row high, whose VDD rail is its top edge,
+    /// on the tracks between the PMOS gate/drain line and that edge, so that
+    /// a stub blocks the Metal2 of no NMOS landing.
+    pub fn pin_rows(&self) -> Vec<usize> {
         let r = self.half_tracks();
-        [r - 1, r, r + 1]
+        if self.half_rows > 1 {
+            vec![r - 1, r, r + 1]
+        } else {
+            (self.row_of(r as Nm * self.row_pitch - self.pmos.gate_drain) + 1..r).collect()
+        }
     }
 
     /// Vn runs on Metal3 on the first track over the lowest NMOS band, where
@@ -403,8 +481,13 @@ mod tests {
     #[test]
     fn half_rows_are_kit_rows_and_every_class_holds_a_finger() {
         let t = tech();
-        let s = Slice::new(&t);
-        assert_eq!(s.height, s.half_rows as Nm * t.kit_row_height);
+        for h in HEIGHTS {
+            let s = Slice::new(&t, h);
+            assert_eq!(s.height, h.half_rows as Nm * t.kit_row_height);
+            // Pins lie inside the cell, clear of its edge tracks.
+            assert!(s.pin_rows().len() >= 2 && s.pin_rows().iter().all(|&r| r > 0 && r < s.rows()));
+        }
+        let s = Slice::new(&t, HEIGHTS[0]);
         assert_eq!(s.rail_width, t.kit_rail_width);
         let min = crate::place::finger_min(&t);
         // The split gives the narrowest class exactly one contacted finger.
@@ -420,7 +503,7 @@ mod tests {
     #[test]
     fn site_holds_the_full_width_layers_and_leaves_no_nwell_notch() {
         let t = tech();
-        let s = Slice::new(&t);
+        let s = Slice::new(&t, HEIGHTS[0]);
         let w = SITE_COLUMNS as Nm * s.col_pitch;
         // A bias track and a rail strip's pSD alone in one site meet their areas.
         assert!(w as i128 * t.wire_width(BIAS_METAL as usize) as i128 >= t.metal(BIAS_METAL as usize).min_area);
