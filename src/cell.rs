@@ -9,7 +9,7 @@ use crate::place::{self, Placement};
 use crate::route::{self, Geometry, NetSpec, Node, Problem, Terminal};
 use crate::rules::{Error, Nm, Result, Tech};
 use crate::sizing::Sizing;
-use crate::slice::{BIAS_METAL, PIN_METAL, SITE_COLUMNS, STORAGE_SEPARATION_TRACKS, Slice};
+use crate::slice::{BIAS_METAL, Height, PIN_METAL, SITE_COLUMNS, STORAGE_SEPARATION_TRACKS, Slice};
 
 /// A pin as LEF and the read-back see it.
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -22,6 +22,8 @@ pub struct Pin {
 #[derive(Clone, Debug)]
 pub struct Cell {
     pub name: String,
+    /// The slice height the cell is drawn at.
+    pub kind: Height,
     pub width: Nm,
     pub height: Nm,
     pub layout: Layout,
@@ -61,8 +63,19 @@ pub fn output_separation(slice: &Slice) -> Nm {
     slice.row_pitch
 }
 
-pub fn build(t: &Tech, desc: &Description, sizing: &Sizing) -> Result<Cell> {
-    let slice = Slice::new(t);
+/// The cell of `desc` at slice height `height`, named by it ([`Height::cell_name`]).
+pub fn build(t: &Tech, desc: &Description, sizing: &Sizing, height: Height) -> Result<Cell> {
+    if !desc.heights.contains(&height) {
+        let listed: Vec<String> = desc.heights.iter().map(|h| h.half_rows.to_string()).collect();
+        return Err(Error(format!(
+            "{}: cell {}: height {} is not in the description's `heights` ({})",
+            desc.path.display(),
+            desc.cell,
+            height.half_rows,
+            listed.join(" ")
+        )));
+    }
+    let slice = Slice::new(t, height);
     let (cols, pin_cols, mut layout, device_count, storage, coupling) = match desc.kind {
         Kind::Circuit => {
             let (pl, pins, layout, storage, coupling) = place_and_route(t, &slice, desc, sizing)?;
@@ -112,7 +125,8 @@ pub fn build(t: &Tech, desc: &Description, sizing: &Sizing) -> Result<Cell> {
         layout.labels.push(Label { metal: p.metal, x: cx, y: cy, text: p.name.clone() });
     }
     Ok(Cell {
-        name: desc.cell.clone(),
+        name: height.cell_name(&desc.cell),
+        kind: height,
         width,
         height: slice.height,
         layout,
@@ -134,14 +148,15 @@ fn place_and_route(
     sizing: &Sizing,
 ) -> Result<Routed> {
     let mut unrouted = Vec::new();
-    // Bands balanced first, then by stack level.
-    for by_level in [false, true] {
+    // Bands balanced first, then by stack level (one band: the same).
+    for by_level in [false, true].into_iter().take(slice.half_rows) {
         let mut placement = place::place(t, slice, desc, sizing, by_level)?;
         for widen in 0..=MAX_WIDEN_SITES {
             if widen > 0 {
                 // Nothing routed at this width: one more site of routing room.
                 placement.cols += SITE_COLUMNS;
-                placement.pin_choices = place::pin_choices(&desc.pin_groups, &placement.pin_gaps, placement.cols, &placement.devices);
+                placement.pin_choices =
+                    place::pin_choices(&desc.pin_groups, &placement.pin_gaps, placement.cols, &placement.devices, &slice.pin_rows());
             }
             // Keep inputs apart too where the cell routes with it at this width.
             for coupling in COUPLING_LEVELS {
@@ -213,15 +228,15 @@ fn try_pins(
     Ok(None)
 }
 
-/// The first storage node whose two rails' routing metal (Metal2 and
-/// Metal3, in the plane, as `scripts/storage_spacing.py` measures them)
+/// The first storage node whose two rails' routing metal (Metal2 to
+/// Metal4, in the plane, as `scripts/storage_spacing.py` measures them)
 /// comes nearer than the storage rule.
 fn storage_too_close(slice: &Slice, desc: &Description, lay: &Layout) -> Option<(String, String)> {
     let min = storage_separation(slice) as f64;
     let routing = |net: &str| -> Vec<Rect> {
         lay.shapes
             .iter()
-            .filter(|s| matches!(s.layer, Lyr::Metal(2) | Lyr::Metal(3)) && s.net.as_deref() == Some(net))
+            .filter(|s| matches!(s.layer, Lyr::Metal(2..=4)) && s.net.as_deref() == Some(net))
             .map(|s| s.rect)
             .collect()
     };
@@ -304,8 +319,9 @@ pub fn separations(slice: &Slice, desc: &Description, coupling: Coupling) -> Vec
 
 fn routing_problem(t: &Tech, slice: &Slice, desc: &Description, pl: &Placement, pin_cols: &[usize], coupling: Coupling) -> Problem {
     let (cols, rows) = (pl.cols + 1, slice.rows() + 1);
+    let layers = slice.routing_layers();
     let mut blocked = BTreeSet::new();
-    for layer in 0..2 {
+    for layer in 0..layers as u8 {
         for r in 0..rows {
             blocked.insert(Node::new(layer, 0, r));
             blocked.insert(Node::new(layer, pl.cols, r));
@@ -344,19 +360,33 @@ fn routing_problem(t: &Tech, slice: &Slice, desc: &Description, pl: &Placement, 
         }
     }
     // Supply terminals the devices do not strap to a rail land on a P+
-    // guard strip (VSS) or the VDD rail, on any column free of pins.
+    // guard strip (VSS) or the VDD rail, on any column free of pins; a VDD
+    // landing on a strap down from the rail (one kit row) only where the
+    // strap keeps the Metal1 space from every device's metal.
+    let device_m1: Vec<Rect> = pl.layout().shapes.into_iter().filter(|s| s.layer == Lyr::Metal(1)).map(|s| s.rect).collect();
+    let rail_bottom = slice.height - slice.rail_width / 2;
+    let strap_clear = |c: usize, r: usize| match slice.vdd_strap(t, c, r) {
+        Some(s) => {
+            let below_rail = Rect::new(s.x0, s.y0, s.x1, rail_bottom);
+            device_m1.iter().all(|d| d.distance(&below_rail) >= t.metal(1).min_space as f64)
+        }
+        None => true,
+    };
     for (name, rows) in [(VSS, slice.vss_rows()), (VDD, slice.vdd_rows())] {
         if let Some(ts) = terminals.get_mut(name) {
             let nodes = (1..pl.cols)
                 .filter(|c| !pin_cols.contains(c))
-                .flat_map(|c| rows.iter().map(move |&r| Node::new(0, c, r)))
+                .flat_map(|c| rows.iter().map(move |&r| (c, r)))
+                .filter(|&(c, r)| name == VSS || strap_clear(c, r))
+                .map(|(c, r)| Node::new(0, c, r))
                 .collect();
             ts.push(Terminal { nodes, drawn: false });
         }
     }
     let nets = terminals.into_iter().map(|(name, terminals)| NetSpec { name, terminals }).collect();
-    let (m2, m3) = (node_reach(t, 2), node_reach(t, 3));
+    let (m2, m3, m4) = (node_reach(t, 2), node_reach(t, 3), node_reach(t, 4));
     Problem {
+        layers,
         cols,
         rows,
         blocked,
@@ -365,7 +395,7 @@ fn routing_problem(t: &Tech, slice: &Slice, desc: &Description, pl: &Placement, 
         geometry: Geometry {
             col_pitch: slice.col_pitch,
             row_pitch: slice.row_pitch,
-            reach: [(m2.0, m2.1), (m3.1, m3.0)],
+            reach: [(m2.0, m2.1), (m3.1, m3.0), (m4.1, m4.0)],
         },
     }
 }
@@ -420,12 +450,12 @@ fn draw_routes(t: &Tech, slice: &Slice, p: &Problem, routes: &[route::NetRoute],
         }
         let mut nodes = r.nodes.clone();
         nodes.extend(spec.terminals.iter().filter(|t| t.drawn).flat_map(|t| t.nodes.iter().copied()));
-        for layer in 0..2u8 {
+        for layer in 0..p.layers as u8 {
             let pad = t.via_pad_len(layer as usize + 2);
-            let along = if layer == 0 { slice.row_pitch } else { slice.col_pitch };
+            let along = if route::vertical(layer) { slice.row_pitch } else { slice.col_pitch };
             let mut by_track: BTreeMap<u16, Vec<u16>> = BTreeMap::new();
             for n in nodes.iter().filter(|n| n.layer == layer) {
-                let (track, pos) = if layer == 0 { (n.col, n.row) } else { (n.row, n.col) };
+                let (track, pos) = if route::vertical(layer) { (n.col, n.row) } else { (n.row, n.col) };
                 by_track.entry(track).or_default().push(pos);
             }
             for (track, mut pos) in by_track {
@@ -473,23 +503,28 @@ fn draw_routes(t: &Tech, slice: &Slice, p: &Problem, routes: &[route::NetRoute],
     for &(k, layer, track, s0, s1) in &runs {
         let metal = layer as usize + 2;
         let w = t.wire_width(metal);
-        let c = track as Nm * if layer == 0 { slice.col_pitch } else { slice.row_pitch };
-        let rect = if layer == 0 { Rect::new(c - w / 2, s0, c + w / 2, s1) } else { Rect::new(s0, c - w / 2, s1, c + w / 2) };
+        let c = track as Nm * if route::vertical(layer) { slice.col_pitch } else { slice.row_pitch };
+        let rect = if route::vertical(layer) { Rect::new(c - w / 2, s0, c + w / 2, s1) } else { Rect::new(s0, c - w / 2, s1, c + w / 2) };
         lay.add(Lyr::Metal(metal as u8), rect, Some(routes[k].name.as_str()));
     }
     let at = |c: u16, rw: u16| (c as Nm * slice.col_pitch, rw as Nm * slice.row_pitch);
     for r in routes.iter().filter(|r| !r.nodes.is_empty()) {
         let net = Some(r.name.as_str());
-        for &(c, rw) in &r.vias {
-            let (x, y) = at(c, rw);
-            let v = t.via(2).width;
-            lay.add(Lyr::Via(2), Rect::centered(x, y, v, v), net);
+        for (via, set) in [(2, &r.vias), (3, &r.vias_up)] {
+            for &(c, rw) in set {
+                let (x, y) = at(c, rw);
+                let v = t.via(via).width;
+                lay.add(Lyr::Via(via as u8), Rect::centered(x, y, v, v), net);
+            }
         }
         for a in &r.access {
             let (x, y) = at(a.col, a.row);
             let yv = at_y.get(&(r.name.clone(), a.col as usize, a.row as usize)).copied().unwrap_or(y);
             let v = t.via(1).width;
             lay.add(Lyr::Via(1), Rect::centered(x, yv, v, v), net);
+            if let Some(strap) = slice.vdd_strap(t, a.col as usize, a.row as usize).filter(|_| r.name == VDD) {
+                lay.add(Lyr::Metal(1), strap, net);
+            }
         }
     }
 }
@@ -504,9 +539,19 @@ mod tests {
     }
 
     #[test]
+    fn a_height_the_description_does_not_list_is_refused() {
+        let t = Tech::load(&crate::rules::Kit::from_env().unwrap()).unwrap();
+        let sizing = Sizing::load(&std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tech/sizes.json")).unwrap();
+        let mut d = xor2();
+        d.heights = vec![crate::slice::HEIGHTS[0]];
+        let e = build(&t, &d, &sizing, crate::slice::HEIGHTS[1]).err().expect("refused").0;
+        assert!(e.contains("mcml_xor2.cell") && e.contains("height 1 is not in the description's `heights` (2)"), "{e}");
+    }
+
+    #[test]
     fn coupling_levels_keep_inputs_apart() {
         let t = Tech::load(&crate::rules::Kit::from_env().unwrap()).unwrap();
-        let slice = Slice::new(&t);
+        let slice = Slice::new(&t, crate::slice::HEIGHTS[0]);
         let d = xor2();
         let has = |c: Coupling, a: &str, b: &str| separations(&slice, &d, c).iter().any(|(x, y, _)| x == a && y == b);
         // Outputs always; input pairs from the middle level; inputs from

@@ -1,9 +1,122 @@
 # The MCML slice
 
-Every pemsyn cell is one slice high. The numbers below are what
-`src/slice.rs` derives from the kit's rule table (`sg13g2_tech_default.json`
-with `sg13g2_tech_mod.json` merged over it) and track pitches of the kit's
-technology LEF; none is typed into the generator.
+Every pemsyn cell is one slice high, at one of two slice heights. The
+numbers below are what `src/slice.rs` derives from the kit's rule table
+(`sg13g2_tech_default.json` with `sg13g2_tech_mod.json` merged over it) and
+track pitches of the kit's technology LEF; none is typed into the generator.
+
+## Two heights
+
+The library has two slice heights (`HEIGHTS` in `src/slice.rs`, the one
+place), with the same sizing table, the same half-row plan (at one row
+with a narrower guard-strip Metal1, below), the same NMOS finger limits,
+and no description per height. Each description lists the
+heights its cells are generated at (`heights 2 1`, or `heights 2
+1:X2,X4,X8` for some drives; `docs/description.md`); without the line it
+gives the two-row cells alone. A height is listed only where every cell
+it names routes, so the `heights` lines are the one source of which cells
+exist at one row: `pemsyn build` and `pemsyn list` follow them, and
+`pemsyn build --height N` refuses a description that does not list `N`.
+
+| height | half-rows | cell names | LEF site | why |
+|---|---|---|---|---|
+| 7.56 um | 2 | as described (`mcml_mux2_x1`) | `pemsyn_mcml`, 1.44 x 7.56 | two NMOS bands balanced: the stacked logic (two and three levels) fits in half the length, and the router has two half-rows of tracks |
+| 3.78 um | 1 | the name + `_r1` (`mcml_mux2_x2_r1`) | `pemsyn_mcml_r1`, 1.44 x 3.78 | exactly one kit row, VSS at the bottom and VDD on top as the kit's cells: it sits in any kit row, in R0 or MX, so converters and small cells stand beside CMOS with no pairing of rows; every device in one NMOS and one PMOS band, so a cell is longer than half its two-row length |
+
+The name suffix is derived in one place (`Height::cell_name`); the cell
+view states `half_rows`, `site` and `schematic` (the CDL subcircuit, the
+same for both heights: the hand-written CDL of a drive serves both, and the
+LVS sheet renames its `.SUBCKT` line for the `_r1` cell, `scripts/sheet.py`).
+`pemsyn site` writes both sites into `tech/pemsyn_site.lef`. The one-row
+cells have their own Liberty files (`lib/pemsyn_r1_<kit corner>.lib`,
+library `pemsyn_r1_<kit corner>`), so a flow reads the height it places;
+the demonstrator block uses the two-row cells.
+
+**NWell and nBuLay at one row.** The kit's DRC derives nBuLay from NWell
+(its main deck shrinks NWell by 1.495 um and grows it back by 0.495: NWell
+more than 2.99 um wide gets nBuLay) and requires two nBuLay pieces to keep
+NBL.b (1.5 um). Two kit rows sharing a VDD edge always merge into NWell
+that wide, so a kit row's nBuLay runs unbroken. A one-row cell's NWell
+merged with a kit row above it (MX) must be as wide with every kit cell,
+or the nBuLay under the kit row breaks off beside the cell: with the
+NWell edge of the half-row at 2.36 um, a flip-flop above (sg13g2_dfrbp_1,
+whose NWell's lower edge reaches 2.215 um above its VSS edge, the highest
+of the kit's cells) left 2.985 um, and the abutment array's kit DRC found
+NBL.b 0.45 um at the seam of `mcml_c2m_x1_r1` and `sg13g2_xor2_1` under
+it. So at one row the P+ guard strip's Metal1 is the Metal1 width (0.16
+um) instead of a Via1 landing's (0.21 um): the strip, the NWell edge over
+it and the PMOS band stand 20 nm lower (NWell edge 2.34 um, 3.005 um with
+the flip-flop above), the NMOS gate/drain line where it is in the two-row
+slice (`Slice::new`), and VSS has no landing on the strip at one row (no
+one-row cell needs one). The whole plan 5 nm lower was tried first: 2.99
+um exactly shrinks to nothing and the marker stayed; 10 nm lower leaves a
+level-2 pair finger (0.5 um, source on a bus) no room. Two one-row rows
+sharing a VDD edge (2.88 um of NWell) make no nBuLay between them; beside
+a kit row over one of them, that is a gap in nBuLay whose width the
+placement sets, which no check here covers yet.
+
+### Routing one kit row
+
+In the one-row slice the VDD rail is the cell's top edge, so the signal
+pins cannot sit across it: they are Metal2 stubs on the two tracks under
+it (tracks 7 and 8, over the PMOS band), on columns where no load lands on
+its gate/drain line (track 6) beside them (`place::pin_blocked_columns`).
+Track 7 carries Vp on Metal3 and the Metal3 over track 8 at every stub is
+kept free for a block router's Via2 (What the LEF shows a router, below),
+so the rails leave their stubs on Metal2 downwards. Three things differ
+from the two-row slice, each only at one row (the two-row cells are
+byte-identical to what they were without them):
+
+* **Metal4 inside the cell.** The router has eight tracks (1-8), two of
+  them Vn and Vp on Metal3: six free Metal3 tracks for every horizontal
+  run, against fourteen in the two-row slice. At one row it routes on a
+  third layer, Metal4, horizontal on the same tracks
+  (`Slice::routing_layers`; Via3 from Metal3; width, space, enclosure and
+  minimum area from the rule table like Metal2 and Metal3; pemsyn
+  asserts that the track pitch holds the Metal4 pitch the rules require). The LEF shows the cell's Metal4 as `OBS`; a block router keeps
+  Metal4 over the rest of the row and all of Metal5. The separations
+  (storage, outputs, inputs) hold on Metal2 to Metal4 together in the
+  plane, and `scripts/storage_spacing.py` measures them so.
+* **A VDD landing.** A gate tied to VDD (the dummies of AND2, AND3, AO21,
+  NAND2, OR3) is routed to VDD like any terminal. In the two-row slice it
+  lands on the VDD rail through the middle; at one row the rail is the
+  top edge, so the router lands it on track 8 on a Metal1 strap down from
+  the rail (`Slice::vdd_strap`: the wire width, from the Via1 pad into
+  the rail), on a column free of pins where the strap keeps the Metal1
+  space from every device's metal.
+* **Output pins a column apart.** The two pins of every differential
+  output keep the output separation as a storage node's do (one free
+  column, `place::pin_gaps`): from adjacent columns the two rails would
+  run down a column apart on Metal2, nearer than the separation the
+  router keeps between them (`cell::output_separation`). An earlier
+  version let them run side by side instead; that loosening is gone, and
+  every one-row cell keeps the same separations as the two-row cells
+  (`coupling_separation` in its view).
+
+**What routes** (tech/sizes.json, `make lib`): 34 of the 59 cells, listed
+by the descriptions' `heights` lines: BUF X1-X8, C2M X1-X4, INV X2-X8,
+M2C X2 and X4, AND2, NAND2, OR3, MUX2 and XOR2 X2-X8, AND3 X4 and X8,
+AO21 X8, the three fills and the tap. What does not: every X1 of a logic
+function but BUF (AND2, AND3, AO21, INV, MUX2, NAND2, OR3, XOR2) and M2C
+X1, AND3 X2, AO21 X2 and X4: an output or input rail finds no way from
+its stub past the other rails' stubs and the loads' landings beside them
+(the X1 cells are the shortest, so their pins stand over the devices
+they reach; the pins shifted up to four columns either way did not route
+any of the twelve, nor did ten more sites of width instead of four the
+X1 of AND2, INV, MUX2, NAND2 and XOR2);
+MUX4 (all drives), DLAT and DFF (the two rails of a storage node meet the
+storage rule nowhere: a landing's Metal2 comes within 0.42 um of the
+other rail), and the bias cell (its net `nb`). `reports/unmet.md` lists
+it.
+
+Area, one row against two (`reports/cells.md`): 8437 against 9373 um2 for
+the 34 cells (0.90); one-level cells gain most (BUF and INV X2-X8 0.62 to
+0.65, the fills and the tap 0.50), because the two-row slice leaves a band
+nearly empty when a cell has one level; the stacked cells come out even
+(AND2, NAND2, OR3, AND3, AO21 0.91 to 1.00; MUX2, XOR2 0.82 to 0.86),
+being about twice as long. No delay of a one-row cell is measured on this
+layout yet: their characterization (`make char-all`) is the lead's next
+run.
 
 ## Height and grid
 
@@ -15,16 +128,18 @@ technology LEF; none is typed into the generator.
   exactly where two kit rows stacked R0 then MX have their rails: a kit row
   abuts an MCML row above and below (sharing a VSS edge) in either
   orientation, and a stack of two kit rows stands beside MCML cells in the
-  same 7.56 um. The number of half-rows is one constant (`HALF_ROWS` in
-  `src/slice.rs`); the plan below is drawn per half-row, so a cell one kit
-  row high (VSS bottom, VDD top) would come from the same code.
+  same 7.56 um. The number of half-rows is the slice height (`Height` in
+  `src/slice.rs`); the plan below is drawn per half-row, and the one-row
+  slice is its lower half-row alone (VSS bottom, VDD top).
 * **Rows** are Metal1/Metal3 tracks at y = k x 0.42 um, k = 0..18. **Columns**
   are Metal2 tracks at x = k x 0.48 um, the kit's vertical pitch and CoreSite
   width. The grid router uses these tracks only; the Metal2 and Metal3
   pitch the rules require (0.41 um: 0.19 via + 2 x 0.005 enclosure = 0.20 wire,
   + 0.21 space; 0.19 via + 0.22 via space) is below both, and pemsyn refuses
   to start if a kit LEF pitch is ever below it.
-* **Site: `pemsyn_mcml`, 1.44 x 7.56 um (three columns)**, `SYMMETRY Y`.
+* **Site: `pemsyn_mcml`, 1.44 x 7.56 um (three columns)**, `SYMMETRY Y`
+  (`pemsyn_mcml_r1`, 1.44 x 3.78 um, for the one-row cells: the same
+  columns for the same reasons).
   No guard strip reaches a cell's side any more, so the rings no longer set
   the site. What does: a cell between two neighbours whose NWell reaches
   past their sides (the kit's cells reach 0.24 to 0.30 um, their N+ strip's
@@ -305,7 +420,8 @@ The two rails of a latch's or flip-flop's storage node (`storage` in the
 description: `Q` of `mcml_dlat_*`, `M` and `Q` of `mcml_dff_*`) are the two
 sides of the regenerative pair. **Rule: every shape of the two nets stays
 at least 0.42 um from every shape of the other**, on each metal on its own
-and on the routing metals (Metal2 and Metal3) together in the plane (one
+and on the routing metals (Metal2 and Metal3, and Metal4 at one row)
+together in the plane (one
 Metal3 track pitch, `STORAGE_SEPARATION_TRACKS` in `src/slice.rs`). Pin
 stubs and Via1 landings count like any wire: the pins of a storage node
 sit two columns apart (0.76 um between the 0.20 um stubs; one column, 0.28
@@ -366,7 +482,7 @@ of that time left pin stubs and Via1 landings out and saw none of it. The
 router still lets a wire pass a landing of the other rail (the device puts
 the landings where they are), and on the half-row slice a landing's Via1
 sits on its bus, off the track, with Metal2 reaching it: pemsyn therefore
-measures the drawn Metal2 and Metal3 of both rails in the plane before it
+measures the drawn Metal2 to Metal4 of both rails in the plane before it
 accepts a routing, and refuses one below the rule like one that does not
 route (two flip-flops needed another pin arrangement). The hold pair's gate
 and drain, on one line in the half-row's devices, keep the rule between
@@ -418,6 +534,14 @@ kit rows, 15 rows, 1504 instances and 41 followpins, DRC-clean and without
 a short; with the electrical helper's draft sizes (23:18) the same, 1214
 instances. On the old slice the same kit rows gave 1109 errors (M1.b 974,
 M1.e 135), the followpins 1233.
+
+The one-row cells have an array of their own (`-rd height=1`,
+`pemsyn_array_r1` on the same DRC sheet): the same chain of edge pairs in
+rows stacked R0/MX, then the cells standing for every side band in a row
+between kit rows, once in R0 (kit rows in MX above and below, sharing its
+VSS and VDD edges) and once in MX (kit rows in R0), with single kit cells
+of the same orientation beside them in the row, and the followpins over
+all.
 
 The earlier array placed each pair on its own (A, B and a fill) and put a
 tap after every eighth cell counted: one pair in each row of twelve had a
