@@ -53,8 +53,8 @@ faults every check must catch; no cell equal to a kit cell
 Verilog model at all five corners (tt, ss, ff, sf, fs), a fixed sample of
 Liberty table points re-simulated at tt, ss and ff and the datasheet
 summary's point at sf and fs, every table's structure, Liberty and
-datasheets regenerated and compared, OpenSTA reading the three Liberty
-files with no warning (`docs/characterization.md`); the
+datasheets regenerated and compared, OpenSTA reading the Liberty
+files of both heights with no warning (`docs/characterization.md`); the
 demonstrator's netlist regenerated from its RTL, simulated and proved
 equivalent, then placed and routed by OpenROAD beside kit CMOS rows with
 zero routing violations, its merged GDS clean in the kit DRC and matching
@@ -74,7 +74,7 @@ about 5 minutes, its extracted simulation 2.4 of them on one core.)
 
 | command | what | time |
 |---|---|---|
-| `make char-all` | full characterization of every cell at tt, ss and ff and the summary at sf and fs into `char/data`, then `lib/` and `docs/datasheet/` (run and commit after a layout or sizing change) | about 2 hours on 2 cores (`-j2`): about 42 minutes a Liberty corner (ff: 5030 s of CPU, the MUX4s 11 minutes each), a minute for sf and fs together |
+| `make char-all` | full characterization of every cell at tt, ss and ff and the summary at sf and fs into `char/data`, then `lib/` and `docs/datasheet/` (run and commit after a layout or sizing change) | about 1 hour with 6 jobs on the 8-core machine (two-row cells, shared with other work; the MUX4s about 10 minutes a corner each), 9 minutes more for the 34 one-row cells; on 2 cores about 42 minutes a Liberty corner (ff of the earlier cells, timed alone) |
 | `make char-views` | Liberty and datasheets from the committed `char/data` | seconds |
 | `make compare` | MUX2, XOR2, DLAT beside the kit's sg13g2_mux2_1, xor2_1, dlhq_1, and the DFF's divide-by-two, into `reports/compare.md` (a benchmark) | a few minutes |
 | `make upset` | critical charge of every latch and flip-flop node into `char/data/upset.json` and `docs/upset.md` | about 45 minutes on 3 cores |
@@ -98,7 +98,7 @@ A picture of a cell with the kit's layer colours:
 | `spice/` | sizing by simulation: targets, stimulus, measurements, searches, report (`docs/electrical.md`) |
 | `char/` | post-layout checks and library views: extraction, stimulus, measurements, searches, Liberty and datasheet writers, the comparison and upset benches (`char/char.mk`, `char/upset.mk`) |
 | `char/data/` | measured characterization and upset data (committed; the views are written from it) |
-| `lib/`, `docs/datasheet/` | Liberty at the kit's three corners, named as the kit names them (`pemsyn_typ_1p20V_25C.lib`, `pemsyn_slow_1p08V_125C.lib`, `pemsyn_fast_1p32V_m40C.lib`); one datasheet a cell (those three corners, and sf and fs summarized) |
+| `lib/`, `docs/datasheet/` | Liberty at the kit's three corners, named as the kit names them (`pemsyn_typ_1p20V_25C.lib`, `pemsyn_slow_1p08V_125C.lib`, `pemsyn_fast_1p32V_m40C.lib`; the one-row cells in `pemsyn_r1_<corner>.lib`); one datasheet a cell (those three corners, and sf and fs summarized) |
 | `scripts/` | KLayout read-back, library sheets with the kit DRC and LVS and their per-cell verdicts, abutment array, kit XOR, planted faults, stage timer |
 | `block/` | the demonstrator (RTL, committed netlist, bench), the path from single-rail RTL to MCML cells, and its physical flow (OpenROAD Tcl, KLayout merge, kit DRC and LVS, extraction; `docs/block.md`) |
 | `tests/` | integration tests; `tests/cases/` inputs we wrote |
