@@ -171,13 +171,20 @@ BLOCK_KIT_GAP = $(shell python3 -c 'import json,sys; t=json.load(open(sys.argv[1
 	o=max([0] + [max(y1 - s["height_nm"], -y0) for y0, y1 in s["nwells_nm"]]); \
 	print(round(t["rules"]["NW_b1"] + o / 1000, 3))' $(TECH))
 
+# The storage rails of every cell (the views' `storage` lists): cell, P rail,
+# N rail, separation in nm, for the routing rule of pnr.tcl.
+BLOCK_STORAGE = $(shell python3 -c 'import glob,json,sys; \
+	vs=[json.load(open(p)) for p in sorted(glob.glob(sys.argv[1] + "/*/*.json"))]; \
+	print(" ".join(" ".join([v["cell"]] + r["rails"] + [str(r["min_nm"])]) \
+	for v in vs if isinstance(v, dict) for r in v.get("storage", [])))' $(B)/cells)
+
 $(BPNR)/.ok: $(BLOCK_NETLIST) $(BLOCK_VIEWS) $(CHAR_LIBS) block/pnr.tcl block/taps.tcl tech/pemsyn_bias.tcl
 	@mkdir -p $(BPNR)
 	@echo "openroad: $(BLOCK_NETLIST) -> $(BPNR) (log $(BPNR)/pnr.log)"
 	@TECH_LEF=$(KIT_TECH_LEF) KIT_LEF=$(KIT_CELL_LEF) SITE_LEF=$(B)/cells/pemsyn_site.lef \
 	  LEFS="$(BLOCK_LEFS)" LIBS="$(firstword $(CHAR_LIBS)) $(KIT_LIB)" NETLIST=$(BLOCK_NETLIST) TOP=$(BLOCK_TOP) \
 	  BIAS=tech/pemsyn_bias.tcl TAPS=block/taps.tcl OUT=$(BPNR) TAP_PITCH=$(BLOCK_TAP_PITCH) UTIL=$(BLOCK_UTIL) \
-	  KIT_GAP_UM=$(BLOCK_KIT_GAP) KIT_ROWS=$(BLOCK_KIT_ROWS) \
+	  KIT_GAP_UM=$(BLOCK_KIT_GAP) KIT_ROWS=$(BLOCK_KIT_ROWS) STORAGE="$(BLOCK_STORAGE)" \
 	  $(T) block-pnr openroad -no_init -threads 2 -exit block/pnr.tcl >$(BPNR)/pnr.log 2>&1; \
 	  rc=$$?; grep "^pnr:" $(BPNR)/pnr.log; [ $$rc -eq 0 ] && ! grep -q "^\[ERROR" $(BPNR)/pnr.log
 	touch $@

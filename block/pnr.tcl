@@ -441,6 +441,34 @@ check_rows
 # ---------------------------------------------------------------- routing
 stage groute
 set_routing_layers -signal Metal2-Metal5
+# The rails of every storage node (STORAGE: cell, P rail, N rail, separation
+# in nm, from the views' `storage` lists) keep the storage separation from
+# every other net's wires on Metal3-Metal5 (a non-default spacing rule on
+# the storage nets). Metal2 is left out: the readers' input stubs of one
+# pair are 0.28 um apart there, and with Metal2 in the rule the detailed
+# router does not converge (docs/block.md, Pairs). A same-layer rule cannot
+# forbid one rail crossing the other on the next metal.
+set storage_ndr {}
+foreach {cell p n sep_nm} $::env(STORAGE) {
+    foreach inst [$block getInsts] {
+        if {[[$inst getMaster] getName] ne $cell} {
+            continue
+        }
+        foreach rail [list $p $n] {
+            set it [$inst findITerm $rail]
+            if {$it ne "NULL" && [$it getNet] ne "NULL"} {
+                dict lappend storage_ndr $sep_nm [[$it getNet] getName]
+            }
+        }
+    }
+}
+dict for {sep_nm nets} $storage_ndr {
+    create_ndr -name storage_$sep_nm -spacing [list Metal3:Metal5 [expr {$sep_nm / 1000.0}]]
+    foreach net [lsort -unique $nets] {
+        assign_ndr -ndr storage_$sep_nm -net $net
+    }
+    puts "pnr: [llength [lsort -unique $nets]] storage rails with a $sep_nm nm spacing on Metal3-Metal5"
+}
 global_route -verbose
 stage droute
 set drc $out/droute.rpt

@@ -385,8 +385,10 @@ the path's (From RTL, Drive choice).
 Global and detailed routing on Metal2-Metal5, OpenROAD defaults, tracks
 from the kit's technology LEF (Metal2 and Metal4 vertical at 0.48 µm,
 Metal3 and Metal5 horizontal at 0.42 µm, the grid our pins sit on). The
-detailed router's report must be empty and every signal net must have a
-wire.
+rails of every storage node carry a non-default rule: the storage
+separation (the views' `min_nm`, 0.42 µm) as their spacing on Metal3,
+Metal4 and Metal5 (Pairs, below). The detailed router's report must be
+empty and every signal net must have a wire.
 
 ### Pairs: what OpenROAD can and cannot do
 
@@ -410,21 +412,54 @@ the detailed router stayed between 235 and 350 violations over 25
 optimisation passes (shorts and spacing against the obstructions where
 the rails meet their readers). Not kept either.
 
+A third try, kept: the same rule on Metal3-Metal5 only, Metal2 left at
+the default spacing. Metal2 is where the pins are (vertical stubs, 0.28
+µm apart on a reader's input pair), so the rule never meets a stub, and
+the detailed router converges: 254 violations after the first pass, 0
+after the fifth (`pnr.tcl` prints how many rails carry it: 48, the Q_P and
+Q_N of the 24 flip-flops). It keeps every storage rail's wires on
+Metal3-Metal5 the separation away from every other net's, so no storage
+pair runs on neighbouring tracks there any more (the closest on Metal3
+were 0.215 µm before; now 0.491 µm, Metal4 0.755, Metal5 0.64). It cannot
+keep a crossing out: a spacing rule holds between shapes on one layer,
+and a rail on Metal3 crossing the other's Metal2 (or Metal5 over Metal3)
+is two layers.
+
 `block/pairs.py` measures every pair as routed: the P and N lengths per
 layer (OpenROAD's `report_wire_length`), and the least spacing between
-the two rails' routed shapes on each metal and in the plane of all metals
-(0 when one rail crosses the other on another metal). For the 24 storage
-pairs (the Q rails of the flip-flops, from the cell views' `storage`
-lists) it compares the plane spacing with the separation rule of
-`docs/slice.md`. Today 1 of 24 keeps it; 20 cross (0 µm in the plane),
-three come within 0.39-0.40 µm; on a single metal the closest are
-neighbouring tracks (0.215 µm on Metal3, 0.275 µm between Metal2 via
-landings). P/N length ratios lie between 0.62 and 1.00 over all 64 pairs
-(the earlier cells: 2 of 24, 0.73 to 1.00).
-This is a figure of `reports/unmet.md`, measured, not a test that fails
-`make`. Meeting it needs the pairs routed by something that knows they
-are pairs (a pre-route of the storage pairs, or a rule that spares the
-readers' own stubs).
+the two rails' routed shapes (wires and via pads, traced through the vias)
+on each metal and in the plane of all metals: the union of each rail's
+shapes on Metal1-Metal5, flattened, so that one rail crossing the other
+on any two metals is 0. For the 24 storage pairs (the Q rails of the
+flip-flops, from the cell views' `storage` lists) it compares the plane
+spacing with the separation rule of `docs/slice.md`: every shape of the
+two rails at least 0.42 µm from every shape of the other, on each metal
+and in the plane, which forbids a parallel run on neighbouring tracks and
+a crossing, the two cases of large coupling between two rails that move
+in opposite directions (Miller: the coupling counts twice on each storage
+node, slowing the latch's regeneration and making the upset study depend
+on the routing). In the cells the plane is Metal2 with Metal3, all the
+metals they route on; in the block it is every metal the router uses.
+A crossing with one metal or more between the two (Metal5 over Metal2)
+couples less than one on neighbouring metals, but the rule as the library
+states it makes no such distinction, and this check does not make one.
+
+With the rule on Metal3-Metal5, 2 of 24 keep the separation in the plane
+(1 of 24 without); 17 cross (0 µm in the plane; 20 without), at via-pad
+sized spots (0.2 × 0.2 µm) where one rail's Metal3 passes over the
+other's Metal2 near a pin, or a Metal4/Metal5 jog crosses; 5 come within
+0.11-0.39 µm. On Metal2 the closest are still 0.275 µm (via landings on
+neighbouring pin columns). The price is length balance: the storage
+rails detour around each other's neighbours, and the P/N length ratio of
+all 64 pairs now lies between 0.45 (y_4, 30.2 against 13.4 µm) and 1.00
+(0.62 to 1.00 without the rule), and the detailed router takes about
+twice as long. This is a figure of `reports/unmet.md`, measured, not a
+test that fails `make`. Meeting it needs the pairs routed by something
+that knows they are pairs: a pre-route of each storage pair that never
+lets one rail cross the other (a planar route of the two rails side by
+side, two tracks apart, from the driver's pins to each reader's), or
+pin access on a reader that takes the two stubs of a pair at opposite
+ends.
 
 ### Extracted block
 

@@ -19,4 +19,4 @@ target met.
 | CI (`make -j2 test`) on 2 cores | ≤ 60 min | 164 min | issue "CI that proves everything" (before the batched checks) | 51 separate kit DRC and LVS runs, abutment-array DRC |
 | Output transition of every cell at its smallest load, nominal 150 ps input, tt | ≤ 0.8 ns (the Liberty's maximum transition) | MUX4 X1 1.43 ns, X2 1.09, X4 1.04, X8 1.10; AND3 X1 0.87; OR3 X1 0.81 (ss: MUX4 X1 1.44, AND3 X1 0.91, OR3 X1 0.83; ff, on the drive-scaled load axes, smallest load n fF for Xn: MUX4 X1 1.46, X2 1.15, X4 1.11, X8 1.19, AND3 X1 0.90, OR3 X1 0.85) | `char/data` (`make char-all`); these pins get the smallest table load as `max_capacitance` | level-3 stacks: the output's own capacitance (dummies, wide pairs) on a 15 kΩ load; MUX4's select pairs at level 1 |
 | Load linearity: the PMOS load's resistance at VOL within 1.5× of that at VOH, at every corner (issue 10, must-have 2) | ≤ 1.5 | worst over all levels and drives (schematic, `make -C spice blocks`): tt 1.74, ss 1.87, ff 1.57, sf 1.68, fs 1.81 (level-1 X1: 1.67, 1.80, 1.53, 1.62, 1.73); the design states ≤ 2.0 for itself (docs/electrical.md §1) and size.py checks that | `reports/sizing.md` ("Load linearity") | one PMOS load at 1.2 V, gate at VSS (the most linear bias): ≤ 1.5 at ss only for a swing ≤ VDD/6 (bare device, L 0.5 µm, ss: 1.42 at VDD/6, 1.56 at VDD/5, 1.85 at VDD/4). At VDD/6 the stacks of three do not switch completely (schematic, ss: MUX4/AND3/OR3 79–80 %, AO21 78 %, tt 86–90 %; NM of levels 2 and 3 0.24–0.30 of the swing; latch in hold 90 % at ss; extracted model check at VDD/6: mcml_mux4_x1 90.4 % and mcml_ao21_x1 85.5 % at tt, mcml_dff_x4 89.3 % at ss). Complete switching of every cell comes first, so the swing is VDD/4, the smallest ratio at which every family switches completely (docs/electrical.md §2) |
-| Storage pairs of the demonstrator block (flip-flop Q rails), least spacing between the two rails' routed shapes in the plane of all metals | every pair ≥ 0.42 µm (the storage separation, `docs/slice.md`) | 1 of 24 pairs; 20 cross on two metals (0 µm), 3 at 0.39-0.40 µm; on one metal as close as 0.215 µm (Metal3 neighbouring tracks) | `make block-pnr` (`build/block/report.md`, copy in `reports/block.md`) | OpenROAD routes nets, not pairs; a non-default spacing of 0.42 µm on the storage rails did not converge in detailed routing (it also holds against the readers' own input stubs, 0.28 µm apart) (`docs/block.md`, Pairs) |
+| Storage pairs of the demonstrator block (flip-flop Q rails), least spacing between the two rails' routed shapes in the plane of all metals | every pair ≥ 0.42 µm (the storage separation, `docs/slice.md`) | 2 of 24 pairs (1 of 24 before the storage rails' spacing rule on Metal3-Metal5); 17 cross on two metals (0 µm), 5 at 0.11-0.39 µm; on one metal as close as 0.275 µm (Metal2 via landings on neighbouring pin columns), Metal3-Metal5 now ≥ 0.49 µm | `make block-pnr` (`build/block/report.md`, copy in `reports/block.md`) | OpenROAD routes nets, not pairs: a spacing rule holds on one layer, so it keeps parallel runs apart on Metal3-Metal5 but not one rail's Metal3 crossing the other's Metal2; on Metal2 too it did not converge (the readers' own input stubs are 0.28 µm apart) (`docs/block.md`, Pairs) |
