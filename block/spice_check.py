@@ -36,9 +36,12 @@ SAMPLE_NS = 1.0  # Q is read this long before a rising edge
 # power-up, slowly under the block's load (3.5 us to within 1 mV at tt,
 # docs/block.md); the clock starts after START_US, with the largest time
 # step MAX_STEP_NS (the sources' corners are breakpoints, and the step
-# shrinks at every edge under ngspice's error control).
+# shrinks at every edge under ngspice's error control). 5 ns stopped with
+# "timestep too small" at 24 ns, during power-up, on a flip-flop's internal
+# node of the block routed with the storage rails' spacing rule; 2 ns runs
+# through (1 ns too, twice as long).
 START_US = 5.0
-MAX_STEP_NS = 5.0
+MAX_STEP_NS = 2.0
 TOP = "pemsyn_demo"
 # (rst_n, d, lda, ldb, sel) applied in each cycle; the kit input register
 # takes them at the cycle's falling edge, the MCML registers at the next

@@ -476,7 +476,10 @@ ngspice has it within 10 % of VDD of the same rail. All 12 edges match
 (80 known bits; every bit of Q seen at 0 and at 1); the block draws
 4.46 mA.
 
-The simulation starts from power-up (VDD ramped from 0 V in 1 ns, `uic`):
+The simulation starts from power-up (VDD ramped from 0 V in 1 ns, `uic`),
+with a largest time step of 2 ns (5 ns stopped at 24 ns, "timestep too
+small" on an internal node of a flip-flop, once the storage rails carried
+their spacing rule and the parasitics changed):
 an operating point of the whole block did not converge (gmin and source
 stepping both failed on a flip-flop's internal node, 11 minutes, on the
 earlier cells). The clock starts 5 us after power-up, once the bias cell
