@@ -445,15 +445,18 @@ couples less than one on neighbouring metals, but the rule as the library
 states it makes no such distinction, and this check does not make one.
 
 With the rule on Metal3-Metal5, 2 of 24 keep the separation in the plane
-(1 of 24 without); 17 cross (0 µm in the plane; 20 without), at via-pad
-sized spots (0.2 × 0.2 µm) where one rail's Metal3 passes over the
-other's Metal2 near a pin, or a Metal4/Metal5 jog crosses; 5 come within
+(1 of 24 without); 17 cross (0 µm in the plane; 20 without): 48 overlaps
+of one rail's shapes on one metal with the other's on another, 42 of them
+via-pad sized (0.2 µm, one rail's Metal3 over the other's Metal2 near a
+pin), six longer, where one rail runs above the other on a metal two
+layers up (Metal5 over Metal3 for 15.2, 5.1 and 4.1 µm, Metal4 over
+Metal2 for 6.6 and 1.5 µm, Metal3 over Metal2 for 1.6 µm); 5 come within
 0.11-0.39 µm. On Metal2 the closest are still 0.275 µm (via landings on
 neighbouring pin columns). The price is length balance: the storage
 rails detour around each other's neighbours, and the P/N length ratio of
 all 64 pairs now lies between 0.45 (y_4, 30.2 against 13.4 µm) and 1.00
-(0.62 to 1.00 without the rule), and the detailed router takes about
-twice as long. This is a figure of `reports/unmet.md`, measured, not a
+(0.62 to 1.00 without the rule); the routed wire length grew from
+13446 to 13671 µm and the detailed router's time from 28 to 34 s. This is a figure of `reports/unmet.md`, measured, not a
 test that fails `make`. Meeting it needs the pairs routed by something
 that knows they are pairs: a pre-route of each storage pair that never
 lets one rail cross the other (a planar route of the two rails side by
@@ -474,7 +477,7 @@ the inputs as CMOS levels with 100 ps edges, a 10 ns clock. Q is read
 1 ns before each rising edge; a bit matches when Icarus knows it and
 ngspice has it within 10 % of VDD of the same rail. All 12 edges match
 (80 known bits; every bit of Q seen at 0 and at 1); the block draws
-4.46 mA.
+4.45 mA.
 
 The simulation starts from power-up (VDD ramped from 0 V in 1 ns, `uic`),
 with a largest time step of 2 ns (5 ns stopped at 24 ns, "timestep too
@@ -493,10 +496,12 @@ not there.
 ### Times
 
 On the development machine with `make -j2` (the stage timer's numbers,
-`build/times/`), half-row cells: OpenROAD 29 s, merge 3 s, kit DRC 59 s,
-kit LVS 11 s and its planted fault 11 s, pairs 3 s; `make block-pnr`
-about 1.5 min. Extraction 55 s, ngspice 2.4 min. `make -j2 block` (the
-path, the benches and all of the above) about 5 min.
+`build/times/`), half-row cells, storage rails with their spacing rule: OpenROAD 35 s
+(59 s on a busier machine), merge 2 s, kit DRC 49 s, kit LVS 8 s and its
+planted fault 8 s, pairs 2 s; `make block-pnr` about 1.5 min. Extraction
+48 s, ngspice 3.2 min (2.7 min on a quieter run; 2.4 min with the 5 ns
+step before the rule). `make -j2 block` (the path, the benches and all of
+the above) 4.8 min from an empty `build/block`.
 
 ### Not yet
 
