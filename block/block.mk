@@ -30,7 +30,9 @@ KIT_REF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 # reads the functions and pin loads from.
 KIT_LIB := $(KIT_REF)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 # Liberty of the cells the block uses: the two-row slice's.
-BLOCK_LIBS = $(call CHAR_LIBS_OF,2)
+# The block's slice height, in kit rows (block/views.py: Library.HALF_ROWS).
+BLOCK_HALF_ROWS := 2
+BLOCK_LIBS = $(call CHAR_LIBS_OF,$(BLOCK_HALF_ROWS))
 KIT_V := $(KIT_REF)/verilog/sg13g2_stdcell.v $(KIT_REF)/verilog/sg13g2_udp.v
 # Every model and wrapper of our cells (the netlist names which it uses).
 CELL_V := $(sort $(wildcard cells/*/*.v))
@@ -170,9 +172,10 @@ BLOCK_GDS = $(foreach c,$(CELLS),$(B)/cells/$(c)/$(c).gds) $(KIT_REF)/gds/sg13g2
 # the NWell space between wells of different potential (NW.b1, the largest
 # NWell space) plus our NWell's overhang past the cell's edge (none when the
 # NWell lies inside the slice), from the process view.
-BLOCK_KIT_GAP = $(shell python3 -c 'import json,sys; t=json.load(open(sys.argv[1])); s=t["slice"]; \
+BLOCK_KIT_GAP = $(shell python3 -c 'import json,sys; t=json.load(open(sys.argv[1])); \
+	s=next(h for h in t["heights"] if h["half_rows"] == int(sys.argv[2])); \
 	o=max([0] + [max(y1 - s["height_nm"], -y0) for y0, y1 in s["nwells_nm"]]); \
-	print(round(t["rules"]["NW_b1"] + o / 1000, 3))' $(TECH))
+	print(round(t["rules"]["NW_b1"] + o / 1000, 3))' $(TECH) $(BLOCK_HALF_ROWS))
 
 # The storage rails of every cell (the views' `storage` lists): cell, P rail,
 # N rail, separation in nm, for the routing rule of pnr.tcl.
@@ -181,11 +184,11 @@ BLOCK_STORAGE = $(shell python3 -c 'import glob,json,sys; \
 	print(" ".join(" ".join([v["cell"]] + r["rails"] + [str(r["min_nm"])]) \
 	for v in vs if isinstance(v, dict) for r in v.get("storage", [])))' $(B)/cells)
 
-$(BPNR)/.ok: $(BLOCK_NETLIST) $(BLOCK_VIEWS) $(CHAR_LIBS) block/pnr.tcl block/taps.tcl tech/pemsyn_bias.tcl
+$(BPNR)/.ok: $(BLOCK_NETLIST) $(BLOCK_VIEWS) $(BLOCK_LIBS) block/pnr.tcl block/taps.tcl tech/pemsyn_bias.tcl
 	@mkdir -p $(BPNR)
 	@echo "openroad: $(BLOCK_NETLIST) -> $(BPNR) (log $(BPNR)/pnr.log)"
 	@TECH_LEF=$(KIT_TECH_LEF) KIT_LEF=$(KIT_CELL_LEF) SITE_LEF=$(B)/cells/pemsyn_site.lef \
-	  LEFS="$(BLOCK_LEFS)" LIBS="$(firstword $(CHAR_LIBS)) $(KIT_LIB)" NETLIST=$(BLOCK_NETLIST) TOP=$(BLOCK_TOP) \
+	  LEFS="$(BLOCK_LEFS)" LIBS="$(firstword $(BLOCK_LIBS)) $(KIT_LIB)" NETLIST=$(BLOCK_NETLIST) TOP=$(BLOCK_TOP) \
 	  BIAS=tech/pemsyn_bias.tcl TAPS=block/taps.tcl OUT=$(BPNR) TAP_PITCH=$(BLOCK_TAP_PITCH) UTIL=$(BLOCK_UTIL) \
 	  KIT_GAP_UM=$(BLOCK_KIT_GAP) KIT_ROWS=$(BLOCK_KIT_ROWS) STORAGE="$(BLOCK_STORAGE)" \
 	  $(T) block-pnr openroad -no_init -threads 2 -exit block/pnr.tcl >$(BPNR)/pnr.log 2>&1; \
