@@ -58,6 +58,7 @@ class Loads:
         self.libs = [liberty.Library(p) for p in libs]
         self.cmos = liberty.Library(cmos_lib)
         self.memo = {}
+        self.beyond = set()
 
     def has(self, cell):
         return all(cell in lb.cells for lb in self.libs)
@@ -69,9 +70,19 @@ class Loads:
         return self.cmos.capacitance(cell, pin)
 
     def limit(self, cell, pins):
+        """The smallest load limit over the corners. A corner at which the
+        output exceeds the maximum transition at every load (limit 0: no
+        buffering can help it) is left out and kept in `beyond`, so the
+        netlist is sized for the other corners and names the cell as a
+        violation (reports/unmet.md, output transition)."""
         k = (cell, tuple(pins))
         if k not in self.memo:
-            self.memo[k] = min(lb.max_load(cell, p) for lb in self.libs for p in pins)
+            by_lib = [(lb, min(lb.max_load(cell, p) for p in pins)) for lb in self.libs]
+            met = [v for _, v in by_lib if v > 0.0]
+            for lb, v in by_lib:
+                if v <= 0.0:
+                    self.beyond.add((cell, lb.lib.name()))
+            self.memo[k] = min(met) if met else 0.0
         return self.memo[k]
 
 
@@ -510,6 +521,9 @@ class Netlist:
         out += ["//   " + n for n in self.notes] or ["//   none"]
         if self.unsized:
             out.append("// Drives not in the Liberty files, not used: " + " ".join(sorted(self.unsized)))
+        if self.loads.beyond:
+            out.append("// Over the maximum transition at every load, sized for the other corners: " +
+                       " ".join("%s (%s)" % cl for cl in sorted(self.loads.beyond)))
         out += ["`timescale 1ns/1ps", "module %s (%s);" % (self.top, ", ".join(
             p for p, _, _ in self.ports))]
         for p, d, w in self.ports:

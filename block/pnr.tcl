@@ -74,6 +74,7 @@ set tap_master [$db findMaster mcml_tap]
 # The kit's site: the one its cells stand on (read from a kit cell).
 set ksite NULL
 set mcml_w 0
+set mcml_longest 0
 set kit_w 0
 set bias_inst NULL
 foreach inst [$block getInsts] {
@@ -85,6 +86,7 @@ foreach inst [$block getInsts] {
     }
     if {[$s getName] eq [$msite getName]} {
         incr mcml_w [$m getWidth]
+        set mcml_longest [expr {max($mcml_longest, [$m getWidth])}]
     } else {
         if {$ksite eq "NULL"} {
             set ksite $s
@@ -115,8 +117,12 @@ set pair [expr {$mh / $kh}]
 # ---------------------------------------------------------------- floorplan
 stage floorplan
 set util $::env(UTIL)
-set pitch [expr {$::env(TAP_PITCH) * $mw}]
 set tw [$tap_master getWidth]
+# The tap columns stand TAP_PITCH sites apart, or further where the longest
+# MCML cell of the netlist would not fit between two of them (the pitch has
+# no electrical limit below 1728 sites, docs/block.md).
+set tap_pitch [expr {max($::env(TAP_PITCH), int(ceil(double($mcml_longest + $tw) / $mw)))}]
+set pitch [expr {$tap_pitch * $mw}]
 set bias_w [[$bias_inst getMaster] getWidth]
 # Row width: a whole number of tap pitches plus the last tap, about square
 # over the MCML rows, at least the bias cell and a tap on each side.
@@ -234,7 +240,7 @@ set ring_run [expr {max($row_w, $core_h) + 2 * $ring_w}]
 set ring_s [expr {max([$ring_layer_h getSpacing $ring_w $ring_run], [$ring_layer_v getSpacing $ring_w $ring_run])}]
 # The margin holds the ring (offset, two rings, their space) and room for the
 # pins' wires to cross it, rounded to the kit's site grid.
-set margin [expr {3 * $ring_s + 2 * $ring_w + 10 * $pitch / $::env(TAP_PITCH)}]
+set margin [expr {3 * $ring_s + 2 * $ring_w + 10 * $pitch / $tap_pitch}]
 # The placer aligns sites to the die's origin: the core starts on the MCML
 # site grid.
 set x0 [expr {$mw * int(ceil(double($margin) / $mw))}]
@@ -303,8 +309,8 @@ lassign [lindex $row_specs end] kind name site top_x top_y top_orient
 $bias_inst setOrient $top_orient
 $bias_inst setLocation [expr {$top_x + $tw}] $top_y
 $bias_inst setPlacementStatus FIRM
-set n_taps [place_tap_columns mcml_tap [$msite getName] $::env(TAP_PITCH) $x0]
-puts "pnr: $n_taps taps in columns every $::env(TAP_PITCH) sites ([um $pitch] um)"
+set n_taps [place_tap_columns mcml_tap [$msite getName] $tap_pitch $x0]
+puts "pnr: $n_taps taps in columns every $tap_pitch sites ([um $pitch] um)"
 global_connect
 
 # ---------------------------------------------------------------- power grid

@@ -320,10 +320,11 @@ is the same at every length (the bias cell's own), VN's grows with the
 track but stays a few mV. **So the bias tracks set no practical limit:
 the maximum tap pitch is at least 1728 sites (2.5 mm), longer than any
 row a block of this library needs** (the bench stops there). The pitch the
-flow uses, `BLOCK_TAP_PITCH` = 67 sites (96.48 µm), is a choice, not a
-limit: three columns in the demonstrator (both row ends and the middle),
-so every row reaches its neighbours at three points, at 2.88 / 96.48 = 3 %
-of the row.
+flow uses is a choice, not a limit: `BLOCK_TAP_PITCH` = 67 sites (96.48 µm)
+at the least, widened by `pnr.tcl` to the narrowest pitch that holds the
+longest MCML cell of the netlist between two columns (the demonstrator's
+`mcml_dff_x8`, 263.52 µm, gives 185 sites, 266.40 µm: two columns, both
+row ends; the tap is 2.88 / 266.40 = 1 % of the row).
 The measurement is at tt and for one segment; the bias cell's own output
 impedance, common to every row, is not part of the pitch question.
 
@@ -349,7 +350,7 @@ is the LEF's spacing for its width over a side's run, 0.60 µm; the base
 block's VDD and VSS pins. No stripes cross the rows, so each row's rails
 are fed from both ends only; stripes with via stacks down to the rails
 were not tried. What that costs, estimated from the extracted
-simulation's supply current (4.46 mA at tt, clocked; MCML current is
+simulation's supply current of the earlier X1/X2 netlist (4.46 mA at tt, clocked; the present netlist draws 23.2 mA over 57 rows of 269 µm, 0.41 mA a row, so the drop below grows about 2.6 times; MCML current is
 static): 0.22 mA a row on average over the 20 MCML rows, each rail
 carrying about one row's current (the middle VDD rail its own row's, each
 edge VSS rail half of each neighbour's), Metal1 at 110 mΩ/□ (Magic's
