@@ -23,7 +23,11 @@ UPSET_SRC := char/upset.py char/upset_nodes.py char/upset_measure.py char/upset_
 # The flip-flop at this drive is the issue's target (as hard as the kit
 # latch) and the cell swept over tail current at fixed devices.
 UPSET_SWEEP_DRIVE := X4
-UPSET_SCALES := 0.5 1.5 2
+# Tail current set by the bias, as a multiple of nominal. Not 2: with the
+# loads' gates at VSS the swing doubles with the current, the stack leaves
+# saturation and a stored 0 no longer holds without a strike (measured, the
+# X4 flip-flop at tt).
+UPSET_SCALES := 0.5 1.5
 UPSET_CI_DRIVES := X1 X4
 UPSET_DATA := char/data/upset.json
 

@@ -6,14 +6,14 @@ Written by `make upset` (`char/upset.py report`) from `char/data/upset.json`; do
 
 | figure | met | measured |
 |---|---|---|
-| mcml_dff_x4 at least as hard as the kit latch, tt | yes | 21.4 fC against 10.1 fC |
-| mcml_dff_x4 at least as hard as the kit latch, ss | yes | 18.1 fC against 8.28 fC |
-| dff critical charge rising with drive, tt | yes | 7.19 < 11.2 < 21.4 < 44.6 fC |
-| dff critical charge rising with drive, ss | yes | 6.05 < 9.48 < 18.1 < 37.5 fC |
-| dlat critical charge rising with drive, tt | yes | 5.79 < 10.4 < 18.7 < 38.6 fC |
-| dlat critical charge rising with drive, ss | yes | 4.9 < 8.74 < 15.6 < 32.4 fC |
+| mcml_dff_x4 at least as hard as the kit latch, tt | yes | 43.9 fC against 10.1 fC |
+| mcml_dff_x4 at least as hard as the kit latch, ss | yes | 37.9 fC against 8.28 fC |
+| dff critical charge rising with drive, tt | yes | 12 < 23.4 < 43.9 < 86.9 fC |
+| dff critical charge rising with drive, ss | yes | 10.4 < 20.2 < 37.9 < 74.6 fC |
+| dlat critical charge rising with drive, tt | yes | 11.6 < 21.8 < 42.5 < 84.1 fC |
+| dlat critical charge rising with drive, ss | yes | 10 < 18.9 < 36.9 < 72.3 fC |
 
-Consistency checks: 456 strikes with a critical charge, each with twice the charge flipping and half of it holding; all pass.
+Consistency checks: 347 strikes with a critical charge, each with twice the charge flipping and half of it holding; **1 failures** (listed at the end).
 
 ## Method
 
@@ -31,14 +31,14 @@ The weakest strike of each cell (node, diffusion, stored Q) at each corner, besi
 
 | cell | tail current (uA) | area (um2) | Qcrit min, tt | Qcrit min, ss |
 |---|---|---|---|---|
-| mcml_dff_x1 | 20 | 275.8 | 7.19 fC (Q_N n+, Q=0) | 6.05 fC (Q_N n+, Q=0) |
-| mcml_dff_x2 | 40 | 450.0 | 11.2 fC (Q_N n+, Q=0) | 9.48 fC (Q_N n+, Q=0) |
-| mcml_dff_x4 | 80 | 791.1 | 21.4 fC (Q_P n+, Q=1) | 18.1 fC (Q_P n+, Q=1) |
-| mcml_dff_x8 | 160 | 1516.8 | 44.6 fC (Q_N n+, Q=0) | 37.5 fC (Q_N n+, Q=0) |
-| mcml_dlat_x1 | 20 | 145.2 | 5.79 fC (Q_P n+, Q=1) | 4.9 fC (Q_P n+, Q=1) |
-| mcml_dlat_x2 | 40 | 232.2 | 10.4 fC (Q_P n+, Q=1) | 8.74 fC (Q_P n+, Q=1) |
-| mcml_dlat_x4 | 80 | 399.2 | 18.7 fC (Q_P n+, Q=1) | 15.6 fC (Q_P n+, Q=1) |
-| mcml_dlat_x8 | 160 | 762.0 | 38.6 fC (Q_P n+, Q=1) | 32.4 fC (Q_P n+, Q=1) |
+| mcml_dff_x1 | 24 | 283.0 | 12 fC (Q_P n+, Q=1) | 10.4 fC (Q_P n+, Q=1) |
+| mcml_dff_x2 | 48 | 533.4 | 23.4 fC (Q_P n+, Q=1) | 20.2 fC (Q_P n+, Q=1) |
+| mcml_dff_x4 | 96 | 1023.3 | 43.9 fC (Q_P n+, Q=1) | 37.9 fC (Q_P n+, Q=1) |
+| mcml_dff_x8 | 192 | 1992.2 | 86.9 fC (Q_P n+, Q=1) | 74.6 fC (Q_P n+, Q=1) |
+| mcml_dlat_x1 | 24 | 152.4 | 11.6 fC (Q_N n+, Q=0) | 10 fC (Q_N n+, Q=0) |
+| mcml_dlat_x2 | 48 | 283.0 | 21.8 fC (Q_N n+, Q=0) | 18.9 fC (Q_N n+, Q=0) |
+| mcml_dlat_x4 | 96 | 522.5 | 42.5 fC (Q_N n+, Q=0) | 36.9 fC (Q_N n+, Q=0) |
+| mcml_dlat_x8 | 192 | 1023.3 | 84.1 fC (Q_N n+, Q=0) | 72.3 fC (Q_N n+, Q=0) |
 | sg13g2_dlhq_1 (kit) | – | – | 10.1 fC (a_626_193# n+, Q=1) | 8.28 fC (a_626_193# n+, Q=1) |
 
 ## Every node
@@ -49,63 +49,63 @@ Critical charge in fC; – where the state holds up to 200 fC.
 
 | node | role | diffusion | X1 Q=0 | X1 Q=1 | X2 Q=0 | X2 Q=1 | X4 Q=0 | X4 Q=1 | X8 Q=0 | X8 Q=1 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| M_P | storage of M | n+ | 27.9 | 7.93 | 54.2 | 15 | 103 | 29.1 | 198 | 55.1 |
-| M_P | storage of M | p+ | 8.51 | – | 15.7 | – | 31.9 | – | 56.3 | – |
-| M_N | storage of M | n+ | 8.6 | 28.5 | 14.2 | 51.1 | 29.3 | 102 | 51.4 | 188 |
-| M_N | storage of M | p+ | – | 9.08 | – | 15 | – | 30.5 | – | 55.4 |
-| Q_P | storage of Q | n+ | 30.1 | 7.35 | 49.5 | 12 | 90.2 | 21.4 | 195 | 45.1 |
-| Q_P | storage of Q | p+ | 7.89 | – | 13.1 | – | 23.7 | – | 48.9 | – |
-| Q_N | storage of Q | n+ | 7.19 | 30.4 | 11.2 | 45.4 | 22.7 | 86.9 | 44.6 | 164 |
-| Q_N | storage of Q | p+ | – | 7.72 | – | 11.8 | – | 23.8 | – | 44.9 |
-| T2 | tail of Q | n+ | 26.4 | 27.6 | 41.1 | 41.6 | 77.5 | 77.5 | 153 | 151 |
-| HA | hold source of M | n+ | 26.8 | 27.6 | 50.8 | 49.7 | 98.9 | 97.9 | 186 | 182 |
-| XA | data source of M | n+ | 10 | 8.79 | 16.5 | 16.6 | 32.8 | 33 | 57.9 | 62.4 |
-| XB | data source of Q | n+ | 8.42 | 9.8 | 13.5 | 14.9 | 28 | 25 | 51.4 | 55.4 |
-| HB | hold source of Q | n+ | 28.6 | 29.1 | 45.4 | 43 | 82.3 | 82.3 | 170 | 157 |
-| T1 | tail of M | n+ | 26.2 | 25.4 | 47.9 | 47.9 | 94.2 | 94.2 | 177 | 178 |
+| M_P | storage of M | n+ | 47.1 | 15.2 | 90.7 | 29.7 | 177 | 57.6 | – | 114 |
+| M_P | storage of M | p+ | 17.2 | – | 33.3 | – | 64.1 | – | 126 | – |
+| M_N | storage of M | n+ | 15.1 | 44.9 | 28.5 | 85.9 | 57.9 | 173 | 113 | – |
+| M_N | storage of M | p+ | – | 16 | – | 30.9 | – | 62.1 | – | 124 |
+| Q_P | storage of Q | n+ | 42.5 | 12 | 81 | 23.4 | 152 | 43.9 | – | 86.9 |
+| Q_P | storage of Q | p+ | 13.3 | – | 25.8 | – | 49.2 | – | 98.4 | – |
+| Q_N | storage of Q | n+ | 12.2 | 43.2 | 23.8 | 82.7 | 46.1 | 161 | 89.3 | – |
+| Q_N | storage of Q | p+ | – | 13.9 | – | 27 | – | 53.4 | – | 101 |
+| XB | data source of Q | n+ | 13.7 | 13.6 | 26.5 | 26.1 | 51.7 | 47.6 | 101 | 94.7 |
+| HB | hold source of Q | n+ | 41.6 | 42 | 79.2 | 80.1 | 148 | 155 | – | – |
+| T1 | tail of M | n+ | 43.7 | 43 | 83.6 | 82.3 | 166 | 165 | – | – |
+| HA | hold source of M | n+ | 45.6 | 43.7 | 87.8 | 83.6 | 171 | 168 | – | – |
+| XA | data source of M | n+ | 16.1 | 15.9 | 30.1 | 31.7 | 61.4 | 61.1 | 120 | 122 |
+| T2 | tail of Q | n+ | 40.3 | 40 | 76.7 | 76.3 | 144 | 141 | – | – |
 
 **dff, ss**
 
 | node | role | diffusion | X1 Q=0 | X1 Q=1 | X2 Q=0 | X2 Q=1 | X4 Q=0 | X4 Q=1 | X8 Q=0 | X8 Q=1 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| M_P | storage of M | n+ | 26.1 | 6.71 | 51.4 | 12.4 | 97.9 | 24.5 | 187 | 45.9 |
-| M_P | storage of M | p+ | 7.39 | – | 13.6 | – | 27.1 | – | 48.7 | – |
-| M_N | storage of M | n+ | 7.27 | 27.1 | 12.2 | 48.4 | 24.6 | 96.8 | 43.9 | 178 |
-| M_N | storage of M | p+ | – | 7.72 | – | 12.8 | – | 26.2 | – | 47.1 |
-| Q_P | storage of Q | n+ | 28.8 | 6.39 | 47.6 | 10 | 85.9 | 18.1 | 185 | 37.9 |
-| Q_P | storage of Q | p+ | 6.71 | – | 11.1 | – | 20.2 | – | 41.8 | – |
-| Q_N | storage of Q | n+ | 6.05 | 28.8 | 9.48 | 43 | 19.2 | 83.6 | 37.5 | 157 |
-| Q_N | storage of Q | p+ | – | 6.78 | – | 10.1 | – | 20.2 | – | 38.3 |
-| T2 | tail of Q | n+ | 23.6 | 25.1 | 37.3 | 39 | 71.5 | 71.1 | 139 | 141 |
-| HA | hold source of M | n+ | 25.5 | 26.2 | 48.4 | 47.4 | 94.2 | 93.2 | 178 | 174 |
-| XA | data source of M | n+ | 8.42 | 7.51 | 14 | 13.9 | 27.9 | 28 | 49.5 | 52.2 |
-| XB | data source of Q | n+ | 7.12 | 8.28 | 11.5 | 12.6 | 23.6 | 21.4 | 43.4 | 46.6 |
-| HB | hold source of Q | n+ | 27.4 | 27.7 | 43.4 | 41.4 | 79.2 | 79.2 | 162 | 150 |
-| T1 | tail of M | n+ | 24.5 | 22.6 | 43.4 | 43.7 | 85 | 86.9 | 159 | 163 |
+| M_P | storage of M | n+ | 41.8 | 13.1 | 80.1 | 26 | 157 | 50 | – | 101 |
+| M_P | storage of M | p+ | 14.5 | – | 28.3 | – | 54.2 | – | 108 | – |
+| M_N | storage of M | n+ | 13.1 | 39.8 | 24.9 | 75.5 | 50 | 152 | 98.9 | – |
+| M_N | storage of M | p+ | – | 13.6 | – | 26.5 | – | 53.1 | – | 106 |
+| Q_P | storage of Q | n+ | 36.7 | 10.4 | 72.7 | 20.2 | 135 | 37.9 | – | 74.6 |
+| Q_P | storage of Q | p+ | 11.4 | – | 21.5 | – | 40.7 | – | 81.4 | – |
+| Q_N | storage of Q | n+ | 10.9 | 39.2 | 20.4 | 74.6 | 39.4 | 145 | 76.7 | – |
+| Q_N | storage of Q | p+ | – | 11.6 | – | 22.4 | – | 44.1 | – | 83.6 |
+| XB | data source of Q | n+ | 20.2 | 11.9 | 23 | 22.8 | 44.6 | 41.6 | 86.9 | 82.7 |
+| HB | hold source of Q | n+ | 36.9 | 38.8 | 72.3 | 73.8 | 134 | 142 | – | – |
+| T1 | tail of M | n+ | 39.6 | 39.2 | 74.6 | 74.6 | 151 | 148 | – | – |
+| HA | hold source of M | n+ | 41.8 | 39.8 | 79.2 | FAIL | 155 | 151 | – | – |
+| XA | data source of M | n+ | 14.3 | 14.1 | 26.5 | 28 | 53.9 | 53.6 | 106 | 108 |
+| T2 | tail of Q | n+ | 36.7 | 36.3 | 69.6 | 69.2 | 130 | 125 | – | – |
 
 **dlat, tt**
 
 | node | role | diffusion | X1 Q=0 | X1 Q=1 | X2 Q=0 | X2 Q=1 | X4 Q=0 | X4 Q=1 | X8 Q=0 | X8 Q=1 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Q_P | storage of Q | n+ | 21.7 | 5.79 | 39.2 | 10.4 | 69.9 | 18.7 | 143 | 38.6 |
-| Q_P | storage of Q | p+ | 6.35 | – | 11.3 | – | 20.7 | – | 42.7 | – |
-| Q_N | storage of Q | n+ | 6.08 | 21 | 10.7 | 39.2 | 19 | 68.1 | 38.8 | 138 |
-| Q_N | storage of Q | p+ | – | 6.18 | – | 11.5 | – | 20 | – | 40.5 |
-| X1 | data source of Q | n+ | 7.27 | 6.71 | 13.1 | 12.2 | 23.2 | 22.1 | 45.6 | 45.9 |
-| X0 | hold source of Q | n+ | 20.7 | 20.5 | 37.5 | 37.7 | 66.6 | 65.9 | 136 | 133 |
-| T | tail of Q | n+ | 20 | 19.7 | 36.3 | 36.1 | 64.1 | 63.8 | 130 | 130 |
+| Q_P | storage of Q | n+ | 37.1 | 11.7 | 68.1 | 22.2 | 133 | 43 | – | 85 |
+| Q_P | storage of Q | p+ | 13.2 | – | 25 | – | 48.7 | – | 95.8 | – |
+| Q_N | storage of Q | n+ | 11.6 | 36.3 | 21.8 | 66.3 | 42.5 | 129 | 84.1 | – |
+| Q_N | storage of Q | p+ | – | 12.8 | – | 24.2 | – | 47.1 | – | 93.7 |
+| T | tail of Q | n+ | 35 | 34.8 | 63.8 | 63.1 | 124 | 122 | – | – |
+| X1 | data source of Q | n+ | 12.6 | 12.9 | 23.9 | 24.2 | 46.9 | 46.6 | 91.7 | 92.7 |
+| X0 | hold source of Q | n+ | 35.9 | 35.5 | 65.5 | 64.5 | 128 | 125 | – | – |
 
 **dlat, ss**
 
 | node | role | diffusion | X1 Q=0 | X1 Q=1 | X2 Q=0 | X2 Q=1 | X4 Q=0 | X4 Q=1 | X8 Q=0 | X8 Q=1 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Q_P | storage of Q | n+ | 20.6 | 4.9 | 36.9 | 8.74 | 66.3 | 15.6 | 136 | 32.4 |
-| Q_P | storage of Q | p+ | 5.49 | – | 9.74 | – | 17.7 | – | 36.5 | – |
-| Q_N | storage of Q | n+ | 5.17 | 20 | 9.08 | 37.1 | 16 | 64.5 | 32.6 | 130 |
-| Q_N | storage of Q | p+ | – | 5.31 | – | 9.8 | – | 17 | – | 34.6 |
-| X1 | data source of Q | n+ | 6.18 | 5.76 | 11.1 | 10.4 | 19.5 | 18.6 | 38.3 | 38.6 |
-| X0 | hold source of Q | n+ | 19.8 | 19.6 | 35.7 | 35.9 | 63.5 | 62.4 | 130 | 126 |
-| T | tail of Q | n+ | 18.5 | 18.1 | 33.9 | 33.1 | 59.1 | 58.8 | 119 | 120 |
+| Q_P | storage of Q | n+ | 32.4 | 10.1 | 59.8 | 19.1 | 116 | 36.9 | – | 73 |
+| Q_P | storage of Q | p+ | 11.1 | – | 20.9 | – | 40.7 | – | 80.1 | – |
+| Q_N | storage of Q | n+ | 10 | 31.7 | 18.9 | 58.2 | 36.9 | 113 | 72.3 | – |
+| Q_N | storage of Q | p+ | – | 10.8 | – | 20.2 | – | 39.4 | – | 78 |
+| T | tail of Q | n+ | 31.4 | 31.2 | 57.6 | 56.9 | 111 | 110 | – | – |
+| X1 | data source of Q | n+ | 10.9 | 11.2 | 21 | 21.1 | 40.9 | 40.5 | 80.1 | 80.5 |
+| X0 | hold source of Q | n+ | 32.4 | 31.7 | 59.1 | 57.9 | 114 | 112 | – | – |
 
 **sg13g2_dlhq_1 (kit)**
 
@@ -126,25 +126,23 @@ Drive scales the tail current and every device together; the sweep holds the dev
 
 | corner | point | Vn (V) | Vp (V) | tail current (uA) | held swing (V) | Qcrit min (fC) |
 |---|---|---|---|---|---|---|
-| tt | mcml_dff_x4 at 0.5 x | 0.3590 | 0.4837 | 40 | 0.295 | 21.7 |
-| tt | mcml_dff_x4 at 1 x | 0.4199 | 0.3386 | 80 | 0.296 | 21.4 |
-| tt | mcml_dff_x4 at 1.5 x | 0.4641 | 0.2089 | 120 | 0.296 | 21.6 |
-| tt | mcml_dff_x4 at 2 x | 0.5003 | 0.0785 | 160 | 0.292 | 21.4 |
-| ss | mcml_dff_x4 at 0.5 x | 0.3570 | 0.3526 | 40 | 0.263 | 18.4 |
-| ss | mcml_dff_x4 at 1 x | 0.4348 | 0.1858 | 80 | 0.264 | 18.1 |
-| ss | mcml_dff_x4 at 1.5 x | 0.4911 | 0.0271 | 120 | 0.254 | 16.8 |
-| ss | mcml_dff_x4 at 2 x | – | – | – | – | not reachable: no Vp in 0-0.54 V holds the swing 0.270 V at 2 x the tail current (Vn 0.5380 V) |
+| tt | mcml_dff_x4 at 0.5 x | 0.4311 | 0.3424 | 48 | 0.301 | 44.6 |
+| tt | mcml_dff_x4 at 1 x | 0.5053 | 0.0000 | 96 | 0.311 | 43.9 |
+| ss | mcml_dff_x4 at 0.5 x | 0.3985 | 0.2832 | 48 | 0.270 | 38.8 |
+| ss | mcml_dff_x4 at 1 x | 0.4775 | 0.0000 | 96 | 0.272 | 37.9 |
+| tt | mcml_dff_x4 at 1.5 x | – | – | – | – | not reachable: no Vp in 0-0.6 V holds the swing 0.300 V at 1.5 x the tail current (Vn 0.5635 V) |
+| ss | mcml_dff_x4 at 1.5 x | – | – | – | – | not reachable: no Vp in 0-0.54 V holds the swing 0.270 V at 1.5 x the tail current (Vn 0.5434 V) |
 
 Qcrit grows as (tail current)^a, least squares on log-log:
 
 | corner | a over the drives (dff) | a over the tail sweep (mcml_dff_x4) |
 |---|---|---|
-| tt | 0.88 | -0.01 |
-| ss | 0.88 | -0.07 |
+| tt | 0.95 | -0.02 |
+| ss | 0.94 | -0.03 |
 
-At tt, with its devices and its swing held, the critical charge of mcml_dff_x4 does not move one way with the tail current (21.7 -> 21.4 -> 21.6 -> 21.4 fC from 40 to 160 uA).
+At tt, with its devices and its swing held, the critical charge of mcml_dff_x4 falls with the tail current (44.6 -> 43.9 fC from 48 to 96 uA).
 
-At ss, with its devices and its swing held, the critical charge of mcml_dff_x4 falls with the tail current (18.4 -> 18.1 -> 16.8 fC from 40 to 120 uA).
+At ss, with its devices and its swing held, the critical charge of mcml_dff_x4 falls with the tail current (38.8 -> 37.9 fC from 48 to 96 uA).
 
 Plots (not committed): `build/upset/qcrit_<corner>.png`, critical charge against tail current of one stage, log-log, each family's drives and the sweep, the kit latch as a line.
 
@@ -154,39 +152,39 @@ Spacing between the complementary rails of each storage pair over every shape of
 
 | cell | pair | closest (um) | on | rule (um) | C between rails (fF) | C of each rail (fF) | Qcrit min, tt | Qcrit min, ss |
 |---|---|---|---|---|---|---|---|---|
-| mcml_dff_x1 | M_P/M_N | 0.519 | metal1 | 0.42 | 0.376 | 10.15 / 11.59 | 7.93 | 6.71 |
-| mcml_dff_x1 | Q_P/Q_N | 0.519 | metal1 | 0.42 | 0.404 | 11.75 / 12.27 | 7.19 | 6.05 |
-| mcml_dff_x2 | M_P/M_N | 0.690 | metal1 | 0.42 | 0.566 | 22.35 / 13.83 | 14.2 | 12.2 |
-| mcml_dff_x2 | Q_P/Q_N | 0.690 | metal1 | 0.42 | 0.679 | 19.58 / 11.84 | 11.2 | 9.48 |
-| mcml_dff_x4 | M_P/M_N | 0.690 | metal1 | 0.42 | 1.113 | 32.70 / 31.46 | 29.1 | 24.5 |
-| mcml_dff_x4 | Q_P/Q_N | 0.690 | metal1 | 0.42 | 1.131 | 25.04 / 26.49 | 21.4 | 18.1 |
-| mcml_dff_x8 | M_P/M_N | 0.690 | metal1 | 0.42 | 1.465 | 68.91 / 41.87 | 51.4 | 43.9 |
-| mcml_dff_x8 | Q_P/Q_N | 0.690 | metal1 | 0.42 | 1.748 | 78.26 / 32.91 | 44.6 | 37.5 |
-| mcml_dlat_x1 | Q_P/Q_N | 0.519 | metal1 | 0.42 | 0.493 | 7.42 / 5.70 | 5.79 | 4.9 |
-| mcml_dlat_x2 | Q_P/Q_N | 0.690 | metal1 | 0.42 | 0.881 | 9.98 / 10.02 | 10.4 | 8.74 |
-| mcml_dlat_x4 | Q_P/Q_N | 0.690 | metal1 | 0.42 | 1.333 | 15.73 / 10.60 | 18.7 | 15.6 |
-| mcml_dlat_x8 | Q_P/Q_N | 0.690 | metal1 | 0.42 | 4.648 | 35.60 / 21.09 | 38.6 | 32.4 |
+| mcml_dff_x1 | M_P/M_N | 0.420 | Metal1 | 0.42 | 0.786 | 18.47 / 14.21 | 15.1 | 13.1 |
+| mcml_dff_x1 | Q_P/Q_N | 0.420 | Metal1 | 0.42 | 0.902 | 11.53 / 13.90 | 12 | 10.4 |
+| mcml_dff_x2 | M_P/M_N | 0.420 | Metal1 | 0.42 | 1.310 | 34.75 / 23.27 | 28.5 | 24.9 |
+| mcml_dff_x2 | Q_P/Q_N | 0.420 | Metal1 | 0.42 | 2.005 | 21.60 / 26.09 | 23.4 | 20.2 |
+| mcml_dff_x4 | M_P/M_N | 0.420 | Metal1 | 0.42 | 2.281 | 59.74 / 49.73 | 57.6 | 50 |
+| mcml_dff_x4 | Q_P/Q_N | 0.420 | Metal1 | 0.42 | 3.401 | 33.52 / 51.54 | 43.9 | 37.9 |
+| mcml_dff_x8 | M_P/M_N | 0.420 | Metal1 | 0.42 | 4.382 | 111.06 / 96.30 | 113 | 98.9 |
+| mcml_dff_x8 | Q_P/Q_N | 0.420 | Metal1 | 0.42 | 6.380 | 73.42 / 86.15 | 86.9 | 74.6 |
+| mcml_dlat_x1 | Q_P/Q_N | 0.420 | Metal1 | 0.42 | 1.060 | 11.88 / 10.37 | 11.6 | 10 |
+| mcml_dlat_x2 | Q_P/Q_N | 0.420 | Metal1 | 0.42 | 1.904 | 20.64 / 16.75 | 21.8 | 18.9 |
+| mcml_dlat_x4 | Q_P/Q_N | 0.420 | Metal1 | 0.42 | 2.972 | 39.82 / 31.83 | 42.5 | 36.9 |
+| mcml_dlat_x8 | Q_P/Q_N | 0.420 | Metal1 | 0.42 | 6.503 | 73.31 / 60.94 | 84.1 | 72.3 |
 
 **Does spacing or node capacitance raise the critical charge?** The weakest strike of each studied cell again, on its extracted netlist with a capacitor added (not drawn: the layout is unchanged): to ground on each rail of the struck pair (node capacitance, as a storage-node capacitor or a wider hold pair would add), or between the two rails (what moving the rails closer adds; spacing them further removes some of the extracted capacitance between them, tabulated above); and with other fall times of the pulse. A strike on one rail must move the difference between the rails, and capacitance between them counts twice in that (the rails move apart), capacitance to ground once. `docs/slice.md` gives the spacing rule and the layout before the storage pins moved apart.
 
 | cell | corner | weakest strike | reference (fC) | added | Qcrit (fC) | change |
 |---|---|---|---|---|---|---|
-| mcml_dff_x4 | ss | Q_P n+ Q=1 | 18.1 | 0.5 fF between the rails | 18.3 | +1.1 % |
-| mcml_dff_x4 | ss | Q_P n+ Q=1 | 18.1 | 1 fF between the rails | 18.6 | +2.7 % |
-| mcml_dff_x4 | ss | Q_P n+ Q=1 | 18.1 | 2 fF between the rails | 19 | +5.0 % |
-| mcml_dff_x4 | ss | Q_P n+ Q=1 | 18.1 | 2 fF to ground, each rail | 18.6 | +2.7 % |
-| mcml_dff_x4 | ss | Q_P n+ Q=1 | 18.1 | 5 fF to ground, each rail | 19.3 | +6.7 % |
-| mcml_dff_x4 | ss | Q_P n+ Q=1 | 18.1 | 10 fF to ground, each rail | 20.6 | +13.9 % |
-| mcml_dff_x4 | ss | Q_P n+ Q=1 | 18.1 | 20 ps fall time | 17.9 | -1.1 % |
-| mcml_dff_x4 | ss | Q_P n+ Q=1 | 18.1 | 200 ps fall time | 22 | +21.5 % |
-| mcml_dff_x4 | tt | Q_P n+ Q=1 | 21.4 | 0.5 fF between the rails | 21.7 | +1.6 % |
-| mcml_dff_x4 | tt | Q_P n+ Q=1 | 21.4 | 1 fF between the rails | 22 | +2.7 % |
-| mcml_dff_x4 | tt | Q_P n+ Q=1 | 21.4 | 2 fF between the rails | 22.6 | +5.6 % |
-| mcml_dff_x4 | tt | Q_P n+ Q=1 | 21.4 | 2 fF to ground, each rail | 22 | +2.7 % |
-| mcml_dff_x4 | tt | Q_P n+ Q=1 | 21.4 | 5 fF to ground, each rail | 22.8 | +6.7 % |
-| mcml_dff_x4 | tt | Q_P n+ Q=1 | 21.4 | 10 fF to ground, each rail | 24.2 | +13.3 % |
-| mcml_dff_x4 | tt | Q_P n+ Q=1 | 21.4 | 20 ps fall time | 21.1 | -1.1 % |
-| mcml_dff_x4 | tt | Q_P n+ Q=1 | 21.4 | 200 ps fall time | 27.6 | +29.0 % |
+| mcml_dff_x4 | ss | Q_P n+ Q=1 | 37.9 | 0.5 fF between the rails | 38.1 | +0.5 % |
+| mcml_dff_x4 | ss | Q_P n+ Q=1 | 37.9 | 1 fF between the rails | 38.6 | +1.6 % |
+| mcml_dff_x4 | ss | Q_P n+ Q=1 | 37.9 | 2 fF between the rails | 39 | +2.7 % |
+| mcml_dff_x4 | ss | Q_P n+ Q=1 | 37.9 | 2 fF to ground, each rail | 38.6 | +1.6 % |
+| mcml_dff_x4 | ss | Q_P n+ Q=1 | 37.9 | 5 fF to ground, each rail | 39.2 | +3.3 % |
+| mcml_dff_x4 | ss | Q_P n+ Q=1 | 37.9 | 10 fF to ground, each rail | 40.7 | +7.3 % |
+| mcml_dff_x4 | ss | Q_P n+ Q=1 | 37.9 | 20 ps fall time | 38.6 | +1.6 % |
+| mcml_dff_x4 | ss | Q_P n+ Q=1 | 37.9 | 200 ps fall time | 39.8 | +5.0 % |
+| mcml_dff_x4 | tt | Q_P n+ Q=1 | 43.9 | 0.5 fF between the rails | 44.1 | +0.5 % |
+| mcml_dff_x4 | tt | Q_P n+ Q=1 | 43.9 | 1 fF between the rails | 44.6 | +1.6 % |
+| mcml_dff_x4 | tt | Q_P n+ Q=1 | 43.9 | 2 fF between the rails | 45.1 | +2.7 % |
+| mcml_dff_x4 | tt | Q_P n+ Q=1 | 43.9 | 2 fF to ground, each rail | 44.6 | +1.6 % |
+| mcml_dff_x4 | tt | Q_P n+ Q=1 | 43.9 | 5 fF to ground, each rail | 45.6 | +3.9 % |
+| mcml_dff_x4 | tt | Q_P n+ Q=1 | 43.9 | 10 fF to ground, each rail | 47.1 | +7.3 % |
+| mcml_dff_x4 | tt | Q_P n+ Q=1 | 43.9 | 20 ps fall time | 44.9 | +2.2 % |
+| mcml_dff_x4 | tt | Q_P n+ Q=1 | 43.9 | 200 ps fall time | 50.3 | +14.5 % |
 | sg13g2_dlhq_1 | ss | a_626_193# n+ Q=1 | 8.28 | 0.5 fF between the rails | 8.94 | +7.9 % |
 | sg13g2_dlhq_1 | ss | a_626_193# n+ Q=1 | 8.28 | 1 fF between the rails | 9.59 | +15.7 % |
 | sg13g2_dlhq_1 | ss | a_626_193# n+ Q=1 | 8.28 | 2 fF between the rails | 10.9 | +31.1 % |
@@ -204,8 +202,8 @@ Spacing between the complementary rails of each storage pair over every shape of
 | sg13g2_dlhq_1 | tt | a_626_193# n+ Q=1 | 10.1 | 20 ps fall time | 8.56 | -15.5 % |
 | sg13g2_dlhq_1 | tt | a_626_193# n+ Q=1 | 10.1 | 200 ps fall time | 17.4 | +71.9 % |
 
-* mcml_dff_x4, tt: capacitance to ground on each rail raises the critical charge by 0.28 fC per fF; capacitance between the rails raises it by 0.58 fC per fF. Between its rails the extraction finds at most 1.13 fF, so taking all of it away by spacing would change the critical charge by -0.66 fC at most (-3.1 % of 21.4 fC): larger spacing does not raise it.
-* mcml_dff_x4, ss: capacitance to ground on each rail raises the critical charge by 0.25 fC per fF; capacitance between the rails raises it by 0.46 fC per fF. Between its rails the extraction finds at most 1.13 fF, so taking all of it away by spacing would change the critical charge by -0.52 fC at most (-2.9 % of 18.1 fC): larger spacing does not raise it.
+* mcml_dff_x4, tt: capacitance to ground on each rail raises the critical charge by 0.32 fC per fF; capacitance between the rails raises it by 0.62 fC per fF. Between its rails the extraction finds at most 3.40 fF, so taking all of it away by spacing would change the critical charge by -2.11 fC at most (-4.8 % of 43.9 fC): larger spacing does not raise it.
+* mcml_dff_x4, ss: capacitance to ground on each rail raises the critical charge by 0.27 fC per fF; capacitance between the rails raises it by 0.54 fC per fF. Between its rails the extraction finds at most 3.40 fF, so taking all of it away by spacing would change the critical charge by -1.82 fC at most (-4.8 % of 37.9 fC): larger spacing does not raise it.
 * sg13g2_dlhq_1, tt: capacitance to ground on each rail raises the critical charge by 0.92 fC per fF; capacitance between the rails raises it by 1.43 fC per fF. Between its rails the extraction finds at most 0.18 fF, so taking all of it away by spacing would change the critical charge by -0.26 fC at most (-2.6 % of 10.1 fC): larger spacing does not raise it.
 * sg13g2_dlhq_1, ss: capacitance to ground on each rail raises the critical charge by 0.83 fC per fF; capacitance between the rails raises it by 1.29 fC per fF. Between its rails the extraction finds at most 0.18 fF, so taking all of it away by spacing would change the critical charge by -0.23 fC at most (-2.8 % of 8.28 fC): larger spacing does not raise it.
 
@@ -215,13 +213,17 @@ The charge each cell withstands at every corner checked (the smallest critical c
 
 | function | X1 | X2 | X4 | X8 |
 |---|---|---|---|---|
-| dff | 6.05 | 9.48 | 18.1 | 37.5 |
-| dlat | 4.9 | 8.74 | 15.6 | 32.4 |
+| dff | 10.4 | 20.2 | 37.9 | 74.6 |
+| dlat | 10 | 18.9 | 36.9 | 72.3 |
 
 The kit latch sg13g2_dlhq_1: 8.28 fC.
 
-Above the largest drive's figure, or to harden a drive without a larger one, add capacitance to the storage rails (a capacitor on each rail or a wider hold pair, a description knob not built yet): on mcml_dff_x4 each fF on each rail adds 0.28 fC at tt and 0.25 fC at ss (the study above; simulated on the extracted netlist with the capacitor added, not drawn).
+Above the largest drive's figure, or to harden a drive without a larger one, add capacitance to the storage rails (a capacitor on each rail or a wider hold pair, a description knob not built yet): on mcml_dff_x4 each fF on each rail adds 0.32 fC at tt and 0.27 fC at ss (the study above; simulated on the extracted netlist with the capacitor added, not drawn).
 
-At tt the critical charge of the dff grows as I^0.88 over the drives and as I^-0.01 over the tail sweep of mcml_dff_x4: more tail current at the same devices buys little of what a larger drive buys.
+At tt the critical charge of the dff grows as I^0.95 over the drives and as I^-0.02 over the tail sweep of mcml_dff_x4: more tail current at the same devices buys little of what a larger drive buys.
 
-At ss the critical charge of the dff grows as I^0.88 over the drives and as I^-0.07 over the tail sweep of mcml_dff_x4: more tail current at the same devices buys little of what a larger drive buys.
+At ss the critical charge of the dff grows as I^0.94 over the drives and as I^-0.03 over the tail sweep of mcml_dff_x4: more tail current at the same devices buys little of what a larger drive buys.
+
+## Failures
+
+* mcml_dff_x2 ss nominal HA n+ state 1: the state is unresolved after 75.1 fC

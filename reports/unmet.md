@@ -20,3 +20,4 @@ target met.
 | Load linearity: the PMOS load's resistance at VOL within 1.5× of that at VOH, at every corner (issue 10, must-have 2) | ≤ 1.5 | worst over all levels and drives (schematic, `make -C spice blocks`): tt 1.74, ss 1.87, ff 1.57, sf 1.68, fs 1.81 (level-1 X1: 1.67, 1.80, 1.53, 1.62, 1.73); the design states ≤ 2.0 for itself (docs/electrical.md §1) and size.py checks that | `reports/sizing.md` ("Load linearity") | one PMOS load at 1.2 V, gate at VSS (the most linear bias): ≤ 1.5 at ss only for a swing ≤ VDD/6 (bare device, L 0.5 µm, ss: 1.42 at VDD/6, 1.56 at VDD/5, 1.85 at VDD/4). At VDD/6 the stacks of three do not switch completely (schematic, ss: MUX4/AND3/OR3 79–80 %, AO21 78 %, tt 86–90 %; NM of levels 2 and 3 0.24–0.30 of the swing; latch in hold 90 % at ss; extracted model check at VDD/6: mcml_mux4_x1 90.4 % and mcml_ao21_x1 85.5 % at tt, mcml_dff_x4 89.3 % at ss). Complete switching of every cell comes first, so the swing is VDD/4, the smallest ratio at which every family switches completely (docs/electrical.md §2) |
 | Storage pairs of the demonstrator block (flip-flop Q rails), least spacing between the two rails' routed shapes in the plane of all metals | every pair ≥ 0.42 µm (the storage separation, `docs/slice.md`) | 4 of 24 pairs on the demonstrator as the RTL path now sizes it (X4/X8 flip-flops, 149 cells; 2 of 24 on the earlier X1/X2 netlist with the storage rails' spacing rule on Metal3-Metal5, 1 of 24 without it); most of the others cross on two metals (0 µm in the plane) | `make block-pnr` (`build/block/report.md`, copy in `reports/block.md`) | OpenROAD routes nets, not pairs: a spacing rule holds on one layer, so it keeps parallel runs apart on Metal3-Metal5 but not one rail's Metal3 crossing the other's Metal2; on Metal2 too it did not converge (the readers' own input stubs are 0.28 µm apart) (`docs/block.md`, Pairs) |
 | Every cell generated at the second slice height (one kit row, `_r1`), issue 16 must-have 1 | 59 of 59 cells | second slice height: 34 of 59 cells generated (BUF X1-X8, C2M X1-X4, INV X2-X8, M2C X2 X4, AND2, NAND2, OR3, MUX2, XOR2 X2-X8, AND3 X4 X8, AO21 X8, fills, tap; the `heights` lines of `cells/*/*.cell`), every cell is the target | `make lib` (pemsyn build; `heights` in each description) | one kit row leaves the router tracks 1-8, Vn and Vp on two of them, the Metal3 over track 8 kept for pin access and track 7 Vp, so every rail leaves its pin downwards on Metal2 (Metal4 inside the cell and a VDD strap from the top rail added): the X1 of every logic function but BUF, M2C X1, AND3 X2, AO21 X2 and X4 find no way for an input or output rail past the neighbouring stubs and load landings (neither with the pins shifted up to 4 columns either way, tried on all twelve, nor with 10 more sites instead of 4, tried on the X1 of AND2, INV, MUX2, NAND2, XOR2); MUX4 (12 input rails) does not route; DLAT and DFF miss the storage rule (a landing's Metal2 within 0.42 um of the other rail); the bias cell's net nb does not route |
+| Upset bench: every strike resolves to a stored state within its read window | every strike of `make upset` | 347 of 348 critical charges found and checked (twice flips, half holds); `mcml_dff_x2` at ss, node HA (hold-pair source of the master), n+, Q=1: the state is unresolved after 75.1 fC | `make upset` (`docs/upset.md`, Failures) | a strike of that size on the hold-pair source at ss (14 µA tail at X1 scale) leaves the master between its states longer than the read window (up to 8 phases) |
