@@ -25,6 +25,9 @@ import sys
 
 import pya
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
+import pemsyn_views as pv  # noqa: E402
+
 g = globals()
 for k in ("tech", "views", "def", "lefs", "wl", "out"):
     if not g.get(k):
@@ -126,16 +129,6 @@ def traced(net):
     return shapes[net]
 
 
-def distance(a, b, probe):
-    """Smallest distance between two regions (0 if they touch), None if
-    nothing of one lies within probe of the other."""
-    if a.is_empty() or b.is_empty():
-        return None
-    if not (a & b).is_empty():
-        return 0
-    pairs = a.separation_check(b, probe, False, pya.Region.Euclidian)
-    return min((p.distance() for p in pairs.each()), default=None)
-
 
 def region(net, ms):
     r = pya.Region()
@@ -163,10 +156,10 @@ for p in sorted(pins_of):
     lp, ln = sum(length[p].values()), sum(length[n].values())
     per = {}
     for m in METALS:
-        d = distance(region(p, [m]), region(n, [m]), probe_nm / ly.dbu / 1000)
+        d = pv.distance(region(p, [m]), region(n, [m]), probe_nm / ly.dbu / 1000)
         if d is not None:
             per[m] = round(d * ly.dbu, 3)
-    plane = distance(region(p, METALS), region(n, METALS), probe_nm / ly.dbu / 1000)
+    plane = pv.distance(region(p, METALS), region(n, METALS), probe_nm / ly.dbu / 1000)
     plane = None if plane is None else round(plane * ly.dbu, 3)
     entry = {
         "pair": p[:-2],

@@ -162,3 +162,16 @@ def kit_stdcell(kind):
     """The kit's standard-cell GDS or LEF."""
     base = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
     return os.path.join(base, kind, "sg13g2_stdcell." + kind)
+
+
+def distance(a, b, probe):
+    """Smallest distance between two klayout.db regions (0 if they touch),
+    None if nothing of one lies within probe of the other."""
+    import pya  # only the KLayout scripts call this
+
+    if a.is_empty() or b.is_empty():
+        return None
+    if not (a & b).is_empty():
+        return 0
+    pairs = a.separation_check(b, probe, False, pya.Region.Euclidian)
+    return min((p.distance() for p in pairs.each()), default=None)

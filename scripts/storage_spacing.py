@@ -36,16 +36,6 @@ METALS = [n for n in STACK if n.startswith("Metal")]
 ROUTING = ("Metal2", "Metal3", "Metal4")
 
 
-def distance(a, b, probe):
-    """Smallest distance between two regions (0 if they touch), None if
-    nothing of one lies within probe of the other."""
-    if a.is_empty() or b.is_empty():
-        return None
-    if not (a & b).is_empty():
-        return 0
-    pairs = a.separation_check(b, probe, False, pya.Region.Euclidian)
-    return min((p.distance() for p in pairs.each()), default=None)
-
 
 def check(gds, rep):
     ly = pya.Layout()
@@ -70,9 +60,9 @@ def check(gds, rep):
             nets.append(net)
         shapes = [{m: l2n.shapes_of_net(net, lay[m], True).merged() for m in METALS} for net in nets]
         probe = rule["min_nm"] * 10
-        per = {m: distance(shapes[0][m], shapes[1][m], probe) for m in METALS}
+        per = {m: pv.distance(shapes[0][m], shapes[1][m], probe) for m in METALS}
         plane = [sum((s[m] for m in ROUTING), pya.Region()).merged() for s in shapes]
-        per["+".join(ROUTING)] = distance(plane[0], plane[1], probe)
+        per["+".join(ROUTING)] = pv.distance(plane[0], plane[1], probe)
         found = {k: v for k, v in per.items() if v is not None}
         where = min(found, key=found.get) if found else None
         dist = found[where] if found else None
