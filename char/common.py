@@ -8,11 +8,14 @@ class, logic, Verilog files, outline) from its cell view
 Standard library only.  Every error names the file it is about."""
 import json
 import os
+import sys
 import re
 import subprocess
-import tempfile
 
 import logic
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
+from pemsyn_views import write_atomic  # noqa: E402,F401 (one writer for every tool)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -20,20 +23,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 class CharError(Exception):
     """Bad input or a tool that failed: stops the run (exit 2)."""
 
-
-def write_atomic(path, text):
-    """Write text to path through a temporary file in the same folder, so a
-    reader sees the old file or the complete new one, never half of it."""
-    d = os.path.dirname(os.path.abspath(path))
-    os.makedirs(d, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=d, prefix=".tmp-")
-    try:
-        with os.fdopen(fd, "w") as f:
-            f.write(text)
-        os.replace(tmp, path)
-    except BaseException:
-        os.unlink(tmp)
-        raise
 
 
 def read_json(path):

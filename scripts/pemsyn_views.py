@@ -129,13 +129,21 @@ def split_paths(value, what):
 
 
 def write_atomic(path, text):
-    """Write `text` to `path` through a temporary name, so no half-written
-    file is ever left under the real name."""
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    tmp = path + ".tmp"
-    with open(tmp, "w") as f:
-        f.write(text)
-    os.replace(tmp, path)
+    """Write text to path through a temporary file in the same folder, so a
+    reader sees the old file or the complete new one, never half of it, and
+    a failed write leaves nothing behind. Every tool writes through this."""
+    import tempfile
+
+    d = os.path.dirname(os.path.abspath(path))
+    os.makedirs(d, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=d, prefix=".tmp-")
+    try:
+        with os.fdopen(fd, "w") as f:
+            f.write(text)
+        os.replace(tmp, path)
+    except BaseException:
+        os.unlink(tmp)
+        raise
 
 
 def kit_outlines(lef_path):

@@ -4,27 +4,18 @@ converters copied from their netlists, and the targets of spec.py that the
 other tools need."""
 import json
 import os
-import tempfile
+import sys
 
 import spec
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
+from pemsyn_views import write_atomic  # noqa: E402,F401 (one writer for every tool)
 import stimulus
 
 
 class TableError(Exception):
     """A sizing table that cannot be read or disagrees with spec.py."""
 
-
-def write_atomic(path, text):
-    d = os.path.dirname(path)
-    os.makedirs(d, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=d, prefix=".tmp_")
-    try:
-        with os.fdopen(fd, "w") as f:
-            f.write(text)
-        os.replace(tmp, path)
-    except BaseException:
-        os.unlink(tmp)
-        raise
 
 
 def header(vdd_nom):
