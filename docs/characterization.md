@@ -266,8 +266,9 @@ Per cell and Liberty corner (tt, ss, ff), into
     from the edge until the output has settled.
 
   Every copy sees its edge after a preamble that loads a known state; the
-  time left to settle doubles (from 2 ns) until every output has settled to
-  1 % of the swing, and is stored with the arc.
+  time left to settle doubles (from 2 ns, up to 32 ns: the X1 flip-flop at
+  ss with 32 fF on Q needs a 16 ns clock phase) until every output has
+  settled to 1 % of the swing, and is stored with the arc.
 * **Input capacitance** of each rail: the charge its source delivers over a
   rising and a falling edge (150 ps, 4 fF load, other inputs 0) over the
   rail's voltage step. It includes the Miller charge when the output
@@ -295,7 +296,7 @@ Per cell and Liberty corner (tt, ss, ff), into
   that bench (for the latch, one of the two).
 * **Setup and hold** (latch: against CK falling; flip-flop: against CK
   rising), for D rising and falling, by interval narrowing to below 1 ps
-  between -150 and 300 ps.
+  between -150 and 1000 ps (the X2 flip-flop at ss needs more than 300 ps).
 * **Swing** at 0.125 GHz (above), the bias point, area (the view's).
 
 **Summary** (`bench.py summary`), per cell at sf and fs, into the same
