@@ -186,7 +186,7 @@ $(CHAR)/tables.ok: char/tables.py char/common.py $(wildcard char/data/*.json) $(
 # cell, and times a path through both rails of a differential pair.
 $(CHAR)/sta.ok: $(CHAR_LIBS) char/sta.tcl char/sta_chain.v
 	@mkdir -p $(@D)
-	CHAR_LIBS="$(CHAR_LIBS)" CHAR_CELLS="$(CELLS)" $(CHAR_T) sta \
+	CHAR_LIBS="$(CHAR_LIBS)" CHAR_SETS="$(foreach h,$(HEIGHTS),$(foreach f,$(call CHAR_LIBS_OF,$(h)),$(f) $(CELLS_H$(h)) ;))" $(CHAR_T) sta \
 	  sta -no_init -exit char/sta.tcl >$(CHAR)/sta.log 2>&1 || \
 	  { cat $(CHAR)/sta.log; echo "char: FAIL: OpenSTA stopped" >&2; exit 1; }
 	@if grep -E "Warning|Error" $(CHAR)/sta.log; then \

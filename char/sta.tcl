@@ -1,5 +1,6 @@
 # OpenSTA reads the PEMSYN Liberty files (env CHAR_LIBS), each a library
-# named as its file, finds every cell (env CHAR_CELLS) in each, and times a
+# named as its file, finds in each the cells of its slice height (env
+# CHAR_SETS: groups "file cell cell ... ;", one a file), and times a
 # two-buffer chain whose path enters on one rail and leaves on the other, so
 # both rails of a pair carry arcs.
 # Prints PASS when all holds; the make target also fails on any warning.
@@ -17,9 +18,14 @@ if {[llength [get_libs *]] != [llength $::env(CHAR_LIBS)]} {
     puts "FAIL: [llength [get_libs *]] libraries read from [llength $::env(CHAR_LIBS)] files"
     set ok 0
 }
-foreach lib [get_libs *] {
-    set name [get_name $lib]
-    foreach cell $::env(CHAR_CELLS) {
+set n_cells 0
+foreach set [split $::env(CHAR_SETS) ";"] {
+    if {[llength $set] == 0} {
+        continue
+    }
+    set name [file rootname [file tail [lindex $set 0]]]
+    foreach cell [lrange $set 1 end] {
+        incr n_cells
         if {[llength [get_lib_cells $name/$cell]] != 1} {
             puts "FAIL: $cell missing from $name"
             set ok 0
@@ -44,5 +50,5 @@ foreach {from to} {a_n z_p a_p z_n a_p z_p a_n z_n} {
     }
 }
 if {$ok} {
-    puts "PASS: OpenSTA read [llength [get_libs *]] libraries, [llength $::env(CHAR_CELLS)] cells each, timed paths across both rails"
+    puts "PASS: OpenSTA read [llength [get_libs *]] libraries, $n_cells cells over them, each in the files of its height, timed paths across both rails"
 }
