@@ -53,12 +53,14 @@ CHAR_LIBS = $(foreach h,$(HEIGHTS),$(call CHAR_LIBS_OF,$(h)))
 CHAR_MODEL_CORNERS = $(CHAR_CORNERS) $(CHAR_SUMMARY_CORNERS)
 # Planted faults, both on the MUX2 X1 at the first check corner: its select
 # pair swapped in the layout; the fall delay of its S -> Z arc halved at
-# 25 ps / 16 fF, the point the CI sample re-simulates for that arc.
+# 25 ps / 32 fF (the fastest input, the largest load of the X1 axes), the
+# point the CI sample re-simulates for that arc (tables.py plant refuses
+# any other).
 CHAR_FAULT_CELL := mcml_mux2_x1
 CHAR_FAULT_SIG := S
 CHAR_FAULT_KEY := fall_delay
 CHAR_FAULT_SLEW := 25
-CHAR_FAULT_LOAD := 16
+CHAR_FAULT_LOAD := 32
 CHAR_FAULT_CORNER = $(firstword $(CHAR_CORNERS))
 
 .SECONDEXPANSION:
