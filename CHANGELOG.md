@@ -5,6 +5,34 @@ cut only while `reports/unmet.md` lists no figure (`make release-check`).
 
 ## Unreleased
 
+- The half-row slice (issue 11, `docs/slice.md`): 7.56 um is two kit rows,
+  VSS rails of the kit's width (0.44 um, read from the kit LEF) on both
+  edges and VDD through the middle, NMOS bands at the edges and the PMOS
+  loads in one NWell around the VDD rail; site `pemsyn_mcml` 1.44 x 7.56
+  um. Our rows abut kit rows above and below in R0 and MX, kit row stacks
+  beside our cells and the platform's followpins with 0 kit DRC errors
+  (the abutment array of `make drc`; 1109 and 1233 before). Finger limits
+  per device class in the process view; shared source diffusion between
+  the two sides of a pair; the router keeps input rails apart (the level
+  it held is in the cell view). Guard strips under the rails and above
+  each NMOS band, tied at both sides, instead of closed rings (a closed
+  side strip meets a kit cell's NWell).
+- Pin access from above: the cell router leaves the Metal3 over the middle
+  of every signal stub and beside it to no net, so a Via2 landing fits on
+  every pin; `scripts/lef_gds.py` checks it from the GDS.
+- The demonstrator placed and routed by OpenROAD (issue 12, `make block`,
+  in CI): kit row pairs beside the MCML rows in one floorplan, tap
+  columns (`block/taps.tcl`; the pitch measured, `make block-tap-pitch`),
+  bias cell, ring and followpins, fill, routing with VN and VP left to
+  abutment; the merged GDS clean in the kit DRC and matching in the kit
+  LVS; extracted by Magic and run in ngspice against Icarus. The RTL path
+  sizes nets for the corners at which a driver meets the maximum
+  transition at some load and names the others in the netlist header.
+- Characterization redone on the new cells (tt, ss, ff tables; sf, fs
+  summaries; both heights): arcs may settle up to 32 ns, setup and hold
+  are looked for up to 1 ns; OpenSTA checks each Liberty file for the cells
+  of its own height. `make compare` and `make upset` re-run
+  (`reports/compare.md`, `docs/upset.md`).
 - A second slice height from the same descriptions (issue 16): one kit
   row, 3.78 um (VSS bottom, VDD top), beside the two-row 7.56 um slice.
   `HEIGHTS` in `src/slice.rs` is the one place for the heights; a
