@@ -63,12 +63,14 @@ in the kit LVS, extracted and simulated in ngspice against Icarus
 (`docs/upset.md`); and the release check's own test. `.ci/run` runs it and
 prints `reports/unmet.md`, the one list of figures the library misses.
 
-How long it takes (`reports/times.md` has the stages): about 15 minutes on
-2 cores (`taskset -c 0,1 make -j2 test`) and about 7 minutes on 8, from a
-clean clone with the crates already fetched; most of it is the kit DRC
-run, the sizing benches and the characterization checks. (Measured before
-the demonstrator's physical flow joined it; `make -j2 block` alone takes
-about 5 minutes, its extracted simulation 2.4 of them on one core.)
+How long it takes (`reports/times.md` has the stages): 22.6 minutes on 2
+cores (`taskset -c 0,1 make -j2 test`) and 14.1 minutes on 6
+(`make -j$(nproc)` with 6 cores), from a clean clone with the crates
+already fetched, the two measured side by side on one 8-core machine. The
+longest stages are the kit DRC run over the library sheet (about 5
+minutes), the demonstrator's extracted simulation (5-6 minutes on one
+core) and its extraction (3 minutes), the sizing benches and the
+characterization checks at five corners.
 
 ## Other commands
 
@@ -76,8 +78,8 @@ about 5 minutes, its extracted simulation 2.4 of them on one core.)
 |---|---|---|
 | `make char-all` | full characterization of every cell at tt, ss and ff and the summary at sf and fs into `char/data`, then `lib/` and `docs/datasheet/` (run and commit after a layout or sizing change) | about 1 hour with 6 jobs on the 8-core machine (two-row cells, shared with other work; the MUX4s about 10 minutes a corner each), 9 minutes more for the 34 one-row cells; on 2 cores about 42 minutes a Liberty corner (ff of the earlier cells, timed alone) |
 | `make char-views` | Liberty and datasheets from the committed `char/data` | seconds |
-| `make compare` | MUX2, XOR2, DLAT beside the kit's sg13g2_mux2_1, xor2_1, dlhq_1, and the DFF's divide-by-two, into `reports/compare.md` (a benchmark) | a few minutes |
-| `make upset` | critical charge of every latch and flip-flop node into `char/data/upset.json` and `docs/upset.md` | about 45 minutes on 3 cores |
+| `make compare` | MUX2, XOR2, DLAT beside the kit's sg13g2_mux2_1, xor2_1, dlhq_1, and the DFF's divide-by-two, into `reports/compare.md` (a benchmark) | about 12 minutes with 2 jobs |
+| `make upset` | critical charge of every latch and flip-flop node into `char/data/upset.json` and `docs/upset.md` | about 45 minutes on 3 cores; about 25 minutes with 4 to 7 jobs on the 8-core machine |
 | `make -C spice all` | size every level, the bias cell and the converters at all five corners into `tech/sizes.json` and `reports/sizing.md` | tens of minutes |
 | `make lef-update`, `make block-update` | copy regenerated LEF and Verilog wrappers, and the demonstrator's netlist, into the tree (CI compares them) | seconds |
 | `make bench`, `make times`, `make report` | generation benchmark, stage times of the last run, the cells report, into `build/` | seconds |
