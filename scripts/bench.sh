@@ -16,15 +16,16 @@ for i in $(seq $runs); do
     best=$(awk "BEGIN{b=\"$best\"; if (b == \"\" || $t < b) print $t; else print b}")
 done
 rm -rf "$out"
+cells=$(target/release/pemsyn list "$@" | wc -l)
 cat <<MD
 # Generation benchmark
 
-Wall time for one \`pemsyn build\` of the whole library ($# cells), pinned to
+Wall time for one \`pemsyn build\` of the whole library ($cells cells from $# descriptions), pinned to
 one core with \`taskset -c 0\`, release build, $runs runs.
 
 | cells | best (s) | all runs (s) | target |
 |---|---|---|---|
-| $# | $best | $all| under 2 s on one core |
+| $cells | $best | $all| under 2 s on one core |
 
 Machine: $(nproc) cores visible, $(uname -m); measured $(date -u +%Y-%m-%d).
 MD
